@@ -1,0 +1,4 @@
+BUILD ?= ../build/rtl
+
+all:
+	@mkdir -p $(BUILD)
