@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and saw only the specification and the plan. Each finding below came with a failing case worked by hand or with small loop calculations. Every fix is in the plan, and none eases a limit of the specification. The last column names the run that covers the finding in this project, or says that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A tuning ratio taken from device speed alone (about 3.6) ignores that the bank, wire and diffusion capacitors follow cscale too. The ff/ss spread at a fixed code is then 2.3, so N = 8 and 9 are lost at ff or N = 14 and 15 at ss, and the bottom band's fine bank leaves about 0.25% overlap against the 1% row.
+     - blocks the range rows
+     - Capacitance ratio of at least 5 within one corner with parasitics and doubled wires counted, a 7-bit coarse bank with a top step of at most 4.5%, and a fine bank sized at the bottom band.
+     - ``dco`` bench at every corner and at wscale 2 (rows range_low, range_high, band_overlap and their wire2 rows), with the end points (band 0 at fine 0 at ss with wscale 2, band 127 at fine 127 at ff) reported in the DCO datasheet.
+   * - DR2
+     - With a 7-bit integer fine code the proportional step of 0.3 to 0.5 LSB cannot be applied, so the code sits and jumps, giving 4 to 10 ps peak-to-peak TIE at tt and 7 to 15 ps at ss, and an 11 ps TDC step at ss adds about 3 ps of bang-bang cycle.
+     - blocks deterministic_jitter
+     - First-order sigma-delta on 5 fractional bits clocked at f_dco/4, TDC step of at most 8 ps at ss, loop latency of one reference cycle.
+     - ``loop`` bench, transistor run from the settled state (dj_pp_ps over 12 settled cycles), and the ``tdc`` bench (step at every corner). The model run started in lock with the table offset swept is not built yet and stands in signoff/pending.
+   * - DR3
+     - Judging each band at fine 0 (its top) lets a wrong ``fast`` keep a band whose top is 0.2 to 0.5% below the target, so the loop pins at fine 0, never locks, and waits for the 4 us time-out. Even right decisions start up to a coarse step away and pull-in takes 0.7 to 1.2 us.
+     - blocks lock_time_search
+     - Band search at mid-scale fine, then a binary fine search with the same detector, one band step if the fine search ends at an end code, integrator preset, and a restart on a reference edge when the loop closes.
+     - Logic-bench and model-bench cases with band tops at 0, +/-0.1, +/-0.2 and +/-0.25% from the target and detector offsets of +/-8 and +/-32 ps, each locking within 2 us with cal_fail low. These come with the searches and stand in signoff/pending.
+   * - DR4
+     - In lock the half-rate race kept the divider replica in the reference path while the retimed feedback has no divider delay (50 to 100 ps apparent lead, beyond W = 40 ps), and one odd cycle slip during pull-in put the half-rate toggles in antiphase, so loss of lock fired while locked.
+     - blocks loss of lock and logic_bench
+     - Window mode: the early and late sense flops sample the level of ``fb`` at ref - W and ref + W at full rate, with no replica and no half-rate state.
+     - Transistor half: ``window`` bench at every corner with fb at 0, +/-30 and +/-50 ps. Logic half (a slipping start at N = 15 with lol low, a forced slip in lock setting lol and clearing after relock) comes with loss of lock in the logic and stands in signoff/pending.
+   * - DR5
+     - A detector bench fed from a stand-in source started on the reference edge misses the release path (release flop, hold driver, hold device, ring start: 25 to 65 ps), which reads a DCO 1% fast as slow. The stand-in is also an ideal source in place of an analog block.
+     - blocks detector_sign
+     - Replicas of the release path and the divider's clock-to-output on the race's reference side, start offset of at most 8 ps, and a detector bench that holds the real DCO released by the detector's own hold.
+     - ``detector`` bench at every corner, N = 8 and 15, both signs, codes at +/-1.00% from the DCO measured by the bench, with the start offset printed beside wrong_signs.
+   * - DR6
+     - One hold device on one node drives the ring into the state where each stage's outputs are equal, a DC point of the free ring, so nothing moves on release, every race reads slow and the search walks to an end code.
+     - blocks the search on transistors
+     - Differential hold pair on stage 1 (one node to vss, its partner to vdd), matched dummy pairs on the other stages, restart one reference cycle before hold while the ring runs, both released on the same reference edge, and the divider tapped eight stage delays after stage 1.
+     - ``release`` bench (dco, divider, retime, freqdet on transistors) at every corner, at bands 0 and 127 and those for N = 8 and 15: eight phases in order within one period, and the N-th tap edge within 8 ps of N T.
+   * - DR7
+     - A binary search never races its end codes, so a reachable band 0 at ss and N = 15 could set cal_fail, an unreachable target could run to the time-out, and a target inside band 127 at ff and N = 8 set cal_fail.
+     - degrades margin at the range ends
+     - When every decision went the same way, race once more at the end code and set cal_fail only if it still asks to go further.
+     - Logic bench with four DCO tables (band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target): two lock, two set cal_fail within about 100 ns. These come with the searches and stand in signoff/pending.
+   * - DR8
+     - The loop's slow pole (tau of 80 to 115 ns) left a 60 ps start error at 7 to 11 ps after a 120 ns run, and a settled transistor run of 350 ns costs about 97 minutes a corner.
+     - puts CI at risk
+     - The two-run form of the specification: a 400 ns settling run with the fitted behavioural oscillator and dividers around the transistor pfd_tdc, retime and freqdet, then 24 reference cycles of the whole transistor deck from the settled state.
+     - ``loop`` bench at every corner, printing the device count and the CPU time of each run, and the CPU time of every bench in the README.
