@@ -182,10 +182,10 @@ def spacing_error(edges, period):
     for start, next_start in zip(phases[0][:-1], phases[0][1:]):
         cycle = [start]
         for phase in phases[1:]:
-            later = phase[phase > start]
-            if later.size == 0:
+            index = np.searchsorted(phase, start, side="right")
+            if index == phase.size:
                 break
-            cycle.append(later[0])
+            cycle.append(phase[index])
         if len(cycle) < 8:
             break
         cycle.append(next_start)
@@ -217,7 +217,10 @@ def worst(values, key=abs):
     values = list(values)
     if not values:
         raise ValueError("no values")
-    keys = [key(value) for value in values]
+    try:
+        keys = [key(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"cannot rank the values ({error})") from None
     for value, rank in zip(values, keys):
         if rank != rank:
             raise ValueError(f"NaN among the values: {value!r}")

@@ -22,7 +22,7 @@ def uneven_time(stop, count, seed=1):
 
 
 def trapezoid(t, period, rise, delay, high=0.7):
-    # 50% duty, linear edges of the given 10-90-free width
+    # 50% duty, linear edges
     phase = np.mod(t - delay, period)
     half = period / 2.0
     return high * np.interp(phase, [0.0, rise, half, half + rise, period], [0.0, 1.0, 1.0, 0.0, 0.0])
@@ -54,6 +54,21 @@ def test_wrdata_single_vector(tmp_path):
     path.write_text(" 0.0 0.1\n 1e-12 0.2\n 2e-12 0.3\n")
     data = sm.read_wrdata(path, ["x"])
     assert data["x"] == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_wrdata_pair_columns_with_names(tmp_path):
+    path = tmp_path / "pair_named.txt"
+    path.write_text(" time a time b\n" + (CASES / "pair.txt").read_text())
+    data = sm.read_wrdata(path, ["a", "b"])
+    assert np.array_equal(data["b"], sm.read_wrdata(CASES / "pair.txt", ["a", "b"])["b"])
+    with pytest.raises(ValueError, match="header"):
+        sm.read_wrdata(path, ["b", "a"])
+
+
+def test_wrdata_garbled_first_line_raises(tmp_path):
+    path = damaged(tmp_path, 0, " garbage in first row")
+    with pytest.raises(ValueError, match="header"):
+        sm.read_wrdata(path, ["a", "b"])
 
 
 def test_wrdata_header_in_wrong_order_raises():
@@ -141,6 +156,13 @@ def test_crossings_of_uneven_trapezoid_are_exact():
     assert rise.size == 10
     assert rise == pytest.approx(expected_rise, abs=1e-18)
     assert fall == pytest.approx(expected_rise[:fall.size] + T_VCO / 2, abs=1e-18)
+
+
+def test_crossings_sample_on_level_counts_once():
+    t = [0.0, 1 * PS, 2 * PS, 3 * PS, 4 * PS, 5 * PS]
+    v = [0.0, 0.35, 0.35, 0.7, 0.35, 0.0]
+    assert sm.crossings(t, v, 0.35, "rise") == pytest.approx([1 * PS], abs=1e-18)
+    assert sm.crossings(t, v, 0.35, "fall") == pytest.approx([4 * PS], abs=1e-18)
 
 
 def test_crossings_bad_input_raises():
@@ -349,3 +371,5 @@ def test_worst_bad_input_raises():
         sm.worst([])
     with pytest.raises(ValueError):
         sm.worst([1.0, float("nan"), 2.0])
+    with pytest.raises(ValueError):
+        sm.worst([1.0, None])
