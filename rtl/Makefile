@@ -1,4 +1,25 @@
+# snipe_ctrl: lint, unit bench, default cosim harness
 BUILD ?= ../build/rtl
+RTL := snipe_ctrl.sv snipe_pi.sv snipe_sd.sv
+HARNESS := ../benches/cosim/snipe_cosim.sv ../benches/cosim/cosim.py
 
-all:
-	@mkdir -p $(BUILD)
+.PHONY: all lint unit cosim
+
+all: lint cosim
+
+lint:
+	verilator --lint-only -Wall --top-module snipe_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module snipe_cosim ../benches/cosim/snipe_cosim.sv $(RTL)
+
+# default harness: N = 10, band 64, fine 64.0, start
+cosim: $(BUILD)/cosim/snipe_cosim.so
+
+$(BUILD)/cosim/snipe_cosim.so: $(RTL) $(HARNESS)
+	python3 ../benches/cosim/cosim.py $(BUILD)/cosim
+
+unit: $(BUILD)/unit/snipe_ctrl_tb.vvp
+	cd $(BUILD)/unit && vvp -n snipe_ctrl_tb.vvp
+
+$(BUILD)/unit/snipe_ctrl_tb.vvp: $(RTL) tb/snipe_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s snipe_ctrl_tb tb/snipe_ctrl_tb.sv $(RTL)

@@ -1,0 +1,90 @@
+# snipe_ctrl in ngspice through d_cosim
+
+The harness `snipe_cosim.sv` wraps `snipe_ctrl` for the XSPICE `d_cosim` model. It is compiled by Verilator through `ngspice vlnggen` into one shared library per run, with the run's settings as Verilog parameters. After reset it writes the registers itself and, if asked, starts the loop in manual mode, so a deck only drives clocks, reset and the analog readings.
+
+## Building a run
+
+From Python (the loop bench imports `benches/cosim/cosim.py`):
+
+```python
+import sys
+sys.path.insert(0, "benches/cosim")
+import cosim
+
+library = cosim.build_cosim("build/work/loop/tt/cosim", n=10, band=52,
+                            fine_word=cosim.fine_word(63.40625),
+                            kp_m=3, kp_s=4, ki_m=7, ki_s=10, start=True)
+deck_text += cosim.instance_lines(library, nodes={"clk": "ref"})
+```
+
+`build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True)` empties `out_dir`, builds there and returns the path of `snipe_cosim.so`. It raises on a setting out of range or a failed build (the Verilator log is `out_dir/build.log`). A build takes about 8 s. `fine_word(code)` turns a fine code with fraction into the integrator word (7 integer and 15 fraction bits), and a word read back from the debug frame can be passed on unchanged.
+
+From the shell, the same build is
+
+    python3 benches/cosim/cosim.py build/work/loop/tt/cosim --n 10 --band 52 --fine 63.40625 --kp 3 4 --ki 7 10
+
+and underneath it runs, in the output folder,
+
+    HOME=$PWD/home ngspice vlnggen -- --top-module snipe_cosim -GN=10 -GBAND=52 -GFINE_WORD=2077696 \
+        -GKP_MANT=3 -GKP_SHIFT=4 -GKI_MANT=7 -GKI_SHIFT=10 -GSTART=1 \
+        $ROOT/benches/cosim/snipe_cosim.sv $ROOT/rtl/snipe_ctrl.sv $ROOT/rtl/snipe_pi.sv $ROOT/rtl/snipe_sd.sv
+
+vlnggen names its output after the first `.v` source and finds none, so it writes `.so`, which the helper renames to `snipe_cosim.so`. `make rtl` builds the default harness (N = 10, band 64, fine 64.0, start) into `build/rtl/cosim/`.
+
+| Parameter | Range | Register written |
+|---|---|---|
+| `N` | 8 to 15 | RATIO |
+| `BAND` | 0 to 127 | MANUAL |
+| `FINE_WORD` | 0 to 127·2^15 | MANUAL (integer part) and MANFRAC (15 fraction bits) |
+| `KP_MANT`, `KP_SHIFT`, `KI_MANT`, `KI_SHIFT` | 0 to 15 | GAIN, K = mantissa · 2^-shift fine LSB per half-step of d |
+| `START` | 0 or 1 | CTRL (enable and manual mode always, start if 1) |
+
+## Pins
+
+`instance_lines(library, name="ctrl", nodes=None, vdd="{vdd}", delay="10p", edge="12p")` returns the adc_bridge, d_cosim and dac_bridge lines. Inputs are read at vdd/2 with 1 ps bridge delays, the outputs swing from 0 to `vdd` with 12 ps edges, and `delay` is the clock-to-output delay of the logic. Analog node names default to the pin names below, and `nodes` renames any of them. The vectors are listed most significant bit first, which is the order that d_cosim takes its pins in.
+
+| Vector bits | Input pin | | Vector bits | Output pin |
+|---|---|---|---|---|
+| in[22] | `clk` (the reference) | | out[31:25] | `band6` .. `band0` |
+| in[21] | `clk_sd` | | out[24:18] | `fine6` .. `fine0` |
+| in[20] | `rst_n` | | out[17:14] | `n3` .. `n0` |
+| in[19:4] | `tdc15` .. `tdc0` | | out[13] | `arm` (fd_arm) |
+| in[3] | `sign` (tdc_sign) | | out[12] | `mode` (fd_mode) |
+| in[2] | `fast` (fd_fast) | | out[11] | `enable` (pfd_enable) |
+| in[1] | `in_window` | | out[10] | `locked` |
+| in[0] | `valid` (fd_valid) | | out[9:8] | `slot1`, `slot0` |
+| | | | out[7:0] | `dbg7` .. `dbg0` |
+
+The output vector is held to 32 bits because the vlnggen shim shifts a 32-bit integer to pick each bit, so the bits of a wider port come out wrong (seen in a 40-bit test). The sources carry `timescale 1ns / 1ps`, and the harness has no delays, so it is built without `--timing` and the model only steps on input events.
+
+## Timing of a run
+
+Edges are counted as rising reference edges after `rst_n` rises, r1 being the first.
+
+| Edge | Event |
+|---|---|
+| r1, r2 | reset synchroniser |
+| r4 to r8 | writes of RATIO, GAIN, MANUAL, MANFRAC, CTRL (`n` changes after r4) |
+| r8 | start: `band` and the preset load, `arm` rises |
+| r9 | freqdet sees `arm` (its edge k), `arm` falls |
+| r11 | release (k + 2), `enable` rises |
+| r12 | first compared reference edge (k + 3) |
+| falling edge after r12 | first TDC sample and PI update |
+
+Each PI update is made on a falling reference edge and reaches `fine` two to three `clk_sd` cycles later, through the toggle synchroniser (4.2 to 5.4 ns after the measured edge at N = 10). The fine code from the preset is dithered from r8 on. `locked` rises at the 64th consecutive update with taps ≤ 2, and `mode` follows it.
+
+## Debug frame
+
+The settled state is read from the `slot` and `dbg` pins. At every rising edge where `slot` wraps to 0 the harness takes a snapshot, and shows it one byte per reference cycle, most significant byte at slot 0.
+
+| Frame bits | Contents |
+|---|---|
+| [31:10] | integrator word, 7 integer and 15 fraction bits |
+| [9:3] | last d (two's complement, half-steps) |
+| [2:0] | sequencer state (5 = loop running) |
+
+The snapshot holds the integrator after the update of the falling edge just before the slot-0 edge, and the d of that update. `decode_frames(samples)` takes the outputs sampled at each falling reference edge (a list of dicts of pin name to 0 or 1) and returns each whole frame with its starting cycle. To hand a settled state on, the next run is built with `fine_word` set to that integrator word.
+
+## Known answer
+
+`known_answer.sp` runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `known_answer.py`.
