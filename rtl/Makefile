@@ -5,7 +5,7 @@ HARNESS := ../benches/cosim/snipe_cosim.sv ../benches/cosim/cosim.py
 
 .PHONY: all lint unit cosim
 
-all: lint cosim
+all: lint cosim $(BUILD)/known_answer/snipe_cosim.so
 
 lint:
 	verilator --lint-only -Wall --top-module snipe_ctrl $(RTL)
@@ -16,6 +16,10 @@ cosim: $(BUILD)/cosim/snipe_cosim.so
 
 $(BUILD)/cosim/snipe_cosim.so: $(RTL) $(HARNESS)
 	python3 ../benches/cosim/cosim.py $(BUILD)/cosim
+
+# harness of the known-answer deck, settings as in benches/cosim/known_answer.py
+$(BUILD)/known_answer/snipe_cosim.so: $(RTL) $(HARNESS)
+	python3 ../benches/cosim/cosim.py $(BUILD)/known_answer --n 13 --band 37 --fine 64.25 --kp 1 3 --ki 1 7
 
 unit: $(BUILD)/unit/snipe_ctrl_tb.vvp
 	cd $(BUILD)/unit && vvp -n snipe_ctrl_tb.vvp

@@ -32,7 +32,7 @@ def fine_word(code):
 
 
 def _check(name, value, low, high):
-    if not isinstance(value, int) or not low <= value <= high:
+    if isinstance(value, bool) or not hasattr(value, "__index__") or not low <= value <= high:
         raise ValueError(f"{name} = {value!r} outside {low}..{high}")
 
 
@@ -52,7 +52,8 @@ def build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True)
     home.mkdir()
 
     params = {"N": n, "BAND": band, "FINE_WORD": fine_word, "KP_MANT": kp_m, "KP_SHIFT": kp_s,
-              "KI_MANT": ki_m, "KI_SHIFT": ki_s, "START": int(bool(start))}
+              "KI_MANT": ki_m, "KI_SHIFT": ki_s}
+    params = {key: int(value) for key, value in params.items()} | {"START": int(bool(start))}
     command = (["ngspice", "vlnggen", "--", "--top-module", "snipe_cosim"]
                + [f"-G{key}={value}" for key, value in params.items()]
                + [str(path) for path in SOURCES])

@@ -1,0 +1,23 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ["snipe_ctrl.sv", "snipe_pi.sv", "snipe_sd.sv"]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_unit_bench(tmp_path):
+    image = tmp_path / "snipe_ctrl_tb.vvp"
+    sources = [str(ROOT / "rtl/tb/snipe_ctrl_tb.sv")] + [str(ROOT / "rtl" / name) for name in RTL]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "snipe_ctrl_tb", *sources],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
+    assert counts, result.stdout
+    assert int(counts[2]) == 0, result.stdout
+    # the decode alone makes 68 checks, so fewer means the bench stopped early
+    assert int(counts[1]) >= 90, result.stdout
