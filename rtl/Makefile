@@ -3,9 +3,9 @@ BUILD ?= ../build/rtl
 RTL := snipe_ctrl.sv snipe_pi.sv snipe_sd.sv
 HARNESS := ../benches/cosim/snipe_cosim.sv ../benches/cosim/cosim.py
 
-.PHONY: all lint unit cosim
+.PHONY: all lint unit cosim synth
 
-all: lint cosim $(BUILD)/known_answer/snipe_cosim.so
+all: lint synth cosim $(BUILD)/known_answer/snipe_cosim.so
 
 lint:
 	verilator --lint-only -Wall --top-module snipe_ctrl $(RTL)
@@ -27,3 +27,8 @@ unit: $(BUILD)/unit/snipe_ctrl_tb.vvp
 $(BUILD)/unit/snipe_ctrl_tb.vvp: $(RTL) tb/snipe_ctrl_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s snipe_ctrl_tb tb/snipe_ctrl_tb.sv $(RTL)
+
+# generic synthesis, to keep the RTL synthesisable
+synth:
+	@mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang --top snipe_ctrl $(RTL); synth -top snipe_ctrl -flatten -noabc; check -assert; stat"

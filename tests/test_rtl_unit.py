@@ -1,5 +1,6 @@
 import re
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -21,3 +22,18 @@ def test_unit_bench(tmp_path):
     assert int(counts[2]) == 0, result.stdout
     # the decode alone makes 68 checks, so fewer means the bench stopped early
     assert int(counts[1]) >= 90, result.stdout
+
+
+sys.path.insert(0, str(ROOT / "rtl/tb"))
+import run_unit  # noqa: E402
+
+
+def test_figures():
+    text = "reset_unknowns = 0\nunit_failures = 3\n89 passed, 3 failed\n"
+    assert run_unit.figures(text) == {"reset_unknowns": 0, "unit_failures": 3}
+    with pytest.raises(ValueError):
+        run_unit.figures("reset_unknowns = 0\n89 passed, 3 failed\n")
+    with pytest.raises(ValueError):
+        run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n")
+    with pytest.raises(ValueError):
+        run_unit.figures("reset_unknowns = x\nunit_failures = 0\n1 passed, 0 failed\n")

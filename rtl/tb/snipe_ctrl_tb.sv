@@ -74,10 +74,17 @@ module snipe_ctrl_tb;
     @(negedge clk) #0.1;
   endtask
 
-  // outputs known at every rising edge once reset is asserted
+  // unknown output bits at each rising edge once reset is asserted, worst kept
   int unknowns = 0;
+  int unknown_bits;
+  logic [39:0] outputs;
+  assign outputs = {band, fine, n, fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail, reg_rdata};
   always @(posedge clk)
-    if (rst_n !== 1'bx && ^{band, fine, n, fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail} === 1'bx) unknowns++;
+    if (rst_n !== 1'bx) begin
+      unknown_bits = 0;
+      foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
+      if (unknown_bits > unknowns) unknowns = unknown_bits;
+    end
 
   int     fractions[3] = '{1, 16, 27};
   longint code_want;
@@ -191,7 +198,8 @@ module snipe_ctrl_tb;
     expect_int("mode out of lock", fd_mode, 0);
 
     expect_int("unknowns", unknowns, 0);
-    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", unknowns);
+    $display("unit_failures = %0d", failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
   end
