@@ -1,4 +1,4 @@
-# snipe_ctrl: lint, unit bench, default cosim harness
+# snipe_ctrl: lint, synthesis check, cosim harnesses, Icarus benches
 BUILD ?= ../build/rtl
 RTL := snipe_ctrl.sv snipe_pi.sv snipe_sd.sv
 HARNESS := ../benches/cosim/snipe_cosim.sv ../benches/cosim/cosim.py
@@ -21,12 +21,9 @@ $(BUILD)/cosim/snipe_cosim.so: $(RTL) $(HARNESS)
 $(BUILD)/known_answer/snipe_cosim.so: $(RTL) $(HARNESS)
 	python3 ../benches/cosim/cosim.py $(BUILD)/known_answer --n 13 --band 37 --fine 64.25 --kp 1 3 --ki 1 7
 
-unit: $(BUILD)/unit/snipe_ctrl_tb.vvp
-	cd $(BUILD)/unit && vvp -n snipe_ctrl_tb.vvp
-
-$(BUILD)/unit/snipe_ctrl_tb.vvp: $(RTL) tb/snipe_ctrl_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ -s snipe_ctrl_tb tb/snipe_ctrl_tb.sv $(RTL)
+# unit and closed-loop benches in Icarus
+unit:
+	python3 tb/run_unit.py $(BUILD)/unit
 
 # generic synthesis, to keep the RTL synthesisable
 synth:

@@ -10,18 +10,27 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["snipe_ctrl.sv", "snipe_pi.sv", "snipe_sd.sv"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
-def test_unit_bench(tmp_path):
-    image = tmp_path / "snipe_ctrl_tb.vvp"
-    sources = [str(ROOT / "rtl/tb/snipe_ctrl_tb.sv")] + [str(ROOT / "rtl" / name) for name in RTL]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "snipe_ctrl_tb", *sources],
-                   check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+def run_bench(tmp_path, bench):
+    image = tmp_path / f"{bench}.vvp"
+    sources = [str(ROOT / f"rtl/tb/{bench}.sv")] + [str(ROOT / "rtl" / name) for name in RTL]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True,
+                            timeout=300)
     counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert counts, result.stdout
     assert int(counts[2]) == 0, result.stdout
+    return int(counts[1])
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_unit_bench(tmp_path):
     # the decode alone makes 68 checks, so fewer means the bench stopped early
-    assert int(counts[1]) >= 90, result.stdout
+    assert run_bench(tmp_path, "snipe_ctrl_tb") >= 90
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_loop_bench(tmp_path):
+    assert run_bench(tmp_path, "snipe_loop_tb") == 20
 
 
 sys.path.insert(0, str(ROOT / "rtl/tb"))
@@ -30,10 +39,11 @@ import run_unit  # noqa: E402
 
 def test_figures():
     text = "reset_unknowns = 0\nunit_failures = 3\n89 passed, 3 failed\n"
-    assert run_unit.figures(text) == {"reset_unknowns": 0, "unit_failures": 3}
+    names = run_unit.BENCHES["snipe_ctrl_tb"]
+    assert run_unit.figures(text, names) == {"reset_unknowns": 0, "unit_failures": 3}
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = 0\n89 passed, 3 failed\n")
+        run_unit.figures("reset_unknowns = 0\n89 passed, 3 failed\n", names)
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n")
+        run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n", names)
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = x\nunit_failures = 0\n1 passed, 0 failed\n")
+        run_unit.figures("reset_unknowns = x\nunit_failures = 0\n1 passed, 0 failed\n", names)

@@ -1,4 +1,4 @@
-"""Run the snipe_ctrl unit bench in Icarus and print its figures."""
+"""Run the snipe_ctrl unit and closed-loop benches in Icarus and print their figures."""
 
 import os
 import re
@@ -7,14 +7,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["rtl/tb/snipe_ctrl_tb.sv", "rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
-FIGURES = ("reset_unknowns", "unit_failures")
+RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
+BENCHES = {
+    "snipe_ctrl_tb": ("reset_unknowns", "unit_failures"),
+    "snipe_loop_tb": ("loop_failures",),
+}
 
 
-def figures(text):
+def figures(text, names):
     """The bench's figures from its output; a missing one raises."""
     found = {}
-    for name in FIGURES:
+    for name in names:
         match = re.search(rf"^{name} = (\d+)$", text, re.M)
         if not match:
             raise ValueError(f"the unit bench printed no {name}")
@@ -25,17 +28,23 @@ def figures(text):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/rtl/unit"))
+    default = sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/rtl/unit"
+    folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "snipe_ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "snipe_ctrl_tb",
-                    *[str(ROOT / source) for source in SOURCES]], check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    (folder / "unit.log").write_text(result.stdout)
-    for line in result.stdout.splitlines():
-        if line.startswith("FAIL"):
-            print(line, file=sys.stderr)
-    for name, value in figures(result.stdout).items():
+    found = {}
+    for bench, names in BENCHES.items():
+        image = folder / f"{bench}.vvp"
+        sources = [ROOT / "rtl/tb" / f"{bench}.sv"] + [ROOT / source for source in RTL]
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench,
+                        *[str(source) for source in sources]], check=True)
+        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                                check=True, timeout=600)
+        (folder / f"{bench}.log").write_text(result.stdout)
+        for line in result.stdout.splitlines():
+            if line.startswith("FAIL"):
+                print(line, file=sys.stderr)
+        found |= figures(result.stdout, names)
+    for name, value in found.items():
         print(f"{name} = {value}")
 
 
