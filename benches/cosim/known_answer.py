@@ -16,7 +16,7 @@ FINE = 64.25
 KP = 1 / 8
 KI = 1 / 128
 D = 7
-START_EDGE = 7
+START_EDGE = 8
 FIRST_UPDATE_EDGE = START_EDGE + 4
 TOLERANCE_LSB = 0.03
 
@@ -85,7 +85,7 @@ def check(time, nodes, vdd, period_sd):
 
     for edge in range(1, len(samples)):
         sample = samples[edge]
-        expect("n", cosim.word_of(sample, N_PINS), 10 if edge < 3 else N, edge)
+        expect("n", cosim.word_of(sample, N_PINS), 10 if edge < 4 else N, edge)
         expect("band", cosim.word_of(sample, BAND_PINS), 64 if edge < START_EDGE else BAND, edge)
         expect("arm", sample["arm"], int(edge == START_EDGE), edge)
         expect("enable", sample["enable"], int(edge >= START_EDGE + 3), edge)

@@ -52,7 +52,7 @@ module snipe_cosim #(
     .reg_rdata    (reg_rdata)
   );
 
-  // register writes, one a cycle from the third edge after reset
+  // register writes, one a cycle from the fourth edge after reset
   logic [3:0] step;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)             step <= '0;
@@ -65,11 +65,11 @@ module snipe_cosim #(
     reg_addr  = 4'd0;
     reg_wdata = '0;
     case (step)
-      4'd2: begin reg_addr = 4'd1; reg_wdata = 16'(N); end
-      4'd3: begin reg_addr = 4'd2; reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)}; end
-      4'd4: begin reg_addr = 4'd5; reg_wdata = {2'b0, WORD[21:15], 7'(BAND)}; end
-      4'd5: begin reg_addr = 4'd7; reg_wdata = {1'b0, WORD[14:0]}; end
-      4'd6: begin reg_addr = 4'd0; reg_wdata = {12'b0, 2'd2, START != 0, 1'b1}; end
+      4'd3: begin reg_addr = 4'd1; reg_wdata = 16'(N); end
+      4'd4: begin reg_addr = 4'd2; reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)}; end
+      4'd5: begin reg_addr = 4'd5; reg_wdata = {2'b0, WORD[21:15], 7'(BAND)}; end
+      4'd6: begin reg_addr = 4'd7; reg_wdata = {1'b0, WORD[14:0]}; end
+      4'd7: begin reg_addr = 4'd0; reg_wdata = {12'b0, 2'd2, START != 0, 1'b1}; end
       default: reg_we = 1'b0;
     endcase
   end

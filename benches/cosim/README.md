@@ -59,21 +59,21 @@ The output vector is held to 32 bits because the vlnggen shim shifts a 32-bit in
 
 ## Timing of a run
 
-Edges are counted as rising reference edges after `rst_n` rises, r1 being the first.
+Edges are counted as rising reference edges after `rst_n` rises, r1 being the first. The logic only counts edges, so a deck may run the edges up to r9 at a shorter period to save time, as long as freqdet's restart (r9 to r10) still sees a few DCO cycles.
 
 | Edge | Event |
 |---|---|
 | r1, r2 | reset synchroniser |
-| r3 to r7 | writes of RATIO, GAIN, MANUAL, MANFRAC, CTRL (`n` changes after r3) |
-| r7 | start: `band` and the preset load, `arm` rises |
-| r8 | freqdet sees `arm` (its edge k), `arm` falls |
-| r10 | release (k + 2), `enable` rises |
-| r11 | first compared reference edge (k + 3) |
-| falling edge after r11 | first TDC sample and PI update |
+| r4 to r8 | writes of RATIO, GAIN, MANUAL, MANFRAC, CTRL (`n` changes after r4) |
+| r8 | start: `band` and the preset load, `arm` rises |
+| r9 | freqdet sees `arm` (its edge k), `arm` falls |
+| r11 | release (k + 2), `enable` rises |
+| r12 | first compared reference edge (k + 3) |
+| falling edge after r12 | first TDC sample and PI update |
 
-Each PI update is made on a falling reference edge and reaches `fine` two to three `clk_sd` cycles later, through the toggle synchroniser (4.2 to 5.4 ns after the measured edge at N = 10). The preset reaches `fine` in the same way, shortly after r7. `locked` rises at the 64th consecutive update with taps ≤ 2, and `mode` follows it.
+Each PI update is made on a falling reference edge and reaches `fine` two to three `clk_sd` cycles later, through the toggle synchroniser (4.2 to 5.4 ns after the measured edge at N = 10). The preset reaches `fine` in the same way, shortly after r8. `locked` rises at the 64th consecutive update with taps ≤ 2, and `mode` follows it.
 
-A run always goes through this sequence, so the loop closes after a restart of the ring and divider on r10. A deck that resumes from a settled state without a restart can leave freqdet's `arm` input low: the logic then still raises `enable` after r10 and runs the PI from the preset, while the ring keeps its initial state.
+A run always goes through this sequence, so the loop closes after a restart of the ring and divider on r11. A deck that resumes from a settled state without a restart can leave freqdet's `arm` input low: the logic then still raises `enable` after r11 and runs the PI from the preset, while the ring keeps its initial state.
 
 ## Debug frame
 
