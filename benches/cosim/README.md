@@ -89,4 +89,6 @@ The snapshot holds the integrator after the update of the falling edge just befo
 
 ## Known answer
 
+The d_cosim path itself was first checked with a 3-bit counter built the same way, clocked at 312.5 MHz from an ideal pulse source: every bit toggled once per expected edge, 17 ps after the clock (1 ps bridge, 10 ps model delay, half of a 12 ps edge), with no glitch.
+
 `known_answer.sp` runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `known_answer.py`.
