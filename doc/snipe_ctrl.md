@@ -47,6 +47,6 @@ The code that the DCO sees therefore changes 0.5 reference cycle plus two to thr
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release, mean code 0.01 to 0.02 LSB high, settled error 1.3 to 1.5 ps peak |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` at tt | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame, d, fine mean over 30 cycles within 0.03 LSB | 0 errors at tt, ss and ff, fine mean 0.011 LSB low at each |
 
-The unit bench was run against four slips planted by hand in a copy (swapped sign, Kp twice too large, a fraction bit moved, lock one update early), and reported each. The closed loop reported the swapped sign in 16 of its 20 checks. The swapped sign is kept as a planted fault in `rtl/faults/loop_sign.patch`.
+Four slips planted in a copy of the RTL (swapped sign, Kp twice too large, a fraction bit moved, lock one update early) were each reported by the unit bench. The closed loop reported the swapped sign in 16 of its 20 checks. The swapped sign is kept as a planted fault in `rtl/faults/loop_sign.patch`.
 
 The closed-loop bench uses gains of Kp = 3/16 and Ki = 7/1024, which are a starting point from the model gain above and not the loop design. Lock 65 to 103 cycles after release is the 64-cycle lock count plus the settling.

@@ -55,7 +55,7 @@ vlnggen names its output after the first `.v` source and finds none, so it write
 | in[0] | `valid` (fd_valid) | | out[9:8] | `slot1`, `slot0` |
 | | | | out[7:0] | `dbg7` .. `dbg0` |
 
-The output vector is held to 32 bits because the vlnggen shim shifts a 32-bit integer to pick each bit, so the bits of a wider port come out wrong (seen in a 40-bit test). The sources carry `timescale 1ns / 1ps`, and the harness has no delays, so it is built without `--timing` and the model only steps on input events.
+The output vector is held to 32 bits because the vlnggen shim shifts a 32-bit integer to pick each bit, so the bits of a wider port come out wrong (seen in a 40-bit test). The sources carry `timescale 1ns / 1ps`, and the harness has no delays, so it is built without `--timing` and the model only steps on input events. The shim also frees its Verilator context at the end of set-up, so the harness keeps clear of system tasks that use it (`$time`, `$display`, `$finish`).
 
 ## Timing of a run
 
