@@ -29,7 +29,7 @@ and underneath it runs, in the output folder,
         -GKP_MANT=3 -GKP_SHIFT=4 -GKI_MANT=7 -GKI_SHIFT=10 -GSTART=1 \
         $ROOT/benches/cosim/snipe_cosim.sv $ROOT/rtl/snipe_ctrl.sv $ROOT/rtl/snipe_pi.sv $ROOT/rtl/snipe_sd.sv
 
-vlnggen names its output after the first `.v` source and finds none, so it writes `.so`, which the helper renames to `snipe_cosim.so`. `make rtl` builds the default harness (N = 10, band 64, fine 64.0, start) into `build/rtl/cosim/`.
+vlnggen names its output after the first `.v` source and finds none, so it writes `.so`, which `build_cosim` renames to `snipe_cosim.so`. `make rtl` builds the default harness (N = 10, band 64, fine 64.0, start) into `build/rtl/cosim/`.
 
 | Parameter | Range | Register written |
 |---|---|---|
