@@ -1,0 +1,147 @@
+"""Reference-cycle model of the SNIPE loop: TDC, PI filter of snipe_ctrl, DCO and latency.
+
+Times are in seconds and codes in fine LSB. With e[k] = t_fb[k] - t_ref[k] the loop is
+
+    d[k]    = sign(e[k]) * (2 * min(floor(|e[k]| / t_tdc), 16) + 1)     (half-steps)
+    I[k]    = I[k-1] - Ki * d[k]
+    c[k]    = I[k] - Kp * d[k]
+    e[k+1]  = e[k] + N * t_fine * (a * c[k-2] + (1 - a) * c[k-1]) - (r[k+1] - r[k])
+
+where t_fine is the DCO period step per fine LSB, r the reference edge offset, and a the share
+of a reference cycle for which the older code still holds. The code of edge k is reckoned on the
+falling edge and reaches the DCO through the sigma-delta's synchroniser LATENCY after edge k.
+"""
+
+import math
+
+import numpy as np
+
+T_REF = 1 / 312.5e6
+TAPS = 16
+
+
+def latency(n):
+    """Delay from a compared edge to its code at the DCO: half a cycle and 2.5 clk_sd cycles."""
+    return T_REF / 2 + 2.5 * 4 * T_REF / n
+
+
+def older_share(n):
+    a = latency(n) / T_REF - 1
+    if not 0 <= a <= 1:
+        raise ValueError(f"latency {latency(n):.3e} s is not within one to two reference cycles")
+    return a
+
+
+def _check(t_fine, t_tdc, n):
+    for name, value in (("t_fine", t_fine), ("t_tdc", t_tdc)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    if not isinstance(n, int) or not 8 <= n <= 15:
+        raise ValueError(f"n must be an integer 8..15, got {n!r}")
+
+
+def gain(mantissa, shift):
+    return mantissa / 2 ** shift
+
+
+def open_loop(omega, t_fine, t_tdc, n, kp, ki):
+    """Open-loop gain at angular frequencies omega (rad/s)."""
+    z = np.exp(1j * np.asarray(omega) * T_REF)
+    a = older_share(n)
+    filter_ = kp + ki / (1 - 1 / z)
+    return n * t_fine * (2 / t_tdc) * filter_ * (a / z ** 2 + (1 - a) / z) / (z - 1)
+
+
+def closed_loop(frequency, t_fine, t_tdc, n, kp, ki):
+    """Reference-to-feedback phase transfer at frequencies in hertz."""
+    loop = open_loop(2 * np.pi * np.asarray(frequency), t_fine, t_tdc, n, kp, ki)
+    return loop / (1 + loop)
+
+
+def bandwidth(t_fine, t_tdc, n, kp, ki):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop, None when it is unstable."""
+    if not stable(t_fine, t_tdc, n, kp, ki):
+        return None, None
+    frequency = np.logspace(4, math.log10(0.5 / T_REF), 4000)
+    magnitude = np.abs(closed_loop(frequency, t_fine, t_tdc, n, kp, ki))
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if not below.size:
+        return None, None
+    return float(frequency[below[0]]), float(20 * np.log10(magnitude.max()))
+
+
+def stable(t_fine, t_tdc, n, kp, ki):
+    """Poles of the closed loop inside the unit circle."""
+    a = older_share(n)
+    k = n * t_fine * 2 / t_tdc
+    # (z - 1)^2 z^2 + k ((kp + ki) z - kp) (a + (1 - a) z) = 0
+    char = np.polymul([1, -2, 1], [1, 0, 0])
+    feedback = k * np.polymul([kp + ki, -kp], [1 - a, a])
+    char = np.polyadd(char, feedback)
+    return bool(np.all(np.abs(np.roots(char)) < 1))
+
+
+def damping(t_fine, t_tdc, n, kp, ki):
+    """Damping of the continuous equivalent, zeta = g_p / (2 sqrt(g_i))."""
+    g = n * t_fine * 2 / t_tdc
+    return g * kp / (2 * math.sqrt(g * ki))
+
+
+def design_gains(t_fine, t_tdc, n, target=10e6, zeta=1.2):
+    """Mantissa and shift of Kp and Ki nearest to the target bandwidth and damping."""
+    _check(t_fine, t_tdc, n)
+    best = None
+    for kp_m in range(1, 16):
+        for kp_s in range(0, 16):
+            kp = gain(kp_m, kp_s)
+            for ki_m in range(1, 16):
+                for ki_s in range(0, 16):
+                    ki = gain(ki_m, ki_s)
+                    z = damping(t_fine, t_tdc, n, kp, ki)
+                    if abs(z - zeta) > 0.3:
+                        continue
+                    bw, peak = bandwidth(t_fine, t_tdc, n, kp, ki)
+                    if bw is None:
+                        continue
+                    cost = abs(bw / target - 1) + 0.3 * abs(z - zeta) / zeta
+                    if best is None or cost < best["cost"]:
+                        best = {"kp_m": kp_m, "kp_s": kp_s, "ki_m": ki_m, "ki_s": ki_s,
+                                "bw": bw, "peaking_db": peak, "zeta": z, "cost": cost}
+    if best is None:
+        raise ValueError("no gain setting gives a stable loop near the target")
+    return best
+
+
+def tdc_reading(error, t_tdc):
+    """Mid-rise reading d in half-steps, saturated at 16 taps."""
+    taps = min(int(abs(error) // t_tdc), TAPS)
+    return (2 * taps + 1) if error > 0 else -(2 * taps + 1)
+
+
+def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
+    """PFD errors over len(ref_offsets) cycles from equilibrium, ref edge k shifted by ref_offsets[k]."""
+    _check(t_fine, t_tdc, n)
+    a = older_share(n)
+    kp = gain(gains["kp_m"], gains["kp_s"])
+    ki = gain(gains["ki_m"], gains["ki_s"])
+    offsets = np.asarray(ref_offsets, dtype=float)
+    integ = 0.0
+    codes = [0.0, 0.0]
+    fb = error0 + offsets[0]
+    errors = []
+    for k in range(offsets.size):
+        error = fb - offsets[k]
+        errors.append(error)
+        d = tdc_reading(error, t_tdc)
+        integ -= ki * d
+        codes.append(integ - kp * d)
+        fb += n * t_fine * (a * codes[-3] + (1 - a) * codes[-2])
+    return np.array(errors)
+
+
+def step_response(t_fine, t_tdc, n, gains, cycles, step):
+    """PFD errors after a reference step of `step` seconds, starting at the step's first edge."""
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    offsets = np.concatenate([[0.0], np.full(cycles, step)])
+    return simulate(t_fine, t_tdc, n, gains, offsets)[1:]

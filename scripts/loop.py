@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+"""SNIPE closed-loop bench: fit at the corner, settling run on the behavioural oscillator and
+divider, then the whole transistor deck from the settled state with a 40 ps reference step."""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches" / "cosim"))
+sys.path.insert(0, str(ROOT / "model"))
+import snipe_measure as measure  # noqa: E402
+import cosim  # noqa: E402
+import loop_model  # noqa: E402
+
+F_REF = 312.5e6
+T_REF = 1 / F_REF
+N = 10
+F_TARGET = N * F_REF
+EDGE = 15e-12
+STEP = 40e-12
+LOCK_WINDOW = 10e-12
+BUFFER = "BUFx4_ASAP7_75t_R"
+
+CORNERS = {
+    "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "cscale": 1.0, "rscale": 1.0},
+    "ss": {"process": "SS", "vdd": 0.665, "temp": 125, "cscale": 1.1, "rscale": 1.15},
+    "ff": {"process": "FF", "vdd": 0.735, "temp": -40, "cscale": 0.9, "rscale": 0.85},
+}
+
+# ref edges: a fast preamble for reset and register writes, then the reference period
+PREAMBLE_EDGES = 9
+PREAMBLE_START = 0.8e-9
+PREAMBLE_PERIOD = 1.0e-9
+RESET_RISE = 0.3e-9
+RELEASE_EDGE = 11
+RETIME_PHASE = 5
+
+BLOCKS_SETTLE = ["pfd_tdc", "retime", "freqdet"]
+BLOCKS_CORE = ["dco", "phbuf", "divider", "retime", "pfd_tdc", "freqdet", "pll_core"]
+CONTROL_PINS = ([f"band{i}" for i in range(7)] + [f"fine{i}" for i in range(7)]
+                + [f"n{i}" for i in range(4)] + ["arm", "mode", "enable"])
+LOGIC_INPUTS = [f"tdc{i}" for i in range(16)] + ["sign", "fast", "in_window", "valid", "clk_sd"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# corner set-up
+
+class Corner:
+    """Header, cell netlist and run folder, from signoff's environment or made here."""
+
+    def __init__(self, name=None):
+        if "SIGNOFF_HEADER" in os.environ:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.cscale = float(os.environ["SIGNOFF_CSCALE"])
+            self.rscale = float(os.environ["SIGNOFF_RSCALE"])
+            self.wscale = float(os.environ.get("SIGNOFF_WSCALE", "1"))
+            for path in (self.header, self.netlist):
+                if not path.is_file():
+                    raise SimulationError(f"{path} is missing")
+            self.init_dir = os.environ.get("SPICE_USERINIT_DIR")
+        else:
+            self._standalone(name)
+
+    def _standalone(self, name):
+        if name not in CORNERS:
+            raise SimulationError(f"unknown corner {name!r}")
+        corner = CORNERS[name]
+        self.name = name
+        self.vdd, self.cscale, self.rscale, self.wscale = (
+            corner["vdd"], corner["cscale"], corner["rscale"], 1.0)
+        self.dir = ROOT / "build" / "work" / "loop" / name
+        self.dir.mkdir(parents=True, exist_ok=True)
+        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+        self.header = self.dir / "header.spice"
+        self.header.write_text(
+            f"* {name}\n.include {pdk}/models/ngspice/7nm_{corner['process']}.pm\n"
+            f".temp {corner['temp']}\n.param vdd={self.vdd}\n.param cscale={self.cscale}\n"
+            f".param rscale={self.rscale}\n.param wscale={self.wscale}\n")
+        cells = sorted((ROOT / "build" / "cells").glob("snp_*.spice"))
+        if not cells:
+            raise SimulationError("no leaf-cell netlists in build/cells (run make cells)")
+        text = [f"* leaf cells and the kit buffer, {name}"]
+        text += [path.read_text() for path in cells]
+        text.append(kit_cell(pdk / "netlist" / "asap7sc7p5t_28_R.sp", BUFFER))
+        self.netlist = self.dir / "cells.spice"
+        self.netlist.write_text("\n".join(text))
+        self.init_dir = str(self.dir)
+        (self.dir / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/models/osdi/bsimcmg.osdi\n")
+
+
+def kit_cell(library, cell):
+    """A kit cell with its parasitic subcircuits, devices renamed for the OSDI model."""
+    out, keep = [], False
+    for line in library.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1].lower()
+            keep = name == cell.lower() or name.startswith(f"pm_{cell.lower()}%")
+        if keep:
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            out.append(line)
+        if keep and line.lower().startswith(".ends"):
+            keep = False
+    if not any(line.lower().startswith(f".subckt {cell.lower()} ") for line in out):
+        raise SimulationError(f"{cell} not found in {library}")
+    return "\n".join(out) + "\n"
+
+
+# netlist helpers
+
+def subcircuits(texts):
+    """Device and instance lines of every subcircuit, continuation lines joined."""
+    table, current = {}, None
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                current = words[1].lower()
+                table[current] = []
+            elif key.startswith(".ends"):
+                current = None
+            elif current and key[0] in "nmx":
+                table[current].append(words)
+    return table
+
+
+def device_count(texts, top_lines):
+    """Transistors of a flattened deck: top-level lines and the subcircuits they use."""
+    table = subcircuits(texts)
+    memo = {}
+
+    def count(name):
+        if name not in memo:
+            if name not in table:
+                raise SimulationError(f"subcircuit {name} is not defined")
+            memo[name] = sum(1 if words[0][0].lower() in "nm" else count(instance_of(words))
+                             for words in table[name])
+        return memo[name]
+
+    total = 0
+    for line in top_lines:
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            total += count(instance_of(words))
+        elif words and words[0][0].lower() == "n" and not words[0].lower().startswith("nosc"):
+            total += 1
+    return total
+
+
+def instance_of(words):
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower()
+
+
+def join_continuations(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def driver(name, node, points):
+    """PWL source through the kit buffer, with a 50 ohm source."""
+    return [f"v{name} {name}_src 0 {pwl(points)}",
+            f"r{name} {name}_src {name}_in {{50*rscale}}",
+            f"x{name} vss vdd {name}_in {node} {BUFFER}"]
+
+
+def ref_edges(cycles, step_cycle=None):
+    """Rising ref edges: a fast preamble, then T_REF; cycle c = 1 is the first compared edge."""
+    edges = [PREAMBLE_START + k * PREAMBLE_PERIOD for k in range(PREAMBLE_EDGES)]
+    while len(edges) < RELEASE_EDGE + cycles:
+        edges.append(edges[-1] + T_REF)
+    edges = np.array(edges)
+    if step_cycle is not None:
+        edges[RELEASE_EDGE + step_cycle - 1:] += STEP
+    return edges
+
+
+def clock_points(edges, vdd):
+    points = [(0.0, 0.0)]
+    periods = np.diff(np.append(edges, edges[-1] + T_REF))
+    for rise, period in zip(edges, periods):
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return points
+
+
+def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False):
+    # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
+    control = [".options method=trap abstol=1e-10", ".control", "set num_threads=1"]
+    if osdi:
+        control.append(f"pre_osdi {ROOT / 'build' / 'osdi' / 'osc_div.osdi'}")
+    # uic: the operating point of the whole ring and its dynamic flops does not converge
+    control += [f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
+                "set wr_singlescale",
+                f"wrdata {outfile} {' '.join(saves)}",
+                "quit", ".endc", ".end"]
+    return lines + control
+
+
+# running ngspice
+
+class Runner:
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = {}
+
+    def run(self, label, deck_lines, columns, outfile):
+        folder = self.corner.dir
+        deck = folder / f"{label}.sp"
+        log = folder / f"{label}.log"
+        data = folder / outfile
+        if data.exists():
+            data.unlink()
+        deck.write_text("\n".join(deck_lines) + "\n")
+        env = dict(os.environ)
+        if self.corner.init_dir:
+            env["SPICE_USERINIT_DIR"] = self.corner.init_dir
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
+                                    stdout=stream, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[label] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if re.search(r"timestep too small|error|aborted|singular matrix|"
+                            r"simulation interrupted|no such", line, re.I)
+               and "no error" not in line.lower()]
+        if result.returncode != 0 or bad or not data.is_file():
+            raise SimulationError(f"{label}: ngspice failed (exit {result.returncode}); "
+                                  f"see {log}: {bad[:3]}")
+        waves = measure.read_wrdata(data, columns)
+        return waves
+
+
+# the corner's fit
+
+def code_bits(prefix, code, width):
+    return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
+
+
+def slow_period(band):
+    """A DCO period at least as long as the slow corner's, for sizing fit segments."""
+    return 1.6 * (100e-12 + 5e-12 * band)
+
+
+def fit_deck(corner, segments, settle, window):
+    """DCO with its real loads, stepping (band, fine) codes in one transient."""
+    vdd = corner.vdd
+    lines = ["* SNIPE loop fit: DCO periods and divider delay at the corner",
+             f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'blocks' / name}.sp" for name in ("dco", "phbuf", "divider", "retime")]
+    lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+
+    # hold parks the ring for the first 300 ps; segments are sized for a slow corner
+    starts, t = [], 0.4e-9
+    for band, fine in segments:
+        starts.append(t)
+        t += (settle + window) * slow_period(band)
+    tstop = t
+    levels = {}
+    for index, (band, fine) in enumerate(segments):
+        bits = code_bits("band", band, 7) | code_bits("fine", fine, 7)
+        for pin, bit in bits.items():
+            levels.setdefault(pin, []).append(bit)
+    for pin, bits in levels.items():
+        points, level = [(0.0, bits[0] * vdd)], bits[0]
+        for start, bit in zip(starts[1:], bits[1:]):
+            if bit != level:
+                points += [(start - EDGE / 2, level * vdd), (start + EDGE / 2, bit * vdd)]
+                level = bit
+        lines += driver(f"b_{pin}", pin, points)
+    lines += driver("b_hold", "hold", [(0, vdd), (0.3e-9, vdd), (0.3e-9 + EDGE, 0)])
+    lines += driver("b_restart", "restart", [(0, vdd), (0.25e-9, vdd), (0.25e-9 + EDGE, 0)])
+    for pin, bit in code_bits("n", N, 4).items():
+        lines += driver(f"b_{pin}", pin, [(0, bit * vdd)])
+
+    lines += ["xdco band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5",
+              "+ fine6 hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss dco"]
+    for k in range(8):
+        lines += [f"xpb{k} ph{k} phase{k} vdd vss phbuf", f"Clane{k} phase{k} vss {{200f*cscale}}"]
+    lines += ["xdiv ph0 n0 n1 n2 n3 restart fb_div clk_sd vdd vss divider",
+              f"xrt fb_div ph{RETIME_PHASE} fb vdd vss retime"]
+    lines += [f"xdd{k} ph{k} vdd vss snp_div_dummy" for k in range(1, 8)]
+    lines += [f"xrd{k} ph{k} vdd vss snp_div_rtdummy" for k in range(8) if k != RETIME_PHASE]
+    nets = ([f"ph{k}" for k in range(8)] + [f"phase{k}" for k in range(8)] + list(levels)
+            + ["hold", "restart", "fb_div", "fb", "clk_sd", "n0", "n1", "n2", "n3"])
+    lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}" for net in nets]
+    lines += ["Cl_fb fb vss {1f*cscale}", "Cl_sd clk_sd vss {1f*cscale}"]
+    return lines, starts, tstop
+
+
+def fit_dco(runner, corner):
+    """Band and fine gain for F_TARGET from two short transient sweeps on transistors."""
+    settle, window = 2, 4
+
+    def periods(label, segments):
+        lines, starts, tstop = fit_deck(corner, segments, settle, window)
+        lines = control_section(lines, corner, tstop, 4e-12,
+                                ["v(ph0)", f"v(ph{RETIME_PHASE})", "v(fb_div)", "v(fb)"], f"{label}.txt")
+        waves = runner.run(label, lines, ["ph0", "phr", "fb_div", "fb"], f"{label}.txt")
+        edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
+        result = []
+        bounds = list(starts[1:]) + [tstop]
+        for (band, _), start, stop in zip(segments, starts, bounds):
+            inside = edges[(edges > start + settle * slow_period(band)) & (edges < stop)]
+            if inside.size < 4:
+                raise SimulationError(f"{label}: ring not running at {start:.3e} s")
+            result.append((inside[-1] - inside[0]) / (inside.size - 1))
+        return np.array(result), waves, edges
+
+    # coarse: band sweep at mid fine
+    bands = [0, 43, 85, 127]
+    coarse, _, _ = periods("fit_bands", [(band, 64) for band in bands])
+    target = 1 / F_TARGET
+    if not coarse.min() <= target <= coarse.max():
+        raise SimulationError(f"{F_TARGET / 1e9:.4f} GHz is outside the band sweep "
+                              f"{1 / coarse.max() / 1e9:.3f}..{1 / coarse.min() / 1e9:.3f} GHz")
+    band = int(round(np.interp(target, coarse, bands)))
+
+    # fine: both ends and mid at the chosen band, stepping the band while the code is off-centre
+    best = None
+    for attempt in range(3):
+        fine, waves, edges = periods(f"fit_fine{attempt}", [(band, 0), (band, 64), (band, 127)])
+        slope = (fine[2] - fine[0]) / 127
+        code = (target - fine[0]) / slope
+        best = {"band": band, "code": code, "t_fine0": fine[0], "t_fine": slope,
+                "t_mid": fine[1], "t_fine127": fine[2]}
+        if 12 <= code <= 115:
+            break
+        # a low fine code asks for a faster band, which is a lower band code
+        band = min(max(band + (-1 if code < 12 else 1), 0), 127)
+    if not 0 <= best["code"] <= 127:
+        raise SimulationError(f"band {best['band']} needs fine code {best['code']:.1f}")
+
+    # divider delay: fb_div rise after the ph0 edge that made it
+    div_edges = measure.crossings(waves["time"], waves["fb_div"], corner.vdd / 2, "rise")
+    fb_edges = measure.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
+    sampling = measure.crossings(waves["time"], waves["phr"], corner.vdd / 2, "rise")
+    delays, retime = [], []
+    for edge in div_edges[div_edges > 1e-9]:
+        before = edges[edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    for edge in fb_edges[fb_edges > 1e-9]:
+        before = sampling[sampling < edge]
+        if before.size:
+            retime.append(edge - before[-1])
+    if len(delays) < 2 or len(retime) < 1:
+        raise SimulationError("fit: divider or retime gave too few edges")
+    best["t_div"] = float(np.median(delays))
+    best["t_retime"] = float(np.median(retime))
+    best["t_band"] = float((coarse[-1] - coarse[0]) / 127)
+    return best
+
+
+def tdc_deck(corner, offsets):
+    """pfd_tdc with ref and fb from kit buffers, fb offset per cycle."""
+    vdd = corner.vdd
+    period = 1.6e-9
+    lines = ["* SNIPE loop fit: TDC step at the corner",
+             f".include {corner.header}", f".include {corner.netlist}",
+             f".include {ROOT / 'blocks' / 'pfd_tdc.sp'}",
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    rises = 0.5e-9 + period * np.arange(len(offsets) + 1)
+    ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, rise in enumerate(rises[:-1]):
+        for points, when in ((ref_points, rise), (fb_points, rise + offsets[index])):
+            points += [(when - EDGE / 2, 0), (when + EDGE / 2, vdd),
+                       (when + period / 2 - EDGE / 2, vdd), (when + period / 2 + EDGE / 2, 0)]
+    lines += driver("b_ref", "ref", ref_points)
+    lines += driver("b_fb", "fb", fb_points)
+    lines += driver("b_en", "enable", [(0, 0), (0.3e-9, 0), (0.3e-9 + EDGE, vdd)])
+    lines += ["xpfd ref fb enable " + " ".join(f"tdc{i}" for i in range(16)) + " sign vdd vss pfd_tdc"]
+    lines += [f"Cl_tdc{i} tdc{i} vss {{1.6f*cscale*wscale}}" for i in range(16)]
+    lines += ["Cl_sign sign vss {1.6f*cscale*wscale}",
+              "Cw_ref ref vss {1f*cscale*wscale}", "Cw_fb fb vss {1f*cscale*wscale}",
+              "Cw_en enable vss {1f*cscale*wscale}"]
+    return lines, rises, rises[-1]
+
+
+def fit_tdc(runner, corner):
+    """TDC step from a staircase of fb offsets, both signs."""
+    offsets = np.array([-70, -45, -25, -12, 8, 20, 33, 47, 61, 75]) * 1e-12
+    lines, rises, tstop = tdc_deck(corner, offsets)
+    saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
+    names = ["ref"] + [f"tdc{i}" for i in range(16)] + ["sign"]
+    lines = control_section(lines, corner, tstop, 2e-12, saves, "fit_tdc.txt")
+    waves = runner.run("fit_tdc", lines, names, "fit_tdc.txt")
+    taps, signs = [], []
+    for rise in rises[:-1]:
+        when = rise + 0.7e-9
+        bits = [np.interp(when, waves["time"], waves[f"tdc{i}"]) > corner.vdd / 2 for i in range(16)]
+        taps.append(sum(bits))
+        signs.append(np.interp(when, waves["time"], waves["sign"]) > corner.vdd / 2)
+    taps = np.array(taps)
+    signs = np.array(signs)
+    wrong = int(np.sum(signs != (offsets > 0)))
+    if wrong:
+        raise SimulationError(f"fit_tdc: {wrong} wrong sign bits for fb offsets {offsets}")
+    # mid-rise reading: |offset| = (taps + 1/2) * step on average
+    step = float(np.sum(np.abs(offsets) * (taps + 0.5)) / np.sum((taps + 0.5) ** 2))
+    return {"t_tdc": step, "taps": taps.tolist()}
+
+
+# closed-loop decks
+
+def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
+    vdd = corner.vdd
+    lines = [f"* SNIPE loop {'settling' if behavioural else 'transistor'} run",
+             f".include {corner.header}", f".include {corner.netlist}"]
+    blocks = BLOCKS_SETTLE if behavioural else BLOCKS_CORE
+    lines += [f".include {ROOT / 'blocks' / name}.sp" for name in blocks]
+    lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    lines += driver("b_ref", "ref", clock_points(edges, vdd))
+    lines += driver("b_rst", "rst_n", [(0, 0), (RESET_RISE, 0), (RESET_RISE + EDGE, vdd)])
+    lines += ["Cw_rst rst_n vss {1f*cscale*wscale}"]
+
+    # The behavioural oscillator reads its codes from the bridges; transistor inputs get kit buffers.
+    buffered = [pin for pin in CONTROL_PINS if not behavioural or pin in ("arm", "mode", "enable")]
+    nodes = {pin: f"ctl_{pin}" for pin in buffered}
+    nodes["clk"] = "ref"
+    lines += cosim.instance_lines(library, nodes=nodes).splitlines()
+    for pin in buffered:
+        lines += [f"x{pin}_buf vss vdd ctl_{pin} {pin} {BUFFER}",
+                  f"Cw_ctl_{pin} ctl_{pin} vss {{1f*cscale*wscale}}"]
+    # the logic's input pins
+    lines += [f"Cg_{pin} {pin} vss {{0.6f*cscale}}" for pin in LOGIC_INPUTS]
+    lines += ["Cg_ref ref vss {0.6f*cscale}", "Cg_rst rst_n vss {0.6f*cscale}"]
+    for pin in ["locked", "slot1", "slot0"] + [f"dbg{i}" for i in range(8)]:
+        lines.append(f"Cw_{pin} {pin} vss {{1f*cscale*wscale}}")
+
+    taps = " ".join(f"tdc{i}" for i in range(16))
+    if behavioural:
+        lines += [".model oscdiv snipe_osc_div",
+                  "Nosc band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
+                  "+ hold n0 n1 n2 n3 restart ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_div clk_sd vdd vss oscdiv",
+                  f"+ t0={fit['t_fine0'] - fit['band'] * fit['t_band']:.6e} tband={fit['t_band']:.6e}"
+                  f" tfine={fit['t_fine']:.6e} tdiv={fit['t_div']:.6e} skew={skew:.6e}",
+                  f"xrt fb_div ph{RETIME_PHASE} fb vdd vss retime",
+                  f"xpfd ref fb enable {taps} sign vdd vss pfd_tdc",
+                  "xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet"]
+        nets = (["ref", "fb_div", "fb", "hold", "restart", "clk_sd", "enable", "arm", "mode"]
+                + [f"ph{k}" for k in range(8)] + [f"tdc{i}" for i in range(16)]
+                + ["sign", "fast", "in_window", "valid"] + CONTROL_PINS[:18])
+        lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}" for net in dict.fromkeys(nets)]
+        probe = "ph0"
+    else:
+        phases = " ".join(f"phase{k}" for k in range(8))
+        lines += ["xcore ref band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4",
+                  f"+ fine5 fine6 n0 n1 n2 n3 arm mode enable {phases} fb fb_div {taps}",
+                  "+ sign fast in_window valid clk_sd vdd vss pll_core"]
+        probe = "xcore.ph0"
+
+    saves = ["v(ref)", "v(fb)", f"v({probe})", "v(enable)", "v(locked)", "v(slot1)", "v(slot0)"]
+    saves += [f"v(dbg{i})" for i in range(7, -1, -1)] + ["v(sign)"]
+    saves += [f"v(tdc{i})" for i in range(16)]
+    names = ["ref", "fb", "ph0", "enable", "locked", "slot1", "slot0"]
+    names += [f"dbg{i}" for i in range(7, -1, -1)] + ["sign"] + [f"tdc{i}" for i in range(16)]
+    return lines, saves, names
+
+
+def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
+             step_cycle=None, skew=0.0, tmax=5e-12):
+    library = cosim.build_cosim(corner.dir / f"cosim_{label}", n=N, band=fit["band"],
+                                fine_word=fine_word, kp_m=gains["kp_m"], kp_s=gains["kp_s"],
+                                ki_m=gains["ki_m"], ki_s=gains["ki_s"], start=True)
+    edges = ref_edges(cycles + 1, step_cycle)
+    tstop = edges[RELEASE_EDGE + cycles] + 0.2e-9
+    lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
+    lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural)
+    waves = runner.run(label, lines, names, f"{label}.txt")
+    if waves["time"][-1] < tstop * 0.999:
+        raise SimulationError(f"{label}: stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s")
+    return analyse(waves, corner, edges, cycles), lines
+
+
+def analyse(waves, corner, edges, cycles):
+    """PFD error per compared cycle, TDC readings, debug frames, ph0 edges."""
+    half = corner.vdd / 2
+    time = waves["time"]
+    ref = measure.crossings(time, waves["ref"], half, "rise")
+    ref_fall = measure.crossings(time, waves["ref"], half, "fall")
+    fb = measure.crossings(time, waves["fb"], half, "rise")
+    ph0 = measure.crossings(time, waves["ph0"], half, "rise")
+    if ref.size < RELEASE_EDGE + cycles:
+        raise SimulationError(f"{ref.size} ref edges, expected {RELEASE_EDGE + cycles}")
+    compared = ref[RELEASE_EDGE:RELEASE_EDGE + cycles]
+    errors, counts, fb_used = [], [], []
+    for index, edge in enumerate(compared):
+        near = fb[np.abs(fb - edge) < T_REF / 2]
+        counts.append(near.size)
+        errors.append(near[0] - edge if near.size == 1 else np.nan)
+        fb_used.append(near[0] if near.size == 1 else np.nan)
+    samples, readings = [], []
+    for edge in ref[2:RELEASE_EDGE + cycles]:
+        later = ref_fall[ref_fall > edge]
+        if not later.size:
+            break
+        when = later[0] + 0.1e-9
+        levels = {pin: int(np.interp(when, time, waves[pin]) > half)
+                  for pin in ["slot1", "slot0"] + [f"dbg{i}" for i in range(8)]}
+        samples.append(levels)
+    for edge in compared:
+        later = ref_fall[ref_fall > edge]
+        when = later[0] if later.size else edge + T_REF / 2
+        taps = sum(int(np.interp(when, time, waves[f"tdc{i}"]) > half) for i in range(16))
+        sign = int(np.interp(when, time, waves["sign"]) > half)
+        readings.append((taps, sign))
+    return {"errors": np.array(errors), "counts": counts, "fb": np.array(fb_used),
+            "compared": compared, "ph0": ph0, "samples": samples, "readings": readings,
+            "time": time}
+
+
+# figures
+
+def settled_word(result):
+    frames = cosim.decode_frames(result["samples"])
+    running = [frame for frame in frames if frame["state"] == 5]
+    if not running:
+        raise SimulationError("no debug frame with the loop running")
+    return running[-1]
+
+
+def held(errors, last):
+    tail = errors[-last:]
+    return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
+
+
+def plot(path, settle, transistor, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for axis, result, title in ((axes[0], settle, "settling run (model oscillator)"),
+                                (axes[1], transistor, "transistor run")):
+        cycles = np.arange(1, len(result["errors"]) + 1)
+        axis.plot(cycles, result["errors"] * 1e12, ".-")
+        axis.axhspan(-10, 10, color="0.9")
+        axis.set_title(f"{title}, {corner_name}", fontsize=9)
+        axis.set_xlabel("reference cycle after release")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("PFD error fb - ref (ps)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot")
+    parser.add_argument("--settle-ns", type=float, default=400)
+    parser.add_argument("--cycles", type=int, default=24)
+    parser.add_argument("--only", choices=["fit", "settle"])
+    parser.add_argument("--reuse-fit", action="store_true",
+                        help="while designing: take the fit of an earlier run in the same folder")
+    args = parser.parse_args()
+
+    corner = Corner(args.corner)
+    runner = Runner(corner)
+
+    saved = corner.dir / "fit.json"
+    if args.reuse_fit:
+        fit = json.loads(saved.read_text())
+    else:
+        fit = fit_dco(runner, corner) | fit_tdc(runner, corner)
+        saved.write_text(json.dumps(fit, indent=1))
+    gains = loop_model.design_gains(fit["t_fine"], fit["t_tdc"], N)
+    print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
+          f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
+          f" retime delay {fit['t_retime'] * 1e12:.1f} ps")
+    print(f"gains: Kp {gains['kp_m']}/2^{gains['kp_s']}, Ki {gains['ki_m']}/2^{gains['ki_s']},"
+          f" bandwidth {gains['bw'] / 1e6:.2f} MHz, zeta {gains['zeta']:.2f}")
+    if not args.reuse_fit:
+        print(f"cpu_fit_s = {sum(cpu for label, cpu in runner.cpu.items() if label.startswith('fit')):.0f}")
+    sys.stdout.flush()
+    if args.only == "fit":
+        return 0
+
+    cycles = int((args.settle_ns * 1e-9 - ref_edges(0)[RELEASE_EDGE - 1]) / T_REF)
+    settle, _ = loop_run(runner, corner, "settle", fit, gains, cosim.fine_word(fit["code"]),
+                         cycles, behavioural=True, skew=STEP)
+    print(f"cpu_settle_s = {runner.cpu['settle']:.0f}")
+    frame = settled_word(settle)
+    settle_ok = held(settle["errors"], 8)
+    print(f"settling run: start error {settle['errors'][0] * 1e12:.1f} ps, end errors"
+          f" {np.round(settle['errors'][-8:] * 1e12, 1).tolist()} ps, integrator {frame['integ']:.4f}")
+    sys.stdout.flush()
+    if args.only == "settle":
+        return 0
+
+    transistor, deck = loop_run(runner, corner, "transistor", fit, gains, frame["integ_word"],
+                                args.cycles, behavioural=False, step_cycle=13, tmax=1.6e-12)
+    print(f"cpu_transistor_s = {runner.cpu['transistor']:.0f}")
+    texts = [corner.netlist.read_text()] + [(ROOT / "blocks" / f"{b}.sp").read_text() for b in BLOCKS_CORE]
+    print(f"devices = {device_count(texts, join_continuations(chr(10).join(deck)))}")
+
+    errors = transistor["errors"]
+    first = slice(0, 12)
+    count_ok = all(count == 1 for count in transistor["counts"])
+    ph0 = transistor["ph0"]
+    periods_ok = True
+    for start, stop in zip(transistor["fb"][first][:-1], transistor["fb"][first][1:]):
+        inside = ph0[(ph0 > start) & (ph0 <= stop)]
+        periods_ok &= inside.size == N
+    signs = [(taps, sign, error) for (taps, sign), error in zip(transistor["readings"], errors)]
+    wrong = sum(1 for taps, sign, error in signs[:12] if abs(error) > 3e-12 and sign != (error > 0))
+    settled = ph0[(ph0 > transistor["compared"][0]) & (ph0 < transistor["compared"][11])]
+    dj = measure.tie_pp(settled)
+    print(f"transistor run: errors {np.round(errors * 1e12, 1).tolist()} ps, count"
+          f" {'right' if count_ok and periods_ok else 'wrong'}, wrong signs {wrong}")
+
+    response = loop_model.step_response(fit["t_fine"], fit["t_tdc"], N, gains,
+                                        errors[:12], len(errors) - 12, STEP)
+    measured = errors[12:] - np.mean(errors[8:12])
+    gap = np.max(np.abs(measured - response)) / STEP * 100
+    locked = int(settle_ok and held(errors, 4) and count_ok and periods_ok and wrong == 0)
+    print(f"locked = {locked}")
+    print(f"dj_pp_ps = {dj * 1e12:.2f}")
+    print(f"agreement_pct = {gap:.1f}")
+    if args.plot:
+        plot(args.plot, settle, transistor, corner.name)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, RuntimeError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
