@@ -1,0 +1,272 @@
+* SNIPE divider and retime at speed: N stepped through 8..15, restart between ratios
+.include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
+.include blocks/divider.sp
+.include blocks/retime.sp
+
+.param fclk=4.6875g period={1/fclk} rtphase=6 rtshift={rtphase/8}
+.csparam tper={period}
+.csparam vsup={vdd}
+
+* With the default abstol the kit buffers' extracted RC stalls trap at a 10 fs step, and
+* their operating point diverges from the first guess, so the run starts from a supply ramp.
+.option noopiter method=trap abstol=1e-10
+
+* supplies, one per block for power
+vdd vdd 0 pwl(0 0 100p {vdd})
+vddd vddd 0 pwl(0 0 100p {vdd})
+vddr vddr 0 pwl(0 0 100p {vdd})
+vss vss 0 0
+
+* DCO stand-in: ph0 and the retime phase, parked by run (low) or park (high) as the ring is by hold
+vck ck_src 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0
+vck_rt ck_rt_src 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0 td={rtshift*period}
+xgate vss vdd ck_src run park ck_gated AO21x1_ASAP7_75t_R
+xgate_rt vss vdd ck_rt_src run_rt park_rt ck_rt_gated AO21x1_ASAP7_75t_R
+xbuf_ck vss vdd ck_gated clk BUFx4_ASAP7_75t_R
+xbuf_rt vss vdd ck_rt_gated ckrt BUFx4_ASAP7_75t_R
+xbuf_run vss vdd run_src run BUFx4_ASAP7_75t_R
+xbuf_park vss vdd park_src park BUFx4_ASAP7_75t_R
+xbuf_run_rt vss vdd run_rt_src run_rt BUFx4_ASAP7_75t_R
+xbuf_park_rt vss vdd park_rt_src park_rt BUFx4_ASAP7_75t_R
+
+* restart and ratio; restart falls a half period before the first counted edge after a low park,
+* and one period before it after a high park
+* segment:   0    1    2    3    4    5    6    7
+* N:         10   8    15   9    14   11   13   12
+* park:      low  high low  high low  high low  high
+* periods:   3    3    15   3    3    15   3    3
+vrestart restart_src 0 pwl(0 0 {1.25*period} 0 {1.25*period+15p} {vdd}
++ {8*period} {vdd} {8*period+15p} 0 {29.25*period} 0 {29.25*period+15p} {vdd}
++ {36.5*period} {vdd} {36.5*period+15p} 0 {54.25*period} 0 {54.25*period+15p} {vdd}
++ {73*period} {vdd} {73*period+15p} 0 {104.25*period} 0 {104.25*period+15p} {vdd}
++ {111.5*period} {vdd} {111.5*period+15p} 0 {131.25*period} 0 {131.25*period+15p} {vdd}
++ {138*period} {vdd} {138*period+15p} 0 {167.25*period} 0 {167.25*period+15p} {vdd}
++ {186.5*period} {vdd} {186.5*period+15p} 0 {210.25*period} 0 {210.25*period+15p} {vdd}
++ {217*period} {vdd} {217*period+15p} 0 {244.25*period} 0 {244.25*period+15p} {vdd}
++ {251.5*period} {vdd} {251.5*period+15p} 0)
+vrun run_src 0 pwl(0 {vdd} {5.25*period} {vdd} {5.25*period+15p} 0
++ {8.1*period} 0 {8.1*period+15p} {vdd} {33.75*period} {vdd} {33.75*period+15p} 0
++ {36.5*period} 0 {36.5*period+15p} {vdd} {58.25*period} {vdd} {58.25*period+15p} 0
++ {73.1*period} 0 {73.1*period+15p} {vdd} {108.75*period} {vdd} {108.75*period+15p} 0
++ {111.5*period} 0 {111.5*period+15p} {vdd} {135.25*period} {vdd} {135.25*period+15p} 0
++ {138.1*period} 0 {138.1*period+15p} {vdd} {171.75*period} {vdd} {171.75*period+15p} 0
++ {186.5*period} 0 {186.5*period+15p} {vdd} {214.25*period} {vdd} {214.25*period+15p} 0
++ {217.1*period} 0 {217.1*period+15p} {vdd} {248.75*period} {vdd} {248.75*period+15p} 0
++ {251.5*period} 0 {251.5*period+15p} {vdd})
+vpark park_src 0 pwl(0 0 {33.75*period} 0 {33.75*period+15p} {vdd}
++ {36.8*period} {vdd} {36.8*period+15p} 0 {108.75*period} 0 {108.75*period+15p} {vdd}
++ {111.8*period} {vdd} {111.8*period+15p} 0 {171.75*period} 0 {171.75*period+15p} {vdd}
++ {186.8*period} {vdd} {186.8*period+15p} 0 {248.75*period} 0 {248.75*period+15p} {vdd}
++ {251.8*period} {vdd} {251.8*period+15p} 0)
+vrun_rt run_rt_src 0 pwl(0 {vdd} {(5.25+rtshift)*period} {vdd} {(5.25+rtshift)*period+15p} 0
++ {(8.1+rtshift)*period} 0 {(8.1+rtshift)*period+15p} {vdd}
++ {(33.75+rtshift)*period} {vdd} {(33.75+rtshift)*period+15p} 0
++ {(36.5+rtshift)*period} 0 {(36.5+rtshift)*period+15p} {vdd}
++ {(58.25+rtshift)*period} {vdd} {(58.25+rtshift)*period+15p} 0
++ {(73.1+rtshift)*period} 0 {(73.1+rtshift)*period+15p} {vdd}
++ {(108.75+rtshift)*period} {vdd} {(108.75+rtshift)*period+15p} 0
++ {(111.5+rtshift)*period} 0 {(111.5+rtshift)*period+15p} {vdd}
++ {(135.25+rtshift)*period} {vdd} {(135.25+rtshift)*period+15p} 0
++ {(138.1+rtshift)*period} 0 {(138.1+rtshift)*period+15p} {vdd}
++ {(171.75+rtshift)*period} {vdd} {(171.75+rtshift)*period+15p} 0
++ {(186.5+rtshift)*period} 0 {(186.5+rtshift)*period+15p} {vdd}
++ {(214.25+rtshift)*period} {vdd} {(214.25+rtshift)*period+15p} 0
++ {(217.1+rtshift)*period} 0 {(217.1+rtshift)*period+15p} {vdd}
++ {(248.75+rtshift)*period} {vdd} {(248.75+rtshift)*period+15p} 0
++ {(251.5+rtshift)*period} 0 {(251.5+rtshift)*period+15p} {vdd})
+vpark_rt park_rt_src 0 pwl(0 0 {(33.75+rtshift)*period} 0 {(33.75+rtshift)*period+15p} {vdd}
++ {(36.8+rtshift)*period} {vdd} {(36.8+rtshift)*period+15p} 0
++ {(108.75+rtshift)*period} 0 {(108.75+rtshift)*period+15p} {vdd}
++ {(111.8+rtshift)*period} {vdd} {(111.8+rtshift)*period+15p} 0
++ {(171.75+rtshift)*period} 0 {(171.75+rtshift)*period+15p} {vdd}
++ {(186.8+rtshift)*period} {vdd} {(186.8+rtshift)*period+15p} 0
++ {(248.75+rtshift)*period} 0 {(248.75+rtshift)*period+15p} {vdd}
++ {(251.8+rtshift)*period} {vdd} {(251.8+rtshift)*period+15p} 0)
+vn0 n0_src 0 pwl(0 0 {55.25*period} 0 {55.25*period+15p} {vdd}
++ {132.25*period} {vdd} {132.25*period+15p} 0 {168.25*period} 0 {168.25*period+15p} {vdd}
++ {245.25*period} {vdd} {245.25*period+15p} 0)
+vn1 n1_src 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+15p} 0
++ {55.25*period} 0 {55.25*period+15p} {vdd} {105.25*period} {vdd} {105.25*period+15p} 0
++ {132.25*period} 0 {132.25*period+15p} {vdd} {211.25*period} {vdd} {211.25*period+15p} 0)
+vn2 n2_src 0 pwl(0 0 {55.25*period} 0 {55.25*period+15p} {vdd}
++ {105.25*period} {vdd} {105.25*period+15p} 0 {132.25*period} 0 {132.25*period+15p} {vdd}
++ {168.25*period} {vdd} {168.25*period+15p} 0 {211.25*period} 0 {211.25*period+15p} {vdd})
+vn3 n3_src 0 pwl(0 {vdd})
+xbuf_restart vss vdd restart_src restart BUFx4_ASAP7_75t_R
+xbuf_n0 vss vdd n0_src n0 BUFx4_ASAP7_75t_R
+xbuf_n1 vss vdd n1_src n1 BUFx4_ASAP7_75t_R
+xbuf_n2 vss vdd n2_src n2 BUFx4_ASAP7_75t_R
+xbuf_n3 vss vdd n3_src n3 BUFx4_ASAP7_75t_R
+
+* blocks under test
+xdiv clk n0 n1 n2 n3 restart fb_div clk_sd vddd vss divider
+xrt fb_div ckrt fb vddr vss retime
+
+* next stages: freqdet on fb_div, pfd_tdc and freqdet on fb, the logic's clock tree on clk_sd
+xload_fd vss vdd fb_div load_fd BUFx2_ASAP7_75t_R
+xload_pfd vss vdd fb load_pfd BUFx2_ASAP7_75t_R
+xload_win vss vdd fb load_win BUFx2_ASAP7_75t_R
+xload_sd vss vdd clk_sd load_sd BUFx2_ASAP7_75t_R
+
+* wires between blocks
+cw_clk clk vss {1f*cscale*wscale}
+cw_ckrt ckrt vss {1f*cscale*wscale}
+cw_restart restart vss {1f*cscale*wscale}
+cw_n0 n0 vss {1f*cscale*wscale}
+cw_n1 n1 vss {1f*cscale*wscale}
+cw_n2 n2 vss {1f*cscale*wscale}
+cw_n3 n3 vss {1f*cscale*wscale}
+cw_fb_div fb_div vss {1f*cscale*wscale}
+cw_fb fb vss {1f*cscale*wscale}
+cw_clk_sd clk_sd vss {1f*cscale*wscale}
+
+* rscale has no resistor to act on here
+.param unused_rscale={rscale}
+
+.tran 1p {277*period} 0 1p uic
+.control
+run
+let half = vsup/2
+let t = tper
+compose ratio values 10 8 15 9 14 11 13 12
+compose release values 8 36.5 73 111.5 138 186.5 217 251.5
+compose first values 8.5 37.5 73.5 112.5 138.5 187.5 217.5 252.5
+compose start values 1 29 54 104 131 167 210 244 277
+
+* rising edges of fb_div and fb, for counts in windows
+let points = length(time)
+let last = points - 1
+let before = points - 2
+let stamp = time[1,$&last]
+let level = v(fb_div) gt half
+let rise_div = level[1,$&last] * (1 - level[0,$&before])
+let level = v(fb) gt half
+let rise_fb = level[1,$&last] * (1 - level[0,$&before])
+
+let count_errors = 0
+let clk_sd_errors = 0
+let retime_errors = 0
+let delay_sum = 0
+let delay_count = 0
+let delay_max = 0
+let delay_min = 1
+let retime_max = 0
+let setup_min = 1
+let hold_min = 1
+let j = 0
+while j < 8
+  let n = ratio[j]
+  let twice = 2*n
+  let t_release = release[j]*t
+  let t_start = start[j]*t
+  let t_end = start[j+1]*t
+
+  * no fb_div edge while restart is high, exactly two after release
+  let window = (stamp gt t_start) * (stamp lt t_release)
+  let edges = mean(rise_div*window)*length(rise_div)
+  if edges > 0.5
+    let count_errors = count_errors + 1
+  end
+  let window = (stamp gt t_release) * (stamp lt t_end)
+  let edges = mean(rise_div*window)*length(rise_div)
+  if abs(edges - 2) > 0.5
+    let count_errors = count_errors + 1
+  end
+  let edges_fb = mean(rise_fb*window)*length(rise_fb)
+  if abs(edges_fb - 2) > 0.5
+    let retime_errors = retime_errors + 1
+  end
+
+  * fb_div follows the N-th and 2N-th counted clk edge
+  let k = 1
+  while k < 3
+    let edge = -1
+    let out = -1
+    if k = 1
+      meas tran edge when v(clk)=$&half rise=$&n td=$&t_release
+    else
+      meas tran edge when v(clk)=$&half rise=$&twice td=$&t_release
+    end
+    meas tran out when v(fb_div)=$&half rise=$&k td=$&t_release
+    let delay = out - edge
+    if (edge < 0) or (out < 0) or (delay < 0) or (delay > 0.75*t)
+      let count_errors = count_errors + 1
+    else
+      let delay_sum = delay_sum + delay
+      let delay_count = delay_count + 1
+      if delay > delay_max
+        let delay_max = delay
+      end
+      if delay < delay_min
+        let delay_min = delay
+      end
+    end
+
+    * retime: first ckrt edge after fb_div rises, and fb after it
+    let sample = -1
+    let fb_edge = -1
+    let div_fall = -1
+    meas tran sample when v(ckrt)=$&half rise=1 td=$&out
+    meas tran fb_edge when v(fb)=$&half rise=1 td=$&out
+    meas tran div_fall when v(fb_div)=$&half fall=1 td=$&out
+    let retime_delay = fb_edge - sample
+    if (sample < 0) or (fb_edge < 0) or (div_fall < 0) or (retime_delay < 0) or (retime_delay > 0.5*t)
+      let retime_errors = retime_errors + 1
+    else
+      if retime_delay > retime_max
+        let retime_max = retime_delay
+      end
+      if sample - out < setup_min
+        let setup_min = sample - out
+      end
+      if div_fall - sample < hold_min
+        let hold_min = div_fall - sample
+      end
+    end
+    let k = k + 1
+  end
+
+  * clk_sd: two periods of 4 clk each, a few periods after release
+  let t_settled = first[j]*t + 4*t
+  let sd_a = -1
+  let sd_b = -1
+  meas tran sd_a when v(clk_sd)=$&half rise=1 td=$&t_settled
+  meas tran sd_b when v(clk_sd)=$&half rise=3 td=$&t_settled
+  if (sd_a < 0) or (sd_b < 0) or (abs(sd_b - sd_a - 8*t) > 0.25*t)
+    let clk_sd_errors = clk_sd_errors + 1
+  end
+  let j = j + 1
+end
+
+* power over the first ratio's run after release
+let t_from = first[0]*t
+let t_to = t_from + 20*t
+let i_div = 0
+let i_rt = 0
+meas tran i_div avg i(vddd) from=$&t_from to=$&t_to
+meas tran i_rt avg i(vddr) from=$&t_from to=$&t_to
+let divider_power_uw = -i_div*vsup*1e6
+let retime_power_uw = -i_rt*vsup*1e6
+
+echo "count_errors = $&count_errors"
+echo "clk_sd_errors = $&clk_sd_errors"
+echo "retime_errors = $&retime_errors"
+if delay_count > 0
+  let clk_to_out_ps = delay_sum/delay_count*1e12
+  let clk_to_out_max_ps = delay_max*1e12
+  let clk_to_out_min_ps = delay_min*1e12
+  echo "clk_to_out_ps = $&clk_to_out_ps"
+  echo "clk_to_out_max_ps = $&clk_to_out_max_ps"
+  echo "clk_to_out_min_ps = $&clk_to_out_min_ps"
+end
+if retime_errors = 0
+  let retime_delay_ps = retime_max*1e12
+  let retime_setup_ps = setup_min*1e12
+  let retime_hold_ps = hold_min*1e12
+  echo "retime_delay_ps = $&retime_delay_ps"
+  echo "retime_setup_ps = $&retime_setup_ps"
+  echo "retime_hold_ps = $&retime_hold_ps"
+end
+echo "divider_power_uw = $&divider_power_uw"
+echo "retime_power_uw = $&retime_power_uw"
+.endc

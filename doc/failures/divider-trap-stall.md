@@ -11,5 +11,5 @@ NaN), with or without the divider.
 Fix: `.option noopiter method=trap abstol=1e-10`, and the run starts from a 100 ps supply
 ramp with `uic`. On the two buffers alone (3 ns) this took 14,249 Newton iterations for
 6,129 steps, against 59,858 for 7,057 steps with damped trap (`xmu=0.45`) and a stall with
-plain trap at the default tolerance. With the divider, 12 ns at 0.5 ps steps then ran in
-66 s and gave fb_div at exactly 10 clock periods.
+plain trap at the default tolerance. With the divider and retime, the divider bench
+(59 ns at 1 ps steps, tt, schematic) then ran in 8.5 CPU minutes with no count error.
