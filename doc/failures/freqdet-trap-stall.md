@@ -1,0 +1,7 @@
+# Window bench stalled on the kit buffers
+
+The first window bench ran 16 CPU minutes at tt without finishing, and an 11 ns part of it took 300 s. Three kit buffers alone took 661 s for 11 ns (2851 accepted points, schematic run at tt). The time step fell to about 2 fs at quiet times, so the cause was the convergence of the buffers' extracted RC mesh and not the freqdet circuit.
+
+Cause: with the default abstol of 1 pA, the femtoampere currents in the extracted mesh of a buffer with a static output never settle, and trap keeps cutting the step.
+
+Fix: the freqdet benches set `abstol=1e-10` with `method=trap`. The three-buffer run then took 0.3 s, and the 11 ns window run 13.7 s with a 4 ps step limit. The full window bench takes about 3 CPU minutes at tt.

@@ -1,0 +1,49 @@
+# Frequency detector
+
+The frequency detector `freqdet` restarts the ring and the divider on a reference edge, races the first reference period after the restart against the first N DCO periods, and tells the logic which was shorter. In lock it switches to a window mode and reports whether the feedback edge still falls within ±W of the reference edge. It is built from static flip-flops, sense-amplifier flip-flops (a StrongARM stage into a NAND set-reset latch) and inverters, with one ideal resistor that sets W.
+
+## Sequence
+
+In mode 0 the logic raises `arm` for one reference cycle. The release flops form a two-stage shift register on `ref`, so the first rising edge that sees `arm` high (edge k) raises `restart`, the next one (k+1) raises `hold`, and the one after (k+2) drops both. `restart` is the OR of the two flops and `hold` is the second flop through its driver, so both fall from the same flop edge. The divider is reset synchronously while the ring still runs, the ring is then parked for one cycle, and the release at k+2 starts ring and divider as one wavefront.
+
+The race compares two rising edges at a sense flop. The reference side starts from a copy of the release flop, clocked one edge later (k+3), and passes through copies of the hold driver, the hold pin's gate load, an eighth-size hold device and ring node, the divider's clock-to-output replica and the feedback-side toggle. The feedback side is the first `fb_div` edge after the release, through a toggle of the same cell. So both sides carry the same delays, and their difference is the difference between one reference period and N DCO periods. `fast` is 1 when the feedback edge came first (DCO fast). `valid` rises one flop delay after the sense flop resolves, which is detected from its two internal outputs, and stays high until the next `arm`.
+
+In mode 1 the release and race parts stay idle and the window pair runs at every reference edge. The early flop samples `fb` delayed by W on the reference edge, and the late flop samples `fb` on the reference edge delayed by W. `in_window` is 1 when the early sample is low and the late sample is high, so a feedback edge between ref − W and ref + W reads as inside. `valid` is held high.
+
+## Window delay
+
+W is a resistor into the gate capacitance of an inverter, and the matching path is the same chain without the resistor, so the inverter delays cancel and W is set by the RC alone. Gate capacitance does not follow `cscale`, so W spreads with `rscale` only and the devices' speed barely enters. The `fb` input passes through two inverters that match the mode gate on the reference side, and their slower second stage moves the window centre onto the reference edge, because a sense flop samples its input a few picoseconds after its clock edge.
+
+| Corner | W, clock path (ps) | W, data path (ps) |
+|---|---|---|
+| tt | 40.4 | 39.7 |
+| ss | 42.8 | 42.1 |
+| ff | 36.7 | 37.0 |
+
+These are the delay differences of the window cells inside freqdet, from a short schematic run driven as in the window bench.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | in | 312.5 MHz reference |
+| fb_div | in | divider output, raced in mode 0 |
+| fb | in | retimed feedback, sampled in mode 1 |
+| arm | in | high for one reference cycle starts a restart and race |
+| mode | in | 0 search and restart, 1 lock window |
+| restart | out | to the divider, high from edge k to k+2 |
+| hold | out | to the dco, high from edge k+1 to k+2 |
+| fast | out | 1 when the feedback won the race |
+| in_window | out | 1 when fb rose within ±W of ref |
+| valid | out | race resolved (mode 0), always high in mode 1 |
+| vdd, vss | supply | |
+
+## Results
+
+| Bench | Figure | tt | Run |
+|---|---|---|---|
+| window | window_errors | 0 | schematic, window bench at tt |
+| window | window_early_ps | 38.7 | schematic, window bench at tt |
+| window | window_late_ps | 41.3 | schematic, window bench at tt |
+
+The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs.
