@@ -24,6 +24,7 @@ xgate vss vdd ck_src run park ck_gated AO21x1_ASAP7_75t_R
 xgate_rt vss vdd ck_rt_src run_rt park_rt ck_rt_gated AO21x1_ASAP7_75t_R
 xbuf_ck vss vdd ck_gated clk BUFx4_ASAP7_75t_R
 xbuf_rt vss vdd ck_rt_gated ckrt BUFx4_ASAP7_75t_R
+xbuf_rep vss vdd ck_gated clkrep BUFx4_ASAP7_75t_R
 xbuf_run vss vdd run_src run BUFx4_ASAP7_75t_R
 xbuf_park vss vdd park_src park BUFx4_ASAP7_75t_R
 xbuf_run_rt vss vdd run_rt_src run_rt BUFx4_ASAP7_75t_R
@@ -101,12 +102,14 @@ xbuf_n3 vss vdd n3_src n3 BUFx4_ASAP7_75t_R
 * blocks under test
 xdiv clk n0 n1 n2 n3 restart fb_div clk_sd vddd vss divider
 xrt fb_div ckrt fb vddr vss retime
+xrep clkrep rep vdd vss snp_div_outrep
 
 * next stages: freqdet on fb_div, pfd_tdc and freqdet on fb, the logic's clock tree on clk_sd
 xload_fd vss vdd fb_div load_fd BUFx2_ASAP7_75t_R
 xload_pfd vss vdd fb load_pfd BUFx2_ASAP7_75t_R
 xload_win vss vdd fb load_win BUFx2_ASAP7_75t_R
 xload_sd vss vdd clk_sd load_sd BUFx2_ASAP7_75t_R
+xload_rep vss vdd rep load_rep BUFx2_ASAP7_75t_R
 
 * wires between blocks
 cw_clk clk vss {1f*cscale*wscale}
@@ -119,11 +122,13 @@ cw_n3 n3 vss {1f*cscale*wscale}
 cw_fb_div fb_div vss {1f*cscale*wscale}
 cw_fb fb vss {1f*cscale*wscale}
 cw_clk_sd clk_sd vss {1f*cscale*wscale}
+cw_clkrep clkrep vss {1f*cscale*wscale}
+cw_rep rep vss {1f*cscale*wscale}
 
 * rscale has no resistor to act on here
 .param unused_rscale={rscale}
 
-.tran 1p {277*period} 0 1p uic
+.tran 1p {278*period} 0 1p uic
 .control
 run
 let half = vsup/2
@@ -146,6 +151,8 @@ let rise_fb = level[1,$&last] * (1 - level[0,$&before])
 let count_errors = 0
 let clk_sd_errors = 0
 let retime_errors = 0
+let replica_errors = 0
+let replica_max = 0
 let delay_sum = 0
 let delay_count = 0
 let delay_max = 0
@@ -199,6 +206,21 @@ while j < 8
       end
       if delay < delay_min
         let delay_min = delay
+      end
+    end
+
+    * replica of clk to fb_div on the same edge
+    let rep_from = edge - 0.25*t
+    let rep_clk = -1
+    let rep_out = -1
+    meas tran rep_clk when v(clkrep)=$&half rise=1 td=$&rep_from
+    meas tran rep_out when v(rep)=$&half rise=1 td=$&rep_clk
+    let mismatch = abs(rep_out - rep_clk - delay)
+    if (rep_clk < 0) or (rep_out < 0) or (mismatch > 0.25*t)
+      let replica_errors = replica_errors + 1
+    else
+      if mismatch > replica_max
+        let replica_max = mismatch
       end
     end
 
@@ -266,6 +288,10 @@ if retime_errors = 0
   echo "retime_delay_ps = $&retime_delay_ps"
   echo "retime_setup_ps = $&retime_setup_ps"
   echo "retime_hold_ps = $&retime_hold_ps"
+end
+if replica_errors = 0
+  let replica_error_ps = replica_max*1e12
+  echo "replica_error_ps = $&replica_error_ps"
 end
 echo "divider_power_uw = $&divider_power_uw"
 echo "retime_power_uw = $&retime_power_uw"

@@ -15,8 +15,12 @@ xcg b cck cckb vdd vss snp_div_ckgen
 xc0 d0 cck cckb rst rstb q0 vdd vss snp_div_dffs
 xc1 d1 cck cckb rst rstb q1 vdd vss snp_div_dffs
 xc2 d2 cck cckb rst rstb q2 vdd vss snp_div_dffs
-xcl dl cck cckb rst rstb ql vdd vss snp_div_dffs
-xnx q0 q1 q2 ql b n0 n1 n2 n3 d0 d1 d2 dl m dout vdd vss snp_div_next
+xnx q0 q1 q2 zq b n0 n1 n2 n3 d0 d1 d2 dl dz dout vdd vss snp_div_next
+
+* m and zq are latched while b is high, so the prescaler decision and the output flop see
+* the count from before the b edge, two clk periods after it settled
+xlm dl cck cckb m vdd vss snp_div_latch
+xlz dz cck cckb zq vdd vss snp_div_latch
 
 * output flop on the full-rate clock
 xpo dout ck fbp vdd vss snp_div_tspc
@@ -43,11 +47,12 @@ cw_cckb cckb vss {0.3f*cscale*wscale}
 cw_q0 q0 vss {0.3f*cscale*wscale}
 cw_q1 q1 vss {0.3f*cscale*wscale}
 cw_q2 q2 vss {0.3f*cscale*wscale}
-cw_ql ql vss {0.3f*cscale*wscale}
 cw_d0 d0 vss {0.3f*cscale*wscale}
 cw_d1 d1 vss {0.3f*cscale*wscale}
 cw_d2 d2 vss {0.3f*cscale*wscale}
 cw_dl dl vss {0.3f*cscale*wscale}
+cw_dz dz vss {0.3f*cscale*wscale}
+cw_zq zq vss {0.3f*cscale*wscale}
 cw_dout dout vss {0.3f*cscale*wscale}
 cw_fbp fbp vss {0.3f*cscale*wscale}
 cw_s1 s1 vss {0.3f*cscale*wscale}
