@@ -8,8 +8,14 @@ xfb1 fb fb_b vdd vss snp_tdc_inv1
 xfb2 fb_b fb_ck vdd vss snp_tdc_inv2
 
 * phase-frequency detector
-xup ref_ck rst rstb up vdd vss snp_tdc_pfd
-xdn fb_ck rst rstb dn vdd vss snp_tdc_pfd
+xup ref_ck rst rstb up_q vdd vss snp_tdc_pfd
+xdn fb_ck rst rstb dn_q vdd vss snp_tdc_pfd
+
+* sharp up and dn for the start, stop and sign gates
+xup1 up_q up_b vdd vss snp_tdc_inv2
+xup2 up_b up vdd vss snp_tdc_inv8
+xdn1 dn_q dn_b vdd vss snp_tdc_inv2
+xdn2 dn_b dn vdd vss snp_tdc_inv8
 
 * reset after the sign is taken, or while disabled
 xen enable enable_b vdd vss snp_tdc_inv1
@@ -48,36 +54,36 @@ xt16 t15 t16 vdd vss snp_tdc_tap
 xt17 t16 t17 vdd vss snp_tdc_tap
 
 * sample flops
-xs1 t1 ck q1 vdd vss snp_tdc_dff
-xs2 t2 ck tdc1 vdd vss snp_tdc_dff
-xs3 t3 ck q3 vdd vss snp_tdc_dff
-xs4 t4 ck tdc3 vdd vss snp_tdc_dff
-xs5 t5 ck q5 vdd vss snp_tdc_dff
-xs6 t6 ck tdc5 vdd vss snp_tdc_dff
-xs7 t7 ck q7 vdd vss snp_tdc_dff
-xs8 t8 ck tdc7 vdd vss snp_tdc_dff
-xs9 t9 ck q9 vdd vss snp_tdc_dff
-xs10 t10 ck tdc9 vdd vss snp_tdc_dff
-xs11 t11 ck q11 vdd vss snp_tdc_dff
-xs12 t12 ck tdc11 vdd vss snp_tdc_dff
-xs13 t13 ck q13 vdd vss snp_tdc_dff
-xs14 t14 ck tdc13 vdd vss snp_tdc_dff
-xs15 t15 ck q15 vdd vss snp_tdc_dff
-xs16 t16 ck tdc15 vdd vss snp_tdc_dff
+xs1 t1 ck tdc0 vdd vss snp_tdc_dff
+xs2 t2 ck q2 vdd vss snp_tdc_dff
+xs3 t3 ck tdc2 vdd vss snp_tdc_dff
+xs4 t4 ck q4 vdd vss snp_tdc_dff
+xs5 t5 ck tdc4 vdd vss snp_tdc_dff
+xs6 t6 ck q6 vdd vss snp_tdc_dff
+xs7 t7 ck tdc6 vdd vss snp_tdc_dff
+xs8 t8 ck q8 vdd vss snp_tdc_dff
+xs9 t9 ck tdc8 vdd vss snp_tdc_dff
+xs10 t10 ck q10 vdd vss snp_tdc_dff
+xs11 t11 ck tdc10 vdd vss snp_tdc_dff
+xs12 t12 ck q12 vdd vss snp_tdc_dff
+xs13 t13 ck tdc12 vdd vss snp_tdc_dff
+xs14 t14 ck q14 vdd vss snp_tdc_dff
+xs15 t15 ck tdc14 vdd vss snp_tdc_dff
+xs16 t16 ck q16 vdd vss snp_tdc_dff
 
-* odd taps fall when passed
-xo0 q1 tdc0 vdd vss snp_tdc_inv2
-xo2 q3 tdc2 vdd vss snp_tdc_inv2
-xo4 q5 tdc4 vdd vss snp_tdc_inv2
-xo6 q7 tdc6 vdd vss snp_tdc_inv2
-xo8 q9 tdc8 vdd vss snp_tdc_inv2
-xo10 q11 tdc10 vdd vss snp_tdc_inv2
-xo12 q13 tdc12 vdd vss snp_tdc_inv2
-xo14 q15 tdc14 vdd vss snp_tdc_inv2
+* the flop inverts, so even taps (rising when passed) are inverted back
+xo1 q2 tdc1 vdd vss snp_tdc_inv2
+xo3 q4 tdc3 vdd vss snp_tdc_inv2
+xo5 q6 tdc5 vdd vss snp_tdc_inv2
+xo7 q8 tdc7 vdd vss snp_tdc_inv2
+xo9 q10 tdc9 vdd vss snp_tdc_inv2
+xo11 q12 tdc11 vdd vss snp_tdc_inv2
+xo13 q14 tdc13 vdd vss snp_tdc_inv2
+xo15 q16 tdc15 vdd vss snp_tdc_inv2
 
 * sign: ref first gives 1
 xarb up dn ref_won fb_won vdd vss snp_tdc_mutex
-xsign ref_won ck_sign sign vdd vss snp_tdc_dff
+xsign fb_won ck_sign sign vdd vss snp_tdc_dff
 
 * inter-cell wire loads
 cw_ref ref vss {0.3f*cscale*wscale}
@@ -89,7 +95,11 @@ cw_ref_ck ref_ck vss {0.3f*cscale*wscale}
 cw_fb_b fb_b vss {0.3f*cscale*wscale}
 cw_fb_ck fb_ck vss {0.3f*cscale*wscale}
 cw_up up vss {0.3f*cscale*wscale}
+cw_up_q up_q vss {0.3f*cscale*wscale}
+cw_up_b up_b vss {0.3f*cscale*wscale}
 cw_dn dn vss {0.3f*cscale*wscale}
+cw_dn_q dn_q vss {0.3f*cscale*wscale}
+cw_dn_b dn_b vss {0.3f*cscale*wscale}
 cw_rst rst vss {0.3f*cscale*wscale}
 cw_rstb rstb vss {0.3f*cscale*wscale}
 cw_enable_b enable_b vss {0.3f*cscale*wscale}
@@ -122,14 +132,14 @@ cw_t14 t14 vss {0.3f*cscale*wscale}
 cw_t15 t15 vss {0.3f*cscale*wscale}
 cw_t16 t16 vss {0.3f*cscale*wscale}
 cw_t17 t17 vss {0.3f*cscale*wscale}
-cw_q1 q1 vss {0.3f*cscale*wscale}
-cw_q3 q3 vss {0.3f*cscale*wscale}
-cw_q5 q5 vss {0.3f*cscale*wscale}
-cw_q7 q7 vss {0.3f*cscale*wscale}
-cw_q9 q9 vss {0.3f*cscale*wscale}
-cw_q11 q11 vss {0.3f*cscale*wscale}
-cw_q13 q13 vss {0.3f*cscale*wscale}
-cw_q15 q15 vss {0.3f*cscale*wscale}
+cw_q2 q2 vss {0.3f*cscale*wscale}
+cw_q4 q4 vss {0.3f*cscale*wscale}
+cw_q6 q6 vss {0.3f*cscale*wscale}
+cw_q8 q8 vss {0.3f*cscale*wscale}
+cw_q10 q10 vss {0.3f*cscale*wscale}
+cw_q12 q12 vss {0.3f*cscale*wscale}
+cw_q14 q14 vss {0.3f*cscale*wscale}
+cw_q16 q16 vss {0.3f*cscale*wscale}
 cw_tdc0 tdc0 vss {0.3f*cscale*wscale}
 cw_tdc1 tdc1 vss {0.3f*cscale*wscale}
 cw_tdc2 tdc2 vss {0.3f*cscale*wscale}

@@ -21,14 +21,14 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=y}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=p1}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-C {asap7_nfet.sym} 600 0 0 0 {name=N3 model=nmos_rvt nfin=2}
-T {drives the first tap} 640 -60 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 600 0 0 0 {name=N3 model=nmos_rvt nfin=8}
+T {8 fins: fast start into the 32-fin tap} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-C {asap7_nfet.sym} 900 0 0 0 {name=N4 model=nmos_rvt nfin=2}
-T {drives the first tap} 940 -60 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 900 0 0 0 {name=N4 model=nmos_rvt nfin=8}
+T {8 fins, same as a} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=y}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=b}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
@@ -38,5 +38,5 @@ Cw_a a vss \{0.15f*cscale*wscale\}
 Cw_b b vss \{0.15f*cscale*wscale\}
 Cw_y y vss \{0.15f*cscale*wscale\}
 Cw_p1 p1 vss \{0.15f*cscale*wscale\}
-Cd_y y vss \{0.16f*cscale\}
+Cd_y y vss \{0.40f*cscale\}
 Cd_p1 p1 vss \{0.16f*cscale\}"}

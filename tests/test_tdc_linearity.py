@@ -1,0 +1,122 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location(
+    "tdc_linearity", Path(__file__).resolve().parents[1] / "benches" / "tdc_linearity.py")
+tdc = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tdc)
+
+VDD = 0.7
+PERIOD = 3.2e-9
+EDGE = 15e-12
+
+
+def code(offset, step, first):
+    if abs(offset) < first:
+        return 0
+    return min(tdc.TAPS, int((abs(offset) - first) // step) + 1)
+
+
+def synthetic(steps=(6e-12, 6e-12), firsts=(6e-12, 6e-12), swap_sign=False, offsets=None):
+    """An ideal TDC: steps and first code edges for fb late and fb early, outputs 100 ps after the later edge."""
+    if offsets is None:
+        offsets = np.arange(-120e-12, 120.1e-12, 2.5e-12) + 0.3e-12
+    points = {name: [(0.0, 0.0)] for name in tdc.NAMES}
+    level = {name: 0.0 for name in tdc.NAMES}
+
+    def move(name, when, value):
+        points[name] += [(when, level[name]), (when + EDGE, value)]
+        level[name] = value
+
+    for cycle, offset in enumerate([0.0] + list(offsets)):
+        ref = 0.5e-9 + cycle * PERIOD
+        move("v(ref)", ref, VDD)
+        move("v(fb)", ref + offset, VDD)
+        move("v(ref)", ref + PERIOD / 2, 0.0)
+        move("v(fb)", ref + offset + PERIOD / 2, 0.0)
+        late = offset > 0
+        taps = code(offset, steps[not late], firsts[not late])
+        when = max(ref, ref + offset) + 100e-12
+        for bit in range(tdc.TAPS):
+            move(f"v(tdc{bit})", when, VDD if bit < taps else 0.0)
+        move("v(sign)", when, VDD if late != swap_sign else 0.0)
+    grid = sorted({when for series in points.values() for when, _ in series} | {(len(offsets) + 2) * PERIOD})
+    t = np.array(grid)
+    wave = {}
+    for name, series in points.items():
+        times, values = zip(*series)
+        wave[name] = np.interp(t, times, values)
+    return t, wave
+
+
+def test_crossings_known_times():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert tdc.rising(t, v, 0.25) == pytest.approx([0.25])
+    assert tdc.falling(t, v, 0.25) == pytest.approx([2.75])
+
+
+def test_ideal_line():
+    t, wave = synthetic()
+    result = tdc.figures(tdc.cycles(t, wave, VDD))
+    assert result["step_ps"] == pytest.approx(6.0, abs=0.2)
+    assert result["range_ps"] == pytest.approx(96.0, abs=1.5)
+    assert result["dnl_max_lsb"] < 0.45
+    assert result["missing_codes"] == 0
+    assert result["sign_errors"] == 0
+    assert result["bubbles"] == 0
+    assert result["settle_errors"] == 0
+    assert result["zero_taps"] == 0
+
+
+@pytest.mark.parametrize("steps", [(6e-12, 7e-12), (7e-12, 6e-12)])
+def test_worst_side_either_order(steps):
+    t, wave = synthetic(steps=steps)
+    result = tdc.figures(tdc.cycles(t, wave, VDD))
+    assert result["step_ps"] == pytest.approx(7.0, abs=0.2)
+    assert result["step_min_ps"] == pytest.approx(6.0, abs=0.2)
+    assert result["range_ps"] == pytest.approx(96.0, abs=1.5)
+
+
+@pytest.mark.parametrize("firsts, offset", [((6e-12, 10e-12), -2.0), ((10e-12, 6e-12), 2.0)])
+def test_offset_sign(firsts, offset):
+    t, wave = synthetic(firsts=firsts)
+    assert tdc.figures(tdc.cycles(t, wave, VDD))["offset_ps"] == pytest.approx(offset, abs=1.3)
+
+
+def test_swapped_sign_is_caught():
+    t, wave = synthetic(swap_sign=True)
+    assert tdc.figures(tdc.cycles(t, wave, VDD))["sign_errors"] > 90
+
+
+def test_short_sweep_fails():
+    t, wave = synthetic(offsets=np.arange(-40e-12, 40.1e-12, 2.5e-12))
+    with pytest.raises(ValueError):
+        tdc.figures(tdc.cycles(t, wave, VDD))
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(OSError):
+        tdc.read_table(tmp_path / "none.txt", tdc.NAMES)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        tdc.read_table(empty, tdc.NAMES)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(ref)\n0 0\n1e-9 0.7\n")
+    with pytest.raises(ValueError):
+        tdc.read_table(short, tdc.NAMES)
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("time " + " ".join(tdc.NAMES) + "\n0 1\n")
+    with pytest.raises(ValueError):
+        tdc.read_table(ragged, tdc.NAMES)
+
+
+def test_flat_waveforms_fail():
+    t = np.linspace(0, 10e-9, 100)
+    wave = {name: np.zeros_like(t) for name in tdc.NAMES}
+    with pytest.raises(ValueError):
+        tdc.cycles(t, wave, VDD)
