@@ -7,6 +7,7 @@ import numpy as np
 
 TAPS = 16
 SETTLE = 300e-12
+SWEEP_CYCLES = 85  # offsets in benches/tdc.sp; fewer means the transient stopped early
 BITS = [f"v(tdc{i})" for i in range(TAPS)]
 NAMES = ["v(ref)", "v(fb)"] + BITS + ["v(sign)"]
 
@@ -142,12 +143,34 @@ def figures(records, window=0.5e-12):
     }
 
 
+def plot(records, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = [record["offset"] * 1e12 for record in records]
+    reading = [thermometer(record["bits"])[0] * (1 if record["sign"] else -1) for record in records]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.step(offsets, reading, where="mid")
+    axes.set_xlabel("fb - ref at the block pins (ps)")
+    axes.set_ylabel("taps, signed by sign")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t, wave = read_table(os.path.join(folder, "tdc.txt"), NAMES)
-    for name, value in figures(cycles(t, wave, vdd)).items():
+    records = cycles(t, wave, vdd)
+    if len(records) != SWEEP_CYCLES:
+        raise ValueError(f"{len(records)} cycles read, the sweep has {SWEEP_CYCLES}")
+    for name, value in figures(records).items():
         print(f"{name} = {value:.4g}")
+    if len(sys.argv) == 3 and sys.argv[1] == "--plot":
+        plot(records, sys.argv[2], f"pfd_tdc transfer, {os.environ.get('SIGNOFF_CORNER', '')} (schematic)")
 
 
 if __name__ == "__main__":
