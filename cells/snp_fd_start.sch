@@ -80,4 +80,4 @@ Cd_hb hb vss \{0.32f*cscale\}
 Cd_hd hd vss \{0.96f*cscale\}
 Cd_x x vss \{0.24f*cscale\}
 Cd_xb xb vss \{0.08f*cscale\}
-Cx x vss \{12f*cscale\}"}
+Cx x vss \{10f*cscale\}"}

@@ -40,10 +40,38 @@ These are the delay differences of the window cells inside freqdet, from a short
 
 ## Results
 
-| Bench | Figure | tt | Run |
-|---|---|---|---|
-| window | window_errors | 0 | schematic, window bench at tt |
-| window | window_early_ps | 38.7 | schematic, window bench at tt |
-| window | window_late_ps | 41.3 | schematic, window bench at tt |
+All figures are from schematic (transistor) runs through signoff at the corner named.
 
-The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs.
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| window | window_errors | 0 | 0 | not run (time step, see below) |
+| window | window_early_ps | 38.7 | 43.5 | |
+| window | window_late_ps | 41.3 | 42.6 | |
+| release | start_errors | 0 | not run | not run |
+| release | tap_error_ps | 22.8 | | |
+| detector | wrong_signs | 0 | not run | not run |
+| detector | start_offset_ps | 6.25 | | |
+
+The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. At ff the run stopped on a too-small time step in the reference buffer at 103 ns, so ff has no figure yet.
+
+The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 come from short free-running dco runs at the corner (bands 64 and 28 at tt). The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band.
+
+| Band | N | T (ps) | tap edge less N·T (ps) |
+|---|---|---|---|
+| 0 | 15 | 93.3 | +6.4 |
+| 28 | 15 | 212.5 | +6.5 |
+| 64 | 8 | 397.6 | +11.3 |
+| 127 | 8 | 723.1 | +22.8 |
+
+The detector bench sets the codes 1% fast and 1% slow of each target from its own dco runs, checks the raced DCO's steady frequency against ±0.05%, and reads `fast` and `valid` after the race. The start offset is the feedback side's delay after the release less the reference side's, each less its ideal time (N·T and one reference period).
+
+| N | DCO error | Band, fine | fast | Start offset (ps) |
+|---|---|---|---|---|
+| 8 | +0.97% | 64, 58 | 1 | +4.90 |
+| 8 | −1.04% | 65, 70 | 0 | +5.53 |
+| 15 | +1.01% | 28, 59 | 1 | −6.25 |
+| 15 | −0.98% | 29, 56 | 0 | −5.77 |
+
+The replica's ring node capacitance (10 fF at one eighth of the ring) centres the offset between the bands of N = 8 and 15 at tt. The 11 ps spread between them comes from the ring's start delay and the divider's input slope, both of which follow the band.
+
+CPU time at tt is 3.2 minutes for the window bench, 5.8 for the release bench and 10.6 for the detector bench.
