@@ -76,7 +76,7 @@ def write_csv(path, top, bottom):
             out.writerow([band, f"{top[band] / 1e9:.5f}", f"{bottom[band] / 1e9:.5f}", f"{lsb:.4f}"])
 
 
-def plot(csv_path, png_path):
+def plot(csv_path, png_path, title):
     """Tuning curves from a band table, for the datasheet."""
     import matplotlib
 
@@ -94,16 +94,21 @@ def plot(csv_path, png_path):
     axis.set_xlabel("band code")
     axis.set_ylabel("f (GHz)")
     axis.set_yscale("log")
+    ticks = [1.5, 2, 2.5, 3, 4, 4.6875, 6, 8, 10, 12]
+    axis.set_yticks(ticks)
+    axis.set_yticklabels([f"{tick:g}" for tick in ticks])
+    axis.minorticks_off()
     axis.set_xlim(0, BANDS - 1)
-    axis.grid(True, which="both", linewidth=0.3)
+    axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper right")
+    axis.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path)
 
 
 def main():
-    if len(sys.argv) == 4 and sys.argv[1] == "--plot":
-        plot(sys.argv[2], sys.argv[3])
+    if len(sys.argv) == 5 and sys.argv[1] == "--plot":
+        plot(sys.argv[2], sys.argv[3], sys.argv[4])
         return
     folder = os.environ["SIGNOFF_DIR"]
     level = float(os.environ["SIGNOFF_VDD"]) / 2
