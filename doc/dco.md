@@ -63,6 +63,7 @@ All figures are from the schematic (transistors). The sweep figures come from th
 | band 127 at fine 127 | ff, wscale 1 | 2.229 GHz | single code |
 | band 127 at fine 127 | ff, wscale 2 | 2.197 GHz | single code |
 | fine gain at band 48, fine 60 to 68 | tt | 2.49 MHz per LSB (0.080%) | single code |
+| coarse step at band 48 to 49, fine 0 | tt | 1.76% (57.5 MHz) | dco bench |
 | code for 3.125 GHz | tt | band 48, fine 83 (from the gain above) | single code |
 | DCO power at 3.17 GHz (band 48) | tt | 1.18 mW | single code |
 | DCO power at 4.71 GHz (band 28, fine 64) | tt | 1.22 mW | single code |
