@@ -85,7 +85,7 @@ Cw_fast fast vss {1f*cscale*wscale}
 Cw_in_window in_window vss {1f*cscale*wscale}
 Cw_valid valid vss {1f*cscale*wscale}
 
-.options method=trap abstol=1e-10
+.options method=trap abstol=1e-10 xmu=0.45
 .control
 tran 1p 151.8n 0 4p uic
 
