@@ -3,7 +3,7 @@
 .include blocks/divider.sp
 .include blocks/retime.sp
 
-.param fclk=4.6875g period={1/fclk} rtphase=6 rtshift={rtphase/8}
+.param fclk=4.6875g period={1/fclk} rtphase=7 rtshift={rtphase/8}
 .csparam tper={period}
 .csparam vsup={vdd}
 
@@ -128,7 +128,7 @@ cw_rep rep vss {1f*cscale*wscale}
 * rscale has no resistor to act on here
 .param unused_rscale={rscale}
 
-.tran 1p {278*period} 0 1p uic
+.tran 1p {280*period} 0 1p uic
 .control
 run
 let half = vsup/2
@@ -166,9 +166,10 @@ while j < 8
   let twice = 2*n
   let t_release = release[j]*t
   let t_start = start[j]*t
-  let t_end = start[j+1]*t
+  let t_end = start[j+1]*t + 3*t
 
-  * no fb_div edge while restart is high, exactly two after release
+  * no fb_div edge while restart is high, exactly two after release; the window runs into
+  * the next restart, so that fb's late edge at ph7 is inside it
   let window = (stamp gt t_start) * (stamp lt t_release)
   let edges = mean(rise_div*window)*length(rise_div)
   if edges > 0.5
