@@ -47,14 +47,14 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | window | window_errors | 0 | 0 | 0 |
 | window | window_early_ps | 38.7 | 43.5 | 36.1 |
 | window | window_late_ps | 41.3 | 42.6 | 39.9 |
-| release | start_errors | 0 | not run | not run |
-| release | tap_error_ps | 22.8 | | |
+| release | start_errors | 0 | 0 | not run |
+| release | tap_error_ps | 22.8 | 33.8 | |
 | detector | wrong_signs | 0 | not run | not run |
 | detector | start_offset_ps | 6.25 | | |
 
 The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
 
-The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 come from short free-running dco runs at the corner (bands 64 and 28 at tt). The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band.
+The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 come from short free-running dco runs at the corner (bands 64 and 28 at tt). The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band. At ss the bands for N = 8 and 15 are 35 and 13, with tap errors of +9.4 and +8.0 ps, and band 127 gives +33.8 ps.
 
 | Band | N | T (ps) | tap edge less N·T (ps) |
 |---|---|---|---|
