@@ -1,0 +1,60 @@
+# pfd_tdc
+
+The block measures the time between the reference edge and the feedback edge. Two D flip-flops with D tied high form the phase-frequency detector, and their outputs (up from ref, dn from fb) start and stop a 16-tap delay line. The earlier of up and dn starts the line through a NOR gate, and the later one clocks 16 sample flops, one on each tap, through a NAND gate and a 32-fin clock buffer. A cross-coupled NAND arbiter on up and dn decides which came first, and a sign flop takes its output on a delayed copy of the sample clock. Six inverters after the sample clock then reset both PFD flops, so the line flushes and the outputs hold until the next later edge.
+
+Each tap is a 16-fin slvt inverter followed by an 800 Ω resistor. The resistor's part of the delay moves only with rscale and cscale, which narrows the spread of the step from ss to ff to 1.6. A plain inverter line spreads 2.2 to 1 on this kit, and no size of it gives both the step at ss and the range at ff. The sample flops have a clocked-inverter master whose PMOS stack is three times the NMOS stack, so rising and falling taps have the same setup (within 1 ps in a setup sweep at tt). The flop inverts, so the even taps of the line (rising when passed) go out through an inverter and the output is a thermometer: tdc[i] = 1 when the start edge had passed tap i+1 when the later edge arrived.
+
+An unsampled tap and the sizes of the start NOR and the stop NAND put the first code edge one step from zero, so a zero-error input reads taps 0 with either sign, as the mid-rise reading d = sign·(2·taps + 1) expects. Enable low holds both PFD flops in reset. The block holds 492 devices.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | in | reference clock, 312.5 MHz; one 1-fin inverter |
+| fb | in | retimed feedback; one 1-fin inverter |
+| enable | in | low holds the PFD in reset |
+| tdc0..tdc15 | out | thermometer of passed taps, LSB first; 2-fin drive |
+| sign | out | 1 when ref came first (fb late, DCO slow) |
+| vdd, vss | supply | 0.7 V |
+
+The outputs settle within 300 ps of the later edge and hold until the next later edge, so the logic can take them on the falling edge of ref.
+
+## Bench
+
+The tdc bench (benches/tdc.sp) drives ref, fb and enable through kit buffers from PWL sources with 15 ps edges, and loads every output with 1 fF and a kit inverter. The fb period is 3 ps longer than the reference period, so one transient steps the offset from −126 ps to +126 ps in 3 ps steps, one per reference cycle. The measurement (benches/tdc_linearity.py) reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
+
+| Figure | Meaning |
+|---|---|
+| step_ps | mean step, the larger of the two sides (fb late, fb early) |
+| step_min_ps | mean step, the smaller side |
+| range_ps | offset of the last code edge, the smaller side |
+| dnl_max_lsb | largest code width error; the 3 ps sweep resolves about ±0.5 LSB |
+| missing_codes | codes 0 to 16 never read, both sides |
+| bubbles | readings that are not a thermometer |
+| sign_errors | wrong sign at 0.5 ps or more from zero |
+| settle_errors | outputs not settled 300 ps after the later edge, or changed before the logic takes them |
+| zero_taps | taps read at the offset nearest zero |
+| offset_ps | half the difference of the first code edges (fb late minus fb early) |
+
+## Results
+
+Figures come from the tdc bench at each corner (schematic, transistors, wscale 1). The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| step_ps | 5.62 | 7.21 | 4.63 |
+| step_min_ps | 5.43 | 7.20 | 4.43 |
+| range_ps | 88.8 | 115.6 | 70.9 |
+| dnl_max_lsb | 1.00 | 0.75 | 1.02 |
+| missing_codes | 1 | 0 | 1 |
+| bubbles | 0 | 1 | 0 |
+| sign_errors | 0 | 0 | 0 |
+| settle_errors | 0 | 6 | 0 |
+| zero_taps | 0 | 0 | 0 |
+| offset_ps | 1.50 | 1.57 | 0.00 |
+| CPU time (min) | 13.8 | 11.4 | 12.0 |
+
+The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share.
+
+![transfer at tt](plots/tdc_transfer_tt.png)
+
