@@ -178,7 +178,6 @@ end
 
 tran 1p $&tend 0 20p uic
 wrdata dco_ph0.txt v(ph0)
-meas tran isupply avg i(vsupply) from=600p to=$&tend
 
 setplot new
 let seg_start = tstart

@@ -48,7 +48,7 @@ The transient uses trap with trtol 2 and a 20 ps step limit. In a 14-code trial 
 
 ## Results
 
-All figures are from the schematic (transistors). The sweep figures come from the dco bench at tt and wscale 1, run by hand with the bench deck (1015 s of CPU). The end points, the power and the fine gain come from single-code runs of the same load with 1 ps steps.
+All figures are from the schematic (transistors). The sweep figures come from the dco bench at tt and wscale 1, run through signoff sim at tt (908 s of CPU; 1015 s in an earlier run by hand under a heavier load, same figures). The end points, the power and the fine gain come from single-code runs of the same load with 1 ps steps.
 
 | Figure | Corner | Value | Run |
 |---|---|---|---|
