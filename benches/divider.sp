@@ -18,8 +18,11 @@ vddr vddr 0 pwl(0 0 100p {vdd})
 vss vss 0 0
 
 * DCO stand-in: ph0 and the retime phase, parked by run (low) or park (high) as the ring is by hold
-vck ck_src 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0
-vck_rt ck_rt_src 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0 td={rtshift*period}
+vck ck_pwl 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0
+vck_rt ck_rt_pwl 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0 td={rtshift*period}
+* clock source impedance
+rck ck_pwl ck_src {50*rscale}
+rck_rt ck_rt_pwl ck_rt_src {50*rscale}
 xgate vss vdd ck_src run park ck_gated AO21x1_ASAP7_75t_R
 xgate_rt vss vdd ck_rt_src run_rt park_rt ck_rt_gated AO21x1_ASAP7_75t_R
 xbuf_ck vss vdd ck_gated clk BUFx4_ASAP7_75t_R
@@ -125,8 +128,6 @@ cw_clk_sd clk_sd vss {1f*cscale*wscale}
 cw_clkrep clkrep vss {1f*cscale*wscale}
 cw_rep rep vss {1f*cscale*wscale}
 
-* rscale has no resistor to act on here
-.param unused_rscale={rscale}
 
 .tran 1p {280*period} 0 1p uic
 .control
