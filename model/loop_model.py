@@ -98,12 +98,12 @@ def design_gains(t_fine, t_tdc, n, target=10e6, zeta=1.2):
                 for ki_s in range(0, 16):
                     ki = gain(ki_m, ki_s)
                     z = damping(t_fine, t_tdc, n, kp, ki)
-                    if abs(z - zeta) > 0.3:
+                    if abs(z - zeta) > 0.15:
                         continue
                     bw, peak = bandwidth(t_fine, t_tdc, n, kp, ki)
                     if bw is None:
                         continue
-                    cost = abs(bw / target - 1) + 0.3 * abs(z - zeta) / zeta
+                    cost = abs(bw / target - 1) + abs(z - zeta) / zeta
                     if best is None or cost < best["cost"]:
                         best = {"kp_m": kp_m, "kp_s": kp_s, "ki_m": ki_m, "ki_s": ki_s,
                                 "bw": bw, "peaking_db": peak, "zeta": z, "cost": cost}
@@ -140,8 +140,11 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
 
 
 def step_response(t_fine, t_tdc, n, gains, cycles, step):
-    """PFD errors after a reference step of `step` seconds, starting at the step's first edge."""
+    """PFD errors after a reference phase step, starting at the step's first edge.
+
+    A positive step advances the reference phase, so its edges come `step` seconds earlier.
+    """
     if cycles < 1:
         raise ValueError("cycles must be at least 1")
-    offsets = np.concatenate([[0.0], np.full(cycles, step)])
+    offsets = np.concatenate([[0.0], np.full(cycles, -step)])
     return simulate(t_fine, t_tdc, n, gains, offsets)[1:]

@@ -19,7 +19,7 @@ module snipe_osc_div(band0, band1, band2, band3, band4, band5, band6,
     electrical vdd, vss;
 
     // ring and divider phase states, in cycles (1 V = 1 cycle)
-    electrical phi, psi;
+    electrical phi, psi, armed;
 
     // period table T = t0 + tband*band + tfine*fine, fitted at the corner
     (*type="instance"*) parameter real t0 = 200e-12 from (0:inf);
@@ -27,7 +27,8 @@ module snipe_osc_div(band0, band1, band2, band3, band4, band5, band6,
     (*type="instance"*) parameter real tfine = 0.04e-12;
     (*type="instance"*) parameter real tdiv = 40e-12 from [0:inf);
     (*type="instance"*) parameter real skew = 0 from [0:inf);
-    parameter real park = 0.875;
+    (*type="instance"*) parameter real park = 0.875 from (0:1);
+    parameter real skip = 1;
     parameter real gpark = 100e9 from (0:inf);
     parameter real sharp = 6 from (0:inf);
     parameter real vwidth = 0.01 from (0:inf);
@@ -72,12 +73,17 @@ module snipe_osc_div(band0, band1, band2, band3, band4, band5, band6,
 
         // The states integrate from zero at the operating point, so phase is state plus park.
         ring_phase = V(phi) + park;
-        div_phase = V(psi) + park / ratio;
+        div_phase = V(psi) + (park - skip) / ratio;
 
         // Hold parks ph0 low, one stage before its rising edge, as the ring's hold pair does.
-        // Skew delays the first wavefront after release to give a start phase error.
+        // Skew delays the first wavefront after release to give a start phase error. The
+        // divider's synchronous restart lets the first ph0 edge after release go uncounted
+        // (skip), as the transistor divider does.
         ring_park = park - skew * freq;
-        div_park = ring_park / ratio;
+        div_park = (ring_park - skip) / ratio;
+
+        // fb_div is gated off until the divider is past the uncounted edge, because a
+        // periodic phase would otherwise rise once right after release.
         ring_rate = freq * (1 - h) - h * gpark * sin(2 * `M_PI * (ring_phase - ring_park)) / (2 * `M_PI);
         div_rate = freq / ratio * (1 - r) - r * gpark * sin(2 * `M_PI * (div_phase - div_park)) / (2 * `M_PI);
         // The start term gives the phase states an operating point at zero, which
@@ -85,6 +91,9 @@ module snipe_osc_div(band0, band1, band2, band3, band4, band5, band6,
         start = exp(-$abstime / tstart);
         I(phi) <+ ddt(1e-12 * V(phi)) - 1e-12 * (1 - start) * ring_rate + 1e-3 * start * V(phi);
         I(psi) <+ ddt(1e-12 * V(psi)) - 1e-12 * (1 - start) * div_rate + 1e-3 * start * V(psi);
+        I(armed) <+ ddt(1e-12 * V(armed)) + 1e-3 * start * V(armed)
+            - 1e-12 * (1 - start) * gpark * ((1 - V(armed)) * bit(div_phase - div_park, 0.6, 0.02)
+                                             - V(armed) * r);
 
         // Divided outputs get a steeper tanh so that their edges match the ring's.
         V(ph0, vss) <+ square(ring_phase, supply, sharp);
@@ -95,7 +104,7 @@ module snipe_osc_div(band0, band1, band2, band3, band4, band5, band6,
         V(ph5, vss) <+ square(ring_phase - 0.625, supply, sharp);
         V(ph6, vss) <+ square(ring_phase - 0.75, supply, sharp);
         V(ph7, vss) <+ square(ring_phase - 0.875, supply, sharp);
-        V(fb_div, vss) <+ square(div_phase - tdiv * freq / ratio, supply, sharp * ratio);
+        V(fb_div, vss) <+ V(armed) * square(div_phase - tdiv * freq / ratio, supply, sharp * ratio);
         V(clk_sd, vss) <+ square(ring_phase / 4, supply, 4 * sharp);
     end
 endmodule

@@ -38,10 +38,12 @@ CORNERS = {
     "ff": {"process": "FF", "vdd": 0.735, "temp": -40, "cscale": 0.9, "rscale": 0.85},
 }
 
-# ref edges: a fast preamble for reset and register writes, then the reference period
+# ref edges: a fast preamble for reset and register writes (r1 to r9), 1 ns for restart and
+# park (r10, r11), then the reference period from the release at r11
 PREAMBLE_EDGES = 9
 PREAMBLE_START = 0.8e-9
-PREAMBLE_PERIOD = 1.0e-9
+PREAMBLE_PERIOD = 0.5e-9
+PARK_PERIOD = 1.0e-9
 RESET_RISE = 0.3e-9
 RELEASE_EDGE = 11
 RETIME_PHASE = 5
@@ -175,6 +177,20 @@ def device_count(texts, top_lines):
     return total
 
 
+def top_level(lines):
+    """Deck lines outside every subcircuit definition."""
+    out, depth = [], 0
+    for line in lines:
+        key = line.split()[0].lower() if line.split() else ""
+        if key == ".subckt":
+            depth += 1
+        elif key.startswith(".ends"):
+            depth -= 1
+        elif depth == 0:
+            out.append(line)
+    return out
+
+
 def instance_of(words):
     names = [word for word in words[1:] if "=" not in word]
     return names[-1].lower()
@@ -190,6 +206,14 @@ def join_continuations(text):
     return lines
 
 
+def block_text(names):
+    """Block subcircuits copied into the deck, so that a run and its device count see one version."""
+    lines = []
+    for name in names:
+        lines += (ROOT / "blocks" / f"{name}.sp").read_text().splitlines()
+    return lines
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
@@ -201,14 +225,21 @@ def driver(name, node, points):
             f"x{name} vss vdd {name}_in {node} {BUFFER}"]
 
 
-def ref_edges(cycles, step_cycle=None):
-    """Rising ref edges: a fast preamble, then T_REF; cycle c = 1 is the first compared edge."""
+def ref_edges(cycles, step_cycle=None, start=0.0):
+    """Rising ref edges: a fast preamble, then T_REF; cycle c = 1 is the first compared edge.
+
+    start delays every compared edge, so that the loop can start at the restart's own offset.
+    """
     edges = [PREAMBLE_START + k * PREAMBLE_PERIOD for k in range(PREAMBLE_EDGES)]
+    while len(edges) < RELEASE_EDGE:
+        edges.append(edges[-1] + PARK_PERIOD)
     while len(edges) < RELEASE_EDGE + cycles:
         edges.append(edges[-1] + T_REF)
     edges = np.array(edges)
+    edges[RELEASE_EDGE:] += start
+    # the reference phase steps forward: its edges come STEP earlier from step_cycle on
     if step_cycle is not None:
-        edges[RELEASE_EDGE + step_cycle - 1:] += STEP
+        edges[RELEASE_EDGE + step_cycle - 1:] -= STEP
     return edges
 
 
@@ -224,7 +255,7 @@ def clock_points(edges, vdd):
 
 def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False):
     # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
-    control = [".options method=trap abstol=1e-10", ".control", "set num_threads=1"]
+    control = [".options method=trap abstol=1e-10", ".control", "set num_threads=1", "set numdgt=10"]
     if osdi:
         control.append(f"pre_osdi {ROOT / 'build' / 'osdi' / 'osc_div.osdi'}")
     # uic: the operating point of the whole ring and its dynamic flops does not converge
@@ -267,8 +298,26 @@ class Runner:
         if result.returncode != 0 or bad or not data.is_file():
             raise SimulationError(f"{label}: ngspice failed (exit {result.returncode}); "
                                   f"see {log}: {bad[:3]}")
+        drop_repeated_times(data)
         waves = measure.read_wrdata(data, columns)
         return waves
+
+
+def drop_repeated_times(path):
+    """Keep the first row of each time point; steps below 1e-16 s print as repeats."""
+    rows, last = [], None
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            time = float(fields[0])
+            if last is not None and time <= last:
+                continue
+            rows.append(line)
+            last = time
+    with open(path, "w") as handle:
+        handle.writelines(rows)
 
 
 # the corner's fit
@@ -287,7 +336,7 @@ def fit_deck(corner, segments, settle, window):
     vdd = corner.vdd
     lines = ["* SNIPE loop fit: DCO periods and divider delay at the corner",
              f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / 'blocks' / name}.sp" for name in ("dco", "phbuf", "divider", "retime")]
+    lines += block_text(["dco", "phbuf", "divider", "retime"])
     lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
 
     # hold parks the ring for the first 300 ps; segments are sized for a slow corner
@@ -335,8 +384,9 @@ def fit_dco(runner, corner):
     def periods(label, segments):
         lines, starts, tstop = fit_deck(corner, segments, settle, window)
         lines = control_section(lines, corner, tstop, 4e-12,
-                                ["v(ph0)", f"v(ph{RETIME_PHASE})", "v(fb_div)", "v(fb)"], f"{label}.txt")
-        waves = runner.run(label, lines, ["ph0", "phr", "fb_div", "fb"], f"{label}.txt")
+                                ["v(ph0)", f"v(ph{RETIME_PHASE})", "v(fb_div)", "v(fb)", "v(hold)"],
+                                f"{label}.txt")
+        waves = runner.run(label, lines, ["ph0", "phr", "fb_div", "fb", "hold"], f"{label}.txt")
         edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
         result = []
         bounds = list(starts[1:]) + [tstop]
@@ -386,6 +436,11 @@ def fit_dco(runner, corner):
             retime.append(edge - before[-1])
     if len(delays) < 2 or len(retime) < 1:
         raise SimulationError("fit: divider or retime gave too few edges")
+    # first ph0 edge after the hold release, as a share of the period
+    release = measure.crossings(waves["time"], waves["hold"], corner.vdd / 2, "fall")
+    if release.size != 1:
+        raise SimulationError("fit: hold does not fall once")
+    best["start_share"] = float((edges[edges > release[0]][0] - release[0]) / best["t_fine0"])
     best["t_div"] = float(np.median(delays))
     best["t_retime"] = float(np.median(retime))
     best["t_band"] = float((coarse[-1] - coarse[0]) / 127)
@@ -398,7 +453,7 @@ def tdc_deck(corner, offsets):
     period = 1.6e-9
     lines = ["* SNIPE loop fit: TDC step at the corner",
              f".include {corner.header}", f".include {corner.netlist}",
-             f".include {ROOT / 'blocks' / 'pfd_tdc.sp'}",
+             *block_text(["pfd_tdc"]),
              "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
     rises = 0.5e-9 + period * np.arange(len(offsets) + 1)
     ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -441,6 +496,48 @@ def fit_tdc(runner, corner):
     return {"t_tdc": step, "taps": taps.tolist()}
 
 
+def fit_release(runner, corner):
+    """freqdet's delay from the release edge (k + 2) to the fall of hold."""
+    vdd = corner.vdd
+    edges = PREAMBLE_START + PARK_PERIOD * np.arange(6)
+    lines = ["* SNIPE loop fit: release delay at the corner",
+             f".include {corner.header}", f".include {corner.netlist}",
+             *block_text(["freqdet"]), "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    lines += driver("b_ref", "ref", clock_points(edges, vdd))
+    # arm is seen at edges[1] (edge k), so the release follows edges[3]
+    arm = edges[0] + 0.2e-9
+    lines += driver("b_arm", "arm", [(0, 0), (arm, 0), (arm + EDGE, vdd),
+                                     (arm + PARK_PERIOD, vdd), (arm + PARK_PERIOD + EDGE, 0)])
+    lines += driver("b_mode", "mode", [(0, 0)])
+    lines += driver("b_div", "fb_div", [(0, 0)])
+    lines += driver("b_fb", "fb", [(0, 0)])
+    lines += ["xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet",
+              "Cl_restart restart vss {2f*cscale}", "Cl_hold hold vss {2f*cscale}"]
+    lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}"
+              for net in ("ref", "arm", "mode", "fb_div", "fb", "restart", "hold", "fast",
+                          "in_window", "valid")]
+    lines += [f"Cg_{net} {net} vss {{0.6f*cscale}}" for net in ("fast", "in_window", "valid")]
+    tstop = edges[-1] + 0.5e-9
+    lines = control_section(lines, corner, tstop, 4e-12, ["v(ref)", "v(hold)"], "fit_release.txt")
+    waves = runner.run("fit_release", lines, ["ref", "hold"], "fit_release.txt")
+    rises = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
+    falls = measure.crossings(waves["time"], waves["hold"], vdd / 2, "fall")
+    falls = falls[falls > rises[2]]
+    if rises.size < 5 or not falls.size:
+        raise SimulationError("fit_release: hold did not fall after the release edge")
+    release = rises[rises < falls[0]][-1]
+    if abs(release - rises[3]) > 1e-12:
+        raise SimulationError("fit_release: hold fell after the wrong reference edge")
+    return {"t_release": float(falls[0] - release)}
+
+
+def restart_offset(fit):
+    """fb after a restart, less N·T: release, first ph0 edge, retime phase and retime delay."""
+    period = 1 / F_TARGET
+    return (fit["t_release"] + fit["start_share"] * period + RETIME_PHASE / 8 * period
+            + fit["t_retime"])
+
+
 # closed-loop decks
 
 def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
@@ -448,7 +545,7 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
     lines = [f"* SNIPE loop {'settling' if behavioural else 'transistor'} run",
              f".include {corner.header}", f".include {corner.netlist}"]
     blocks = BLOCKS_SETTLE if behavioural else BLOCKS_CORE
-    lines += [f".include {ROOT / 'blocks' / name}.sp" for name in blocks]
+    lines += block_text(blocks)
     lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
     lines += driver("b_ref", "ref", clock_points(edges, vdd))
     lines += driver("b_rst", "rst_n", [(0, 0), (RESET_RISE, 0), (RESET_RISE + EDGE, vdd)])
@@ -474,7 +571,8 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
                   "Nosc band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
                   "+ hold n0 n1 n2 n3 restart ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_div clk_sd vdd vss oscdiv",
                   f"+ t0={fit['t_fine0'] - fit['band'] * fit['t_band']:.6e} tband={fit['t_band']:.6e}"
-                  f" tfine={fit['t_fine']:.6e} tdiv={fit['t_div']:.6e} skew={skew:.6e}",
+                  f" tfine={fit['t_fine']:.6e} tdiv={fit['t_div']:.6e} skew={skew:.6e}"
+                  f" park={1 - fit.get('start_share', 0.125):.4f}",
                   f"xrt fb_div ph{RETIME_PHASE} fb vdd vss retime",
                   f"xpfd ref fb enable {taps} sign vdd vss pfd_tdc",
                   "xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet"]
@@ -499,11 +597,11 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
 
 
 def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
-             step_cycle=None, skew=0.0, tmax=5e-12):
+             step_cycle=None, skew=0.0, tmax=5e-12, start=0.0):
     library = cosim.build_cosim(corner.dir / f"cosim_{label}", n=N, band=fit["band"],
                                 fine_word=fine_word, kp_m=gains["kp_m"], kp_s=gains["kp_s"],
                                 ki_m=gains["ki_m"], ki_s=gains["ki_s"], start=True)
-    edges = ref_edges(cycles + 1, step_cycle)
+    edges = ref_edges(cycles + 1, step_cycle, start)
     tstop = edges[RELEASE_EDGE + cycles] + 0.2e-9
     lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
     lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural)
@@ -588,11 +686,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot")
-    parser.add_argument("--settle-ns", type=float, default=400)
+    parser.add_argument("--settle-ns", type=float, default=160)
     parser.add_argument("--cycles", type=int, default=24)
     parser.add_argument("--only", choices=["fit", "settle"])
     parser.add_argument("--reuse-fit", action="store_true",
                         help="while designing: take the fit of an earlier run in the same folder")
+    parser.add_argument("--reuse-settle", action="store_true",
+                        help="while designing: take the settled state of an earlier run")
     args = parser.parse_args()
 
     corner = Corner(args.corner)
@@ -602,7 +702,7 @@ def main():
     if args.reuse_fit:
         fit = json.loads(saved.read_text())
     else:
-        fit = fit_dco(runner, corner) | fit_tdc(runner, corner)
+        fit = fit_dco(runner, corner) | fit_tdc(runner, corner) | fit_release(runner, corner)
         saved.write_text(json.dumps(fit, indent=1))
     gains = loop_model.design_gains(fit["t_fine"], fit["t_tdc"], N)
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
@@ -616,11 +716,23 @@ def main():
     if args.only == "fit":
         return 0
 
+    # The restart leaves fb late by the release, the first-edge delay, the retime phase and its
+    # delay, because the divider counts from the second ph0 edge after release (see the loop
+    # page). Both runs move the reference edges after the release by that offset, so the
+    # settling run starts at the model's skew and the transistor run in lock.
+    predicted = restart_offset(fit)
     cycles = int((args.settle_ns * 1e-9 - ref_edges(0)[RELEASE_EDGE - 1]) / T_REF)
-    settle, _ = loop_run(runner, corner, "settle", fit, gains, cosim.fine_word(fit["code"]),
-                         cycles, behavioural=True, skew=STEP)
-    print(f"cpu_settle_s = {runner.cpu['settle']:.0f}")
-    frame = settled_word(settle)
+    saved = corner.dir / "settle.json"
+    if args.reuse_settle:
+        settle = json.loads(saved.read_text())
+        settle["errors"] = np.array(settle["errors"])
+        frame = settle["frame"]
+    else:
+        settle, _ = loop_run(runner, corner, "settle", fit, gains, cosim.fine_word(fit["code"]),
+                             cycles, behavioural=True, skew=STEP, tmax=6e-12, start=predicted)
+        print(f"cpu_settle_s = {runner.cpu['settle']:.0f}")
+        frame = settled_word(settle)
+        saved.write_text(json.dumps({"errors": settle["errors"].tolist(), "frame": frame}))
     settle_ok = held(settle["errors"], 8)
     print(f"settling run: start error {settle['errors'][0] * 1e12:.1f} ps, end errors"
           f" {np.round(settle['errors'][-8:] * 1e12, 1).tolist()} ps, integrator {frame['integ']:.4f}")
@@ -628,11 +740,16 @@ def main():
     if args.only == "settle":
         return 0
 
+    # the settling run's first error, less its skew, corrects the predicted offset
+    offset = float(predicted + settle["errors"][0] - STEP)
+    print(f"restart offset: predicted {predicted * 1e12:.1f} ps, after the settling run"
+          f" {offset * 1e12:.1f} ps")
     transistor, deck = loop_run(runner, corner, "transistor", fit, gains, frame["integ_word"],
-                                args.cycles, behavioural=False, step_cycle=13, tmax=1.6e-12)
+                                args.cycles, behavioural=False, step_cycle=13, tmax=2.5e-12,
+                                start=offset)
     print(f"cpu_transistor_s = {runner.cpu['transistor']:.0f}")
-    texts = [corner.netlist.read_text()] + [(ROOT / "blocks" / f"{b}.sp").read_text() for b in BLOCKS_CORE]
-    print(f"devices = {device_count(texts, join_continuations(chr(10).join(deck)))}")
+    top = [line for line in join_continuations("\n".join(deck)) if not line.startswith((" ", "\t"))]
+    print(f"devices = {device_count([corner.netlist.read_text(), chr(10).join(deck)], top_level(top))}")
 
     errors = transistor["errors"]
     first = slice(0, 12)
@@ -650,7 +767,7 @@ def main():
           f" {'right' if count_ok and periods_ok else 'wrong'}, wrong signs {wrong}")
 
     response = loop_model.step_response(fit["t_fine"], fit["t_tdc"], N, gains,
-                                        errors[:12], len(errors) - 12, STEP)
+                                        len(errors) - 12, STEP)
     measured = errors[12:] - np.mean(errors[8:12])
     gap = np.max(np.abs(measured - response)) / STEP * 100
     locked = int(settle_ok and held(errors, 4) and count_ok and periods_ok and wrong == 0)

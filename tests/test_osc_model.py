@@ -59,9 +59,10 @@ def test_phase_order(waves):
 def test_divider_every_n_periods(waves):
     fb = edges(waves, "fb_div")
     ph0 = edges(waves, "ph0")
-    assert fb.size == 125
-    # fb_div rises tdiv after every tenth ph0 edge, counting the first after release as one
-    assert np.max(np.abs(fb - (ph0[9::10][:fb.size] + TDIV))) < 0.5e-12
+    counted = ph0[10::10]
+    assert fb.size == counted.size == 124
+    # the first ph0 edge after release goes uncounted, so fb_div follows the 11th, 21st, ...
+    assert np.max(np.abs(fb - (counted + TDIV))) < 0.5e-12
 
 
 def test_clk_sd_quarter_rate(waves):

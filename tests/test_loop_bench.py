@@ -1,0 +1,144 @@
+"""Known answers of the loop bench's own measurements (scripts/loop.py)."""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import loop  # noqa: E402
+
+VDD = 0.7
+DIGITAL = ["slot1", "slot0"] + [f"dbg{i}" for i in range(8)] + [f"tdc{i}" for i in range(16)] + ["sign"]
+
+
+def square(time, rises, width):
+    """Pulses with 10 ps linear edges centred on each rise and fall."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / 10e-12 + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / 10e-12 + 0.5, 0, 1)
+        wave += VDD * (up - down)
+    return wave
+
+
+def synthetic(errors, drop=None):
+    edges = loop.ref_edges(len(errors))
+    time = np.arange(0, edges[-1] + 2e-9, 0.5e-12)
+    fb_rises = [edge + error for edge, error in zip(edges[loop.RELEASE_EDGE:], errors)]
+    if drop is not None:
+        del fb_rises[drop]
+    waves = {"time": time, "ref": square(time, edges, 0.25e-9), "fb": square(time, fb_rises, 1e-9),
+             "ph0": square(time, np.arange(0.1e-9, time[-1], 320e-12), 160e-12)}
+    for pin in DIGITAL:
+        waves[pin] = np.zeros_like(time)
+    return waves, edges
+
+
+def test_pfd_error_per_cycle():
+    errors = np.array([12, -7, 3, 0.5, -20]) * 1e-12
+    waves, edges = synthetic(errors)
+    result = loop.analyse(waves, SimpleNamespace(vdd=VDD), edges, len(errors))
+    # fb late is a positive error
+    assert np.allclose(result["errors"], errors, atol=0.05e-12)
+    assert result["counts"] == [1] * len(errors)
+
+
+def test_missing_feedback_edge_is_not_a_number():
+    errors = np.array([2, -1, 3, 1]) * 1e-12
+    waves, edges = synthetic(errors, drop=2)
+    result = loop.analyse(waves, SimpleNamespace(vdd=VDD), edges, len(errors))
+    assert result["counts"][2] == 0
+    assert np.isnan(result["errors"][2])
+    assert not loop.held(result["errors"], 4)
+
+
+def test_short_run_raises():
+    errors = np.zeros(4)
+    waves, edges = synthetic(errors)
+    with pytest.raises(loop.SimulationError):
+        loop.analyse(waves, SimpleNamespace(vdd=VDD), edges, 40)
+
+
+@pytest.mark.parametrize("tail, expected", [([3e-12, -9e-12], True), ([11e-12, 0.0], False),
+                                            ([0.0, 11e-12], False), ([0.0, -11e-12], False),
+                                            ([np.nan, 0.0], False)])
+def test_held_window(tail, expected):
+    assert loop.held(np.array([50e-12] + tail), 2) is expected
+
+
+def test_reference_step_lands_on_cycle():
+    plain = loop.ref_edges(24)
+    stepped = loop.ref_edges(24, step_cycle=13)
+    shift = stepped - plain
+    first = loop.RELEASE_EDGE + 12
+    assert np.all(shift[:first] == 0)
+    assert np.allclose(shift[first:], -loop.STEP)
+    # the compared cycles run at the reference period, the release one period before the first
+    assert np.allclose(np.diff(plain[loop.RELEASE_EDGE - 1:]), loop.T_REF)
+
+
+def test_device_count_flattens():
+    cells = """.subckt inv a y vdd vss
+N1 vdd a y vdd pmos_rvt l=20n nfin=1
+N2 y a vss vss nmos_rvt l=20n nfin=1
+.ends
+.subckt two a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd
++ vss inv
+.ends
+"""
+    top = ["x1 in out vdd vss two", "xk vss vdd in out inv", "Nosc a b c oscdiv", "N9 d g s b nmos_rvt"]
+    assert loop.device_count([cells], top) == 7
+
+
+def test_device_count_unknown_subcircuit_raises():
+    with pytest.raises(loop.SimulationError):
+        loop.device_count([""], ["x1 a b missing"])
+
+
+def test_kit_cell_renames_devices(tmp_path):
+    library = tmp_path / "kit.sp"
+    library.write_text(".subckt PM_BUF%A vss 1 2\nr1 1 2 3\n.ends\n"
+                       ".subckt BUF VSS VDD A Y\nM0 Y A VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2\n"
+                       "\nx_PM_BUF%A vss A Y PM_BUF%A\n.ends\n.subckt OTHER a\nM1 a a a a nmos_rvt\n.ends\n")
+    text = loop.kit_cell(library, "BUF")
+    assert "NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2" in text
+    assert "PM_BUF%A" in text and "OTHER" not in text
+    with pytest.raises(loop.SimulationError):
+        loop.kit_cell(library, "MISSING")
+
+
+def test_unknown_corner_raises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(loop.SimulationError):
+        loop.Corner("xx")
+
+
+def test_restart_offset_sums_the_path():
+    fit = {"t_release": 30e-12, "start_share": 0.05, "t_retime": 70e-12}
+    period = 1 / loop.F_TARGET
+    expected = 30e-12 + 0.05 * period + loop.RETIME_PHASE / 8 * period + 70e-12
+    assert loop.restart_offset(fit) == pytest.approx(expected)
+    assert loop.restart_offset(fit | {"t_release": 60e-12}) == pytest.approx(expected + 30e-12)
+
+
+def test_restart_offset_needs_every_term():
+    with pytest.raises(KeyError):
+        loop.restart_offset({"t_release": 30e-12, "t_retime": 70e-12})
+
+
+def test_repeated_times_dropped(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 1.0e-12 0.1\n 2.0e-12 0.2\n 2.0e-12 0.3\n 1.5e-12 0.4\n 3.0e-12 0.5\n")
+    loop.drop_repeated_times(path)
+    assert [line.split()[1] for line in path.read_text().splitlines()] == ["0.1", "0.2", "0.5"]
+
+
+def test_top_level_skips_subcircuits():
+    lines = [".subckt a x", "N1 x x x x nmos_rvt", ".ends", "x1 n a", "N2 d g s b nmos_rvt"]
+    assert loop.top_level(lines) == ["x1 n a", "N2 d g s b nmos_rvt"]

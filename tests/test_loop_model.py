@@ -1,0 +1,93 @@
+"""Known answers of the reference-cycle loop model (model/loop_model.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import loop_model as model  # noqa: E402
+
+T_FINE = 0.278e-12
+T_TDC = 8.37e-12
+
+
+def test_tdc_reading_mid_rise():
+    assert model.tdc_reading(0.5 * T_TDC, T_TDC) == 1
+    assert model.tdc_reading(1.5 * T_TDC, T_TDC) == 3
+    assert model.tdc_reading(-2.2 * T_TDC, T_TDC) == -5
+    assert model.tdc_reading(100 * T_TDC, T_TDC) == 33
+    assert model.tdc_reading(-100 * T_TDC, T_TDC) == -33
+
+
+def test_latency_share_at_ratio_10():
+    # falling edge 1.6 ns plus 2.5 clk_sd cycles of 1.28 ns is 4.8 ns, half a cycle past the next edge
+    assert model.latency(10) == pytest.approx(4.8e-9, rel=1e-9)
+    assert model.older_share(10) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_small_gain_bandwidth_matches_continuous_loop():
+    # far below the reference rate the loop is the continuous type-II loop
+    kp, ki = model.gain(1, 8), model.gain(1, 14)
+    g = 10 * T_FINE * 2 / T_TDC
+    wn = math.sqrt(g * ki) / model.T_REF
+    zeta = g * kp / (2 * math.sqrt(g * ki))
+    x = 1 + 2 * zeta ** 2
+    expected = wn * math.sqrt(x + math.sqrt(x ** 2 + 1)) / (2 * math.pi)
+    bw, _ = model.bandwidth(T_FINE, T_TDC, 10, kp, ki)
+    assert bw == pytest.approx(expected, rel=0.05)
+    assert model.damping(T_FINE, T_TDC, 10, kp, ki) == pytest.approx(zeta)
+
+
+def test_design_meets_target():
+    gains = model.design_gains(T_FINE, T_TDC, 10)
+    assert 9e6 < gains["bw"] < 11e6
+    assert 1.0 < gains["zeta"] < 1.4
+    assert gains["peaking_db"] < 1.5
+
+
+def test_doubled_proportional_gain_moves_bandwidth():
+    gains = model.design_gains(T_FINE, T_TDC, 10)
+    kp = model.gain(gains["kp_m"], gains["kp_s"])
+    ki = model.gain(gains["ki_m"], gains["ki_s"])
+    bw, _ = model.bandwidth(T_FINE, T_TDC, 10, kp, ki)
+    doubled, _ = model.bandwidth(T_FINE, T_TDC, 10, 2 * kp, ki)
+    assert doubled > 1.5 * bw
+
+
+def test_unstable_gain_reports_none():
+    assert not model.stable(T_FINE, T_TDC, 10, 8.0, 1.0)
+    assert model.bandwidth(T_FINE, T_TDC, 10, 8.0, 1.0) == (None, None)
+
+
+def test_late_feedback_is_pulled_in():
+    gains = model.design_gains(T_FINE, T_TDC, 10)
+    errors = model.simulate(T_FINE, T_TDC, 10, gains, np.zeros(60), error0=40e-12)
+    assert errors[0] == pytest.approx(40e-12)
+    assert errors[3] < errors[0]
+    assert np.all(np.abs(errors[-10:]) < 10e-12)
+
+
+def test_step_response_sign_and_decay():
+    gains = model.design_gains(T_FINE, T_TDC, 10)
+    response = model.step_response(T_FINE, T_TDC, 10, gains, 40, 40e-12)
+    # an advanced reference leaves the feedback late, so the error starts at the step
+    assert response[0] == pytest.approx(40e-12)
+    assert response[1] == pytest.approx(40e-12, abs=1e-12)
+    assert response[3] < 35e-12
+    assert np.all(np.abs(response[-5:]) < 10e-12)
+
+
+@pytest.mark.parametrize("t_fine, t_tdc, n", [(-1e-13, T_TDC, 10), (T_FINE, float("nan"), 10),
+                                               (T_FINE, T_TDC, 7), (T_FINE, T_TDC, 10.0)])
+def test_bad_input_raises(t_fine, t_tdc, n):
+    with pytest.raises(ValueError):
+        model.design_gains(t_fine, t_tdc, n)
+
+
+def test_step_needs_cycles():
+    with pytest.raises(ValueError):
+        model.step_response(T_FINE, T_TDC, 10, model.design_gains(T_FINE, T_TDC, 10), 0, 40e-12)
