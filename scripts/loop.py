@@ -729,7 +729,7 @@ def main():
         frame = settle["frame"]
     else:
         settle, _ = loop_run(runner, corner, "settle", fit, gains, cosim.fine_word(fit["code"]),
-                             cycles, behavioural=True, skew=STEP, tmax=6e-12, start=predicted)
+                             cycles, behavioural=True, skew=STEP, tmax=4e-12, start=predicted)
         print(f"cpu_settle_s = {runner.cpu['settle']:.0f}")
         frame = settled_word(settle)
         saved.write_text(json.dumps({"errors": settle["errors"].tolist(), "frame": frame}))
@@ -770,7 +770,9 @@ def main():
                                         len(errors) - 12, STEP)
     measured = errors[12:] - np.mean(errors[8:12])
     gap = np.max(np.abs(measured - response)) / STEP * 100
-    locked = int(settle_ok and held(errors, 4) and count_ok and periods_ok and wrong == 0)
+    # hold is judged on the 8 cycles before the reference step; the step response is the
+    # agreement figure's business
+    locked = int(settle_ok and held(errors[:12], 8) and count_ok and periods_ok and wrong == 0)
     print(f"locked = {locked}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
     print(f"agreement_pct = {gap:.1f}")

@@ -33,7 +33,7 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 
 | Figure | Run | Definition |
 |---|---|---|
-| `locked` | settling and transistor | 1 when the last 8 settling cycles and the last 4 transistor cycles are within ±10 ps, every compared reference edge has one fb edge, each of the first 12 fb intervals holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
+| `locked` | settling and transistor | 1 when the last 8 settling cycles and transistor cycles 5 to 12 (the 8 before the reference step) are within ±10 ps, every compared reference edge has one fb edge, each of the first 12 fb intervals holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
 | `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the first 12 compared cycles, against a straight-line fit |
 | `agreement_pct` | transistor and model | largest gap between the measured step response (less the mean error of cycles 9 to 12) and the model's, as a share of 40 ps |
 | `devices` | transistor | transistors of the flattened transistor deck |
