@@ -26,6 +26,6 @@ entry, an unconnected port and a missing output folder.
 
 Regenerate all generated cells (in place of a `cells-gen` make target):
 `for g in dco div fd; do python3 cells/gen/${g}_cells.py || break; done && make cells`.
-One script with a folder argument, for example `python3 cells/gen/div_cells.py /tmp/x`,
+One script with a folder argument, for example `python3 cells/gen/div_cells.py build/cells-gen`,
 writes its cells there instead of into `cells/`. `tests/test_cell_generators.py` checks
 that every committed generated schematic equals its script's output byte for byte.

@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, "benches/cosim")
 import cosim
 
-library = cosim.build_cosim("build/work/loop/tt/cosim", n=10, band=52,
+library = cosim.build_cosim("build/cosim/example", n=10, band=52,
                             fine_word=cosim.fine_word(63.40625),
                             kp_m=3, kp_s=4, ki_m=7, ki_s=10, start=True)
 deck_text += cosim.instance_lines(library, nodes={"clk": "ref"})
@@ -21,7 +21,7 @@ deck_text += cosim.instance_lines(library, nodes={"clk": "ref"})
 
 From the shell, the same build is
 
-    python3 benches/cosim/cosim.py build/work/loop/tt/cosim --n 10 --band 52 --fine 63.40625 --kp 3 4 --ki 7 10
+    python3 benches/cosim/cosim.py build/cosim/example --n 10 --band 52 --fine 63.40625 --kp 3 4 --ki 7 10
 
 and underneath it runs, in the output folder,
 
