@@ -35,24 +35,33 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Figures below come from the schematic (transistors) unless they say model, from single development runs of each bench through `signoff sim` at the corner named. The CI run replaces them with its own figures as each bench is run at every corner.
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 946767f), through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is in `signoff/pending`.
 
-| Figure | Value | Limit | Bench, corner, source |
-|---|---|---|---|
-| DCO lowest frequency, band 127 at fine 127 | 1.35 GHz | ≤ 2.5 GHz | `dco`, tt, transistors |
-| DCO highest frequency, band 0 at fine 0 | 11.9 GHz | ≥ 4.6875 GHz | `dco`, tt, transistors |
-| least band overlap | 3.39 % | ≥ 1 % | `dco`, tt, transistors |
-| fine gain at 3.125 GHz | 2.49 MHz per LSB (0.080 %) | ≤ 0.1 % | single-code run, tt, transistors |
-| divider count errors, N = 8 to 15 at 4.6875 GHz | 0 | 0 | `divider`, tt, transistors |
-| TDC step, range | 5.62 ps, 88.8 ps | ≤ 8 ps at ss, ≥ 64 ps at ff | `tdc`, tt, transistors |
-| window errors, fb at 0, ±30, ±50 ps | 0 | 0 | `window`, tt, transistors |
-| detector wrong signs, ±1 % at N = 8 and 15 | 0 (start offset 6.25 ps) | 0 | `detector`, tt, transistors |
-| loop lock on transistors, N = 10 | 1 (development run) | 1 | `loop`, tt, transistors |
-| deterministic jitter, TIE of ph0 | 4.6 ps pp (development run) | ≤ 5 ps | `loop`, tt, transistors |
-| model agreement on a 40 ps step | 19.7 % (development run) | ≤ 20 % | `loop`, tt, transistors and model |
-| loop deck | 1603 devices, 1830 s CPU | | `loop`, tt |
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| DCO lowest frequency, band 127 at fine 127 (GHz) | 1.355 | 0.835 | 2.226 | ≤ 2.5 | `dco` |
+| DCO highest frequency, band 0 at fine 0 (GHz) | 11.90 | 7.93 | 17.40 | ≥ 4.6875 | `dco` |
+| least adjacent-band overlap (%) | 3.39 | 3.44 | 3.36 | ≥ 1 | `dco` |
+| same three with doubled wire loads | 1.335, 9.99, 3.01 | 0.823, 6.57, 3.05 | 2.194, 14.92, 2.99 | as above | `dco`, wscale 2 |
+| divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
+| retime setup, hold margin (ps) | 114.9, 93.2 | 79.5, 125.5 | 137.6, 72.3 | ≥ 30 | `divider` |
+| TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
+| TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
+| window errors; early, late window edge (ps) | 0; 38.7, 41.3 | 0; 43.5, 42.6 | 0; 36.1, 39.9 | 0; 32 to 48 | `window` |
+| release start errors; tap error (ps) | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `release` |
+| detector wrong signs; start offset (ps) | 0; 6.2 | – | 0; 13.1 | 0; ≤ 8 | `detector` |
+| snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
+| RTL unit and closed-loop bench failures, unknown outputs after reset | 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| settling run, last 8 PFD errors (ps) | -7.4 to -6.5 | +10.2 to +11.6 | – | ±10 | `loop`, model oscillator and divider |
+| transistor run, PFD error over cycles 1 to 12 (ps) | +20.8 falling to -10.8 | -8.6 rising to +8.0 (2 wrong TDC signs) | – | ±10 | `loop` |
+| loop locked on transistors | 0 | 0 | – | 1 | `loop` |
+| deterministic jitter, TIE of ph0 over cycles 1 to 12 (ps pp) | 4.72 | 1.87 | – | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 21.4 | 9.6 | – | ≤ 20 | `loop`, transistors and model |
+| transistor deck | 1603 devices | | | | `loop` |
 
-Phase spacing, the model's lock time, bandwidth, peaking and jitter estimate, power, and the logic's flow are not built yet and stand in `signoff/pending`.
+The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (model). Phase spacing, the model's lock time, bandwidth, peaking and jitter estimate, power, and the logic's flow are not built yet and stand in `signoff/pending`.
+
+Each bench's run time in the same CI run, as the wall time of its single-threaded ngspice runs with at most eight runs on eight cores: `dco` 14 min (tt), 12 (ss), 22 (ff), and 17, 15, 30 with doubled wires; `divider` 8 to 9; `tdc` 10 to 11; `detector` 9 (2 at ss, where it stops early); `release` 5; `window` 2; `cosim` under 2; `logic` under 1. The `loop` bench took 188 s for its fit, 725 s for the settling run and 1666 s for the transistor run at tt (CPU, as the bench prints it), 195 s and 688 s for fit and settling at ss, and stopped at ff after a 264 s fit when the settling run aborted.
 
 ## Running it
 
