@@ -65,3 +65,18 @@ The transistor loop rests about 3.5 ps on the fb-early side of the PFD pins, whe
 The lock transient plot shows, on the left, the settling run of bring-up step 5 (no reference shift, so it starts 374 ps out and winds up its integrator) and, on the right, the transistor run above with its 40 ps step at cycle 13.
 
 The chained bench then failed in its settling run with the shift applied (time step too small at 87 ns, failure note on that run), so no `locked` figure has been printed by the bench itself yet.
+
+### Chained bench in CI
+
+The chained bench ran end to end in the CI run of commit 946767f (transistors, with the model oscillator and divider in the settling run).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling run, last 8 errors | -7.4 to -6.5 ps | +10.2 to +11.6 ps | aborted at 13.7 ns, time step too small |
+| transistor run, cycles 1 to 12 | +20.8 falling to -10.8 ps | -8.6 rising to +8.0 ps, 2 wrong signs | not run |
+| locked | 0 | 0 | no figure |
+| dj_pp_ps | 4.72 | 1.87 | no figure |
+| agreement_pct | 21.4 | 9.6 | no figure |
+| CPU fit, settling, transistor | 188, 725, 1666 s | 195, 688 s, and the transistor run | 264 s |
+
+The tt miss is analysed in the failure notes (transistor run at tt did not hold lock).
