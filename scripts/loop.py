@@ -133,13 +133,7 @@ def subcircuits(texts):
     """Device and instance lines of every subcircuit, continuation lines joined."""
     table, current = {}, None
     for text in texts:
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
+        for line in join_continuations(text):
             words = line.split()
             if not words:
                 continue
