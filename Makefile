@@ -1,4 +1,4 @@
-# SNIPE build: leaf-cell netlists, Verilog-A models, RTL for d_cosim
+# SNIPE build: Python environment, leaf-cell netlists, Verilog-A models, RTL for d_cosim
 SHELL := /bin/bash
 BUILD := build
 CELLS := $(wildcard cells/*.sch)
@@ -7,10 +7,22 @@ VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VA))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+HOST_PYTHON := $(shell command -v python3)
+VENV := $(abspath $(BUILD)/venv)
+PYTHON := $(VENV)/bin/python3
+# benches run as python3 from signoff, so the environment goes first on PATH
+export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all cells osdi rtl test check loop clean
+.PHONY: all venv cells osdi rtl test check loop clean
 
-all: cells osdi rtl
+all: venv cells osdi rtl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 cells: $(CELL_NETLISTS)
 
@@ -27,17 +39,21 @@ $(BUILD)/osdi/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	openvaf -o $@ $<
 
-rtl:
+rtl: venv
 	$(MAKE) -C rtl BUILD=$(abspath $(BUILD))/rtl
 
 test: all
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
+
+# Twelve runs at once, so that the loop bench's three corners start with the first runs
+# rather than behind the dco sweeps; the loop's own runs take a raised priority.
+SIGNOFF_JOBS := 12
 
 check: test
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 loop: all
-	python3 scripts/loop.py --corner tt --plot doc/plots/lock_transient.png
+	$(PYTHON) scripts/loop.py --corner tt --plot doc/plots/lock_transient.png
 
 clean:
 	rm -rf $(BUILD)

@@ -5,9 +5,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import dco  # noqa: E402
 import dco_post  # noqa: E402
 
 LEVEL = 0.35
+RUNS = 4
 
 
 def bands(overlap_at=None, overlap_pct=1.5):
@@ -19,44 +21,58 @@ def bands(overlap_at=None, overlap_pct=1.5):
     return top, bottom
 
 
-def write_case(folder, top, bottom, cycles=4, swap_fine=False):
-    """A sine on ph0 at the band's frequency in each segment, snake order."""
+def sweep(runs=RUNS):
+    """Codes of the sweep in snake order, shared out in equal runs."""
+    codes = [dco.code_at(s) for s in range(2 * dco_post.BANDS)]
+    size = len(codes) // runs
+    return [codes[k * size:(k + 1) * size] for k in range(runs)]
+
+
+def write_run(folder, codes, top, bottom, cycles=4, swap_fine=False):
+    """A sine on ph0 at each code's frequency in its segment, after a settling segment."""
+    os.makedirs(folder, exist_ok=True)
     times, values, rows = [], [], []
     t = 1e-9
-    for segment in range(2 * dco_post.BANDS):
-        band = segment // 2
-        fine = 127 * (((segment + 1) // 2) % 2)
+    for band, fine in codes:
         use_top = (fine == 0) != swap_fine
         f = top[band] if use_top else bottom[band]
         length = (cycles + 1) / f
         local = np.linspace(0, length, 60 * (cycles + 1), endpoint=False)
         times.append(t + local)
         values.append(LEVEL + LEVEL * np.sin(2 * np.pi * f * local - 1.0))
-        rows.append((t, t + 0.5 / f, t + length, band, fine))
+        rows.append((t + 0.5 / f, t + length, band, fine))
         t += length
     times.append([t + 1e-11])
     values.append([values[-1][-1]])
     time = np.concatenate(times)
-    np.savetxt(os.path.join(folder, "dco_ph0.txt"), np.column_stack([time, np.concatenate(values)]))
-    with open(os.path.join(folder, "dco_segments.txt"), "w") as handle:
-        for start, t_from, t_to, band, fine in rows:
-            handle.write(f"{start:.9e} {t_from:.9e} {start:.9e} {t_to:.9e} {start:.9e} {band} {start:.9e} {fine}\n")
-    with open(os.path.join(folder, "run.log"), "w") as handle:
+    np.savetxt(os.path.join(folder, dco_post.WAVE), np.column_stack([time, np.concatenate(values)]))
+    dco_post.write_schedule(os.path.join(folder, dco_post.SCHEDULE), rows)
+    with open(os.path.join(folder, dco_post.LOG), "w") as handle:
         handle.write("No. of Data Rows : 1000\n")
 
 
-def run(folder, monkeypatch, capsys):
+def write_case(folder, top, bottom, runs=None, **options):
+    runs = sweep() if runs is None else runs
+    names = [f"run{k}" for k in range(len(runs))]
+    for name, codes in zip(names, runs):
+        write_run(os.path.join(folder, name), codes, top, bottom, **options)
+    return names
+
+
+def run(folder, names, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(2 * LEVEL))
-    dco_post.main()
+    dco_post.main(names)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     return {name: float(value) for name, value in printed.items()}
 
 
+# known answers
+
 def test_known_bands(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
-    write_case(tmp_path, top, bottom)
-    result = run(tmp_path, monkeypatch, capsys)
+    names = write_case(tmp_path, top, bottom)
+    result = run(tmp_path, names, monkeypatch, capsys)
     assert set(result) == {"fmin_ghz", "fmax_ghz", "overlap_pct"}
     assert result["fmax_ghz"] == pytest.approx(5.0, rel=1e-3)
     assert result["fmin_ghz"] == pytest.approx(bottom[-1] / 1e9, rel=1e-3)
@@ -66,49 +82,203 @@ def test_known_bands(tmp_path, monkeypatch, capsys):
     assert table["f_fine127_ghz"][10] == pytest.approx(bottom[10] / 1e9, rel=1e-3)
 
 
-@pytest.mark.parametrize("where", [3, dco_post.BANDS - 2])
-def test_least_overlap_found_at_either_end(tmp_path, monkeypatch, capsys, where):
+def test_runs_in_any_split_give_one_table(tmp_path):
+    top, bottom = bands()
+    one = write_case(tmp_path / "one", top, bottom, runs=sweep(1))
+    eight = write_case(tmp_path / "eight", top, bottom, runs=sweep(8))
+    merged_one = dco_post.merge([tmp_path / "one" / name for name in one], LEVEL)
+    merged_eight = dco_post.merge([tmp_path / "eight" / name for name in eight], LEVEL)
+    for a, b in zip(merged_one, merged_eight):
+        assert a == pytest.approx(b, rel=1e-9)
+    assert merged_eight[0] == pytest.approx(top, rel=1e-3)
+    assert merged_eight[1] == pytest.approx(bottom, rel=1e-3)
+
+
+@pytest.mark.parametrize("where", [3, dco_post.BANDS // RUNS - 1, dco_post.BANDS - 2])
+def test_least_overlap_found_anywhere(tmp_path, monkeypatch, capsys, where):
     top, bottom = bands(overlap_at=where, overlap_pct=0.6)
-    write_case(tmp_path, top, bottom)
-    assert run(tmp_path, monkeypatch, capsys)["overlap_pct"] == pytest.approx(0.6, abs=0.02)
+    names = write_case(tmp_path, top, bottom)
+    assert run(tmp_path, names, monkeypatch, capsys)["overlap_pct"] == pytest.approx(0.6, abs=0.02)
+
+
+# the bench's own split
+
+def test_bench_schedule_covers_every_code_once():
+    codes = [(band, fine) for run in range(dco.RUNS) for _, _, _, band, fine in dco.schedule(run, 1.0)]
+    assert sorted(codes) == [(band, fine) for band in range(dco_post.BANDS) for fine in (0, dco_post.FINE_TOP)]
+
+
+def test_bench_schedule_matches_one_sweep():
+    """Run 0 keeps the single sweep's times; every run steps one bit group at a time."""
+    segments = dco.schedule(0, 1.0)
+    assert segments[0][:2] == pytest.approx((600e-12, 600e-12 + 0.4 * 104e-12 * 0.88))
+    assert segments[1][0] == pytest.approx(segments[0][2])
+    for run in range(dco.RUNS):
+        segments = dco.schedule(run, 1.0)
+        assert segments[0][3] == run * dco.BANDS_PER_RUN and segments[0][4] == 0
+        for (_, _, _, band, fine), (_, _, _, after, after_fine) in zip(segments, segments[1:]):
+            assert (band == after) != (fine == after_fine)
+
+
+def test_first_code_is_set_from_the_start():
+    segments = dco.schedule(2, 1.0)
+    points = dco.source_points(segments, lambda seg: 0.7 * ((seg[3] >> 6) & 1), 1e-6)
+    assert points[0] == (0.0, 0.7)
+    points = dco.source_points(segments, lambda seg: 0.7 * (seg[4] == dco_post.FINE_TOP), 1e-6)
+    assert points[0] == (0.0, 0.0) and points[1] == (segments[1][0], 0.0)
+    assert points[2] == pytest.approx((segments[1][0] + dco.EDGE, 0.7))
+
+
+# failures
+
+def test_missing_run_fails(tmp_path, monkeypatch, capsys):
+    top, bottom = bands()
+    names = write_case(tmp_path, top, bottom)
+    with pytest.raises(ValueError, match="codes in no run"):
+        run(tmp_path, names[:-1], monkeypatch, capsys)
+
+
+def test_missing_run_folder_fails(tmp_path, monkeypatch, capsys):
+    top, bottom = bands()
+    names = write_case(tmp_path, top, bottom)
+    with pytest.raises(ValueError):
+        run(tmp_path, names + ["run9"], monkeypatch, capsys)
+
+
+def test_code_repeated_across_runs_fails(tmp_path, monkeypatch, capsys):
+    top, bottom = bands()
+    runs = sweep()
+    runs[2] = runs[2] + [runs[1][-1]]
+    names = write_case(tmp_path, top, bottom, runs=runs)
+    with pytest.raises(ValueError, match="again in"):
+        run(tmp_path, names, monkeypatch, capsys)
+
+
+def test_code_missing_across_runs_fails(tmp_path, monkeypatch, capsys):
+    top, bottom = bands()
+    runs = sweep()
+    runs[1] = runs[1][:-1]
+    names = write_case(tmp_path, top, bottom, runs=runs)
+    with pytest.raises(ValueError, match="codes in no run"):
+        run(tmp_path, names, monkeypatch, capsys)
+
+
+def test_code_repeated_in_a_run_fails(tmp_path, monkeypatch, capsys):
+    top, bottom = bands()
+    runs = sweep()
+    runs[3] = runs[3] + [runs[3][0]]
+    names = write_case(tmp_path, top, bottom, runs=runs)
+    with pytest.raises(ValueError, match="repeated code"):
+        run(tmp_path, names, monkeypatch, capsys)
 
 
 def test_swapped_fine_ends_fail(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
-    write_case(tmp_path, top, bottom, swap_fine=True)
+    names = write_case(tmp_path, top, bottom, swap_fine=True)
     with pytest.raises(ValueError):
-        run(tmp_path, monkeypatch, capsys)
+        run(tmp_path, names, monkeypatch, capsys)
 
 
-def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name", [dco_post.WAVE, dco_post.SCHEDULE, dco_post.LOG])
+def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
     top, bottom = bands()
-    write_case(tmp_path, top, bottom)
-    os.remove(tmp_path / "dco_ph0.txt")
+    names = write_case(tmp_path, top, bottom)
+    os.remove(tmp_path / names[1] / name)
     with pytest.raises(ValueError):
-        run(tmp_path, monkeypatch, capsys)
+        run(tmp_path, names, monkeypatch, capsys)
 
 
 def test_short_waveform_fails(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
-    write_case(tmp_path, top, bottom)
-    lines = (tmp_path / "dco_ph0.txt").read_text().splitlines()
-    (tmp_path / "dco_ph0.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    names = write_case(tmp_path, top, bottom)
+    wave = tmp_path / names[2] / dco_post.WAVE
+    lines = wave.read_text().splitlines()
+    wave.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(ValueError):
-        run(tmp_path, monkeypatch, capsys)
+        run(tmp_path, names, monkeypatch, capsys)
 
 
-def test_garbled_schedule_fails(tmp_path, monkeypatch, capsys):
+def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
-    write_case(tmp_path, top, bottom)
-    with open(tmp_path / "dco_segments.txt", "a") as handle:
-        handle.write("1e-9 2e-9 1e-9 x\n")
+    names = write_case(tmp_path, top, bottom)
+    with open(tmp_path / names[0] / dco_post.WAVE, "a") as handle:
+        handle.write("1e-6 x\n")
     with pytest.raises(ValueError):
-        run(tmp_path, monkeypatch, capsys)
+        run(tmp_path, names, monkeypatch, capsys)
 
 
-def test_aborted_run_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("line", ["1e-9 2e-9 1 x\n", "1e-9 2e-9 1\n", "3e-9 2e-9 1 0\n", "1e-9 2e-9 1.5 0\n"])
+def test_garbled_schedule_fails(tmp_path, monkeypatch, capsys, line):
     top, bottom = bands()
-    write_case(tmp_path, top, bottom)
-    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    names = write_case(tmp_path, top, bottom)
+    with open(tmp_path / names[1] / dco_post.SCHEDULE, "a") as handle:
+        handle.write(line)
     with pytest.raises(ValueError):
-        run(tmp_path, monkeypatch, capsys)
+        run(tmp_path, names, monkeypatch, capsys)
+
+
+def test_schedule_without_header_fails(tmp_path, monkeypatch, capsys):
+    top, bottom = bands()
+    names = write_case(tmp_path, top, bottom)
+    schedule = tmp_path / names[1] / dco_post.SCHEDULE
+    schedule.write_text("\n".join(schedule.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(ValueError):
+        run(tmp_path, names, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+                                  "Error: no such vector ph0\n", "run simulation(s) aborted\n"])
+def test_aborted_run_fails(tmp_path, monkeypatch, capsys, text):
+    top, bottom = bands()
+    names = write_case(tmp_path, top, bottom)
+    (tmp_path / names[3] / dco_post.LOG).write_text(text)
+    with pytest.raises(ValueError):
+        run(tmp_path, names, monkeypatch, capsys)
+
+
+def test_no_runs_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(ValueError):
+        run(tmp_path, [], monkeypatch, capsys)
+
+
+# the bench's runner, with a stand-in for ngspice
+
+FAKE = """#!/bin/sh
+case "$(cat fate 2>/dev/null)" in
+  exit) echo "Error: stopped"; exit 1 ;;
+  abort) echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; echo "run simulation(s) aborted"; exit 0 ;;
+  *) echo "No. of Data Rows : 1000"; exit 0 ;;
+esac
+"""
+
+
+def fake_runs(tmp_path, monkeypatch, fates):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    folders = []
+    for k, fate in enumerate(fates):
+        folder = tmp_path / f"run{k}"
+        folder.mkdir()
+        (folder / "run.sp").write_text("* stand-in\n")
+        (folder / "fate").write_text(fate)
+        folders.append(folder)
+    return folders
+
+
+def test_runner_gives_cpu_of_every_run(tmp_path, monkeypatch):
+    cpu = dco.run_all(fake_runs(tmp_path, monkeypatch, ["ok"] * RUNS))
+    assert len(cpu) == RUNS and all(seconds >= 0 for seconds in cpu)
+
+
+@pytest.mark.parametrize("fate", ["exit", "abort"])
+def test_runner_fails_on_a_failed_run(tmp_path, monkeypatch, fate):
+    with pytest.raises(dco.BenchError, match="run2"):
+        dco.run_all(fake_runs(tmp_path, monkeypatch, ["ok", "ok", fate, "ok"]))
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    with pytest.raises(dco.BenchError, match="unset"):
+        dco.Corner({"SIGNOFF_HEADER": "header.spice"})

@@ -142,3 +142,44 @@ def test_repeated_times_dropped(tmp_path):
 def test_top_level_skips_subcircuits():
     lines = [".subckt a x", "N1 x x x x nmos_rvt", ".ends", "x1 n a", "N2 d g s b nmos_rvt"]
     assert loop.top_level(lines) == ["x1 n a", "N2 d g s b nmos_rvt"]
+
+
+def test_restart_fit_steps_the_word_by_the_period_gap():
+    target = 1 / loop.F_TARGET
+    # 0.1 ps short of the target at code 62 with 0.25 ps a code: the word is 0.4 higher
+    fit = loop.restart_fit(62, target - 0.1e-12, 351e-12, 0.25e-12)
+    assert fit["word"] == pytest.approx(62.4)
+    assert fit["offset"] == pytest.approx(351e-12)
+    # a long period asks for a lower word
+    assert loop.restart_fit(62, target + 0.1e-12, 351e-12, 0.25e-12)["word"] == pytest.approx(61.6)
+
+
+def test_restart_fit_refuses_bad_runs():
+    target = 1 / loop.F_TARGET
+    with pytest.raises(ValueError):
+        loop.restart_fit(62, target, float("nan"), 0.25e-12)
+    with pytest.raises(ValueError):
+        loop.restart_fit(62, float("nan"), 351e-12, 0.25e-12)
+    with pytest.raises(ValueError):
+        loop.restart_fit(62, target, 351e-12, -0.25e-12)
+
+
+def test_drift_slope_and_sign():
+    errors = 3e-12 - 0.5e-12 * np.arange(12)
+    assert loop.drift(errors) == pytest.approx(-0.5e-12)
+    assert loop.drift(errors[::-1]) == pytest.approx(0.5e-12)
+    with pytest.raises(ValueError):
+        loop.drift([1e-12])
+    with pytest.raises(ValueError):
+        loop.drift([1e-12, float("nan"), 2e-12])
+
+
+def test_count_right_needs_n_periods_per_fb_interval():
+    period = 1 / loop.F_TARGET
+    fb = 1e-9 + loop.T_REF * np.arange(4)
+    ph0 = 0.9e-9 + period * np.arange(45)
+    result = {"counts": [1, 1, 1, 1], "fb": fb, "ph0": ph0}
+    assert loop.count_right(result, 4)
+    # one DCO period too many in the second interval
+    assert not loop.count_right(result | {"ph0": np.sort(np.append(ph0, fb[1] + 1e-12))}, 4)
+    assert not loop.count_right(result | {"counts": [1, 2, 1, 1]}, 4)

@@ -65,16 +65,14 @@ Each bench's run time in the same CI run, as the wall time of its single-threade
 
 ## Running it
 
-The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). Python 3 with the packages in `requirements.txt` runs the scripts:
-
-    python3 -m pip install -r requirements.txt
-
-`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3 with its venv module, and `signoff`, the project's sign-off command (`signoff help`). The build makes a Python environment under `build/venv` with the packages of `requirements.txt`, so on a fresh machine the two commands below do all the set-up.
 
     make loop
     make check
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` installs the Python packages, runs `make check` and prints `signoff/pending`.
+`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check` and prints `signoff/pending`.
 
 ## Tree
 

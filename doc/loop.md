@@ -19,25 +19,31 @@ The code reckoned from edge k is made on the falling reference edge and reaches 
 
 ## Restart offset
 
-After a restart the divider counts from the second ph0 edge after release, so fb follows the release edge by N·T plus the release delay of freqdet, the ring's first-edge delay, the retime phase (ph5, 5/8 of a period) and the retime delay. The reference edge that it is compared with follows by N·T alone. At tt this leaves fb about 330 ps late, beyond the TDC's range, and a loop restarted this way pulls in over some 20 cycles with the TDC saturated. The bench predicts the offset from its fit and moves the reference edges after the release by it, so the settling run starts at the model's 40 ps skew and the transistor run in lock. The offset is a design issue of the restart path, recorded in the failure notes.
+After a restart the divider counts from the second ph0 edge after release, so fb follows the release edge by N·T plus the release delay of freqdet, the ring's first-edge delay, the retime phase (ph5, 5/8 of a period) and the retime delay. The reference edge that it is compared with follows by N·T alone. At tt this leaves fb about 350 ps late, beyond the TDC's range, and a loop restarted this way pulls in over some 20 cycles with the TDC saturated. The offset is a design issue of the restart path, recorded in the failure notes, and it is still in the design.
+
+The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset that the model predicts from its fit, so that it starts at the model's 40 ps skew. The transistor runs take the offset measured on the whole transistor deck by the restart fit below, because the prediction missed it by 8 ps at tt.
+
+A second effect shows in the restart fit. The preset fine word reaches the DCO through the sigma-delta on clk_sd, and clk_sd stops while the ring is held, so the first ten or so DCO periods after the release still run at the code from before the start (64 after reset). The restart fit and the transistor runs share this, so it is inside the measured offset. It is recorded in the failure notes as an open item of the restart that closes the loop.
 
 ## Bench
 
-`scripts/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt), in three steps.
+`scripts/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
-1. Fit on transistors. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
-2. Settling run, 160 ns: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode from the fitted codes. The model's first wavefront is delayed by 40 ps on top of the restart offset.
-3. Transistor run: `pll_core` with every block on transistors, codes and controls through kit buffers, started from the integrator word of the settling run's last debug frame. Freqdet restarts the ring on a reference edge, and 24 compared cycles follow. The reference phase steps forward by 40 ps (its edges come earlier) at cycle 13.
+1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
+2. Settling run, 160 ns, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode from the fitted code. The model's first wavefront is delayed by 40 ps on top of the predicted restart offset.
+3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Two compared cycles give the transistor DCO's period at that code (from the fb interval, N periods) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
+4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 11 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from cycle 2 on, so the difference of the two runs is the loop's step response.
 
-The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so both runs spend their time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step).
+The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). The transistor decks take at most 2.5 ps a step and the settling run 4 ps.
 
 | Figure | Run | Definition |
 |---|---|---|
-| `locked` | settling and transistor | 1 when the last 8 settling cycles and transistor cycles 5 to 12 (the 8 before the reference step) are within ±10 ps, every compared reference edge has one fb edge, each of the first 12 fb intervals holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
-| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the first 12 compared cycles, against a straight-line fit |
-| `agreement_pct` | transistor and model | largest gap between the measured step response (less the mean error of cycles 9 to 12) and the model's, as a share of 40 ps |
+| `locked` | settling and transistor | 1 when the last 8 settling cycles and every compared cycle of the transistor run without step are within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
+| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 11 compared cycles of the run without step, against a straight-line fit |
+| `agreement_pct` | transistor and model | largest gap between the measured step response (step run less the run without step, cycles 2 to 11) and the model's, as a share of 40 ps |
+| `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the run without step |
 | `devices` | transistor | transistors of the flattened transistor deck |
-| `cpu_fit_s`, `cpu_settle_s`, `cpu_transistor_s` | each | CPU time of its ngspice runs |
+| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the settling run beside the restart fit and the transistor runs; the CPU time of every run is printed too |
 
 ## Results
 All figures are from tt (0.70 V, 25 °C), N = 10, with the blocks as they stood on the day of the runs. The transistor run below is a development run: it took the fit of the same day and a reference shift of 334 ps from a settling run made before the shift was predicted, and it was preset to the fitted fine code 62.19, because that settling run had not settled (see the bring-up page). The chained bench, with the predicted offset (342.7 ps at tt) in both runs, has not yet run end to end at any corner.
