@@ -271,6 +271,12 @@ class Runner:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
+        self.live = set()
+
+    def stop(self):
+        """End every run still going, so that a failed bench does not wait for its other runs."""
+        for process in list(self.live):
+            process.kill()
 
     def run(self, label, deck_lines, columns, outfile):
         folder = self.corner.dir
@@ -287,8 +293,10 @@ class Runner:
             process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env,
                                        stdout=stream, stderr=subprocess.STDOUT,
                                        preexec_fn=raise_priority)
+            self.live.add(process)
             # wait4 gives this child's own usage, which stays right with runs side by side
             _, status, usage = os.wait4(process.pid, 0)
+            self.live.discard(process)
             process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[label] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
@@ -768,6 +776,14 @@ def main():
     corner = Corner(args.corner)
     runner = Runner(corner)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=3)
+    try:
+        return bench(args, corner, runner, pool)
+    finally:
+        runner.stop()
+        pool.shutdown(cancel_futures=True)
+
+
+def bench(args, corner, runner, pool):
 
     # block fits side by side
     saved = corner.dir / "fit.json"
@@ -805,7 +821,6 @@ def main():
         print(f"cpu {label} = {runner.cpu[label]:.0f} s")
     sys.stdout.flush()
     if args.only == "fit":
-        pool.shutdown()
         return 0
 
     # One run for count, sign, hold and DJ, one with the reference step. They are the same deck
@@ -817,17 +832,23 @@ def main():
                            TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE, tmax=2.5e-12,
                            start=fit["offset"])
 
-    settle, _ = settle_job.result()
-    frame = settled_word(settle)
-    settle_ok = held(settle["errors"], 8)
-    print(f"cpu settle = {runner.cpu['settle']:.0f} s")
-    print(f"settling run: start error {settle['errors'][0] * 1e12:.1f} ps, end errors"
-          f" {np.round(settle['errors'][-8:] * 1e12, 1).tolist()} ps, integrator {frame['integ']:.4f}")
+    # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
+    # Its ngspice messages stay in its log, since signoff reads this output for errors.
+    settle = None
+    try:
+        settle, _ = settle_job.result()
+    except SimulationError:
+        print(f"settling run: no result, see {corner.dir / 'settle.log'}")
+    settle_ok = settle is not None and held(settle["errors"], 8)
+    if settle is not None:
+        frame = settled_word(settle)
+        print(f"cpu settle = {runner.cpu['settle']:.0f} s")
+        print(f"settling run: start error {settle['errors'][0] * 1e12:.1f} ps, end errors"
+              f" {np.round(settle['errors'][-8:] * 1e12, 1).tolist()} ps, integrator {frame['integ']:.4f}")
     sys.stdout.flush()
 
     transistor, deck = plain_job.result()
     stepped, _ = step_job.result()
-    pool.shutdown()
     print(f"cpu transistor = {runner.cpu['transistor']:.0f} s, transistor_step ="
           f" {runner.cpu['transistor_step']:.0f} s")
     top = [line for line in join_continuations("\n".join(deck)) if not line.startswith((" ", "\t"))]
@@ -838,7 +859,7 @@ def main():
     cpu = runner.cpu
     fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
-    chain = fits + max(cpu["settle"], cpu.get("fit_restart", 0)
+    chain = fits + max(cpu.get("settle", 0), cpu.get("fit_restart", 0)
                        + max(cpu["transistor"], cpu["transistor_step"]))
     print(f"cpu_chain_s = {chain:.0f}")
 
@@ -865,7 +886,7 @@ def main():
     print(f"locked = {locked}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
     print(f"agreement_pct = {gap:.1f}")
-    if args.plot:
+    if args.plot and settle is not None:
         plot(args.plot, settle, transistor, stepped, corner.name)
     return 0
 

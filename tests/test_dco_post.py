@@ -115,7 +115,7 @@ def test_bench_schedule_matches_one_sweep():
     assert segments[1][0] == pytest.approx(segments[0][2])
     for run in range(dco.RUNS):
         segments = dco.schedule(run, 1.0)
-        assert segments[0][3] == run * dco.BANDS_PER_RUN and segments[0][4] == 0
+        assert segments[0][3] == dco.FIRST_BANDS[run] and segments[0][4] == 0
         for (_, _, _, band, fine), (_, _, _, after, after_fine) in zip(segments, segments[1:]):
             assert (band == after) != (fine == after_fine)
 

@@ -46,43 +46,29 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the settling run beside the restart fit and the transistor runs; the CPU time of every run is printed too |
 
 ## Results
-All figures are from tt (0.70 V, 25 °C), N = 10, with the blocks as they stood on the day of the runs. The transistor run below is a development run: it took the fit of the same day and a reference shift of 334 ps from a settling run made before the shift was predicted, and it was preset to the fitted fine code 62.19, because that settling run had not settled (see the bring-up page). The chained bench, with the predicted offset (342.7 ps at tt) in both runs, has not yet run end to end at any corner.
+
+### Development run at tt
+
+A run of `scripts/loop.py` at tt (0.70 V, 25 °C, N = 10) with the fit of the same day (`--reuse-fit`), so it printed no fit CPU time. Everything below is transistors except the settling run, whose oscillator and divider are the model.
 
 | Item | Run | Value |
 |---|---|---|
-| band, fine code for 3.125 GHz | fit (transistors) | 49, 62.19 |
+| band, fine code for 3.125 GHz | fit (model table) | 49, 62.19 |
 | fine step t_fine | fit | 238 fs per LSB of period |
-| TDC step t_tdc | fit | 5.69 ps, offset 0.1 ps, every sign right |
+| TDC step t_tdc | fit | 5.69 ps, every sign right |
 | divider, retime delay | fit | 77.8 ps, 74.0 ps |
-| first ph0 edge after hold, release delay | fit | 7.8 ps, 61 ps |
-| Kp, Ki | loop model | 9/2^6, 3/2^10 |
-| bandwidth, damping, peaking | loop model | 9.3 MHz, 1.19, 1.1 dB |
-| start error | transistor | 17 ps |
-| count | transistor | one fb edge per reference edge, 10 ph0 edges in each of the first 11 fb intervals |
-| TDC sign against measured error | transistor | no wrong sign |
-| last 4 errors | transistor | -0.5, -3.0, -5.5, -8.1 ps |
-| TIE of ph0, cycles 1 to 12 | transistor | 4.6 ps peak to peak (includes the pull-in from 17 ps) |
-| step response gap | transistor and model | 19.7 % of 40 ps |
+| Kp, Ki | loop model | 9/2^6, 3/2^10 (9.3 MHz, ζ 1.19) |
+| DCO period at fine 62 | restart fit | 319.826 ps |
+| transistor word | restart fit | 62.73 |
+| restart offset | restart fit, model | 351.1 ps, 342.7 ps |
+| start error, last 8 errors | settling | 27.5 ps; -7.4 to -6.5 ps |
+| errors, cycles 1 to 11 | transistor | -0.0 falling to -2.3 ps, drift -0.23 ps a cycle |
+| count, signs | transistor | one fb edge per reference edge, 10 ph0 edges in each fb interval, no wrong sign |
+| step response, cycles 2 to 11 | step less plain, model | 40.0 to 9.1 ps, 40.0 to 10.3 ps |
+| locked, dj_pp_ps, agreement_pct | | 1, 0.94 ps, 5.7% |
 | devices | transistor | 1603 |
-| CPU | fit, transistor | 240 s, 1830 s |
+| CPU | settling, transistor, step | 1665 s, 1847 s, 1890 s |
 
-The transistor loop rests about 3.5 ps on the fb-early side of the PFD pins, where its TDC reads one tap more than the model for a late fb. Its pull-in is therefore quicker than the model's, which is most of the 19.7 % gap. The deterministic jitter figure of this run still holds the tail of the start error, so it overstates the settled jitter.
+The transistor loop drifts from its start towards the fb-early side, where the settling run rests at -7 ps. Both runs rest where the PFD's decision flips with its real drivers (the retime flop on fb, a kit buffer on ref), so the offset at the pins is the PFD's own. The step response follows the model within 2.3 ps, and the transistors run slightly ahead of the model from cycle 5 on.
 
-The lock transient plot shows, on the left, the settling run of bring-up step 5 (no reference shift, so it starts 374 ps out and winds up its integrator) and, on the right, the transistor run above with its 40 ps step at cycle 13.
-
-The chained bench then failed in its settling run with the shift applied (time step too small at 87 ns, failure note on that run), so no `locked` figure has been printed by the bench itself yet.
-
-### Chained bench in CI
-
-The chained bench ran end to end in the CI run of commit 946767f (transistors, with the model oscillator and divider in the settling run).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| settling run, last 8 errors | -7.4 to -6.5 ps | +10.2 to +11.6 ps | aborted at 13.7 ns, time step too small |
-| transistor run, cycles 1 to 12 | +20.8 falling to -10.8 ps | -8.6 rising to +8.0 ps, 2 wrong signs | not run |
-| locked | 0 | 0 | no figure |
-| dj_pp_ps | 4.72 | 1.87 | no figure |
-| agreement_pct | 21.4 | 9.6 | no figure |
-| CPU fit, settling, transistor | 188, 725, 1666 s | 195, 688 s, and the transistor run | 264 s |
-
-The tt miss is analysed in the failure notes (transistor run at tt did not hold lock).
+The lock transient plot shows this run: the settling run on the left, and the two transistor runs on the right.

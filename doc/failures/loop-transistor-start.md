@@ -9,4 +9,6 @@ Attempts so far, each with its figure:
 2. The chained bench with a 6 ps settling step: the settling run aborted at 87.26 ns, no transistor figure.
 3. The chained bench with a 4 ps settling step, judged on cycles 5 to 12: start 20.8 ps, -10.8 ps at cycle 12, locked 0.
 
-Next: take the restart offset from a transistor release run in the fit rather than from the model, hand the settling run's measured frequency error on with the integrator word, and remove the restart offset in the design by counting the first ph0 edge after release.
+4. The restart fit on the whole transistor deck (both gains zero, integer code 62, two compared cycles) measured the offset as 351.1 ps, 8.4 ps more than the model's 342.7 ps, and the DCO period at code 62 as 319.826 ps. The transistor word became 62.73 against the model table's 62.19, which is the 0.54 LSB (1.3 ps a cycle at N = 10) that the table missed by. The transistor run then started at -0.0 ps and drifted -0.23 ps a cycle to -2.3 ps at cycle 11, `locked` 1, DJ 0.94 ps, agreement 5.7% (development run of the loop bench at tt with the fit of the same day; transistors).
+
+Fix: the bench measures both the offset and the word on the transistor deck, as in attempt 4. The restart offset itself is still in the design and is recorded in its own note.
