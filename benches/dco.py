@@ -22,8 +22,8 @@ PERIOD0 = 104e-12
 PERIOD_STEP = 5.1e-12
 FINE0_SHORTER = 0.12
 
-# segment: settling and measurement in expected periods; a run's first window opens no
-# earlier than FIRST_SETTLE periods after the hold release, past the ring's slow first period
+# segment: settling and measurement in expected periods; a run's first window opens
+# FIRST_SETTLE periods after the hold release at the earliest, past the ring's slow first period
 SETTLE = 0.4
 WINDOW = 3
 FIRST_SETTLE = 1.5
@@ -35,7 +35,6 @@ TMAX = "20p"
 RAMP = 100e-12
 HOLD_FALL = 400e-12
 
-BITS = [f"b{k}" for k in range(7)]
 PHASES = [f"ph{k}" for k in range(8)]
 
 
@@ -73,7 +72,7 @@ def speed(cscale, wscale):
 
 
 def code_at(segment):
-    """Band and fine code of segment s of the full sweep, snake order."""
+    """Band and fine code of a segment of the full sweep, in snake order."""
     return segment // 2, FINE_TOP * (((segment + 1) // 2) % 2)
 
 

@@ -42,13 +42,32 @@ The DCO holds 154 devices and each phase buffer 8.
 
 ## Bench
 
-The dco bench holds the DCO with its eight phase buffers and 200 fF lane loads, the divider and retime clock dummies on every phase, and 1 fF wires between blocks. The band bits, the fine code and hold come from PWL sources with 15 ps edges through 200 Ω and a kit buffer each. The fine bits only take the values 0 and 127 here, so one buffer drives all seven. One transient parks the ring, releases it and then steps through all 128 bands, each at fine 0 and fine 127 in snake order. A segment lasts 0.4 expected periods of settling and 3 of measurement, where the expected period is a fit of the tt sweep scaled for the corner and the wire setting. The post-processing measures the mean frequency of ph0 in each window and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands). It also writes the band table `dco_bands.csv` into the run folder.
+The dco bench (`benches/dco.py`) holds the DCO with its eight phase buffers and 200 fF lane loads, the divider and retime clock dummies on every phase, and 1 fF wires between blocks. The band bits, the fine code and hold come from PWL sources with 15 ps edges through 200 Ω and a kit buffer each. The fine bits only take the values 0 and 127 here, so one buffer drives all seven. The sweep steps through all 128 bands, each at fine 0 and fine 127 in snake order, so that one bit group moves at a time.
 
-The transient uses trap with trtol 2 and a 20 ps step limit. In a 14-code trial against 1 ps steps this read band 0 1.0% low, band 20 0.4% low and every band from 40 on within 0.1%, so `fmax_ghz` is slightly pessimistic.
+The sweep is split into four runs of consecutive bands, each a plain ngspice deck with one thread in its own folder (`run0` to `run3`), started together and waited for. Each run holds its first code from time 0, parks the ring with hold, releases it at 400 ps and then steps through its bands. A segment lasts 0.4 expected periods of settling and 3 of measurement, where the expected period is a fit of the tt sweep scaled for the corner and the wire setting. A run's first window opens no earlier than 1.5 expected periods after the release. This leaves out the ring's first period after the release, which reads 5% off at band 0 and 0.4% at band 127, and run 0 keeps the times of the former single transient. With 1 ps steps, band 0 and band 127 hold their frequency within 0.02% from the second period on, so the ring needs no longer settling than this. The split points give each run an equal share of the time steps that the single transient took at tt. A band from 104 up costs about 2.4 times the steps of one below 10.
+
+| Run | Bands | CPU, tt, wscale 1 | CPU, ff, wscale 2 |
+|---|---|---|---|
+| run0 | 0 to 39 | 461 s | 545 s |
+| run1 | 40 to 73 | 507 s | 619 s |
+| run2 | 74 to 103 | 579 s | 600 s |
+| run3 | 104 to 127 | 546 s | 643 s |
+
+The CPU times are those of each ngspice process (`wait4`), from one run of the bench through signoff sim for each setting, with four runs side by side (schematic, transistors). A full sign-off run shared the machine for the second half of the ff run. The single transient took about 2290 s at tt on the same machine. The post-processing (`benches/dco_post.py`) measures the mean frequency of ph0 in each window, merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands). It writes the band table `dco_bands.csv` into the bench folder and prints the longest run's CPU time as `cpu_longest_s`. A failed run, an ngspice error or abort in a log, a missing or garbled file, or a code missing from the runs or in two of them fails the bench.
+
+| Figure | tt, wscale 1, single transient | tt, wscale 1, four runs | ff, wscale 2, single transient | ff, wscale 2, four runs |
+|---|---|---|---|---|
+| `fmin_ghz` | 1.3547 | 1.3548 | 2.194 | 2.1943 |
+| `fmax_ghz` | 11.898 | 11.899 | 14.92 | 14.909 |
+| `overlap_pct` | 3.3916 | 3.3893 | 2.99 | 2.985 |
+
+The single transient at tt ran through signoff sim on the same machine as the four runs. The one at ff with wscale 2 is the CI run of the README (commit 946767f), to the digits printed there. There `fmax_ghz` reads 14.909 GHz against 14.92. Run 0's first window lies where it did, and run 0 alone up to 1.2 ns reads band 0 at 14.916 GHz with the former default abstol and at 14.909 GHz with 1e-10. So the shift comes from the step history at band 0, the band that the 20 ps step limit reads worst, and not from the settling.
+
+The transient uses trap with trtol 2, KLU, abstol 1e-10 and a 20 ps step limit (see the failure note on the split-run abort for abstol). In a 14-code trial against 1 ps steps this read band 0 1.0% low, band 20 0.4% low and every band from 40 on within 0.1%, so `fmax_ghz` is slightly pessimistic. A reading also depends on the run's step history. At tt the four runs read each code within 0.16% of the single transient in bands 0 to 19, within 0.07% in bands 20 to 39 and within 0.05% from band 40 on (schematic, transistors).
 
 ## Results
 
-All figures are from the schematic (transistors). The sweep figures come from the dco bench at tt and wscale 1, run through signoff sim at tt (908 s of CPU; 1015 s in an earlier run by hand under a heavier load, same figures). The end points, the power and the fine gain come from single-code runs of the same load with 1 ps steps.
+All figures are from the schematic (transistors). The sweep figures come from the dco bench at tt and wscale 1 in its former single-transient form, run through signoff sim at tt (908 s of CPU; 1015 s in an earlier run by hand under a heavier load, same figures). The four-run bench gives the same range and overlap figures, and its other readings lie within the scatter given under Bench: it reads the largest coarse step at 4.25%, the step from band 48 to 49 at 1.79% and the step from band 7 to 8 at 0.92%. The end points, the power and the fine gain come from single-code runs of the same load with 1 ps steps.
 
 | Figure | Corner | Value | Run |
 |---|---|---|---|
@@ -69,4 +88,4 @@ All figures are from the schematic (transistors). The sweep figures come from th
 | DCO power at 4.71 GHz (band 28, fine 64) | tt | 1.22 mW | single code |
 | eight phase buffers at 4.71 GHz | tt | 4.14 mW | single code |
 
-The coarse steps are least regular in the top 32 bands, where the steps at multiples of 8 are smaller than their neighbours (0.97% at band 7 to 8). The switch resistance of the larger bits takes a bigger share of the top band's short edges, so those bits add less than their design value. The fine range at the top band (23%) covers this many times over. The full sweeps at ss and ff and the wscale 2 sweep were not run here.
+The coarse steps are least regular in the top 32 bands, where the steps at multiples of 8 are smaller than their neighbours (0.97% at band 7 to 8). The switch resistance of the larger bits takes a bigger share of the top band's short edges, so those bits add less than their design value. The fine range at the top band (23%) covers this many times over. Of the other sweeps, only ff with wscale 2 was run here (see Bench).
