@@ -45,9 +45,9 @@ rtl: venv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Twelve runs at once, so that the loop bench's three corners start with the first runs
-# rather than behind the dco sweeps; the loop's own runs take a raised priority.
-SIGNOFF_JOBS := 12
+# Every bench run at once, so that none waits behind the dco sweeps; the loop's runs, the
+# longest chain, take a raised priority, and the others share what is left.
+SIGNOFF_JOBS := 32
 
 check: test
 	@for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done

@@ -30,6 +30,7 @@ FIRST_SETTLE = 1.5
 FIRST_START = 600e-12
 EDGE = 15e-12
 TMAX = "20p"
+SWEEP_NICENESS = 10
 
 # park: supply ramp, hold high until its fall
 RAMP = 100e-12
@@ -168,7 +169,8 @@ def deck(run, segments, corner):
     lines += ["* KLU: the default solver stalls at the hold release in this deck",
               "* abstol 100 pA: at the default the kit buffers' extracted nets can stop the transient",
               ".options method=trap klu trtol=2 abstol=1e-10", ".control", "set num_threads=1", "set numdgt=12",
-              f"tran 1p {stop:.12g} 0 {TMAX} uic", f"wrdata {dco_post.WAVE} v(ph0)", ".endc", ".end"]
+              "save v(ph0)", f"tran 1p {stop:.12g} 0 {TMAX} uic", f"wrdata {dco_post.WAVE} v(ph0)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -184,6 +186,12 @@ def write_run(run, corner, scale):
     return folder
 
 
+def lower_priority():
+    """The sweep's runs are many and short, so they fill the cores that the sign-off's single
+    long runs leave free rather than share them evenly."""
+    os.nice(SWEEP_NICENESS)
+
+
 def run_all(folders):
     """Start one ngspice per folder, wait for all; returns each run's CPU seconds."""
     started = {}
@@ -193,7 +201,7 @@ def run_all(folders):
         for folder in folders:
             with open(folder / dco_post.LOG, "w") as log:
                 process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                           stdout=log, stderr=subprocess.STDOUT)
+                                           stdout=log, stderr=subprocess.STDOUT, preexec_fn=lower_priority)
             started[process.pid] = (process, folder)
         while len(cpu) < len(started):
             # wait4 gives each child's own usage, which stays right with runs side by side

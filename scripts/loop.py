@@ -255,6 +255,8 @@ def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False):
     control = [".options method=trap abstol=1e-10", ".control", "set num_threads=1", "set numdgt=10"]
     if osdi:
         control.append(f"pre_osdi {ROOT / 'build' / 'osdi' / 'osc_div.osdi'}")
+    # only the written vectors are kept, so that runs side by side stay small in memory
+    control.append(f"save {' '.join(saves)}")
     # uic: the operating point of the whole ring and its dynamic flops does not converge
     control += [f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
                 "set wr_singlescale",

@@ -47,6 +47,31 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 
 ## Results
 
+### Sign-off run at every corner
+
+The loop bench in the clean-clone run of `.ci/run` on commit 8d8845c, through `signoff run` (transistors, with the model oscillator and divider in the settling run only).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, model fine code | 49, 62.19 | 24, 106.68 | 88, 72.80 |
+| t_fine, t_tdc | 238 fs, 5.69 ps | 406 fs, 7.78 ps | 141 fs, 4.60 ps |
+| Kp, Ki | 9/2^6, 3/2^10 | 15/2^7, 5/2^11 | 13/2^6, 9/2^11 |
+| transistor word (restart fit) | 62.77 | 106.63 | 73.83 |
+| restart offset, measured and model | 351.1, 342.7 ps | 239.1, 402.7 ps | 298.8, 304.3 ps |
+| settling run, start and last 8 errors | 27.5; -7.4 to -6.5 ps | -115.1; +10.2 to +11.6 ps | aborted at 13.7 ns, time step too small |
+| transistor run, errors over cycles 1 to 11 | -0.0 to -1.3 ps | -0.5 to -4.8 ps | -0.3 to -1.9 ps |
+| start error, drift | -0.00 ps, -0.12 ps a cycle | -0.50 ps, -0.43 ps a cycle | -0.30 ps, -0.18 ps a cycle |
+| count, wrong signs | right, 0 | right, 5 | right, 0 |
+| `locked` | 1 | 0 | 0 |
+| `dj_pp_ps` | 0.98 | 1.66 | 1.19 |
+| `agreement_pct` | 5.5 | 5.2 | 4.5 |
+| CPU: restart fit, settling, transistor, step | 654, 1885, 2065, 2137 s | 517, 1796, 1528, 1591 s | 794, –, 2460, 2443 s |
+| `cpu_chain_s` | 3109 | 2365 | 3671 |
+
+The transistor runs start in lock at every corner and stay within 5 ps of it. `locked` is 0 at ss and ff for the settling run. At ss it rests 10 to 12 ps late at the PFD pins, while the transistor run drifts the other way and its TDC reads late in five cycles whose pin error is 3.7 to 4.8 ps early. The PFD's decision point thus differs by some 15 ps between the settling run (retime flop clocked by the model's ph5) and the transistor run, which is the open item of the settled offset at the PFD pins. At ff the settling run still aborts at 13.7 ns, as recorded in the failure notes. The DJ and agreement figures at ss and ff come from the transistor runs, which do not depend on the settling run. At ss the measured restart offset is 164 ps below the model's prediction, about half a DCO period, and the settling run, which starts from the prediction, begins 115 ps early. The cause of that gap is not found yet.
+
+All CPU times are from a run in which the whole sign-off shared the eight cores, at up to 34 runs at once.
+
 ### Development run at tt
 
 A run of `scripts/loop.py` at tt (0.70 V, 25 °C, N = 10) with the fit of the same day (`--reuse-fit`), so it printed no fit CPU time. Everything below is transistors except the settling run, whose oscillator and divider are the model.
