@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - With a 7-bit integer fine code the proportional step of 0.3 to 0.5 LSB cannot be applied, so the code sits and jumps, giving 4 to 10 ps peak-to-peak TIE at tt and 7 to 15 ps at ss, and an 11 ps TDC step at ss adds about 3 ps of bang-bang cycle.
      - blocks deterministic_jitter
      - First-order sigma-delta on 5 fractional bits clocked at f_dco/4, TDC step of at most 8 ps at ss, loop latency of one reference cycle.
-     - ``loop`` bench, transistor run from the settled state (dj_pp_ps over 12 settled cycles), and the ``tdc`` bench (step at every corner). The model run started in lock with the table offset swept is not built yet and stands in signoff/pending.
+     - ``loop`` bench, transistor run started in lock from the restart fit (dj_pp_ps over its 11 cycles, 0.98, 1.66 and 1.19 ps at tt, ss and ff), and the ``tdc`` bench (step at every corner). The model run started in lock with the table offset swept is not built yet and stands in signoff/pending.
    * - DR3
      - Judging each band at fine 0 (its top) lets a wrong ``fast`` keep a band whose top is 0.2 to 0.5% below the target, so the loop pins at fine 0, never locks, and waits for the 4 us time-out. Even right decisions start up to a coarse step away and pull-in takes 0.7 to 1.2 us.
      - blocks lock_time_search

@@ -35,33 +35,46 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 946767f), through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8d8845c, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | DCO lowest frequency, band 127 at fine 127 (GHz) | 1.355 | 0.835 | 2.226 | ≤ 2.5 | `dco` |
 | DCO highest frequency, band 0 at fine 0 (GHz) | 11.90 | 7.93 | 17.40 | ≥ 4.6875 | `dco` |
 | least adjacent-band overlap (%) | 3.39 | 3.44 | 3.36 | ≥ 1 | `dco` |
-| same three with doubled wire loads | 1.335, 9.99, 3.01 | 0.823, 6.57, 3.05 | 2.194, 14.92, 2.99 | as above | `dco`, wscale 2 |
+| same three with doubled wire loads | – | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
 | retime setup, hold margin (ps) | 114.9, 93.2 | 79.5, 125.5 | 137.6, 72.3 | ≥ 30 | `divider` |
+| divider replica error (ps) | 0.35 | 0.54 | 0.52 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | window errors; early, late window edge (ps) | 0; 38.7, 41.3 | 0; 43.5, 42.6 | 0; 36.1, 39.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps) | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `release` |
-| detector wrong signs; start offset (ps) | 0; 6.2 | – | 0; 13.1 | 0; ≤ 8 | `detector` |
+| detector wrong signs in the raced cases; worst start offset (ps) | 0 of 3; 6.3 | – | 0 of 3; 13.1 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit and closed-loop bench failures, unknown outputs after reset | 0, 0, 0 | | | 0 | `logic` (Icarus) |
 | settling run, last 8 PFD errors (ps) | -7.4 to -6.5 | +10.2 to +11.6 | – | ±10 | `loop`, model oscillator and divider |
-| transistor run, PFD error over cycles 1 to 12 (ps) | +20.8 falling to -10.8 | -8.6 rising to +8.0 (2 wrong TDC signs) | – | ±10 | `loop` |
-| loop locked on transistors | 0 | 0 | – | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 12 (ps pp) | 4.72 | 1.87 | – | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 21.4 | 9.6 | – | ≤ 20 | `loop`, transistors and model |
+| transistor run started in lock, PFD error over cycles 1 to 11 (ps) | -0.0 to -1.3 | -0.5 to -4.8 (5 TDC signs against the pin error) | -0.3 to -1.9 | ±10 | `loop` |
+| loop locked on transistors | 1 | 0 | 0 | 1 | `loop` |
+| deterministic jitter, TIE of ph0 over cycles 1 to 11 (ps pp) | 0.98 | 1.66 | 1.19 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 5.5 | 5.2 | 4.5 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
+
+The dco sweep at tt with doubled wires and the detector's fourth case at tt and ff (N = 15, DCO 1% slow) were stopped by their 100-minute time-outs in this run, because the loop bench's runs held most of the cores for the first hour. The time-outs are now 115 minutes. At ss the detector bench stops before any race because its code search cannot reach 1.00% within 0.05%, and at ff its settling run aborts, as listed in `signoff/pending`. The transistor runs of the loop bench start in lock at every corner, with their DCO word and restart offset measured on the transistor deck. `locked` is 0 at ss and ff because of the settling run (see [doc/loop.md](doc/loop.md)).
 
 The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (model). Phase spacing, the model's lock time, bandwidth, peaking and jitter estimate, power, and the logic's flow are not built yet and stand in `signoff/pending`.
 
-Each bench's run time in the same CI run, as the wall time of its single-threaded ngspice runs with at most eight runs on eight cores: `dco` 14 min (tt), 12 (ss), 22 (ff), and 17, 15, 30 with doubled wires; `divider` 8 to 9; `tdc` 10 to 11; `detector` 9 (2 at ss, where it stops early); `release` 5; `window` 2; `cosim` under 2; `logic` under 1. The `loop` bench took 188 s for its fit, 725 s for the settling run and 1666 s for the transistor run at tt (CPU, as the bench prints it), 195 s and 688 s for fit and settling at ss, and stopped at ff after a 264 s fit when the settling run aborted.
+### Run time
+
+This machine runs ngspice about 2.4 times slower than the one that ran the earlier CI (commit 946767f), and the whole run of commit 8d8845c took about 135 minutes, over the 120-minute limit of CI; its sign-off alone took 125 minutes. The CPU times below are as the benches print them, with the whole sign-off sharing eight cores.
+
+| Bench | CPU time |
+|---|---|
+| `loop`, longest chain of runs (`cpu_chain_s`) | 3109 s (tt), 2365 s (ss), 3671 s (ff) |
+| `loop`, runs at tt | fits 188, 129, 158 and 24 s side by side, restart fit 654 s, settling 1885 s, transistor 2065 s and 2137 s |
+| `dco`, longest of its four runs | 631 s (tt), 569 s (ss), 577 s (ff); 650 s (ss) and 668 s (ff) with doubled wires |
+
+The deck benches print no CPU time. Their wall times in this run, shared with up to 34 other runs, were 45 to 57 minutes for `divider`, about 47 for `tdc`, 12 to 13 for `window`, 18 for `release` and 1 to 10 for `cosim`. `divider`, `tdc`, `window`, `release` and `cosim` only started after 55 to 100 minutes, when the first twelve runs left room, and the `tdc` runs were the last to end. The sign-off now starts every bench at once (`-j 32` in the Makefile), runs the loop's runs at a raised priority and the dco sweep's runs at a lowered one, so that the single long runs are not left to the end. That schedule has not yet been run whole, and the CPU budget of a sign-off run is missed on this machine: the failure notes on the loop bench's CPU share give the figures.
 
 ## Running it
 

@@ -4,7 +4,7 @@ The loop bench's longest chain of runs is held to 25 minutes of CPU at its slowe
 
 Attempts, each with its figure at tt:
 1. One transistor run of 24 cycles after the settling run, its word taken from the settling run (CI of commit 946767f): 188 + 725 + 1666 s = 43 minutes on the faster machine, about 100 minutes here.
-2. Block fits side by side, then the settling run beside a restart fit of the whole transistor deck (2 cycles) and two transistor runs of 11 cycles side by side (development runs at tt here): 285 s for the two DCO fits in a row, about 630 s for the restart fit and 1890 s for the longer transistor run, about 47 minutes.
+2. Block fits side by side, then the settling run beside a restart fit of the whole transistor deck (2 cycles) and two transistor runs of 11 cycles side by side. In the clean-clone CI run of commit 8d8845c, with the whole sign-off sharing the cores, the bench printed `cpu_chain_s` 3109 s at tt, 2365 s at ss and 3671 s at ff (52, 39 and 61 minutes): 317 s for the two DCO fits in a row at tt, 654 s for the restart fit and 2137 s for the longer transistor run.
 
 Cause: one transistor run of ten compared cycles, the shortest that the two-run form allows, is 39 ns of a 1603-device deck at 2.5 ps steps with the 7 ns preamble. At about 40 s of CPU a nanosecond here, that alone is 26 minutes. The chain can only go under 25 minutes here with a cheaper transistor deck (fewer steps a cycle or a shorter preamble), which the timing figures of the run do not allow yet.
 
