@@ -31,6 +31,8 @@ EDGE = 15e-12
 STEP = 40e-12
 LOCK_WINDOW = 10e-12
 TRANSISTOR_CYCLES = 11
+# 100 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
+TRANSISTOR_TMAX = 3.2e-12
 LOOP_PRIORITY = -10
 STEP_CYCLE = 2
 BUFFER = "BUFx4_ASAP7_75t_R"
@@ -587,7 +589,7 @@ def fit_restart(runner, corner, fit):
     """
     code = min(max(int(round(fit["code"])), 0), 127)
     result, _ = loop_run(runner, corner, "fit_restart", fit, ZERO_GAINS, cosim.fine_word(code),
-                         2, False, tmax=2.5e-12)
+                         2, False, tmax=TRANSISTOR_TMAX)
     if result["counts"] != [1, 1] or not np.all(np.isfinite(result["errors"])):
         raise SimulationError(f"fit_restart: fb edges {result['counts']} near the compared"
                               " reference edges")
@@ -769,7 +771,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot")
-    parser.add_argument("--settle-ns", type=float, default=160)
+    parser.add_argument("--settle-ns", type=float, default=110)
     parser.add_argument("--only", choices=["fit"])
     parser.add_argument("--reuse-fit", action="store_true",
                         help="while designing: take the fit of an earlier run in the same folder")
@@ -829,9 +831,9 @@ def bench(args, corner, runner, pool):
     # but for the step, so their difference is the step response.
     word = cosim.fine_word(fit["word"])
     plain_job = pool.submit(loop_run, runner, corner, "transistor", fit, gains, word,
-                            TRANSISTOR_CYCLES, False, tmax=2.5e-12, start=fit["offset"])
+                            TRANSISTOR_CYCLES, False, tmax=TRANSISTOR_TMAX, start=fit["offset"])
     step_job = pool.submit(loop_run, runner, corner, "transistor_step", fit, gains, word,
-                           TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE, tmax=2.5e-12,
+                           TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE, tmax=TRANSISTOR_TMAX,
                            start=fit["offset"])
 
     # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.

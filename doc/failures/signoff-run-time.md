@@ -1,9 +1,9 @@
 # Sign-off run over the CI time limit on a slow machine
 
-The clean-clone run of `.ci/run` on commit 8d8845c took about 136 minutes, 125 of them in the sign-off's spec check, against CI's 120-minute limit. Three bench runs hit their 100-minute time-out and gave no figure: the dco sweep at tt with doubled wires (one of its four runs short of its end) and the detector bench at tt and ff (each in its fourth race). The figures of every other run are those of the README.
+The clean-clone run of `.ci/run` on commit 8d8845c took 137 minutes and 890 CPU-minutes, 125 minutes of it in the sign-off's spec check and 9 in its fault check, against CI's 120-minute limit. Three bench runs hit their 100-minute time-out and gave no figure: the dco sweep at tt with doubled wires (one of its four runs short of its end) and the detector bench at tt and ff (each in its fourth race). The figures of every other run are those of the README.
 
 Cause: ngspice runs about 2.4 times slower on this machine than on the one that ran the CI of commit 946767f (the loop bench's four block fits took 460 s of CPU here against 188 s there), so the whole sign-off is about 800 CPU-minutes here. The sign-off ran twelve benches at once. The first twelve in the order of the specification's rows are the six dco sweeps, the three detector runs and the three loop runs, so `divider`, `tdc`, `window`, `release` and `cosim` waited 55 to 100 minutes for a free slot, and the single 47-minute `tdc` runs ended last while most cores stood idle. The loop's runs, at a raised priority, held most cores for the first hour, which starved the dco sweeps and the detector bench towards their time-outs.
 
-Fix: the sign-off starts every bench at once (`-j 32`), so that no single long run starts late. The loop's runs keep their raised priority, the dco sweep's runs take a lowered one so that they fill the cores that the single long runs leave, every time-out is 115 minutes, and the loop and dco decks keep only the vectors they write, so that some 50 runs at once stay well inside the machine's memory. This schedule has not been run whole yet.
+Fix: the sign-off starts every bench at once (`-j 32`), so that no single long run starts late. The loop's runs keep their raised priority, the dco sweep's runs take a lowered one so that they fill the cores that the single long runs leave, every time-out is 115 minutes, and the loop and dco decks keep only the vectors they write, so that some 50 runs at once stay well inside the machine's memory. The loop bench's transistor decks also take 3.2 ps steps in place of 2.5 ps, and its settling run lasts 110 ns in place of 160 ns, which saves about 60 CPU-minutes. This schedule and these settings have not been run whole yet.
 
-Open: at about 800 CPU-minutes the sign-off is over its budget of 400 CPU-minutes on this machine, and a run can still reach CI's limit. The loop bench (about 330 CPU-minutes over three corners) and the dco sweeps (about 240) are the largest shares.
+Open: at about 830 CPU-minutes the sign-off is over its budget of 400 CPU-minutes on this machine, and a run can still reach CI's limit. The loop bench (about 330 CPU-minutes over three corners) and the dco sweeps (about 240) are the largest shares.
