@@ -51,4 +51,4 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - The loop's slow pole (tau of 80 to 115 ns) left a 60 ps start error at 7 to 11 ps after a 120 ns run, and a settled transistor run of 350 ns costs about 97 minutes a corner.
      - puts CI at risk
      - The two-run form of the specification: a settling run with the fitted behavioural oscillator and dividers around the transistor pfd_tdc, retime and freqdet, then the whole transistor deck started in lock, with the DCO word and the restart offset measured on the transistor deck itself.
-     - ``loop`` bench at every corner: settling run of 110 ns, a restart fit of two reference cycles on the whole transistor deck, and two transistor runs of 11 cycles side by side (one plain, one with the 40 ps step), printing the device count, the CPU time of each run and the longest chain of runs. The CPU time of every bench is in the README.
+     - ``loop`` bench at every corner: settling run of 110 ns, a restart fit of two reference cycles on the whole transistor deck, and two transistor runs of 10 cycles side by side (one plain, one with the 40 ps step from its first cycle), printing the device count, the CPU time of each run and the longest chain of runs. The CPU time of every bench is in the README.

@@ -30,11 +30,11 @@ F_TARGET = N * F_REF
 EDGE = 15e-12
 STEP = 40e-12
 LOCK_WINDOW = 10e-12
-TRANSISTOR_CYCLES = 11
+TRANSISTOR_CYCLES = 10
 # 100 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 3.2e-12
 LOOP_PRIORITY = -10
-STEP_CYCLE = 2
+STEP_CYCLE = 1
 BUFFER = "BUFx4_ASAP7_75t_R"
 
 CORNERS = {

@@ -74,7 +74,7 @@ This machine runs ngspice about 2.4 times slower than the one that ran the earli
 | `loop`, runs at tt | fits 188, 129, 158 and 24 s side by side, restart fit 654 s, settling 1885 s, transistor 2065 s and 2137 s |
 | `dco`, longest of its four runs | 631 s (tt), 569 s (ss), 577 s (ff); 650 s (ss) and 668 s (ff) with doubled wires |
 
-The deck benches print no CPU time. Their wall times in this run, shared with up to 34 other runs, were 45 to 57 minutes for `divider`, about 47 for `tdc`, 12 to 13 for `window`, 18 for `release` and 1 to 10 for `cosim`. `divider`, `tdc`, `window`, `release` and `cosim` only started 58 to 103 minutes into the run, when the first twelve runs left room, and the `tdc` runs were the last to end. The sign-off now starts every bench at once (`-j 32` in the Makefile), runs the loop's runs at a raised priority and the dco sweep's runs at a lowered one, so that the single long runs are not left to the end. The whole run used about 890 CPU-minutes. To bring the next run inside CI's limit, the transistor decks of the loop bench now take 3.2 ps steps in place of 2.5 ps and its settling run lasts 110 ns in place of 160 ns. That schedule and these settings have not yet been run whole, and the CPU budget of a sign-off run is missed on this machine: the failure notes on the sign-off's run time and the loop bench's CPU share give the figures.
+The deck benches print no CPU time. Their wall times in this run, shared with up to 34 other runs, were 45 to 57 minutes for `divider`, about 47 for `tdc`, 12 to 13 for `window`, 18 for `release` and 1 to 10 for `cosim`. `divider`, `tdc`, `window`, `release` and `cosim` only started 58 to 103 minutes into the run, when the first twelve runs left room, and the `tdc` runs were the last to end. The sign-off now starts every bench at once (`-j 32` in the Makefile), runs the loop's runs at a raised priority and the dco sweep's runs at a lowered one, so that the single long runs are not left to the end. The whole run used about 890 CPU-minutes. To bring the next run inside CI's limit, the transistor decks of the loop bench now take 3.2 ps steps in place of 2.5 ps, its transistor runs 10 compared cycles in place of 11 (the step from the first one on), and its settling run lasts 110 ns in place of 160 ns. That schedule and these settings have not yet been run whole, and the CPU budget of a sign-off run is missed on this machine: the failure notes on the sign-off's run time and the loop bench's CPU share give the figures.
 
 ## Running it
 

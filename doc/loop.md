@@ -32,15 +32,15 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
 2. Settling run, 110 ns, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode from the fitted code. The model's first wavefront is delayed by 40 ps on top of the predicted restart offset.
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Two compared cycles give the transistor DCO's period at that code (from the fb interval, N periods) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
-4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 11 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from cycle 2 on, so the difference of the two runs is the loop's step response.
+4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 10 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from the first compared cycle on, so the difference of the two runs is the loop's step response over 10 cycles.
 
-The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). The transistor decks take at most 3.2 ps a step (100 steps a DCO period) and the settling run 4 ps. The runs below were made with 2.5 ps steps and a 160 ns settling run, and the shorter settings, taken to bring the sign-off inside CI's time limit, have not been run through a whole sign-off yet.
+The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). The transistor decks take at most 3.2 ps a step (100 steps a DCO period) and the settling run 4 ps. The runs below were made with 2.5 ps steps, a 160 ns settling run and 11 compared cycles with the step from cycle 2 on. The present settings, taken to bring the sign-off inside CI's time limit, have not been run through a whole sign-off yet.
 
 | Figure | Run | Definition |
 |---|---|---|
 | `locked` | settling and transistor | 1 when the last 8 settling cycles and every compared cycle of the transistor run without step are within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
-| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 11 compared cycles of the run without step, against a straight-line fit |
-| `agreement_pct` | transistor and model | largest gap between the measured step response (step run less the run without step, cycles 2 to 11) and the model's, as a share of 40 ps |
+| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 compared cycles of the run without step, against a straight-line fit |
+| `agreement_pct` | transistor and model | largest gap between the measured step response (step run less the run without step, over the 10 compared cycles) and the model's, as a share of 40 ps |
 | `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the run without step |
 | `devices` | transistor | transistors of the flattened transistor deck |
 | `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the settling run beside the restart fit and the transistor runs; the CPU time of every run is printed too |
