@@ -72,6 +72,10 @@ The transistor runs start in lock at every corner and stay within 5 ps of it. `l
 
 All CPU times are from a run in which the whole sign-off shared the eight cores, at up to 34 runs at once.
 
+### Check of the present settings at tt
+
+A run of the bench at tt with 3.2 ps steps, 10 cycles with the step from cycle 1 and a 110 ns settling run, but the fit of the sign-off run above (2.5 ps steps), gave: settling run last 8 errors -6.4 to -5.0 ps (1076 s), transistor run +0.6 to +4.8 ps over 10 cycles (drift +0.47 ps a cycle), `locked` 1, `dj_pp_ps` 0.98, `agreement_pct` 7.7, and 1361 and 1392 s for the transistor runs. The drift is the 0.26 LSB by which the restart fit at 3.2 ps steps places the word lower (62.51 against 62.77, period 319.879 ps against 319.817 ps at code 62, offset 351.8 ps, 544 s), so the bench's own fit at 3.2 ps removes it. No other corner was run with these settings.
+
 ### Development run at tt
 
 A run of `scripts/loop.py` at tt (0.70 V, 25 °C, N = 10) with the fit of the same day (`--reuse-fit`), so it printed no fit CPU time. Everything below is transistors except the settling run, whose oscillator and divider are the model.
