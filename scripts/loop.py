@@ -295,8 +295,9 @@ class Runner:
             env["SPICE_USERINIT_DIR"] = self.corner.init_dir
         with open(log, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env,
-                                       stdout=stream, stderr=subprocess.STDOUT,
-                                       preexec_fn=raise_priority)
+                                       stdout=stream, stderr=subprocess.STDOUT)
+            # set from here, since preexec_fn is not safe with runs started from threads
+            raise_priority(process.pid)
             self.live.add(process)
             # wait4 gives this child's own usage, which stays right with runs side by side
             _, status, usage = os.wait4(process.pid, 0)
@@ -316,13 +317,13 @@ class Runner:
         return waves
 
 
-def raise_priority():
+def raise_priority(pid):
     """The loop's runs hold the sign-off's longest chain, so they run ahead of other benches' runs.
 
     Raising a priority needs root; elsewhere the runs keep the default one.
     """
     try:
-        os.setpriority(os.PRIO_PROCESS, 0, LOOP_PRIORITY)
+        os.setpriority(os.PRIO_PROCESS, pid, LOOP_PRIORITY)
     except OSError:
         pass
 
