@@ -52,3 +52,28 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - puts CI at risk
      - The two-run form of the specification: a settling run with the fitted behavioural oscillator and dividers around the transistor pfd_tdc, retime and freqdet, then the whole transistor deck started in lock, with the DCO word and the restart offset measured on the transistor deck itself.
      - ``loop`` bench at every corner: settling run of 110 ns, a restart fit of two reference cycles on the whole transistor deck, and two transistor runs of 10 cycles side by side (one plain, one with the 40 ps step from its first cycle), printing the device count, the CPU time of each run and the longest chain of runs. The CPU time of every bench is in the README.
+
+Second review
+-------------
+
+A second round, after the first loop had been built and run, read the specification, the plan and the built tree. Its findings DR9 to DR13 and three cases from a separate reading of the plan (C1 to C3) are below, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At N = 8 a reference cycle holds two ``clk_sd`` periods, and a toggle through a two-flop synchroniser is caught two to three periods after launch, so a single holding register could be read while the next word is written, and 63 to 64 could be taken as 127. The crossing also adds 2 to 3 ``clk_sd`` periods to the loop's latency.
+     - degrades deterministic_jitter and peaking
+     - Held already in the first loop: each word is written into its own half of a ping-pong buffer and stays there for two reference cycles. The loop model takes the latency as half a reference cycle plus 2.5 ``clk_sd`` periods at each N.
+     - Icarus case ``snipe_cross_tb`` (pytest ``test_rtl_cases``): ``clk_sd`` 0.1% off N/4 so that its phase sweeps every offset, words with every bit flipping, at N = 8 and 15. No word is wrong, the half read has been stable 3.2 ns (N = 8) and 1.7 ns (N = 15) before the read and is not rewritten for 1.6 and 3.8 ns after it, and the latency spans 2.00 to 3.00 ``clk_sd`` periods with a mean of 2.50, as the model has it. A single holding register, planted in a copy, fails at N = 8 with 847 wrong words.
+   * - C2
+     - Five fractional bits cannot hold an integral gain of about 0.005 LSB a cycle, so Ki·d truncates to zero for small errors and the integrator ignores errors of up to two taps.
+     - blocks peaking and lock
+     - Held already in the first loop: the integrator and both gain products keep 15 fractional bits, and only the word to the sigma-delta is cut to 5.
+     - Icarus case ``snipe_frac_tb`` (pytest ``test_rtl_cases``): with Ki = 3/2^10, 200 cycles of d = +1 and of d = -1 move the integrator by exactly 19200/32768 LSB each way. A copy with the product cut to 5 fractional bits fails both.
