@@ -98,7 +98,7 @@ def deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet=Tru
         lines += ["xbhold vss vdd zero hold BUFx4_ASAP7_75t_R", "xbrestart vss vdd zero restart BUFx4_ASAP7_75t_R"]
 
     # next stages: pfd_tdc input inverters, and the logic's input and clock pins (Liberty)
-    lines += ["xlref ref ref_load vdd vss snp_tdc_inv1", "xlfb fb fb_load vdd vss snp_tdc_inv1",
+    lines += ["xlref ref ref_load vdd vss snp_inv1", "xlfb fb fb_load vdd vss snp_inv1",
               "Cl_fast fast vss {0.56f*cscale}", "Cl_in_window in_window vss {0.56f*cscale}",
               "Cl_valid valid vss {0.56f*cscale}", "Cl_clk_sd clk_sd vss {0.47f*cscale}"]
     wires = PHASES + [f"phase{k}" for k in range(8)] + ["ref", "hold", "restart", "fb_div", "fb", "clk_sd",

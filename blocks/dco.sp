@@ -11,7 +11,7 @@ xs4 ph2 ph6 ph7 ph3 vdd vss snp_dco_stage
 
 * hold pair on stage 1, dummies elsewhere
 * ph0 is held low and rises first after release, so it is the divider tap
-xhinv hold hold_b vdd vss snp_dco_holdinv
+xhinv hold hold_b vdd vss snp_inv8
 xh1 hold hold_b ph0 ph4 vdd vss snp_dco_hold
 xh2 vss vdd ph5 ph1 vdd vss snp_dco_hold
 xh3 vss vdd ph2 ph6 vdd vss snp_dco_hold

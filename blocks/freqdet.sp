@@ -6,24 +6,24 @@ xq1 ref arm q1 vdd vss snp_fd_dff
 xq2 ref q1 q2 vdd vss snp_fd_dff
 xrs1 q1 q2 restart_b vdd vss snp_fd_nor2
 xrs2 restart_b restart vdd vss snp_fd_inv4
-xhd1 q2 hold_b vdd vss snp_fd_inv2
-xhd2 hold_b hold vdd vss snp_fd_inv8
+xhd1 q2 hold_b vdd vss snp_inv2
+xhd2 hold_b hold vdd vss snp_inv8
 
 * race, reference side: replicas of the release flop, hold driver,
 * hold device and ring start, divider output flop and feedback toggle
 xrf ref q2 f vdd vss snp_fd_dff
-xrh1 f f_b vdd vss snp_fd_inv2
-xrh2 f_b f_hold vdd vss snp_fd_inv8
+xrh1 f f_b vdd vss snp_inv2
+xrh2 f_b f_hold vdd vss snp_inv8
 xrst f_hold f_tap vdd vss snp_fd_start
 xrdv f_tap f_div vdd vss snp_div_outrep
 xrtg f_div vdd restart f_half vdd vss snp_fd_dffr
-xrb1 f_half f_half_b vdd vss snp_fd_inv2
-xrb2 f_half_b race_ref vdd vss snp_fd_inv2
+xrb1 f_half f_half_b vdd vss snp_inv2
+xrb2 f_half_b race_ref vdd vss snp_inv2
 
 * race, feedback side: first fb_div edge after release
 xbtg fb_div vdd restart b_half vdd vss snp_fd_dffr
-xbb1 b_half b_half_b vdd vss snp_fd_inv2
-xbb2 b_half_b race_fb vdd vss snp_fd_inv2
+xbb1 b_half b_half_b vdd vss snp_inv2
+xbb2 b_half_b race_fb vdd vss snp_inv2
 
 * sign: feedback edge before the reference edge is fast
 xsign race_ref race_fb fast sign_b sign_done vdd vss snp_fd_saff
@@ -31,17 +31,17 @@ xsign race_ref race_fb fast sign_b sign_done vdd vss snp_fd_saff
 * valid after the sign flop resolves, always in window mode
 xdone sign_done vdd restart done vdd vss snp_fd_dffr
 xvl1 mode done valid_b vdd vss snp_fd_nor2
-xvl2 valid_b valid vdd vss snp_fd_inv2
+xvl2 valid_b valid vdd vss snp_inv2
 
 * window: early flop sees fb delayed by W, late flop sees ref delayed by W;
 * the matched stages cancel the inverter delays so W is the RC alone, and
 * the fb buffer matches the gate on the reference side
 xwg1 ref mode window_ck_b vdd vss snp_fd_nand2
-xwg2 window_ck_b window_ck vdd vss snp_fd_inv2
+xwg2 window_ck_b window_ck vdd vss snp_inv2
 xwc0 window_ck early_ck vdd vss snp_fd_wmatch
 xwcw window_ck late_ck vdd vss snp_fd_wdelay
-xwb1 fb fb_b vdd vss snp_fd_inv2
-xwb2 fb_b fb_buf vdd vss snp_fd_inv1
+xwb1 fb fb_b vdd vss snp_inv2
+xwb2 fb_b fb_buf vdd vss snp_inv1
 xwd0 fb_buf late_d vdd vss snp_fd_wmatch
 xwdw fb_buf early_d vdd vss snp_fd_wdelay
 xearly early_ck early_d early early_b early_done vdd vss snp_fd_saff

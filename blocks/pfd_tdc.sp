@@ -2,31 +2,31 @@
 .subckt pfd_tdc ref fb enable tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9 tdc10 tdc11 tdc12 tdc13 tdc14 tdc15 sign vdd vss
 
 * input buffers
-xref1 ref ref_b vdd vss snp_tdc_inv1
-xref2 ref_b ref_ck vdd vss snp_tdc_inv2
-xfb1 fb fb_b vdd vss snp_tdc_inv1
-xfb2 fb_b fb_ck vdd vss snp_tdc_inv2
+xref1 ref ref_b vdd vss snp_inv1
+xref2 ref_b ref_ck vdd vss snp_inv2
+xfb1 fb fb_b vdd vss snp_inv1
+xfb2 fb_b fb_ck vdd vss snp_inv2
 
 * phase-frequency detector
 xup ref_ck rst rstb up_q vdd vss snp_tdc_pfd
 xdn fb_ck rst rstb dn_q vdd vss snp_tdc_pfd
 
 * sharp up and dn for the start, stop and sign gates
-xup1 up_q up_b vdd vss snp_tdc_inv2
-xup2 up_b up vdd vss snp_tdc_inv8
-xdn1 dn_q dn_b vdd vss snp_tdc_inv2
-xdn2 dn_b dn vdd vss snp_tdc_inv8
+xup1 up_q up_b vdd vss snp_inv2
+xup2 up_b up vdd vss snp_inv8
+xdn1 dn_q dn_b vdd vss snp_inv2
+xdn2 dn_b dn vdd vss snp_inv8
 
 * reset after the sign is taken, or while disabled
-xen enable enable_b vdd vss snp_tdc_inv1
-xdl1 ck dl1 vdd vss snp_tdc_inv1
-xdl2 dl1 dl2 vdd vss snp_tdc_inv1
-xdl3 dl2 dl3 vdd vss snp_tdc_inv1
-xdl4 dl3 ck_sign vdd vss snp_tdc_inv1
-xdl5 ck_sign dl5 vdd vss snp_tdc_inv1
-xdl6 dl5 stop_late vdd vss snp_tdc_inv1
+xen enable enable_b vdd vss snp_inv1
+xdl1 ck dl1 vdd vss snp_inv1
+xdl2 dl1 dl2 vdd vss snp_inv1
+xdl3 dl2 dl3 vdd vss snp_inv1
+xdl4 dl3 ck_sign vdd vss snp_inv1
+xdl5 ck_sign dl5 vdd vss snp_inv1
+xdl6 dl5 stop_late vdd vss snp_inv1
 xrst1 enable_b stop_late rstb vdd vss snp_tdc_nor2
-xrst2 rstb rst vdd vss snp_tdc_inv1
+xrst2 rstb rst vdd vss snp_inv1
 
 * start on the earlier edge, sample on the later
 xstart up dn line_in vdd vss snp_tdc_nor2
@@ -72,14 +72,14 @@ xs15 t15 ck tdc14 vdd vss snp_tdc_dff
 xs16 t16 ck q16 vdd vss snp_tdc_dff
 
 * the flop inverts, so even taps (rising when passed) are inverted back
-xo1 q2 tdc1 vdd vss snp_tdc_inv2
-xo3 q4 tdc3 vdd vss snp_tdc_inv2
-xo5 q6 tdc5 vdd vss snp_tdc_inv2
-xo7 q8 tdc7 vdd vss snp_tdc_inv2
-xo9 q10 tdc9 vdd vss snp_tdc_inv2
-xo11 q12 tdc11 vdd vss snp_tdc_inv2
-xo13 q14 tdc13 vdd vss snp_tdc_inv2
-xo15 q16 tdc15 vdd vss snp_tdc_inv2
+xo1 q2 tdc1 vdd vss snp_inv2
+xo3 q4 tdc3 vdd vss snp_inv2
+xo5 q6 tdc5 vdd vss snp_inv2
+xo7 q8 tdc7 vdd vss snp_inv2
+xo9 q10 tdc9 vdd vss snp_inv2
+xo11 q12 tdc11 vdd vss snp_inv2
+xo13 q14 tdc13 vdd vss snp_inv2
+xo15 q16 tdc15 vdd vss snp_inv2
 
 * sign: ref first gives 1
 xarb up dn ref_won fb_won vdd vss snp_tdc_mutex

@@ -4,36 +4,37 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=a}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=b}
-C {opin.sym} 1200 0 0 0 {name=p3 lab=y}
-C {iopin.sym} -400 -200 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -160 0 0 {name=p5 lab=vss}
+T {snp_tdc_nand2: two-input NAND, 8-fin stack} -300 -260 0 0 0.4 0.4 {}
+C {ipin.sym} -300 160 0 0 {name=p1 lab=a}
+C {ipin.sym} -300 200 0 0 {name=p2 lab=b}
+C {opin.sym} 680 180 0 0 {name=p3 lab=y}
+C {iopin.sym} -300 -160 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 520 0 0 {name=p5 lab=vss}
 C {asap7_pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt nfin=4}
-T {pull-up only resets the clock} 40 -60 0 0 0.2 0.2 {}
+T {pull-up only resets the clock} -20 62 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=y}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {asap7_pfet.sym} 300 0 0 0 {name=N2 model=pmos_rvt nfin=4}
-T {pull-up only resets the clock} 340 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=y}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=b}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-C {asap7_nfet.sym} 600 0 0 0 {name=N3 model=nmos_rvt nfin=8}
-T {stacked, 8 fins into the 32-fin buffer} 640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=y}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=a}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=n1}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-C {asap7_nfet.sym} 900 0 0 0 {name=N4 model=nmos_rvt nfin=8}
-T {stacked, 8 fins} 940 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=n1}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=b}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-C {code_shown.sym} -400 520 0 0 {name=loads only_toplevel=false value="* wire and diffusion loads
+C {asap7_pfet.sym} 380 0 0 0 {name=N2 model=pmos_rvt nfin=4}
+T {pull-up only resets the clock} 360 62 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=y}
+C {lab_pin.sym} 360 0 0 0 {name=l6 lab=b}
+C {lab_pin.sym} 400 30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 400 0 0 0 {name=l8 lab=vdd}
+C {asap7_nfet.sym} 0 180 0 0 {name=N3 model=nmos_rvt nfin=8}
+T {stacked, 8 fins into the 32-fin buffer} -20 242 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 150 0 0 {name=l9 lab=y}
+C {lab_pin.sym} -20 180 0 0 {name=l10 lab=a}
+C {lab_pin.sym} 20 210 0 0 {name=l11 lab=n1}
+C {lab_pin.sym} 20 180 0 0 {name=l12 lab=vss}
+C {asap7_nfet.sym} 0 360 0 0 {name=N4 model=nmos_rvt nfin=8}
+T {stacked, 8 fins} -20 422 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 330 0 0 {name=l13 lab=n1}
+C {lab_pin.sym} -20 360 0 0 {name=l14 lab=b}
+C {lab_pin.sym} 20 390 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 20 360 0 0 {name=l16 lab=vss}
+C {code_shown.sym} -300 620 0 0 {name=loads only_toplevel=false value="* wire and diffusion loads
 Cw_a a vss \{0.15f*cscale*wscale\}
 Cw_b b vss \{0.15f*cscale*wscale\}
 Cw_y y vss \{0.15f*cscale*wscale\}

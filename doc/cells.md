@@ -1,31 +1,53 @@
 # Leaf cells
 
-Every leaf cell is one xschem schematic `cells/NAME.sch`, netlisted by `make cells` to
-`build/cells/NAME.spice`. Most cells are written by a description script in `cells/gen/`
-through the shared writer `scripts/xschem_cell.py`; a generated schematic says so in a text
-line at its top. Edit the script, never the generated schematic. The other cells are drawn
-by hand.
+Every leaf cell is one xschem schematic `cells/NAME.sch`, kept by hand, and `make cells`
+netlists it to `build/cells/NAME.spice`. Each device carries its size reason in a text beside
+it. Pull-up stacks are drawn over pull-down stacks, with vdd at the top, vss at the bottom,
+inputs on the left and outputs on the right; nets join by name through `lab_pin` labels at
+the device pins. Pass devices and capacitors sit in the rows between the stacks.
 
-| Block | Leaf cells | Source |
-|---|---|---|
-| dco | snp_dco_stage, snp_dco_coarse, snp_dco_fine, snp_dco_hold, snp_dco_holdinv | `cells/gen/dco_cells.py` |
-| phbuf | snp_buf_chain | `cells/gen/dco_cells.py` |
-| divider, retime | snp_div_buf, snp_div_inv, snp_div_ckgen, snp_div_tspc, snp_div_psclogic, snp_div_dffs, snp_div_next, snp_div_latch, snp_div_dummy, snp_div_rtdummy, snp_div_outrep | `cells/gen/div_cells.py` |
-| freqdet | snp_fd_inv1, snp_fd_inv2, snp_fd_inv4, snp_fd_inv8, snp_fd_nor2, snp_fd_nand2, snp_fd_dff, snp_fd_dffr, snp_fd_saff, snp_fd_start, snp_fd_wdelay, snp_fd_wmatch | `cells/gen/fd_cells.py` |
-| pfd_tdc | snp_tdc_ckbuf, snp_tdc_dff, snp_tdc_inv1, snp_tdc_inv2, snp_tdc_inv8, snp_tdc_mutex, snp_tdc_nand2, snp_tdc_nor2, snp_tdc_pfd, snp_tdc_tap | hand-drawn |
+One `code_shown` block in each cell holds its own loads: 0.15 fF of wire (times `wscale`) on
+every net other than the supplies, 0.02 fF per fin of diffusion on every drain and source net
+other than the supplies, and any extra load named in the cell. A device added or moved to
+another net changes these lines as well.
 
-## Generated cells
+| Cell | Function | Sizes (fins) | Used in |
+|---|---|---|---|
+| snp_inv1 | inverter | 1 | pfd_tdc input, enable and reset-delay inverters, freqdet fb buffer, release bench loads |
+| snp_inv2 | inverter | 2 | pfd_tdc input, up, dn and output inverters, freqdet local logic |
+| snp_inv8 | inverter | 8 | dco hold_b, freqdet hold drivers, pfd_tdc up and dn drivers |
+| snp_dco_stage | ring stage, main inverters and cross-coupled latch | 40, latch 14 | dco |
+| snp_dco_coarse | seven binary capacitors, bottom-plate switches | 1.41 to 81.8 fF, switches 1 to 55 | dco |
+| snp_dco_fine | seven binary capacitors, bottom-plate switches | 0.131 to 3.78 fF, switches 1 to 4 | dco |
+| snp_dco_hold | hold pair | 56 each | dco |
+| snp_buf_chain | phase buffer, four inverters | 3, 10, 30, 90 | phbuf |
+| snp_div_buf | clock input pair | 1, 3 | divider, retime |
+| snp_div_inv | inverter, pull-up drain on vdd | 1 | retime |
+| snp_div_ckgen | local ck and ckb | 1, 3, 3 | divider |
+| snp_div_tspc | TSPC flop, output qn | 1 and 2 | divider, retime |
+| snp_div_psclogic | prescaler logic | 1 and 2 | divider |
+| snp_div_dffs | static flop with set | 1 and 2 | divider |
+| snp_div_next | counter next-state logic | 1 to 3 | divider |
+| snp_div_latch | static latch, open while ck low | 1 and 2 | divider |
+| snp_div_dummy | clock input pair with the clock load of four flops | 1, 3, loads 12 and 16 | pll_core, dco and release benches |
+| snp_div_rtdummy | clock input pair with the clock load of one flop | 1, 3, loads 3 and 4 | pll_core, dco and release benches |
+| snp_div_outrep | replica of clk to fb_div | 1 to 12 | freqdet |
+| snp_fd_inv4 | inverter | 4 | freqdet restart driver |
+| snp_fd_nand2 | NAND | 2 up, 4 down | freqdet |
+| snp_fd_nor2 | NOR | 4 up, 2 down | freqdet |
+| snp_fd_dff | static flop, rising edge | 1 and 2 | freqdet |
+| snp_fd_dffr | static flop with asynchronous reset | 1 to 4 | freqdet |
+| snp_fd_saff | sense-amplifier flop | 1 to 4 | freqdet |
+| snp_fd_start | replica of the hold device and ring start, one eighth | 2 to 24, 10 fF | freqdet |
+| snp_fd_wdelay | window delay, R into gate load | 2 and 4, 46.4 kΩ | freqdet |
+| snp_fd_wmatch | window delay without the RC | 2 | freqdet |
+| snp_tdc_ckbuf | sample clock buffer | 32 | pfd_tdc |
+| snp_tdc_dff | static flop, rising edge | 1 to 6 | pfd_tdc |
+| snp_tdc_mutex | sign arbiter | 1 and 2 | pfd_tdc |
+| snp_tdc_nand2 | NAND | 4 up, 8 down | pfd_tdc |
+| snp_tdc_nor2 | NOR | 4 up, 8 down | pfd_tdc |
+| snp_tdc_pfd | PFD flop | 1 to 4 | pfd_tdc |
+| snp_tdc_tap | delay-line tap, slvt inverter and 800 Ω | 16 | pfd_tdc |
 
-A description script lists each cell's ports and devices (name, polarity, fins, drain, gate,
-source, size reason) and any extra loads. The writer places the ports in the order inputs,
-outputs, inouts, vdd, vss; puts each device on a grid with `lab_pin` labels at its pins and
-its size reason beside it; and writes one `code_shown` block with a 0.15 fF wire load on
-every net of the cell (ports first, then nets in order of first use) and 0.02 fF per fin of
-diffusion on every drain and source net other than the supplies. It refuses a bad device
-entry, an unconnected port and a missing output folder.
-
-Regenerate all generated cells (in place of a `cells-gen` make target):
-`for g in dco div fd; do python3 cells/gen/${g}_cells.py || break; done && make cells`.
-One script with a folder argument, for example `python3 cells/gen/div_cells.py build/cells-gen`,
-writes its cells there instead of into `cells/`. `tests/test_cell_generators.py` checks
-that every committed generated schematic equals its script's output byte for byte.
+Every pull-up of the divider cells has its drain on vdd and its source on the output, so
+snp_div_inv is a netlist of its own beside snp_inv1.

@@ -33,7 +33,7 @@ The phases map to the stage nodes as follows (p and n are the two sides of a sta
 | snp_dco_stage | main inverters | 40 fins | top band at ss with doubled wires, wire loads a small part of the node |
 | snp_dco_stage | cross-coupled pair | 14 fins | 0.35 of the main inverter, holds the sides in antiphase |
 | snp_dco_hold | hold NMOS and PMOS | 56 fins each | beat the main inverter and latch of stage 1 |
-| snp_dco_holdinv | hold_b inverter | 8 fins | drives the 56-fin hold PMOS |
+| snp_inv8 | hold_b inverter | 8 fins | drives the 56-fin hold PMOS |
 | snp_dco_coarse | bits 0 to 6 | 1.411, 2.697, 5.262, 10.36, 20.57, 41.00, 81.83 fF, switches 1, 2, 4, 7, 14, 28, 55 fins | 1.25 fF steps, switch RC near 9 ps |
 | snp_dco_fine | bits 0 to 6 | 0.1311, 0.2066, 0.3380, 0.5780, 1.0343, 1.9517, 3.7765 fF, switches 1, 1, 1, 1, 1, 2, 4 fins | 0.055 fF steps, LSB under 0.1% at 3.125 GHz |
 | snp_buf_chain | inverters | 3, 10, 30, 90 fins | taper of about 3 into 200 fF |
