@@ -4,12 +4,13 @@ Every leaf cell is one xschem schematic `cells/NAME.sch`, kept by hand, and `mak
 netlists it to `build/cells/NAME.spice`. Each device carries its size reason in a text beside
 it. Pull-up stacks are drawn over pull-down stacks, with vdd at the top, vss at the bottom,
 inputs on the left and outputs on the right; nets join by name through `lab_pin` labels at
-the device pins. Pass devices and capacitors sit in the rows between the stacks.
+the device pins. Pass devices and capacitors sit in the rows between the stacks. A cell of many
+gates is drawn gate by gate, in bands, with each gate titled by its function.
 
-One `code_shown` block in each cell holds its own loads: 0.15 fF of wire (times `wscale`) on
-every net other than the supplies, 0.02 fF per fin of diffusion on every drain and source net
-other than the supplies, and any extra load named in the cell. A device added or moved to
-another net changes these lines as well.
+One `code_shown` block in each cell holds its own loads: 0.15 fF of wire (times `cscale` and
+`wscale`) on every net other than the supplies, 0.02 fF of diffusion per fin (times `cscale`)
+on every drain and source net other than the supplies, and any extra load named in the cell.
+A device added or moved to another net changes these lines as well.
 
 | Cell | Function | Sizes (fins) | Used in |
 |---|---|---|---|
