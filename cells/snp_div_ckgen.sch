@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {snp_div_ckgen: local clock, ck and ckb from one input} -300 -260 0 0 0.4 0.4 {}
+T {inb = not in} -20 -110 0 0 0.25 0.25 {}
+T {ck = not inb} 360 -110 0 0 0.25 0.25 {}
+T {ckb = not ck} 740 -110 0 0 0.25 0.25 {}
 C {ipin.sym} -300 90 0 0 {name=p1 lab=in}
 C {opin.sym} 1060 70 0 0 {name=p2 lab=ck}
 C {opin.sym} 1060 110 0 0 {name=p3 lab=ckb}

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {snp_div_latch: static latch, open while ck low, inverted output qb} -300 -260 0 0 0.4 0.4 {}
+T {input gate and keeper} -20 -110 0 0 0.25 0.25 {}
+T {qb = not m} 740 -110 0 0 0.25 0.25 {}
 C {ipin.sym} -300 230 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 270 0 0 {name=p2 lab=ck}
 C {ipin.sym} -300 310 0 0 {name=p3 lab=ckb}

@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {snp_div_psclogic: prescaler logic, a = not ab, da = not(rstb (a + b m)), db = nand(a, rstb)} -300 -260 0 0 0.4 0.4 {}
+T {a = not ab} -20 -110 0 0 0.25 0.25 {}
+T {da = not(rstb (a + b m))} 360 -110 0 0 0.25 0.25 {}
+T {db = nand(a, rstb)} 1120 -110 0 0 0.25 0.25 {}
 C {ipin.sym} -300 210 0 0 {name=p1 lab=ab}
 C {ipin.sym} -300 250 0 0 {name=p2 lab=b}
 C {ipin.sym} -300 290 0 0 {name=p3 lab=m}

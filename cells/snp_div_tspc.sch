@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {snp_div_tspc: TSPC flop, inverted output qn} -300 -260 0 0 0.4 0.4 {}
+T {x = not d while ck low} -20 -110 0 0 0.25 0.25 {}
+T {y, precharged while ck low} 360 -110 0 0 0.25 0.25 {}
+T {qn, from y while ck high} 740 -110 0 0 0.25 0.25 {}
 C {ipin.sym} -300 250 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 290 0 0 {name=p2 lab=ck}
 C {opin.sym} 1060 270 0 0 {name=p3 lab=qn}

@@ -5,6 +5,10 @@ V {}
 S {}
 E {}
 T {snp_tdc_mutex: sign arbiter, cross-coupled NANDs and output inverters} -300 -260 0 0 0.4 0.4 {}
+T {ga = nand(a, gb)} -20 -110 0 0 0.25 0.25 {}
+T {gb = nand(b, ga)} 740 -110 0 0 0.25 0.25 {}
+T {ya = not ga} 1500 -110 0 0 0.25 0.25 {}
+T {yb = not gb} 1880 -110 0 0 0.25 0.25 {}
 C {ipin.sym} -300 160 0 0 {name=p1 lab=a}
 C {ipin.sym} -300 200 0 0 {name=p2 lab=b}
 C {opin.sym} 2200 160 0 0 {name=p3 lab=ya}

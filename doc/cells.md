@@ -5,7 +5,7 @@ netlists it to `build/cells/NAME.spice`. Each device carries its size reason in 
 it. Pull-up stacks are drawn over pull-down stacks, with vdd at the top, vss at the bottom,
 inputs on the left and outputs on the right; nets join by name through `lab_pin` labels at
 the device pins. Pass devices and capacitors sit in the rows between the stacks. A cell of many
-gates is drawn gate by gate, in bands, with each gate titled by its function.
+gates is drawn gate by gate, in bands, with a title over each gate.
 
 One `code_shown` block in each cell holds its own loads: 0.15 fF of wire (times `cscale` and
 `wscale`) on every net other than the supplies, 0.02 fF of diffusion per fin (times `cscale`)
