@@ -91,12 +91,12 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf-cell schematics, the project's ASAP7 device symbols, and `gen/`, the scripts that write most of the schematics ([doc/cells.md](doc/cells.md)) |
+| `cells/` | leaf-cell schematics, kept by hand, and the project's ASAP7 device symbols ([doc/cells.md](doc/cells.md)) |
 | `blocks/` | SPICE subcircuits of the blocks and of `pll_core` |
 | `rtl/` | `snipe_ctrl` and its Icarus benches |
 | `model/` | Verilog-A oscillator and divider, reference-cycle loop model |
 | `benches/` | block benches and the d_cosim harness |
-| `scripts/` | loop bench, shared measurements, schematic writer |
+| `scripts/` | loop bench, shared measurements |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
-| `tests/` | tests of our own measurement code, generators and logic; `cases/` and `faults/` |
+| `tests/` | tests of our own measurement code, the window deck generator and logic; `cases/` and `faults/` |
 | `doc/` | datasheet pages, the design review table, failure notes |
