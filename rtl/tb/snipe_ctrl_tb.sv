@@ -20,7 +20,7 @@ module snipe_ctrl_tb;
 
   snipe_ctrl dut (
     .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
-    .fd_fast (1'b0), .fd_in_window (1'b0), .fd_valid (1'b0),
+    .fd_fast (1'b0), .fd_in_window (1'b1), .fd_valid (1'b1),
     .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode),
     .pfd_enable (pfd_enable), .locked (locked), .lol (lol), .cal_fail (cal_fail),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata)
@@ -195,7 +195,7 @@ module snipe_ctrl_tb;
     #0.1 expect_int("locked after 3 bad", locked, 1);
     @(posedge clk) #0.1;
     expect_int("locked after 4 bad", locked, 0);
-    expect_int("mode out of lock", fd_mode, 0);
+    expect_int("mode stays in window after the tap rule", fd_mode, 1);
 
     expect_int("unknowns", unknowns, 0);
     $display("reset_unknowns = %0d", unknowns);

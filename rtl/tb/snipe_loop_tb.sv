@@ -2,8 +2,9 @@
 
 // Self-checking closed loop of snipe_ctrl around event models of the DCO, divider, freqdet and TDC.
 // The DCO period follows the dithered fine code with a fixed gain, freqdet restarts the ring on the
-// second edge after it sees fd_arm, and the TDC quantises fb - ref in 5.8 ps taps. Each case starts
-// from a preset code and a phase offset and must lock onto the model's code within the time allowed.
+// second edge after it sees fd_arm, the TDC quantises fb - ref in 5.8 ps taps, and the window pair
+// reads fb within 40 ps of the reference edge. Each case starts from a preset code and a phase
+// offset and must lock onto the model's code within the time allowed.
 module snipe_loop_tb;
 
   localparam real T_REF     = 3.2;
@@ -11,10 +12,12 @@ module snipe_loop_tb;
   localparam real LOCK_CODE = 63.40625;
   localparam real TDC_STEP  = 0.0058;
   localparam real TDC_DELAY = 0.3;
+  localparam real WINDOW    = 0.040;
   localparam int  FRAC      = 15;
   localparam int  CYCLES    = 400;
 
   logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
+  logic        in_window = 1'b0;
   logic [15:0] tdc = '0;
   logic        tdc_sign = 1'b0;
   logic [3:0]  reg_addr = '0;
@@ -27,7 +30,7 @@ module snipe_loop_tb;
 
   snipe_ctrl dut (
     .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
-    .fd_fast (1'b0), .fd_in_window (1'b0), .fd_valid (1'b0),
+    .fd_fast (1'b0), .fd_in_window (in_window), .fd_valid (fd_mode),
     .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode),
     .pfd_enable (pfd_enable), .locked (locked), .lol (lol), .cal_fail (cal_fail),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata)
@@ -82,6 +85,14 @@ module snipe_loop_tb;
         -> restart;
       end
     end
+
+  // freqdet window pair, read W after each reference edge; valid is held high in window mode
+  real  fb_rise = -1.0;
+  always @(posedge fb) fb_rise = $realtime;
+  always @(posedge clk) begin
+    #(WINDOW);
+    in_window = fd_mode && fb_rise >= $realtime - 2 * WINDOW;
+  end
 
   // PFD and TDC
   real  t_ref, t_fb, error_ns;
