@@ -221,6 +221,15 @@ module snipe_ctrl (
   assign all_fast_now = all_fast && race_fast;
   assign all_slow_now = all_slow && !race_fast;
 
+  // whether a race can follow the one in flight
+  logic another;
+  always_comb
+    case (state)
+      FINE:     another = bit_index != 3'd0 || all_fast || all_slow;
+      FINE_END: another = !stepped && band_q != 7'd0;
+      default:  another = 1'b1;
+    endcase
+
   // failure watch
   logic        calibrating, saturated;
   logic [10:0] lock_timer;
@@ -305,6 +314,7 @@ module snipe_ctrl (
         // freqdet sees arm at this edge (k)
         ARM: begin
           fd_arm <= 1'b0;
+          direct <= 1'b0;
           state  <= RESTART;
         end
         RESTART: state <= PARK;
@@ -317,9 +327,10 @@ module snipe_ctrl (
 
         // One decision every four edges: arm at a, code at a + 1, release after a + 3, race
         // sampled on the fall after a + 4. The next arm leaves at a + 4, before the result is
-        // known, and the next trial code follows at a + 5, one edge before its hold.
+        // known, and the next trial code follows at a + 5, one edge before its hold. An arm
+        // that turns out not to be needed gives one restart whose race is ignored.
         BAND, BAND_END, FINE, FINE_END: begin
-          if (beat == 2'd3) fd_arm <= 1'b1;
+          if (beat == 2'd3) fd_arm <= another;
           if (beat == 2'd0) begin
             fd_arm <= 1'b0;
             first  <= 1'b0;
@@ -420,7 +431,6 @@ module snipe_ctrl (
         PRESET:
           if (beat == 2'd3) begin
             fd_arm <= 1'b1;
-            direct <= 1'b0;
             state  <= ARM;
           end
 

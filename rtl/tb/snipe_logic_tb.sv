@@ -1,0 +1,619 @@
+`timescale 1ns / 1fs
+
+// Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
+// TDC: searches, end codes, code sets, lock and loss of lock, calibration failure and refused writes.
+// The DCO period grows by a fixed ratio per band and per fine LSB, as in the dco bench's table, and
+// its clk_sd stops while the ring is held.
+module snipe_logic_tb;
+
+  localparam real T_REF      = 3.2;
+  localparam real COARSE     = 0.025;   // period ratio per band, less one
+  localparam real FINE_RANGE = 0.06;    // period ratio from fine 0 to 127, less one
+  localparam real FIRST      = 0.010;   // ring's first edge after release
+  localparam real RESOLVE    = 0.020;   // race flop resolution
+  localparam real WINDOW     = 0.040;
+  localparam real TDC_DELAY  = 0.3;
+  localparam int  FRAC       = 15;
+
+  logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
+  logic [15:0] tdc = '0;
+  logic        tdc_sign = 1'b0, race_fast = 1'b0, race_valid = 1'b0, in_window = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [6:0]  band, fine;
+  logic [3:0]  n;
+  logic        fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail;
+  logic [15:0] reg_rdata;
+
+  snipe_ctrl dut (
+    .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
+    .fd_fast (race_fast), .fd_in_window (in_window), .fd_valid (fd_mode || race_valid),
+    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode),
+    .pfd_enable (pfd_enable), .locked (locked), .lol (lol), .cal_fail (cal_fail),
+    .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata)
+  );
+
+  always #(T_REF / 2) clk = ~clk;
+
+  // case settings
+  real t_top       = 0.1;    // period at band 0, fine 0
+  int  wide_band   = -1;     // band whose step to the next is wide_step
+  real wide_step   = COARSE;
+  real skew        = 0.0;    // relative period shift
+  real race_offset = 0.0;    // fb side of the race late by this
+  real tdc_step    = 0.0058;
+  real jitter      = 0.0;    // peak reference jitter at the PFD
+  real slip        = 0.0;    // one-off phase step of the ring
+
+  function automatic real table_period(input real band_code, input real fine_code);
+    real t;
+    t = t_top * $pow(1.0 + COARSE, band_code) * $pow(1.0 + FINE_RANGE, fine_code / 127.0);
+    if (wide_band >= 0 && band_code > wide_band) t = t * (1.0 + wide_step) / (1.0 + COARSE);
+    return t;
+  endfunction
+
+  function automatic real period(input logic [6:0] band_code, input logic [6:0] fine_code);
+    if ((^{band_code, fine_code}) === 1'bx) return table_period(64.0, 64.0) * (1.0 + skew);
+    return table_period(real'(band_code), real'(fine_code)) * (1.0 + skew);
+  endfunction
+
+  // t_top for which the target of ratio lies at a band and fraction of fine codes
+  function automatic real top_for(input int ratio, input real band_code, input real fine_code);
+    return T_REF / ratio / table_period(band_code, fine_code) * t_top;
+  endfunction
+
+  // DCO, stopped by hold and started by the release
+  event stop_ring, start_ring;
+  real  slip_now;
+
+  initial forever begin
+    fork : ring
+      forever begin
+        #(period(band, fine) / 2);
+        if (slip != 0.0) begin
+          slip_now = slip;
+          slip = 0.0;
+          #(slip_now);
+        end
+        dco = ~dco;
+      end
+      @(stop_ring);
+    join_any
+    disable ring;
+    dco = 1'b0;
+    @(start_ring);
+    #(FIRST);
+    dco = 1'b1;
+  end
+
+  // divider and clk_sd; the first edge after a release is not counted
+  int count = 0, quarter = 0;
+  bit divider_reset = 1'b0, skip = 1'b0;
+  always @(posedge dco) begin
+    quarter = (quarter + 1) % 2;
+    if (quarter == 0) clk_sd = ~clk_sd;
+    if (divider_reset) count = 0;
+    else if (skip) skip = 1'b0;
+    else begin
+      count = count + 1;
+      if (count == n) begin
+        count = 0;
+        fb = 1'b1;
+      end else if (count == n / 2) fb = 1'b0;
+    end
+  end
+
+  // freqdet: restart at edge k (arm seen), hold at k + 1, release at k + 2, race to k + 3
+  int  release_stage = 0;
+  real t_release, fb_first, t_fb;
+  bit  racing = 1'b0;
+  int  races = 0, unsettled = 0, moves = 0;
+
+  always @(posedge fb) begin
+    t_fb = $realtime;
+    if (racing && fb_first < 0) fb_first = $realtime;
+  end
+
+  task automatic race;
+    real reference_side;
+    reference_side = t_release + T_REF + FIRST;
+    #(T_REF + FIRST + (race_offset < 0 ? -race_offset : race_offset) + RESOLVE);
+    race_fast  = fb_first >= 0 && fb_first + race_offset < reference_side;
+    race_valid = 1'b1;
+    racing     = 1'b0;
+    // the closing restart also races, with the PFD already enabled
+    if (!pfd_enable) begin
+      races++;
+      unsettled += moves;
+    end
+  endtask
+
+  always @(posedge clk)
+    if (fd_arm) begin
+      divider_reset = 1'b1;
+      fb = 1'b0;
+      race_valid = 1'b0;
+      race_fast = 1'b0;
+      release_stage = 1;
+    end else if (release_stage == 1) begin
+      -> stop_ring;
+      racing = !fd_mode;
+      fb_first = -1.0;
+      moves = 0;
+      release_stage = 2;
+    end else if (release_stage == 2) begin
+      divider_reset = 1'b0;
+      skip = 1'b1;
+      t_release = $realtime;
+      -> start_ring;
+      release_stage = 0;
+      if (racing) fork race(); join_none
+    end
+
+  // trial codes must not move from hold to the race's end
+  always @(band, fine)
+    if (racing) moves++;
+
+  // window pair, read W after each reference edge
+  always @(posedge clk) begin
+    #(WINDOW);
+    in_window = fd_mode && t_fb >= $realtime - 2 * WINDOW;
+  end
+
+  // PFD and TDC
+  real  t_ref, error_ns;
+  logic have_ref = 1'b0, have_fb = 1'b0;
+  int   taps, seed = 1;
+
+  task automatic measure;
+    real noise;
+    seed = (seed * 1103515245 + 12345) & 32'h7fff_ffff;
+    noise = jitter * (2.0 * ((seed >> 12) % 1000) / 999.0 - 1.0);
+    error_ns = t_fb - t_ref + noise;
+    taps = int'($floor((error_ns < 0 ? -error_ns : error_ns) / tdc_step));
+    if (taps > 16) taps = 16;
+    tdc      <= #(TDC_DELAY) 16'((32'h1 << taps) - 1);
+    tdc_sign <= #(TDC_DELAY) error_ns > 0;
+    have_ref = 1'b0;
+    have_fb  = 1'b0;
+  endtask
+
+  always @(posedge clk)
+    if (!pfd_enable) begin
+      have_ref = 1'b0;
+      have_fb  = 1'b0;
+    end else begin
+      t_ref = $realtime;
+      have_ref = 1'b1;
+      if (have_fb) measure();
+    end
+
+  always @(posedge fb)
+    if (pfd_enable) begin
+      have_fb = 1'b1;
+      if (have_ref) measure();
+    end
+
+  // unknown output bits at each rising edge once reset is asserted, worst kept
+  int          unknowns = 0, unknown_bits;
+  logic [39:0] outputs;
+  assign outputs = {band, fine, n, fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail, reg_rdata};
+  always @(posedge clk)
+    if (rst_n !== 1'bx) begin
+      unknown_bits = 0;
+      foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
+      if (unknown_bits > unknowns) unknowns = unknown_bits;
+    end
+
+  // checks
+  int    failures = 0, checks = 0;
+  string case_name;
+  string misses[$];
+
+  task automatic expect_true(input string what, input bit good);
+    checks++;
+    if (!good) begin
+      failures++;
+      $display("FAIL %s: %s", case_name, what);
+      if (misses.size() == 0 || misses[misses.size() - 1] != case_name) misses.push_back(case_name);
+    end
+  endtask
+
+  task automatic expect_int(input string what, input longint got, input longint want);
+    expect_true($sformatf("%s %0d, expected %0d", what, got, want), got == want);
+  endtask
+
+  // bus
+  task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
+    @(posedge clk) #0.1;
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(posedge clk) #0.1;
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
+    reg_addr = addr;
+    #0.1 data = reg_rdata;
+  endtask
+
+  localparam logic [3:0] CTRL = 4'd0, RATIO = 4'd1, GAIN = 4'd2, STATUS = 4'd3, CODES = 4'd4,
+                         MANUAL = 4'd5, LOCKCFG = 4'd6, MANFRAC = 4'd7, SET_INDEX = 4'd8,
+                         SET_CODES = 4'd9, SET_GAIN = 4'd10, SET_RATIO = 4'd11;
+  localparam logic [15:0] GO_SEARCH = 16'h0003, GO_MANUAL = 16'h000b;
+
+  function automatic logic [15:0] go_reload(input int set);
+    return 16'h0007 | 16'(set << 4);
+  endfunction
+
+  // one start, watched until lock, cal_fail or a limit; times in ns from the start edge
+  real t_start, lock_ns, fail_ns;
+  int  searched_band, searched_fine, arms;
+  bit  watching = 1'b0;
+
+  always @(posedge clk) if (watching && fd_arm) arms++;
+  always @(posedge pfd_enable) if (watching) begin
+    searched_band = band;
+    searched_fine = dut.fine_q;
+  end
+
+  task automatic start_and_watch(input logic [15:0] ctrl, input real limit_ns);
+    // a restart left in flight by the last case ends first
+    repeat (6) @(posedge clk);
+    races = 0;
+    unsettled = 0;
+    arms = 0;
+    searched_band = -1;
+    searched_fine = -1;
+    watching = 1'b1;
+    write_reg(CTRL, ctrl);
+    watch(limit_ns);
+  endtask
+
+  // from the edge that took the last write
+  task automatic watch(input real limit_ns);
+    lock_ns = -1.0;
+    fail_ns = -1.0;
+    watching = 1'b1;
+    t_start = $realtime - 0.1;
+    while ($realtime - t_start < limit_ns && lock_ns < 0 && fail_ns < 0) begin
+      @(posedge clk) #0.2;
+      if (locked && lock_ns < 0) lock_ns = $realtime - 0.2 - t_start;
+      if (cal_fail && fail_ns < 0) fail_ns = $realtime - 0.2 - t_start;
+    end
+    watching = 1'b0;
+  endtask
+
+  // the settled PFD error over some cycles
+  task automatic settled_error(input int cycles, output real worst_ps);
+    worst_ps = 0.0;
+    repeat (cycles) begin
+      @(negedge clk) #0.1;
+      if ((error_ns < 0 ? -error_ns : error_ns) * 1000 > worst_ps)
+        worst_ps = (error_ns < 0 ? -error_ns : error_ns) * 1000;
+    end
+  endtask
+
+  // the loop is stopped before the model changes, and the sticky flags are cleared
+  task automatic reset_model;
+    write_reg(CTRL, 16'h0008);
+    write_reg(STATUS, 16'h0102);
+    wide_band = -1;
+    skew = 0.0;
+    race_offset = 0.0;
+    jitter = 0.0;
+    slip = 0.0;
+    tdc_step = 0.0058;
+  endtask
+
+  // a search that must lock within 2 us with cal_fail low
+  task automatic search_locks(input int ratio, input real limit_ns);
+    real worst_ps;
+    write_reg(RATIO, 16'(ratio));
+    start_and_watch(GO_SEARCH, limit_ns);
+    settled_error(50, worst_ps);
+    $display("%s: band %0d fine %0d, %0d races, lock %.0f ns, settled error %.1f ps", case_name,
+             searched_band, searched_fine, races, lock_ns, worst_ps);
+    expect_true("locks within 2 us", lock_ns > 0 && lock_ns <= 2000.0);
+    expect_true("cal_fail low", !cal_fail);
+    expect_true("lol low", !lol);
+    expect_true("settled error within 10 ps", worst_ps < 10.0);
+    expect_int("trials moved inside a race", unsettled, 0);
+  endtask
+
+  logic [15:0] data;
+  logic [15:0] previous[12];
+  real         worst_ps;
+  real         offsets[4] = '{0.008, -0.008, 0.032, -0.032};
+  real         tops[7] = '{0.0, 0.001, -0.001, 0.002, -0.002, 0.0025, -0.0025};
+  int          fine_codes[8] = '{23, 70, 101, 12, 88, 45, 117, 64};
+  logic [15:0] gains[8] = '{16'h347a, 16'h246a, 16'h357a, 16'h247a, 16'h346a, 16'h447a, 16'h345a, 16'h3479};
+  int          pinned;
+  bit          early_lol, window_kept;
+
+  initial begin
+    // reset
+    #0.5 rst_n = 1'b0;
+    #(5 * T_REF);
+    case_name = "reset";
+    expect_int("unknown output bits in reset", unknowns, 0);
+    expect_int("band in reset", band, 64);
+    expect_int("lol in reset", lol, 0);
+    expect_int("cal_fail in reset", cal_fail, 0);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    t_top = top_for(10, 40, 64);
+    write_reg(CTRL, 16'h0009);
+
+    // DR3: band tops near the target, detector start offsets
+    foreach (tops[p])
+      foreach (offsets[o]) begin
+        case_name = $sformatf("DR3 top %+.2f%% offset %+.0f ps", tops[p] * 100, offsets[o] * 1000);
+        reset_model();
+        t_top = top_for(10, 40, 0) / (1.0 + tops[p]);
+        race_offset = offsets[o];
+        search_locks(10, 2000.0);
+      end
+
+    // DR7: end bands 1% either side of the N = 15 and N = 8 targets
+    reset_model();
+    case_name = "DR7 band 0 top 1% above N = 15";
+    t_top = T_REF / 15 / 1.01;
+    search_locks(15, 2000.0);
+    expect_int("band", searched_band, 0);
+    expect_int("races", races, 15);
+
+    reset_model();
+    case_name = "DR7 band 0 top 1% below N = 15";
+    t_top = T_REF / 15 / 0.99;
+    write_reg(RATIO, 16'd15);
+    start_and_watch(GO_SEARCH, 1000.0);
+    $display("%s: cal_fail %.0f ns after the start", case_name, fail_ns);
+    expect_true("cal_fail within 110 ns", fail_ns > 0 && fail_ns <= 110.0);
+    expect_int("locked", locked, 0);
+    expect_int("pfd_enable", pfd_enable, 0);
+
+    reset_model();
+    case_name = "DR7 band 127 bottom 1% below N = 8";
+    t_top = top_for(8, 127, 127) / 0.99;
+    search_locks(8, 2000.0);
+    expect_int("band", searched_band, 127);
+    expect_int("races", races, 15);
+
+    reset_model();
+    case_name = "DR7 band 127 bottom 1% above N = 8";
+    t_top = top_for(8, 127, 127) / 1.01;
+    write_reg(RATIO, 16'd8);
+    start_and_watch(GO_SEARCH, 1000.0);
+    $display("%s: cal_fail %.0f ns after the start", case_name, fail_ns);
+    expect_true("cal_fail within 110 ns", fail_ns > 0 && fail_ns <= 110.0);
+    expect_int("locked", locked, 0);
+
+    // DR10: targets at fine 85.3 and, after a band step over a wide coarse step, at 42.4
+    for (int ratio = 8; ratio <= 15; ratio += 7) begin
+      reset_model();
+      case_name = $sformatf("DR10 N = %0d target fine 85.3", ratio);
+      t_top = top_for(ratio, 30, 85.3);
+      search_locks(ratio, 2000.0);
+      expect_int("band", searched_band, 30);
+      expect_int("fine", searched_fine, 85);
+      expect_int("races", races, 14);
+
+      reset_model();
+      case_name = $sformatf("DR10 N = %0d target fine 42.4 after a band step", ratio);
+      wide_band = 29;
+      wide_step = 0.0425;
+      t_top = top_for(ratio, 30, 42.4);
+      search_locks(ratio, 2000.0);
+      expect_int("band", searched_band, 30);
+      expect_int("fine", searched_fine, 42);
+      expect_int("races", races, 21);
+    end
+
+    // DR12: slow drift with the fine code pinned, then a relock
+    reset_model();
+    case_name = "DR12 drift";
+    t_top = top_for(10, 30, 116.0);
+    search_locks(10, 2000.0);
+    // ramp the table so that the code pins at 127 and the phase then drifts 1 ps a cycle
+    pinned = -1;
+    early_lol = 1'b0;
+    window_kept = 1'b0;
+    begin
+      real final_skew;
+      final_skew = T_REF / 10 * (1.0 - 1.0 / 3200.0) / table_period(30, 127) - 1.0;
+      for (int cycle = 0; cycle < 2400 && !lol; cycle++) begin
+        @(posedge clk) #0.2;
+        if (cycle < 1600) skew = final_skew * (cycle + 1) / 1600.0;
+        if (pinned < 0 && dut.code == (127 << FRAC)) pinned = cycle;
+        if (pinned < 0 && lol) early_lol = 1'b1;
+        if (!locked && fd_mode && !lol) window_kept = 1'b1;
+      end
+    end
+    $display("%s: code pinned at cycle %0d, lol %0d", case_name, pinned, lol);
+    expect_true("code pins", pinned >= 0);
+    expect_true("lol low until the code pins", !early_lol);
+    expect_true("window kept after the tap rule clears locked", window_kept);
+    expect_true("lol sets", lol);
+    expect_int("locked at lol", locked, 0);
+    expect_int("fd_mode at lol", fd_mode, 0);
+    skew = 0.0;
+    watch(3000.0);
+    expect_true("relocks", locked);
+    expect_int("lol stays set", lol, 1);
+    write_reg(STATUS, 16'h0002);
+    expect_int("lol after write 1", lol, 0);
+    expect_int("locked after clearing lol", locked, 1);
+
+    // DR12: forced slip in lock
+    case_name = "DR12 slip";
+    settled_error(64, worst_ps);
+    expect_int("fd_mode in lock", fd_mode, 1);
+    slip = 0.3;
+    repeat (40) @(posedge clk);
+    #0.2 expect_int("lol after the slip", lol, 1);
+    watch(2000.0);
+    expect_true("relocks", locked);
+    expect_int("lol stays set", lol, 1);
+    write_reg(STATUS, 16'h0002);
+    expect_int("lol cleared", lol, 0);
+
+    // DR13: every set written and read back, then reloaded against its own table
+    case_name = "DR13 sets";
+    for (int set = 0; set < 8; set++) begin
+      write_reg(SET_INDEX, 16'(set));
+      write_reg(SET_CODES, {2'b0, 7'(fine_codes[set]), 7'(20 + 11 * set)});
+      write_reg(SET_GAIN, gains[set]);
+      write_reg(SET_RATIO, 16'(8 + set));
+    end
+    for (int set = 7; set >= 0; set--) begin
+      write_reg(SET_INDEX, 16'(set));
+      read_reg(SET_INDEX, data);
+      expect_int($sformatf("set %0d index", set), data[2:0], set);
+      expect_int("filled", data[15:8], 8'hff);
+      read_reg(SET_CODES, data);
+      expect_int($sformatf("set %0d codes", set), data, {2'b0, 7'(fine_codes[set]), 7'(20 + 11 * set)});
+      read_reg(SET_GAIN, data);
+      expect_int($sformatf("set %0d gain", set), data, gains[set]);
+      read_reg(SET_RATIO, data);
+      expect_int($sformatf("set %0d ratio", set), data, 8 + set);
+    end
+    for (int set = 0; set < 8; set++) begin
+      reset_model();
+      case_name = $sformatf("DR13 reload set %0d", set);
+      t_top = top_for(8 + set, 20 + 11 * set, fine_codes[set] + 0.3);
+      start_and_watch(go_reload(set), 1000.0);
+      settled_error(30, worst_ps);
+      $display("%s: lock %.0f ns, %0d arms, settled error %.1f ps", case_name, lock_ns, arms, worst_ps);
+      expect_true("locks within 1 us", lock_ns > 0 && lock_ns <= 1000.0);
+      expect_int("band", band, 20 + 11 * set);
+      expect_int("n", n, 8 + set);
+      read_reg(GAIN, data);
+      expect_int("gain", data, gains[set]);
+      expect_int("arms (no search)", arms, 1);
+      expect_int("races", races, 0);
+      expect_true("settled error within 10 ps", worst_ps < 10.0);
+    end
+
+    // store after a search, and its reload
+    reset_model();
+    case_name = "DR13 store and reload";
+    t_top = top_for(12, 55, 90.5);
+    search_locks(12, 2000.0);
+    write_reg(CTRL, 16'h00b1);   // enable, search mode, set 3, store
+    write_reg(SET_INDEX, 16'd3);
+    read_reg(SET_CODES, data);
+    expect_int("stored band", data[6:0], 55);
+    expect_true("stored fine", data[13:7] == 90 || data[13:7] == 91);
+    read_reg(SET_RATIO, data);
+    expect_int("stored ratio", data, 12);
+    write_reg(RATIO, 16'd10);
+    start_and_watch(go_reload(3), 1000.0);
+    expect_true("locks within 1 us", lock_ns > 0 && lock_ns <= 1000.0);
+    expect_int("n", n, 12);
+    expect_int("races", races, 0);
+
+    // calibration failure: targets out of range, and saturation at an end code
+    reset_model();
+    case_name = "out of range";
+    t_top = T_REF / 15 / 0.9;
+    write_reg(RATIO, 16'd15);
+    foreach (previous[addr]) read_reg(4'(addr), previous[addr]);
+    start_and_watch(GO_SEARCH, 1000.0);
+    $display("%s: cal_fail %.0f ns after the start", case_name, fail_ns);
+    expect_true("cal_fail within 1 us", fail_ns > 0 && fail_ns <= 1000.0);
+    expect_int("locked", locked, 0);
+    expect_int("lol", lol, 0);
+    expect_int("pfd_enable", pfd_enable, 0);
+    read_reg(STATUS, data);
+    expect_int("busy", data[3], 0);
+    foreach (previous[addr])
+      if (addr != CTRL && addr != STATUS && addr != CODES) begin
+        read_reg(4'(addr), data);
+        expect_int($sformatf("register %0d", addr), data, previous[addr]);
+      end
+    reset_model();
+    case_name = "out of range, next search";
+    t_top = top_for(15, 40, 80.0);
+    search_locks(15, 2000.0);
+
+    reset_model();
+    case_name = "saturated at an end code";
+    t_top = top_for(9, 69, 134.0);
+    write_reg(SET_INDEX, 16'd5);
+    write_reg(SET_CODES, {2'b0, 7'd120, 7'd69});
+    write_reg(SET_RATIO, 16'd9);
+    start_and_watch(go_reload(5), 1000.0);
+    $display("%s: cal_fail %.0f ns after the start", case_name, fail_ns);
+    expect_true("cal_fail", fail_ns > 0);
+    expect_true("cal_fail after 64 saturated cycles", fail_ns >= 64 * T_REF);
+    expect_true("cal_fail before the time-out", fail_ns < 3990.0);
+    expect_int("locked", locked, 0);
+
+    reset_model();
+    case_name = "no lock within 4 us";
+    t_top = top_for(10, 30, 80.0);
+    jitter = 0.03;
+    write_reg(RATIO, 16'd10);
+    start_and_watch(GO_SEARCH, 5000.0);
+    $display("%s: cal_fail %.0f ns after the start", case_name, fail_ns);
+    expect_true("cal_fail at 4 us", fail_ns > 3990.0 && fail_ns < 4010.0);
+    expect_int("locked", locked, 0);
+
+    // refused writes
+    reset_model();
+    case_name = "refused writes";
+    write_reg(STATUS, 16'h0100);
+    write_reg(RATIO, 16'd11);
+    write_reg(RATIO, 16'd7);
+    read_reg(RATIO, data);
+    expect_int("ratio after 7", data, 11);
+    read_reg(STATUS, data);
+    expect_int("refused after 7", data[8], 1);
+    write_reg(STATUS, 16'h0100);
+    read_reg(STATUS, data);
+    expect_int("refused cleared", data[8], 0);
+    write_reg(RATIO, 16'd16);
+    read_reg(RATIO, data);
+    expect_int("ratio after 16", data, 11);
+    write_reg(RATIO, 16'd9);
+    read_reg(RATIO, data);
+    expect_int("ratio after 9", data, 9);
+    write_reg(SET_INDEX, 16'd2);
+    write_reg(SET_RATIO, 16'd0);
+    read_reg(SET_RATIO, data);
+    expect_int("set ratio after 0", data, 10);
+    write_reg(LOCKCFG, 16'h0000);
+    read_reg(LOCKCFG, data);
+    expect_int("lockcfg after 0", data, 16'h0440);
+    write_reg(CTRL, 16'h0009);
+    write_reg(CTRL, 16'h000d);
+    read_reg(CTRL, data);
+    expect_int("ctrl after mode 3", data, 16'h0009);
+    write_reg(STATUS, 16'h0100);
+    // an empty set: the bench rebuilt sets 0 to 7, so reset empties them again
+    rst_n = 1'b0;
+    #(2 * T_REF) rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    write_reg(CTRL, 16'h0009);
+    start_and_watch(go_reload(6), 100.0);
+    read_reg(STATUS, data);
+    expect_int("refused after an empty reload", data[8], 1);
+    expect_int("state after an empty reload", data[7:4], 0);
+    read_reg(CTRL, data);
+    expect_int("ctrl after an empty reload", data, 16'h0009);
+    expect_int("arms after an empty reload", arms, 0);
+    read_reg(SET_INDEX, data);
+    expect_int("filled after reset", data[15:8], 0);
+
+    expect_int("unknowns", unknowns, 0);
+    foreach (misses[i]) $display("miss: %s", misses[i]);
+    $display("reset_unknowns = %0d", unknowns);
+    $display("failures = %0d", failures);
+    $display("%0d passed, %0d failed", checks - failures, failures);
+    $finish;
+  end
+
+endmodule
