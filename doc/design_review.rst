@@ -26,12 +26,12 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Judging each band at fine 0 (its top) lets a wrong ``fast`` keep a band whose top is 0.2 to 0.5% below the target, so the loop pins at fine 0, never locks, and waits for the 4 us time-out. Even right decisions start up to a coarse step away and pull-in takes 0.7 to 1.2 us.
      - blocks lock_time_search
      - Band search at mid-scale fine, then a binary fine search with the same detector, one band step if the fine search ends at an end code, integrator preset, and a restart on a reference edge when the loop closes.
-     - Logic-bench and model-bench cases with band tops at 0, +/-0.1, +/-0.2 and +/-0.25% from the target and detector offsets of +/-8 and +/-32 ps, each locking within 2 us with cal_fail low. These come with the searches and stand in signoff/pending.
+     - ``logic`` bench: band tops at 0, +/-0.1, +/-0.2 and +/-0.25% from the target with detector offsets of +/-8 and +/-32 ps, 28 cases, each locking within 2 us (560 to 1085 ns) with cal_fail low. The model-bench cases come with the model bench and stand in signoff/pending.
    * - DR4
      - In lock the half-rate race kept the divider replica in the reference path while the retimed feedback has no divider delay (50 to 100 ps apparent lead, beyond W = 40 ps), and one odd cycle slip during pull-in put the half-rate toggles in antiphase, so loss of lock fired while locked.
      - blocks loss of lock and logic_bench
      - Window mode: the early and late sense flops sample the level of ``fb`` at ref - W and ref + W at full rate, with no replica and no half-rate state.
-     - Transistor half: ``window`` bench at every corner with fb at 0, +/-30 and +/-50 ps. Logic half (a slipping start at N = 15 with lol low, a forced slip in lock setting lol and clearing after relock) comes with loss of lock in the logic and stands in signoff/pending.
+     - Transistor half: ``window`` bench at every corner with fb at 0, +/-30 and +/-50 ps. Logic half: ``logic`` bench, lol low through every start (the DR7 start at N = 15 included), and a forced slip in lock setting lol, which stays set after the relock until it is cleared.
    * - DR5
      - A detector bench fed from a stand-in source started on the reference edge misses the release path (release flop, hold driver, hold device, ring start: 25 to 65 ps), which reads a DCO 1% fast as slow. The stand-in is also an ideal source in place of an analog block.
      - blocks detector_sign
@@ -46,9 +46,24 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - A binary search never races its end codes, so a reachable band 0 at ss and N = 15 could set cal_fail, an unreachable target could run to the time-out, and a target inside band 127 at ff and N = 8 set cal_fail.
      - degrades margin at the range ends
      - When every decision went the same way, race once more at the end code and set cal_fail only if it still asks to go further.
-     - Logic bench with four DCO tables (band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target): two lock, two set cal_fail within about 100 ns. These come with the searches and stand in signoff/pending.
+     - ``logic`` bench with the four DCO tables (band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target): two lock, two set cal_fail 106 ns after the start.
    * - DR8
      - The loop's slow pole (tau of 80 to 115 ns) left a 60 ps start error at 7 to 11 ps after a 120 ns run, and a settled transistor run of 350 ns costs about 97 minutes a corner.
      - puts CI at risk
      - The two-run form of the specification: a settling run with the fitted behavioural oscillator and dividers around the transistor pfd_tdc, retime and freqdet, then the whole transistor deck started in lock, with the DCO word and the restart offset measured on the transistor deck itself.
      - ``loop`` bench at every corner: settling run of 110 ns, a restart fit of two reference cycles on the whole transistor deck, and two transistor runs of 10 cycles side by side (one plain, one with the 40 ps step from its first cycle), printing the device count, the CPU time of each run and the longest chain of runs. The CPU time of every bench is in the README.
+   * - DR10
+     - Fine-search trial codes sent through the sigma-delta on clk_sd, which stops while the ring is held, land inside the race, so a target at fine 85 ends the search about 11 LSB off.
+     - degrades lock_time_search and cal_fail
+     - During a search the fine bits come straight from a reference-domain register, set one edge before the hold.
+     - ``logic`` bench, clk_sd stopped while held: targets at fine 85.3 and 42.4 (the latter after a band step) at N = 8 and 15, searched codes exact and no code moving between a hold and its race's end in any case. The model's search comes with the model bench.
+   * - DR12
+     - locked clears at about 17 to 20 ps and the window followed it, so a drift under 5.5 ps a cycle passed W unwatched and lol never set.
+     - blocks loss of lock and logic_bench
+     - The window mode stays on from the first lock until lol or a new start, and the window alone decides lol.
+     - ``logic`` bench: a drift of 1 ps a cycle with the fine code pinned at 127 sets lol at the fourth miss after the tap rule has cleared locked, and a forced slip sets it with LOCKCFG at six misses.
+   * - DR13
+     - A code set of 34 bits does not fit one 16-bit register, so it can be neither read back nor preloaded.
+     - blocks the register block
+     - SET_INDEX selects a set, and SET_CODES, SET_GAIN and SET_RATIO read and write it.
+     - ``logic`` bench: all eight sets written, read back in reverse order and reloaded against their own DCO tables at N = 8 to 15 (lock in 227 ns, one restart, no race), and a store after a search reloaded.

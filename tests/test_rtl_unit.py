@@ -33,6 +33,11 @@ def test_loop_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_loop_tb") == 20
 
 
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_logic_bench(tmp_path):
+    assert run_bench(tmp_path, "snipe_logic_tb") == 401
+
+
 sys.path.insert(0, str(ROOT / "rtl/tb"))
 import run_unit  # noqa: E402
 
@@ -47,3 +52,18 @@ def test_figures():
         run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n", names)
     with pytest.raises(ValueError):
         run_unit.figures("reset_unknowns = x\nunit_failures = 0\n1 passed, 0 failed\n", names)
+
+
+def test_logic_figures():
+    names = run_unit.BENCHES["snipe_logic_tb"]
+    text = "miss: DR7 band 0\nreset_unknowns = 2\nfailures = 5\n396 passed, 5 failed\n"
+    assert run_unit.figures(text, names) == {"reset_unknowns": 2, "failures": 5}
+    # unit_failures must not stand in for failures
+    with pytest.raises(ValueError):
+        run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n1 passed, 0 failed\n", names)
+
+
+def test_merge():
+    found = run_unit.merge({}, {"reset_unknowns": 1, "unit_failures": 0})
+    found = run_unit.merge(found, {"reset_unknowns": 2, "failures": 3})
+    assert found == {"reset_unknowns": 3, "unit_failures": 0, "failures": 3}

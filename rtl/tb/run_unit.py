@@ -1,4 +1,4 @@
-"""Run the snipe_ctrl unit and closed-loop benches in Icarus and print their figures."""
+"""Run the snipe_ctrl unit, closed-loop and logic benches in Icarus and print their figures."""
 
 import os
 import re
@@ -11,7 +11,10 @@ RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
 BENCHES = {
     "snipe_ctrl_tb": ("reset_unknowns", "unit_failures"),
     "snipe_loop_tb": ("loop_failures",),
+    "snipe_logic_tb": ("reset_unknowns", "failures"),
 }
+# figures that more than one bench prints, added up
+SUMMED = {"reset_unknowns"}
 
 
 def figures(text, names):
@@ -24,6 +27,13 @@ def figures(text, names):
         found[name] = int(match[1])
     if not re.search(r"^\d+ passed, \d+ failed$", text, re.M):
         raise ValueError("the unit bench did not finish")
+    return found
+
+
+def merge(found, more):
+    """found updated with one bench's figures; those in SUMMED add up."""
+    for name, value in more.items():
+        found[name] = found.get(name, 0) + value if name in SUMMED else value
     return found
 
 
@@ -41,9 +51,9 @@ def main():
                                 check=True, timeout=600)
         (folder / f"{bench}.log").write_text(result.stdout)
         for line in result.stdout.splitlines():
-            if line.startswith("FAIL"):
+            if line.startswith(("FAIL", "miss:")):
                 print(line, file=sys.stderr)
-        found |= figures(result.stdout, names)
+        merge(found, figures(result.stdout, names))
     for name, value in found.items():
         print(f"{name} = {value}")
 

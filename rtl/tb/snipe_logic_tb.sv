@@ -156,9 +156,11 @@ module snipe_logic_tb;
     if (racing) moves++;
 
   // window pair, read W after each reference edge
+  bit window_read = 1'b0;
   always @(posedge clk) begin
     #(WINDOW);
     in_window = fd_mode && t_fb >= $realtime - 2 * WINDOW;
+    window_read = fd_mode;
   end
 
   // PFD and TDC
@@ -205,6 +207,18 @@ module snipe_logic_tb;
       foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
       if (unknown_bits > unknowns) unknowns = unknown_bits;
     end
+
+  // runs that the lock rules must count, from the model's own readings
+  int good_run = 0, miss_run = 0, good_at_lock = -1, miss_at_lol = -1, ones;
+  always @(negedge clk) begin
+    #0.05;
+    ones = 0;
+    foreach (tdc[i]) ones += tdc[i];
+    good_run = !dut.run ? 0 : ones <= 2 ? good_run + 1 : 0;
+    miss_run = window_read && !in_window ? miss_run + 1 : 0;
+  end
+  always @(posedge locked) good_at_lock = good_run;
+  always @(posedge lol) miss_at_lol = miss_run;
 
   // checks
   int    failures = 0, checks = 0;
@@ -321,6 +335,7 @@ module snipe_logic_tb;
     expect_true("lol low", !lol);
     expect_true("settled error within 10 ps", worst_ps < 10.0);
     expect_int("trials moved inside a race", unsettled, 0);
+    expect_int("good updates at lock", good_at_lock, 64);
   endtask
 
   logic [15:0] data;
@@ -437,6 +452,7 @@ module snipe_logic_tb;
     expect_true("lol low until the code pins", !early_lol);
     expect_true("window kept after the tap rule clears locked", window_kept);
     expect_true("lol sets", lol);
+    expect_int("misses at lol", miss_at_lol, 4);
     expect_int("locked at lol", locked, 0);
     expect_int("fd_mode at lol", fd_mode, 0);
     skew = 0.0;
@@ -447,18 +463,22 @@ module snipe_logic_tb;
     expect_int("lol after write 1", lol, 0);
     expect_int("locked after clearing lol", locked, 1);
 
-    // DR12: forced slip in lock
+    // DR12: forced slip in lock, with the counts of LOCKCFG changed
     case_name = "DR12 slip";
+    write_reg(LOCKCFG, 16'h0620);
     settled_error(64, worst_ps);
     expect_int("fd_mode in lock", fd_mode, 1);
     slip = 0.3;
     repeat (40) @(posedge clk);
     #0.2 expect_int("lol after the slip", lol, 1);
+    expect_int("misses at lol", miss_at_lol, 6);
     watch(2000.0);
     expect_true("relocks", locked);
+    expect_int("good updates at relock", good_at_lock, 32);
     expect_int("lol stays set", lol, 1);
     write_reg(STATUS, 16'h0002);
     expect_int("lol cleared", lol, 0);
+    write_reg(LOCKCFG, 16'h0440);
 
     // DR13: every set written and read back, then reloaded against its own table
     case_name = "DR13 sets";

@@ -1,52 +1,141 @@
 # snipe_ctrl datasheet
 
-`snipe_ctrl` is the loop logic of SNIPE. It runs on the reference clock, with the sigma-delta of the fine code on `clk_sd` (f_dco/4). This revision closes the loop from codes given in manual mode. The band and fine searches, the code sets and loss of lock are to follow, and their outputs are driven low meanwhile (`lol` and `cal_fail` are 0). The registers are described in the SNIPE registers document.
+`snipe_ctrl` is the loop logic of SNIPE. It runs on the reference clock, with the sigma-delta of the fine code on `clk_sd` (f_dco/4). A start runs one of three sequences (a band and fine search, a reload of a stored code set, or codes given in manual mode), and each one ends with a restart of the ring and divider, after which the PI loop tracks the TDC. The registers are described in the SNIPE registers document.
 
 ## Ports
 
 | Port | Dir | Width | Domain | Function |
 |---|---|---|---|---|
 | `clk` | in | 1 | | reference clock, 312.5 MHz |
-| `clk_sd` | in | 1 | | divider output, f_dco/4 |
+| `clk_sd` | in | 1 | | divider output, f_dco/4, stops while the ring is held |
 | `rst_n` | in | 1 | async | reset, active low, synchronised into each domain on release |
 | `tdc` | in | 16 | clk fall | thermometer of the TDC |
 | `tdc_sign` | in | 1 | clk fall | 1 when the feedback was late |
-| `fd_fast`, `fd_in_window`, `fd_valid` | in | 1 each | clk | frequency detector, unused in this revision |
+| `fd_fast` | in | 1 | clk fall | race result, 1 when the feedback won (DCO fast) |
+| `fd_in_window` | in | 1 | clk fall | window mode, 1 when fb rose within ±W of the reference |
+| `fd_valid` | in | 1 | clk fall | race resolved (held high in window mode) |
 | `band` | out | 7 | clk | coarse code |
-| `fine` | out | 7 | clk_sd | fine code after the sigma-delta |
+| `fine` | out | 7 | clk or clk_sd | fine code, from a reference-domain register during a search and from the sigma-delta otherwise |
 | `n` | out | 4 | clk | divide ratio from RATIO |
 | `fd_arm` | out | 1 | clk | one-cycle request for a freqdet restart |
-| `fd_mode` | out | 1 | clk | 0 race, 1 window (set while locked) |
+| `fd_mode` | out | 1 | clk | 0 race, 1 window (from the first lock until `lol` or a new start) |
 | `pfd_enable` | out | 1 | clk | PFD out of reset |
 | `locked` | out | 1 | clk | lock flag |
-| `lol`, `cal_fail` | out | 1 each | clk | 0 in this revision |
+| `lol` | out | 1 | clk | loss of lock, sticky |
+| `cal_fail` | out | 1 | clk | calibration failed, until the next start |
 | `reg_addr`, `reg_wdata`, `reg_we`, `reg_rdata` | | 4, 16, 1, 16 | clk | register bus |
 
-## Operation
+## Restart and race
 
-A start in manual mode loads the band and the preset fine code with its fraction, and raises `fd_arm` for one reference cycle. freqdet takes the request at the next rising edge (edge k), restarts the divider and parks the ring, and releases both after edge k + 2. `pfd_enable` rises right after edge k + 2, so edge k + 3 is the first that the TDC compares.
+Every restart is a one-cycle `fd_arm`. freqdet takes it at the next rising edge (edge k), restarts the divider, parks the ring at k + 1 and releases both after k + 2. In race mode it then compares one reference period against N DCO periods and gives `fd_fast` and `fd_valid` shortly after edge k + 3. The logic samples both on the falling edge after k + 3 and reads a race as fast only when `fd_valid` is high, so an unresolved race counts as slow.
+
+## Band search
+
+A start with mode 0 decides the seven band bits MSB first, with the fine code at 64 and the sigma-delta out of the path. A trial sets its bit, and a slow race clears it again, so the search keeps the highest band that still races fast at fine 64. One decision takes four reference cycles. Its arm leaves at edge a, its trial code at a + 1 (one edge before the hold), and its race is sampled on the fall after a + 4. The next arm leaves at a + 4, before that result is known, and the next trial code follows at a + 5.
+
+When all seven decisions went the same way, one more race is run at the end code, band 127 with fine 127 after seven fast decisions or band 0 with fine 0 after seven slow ones. If it still asks to go further, the target is out of range and `cal_fail` is set. Otherwise the search goes on at that end band.
+
+## Fine search
+
+The seven fine bits are decided in the same way, in the band just found. The trial codes come straight from a reference-domain register, because `clk_sd` stops while the ring is held and a code sent through the sigma-delta would land inside the race. Every trial is therefore on the DCO one edge before its hold and stays there until its race ends.
+
+If every fine decision was fast, fine 127 was raced and still asked for a slower DCO, so the band steps up by one and the fine search runs again. If every decision was slow, fine 0 has not been raced yet, so one more race is run there, and a slow result steps the band down by one. The band steps only once a start. A step beyond band 0 or 127 sets `cal_fail`.
+
+The arm that leaves before the last result is known is only sent when a further race can follow. When it then turns out not to be needed, freqdet gives one restart whose race is ignored, and the closing arm waits until four edges after it.
+
+## Closing the loop
+
+A search ends at band b and fine f with the target between f and f + 1, so the integrator is preset to f + 0.5 (127.0 at the top). The preset is handed to the sigma-delta while the ring still runs, and three edges later `fd_arm` leaves for the closing restart. At that restart's edge k the fine output switches from the search register to the sigma-delta. `pfd_enable` rises right after edge k + 2, so edge k + 3 is the first that the TDC compares, exactly as in a manual start.
+
+A reload loads band, fine, gains and ratio from a code set, presets the integrator to the stored fine code plus 0.5 and runs the same closing sequence, with no race. A manual start loads band and the preset with its fraction from MANUAL and MANFRAC and raises `fd_arm` at once, as in the first loop. There the preset still reaches the sigma-delta after the release (see the failure note on the late preset), and this is kept because the loop bench is signed off on that start.
+
+## PI filter and sigma-delta
 
 The TDC is read on each falling edge of `clk`, 1.6 ns after the rising edge that it measured. With taps the number of ones in `tdc`, the reading is d = s·(2·taps + 1) half-steps, s = +1 when `tdc_sign` is 1. The PI filter updates on the same falling edge, in words with 15 fraction bits:
 
     I[m] = clamp(I[m-1] - Ki·d[m])
     c[m] = clamp(I[m] - Kp·d[m])
 
-with clamp to 0 ... 127.0 and K = mantissa·2^-shift. A late feedback (d > 0) therefore lowers the code and speeds up the DCO. The integrator starts from the preset, and the first update is made on the falling edge after edge k + 3.
+with clamp to 0 ... 127.0 and K = mantissa·2^-shift. A late feedback (d > 0) therefore lowers the code and speeds up the DCO. The first update is made on the falling edge after the first compared edge.
 
-The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge into one half of a ping-pong buffer, and a toggle names the half just written. The `clk_sd` side synchronises the toggle in two flops and takes the word on the next edge, so each half is held for two reference cycles while it is read. This matters at N = 8, where three `clk_sd` cycles are 1.5 reference cycles. A first-order sigma-delta then adds the carry of its 5-bit accumulator to the integer code, so the mean of `fine` is c to 1/32 LSB.
+The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge into one half of a ping-pong buffer, and a toggle names the half just written. The `clk_sd` side synchronises the toggle in two flops and takes the word on the next edge, so each half is held for two reference cycles while it is read. This matters at N = 8, where three `clk_sd` cycles are 1.5 reference cycles. A first-order sigma-delta then adds the carry of its 5-bit accumulator to the integer code, so the mean of `fine` is c to 1/32 LSB. The code that the DCO sees changes 0.5 reference cycle plus two to three `clk_sd` cycles after the edge measured, 4.2 to 5.4 ns at N = 10.
 
-The code that the DCO sees therefore changes 0.5 reference cycle plus two to three `clk_sd` cycles after the edge measured, 4.2 to 5.4 ns at N = 10 (1.3 to 1.7 reference cycles). The loop model must carry this delay.
+## Lock and loss of lock
 
-`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2. `fd_mode` follows `locked`.
+`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1), which stays on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked` and returns freqdet to race mode. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared.
+
+## Calibration failure
+
+After a search or a reload start, and until the first lock, `cal_fail` is set and the sequencer stops with the PFD disabled when
+
+- the end-code race still asks to go further (or a band step would leave the range),
+- the fine code sits at 0 or 127 with the TDC saturated (16 taps) for 64 consecutive updates,
+- no lock is reached within 1250 reference cycles (4 µs) of the start.
+
+A manual start never sets `cal_fail`. After the first lock a failure shows as `lol`.
+
+## Timing
+
+Edges are counted from the rising edge s that takes the start write.
+
+| Sequence | Event | Edge |
+|---|---|---|
+| search | band arms | s, s + 4, ... s + 24 |
+| search | fine arms | s + 28 ... s + 52 |
+| search | closing arm | s + 60 |
+| search | release, `pfd_enable` rises | s + 63 |
+| search | first compared edge | s + 64 |
+| search | `locked` at the earliest | s + 128 (410 ns) |
+| search | end-code race, or fine 0 race | adds 4 |
+| search | band step | adds 28 (32 with a fine 0 race) |
+| search | `cal_fail` from the end-code race | s + 33 (106 ns) |
+| reload | closing arm, release, first compared edge | s + 3, s + 6, s + 7 |
+| reload | `locked` at the earliest | s + 71 (227 ns) |
+| manual | arm, release, first compared edge | s, s + 3, s + 4 |
+
+## Sequencer states
+
+| State | Value | Meaning |
+|---|---|---|
+| IDLE | 0 | stopped |
+| ARM | 1 | closing `fd_arm` high, freqdet takes it at the next edge |
+| RESTART | 2 | divider held in restart |
+| PARK | 3 | ring parked, released after the next edge |
+| ENABLE | 4 | PFD enabled, first compared edge next |
+| TRACK | 5 | PI loop running |
+| BAND | 6 | band search |
+| BAND_END | 7 | race at the end code |
+| FINE | 8 | fine search |
+| FINE_END | 9 | race at fine 0 |
+| PRESET | 10 | preset handed to the sigma-delta before the closing arm |
+| FAIL | 11 | stopped with `cal_fail` |
 
 ## Verification
 
 | Bench | Run | What is checked | Result |
 |---|---|---|---|
-| unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 | 92 checks, 0 failed |
-| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release, mean code 0.01 to 0.02 LSB high, settled error 1.3 to 1.5 ps peak |
-| cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` at tt | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame, d, fine mean over 30 cycles within 0.03 LSB | 0 errors at tt, ss and ff, fine mean 0.011 LSB low at each |
+| unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
+| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release |
+| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below | 401 checks, 0 failed |
+| cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame, d, fine mean over 30 cycles within 0.03 LSB | see below |
 
-Four slips planted in a copy of the RTL (swapped sign, Kp twice too large, a fraction bit moved, lock one update early) were each reported by the unit bench. The closed loop reported the swapped sign in 16 of its 20 checks. The swapped sign is kept as a planted fault in `rtl/faults/loop_sign.patch`.
+The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
-The closed-loop bench uses gains of Kp = 3/16 and Ki = 7/1024, which are a starting point from the model gain above and not the loop design. Lock 65 to 103 cycles after release is the 64-cycle lock count plus the settling.
+| Case | Checked | Result |
+|---|---|---|
+| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock, every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1043 to 1085 ns at ±32 ps |
+| DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 422 ns, cal_fail 106 ns |
+| DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 410 and 499 ns |
+| DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
+| DR12 slip: 300 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
+| DR13: all eight sets written through SET_INDEX and the data registers, read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N and gain from the set, one arm and no race | pass, lock 227 ns |
+| store after a search, then a reload of that set | stored band, fine and ratio, lock within 1 µs at the stored N | pass |
+| target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |
+| reload 7 LSB short of the target at the fine end | cal_fail after 64 saturated updates, before the time-out | pass, 243 ns |
+| 30 ps peak reference jitter | cal_fail at the 4 µs time-out | pass, 4000 ns |
+| refused writes: RATIO 7 and 16, SET_RATIO 0, LOCKCFG 0, CTRL mode 3, a reload of an empty set | register unchanged, STATUS refused set and cleared by a write, no start | pass |
+| reset | no unknown output bit after reset | 0 unknown bits |
+
+Slips planted in a copy of the controller were each caught by the logic bench: fine trials through the sigma-delta (trials moved in most cases), `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 155 logic checks.
+
+The manual start was compared cycle by cycle with the controller of the first loop, both inside the d_cosim harness and driven with the same TDC readings (random, small, bad and saturated stretches) at N = 8, 10, 13 and 15. From the first reference edge on, every harness output (band, fine, n, arm, enable, locked and the debug frame) agreed at every edge of `clk` and `clk_sd`. `fd_mode` differed only after the tap rule cleared `locked`, where the window now stays on.

@@ -6,4 +6,4 @@ Cause: the manual start loads the preset into the PI filter about one reference 
 
 Effect today: the first compared fb edge carries nine periods at the old code, about 2.2 ps for each LSB between the old code and the preset at tt (0.25 ps a period), and its error hardly depends on the preset (351.11 ps at code 62 and 351.14 ps at code 63). The loop bench measures the offset with this in place, so its transistor runs start in lock.
 
-Fix, open: the preset must be on the DCO before the ring is held, as the fine search needs for its trial codes. During a restart the fine bits can come straight from a reference-domain register, settled before hold, with the sigma-delta taking over once clk_sd runs. This comes with the searches and the restart that closes the loop.
+Fix: after a search or a reload the preset is handed to the sigma-delta three edges before the closing arm, while the ring still runs, and during a search the fine bits come straight from a reference-domain register. The manual start keeps the late preset, because the loop bench measures its restart offset with it in place and is signed off on that start.
