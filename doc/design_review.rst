@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Fine-search trial codes sent through the sigma-delta on clk_sd, which stops while the ring is held, land inside the race, so a target at fine 85 ends the search about 11 LSB off.
      - degrades lock_time_search and cal_fail
      - During a search the fine bits come straight from a reference-domain register, set one edge before the hold.
-     - ``logic`` bench, clk_sd stopped while held: targets at fine 85.3 and 42.4 (the latter after a band step) at N = 8 and 15, searched codes exact and no code moving between a hold and its race's end in any case. The model's search comes with the model bench.
+     - ``logic`` bench, clk_sd stopped while held: targets at fine 85.3 and 42.4 (the latter after a band step) at N = 8, 10 and 15, searched codes exact and no code moving between a hold and its race's end in any case. The model's search comes with the model bench.
    * - DR12
      - locked clears at about 17 to 20 ps and the window followed it, so a drift under 5.5 ps a cycle passed W unwatched and lol never set.
      - blocks loss of lock and logic_bench

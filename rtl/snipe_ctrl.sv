@@ -114,7 +114,8 @@ module snipe_ctrl (
   assign write_set  = reg_wdata[6:4];
   assign ratio_ok   = reg_wdata >= 16'd8 && reg_wdata <= 16'd15;
   assign ctrl_ok    = reg_wdata[3:2] != 2'd3
-                      && !(reg_wdata[1] && reg_wdata[0] && reg_wdata[3:2] == MODE_RELOAD && !set_filled[write_set]);
+                      && !(reg_wdata[1] && reg_wdata[0] && reg_wdata[3:2] == MODE_RELOAD
+                           && !set_filled[write_set]);
   assign lockcfg_ok = reg_wdata[7:0] != 8'd0 && reg_wdata[11:8] != 4'd0;
 
   always_comb

@@ -1,9 +1,9 @@
 `timescale 1ns / 1fs
 
 // Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
-// TDC: searches, end codes, code sets, lock and loss of lock, calibration failure and refused writes.
-// The DCO period grows by a fixed ratio per band and per fine LSB, as in the dco bench's table, and
-// its clk_sd stops while the ring is held.
+// TDC. It covers the searches and end codes, code sets, lock and loss of lock, calibration failure
+// and refused writes. The DCO period grows by a fixed ratio per band and per fine LSB, in the shape
+// of the dco bench's table, and its clk_sd stops while the ring is held.
 module snipe_logic_tb;
 
   localparam real T_REF      = 3.2;
@@ -344,7 +344,9 @@ module snipe_logic_tb;
   real         offsets[4] = '{0.008, -0.008, 0.032, -0.032};
   real         tops[7] = '{0.0, 0.001, -0.001, 0.002, -0.002, 0.0025, -0.0025};
   int          fine_codes[8] = '{23, 70, 101, 12, 88, 45, 117, 64};
-  logic [15:0] gains[8] = '{16'h347a, 16'h246a, 16'h357a, 16'h247a, 16'h346a, 16'h447a, 16'h345a, 16'h3479};
+  logic [15:0] gains[8] = '{16'h347a, 16'h246a, 16'h357a, 16'h247a,
+                            16'h346a, 16'h447a, 16'h345a, 16'h3479};
+  int          ratios[3] = '{8, 10, 15};
   int          pinned;
   bit          early_lol, window_kept;
 
@@ -407,7 +409,9 @@ module snipe_logic_tb;
     expect_int("locked", locked, 0);
 
     // DR10: targets at fine 85.3 and, after a band step over a wide coarse step, at 42.4
-    for (int ratio = 8; ratio <= 15; ratio += 7) begin
+    foreach (ratios[r]) begin
+      int ratio;
+      ratio = ratios[r];
       reset_model();
       case_name = $sformatf("DR10 N = %0d target fine 85.3", ratio);
       t_top = top_for(ratio, 30, 85.3);
@@ -494,7 +498,8 @@ module snipe_logic_tb;
       expect_int($sformatf("set %0d index", set), data[2:0], set);
       expect_int("filled", data[15:8], 8'hff);
       read_reg(SET_CODES, data);
-      expect_int($sformatf("set %0d codes", set), data, {2'b0, 7'(fine_codes[set]), 7'(20 + 11 * set)});
+      expect_int($sformatf("set %0d codes", set), data,
+                 {2'b0, 7'(fine_codes[set]), 7'(20 + 11 * set)});
       read_reg(SET_GAIN, data);
       expect_int($sformatf("set %0d gain", set), data, gains[set]);
       read_reg(SET_RATIO, data);
@@ -506,7 +511,8 @@ module snipe_logic_tb;
       t_top = top_for(8 + set, 20 + 11 * set, fine_codes[set] + 0.3);
       start_and_watch(go_reload(set), 1000.0);
       settled_error(30, worst_ps);
-      $display("%s: lock %.0f ns, %0d arms, settled error %.1f ps", case_name, lock_ns, arms, worst_ps);
+      $display("%s: lock %.0f ns, %0d arms, settled error %.1f ps", case_name, lock_ns, arms,
+               worst_ps);
       expect_true("locks within 1 us", lock_ns > 0 && lock_ns <= 1000.0);
       expect_int("band", band, 20 + 11 * set);
       expect_int("n", n, 8 + set);
