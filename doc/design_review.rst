@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - In lock the half-rate race kept the divider replica in the reference path while the retimed feedback has no divider delay (50 to 100 ps apparent lead, beyond W = 40 ps), and one odd cycle slip during pull-in put the half-rate toggles in antiphase, so loss of lock fired while locked.
      - blocks loss of lock and logic_bench
      - Window mode: the early and late sense flops sample the level of ``fb`` at ref - W and ref + W at full rate, with no replica and no half-rate state.
-     - Transistor half: ``window`` bench at every corner with fb at 0, +/-30 and +/-50 ps. Logic half: ``logic`` bench, lol low through every start (also the pull-ins from about 1% off that the +/-32 ps detector offsets leave), and a forced slip in lock setting lol, which stays set after the relock until it is cleared. A start at N = 15 that slips cycles is not a separate case.
+     - Transistor half: ``window`` bench at every corner with fb at 0, +/-30 and +/-50 ps. Logic half: ``logic`` bench, lol low through every start (also the pull-ins from about 1% off that the +/-32 ps detector offsets leave), and a forced slip in lock setting lol, which stays set after the relock until it is cleared. A reload about 2% off the target at N = 15 slips one cycle in its pull-in and locks with lol low.
    * - DR5
      - A detector bench fed from a stand-in source started on the reference edge misses the release path (release flop, hold driver, hold device, ring start: 25 to 65 ps), which reads a DCO 1% fast as slow. The stand-in is also an ideal source in place of an analog block.
      - blocks detector_sign

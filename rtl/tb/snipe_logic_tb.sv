@@ -218,6 +218,11 @@ module snipe_logic_tb;
     miss_run = window_read && !in_window ? miss_run + 1 : 0;
   end
   always @(posedge locked) good_at_lock = good_run;
+
+  // cycles slipped since the PFD was enabled
+  int ref_count = 0, fb_count = 0;
+  always @(posedge clk) ref_count = pfd_enable ? ref_count + 1 : 0;
+  always @(posedge fb) fb_count = pfd_enable ? fb_count + 1 : 0;
   always @(posedge lol) miss_at_lol = miss_run;
 
   // checks
@@ -522,6 +527,21 @@ module snipe_logic_tb;
       expect_int("races", races, 0);
       expect_true("settled error within 10 ps", worst_ps < 10.0);
     end
+
+    // DR4: a reload 2% off the target at N = 15 slips cycles before it locks
+    reset_model();
+    case_name = "DR4 slipping start at N = 15";
+    t_top = top_for(15, 50, 85.0);
+    write_reg(SET_INDEX, 16'd4);
+    write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
+    write_reg(SET_RATIO, 16'd15);
+    start_and_watch(go_reload(4), 4000.0);
+    $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
+    expect_true("slips", fb_count - ref_count >= 1);
+    expect_true("locks with cal_fail low", lock_ns > 0 && !cal_fail);
+    settled_error(100, worst_ps);
+    expect_int("lol", lol, 0);
+    expect_int("fd_mode", fd_mode, 1);
 
     // store after a search, and its reload
     reset_model();

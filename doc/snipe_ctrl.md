@@ -116,7 +116,7 @@ Edges are counted from the rising edge s that takes the start write.
 |---|---|---|---|
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release |
-| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below | 419 checks, 0 failed |
+| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below | 423 checks, 0 failed |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame, d, fine mean over 30 cycles within 0.03 LSB | see below |
 
 The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
@@ -128,6 +128,7 @@ The logic bench closes the loops around event models. The DCO period grows by 2.
 | DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 410 and 499 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
 | DR12 slip: 300 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
+| DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, one cycle slipped, lock 1997 ns |
 | DR13: all eight sets written through SET_INDEX and the data registers, read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N and gain from the set, one arm and no race | pass, lock 227 ns |
 | store after a search, then a reload of that set | stored band, fine and ratio, lock within 1 µs at the stored N | pass |
 | target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |
