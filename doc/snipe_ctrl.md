@@ -137,6 +137,6 @@ The logic bench closes the loops around event models. The DCO period grows by 2.
 | refused writes: RATIO 7 and 16, SET_RATIO 0, LOCKCFG 0, CTRL mode 3, a reload of an empty set | register unchanged, STATUS refused set and cleared by a write, no start | pass |
 | reset | no unknown output bit after reset | 0 unknown bits |
 
-Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 155 logic checks.
+Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 163 logic checks.
 
 The manual start was compared cycle by cycle with the controller of the first loop, both inside the d_cosim harness and driven with the same TDC readings (random, small, bad and saturated stretches) at N = 8, 10, 13 and 15. From the first reference edge on, every harness output (band, fine, n, arm, enable, locked and the debug frame) agreed at every edge of `clk` and `clk_sd`. `fd_mode` differed only after the tap rule cleared `locked`, where the window now stays on.
