@@ -30,7 +30,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 | `divider`, `retime` | TSPC ÷2/3 prescaler, swallow counter, synchronous restart, ÷4 `clk_sd`; one flop that resamples the divider output on ph7 | [doc/divider.md](doc/divider.md) |
 | `pfd_tdc` | flip-flop PFD with a delayed reset, 16-tap inverter-line TDC with a sign arbiter | [doc/pfd_tdc.md](doc/pfd_tdc.md) |
 | `freqdet` | release sequencer and hold driver, one-cycle race with replicas of the release path and the divider output, sense-flop window pair | [doc/freqdet.md](doc/freqdet.md) |
-| `snipe_ctrl` | TDC decode, PI filter, sigma-delta on `clk_sd`, lock flag, start sequence, registers | [doc/snipe_ctrl.md](doc/snipe_ctrl.md), [doc/registers.md](doc/registers.md) |
+| `snipe_ctrl` | TDC decode, PI filter, sigma-delta on `clk_sd`, start sequencer, band and fine searches, eight code sets, lock and loss of lock, calibration failure, registers | [doc/snipe_ctrl.md](doc/snipe_ctrl.md), [doc/registers.md](doc/registers.md) |
 | loop | reference-cycle model, Verilog-A oscillator and divider, two-run loop bench | [doc/loop.md](doc/loop.md), [doc/bringup.md](doc/bringup.md) |
 
 ## Results
@@ -52,7 +52,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 8d
 | release start errors; tap error (ps) | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `release` |
 | detector wrong signs in the raced cases; worst start offset (ps) | 0 of 3; 6.3 | – | 0 of 3; 13.1 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
-| RTL unit and closed-loop bench failures, unknown outputs after reset | 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
 | settling run, last 8 PFD errors (ps) | -7.4 to -6.5 | +10.2 to +11.6 | – | ±10 | `loop`, model oscillator and divider |
 | transistor run started in lock, PFD error over cycles 1 to 11 (ps) | -0.0 to -1.3 | -0.5 to -4.8 (5 TDC signs against the pin error) | -0.3 to -1.9 | ±10 | `loop` |
 | loop locked on transistors | 1 | 0 | 0 | 1 | `loop` |
