@@ -1,57 +1,161 @@
 #!/usr/bin/env python3
-"""Detector bench: the race on transistors with the DCO set 1% fast and 1% slow of N = 8 and 15."""
+"""Detector bench: the race on transistors with the DCO 0.90 to 1.00% fast and slow of N = 8 and 15."""
 
+import concurrent.futures
+import os
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from release import (FIRST_EDGE, REF_PERIOD, SimulationError, band_for, corner, crossings,  # noqa: E402
-                     deck, free_period, simulate, worst_ps)
+from release import (ERROR, FIRST_EDGE, REF_PERIOD, SimulationError, corner, crossings,  # noqa: E402
+                     deck, frequency, read_wrdata, worst_ps)
 
 REFERENCE = 312.5e6
-ERROR_PCT = 1.00
-TOLERANCE_PCT = 0.05
+RATIOS = (8, 15)
+SIGNS = (+1, -1)
+# raced error, in magnitude on the asked side; less than 1% is the harder case
+WINDOW_PCT = (0.90, 1.00)
+FINE_MID = 64
+CODES = 128
+# interpolation with halving as fallback closes 128 codes within 14 runs
+SEARCH_RUNS = 14
+# cases side by side; DETECTOR_JOBS lowers it on a shared machine
+JOBS = int(os.environ.get("DETECTOR_JOBS", len(RATIOS) * len(SIGNS)))
 
 
-def fine_for(target_period, band, env, cache):
-    """Fine code at this band whose period is within tolerance of the target, or None."""
-    def period(fine):
-        if (band, fine) not in cache:
-            cache[(band, fine)] = free_period(band, fine, 8, env, f"search_b{band}_f{fine}")
-        return cache[(band, fine)]
+def error_pct(period, ratio):
+    """DCO frequency error against N times the reference, in percent."""
+    if period <= 0:
+        raise ValueError(f"period {period} is not positive")
+    return (1.0 / (period * REFERENCE * ratio) - 1.0) * 100.0
 
-    low, high = period(0), period(127)
-    if not low <= target_period <= high:
+
+def in_window(error, sign):
+    return WINDOW_PCT[0] <= sign * error <= WINDOW_PCT[1]
+
+
+def target_period(ratio, sign):
+    """Period of the asked error at the window's outer edge."""
+    if not 8 <= ratio <= 15 or sign not in SIGNS:
+        raise ValueError(f"no case for N {ratio}, sign {sign}")
+    return 1.0 / (REFERENCE * ratio * (1 + sign * WINDOW_PCT[1] / 100))
+
+
+def nearest(points, ratio, sign):
+    """Code of {code: period} inside the window nearest to the asked error, or None."""
+    inside = [code for code in sorted(points) if in_window(error_pct(points[code], ratio), sign)]
+    if not inside:
         return None
-    points = {0: low, 127: high}
-    for _ in range(4):
-        fines = sorted(points)
-        below = max(f for f in fines if points[f] <= target_period)
-        above = min(f for f in fines if points[f] >= target_period)
-        best = min(points, key=lambda f: abs(points[f] - target_period))
-        if abs(points[best] / target_period - 1) * 100 <= TOLERANCE_PCT or above - below <= 1:
-            break
-        guess = below + (target_period - points[below]) / (points[above] - points[below]) * (above - below)
-        guess = min(max(int(round(guess)), below + 1), above - 1)
-        points[guess] = period(guess)
-    best = min(points, key=lambda f: abs(points[f] - target_period))
-    return best, points[best]
+    return max(inside, key=lambda code: sign * error_pct(points[code], ratio))
 
 
-def codes_for(frequency, env, periods, cache):
-    """Band and fine for a target frequency, stepping the band once if the fine bank cannot reach it."""
-    target = 1.0 / frequency
-    band, periods = band_for(target, periods, env)
-    for step in (0, 1, -1):
-        if not 0 <= band + step < 128:
+def bracket(value, low, high, target, points):
+    """Adjacent codes in low..high whose values straddle target, by interpolation with halving.
+
+    value(code) gives the period; points collects every code run. Returns False when the
+    target lies outside the values at low and high.
+    """
+    for code in (low, high):
+        if code not in points:
+            points[code] = value(code)
+    a, b = low, high
+    if not min(points[a], points[b]) <= target <= max(points[a], points[b]):
+        return False
+    halve = False
+    for _ in range(SEARCH_RUNS):
+        if b - a <= 1 or target in (points[a], points[b]):
+            return True
+        if halve or points[a] == points[b]:
+            guess = (a + b) // 2
+        else:
+            guess = a + (target - points[a]) / (points[b] - points[a]) * (b - a)
+            guess = min(max(int(round(guess)), a + 1), b - 1)
+        if guess not in points:
+            points[guess] = value(guess)
+        width = b - a
+        if (points[guess] - target) * (points[a] - target) <= 0:
+            b = guess
+        else:
+            a = guess
+        # halve next when interpolation took less than half the bracket
+        halve = b - a > width / 2
+    if b - a > 1 and target not in (points[a], points[b]):
+        raise SimulationError(f"codes {a} and {b} still apart after {SEARCH_RUNS} runs")
+    return True
+
+
+def search(period_of, ratio, sign, bands):
+    """Band and fine of the code nearest to the asked error inside the window.
+
+    period_of(band, fine) gives the DCO period; bands holds {band: period} at FINE_MID. The
+    band nearest the target at FINE_MID is searched first, then its neighbours.
+    """
+    target = target_period(ratio, sign)
+    if not bracket(lambda band: period_of(band, FINE_MID), 0, CODES - 1, target, bands):
+        raise SimulationError(f"N {ratio}: {target * 1e12:.2f} ps outside the bands at fine {FINE_MID}")
+    first = min(bands, key=lambda band: (abs(bands[band] - target), band))
+    tried = {}
+    for band in (first, first + 1, first - 1):
+        if not 0 <= band < CODES:
             continue
-        found = fine_for(target, band + step, env, cache)
-        if found:
-            fine, period = found
-            return band + step, fine, period, periods
-    raise SimulationError(f"no code reaches {frequency / 1e9:.5f} GHz near band {band}")
+        points = tried[band] = {}
+        if not bracket(lambda fine: period_of(band, fine), 0, CODES - 1, target, points):
+            continue
+        fine = nearest(points, ratio, sign)
+        if fine is not None:
+            return band, fine, points[fine]
+    near = sorted(((band, fine, error_pct(period, ratio)) for band, points in tried.items()
+                   for fine, period in points.items()), key=lambda code: abs(code[2] - sign * WINDOW_PCT[1]))
+    shown = ", ".join(f"band {band} fine {fine} {error:+.3f}%" for band, fine, error in near[:3])
+    raise SimulationError(f"N {ratio}: no code within {sign * WINDOW_PCT[0]:+.2f} to "
+                          f"{sign * WINDOW_PCT[1]:+.2f}%; nearest {shown}")
+
+
+class Runner:
+    """ngspice runs in the corner's folder, each with its own process's CPU time."""
+
+    def __init__(self, env):
+        self.env = env
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def run(self, label, text, probes):
+        folder = self.env[2] / label
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        init = os.environ.get("SPICE_USERINIT_DIR")
+        (folder / ".spiceinit").write_text((Path(init) / ".spiceinit").read_text() if init else "set num_threads=1\n")
+        (folder / "waves.txt").unlink(missing_ok=True)
+        with open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            # wait4 gives this child's own usage, which stays right with runs side by side
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[label] = seconds
+            print(f"run {label}: {seconds:.0f} s CPU", flush=True)
+        found = ERROR.search((folder / "run.log").read_text(errors="replace"))
+        if process.returncode != 0 or found:
+            raise SimulationError(f"{label}: ngspice failed ({found.group(0) if found else process.returncode}); "
+                                  f"see {folder / 'run.log'}")
+        return read_wrdata(folder / "waves.txt", probes)
+
+    def free_period(self, band, fine, label):
+        """DCO period with hold low, from a short free-running transient."""
+        header, netlist, _, vdd = self.env
+        # the open bank plates settle over about ten periods from the initial state
+        settle = 2.0e-9 if band <= 64 else 3.5e-9
+        stop = settle + (2.0e-9 if band <= 64 else 3.0e-9)
+        probes = ["v(ph0)"]
+        text = deck(band, fine, 8, stop, False, vdd, header, netlist, probes, freqdet=False)
+        waves = self.run(label, text, probes)
+        return 1.0 / frequency(waves["time"], waves["v(ph0)"], vdd / 2, t_start=settle)
 
 
 def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
@@ -61,16 +165,13 @@ def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
     return float((race_fb - release_edge - ratio * period) - (race_ref - compare_edge))
 
 
-def race(band, fine, ratio, env, label):
-    """One restart and race; returns fast, valid, the start offset and the steady DCO period."""
-    header, netlist, folder, vdd = env
-    probes = [f"v({p})" for p in ("ph0", "hold", "ref", "fast", "valid", "xfd.race_ref", "xfd.race_fb")]
-    race_edge = FIRST_EDGE + 3 * REF_PERIOD
-    stop = race_edge + 0.6e-9
-    waves = simulate(label, deck(band, fine, ratio, stop, True, vdd, header, netlist, probes), folder, probes)
+def race_figures(waves, ratio, vdd, label):
+    """fast, valid, start offset and steady DCO period of one race's waveforms."""
     t = waves["time"]
-
+    race_edge = FIRST_EDGE + 3 * REF_PERIOD
     ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    if ref.size == 0:
+        raise SimulationError(f"{label}: no reference edge")
     release_edge = ref[np.argmin(abs(ref - (FIRST_EDGE + 2 * REF_PERIOD)))]
     compare_edge = ref[np.argmin(abs(ref - race_edge))]
     if abs(compare_edge - race_edge) > 0.2e-9 or abs(release_edge - compare_edge + REF_PERIOD) > 0.2e-9:
@@ -80,7 +181,7 @@ def race(band, fine, ratio, env, label):
     ph0 = ph0[ph0 > release_edge]
     if ph0.size < ratio + 1:
         raise SimulationError(f"{label}: {ph0.size} ph0 edges after release, need {ratio + 1}")
-    period = float(np.mean(np.diff(ph0[-ratio // 2:])))
+    period = float(np.mean(np.diff(ph0[-(ratio // 2):])))
 
     race_ref = crossings(t, waves["v(xfd.race_ref)"], vdd / 2, "rise")
     race_fb = crossings(t, waves["v(xfd.race_fb)"], vdd / 2, "rise")
@@ -95,36 +196,86 @@ def race(band, fine, ratio, env, label):
     end = t[-1]
     fast = float(np.interp(end, t, waves["v(fast)"])) > vdd / 2
     valid = float(np.interp(end, t, waves["v(valid)"])) > vdd / 2
-    return fast, valid, float(offset), period
+    return fast, valid, offset, period
+
+
+def race(runner, band, fine, ratio, label):
+    """One restart and race at these codes."""
+    header, netlist, _, vdd = runner.env
+    probes = [f"v({p})" for p in ("ph0", "hold", "ref", "fast", "valid", "xfd.race_ref", "xfd.race_fb")]
+    stop = FIRST_EDGE + 3 * REF_PERIOD + 0.6e-9
+    waves = runner.run(label, deck(band, fine, ratio, stop, True, vdd, header, netlist, probes), probes)
+    return race_figures(waves, ratio, vdd, label)
+
+
+def judge(ratio, sign, fast, valid, steady_pct):
+    """Right sign, or a failure when the raced DCO left the window."""
+    if not in_window(steady_pct, sign):
+        raise SimulationError(f"N {ratio}: the raced DCO ran at {steady_pct:+.3f}%, outside "
+                              f"{sign * WINDOW_PCT[0]:+.2f} to {sign * WINDOW_PCT[1]:+.2f}%")
+    return valid and fast == (sign > 0)
+
+
+def run_case(runner, ratio, sign, start):
+    """Code search and race of one case; its runs form one chain."""
+    name = f"n{ratio}_{'fast' if sign > 0 else 'slow'}"
+    labels = []
+
+    def period_of(band, fine):
+        label = f"{name}_b{band}_f{fine}"
+        labels.append(label)
+        return runner.free_period(band, fine, label)
+
+    result = {"ratio": ratio, "sign": sign, "labels": labels}
+    try:
+        band, fine, period = search(period_of, ratio, sign, dict(start))
+        result.update(band=band, fine=fine, error=error_pct(period, ratio))
+        labels.append(f"race_{name}")
+        fast, valid, offset, steady = race(runner, band, fine, ratio, f"race_{name}")
+        steady_pct = error_pct(steady, ratio)
+        result.update(fast=fast, valid=valid, offset=offset, steady=steady_pct)
+        result["right"] = judge(ratio, sign, fast, valid, steady_pct)
+    except (SimulationError, ValueError) as failure:
+        result["failure"] = str(failure)
+    return result
 
 
 def main():
     env = corner()
-    periods = {b: free_period(b, 64, 8, env, f"search_b{b}_f64") for b in (0, 127)}
-    cache = {}
-    wrong = 0
-    offsets = []
-    for ratio in (8, 15):
-        for sign in (+1, -1):
-            goal = REFERENCE * ratio * (1 + sign * ERROR_PCT / 100)
-            band, fine, period, periods = codes_for(goal, env, periods, cache)
-            error_pct = (1 / period / (REFERENCE * ratio) - 1) * 100
-            if abs(error_pct - sign * ERROR_PCT) > TOLERANCE_PCT:
-                raise SimulationError(f"N {ratio}: best code gives {error_pct:+.3f}%, not {sign * ERROR_PCT:+.2f}%")
+    runner = Runner(env)
+    if JOBS < 1:
+        raise ValueError(f"DETECTOR_JOBS {JOBS} is not a count of runs")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        ends = {band: pool.submit(runner.free_period, band, FINE_MID, f"start_b{band}_f{FINE_MID}")
+                for band in (0, CODES - 1)}
+        start = {band: future.result() for band, future in ends.items()}
+        cases = [pool.submit(run_case, runner, ratio, sign, start) for ratio in RATIOS for sign in SIGNS]
+        results = [case.result() for case in cases]
 
-            fast, valid, offset, steady = race(band, fine, ratio, env, f"race_n{ratio}_{'fast' if sign > 0 else 'slow'}")
-            steady_pct = (1 / steady / (REFERENCE * ratio) - 1) * 100
-            if abs(steady_pct - sign * ERROR_PCT) > TOLERANCE_PCT:
-                raise SimulationError(f"N {ratio}: the raced DCO ran at {steady_pct:+.3f}%, not {sign * ERROR_PCT:+.2f}%")
-            right = valid and fast == (sign > 0)
-            wrong += 0 if right else 1
-            offsets.append(offset)
-            print(f"N {ratio}, DCO {error_pct:+.3f}% (band {band}, fine {fine}, steady "
-                  f"{steady_pct:+.3f}%): fast {int(fast)}, valid {int(valid)}, "
-                  f"{'right' if right else 'WRONG'}, start offset {offset * 1e12:+.2f} ps")
+    failures = []
+    for result in results:
+        head = f"N {result['ratio']}, DCO {'fast' if result['sign'] > 0 else 'slow'}"
+        if "band" in result:
+            head += f" {result['error']:+.3f}% (band {result['band']}, fine {result['fine']})"
+        if "right" in result:
+            print(f"{head}, raced at {result['steady']:+.3f}%: fast {int(result['fast'])}, "
+                  f"valid {int(result['valid'])}, {'right' if result['right'] else 'WRONG'}, "
+                  f"start offset {result['offset'] * 1e12:+.2f} ps")
+        else:
+            print(f"{head}: FAILED, {result['failure']}")
+            failures.append(result["failure"])
+        print(f"{head}: {len(result['labels'])} runs, "
+              f"{sum(runner.cpu.get(label, 0) for label in result['labels']):.0f} s CPU")
 
-    print(f"wrong_signs = {wrong}")
-    print(f"start_offset_ps = {worst_ps(offsets):.3f}")
+    # both end bands, then the longest case
+    chain = max(runner.cpu[f"start_b{band}_f{FINE_MID}"] for band in start) + max(
+        sum(runner.cpu.get(label, 0) for label in result["labels"]) for result in results)
+    print(f"cpu_total_s = {sum(runner.cpu.values()):.0f}")
+    print(f"cpu_chain_s = {chain:.0f}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+    print(f"wrong_signs = {sum(0 if result['right'] else 1 for result in results)}")
+    print(f"start_offset_ps = {worst_ps([result['offset'] for result in results]):.3f}")
 
 
 if __name__ == "__main__":
