@@ -21,8 +21,8 @@ SIGNS = (+1, -1)
 WINDOW_PCT = (0.90, 1.00)
 FINE_MID = 64
 CODES = 128
-# interpolation with halving as fallback closes 128 codes within 14 runs
-SEARCH_RUNS = 14
+# a halving at least every third step closes 128 codes within 21 runs
+SEARCH_RUNS = 21
 # cases side by side; DETECTOR_JOBS lowers it on a shared machine
 JOBS = int(os.environ.get("DETECTOR_JOBS", len(RATIOS) * len(SIGNS)))
 
@@ -54,7 +54,7 @@ def nearest(points, ratio, sign):
 
 
 def bracket(value, low, high, target, points):
-    """Adjacent codes in low..high whose values straddle target, by interpolation with halving.
+    """Adjacent codes in low..high whose values straddle target, by Illinois interpolation.
 
     value(code) gives the period; points collects every code run. Returns False when the
     target lies outside the values at low and high.
@@ -63,27 +63,31 @@ def bracket(value, low, high, target, points):
         if code not in points:
             points[code] = value(code)
     a, b = low, high
-    if not min(points[a], points[b]) <= target <= max(points[a], points[b]):
+    fa, fb = points[a] - target, points[b] - target
+    if fa * fb > 0:
         return False
-    halve = False
+    kept, slow = 0, 0
     for _ in range(SEARCH_RUNS):
-        if b - a <= 1 or target in (points[a], points[b]):
+        if b - a <= 1 or 0 in (points[a] - target, points[b] - target):
             return True
-        if halve or points[a] == points[b]:
+        if slow >= 2:
             guess = (a + b) // 2
         else:
-            guess = a + (target - points[a]) / (points[b] - points[a]) * (b - a)
+            guess = a + fa / (fa - fb) * (b - a)
             guess = min(max(int(round(guess)), a + 1), b - 1)
         if guess not in points:
             points[guess] = value(guess)
-        width = b - a
-        if (points[guess] - target) * (points[a] - target) <= 0:
-            b = guess
+        fg, width = points[guess] - target, b - a
+        if fg * (points[a] - target) <= 0:
+            b, fb = guess, fg
+            # an end kept twice counts half, so the bracket closes from both sides
+            fa, kept = (fa / 2, -1) if kept == -1 else (fa, -1)
         else:
-            a = guess
-        # halve next when interpolation took less than half the bracket
-        halve = b - a > width / 2
-    if b - a > 1 and target not in (points[a], points[b]):
+            a, fa = guess, fg
+            fb, kept = (fb / 2, +1) if kept == +1 else (fb, +1)
+        # halve after two steps that each kept more than half the bracket
+        slow = slow + 1 if b - a > width / 2 else 0
+    if b - a > 1 and 0 not in (points[a] - target, points[b] - target):
         raise SimulationError(f"codes {a} and {b} still apart after {SEARCH_RUNS} runs")
     return True
 
@@ -155,7 +159,15 @@ class Runner:
         probes = ["v(ph0)"]
         text = deck(band, fine, 8, stop, False, vdd, header, netlist, probes, freqdet=False)
         waves = self.run(label, text, probes)
-        return 1.0 / frequency(waves["time"], waves["v(ph0)"], vdd / 2, t_start=settle)
+        t, ph0 = waves["time"], waves["v(ph0)"]
+        period = 1.0 / frequency(t, ph0, vdd / 2, t_start=settle)
+        # settling left: the two halves of the measured span
+        middle = (settle + stop) / 2
+        drift = (frequency(t, ph0, vdd / 2, t_start=settle, t_stop=middle)
+                 / frequency(t, ph0, vdd / 2, t_start=middle) - 1) * 100
+        with self.lock:
+            print(f"run {label}: period {period * 1e12:.3f} ps, halves {drift:+.3f}% apart", flush=True)
+        return period
 
 
 def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):

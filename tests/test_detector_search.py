@@ -29,15 +29,25 @@ class Grid:
         if not (0 <= band < CODES and 0 <= fine < CODES):
             raise ValueError(f"code {band}, {fine} outside the table")
         self.runs.append((band, fine))
-        return self.first + (64 * band + fine) * self.step
+        return self.at(64 * band + fine)
+
+    def at(self, k):
+        return self.first + k * self.step
 
     def start(self):
         return {band: self(band, FINE_MID) for band in (0, CODES - 1)}
 
     def best(self, ratio, sign):
         """Error of the in-window code nearest to the asked error, from every code."""
-        errors = [error_pct(self.first + k * self.step, ratio) for k in range(64 * (CODES - 1) + CODES)]
+        errors = [error_pct(self.at(k), ratio) for k in range(64 * (CODES - 1) + CODES)]
         return max(sign * e for e in errors if 0.90 <= sign * e <= 1.00) * sign
+
+
+class Curved(Grid):
+    """Made-up table whose period bends upwards with the code, as a bank's does."""
+
+    def at(self, k):
+        return self.first + self.step * (k / (64 * (CODES - 1) + CODES - 1)) ** 1.6
 
 
 def fine_grid():
@@ -57,11 +67,20 @@ def coarse_grid(ratio, inner_pct, outer_pct, sign):
 def test_search_takes_the_nearest_code_in_the_window(ratio, sign):
     grid = fine_grid()
     band, fine, period = search(grid, ratio, sign, grid.start())
-    assert period == pytest.approx(grid.first + (64 * band + fine) * grid.step, rel=1e-12)
+    assert period == pytest.approx(grid.at(64 * band + fine), rel=1e-12)
     assert error_pct(period, ratio) == pytest.approx(grid.best(ratio, sign), abs=1e-9)
     # within one code of the window's outer edge
     assert 1.00 - 1.01 * grid.step / period * 100 < sign * error_pct(period, ratio) <= 1.00
-    assert len(grid.runs) < 40
+    assert len(grid.runs) < 12
+
+
+@pytest.mark.parametrize("ratio", [8, 11, 15])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_search_on_a_curved_table(ratio, sign):
+    table = Curved(90e-12, 640e-12)
+    _, _, period = search(table, ratio, sign, table.start())
+    assert error_pct(period, ratio) == pytest.approx(table.best(ratio, sign), abs=1e-9)
+    assert len(table.runs) < 20
 
 
 @pytest.mark.parametrize("ratio", [8, 11, 15])
