@@ -161,12 +161,12 @@ class Runner:
         waves = self.run(label, text, probes)
         t, ph0 = waves["time"], waves["v(ph0)"]
         period = 1.0 / frequency(t, ph0, vdd / 2, t_start=settle)
-        # settling left: the two halves of the measured span
-        middle = (settle + stop) / 2
-        drift = (frequency(t, ph0, vdd / 2, t_start=settle, t_stop=middle)
-                 / frequency(t, ph0, vdd / 2, t_start=middle) - 1) * 100
+        # settling left: last period of the measured span against its first
+        edges = crossings(t, ph0, vdd / 2, "rise")
+        steps = np.diff(edges[edges >= settle])
+        drift = (steps[-1] / steps[0] - 1) * 100
         with self.lock:
-            print(f"run {label}: period {period * 1e12:.3f} ps, halves {drift:+.3f}% apart", flush=True)
+            print(f"run {label}: period {period * 1e12:.3f} ps, last period {drift:+.3f}% from first", flush=True)
         return period
 
 
