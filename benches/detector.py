@@ -21,8 +21,8 @@ SIGNS = (+1, -1)
 WINDOW_PCT = (0.90, 1.00)
 FINE_MID = 64
 CODES = 128
-# a halving at least every third step closes 128 codes within 21 runs
-SEARCH_RUNS = 21
+# a halving at least every fourth step closes 128 codes within 28 runs
+SEARCH_RUNS = 28
 # cases side by side; DETECTOR_JOBS lowers it on a shared machine
 JOBS = int(os.environ.get("DETECTOR_JOBS", len(RATIOS) * len(SIGNS)))
 
@@ -38,19 +38,23 @@ def in_window(error, sign):
     return WINDOW_PCT[0] <= sign * error <= WINDOW_PCT[1]
 
 
-def target_period(ratio, sign):
-    """Period of the asked error at the window's outer edge."""
+def target_period(ratio, sign, shift=0.0):
+    """Free-running period whose error plus shift is the window's outer edge."""
     if not 8 <= ratio <= 15 or sign not in SIGNS:
         raise ValueError(f"no case for N {ratio}, sign {sign}")
-    return 1.0 / (REFERENCE * ratio * (1 + sign * WINDOW_PCT[1] / 100))
+    return 1.0 / (REFERENCE * ratio * (1 + (sign * WINDOW_PCT[1] - shift) / 100))
 
 
-def nearest(points, ratio, sign):
-    """Code of {code: period} inside the window nearest to the asked error, or None."""
-    inside = [code for code in sorted(points) if in_window(error_pct(points[code], ratio), sign)]
+def nearest(points, ratio, sign, shift=0.0):
+    """Code of {code: period} inside the window nearest to the asked error, or None.
+
+    shift is added to each free-running error: the raced DCO's error less the free run's.
+    """
+    raced = {code: error_pct(points[code], ratio) + shift for code in sorted(points)}
+    inside = [code for code in raced if in_window(raced[code], sign)]
     if not inside:
         return None
-    return max(inside, key=lambda code: sign * error_pct(points[code], ratio))
+    return max(inside, key=lambda code: sign * raced[code])
 
 
 def bracket(value, low, high, target, points):
@@ -70,7 +74,7 @@ def bracket(value, low, high, target, points):
     for _ in range(SEARCH_RUNS):
         if b - a <= 1 or 0 in (points[a] - target, points[b] - target):
             return True
-        if slow >= 2:
+        if slow >= 3:
             guess = (a + b) // 2
         else:
             guess = a + fa / (fa - fb) * (b - a)
@@ -85,20 +89,20 @@ def bracket(value, low, high, target, points):
         else:
             a, fa = guess, fg
             fb, kept = (fb / 2, +1) if kept == +1 else (fb, +1)
-        # halve after two steps that each kept more than half the bracket
+        # halve after three steps that each kept more than half the bracket
         slow = slow + 1 if b - a > width / 2 else 0
     if b - a > 1 and 0 not in (points[a] - target, points[b] - target):
         raise SimulationError(f"codes {a} and {b} still apart after {SEARCH_RUNS} runs")
     return True
 
 
-def search(period_of, ratio, sign, bands):
+def search(period_of, ratio, sign, bands, shift=0.0):
     """Band and fine of the code nearest to the asked error inside the window.
 
-    period_of(band, fine) gives the DCO period; bands holds {band: period} at FINE_MID. The
-    band nearest the target at FINE_MID is searched first, then its neighbours.
+    period_of(band, fine) gives the free-running DCO period; bands holds {band: period} at
+    FINE_MID. The band nearest the target at FINE_MID is searched first, then its neighbours.
     """
-    target = target_period(ratio, sign)
+    target = target_period(ratio, sign, shift)
     if not bracket(lambda band: period_of(band, FINE_MID), 0, CODES - 1, target, bands):
         raise SimulationError(f"N {ratio}: {target * 1e12:.2f} ps outside the bands at fine {FINE_MID}")
     first = min(bands, key=lambda band: (abs(bands[band] - target), band))
@@ -109,14 +113,14 @@ def search(period_of, ratio, sign, bands):
         points = tried[band] = {}
         if not bracket(lambda fine: period_of(band, fine), 0, CODES - 1, target, points):
             continue
-        fine = nearest(points, ratio, sign)
+        fine = nearest(points, ratio, sign, shift)
         if fine is not None:
             return band, fine, points[fine]
-    near = sorted(((band, fine, error_pct(period, ratio)) for band, points in tried.items()
+    near = sorted(((band, fine, error_pct(period, ratio) + shift) for band, points in tried.items()
                    for fine, period in points.items()), key=lambda code: abs(code[2] - sign * WINDOW_PCT[1]))
     shown = ", ".join(f"band {band} fine {fine} {error:+.3f}%" for band, fine, error in near[:3])
     raise SimulationError(f"N {ratio}: no code within {sign * WINDOW_PCT[0]:+.2f} to "
-                          f"{sign * WINDOW_PCT[1]:+.2f}%; nearest {shown}")
+                          f"{sign * WINDOW_PCT[1]:+.2f}% (free run {shift:+.3f}% off the race); nearest {shown}")
 
 
 class Runner:
@@ -228,25 +232,47 @@ def judge(ratio, sign, fast, valid, steady_pct):
     return valid and fast == (sign > 0)
 
 
+def case(period_of, race_at, ratio, sign, bands, races):
+    """Code search and races of one case, at most two, each added to races.
+
+    race_at(band, fine, attempt) gives fast, valid, start offset and the raced DCO period.
+    The first race is at the code nearest by the free runs. The raced DCO runs slower or
+    faster than its free run, so when it left the window the search is redone with that
+    shift and the new code raced; the last race must lie in the window.
+    """
+    shift = 0.0
+    for attempt in (1, 2):
+        band, fine, period = search(period_of, ratio, sign, bands, shift)
+        fast, valid, offset, steady = race_at(band, fine, attempt)
+        free, raced = error_pct(period, ratio), error_pct(steady, ratio)
+        races.append({"band": band, "fine": fine, "free": free, "raced": raced, "fast": fast,
+                      "valid": valid, "offset": offset, "right": valid and fast == (sign > 0)})
+        if in_window(raced, sign):
+            break
+        shift = raced - free
+    judge(ratio, sign, races[-1]["fast"], races[-1]["valid"], races[-1]["raced"])
+
+
 def run_case(runner, ratio, sign, start):
-    """Code search and race of one case; its runs form one chain."""
+    """One case on transistors; its runs form one chain."""
     name = f"n{ratio}_{'fast' if sign > 0 else 'slow'}"
-    labels = []
+    labels, cache = [], {}
 
     def period_of(band, fine):
-        label = f"{name}_b{band}_f{fine}"
-        labels.append(label)
-        return runner.free_period(band, fine, label)
+        if (band, fine) not in cache:
+            label = f"{name}_b{band}_f{fine}"
+            labels.append(label)
+            cache[(band, fine)] = runner.free_period(band, fine, label)
+        return cache[(band, fine)]
 
-    result = {"ratio": ratio, "sign": sign, "labels": labels}
+    def race_at(band, fine, attempt):
+        label = f"race_{name}" + ("" if attempt == 1 else f"_{attempt}")
+        labels.append(label)
+        return race(runner, band, fine, ratio, label)
+
+    result = {"ratio": ratio, "sign": sign, "labels": labels, "races": []}
     try:
-        band, fine, period = search(period_of, ratio, sign, dict(start))
-        result.update(band=band, fine=fine, error=error_pct(period, ratio))
-        labels.append(f"race_{name}")
-        fast, valid, offset, steady = race(runner, band, fine, ratio, f"race_{name}")
-        steady_pct = error_pct(steady, ratio)
-        result.update(fast=fast, valid=valid, offset=offset, steady=steady_pct)
-        result["right"] = judge(ratio, sign, fast, valid, steady_pct)
+        case(period_of, race_at, ratio, sign, dict(start), result["races"])
     except (SimulationError, ValueError) as failure:
         result["failure"] = str(failure)
     return result
@@ -264,16 +290,16 @@ def main():
         cases = [pool.submit(run_case, runner, ratio, sign, start) for ratio in RATIOS for sign in SIGNS]
         results = [case.result() for case in cases]
 
-    failures = []
+    failures, wrong, offsets = [], 0, []
     for result in results:
         head = f"N {result['ratio']}, DCO {'fast' if result['sign'] > 0 else 'slow'}"
-        if "band" in result:
-            head += f" {result['error']:+.3f}% (band {result['band']}, fine {result['fine']})"
-        if "right" in result:
-            print(f"{head}, raced at {result['steady']:+.3f}%: fast {int(result['fast'])}, "
-                  f"valid {int(result['valid'])}, {'right' if result['right'] else 'WRONG'}, "
-                  f"start offset {result['offset'] * 1e12:+.2f} ps")
-        else:
+        for one in result["races"]:
+            print(f"{head}: band {one['band']}, fine {one['fine']}, free run {one['free']:+.3f}%, "
+                  f"raced at {one['raced']:+.3f}%: fast {int(one['fast'])}, valid {int(one['valid'])}, "
+                  f"{'right' if one['right'] else 'WRONG'}, start offset {one['offset'] * 1e12:+.2f} ps")
+            wrong += 0 if one["right"] else 1
+            offsets.append(one["offset"])
+        if "failure" in result:
             print(f"{head}: FAILED, {result['failure']}")
             failures.append(result["failure"])
         print(f"{head}: {len(result['labels'])} runs, "
@@ -286,8 +312,8 @@ def main():
     print(f"cpu_chain_s = {chain:.0f}")
     if failures:
         raise SimulationError("; ".join(failures))
-    print(f"wrong_signs = {sum(0 if result['right'] else 1 for result in results)}")
-    print(f"start_offset_ps = {worst_ps([result['offset'] for result in results]):.3f}")
+    print(f"wrong_signs = {wrong}")
+    print(f"start_offset_ps = {worst_ps(offsets):.3f}")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from detector import (CODES, FINE_MID, REFERENCE, error_pct, judge, nearest, race_figures,  # noqa: E402
-                      search, target_period)
+from detector import (CODES, FINE_MID, REFERENCE, case, error_pct, judge, nearest,  # noqa: E402
+                      race_figures, search, target_period)
 from release import SimulationError  # noqa: E402
 
 VDD = 0.7
@@ -157,3 +157,46 @@ def test_race_figures_refuse_a_missing_race_edge():
     waves["v(xfd.race_fb)"] = np.zeros(waves["time"].size)
     with pytest.raises(SimulationError, match="race edges"):
         race_figures(waves, 15, VDD, "test")
+
+
+def racer(grid, sign, slower, right=True):
+    """Races whose DCO runs slower than its free run by slower[attempt - 1], in parts."""
+    def race_at(band, fine, attempt):
+        fast = (sign > 0) == right
+        return fast, True, 5e-12, grid.at(64 * band + fine) * (1 + slower[attempt - 1])
+    return race_at
+
+
+@pytest.mark.parametrize("ratio", [8, 11, 15])
+def test_case_redoes_the_search_when_the_raced_dco_left_the_window(ratio):
+    grid = coarse_grid(ratio, 0.98, 1.06, -1)
+    races = []
+    case(grid, racer(grid, -1, [4e-4, 4e-4]), ratio, -1, grid.start(), races)
+    assert [round(-one["free"], 2) for one in races] == [0.98, 0.90]
+    assert 0.90 <= -races[-1]["raced"] <= 1.00
+    assert all(one["right"] for one in races)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_case_races_once_when_the_raced_dco_stays_in_the_window(sign):
+    grid = fine_grid()
+    races = []
+    # raced error 0.01% smaller than the free run's
+    case(grid, racer(grid, sign, [sign * 1e-4] * 2), 11, sign, grid.start(), races)
+    assert len(races) == 1
+    assert 0.90 <= sign * races[0]["raced"] <= 1.00
+
+
+def test_case_fails_when_the_second_race_leaves_the_window():
+    grid = coarse_grid(8, 0.98, 1.06, -1)
+    races = []
+    with pytest.raises(SimulationError, match="raced DCO ran at"):
+        case(grid, racer(grid, -1, [4e-4, 3e-3]), 8, -1, grid.start(), races)
+    assert len(races) == 2
+
+
+def test_case_counts_a_wrong_sign():
+    grid = fine_grid()
+    races = []
+    case(grid, racer(grid, +1, [0.0, 0.0], right=False), 15, +1, grid.start(), races)
+    assert [one["right"] for one in races] == [False]
