@@ -182,7 +182,7 @@ def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
 
 
 def race_figures(waves, ratio, vdd, label):
-    """fast, valid, start offset and steady DCO period of one race's waveforms."""
+    """fast, valid, start offset, steady DCO period, and feedback less reference edge at the flop."""
     t = waves["time"]
     race_edge = FIRST_EDGE + 3 * REF_PERIOD
     ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
@@ -212,7 +212,7 @@ def race_figures(waves, ratio, vdd, label):
     end = t[-1]
     fast = float(np.interp(end, t, waves["v(fast)"])) > vdd / 2
     valid = float(np.interp(end, t, waves["v(valid)"])) > vdd / 2
-    return fast, valid, offset, period
+    return fast, valid, offset, period, float(race_fb[0] - race_ref[0])
 
 
 def race(runner, band, fine, ratio, label):
@@ -235,7 +235,8 @@ def judge(ratio, sign, fast, valid, steady_pct):
 def case(period_of, race_at, ratio, sign, bands, races):
     """Code search and races of one case, at most two, each added to races.
 
-    race_at(band, fine, attempt) gives fast, valid, start offset and the raced DCO period.
+    race_at(band, fine, attempt) gives fast, valid, start offset, the raced DCO period and the
+    feedback edge less the reference edge at the sign flop.
     The first race is at the code nearest by the free runs. The raced DCO runs slower or
     faster than its free run, so when it left the window the search is redone with that
     shift and the new code raced; the last race must lie in the window.
@@ -243,10 +244,10 @@ def case(period_of, race_at, ratio, sign, bands, races):
     shift = 0.0
     for attempt in (1, 2):
         band, fine, period = search(period_of, ratio, sign, bands, shift)
-        fast, valid, offset, steady = race_at(band, fine, attempt)
+        fast, valid, offset, steady, gap = race_at(band, fine, attempt)
         free, raced = error_pct(period, ratio), error_pct(steady, ratio)
         races.append({"band": band, "fine": fine, "free": free, "raced": raced, "fast": fast,
-                      "valid": valid, "offset": offset, "right": valid and fast == (sign > 0)})
+                      "valid": valid, "offset": offset, "gap": gap, "right": valid and fast == (sign > 0)})
         if in_window(raced, sign):
             break
         shift = raced - free
@@ -288,7 +289,7 @@ def main():
                 for band in (0, CODES - 1)}
         start = {band: future.result() for band, future in ends.items()}
         cases = [pool.submit(run_case, runner, ratio, sign, start) for ratio in RATIOS for sign in SIGNS]
-        results = [case.result() for case in cases]
+        results = [future.result() for future in cases]
 
     failures, wrong, offsets = [], 0, []
     for result in results:
@@ -296,9 +297,11 @@ def main():
         for one in result["races"]:
             print(f"{head}: band {one['band']}, fine {one['fine']}, free run {one['free']:+.3f}%, "
                   f"raced at {one['raced']:+.3f}%: fast {int(one['fast'])}, valid {int(one['valid'])}, "
-                  f"{'right' if one['right'] else 'WRONG'}, start offset {one['offset'] * 1e12:+.2f} ps")
-            wrong += 0 if one["right"] else 1
+                  f"{'right' if one['right'] else 'WRONG'}, start offset {one['offset'] * 1e12:+.2f} ps, "
+                  f"fb after ref at the sign flop {one['gap'] * 1e12:+.2f} ps")
             offsets.append(one["offset"])
+        # a case with any wrong race is a wrong case
+        wrong += 0 if all(one["right"] for one in result["races"]) else 1
         if "failure" in result:
             print(f"{head}: FAILED, {result['failure']}")
             failures.append(result["failure"])

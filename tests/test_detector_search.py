@@ -146,8 +146,10 @@ def race_waves(ratio, period, fb_first):
 
 @pytest.mark.parametrize("fb_first", [True, False])
 def test_race_figures_known_answer(fb_first):
-    fast, valid, offset, period = race_figures(race_waves(8, 400e-12, fb_first), 8, VDD, "test")
+    fast, valid, offset, period, gap = race_figures(race_waves(8, 400e-12, fb_first), 8, VDD, "test")
     assert fast == fb_first and valid
+    # fb 30 or 50 ps after N periods, ref 40 ps after its edge, 3.2 ns apart
+    assert gap == pytest.approx(8 * 400e-12 - 3.2e-9 + (-10e-12 if fb_first else 10e-12), abs=1.5e-12)
     assert period == pytest.approx(400e-12, abs=0.5e-12)
     assert offset == pytest.approx(-10e-12 if fb_first else 10e-12, abs=1.5e-12)
 
@@ -163,7 +165,7 @@ def racer(grid, sign, slower, right=True):
     """Races whose DCO runs slower than its free run by slower[attempt - 1], in parts."""
     def race_at(band, fine, attempt):
         fast = (sign > 0) == right
-        return fast, True, 5e-12, grid.at(64 * band + fine) * (1 + slower[attempt - 1])
+        return fast, True, 5e-12, grid.at(64 * band + fine) * (1 + slower[attempt - 1]), 20e-12
     return race_at
 
 
