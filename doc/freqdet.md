@@ -49,8 +49,8 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | window | window_late_ps | 41.3 | 42.6 | 39.9 |
 | release | start_errors | 0 | 0 | not run |
 | release | tap_error_ps | 22.8 | 33.8 | |
-| detector | wrong_signs | 0 | not run | not run |
-| detector | start_offset_ps | 6.25 | | |
+| detector | wrong_signs | 0 (±0.05% search) | 1 | not run |
+| detector | start_offset_ps | 6.25 (±0.05% search) | 21.05 | |
 
 The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
 
@@ -63,7 +63,22 @@ The release bench holds the dco with its phase buffers and lane loads, the divid
 | 64 | 8 | 397.6 | +11.3 |
 | 127 | 8 | 723.1 | +22.8 |
 
-The detector bench sets the codes 1% fast and 1% slow of each target from its own dco runs, checks the raced DCO's steady frequency against ±0.05%, and reads `fast` and `valid` after the race. The start offset is the feedback side's delay after the release less the reference side's, each less its ideal time (N·T and one reference period).
+The detector bench races each case at a code whose error is 0.90 to 1.00% on the asked side, since a smaller error is the harder case. From two free-running dco runs at bands 0 and 127 (fine 64), the search brackets the period of the 1.00% error to two adjacent bands at fine 64, then to two adjacent fine codes in the nearest band, by Illinois interpolation with a halving after three slow steps, and takes the code inside the window nearest to 1.00%. When that band has no code in the window, its two neighbours are searched. The raced DCO runs slower than its free run, so when its own frequency in the race falls outside the window, the search is done again with that shift added to every free-running error and the new code is raced. The last race must lie in the window, and a case with no code in it fails with the nearest codes found. The search and checks take any N from 8 to 15, and the bench runs N = 8 and 15.
+
+The bench reads `fast` and `valid` after each race, and a case with any wrong race counts as one wrong sign. The start offset is the feedback side's delay after the release less the reference side's, each less its ideal time (N·T and one reference period). The bench also prints the feedback edge less the reference edge at the sign flop, which is the margin the flop resolves.
+
+| N | DCO | Band, fine | Free run | Raced | fast | Start offset (ps) | fb after ref at the flop (ps) |
+|---|---|---|---|---|---|---|---|
+| 8 | fast | 35, 65 | +0.955% | +0.914% | 1 | −11.21 | −40.2 |
+| 8 | slow | 36, 62 | −0.981% | −1.019% | 0 | −10.19 | +22.8 |
+| 8 | slow | 36, 61 | −0.879% | −0.916% | 0 | −10.16 | +19.4 |
+| 15 | fast | 12, 69 | +0.982% | +0.933% | 1 | −21.05 | −50.6 |
+| 15 | slow | 13, 62 | −0.962% | −1.008% | 1 (wrong) | −20.21 | +12.4 |
+| 15 | slow | 14, 41 | −0.881% | −0.928% | 1 (wrong) | −20.31 | +9.7 |
+
+These are from the detector bench at ss (schematic, `signoff sim` at one corner, two runs side by side). The fine step is about 0.1% of the period at N = 8 and 0.2% at N = 15 at ss, so the window often holds no code of the nearest band, and the N = 15 slow case took its code from the next band. At N = 15 the sign flop still reads a feedback edge 12.4 ps late as early, and the 20 ps start offset leaves the slow case only that margin, so the detector gives the wrong sign there.
+
+At tt the figures are still those of the earlier bench, whose search asked for ±1.00% within 0.05% and raced one code a case (schematic, through signoff at tt). It took 10.6 CPU-minutes.
 
 | N | DCO error | Band, fine | fast | Start offset (ps) |
 |---|---|---|---|---|
@@ -72,6 +87,21 @@ The detector bench sets the codes 1% fast and 1% slow of each target from its ow
 | 15 | +1.01% | 28, 59 | 1 | −6.25 |
 | 15 | −0.98% | 29, 56 | 0 | −5.77 |
 
-The replica's ring node capacitance (10 fF at one eighth of the ring) centres the offset between the bands of N = 8 and 15 at tt. The 11 ps spread between them comes from the ring's start delay and the divider's input slope, both of which follow the band.
+The replica's ring node capacitance (10 fF at one eighth of the ring) centres the offset between the bands of N = 8 and 15 at tt. The 11 ps spread between them comes from the ring's start delay and the divider's input slope, both of which follow the band. At ss both bands' offsets move by about −15 ps, to −10 and −21 ps.
 
-CPU time at tt is 3.2 minutes for the window bench, 5.8 for the release bench and 10.6 for the detector bench.
+The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and 3 ns above. Their last period is still up to 0.08% longer than their first (0.02 to 0.08% at the bands raced), so the settle was not shortened.
+
+| Runs at ss | CPU (s) |
+|---|---|
+| free run, one code | 24 to 42 |
+| race, one code | 94 to 133 |
+| N = 8 fast, 7 runs | 273 |
+| N = 8 slow, 10 runs | 438 |
+| N = 15 fast, 8 runs | 392 |
+| N = 15 slow, 15 runs | 691 |
+| longest chain (both end bands, then N = 15 slow) | 733 |
+| whole bench | 1868 |
+
+The four cases run side by side, so the bench takes the longest chain, 12.2 CPU-minutes at ss, in wall time when each case has a core. `DETECTOR_JOBS` sets how many runs go at once (four by default).
+
+CPU time at tt is 3.2 minutes for the window bench and 5.8 for the release bench.

@@ -9,6 +9,6 @@ With codes picked from free-running DCO runs, the raced DCO's own frequency came
 | 15 | 12, 69 | +0.982% | +0.933% |
 | 15 | 13, 62 | −0.962% | −1.008% |
 
-Cause: the ring is still settling in the free runs. Their last period is 0.02 to 0.07% longer than their first within the 2 ns span that is measured, and the race measures its period later in its run, after about 10 ns.
+Cause: the ring is still settling in the free runs. Their last period is 0.02 to 0.08% longer than their first within the 2 ns span that is measured, and the race measures its period later in its run, after about 10 ns.
 
 Fix: when the raced DCO leaves the window, the search is run again with the raced error less the free run's added to every free-running error, and the new code is raced. That last race must lie in the window, or the case fails with its figure. Every race counts towards `wrong_signs` and the start offset. A longer free-running settle would cost about as much as the second race on every search run, so it was not taken.
