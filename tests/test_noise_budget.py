@@ -1,0 +1,196 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
+import noise  # noqa: E402
+import noise_budget as budget  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "noise"
+T = 213e-12
+
+
+# ISF extraction
+
+def ring_waves(kicks, shifts, period=T, stop=None, step=0.25e-12):
+    """Eight phases of an ideal ring whose timing jumps by shifts[k] at kicks[k]."""
+    stop = stop or kicks[-1] + 4 * period
+    time = np.arange(0, stop, step)
+    jump = np.zeros_like(time)
+    for kick, shift in zip(kicks, shifts):
+        jump += np.where(time > kick, shift, 0.0)
+    waves = {"time": time}
+    for k in range(8):
+        phase = 2 * np.pi * ((time - jump) / period - k / 8)
+        waves[f"ph{k}"] = 0.35 + 0.35 * np.tanh(3 * np.sin(phase))
+    return waves
+
+
+def test_kick_shifts_known_answer():
+    kicks = [1e-9 + k * 4 * T + 0.3 * k * T for k in range(6)]
+    shifts = np.array([-0.40, 0.25, -0.10, 0.05, -0.60, 0.30]) * 1e-12
+    waves = ring_waves(kicks, shifts)
+    period, found, residual = budget.kick_shifts(budget.edge_types(waves, 0.35), kicks, T * 1.0005)
+    assert period == pytest.approx(T, rel=1e-6)
+    assert np.allclose(found, shifts, atol=3e-15)
+    assert residual < 5e-15
+
+
+def test_kick_shifts_sign_and_scale():
+    kicks = [1e-9 + k * 4 * T for k in range(3)]
+    shifts = np.array([-0.5, -1.0, 0.5]) * 1e-12
+    _, found, _ = budget.kick_shifts(budget.edge_types(ring_waves(kicks, shifts), 0.35), kicks, T)
+    assert found[0] < 0 < found[2]
+    assert found[1] / found[0] == pytest.approx(2.0, rel=0.01)
+
+
+def test_kick_shifts_rejects_crowded_kicks():
+    kicks = [1e-9, 1e-9 + T]
+    with pytest.raises(ValueError):
+        budget.kick_shifts(budget.edge_types(ring_waves(kicks, [0, 0]), 0.35), kicks, T)
+
+
+def test_kick_phase():
+    rises = np.array([0.0, T, 2 * T])
+    assert budget.kick_phase(rises, 1.25 * T, T) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        budget.kick_phase(rises, -1e-12, T)
+
+
+def test_gamma_sign():
+    # a positive kick that moves the edges earlier advances the phase
+    assert noise.gamma([-1e3], 4.6875e9, 40e-15)[0] > 0
+
+
+# ring noise constants
+
+def test_white_fm_known_answer():
+    h = np.full(16, 2e2)
+    white = {"a": np.full(16, 1e-23), "b": np.full(16, 3e-23)}
+    assert noise.white_fm(h, white, nodes=8) == pytest.approx(8 / 2 * 4e4 * 4e-23)
+
+
+def test_flicker_uses_mean_of_h():
+    # a sensitivity that averages to zero over the cycle gives no 1/f^3 part
+    h = np.array([1.0, -1.0] * 8)
+    assert noise.flicker_fm(h, {"a": np.ones(16)}) == pytest.approx(0.0, abs=1e-30)
+    assert noise.flicker_fm(np.ones(16), {"a": np.full(16, 4.0)}, nodes=2) == pytest.approx(2 * 4.0)
+
+
+def test_phase_noise_matches_c():
+    f0, c = 4.6875e9, 1e-20
+    assert noise.phase_noise(1e6, f0, c, 0.0) == pytest.approx(f0 ** 2 * c / 1e12)
+    assert noise.phase_noise(1e5, f0, c, 1e5) == pytest.approx(2 * f0 ** 2 * c / 1e10)
+
+
+def test_missing_noise_fails():
+    with pytest.raises(ValueError):
+        noise.white_fm(np.ones(4), {})
+    with pytest.raises(ValueError):
+        noise.white_fm(np.ones(4), {"a": np.ones(3)})
+
+
+# integration
+
+def test_open_loop_one_over_f2_closed_form():
+    c, band = 2e-20, (1e4, 1e8)
+    jitter, shares = noise.jitter_rms_s({"dco": ("ring", (c, 0.0))}, lambda f: np.zeros_like(f), band)
+    expected = math.sqrt(2 * c / (4 * math.pi ** 2) * (1 / band[0] - 1 / band[1]))
+    assert jitter == pytest.approx(expected, rel=1e-3)
+    assert shares == {"dco": pytest.approx(1.0)}
+
+
+def test_sampled_source_through_unit_transfer():
+    rms, band = 1e-12, (1e4, 1e8)
+    jitter, _ = noise.jitter_rms_s({"tdc": ("ref", rms)}, lambda f: np.ones_like(f, dtype=complex), band)
+    assert jitter == pytest.approx(math.sqrt(2 * rms ** 2 * noise.T_REF * (band[1] - band[0])), rel=1e-3)
+
+
+def test_high_pass_removes_ring_noise():
+    sources = {"dco": ("ring", (2e-20, 0.0))}
+    open_jitter, _ = noise.jitter_rms_s(sources, lambda f: np.zeros_like(f))
+    closed, _ = noise.jitter_rms_s(sources, lambda f: 1 / (1 + 1j * f / 10e6))
+    assert closed < 0.3 * open_jitter
+
+
+def test_shares_follow_the_sources():
+    flat = lambda f: np.ones_like(f, dtype=complex)  # noqa: E731
+    for first, second in ((1e-12, 2e-12), (2e-12, 1e-12)):
+        _, shares = noise.jitter_rms_s({"a": ("ref", first), "b": ("ref", second)}, flat)
+        assert shares["a"] == pytest.approx(first ** 2 / (first ** 2 + second ** 2), rel=1e-6)
+
+
+def test_worst_in_both_orders():
+    assert noise.worst({"tt": 1.2e-12, "ss": 2.5e-12}) == ("ss", 2.5e-12)
+    assert noise.worst({"ss": 2.5e-12, "tt": 1.2e-12}) == ("ss", 2.5e-12)
+    with pytest.raises(ValueError):
+        noise.worst({})
+
+
+def test_bad_transfer_fails():
+    with pytest.raises(ValueError):
+        noise.jitter_rms_s({"a": ("ref", 1e-12)}, lambda f: np.full_like(f, np.nan))
+    with pytest.raises(ValueError):
+        noise.budget_sources({"dco_c_s": 1e-20})
+
+
+# code search
+
+def test_pick_code_known_answer():
+    bands = [20, 24, 28]
+    # period rises 0.2 ps a fine LSB from 200, 204 and 208 ps
+    periods = [[base, base + 64 * 0.2e-12, base + 127 * 0.2e-12] for base in (200e-12, 204e-12, 208e-12)]
+    choice = budget.pick_code(bands, periods, 218e-12)
+    assert choice["band"] == 24
+    assert choice["fine_exact"] == pytest.approx((218e-12 - 204e-12) / 0.2e-12, rel=1e-6)
+    assert choice["t_fine"] == pytest.approx(0.2e-12, rel=1e-6)
+    assert budget.pick_code(bands, periods, 100e-12) is None
+
+
+# parsers
+
+def test_parse_noise_case():
+    text = (CASES / "one_point.txt").read_text()
+    block = budget.parse_noise(text, 1)[0]
+    assert set(block["white"]) == {"n.xdco.xs1.n1", "n.xdco.xs1.n2"}
+    low, high = budget.NOISE_BAND
+    assert block["white"]["n.xdco.xs1.n1"] == pytest.approx(
+        (2.409369e-08 ** 2 + 5.675254e-12 ** 2 + 4.121933e-19 ** 2 + 2.633432e-13 ** 2
+         + 8.116089e-12 ** 2) / (high - low), rel=1e-6)
+    assert block["flicker"]["n.xdco.xs1.n2"] == pytest.approx(1.845416e-09 ** 2 / math.log(high / low))
+    assert block["capacitance"] == pytest.approx(2.82951e-07 / (2 * math.pi * 1e9))
+
+
+def test_parse_noise_missing_flicker_fails():
+    text = "\n".join(line for line in (CASES / "one_point.txt").read_text().splitlines()
+                     if "n2_1overf" not in line)
+    with pytest.raises(ValueError, match="flicker"):
+        budget.parse_noise(text, 1)
+
+
+def test_parse_noise_garbled_or_short_fails():
+    text = (CASES / "one_point.txt").read_text()
+    with pytest.raises(ValueError):
+        budget.parse_noise(text.replace("2.409369e-08", "2.40x"), 1)
+    with pytest.raises(ValueError, match="bias point 1"):
+        budget.parse_noise(text, 2)
+    with pytest.raises(ValueError, match="current"):
+        budget.parse_noise(text.replace("i(v_ph0)", "i(v_ph1)"), 1)
+
+
+def test_parse_tdc_noise():
+    sigma, rate = budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.0e-10 1.02e-10\n")
+    assert sigma == 2e-3
+    assert rate == pytest.approx(0.14 / 2e-12)
+    with pytest.raises(ValueError):
+        budget.parse_tdc_noise("onoise_total = 2.0e-03\n")
+    with pytest.raises(ValueError):
+        budget.parse_tdc_noise("onoise_total = 0\nSLOPE 0.14 1.0e-10 1.02e-10\n")
+    with pytest.raises(ValueError):
+        # a falling edge in place of the rising one
+        budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.02e-10 1.0e-10\n")
