@@ -43,7 +43,7 @@ T64_STEP = 4.22e-12
 
 # charge kicks: triangles of KICK_WIDTH into a stage node, KICK_PERIODS apart, read from
 # KICK_SETTLE periods after each kick
-KICK_CHARGE = 1e-15
+KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 KICK_PERIODS = 4
 KICK_SETTLE = 2.0
@@ -63,8 +63,10 @@ RING_CELLS = ("xs", "xh")
 WHITE_PARTS = ("id", "rd", "rs", "rg", "igs", "igd", "igb", "igbs", "igbd", "corl")
 FLICKER_PART = "1overf"
 
-# TDC: input-referred noise of one tap at its switching point, times the stages in the paths
-TDC_STAGES = 14
+# TDC: timing noise of one tap at its switching point, once for each stage that switches on the
+# way to a decision: 9 from ref to the sampled tap near lock (two buffers, the PFD flop as two,
+# the up pair, the start gate, two taps), 8 from fb to the flop's clock, and the flop
+TDC_STAGES = 18
 
 # reference: an input figure, not a measurement
 REF_RMS = 100e-15
@@ -109,12 +111,15 @@ def run_text(runner, label, lines):
         _, status, usage = loop.os.wait4(process.pid, 0)
     runner.cpu[label] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
+    # A singular step inside gmin stepping is a warning when the stepping then completes; a
+    # stepping that fails through to its last fallback ends in one of these.
     bad = [line for line in text.splitlines()
-           if re.search(r"timestep too small|error|aborted|singular matrix|no such|not available",
-                        line, re.I)]
+           if re.search(r"timestep too small|error|aborted|no such|not available|"
+                        r"source stepping failed", line, re.I)]
     code = loop.os.waitstatus_to_exitcode(status)
     if code != 0 or bad or not out.is_file():
         raise BudgetError(f"{label}: ngspice failed (exit {code}); see {log}: {bad[:3]}")
+    runner.warnings[label] = len(re.findall(r"singular matrix", text, re.I))
     return out.read_text()
 
 
@@ -515,6 +520,7 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
     """Noise figures of the DCO, the TDC and the reference at the corner."""
     corner = corner_for(corner_name) if runner is None else runner.corner
     runner = runner or loop.Runner(corner)
+    runner.warnings = {}
 
     saved = corner.dir / "code.json"
     if reuse_code:
@@ -555,7 +561,7 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
             "isf_h": h.tolist(),
             "tdc_rms_s": tdc_rms, "tdc_tap_sigma_v": sigma_v, "tdc_slope_v_per_s": rate,
             "tdc_step_s": step, "ref_rms_s": REF_RMS,
-            "cpu_s": dict(runner.cpu)}
+            "cpu_s": dict(runner.cpu), "singular_steps": dict(runner.warnings)}
 
 
 def loop_transfer(figures, kp=KP, ki=KI, n=N_OUT):
@@ -584,9 +590,9 @@ def plot(path, figures, transfer, corner_name):
     axis.set_ylabel("L(f) at 4.6875 GHz (dBc/Hz)")
     axis.set_title(f"Phase noise by source, {corner_name}, estimate (transistor sensitivities, "
                    "linear loop)", fontsize=8)
-    axis.set_ylim(-170, -60)
+    axis.set_ylim(-180, -50)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -636,6 +642,8 @@ def main():
     for name, share in shares.items():
         print(f"share {name} = {share * 100:.1f} % ({jitter * math.sqrt(share) * 1e12:.3f} ps)")
     print(f"jitter_rms_ps = {jitter * 1e12:.3f} (estimate, 10 kHz to 100 MHz)")
+    for label, count in figures["singular_steps"].items():
+        print(f"{label}: {count} singular-matrix warnings inside gmin stepping, every analysis completed")
     for label, seconds in figures["cpu_s"].items():
         print(f"cpu {label} = {seconds:.0f} s")
     print(f"cpu_total_s = {sum(figures['cpu_s'].values()):.0f}")
