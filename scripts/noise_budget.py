@@ -52,6 +52,7 @@ START_PERIODS = 8
 # linearity pairs (phase share, charge ratio) and the complement node for the symmetry check
 PAIRS = ((0.0, 2.0), (0.25, 2.0))
 COMPLEMENT_KICKS = (0.125, 0.625)
+LINEARITY_LIMIT = 0.05
 
 BIAS_POINTS = 16
 # noise deck: the density is read as integrals over one band, white and 1/f parts apart
@@ -338,8 +339,35 @@ def linearity(result):
         small, large = base + 2 * index, base + 2 * index + 1
         shift_small = result["h"][small] * result["charges"][small]
         shift_large = result["h"][large] * result["charges"][large]
-        out.append((float(result["phases"][small]), ratio, float(shift_large / shift_small)))
+        out.append((float(result["phases"][small]), ratio, float(shift_large / shift_small),
+                    float(shift_small)))
     return out
+
+
+def check_linearity(pairs, limit=LINEARITY_LIMIT):
+    """The pair with the larger shift must read its charge ratio within limit.
+
+    pairs are (phase, charge ratio, shift ratio, small shift); the other pair sits where h is
+    near zero, where the ratio says little.
+    """
+    if not pairs:
+        raise ValueError("no linearity pair")
+    phase, ratio, measured, _ = max(pairs, key=lambda pair: abs(pair[3]))
+    if not abs(measured / ratio - 1) <= limit:
+        raise BudgetError(f"kicks not linear: shift ratio {measured:.3f} for charge ratio {ratio:g}"
+                          f" at phase {phase:.3f}")
+    return phase, measured / ratio - 1
+
+
+def check_symmetry(complement, phase, h, limit=LINEARITY_LIMIT):
+    """Kicks into ph4 must read ph0's h half a cycle on, within limit of h's peak."""
+    if not complement:
+        raise ValueError("no complement kick")
+    peak = float(np.max(np.abs(h)))
+    worst = max(abs(value - float(periodic_interp(share + 0.5, phase, h))) for share, value in complement)
+    if not worst <= limit * peak:
+        raise BudgetError(f"ph4 differs from ph0 by {worst / peak * 100:.1f}% of the peak h")
+    return worst / peak
 
 
 def h_curve(result):
@@ -537,6 +565,11 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
     isf = impulse_sensitivity(runner, corner, code)
     f0 = 1 / isf["period"]
     phase, h = h_curve(isf)
+    complement = [(float(p), float(v)) for p, v, n in zip(isf["phases"], isf["h"], isf["nodes"])
+                  if n == "ph4"]
+    pairs = linearity(isf)
+    check_linearity(pairs)
+    symmetry = check_symmetry(complement, phase, h)
 
     points = bias_points(isf["waves"], corner.vdd / 2, isf["first_kick"], isf["period"])
     white, flicker, capacitance = device_noise(runner, corner, code, points)
@@ -555,9 +588,8 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
             "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))), "gamma_dc": float(np.mean(gamma)),
             "q_max_c": q_max, "node_c_f": float(np.mean(capacitance)),
             "isf_phase": phase.tolist(), "isf_gamma": noise.gamma(h, f0, q_max).tolist(),
-            "isf_residual_s": isf["residual"], "linearity": linearity(isf),
-            "complement": [(float(p), float(v)) for p, v, n in zip(isf["phases"], isf["h"], isf["nodes"])
-                           if n == "ph4"],
+            "isf_residual_s": isf["residual"], "linearity": pairs, "complement": complement,
+            "symmetry": symmetry,
             "isf_h": h.tolist(),
             "tdc_rms_s": tdc_rms, "tdc_tap_sigma_v": sigma_v, "tdc_slope_v_per_s": rate,
             "tdc_step_s": step, "ref_rms_s": REF_RMS,
@@ -614,11 +646,12 @@ def main():
     print(f"f0 = {figures['f0_hz'] / 1e9:.4f} GHz (band {figures['band']}, fine {figures['fine']})")
     print(f"node capacitance {figures['node_c_f'] * 1e15:.1f} fF, q_max {figures['q_max_c'] * 1e15:.2f} fC,"
           f" kick fit residual {figures['isf_residual_s'] * 1e15:.2f} fs")
-    for share, ratio, measured in figures["linearity"]:
+    for share, ratio, measured, _ in figures["linearity"]:
         print(f"linearity at phase {share:.3f}: shift ratio {measured:.3f} for charge ratio {ratio:g}")
     for share, h in figures["complement"]:
         own = periodic_interp(share + 0.5, np.array(figures["isf_phase"]), np.array(figures["isf_h"]))
-        print(f"ph4 kick at phase {share:.3f}: h {h * 1e3:.3f} ps/fC, ph0 at +0.5 cycle {own * 1e3:.3f} ps/fC")
+        print(f"ph4 kick at phase {share:.3f}: h {h * 1e-3:.4f} ps/fC, ph0 at +0.5 cycle {own * 1e-3:.4f} ps/fC")
+    print(f"ph4 against ph0: {figures['symmetry'] * 100:.1f}% of the peak h")
     print(f"gamma_rms = {figures['gamma_rms']:.4f}")
     print(f"gamma_dc = {figures['gamma_dc']:.4f}")
     print(f"dco_c_s = {figures['dco_c_s']:.4e}")

@@ -194,3 +194,27 @@ def test_parse_tdc_noise():
     with pytest.raises(ValueError):
         # a falling edge in place of the rising one
         budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.02e-10 1.0e-10\n")
+
+
+# ISF checks
+
+def test_linearity_judges_the_larger_pair_in_both_orders():
+    good, poor = (0.98, 2.0, 2.04, -300e-15), (0.74, 2.0, 1.5, -8e-15)
+    for pairs in ([good, poor], [poor, good]):
+        phase, error = budget.check_linearity(pairs)
+        assert phase == 0.98 and error == pytest.approx(0.02)
+    bad = (0.98, 2.0, 2.2, -300e-15)
+    for pairs in ([bad, poor], [poor, bad]):
+        with pytest.raises(budget.BudgetError):
+            budget.check_linearity(pairs)
+    with pytest.raises(ValueError):
+        budget.check_linearity([])
+
+
+def test_symmetry_half_cycle():
+    phase = np.arange(24) / 24
+    h = np.sin(2 * np.pi * phase) * 500.0
+    assert budget.check_symmetry([(0.25, -500.0)], phase, h) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(budget.BudgetError):
+        # the same node a full cycle on, in place of half
+        budget.check_symmetry([(0.25, 500.0)], phase, h)
