@@ -54,6 +54,21 @@ def gamma(h, f0, q_max):
     return -2 * math.pi * _positive("f0", f0) * _positive("q_max", q_max) * np.asarray(h, float)
 
 
+def cycle_stats(phase, values, points=720):
+    """rms and mean over the cycle of samples at phases (shares of the cycle), interpolated.
+
+    The samples need not be even; a phase that holds two kicks must not count twice.
+    """
+    phase = _samples("phase", phase)
+    values = _samples("values", values, phase.size)
+    order = np.argsort(phase % 1.0)
+    xp, fp = phase[order] % 1.0, values[order]
+    xp = np.concatenate([xp - 1, xp, xp + 1])
+    fp = np.concatenate([fp, fp, fp])
+    grid = np.interp(np.arange(points) / points, xp, fp)
+    return float(np.sqrt(np.mean(grid ** 2))), float(np.mean(grid))
+
+
 def white_fm(h, white, nodes=8):
     """c (s) from h at the bias points and each device's white density there (A^2/Hz).
 

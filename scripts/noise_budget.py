@@ -578,6 +578,7 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
     b = noise.flicker_fm(h_bias, flicker, NODES)
     q_max = float(np.mean(capacitance)) * corner.vdd
     gamma = noise.gamma(h, f0, q_max)
+    gamma_rms, gamma_dc = noise.cycle_stats(phase, gamma)
 
     step = loop.fit_tdc(runner, corner)["t_tdc"]
 
@@ -585,9 +586,9 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
     return {"f0_hz": f0, "band": code["band"], "fine": code["fine"], "t_fine_s": code["t_fine"],
             "dco_c_s": c, "dco_flicker_b": b, "dco_flicker_corner_hz": corner_hz,
             "dco_l_1mhz_dbc": float(10 * np.log10(noise.phase_noise(1e6, f0, c, corner_hz))),
-            "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))), "gamma_dc": float(np.mean(gamma)),
+            "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
             "q_max_c": q_max, "node_c_f": float(np.mean(capacitance)),
-            "isf_phase": phase.tolist(), "isf_gamma": noise.gamma(h, f0, q_max).tolist(),
+            "isf_phase": phase.tolist(), "isf_gamma": gamma.tolist(),
             "isf_residual_s": isf["residual"], "linearity": pairs, "complement": complement,
             "symmetry": symmetry,
             "isf_h": h.tolist(),

@@ -218,3 +218,12 @@ def test_symmetry_half_cycle():
     with pytest.raises(budget.BudgetError):
         # the same node a full cycle on, in place of half
         budget.check_symmetry([(0.25, 500.0)], phase, h)
+
+
+def test_cycle_stats_uneven_samples():
+    # a doubled kick at the peak must not pull the mean or the rms
+    phase = np.concatenate([np.arange(48) / 48, [0.25, 0.25]])
+    values = 0.05 + 0.6 * np.sin(2 * np.pi * phase)
+    rms, mean = noise.cycle_stats(phase, values)
+    assert mean == pytest.approx(0.05, abs=2e-3)
+    assert rms == pytest.approx(math.sqrt(0.05 ** 2 + 0.6 ** 2 / 2), rel=5e-3)
