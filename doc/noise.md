@@ -24,7 +24,7 @@ With M = 8 nodes and the devices d of one node, at the bias points t:
 | phase noise | L(f) = (2π f0)² S_x(f) / 2 = f0² c / f² · (1 + f_c / f), f_c = B / (2c) |
 | period jitter | σ² = c · τ |
 
-The flicker term treats each device's noise as a stationary 1/f source modulated by the square root of its K(t). It goes through the mean of h, which is small, so it is sensitive to h's shape.
+The flicker term treats each device's noise as a stationary 1/f source modulated by the square root of its K(t). It goes through the cycle mean of h·sqrt(K), which is small because h changes sign over the cycle, so it is sensitive to h's shape.
 
 ## TDC
 
@@ -46,7 +46,7 @@ The model bench calls `measure()` in `scripts/noise_budget.py`, which returns `d
 
 ## Results
 
-Every figure below is an estimate from the noise bench at tt, standalone (`scripts/noise_budget.py --corner tt`, as `make noise` runs it, at commit 46158ba), with the sensitivities and device noise from the schematic (transistors) and the loop from the reference-cycle model.
+Every figure below is an estimate from the noise bench at tt, standalone (`scripts/noise_budget.py --corner tt`, as `make noise` runs it, at commit dac16e6), with the sensitivities and device noise from the schematic (transistors) and the loop from the reference-cycle model.
 
 | Figure | tt | Budget or limit |
 |---|---|---|
@@ -54,7 +54,7 @@ Every figure below is an estimate from the noise bench at tt, standalone (`scrip
 | ring frequency in the kick run | 4.6836 GHz | |
 | fine step at that code | 245 fs of period per LSB | |
 | node capacitance, q_max | 56.8 fF, 39.8 fC | |
-| Γ_rms, Γ_dc | 0.404, 0.054 | |
+| Γ_rms, Γ_dc (even phase grid) | 0.374, 0.0096 | |
 | peak h (phase 0.985, rising ph0) | -0.607 ps/fC | |
 | linearity pair at the peak, shift ratio for a charge ratio of 2 | 2.040 | within 5% |
 | ph4 kicks against ph0 half a cycle on | 0.6% of the peak h | within 5% |
@@ -72,7 +72,14 @@ Every figure below is an estimate from the noise bench at tt, standalone (`scrip
 | TDC device noise and reference through H | 0.067 ps (0.5%), 0.037 ps (0.2%) | 1 ps |
 | `jitter_rms_ps`, 10 kHz to 100 MHz | 0.925 | ≤ 5 (stretch 4) |
 
-The sensitivity is largest and negative in h near the ph0 crossings: a positive charge on a rising node moves its edge earlier (Γ > 0) and one on a falling node moves it later. Its mean is small, so the flicker corner of L(f) stays under 1 MHz although the devices' own 1/f corners at the bias points lie near 10 MHz. The second pair sits at phase 0.738, where h is near zero (-18 fs/fC), and reads 1.879 there, about 1 fs off twice its smaller shift.
+The sensitivity is largest near the ph0 crossings. A positive charge moves a rising edge of ph0 earlier (h < 0, Γ > 0) and a falling edge later (h > 0, Γ < 0). It changes sign twice a cycle and its mean is small, so the flicker corner of L(f) stays under 1 MHz although the devices' own 1/f corners at the bias points lie near 10 MHz. The second pair sits at phase 0.738, where h is near zero (-18 fs/fC), and reads 1.879 there, about 1 fs off twice its smaller shift.
+
+The sensitivity of ph0 over the cycle, at every third kick of the even spread (Γ with q_max = 39.8 fC):
+
+| Phase | 0.021 | 0.144 | 0.265 | 0.384 | 0.501 | 0.618 | 0.738 | 0.857 |
+|---|---|---|---|---|---|---|---|---|
+| h (ps/fC) | -0.607 | -0.101 | 0.060 | 0.338 | 0.498 | 0.178 | -0.018 | -0.195 |
+| Γ | 0.710 | 0.118 | -0.070 | -0.396 | -0.583 | -0.208 | 0.021 | 0.228 |
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
@@ -84,11 +91,11 @@ The plot gives L(f) of the output for each source and in total, and the free-run
 
 | Run | Deck | CPU at tt |
 |---|---|---|
-| `search0` | code search, 9 codes, 1 ps steps | 152 s |
-| `tdc_noise` | TDC tap at its trip point and the edge | 6 s |
-| `isf` | 30 kicks, 28 ns, 1 ps steps | 504 s |
-| `noise` | 16 bias points, `.noise` and `.ac` each | 124 s |
-| `fit_tdc` | the loop bench's TDC fit | 127 s |
-| total | | 912 s |
+| `search0` | code search, 9 codes, 1 ps steps | 190 s |
+| `tdc_noise` | TDC tap at its trip point and the edge | 9 s |
+| `isf` | 30 kicks, 28 ns, 1 ps steps | 532 s |
+| `noise` | 16 bias points, `.noise` and `.ac` each | 89 s |
+| `fit_tdc` | the loop bench's TDC fit | 119 s |
+| total | | 938 s |
 
-The CPU times are those of each ngspice process, from the run of the results above, with other designers' runs sharing the machine. The search shifts its bands and runs again, at most twice more, when none of its three bands holds the target. The noise deck's operating points print singular-matrix warnings inside gmin stepping at some bias points (22 at tt), from the phase buffers' inner nodes, and every analysis then completes. Any error, a stepping that fails through to source stepping's end, a missing result or a vector that is not available fails the bench.
+The CPU times are those of each ngspice process, from the run of the results above, with other runs sharing the machine. An earlier run of the same decks took 912 s in all. The search shifts its bands and runs again, at most twice more, when none of its three bands holds the target. The noise deck's operating points print singular-matrix warnings inside gmin stepping at some bias points (22 at tt), from the phase buffers' inner nodes, and every analysis then completes. Any error, a stepping that fails through to source stepping's end, a missing result or a vector that is not available fails the bench.
