@@ -23,6 +23,15 @@ OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(6
            + ["arm", "mode", "enable", "locked", "slot1", "slot0"]
            + [f"dbg{i}" for i in range(7, -1, -1)])
 
+# the lock-time harness, with freqdet's sequence and race inside
+LOCK_SOURCES = [ROOT / "benches/cosim/snipe_lock_cosim.sv"] + SOURCES[1:]
+LOCK_INPUTS = (["clk", "clk_sd", "rst_n"] + [f"tdc{i}" for i in range(15, -1, -1)]
+               + ["sign", "in_window", "fb_div", "ref_race"])
+LOCK_OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]
+                + [f"n{i}" for i in range(3, -1, -1)]
+                + ["restart", "hold", "mode", "enable", "locked", "lol", "cal_fail"]
+                + [f"state{i}" for i in range(3, -1, -1)])
+
 
 def fine_word(code):
     """Integrator word (7 integer, 15 fraction bits) for a fine code such as 63.40625."""
@@ -44,6 +53,25 @@ def build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True)
     for name, value in (("kp_m", kp_m), ("kp_s", kp_s), ("ki_m", ki_m), ("ki_s", ki_s)):
         _check(name, value, 0, 15)
 
+    params = {"N": n, "BAND": band, "FINE_WORD": fine_word, "KP_MANT": kp_m, "KP_SHIFT": kp_s,
+              "KI_MANT": ki_m, "KI_SHIFT": ki_s}
+    params = {key: int(value) for key, value in params.items()} | {"START": int(bool(start))}
+    return _vlnggen(out_dir, "snipe_cosim", SOURCES, params)
+
+
+def build_lock_cosim(out_dir, n, kp_m, kp_s, ki_m, ki_s, store_cycle, reload_cycle):
+    """Compile the lock-time harness (search, store, reload) and return the path of its .so."""
+    _check("n", n, 8, 15)
+    for name, value in (("kp_m", kp_m), ("kp_s", kp_s), ("ki_m", ki_m), ("ki_s", ki_s)):
+        _check(name, value, 0, 15)
+    _check("store_cycle", store_cycle, 1, 4000)
+    _check("reload_cycle", reload_cycle, store_cycle + 1, 4000)
+    params = {"N": n, "KP_MANT": kp_m, "KP_SHIFT": kp_s, "KI_MANT": ki_m, "KI_SHIFT": ki_s,
+              "STORE_CYCLE": store_cycle, "RELOAD_CYCLE": reload_cycle}
+    return _vlnggen(out_dir, "snipe_lock_cosim", LOCK_SOURCES, params)
+
+
+def _vlnggen(out_dir, top, sources, params):
     out_dir = Path(out_dir).resolve()
     if out_dir.exists():
         shutil.rmtree(out_dir)
@@ -51,12 +79,9 @@ def build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True)
     home = out_dir / "home"
     home.mkdir()
 
-    params = {"N": n, "BAND": band, "FINE_WORD": fine_word, "KP_MANT": kp_m, "KP_SHIFT": kp_s,
-              "KI_MANT": ki_m, "KI_SHIFT": ki_s}
-    params = {key: int(value) for key, value in params.items()} | {"START": int(bool(start))}
-    command = (["ngspice", "vlnggen", "--", "--top-module", "snipe_cosim"]
-               + [f"-G{key}={value}" for key, value in params.items()]
-               + [str(path) for path in SOURCES])
+    command = (["ngspice", "vlnggen", "--", "--top-module", top]
+               + [f"-G{key}={int(value)}" for key, value in params.items()]
+               + [str(path) for path in sources])
     log = out_dir / "build.log"
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=out_dir, stdout=stream, stderr=subprocess.STDOUT,
@@ -66,21 +91,22 @@ def build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True)
     built = out_dir / ".so"
     if result.returncode != 0 or not built.is_file():
         raise RuntimeError(f"cosim build failed, see {log}")
-    library = out_dir / "snipe_cosim.so"
+    library = out_dir / f"{top}.so"
     built.rename(library)
     return library
 
 
-def instance_lines(library, name="ctrl", nodes=None, vdd="{vdd}", delay="10p", edge="12p"):
+def instance_lines(library, name="ctrl", nodes=None, vdd="{vdd}", delay="10p", edge="12p",
+                   inputs=INPUTS, outputs=OUTPUTS):
     """Deck lines joining the harness to analog nodes (default: the pin names above)."""
     nodes = dict(nodes or {})
-    unknown = set(nodes) - set(INPUTS) - set(OUTPUTS)
+    unknown = set(nodes) - set(inputs) - set(outputs)
     if unknown:
         raise ValueError(f"no such harness pin: {sorted(unknown)}")
-    analog_in = [nodes.get(pin, pin) for pin in INPUTS]
-    analog_out = [nodes.get(pin, pin) for pin in OUTPUTS]
-    digital_in = [f"{name}_d_{pin}" for pin in INPUTS]
-    digital_out = [f"{name}_q_{pin}" for pin in OUTPUTS]
+    analog_in = [nodes.get(pin, pin) for pin in inputs]
+    analog_out = [nodes.get(pin, pin) for pin in outputs]
+    digital_in = [f"{name}_d_{pin}" for pin in inputs]
+    digital_out = [f"{name}_q_{pin}" for pin in outputs]
     threshold = f"{{({vdd.strip('{}')})/2}}"
     return "\n".join([
         f"* snipe_ctrl through d_cosim ({library})",

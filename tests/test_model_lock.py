@@ -1,0 +1,130 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_lock  # noqa: E402
+
+T = model_lock.T_REF
+
+
+def edges(count):
+    return 1e-9 + T * np.arange(count)
+
+
+def test_last_entry_counts():
+    times = edges(400)
+    errors = np.full(400, 50e-12)
+    errors[20:30] = 4e-12       # in band, then out once
+    errors[30:33] = -12e-12
+    errors[33:] = -3e-12
+    lock = model_lock.lock_time(times, errors, times[0], times[-1])
+    assert lock == pytest.approx(33 * T, abs=1e-15)
+
+
+def test_start_is_the_reference():
+    times = edges(400)
+    errors = np.where(np.arange(400) < 50, 30e-12, 0.0)
+    lock = model_lock.lock_time(times, errors, times[10], times[-1])
+    assert lock == pytest.approx(40 * T, abs=1e-15)
+
+
+def test_edge_of_band_and_nan():
+    times = edges(300)
+    errors = np.full(300, 10e-12)
+    errors[:5] = np.nan         # PFD off
+    errors[5] = 10.5e-12
+    assert model_lock.lock_time(times, errors, times[0], times[-1]) == pytest.approx(6 * T)
+
+
+def test_never_in_band_fails():
+    times = edges(300)
+    with pytest.raises(model_lock.LockError):
+        model_lock.lock_time(times, np.full(300, 11e-12), times[0], times[-1])
+
+
+def test_leaves_band_at_end_fails():
+    times = edges(300)
+    errors = np.zeros(300)
+    errors[-1] = -20e-12
+    with pytest.raises(model_lock.LockError):
+        model_lock.lock_time(times, errors, times[0], times[-1])
+
+
+def test_ends_within_hold_margin_fails():
+    times = edges(300)
+    errors = np.full(300, 40e-12)
+    held = int(model_lock.HOLD_MARGIN / T) - 2
+    errors[-held:] = 0.0
+    with pytest.raises(model_lock.LockError, match="held"):
+        model_lock.lock_time(times, errors, times[0], times[-1])
+    errors[-held - 4:] = 0.0
+    assert model_lock.lock_time(times, errors, times[0], times[-1]) > 0
+
+
+def test_truncated_run_fails():
+    times = edges(300)
+    with pytest.raises(model_lock.LockError):
+        model_lock.lock_time(times[:200], np.zeros(200), times[0], times[-1])
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([], []),
+    ([1e-9, 2e-9], [0.0]),
+    ([2e-9, 1e-9], [0.0, 0.0]),
+    ([1e-9, math.inf], [0.0, 0.0]),
+    (["a", "b"], [0.0, 0.0]),
+    ([1e-9, 2e-9], ["x", 0.0]),
+])
+def test_garbled_input_fails(times, errors):
+    with pytest.raises(model_lock.LockError):
+        model_lock.lock_time(times, errors, 0.0, 2e-9)
+
+
+def test_worst_both_orders():
+    assert model_lock.worst({8: 0.61, 10: 0.55, 15: 0.93}) == (15, 0.93)
+    assert model_lock.worst({15: 0.52, 10: 0.55, 8: 0.91}) == (8, 0.91)
+
+
+def test_worst_with_failed_run_fails():
+    with pytest.raises(model_lock.LockError):
+        model_lock.worst({8: 0.5, 10: math.nan, 15: 0.7})
+    with pytest.raises(model_lock.LockError):
+        model_lock.worst({})
+
+
+def table_fit():
+    """Made-up table: fine-0 period 200 ps + 2.5 ps a band, fine span 6% of it."""
+    table = []
+    for band in model_lock.TABLE_BANDS:
+        low = 200e-12 + 2.5e-12 * band
+        table += [[band, 0, low], [band, 127, low * 1.06]]
+    low = 200e-12 + 2.5e-12 * 48
+    return {"table": table, "band": 48, "t_fine0": low, "t_fine127": low * 1.06}
+
+
+def test_table_model_known_answer():
+    model = model_lock.table_model(table_fit())
+    assert model["residual_pct"] < 1e-6
+    assert model_lock.period_of(model, 100, 0) == pytest.approx(450e-12, rel=1e-9)
+    assert model_lock.period_of(model, 100, 127) == pytest.approx(477e-12, rel=1e-9)
+    band = model_lock.band_for(model, 320e-12)
+    assert model_lock.period_of(model, band, 64) == pytest.approx(320e-12, rel=1e-9)
+
+
+def test_table_not_monotonic_fails():
+    fit = table_fit()
+    fit["table"][2][2] = 600e-12    # band 64 at fine 0 slower than band 127
+    with pytest.raises(ValueError):
+        model_lock.table_model(fit)
+
+
+def test_table_missing_end_fails():
+    fit = table_fit()
+    del fit["table"][1]
+    with pytest.raises(ValueError):
+        model_lock.table_model(fit)

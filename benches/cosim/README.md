@@ -92,3 +92,23 @@ The snapshot holds the integrator after the update of the falling edge just befo
 The d_cosim path itself was first checked with a 3-bit counter built the same way, clocked at 312.5 MHz from an ideal pulse source: every bit toggled once per expected edge, 17 ps after the clock (1 ps bridge, 10 ps model delay, half of a 12 ps edge), with no glitch.
 
 `known_answer.sp` runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `known_answer.py`.
+
+## Lock-time harness
+
+`snipe_lock_cosim.sv` is the variant that the lock-time model uses. It writes RATIO and GAIN, starts a search (CTRL = 0x0003) two edges later, stores the code set into set 0 (CTRL = 0x0081) `STORE_CYCLE` reference cycles after that start, and starts a reload of set 0 (CTRL = 0x0007) at `RELOAD_CYCLE`. It also holds the event model of freqdet's sequence and race, so that the deck only has to supply the analog readings.
+
+`build_lock_cosim(out_dir, n, kp_m, kp_s, ki_m, ki_s, store_cycle, reload_cycle)` builds it, and `instance_lines(..., inputs=cosim.LOCK_INPUTS, outputs=cosim.LOCK_OUTPUTS)` joins it to a deck.
+
+| Vector bits | Input pin | | Vector bits | Output pin |
+|---|---|---|---|---|
+| in[22] | `clk` | | out[28:22] | `band6` .. `band0` |
+| in[21] | `clk_sd` | | out[21:15] | `fine6` .. `fine0` |
+| in[20] | `rst_n` | | out[14:11] | `n3` .. `n0` |
+| in[19:4] | `tdc15` .. `tdc0` | | out[10] | `restart` |
+| in[3] | `sign` | | out[9] | `hold` |
+| in[2] | `in_window` | | out[8] | `mode` |
+| in[1] | `fb_div` | | out[7] | `enable` |
+| in[0] | `ref_race` | | out[6:4] | `locked`, `lol`, `cal_fail` |
+| | | | out[3:0] | `state3` .. `state0` |
+
+freqdet's model follows the architecture, Operation: `restart` rises at the edge k that sees `fd_arm`, `hold` at k + 1, and both fall at k + 2. The race is decided at the first rising edge of `ref_race` after edge k + 3, and `fd_fast` is high when the divider's first output edge after the release came before it. `ref_race` is the reference delayed by the replica delay, so that the race compares N DCO periods with one reference period. The harness has no notion of time, so the race is resolved to the order of the two bridge events, which is within one time step.
