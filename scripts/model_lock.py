@@ -174,26 +174,27 @@ def pulse(node, delay, vdd):
             f" {T_REF / 2 - EDGE:.6e} {T_REF:.6e})")
 
 
-def race_delay(fit, n):
-    """Replica delay of the race's reference side: release, first edge and divider delay."""
+def race_delay(fit, n, offset=RACE_OFFSET):
+    """Replica delay of the race's reference side: release, first edge and divider delay,
+    less the start offset (fb side late by offset)."""
     return (OUT_DELAY + skew_of(fit) + fit["start_share"] / (n * loop.F_REF) + fit["t_div"]
-            + RACE_OFFSET)
+            - offset)
 
 
 def skew_of(fit):
     return max(fit["t_release"] - OUT_DELAY, 0.0)
 
 
-def lock_deck(corner, library, fit, model, n, tstop):
+def lock_deck(corner, library, fit, model, n, tstop, label, offset=RACE_OFFSET):
     vdd = corner.vdd
     code = " ".join(f"band{i}" for i in range(7)) + " " + " ".join(f"fine{i}" for i in range(7))
     taps = " ".join(f"tdc{i}" for i in range(16))
     a, c = model["a"], model["c"]
-    lines = [f"* SNIPE lock-time model, N = {n}, {corner.name}",
+    lines = [f"* SNIPE lock-time model, N = {n}, {corner.name}, race offset {offset * 1e12:.0f} ps",
              f".param vdd={vdd}",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0",
              pulse("ref", FIRST_EDGE, vdd),
-             pulse("ref_race", FIRST_EDGE + race_delay(fit, n), vdd),
+             pulse("ref_race", FIRST_EDGE + race_delay(fit, n, offset), vdd),
              f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})",
              ".model lockosc snipe_lock_osc",
              f"Nosc {code}",
@@ -221,7 +222,7 @@ def lock_deck(corner, library, fit, model, n, tstop):
               "set numdgt=10", f"pre_osdi {osdi / 'lock_osc.osdi'}",
               f"pre_osdi {osdi / 'lock_pfd_tdc.osdi'}", f"save {' '.join(saves)}",
               f"tran {T_REF / 4:.6e} {tstop:.6e} 0 {TMAX:.3e} uic", "linearize",
-              "set wr_singlescale", f"wrdata lock_n{n}.txt {' '.join(saves)}",
+              "set wr_singlescale", f"wrdata {label}.txt {' '.join(saves)}",
               "quit", ".endc", ".end"]
     return lines, names
 
@@ -234,17 +235,22 @@ def gains_for(fit, model, n):
     return band, gains
 
 
-def lock_run(runner, corner, fit, model, n):
+def run_label(n, offset):
+    return f"lock_n{n}" + (f"_offset{offset * 1e12:+.0f}ps" if offset else "")
+
+
+def lock_run(runner, corner, fit, model, n, offset=RACE_OFFSET):
     band, gains = gains_for(fit, model, n)
-    library = cosim.build_lock_cosim(corner.dir / f"cosim_lock_n{n}", n, gains["kp_m"],
+    label = run_label(n, offset)
+    library = cosim.build_lock_cosim(corner.dir / f"cosim_{label}", n, gains["kp_m"],
                                      gains["kp_s"], gains["ki_m"], gains["ki_s"],
                                      STORE_CYCLE, RELOAD_CYCLE)
     # start at about r6 after reset, then both phases
     tstop = FIRST_EDGE + (8 + RELOAD_CYCLE + RELOAD_WATCH) * T_REF
-    lines, names = lock_deck(corner, library, fit, model, n, tstop)
-    waves = runner.run(f"lock_n{n}", lines, names, f"lock_n{n}.txt")
+    lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offset)
+    waves = runner.run(label, lines, names, f"{label}.txt")
     result = analyse(waves, corner.vdd, tstop)
-    result |= {"n": n, "table_band": band, "gains": gains, "cpu_s": runner.cpu[f"lock_n{n}"]}
+    result |= {"n": n, "table_band": band, "gains": gains, "cpu_s": runner.cpu[label]}
     return result
 
 
@@ -299,16 +305,17 @@ def analyse(waves, vdd, tstop):
     return result
 
 
-def lock_times(runner, corner, fit, ns=NS, pool=None):
+def lock_times(runner, corner, fit, ns=NS, pool=None, offset=RACE_OFFSET):
     """Lock figures over the ratios: worst of each phase, and each run's own figures.
 
     fit: loop.fit_dco, fit_tdc and fit_release results with this module's fit_table.
+    offset: the race's start offset, fb side late by this.
     """
     model = table_model(fit)
     own = pool is None
     pool = pool or concurrent.futures.ThreadPoolExecutor(max_workers=2)
     try:
-        jobs = {n: pool.submit(lock_run, runner, corner, fit, model, n) for n in ns}
+        jobs = {n: pool.submit(lock_run, runner, corner, fit, model, n, offset) for n in ns}
         runs = {n: job.result() for n, job in jobs.items()}
     finally:
         if own:
@@ -391,6 +398,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--n", type=int, nargs="+", default=list(NS))
+    parser.add_argument("--race-offset-ps", type=float, default=RACE_OFFSET * 1e12,
+                        help="start offset of the race, fb side late by this")
     parser.add_argument("--plot")
     parser.add_argument("--reuse-fit", action="store_true",
                         help="while designing: take the fit of an earlier run in the same folder")
@@ -414,7 +423,8 @@ def main():
               f" {fit['t_retime'] * 1e12:.1f} ps, release {fit['t_release'] * 1e12:.1f} ps,"
               f" first edge {fit['start_share']:.3f} T")
         sys.stdout.flush()
-        figures = lock_times(runner, corner, fit, tuple(args.n), pool)
+        figures = lock_times(runner, corner, fit, tuple(args.n), pool,
+                             args.race_offset_ps * 1e-12)
         report(figures, runner)
         if args.plot:
             plot(args.plot, figures, corner.name)

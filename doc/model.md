@@ -48,6 +48,16 @@ Both figures are set by the closing restart rather than by the searches, which t
 
 ![lock transient](plots/lock_time_tt.png)
 
+With the race's start offset moved (fb side late by the offset, `--race-offset-ps`), the searches at N = 10 still end locked with `cal_fail` low. The residual frequency error that an offset leaves after the fine search is pulled in by the integral path, so a 32 ps offset doubles the search lock time while the reload, which runs no race, hardly changes.
+
+| Race offset (ps) | Searched band, fine mean at the end | Search lock (µs) | Reload lock (µs) |
+|---|---|---|---|
+| −32 | 49, 62.2 | 1.123 | 0.342 |
+| −8 | 49, 62.2 | 0.490 | 0.371 |
+| 0 | 48, 83.4 | 0.576 | 0.387 |
+| +8 | 48, 83.5 | 0.602 | 0.387 |
+| +32 | 48, 83.5 | 1.290 | 0.362 |
+
 ### Run time
 
 At tt the block fits take 169 + 104 s (band sweep and fine fit in a row), 248 s (the table's band transient), 153 s (TDC) and 19 s (release). Each lock run is about 3.65 µs of model at 2.5 ps steps, 148 to 163 s of CPU, plus about 20 s to build its harness. With the fits side by side and the three ratios side by side, the longest chain is 436 s. On two cores the third ratio waits for a free core, which adds about 160 s of wall time.
