@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -406,7 +407,7 @@ def main():
     args = parser.parse_args()
 
     corner = loop.Corner(args.corner)
-    if "SIGNOFF_HEADER" not in __import__("os").environ:
+    if "SIGNOFF_HEADER" not in os.environ:
         corner.dir = ROOT / "build" / "work" / "model_lock" / corner.name
         corner.dir.mkdir(parents=True, exist_ok=True)
     runner = loop.Runner(corner)
