@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python3
 # benches run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells osdi rtl test check loop noise clean
+.PHONY: all venv cells osdi rtl test check loop noise lock clean
 
 all: venv cells osdi rtl
 
@@ -57,6 +57,9 @@ loop: all
 
 noise: all
 	$(PYTHON) scripts/noise_budget.py --corner tt --plot doc/plots/phase_noise_tt.png
+
+lock: all
+	$(PYTHON) scripts/model_lock.py --corner tt --plot doc/plots/lock_time_tt.png
 
 clean:
 	rm -rf $(BUILD)
