@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python3
 # benches run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells osdi rtl test check loop clean
+.PHONY: all venv cells osdi rtl test check loop model clean
 
 all: venv cells osdi rtl
 
@@ -54,6 +54,9 @@ check: test
 
 loop: all
 	$(PYTHON) scripts/loop.py --corner tt --plot doc/plots/lock_transient.png
+
+model: all
+	$(PYTHON) benches/model.py --corner tt --jobs 1
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,360 @@
+"""Reference-cycle model of the SNIPE loop in lock, with the TDC staircase measured at the corner,
+the RTL's quantized PI filter and sigma-delta, the real latency at each N, and injected noise.
+
+Times are in seconds, codes in fine LSB, m counts DCO periods from fb edge 0. With
+e[k] = t_fb[k] - t_ref[k] (fb late positive) and u[k] the TDC's input noise:
+
+    d[k]   = +(2 * #{P < e[k] + u[k]} + 1)     if e[k] + u[k] > e_s      staircase, fb late
+           = -(2 * #{Q > e[k] + u[k]} + 1)     otherwise                 staircase, fb early
+    I[k]   = clamp(I[k-1] - Ki * d[k])                                   15 fraction bits
+    c[k]   = clamp(I[k] - Kp * d[k])
+    w[k]   = floor(32 * c[k]) / 32                                       word to the sigma-delta
+    j[k]   = floor((k N + N/2 - s0) / 4) + 3        clk_sd edge that loads w[k]: the third edge
+                                                    after the falling reference edge
+    f(m)   = floor(w) + carry(residue + frac(w))    at each clk_sd edge m = 4 j + s0
+    t_fb[k+1] - t_fb[k] = T_REF + t_fine * integral over cycle k of (f(m) - c0) dm + v[k]
+    t_ref[k] = k T_REF + A sin(2 pi f k T_REF) + x[k]
+
+P and Q are the measured tap edges on the late and early sides and e_s the sign's threshold;
+c0 is the fine code whose period is T_REF / N; v[k] is the DCO's white FM, variance c * T_REF a
+cycle; u[k] and x[k] are white. The sign detector's mean gain is sqrt(2/pi) / sigma for an error
+of rms sigma, which the linear model stands in for with t_tdc = sigma * sqrt(2 pi).
+"""
+
+import math
+
+import numpy as np
+
+import loop_model
+
+T_REF = 1 / 312.5e6
+TAPS = 16
+FRAC = 15
+SD_FRAC = 5
+CODE_MAX = 127 << FRAC
+SD_PER_DCO = 4
+WARMUP = 1024
+CHUNK = 512
+
+
+class Staircase:
+    """Tap edges of the TDC on both sides of its sign threshold."""
+
+    def __init__(self, threshold, late, early, measured):
+        self.threshold = float(threshold)
+        self.late = np.sort(np.asarray(late, dtype=float))
+        self.early = np.sort(np.asarray(early, dtype=float))[::-1]
+        self.measured = measured
+        if self.late.size != TAPS or self.early.size != TAPS:
+            raise ValueError("a staircase has 16 edges a side")
+        if self.late[0] <= self.threshold or self.early[0] >= self.threshold:
+            raise ValueError("tap edges must lie beyond the sign threshold")
+
+    @classmethod
+    def from_readings(cls, offsets, taps, signs):
+        """Edges halfway between readings; edges beyond the sweep continue at the mean step."""
+        offsets = np.asarray(offsets, dtype=float)
+        taps = np.asarray(taps)
+        signs = np.asarray(signs)
+        if not (offsets.ndim == 1 and offsets.size == taps.size == signs.size and offsets.size >= 8):
+            raise ValueError("staircase: offsets, taps and signs must be equal lists of 8 or more")
+        if not np.all(np.isfinite(offsets)):
+            raise ValueError("staircase: an offset is not a number")
+        if not (np.all(np.isin(signs, (0, 1))) and np.all((taps >= 0) & (taps <= TAPS))
+                and np.all(np.asarray(taps, dtype=float) == np.round(taps))):
+            raise ValueError("staircase: taps must be 0..16 and signs 0 or 1")
+        order = np.argsort(offsets)
+        offsets, taps, signs = offsets[order], taps[order].astype(int), signs[order].astype(int)
+        # threshold with the fewest wrong signs
+        cuts = (offsets[:-1] + offsets[1:]) / 2
+        wrong = [np.sum(signs[offsets < cut] == 1) + np.sum(signs[offsets > cut] == 0) for cut in cuts]
+        threshold = float(cuts[int(np.argmin(wrong))])
+        step = mean_step(offsets - threshold, taps, signs)
+        late = _edges(offsets[offsets > threshold] - threshold, taps[offsets > threshold], step)
+        early = _edges(threshold - offsets[offsets < threshold][::-1],
+                       taps[offsets < threshold][::-1], step)
+        stair = cls(threshold, threshold + late[0], threshold - early[0],
+                    {"late": late[1], "early": early[1], "wrong_signs": int(min(wrong))})
+        return stair
+
+    def read(self, error):
+        """Reading d in half-steps, sign * (2 * taps + 1)."""
+        error = np.asarray(error, dtype=float)
+        late = 2 * np.searchsorted(self.late, error, side="left") + 1
+        early = -(2 * np.searchsorted(-self.early, -error, side="left") + 1)
+        return np.where(error > self.threshold, late, early).astype(np.int64)
+
+
+def _edges(distance, taps, step):
+    """Edge of tap k: halfway between the last reading below k taps and the first at k or more."""
+    if distance.size < 2:
+        raise ValueError("staircase: fewer than two readings on one side")
+    edges, measured = [], 0
+    for k in range(1, TAPS + 1):
+        above = np.nonzero(taps >= k)[0]
+        if above.size:
+            first = above[0]
+            edges.append((distance[first - 1] + distance[first]) / 2 if first else distance[0] / 2)
+            measured += 1
+        else:
+            edges.append((edges[-1] if edges else 0.0) + step)
+    return np.maximum.accumulate(np.array(edges)), measured
+
+
+def mean_step(offsets, taps, signs):
+    """Mean tap step, |offset| = (taps + 1/2) * step over the readings below saturation."""
+    offsets = np.abs(np.asarray(offsets, dtype=float))
+    taps = np.asarray(taps, dtype=float)
+    keep = taps < TAPS
+    if keep.sum() < 2:
+        raise ValueError("staircase: fewer than two readings below saturation")
+    return float(np.sum(offsets[keep] * (taps[keep] + 0.5)) / np.sum((taps[keep] + 0.5) ** 2))
+
+
+def gain_units(mantissa, shift):
+    """A gain in integrator units (2^-15 LSB), as the RTL shifts it."""
+    if not (0 <= mantissa <= 15 and 0 <= shift <= FRAC):
+        raise ValueError(f"gain {mantissa}/2^{shift} is outside the register's range")
+    return mantissa << (FRAC - shift)
+
+
+def simulate(lanes, stair, sources, cycles, seed):
+    """Errors e[k] and fb deviations t_fb[k] - k T_REF, cycles x lanes, from equilibrium.
+
+    lanes holds equal-length arrays: n, t_fine, code0, s0 (clk_sd phase in DCO periods),
+    kp and ki (integrator units), amp and freq of the reference modulation.
+    """
+    n = np.asarray(lanes["n"], dtype=np.int64)
+    count = n.size
+    t_fine = np.asarray(lanes["t_fine"], dtype=float)
+    code0 = np.asarray(lanes["code0"], dtype=float)
+    s0 = np.asarray(lanes["s0"], dtype=float)
+    kp = np.asarray(lanes["kp"], dtype=np.int64)
+    ki = np.asarray(lanes["ki"], dtype=np.int64)
+    for key in ("dco_c_s", "tdc_rms_s", "ref_rms_s"):
+        value = sources.get(key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"noise source {key} must be a number of zero or more, got {value!r}")
+    rng = np.random.default_rng(seed)
+    steps = np.arange(cycles)[:, None]
+    ref = (np.asarray(lanes["amp"], dtype=float) * np.sin(
+        2 * np.pi * np.asarray(lanes["freq"], dtype=float) * steps * T_REF)
+        + sources["ref_rms_s"] * rng.standard_normal((cycles, count)))
+    tdc_noise = sources["tdc_rms_s"] * rng.standard_normal((cycles, count))
+    dco_noise = math.sqrt(sources["dco_c_s"] * T_REF) * rng.standard_normal((cycles, count))
+
+    integ = np.round(code0 * 2 ** FRAC).astype(np.int64)
+    word_reg = integ >> (FRAC - SD_FRAC)
+    fine = word_reg >> SD_FRAC
+    residue = np.zeros(count, dtype=np.int64)
+    words = np.repeat(word_reg[None, :], 3, axis=0)
+    deviation = np.zeros(count)
+    errors = np.empty((cycles, count))
+    outputs = np.empty((cycles, count))
+    for first in range(0, cycles, CHUNK):
+        ks = np.arange(first, min(first + CHUNK, cycles))
+        duration, tail, hit, load1, load2 = schedule(n, s0, ks)
+        for i, k in enumerate(ks):
+            outputs[k] = deviation
+            errors[k] = deviation - ref[k]
+            d = stair.read(errors[k] + tdc_noise[k])
+            integ = np.minimum(np.maximum(integ - ki * d, 0), CODE_MAX)
+            code = np.minimum(np.maximum(integ - kp * d, 0), CODE_MAX)
+            words[k % 3] = code >> (FRAC - SD_FRAC)
+            older, oldest = words[(k - 1) % 3], words[(k - 2) % 3]
+            # fine code over the cycle, one clk_sd edge at a time
+            area = np.zeros(count)
+            for q in range(4):
+                area += (fine - code0) * duration[i, q]
+                word_reg = np.where(load1[i, q], older, word_reg)
+                word_reg = np.where(load2[i, q], oldest, word_reg)
+                total = residue + (word_reg & 31)
+                whole = word_reg >> SD_FRAC
+                step = whole + ((total >> SD_FRAC) & (whole != 127))
+                if q < 2:
+                    fine, residue = step, total & 31
+                else:
+                    fine = np.where(hit[i, q], step, fine)
+                    residue = np.where(hit[i, q], total & 31, residue)
+            area += (fine - code0) * tail[i]
+            deviation = deviation + t_fine * area + dco_noise[k]
+    return errors, outputs, ref
+
+
+def schedule(n, s0, ks):
+    """clk_sd edges of cycles ks, up to four a cycle (N <= 15): the time at each code before the
+    edge, the time after the last, which edges exist, and which load the word of k-1 or k-2."""
+    k = np.asarray(ks)[:, None, None]
+    q = np.arange(4)[None, :, None]
+    start = k * n
+    j0 = np.ceil((start - s0) / SD_PER_DCO)
+    edge = SD_PER_DCO * (j0 + q) + s0
+    hit = edge < start + n
+    before = np.concatenate([np.broadcast_to(start, edge[:, :1].shape), edge[:, :-1]], axis=1)
+    duration = np.where(hit, edge - before, 0.0)
+    tail = (start + n)[:, 0] - np.max(np.where(hit, edge, -np.inf), axis=1)
+
+    def loads(cycle):
+        return np.floor((cycle * n + n / 2 - s0) / SD_PER_DCO) + 3
+
+    load1 = hit & (loads(k - 1) == j0 + q) & (k >= 1)
+    load2 = hit & (loads(k - 2) == j0 + q) & (k >= 2)
+    if not np.all(hit[:, :2]):
+        raise ValueError("fewer than two clk_sd edges in a reference cycle")
+    return duration, tail, hit, load1, load2
+
+
+def mean_latency(n, s0):
+    """Mean delay from a compared edge to the clk_sd edge that loads its word, in seconds."""
+    k = np.arange(4 * 15)
+    start = k * n
+    load = SD_PER_DCO * (np.floor((start + n / 2 - s0) / SD_PER_DCO) + 3) + s0
+    return float(np.mean(load - start)) * T_REF / n
+
+
+# transfer
+
+def coherent(frequencies, cycles):
+    """Frequencies moved to a whole number of periods in the window."""
+    bins = np.maximum(np.round(np.asarray(frequencies) * cycles * T_REF), 1)
+    return bins / (cycles * T_REF)
+
+
+def transfer(outputs, modulation, frequency):
+    """Output phase over reference phase at one frequency, by correlation."""
+    k = np.arange(len(outputs))
+    probe = np.exp(-2j * np.pi * frequency * k * T_REF)
+    reference = np.sum(np.asarray(modulation) * probe)
+    if abs(reference) == 0:
+        raise ValueError("no modulation to correlate with")
+    return complex(np.sum(np.asarray(outputs) * probe) / reference)
+
+
+def bandwidth_3db(frequency, magnitude):
+    """First -3 dB crossing of |H|, interpolated in dB over log frequency; None above the grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    db = 20 * np.log10(np.asarray(magnitude, dtype=float))
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("bandwidth needs two or more rising frequencies")
+    limit = -10 * math.log10(2)
+    below = np.nonzero(db < limit)[0]
+    if not below.size:
+        return None
+    i = below[0]
+    if i == 0:
+        raise ValueError("the transfer is below -3 dB at the lowest frequency")
+    x0, x1 = math.log(frequency[i - 1]), math.log(frequency[i])
+    return float(math.exp(x0 + (limit - db[i - 1]) * (x1 - x0) / (db[i] - db[i - 1])))
+
+
+def peaking_db(frequency, magnitude):
+    """Largest |H| in dB, refined by a parabola through the largest point and its neighbours.
+
+    |H| is 1 at DC, below the grid, so a response that only falls has 0 dB.
+    """
+    x = np.log(np.asarray(frequency, dtype=float))
+    db = 20 * np.log10(np.asarray(magnitude, dtype=float))
+    i = int(np.argmax(db))
+    top = db[i]
+    if 0 < i < db.size - 1:
+        a, b, c = np.polyfit(x[i - 1:i + 2], db[i - 1:i + 2], 2)
+        if a < 0:
+            top = max(top, np.polyval([a, b, c], -b / (2 * a)))
+    return float(max(top, 0.0))
+
+
+def worst(values, largest=True):
+    """Worst value over the ratios (a dict), with its ratio; None (unmeasured) is the worst."""
+    if not values:
+        raise ValueError("no values to pick from")
+    for key, value in values.items():
+        if value is None:
+            return None, key
+    key = (max if largest else min)(values, key=values.get)
+    return values[key], key
+
+
+def describing_bandwidth(t_fine, sigma, n, kp, ki):
+    """Linear z-domain bandwidth and peaking with the sign detector's gain at sigma."""
+    return loop_model.bandwidth(t_fine, sigma * math.sqrt(2 * math.pi), n, kp, ki)
+
+
+# bandwidth and peaking in lock
+
+FREQUENCIES = np.array([1, 2, 3, 5, 7, 10, 13, 16, 20, 25, 30, 40, 50, 60]) * 1e6
+PHASES = (0.5, 1.5, 2.5, 3.5)
+
+
+def phases(n):
+    """clk_sd phases that give distinct runs: all four when 4 divides N, two when 2 does, else one.
+
+    The phase of the clk_sd edges against fb edge 0 is not modelled, so every distinct one is run.
+    """
+    return PHASES[:{0: 4, 2: 2}.get(n % 4, 1)]
+WINDOW = 2 ** 15
+AMP_START = 2e-12
+AMP_SHARE = 1.0
+ITERATIONS = 6
+
+
+def locked_figures(ratios, dco, gains, stair, sources, seed=1, window=WINDOW,
+                   frequencies=FREQUENCIES):
+    """Bandwidth, peaking and the error's sigma at each ratio and clk_sd phase.
+
+    dco maps each ratio to its t_fine and code0; gains maps each ratio to (kp, ki) in integrator
+    units. The modulation's amplitude follows the error's sigma of the run before, and the runs
+    repeat until sigma, bandwidth and peaking stay put.
+    """
+    grid = coherent(frequencies, window)
+    if np.any(np.diff(grid) <= 0):
+        raise ValueError("the frequencies fall on one bin")
+    groups = [(n, s0) for n in ratios for s0 in phases(n)]
+    amp = {group: AMP_START for group in groups}
+    previous = None
+    for iteration in range(1, ITERATIONS + 1):
+        lanes = {key: [] for key in ("n", "t_fine", "code0", "s0", "kp", "ki", "amp", "freq")}
+        for n, s0 in groups:
+            for frequency in grid:
+                for key, value in (("n", n), ("t_fine", dco[n]["t_fine"]), ("code0", dco[n]["code0"]),
+                                   ("s0", s0), ("kp", gains[n][0]), ("ki", gains[n][1]),
+                                   ("amp", amp[(n, s0)]), ("freq", frequency)):
+                    lanes[key].append(value)
+        errors, outputs, _ = simulate(lanes, stair, sources, WARMUP + window, seed)
+        k = np.arange(WARMUP, WARMUP + window)[:, None]
+        modulation = np.array(lanes["amp"]) * np.sin(2 * np.pi * np.array(lanes["freq"]) * k * T_REF)
+        result = {}
+        for index, group in enumerate(groups):
+            cols = range(index * grid.size, (index + 1) * grid.size)
+            sigma = float(np.sqrt(np.mean(errors[WARMUP:, list(cols)] ** 2)))
+            gain = np.array([abs(transfer(outputs[WARMUP:, c], modulation[:, c], f))
+                             for c, f in zip(cols, grid)])
+            result[group] = {"sigma": sigma, "bw": bandwidth_3db(grid, gain),
+                             "peaking_db": peaking_db(grid, gain), "gain": gain, "amp": amp[group]}
+            amp[group] = AMP_SHARE * sigma
+        if previous is not None and all(_settled(previous[g], result[g]) for g in groups):
+            return result, iteration
+        previous = result
+    raise ValueError(f"sigma and the transfer did not settle in {ITERATIONS} runs")
+
+
+def _settled(before, after):
+    if abs(after["sigma"] / before["sigma"] - 1) > 0.02:
+        return False
+    if abs(after["peaking_db"] - before["peaking_db"]) > 0.1:
+        return False
+    if (before["bw"] is None) != (after["bw"] is None):
+        return False
+    return before["bw"] is None or abs(after["bw"] / before["bw"] - 1) <= 0.02
+
+
+def by_ratio(result):
+    """Worst over the clk_sd phases at each ratio: highest bandwidth and peaking, largest sigma."""
+    ratios = sorted({n for n, _ in result})
+    out = {}
+    for n in ratios:
+        rows = [value for (m, _), value in result.items() if m == n]
+        bws = [row["bw"] for row in rows]
+        peak = max(rows, key=lambda row: row["peaking_db"])
+        out[n] = {"bw": None if None in bws else max(bws), "peaking_db": peak["peaking_db"],
+                  "sigma": max(row["sigma"] for row in rows), "gain": peak["gain"]}
+    return out
