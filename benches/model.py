@@ -237,14 +237,16 @@ def locked(fit, gains, sources):
     return lock_model.by_ratio(result), runs
 
 
-def linear(fit, gains, n, sigma=None):
-    """Linear z-domain bandwidth and peaking, with the TDC step or the sign detector at sigma."""
+def linear(fit, gains, n, step=None):
+    """Linear z-domain bandwidth and peaking, with the mean TDC step or an equivalent one."""
     kp = loop_model.gain(gains["kp_m"], gains["kp_s"])
     ki = loop_model.gain(gains["ki_m"], gains["ki_s"])
-    t_fine = fit["dco"][n]["t_fine"]
-    if sigma is None:
-        return loop_model.bandwidth(t_fine, fit["t_tdc"], n, kp, ki)
-    return lock_model.describing_bandwidth(t_fine, sigma, n, kp, ki)
+    return lock_model.describing_bandwidth(fit["dco"][n]["t_fine"], step or fit["t_tdc"], n, kp, ki)
+
+
+def detector_step(fit, sources, sigma):
+    """Equivalent step of the staircase at the detector's input: locked error and TDC noise."""
+    return lock_model.equivalent_step(fit["staircase"], math.hypot(sigma, sources["tdc_rms_s"]))
 
 
 def summary(per_n):
@@ -262,11 +264,11 @@ def meets(figures):
 
 
 def propose(fit, sources, sigma, tries=3):
-    """A gain pair for the loop in lock: the linear design at N = 10 with the sign detector's step
-    sigma * sqrt(2 pi), checked in the model over every ratio, re-aimed on the bandwidth it gives."""
+    """A gain pair for the loop in lock: the linear design at N = 10 with the staircase's equivalent
+    step at the locked sigma, checked in the model over every ratio, re-aimed on the bandwidth."""
     target, tried = 10e6, []
     for _ in range(tries):
-        step = sigma * math.sqrt(2 * math.pi)
+        step = detector_step(fit, sources, sigma)
         design = loop_model.design_gains(fit["dco"][GAIN_RATIO]["t_fine"], step, GAIN_RATIO,
                                          target=target)
         gains = {key: design[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}
@@ -284,6 +286,11 @@ def propose(fit, sources, sigma, tries=3):
 
 # output
 
+def latencies(n):
+    values = sorted({round(lock_model.mean_latency(n, s0) * 1e9, 2) for s0 in lock_model.phases(n)})
+    return " to ".join(f"{value:.2f}" for value in (values[0], values[-1])[:len(values)]) + " ns"
+
+
 def gain_text(gains):
     return f"Kp {gains['kp_m']}/2^{gains['kp_s']}, Ki {gains['ki_m']}/2^{gains['ki_s']}"
 
@@ -292,15 +299,16 @@ def mhz(value):
     return "above 60 MHz" if value is None else f"{value / 1e6:.2f} MHz"
 
 
-def print_ratios(fit, gains, per_n, title):
+def print_ratios(fit, gains, sources, per_n, title):
     print(title)
     for n in RATIOS:
         row = per_n[n]
         bw_lin, peak_lin = linear(fit, gains, n)
-        bw_df, peak_df = linear(fit, gains, n, row["sigma"])
+        step = detector_step(fit, sources, row["sigma"])
+        bw_eq, peak_eq = linear(fit, gains, n, step)
         print(f"  N {n:2d}: bw {mhz(row['bw'])}, peaking {row['peaking_db']:.2f} dB,"
               f" sigma_ps {row['sigma'] * 1e12:.2f}; linear {mhz(bw_lin)}, {peak_lin:.2f} dB;"
-              f" sign detector at sigma {mhz(bw_df)}, {peak_df:.2f} dB")
+              f" staircase gain at sigma (step {step * 1e12:.2f} ps) {mhz(bw_eq)}, {peak_eq:.2f} dB")
 
 
 def plot(path, corner_name, gains, per_n, proposal):
@@ -361,8 +369,7 @@ def bench(args, corner, runner, pool):
         row = fit["dco"][n]
         print(f"fit N {n:2d}: band {row['band']}, fine {row['code']:.2f}, fine step"
               f" {row['t_fine'] * 1e15:.1f} fs, fine LSB a reference cycle {n * row['t_fine'] * 1e15:.0f} fs,"
-              f" latency {lock_model.mean_latency(n, lock_model.PHASES[0]) * 1e9:.2f} ns"
-              f" (linear model {loop_model.latency(n) * 1e9:.2f} ns)")
+              f" latency {latencies(n)} (linear model {loop_model.latency(n) * 1e9:.2f} ns)")
     stair = fit["staircase"]
     print(f"fit TDC: mean step {fit['t_tdc'] * 1e12:.2f} ps, sign threshold"
           f" {stair.threshold * 1e12:+.2f} ps ({stair.measured['wrong_signs']} wrong signs),"
@@ -382,7 +389,7 @@ def bench(args, corner, runner, pool):
     start = time.process_time()
     per_n, runs = locked(fit, gains, sources)
     figures = summary(per_n)
-    print_ratios(fit, gains, per_n, f"model in lock, today's gains ({runs} runs to settle sigma):")
+    print_ratios(fit, gains, sources, per_n, f"model in lock, today's gains ({runs} runs to settle sigma):")
     print(f"cpu model = {time.process_time() - start:.0f} s")
     linears = {n: linear(fit, gains, n) for n in RATIOS}
     if figures["bw"] is None or figures["bw_max"] is None:
@@ -400,7 +407,7 @@ def bench(args, corner, runner, pool):
     if not args.no_proposal:
         start = time.process_time()
         gains_p, per_p, figures_p = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
-        print_ratios(fit, gains_p, per_p, f"proposed gains after lock, {gain_text(gains_p)}:")
+        print_ratios(fit, gains_p, sources, per_p, f"proposed gains after lock, {gain_text(gains_p)}:")
         print(f"proposal: {gain_text(gains_p)}, bw {mhz(figures_p['bw'])} at N = 10, worst"
               f" {mhz(figures_p['bw_max'])} at N = {figures_p['n_bw']}, peaking"
               f" {figures_p['peaking_db']:.2f} dB at N = {figures_p['n_peak']}"

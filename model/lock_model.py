@@ -274,9 +274,26 @@ def worst(values, largest=True):
     return values[key], key
 
 
-def describing_bandwidth(t_fine, sigma, n, kp, ki):
-    """Linear z-domain bandwidth and peaking with the sign detector's gain at sigma."""
-    return loop_model.bandwidth(t_fine, sigma * math.sqrt(2 * math.pi), n, kp, ki)
+def staircase_gain(stair, sigma):
+    """Mean reading per second of error for a Gaussian input of rms sigma about the threshold.
+
+    Each edge is a jump of 2 in d, so the gain is sum(2 phi((edge - e_s) / sigma) / sigma);
+    the threshold alone gives the sign detector's sqrt(2/pi) / sigma.
+    """
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"sigma must be positive, got {sigma!r}")
+    edges = np.concatenate([[stair.threshold], stair.late, stair.early]) - stair.threshold
+    return float(np.sum(2 * np.exp(-0.5 * (edges / sigma) ** 2) / math.sqrt(2 * math.pi)) / sigma)
+
+
+def equivalent_step(stair, sigma):
+    """The TDC step of the linear model (d = 2 e / t_tdc) that has the staircase's gain at sigma."""
+    return 2 / staircase_gain(stair, sigma)
+
+
+def describing_bandwidth(t_fine, step, n, kp, ki):
+    """Linear z-domain bandwidth and peaking with an equivalent TDC step."""
+    return loop_model.bandwidth(t_fine, step, n, kp, ki)
 
 
 # bandwidth and peaking in lock
@@ -294,7 +311,7 @@ def phases(n):
 WINDOW = 2 ** 15
 AMP_START = 2e-12
 AMP_SHARE = 1.0
-ITERATIONS = 6
+ITERATIONS = 8
 
 
 def locked_figures(ratios, dco, gains, stair, sources, seed=1, window=WINDOW,

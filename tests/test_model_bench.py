@@ -246,3 +246,16 @@ def test_gain_units_follow_the_rtl_shift():
     assert lock_model.gain_units(3, 15) == 3
     with pytest.raises(ValueError):
         lock_model.gain_units(16, 2)
+
+
+def test_staircase_gain_of_a_sign_detector_and_a_fine_staircase():
+    far = np.arange(1, 17) * 1e-9
+    sign = lock_model.Staircase(0.0, far, -far, {})
+    sigma = 1.5e-12
+    assert lock_model.staircase_gain(sign, sigma) == pytest.approx(math.sqrt(2 / math.pi) / sigma, rel=1e-9)
+    assert lock_model.equivalent_step(sign, 2 * sigma) == pytest.approx(
+        2 * lock_model.equivalent_step(sign, sigma), rel=1e-9)
+    # a uniform staircase seen by a wide input is the linear TDC, d = 2 e / t_tdc
+    step = 0.5e-12
+    even = lock_model.Staircase(0.0, step * np.arange(1, 17), -step * np.arange(1, 17), {})
+    assert lock_model.equivalent_step(even, 2e-12) == pytest.approx(step, rel=0.02)
