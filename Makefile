@@ -56,7 +56,7 @@ loop: all
 	$(PYTHON) scripts/loop.py --corner tt --plot doc/plots/lock_transient.png
 
 model: all
-	$(PYTHON) benches/model.py --corner tt --jobs 1
+	$(PYTHON) benches/model.py --corner tt --jobs 1 --plot doc/plots/model_transfer_tt.png
 
 clean:
 	rm -rf $(BUILD)

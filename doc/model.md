@@ -51,7 +51,7 @@ The sources are one argument of the model (`dco_c_s`, `tdc_rms_s`, `ref_rms_s`).
 
 ## Results at tt
 
-These are model figures: the reference-cycle model of the loop in lock, on block fits from transistor runs at tt (0.70 V, 25 °C). They come from one standalone run of the bench at tt, `benches/model.py --corner tt --jobs 1` on commit e5e0a12 (`make model` less the plot's path), with the noise sources of the table above. ss and ff were not run.
+These are model figures: the reference-cycle model of the loop in lock, on block fits from transistor runs at tt (0.70 V, 25 °C). They come from one standalone run of the bench at tt, `make model` (`benches/model.py --corner tt --jobs 1` with the plot below) on commit e5e0a12, with the noise sources of the table above. ss and ff were not run.
 
 | Fit at tt | Value |
 |---|---|
@@ -94,6 +94,8 @@ It centres the N = 10 bandwidth (9.77 MHz) and keeps 14 MHz of margin to the 31 
 A development run of the same model on the same fits with a tenth of the DCO's allocation (c = 5.03e-17 s, 0.63 ps integrated) and 0.3 ps of TDC noise shows the case of the second review (DR11). σ falls to 1.44 ps at N = 10, the TDC acts nearly as a sign detector (equivalent step 3.68 ps against the mean step of 5.56 ps), and today's gains give 16.80 MHz at N = 10 and 28.53 MHz at N = 15 with 0.97 dB of peaking, so `bandwidth_typical` would be missed. The same rule then gives Kp 3/2^5 and Ki 1/2^9: 9.18 MHz at N = 10, 17.86 MHz at N = 15 and 1.32 dB at N = 8. That lower pair would give about 5.5 MHz with the budget's allocations, so no one pair serves both: the pair after lock must be set for the noise the noise budget measures.
 
 The loop bench's fits at ss and ff (Closed loop, Results: sign-off run at every corner) give the same rule's gains Kp 15/2^7, Ki 5/2^11 at ss and 13/2^6, 9/2^11 at ff, each aimed at about 10 MHz at N = 10. With a uniform staircase of the loop bench's mean steps (7.78 and 4.60 ps), its fine steps at N = 10 scaled over N as at tt, and σ of 4.5 ps, the linear model with the staircase's gain gives 9.8 and 10.1 MHz at N = 10, 16.6 and 17.1 MHz at N = 15 and 1.3 dB of peaking at both, against 9.6, 16.1 and 1.3 at tt. This is an estimate, not a run: the model has not been run at ss or ff.
+
+The plot `doc/plots/model_transfer_tt.png` shows |H| at every N from the same run, for today's gains and the proposed pair.
 
 ## Run time
 
