@@ -51,7 +51,7 @@ The sources are one argument of the model (`dco_c_s`, `tdc_rms_s`, `ref_rms_s`).
 
 ## Results at tt
 
-These are model figures: the reference-cycle model of the loop in lock, on block fits from transistor runs at tt (0.70 V, 25 °C). They come from one standalone run of the bench at tt, `make model` (`benches/model.py --corner tt --jobs 1` with the plot below) on commit e5e0a12, with the noise sources of the table above. ss and ff were not run.
+These are model figures: the reference-cycle model of the loop in lock, on block fits from transistor runs at tt (0.70 V, 25 °C). They come from one standalone run of the bench at tt, `benches/model.py --corner tt --jobs 1 --plot doc/plots/model_transfer_tt.png` (the `make model` target) on commit e5e0a12, with the noise sources of the table above. ss and ff were not run.
 
 | Fit at tt | Value |
 |---|---|
