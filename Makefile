@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python3
 # benches run as python3 from signoff, so the environment goes first on PATH
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells osdi rtl test check loop noise lock clean
+.PHONY: all venv cells osdi rtl test check loop noise lock model clean
 
 all: venv cells osdi rtl
 
@@ -60,6 +60,9 @@ noise: all
 
 lock: all
 	$(PYTHON) scripts/model_lock.py --corner tt --plot doc/plots/lock_time_tt.png
+
+model: all
+	$(PYTHON) benches/model.py --corner tt --jobs 1 --plot doc/plots/model_transfer_tt.png
 
 clean:
 	rm -rf $(BUILD)
