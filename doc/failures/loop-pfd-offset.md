@@ -1,0 +1,18 @@
+# PFD offset with the retime flop on fb
+
+In lock the loop rests where the PFD's decision flips, so the settled error at the PFD pins is the PFD's offset with its real drivers. The TDC fit, with ref and fb both from kit buffers, reads every sign right down to -12 and +8 ps. In a development run of the settling run at tt, 80 compared cycles in place of the bench's 110 ns, the single half-step readings put the decision point between -4.0 and -2.7 ps (cycles 21 to 40 of the 80-cycle run), so fb must arrive about 3 ps early at the pins. The edges at the pins differ: ref from the kit buffer (BUFx4, twelve output fins) rises in 11.1 ps from 20 to 80%, fb from the retime flop's output pair (three fins) in 16.1 ps. The PFD's input inverter switches later on the slower edge, which the loop makes up by bringing fb earlier.
+
+Attempts at tt, each a 40-cycle settling run with the tt fit and one change, figures over cycles 21 to 40 (model oscillator and divider, schematic blocks):
+
+| Attempt | fb rise | ref rise | decision point | mean error |
+|---|---|---|---|---|
+| none (80-cycle run) | 16.1 ps | 11.1 ps | -4.04 to -2.69 ps | -6.0 ps |
+| 1. retime output pair 2 and 12 fins, as the kit buffer (fit rerun, retime 71.0 ps) | 7.5 ps | 11.0 ps | +1.70 to +5.87 ps | +0.6 ps |
+| 2. identical buffers (`snp_div_buf`) in front of both PFD inputs, figures at their inputs | 14.4 ps | 10.6 ps | -2.86 to -1.53 ps | -4.3 ps |
+| 3. retime output pair 2 and 6 fins (tt fit of the unchanged retime) | 9.5 ps | 11.0 ps | +0.41 to +0.70 ps | -0.1 ps |
+
+The mean errors are taken while the integrator still walks back by Ki a cycle with every reading at one half-step (at tt it moved 0.047 LSB over the last 16 of 80 cycles), so they lie below the decision point. The decision point follows the fb edge at about 0.8 ps per ps of rise time, and it crosses zero near matched edges.
+
+Cause: fb's driver is three times weaker than the clock buffer that drives ref, so the two PFD inputs see different edges.
+
+Fix, open: attempt 3 brings the decision point to +0.4 to +0.7 ps at tt. It is a new leaf cell `snp_div_fbbuf` (input pair 2 fins, output pair 6 fins) as the output stage `xob` of `retime` in place of `snp_div_buf`. It is not in the design yet: ss and ff are not yet run with it, and every bench whose cell list holds the retime's cells must list the new cell.
