@@ -32,6 +32,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 | `freqdet` | release sequencer and hold driver, one-cycle race with replicas of the release path and the divider output, sense-flop window pair | [doc/freqdet.md](doc/freqdet.md) |
 | `snipe_ctrl` | TDC decode, PI filter, sigma-delta on `clk_sd`, start sequencer, band and fine searches, eight code sets, lock and loss of lock, calibration failure, registers | [doc/snipe_ctrl.md](doc/snipe_ctrl.md), [doc/registers.md](doc/registers.md) |
 | loop | reference-cycle model, Verilog-A oscillator and divider, two-run loop bench | [doc/loop.md](doc/loop.md), [doc/bringup.md](doc/bringup.md) |
+| model | block fits, loop in lock with the TDC staircase and injected noise, lock time through d_cosim, noise budget | [doc/model.md](doc/model.md), [doc/noise.md](doc/noise.md) |
 
 ## Results
 
@@ -62,7 +63,17 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 8d
 
 The dco sweep at tt with doubled wires and the detector's fourth case at tt and ff (N = 15, DCO 1% slow) were stopped by their 100-minute time-outs in this run, because the loop bench's runs held most of the cores for the first hour. The time-outs are now 115 minutes. At ss the detector bench stops before any race because its code search cannot reach 1.00% within 0.05%, and at ff its settling run aborts, as listed in `signoff/pending`. The transistor runs of the loop bench start in lock at every corner, with their DCO word and restart offset measured on the transistor deck. `locked` is 0 at ss and ff because of the settling run (see [doc/loop.md](doc/loop.md)).
 
-The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (model). Phase spacing, the model's lock time, bandwidth, peaking and jitter estimate, power, and the logic's flow are not built yet and stand in `signoff/pending`.
+The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model). The model bench (`make model`), the noise budget (`make noise`) and the lock-time model (`make lock`) are built and were run at tt only, each on its own, and are not yet in the sign-off, whose run is at CI's time limit. Their tt figures, all from the model and the noise figures estimates, are below. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+
+| Figure (model, tt, standalone runs) | tt | Limit | Make target |
+|---|---|---|---|
+| lock time with both searches, worst of N = 8, 10, 15 (µs) | 0.576 | ≤ 2.0 | `lock` |
+| lock time from a stored set, worst of N = 8, 10, 15 (µs) | 0.387 | ≤ 1.0 | `lock` |
+| bandwidth at N = 10, worst over N = 8 to 15 (MHz), with the budget's noise allocations as a stand-in | 8.48, 14.13 | 8 to 12, ≤ 31 | `model` |
+| peaking, worst over N (dB), same noise | 1.81 | ≤ 2 | `model` |
+| random jitter, 10 kHz to 100 MHz at 4.6875 GHz, on the linear loop (ps rms, estimate) | 0.925 | ≤ 5 | `noise` |
+
+With the measured DCO noise, about a tenth of the stand-in's, the locked error is smaller, the TDC's gain as a sign detector larger, and today's gains give about 17 MHz at N = 10 (model, development run), over the bandwidth row; the gains for the loop in lock are open (see [doc/model.md](doc/model.md)).
 
 ### Run time
 
