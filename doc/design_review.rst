@@ -67,11 +67,21 @@ A second round, after the first loop had been built and run, read the specificat
      - Severity
      - Fix
      - Test or run
+   * - DR9
+     - The race is balanced because the divider skips the first ph0 edge after a release; counting that edge so that the loop starts near lock would make fb_div one DCO period early in every race, so every trial reads fast and the search aims 11% off.
+     - blocks detector_sign and lock_time_search
+     - The restarts for a race and the restart that closes the loop are not the same: the race keeps the skipped edge, and the closing restart must land the first compared fb edge within 20 ps of its reference edge at every N and corner.
+     - Race half: ``detector`` bench at every corner (the divider still skips the first edge, and the race is balanced at tt). Closing half: not built yet. The closing restart still lands fb about 343 ps late at tt (loop bench, restart fit), the loop bench moves the reference by the measured offset to start in lock, and the lock-time model shows the closing restart's pull-in (270 to 400 ps) setting the lock time. The release bench's row of the loop's restart offset comes with the fix.
    * - DR10
      - Fine-search trial codes sent through the sigma-delta on clk_sd, which stops while the ring is held, land inside the race, so a target at fine 85 ends the search about 11 LSB off.
      - degrades lock_time_search and cal_fail
      - During a search the fine bits come straight from a reference-domain register, set one edge before the hold.
      - ``logic`` bench, clk_sd stopped while held: targets at fine 85.3 and 42.4 (the latter after a band step) at N = 8, 10 and 15, searched codes exact and no code moving between a hold and its race's end in any case. The model's search comes with the model bench.
+   * - DR11
+     - In lock the error stays within about one tap, so the TDC acts as a sign detector whose gain, sqrt(2/pi)/sigma, is 1.5 to 3 times the linear model's at a sigma of 1 to 1.5 ps, and the locked loop runs at 16 to 39 MHz with up to 3.6 dB of peaking.
+     - blocks bandwidth_typical, bandwidth_max, peaking, integrated_jitter
+     - Bandwidth and peaking from the reference-cycle model with the measured TDC staircase, the quantized gains, the latency at each N and clk_sd phase and the noise sources injected from fixed seeds, iterated until sigma and the transfer agree; gains chosen for the loop in lock.
+     - ``model`` bench (``make model``), run at tt only and not yet in the sign-off: with the budget's noise allocations as a stand-in, sigma 4.7 ps and 8.48 MHz at N = 10, 14.13 MHz worst, 1.81 dB; with a tenth of that DCO noise, sigma 1.44 ps and 16.8 MHz at N = 10, as the finding predicts. The noise budget (``make noise``) measures about a fourteenth of the stand-in's DCO noise at tt, so today's gains miss the bandwidth row; the pair for the loop in lock is open and the rows stand in signoff/pending.
    * - DR12
      - locked clears at about 17 to 20 ps and the window followed it, so a drift under 5.5 ps a cycle passed W unwatched and lol never set.
      - blocks loss of lock and logic_bench
@@ -85,10 +95,15 @@ A second round, after the first loop had been built and run, read the specificat
    * - C1
      - At N = 8 a reference cycle holds two ``clk_sd`` periods, and a toggle through a two-flop synchroniser is caught two to three periods after launch, so a single holding register could be read while the next word is written, and 63 to 64 could be taken as 127. The crossing also adds 2 to 3 ``clk_sd`` periods to the loop's latency.
      - degrades deterministic_jitter and peaking
-     - Held already in the first loop: each word is written into its own half of a ping-pong buffer and stays there for two reference cycles. The loop model takes the latency as half a reference cycle plus 2.5 ``clk_sd`` periods at each N.
+     - Held already in the first loop: each word is written into its own half of a ping-pong buffer and stays there for two reference cycles. The loop model takes the latency as half a reference cycle plus 2.5 ``clk_sd`` periods at each N, and the model bench runs every clk_sd phase that gives a distinct run at each N and takes the worst.
      - Icarus case ``snipe_cross_tb`` (pytest ``test_rtl_cases``): ``clk_sd`` 0.1% off N/4 so that its phase sweeps every offset, words with every bit flipping, at N = 8 and 15. No word is wrong, the half read has been stable 3.2 ns (N = 8) and 1.7 ns (N = 15) before the read and is not rewritten for 1.6 and 3.8 ns after it, and the latency spans 2.00 to 3.00 ``clk_sd`` periods with a mean of 2.50, as the model has it. A single holding register, planted in a copy, fails at N = 8 with 847 wrong words.
    * - C2
      - Five fractional bits cannot hold an integral gain of about 0.005 LSB a cycle, so Ki·d truncates to zero for small errors and the integrator ignores errors of up to two taps.
      - blocks peaking and lock
      - Held already in the first loop: the integrator and both gain products keep 15 fractional bits, and only the word to the sigma-delta is cut to 5.
      - Icarus case ``snipe_frac_tb`` (pytest ``test_rtl_cases``): with Ki = 3/2^10, 200 cycles of d = +1 and of d = -1 move the integrator by exactly 19200/32768 LSB each way. A copy with the product cut to 5 fractional bits fails both.
+   * - C3
+     - The same fault as DR11: at ss the settled error gives d = +/-1 only, and the sign decision's gain moves the crossover from about 9 to 27 MHz.
+     - blocks bandwidth and peaking
+     - As DR11.
+     - As DR11; ss and ff are not run yet.
