@@ -1,23 +1,32 @@
 #!/usr/bin/env python3
-"""SNIPE model bench: block fits on transistors at the corner, then the reference-cycle model of
-the loop in lock over N = 8..15, with bandwidth and peaking from a sinusoidal reference modulation."""
+"""SNIPE model bench: block fits on transistors at the corner, each made once; the noise budget's
+measurement; lock times on the behavioural loop; the reference-cycle model of the loop in lock
+over N = 8..15 with the measured noise, for bandwidth, peaking and the jitter estimate."""
 
 import argparse
 import concurrent.futures
+import contextlib
 import math
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
-import numpy as np
+# one core a run: numpy's own threads would take more
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 import loop  # noqa: E402
 import loop_model  # noqa: E402
 import lock_model  # noqa: E402
+import model_lock  # noqa: E402
+import noise  # noqa: E402
+import noise_budget  # noqa: E402
 import snipe_measure as measure  # noqa: E402
 
 F_REF = 312.5e6
@@ -39,10 +48,8 @@ TDC_SAMPLE = 0.7e-9
 TDC_TMAX = 20e-12
 TDC_OPTIONS = ".options method=gear trtol=0.3 reltol=1e-4 abstol=1e-10 klu"
 
-# architecture, Budgets: loop bandwidth and random jitter at 4.6875 GHz
-BUDGET_BW = 10e6
-BUDGET_DCO_RMS = 2e-12
-BUDGET_TDC_RMS = 1e-12
+# the noise budget's ratio, 4.6875 GHz
+NOISE_RATIO = 15
 
 
 class SimulationError(RuntimeError):
@@ -66,11 +73,13 @@ class Corner(loop.Corner):
 
 # DCO
 
-def dco_periods(runner, corner, label, segments):
-    """Mean ph0 period of each (band, fine) segment of one transient."""
+def dco_periods(runner, corner, label, segments, extra=()):
+    """Mean ph0 period of each (band, fine) segment of one transient, and its waves."""
     lines, starts, tstop = loop.fit_deck(corner, segments, DCO_SETTLE, DCO_WINDOW)
-    lines = loop.control_section(lines, corner, tstop, DCO_TMAX, ["v(ph0)"], f"{label}.txt")
-    waves = runner.run(label, lines, ["ph0"], f"{label}.txt")
+    names = ["ph0", *extra]
+    lines = loop.control_section(lines, corner, tstop, DCO_TMAX, [f"v({name})" for name in names],
+                                 f"{label}.txt")
+    waves = runner.run(label, lines, names, f"{label}.txt")
     edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
     periods = []
     for (band, _), start, stop in zip(segments, starts, list(starts[1:]) + [tstop]):
@@ -78,7 +87,7 @@ def dco_periods(runner, corner, label, segments):
         if inside.size < 3:
             raise SimulationError(f"{label}: ring not running at {start:.3e} s")
         periods.append((inside[-1] - inside[0]) / (inside.size - 1))
-    return np.array(periods)
+    return np.array(periods), waves, edges, starts, tstop
 
 
 def choose_band(table, target):
@@ -96,30 +105,43 @@ def choose_band(table, target):
     return band, float(127 * (target - t0) / (t127 - t0))
 
 
-def fit_dco(runner, corner):
-    """Band, fine code and fine step near each ratio's target, and the end-to-end step at N = 10."""
-    coarse = dco_periods(runner, corner, "dco_bands",
-                         [(band, fine) for band in COARSE_BANDS for fine in (0, 127)])
-    table = {band: (coarse[2 * i], coarse[2 * i + 1]) for i, band in enumerate(COARSE_BANDS)}
-    plan = {n: choose_band(table, T_REF / n) for n in RATIOS}
-    result = {}
+def fit_bands(runner, corner):
+    """Both fine ends at COARSE_BANDS: the DCO table of both models, and each ratio's band."""
+    coarse, *_ = dco_periods(runner, corner, "dco_bands",
+                             [(band, fine) for band in COARSE_BANDS for fine in (0, 127)])
+    table = {band: (float(coarse[2 * i]), float(coarse[2 * i + 1]))
+             for i, band in enumerate(COARSE_BANDS)}
+    return {"bands": table, "plan": {n: choose_band(table, T_REF / n) for n in RATIOS}}
+
+
+def fit_fine(runner, corner, bands, ratios, label, ends=False):
+    """Fine step and code c0 near each ratio's target, from codes FINE_SPAN either side.
+
+    With ends, the first run starts at the N = 10 band's fine 0, 64 and 127: the end-to-end step
+    of the gain rule, the lock model's exact band, the first edge after the hold's release, and
+    the divider and retime delays at that band.
+    """
+    plan = dict(bands["plan"])
+    result, extra = {}, {}
     for attempt in range(3):
-        todo = [n for n in RATIOS if n not in result]
+        todo = [n for n in ratios if n not in result]
         if not todo:
             break
         segments, spans = [], {}
+        first = ends and attempt == 0
+        if first:
+            segments += [(plan[GAIN_RATIO][0], fine) for fine in (0, 64, 127)]
         for n in todo:
             band, code = plan[n]
             low = int(min(max(round(code) - FINE_SPAN, 0), 127 - 2 * FINE_SPAN))
             spans[n] = (band, low, low + 2 * FINE_SPAN)
             segments += [(band, low), (band, low + 2 * FINE_SPAN)]
-        ends = attempt == 0
-        if ends:
-            segments += [(plan[GAIN_RATIO][0], 0), (plan[GAIN_RATIO][0], 127)]
-        periods = dco_periods(runner, corner, f"dco_fine{attempt}", segments)
-        if ends:
-            result["gain_t_fine"] = float((periods[-1] - periods[-2]) / 127)
-            result["gain_band"] = plan[GAIN_RATIO][0]
+        run = dco_periods(runner, corner, f"{label}{attempt}", segments,
+                          ("ph5", "fb_div", "fb", "hold") if first else ())
+        periods = run[0]
+        if first:
+            extra = gain_band_fit(corner, plan[GAIN_RATIO][0], segments, *run)
+            periods = periods[3:]
         for index, n in enumerate(todo):
             band, low, high = spans[n]
             t_low, t_high = periods[2 * index], periods[2 * index + 1]
@@ -132,12 +154,72 @@ def fit_dco(runner, corner):
             else:
                 # a code above 127 asks for a slower band, a higher band code
                 plan[n] = (min(max(band + (1 if code > 127 else -1), 0), 127), 64.0)
-    missing = [n for n in RATIOS if n not in result]
+    missing = [n for n in ratios if n not in result]
     if missing:
         raise SimulationError(f"no band reaches the target at N = {missing}")
-    return {"dco": {n: result[n] for n in RATIOS}, "gain_t_fine": result["gain_t_fine"],
-            "gain_band": result["gain_band"],
-            "bands": {int(b): [float(v) for v in table[b]] for b in table}}
+    return {"dco": result, **extra}
+
+
+def gain_band_fit(corner, band, segments, periods, waves, edges, starts, tstop):
+    """From the N = 10 band's three segments at the start of a fine run: fine ends, first edge
+    after the release, divider delay (fb_div after its ph0 edge) and retime delay (fb after ph5)."""
+    level = corner.vdd / 2
+    bounds = list(starts[1:]) + [tstop]
+    windows = [(start, stop) for (b, _), start, stop in zip(segments, starts, bounds) if b == band]
+    release = measure.crossings(waves["time"], waves["hold"], level, "fall")
+    if release.size != 1:
+        raise SimulationError("fine run: hold does not fall once")
+    after = edges[edges > release[0]]
+    if not after.size:
+        raise SimulationError("fine run: no ph0 edge after the release")
+    sampling = measure.crossings(waves["time"], waves["ph5"], level, "rise")
+
+    def delays(wave, clock):
+        out = []
+        for edge in measure.crossings(waves["time"], waves[wave], level, "rise"):
+            before = clock[clock < edge]
+            if edge > 1e-9 and before.size and any(a <= before[-1] < b for a, b in windows):
+                out.append(edge - before[-1])
+        return out
+
+    t_div, t_retime = delays("fb_div", edges), delays("fb", sampling)
+    if len(t_div) < 2 or len(t_retime) < 1:
+        raise SimulationError("fine run: divider or retime gave too few edges at the N = 10 band")
+    return {"gain_band": band, "gain_t_fine": float((periods[2] - periods[0]) / 127),
+            "t_fine0": float(periods[0]), "t_mid": float(periods[1]), "t_fine127": float(periods[2]),
+            "start_share": float((after[0] - release[0]) / periods[0]),
+            "t_div": float(np.median(t_div)), "t_retime": float(np.median(t_retime))}
+
+
+def merge_dco(bands, *fines):
+    """The DCO fits of the band run and the fine runs, one entry a ratio."""
+    fit = {"bands": {int(b): [float(v) for v in bands["bands"][b]] for b in bands["bands"]}, "dco": {}}
+    for fine in fines:
+        fit["dco"] |= fine["dco"]
+        fit |= {key: value for key, value in fine.items() if key != "dco"}
+    fit["dco"] = {n: fit["dco"][n] for n in sorted(fit["dco"])}
+    return fit
+
+
+def noise_code(fit, n=NOISE_RATIO):
+    """The noise budget's code for N * 312.5 MHz from this bench's fine fit at that ratio."""
+    row = fit["dco"][n]
+    fine = int(min(max(round(row["code"]), 0), 127))
+    return {"band": int(row["band"]), "fine": fine, "fine_exact": float(row["code"]),
+            "t_fine": float(row["t_fine"]), "period": float(T_REF / n + row["t_fine"] * (fine - row["code"]))}
+
+
+def lock_fit(fit):
+    """The lock-time runs' fit: fit_table's table from the band run, the N = 10 band's ends and
+    delays from the fine run, the staircase's mean step and the release delay."""
+    table = [[band, fine, period] for band, ends in sorted(fit["bands"].items())
+             for fine, period in zip((0, 127), ends)]
+    keys = ("t_fine0", "t_fine127", "t_tdc", "t_div", "t_retime", "start_share", "t_release")
+    missing = [key for key in keys + ("gain_band",) if key not in fit]
+    if missing:
+        raise ValueError(f"fit: no {', '.join(missing)} for the lock-time runs")
+    return {"table": table, "band": fit["gain_band"], "code": fit["dco"][GAIN_RATIO]["code"],
+            **{key: fit[key] for key in keys}}
 
 
 # TDC
@@ -184,16 +266,74 @@ def todays_gains(fit):
     return {key: gains[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}
 
 
-def budget_sources():
-    """Noise sources from the architecture's budget allocations, until the noise budget is built.
+def model_sources(figures):
+    """The noise budget's measured sources, as the model injects them.
 
-    DCO: 2 ps integrated behind a first-order 10 MHz loop, sigma^2 = c / (4 pi f_bw).
-    TDC: 1 ps integrated through the loop's noise bandwidth, sigma^2 = s^2 pi f_bw / f_ref.
-    Reference: no allocation of its own, so none.
+    The DCO's white FM only: its flicker and the TDC's quantization enter in the jitter's
+    integration, the latter from the model's own staircase.
     """
-    return {"dco_c_s": 4 * math.pi * BUDGET_BW * BUDGET_DCO_RMS ** 2,
-            "tdc_rms_s": BUDGET_TDC_RMS * math.sqrt(F_REF / (math.pi * BUDGET_BW)),
-            "ref_rms_s": 0.0}
+    try:
+        values = {key: figures[key] for key in ("dco_c_s", "tdc_rms_s", "ref_rms_s")}
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"noise figures lack {error}") from None
+    for key, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"noise source {key} must be a number of zero or more, got {value!r}")
+    if not values["dco_c_s"] > 0:
+        raise ValueError("the DCO's white FM is zero")
+    return {key: float(value) for key, value in values.items()}
+
+
+def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO):
+    """Jitter at N * 312.5 MHz through the model's transfer, with the staircase's residual as
+    the quantization source; and the linear budget's figure for comparison.
+
+    Outside the measured points the transfer is the linear z-domain loop with the step that
+    the model's readings give (see noise.measured_transfer).
+    """
+    kp = loop_model.gain(gains["kp_m"], gains["kp_s"])
+    ki = loop_model.gain(gains["ki_m"], gains["ki_s"])
+    t_fine = fit["dco"][n]["t_fine"]
+
+    def outside(f):
+        return loop_model.closed_loop(f, t_fine, row["step"], n, kp, ki)
+
+    grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)
+    transfer = noise.measured_transfer(grid, row["h"], outside)
+    sources = noise.budget_sources(noise_figures, quantization=row["quantization"])
+    total, shares = noise.jitter_rms_s(sources, transfer)
+    figures = dict(noise_figures, tdc_step_s=fit["t_tdc"])
+    linear_total, linear_shares = noise.jitter_rms_s(
+        noise.budget_sources(figures),
+        lambda f: loop_model.closed_loop(f, t_fine, fit["t_tdc"], n, kp, ki))
+    return {"jitter": total, "shares": shares, "linear": linear_total,
+            "linear_shares": linear_shares, "transfer": transfer}
+
+
+def chain_cpu(cpu):
+    """CPU of the longest chain of runs that wait for each other.
+
+    band run -> N = 15 fine run -> TDC noise -> kicks -> .noise; the fits -> lock runs side by
+    side; the fits and the noise budget -> model (and proposal).
+    """
+    def one(label):
+        if label not in cpu:
+            raise ValueError(f"cpu: no run {label}")
+        return cpu[label]
+
+    def total(prefix):
+        values = [value for label, value in cpu.items() if label.startswith(prefix)]
+        if not values:
+            raise ValueError(f"cpu: no run {prefix}*")
+        return values
+
+    bands = one("dco_bands")
+    fine = bands + sum(total("dco_fine"))
+    noise_chain = bands + sum(total("dco_n15_")) + one("tdc_noise") + one("isf") + one("noise")
+    fits = max(fine, one("tdc_staircase"), one("fit_release"))
+    lock_chain = fits + max(total("lock_n"))
+    model_chain = max(noise_chain, fits) + one("model") + cpu.get("proposal", 0.0)
+    return max(noise_chain, lock_chain, model_chain)
 
 
 # fit checks
@@ -334,36 +474,86 @@ def plot(path, corner_name, gains, per_n, proposal):
     figure.savefig(path, dpi=90)
 
 
+class Runner(loop.Runner):
+    """The loop bench's runner with a fixed number of slots: each ngspice run, harness build and
+    model run holds one, so the bench never takes more cores than it is given."""
+
+    def __init__(self, corner, jobs):
+        super().__init__(corner)
+        self.slots = threading.BoundedSemaphore(max(jobs, 1))
+        self.stopped = False
+
+    @contextlib.contextmanager
+    def slot(self):
+        with self.slots:
+            if self.stopped:
+                raise SimulationError("the bench has stopped")
+            yield
+
+    def run(self, *args, **kwargs):
+        with self.slot():
+            return super().run(*args, **kwargs)
+
+    def stop(self):
+        self.stopped = True
+        super().stop()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side")
+    parser.add_argument("--niceness", type=int, default=10,
+                        help="priority of the bench and its runs, as nice takes it")
     parser.add_argument("--no-proposal", action="store_true")
     parser.add_argument("--plot", help="PNG of the closed-loop transfer at every N")
     args = parser.parse_args()
 
-    # the model's runs are not on the sign-off's longest chain
-    loop.LOOP_PRIORITY = 0
+    # the bench and every run at a lowered priority; each run's is set from here, since
+    # preexec_fn is not safe with runs started from threads
+    loop.LOOP_PRIORITY = args.niceness
+    os.setpriority(os.PRIO_PROCESS, 0, args.niceness)
     corner = Corner(args.corner)
-    runner = loop.Runner(corner)
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(args.jobs, 1))
+    runner = Runner(corner, args.jobs)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
+    lock_pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(model_lock.NS))
     try:
-        return bench(args, corner, runner, pool)
+        return bench(args, corner, runner, pool, lock_pool)
     finally:
         runner.stop()
+        lock_pool.shutdown(cancel_futures=True)
         pool.shutdown(cancel_futures=True)
 
 
-def bench(args, corner, runner, pool):
-    jobs = [pool.submit(fit_dco, runner, corner), pool.submit(fit_staircase, runner, corner)]
-    fit = {}
-    for job in jobs:
-        fit |= job.result()
-    check_fit(fit)
-    for label in sorted(runner.cpu):
-        print(f"cpu {label} = {runner.cpu[label]:.0f} s")
-    dco_chain = sum(cpu for label, cpu in runner.cpu.items() if label.startswith("dco"))
-    print(f"cpu_chain_s = {max(dco_chain, runner.cpu['tdc_staircase']):.0f}")
+def fits_and_runs(corner, runner, pool, lock_pool):
+    """Every transistor run, each fit made once and passed to the parts that use it."""
+    bands = pool.submit(fit_bands, runner, corner)
+    stair = pool.submit(fit_staircase, runner, corner)
+    release = pool.submit(loop.fit_release, runner, corner)
+    top = pool.submit(lambda: fit_fine(runner, corner, bands.result(), [NOISE_RATIO], "dco_n15_"))
+    rest = pool.submit(lambda: fit_fine(runner, corner, bands.result(),
+                                        [n for n in RATIOS if n != NOISE_RATIO], "dco_fine", ends=True))
+    budget = pool.submit(lambda: noise_budget.measure(
+        corner.name, runner, log=lambda text: None,
+        code=noise_code(merge_dco(bands.result(), top.result())), fit_step=False))
+
+    def whole_fit():
+        fit = merge_dco(bands.result(), top.result(), rest.result()) | stair.result()
+        fit |= release.result()
+        return check_fit(fit)
+
+    fit = pool.submit(whole_fit)
+    lock = pool.submit(lambda: model_lock.lock_times(runner, corner, lock_fit(fit.result()),
+                                                     model_lock.NS, lock_pool))
+    return fit, budget, lock
+
+
+def bench(args, corner, runner, pool, lock_pool):
+    fit, budget, lock = fits_and_runs(corner, runner, pool, lock_pool)
+    done, _ = concurrent.futures.wait([fit, budget], return_when=concurrent.futures.FIRST_EXCEPTION)
+    for job in done:
+        job.result()
+    fit, figures = fit.result(), budget.result()
 
     for n in RATIOS:
         row = fit["dco"][n]
@@ -376,52 +566,96 @@ def bench(args, corner, runner, pool):
           f" edges measured {stair.measured['late']} late and {stair.measured['early']} early")
     print("fit TDC late edges (ps): " + " ".join(f"{x * 1e12:.1f}" for x in stair.late))
     print("fit TDC early edges (ps): " + " ".join(f"{x * 1e12:.1f}" for x in stair.early))
-
+    print(f"fit N = 10 band {fit['gain_band']}: fine ends {fit['t_fine0'] * 1e12:.2f} and"
+          f" {fit['t_fine127'] * 1e12:.2f} ps, first edge {fit['start_share']:.3f} T, divider"
+          f" {fit['t_div'] * 1e12:.1f} ps, retime {fit['t_retime'] * 1e12:.1f} ps,"
+          f" release {fit['t_release'] * 1e12:.1f} ps")
+    print(f"noise budget at band {figures['band']}, fine {figures['fine']} (this bench's N = 15 fit):"
+          f" f0 {figures['f0_hz'] / 1e9:.4f} GHz, gamma_rms {figures['gamma_rms']:.4f},"
+          f" linearity {figures['linearity'][0][2]:.3f} for 2, ph4 {figures['symmetry'] * 100:.1f}%"
+          f" of the peak h (estimate)")
+    print(f"noise sources (estimate, noise budget): DCO c {figures['dco_c_s']:.3e} s, flicker corner"
+          f" {figures['dco_flicker_corner_hz'] / 1e6:.2f} MHz, L(1 MHz) {figures['dco_l_1mhz_dbc']:.1f} dBc/Hz,"
+          f" TDC device {figures['tdc_rms_s'] * 1e15:.0f} fs rms, reference"
+          f" {figures['ref_rms_s'] * 1e15:.0f} fs rms (input figure)")
+    sources = model_sources(figures)
     gains = todays_gains(fit)
-    sources = budget_sources()
     print(f"gains: {gain_text(gains)} at every N (the loop bench's choice at N = 10,"
           f" fine step {fit['gain_t_fine'] * 1e15:.1f} fs at band {fit['gain_band']})")
-    print(f"note: noise from the architecture's budget allocations, not a noise budget run:"
-          f" DCO c {sources['dco_c_s']:.3e} s, TDC {sources['tdc_rms_s'] * 1e12:.2f} ps rms,"
-          f" reference {sources['ref_rms_s'] * 1e12:.2f} ps rms")
     sys.stdout.flush()
 
-    start = time.process_time()
-    per_n, runs = locked(fit, gains, sources)
-    figures = summary(per_n)
+    with runner.slot():
+        start = time.thread_time()
+        per_n, runs = locked(fit, gains, sources)
+        runner.cpu["model"] = time.thread_time() - start
+    figures_l = summary(per_n)
     print_ratios(fit, gains, sources, per_n, f"model in lock, today's gains ({runs} runs to settle sigma):")
-    print(f"cpu model = {time.process_time() - start:.0f} s")
     linears = {n: linear(fit, gains, n) for n in RATIOS}
-    if figures["bw"] is None or figures["bw_max"] is None:
+    if figures_l["bw"] is None or figures_l["bw_max"] is None:
         raise ValueError("the closed-loop transfer stays above -3 dB up to 60 MHz")
-    print(f"bw_mhz = {figures['bw'] / 1e6:.2f}")
-    print(f"bw_max_mhz = {figures['bw_max'] / 1e6:.2f}")
-    print(f"peaking_db = {figures['peaking_db']:.2f}")
-    print(f"bw_linear_mhz = {linears[GAIN_RATIO][0] / 1e6:.2f}")
-    print(f"peaking_linear_db = {max(value[1] for value in linears.values()):.2f}")
-    print(f"sigma_ps = {per_n[GAIN_RATIO]['sigma'] * 1e12:.2f}")
-    print(f"worst: bandwidth at N = {figures['n_bw']}, peaking at N = {figures['n_peak']}")
+    top = per_n[NOISE_RATIO]
+    noise_result = jitter(figures, fit, gains, top)
+    print(f"TDC at N = {NOISE_RATIO} in the model: equivalent step {top['step'] * 1e12:.2f} ps,"
+          f" residual {top['quantization'] * 1e12:.3f} ps rms (linear budget"
+          f" {noise.quantization_rms(fit['t_tdc']) * 1e12:.3f} ps)")
+    for name, share in noise_result["shares"].items():
+        print(f"jitter share {name}: {share * 100:.1f}% ({noise_result['jitter'] * math.sqrt(share) * 1e12:.3f} ps,"
+              f" estimate)")
     sys.stdout.flush()
-    proposal = None
 
+    proposal = None
     if not args.no_proposal:
-        start = time.process_time()
-        gains_p, per_p, figures_p = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
-        print_ratios(fit, gains_p, sources, per_p, f"proposed gains after lock, {gain_text(gains_p)}:")
-        print(f"proposal: {gain_text(gains_p)}, bw {mhz(figures_p['bw'])} at N = 10, worst"
+        with runner.slot():
+            start = time.thread_time()
+            gains_p, per_p, figures_p = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
+            runner.cpu["proposal"] = time.thread_time() - start
+        noise_p = jitter(figures, fit, gains_p, per_p[NOISE_RATIO])
+        print_ratios(fit, gains_p, sources, per_p, f"development: gains after lock, {gain_text(gains_p)}:")
+        print(f"development: {gain_text(gains_p)}, bw {mhz(figures_p['bw'])} at N = 10, worst"
               f" {mhz(figures_p['bw_max'])} at N = {figures_p['n_bw']}, peaking"
-              f" {figures_p['peaking_db']:.2f} dB at N = {figures_p['n_peak']}"
-              f" ({'meets' if meets(figures_p) else 'misses'} the rows at this corner, model)")
-        print(f"cpu proposal = {time.process_time() - start:.0f} s")
+              f" {figures_p['peaking_db']:.2f} dB at N = {figures_p['n_peak']}, jitter"
+              f" {noise_p['jitter'] * 1e12:.3f} ps ({'meets' if meets(figures_p) else 'misses'} the"
+              f" bandwidth and peaking rows at this corner, model; not the product's gains)")
         proposal = (gains_p, per_p)
+
+    done, _ = concurrent.futures.wait([lock], return_when=concurrent.futures.FIRST_EXCEPTION)
+    lock_figures = lock.result()
+    for n, run in sorted(lock_figures["runs"].items()):
+        g = run["gains"]
+        print(f"lock N = {n}: table band {run['table_band']:.2f}, Kp {g['kp_m']}/2^{g['kp_s']},"
+              f" Ki {g['ki_m']}/2^{g['ki_s']}; search {run['search']['lock_us']:.3f} us"
+              f" (band {run['search']['band']}, cal_fail {run['search']['cal_fail']}), reload"
+              f" {run['reload']['lock_us']:.3f} us (model)"
+              + "".join(f" [{phase}: {run[phase]['problem']}]" for phase in ("search", "reload")
+                        if "problem" in run[phase]))
+    print(f"lock table residual at its bands {lock_figures['table']['residual_pct']:.4f}%")
+
+    for label in sorted(runner.cpu):
+        print(f"cpu {label} = {runner.cpu[label]:.0f} s")
+    print(f"cpu_total_s = {sum(runner.cpu.values()):.0f}")
+    print(f"cpu_chain_s = {chain_cpu(runner.cpu):.0f}")
+    print(f"lock_search_us = {lock_figures['lock_search_us']:.3f} (model, worst at N = {lock_figures['lock_search_us_n']})")
+    print(f"lock_reload_us = {lock_figures['lock_reload_us']:.3f} (model, worst at N = {lock_figures['lock_reload_us_n']})")
+    print(f"bw_mhz = {figures_l['bw'] / 1e6:.2f} (model)")
+    print(f"bw_max_mhz = {figures_l['bw_max'] / 1e6:.2f} (model, N = {figures_l['n_bw']})")
+    print(f"peaking_db = {figures_l['peaking_db']:.2f} (model, N = {figures_l['n_peak']})")
+    print(f"jitter_rms_ps = {noise_result['jitter'] * 1e12:.3f} (estimate, 10 kHz to 100 MHz at"
+          f" 4.6875 GHz, model transfer at N = {NOISE_RATIO})")
+    print(f"bw_linear_mhz = {linears[GAIN_RATIO][0] / 1e6:.2f} (linear model)")
+    print(f"peaking_linear_db = {max(value[1] for value in linears.values()):.2f} (linear model)")
+    print(f"jitter_linear_ps = {noise_result['linear'] * 1e12:.3f} (estimate, linear loop and t_tdc/sqrt(12))")
+    print(f"sigma_ps = {per_n[GAIN_RATIO]['sigma'] * 1e12:.2f} (model, N = 10)")
     if args.plot:
         plot(args.plot, corner.name, gains, per_n, proposal)
+    if not all(math.isfinite(lock_figures[key]) for key in ("lock_search_us", "lock_reload_us")):
+        raise ValueError("a lock-time run has no lock time")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, loop.SimulationError, ValueError, RuntimeError) as error:
+    except (SimulationError, loop.SimulationError, noise_budget.BudgetError, ValueError,
+            RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

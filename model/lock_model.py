@@ -118,11 +118,12 @@ def gain_units(mantissa, shift):
     return mantissa << (FRAC - shift)
 
 
-def simulate(lanes, stair, sources, cycles, seed):
+def simulate(lanes, stair, sources, cycles, seed, record=None):
     """Errors e[k] and fb deviations t_fb[k] - k T_REF, cycles x lanes, from equilibrium.
 
     lanes holds equal-length arrays: n, t_fine, code0, s0 (clk_sd phase in DCO periods),
-    kp and ki (integrator units), amp and freq of the reference modulation.
+    kp and ki (integrator units), amp and freq of the reference modulation. A dict given as
+    record receives the detector's input e + u ("input") and its readings d ("reading").
     """
     n = np.asarray(lanes["n"], dtype=np.int64)
     count = n.size
@@ -151,6 +152,9 @@ def simulate(lanes, stair, sources, cycles, seed):
     deviation = np.zeros(count)
     errors = np.empty((cycles, count))
     outputs = np.empty((cycles, count))
+    if record is not None:
+        record["input"] = np.empty((cycles, count))
+        record["reading"] = np.empty((cycles, count), dtype=np.int64)
     for first in range(0, cycles, CHUNK):
         ks = np.arange(first, min(first + CHUNK, cycles))
         duration, tail, hit, load1, load2 = schedule(n, s0, ks)
@@ -158,6 +162,9 @@ def simulate(lanes, stair, sources, cycles, seed):
             outputs[k] = deviation
             errors[k] = deviation - ref[k]
             d = stair.read(errors[k] + tdc_noise[k])
+            if record is not None:
+                record["input"][k] = errors[k] + tdc_noise[k]
+                record["reading"][k] = d
             integ = np.minimum(np.maximum(integ - ki * d, 0), CODE_MAX)
             code = np.minimum(np.maximum(integ - kp * d, 0), CODE_MAX)
             words[k % 3] = code >> (FRAC - SD_FRAC)
@@ -291,6 +298,29 @@ def equivalent_step(stair, sigma):
     return 2 / staircase_gain(stair, sigma)
 
 
+def quantization(inputs, readings):
+    """Equivalent step and input-referred residual of the TDC from its inputs and readings.
+
+    The readings are split as d = g x + r with r uncorrelated with the input x (least squares),
+    so the equivalent step is 2 / g and the residual, referred to the input, q = r / g. A fine
+    uniform staircase gives its step and step / sqrt(12); a sign detector on a Gaussian input of
+    rms sigma gives sigma sqrt(2 pi) and sigma sqrt(pi / 2 - 1).
+    """
+    try:
+        x = np.asarray(inputs, dtype=float).ravel()
+        d = np.asarray(readings, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise ValueError("quantization: inputs and readings must be numbers") from None
+    if x.size < 2 or d.size != x.size or not (np.all(np.isfinite(x)) and np.all(np.isfinite(d))):
+        raise ValueError("quantization: inputs and readings must be equal, finite series")
+    power = float(np.dot(x, x))
+    g = float(np.dot(d, x)) / power if power > 0 else 0.0
+    if not g > 0:
+        raise ValueError("quantization: the readings do not follow the input's sign")
+    residual = d / g - x
+    return 2 / g, float(np.sqrt(np.mean(residual ** 2)))
+
+
 def describing_bandwidth(t_fine, step, n, kp, ki):
     """Linear z-domain bandwidth and peaking with an equivalent TDC step."""
     return loop_model.bandwidth(t_fine, step, n, kp, ki)
@@ -336,17 +366,22 @@ def locked_figures(ratios, dco, gains, stair, sources, seed=1, window=WINDOW,
                                    ("s0", s0), ("kp", gains[n][0]), ("ki", gains[n][1]),
                                    ("amp", amp[(n, s0)]), ("freq", frequency)):
                     lanes[key].append(value)
-        errors, outputs, _ = simulate(lanes, stair, sources, WARMUP + window, seed)
+        record = {}
+        errors, outputs, _ = simulate(lanes, stair, sources, WARMUP + window, seed, record)
         k = np.arange(WARMUP, WARMUP + window)[:, None]
         modulation = np.array(lanes["amp"]) * np.sin(2 * np.pi * np.array(lanes["freq"]) * k * T_REF)
         result = {}
         for index, group in enumerate(groups):
             cols = range(index * grid.size, (index + 1) * grid.size)
             sigma = float(np.sqrt(np.mean(errors[WARMUP:, list(cols)] ** 2)))
-            gain = np.array([abs(transfer(outputs[WARMUP:, c], modulation[:, c], f))
-                             for c, f in zip(cols, grid)])
+            h = np.array([transfer(outputs[WARMUP:, c], modulation[:, c], f)
+                          for c, f in zip(cols, grid)])
+            gain = np.abs(h)
+            step, residual = quantization(record["input"][WARMUP:, list(cols)],
+                                          record["reading"][WARMUP:, list(cols)])
             result[group] = {"sigma": sigma, "bw": bandwidth_3db(grid, gain),
-                             "peaking_db": peaking_db(grid, gain), "gain": gain, "amp": amp[group]}
+                             "peaking_db": peaking_db(grid, gain), "gain": gain, "h": h,
+                             "amp": amp[group], "step": step, "quantization": residual}
             amp[group] = AMP_SHARE * sigma
         if previous is not None and all(_settled(previous[g], result[g]) for g in groups):
             return result, iteration
@@ -365,7 +400,8 @@ def _settled(before, after):
 
 
 def by_ratio(result):
-    """Worst over the clk_sd phases at each ratio: highest bandwidth and peaking, largest sigma."""
+    """Worst over the clk_sd phases at each ratio: highest bandwidth and peaking, largest sigma;
+    the transfer and the TDC's residual of the phase with the highest peaking."""
     ratios = sorted({n for n, _ in result})
     out = {}
     for n in ratios:
@@ -373,5 +409,6 @@ def by_ratio(result):
         bws = [row["bw"] for row in rows]
         peak = max(rows, key=lambda row: row["peaking_db"])
         out[n] = {"bw": None if None in bws else max(bws), "peaking_db": peak["peaking_db"],
-                  "sigma": max(row["sigma"] for row in rows), "gain": peak["gain"]}
+                  "sigma": max(row["sigma"] for row in rows), "gain": peak["gain"],
+                  "h": peak["h"], "step": peak["step"], "quantization": peak["quantization"]}
     return out

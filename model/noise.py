@@ -172,15 +172,64 @@ def jitter_rms_s(sources, transfer, band=BAND, points=4000):
     return math.sqrt(total), {name: value / total for name, value in variance.items()}
 
 
-def budget_sources(figures):
-    """Sources of the loop from the noise bench's figures."""
+def budget_sources(figures, quantization=None):
+    """Sources of the loop from the noise bench's figures.
+
+    quantization: the TDC's input-referred residual (s rms) from a model with the staircase in
+    its loop, in place of the linear budget's t_tdc / sqrt(12). The staircase's gain is then in
+    the model's transfer and only its residual is a source, so the quantization counts once.
+    """
     try:
+        step = (quantization_rms(figures["tdc_step_s"]) if quantization is None
+                else _positive("quantization", quantization))
         return {"dco": ("ring", (figures["dco_c_s"], figures["dco_flicker_corner_hz"])),
-                "tdc quantization": ("ref", quantization_rms(figures["tdc_step_s"])),
+                "tdc quantization": ("ref", step),
                 "tdc device": ("ref", figures["tdc_rms_s"]),
                 "reference": ("ref", figures["ref_rms_s"])}
     except KeyError as error:
         raise ValueError(f"noise figures lack {error}") from None
+
+
+def measured_transfer(frequency, h, outside):
+    """A transfer function of frequency from a model's measured points.
+
+    Between the points: |H| in dB and its unwrapped phase, each linear in log frequency. Below
+    the lowest point, 1 - H follows the outside transfer's 1 - H, scaled to meet the lowest
+    point; above the highest, H follows the outside H, scaled to meet the highest.
+    """
+    f = _samples("frequency", frequency)
+    try:
+        h = np.asarray(h, dtype=complex)
+    except (TypeError, ValueError):
+        raise ValueError("transfer points must be complex numbers") from None
+    if h.shape != f.shape or not np.all(np.isfinite(h)) or np.any(h == 0):
+        raise ValueError("transfer points must be finite, non-zero and one per frequency")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("transfer frequencies must be positive and increasing")
+    x = np.log(f)
+    db = 20 * np.log10(np.abs(h))
+    angle = np.unwrap(np.angle(h))
+    low_error = 1 - complex(np.asarray(outside(np.array([f[0]])))[0])
+    high = complex(np.asarray(outside(np.array([f[-1]])))[0])
+    if low_error == 0 or high == 0:
+        raise ValueError("the outside transfer is degenerate at the ends of the points")
+    low_scale = (1 - h[0]) / low_error
+    high_scale = h[-1] / high
+
+    def transfer(frequency):
+        g = np.asarray(frequency, dtype=float)
+        out = np.empty(g.shape, dtype=complex)
+        inside = (g >= f[0]) & (g <= f[-1])
+        xg = np.log(g[inside])
+        out[inside] = 10 ** (np.interp(xg, x, db) / 20) * np.exp(1j * np.interp(xg, x, angle))
+        below, above = g < f[0], g > f[-1]
+        if np.any(below):
+            out[below] = 1 - (1 - np.asarray(outside(g[below]), dtype=complex)) * low_scale
+        if np.any(above):
+            out[above] = np.asarray(outside(g[above]), dtype=complex) * high_scale
+        return out
+
+    return transfer
 
 
 def worst(results):

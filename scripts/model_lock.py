@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import math
 import os
@@ -243,9 +244,11 @@ def run_label(n, offset):
 def lock_run(runner, corner, fit, model, n, offset=RACE_OFFSET):
     band, gains = gains_for(fit, model, n)
     label = run_label(n, offset)
-    library = cosim.build_lock_cosim(corner.dir / f"cosim_{label}", n, gains["kp_m"],
-                                     gains["kp_s"], gains["ki_m"], gains["ki_s"],
-                                     STORE_CYCLE, RELOAD_CYCLE)
+    # the harness build takes a core too, where the runner shares its cores
+    with getattr(runner, "slot", contextlib.nullcontext)():
+        library = cosim.build_lock_cosim(corner.dir / f"cosim_{label}", n, gains["kp_m"],
+                                         gains["kp_s"], gains["ki_m"], gains["ki_s"],
+                                         STORE_CYCLE, RELOAD_CYCLE)
     # start at about r6 after reset, then both phases
     tstop = FIRST_EDGE + (8 + RELOAD_CYCLE + RELOAD_WATCH) * T_REF
     lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offset)

@@ -2,6 +2,7 @@
 """SNIPE noise budget: DCO impulse sensitivity and device noise, TDC noise, random jitter estimate."""
 
 import argparse
+import contextlib
 import json
 import math
 import re
@@ -106,10 +107,15 @@ def run_text(runner, label, lines):
     env = dict(loop.os.environ)
     if runner.corner.init_dir:
         env["SPICE_USERINIT_DIR"] = runner.corner.init_dir
-    with open(log, "w") as stream:
+    # a runner that shares its cores hands out slots
+    slot = getattr(runner, "slot", contextlib.nullcontext)
+    with slot(), open(log, "w") as stream:
         process = loop.subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env,
                                         stdout=stream, stderr=loop.subprocess.STDOUT)
+        loop.raise_priority(process.pid)
+        runner.live.add(process)
         _, status, usage = loop.os.wait4(process.pid, 0)
+        runner.live.discard(process)
     runner.cpu[label] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     # A singular step inside gmin stepping is a warning when the stepping then completes; a
@@ -246,6 +252,21 @@ def find_code(runner, corner):
         # the slowest point is still too fast: more capacitance, a higher band
         guess += 2 * SEARCH_SPAN if grouped.max() < target else -2 * SEARCH_SPAN
     raise BudgetError(f"no band near {guess} reaches {F_TARGET / 1e9:.4f} GHz")
+
+
+def check_code(code):
+    """A code from another fit: every item present, the codes in range, the times positive."""
+    try:
+        band, fine = code["band"], code["fine"]
+        values = [float(code[key]) for key in ("fine_exact", "t_fine", "period")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"code for {F_TARGET / 1e9:.4f} GHz lacks an item or a number: {error}") from None
+    if not (isinstance(band, int) and isinstance(fine, int) and 0 <= band <= 127 and 0 <= fine <= 127):
+        raise ValueError(f"code band {band!r}, fine {fine!r} is not a pair of codes 0..127")
+    if not (all(math.isfinite(v) for v in values) and values[1] > 0 and values[2] > 0
+            and abs(values[0] - fine) <= 0.5):
+        raise ValueError(f"code for {F_TARGET / 1e9:.4f} GHz is garbled: {code!r}")
+    return dict(code)
 
 
 # impulse sensitivity
@@ -544,14 +565,21 @@ def parse_tdc_noise(text):
 
 # measurement
 
-def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
-    """Noise figures of the DCO, the TDC and the reference at the corner."""
+def measure(corner_name="tt", runner=None, log=print, reuse_code=False, code=None, fit_step=True):
+    """Noise figures of the DCO, the TDC and the reference at the corner.
+
+    code: band, fine, fine_exact, t_fine and period for 4.6875 GHz, fitted elsewhere at the
+    corner, in place of the search. fit_step False leaves out the TDC fit (tdc_step_s None)
+    for a bench that measures the TDC's staircase itself.
+    """
     corner = corner_for(corner_name) if runner is None else runner.corner
     runner = runner or loop.Runner(corner)
     runner.warnings = {}
 
     saved = corner.dir / "code.json"
-    if reuse_code:
+    if code is not None:
+        code = check_code(code)
+    elif reuse_code:
         code = json.loads(saved.read_text())
     else:
         code = find_code(runner, corner)
@@ -580,7 +608,7 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False):
     gamma = noise.gamma(h, f0, q_max)
     gamma_rms, gamma_dc = noise.cycle_stats(phase, gamma)
 
-    step = loop.fit_tdc(runner, corner)["t_tdc"]
+    step = loop.fit_tdc(runner, corner)["t_tdc"] if fit_step else None
 
     corner_hz = noise.flicker_corner(c, b)
     return {"f0_hz": f0, "band": code["band"], "fine": code["fine"], "t_fine_s": code["t_fine"],

@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import model as bench  # noqa: E402
 import lock_model  # noqa: E402
+import loop_model  # noqa: E402
+import noise  # noqa: E402
 
 T = lock_model.T_REF
 GRID = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)
@@ -232,13 +234,232 @@ def test_noise_sources_are_checked():
         lock_model.simulate(lanes(), stair, dict(QUIET, tdc_rms_s=float("nan")), 10, 1)
 
 
-def test_budget_sources():
-    sources = bench.budget_sources()
-    assert set(sources) == {"dco_c_s", "tdc_rms_s", "ref_rms_s"}
-    # 2 ps behind a first-order 10 MHz loop
-    assert math.sqrt(sources["dco_c_s"] / (4 * math.pi * 10e6)) == pytest.approx(2e-12, rel=1e-9)
-    # 1 ps through the loop's noise bandwidth, pi f_bw / f_ref
-    assert sources["tdc_rms_s"] * math.sqrt(math.pi * 10e6 / 312.5e6) == pytest.approx(1e-12, rel=1e-9)
+def test_model_sources_take_the_measured_noise():
+    figures = {"dco_c_s": 3.61e-17, "tdc_rms_s": 1.84e-13, "ref_rms_s": 1e-13, "dco_flicker_b": 1e-10}
+    assert bench.model_sources(figures) == {"dco_c_s": 3.61e-17, "tdc_rms_s": 1.84e-13,
+                                            "ref_rms_s": 1e-13}
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "negative", "zero_dco", "text"])
+def test_model_sources_missing_or_garbled_fail(change):
+    figures = {"dco_c_s": 3.61e-17, "tdc_rms_s": 1.84e-13, "ref_rms_s": 1e-13}
+    if change == "missing":
+        del figures["tdc_rms_s"]
+    elif change == "nan":
+        figures["ref_rms_s"] = float("nan")
+    elif change == "negative":
+        figures["tdc_rms_s"] = -1e-13
+    elif change == "zero_dco":
+        figures["dco_c_s"] = 0.0
+    else:
+        figures["dco_c_s"] = "3.61e-17"
+    with pytest.raises(ValueError):
+        bench.model_sources(figures)
+
+
+# the TDC's residual in the model
+
+def test_quantization_of_a_fine_staircase():
+    rng = np.random.default_rng(3)
+    x = 20e-12 * rng.standard_normal(200000)
+    step = 1e-12
+    d = 2 * np.floor(x / step) + 1
+    equivalent, residual = lock_model.quantization(x, d)
+    assert equivalent == pytest.approx(step, rel=0.01)
+    assert residual == pytest.approx(step / math.sqrt(12), rel=0.02)
+    # twice the step, twice both
+    equivalent2, residual2 = lock_model.quantization(x, 2 * np.floor(x / (2 * step)) + 1)
+    assert equivalent2 == pytest.approx(2 * step, rel=0.01)
+    assert residual2 == pytest.approx(2 * step / math.sqrt(12), rel=0.02)
+
+
+def test_quantization_of_a_sign_detector():
+    rng = np.random.default_rng(4)
+    sigma = 1.5e-12
+    x = sigma * rng.standard_normal(200000)
+    equivalent, residual = lock_model.quantization(x, np.where(x > 0, 1, -1))
+    assert equivalent == pytest.approx(sigma * math.sqrt(2 * math.pi), rel=0.01)
+    assert residual == pytest.approx(sigma * math.sqrt(math.pi / 2 - 1), rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["swapped", "length", "nan", "short", "zero"])
+def test_quantization_garbled_fails(change):
+    x = np.linspace(-5e-12, 5e-12, 101)
+    d = np.where(x > 0, 1, -1)
+    if change == "swapped":
+        d = -d
+    elif change == "length":
+        d = d[:-1]
+    elif change == "nan":
+        x = x.copy()
+        x[7] = np.nan
+    elif change == "short":
+        x, d = x[:1], d[:1]
+    else:
+        x = np.zeros_like(x)
+    with pytest.raises(ValueError):
+        lock_model.quantization(x, d)
+
+
+def test_model_records_its_readings():
+    stair = lock_model.Staircase.from_readings(*readings())
+    record = {}
+    errors, _, _ = lock_model.simulate(lanes(), stair, dict(QUIET, tdc_rms_s=1e-12), 200, 1, record)
+    assert record["input"].shape == errors.shape
+    # the reading is the staircase's, of the input with its noise
+    assert np.array_equal(record["reading"], stair.read(record["input"]))
+    assert np.std(record["input"] - errors) == pytest.approx(1e-12, rel=0.2)
+
+
+def test_by_ratio_keeps_the_peaking_phase_in_both_orders():
+    def row(peak, step):
+        return {"bw": 10e6, "peaking_db": peak, "sigma": 1e-12, "gain": np.ones(3),
+                "h": np.full(3, peak + 0j), "step": step, "quantization": step / 4}
+
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        result = {(15, 0.5): row(first, first * 1e-12), (15, 1.5): row(second, second * 1e-12)}
+        out = lock_model.by_ratio(result)[15]
+        assert out["peaking_db"] == 2.0
+        assert out["step"] == 2e-12 and out["quantization"] == 0.5e-12
+        assert out["h"][0] == 2.0
+
+
+# jitter through the model's transfer
+
+def todays_linear(f, step=5.56e-12, n=15):
+    return loop_model.closed_loop(f, 2.49e-13, step, n, loop_model.gain(9, 6), loop_model.gain(3, 10))
+
+
+def test_jitter_with_the_model_transfer_known_answer():
+    grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)
+    figures = {"dco_c_s": 3.61e-17, "dco_flicker_corner_hz": 0.92e6, "tdc_rms_s": 1.84e-13,
+               "ref_rms_s": 1e-13}
+    fit = {"dco": {15: {"t_fine": 2.49e-13}}, "t_tdc": 5.56e-12}
+    gains = {"kp_m": 9, "kp_s": 6, "ki_m": 3, "ki_s": 10}
+    # the model's points and step are those of the linear loop with a 4 ps step
+    row = {"h": todays_linear(grid, 4e-12), "step": 4e-12, "quantization": 1e-12}
+    result = bench.jitter(figures, fit, gains, row)
+    sources = noise.budget_sources(figures, quantization=1e-12)
+    expected, _ = noise.jitter_rms_s(sources, lambda f: todays_linear(f, 4e-12))
+    assert result["jitter"] == pytest.approx(expected, rel=0.01)
+    # the quantization counts once, as the model's residual
+    assert result["shares"]["tdc quantization"] == pytest.approx(
+        noise.jitter_rms_s(sources, lambda f: todays_linear(f, 4e-12))[1]["tdc quantization"], rel=0.02)
+    linear, _ = noise.jitter_rms_s(noise.budget_sources(dict(figures, tdc_step_s=5.56e-12)), todays_linear)
+    assert result["linear"] == pytest.approx(linear, rel=1e-9)
+    # a residual twice as large gives a larger figure
+    assert bench.jitter(figures, fit, gains, dict(row, quantization=2e-12))["jitter"] > 1.2 * result["jitter"]
+
+
+# CPU of the longest chain
+
+CPU = {"dco_bands": 291, "dco_n15_0": 60, "dco_fine0": 450, "tdc_staircase": 960, "fit_release": 19,
+       "tdc_noise": 9, "isf": 532, "noise": 89, "lock_n8": 160, "lock_n10": 163, "lock_n15": 148,
+       "model": 60, "proposal": 75}
+
+
+def test_chain_cpu_known_answer():
+    # staircase, then the longest lock run
+    assert bench.chain_cpu(CPU) == 960 + 163
+    # a slow noise chain: bands, N = 15 fine run, TDC noise, kicks, .noise, then the model
+    slow = dict(CPU, isf=900)
+    assert bench.chain_cpu(slow) == 291 + 60 + 9 + 900 + 89 + 60 + 75
+    # the fine runs one after the other with their retries
+    long = dict(CPU, tdc_staircase=100, dco_fine1=600)
+    assert bench.chain_cpu(long) == max(291 + 450 + 600 + 163, 291 + 60 + 9 + 532 + 89 + 60 + 75)
+
+
+@pytest.mark.parametrize("missing", ["isf", "lock_n8 lock_n10 lock_n15", "dco_bands", "model"])
+def test_chain_cpu_missing_run_fails(missing):
+    cpu = {key: value for key, value in CPU.items() if key not in missing.split()}
+    with pytest.raises(ValueError):
+        bench.chain_cpu(cpu)
+
+
+# the N = 10 band's segments of a fine run
+
+def square(rises, period, vdd=0.7, ramp=1e-12):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - ramp, 0.0), (rise + ramp, vdd), (rise + period / 2 - ramp, vdd),
+                   (rise + period / 2 + ramp, 0.0)]
+    return points
+
+
+def fine_run_waves(div_delay=27e-12, retime_delay=18e-12, other_delay=60e-12):
+    """ph0 at 300 ps for the first three segments and 200 ps after, fb_div every 10 ph0 edges."""
+    starts = np.array([0.4e-9, 3.4e-9, 6.4e-9, 9.4e-9, 12.4e-9])
+    tstop = 15.4e-9
+    release, first = 0.3e-9, 0.39e-9
+    rises = [first]
+    while rises[-1] < tstop:
+        rises.append(rises[-1] + (300e-12 if rises[-1] < starts[3] else 200e-12))
+    rises = np.array(rises[:-1])
+    div = [r + (div_delay if r < starts[3] else other_delay) for r in rises[9::10]]
+    ph5 = rises + 5 / 8 * 300e-12
+    fb = [p + retime_delay for p in (ph5[ph5 > d][0] for d in div)]
+    time = np.arange(0, tstop, 0.5e-12)
+    waves = {"time": time}
+    for name, edges, period in (("ph0", rises, 150e-12), ("ph5", ph5, 150e-12), ("fb_div", div, 1e-9),
+                                ("fb", fb, 1e-9)):
+        points = np.array(square(edges, 2 * period))
+        waves[name] = np.interp(time, points[:, 0], points[:, 1])
+    waves["hold"] = np.interp(time, [0, release - 1e-12, release + 1e-12, tstop], [0.7, 0.7, 0, 0])
+    segments = [(49, 0), (49, 64), (49, 127), (30, 10), (30, 42)]
+    periods = np.array([300e-12, 300e-12, 300e-12, 200e-12, 200e-12])
+    edges = bench.measure.crossings(time, waves["ph0"], 0.35, "rise")
+    return segments, periods, waves, edges, starts, tstop, first - release
+
+
+class Half:
+    vdd = 0.7
+
+
+def test_gain_band_fit_known_answer():
+    segments, periods, waves, edges, starts, tstop, start = fine_run_waves()
+    result = bench.gain_band_fit(Half, 49, segments, periods, waves, edges, starts, tstop)
+    assert result["t_div"] == pytest.approx(27e-12, abs=0.2e-12)
+    assert result["t_retime"] == pytest.approx(18e-12, abs=0.2e-12)
+    assert result["start_share"] == pytest.approx(start / 300e-12, abs=0.01)
+    assert result["t_fine0"] == 300e-12 and result["gain_band"] == 49
+    # the other band's divider edges do not count
+    segments, periods, waves, edges, starts, tstop, _ = fine_run_waves(div_delay=40e-12)
+    assert bench.gain_band_fit(Half, 49, segments, periods, waves, edges, starts, tstop)["t_div"] == \
+        pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_gain_band_fit_without_divider_edges_fails():
+    segments, periods, waves, edges, starts, tstop, _ = fine_run_waves()
+    waves["fb_div"] = np.zeros_like(waves["time"])
+    with pytest.raises(bench.SimulationError):
+        bench.gain_band_fit(Half, 49, segments, periods, waves, edges, starts, tstop)
+    segments, periods, waves, edges, starts, tstop, _ = fine_run_waves()
+    waves["hold"] = np.zeros_like(waves["time"])
+    with pytest.raises(bench.SimulationError):
+        bench.gain_band_fit(Half, 49, segments, periods, waves, edges, starts, tstop)
+
+
+# one fit for the parts
+
+def test_noise_code_and_lock_fit_come_from_the_one_fit():
+    bands = {"bands": {0: (100e-12, 106e-12), 42: (200e-12, 212e-12), 85: (290e-12, 307e-12),
+                       127: (380e-12, 402e-12)}}
+    top = {"dco": {15: {"band": 26, "code": 110.4, "t_fine": 2.49e-13}}}
+    rest = {"dco": {n: {"band": 50, "code": 60.0, "t_fine": 2.4e-13} for n in bench.RATIOS if n != 15},
+            "gain_band": 49, "gain_t_fine": 2.38e-13, "t_fine0": 310e-12, "t_mid": 320e-12,
+            "t_fine127": 340e-12, "start_share": 0.3, "t_div": 30e-12, "t_retime": 20e-12}
+    fit = bench.merge_dco(bands, top, rest)
+    code = bench.noise_code(fit)
+    assert (code["band"], code["fine"]) == (26, 110)
+    assert code["period"] == pytest.approx(bench.T_REF / 15 - 0.4 * 2.49e-13, rel=1e-12)
+    assert bench.noise_budget.check_code(code) == code
+    fit |= {"t_tdc": 5.56e-12, "t_release": 40e-12}
+    lock = bench.lock_fit(fit)
+    assert [0, 127, 106e-12] in lock["table"] and len(lock["table"]) == 8
+    assert (lock["band"], lock["t_fine0"], lock["t_tdc"]) == (49, 310e-12, 5.56e-12)
+    del fit["t_release"]
+    with pytest.raises(ValueError):
+        bench.lock_fit(fit)
 
 
 def test_gain_units_follow_the_rtl_shift():

@@ -227,3 +227,86 @@ def test_cycle_stats_uneven_samples():
     rms, mean = noise.cycle_stats(phase, values)
     assert mean == pytest.approx(0.05, abs=2e-3)
     assert rms == pytest.approx(math.sqrt(0.05 ** 2 + 0.6 ** 2 / 2), rel=5e-3)
+
+
+# quantization from the model's staircase
+
+def test_budget_counts_the_quantization_once():
+    figures = {"dco_c_s": 3.61e-17, "dco_flicker_corner_hz": 0.92e6, "tdc_rms_s": 1.84e-13,
+               "ref_rms_s": 1e-13, "tdc_step_s": 5.69e-12}
+    linear = noise.budget_sources(figures)
+    assert linear["tdc quantization"] == ("ref", pytest.approx(5.69e-12 / math.sqrt(12)))
+    model = noise.budget_sources(figures, quantization=0.9e-12)
+    assert model["tdc quantization"] == ("ref", 0.9e-12)
+    assert set(model) == set(linear)
+    # with the model's residual the step is not needed
+    del figures["tdc_step_s"]
+    assert noise.budget_sources(figures, quantization=0.9e-12)["tdc device"] == ("ref", 1.84e-13)
+    with pytest.raises(ValueError):
+        noise.budget_sources(figures)
+    with pytest.raises(ValueError):
+        noise.budget_sources(figures, quantization=float("nan"))
+
+
+# the model's transfer between and beyond its points
+
+GRID = np.array([1, 2, 3, 5, 7, 10, 13, 16, 20, 25, 30, 40, 50, 60]) * 1e6
+
+
+def second_order(f, fn=12e6, zeta=0.8):
+    s = 2j * np.pi * np.asarray(f)
+    wn = 2 * np.pi * fn
+    return (2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+
+
+def test_measured_transfer_between_points():
+    transfer = noise.measured_transfer(GRID, second_order(GRID), second_order)
+    f = np.logspace(6, math.log10(60e6), 200)
+    assert np.allclose(transfer(f), second_order(f), rtol=0.03, atol=0.005)
+    assert np.allclose(transfer(GRID), second_order(GRID), rtol=1e-9)
+    # outside the points it is the outside transfer itself when that meets them
+    f = np.array([1e4, 1e5, 5e5, 80e6, 100e6])
+    assert np.allclose(transfer(f), second_order(f), rtol=1e-9)
+
+
+def test_measured_transfer_joins_the_outside_at_both_ends():
+    wide = lambda f: second_order(f, fn=20e6)  # noqa: E731
+    transfer = noise.measured_transfer(GRID, second_order(GRID), wide)
+    for end, beyond in ((GRID[0], GRID[0] * 0.999), (GRID[-1], GRID[-1] * 1.001)):
+        assert transfer(np.array([beyond]))[0] == pytest.approx(second_order(end), rel=0.01)
+    # far below, 1 - H keeps the outside's slope: a tenth of the frequency, a hundredth of 1 - H
+    low = 1 - transfer(np.array([1e5, 1e4]))
+    assert abs(low[1] / low[0]) == pytest.approx(0.01, rel=0.05)
+    # far above, H keeps the outside's shape, scaled
+    high = transfer(np.array([100e6]))[0] / wide(np.array([100e6]))[0]
+    assert high == pytest.approx(second_order(GRID[-1]) / wide(GRID[-1]), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["length", "order", "nan", "zero", "text"])
+def test_measured_transfer_garbled_fails(change):
+    f, h = GRID.copy(), second_order(GRID)
+    if change == "length":
+        h = h[:-1]
+    elif change == "order":
+        f = f[::-1]
+    elif change == "nan":
+        h[4] = np.nan
+    elif change == "zero":
+        h[2] = 0
+    else:
+        h = ["x"] * GRID.size
+    with pytest.raises(ValueError):
+        noise.measured_transfer(f, h, second_order)
+
+
+# a code from another fit
+
+def test_check_code_known_and_garbled():
+    code = {"band": 26, "fine": 110, "fine_exact": 110.2, "t_fine": 2.49e-13, "period": 2.133e-10}
+    assert budget.check_code(code) == code
+    for key, value in (("band", 130), ("fine", 109.5), ("fine_exact", 112.0), ("t_fine", -1e-13),
+                       ("period", float("nan")), ("t_fine", "fast")):
+        with pytest.raises(ValueError):
+            budget.check_code(dict(code, **{key: value}))
+    with pytest.raises(ValueError):
+        budget.check_code({key: value for key, value in code.items() if key != "period"})
