@@ -62,7 +62,7 @@ lock: all
 	$(PYTHON) scripts/model_lock.py --corner tt --plot doc/plots/lock_time_tt.png
 
 model: all
-	$(PYTHON) benches/model.py --corner tt --jobs 1 --plot doc/plots/model_transfer_tt.png
+	$(PYTHON) benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png
 
 clean:
 	rm -rf $(BUILD)

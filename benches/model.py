@@ -313,8 +313,8 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO):
 def chain_cpu(cpu):
     """CPU of the longest chain of runs that wait for each other.
 
-    band run -> N = 15 fine run -> TDC noise -> kicks -> .noise; the fits -> lock runs side by
-    side; the fits and the noise budget -> model (and proposal).
+    band run -> N = 15 fine run -> TDC noise -> period at the code -> kicks -> .noise; the fits
+    -> lock runs side by side; the fits and the noise budget -> model (and proposal).
     """
     def one(label):
         if label not in cpu:
@@ -329,7 +329,8 @@ def chain_cpu(cpu):
 
     bands = one("dco_bands")
     fine = bands + sum(total("dco_fine"))
-    noise_chain = bands + sum(total("dco_n15_")) + one("tdc_noise") + one("isf") + one("noise")
+    noise_chain = (bands + sum(total("dco_n15_")) + one("tdc_noise") + one("period") + one("isf")
+                   + one("noise"))
     fits = max(fine, one("tdc_staircase"), one("fit_release"))
     lock_chain = fits + max(total("lock_n"))
     model_chain = max(noise_chain, fits) + one("model") + cpu.get("proposal", 0.0)
@@ -571,8 +572,9 @@ def bench(args, corner, runner, pool, lock_pool):
           f" {fit['t_div'] * 1e12:.1f} ps, retime {fit['t_retime'] * 1e12:.1f} ps,"
           f" release {fit['t_release'] * 1e12:.1f} ps")
     print(f"noise budget at band {figures['band']}, fine {figures['fine']} (this bench's N = 15 fit):"
-          f" f0 {figures['f0_hz'] / 1e9:.4f} GHz, gamma_rms {figures['gamma_rms']:.4f},"
-          f" linearity {figures['linearity'][0][2]:.3f} for 2, ph4 {figures['symmetry'] * 100:.1f}%"
+          f" kick deck period {figures['period_s'] * 1e12:.3f} ps, f0 {figures['f0_hz'] / 1e9:.4f} GHz, gamma_rms {figures['gamma_rms']:.4f},"
+          f" linearity {max(figures['linearity'], key=lambda pair: abs(pair[3]))[2]:.3f} for 2 at phase"
+          f" {max(figures['linearity'], key=lambda pair: abs(pair[3]))[0]:.3f}, ph4 {figures['symmetry'] * 100:.1f}%"
           f" of the peak h (estimate)")
     print(f"noise sources (estimate, noise budget): DCO c {figures['dco_c_s']:.3e} s, flicker corner"
           f" {figures['dco_flicker_corner_hz'] / 1e6:.2f} MHz, L(1 MHz) {figures['dco_l_1mhz_dbc']:.1f} dBc/Hz,"

@@ -42,6 +42,9 @@ SEARCH_WINDOW = 4
 T64_BAND0 = 94e-12
 T64_STEP = 4.22e-12
 
+# period at a given code: read from PERIOD_SETTLE periods after the release, over PERIOD_WINDOW
+PERIOD_SETTLE = 4
+PERIOD_WINDOW = 8
 # charge kicks: triangles of KICK_WIDTH into a stage node, KICK_PERIODS apart, read from
 # KICK_SETTLE periods after each kick
 KICK_CHARGE = 0.5e-15
@@ -267,6 +270,18 @@ def check_code(code):
             and abs(values[0] - fine) <= 0.5):
         raise ValueError(f"code for {F_TARGET / 1e9:.4f} GHz is garbled: {code!r}")
     return dict(code)
+
+
+def code_period(runner, corner, code):
+    """ph0 period at the code on this deck, over the periods where the kick run starts."""
+    estimate = code["period"]
+    start = HOLD_FALL + PERIOD_SETTLE * estimate
+    tstop = start + (PERIOD_WINDOW + 0.5) * estimate
+    lines, saves = dco_deck(corner, "period at the code", "period.txt",
+                            [(0.0, code["band"], code["fine"])], tstop)
+    waves = runner.run("period", lines, saves, "period.txt")
+    return float(window_periods(waves["time"], waves["ph0"], corner.vdd / 2,
+                                [(0.0, code["band"], code["fine"], start)], tstop)[0])
 
 
 # impulse sensitivity
@@ -579,13 +594,16 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False, code=Non
     saved = corner.dir / "code.json"
     if code is not None:
         code = check_code(code)
+        # the kicks are placed by the period of this deck's load, not the other fit's
+        code["period"] = code_period(runner, corner, code)
     elif reuse_code:
         code = json.loads(saved.read_text())
     else:
         code = find_code(runner, corner)
         saved.write_text(json.dumps(code, indent=1))
     log(f"code for {F_TARGET / 1e9:.4f} GHz: band {code['band']}, fine {code['fine']}"
-        f" ({code['fine_exact']:.2f}), fine step {code['t_fine'] * 1e15:.1f} fs")
+        f" ({code['fine_exact']:.2f}), fine step {code['t_fine'] * 1e15:.1f} fs, period"
+        f" {code['period'] * 1e12:.3f} ps")
     text = run_text(runner, "tdc_noise", tdc_noise_deck(corner))
     sigma_v, rate = parse_tdc_noise(text)
     tdc_rms = math.sqrt(TDC_STAGES) * sigma_v / rate
@@ -612,6 +630,7 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False, code=Non
 
     corner_hz = noise.flicker_corner(c, b)
     return {"f0_hz": f0, "band": code["band"], "fine": code["fine"], "t_fine_s": code["t_fine"],
+            "period_s": code["period"],
             "dco_c_s": c, "dco_flicker_b": b, "dco_flicker_corner_hz": corner_hz,
             "dco_l_1mhz_dbc": float(10 * np.log10(noise.phase_noise(1e6, f0, c, corner_hz))),
             "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
