@@ -40,9 +40,9 @@ The reference's own jitter is an input of the budget, not a measurement: 100 fs 
 
 A white timing error drawn once a reference cycle with rms σ has the spectrum 2σ²·T_ref. The output timing spectrum is the ring's S_x through |1 - H|² plus the three PFD-side sources through |H|², where H is the reference-to-feedback transfer of timing. The jitter is the square root of its integral from 10 kHz to 100 MHz, and the output phase noise is L_out(f) = (2π f0)² S_out(f) / 2.
 
-Until the model bench gives its own transfer, H is the linear z-domain closed loop of the reference-cycle model (Closed loop, Model) at N = 15, with t_fine from the search run, t_tdc from the TDC fit, and the gains that the loop bench writes at tt, Kp 9/2^6 and Ki 3/2^10. The RTL holds one GAIN register for every N. The DCO's noise above half the reference rate, which the sampled loop folds, is not counted.
+The standalone noise bench takes H as the linear z-domain closed loop of the reference-cycle model (Closed loop, Model) at N = 15, with t_fine from the search run, t_tdc from the TDC fit, and the gains that the loop bench writes at tt, Kp 9/2^6 and Ki 3/2^10, and counts the TDC's quantization as t_tdc/√12. The RTL holds one GAIN register for every N. The DCO's noise above half the reference rate, which the sampled loop folds, is not counted.
 
-The model bench calls `measure()` in `scripts/noise_budget.py`, which returns `dco_c_s`, `dco_flicker_corner_hz`, `tdc_rms_s` (device noise only, since the model's TDC quantizes by itself), `tdc_step_s`, `ref_rms_s` and the L(f) parameters, and `jitter_rms_s()` in `model/noise.py` takes the sources built from those (`budget_sources()`) and a transfer function of frequency, and returns the jitter and each source's share.
+The model bench gives the figure for the specification's row. It calls `measure()` in `scripts/noise_budget.py` with its own code for 4.6875 GHz and without the TDC fit, since it measures the TDC's staircase itself. `measure()` then runs the ring at that code once on its own deck and places the kicks by that period, and returns `dco_c_s`, `dco_flicker_corner_hz`, `tdc_rms_s` (device noise only), `ref_rms_s` and the L(f) parameters. The model injects c, the TDC's device noise and the reference, and `jitter_rms_s()` in `model/noise.py` integrates the sources with the model's transfer at N = 15, interpolated between its measured points (`measured_transfer()`). The quantization source is then the residual of the model's own readings, uncorrelated with the detector's input, in place of t_tdc/√12: the staircase's gain is inside the model's H and only its residual is a source, so the quantization is counted once (Model bench, Jitter).
 
 ## Results
 
@@ -83,7 +83,21 @@ The sensitivity of ph0 over the cycle, at every third kick of the even spread (�
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-The plot gives L(f) of the output for each source and in total, and the free-running DCO for reference. The DCO dominates above the loop bandwidth, and the TDC's quantization below it. The quantization is taken as white here, which the locked loop's error (within a few TDC steps) only roughly follows, so the model bench's staircase with its sources injected will replace this figure and gives the worst corner. The other corners have not been run.
+The plot gives L(f) of the output for each source and in total, and the free-running DCO for reference, with the standalone bench's linear loop. The DCO dominates above the loop bandwidth, and the TDC's quantization below it. The other corners have not been run.
+
+### With the model's transfer
+
+The model bench's run at tt on commit 9152272 (Model bench, Results at tt) took the code from its own fit, band 26 and fine 110, where the ring ran at 4.6951 GHz on this deck. There the noise budget gave c = 3.57e-17 s, a flicker corner of 0.92 MHz, L(1 MHz) = −88.2 dBc/Hz and the same TDC device noise, 184 fs. The locked error's σ is 1.3 ps, so the TDC acts nearly as a sign detector and the loop is twice as wide as the linear design (31.9 MHz at N = 15). All figures are estimates.
+
+| Source at N = 15, today's gains | Linear loop, t_tdc/√12 | Model's transfer and residual |
+|---|---|---|
+| DCO through 1 − H | | 0.517 ps (50.2%) |
+| TDC quantization through H | 1.606 ps a reading | 0.972 ps a reading: 0.503 ps (47.6%) |
+| TDC device noise through H | | 0.095 ps (1.7%) |
+| reference through H | | 0.052 ps (0.5%) |
+| `jitter_rms_ps`, 10 kHz to 100 MHz | 0.914 (`jitter_linear_ps`) | 0.729 |
+
+With the development gain pair after lock (Kp 11/2^7, Ki 1/2^9) the same run gives 0.679 ps. The quantization's residual is taken as white.
 
 ## Bench
 
@@ -97,5 +111,7 @@ The plot gives L(f) of the output for each source and in total, and the free-run
 | `noise` | 16 bias points, `.noise` and `.ac` each | 89 s |
 | `fit_tdc` | the loop bench's TDC fit | 119 s |
 | total | | 938 s |
+
+In the model bench the search and the TDC fit are left out, and a run of the ring at the given code (`period`, 12 periods, 45 s at tt) comes before the kicks; there `isf` took 458 s and `noise` 133 s.
 
 The CPU times are those of each ngspice process, from the run of the results above, with other runs sharing the machine. An earlier run of the same decks took 912 s in all. The search shifts its bands and runs again, at most twice more, when none of its three bands holds the target. The noise deck's operating points print singular-matrix warnings inside gmin stepping at some bias points (22 at tt), from the phase buffers' inner nodes, and every analysis then completes. Any error, a stepping that fails through to source stepping's end, a missing result or a vector that is not available fails the bench.
