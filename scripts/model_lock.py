@@ -312,7 +312,8 @@ def analyse(waves, vdd, tstop):
 def lock_times(runner, corner, fit, ns=NS, pool=None, offset=RACE_OFFSET):
     """Lock figures over the ratios: worst of each phase, and each run's own figures.
 
-    fit: loop.fit_dco, fit_tdc and fit_release results with this module's fit_table.
+    fit: loop.fit_dco, fit_tdc and fit_release results with this module's fit_table, or the
+    model bench's fits in the same form (its lock_fit).
     offset: the race's start offset, fb side late by this.
     """
     model = table_model(fit)

@@ -310,3 +310,53 @@ def test_check_code_known_and_garbled():
             budget.check_code(dict(code, **{key: value}))
     with pytest.raises(ValueError):
         budget.check_code({key: value for key, value in code.items() if key != "period"})
+
+
+# period at a given code
+
+class FakeCorner:
+    vdd = 0.7
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+class FakeRunner:
+    def __init__(self, period, stop_at=None):
+        self.period, self.stop_at, self.decks = period, stop_at, []
+
+    def run(self, label, lines, saves, outfile):
+        self.decks.append((label, lines))
+        tstop = float(next(line for line in lines if line.startswith("tran")).split()[2])
+        time = np.arange(0, tstop, 0.25e-12)
+        wave = 0.35 + 0.35 * np.tanh(3 * np.sin(2 * np.pi * (time - 0.41e-9) / self.period))
+        if self.stop_at is not None:
+            wave = np.where(time > self.stop_at, 0.0, wave)
+        return {"time": time, "ph0": wave}
+
+
+def test_code_period_known_answer():
+    code = {"band": 26, "fine": 110, "fine_exact": 110.1, "t_fine": 2.49e-13, "period": 213.3e-12}
+    for actual in (212.986e-12, 213.9e-12):
+        runner = FakeRunner(actual)
+        assert budget.code_period(runner, FakeCorner, code) == pytest.approx(actual, abs=0.01e-12)
+    label, lines = runner.decks[-1]
+    assert label == "period"
+    # read from 4 estimated periods after the release, over 8 of them
+    tstop = float(next(line for line in lines if line.startswith("tran")).split()[2])
+    assert tstop == pytest.approx(budget.HOLD_FALL + 12.5 * 213.3e-12, rel=1e-9)
+
+
+def test_code_period_stopped_ring_fails():
+    code = {"band": 26, "fine": 110, "fine_exact": 110.1, "t_fine": 2.49e-13, "period": 213.3e-12}
+    with pytest.raises(budget.BudgetError):
+        budget.code_period(FakeRunner(213e-12, stop_at=0.9e-9), FakeCorner, code)
+
+
+def test_window_periods_both_segments():
+    time = np.arange(0, 4e-9, 0.25e-12)
+    period = np.where(time < 2e-9, 200e-12, 250e-12)
+    phase = np.cumsum(0.25e-12 / period)
+    wave = 0.35 + 0.35 * np.tanh(3 * np.sin(2 * np.pi * phase))
+    segments = [(0.0, 1, 0, 0.5e-9), (2e-9, 2, 0, 2.5e-9)]
+    periods = budget.window_periods(time, wave, 0.35, segments, 4e-9)
+    assert periods == pytest.approx([200e-12, 250e-12], abs=0.05e-12)
