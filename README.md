@@ -63,17 +63,18 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 8d
 
 The dco sweep at tt with doubled wires and the detector's fourth case at tt and ff (N = 15, DCO 1% slow) were stopped by their 100-minute time-outs in this run, because the loop bench's runs held most of the cores for the first hour. The time-outs are now 115 minutes. At ss the detector bench stops before any race because its code search cannot reach 1.00% within 0.05%, and at ff its settling run aborts, as listed in `signoff/pending`. The transistor runs of the loop bench start in lock at every corner, with their DCO word and restart offset measured on the transistor deck. `locked` is 0 at ss and ff because of the settling run (see [doc/loop.md](doc/loop.md)).
 
-The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model). The model bench (`make model`), the noise budget (`make noise`) and the lock-time model (`make lock`) are built and were run at tt only, each on its own, and are not yet in the sign-off, whose run is at CI's time limit. Their tt figures, all from the model and the noise figures estimates, are below. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model). The model bench (`make model`, [doc/model.md](doc/model.md)) is built and was run at tt only, standalone and at a lowered priority beside a sign-off run; it is not yet in the sign-off, whose run is at CI's time limit. It fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the quantized gains, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
-| Figure (model, tt, standalone runs) | tt | Limit | Make target |
+| Figure (model bench at tt, run of commit 9152272) | tt | Limit | Source |
 |---|---|---|---|
-| lock time with both searches, worst of N = 8, 10, 15 (µs) | 0.576 | ≤ 2.0 | `lock` |
-| lock time from a stored set, worst of N = 8, 10, 15 (µs) | 0.387 | ≤ 1.0 | `lock` |
-| bandwidth at N = 10, worst over N = 8 to 15 (MHz), with the budget's noise allocations as a stand-in | 8.48, 14.13 | 8 to 12, ≤ 31 | `model` |
-| peaking, worst over N (dB), same noise | 1.81 | ≤ 2 | `model` |
-| random jitter, 10 kHz to 100 MHz at 4.6875 GHz, on the linear loop (ps rms, estimate) | 0.925 | ≤ 5 | `noise` |
+| lock time with both searches, worst of N = 8, 10, 15 (µs) | 0.566 | ≤ 2.0 | model |
+| lock time from a stored set, worst of N = 8, 10, 15 (µs) | 0.387 | ≤ 1.0 | model |
+| bandwidth at N = 10 (MHz) | 20.02 (linear model 9.68) | 8 to 12 | model |
+| bandwidth, worst over N = 8 to 15 (MHz) | 31.93 | ≤ 31 | model |
+| peaking, worst over N (dB) | 1.11 | ≤ 2 | model |
+| random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.729 | ≤ 5 | estimate |
 
-With the measured DCO noise, about a tenth of the stand-in's, the locked error is smaller, the TDC's gain as a sign detector larger, and today's gains give about 17 MHz at N = 10 (model, development run), over the bandwidth row; the gains for the loop in lock are open (see [doc/model.md](doc/model.md)).
+The locked error's σ is 1.2 to 1.4 ps, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about twice its linear design (the second design review, DR11). The two bandwidth rows are missed with today's gains; a lower pair for the loop in lock is open.
 
 ### Run time
 
