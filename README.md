@@ -36,32 +36,34 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8d8845c, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 10e1be0, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. The verdict was SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, the faults were caught 2 of 2, and pytest passed 263 tests.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | DCO lowest frequency, band 127 at fine 127 (GHz) | 1.355 | 0.835 | 2.226 | ≤ 2.5 | `dco` |
 | DCO highest frequency, band 0 at fine 0 (GHz) | 11.90 | 7.93 | 17.40 | ≥ 4.6875 | `dco` |
 | least adjacent-band overlap (%) | 3.39 | 3.44 | 3.36 | ≥ 1 | `dco` |
-| same three with doubled wire loads | – | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
+| same three with doubled wire loads | 1.335, 9.99, 3.02 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
 | retime setup, hold margin (ps) | 114.9, 93.2 | 79.5, 125.5 | 137.6, 72.3 | ≥ 30 | `divider` |
 | divider replica error (ps) | 0.35 | 0.54 | 0.52 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
+| TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
 | window errors; early, late window edge (ps) | 0; 38.7, 41.3 | 0; 43.5, 42.6 | 0; 36.1, 39.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps) | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `release` |
-| detector wrong signs in the raced cases; worst start offset (ps) | 0 of 3; 6.3 | – | 0 of 3; 13.1 | 0; ≤ 8 | `detector` |
+| detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run, last 8 PFD errors (ps) | -7.4 to -6.5 | +10.2 to +11.6 | – | ±10 | `loop`, model oscillator and divider |
-| transistor run started in lock, PFD error over cycles 1 to 11 (ps) | -0.0 to -1.3 | -0.5 to -4.8 (5 TDC signs against the pin error) | -0.3 to -1.9 | ±10 | `loop` |
+| settling run, last 8 PFD errors (ps) | -6.4 to -5.0 | +9.1 to +10.8 | – | ±10 | `loop`, model oscillator and divider |
+| transistor run started in lock, PFD error over cycles 1 to 10 (ps) | -0.0 to -1.5 | -0.3 to -4.5 (5 TDC signs against the pin error) | -0.5 to -2.1 | ±10 | `loop` |
+| transistor run start error (ps), drift (ps a cycle) | -0.04, -0.18 | -0.33, -0.46 | -0.57, -0.16 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 0 | 0 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 11 (ps pp) | 0.98 | 1.66 | 1.19 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 5.5 | 5.2 | 4.5 | ≤ 20 | `loop`, transistors and model |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 0.72 | 1.47 | 1.52 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 2.9 | 6.7 | 4.9 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The dco sweep at tt with doubled wires and the detector's fourth case at tt and ff (N = 15, DCO 1% slow) were stopped by their 100-minute time-outs in this run, because the loop bench's runs held most of the cores for the first hour. The time-outs are now 115 minutes. At ss the detector bench stops before any race because its code search cannot reach 1.00% within 0.05%, and at ff its settling run aborts, as listed in `signoff/pending`. The transistor runs of the loop bench start in lock at every corner, with their DCO word and restart offset measured on the transistor deck. `locked` is 0 at ss and ff because of the settling run (see [doc/loop.md](doc/loop.md)).
+The settling run at ss ends just outside ±10 ps, where the slower fb edge at the PFD pins moves the loop's rest point, and at ff it aborts on a collapsed time step whose cause is not found (see `signoff/pending` and the failure notes on the PFD offset and the ff abort). The transistor runs start in lock at every corner, with their DCO word and restart offset measured on the transistor deck. At ss the detector reads fast for N = 15 with the DCO slow.
 
 The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model). The model bench (`make model`, [doc/model.md](doc/model.md)) is built and was run at tt only, standalone and at a lowered priority beside a sign-off run; it is not yet in the sign-off, whose run is at CI's time limit. It fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the quantized gains, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
@@ -78,15 +80,17 @@ The locked error's σ is 1.2 to 1.4 ps, inside the first tap edges, so the TDC a
 
 ### Run time
 
-This machine runs ngspice about 2.4 times slower than the one that ran the earlier CI (commit 946767f), and the whole run of commit 8d8845c took 137 minutes, over the 120-minute limit of CI; its spec check alone took 125 minutes and ended SIGNOFF FAIL only on the three runs that timed out. The CPU times below are as the benches print them, with the whole sign-off sharing eight cores.
+The whole `.ci/run` of commit 10e1be0 took 123 minutes on this machine, over CI's 120-minute limit: the spec check 6817 s and the faults 457 s, with every bench started at once. The earlier commit b880af4 passed CI in 100 minutes on the CI machine. The CPU times below are as the benches print them, with the whole sign-off sharing eight cores; the CPU budget of a sign-off run (400 CPU-minutes) is missed, as the failure notes on the sign-off's run time and the loop bench's CPU share record.
 
 | Bench | CPU time |
 |---|---|
-| `loop`, longest chain of runs (`cpu_chain_s`) | 3109 s (tt), 2365 s (ss), 3671 s (ff) |
-| `loop`, runs at tt | fits 188, 129, 158 and 24 s side by side, restart fit 654 s, settling 1885 s, transistor 2065 s and 2137 s |
-| `dco`, longest of its four runs | 631 s (tt), 569 s (ss), 577 s (ff); 650 s (ss) and 668 s (ff) with doubled wires |
+| `loop`, longest chain of runs (`cpu_chain_s`) | 2396 s (tt), 1888 s (ss), 3014 s (ff) |
+| `loop`, runs at tt | fits 166, 92, 135 and 22 s side by side, restart fit 505 s, settling 1140 s, transistor 1606 s and 1632 s |
+| `dco`, longest of its four runs | 563 s (tt), 522 s (ss), 517 s (ff); 644, 592 and 603 s with doubled wires |
+| `detector`, longest chain and all runs | 875 and 2111 s (tt), 793 and 2022 s (ss), 634 and 1947 s (ff) |
+| model bench at tt (`make model`, not in the sign-off) | 3174 s in all, chain 1259 s, beside a sign-off run |
 
-The deck benches print no CPU time. Their wall times in this run, shared with up to 34 other runs, were 45 to 57 minutes for `divider`, about 47 for `tdc`, 12 to 13 for `window`, 18 for `release` and 1 to 10 for `cosim`. `divider`, `tdc`, `window`, `release` and `cosim` only started 58 to 103 minutes into the run, when the first twelve runs left room, and the `tdc` runs were the last to end. The sign-off now starts every bench at once (`-j 32` in the Makefile), runs the loop's runs at a raised priority and the dco sweep's runs at a lowered one, so that the single long runs are not left to the end. The whole run used about 890 CPU-minutes. To bring the next run inside CI's limit, the transistor decks of the loop bench now take 3.2 ps steps in place of 2.5 ps, its transistor runs 10 compared cycles in place of 11 (the step from the first one on), and its settling run lasts 110 ns in place of 160 ns. That schedule and these settings have not yet been run whole, and the CPU budget of a sign-off run is missed on this machine: the failure notes on the sign-off's run time and the loop bench's CPU share give the figures.
+The deck benches (`divider`, `tdc`, `window`, `cosim`) print no CPU time; `divider` and `tdc` were the last runs but the dco sweep to end, at about 100 minutes.
 
 ## Running it
 
