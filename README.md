@@ -90,7 +90,7 @@ The whole `.ci/run` of commit 10e1be0 took 123 minutes on this machine, over CI'
 | `detector`, longest chain and all runs | 875 and 2111 s (tt), 793 and 2022 s (ss), 634 and 1947 s (ff) |
 | model bench at tt (`make model`, not in the sign-off) | 3174 s in all, chain 1259 s, beside a sign-off run |
 
-The deck benches (`divider`, `tdc`, `window`, `cosim`) print no CPU time; `divider` and `tdc` were the last runs but the dco sweep to end, at about 100 minutes.
+The deck benches (`divider`, `tdc`, `window`, `cosim`) print no CPU time; `divider` and `tdc` ended about 90 and 100 minutes into the run, and the dco sweep's runs, at a lowered priority, last.
 
 ## Running it
 
@@ -99,7 +99,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
     make loop
     make check
 
-`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check` and prints `signoff/pending`.
 
