@@ -52,8 +52,7 @@ TDC_OPTIONS = ".options method=gear trtol=0.3 reltol=1e-4 abstol=1e-10 klu"
 NOISE_RATIO = 15
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = loop.SimulationError
 
 
 class Corner(loop.Corner):
@@ -657,7 +656,7 @@ def bench(args, corner, runner, pool, lock_pool):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, loop.SimulationError, noise_budget.BudgetError, ValueError,
+    except (SimulationError, noise_budget.BudgetError, ValueError,
             RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

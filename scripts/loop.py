@@ -95,7 +95,9 @@ class Corner:
             corner["vdd"], corner["cscale"], corner["rscale"], 1.0)
         self.dir = ROOT / "build" / "work" / "loop" / name
         self.dir.mkdir(parents=True, exist_ok=True)
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+        if not os.environ.get("PDK_ROOT"):
+            raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+        pdk = Path(os.environ["PDK_ROOT"]) / "asap7"
         self.header = self.dir / "header.spice"
         self.header.write_text(
             f"* {name}\n.include {pdk}/models/ngspice/7nm_{corner['process']}.pm\n"

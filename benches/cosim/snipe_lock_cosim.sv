@@ -28,29 +28,7 @@ module snipe_lock_cosim #(
   logic [15:0] reg_wdata, reg_rdata;
   logic        reg_we;
 
-  snipe_ctrl u_ctrl (
-    .clk          (clk),
-    .clk_sd       (clk_sd),
-    .rst_n        (rst_n),
-    .tdc          (tdc),
-    .tdc_sign     (tdc_sign),
-    .fd_fast      (fd_fast),
-    .fd_in_window (fd_in_window),
-    .fd_valid     (fd_valid),
-    .band         (band),
-    .fine         (fine),
-    .n            (n),
-    .fd_arm       (fd_arm),
-    .fd_mode      (fd_mode),
-    .pfd_enable   (pfd_enable),
-    .locked       (locked),
-    .lol          (lol),
-    .cal_fail     (cal_fail),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_we       (reg_we),
-    .reg_rdata    (reg_rdata)
-  );
+  snipe_ctrl u_ctrl (.*);
 
   // register writes: RATIO, GAIN, search start, then store and reload by cycle count
   logic [3:0]  step;
