@@ -257,12 +257,22 @@ def fit_staircase(runner, corner):
 # gains and noise
 
 def todays_gains(fit):
-    """The loop bench's choice: the linear model at N = 10 with the end-to-end fine step.
-
-    The RTL applies the gain register as written at every ratio; it has no 10/N scaling.
-    """
+    """The GAIN pair that the loop bench writes: the linear model at N = 10 with the end-to-end
+    fine step. The RTL runs it until the first lock, scaled by 10/N."""
     gains = loop_model.design_gains(fit["gain_t_fine"], fit["t_tdc"], GAIN_RATIO)
     return {key: gains[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}
+
+
+def lock_gains():
+    """The pair that the RTL runs from the first lock until lol or a new start: LOCKGAIN at reset,
+    which no bench writes."""
+    return dict(loop_model.LOCK_GAIN_RESET)
+
+
+def scaled(gains, n):
+    """Kp and Ki as the RTL applies them at ratio n (10/N in sixteenths)."""
+    return (loop_model.scaled_gain(gains["kp_m"], gains["kp_s"], n),
+            loop_model.scaled_gain(gains["ki_m"], gains["ki_s"], n))
 
 
 def model_sources(figures):
@@ -290,8 +300,7 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO):
     Outside the measured points the transfer is the linear z-domain loop with the step that
     the model's readings give (see noise.measured_transfer).
     """
-    kp = loop_model.gain(gains["kp_m"], gains["kp_s"])
-    ki = loop_model.gain(gains["ki_m"], gains["ki_s"])
+    kp, ki = scaled(gains, n)
     t_fine = fit["dco"][n]["t_fine"]
 
     def outside(f):
@@ -364,10 +373,12 @@ def check_fit(fit):
 # the model in lock
 
 def model_inputs(fit, gains):
+    """DCO figures and the pair in integrator units at each ratio, scaled as the RTL scales it."""
     dco = {n: {"t_fine": fit["dco"][n]["t_fine"], "code0": fit["dco"][n]["code"]} for n in RATIOS}
-    units = (lock_model.gain_units(gains["kp_m"], gains["kp_s"]),
-             lock_model.gain_units(gains["ki_m"], gains["ki_s"]))
-    return dco, {n: units for n in RATIOS}
+    units = {n: (lock_model.gain_units(gains["kp_m"], gains["kp_s"], loop_model.SCALE[n]),
+                 lock_model.gain_units(gains["ki_m"], gains["ki_s"], loop_model.SCALE[n]))
+             for n in RATIOS}
+    return dco, units
 
 
 def locked(fit, gains, sources):
@@ -379,8 +390,7 @@ def locked(fit, gains, sources):
 
 def linear(fit, gains, n, step=None):
     """Linear z-domain bandwidth and peaking, with the mean TDC step or an equivalent one."""
-    kp = loop_model.gain(gains["kp_m"], gains["kp_s"])
-    ki = loop_model.gain(gains["ki_m"], gains["ki_s"])
+    kp, ki = scaled(gains, n)
     return lock_model.describing_bandwidth(fit["dco"][n]["t_fine"], step or fit["t_tdc"], n, kp, ki)
 
 
@@ -412,7 +422,12 @@ def propose(fit, sources, sigma, tries=3):
         design = loop_model.design_gains(fit["dco"][GAIN_RATIO]["t_fine"], step, GAIN_RATIO,
                                          target=target)
         gains = {key: design[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}
-        per_n, _ = locked(fit, gains, sources)
+        try:
+            per_n, _ = locked(fit, gains, sources)
+        except ValueError as error:
+            # a pair that the RTL's cut makes non-linear, or one that does not settle
+            print(f"development: {gain_text(gains)} not modelled: {error}")
+            break
         figures = summary(per_n)
         tried.append((gains, per_n, figures))
         if meets(figures) and abs(figures["bw"] / 10e6 - 1) < 0.1:
@@ -420,6 +435,8 @@ def propose(fit, sources, sigma, tries=3):
         sigma = per_n[GAIN_RATIO]["sigma"]
         if figures["bw"]:
             target *= 10e6 / figures["bw"]
+    if not tried:
+        return None
     passing = [entry for entry in tried if meets(entry[2])]
     return min(passing or tried, key=lambda entry: abs((entry[2]["bw"] or 1e9) / 10e6 - 1))
 
@@ -457,7 +474,7 @@ def plot(path, corner_name, gains, per_n, proposal):
     import matplotlib.pyplot as plt
 
     grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW) / 1e6
-    sets = [(gains, per_n, "today's gains")] + ([(*proposal, "proposed")] if proposal else [])
+    sets = [(gains, per_n, "pair in lock")] + ([(*proposal, "proposed")] if proposal else [])
     figure, axes = plt.subplots(1, len(sets), figsize=(4.5 * len(sets), 3.4), sharey=True,
                                 squeeze=False)
     for axis, (pair, rows, title) in zip(axes[0], sets):
@@ -465,7 +482,7 @@ def plot(path, corner_name, gains, per_n, proposal):
             axis.semilogx(grid, 20 * np.log10(rows[n]["gain"]), ".-", label=f"N = {n}")
         axis.axhline(-3, color="0.6", lw=0.8)
         axis.axhline(2, color="0.6", lw=0.8, ls="--")
-        axis.set_title(f"{title}, {gain_text(pair)}, {corner_name} (model)", fontsize=8)
+        axis.set_title(f"{title}, {gain_text(pair)} x 10/N, {corner_name} (model)", fontsize=8)
         axis.set_xlabel("reference modulation (MHz)")
         axis.grid(True, which="both", alpha=0.3)
     axes[0][0].set_ylabel("output / reference phase (dB)")
@@ -580,9 +597,12 @@ def bench(args, corner, runner, pool, lock_pool):
           f" TDC device {figures['tdc_rms_s'] * 1e15:.0f} fs rms, reference"
           f" {figures['ref_rms_s'] * 1e15:.0f} fs rms (input figure)")
     sources = model_sources(figures)
-    gains = todays_gains(fit)
-    print(f"gains: {gain_text(gains)} at every N (the loop bench's choice at N = 10,"
-          f" fine step {fit['gain_t_fine'] * 1e15:.1f} fs at band {fit['gain_band']})")
+    acquisition = todays_gains(fit)
+    gains = lock_gains()
+    print(f"gains until the first lock: GAIN {gain_text(acquisition)} x 10/N (the loop bench's"
+          f" choice at N = 10, fine step {fit['gain_t_fine'] * 1e15:.1f} fs at band {fit['gain_band']})")
+    print(f"gains in lock: LOCKGAIN {gain_text(gains)} x 10/N (reset value); scale at N = 8 ... 15:"
+          f" {', '.join(f'{loop_model.SCALE[n]}/16' for n in RATIOS)}")
     sys.stdout.flush()
 
     with runner.slot():
@@ -590,7 +610,8 @@ def bench(args, corner, runner, pool, lock_pool):
         per_n, runs = locked(fit, gains, sources)
         runner.cpu["model"] = time.thread_time() - start
     figures_l = summary(per_n)
-    print_ratios(fit, gains, sources, per_n, f"model in lock, today's gains ({runs} runs to settle sigma):")
+    print_ratios(fit, gains, sources, per_n, f"model in lock, LOCKGAIN {gain_text(gains)} x 10/N"
+                 f" ({runs} runs to settle sigma):")
     linears = {n: linear(fit, gains, n) for n in RATIOS}
     if figures_l["bw"] is None or figures_l["bw_max"] is None:
         raise ValueError("the closed-loop transfer stays above -3 dB up to 60 MHz")
@@ -604,27 +625,29 @@ def bench(args, corner, runner, pool, lock_pool):
               f" estimate)")
     sys.stdout.flush()
 
-    proposal = None
+    proposal = proposed = None
     if not args.no_proposal:
         with runner.slot():
             start = time.thread_time()
-            gains_p, per_p, figures_p = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
+            proposed = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
             runner.cpu["proposal"] = time.thread_time() - start
+    if proposed is not None:
+        gains_p, per_p, figures_p = proposed
         noise_p = jitter(figures, fit, gains_p, per_p[NOISE_RATIO])
-        print_ratios(fit, gains_p, sources, per_p, f"development: gains after lock, {gain_text(gains_p)}:")
+        print_ratios(fit, gains_p, sources, per_p, f"development: gains after lock, {gain_text(gains_p)} x 10/N:")
         print(f"development: {gain_text(gains_p)}, bw {mhz(figures_p['bw'])} at N = 10, worst"
               f" {mhz(figures_p['bw_max'])} at N = {figures_p['n_bw']}, peaking"
               f" {figures_p['peaking_db']:.2f} dB at N = {figures_p['n_peak']}, jitter"
               f" {noise_p['jitter'] * 1e12:.3f} ps ({'meets' if meets(figures_p) else 'misses'} the"
-              f" bandwidth and peaking rows at this corner, model; not the product's gains)")
+              f" bandwidth and peaking rows at this corner, model; not the logic's reset pair)")
         proposal = (gains_p, per_p)
 
     done, _ = concurrent.futures.wait([lock], return_when=concurrent.futures.FIRST_EXCEPTION)
     lock_figures = lock.result()
     for n, run in sorted(lock_figures["runs"].items()):
         g = run["gains"]
-        print(f"lock N = {n}: table band {run['table_band']:.2f}, Kp {g['kp_m']}/2^{g['kp_s']},"
-              f" Ki {g['ki_m']}/2^{g['ki_s']}; search {run['search']['lock_us']:.3f} us"
+        print(f"lock N = {n}: table band {run['table_band']:.2f}, GAIN Kp {g['kp_m']}/2^{g['kp_s']},"
+              f" Ki {g['ki_m']}/2^{g['ki_s']} x {loop_model.SCALE[n]}/16, LOCKGAIN at reset; search {run['search']['lock_us']:.3f} us"
               f" (band {run['search']['band']}, cal_fail {run['search']['cal_fail']}), reload"
               f" {run['reload']['lock_us']:.3f} us (model)"
               + "".join(f" [{phase}: {run[phase]['problem']}]" for phase in ("search", "reload")

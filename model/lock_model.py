@@ -111,11 +111,21 @@ def mean_step(offsets, taps, signs):
     return float(np.sum(offsets[keep] * (taps[keep] + 0.5)) / np.sum((taps[keep] + 0.5) ** 2))
 
 
-def gain_units(mantissa, shift):
-    """A gain in integrator units (2^-15 LSB), as the RTL shifts it."""
+def gain_units(mantissa, shift, scale=16):
+    """A gain in integrator units (2^-15 LSB), as the RTL shifts it, times scale/16 (10/N).
+
+    The RTL cuts the scaled term of each reading toward zero; the model takes only gains for
+    which that cut is exact, so that the term is linear in d.
+    """
     if not (0 <= mantissa <= 15 and 0 <= shift <= FRAC):
         raise ValueError(f"gain {mantissa}/2^{shift} is outside the register's range")
-    return mantissa << (FRAC - shift)
+    if not (isinstance(scale, int) and 0 < scale < 32):
+        raise ValueError(f"scale {scale!r} is not a 5-bit sixteenths factor")
+    units, rest = divmod((mantissa * scale) << (FRAC - shift), 16)
+    if rest:
+        raise ValueError(f"gain {mantissa}/2^{shift} at scale {scale}/16 is not a whole number of"
+                         " integrator units, so the RTL's cut is not linear")
+    return units
 
 
 def simulate(lanes, stair, sources, cycles, seed, record=None):

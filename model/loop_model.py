@@ -40,8 +40,31 @@ def _check(t_fine, t_tdc, n):
         raise ValueError(f"n must be an integer 8..15, got {n!r}")
 
 
+# snipe_ctrl: both pairs scaled by 10/N in sixteenths; the pair in use until the first lock
+# (GAIN) and from it until lol or a new start (LOCKGAIN), at reset
+SCALE = {8: 20, 9: 18, 10: 16, 11: 15, 12: 13, 13: 12, 14: 11, 15: 11}
+SCALE_BITS = 4
+GAIN_RESET = {"kp_m": 3, "kp_s": 4, "ki_m": 7, "ki_s": 10}
+LOCK_GAIN_RESET = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+
+
 def gain(mantissa, shift):
     return mantissa / 2 ** shift
+
+
+def scaled_gain(mantissa, shift, n):
+    """A gain as snipe_ctrl applies it at ratio n: mantissa * 2^-shift * SCALE[n] / 16."""
+    if n not in SCALE:
+        raise ValueError(f"n must be an integer 8..15, got {n!r}")
+    return gain(mantissa, shift) * SCALE[n] / 2 ** SCALE_BITS
+
+
+def register_word(gains):
+    """The 16-bit GAIN or LOCKGAIN word of a pair."""
+    for key in ("kp_m", "kp_s", "ki_m", "ki_s"):
+        if not 0 <= gains[key] <= 15:
+            raise ValueError(f"{key} = {gains[key]!r} outside 0..15")
+    return gains["kp_m"] << 12 | gains["kp_s"] << 8 | gains["ki_m"] << 4 | gains["ki_s"]
 
 
 def open_loop(omega, t_fine, t_tdc, n, kp, ki):

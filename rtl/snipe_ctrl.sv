@@ -4,7 +4,9 @@
 // A start runs one of three sequences: a band and then a fine search raced by freqdet, a reload of
 // a stored code set, or codes given in manual mode. Each ends with one more restart of the ring and
 // divider, after which the PI loop tracks the TDC. Lock follows the TDC taps, and loss of lock
-// follows freqdet's window, which stays on from the first lock until lol or a new start.
+// follows freqdet's window, which stays on from the first lock until lol or a new start. The loop
+// runs the GAIN pair until the first lock and the LOCKGAIN pair while the window is on, each scaled
+// by 10/N in sixteenths.
 module snipe_ctrl (
   input  logic        clk,
   input  logic        clk_sd,
@@ -48,6 +50,12 @@ module snipe_ctrl (
   localparam logic [3:0] ADDR_SET_CODES = 4'd9;
   localparam logic [3:0] ADDR_SET_GAIN  = 4'd10;
   localparam logic [3:0] ADDR_SET_RATIO = 4'd11;
+  localparam logic [3:0] ADDR_LOCKGAIN  = 4'd12;
+  localparam logic [3:0] ADDR_SET_LOCKGAIN = 4'd13;
+
+  // acquisition pair Kp 3/2^4, Ki 7/2^10; pair in lock Kp 11/2^7, Ki 1/2^9
+  localparam logic [15:0] GAIN_RESET     = 16'h3_4_7_a;
+  localparam logic [15:0] LOCKGAIN_RESET = 16'hb_7_1_9;
 
   localparam logic [1:0] MODE_SEARCH = 2'd0;
   localparam logic [1:0] MODE_RELOAD = 2'd1;
@@ -87,14 +95,14 @@ module snipe_ctrl (
   logic [1:0]       ctrl_mode;
   logic [2:0]       ctrl_set;
   logic [3:0]       ratio;
-  logic [15:0]      gain;
+  logic [15:0]      gain, lock_gain;
   logic [6:0]       manual_band, manual_fine;
   logic [FRAC-1:0]  manual_frac;
   logic [7:0]       lock_count;
   logic [3:0]       lol_count;
   logic [2:0]       set_index;
   logic [7:0][6:0]  set_band, set_fine;
-  logic [7:0][15:0] set_gain;
+  logic [7:0][15:0] set_gain, set_lock_gain;
   logic [7:0][3:0]  set_ratio;
   logic [7:0]       set_filled;
   logic             refused;
@@ -137,7 +145,8 @@ module snipe_ctrl (
       ctrl_mode   <= MODE_MANUAL;
       ctrl_set    <= '0;
       ratio       <= 4'd10;
-      gain        <= 16'h3_4_7_a;
+      gain        <= GAIN_RESET;
+      lock_gain   <= LOCKGAIN_RESET;
       manual_band <= 7'd64;
       manual_fine <= 7'd64;
       manual_frac <= '0;
@@ -146,7 +155,8 @@ module snipe_ctrl (
       set_index   <= '0;
       set_band    <= {8{7'd64}};
       set_fine    <= {8{7'd64}};
-      set_gain    <= {8{16'h3_4_7_a}};
+      set_gain    <= {8{GAIN_RESET}};
+      set_lock_gain <= {8{LOCKGAIN_RESET}};
       set_ratio   <= {8{4'd10}};
       set_filled  <= '0;
       refused     <= 1'b0;
@@ -180,6 +190,8 @@ module snipe_ctrl (
           end
           ADDR_SET_GAIN:  set_gain[set_index] <= reg_wdata;
           ADDR_SET_RATIO: set_ratio[set_index] <= reg_wdata[3:0];
+          ADDR_LOCKGAIN:  lock_gain <= reg_wdata;
+          ADDR_SET_LOCKGAIN: set_lock_gain[set_index] <= reg_wdata;
           default: ;
         endcase
 
@@ -188,13 +200,15 @@ module snipe_ctrl (
         set_band[write_set]   <= band_q;
         set_fine[write_set]   <= direct ? fine_q : integ[W-1 -: 7];
         set_gain[write_set]   <= gain;
+        set_lock_gain[write_set] <= lock_gain;
         set_ratio[write_set]  <= ratio;
         set_filled[write_set] <= 1'b1;
       end
 
       if (reload) begin
-        gain  <= set_gain[write_set];
-        ratio <= set_ratio[write_set];
+        gain      <= set_gain[write_set];
+        lock_gain <= set_lock_gain[write_set];
+        ratio     <= set_ratio[write_set];
       end
     end
 
@@ -465,6 +479,25 @@ module snipe_ctrl (
   logic              toggle;
   logic [6:0]        fine_sd;
 
+  // gain pair in use: GAIN until the first lock, LOCKGAIN while the window is on
+  logic        window, window_armed;
+  logic [15:0] gain_run;
+  assign gain_run = window ? lock_gain : gain;
+
+  // 10/N in sixteenths
+  logic [4:0] scale;
+  always_comb
+    case (ratio)
+      4'd8:    scale = 5'd20;
+      4'd9:    scale = 5'd18;
+      4'd11:   scale = 5'd15;
+      4'd12:   scale = 5'd13;
+      4'd13:   scale = 5'd12;
+      4'd14:   scale = 5'd11;
+      4'd15:   scale = 5'd11;
+      default: scale = 5'd16;
+    endcase
+
   snipe_pi #(.FRAC(FRAC)) u_pi (
     .clk       (clk),
     .rst_n     (ref_rst_n),
@@ -472,10 +505,11 @@ module snipe_ctrl (
     .tdc_sign  (tdc_sign),
     .run       (run),
     .preset    (preset),
-    .kp_mant   (gain[15:12]),
-    .kp_shift  (gain[11:8]),
-    .ki_mant   (gain[7:4]),
-    .ki_shift  (gain[3:0]),
+    .kp_mant   (gain_run[15:12]),
+    .kp_shift  (gain_run[11:8]),
+    .ki_mant   (gain_run[7:4]),
+    .ki_shift  (gain_run[3:0]),
+    .scale     (scale),
     .integ     (integ),
     .code      (code),
     .d         (d),
@@ -498,7 +532,6 @@ module snipe_ctrl (
   assign fine = direct ? fine_q : fine_sd;
 
   // lock and loss of lock
-  logic       window, window_armed;
   logic [7:0] good_count;
   logic [3:0] bad_count, miss_count;
 
@@ -580,6 +613,8 @@ module snipe_ctrl (
       ADDR_SET_CODES: reg_rdata = {2'b0, set_fine[set_index], set_band[set_index]};
       ADDR_SET_GAIN:  reg_rdata = set_gain[set_index];
       ADDR_SET_RATIO: reg_rdata = {12'b0, set_ratio[set_index]};
+      ADDR_LOCKGAIN:  reg_rdata = lock_gain;
+      ADDR_SET_LOCKGAIN: reg_rdata = set_lock_gain[set_index];
       default:        reg_rdata = '0;
     endcase
 

@@ -5,6 +5,8 @@
 // integrator and the code word are kept with FRAC fraction bits (5 that go on, the rest guard).
 // A late feedback (d > 0) lowers the code, so the DCO speeds up. Every falling edge hands the
 // 12-bit fine word (7 integer, 5 fraction) to the sigma-delta through a ping-pong buffer and a toggle.
+// Both gains are scaled by scale/16 (10/N from the controller); the scaled terms are exact for
+// shifts up to 11 and cut toward zero beyond, so the two signs stay symmetric.
 module snipe_pi #(
   parameter int FRAC = 15
 ) (
@@ -18,6 +20,7 @@ module snipe_pi #(
   input  logic [3:0]          kp_shift,
   input  logic [3:0]          ki_mant,
   input  logic [3:0]          ki_shift,
+  input  logic [4:0]          scale,
   output logic [6+FRAC:0]     integ,
   output logic [6+FRAC:0]     code,
   output logic signed [6:0]   d,
@@ -38,13 +41,19 @@ module snipe_pi #(
     for (int i = 0; i < 16; i++) ones = ones + 5'(tdc[i]);
   end
 
+  logic [5:0]        magnitude;
   logic signed [6:0] d_now;
-  assign d_now = tdc_sign ? $signed({1'b0, ones, 1'b1}) : -$signed({1'b0, ones, 1'b1});
+  assign magnitude = {ones, 1'b1};
+  assign d_now     = tdc_sign ? $signed({1'b0, magnitude}) : -$signed({1'b0, magnitude});
 
-  // gain terms in word units
+  // gain terms in word units, magnitude first, then the sign of d
+  localparam int P = S + 5;
+  logic [S-1:0]        kp_mag, ki_mag;
   logic signed [S-1:0] kp_term, ki_term;
-  assign kp_term = (S'(d_now) * S'($signed({1'b0, kp_mant}))) <<< (FRAC - int'(kp_shift));
-  assign ki_term = (S'(d_now) * S'($signed({1'b0, ki_mant}))) <<< (FRAC - int'(ki_shift));
+  assign kp_mag  = S'(((P'(magnitude) * P'(kp_mant) * P'(scale)) << (FRAC - int'(kp_shift))) >> 4);
+  assign ki_mag  = S'(((P'(magnitude) * P'(ki_mant) * P'(scale)) << (FRAC - int'(ki_shift))) >> 4);
+  assign kp_term = tdc_sign ? $signed(kp_mag) : -$signed(kp_mag);
+  assign ki_term = tdc_sign ? $signed(ki_mag) : -$signed(ki_mag);
 
   function automatic logic [W-1:0] clamp(input logic signed [S-1:0] x);
     if (x < 0) return '0;

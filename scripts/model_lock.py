@@ -40,6 +40,8 @@ RELOAD_CYCLE = STORE_CYCLE + 4
 RELOAD_WATCH = int(math.ceil((LIMIT_RELOAD + HOLD_MARGIN) / T_REF)) + 2
 TMAX = 2.5e-12
 TABLE_BANDS = (0, 64, 127)
+# the ratio at which the GAIN pair is designed
+GAIN_RATIO = 10
 STATE_TRACK = 5
 
 
@@ -232,8 +234,12 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offset=RACE_OFFSET):
 # runs
 
 def gains_for(fit, model, n):
+    """The run's band, and the GAIN pair that the loop bench writes: its linear design at
+    N = 10, written as it is at every N, since snipe_ctrl scales it by 10/N. LOCKGAIN is left
+    at its reset value."""
     band = band_for(model, 1 / (n * loop.F_REF))
-    gains = loop_model.design_gains(float(span_of(model, band) / 127), fit["t_tdc"], n)
+    design = band_for(model, 1 / (GAIN_RATIO * loop.F_REF))
+    gains = loop_model.design_gains(float(span_of(model, design) / 127), fit["t_tdc"], GAIN_RATIO)
     return band, gains
 
 

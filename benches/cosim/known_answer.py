@@ -13,8 +13,10 @@ import cosim  # noqa: E402
 N = 13
 BAND = 37
 FINE = 64.25
-KP = 1 / 8
-KI = 1 / 128
+# the register's pair, Kp 1/2^3 and Ki 1/2^7, times snipe_ctrl's 10/N scale at N = 13 (12/16)
+SCALE = 12 / 16
+KP = 1 / 8 * SCALE
+KI = 1 / 128 * SCALE
 D = 7
 START_EDGE = 8
 FIRST_UPDATE_EDGE = START_EDGE + 4

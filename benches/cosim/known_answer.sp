@@ -1,5 +1,5 @@
 snipe_ctrl cosim harness, known answer with a fixed TDC reading
-* built by make rtl: N 13, band 37, fine 64.25, Kp 1 * 2^-3, Ki 1 * 2^-7, start
+* built by make rtl: N 13, band 37, fine 64.25, Kp 1 * 2^-3, Ki 1 * 2^-7 (times 12/16 at N = 13), start
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0

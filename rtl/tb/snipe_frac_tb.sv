@@ -20,7 +20,7 @@ module snipe_frac_tb;
 
   snipe_pi #(.FRAC(FRAC)) u_pi (
     .clk, .rst_n, .tdc(16'h0), .tdc_sign(sign), .run, .preset(W'(64) << FRAC),
-    .kp_mant(4'd0), .kp_shift(4'd0), .ki_mant(4'd3), .ki_shift(4'd10),
+    .kp_mant(4'd0), .kp_shift(4'd0), .ki_mant(4'd3), .ki_shift(4'd10), .scale(5'd16),
     .integ, .code, .d, .taps, .word_even, .word_odd, .toggle
   );
 
