@@ -469,6 +469,51 @@ def test_gain_units_follow_the_rtl_shift():
         lock_model.gain_units(16, 2)
 
 
+def test_gain_units_scaled_by_sixteenths():
+    # Kp 11/2^7 at N = 15 (11/16): 11 * 11 * 2^8 / 16
+    assert lock_model.gain_units(11, 7, 11) == 1936
+    assert lock_model.gain_units(1, 9, 20) == 80
+    assert lock_model.gain_units(9, 6, 16) == lock_model.gain_units(9, 6)
+    # 3 * 11 / 2 is not whole: the RTL's cut would not be linear in d
+    with pytest.raises(ValueError):
+        lock_model.gain_units(3, 14, 11)
+    with pytest.raises(ValueError):
+        lock_model.gain_units(3, 4, 0)
+
+
+def test_model_inputs_scale_each_ratio_as_the_rtl():
+    fit = {"dco": {n: {"t_fine": 240e-15, "code": 64.0} for n in bench.RATIOS}}
+    _, units = bench.model_inputs(fit, {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9})
+    assert units[10] == (11 << 8, 1 << 6)
+    assert units[8] == (11 * 20 << 4, 80)
+    assert units[15] == units[14] == (1936, 44)
+    assert units[8][0] > units[9][0] > units[10][0] > units[11][0] > units[12][0] > units[13][0]
+
+
+def test_scaled_gains_and_the_linear_loop_follow_10_over_n():
+    pair = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+    assert bench.scaled(pair, 10) == (11 / 128, 1 / 512)
+    assert bench.scaled(pair, 8) == (11 / 128 * 1.25, 1 / 512 * 1.25)
+    fit = {"dco": {n: {"t_fine": 240e-15} for n in bench.RATIOS}, "t_tdc": 5.56e-12}
+    bw = [bench.linear(fit, pair, n)[0] for n in (8, 10, 15)]
+    # unscaled, N = 15 would run 1.5 times N = 10
+    assert max(bw) / min(bw) < 1.1
+
+
+def test_bench_pair_in_lock_is_the_rtl_reset():
+    text = (ROOT / "rtl/snipe_ctrl.sv").read_text()
+    import re
+    reset = re.search(r"LOCKGAIN_RESET = 16'h([0-9a-f_]+);", text)[1].replace("_", "")
+    assert int(reset, 16) == loop_model.register_word(bench.lock_gains()) == 0xB719
+    acquisition = re.search(r" GAIN_RESET\s+= 16'h([0-9a-f_]+);", text)[1].replace("_", "")
+    assert int(acquisition, 16) == loop_model.register_word(loop_model.GAIN_RESET) == 0x347A
+    table = dict((int(n), int(v)) for n, v in re.findall(r"4'd(\d+):\s+scale = 5'd(\d+);", text))
+    table.setdefault(10, int(re.search(r"default: scale = 5'd(\d+);", text)[1]))
+    assert table == loop_model.SCALE
+    with pytest.raises(ValueError):
+        loop_model.register_word({"kp_m": 16, "kp_s": 0, "ki_m": 0, "ki_s": 0})
+
+
 def test_staircase_gain_of_a_sign_detector_and_a_fine_staircase():
     far = np.arange(1, 17) * 1e-9
     sign = lock_model.Staircase(0.0, far, -far, {})

@@ -2,7 +2,8 @@
 
 // Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
 // TDC. It covers the searches and end codes, code sets, lock and loss of lock, calibration failure
-// and refused writes. The DCO period grows by a fixed ratio per band and per fine LSB, in the shape
+// refused writes, and the gain pairs: GAIN until the first lock, LOCKGAIN from it until lol or a
+// new start, each scaled by 10/N, checked update by update. The DCO period grows by a fixed ratio per band and per fine LSB, in the shape
 // of the dco bench's table, and its clk_sd stops while the ring is held.
 module snipe_logic_tb;
 
@@ -225,6 +226,54 @@ module snipe_logic_tb;
   always @(posedge fb) fb_count = pfd_enable ? fb_count + 1 : 0;
   always @(posedge lol) miss_at_lol = miss_run;
 
+  // PI check: every update against the pair that fd_mode names, scaled by 10/N in sixteenths
+  logic [15:0] gain_word = 16'h347a, lock_word = 16'hb719;
+  int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0;
+
+  function automatic int scale_of(input logic [3:0] ratio);
+    case (ratio)
+      4'd8:  return 20;
+      4'd9:  return 18;
+      4'd10: return 16;
+      4'd11: return 15;
+      4'd12: return 13;
+      4'd13: return 12;
+      default: return 11;
+    endcase
+  endfunction
+
+  // a term's magnitude is cut toward zero, so both signs of d give the same size
+  function automatic longint term_of(input int magnitude, input logic [3:0] mantissa,
+                                     input logic [3:0] shift, input int scale);
+    return ((longint'(magnitude) * mantissa * scale) << (FRAC - shift)) >>> 4;
+  endfunction
+
+  always @(negedge clk)
+    if (rst_n === 1'b1 && dut.run) begin : pi_check
+      longint      integ_old, integ_want, ki_term;
+      int          magnitude;
+      logic [15:0] pair;
+      bit          late;
+      integ_old = dut.integ;
+      magnitude = 1;
+      foreach (tdc[i]) magnitude += 2 * tdc[i];
+      late = tdc_sign;
+      pair = fd_mode ? lock_word : gain_word;
+      ki_term = term_of(magnitude, pair[7:4], pair[3:0], scale_of(n));
+      integ_want = late ? integ_old - ki_term : integ_old + ki_term;
+      if (integ_want < 0) integ_want = 0;
+      if (integ_want > (127 << FRAC)) integ_want = 127 << FRAC;
+      #0.01;
+      if (fd_mode) lock_updates++;
+      else         acq_updates++;
+      if (dut.integ != integ_want) begin
+        pi_mismatches++;
+        if (pi_mismatches <= 5)
+          $display("PI update at %.1f ns: integrator %0d, expected %0d (N %0d, pair %h, d %s%0d)",
+                   $realtime, dut.integ, integ_want, n, pair, late ? "+" : "-", magnitude);
+      end
+    end
+
   // checks
   int    failures = 0, checks = 0;
   string case_name;
@@ -260,7 +309,8 @@ module snipe_logic_tb;
 
   localparam logic [3:0] CTRL = 4'd0, RATIO = 4'd1, GAIN = 4'd2, STATUS = 4'd3, CODES = 4'd4,
                          MANUAL = 4'd5, LOCKCFG = 4'd6, MANFRAC = 4'd7, SET_INDEX = 4'd8,
-                         SET_CODES = 4'd9, SET_GAIN = 4'd10, SET_RATIO = 4'd11;
+                         SET_CODES = 4'd9, SET_GAIN = 4'd10, SET_RATIO = 4'd11,
+                         LOCKGAIN = 4'd12, SET_LOCKGAIN = 4'd13;
   localparam logic [15:0] GO_SEARCH = 16'h0003, GO_MANUAL = 16'h000b;
 
   function automatic logic [15:0] go_reload(input int set);
@@ -351,6 +401,8 @@ module snipe_logic_tb;
   int          fine_codes[8] = '{23, 70, 101, 12, 88, 45, 117, 64};
   logic [15:0] gains[8] = '{16'h347a, 16'h246a, 16'h357a, 16'h247a,
                             16'h346a, 16'h447a, 16'h345a, 16'h3479};
+  logic [15:0] lock_gains[8] = '{16'hb719, 16'h9719, 16'hb619, 16'hb729,
+                                 16'h5619, 16'hc81a, 16'hb71d, 16'h7718};
   int          ratios[3] = '{8, 10, 15};
   int          pinned;
   bit          early_lol, window_kept;
@@ -368,6 +420,92 @@ module snipe_logic_tb;
     repeat (4) @(posedge clk);
     t_top = top_for(10, 40, 64);
     write_reg(CTRL, 16'h0009);
+
+    // gains at reset, then a search at every N with no gain written
+    case_name = "gains at reset";
+    read_reg(GAIN, data);
+    expect_int("GAIN at reset", data, 16'h347a);
+    read_reg(LOCKGAIN, data);
+    expect_int("LOCKGAIN at reset", data, 16'hb719);
+    for (int set = 0; set < 8; set++) begin
+      write_reg(SET_INDEX, 16'(set));
+      read_reg(SET_LOCKGAIN, data);
+      expect_int($sformatf("SET_LOCKGAIN %0d at reset", set), data, 16'hb719);
+    end
+    write_reg(SET_INDEX, 16'd0);
+    for (int ratio = 8; ratio <= 15; ratio++) begin
+      int acq, inlock;
+      reset_model();
+      case_name = $sformatf("reset gains, scaled at N = %0d", ratio);
+      t_top = top_for(ratio, 45, 70.4);
+      acq = acq_updates;
+      inlock = lock_updates;
+      search_locks(ratio, 2000.0);
+      expect_true("updates with GAIN before lock", acq_updates > acq);
+      expect_true("updates with LOCKGAIN in lock", lock_updates > inlock);
+      expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    end
+
+    // the pair in lock: from the first lock, back to GAIN at lol and at a new start
+    begin
+      int acq, inlock;
+      reset_model();
+      case_name = "LOCKGAIN switch";
+      write_reg(LOCKGAIN, 16'h6729);
+      lock_word = 16'h6729;
+      read_reg(LOCKGAIN, data);
+      expect_int("LOCKGAIN read back", data, 16'h6729);
+      t_top = top_for(13, 45, 70.4);
+      write_reg(RATIO, 16'd13);
+      acq = acq_updates;
+      inlock = lock_updates;
+      start_and_watch(GO_SEARCH, 2000.0);
+      expect_true("locks", locked);
+      expect_true("GAIN until the first lock", acq_updates > acq && lock_updates == inlock);
+      // window mode, and so LOCKGAIN, turns on at the lock's edge; the next update uses it
+      expect_int("fd_mode at lock", fd_mode, 1);
+      acq = acq_updates;
+      settled_error(64, worst_ps);
+      expect_true("LOCKGAIN in lock", lock_updates >= inlock + 64 && acq_updates == acq);
+      slip = 0.3;
+      repeat (12) @(posedge clk);
+      #0.2 expect_int("lol after a slip", lol, 1);
+      expect_int("fd_mode after lol", fd_mode, 0);
+      acq = acq_updates;
+      repeat (8) @(posedge clk);
+      expect_true("GAIN after lol", acq_updates >= acq + 7);
+      watch(2000.0);
+      expect_true("relocks", locked);
+      inlock = lock_updates;
+      repeat (8) @(posedge clk);
+      expect_true("LOCKGAIN after the relock", lock_updates >= inlock + 7);
+      // a new start while in lock
+      acq = acq_updates;
+      inlock = lock_updates;
+      start_and_watch(GO_SEARCH, 2000.0);
+      expect_true("relocks after a new start", locked);
+      expect_true("GAIN from the new start", acq_updates > acq);
+      expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      write_reg(STATUS, 16'h0002);
+      // a manual start: GAIN until its first lock, then LOCKGAIN
+      reset_model();
+      case_name = "LOCKGAIN switch, manual start";
+      t_top = top_for(9, 45, 70.4);
+      write_reg(RATIO, 16'd9);
+      write_reg(MANUAL, {2'b0, 7'd70, 7'd45});
+      write_reg(MANFRAC, 16'h2000);
+      acq = acq_updates;
+      inlock = lock_updates;
+      start_and_watch(GO_MANUAL, 2000.0);
+      expect_true("locks", locked);
+      expect_true("GAIN until lock", acq_updates > acq && lock_updates == inlock);
+      settled_error(30, worst_ps);
+      expect_true("LOCKGAIN in lock", lock_updates >= inlock + 30);
+      expect_true("settled error within 10 ps", worst_ps < 10.0);
+      expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      write_reg(LOCKGAIN, 16'hb719);
+      lock_word = 16'hb719;
+    end
 
     // DR3: band tops near the target, detector start offsets
     foreach (tops[p])
@@ -496,6 +634,7 @@ module snipe_logic_tb;
       write_reg(SET_CODES, {2'b0, 7'(fine_codes[set]), 7'(20 + 11 * set)});
       write_reg(SET_GAIN, gains[set]);
       write_reg(SET_RATIO, 16'(8 + set));
+      write_reg(SET_LOCKGAIN, lock_gains[set]);
     end
     for (int set = 7; set >= 0; set--) begin
       write_reg(SET_INDEX, 16'(set));
@@ -509,11 +648,15 @@ module snipe_logic_tb;
       expect_int($sformatf("set %0d gain", set), data, gains[set]);
       read_reg(SET_RATIO, data);
       expect_int($sformatf("set %0d ratio", set), data, 8 + set);
+      read_reg(SET_LOCKGAIN, data);
+      expect_int($sformatf("set %0d lock gain", set), data, lock_gains[set]);
     end
     for (int set = 0; set < 8; set++) begin
       reset_model();
       case_name = $sformatf("DR13 reload set %0d", set);
       t_top = top_for(8 + set, 20 + 11 * set, fine_codes[set] + 0.3);
+      gain_word = gains[set];
+      lock_word = lock_gains[set];
       start_and_watch(go_reload(set), 1000.0);
       settled_error(30, worst_ps);
       $display("%s: lock %.0f ns, %0d arms, settled error %.1f ps", case_name, lock_ns, arms,
@@ -523,6 +666,9 @@ module snipe_logic_tb;
       expect_int("n", n, 8 + set);
       read_reg(GAIN, data);
       expect_int("gain", data, gains[set]);
+      read_reg(LOCKGAIN, data);
+      expect_int("lock gain", data, lock_gains[set]);
+      expect_int("PI updates off their pair and scale", pi_mismatches, 0);
       expect_int("arms (no search)", arms, 1);
       expect_int("races", races, 0);
       expect_true("settled error within 10 ps", worst_ps < 10.0);
@@ -535,6 +681,8 @@ module snipe_logic_tb;
     write_reg(SET_INDEX, 16'd4);
     write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
     write_reg(SET_RATIO, 16'd15);
+    gain_word = gains[4];
+    lock_word = lock_gains[4];
     start_and_watch(go_reload(4), 4000.0);
     $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
     expect_true("slips", fb_count - ref_count >= 1);
@@ -548,8 +696,14 @@ module snipe_logic_tb;
     case_name = "DR13 store and reload";
     t_top = top_for(12, 55, 90.5);
     search_locks(12, 2000.0);
+    write_reg(LOCKGAIN, 16'h8829);
+    lock_word = 16'h8829;
     write_reg(CTRL, 16'h00b1);   // enable, search mode, set 3, store
     write_reg(SET_INDEX, 16'd3);
+    read_reg(SET_LOCKGAIN, data);
+    expect_int("stored lock gain", data, 16'h8829);
+    read_reg(SET_GAIN, data);
+    expect_int("stored gain", data, gain_word);
     read_reg(SET_CODES, data);
     expect_int("stored band", data[6:0], 55);
     expect_true("stored fine", data[13:7] == 90 || data[13:7] == 91);
@@ -591,6 +745,8 @@ module snipe_logic_tb;
     write_reg(SET_INDEX, 16'd5);
     write_reg(SET_CODES, {2'b0, 7'd120, 7'd69});
     write_reg(SET_RATIO, 16'd9);
+    gain_word = gains[5];
+    lock_word = lock_gains[5];
     start_and_watch(go_reload(5), 1000.0);
     $display("%s: cal_fail %.0f ns after the start", case_name, fail_ns);
     expect_true("cal_fail", fail_ns > 0);
@@ -641,6 +797,8 @@ module snipe_logic_tb;
     write_reg(STATUS, 16'h0100);
     // an empty set: the bench rebuilt sets 0 to 7, so reset empties them again
     rst_n = 1'b0;
+    gain_word = 16'h347a;
+    lock_word = 16'hb719;
     #(2 * T_REF) rst_n = 1'b1;
     repeat (4) @(posedge clk);
     write_reg(CTRL, 16'h0009);
@@ -653,6 +811,11 @@ module snipe_logic_tb;
     expect_int("arms after an empty reload", arms, 0);
     read_reg(SET_INDEX, data);
     expect_int("filled after reset", data[15:8], 0);
+    read_reg(LOCKGAIN, data);
+    expect_int("LOCKGAIN after reset", data, 16'hb719);
+    read_reg(SET_LOCKGAIN, data);
+    expect_int("SET_LOCKGAIN after reset", data, 16'hb719);
+    expect_int("PI updates off their pair and scale", pi_mismatches, 0);
 
     expect_int("unknowns", unknowns, 0);
     foreach (misses[i]) $display("miss: %s", misses[i]);
