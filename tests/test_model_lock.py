@@ -137,7 +137,7 @@ def test_gain_pair_is_the_n10_design_at_every_ratio():
     band15, pair15 = model_lock.gains_for(fit, model, 15)
     _, pair10 = model_lock.gains_for(fit, model, 10)
     # the bands follow the ratio, the register's pair does not: the logic scales it by 10/N
-    assert band8 < band15
+    assert band8 > band15
     assert pair8 == pair15 == pair10
     span = model_lock.span_of(model, model_lock.band_for(model, 1 / (10 * model_lock.loop.F_REF)))
     assert pair10 == model_lock.loop_model.design_gains(float(span / 127), 5.56e-12, 10)

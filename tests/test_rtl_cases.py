@@ -74,7 +74,8 @@ def test_small_integral_gain(tmp_path):
 def test_truncated_integral_is_caught(tmp_path):
     # deliberate test bug: the integral product cut to the 5 fraction bits that the sigma-delta keeps
     text = (ROOT / "rtl/snipe_pi.sv").read_text()
-    old = "  assign ki_term = (S'(d_now) * S'($signed({1'b0, ki_mant}))) <<< (FRAC - int'(ki_shift));\n"
+    old = ("  assign ki_mag  = S'(((P'(magnitude) * P'(ki_mant) * P'(scale))"
+           " << (FRAC - int'(ki_shift))) >> 4);\n")
     assert old in text
     bad = tmp_path / "snipe_pi.sv"
     bad.write_text(text.replace(old, old.replace(";\n", " & ~S'((1 << (FRAC - 5)) - 1);\n")))

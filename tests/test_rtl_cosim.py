@@ -104,8 +104,9 @@ def test_crossings():
 
 
 def test_expected_code():
-    assert known_answer.expected_code(0) == pytest.approx(64.25 - 7 / 8)
-    assert known_answer.expected_code(8) == pytest.approx(64.25 - 8 * 7 / 128 - 7 / 8)
+    # Kp 1/8 and Ki 1/128 scaled by 12/16 at N = 13
+    assert known_answer.expected_code(0) == pytest.approx(64.25 - 0.75 * 7 / 8)
+    assert known_answer.expected_code(8) == pytest.approx(64.25 - 0.75 * (8 * 7 / 128 + 7 / 8))
     assert known_answer.expected_code(100000) == 0.0
 
 

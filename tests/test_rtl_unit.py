@@ -35,7 +35,7 @@ def test_loop_bench(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_logic_bench(tmp_path):
-    assert run_bench(tmp_path, "snipe_logic_tb") == 423
+    assert run_bench(tmp_path, "snipe_logic_tb") == 552
 
 
 sys.path.insert(0, str(ROOT / "rtl/tb"))

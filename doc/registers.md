@@ -10,7 +10,7 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | read/write | 6:4 | set index for store and reload | 0 |
 | | | write 1 | 7 | store (reads 0) | |
 | 1 | RATIO | read/write | 3:0 | N, 8 to 15 (a write outside is refused) | 10 |
-| 2 | GAIN | read/write | 15:12 | Kp mantissa | 3 |
+| 2 | GAIN | read/write | 15:12 | Kp mantissa, pair until the first lock | 3 |
 | | | | 11:8 | Kp shift | 4 |
 | | | | 7:4 | Ki mantissa | 7 |
 | | | | 3:0 | Ki shift | 10 |
@@ -27,14 +27,33 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2 | 64 |
 | | | | 11:8 | loss-of-lock count, 1 to 15 updates with taps > 2 (clears `locked`) or cycles outside the window (sets `lol`) | 4 |
 | 7 | MANFRAC | read/write | 14:0 | fine code fraction for manual mode (bits 14:10 reach the sigma-delta, 9:0 are guard bits) | 0 |
-| 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN and SET_RATIO | 0 |
+| 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN | 0 |
 | | | read | 15:8 | filled flag of each set, bit 8 + i for set i | 0 |
 | 9 | SET_CODES | read/write | 6:0 | band of the selected set | 64 |
 | | | | 13:7 | fine code of the selected set | 64 |
-| 10 | SET_GAIN | read/write | 15:0 | gains of the selected set, as in GAIN | 0x347A |
+| 10 | SET_GAIN | read/write | 15:0 | GAIN of the selected set | 0x347A |
 | 11 | SET_RATIO | read/write | 3:0 | N of the selected set, 8 to 15 (a write outside is refused) | 10 |
+| 12 | LOCKGAIN | read/write | 15:0 | pair in lock, fields as in GAIN | 0xB719 |
+| 13 | SET_LOCKGAIN | read/write | 15:0 | LOCKGAIN of the selected set | 0xB719 |
 
-The gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x347A gives Kp = 3/16 and Ki = 7/1024.
+Addresses 14 and 15 read as zero.
+
+## Gains
+
+The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x347A gives Kp = 3/16 and Ki = 7/1024, and LOCKGAIN = 0xB719 gives Kp = 11/128 and Ki = 1/512.
+
+The loop runs GAIN from the closing restart until the first lock of a start, and LOCKGAIN from that lock until `lol` or a new start, exactly while freqdet is in its window mode (`fd_mode`). The first PI update after the edge that sets `locked` uses LOCKGAIN. When the tap rule clears `locked` the loop keeps LOCKGAIN; after `lol` it runs GAIN again, and the next lock returns it to LOCKGAIN. A write to either register takes effect at the next update.
+
+Both pairs are scaled by s(N)/16 with the ratio in RATIO, so the loop gain, which grows with N, stays near its N = 10 value and the bandwidth near 10 MHz at every ratio:
+
+| N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| s(N) | 20 | 18 | 16 | 15 | 13 | 12 | 11 | 11 |
+| s(N)/16 against 10/N | 0% | +1.3% | 0% | +3.1% | −2.5% | −2.5% | −3.7% | +3.1% |
+
+Each gain term is |d| · mantissa · s(N) · 2^-shift / 16, cut toward zero in the integrator's 15 fraction bits and given the sign of d, so both signs of a reading move the code by the same amount. The cut is exact for shifts up to 11; beyond, it drops the low bits of the term. At N = 10 the pairs act as written.
+
+The reset pairs are the product's defaults and give a working loop with no register write. LOCKGAIN = 0xB719 was designed at tt for the loop in lock with the measured noise (see the model bench and its failure note on today's gains); GAIN = 0x347A is the pair from before the pair in lock was added, and the loop bench writes its own design into GAIN (and, through its harness, the same word into LOCKGAIN).
 
 ## Starts
 
@@ -46,11 +65,11 @@ A start is a write to CTRL with enable and start set, and its mode and set index
 | 0x0007 + 16·i | reload of set i |
 | 0x000B | manual, from MANUAL and MANFRAC, which must be written first |
 
-A start while the loop runs begins the sequence again. Writing enable = 0 returns the sequencer to idle and lowers `pfd_enable` and `fd_arm`. A reload copies the set's gains and ratio into GAIN and RATIO, so both read what the loop uses.
+A start while the loop runs begins the sequence again. Writing enable = 0 returns the sequencer to idle and lowers `pfd_enable` and `fd_arm`. A reload copies the set's gains and ratio into GAIN, LOCKGAIN and RATIO, so they read what the loop uses.
 
 ## Code sets
 
-A set holds band, fine code, gains and ratio (34 bits). It can be filled in two ways. A store (CTRL bit 7, with enable kept as it is, for example 0x00B1 to store into set 3 while a search-mode loop runs) copies the band in use, the integer part of the integrator (the search register during a search), GAIN and RATIO into the set named in the same write. A store in the same write as a start takes the values from before the start. A set can also be written directly: SET_INDEX selects it, and writes to SET_CODES, SET_GAIN and SET_RATIO change its fields. A write to SET_CODES marks the set as filled. A reload of a set that was never stored or written since reset is refused.
+A set holds band, fine code, both gain pairs and ratio (50 bits). The 10/N scaling is not stored: it follows the set's ratio. A set can be filled in two ways. A store (CTRL bit 7, with enable kept as it is, for example 0x00B1 to store into set 3 while a search-mode loop runs) copies the band in use, the integer part of the integrator (the search register during a search), GAIN, LOCKGAIN and RATIO into the set named in the same write. A store in the same write as a start takes the values from before the start. A set can also be written directly: SET_INDEX selects it, and writes to SET_CODES, SET_GAIN, SET_LOCKGAIN and SET_RATIO change its fields. A write to SET_CODES marks the set as filled. A reload of a set that was never stored or written since reset is refused.
 
 ## Refused writes
 

@@ -47,7 +47,7 @@ The arm that leaves before the last result is known is only sent when a further 
 
 A search ends at band b and fine f with the target between f and f + 1, so the integrator is preset to f + 0.5 (127.0 at the top). The preset is handed to the sigma-delta while the ring still runs, and three edges later `fd_arm` leaves for the closing restart. At that restart's edge k the fine output switches from the search register to the sigma-delta. `pfd_enable` rises right after edge k + 2, so edge k + 3 is the first that the TDC compares, exactly as in a manual start.
 
-A reload loads band, fine, gains and ratio from a code set, presets the integrator to the stored fine code plus 0.5 and runs the same closing sequence, with no race. A manual start loads band and the preset with its fraction from MANUAL and MANFRAC and raises `fd_arm` at once, as in the first loop. There the preset still reaches the sigma-delta after the release (see the failure note on the late preset), and this is kept because the loop bench is signed off on that start.
+A reload loads band, fine, both gain pairs and ratio from a code set, presets the integrator to the stored fine code plus 0.5 and runs the same closing sequence, with no race. A manual start loads band and the preset with its fraction from MANUAL and MANFRAC and raises `fd_arm` at once, as in the first loop. There the preset still reaches the sigma-delta after the release (see the failure note on the late preset), and this is kept because the loop bench is signed off on that start.
 
 ## PI filter and sigma-delta
 
@@ -56,13 +56,17 @@ The TDC is read on each falling edge of `clk`, 1.6 ns after the rising edge that
     I[m] = clamp(I[m-1] - Ki·d[m])
     c[m] = clamp(I[m] - Kp·d[m])
 
-with clamp to 0 ... 127.0 and K = mantissa·2^-shift. A late feedback (d > 0) therefore lowers the code and speeds up the DCO. The first update is made on the falling edge after the first compared edge.
+with clamp to 0 ... 127.0 and K = mantissa·2^-shift·s(N)/16. A late feedback (d > 0) therefore lowers the code and speeds up the DCO. The first update is made on the falling edge after the first compared edge.
+
+The pair is GAIN from the closing restart until the first lock and LOCKGAIN while the window mode is on, that is from the first lock until `lol` or a new start. In lock the error stays within the first taps and the TDC acts nearly as a sign detector, whose gain √(2/π)/σ at a locked error of σ ≈ 1.3 ps is about twice the linear 2/t_tdc, so the pair in lock is lower. The acquisition keeps its own pair for the pull-in after a restart.
+
+s(N) is 10/N in sixteenths (20, 18, 16, 15, 13, 12, 11, 11 at N = 8 to 15), from RATIO, so both pairs give about the same loop gain, and bandwidth, at every ratio. Each term is |d|·mantissa·s(N)·2^-shift/16, cut toward zero in the 15 fraction bits and then given the sign of d, so both signs move the code by the same amount; the cut is exact for shifts up to 11. The reset pairs (GAIN 0x347A, LOCKGAIN 0xB719) give a working loop with no register write.
 
 The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge into one half of a ping-pong buffer, and a toggle names the half just written. The `clk_sd` side synchronises the toggle in two flops and takes the word on the next edge, so each half is held for two reference cycles while it is read. This matters at N = 8, where three `clk_sd` cycles are 1.5 reference cycles. A first-order sigma-delta then adds the carry of its 5-bit accumulator to the integer code, so the mean of `fine` is c to 1/32 LSB. The code that the DCO sees changes 0.5 reference cycle plus two to three `clk_sd` cycles after the edge measured, 4.2 to 5.4 ns at N = 10.
 
 ## Lock and loss of lock
 
-`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1), which stays on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked` and returns freqdet to race mode. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared.
+`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared.
 
 ## Calibration failure
 
@@ -116,27 +120,29 @@ Edges are counted from the rising edge s that takes the start write.
 |---|---|---|---|
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release |
-| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below | 423 checks, 0 failed |
-| cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame, d, fine mean over 30 cycles within 0.03 LSB | see below |
+| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case against the pair that `fd_mode` names and s(N) | 552 checks, 0 failed |
+| cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
 The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
 | Case | Checked | Result |
 |---|---|---|
+| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 410 ns, settled error 0.3 to 0.6 ps |
+| pair in lock: LOCKGAIN written to 0x6729 at N = 13, a search, a 300 ps slip, a relock, a new search in lock, then a manual start at N = 9 | read-back; GAIN until the first lock, LOCKGAIN from the update after it, GAIN after `lol` and from a new start, LOCKGAIN after the relock; manual start the same | pass |
 | DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock, every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1043 to 1085 ns at ±32 ps |
 | DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 422 ns, cal_fail 106 ns |
 | DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 410 and 499 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
 | DR12 slip: 300 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
 | DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, one cycle slipped, lock 1997 ns |
-| DR13: all eight sets written through SET_INDEX and the data registers, read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N and gain from the set, one arm and no race | pass, lock 227 ns |
-| store after a search, then a reload of that set | stored band, fine and ratio, lock within 1 µs at the stored N | pass |
+| DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 227 ns |
+| store after a search, then a reload of that set | stored band, fine, ratio, GAIN and LOCKGAIN (written just before the store), lock within 1 µs at the stored N | pass |
 | target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |
 | reload 7 LSB short of the target at the fine end | cal_fail after 64 saturated updates, before the time-out | pass, 243 ns |
 | 30 ps peak reference jitter | cal_fail at the 4 µs time-out | pass, 4000 ns |
 | refused writes: RATIO 7 and 16, SET_RATIO 0, LOCKCFG 0, CTRL mode 3, a reload of an empty set | register unchanged, STATUS refused set and cleared by a write, no start | pass |
-| reset | no unknown output bit after reset | 0 unknown bits |
+| reset | no unknown output bit after reset; LOCKGAIN and SET_LOCKGAIN back at 0xB719 after a second reset | 0 unknown bits |
 
-Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 163 logic checks.
+Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The others for the gains were s(13) at 16 instead of 12, LOCKGAIN never selected, a reload that leaves LOCKGAIN, and a store that leaves SET_LOCKGAIN (14, 19, 13 and 1 failed checks). The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 224 logic checks.
 
-The manual start was compared cycle by cycle with the controller of the first loop, both inside the d_cosim harness and driven with the same TDC readings (random, small, bad and saturated stretches) at N = 8, 10, 13 and 15. From the first reference edge on, every harness output (band, fine, n, arm, enable, locked and the debug frame) agreed at every edge of `clk` and `clk_sd`. `fd_mode` differed only after the tap rule cleared `locked`, where the window now stays on.
+The manual start was compared cycle by cycle with the controller of the first loop, both inside the d_cosim harness and driven with the same TDC readings (random, small, bad and saturated stretches) at N = 8, 10, 13 and 15. From the first reference edge on, every harness output (band, fine, n, arm, enable, locked and the debug frame) agreed at every edge of `clk` and `clk_sd`. `fd_mode` differed only after the tap rule cleared `locked`, where the window now stays on. That comparison predates the 10/N scaling and the pair in lock, which change the PI updates at every N but 10 and after the first lock.

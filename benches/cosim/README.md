@@ -36,7 +36,7 @@ vlnggen names its output after the first `.v` source and finds none, so it write
 | `N` | 8 to 15 | RATIO |
 | `BAND` | 0 to 127 | MANUAL |
 | `FINE_WORD` | 0 to 127·2^15 | MANUAL (integer part) and MANFRAC (15 fraction bits) |
-| `KP_MANT`, `KP_SHIFT`, `KI_MANT`, `KI_SHIFT` | 0 to 15 | GAIN, K = mantissa · 2^-shift fine LSB per half-step of d |
+| `KP_MANT`, `KP_SHIFT`, `KI_MANT`, `KI_SHIFT` | 0 to 15 | GAIN and LOCKGAIN, K = mantissa · 2^-shift fine LSB per half-step of d, which the logic scales by 10/N (SNIPE registers) |
 | `START` | 0 or 1 | CTRL (enable and manual mode always, start if 1) |
 
 ## Pins
@@ -66,6 +66,7 @@ Edges are counted as rising reference edges after `rst_n` rises, r1 being the fi
 | r1, r2 | reset synchroniser |
 | r4 to r8 | writes of RATIO, GAIN, MANUAL, MANFRAC, CTRL (`n` changes after r4) |
 | r8 | start: `band` and the preset load, `arm` rises |
+| r9 | write of LOCKGAIN with the GAIN word, so the harness runs one pair before and after lock |
 | r9 | freqdet sees `arm` (its edge k), `arm` falls |
 | r11 | release (k + 2), `enable` rises |
 | r12 | first compared reference edge (k + 3) |
@@ -95,7 +96,7 @@ The d_cosim path itself was first checked with a 3-bit counter built the same wa
 
 ## Lock-time harness
 
-`snipe_lock_cosim.sv` is the variant that the lock-time model uses. It writes RATIO and GAIN, starts a search (CTRL = 0x0003) two edges later, stores the code set into set 0 (CTRL = 0x0081) `STORE_CYCLE` reference cycles after that start, and starts a reload of set 0 (CTRL = 0x0007) at `RELOAD_CYCLE`. It also holds the event model of freqdet's sequence and race, so that the deck only has to supply the analog readings.
+`snipe_lock_cosim.sv` is the variant that the lock-time model uses. It writes RATIO and GAIN, leaves LOCKGAIN at its reset value, starts a search (CTRL = 0x0003) two edges later, stores the code set into set 0 (CTRL = 0x0081) `STORE_CYCLE` reference cycles after that start, and starts a reload of set 0 (CTRL = 0x0007) at `RELOAD_CYCLE`. It also holds the event model of freqdet's sequence and race, so that the deck only has to supply the analog readings.
 
 `build_lock_cosim(out_dir, n, kp_m, kp_s, ki_m, ki_s, store_cycle, reload_cycle)` builds it, and `instance_lines(..., inputs=cosim.LOCK_INPUTS, outputs=cosim.LOCK_OUTPUTS)` joins it to a deck.
 
