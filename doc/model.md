@@ -24,7 +24,7 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `tdc_noise`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
 | `lock_n8`, `lock_n10`, `lock_n15` | the lock-time deck (below) | lock times | figures |
 
-A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the loop bench's rule: the linear design at N = 10 from the end-to-end fine step and the staircase's mean step, applied at every N as written (the RTL has no 10/N scaling). The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.
+A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the logic's two pairs as it runs them (SNIPE registers, Gains), each scaled by s(N)/16, 10/N in sixteenths. Bandwidth, peaking, σ and the jitter take the pair in lock, LOCKGAIN at its reset value (Kp 11/2^7, Ki 1/2^9), which no bench writes. The lock runs take GAIN as the loop bench writes it, its linear design at N = 10 from the fine step and the staircase's mean step, written as it is at every N, and LOCKGAIN at reset; the RTL inside them switches from one to the other at the first lock. The model takes only pairs whose scaled terms are whole integrator units, where the RTL's cut toward zero is exact. The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.
 
 ## Model
 
@@ -55,7 +55,7 @@ The model injects the noise budget's measured sources from fixed seeds: the DCO'
 
 ## Jitter
 
-The jitter is the noise budget's integration (Noise budget, Loop) with the model's transfer at N = 15 (4.6875 GHz), today's gains, in place of the linear loop. The model measures H at 14 points from 1 to 60 MHz. Between them, |H| in dB and the unwrapped phase of H are each interpolated linearly in log frequency. Below 1 MHz, 1 − H follows the linear z-domain loop's 1 − H, scaled to meet the model at its lowest point; above 60 MHz, H follows the linear loop's H, scaled to meet the model at its highest. The linear loop there has the equivalent step that the model's readings give.
+The jitter is the noise budget's integration (Noise budget, Loop) with the model's transfer at N = 15 (4.6875 GHz), the pair in lock at s(15) = 11/16, in place of the linear loop. The model measures H at 14 points from 1 to 60 MHz. Between them, |H| in dB and the unwrapped phase of H are each interpolated linearly in log frequency. Below 1 MHz, 1 − H follows the linear z-domain loop's 1 − H, scaled to meet the model at its lowest point; above 60 MHz, H follows the linear loop's H, scaled to meet the model at its highest. The linear loop there has the equivalent step that the model's readings give.
 
 The TDC's quantization is counted once. The model's readings d are split by least squares into a part proportional to the detector's input (e + u) and a residual uncorrelated with it. The proportional part is the staircase's gain, which is already in the measured H. The residual, referred to the input, is the quantization source: white, drawn once a reference cycle, through H. It replaces the linear budget's t_tdc/√12, which is not counted. The DCO (white and flicker) goes through |1 − H|², and the TDC's device noise and the reference through |H|², as in the noise budget.
 
@@ -82,13 +82,13 @@ The race has no time inside the harness. Its reference side is the reference del
 
 ### Lock-time sequence and measurement
 
-The harness writes RATIO and GAIN after reset and starts a search (CTRL = 0x0003) on edge s. The gains are the loop model's for the table's fine step and the staircase's mean step at each ratio, so the harness writes a pair of its own at each N (Kp 11/2^6 and Ki 15/2^12 at N = 8, 9/2^6 and 3/2^10 at N = 10, 7/2^6 and 5/2^11 at N = 15 at tt), unlike the bandwidth's runs, which apply today's N = 10 pair at every N. At s + 720 it stores the code set into set 0 (CTRL = 0x0081), and at s + 724 it starts a reload of that set (CTRL = 0x0007). The run ends 409 cycles after the reload start. Each phase is watched up to its limit plus 300 ns (2.3 µs for the search and 1.3 µs for the reload), so a lock that comes later than the limit fails with no figure.
+The harness writes RATIO and GAIN after reset and starts a search (CTRL = 0x0003) on edge s. GAIN is the loop model's design at N = 10 for the table's fine step there and the staircase's mean step (Kp 9/2^6 and Ki 3/2^10 at tt), written as it is at every N; the logic scales it by s(N)/16 and switches to LOCKGAIN, left at reset, at the first lock. At s + 720 it stores the code set into set 0 (CTRL = 0x0081), and at s + 724 it starts a reload of that set (CTRL = 0x0007). The run ends 409 cycles after the reload start. Each phase is watched up to its limit plus 300 ns (2.3 µs for the search and 1.3 µs for the reload), so a lock that comes later than the limit fails with no figure.
 
 The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the start edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the run has no lock time. A search that ends with `cal_fail` has no lock time either. The figure of a row is the worst over N = 8, 10 and 15.
 
 ## Results at tt
 
-Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 9152272. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run.
+Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run.
 
 | Fit at tt | Value |
 |---|---|
@@ -101,66 +101,63 @@ Every figure in this section comes from one standalone run of the bench at tt (0
 | noise budget at band 26, fine 110: period on its deck, f0 in the kick run | 212.986 ps, 4.6951 GHz |
 | DCO c, flicker corner, L(1 MHz) (estimate) | 3.57e-17 s, 0.92 MHz, −88.2 dBc/Hz |
 | TDC device noise, reference (estimate, input figure) | 184 fs, 100 fs rms |
-| today's gains | Kp 9/2^6, Ki 3/2^10 at every N |
+| GAIN, until the first lock | Kp 9/2^6, Ki 3/2^10 (the loop bench's design), × s(N)/16 |
+| LOCKGAIN, in lock | Kp 11/2^7, Ki 1/2^9 (reset), × s(N)/16 |
 
-| N | bw (MHz) | peaking (dB) | σ (ps) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
-|---|---|---|---|---|---|
-| 8 | 15.39 | 0.80 | 1.39 | 7.62, 1.31 | 3.51, 14.14 |
-| 9 | 17.18 | 0.91 | 1.28 | 8.66, 1.19 | 3.23, 18.80 |
-| 10 | 20.02 | 0.81 | 1.26 | 9.68, 1.09 | 3.18, 21.89 |
-| 11 | 23.01 | 0.77 | 1.23 | 10.84, 1.01 | 3.12, 25.67 |
-| 12 | 27.16 | 0.85 | 1.23 | 12.02, 0.94 | 3.11, 28.89 |
-| 13 | 27.99 | 0.89 | 1.22 | 13.41, 0.87 | 3.09, 32.76 |
-| 14 | 31.46 | 1.11 | 1.21 | 14.87, 0.82 | 3.07, 36.61 |
-| 15 | 31.93 | 1.08 | 1.28 | 16.30, 0.77 | 3.25, 37.41 |
+The fits are those of the run on commit 9152272 to the digits shown; only the gains changed.
+
+| N | s(N)/16 | bw (MHz) | peaking (dB) | σ (ps) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
+|---|---|---|---|---|---|---|
+| 8 | 20/16 | 10.24 | 0.97 | 1.44 | 5.76, 1.69 | 3.62, 9.40 |
+| 9 | 18/16 | 10.19 | 0.99 | 1.33 | 5.80, 1.65 | 3.36, 10.33 |
+| 10 | 16/16 | 10.24 | 0.84 | 1.32 | 5.67, 1.65 | 3.33, 10.06 |
+| 11 | 15/16 | 11.42 | 0.81 | 1.27 | 5.84, 1.59 | 3.21, 10.87 |
+| 12 | 13/16 | 10.82 | 0.95 | 1.28 | 5.51, 1.64 | 3.24, 9.91 |
+| 13 | 12/16 | 10.75 | 0.74 | 1.24 | 5.54, 1.62 | 3.13, 10.33 |
+| 14 | 11/16 | 10.30 | 0.92 | 1.31 | 5.49, 1.62 | 3.32, 9.49 |
+| 15 | 11/16 | 11.30 | 0.85 | 1.24 | 5.86, 1.54 | 3.13, 11.02 |
 
 | Figure | tt | Limit | Kind |
 |---|---|---|---|
 | `lock_search_us`, worst N | 0.566 (N = 10) | ≤ 2.0 | model |
-| `lock_reload_us`, worst N | 0.387 (N = 8) | ≤ 1.0 | model |
-| `bw_mhz`, N = 10 | 20.02 | 8 to 12 | model, missed |
-| `bw_max_mhz` | 31.93 (N = 15) | ≤ 31 | model, missed |
-| `peaking_db` | 1.11 (N = 14) | ≤ 2 | model |
-| `jitter_rms_ps` | 0.729 | ≤ 5 (stretch 4) | estimate |
-| `bw_linear_mhz`, `peaking_linear_db` | 9.68, 1.31 | | linear model |
-| `jitter_linear_ps` | 0.914 | | estimate, linear loop |
-| `sigma_ps`, N = 10 | 1.26 | | model |
+| `lock_reload_us`, worst N | 0.397 (N = 8) | ≤ 1.0 | model |
+| `bw_mhz`, N = 10 | 10.24 | 8 to 12 | model |
+| `bw_max_mhz` | 11.42 (N = 11) | ≤ 31 | model |
+| `peaking_db` | 0.99 (N = 9) | ≤ 2 | model |
+| `jitter_rms_ps` | 0.733 | ≤ 5 (stretch 4) | estimate |
+| `bw_linear_mhz`, `peaking_linear_db` | 5.67, 1.69 | | linear model |
+| `jitter_linear_ps` | 1.098 | | estimate, linear loop |
+| `sigma_ps`, N = 10 | 1.32 | | model |
 
-With the measured noise, today's gains miss `bandwidth_typical` by 8.0 MHz and `bandwidth_max` by 0.9 MHz at tt, as the second review (DR11) predicted (see the failure note on today's gains). The locked error's σ is 1.2 to 1.4 ps, under the first tap edges (+7.0 and −5.0 ps), so the TDC acts nearly as a sign detector: the staircase's equivalent step at σ is 3.1 to 3.5 ps against the mean step of 5.56 ps, and the loop runs at about twice its linear design. The staircase's gain at σ in the linear model follows the model within 17%, and the linear model with the mean step is off by a factor of two.
+Every row of the model bench is met at tt. The pair in lock brings the N = 10 bandwidth from 20.02 to 10.24 MHz, and the 10/N scaling holds every ratio within 10.19 to 11.42 MHz, where the single pair of commit 9152272 ran from 15.39 to 31.93 MHz (see the failure note on today's gains). The worst bandwidth keeps 19.6 MHz to the 31 MHz row and the peaking 1.0 dB to the 2 dB row. The locked error's σ is 1.24 to 1.44 ps, under the first tap edges, so the TDC acts nearly as a sign detector: the staircase's equivalent step at σ is 3.1 to 3.6 ps against the mean step of 5.56 ps, and the linear model with the mean step gives about half the model's bandwidth. The staircase's gain at σ in the linear model follows the model within 9%. The residual spread over N (±6%) is that of s(N)/16 against 10/N (−3.7 to +3.1%) and of σ.
 
 | Source at N = 15 (estimate) | Through | ps rms | Share |
 |---|---|---|---|
-| DCO, white FM and flicker | 1 − H | 0.517 | 50.2% |
-| TDC quantization, the model's residual (0.972 ps a reading; linear budget 1.606 ps) | H | 0.503 | 47.6% |
-| TDC device noise | H | 0.095 | 1.7% |
-| reference | H | 0.052 | 0.5% |
-| total, `jitter_rms_ps` | | 0.729 | |
+| DCO, white FM and flicker | 1 − H | 0.663 | 81.7% |
+| TDC quantization, the model's residual (0.947 ps a reading; linear budget 1.606 ps) | H | 0.306 | 17.4% |
+| TDC device noise | H | 0.059 | 0.7% |
+| reference | H | 0.032 | 0.2% |
+| total, `jitter_rms_ps` | | 0.733 | |
 
-The model's equivalent step from its readings at N = 15 is 3.24 ps. The jitter with the model's transfer is 0.19 ps below the linear loop's figure, in which the quantization is the mean step's t_tdc/√12 of 1.606 ps rather than the near-sign detector's residual of 0.972 ps.
+The model's equivalent step from its readings at N = 15 is 3.14 ps. At N = 15 the loop now runs at 11.3 MHz rather than 31.9 MHz, so it follows less of the DCO's noise and passes less of the TDC's: the DCO's share rises from 0.517 to 0.663 ps and the quantization's falls from 0.503 to 0.306 ps, for 0.733 ps against 0.729 ps before.
 
-| Lock run (model) | Searched band | Kp, Ki | `cal_fail` | Search lock (µs) | Reload lock (µs) |
+| Lock run (model) | Searched band | GAIN, scaled | `cal_fail` | Search lock (µs) | Reload lock (µs) |
 |---|---|---|---|---|---|
-| N = 8 | 64 | 11/2^6, 15/2^12 | 0 | 0.560 | 0.387 |
-| N = 10 | 49 | 9/2^6, 3/2^10 | 0 | 0.566 | 0.378 |
-| N = 15 | 27 | 7/2^6, 5/2^11 | 0 | 0.512 | 0.320 |
+| N = 8 | 64 | 9/2^6, 3/2^10 × 20/16 | 0 | 0.560 | 0.397 |
+| N = 10 | 49 | 9/2^6, 3/2^10 × 16/16 | 0 | 0.566 | 0.384 |
+| N = 15 | 27 | 9/2^6, 3/2^10 × 11/16 | 0 | 0.528 | 0.346 |
 
-Every search and reload ended locked with `cal_fail` low. In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
+Every search and reload ended locked with `cal_fail` low, with LOCKGAIN taking over at each lock. Against the run of commit 9152272, whose harness wrote a pair of its own at each N, the search times moved by at most 16 ns and the reload times by at most 26 ns. In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
 
-The plot `doc/plots/model_transfer_tt.png` shows |H| at every N from the same run, for today's gains and the development pair below (titled proposed).
+The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
 
 ![model transfer](plots/model_transfer_tt.png)
 
-## Gains after lock (development)
+## Gains in lock
 
-The bench also designs a pair for the loop as it is in lock: the linear z-domain design at N = 10 (`loop_model.design_gains`, 10 MHz and ζ near 1.2) with the staircase's equivalent step at the locked σ in place of the mean step, checked in the model at every N and re-aimed on the bandwidth it gives, up to three times. It prints the pair as development lines; the product's figures above are today's gains. At tt, with the measured noise, it gave Kp 11/2^7 and Ki 1/2^9 (same run, model figures, jitter an estimate):
+LOCKGAIN's reset pair, Kp 11/2^7 and Ki 1/2^9, is the pair that the bench's development search gave at tt with the measured noise on commit 9152272: the linear z-domain design at N = 10 (`loop_model.design_gains`, 10 MHz and ζ near 1.2) with the staircase's equivalent step at the locked σ in place of the mean step, checked in the model at every N and re-aimed on the bandwidth it gives. Applied then at every N without scaling, it gave 7.45 MHz at N = 8 to 19.40 MHz at N = 15 (10.27 MHz at N = 10, 1.25 dB, 0.679 ps); with the scaling it gives the figures above.
 
-| N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|
-| bw (MHz) | 7.45 | 8.74 | 10.27 | 12.81 | 14.48 | 16.72 | 18.27 | 19.40 |
-| peaking (dB) | 1.25 | 1.06 | 0.84 | 0.73 | 0.82 | 0.61 | 0.80 | 0.76 |
-| σ (ps) | 1.52 | 1.36 | 1.31 | 1.24 | 1.20 | 1.15 | 1.18 | 1.14 |
-
-It centres the N = 10 bandwidth (10.27 MHz), keeps 11.6 MHz to the 31 MHz row and 0.75 dB to the peaking row, and gives 0.679 ps of jitter. The RTL is unchanged: the pair is a register setting for after lock, and the search and the lock-time runs keep their own gains. The pair follows the noise, so it is to be checked again at ss and ff.
+The bench still runs that search, as development lines, with the logic's scaling. On commit 79d5bec its first design, Kp 11/2^7 and Ki 15/2^13, was not modelled: 15/2^13 at s(9) = 18/16 is not a whole number of integrator units, so the RTL's cut would not be linear in d and the bench refuses it. The search then stops, and the run has no development figures. The pair follows the noise and the staircase, so it is to be checked again at ss and ff.
 
 ## Earlier runs
 
@@ -179,20 +176,20 @@ The PFD model's held error agreed with interpolated crossings of the model's fb 
 
 ## Run time
 
-CPU of each ngspice process in the tt run above, with the project's sign-off running on the same machine (load average near 58 on 8 cores).
+CPU of each ngspice process in the tt run above (commit 79d5bec), with other benches running on the same machine.
 
 | Run at tt | CPU (s) |
 |---|---|
-| `dco_bands` | 308 |
-| `dco_n15_0` | 47 |
-| `dco_fine0` | 477 |
-| `tdc_staircase` | 1020 |
+| `dco_bands` | 265 |
+| `dco_n15_0` | 45 |
+| `dco_fine0` | 449 |
+| `tdc_staircase` | 907 |
 | `fit_release` | 19 |
-| `tdc_noise`, `period`, `isf`, `noise` | 9, 45, 458, 133 |
-| `lock_n8`, `lock_n10`, `lock_n15` | 132, 149, 139 |
-| model, today's gains (seven runs of 33792 cycles over 16 N and phase pairs and 14 frequencies) | 105 |
-| model, development pair | 133 |
-| total (`cpu_total_s`) | 3174 |
-| longest chain (`cpu_chain_s`): staircase, then the model and the development pair | 1259 |
+| `tdc_noise`, `period`, `isf`, `noise` | 8, 47, 453, 90 |
+| `lock_n8`, `lock_n10`, `lock_n15` | 108, 112, 108 |
+| model, pair in lock (seven runs of 33792 cycles over 16 N and phase pairs and 14 frequencies) | 63 |
+| model, development search (stopped at its first pair) | 1 |
+| total (`cpu_total_s`) | 2674 |
+| longest chain (`cpu_chain_s`): staircase, then the model | 1019 |
 
-The run took 29 minutes of wall time on two slots. The three parts run alone took about 4000 s of CPU: the joined bench leaves out the noise budget's code search (190 s) and TDC fit (119 s), and the lock runs' DCO fits (273 s), table run (248 s) and TDC fit (153 s), and adds the `period` run (45 s) and three segments of `dco_fine0`. The lock chain (staircase and the longest lock run) is 1169 s and the noise budget's chain 1000 s. The harness builds, about 20 s each, are not counted.
+The run took about 30 minutes of wall time on two slots. The run of commit 9152272 took 3174 s of CPU (chain 1259 s) under a heavier load, with 133 s for the development pair. The three parts run alone took about 4000 s of CPU: the joined bench leaves out the noise budget's code search (190 s) and TDC fit (119 s), and the lock runs' DCO fits (273 s), table run (248 s) and TDC fit (153 s), and adds the `period` run and three segments of `dco_fine0`. The harness builds, about 20 s each, are not counted.

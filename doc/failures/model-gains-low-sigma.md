@@ -14,4 +14,15 @@ With the budget's allocations the rows are met at tt, but with a tenth of the DC
 
 Cause: the gains are designed for a TDC gain that the locked loop has only when σ is about the tap step.
 
-Fix, proposed and not yet in the logic or the loop bench: design the pair after lock in the z-domain with the staircase's equivalent step at the locked σ, and check it in the model over N = 8 to 15. At tt this gives Kp 5/2^5, Ki 7/2^11 with the budget's allocations (9.77 MHz, 16.53 MHz, 1.70 dB) and Kp 3/2^5, Ki 1/2^9 with the smaller noise (9.18 MHz, 17.86 MHz, 1.32 dB). The pair follows the noise. With the measured sources the same rule gives Kp 11/2^7, Ki 1/2^9: 10.27 MHz at N = 10, 19.40 MHz at N = 15, 1.25 dB at N = 8 and 0.679 ps of jitter (development figures of the same run); it is not yet checked at ss and ff.
+Development pairs (same runs, model): designing the pair after lock in the z-domain with the staircase's equivalent step at the locked σ gave, at tt, Kp 5/2^5, Ki 7/2^11 with the budget's allocations (9.77 MHz, 16.53 MHz, 1.70 dB) and Kp 3/2^5, Ki 1/2^9 with the smaller noise (9.18 MHz, 17.86 MHz, 1.32 dB). The pair follows the noise. With the measured sources the same rule gave Kp 11/2^7, Ki 1/2^9: 10.27 MHz at N = 10, 19.40 MHz at N = 15, 1.25 dB at N = 8 and 0.679 ps of jitter, applied at every N without scaling.
+
+Fix: the logic runs a second pair in lock, LOCKGAIN (reset Kp 11/2^7, Ki 1/2^9), from the first lock until `lol` or a new start, as the window mode does, and keeps GAIN for the acquisition. Both pairs are scaled by 10/N in sixteenths (20/16 at N = 8 to 11/16 at N = 15), and a code set holds both. The model bench takes the pairs as the logic runs them.
+
+Figures of the fix (model, tt, model bench run on commit 79d5bec, same fits and measured sources; jitter an estimate):
+
+| Gains | bw at N = 10 | worst bw over N | peaking | jitter | lock search, reload |
+|---|---|---|---|---|---|
+| one pair, Kp 9/2^6 and Ki 3/2^10 at every N (commit 9152272) | 20.02 MHz | 31.93 MHz (N = 15) | 1.11 dB | 0.729 ps | 0.566, 0.387 µs |
+| LOCKGAIN Kp 11/2^7, Ki 1/2^9 in lock, both pairs × 10/N (commit 79d5bec) | 10.24 MHz | 11.42 MHz (N = 11) | 0.99 dB (N = 9) | 0.733 ps | 0.566, 0.397 µs |
+
+Every model row is met at tt. The pair is set for tt's σ and staircase and is not yet checked at ss and ff, where σ and the tap edges differ.
