@@ -120,23 +120,82 @@ def tdc_reading(error, t_tdc):
 
 def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
     """PFD errors over len(ref_offsets) cycles from equilibrium, ref edge k shifted by ref_offsets[k]."""
+    return transient(t_fine, t_tdc, n, gains, ref_offsets, error0)[0]
+
+
+def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, lead=0.0):
+    """PFD errors and integrator words after each update, from a start error and a preset lead.
+
+    The lead is the preset's distance above the settled word, in fine LSB; the words are given
+    from the settled word too.
+    """
     _check(t_fine, t_tdc, n)
     a = older_share(n)
     kp = gain(gains["kp_m"], gains["kp_s"])
     ki = gain(gains["ki_m"], gains["ki_s"])
     offsets = np.asarray(ref_offsets, dtype=float)
-    integ = 0.0
-    codes = [0.0, 0.0]
+    integ = lead
+    codes = [lead, lead]
     fb = error0 + offsets[0]
-    errors = []
+    errors, words = [], []
     for k in range(offsets.size):
         error = fb - offsets[k]
         errors.append(error)
         d = tdc_reading(error, t_tdc)
         integ -= ki * d
+        words.append(integ)
         codes.append(integ - kp * d)
         fb += n * t_fine * (a * codes[-3] + (1 - a) * codes[-2])
-    return np.array(errors)
+    return np.array(errors), np.array(words)
+
+
+# settled test of the settling run: over the last SETTLE_WINDOW cycles
+SETTLE_WINDOW = 16
+SETTLE_DRIFT = 0.05
+SETTLE_BOUND = 10e-12
+
+
+def settled(errors, words):
+    """The test at the end of a run: the word moves under SETTLE_DRIFT over the last
+    SETTLE_WINDOW updates and each of their errors is within SETTLE_BOUND."""
+    if len(errors) < SETTLE_WINDOW + 1 or len(words) != len(errors):
+        return False
+    tail = np.asarray(errors[-SETTLE_WINDOW:])
+    return bool(abs(words[-1] - words[-SETTLE_WINDOW - 1]) < SETTLE_DRIFT
+                and np.all(np.abs(tail) <= SETTLE_BOUND))
+
+
+def settling_cycles(errors, words):
+    """Fewest cycles from which a run of that length or longer (up to the given one) ends settled,
+    None when the last one does not."""
+    good = [settled(errors[:k], words[:k]) for k in range(1, len(errors) + 1)]
+    if not good[-1]:
+        return None
+    bad = [k for k, ok in enumerate(good, 1) if not ok]
+    return bad[-1] + 1 if bad else 1
+
+
+def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, lead_spread=0.04,
+                   horizon=200):
+    """Preset lead for a start error, and the cycles the model needs with it at worst.
+
+    A start error pulls the integrator off by about error0 / (Kp/Ki * N * t_fine) on its way in,
+    and inside one TDC tap it walks back by only Ki a cycle, so the preset leads the settled
+    word by about that much. The lead is the one whose worst count is fewest, over start errors
+    within error_spread and leads within lead_spread of the nominal ones.
+    """
+    best = None
+    offsets = np.zeros(horizon)
+    for lead in np.arange(-0.2, 1.0, 0.02):
+        worst = 0
+        for de in (-error_spread, 0.0, error_spread):
+            for dl in (-lead_spread, 0.0, lead_spread):
+                count = settling_cycles(*transient(t_fine, t_tdc, n, gains, offsets,
+                                                   error0 + de, lead + dl))
+                worst = horizon if count is None else max(worst, count)
+        if best is None or worst < best[1]:
+            best = (float(round(lead, 2)), worst)
+    return best
 
 
 def step_response(t_fine, t_tdc, n, gains, cycles, step):

@@ -33,6 +33,9 @@ LOCK_WINDOW = 10e-12
 TRANSISTOR_CYCLES = 10
 # 100 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 3.2e-12
+SETTLE_TMAX = 4e-12
+# cycles past the model's settled count: the last debug frame lags the run's end by up to six
+SETTLE_MARGIN = 6
 LOOP_PRIORITY = -10
 STEP_CYCLE = 1
 BUFFER = "BUFx4_ASAP7_75t_R"
@@ -605,6 +608,40 @@ def fit_restart(runner, corner, fit):
             "restart_period": period}
 
 
+# The sigma-delta takes the top five fraction bits of the code, so the DCO's mean code is half
+# of its LSB below the word.
+SD_HALF = 1 / 64
+
+
+def fit_model_restart(runner, corner, fit):
+    """The settling deck restarted at the fine code nearest the fitted one, both gains zero.
+
+    It gives the model oscillator's period at that code and the deck's own restart offset at the
+    PFD pins, with the preset arriving late as in the transistor deck, so the settling run
+    starts at its skew and from its settled word.
+    """
+    code = min(max(int(round(fit["code"])), 0), 127)
+    result, _ = loop_run(runner, corner, "fit_model", fit, ZERO_GAINS, cosim.fine_word(code),
+                         2, True, tmax=SETTLE_TMAX)
+    if result["counts"] != [1, 1] or not np.all(np.isfinite(result["errors"])):
+        raise SimulationError(f"fit_model: fb edges {result['counts']} near the compared"
+                              " reference edges")
+    period = float((result["fb"][1] - result["fb"][0]) / N)
+    restart = restart_fit(code, period, float(result["errors"][0]), fit["t_fine"])
+    return {"model_word": restart["word"], "model_offset": restart["offset"],
+            "model_period": period}
+
+
+def settle_job_run(runner, corner, fit, gains, lead, cycles):
+    """Model restart fit, then the settling run from its word and offset."""
+    if "model_word" not in fit:
+        fit = fit | fit_model_restart(runner, corner, fit)
+    word = cosim.fine_word(fit["model_word"] + SD_HALF + lead)
+    result, _ = loop_run(runner, corner, "settle", fit, gains, word, cycles, True, skew=STEP,
+                         tmax=SETTLE_TMAX, start=fit["model_offset"])
+    return fit, result
+
+
 # closed-loop decks
 
 def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
@@ -726,6 +763,30 @@ def settled_word(result):
     return running[-1]
 
 
+def frame_cycle(frame):
+    """Compared cycle (1 = first) whose update a debug frame's integrator holds."""
+    return frame["cycle"] + 2 - RELEASE_EDGE
+
+
+def settle_drift(samples, cycles, window=loop_model.SETTLE_WINDOW):
+    """Integrator move over the last `window` compared cycles, in fine LSB (later less earlier).
+
+    The debug frames come every four cycles, so the move is read between the last whole frame
+    and the one `window` cycles before it. Every frame in between must be whole and running,
+    and the last one within two frames of the run's end.
+    """
+    frames = cosim.decode_frames(samples)
+    last = frames[-1]
+    if frame_cycle(last) < cycles - 8:
+        raise SimulationError(f"last debug frame at cycle {frame_cycle(last)} of {cycles}")
+    span = [frame for frame in frames if frame["cycle"] >= last["cycle"] - window]
+    if (len(span) != window // 4 + 1 or span[0]["cycle"] != last["cycle"] - window
+            or any(frame["state"] != 5 for frame in span)):
+        raise SimulationError(f"debug frames over the last {window} cycles are not whole"
+                              " or not running")
+    return span[-1]["integ"] - span[0]["integ"], frame_cycle(span[0]), frame_cycle(last)
+
+
 def held(errors, last):
     tail = errors[-last:]
     return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
@@ -770,19 +831,45 @@ def count_right(result, cycles):
     return all(((ph0 > start) & (ph0 <= stop)).sum() == N for start, stop in zip(fb[:-1], fb[1:]))
 
 
+def report_settle(runner, fit, settle, cycles):
+    """Settling run figures; True when it has settled and held the lock window."""
+    errors = settle["errors"]
+    for label in ("fit_model", "settle"):
+        if label in runner.cpu:
+            print(f"cpu {label} = {runner.cpu[label]:.0f} s")
+    print(f"model restart at fine {round(fit['code'])}: period {fit['model_period'] * 1e12:.3f} ps,"
+          f" word {fit['model_word']:.4f}, offset {fit['model_offset'] * 1e12:.1f} ps")
+    print(f"settling run: {cycles} cycles, start error {errors[0] * 1e12:.1f} ps, last 16 errors"
+          f" {np.round(errors[-loop_model.SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
+    print(f"settle_cycles = {cycles}")
+    tail = errors[-loop_model.SETTLE_WINDOW:]
+    mean = float(np.mean(tail)) if np.all(np.isfinite(tail)) else float("nan")
+    print(f"settle_mean_ps = {mean * 1e12:.2f}")
+    try:
+        move, first, last = settle_drift(settle["samples"], cycles)
+    except (SimulationError, ValueError) as error:
+        print(f"settling run: no integrator drift ({error})")
+        return False
+    word = settled_word(settle)["integ"]
+    print(f"settling run: integrator {word:.4f} at cycle {last}, moved over cycles {first} to {last}")
+    print(f"settle_drift_lsb = {move:.4f}")
+    return bool(abs(move) < loop_model.SETTLE_DRIFT and held(errors, loop_model.SETTLE_WINDOW))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot")
-    parser.add_argument("--settle-ns", type=float, default=110)
-    parser.add_argument("--only", choices=["fit"])
+    parser.add_argument("--only", choices=["fit", "settle"],
+                        help="while designing: the fits alone, or the settling run alone")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--reuse-fit", action="store_true",
                         help="while designing: take the fit of an earlier run in the same folder")
     args = parser.parse_args()
 
     corner = Corner(args.corner)
     runner = Runner(corner)
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=3)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
     try:
         return bench(args, corner, runner, pool)
     finally:
@@ -801,6 +888,7 @@ def bench(args, corner, runner, pool):
         fit = {}
         for job in jobs:
             fit |= job.result()
+        saved.write_text(json.dumps(fit, indent=1))
     gains = loop_model.design_gains(fit["t_fine"], fit["t_tdc"], N)
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
           f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
@@ -809,13 +897,20 @@ def bench(args, corner, runner, pool):
           f" bandwidth {gains['bw'] / 1e6:.2f} MHz, zeta {gains['zeta']:.2f}")
     sys.stdout.flush()
 
-    # The settling run starts at the model's own restart offset plus its skew (see the loop page).
+    # The settling run starts at the model deck's own restart offset plus its skew, from a
+    # preset that leads the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
-    cycles = int((args.settle_ns * 1e-9 - ref_edges(0)[RELEASE_EDGE - 1]) / T_REF)
+    lead, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP)
+    cycles = model_cycles + SETTLE_MARGIN
+    print(f"settling start: preset lead {lead:.2f} LSB, {cycles} cycles (model {model_cycles})")
     if args.only != "fit":
-        settle_job = pool.submit(loop_run, runner, corner, "settle", fit, gains,
-                                 cosim.fine_word(fit["code"]), cycles, True, skew=STEP,
-                                 tmax=4e-12, start=predicted)
+        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains, lead, cycles)
+
+    if args.only == "settle":
+        fit, settle = settle_job.result()
+        saved.write_text(json.dumps(fit, indent=1))
+        report_settle(runner, fit, settle, cycles)
+        return 0
 
     # The transistor runs take their word and their reference shift from the restart fit.
     if "word" not in fit:
@@ -841,17 +936,15 @@ def bench(args, corner, runner, pool):
 
     # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
     # Its ngspice messages stay in its log, since signoff reads this output for errors.
-    settle = None
+    settle, settle_ok = None, False
     try:
-        settle, _ = settle_job.result()
-    except SimulationError:
-        print(f"settling run: no result, see {corner.dir / 'settle.log'}")
-    settle_ok = settle is not None and held(settle["errors"], 8)
+        model, settle = settle_job.result()
+        fit |= model
+        saved.write_text(json.dumps(fit, indent=1))
+    except SimulationError as error:
+        print(f"settling run: no result ({str(error)[:120]})")
     if settle is not None:
-        frame = settled_word(settle)
-        print(f"cpu settle = {runner.cpu['settle']:.0f} s")
-        print(f"settling run: start error {settle['errors'][0] * 1e12:.1f} ps, end errors"
-              f" {np.round(settle['errors'][-8:] * 1e12, 1).tolist()} ps, integrator {frame['integ']:.4f}")
+        settle_ok = report_settle(runner, fit, settle, cycles)
     sys.stdout.flush()
 
     transistor, deck = plain_job.result()
@@ -866,7 +959,7 @@ def bench(args, corner, runner, pool):
     cpu = runner.cpu
     fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
-    chain = fits + max(cpu.get("settle", 0), cpu.get("fit_restart", 0)
+    chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0), cpu.get("fit_restart", 0)
                        + max(cpu["transistor"], cpu["transistor_step"]))
     print(f"cpu_chain_s = {chain:.0f}")
 

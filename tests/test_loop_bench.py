@@ -183,3 +183,66 @@ def test_count_right_needs_n_periods_per_fb_interval():
     # one DCO period too many in the second interval
     assert not loop.count_right(result | {"ph0": np.sort(np.append(ph0, fb[1] + 1e-12))}, 4)
     assert not loop.count_right(result | {"counts": [1, 2, 1, 1]}, 4)
+
+
+def frame_samples(words, cycles, state=5):
+    """Debug pins sampled once a cycle, from r3 on: a frame every four cycles whose integrator is
+    words[j] (fine LSB) at frame j, the last frame as late as the run allows."""
+    count = loop.RELEASE_EDGE + cycles - 2
+    first = count - 4 - 4 * (len(words) - 1)
+    first -= first % 4
+    samples = []
+    for index in range(count):
+        j = (index - first) // 4
+        word = 0
+        if 0 <= j < len(words):
+            word = (round(words[j] * 2 ** 15) << 10) | (1 << 3) | state
+        slot = index % 4
+        byte = (word >> (8 * (3 - slot))) & 0xFF
+        levels = {"slot1": slot >> 1, "slot0": slot & 1}
+        levels |= {f"dbg{i}": (byte >> i) & 1 for i in range(8)}
+        samples.append(levels)
+    return samples
+
+
+def test_settle_drift_known_answer_and_sign():
+    cycles = 40
+    rising = [62.0, 62.01, 62.02, 62.03, 62.04, 62.05, 62.06]
+    move, first, last = loop.settle_drift(frame_samples(rising, cycles), cycles)
+    # the last five frames span 16 cycles: 62.06 less 62.02
+    assert move == pytest.approx(0.04, abs=1e-4)
+    assert last - first == 16
+    assert cycles - 8 <= last <= cycles
+    move, _, _ = loop.settle_drift(frame_samples(rising[::-1], cycles), cycles)
+    assert move == pytest.approx(-0.04, abs=1e-4)
+
+
+def test_settle_drift_frame_cycle_matches_update():
+    # the frame that begins at sample i holds the update of compared cycle i + 2 - RELEASE_EDGE
+    assert loop.frame_cycle({"cycle": loop.RELEASE_EDGE - 1}) == 1
+
+
+def test_settle_drift_too_few_frames_fails():
+    cycles = 40
+    with pytest.raises(loop.SimulationError):
+        loop.settle_drift(frame_samples([62.0, 62.01, 62.02, 62.03], cycles), cycles)
+    # frames that end well before the run's end
+    with pytest.raises(loop.SimulationError):
+        loop.settle_drift(frame_samples([62.0] * 6, cycles), cycles + 12)
+
+
+def test_settle_drift_garbled_frames_fail():
+    cycles = 40
+    samples = frame_samples([62.0] * 7, cycles)
+    broken = [dict(sample) for sample in samples]
+    broken[-8]["slot0"] ^= 1
+    with pytest.raises(loop.SimulationError):
+        loop.settle_drift(broken, cycles)
+    unknown = [dict(sample) for sample in samples]
+    unknown[-3]["dbg4"] = None
+    with pytest.raises(ValueError):
+        loop.settle_drift(unknown, cycles)
+    with pytest.raises(loop.SimulationError):
+        loop.settle_drift(frame_samples([62.0] * 7, cycles, state=4), cycles)
+    with pytest.raises(ValueError):
+        loop.settle_drift([], cycles)

@@ -91,3 +91,50 @@ def test_bad_input_raises(t_fine, t_tdc, n):
 def test_step_needs_cycles():
     with pytest.raises(ValueError):
         model.step_response(T_FINE, T_TDC, 10, model.design_gains(T_FINE, T_TDC, 10), 0, 40e-12)
+
+
+TT_GAINS = {"kp_m": 9, "kp_s": 6, "ki_m": 3, "ki_s": 10}
+
+
+def test_settled_needs_a_still_word_and_small_errors():
+    errors = np.zeros(20)
+    still = np.full(20, 0.3)
+    assert model.settled(errors, still)
+    # 0.004 LSB a cycle moves 0.064 LSB over 16 cycles, either way
+    ramp = 0.004 * np.arange(20)
+    assert not model.settled(errors, ramp)
+    assert not model.settled(errors, ramp[::-1])
+    assert model.settled(errors, 0.003 * np.arange(20))
+    assert not model.settled(np.append(errors[:-1], 11e-12), still)
+    assert not model.settled(np.append(errors[:-1], -11e-12), still)
+    # too few cycles for the window
+    assert not model.settled(errors[:16], still[:16])
+
+
+def test_settling_cycles_counts_from_the_last_unsettled_run():
+    errors = np.concatenate([np.full(10, 30e-12), np.zeros(30)])
+    words = np.zeros(40)
+    assert model.settling_cycles(errors, words) == 26
+    assert model.settling_cycles(np.full(40, 30e-12), words) is None
+
+
+def test_settling_start_leads_the_word_for_a_late_start():
+    lead, cycles = model.settling_start(238e-15, 5.69e-12, 10, TT_GAINS, 40e-12)
+    offsets = np.zeros(200)
+    plain = model.settling_cycles(*model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 40e-12))
+    # a late start pulls the word down on its way in, so the preset starts above it
+    assert lead > 0.05
+    assert cycles < plain
+    with_lead = model.settling_cycles(*model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets,
+                                                 40e-12, lead))
+    assert with_lead <= cycles
+    # an early start asks for a preset below the word
+    early, _ = model.settling_start(238e-15, 5.69e-12, 10, TT_GAINS, -40e-12)
+    assert early < 0
+
+
+def test_transient_starts_from_the_lead():
+    errors, words = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, np.zeros(3), 1e-12, 0.25)
+    # one half-step late: the integrator takes Ki off the lead
+    assert words[0] == pytest.approx(0.25 - 3 / 2 ** 10)
+    assert errors[0] == pytest.approx(1e-12)
