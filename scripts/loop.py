@@ -259,7 +259,12 @@ def clock_points(edges, vdd):
 
 def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False):
     # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
-    control = [".options method=trap abstol=1e-10", ".control", "set num_threads=1", "set numdgt=10"]
+    options = ".options method=trap abstol=1e-10"
+    if osdi:
+        # at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then
+        # fails at every smaller one (see the failure notes)
+        options += " trtol=0.3"
+    control = [options, ".control", "set num_threads=1", "set numdgt=10"]
     if osdi:
         control.append(f"pre_osdi {ROOT / 'build' / 'osdi' / 'osc_div.osdi'}")
     # only the written vectors are kept, so that runs side by side stay small in memory
