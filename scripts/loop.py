@@ -621,17 +621,18 @@ SD_HALF = 1 / 64
 def fit_model_restart(runner, corner, fit):
     """The settling deck restarted at the fine code nearest the fitted one, both gains zero.
 
-    It gives the model oscillator's period at that code and the deck's own restart offset at the
-    PFD pins, with the preset arriving late as in the transistor deck, so the settling run
-    starts at its skew and from its settled word.
+    It gives the model oscillator's period at that code, from the second fb interval, and the
+    deck's own restart offset at the PFD pins, with the preset arriving late as in the
+    transistor deck, so the settling run starts at its skew and from its settled word.
     """
     code = min(max(int(round(fit["code"])), 0), 127)
     result, _ = loop_run(runner, corner, "fit_model", fit, ZERO_GAINS, cosim.fine_word(code),
-                         2, True, tmax=SETTLE_TMAX)
-    if result["counts"] != [1, 1] or not np.all(np.isfinite(result["errors"])):
+                         3, True, tmax=SETTLE_TMAX)
+    if result["counts"] != [1, 1, 1] or not np.all(np.isfinite(result["errors"])):
         raise SimulationError(f"fit_model: fb edges {result['counts']} near the compared"
                               " reference edges")
-    period = float((result["fb"][1] - result["fb"][0]) / N)
+    # The first fb interval still holds a period or two at the code from before the start.
+    period = float((result["fb"][2] - result["fb"][1]) / N)
     restart = restart_fit(code, period, float(result["errors"][0]), fit["t_fine"])
     return {"model_word": restart["word"], "model_offset": restart["offset"],
             "model_period": period}

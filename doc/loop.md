@@ -21,7 +21,7 @@ The code reckoned from edge k is made on the falling reference edge and reaches 
 
 After a restart the divider counts from the second ph0 edge after release, so fb follows the release edge by N·T plus the release delay of freqdet, the ring's first-edge delay, the retime phase (ph5, 5/8 of a period) and the retime delay. The reference edge that it is compared with follows by N·T alone. At tt this leaves fb about 350 ps late, beyond the TDC's range, and a loop restarted this way pulls in over some 20 cycles with the TDC saturated. The offset is a design issue of the restart path, recorded in the failure notes, and it is still in the design.
 
-The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset that the model predicts from its fit, so that it starts at the model's 40 ps skew. The transistor runs take the offset measured on the whole transistor deck by the restart fit below, because the prediction missed it by 8 ps at tt.
+The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset measured on its own deck by the model restart fit below, so that it starts at the model's 40 ps skew. The sum of the path's delays that the model predicts from the fit missed the settling run's start by 12 to 155 ps across the corners, mostly by the late preset below. The transistor runs take the offset measured on the whole transistor deck by the restart fit below.
 
 A second effect shows in the restart fit. The preset fine word reaches the DCO through the sigma-delta on clk_sd, and clk_sd stops while the ring is held, so the first ten or so DCO periods after the release still run at the code from before the start (64 after reset). The restart fit and the transistor runs share this, so it is inside the measured offset. It is recorded in the failure notes as an open item of the restart that closes the loop.
 
@@ -30,20 +30,35 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 `scripts/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
-2. Settling run, 110 ns, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode from the fitted code. The model's first wavefront is delayed by 40 ps on top of the predicted restart offset.
+2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero at the integer code nearest the fitted one for two compared cycles, which gives the model oscillator's period at that code (so its word, as in step 3) and the deck's own restart offset. The settling run then moves the reference by that offset, delays the model's first wavefront by 40 ps, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the lead of the next section. It lasts the model's settling count for that start plus 6 cycles, since the last debug frame lags the run's end by up to six.
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Two compared cycles give the transistor DCO's period at that code (from the fb interval, N periods) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 10 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from the first compared cycle on, so the difference of the two runs is the loop's step response over 10 cycles.
 
-The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). The transistor decks take at most 3.2 ps a step (100 steps a DCO period) and the settling run 4 ps. The runs below were made with 2.5 ps steps, a 160 ns settling run and 11 compared cycles with the step from cycle 2 on. The present settings, taken to bring the sign-off inside CI's time limit, have not been run through a whole sign-off yet.
+The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). The transistor decks take at most 3.2 ps a step (100 steps a DCO period) and the settling run and its restart fit 4 ps, with `trtol=0.3`, without which the settling run stopped at ff (failure note on the ff settling abort). The runs below were made with 2.5 ps steps, a 160 ns settling run and 11 compared cycles with the step from cycle 2 on. The present settings, taken to bring the sign-off inside CI's time limit, have not been run through a whole sign-off yet.
 
 | Figure | Run | Definition |
 |---|---|---|
-| `locked` | settling and transistor | 1 when the last 8 settling cycles and every compared cycle of the transistor run without step are within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
+| `locked` | settling and transistor | 1 when the settling run has settled (its integrator word moves less than 0.05 LSB over the last 16 compared cycles and each of their errors is within ±10 ps), every compared cycle of the transistor run without step is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
 | `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 compared cycles of the run without step, against a straight-line fit |
 | `agreement_pct` | transistor and model | largest gap between the measured step response (step run less the run without step, over the 10 compared cycles) and the model's, as a share of 40 ps |
 | `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the run without step |
 | `devices` | transistor | transistors of the flattened transistor deck |
-| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the settling run beside the restart fit and the transistor runs; the CPU time of every run is printed too |
+| `settle_drift_lsb` | settling | integrator word of the last debug frame less that of the frame 16 compared cycles before it, in fine LSB |
+| `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
+| `settle_cycles` | settling | compared cycles of the settling run |
+| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling run beside the restart fit and the transistor runs; the CPU time of every run is printed too |
+
+## Settling start
+
+After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.35 LSB at tt for 40 ps. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore leads the settled word by what the pull-in takes off. The loop model (`settling_start`) picks the lead whose count of cycles to the settled test is fewest at worst, over start errors within ±10 ps and leads within ±0.04 LSB of the nominal ones, since the PFD's own offset and the sigma-delta move both by that much.
+
+| Corner (fit) | Kp, Ki | 40 ps, no lead | lead | 40 ps with lead, nominal and worst | 0 ps, no lead, nominal and worst |
+|---|---|---|---|---|---|
+| tt | 9/2^6, 3/2^10 | 58 | 0.22 LSB | 27, 28 | 17, 20 |
+| ss | 15/2^7, 5/2^11 | 25 | 0.06 LSB | 25, 27 | 17, 18 |
+| ff | 13/2^6, 9/2^11 | 103 | 0.66 LSB | 32, 43 | 17, 33 |
+
+Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run; 17 is the fewest the 16-cycle test allows. A start at 0 ps would settle sooner, but it shows no pull-in, and its count is as sensitive to the start error as the 40 ps start with the lead. The settling run keeps the architecture's 40 ps start with the lead, and lasts 34 cycles at tt, 33 at ss and 49 at ff. The step response (the transistor step run against the model) is unchanged.
 
 ## Results
 

@@ -11,6 +11,14 @@ Attempts at ff, each a development run of the settling run alone with one change
 
 Every input of the logic's bridges (the TDC taps, sign, fast, in_window, valid, clk_sd, ref and rst_n) sits within 0.1 mV of a rail at the last four time points, so no bridge input hovers at its threshold either.
 
-Cause: not found. Since no Newton setting changes a step, the cut comes from the truncation-error estimate or from an XSPICE backup at a fixed point of the cycle, not from a failed iteration.
+4. KLU in place of SPARSE (`.options klu`): stopped at 13.6667 ns after the same 3655 output points as SPARSE, so the linear solver is not the cause either.
+5. The same deck with every node saved from 13.3 ns: the last accepted point, at the 4 ps limit, has tap 17 of the TDC line falling by 0.41 V and tap 16 rising by 0.31 V within that one step, with the retime flop's clock inverter and the sign clock switching beside them.
+6. Gear with the tdc bench's settings (`trtol=0.3 reltol=1e-4`): about 3.6 times slower than trap (5.4 ns in 180 s), stopped unfinished.
+7. Gear at the default settings: ran past 13.67 and 20.07 ns to 24 ns, but its compared fb edges lie 0.2 to 0.4 ps from trap's over the cycles both reached.
+8. Trap with `trtol=0.3`: ran to 24 ns, with its compared fb edges within 0.013 ps of trap's at the default trtol. Between 13.60 and 13.67 ns it took 2.1 to 2.6 ps steps where trap took 4 ps, and over the run 5% more time points (266 against 254 a nanosecond).
 
-Fix: open. The bench reports the settling run as failed and `locked` as 0, as before. The next steps are a debug build of ngspice that prints which device limits the step at 20.066 ns, and gear integration at ff (at tt it moved the abort without removing it, as recorded in the note on the settling run aborting once the loop settled).
+Cause: the reported step, 5e-24 s, is an eighth of ngspice's minimum step (1e-11 of the 4 ps maximum), so Newton failed at every step from 4 ps down to the minimum after that last accepted point. Trap's truncation-error control, at the trtol of 1 that ngspice sets with XSPICE devices, had let a whole edge of the TDC line's last taps into one 4 ps step, and from that point no smaller step converged. The taps switch at that point of every cycle, and the run stops where another fast edge (here the retime clock from the model's ph5) falls into the same step.
+
+Fix: the decks with the model oscillator (the settling run and its restart fit) set `trtol=0.3`, so that the step shrinks across the taps' edges and nowhere else. The circuit is unchanged.
+
+Results: see the loop page, Results.
