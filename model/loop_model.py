@@ -123,11 +123,12 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
     return transient(t_fine, t_tdc, n, gains, ref_offsets, error0)[0]
 
 
-def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, lead=0.0):
+def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, lead=0.0, first=None):
     """PFD errors and integrator words after each update, from a start error and a preset lead.
 
     The lead is the preset's distance above the settled word, in fine LSB; the words are given
-    from the settled word too.
+    from the settled word too. first, when given, is the first cycle's reading in place of the
+    one its error would give.
     """
     _check(t_fine, t_tdc, n)
     a = older_share(n)
@@ -141,7 +142,7 @@ def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, lead=0.0):
     for k in range(offsets.size):
         error = fb - offsets[k]
         errors.append(error)
-        d = tdc_reading(error, t_tdc)
+        d = tdc_reading(error, t_tdc) if first is None or k else first
         integ -= ki * d
         words.append(integ)
         codes.append(integ - kp * d)
@@ -176,7 +177,7 @@ def settling_cycles(errors, words):
 
 
 def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, lead_spread=0.04,
-                   horizon=200):
+                   horizon=200, first=None):
     """Preset lead for a start error, and the cycles the model needs with it at worst.
 
     A start error pulls the integrator off by about error0 / (Kp/Ki * N * t_fine) on its way in,
@@ -191,7 +192,7 @@ def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, lead_sp
         for de in (-error_spread, 0.0, error_spread):
             for dl in (-lead_spread, 0.0, lead_spread):
                 count = settling_cycles(*transient(t_fine, t_tdc, n, gains, offsets,
-                                                   error0 + de, lead + dl))
+                                                   error0 + de, lead + dl, first))
                 worst = horizon if count is None else max(worst, count)
         if best is None or worst < best[1]:
             best = (float(round(lead, 2)), worst)

@@ -34,8 +34,8 @@ TRANSISTOR_CYCLES = 10
 # 100 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 3.2e-12
 SETTLE_TMAX = 4e-12
-# cycles past the model's settled count: the last debug frame lags the run's end by up to six
-SETTLE_MARGIN = 6
+# the first TDC reading after the release comes saturated early, at tt and at ff
+FIRST_READING = -33
 LOOP_PRIORITY = -10
 STEP_CYCLE = 1
 BUFFER = "BUFx4_ASAP7_75t_R"
@@ -793,6 +793,12 @@ def settle_drift(samples, cycles, window=loop_model.SETTLE_WINDOW):
     return span[-1]["integ"] - span[0]["integ"], frame_cycle(span[0]), frame_cycle(last)
 
 
+def settle_length(model_cycles):
+    """Compared cycles of the settling run, so that its last whole debug frame, which lags the
+    run's end by four to seven cycles and falls on a multiple of four, is at the model's count."""
+    return 4 * math.ceil(model_cycles / 4) + 4
+
+
 def held(errors, last):
     tail = errors[-last:]
     return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
@@ -906,8 +912,9 @@ def bench(args, corner, runner, pool):
     # The settling run starts at the model deck's own restart offset plus its skew, from a
     # preset that leads the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
-    lead, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP)
-    cycles = model_cycles + SETTLE_MARGIN
+    lead, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
+                                                   first=FIRST_READING)
+    cycles = settle_length(model_cycles)
     print(f"settling start: preset lead {lead:.2f} LSB, {cycles} cycles (model {model_cycles})")
     if args.only != "fit":
         settle_job = pool.submit(settle_job_run, runner, corner, fit, gains, lead, cycles)

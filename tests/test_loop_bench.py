@@ -187,17 +187,18 @@ def test_count_right_needs_n_periods_per_fb_interval():
 
 def frame_samples(words, cycles, state=5):
     """Debug pins sampled once a cycle, from r3 on: a frame every four cycles whose integrator is
-    words[j] (fine LSB) at frame j, the last frame as late as the run allows."""
+    words[j] (fine LSB) at frame j, the last frame as late as the run allows. Slot 0 falls on
+    r4, r8 and so on, as in the harness after reset."""
     count = loop.RELEASE_EDGE + cycles - 2
     first = count - 4 - 4 * (len(words) - 1)
-    first -= first % 4
+    first -= (first - 1) % 4
     samples = []
     for index in range(count):
         j = (index - first) // 4
         word = 0
         if 0 <= j < len(words):
             word = (round(words[j] * 2 ** 15) << 10) | (1 << 3) | state
-        slot = index % 4
+        slot = (index - 1) % 4
         byte = (word >> (8 * (3 - slot))) & 0xFF
         levels = {"slot1": slot >> 1, "slot0": slot & 1}
         levels |= {f"dbg{i}": (byte >> i) & 1 for i in range(8)}
@@ -246,3 +247,11 @@ def test_settle_drift_garbled_frames_fail():
         loop.settle_drift(frame_samples([62.0] * 7, cycles, state=4), cycles)
     with pytest.raises(ValueError):
         loop.settle_drift([], cycles)
+
+
+@pytest.mark.parametrize("model_cycles", [17, 28, 31, 32, 43])
+def test_settle_length_puts_the_last_frame_at_the_model_count(model_cycles):
+    cycles = loop.settle_length(model_cycles)
+    samples = frame_samples([62.0] * 6, cycles)
+    _, _, last = loop.settle_drift(samples, cycles)
+    assert model_cycles <= last <= model_cycles + 3

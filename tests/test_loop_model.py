@@ -138,3 +138,11 @@ def test_transient_starts_from_the_lead():
     # one half-step late: the integrator takes Ki off the lead
     assert words[0] == pytest.approx(0.25 - 3 / 2 ** 10)
     assert errors[0] == pytest.approx(1e-12)
+
+
+def test_first_reading_replaces_the_first_cycle_only():
+    offsets = np.zeros(3)
+    _, plain = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12)
+    _, kicked = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12, first=-33)
+    # saturated early in place of one half-step late: the word rises by 34 Ki
+    assert kicked[0] - plain[0] == pytest.approx(34 * 3 / 2 ** 10)

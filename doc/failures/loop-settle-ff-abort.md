@@ -21,4 +21,4 @@ Cause: the reported step, 5e-24 s, is an eighth of ngspice's minimum step (1e-11
 
 Fix: the decks with the model oscillator (the settling run and its restart fit) set `trtol=0.3`, so that the step shrinks across the taps' edges and nowhere else. The circuit is unchanged.
 
-Results: see the loop page, Results.
+Results: see Closed loop, Results.

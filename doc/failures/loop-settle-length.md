@@ -6,4 +6,6 @@ Attempt at tt (development run of the settling run alone, with the tt block fit,
 
 Cause: the preset starts a fraction of an LSB away from the settled word, and the integrator closes that gap at Ki a cycle once the error sits inside one tap.
 
-Fix, open: a preset nearer the settled word (the fit's own measure of the model's period at the handed-off code), so that a run of today's length settles, and then the settled test in `locked`. A longer run alone would add about 45 CPU-minutes to a sign-off run that is at CI's time limit.
+A second cause showed in the model restart fit at tt: the first fb interval after the release still holds one or two DCO periods at the code from before the start (320.43 ps at 64 against 319.95 ps at 62), so a period taken from it is 0.03 ps long and the word 0.14 LSB low. The model restart fit therefore takes the second interval.
+
+Fix: the settling run is preset from the model deck's own measure (a restart fit of the settling deck with both gains zero, three compared cycles, period from the second fb interval), starts at that deck's measured restart offset plus the 40 ps skew, and leads the settled word by what the pull-in from 40 ps takes off the integrator (0.22 LSB at tt, 0.66 LSB at ff, from the loop model). Its length is the loop model's worst count for that start plus 6 cycles (34 at tt, 49 at ff), and `locked` needs the settled test on the run itself. Results: see Closed loop, Results.
