@@ -3,7 +3,7 @@
 xck clk ck vdd vss snp_div_buf
 xin d db vdd vss snp_div_inv
 xff db ck fbp vdd vss snp_div_tspc
-xob fbp fb vdd vss snp_div_buf
+xob fbp fb vdd vss snp_div_fbbuf
 
 * wires between cells
 cw_ck ck vss {0.3f*cscale*wscale}
