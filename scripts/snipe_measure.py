@@ -1,6 +1,6 @@
 """Waveform measurements shared by the SNIPE bench scripts: reading ngspice
-wrdata files, threshold crossings, frequency, time-interval error, band
-overlap, phase spacing and the detector's start offset. Times are in seconds,
+wrdata files, threshold crossings, rise times, frequency, time-interval error,
+band overlap, phase spacing and the detector's start offset. Times are in seconds,
 frequencies in hertz and voltages in volts. Every function raises ValueError
 on an input it cannot measure, so a bench never prints a figure from a
 missing, garbled or too-short waveform.
@@ -124,6 +124,29 @@ def crossings(t, v, level, edge="rise"):
         index = np.nonzero((before > level) & (after <= level))[0]
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def rise_times(t, v, swing, low=0.2, high=0.8):
+    """Rise time of every full rising edge, from low to high as shares of swing.
+
+    Each edge runs from the last rising crossing of the low level before its crossing of the
+    high level; a high crossing with no low crossing since the previous one is not an edge.
+    """
+    swing = _scalar(swing, "swing", positive=True)
+    low, high = _scalar(low, "low"), _scalar(high, "high")
+    if not 0.0 < low < high < 1.0:
+        raise ValueError(f"levels must satisfy 0 < low < high < 1, got {low} and {high}")
+    starts = crossings(t, v, low * swing, "rise")
+    ends = crossings(t, v, high * swing, "rise")
+    result, previous = [], -math.inf
+    for end in ends:
+        inside = starts[(starts > previous) & (starts < end)]
+        if inside.size:
+            result.append(end - inside[-1])
+        previous = end
+    if not result:
+        raise ValueError("no rising edge passes both levels")
+    return np.array(result)
 
 
 def frequency(t, v, level, t_start=None, t_stop=None):

@@ -179,6 +179,45 @@ def test_crossings_bad_input_raises():
         sm.crossings([0.0], [0.0], 0.0)
 
 
+# rise_times
+
+def test_rise_times_of_trapezoid():
+    t = uneven_time(2e-9, 4000)
+    v = trapezoid(t, 500 * PS, 20 * PS, 30 * PS)
+    # linear edge: 20 to 80% is 0.6 of the 0-100% ramp
+    assert sm.rise_times(t, v, 0.7) == pytest.approx([12 * PS] * 4, abs=0.05 * PS)
+
+
+def test_rise_times_tell_two_edges_apart():
+    t = uneven_time(1e-9, 4000)
+    slow, fast = trapezoid(t, 500 * PS, 32 * PS, 30 * PS), trapezoid(t, 500 * PS, 16 * PS, 30 * PS)
+    assert sm.rise_times(t, slow, 0.7) == pytest.approx([19.2 * PS] * 2, abs=0.05 * PS)
+    assert sm.rise_times(t, fast, 0.7) == pytest.approx([9.6 * PS] * 2, abs=0.05 * PS)
+
+
+def test_rise_times_ignore_falling_edges_and_partial_rises():
+    t = np.linspace(0.0, 400 * PS, 4001)
+    # a rise to 50%, back to 0, then a full rise; only the last counts
+    v = np.interp(t, [0, 50e-12, 100e-12, 200e-12, 300e-12, 400e-12], [0, 0.35, 0.0, 0.0, 0.7, 0.7])
+    assert sm.rise_times(t, v, 0.7) == pytest.approx([60 * PS], abs=0.01 * PS)
+    # a dip to 50% and back is no edge; the full rise after it is
+    v = np.interp(t, [0, 50e-12, 100e-12, 200e-12, 230e-12, 300e-12, 340e-12],
+                  [0.7, 0.35, 0.7, 0.7, 0.0, 0.0, 0.7])
+    assert sm.rise_times(t, v, 0.7) == pytest.approx([24 * PS], abs=0.01 * PS)
+
+
+def test_rise_times_bad_input_raises():
+    t = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        sm.rise_times(t, np.zeros_like(t), 0.7)
+    with pytest.raises(ValueError):
+        sm.rise_times(t, np.linspace(0, 0.7, 101), 0.7, 0.8, 0.2)
+    with pytest.raises(ValueError):
+        sm.rise_times(t, np.linspace(0, 0.7, 101), 0.0)
+    with pytest.raises(ValueError):
+        sm.rise_times(t, np.full(101, np.nan), 0.7)
+
+
 def test_frequency_of_uneven_sine():
     t = uneven_time(10e-9, 20000, seed=3)
     v = 0.35 + 0.3 * np.sin(2 * math.pi * F_VCO * t + 1.0)

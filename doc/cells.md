@@ -23,6 +23,7 @@ A device added or moved to another net changes these lines as well.
 | snp_dco_hold | hold pair | 56 each | dco |
 | snp_buf_chain | phase buffer, four inverters | 3, 10, 30, 90 | phbuf |
 | snp_div_buf | clock input pair | 1, 3 | divider, retime |
+| snp_div_fbbuf | fb output pair | 2, 6 | retime |
 | snp_div_inv | inverter, pull-up drain on vdd | 1 | retime |
 | snp_div_ckgen | local ck and ckb | 1, 3, 3 | divider |
 | snp_div_tspc | TSPC flop, output qn | 1 and 2 | divider, retime |
