@@ -68,9 +68,36 @@ The loop bench in the clean-clone run of `.ci/run` on commit 8d8845c, through `s
 | CPU: restart fit, settling, transistor, step | 654, 1885, 2065, 2137 s | 517, 1796, 1528, 1591 s | 794, –, 2460, 2443 s |
 | `cpu_chain_s` | 3109 | 2365 | 3671 |
 
-The transistor runs start in lock at every corner and stay within 5 ps of it. `locked` is 0 at ss and ff for the settling run. At ss it rests 10 to 12 ps late at the PFD pins, while the transistor run drifts the other way and its TDC reads late in five cycles whose pin error is 3.7 to 4.8 ps early. The PFD's decision point thus differs by some 15 ps between the settling run (retime flop clocked by the model's ph5) and the transistor run, which is the open item of the settled offset at the PFD pins. At ff the settling run still aborts at 13.7 ns, as recorded in the failure notes. The DJ and agreement figures at ss and ff come from the transistor runs, which do not depend on the settling run. At ss the measured restart offset is 164 ps below the model's prediction, about half a DCO period, and the settling run, which starts from the prediction, begins 115 ps early. The cause of that gap is not found yet.
+The transistor runs start in lock at every corner and stay within 5 ps of it. `locked` is 0 at ss and ff for the settling run. At ss it rests 10 to 12 ps late at the PFD pins, while the transistor run drifts the other way and its TDC reads late in five cycles whose pin error is 3.7 to 4.8 ps early. The PFD's decision point thus differs by some 15 ps between the settling run (retime flop clocked by the model's ph5) and the transistor run, which was the open item of the settled offset at the PFD pins (see PFD input edges below for the output stage that followed and for the ss settling run). At ff the settling run still aborts at 13.7 ns, as recorded in the failure notes. The DJ and agreement figures at ss and ff come from the transistor runs, which do not depend on the settling run. At ss the measured restart offset is 164 ps below the model's prediction, about half a DCO period, and the settling run, which starts from the prediction, begins 115 ps early. The cause of that gap is not found yet.
 
 All CPU times are from a run in which the whole sign-off shared the eight cores, at up to 34 runs at once.
+
+### PFD input edges
+
+In lock the loop rests where the PFD's decision flips, and that point follows the gap between the fb and ref edges at the PFD pins (see the failure notes on the PFD offset). The retime's output stage is therefore `snp_div_fbbuf` (two fins then six) rather than the divider's pair (one then three), which brings fb's edge close to ref's from the kit buffer. The runs below are on commit e8834e7 through `signoff sim` at one corner each (transistors, with the model oscillator and divider in the settling run), with the present settings (3.2 ps steps, 10 cycles with the step from cycle 1, a 110 ns settling run). Rise times are 20 to 80% at the PFD pins, over the last 20 edges of each run; the decision point lies between the largest error that the TDC reads early and the smallest that it reads late.
+
+| Figure | tt | ss |
+|---|---|---|
+| band, model fine code | 49, 62.19 | 24, 106.68 |
+| retime delay (fit) | 69.0 ps (74.0 ps with the old pair) | 97.0 ps |
+| transistor word; restart offset, measured and model | 62.51; 346.5, 337.8 ps | 106.56; 230.4, 394.1 ps |
+| fb, ref rise, settling run | 9.5, 11.0 ps | 15.1, 16.7 ps |
+| fb, ref rise, transistor run | 9.3, 11.0 ps | 15.0, 16.7 ps |
+| settling run, start and last 8 errors | +27.0; -2.0 to -1.2 ps | -115.4; +15.3 to +18.0 ps |
+| decision point, settling run | -0.11 to +0.59 ps | not reached in 110 ns |
+| transistor run, errors over cycles 1 to 10 | -0.4 to +2.4 ps | -1.5 to +1.2 ps |
+| decision point, transistor run | +0.49 to +1.43 ps | +0.30 to +0.46 ps |
+| start error, drift | -0.11 ps, +0.37 ps a cycle | -0.33 ps, +0.19 ps a cycle |
+| count, wrong signs | right, 0 | right, 0 |
+| `locked` | 1 | 0 (settling run) |
+| `dj_pp_ps` | 1.72 | 2.37 |
+| `agreement_pct` | 3.7 | 12.8 |
+| CPU: restart fit, settling, transistor, step | 394, 839, 1085, 1106 s | 395, 1012, 1114, 1128 s |
+| `cpu_chain_s` | 1710 | 1701 |
+
+At tt the settling run ends 1.2 to 2.0 ps early, against -6.4 to -5.0 ps with the old pair in the same settings, and every reading from cycle 21 on is early: it is still walking back from the undershoot of its pull-in towards a decision point that lies between -0.1 and +0.6 ps. Both transistor runs now cross zero within their 10 cycles with no wrong sign. The DJ rose from 0.98 to 1.72 ps at tt (against the check of the present settings below) and from 1.66 to 2.37 ps at ss (against the sign-off run on 8d8845c), and the ss step response runs up to 5 ps ahead of the model's (12.8%, against 5.2%); both stay inside their rows, and neither change is traced yet. The ff corner was not run with the new pair.
+
+At ss the bench's settling run starts 115 ps early, because the restart offset that the model predicts (394 ps) is 164 ps above the one measured on transistors (230 ps), and in 110 ns it is still in the overshoot of its pull-in (+15.3 to +18.0 ps and rising over the last 8 cycles), so `locked` stays 0 there. The same deck and fit started at 0 ps (reference moved 115.4 ps earlier, 40 cycles, development run) rests at -0.4 to +1.1 ps over the last 8 cycles, with the decision point at +0.30 to +0.51 ps, as in the transistor run. The 10 to 12 ps late at which the sign-off run's settling run ended at ss with the old output pair was most likely the same unfinished pull-in rather than a rest point, since its transistor run put the decision point on the early side (late readings at 3.7 to 4.8 ps early).
 
 ### Check of the present settings at tt
 

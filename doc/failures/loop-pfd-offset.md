@@ -15,4 +15,14 @@ The mean errors are taken while the integrator still walks back by Ki a cycle wi
 
 Cause: fb's driver is three times weaker than the clock buffer that drives ref, so the two PFD inputs see different edges.
 
-Fix, open: attempt 3 brings the decision point to +0.4 to +0.7 ps at tt. It is a new leaf cell `snp_div_fbbuf` (input pair 2 fins, output pair 6 fins) as the output stage `xob` of `retime` in place of `snp_div_buf`. It is not in the design yet: ss and ff are not yet run with it, and every bench whose cell list holds the retime's cells must list the new cell.
+Fix: attempt 3 is built as attempt 4, a leaf cell `snp_div_fbbuf` (input pair 2 fins, output pair 6 fins) as the output stage `xob` of `retime`, in place of `snp_div_buf`, on commit e8834e7. Figures per corner (transistors, with the model oscillator and divider in the settling runs), rise times 20 to 80% at the PFD pins over the last 20 edges:
+
+| Corner | Run | fb rise | ref rise | decision point | errors |
+|---|---|---|---|---|---|
+| ss | loop bench (`signoff sim`, settling run 110 ns from -115 ps) | 15.1 ps | 16.7 ps | not reached | last 8: +15.3 to +18.0 ps and rising, the overshoot of the pull-in |
+| ss | development settling run of the same deck and fit, 40 cycles, reference moved 115.4 ps earlier so that it starts at 0 ps | 15.1 ps | 16.7 ps | +0.30 to +0.51 ps | cycles 21 to 40: -1.5 to +3.0 ps, mean +0.4 ps; last 8: -0.4 to +1.1 ps |
+| ss | loop bench transistor run | 15.0 ps | 16.7 ps | +0.30 to +0.46 ps | -1.5 to +1.2 ps over 10 cycles, no wrong sign |
+| tt | loop bench (`signoff sim`, settling run 110 ns from +27 ps) | 9.5 ps | 11.0 ps | -0.11 to +0.59 ps | last 8: -2.0 to -1.2 ps, still walking back from the undershoot |
+| tt | loop bench transistor run | 9.3 ps | 11.0 ps | +0.49 to +1.43 ps | -0.4 to +2.4 ps over 10 cycles, no wrong sign |
+
+The decision point sits within 1.5 ps of zero at tt and ss, so the 2/6 size stands; ff is not run with it yet. The tt bench reads `locked` 1, `dj_pp_ps` 1.72 and `agreement_pct` 3.7, the ss bench `locked` 0, 2.37 and 12.8. The ss settling run of the loop bench still misses the ±10 ps window, but not by the PFD: it starts 115 ps early, because the model's restart offset (394 ps) is 164 ps above the one measured on transistors (230 ps), and 110 ns is too short to settle from there. The same deck started at 0 ps rests at +0.4 ps. That is the open item of the settling run's start and length, not of the PFD.
