@@ -48,8 +48,12 @@ inputs must change only while `restart` is high.
 
 ## Retime
 
-`retime` is an input inverter, one TSPC flop and the output pair, clocked through the same
-inverter pair as the divider. It is tapped on ph7, seven eighths of a period after ph0.
+`retime` is an input inverter, one TSPC flop and the output pair `snp_div_fbbuf` (two fins
+then six), clocked through the same inverter pair as the divider. The output pair is twice
+the divider's, so that `fb` reaches the PFD with an edge close to that of ref from the kit
+clock buffer: the loop rests where the PFD's decision flips, and that point follows the
+difference of the two edges (Closed loop, section PFD input edges). It is tapped on ph7,
+seven eighths of a period after ph0.
 `fb_div` is valid from t_co to t_co + T after a ph0 edge, with t_co from 46 ps (ff) to
 102 ps (ss), so the sampling edge must sit late enough for ss at the top frequency and
 early enough for ff, where `fb_div` falls soonest. The table gives the time from the `fb_div`
@@ -114,3 +118,22 @@ notes), while every `fb` edge came 91 ps after its sampling edge.
 
 Power is far below the architecture's budget (1.3 mW divider, 0.3 mW retime), because the
 devices and wires here carry only the stated loads.
+
+### With the fb output pair
+
+The rows above come from the retime with the divider's output pair (`snp_div_buf`, one fin
+then three). The rows below are the same bench at 4.6875 GHz on ph7 with `snp_div_fbbuf`
+(two fins then six), commit e8834e7, through `signoff sim` (transistors). Only the retime's
+clock-to-output moves, 4.6 ps earlier at tt, about 7 ps at ss (against the ph6 row) and
+2.9 ps at ff. The setup and hold margins are set at the flop's input and do not move, and
+the replica copies the divider's output pair, which is unchanged.
+
+| Corner | count / clk_sd / retime errors | clk_to_out_ps | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) |
+|---|---|---|---|---|---|---|
+| tt | 0 / 0 / 0 | 67.9 | 114.9 / 93.2 | 56.6 | 0.35 | 38.1 / 4.5 |
+| ss | 0 / 0 / 0 | 101.6 | 79.5 / 125.5 | 83.8 | 0.54 | 35.3 / 4.2 |
+| ff | 0 / 0 / 0 | 46.3 | 137.6 / 72.3 | 39.1 | 0.52 | 41.8 / 5.1 |
+
+The ss row on ph7 at 4.6875 GHz is new; its margins lie between the ph6 row above and the
+4.92 GHz row, as the tap table predicts. Each run took 19 to 20 minutes of CPU, with the
+machine shared by other runs, twice the rows above; the cause is not traced.
