@@ -95,7 +95,7 @@ In lock the loop rests where the PFD's decision flips, and that point follows th
 | CPU: restart fit, settling, transistor, step | 394, 839, 1085, 1106 s | 395, 1012, 1114, 1128 s |
 | `cpu_chain_s` | 1710 | 1701 |
 
-At tt the settling run ends 1.2 to 2.0 ps early, against -6.4 to -5.0 ps with the old pair in the same settings, and every reading from cycle 21 on is early: it is still walking back from the undershoot of its pull-in towards a decision point that lies between -0.1 and +0.6 ps. Both transistor runs now cross zero within their 10 cycles with no wrong sign. The DJ rose from 0.98 to 1.72 ps at tt (against the check of the present settings below) and from 1.66 to 2.37 ps at ss (against the sign-off run on 8d8845c), and the ss step response runs up to 5 ps ahead of the model's (12.8%, against 5.2%); both stay inside their rows, and neither change is traced yet. The ff corner was not run with the new pair.
+At tt the settling run ends 1.2 to 2.0 ps early, against -6.4 to -5.0 ps with the old pair in the same settings, and every reading from cycle 21 on is early: it is still walking back from the undershoot of its pull-in towards a decision point that lies between -0.1 and +0.6 ps. Both transistor runs now cross zero within their 10 cycles with no wrong sign. The DJ rose from 0.98 to 1.72 ps at tt (against the check of the present settings below) and from 1.66 to 2.37 ps at ss (against the sign-off run on 8d8845c), and the ss step response runs up to 5 ps ahead of the model's (12.8%, against 5.2%); both stay inside their rows, and neither change is traced yet. At ff a standalone run of the bench on the same commit, stopped after its settling run, aborted that run at 16.9 ns on a collapsed time step, as before (13.7 ns); the fit there gave a retime delay of 50.3 ps.
 
 At ss the bench's settling run starts 115 ps early, because the restart offset that the model predicts (394 ps) is 164 ps above the one measured on transistors (230 ps), and in 110 ns it is still in the overshoot of its pull-in (+15.3 to +18.0 ps and rising over the last 8 cycles), so `locked` stays 0 there. The same deck and fit started at 0 ps (reference moved 115.4 ps earlier, 40 cycles, development run) rests at -0.4 to +1.1 ps over the last 8 cycles, with the decision point at +0.30 to +0.51 ps, as in the transistor run. The 10 to 12 ps late at which the sign-off run's settling run ended at ss with the old output pair was most likely the same unfinished pull-in rather than a rest point, since its transistor run put the decision point on the early side (late readings at 3.7 to 4.8 ps early).
 

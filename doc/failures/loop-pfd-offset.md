@@ -25,4 +25,4 @@ Fix: attempt 3 is built as attempt 4, a leaf cell `snp_div_fbbuf` (input pair 2 
 | tt | loop bench (`signoff sim`, settling run 110 ns from +27 ps) | 9.5 ps | 11.0 ps | -0.11 to +0.59 ps | last 8: -2.0 to -1.2 ps, still walking back from the undershoot |
 | tt | loop bench transistor run | 9.3 ps | 11.0 ps | +0.49 to +1.43 ps | -0.4 to +2.4 ps over 10 cycles, no wrong sign |
 
-The decision point sits within 1.5 ps of zero at tt and ss, so the 2/6 size stands; ff is not run with it yet. The tt bench reads `locked` 1, `dj_pp_ps` 1.72 and `agreement_pct` 3.7, the ss bench `locked` 0, 2.37 and 12.8. The ss settling run of the loop bench still misses the ±10 ps window, but not by the PFD: it starts 115 ps early, because the model's restart offset (394 ps) is 164 ps above the one measured on transistors (230 ps), and 110 ns is too short to settle from there. The same deck started at 0 ps rests at +0.4 ps. That is the open item of the settling run's start and length, not of the PFD. The divider bench at tt, ss and ff on the same commit counts every ratio and keeps the retime's setup and hold margins (79.5 ps least, setup at ss) and the replica error (0.54 ps most, at ss); the retime's clock-to-output drops by 3 to 7 ps.
+The decision point sits within 1.5 ps of zero at tt and ss, so the 2/6 size stands; at ff a standalone run of the bench on the same commit (`scripts/loop.py --corner ff`, stopped after its settling run) aborted its settling run at 16.9 ns on a time step of 5e-24 s, as before the change (13.7 ns), so ff gives no rest point yet. The tt bench reads `locked` 1, `dj_pp_ps` 1.72 and `agreement_pct` 3.7, the ss bench `locked` 0, 2.37 and 12.8. The ss settling run of the loop bench still misses the ±10 ps window, but not by the PFD: it starts 115 ps early, because the model's restart offset (394 ps) is 164 ps above the one measured on transistors (230 ps), and 110 ns is too short to settle from there. The same deck started at 0 ps rests at +0.4 ps. That is the open item of the settling run's start and length, not of the PFD. The divider bench at tt, ss and ff on the same commit counts every ratio and keeps the retime's setup and hold margins (79.5 ps least, setup at ss) and the replica error (0.54 ps most, at ss); the retime's clock-to-output drops by 3 to 7 ps.
