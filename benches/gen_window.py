@@ -69,15 +69,17 @@ Vfb fb_src 0 pwl(
 {pwl(fb)})
 xbfb vss vdd fb_src fb BUFx4_ASAP7_75t_R
 
-* controls: window mode, no arm, divider output idle
+* controls: window mode, no arm or close, divider output idle
 Vmode mode_src 0 {{vdd}}
 xbmode vss vdd mode_src mode BUFx4_ASAP7_75t_R
 Varm arm_src 0 0
 xbarm vss vdd arm_src arm BUFx4_ASAP7_75t_R
+xbclose vss vdd arm_src close BUFx4_ASAP7_75t_R
 Vfbdiv fbdiv_src 0 0
 xbfbdiv vss vdd fbdiv_src fb_div BUFx4_ASAP7_75t_R
 
-xdut ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet
+* the window's reference pin on ref, so the placements are against its own edge
+xdut ref fb_div fb arm mode close ref restart hold fast in_window valid vdd vss freqdet
 
 * loads: the logic's input flops at their Liberty D-pin capacitance, and the
 * gates of the divider's restart input and the dco's hold pair

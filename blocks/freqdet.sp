@@ -1,10 +1,17 @@
 * freqdet: release sequencer, one-cycle frequency race, lock window
-.subckt freqdet ref fb_div fb arm mode restart hold fast in_window valid vdd vss
+.subckt freqdet ref fb_div fb arm mode close ref_loop restart hold fast in_window valid vdd vss
 
-* release: restart at edge k, hold at k+1, both fall at k+2
+* release: restart at edge k, hold at k+1, both fall at k+2; with close high
+* restart falls at the fall after k+1, so the divider counts the first edge
 xq1 ref arm q1 vdd vss snp_fd_dff
 xq2 ref q1 q2 vdd vss snp_fd_dff
-xrs1 q1 q2 restart_b vdd vss snp_fd_nor2
+xrfb ref ref_b vdd vss snp_inv1
+xqc ref_b q2 qc vdd vss snp_fd_dff
+xcut1 qc close cut_b vdd vss snp_fd_nand2
+xcut2 cut_b cut vdd vss snp_inv1
+xq2b q2 q2_b vdd vss snp_inv1
+xrs0 q2_b cut rs_late vdd vss snp_fd_nor2
+xrs1 q1 rs_late restart_b vdd vss snp_fd_nor2
 xrs2 restart_b restart vdd vss snp_fd_inv4
 xhd1 q2 hold_b vdd vss snp_inv2
 xhd2 hold_b hold vdd vss snp_inv8
@@ -33,10 +40,10 @@ xdone sign_done vdd restart done vdd vss snp_fd_dffr
 xvl1 mode done valid_b vdd vss snp_fd_nor2
 xvl2 valid_b valid vdd vss snp_inv2
 
-* window: early flop sees fb delayed by W, late flop sees ref delayed by W;
+* window: early flop sees fb delayed by W, late flop sees ref_loop delayed by W;
 * the matched stages cancel the inverter delays so W is the RC alone, and
 * the fb buffer matches the gate on the reference side
-xwg1 ref mode window_ck_b vdd vss snp_fd_nand2
+xwg1 ref_loop mode window_ck_b vdd vss snp_fd_nand2
 xwg2 window_ck_b window_ck vdd vss snp_inv2
 xwc0 window_ck early_ck vdd vss snp_fd_wmatch
 xwcw window_ck late_ck vdd vss snp_fd_wdelay
@@ -54,6 +61,8 @@ cw_fb_div fb_div vss {0.3f*cscale*wscale}
 cw_fb fb vss {0.3f*cscale*wscale}
 cw_arm arm vss {0.3f*cscale*wscale}
 cw_mode mode vss {0.3f*cscale*wscale}
+cw_close close vss {0.3f*cscale*wscale}
+cw_ref_loop ref_loop vss {0.3f*cscale*wscale}
 cw_restart restart vss {0.3f*cscale*wscale}
 cw_hold hold vss {0.3f*cscale*wscale}
 cw_fast fast vss {0.3f*cscale*wscale}
@@ -61,6 +70,12 @@ cw_in_window in_window vss {0.3f*cscale*wscale}
 cw_valid valid vss {0.3f*cscale*wscale}
 cw_q1 q1 vss {0.3f*cscale*wscale}
 cw_q2 q2 vss {0.3f*cscale*wscale}
+cw_ref_b ref_b vss {0.3f*cscale*wscale}
+cw_qc qc vss {0.3f*cscale*wscale}
+cw_cut_b cut_b vss {0.3f*cscale*wscale}
+cw_cut cut vss {0.3f*cscale*wscale}
+cw_q2_b q2_b vss {0.3f*cscale*wscale}
+cw_rs_late rs_late vss {0.3f*cscale*wscale}
 cw_restart_b restart_b vss {0.3f*cscale*wscale}
 cw_hold_b hold_b vss {0.3f*cscale*wscale}
 cw_f f vss {0.3f*cscale*wscale}

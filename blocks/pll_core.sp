@@ -1,6 +1,6 @@
 * SNIPE PLL core: every analog block, lane loads and wires between blocks
 .subckt pll_core ref band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ n0 n1 n2 n3 arm mode enable phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
++ n0 n1 n2 n3 arm mode close enable phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + fb fb_div tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9 tdc10 tdc11 tdc12 tdc13 tdc14 tdc15
 + sign fast in_window valid clk_sd vdd vss
 
@@ -26,10 +26,10 @@ Clane5 phase5 vss {200f*cscale}
 Clane6 phase6 vss {200f*cscale}
 Clane7 phase7 vss {200f*cscale}
 
-* divider on ph0, retime on ph5
-* fb_div is high for one DCO period from about 80 ps after ph0; ph5, 225 degrees on, samples mid-pulse
+* divider and retime on ph0
+* fb_div rises about 70 ps after ph0 edge N - 1 and falls as long after edge N, which samples it
 xdiv ph0 n0 n1 n2 n3 restart fb_div clk_sd vdd vss divider
-xrt fb_div ph5 fb vdd vss retime
+xrt fb_div ph0 fb vdd vss retime
 
 * matching loads on the other phases
 xdd1 ph1 vdd vss snp_div_dummy
@@ -39,18 +39,19 @@ xdd4 ph4 vdd vss snp_div_dummy
 xdd5 ph5 vdd vss snp_div_dummy
 xdd6 ph6 vdd vss snp_div_dummy
 xdd7 ph7 vdd vss snp_div_dummy
-xrd0 ph0 vdd vss snp_div_rtdummy
 xrd1 ph1 vdd vss snp_div_rtdummy
 xrd2 ph2 vdd vss snp_div_rtdummy
 xrd3 ph3 vdd vss snp_div_rtdummy
 xrd4 ph4 vdd vss snp_div_rtdummy
+xrd5 ph5 vdd vss snp_div_rtdummy
 xrd6 ph6 vdd vss snp_div_rtdummy
 xrd7 ph7 vdd vss snp_div_rtdummy
 
-* phase detector and frequency detector
-xpfd ref fb enable tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9 tdc10 tdc11 tdc12 tdc13
+* loop reference, phase detector and frequency detector
+xpfd ref_loop fb enable tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9 tdc10 tdc11 tdc12 tdc13
 + tdc14 tdc15 sign vdd vss pfd_tdc
-xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet
+xfd ref fb_div fb arm mode close ref_loop restart hold fast in_window valid vdd vss freqdet
+xlr ref ref_loop vdd vss refdly
 
 * wires between blocks
 Cw_ph0 ph0 vss {1f*cscale*wscale}
@@ -70,6 +71,7 @@ Cw_phase5 phase5 vss {1f*cscale*wscale}
 Cw_phase6 phase6 vss {1f*cscale*wscale}
 Cw_phase7 phase7 vss {1f*cscale*wscale}
 Cw_ref ref vss {1f*cscale*wscale}
+Cw_ref_loop ref_loop vss {1f*cscale*wscale}
 Cw_hold hold vss {1f*cscale*wscale}
 Cw_restart restart vss {1f*cscale*wscale}
 Cw_fb_div fb_div vss {1f*cscale*wscale}
@@ -77,6 +79,7 @@ Cw_fb fb vss {1f*cscale*wscale}
 Cw_clk_sd clk_sd vss {1f*cscale*wscale}
 Cw_arm arm vss {1f*cscale*wscale}
 Cw_mode mode vss {1f*cscale*wscale}
+Cw_close close vss {1f*cscale*wscale}
 Cw_enable enable vss {1f*cscale*wscale}
 Cw_band0 band0 vss {1f*cscale*wscale}
 Cw_band1 band1 vss {1f*cscale*wscale}

@@ -19,6 +19,7 @@ module snipe_ctrl (
   output logic [3:0]  n,
   output logic        fd_arm,
   output logic        fd_mode,
+  output logic        fd_close,
   output logic        pfd_enable,
   output logic        locked,
   output logic        lol,
@@ -242,8 +243,10 @@ module snipe_ctrl (
   assign code_int  = code[W-1 -: 7];
   assign saturated = run && taps == 5'd16 && (code_int == 7'd0 || code_int == 7'd127);
 
-  // sequencer
+  // sequencer; pfd_on is taken to pfd_enable on the falling edge, after the loop reference's
+  // edge from the release edge and before the one it compares with fb
   logic [W-1:0] preset;
+  logic         pfd_on;
 
   always_ff @(posedge clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -252,7 +255,8 @@ module snipe_ctrl (
       fine_q          <= 7'd64;
       preset          <= W'(64) << FRAC;
       fd_arm          <= 1'b0;
-      pfd_enable      <= 1'b0;
+      fd_close        <= 1'b0;
+      pfd_on          <= 1'b0;
       direct          <= 1'b0;
       beat            <= '0;
       bit_index       <= '0;
@@ -267,11 +271,12 @@ module snipe_ctrl (
     end else if (!ctrl_enable && !start) begin
       state       <= IDLE;
       fd_arm      <= 1'b0;
-      pfd_enable  <= 1'b0;
+      fd_close    <= 1'b0;
+      pfd_on      <= 1'b0;
       direct      <= 1'b0;
       calibrating <= 1'b0;
     end else if (start) begin
-      pfd_enable      <= 1'b0;
+      pfd_on          <= 1'b0;
       cal_fail        <= 1'b0;
       lock_timer      <= '0;
       saturated_count <= '0;
@@ -287,6 +292,7 @@ module snipe_ctrl (
           stepped     <= 1'b0;
           beat        <= 2'd0;
           fd_arm      <= 1'b1;
+          fd_close    <= 1'b0;
           direct      <= 1'b1;
           calibrating <= 1'b1;
         end
@@ -296,6 +302,7 @@ module snipe_ctrl (
           preset      <= preset_of(set_fine[write_set]);
           beat        <= 2'd1;
           fd_arm      <= 1'b0;
+          fd_close    <= 1'b0;
           direct      <= 1'b0;
           calibrating <= 1'b1;
         end
@@ -304,6 +311,7 @@ module snipe_ctrl (
           band_q      <= manual_band;
           preset      <= {manual_fine, manual_frac};
           fd_arm      <= 1'b1;
+          fd_close    <= 1'b1;
           direct      <= 1'b0;
           calibrating <= 1'b0;
         end
@@ -319,12 +327,15 @@ module snipe_ctrl (
           state  <= RESTART;
         end
         RESTART: state <= PARK;
-        // release follows this edge (k + 2)
+        // release follows this edge (k + 2); close stays high until restart has fallen for good
         PARK: begin
-          pfd_enable <= 1'b1;
-          state      <= ENABLE;
+          pfd_on <= 1'b1;
+          state  <= ENABLE;
         end
-        ENABLE: state <= TRACK;
+        ENABLE: begin
+          fd_close <= 1'b0;
+          state    <= TRACK;
+        end
 
         // One decision every four edges: arm at a, code at a + 1, release after a + 3, race
         // sampled on the fall after a + 4. The next arm leaves at a + 4, before the result is
@@ -431,8 +442,9 @@ module snipe_ctrl (
         // edges between arms when a search leaves a restart in flight.
         PRESET:
           if (beat == 2'd3) begin
-            fd_arm <= 1'b1;
-            state  <= ARM;
+            fd_arm   <= 1'b1;
+            fd_close <= 1'b1;
+            state    <= ARM;
           end
 
         default: ;
@@ -448,13 +460,18 @@ module snipe_ctrl (
           cal_fail    <= 1'b1;
           calibrating <= 1'b0;
           fd_arm      <= 1'b0;
-          pfd_enable  <= 1'b0;
+          fd_close    <= 1'b0;
+          pfd_on      <= 1'b0;
           state       <= FAIL;
         end
       end
     end
 
   assign run = state == TRACK;
+
+  always_ff @(negedge clk or negedge ref_rst_n)
+    if (!ref_rst_n) pfd_enable <= 1'b0;
+    else            pfd_enable <= pfd_on;
 
   // PI filter
   // d is observed by the cosim harness only

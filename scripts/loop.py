@@ -54,7 +54,7 @@ RELEASE_EDGE = 11
 RETIME_PHASE = 5
 
 BLOCKS_SETTLE = ["pfd_tdc", "retime", "freqdet"]
-BLOCKS_CORE = ["dco", "phbuf", "divider", "retime", "pfd_tdc", "freqdet", "pll_core"]
+BLOCKS_CORE = ["dco", "phbuf", "divider", "retime", "pfd_tdc", "freqdet", "refdly", "pll_core"]
 CONTROL_PINS = ([f"band{i}" for i in range(7)] + [f"fine{i}" for i in range(7)]
                 + [f"n{i}" for i in range(4)] + ["arm", "mode", "enable"])
 LOGIC_INPUTS = [f"tdc{i}" for i in range(16)] + ["sign", "fast", "in_window", "valid", "clk_sd"]
@@ -538,7 +538,7 @@ def fit_release(runner, corner):
     lines += driver("b_mode", "mode", [(0, 0)])
     lines += driver("b_div", "fb_div", [(0, 0)])
     lines += driver("b_fb", "fb", [(0, 0)])
-    lines += ["xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet",
+    lines += ["xfd ref fb_div fb arm mode vss ref restart hold fast in_window valid vdd vss freqdet",
               "Cl_restart restart vss {2f*cscale}", "Cl_hold hold vss {2f*cscale}"]
     lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}"
               for net in ("ref", "arm", "mode", "fb_div", "fb", "restart", "hold", "fast",
@@ -642,7 +642,7 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
                   f" park={1 - fit.get('start_share', 0.125):.4f}",
                   f"xrt fb_div ph{RETIME_PHASE} fb vdd vss retime",
                   f"xpfd ref fb enable {taps} sign vdd vss pfd_tdc",
-                  "xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet"]
+                  "xfd ref fb_div fb arm mode vss ref restart hold fast in_window valid vdd vss freqdet"]
         nets = (["ref", "fb_div", "fb", "hold", "restart", "clk_sd", "enable", "arm", "mode"]
                 + [f"ph{k}" for k in range(8)] + [f"tdc{i}" for i in range(16)]
                 + ["sign", "fast", "in_window", "valid"] + CONTROL_PINS[:18])
@@ -651,7 +651,7 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
     else:
         phases = " ".join(f"phase{k}" for k in range(8))
         lines += ["xcore ref band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4",
-                  f"+ fine5 fine6 n0 n1 n2 n3 arm mode enable {phases} fb fb_div {taps}",
+                  f"+ fine5 fine6 n0 n1 n2 n3 arm mode vdd enable {phases} fb fb_div {taps}",
                   "+ sign fast in_window valid clk_sd vdd vss pll_core"]
         probe = "xcore.ph0"
 

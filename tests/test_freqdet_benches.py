@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from detector import race_offset  # noqa: E402
-from release import SimulationError, start_check, worst_ps  # noqa: E402
+from release import SimulationError, loop_offset, start_check, worst_ps  # noqa: E402
 
 VDD = 0.7
 PERIOD = 320e-12
@@ -84,3 +84,45 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
     assert worst_ps([-5e-12, 3e-12]) == pytest.approx(5.0)
     with pytest.raises(ValueError):
         worst_ps([])
+
+
+def test_loop_offset_known_answer_and_residual():
+    open_at = 7.0e-9
+    ref = [5.5e-9, 8.6e-9, 11.8e-9]
+    fb = [6.0e-9, 8.6e-9 + 12e-12, 11.8e-9 + 12e-12]
+    raw, offset = loop_offset(ref, fb, open_at, 320e-12, 10)
+    assert raw == pytest.approx(12e-12, abs=1e-16)
+    assert offset == pytest.approx(12e-12, abs=1e-16)
+    # a DCO 0.1 ps a period slow puts fb 1 ps late, which the locked offset takes out
+    _, offset = loop_offset(ref, fb, open_at, 320.1e-12, 10)
+    assert offset == pytest.approx(11e-12, abs=1e-16)
+
+
+def test_loop_offset_sign_follows_the_edges():
+    ref = [8.6e-9]
+    early, _ = loop_offset(ref, [8.6e-9 - 15e-12], 7e-9, 320e-12, 10)
+    late, _ = loop_offset(ref, [8.6e-9 + 15e-12], 7e-9, 320e-12, 10)
+    assert early == pytest.approx(-15e-12, abs=1e-16)
+    assert late == pytest.approx(15e-12, abs=1e-16)
+
+
+def test_loop_offset_worst_in_both_orders():
+    assert worst_ps([-21e-12, 5e-12, 18e-12]) == pytest.approx(21.0)
+    assert worst_ps([18e-12, 5e-12, -21e-12]) == pytest.approx(21.0)
+
+
+def test_loop_offset_missing_edge_fails():
+    with pytest.raises(SimulationError):
+        loop_offset([8.6e-9], [6.0e-9], 7e-9, 320e-12, 10)
+    with pytest.raises(SimulationError):
+        loop_offset([5.0e-9], [8.6e-9], 7e-9, 320e-12, 10)
+
+
+def test_loop_offset_refuses_an_edge_a_cycle_away():
+    with pytest.raises(SimulationError):
+        loop_offset([8.6e-9], [8.6e-9 + 3.2e-9], 7e-9, 320e-12, 10)
+
+
+def test_loop_offset_refuses_a_bad_ratio():
+    with pytest.raises(ValueError):
+        loop_offset([8.6e-9], [8.6e-9], 7e-9, 320e-12, 3)

@@ -23,7 +23,7 @@ module snipe_cosim #(
 
   logic [6:0]  band, fine;
   logic [3:0]  n;
-  logic        fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail;
+  logic        fd_arm, fd_mode, fd_close, pfd_enable, locked, lol, cal_fail;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic        reg_we;
@@ -70,6 +70,6 @@ module snipe_cosim #(
   assign out = {band, fine, n, fd_arm, fd_mode, pfd_enable, locked, slot, frame_byte};
 
   logic unused;
-  assign unused = ^{reg_rdata, lol, cal_fail};
+  assign unused = ^{reg_rdata, lol, cal_fail, fd_close};
 
 endmodule

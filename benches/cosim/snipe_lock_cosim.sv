@@ -22,7 +22,7 @@ module snipe_lock_cosim #(
 
   logic [6:0]  band, fine;
   logic [3:0]  n;
-  logic        fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail;
+  logic        fd_arm, fd_mode, fd_close, pfd_enable, locked, lol, cal_fail;
   logic        fd_fast, fd_valid;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
@@ -114,6 +114,6 @@ module snipe_lock_cosim #(
                 u_ctrl.state};
 
   logic unused;
-  assign unused = ^{reg_rdata};
+  assign unused = ^{reg_rdata, fd_close};
 
 endmodule

@@ -15,13 +15,13 @@ module snipe_ctrl_tb;
   logic        reg_we = 1'b0;
   logic [6:0]  band, fine;
   logic [3:0]  n;
-  logic        fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail;
+  logic        fd_arm, fd_mode, fd_close, pfd_enable, locked, lol, cal_fail;
   logic [15:0] reg_rdata;
 
   snipe_ctrl dut (
     .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
     .fd_fast (1'b0), .fd_in_window (1'b1), .fd_valid (1'b1),
-    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode),
+    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode), .fd_close (fd_close),
     .pfd_enable (pfd_enable), .locked (locked), .lol (lol), .cal_fail (cal_fail),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata)
   );
@@ -77,8 +77,8 @@ module snipe_ctrl_tb;
   // unknown output bits at each rising edge once reset is asserted, worst kept
   int unknowns = 0;
   int unknown_bits;
-  logic [39:0] outputs;
-  assign outputs = {band, fine, n, fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail, reg_rdata};
+  logic [40:0] outputs;
+  assign outputs = {band, fine, n, fd_arm, fd_mode, fd_close, pfd_enable, locked, lol, cal_fail, reg_rdata};
   always @(posedge clk)
     if (rst_n !== 1'bx) begin
       unknown_bits = 0;
@@ -89,6 +89,7 @@ module snipe_ctrl_tb;
   int     fractions[3] = '{1, 16, 27};
   longint code_want;
   int     ones, samples, edge_arm, edge_enable, edge_count;
+  bit     enable_was;
 
   initial begin
     // reset
@@ -159,7 +160,7 @@ module snipe_ctrl_tb;
       end
     end
 
-    // sequence: arm for one edge, enable two edges after arm falls, the loop on the next
+    // sequence: arm for one edge, enable on the fall after the second edge from arm's fall
     set_tdc(1, 1'b0);
     fork
       start_loop(37, word(64.0), 3, 4, 5, 9);
@@ -167,17 +168,19 @@ module snipe_ctrl_tb;
         edge_count = 0;
         edge_arm = -1;
         edge_enable = -1;
+        enable_was = 1'b1;
         wait (reg_we && reg_addr == 4'd0);
         repeat (8) begin
           @(posedge clk) #0.1;
           edge_count++;
           if (fd_arm && edge_arm < 0) edge_arm = edge_count;
-          if (pfd_enable && edge_enable < 0) edge_enable = edge_count;
+          if (pfd_enable && !enable_was && edge_enable < 0) edge_enable = edge_count;
+          enable_was = pfd_enable;
         end
       end
     join
     expect_int("arm after the start edge", edge_arm, 1);
-    expect_int("enable three edges after arm", edge_enable - edge_arm, 3);
+    expect_int("enable on the fall after the third edge from arm", edge_enable - edge_arm, 4);
     expect_int("band from MANUAL", band, 37);
 
     // lock: 64 good updates set it, three bad ones keep it, the fourth clears it

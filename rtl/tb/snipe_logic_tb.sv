@@ -1,7 +1,7 @@
 `timescale 1ns / 1fs
 
-// Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
-// TDC. It covers the searches and end codes, code sets, lock and loss of lock, calibration failure
+// Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, retime, freqdet
+// and TDC. It covers the searches and end codes, code sets, lock and loss of lock, calibration failure
 // and refused writes. The DCO period grows by a fixed ratio per band and per fine LSB, in the shape
 // of the dco bench's table, and its clk_sd stops while the ring is held.
 module snipe_logic_tb;
@@ -15,7 +15,7 @@ module snipe_logic_tb;
   localparam real TDC_DELAY  = 0.3;
   localparam int  FRAC       = 15;
 
-  logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb_div = 1'b0, fb = 1'b0, clk_sd = 1'b0;
   logic [15:0] tdc = '0;
   logic        tdc_sign = 1'b0, race_fast = 1'b0, race_valid = 1'b0, in_window = 1'b0;
   logic [3:0]  reg_addr = '0;
@@ -23,18 +23,22 @@ module snipe_logic_tb;
   logic        reg_we = 1'b0;
   logic [6:0]  band, fine;
   logic [3:0]  n;
-  logic        fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail;
+  logic        fd_arm, fd_mode, fd_close, pfd_enable, locked, lol, cal_fail;
   logic [15:0] reg_rdata;
 
   snipe_ctrl dut (
     .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
     .fd_fast (race_fast), .fd_in_window (in_window), .fd_valid (fd_mode || race_valid),
-    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode),
+    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode), .fd_close (fd_close),
     .pfd_enable (pfd_enable), .locked (locked), .lol (lol), .cal_fail (cal_fail),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata)
   );
 
   always #(T_REF / 2) clk = ~clk;
+
+  // loop reference: freqdet's replica of the release, first edge and retime (no retime delay here)
+  logic ref_pfd;
+  assign #(FIRST) ref_pfd = clk;
 
   // case settings
   real t_top       = 0.1;    // period at band 0, fine 0
@@ -87,10 +91,12 @@ module snipe_logic_tb;
     dco = 1'b1;
   end
 
-  // divider and clk_sd; the first edge after a release is not counted
+  // divider, retime on the same tap and clk_sd; the first edge after a release is counted
+  // only after a closing restart
   int count = 0, quarter = 0;
-  bit divider_reset = 1'b0, skip = 1'b0;
+  bit divider_reset = 1'b0, skip = 1'b0, closing = 1'b0;
   always @(posedge dco) begin
+    fb = fb_div;
     quarter = (quarter + 1) % 2;
     if (quarter == 0) clk_sd = ~clk_sd;
     if (divider_reset) count = 0;
@@ -99,21 +105,20 @@ module snipe_logic_tb;
       count = count + 1;
       if (count == n) begin
         count = 0;
-        fb = 1'b1;
-      end else if (count == n / 2) fb = 1'b0;
+        fb_div = 1'b1;
+      end else if (count == n / 2) fb_div = 1'b0;
     end
   end
 
-  // freqdet: restart at edge k (arm seen), hold at k + 1, release at k + 2, race to k + 3
+  // freqdet: restart at edge k (arm seen), hold at k + 1, release at k + 2, race to k + 3; with
+  // close seen at k + 1 the divider counts the first edge after the release
   int  release_stage = 0;
   real t_release, fb_first, t_fb;
   bit  racing = 1'b0;
   int  races = 0, unsettled = 0, moves = 0;
 
-  always @(posedge fb) begin
-    t_fb = $realtime;
-    if (racing && fb_first < 0) fb_first = $realtime;
-  end
+  always @(posedge fb) t_fb = $realtime;
+  always @(posedge fb_div) if (racing && fb_first < 0) fb_first = $realtime;
 
   task automatic race;
     real reference_side;
@@ -132,19 +137,21 @@ module snipe_logic_tb;
   always @(posedge clk)
     if (fd_arm) begin
       divider_reset = 1'b1;
+      fb_div = 1'b0;
       fb = 1'b0;
       race_valid = 1'b0;
       race_fast = 1'b0;
       release_stage = 1;
     end else if (release_stage == 1) begin
       -> stop_ring;
+      closing = fd_close;
       racing = !fd_mode;
       fb_first = -1.0;
       moves = 0;
       release_stage = 2;
     end else if (release_stage == 2) begin
       divider_reset = 1'b0;
-      skip = 1'b1;
+      skip = !closing;
       t_release = $realtime;
       -> start_ring;
       release_stage = 0;
@@ -157,7 +164,7 @@ module snipe_logic_tb;
 
   // window pair, read W after each reference edge
   bit window_read = 1'b0;
-  always @(posedge clk) begin
+  always @(posedge ref_pfd) begin
     #(WINDOW);
     in_window = fd_mode && t_fb >= $realtime - 2 * WINDOW;
     window_read = fd_mode;
@@ -181,7 +188,7 @@ module snipe_logic_tb;
     have_fb  = 1'b0;
   endtask
 
-  always @(posedge clk)
+  always @(posedge ref_pfd)
     if (!pfd_enable) begin
       have_ref = 1'b0;
       have_fb  = 1'b0;
@@ -199,8 +206,8 @@ module snipe_logic_tb;
 
   // unknown output bits at each rising edge once reset is asserted, worst kept
   int          unknowns = 0, unknown_bits;
-  logic [39:0] outputs;
-  assign outputs = {band, fine, n, fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail, reg_rdata};
+  logic [40:0] outputs;
+  assign outputs = {band, fine, n, fd_arm, fd_mode, fd_close, pfd_enable, locked, lol, cal_fail, reg_rdata};
   always @(posedge clk)
     if (rst_n !== 1'bx) begin
       unknown_bits = 0;
@@ -221,7 +228,7 @@ module snipe_logic_tb;
 
   // cycles slipped since the PFD was enabled
   int ref_count = 0, fb_count = 0;
-  always @(posedge clk) ref_count = pfd_enable ? ref_count + 1 : 0;
+  always @(posedge ref_pfd) ref_count = pfd_enable ? ref_count + 1 : 0;
   always @(posedge fb) fb_count = pfd_enable ? fb_count + 1 : 0;
   always @(posedge lol) miss_at_lol = miss_run;
 

@@ -31,7 +31,7 @@ module snipe_loop_tb;
   snipe_ctrl dut (
     .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
     .fd_fast (1'b0), .fd_in_window (in_window), .fd_valid (fd_mode),
-    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode),
+    .band (band), .fine (fine), .n (n), .fd_arm (fd_arm), .fd_mode (fd_mode), .fd_close (),
     .pfd_enable (pfd_enable), .locked (locked), .lol (lol), .cal_fail (cal_fail),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata)
   );
@@ -159,6 +159,8 @@ module snipe_loop_tb;
     write_reg(4'd5, {2'b0, 7'(word >> FRAC), 7'd64});
     write_reg(4'd7, {1'b0, 15'(word)});
     write_reg(4'd0, 16'b1011);
+    // the last case's enable falls on the falling edge after the start
+    wait (!pfd_enable);
     wait (pfd_enable);
     lock_cycle = -1;
     slips = 0;
