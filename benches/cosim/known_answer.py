@@ -88,7 +88,8 @@ def check(time, nodes, vdd, period_sd):
         expect("n", cosim.word_of(sample, N_PINS), 10 if edge < 4 else N, edge)
         expect("band", cosim.word_of(sample, BAND_PINS), 64 if edge < START_EDGE else BAND, edge)
         expect("arm", sample["arm"], int(edge == START_EDGE), edge)
-        expect("enable", sample["enable"], int(edge >= START_EDGE + 3), edge)
+        # enable rises on the fall after the release edge, as this sample is taken
+        expect("enable", sample["enable"], int(edge >= START_EDGE + 4), edge)
         expect("locked", sample["locked"], 0, edge)
         expect("mode", sample["mode"], 0, edge)
 

@@ -1,14 +1,20 @@
 # Frequency detector
 
-The frequency detector `freqdet` restarts the ring and the divider on a reference edge, races the first reference period after the restart against the first N DCO periods, and tells the logic which was shorter. In lock it switches to a window mode and reports whether the feedback edge still falls within ±W of the reference edge. It is built from static flip-flops, sense-amplifier flip-flops (a StrongARM stage into a NAND set-reset latch) and inverters, with one ideal resistor that sets W.
+The frequency detector `freqdet` restarts the ring and the divider on a reference edge, races the first reference period after the restart against the first N DCO periods, and tells the logic which was shorter. In lock it switches to a window mode and reports whether the feedback edge still falls within ±W of the loop reference edge. The loop reference `ref_loop` comes from `refdly`, a replica of the closing restart's path, which also feeds the PFD. It is built from static flip-flops, sense-amplifier flip-flops (a StrongARM stage into a NAND set-reset latch) and inverters, with one ideal resistor that sets W.
 
 ## Sequence
 
-In mode 0 the logic raises `arm` for one reference cycle. The release flops form a two-stage shift register on `ref`, so the first rising edge that sees `arm` high (edge k) raises `restart`, the next one (k+1) raises `hold`, and the one after (k+2) drops both. `restart` is the OR of the two flops and `hold` is the second flop through its driver, so both fall from the same flop edge. The divider is reset synchronously while the ring still runs, the ring is then parked for one cycle, and the release at k+2 starts ring and divider as one wavefront.
+In mode 0 the logic raises `arm` for one reference cycle. The release flops form a two-stage shift register on `ref`, so the first rising edge that sees `arm` high (edge k) raises `restart`, the next one (k+1) raises `hold`, and the one after (k+2) drops both. `hold` is the second flop through its driver. The divider is reset synchronously while the ring still runs, the ring is then parked for one cycle, and the release at k+2 starts ring and divider as one wavefront. In a race, `restart` is the OR of the two flops and falls with `hold`, and the divider's synchronous restart is still clearing at the ring's first edge, so it counts from the second. That is the balance the race's replicas are built for.
+
+The restart that closes the loop, after a search, a reload or a manual start, has `close` high from the logic. A third flop samples the second on the falling edge of `ref`, and with `close` high it ends `restart` at the fall after k+1, half a reference period before the release, while the ring is parked. The divider then counts the ring's first edge, its output rises after edge N − 1, and the retime flop on the same tap (ph0) samples it at edge N. The first compared fb edge therefore follows the release edge by the release path, the ring's first edge, N·T and the retime delay, and `ref_loop` follows the next reference edge by a replica of the same delays less N·T.
+
+## Loop reference
+
+`refdly` passes every `ref` edge through three inverters for the release flop's clock to output, a copy of the hold driver, a copy of the hold net with the dco's hold inverter and a full hold pair as its load, and the divider's clock-to-output replica (`snp_div_outrep`, the same clock pair, TSPC stage and output pair as the retime flop), started by the hold inverter's rise. It has no flop and no state, so every reference edge takes the same path. The PFD and the window pair both take `ref_loop`, so in lock fb rests on it and the window stays centred. The lock point moves by the replica delay (about 145 ps at tt, 215 ps at ss), which the receive clock does not see. The replica adds the thermal jitter of about a dozen gates to the reference at the PFD.
 
 The race compares two rising edges at a sense flop. The reference side starts from a copy of the release flop, clocked one edge later (k+3), and passes through copies of the hold driver, the hold pin's gate load, an eighth-size hold device and ring node, the divider's clock-to-output replica and the feedback-side toggle. The feedback side is the first `fb_div` edge after the release, through a toggle of the same cell. So both sides carry the same delays, and their difference is the difference between one reference period and N DCO periods. `fast` is 1 when the feedback edge came first (DCO fast). `valid` rises one flop delay after the sense flop resolves, which is detected from its two internal outputs, and stays high until the next `arm`.
 
-In mode 1 the release and race parts stay idle and the window pair runs at every reference edge. The early flop samples `fb` delayed by W on the reference edge, and the late flop samples `fb` on the reference edge delayed by W. `in_window` is 1 when the early sample is low and the late sample is high, so a feedback edge between ref − W and ref + W reads as inside. `valid` is held high.
+In mode 1 the release and race parts stay idle and the window pair runs at every `ref_loop` edge. The early flop samples `fb` delayed by W on the loop reference edge, and the late flop samples `fb` on the loop reference edge delayed by W. `in_window` is 1 when the early sample is low and the late sample is high, so a feedback edge between ref − W and ref + W reads as inside. `valid` is held high.
 
 ## Window delay
 
@@ -31,7 +37,9 @@ These are the delay differences of the window cells inside freqdet, from a short
 | fb | in | retimed feedback, sampled in mode 1 |
 | arm | in | high for one reference cycle starts a restart and race |
 | mode | in | 0 search and restart, 1 lock window |
-| restart | out | to the divider, high from edge k to k+2 |
+| close | in | high for a closing restart: `restart` falls at the fall after k+1 |
+| ref_loop | in | loop reference from `refdly`, for the window pair |
+| restart | out | to the divider, high from edge k to k+2 (to the fall after k+1 with `close`) |
 | hold | out | to the dco, high from edge k+1 to k+2 |
 | fast | out | 1 when the feedback won the race |
 | in_window | out | 1 when fb rose within ±W of ref |

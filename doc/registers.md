@@ -46,7 +46,7 @@ A start is a write to CTRL with enable and start set, and its mode and set index
 | 0x0007 + 16·i | reload of set i |
 | 0x000B | manual, from MANUAL and MANFRAC, which must be written first |
 
-A start while the loop runs begins the sequence again. Writing enable = 0 returns the sequencer to idle and lowers `pfd_enable` and `fd_arm`. A reload copies the set's gains and ratio into GAIN and RATIO, so both read what the loop uses.
+A start while the loop runs begins the sequence again. Writing enable = 0 returns the sequencer to idle and lowers `fd_arm` and `fd_close` at once and `pfd_enable` on the next falling edge. A reload copies the set's gains and ratio into GAIN and RATIO, so both read what the loop uses.
 
 ## Code sets
 

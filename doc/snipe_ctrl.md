@@ -19,7 +19,8 @@
 | `n` | out | 4 | clk | divide ratio from RATIO |
 | `fd_arm` | out | 1 | clk | one-cycle request for a freqdet restart |
 | `fd_mode` | out | 1 | clk | 0 race, 1 window (from the first lock until `lol` or a new start) |
-| `pfd_enable` | out | 1 | clk | PFD out of reset |
+| `fd_close` | out | 1 | clk | high with the closing `fd_arm` until edge k + 3, so freqdet releases the divider half a cycle early |
+| `pfd_enable` | out | 1 | clk fall | PFD out of reset, from the falling edge after k + 2 |
 | `locked` | out | 1 | clk | lock flag |
 | `lol` | out | 1 | clk | loss of lock, sticky |
 | `cal_fail` | out | 1 | clk | calibration failed, until the next start |
@@ -27,7 +28,7 @@
 
 ## Restart and race
 
-Every restart is a one-cycle `fd_arm`. freqdet takes it at the next rising edge (edge k), restarts the divider, parks the ring at k + 1 and releases both after k + 2. In race mode it then compares one reference period against N DCO periods and gives `fd_fast` and `fd_valid` shortly after edge k + 3. The logic samples both on the falling edge after k + 3 and reads a race as fast only when `fd_valid` is high, so an unresolved race counts as slow.
+Every restart is a one-cycle `fd_arm`. freqdet takes it at the next rising edge (edge k), restarts the divider, parks the ring at k + 1 and releases both after k + 2. The restart that closes the loop (after a search, a reload or a manual start) also raises `fd_close`, from the arm until edge k + 3. freqdet then ends the divider's restart on the falling edge after k + 1, while the ring is parked, so the divider counts the ring's first edge and the first compared fb edge lands on the loop reference (see the frequency detector page, Sequence). `fd_close` stays low for every race. `pfd_enable` is taken on the falling edge after k + 2: the loop reference is ref delayed by the replica of the release and retime path, so its edge from k + 2 comes after k + 2 and must not be compared, while the one from k + 3 must. In race mode it then compares one reference period against N DCO periods and gives `fd_fast` and `fd_valid` shortly after edge k + 3. The logic samples both on the falling edge after k + 3 and reads a race as fast only when `fd_valid` is high, so an unresolved race counts as slow.
 
 ## Band search
 
@@ -45,7 +46,7 @@ The arm that leaves before the last result is known is only sent when a further 
 
 ## Closing the loop
 
-A search ends at band b and fine f with the target between f and f + 1, so the integrator is preset to f + 0.5 (127.0 at the top). The preset is handed to the sigma-delta while the ring still runs, and three edges later `fd_arm` leaves for the closing restart. At that restart's edge k the fine output switches from the search register to the sigma-delta. `pfd_enable` rises right after edge k + 2, so edge k + 3 is the first that the TDC compares, exactly as in a manual start.
+A search ends at band b and fine f with the target between f and f + 1, so the integrator is preset to f + 0.5 (127.0 at the top). The preset is handed to the sigma-delta while the ring still runs, and three edges later `fd_arm` leaves for the closing restart. At that restart's edge k the fine output switches from the search register to the sigma-delta. `pfd_enable` rises on the falling edge after k + 2, so the loop reference's edge from k + 3 is the first that the TDC compares, exactly as in a manual start.
 
 A reload loads band, fine, gains and ratio from a code set, presets the integrator to the stored fine code plus 0.5 and runs the same closing sequence, with no race. A manual start loads band and the preset with its fraction from MANUAL and MANFRAC and raises `fd_arm` at once, as in the first loop. There the preset still reaches the sigma-delta after the release (see the failure note on the late preset), and this is kept because the loop bench is signed off on that start.
 
@@ -83,7 +84,7 @@ Edges are counted from the rising edge s that takes the start write.
 | search | band arms | s, s + 4, ... s + 24 |
 | search | fine arms | s + 28 ... s + 52 |
 | search | closing arm | s + 60 |
-| search | release, `pfd_enable` rises | s + 63 |
+| search | release, `pfd_enable` rises on the fall after it | s + 63 |
 | search | first compared edge | s + 64 |
 | search | `locked` at the earliest | s + 128 (410 ns) |
 | search | end-code race, or fine 0 race | adds 4 |
@@ -101,7 +102,7 @@ Edges are counted from the rising edge s that takes the start write.
 | ARM | 1 | closing `fd_arm` high, freqdet takes it at the next edge |
 | RESTART | 2 | divider held in restart |
 | PARK | 3 | ring parked, released after the next edge |
-| ENABLE | 4 | PFD enabled, first compared edge next |
+| ENABLE | 4 | PFD enabled since the last falling edge, first compared edge next, `fd_close` falls |
 | TRACK | 5 | PI loop running |
 | BAND | 6 | band search |
 | BAND_END | 7 | race at the end code |
@@ -119,7 +120,7 @@ Edges are counted from the rising edge s that takes the start write.
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below | 423 checks, 0 failed |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame, d, fine mean over 30 cycles within 0.03 LSB | see below |
 
-The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
+The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted, except after a closing restart) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
 | Case | Checked | Result |
 |---|---|---|
