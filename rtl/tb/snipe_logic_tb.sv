@@ -95,6 +95,7 @@ module snipe_logic_tb;
   // only after a closing restart
   int count = 0, quarter = 0;
   bit divider_reset = 1'b0, skip = 1'b0, closing = 1'b0;
+  int close_errors = 0, closings = 0;
   always @(posedge dco) begin
     fb = fb_div;
     quarter = (quarter + 1) % 2;
@@ -145,6 +146,9 @@ module snipe_logic_tb;
     end else if (release_stage == 1) begin
       -> stop_ring;
       closing = fd_close;
+      // close with the closing sequence's restarts only (the sequencer is in RESTART)
+      if (fd_close !== (dut.state == 4'd2)) close_errors++;
+      if (fd_close) closings++;
       racing = !fd_mode;
       fb_first = -1.0;
       moves = 0;
@@ -662,6 +666,8 @@ module snipe_logic_tb;
     expect_int("filled after reset", data[15:8], 0);
 
     expect_int("unknowns", unknowns, 0);
+    expect_int("restarts with close not matching the closing sequence", close_errors, 0);
+    expect_true("closing restarts seen", closings > 0);
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures);

@@ -66,6 +66,8 @@ ph5 leaves too little setup at ss, and ph7 gives the largest worst case of the t
 on the hold side at ff, where the flop needs almost none, and about 70 ps of setup at ss and
 4.92 GHz). At 2.5 GHz every margin is larger.
 
+In pll_core the retime flop is tapped on ph0, the divider's own tap. After a closing restart the divider counts the ring's first edge, so `fb_div` rises after edge N − 1 and edge N samples it, and fb follows the release by N·T with no fraction of a period (see the frequency detector page, Sequence). Setup is then T − t_co and hold is the divider's clock-to-output less the retime flop's clock path. The release bench measured 317 / 78, 240 / 76 and 136 / 72 ps at N = 8, 10 and 15 at tt (schematic, `signoff sim` at tt, commit 7b7f8af). In a race restart the first edge is skipped as before, which only moves fb, not `fb_div`.
+
 ## Cells for other blocks
 
 | Cell | Ports | Use |

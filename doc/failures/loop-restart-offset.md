@@ -7,3 +7,5 @@ Cause: the divider's synchronous restart is still clearing when the first ph0 ed
 Fix in the loop bench: the model skips the first edge after release as the divider does, and takes the ring's first-edge delay from the fit, so the settling run now starts with the same restart offset and measures it. The transistor run moves the reference edges after the release by that offset, less the model's skew, so that it starts in lock as the two-run form requires.
 
 Open: the offset itself stays in the design, so a reload does not start within the detector's start offset at the PFD. It goes away if the divider counts the first edge after release (its N-th counted edge then comes at (N - 1)·T plus the first-edge delay, and ph5 leaves about +10 ps), or if freqdet releases the divider's restart one reference cycle before the hold.
+
+Fixed in the design by the closing restart (see the note on the closing restart out of step with the reference): freqdet ends the divider's restart half a cycle before the release when the logic raises `close`, the retime flop sits on ph0, and the PFD takes a reference delayed by a replica of the release and retime path. The release bench measured +13.4, +8.9 and +2.7 ps at N = 8, 10 and 15 at tt (schematic, commit 7b7f8af).

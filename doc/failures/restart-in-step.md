@@ -1,0 +1,31 @@
+# Closing restart out of step with the reference
+
+The restart that closes the loop released the divider's restart together with the hold, so the divider skipped the ring's first edge, and the retime on ph5 added 5/8 of a period. The first compared fb edge came about 343 ps after its reference edge at tt and N = 10 (see the note on the transistor run started one DCO period out of lock), and every loop start needed a pull-in. The target is ±20 ps at the PFD pins at N = 8, 10 and 15 at every corner, with the race unchanged.
+
+## Parts of the path
+
+Release bench at tt (schematic, `signoff sim` at commit 7b7f8af, closing restarts at codes within 0.05% of N·312.5 MHz). Times in ps, from the ref pin at half supply.
+
+| N | band, fine | release flop | hold falls | first ph0 edge after hold | divider | retime | setup / hold at the retime flop |
+|---|---|---|---|---|---|---|---|
+| 8 | 64, 74 | 33.9 | 70.3 | 11.2 | 82.7 | 75.7 | 317 / 78 |
+| 10 | 49, 62 | 33.9 | 70.3 | 7.8 | 80.4 | 73.5 | 240 / 76 |
+| 15 | 28, 67 | 33.9 | 70.4 | 3.9 | 77.2 | 69.7 | 136 / 72 |
+
+The ring's first edge grows with the band, and the retime delay follows the ph0 slope, so the fb side spreads by 14 ps over N = 8 to 15 at tt.
+
+## Attempts
+
+1. First edge counted, retime on ph5, no reference delay (computed from the parts above). The offset is t_release + t_first + t_retime − 3T/8: +8, +33 and +64 ps at N = 8, 10 and 15 at tt. The 3T/8 term moves by 70 ps over the ratios, so no fixed phase reaches ±20 ps.
+2. First edge counted (the closing restart ends the divider's restart at the fall after k+1), retime on ph0, so the compared edge is e0 + N·T + t_retime with no fraction of T, and the PFD's reference delayed by a replica of the race's reference side (three inverters for the release flop, the hold driver, the eighth-size hold device and ring node, the divider's clock-to-output replica). Development runs at fine 64, offsets with N·T − T_ref taken out: −5.2, −10.0 and −15.8 ps at N = 8, 10 and 15 at tt, and −37.9 ps at N = 15 at ss. The start replica pulls its 10 fF node up through a five-fin PMOS and took 18 ps longer than the real hold and ring start at tt and 42 ps longer at ss.
+3. As 2, with the replica's hold driver loaded by a copy of the hold net (the dco's hold inverter, a full hold pair and the same wires) and the clock-to-output replica started by the hold inverter's rise. Development runs: +2.7 ps at tt and −2.8 ps at ss, N = 15. This is the design (`refdly`).
+
+## Result
+
+| Corner | N = 8 (ps) | N = 10 (ps) | N = 15 (ps) | restart_offset_ps | first edge counted | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | +13.45 | +8.87 | +2.75 | 13.45 | 3 of 3 | 1386 |
+
+Release bench through signoff at the corner named, schematic. The offsets are the first fb edge after the PFD opens less its `ref_loop` edge, with the codes' residual N·T − T_ref (under 1 ps) taken out. The spread over N is the ring's first edge and the retime's input slope, which the replica does not follow. The race is untouched: `close` is low for every race, and the release flops gained only a gate and a flop input on the second flop.
+
+Open: the settling run of the loop bench still models the old restart (first edge skipped, ph5); the transistor runs now take the closing restart through pll_core with `close` tied high and measure their own offset.
