@@ -55,14 +55,28 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | window | window_errors | 0 | 0 | 0 |
 | window | window_early_ps | 38.7 | 43.5 | 36.1 |
 | window | window_late_ps | 41.3 | 42.6 | 39.9 |
-| release | start_errors | 0 | 0 | not run |
-| release | tap_error_ps | 22.8 | 33.8 | |
+| release | start_errors | 0 | 0 | FF_START |
+| release | tap_error_ps | 22.7 | 33.7 | FF_TAP |
+| release | restart_offset_ps | 13.45 | 6.33 | FF_OFFSET |
 | detector | wrong_signs | 0 (±0.05% search) | 1 | not run |
 | detector | start_offset_ps | 6.25 (±0.05% search) | 21.05 | |
 
-The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
+The window bench drives `ref` and `fb` through kit buffers, with the window's reference pin `ref_loop` on `ref`. Its figures are from before the `close` input, which added one inverter to the `ref` net, and were not run again. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
 
 The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 come from short free-running dco runs at the corner (bands 64 and 28 at tt). The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band. At ss the bands for N = 8 and 15 are 35 and 13, with tap errors of +9.4 and +8.0 ps, and band 127 gives +33.8 ps.
+
+The release bench also runs one closing restart at each of N = 8, 10 and 15, with `close` high, `refdly` in place and the PFD's input inverters on `ref_loop` and `fb`. Its codes come from the bench's own free runs: the band nearest N·312.5 MHz at fine 64, then the fine code by interpolation to within 0.05% of the period. `restart_offset_ps` is the worst |first fb edge after the PFD opens less its `ref_loop` edge| over the three ratios, with the codes' residual N·T − T_ref (under 2 ps) taken out. The bench also checks that the divider counted the ring's first edge (`close_count_errors`) and prints the parts of the path.
+
+| Corner | N | Band, fine | Offset (ps) | Hold falls (ps) | First ph0 edge (ps) | Retime (ps) | Replica (ps) | Retime setup / hold (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 64, 74 | +13.45 | 70.3 | 11.2 | 75.7 | 143.9 | 317 / 78 |
+| tt | 10 | 49, 62 | +8.87 | 70.3 | 7.8 | 73.5 | 143.9 | 240 / 76 |
+| tt | 15 | 28, 67 | +2.75 | 70.4 | 3.9 | 69.7 | 143.9 | 136 / 72 |
+| ss | 8 | 35, 74 | +6.33 | 103.2 | 8.8 | 107.7 | 214.2 | 282 / 110 |
+| ss | 10 | 26, 65 | +2.06 | 103.2 | 6.2 | 104.8 | 214.2 | 205 / 107 |
+| ss | 15 | 13, 57 | −2.96 | 103.3 | 3.5 | 99.8 | 214.2 | 102 / 102 |
+FF_ROWS
+These are from the release bench through signoff at each corner (schematic, commit 7b7f8af). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
 
 | Band | N | T (ps) | tap edge less N·T (ps) |
 |---|---|---|---|
@@ -112,4 +126,4 @@ The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and
 
 The four cases run side by side, so the bench takes the longest chain, 12.2 CPU-minutes at ss, in wall time when each case has a core. `DETECTOR_JOBS` sets how many runs go at once (four by default).
 
-CPU time at tt is 3.2 minutes for the window bench and 5.8 for the release bench.
+CPU time at tt is 3.2 minutes for the window bench. The release bench, with its three closing restarts and their code search (18 or 19 free runs of 26 to 54 s, four race restarts of 90 to 189 s and three closing restarts of 99 to 121 s), took 1386 s at tt and 1381 s at ss FF_CPU, two runs at a time (`RELEASE_JOBS`, two by default).

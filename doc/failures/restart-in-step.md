@@ -25,7 +25,8 @@ The ring's first edge grows with the band, and the retime delay follows the ph0 
 | Corner | N = 8 (ps) | N = 10 (ps) | N = 15 (ps) | restart_offset_ps | first edge counted | CPU (s) |
 |---|---|---|---|---|---|---|
 | tt | +13.45 | +8.87 | +2.75 | 13.45 | 3 of 3 | 1386 |
+| ss | +6.33 | +2.06 | −2.96 | 6.33 | 3 of 3 | 1381 |
 
-Release bench through signoff at the corner named, schematic. The offsets are the first fb edge after the PFD opens less its `ref_loop` edge, with the codes' residual N·T − T_ref (under 1 ps) taken out. The spread over N is the ring's first edge and the retime's input slope, which the replica does not follow. The race is untouched: `close` is low for every race, and the release flops gained only a gate and a flop input on the second flop.
+Release bench through signoff at the corner named, schematic. The first ff run stopped in its race restart at band 54, N = 15, on a too-small time step at 10.50 ns in the kit buffer that holds the code bits at 1. The bench now runs damped trap (`xmu=0.45`), as the window bench does, and the ff row comes from that setting. The tt and ss rows are from plain trap (commit 7b7f8af) and were not run again. The offsets are the first fb edge after the PFD opens less its `ref_loop` edge, with the codes' residual N·T − T_ref (under 1 ps) taken out. The spread over N is the ring's first edge and the retime's input slope, which the replica does not follow. The race is untouched: `close` is low for every race, and the release flops gained only a gate and a flop input on the second flop.
 
 Open: the settling run of the loop bench still models the old restart (first edge skipped, ph5); the transistor runs now take the closing restart through pll_core with `close` tied high and measure their own offset.
