@@ -122,9 +122,7 @@ def deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet=Tru
         state.update({"xfd.q1": 0, "xfd.q2": 0, "xfd.qc": 0, "xfd.xq1.s": vdd, "xfd.xq2.s": vdd, "xfd.xqc.s": vdd})
     lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in state.items())]
 
-    # damped trap, as in the window bench: the ff race restart at band 54 stopped on a
-    # too-small time step in a code buffer without it
-    lines += [".options method=trap abstol=1e-10 xmu=0.45", ".control",
+    lines += [".options method=trap abstol=1e-10", ".control",
               f"tran 1p {stop * 1e9:.4f}n 0 {TMAX} uic",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt " + " ".join(probes), ".endc", ".end"]
