@@ -55,9 +55,9 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | window | window_errors | 0 | 0 | 0 |
 | window | window_early_ps | 38.7 | 43.5 | 36.1 |
 | window | window_late_ps | 41.3 | 42.6 | 39.9 |
-| release | start_errors | 0 | 0 | FF_START |
-| release | tap_error_ps | 22.7 | 33.7 | FF_TAP |
-| release | restart_offset_ps | 13.45 | 6.33 | FF_OFFSET |
+| release | start_errors | 0 | 0 | stopped (time step) |
+| release | tap_error_ps | 22.7 | 33.7 | |
+| release | restart_offset_ps | 13.45 | 6.33 | 16.08 (development run) |
 | detector | wrong_signs | 0 (±0.05% search) | 1 | not run |
 | detector | start_offset_ps | 6.25 (±0.05% search) | 21.05 | |
 
@@ -75,8 +75,11 @@ The release bench also runs one closing restart at each of N = 8, 10 and 15, wit
 | ss | 8 | 35, 74 | +6.33 | 103.2 | 8.8 | 107.7 | 214.2 | 282 / 110 |
 | ss | 10 | 26, 65 | +2.06 | 103.2 | 6.2 | 104.8 | 214.2 | 205 / 107 |
 | ss | 15 | 13, 57 | −2.96 | 103.3 | 3.5 | 99.8 | 214.2 | 102 / 102 |
-FF_ROWS
-These are from the release bench through signoff at each corner (schematic, commit 7b7f8af). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
+| ff | 8 | 114, 72 | +16.08 | 49.0 | 12.0 | 53.9 | 99.1 | 341 / 56 |
+| ff | 10 | 88, 79 | +12.22 | 49.0 | 8.8 | 52.3 | 98.7 | 263 / 54 |
+| ff | 15 | 54, 64 | +5.77 | 49.1 | 4.3 | 49.4 | 98.9 | 158 / 51 |
+
+The tt and ss rows are from the release bench through signoff at each corner (schematic, commit 7b7f8af). At ff the bench stopped in a race restart on a too-small time step in the kit buffer that holds the code bits at 1 (band 54 with plain trap, band 127 with damped trap), so the ff rows are from a development run of the three closing restarts alone, with the bench's own code search and measurement, damped trap and the bands that the bench had found (schematic, commit 7b7f8af with `xmu=0.45`). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
 
 | Band | N | T (ps) | tap edge less N·T (ps) |
 |---|---|---|---|
@@ -126,4 +129,4 @@ The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and
 
 The four cases run side by side, so the bench takes the longest chain, 12.2 CPU-minutes at ss, in wall time when each case has a core. `DETECTOR_JOBS` sets how many runs go at once (four by default).
 
-CPU time at tt is 3.2 minutes for the window bench. The release bench, with its three closing restarts and their code search (18 or 19 free runs of 26 to 54 s, four race restarts of 90 to 189 s and three closing restarts of 99 to 121 s), took 1386 s at tt and 1381 s at ss FF_CPU, two runs at a time (`RELEASE_JOBS`, two by default).
+CPU time at tt is 3.2 minutes for the window bench. The release bench, with its three closing restarts and their code search (18 or 19 free runs of 26 to 54 s, four race restarts of 90 to 189 s and three closing restarts of 99 to 121 s), took 1386 s at tt and 1381 s at ss, two runs at a time (`RELEASE_JOBS`, two by default).

@@ -26,7 +26,10 @@ The ring's first edge grows with the band, and the retime delay follows the ph0 
 |---|---|---|---|---|---|---|
 | tt | +13.45 | +8.87 | +2.75 | 13.45 | 3 of 3 | 1386 |
 | ss | +6.33 | +2.06 | −2.96 | 6.33 | 3 of 3 | 1381 |
+| ff (development run) | +16.08 | +12.22 | +5.77 | 16.08 | 3 of 3 | 487 (closing restarts and their fine search only) |
 
 Release bench through signoff at the corner named, schematic. At ff the bench has not finished. Its first run stopped in the race restart at band 54, N = 15, on a too-small time step at 10.50 ns in the kit buffer that holds the code bits at 1. A second run with damped trap (`xmu=0.45`, as the window bench) passed that case and stopped the same way in the race restart at band 127 at 3.78 ns, so the damping was taken out again. The ff row is from a development run of the three closing restarts alone (the bench's own code search and measurement, damped trap, the bands the bench had found at fine 64), not from signoff. The offsets are the first fb edge after the PFD opens less its `ref_loop` edge, with the codes' residual N·T − T_ref (under 1 ps) taken out. The spread over N is the ring's first edge and the retime's input slope, which the replica does not follow. The race is untouched: `close` is low for every race, and the release flops gained only a gate and a flop input on the second flop.
 
-Open: the settling run of the loop bench still models the old restart (first edge skipped, ph5); the transistor runs now take the closing restart through pll_core with `close` tied high and measure their own offset.
+The offsets follow the release flop: the three-inverter replica is 4.3 ps faster than the flop at tt, 5.5 ps at ss and 3.9 ps at ff, and the replica's hold driver, without the release flops' other loads on its input, is faster again. ff leaves the least margin, 3.9 ps at N = 8. The stronger retime output stage planned for the PFD edge match makes fb a few ps earlier, which moves every offset towards zero at tt and ff.
+
+Open: the ff bench run (time-step stop in the code buffer); the settling run of the loop bench still models the old restart (first edge skipped, ph5); the transistor runs now take the closing restart through pll_core with `close` tied high and measure their own offset.
