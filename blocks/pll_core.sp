@@ -27,7 +27,8 @@ Clane6 phase6 vss {200f*cscale}
 Clane7 phase7 vss {200f*cscale}
 
 * divider and retime on ph0
-* fb_div rises about 70 ps after ph0 edge N - 1 and falls as long after edge N, which samples it
+* fb_div rises 55 to 120 ps after ph0 edge N - 1 (ff to ss) and falls as long after
+* edge N, which samples it
 xdiv ph0 n0 n1 n2 n3 restart fb_div clk_sd vdd vss divider
 xrt fb_div ph0 fb vdd vss retime
 

@@ -126,3 +126,11 @@ def test_loop_offset_refuses_an_edge_a_cycle_away():
 def test_loop_offset_refuses_a_bad_ratio():
     with pytest.raises(ValueError):
         loop_offset([8.6e-9], [8.6e-9], 7e-9, 320e-12, 3)
+
+
+def test_loop_offset_swapped_inputs_flip_the_sign():
+    ref, fb = [8.6e-9], [8.6e-9 + 9e-12]
+    raw, _ = loop_offset(ref, fb, 7e-9, 320e-12, 10)
+    swapped, _ = loop_offset(fb, ref, 7e-9, 320e-12, 10)
+    assert raw == pytest.approx(9e-12, abs=1e-16)
+    assert swapped == pytest.approx(-9e-12, abs=1e-16)
