@@ -2,17 +2,18 @@
 .subckt freqdet ref fb_div fb arm mode close ref_loop restart hold fast in_window valid vdd vss
 
 * release: restart at edge k, hold at k+1, both fall at k+2; with close high
-* restart falls at the fall after k+1, so the divider counts the first edge
+* restart falls at the fall after k+1, so the divider counts the first edge;
+* the close flop samples hold, not q2, so q2 and the release keep their loads
 xq1 ref arm q1 vdd vss snp_fd_dff
 xq2 ref q1 q2 vdd vss snp_fd_dff
+xrs1 q1 q2 restart_b vdd vss snp_fd_nor2
 xrfb ref ref_b vdd vss snp_inv1
-xqc ref_b q2 qc vdd vss snp_fd_dff
+xqc ref_b hold qc vdd vss snp_fd_dff
 xcut1 qc close cut_b vdd vss snp_fd_nand2
 xcut2 cut_b cut vdd vss snp_inv1
-xq2b q2 q2_b vdd vss snp_inv1
-xrs0 q2_b cut rs_late vdd vss snp_fd_nor2
-xrs1 q1 rs_late restart_b vdd vss snp_fd_nor2
-xrs2 restart_b restart vdd vss snp_fd_inv4
+xrs3 restart_b cut rs vdd vss snp_fd_nor2
+xrs4 rs rs_b vdd vss snp_inv1
+xrs2 rs_b restart vdd vss snp_fd_inv4
 xhd1 q2 hold_b vdd vss snp_inv2
 xhd2 hold_b hold vdd vss snp_inv8
 
@@ -74,8 +75,8 @@ cw_ref_b ref_b vss {0.3f*cscale*wscale}
 cw_qc qc vss {0.3f*cscale*wscale}
 cw_cut_b cut_b vss {0.3f*cscale*wscale}
 cw_cut cut vss {0.3f*cscale*wscale}
-cw_q2_b q2_b vss {0.3f*cscale*wscale}
-cw_rs_late rs_late vss {0.3f*cscale*wscale}
+cw_rs rs vss {0.3f*cscale*wscale}
+cw_rs_b rs_b vss {0.3f*cscale*wscale}
 cw_restart_b restart_b vss {0.3f*cscale*wscale}
 cw_hold_b hold_b vss {0.3f*cscale*wscale}
 cw_f f vss {0.3f*cscale*wscale}

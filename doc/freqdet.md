@@ -60,6 +60,7 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | release | restart_offset_ps | 13.45 | 6.33 | 16.08 (development run) |
 | detector | wrong_signs | 0 (±0.05% search) | 1 | not run |
 | detector | start_offset_ps | 6.25 (±0.05% search) | 21.05 | |
+| detector, commit 7b7f8af | wrong_signs, start_offset_ps | 0, 11.05 (hold 5.9 ps late, since fixed) | | |
 
 The window bench drives `ref` and `fb` through kit buffers, with the window's reference pin `ref_loop` on `ref`. Its figures are from before the `close` input, which added one inverter to the `ref` net, and were not run again. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
 
@@ -79,7 +80,7 @@ The release bench also runs one closing restart at each of N = 8, 10 and 15, wit
 | ff | 10 | 88, 79 | +12.22 | 49.0 | 8.8 | 52.3 | 98.7 | 263 / 54 |
 | ff | 15 | 54, 64 | +5.77 | 49.1 | 4.3 | 49.4 | 98.9 | 158 / 51 |
 
-The tt and ss rows are from the release bench through signoff at each corner (schematic, commit 7b7f8af). At ff the bench stopped in a race restart on a too-small time step in the kit buffer that holds the code bits at 1 (band 54 with plain trap, band 127 with damped trap), so the ff rows are from a development run of the three closing restarts alone, with the bench's own code search and measurement, damped trap and the bands that the bench had found (schematic, commit 7b7f8af with `xmu=0.45`). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
+The tt and ss rows are from the release bench through signoff at each corner (schematic, commit 7b7f8af). That netlist had the close flop's input on the second release flop, which delayed `hold` by 5.9 ps. With the close flop on `hold`, development closing restarts at tt gave +9.07 ps (N = 8) and +4.43 ps (N = 10) (see the note on the closing restart out of step with the reference); the bench has not yet been run on it. At ff the bench stopped in a race restart on a too-small time step in the kit buffer that holds the code bits at 1 (band 54 with plain trap, band 127 with damped trap), so the ff rows are from a development run of the three closing restarts alone, with the bench's own code search and measurement, damped trap and the bands that the bench had found (schematic, commit 7b7f8af with `xmu=0.45`). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
 
 | Band | N | T (ps) | tap edge less N·T (ps) |
 |---|---|---|---|
