@@ -80,7 +80,7 @@ The release bench also runs one closing restart at each of N = 8, 10 and 15, wit
 | ff | 10 | 88, 79 | +12.22 | 49.0 | 8.8 | 52.3 | 98.7 | 263 / 54 |
 | ff | 15 | 54, 64 | +5.77 | 49.1 | 4.3 | 49.4 | 98.9 | 158 / 51 |
 
-The tt and ss rows are from the release bench through signoff at each corner (schematic, commit 7b7f8af). That netlist had the close flop's input on the second release flop, which delayed `hold` by 5.9 ps. With the close flop on `hold`, development closing restarts at tt gave +9.07 ps (N = 8) and +4.43 ps (N = 10) (see the note on the closing restart out of step with the reference); the bench has not yet been run on it. At ff the bench stopped in a race restart on a too-small time step in the kit buffer that holds the code bits at 1 (band 54 with plain trap, band 127 with damped trap), so the ff rows are from a development run of the three closing restarts alone, with the bench's own code search and measurement, damped trap and the bands that the bench had found (schematic, commit 7b7f8af with `xmu=0.45`). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
+The tt and ss rows are from the release bench through signoff at each corner (schematic, commit 7b7f8af). That netlist had the close flop's input on the second release flop, which delayed `hold` by 5.9 ps. With the close flop on `hold`, development closing restarts gave +9.07 ps (N = 8) and +4.43 ps (N = 10) at tt, −9.33 ps (N = 15) at ss and +13.52 ps (N = 8) at ff (see the note on the closing restart out of step with the reference); the bench has not yet been run on it. At ff the bench stopped in a race restart on a too-small time step in the kit buffer that holds the code bits at 1 (band 54 with plain trap, band 127 with damped trap), so the ff rows are from a development run of the three closing restarts alone, with the bench's own code search and measurement, damped trap and the bands that the bench had found (schematic, commit 7b7f8af with `xmu=0.45`). The hold fall is taken from the release edge at the ref pin, the first ph0 edge from the hold fall, the retime delay from the sampling ph0 edge to fb, and the replica from the compared ref edge to `ref_loop`, all at half supply. The offset spreads by about 10 ps over N because the ring's first edge grows with the band and the retime delay follows the ph0 slope, neither of which the replica follows.
 
 | Band | N | T (ps) | tap edge less N·T (ps) |
 |---|---|---|---|

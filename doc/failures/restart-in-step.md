@@ -28,7 +28,7 @@ The ring's first edge grows with the band, and the retime delay follows the ph0 
 | ss | +6.33 | +2.06 | −2.96 | 6.33 | 3 of 3 | 1381 |
 | ff (development run) | +16.08 | +12.22 | +5.77 | 16.08 | 3 of 3 | 487 (closing restarts and their fine search only) |
 
-Release bench through signoff at the corner named, schematic. At ff the bench has not finished. Its first run stopped in the race restart at band 54, N = 15, on a too-small time step at 10.50 ns in the kit buffer that holds the code bits at 1. A second run with damped trap (`xmu=0.45`, as the window bench) passed that case and stopped the same way in the race restart at band 127 at 3.78 ns, so the damping was taken out again. The ff row is from a development run of the three closing restarts alone (the bench's own code search and measurement, damped trap, the bands the bench had found at fine 64), not from signoff. The offsets are the first fb edge after the PFD opens less its `ref_loop` edge, with the codes' residual N·T − T_ref (under 1 ps) taken out. The spread over N is the ring's first edge and the retime's input slope, which the replica does not follow. 4. The race after attempt 3. The detector bench at tt (signoff, commit 7b7f8af) gave wrong_signs 0 and start_offset_ps 11.05, with start offsets of +11.05 (N = 8 slow) and −0.34 to −0.89 ps (N = 15), about 6 ps later on the feedback side than the earlier tt figures on the frequency detector page. A freqdet-only run at tt put the fall of `hold` 64.8 ps after the release edge before the change and 70.6 ps after it: the close flop's input and an inverter on the second release flop's output had slowed it. The close flop now samples `hold` and the cut gates follow the old NOR, so the second flop keeps its old loads, and `hold` falls 66.0 ps after the edge. Development closing restarts at tt after this fix gave +9.07 ps (N = 8) and +4.43 ps (N = 10), 4.4 ps earlier than in the table below. The detector bench and the release bench were not run again on the fixed netlist.
+Release bench through signoff at the corner named, schematic. At ff the bench has not finished. Its first run stopped in the race restart at band 54, N = 15, on a too-small time step at 10.50 ns in the kit buffer that holds the code bits at 1. A second run with damped trap (`xmu=0.45`, as the window bench) passed that case and stopped the same way in the race restart at band 127 at 3.78 ns, so the damping was taken out again. The ff row is from a development run of the three closing restarts alone (the bench's own code search and measurement, damped trap, the bands the bench had found at fine 64), not from signoff. The offsets are the first fb edge after the PFD opens less its `ref_loop` edge, with the codes' residual N·T − T_ref (under 1 ps) taken out. The spread over N is the ring's first edge and the retime's input slope, which the replica does not follow. 4. The race after attempt 3. The detector bench at tt (signoff, commit 7b7f8af) gave wrong_signs 0 and start_offset_ps 11.05, with start offsets of +11.05 (N = 8 slow) and −0.34 to −0.89 ps (N = 15), about 6 ps later on the feedback side than the earlier tt figures on the frequency detector page. A freqdet-only run at tt put the fall of `hold` 64.8 ps after the release edge before the change and 70.6 ps after it: the close flop's input and an inverter on the second release flop's output had slowed it. The close flop now samples `hold` and the cut gates follow the old NOR, so the second flop keeps its old loads, and `hold` falls 66.0 ps after the edge. Development closing restarts after this fix (plain trap, the bench's codes) gave +9.07 ps (N = 8) and +4.43 ps (N = 10) at tt, −9.33 ps (N = 15) at ss and +13.52 ps (N = 8) at ff, 4.4 to 6.4 ps earlier than in the table below, so the worst of the ends is now 13.5 ps. The detector bench and the release bench were not run again on the fixed netlist.
 
 The offsets follow the release flop: the three-inverter replica is 4.3 ps faster than the flop at tt, 5.5 ps at ss and 3.9 ps at ff, and the replica's hold driver, without the release flops' other loads on its input, is faster again. ff leaves the least margin, 3.9 ps at N = 8. The stronger retime output stage planned for the PFD edge match makes fb a few ps earlier, which moves every offset towards zero at tt and ff.
 
