@@ -71,7 +71,7 @@ A second round, after the first loop had been built and run, read the specificat
      - The race is balanced because the divider skips the first ph0 edge after a release; counting that edge so that the loop starts near lock would make fb_div one DCO period early in every race, so every trial reads fast and the search aims 11% off.
      - blocks detector_sign and lock_time_search
      - The restarts for a race and the restart that closes the loop are not the same: the race keeps the skipped edge, and the closing restart must land the first compared fb edge within 20 ps of its reference edge at every N and corner.
-     - Race half: ``detector`` bench at every corner (the divider still skips the first edge, and the race is balanced at tt). Closing half: not built yet. The closing restart still lands fb about 343 ps late at tt (loop bench, restart fit), the loop bench moves the reference by the measured offset to start in lock, and the lock-time model shows the closing restart's pull-in (270 to 400 ps) setting the lock time. The release bench's row of the loop's restart offset comes with the fix.
+     - Race half: ``detector`` bench at every corner (the divider still skips the first edge, and the race is balanced at tt). Closing half: not in the netlist yet. A design of it (freqdet drops the divider's restart while the ring is still parked on a closing restart, the retime moves to ph0 and the loop reference passes a replica of the release, hold and divider path) gave first compared fb edges of +13.45, +8.87 and +2.75 ps at N = 8, 10 and 15 at tt and +6.33, +2.06 and -2.96 ps at ss on transistors (release bench, commit 7b7f8af, kept in the history but not in the tree); its release bench took four times the CPU and stopped at ff on a small time step, and the loop and detector benches were not rerun on it. Today the closing restart still lands fb about 343 ps late at tt (loop bench, restart fit), the loop bench moves the reference by the measured offset to start in lock, and the lock-time model shows the closing restart's pull-in (270 to 400 ps) setting the lock time. The release bench's row of the loop's restart offset comes with the fix.
    * - DR10
      - Fine-search trial codes sent through the sigma-delta on clk_sd, which stops while the ring is held, land inside the race, so a target at fine 85 ends the search about 11 LSB off.
      - degrades lock_time_search and cal_fail
@@ -81,7 +81,7 @@ A second round, after the first loop had been built and run, read the specificat
      - In lock the error stays within about one tap, so the TDC acts as a sign detector whose gain, sqrt(2/pi)/sigma, is 1.5 to 3 times the linear model's at a sigma of 1 to 1.5 ps, and the locked loop runs at 16 to 39 MHz with up to 3.6 dB of peaking.
      - blocks bandwidth_typical, bandwidth_max, peaking, integrated_jitter
      - Bandwidth and peaking from the reference-cycle model with the measured TDC staircase, the quantized gains, the latency at each N and clk_sd phase and the noise sources injected from fixed seeds, iterated until sigma and the transfer agree; gains chosen for the loop in lock.
-     - ``model`` bench (``make model``), run at tt only and not yet in the sign-off: with the budget's noise allocations as a stand-in, sigma 4.7 ps and 8.48 MHz at N = 10, 14.13 MHz worst, 1.81 dB; with a tenth of that DCO noise, sigma 1.44 ps and 16.8 MHz at N = 10, as the finding predicts. The noise budget (``make noise``) measures about a fourteenth of the stand-in's DCO noise at tt, so today's gains miss the bandwidth row; the pair for the loop in lock is open and the rows stand in signoff/pending.
+     - ``model`` bench (``make model``), run standalone and not yet in the sign-off. With the single pair and the measured noise (commit 9152272, tt) it gave 20.02 MHz at N = 10 and 31.93 MHz worst, as the finding predicts. The logic now runs a second pair (LOCKGAIN, Kp 11/2^7, Ki 1/2^9 at reset) from the first lock until lol or a new start, with both pairs scaled by 10/N: 10.24 MHz at N = 10, 11.42 MHz worst (N = 11), 0.99 dB, 0.733 ps at tt (commit 79d5bec); 13.38 MHz worst, 0.94 dB, 1.101 ps at ss (commit 240d468), model figures. The ``logic`` bench checks the switch at lock, lol and start and the scaling at every N. ff is not run yet; the rows stand in signoff/pending until the bench is in the sign-off.
    * - DR12
      - locked clears at about 17 to 20 ps and the window followed it, so a drift under 5.5 ps a cycle passed W unwatched and lol never set.
      - blocks loss of lock and logic_bench
@@ -106,4 +106,4 @@ A second round, after the first loop had been built and run, read the specificat
      - The same fault as DR11: at ss the settled error gives d = +/-1 only, and the sign decision's gain moves the crossover from about 9 to 27 MHz.
      - blocks bandwidth and peaking
      - As DR11.
-     - As DR11; ss and ff are not run yet.
+     - As DR11: at ss the model bench with the pair in lock gives 13.38 MHz worst over N and 0.94 dB (commit 240d468, model, sigma 1.94 ps at N = 10); ff is not run yet.
