@@ -337,8 +337,8 @@ def chain_cpu(cpu):
 
     bands = one("dco_bands")
     fine = bands + sum(total("dco_fine"))
-    noise_chain = (bands + sum(total("dco_n15_")) + one("tdc_noise") + one("period") + one("isf")
-                   + one("noise"))
+    noise_chain = (bands + sum(total("dco_n15_")) + one("tdc_noise") + one("tdc_edge")
+                   + one("period") + one("isf") + one("noise"))
     fits = max(fine, one("tdc_staircase"), one("fit_release"))
     lock_chain = fits + max(total("lock_n"))
     model_chain = max(noise_chain, fits) + one("model") + cpu.get("proposal", 0.0)

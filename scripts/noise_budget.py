@@ -533,10 +533,9 @@ def device_noise(runner, corner, code, points):
 # TDC
 
 def tdc_noise_deck(corner):
-    """One tap at its switching point, loaded by the next tap, and an edge through four taps
-    for the slope at the same node.
+    """One tap at its switching point, loaded by the next tap: its output noise.
 
-    The sample flop stays out of the DC part, since its latch makes the sweep fail at the trip
+    The sample flop stays out of this deck, since its latch makes the sweep fail at the trip
     point. Without its load the tap's noise bandwidth is wider, so the figure is high.
     """
     vdd = corner.vdd
@@ -544,17 +543,46 @@ def tdc_noise_deck(corner):
              f".include {corner.header}", f".include {corner.netlist}", "vsupply vdd 0 {vdd}",
              "vin a 0 dc 0 ac 1", "xtap a y vdd 0 snp_tdc_tap",
              "xnext y y2 vdd 0 snp_tdc_tap", "xthird y2 y3 vdd 0 snp_tdc_tap", "Cy3 y3 0 {1f*cscale}",
-             "* edge run: kit buffer into four taps",
+             ".control", "set num_threads=1", "set numdgt=8",
+             f"dc vin 0 {vdd:.6g} 0.5m", "meas dc vtrip find v(a) when v(y)=v(a)",
+             "alter vin = $&vtrip", "echo TRIP $&vtrip >> @OUT",
+             "noise v(y) vin dec 20 1e3 1e12", "print onoise_total >> @OUT",
+             "quit", ".endc", ".end"]
+    return lines
+
+
+def edge_state(vdd):
+    """Node voltages of the edge deck before the edge: input low, taps alternate, ck low.
+
+    The flop's master follows d (low), so m and its stack nodes sit high and mb low; the slave
+    holds q high. n1 lies between two off devices and starts low.
+    """
+    high, low = f"{vdd:.6g}", "0"
+    state = {"ein": low, "e0": low, "e1": high, "e2": low, "e3": high, "e4": low,
+             "xe0.o": high, "xe1.o": low, "xe2.o": high, "xe3.o": low}
+    state.update({f"xeflop.{node}": high for node in ("ckb", "p0", "m", "n0", "p1")})
+    state.update({f"xeflop.{node}": low for node in ("mb", "n1", "s", "p2", "n2")})
+    state["qe"] = high
+    return state
+
+
+def tdc_edge_deck(corner):
+    """An edge from the kit buffer through four taps into the sample flop: the slope at e2.
+
+    The run starts from the state given by .ic, without an operating point: at ff (-40 C) the
+    operating point of the flop on the tap chain fails in every fallback, and at tt it only
+    converged after the tap's sweep. The edge comes 100 ps after the start, long after the
+    taps and the buffer have settled.
+    """
+    vdd = corner.vdd
+    lines = ["* SNIPE noise budget: edge through the TDC taps",
+             f".include {corner.header}", f".include {corner.netlist}", "vsupply vdd 0 {vdd}",
              f"vedge src 0 pwl(0 0 100p 0 {100e-12 + EDGE:.6g} {{vdd}})",
              "redge src ein {50*rscale}", f"xedge 0 vdd ein e0 {BUFFER}"]
     lines += [f"xe{k} e{k} e{k + 1} vdd 0 snp_tdc_tap" for k in range(4)]
     lines += ["vck ck 0 0", "xeflop e2 ck qe vdd 0 snp_tdc_dff", "Ce4 e4 0 {1f*cscale}"]
-    lines += [".control", "set num_threads=1", "set numdgt=8",
-              f"dc vin 0 {vdd:.6g} 0.5m", "meas dc vtrip find v(a) when v(y)=v(a)",
-              "alter vin = $&vtrip", "echo TRIP $&vtrip >> @OUT",
-              "noise v(y) vin dec 20 1e3 1e12", "print onoise_total >> @OUT",
-              "* back off the trip point: the tran's operating point fails there",
-              "alter vin = 0", "tran 0.1p 300p",
+    lines += [".ic " + " ".join(f"v({node})={value}" for node, value in edge_state(vdd).items())]
+    lines += [".control", "set num_threads=1", "set numdgt=8", "tran 0.1p 300p uic",
               f"meas tran tlow when v(e2)={0.4 * vdd:.6g} rise=1",
               f"meas tran thigh when v(e2)={0.6 * vdd:.6g} rise=1",
               f"echo SLOPE {0.2 * vdd:.6g} $&tlow $&thigh >> @OUT",
@@ -605,6 +633,7 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False, code=Non
         f" ({code['fine_exact']:.2f}), fine step {code['t_fine'] * 1e15:.1f} fs, period"
         f" {code['period'] * 1e12:.3f} ps")
     text = run_text(runner, "tdc_noise", tdc_noise_deck(corner))
+    text += run_text(runner, "tdc_edge", tdc_edge_deck(corner))
     sigma_v, rate = parse_tdc_noise(text)
     tdc_rms = math.sqrt(TDC_STAGES) * sigma_v / rate
 

@@ -1,5 +1,6 @@
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -194,6 +195,29 @@ def test_parse_tdc_noise():
     with pytest.raises(ValueError):
         # a falling edge in place of the rising one
         budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.02e-10 1.0e-10\n")
+
+
+def test_edge_state_is_consistent():
+    state = budget.edge_state(0.735)
+    high = "0.735"
+    # input low, the taps alternate, e2 (the flop's d) low
+    assert [state[f"e{k}"] for k in range(5)] == ["0", high, "0", high, "0"]
+    assert [state[f"xe{k}.o"] for k in range(4)] == [high, "0", high, "0"]
+    # master follows d low, slave holds q high
+    assert (state["xeflop.m"], state["xeflop.mb"]) == (high, "0")
+    assert (state["qe"], state["xeflop.s"]) == (high, "0")
+
+
+def test_tdc_decks_split():
+    corner = types.SimpleNamespace(vdd=0.7, header="h.spice", netlist="c.spice")
+    noise_deck = budget.tdc_noise_deck(corner)
+    edge_deck = budget.tdc_edge_deck(corner)
+    # the flop and the edge stay out of the sweep; the edge run has no operating point
+    assert not any("snp_tdc_dff" in line or "vedge" in line for line in noise_deck)
+    assert "tran 0.1p 300p uic" in edge_deck
+    ic = [line for line in edge_deck if line.startswith(".ic ")]
+    assert len(ic) == 1 and "v(xeflop.n1)=0" in ic[0] and "v(qe)=0.7 " in ic[0] + " "
+    assert "meas tran tlow when v(e2)=0.28 rise=1" in edge_deck
 
 
 # ISF checks
