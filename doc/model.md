@@ -21,7 +21,7 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `dco_fine0` | the same deck, the N = 10 band at fine 0, 64 and 127, then each other N's band at codes 16 either side | t_fine and c0 at N = 8 to 14; the end-to-end step of the gain rule; the table's N = 10 band; the first edge after the release, the divider and retime delays | model, gains, lock runs |
 | `tdc_staircase` | pfd_tdc with kit buffers, 64 fb offsets, 1 ps apart within ±9.5 ps and 4 ps apart out to ±98 ps, on the tdc bench's solver settings | sign threshold and every tap's edge on both sides; the mean step | model, gains, lock runs |
 | `fit_release` | the loop bench's freqdet deck | release delay | lock runs |
-| `tdc_noise`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
+| `tdc_noise`, `tdc_edge`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
 | `lock_n8`, `lock_n10`, `lock_n15` | the lock-time deck (below) | lock times | figures |
 
 A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the logic's two pairs as it runs them (SNIPE registers, Gains), each scaled by s(N)/16, 10/N in sixteenths. Bandwidth, peaking, σ and the jitter take the pair in lock, LOCKGAIN at its reset value (Kp 11/2^7, Ki 1/2^9), which no bench writes. The lock runs take GAIN as the loop bench writes it, its linear design at N = 10 from the fine step and the staircase's mean step, written as it is at every N, and LOCKGAIN at reset; the RTL inside them switches from one to the other at the first lock. The model takes only pairs whose scaled terms are whole integrator units, where the RTL's cut toward zero is exact. The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.

@@ -30,7 +30,7 @@ The flicker term treats each device's noise as a stationary 1/f source modulated
 
 The quantization is that of a mid-rise quantizer of the TDC step, t_tdc / √12, with t_tdc from the loop bench's TDC fit at the corner (ten fb offsets from -70 to +75 ps into pfd_tdc).
 
-The device noise is taken from one delay tap at its switching point. The tap is held at the input that makes its output equal to its input, loaded by two more taps and 1 fF, and `.noise` gives its integrated output noise from 1 kHz to 1 THz. An edge from a kit buffer through four taps (with a sample flop on the third) gives the slope at the same node between 40% and 60% of vdd. The timing noise of one stage is the noise over the slope. We count 18 such stages for one decision: 9 from ref to the tap that is sampled near lock (two input buffers, the PFD flop as two, the up pair, the start gate and two taps), 8 from fb to the flops' clock (two input buffers, the PFD flop as two, the down pair, the stop gate and the clock buffer), and the sample flop itself. The sample flop is not in the noise part of the deck (see the failure note on the trip point), so the figure is on the high side.
+The device noise is taken from one delay tap at its switching point. The tap is held at the input that makes its output equal to its input, loaded by two more taps and 1 fF, and `.noise` gives its integrated output noise from 1 kHz to 1 THz. An edge from a kit buffer through four taps (with a sample flop on the third) gives the slope at the same node between 40% and 60% of vdd. The timing noise of one stage is the noise over the slope. We count 18 such stages for one decision: 9 from ref to the tap that is sampled near lock (two input buffers, the PFD flop as two, the up pair, the start gate and two taps), 8 from fb to the flops' clock (two input buffers, the PFD flop as two, the down pair, the stop gate and the clock buffer), and the sample flop itself. The sample flop is not in the noise part of the deck (see the failure note on the trip point), so the figure is on the high side. The edge run is a deck of its own and starts from the state before the edge, given by `.ic`, without an operating point, since that operating point fails at ff (failure note "TDC noise deck gave nothing at ff").
 
 ## Reference
 
@@ -106,7 +106,7 @@ With the development gain pair after lock (Kp 11/2^7, Ki 1/2^9) the same run giv
 | Run | Deck | CPU at tt |
 |---|---|---|
 | `search0` | code search, 9 codes, 1 ps steps | 190 s |
-| `tdc_noise` | TDC tap at its trip point and the edge | 9 s |
+| `tdc_noise`, `tdc_edge` | TDC tap at its trip point; the edge from `.ic` | 9 s (then one deck) |
 | `isf` | 30 kicks, 28 ns, 1 ps steps | 532 s |
 | `noise` | 16 bias points, `.noise` and `.ac` each | 89 s |
 | `fit_tdc` | the loop bench's TDC fit | 119 s |
