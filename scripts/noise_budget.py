@@ -570,9 +570,9 @@ def tdc_edge_deck(corner):
     """An edge from the kit buffer through four taps into the sample flop: the slope at e2.
 
     The run starts from the state given by .ic, without an operating point: at ff (-40 C) the
-    operating point of the flop on the tap chain fails in every fallback, and at tt it only
-    converged after the tap's sweep. The edge comes 100 ps after the start, long after the
-    taps and the buffer have settled.
+    operating point of the flop on the tap chain fails in every fallback, and at tt it
+    converges only with the tap chain in the same deck. The edge comes 100 ps after the start,
+    long after the taps and the buffer have settled.
     """
     vdd = corner.vdd
     lines = ["* SNIPE noise budget: edge through the TDC taps",
