@@ -35,3 +35,7 @@ These come from the noise budget's TDC decks (schematic, transistors), run at co
 | ff, two decks | 0.347545 V | 2.86951513 mV | 0.0899 V/ps | 1.3549e-13 |
 
 At tt the edge times are the same to the printed digit (141.472 ps and 143.335 ps). The tap noise differs in the eighth digit, since the sweep no longer solves the edge part alongside. The tap deck alone prints two singular-matrix warnings inside gmin stepping at its first point, and the sweep then completes. They come from the next tap's internal nodes.
+
+## Open
+
+With this fix the model bench at ff (commit b1c1df7) got past both TDC decks, which gave the figures above, and past `period` and `isf`. It then stopped in the DCO's `noise` deck. The `.noise` operating point failed ("Transient op failed, timestep too small") at 4 of the 16 bias points (2, 3, 8 and 13), after singular-matrix warnings on the phase buffers' chain nodes (`xpb*.xchain.mid*`). So the bench printed no ff figure. This looks like the same -40 C convergence problem, now in the phase buffers, but it is not fixed yet.
