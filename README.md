@@ -27,7 +27,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 |---|---|---|
 | `dco` | four pseudo-differential stages with cross-coupled pairs, 7-bit coarse and 7-bit fine banks on all eight nodes, differential hold pair on stage 1 | [doc/dco.md](doc/dco.md) |
 | `phbuf` | tapered inverter chain, one per phase, into the 200 fF lane load | [doc/dco.md](doc/dco.md) |
-| `divider`, `retime` | TSPC ÷2/3 prescaler, swallow counter, synchronous restart, ÷4 `clk_sd`; one flop that resamples the divider output on ph7 | [doc/divider.md](doc/divider.md) |
+| `divider`, `retime` | TSPC ÷2/3 prescaler, swallow counter, synchronous restart, ÷4 `clk_sd`; one flop that resamples the divider output on a DCO phase (ph7 in the divider bench, ph5 in the core: see the divider page) | [doc/divider.md](doc/divider.md) |
 | `pfd_tdc` | flip-flop PFD with a delayed reset, 16-tap inverter-line TDC with a sign arbiter | [doc/pfd_tdc.md](doc/pfd_tdc.md) |
 | `freqdet` | release sequencer and hold driver, one-cycle race with replicas of the release path and the divider output, sense-flop window pair | [doc/freqdet.md](doc/freqdet.md) |
 | `snipe_ctrl` | TDC decode, PI filter, sigma-delta on `clk_sd`, start sequencer, band and fine searches, eight code sets, lock and loss of lock, calibration failure, registers | [doc/snipe_ctrl.md](doc/snipe_ctrl.md), [doc/registers.md](doc/registers.md) |
@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 10e1be0, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. The verdict was SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, the faults were caught 2 of 2, and pytest passed 263 tests.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a63caa, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. The run ended SIGNOFF FAIL, only because the loop bench's ff stop left two rows (deterministic jitter and model agreement) without a figure at ff that were not yet listed; they are listed in `signoff/pending` since, with no other change, so the same run now ends SIGNOFF OPEN. The faults were caught 2 of 2, 25 of 52 spec items passed, and pytest passed 322 tests.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -55,42 +55,43 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 10
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run, last 8 PFD errors (ps) | -6.4 to -5.0 | +9.1 to +10.8 | – | ±10 | `loop`, model oscillator and divider |
-| transistor run started in lock, PFD error over cycles 1 to 10 (ps) | -0.0 to -1.5 | -0.3 to -4.5 (5 TDC signs against the pin error) | -0.5 to -2.1 | ±10 | `loop` |
-| transistor run start error (ps), drift (ps a cycle) | -0.04, -0.18 | -0.33, -0.46 | -0.57, -0.16 | ±4, 0.5 | `loop` |
-| loop locked on transistors | 1 | 0 | 0 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 0.72 | 1.47 | 1.52 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 2.9 | 6.7 | 4.9 | ≤ 20 | `loop`, transistors and model |
+| settling run: compared cycles, last 8 PFD errors (ps) | 36, -0.5 to +1.3 | 36, -6.6 to -5.1 | 56, -0.0 to +1.0 | ±10 | `loop`, model oscillator and divider |
+| settling run: integrator drift over the last 16 cycles (LSB), mean error over them (ps) | -0.041, +1.80 | +0.020, -4.65 | +0.009, +0.76 | < 0.05 | `loop`, model oscillator and divider |
+| transistor run started in lock, PFD error over cycles 1 to 10 (ps) | -0.4 to +2.4 | -1.5 to +1.2 | – | ±10 | `loop` |
+| transistor run start error (ps), drift (ps a cycle) | -0.11, 0.37 | -0.33, 0.19 | – | ±4, 0.5 | `loop` |
+| loop locked on transistors | 1 | 1 | – | 1 | `loop` |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 1.72 | 2.37 | – | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 3.7 | 12.8 | – | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The settling run at ss ends just outside ±10 ps, where the slower fb edge at the PFD pins moves the loop's rest point, and at ff it aborts on a collapsed time step whose cause is not found (see `signoff/pending` and the failure notes on the PFD offset and the ff abort). The transistor runs start in lock at every corner, with their DCO word and restart offset measured on the transistor deck. At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt and ss. The settling run now starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's, so the PFD decides within 1.5 ps of zero at tt and ss (see the loop page). At ff the settling run settles, but the transistor run stops on a collapsed time step at 16.85 ns since the new output pair went in, so the loop rows have no ff figure (see the note on the ff transistor run). At ss the detector reads fast for N = 15 with the DCO slow.
 
-The loop's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model). The model bench (`make model`, [doc/model.md](doc/model.md)) is built and was run at tt only, standalone and at a lowered priority beside a sign-off run; it is not yet in the sign-off, whose run is at CI's time limit. It fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the quantized gains, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, whose run is at CI's time limit; at ff it stops in its DCO noise deck. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
-| Figure (model bench at tt, run of commit 9152272) | tt | Limit | Source |
-|---|---|---|---|
-| lock time with both searches, worst of N = 8, 10, 15 (µs) | 0.566 | ≤ 2.0 | model |
-| lock time from a stored set, worst of N = 8, 10, 15 (µs) | 0.387 | ≤ 1.0 | model |
-| bandwidth at N = 10 (MHz) | 20.02 (linear model 9.68) | 8 to 12 | model |
-| bandwidth, worst over N = 8 to 15 (MHz) | 31.93 | ≤ 31 | model |
-| peaking, worst over N (dB) | 1.11 | ≤ 2 | model |
-| random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.729 | ≤ 5 | estimate |
+| Figure (model bench, standalone runs of commits 79d5bec at tt and 240d468 at ss) | tt | ss | Limit | Source |
+|---|---|---|---|---|
+| lock time with both searches, worst of N = 8, 10, 15 (µs) | 0.566 | 0.592 | ≤ 2.0 | model |
+| lock time from a stored set, worst of N = 8, 10, 15 (µs) | 0.397 | 0.394 | ≤ 1.0 | model |
+| bandwidth at N = 10 (MHz) | 10.24 (linear model 5.67) | (11.88, row at tt only) | 8 to 12 | model |
+| bandwidth, worst over N = 8 to 15 (MHz) | 11.42 | 13.38 | ≤ 31 | model |
+| peaking, worst over N (dB) | 0.99 | 0.94 | ≤ 2 | model |
+| random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.733 | 1.101 | ≤ 5 | estimate |
+| model bench CPU, in all and longest chain (s) | 2674, 1019 | 1904, 747 | | |
 
-The locked error's σ is 1.2 to 1.4 ps, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about twice its linear design (the second design review, DR11). The two bandwidth rows are missed with today's gains; a lower pair for the loop in lock is open.
+In lock the error's σ is 1.3 ps at tt and 1.9 ps at ss, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about twice its linear design (the second design review, DR11); the pair in lock brings the bandwidth back to 10 MHz.
 
 ### Run time
 
-The whole `.ci/run` of commit 10e1be0 took 123 minutes on this machine, over CI's 120-minute limit: the spec check 6817 s and the faults 457 s, with every bench started at once. The earlier commit b880af4 passed CI in 100 minutes on the CI machine. The CPU times below are as the benches print them, with the whole sign-off sharing eight cores; the CPU budget of a sign-off run (400 CPU-minutes) is missed, as the failure notes on the sign-off's run time and the loop bench's CPU share record.
+The whole `.ci/run` of commit 7a63caa took about 80 minutes on this machine: the spec check 4422 s and the faults 238 s, with every bench started at once. It is shorter than a full run, since the ff loop bench stopped in its first transistor run; the ff transistor runs took 794 and 2460 s of CPU in the run of commit 10e1be0, which took 123 minutes here. The CPU times below are as the benches print them, with the whole sign-off sharing eight cores; the CPU budget of a sign-off run (400 CPU-minutes) is missed, as the failure notes on the sign-off's run time and the loop bench's CPU share record.
 
 | Bench | CPU time |
 |---|---|
-| `loop`, longest chain of runs (`cpu_chain_s`) | 2396 s (tt), 1888 s (ss), 3014 s (ff) |
-| `loop`, runs at tt | fits 166, 92, 135 and 22 s side by side, restart fit 505 s, settling 1140 s, transistor 1606 s and 1632 s |
-| `dco`, longest of its four runs | 563 s (tt), 522 s (ss), 517 s (ff); 644, 592 and 603 s with doubled wires |
-| `detector`, longest chain and all runs | 875 and 2111 s (tt), 793 and 2022 s (ss), 634 and 1947 s (ff) |
-| model bench at tt (`make model`, not in the sign-off) | 3174 s in all, chain 1259 s, beside a sign-off run |
+| `loop`, longest chain of runs (`cpu_chain_s`) | 1790 s (tt), 1473 s (ss), – (ff) |
+| `loop`, runs at tt | fits 144, 93, 123 and 19 s side by side, model restart fit 156 s, settling 974 s, transistor restart fit 434 s, transistor 1109 s and 1119 s |
+| `dco`, longest of its four runs | 381 s (tt), 339 s (ss), 347 s (ff); 450, 396 and 405 s with doubled wires |
+| `detector`, longest chain and all runs | 594 and 1509 s (tt), 532 and 1422 s (ss), 443 and 1407 s (ff) |
 
-The deck benches (`divider`, `tdc`, `window`, `cosim`) print no CPU time; `divider` and `tdc` ended about 90 and 100 minutes into the run, and the dco sweep's runs, at a lowered priority, last.
+The deck benches (`divider`, `tdc`, `window`, `cosim`) and `release` print no CPU time; the last bench, the dco sweep at a lowered priority, ended about 75 minutes into the run.
 
 ## Running it
 
@@ -99,7 +100,9 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
     make loop
     make check
 
-`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is from development runs at tt before the retime's new output pair went in (settling run of commit ddd6dfd, transistor runs of commit 1246904), with both runs settled:
+
+![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check` and prints `signoff/pending`.
 

@@ -70,6 +70,9 @@ ph5 leaves too little setup at ss, and ph7 gives the largest worst case of the t
 on the hold side at ff, where the flop needs almost none, and about 70 ps of setup at ss and
 4.92 GHz). At 2.5 GHz every margin is larger.
 
+The core (`pll_core`) and the loop bench still tap the retime on ph5, which this table shows
+short of setup at ss; moving the core to ph7 shifts the loop's restart offset and is open.
+
 ## Cells for other blocks
 
 | Cell | Ports | Use |

@@ -91,6 +91,28 @@ The transistor runs of the first tt run (same deck as before, 3.2 ps steps): err
 The lock transient plot shows the tt settling run of ddd6dfd (model oscillator and divider, schematic pfd_tdc, retime and freqdet) on the left, and the two transistor runs of the first tt run (1246904, whole transistor deck, same fit) on the right. The transistor decks did not change between the two commits.
 
 
+### Sign-off run of commit 7a63caa
+
+The loop bench in the clean-clone run of `.ci/run` on commit 7a63caa, through `signoff run`: settling run from the model deck's restart fit until settled, retime output pair `snp_div_fbbuf` (transistors, with the model oscillator and divider in the settling run only).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, model fine code | 49, 62.19 | 24, 106.68 | 88, 72.80 |
+| Kp, Ki | 9/2^6, 3/2^10 | 15/2^7, 5/2^11 | 13/2^6, 9/2^11 |
+| model restart fit: word, offset | 62.246, 329.1 ps | 106.697, 222.3 ps | 72.808, 283.3 ps |
+| transistor restart fit: word, offset | 62.508, 346.5 ps | 106.559, 230.4 ps | 73.390, 296.6 ps |
+| settling run: cycles, start error, last 8 errors | 36, 36.0 ps, -0.5 to +1.3 ps | 36, 56.5 ps, -6.6 to -5.1 ps | 56, 35.7 ps, -0.0 to +1.0 ps |
+| `settle_drift_lsb`, `settle_mean_ps` | -0.041, +1.80 | +0.020, -4.65 | +0.009, +0.76 |
+| transistor run, errors over cycles 1 to 10 | -0.4 to +2.4 ps | -1.5 to +1.2 ps | stopped at 16.85 ns, time step too small |
+| start error, drift | -0.11 ps, +0.37 ps a cycle | -0.33 ps, +0.19 ps a cycle | – |
+| count, wrong signs | right, 0 | right, 0 | – |
+| `locked` | 1 | 1 | – |
+| `dj_pp_ps`, `agreement_pct` | 1.72, 3.7 | 2.37, 12.8 | – |
+| CPU: model restart fit, settling, transistor restart fit, transistor, step | 156, 974, 434, 1109, 1119 s | 145, 952, 368, 910, 903 s | 171, 1474, 519 s, – |
+| `cpu_chain_s` | 1790 | 1473 | – |
+
+The settled mean at ss, -4.65 ps, is outside the ±3 ps that the PFD's matched inputs should give: the ss errors still walk down by about 0.4 ps a cycle over the last 16 cycles while the integrator holds within 0.02 LSB, so the run ends inside its settled test but before its phase has come to rest. At ff the transistor run stopped on a collapsed time step, which it did not do with the earlier output pair (see the note on the ff transistor run).
+
 ### Sign-off run at every corner
 
 This run, and the two below, used the earlier settling run: 110 ns (32 cycles), reference moved by the predicted restart offset, preset at the fitted code, and the last 8 errors judged.
