@@ -436,15 +436,10 @@ def bias_points(waves, level, t_from, period, count=BIAS_POINTS):
     return points
 
 
-def noise_deck(corner, code, points):
-    """The DCO's devices with every ring node on an ideal source; .noise of the ph0 current.
-
-    The ph0 source's current goes to v(iout) through a unit CCVS. KLU is left out, since it
-    breaks .noise.
-    """
+def ring_lines(corner, code, points):
+    """The DCO on its codes and supply, every ring node on an ideal source at the first point."""
     vdd = corner.vdd
-    lines = ["* SNIPE noise budget: drain-current noise at the ring's bias points",
-             f".include {corner.header}", f".include {corner.netlist}",
+    lines = [f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'blocks' / 'dco.sp'}", f".include {ROOT / 'blocks' / 'phbuf.sp'}",
              "vsupply vdd 0 {vdd}", "vhold hold 0 0"]
     levels = code_levels(code["band"], code["fine"], vdd)
@@ -454,20 +449,52 @@ def noise_deck(corner, code, points):
         ac = " ac 1" if node == "ph0" else ""
         lines.append(f"v_{node} {node} 0 dc {first[node]:.6g}{ac}")
     lines += ["xdco " + " ".join(levels), f"+ hold {' '.join(PHASES)} vdd 0 dco"]
-    lines += [f"xpb{k} ph{k} phase{k} vdd 0 phbuf" for k in range(8)]
-    lines += [f"Clane{k} phase{k} 0 {{200f*cscale}}" for k in range(8)]
-    lines += ["* the clock dummies are left out: their MOS capacitors make the operating point",
-              "* singular, and they add under 1% to the node"]
-    lines += [f"Cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in PHASES + [f"phase{k}" for k in range(8)]]
+    lines += [f"Cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in PHASES]
+    return lines
+
+
+def point_lines(point, index, analysis):
+    """One bias point: the ring sources altered, then the analysis between its markers."""
+    return ([f"alter v_{node} = {point[node]:.6g}" for node in PHASES]
+            + [f"echo BIAS {index} >> @OUT"] + analysis + [f"echo END {index} >> @OUT"])
+
+
+def noise_deck(corner, code, points):
+    """The DCO's devices with every ring node on an ideal source; .noise of the ph0 current.
+
+    The ph0 source's current goes to v(iout) through a unit CCVS. KLU is left out, since it
+    breaks .noise. The phase buffers are in the capacitance deck only: with the ring nodes on
+    sources they set neither the ring devices' bias nor the ph0 current of their noise, and at
+    ff (-40 C) their chains make the operating point fail near a switching point.
+    """
+    lines = ["* SNIPE noise budget: drain-current noise at the ring's bias points"]
+    lines += ring_lines(corner, code, points)
     lines += ["hsense iout 0 v_ph0 1", "rsense iout 0 1k"]
     lines += [".control", "set num_threads=1", "set numdgt=8"]
     low, high = NOISE_BAND
     for index, point in enumerate(points):
-        lines += [f"alter v_{node} = {point[node]:.6g}" for node in PHASES]
-        lines += [f"echo BIAS {index} >> @OUT",
-                  f"noise v(iout) v_ph0 lin 2 {low:.6g} {high:.6g} 1", "print all >> @OUT",
-                  f"ac lin 1 {CAP_FREQUENCY:.6g} {CAP_FREQUENCY:.6g}", "print i(v_ph0) >> @OUT",
-                  f"echo END {index} >> @OUT"]
+        lines += point_lines(point, index, [f"noise v(iout) v_ph0 lin 2 {low:.6g} {high:.6g} 1",
+                                            "print all >> @OUT"])
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def cap_deck(corner, code, points):
+    """The ph0 node's load at the bias points: .ac of the ph0 source's current.
+
+    ph0 carries the ring cells and the phase buffer xpb0 with its lane load; the other
+    buffers hang on nodes held by sources and do not reach this current, so they are left out.
+    The clock dummies are left out as well: their MOS capacitors make the operating point
+    singular, and they add under 1% to the node.
+    """
+    lines = ["* SNIPE noise budget: ph0 node capacitance at the ring's bias points"]
+    lines += ring_lines(corner, code, points)
+    lines += ["xpb0 ph0 phase0 vdd 0 phbuf", "Clane0 phase0 0 {200f*cscale}",
+              "Cw_phase0 phase0 0 {1f*cscale*wscale}"]
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    for index, point in enumerate(points):
+        lines += point_lines(point, index, [f"ac lin 1 {CAP_FREQUENCY:.6g} {CAP_FREQUENCY:.6g}",
+                                            "print i(v_ph0) >> @OUT"])
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -518,8 +545,23 @@ def parse_noise(text, count, band=NOISE_BAND):
     return blocks
 
 
+def join_points(noise_text, cap_text, count):
+    """One block a bias point from the noise deck's and the capacitance deck's blocks."""
+    out = []
+    for index in range(count):
+        bodies = []
+        for name, text in (("noise", noise_text), ("capacitance", cap_text)):
+            match = re.search(rf"^BIAS {index}\s*$(.*?)^END {index}\s*$", text, re.S | re.M)
+            if not match:
+                raise ValueError(f"{name} output: bias point {index} is missing")
+            bodies.append(match.group(1).strip("\n"))
+        out += [f"BIAS {index}", *bodies, f"END {index}"]
+    return "\n".join(out) + "\n"
+
+
 def device_noise(runner, corner, code, points):
-    text = run_text(runner, "noise", noise_deck(corner, code, points))
+    text = join_points(run_text(runner, "noise", noise_deck(corner, code, points)),
+                       run_text(runner, "noise_cap", cap_deck(corner, code, points)), len(points))
     blocks = parse_noise(text, len(points))
     devices = sorted(set().union(*(block["white"] for block in blocks)))
     white = {d: np.array([block["white"].get(d, 0.0) for block in blocks]) for d in devices}
