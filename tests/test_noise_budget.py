@@ -184,6 +184,65 @@ def test_parse_noise_garbled_or_short_fails():
         budget.parse_noise(text.replace("i(v_ph0)", "i(v_ph1)"), 1)
 
 
+def split_case():
+    """The one-point case as the noise deck and the capacitance deck print it."""
+    lines = (CASES / "one_point.txt").read_text().splitlines()
+    current = [line for line in lines if line.startswith("i(v_ph0)")]
+    noise_text = "\n".join(line for line in lines if not line.startswith("i(v_ph0)")) + "\n"
+    return noise_text, "BIAS 0\n" + current[0] + "\nEND 0\n"
+
+
+def test_join_points_known_answer():
+    noise_text, cap_text = split_case()
+    whole = budget.parse_noise((CASES / "one_point.txt").read_text(), 1)[0]
+    joined = budget.parse_noise(budget.join_points(noise_text, cap_text, 1), 1)[0]
+    assert joined == whole
+    assert joined["capacitance"] == pytest.approx(2.82951e-07 / (2 * math.pi * 1e9))
+
+
+def test_join_points_matches_by_index():
+    # point 1 printed before point 0 in the capacitance output
+    noise_text = "BIAS 0\nA0\nEND 0\nBIAS 1\nA1\nEND 1\n"
+    cap_text = "BIAS 1\nC1\nEND 1\nBIAS 0\nC0\nEND 0\n"
+    assert budget.join_points(noise_text, cap_text, 2) == "BIAS 0\nA0\nC0\nEND 0\nBIAS 1\nA1\nC1\nEND 1\n"
+
+
+def test_join_points_missing_or_garbled_fails():
+    noise_text, cap_text = split_case()
+    with pytest.raises(ValueError, match="capacitance output: bias point 0"):
+        budget.join_points(noise_text, "", 1)
+    with pytest.raises(ValueError, match="noise output: bias point 1"):
+        budget.join_points(noise_text, cap_text, 2)
+    with pytest.raises(ValueError, match="capacitance output"):
+        budget.join_points(noise_text, cap_text.replace("END 0", "EN 0"), 1)
+    # a capacitance output without the current fails in the parser
+    with pytest.raises(ValueError, match="current"):
+        budget.parse_noise(budget.join_points(noise_text, "BIAS 0\nEND 0\n", 1), 1)
+
+
+def test_dco_noise_decks_split():
+    corner = types.SimpleNamespace(vdd=0.7, header="h.spice", netlist="c.spice")
+    code = {"band": 26, "fine": 110}
+    points = [{"phase": j / 2, **{f"ph{k}": 0.1 * k + 0.01 * j for k in range(8)}} for j in range(2)]
+    noise_deck = budget.noise_deck(corner, code, points)
+    cap_deck = budget.cap_deck(corner, code, points)
+    # the phase buffers only in the capacitance deck, and there only the one on ph0
+    assert not any(line.startswith(("xpb", "Clane", "Cw_phase")) for line in noise_deck)
+    assert [line for line in cap_deck if line.startswith(("xpb", "Clane", "Cw_phase"))] == [
+        "xpb0 ph0 phase0 vdd 0 phbuf", "Clane0 phase0 0 {200f*cscale}",
+        "Cw_phase0 phase0 0 {1f*cscale*wscale}"]
+    for deck, analysis, other in ((noise_deck, "noise v(iout)", "ac lin"),
+                                  (cap_deck, "ac lin 1 1e+09 1e+09", "noise ")):
+        assert sum(line.startswith(analysis) for line in deck) == 2
+        assert not any(line.startswith(other) for line in deck)
+        assert "alter v_ph7 = 0.71" in deck and "v_ph3 ph3 0 dc 0.3" in deck
+        assert "v_ph0 ph0 0 dc 0 ac 1" in deck
+        # band 26 = 0011010, fine 110 = 1101110
+        assert "v_band1 band1 0 0.7" in deck and "v_band0 band0 0 0" in deck
+        assert "v_fine0 fine0 0 0" in deck and "v_fine6 fine6 0 0.7" in deck
+        assert deck.index("echo BIAS 1 >> @OUT") < deck.index("echo END 1 >> @OUT")
+
+
 def test_parse_tdc_noise():
     sigma, rate = budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.0e-10 1.02e-10\n")
     assert sigma == 2e-3
