@@ -12,7 +12,7 @@ We measure h on ph0 (stage 1, p side) in one transient of the dco bench's load: 
 
 The eight ring nodes are the same node type: each carries one stage output, one latch output, one bank of each kind, one hold device and the same loads. So h and the noise of the other seven nodes are copies of those of ph0, shifted in time, and the kicks into ph4 confirm this.
 
-The device noise comes from `.noise` at 16 points of one settled cycle before the first kick. At each point the eight ring nodes are held on ideal sources at their voltages from the transient, with the codes and the supply, and the analysis gives the noise of the ph0 source's current from every device. One noise run over 1 kHz to 1 GHz at each point splits each device's noise into its flicker term (1/f, K = power / ln(f2/f1)) and its white terms (channel, series resistances and gate currents, W = power / (f2 - f1)). The devices counted are those of the stage and hold cells. The bank switches reach the node only through their capacitors, so their noise is not white at the node, and they are left out, as are the phase buffers' own noise and the supply. An `.ac` run at 1 GHz at the same points gives the node capacitance.
+The device noise comes from `.noise` at 16 points of one settled cycle before the first kick. At each point the eight ring nodes are held on ideal sources at their voltages from the transient, with the codes and the supply, and the analysis gives the noise of the ph0 source's current from every device. One noise run over 1 kHz to 1 GHz at each point splits each device's noise into its flicker term (1/f, K = power / ln(f2/f1)) and its white terms (channel, series resistances and gate currents, W = power / (f2 - f1)). The devices counted are those of the stage and hold cells. The bank switches reach the node only through their capacitors, so their noise is not white at the node, and they are left out, as are the phase buffers' own noise and the supply. An `.ac` run at 1 GHz at the same points gives the node capacitance. It runs in a deck of its own that holds the DCO and the phase buffer on ph0 with its lane load. The noise deck holds no phase buffers: with the ring nodes on sources they set neither the ring devices' bias nor the ph0 current of their noise, and their chains make the operating point fail at ff (failure note "DCO noise deck gave nothing at ff"). At tt the two decks give the figures of the one deck before them to the printed digit.
 
 With M = 8 nodes and the devices d of one node, at the bias points t:
 
@@ -108,10 +108,10 @@ With the development gain pair after lock (Kp 11/2^7, Ki 1/2^9) the same run giv
 | `search0` | code search, 9 codes, 1 ps steps | 190 s |
 | `tdc_noise`, `tdc_edge` | TDC tap at its trip point; the edge from `.ic` | 9 s (then one deck) |
 | `isf` | 30 kicks, 28 ns, 1 ps steps | 532 s |
-| `noise` | 16 bias points, `.noise` and `.ac` each | 89 s |
+| `noise`, `noise_cap` | 16 bias points, `.noise` without the phase buffers; `.ac` with the one on ph0 | 89 s (then one deck; 2 s and 7 s at commit 4412dde) |
 | `fit_tdc` | the loop bench's TDC fit | 119 s |
 | total | | 938 s |
 
 In the model bench the search and the TDC fit are left out, and a run of the ring at the given code (`period`, 12 periods, 45 s at tt) comes before the kicks; there `isf` took 458 s and `noise` 133 s.
 
-The CPU times are those of each ngspice process, from the run of the results above, with other runs sharing the machine. An earlier run of the same decks took 912 s in all. The search shifts its bands and runs again, at most twice more, when none of its three bands holds the target. The noise deck's operating points print singular-matrix warnings inside gmin stepping at some bias points (22 at tt), from the phase buffers' inner nodes, and every analysis then completes. Any error, a stepping that fails through to source stepping's end, a missing result or a vector that is not available fails the bench.
+The CPU times are those of each ngspice process, from the run of the results above, with other runs sharing the machine. An earlier run of the same decks took 912 s in all. The search shifts its bands and runs again, at most twice more, when none of its three bands holds the target. The one noise deck's operating points printed singular-matrix warnings inside gmin stepping at some bias points (22 at tt), from the phase buffers' inner nodes; the two decks print 0 and 2 at tt, and every analysis then completes. Any error, a stepping that fails through to source stepping's end, a missing result or a vector that is not available fails the bench.

@@ -38,4 +38,4 @@ At tt the edge times are the same to the printed digit (141.472 ps and 143.335 p
 
 ## Open
 
-With this fix the model bench at ff (commit b1c1df7) got past both TDC decks, which gave the figures above, and past `period` and `isf`. It then stopped in the DCO's `noise` deck. The `.noise` operating point failed ("Transient op failed, timestep too small") at 4 of the 16 bias points (2, 3, 8 and 13), after singular-matrix warnings on the phase buffers' chain nodes (`xpb*.xchain.mid*`). So the bench printed no ff figure. This looks like the same -40 C convergence problem, now in the phase buffers, but it is not fixed yet.
+With this fix the model bench at ff (commit b1c1df7) got past both TDC decks, which gave the figures above, and past `period` and `isf`. It then stopped in the DCO's `noise` deck. The `.noise` operating point failed ("Transient op failed, timestep too small") at 4 of the 16 bias points (2, 3, 8 and 13), after singular-matrix warnings on the phase buffers' chain nodes (`xpb*.xchain.mid*`). So the bench printed no ff figure. The failure note "DCO noise deck gave nothing at ff" gives its cause, the phase buffers' chains near their switching point, and its fix, a noise deck without the buffers and a capacitance deck with the buffer on ph0.
