@@ -39,3 +39,5 @@ At tt, on the standalone noise budget's 16 points (commit ece4917), the two deck
 | CPU | 80 s | 2 s and 7 s |
 
 At ff both decks converge at all 16 points of the short ring run. The `noise` deck prints 3 singular-matrix warnings inside gmin stepping (on `hold_b` and a hold device), and `noise_cap` prints 3.
+
+In the model bench's run at ff on commit a3adaf9, both decks converge at all 16 points of the bench's own cycle. `noise` prints no singular-matrix warning, and `noise_cap` prints 3 inside gmin stepping (on `hold_b` and the ph0 buffer's first node).
