@@ -88,7 +88,7 @@ The error of each compared reference edge is read on the falling edge that follo
 
 ## Results at tt
 
-Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run.
+Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss was not run in this form; ff is under Results at ff.
 
 | Fit at tt | Value |
 |---|---|
@@ -152,6 +152,24 @@ Every search and reload ended locked with `cal_fail` low, with LOCKGAIN taking o
 The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
 
 ![model transfer](plots/model_transfer_tt.png)
+
+## Results at ff
+
+The bench's run at ff (0.735 V, −40 °C), `benches/model.py --corner ff --jobs 3 --niceness 0` on commit a3adaf9, completed every transistor run and printed the fits below, which come from the schematic (transistors). Its model part then stopped (failure note "Model at ff: sigma and the transfer did not settle"). So there is no ff figure for `lock_search_us`, `lock_reload_us`, `bw_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps`, the linear figures, `sigma_ps`, `cpu_total_s` or `cpu_chain_s`.
+
+| Fit at ff | Value |
+|---|---|
+| band, fine code c0 at N = 8 ... 15 | 114, 66.24; 100, 58.96; 88, 72.96; 79, 64.53; 71, 68.84; 65, 56.76; 59, 62.50; 54, 63.48 |
+| t_fine near the target | 139.8 fs at N = 8 rising to 144.1 fs at N = 15 (141.5 fs at N = 10) |
+| TDC mean step, sign threshold | 4.50 ps, 0.00 ps (no wrong sign) |
+| first tap edges, fb late and fb early | +5.0, +11.8, +11.8 ps; −4.0, −9.0, −11.8 ps |
+| N = 10 band 88: fine ends, first edge, divider, retime, release | 309.76 and 327.62 ps, 0.029 T, 55.8 ps, 50.2 ps, 42.0 ps |
+| noise budget at band 54, fine 63: period on its deck, f0 in the kick run | 212.976 ps, 4.6954 GHz |
+| Γ_rms, linearity pair, ph4 against ph0 (estimate) | 0.3375, 1.962 for 2 at phase 0.069, 0.2% of the peak h |
+| DCO c, flicker corner, L(1 MHz) (estimate) | 1.547e-17 s, 1.44 MHz, −90.8 dBc/Hz |
+| TDC device noise, reference (estimate, input figure) | 135 fs, 100 fs rms |
+| GAIN, until the first lock | Kp 13/2^6, Ki 9/2^11 (the loop bench's choice at N = 10, fine step 140.6 fs at band 88), × s(N)/16 |
+| LOCKGAIN, in lock | Kp 11/2^7, Ki 1/2^9 (reset), × s(N)/16 |
 
 ## Gains in lock
 

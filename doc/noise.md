@@ -97,6 +97,8 @@ The model bench's run at tt on commit 9152272 (Model bench, Results at tt) took 
 | reference through H | | 0.052 ps (0.5%) |
 | `jitter_rms_ps`, 10 kHz to 100 MHz | 0.914 (`jitter_linear_ps`) | 0.729 |
 
+The model bench's run at ff on commit a3adaf9 (Model bench, Results at ff) took band 54 and fine 63, where the ring ran at 4.6954 GHz on this deck. There the noise budget gave c = 1.547e-17 s, a flicker corner of 1.44 MHz, L(1 MHz) = −90.8 dBc/Hz, Γ_rms 0.3375 and a TDC device noise of 135 fs. These are estimates from the schematic (transistors); the run's model part stopped before its jitter figure.
+
 With the development gain pair after lock (Kp 11/2^7, Ki 1/2^9) the same run gives 0.679 ps. The quantization's residual is taken as white.
 
 ## Bench
