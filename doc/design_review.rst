@@ -28,7 +28,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Band search at mid-scale fine, then a binary fine search with the same detector, one band step if the fine search ends at an end code, integrator preset, and a restart on a reference edge when the loop closes.
      - ``logic`` bench: band tops at 0, +/-0.1, +/-0.2 and +/-0.25% from the target with detector offsets of +/-8 and +/-32 ps, 28 cases, each locking within 2 us (560 to 1085 ns) with cal_fail low. The model-bench cases come with the model bench and stand in signoff/pending.
    * - DR4
-     - In lock the half-rate race kept the divider replica in the reference path while the retimed feedback has no divider delay (50 to 100 ps apparent lead, beyond W = 40 ps), and one odd cycle slip during pull-in put the half-rate toggles in antiphase, so loss of lock fired while locked.
+     - In lock the half-rate race kept the divider replica in the reference path while the retimed feedback has no divider delay (50 to 100 ps apparent advance, beyond W = 40 ps), and one odd cycle slip during pull-in put the half-rate toggles in antiphase, so loss of lock fired while locked.
      - blocks loss of lock and logic_bench
      - Window mode: the early and late sense flops sample the level of ``fb`` at ref - W and ref + W at full rate, with no replica and no half-rate state.
      - Transistor half: ``window`` bench at every corner with fb at 0, +/-30 and +/-50 ps. Logic half: ``logic`` bench, lol low through every start (also the pull-ins from about 1% off that the +/-32 ps detector offsets leave), and a forced slip in lock setting lol, which stays set after the relock until it is cleared. A reload about 2% off the target at N = 15 slips one cycle in its pull-in and locks with lol low.

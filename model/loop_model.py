@@ -146,10 +146,10 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
     return transient(t_fine, t_tdc, n, gains, ref_offsets, error0)[0]
 
 
-def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, lead=0.0, first=None):
-    """PFD errors and integrator words after each update, from a start error and a preset lead.
+def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, first=None):
+    """PFD errors and integrator words after each update, from a start error and a preset excess.
 
-    The lead is the preset's distance above the settled word, in fine LSB; the words are given
+    The excess is the preset's distance above the settled word, in fine LSB; the words are given
     from the settled word too. first, when given, is the first cycle's reading in place of the
     one its error would give.
     """
@@ -158,8 +158,8 @@ def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, lead=0.0, first=
     kp = gain(gains["kp_m"], gains["kp_s"])
     ki = gain(gains["ki_m"], gains["ki_s"])
     offsets = np.asarray(ref_offsets, dtype=float)
-    integ = lead
-    codes = [lead, lead]
+    integ = excess
+    codes = [excess, excess]
     fb = error0 + offsets[0]
     errors, words = [], []
     for k in range(offsets.size):
@@ -199,26 +199,26 @@ def settling_cycles(errors, words):
     return bad[-1] + 1 if bad else 1
 
 
-def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, lead_spread=0.04,
+def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_spread=0.04,
                    horizon=200, first=None):
-    """Preset lead for a start error, and the cycles the model needs with it at worst.
+    """Preset excess for a start error, and the cycles the model needs with it at worst.
 
     A start error pulls the integrator off by about error0 / (Kp/Ki * N * t_fine) on its way in,
-    and inside one TDC tap it walks back by only Ki a cycle, so the preset leads the settled
-    word by about that much. The lead is the one whose worst count is fewest, over start errors
-    within error_spread and leads within lead_spread of the nominal ones.
+    and inside one TDC tap it walks back by only Ki a cycle, so the preset sits above the settled
+    word by about that much. The excess is the one whose worst count is fewest, over start errors
+    within error_spread and excesses within excess_spread of the nominal ones.
     """
     best = None
     offsets = np.zeros(horizon)
-    for lead in np.arange(-0.2, 1.0, 0.02):
+    for excess in np.arange(-0.2, 1.0, 0.02):
         worst = 0
         for de in (-error_spread, 0.0, error_spread):
-            for dl in (-lead_spread, 0.0, lead_spread):
+            for dl in (-excess_spread, 0.0, excess_spread):
                 count = settling_cycles(*transient(t_fine, t_tdc, n, gains, offsets,
-                                                   error0 + de, lead + dl, first))
+                                                   error0 + de, excess + dl, first))
                 worst = horizon if count is None else max(worst, count)
         if best is None or worst < best[1]:
-            best = (float(round(lead, 2)), worst)
+            best = (float(round(excess, 2)), worst)
     return best
 
 

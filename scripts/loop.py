@@ -638,11 +638,11 @@ def fit_model_restart(runner, corner, fit):
             "model_period": period}
 
 
-def settle_job_run(runner, corner, fit, gains, lead, cycles):
+def settle_job_run(runner, corner, fit, gains, excess, cycles):
     """Model restart fit, then the settling run from its word and offset."""
     if "model_word" not in fit:
         fit = fit | fit_model_restart(runner, corner, fit)
-    word = cosim.fine_word(fit["model_word"] + SD_HALF + lead)
+    word = cosim.fine_word(fit["model_word"] + SD_HALF + excess)
     result, _ = loop_run(runner, corner, "settle", fit, gains, word, cycles, True, skew=STEP,
                          tmax=SETTLE_TMAX, start=fit["model_offset"])
     return fit, result
@@ -910,14 +910,14 @@ def bench(args, corner, runner, pool):
     sys.stdout.flush()
 
     # The settling run starts at the model deck's own restart offset plus its skew, from a
-    # preset that leads the settled word by what the pull-in takes off (see the loop page).
+    # preset above the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
-    lead, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
+    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
                                                    first=FIRST_READING)
     cycles = settle_length(model_cycles)
-    print(f"settling start: preset lead {lead:.2f} LSB, {cycles} cycles (model {model_cycles})")
+    print(f"settling start: preset excess {excess:.2f} LSB, {cycles} cycles (model {model_cycles})")
     if args.only != "fit":
-        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains, lead, cycles)
+        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains, excess, cycles)
 
     if args.only == "settle":
         fit, settle = settle_job.result()

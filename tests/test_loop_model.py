@@ -119,14 +119,14 @@ def test_settling_cycles_counts_from_the_last_unsettled_run():
 
 
 def test_settling_start_leads_the_word_for_a_late_start():
-    lead, cycles = model.settling_start(238e-15, 5.69e-12, 10, TT_GAINS, 40e-12)
+    excess, cycles = model.settling_start(238e-15, 5.69e-12, 10, TT_GAINS, 40e-12)
     offsets = np.zeros(200)
     plain = model.settling_cycles(*model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 40e-12))
     # a late start pulls the word down on its way in, so the preset starts above it
-    assert lead > 0.05
+    assert excess > 0.05
     assert cycles < plain
     with_lead = model.settling_cycles(*model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets,
-                                                 40e-12, lead))
+                                                 40e-12, excess))
     assert with_lead <= cycles
     # an early start asks for a preset below the word
     early, _ = model.settling_start(238e-15, 5.69e-12, 10, TT_GAINS, -40e-12)
@@ -135,7 +135,7 @@ def test_settling_start_leads_the_word_for_a_late_start():
 
 def test_transient_starts_from_the_lead():
     errors, words = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, np.zeros(3), 1e-12, 0.25)
-    # one half-step late: the integrator takes Ki off the lead
+    # one half-step late: the integrator takes Ki off the excess
     assert words[0] == pytest.approx(0.25 - 3 / 2 ** 10)
     assert errors[0] == pytest.approx(1e-12)
 

@@ -30,7 +30,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 `scripts/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
-2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero at the integer code nearest the fitted one for two compared cycles, which gives the model oscillator's period at that code (so its word, as in step 3) and the deck's own restart offset. The settling run then moves the reference by that offset, delays the model's first wavefront by 40 ps, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the lead of the next section. Its length follows from the model's settling count for that start (next section).
+2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero at the integer code nearest the fitted one for two compared cycles, which gives the model oscillator's period at that code (so its word, as in step 3) and the deck's own restart offset. The settling run then moves the reference by that offset, delays the model's first wavefront by 40 ps, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. Its length follows from the model's settling count for that start (next section).
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Two compared cycles give the transistor DCO's period at that code (from the fb interval, N periods) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 10 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from the first compared cycle on, so the difference of the two runs is the loop's step response over 10 cycles.
 
@@ -50,17 +50,17 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 
 ## Settling start
 
-After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.35 LSB at tt for 40 ps. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore leads the settled word by what the pull-in takes off. The loop model (`settling_start`) picks the lead whose count of cycles to the settled test is fewest at worst, over start errors within ±10 ps and leads within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
+After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.35 LSB at tt for 40 ps. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±10 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
 
 The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run below (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop.
 
-| Corner (fit) | Kp, Ki | 40 ps, no lead | lead | 40 ps with lead, nominal and worst | 0 ps, nominal and worst |
+| Corner (fit) | Kp, Ki | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | 0 ps, nominal and worst |
 |---|---|---|---|---|---|
-| tt | 9/2^6, 3/2^10 | 60 | 0.22 LSB | 30, 31 | 26, 24 (lead -0.16) |
-| ss | 15/2^7, 5/2^11 | 29 | 0.06 LSB | 29, 30 | 24, 25 (lead -0.14) |
-| ff | 13/2^6, 9/2^11 | 108 | 0.68 LSB | 34, 49 | 26, 40 (lead -0.02) |
+| tt | 9/2^6, 3/2^10 | 60 | 0.22 LSB | 30, 31 | 26, 24 (excess -0.16) |
+| ss | 15/2^7, 5/2^11 | 29 | 0.06 LSB | 29, 30 | 24, 25 (excess -0.14) |
+| ff | 13/2^6, 9/2^11 | 108 | 0.68 LSB | 34, 49 | 26, 40 (excess -0.02) |
 
-Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run; 17 is the fewest the 16-cycle test allows. A start at 0 ps would save 6 to 9 cycles at worst, but it shows no pull-in, so the settling run keeps the architecture's 40 ps start with the lead. The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count: 4 · ceil(count / 4) + 4 cycles, 36 at tt and ss and 56 at ff. The step response (the transistor step run against the model) is unchanged.
+Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run; 17 is the fewest the 16-cycle test allows. A start at 0 ps would save 6 to 9 cycles at worst, but it shows no pull-in, so the settling run keeps the 40 ps start of SNIPE architecture (Benches and figures) with the excess. The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count: 4 · ceil(count / 4) + 4 cycles, 36 at tt and ss and 56 at ff. The step response (the transistor step run against the model) is unchanged.
 
 ## Results
 
@@ -72,7 +72,7 @@ Development runs of `scripts/loop.py` with the fits of the same day (`--reuse-fi
 |---|---|---|---|
 | band, fitted fine code, t_fine, t_tdc | 49, 62.19, 238 fs, 5.69 ps | same fit | 88, 72.80, 141 fs, 4.60 ps |
 | model restart fit at the integer code: period, word, offset | 319.951 ps, 62.204, 334.3 ps | same fit | 320.028 ps at 73, 72.799, 286.4 ps |
-| preset lead, cycles (model count) | 0.22 LSB, 34 (28) | 0.22 LSB, 36 (31) | 0.68 LSB, 56 (49) |
+| preset excess, cycles (model count) | 0.22 LSB, 34 (28) | 0.22 LSB, 36 (31) | 0.68 LSB, 56 (49) |
 | start error | 36.0 ps | 36.0 ps | 35.8 ps |
 | errors, last 16 cycles | +1.0 to -4.2 ps | +0.2 to -4.2 ps | -1.1 to -2.2 ps |
 | `settle_mean_ps` | -2.39 | -2.96 | -1.60 |
@@ -80,7 +80,7 @@ Development runs of `scripts/loop.py` with the fits of the same day (`--reuse-fi
 | settled | no | yes | yes |
 | CPU: model restart fit, settling run | 172 s, 1071 s | 172 s (that run's fit), 969 s | 150 s, 1590 s |
 
-The first tt run failed the settled test honestly: at cycle 28 its integrator was still coming down from the pull-in, which the first, saturated reading had made 8 ps larger than the model expected. With that reading in the model, the lead stays at 0.22 LSB and the count rises to 31 cycles.
+The first tt run failed the settled test honestly: at cycle 28 its integrator was still coming down from the pull-in, which the first, saturated reading had made 8 ps larger than the model expected. With that reading in the model, the excess stays at 0.22 LSB and the count rises to 31 cycles.
 
 The transistor runs of the first tt run (same deck as before, 3.2 ps steps): errors -0.0 to -1.5 ps over 10 cycles (drift -0.18 ps a cycle), count right, no wrong sign, `dj_pp_ps` 0.72, step response within 2.9% of the model (`agreement_pct`), 1603 devices, CPU 1306 and 1118 s. With the block fits (230 s for the band and fine sweeps) and the restart fit (511 s) of the same day, the longest chain at tt is 230 + max(172 + 969, 511 + 1306) = 2047 s, set by the transistor runs as before (the settling run of 110 ns took 1076 s in the check below, so the model restart fit and the longer run do not lengthen it). The bench printed `cpu_chain_s = 1306` in that run, since a reused fit carries no CPU time. At ff the transistor runs were not run again; in the sign-off run below they took 794 s (restart fit) and 2460 s, against 1740 s for the model restart fit and the settling run here.
 
