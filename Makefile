@@ -10,8 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HOST_PYTHON := $(shell command -v python3)
 VENV := $(abspath $(BUILD)/venv)
 PYTHON := $(VENV)/bin/python3
-# benches run as python3 from signoff, so the environment goes first on PATH
+# benches run as python3 from signoff, so the environment goes first on PATH; signoff starts
+# every bench in the project's root
 export PATH := $(VENV)/bin:$(PATH)
+export PYTHONPATH := lib:model
 
 .PHONY: all venv cells osdi rtl test check loop noise lock model clean
 
@@ -45,21 +47,21 @@ rtl: venv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Every bench run at once, so that none waits behind the dco sweeps; the loop's runs, the
-# longest chain, take a raised priority, and the others share what is left.
+# Every bench starts at once; the run pool of lib/snipe_bench.py holds their ngspice runs to the
+# machine's cores, and the loop's runs, the longest chain, take a free core first.
 SIGNOFF_JOBS := 32
 
 check: test
 	@for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 loop: all
-	$(PYTHON) scripts/loop.py --corner tt --plot doc/plots/lock_transient.png
+	$(PYTHON) benches/loop.py --corner tt --plot doc/plots/lock_transient.png
 
 noise: all
-	$(PYTHON) scripts/noise_budget.py --corner tt --plot doc/plots/phase_noise_tt.png
+	$(PYTHON) model/noise_budget.py --corner tt --plot doc/plots/phase_noise_tt.png
 
 lock: all
-	$(PYTHON) scripts/model_lock.py --corner tt --plot doc/plots/lock_time_tt.png
+	$(PYTHON) model/lock_time.py --corner tt --plot doc/plots/lock_time_tt.png
 
 model: all
 	$(PYTHON) benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png

@@ -1,18 +1,158 @@
 #!/usr/bin/env python3
-"""dco bench: every band at fine 0 and fine 127, in four transients side by side."""
+"""dco bench: every band at fine 0 and fine 127, in four transients side by side; its figures
+from the ph0 waveforms and code schedules of the runs."""
 
+import concurrent.futures
+import csv
 import os
-import signal
-import subprocess
+import re
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import dco_post  # noqa: E402
+import numpy as np
 
-BANDS = dco_post.BANDS
-FINE_TOP = dco_post.FINE_TOP
+import snipe_bench as measure
+from snipe_bench import ROOT, Corner, Runner, SimulationError, pwl_lines, source_points
+
+BenchError = SimulationError
+
+BANDS = 128
+FINE_TOP = 127
+SCHEDULE = "dco_segments.txt"
+WAVE = "dco_ph0.txt"
+LOG = "run.log"
+COLUMNS = ["t_from", "t_to", "band", "fine"]
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|simulation interrupted|"
+                    r"no such vector|unable to open|undefined parameter|cannot open|syntax error|singular matrix",
+                    re.I | re.M)
+
+
+def check_log(path):
+    """Raise when ngspice stopped early or complained, since it can still exit with 0."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    found = ERRORS.search(text)
+    if found:
+        raise ValueError(f"{path}: ngspice reports '{found.group(0).strip()}'")
+
+
+def write_schedule(path, segments):
+    """Segments (t_from, t_to, band, fine) of one run, one a line."""
+    with open(path, "w") as handle:
+        handle.write(" ".join(COLUMNS) + "\n")
+        for t_from, t_to, band, fine in segments:
+            handle.write(f"{t_from:.12e} {t_to:.12e} {int(band)} {int(fine)}\n")
+
+
+def read_schedule(path):
+    """Segments of one run, in time order, each code at most once."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    if not lines or lines[0] != COLUMNS:
+        raise ValueError(f"{path}: header is not {' '.join(COLUMNS)}")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no segments")
+    segments, seen, last = [], set(), -np.inf
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 4:
+            raise ValueError(f"{path}: line {number} has {len(fields)} fields, expected 4")
+        try:
+            t_from, t_to = float(fields[0]), float(fields[1])
+            band, fine = int(fields[2]), int(fields[3])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not two times and two codes: {' '.join(fields)}") from None
+        if not (np.isfinite(t_from) and np.isfinite(t_to) and last <= t_from < t_to):
+            raise ValueError(f"{path}: line {number}: window {t_from:.4g} to {t_to:.4g} s is empty or out of order")
+        code = (band, fine)
+        if band not in range(BANDS) or fine not in (0, FINE_TOP) or code in seen:
+            raise ValueError(f"{path}: line {number}: unexpected or repeated code {code}")
+        seen.add(code)
+        last = t_to
+        segments.append((t_from, t_to, band, fine))
+    return segments
+
+
+def run_frequencies(folder, level):
+    """{(band, fine): f in hertz} of one run, from its log, schedule and ph0 waveform."""
+    check_log(os.path.join(folder, LOG))
+    segments = read_schedule(os.path.join(folder, SCHEDULE))
+    wave = measure.read_wrdata(os.path.join(folder, WAVE), ["ph0"])
+    t, v = wave["time"], wave["ph0"]
+    if t[-1] < segments[-1][1]:
+        raise ValueError(f"{folder}: waveform ends at {t[-1]:.4g} s, before the last segment")
+    return {(band, fine): measure.frequency(t, v, level, t_from, t_to) for t_from, t_to, band, fine in segments}
+
+
+def merge(folders, level):
+    """f at fine 0 and fine 127 for every band, in hertz, from runs that share out the codes."""
+    if not folders:
+        raise ValueError("no runs")
+    found = {}
+    for folder in folders:
+        for code, f in run_frequencies(folder, level).items():
+            if code in found:
+                raise ValueError(f"code {code} in {found[code][0]} and again in {folder}")
+            found[code] = (folder, f)
+    missing = [(band, fine) for band in range(BANDS) for fine in (0, FINE_TOP) if (band, fine) not in found]
+    if missing:
+        raise ValueError(f"{len(missing)} codes in no run, first {missing[0]}")
+    top = np.array([found[(band, 0)][1] for band in range(BANDS)])
+    bottom = np.array([found[(band, FINE_TOP)][1] for band in range(BANDS)])
+    return top, bottom
+
+
+def figures(top, bottom):
+    return {
+        "fmin_ghz": bottom[-1] / 1e9,
+        "fmax_ghz": top[0] / 1e9,
+        "overlap_pct": measure.band_overlap_pct(top, bottom),
+    }
+
+
+def write_csv(path, top, bottom):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "f_fine0_ghz", "f_fine127_ghz", "fine_lsb_mean_mhz"])
+        for band in range(BANDS):
+            lsb = (top[band] - bottom[band]) / FINE_TOP / 1e6
+            out.writerow([band, f"{top[band] / 1e9:.5f}", f"{bottom[band] / 1e9:.5f}", f"{lsb:.4f}"])
+
+
+def plot(csv_path, png_path, title):
+    """Tuning curves from a band table, for the datasheet."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = np.genfromtxt(csv_path, delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.fill_between(table["band"], table["f_fine127_ghz"], table["f_fine0_ghz"], color="tab:blue", alpha=0.35,
+                      label="fine 0 to 127")
+    axis.plot(table["band"], table["f_fine0_ghz"], color="tab:blue", linewidth=0.8)
+    axis.plot(table["band"], table["f_fine127_ghz"], color="tab:blue", linewidth=0.8)
+    for limit in (2.5, 4.6875):
+        axis.axhline(limit, color="gray", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("band code")
+    axis.set_ylabel("f (GHz)")
+    axis.set_yscale("log")
+    ticks = [1.5, 2, 2.5, 3, 4, 4.6875, 6, 8, 10, 12]
+    axis.set_yticks(ticks)
+    axis.set_yticklabels([f"{tick:g}" for tick in ticks])
+    axis.minorticks_off()
+    axis.set_xlim(0, BANDS - 1)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper right")
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png_path)
+
+
 # first band of each run: equal shares of the single sweep's time steps at tt
 FIRST_BANDS = (0, 40, 74, 104)
 RUNS = len(FIRST_BANDS)
@@ -30,46 +170,12 @@ FIRST_SETTLE = 1.5
 FIRST_START = 600e-12
 EDGE = 15e-12
 TMAX = "20p"
-SWEEP_NICENESS = 10
 
 # park: supply ramp, hold high until its fall
 RAMP = 100e-12
 HOLD_FALL = 400e-12
 
 PHASES = [f"ph{k}" for k in range(8)]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class Corner:
-    """Header, cell netlist, run folder and corner values from signoff's environment."""
-
-    NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "SIGNOFF_CSCALE", "SIGNOFF_RSCALE", "SIGNOFF_WSCALE")
-
-    def __init__(self, environ=os.environ):
-        missing = [name for name in self.NAMES if not environ.get(name)]
-        if missing:
-            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-        self.header = Path(environ["SIGNOFF_HEADER"])
-        self.netlist = Path(environ["SIGNOFF_NETLIST"])
-        self.dir = Path(environ["SIGNOFF_DIR"])
-        try:
-            self.vdd, self.cscale, self.rscale, self.wscale = (
-                float(environ[name]) for name in self.NAMES[3:])
-        except ValueError as error:
-            raise BenchError(f"corner value is not a number: {error}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-
-
-def speed(cscale, wscale):
-    """Period scale of the corner and the wire setting against the tt fit."""
-    process = 1.6 if cscale > 1.05 else (0.65 if cscale < 0.95 else 1.0)
-    return process * (1 + 0.2 * (wscale - 1))
 
 
 def code_at(segment):
@@ -100,28 +206,6 @@ def schedule(run, scale):
         segments.append((t, t_from, t_from + WINDOW * period, band, fine))
         t = t_from + WINDOW * period
     return segments
-
-
-def source_points(segments, level_of, stop):
-    """PWL points: the first code from time 0, then an edge at each segment start where it changes."""
-    level = level_of(segments[0])
-    points = [(0.0, level)]
-    for segment in segments[1:]:
-        want = level_of(segment)
-        if want != level:
-            points += [(segment[0], level), (segment[0] + EDGE, want)]
-            level = want
-    points.append((stop, level))
-    return points
-
-
-def pwl_lines(name, node, points):
-    """A PWL source, four points a line."""
-    words = [f"{t:.12g} {v:.6g}" for t, v in points]
-    lines = [f"{name} {node} 0 pwl("]
-    lines += [f"+ {' '.join(words[k:k + 4])}" for k in range(0, len(words), 4)]
-    lines[-1] += ")"
-    return lines
 
 
 def deck(run, segments, corner):
@@ -169,7 +253,7 @@ def deck(run, segments, corner):
     lines += ["* KLU: the default solver stalls at the hold release in this deck",
               "* abstol 100 pA: at the default the kit buffers' extracted nets can stop the transient",
               ".options method=trap klu trtol=2 abstol=1e-10", ".control", "set num_threads=1", "set numdgt=12",
-              "save v(ph0)", f"tran 1p {stop:.12g} 0 {TMAX} uic", f"wrdata {dco_post.WAVE} v(ph0)",
+              "save v(ph0)", f"tran 1p {stop:.12g} 0 {TMAX} uic", f"wrdata {WAVE} v(ph0)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -178,77 +262,75 @@ def write_run(run, corner, scale):
     """Deck and schedule of one run in its own folder; returns the folder."""
     folder = corner.dir / f"run{run}"
     folder.mkdir(parents=True, exist_ok=True)
-    for old in (dco_post.WAVE, dco_post.LOG, dco_post.SCHEDULE):
+    for old in (WAVE, LOG, SCHEDULE):
         (folder / old).unlink(missing_ok=True)
     segments = schedule(run, scale)
     (folder / "run.sp").write_text(deck(run, segments, corner))
-    dco_post.write_schedule(folder / dco_post.SCHEDULE, [segment[1:] for segment in segments])
+    write_schedule(folder / SCHEDULE, [segment[1:] for segment in segments])
     return folder
 
 
-def lower_priority():
-    """The sweep's runs are many and short, so they fill the cores that the sign-off's single
-    long runs leave free rather than share them evenly."""
-    os.nice(SWEEP_NICENESS)
+def run_all(folders, runner):
+    """One ngspice per folder side by side, each in the pool; returns each run's CPU seconds.
 
+    The first failed run ends the others.
+    """
+    def one(folder):
+        code = runner.launch(folder.name, "run.sp", folder / LOG, cwd=folder)
+        if runner.stopped:
+            return
+        if code != 0:
+            raise BenchError(f"{folder.name}: ngspice exit {code}")
+        try:
+            check_log(folder / LOG)
+        except ValueError as error:
+            raise BenchError(str(error)) from None
 
-def run_all(folders):
-    """Start one ngspice per folder, wait for all; returns each run's CPU seconds."""
-    started = {}
-    cpu = {}
-    failed = []
-    try:
-        for folder in folders:
-            with open(folder / dco_post.LOG, "w") as log:
-                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                           stdout=log, stderr=subprocess.STDOUT, preexec_fn=lower_priority)
-            started[process.pid] = (process, folder)
-        while len(cpu) < len(started):
-            # wait4 gives each child's own usage, which stays right with runs side by side
-            pid, status, usage = os.wait4(-1, 0)
-            if pid not in started:
-                continue
-            process, folder = started[pid]
-            process.returncode = os.waitstatus_to_exitcode(status)
-            cpu[folder] = usage.ru_utime + usage.ru_stime
-            if process.returncode != 0:
-                failed.append(f"{folder.name}: ngspice exit {process.returncode}")
-            else:
-                try:
-                    dco_post.check_log(folder / dco_post.LOG)
-                except ValueError as error:
-                    failed.append(str(error))
-            if failed:
-                break
-    finally:
-        for pid, (process, folder) in started.items():
-            if process.returncode is None:
-                os.kill(pid, signal.SIGTERM)
-                _, status, _ = os.wait4(pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-    if failed:
-        raise BenchError("; ".join(failed))
-    return [cpu[folder] for folder in folders]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(folders), 1)) as pool:
+        jobs = [pool.submit(one, folder) for folder in folders]
+        try:
+            for job in concurrent.futures.as_completed(jobs):
+                job.result()
+        finally:
+            runner.stop()
+    return [runner.cpu[folder.name] for folder in folders]
 
 
 def main():
     corner = Corner()
-    scale = speed(corner.cscale, corner.wscale)
+    scale = measure.dco_speed(corner.cscale, corner.wscale)
     folders = [write_run(run, corner, scale) for run in range(RUNS)]
-    cpu = run_all(folders)
+    cpu = run_all(folders, Runner(corner))
     for run, (folder, seconds) in enumerate(zip(folders, cpu)):
         last = FIRST_BANDS[run + 1] - 1 if run + 1 < RUNS else BANDS - 1
         print(f"{folder.name}, bands {FIRST_BANDS[run]} to {last}: {seconds:.0f} s CPU")
     print(f"cpu_longest_s = {max(cpu):.0f}")
-    top, bottom = dco_post.merge(folders, corner.vdd / 2)
-    dco_post.write_csv(corner.dir / "dco_bands.csv", top, bottom)
-    for name, value in dco_post.figures(top, bottom).items():
+    top, bottom = merge(folders, corner.vdd / 2)
+    write_csv(corner.dir / "dco_bands.csv", top, bottom)
+    for name, value in figures(top, bottom).items():
+        print(f"{name} = {value:.5g}")
+
+
+def post(argv):
+    """--plot CSV PNG TITLE, or the run folders of one bench run (figures again from its files)."""
+    if len(argv) == 4 and argv[0] == "--plot":
+        plot(argv[1], argv[2], argv[3])
+        return
+    if not argv:
+        raise ValueError("usage: dco.py --post RUN_FOLDER... (with SIGNOFF_DIR and SIGNOFF_VDD), or --plot CSV PNG TITLE")
+    folder = os.environ["SIGNOFF_DIR"]
+    top, bottom = merge([os.path.join(folder, run) for run in argv], float(os.environ["SIGNOFF_VDD"]) / 2)
+    write_csv(os.path.join(folder, "dco_bands.csv"), top, bottom)
+    for name, value in figures(top, bottom).items():
         print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, OSError, ValueError) as error:
+        if sys.argv[1:2] in (["--post"], ["--plot"]):
+            post(sys.argv[2:] if sys.argv[1] == "--post" else sys.argv[1:])
+        else:
+            main()
+    except (SimulationError, OSError, ValueError, KeyError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

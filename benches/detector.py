@@ -3,16 +3,14 @@
 
 import concurrent.futures
 import os
-import subprocess
 import sys
 import threading
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from release import (ERROR, FIRST_EDGE, REF_PERIOD, SimulationError, corner, crossings,  # noqa: E402
-                     deck, frequency, read_wrdata, worst_ps)
+import snipe_bench
+from snipe_bench import RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, Corner, SimulationError, crossings
+from snipe_bench import frequency, rig_deck, worst_ps
 
 REFERENCE = 312.5e6
 RATIOS = (8, 15)
@@ -123,36 +121,21 @@ def search(period_of, ratio, sign, bands, shift=0.0):
                           f"{sign * WINDOW_PCT[1]:+.2f}% (free run {shift:+.3f}% off the race); nearest {shown}")
 
 
-class Runner:
-    """ngspice runs in the corner's folder, each with its own process's CPU time."""
+class Runner(snipe_bench.Runner):
+    """Runs in their own folders under the corner's, each printing its CPU time."""
 
-    def __init__(self, env):
-        self.env = env
-        self.cpu = {}
-        self.lock = threading.Lock()
+    def __init__(self, corner):
+        super().__init__(corner)
+        self.env = (corner.header, corner.netlist, corner.dir, corner.vdd)
+        self.print_lock = threading.Lock()
 
     def run(self, label, text, probes):
-        folder = self.env[2] / label
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(text)
-        init = os.environ.get("SPICE_USERINIT_DIR")
-        (folder / ".spiceinit").write_text((Path(init) / ".spiceinit").read_text() if init else "set num_threads=1\n")
-        (folder / "waves.txt").unlink(missing_ok=True)
-        with open(folder / "run.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            # wait4 gives this child's own usage, which stays right with runs side by side
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        seconds = usage.ru_utime + usage.ru_stime
-        with self.lock:
-            self.cpu[label] = seconds
-            print(f"run {label}: {seconds:.0f} s CPU", flush=True)
-        found = ERROR.search((folder / "run.log").read_text(errors="replace"))
-        if process.returncode != 0 or found:
-            raise SimulationError(f"{label}: ngspice failed ({found.group(0) if found else process.returncode}); "
-                                  f"see {folder / 'run.log'}")
-        return read_wrdata(folder / "waves.txt", probes)
+        try:
+            return self.run_folder(label, text, probes, RIG_ERRORS)
+        finally:
+            if label in self.cpu:
+                with self.print_lock:
+                    print(f"run {label}: {self.cpu[label]:.0f} s CPU", flush=True)
 
     def free_period(self, band, fine, label):
         """DCO period with hold low, from a short free-running transient."""
@@ -161,7 +144,7 @@ class Runner:
         settle = 2.0e-9 if band <= 64 else 3.5e-9
         stop = settle + (2.0e-9 if band <= 64 else 3.0e-9)
         probes = ["v(ph0)"]
-        text = deck(band, fine, 8, stop, False, vdd, header, netlist, probes, freqdet=False)
+        text = rig_deck(band, fine, 8, stop, False, vdd, header, netlist, probes, freqdet=False)
         waves = self.run(label, text, probes)
         t, ph0 = waves["time"], waves["v(ph0)"]
         period = 1.0 / frequency(t, ph0, vdd / 2, t_start=settle)
@@ -169,7 +152,7 @@ class Runner:
         edges = crossings(t, ph0, vdd / 2, "rise")
         steps = np.diff(edges[edges >= settle])
         drift = (steps[-1] / steps[0] - 1) * 100
-        with self.lock:
+        with self.print_lock:
             print(f"run {label}: period {period * 1e12:.3f} ps, last period {drift:+.3f}% from first", flush=True)
         return period
 
@@ -184,13 +167,13 @@ def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
 def race_figures(waves, ratio, vdd, label):
     """fast, valid, start offset, steady DCO period, and feedback less reference edge at the flop."""
     t = waves["time"]
-    race_edge = FIRST_EDGE + 3 * REF_PERIOD
+    race_edge = RIG_FIRST_EDGE + 3 * RIG_PERIOD
     ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
     if ref.size == 0:
         raise SimulationError(f"{label}: no reference edge")
-    release_edge = ref[np.argmin(abs(ref - (FIRST_EDGE + 2 * REF_PERIOD)))]
+    release_edge = ref[np.argmin(abs(ref - (RIG_FIRST_EDGE + 2 * RIG_PERIOD)))]
     compare_edge = ref[np.argmin(abs(ref - race_edge))]
-    if abs(compare_edge - race_edge) > 0.2e-9 or abs(release_edge - compare_edge + REF_PERIOD) > 0.2e-9:
+    if abs(compare_edge - race_edge) > 0.2e-9 or abs(release_edge - compare_edge + RIG_PERIOD) > 0.2e-9:
         raise SimulationError(f"{label}: reference edges k+2 and k+3 not found")
 
     ph0 = crossings(t, waves["v(ph0)"], vdd / 2, "rise")
@@ -201,8 +184,8 @@ def race_figures(waves, ratio, vdd, label):
 
     race_ref = crossings(t, waves["v(xfd.race_ref)"], vdd / 2, "rise")
     race_fb = crossings(t, waves["v(xfd.race_fb)"], vdd / 2, "rise")
-    race_ref = race_ref[race_ref > release_edge + 0.5 * REF_PERIOD]
-    race_fb = race_fb[race_fb > release_edge + 0.5 * REF_PERIOD]
+    race_ref = race_ref[race_ref > release_edge + 0.5 * RIG_PERIOD]
+    race_fb = race_fb[race_fb > release_edge + 0.5 * RIG_PERIOD]
     if race_ref.size != 1 or race_fb.size != 1:
         raise SimulationError(f"{label}: {race_ref.size} reference and {race_fb.size} feedback race edges")
 
@@ -219,8 +202,8 @@ def race(runner, band, fine, ratio, label):
     """One restart and race at these codes."""
     header, netlist, _, vdd = runner.env
     probes = [f"v({p})" for p in ("ph0", "hold", "ref", "fast", "valid", "xfd.race_ref", "xfd.race_fb")]
-    stop = FIRST_EDGE + 3 * REF_PERIOD + 0.6e-9
-    waves = runner.run(label, deck(band, fine, ratio, stop, True, vdd, header, netlist, probes), probes)
+    stop = RIG_FIRST_EDGE + 3 * RIG_PERIOD + 0.6e-9
+    waves = runner.run(label, rig_deck(band, fine, ratio, stop, True, vdd, header, netlist, probes), probes)
     return race_figures(waves, ratio, vdd, label)
 
 
@@ -280,8 +263,7 @@ def run_case(runner, ratio, sign, start):
 
 
 def main():
-    env = corner()
-    runner = Runner(env)
+    runner = Runner(Corner())
     if JOBS < 1:
         raise ValueError(f"DETECTOR_JOBS {JOBS} is not a count of runs")
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:

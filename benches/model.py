@@ -11,23 +11,19 @@ import os
 import sys
 import threading
 import time
-from pathlib import Path
 
 # one core a run: numpy's own threads would take more
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches" / "cosim"))
-import loop  # noqa: E402
-import loop_model  # noqa: E402
+import block_fits  # noqa: E402
 import lock_model  # noqa: E402
-import model_lock  # noqa: E402
+import lock_time  # noqa: E402
+import loop_model  # noqa: E402
 import noise  # noqa: E402
 import noise_budget  # noqa: E402
-import snipe_measure as measure  # noqa: E402
+import snipe_bench as measure  # noqa: E402
+from snipe_bench import Corner, SimulationError  # noqa: E402
 
 F_REF = 312.5e6
 T_REF = 1 / F_REF
@@ -52,37 +48,19 @@ TDC_OPTIONS = ".options method=gear trtol=0.3 reltol=1e-4 abstol=1e-10 klu"
 NOISE_RATIO = 15
 
 
-SimulationError = loop.SimulationError
-
-
-class Corner(loop.Corner):
-    """The loop bench's corner set-up, with a run folder of this bench's own when standalone."""
-
-    def _standalone(self, name):
-        super()._standalone(name)
-        own = ROOT / "build" / "work" / "model" / name
-        own.mkdir(parents=True, exist_ok=True)
-        for attribute, file in (("header", "header.spice"), ("netlist", "cells.spice")):
-            path = own / file
-            path.write_text(getattr(self, attribute).read_text())
-            setattr(self, attribute, path)
-        (own / ".spiceinit").write_text((self.dir / ".spiceinit").read_text())
-        self.dir, self.init_dir = own, str(own)
-
-
 # DCO
 
 def dco_periods(runner, corner, label, segments, extra=()):
     """Mean ph0 period of each (band, fine) segment of one transient, and its waves."""
-    lines, starts, tstop = loop.fit_deck(corner, segments, DCO_SETTLE, DCO_WINDOW)
+    lines, starts, tstop = block_fits.fit_deck(corner, segments, DCO_SETTLE, DCO_WINDOW)
     names = ["ph0", *extra]
-    lines = loop.control_section(lines, corner, tstop, DCO_TMAX, [f"v({name})" for name in names],
+    lines = measure.control_section(lines, corner, tstop, DCO_TMAX, [f"v({name})" for name in names],
                                  f"{label}.txt")
     waves = runner.run(label, lines, names, f"{label}.txt")
     edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
     periods = []
     for (band, _), start, stop in zip(segments, starts, list(starts[1:]) + [tstop]):
-        inside = edges[(edges > start + DCO_SETTLE * loop.slow_period(band)) & (edges < stop)]
+        inside = edges[(edges > start + DCO_SETTLE * block_fits.slow_period(band)) & (edges < stop)]
         if inside.size < 3:
             raise SimulationError(f"{label}: ring not running at {start:.3e} s")
         periods.append((inside[-1] - inside[0]) / (inside.size - 1))
@@ -225,9 +203,9 @@ def lock_fit(fit):
 
 def staircase_deck(corner, offsets):
     """The loop bench's pfd_tdc deck, one fb offset a cycle, on the tdc bench's solver settings."""
-    lines, rises, tstop = loop.tdc_deck(corner, offsets)
+    lines, rises, tstop = block_fits.tdc_deck(corner, offsets)
     saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
-    lines = loop.control_section(lines, corner, tstop, TDC_TMAX, saves, "tdc_staircase.txt")
+    lines = measure.control_section(lines, corner, tstop, TDC_TMAX, saves, "tdc_staircase.txt")
     options = [i for i, line in enumerate(lines) if line.startswith(".options")]
     if len(options) != 1:
         raise SimulationError("staircase deck: no single .options line to set")
@@ -491,7 +469,7 @@ def plot(path, corner_name, gains, per_n, proposal):
     figure.savefig(path, dpi=90)
 
 
-class Runner(loop.Runner):
+class Runner(measure.Runner):
     """The loop bench's runner with a fixed number of slots: each ngspice run, harness build and
     model run holds one, so the bench never takes more cores than it is given."""
 
@@ -526,14 +504,12 @@ def main():
     parser.add_argument("--plot", help="PNG of the closed-loop transfer at every N")
     args = parser.parse_args()
 
-    # the bench and every run at a lowered priority; each run's is set from here, since
-    # preexec_fn is not safe with runs started from threads
-    loop.LOOP_PRIORITY = args.niceness
+    # the bench and its runs at a lowered priority
     os.setpriority(os.PRIO_PROCESS, 0, args.niceness)
-    corner = Corner(args.corner)
+    corner = Corner(args.corner, "model")
     runner = Runner(corner, args.jobs)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
-    lock_pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(model_lock.NS))
+    lock_pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(lock_time.NS))
     try:
         return bench(args, corner, runner, pool, lock_pool)
     finally:
@@ -546,7 +522,7 @@ def fits_and_runs(corner, runner, pool, lock_pool):
     """Every transistor run, each fit made once and passed to the parts that use it."""
     bands = pool.submit(fit_bands, runner, corner)
     stair = pool.submit(fit_staircase, runner, corner)
-    release = pool.submit(loop.fit_release, runner, corner)
+    release = pool.submit(block_fits.fit_release, runner, corner)
     top = pool.submit(lambda: fit_fine(runner, corner, bands.result(), [NOISE_RATIO], "dco_n15_"))
     rest = pool.submit(lambda: fit_fine(runner, corner, bands.result(),
                                         [n for n in RATIOS if n != NOISE_RATIO], "dco_fine", ends=True))
@@ -560,8 +536,8 @@ def fits_and_runs(corner, runner, pool, lock_pool):
         return check_fit(fit)
 
     fit = pool.submit(whole_fit)
-    lock = pool.submit(lambda: model_lock.lock_times(runner, corner, lock_fit(fit.result()),
-                                                     model_lock.NS, lock_pool))
+    lock = pool.submit(lambda: lock_time.lock_times(runner, corner, lock_fit(fit.result()),
+                                                     lock_time.NS, lock_pool))
     return fit, budget, lock
 
 

@@ -1,149 +1,40 @@
 #!/usr/bin/env python3
 """Release bench: dco, divider, retime and freqdet restarted by freqdet's own hold."""
 
-import math
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-from snipe_measure import crossings, frequency, read_wrdata, start_offset, worst  # noqa: E402
-
-REF_PERIOD = 3.2e-9
-EDGE = 15e-12
-FIRST_EDGE = 0.5e-9
-TMAX = "4p"
-PHASES = [f"ph{k}" for k in range(8)]
+from snipe_bench import (PHASES, Corner, Runner, SimulationError, crossings, frequency, start_offset,
+                         worst_ps)
+from snipe_bench import RIG_ERRORS as ERROR
+from snipe_bench import RIG_FIRST_EDGE as FIRST_EDGE
+from snipe_bench import RIG_PERIOD as REF_PERIOD
+from snipe_bench import rig_deck as deck
 
 # a start passes when every spacing of the first period is within this share of T/8
 SPACING_TOLERANCE = 0.25
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|unable to open|undefined parameter|cannot open|syntax error", re.I | re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
 def corner():
-    """Header, netlist, run folder and supply that signoff gives a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
-    header, netlist, folder = (Path(os.environ[name]) for name in names[:3])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SimulationError(f"{path} is missing")
-    return header, netlist, folder, float(os.environ["SIGNOFF_VDD"])
+    """Header, netlist, run folder and supply that signoff gives a command bench, and its runner."""
+    env = Corner()
+    return env.header, env.netlist, env.dir, env.vdd, Runner(env)
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
-def pwl(points):
-    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
-
-
-def deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet=True):
-    """The ring, its loads, divider, retime and (optionally) freqdet, with codes on kit buffers."""
-    if not (0 <= band < 128 and 0 <= fine < 128 and 8 <= ratio <= 15):
-        raise ValueError(f"codes out of range: band {band}, fine {fine}, N {ratio}")
-    lines = [f"* release rig: band {band} fine {fine} N {ratio}",
-             f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'blocks' / name}.sp" for name in ("dco", "phbuf", "divider", "retime", "freqdet")]
-    lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
-
-    # one kit buffer drives the code bits at 1, one those at 0
-    lines += ["Vone one_src 0 {vdd}", "xbone vss vdd one_src one BUFx4_ASAP7_75t_R",
-              "Vzero zero_src 0 0", "xbzero vss vdd zero_src zero BUFx4_ASAP7_75t_R"]
-    level = lambda value, width: " ".join("one" if b else "zero" for b in bits(value, width))
-
-    # reference and arm; arm falls just after the first edge, which is edge k
-    edges = int(stop / REF_PERIOD) + 2
-    ref = [(0, 0)]
-    for n in range(edges):
-        t = FIRST_EDGE + n * REF_PERIOD
-        ref += [(t, 0), (t + EDGE, "{vdd}"), (t + REF_PERIOD / 2, "{vdd}"), (t + REF_PERIOD / 2 + EDGE, 0)]
-    lines += [f"Vref ref_src 0 pwl({pwl(ref)})", "xbref vss vdd ref_src ref BUFx4_ASAP7_75t_R"]
-    if arm:
-        fall = FIRST_EDGE + 0.2e-9
-        lines += [f"Varm arm_src 0 pwl(0 {{vdd}} {fall * 1e12:.0f}p {{vdd}} {(fall + EDGE) * 1e12:.0f}p 0)"]
-    else:
-        lines += ["Varm arm_src 0 0"]
-    lines += ["xbarm vss vdd arm_src arm BUFx4_ASAP7_75t_R", "xbmode vss vdd zero mode BUFx4_ASAP7_75t_R", ""]
-
-    # oscillator, phase buffers and lane loads
-    lines += [f"xdco {level(band, 7)} {level(fine, 7)} hold {' '.join(PHASES)} vdd vss dco"]
-    for k in range(8):
-        lines += [f"xpb{k} ph{k} phase{k} vdd vss phbuf", f"Clane{k} phase{k} vss {{200f*cscale}}"]
-
-    # divider on ph0, retime on ph5, matching loads on the other phases
-    lines += [f"xdiv ph0 {level(ratio, 4)} restart fb_div clk_sd vdd vss divider",
-              "xrt fb_div ph5 fb vdd vss retime"]
-    lines += [f"xdd{k} ph{k} vdd vss snp_div_dummy" for k in range(1, 8)]
-    lines += [f"xrd{k} ph{k} vdd vss snp_div_rtdummy" for k in range(8) if k != 5]
-
-    # frequency detector, or its hold and restart held low
-    if freqdet:
-        lines += ["xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet"]
-    else:
-        lines += ["xbhold vss vdd zero hold BUFx4_ASAP7_75t_R", "xbrestart vss vdd zero restart BUFx4_ASAP7_75t_R"]
-
-    # next stages: pfd_tdc input inverters, and the logic's input and clock pins (Liberty)
-    lines += ["xlref ref ref_load vdd vss snp_inv1", "xlfb fb fb_load vdd vss snp_inv1",
-              "Cl_fast fast vss {0.56f*cscale}", "Cl_in_window in_window vss {0.56f*cscale}",
-              "Cl_valid valid vss {0.56f*cscale}", "Cl_clk_sd clk_sd vss {0.47f*cscale}"]
-    wires = PHASES + [f"phase{k}" for k in range(8)] + ["ref", "hold", "restart", "fb_div", "fb", "clk_sd",
-                                                       "arm", "mode", "fast", "in_window", "valid", "one", "zero"]
-    lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}" for net in wires]
-
-    # ring parked as hold leaves it, release flops cleared
-    ring = {"ph0": 0, "ph4": vdd, "ph5": vdd, "ph1": 0, "ph2": 0, "ph6": vdd, "ph7": vdd, "ph3": 0}
-    state = dict(ring)
-    if freqdet:
-        state.update({"xfd.q1": 0, "xfd.q2": 0, "xfd.xq1.s": vdd, "xfd.xq2.s": vdd})
-    lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in state.items())]
-
-    lines += [".options method=trap abstol=1e-10", ".control",
-              f"tran 1p {stop * 1e9:.4f}n 0 {TMAX} uic",
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt " + " ".join(probes), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(name, text, folder, probes):
+def simulate(name, text, runner, probes):
     """Run one deck in its own folder and return its waveforms; any failure raises."""
-    run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(text)
-    (run / ".spiceinit").write_text((Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text()
-                                    if os.environ.get("SPICE_USERINIT_DIR") else "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
-    found = ERROR.search(log)
-    if result.returncode != 0 or found:
-        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else result.returncode}); see {run / 'run.log'}")
-    return read_wrdata(run / "waves.txt", probes)
+    return runner.run_folder(name, text, probes, ERROR)
 
 
 def free_period(band, fine, ratio, env, label):
     """DCO period with hold low, from a short free-running transient."""
-    header, netlist, folder, vdd = env
+    header, netlist, _, vdd, runner = env
     # the open bank plates settle over about ten periods from the initial state
     settle = 2.0e-9 if band <= 64 else 3.5e-9
     stop = settle + (2.0e-9 if band <= 64 else 3.0e-9)
     probes = ["v(ph0)"]
     text = deck(band, fine, ratio, stop, False, vdd, header, netlist, probes, freqdet=False)
-    waves = simulate(label, text, folder, probes)
+    waves = simulate(label, text, runner, probes)
     return 1.0 / frequency(waves["time"], waves["v(ph0)"], vdd / 2, t_start=settle)
 
 
@@ -167,10 +58,10 @@ def band_for(target_period, periods, env, fine=64, ratio=8):
 
 def release_run(band, ratio, period, env, label):
     """One restart: returns waveforms and the release time (hold at half supply, falling)."""
-    header, netlist, folder, vdd = env
+    header, netlist, _, vdd, runner = env
     probes = [f"v({p})" for p in PHASES + ["hold", "fb_div", "ref", "restart"]]
     stop = FIRST_EDGE + 2 * REF_PERIOD + (ratio + 3.5) * period
-    waves = simulate(label, deck(band, 64, ratio, stop, True, vdd, header, netlist, probes), folder, probes)
+    waves = simulate(label, deck(band, 64, ratio, stop, True, vdd, header, netlist, probes), runner, probes)
     falls = crossings(waves["time"], waves["v(hold)"], vdd / 2, "fall")
     falls = falls[falls > FIRST_EDGE + 1.5 * REF_PERIOD]
     if falls.size != 1:
@@ -194,11 +85,6 @@ def start_check(waves, t_release, vdd):
     in_order = bool(np.all(steps > 0))
     error = float(np.max(np.abs(steps - period / 8)))
     return period, error, in_order, ph0
-
-
-def worst_ps(values):
-    """Largest magnitude among values in seconds, in picoseconds."""
-    return abs(worst(values)) * 1e12
 
 
 def main():

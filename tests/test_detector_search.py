@@ -1,15 +1,12 @@
 """Code search and checks of the detector bench on made-up DCO tables."""
 
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from detector import (CODES, FINE_MID, REFERENCE, case, error_pct, judge, nearest,  # noqa: E402
+from detector import (CODES, FINE_MID, REFERENCE, case, error_pct, judge, nearest,
                       race_figures, search, target_period)
-from release import SimulationError  # noqa: E402
+from snipe_bench import SimulationError
 
 VDD = 0.7
 

@@ -1,14 +1,11 @@
 """Measurements of the release and detector benches."""
 
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from detector import race_offset  # noqa: E402
-from release import SimulationError, start_check, worst_ps  # noqa: E402
+from detector import race_offset
+from release import SimulationError, start_check, worst_ps
 
 VDD = 0.7
 PERIOD = 320e-12

@@ -1,15 +1,16 @@
-"""Known answers of the loop bench's own measurements (scripts/loop.py)."""
+"""Known answers of the loop bench's own measurements (benches/loop.py)."""
 
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+import block_fits
+import loop
+import snipe_bench
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-import loop  # noqa: E402
 
 VDD = 0.7
 DIGITAL = ["slot1", "slot0"] + [f"dbg{i}" for i in range(8)] + [f"tdc{i}" for i in range(16)] + ["sign"]
@@ -59,7 +60,7 @@ def test_missing_feedback_edge_is_not_a_number():
 def test_short_run_raises():
     errors = np.zeros(4)
     waves, edges = synthetic(errors)
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(snipe_bench.SimulationError):
         loop.analyse(waves, SimpleNamespace(vdd=VDD), edges, 40)
 
 
@@ -93,12 +94,12 @@ x2 m y vdd
 .ends
 """
     top = ["x1 in out vdd vss two", "xk vss vdd in out inv", "Nosc a b c oscdiv", "N9 d g s b nmos_rvt"]
-    assert loop.device_count([cells], top) == 7
+    assert snipe_bench.device_count([cells], top) == 7
 
 
 def test_device_count_unknown_subcircuit_raises():
-    with pytest.raises(loop.SimulationError):
-        loop.device_count([""], ["x1 a b missing"])
+    with pytest.raises(snipe_bench.SimulationError):
+        snipe_bench.device_count([""], ["x1 a b missing"])
 
 
 def test_kit_cell_renames_devices(tmp_path):
@@ -106,62 +107,62 @@ def test_kit_cell_renames_devices(tmp_path):
     library.write_text(".subckt PM_BUF%A vss 1 2\nr1 1 2 3\n.ends\n"
                        ".subckt BUF VSS VDD A Y\nM0 Y A VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2\n"
                        "\nx_PM_BUF%A vss A Y PM_BUF%A\n.ends\n.subckt OTHER a\nM1 a a a a nmos_rvt\n.ends\n")
-    text = loop.kit_cell(library, "BUF")
+    text = snipe_bench.kit_cell(library, "BUF")
     assert "NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2" in text
     assert "PM_BUF%A" in text and "OTHER" not in text
-    with pytest.raises(loop.SimulationError):
-        loop.kit_cell(library, "MISSING")
+    with pytest.raises(snipe_bench.SimulationError):
+        snipe_bench.kit_cell(library, "MISSING")
 
 
 def test_unknown_corner_raises(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(loop.SimulationError):
-        loop.Corner("xx")
+    with pytest.raises(snipe_bench.SimulationError):
+        snipe_bench.Corner("xx")
 
 
 def test_restart_offset_sums_the_path():
     fit = {"t_release": 30e-12, "start_share": 0.05, "t_retime": 70e-12}
-    period = 1 / loop.F_TARGET
-    expected = 30e-12 + 0.05 * period + loop.RETIME_PHASE / 8 * period + 70e-12
-    assert loop.restart_offset(fit) == pytest.approx(expected)
-    assert loop.restart_offset(fit | {"t_release": 60e-12}) == pytest.approx(expected + 30e-12)
+    period = 1 / block_fits.F_TARGET
+    expected = 30e-12 + 0.05 * period + block_fits.RETIME_PHASE / 8 * period + 70e-12
+    assert block_fits.restart_offset(fit) == pytest.approx(expected)
+    assert block_fits.restart_offset(fit | {"t_release": 60e-12}) == pytest.approx(expected + 30e-12)
 
 
 def test_restart_offset_needs_every_term():
     with pytest.raises(KeyError):
-        loop.restart_offset({"t_release": 30e-12, "t_retime": 70e-12})
+        block_fits.restart_offset({"t_release": 30e-12, "t_retime": 70e-12})
 
 
 def test_repeated_times_dropped(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text(" 1.0e-12 0.1\n 2.0e-12 0.2\n 2.0e-12 0.3\n 1.5e-12 0.4\n 3.0e-12 0.5\n")
-    loop.drop_repeated_times(path)
+    snipe_bench.drop_repeated_times(path)
     assert [line.split()[1] for line in path.read_text().splitlines()] == ["0.1", "0.2", "0.5"]
 
 
 def test_top_level_skips_subcircuits():
     lines = [".subckt a x", "N1 x x x x nmos_rvt", ".ends", "x1 n a", "N2 d g s b nmos_rvt"]
-    assert loop.top_level(lines) == ["x1 n a", "N2 d g s b nmos_rvt"]
+    assert snipe_bench.top_level(lines) == ["x1 n a", "N2 d g s b nmos_rvt"]
 
 
 def test_restart_fit_steps_the_word_by_the_period_gap():
-    target = 1 / loop.F_TARGET
+    target = 1 / block_fits.F_TARGET
     # 0.1 ps short of the target at code 62 with 0.25 ps a code: the word is 0.4 higher
-    fit = loop.restart_fit(62, target - 0.1e-12, 351e-12, 0.25e-12)
+    fit = block_fits.restart_fit(62, target - 0.1e-12, 351e-12, 0.25e-12)
     assert fit["word"] == pytest.approx(62.4)
     assert fit["offset"] == pytest.approx(351e-12)
     # a long period asks for a lower word
-    assert loop.restart_fit(62, target + 0.1e-12, 351e-12, 0.25e-12)["word"] == pytest.approx(61.6)
+    assert block_fits.restart_fit(62, target + 0.1e-12, 351e-12, 0.25e-12)["word"] == pytest.approx(61.6)
 
 
 def test_restart_fit_refuses_bad_runs():
-    target = 1 / loop.F_TARGET
+    target = 1 / block_fits.F_TARGET
     with pytest.raises(ValueError):
-        loop.restart_fit(62, target, float("nan"), 0.25e-12)
+        block_fits.restart_fit(62, target, float("nan"), 0.25e-12)
     with pytest.raises(ValueError):
-        loop.restart_fit(62, float("nan"), 351e-12, 0.25e-12)
+        block_fits.restart_fit(62, float("nan"), 351e-12, 0.25e-12)
     with pytest.raises(ValueError):
-        loop.restart_fit(62, target, 351e-12, -0.25e-12)
+        block_fits.restart_fit(62, target, 351e-12, -0.25e-12)
 
 
 def test_drift_slope_and_sign():
@@ -175,7 +176,7 @@ def test_drift_slope_and_sign():
 
 
 def test_count_right_needs_n_periods_per_fb_interval():
-    period = 1 / loop.F_TARGET
+    period = 1 / block_fits.F_TARGET
     fb = 1e-9 + loop.T_REF * np.arange(4)
     ph0 = 0.9e-9 + period * np.arange(45)
     result = {"counts": [1, 1, 1, 1], "fb": fb, "ph0": ph0}
@@ -225,10 +226,10 @@ def test_settle_drift_frame_cycle_matches_update():
 
 def test_settle_drift_too_few_frames_fails():
     cycles = 40
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(snipe_bench.SimulationError):
         loop.settle_drift(frame_samples([62.0, 62.01, 62.02, 62.03], cycles), cycles)
     # frames that end well before the run's end
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(snipe_bench.SimulationError):
         loop.settle_drift(frame_samples([62.0] * 6, cycles), cycles + 12)
 
 
@@ -237,13 +238,13 @@ def test_settle_drift_garbled_frames_fail():
     samples = frame_samples([62.0] * 7, cycles)
     broken = [dict(sample) for sample in samples]
     broken[-8]["slot0"] ^= 1
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(snipe_bench.SimulationError):
         loop.settle_drift(broken, cycles)
     unknown = [dict(sample) for sample in samples]
     unknown[-3]["dbg4"] = None
     with pytest.raises(ValueError):
         loop.settle_drift(unknown, cycles)
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(snipe_bench.SimulationError):
         loop.settle_drift(frame_samples([62.0] * 7, cycles, state=4), cycles)
     with pytest.raises(ValueError):
         loop.settle_drift([], cycles)

@@ -1,15 +1,14 @@
 """Known answers of the reference-cycle loop model (model/loop_model.py)."""
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import loop_model as model
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import loop_model as model  # noqa: E402
 
 T_FINE = 0.278e-12
 T_TDC = 8.37e-12

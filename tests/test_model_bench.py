@@ -1,19 +1,17 @@
 """Known answers of the model bench (benches/model.py) and the lock model (model/lock_model.py)."""
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import lock_model
+import loop_model
+import model as bench
+import noise
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-import model as bench  # noqa: E402
-import lock_model  # noqa: E402
-import loop_model  # noqa: E402
-import noise  # noqa: E402
 
 T = lock_model.T_REF
 GRID = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)

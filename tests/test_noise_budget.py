@@ -1,16 +1,17 @@
 import math
-import sys
 import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import noise
+import noise_budget as budget
+import noise_isf
+import noise_ring
+import noise_tdc
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "model"))
-import noise  # noqa: E402
-import noise_budget as budget  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "noise"
 T = 213e-12
@@ -36,7 +37,7 @@ def test_kick_shifts_known_answer():
     kicks = [1e-9 + k * 4 * T + 0.3 * k * T for k in range(6)]
     shifts = np.array([-0.40, 0.25, -0.10, 0.05, -0.60, 0.30]) * 1e-12
     waves = ring_waves(kicks, shifts)
-    period, found, residual = budget.kick_shifts(budget.edge_types(waves, 0.35), kicks, T * 1.0005)
+    period, found, residual = noise_isf.kick_shifts(noise_isf.edge_types(waves, 0.35), kicks, T * 1.0005)
     assert period == pytest.approx(T, rel=1e-6)
     assert np.allclose(found, shifts, atol=3e-15)
     assert residual < 5e-15
@@ -45,7 +46,7 @@ def test_kick_shifts_known_answer():
 def test_kick_shifts_sign_and_scale():
     kicks = [1e-9 + k * 4 * T for k in range(3)]
     shifts = np.array([-0.5, -1.0, 0.5]) * 1e-12
-    _, found, _ = budget.kick_shifts(budget.edge_types(ring_waves(kicks, shifts), 0.35), kicks, T)
+    _, found, _ = noise_isf.kick_shifts(noise_isf.edge_types(ring_waves(kicks, shifts), 0.35), kicks, T)
     assert found[0] < 0 < found[2]
     assert found[1] / found[0] == pytest.approx(2.0, rel=0.01)
 
@@ -53,14 +54,14 @@ def test_kick_shifts_sign_and_scale():
 def test_kick_shifts_rejects_crowded_kicks():
     kicks = [1e-9, 1e-9 + T]
     with pytest.raises(ValueError):
-        budget.kick_shifts(budget.edge_types(ring_waves(kicks, [0, 0]), 0.35), kicks, T)
+        noise_isf.kick_shifts(noise_isf.edge_types(ring_waves(kicks, [0, 0]), 0.35), kicks, T)
 
 
 def test_kick_phase():
     rises = np.array([0.0, T, 2 * T])
-    assert budget.kick_phase(rises, 1.25 * T, T) == pytest.approx(0.25)
+    assert noise_isf.kick_phase(rises, 1.25 * T, T) == pytest.approx(0.25)
     with pytest.raises(ValueError):
-        budget.kick_phase(rises, -1e-12, T)
+        noise_isf.kick_phase(rises, -1e-12, T)
 
 
 def test_gamma_sign():
@@ -157,9 +158,9 @@ def test_pick_code_known_answer():
 
 def test_parse_noise_case():
     text = (CASES / "one_point.txt").read_text()
-    block = budget.parse_noise(text, 1)[0]
+    block = noise_ring.parse_noise(text, 1)[0]
     assert set(block["white"]) == {"n.xdco.xs1.n1", "n.xdco.xs1.n2"}
-    low, high = budget.NOISE_BAND
+    low, high = noise_ring.NOISE_BAND
     assert block["white"]["n.xdco.xs1.n1"] == pytest.approx(
         (2.409369e-08 ** 2 + 5.675254e-12 ** 2 + 4.121933e-19 ** 2 + 2.633432e-13 ** 2
          + 8.116089e-12 ** 2) / (high - low), rel=1e-6)
@@ -171,17 +172,17 @@ def test_parse_noise_missing_flicker_fails():
     text = "\n".join(line for line in (CASES / "one_point.txt").read_text().splitlines()
                      if "n2_1overf" not in line)
     with pytest.raises(ValueError, match="flicker"):
-        budget.parse_noise(text, 1)
+        noise_ring.parse_noise(text, 1)
 
 
 def test_parse_noise_garbled_or_short_fails():
     text = (CASES / "one_point.txt").read_text()
     with pytest.raises(ValueError):
-        budget.parse_noise(text.replace("2.409369e-08", "2.40x"), 1)
+        noise_ring.parse_noise(text.replace("2.409369e-08", "2.40x"), 1)
     with pytest.raises(ValueError, match="bias point 1"):
-        budget.parse_noise(text, 2)
+        noise_ring.parse_noise(text, 2)
     with pytest.raises(ValueError, match="current"):
-        budget.parse_noise(text.replace("i(v_ph0)", "i(v_ph1)"), 1)
+        noise_ring.parse_noise(text.replace("i(v_ph0)", "i(v_ph1)"), 1)
 
 
 def split_case():
@@ -194,8 +195,8 @@ def split_case():
 
 def test_join_points_known_answer():
     noise_text, cap_text = split_case()
-    whole = budget.parse_noise((CASES / "one_point.txt").read_text(), 1)[0]
-    joined = budget.parse_noise(budget.join_points(noise_text, cap_text, 1), 1)[0]
+    whole = noise_ring.parse_noise((CASES / "one_point.txt").read_text(), 1)[0]
+    joined = noise_ring.parse_noise(noise_ring.join_points(noise_text, cap_text, 1), 1)[0]
     assert joined == whole
     assert joined["capacitance"] == pytest.approx(2.82951e-07 / (2 * math.pi * 1e9))
 
@@ -204,28 +205,28 @@ def test_join_points_matches_by_index():
     # point 1 printed before point 0 in the capacitance output
     noise_text = "BIAS 0\nA0\nEND 0\nBIAS 1\nA1\nEND 1\n"
     cap_text = "BIAS 1\nC1\nEND 1\nBIAS 0\nC0\nEND 0\n"
-    assert budget.join_points(noise_text, cap_text, 2) == "BIAS 0\nA0\nC0\nEND 0\nBIAS 1\nA1\nC1\nEND 1\n"
+    assert noise_ring.join_points(noise_text, cap_text, 2) == "BIAS 0\nA0\nC0\nEND 0\nBIAS 1\nA1\nC1\nEND 1\n"
 
 
 def test_join_points_missing_or_garbled_fails():
     noise_text, cap_text = split_case()
     with pytest.raises(ValueError, match="capacitance output: bias point 0"):
-        budget.join_points(noise_text, "", 1)
+        noise_ring.join_points(noise_text, "", 1)
     with pytest.raises(ValueError, match="noise output: bias point 1"):
-        budget.join_points(noise_text, cap_text, 2)
+        noise_ring.join_points(noise_text, cap_text, 2)
     with pytest.raises(ValueError, match="capacitance output"):
-        budget.join_points(noise_text, cap_text.replace("END 0", "EN 0"), 1)
+        noise_ring.join_points(noise_text, cap_text.replace("END 0", "EN 0"), 1)
     # a capacitance output without the current fails in the parser
     with pytest.raises(ValueError, match="current"):
-        budget.parse_noise(budget.join_points(noise_text, "BIAS 0\nEND 0\n", 1), 1)
+        noise_ring.parse_noise(noise_ring.join_points(noise_text, "BIAS 0\nEND 0\n", 1), 1)
 
 
 def test_dco_noise_decks_split():
     corner = types.SimpleNamespace(vdd=0.7, header="h.spice", netlist="c.spice")
     code = {"band": 26, "fine": 110}
     points = [{"phase": j / 2, **{f"ph{k}": 0.1 * k + 0.01 * j for k in range(8)}} for j in range(2)]
-    noise_deck = budget.noise_deck(corner, code, points)
-    cap_deck = budget.cap_deck(corner, code, points)
+    noise_deck = noise_ring.noise_deck(corner, code, points)
+    cap_deck = noise_ring.cap_deck(corner, code, points)
     # the phase buffers only in the capacitance deck, and there only the one on ph0
     assert not any(line.startswith(("xpb", "Clane", "Cw_phase")) for line in noise_deck)
     assert [line for line in cap_deck if line.startswith(("xpb", "Clane", "Cw_phase"))] == [
@@ -244,20 +245,20 @@ def test_dco_noise_decks_split():
 
 
 def test_parse_tdc_noise():
-    sigma, rate = budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.0e-10 1.02e-10\n")
+    sigma, rate = noise_tdc.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.0e-10 1.02e-10\n")
     assert sigma == 2e-3
     assert rate == pytest.approx(0.14 / 2e-12)
     with pytest.raises(ValueError):
-        budget.parse_tdc_noise("onoise_total = 2.0e-03\n")
+        noise_tdc.parse_tdc_noise("onoise_total = 2.0e-03\n")
     with pytest.raises(ValueError):
-        budget.parse_tdc_noise("onoise_total = 0\nSLOPE 0.14 1.0e-10 1.02e-10\n")
+        noise_tdc.parse_tdc_noise("onoise_total = 0\nSLOPE 0.14 1.0e-10 1.02e-10\n")
     with pytest.raises(ValueError):
         # a falling edge in place of the rising one
-        budget.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.02e-10 1.0e-10\n")
+        noise_tdc.parse_tdc_noise("onoise_total = 2.0e-03\nSLOPE 0.14 1.02e-10 1.0e-10\n")
 
 
 def test_edge_state_is_consistent():
-    state = budget.edge_state(0.735)
+    state = noise_tdc.edge_state(0.735)
     high = "0.735"
     # input low, the taps alternate, e2 (the flop's d) low
     assert [state[f"e{k}"] for k in range(5)] == ["0", high, "0", high, "0"]
@@ -269,8 +270,8 @@ def test_edge_state_is_consistent():
 
 def test_tdc_decks_split():
     corner = types.SimpleNamespace(vdd=0.7, header="h.spice", netlist="c.spice")
-    noise_deck = budget.tdc_noise_deck(corner)
-    edge_deck = budget.tdc_edge_deck(corner)
+    noise_deck = noise_tdc.tdc_noise_deck(corner)
+    edge_deck = noise_tdc.tdc_edge_deck(corner)
     # the flop and the edge stay out of the sweep; the edge run has no operating point
     assert not any("snp_tdc_dff" in line or "vedge" in line for line in noise_deck)
     assert "tran 0.1p 300p uic" in edge_deck
@@ -284,23 +285,23 @@ def test_tdc_decks_split():
 def test_linearity_judges_the_larger_pair_in_both_orders():
     good, poor = (0.98, 2.0, 2.04, -300e-15), (0.74, 2.0, 1.5, -8e-15)
     for pairs in ([good, poor], [poor, good]):
-        phase, error = budget.check_linearity(pairs)
+        phase, error = noise_isf.check_linearity(pairs)
         assert phase == 0.98 and error == pytest.approx(0.02)
     bad = (0.98, 2.0, 2.2, -300e-15)
     for pairs in ([bad, poor], [poor, bad]):
-        with pytest.raises(budget.BudgetError):
-            budget.check_linearity(pairs)
+        with pytest.raises(noise_isf.BudgetError):
+            noise_isf.check_linearity(pairs)
     with pytest.raises(ValueError):
-        budget.check_linearity([])
+        noise_isf.check_linearity([])
 
 
 def test_symmetry_half_cycle():
     phase = np.arange(24) / 24
     h = np.sin(2 * np.pi * phase) * 500.0
-    assert budget.check_symmetry([(0.25, -500.0)], phase, h) == pytest.approx(0.0, abs=1e-9)
-    with pytest.raises(budget.BudgetError):
+    assert noise_isf.check_symmetry([(0.25, -500.0)], phase, h) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(noise_isf.BudgetError):
         # the same node a full cycle on, in place of half
-        budget.check_symmetry([(0.25, 500.0)], phase, h)
+        noise_isf.check_symmetry([(0.25, 500.0)], phase, h)
 
 
 def test_cycle_stats_uneven_samples():
@@ -431,7 +432,7 @@ def test_code_period_known_answer():
 
 def test_code_period_stopped_ring_fails():
     code = {"band": 26, "fine": 110, "fine_exact": 110.1, "t_fine": 2.49e-13, "period": 213.3e-12}
-    with pytest.raises(budget.BudgetError):
+    with pytest.raises(noise_isf.BudgetError):
         budget.code_period(FakeRunner(213e-12, stop_at=0.9e-9), FakeCorner, code)
 
 

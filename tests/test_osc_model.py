@@ -2,15 +2,14 @@
 
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import snipe_bench as measure
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-import snipe_measure as measure  # noqa: E402
 
 OSDI = ROOT / "build" / "osdi" / "osc_div.osdi"
 PERIOD = 320e-12
@@ -20,7 +19,7 @@ PARK = 0.875
 
 
 def run(tmp_path, tmax, stop="400n"):
-    deck = (ROOT / "benches" / "loop" / "osc_known.sp").read_text().replace(".end\n", "")
+    deck = (ROOT / "tests" / "cases" / "osc_known.sp").read_text().replace(".end\n", "")
     out = tmp_path / "osc.txt"
     deck += "\n".join([".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale",
                        f"tran 1p {stop} 0 {tmax}", f"wrdata {out} v(ph0) v(ph5) v(fb_div) v(clk_sd)",

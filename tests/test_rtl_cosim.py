@@ -1,15 +1,13 @@
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches/cosim"))
+import cosim as known_answer
+import snipe_cosim as cosim
 
-import cosim  # noqa: E402
-import known_answer  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def frame_samples(word, offset):

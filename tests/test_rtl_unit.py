@@ -1,6 +1,5 @@
 import re
 import shutil
-import sys
 import subprocess
 from pathlib import Path
 
@@ -38,8 +37,7 @@ def test_logic_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_logic_tb") == 552
 
 
-sys.path.insert(0, str(ROOT / "rtl/tb"))
-import run_unit  # noqa: E402
+import run_unit
 
 
 def test_figures():

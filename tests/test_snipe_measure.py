@@ -1,14 +1,12 @@
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+import snipe_bench as sm
 
-import snipe_measure as sm  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases" / "measure"
 PS = 1e-12

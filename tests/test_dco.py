@@ -1,12 +1,11 @@
 import os
-import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import dco  # noqa: E402
-import dco_post  # noqa: E402
+import dco
+import snipe_bench
 
 LEVEL = 0.35
 RUNS = 4
@@ -14,7 +13,7 @@ RUNS = 4
 
 def bands(overlap_at=None, overlap_pct=1.5):
     """Band tops falling 1% a band, fine range 3%, so each overlap is about 2%."""
-    top = 5e9 * 0.99 ** np.arange(dco_post.BANDS)
+    top = 5e9 * 0.99 ** np.arange(dco.BANDS)
     bottom = top * 0.97
     if overlap_at is not None:
         bottom[overlap_at] = top[overlap_at + 1] / (1 + overlap_pct / 100)
@@ -23,7 +22,7 @@ def bands(overlap_at=None, overlap_pct=1.5):
 
 def sweep(runs=RUNS):
     """Codes of the sweep in snake order, shared out in equal runs."""
-    codes = [dco.code_at(s) for s in range(2 * dco_post.BANDS)]
+    codes = [dco.code_at(s) for s in range(2 * dco.BANDS)]
     size = len(codes) // runs
     return [codes[k * size:(k + 1) * size] for k in range(runs)]
 
@@ -45,9 +44,9 @@ def write_run(folder, codes, top, bottom, cycles=4, swap_fine=False):
     times.append([t + 1e-11])
     values.append([values[-1][-1]])
     time = np.concatenate(times)
-    np.savetxt(os.path.join(folder, dco_post.WAVE), np.column_stack([time, np.concatenate(values)]))
-    dco_post.write_schedule(os.path.join(folder, dco_post.SCHEDULE), rows)
-    with open(os.path.join(folder, dco_post.LOG), "w") as handle:
+    np.savetxt(os.path.join(folder, dco.WAVE), np.column_stack([time, np.concatenate(values)]))
+    dco.write_schedule(os.path.join(folder, dco.SCHEDULE), rows)
+    with open(os.path.join(folder, dco.LOG), "w") as handle:
         handle.write("No. of Data Rows : 1000\n")
 
 
@@ -62,7 +61,7 @@ def write_case(folder, top, bottom, runs=None, **options):
 def run(folder, names, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(2 * LEVEL))
-    dco_post.main(names)
+    dco.post(names)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     return {name: float(value) for name, value in printed.items()}
 
@@ -86,15 +85,15 @@ def test_runs_in_any_split_give_one_table(tmp_path):
     top, bottom = bands()
     one = write_case(tmp_path / "one", top, bottom, runs=sweep(1))
     eight = write_case(tmp_path / "eight", top, bottom, runs=sweep(8))
-    merged_one = dco_post.merge([tmp_path / "one" / name for name in one], LEVEL)
-    merged_eight = dco_post.merge([tmp_path / "eight" / name for name in eight], LEVEL)
+    merged_one = dco.merge([tmp_path / "one" / name for name in one], LEVEL)
+    merged_eight = dco.merge([tmp_path / "eight" / name for name in eight], LEVEL)
     for a, b in zip(merged_one, merged_eight):
         assert a == pytest.approx(b, rel=1e-9)
     assert merged_eight[0] == pytest.approx(top, rel=1e-3)
     assert merged_eight[1] == pytest.approx(bottom, rel=1e-3)
 
 
-@pytest.mark.parametrize("where", [3, dco_post.BANDS // RUNS - 1, dco_post.BANDS - 2])
+@pytest.mark.parametrize("where", [3, dco.BANDS // RUNS - 1, dco.BANDS - 2])
 def test_least_overlap_found_anywhere(tmp_path, monkeypatch, capsys, where):
     top, bottom = bands(overlap_at=where, overlap_pct=0.6)
     names = write_case(tmp_path, top, bottom)
@@ -105,7 +104,7 @@ def test_least_overlap_found_anywhere(tmp_path, monkeypatch, capsys, where):
 
 def test_bench_schedule_covers_every_code_once():
     codes = [(band, fine) for run in range(dco.RUNS) for _, _, _, band, fine in dco.schedule(run, 1.0)]
-    assert sorted(codes) == [(band, fine) for band in range(dco_post.BANDS) for fine in (0, dco_post.FINE_TOP)]
+    assert sorted(codes) == [(band, fine) for band in range(dco.BANDS) for fine in (0, dco.FINE_TOP)]
 
 
 def test_bench_schedule_matches_one_sweep():
@@ -124,7 +123,7 @@ def test_first_code_is_set_from_the_start():
     segments = dco.schedule(2, 1.0)
     points = dco.source_points(segments, lambda seg: 0.7 * ((seg[3] >> 6) & 1), 1e-6)
     assert points[0] == (0.0, 0.7)
-    points = dco.source_points(segments, lambda seg: 0.7 * (seg[4] == dco_post.FINE_TOP), 1e-6)
+    points = dco.source_points(segments, lambda seg: 0.7 * (seg[4] == dco.FINE_TOP), 1e-6)
     assert points[0] == (0.0, 0.0) and points[1] == (segments[1][0], 0.0)
     assert points[2] == pytest.approx((segments[1][0] + dco.EDGE, 0.7))
 
@@ -179,7 +178,7 @@ def test_swapped_fine_ends_fail(tmp_path, monkeypatch, capsys):
         run(tmp_path, names, monkeypatch, capsys)
 
 
-@pytest.mark.parametrize("name", [dco_post.WAVE, dco_post.SCHEDULE, dco_post.LOG])
+@pytest.mark.parametrize("name", [dco.WAVE, dco.SCHEDULE, dco.LOG])
 def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
     top, bottom = bands()
     names = write_case(tmp_path, top, bottom)
@@ -191,7 +190,7 @@ def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
 def test_short_waveform_fails(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
     names = write_case(tmp_path, top, bottom)
-    wave = tmp_path / names[2] / dco_post.WAVE
+    wave = tmp_path / names[2] / dco.WAVE
     lines = wave.read_text().splitlines()
     wave.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(ValueError):
@@ -201,7 +200,7 @@ def test_short_waveform_fails(tmp_path, monkeypatch, capsys):
 def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
     names = write_case(tmp_path, top, bottom)
-    with open(tmp_path / names[0] / dco_post.WAVE, "a") as handle:
+    with open(tmp_path / names[0] / dco.WAVE, "a") as handle:
         handle.write("1e-6 x\n")
     with pytest.raises(ValueError):
         run(tmp_path, names, monkeypatch, capsys)
@@ -211,7 +210,7 @@ def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
 def test_garbled_schedule_fails(tmp_path, monkeypatch, capsys, line):
     top, bottom = bands()
     names = write_case(tmp_path, top, bottom)
-    with open(tmp_path / names[1] / dco_post.SCHEDULE, "a") as handle:
+    with open(tmp_path / names[1] / dco.SCHEDULE, "a") as handle:
         handle.write(line)
     with pytest.raises(ValueError):
         run(tmp_path, names, monkeypatch, capsys)
@@ -220,7 +219,7 @@ def test_garbled_schedule_fails(tmp_path, monkeypatch, capsys, line):
 def test_schedule_without_header_fails(tmp_path, monkeypatch, capsys):
     top, bottom = bands()
     names = write_case(tmp_path, top, bottom)
-    schedule = tmp_path / names[1] / dco_post.SCHEDULE
+    schedule = tmp_path / names[1] / dco.SCHEDULE
     schedule.write_text("\n".join(schedule.read_text().splitlines()[1:]) + "\n")
     with pytest.raises(ValueError):
         run(tmp_path, names, monkeypatch, capsys)
@@ -231,7 +230,7 @@ def test_schedule_without_header_fails(tmp_path, monkeypatch, capsys):
 def test_aborted_run_fails(tmp_path, monkeypatch, capsys, text):
     top, bottom = bands()
     names = write_case(tmp_path, top, bottom)
-    (tmp_path / names[3] / dco_post.LOG).write_text(text)
+    (tmp_path / names[3] / dco.LOG).write_text(text)
     with pytest.raises(ValueError):
         run(tmp_path, names, monkeypatch, capsys)
 
@@ -268,17 +267,22 @@ def fake_runs(tmp_path, monkeypatch, fates):
     return folders
 
 
+def fake_runner(tmp_path):
+    corner = SimpleNamespace(dir=tmp_path, init_dir=None)
+    return snipe_bench.Runner(corner, pool=snipe_bench.Pool(tmp_path / "pool", slots=64))
+
+
 def test_runner_gives_cpu_of_every_run(tmp_path, monkeypatch):
-    cpu = dco.run_all(fake_runs(tmp_path, monkeypatch, ["ok"] * RUNS))
+    cpu = dco.run_all(fake_runs(tmp_path, monkeypatch, ["ok"] * RUNS), fake_runner(tmp_path))
     assert len(cpu) == RUNS and all(seconds >= 0 for seconds in cpu)
 
 
 @pytest.mark.parametrize("fate", ["exit", "abort"])
 def test_runner_fails_on_a_failed_run(tmp_path, monkeypatch, fate):
     with pytest.raises(dco.BenchError, match="run2"):
-        dco.run_all(fake_runs(tmp_path, monkeypatch, ["ok", "ok", fate, "ok"]))
+        dco.run_all(fake_runs(tmp_path, monkeypatch, ["ok", "ok", fate, "ok"]), fake_runner(tmp_path))
 
 
 def test_bench_outside_signoff_fails(monkeypatch):
     with pytest.raises(dco.BenchError, match="unset"):
-        dco.Corner({"SIGNOFF_HEADER": "header.spice"})
+        dco.Corner(environ={"SIGNOFF_HEADER": "header.spice"})

@@ -1,13 +1,8 @@
-import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-spec = importlib.util.spec_from_file_location(
-    "tdc_linearity", Path(__file__).resolve().parents[1] / "benches" / "tdc_linearity.py")
-tdc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tdc)
+import tdc
 
 VDD = 0.7
 PERIOD = 3.2e-9

@@ -6,22 +6,17 @@ import concurrent.futures
 import contextlib
 import json
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "benches" / "cosim"))
-sys.path.insert(0, str(ROOT / "model"))
-import cosim  # noqa: E402
-import loop  # noqa: E402
-import loop_model  # noqa: E402
-import snipe_measure as measure  # noqa: E402
+import block_fits
+import loop_model
+import snipe_bench as measure
+import snipe_cosim as cosim
+from snipe_bench import ROOT, Corner, Runner, SimulationError, control_section
 
-T_REF = loop.T_REF
+T_REF = block_fits.T_REF
 NS = (8, 10, 15)
 LOCK_WINDOW = 10e-12
 HOLD_MARGIN = 300e-9
@@ -108,15 +103,15 @@ def fit_table(runner, corner):
     """Periods at TABLE_BANDS at both fine ends, from one transient of the transistor DCO."""
     settle, window = 2, 4
     segments = table_segments()
-    lines, starts, tstop = loop.fit_deck(corner, segments, settle, window)
-    lines = loop.control_section(lines, corner, tstop, 4e-12, ["v(ph0)"], "fit_table.txt")
+    lines, starts, tstop = block_fits.fit_deck(corner, segments, settle, window)
+    lines = control_section(lines, corner, tstop, 4e-12, ["v(ph0)"], "fit_table.txt")
     waves = runner.run("fit_table", lines, ["ph0"], "fit_table.txt")
     edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
     periods = {}
     for (band, fine), begin, end in zip(segments, starts, list(starts[1:]) + [tstop]):
-        inside = edges[(edges > begin + settle * loop.slow_period(band)) & (edges < end)]
+        inside = edges[(edges > begin + settle * block_fits.slow_period(band)) & (edges < end)]
         if inside.size < 4:
-            raise loop.SimulationError(f"fit_table: ring not running at band {band} fine {fine}")
+            raise SimulationError(f"fit_table: ring not running at band {band} fine {fine}")
         periods[(band, fine)] = float((inside[-1] - inside[0]) / (inside.size - 1))
     return {"table": [[band, fine, period] for (band, fine), period in periods.items()]}
 
@@ -181,7 +176,7 @@ def pulse(node, delay, vdd):
 def race_delay(fit, n, offset=RACE_OFFSET):
     """Replica delay of the race's reference side: release, first edge and divider delay,
     less the start offset (fb side late by offset)."""
-    return (OUT_DELAY + skew_of(fit) + fit["start_share"] / (n * loop.F_REF) + fit["t_div"]
+    return (OUT_DELAY + skew_of(fit) + fit["start_share"] / (n * block_fits.F_REF) + fit["t_div"]
             - offset)
 
 
@@ -237,8 +232,8 @@ def gains_for(fit, model, n):
     """The run's band, and the GAIN pair that the loop bench writes: its linear design at
     N = 10, written as it is at every N, since snipe_ctrl scales it by 10/N. LOCKGAIN is left
     at its reset value."""
-    band = band_for(model, 1 / (n * loop.F_REF))
-    design = band_for(model, 1 / (GAIN_RATIO * loop.F_REF))
+    band = band_for(model, 1 / (n * block_fits.F_REF))
+    design = band_for(model, 1 / (GAIN_RATIO * block_fits.F_REF))
     gains = loop_model.design_gains(float(span_of(model, design) / 127), fit["t_tdc"], GAIN_RATIO)
     return band, gains
 
@@ -275,7 +270,7 @@ def analyse(waves, vdd, tstop):
     rises = FIRST_EDGE + T_REF * np.arange(count)
     falls = rises + T_REF / 2
     if time[-1] < falls[-1] - 1e-12:
-        raise loop.SimulationError(f"lock run stopped at {time[-1]:.4e} s")
+        raise SimulationError(f"lock run stopped at {time[-1]:.4e} s")
 
     def at(name):
         return np.interp(falls, time, waves[name])
@@ -293,11 +288,11 @@ def analyse(waves, vdd, tstop):
     error = np.where(compared, error, np.nan)
     started = np.nonzero(state != 0)[0]
     if not started.size:
-        raise loop.SimulationError("the logic never left IDLE")
+        raise SimulationError("the logic never left IDLE")
     start = int(started[0])
     reload = start + RELOAD_CYCLE
     if reload + RELOAD_WATCH > count:
-        raise loop.SimulationError("lock run too short for the reload")
+        raise SimulationError("lock run too short for the reload")
     phases = {"search": (start, reload - 1), "reload": (reload, count - 1)}
     result = {"rises": rises, "error": error, "start_edge": start, "reload_edge": reload}
     for phase, (first, last) in phases.items():
@@ -318,7 +313,7 @@ def analyse(waves, vdd, tstop):
 def lock_times(runner, corner, fit, ns=NS, pool=None, offset=RACE_OFFSET):
     """Lock figures over the ratios: worst of each phase, and each run's own figures.
 
-    fit: loop.fit_dco, fit_tdc and fit_release results with this module's fit_table, or the
+    fit: block_fits.fit_dco, fit_tdc and fit_release results with this module's fit_table, or the
     model bench's fits in the same form (its lock_fit).
     offset: the race's start offset, fb side late by this.
     """
@@ -396,9 +391,9 @@ def plot(path, figures, corner_name):
     figure.savefig(path, dpi=100)
 
 
-def block_fits(runner, corner, pool):
+def corner_fits(runner, corner, pool):
     jobs = [pool.submit(job, runner, corner)
-            for job in (loop.fit_dco, fit_table, loop.fit_tdc, loop.fit_release)]
+            for job in (block_fits.fit_dco, fit_table, block_fits.fit_tdc, block_fits.fit_release)]
     fit = {}
     for job in jobs:
         fit |= job.result()
@@ -416,18 +411,15 @@ def main():
                         help="while designing: take the fit of an earlier run in the same folder")
     args = parser.parse_args()
 
-    corner = loop.Corner(args.corner)
-    if "SIGNOFF_HEADER" not in os.environ:
-        corner.dir = ROOT / "build" / "work" / "model_lock" / corner.name
-        corner.dir.mkdir(parents=True, exist_ok=True)
-    runner = loop.Runner(corner)
+    corner = Corner(args.corner, "model_lock")
+    runner = Runner(corner)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
     saved = corner.dir / "fit.json"
     try:
         if args.reuse_fit:
             fit = json.loads(saved.read_text())
         else:
-            fit = block_fits(runner, corner, pool)
+            fit = corner_fits(runner, corner, pool)
             saved.write_text(json.dumps(fit, indent=1))
         print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, TDC step"
               f" {fit['t_tdc'] * 1e12:.2f} ps, divider {fit['t_div'] * 1e12:.1f} ps, retime"
@@ -448,6 +440,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (loop.SimulationError, ValueError, RuntimeError) as error:
+    except (SimulationError, ValueError, RuntimeError) as error:
         print(f"model lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

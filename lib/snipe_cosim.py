@@ -1,13 +1,14 @@
-"""Build the snipe_ctrl cosim harness and write its d_cosim lines for an ngspice deck."""
+"""Build the snipe_ctrl cosim harness and write its d_cosim lines for an ngspice deck (see the
+cosim page, doc/cosim.md)."""
 
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [
-    ROOT / "benches/cosim/snipe_cosim.sv",
+    ROOT / "rtl/cosim/snipe_cosim.sv",
     ROOT / "rtl/snipe_ctrl.sv",
     ROOT / "rtl/snipe_pi.sv",
     ROOT / "rtl/snipe_sd.sv",
@@ -24,7 +25,7 @@ OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(6
            + [f"dbg{i}" for i in range(7, -1, -1)])
 
 # the lock-time harness, with freqdet's sequence and race inside
-LOCK_SOURCES = [ROOT / "benches/cosim/snipe_lock_cosim.sv"] + SOURCES[1:]
+LOCK_SOURCES = [ROOT / "rtl/cosim/snipe_lock_cosim.sv"] + SOURCES[1:]
 LOCK_INPUTS = (["clk", "clk_sd", "rst_n"] + [f"tdc{i}" for i in range(15, -1, -1)]
                + ["sign", "in_window", "fb_div", "ref_race"])
 LOCK_OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]

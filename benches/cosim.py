@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cosim  # noqa: E402
+import snipe_cosim as cosim
 
 # settings that make rtl builds the known-answer harness with
 N = 13

@@ -1,0 +1,482 @@
+#!/usr/bin/env python3
+"""SNIPE closed-loop bench: fit at the corner, settling run on the behavioural oscillator and
+divider, then the whole transistor deck from the settled state with a 40 ps reference step."""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import sys
+
+import numpy as np
+
+import loop_model
+import snipe_bench as measure
+import snipe_cosim as cosim
+from block_fits import (N, PARK_PERIOD, PREAMBLE_EDGES, PREAMBLE_PERIOD,
+                        PREAMBLE_START, RETIME_PHASE, T_REF, clock_points, fit_dco, fit_release,
+                        fit_tdc, restart_fit, restart_offset)
+from snipe_bench import (BUFFER, EDGE, PRIORITY_HIGH, Corner, Runner, SimulationError, block_text,
+                         control_section, device_count, driver, join_continuations, top_level)
+
+STEP = 40e-12
+LOCK_WINDOW = 10e-12
+TRANSISTOR_CYCLES = 10
+# 100 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
+TRANSISTOR_TMAX = 3.2e-12
+SETTLE_TMAX = 4e-12
+# the first TDC reading after the release comes saturated early, at tt and at ff
+FIRST_READING = -33
+STEP_CYCLE = 1
+RESET_RISE = 0.3e-9
+RELEASE_EDGE = 11
+
+BLOCKS_SETTLE = ["pfd_tdc", "retime", "freqdet"]
+BLOCKS_CORE = ["dco", "phbuf", "divider", "retime", "pfd_tdc", "freqdet", "pll_core"]
+CONTROL_PINS = ([f"band{i}" for i in range(7)] + [f"fine{i}" for i in range(7)]
+                + [f"n{i}" for i in range(4)] + ["arm", "mode", "enable"])
+LOGIC_INPUTS = [f"tdc{i}" for i in range(16)] + ["sign", "fast", "in_window", "valid", "clk_sd"]
+
+
+# reference
+
+def ref_edges(cycles, step_cycle=None, start=0.0):
+    """Rising ref edges: a fast preamble, then T_REF; cycle c = 1 is the first compared edge.
+
+    start delays every compared edge, so that the loop can start at the restart's own offset.
+    """
+    edges = [PREAMBLE_START + k * PREAMBLE_PERIOD for k in range(PREAMBLE_EDGES)]
+    while len(edges) < RELEASE_EDGE:
+        edges.append(edges[-1] + PARK_PERIOD)
+    while len(edges) < RELEASE_EDGE + cycles:
+        edges.append(edges[-1] + T_REF)
+    edges = np.array(edges)
+    edges[RELEASE_EDGE:] += start
+    # the reference phase steps forward: its edges come STEP earlier from step_cycle on
+    if step_cycle is not None:
+        edges[RELEASE_EDGE + step_cycle - 1:] -= STEP
+    return edges
+
+
+ZERO_GAINS = {"kp_m": 0, "kp_s": 0, "ki_m": 0, "ki_s": 0}
+
+
+def fit_restart(runner, corner, fit):
+    """The whole transistor deck restarted at the fine code nearest the fitted one.
+
+    With both gains zero the logic holds the code, so the fb edges after the release give the
+    transistor DCO's period at that code and the restart's own offset at the PFD pins.
+    """
+    code = min(max(int(round(fit["code"])), 0), 127)
+    result, _ = loop_run(runner, corner, "fit_restart", fit, ZERO_GAINS, cosim.fine_word(code),
+                         2, False, tmax=TRANSISTOR_TMAX)
+    if result["counts"] != [1, 1] or not np.all(np.isfinite(result["errors"])):
+        raise SimulationError(f"fit_restart: fb edges {result['counts']} near the compared"
+                              " reference edges")
+    period = float((result["fb"][1] - result["fb"][0]) / N)
+    restart = restart_fit(code, period, float(result["errors"][0]), fit["t_fine"])
+    if abs(restart["word"] - fit["code"]) > 3:
+        raise SimulationError(f"transistor fine word {restart['word']:.2f} is far from the"
+                              f" fitted code {fit['code']:.2f}")
+    return {"word": restart["word"], "offset": restart["offset"], "restart_code": code,
+            "restart_period": period}
+
+
+# The sigma-delta takes the top five fraction bits of the code, so the DCO's mean code is half
+# of its LSB below the word.
+SD_HALF = 1 / 64
+
+
+def fit_model_restart(runner, corner, fit):
+    """The settling deck restarted at the fine code nearest the fitted one, both gains zero.
+
+    It gives the model oscillator's period at that code, from the second fb interval, and the
+    deck's own restart offset at the PFD pins, with the preset arriving late as in the
+    transistor deck, so the settling run starts at its skew and from its settled word.
+    """
+    code = min(max(int(round(fit["code"])), 0), 127)
+    result, _ = loop_run(runner, corner, "fit_model", fit, ZERO_GAINS, cosim.fine_word(code),
+                         3, True, tmax=SETTLE_TMAX)
+    if result["counts"] != [1, 1, 1] or not np.all(np.isfinite(result["errors"])):
+        raise SimulationError(f"fit_model: fb edges {result['counts']} near the compared"
+                              " reference edges")
+    # The first fb interval still holds a period or two at the code from before the start.
+    period = float((result["fb"][2] - result["fb"][1]) / N)
+    restart = restart_fit(code, period, float(result["errors"][0]), fit["t_fine"])
+    return {"model_word": restart["word"], "model_offset": restart["offset"],
+            "model_period": period}
+
+
+def settle_job_run(runner, corner, fit, gains, excess, cycles):
+    """Model restart fit, then the settling run from its word and offset."""
+    if "model_word" not in fit:
+        fit = fit | fit_model_restart(runner, corner, fit)
+    word = cosim.fine_word(fit["model_word"] + SD_HALF + excess)
+    result, _ = loop_run(runner, corner, "settle", fit, gains, word, cycles, True, skew=STEP,
+                         tmax=SETTLE_TMAX, start=fit["model_offset"])
+    return fit, result
+
+
+# closed-loop decks
+
+def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
+    vdd = corner.vdd
+    lines = [f"* SNIPE loop {'settling' if behavioural else 'transistor'} run",
+             f".include {corner.header}", f".include {corner.netlist}"]
+    blocks = BLOCKS_SETTLE if behavioural else BLOCKS_CORE
+    lines += block_text(blocks)
+    lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    lines += driver("b_ref", "ref", clock_points(edges, vdd))
+    lines += driver("b_rst", "rst_n", [(0, 0), (RESET_RISE, 0), (RESET_RISE + EDGE, vdd)])
+    lines += ["Cw_rst rst_n vss {1f*cscale*wscale}"]
+
+    # The behavioural oscillator reads its codes from the bridges; transistor inputs get kit buffers.
+    buffered = [pin for pin in CONTROL_PINS if not behavioural or pin in ("arm", "mode", "enable")]
+    nodes = {pin: f"ctl_{pin}" for pin in buffered}
+    nodes["clk"] = "ref"
+    lines += cosim.instance_lines(library, nodes=nodes).splitlines()
+    for pin in buffered:
+        lines += [f"x{pin}_buf vss vdd ctl_{pin} {pin} {BUFFER}",
+                  f"Cw_ctl_{pin} ctl_{pin} vss {{1f*cscale*wscale}}"]
+    # the logic's input pins
+    lines += [f"Cg_{pin} {pin} vss {{0.6f*cscale}}" for pin in LOGIC_INPUTS]
+    lines += ["Cg_ref ref vss {0.6f*cscale}", "Cg_rst rst_n vss {0.6f*cscale}"]
+    for pin in ["locked", "slot1", "slot0"] + [f"dbg{i}" for i in range(8)]:
+        lines.append(f"Cw_{pin} {pin} vss {{1f*cscale*wscale}}")
+
+    taps = " ".join(f"tdc{i}" for i in range(16))
+    if behavioural:
+        lines += [".model oscdiv snipe_osc_div",
+                  "Nosc band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
+                  "+ hold n0 n1 n2 n3 restart ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_div clk_sd vdd vss oscdiv",
+                  f"+ t0={fit['t_fine0'] - fit['band'] * fit['t_band']:.6e} tband={fit['t_band']:.6e}"
+                  f" tfine={fit['t_fine']:.6e} tdiv={fit['t_div']:.6e} skew={skew:.6e}"
+                  f" park={1 - fit.get('start_share', 0.125):.4f}",
+                  f"xrt fb_div ph{RETIME_PHASE} fb vdd vss retime",
+                  f"xpfd ref fb enable {taps} sign vdd vss pfd_tdc",
+                  "xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet"]
+        nets = (["ref", "fb_div", "fb", "hold", "restart", "clk_sd", "enable", "arm", "mode"]
+                + [f"ph{k}" for k in range(8)] + [f"tdc{i}" for i in range(16)]
+                + ["sign", "fast", "in_window", "valid"] + CONTROL_PINS[:18])
+        lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}" for net in dict.fromkeys(nets)]
+        probe = "ph0"
+    else:
+        phases = " ".join(f"phase{k}" for k in range(8))
+        lines += ["xcore ref band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4",
+                  f"+ fine5 fine6 n0 n1 n2 n3 arm mode enable {phases} fb fb_div {taps}",
+                  "+ sign fast in_window valid clk_sd vdd vss pll_core"]
+        probe = "xcore.ph0"
+
+    saves = ["v(ref)", "v(fb)", f"v({probe})", "v(enable)", "v(locked)", "v(slot1)", "v(slot0)"]
+    saves += [f"v(dbg{i})" for i in range(7, -1, -1)] + ["v(sign)"]
+    saves += [f"v(tdc{i})" for i in range(16)]
+    names = ["ref", "fb", "ph0", "enable", "locked", "slot1", "slot0"]
+    names += [f"dbg{i}" for i in range(7, -1, -1)] + ["sign"] + [f"tdc{i}" for i in range(16)]
+    return lines, saves, names
+
+
+def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
+             step_cycle=None, skew=0.0, tmax=5e-12, start=0.0):
+    library = cosim.build_cosim(corner.dir / f"cosim_{label}", n=N, band=fit["band"],
+                                fine_word=fine_word, kp_m=gains["kp_m"], kp_s=gains["kp_s"],
+                                ki_m=gains["ki_m"], ki_s=gains["ki_s"], start=True)
+    edges = ref_edges(cycles, step_cycle, start)
+    # the last compared edge's TDC reading and debug byte are taken after its falling edge
+    tstop = edges[RELEASE_EDGE + cycles - 1] + T_REF / 2 + 0.3e-9
+    lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
+    lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural)
+    waves = runner.run(label, lines, names, f"{label}.txt")
+    if waves["time"][-1] < tstop * 0.999:
+        raise SimulationError(f"{label}: stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s")
+    return analyse(waves, corner, edges, cycles), lines
+
+
+def analyse(waves, corner, edges, cycles):
+    """PFD error per compared cycle, TDC readings, debug frames, ph0 edges."""
+    half = corner.vdd / 2
+    time = waves["time"]
+    ref = measure.crossings(time, waves["ref"], half, "rise")
+    ref_fall = measure.crossings(time, waves["ref"], half, "fall")
+    fb = measure.crossings(time, waves["fb"], half, "rise")
+    ph0 = measure.crossings(time, waves["ph0"], half, "rise")
+    if ref.size < RELEASE_EDGE + cycles:
+        raise SimulationError(f"{ref.size} ref edges, expected {RELEASE_EDGE + cycles}")
+    compared = ref[RELEASE_EDGE:RELEASE_EDGE + cycles]
+    errors, counts, fb_used = [], [], []
+    for index, edge in enumerate(compared):
+        near = fb[np.abs(fb - edge) < T_REF / 2]
+        counts.append(near.size)
+        errors.append(near[0] - edge if near.size == 1 else np.nan)
+        fb_used.append(near[0] if near.size == 1 else np.nan)
+    samples, readings = [], []
+    for edge in ref[2:RELEASE_EDGE + cycles]:
+        later = ref_fall[ref_fall > edge]
+        if not later.size:
+            break
+        when = later[0] + 0.1e-9
+        levels = {pin: int(np.interp(when, time, waves[pin]) > half)
+                  for pin in ["slot1", "slot0"] + [f"dbg{i}" for i in range(8)]}
+        samples.append(levels)
+    for edge in compared:
+        later = ref_fall[ref_fall > edge]
+        when = later[0] if later.size else edge + T_REF / 2
+        taps = sum(int(np.interp(when, time, waves[f"tdc{i}"]) > half) for i in range(16))
+        sign = int(np.interp(when, time, waves["sign"]) > half)
+        readings.append((taps, sign))
+    return {"errors": np.array(errors), "counts": counts, "fb": np.array(fb_used),
+            "compared": compared, "ph0": ph0, "samples": samples, "readings": readings,
+            "time": time}
+
+
+# figures
+
+def settled_word(result):
+    frames = cosim.decode_frames(result["samples"])
+    running = [frame for frame in frames if frame["state"] == 5]
+    if not running:
+        raise SimulationError("no debug frame with the loop running")
+    return running[-1]
+
+
+def frame_cycle(frame):
+    """Compared cycle (1 = first) whose update a debug frame's integrator holds."""
+    return frame["cycle"] + 2 - RELEASE_EDGE
+
+
+def settle_drift(samples, cycles, window=loop_model.SETTLE_WINDOW):
+    """Integrator move over the last `window` compared cycles, in fine LSB (later less earlier).
+
+    The debug frames come every four cycles, so the move is read between the last whole frame
+    and the one `window` cycles before it. Every frame in between must be whole and running,
+    and the last one within two frames of the run's end.
+    """
+    frames = cosim.decode_frames(samples)
+    last = frames[-1]
+    if frame_cycle(last) < cycles - 8:
+        raise SimulationError(f"last debug frame at cycle {frame_cycle(last)} of {cycles}")
+    span = [frame for frame in frames if frame["cycle"] >= last["cycle"] - window]
+    if (len(span) != window // 4 + 1 or span[0]["cycle"] != last["cycle"] - window
+            or any(frame["state"] != 5 for frame in span)):
+        raise SimulationError(f"debug frames over the last {window} cycles are not whole"
+                              " or not running")
+    return span[-1]["integ"] - span[0]["integ"], frame_cycle(span[0]), frame_cycle(last)
+
+
+def settle_length(model_cycles):
+    """Compared cycles of the settling run, so that its last whole debug frame, which lags the
+    run's end by four to seven cycles and falls on a multiple of four, is at the model's count."""
+    return 4 * math.ceil(model_cycles / 4) + 4
+
+
+def held(errors, last):
+    tail = errors[-last:]
+    return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
+
+
+def plot(path, settle, transistor, stepped, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    runs = ((axes[0], settle, "settling run (model oscillator)", "settling"),
+            (axes[1], transistor, "transistor runs", "no step"),
+            (axes[1], stepped, "transistor runs", f"40 ps step at cycle {STEP_CYCLE}"))
+    for axis, result, title, label in runs:
+        cycles = np.arange(1, len(result["errors"]) + 1)
+        axis.plot(cycles, result["errors"] * 1e12, ".-", label=label)
+        axis.set_title(f"{title}, {corner_name}", fontsize=9)
+    for axis in axes:
+        axis.axhspan(-10, 10, color="0.9")
+        axis.set_xlabel("reference cycle after release")
+        axis.grid(True, alpha=0.3)
+    axes[1].legend(fontsize=8)
+    axes[0].set_ylabel("PFD error fb - ref (ps)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def drift(errors):
+    """Straight-line slope of the PFD error over the given cycles, in seconds a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("drift needs two or more finite errors")
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
+
+
+def count_right(result, cycles):
+    """One fb edge per compared reference edge, and N ph0 edges in each fb interval."""
+    if any(count != 1 for count in result["counts"]):
+        return False
+    ph0, fb = result["ph0"], result["fb"][:cycles]
+    return all(((ph0 > start) & (ph0 <= stop)).sum() == N for start, stop in zip(fb[:-1], fb[1:]))
+
+
+def report_settle(runner, fit, settle, cycles):
+    """Settling run figures; True when it has settled and held the lock window."""
+    errors = settle["errors"]
+    for label in ("fit_model", "settle"):
+        if label in runner.cpu:
+            print(f"cpu {label} = {runner.cpu[label]:.0f} s")
+    print(f"model restart at fine {round(fit['code'])}: period {fit['model_period'] * 1e12:.3f} ps,"
+          f" word {fit['model_word']:.4f}, offset {fit['model_offset'] * 1e12:.1f} ps")
+    print(f"settling run: {cycles} cycles, start error {errors[0] * 1e12:.1f} ps, last 16 errors"
+          f" {np.round(errors[-loop_model.SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
+    print(f"settle_cycles = {cycles}")
+    tail = errors[-loop_model.SETTLE_WINDOW:]
+    mean = float(np.mean(tail)) if np.all(np.isfinite(tail)) else float("nan")
+    print(f"settle_mean_ps = {mean * 1e12:.2f}")
+    try:
+        move, first, last = settle_drift(settle["samples"], cycles)
+    except (SimulationError, ValueError) as error:
+        print(f"settling run: no integrator drift ({error})")
+        return False
+    word = settled_word(settle)["integ"]
+    print(f"settling run: integrator {word:.4f} at cycle {last}, moved over cycles {first} to {last}")
+    print(f"settle_drift_lsb = {move:.4f}")
+    return bool(abs(move) < loop_model.SETTLE_DRIFT and held(errors, loop_model.SETTLE_WINDOW))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot")
+    parser.add_argument("--only", choices=["fit", "settle"],
+                        help="while designing: the fits alone, or the settling run alone")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--reuse-fit", action="store_true",
+                        help="while designing: take the fit of an earlier run in the same folder")
+    args = parser.parse_args()
+
+    corner = Corner(args.corner)
+    # the loop's runs are the sign-off's longest chain, so they take a core first
+    runner = Runner(corner, PRIORITY_HIGH)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
+    try:
+        return bench(args, corner, runner, pool)
+    finally:
+        runner.stop()
+        pool.shutdown(cancel_futures=True)
+
+
+def bench(args, corner, runner, pool):
+
+    # block fits side by side
+    saved = corner.dir / "fit.json"
+    if args.reuse_fit:
+        fit = json.loads(saved.read_text())
+    else:
+        jobs = [pool.submit(job, runner, corner) for job in (fit_dco, fit_tdc, fit_release)]
+        fit = {}
+        for job in jobs:
+            fit |= job.result()
+        saved.write_text(json.dumps(fit, indent=1))
+    gains = loop_model.design_gains(fit["t_fine"], fit["t_tdc"], N)
+    print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
+          f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
+          f" retime delay {fit['t_retime'] * 1e12:.1f} ps")
+    print(f"gains: Kp {gains['kp_m']}/2^{gains['kp_s']}, Ki {gains['ki_m']}/2^{gains['ki_s']},"
+          f" bandwidth {gains['bw'] / 1e6:.2f} MHz, zeta {gains['zeta']:.2f}")
+    sys.stdout.flush()
+
+    # The settling run starts at the model deck's own restart offset plus its skew, from a
+    # preset above the settled word by what the pull-in takes off (see the loop page).
+    predicted = restart_offset(fit)
+    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
+                                                   first=FIRST_READING)
+    cycles = settle_length(model_cycles)
+    print(f"settling start: preset excess {excess:.2f} LSB, {cycles} cycles (model {model_cycles})")
+    if args.only != "fit":
+        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains, excess, cycles)
+
+    if args.only == "settle":
+        fit, settle = settle_job.result()
+        saved.write_text(json.dumps(fit, indent=1))
+        report_settle(runner, fit, settle, cycles)
+        return 0
+
+    # The transistor runs take their word and their reference shift from the restart fit.
+    if "word" not in fit:
+        fit |= fit_restart(runner, corner, fit)
+        saved.write_text(json.dumps(fit, indent=1))
+    print(f"restart at fine {fit['restart_code']}: DCO period {fit['restart_period'] * 1e12:.3f} ps")
+    print(f"transistor word {fit['word']:.3f} (model table {fit['code']:.3f}), restart offset"
+          f" {fit['offset'] * 1e12:.1f} ps (model {predicted * 1e12:.1f} ps)")
+    for label in sorted(label for label in runner.cpu if label.startswith("fit")):
+        print(f"cpu {label} = {runner.cpu[label]:.0f} s")
+    sys.stdout.flush()
+    if args.only == "fit":
+        return 0
+
+    # One run for count, sign, hold and DJ, one with the reference step. They are the same deck
+    # but for the step, so their difference is the step response.
+    word = cosim.fine_word(fit["word"])
+    plain_job = pool.submit(loop_run, runner, corner, "transistor", fit, gains, word,
+                            TRANSISTOR_CYCLES, False, tmax=TRANSISTOR_TMAX, start=fit["offset"])
+    step_job = pool.submit(loop_run, runner, corner, "transistor_step", fit, gains, word,
+                           TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE, tmax=TRANSISTOR_TMAX,
+                           start=fit["offset"])
+
+    # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
+    # Its ngspice messages stay in its log, since signoff reads this output for errors.
+    settle, settle_ok = None, False
+    try:
+        model, settle = settle_job.result()
+        fit |= model
+        saved.write_text(json.dumps(fit, indent=1))
+    except SimulationError as error:
+        print(f"settling run: no result ({str(error)[:120]})")
+    if settle is not None:
+        settle_ok = report_settle(runner, fit, settle, cycles)
+    sys.stdout.flush()
+
+    transistor, deck = plain_job.result()
+    stepped, _ = step_job.result()
+    print(f"cpu transistor = {runner.cpu['transistor']:.0f} s, transistor_step ="
+          f" {runner.cpu['transistor_step']:.0f} s")
+    top = [line for line in join_continuations("\n".join(deck)) if not line.startswith((" ", "\t"))]
+    print(f"devices = {device_count([corner.netlist.read_text(), chr(10).join(deck)], top_level(top))}")
+
+    # longest chain: the block fits side by side, then the settling run beside the restart
+    # fit and the two transistor runs
+    cpu = runner.cpu
+    fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
+               cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
+    chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0), cpu.get("fit_restart", 0)
+                       + max(cpu["transistor"], cpu["transistor_step"]))
+    print(f"cpu_chain_s = {chain:.0f}")
+
+    errors = transistor["errors"]
+    count_ok = count_right(transistor, TRANSISTOR_CYCLES)
+    wrong = sum(1 for (taps, sign), error in zip(transistor["readings"], errors)
+                if abs(error) > 3e-12 and sign != (error > 0))
+    ph0 = transistor["ph0"]
+    settled = ph0[(ph0 > transistor["compared"][0]) & (ph0 < transistor["compared"][-1])]
+    dj = measure.tie_pp(settled)
+    print(f"transistor run: errors {np.round(errors * 1e12, 1).tolist()} ps, count"
+          f" {'right' if count_ok else 'wrong'}, wrong signs {wrong}")
+    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"drift_ps_per_cycle = {drift(errors) * 1e12:.3f}")
+    print(f"step run: errors {np.round(stepped['errors'] * 1e12, 1).tolist()} ps")
+
+    measured = stepped["errors"][STEP_CYCLE - 1:] - errors[STEP_CYCLE - 1:]
+    response = loop_model.step_response(fit["t_fine"], fit["t_tdc"], N, gains, measured.size, STEP)
+    gap = np.max(np.abs(measured - response)) / STEP * 100
+    print(f"step response, step run less plain run: {np.round(measured * 1e12, 1).tolist()} ps")
+    print(f"step response, model: {np.round(response * 1e12, 1).tolist()} ps")
+    # every compared cycle of the plain run is judged, since it starts in lock
+    locked = int(settle_ok and held(errors, errors.size) and count_ok and wrong == 0)
+    print(f"locked = {locked}")
+    print(f"dj_pp_ps = {dj * 1e12:.2f}")
+    print(f"agreement_pct = {gap:.1f}")
+    if args.plot and settle is not None:
+        plot(args.plot, settle, transistor, stepped, corner.name)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, RuntimeError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

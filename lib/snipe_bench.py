@@ -1,0 +1,840 @@
+"""What the SNIPE benches share: the corner from signoff's environment or made standalone, kit
+netlist helpers, PWL drivers, the ngspice runner with its machine-wide run pool, and waveform
+measurements (ngspice wrdata files, threshold crossings, rise times, frequency, time-interval
+error, band overlap, phase spacing, the detector's start offset). Times are in seconds,
+frequencies in hertz and voltages in volts. Every measurement raises ValueError on an input it
+cannot measure, so a bench never prints a figure from a missing, garbled or too-short waveform.
+"""
+
+import contextlib
+import fcntl
+import math
+import os
+import re
+import subprocess
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BUFFER = "BUFx4_ASAP7_75t_R"
+EDGE = 15e-12
+
+
+def _series(values, label, min_len=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{label}: not numeric ({error})") from None
+    if array.ndim != 1:
+        raise ValueError(f"{label}: expected a 1-D array, got shape {array.shape}")
+    if array.size < min_len:
+        raise ValueError(f"{label}: {array.size} values, need at least {min_len}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{label}: holds NaN or infinity")
+    return array
+
+
+def _scalar(value, label, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{label}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{label}: not finite")
+    if positive and number <= 0.0:
+        raise ValueError(f"{label}: must be positive, got {number}")
+    return number
+
+
+def _increasing(array, label):
+    if np.any(np.diff(array) <= 0.0):
+        raise ValueError(f"{label}: not strictly increasing")
+    return array
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {"time": t, name: v, ...}."""
+    names = list(names) if not isinstance(names, str) else [names]
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise ValueError(f"names must be distinct and not 'time': {names}")
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    if not lines:
+        raise ValueError(f"{path}: empty")
+
+    count = len(lines[0])
+    if count == 1 + len(names):
+        header = ["time"] + names
+        time_columns = [0]
+        value_columns = list(range(1, count))
+    elif count == 2 * len(names):
+        header = [label for name in names for label in ("time", name)]
+        time_columns = list(range(0, count, 2))
+        value_columns = list(range(1, count, 2))
+    else:
+        raise ValueError(f"{path}: {count} columns do not fit {len(names)} vectors")
+
+    # set wr_vecnames writes one line of names first
+    try:
+        float(lines[0][0])
+    except ValueError:
+        if [token.lower() for token in lines[0]] != [label.lower() for label in header]:
+            raise ValueError(f"{path}: header {lines[0]} is not {header}") from None
+        lines = lines[1:]
+
+    rows = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != count:
+            raise ValueError(f"{path}: row {number} has {len(fields)} columns, expected {count}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: row {number} is not numeric: {' '.join(fields)}") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, need at least 2")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: holds NaN or infinity")
+
+    time = table[:, time_columns[0]]
+    for column in time_columns[1:]:
+        if not np.array_equal(table[:, column], time):
+            raise ValueError(f"{path}: time columns differ")
+
+    # 2n columns also fit a single scale with 2n - 1 vectors, and then one vector is time
+    if len(time_columns) == 1:
+        for column in value_columns:
+            if np.array_equal(table[:, column], time):
+                raise ValueError(f"{path}: column {column + 1} repeats time, names do not fit")
+    _increasing(time, f"{path}: time")
+    result = {"time": time}
+    for name, column in zip(names, value_columns):
+        result[name] = table[:, column]
+    return result
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated between samples."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t = _increasing(_series(t, "t", 2), "t")
+    v = _series(v, "v", 2)
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples, v has {v.size}")
+    level = _scalar(level, "level")
+
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def rise_times(t, v, swing, low=0.2, high=0.8):
+    """Rise time of every full rising edge, from low to high as shares of swing.
+
+    Each edge runs from the last rising crossing of the low level before its crossing of the
+    high level; a high crossing with no low crossing since the previous one is not an edge.
+    """
+    swing = _scalar(swing, "swing", positive=True)
+    low, high = _scalar(low, "low"), _scalar(high, "high")
+    if not 0.0 < low < high < 1.0:
+        raise ValueError(f"levels must satisfy 0 < low < high < 1, got {low} and {high}")
+    starts = crossings(t, v, low * swing, "rise")
+    ends = crossings(t, v, high * swing, "rise")
+    result, previous = [], -math.inf
+    for end in ends:
+        inside = starts[(starts > previous) & (starts < end)]
+        if inside.size:
+            result.append(end - inside[-1])
+        previous = end
+    if not result:
+        raise ValueError("no rising edge passes both levels")
+    return np.array(result)
+
+
+def frequency(t, v, level, t_start=None, t_stop=None):
+    """Mean frequency from the rising crossings inside [t_start, t_stop]."""
+    edges = crossings(t, v, level, "rise")
+    if t_start is not None:
+        edges = edges[edges >= _scalar(t_start, "t_start")]
+    if t_stop is not None:
+        edges = edges[edges <= _scalar(t_stop, "t_stop")]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings in the window, need at least 3")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def tie_pp(edges, period=None):
+    """Peak-to-peak time-interval error of consecutive edges against a grid."""
+    edges = _increasing(_series(edges, "edges", 3), "edges")
+    cycle = np.arange(edges.size, dtype=float)
+    if period is None:
+        slope, offset = np.polyfit(cycle, edges, 1)
+        error = edges - (offset + slope * cycle)
+    else:
+        period = _scalar(period, "period", positive=True)
+        error = edges - cycle * period
+        error -= error.mean()
+    return float(error.max() - error.min())
+
+
+def band_overlap_pct(f_top, f_bottom):
+    """Least overlap in percent between adjacent bands (negative is a gap)."""
+    top = _series(f_top, "f_top", 2)
+    bottom = _series(f_bottom, "f_bottom", 2)
+    if top.size != bottom.size:
+        raise ValueError(f"f_top has {top.size} bands, f_bottom has {bottom.size}")
+    if np.any(bottom <= 0.0):
+        raise ValueError("f_bottom: frequencies must be positive")
+    if np.any(bottom >= top):
+        band = int(np.nonzero(bottom >= top)[0][0])
+        raise ValueError(f"band {band}: bottom {bottom[band]} is not below top {top[band]}")
+    if np.any(np.diff(top) >= 0.0):
+        raise ValueError("f_top: band tops must fall strictly with band index")
+    overlap = (top[1:] - bottom[:-1]) / bottom[:-1] * 100.0
+    return float(overlap.min())
+
+
+def spacing_error(edges, period):
+    """Worst deviation from T/8 between adjacent phases, ph7 wrapping to ph0."""
+    if len(edges) != 8:
+        raise ValueError(f"expected 8 phases, got {len(edges)}")
+    period = _scalar(period, "period", positive=True)
+    phases = [_increasing(_series(phase, f"ph{k}", 1), f"ph{k}")
+              for k, phase in enumerate(edges)]
+
+    # one cycle per ph0 edge that has a next ph0 edge and an edge of every phase after it
+    worst_error = None
+    for start, next_start in zip(phases[0][:-1], phases[0][1:]):
+        cycle = [start]
+        for phase in phases[1:]:
+            index = np.searchsorted(phase, start, side="right")
+            if index == phase.size:
+                break
+            cycle.append(phase[index])
+        if len(cycle) < 8:
+            break
+        cycle.append(next_start)
+        steps = np.diff(cycle)
+        if np.any(steps <= 0.0):
+            raise ValueError(f"phases out of order in the cycle starting at {start:.6e} s")
+        error = float(np.max(np.abs(steps - period / 8.0)))
+        worst_error = error if worst_error is None else max(worst_error, error)
+    if worst_error is None:
+        raise ValueError("no complete cycle of all eight phases")
+    return worst_error
+
+
+def start_offset(edges, t_release, period, n):
+    """Time of the n-th rising edge after release less t_release + n*period."""
+    edges = _increasing(_series(edges, "edges", 1), "edges")
+    t_release = _scalar(t_release, "t_release")
+    period = _scalar(period, "period", positive=True)
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
+        raise ValueError(f"n must be an integer of at least 1, got {n!r}")
+    later = edges[edges > t_release]
+    if later.size < n:
+        raise ValueError(f"{later.size} edges after release, need {n}")
+    return float(later[n - 1] - (t_release + n * period))
+
+
+def worst(values, key=abs):
+    """The element of values with the largest key (the first on a tie)."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    try:
+        keys = [key(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"cannot rank the values ({error})") from None
+    for value, rank in zip(values, keys):
+        if rank != rank:
+            raise ValueError(f"NaN among the values: {value!r}")
+    return values[max(range(len(values)), key=keys.__getitem__)]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# corner set-up
+
+CORNERS = {
+    "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "cscale": 1.0, "rscale": 1.0},
+    "ss": {"process": "SS", "vdd": 0.665, "temp": 125, "cscale": 1.1, "rscale": 1.15},
+    "ff": {"process": "FF", "vdd": 0.735, "temp": -40, "cscale": 0.9, "rscale": 0.85},
+}
+SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_CSCALE", "SIGNOFF_RSCALE")
+
+
+class Corner:
+    """Header, cell netlist and run folder, from signoff's environment or made here.
+
+    name None: signoff's environment only. Standalone, the folder is build/work/BENCH/NAME.
+    """
+
+    def __init__(self, name=None, bench="loop", environ=os.environ):
+        if environ.get("SIGNOFF_HEADER") or name is None:
+            self._signoff(environ)
+        else:
+            self._standalone(name, bench)
+
+    def _signoff(self, environ):
+        missing = [name for name in SIGNOFF_NAMES if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.dir = Path(environ["SIGNOFF_DIR"])
+        try:
+            self.vdd, self.cscale, self.rscale = (
+                float(environ[name]) for name in SIGNOFF_NAMES[3:])
+            self.wscale = float(environ.get("SIGNOFF_WSCALE", "1"))
+        except ValueError as error:
+            raise SimulationError(f"corner value is not a number: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.init_dir = environ.get("SPICE_USERINIT_DIR")
+
+    def _standalone(self, name, bench):
+        if name not in CORNERS:
+            raise SimulationError(f"unknown corner {name!r}")
+        corner = CORNERS[name]
+        self.name = name
+        self.vdd, self.cscale, self.rscale, self.wscale = (
+            corner["vdd"], corner["cscale"], corner["rscale"], 1.0)
+        self.dir = ROOT / "build" / "work" / bench / name
+        self.dir.mkdir(parents=True, exist_ok=True)
+        if not os.environ.get("PDK_ROOT"):
+            raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+        pdk = Path(os.environ["PDK_ROOT"]) / "asap7"
+        self.header = self.dir / "header.spice"
+        self.header.write_text(
+            f"* {name}\n.include {pdk}/models/ngspice/7nm_{corner['process']}.pm\n"
+            f".temp {corner['temp']}\n.param vdd={self.vdd}\n.param cscale={self.cscale}\n"
+            f".param rscale={self.rscale}\n.param wscale={self.wscale}\n")
+        cells = sorted((ROOT / "build" / "cells").glob("snp_*.spice"))
+        if not cells:
+            raise SimulationError("no leaf-cell netlists in build/cells (run make cells)")
+        text = [f"* leaf cells and the kit buffer, {name}"]
+        text += [path.read_text() for path in cells]
+        text.append(kit_cell(pdk / "netlist" / "asap7sc7p5t_28_R.sp", BUFFER))
+        self.netlist = self.dir / "cells.spice"
+        self.netlist.write_text("\n".join(text))
+        self.init_dir = str(self.dir)
+        (self.dir / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/models/osdi/bsimcmg.osdi\n")
+
+
+def kit_cell(library, cell):
+    """A kit cell with its parasitic subcircuits, devices renamed for the OSDI model."""
+    out, keep = [], False
+    for line in library.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1].lower()
+            keep = name == cell.lower() or name.startswith(f"pm_{cell.lower()}%")
+        if keep:
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            out.append(line)
+        if keep and line.lower().startswith(".ends"):
+            keep = False
+    if not any(line.lower().startswith(f".subckt {cell.lower()} ") for line in out):
+        raise SimulationError(f"{cell} not found in {library}")
+    return "\n".join(out) + "\n"
+
+
+# netlist helpers
+
+def subcircuits(texts):
+    """Device and instance lines of every subcircuit, continuation lines joined."""
+    table, current = {}, None
+    for text in texts:
+        for line in join_continuations(text):
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                current = words[1].lower()
+                table[current] = []
+            elif key.startswith(".ends"):
+                current = None
+            elif current and key[0] in "nmx":
+                table[current].append(words)
+    return table
+
+
+def device_count(texts, top_lines):
+    """Transistors of a flattened deck: top-level lines and the subcircuits they use."""
+    table = subcircuits(texts)
+    memo = {}
+
+    def count(name):
+        if name not in memo:
+            if name not in table:
+                raise SimulationError(f"subcircuit {name} is not defined")
+            memo[name] = sum(1 if words[0][0].lower() in "nm" else count(instance_of(words))
+                             for words in table[name])
+        return memo[name]
+
+    total = 0
+    for line in top_lines:
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            total += count(instance_of(words))
+        elif words and words[0][0].lower() == "n" and not words[0].lower().startswith("nosc"):
+            total += 1
+    return total
+
+
+def top_level(lines):
+    """Deck lines outside every subcircuit definition."""
+    out, depth = [], 0
+    for line in lines:
+        key = line.split()[0].lower() if line.split() else ""
+        if key == ".subckt":
+            depth += 1
+        elif key.startswith(".ends"):
+            depth -= 1
+        elif depth == 0:
+            out.append(line)
+    return out
+
+
+def instance_of(words):
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower()
+
+
+def join_continuations(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def block_text(names):
+    """Block subcircuits copied into the deck, so that a run and its device count see one version."""
+    lines = []
+    for name in names:
+        lines += (ROOT / "blocks" / f"{name}.sp").read_text().splitlines()
+    return lines
+
+
+# sources and control
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def driver(name, node, points):
+    """PWL source through the kit buffer, with a 50 ohm source."""
+    return [f"v{name} {name}_src 0 {pwl(points)}",
+            f"r{name} {name}_src {name}_in {{50*rscale}}",
+            f"x{name} vss vdd {name}_in {node} {BUFFER}"]
+
+
+def code_bits(prefix, code, width):
+    return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
+
+
+def source_points(segments, level_of, stop):
+    """PWL points: the first code from time 0, then an edge at each segment start where it changes."""
+    level = level_of(segments[0])
+    points = [(0.0, level)]
+    for segment in segments[1:]:
+        want = level_of(segment)
+        if want != level:
+            points += [(segment[0], level), (segment[0] + EDGE, want)]
+            level = want
+    points.append((stop, level))
+    return points
+
+
+def pwl_lines(name, node, points):
+    """A PWL source, four points a line."""
+    words = [f"{t:.12g} {v:.6g}" for t, v in points]
+    lines = [f"{name} {node} 0 pwl("]
+    lines += [f"+ {' '.join(words[k:k + 4])}" for k in range(0, len(words), 4)]
+    lines[-1] += ")"
+    return lines
+
+
+def dco_speed(cscale, wscale):
+    """DCO period scale of the corner and the wire setting against the tt fit."""
+    process = 1.6 if cscale > 1.05 else (0.65 if cscale < 0.95 else 1.0)
+    return process * (1 + 0.2 * (wscale - 1))
+
+
+def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False):
+    # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
+    options = ".options method=trap abstol=1e-10"
+    if osdi:
+        # at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then
+        # fails at every smaller one (see the failure notes)
+        options += " trtol=0.3"
+    control = [options, ".control", "set num_threads=1", "set numdgt=10"]
+    if osdi:
+        control.append(f"pre_osdi {ROOT / 'build' / 'osdi' / 'osc_div.osdi'}")
+    # only the written vectors are kept, so that runs side by side stay small in memory
+    control.append(f"save {' '.join(saves)}")
+    # uic: the operating point of the whole ring and its dynamic flops does not converge
+    control += [f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
+                "set wr_singlescale",
+                f"wrdata {outfile} {' '.join(saves)}",
+                "quit", ".endc", ".end"]
+    return lines + control
+
+
+def drop_repeated_times(path):
+    """Keep the first row of each time point; steps below 1e-16 s print as repeats."""
+    rows, last = [], None
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            time_point = float(fields[0])
+            if last is not None and time_point <= last:
+                continue
+            rows.append(line)
+            last = time_point
+    with open(path, "w") as handle:
+        handle.writelines(rows)
+
+
+# machine-wide run pool
+
+# waiters go by priority, lower first, then by arrival
+PRIORITY_HIGH = 0
+PRIORITY_NORMAL = 10
+POLL_S = 0.5
+
+
+def ngspice_count(proc="/proc"):
+    """Live ngspice processes in a /proc-like folder.
+
+    A process folder whose stat file is missing or garbled counts as busy, so that an unread
+    entry never frees a core.
+    """
+    count = 0
+    for entry in os.scandir(proc):
+        if not entry.name.isdigit():
+            continue
+        try:
+            with open(os.path.join(entry.path, "stat")) as handle:
+                text = handle.read()
+        except OSError:
+            count += 1
+            continue
+        # pid (comm) state ...; comm may hold spaces and brackets
+        open_at, close_at = text.find("("), text.rfind(")")
+        fields = text[close_at + 1:].split() if 0 < open_at < close_at else []
+        if not fields or not text[:open_at].strip().isdigit():
+            count += 1
+        elif text[open_at + 1:close_at] == "ngspice" and fields[0] != "Z":
+            count += 1
+    return count
+
+
+def pid_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+class Pool:
+    """ngspice runs of every bench on the machine held to the cores.
+
+    Before a run starts, its waiter registers a file (priority, arrival time, pid) in the
+    waiting folder; under an flock on the lock file, the first waiter starts its run when
+    fewer ngspice processes run than there are slots. Files of dead pids are removed.
+    """
+
+    def __init__(self, folder, slots=None, proc="/proc"):
+        self.folder = Path(folder)
+        self.slots = slots
+        self.proc = proc
+        self.count = 0
+        self.guard = threading.Lock()
+
+    def slot_count(self):
+        if self.slots is not None:
+            return self.slots
+        if os.environ.get("SNIPE_SLOTS"):
+            try:
+                slots = int(os.environ["SNIPE_SLOTS"])
+            except ValueError:
+                raise SimulationError(f"SNIPE_SLOTS {os.environ['SNIPE_SLOTS']!r} is not a count")
+            if slots < 1:
+                raise SimulationError(f"SNIPE_SLOTS {slots} is not a count of cores")
+            return slots
+        return len(os.sched_getaffinity(0))
+
+    @contextlib.contextmanager
+    def locked(self):
+        (self.folder / "waiting").mkdir(parents=True, exist_ok=True)
+        with open(self.folder / "lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+    def register(self, priority):
+        """A waiter's file, named uniquely within the machine."""
+        with self.guard:
+            self.count += 1
+            name = f"{os.getpid()}-{threading.get_ident()}-{self.count}"
+        path = self.folder / "waiting" / name
+        with self.locked():
+            path.write_text(f"{int(priority)} {time.time():.6f} {os.getpid()}\n")
+        return path
+
+    def queue(self):
+        """Waiter files in their order; call under the lock. Dead pids' files are removed."""
+        order = []
+        for path in (self.folder / "waiting").iterdir():
+            try:
+                priority, arrival, pid = path.read_text().split()
+                key = (int(priority), float(arrival), path.name)
+                pid = int(pid)
+            except (OSError, ValueError):
+                # a garbled file waits last and goes once its pid, read from its name, is gone
+                key, pid = (math.inf, math.inf, path.name), int(path.name.split("-")[0])
+            if not pid_alive(pid):
+                path.unlink(missing_ok=True)
+                continue
+            order.append((key, path))
+        return [path for _, path in sorted(order)]
+
+    def start(self, priority, launch, stopped=lambda: False):
+        """Wait for a core, then launch() under the lock, so the next waiter sees its process."""
+        ticket = self.register(priority)
+        try:
+            while True:
+                if stopped():
+                    raise SimulationError("the bench has stopped")
+                with self.locked():
+                    queue = self.queue()
+                    if queue and queue[0] == ticket and ngspice_count(self.proc) < self.slot_count():
+                        return launch()
+                time.sleep(POLL_S)
+        finally:
+            ticket.unlink(missing_ok=True)
+
+
+POOL = Pool(Path(tempfile.gettempdir()) / "snipe_pool")
+
+
+# running ngspice
+
+LOG_ERRORS = (r"timestep too small|error|aborted|singular matrix|simulation interrupted|no such")
+
+
+class Runner:
+    """ngspice runs in the corner's folder, one thread each (the corner's .spiceinit), held to
+    the machine's cores by the pool; each run's CPU time is its own process's."""
+
+    def __init__(self, corner, priority=PRIORITY_NORMAL, pool=None):
+        self.corner = corner
+        self.priority = priority
+        self.pool = pool
+        self.cpu = {}
+        self.live = set()
+        self.stopped = False
+        self.lock = threading.Lock()
+
+    def stop(self):
+        """End every run still going, so that a failed bench does not wait for its other runs."""
+        with self.lock:
+            self.stopped = True
+            for process in list(self.live):
+                process.kill()
+
+    def total(self):
+        return sum(self.cpu.values())
+
+    def chain(self, stages):
+        """CPU of runs in sequence: each stage's runs side by side, so its longest counts."""
+        missing = [label for stage in stages for label in stage if label not in self.cpu]
+        if missing:
+            raise SimulationError(f"no CPU time of {', '.join(missing)}")
+        return sum(max((self.cpu[label] for label in stage), default=0.0) for stage in stages)
+
+    def launch(self, label, deck, log, cwd=None):
+        """One ngspice run of a written deck, its output in log; returns the exit code."""
+        folder = Path(cwd) if cwd is not None else self.corner.dir
+        env = dict(os.environ)
+        if self.corner.init_dir:
+            env["SPICE_USERINIT_DIR"] = self.corner.init_dir
+
+        with open(log, "w") as stream:
+            def start():
+                with self.lock:
+                    if self.stopped:
+                        raise SimulationError(f"{label}: the bench has stopped")
+                    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env,
+                                               stdin=subprocess.DEVNULL, stdout=stream,
+                                               stderr=subprocess.STDOUT)
+                    self.live.add(process)
+                return process
+
+            process = (self.pool or POOL).start(self.priority, start, lambda: self.stopped)
+            # wait4 gives this child's own usage, which stays right with runs side by side
+            _, status, usage = os.wait4(process.pid, 0)
+            with self.lock:
+                self.live.discard(process)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[label] = usage.ru_utime + usage.ru_stime
+        return process.returncode
+
+    def run(self, label, deck_lines, columns, outfile):
+        """A deck written as LABEL.sp that writes its vectors to outfile; returns them."""
+        folder = self.corner.dir
+        deck = folder / f"{label}.sp"
+        log = folder / f"{label}.log"
+        data = folder / outfile
+        if data.exists():
+            data.unlink()
+        deck.write_text("\n".join(deck_lines) + "\n")
+        code = self.launch(label, deck, log)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if re.search(LOG_ERRORS, line, re.I) and "no error" not in line.lower()]
+        if code != 0 or bad or not data.is_file():
+            raise SimulationError(f"{label}: ngspice failed (exit {code}); see {log}: {bad[:3]}")
+        drop_repeated_times(data)
+        return read_wrdata(data, columns)
+
+    def run_folder(self, label, text, probes, errors):
+        """A deck run as run.sp in its own folder LABEL, writing waves.txt with set wr_vecnames.
+
+        errors: the pattern of log lines that fail the run.
+        """
+        folder = self.corner.dir / label
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        init = self.corner.init_dir
+        (folder / ".spiceinit").write_text((Path(init) / ".spiceinit").read_text()
+                                           if init else "set num_threads=1\n")
+        (folder / "waves.txt").unlink(missing_ok=True)
+        code = self.launch(label, "run.sp", folder / "run.log", cwd=folder)
+        found = errors.search((folder / "run.log").read_text(errors="replace"))
+        if code != 0 or found:
+            raise SimulationError(f"{label}: ngspice failed ({found.group(0) if found else code}); "
+                                  f"see {folder / 'run.log'}")
+        return read_wrdata(folder / "waves.txt", probes)
+
+
+# release rig: the ring, its loads, divider, retime and freqdet (release and detector benches)
+
+RIG_PERIOD = 3.2e-9
+RIG_FIRST_EDGE = 0.5e-9
+RIG_TMAX = "4p"
+PHASES = [f"ph{k}" for k in range(8)]
+RIG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"no such vector|unable to open|undefined parameter|cannot open|syntax error",
+                        re.I | re.M)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def pwl_ps(points):
+    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+
+
+def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet=True):
+    """The ring, its loads, divider, retime and (optionally) freqdet, with codes on kit buffers."""
+    if not (0 <= band < 128 and 0 <= fine < 128 and 8 <= ratio <= 15):
+        raise ValueError(f"codes out of range: band {band}, fine {fine}, N {ratio}")
+    lines = [f"* release rig: band {band} fine {fine} N {ratio}",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'blocks' / name}.sp" for name in ("dco", "phbuf", "divider", "retime", "freqdet")]
+    lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+
+    # one kit buffer drives the code bits at 1, one those at 0
+    lines += ["Vone one_src 0 {vdd}", "xbone vss vdd one_src one BUFx4_ASAP7_75t_R",
+              "Vzero zero_src 0 0", "xbzero vss vdd zero_src zero BUFx4_ASAP7_75t_R"]
+    level = lambda value, width: " ".join("one" if b else "zero" for b in bits(value, width))
+
+    # reference and arm; arm falls just after the first edge, which is edge k
+    edges = int(stop / RIG_PERIOD) + 2
+    ref = [(0, 0)]
+    for n in range(edges):
+        t = RIG_FIRST_EDGE + n * RIG_PERIOD
+        ref += [(t, 0), (t + EDGE, "{vdd}"), (t + RIG_PERIOD / 2, "{vdd}"), (t + RIG_PERIOD / 2 + EDGE, 0)]
+    lines += [f"Vref ref_src 0 pwl({pwl_ps(ref)})", "xbref vss vdd ref_src ref BUFx4_ASAP7_75t_R"]
+    if arm:
+        fall = RIG_FIRST_EDGE + 0.2e-9
+        lines += [f"Varm arm_src 0 pwl(0 {{vdd}} {fall * 1e12:.0f}p {{vdd}} {(fall + EDGE) * 1e12:.0f}p 0)"]
+    else:
+        lines += ["Varm arm_src 0 0"]
+    lines += ["xbarm vss vdd arm_src arm BUFx4_ASAP7_75t_R", "xbmode vss vdd zero mode BUFx4_ASAP7_75t_R", ""]
+
+    # oscillator, phase buffers and lane loads
+    lines += [f"xdco {level(band, 7)} {level(fine, 7)} hold {' '.join(PHASES)} vdd vss dco"]
+    for k in range(8):
+        lines += [f"xpb{k} ph{k} phase{k} vdd vss phbuf", f"Clane{k} phase{k} vss {{200f*cscale}}"]
+
+    # divider on ph0, retime on ph5, matching loads on the other phases
+    lines += [f"xdiv ph0 {level(ratio, 4)} restart fb_div clk_sd vdd vss divider",
+              "xrt fb_div ph5 fb vdd vss retime"]
+    lines += [f"xdd{k} ph{k} vdd vss snp_div_dummy" for k in range(1, 8)]
+    lines += [f"xrd{k} ph{k} vdd vss snp_div_rtdummy" for k in range(8) if k != 5]
+
+    # frequency detector, or its hold and restart held low
+    if freqdet:
+        lines += ["xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet"]
+    else:
+        lines += ["xbhold vss vdd zero hold BUFx4_ASAP7_75t_R", "xbrestart vss vdd zero restart BUFx4_ASAP7_75t_R"]
+
+    # next stages: pfd_tdc input inverters, and the logic's input and clock pins (Liberty)
+    lines += ["xlref ref ref_load vdd vss snp_inv1", "xlfb fb fb_load vdd vss snp_inv1",
+              "Cl_fast fast vss {0.56f*cscale}", "Cl_in_window in_window vss {0.56f*cscale}",
+              "Cl_valid valid vss {0.56f*cscale}", "Cl_clk_sd clk_sd vss {0.47f*cscale}"]
+    wires = PHASES + [f"phase{k}" for k in range(8)] + ["ref", "hold", "restart", "fb_div", "fb", "clk_sd",
+                                                       "arm", "mode", "fast", "in_window", "valid", "one", "zero"]
+    lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}" for net in wires]
+
+    # ring parked as hold leaves it, release flops cleared
+    ring = {"ph0": 0, "ph4": vdd, "ph5": vdd, "ph1": 0, "ph2": 0, "ph6": vdd, "ph7": vdd, "ph3": 0}
+    state = dict(ring)
+    if freqdet:
+        state.update({"xfd.q1": 0, "xfd.q2": 0, "xfd.xq1.s": vdd, "xfd.xq2.s": vdd})
+    lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in state.items())]
+
+    lines += [".options method=trap abstol=1e-10", ".control",
+              f"tran 1p {stop * 1e9:.4f}n 0 {RIG_TMAX} uic",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata waves.txt " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def worst_ps(values):
+    """Largest magnitude among values in seconds, in picoseconds."""
+    return abs(worst(values)) * 1e12

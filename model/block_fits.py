@@ -1,0 +1,260 @@
+"""Block fits on transistors at the corner, shared by the loop bench, the model bench and the
+lock-time model: DCO band and fine gain with the divider and retime delays, the TDC step and
+the release delay; the restart offset they predict, and a restart run's word and offset."""
+
+import math
+
+import numpy as np
+
+from snipe_bench import (EDGE, SimulationError, block_text, code_bits, control_section, crossings,
+                         driver)
+
+F_REF = 312.5e6
+T_REF = 1 / F_REF
+N = 10
+F_TARGET = N * F_REF
+RETIME_PHASE = 5
+# ref edges: a fast preamble for reset and register writes (r1 to r9), 1 ns for restart and
+# park (r10, r11), then the reference period from the release at r11
+PREAMBLE_EDGES = 9
+PREAMBLE_START = 0.8e-9
+PREAMBLE_PERIOD = 0.5e-9
+PARK_PERIOD = 1.0e-9
+
+
+def clock_points(edges, vdd):
+    points = [(0.0, 0.0)]
+    periods = np.diff(np.append(edges, edges[-1] + T_REF))
+    for rise, period in zip(edges, periods):
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return points
+
+
+def slow_period(band):
+    """A DCO period at least as long as the slow corner's, for sizing fit segments."""
+    return 1.6 * (100e-12 + 5e-12 * band)
+
+
+def fit_deck(corner, segments, settle, window):
+    """DCO with its real loads, stepping (band, fine) codes in one transient."""
+    vdd = corner.vdd
+    lines = ["* SNIPE loop fit: DCO periods and divider delay at the corner",
+             f".include {corner.header}", f".include {corner.netlist}"]
+    lines += block_text(["dco", "phbuf", "divider", "retime"])
+    lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+
+    # hold parks the ring for the first 300 ps; segments are sized for a slow corner
+    starts, t = [], 0.4e-9
+    for band, fine in segments:
+        starts.append(t)
+        t += (settle + window) * slow_period(band)
+    tstop = t
+    levels = {}
+    for index, (band, fine) in enumerate(segments):
+        bits = code_bits("band", band, 7) | code_bits("fine", fine, 7)
+        for pin, bit in bits.items():
+            levels.setdefault(pin, []).append(bit)
+    for pin, bits in levels.items():
+        points, level = [(0.0, bits[0] * vdd)], bits[0]
+        for start, bit in zip(starts[1:], bits[1:]):
+            if bit != level:
+                points += [(start - EDGE / 2, level * vdd), (start + EDGE / 2, bit * vdd)]
+                level = bit
+        lines += driver(f"b_{pin}", pin, points)
+    lines += driver("b_hold", "hold", [(0, vdd), (0.3e-9, vdd), (0.3e-9 + EDGE, 0)])
+    lines += driver("b_restart", "restart", [(0, vdd), (0.25e-9, vdd), (0.25e-9 + EDGE, 0)])
+    for pin, bit in code_bits("n", N, 4).items():
+        lines += driver(f"b_{pin}", pin, [(0, bit * vdd)])
+
+    lines += ["xdco band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5",
+              "+ fine6 hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss dco"]
+    for k in range(8):
+        lines += [f"xpb{k} ph{k} phase{k} vdd vss phbuf", f"Clane{k} phase{k} vss {{200f*cscale}}"]
+    lines += ["xdiv ph0 n0 n1 n2 n3 restart fb_div clk_sd vdd vss divider",
+              f"xrt fb_div ph{RETIME_PHASE} fb vdd vss retime"]
+    lines += [f"xdd{k} ph{k} vdd vss snp_div_dummy" for k in range(1, 8)]
+    lines += [f"xrd{k} ph{k} vdd vss snp_div_rtdummy" for k in range(8) if k != RETIME_PHASE]
+    nets = ([f"ph{k}" for k in range(8)] + [f"phase{k}" for k in range(8)] + list(levels)
+            + ["hold", "restart", "fb_div", "fb", "clk_sd", "n0", "n1", "n2", "n3"])
+    lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}" for net in nets]
+    lines += ["Cl_fb fb vss {1f*cscale}", "Cl_sd clk_sd vss {1f*cscale}"]
+    return lines, starts, tstop
+
+
+def fit_dco(runner, corner):
+    """Band and fine gain for F_TARGET from two short transient sweeps on transistors."""
+    settle, window = 2, 4
+
+    def periods(label, segments):
+        lines, starts, tstop = fit_deck(corner, segments, settle, window)
+        lines = control_section(lines, corner, tstop, 4e-12,
+                                ["v(ph0)", f"v(ph{RETIME_PHASE})", "v(fb_div)", "v(fb)", "v(hold)"],
+                                f"{label}.txt")
+        waves = runner.run(label, lines, ["ph0", "phr", "fb_div", "fb", "hold"], f"{label}.txt")
+        edges = crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
+        result = []
+        bounds = list(starts[1:]) + [tstop]
+        for (band, _), start, stop in zip(segments, starts, bounds):
+            inside = edges[(edges > start + settle * slow_period(band)) & (edges < stop)]
+            if inside.size < 4:
+                raise SimulationError(f"{label}: ring not running at {start:.3e} s")
+            result.append((inside[-1] - inside[0]) / (inside.size - 1))
+        return np.array(result), waves, edges
+
+    # coarse: band sweep at mid fine
+    bands = [0, 43, 85, 127]
+    coarse, _, _ = periods("fit_bands", [(band, 64) for band in bands])
+    target = 1 / F_TARGET
+    if not coarse.min() <= target <= coarse.max():
+        raise SimulationError(f"{F_TARGET / 1e9:.4f} GHz is outside the band sweep "
+                              f"{1 / coarse.max() / 1e9:.3f}..{1 / coarse.min() / 1e9:.3f} GHz")
+    band = int(round(np.interp(target, coarse, bands)))
+
+    # fine: both ends and mid at the chosen band, stepping the band while the code is off-centre
+    best = None
+    for attempt in range(3):
+        fine, waves, edges = periods(f"fit_fine{attempt}", [(band, 0), (band, 64), (band, 127)])
+        slope = (fine[2] - fine[0]) / 127
+        code = (target - fine[0]) / slope
+        best = {"band": band, "code": code, "t_fine0": fine[0], "t_fine": slope,
+                "t_mid": fine[1], "t_fine127": fine[2]}
+        if 12 <= code <= 115:
+            break
+        # a low fine code asks for a faster band, which is a lower band code
+        band = min(max(band + (-1 if code < 12 else 1), 0), 127)
+    if not 0 <= best["code"] <= 127:
+        raise SimulationError(f"band {best['band']} needs fine code {best['code']:.1f}")
+
+    # divider delay: fb_div rise after the ph0 edge that made it
+    div_edges = crossings(waves["time"], waves["fb_div"], corner.vdd / 2, "rise")
+    fb_edges = crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
+    sampling = crossings(waves["time"], waves["phr"], corner.vdd / 2, "rise")
+    delays, retime = [], []
+    for edge in div_edges[div_edges > 1e-9]:
+        before = edges[edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    for edge in fb_edges[fb_edges > 1e-9]:
+        before = sampling[sampling < edge]
+        if before.size:
+            retime.append(edge - before[-1])
+    if len(delays) < 2 or len(retime) < 1:
+        raise SimulationError("fit: divider or retime gave too few edges")
+    # first ph0 edge after the hold release, as a share of the period
+    release = crossings(waves["time"], waves["hold"], corner.vdd / 2, "fall")
+    if release.size != 1:
+        raise SimulationError("fit: hold does not fall once")
+    best["start_share"] = float((edges[edges > release[0]][0] - release[0]) / best["t_fine0"])
+    best["t_div"] = float(np.median(delays))
+    best["t_retime"] = float(np.median(retime))
+    best["t_band"] = float((coarse[-1] - coarse[0]) / 127)
+    return best
+
+
+def tdc_deck(corner, offsets):
+    """pfd_tdc with ref and fb from kit buffers, fb offset per cycle."""
+    vdd = corner.vdd
+    period = 1.6e-9
+    lines = ["* SNIPE loop fit: TDC step at the corner",
+             f".include {corner.header}", f".include {corner.netlist}",
+             *block_text(["pfd_tdc"]),
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    rises = 0.5e-9 + period * np.arange(len(offsets) + 1)
+    ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, rise in enumerate(rises[:-1]):
+        for points, when in ((ref_points, rise), (fb_points, rise + offsets[index])):
+            points += [(when - EDGE / 2, 0), (when + EDGE / 2, vdd),
+                       (when + period / 2 - EDGE / 2, vdd), (when + period / 2 + EDGE / 2, 0)]
+    lines += driver("b_ref", "ref", ref_points)
+    lines += driver("b_fb", "fb", fb_points)
+    lines += driver("b_en", "enable", [(0, 0), (0.3e-9, 0), (0.3e-9 + EDGE, vdd)])
+    lines += ["xpfd ref fb enable " + " ".join(f"tdc{i}" for i in range(16)) + " sign vdd vss pfd_tdc"]
+    lines += [f"Cl_tdc{i} tdc{i} vss {{1.6f*cscale*wscale}}" for i in range(16)]
+    lines += ["Cl_sign sign vss {1.6f*cscale*wscale}",
+              "Cw_ref ref vss {1f*cscale*wscale}", "Cw_fb fb vss {1f*cscale*wscale}",
+              "Cw_en enable vss {1f*cscale*wscale}"]
+    return lines, rises, rises[-1]
+
+
+def fit_tdc(runner, corner):
+    """TDC step from a staircase of fb offsets, both signs."""
+    offsets = np.array([-70, -45, -25, -12, 8, 20, 33, 47, 61, 75]) * 1e-12
+    lines, rises, tstop = tdc_deck(corner, offsets)
+    saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
+    names = ["ref"] + [f"tdc{i}" for i in range(16)] + ["sign"]
+    lines = control_section(lines, corner, tstop, 2e-12, saves, "fit_tdc.txt")
+    waves = runner.run("fit_tdc", lines, names, "fit_tdc.txt")
+    taps, signs = [], []
+    for rise in rises[:-1]:
+        when = rise + 0.7e-9
+        bits = [np.interp(when, waves["time"], waves[f"tdc{i}"]) > corner.vdd / 2 for i in range(16)]
+        taps.append(sum(bits))
+        signs.append(np.interp(when, waves["time"], waves["sign"]) > corner.vdd / 2)
+    taps = np.array(taps)
+    signs = np.array(signs)
+    wrong = int(np.sum(signs != (offsets > 0)))
+    if wrong:
+        raise SimulationError(f"fit_tdc: {wrong} wrong sign bits for fb offsets {offsets}")
+    # mid-rise reading: |offset| = (taps + 1/2) * step on average
+    step = float(np.sum(np.abs(offsets) * (taps + 0.5)) / np.sum((taps + 0.5) ** 2))
+    return {"t_tdc": step, "taps": taps.tolist()}
+
+
+def fit_release(runner, corner):
+    """freqdet's delay from the release edge (k + 2) to the fall of hold."""
+    vdd = corner.vdd
+    edges = PREAMBLE_START + PARK_PERIOD * np.arange(6)
+    lines = ["* SNIPE loop fit: release delay at the corner",
+             f".include {corner.header}", f".include {corner.netlist}",
+             *block_text(["freqdet"]), "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    lines += driver("b_ref", "ref", clock_points(edges, vdd))
+    # arm is seen at edges[1] (edge k), so the release follows edges[3]
+    arm = edges[0] + 0.2e-9
+    lines += driver("b_arm", "arm", [(0, 0), (arm, 0), (arm + EDGE, vdd),
+                                     (arm + PARK_PERIOD, vdd), (arm + PARK_PERIOD + EDGE, 0)])
+    lines += driver("b_mode", "mode", [(0, 0)])
+    lines += driver("b_div", "fb_div", [(0, 0)])
+    lines += driver("b_fb", "fb", [(0, 0)])
+    lines += ["xfd ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet",
+              "Cl_restart restart vss {2f*cscale}", "Cl_hold hold vss {2f*cscale}"]
+    lines += [f"Cw_{net} {net} vss {{1f*cscale*wscale}}"
+              for net in ("ref", "arm", "mode", "fb_div", "fb", "restart", "hold", "fast",
+                          "in_window", "valid")]
+    lines += [f"Cg_{net} {net} vss {{0.6f*cscale}}" for net in ("fast", "in_window", "valid")]
+    tstop = edges[-1] + 0.5e-9
+    lines = control_section(lines, corner, tstop, 4e-12, ["v(ref)", "v(hold)"], "fit_release.txt")
+    waves = runner.run("fit_release", lines, ["ref", "hold"], "fit_release.txt")
+    rises = crossings(waves["time"], waves["ref"], vdd / 2, "rise")
+    falls = crossings(waves["time"], waves["hold"], vdd / 2, "fall")
+    falls = falls[falls > rises[2]]
+    if rises.size < 5 or not falls.size:
+        raise SimulationError("fit_release: hold did not fall after the release edge")
+    release = rises[rises < falls[0]][-1]
+    if abs(release - rises[3]) > 1e-12:
+        raise SimulationError("fit_release: hold fell after the wrong reference edge")
+    return {"t_release": float(falls[0] - release)}
+
+
+def restart_offset(fit):
+    """fb after a restart, less N·T: release, first ph0 edge, retime phase and retime delay."""
+    period = 1 / F_TARGET
+    return (fit["t_release"] + fit["start_share"] * period + RETIME_PHASE / 8 * period
+            + fit["t_retime"])
+
+
+def restart_fit(code, period, error, t_fine, target=1 / F_TARGET):
+    """Word for the target period and the restart offset, from a restart at one fine code.
+
+    The word steps from the code by the period gap over the fitted fine step. The first
+    compared error is the offset itself: the preset code reaches the DCO through the
+    sigma-delta only about ten DCO periods after the release, so the first cycle runs almost
+    wholly at the earlier code and its error hardly depends on the preset.
+    """
+    for value in (period, error, t_fine):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError("the restart run gave no period or no first error")
+    if t_fine <= 0 or period <= 0:
+        raise ValueError("fine step and period must be positive")
+    return {"word": code + (target - period) / t_fine, "offset": error}

@@ -1,0 +1,200 @@
+"""Device noise of the DCO ring for the noise budget: the ring's bias points over one cycle,
+.noise of the ring devices' drain current and .ac of the stage node's load at each point."""
+
+import contextlib
+import math
+import re
+
+import numpy as np
+
+import snipe_bench
+from noise_isf import PHASES, BudgetError, code_levels
+
+BIAS_POINTS = 16
+# noise deck: the density is read as integrals over one band, white and 1/f parts apart
+NOISE_BAND = (1e3, 1e9)
+CAP_FREQUENCY = 1e9
+# cells whose devices share the stage node's drain current; the bank switches reach it only
+# through their capacitors, so their noise rises with frequency and is not white at the node
+RING_CELLS = ("xs", "xh")
+WHITE_PARTS = ("id", "rd", "rs", "rg", "igs", "igd", "igb", "igbs", "igbd", "corl")
+FLICKER_PART = "1overf"
+
+
+def run_text(runner, label, lines):
+    """A deck that prints its results to LABEL.out; returns that file's text.
+
+    The results go to their own file because ngspice's warnings can land inside a printed line
+    of the log.
+    """
+    folder = runner.corner.dir
+    deck = folder / f"{label}.sp"
+    log = folder / f"{label}.log"
+    out = folder / f"{label}.out"
+    out.unlink(missing_ok=True)
+    deck.write_text("\n".join(lines).replace("@OUT", out.name) + "\n")
+    # a runner that shares its cores hands out slots
+    slot = getattr(runner, "slot", contextlib.nullcontext)
+    with slot():
+        code = runner.launch(label, deck, log)
+    text = log.read_text(errors="replace")
+    # A singular step inside gmin stepping is a warning when the stepping then completes; a
+    # stepping that fails through to its last fallback ends in one of these.
+    bad = [line for line in text.splitlines()
+           if re.search(r"timestep too small|error|aborted|no such|not available|"
+                        r"source stepping failed", line, re.I)]
+    if code != 0 or bad or not out.is_file():
+        raise BudgetError(f"{label}: ngspice failed (exit {code}); see {log}: {bad[:3]}")
+    runner.warnings[label] = len(re.findall(r"singular matrix", text, re.I))
+    return out.read_text()
+
+
+def bias_points(waves, level, t_from, period, count=BIAS_POINTS):
+    """Node voltages at count points of one settled cycle, from a rising ph0 crossing."""
+    rises = snipe_bench.crossings(waves["time"], waves["ph0"], level, "rise")
+    rises = rises[rises < t_from - period]
+    if not rises.size:
+        raise BudgetError("no settled cycle before the first kick")
+    start = rises[-1]
+    points = []
+    for j in range(count):
+        t = start + j * period / count
+        points.append({"phase": j / count,
+                       **{node: float(np.interp(t, waves["time"], waves[node])) for node in PHASES}})
+    return points
+
+
+def ring_lines(corner, code, points):
+    """The DCO on its codes and supply, every ring node on an ideal source at the first point."""
+    vdd = corner.vdd
+    lines = [f".include {corner.header}", f".include {corner.netlist}",
+             f".include {snipe_bench.ROOT / 'blocks' / 'dco.sp'}", f".include {snipe_bench.ROOT / 'blocks' / 'phbuf.sp'}",
+             "vsupply vdd 0 {vdd}", "vhold hold 0 0"]
+    levels = code_levels(code["band"], code["fine"], vdd)
+    lines += [f"v_{pin} {pin} 0 {level:.6g}" for pin, level in levels.items()]
+    first = points[0]
+    for node in PHASES:
+        ac = " ac 1" if node == "ph0" else ""
+        lines.append(f"v_{node} {node} 0 dc {first[node]:.6g}{ac}")
+    lines += ["xdco " + " ".join(levels), f"+ hold {' '.join(PHASES)} vdd 0 dco"]
+    lines += [f"Cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in PHASES]
+    return lines
+
+
+def point_lines(point, index, analysis):
+    """One bias point: the ring sources altered, then the analysis between its markers."""
+    return ([f"alter v_{node} = {point[node]:.6g}" for node in PHASES]
+            + [f"echo BIAS {index} >> @OUT"] + analysis + [f"echo END {index} >> @OUT"])
+
+
+def noise_deck(corner, code, points):
+    """The DCO's devices with every ring node on an ideal source; .noise of the ph0 current.
+
+    The ph0 source's current goes to v(iout) through a unit CCVS. KLU is left out, since it
+    breaks .noise. The phase buffers are in the capacitance deck only: with the ring nodes on
+    sources they set neither the ring devices' bias nor the ph0 current of their noise, and at
+    ff (-40 C) their chains make the operating point fail near a switching point.
+    """
+    lines = ["* SNIPE noise budget: drain-current noise at the ring's bias points"]
+    lines += ring_lines(corner, code, points)
+    lines += ["hsense iout 0 v_ph0 1", "rsense iout 0 1k"]
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    low, high = NOISE_BAND
+    for index, point in enumerate(points):
+        lines += point_lines(point, index, [f"noise v(iout) v_ph0 lin 2 {low:.6g} {high:.6g} 1",
+                                            "print all >> @OUT"])
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def cap_deck(corner, code, points):
+    """The ph0 node's load at the bias points: .ac of the ph0 source's current.
+
+    ph0 carries the ring cells and the phase buffer xpb0 with its lane load; the other
+    buffers hang on nodes held by sources and do not reach this current, so they are left out.
+    The clock dummies are left out as well: their MOS capacitors make the operating point
+    singular, and they add under 1% to the node.
+    """
+    lines = ["* SNIPE noise budget: ph0 node capacitance at the ring's bias points"]
+    lines += ring_lines(corner, code, points)
+    lines += ["xpb0 ph0 phase0 vdd 0 phbuf", "Clane0 phase0 0 {200f*cscale}",
+              "Cw_phase0 phase0 0 {1f*cscale*wscale}"]
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    for index, point in enumerate(points):
+        lines += point_lines(point, index, [f"ac lin 1 {CAP_FREQUENCY:.6g} {CAP_FREQUENCY:.6g}",
+                                            "print i(v_ph0) >> @OUT"])
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def ring_device(name):
+    """Whether a device name from .noise belongs to a cell that drives the stage node."""
+    parts = name.lower().split(".")
+    return len(parts) >= 3 and parts[1] == "xdco" and parts[2].startswith(RING_CELLS)
+
+
+def parse_noise(text, count, band=NOISE_BAND):
+    """Per bias point: white density (A^2/Hz) and flicker K (A^2) of each ring device, node C (F).
+
+    Fails on a missing point, a point without a device's channel or flicker term, or no current.
+    """
+    low, high = band
+    blocks = []
+    for index in range(count):
+        match = re.search(rf"^BIAS {index}\s*$(.*?)^END {index}\s*$", text, re.S | re.M)
+        if not match:
+            raise ValueError(f"noise output: bias point {index} is missing")
+        body = match.group(1)
+        parts = {}
+        for name, value in re.findall(r"^onoise_total_(\S+)\s*=\s*(\S+)\s*$", body, re.M):
+            device, _, part = name.rpartition("_")
+            if not device or part not in WHITE_PARTS + (FLICKER_PART,):
+                continue
+            try:
+                power = float(value) ** 2
+            except ValueError:
+                raise ValueError(f"noise output: {name} = {value} is not a number") from None
+            parts.setdefault(device, {}).setdefault(part, 0.0)
+            parts[device][part] += power
+        ring = {device: terms for device, terms in parts.items() if ring_device(device)}
+        if not ring:
+            raise ValueError(f"noise output: bias point {index} gives no ring device terms")
+        white, flicker = {}, {}
+        for device, terms in ring.items():
+            if "id" not in terms or FLICKER_PART not in terms:
+                raise ValueError(f"noise output: {device} lacks its channel or flicker term")
+            white[device] = sum(v for k, v in terms.items() if k != FLICKER_PART) / (high - low)
+            flicker[device] = terms[FLICKER_PART] / math.log(high / low)
+        current = re.search(r"^i\(v_ph0\)\s*=\s*(\S+?),\s*(\S+)\s*$", body, re.M)
+        if not current:
+            raise ValueError(f"noise output: bias point {index} has no ph0 current")
+        capacitance = abs(float(current.group(2))) / (2 * math.pi * CAP_FREQUENCY)
+        blocks.append({"white": white, "flicker": flicker, "capacitance": capacitance})
+    return blocks
+
+
+def join_points(noise_text, cap_text, count):
+    """One block a bias point from the noise deck's and the capacitance deck's blocks."""
+    out = []
+    for index in range(count):
+        bodies = []
+        for name, text in (("noise", noise_text), ("capacitance", cap_text)):
+            match = re.search(rf"^BIAS {index}\s*$(.*?)^END {index}\s*$", text, re.S | re.M)
+            if not match:
+                raise ValueError(f"{name} output: bias point {index} is missing")
+            bodies.append(match.group(1).strip("\n"))
+        out += [f"BIAS {index}", *bodies, f"END {index}"]
+    return "\n".join(out) + "\n"
+
+
+def device_noise(runner, corner, code, points):
+    text = join_points(run_text(runner, "noise", noise_deck(corner, code, points)),
+                       run_text(runner, "noise_cap", cap_deck(corner, code, points)), len(points))
+    blocks = parse_noise(text, len(points))
+    devices = sorted(set().union(*(block["white"] for block in blocks)))
+    white = {d: np.array([block["white"].get(d, 0.0) for block in blocks]) for d in devices}
+    flicker = {d: np.array([block["flicker"].get(d, 0.0) for block in blocks]) for d in devices}
+    if not any(np.any(w > 0) for w in white.values()) or not any(np.any(k > 0) for k in flicker.values()):
+        raise BudgetError(".noise gives no device noise at the ring node")
+    capacitance = np.array([block["capacitance"] for block in blocks])
+    return white, flicker, capacitance

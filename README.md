@@ -106,16 +106,19 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check` and prints `signoff/pending`.
 
+The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the others in order of arrival.
+
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf-cell schematics, kept by hand, and the project's ASAP7 device symbols ([doc/cells.md](doc/cells.md)) |
 | `blocks/` | SPICE subcircuits of the blocks and of `pll_core` |
-| `rtl/` | `snipe_ctrl` and its Icarus benches |
-| `model/` | Verilog-A oscillator and divider, reference-cycle loop model |
-| `benches/` | block benches and the d_cosim harness |
-| `scripts/` | loop bench, shared measurements |
+| `rtl/` | `snipe_ctrl`, its Icarus benches and its d_cosim harnesses (`rtl/cosim/`) |
+| `model/` | Verilog-A oscillator and divider, reference-cycle loop model, block fits, lock-time model, noise budget |
+| `benches/` | the benches, one file each as named in `signoff/snipe.toml`, and the model bench |
+| `lib/` | what the benches share (`snipe_bench.py`: corner, runner and run pool, measurements) and the d_cosim harness builder (`snipe_cosim.py`) |
+| `scripts/` | the window deck's generator |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
 | `tests/` | tests of our own measurement code, the window deck generator and logic; `cases/` and `faults/` |
 | `doc/` | datasheet pages, the design review table, failure notes |

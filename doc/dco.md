@@ -53,7 +53,7 @@ The sweep is split into four runs of consecutive bands, each a plain ngspice dec
 | run2 | 74 to 103 | 579 s | 600 s |
 | run3 | 104 to 127 | 546 s | 643 s |
 
-The CPU times are those of each ngspice process (`wait4`), from one run of the bench through signoff sim for each setting, with four runs side by side (schematic, transistors). A full sign-off run shared the machine for the second half of the ff run. The single transient took about 2290 s at tt on the same machine. The post-processing (`benches/dco_post.py`) measures the mean frequency of ph0 in each window, merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands). It writes the band table `dco_bands.csv` into the bench folder and prints the longest run's CPU time as `cpu_longest_s`. A failed run, an ngspice error or abort in a log, a missing or garbled file, or a code missing from the runs or in two of them fails the bench.
+The CPU times are those of each ngspice process (`wait4`), from one run of the bench through signoff sim for each setting, with four runs side by side (schematic, transistors). A full sign-off run shared the machine for the second half of the ff run. The single transient took about 2290 s at tt on the same machine. The post-processing (in `benches/dco.py`, `--post` alone) measures the mean frequency of ph0 in each window, merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands). It writes the band table `dco_bands.csv` into the bench folder and prints the longest run's CPU time as `cpu_longest_s`. A failed run, an ngspice error or abort in a log, a missing or garbled file, or a code missing from the runs or in two of them fails the bench.
 
 | Figure | tt, wscale 1, single transient | tt, wscale 1, four runs | ff, wscale 2, single transient | ff, wscale 2, four runs |
 |---|---|---|---|---|

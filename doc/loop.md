@@ -27,7 +27,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 
 ## Bench
 
-`scripts/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
+`benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
 2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero at the integer code nearest the fitted one for two compared cycles, which gives the model oscillator's period at that code (so its word, as in step 3) and the deck's own restart offset. The settling run then moves the reference by that offset, delays the model's first wavefront by 40 ps, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. Its length follows from the model's settling count for that start (next section).

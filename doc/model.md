@@ -12,7 +12,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 
 ## Runs and fits
 
-Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (or, run alone with `--corner`, the loop bench's own header and netlist of the corner, written under `build/`), except the lock runs, which run the behavioural models. The bench writes no cache and takes no result from another bench. Its runs go side by side up to `--jobs` at once (4 by default, 2 in `make model`); each ngspice run, each harness build and each model run holds one slot. The bench and every run it starts are at a lowered priority (`--niceness`, 10 by default), set on each run's process from the bench.
+Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (or, run alone with `--corner`, the loop bench's own header and netlist of the corner, written under `build/`), except the lock runs, which run the behavioural models. The bench writes no cache and takes no result from another bench. Its runs go side by side up to `--jobs` at once (4 by default, 2 in `make model`); each ngspice run, each harness build and each model run holds one slot. The bench and every run it starts are at a lowered priority (`--niceness`, 10 by default), which the runs take from the bench; the run pool holds its ngspice runs to the machine's cores with the other benches' runs.
 
 | Run | Deck | Gives | Used by |
 |---|---|---|---|

@@ -42,7 +42,7 @@ A white timing error drawn once a reference cycle with rms σ has the spectrum 2
 
 The standalone noise bench takes H as the linear z-domain closed loop of the reference-cycle model (Closed loop, Model) at N = 15, with t_fine from the search run, t_tdc from the TDC fit, and the gains that the loop bench writes at tt, Kp 9/2^6 and Ki 3/2^10, and counts the TDC's quantization as t_tdc/√12. That pair is taken as written; the logic scales its pairs by 10/N (11/16 at N = 15) and runs LOCKGAIN in lock (SNIPE registers, Gains), which the model bench's figure takes in and this standalone figure does not. The DCO's noise above half the reference rate, which the sampled loop folds, is not counted.
 
-The model bench gives the figure for the specification's row. It calls `measure()` in `scripts/noise_budget.py` with its own code for 4.6875 GHz and without the TDC fit, since it measures the TDC's staircase itself. `measure()` then runs the ring at that code once on its own deck and places the kicks by that period, and returns `dco_c_s`, `dco_flicker_corner_hz`, `tdc_rms_s` (device noise only), `ref_rms_s` and the L(f) parameters. The model injects c, the TDC's device noise and the reference, and `jitter_rms_s()` in `model/noise.py` integrates the sources with the model's transfer at N = 15, interpolated between its measured points (`measured_transfer()`). The quantization source is then the residual of the model's own readings, uncorrelated with the detector's input, in place of t_tdc/√12: the staircase's gain is inside the model's H and only its residual is a source, so the quantization is counted once (Model bench, Jitter).
+The model bench gives the figure for the specification's row. It calls `measure()` in `model/noise_budget.py` with its own code for 4.6875 GHz and without the TDC fit, since it measures the TDC's staircase itself. `measure()` then runs the ring at that code once on its own deck and places the kicks by that period, and returns `dco_c_s`, `dco_flicker_corner_hz`, `tdc_rms_s` (device noise only), `ref_rms_s` and the L(f) parameters. The model injects c, the TDC's device noise and the reference, and `jitter_rms_s()` in `model/noise.py` integrates the sources with the model's transfer at N = 15, interpolated between its measured points (`measured_transfer()`). The quantization source is then the residual of the model's own readings, uncorrelated with the detector's input, in place of t_tdc/√12: the staircase's gain is inside the model's H and only its residual is a source, so the quantization is counted once (Model bench, Jitter).
 
 ## Results
 
@@ -103,7 +103,7 @@ With the development gain pair after lock (Kp 11/2^7, Ki 1/2^9) the same run giv
 
 ## Bench
 
-`scripts/noise_budget.py` runs at one corner, from signoff's environment or standalone (`make noise` runs tt and writes the plot). Its runs go one after the other, one ngspice thread each, and it prints the CPU time of each run.
+`model/noise_budget.py` runs at one corner, from signoff's environment or standalone (`make noise` runs tt and writes the plot). Its runs go one after the other, one ngspice thread each, and it prints the CPU time of each run.
 
 | Run | Deck | CPU at tt |
 |---|---|---|

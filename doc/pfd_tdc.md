@@ -21,7 +21,7 @@ The outputs settle within 300 ps of the later edge and hold until the next later
 
 ## Bench
 
-The tdc bench (benches/tdc.sp) drives ref, fb and enable through kit buffers from PWL sources with 15 ps edges, and loads every output with 1 fF and a kit inverter. The fb period is 3 ps longer than the reference period, so one transient steps the offset from −126 ps to +126 ps in 3 ps steps, one per reference cycle. The measurement (benches/tdc_linearity.py) reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
+The tdc bench (benches/tdc.sp) drives ref, fb and enable through kit buffers from PWL sources with 15 ps edges, and loads every output with 1 fF and a kit inverter. The fb period is 3 ps longer than the reference period, so one transient steps the offset from −126 ps to +126 ps in 3 ps steps, one per reference cycle. The measurement (benches/tdc.py) reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
 
 | Figure | Meaning |
 |---|---|

@@ -121,7 +121,7 @@ Edges are counted from the rising edge s that takes the start write.
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release |
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case against the pair that `fd_mode` names and s(N) | 552 checks, 0 failed |
-| cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim/known_answer.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
+| cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
 The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 

@@ -1,15 +1,13 @@
 # snipe_ctrl in ngspice through d_cosim
 
-The harness `snipe_cosim.sv` wraps `snipe_ctrl` for the XSPICE `d_cosim` model. It is compiled by Verilator through `ngspice vlnggen` into one shared library per run, with the run's settings as Verilog parameters. After reset it writes the registers itself and, if asked, starts the loop in manual mode, so a deck only drives clocks, reset and the analog readings.
+The harness `rtl/cosim/snipe_cosim.sv` wraps `snipe_ctrl` for the XSPICE `d_cosim` model. It is compiled by Verilator through `ngspice vlnggen` into one shared library per run, with the run's settings as Verilog parameters. After reset it writes the registers itself and, if asked, starts the loop in manual mode, so a deck only drives clocks, reset and the analog readings.
 
 ## Building a run
 
-From Python (the loop bench imports `benches/cosim/cosim.py`):
+From Python (the loop bench imports `lib/snipe_cosim.py`, with `lib` on `PYTHONPATH` as the Makefile sets it):
 
 ```python
-import sys
-sys.path.insert(0, "benches/cosim")
-import cosim
+import snipe_cosim as cosim
 
 library = cosim.build_cosim("build/cosim/example", n=10, band=52,
                             fine_word=cosim.fine_word(63.40625),
@@ -21,13 +19,13 @@ deck_text += cosim.instance_lines(library, nodes={"clk": "ref"})
 
 From the shell, the same build is
 
-    python3 benches/cosim/cosim.py build/cosim/example --n 10 --band 52 --fine 63.40625 --kp 3 4 --ki 7 10
+    python3 lib/snipe_cosim.py build/cosim/example --n 10 --band 52 --fine 63.40625 --kp 3 4 --ki 7 10
 
 and underneath it runs, in the output folder,
 
     HOME=$PWD/home ngspice vlnggen -- --top-module snipe_cosim -GN=10 -GBAND=52 -GFINE_WORD=2077696 \
         -GKP_MANT=3 -GKP_SHIFT=4 -GKI_MANT=7 -GKI_SHIFT=10 -GSTART=1 \
-        $ROOT/benches/cosim/snipe_cosim.sv $ROOT/rtl/snipe_ctrl.sv $ROOT/rtl/snipe_pi.sv $ROOT/rtl/snipe_sd.sv
+        $ROOT/rtl/cosim/snipe_cosim.sv $ROOT/rtl/snipe_ctrl.sv $ROOT/rtl/snipe_pi.sv $ROOT/rtl/snipe_sd.sv
 
 vlnggen names its output after the first `.v` source and finds none, so it writes `.so`, which `build_cosim` renames to `snipe_cosim.so`. `make rtl` builds the default harness (N = 10, band 64, fine 64.0, start) into `build/rtl/cosim/`.
 
@@ -92,7 +90,7 @@ The snapshot holds the integrator after the update of the falling edge just befo
 
 The d_cosim path itself was first checked with a 3-bit counter built the same way, clocked at 312.5 MHz from an ideal pulse source: every bit toggled once per expected edge, 17 ps after the clock (1 ps bridge, 10 ps model delay, half of a 12 ps edge), with no glitch.
 
-`known_answer.sp` runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `known_answer.py`.
+The cosim bench, `benches/cosim.sp`, runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `benches/cosim.py`.
 
 ## Lock-time harness
 
