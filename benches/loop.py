@@ -13,9 +13,9 @@ import numpy as np
 import loop_model
 import snipe_bench as measure
 import snipe_cosim as cosim
-from block_fits import (N, PARK_PERIOD, PREAMBLE_EDGES, PREAMBLE_PERIOD,
-                        PREAMBLE_START, RETIME_PHASE, T_REF, clock_points, fit_dco, fit_release,
-                        fit_tdc, restart_fit, restart_offset)
+from block_fits import (N, PARK_PERIOD, PREAMBLE_EDGES, PREAMBLE_PERIOD, PREAMBLE_START,
+                        RETIME_PHASE, T_REF, clock_points, fit_dco, fit_release, fit_tdc,
+                        restart_fit, restart_offset)
 from snipe_bench import (BUFFER, EDGE, PRIORITY_HIGH, Corner, Runner, SimulationError, block_text,
                          control_section, device_count, driver, join_continuations, top_level)
 

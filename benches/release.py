@@ -5,15 +5,12 @@ import sys
 
 import numpy as np
 
-from snipe_bench import (PHASES, Corner, Runner, SimulationError, crossings, frequency, start_offset,
-                         worst_ps)
-from snipe_bench import RIG_ERRORS as ERROR
-from snipe_bench import RIG_FIRST_EDGE as FIRST_EDGE
-from snipe_bench import RIG_PERIOD as REF_PERIOD
-from snipe_bench import rig_deck as deck
+from snipe_bench import (PHASES, RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, Corner, Runner,
+                         SimulationError, crossings, frequency, rig_deck, start_offset, worst_ps)
 
 # a start passes when every spacing of the first period is within this share of T/8
 SPACING_TOLERANCE = 0.25
+
 
 def corner():
     """Header, netlist, run folder and supply that signoff gives a command bench, and its runner."""
@@ -23,7 +20,7 @@ def corner():
 
 def simulate(name, text, runner, probes):
     """Run one deck in its own folder and return its waveforms; any failure raises."""
-    return runner.run_folder(name, text, probes, ERROR)
+    return runner.run_folder(name, text, probes, RIG_ERRORS)
 
 
 def free_period(band, fine, ratio, env, label):
@@ -33,7 +30,7 @@ def free_period(band, fine, ratio, env, label):
     settle = 2.0e-9 if band <= 64 else 3.5e-9
     stop = settle + (2.0e-9 if band <= 64 else 3.0e-9)
     probes = ["v(ph0)"]
-    text = deck(band, fine, ratio, stop, False, vdd, header, netlist, probes, freqdet=False)
+    text = rig_deck(band, fine, ratio, stop, False, vdd, header, netlist, probes, freqdet=False)
     waves = simulate(label, text, runner, probes)
     return 1.0 / frequency(waves["time"], waves["v(ph0)"], vdd / 2, t_start=settle)
 
@@ -60,10 +57,10 @@ def release_run(band, ratio, period, env, label):
     """One restart: returns waveforms and the release time (hold at half supply, falling)."""
     header, netlist, _, vdd, runner = env
     probes = [f"v({p})" for p in PHASES + ["hold", "fb_div", "ref", "restart"]]
-    stop = FIRST_EDGE + 2 * REF_PERIOD + (ratio + 3.5) * period
-    waves = simulate(label, deck(band, 64, ratio, stop, True, vdd, header, netlist, probes), runner, probes)
+    stop = RIG_FIRST_EDGE + 2 * RIG_PERIOD + (ratio + 3.5) * period
+    waves = simulate(label, rig_deck(band, 64, ratio, stop, True, vdd, header, netlist, probes), runner, probes)
     falls = crossings(waves["time"], waves["v(hold)"], vdd / 2, "fall")
-    falls = falls[falls > FIRST_EDGE + 1.5 * REF_PERIOD]
+    falls = falls[falls > RIG_FIRST_EDGE + 1.5 * RIG_PERIOD]
     if falls.size != 1:
         raise SimulationError(f"{label}: {falls.size} falling hold edges after edge k+1, expected 1")
     return waves, float(falls[0])
