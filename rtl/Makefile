@@ -23,7 +23,7 @@ $(BUILD)/known_answer/snipe_cosim.so: $(RTL) $(HARNESS)
 
 # unit and closed-loop benches in Icarus
 unit:
-	python3 tb/run_unit.py $(BUILD)/unit
+	python3 ../benches/logic.py $(BUILD)/unit
 
 # generic synthesis, to keep the RTL synthesisable
 synth:

@@ -37,31 +37,31 @@ def test_logic_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_logic_tb") == 552
 
 
-import run_unit
+import logic
 
 
 def test_figures():
     text = "reset_unknowns = 0\nunit_failures = 3\n89 passed, 3 failed\n"
-    names = run_unit.BENCHES["snipe_ctrl_tb"]
-    assert run_unit.figures(text, names) == {"reset_unknowns": 0, "unit_failures": 3}
+    names = logic.BENCHES["snipe_ctrl_tb"]
+    assert logic.figures(text, names) == {"reset_unknowns": 0, "unit_failures": 3}
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = 0\n89 passed, 3 failed\n", names)
+        logic.figures("reset_unknowns = 0\n89 passed, 3 failed\n", names)
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n", names)
+        logic.figures("reset_unknowns = 0\nunit_failures = 0\n", names)
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = x\nunit_failures = 0\n1 passed, 0 failed\n", names)
+        logic.figures("reset_unknowns = x\nunit_failures = 0\n1 passed, 0 failed\n", names)
 
 
 def test_logic_figures():
-    names = run_unit.BENCHES["snipe_logic_tb"]
+    names = logic.BENCHES["snipe_logic_tb"]
     text = "miss: DR7 band 0\nreset_unknowns = 2\nfailures = 5\n396 passed, 5 failed\n"
-    assert run_unit.figures(text, names) == {"reset_unknowns": 2, "failures": 5}
+    assert logic.figures(text, names) == {"reset_unknowns": 2, "failures": 5}
     # unit_failures must not stand in for failures
     with pytest.raises(ValueError):
-        run_unit.figures("reset_unknowns = 0\nunit_failures = 0\n1 passed, 0 failed\n", names)
+        logic.figures("reset_unknowns = 0\nunit_failures = 0\n1 passed, 0 failed\n", names)
 
 
 def test_merge():
-    found = run_unit.merge({}, {"reset_unknowns": 1, "unit_failures": 0})
-    found = run_unit.merge(found, {"reset_unknowns": 2, "failures": 3})
+    found = logic.merge({}, {"reset_unknowns": 1, "unit_failures": 0})
+    found = logic.merge(found, {"reset_unknowns": 2, "failures": 3})
     assert found == {"reset_unknowns": 3, "unit_failures": 0, "failures": 3}

@@ -1,12 +1,13 @@
-"""Run the snipe_ctrl unit, closed-loop and logic benches in Icarus and print their figures."""
+"""logic bench: the snipe_ctrl unit, closed-loop and logic benches in Icarus, their figures and CPU."""
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
 BENCHES = {
     "snipe_ctrl_tb": ("reset_unknowns", "unit_failures"),
@@ -37,6 +38,11 @@ def merge(found, more):
     return found
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     default = sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/rtl/unit"
     folder = Path(os.environ.get("SIGNOFF_DIR", default))
@@ -56,6 +62,10 @@ def main():
         merge(found, figures(result.stdout, names))
     for name, value in found.items():
         print(f"{name} = {value}")
+    # compile and run, one after another
+    cpu = children_cpu()
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_chain_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
