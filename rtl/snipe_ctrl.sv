@@ -116,7 +116,7 @@ module snipe_ctrl (
   /* verilator lint_on UNUSEDSIGNAL */
 
   // write checks
-  logic       ratio_ok, ctrl_ok, lockcfg_ok, write_ok, write, start, reload, store;
+  logic       ratio_ok, ctrl_ok, lockcfg_ok, index_ok, write_ok, write, start, reload, store;
   logic [2:0] write_set;
 
   assign write_set  = reg_wdata[6:4];
@@ -125,12 +125,14 @@ module snipe_ctrl (
                       && !(reg_wdata[1] && reg_wdata[0] && reg_wdata[3:2] == MODE_RELOAD
                            && !set_filled[write_set]);
   assign lockcfg_ok = reg_wdata[7:0] != 8'd0 && reg_wdata[11:8] != 4'd0;
+  assign index_ok   = reg_wdata <= 16'd7;
 
   always_comb
     case (reg_addr)
       ADDR_CTRL:                  write_ok = ctrl_ok;
       ADDR_RATIO, ADDR_SET_RATIO: write_ok = ratio_ok;
       ADDR_LOCKCFG:               write_ok = lockcfg_ok;
+      ADDR_SET_INDEX:             write_ok = index_ok;
       default:                    write_ok = 1'b1;
     endcase
 
@@ -561,7 +563,8 @@ module snipe_ctrl (
         if (taps <= 5'd2) begin
           bad_count <= '0;
           if (!locked) begin
-            if (good_count == lock_count - 8'd1) begin
+            // >=, so that a count lowered below a running one ends it at once
+            if (good_count >= lock_count - 8'd1) begin
               locked <= 1'b1;
               window <= 1'b1;
             end
@@ -570,7 +573,7 @@ module snipe_ctrl (
         end else begin
           good_count <= '0;
           if (locked) begin
-            if (bad_count == lol_count - 4'd1) locked <= 1'b0;
+            if (bad_count >= lol_count - 4'd1) locked <= 1'b0;
             bad_count <= bad_count + 4'd1;
           end
         end
@@ -578,7 +581,7 @@ module snipe_ctrl (
         // window rule, from the second edge in window mode
         if (window && window_armed) begin
           if (!window_miss) miss_count <= '0;
-          else if (miss_count == lol_count - 4'd1) begin
+          else if (miss_count >= lol_count - 4'd1) begin
             lol          <= 1'b1;
             locked       <= 1'b0;
             window       <= 1'b0;

@@ -9,16 +9,23 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["snipe_ctrl.sv", "snipe_pi.sv", "snipe_sd.sv"]
 
 
-def run_bench(tmp_path, bench):
+def bench_output(tmp_path, bench, rtl=None):
+    """Passed and failed checks and output of one bench, on rtl (default: the sources in rtl/)."""
+    rtl = rtl or [ROOT / "rtl" / name for name in RTL]
     image = tmp_path / f"{bench}.vvp"
-    sources = [str(ROOT / f"rtl/tb/{bench}.sv")] + [str(ROOT / "rtl" / name) for name in RTL]
+    sources = [str(ROOT / f"rtl/tb/{bench}.sv")] + [str(source) for source in rtl]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, *sources], check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True,
                             timeout=300)
     counts = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert counts, result.stdout
-    assert int(counts[2]) == 0, result.stdout
-    return int(counts[1])
+    return int(counts[1]), int(counts[2]), result.stdout
+
+
+def run_bench(tmp_path, bench):
+    passed, failed, out = bench_output(tmp_path, bench)
+    assert failed == 0, out
+    return passed
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
@@ -34,7 +41,39 @@ def test_loop_bench(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_logic_bench(tmp_path):
-    assert run_bench(tmp_path, "snipe_logic_tb") == 552
+    assert run_bench(tmp_path, "snipe_logic_tb") == 615
+
+
+# the set index and count compares of DR19 as they were before the repair
+DR19_PLANTS = [
+    ("      ADDR_SET_INDEX:             write_ok = index_ok;\n", ""),
+    ("if (good_count >= lock_count - 8'd1)", "if (good_count == lock_count - 8'd1)"),
+    ("if (bad_count >= lol_count - 4'd1)", "if (bad_count == lol_count - 4'd1)"),
+    ("else if (miss_count >= lol_count - 4'd1)", "else if (miss_count == lol_count - 4'd1)"),
+]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_logic_bench_catches_dr19(tmp_path):
+    # deliberate test bug: an index of 8 to 15 kept to bits 2:0, and counts that must wrap
+    text = (ROOT / "rtl/snipe_ctrl.sv").read_text()
+    for old, new in DR19_PLANTS:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    bad = tmp_path / "snipe_ctrl.sv"
+    bad.write_text(text)
+    rtl = [bad] + [ROOT / "rtl" / name for name in RTL[1:]]
+    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
+    misses = re.findall(r"^miss: (.*)$", out, re.M)
+    assert misses == ["DR19 set index 8", "DR19 set index 15", "DR19 lock count lowered",
+                      "DR19 lol count lowered"], out
+    for line in ("FAIL DR19 set index 8: refused 0, expected 1",
+                 "FAIL DR19 set index 15: refused 0, expected 1",
+                 "FAIL DR19 set index 15: set 7 codes",
+                 "FAIL DR19 lock count lowered: lock at the edge after the write",
+                 "FAIL DR19 lol count lowered: lol at the edge after the write"):
+        assert line in out, out
+    assert passed + failed == 615
 
 
 import run_unit

@@ -1,10 +1,11 @@
 `timescale 1ns / 1fs
 
 // Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
-// TDC. It covers the searches and end codes, code sets, lock and loss of lock, calibration failure
-// refused writes, and the gain pairs: GAIN until the first lock, LOCKGAIN from it until lol or a
-// new start, each scaled by 10/N, checked update by update. The DCO period grows by a fixed ratio per band and per fine LSB, in the shape
-// of the dco bench's table, and its clk_sd stops while the ring is held.
+// TDC. It covers the searches and end codes, code sets, lock and loss of lock (also with LOCKCFG
+// lowered during a count), calibration failure, refused writes (set indices 8 and 15 among them),
+// and the gain pairs: GAIN until the first lock, LOCKGAIN from it until lol or a new start, each
+// scaled by 10/N, checked update by update. The DCO period grows by a fixed ratio per band and per
+// fine LSB, in the shape of the dco bench's table, and its clk_sd stops while the ring is held.
 module snipe_logic_tb;
 
   localparam real T_REF      = 3.2;
@@ -405,6 +406,11 @@ module snipe_logic_tb;
                                  16'h5619, 16'hc81a, 16'hb71d, 16'h7718};
   int          ratios[3] = '{8, 10, 15};
   int          pinned;
+  logic [15:0] snapshot[14];
+  int          bad_indices[2] = '{8, 15};
+  int          index_bands[2] = '{77, 25};
+  int          index_fines[2] = '{33, 90};
+  int          run_at_write, edges;
   bit          early_lol, window_kept;
 
   initial begin
@@ -815,6 +821,84 @@ module snipe_logic_tb;
     expect_int("LOCKGAIN after reset", data, 16'hb719);
     read_reg(SET_LOCKGAIN, data);
     expect_int("SET_LOCKGAIN after reset", data, 16'hb719);
+    expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+
+    // DR19: a set index of 8 or 15 is refused, and SET_CODES stays on the set selected before
+    foreach (bad_indices[b]) begin
+      case_name = $sformatf("DR19 set index %0d", bad_indices[b]);
+      write_reg(SET_INDEX, 16'd2);
+      write_reg(STATUS, 16'h0100);
+      foreach (snapshot[addr]) read_reg(4'(addr), snapshot[addr]);
+      write_reg(SET_INDEX, 16'(bad_indices[b]));
+      read_reg(STATUS, data);
+      expect_int("refused", data[8], 1);
+      expect_int("rest of STATUS", data & 16'hfeff, snapshot[STATUS] & 16'hfeff);
+      foreach (snapshot[addr])
+        if (addr != STATUS) begin
+          read_reg(4'(addr), data);
+          expect_int($sformatf("register %0d", addr), data, snapshot[addr]);
+        end
+      write_reg(SET_CODES, {2'b0, 7'(index_fines[b]), 7'(index_bands[b])});
+      read_reg(SET_INDEX, data);
+      expect_int("index after SET_CODES", data[2:0], 2);
+      expect_int("filled", data[15:8], 8'h04);
+      for (int set = 0; set < 8; set++) begin
+        write_reg(SET_INDEX, 16'(set));
+        read_reg(SET_CODES, data);
+        if (set == 2)
+          expect_int("set 2 codes", data, {2'b0, 7'(index_fines[b]), 7'(index_bands[b])});
+        else
+          expect_int($sformatf("set %0d codes", set), data, {2'b0, 7'd64, 7'd64});
+      end
+    end
+
+    // DR19: the lock count lowered below a running count of good updates
+    reset_model();
+    case_name = "DR19 lock count lowered";
+    t_top = top_for(10, 40, 70.3);
+    write_reg(SET_INDEX, 16'd2);
+    write_reg(SET_CODES, {2'b0, 7'd70, 7'd40});
+    write_reg(LOCKCFG, 16'h0f40);
+    repeat (6) @(posedge clk);
+    good_at_lock = -1;
+    write_reg(CTRL, go_reload(2));
+    for (int cycle = 0; cycle < 200 && good_run < 40 && !locked; cycle++) @(posedge clk);
+    expect_true("40 good updates before lock", good_run >= 40 && !locked);
+    write_reg(LOCKCFG, 16'h0f14);
+    run_at_write = good_run;
+    watch(2000.0);
+    $display("%s: %0d good updates at the write, lock %.1f ns later at %0d", case_name,
+             run_at_write, lock_ns, good_at_lock);
+    expect_true("lock at the edge after the write", lock_ns > 0 && lock_ns < 1.5 * T_REF);
+    expect_int("good updates at lock", good_at_lock, run_at_write + 1);
+
+    // DR19: the loss-of-lock count lowered below a running count of window misses
+    case_name = "DR19 lol count lowered";
+    settled_error(30, worst_ps);
+    expect_int("fd_mode in lock", fd_mode, 1);
+    miss_at_lol = -1;
+    slip = 0.3;
+    for (int cycle = 0; cycle < 100 && miss_run < 8 && !lol; cycle++) @(posedge clk);
+    expect_true("8 misses before lol", miss_run >= 8 && !lol);
+    write_reg(LOCKCFG, 16'h0414);
+    run_at_write = miss_run;
+    edges = 0;
+    while (edges < 40 && !lol) begin
+      @(posedge clk) #0.2;
+      edges++;
+    end
+    $display("%s: %0d misses at the write, lol %0d edges later at %0d", case_name, run_at_write,
+             edges, miss_at_lol);
+    expect_true("lol at the edge after the write", lol && edges == 1);
+    expect_int("misses at lol", miss_at_lol, run_at_write + 1);
+    expect_int("locked at lol", locked, 0);
+    expect_int("fd_mode at lol", fd_mode, 0);
+    watch(2000.0);
+    expect_true("relocks", locked);
+    expect_int("good updates at relock", good_at_lock, 20);
+    expect_int("lol stays set", lol, 1);
+    write_reg(STATUS, 16'h0002);
+    write_reg(LOCKCFG, 16'h0440);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
 
     expect_int("unknowns", unknowns, 0);
