@@ -107,3 +107,23 @@ A second round, after the first loop had been built and run, read the specificat
      - blocks bandwidth and peaking
      - As DR11.
      - As DR11: at ss the model bench with the pair in lock gives 13.38 MHz worst over N and 0.94 dB (commit 240d468, model, sigma 1.94 ps at N = 10); ff is not run yet.
+
+Third review
+------------
+
+A third round, after the logic and the model were built, read the logic and its bench, reran the model bench, ran the detector at two more ratios and timed a clean-clone CI run. Its findings are DR14 to DR21; the row of each comes with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR19
+     - A SET_INDEX write of 8 to 15 kept bits 2:0 and was not refused, so writing 9 and then SET_CODES overwrote set 1. The lock and loss-of-lock counters compared with ``==`` against LOCKCFG, so a lock count lowered below a running one gave lock after 273 updates instead of 42, and ``lol`` could come 16 cycles late. The logic bench tried only four bad writes, reloaded an empty set only at index 0 with set 0 also empty, had no intermittent window misses, checked the integrator but not the proportional path, and closed with an ideal restart where the circuit lands 343 ps late.
+     - degrades the register block and loss of lock
+     - Refuse out-of-range indices with the status bit, compare counts with ``>=``, and a bench case for each (indices 8 and 15, an empty set at a non-zero index with set 0 full, misses one cycle in three, the proportional term checked every update, the circuit's measured restart offset).
+     - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other cases (an empty set at a non-zero index, misses one cycle in three, the proportional term, the measured restart offset) are still open.

@@ -27,7 +27,7 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2 | 64 |
 | | | | 11:8 | loss-of-lock count, 1 to 15 updates with taps > 2 (clears `locked`) or cycles outside the window (sets `lol`) | 4 |
 | 7 | MANFRAC | read/write | 14:0 | fine code fraction for manual mode (bits 14:10 reach the sigma-delta, 9:0 are guard bits) | 0 |
-| 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN | 0 |
+| 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN, 0 to 7 (a write outside is refused) | 0 |
 | | | read | 15:8 | filled flag of each set, bit 8 + i for set i | 0 |
 | 9 | SET_CODES | read/write | 6:0 | band of the selected set | 64 |
 | | | | 13:7 | fine code of the selected set | 64 |
@@ -37,6 +37,8 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | 13 | SET_LOCKGAIN | read/write | 15:0 | LOCKGAIN of the selected set | 0xB719 |
 
 Addresses 14 and 15 read as zero.
+
+The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that lowers a count below a running one ends that count at the next update.
 
 ## Gains
 
@@ -76,6 +78,7 @@ A set holds band, fine code, both gain pairs and ratio (50 bits). The 10/N scali
 A write is refused, and changes nothing but the refused flag in STATUS, when it is
 
 - RATIO or SET_RATIO with a value outside 8 to 15 (the whole 16-bit word is compared),
+- SET_INDEX with a value outside 0 to 7 (the whole 16-bit word is compared, so the filled flags are written as zero),
 - LOCKCFG with a zero count,
 - CTRL with mode 3,
 - CTRL starting a reload of an empty set.

@@ -66,7 +66,7 @@ The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge i
 
 ## Lock and loss of lock
 
-`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared.
+`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared. Each count is compared with ≥, so a LOCKCFG write that lowers a count below a running one sets `locked`, clears it or sets `lol` at the next update.
 
 ## Calibration failure
 
@@ -120,7 +120,7 @@ Edges are counted from the rising edge s that takes the start write.
 |---|---|---|---|
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release |
-| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case against the pair that `fd_mode` names and s(N) | 552 checks, 0 failed |
+| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case against the pair that `fd_mode` names and s(N) | 615 checks, 0 failed (commit 417b608) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
 The logic bench closes the loops around event models. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
@@ -141,8 +141,10 @@ The logic bench closes the loops around event models. The DCO period grows by 2.
 | reload 7 LSB short of the target at the fine end | cal_fail after 64 saturated updates, before the time-out | pass, 243 ns |
 | 30 ps peak reference jitter | cal_fail at the 4 µs time-out | pass, 4000 ns |
 | refused writes: RATIO 7 and 16, SET_RATIO 0, LOCKCFG 0, CTRL mode 3, a reload of an empty set | register unchanged, STATUS refused set and cleared by a write, no start | pass |
+| DR19 set index: SET_INDEX 8 and then 15 written with set 2 selected, then SET_CODES | refused set, every other register unchanged, index still 2, the SET_CODES write in set 2 only (sets 0 and 7 unchanged and empty) | pass |
+| DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 300 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
 | reset | no unknown output bit after reset; LOCKGAIN and SET_LOCKGAIN back at 0xB719 after a second reset | 0 unknown bits |
 
-Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The others for the gains were s(13) at 16 instead of 12, LOCKGAIN never selected, a reload that leaves LOCKGAIN, and a store that leaves SET_LOCKGAIN (14, 19, 13 and 1 failed checks). The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 224 logic checks.
+Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The others for the gains were s(13) at 16 instead of 12, LOCKGAIN never selected, a reload that leaves LOCKGAIN, and a store that leaves SET_LOCKGAIN (14, 19, 13 and 1 failed checks). The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 224 logic checks. The DR19 faults (an index of 8 to 15 kept to bits 2:0 and counts compared with =), planted in a copy by pytest `tests/test_rtl_unit.py`, fail 17 checks, all in the DR19 cases (commit 417b608): set 0 and set 7 overwritten, lock after 276 good updates instead of 43, `lol` at the 20th miss instead of the 11th.
 
 The manual start was compared cycle by cycle with the controller of the first loop, both inside the d_cosim harness and driven with the same TDC readings (random, small, bad and saturated stretches) at N = 8, 10, 13 and 15. From the first reference edge on, every harness output (band, fine, n, arm, enable, locked and the debug frame) agreed at every edge of `clk` and `clk_sd`. `fd_mode` differed only after the tap rule cleared `locked`, where the window now stays on. That comparison predates the 10/N scaling and the pair in lock, which change the PI updates at every N but 10 and after the first lock.
