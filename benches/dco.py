@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""dco bench: every band at fine 0 and fine 127, in four transients side by side; its figures
-from the ph0 waveforms and code schedules of the runs."""
+"""dco bench: every band at fine 0 and fine 127, in four transients side by side after a short
+first table that places their windows; its figures from the phase waveforms and code schedules
+of the runs."""
 
 import concurrent.futures
 import csv
@@ -18,7 +19,11 @@ BenchError = SimulationError
 BANDS = 128
 FINE_TOP = 127
 SCHEDULE = "dco_segments.txt"
-WAVE = "dco_ph0.txt"
+WAVE = "dco_phases.txt"
+# every full period of these phases, at each level and edge, counts: 24 crossings a period,
+# no two more than 0.07 periods apart
+MEASURED = ["ph0", "ph1", "ph2", "ph3"]
+LEVELS = (0.3, 0.5, 0.7)
 LOG = "run.log"
 COLUMNS = ["t_from", "t_to", "band", "fine"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|simulation interrupted|"
@@ -77,24 +82,43 @@ def read_schedule(path):
     return segments
 
 
-def run_frequencies(folder, level):
-    """{(band, fine): f in hertz} of one run, from its log, schedule and ph0 waveform."""
+def crossing_series(t, waves, levels):
+    """Crossing times of each wave at each level, rising and falling edges apart."""
+    return [measure.crossings(t, v, level, edge) for v in waves for level in levels for edge in ("rise", "fall")]
+
+
+def window_frequency(series, t_from, t_to):
+    """Mean frequency from every full period inside [t_from, t_to] of each crossing series."""
+    t_from, t_to = float(t_from), float(t_to)
+    if not t_from < t_to:
+        raise ValueError(f"window {t_from:.4g} to {t_to:.4g} s is empty")
+    periods = []
+    for edges in series:
+        periods.extend(np.diff(edges[(edges >= t_from) & (edges <= t_to)]))
+    if not periods:
+        raise ValueError(f"no full period of any phase in the window {t_from:.4g} to {t_to:.4g} s")
+    return len(periods) / float(np.sum(periods))
+
+
+def run_frequencies(folder, vdd):
+    """{(band, fine): f in hertz} of one run, from its log, schedule and phase waveforms."""
     check_log(os.path.join(folder, LOG))
     segments = read_schedule(os.path.join(folder, SCHEDULE))
-    wave = measure.read_wrdata(os.path.join(folder, WAVE), ["ph0"])
-    t, v = wave["time"], wave["ph0"]
+    wave = measure.read_wrdata(os.path.join(folder, WAVE), MEASURED)
+    t = wave["time"]
     if t[-1] < segments[-1][1]:
         raise ValueError(f"{folder}: waveform ends at {t[-1]:.4g} s, before the last segment")
-    return {(band, fine): measure.frequency(t, v, level, t_from, t_to) for t_from, t_to, band, fine in segments}
+    series = crossing_series(t, [wave[name] for name in MEASURED], [vdd * share for share in LEVELS])
+    return {(band, fine): window_frequency(series, t_from, t_to) for t_from, t_to, band, fine in segments}
 
 
-def merge(folders, level):
+def merge(folders, vdd):
     """f at fine 0 and fine 127 for every band, in hertz, from runs that share out the codes."""
     if not folders:
         raise ValueError("no runs")
     found = {}
     for folder in folders:
-        for code, f in run_frequencies(folder, level).items():
+        for code, f in run_frequencies(folder, vdd).items():
             if code in found:
                 raise ValueError(f"code {code} in {found[code][0]} and again in {folder}")
             found[code] = (folder, f)
@@ -153,20 +177,36 @@ def plot(csv_path, png_path, title):
     figure.savefig(png_path)
 
 
-# first band of each run: equal shares of the single sweep's time steps at tt
+# first band of each run: equal shares of the sweep's CPU at tt
 FIRST_BANDS = (0, 40, 74, 104)
 RUNS = len(FIRST_BANDS)
 
-# expected period at fine 127 (tt fit), shorter at fine 0
+# expected period at fine 127 (tt fit), shorter at fine 0; it places the table's windows only
 PERIOD0 = 104e-12
 PERIOD_STEP = 5.1e-12
 FINE0_SHORTER = 0.12
 
-# segment: settling and measurement in expected periods; a run's first window opens
-# FIRST_SETTLE periods after the hold release at the earliest, past the ring's slow first period
-SETTLE = 0.4
-WINDOW = 3
+# first table: both fine ends at a few bands, in expected periods; its windows hold a full
+# period even for a ring 1.3 times slower than expected. Below band 24 the band's period
+# bends most.
+TABLE_BANDS = (0, 8, 24, 64, 127)
+TABLE_SETTLE = 1.0
+TABLE_WINDOW = 1.4
+
+# sweep segment: settling after the code edge, as periods of band 0 at fine 0 (the code buffer's
+# delay, which follows the corner as that period does) and periods of the code, both from the
+# table. A switch that opens leaves its plate floating until its node has pushed it below vss,
+# within half a period; one that only closes settles with its gate.
+OPEN_SETTLE = (0.6, 0.5)
+CLOSE_SETTLE = (1.2, 0.15)
+# window: a full period of some crossing while the table's period is up to 2.8% short
+WINDOW = 1.1
+
+# a run's first window opens FIRST_SETTLE periods after the hold release at the earliest,
+# past the ring's slow first period, and lasts FIRST_WINDOW periods, since at band 0 the period
+# still moves by 0.1% from one to the next there
 FIRST_SETTLE = 1.5
+FIRST_WINDOW = 3
 FIRST_START = 600e-12
 EDGE = 15e-12
 TMAX = "20p"
@@ -190,30 +230,82 @@ def expected_period(band, fine, scale):
     return period
 
 
-def schedule(run, scale):
-    """Segments of one run as (t_start, t_from, t_to, band, fine)."""
-    if run not in range(RUNS):
-        raise ValueError(f"run {run} outside 0 to {RUNS - 1}")
-    first, stop = 2 * FIRST_BANDS[run], 2 * (FIRST_BANDS[run + 1] if run + 1 < RUNS else BANDS)
+def opens(before, after):
+    """Whether the change from code before to code after opens a band or fine switch."""
+    return bool(before[0] & ~after[0]) or before[1] > after[1]
+
+
+def settling(before, after, period, fastest):
+    """Settling after the change from code before to code after; fastest is band 0's period at fine 0."""
+    edge, code = OPEN_SETTLE if opens(before, after) else CLOSE_SETTLE
+    return edge * fastest + code * period
+
+
+def segments_of(codes, period_of, settle_of, window):
+    """Segments (t_start, t_from, t_to, band, fine) of codes in sequence, from FIRST_START;
+    settle_of(before, after, period) is the settling after a code change."""
     segments = []
     t = FIRST_START
-    for s in range(first, stop):
-        band, fine = code_at(s)
-        period = expected_period(band, fine, scale)
-        t_from = t + SETTLE * period
-        if s == first:
-            t_from = max(t_from, HOLD_FALL + FIRST_SETTLE * period)
-        segments.append((t, t_from, t_from + WINDOW * period, band, fine))
-        t = t_from + WINDOW * period
+    for k, (band, fine) in enumerate(codes):
+        period = period_of(band, fine)
+        if k == 0:
+            t_from = max(t, HOLD_FALL + FIRST_SETTLE * period)
+            t_to = t_from + max(window, FIRST_WINDOW) * period
+        else:
+            t_from = t + settle_of(codes[k - 1], (band, fine), period)
+            t_to = t_from + window * period
+        segments.append((t, t_from, t_to, band, fine))
+        t = t_to
     return segments
 
 
-def deck(run, segments, corner):
+def table_codes():
+    """Both fine ends at each table band, in snake order."""
+    codes = []
+    for k, band in enumerate(TABLE_BANDS):
+        fines = (0, FINE_TOP) if k % 2 == 0 else (FINE_TOP, 0)
+        codes += [(band, fine) for fine in fines]
+    return codes
+
+
+def table_schedule(scale):
+    return segments_of(table_codes(), lambda band, fine: expected_period(band, fine, scale),
+                       lambda before, after, period: TABLE_SETTLE * period, TABLE_WINDOW)
+
+
+def table_periods(found):
+    """Period of any code, interpolated in band between the table's, from {(band, fine): f}."""
+    missing = [code for code in table_codes() if code not in found]
+    if missing:
+        raise ValueError(f"table lacks code {missing[0]}")
+    periods = {}
+    for fine in (0, FINE_TOP):
+        row = np.array([1.0 / found[(band, fine)] for band in TABLE_BANDS])
+        if not (np.all(np.isfinite(row)) and np.all(row > 0) and np.all(np.diff(row) > 0)):
+            raise ValueError(f"table periods at fine {fine} do not rise with the band: {row}")
+        periods[fine] = row
+
+    def period_of(band, fine):
+        return float(np.interp(band, TABLE_BANDS, periods[fine]))
+
+    return period_of
+
+
+def schedule(run, period_of):
+    """Segments of one sweep run as (t_start, t_from, t_to, band, fine)."""
+    if run not in range(RUNS):
+        raise ValueError(f"run {run} outside 0 to {RUNS - 1}")
+    first, stop = 2 * FIRST_BANDS[run], 2 * (FIRST_BANDS[run + 1] if run + 1 < RUNS else BANDS)
+    fastest = period_of(0, 0)
+    return segments_of([code_at(s) for s in range(first, stop)], period_of,
+                       lambda before, after, period: settling(before, after, period, fastest), WINDOW)
+
+
+def deck(title, segments, corner):
     """One run: the DCO parked and released at the first code, then its segments."""
     vdd = corner.vdd
     stop = segments[-1][2] + 20e-12
-    low, high = segments[0][3], segments[-1][3]
-    lines = [f"SNIPE dco bench run {run}: bands {low} to {high} at fine 0 and fine {FINE_TOP}",
+    lines = [f"SNIPE dco bench {title}",
              "", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'blocks' / 'dco.sp'}", f".include {ROOT / 'blocks' / 'phbuf.sp'}", ""]
 
@@ -250,24 +342,31 @@ def deck(run, segments, corner):
     lines += [f"Cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in wires]
     lines += [""]
 
+    saved = " ".join(f"v({name})" for name in MEASURED)
     lines += ["* KLU: the default solver stalls at the hold release in this deck",
               "* abstol 100 pA: at the default the kit buffers' extracted nets can stop the transient",
-              ".options method=trap klu trtol=2 abstol=1e-10", ".control", "set num_threads=1", "set numdgt=12",
-              "save v(ph0)", f"tran 1p {stop:.12g} 0 {TMAX} uic", f"wrdata {WAVE} v(ph0)",
+              "* rshunt 10 Gohm: the inner drain nodes of the dummies' MOS capacitors have almost no",
+              "* other conductance, and a singular matrix there stopped the transient",
+              ".options method=trap klu trtol=2 abstol=1e-10 rshunt=1e10", ".control", "set num_threads=1", "set numdgt=12",
+              f"save {saved}", f"tran 1p {stop:.12g} 0 {TMAX} uic", f"wrdata {WAVE} {saved}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def write_run(run, corner, scale):
+def write_run(name, title, segments, corner):
     """Deck and schedule of one run in its own folder; returns the folder."""
-    folder = corner.dir / f"run{run}"
+    folder = corner.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     for old in (WAVE, LOG, SCHEDULE):
         (folder / old).unlink(missing_ok=True)
-    segments = schedule(run, scale)
-    (folder / "run.sp").write_text(deck(run, segments, corner))
+    (folder / "run.sp").write_text(deck(title, segments, corner))
     write_schedule(folder / SCHEDULE, [segment[1:] for segment in segments])
     return folder
+
+
+def run_title(run):
+    last = FIRST_BANDS[run + 1] - 1 if run + 1 < RUNS else BANDS - 1
+    return f"run {run}: bands {FIRST_BANDS[run]} to {last} at fine 0 and fine {FINE_TOP}"
 
 
 def run_all(folders, runner):
@@ -291,21 +390,29 @@ def run_all(folders, runner):
         try:
             for job in concurrent.futures.as_completed(jobs):
                 job.result()
-        finally:
+        except BaseException:
             runner.stop()
+            raise
     return [runner.cpu[folder.name] for folder in folders]
 
 
 def main():
     corner = Corner()
+    runner = Runner(corner)
     scale = measure.dco_speed(corner.cscale, corner.wscale)
-    folders = [write_run(run, corner, scale) for run in range(RUNS)]
-    cpu = run_all(folders, Runner(corner))
-    for run, (folder, seconds) in enumerate(zip(folders, cpu)):
+    bands = ", ".join(str(band) for band in TABLE_BANDS)
+    table = write_run("table", f"table: bands {bands} at fine 0 and fine {FINE_TOP}", table_schedule(scale), corner)
+    run_all([table], runner)
+    period_of = table_periods(run_frequencies(table, corner.vdd))
+    folders = [write_run(f"run{run}", run_title(run), schedule(run, period_of), corner) for run in range(RUNS)]
+    run_all(folders, runner)
+    print(f"table, bands {bands}: {runner.cpu['table']:.0f} s CPU")
+    for run, folder in enumerate(folders):
         last = FIRST_BANDS[run + 1] - 1 if run + 1 < RUNS else BANDS - 1
-        print(f"{folder.name}, bands {FIRST_BANDS[run]} to {last}: {seconds:.0f} s CPU")
-    print(f"cpu_longest_s = {max(cpu):.0f}")
-    top, bottom = merge(folders, corner.vdd / 2)
+        print(f"{folder.name}, bands {FIRST_BANDS[run]} to {last}: {runner.cpu[folder.name]:.0f} s CPU")
+    print(f"cpu_s = {runner.total():.0f}")
+    print(f"cpu_chain_s = {runner.chain([['table'], [folder.name for folder in folders]]):.0f}")
+    top, bottom = merge(folders, corner.vdd)
     write_csv(corner.dir / "dco_bands.csv", top, bottom)
     for name, value in figures(top, bottom).items():
         print(f"{name} = {value:.5g}")
@@ -319,7 +426,7 @@ def post(argv):
     if not argv:
         raise ValueError("usage: dco.py --post RUN_FOLDER... (with SIGNOFF_DIR and SIGNOFF_VDD), or --plot CSV PNG TITLE")
     folder = os.environ["SIGNOFF_DIR"]
-    top, bottom = merge([os.path.join(folder, run) for run in argv], float(os.environ["SIGNOFF_VDD"]) / 2)
+    top, bottom = merge([os.path.join(folder, run) for run in argv], float(os.environ["SIGNOFF_VDD"]))
     write_csv(os.path.join(folder, "dco_bands.csv"), top, bottom)
     for name, value in figures(top, bottom).items():
         print(f"{name} = {value:.5g}")

@@ -28,21 +28,23 @@ def sweep(runs=RUNS):
 
 
 def write_run(folder, codes, top, bottom, cycles=4, swap_fine=False):
-    """A sine on ph0 at each code's frequency in its segment, after a settling segment."""
+    """Sines on the measured phases, 45 degrees apart, at each code's frequency in its segment,
+    after a settling segment."""
     os.makedirs(folder, exist_ok=True)
     times, values, rows = [], [], []
     t = 1e-9
+    shifts = 2 * np.pi * np.arange(len(dco.MEASURED)) / 8
     for band, fine in codes:
         use_top = (fine == 0) != swap_fine
         f = top[band] if use_top else bottom[band]
         length = (cycles + 1) / f
         local = np.linspace(0, length, 60 * (cycles + 1), endpoint=False)
         times.append(t + local)
-        values.append(LEVEL + LEVEL * np.sin(2 * np.pi * f * local - 1.0))
+        values.append(LEVEL + LEVEL * np.sin(2 * np.pi * f * local[:, None] - 1.0 - shifts))
         rows.append((t + 0.5 / f, t + length, band, fine))
         t += length
     times.append([t + 1e-11])
-    values.append([values[-1][-1]])
+    values.append(values[-1][-1:])
     time = np.concatenate(times)
     np.savetxt(os.path.join(folder, dco.WAVE), np.column_stack([time, np.concatenate(values)]))
     dco.write_schedule(os.path.join(folder, dco.SCHEDULE), rows)
@@ -100,32 +102,157 @@ def test_least_overlap_found_anywhere(tmp_path, monkeypatch, capsys, where):
     assert run(tmp_path, names, monkeypatch, capsys)["overlap_pct"] == pytest.approx(0.6, abs=0.02)
 
 
+def square(t, period, duty, delay=0.0):
+    """0 to 2 LEVEL, high for duty of each period from delay on."""
+    return 2 * LEVEL * (((t - delay) / period) % 1.0 < duty)
+
+
+def sawtooth(t, period, rise_share, delay=0.0):
+    """0 to 2 LEVEL: a slow rise over rise_share of each period, then a fast fall."""
+    phase = ((t - delay) / period) % 1.0
+    return 2 * LEVEL * np.where(phase < rise_share, phase / rise_share, (1 - phase) / (1 - rise_share))
+
+
+LEVELS = [2 * LEVEL * share for share in dco.LEVELS]
+
+
+def test_window_frequency_known_answer():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    period = 263e-12
+    waves = [LEVEL + LEVEL * np.sin(2 * np.pi * (t / period - k / 8)) for k in range(4)]
+    f = dco.window_frequency(dco.crossing_series(t, waves, LEVELS), 0.3e-9, 0.3e-9 + dco.WINDOW * period)
+    assert f == pytest.approx(1 / period, rel=1e-4)
+    # the same window at twice the frequency
+    fast = [LEVEL + LEVEL * np.sin(4 * np.pi * (t / period - k / 8)) for k in range(4)]
+    assert dco.window_frequency(dco.crossing_series(t, fast, LEVELS), 0.3e-9, 0.3e-9 + dco.WINDOW * period) == pytest.approx(2 / period, rel=1e-4)
+
+
+def test_window_frequency_levels_do_not_bias_an_uneven_edge():
+    """A slow rise and a fast fall cross the levels at unequal spacings; every period stays one period."""
+    t = np.arange(0, 2e-9, 0.05e-12)
+    waves = [sawtooth(t, 200e-12, 0.8, delay=k * 25e-12) for k in range(4)]
+    for start in np.arange(0.3e-9, 0.5e-9, 17e-12):
+        assert dco.window_frequency(dco.crossing_series(t, waves, LEVELS), start, start + dco.WINDOW * 200e-12) == pytest.approx(5e9, rel=1e-4)
+
+
+def test_window_frequency_counts_falling_edges_as_whole_periods():
+    """Only the falling edges 25 and 125 ps fall in the window: one full period, not a high time."""
+    t = np.arange(0, 1e-9, 0.05e-12)
+    wave = square(t, 100e-12, 0.25)
+    assert dco.window_frequency(dco.crossing_series(t, [wave], [LEVEL]), 10e-12, 130e-12) == pytest.approx(10e9, rel=1e-3)
+    # the same with the edge directions swapped
+    assert dco.window_frequency(dco.crossing_series(t, [2 * LEVEL - wave], [LEVEL]), 10e-12, 130e-12) == pytest.approx(10e9, rel=1e-3)
+
+
+def test_window_frequency_takes_every_phase_and_level():
+    """Phase 1 has the only rising pair in the window; phase 0 alone has none."""
+    t = np.arange(0, 1e-9, 0.05e-12)
+    waves = [square(t, 100e-12, 0.5), square(t, 100e-12, 0.5, delay=12.5e-12)]
+    assert dco.window_frequency(dco.crossing_series(t, waves, [LEVEL]), 5e-12, 115e-12) == pytest.approx(10e9, rel=1e-3)
+    with pytest.raises(ValueError, match="no full period"):
+        dco.window_frequency(dco.crossing_series(t, waves[:1], [LEVEL]), 5e-12, 105e-12)
+    # a slow rise crosses the low level 16 ps before the middle one: only the low level has a pair
+    ramp = sawtooth(t, 100e-12, 0.8)
+    window = (20e-12, 126e-12)
+    with pytest.raises(ValueError, match="no full period"):
+        dco.window_frequency(dco.crossing_series(t, [ramp], [LEVEL]), *window)
+    assert dco.window_frequency(dco.crossing_series(t, [ramp], LEVELS), *window) == pytest.approx(10e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(2e-10, 2.9e-10), (3e-10, 3e-10), (3e-10, 2e-10)])
+def test_window_frequency_short_or_empty_window_fails(window):
+    t = np.arange(0, 1e-9, 0.1e-12)
+    waves = [square(t, 100e-12, 0.5)]
+    with pytest.raises(ValueError):
+        dco.window_frequency(dco.crossing_series(t, waves, LEVELS), *window)
+
+
+def table_found(scale=1.0):
+    return {(band, fine): 1 / dco.expected_period(band, fine, scale) for band, fine in dco.table_codes()}
+
+
+def test_table_periods_interpolate_between_table_bands():
+    period_of = dco.table_periods(table_found(0.8))
+    for band in dco.TABLE_BANDS:
+        assert period_of(band, 0) == pytest.approx(dco.expected_period(band, 0, 0.8), rel=1e-9)
+    # fine 127 is linear in band, so the interpolation is exact there too
+    assert period_of(45, dco.FINE_TOP) == pytest.approx(dco.expected_period(45, dco.FINE_TOP, 0.8), rel=1e-9)
+    assert period_of(45, 0) < period_of(45, dco.FINE_TOP)
+
+
+def test_table_periods_fail_on_a_missing_or_unordered_code():
+    found = table_found()
+    del found[(dco.TABLE_BANDS[2], 0)]
+    with pytest.raises(ValueError, match="lacks"):
+        dco.table_periods(found)
+    found = table_found()
+    found[(dco.TABLE_BANDS[1], 0)], found[(dco.TABLE_BANDS[2], 0)] = (
+        found[(dco.TABLE_BANDS[2], 0)], found[(dco.TABLE_BANDS[1], 0)])
+    with pytest.raises(ValueError, match="do not rise"):
+        dco.table_periods(found)
+
+
+def test_table_covers_both_ends_of_each_table_band():
+    codes = [(band, fine) for _, _, _, band, fine in dco.table_schedule(1.0)]
+    assert sorted(codes) == sorted((band, fine) for band in dco.TABLE_BANDS for fine in (0, dco.FINE_TOP))
+    for (_, _, _, band, fine), (_, _, _, after, after_fine) in zip(dco.table_schedule(1.0)[:-1],
+                                                                  dco.table_schedule(1.0)[1:]):
+        assert (band == after) != (fine == after_fine)
+
+
 # the bench's own split
 
 def test_bench_schedule_covers_every_code_once():
-    codes = [(band, fine) for run in range(dco.RUNS) for _, _, _, band, fine in dco.schedule(run, 1.0)]
+    period_of = dco.table_periods(table_found())
+    codes = [(band, fine) for run in range(dco.RUNS) for _, _, _, band, fine in dco.schedule(run, period_of)]
     assert sorted(codes) == [(band, fine) for band in range(dco.BANDS) for fine in (0, dco.FINE_TOP)]
 
 
-def test_bench_schedule_matches_one_sweep():
-    """Run 0 keeps the single sweep's times; every run steps one bit group at a time."""
-    segments = dco.schedule(0, 1.0)
-    assert segments[0][:2] == pytest.approx((600e-12, 600e-12 + 0.4 * 104e-12 * 0.88))
-    assert segments[1][0] == pytest.approx(segments[0][2])
+def test_bench_windows_follow_the_table():
+    """Each window opens after its code change has settled and lasts WINDOW table periods; every
+    run steps one bit group at a time."""
+    period_of = dco.table_periods(table_found(0.7))
     for run in range(dco.RUNS):
-        segments = dco.schedule(run, 1.0)
+        segments = dco.schedule(run, period_of)
         assert segments[0][3] == dco.FIRST_BANDS[run] and segments[0][4] == 0
-        for (_, _, _, band, fine), (_, _, _, after, after_fine) in zip(segments, segments[1:]):
-            assert (band == after) != (fine == after_fine)
+        first = period_of(*segments[0][3:])
+        assert segments[0][1] >= dco.HOLD_FALL + dco.FIRST_SETTLE * first
+        assert segments[0][2] - segments[0][1] == pytest.approx(dco.FIRST_WINDOW * first, rel=1e-9)
+        for before, (start, t_from, t_to, band, fine) in zip(segments, segments[1:]):
+            period = period_of(band, fine)
+            assert start == pytest.approx(before[2])
+            assert t_to - t_from == pytest.approx(dco.WINDOW * period, rel=1e-9)
+            settle = dco.settling(before[3:], (band, fine), period, period_of(0, 0))
+            assert t_from - start == pytest.approx(settle, rel=1e-9)
+            assert (band == before[3]) != (fine == before[4])
+
+
+@pytest.mark.parametrize("before, after, opens", [
+    ((5, 0), (5, 127), False), ((5, 127), (5, 0), True),      # fine bits close, open
+    ((4, 127), (5, 127), False), ((5, 0), (6, 0), True),      # band 4 to 5 closes bit 0; 5 to 6 opens it
+    ((63, 0), (64, 0), True), ((64, 0), (63, 0), True), ((0, 0), (127, 0), False)])
+def test_settling_is_longer_where_a_switch_opens(before, after, opens):
+    assert dco.opens(before, after) == opens
+    edge, code = dco.OPEN_SETTLE if opens else dco.CLOSE_SETTLE
+    assert dco.settling(before, after, 400e-12, 90e-12) == pytest.approx(edge * 90e-12 + code * 400e-12)
+    # a switch that opens settles longer at a slow band
+    assert dco.settling((5, 127), (5, 0), 400e-12, 90e-12) > dco.settling((5, 0), (5, 127), 400e-12, 90e-12)
 
 
 def test_first_code_is_set_from_the_start():
-    segments = dco.schedule(2, 1.0)
+    segments = dco.schedule(2, dco.table_periods(table_found()))
     points = dco.source_points(segments, lambda seg: 0.7 * ((seg[3] >> 6) & 1), 1e-6)
     assert points[0] == (0.0, 0.7)
     points = dco.source_points(segments, lambda seg: 0.7 * (seg[4] == dco.FINE_TOP), 1e-6)
     assert points[0] == (0.0, 0.0) and points[1] == (segments[1][0], 0.0)
     assert points[2] == pytest.approx((segments[1][0] + dco.EDGE, 0.7))
+
+
+def test_deck_saves_and_writes_the_measured_phases():
+    corner = SimpleNamespace(vdd=0.7, header="header.spice", netlist="cells.spice")
+    text = dco.deck("table", dco.table_schedule(1.0), corner)
+    saved = " ".join(f"v({name})" for name in dco.MEASURED)
+    assert f"save {saved}\n" in text and f"wrdata {dco.WAVE} {saved}\n" in text
 
 
 # failures
