@@ -44,48 +44,57 @@ The DCO holds 154 devices and each phase buffer 8.
 
 The dco bench (`benches/dco.py`) holds the DCO with its eight phase buffers and 200 fF lane loads, the divider and retime clock dummies on every phase, and 1 fF wires between blocks. The band bits, the fine code and hold come from PWL sources with 15 ps edges through 200 Ω and a kit buffer each. The fine bits only take the values 0 and 127 here, so one buffer drives all seven. The sweep steps through all 128 bands, each at fine 0 and fine 127 in snake order, so that one bit group moves at a time.
 
-The sweep is split into four runs of consecutive bands, each a plain ngspice deck with one thread in its own folder (`run0` to `run3`), started together and waited for. Each run holds its first code from time 0, parks the ring with hold, releases it at 400 ps and then steps through its bands. A segment lasts 0.4 expected periods of settling and 3 of measurement, where the expected period is a fit of the tt sweep scaled for the corner and the wire setting. A run's first window opens no earlier than 1.5 expected periods after the release. This leaves out the ring's first period after the release, which reads 5% off at band 0 and 0.4% at band 127, and run 0 keeps the times of the former single transient. With 1 ps steps, band 0 and band 127 hold their frequency within 0.02% from the second period on, so the ring needs no longer settling than this. The split points give each run an equal share of the time steps that the single transient took at tt. A band from 104 up costs about 2.4 times the steps of one below 10.
+The bench runs in two stages, each run a plain ngspice deck with one thread in its own folder. A short first run (`table`) holds both fine ends of bands 0, 8, 24, 64 and 127, with settling and windows of 1 and 1.4 expected periods, where the expected period is a fit of the tt sweep scaled for the corner and the wire setting. Its periods, interpolated in band, place the windows of the sweep, which is split into four runs of consecutive bands (`run0` to `run3`), started together and waited for. The table's bands are closest below band 24, where the period bends most: interpolation reads the periods of the sweep between 1.1% short and 2.2% long at tt with wscale 1.
 
-| Run | Bands | CPU, tt, wscale 1 | CPU, ff, wscale 2 |
-|---|---|---|---|
-| run0 | 0 to 39 | 461 s | 545 s |
-| run1 | 40 to 73 | 507 s | 619 s |
-| run2 | 74 to 103 | 579 s | 600 s |
-| run3 | 104 to 127 | 546 s | 643 s |
+Each run holds its first code from time 0, parks the ring with hold, releases it at 400 ps and then steps through its bands. After a code edge a window opens once the switches have settled. Where a switch opens, this takes 0.6 periods of band 0 at fine 0 (the code buffer's delay, which follows the corner as that period does) and 0.5 periods of the code, since an open plate floats until its node has pushed it below vss. Where switches only close, it takes 1.2 and 0.15 periods. A window lasts 1.1 periods. A run's first window opens no earlier than 1.5 periods after the release, which leaves out the ring's first period (5% off at band 0 and 0.4% at band 127), and lasts 3 periods, since at band 0 the period still moves by 0.1% from one to the next in the first periods after the release. The split points give each run an equal share of the sweep's CPU at tt.
 
-The CPU times are those of each ngspice process (`wait4`), from one run of the bench through signoff sim for each setting, with four runs side by side (schematic, transistors). A full sign-off run shared the machine for the second half of the ff run. The single transient took about 2290 s at tt on the same machine. The post-processing (in `benches/dco.py`, `--post` alone) measures the mean frequency of ph0 in each window, merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands). It writes the band table `dco_bands.csv` into the bench folder and prints the longest run's CPU time as `cpu_longest_s`. A failed run, an ngspice error or abort in a log, a missing or garbled file, or a code missing from the runs or in two of them fails the bench.
+A window's frequency comes from every full period in it of ph0 to ph3, at 30, 50 and 70% of vdd, rising and falling. These are 24 crossings a period, no two more than 0.07 periods apart, so a window of 1.1 periods holds at least one full period while the table's period is up to 2.8% short. The bench merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands), the CPU time of each run, `cpu_s` (all five) and `cpu_chain_s` (the table, then the longest sweep run). It writes the band table `dco_bands.csv` into the bench folder. A failed run, an ngspice error or abort in a log, a missing or garbled file, a window without a full period, a table whose periods do not rise with the band, or a code missing from the runs or in two of them fails the bench. `benches/dco.py --post` gives the figures again from a bench run's folders.
 
-| Figure | tt, wscale 1, single transient | tt, wscale 1, four runs | ff, wscale 2, single transient | ff, wscale 2, four runs |
-|---|---|---|---|---|
-| `fmin_ghz` | 1.3547 | 1.3548 | 2.194 | 2.1943 |
-| `fmax_ghz` | 11.898 | 11.899 | 14.92 | 14.909 |
-| `overlap_pct` | 3.3916 | 3.3893 | 2.99 | 2.985 |
+| Run | Bands | CPU, tt, wscale 1, 085d7fd | CPU, tt, wscale 1, 1bec6b9 | CPU, tt, wscale 2, 085d7fd | CPU, tt, wscale 2, 1bec6b9 |
+|---|---|---|---|---|---|
+| table | 0, 8, 24, 64, 127 | – | 30 s | – | 47 s |
+| run0 | 0 to 39 | 458 s | 197 s | 528 s | 222 s |
+| run1 | 40 to 73 | 493 s | 202 s | 569 s | 210 s |
+| run2 | 74 to 103 | 559 s | 226 s | 645 s | 230 s |
+| run3 | 104 to 127 | 528 s | 197 s | 608 s | 213 s |
+| `cpu_s` | | 2038 s | 852 s | 2350 s | 922 s |
+| `cpu_chain_s` | | 559 s | 256 s | 645 s | 277 s |
 
-The single transient at tt ran through signoff sim on the same machine as the four runs. The one at ff with wscale 2 is the CI run of the README (commit 946767f), to the digits printed there. There `fmax_ghz` reads 14.909 GHz against 14.92. Run 0's first window lies where it did, and run 0 alone up to 1.2 ns reads band 0 at 14.916 GHz with the former default abstol and at 14.909 GHz with 1e-10. So the shift comes from the step history at band 0, the band that the 20 ps step limit reads worst, and not from the settling.
+The CPU times are those of each ngspice process (`wait4`), from one run of the bench through signoff sim for each column (schematic, transistors). The columns marked 085d7fd are the bench of that commit, with 0.4 expected periods of settling and windows of 3 on ph0's rising edges, run with much of the machine busy (load about 20 on 8 cores); the others are the bench of commit 1bec6b9, as this page describes it, run with a load of 4 to 7. At ss with wscale 1 it took 645 s (table 39 s, runs 146, 156, 154 and 150 s) with a longest chain of 196 s, under the same load. The bench's budget (the architecture, Run time) is 1200 s of CPU a run and a longest chain of 600 s.
 
-The transient uses trap with trtol 2, KLU, abstol 1e-10 and a 20 ps step limit (see the failure note on the split-run abort for abstol). In a 14-code trial against 1 ps steps this read band 0 1.0% low, band 20 0.4% low and every band from 40 on within 0.1%, so `fmax_ghz` is slightly pessimistic. A reading also depends on the run's step history. At tt the four runs read each code within 0.16% of the single transient in bands 0 to 19, within 0.07% in bands 20 to 39 and within 0.05% from band 40 on (schematic, transistors).
+| Figure | Tolerance | tt, wscale 1, 085d7fd | tt, wscale 1, 1bec6b9 | tt, wscale 2, 085d7fd | tt, wscale 2, 1bec6b9 | ss, wscale 1, 7a63caa | ss, wscale 1, 1bec6b9 |
+|---|---|---|---|---|---|---|---|
+| `fmin_ghz` | ±0.05% | 1.3548 | 1.3548 | 1.3354 | 1.3357 | 0.835 | 0.83462 |
+| `fmax_ghz` | ±0.16% | 11.899 | 11.893 | 9.9888 | 9.9887 | 7.93 | 7.9247 |
+| `overlap_pct` | ±0.1 | 3.3893 | 3.3774 | 3.0171 | 3.0047 | 3.44 | 3.4376 |
+
+A reading depends on the run's step history and on where its window falls after the code edge. The figures are held to the scatter of the former four-run split against the single transient: 0.05% of a code from band 40 on, which gives `fmin_ghz` its tolerance and `overlap_pct` its 0.1 percentage points (two codes of the top bands, where the least overlap lies), and 0.16% at band 0 for `fmax_ghz`. In runs of 16 codes with segments of 8 periods (bands 0 to 7, 60 to 67, 78 to 85 and 104 to 111, tt), one window of 1.1 periods, one to four periods after the code edge, reads a code within 0.056% (under 0.02% rms) from band 60 on and within 0.16% (0.04% rms) at bands 0 to 7 of the mean over the segment's last 3.5 periods. Against the bench of 085d7fd, the table reads each code from band 40 on within 0.083% at wscale 1 and 0.094% at wscale 2, and each overlap of adjacent bands from band 40 on within 0.11 percentage points; the least overlap stays at bands 126 to 127 (wscale 1) and 123 to 124 (wscale 2). Below band 40 the former readings carried a settling error, since their windows opened before the switches had settled at the top bands: against the 8-period run they read band 1 at fine 0 0.81% low and band 4 at fine 127 0.81% high, where the bench of 1bec6b9 reads every code of bands 0 to 7 within 0.13%. The ss column of 7a63caa is the CI run of the README, to the digits printed there; the DCO, its loads and the bench were not changed from there to 085d7fd.
+
+The table, and with it the settling and the windows, follows each corner's own periods, so ss takes less CPU than tt and reads its figures within their tolerance of the CI run. ff was not run with this bench. There the ring runs at 0.78 to 0.97 of the expected period at the bands the former runs read, with either wire setting, well inside the 1.3 that the table's windows allow, and the code buffer is faster, which the settling follows through band 0's period.
+
+The transient uses trap with trtol 2, KLU, abstol 1e-10, rshunt 1e10 and a 20 ps step limit (see the failure note on the split-run abort for abstol and rshunt). No step reaches the limit, since the truncation error sets them: about 32 steps a period at band 0, 65 at band 64 and 95 at band 127. In a 14-code trial against 1 ps steps this read band 0 1.0% low, band 20 0.4% low and every band from 40 on within 0.1%, so `fmax_ghz` is slightly pessimistic. A step limit of 40 or 80 ps stopped the run on a kit buffer's input, and trtol 4 moved the periods by up to 3.2% (see the failure note on the bench's CPU).
 
 ## Results
 
-All figures are from the schematic (transistors). The sweep figures come from the dco bench at tt and wscale 1 in its former single-transient form, run through signoff sim at tt (908 s of CPU; 1015 s in an earlier run by hand under a heavier load, same figures). The four-run bench gives the same range and overlap figures, and its other readings lie within the scatter given under Bench: it reads the largest coarse step at 4.25%, the step from band 48 to 49 at 1.79% and the step from band 7 to 8 at 0.92%. The end points, the power and the fine gain come from single-code runs of the same load with 1 ps steps.
+All figures are from the schematic (transistors). The sweep figures come from the dco bench of commit 1bec6b9 at tt and wscale 1, run through signoff sim (852 s of CPU, the run of the tables under Bench). The former bench of commit 085d7fd gives the same range and overlap figures within their tolerance; its steps at the top bands differ, since it read band 1 at fine 0 0.81% low against an 8-period run and band 8 at fine 0 0.5% above the bench of 1bec6b9 (see Bench): it gave 3.11% for the top coarse step and 0.92% for the step from band 7 to 8. The end points, the power and the fine gain come from single-code runs of the same load with 1 ps steps.
 
 | Figure | Corner | Value | Run |
 |---|---|---|---|
-| band 0 at fine 0 | tt, wscale 1 | 11.90 GHz | dco bench |
+| band 0 at fine 0 | tt, wscale 1 | 11.89 GHz | dco bench |
 | band 127 at fine 127 | tt, wscale 1 | 1.355 GHz | dco bench |
-| least band overlap | tt, wscale 1 | 3.39% (band 126 to 127) | dco bench |
-| largest coarse step | tt, wscale 1 | 4.26% (band 11 to 12) | dco bench |
-| top coarse step | tt, wscale 1 | 3.11% (band 0 to 1) | dco bench |
+| least band overlap | tt, wscale 1 | 3.38% (band 126 to 127) | dco bench |
+| largest coarse step | tt, wscale 1 | 4.33% (band 11 to 12) | dco bench |
+| top coarse step | tt, wscale 1 | 2.18% (band 0 to 1) | dco bench |
 | fine range at band 127 | tt, wscale 1 | 4.12% | dco bench |
 | band 0 at fine 0 | ss, wscale 2 | 6.63 GHz | single code |
 | band 0 at fine 0 | ss, wscale 1 | 8.04 GHz | single code |
 | band 127 at fine 127 | ff, wscale 1 | 2.229 GHz | single code |
 | band 127 at fine 127 | ff, wscale 2 | 2.197 GHz | single code |
 | fine gain at band 48, fine 60 to 68 | tt | 2.49 MHz per LSB (0.080%) | single code |
-| coarse step at band 48 to 49, fine 0 | tt | 1.76% (57.5 MHz) | dco bench |
+| coarse step at band 48 to 49, fine 0 | tt | 1.73% (56.7 MHz) | dco bench |
 | code for 3.125 GHz | tt | band 48, fine 83 (from the gain above) | single code |
 | DCO power at 3.17 GHz (band 48) | tt | 1.18 mW | single code |
 | DCO power at 4.71 GHz (band 28, fine 64) | tt | 1.22 mW | single code |
 | eight phase buffers at 4.71 GHz | tt | 4.14 mW | single code |
 
-The coarse steps are least regular in the top 32 bands, where the steps at multiples of 8 are smaller than their neighbours (0.97% at band 7 to 8). The switch resistance of the larger bits takes a bigger share of the top band's short edges, so those bits add less than their design value. The fine range at the top band (23%) covers this many times over. Of the other sweeps, only ff with wscale 2 was run here (see Bench).
+The coarse steps are least regular in the top 32 bands, where the steps at multiples of 8 are smaller than their neighbours (1.46% at band 7 to 8). The switch resistance of the larger bits takes a bigger share of the top band's short edges, so those bits add less than their design value. The fine range at the top band (23%) covers this many times over. Of the other sweeps, tt with wscale 2 and ss with wscale 1 were run with this bench (see Bench).
