@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+import snipe_bench
 import snipe_cosim as cosim
 
 # settings that make rtl builds the known-answer harness with
@@ -130,6 +131,9 @@ def main():
         print("failed:", failure, file=sys.stderr)
     print(f"fine mean error {error:+.4f} LSB", file=sys.stderr)
     print(f"errors = {len(failures)}")
+    cpu = snipe_bench.post_cpu_s(folder)
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_chain_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

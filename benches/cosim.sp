@@ -81,10 +81,12 @@ cw_dbg2 dbg2 0 {1f*cscale*wscale}
 cw_dbg1 dbg1 0 {1f*cscale*wscale}
 cw_dbg0 dbg0 0 {1f*cscale*wscale}
 
-.options method=trap
+* the kit buffers' extracted RC holds trap near 1 ps steps at the default abstol
+.options method=trap abstol=1e-10
 .control
 set num_threads=1
 tran 5p 200n
 wrdata known_answer.txt v(ref) v(rst_n) v(band6) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(n3) v(n2) v(n1) v(n0) v(arm) v(mode) v(enable) v(locked) v(slot1) v(slot0) v(dbg7) v(dbg6) v(dbg5) v(dbg4) v(dbg3) v(dbg2) v(dbg1) v(dbg0)
+shell python3 $ROOT/lib/snipe_bench.py cpu cpu.txt
 .endc
 .end

@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+import snipe_bench
+
 TAPS = 16
 SETTLE = 300e-12
 SWEEP_CYCLES = 85  # offsets in benches/tdc.sp; fewer means the transient stopped early
@@ -171,6 +173,9 @@ def main():
         print(f"{name} = {value:.4g}")
     if len(sys.argv) == 3 and sys.argv[1] == "--plot":
         plot(records, sys.argv[2], f"pfd_tdc transfer, {os.environ.get('SIGNOFF_CORNER', '')} (schematic)")
+    cpu = snipe_bench.post_cpu_s(folder)
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_chain_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

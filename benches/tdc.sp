@@ -68,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-rusage time
 wrdata tdc.txt v(ref) v(fb) v(tdc0) v(tdc1) v(tdc2) v(tdc3) v(tdc4) v(tdc5) v(tdc6) v(tdc7) v(tdc8) v(tdc9) v(tdc10) v(tdc11) v(tdc12) v(tdc13) v(tdc14) v(tdc15) v(sign)
+shell python3 $ROOT/lib/snipe_bench.py cpu cpu.txt
 .endc
 .end

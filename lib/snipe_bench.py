@@ -1,9 +1,10 @@
 """What the SNIPE benches share: the corner from signoff's environment or made standalone, kit
 netlist helpers, PWL drivers, the ngspice runner with its machine-wide run pool, and waveform
 measurements (ngspice wrdata files, threshold crossings, rise times, frequency, time-interval
-error, band overlap, phase spacing, the detector's start offset). Times are in seconds,
-frequencies in hertz and voltages in volts. Every measurement raises ValueError on an input it
-cannot measure, so a bench never prints a figure from a missing, garbled or too-short waveform.
+error, band overlap, phase spacing, the detector's start offset), and the CPU time of a deck
+that signoff runs itself. Times are in seconds, frequencies in hertz and voltages in volts.
+Every measurement raises ValueError on an input it cannot measure, so a bench never prints a
+figure from a missing, garbled or too-short waveform.
 """
 
 import contextlib
@@ -838,3 +839,72 @@ def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet
 def worst_ps(values):
     """Largest magnitude among values in seconds, in picoseconds."""
     return abs(worst(values)) * 1e12
+
+
+# CPU of a deck bench: its last control line is "shell python3 $ROOT/lib/snipe_bench.py cpu"
+# (with cpu.txt after it when a post adds its own), so the script's nearest ngspice ancestor is
+# the deck's own run. ngspice's rusage gives wall time here, which a shared machine stretches.
+
+def process_stat(pid, proc="/proc", ticks=None):
+    """Command, parent and CPU so far (user plus system, in s) of one process."""
+    path = os.path.join(proc, str(pid), "stat")
+    with open(path) as handle:
+        text = handle.read()
+    # pid (comm) state ppid ...; comm may hold spaces and brackets
+    open_at, close_at = text.find("("), text.rfind(")")
+    fields = text[close_at + 1:].split() if 0 < open_at < close_at else []
+    if len(fields) < 13 or not text[:open_at].strip().isdigit():
+        raise ValueError(f"{path}: not a stat line")
+    try:
+        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
+    except ValueError:
+        raise ValueError(f"{path}: not a stat line") from None
+    ticks = ticks or os.sysconf("SC_CLK_TCK")
+    return text[open_at + 1:close_at], ppid, (utime + stime) / ticks
+
+
+def ancestor_cpu_s(name="ngspice", pid=None, proc="/proc", ticks=None):
+    """CPU so far of the nearest process called name: pid (this one's parent) or above it."""
+    pid = os.getppid() if pid is None else pid
+    seen = set()
+    while pid > 0 and pid not in seen:
+        seen.add(pid)
+        command, parent, cpu = process_stat(pid, proc, ticks)
+        if command == name:
+            return cpu
+        pid = parent
+    raise ValueError(f"no {name} process above process {os.getpid()}")
+
+
+def deck_cpu(argv, pid=None, proc="/proc", ticks=None):
+    """The deck's CPU: printed as its figures, or kept in a file (argv[1]) for its post."""
+    cpu = ancestor_cpu_s(pid=pid, proc=proc, ticks=ticks)
+    if len(argv) > 1:
+        Path(argv[1]).write_text(f"{cpu:.2f}\n")
+    else:
+        print(f"cpu_s = {cpu:.1f}")
+        print(f"cpu_chain_s = {cpu:.1f}")
+    return cpu
+
+
+def post_cpu_s(folder):
+    """A post's bench CPU: the deck's, kept in cpu.txt, plus this process's own."""
+    path = Path(folder) / "cpu.txt"
+    try:
+        deck = float(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: no CPU time of the deck ({error})") from None
+    own = os.times()
+    return deck + own.user + own.system + own.children_user + own.children_system
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) < 2 or sys.argv[1] != "cpu" or len(sys.argv) > 3:
+        print("usage: snipe_bench.py cpu [FILE]", file=sys.stderr)
+        sys.exit(2)
+    try:
+        deck_cpu(sys.argv[1:])
+    except (OSError, ValueError) as error:
+        print(f"snipe_bench cpu: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,8 +7,10 @@ WARM = 2
 CHECKS = [0, 30, -30, 50, -50]
 EXPECT = [1, 1, 1, 0, 0]
 import os, sys
-SWEEP_EARLY = list(range(-60, -21, 2))
-SWEEP_LATE = list(range(22, 61, 2))
+# 2 ps steps over 32 to 48 ps, the limits of both edges, and 4 ps steps out to 24 and 60 ps
+FINE = list(range(48, 31, -2))
+SWEEP_EARLY = [-60, -56, -52] + [-x for x in FINE] + [-28, -24]
+SWEEP_LATE = [24, 28] + FINE[::-1] + [52, 56, 60]
 if os.environ.get("SHORT"):
     SWEEP_EARLY = [-46, -42, -38, -34]
     SWEEP_LATE = [34, 38, 42, 46]
@@ -168,6 +170,7 @@ if steps_late = 1 & inside[{len(OFFSETS) - 1}] = 0
 else
   echo "late edge not found: $&steps_late steps"
 end
+shell python3 $ROOT/lib/snipe_bench.py cpu
 .endc
 .end
 """

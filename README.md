@@ -91,7 +91,7 @@ The whole `.ci/run` of commit 7a63caa took about 80 minutes on this machine: the
 | `dco`, longest of its four runs | 381 s (tt), 339 s (ss), 347 s (ff); 450, 396 and 405 s with doubled wires |
 | `detector`, longest chain and all runs | 594 and 1509 s (tt), 532 and 1422 s (ss), 443 and 1407 s (ff) |
 
-The deck benches (`divider`, `tdc`, `window`, `cosim`) and `release` print no CPU time; the last bench, the dco sweep at a lowered priority, ended about 75 minutes into the run.
+The deck benches (`divider`, `tdc`, `window`, `cosim`) and `release` print no CPU time; the last bench, the dco sweep at a lowered priority, ended about 75 minutes into the run. The deck benches have printed their CPU time (`cpu_s`, `cpu_chain_s`) since; their single-bench runs at tt are on the divider, pfd_tdc, freqdet and cosim pages.
 
 ## Running it
 

@@ -140,3 +140,19 @@ the replica copies the divider's output pair, which is unchanged.
 The ss row on ph7 at 4.6875 GHz is new; its margins lie between the ph6 row above and the
 4.92 GHz row, as the tap table predicts. Each run took 19 to 20 minutes of CPU, with the
 machine shared by other runs, twice the rows above; the cause is not traced.
+
+### Run time
+
+The bench prints its CPU time as `cpu_s` (and `cpu_chain_s`, the same for one run). It runs
+with KLU and a step limit of 200 steps a clock cycle, and the DCO stand-in's run and park
+controls come from their sources through 50 Ω, since they switch only while the clock rests
+at its parked level and never reach a block pin. The two runs below are through `signoff sim`
+at tt (schematic, transistors), with the machine shared by other runs.
+
+| Run at tt | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| commit 085d7fd | 0 / 0 / 0 | 67.898 (67.59, 68.08) | 114.91 / 93.18 | 56.64 | 0.35 | 38.105 / 4.547 | 1441 |
+| this bench | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 923 |
+
+Every figure holds within 0.01 ps. The run is still one chain of about 920 s against the
+architecture's 600 s (see the failure notes).

@@ -52,7 +52,7 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | detector | wrong_signs | 0 (±0.05% search) | 1 | not run |
 | detector | start_offset_ps | 6.25 (±0.05% search) | 21.05 | |
 
-The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept in 2 ps steps across both window edges. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
+The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept across both window edges, in 2 ps steps from 32 to 48 ps (the limits of both edges) and 4 ps steps out to 24 and 60 ps, so an edge inside the limits is found to 2 ps and one outside them fails. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
 
 The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 come from short free-running dco runs at the corner (bands 64 and 28 at tt). The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band. At ss the bands for N = 8 and 15 are 35 and 13, with tap errors of +9.4 and +8.0 ps, and band 127 gives +33.8 ps.
 
@@ -104,4 +104,4 @@ The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and
 
 The four cases run side by side, so the bench takes the longest chain, 12.2 CPU-minutes at ss, in wall time when each case has a core. `DETECTOR_JOBS` sets how many runs go at once (four by default).
 
-CPU time at tt is 3.2 minutes for the window bench and 5.8 for the release bench.
+The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). CPU time at tt is 5.8 minutes for the release bench.
