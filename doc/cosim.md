@@ -90,7 +90,7 @@ The snapshot holds the integrator after the update of the falling edge just befo
 
 The d_cosim path itself was first checked with a 3-bit counter built the same way, clocked at 312.5 MHz from an ideal pulse source: every bit toggled once per expected edge, 17 ps after the clock (1 ps bridge, 10 ps model delay, half of a 12 ps edge), with no glitch.
 
-The cosim bench, `benches/cosim.sp`, runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `benches/cosim.py`. The deck sets `abstol=1e-10`, without which the three kit buffers hold trap near 1 ps steps: at tt the bench took 425 s of CPU at commit 085d7fd and takes 61 s with it (`signoff sim` at tt, errors = 0 in both, fine-mean error −0.0072 and −0.0071 LSB). It prints its CPU time as `cpu_s`.
+The cosim bench, `benches/cosim.sp`, runs the harness with a fixed TDC reading (3 taps, fb late, so d = +7) and checks the sequence, the bit order of every output and the integrator's slope. Its figures are printed by `benches/cosim.py`. The deck sets `abstol=1e-10`, without which the three kit buffers hold trap near 1 ps steps: at tt the bench took 425 s of CPU at commit 085d7fd and 54 s with it at commit 33b3b91 (`signoff sim` at tt, errors = 0 in both, fine-mean error −0.0072 and −0.0071 LSB). It prints its CPU time as `cpu_s`.
 
 ## Lock-time harness
 

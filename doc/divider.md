@@ -152,7 +152,7 @@ at tt (schematic, transistors), with the machine shared by other runs.
 | Run at tt | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | commit 085d7fd | 0 / 0 / 0 | 67.898 (67.59, 68.08) | 114.91 / 93.18 | 56.64 | 0.35 | 38.105 / 4.547 | 1441 |
-| this bench | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 923 |
+| commit 33b3b91 | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 923 |
 
 Every figure holds within 0.01 ps. The run is still one chain of about 920 s against the
 architecture's 600 s (see the failure notes).

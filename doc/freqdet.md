@@ -104,4 +104,4 @@ The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and
 
 The four cases run side by side, so the bench takes the longest chain, 12.2 CPU-minutes at ss, in wall time when each case has a core. `DETECTOR_JOBS` sets how many runs go at once (four by default).
 
-The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). CPU time at tt is 5.8 minutes for the release bench.
+The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). CPU time at tt is 5.8 minutes for the release bench.

@@ -54,7 +54,7 @@ Figures come from the tdc bench at each corner (schematic, transistors, wscale 1
 | offset_ps | 1.50 | 1.57 | 0.00 |
 | CPU time (min) | 13.8 | 11.4 | 12.0 |
 
-The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share.
+The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share. It now prints its CPU time (`cpu_s`). Through `signoff sim` at tt it took 1757 s at commit 085d7fd and 1510 s at commit 33b3b91, with the same deck and every figure the same (step 5.622 ps, range 88.83 ps, DNL 1 LSB, one missing code); the difference is the load of the shared machine. The failure note on the bench's CPU records the step-control settings tried against it.
 
 ![transfer at tt](plots/tdc_transfer_tt.png)
 

@@ -4,4 +4,4 @@
 
 **Cause.** The same as in the divider and window benches: at the default abstol of 1 pA the femtoampere currents in the extracted RC mesh of a kit buffer never meet the tolerance, so trap keeps cutting the step.
 
-**Fix.** `abstol=1e-10`, as the other decks set it. The 20 ns part then took 5.1 s (4346 steps, no rejection), and the whole bench 61 s with the same figure (errors = 0, fine-mean error −0.0071 against −0.0072 LSB).
+**Fix.** `abstol=1e-10`, as the other decks set it. The 20 ns part then took 5.1 s (4346 steps, no rejection), and the whole bench 54 s at commit 33b3b91 with the same figure (errors = 0, fine-mean error −0.0071 against −0.0072 LSB).

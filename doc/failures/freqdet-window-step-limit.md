@@ -13,4 +13,4 @@
 
 **Cause.** Under `uic` every buffer node starts at zero with the supply at 0.7 V, and the first steps grow to the limit while the buffers' extracted RC nodes are still charging; trap does not damp those fast modes, the same mechanism that stopped the ff run at 4 ps before the damped setting. Gear gets through, but with steps of 6 to 12 ps across the buffers' output edges the crossings that place fb at the pins move by up to 0.6 ps (at 4 ps every placement is the source offset less 1.73 ± 0.07 ps), a third of the 2 ps sweep step, and the gear settings have not been run at ss and ff.
 
-**Fix.** The 4 ps limit and damped trap stay. The sweeps now take 2 ps steps only over 32 to 48 ps, the limits of both edges, and 4 ps steps out to 24 and 60 ps, so the bench places 33 offsets in 35 cycles in place of 45 in 47. An edge inside the limits is found at the same 2 ps resolution between the same sweep points, and one outside them still fails.
+**Fix.** The 4 ps limit and damped trap stay. The sweeps now take 2 ps steps only over 32 to 48 ps, the limits of both edges, and 4 ps steps out to 24 and 60 ps, so the bench places 33 offsets in 35 cycles in place of 45 in 47. At commit 33b3b91 it took 279 s at tt (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps), and the fault that swaps the window taps still gives window_errors = 3 there. An edge inside the limits is found at the same 2 ps resolution between the same sweep points, and one outside them still fails.
