@@ -6,7 +6,9 @@ import argparse
 import concurrent.futures
 import json
 import math
+import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -22,12 +24,15 @@ from snipe_bench import (BUFFER, EDGE, PRIORITY_HIGH, Corner, Runner, Simulation
 STEP = 40e-12
 LOCK_WINDOW = 10e-12
 TRANSISTOR_CYCLES = 10
-# 100 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
-TRANSISTOR_TMAX = 3.2e-12
+# 80 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
+TRANSISTOR_TMAX = 4e-12
 SETTLE_TMAX = 4e-12
 # the first TDC reading after the release comes saturated early, at tt and at ff
 FIRST_READING = -33
 STEP_CYCLE = 1
+# start errors the settling start covers about the 40 ps: the model follows the settling runs
+# within 4.1 ps, and the PFD's decision point lies within 1.5 ps of zero
+START_SPREAD = 5e-12
 RESET_RISE = 0.3e-9
 RELEASE_EDGE = 11
 
@@ -69,7 +74,7 @@ def fit_restart(runner, corner, fit):
     """
     code = min(max(int(round(fit["code"])), 0), 127)
     result, _ = loop_run(runner, corner, "fit_restart", fit, ZERO_GAINS, cosim.fine_word(code),
-                         2, False, tmax=TRANSISTOR_TMAX)
+                         2, False, tmax=TRANSISTOR_TMAX, reads="fb")
     if result["counts"] != [1, 1] or not np.all(np.isfinite(result["errors"])):
         raise SimulationError(f"fit_restart: fb edges {result['counts']} near the compared"
                               " reference edges")
@@ -96,7 +101,7 @@ def fit_model_restart(runner, corner, fit):
     """
     code = min(max(int(round(fit["code"])), 0), 127)
     result, _ = loop_run(runner, corner, "fit_model", fit, ZERO_GAINS, cosim.fine_word(code),
-                         3, True, tmax=SETTLE_TMAX)
+                         3, True, tmax=SETTLE_TMAX, reads="fb")
     if result["counts"] != [1, 1, 1] or not np.all(np.isfinite(result["errors"])):
         raise SimulationError(f"fit_model: fb edges {result['counts']} near the compared"
                               " reference edges")
@@ -175,14 +180,56 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
     return lines, saves, names
 
 
+class Harnesses:
+    """snipe_ctrl harnesses, one build for each set of register values, shared by the runs that
+    write the same ones (the two restart fits, the two transistor runs)."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.builds = {}
+        self.lock = threading.Lock()
+
+    def get(self, **registers):
+        key = tuple(sorted(registers.items()))
+        with self.lock:
+            first = key not in self.builds
+            if first:
+                self.builds[key] = concurrent.futures.Future()
+                out = self.folder / f"cosim_{len(self.builds)}"
+            build = self.builds[key]
+        if first:
+            try:
+                build.set_result(cosim.build_cosim(out, **registers, start=True))
+            except Exception as error:
+                build.set_exception(error)
+        return build.result()
+
+
+HARNESSES = {}
+
+
+def harness(corner, **registers):
+    return HARNESSES.setdefault(corner.dir, Harnesses(corner.dir)).get(**registers)
+
+
+# How long a run goes on after its last compared reference edge: to that edge's fb edge, to its
+# TDC reading at the falling edge, or to the last debug byte, 0.1 ns after the falling edge.
+RUN_TAIL = {"fb": T_REF / 4, "tdc": T_REF / 2 + 0.1e-9, "frames": T_REF / 2 + 0.3e-9}
+
+
+def run_stop(edges, cycles, reads):
+    """End of a run whose figures need what `reads` names, after its last compared edge."""
+    if reads not in RUN_TAIL:
+        raise ValueError(f"a run reads fb, tdc or frames, not {reads!r}")
+    return edges[RELEASE_EDGE + cycles - 1] + RUN_TAIL[reads]
+
+
 def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
-             step_cycle=None, skew=0.0, tmax=5e-12, start=0.0):
-    library = cosim.build_cosim(corner.dir / f"cosim_{label}", n=N, band=fit["band"],
-                                fine_word=fine_word, kp_m=gains["kp_m"], kp_s=gains["kp_s"],
-                                ki_m=gains["ki_m"], ki_s=gains["ki_s"], start=True)
+             step_cycle=None, skew=0.0, tmax=5e-12, start=0.0, reads="frames"):
+    library = harness(corner, n=N, band=fit["band"], fine_word=fine_word, kp_m=gains["kp_m"],
+                      kp_s=gains["kp_s"], ki_m=gains["ki_m"], ki_s=gains["ki_s"])
     edges = ref_edges(cycles, step_cycle, start)
-    # the last compared edge's TDC reading and debug byte are taken after its falling edge
-    tstop = edges[RELEASE_EDGE + cycles - 1] + T_REF / 2 + 0.3e-9
+    tstop = run_stop(edges, cycles, reads)
     lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
     lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural)
     waves = runner.run(label, lines, names, f"{label}.txt")
@@ -312,6 +359,13 @@ def count_right(result, cycles):
     return all(((ph0 > start) & (ph0 <= stop)).sum() == N for start, stop in zip(fb[:-1], fb[1:]))
 
 
+def bench_cpu():
+    """CPU seconds of this process and of every child it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def report_settle(runner, fit, settle, cycles):
     """Settling run figures; True when it has settled and held the lock window."""
     errors = settle["errors"]
@@ -383,6 +437,7 @@ def bench(args, corner, runner, pool):
     # preset above the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
     excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
+                                                   error_spread=START_SPREAD,
                                                    first=FIRST_READING)
     cycles = settle_length(model_cycles)
     print(f"settling start: preset excess {excess:.2f} LSB, {cycles} cycles (model {model_cycles})")
@@ -410,12 +465,14 @@ def bench(args, corner, runner, pool):
 
     # One run for count, sign, hold and DJ, one with the reference step. They are the same deck
     # but for the step, so their difference is the step response.
+    # The step run gives only its fb edges, the run without step its TDC readings too.
     word = cosim.fine_word(fit["word"])
     plain_job = pool.submit(loop_run, runner, corner, "transistor", fit, gains, word,
-                            TRANSISTOR_CYCLES, False, tmax=TRANSISTOR_TMAX, start=fit["offset"])
+                            TRANSISTOR_CYCLES, False, tmax=TRANSISTOR_TMAX, start=fit["offset"],
+                            reads="tdc")
     step_job = pool.submit(loop_run, runner, corner, "transistor_step", fit, gains, word,
                            TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE, tmax=TRANSISTOR_TMAX,
-                           start=fit["offset"])
+                           start=fit["offset"], reads="fb")
 
     # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
     # Its ngspice messages stay in its log, since signoff reads this output for errors.
@@ -445,6 +502,8 @@ def bench(args, corner, runner, pool):
     chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0), cpu.get("fit_restart", 0)
                        + max(cpu["transistor"], cpu["transistor_step"]))
     print(f"cpu_chain_s = {chain:.0f}")
+    # every run, the harness builds and this script
+    print(f"cpu_s = {bench_cpu():.0f}")
 
     errors = transistor["errors"]
     count_ok = count_right(transistor, TRANSISTOR_CYCLES)

@@ -153,6 +153,10 @@ def fit_dco(runner, corner):
     return best
 
 
+# TDC outputs read this long after each rise, before the fall at half the period
+TDC_READ = 0.7e-9
+
+
 def tdc_deck(corner, offsets):
     """pfd_tdc with ref and fb from kit buffers, fb offset per cycle."""
     vdd = corner.vdd
@@ -181,14 +185,16 @@ def tdc_deck(corner, offsets):
 def fit_tdc(runner, corner):
     """TDC step from a staircase of fb offsets, both signs."""
     offsets = np.array([-70, -45, -25, -12, 8, 20, 33, 47, 61, 75]) * 1e-12
-    lines, rises, tstop = tdc_deck(corner, offsets)
+    lines, rises, _ = tdc_deck(corner, offsets)
+    # the run ends just after the last reading
+    tstop = rises[-2] + TDC_READ + 0.05e-9
     saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
     names = ["ref"] + [f"tdc{i}" for i in range(16)] + ["sign"]
     lines = control_section(lines, corner, tstop, 2e-12, saves, "fit_tdc.txt")
     waves = runner.run("fit_tdc", lines, names, "fit_tdc.txt")
     taps, signs = [], []
     for rise in rises[:-1]:
-        when = rise + 0.7e-9
+        when = rise + TDC_READ
         bits = [np.interp(when, waves["time"], waves[f"tdc{i}"]) > corner.vdd / 2 for i in range(16)]
         taps.append(sum(bits))
         signs.append(np.interp(when, waves["time"], waves["sign"]) > corner.vdd / 2)

@@ -256,3 +256,90 @@ def test_settle_length_puts_the_last_frame_at_the_model_count(model_cycles):
     samples = frame_samples([62.0] * 6, cycles)
     _, _, last = loop.settle_drift(samples, cycles)
     assert model_cycles <= last <= model_cycles + 3
+
+
+def test_run_stop_follows_what_the_run_reads():
+    edges = loop.ref_edges(10)
+    last = edges[loop.RELEASE_EDGE + 9]
+    fb, tdc, frames = (loop.run_stop(edges, 10, reads) for reads in ("fb", "tdc", "frames"))
+    assert fb == pytest.approx(last + block_fits.T_REF / 4)
+    # the TDC is read at the falling edge, the debug byte 0.1 ns after it
+    assert last + block_fits.T_REF / 2 < tdc < frames
+    assert frames > last + block_fits.T_REF / 2 + 0.1e-9
+    with pytest.raises(ValueError):
+        loop.run_stop(edges, 10, "all")
+
+
+def cut(waves, stop):
+    keep = waves["time"] <= stop
+    return {name: wave[keep] for name, wave in waves.items()}
+
+
+def test_runs_cut_at_their_stop_give_the_same_figures():
+    errors = np.array([4, -3, 38, 2, -1]) * 1e-12
+    waves, edges = synthetic(errors)
+    cycles = len(errors)
+    # the bench's reference, falling half a period after each rise
+    points = np.array(block_fits.clock_points(edges, VDD))
+    waves["ref"] = np.interp(waves["time"], points[:, 0], points[:, 1])
+    # taps and sign of each compared cycle, held from 0.5 ns after its edge to the next one
+    compared = edges[loop.RELEASE_EDGE:]
+    for cycle, edge in enumerate(compared):
+        held = (waves["time"] > edge + 0.5e-9) & (waves["time"] < edge + block_fits.T_REF + 0.5e-9)
+        for tap in range(cycle + 1):
+            waves[f"tdc{tap}"][held] = VDD
+        waves["sign"][held] = VDD * (errors[cycle] > 0)
+    corner = SimpleNamespace(vdd=VDD)
+    whole = loop.analyse(waves, corner, edges, cycles)
+    fb = loop.analyse(cut(waves, loop.run_stop(edges, cycles, "fb")), corner, edges, cycles)
+    assert np.allclose(fb["errors"], whole["errors"], atol=0.05e-12)
+    tdc = loop.analyse(cut(waves, loop.run_stop(edges, cycles, "tdc")), corner, edges, cycles)
+    assert tdc["readings"] == whole["readings"] == [(k + 1, int(e > 0)) for k, e in enumerate(errors)]
+    # the last debug byte, 0.1 ns after the last falling edge, lies inside a run cut for frames
+    falls = snipe_bench.crossings(waves["time"], waves["ref"], VDD / 2, "fall")
+    sample = falls[falls > compared[-1]][0] + 0.1e-9
+    assert loop.run_stop(edges, cycles, "tdc") < sample < loop.run_stop(edges, cycles, "frames")
+    frames = loop.analyse(cut(waves, loop.run_stop(edges, cycles, "frames")), corner, edges, cycles)
+    assert len(frames["samples"]) == loop.RELEASE_EDGE + cycles - 2
+
+
+def test_harness_built_once_for_the_same_registers(monkeypatch, tmp_path):
+    import concurrent.futures
+    import threading
+    import time
+
+    built, lock = [], threading.Lock()
+
+    def build(out, **registers):
+        time.sleep(0.05)
+        with lock:
+            built.append(registers)
+        if registers["fine_word"] < 0:
+            raise RuntimeError("cosim build failed")
+        return out / "snipe_cosim.so"
+
+    monkeypatch.setattr(loop.cosim, "build_cosim", build)
+    harnesses = loop.Harnesses(tmp_path)
+    same = dict(n=10, band=49, fine_word=2031616, kp_m=0, kp_s=0, ki_m=0, ki_s=0)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        paths = list(pool.map(lambda _: harnesses.get(**same), range(4)))
+    assert len(built) == 1 and len(set(paths)) == 1
+    other = harnesses.get(**(same | {"kp_m": 9, "kp_s": 6}))
+    assert len(built) == 2 and other != paths[0]
+    broken = same | {"fine_word": -1}
+    for _ in range(2):
+        with pytest.raises(RuntimeError):
+            harnesses.get(**broken)
+    assert len(built) == 3
+
+
+def test_bench_cpu_counts_a_child():
+    import subprocess
+    import sys
+
+    before = loop.bench_cpu()
+    burn = "import time\nwhile time.process_time() < 0.4: pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    spent = loop.bench_cpu() - before
+    # the child's 0.4 s and its start-up, not half or twice that
+    assert 0.4 <= spent < 0.8
