@@ -127,3 +127,8 @@ A third round, after the logic and the model were built, read the logic and its 
      - degrades the register block and loss of lock
      - Refuse out-of-range indices with the status bit, compare counts with ``>=``, and a bench case for each (indices 8 and 15, an empty set at a non-zero index with set 0 full, misses one cycle in three, the proportional term checked every update, the circuit's measured restart offset).
      - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other cases (an empty set at a non-zero index, misses one cycle in three, the proportional term, the measured restart offset) are still open.
+   * - DR21
+     - A clean-clone ``.ci/run`` of commit 085d7fd took 118 minutes of CI's 120 (866.8 CPU-minutes; spec stage 6481 s, faults 454 s), before the model, spacing, power and flow benches and two faults were in, with every bench started at once and 50 processes on 8 cores.
+     - puts every CI run at risk
+     - A CPU budget for every bench (the architecture, Run time): today's benches at 60% of their CPU, as many runs at once as there are cores with the longest chains first, one transient serving several figures, code searches from a short table, windows and cycle counts cut where a figure is shown unchanged within its tolerance.
+     - Partly done. Every bench prints ``cpu_s`` and ``cpu_chain_s``, ngspice runs wait in a machine-wide pool held to the cores with the loop's runs first, and ``.ci/run`` prints its own CPU. In the clean-clone ``.ci/run`` of commit 25344e7 (README, Run time) the dco sweep (2117 s at tt for both wire settings, budget 2400) and the deck benches came down; the loop (5849 s at tt, budget 4500) and the detector and release benches did not, and the run took TOTALCPU CPU-minutes against the 520 asked for. Open: the loop's settling and transistor runs, the tdc deck, and the detector's shared code search (commit a67129d, 959 s at tt in a standalone run), which has not yet been through a sign-off run.

@@ -36,14 +36,14 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a63caa, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. The run ended SIGNOFF FAIL, only because the loop bench's ff stop left two rows (deterministic jitter and model agreement) without a figure at ff that were not yet listed; they are listed in `signoff/pending` since, with no other change, so the same run now ends SIGNOFF OPEN. The faults were caught 2 of 2, 25 of 52 spec items passed, and pytest passed 322 tests.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 25344e7, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. VERDICT
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | DCO lowest frequency, band 127 at fine 127 (GHz) | 1.355 | 0.835 | 2.226 | ≤ 2.5 | `dco` |
-| DCO highest frequency, band 0 at fine 0 (GHz) | 11.90 | 7.93 | 17.40 | ≥ 4.6875 | `dco` |
-| least adjacent-band overlap (%) | 3.39 | 3.44 | 3.36 | ≥ 1 | `dco` |
-| same three with doubled wire loads | 1.335, 9.99, 3.02 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
+| DCO highest frequency, band 0 at fine 0 (GHz) | 11.89 | 7.92 | 17.40 | ≥ 4.6875 | `dco` |
+| least adjacent-band overlap (%) | 3.38 | 3.44 | 3.32 | ≥ 1 | `dco` |
+| same three with doubled wire loads | 1.336, 9.99, 3.00 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
 | retime setup, hold margin (ps) | 114.9, 93.2 | 79.5, 125.5 | 137.6, 72.3 | ≥ 30 | `divider` |
 | divider replica error (ps) | 0.35 | 0.54 | 0.52 | ≤ 2 | `divider` |
@@ -55,16 +55,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles, last 8 PFD errors (ps) | 36, -0.5 to +1.3 | 36, -6.6 to -5.1 | 56, -0.0 to +1.0 | ±10 | `loop`, model oscillator and divider |
-| settling run: integrator drift over the last 16 cycles (LSB), mean error over them (ps) | -0.041, +1.80 | +0.020, -4.65 | +0.009, +0.76 | < 0.05 | `loop`, model oscillator and divider |
-| transistor run started in lock, PFD error over cycles 1 to 10 (ps) | -0.4 to +2.4 | -1.5 to +1.2 | – | ±10 | `loop` |
-| transistor run start error (ps), drift (ps a cycle) | -0.11, 0.37 | -0.33, 0.19 | – | ±4, 0.5 | `loop` |
+| settling run: compared cycles, last 8 PFD errors (ps) | 36, -0.4 to +0.8 | 36, -8.3 to -5.6 | – | ±10 | `loop`, model oscillator and divider |
+| settling run: integrator drift over the last 16 cycles (LSB), mean error over them (ps) | -0.029, +1.28 | +0.029, -5.45 | – | < 0.05 | `loop`, model oscillator and divider |
+| transistor run start error (ps), drift (ps a cycle) | -0.22, 0.29 | -0.34, 0.10 | – | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | – | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 1.72 | 2.37 | – | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 3.7 | 12.8 | – | ≤ 20 | `loop`, transistors and model |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 1.56 | 2.69 | – | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 1.7 | 9.7 | – | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The loop locks on transistors at tt and ss. The settling run now starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's, so the PFD decides within 1.5 ps of zero at tt and ss (see the loop page). At ff the settling run settles, but the transistor run stops on a collapsed time step at 16.85 ns since the new output pair went in, so the loop rows have no ff figure (see the note on the ff transistor run). At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt and ss. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Since the transistor runs and restart fits take 4 ps steps (3.2 ps before, see the Run time below), the loop's figures at tt and ss moved as the table shows, and at ff the transistor restart fit stops on a collapsed time step at 10.17 ns, so the loop gives no ff figure (before, the ff transistor run stopped at 16.85 ns; see the note on the ff transistor run). The dco figures moved within the tolerances of the DCO page (the sweep's windows now come from a short first table). At ss the detector reads fast for N = 15 with the DCO slow.
 
 The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, whose run is at CI's time limit; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
@@ -82,16 +81,24 @@ In lock the error's σ is 1.3 ps at tt and 1.9 ps at ss, inside the first tap ed
 
 ### Run time
 
-The whole `.ci/run` of commit 7a63caa took about 80 minutes on this machine: the spec check 4422 s and the faults 238 s, with every bench started at once. It is shorter than a full run, since the ff loop bench stopped in its first transistor run; the ff transistor runs took 794 and 2460 s of CPU in the run of commit 10e1be0, which took 123 minutes here. The CPU times below are as the benches print them, with the whole sign-off sharing eight cores; the CPU budget of a sign-off run (400 CPU-minutes) is missed, as the failure notes on the sign-off's run time and the loop bench's CPU share record.
+The architecture (Run time) gives every bench a CPU budget, so that the whole specification ends inside 100 minutes on the CI machine, and asks for today's benches at 60% of the 866.8 CPU-minutes that the sign-off of commit 085d7fd took. The sign-off now holds ngspice to the cores: every run that the project's benches start waits in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, and every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 25344e7, against its budget, and beside it the same bench at tt on commit 085d7fd, run on this machine with every bench started at once (user time of the whole bench).
 
-| Bench | CPU time |
-|---|---|
-| `loop`, longest chain of runs (`cpu_chain_s`) | 1790 s (tt), 1473 s (ss), – (ff) |
-| `loop`, runs at tt | fits 144, 93, 123 and 19 s side by side, model restart fit 156 s, settling 974 s, transistor restart fit 434 s, transistor 1109 s and 1119 s |
-| `dco`, longest of its four runs | 381 s (tt), 339 s (ss), 347 s (ff); 450, 396 and 405 s with doubled wires |
-| `detector`, longest chain and all runs | 594 and 1509 s (tt), 532 and 1422 s (ss), 443 and 1407 s (ff) |
+| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at 085d7fd (s) | Longest chain, tt (s) |
+|---|---|---|---|---|---|---|
+| `loop` | 5849 | 4999 | stopped in its restart fit | 4500 | 6004 | 2437 (budget 2400) |
+| `dco`, both wire settings | 1034 + 1083 | 1003 + 1029 | 990 + 1007 | 2400 | 4393 | 337 |
+| `detector` | DETTT | DETSS | DETFF | 1200 | 2103 | DETCH |
+| `release` | RELTT | RELSS | RELFF | | 829 | RELCH |
+| `tdc` | 1674 | 1565 | 1828 | | 1757 | 1674 |
+| `divider` | 923 | 925 | 964 | | 1441 | 923 |
+| `window` | 346 | 357 | 350 | | 480 | 346 |
+| `cosim` | 68 | 69 | 70 | | 425 | 68 |
+| own block benches together (`release`, `tdc`, `divider`, `window`, `cosim`) | OWNTT | OWNSS | OWNFF | 1800 | 4932 | |
+| `logic` (once) | 12 | | | in the 1200 of power, flow and logic | 9 | 12 |
 
-The deck benches (`divider`, `tdc`, `window`, `cosim`) and `release` print no CPU time; the last bench, the dco sweep at a lowered priority, ended about 75 minutes into the run. The deck benches have printed their CPU time (`cpu_s`, `cpu_chain_s`) since; their single-bench runs at tt are on the divider, pfd_tdc, freqdet and cosim pages.
+TOTALS
+
+The dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the deck benches take the solver settings of their failure notes, the divider KLU and 200 steps a cycle, the window deck a coarser sweep outside its limits and cosim abstol 1e-10; the loop's transistor runs take 4 ps steps and stop once their figures are read, and runs with the same register values share one harness. Every figure of these benches is unchanged within the tolerance that its page states, except where the table of results says otherwise. The loop at ff now stops in its transistor restart fit on a collapsed time step at 10.17 ns (see the note on the loop bench's CPU), where it stopped before in the transistor run at 16.85 ns; its rows were pending at ff before and are now. The detector and release benches are as they were at 085d7fd: a shared code search with a short start table (959 s of CPU at tt, chain 414 s, every race figure unchanged, in a standalone run) was built (commit a67129d) but did not go through this sign-off run, so it is kept in the history and not in the tree. The 30-minute aim of CI is missed.
 
 ## Running it
 

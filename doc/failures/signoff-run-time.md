@@ -7,3 +7,7 @@ Cause: ngspice runs about 2.4 times slower on this machine than on the one that 
 Fix: the sign-off starts every bench at once (`-j 32`), so that no single long run starts late. The loop's runs keep their raised priority, the dco sweep's runs take a lowered one so that they fill the cores that the single long runs leave, every time-out is 115 minutes, and the loop and dco decks keep only the vectors they write, so that some 50 runs at once stay well inside the machine's memory. The loop bench's transistor decks also take 3.2 ps steps in place of 2.5 ps, and its settling run lasts 110 ns in place of 160 ns, which saves about 60 CPU-minutes. This schedule and these settings have not been run whole yet.
 
 Open: at about 830 CPU-minutes the sign-off is over its budget of 400 CPU-minutes on this machine, and a run can still reach CI's limit. The loop bench (about 330 CPU-minutes over three corners) and the dco sweeps (about 240) are the largest shares.
+
+## At 60% of the run of commit 085d7fd
+
+The architecture (Run time) asks for today's benches at 60% of the 866.8 CPU-minutes of the sign-off of commit 085d7fd, so that the model, spacing, power and flow benches fit inside 100 minutes. The clean-clone `.ci/run` of commit 25344e7 took TOTALCPU CPU-minutes and WALLMIN minutes (README, Run time): the run pool holds ngspice to the cores, and the dco sweep and the deck benches came down, but the loop (5849 s at tt against 4500), the tdc deck (1674 s at tt, unchanged) and the detector and release benches (unchanged in that run) did not. With every core busy a deck takes 18 to 22% more CPU than alone on this machine, so a budget set from runs alone is missed by that much in the sign-off. Fix, open: the loop's step and solver, the tdc deck's sweep, and the detector's shared code search through a sign-off run.
