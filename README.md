@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 25344e7, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. VERDICT
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 25344e7, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 25 of 52 items passed, faults 2 of 2 caught, and pytest passed 367 tests.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -87,16 +87,16 @@ The architecture (Run time) gives every bench a CPU budget, so that the whole sp
 |---|---|---|---|---|---|---|
 | `loop` | 5849 | 4999 | stopped in its restart fit | 4500 | 6004 | 2437 (budget 2400) |
 | `dco`, both wire settings | 1034 + 1083 | 1003 + 1029 | 990 + 1007 | 2400 | 4393 | 337 |
-| `detector` | DETTT | DETSS | DETFF | 1200 | 2103 | DETCH |
-| `release` | RELTT | RELSS | RELFF | | 829 | RELCH |
+| `detector` (`cpu_total_s`) | 2121 | 2032 | 2014 | 1200 | 2103 | 859 |
+| `release` | not printed | not printed | not printed | | 829 | not printed |
 | `tdc` | 1674 | 1565 | 1828 | | 1757 | 1674 |
 | `divider` | 923 | 925 | 964 | | 1441 | 923 |
 | `window` | 346 | 357 | 350 | | 480 | 346 |
 | `cosim` | 68 | 69 | 70 | | 425 | 68 |
-| own block benches together (`release`, `tdc`, `divider`, `window`, `cosim`) | OWNTT | OWNSS | OWNFF | 1800 | 4932 | |
+| own block benches together (`release`, `tdc`, `divider`, `window`, `cosim`) | 3011 and release | 2916 and release | 3211 and release | 1800 | 4932 | |
 | `logic` (once) | 12 | | | in the 1200 of power, flow and logic | 9 | 12 |
 
-TOTALS
+The whole `.ci/run` took 104 minutes here (make check 6219 s: spec stage 5609 s, faults 423 s) and 636 CPU-minutes of user and system time (`times`), against 866.8 CPU-minutes at 085d7fd and the 520 asked for, so the budget is missed; the loop at ff stopped early, which leaves out most of a corner's loop runs. The release bench of this run prints no CPU (its user time at tt at 085d7fd was 829 s), and the detector prints its total as `cpu_total_s`.
 
 The dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the deck benches take the solver settings of their failure notes, the divider KLU and 200 steps a cycle, the window deck a coarser sweep outside its limits and cosim abstol 1e-10; the loop's transistor runs take 4 ps steps and stop once their figures are read, and runs with the same register values share one harness. Every figure of these benches is unchanged within the tolerance that its page states, except where the table of results says otherwise. The loop at ff now stops in its transistor restart fit on a collapsed time step at 10.17 ns (see the note on the loop bench's CPU), where it stopped before in the transistor run at 16.85 ns; its rows were pending at ff before and are now. The detector and release benches are as they were at 085d7fd: a shared code search with a short start table (959 s of CPU at tt, chain 414 s, every race figure unchanged, in a standalone run) was built (commit a67129d) but did not go through this sign-off run, so it is kept in the history and not in the tree. The 30-minute aim of CI is missed.
 

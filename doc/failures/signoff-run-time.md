@@ -10,4 +10,4 @@ Open: at about 830 CPU-minutes the sign-off is over its budget of 400 CPU-minute
 
 ## At 60% of the run of commit 085d7fd
 
-The architecture (Run time) asks for today's benches at 60% of the 866.8 CPU-minutes of the sign-off of commit 085d7fd, so that the model, spacing, power and flow benches fit inside 100 minutes. The clean-clone `.ci/run` of commit 25344e7 took TOTALCPU CPU-minutes and WALLMIN minutes (README, Run time): the run pool holds ngspice to the cores, and the dco sweep and the deck benches came down, but the loop (5849 s at tt against 4500), the tdc deck (1674 s at tt, unchanged) and the detector and release benches (unchanged in that run) did not. With every core busy a deck takes 18 to 22% more CPU than alone on this machine, so a budget set from runs alone is missed by that much in the sign-off. Fix, open: the loop's step and solver, the tdc deck's sweep, and the detector's shared code search through a sign-off run.
+The architecture (Run time) asks for today's benches at 60% of the 866.8 CPU-minutes of the sign-off of commit 085d7fd, so that the model, spacing, power and flow benches fit inside 100 minutes. The clean-clone `.ci/run` of commit 25344e7 took 636 CPU-minutes and 104 minutes (README, Run time): the run pool holds ngspice to the cores, and the dco sweep and the deck benches came down, but the loop (5849 s at tt against 4500), the tdc deck (1674 s at tt, unchanged) and the detector and release benches (unchanged in that run) did not. With every core busy a deck takes 18 to 22% more CPU than alone on this machine, so a budget set from runs alone is missed by that much in the sign-off. Fix, open: the loop's step and solver, the tdc deck's sweep, and the detector's shared code search through a sign-off run.
