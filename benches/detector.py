@@ -9,8 +9,8 @@ import threading
 import numpy as np
 
 import snipe_bench
-from snipe_bench import RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, Corner, SimulationError, crossings
-from snipe_bench import frequency, rig_deck, worst_ps
+from snipe_bench import (RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, RIG_START_BANDS, RIG_START_PERIODS, Corner,
+                         SimulationError, crossings, expected_band, expected_ratio, rig_deck, worst_ps)
 
 REFERENCE = 312.5e6
 RATIOS = (8, 15)
@@ -21,8 +21,15 @@ FINE_MID = 64
 CODES = 128
 # a halving at least every fourth step closes 128 codes within 28 runs
 SEARCH_RUNS = 28
-# cases side by side; DETECTOR_JOBS lowers it on a shared machine
-JOBS = int(os.environ.get("DETECTOR_JOBS", len(RATIOS) * len(SIGNS)))
+# runs asked for at once, the most a round holds (two codes for each case); DETECTOR_JOBS lowers it
+JOBS = int(os.environ.get("DETECTOR_JOBS", 2 * len(RATIOS) * len(SIGNS)))
+
+# period step of one fine code near fine 64 (detector bench at tt, 085d7fd)
+FINE_STEP = 0.24e-12
+# free run: the open bank plates settle from the initial state, then the period is measured over
+# three periods at N = 8; the same at every band, as bands 64 and 65 run at nearly one period
+FREE_SETTLE = 2.0e-9
+FREE_SPAN = 1.2e-9
 
 
 def error_pct(period, ratio):
@@ -55,65 +62,134 @@ def nearest(points, ratio, sign, shift=0.0):
     return max(inside, key=lambda code: sign * raced[code])
 
 
-def bracket(value, low, high, target, points):
-    """Adjacent codes in low..high whose values straddle target, by Illinois interpolation.
+def rising(points, what):
+    """Refuse a line of codes whose periods do not rise with the code."""
+    codes = sorted(points)
+    for a, b in zip(codes, codes[1:]):
+        if points[b] <= points[a]:
+            raise SimulationError(f"{what}: period at code {b} ({points[b] * 1e12:.3f} ps) not above "
+                                  f"code {a} ({points[a] * 1e12:.3f} ps)")
 
-    value(code) gives the period; points collects every code run. Returns False when the
-    target lies outside the values at low and high.
+
+def bracket(line, predict, target, ask, what, pairs, low=0, high=CODES - 1):
+    """Adjacent codes in low..high whose periods straddle target, as a generator of runs.
+
+    line() gives {code: period} of the codes run so far and predict(points) the real code
+    expected at the target; a list of ask(code) is yielded for the codes to run next. These
+    are the two codes on either side of the predicted one, or the nearest code alone when
+    pairs(points) is false, inside the closest pair of codes on either side of the target once
+    there is one; three steps in a row that keep more than half of that pair halve it, and
+    after three steps that find every code on one side each further one reaches twice as far.
+    Returns False when the target lies beyond low or high.
     """
-    for code in (low, high):
-        if code not in points:
-            points[code] = value(code)
-    a, b = low, high
-    fa, fb = points[a] - target, points[b] - target
-    if fa * fb > 0:
-        return False
-    kept, slow = 0, 0
-    for _ in range(SEARCH_RUNS):
-        if b - a <= 1 or 0 in (points[a] - target, points[b] - target):
+    runs, slow, width, open_steps = 0, 0, None, 0
+    while True:
+        points = {code: period for code, period in line().items() if low <= code <= high}
+        rising(points, what)
+        below = [code for code in points if points[code] < target]
+        above = [code for code in points if points[code] > target]
+        if len(below) + len(above) < len(points):
             return True
+        a, b = max(below, default=None), min(above, default=None)
+        if a is not None and b is not None and b - a <= 1:
+            return True
+        if a == high or b == low:
+            return False
+        if runs >= SEARCH_RUNS:
+            raise SimulationError(f"{what}: codes {a} and {b} still apart after {runs} runs")
+        first, last = (low if a is None else a + 1), (high if b is None else b - 1)
+        guess = predict(points)
+        if a is not None and b is not None:
+            slow = slow + 1 if width is not None and b - a > width / 2 else 0
+            width = b - a
+        elif points:
+            # on one side only for the fourth time: each further step reaches twice as far
+            open_steps += 1
+            if open_steps > 3:
+                reach = 2 ** (open_steps - 3)
+                guess = max(guess, a + reach) if a is not None else min(guess, b - reach)
         if slow >= 3:
-            guess = (a + b) // 2
+            codes = [(a + b) // 2]
         else:
-            guess = a + fa / (fa - fb) * (b - a)
-            guess = min(max(int(round(guess)), a + 1), b - 1)
-        if guess not in points:
-            points[guess] = value(guess)
-        fg, width = points[guess] - target, b - a
-        if fg * (points[a] - target) <= 0:
-            b, fb = guess, fg
-            # an end kept twice counts half, so the bracket closes from both sides
-            fa, kept = (fa / 2, -1) if kept == -1 else (fa, -1)
-        else:
-            a, fa = guess, fg
-            fb, kept = (fb / 2, +1) if kept == +1 else (fb, +1)
-        # halve after three steps that each kept more than half the bracket
-        slow = slow + 1 if b - a > width / 2 else 0
-    if b - a > 1 and 0 not in (points[a] - target, points[b] - target):
-        raise SimulationError(f"codes {a} and {b} still apart after {SEARCH_RUNS} runs")
-    return True
+            near = [int(np.floor(guess)), int(np.floor(guess)) + 1] if pairs(points) else []
+            codes = [code for code in near if first <= code <= last] or [min(max(int(round(guess)), first), last)]
+        runs += len(codes)
+        yield [ask(code) for code in codes]
 
 
-def search(period_of, ratio, sign, bands, shift=0.0):
-    """Band and fine of the code nearest to the asked error inside the window.
+def expected_fine(points, target, start, step):
+    """Fine code expected at target: between the codes run on either side of it, or on from the
+    nearest code run by step a code (the fine bank's local steps are too uneven to go on from).
 
-    period_of(band, fine) gives the free-running DCO period; bands holds {band: period} at
-    FINE_MID. The band nearest the target at FINE_MID is searched first, then its neighbours.
+    points holds {fine: period} of one band and start the period expected at fine 64 when none
+    is run.
+    """
+    if not points:
+        return FINE_MID + (target - start) / step
+    codes = sorted(points)
+    periods = [points[code] for code in codes]
+    if periods[0] <= target <= periods[-1]:
+        return float(np.interp(target, periods, codes))
+    near = codes[0] if target < periods[0] else codes[-1]
+    return near + (target - points[near]) / step
+
+
+def fine_step(table, bands):
+    """Period step of one fine code expected at each band: FINE_STEP scaled as the band's period,
+    and by the median of its measured share over the widest span run in each band (1 when none)."""
+    lines = {}
+    for (band, fine), period in table.items():
+        lines.setdefault(band, {})[fine] = period
+    shares = [(line[max(line)] - line[min(line)]) / (max(line) - min(line))
+              / (FINE_STEP * expected_ratio(bands, band)) for band, line in lines.items() if len(line) > 1]
+    share = float(np.median(shares)) if shares else 1.0
+    return lambda band: FINE_STEP * expected_ratio(bands, band) * share
+
+
+def search(table, ratio, sign, shift=0.0):
+    """Band and fine of the code nearest to the asked error inside the window, as a generator of runs.
+
+    table holds {(band, fine): free-running period} of every code run, by every case; the
+    codes to run next are yielded as a list of ("free", band, fine). The band nearest the
+    target at fine 64 is searched first, then its neighbours.
     """
     target = target_period(ratio, sign, shift)
-    if not bracket(lambda band: period_of(band, FINE_MID), 0, CODES - 1, target, bands):
+
+    def bands():
+        return {band: period for (band, fine), period in table.items() if fine == FINE_MID}
+
+    def fines(band):
+        return lambda: {fine: period for (b, fine), period in table.items() if b == band}
+
+    # the start table scaled by the bands run: two bands next to the expected one when it lies
+    # within three bands of one run, else one band alone
+    def pairs(points):
+        return bool(points) and min(abs(band - expected_band(points, target)) for band in points) <= 3
+
+    if not (yield from bracket(bands, lambda points: expected_band(points, target), target,
+                               lambda band: ("free", band, FINE_MID), f"N {ratio}, bands at fine {FINE_MID}",
+                               pairs=pairs)):
         raise SimulationError(f"N {ratio}: {target * 1e12:.2f} ps outside the bands at fine {FINE_MID}")
-    first = min(bands, key=lambda band: (abs(bands[band] - target), band))
+    known = bands()
+    first = min(known, key=lambda band: (abs(known[band] - target), band))
     tried = {}
     for band in (first, first + 1, first - 1):
         if not 0 <= band < CODES:
             continue
-        points = tried[band] = {}
-        if not bracket(lambda fine: period_of(band, fine), 0, CODES - 1, target, points):
+        start = np.interp(band, RIG_START_BANDS, RIG_START_PERIODS) * expected_ratio(bands(), band)
+
+        def predict(points, start=start, band=band):
+            return expected_fine(points, target, start, fine_step(table, bands())(band))
+
+        # the fine bank's steps are uneven, so one code at a time
+        found = yield from bracket(fines(band), predict, target, lambda fine, band=band: ("free", band, fine),
+                                   f"N {ratio}, band {band}", pairs=lambda points: False)
+        tried[band] = fines(band)()
+        if not found:
             continue
-        fine = nearest(points, ratio, sign, shift)
+        fine = nearest(tried[band], ratio, sign, shift)
         if fine is not None:
-            return band, fine, points[fine]
+            return band, fine, tried[band][fine]
     near = sorted(((band, fine, error_pct(period, ratio) + shift) for band, points in tried.items()
                    for fine, period in points.items()), key=lambda code: abs(code[2] - sign * WINDOW_PCT[1]))
     shown = ", ".join(f"band {band} fine {fine} {error:+.3f}%" for band, fine, error in near[:3])
@@ -138,23 +214,38 @@ class Runner(snipe_bench.Runner):
                     print(f"run {label}: {self.cpu[label]:.0f} s CPU", flush=True)
 
     def free_period(self, band, fine, label):
-        """DCO period with hold low, from a short free-running transient."""
+        """DCO period with hold low, from a short free-running transient.
+
+        A span with fewer than two rising edges, at a slow band far from the targets, is run
+        again twice as long; its CPU counts under the code's label.
+        """
         header, netlist, _, vdd = self.env
-        # the open bank plates settle over about ten periods from the initial state
-        settle = 2.0e-9 if band <= 64 else 3.5e-9
-        stop = settle + (2.0e-9 if band <= 64 else 3.0e-9)
         probes = ["v(ph0)"]
-        text = rig_deck(band, fine, 8, stop, False, vdd, header, netlist, probes, freqdet=False)
-        waves = self.run(label, text, probes)
-        t, ph0 = waves["time"], waves["v(ph0)"]
-        period = 1.0 / frequency(t, ph0, vdd / 2, t_start=settle)
-        # settling left: last period of the measured span against its first
-        edges = crossings(t, ph0, vdd / 2, "rise")
-        steps = np.diff(edges[edges >= settle])
-        drift = (steps[-1] / steps[0] - 1) * 100
+        for span, name in ((FREE_SPAN, label), (2 * FREE_SPAN, f"{label}_long")):
+            text = rig_deck(band, fine, 8, FREE_SETTLE + span, False, vdd, header, netlist, probes, freqdet=False)
+            waves = self.run(name, text, probes)
+            edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
+            if np.count_nonzero(edges >= FREE_SETTLE) >= 2:
+                break
+        if name != label:
+            with self.lock:
+                self.cpu[label] += self.cpu.pop(name)
+        period, drift = span_period(waves["time"], waves["v(ph0)"], vdd / 2, FREE_SETTLE, name)
         with self.print_lock:
-            print(f"run {label}: period {period * 1e12:.3f} ps, last period {drift:+.3f}% from first", flush=True)
+            print(f"run {label}: period {period * 1e12:.3f} ps, last period "
+                  + ("not apart from first" if drift is None else f"{drift:+.3f}% from first"), flush=True)
         return period
+
+
+def span_period(t, v, level, settle, label):
+    """Mean period of the rising crossings after settle, and the last period against the first in
+    percent (None for one period); one period is enough for a band far from the targets."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < 2:
+        raise SimulationError(f"{label}: {edges.size} rising edges after {settle * 1e9:.1f} ns, need 2")
+    steps = np.diff(edges)
+    return float((edges[-1] - edges[0]) / steps.size), (None if steps.size < 2 else (steps[-1] / steps[0] - 1) * 100)
 
 
 def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
@@ -215,19 +306,20 @@ def judge(ratio, sign, fast, valid, steady_pct):
     return valid and fast == (sign > 0)
 
 
-def case(period_of, race_at, ratio, sign, bands, races):
-    """Code search and races of one case, at most two, each added to races.
+def case(table, ratio, sign, races):
+    """Code search and races of one case, at most two, each added to races; a generator of runs.
 
-    race_at(band, fine, attempt) gives fast, valid, start offset, the raced DCO period and the
-    feedback edge less the reference edge at the sign flop.
+    Free runs are yielded as lists of ("free", band, fine) and a race as [("race", band, fine,
+    N, attempt)], which is answered with fast, valid, start offset, the raced DCO period and
+    the feedback edge less the reference edge at the sign flop.
     The first race is at the code nearest by the free runs. The raced DCO runs slower or
     faster than its free run, so when it left the window the search is redone with that
     shift and the new code raced; the last race must lie in the window.
     """
     shift = 0.0
     for attempt in (1, 2):
-        band, fine, period = search(period_of, ratio, sign, bands, shift)
-        fast, valid, offset, steady, gap = race_at(band, fine, attempt)
+        band, fine, period = yield from search(table, ratio, sign, shift)
+        fast, valid, offset, steady, gap = yield [("race", band, fine, ratio, attempt)]
         free, raced = error_pct(period, ratio), error_pct(steady, ratio)
         races.append({"band": band, "fine": fine, "free": free, "raced": raced, "fast": fast,
                       "valid": valid, "offset": offset, "gap": gap, "right": valid and fast == (sign > 0)})
@@ -237,64 +329,110 @@ def case(period_of, race_at, ratio, sign, bands, races):
     judge(ratio, sign, races[-1]["fast"], races[-1]["valid"], races[-1]["raced"])
 
 
-def run_case(runner, ratio, sign, start):
-    """One case on transistors; its runs form one chain."""
-    name = f"n{ratio}_{'fast' if sign > 0 else 'slow'}"
-    labels, cache = [], {}
+def label_of(name, request):
+    """Run folder of a request: free runs are shared by the cases, races are each case's own."""
+    if request[0] == "free":
+        return f"free_b{request[1]}_f{request[2]}"
+    return f"race_{name}" + ("" if request[4] == 1 else f"_{request[4]}")
 
-    def period_of(band, fine):
-        if (band, fine) not in cache:
-            label = f"{name}_b{band}_f{fine}"
-            labels.append(label)
-            cache[(band, fine)] = runner.free_period(band, fine, label)
-        return cache[(band, fine)]
 
-    def race_at(band, fine, attempt):
-        label = f"race_{name}" + ("" if attempt == 1 else f"_{attempt}")
-        labels.append(label)
-        return race(runner, band, fine, ratio, label)
+def drive(cases, table, run_all):
+    """Every case's runs in rounds: each round holds the runs that the cases ask for next.
 
-    result = {"ratio": ratio, "sign": sign, "labels": labels, "races": []}
-    try:
-        case(period_of, race_at, ratio, sign, dict(start), result["races"])
-    except (SimulationError, ValueError) as failure:
-        result["failure"] = str(failure)
-    return result
+    cases holds {name: generator of case}. run_all([(label, request)]) runs them side by side
+    and returns, in order, the period of each free run, the figures of each race, or the
+    error that stopped a run. A code asked for by two cases is run once, a race asked for
+    while another case still runs free runs waits one round, and a round starts when its
+    last run ended, so which codes are run does not depend on the runs' timing.
+    Returns {name: labels asked for}, {name: failure} and the labels of each round.
+    """
+    asked = {name: [] for name in cases}
+    failures, rounds, waiting = {}, [], {}
+
+    def step(name, answer):
+        try:
+            waiting[name] = (cases[name].throw(answer) if isinstance(answer, Exception)
+                             else cases[name].send(answer))
+            asked[name] += [label_of(name, request) for request in waiting[name]]
+        except StopIteration:
+            waiting.pop(name, None)
+        except (SimulationError, ValueError) as failure:
+            waiting.pop(name, None)
+            failures[name] = str(failure)
+
+    for name in cases:
+        step(name, None)
+    held = set()
+    while waiting:
+        # a race asked for while other cases still search waits one round, so that races share rounds
+        searching = any(requests[0][0] == "free" for requests in waiting.values())
+        hold = {name for name, requests in waiting.items()
+                if requests[0][0] == "race" and searching and name not in held}
+        held |= hold
+        jobs = {}
+        for name, requests in waiting.items():
+            if name in hold:
+                continue
+            for request in requests:
+                jobs.setdefault(label_of(name, request), request)
+        # races are the longest runs
+        order = sorted(jobs, key=lambda label: (jobs[label][0] != "race", label))
+        answers = dict(zip(order, run_all([(label, jobs[label]) for label in order])))
+        rounds.append(order)
+        for label in order:
+            if jobs[label][0] == "free" and not isinstance(answers[label], Exception):
+                table[jobs[label][1:]] = answers[label]
+        for name, requests in list(waiting.items()):
+            if name in hold:
+                continue
+            mine = [answers[label_of(name, request)] for request in requests]
+            errors = [answer for answer in mine if isinstance(answer, Exception)]
+            step(name, errors[0] if errors else (mine[0] if requests[0][0] == "race" else None))
+    return asked, failures, rounds
 
 
 def main():
     runner = Runner(Corner())
     if JOBS < 1:
         raise ValueError(f"DETECTOR_JOBS {JOBS} is not a count of runs")
+    ratio_of = {f"n{ratio}_{'fast' if sign > 0 else 'slow'}": (ratio, sign) for ratio in RATIOS for sign in SIGNS}
+
+    def run(job):
+        label, request = job
+        try:
+            if request[0] == "free":
+                return runner.free_period(request[1], request[2], label)
+            return race(runner, request[1], request[2], request[3], label)
+        except (SimulationError, ValueError) as failure:
+            return failure
+
+    table, races = {}, {name: [] for name in ratio_of}
+    cases = {name: case(table, ratio, sign, races[name]) for name, (ratio, sign) in ratio_of.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        ends = {band: pool.submit(runner.free_period, band, FINE_MID, f"start_b{band}_f{FINE_MID}")
-                for band in (0, CODES - 1)}
-        start = {band: future.result() for band, future in ends.items()}
-        cases = [pool.submit(run_case, runner, ratio, sign, start) for ratio in RATIOS for sign in SIGNS]
-        results = [future.result() for future in cases]
+        asked, failed, rounds = drive(cases, table, lambda jobs: list(pool.map(run, jobs)))
 
     failures, wrong, offsets = [], 0, []
-    for result in results:
-        head = f"N {result['ratio']}, DCO {'fast' if result['sign'] > 0 else 'slow'}"
-        for one in result["races"]:
+    for name, (ratio, sign) in ratio_of.items():
+        head = f"N {ratio}, DCO {'fast' if sign > 0 else 'slow'}"
+        for one in races[name]:
             print(f"{head}: band {one['band']}, fine {one['fine']}, free run {one['free']:+.3f}%, "
                   f"raced at {one['raced']:+.3f}%: fast {int(one['fast'])}, valid {int(one['valid'])}, "
                   f"{'right' if one['right'] else 'WRONG'}, start offset {one['offset'] * 1e12:+.2f} ps, "
                   f"fb after ref at the sign flop {one['gap'] * 1e12:+.2f} ps")
             offsets.append(one["offset"])
         # a case with any wrong race is a wrong case
-        wrong += 0 if all(one["right"] for one in result["races"]) else 1
-        if "failure" in result:
-            print(f"{head}: FAILED, {result['failure']}")
-            failures.append(result["failure"])
-        print(f"{head}: {len(result['labels'])} runs, "
-              f"{sum(runner.cpu.get(label, 0) for label in result['labels']):.0f} s CPU")
+        wrong += 0 if all(one["right"] for one in races[name]) else 1
+        if name in failed:
+            print(f"{head}: FAILED, {failed[name]}")
+            failures.append(failed[name])
+        # a free run asked for by two cases counts in both
+        print(f"{head}: {len(asked[name])} runs, {sum(runner.cpu.get(label, 0) for label in asked[name]):.0f} s CPU")
+    for k, labels in enumerate(rounds, 1):
+        print(f"round {k}: {', '.join(labels)}; longest {max(runner.cpu.get(label, 0) for label in labels):.0f} s CPU")
 
-    # both end bands, then the longest case
-    chain = max(runner.cpu[f"start_b{band}_f{FINE_MID}"] for band in start) + max(
-        sum(runner.cpu.get(label, 0) for label in result["labels"]) for result in results)
-    print(f"cpu_total_s = {sum(runner.cpu.values()):.0f}")
-    print(f"cpu_chain_s = {chain:.0f}")
+    print(f"cpu_s = {runner.total():.0f}")
+    # each round starts when its last run ended
+    print(f"cpu_chain_s = {runner.chain([[label for label in labels if label in runner.cpu] for labels in rounds]):.0f}")
     if failures:
         raise SimulationError("; ".join(failures))
     print(f"wrong_signs = {wrong}")

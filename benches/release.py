@@ -1,15 +1,22 @@
 #!/usr/bin/env python3
 """Release bench: dco, divider, retime and freqdet restarted by freqdet's own hold."""
 
+import concurrent.futures
+import os
 import sys
+import threading
 
 import numpy as np
 
 from snipe_bench import (PHASES, RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, Corner, Runner,
-                         SimulationError, crossings, frequency, rig_deck, start_offset, worst_ps)
+                         SimulationError, crossings, expected_band, frequency, rig_deck, start_offset,
+                         worst_ps)
 
 # a start passes when every spacing of the first period is within this share of T/8
 SPACING_TOLERANCE = 0.25
+# runs asked for at once, the most a round holds; RELEASE_JOBS lowers it
+JOBS = int(os.environ.get("RELEASE_JOBS", 4))
+PRINT_LOCK = threading.Lock()
 
 
 def corner():
@@ -20,7 +27,12 @@ def corner():
 
 def simulate(name, text, runner, probes):
     """Run one deck in its own folder and return its waveforms; any failure raises."""
-    return runner.run_folder(name, text, probes, RIG_ERRORS)
+    try:
+        return runner.run_folder(name, text, probes, RIG_ERRORS)
+    finally:
+        if name in runner.cpu:
+            with PRINT_LOCK:
+                print(f"run {name}: {runner.cpu[name]:.0f} s CPU", flush=True)
 
 
 def free_period(band, fine, ratio, env, label):
@@ -35,22 +47,32 @@ def free_period(band, fine, ratio, env, label):
     return 1.0 / frequency(waves["time"], waves["v(ph0)"], vdd / 2, t_start=settle)
 
 
-def band_for(target_period, periods, env, fine=64, ratio=8):
-    """Band whose period at this fine code is closest to the target, from interpolation and a check."""
-    known = dict(periods)
-    for _ in range(3):
-        bands = sorted(known)
-        below = [b for b in bands if known[b] <= target_period]
-        above = [b for b in bands if known[b] >= target_period]
-        if not below or not above:
-            raise SimulationError(f"target period {target_period:.4e} s outside the bands run")
-        low, high = max(below), min(above)
-        if high - low <= 1:
-            break
-        guess = low + (target_period - known[low]) / (known[high] - known[low]) * (high - low)
-        guess = min(max(int(round(guess)), low + 1), high - 1)
-        known[guess] = free_period(guess, fine, ratio, env, f"search_b{guess}_f{fine}")
-    return min(known, key=lambda b: abs(known[b] - target_period)), known
+def bands_for(targets, periods, run):
+    """Band nearest each target period at fine 64, from the two bands either side of it.
+
+    periods holds {band: period} of the bands run, bands 0 and 127 among them; run(bands) runs
+    the free runs of a round side by side and returns {band: period}. Each round runs the band
+    that the start table, scaled by the bands either side, expects at every target not yet
+    closed. Returns {target: band}.
+    """
+    found = {}
+    for _ in range(128):
+        asked = set()
+        for target in targets:
+            below = [b for b in periods if periods[b] <= target]
+            above = [b for b in periods if periods[b] >= target]
+            if not below or not above:
+                raise SimulationError(f"target period {target:.4e} s outside the bands run")
+            low, high = max(below), min(above)
+            if high - low <= 1:
+                found[target] = min((low, high), key=lambda b: (abs(periods[b] - target), b))
+                continue
+            near = {b: periods[b] for b in (low, high)}
+            asked.add(min(max(int(round(expected_band(near, target))), low + 1), high - 1))
+        if not asked:
+            return found
+        periods.update(run(sorted(asked)))
+    raise SimulationError("band search did not close")
 
 
 def release_run(band, ratio, period, env, label):
@@ -86,18 +108,37 @@ def start_check(waves, t_release, vdd):
 
 def main():
     env = corner()
-    vdd = env[3]
-    periods = {b: free_period(b, 64, 8, env, f"search_b{b}_f64") for b in (0, 127)}
-    band8, periods = band_for(1 / 2.5e9, periods, env)
-    band15, periods = band_for(1 / 4.6875e9, periods, env)
-    print(f"bands at fine 64: N = 8 band {band8}, N = 15 band {band15}; periods "
-          + ", ".join(f"band {b} {p * 1e12:.2f} ps" for b, p in sorted(periods.items())))
+    vdd, runner = env[3], env[4]
+    if JOBS < 1:
+        raise ValueError(f"RELEASE_JOBS {JOBS} is not a count of runs")
+    targets = {8: 1 / 2.5e9, 15: 1 / 4.6875e9}
+    rounds = []
 
-    cases = [(0, 15), (127, 8), (band8, 8), (band15, 15)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        def run_free(bands):
+            labels = [f"search_b{b}_f64" for b in bands]
+            rounds.append(labels)
+            return dict(zip(bands, pool.map(lambda b, label: free_period(b, 64, 8, env, label), bands, labels)))
+
+        # the end bands set the stops of their releases; the start table's bands for N = 8 and 15 beside them
+        periods = run_free(sorted({0, 127} | {int(round(expected_band({}, t))) for t in targets.values()}))
+        band_of = bands_for(list(targets.values()), periods, run_free)
+        band8, band15 = band_of[targets[8]], band_of[targets[15]]
+        print(f"bands at fine 64: N = 8 band {band8}, N = 15 band {band15}; periods "
+              + ", ".join(f"band {b} {p * 1e12:.2f} ps" for b, p in sorted(periods.items())))
+
+        cases = [(0, 15), (127, 8), (band8, 8), (band15, 15)]
+        # longest release first
+        order = sorted(cases, key=lambda case: -(case[1] + 3.5) * periods[case[0]])
+        labels = [f"release_b{band}_n{ratio}" for band, ratio in order]
+        rounds.append(labels)
+        done = dict(zip(order, pool.map(lambda case, label: release_run(case[0], case[1], periods[case[0]], env, label),
+                                        order, labels)))
+        runs = [done[case] for case in cases]
+
     start_errors = 0
     tap_errors = []
-    for band, ratio in cases:
-        waves, t_release = release_run(band, ratio, periods[band], env, f"release_b{band}_n{ratio}")
+    for (band, ratio), (waves, t_release) in zip(cases, runs):
         period, error, in_order, ph0 = start_check(waves, t_release, vdd)
 
         # ph0's own release rise is edge 0, so the N-th tap edge is the (N+1)-th rise after release
@@ -110,6 +151,11 @@ def main():
               f"{error * 1e12:.2f} ps, order {'ok' if in_order else 'wrong'}, ring start "
               f"{ring_start * 1e12:.2f} ps, tap edge {tap * 1e12:+.2f} ps")
 
+    for k, labels in enumerate(rounds, 1):
+        print(f"round {k}: {', '.join(labels)}; longest {max(runner.cpu[label] for label in labels):.0f} s CPU")
+    print(f"cpu_s = {runner.total():.0f}")
+    # each round starts when its last run ended
+    print(f"cpu_chain_s = {runner.chain(rounds):.0f}")
     print(f"start_errors = {start_errors}")
     print(f"tap_error_ps = {worst_ps(tap_errors):.3f}")
 

@@ -836,6 +836,34 @@ def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet
     return "\n".join(lines) + "\n"
 
 
+# start table: free-running period at fine 64 by band (detector bench at tt, 085d7fd)
+RIG_START_BANDS = (0, 24, 28, 61, 64, 127)
+RIG_START_PERIODS = (93.317e-12, 191.583e-12, 212.440e-12, 382.579e-12, 397.556e-12, 723.120e-12)
+# band grid of the start table's interpolation
+RIG_GRID = np.linspace(0, 127, 100 * 127 + 1)
+
+
+def expected_ratio(points, band):
+    """Measured over the start table's period at band: interpolated between the bands run, and on
+    along the line through the outermost two beyond them when those lie 16 bands apart (1 when none)."""
+    if not points:
+        return 1.0
+    bands = sorted(points)
+    ratios = [points[b] / np.interp(b, RIG_START_BANDS, RIG_START_PERIODS) for b in bands]
+    inside = np.interp(band, bands, ratios)
+    if bands[-1] - bands[0] < 16:
+        return inside
+    slope = (ratios[-1] - ratios[0]) / (bands[-1] - bands[0])
+    return np.where(band < bands[0], ratios[0] + slope * (band - bands[0]),
+                    np.where(band > bands[-1], ratios[-1] + slope * (band - bands[-1]), inside))
+
+
+def expected_band(points, target):
+    """Band whose period at fine 64 is expected at target: the start table scaled by {band: period} run."""
+    model = np.interp(RIG_GRID, RIG_START_BANDS, RIG_START_PERIODS) * expected_ratio(points, RIG_GRID)
+    return float(RIG_GRID[np.argmin(np.abs(model - target))])
+
+
 def worst_ps(values):
     """Largest magnitude among values in seconds, in picoseconds."""
     return abs(worst(values)) * 1e12

@@ -1,12 +1,15 @@
-"""Code search and checks of the detector bench on made-up DCO tables."""
+"""Code search, rounds and checks of the detector bench on made-up DCO tables."""
 
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from detector import (CODES, FINE_MID, REFERENCE, case, error_pct, judge, nearest,
-                      race_figures, search, target_period)
-from snipe_bench import SimulationError
+from detector import (CODES, FINE_MID, FINE_STEP, FREE_SETTLE, FREE_SPAN, REFERENCE, SEARCH_RUNS, Runner,
+                      bracket, case, drive, error_pct, expected_fine, judge, nearest, race_figures, search,
+                      span_period, target_period)
+from snipe_bench import RIG_START_BANDS, RIG_START_PERIODS, SimulationError, expected_band, expected_ratio
 
 VDD = 0.7
 
@@ -26,17 +29,17 @@ class Grid:
         if not (0 <= band < CODES and 0 <= fine < CODES):
             raise ValueError(f"code {band}, {fine} outside the table")
         self.runs.append((band, fine))
+        return self.period(band, fine)
+
+    def period(self, band, fine):
         return self.at(64 * band + fine)
 
     def at(self, k):
         return self.first + k * self.step
 
-    def start(self):
-        return {band: self(band, FINE_MID) for band in (0, CODES - 1)}
-
     def best(self, ratio, sign):
         """Error of the in-window code nearest to the asked error, from every code."""
-        errors = [error_pct(self.at(k), ratio) for k in range(64 * (CODES - 1) + CODES)]
+        errors = [error_pct(self.period(band, fine), ratio) for band in range(CODES) for fine in range(CODES)]
         return max(sign * e for e in errors if 0.90 <= sign * e <= 1.00) * sign
 
 
@@ -45,6 +48,33 @@ class Curved(Grid):
 
     def at(self, k):
         return self.first + self.step * (k / (64 * (CODES - 1) + CODES - 1)) ** 1.6
+
+
+class Corner(Grid):
+    """Made-up table of the start table's shape, scaled as a slower or faster corner."""
+
+    def __init__(self, scale, fine_step, tilt=0.0):
+        super().__init__(0.0, fine_step)
+        self.scale, self.tilt = scale, tilt
+
+    def period(self, band, fine):
+        base = float(np.interp(band, RIG_START_BANDS, RIG_START_PERIODS))
+        return self.scale * (1 + self.tilt * band / (CODES - 1)) * base + self.step * (fine - FINE_MID)
+
+
+def reference(grid, ratio, sign):
+    """Code of the search's rule from every code: the in-window code nearest to the asked error in
+    the band nearest the target at fine 64, else in the next band up, else down, of those whose
+    fine codes reach the target."""
+    target = target_period(ratio, sign)
+    first = min(range(CODES), key=lambda band: (abs(grid.period(band, FINE_MID) - target), band))
+    for band in (first, first + 1, first - 1):
+        line = {fine: grid.period(band, fine) for fine in range(CODES)} if 0 <= band < CODES else {}
+        if line and line[0] <= target <= line[CODES - 1]:
+            fine = nearest(line, ratio, sign)
+            if fine is not None:
+                return band, fine, line[fine]
+    return None
 
 
 def fine_grid():
@@ -59,25 +89,88 @@ def coarse_grid(ratio, inner_pct, outer_pct, sign):
     return Grid(min(inner, outer) - 300 * step, step)
 
 
+def run_search(grid, ratio, sign, shift=0.0, table=None):
+    """search driven to its end on a made-up table; returns its code and the table of codes run."""
+    table = {} if table is None else table
+    steps = search(table, ratio, sign, shift)
+    try:
+        requests = next(steps)
+        while True:
+            for request in requests:
+                assert request[0] == "free" and request[1:] not in table, f"{request} asked for twice"
+                table[request[1:]] = grid(*request[1:])
+            requests = steps.send(None)
+    except StopIteration as end:
+        return end.value, table
+
+
+def run_cases(grid, race_at, cases):
+    """Cases {name: (N, sign)} driven in rounds on a made-up table, as the bench drives them."""
+    table, races = {}, {name: [] for name in cases}
+    steps = {name: case(table, ratio, sign, races[name]) for name, (ratio, sign) in cases.items()}
+    ran = []
+
+    def run_all(jobs):
+        answers = []
+        for label, request in jobs:
+            ran.append(label)
+            try:
+                answers.append(grid(*request[1:3]) if request[0] == "free" else race_at(*request[1:3], request[4]))
+            except (SimulationError, ValueError) as failure:
+                answers.append(failure)
+        return answers
+
+    asked, failures, rounds = drive(steps, table, run_all)
+    return races, asked, failures, rounds, ran
+
+
+ALL = {"n8_fast": (8, +1), "n8_slow": (8, -1), "n15_fast": (15, +1), "n15_slow": (15, -1)}
+
+
 @pytest.mark.parametrize("ratio", [8, 11, 15])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_search_takes_the_nearest_code_in_the_window(ratio, sign):
     grid = fine_grid()
-    band, fine, period = search(grid, ratio, sign, grid.start())
-    assert period == pytest.approx(grid.at(64 * band + fine), rel=1e-12)
+    (band, fine, period), _ = run_search(grid, ratio, sign)
+    assert (band, fine, period) == reference(grid, ratio, sign)
     assert error_pct(period, ratio) == pytest.approx(grid.best(ratio, sign), abs=1e-9)
     # within one code of the window's outer edge
     assert 1.00 - 1.01 * grid.step / period * 100 < sign * error_pct(period, ratio) <= 1.00
-    assert len(grid.runs) < 12
+    assert len(grid.runs) <= 10
 
 
 @pytest.mark.parametrize("ratio", [8, 11, 15])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_search_on_a_curved_table(ratio, sign):
     table = Curved(90e-12, 640e-12)
-    _, _, period = search(table, ratio, sign, table.start())
+    (_, _, period), _ = run_search(table, ratio, sign)
     assert error_pct(period, ratio) == pytest.approx(table.best(ratio, sign), abs=1e-9)
     assert len(table.runs) < 20
+
+
+@pytest.mark.parametrize("scale, fine_step, tilt", [(1.0, 0.24e-12, 0.0), (1.6, 0.43e-12, 0.1),
+                                                     (0.65, 0.16e-12, -0.1)])
+@pytest.mark.parametrize("ratio", [8, 15])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_search_from_the_start_table_at_slow_and_fast_corners(scale, fine_step, tilt, ratio, sign):
+    table = Corner(scale, fine_step, tilt)
+    found, _ = run_search(table, ratio, sign)
+    assert found == reference(table, ratio, sign)
+    assert len(table.runs) <= 12
+
+
+@pytest.mark.parametrize("ratio", [8, 15])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_search_does_not_depend_on_the_codes_already_run(ratio, sign):
+    """The same code, whichever codes other cases ran before."""
+    alone, _ = run_search(fine_grid(), ratio, sign)
+    rng = np.random.default_rng(7)
+    for _ in range(5):
+        grid = fine_grid()
+        table = {(int(b), int(f)): grid.period(int(b), int(f)) for b, f in rng.integers(0, CODES, (20, 2))}
+        table.update({(int(b), FINE_MID): grid.period(int(b), FINE_MID) for b in rng.integers(0, CODES, 6)})
+        shared, _ = run_search(grid, ratio, sign, table=table)
+        assert shared == alone
 
 
 @pytest.mark.parametrize("ratio", [8, 11, 15])
@@ -85,21 +178,158 @@ def test_search_on_a_curved_table(ratio, sign):
 def test_search_fails_when_no_code_is_in_the_window(ratio, sign):
     grid = coarse_grid(ratio, 0.85, 1.05, sign)
     with pytest.raises(SimulationError, match="no code within"):
-        search(grid, ratio, sign, grid.start())
+        run_search(grid, ratio, sign)
 
 
 @pytest.mark.parametrize("ratio", [8, 11, 15])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_search_skips_a_nearer_code_outside_the_window(ratio, sign):
     grid = coarse_grid(ratio, 0.92, 1.02, sign)
-    _, _, period = search(grid, ratio, sign, grid.start())
+    (_, _, period), _ = run_search(grid, ratio, sign)
     assert sign * error_pct(period, ratio) == pytest.approx(0.92, abs=1e-6)
 
 
-def test_search_refuses_a_target_outside_the_bands():
-    grid = Grid(500e-12, 0.01e-12)
+@pytest.mark.parametrize("first", [500e-12, 20e-12])
+def test_search_refuses_a_target_outside_the_bands(first):
+    # every period above the N = 15 target, or every one below it
+    grid = Grid(first, 0.001e-12)
     with pytest.raises(SimulationError, match="outside the bands"):
-        search(grid, 15, +1, grid.start())
+        run_search(grid, 15, +1)
+    assert len(grid.runs) <= 3
+
+
+def drain(steps, values, period):
+    """bracket driven to its end; values collects the codes run."""
+    try:
+        requests = next(steps)
+        while True:
+            for code in requests:
+                values[code] = period(code)
+            requests = steps.send(None)
+    except StopIteration as end:
+        return end.value
+
+
+@pytest.mark.parametrize("pairs", [True, False])
+@pytest.mark.parametrize("target, found", [(10.5, True), (0.5, True), (-0.5, False), (127.5, False)])
+def test_bracket_closes_on_adjacent_codes_or_says_the_target_is_beyond(target, found, pairs):
+    # a predictor stuck at code 60 still closes, by steps that reach twice as far each time
+    values = {}
+    steps = bracket(lambda: dict(values), lambda points: 60.0, target, lambda code: code, "test",
+                    pairs=lambda points: pairs)
+    assert drain(steps, values, float) is found
+    assert len(values) <= SEARCH_RUNS
+    if found:
+        assert int(np.floor(target)) in values and int(np.ceil(target)) in values
+
+
+def test_bracket_refuses_periods_that_do_not_rise():
+    values = {10: 2.0, 20: 1.0}
+    with pytest.raises(SimulationError, match="not above"):
+        drain(bracket(lambda: dict(values), lambda points: 15.0, 1.5, lambda code: code, "test",
+                      pairs=lambda points: False), values, float)
+
+
+def test_bracket_halves_a_pair_that_closes_slowly():
+    # a prediction stuck at the low end still closes within the run limit
+    values = {}
+    assert drain(bracket(lambda: dict(values), lambda points: 0.0, 100.25, lambda code: code, "test",
+                         pairs=lambda points: False), values, float)
+    assert 100 in values and 101 in values
+    assert len(values) <= SEARCH_RUNS
+
+
+def test_expected_band_follows_the_start_table_and_its_scale():
+    assert expected_band({}, RIG_START_PERIODS[4]) == pytest.approx(RIG_START_BANDS[4], abs=0.01)
+    # a corner 1.5 times slower, measured at one band
+    slow = {64: 1.5 * RIG_START_PERIODS[4]}
+    assert expected_band(slow, 1.5 * RIG_START_PERIODS[2]) == pytest.approx(RIG_START_BANDS[2], abs=0.01)
+    assert expected_band(slow, RIG_START_PERIODS[2]) < RIG_START_BANDS[2]
+
+
+def test_expected_ratio_between_and_beyond_the_bands_run():
+    points = {28: 1.2 * RIG_START_PERIODS[2], 64: 1.5 * RIG_START_PERIODS[4]}
+    assert expected_ratio(points, 28) == pytest.approx(1.2)
+    assert expected_ratio(points, 46) == pytest.approx(1.35)
+    # on along the line through the two
+    assert expected_ratio(points, 100) == pytest.approx(1.8)
+    assert expected_ratio(points, 10) == pytest.approx(1.05)
+    # two bands close together give no slope
+    assert expected_ratio({28: 1.2 * RIG_START_PERIODS[2], 29: 1.3 * RIG_START_PERIODS[2]}, 100) == pytest.approx(1.3, abs=0.05)
+    assert expected_ratio({}, 50) == 1.0
+
+
+def test_expected_fine_known_answers():
+    # one code run: the given step; two: their own step, on either side
+    assert expected_fine({}, 400e-12 - 10 * FINE_STEP, 400e-12, FINE_STEP) == pytest.approx(54)
+    assert expected_fine({64: 400e-12}, 400e-12 + 5 * FINE_STEP, 0.0, FINE_STEP) == pytest.approx(69)
+    # between two codes run: their own step; beyond them: the given step from the nearer one
+    two = {60: 399e-12, 64: 401e-12}
+    assert expected_fine(two, 400e-12, 0.0, FINE_STEP) == pytest.approx(62)
+    assert expected_fine(two, 402e-12, 0.0, FINE_STEP) == pytest.approx(64 + 1 / 0.24)
+    assert expected_fine(two, 398e-12, 0.0, FINE_STEP) == pytest.approx(60 - 1 / 0.24)
+
+
+def square(periods, dt=0.5e-12):
+    """Square wave through the given periods from t = 0, high in each first half."""
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    t = np.arange(0.0, edges[-1], dt)
+    k = np.searchsorted(edges, t, side="right") - 1
+    return t, np.where(t - edges[k] < np.diff(edges)[k] / 2, VDD, 0.0)
+
+
+def test_span_period_known_answer_and_drift_sign():
+    t, v = square([400e-12] * 10)
+    period, drift = span_period(t, v, VDD / 2, 1.9e-9, "test")
+    assert period == pytest.approx(400e-12, abs=0.1e-12)
+    assert drift == pytest.approx(0.0, abs=0.05)
+    # periods that grow and shrink by 1% a period
+    for sign in (+1, -1):
+        t, v = square([400e-12 * (1 + sign * 0.01 * k) for k in range(12)])
+        period, drift = span_period(t, v, VDD / 2, 1.9e-9, "test")
+        assert np.sign(drift) == sign and abs(drift) > 1
+
+
+def test_span_period_takes_one_period_and_refuses_fewer():
+    t, v = square([700e-12] * 4)
+    period, drift = span_period(t, v, VDD / 2, 1.2e-9, "test")
+    assert period == pytest.approx(700e-12, abs=0.1e-12) and drift is None
+    with pytest.raises(SimulationError, match="need 2"):
+        span_period(t, v, VDD / 2, 2.0e-9, "test")
+    with pytest.raises(SimulationError, match="need 2"):
+        span_period(t, np.zeros(t.size), VDD / 2, 0.0, "test")
+
+
+class FakeRunner(Runner):
+    """Runner whose runs are square waves of one period up to the deck's stop, CPU one second a ns."""
+
+    def __init__(self, period, phase):
+        corner = type("Corner", (), {"header": Path("header.spice"), "netlist": Path("cells.spice"),
+                                     "dir": Path("."), "vdd": VDD, "init_dir": None})()
+        super().__init__(corner)
+        self.period, self.phase, self.stops = period, phase, []
+
+    def run(self, label, text, probes):
+        stop = float(re.search(r"^tran 1p ([\d.]+)n", text, re.M).group(1)) * 1e-9
+        self.stops.append(stop)
+        self.cpu[label] = stop * 1e9
+        t = np.arange(0.0, stop + 0.05e-12, 0.1e-12)
+        return {"time": t, "v(ph0)": np.where(((t - self.phase) % self.period) < self.period / 2, VDD, 0.0)}
+
+
+@pytest.mark.parametrize("period, phase, runs", [(400e-12, 0.0, 1), (700e-12, 0.05e-9, 1), (700e-12, 0.5e-9, 2)])
+def test_free_period_runs_a_slow_band_again_when_its_span_shows_one_edge(period, phase, runs):
+    runner = FakeRunner(period, phase)
+    assert runner.free_period(64, 64, "free_b64_f64") == pytest.approx(period, abs=0.2e-12)
+    assert runner.stops == pytest.approx([FREE_SETTLE + FREE_SPAN, FREE_SETTLE + 2 * FREE_SPAN][:runs])
+    # one entry a code, holding both runs
+    assert runner.cpu == {"free_b64_f64": pytest.approx(sum(runner.stops) * 1e9)}
+
+
+def test_free_period_refuses_a_span_without_two_edges():
+    runner = FakeRunner(3.0e-9, 0.3e-9)
+    with pytest.raises(SimulationError, match="need 2"):
+        runner.free_period(127, 64, "free_b127_f64")
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
@@ -162,15 +392,16 @@ def racer(grid, sign, slower, right=True):
     """Races whose DCO runs slower than its free run by slower[attempt - 1], in parts."""
     def race_at(band, fine, attempt):
         fast = (sign > 0) == right
-        return fast, True, 5e-12, grid.at(64 * band + fine) * (1 + slower[attempt - 1]), 20e-12
+        return fast, True, 5e-12, grid.period(band, fine) * (1 + slower[attempt - 1]), 20e-12
     return race_at
 
 
 @pytest.mark.parametrize("ratio", [8, 11, 15])
 def test_case_redoes_the_search_when_the_raced_dco_left_the_window(ratio):
     grid = coarse_grid(ratio, 0.98, 1.06, -1)
-    races = []
-    case(grid, racer(grid, -1, [4e-4, 4e-4]), ratio, -1, grid.start(), races)
+    races, _, failures, _, _ = run_cases(grid, racer(grid, -1, [4e-4, 4e-4]), {"slow": (ratio, -1)})
+    races = races["slow"]
+    assert not failures
     assert [round(-one["free"], 2) for one in races] == [0.98, 0.90]
     assert 0.90 <= -races[-1]["raced"] <= 1.00
     assert all(one["right"] for one in races)
@@ -179,23 +410,61 @@ def test_case_redoes_the_search_when_the_raced_dco_left_the_window(ratio):
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_case_races_once_when_the_raced_dco_stays_in_the_window(sign):
     grid = fine_grid()
-    races = []
     # raced error 0.01% smaller than the free run's
-    case(grid, racer(grid, sign, [sign * 1e-4] * 2), 11, sign, grid.start(), races)
-    assert len(races) == 1
-    assert 0.90 <= sign * races[0]["raced"] <= 1.00
+    races, _, failures, _, _ = run_cases(grid, racer(grid, sign, [sign * 1e-4] * 2), {"one": (11, sign)})
+    assert not failures
+    assert len(races["one"]) == 1
+    assert 0.90 <= sign * races["one"][0]["raced"] <= 1.00
 
 
 def test_case_fails_when_the_second_race_leaves_the_window():
     grid = coarse_grid(8, 0.98, 1.06, -1)
-    races = []
-    with pytest.raises(SimulationError, match="raced DCO ran at"):
-        case(grid, racer(grid, -1, [4e-4, 3e-3]), 8, -1, grid.start(), races)
-    assert len(races) == 2
+    races, _, failures, _, _ = run_cases(grid, racer(grid, -1, [4e-4, 3e-3]), {"slow": (8, -1)})
+    assert "raced DCO ran at" in failures["slow"]
+    assert len(races["slow"]) == 2
 
 
 def test_case_counts_a_wrong_sign():
     grid = fine_grid()
-    races = []
-    case(grid, racer(grid, +1, [0.0, 0.0], right=False), 15, +1, grid.start(), races)
-    assert [one["right"] for one in races] == [False]
+    races, _, failures, _, _ = run_cases(grid, racer(grid, +1, [0.0, 0.0], right=False), {"fast": (15, +1)})
+    assert not failures
+    assert [one["right"] for one in races["fast"]] == [False]
+
+
+def test_rounds_run_a_shared_code_once_and_races_first():
+    grid = fine_grid()
+    races, asked, failures, rounds, ran = run_cases(grid, racer(grid, +1, [0.0, 0.0]), ALL)
+    assert not failures
+    assert len(ran) == len(set(ran))
+    # every case asked for each code it needed, shared or not
+    for name, labels in asked.items():
+        assert labels[-1] == f"race_{name}"
+        assert all(label in ran for label in labels)
+    for labels in rounds:
+        kinds = [label.startswith("race_") for label in labels]
+        assert kinds == sorted(kinds, reverse=True)
+    # the same rounds every time
+    assert run_cases(fine_grid(), racer(fine_grid(), +1, [0.0, 0.0]), ALL)[3] == rounds
+
+
+def test_rounds_give_each_case_its_own_search_result():
+    grid = fine_grid()
+    races, _, _, _, _ = run_cases(grid, racer(grid, +1, [0.0, 0.0]), ALL)
+    for name, (ratio, sign) in ALL.items():
+        (band, fine, _), _ = run_search(fine_grid(), ratio, sign)
+        assert (races[name][0]["band"], races[name][0]["fine"]) == (band, fine)
+
+
+def test_a_failed_run_fails_only_the_cases_that_asked_for_it():
+    grid = fine_grid()
+
+    def race_at(band, fine, attempt):
+        if (band, fine) == (races_seen[0][0], races_seen[0][1]):
+            raise SimulationError("ngspice failed")
+        return True, True, 5e-12, grid.period(band, fine), 20e-12
+
+    alone, _ = run_search(fine_grid(), 8, +1)
+    races_seen = [alone]
+    races, _, failures, _, _ = run_cases(grid, race_at, {"n8_fast": (8, +1), "n15_fast": (15, +1)})
+    assert failures == {"n8_fast": "ngspice failed"}
+    assert not races["n8_fast"] and len(races["n15_fast"]) == 1

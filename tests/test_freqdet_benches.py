@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from detector import race_offset
-from release import SimulationError, start_check, worst_ps
+from release import bands_for, start_check, worst_ps
+from snipe_bench import RIG_START_BANDS, RIG_START_PERIODS, SimulationError, expected_band
 
 VDD = 0.7
 PERIOD = 320e-12
@@ -81,3 +82,45 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
     assert worst_ps([-5e-12, 3e-12]) == pytest.approx(5.0)
     with pytest.raises(ValueError):
         worst_ps([])
+
+
+def start_table(scale, tilt=0.0):
+    """Made-up band table at fine 64: the start table's shape, scaled as a slower or faster corner."""
+    return {band: scale * (1 + tilt * band / 127) * float(np.interp(band, RIG_START_BANDS, RIG_START_PERIODS))
+            for band in range(128)}
+
+
+@pytest.mark.parametrize("scale, tilt", [(1.0, 0.0), (1.6, 0.1), (0.65, -0.1)])
+def test_bands_for_takes_the_nearest_band_of_each_target(scale, tilt):
+    table = start_table(scale, tilt)
+    asked = []
+
+    def run(bands):
+        asked.append(bands)
+        return {band: table[band] for band in bands}
+
+    targets = [1 / 2.5e9, 1 / 4.6875e9]
+    found = bands_for(targets, run([0, 127]), run)
+    for target in targets:
+        assert found[target] == min(range(128), key=lambda band: abs(table[band] - target))
+    # both targets side by side in each round
+    assert sum(len(bands) for bands in asked) <= 2 + 8 and len(asked) <= 5
+
+
+def test_bands_for_takes_the_nearer_of_two_in_either_order():
+    for low, high in ((399e-12, 402e-12), (397e-12, 400.5e-12)):
+        periods = {0: 90e-12, 10: low, 11: high, 127: 700e-12}
+        nearer = 10 if abs(low - 400e-12) < abs(high - 400e-12) else 11
+        assert bands_for([400e-12], periods, lambda bands: {}) == {400e-12: nearer}
+
+
+def test_bands_for_refuses_a_target_outside_the_bands():
+    with pytest.raises(SimulationError, match="outside the bands"):
+        bands_for([50e-12], {0: 90e-12, 127: 700e-12}, lambda bands: {})
+
+
+def test_expected_band_known_answer():
+    assert expected_band({}, RIG_START_PERIODS[4]) == pytest.approx(RIG_START_BANDS[4], abs=0.01)
+    # twice as slow, measured at bands 0 and 127
+    slow = {0: 2 * RIG_START_PERIODS[0], 127: 2 * RIG_START_PERIODS[-1]}
+    assert expected_band(slow, 2 * RIG_START_PERIODS[2]) == pytest.approx(RIG_START_BANDS[2], abs=0.01)

@@ -49,12 +49,12 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | window | window_late_ps | 41.3 | 42.6 | 39.9 |
 | release | start_errors | 0 | 0 | not run |
 | release | tap_error_ps | 22.8 | 33.8 | |
-| detector | wrong_signs | 0 (±0.05% search) | 1 | not run |
-| detector | start_offset_ps | 6.25 (±0.05% search) | 21.05 | |
+| detector | wrong_signs | 0 | 1 | not run |
+| detector | start_offset_ps | 6.25 | 21.05 | |
 
 The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept across both window edges, in 2 ps steps from 32 to 48 ps (the limits of both edges) and 4 ps steps out to 24 and 60 ps, so an edge inside the limits is found to 2 ps and one outside them fails. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
 
-The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 come from short free-running dco runs at the corner (bands 64 and 28 at tt). The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band. At ss the bands for N = 8 and 15 are 35 and 13, with tap errors of +9.4 and +8.0 ps, and band 127 gives +33.8 ps.
+The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 are the bands at fine 64 whose free-running period lies nearest each rate (bands 64 and 28 at tt). A short table of tt periods, scaled by the bands already run, gives the next band for each rate until two adjacent bands lie on either side of it. Bands 0 and 127, whose periods set the length of their releases, run in the first round beside the table's bands, and the free runs of a round, then the four releases, run side by side. The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band. At ss the bands for N = 8 and 15 are 35 and 13, with tap errors of +9.4 and +8.0 ps, and band 127 gives +33.8 ps.
 
 | Band | N | T (ps) | tap edge less N·T (ps) |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The release bench holds the dco with its phase buffers and lane loads, the divid
 | 64 | 8 | 397.6 | +11.3 |
 | 127 | 8 | 723.1 | +22.8 |
 
-The detector bench races each case at a code whose error is 0.90 to 1.00% on the asked side, since a smaller error is the harder case. From two free-running dco runs at bands 0 and 127 (fine 64), the search brackets the period of the 1.00% error to two adjacent bands at fine 64, then to two adjacent fine codes in the nearest band, by Illinois interpolation with a halving after three slow steps, and takes the code inside the window nearest to 1.00%. When that band has no code in the window, its two neighbours are searched. The raced DCO runs slower than its free run, so when its own frequency in the race falls outside the window, the search is done again with that shift added to every free-running error and the new code is raced. The last race must lie in the window, and a case with no code in it fails with the nearest codes found. The search and checks take any N from 8 to 15, and the bench runs N = 8 and 15.
+The detector bench races each case at a code whose error is 0.90 to 1.00% on the asked side, since a smaller error is the harder case. The search brackets the period of the 1.00% error to two adjacent bands at fine 64, then to two adjacent fine codes in the nearest band, and takes the code inside the window nearest to 1.00%. When that band has no code in the window, its two neighbours are searched. Each step runs the code expected at the target. At fine 64 this comes from a short table of tt periods (bands 0, 24, 28, 61, 64 and 127) scaled by the bands already run, and the two bands next to it are run together once it lies within three bands of one run. In a band, one fine code is run at a time, interpolated between the codes run on either side of the target, or on from the nearest code by a fine step of 0.24 ps scaled as the band's period and by the steps measured so far. A bracket that keeps more than half its width three steps in a row is halved, and a search that still finds every code on one side after three steps reaches twice as far at each further step. Since the period rises with band and fine code, which the bench checks on the codes run, the search picks the code that a search over every code would pick, whatever the path. The raced DCO runs slower than its free run, so when its own frequency in the race falls outside the window, the search is done again with that shift added to every free-running error and the new code is raced. The last race must lie in the window, and a case with no code in it fails with the nearest codes found. The four cases share their free runs: the bench runs in rounds the codes that the cases ask for next, each code once, and a case ready to race waits one round while another still searches, so that the races run together. The search and checks take any N from 8 to 15, and the bench runs N = 8 and 15.
 
 The bench reads `fast` and `valid` after each race, and a case with any wrong race counts as one wrong sign. The start offset is the feedback side's delay after the release less the reference side's, each less its ideal time (N·T and one reference period). The bench also prints the feedback edge less the reference edge at the sign flop, which is the margin the flop resolves.
 
@@ -78,18 +78,45 @@ The bench reads `fast` and `valid` after each race, and a case with any wrong ra
 
 These are from the detector bench at ss (schematic, `signoff sim` at one corner, two runs side by side). The fine step is about 0.1% of the period at N = 8 and 0.2% at N = 15 at ss, so the window often holds no code of the nearest band, and the N = 15 slow case took its code from the next band. At N = 15 the sign flop still reads a feedback edge 12.4 ps late as early, and the 20 ps start offset leaves the slow case only that margin, so the detector gives the wrong sign there.
 
-At tt the figures are still those of the earlier bench, whose search asked for ±1.00% within 0.05% and raced one code a case (schematic, through signoff at tt). It took 10.6 CPU-minutes.
+At tt (schematic, `signoff sim` at tt on commit 01f8c6d):
 
-| N | DCO error | Band, fine | fast | Start offset (ps) |
-|---|---|---|---|---|
-| 8 | +0.97% | 64, 58 | 1 | +4.90 |
-| 8 | −1.04% | 65, 70 | 0 | +5.53 |
-| 15 | +1.01% | 28, 59 | 1 | −6.25 |
-| 15 | −0.98% | 29, 56 | 0 | −5.77 |
+| N | DCO | Band, fine | Free run | Raced | fast | Start offset (ps) | fb after ref at the flop (ps) |
+|---|---|---|---|---|---|---|---|
+| 8 | fast | 64, 58 | +0.985% | +0.972% | 1 | +4.90 | −25.90 |
+| 8 | slow | 65, 69 | −0.966% | −0.980% | 0 | +5.47 | +37.13 |
+| 15 | fast | 28, 60 | +0.919% | +0.894% | 1 | −6.25 | −34.66 |
+| 15 | fast | 27, 82 | +1.001% | +0.977% | 1 | −6.21 | −37.16 |
+| 15 | slow | 29, 56 | −0.955% | −0.980% | 0 | −5.76 | +25.92 |
+
+The N = 15 fast case raced twice: at band 28 its raced DCO came out 0.006% short of the window, and with that shift bands 28 and 29 hold no code inside it, so the second race is in band 27. The bench of commit 085d7fd raced the same codes with the same race figures; its longer free runs put the free-run column up to 0.011% away from these.
 
 The replica's ring node capacitance (10 fF at one eighth of the ring) centres the offset between the bands of N = 8 and 15 at tt. The 11 ps spread between them comes from the ring's start delay and the divider's input slope, both of which follow the band. At ss both bands' offsets move by about −15 ps, to −10 and −21 ps.
 
-The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and 3 ns above. Their last period is still up to 0.08% longer than their first (0.02 to 0.08% at the bands raced), so the settle was not shortened.
+The free runs settle 2 ns and measure the next 1.2 ns at every band, three periods at N = 8. A run's period comes from one period at least, and a run whose span shows fewer than two rising edges, a slow band far from the targets at a slow corner, is run again with a 2.4 ns span. Up to commit 085d7fd they measured 2 ns (bands up to 64), or settled 3.5 ns and measured 3 ns above. ngspice gives the same waveform up to the earlier stop, so the tt runs of 085d7fd show that the shorter runs read −0.0018 to −0.0073% off the longer ones at bands up to 64 and −0.009 to −0.013% at bands 65 and 66, below each run's own drift from its first to its last period (+0.002 to +0.043% at the bands raced). The race measures its period about 3 ns after the release, and the raced DCO runs 0.013 to 0.025% slower than its free run at tt.
+
+| Detector bench at tt (schematic) | 085d7fd | 01f8c6d |
+|---|---|---|
+| free runs | 42 | 19 |
+| races | 5 | 5 |
+| CPU of the five races (s) | 632 | 524 |
+| CPU in all, `cpu_s` (s) | 2104 | 959 |
+| longest chain, `cpu_chain_s` (s) | 848 | 414 |
+
+Each figure is held to a tolerance. The same codes run the same race decks, so the race figures may not move at all; the free-running error of a raced code may move by what the shorter free runs read off the longer ones.
+
+| Figure | Tolerance | tt, 085d7fd | tt, 01f8c6d |
+|---|---|---|---|
+| `wrong_signs` | none (a count) | 0 | 0 |
+| `start_offset_ps` | none | 6.252 | 6.252 |
+| raced codes (band, fine) | none | 64, 58; 65, 69; 28, 60 and 27, 82; 29, 56 | the same |
+| raced error, start offset, fb after ref at the flop | none | the table above | the same |
+| free-running error of the raced codes (%) | 0.013 | +0.983, −0.977, +0.916 and +0.999, −0.958 | +0.985, −0.966, +0.919 and +1.001, −0.955 |
+| release `start_errors` | none (a count) | 0 | 0 |
+| release `tap_error_ps` | none | 22.802 | 22.802 |
+
+The same five race decks took 17% less CPU in the later run, which had fewer runs beside it, so at the load of the run of 085d7fd the bench would take about 1150 s. Each round starts when its last run has ended, so the longest chain is the sum of the rounds, each as long as its runs take in order on `DETECTOR_JOBS` cores (every core by default; four in the run above).
+
+Before the search was shared, at ss (schematic, `signoff sim` at one corner, two runs side by side):
 
 | Runs at ss | CPU (s) |
 |---|---|
@@ -102,6 +129,6 @@ The free runs settle 2 ns and measure the next 2 ns (bands up to 64), or 3.5 and
 | longest chain (both end bands, then N = 15 slow) | 733 |
 | whole bench | 1868 |
 
-The four cases run side by side, so the bench takes the longest chain, 12.2 CPU-minutes at ss, in wall time when each case has a core. `DETECTOR_JOBS` sets how many runs go at once (four by default).
+The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes).
 
-The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). CPU time at tt is 5.8 minutes for the release bench.
+The release bench took 747 s at tt (`cpu_s`, chain 259 s on four cores; run of commit 01f8c6d), 521 s of it in its four releases, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
