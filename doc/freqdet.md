@@ -78,7 +78,7 @@ The bench reads `fast` and `valid` after each race, and a case with any wrong ra
 
 These are from the detector bench at ss (schematic, `signoff sim` at one corner, two runs side by side). The fine step is about 0.1% of the period at N = 8 and 0.2% at N = 15 at ss, so the window often holds no code of the nearest band, and the N = 15 slow case took its code from the next band. At N = 15 the sign flop still reads a feedback edge 12.4 ps late as early, and the 20 ps start offset leaves the slow case only that margin, so the detector gives the wrong sign there.
 
-At tt (schematic, `signoff sim` at tt on commit 01f8c6d):
+At tt (schematic, `signoff sim` at tt, run of commit 01f8c6d: this bench before it moved onto the shared module `lib/snipe_bench.py`, with the same search, free runs and decks):
 
 | N | DCO | Band, fine | Free run | Raced | fast | Start offset (ps) | fb after ref at the flop (ps) |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Each figure is held to a tolerance. The same codes run the same race decks, so t
 | release `start_errors` | none (a count) | 0 | 0 |
 | release `tap_error_ps` | none | 22.802 | 22.802 |
 
-The same five race decks took 17% less CPU in the later run, which had fewer runs beside it, so at the load of the run of 085d7fd the bench would take about 1150 s. Each round starts when its last run has ended, so the longest chain is the sum of the rounds, each as long as its runs take in order on `DETECTOR_JOBS` cores (every core by default; four in the run above).
+The same five race decks took 17% less CPU in the later run, which had fewer runs beside it, so at the load of the run of 085d7fd the bench would take about 1150 s. Each round starts when its last run has ended, so the longest chain is the sum of each round's longest run. The bench asks for up to `DETECTOR_JOBS` runs at once (eight by default, the most a round holds), and the machine-wide run pool of the shared module holds them to the cores; the run above had four at once.
 
 Before the search was shared, at ss (schematic, `signoff sim` at one corner, two runs side by side):
 
@@ -131,4 +131,4 @@ Before the search was shared, at ss (schematic, `signoff sim` at one corner, two
 
 The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes).
 
-The release bench took 747 s at tt (`cpu_s`, chain 259 s on four cores; run of commit 01f8c6d), 521 s of it in its four releases, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
+The release bench took 747 s at tt (`cpu_s`, chain 259 s; run of commit 22e0574, the bench before its move onto the shared module, with the same runs), 521 s of it in its four releases, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
