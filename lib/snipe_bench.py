@@ -282,7 +282,7 @@ SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VD
 class Corner:
     """Header, cell netlist and run folder, from signoff's environment or made here.
 
-    name None: signoff's environment only. Standalone, the folder is build/work/BENCH/NAME.
+    name None: signoff's environment only. Standalone, the folder is work/BENCH/NAME under build.
     """
 
     def __init__(self, name=None, bench="loop", environ=os.environ):

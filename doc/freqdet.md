@@ -94,17 +94,17 @@ The replica's ring node capacitance (10 fF at one eighth of the ring) centres th
 
 The free runs settle 2 ns and measure the next 1.2 ns at every band, three periods at N = 8. A run's period comes from one period at least, and a run whose span shows fewer than two rising edges, a slow band far from the targets at a slow corner, is run again with a 2.4 ns span. Up to commit 085d7fd they measured 2 ns (bands up to 64), or settled 3.5 ns and measured 3 ns above. ngspice gives the same waveform up to the earlier stop, so the tt runs of 085d7fd show that the shorter runs read −0.0018 to −0.0073% off the longer ones at bands up to 64 and −0.009 to −0.013% at bands 65 and 66, below each run's own drift from its first to its last period (+0.002 to +0.043% at the bands raced). The race measures its period about 3 ns after the release, and the raced DCO runs 0.013 to 0.025% slower than its free run at tt.
 
-| Detector bench at tt (schematic) | 085d7fd | 01f8c6d |
-|---|---|---|
-| free runs | 42 | 19 |
-| races | 5 | 5 |
-| CPU of the five races (s) | 632 | 524 |
-| CPU in all, `cpu_s` (s) | 2104 | 959 |
-| longest chain, `cpu_chain_s` (s) | 848 | 414 |
+| Detector bench at tt (schematic) | 085d7fd | 01f8c6d | 01ec55e |
+|---|---|---|---|
+| free runs | 42 | 19 | 19 |
+| races | 5 | 5 | 5 |
+| CPU of the five races (s) | 632 | 524 | 444 |
+| CPU in all, `cpu_s` (s) | 2104 | 959 | 834 |
+| longest chain, `cpu_chain_s` (s) | 848 | 414 | 353 |
 
 Each figure is held to a tolerance. The same codes run the same race decks, so the race figures may not move at all; the free-running error of a raced code may move by what the shorter free runs read off the longer ones.
 
-| Figure | Tolerance | tt, 085d7fd | tt, 01f8c6d |
+| Figure | Tolerance | tt, 085d7fd | tt, 01f8c6d and 01ec55e |
 |---|---|---|---|
 | `wrong_signs` | none (a count) | 0 | 0 |
 | `start_offset_ps` | none | 6.252 | 6.252 |
@@ -113,6 +113,8 @@ Each figure is held to a tolerance. The same codes run the same race decks, so t
 | free-running error of the raced codes (%) | 0.013 | +0.983, −0.977, +0.916 and +0.999, −0.958 | +0.985, −0.966, +0.919 and +1.001, −0.955 |
 | release `start_errors` | none (a count) | 0 | 0 |
 | release `tap_error_ps` | none | 22.802 | 22.802 |
+
+Commit 01ec55e is the bench on the shared module, run through `signoff sim` at tt beside the release bench and two other designers' runs; the same codes were raced with the same race figures as in the clean-clone sign-off run of 25344e7, whose detector bench was still that of 085d7fd.
 
 The same five race decks took 17% less CPU in the later run, which had fewer runs beside it, so at the load of the run of 085d7fd the bench would take about 1150 s. Each round starts when its last run has ended, so the longest chain is the sum of each round's longest run. The bench asks for up to `DETECTOR_JOBS` runs at once (eight by default, the most a round holds), and the machine-wide run pool of the shared module holds them to the cores; the run above had four at once.
 
@@ -131,4 +133,4 @@ Before the search was shared, at ss (schematic, `signoff sim` at one corner, two
 
 The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes).
 
-The release bench took 747 s at tt (`cpu_s`, chain 259 s; run of commit 22e0574, the bench before its move onto the shared module, with the same runs), 521 s of it in its four releases, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
+The release bench took 747 s at tt (`cpu_s`, chain 259 s; run of commit 22e0574, the bench before its move onto the shared module, with the same runs), 521 s of it in its four releases, and 570 s (chain 195 s, releases 400 s) on the shared module in the run of 01ec55e above, with the same figures as the sign-off run of 25344e7, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
