@@ -100,10 +100,11 @@ vn2 n2_src 0 pwl(0 0 {55.25*period} 0 {55.25*period+15p} {vdd}
 + {168.25*period} {vdd} {168.25*period+15p} 0 {211.25*period} 0 {211.25*period+15p} {vdd})
 vn3 n3_src 0 pwl(0 {vdd})
 xbuf_restart vss vdd restart_src restart BUFx4_ASAP7_75t_R
-xbuf_n0 vss vdd n0_src n0 BUFx4_ASAP7_75t_R
-xbuf_n1 vss vdd n1_src n1 BUFx4_ASAP7_75t_R
-xbuf_n2 vss vdd n2_src n2 BUFx4_ASAP7_75t_R
-xbuf_n3 vss vdd n3_src n3 BUFx4_ASAP7_75t_R
+* the ratio switches only while restart is high, so it comes from its sources direct
+rn0 n0_src n0 {50*rscale}
+rn1 n1_src n1 {50*rscale}
+rn2 n2_src n2 {50*rscale}
+rn3 n3_src n3 {50*rscale}
 
 * blocks under test
 xdiv clk n0 n1 n2 n3 restart fb_div clk_sd vddd vss divider

@@ -71,13 +71,14 @@ Vfb fb_src 0 pwl(
 {pwl(fb)})
 xbfb vss vdd fb_src fb BUFx4_ASAP7_75t_R
 
-* controls: window mode, no arm, divider output idle
+* controls: window mode, no arm, divider output idle; held for the whole run, so they
+* come from their sources direct
 Vmode mode_src 0 {{vdd}}
-xbmode vss vdd mode_src mode BUFx4_ASAP7_75t_R
+Rmode mode_src mode {{50*rscale}}
 Varm arm_src 0 0
-xbarm vss vdd arm_src arm BUFx4_ASAP7_75t_R
+Rarm arm_src arm {{50*rscale}}
 Vfbdiv fbdiv_src 0 0
-xbfbdiv vss vdd fbdiv_src fb_div BUFx4_ASAP7_75t_R
+Rfbdiv fbdiv_src fb_div {{50*rscale}}
 
 xdut ref fb_div fb arm mode restart hold fast in_window valid vdd vss freqdet
 
