@@ -146,13 +146,19 @@ machine shared by other runs, twice the rows above; the cause is not traced.
 The bench prints its CPU time as `cpu_s` (and `cpu_chain_s`, the same for one run). It runs
 with KLU and a step limit of 200 steps a clock cycle, and the DCO stand-in's run and park
 controls come from their sources through 50 Ω, since they switch only while the clock rests
-at its parked level and never reach a block pin. The two runs below are through `signoff sim`
-at tt (schematic, transistors), with the machine shared by other runs.
+at its parked level and never reach a block pin. The ratio inputs n0 to n3 come from their
+sources through 50 Ω as well, since they switch only while restart holds the divider. The
+runs below are through `signoff sim` at tt (schematic, transistors), with the machine shared
+by other runs.
 
 | Run at tt | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | commit 085d7fd | 0 / 0 / 0 | 67.898 (67.59, 68.08) | 114.91 / 93.18 | 56.64 | 0.35 | 38.105 / 4.547 | 1441 |
 | commit 33b3b91 | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 923 |
+| commit 2d225f5 | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 721 |
 
-Every figure holds within 0.01 ps. The run is still one chain of about 920 s against the
-architecture's 600 s (see the failure notes).
+Every figure holds within 0.01 ps; at 2d225f5 every figure is the one of 33b3b91 to the
+printed digit. At ss and ff the bench of 2d225f5 took 712 and 817 s, against 925 and 964 s in
+the clean-clone run of commit 25344e7, with every figure of that run to the printed digit.
+The run is still one chain, of 710 to 820 s against the architecture's 600 s (see the
+failure notes).

@@ -21,7 +21,7 @@ The outputs settle within 300 ps of the later edge and hold until the next later
 
 ## Bench
 
-The tdc bench (benches/tdc.sp) drives ref, fb and enable through kit buffers from PWL sources with 15 ps edges, and loads every output with 1 fF and a kit inverter. The fb period is 3 ps longer than the reference period, so one transient steps the offset from −126 ps to +126 ps in 3 ps steps, one per reference cycle. The measurement (benches/tdc.py) reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
+The tdc bench (benches/tdc.sp) drives ref and fb through kit buffers from PWL sources with 15 ps edges, and enable, which rises once 2 ns before the first counted edge, from its source through 50 Ω. Every output carries 1 fF of wire and the logic's input as a kit inverter's Liberty A-pin capacitance (0.62 fF, INVBUF RVT at TT), both scaled with cscale. The transient ends just after the falling ref edge of the last counted cycle. The fb period is 3 ps longer than the reference period, so one transient steps the offset from −126 ps to +126 ps in 3 ps steps, one per reference cycle. The measurement (benches/tdc.py) reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
 
 | Figure | Meaning |
 |---|---|
@@ -54,7 +54,7 @@ Figures come from the tdc bench at each corner (schematic, transistors, wscale 1
 | offset_ps | 1.50 | 1.57 | 0.00 |
 | CPU time (min) | 13.8 | 11.4 | 12.0 |
 
-The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share. It now prints its CPU time (`cpu_s`). Through `signoff sim` at tt it took 1757 s at commit 085d7fd and 1510 s at commit 33b3b91, with the same deck and every figure the same (step 5.622 ps, range 88.83 ps, DNL 1 LSB, one missing code); the difference is the load of the shared machine. The failure note on the bench's CPU records the step-control settings tried against it.
+The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share. It now prints its CPU time (`cpu_s`). Through `signoff sim` at tt it took 1757 s at commit 085d7fd and 1510 s at commit 33b3b91, with the same deck and every figure the same (step 5.622 ps, range 88.83 ps, DNL 1 LSB, one missing code); the difference is the load of the shared machine. At commit 2d225f5, with the logic's inputs as their Liberty pin capacitance, enable from its source and the transient ending after the last counted cycle, it took 1183 s at tt, 1162 s at ss and 1445 s at ff (`signoff sim` at one corner each), against 1674, 1565 and 1828 s in the clean-clone run of commit 25344e7; every tap word, sign and settle flag of the 85 cycles and every figure in the table are the same at each corner. The failure note on the bench's CPU records the settings tried against it.
 
 ![transfer at tt](plots/tdc_transfer_tt.png)
 

@@ -20,4 +20,28 @@
 
 CPU times on this machine move by up to 15% with its load, so the iteration counts are the firmer measure. With 32 code edges on a 3 ps grid, a margin shift of 0.3 ps or more is likely to move one of them across a grid point, which changes step_ps by 0.2 ps, range_ps by 3 ps or the DNL and missing codes of the open rows; the two settings that shift the margins by less than 0.07 ps save only 5 to 6% of the iterations.
 
-**Fix.** Open. The step control chosen in the failure note on the tdc bench's solver (gear, trtol 0.3, reltol 1e-4, 20 ps limit) stays, and so do the 85 offsets and the 312.5 MHz reference; the bench now prints its CPU (`cpu_s`, `cpu_chain_s`). Its CPU follows the devices evaluated a step (the 17 kit-inverter loads as their Liberty pin capacitance would remove 34 devices, about 6%), and a chain under 600 s needs the sweep split over runs side by side, which adds about 3% for their starts.
+A second round on the same copy (tt, schematic); the bench settings were run again, since CPU moves with the machine's load:
+
+| Setting | Accepted / rejected steps | Newton iterations | CPU (s) | Largest margin shift |
+|---|---|---|---|---|
+| bench settings, run again | 4940 / 1854 | 22443 | 126 | – |
+| enable from its source through 50 Ω | 4927 / 1841 | 22349 | 123 | 0.022 ps in the second cycle, under 0.001 ps after |
+| and the 17 kit-inverter loads as 0.62 fF, their Liberty A-pin capacitance (kept) | 4924 / 1852 | 22358 | 92 and 109 (two runs) | 0.14 ps in the first cycle, 0.013 ps in the second, under 0.001 ps after |
+| kept setting, gear to 0.4 ns, then reltol 1e-3 and trtol 0.03 | 4917 / 1865 | 21122 | 106 | 0.023 ps |
+| kept setting, ref and fb buffers as the kit's schematic (no extracted RC) | 4983 / 1870 | 22621 | 109 | 0.61 ps, and both edges 10 ps earlier |
+| kept setting, 50 ps step limit | 4367 / 1830 | 21182 | 88 | 0.092 ps |
+| kept setting, 50 ps, gear to 0.4 ns, then reltol 1e-3 and trtol 0.03 | 4365 / 1799 | 19856 | 94 | 0.092 ps |
+| kept setting, fb high for one DCO period at 4.6875 GHz (213 ps) in place of half the reference period | 4860 / 1844 | 22072 | 100 | 0.064 ps |
+| kept setting, `.save` of the written vectors only | unchanged | 22358 | 104 | 0 |
+
+The kit cells carry their extracted RC, so the 17 inverters and the enable buffer held 832 of the 2382 circuit equations; without them the matrix load takes 25% less time at the same steps. The first two cycles are the only ones that move: the sample flops are clocked for the first time there from their start-up state, and at the bench's first offsets (−126 and −123 ps) every corner reads a saturated code. The 50 ps limit shifts the margins by 0.09 ps for 5 to 6% fewer iterations, a short fb pulse moves its falling edge into the flush but saves only 1.3%, and the kit buffers' schematic moves both edges and the margins, so none of these was kept. The looser Newton tolerance alone shifted the copy's margins by only 0.023 ps for 5.5% fewer iterations, so it went through the whole bench at tt and ss on top of the kept setting: at tt every figure held (1280 s, against 1183 s for the kept setting in an earlier run under another load), but at ss the offsets measured at the pins moved by up to 0.10 ps, and step_ps went from 7.208 to 7.205 ps, range_ps from 115.60 to 115.55 ps and dnl_max_lsb from 0.7455 to 0.7458 with every reading the same, so it was not kept; its ff run was stopped.
+
+**Fix.** The kit-inverter loads are now their Liberty A-pin capacitance (0.62 fF at TT, scaled with cscale like every capacitor of the bench), enable comes from its source through 50 Ω, and the transient ends 100 ps after the falling ref edge of the last counted cycle, where before it ran one period further, through a cycle that no figure read. The step control chosen in the failure note on the tdc bench's solver (gear, trtol 0.3, reltol 1e-4, 20 ps limit), the 85 offsets and the 312.5 MHz reference stay. Through `signoff sim` at one corner each (commit 2d225f5, schematic, the machine shared):
+
+| Corner | cpu_s, 25344e7 (clean-clone CI run) | cpu_s, 2d225f5 | Readings of the 85 cycles against 25344e7 |
+|---|---|---|---|
+| tt | 1674 | 1183 | every tap word, sign and settle flag the same; pin offsets within 0.001 ps |
+| ss | 1565 | 1162 | the same; pin offsets within 0.002 ps |
+| ff | 1828 | 1445 | the same; pin offsets within 0.001 ps but one, +93.5 ps (saturated), read 0.21 ps off |
+
+Every printed figure is that of 25344e7 at each corner (tt: step 5.622, step_min 5.426, range 88.83 ps, DNL 1 LSB, one missing code, offset 1.495 ps; ss: 7.208, 7.198, 115.6 ps, 0.7455 LSB, no missing code, one bubble, six settle errors, 1.568 ps; ff: 4.625, 4.426, 70.89 ps, 1.015 LSB, one missing code, 0.00038 ps). Not met: the bench is still one chain of 1160 to 1450 s against 600 s, and with the divider and window decks of 2d225f5 and the cosim bench of 25344e7 the own block benches take 2150 to 2550 s a corner before the release bench, against 1800 s for all five; a shorter chain needs the sweep split over runs side by side, which adds about 3% for their starts.
