@@ -21,4 +21,4 @@
 
 No run rejected a step, and trtol 1 took the same steps as the default: the sources' breakpoints and the step limit set every step, so the truncation-error control does no work here and a looser limit moves the margins by 0.1 to 1 ps. The ratio inputs switch only while restart holds the divider, so their buffers (four kit cells with their extracted RC, 540 of the 2482 circuit equations) shape no edge that a figure reads; the output loads do, and stay kit buffers.
 
-The ratio inputs now come from their sources through 50 Ω (commit 2d225f5). Through `signoff sim` at one corner each (schematic, the machine shared) the bench took 721 s at tt, 712 s at ss and 817 s at ff, against 923, 925 and 964 s in the clean-clone CI run of commit 25344e7, and printed every figure of that run to its last digit at each corner. Not met: the run is still one chain of 710 to 820 s against 600 s; the 200-steps-a-cycle limit, the eight ratios with their restarts and parks, and the kit buffers that shape the edges the figures read stay.
+The ratio inputs now come from their sources through 50 Ω (commit 2d225f5). Through `signoff sim` at one corner each (schematic, the machine shared) the bench took 721 s at tt, 712 s at ss and 817 s at ff, against 923, 925 and 964 s in the clean-clone CI run of commit 25344e7, and printed every figure of that run to its last digit at each corner; a second run at tt took 699 s with the same figures. Not met: the run is still one chain of 710 to 820 s against 600 s; the 200-steps-a-cycle limit, the eight ratios with their restarts and parks, and the kit buffers that shape the edges the figures read stay.

@@ -44,4 +44,4 @@ The kit cells carry their extracted RC, so the 17 inverters and the enable buffe
 | ss | 1565 | 1162 | the same; pin offsets within 0.002 ps |
 | ff | 1828 | 1445 | the same; pin offsets within 0.001 ps but one, +93.5 ps (saturated), read 0.21 ps off |
 
-Every printed figure is that of 25344e7 at each corner (tt: step 5.622, step_min 5.426, range 88.83 ps, DNL 1 LSB, one missing code, offset 1.495 ps; ss: 7.208, 7.198, 115.6 ps, 0.7455 LSB, no missing code, one bubble, six settle errors, 1.568 ps; ff: 4.625, 4.426, 70.89 ps, 1.015 LSB, one missing code, 0.00038 ps). Not met: the bench is still one chain of 1160 to 1450 s against 600 s, and with the divider and window decks of 2d225f5 and the cosim bench of 25344e7 the own block benches take 2150 to 2550 s a corner before the release bench, against 1800 s for all five; a shorter chain needs the sweep split over runs side by side, which adds about 3% for their starts.
+A second run at tt wrote the same waveform file bit for bit in 1309 s, under another load of the machine. Every printed figure is that of 25344e7 at each corner (tt: step 5.622, step_min 5.426, range 88.83 ps, DNL 1 LSB, one missing code, offset 1.495 ps; ss: 7.208, 7.198, 115.6 ps, 0.7455 LSB, no missing code, one bubble, six settle errors, 1.568 ps; ff: 4.625, 4.426, 70.89 ps, 1.015 LSB, one missing code, 0.00038 ps). Not met: the bench is still one chain of 1160 to 1450 s against 600 s, and with the divider and window decks of 2d225f5 and the cosim bench of 25344e7 the own block benches take 2150 to 2550 s a corner before the release bench, against 1800 s for all five; a shorter chain needs the sweep split over runs side by side, which adds about 3% for their starts.
