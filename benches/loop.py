@@ -27,6 +27,10 @@ TRANSISTOR_CYCLES = 10
 # 80 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 4e-12
 SETTLE_TMAX = 4e-12
+# at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then fails at
+# every smaller one (see the failure notes on the ff aborts); every loop deck takes it
+TRTOL = 0.3
+KLU = True
 # the first TDC reading after the release comes saturated early, at tt and at ff
 FIRST_READING = -33
 STEP_CYCLE = 1
@@ -231,7 +235,8 @@ def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
     edges = ref_edges(cycles, step_cycle, start)
     tstop = run_stop(edges, cycles, reads)
     lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
-    lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural)
+    lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural,
+                            trtol=TRTOL, klu=KLU)
     waves = runner.run(label, lines, names, f"{label}.txt")
     if waves["time"][-1] < tstop * 0.999:
         raise SimulationError(f"{label}: stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s")

@@ -484,13 +484,14 @@ def dco_speed(cscale, wscale):
     return process * (1 + 0.2 * (wscale - 1))
 
 
-def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False):
+def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trtol=None,
+                    klu=False):
     # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
     options = ".options method=trap abstol=1e-10"
-    if osdi:
-        # at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then
-        # fails at every smaller one (see the failure notes)
-        options += " trtol=0.3"
+    if trtol is not None:
+        options += f" trtol={trtol:g}"
+    if klu:
+        options += " klu"
     control = [options, ".control", "set num_threads=1", "set numdgt=10"]
     if osdi:
         control.append(f"pre_osdi {ROOT / 'build' / 'osdi' / 'osc_div.osdi'}")

@@ -343,3 +343,37 @@ def test_bench_cpu_counts_a_child():
     spent = loop.bench_cpu() - before
     # the child's 0.4 s and its start-up, not half or twice that
     assert 0.4 <= spent < 0.8
+
+
+def test_control_section_options():
+    corner = SimpleNamespace()
+    def options(**settings):
+        lines = snipe_bench.control_section([], corner, 1e-9, 4e-12, ["v(a)"], "a.txt", **settings)
+        return [line for line in lines if line.startswith(".options")]
+    assert options() == [".options method=trap abstol=1e-10"]
+    assert options(trtol=0.3, klu=True) == [".options method=trap abstol=1e-10 trtol=0.3 klu"]
+    assert options(trtol=0.3) == [".options method=trap abstol=1e-10 trtol=0.3"]
+
+
+@pytest.mark.parametrize("behavioural", [True, False])
+def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    class Runner:
+        def run(self, label, lines, names, outfile):
+            decks.append(lines)
+            raise Stop
+
+    monkeypatch.setattr(loop, "harness", lambda corner, **registers: "harness.so")
+    monkeypatch.setattr(loop, "loop_deck", lambda *args: (["* deck"], ["v(ref)"], ["ref"]))
+    fit = {"band": 49}
+    with pytest.raises(Stop):
+        loop.loop_run(Runner(), SimpleNamespace(), "run", fit, loop.ZERO_GAINS, 0, 2,
+                      behavioural, tmax=loop.TRANSISTOR_TMAX)
+    line = [line for line in decks[0] if line.startswith(".options")]
+    expected = f".options method=trap abstol=1e-10 trtol={loop.TRTOL:g}" + (" klu" if loop.KLU else "")
+    assert line == [expected]
+    assert any(line.startswith(f"tran {loop.TRANSISTOR_TMAX:.3e}") for line in decks[0])
