@@ -34,7 +34,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Two compared cycles give the transistor DCO's period at that code (from the fb interval, N periods) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 10 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from the first compared cycle on, so the difference of the two runs is the loop's step response over 10 cycles.
 
-The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). The transistor decks take at most 3.2 ps a step (100 steps a DCO period) and the settling run and its restart fit 4 ps, with `trtol=0.3`, without which the settling run stopped at ff (failure note on the ff settling abort). The sign-off run and the development run under Results were made with 2.5 ps steps, a 160 ns settling run and 11 compared cycles with the step from cycle 2 on. The present settings, taken to bring the sign-off inside CI's time limit, have not been run through a whole sign-off yet.
+The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period), `trtol=0.3` and the KLU solver. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit (failure notes on the ff settling abort and the ff transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the earlier runs under Results were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
 | Figure | Run | Definition |
 |---|---|---|
@@ -63,6 +63,26 @@ The first TDC reading after the release comes saturated early (-33 half-steps) w
 Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run; 17 is the fewest the 16-cycle test allows. A start at 0 ps would save 6 to 9 cycles at worst, but it shows no pull-in, so the settling run keeps the 40 ps start of SNIPE architecture (Benches and figures) with the excess. The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count: 4 · ceil(count / 4) + 4 cycles, 36 at tt and ss and 56 at ff. The step response (the transistor step run against the model) is unchanged.
 
 ## Results
+
+### Bench runs of commit 2420355
+
+The loop bench of commit 2420355 (every loop deck with `trtol=0.3` and KLU, 4 ps steps) through `signoff sim` at one corner each, run on the same bench before it was rebased onto the frequency detector's changes, which touch none of the loop's files, the three corners side by side on a machine shared with other benches, against the loop bench in the clean-clone run of `.ci/run` on commit 25344e7 (the default trtol and the sparse solver on the transistor decks). Transistors, with the model oscillator and divider in the settling run and its restart fit.
+
+| Figure | tt, 25344e7 | tt, 2420355 | ss, 25344e7 | ss, 2420355 | ff, 25344e7 | ff, 2420355 |
+|---|---|---|---|---|---|---|
+| model restart fit: word, offset | 62.246, 329.1 ps | same | 106.697, 222.3 ps | same | – | 72.808, 283.3 ps |
+| transistor restart fit: word, offset | 62.179, 347.7 ps | 62.257, 347.4 ps | 106.570, 230.5 ps | 106.749, 229.4 ps | stopped at 10.17 ns | 72.854, 297.7 ps |
+| settling run: cycles, last 8 errors | 36, -0.4 to +0.8 ps | same | 36, -8.3 to -5.6 ps | same | – | 44, +0.1 to +1.1 ps |
+| `settle_drift_lsb`, `settle_mean_ps` | -0.029, +1.28 | same | +0.029, -5.45 | same | – | -0.035, +0.98 |
+| transistor run, errors over cycles 1 to 10 | -0.7 to +2.1 ps | -0.7 to +1.9 ps | -1.6 to +1.0 ps | -1.3 to +2.4 ps | – | -0.8 to +1.1 ps |
+| `start_error_ps`, `drift_ps_per_cycle` | -0.22, 0.288 | -0.23, 0.211 | -0.34, 0.095 | -0.32, 0.370 | – | -0.83, 0.205 |
+| count, wrong signs | right, 0 | right, 0 | right, 0 | right, 0 | – | right, 0 |
+| `locked` | 1 | 1 | 1 | 1 | – | 1 |
+| `dj_pp_ps`, `agreement_pct` | 1.56, 1.7 | 1.86, 6.3 | 2.69, 9.7 | 2.41, 13.4 | – | 0.64, 4.3 |
+| CPU: model restart fit, settling, transistor restart fit, transistor, step | 195, 1418, 533, 1656, 1590 s | 176, 1123, 470, 1551, 1603 s | 166, 1363, 409, 1315, 1295 s | 166, 1046, 380, 1343, 1293 s | –, –, stopped, –, – | 154, 1448, 568, 2015, 1942 s |
+| `cpu_chain_s`, `cpu_s` | 2437, 5849 | 2316, 5365 | 1927, 4999 | 1933, 4631 | – | 2912, 6631 |
+
+The settling runs give the same figures to the printed digits, and the restart fits' words move by the 0.08 and 0.18 LSB that `trtol=0.3` moves them at tt and ss (KLU moves them by less than 0.01 LSB, see the note on the loop bench's CPU). The transistor runs start from those words, so their drift, DJ and step response moved: at ss the drift rose from 0.10 to 0.37 ps a cycle and the gap to the model from 9.7 to 13.4%, and at tt the gap rose from 1.7 to 6.3%, each inside its limit. The step limit's change from 3.2 to 4 ps (see Sign-off run of commit 7a63caa) had moved the drift by 0.08 and 0.09 ps a cycle and the gap by 2.0 and 3.1 points; the ss drift and the tt gap moved by more this time, by 0.28 ps a cycle and 4.6 points. At ff the loop now gives every figure, and locks. The decks' CPU fell by 14 to 17% with KLU and rose by about as much on the transistor decks with `trtol=0.3`, so the transistor runs take what they took before and the bench is still above the 4500 s a corner of the architecture, Run time, at tt and ff; at ff its chain, 2912 s, is over the 2400 s too.
 
 ### Settling runs with the settled test
 

@@ -17,3 +17,15 @@ The budget is 4500 s a corner with a longest chain of 2400 s. The baseline, the 
 Attempt 3 (commit 25344e7): the transistor runs and both restart fits at 4 ps steps (80 a DCO period, was 3.2 ps), each run stopped once its figures are read (the step run and the restart fits at the compared fb edge, the plain run at its TDC reading), harnesses built once for each set of register values, and a settling start for a 5 ps start spread. Alone on a lightly loaded machine at tt it took 4938 s, chain 1998 s; in the clean-clone `.ci/run` of 25344e7, with the pool holding eight runs on the eight cores, 5849 s at tt (settling 1418 s, transistor runs 1656 and 1590 s, chain 2437 s) and 4999 s at ss. The same decks took 18 to 22% more CPU with every core busy than alone. Figures at tt: locked 1, DJ 1.56 ps (1.72 before), agreement 1.7% (3.7%), start error -0.22 ps (-0.11), drift 0.288 ps a cycle (0.367); at ss: locked 1, DJ 2.69 ps (2.37), agreement 9.7% (12.8%), settled mean -5.45 ps (-4.65). The moves come from the step limit. At ff the transistor restart fit now stops on a collapsed time step at 10.17 ns, so the bench gives no ff figure; at 3.2 ps the restart fit ran and the transistor run stopped at 16.85 ns (see the note on the ff transistor run, whose fix, trtol on the transistor decks, is still open).
 
 Fix, open: the budget is missed at tt by 30%. KLU on the loop decks (about 15% less CPU in a development run at tt) and the settling run's length are the next levers; the ff stop comes first.
+
+Attempts 4 to 8 are development runs of one restart fit each with the block fits of the clean-clone run of 25344e7 (transistors, with the model oscillator and divider in the model restart fit), several side by side on a machine shared with other benches, so a CPU figure is compared only with runs of the same batch.
+
+4. `trtol=0.3` on the transistor decks, as the settling decks have it, so that the ff restart fit runs (note on the ff transistor run): the tt restart fit (sparse solver, 4 ps) took 31% more time points (6218 against 4743) and 538 s against 435 s of CPU. Its word moved from 62.179 to 62.251 (period 319.957 to 319.940 ps) and its offset from 347.7 to 347.3 ps. Kept: without it the bench gives no ff figure.
+5. KLU on every loop deck, with `trtol=0.3`: restart fit 463 s against 538 s at tt (-14%) and 580 s against 689 s at ff (-16%), model restart fit 124 s against 149 s at tt (-17%). Word and offset moved by 0.006 LSB and 0.04 ps at tt and by less than 0.001 LSB and 0.01 ps at ff, and the model restart fit's word, period and offset are the same to seven digits. Kept.
+6. Step limit 5 ps on the transistor restart fit (tt, KLU, `trtol=0.3`): 441 s against 463 s (-5%), since the truncation-error control already sets most steps, but the word fell by 0.28 LSB (61.973 against 62.257, period 320.006 against 319.939 ps) and the offset rose by 0.9 ps. At 6 ps the tt restart fit stopped at 2.54 ns on a collapsed time step. Not kept.
+7. Step limit 5 and 6 ps on the settling decks (model restart fit, KLU): at tt 125 s and 100 s against 124 s at 4 ps (not all in one batch), word -0.014 and +0.001 LSB, offset +2.7 and +1.1 ps; at ff the 6 ps model restart fit stopped at 1.97 ns on a collapsed time step with a singular matrix at a node of freqdet's divider flop. Not kept; the settling run at 6 ps was not run.
+8. The settling run's length was not changed: it follows the loop model's worst count for its start (30 cycles at tt, so 36 compared cycles), and a start with a lower worst count was not tried.
+
+Whole bench with attempts 4 and 5 (commit 2420355, `signoff sim` at each corner, the three corners side by side on a machine shared with other benches): `cpu_s` 5365 s at tt (5849 s in the run of 25344e7), 4631 s at ss (4999 s) and 6631 s at ff (no figure before); `cpu_chain_s` 2316, 1933 and 2912 s (transistor runs 2015 and 1942 s at ff). Settling run 1123 s at tt (1418 s), transistor runs 1551 and 1603 s (1656 and 1590 s): KLU's saving goes to the settling decks and the fits, and on the transistor decks `trtol=0.3` takes it back. The figures are in Closed loop, Results.
+
+Fix, open: the bench is still 19% over its 4500 s at tt and 47% over at ff, where its chain is over 2400 s as well. The transistor runs and their restart fit at 4 ps with `trtol=0.3` are two thirds of it, and neither the solver nor the step limit brings them down without moving the word; a cheaper transistor deck, such as a shorter preamble before the release, is the lever left, and it was not tried.
