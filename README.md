@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 25344e7, through `signoff run`, and from the schematic (transistors) unless it says model. A dash means that the bench gave no figure at that corner, and the reason is given below the table or in `signoff/pending`. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 25 of 52 items passed, faults 2 of 2 caught, and pytest passed 367 tests.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b2b461f, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 415 tests.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -55,17 +55,17 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 25
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles, last 8 PFD errors (ps) | 36, -0.4 to +0.8 | 36, -8.3 to -5.6 | – | ±10 | `loop`, model oscillator and divider |
-| settling run: integrator drift over the last 16 cycles (LSB), mean error over them (ps) | -0.029, +1.28 | +0.029, -5.45 | – | < 0.05 | `loop`, model oscillator and divider |
-| transistor run start error (ps), drift (ps a cycle) | -0.22, 0.29 | -0.34, 0.10 | – | ±4, 0.5 | `loop` |
-| loop locked on transistors | 1 | 1 | – | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 1.56 | 2.69 | – | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 1.7 | 9.7 | – | ≤ 20 | `loop`, transistors and model |
+| settling run: compared cycles, last 8 PFD errors (ps) | 36, -0.4 to +0.8 | 36, -8.3 to -5.6 | 44, +0.1 to +1.1 | ±10 | `loop`, model oscillator and divider |
+| settling run: integrator drift over the last 16 cycles (LSB), mean error over them (ps) | -0.029, +1.28 | +0.029, -5.45 | -0.035, +0.98 | < 0.05 | `loop`, model oscillator and divider |
+| transistor run start error (ps), drift (ps a cycle) | -0.23, 0.21 | -0.32, 0.37 | -0.83, 0.21 | ±4, 0.5 | `loop` |
+| loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 1.86 | 2.41 | 0.64 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 6.3 | 13.4 | 4.3 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The loop locks on transistors at tt and ss. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Since the transistor runs and restart fits take 4 ps steps (3.2 ps before, see the Run time below), the loop's figures at tt and ss moved as the table shows, and at ff the transistor restart fit stops on a collapsed time step at 10.17 ns, so the loop gives no ff figure (before, the ff transistor run stopped at 16.85 ns; see the note on the ff transistor run). The dco figures moved within the tolerances of the DCO page (the sweep's windows now come from a short first table). At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt, ss and ff. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Every loop deck now takes `trtol=0.3` and the KLU solver: with the default trtol the ff transistor restart fit stopped on a collapsed time step at 10.17 ns in the run of 25344e7, so that run gave no loop figure at ff. The settling figures are unchanged to the printed digits, while the transistor restart word moved by 0.08 LSB at tt and 0.18 LSB at ss, and with it the transistor runs' figures against the run of 25344e7: DJ 1.56 to 1.86 ps at tt and 2.69 to 2.41 ps at ss, the gap to the model 1.7 to 6.3% and 9.7 to 13.4%, the drift 0.29 to 0.21 and 0.10 to 0.37 ps a cycle, each inside its limit (the loop page). The tdc, divider and window decks' figures are those of 25344e7; the detector and release benches now share a code search from a short start table: at tt they raced the same codes with the same figures as in the run of 25344e7, and at ss and ff their figures are those of that run to the digits of this table. At ss the detector reads fast for N = 15 with the DCO slow.
 
-The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, whose run is at CI's time limit; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, which waits for the chip's gain plan and the room in the CPU budget; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 | Figure (model bench, standalone runs of commits 79d5bec at tt and 240d468 at ss) | tt | ss | Limit | Source |
 |---|---|---|---|---|
@@ -81,24 +81,25 @@ In lock the error's σ is 1.3 ps at tt and 1.9 ps at ss, inside the first tap ed
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget, so that the whole specification ends inside 100 minutes on the CI machine, and asks for today's benches at 60% of the 866.8 CPU-minutes that the sign-off of commit 085d7fd took. The sign-off now holds ngspice to the cores: every run that the project's benches start waits in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, and every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 25344e7, against its budget, and beside it the same bench at tt on commit 085d7fd, run on this machine with every bench started at once (user time of the whole bench).
+The architecture (Run time) gives every bench a CPU budget, so that the whole specification ends inside 100 minutes on the CI machine, and asks for today's benches at 60% of the 866.8 CPU-minutes that the sign-off of commit 085d7fd took, 520 CPU-minutes. The sign-off holds ngspice to the cores: every run that the project's command benches start waits in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, and every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit b2b461f, against its budget, and beside it the same bench at tt on commit 085d7fd, run on this machine with every bench started at once (user time of the whole bench).
 
-| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at 085d7fd (s) | Longest chain, tt (s) |
+| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at 085d7fd (s) | Longest chain, tt, ss, ff (s) |
 |---|---|---|---|---|---|---|
-| `loop` | 5849 | 4999 | stopped in its restart fit | 4500 | 6004 | 2437 (budget 2400) |
-| `dco`, both wire settings | 1034 + 1083 | 1003 + 1029 | 990 + 1007 | 2400 | 4393 | 337 |
-| `detector` (`cpu_total_s`) | 2121 | 2032 | 2014 | 1200 | 2103 | 859 |
-| `release` | not printed | not printed | not printed | | 829 | not printed |
-| `tdc` | 1674 | 1565 | 1828 | | 1757 | 1674 |
-| `divider` | 923 | 925 | 964 | | 1441 | 923 |
-| `window` | 346 | 357 | 350 | | 480 | 346 |
-| `cosim` | 68 | 69 | 70 | | 425 | 68 |
-| own block benches together (`release`, `tdc`, `divider`, `window`, `cosim`) | 3011 and release | 2916 and release | 3211 and release | 1800 | 4932 | |
-| `logic` (once) | 12 | | | in the 1200 of power, flow and logic | 9 | 12 |
+| `loop` | 5491 | 4635 | 6650 | 4500 | 6004 | 2418, 1979, 2956 (budget 2400) |
+| `dco`, both wire settings | 925 + 902 | 781 + 874 | 823 + 796 | 2400 | 4393 | 291, 262, 252 |
+| `detector` | 743 | 905 | 760 | 1200 | 2103 | 299, 498, 284 |
+| `release` | 618 | 620 | 589 | | 829 | 204, 244, 218 |
+| `tdc` | 1501 | 1371 | 1591 | | 1757 | one run |
+| `divider` | 850 | 826 | 877 | | 1441 | one run |
+| `window` | 294 | 302 | 295 | | 480 | one run |
+| `cosim` | 59 | 58 | 59 | | 425 | one run |
+| own block benches together (`release`, `tdc`, `divider`, `window`, `cosim`) | 3322 | 3177 | 3411 | 1800 | 4932 | 1591 (budget 600) |
+| `logic` (once) | 11 | | | in the 1200 of power, flow and logic | 9 | 11 |
+| sum of the benches (`logic` at tt) | 11,394 | 10,372 | 12,440 | 9,900 for these benches | | |
 
-The whole `.ci/run` took 104 minutes here (make check 6219 s: spec stage 5609 s, faults 423 s) and 636 CPU-minutes of user and system time (`times`), against 866.8 CPU-minutes at 085d7fd and the 520 asked for, so the budget is missed; the loop at ff stopped early, which leaves out most of a corner's loop runs. The release bench of this run prints no CPU (its user time at tt at 085d7fd was 829 s), and the detector prints its total as `cpu_total_s`.
+The benches took 34,206 s of CPU in all (570 CPU-minutes), and the whole `.ci/run` 594 CPU-minutes of user and system time (`times`; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds), against 636 in the run of 25344e7, whose loop stopped early at ff, and the 520 asked for. The budget is missed by 74 CPU-minutes: the loop (all three corners over 4500 s, and its ff chain over 2400 s) and the own block benches (about 3300 s a corner against 1800) are over, the dco and detector benches are inside theirs. The run took 84 minutes (make check 5027 s: spec stage 4650 s, faults 199 s). The 30-minute aim of CI is missed.
 
-The dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the deck benches take the solver settings of their failure notes, the divider KLU and 200 steps a cycle, the window deck a coarser sweep outside its limits and cosim abstol 1e-10; the loop's transistor runs take 4 ps steps and stop once their figures are read, and runs with the same register values share one harness. Every figure of these benches is unchanged within the tolerance that its page states, except where the table of results says otherwise. The loop at ff now stops in its transistor restart fit on a collapsed time step at 10.17 ns (see the note on the loop bench's CPU), where it stopped before in the transistor run at 16.85 ns; its rows were pending at ff before and are now. The detector and release benches are as they were at 085d7fd: a shared code search with a short start table (959 s of CPU at tt, chain 414 s, every race figure unchanged, in a standalone run) was built (commit a67129d) but did not go through this sign-off run, so it is kept in the history and not in the tree. The 30-minute aim of CI is missed.
+What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector and release benches share their free runs in rounds from a short start table, with shorter free runs (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved as the table of results says. The deck benches are run by the sign-off itself, outside the pool, so at the start twelve deck runs share the eight cores with the first pooled runs; in this run the tdc, divider and window decks took 4 to 67% more CPU than in the development runs of commit 2d225f5 (one corner a run, beside other runs), and the loop's first fits, written at the start of the spec stage, waited in the pool for about 12 minutes behind the deck runs (the failure note on the sign-off's run time).
 
 ## Running it
 

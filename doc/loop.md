@@ -82,7 +82,7 @@ The loop bench of commit 2420355 (every loop deck with `trtol=0.3` and KLU, 4 ps
 | CPU: model restart fit, settling, transistor restart fit, transistor, step | 195, 1418, 533, 1656, 1590 s | 176, 1123, 470, 1551, 1603 s | 166, 1363, 409, 1315, 1295 s | 166, 1046, 380, 1343, 1293 s | –, –, stopped, –, – | 154, 1448, 568, 2015, 1942 s |
 | `cpu_chain_s`, `cpu_s` | 2437, 5849 | 2316, 5365 | 1927, 4999 | 1933, 4631 | – | 2912, 6631 |
 
-The settling runs give the same figures to the printed digits, and the restart fits' words move by the 0.08 and 0.18 LSB that `trtol=0.3` moves them at tt and ss (KLU moves them by less than 0.01 LSB, see the note on the loop bench's CPU). The transistor runs start from those words, so their drift, DJ and step response moved: at ss the drift rose from 0.10 to 0.37 ps a cycle and the gap to the model from 9.7 to 13.4%, and at tt the gap rose from 1.7 to 6.3%, each inside its limit. The step limit's change from 3.2 to 4 ps (see Sign-off run of commit 7a63caa) had moved the drift by 0.08 and 0.09 ps a cycle and the gap by 2.0 and 3.1 points; the ss drift and the tt gap moved by more this time, by 0.28 ps a cycle and 4.6 points. At ff the loop now gives every figure, and locks. The decks' CPU fell by 14 to 17% with KLU and rose by about as much on the transistor decks with `trtol=0.3`, so the transistor runs take what they took before and the bench is still above the 4500 s a corner of the architecture, Run time, at tt and ff; at ff its chain, 2912 s, is over the 2400 s too.
+The settling runs give the same figures to the printed digits, and the restart fits' words move by the 0.08 and 0.18 LSB that `trtol=0.3` moves them at tt and ss (KLU moves them by less than 0.01 LSB, see the note on the loop bench's CPU). The transistor runs start from those words, so their drift, DJ and step response moved: at ss the drift rose from 0.10 to 0.37 ps a cycle and the gap to the model from 9.7 to 13.4%, and at tt the gap rose from 1.7 to 6.3%, each inside its limit. The step limit's change from 3.2 to 4 ps (see Sign-off run of commit 7a63caa) had moved the drift by 0.08 and 0.09 ps a cycle and the gap by 2.0 and 3.1 points; the ss drift and the tt gap moved by more this time, by 0.28 ps a cycle and 4.6 points. At ff the loop now gives every figure, and locks. The clean-clone `.ci/run` of commit b2b461f, with the same loop bench, printed the same figures at all three corners, at 5491, 4635 and 6650 s of CPU (chains 2418, 1979 and 2956 s). The decks' CPU fell by 14 to 17% with KLU and rose by about as much on the transistor decks with `trtol=0.3`, so the transistor runs take what they took before and the bench is still above the 4500 s a corner of the architecture, Run time, at tt and ff; at ff its chain, 2912 s, is over the 2400 s too.
 
 ### Settling runs with the settled test
 
