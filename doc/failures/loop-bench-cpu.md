@@ -29,3 +29,5 @@ Attempts 4 to 8 are development runs of one restart fit each with the block fits
 Whole bench with attempts 4 and 5 (commit 2420355, `signoff sim` at each corner, the three corners side by side on a machine shared with other benches): `cpu_s` 5365 s at tt (5849 s in the run of 25344e7), 4631 s at ss (4999 s) and 6631 s at ff (no figure before); `cpu_chain_s` 2316, 1933 and 2912 s (transistor runs 2015 and 1942 s at ff). Settling run 1123 s at tt (1418 s), transistor runs 1551 and 1603 s (1656 and 1590 s): KLU's saving goes to the settling decks and the fits, and on the transistor decks `trtol=0.3` takes it back. The figures are in Closed loop, Results.
 
 Fix, open: the bench is still 19% over its 4500 s at tt and 47% over at ff, where its chain is over 2400 s as well. The transistor runs and their restart fit at 4 ps with `trtol=0.3` are two thirds of it, and neither the solver nor the step limit brings them down without moving the word; a cheaper transistor deck, such as a shorter preamble before the release, is the lever left, and it was not tried.
+
+Where the transistor runs' time goes, read from the written waveforms of the clean-clone `.ci/run` of commit b2b461f (time points, which follow the CPU at a fixed step limit; no run was made for this): the plain and step runs end at 40.8 and 39.9 ns with 18,888 and 18,406 points at tt (15,860 and 15,476 at ss, 22,391 and 21,901 at ff). Of these, 2833 at tt, 2362 at ss and 3617 at ff, 15 to 16.5% of each run, fall before the release at 6.8 ns, where both runs are the same deck with the same register values, and 7.3 to 8.7% before 3.5 ns, in the 0.5 ns preamble of reset and register writes. A shorter preamble is the next lever on the transistor runs; it was not tried.
