@@ -31,3 +31,5 @@ Whole bench with attempts 4 and 5 (commit 2420355, `signoff sim` at each corner,
 Fix, open: the bench is still 19% over its 4500 s at tt and 47% over at ff, where its chain is over 2400 s as well. The transistor runs and their restart fit at 4 ps with `trtol=0.3` are two thirds of it, and neither the solver nor the step limit brings them down without moving the word; a cheaper transistor deck, such as a shorter preamble before the release, is the lever left, and it was not tried.
 
 Where the transistor runs' time goes, read from the written waveforms of the clean-clone `.ci/run` of commit b2b461f (time points, which follow the CPU at a fixed step limit; no run was made for this): the plain and step runs end at 40.8 and 39.9 ns with 18,888 and 18,406 points at tt (15,860 and 15,476 at ss, 22,391 and 21,901 at ff). Of these, 2833 at tt, 2362 at ss and 3617 at ff, 15 to 16.5% of each run, fall before the release at 6.8 ns, where both runs are the same deck with the same register values, and 7.3 to 8.7% before 3.5 ns, in the 0.5 ns preamble of reset and register writes. A shorter preamble is the next lever on the transistor runs; it was not tried.
+
+9. Preamble at 0.25 ns a reference edge in place of 0.5 ns (reset and register writes, 2 ns shorter), development runs at tt of the tree of commit f9201c5 with the block fits, header and cells of the clean-clone run of b2b461f, on a machine otherwise idle. Restart fit: 313 s against 373 s for the unchanged deck run beside it (whose word and offset equal the CI run's to the last digit), word 62.317 against 62.257 and offset 347.80 against 347.35 ps, since the sigma-delta and clk_sd reach the park in another state. Transistor runs from that word and offset: 4.6 and 4.4% fewer time points than in the CI run (18,020 and 17,589), 1093 and 1077 s of CPU; start error -0.10 ps (-0.23), drift 0.343 ps a cycle (0.211), DJ 1.80 ps (1.86), agreement 5.3% (6.3). Not taken: it would save about 200 s a corner, about 11 CPU-minutes over the three corners, and moves the transistor figures as much as `trtol=0.3` did; the budget needs more than that from the loop.
