@@ -63,7 +63,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit b2
 | model agreement on a 40 ps reference step (%) | 6.3 | 13.4 | 4.3 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The loop locks on transistors at tt, ss and ff. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Every loop deck now takes `trtol=0.3` and the KLU solver: with the default trtol the ff transistor restart fit stopped on a collapsed time step at 10.17 ns in the run of 25344e7, so that run gave no loop figure at ff. The settling figures are unchanged to the printed digits, while the transistor restart word moved by 0.08 LSB at tt and 0.18 LSB at ss, and with it the transistor runs' figures against the run of 25344e7: DJ 1.56 to 1.86 ps at tt and 2.69 to 2.41 ps at ss, the gap to the model 1.7 to 6.3% and 9.7 to 13.4%, the drift 0.29 to 0.21 and 0.10 to 0.37 ps a cycle, each inside its limit (the loop page). The tdc, divider and window decks' figures are those of 25344e7; the detector and release benches now share a code search from a short start table: at tt they raced the same codes with the same figures as in the run of 25344e7, and at ss and ff their figures are those of that run to the digits of this table. At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt, ss and ff. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Every loop deck now takes `trtol=0.3` and the KLU solver: with the default trtol the ff transistor restart fit stopped on a collapsed time step at 10.17 ns in the run of 25344e7, so that run gave no loop figure at ff. The settling figures are unchanged to the printed digits, while the transistor restart word moved by 0.08 LSB at tt and 0.18 LSB at ss, and with it the transistor runs' figures against the run of 25344e7: DJ 1.56 to 1.86 ps at tt and 2.69 to 2.41 ps at ss, the gap to the model 1.7 to 6.3% and 9.7 to 13.4%, the drift 0.29 to 0.21 and 0.10 to 0.37 ps a cycle, each inside its limit (the loop page). The tdc, divider and window decks' figures are those of 25344e7; the detector's four cases now share their free runs, and the detector and release benches both start their band searches from one short start table in the shared module: at tt they raced the same codes with the same figures as in the run of 25344e7, and at ss and ff their figures are those of that run to the digits of this table. At ss the detector reads fast for N = 15 with the DCO slow.
 
 The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, which waits for the chip's gain plan and the room in the CPU budget; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
@@ -99,7 +99,7 @@ The architecture (Run time) gives every bench a CPU budget, so that the whole sp
 
 The benches took 34,206 s of CPU in all (570 CPU-minutes), and the whole `.ci/run` 594 CPU-minutes of user and system time (`times`; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds), against 636 in the run of 25344e7, whose loop stopped early at ff, and the 520 asked for. The budget is missed by 74 CPU-minutes: the loop (all three corners over 4500 s, and its ff chain over 2400 s) and the own block benches (about 3300 s a corner against 1800) are over, the dco and detector benches are inside theirs. The run took 84 minutes (make check 5027 s: spec stage 4650 s, faults 199 s). The 30-minute aim of CI is missed.
 
-What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector and release benches share their free runs in rounds from a short start table, with shorter free runs (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved as the table of results says. The deck benches are run by the sign-off itself, outside the pool, so at the start twelve deck runs share the eight cores with the first pooled runs; in this run the tdc, divider and window decks took 4 to 67% more CPU than in the development runs of commit 2d225f5 (one corner a run, beside other runs), and the loop's first fits, written at the start of the spec stage, waited in the pool for about 12 minutes behind the deck runs (the failure note on the sign-off's run time).
+What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector's cases share their free runs in rounds, with shorter free runs, and the detector and release benches start their band searches from one short start table (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved as the table of results says. The deck benches are run by the sign-off itself, outside the pool, so at the start twelve deck runs share the eight cores with the first pooled runs; in this run the tdc, divider and window decks took 4 to 67% more CPU than in the development runs of commit 2d225f5 (one corner a run, beside other runs), and the loop's first fits, written at the start of the spec stage, waited in the pool for about 12 minutes behind the deck runs (the failure note on the sign-off's run time).
 
 ## Running it
 
