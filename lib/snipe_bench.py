@@ -13,6 +13,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -751,6 +752,61 @@ class Runner:
         return read_wrdata(folder / "waves.txt", probes)
 
 
+# deck benches through the run pool
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
+
+
+def deck_lines(text, corner, root=ROOT):
+    """A plain deck as this corner's run deck, built as the sign-off builds a deck bench's: the
+    corner's header and cell netlist in place of the kit's netlist, the blocks that it includes
+    copied in, and $ROOT the project's folder. The title line is kept as a comment."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise SimulationError("the deck has no title line")
+    run = [f"* {lines[0].strip()}", f".include {corner.header}", f".include {corner.netlist}"]
+    for line in lines[1:]:
+        found = INCLUDE.match(line)
+        if not found:
+            run.append(line.replace("$ROOT", str(root)))
+        elif found.group(1).startswith("$PDK_ROOT/"):
+            continue
+        elif re.fullmatch(r"blocks/\w+\.sp", found.group(1)):
+            run += block_text([Path(found.group(1)).stem])
+        else:
+            raise SimulationError(f"the deck includes {found.group(1)}, neither a block nor the kit's netlist")
+    return run
+
+
+def deck_figures(text):
+    """Lines of a deck's log that print a figure, as name = number."""
+    return [line.strip() for line in text.splitlines() if FIGURE.match(line)]
+
+
+def run_deck(deck, post=None):
+    """A deck bench as a command: one ngspice run in the corner's folder through the pool, its
+    figures printed, then its post, if any, in the project's root."""
+    corner = Corner()
+    runner = Runner(corner)
+    run = corner.dir / "run.sp"
+    run.write_text("\n".join(deck_lines(Path(deck).read_text(), corner)) + "\n")
+    log = corner.dir / "run.log"
+    try:
+        code = runner.launch("deck", run, log)
+    finally:
+        runner.stop()
+    text = log.read_text(errors="replace")
+    found = RIG_ERRORS.search(text)
+    if code != 0 or found:
+        raise SimulationError(f"{deck}: ngspice failed ({found.group(0) if found else f'exit {code}'}); see {log}")
+    for line in deck_figures(text):
+        print(line)
+    sys.stdout.flush()
+    if post and subprocess.run(post, cwd=ROOT).returncode != 0:
+        raise SimulationError(f"{deck}: {' '.join(post)} failed")
+
+
 # release rig: the ring, its loads, divider, retime and freqdet (release and detector benches)
 
 RIG_PERIOD = 3.2e-9
@@ -928,9 +984,16 @@ def post_cpu_s(folder):
 
 
 if __name__ == "__main__":
-    import sys
+    usage = "usage: snipe_bench.py cpu [FILE] | snipe_bench.py deck DECK [POST ...]"
+    if len(sys.argv) >= 3 and sys.argv[1] == "deck":
+        try:
+            run_deck(sys.argv[2], sys.argv[3:] or None)
+        except (OSError, SimulationError) as error:
+            print(f"snipe_bench deck: {error}", file=sys.stderr)
+            sys.exit(1)
+        sys.exit(0)
     if len(sys.argv) < 2 or sys.argv[1] != "cpu" or len(sys.argv) > 3:
-        print("usage: snipe_bench.py cpu [FILE]", file=sys.stderr)
+        print(usage, file=sys.stderr)
         sys.exit(2)
     try:
         deck_cpu(sys.argv[1:])
