@@ -6,21 +6,16 @@ EDGE = 15e-12
 WARM = 2
 CHECKS = [0, 30, -30, 50, -50]
 EXPECT = [1, 1, 1, 0, 0]
-import os, sys
+import os
 # 2 ps steps over 32 to 48 ps, the limits of both edges, and 4 ps steps out to 24 and 60 ps
 FINE = list(range(48, 31, -2))
 SWEEP_EARLY = [-60, -56, -52] + [-x for x in FINE] + [-28, -24]
 SWEEP_LATE = [24, 28] + FINE[::-1] + [52, 56, 60]
-if os.environ.get("SHORT"):
-    SWEEP_EARLY = [-46, -42, -38, -34]
-    SWEEP_LATE = [34, 38, 42, 46]
-TMAX = os.environ.get("TMAX", "4p")
+TMAX = "4p"
 OUT = os.environ.get("OUT", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "window.sp"))
 OFFSETS = CHECKS + SWEEP_EARLY + SWEEP_LATE
 CYCLES = WARM + len(OFFSETS)
 STOP = T0 + CYCLES * PERIOD + 0.4e-9
-if os.environ.get("STOPNS"):
-    STOP = float(os.environ["STOPNS"]) * 1e-9
 
 
 def ps(x):
