@@ -11,7 +11,9 @@ import os
 FINE = list(range(48, 31, -2))
 SWEEP_EARLY = [-60, -56, -52] + [-x for x in FINE] + [-28, -24]
 SWEEP_LATE = [24, 28] + FINE[::-1] + [52, 56, 60]
-TMAX = "4p"
+# 200 steps a cycle; the charge floor lets the step control cut the step at every edge
+TMAX = "16p"
+CHGTOL = "1e-17"
 OUT = os.environ.get("OUT", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "window.sp"))
 OFFSETS = CHECKS + SWEEP_EARLY + SWEEP_LATE
 CYCLES = WARM + len(OFFSETS)
@@ -90,7 +92,9 @@ Cw_fast fast vss {{1f*cscale*wscale}}
 Cw_in_window in_window vss {{1f*cscale*wscale}}
 Cw_valid valid vss {{1f*cscale*wscale}}
 
-.options method=trap abstol=1e-10 xmu=0.45
+* the default chgtol of 10 fC is far above the cells' node charges, so the step
+* control would never cut the step at an edge and only the step limit bounds it
+.options method=trap abstol=1e-10 xmu=0.45 chgtol={CHGTOL}
 .control
 tran 1p {STOP * 1e9:.1f}n 0 {TMAX} uic
 
