@@ -45,14 +45,14 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | window | window_errors | 0 | 0 | 0 |
-| window | window_early_ps | 38.7 | 43.5 | 36.1 |
-| window | window_late_ps | 41.3 | 42.6 | 39.9 |
+| window | window_early_ps | 38.8 | 43.5 | 36.3 |
+| window | window_late_ps | 41.4 | 42.7 | 37.9 |
 | release | start_errors | 0 | 0 | not run |
 | release | tap_error_ps | 22.8 | 33.8 | |
 | detector | wrong_signs | 0 | 1 | not run |
 | detector | start_offset_ps | 6.25 | 21.05 | |
 
-The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. `mode`, `arm` and `fb_div` hold one level for the whole run and come from their sources through 50 Ω. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept across both window edges, in 2 ps steps from 32 to 48 ps (the limits of both edges) and 4 ps steps out to 24 and 60 ps, so an edge inside the limits is found to 2 ps and one outside them fails. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer. The ff figures come from the signoff deck of that corner rerun with the damped setting, and the tt figures are the same with and without it.
+The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. `mode`, `arm` and `fb_div` hold one level for the whole run and come from their sources through 50 Ω. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept across both window edges, in 2 ps steps from 32 to 48 ps (the limits of both edges) and 4 ps steps out to 24 and 60 ps, so an edge inside the limits is found to 2 ps and one outside them fails. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer, at a 16 ps step limit (200 steps a cycle) with `chgtol=1e-17`. The default chgtol is far above the cells' node charges, so without it the step control never shortens the step at an edge; with it the edges take steps of 1 to 3 ps and the quiet parts of each cycle the limit. The window figures are from `signoff sim` of commit 414a7d2 at each corner (schematic). Against the 4 ps bench of the clean-clone run of b2b461f, every judgement at tt and ss is the same, the placements at the pins move by at most 0.20 ps and the edges by 0.04 to 0.175 ps. At ff the placement at +38.9 ps now reads outside, so the late edge moves from 39.87 to 37.91 ps: the late edge lies within about 0.1 ps of that placement, and the same deck at a 1 ps limit also reads it outside (late edge 37.79 ps, the other 32 judgements the same), so the 4 ps figure was the step's (see the failure note on the window step limit).
 
 The release bench holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and releases the ring with freqdet's own hold. The bands for N = 8 and 15 are the bands at fine 64 whose free-running period lies nearest each rate (bands 64 and 28 at tt). A short table of tt periods, scaled by the bands already run, gives the next band for each rate until two adjacent bands lie on either side of it. Bands 0 and 127, whose periods set the length of their releases, run in the first round beside the table's bands, and the free runs of a round, then the four releases, run side by side. The first period after release is in 45° order at every band, within 25% of T/8. The N-th tap edge comes late of N·T by the ring's start delay, which grows with the band. At ss the bands for N = 8 and 15 are 35 and 13, with tap errors of +9.4 and +8.0 ps, and band 127 gives +33.8 ps.
 
@@ -131,6 +131,6 @@ Before the search was shared, at ss (schematic, `signoff sim` at one corner, two
 | longest chain (both end bands, then N = 15 slow) | 733 |
 | whole bench | 1868 |
 
-The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and the figures are those of the table above.
+The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps with the default chgtol stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and those figures were the ones of the table above before commit 414a7d2. At commit 414a7d2, with the 16 ps limit and `chgtol=1e-17`, its deck run under ngspice with `rusage` took 51,571 Newton iterations at tt (14,304 accepted and 3,163 rejected steps) against 68,116 (29,216 steps, none rejected) at 4 ps, 57,373 at ff against 67,734, and 45,056 at ss, where the 4 ps bench was not rerun with its counts. Run side by side at tt, the two took 184 and 256 s. Through `signoff sim`, the three corners side by side in the run pool, it took 131 s at tt, 116 s at ss and 160 s at ff, against 294, 302 and 295 s in the clean-clone run of b2b461f. The fault that swaps the window taps took 51,559 iterations at tt against 68,118 (135 s through `signoff sim`), and still gives window_errors = 3.
 
 The release bench took 747 s at tt (`cpu_s`, chain 259 s; run of commit 22e0574, the bench before its move onto the shared module, with the same runs), 521 s of it in its four releases, and 570 s (chain 195 s, releases 400 s) on the shared module in the run of 01ec55e above, with the same figures as the sign-off run of 25344e7, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
