@@ -131,6 +131,6 @@ Before the search was shared, at ss (schematic, `signoff sim` at one corner, two
 | longest chain (both end bands, then N = 15 slow) | 733 |
 | whole bench | 1868 |
 
-The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps with the default chgtol stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and those figures were the ones of the table above before commit 414a7d2. At commit 414a7d2, with the 16 ps limit and `chgtol=1e-17`, its deck run under ngspice with `rusage` took 51,571 Newton iterations at tt (14,304 accepted and 3,163 rejected steps) against 68,116 (29,216 steps, none rejected) at 4 ps, 57,373 at ff against 67,734, and 45,056 at ss, where the 4 ps bench was not rerun with its counts. Run side by side at tt, the two took 184 and 256 s. Through `signoff sim`, the three corners side by side in the run pool, it took 131 s at tt, 116 s at ss and 160 s at ff, against 294, 302 and 295 s in the clean-clone run of b2b461f. The fault that swaps the window taps took 51,559 iterations at tt against 68,118 (135 s through `signoff sim`), and still gives window_errors = 3.
+The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps with the default chgtol stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and those figures were the ones of the table above before commit 414a7d2. At commit 414a7d2, with the 16 ps limit and `chgtol=1e-17`, its deck run under ngspice with `rusage` took 51,571 Newton iterations at tt (14,304 accepted and 3,163 rejected steps) against 68,116 (29,216 steps, none rejected) at 4 ps, 57,373 at ff against 67,734, and 45,056 at ss, where the 4 ps bench was not rerun with its counts. Run side by side at tt, the two took 184 and 256 s. Through `signoff sim`, the three corners side by side in the run pool, it took 131 s at tt, 116 s at ss and 160 s at ff, against 294, 302 and 295 s in the clean-clone run of b2b461f. The fault that swaps the window taps took 51,559 iterations at tt against 68,118 (135 s through `signoff sim`), and still gives window_errors = 3 at tt, ss and ff (`signoff sim` of 414a7d2 with the patch applied).
 
 The release bench took 747 s at tt (`cpu_s`, chain 259 s; run of commit 22e0574, the bench before its move onto the shared module, with the same runs), 521 s of it in its four releases, and 570 s (chain 195 s, releases 400 s) on the shared module in the run of 01ec55e above, with the same figures as the sign-off run of 25344e7, against 833 s one run at a time at commit 085d7fd, with the same figures. It misses its share of the architecture's budget, 300 s, since the four releases alone exceed it (see the failure note on the detector and release benches' CPU).
