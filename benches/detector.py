@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Detector bench: the race on transistors with the DCO 0.90 to 1.00% fast and slow of N = 8 and 15."""
+"""Detector bench: the race on transistors with the DCO 0.90 to 1.00% fast and slow of N = 8 and 15,
+and the release checks over every race and the end bands."""
 
 import concurrent.futures
 import os
@@ -9,8 +10,9 @@ import threading
 import numpy as np
 
 import snipe_bench
-from snipe_bench import (RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, RIG_START_BANDS, RIG_START_PERIODS, Corner,
-                         SimulationError, crossings, expected_band, expected_ratio, rig_deck, worst_ps)
+from snipe_bench import (PHASES, RELEASE_PROBES, RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, RIG_START_BANDS,
+                         RIG_START_PERIODS, Corner, SimulationError, crossings, expected_band, expected_ratio,
+                         release_check, release_line, release_window, rig_deck, worst_ps)
 
 REFERENCE = 312.5e6
 RATIOS = (8, 15)
@@ -21,8 +23,15 @@ FINE_MID = 64
 CODES = 128
 # a halving at least every fourth step closes 128 codes within 28 runs
 SEARCH_RUNS = 28
-# runs asked for at once, the most a round holds (two codes for each case); DETECTOR_JOBS lowers it
-JOBS = int(os.environ.get("DETECTOR_JOBS", 2 * len(RATIOS) * len(SIGNS)))
+# releases at fine 64 at the end bands (band, N), beside the rounds from the second on
+END_RELEASES = ((0, 15), (127, 8))
+# their runs last N + 3.5 periods after edge k+2 at this share over the start table scaled by the
+# nearest band run (band 0 runs 9% slower than that at ff, band 127 within 1%), and are read up
+# to N + 3.5 of their own
+END_BOUND = {0: 1.2, 127: 1.1}
+# runs asked for at once, the most a round holds (two codes for each case) and the end releases;
+# DETECTOR_JOBS lowers it
+JOBS = int(os.environ.get("DETECTOR_JOBS", 2 * len(RATIOS) * len(SIGNS) + len(END_RELEASES)))
 
 # period step of one fine code near fine 64 (detector bench at tt, 085d7fd)
 FINE_STEP = 0.24e-12
@@ -290,12 +299,38 @@ def race_figures(waves, ratio, vdd, label):
 
 
 def race(runner, band, fine, ratio, label):
-    """One restart and race at these codes."""
+    """One restart and race at these codes: the race's figures and the release's."""
     header, netlist, _, vdd = runner.env
-    probes = [f"v({p})" for p in ("ph0", "hold", "ref", "fast", "valid", "xfd.race_ref", "xfd.race_fb")]
+    probes = [f"v({p})" for p in PHASES + ["hold", "ref", "fast", "valid", "xfd.race_ref", "xfd.race_fb"]]
     stop = RIG_FIRST_EDGE + 3 * RIG_PERIOD + 0.6e-9
     waves = runner.run(label, rig_deck(band, fine, ratio, stop, True, vdd, header, netlist, probes), probes)
-    return race_figures(waves, ratio, vdd, label)
+    return race_figures(waves, ratio, vdd, label), release_check(waves, ratio, vdd, label)
+
+
+def period_bound(bands, band, share):
+    """share over the start table at band scaled by the nearest of {band: period} run at fine 64."""
+    if not bands:
+        raise SimulationError(f"band {band}: no band run at fine {FINE_MID} to scale the start table")
+    near = min(bands, key=lambda b: (abs(b - band), b))
+    scale = bands[near] / np.interp(near, RIG_START_BANDS, RIG_START_PERIODS)
+    return share * scale * float(np.interp(band, RIG_START_BANDS, RIG_START_PERIODS))
+
+
+def end_releases(table):
+    """Requests of the end releases, longest first, from {(band, fine): period} run so far."""
+    bands = {band: period for (band, fine), period in table.items() if fine == FINE_MID}
+    bound = {band: period_bound(bands, band, END_BOUND[band]) for band, _ in END_RELEASES}
+    order = sorted(END_RELEASES, key=lambda case: -(case[1] + 3.5) * bound[case[0]])
+    return [(f"release_b{band}_n{ratio}", ("release", band, ratio, bound[band])) for band, ratio in order]
+
+
+def end_release(runner, band, ratio, bound, label):
+    """One restart at fine 64, run N + 3.5 bound periods after edge k+2 and read up to N + 3.5 of its own."""
+    header, netlist, _, vdd = runner.env
+    stop = RIG_FIRST_EDGE + 2 * RIG_PERIOD + (ratio + 3.5) * bound
+    waves = runner.run(label, rig_deck(band, FINE_MID, ratio, stop, True, vdd, header, netlist, RELEASE_PROBES),
+                       RELEASE_PROBES)
+    return release_check(release_window(waves, ratio, vdd, label), ratio, vdd, label)
 
 
 def judge(ratio, sign, fast, valid, steady_pct):
@@ -336,14 +371,15 @@ def label_of(name, request):
     return f"race_{name}" + ("" if request[4] == 1 else f"_{request[4]}")
 
 
-def drive(cases, table, run_all):
+def drive(cases, table, run_all, beside=None):
     """Every case's runs in rounds: each round holds the runs that the cases ask for next.
 
     cases holds {name: generator of case}. run_all([(label, request)]) runs them side by side
     and returns, in order, the period of each free run, the figures of each race, or the
     error that stopped a run. A code asked for by two cases is run once, a race asked for
     while another case still runs free runs waits one round, and a round starts when its
-    last run ended, so which codes are run does not depend on the runs' timing.
+    last run ended, so which codes are run does not depend on the runs' timing. beside(table)
+    is called once after the first round, to start runs that take no part in the rounds.
     Returns {name: labels asked for}, {name: failure} and the labels of each round.
     """
     asked = {name: [] for name in cases}
@@ -388,6 +424,9 @@ def drive(cases, table, run_all):
             mine = [answers[label_of(name, request)] for request in requests]
             errors = [answer for answer in mine if isinstance(answer, Exception)]
             step(name, errors[0] if errors else (mine[0] if requests[0][0] == "race" else None))
+        if beside is not None:
+            beside(table)
+            beside = None
     return asked, failures, rounds
 
 
@@ -397,29 +436,49 @@ def main():
         raise ValueError(f"DETECTOR_JOBS {JOBS} is not a count of runs")
     ratio_of = {f"n{ratio}_{'fast' if sign > 0 else 'slow'}": (ratio, sign) for ratio in RATIOS for sign in SIGNS}
 
+    # release figures by label: every race's and the end releases'
+    releases = {}
+
     def run(job):
         label, request = job
         try:
             if request[0] == "free":
                 return runner.free_period(request[1], request[2], label)
-            return race(runner, request[1], request[2], request[3], label)
+            if request[0] == "release":
+                releases[label] = end_release(runner, request[1], request[2], request[3], label)
+                return releases[label]
+            figures, releases[label] = race(runner, request[1], request[2], request[3], label)
+            return figures
         except (SimulationError, ValueError) as failure:
+            if request[0] == "release":
+                releases[label] = failure
             return failure
 
     table, races = {}, {name: [] for name in ratio_of}
     cases = {name: case(table, ratio, sign, races[name]) for name, (ratio, sign) in ratio_of.items()}
+    ends, started = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        asked, failed, rounds = drive(cases, table, lambda jobs: list(pool.map(run, jobs)))
+        def beside(table):
+            # longest first, ahead of the next round's runs
+            ends.extend(end_releases(table))
+            started.extend(pool.submit(run, job) for job in ends)
 
-    failures, wrong, offsets = [], 0, []
+        asked, failed, rounds = drive(cases, table, lambda jobs: list(pool.map(run, jobs)), beside)
+        for future in started:
+            future.result()
+
+    failures, wrong, offsets, starts = [], 0, [], []
     for name, (ratio, sign) in ratio_of.items():
         head = f"N {ratio}, DCO {'fast' if sign > 0 else 'slow'}"
-        for one in races[name]:
+        for attempt, one in enumerate(races[name], 1):
             print(f"{head}: band {one['band']}, fine {one['fine']}, free run {one['free']:+.3f}%, "
                   f"raced at {one['raced']:+.3f}%: fast {int(one['fast'])}, valid {int(one['valid'])}, "
                   f"{'right' if one['right'] else 'WRONG'}, start offset {one['offset'] * 1e12:+.2f} ps, "
                   f"fb after ref at the sign flop {one['gap'] * 1e12:+.2f} ps")
             offsets.append(one["offset"])
+            label = label_of(name, ("race", one["band"], one["fine"], ratio, attempt))
+            starts.append(releases[label])
+            print(f"{label} release, band {one['band']} fine {one['fine']} N {ratio}: {release_line(releases[label])}")
         # a case with any wrong race is a wrong case
         wrong += 0 if all(one["right"] for one in races[name]) else 1
         if name in failed:
@@ -427,16 +486,32 @@ def main():
             failures.append(failed[name])
         # a free run asked for by two cases counts in both
         print(f"{head}: {len(asked[name])} runs, {sum(runner.cpu.get(label, 0) for label in asked[name]):.0f} s CPU")
+    for band, ratio in END_RELEASES:
+        label = f"release_b{band}_n{ratio}"
+        if label not in releases or isinstance(releases[label], Exception):
+            failures.append(f"{label}: {releases.get(label, 'not run')}")
+            print(f"band {band} N {ratio}: FAILED, {failures[-1]}")
+            continue
+        starts.append(releases[label])
+        print(f"band {band} N {ratio}: {release_line(releases[label])}")
     for k, labels in enumerate(rounds, 1):
         print(f"round {k}: {', '.join(labels)}; longest {max(runner.cpu.get(label, 0) for label in labels):.0f} s CPU")
+    end_labels = [label for label, _ in ends if label in runner.cpu]
+    if end_labels:
+        print(f"beside rounds 2 on: {', '.join(end_labels)}; "
+              f"longest {max(runner.cpu[label] for label in end_labels):.0f} s CPU")
 
     print(f"cpu_s = {runner.total():.0f}")
-    # each round starts when its last run ended
-    print(f"cpu_chain_s = {runner.chain([[label for label in labels if label in runner.cpu] for labels in rounds]):.0f}")
+    # each round starts when its last run ended; the end releases when the first round ended
+    stages = [[label for label in labels if label in runner.cpu] for labels in rounds]
+    print(f"cpu_chain_s = {max(runner.chain(stages), runner.chain(stages[:1] + [end_labels])):.0f}")
     if failures:
         raise SimulationError("; ".join(failures))
     print(f"wrong_signs = {wrong}")
     print(f"start_offset_ps = {worst_ps(offsets):.3f}")
+    # a release whose first period is out of order or off T/8 by more than the tolerance
+    print(f"start_errors = {sum(0 if one['good'] else 1 for one in starts)}")
+    print(f"tap_error_ps = {worst_ps([one['tap'] for one in starts]):.3f}")
 
 
 if __name__ == "__main__":

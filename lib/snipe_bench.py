@@ -893,6 +893,76 @@ def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet
     return "\n".join(lines) + "\n"
 
 
+# release checks: the first period after the hold edge and the N-th divider-tap edge
+
+# a start passes when every spacing of the first period is within this share of T/8
+SPACING_TOLERANCE = 0.25
+RELEASE_PROBES = [f"v({p})" for p in PHASES + ["hold", "fb_div", "ref", "restart"]]
+
+
+def release_time(waves, vdd, label):
+    """The release: hold's one falling edge at half supply after edge k+1."""
+    falls = crossings(waves["time"], waves["v(hold)"], vdd / 2, "fall")
+    falls = falls[falls > RIG_FIRST_EDGE + 1.5 * RIG_PERIOD]
+    if falls.size != 1:
+        raise SimulationError(f"{label}: {falls.size} falling hold edges after edge k+1, expected 1")
+    return float(falls[0])
+
+
+def start_check(waves, t_release, vdd):
+    """Steady period, worst spacing error of the first period after release, and order."""
+    t = waves["time"]
+    rises = {p: crossings(t, waves[f"v({p})"], vdd / 2, "rise") for p in PHASES}
+    after = {p: rises[p][rises[p] > t_release] for p in PHASES}
+    ph0 = after["ph0"]
+    if ph0.size < 6:
+        raise SimulationError(f"{ph0.size} ph0 edges after release, the ring did not start")
+    period = float(np.mean(np.diff(ph0[-4:])))
+
+    # ph0's release rise launches the wavefront; ph1..ph7 and ph0 again are its first period
+    first = [float(after[p][after[p] > ph0[0]][0]) for p in PHASES[1:]] + [float(ph0[1])]
+    steps = np.diff(first)
+    in_order = bool(np.all(steps > 0))
+    error = float(np.max(np.abs(steps - period / 8)))
+    return period, error, in_order, ph0
+
+
+def release_check(waves, ratio, vdd, label):
+    """Figures of one release: steady period, first-period spacing error, order, ring start after
+    the hold edge, N-th tap edge less N periods, and whether the start passes."""
+    t_release = release_time(waves, vdd, label)
+    period, error, in_order, ph0 = start_check(waves, t_release, vdd)
+    # ph0's own release rise is edge 0, so the N-th tap edge is the (N+1)-th rise after release
+    tap = start_offset(ph0[1:], t_release, period, ratio)
+    return {"period": period, "error": error, "in_order": in_order, "ring_start": float(ph0[0] - t_release),
+            "tap": tap, "good": in_order and error <= SPACING_TOLERANCE * period / 8}
+
+
+def release_line(figures):
+    return (f"T {figures['period'] * 1e12:.2f} ps, first-period spacing error {figures['error'] * 1e12:.2f} ps, "
+            f"order {'ok' if figures['in_order'] else 'wrong'}, ring start {figures['ring_start'] * 1e12:.2f} ps, "
+            f"tap edge {figures['tap'] * 1e12:+.2f} ps")
+
+
+def release_window(waves, ratio, vdd, label):
+    """The waves up to N + 3.5 steady periods after edge k+2, the stop of a release run.
+
+    The steady period is that of the last four ph0 periods of the run, which must reach that far;
+    ngspice gives the same waveform up to an earlier stop.
+    """
+    t = waves["time"]
+    ph0 = crossings(t, waves["v(ph0)"], vdd / 2, "rise")
+    ph0 = ph0[ph0 > RIG_FIRST_EDGE + 2 * RIG_PERIOD]
+    if ph0.size < 5:
+        raise SimulationError(f"{label}: {ph0.size} ph0 edges after edge k+2, need 5")
+    stop = RIG_FIRST_EDGE + 2 * RIG_PERIOD + (ratio + 3.5) * float(np.mean(np.diff(ph0[-5:])))
+    if stop > t[-1]:
+        raise SimulationError(f"{label}: the run ends {(stop - t[-1]) * 1e12:.1f} ps short of N + 3.5 periods "
+                              "after edge k+2")
+    keep = t <= stop
+    return {name: values[keep] for name, values in waves.items()}
+
+
 # start table: free-running period at fine 64 by band (detector bench at tt, 085d7fd)
 RIG_START_BANDS = (0, 24, 28, 61, 64, 127)
 RIG_START_PERIODS = (93.317e-12, 191.583e-12, 212.440e-12, 382.579e-12, 397.556e-12, 723.120e-12)

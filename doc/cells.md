@@ -14,7 +14,7 @@ A device added or moved to another net changes these lines as well.
 
 | Cell | Function | Sizes (fins) | Used in |
 |---|---|---|---|
-| snp_inv1 | inverter | 1 | pfd_tdc input, enable and reset-delay inverters, freqdet fb buffer, release bench loads |
+| snp_inv1 | inverter | 1 | pfd_tdc input, enable and reset-delay inverters, freqdet fb buffer, detector bench loads |
 | snp_inv2 | inverter | 2 | pfd_tdc input, up, dn and output inverters, freqdet local logic |
 | snp_inv8 | inverter | 8 | dco hold_b, freqdet hold drivers, pfd_tdc up and dn drivers |
 | snp_dco_stage | ring stage, main inverters and cross-coupled latch | 40, latch 14 | dco |
@@ -31,8 +31,8 @@ A device added or moved to another net changes these lines as well.
 | snp_div_dffs | static flop with set | 1 and 2 | divider |
 | snp_div_next | counter next-state logic | 1 to 3 | divider |
 | snp_div_latch | static latch, open while ck low | 1 and 2 | divider |
-| snp_div_dummy | clock input pair with the clock load of four flops | 1, 3, loads 12 and 16 | pll_core, dco and release benches |
-| snp_div_rtdummy | clock input pair with the clock load of one flop | 1, 3, loads 3 and 4 | pll_core, dco and release benches |
+| snp_div_dummy | clock input pair with the clock load of four flops | 1, 3, loads 12 and 16 | pll_core, dco and detector benches |
+| snp_div_rtdummy | clock input pair with the clock load of one flop | 1, 3, loads 3 and 4 | pll_core, dco and detector benches |
 | snp_div_outrep | replica of clk to fb_div | 1 to 12 | freqdet |
 | snp_fd_inv4 | inverter | 4 | freqdet restart driver |
 | snp_fd_nand2 | NAND | 2 up, 4 down | freqdet |
