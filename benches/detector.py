@@ -26,7 +26,7 @@ SEARCH_RUNS = 28
 # releases at fine 64 at the end bands (band, N), beside the rounds from the second on
 END_RELEASES = ((0, 15), (127, 8))
 # their runs last N + 3.5 periods after edge k+2 at this share over the start table scaled by the
-# nearest band run (band 0 runs 9% slower than that at ff, band 127 within 1%), and are read up
+# nearest band run (band 0 runs 9.5% slower than that at ff, band 127 within 1%), and are read up
 # to N + 3.5 of their own
 END_BOUND = {0: 1.2, 127: 1.1}
 # runs asked for at once, the most a round holds (two codes for each case) and the end releases;

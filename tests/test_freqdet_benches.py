@@ -179,8 +179,8 @@ def test_end_releases_longest_first_at_fine_64_with_their_bounds():
     for label, (kind, band, ratio, bound) in jobs:
         assert kind == "release" and (band, ratio) in END_RELEASES
         assert bound == pytest.approx(END_BOUND[band] * 1.5 * table[band], rel=1e-9)
-        # every corner's end band inside its bound: ff band 0 9% slower than the scaled table
-        assert END_BOUND[band] > (1.09 if band == 0 else 1.01)
+        # every corner's end band inside its bound: ff band 0 9.5% slower than the scaled table
+        assert END_BOUND[band] > (1.095 if band == 0 else 1.01)
 
 
 def test_beside_starts_once_after_the_first_round():

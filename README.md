@@ -51,7 +51,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit b2
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
 | window errors; early, late window edge (ps) | 0; 38.7, 41.3 | 0; 43.5, 42.6 | 0; 36.1, 39.9 | 0; 32 to 48 | `window` |
-| release start errors; tap error (ps) | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `release` |
+| release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
@@ -100,6 +100,8 @@ The architecture (Run time) gives every bench a CPU budget, so that the whole sp
 The benches took 34,206 s of CPU in all (570 CPU-minutes), and the whole `.ci/run` 594 CPU-minutes of user and system time (`times`; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds), against 636 in the run of 25344e7, whose loop stopped early at ff, and the 520 asked for. The budget is missed by 74 CPU-minutes: the loop (all three corners over 4500 s, and its ff chain over 2400 s) and the own block benches (about 3300 s a corner against 1800) are over, the dco and detector benches are inside theirs. The run took 84 minutes (make check 5027 s: spec stage 4650 s, faults 199 s). The 30-minute aim of CI is missed.
 
 What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector's cases share their free runs in rounds, with shorter free runs, and the detector and release benches start their band searches from one short start table (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved as the table of results says. The deck benches are run by the sign-off itself, outside the pool, so at the start twelve deck runs share the eight cores with the first pooled runs; in this run the tdc, divider and window decks took 4 to 67% more CPU than in the development runs of commit 2d225f5 (one corner a run, beside other runs), and the loop's first fits, written at the start of the spec stage, waited in the pool for about 12 minutes behind the deck runs (the failure note on the sign-off's run time).
+
+Since that run the release bench is gone: the detector bench prints the release rows from its races and from two releases of its own at bands 0 and 127 (the frequency detector page). In `signoff sim` runs of commit a40d289 at tt, ss and ff every figure of both benches, every race line and the lines of the releases at bands 0 and 127 were those of the run of b2b461f. At that run's CPU for each of its runs, the bench takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the detector and release benches together in the table above.
 
 ## Running it
 
