@@ -101,7 +101,7 @@ The benches took 34,206 s of CPU in all (570 CPU-minutes), and the whole `.ci/ru
 
 What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector's cases share their free runs in rounds, with shorter free runs, and the detector and release benches start their band searches from one short start table (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved as the table of results says. The deck benches are run by the sign-off itself, outside the pool, so at the start twelve deck runs share the eight cores with the first pooled runs; in this run the tdc, divider and window decks took 4 to 67% more CPU than in the development runs of commit 2d225f5 (one corner a run, beside other runs), and the loop's first fits, written at the start of the spec stage, waited in the pool for about 12 minutes behind the deck runs (the failure note on the sign-off's run time).
 
-Since that run the release bench is gone: the detector bench prints the release rows from its races and from two releases of its own at bands 0 and 127 (the frequency detector page). In `signoff sim` runs of commit a40d289 at tt, ss and ff every figure of both benches, every race line and the lines of the releases at bands 0 and 127 were those of the run of b2b461f. At that run's CPU for each of its runs, the bench takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the detector and release benches together in the table above.
+Since that run the release bench is gone: the detector bench prints the release rows from its races and from two releases of its own at bands 0 and 127 (the frequency detector page). In `signoff sim` runs of commit c3ebdf5 at tt, ss and ff every figure of both benches, every race line and the lines of the releases at bands 0 and 127 were those of the run of b2b461f. At that run's CPU for each of its runs, the bench takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the detector and release benches together in the table above.
 
 ## Running it
 

@@ -52,13 +52,13 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | detector | start_errors (row `release_start`) | 0 | 0 | 1 |
 | detector | tap_error_ps (row `release_tap`) | 22.8 | 33.8 | 14.0 |
 
-The detector figures at ff and the release figures at every corner are from the detector bench of commit a40d289 (`signoff sim` at each corner).
+The detector figures at ff and the release figures at every corner are from the detector bench of commit c3ebdf5 (`signoff sim` at each corner; run on that bench before it was rebased onto the window deck's commits, which change no file that the detector bench reads).
 
 The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. `mode`, `arm` and `fb_div` hold one level for the whole run and come from their sources through 50 Ω. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept across both window edges, in 2 ps steps from 32 to 48 ps (the limits of both edges) and 4 ps steps out to 24 and 60 ps, so an edge inside the limits is found to 2 ps and one outside them fails. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer, at a 16 ps step limit (200 steps a cycle) with `chgtol=1e-17`. The default chgtol is far above the cells' node charges, so without it the step control never shortens the step at an edge; with it the edges take steps of 1 to 3 ps and the quiet parts of each cycle the limit. The window figures are from `signoff sim` of commit 414a7d2 at each corner (schematic). Against the 4 ps bench of the clean-clone run of b2b461f, every judgement at tt and ss is the same, the placements at the pins move by at most 0.20 ps and the edges by 0.04 to 0.175 ps. At ff the placement at +38.9 ps now reads outside, so the late edge moves from 39.87 to 37.91 ps: the late edge lies within about 0.1 ps of that placement, and the same deck at a 1 ps limit also reads it outside (late edge 37.79 ps, the other 32 judgements the same), so the 4 ps figure was the step's (see the failure note on the window step limit).
 
 The detector bench also makes the release checks. Its rig holds the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, and the ring is released by freqdet's own hold. Every race deck writes the eight phases and `hold`, and two releases of the bench's own run at fine 64 at the end bands, band 0 with N = 15 and band 127 with N = 8, where the ring's start delay is shortest and longest. They start when the first round of free runs has ended, band 127 first, and run beside the later rounds. A release is read over N + 3.5 periods after edge k+2. Its run lasts N + 3.5 periods of a bound on the band's period, the start table scaled by the nearest band run at fine 64 and 20% over at band 0, 10% over at band 127 (at ff band 0 runs 9.5% slower than that scaling, and band 127 is within 1% of it at every corner in the sign-off run of b2b461f). The bench then reads the run up to N + 3.5 of the last four periods that it ran. ngspice gives the same waveform up to an earlier stop: a band 0 release at ff stopped at 8.084 ns and at 8.400 ns agreed at every time point before 8.084 ns, so the end bands read what a run stopped at N + 3.5 periods reads.
 
-Each release's first period after the hold edge must be in 45° order with every spacing within 25% of T/8, and the N-th tap edge, ph0's (N+1)-th rise after the hold edge since its own release rise is edge 0, is compared with N·T after the hold edge. It comes late by the ring's start delay, which grows with the band. At tt (schematic, detector bench of commit a40d289):
+Each release's first period after the hold edge must be in 45° order with every spacing within 25% of T/8, and the N-th tap edge, ph0's (N+1)-th rise after the hold edge since its own release rise is edge 0, is compared with N·T after the hold edge. It comes late by the ring's start delay, which grows with the band. At tt (schematic, detector bench of commit c3ebdf5):
 
 | Release | Band, fine | N | T (ps) | First-period spacing error (ps) | Ring start (ps) | Tap edge less N·T (ps) |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ Each figure is held to a tolerance. The same codes run the same race decks, so t
 | release `start_errors` | none (a count) | 0 | 0 |
 | release `tap_error_ps` | none | 22.802 | 22.802 |
 
-With the release checks (commit a40d289, `signoff sim` at each corner) the end-band releases ran the same waveform as the release bench's runs in the clean-clone sign-off run of b2b461f at every time point before that run's stops, at every corner, and every release line and both figures are those of that run: `start_errors` 0, 0 and 1 and `tap_error_ps` 22.802, 33.766 and 14.014 at tt, ss and ff. Every race and free-run line is that of the detector bench in the same sign-off run.
+With the release checks (commit c3ebdf5, `signoff sim` at each corner) the end-band releases ran the same waveform as the release bench's runs in the clean-clone sign-off run of b2b461f at every time point before that run's stops, at every corner, and every release line and both figures are those of that run: `start_errors` 0, 0 and 1 and `tap_error_ps` 22.802, 33.766 and 14.014 at tt, ss and ff. Every race and free-run line is that of the detector bench in the same sign-off run.
 
 Commit 01ec55e is the bench on the shared module, run through `signoff sim` at tt beside the release bench and two other designers' runs; the same codes were raced with the same race figures as in the clean-clone sign-off run of 25344e7, whose detector bench was still that of 085d7fd.
 
@@ -146,4 +146,4 @@ Before the search was shared, at ss (schematic, `signoff sim` at one corner, two
 
 The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps with the default chgtol stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and those figures were the ones of the table above before commit 414a7d2. At commit 414a7d2, with the 16 ps limit and `chgtol=1e-17`, its deck run under ngspice with `rusage` took 51,571 Newton iterations at tt (14,304 accepted and 3,163 rejected steps) against 68,116 (29,216 steps, none rejected) at 4 ps, 57,373 at ff against 67,734, and 45,056 at ss, where the 4 ps bench was not rerun with its counts. Run side by side at tt, the two took 184 and 256 s. Through `signoff sim`, the three corners side by side in the run pool, it took 131 s at tt, 116 s at ss and 160 s at ff, against 294, 302 and 295 s in the clean-clone run of b2b461f. The fault that swaps the window taps took 51,559 iterations at tt against 68,118 (135 s through `signoff sim`), and still gives window_errors = 3 at tt, ss and ff (`signoff sim` of 414a7d2 with the patch applied).
 
-The release checks cost the detector bench its two end-band releases, which start when the first round has ended and run beside the rounds, so the chain is the longer of the rounds and the first round followed by the longer release. In the run of commit a40d289 (`signoff sim`, the three corners side by side beside other designers' runs) the bench printed `cpu_s` 1160, 1374 and 1196 s and `cpu_chain_s` 392, 618 and 374 s at tt, ss and ff. In the clean-clone sign-off run of b2b461f the detector and release benches took 743 + 618, 905 + 620 and 760 + 589 s (chains 299, 498 and 284 s, and 204, 244 and 218 s). The free runs and races are those of that run with the same time points, and together they took 21 to 30% more CPU here on the busier machine (single runs 0.8 to 1.8 times as much, the races 93 to 105 s against 67 to 80 s at tt). The chain of the rounds is that of the sign-off run, 299, 498 and 284 s there, and the first round with the band 127 release is shorter (under 200 s at ss there). The bench ran 26, 25 and 30% fewer time points than the two benches together (35,796 against 48,664 at tt), and its end releases, run to their bounds, 1 to 8% more than the release bench's. At the CPU of each run in the sign-off run of b2b461f, with the end releases scaled by their time points, it takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the two benches. The release bench's band search and its two releases near the rates, which are gone, took 432, 422 and 446 s there.
+The release checks cost the detector bench its two end-band releases, which start when the first round has ended and run beside the rounds, so the chain is the longer of the rounds and the first round followed by the longer release. In the run of commit c3ebdf5 (`signoff sim`, the three corners side by side beside other designers' runs) the bench printed `cpu_s` 1160, 1374 and 1196 s and `cpu_chain_s` 392, 618 and 374 s at tt, ss and ff. In the clean-clone sign-off run of b2b461f the detector and release benches took 743 + 618, 905 + 620 and 760 + 589 s (chains 299, 498 and 284 s, and 204, 244 and 218 s). The free runs and races are those of that run with the same time points, and together they took 21 to 30% more CPU here on the busier machine (single runs 0.8 to 1.8 times as much, the races 93 to 105 s against 67 to 80 s at tt). The chain of the rounds is that of the sign-off run, 299, 498 and 284 s there, and the first round with the band 127 release is shorter (under 200 s at ss there). The bench ran 26, 25 and 30% fewer time points than the two benches together (35,796 against 48,664 at tt), and its end releases, run to their bounds, 1 to 8% more than the release bench's. At the CPU of each run in the sign-off run of b2b461f, with the end releases scaled by their time points, it takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the two benches. The release bench's band search and its two releases near the rates, which are gone, took 432, 422 and 446 s there.

@@ -18,11 +18,11 @@ Not taken: the release rows printed by the detector bench. The detector's races 
 
 ## Release rows in the detector bench
 
-Taken at commit a40d289, as the architecture (Run time) and DR21 ask for a bench's own rows from the bench that already runs their circuit. The detector bench makes the release checks on every race, whose decks now also write the eight phases, and on two releases of its own at fine 64, band 0 with N = 15 and band 127 with N = 8, which run beside its rounds from the second on. The release bench and its band search are gone. The releases at the bands nearest 2.5 and 4.6875 GHz gave way to the races, which release the ring at codes within 1% of N = 8 and 15, in the same bands or the next ones.
+Taken at commit c3ebdf5, as the architecture (Run time) and DR21 ask for a bench's own rows from the bench that already runs their circuit. The detector bench makes the release checks on every race, whose decks now also write the eight phases, and on two releases of its own at fine 64, band 0 with N = 15 and band 127 with N = 8, which run beside its rounds from the second on. The release bench and its band search are gone. The releases at the bands nearest 2.5 and 4.6875 GHz gave way to the races, which release the ring at codes within 1% of N = 8 and 15, in the same bands or the next ones.
 
-A release must be read over N + 3.5 periods after edge k+2, and the release bench took that length from a free run of the band. The detector bench runs each end release N + 3.5 periods of a bound on the period (the start table scaled by the nearest band run at fine 64, 20% over at band 0 and 10% over at band 127) and reads it up to N + 3.5 of its own last periods. At every corner the waveform agreed with the release bench's run of b2b461f at every time point before that run's stop, so both end-band release lines and both figures are unchanged: `start_errors` 0, 0 and 1, `tap_error_ps` 22.802, 33.766 and 14.014 at tt, ss and ff (`signoff sim` of a40d289, schematic). Every race line is unchanged too.
+A release must be read over N + 3.5 periods after edge k+2, and the release bench took that length from a free run of the band. The detector bench runs each end release N + 3.5 periods of a bound on the period (the start table scaled by the nearest band run at fine 64, 20% over at band 0 and 10% over at band 127) and reads it up to N + 3.5 of its own last periods. At every corner the waveform agreed with the release bench's run of b2b461f at every time point before that run's stop, so both end-band release lines and both figures are unchanged: `start_errors` 0, 0 and 1, `tap_error_ps` 22.802, 33.766 and 14.014 at tt, ss and ff (`signoff sim` of c3ebdf5, schematic). Every race line is unchanged too.
 
 The bench printed `cpu_s` 1160, 1374 and 1196 s at tt, ss and ff on a busier machine than the sign-off run of b2b461f, where the detector and release benches took 1361, 1525 and 1349 s together. At that run's CPU for each of its runs it takes about 940, 1120 and 910 s, about 21 CPU-minutes less over the three corners. The end releases run 1 to 8% more time points than the release bench's, since they run to their bounds.
 
-A first form ran the end releases first in the round of the first races, with the same figures. At ss that round holds a single race, so the chain grew by the band 127 release less that race: `cpu_chain_s` 646 s at ss (working tree before a40d289, the three corners side by side) against the 600 s of the architecture. Beside the rounds, the releases leave the chain to the rounds, 498 s at ss in the sign-off run of b2b461f; on this busier machine the bench printed 570 and 618 s at ss in two runs of the same bench (the second that of a40d289).
+A first form ran the end releases first in the round of the first races, with the same figures. At ss that round holds a single race, so the chain grew by the band 127 release less that race: `cpu_chain_s` 646 s at ss (working tree before c3ebdf5, the three corners side by side) against the 600 s of the architecture. Beside the rounds, the releases leave the chain to the rounds, 498 s at ss in the sign-off run of b2b461f; on this busier machine the bench printed 570 and 618 s at ss in two runs of the same bench (the second that of c3ebdf5).
 
