@@ -33,3 +33,19 @@ Fix, open: the bench is still 19% over its 4500 s at tt and 47% over at ff, wher
 Where the transistor runs' time goes, read from the written waveforms of the clean-clone `.ci/run` of commit b2b461f (time points, which follow the CPU at a fixed step limit; no run was made for this): the plain and step runs end at 40.8 and 39.9 ns with 18,888 and 18,406 points at tt (15,860 and 15,476 at ss, 22,391 and 21,901 at ff). Of these, 2833 at tt, 2362 at ss and 3617 at ff, 15 to 16.5% of each run, fall before the release at 6.8 ns, where both runs are the same deck with the same register values, and 7.3 to 8.7% before 3.5 ns, in the 0.5 ns preamble of reset and register writes. A shorter preamble is the next lever on the transistor runs; it was not tried.
 
 9. Preamble at 0.25 ns a reference edge in place of 0.5 ns (reset and register writes, 2 ns shorter), development runs at tt of the tree of commit f9201c5 with the block fits, header and cells of the clean-clone run of b2b461f, on a machine otherwise idle. Restart fit: 313 s against 373 s for the unchanged deck run beside it (whose word and offset equal the CI run's to the last digit), word 62.317 against 62.257 and offset 347.80 against 347.35 ps, since the sigma-delta and clk_sd reach the park in another state. Transistor runs from that word and offset: 4.6 and 4.4% fewer time points than in the CI run (18,020 and 17,589), 1093 and 1077 s of CPU; start error -0.10 ps (-0.23), drift 0.343 ps a cycle (0.211), DJ 1.80 ps (1.86), agreement 5.3% (6.3). Not taken: it would save about 200 s a corner, about 11 CPU-minutes over the three corners, and moves the transistor figures as much as `trtol=0.3` did; the budget needs more than that from the loop.
+
+Attempts 10 to 15 are numerical settings and the preamble on the transistor decks only (restart fit and both transistor runs; the settling decks kept theirs), at every corner alike. Development runs of the transistor restart fit with the block fits, header and cells of the clean-clone run of b2b461f (tree of commit 1cfaa65, KLU, 4 ps), several side by side on a machine shared with other benches; the decks differ from the CI run's only in their `.options` line (or in the preamble, attempt 15). Time points (written rows) are the measure; CPU is only indicative, since the runs were not all in one batch. The CI run's restart fit: ff 7584 points, word 72.854, offset 297.7 ps; tt 6211 points, 547 s, word 62.257, offset 347.4 ps.
+
+| Attempt | Setting | ff restart fit | tt restart fit: points, CPU, word, offset |
+|---|---|---|---|
+| 10 | trap, `trtol=1` (what the decks had before attempt 4) | stopped at 13.36 ns of 14 ns, time step too small (singular matrix in a TDC flop of the PFD), 4971 points to there | 4749 (-24%), 288 s, 62.181, 347.7 ps |
+| 11 | trap, `trtol=0.5` | stopped at 10.17 ns, time step too small (singular matrix at the divider's dummy load on ph5), 4592 points | 5425 (-13%), 379 s, 62.215, 347.6 ps |
+| 12 | gear, `trtol=0.3` | ran to its end, 10,370 points (+37%), 747 s, word 72.078, offset 293.9 ps | 8324 (+34%), 569 s, 60.992, 350.8 ps |
+| 13 | gear, `trtol=1` | ran to its end, 6973 points (-8%), but word 69.53 is more than 3 LSB from the fitted code 72.80, which the bench refuses | 5831 (-6%), 453 s, 59.862, 353.9 ps |
+| 14 | trap, `trtol=1`, `xmu=0.45` | stopped at 11.36 ns, time step too small (singular matrix in the PFD's sign flop), 4151 points | 4107 points, word 65.38, refused by the same check |
+
+None kept. Trap runs the ff restart fit to its end at `trtol=0.3` and stops at 0.5 and at 1, each time at another flop; 0.4 was not run. Gear and trap damping (`xmu`) move the transistor DCO's period: at tt gear lengthened the restart period by 0.30 ps at `trtol=0.3` and 0.57 ps at 1 (1.3 and 2.4 LSB in the word), and `xmu=0.45` moved the word by +3.1 LSB, against the 0.08 LSB that `trtol=0.3` moved it.
+
+15. Attempt 9's preamble (0.25 ns between edges) on the transistor decks only, trap with `trtol=0.3` (attempts 10 to 14 gave nothing to combine it with). Development restart fit at ff: ran to its end, 6410 points (-15%), 470 s, word 72.958 (+0.10 LSB), offset 295.2 ps (-2.5 ps). Whole bench (the tree of 1cfaa65 with that change) through `signoff sim` at tt, ss and ff side by side: at tt the restart fit took 5369 points (-14%) and 448 s and gave attempt 9's word and offset (62.317, 347.8 ps); at ss the restart fit's word came out 116.31 against the fitted code 106.68 and the bench stopped there (4577 points against 5217). Cause: after the release the ss ring runs at the reset code 64 (302.6 ps) for 13 periods, against 10 with the 0.5 ns preamble, the preset reaching the DCO later through the sigma-delta on clk_sd (Closed loop, Restart offset), so the compared fb interval still holds two or three periods at that code and gives a mean period of 316.2 ps against 320.1 ps. The tt and ff runs were stopped once ss had failed, before their transistor runs ended, so they gave no figure. Not kept.
+
+Fix, open: no numerical setting tried since attempt 4 runs the ff restart fit to its end in fewer points without moving the word by more than a whole LSB, and the shorter preamble breaks the ss restart fit. The transistor decks keep trap, `trtol=0.3` and the 0.5 ns preamble.
