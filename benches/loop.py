@@ -28,10 +28,8 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_TMAX = 4e-12
 SETTLE_TMAX = 4e-12
 # at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then fails at
-# every smaller one (see the failure notes on the ff aborts)
+# every smaller one (see the failure notes on the ff aborts); every loop deck takes it
 TRTOL = 0.3
-# the transistor decks' ff restart fit stops at 0.5 (failure note on the loop bench's CPU)
-TRANSISTOR_TRTOL = 0.4
 # the sparse solver's figures in about 15% less CPU
 KLU = True
 # the first TDC reading after the release comes saturated early, at tt and at ff
@@ -239,7 +237,7 @@ def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
     tstop = run_stop(edges, cycles, reads)
     lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
     lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural,
-                            trtol=TRTOL if behavioural else TRANSISTOR_TRTOL, klu=KLU)
+                            trtol=TRTOL, klu=KLU)
     waves = runner.run(label, lines, names, f"{label}.txt")
     if waves["time"][-1] < tstop * 0.999:
         raise SimulationError(f"{label}: stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s")
