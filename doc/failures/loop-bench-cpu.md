@@ -44,8 +44,23 @@ Attempts 10 to 15 are numerical settings and the preamble on the transistor deck
 | 13 | gear, `trtol=1` | ran to its end, 6973 points (-8%), but word 69.53 is more than 3 LSB from the fitted code 72.80, which the bench refuses | 5831 (-6%), 453 s, 59.862, 353.9 ps |
 | 14 | trap, `trtol=1`, `xmu=0.45` | stopped at 11.36 ns, time step too small (singular matrix in the PFD's sign flop), 4151 points | 4107 points, word 65.38, refused by the same check |
 
-None kept. Trap runs the ff restart fit to its end at `trtol=0.3` and stops at 0.5 and at 1, each time at another flop; 0.4 was not run. Gear and trap damping (`xmu`) move the transistor DCO's period: at tt gear lengthened the restart period by 0.30 ps at `trtol=0.3` and 0.57 ps at 1 (1.3 and 2.4 LSB in the word), and `xmu=0.45` moved the word by +3.1 LSB, against the 0.08 LSB that `trtol=0.3` moved it.
+None kept. Trap runs the ff restart fit to its end at `trtol=0.3` and stops at 0.5 and at 1, each time at another flop; 0.4 is attempt 16. Gear and trap damping (`xmu`) move the transistor DCO's period: at tt gear lengthened the restart period by 0.30 ps at `trtol=0.3` and 0.57 ps at 1 (1.3 and 2.4 LSB in the word), and `xmu=0.45` moved the word by +3.1 LSB, against the 0.08 LSB that `trtol=0.3` moved it.
 
 15. Attempt 9's preamble (0.25 ns between edges) on the transistor decks only, trap with `trtol=0.3` (attempts 10 to 14 gave nothing to combine it with). Development restart fit at ff: ran to its end, 6410 points (-15%), 470 s, word 72.958 (+0.10 LSB), offset 295.2 ps (-2.5 ps). Whole bench (the tree of 1cfaa65 with that change) through `signoff sim` at tt, ss and ff side by side: at tt the restart fit took 5369 points (-14%) and 448 s and gave attempt 9's word and offset (62.317, 347.8 ps); at ss the restart fit's word came out 116.31 against the fitted code 106.68 and the bench stopped there (4577 points against 5217). Cause: after the release the ss ring runs at the reset code 64 (302.6 ps) for 13 periods, against 10 with the 0.5 ns preamble, the preset reaching the DCO later through the sigma-delta on clk_sd (Closed loop, Restart offset), so the compared fb interval still holds two or three periods at that code and gives a mean period of 316.2 ps against 320.1 ps. The tt and ff runs were stopped once ss had failed, before their transistor runs ended, so they gave no figure. Not kept.
 
-Fix, open: no numerical setting tried since attempt 4 runs the ff restart fit to its end in fewer points without moving the word by more than a whole LSB, and the shorter preamble breaks the ss restart fit. The transistor decks keep trap, `trtol=0.3` and the 0.5 ns preamble.
+16. Trap, `trtol=0.4` on the transistor decks only, the settling decks at 0.3. Development restart fits first (same form as attempts 10 to 14): ff ran to its end. Then the whole bench (the tree of commit eed920b with that change) through `signoff sim` at tt, ss and ff side by side on a machine shared with other benches. Every run ran to its end, the settling runs gave the CI run's figures to the printed digits, and the transistor decks took 6 to 10% fewer points:
+
+| Figure | tt, b2b461f | tt, `trtol=0.4` | ss, b2b461f | ss, `trtol=0.4` | ff, b2b461f | ff, `trtol=0.4` |
+|---|---|---|---|---|---|---|
+| restart fit: word, offset | 62.257, 347.4 ps | 62.200, 347.6 ps | 106.749, 229.4 ps | 106.714, 229.6 ps | 72.854, 297.7 ps | 72.878, 297.5 ps |
+| points: restart fit, transistor, step | 6211, 18,888, 18,406 | 5753, 17,244, 16,894 | 5217, 15,860, 15,476 | 4899, 14,648, 14,345 | 7584, 22,391, 21,901 | 6817, 20,053, 19,604 |
+| `locked` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `start_error_ps`, `drift_ps_per_cycle` | -0.23, 0.211 | -0.29, 0.271 | -0.32, 0.370 | -0.30, 0.207 | -0.83, 0.205 | -0.69, 0.237 |
+| `dj_pp_ps`, `agreement_pct` | 1.86, 6.3 | 1.35, 4.5 | 2.41, 13.4 | 2.18, 12.1 | 0.64, 4.3 | 0.83, 4.5 |
+| settling: cycles, `settle_mean_ps`, `settle_drift_lsb` | 36, 1.28, -0.0293 | same | 36, -5.45, 0.0293 | same | 44, 0.98, -0.0352 | same |
+| CPU: restart fit, transistor, step | 547, 1585, 1552 s | 446, 1488, 1444 s | 451, 1301, 1231 s | 337, 1249, 1227 s | 677, 1897, 1919 s | 561, 1578, 1685 s |
+| `cpu_chain_s`, `cpu_s` | 2418, 5491 | 2164, 5103 | 1979, 4635 | 1769, 4413 | 2956, 6650 | 2524, 5904 |
+
+By the points, the transistor decks' CPU falls by about 1000 s over the three corners (some 17 CPU-minutes); the CPU of the two batches is not compared. Not kept: at tt `dj_pp_ps` fell by 0.51 ps, and at ss the drift by 0.163 ps a cycle, more than `trtol=0.3` had moved them at tt (0.30 ps and 0.077 ps a cycle); every other figure moved by less, and each stays inside its limit.
+
+Fix, open: trap at `trtol=0.3` is the largest of those tried that holds the transistor figures to the moves of attempt 4; 0.4 saves 6 to 10% of the transistor decks' points with larger moves, 0.5 and 1 stop at ff, gear and `xmu` move the word by more than an LSB, and the shorter preamble breaks the ss restart fit. The transistor decks keep trap, `trtol=0.3` and the 0.5 ns preamble.
