@@ -1,6 +1,6 @@
 # Detector and release benches over their CPU budget
 
-The architecture (Run time) gives the detector bench 1200 s of CPU a corner with a longest chain of 600 s, and the release bench 300 s or less of the own block benches' 1800 s. At commit 085d7fd, through `signoff sim` at tt (schematic) on this machine with other designers' runs beside it, the detector bench took 2104 s (chain 848 s): 42 free runs of 4 or 6.5 ns and 5 races of 10.7 ns, each case searching on its own from bands 0 and 127. The release bench took 833 s: 8 free runs and 4 releases, one at a time.
+The architecture (Run time) gives the detector bench 1200 s of CPU a corner with a longest chain of 600 s, and the release bench 300 s or less of the own block benches' 1800 s. At commit 085d7fd, through `signoff sim` at tt (schematic) on this machine with other benches' runs beside it, the detector bench took 2104 s (chain 848 s): 42 free runs of 4 or 6.5 ns and 5 races of 10.7 ns, each case searching on its own from bands 0 and 127. The release bench took 833 s: 8 free runs and 4 releases, one at a time.
 
 Attempts, each with its figure at tt (schematic, `signoff sim`, four runs at once; attempts 1 and 3 were runs of the working tree, not committed):
 
