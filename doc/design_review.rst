@@ -131,4 +131,4 @@ A third round, after the logic and the model were built, read the logic and its 
      - A clean-clone ``.ci/run`` of commit 085d7fd took 118 minutes of CI's 120 (866.8 CPU-minutes; spec stage 6481 s, faults 454 s), before the model, spacing, power and flow benches and two faults were in, with every bench started at once and 50 processes on 8 cores.
      - puts every CI run at risk
      - A CPU budget for every bench (the architecture, Run time): today's benches at 60% of their CPU, as many runs at once as there are cores with the longest chains first, one transient serving several figures, code searches from a short table, windows and cycle counts cut where a figure is shown unchanged within its tolerance.
-     - Partly done. Every bench prints ``cpu_s`` and ``cpu_chain_s``, ngspice runs of the command benches wait in a machine-wide pool held to the cores with the loop's runs first, and ``.ci/run`` prints its own CPU. In the clean-clone ``.ci/run`` of commit b2b461f (README, Run time) the whole run took 594 CPU-minutes and 84 minutes (636 and 104 in the run of 25344e7, whose loop stopped early at ff), with the loop giving every figure at ff for the first time; the dco (1827 s at tt for both wire settings, budget 2400) and detector (743 to 905 s, budget 1200) benches are inside their budgets. Open: the loop (4635 to 6650 s a corner, budget 4500; ff chain 2956 s, budget 2400) and the own block benches (3177 to 3411 s a corner, budget 1800), so the 520 CPU-minutes are missed by 74.
+     - Done for the total. Every bench prints ``cpu_s`` and ``cpu_chain_s``, every ngspice run of every bench, the deck benches' included, waits in a machine-wide pool held to the cores with the loop's runs first, the release rows come from the detector's own releases, and ``.ci/run`` prints its own CPU. The clean-clone ``.ci/run`` of commit cf2c148 (README, Run time) took 486 CPU-minutes, against 520 asked for, and 69 minutes (594 and 84 in the run of b2b461f), with every figure of the run of b2b461f but the window's late edge at ff, which moved by one sweep step to the figure of a 1 ps run. Open bench by bench: the loop (4644 and 5764 s at tt and ff, budget 4500; ff chain 2592 s, budget 2400), the detector at ss (1250 s, budget 1200) and the own block benches (1925 to 2119 s a corner, budget 1800; the tdc deck one run of up to 1174 s, chain budget 600).

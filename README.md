@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b2b461f, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 415 tests.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit cf2c148, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 431 tests.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit b2
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
-| window errors; early, late window edge (ps) | 0; 38.7, 41.3 | 0; 43.5, 42.6 | 0; 36.1, 39.9 | 0; 32 to 48 | `window` |
+| window errors; early, late window edge (ps) | 0; 38.8, 41.4 | 0; 43.5, 42.7 | 0; 36.3, 37.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
@@ -63,9 +63,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit b2
 | model agreement on a 40 ps reference step (%) | 6.3 | 13.4 | 4.3 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The loop locks on transistors at tt, ss and ff. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Every loop deck now takes `trtol=0.3` and the KLU solver: with the default trtol the ff transistor restart fit stopped on a collapsed time step at 10.17 ns in the run of 25344e7, so that run gave no loop figure at ff. The settling figures are unchanged to the printed digits, while the transistor restart word moved by 0.08 LSB at tt and 0.18 LSB at ss, and with it the transistor runs' figures against the run of 25344e7: DJ 1.56 to 1.86 ps at tt and 2.69 to 2.41 ps at ss, the gap to the model 1.7 to 6.3% and 9.7 to 13.4%, the drift 0.29 to 0.21 and 0.10 to 0.37 ps a cycle, each inside its limit (the loop page). The tdc, divider and window decks' figures are those of 25344e7; the detector's four cases now share their free runs, and the detector and release benches both start their band searches from one short start table in the shared module: at tt they raced the same codes with the same figures as in the run of 25344e7, and at ss and ff their figures are those of that run to the digits of this table. At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt, ss and ff. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Every loop deck now takes `trtol=0.3` and the KLU solver: with the default trtol the ff transistor restart fit stopped on a collapsed time step at 10.17 ns in the run of 25344e7, so that run gave no loop figure at ff. The settling figures are unchanged to the printed digits, while the transistor restart word moved by 0.08 LSB at tt and 0.18 LSB at ss, and with it the transistor runs' figures against the run of 25344e7: DJ 1.56 to 1.86 ps at tt and 2.69 to 2.41 ps at ss, the gap to the model 1.7 to 6.3% and 9.7 to 13.4%, the drift 0.29 to 0.21 and 0.10 to 0.37 ps a cycle, each inside its limit (the loop page). The loop, dco, tdc, divider, cosim and detector figures are those of the clean-clone run of b2b461f to the last printed digit. The detector bench now also prints the release rows, from the release in each of its races and from two releases of its own at bands 0 and 127, which ran the same waveforms as the release bench of b2b461f (the frequency detector page). The window deck now runs at a 16 ps step limit with chgtol 1e-17, so that the truncation-error control shortens the steps at the edges: its 33 decisions are those of b2b461f at tt and ss, and the placements moved by up to 0.27 ps. At ff the late edge lies within 0.1 ps of the placement at +38.9 ps, which now reads outside, so the late edge moved by one sweep step, from 39.87 to 37.91 ps; a run at a 1 ps limit reads it outside too (37.79 ps), so the new figure is the more accurate one (the failure note on the window step limit). At ss the detector reads fast for N = 15 with the DCO slow.
 
-The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, which waits for the chip's gain plan and the room in the CPU budget; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, which waits for the chip's gain plan; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 | Figure (model bench, standalone runs of commits 79d5bec at tt and 240d468 at ss) | tt | ss | Limit | Source |
 |---|---|---|---|---|
@@ -81,27 +81,26 @@ In lock the error's σ is 1.3 ps at tt and 1.9 ps at ss, inside the first tap ed
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget, so that the whole specification ends inside 100 minutes on the CI machine, and asks for today's benches at 60% of the 866.8 CPU-minutes that the sign-off of commit 085d7fd took, 520 CPU-minutes. The sign-off holds ngspice to the cores: every run that the project's command benches start waits in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, and every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit b2b461f, against its budget, and beside it the same bench at tt on commit 085d7fd, run on this machine with every bench started at once (user time of the whole bench).
+The architecture (Run time) gives every bench a CPU budget, so that the whole specification ends inside 100 minutes on the CI machine, and asks for today's benches at 60% of the 866.8 CPU-minutes that the sign-off of commit 085d7fd took, 520 CPU-minutes. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit cf2c148, against its budget, and beside it the same bench at tt on commit 085d7fd, run on this machine with every bench started at once (user time of the whole bench).
 
 | Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at 085d7fd (s) | Longest chain, tt, ss, ff (s) |
 |---|---|---|---|---|---|---|
-| `loop` | 5491 | 4635 | 6650 | 4500 | 6004 | 2418, 1979, 2956 (budget 2400) |
-| `dco`, both wire settings | 925 + 902 | 781 + 874 | 823 + 796 | 2400 | 4393 | 291, 262, 252 |
-| `detector` | 743 | 905 | 760 | 1200 | 2103 | 299, 498, 284 |
-| `release` | 618 | 620 | 589 | | 829 | 204, 244, 218 |
-| `tdc` | 1501 | 1371 | 1591 | | 1757 | one run |
-| `divider` | 850 | 826 | 877 | | 1441 | one run |
-| `window` | 294 | 302 | 295 | | 480 | one run |
-| `cosim` | 59 | 58 | 59 | | 425 | one run |
-| own block benches together (`release`, `tdc`, `divider`, `window`, `cosim`) | 3322 | 3177 | 3411 | 1800 | 4932 | 1591 (budget 600) |
-| `logic` (once) | 11 | | | in the 1200 of power, flow and logic | 9 | 11 |
-| sum of the benches (`logic` at tt) | 11,394 | 10,372 | 12,440 | 9,900 for these benches | | |
+| `loop` | 4644 | 3881 | 5764 | 4500 | 6004 | 2090, 1656, 2592 (budget 2400) |
+| `dco`, both wire settings | 712 + 787 | 720 + 766 | 670 + 789 | 2400 | 4393 | 240, 233, 235 |
+| `detector`, with the release rows | 1028 | 1250 | 1047 | 1200 | 2103, and 829 for the release bench | 340, 547, 327 |
+| `tdc` | 1153 | 1066 | 1174 | | 1757 | one run |
+| `divider` | 686 | 652 | 697 | | 1441 | one run |
+| `window` | 164 | 146 | 202 | | 480 | one run |
+| `cosim` | 47 | 61 | 46 | | 425 | one run |
+| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 2050 | 1925 | 2119 | 1800 | 4103 | 1174 (budget 600) |
+| `logic` (once) | 9 | | | in the 1200 of power, flow and logic | 9 | 9 |
+| sum of the benches (`logic` at tt) | 9230 | 8542 | 10,389 | 9,900 for these benches | | |
 
-The benches took 34,206 s of CPU in all (570 CPU-minutes), and the whole `.ci/run` 594 CPU-minutes of user and system time (`times`; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds), against 636 in the run of 25344e7, whose loop stopped early at ff, and the 520 asked for. The budget is missed by 74 CPU-minutes: the loop (all three corners over 4500 s, and its ff chain over 2400 s) and the own block benches (about 3300 s a corner against 1800) are over, the dco and detector benches are inside theirs. The run took 84 minutes (make check 5027 s: spec stage 4650 s, faults 199 s). The 30-minute aim of CI is missed.
+The benches took 28,161 s of CPU in all (469 CPU-minutes), and the whole `.ci/run` 486 CPU-minutes of user and system time (`times`; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds), against 594 in the run of b2b461f and the 520 asked for. The run took 69 minutes (4115 s: spec stage 3837 s, faults 143 s). Bench by bench, the loop is still over its budget at tt and ff and over its chain at ff, the detector is over at ss, and the own block benches are over theirs, since the tdc and divider decks are single runs of 650 to 1180 s; the dco bench is inside its budget. The 30-minute aim of CI is missed.
 
-What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector's cases share their free runs in rounds, with shorter free runs, and the detector and release benches start their band searches from one short start table (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved as the table of results says. The deck benches are run by the sign-off itself, outside the pool, so at the start twelve deck runs share the eight cores with the first pooled runs; in this run the tdc, divider and window decks took 4 to 67% more CPU than in the development runs of commit 2d225f5 (one corner a run, beside other runs), and the loop's first fits, written at the start of the spec stage, waited in the pool for about 12 minutes behind the deck runs (the failure note on the sign-off's run time).
+What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector's cases share their free runs in rounds, with shorter free runs, from a short start table, and the detector prints the release rows from the release in each race and from two releases of its own at bands 0 and 127, in place of a release bench with a band search of its own (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10, the window deck a 16 ps limit with chgtol 1e-17), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses; the deck benches run through the pool, and the logic fault no longer rebuilds the RTL before its rerun, which compiles the patched sources itself. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved in the run of b2b461f, and the window's late edge at ff, which moved by one sweep step to the figure that a 1 ps run gives (Results).
 
-Since that run the release bench is gone: the detector bench prints the release rows from its races and from two releases of its own at bands 0 and 127 (the frequency detector page). In `signoff sim` runs of commit c3ebdf5 at tt, ss and ff every figure of both benches, every race line and the lines of the releases at bands 0 and 127 were those of the run of b2b461f. At that run's CPU for each of its runs, the bench takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the detector and release benches together in the table above.
+Against the run of b2b461f the loop, dco, tdc and divider ran the same decks, and took 13 to 16%, 1 to 23%, 22 to 26% and 19 to 21% less CPU. In that run the sign-off ran the twelve deck runs itself, outside the pool, at once with the first pooled runs, so the machine ran more ngspice processes than it has cores at the start; here no more than eight ran at once. The machine itself may also have been quieter, and one run does not tell the two apart (the failure note on the sign-off's run time).
 
 ## Running it
 

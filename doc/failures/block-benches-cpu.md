@@ -21,3 +21,5 @@ Kit cells carry their extracted RC, so a kit cell that only holds a level or sta
 | cosim (not changed) | 68 | – | 69 | – | 70 | – |
 
 **Fix.** Open. Not met: the total (with cosim as in 25344e7 and the release bench's aim of 300 s, about 2450 s at tt and 2850 s at ff against 1800 s) and the chains of the tdc (1160 to 1450 s) and divider (710 to 820 s) runs against 600 s.
+
+**Through the pool.** The sign-off ran the deck benches itself, outside the run pool, so at the start of its spec stage twelve deck runs shared the eight cores with the first pooled runs. Since commit 933c6ba each deck bench is a command, `python3 lib/snipe_bench.py deck DECK [POST]`, which builds the deck as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in, `$ROOT` the project) and runs it through the pool. At tt through `signoff sim` the window, divider and tdc decks gave every placement and figure of the clean-clone run of b2b461f to the last digit. In the clean-clone `.ci/run` of commit cf2c148 the tdc deck took 1153, 1066 and 1174 s at tt, ss and ff (1501, 1371 and 1591 s in the run of b2b461f), the divider 686, 652 and 697 s (850, 826, 877), the window deck, now at a 16 ps limit with chgtol 1e-17 (the note on the window step limit), 164, 146 and 202 s, and cosim 47, 61 and 46 s, with the release rows now printed by the detector bench. The four benches take 1925 to 2119 s a corner against 1800 s, and the tdc deck is still one chain of up to 1174 s against 600 s. Not met; a shorter tdc chain needs its sweep split over runs side by side.

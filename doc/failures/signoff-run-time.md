@@ -13,3 +13,5 @@ Open: at about 830 CPU-minutes the sign-off is over its budget of 400 CPU-minute
 The architecture (Run time) asks for today's benches at 60% of the 866.8 CPU-minutes of the sign-off of commit 085d7fd, so that the model, spacing, power and flow benches fit inside 100 minutes. The clean-clone `.ci/run` of commit 25344e7 took 636 CPU-minutes and 104 minutes (README, Run time): the run pool holds ngspice to the cores, and the dco sweep and the deck benches came down, but the loop (5849 s at tt against 4500), the tdc deck (1674 s at tt, unchanged) and the detector and release benches (unchanged in that run) did not. With every core busy a deck takes 18 to 22% more CPU than alone on this machine, so a budget set from runs alone is missed by that much in the sign-off. Fix, open: the loop's step and solver, the tdc deck's sweep, and the detector's shared code search through a sign-off run.
 
 Attempt 2 (clean-clone `.ci/run` of commit b2b461f): the detector and release benches with the shared code search, the tdc, divider and window decks with their load-only kit cells as Liberty pin capacitance or sources through 50 Ω, and the loop's decks with KLU and `trtol=0.3`. The run took 594 CPU-minutes (`times`, user and system) and 84 minutes (spec stage 4650 s, faults 199 s), and the loop gave every figure at ff, where in the run of 25344e7 it stopped in its restart fit and left most of a corner's runs out. The benches' own prints add to 34,206 s: loop 16,776 s over three corners, dco 5101, detector 2408, the own block benches 9910, logic 11 (README, Run time). Two costs of the schedule show in it. The sign-off starts every bench at once and runs the deck benches itself, outside the pool, so the twelve deck runs held the cores for the first minutes and the loop's first fits, written when the spec stage began, waited about 12 minutes for the pool; and the tdc, divider and window decks took 4 to 67% more CPU than in their development runs of commit 2d225f5. Fix, open: 74 CPU-minutes are still to come off, from the loop (KLU's saving is taken back by `trtol=0.3` on the transistor decks, so the transistor runs need a cheaper deck, such as a shorter preamble) and from the own block benches, whose tdc and divider decks are single runs of 1400 to 1600 s and 830 to 880 s.
+
+Attempt 3 (clean-clone `.ci/run` of commit cf2c148): the deck benches run as commands through the pool (`lib/snipe_bench.py deck`, each deck built as the sign-off builds a deck bench's run), the release rows come from the detector bench's races and two end-band releases of its own in place of a release bench, the window deck runs at a 16 ps limit with chgtol 1e-17, and the logic fault no longer rebuilds the RTL. The loop's transistor decks keep `trtol=0.3` (attempts 10 to 16 of the note on the loop bench's CPU moved its figures too far or stopped at ff). The run took 486 CPU-minutes (`times`) and 69 minutes (spec stage 3837 s, faults 143 s), and its benches print 28,161 s in all (README, Run time). No more than eight ngspice runs were on the machine at once, and the loop's first fits started with the spec stage. The same loop, dco, tdc and divider decks as in the run of b2b461f took 13 to 26% less CPU; how much of that is the pool and how much the machine's state, one run does not tell. Met for the total of 520 CPU-minutes. Still open bench by bench: the loop at tt and ff and its ff chain, the detector at ss, and the own block benches (tdc and divider single runs).
