@@ -144,6 +144,6 @@ Before the search was shared, at ss (schematic, `signoff sim` at one corner, two
 | longest chain (both end bands, then N = 15 slow) | 733 |
 | whole bench | 1868 |
 
-The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps with the default chgtol stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and those figures were the ones of the table above before commit 414a7d2. At commit 414a7d2, with the 16 ps limit and `chgtol=1e-17`, its deck run under ngspice with `rusage` took 51,571 Newton iterations at tt (14,304 accepted and 3,163 rejected steps) against 68,116 (29,216 steps, none rejected) at 4 ps, 57,373 at ff against 67,734, and 45,056 at ss, where the 4 ps bench was not rerun with its counts. Run side by side at tt, the two took 184 and 256 s. Through `signoff sim`, the three corners side by side in the run pool, it took 131 s at tt, 116 s at ss and 160 s at ff, against 294, 302 and 295 s in the clean-clone run of b2b461f. The fault that swaps the window taps took 51,559 iterations at tt against 68,118 (135 s through `signoff sim`), and still gives window_errors = 3 at tt, ss and ff (`signoff sim` of 414a7d2 with the patch applied). In the clean-clone `.ci/run` of commit cf2c148 the bench took 164, 146 and 202 s at tt, ss and ff with the figures above, and the fault 140, 113 and 129 s, with window_errors = 3 at each corner.
+The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, with the machine shared, it took 480 s with 45 placements at commit 085d7fd and 279 s with the 33 above at commit 33b3b91 (window_errors 0, edges 38.73 and 41.27 ps against 38.73 and 41.30 ps). Larger step limits than 4 ps with the default chgtol stopped on a too-small step or moved the placements at the pins by up to 0.6 ps (see the failure notes). At commit 2d225f5, with `mode`, `arm` and `fb_div` from their sources in place of three kit buffers, it took 176 s at tt, 290 s at ss and 221 s at ff (`signoff sim` at one corner each, the machine shared), against 346, 357 and 350 s in the clean-clone run of commit 25344e7; every placement and judgement is the same at ss and ff, one placement at tt moves by 0.001 ps, and those figures were the ones of the table above before commit 414a7d2. At commit 414a7d2, with the 16 ps limit and `chgtol=1e-17`, its deck run under ngspice with `rusage` took 51,571 Newton iterations at tt (14,304 accepted and 3,163 rejected steps) against 68,116 (29,216 steps, none rejected) at 4 ps, 57,373 at ff against 67,734, and 45,056 at ss, where the 4 ps bench was not rerun with its counts. Run side by side at tt, the two took 184 and 256 s. Through `signoff sim`, the three corners side by side in the run pool, it took 131 s at tt, 116 s at ss and 160 s at ff, against 294, 302 and 295 s in the clean-clone run of b2b461f. The fault that swaps the window taps took 51,559 iterations at tt against 68,118 (135 s through `signoff sim`), and still gives window_errors = 3 at tt, ss and ff (`signoff sim` of 414a7d2 with the patch applied). In the clean-clone `.ci/run` of commit cf2c148 the bench took 164, 146 and 202 s at tt, ss and ff with the figures above, and the fault 129, 113 and 140 s, with window_errors = 3 at each corner.
 
 The release checks cost the detector bench its two end-band releases, which start when the first round has ended and run beside the rounds, so the chain is the longer of the rounds and the first round followed by the longer release. In the run of commit c3ebdf5 (`signoff sim`, the three corners side by side beside other benches' runs) the bench printed `cpu_s` 1160, 1374 and 1196 s and `cpu_chain_s` 392, 618 and 374 s at tt, ss and ff. In the clean-clone sign-off run of b2b461f the detector and release benches took 743 + 618, 905 + 620 and 760 + 589 s (chains 299, 498 and 284 s, and 204, 244 and 218 s). The free runs and races are those of that run with the same time points, and together they took 21 to 30% more CPU here on the busier machine (single runs 0.8 to 1.8 times as much, the races 93 to 105 s against 67 to 80 s at tt). The chain of the rounds is that of the sign-off run, 299, 498 and 284 s there, and the first round with the band 127 release is shorter (under 200 s at ss there). The bench ran 26, 25 and 30% fewer time points than the two benches together (35,796 against 48,664 at tt), and its end releases, run to their bounds, 1 to 8% more than the release bench's. At the CPU of each run in the sign-off run of b2b461f, with the end releases scaled by their time points, it takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the two benches. The release bench's band search and its two releases near the rates, which are gone, took 432, 422 and 446 s there.
