@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import contextlib
-import json
 import math
 import sys
 
@@ -407,20 +406,13 @@ def main():
     parser.add_argument("--race-offset-ps", type=float, default=RACE_OFFSET * 1e12,
                         help="start offset of the race, fb side late by this")
     parser.add_argument("--plot")
-    parser.add_argument("--reuse-fit", action="store_true",
-                        help="while designing: take the fit of an earlier run in the same folder")
     args = parser.parse_args()
 
     corner = Corner(args.corner, "model_lock")
     runner = Runner(corner)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
-    saved = corner.dir / "fit.json"
     try:
-        if args.reuse_fit:
-            fit = json.loads(saved.read_text())
-        else:
-            fit = corner_fits(runner, corner, pool)
-            saved.write_text(json.dumps(fit, indent=1))
+        fit = corner_fits(runner, corner, pool)
         print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, TDC step"
               f" {fit['t_tdc'] * 1e12:.2f} ps, divider {fit['t_div'] * 1e12:.1f} ps, retime"
               f" {fit['t_retime'] * 1e12:.1f} ps, release {fit['t_release'] * 1e12:.1f} ps,"

@@ -2,7 +2,6 @@
 """SNIPE noise budget: DCO impulse sensitivity and device noise, TDC noise, random jitter estimate."""
 
 import argparse
-import json
 import math
 import sys
 
@@ -145,7 +144,7 @@ def code_period(runner, corner, code):
                                 [(0.0, code["band"], code["fine"], start)], tstop)[0])
 
 
-def measure(corner_name="tt", runner=None, log=print, reuse_code=False, code=None, fit_step=True):
+def measure(corner_name="tt", runner=None, log=print, code=None, fit_step=True):
     """Noise figures of the DCO, the TDC and the reference at the corner.
 
     code: band, fine, fine_exact, t_fine and period for 4.6875 GHz, fitted elsewhere at the
@@ -156,16 +155,12 @@ def measure(corner_name="tt", runner=None, log=print, reuse_code=False, code=Non
     runner = runner or Runner(corner)
     runner.warnings = {}
 
-    saved = corner.dir / "code.json"
     if code is not None:
         code = check_code(code)
         # the kicks are placed by the period of this deck's load, not the other fit's
         code["period"] = code_period(runner, corner, code)
-    elif reuse_code:
-        code = json.loads(saved.read_text())
     else:
         code = find_code(runner, corner)
-        saved.write_text(json.dumps(code, indent=1))
     log(f"code for {F_TARGET / 1e9:.4f} GHz: band {code['band']}, fine {code['fine']}"
         f" ({code['fine_exact']:.2f}), fine step {code['t_fine'] * 1e15:.1f} fs, period"
         f" {code['period'] * 1e12:.3f} ps")
@@ -247,13 +242,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot")
-    parser.add_argument("--reuse-code", action="store_true",
-                        help="while designing: take the code search of an earlier run in the same folder")
     args = parser.parse_args()
     corner = Corner(args.corner, "noise")
     runner = Runner(corner)
     try:
-        figures = measure(args.corner, runner, reuse_code=args.reuse_code)
+        figures = measure(args.corner, runner)
     finally:
         runner.stop()
 
