@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test check loop noise lock model clean
+.PHONY: all venv cells osdi rtl test check loop noise lock model temperature clean
 
 all: venv cells osdi rtl
 
@@ -65,6 +65,10 @@ lock: all
 
 model: all
 	$(PYTHON) benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png
+
+# DCO at each corner's lock codes over -40 to 125 C, not a sign-off bench
+temperature: all
+	$(PYTHON) scripts/dco_temperature.py
 
 clean:
 	rm -rf $(BUILD)
