@@ -4,7 +4,6 @@ divider, then the whole transistor deck from the settled state with a 40 ps refe
 
 import argparse
 import concurrent.futures
-import json
 import math
 import resource
 import sys
@@ -32,12 +31,14 @@ SETTLE_TMAX = 4e-12
 TRTOL = 0.3
 # the sparse solver's figures in about 15% less CPU
 KLU = True
-# the first TDC reading after the release comes saturated early, at tt and at ff
-FIRST_READING = -33
 STEP_CYCLE = 1
 # start errors the settling start covers about the 40 ps: the model follows the settling runs
 # within 4.1 ps, and the PFD's decision point lies within 1.5 ps of zero
 START_SPREAD = 5e-12
+# cycles the settling run goes on past the model's worst count, one debug frame
+SETTLE_MARGIN = 4
+# a settling run that has not settled runs once more, this many times as long
+SETTLE_LONGER = 2
 RESET_RISE = 0.3e-9
 RELEASE_EDGE = 11
 
@@ -97,34 +98,59 @@ def fit_restart(runner, corner, fit):
 SD_HALF = 1 / 64
 
 
-def fit_model_restart(runner, corner, fit):
-    """The settling deck restarted at the fine code nearest the fitted one, both gains zero.
+def reading(taps, sign):
+    """The logic's reading d in half-steps from the TDC's taps and sign bit (1 is fb late)."""
+    if sign not in (0, 1) or not 0 <= taps <= loop_model.TAPS:
+        raise ValueError(f"TDC reading taps {taps!r}, sign {sign!r}")
+    return (2 * taps + 1) if sign else -(2 * taps + 1)
 
-    It gives the model oscillator's period at that code, from the second fb interval, and the
-    deck's own restart offset at the PFD pins, with the preset arriving late as in the
-    transistor deck, so the settling run starts at its skew and from its settled word.
+
+def fit_model_restart(runner, corner, fit):
+    """The settling deck restarted at the fine code nearest the fitted one, both gains zero,
+    with the settling run's 40 ps skew.
+
+    It gives the model oscillator's period at that code, from the second fb interval, the
+    deck's first compared error with the skew at the PFD pins, with the preset arriving late as
+    in the transistor deck, and the first reading. The settling run moves its reference by that
+    error less the skew, so that it starts at the skew and from its settled word.
     """
     code = min(max(int(round(fit["code"])), 0), 127)
     result, _ = loop_run(runner, corner, "fit_model", fit, ZERO_GAINS, cosim.fine_word(code),
-                         3, True, tmax=SETTLE_TMAX, reads="fb")
+                         3, True, skew=STEP, tmax=SETTLE_TMAX, reads="fb")
     if result["counts"] != [1, 1, 1] or not np.all(np.isfinite(result["errors"])):
         raise SimulationError(f"fit_model: fb edges {result['counts']} near the compared"
                               " reference edges")
     # The first fb interval still holds a period or two at the code from before the start.
     period = float((result["fb"][2] - result["fb"][1]) / N)
     restart = restart_fit(code, period, float(result["errors"][0]), fit["t_fine"])
-    return {"model_word": restart["word"], "model_offset": restart["offset"],
-            "model_period": period}
+    return {"model_word": restart["word"], "model_offset": restart["offset"] - STEP,
+            "model_period": period, "model_first": reading(*result["readings"][0])}
 
 
-def settle_job_run(runner, corner, fit, gains, excess, cycles):
-    """Model restart fit, then the settling run from its word and offset."""
-    if "model_word" not in fit:
-        fit = fit | fit_model_restart(runner, corner, fit)
+def settle_job_run(runner, corner, fit, gains):
+    """Model restart fit, the settling start from the loop model, then the settling run from
+    its word and offset; once more and longer when it has not settled."""
+    fit = fit | fit_model_restart(runner, corner, fit)
+    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
+                                                   error_spread=START_SPREAD,
+                                                   first=fit["model_first"])
     word = cosim.fine_word(fit["model_word"] + SD_HALF + excess)
-    result, _ = loop_run(runner, corner, "settle", fit, gains, word, cycles, True, skew=STEP,
-                         tmax=SETTLE_TMAX, start=fit["model_offset"])
-    return fit, result
+    start = {"excess": excess, "model_cycles": model_cycles}
+    runs = []
+    cycles = settle_length(model_cycles + SETTLE_MARGIN)
+    for label in ("settle", "settle_long"):
+        result, _ = loop_run(runner, corner, label, fit, gains, word, cycles, True, skew=STEP,
+                             tmax=SETTLE_TMAX, start=fit["model_offset"])
+        try:
+            verdict = settle_test(result, cycles)
+        except (SimulationError, ValueError) as error:
+            verdict = (False, {"error": str(error)})
+        runs.append({"label": label, "cycles": cycles, "result": result, "settled": verdict[0],
+                     "figures": verdict[1]})
+        if verdict[0]:
+            break
+        cycles = settle_length(SETTLE_LONGER * cycles)
+    return fit, start, runs
 
 
 # closed-loop decks
@@ -321,6 +347,21 @@ def settle_length(model_cycles):
     return 4 * math.ceil(model_cycles / 4) + 4
 
 
+def settle_test(result, cycles):
+    """The loop model's settled test on a settling run: the window is the 16 updates between the
+    last whole debug frame and the one before it by 16 cycles, with their pin errors and the
+    transistor pfd_tdc's readings; the errors after it to the run's end stay within the bound."""
+    move, first, last = settle_drift(result["samples"], cycles)
+    errors = np.asarray(result["errors"], dtype=float)
+    if len(errors) != cycles or len(result["readings"]) != cycles:
+        raise SimulationError(f"{len(errors)} errors and {len(result['readings'])} readings in a"
+                              f" run of {cycles} cycles")
+    readings = [reading(taps, sign) for taps, sign in result["readings"]]
+    ok, figures = loop_model.settle_window(errors[first:last], move, readings[first:last])
+    figures |= {"first": first, "last": last}
+    return bool(ok and held(errors[first:], len(errors) - first)), figures
+
+
 def held(errors, last):
     tail = errors[-last:]
     return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
@@ -372,29 +413,46 @@ def bench_cpu():
                              resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
-def report_settle(runner, fit, settle, cycles):
-    """Settling run figures; True when it has settled and held the lock window."""
-    errors = settle["errors"]
-    for label in ("fit_model", "settle"):
+def report_settle(runner, fit, start, runs):
+    """Settling run figures, the last run's as the bench's; True when it has settled."""
+    for label in ("fit_model", "settle", "settle_long"):
         if label in runner.cpu:
             print(f"cpu {label} = {runner.cpu[label]:.0f} s")
     print(f"model restart at fine {round(fit['code'])}: period {fit['model_period'] * 1e12:.3f} ps,"
-          f" word {fit['model_word']:.4f}, offset {fit['model_offset'] * 1e12:.1f} ps")
-    print(f"settling run: {cycles} cycles, start error {errors[0] * 1e12:.1f} ps, last 16 errors"
-          f" {np.round(errors[-loop_model.SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
-    print(f"settle_cycles = {cycles}")
+          f" word {fit['model_word']:.4f}, offset {fit['model_offset'] * 1e12:.1f} ps,"
+          f" first reading {fit['model_first']}")
+    print(f"settling start: preset excess {start['excess']:.2f} LSB, model count"
+          f" {start['model_cycles']} cycles")
+    for run in runs:
+        errors, figures = run["result"]["errors"], run["figures"]
+        print(f"{run['label']}: {run['cycles']} cycles, start error {errors[0] * 1e12:.1f} ps,"
+              f" last 16 errors {np.round(errors[-loop_model.SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
+        if "error" in figures:
+            print(f"{run['label']}: no settled test ({figures['error']})")
+            continue
+        word = settled_word(run["result"])["integ"]
+        print(f"{run['label']}: integrator {word:.4f} at cycle {figures['last']}, over cycles"
+              f" {figures['first']} to {figures['last']}: readings {figures['late']} late and"
+              f" {figures['early']} early, trend {figures['trend'] * 1e12:.3f} ps a cycle, word"
+              f" moved {figures['move']:.4f} LSB, worst error {figures['worst'] * 1e12:.2f} ps,"
+              f" {'settled' if run['settled'] else 'not settled'}")
+    last = runs[-1]
+    errors, figures = last["result"]["errors"], last["figures"]
+    print(f"settle_cycles = {last['cycles']}")
     tail = errors[-loop_model.SETTLE_WINDOW:]
     mean = float(np.mean(tail)) if np.all(np.isfinite(tail)) else float("nan")
     print(f"settle_mean_ps = {mean * 1e12:.2f}")
-    try:
-        move, first, last = settle_drift(settle["samples"], cycles)
-    except (SimulationError, ValueError) as error:
-        print(f"settling run: no integrator drift ({error})")
-        return False
-    word = settled_word(settle)["integ"]
-    print(f"settling run: integrator {word:.4f} at cycle {last}, moved over cycles {first} to {last}")
-    print(f"settle_drift_lsb = {move:.4f}")
-    return bool(abs(move) < loop_model.SETTLE_DRIFT and held(errors, loop_model.SETTLE_WINDOW))
+    if "error" not in figures:
+        print(f"settle_drift_lsb = {figures['move']:.4f}")
+        print(f"settle_trend_ps_per_cycle = {figures['trend'] * 1e12:.3f}")
+    return last["settled"]
+
+
+def dj_figures(ph0, compared, period=T_REF / N):
+    """Peak-to-peak TIE of the ph0 edges between the first and last compared reference edges,
+    against the reference's grid (period, mean removed) and against a grid fitted to them."""
+    edges = ph0[(ph0 > compared[0]) & (ph0 < compared[-1])]
+    return measure.tie_pp(edges, period), measure.tie_pp(edges)
 
 
 def main():
@@ -404,8 +462,6 @@ def main():
     parser.add_argument("--only", choices=["fit", "settle"],
                         help="while designing: the fits alone, or the settling run alone")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
-    parser.add_argument("--reuse-fit", action="store_true",
-                        help="while designing: take the fit of an earlier run in the same folder")
     args = parser.parse_args()
 
     corner = Corner(args.corner)
@@ -422,15 +478,10 @@ def main():
 def bench(args, corner, runner, pool):
 
     # block fits side by side
-    saved = corner.dir / "fit.json"
-    if args.reuse_fit:
-        fit = json.loads(saved.read_text())
-    else:
-        jobs = [pool.submit(job, runner, corner) for job in (fit_dco, fit_tdc, fit_release)]
-        fit = {}
-        for job in jobs:
-            fit |= job.result()
-        saved.write_text(json.dumps(fit, indent=1))
+    jobs = [pool.submit(job, runner, corner) for job in (fit_dco, fit_tdc, fit_release)]
+    fit = {}
+    for job in jobs:
+        fit |= job.result()
     gains = loop_model.design_gains(fit["t_fine"], fit["t_tdc"], N)
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
           f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
@@ -442,24 +493,15 @@ def bench(args, corner, runner, pool):
     # The settling run starts at the model deck's own restart offset plus its skew, from a
     # preset above the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
-    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
-                                                   error_spread=START_SPREAD,
-                                                   first=FIRST_READING)
-    cycles = settle_length(model_cycles)
-    print(f"settling start: preset excess {excess:.2f} LSB, {cycles} cycles (model {model_cycles})")
     if args.only != "fit":
-        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains, excess, cycles)
+        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains)
 
     if args.only == "settle":
-        fit, settle = settle_job.result()
-        saved.write_text(json.dumps(fit, indent=1))
-        report_settle(runner, fit, settle, cycles)
+        report_settle(runner, *settle_job.result())
         return 0
 
     # The transistor runs take their word and their reference shift from the restart fit.
-    if "word" not in fit:
-        fit |= fit_restart(runner, corner, fit)
-        saved.write_text(json.dumps(fit, indent=1))
+    fit |= fit_restart(runner, corner, fit)
     print(f"restart at fine {fit['restart_code']}: DCO period {fit['restart_period'] * 1e12:.3f} ps")
     print(f"transistor word {fit['word']:.3f} (model table {fit['code']:.3f}), restart offset"
           f" {fit['offset'] * 1e12:.1f} ps (model {predicted * 1e12:.1f} ps)")
@@ -484,13 +526,12 @@ def bench(args, corner, runner, pool):
     # Its ngspice messages stay in its log, since signoff reads this output for errors.
     settle, settle_ok = None, False
     try:
-        model, settle = settle_job.result()
+        model, start, runs = settle_job.result()
         fit |= model
-        saved.write_text(json.dumps(fit, indent=1))
+        settle = runs[-1]["result"]
+        settle_ok = report_settle(runner, fit, start, runs)
     except SimulationError as error:
         print(f"settling run: no result ({str(error)[:120]})")
-    if settle is not None:
-        settle_ok = report_settle(runner, fit, settle, cycles)
     sys.stdout.flush()
 
     transistor, deck = plain_job.result()
@@ -505,8 +546,8 @@ def bench(args, corner, runner, pool):
     cpu = runner.cpu
     fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
-    chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0), cpu.get("fit_restart", 0)
-                       + max(cpu["transistor"], cpu["transistor_step"]))
+    chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0) + cpu.get("settle_long", 0),
+                       cpu.get("fit_restart", 0) + max(cpu["transistor"], cpu["transistor_step"]))
     print(f"cpu_chain_s = {chain:.0f}")
     # every run, the harness builds and this script
     print(f"cpu_s = {bench_cpu():.0f}")
@@ -515,9 +556,7 @@ def bench(args, corner, runner, pool):
     count_ok = count_right(transistor, TRANSISTOR_CYCLES)
     wrong = sum(1 for (taps, sign), error in zip(transistor["readings"], errors)
                 if abs(error) > 3e-12 and sign != (error > 0))
-    ph0 = transistor["ph0"]
-    settled = ph0[(ph0 > transistor["compared"][0]) & (ph0 < transistor["compared"][-1])]
-    dj = measure.tie_pp(settled)
+    dj, dj_fit = dj_figures(transistor["ph0"], transistor["compared"])
     print(f"transistor run: errors {np.round(errors * 1e12, 1).tolist()} ps, count"
           f" {'right' if count_ok else 'wrong'}, wrong signs {wrong}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
@@ -533,6 +572,7 @@ def bench(args, corner, runner, pool):
     locked = int(settle_ok and held(errors, errors.size) and count_ok and wrong == 0)
     print(f"locked = {locked}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
+    print(f"dj_fit_pp_ps = {dj_fit * 1e12:.2f}")
     print(f"agreement_pct = {gap:.1f}")
     if args.plot and settle is not None:
         plot(args.plot, settle, transistor, stepped, corner.name)

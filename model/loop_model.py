@@ -147,7 +147,8 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
 
 
 def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, first=None):
-    """PFD errors and integrator words after each update, from a start error and a preset excess.
+    """PFD errors, integrator words after each update and the logic's readings, from a start
+    error and a preset excess.
 
     The excess is the preset's distance above the settled word, in fine LSB; the words are given
     from the settled word too. first, when given, is the first cycle's reading in place of the
@@ -161,42 +162,84 @@ def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, firs
     integ = excess
     codes = [excess, excess]
     fb = error0 + offsets[0]
-    errors, words = [], []
+    errors, words, readings = [], [], []
     for k in range(offsets.size):
         error = fb - offsets[k]
         errors.append(error)
         d = tdc_reading(error, t_tdc) if first is None or k else first
+        readings.append(d)
         integ -= ki * d
         words.append(integ)
         codes.append(integ - kp * d)
         fb += n * t_fine * (a * codes[-3] + (1 - a) * codes[-2])
-    return np.array(errors), np.array(words)
+    return np.array(errors), np.array(words), np.array(readings)
 
 
-# settled test of the settling run: over the last SETTLE_WINDOW cycles
+# settled test of the settling run: over the last SETTLE_WINDOW updates
 SETTLE_WINDOW = 16
 SETTLE_DRIFT = 0.05
 SETTLE_BOUND = 10e-12
+# error trend, straight-line slope, in seconds a cycle
+SETTLE_TREND = 0.1e-12
 
 
-def settled(errors, words):
-    """The test at the end of a run: the word moves under SETTLE_DRIFT over the last
-    SETTLE_WINDOW updates and each of their errors is within SETTLE_BOUND."""
-    if len(errors) < SETTLE_WINDOW + 1 or len(words) != len(errors):
+def trend(errors):
+    """Straight-line slope of errors over consecutive cycles, in seconds a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    cycle = np.arange(errors.size) - (errors.size - 1) / 2
+    return float(np.dot(cycle, errors) / np.dot(cycle, cycle))
+
+
+def settle_window(errors, move, readings):
+    """The settled test over one window: its SETTLE_WINDOW errors, the word's move across it
+    (fine LSB) and the logic's readings. Settled when the readings take both signs (the loop is
+    in its limit cycle), the errors' trend is under SETTLE_TREND, the word moves less than
+    SETTLE_DRIFT and every error is within SETTLE_BOUND.
+
+    Returns the verdict and its figures. A window of another length, of unequal lengths or with
+    a reading that is not a signed odd count raises ValueError; a missing error (NaN) fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    readings = np.asarray(readings)
+    if errors.shape != (SETTLE_WINDOW,) or readings.shape != (SETTLE_WINDOW,):
+        raise ValueError(f"the settled test takes {SETTLE_WINDOW} errors and readings, got"
+                         f" {errors.shape} and {readings.shape}")
+    if (readings.dtype.kind not in "iu" or np.any(readings % 2 == 0)
+            or np.any(np.abs(readings) > 2 * TAPS + 1)):
+        raise ValueError(f"readings must be odd half-step counts, got {readings.tolist()}")
+    move = float(move)
+    figures = {"late": int(np.sum(readings > 0)), "early": int(np.sum(readings < 0)),
+               "move": move, "trend": float("nan"), "worst": float("nan")}
+    if not (np.all(np.isfinite(errors)) and math.isfinite(move)):
+        return False, figures
+    figures["trend"] = trend(errors)
+    figures["worst"] = float(np.max(np.abs(errors)))
+    ok = (figures["late"] > 0 and figures["early"] > 0
+          and abs(figures["trend"]) < SETTLE_TREND
+          and abs(move) < SETTLE_DRIFT
+          and figures["worst"] <= SETTLE_BOUND)
+    return bool(ok), figures
+
+
+def settled(errors, words, readings):
+    """The settled test at the end of a run, with a word after every update: over the last
+    SETTLE_WINDOW updates (see settle_window). Too short a run fails."""
+    if not len(errors) == len(words) == len(readings):
+        raise ValueError(f"errors, words and readings differ in length: {len(errors)},"
+                         f" {len(words)}, {len(readings)}")
+    if len(errors) < SETTLE_WINDOW + 1:
         return False
-    tail = np.asarray(errors[-SETTLE_WINDOW:])
-    return bool(abs(words[-1] - words[-SETTLE_WINDOW - 1]) < SETTLE_DRIFT
-                and np.all(np.abs(tail) <= SETTLE_BOUND))
+    move = words[-1] - words[-SETTLE_WINDOW - 1]
+    return settle_window(errors[-SETTLE_WINDOW:], move, readings[-SETTLE_WINDOW:])[0]
 
 
-def settling_cycles(errors, words):
+def settling_cycles(errors, words, readings):
     """Fewest cycles from which a run of that length or longer (up to the given one) ends settled,
     None when the last one does not."""
-    good = [settled(errors[:k], words[:k]) for k in range(1, len(errors) + 1)]
-    if not good[-1]:
-        return None
-    bad = [k for k, ok in enumerate(good, 1) if not ok]
-    return bad[-1] + 1 if bad else 1
+    for k in range(len(errors), 0, -1):
+        if not settled(errors[:k], words[:k], readings[:k]):
+            return None if k == len(errors) else k + 1
+    return 1
 
 
 def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_spread=0.04,

@@ -8,6 +8,7 @@ import pytest
 
 import block_fits
 import loop
+import loop_model
 import snipe_bench
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -377,3 +378,165 @@ def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
     expected = f".options method=trap abstol=1e-10 trtol={loop.TRTOL:g}" + (" klu" if loop.KLU else "")
     assert line == [expected]
     assert any(line.startswith(f"tran {loop.TRANSISTOR_TMAX:.3e}") for line in decks[0])
+
+
+CASES = ROOT / "tests" / "cases" / "loop"
+
+
+def read_case(name):
+    """A settling run case: debug samples once a cycle, then error (ps), taps and sign a cycle."""
+    samples, errors, readings, section = [], [], [], None
+    for line in (CASES / f"{name}.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        if line in ("samples", "cycles"):
+            section = line
+        elif section == "samples":
+            slots, byte = line.split()
+            levels = {"slot1": int(slots[0]), "slot0": int(slots[1])}
+            levels |= {f"dbg{7 - i}": int(bit) for i, bit in enumerate(byte)}
+            samples.append(levels)
+        elif section == "cycles":
+            _, error, taps, sign = line.split()
+            errors.append(float(error) * 1e-12)
+            readings.append((int(taps), int(sign)))
+        else:
+            raise ValueError(f"case {name}: line {line!r} outside a section")
+    return {"samples": samples, "errors": np.array(errors), "readings": readings}, len(errors)
+
+
+def test_settle_test_passes_the_limit_cycle_case():
+    result, cycles = read_case("settle_limit_cycle")
+    ok, figures = loop.settle_test(result, cycles)
+    assert ok
+    assert (figures["first"], figures["last"]) == (8, 24)
+    assert (figures["late"], figures["early"]) == (6, 10)
+    assert figures["move"] == pytest.approx(0.0098, abs=1e-4)
+    assert abs(figures["trend"]) < 0.02e-12
+
+
+def test_settle_test_fails_the_walk_case():
+    result, cycles = read_case("settle_walk")
+    ok, figures = loop.settle_test(result, cycles)
+    assert not ok
+    assert (figures["late"], figures["early"]) == (0, 16)
+    # the word's move and the bound alone would pass it
+    assert abs(figures["move"]) < loop_model.SETTLE_DRIFT and figures["worst"] < 10e-12
+    assert figures["trend"] == pytest.approx(-0.193e-12, abs=0.002e-12)
+
+
+def test_settle_test_reads_the_sign_bit_the_right_way():
+    # the limit cycle with every sign bit flipped: the readings no longer follow the errors'
+    # sides, but both signs remain; with every bit late the test fails
+    result, cycles = read_case("settle_limit_cycle")
+    flipped = result | {"readings": [(taps, 1 - sign) for taps, sign in result["readings"]]}
+    _, figures = loop.settle_test(flipped, cycles)
+    assert (figures["late"], figures["early"]) == (10, 6)
+    late = result | {"readings": [(taps, 1) for taps, _ in result["readings"]]}
+    assert not loop.settle_test(late, cycles)[0]
+
+
+def test_settle_test_judges_the_errors_after_the_window():
+    result, cycles = read_case("settle_limit_cycle")
+    errors = result["errors"].copy()
+    errors[-1] = 11e-12
+    assert not loop.settle_test(result | {"errors": errors}, cycles)[0]
+
+
+def test_settle_test_fails_a_garbled_run():
+    result, cycles = read_case("settle_limit_cycle")
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.settle_test(result | {"readings": result["readings"][:-1]}, cycles)
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.settle_test(result | {"errors": result["errors"][1:]}, cycles)
+    with pytest.raises(ValueError):
+        loop.settle_test(result | {"readings": [(0, 2)] * cycles}, cycles)
+    broken = [dict(sample) for sample in result["samples"]]
+    broken[-10]["slot1"] ^= 1
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.settle_test(result | {"samples": broken}, cycles)
+    errors = result["errors"].copy()
+    errors[15] = np.nan
+    assert not loop.settle_test(result | {"errors": errors}, cycles)[0]
+
+
+def test_reading_from_taps_and_sign():
+    assert loop.reading(0, 1) == 1
+    assert loop.reading(0, 0) == -1
+    assert loop.reading(2, 1) == 5
+    assert loop.reading(16, 0) == -33
+    for taps, sign in ((17, 1), (-1, 0), (3, 2)):
+        with pytest.raises(ValueError):
+            loop.reading(taps, sign)
+
+
+def test_missing_case_fails():
+    with pytest.raises(FileNotFoundError):
+        read_case("settle_missing")
+
+
+def test_settling_run_goes_on_until_settled(monkeypatch):
+    runs = []
+
+    def fake_run(runner, corner, label, fit, gains, word, cycles, behavioural, **options):
+        runs.append((label, cycles))
+        return {"label": label}, []
+
+    verdicts = iter([(False, {"late": 0}), (True, {"late": 8})])
+    monkeypatch.setattr(loop, "fit_model_restart",
+                        lambda runner, corner, fit: {"model_word": 106.7, "model_offset": 220e-12,
+                                                     "model_period": 320e-12, "model_first": -33})
+    monkeypatch.setattr(loop.loop_model, "settling_start", lambda *args, **options: (0.18, 45))
+    monkeypatch.setattr(loop, "loop_run", fake_run)
+    monkeypatch.setattr(loop, "settle_test", lambda result, cycles: next(verdicts))
+    fit = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
+    _, start, done = loop.settle_job_run(None, None, fit, {})
+    first = loop.settle_length(45 + loop.SETTLE_MARGIN)
+    assert runs == [("settle", first), ("settle_long", loop.settle_length(loop.SETTLE_LONGER * first))]
+    assert [run["settled"] for run in done] == [False, True]
+    assert start == {"excess": 0.18, "model_cycles": 45}
+
+
+def test_settling_run_stops_once_settled(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "fit_model_restart",
+                        lambda runner, corner, fit: {"model_word": 106.7, "model_offset": 220e-12,
+                                                     "model_period": 320e-12, "model_first": -33})
+    monkeypatch.setattr(loop.loop_model, "settling_start", lambda *args, **options: (0.18, 45))
+    monkeypatch.setattr(loop, "loop_run", lambda *args, **options: (runs.append(args[2]) or {}, []))
+    monkeypatch.setattr(loop, "settle_test", lambda result, cycles: (True, {}))
+    fit = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
+    _, _, done = loop.settle_job_run(None, None, fit, {})
+    assert runs == ["settle"] and done[0]["settled"]
+
+
+def test_dj_on_the_reference_grid_shows_a_period_error():
+    period = block_fits.T_REF / block_fits.N
+    compared = np.array([0.0, 10 * block_fits.T_REF])
+    # a ph0 train 0.01% long: 100 edges walk 3.2 ps from the reference's grid
+    for error, walk in ((1e-4, 3.2e-12), (2e-4, 6.4e-12)):
+        ph0 = 0.05e-9 + period * (1 + error) * np.arange(101)
+        on_grid, fitted = loop.dj_figures(ph0, compared)
+        edges = ph0[(ph0 > compared[0]) & (ph0 < compared[-1])]
+        expected = period * error * (edges.size - 1)
+        assert on_grid == pytest.approx(expected, rel=1e-6)
+        assert on_grid == pytest.approx(walk, rel=0.02)
+        assert fitted < 1e-15
+    # a period as much short walks as far the other way
+    ph0 = 0.05e-9 + period * (1 - 1e-4) * np.arange(101)
+    assert loop.dj_figures(ph0, compared)[0] == pytest.approx(3.2e-12, rel=0.02)
+
+
+def test_dj_fitted_grid_still_sees_a_kick():
+    period = block_fits.T_REF / block_fits.N
+    compared = np.array([0.0, 10 * block_fits.T_REF])
+    ph0 = 0.05e-9 + period * np.arange(101)
+    ph0[50:] += 1e-12
+    on_grid, fitted = loop.dj_figures(ph0, compared)
+    assert on_grid == pytest.approx(1e-12, rel=1e-3)
+    assert 0.4e-12 < fitted < 1e-12
+
+
+def test_dj_needs_edges():
+    with pytest.raises(ValueError):
+        loop.dj_figures(np.array([5e-9]), np.array([0.0, 10 * block_fits.T_REF]))

@@ -95,26 +95,130 @@ def test_step_needs_cycles():
 TT_GAINS = {"kp_m": 9, "kp_s": 6, "ki_m": 3, "ki_s": 10}
 
 
-def test_settled_needs_a_still_word_and_small_errors():
-    errors = np.zeros(20)
-    still = np.full(20, 0.3)
-    assert model.settled(errors, still)
-    # 0.004 LSB a cycle moves 0.064 LSB over 16 cycles, either way
-    ramp = 0.004 * np.arange(20)
-    assert not model.settled(errors, ramp)
-    assert not model.settled(errors, ramp[::-1])
-    assert model.settled(errors, 0.003 * np.arange(20))
-    assert not model.settled(np.append(errors[:-1], 11e-12), still)
-    assert not model.settled(np.append(errors[:-1], -11e-12), still)
-    # too few cycles for the window
-    assert not model.settled(errors[:16], still[:16])
+SS = (406.4e-15, 7.78e-12, 10)
+SS_GAINS = {"kp_m": 15, "kp_s": 7, "ki_m": 5, "ki_s": 11}
+
+
+def limit_cycle(count=20, amplitude=1e-12, period=8):
+    """Errors of a bang-bang limit cycle about zero, its readings and a still word; the errors
+    are even about the middle of the last 16, so that their trend is zero."""
+    errors = amplitude * np.cos(2 * np.pi * (np.arange(count) - (count - 8.5)) / period)
+    readings = np.where(errors > 0, 1, -1)
+    return errors, np.full(count, 0.3), readings
+
+
+def test_settled_passes_a_limit_cycle():
+    assert model.settled(*limit_cycle())
+    errors, words, readings = limit_cycle()
+    # the word may move up to 0.05 LSB over the window
+    assert model.settled(errors, 0.003 * np.arange(20), readings)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_needs_a_still_word_either_way(sign):
+    errors, _, readings = limit_cycle()
+    # 0.004 LSB a cycle moves 0.064 LSB over 16 cycles
+    assert not model.settled(errors, sign * 0.004 * np.arange(20), readings)
+
+
+@pytest.mark.parametrize("last", [11e-12, -11e-12])
+def test_settled_needs_errors_within_the_bound(last):
+    errors, words, readings = limit_cycle()
+    errors[-1] = last
+    assert not model.settled(errors, words, readings)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_needs_both_signs(sign):
+    # a still word and small errors, but every reading on one side: not yet a limit cycle
+    errors, words, _ = limit_cycle()
+    assert not model.settled(errors, words, np.full(20, sign))
+    assert not model.settled(errors, words, np.full(20, 3 * sign))
+
+
+@pytest.mark.parametrize("slope", [0.15e-12, -0.15e-12])
+def test_settled_needs_a_small_trend(slope):
+    errors, words, readings = limit_cycle()
+    ramp = slope * (np.arange(20) - 10)
+    assert not model.settled(errors + ramp, words, readings)
+    # half that trend passes
+    assert model.settled(errors + ramp / 2, words, readings)
+
+
+def test_trend_known_answer_and_sign():
+    ramp = 0.3e-12 * np.arange(16) - 2e-12
+    assert model.trend(ramp) == pytest.approx(0.3e-12)
+    assert model.trend(ramp[::-1]) == pytest.approx(-0.3e-12)
+    assert model.trend(np.full(16, 5e-12)) == pytest.approx(0.0, abs=1e-20)
+
+
+@pytest.mark.parametrize("excess", [0.2, -0.2])
+def test_one_sided_walk_inside_the_first_code_fails(excess):
+    # ss fit and gains, integrator 0.2 LSB off: the error walks about 0.3 ps a cycle inside the
+    # first code, so every reading has one sign and the word moves by Ki at most
+    errors, words, readings = model.transient(*SS, SS_GAINS, np.zeros(17), 0.0, excess)
+    assert np.all(np.abs(errors) < SS[1])
+    assert abs(model.trend(errors[-16:])) > 0.25e-12
+    assert abs(words[-1] - words[0]) < model.SETTLE_DRIFT
+    assert not model.settled(errors, words, readings)
+    # the movement and bound alone, as the test was before, would have passed it
+    assert abs(words[-1] - words[-17]) < model.SETTLE_DRIFT and np.all(np.abs(errors) <= 10e-12)
+    # run on, the same loop reaches its limit cycle and passes
+    errors, words, readings = model.transient(*SS, SS_GAINS, np.zeros(150), 0.0, excess)
+    count = model.settling_cycles(errors, words, readings)
+    assert count is not None and 30 < count < 150
+    assert model.settled(errors, words, readings)
+
+
+def test_settled_fails_a_short_run():
+    errors, words, readings = limit_cycle(16)
+    assert not model.settled(errors, words, readings)
+    assert not model.settled([], [], [])
+
+
+def test_settled_fails_a_missing_error():
+    errors, words, readings = limit_cycle()
+    errors[-3] = np.nan
+    assert not model.settled(errors, words, readings)
+    words[-1] = np.nan
+    assert not model.settled(limit_cycle()[0], words, readings)
+
+
+def test_settled_refuses_unequal_lengths():
+    errors, words, readings = limit_cycle()
+    with pytest.raises(ValueError):
+        model.settled(errors, words[:-1], readings)
+    with pytest.raises(ValueError):
+        model.settled(errors, words, readings[1:])
+
+
+@pytest.mark.parametrize("garbled", [[0] * 16, [2] * 16, [35] * 16, [0.5] * 16])
+def test_settle_window_refuses_garbled_readings(garbled):
+    errors, _, _ = limit_cycle(16)
+    with pytest.raises(ValueError):
+        model.settle_window(errors, 0.0, np.array(garbled))
+    with pytest.raises(ValueError):
+        model.settle_window(errors[:15], 0.0, limit_cycle(15)[2])
+
+
+def test_limit_cycle_case_has_no_trend():
+    assert abs(model.trend(limit_cycle()[0][-16:])) < 1e-18
+
+
+def test_settle_window_figures():
+    errors, _, readings = limit_cycle(16)
+    ok, figures = model.settle_window(errors, -0.02, readings)
+    assert ok
+    assert figures["late"] == figures["early"] == 8
+    assert figures["move"] == pytest.approx(-0.02)
+    assert figures["worst"] == pytest.approx(np.max(np.abs(errors)))
 
 
 def test_settling_cycles_counts_from_the_last_unsettled_run():
-    errors = np.concatenate([np.full(10, 30e-12), np.zeros(30)])
-    words = np.zeros(40)
-    assert model.settling_cycles(errors, words) == 26
-    assert model.settling_cycles(np.full(40, 30e-12), words) is None
+    errors, words, readings = limit_cycle(40)
+    errors[:10] = 30e-12
+    assert model.settling_cycles(errors, words, readings) == 26
+    assert model.settling_cycles(np.full(40, 30e-12), words, readings) is None
 
 
 def test_settling_start_leads_the_word_for_a_late_start():
@@ -133,15 +237,18 @@ def test_settling_start_leads_the_word_for_a_late_start():
 
 
 def test_transient_starts_from_the_lead():
-    errors, words = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, np.zeros(3), 1e-12, 0.25)
+    errors, words, readings = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, np.zeros(3), 1e-12,
+                                              0.25)
     # one half-step late: the integrator takes Ki off the excess
     assert words[0] == pytest.approx(0.25 - 3 / 2 ** 10)
     assert errors[0] == pytest.approx(1e-12)
+    assert readings[0] == 1
 
 
 def test_first_reading_replaces_the_first_cycle_only():
     offsets = np.zeros(3)
-    _, plain = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12)
-    _, kicked = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12, first=-33)
+    _, plain, _ = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12)
+    _, kicked, readings = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12, first=-33)
+    assert readings[0] == -33
     # saturated early in place of one half-step late: the word rises by 34 Ki
     assert kicked[0] - plain[0] == pytest.approx(34 * 3 / 2 ** 10)
