@@ -41,7 +41,7 @@ def test_loop_bench(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_logic_bench(tmp_path):
-    assert run_bench(tmp_path, "snipe_logic_tb") == 615
+    assert run_bench(tmp_path, "snipe_logic_tb") == 977
 
 
 # the set index and count compares of DR19 as they were before the repair
@@ -66,14 +66,59 @@ def test_logic_bench_catches_dr19(tmp_path):
     passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
     misses = re.findall(r"^miss: (.*)$", out, re.M)
     assert misses == ["DR19 set index 8", "DR19 set index 15", "DR19 lock count lowered",
-                      "DR19 lol count lowered"], out
+                      "DR19 lol count lowered", "DR23 SET_INDEX"], out
     for line in ("FAIL DR19 set index 8: refused 0, expected 1",
                  "FAIL DR19 set index 15: refused 0, expected 1",
                  "FAIL DR19 set index 15: set 7 codes",
                  "FAIL DR19 lock count lowered: lock at the edge after the write",
-                 "FAIL DR19 lol count lowered: lol at the edge after the write"):
+                 "FAIL DR19 lol count lowered: lol at the edge after the write",
+                 "FAIL DR23 SET_INDEX: word 0008 refused 0, expected 1"):
         assert line in out, out
-    assert passed + failed == 615
+    assert passed + failed == 977
+
+
+def patched_ctrl(tmp_path, patch):
+    """A copy of rtl/snipe_ctrl.sv with patch applied, as the sign-off applies its faults."""
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl/snipe_ctrl.sv", copy / "rtl")
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / patch)], cwd=copy,
+                   check=True, capture_output=True)
+    return copy / "rtl/snipe_ctrl.sv"
+
+
+# the write-check slips of DR23, each with the misses and some of the failures it must give
+DR23_SLIPS = {
+    "tests/cases/logic/ratio_low_bits.patch": (
+        ["DR23 RATIO", "DR23 SET_RATIO"],
+        ["FAIL DR23 RATIO: word 0018 refused 0, expected 1",
+         "FAIL DR23 RATIO: word 0018 words off 1, expected 0",
+         "FAIL DR23 RATIO: word 800f refused 0, expected 1",
+         "FAIL DR23 SET_RATIO: word 0018 words off 2, expected 0"]),
+    "tests/cases/logic/lockcfg_both_counts.patch": (
+        ["DR23 LOCKCFG lock count", "DR23 LOCKCFG loss-of-lock count"],
+        ["FAIL DR23 LOCKCFG lock count: word 0100 refused 0, expected 1",
+         "FAIL DR23 LOCKCFG lock count: word ff00 words off 1, expected 0",
+         "FAIL DR23 LOCKCFG loss-of-lock count: word 0001 refused 0, expected 1",
+         "FAIL DR23 LOCKCFG loss-of-lock count: word f0ff words off 1, expected 0"]),
+}
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+@pytest.mark.parametrize("patch", sorted(DR23_SLIPS))
+def test_logic_bench_catches_dr23(tmp_path, patch):
+    misses_want, lines = DR23_SLIPS[patch]
+    rtl = [patched_ctrl(tmp_path, patch)] + [ROOT / "rtl" / name for name in RTL[1:]]
+    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
+    assert re.findall(r"^miss: (.*)$", out, re.M) == misses_want, out
+    for line in lines:
+        assert line in out, out
+    assert passed + failed == 977
+
+
+def test_patched_ctrl_needs_its_patch(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        patched_ctrl(tmp_path, "tests/cases/logic/absent.patch")
 
 
 import logic

@@ -2,9 +2,10 @@
 
 // Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
 // TDC. It covers the searches and end codes, code sets, lock and loss of lock (also with LOCKCFG
-// lowered during a count), calibration failure, refused writes (set indices 8 and 15 among them),
-// and the gain pairs: GAIN until the first lock, LOCKGAIN from it until lol or a new start, each
-// scaled by 10/N, checked update by update. The DCO period grows by a fixed ratio per band and per
+// lowered during a count), calibration failure, the write checks (every checked field at its
+// bounds, past its width and out of range alone, with every register read back), and the gain
+// pairs: GAIN until the first lock, LOCKGAIN from it until lol or a new start, each scaled by
+// 10/N, checked update by update. The DCO period grows by a fixed ratio per band and per
 // fine LSB, in the shape of the dco bench's table, and its clk_sd stops while the ring is held.
 module snipe_logic_tb;
 
@@ -317,6 +318,193 @@ module snipe_logic_tb;
   function automatic logic [15:0] go_reload(input int set);
     return 16'h0007 | 16'(set << 4);
   endfunction
+
+  // DR23: fields of the checked registers, as in the register map. top is the highest bit that
+  // the check compares, the whole word where the map says so.
+  typedef struct packed {
+    logic [3:0]  addr;
+    logic [3:0]  lsb;
+    logic [3:0]  width;
+    logic [3:0]  top;
+    logic [15:0] low;
+    logic [15:0] high;
+  } field_t;
+
+  localparam int FIELDS = 8;
+  field_t checked_fields[FIELDS] = '{
+    '{CTRL,      4'd0, 4'd1, 4'd0,  16'd0, 16'd1},     // enable
+    '{CTRL,      4'd2, 4'd2, 4'd3,  16'd0, 16'd2},     // mode, 3 refused
+    '{CTRL,      4'd4, 4'd3, 4'd6,  16'd0, 16'd7},     // set
+    '{RATIO,     4'd0, 4'd4, 4'd15, 16'd8, 16'd15},    // N, whole word
+    '{LOCKCFG,   4'd0, 4'd8, 4'd7,  16'd1, 16'd255},   // lock count
+    '{LOCKCFG,   4'd8, 4'd4, 4'd11, 16'd1, 16'd15},    // loss-of-lock count
+    '{SET_INDEX, 4'd0, 4'd3, 4'd15, 16'd0, 16'd7},     // index, whole word
+    '{SET_RATIO, 4'd0, 4'd4, 4'd15, 16'd8, 16'd15}     // N of the selected set, whole word
+  };
+  string field_names[FIELDS] = '{"CTRL enable", "CTRL mode", "CTRL set", "RATIO",
+                                 "LOCKCFG lock count", "LOCKCFG loss-of-lock count",
+                                 "SET_INDEX", "SET_RATIO"};
+
+  // bits that a write ignores
+  function automatic logic [15:0] ignored_bits(input logic [3:0] addr);
+    case (addr)
+      CTRL:    return 16'hff00;
+      LOCKCFG: return 16'hf000;
+      default: return 16'h0000;
+    endcase
+  endfunction
+
+  // CTRL's start and store act rather than hold, so they are only set in words that must be
+  // refused, where they must neither start nor store
+  function automatic logic [15:0] action_bits(input logic [3:0] addr);
+    return addr == CTRL ? 16'h0082 : 16'h0000;
+  endfunction
+
+  // what a taken write leaves in its register
+  function automatic logic [15:0] held_bits(input logic [3:0] addr);
+    case (addr)
+      CTRL:    return 16'h007d;
+      LOCKCFG: return 16'h0fff;
+      default: return 16'h000f;
+    endcase
+  endfunction
+
+  // field f at value, the register's other fields at their lowest or highest legal values
+  function automatic logic [15:0] field_word(input int f, input int value, input bit others_high);
+    field_t      field, other;
+    logic [15:0] word;
+    int          part;
+    field = checked_fields[f];
+    word = others_high ? ignored_bits(field.addr) : 16'h0000;
+    for (int g = 0; g < FIELDS; g++) begin
+      other = checked_fields[g];
+      if (other.addr == field.addr) begin
+        part = g == f ? value : others_high ? other.high : other.low;
+        word = word | 16'(part << other.lsb);
+      end
+    end
+    return word;
+  endfunction
+
+  function automatic bit has_others(input int f);
+    field_t field, other;
+    field = checked_fields[f];
+    if (ignored_bits(field.addr) != 0) return 1'b1;
+    for (int g = 0; g < FIELDS; g++) begin
+      other = checked_fields[g];
+      if (g != f && other.addr == field.addr) return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  // bounds, the first illegal value on each side within the compared bits, each bit alone, and
+  // values past the field's width whose low bits are legal
+  int field_values[$];
+
+  task automatic values_of(input int f);
+    field_t field;
+    int     low, high, width, span;
+    field = checked_fields[f];
+    low = field.low;
+    high = field.high;
+    width = field.width;
+    span = field.top - field.lsb + 1;
+    field_values = {};
+    add_value(low);
+    add_value(high);
+    if (low > 0) add_value(low - 1);
+    if (high + 1 < (1 << span)) add_value(high + 1);
+    for (int b = 0; b < width; b++) add_value(1 << b);
+    for (int b = width; b < span; b++) begin
+      add_value(low | (1 << b));
+      add_value(high | (1 << b));
+    end
+  endtask
+
+  task automatic add_value(input int value);
+    foreach (field_values[i]) if (field_values[i] == value) return;
+    field_values.push_back(value);
+  endtask
+
+  // every register, and each set's four words through SET_INDEX, which is then put back
+  localparam int IMAGE = 14 + 4 * 8;
+  logic [15:0] image_now[IMAGE], image_before[IMAGE], image_want[IMAGE];
+  logic [3:0]  set_words[4] = '{SET_CODES, SET_GAIN, SET_RATIO, SET_LOCKGAIN};
+  int          home_index = 5;
+
+  task automatic read_image;
+    logic [15:0] index, word;
+    for (int addr = 0; addr < 14; addr++) begin
+      read_reg(4'(addr), word);
+      image_now[addr] = word;
+    end
+    index = image_now[SET_INDEX];
+    for (int set = 0; set < 8; set++) begin
+      write_reg(SET_INDEX, 16'(set));
+      for (int k = 0; k < 4; k++) begin
+        read_reg(set_words[k], word);
+        image_now[14 + 4 * set + k] = word;
+      end
+    end
+    write_reg(SET_INDEX, {13'b0, index[2:0]});
+  endtask
+
+  // the same start for every write, so that a value kept to its low bits reads as a change
+  task automatic write_home;
+    write_reg(CTRL, 16'h0008);
+    write_reg(RATIO, 16'd10);
+    write_reg(LOCKCFG, 16'h0440);
+    write_reg(SET_INDEX, 16'(home_index));
+    write_reg(SET_RATIO, 16'd12);
+    write_reg(STATUS, 16'h0100);
+  endtask
+
+  // one write: refused or taken, and every register as it was or as written
+  task automatic check_write(input logic [3:0] addr, input logic [15:0] word, input bit legal);
+    logic [15:0] status, index, got, want;
+    int          off, first;
+    string       place;
+    write_home();
+    read_image();
+    foreach (image_now[i]) begin
+      image_before[i] = image_now[i];
+      image_want[i] = image_now[i];
+    end
+    index = image_before[SET_INDEX];
+    if (legal)
+      case (addr)
+        SET_INDEX: begin
+          image_want[SET_INDEX] = {index[15:8], 5'b0, word[2:0]};
+          foreach (set_words[k]) image_want[set_words[k]] = image_before[14 + 4 * word[2:0] + k];
+        end
+        SET_RATIO: begin
+          image_want[SET_RATIO] = word & 16'h000f;
+          image_want[14 + 4 * index[2:0] + 2] = word & 16'h000f;
+        end
+        default: image_want[addr] = word & held_bits(addr);
+      endcase
+    write_reg(addr, word);
+    read_reg(STATUS, status);
+    expect_int($sformatf("word %h refused", word), status[8], !legal);
+    read_image();
+    off = 0;
+    first = -1;
+    foreach (image_now[i]) begin
+      got = i == STATUS ? image_now[i] & 16'hfeff : image_now[i];
+      want = i == STATUS ? image_want[i] & 16'hfeff : image_want[i];
+      if (got !== want) begin
+        off++;
+        if (first < 0) first = i;
+      end
+    end
+    if (first >= 0) begin
+      if (first < 14) place = $sformatf("register %0d", first);
+      else place = $sformatf("set %0d word %0d", (first - 14) / 4, (first - 14) % 4);
+      $display("%s, word %h: %s reads %h, expected %h", case_name, word, place, image_now[first],
+               image_want[first]);
+    end
+    expect_int($sformatf("word %h words off", word), off, 0);
+  endtask
 
   // one start, watched until lock, cal_fail or a limit; times in ns from the start edge
   real t_start, lock_ns, fail_ns;
@@ -900,6 +1088,62 @@ module snipe_logic_tb;
     write_reg(STATUS, 16'h0002);
     write_reg(LOCKCFG, 16'h0440);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+
+    // DR23: every checked field at its bounds, past its width and out of range alone, with the
+    // other fields at their lowest and at their highest legal values. The loop stays stopped,
+    // so a slow ring (a few ns) keeps the model's events few.
+    reset_model();
+    t_top = 1.0;
+    for (int set = 0; set < 8; set++) begin
+      write_reg(SET_INDEX, 16'(set));
+      write_reg(SET_CODES, {2'b0, 7'(9 + 13 * set), 7'(100 - 9 * set)});
+      write_reg(SET_GAIN, gains[set] ^ 16'h0100);
+      write_reg(SET_RATIO, 16'(8 + set));
+      write_reg(SET_LOCKGAIN, lock_gains[set] ^ 16'h0100);
+    end
+    for (int f = 0; f < FIELDS; f++) begin
+      field_t      field;
+      logic [15:0] word;
+      bit          legal;
+      field = checked_fields[f];
+      case_name = $sformatf("DR23 %s", field_names[f]);
+      values_of(f);
+      foreach (field_values[v])
+        for (int high = 0; high <= int'(has_others(f)); high++) begin
+          legal = field_values[v] >= field.low && field_values[v] <= field.high;
+          word = field_word(f, field_values[v], high);
+          check_write(field.addr, word, legal);
+          if (!legal && action_bits(field.addr) != 0)
+            check_write(field.addr, word | action_bits(field.addr), 1'b0);
+        end
+    end
+
+    // DR23: a reload of each set while that set alone is empty and the selected set is full
+    for (int empty = 0; empty < 8; empty++) begin
+      int full;
+      full = (empty + 4) % 8;
+      case_name = $sformatf("DR23 reload, set %0d empty", empty);
+      rst_n = 1'b0;
+      #(2 * T_REF) rst_n = 1'b1;
+      repeat (4) @(posedge clk);
+      for (int set = 0; set < 8; set++)
+        if (set != empty) begin
+          write_reg(SET_INDEX, 16'(set));
+          write_reg(SET_CODES, {2'b0, 7'(9 + 13 * set), 7'(100 - 9 * set)});
+        end
+      home_index = (empty + 1) % 8;
+      check_write(CTRL, go_reload(empty), 1'b0);
+      check_write(CTRL, go_reload(empty) | 16'hff80, 1'b0);
+      // start without enable is no start
+      check_write(CTRL, 16'h0006 | 16'(empty << 4), 1'b1);
+      write_home();
+      write_reg(CTRL, go_reload(full));
+      read_reg(STATUS, data);
+      expect_int($sformatf("reload of set %0d refused", full), data[8], 0);
+      expect_int($sformatf("state after a reload of set %0d", full), data[7:4], 10);
+      write_reg(CTRL, 16'h0008);
+    end
+    home_index = 5;
 
     expect_int("unknowns", unknowns, 0);
     foreach (misses[i]) $display("miss: %s", misses[i]);
