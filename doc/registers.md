@@ -79,8 +79,8 @@ A write is refused, and changes nothing but the refused flag in STATUS, when it 
 
 - RATIO or SET_RATIO with a value outside 8 to 15 (the whole 16-bit word is compared),
 - SET_INDEX with a value outside 0 to 7 (the whole 16-bit word is compared, so the filled flags are written as zero),
-- LOCKCFG with a zero count,
-- CTRL with mode 3,
-- CTRL starting a reload of an empty set.
+- LOCKCFG with either count zero (bits 15:12 are not compared),
+- CTRL with mode 3, whatever its other bits,
+- CTRL starting a reload of an empty set (a write with start but not enable is no start, and is taken).
 
-The refused flag stays set until a write to STATUS with bit 8 set.
+A refused CTRL write therefore neither starts nor stores. The refused flag stays set until a write to STATUS with bit 8 set.
