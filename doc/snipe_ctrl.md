@@ -119,7 +119,7 @@ Edges are counted from the rising edge s that takes the start write.
 | Bench | Run | What is checked | Result |
 |---|---|---|---|
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
-| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 65 to 103 cycles after release |
+| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (run of 96f70ea) |
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case against the pair that `fd_mode` names and s(N) | 977 checks, 0 failed (commit 96f70ea) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
