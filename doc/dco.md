@@ -98,3 +98,37 @@ All figures are from the schematic (transistors). The sweep figures come from th
 | eight phase buffers at 4.71 GHz | tt | 4.14 mW | single code |
 
 The coarse steps are least regular in the top 32 bands, where the steps at multiples of 8 are smaller than their neighbours (1.46% at band 7 to 8). The switch resistance of the larger bits takes a bigger share of the top band's short edges, so those bits add less than their design value. The fine range at the top band (23%) covers this many times over. Of the other sweeps, tt with wscale 2 and ss with wscale 1 were run with this bench (see Bench).
+
+## Temperature swing of one calibration
+
+The band and fine searches run once, at start, and the loop then tracks with the fine bank alone. One calibration therefore keeps its clock only while the band's fine range still reaches the target, and a die that warms or cools after the search can run the fine code into an end (DR24). `make temperature` (`scripts/dco_temperature.py`, not a sign-off bench) measures how far the temperature may move.
+
+The deck is the dco bench's: the DCO, the eight phase buffers into their 200 fF lane loads, the divider and retime clock dummies on every phase and 1 fF wires between blocks (wscale 1), at each corner's own process, supply and cscale. Every code bit, the seven fine bits too, comes through 200 Ω and a kit buffer. Each run copies the corner's header with its `.temp` line set to the run's temperature. For N = 8, 10 and 15 the script first finds the codes that the search leaves at the corner's own temperature (tt 25 °C, ss 125 °C, ff −40 °C), taking the ideal sign of the frequency error: the highest band that is faster than N · 312.5 MHz at fine 64, then the last fine code faster than the target on the band's fine curve, read at fine 0, 32, 64, 96 and 127 and linear between them. A table of nine bands at fine 64 places five candidate bands around each target. The band is then held over −40 to 125 °C at the fine end that the drift uses up: fine 0 above the calibration temperature, since warming slows the ring, and fine 127 below it. The grid is −40, −20, 0, 25, 45, 65, 85, 105 and 125 °C. Each crossing of the target is read linearly between grid points, run again at that temperature, and read between the new point and the grid point beyond it. A code is read over 3.5 expected periods after 1.5 periods of settling, from every full period of ph0 to ph3 at 30, 50 and 70% of vdd, with 50 steps a period of the run's fastest code at most.
+
+| Corner | N | Band | Fine | Lowest (°C) | Highest (°C) | Swing (°C) |
+|---|---|---|---|---|---|---|
+| tt | 8 | 64 | 72 | −9.1 | 98.6 | 107.7 |
+| tt | 10 | 48 | 82 | −10.2 | 125, range end | 135.2 |
+| tt | 15 | 28 | 68 | −37.2 | 125, range end | 162.2 |
+| ss | 8 | 35 | 73 | 11.6 | 125, range end | 113.4 |
+| ss | 10 | 26 | 64 | −14.3 | 125, range end | 139.3 |
+| ss | 15 | 12 | 75 | −24.2 | 125, range end | 149.2 |
+| ff | 8 | 113 | 85 | −40, range end | −14.3 | 25.7 |
+| ff | 10 | 88 | 70 | −40, range end | −13.2 | 26.8 |
+| ff | 15 | 53 | 86 | −40, range end | 15.7 | 55.7 |
+
+The figures are from the schematic (transistors) with the loads above, from one run of the script of commit 19b2e19 with the command of `make temperature`, in build/sim/temperature. It took 2221 s of CPU (tt 739, ss 640, ff 842 s) and 586 s of wall time, with at most four runs at once.
+
+The ff chip, calibrated cold, keeps its clock over only 26 to 56 °C of warming, so a receiver that starts at −40 °C loses its lanes' clock before the die reaches −13 °C at N = 8 and 10. The ss chip, calibrated hot, loses it below 11.6 °C at N = 8, and tt at N = 8 holds from −9.1 to 98.6 °C. None of them meets the architecture's budget (Temperature after calibration), which asks the fine range to cover the drift to either end of the range. At one code the ring slows by 12% from −40 to 125 °C (band 88 at fine 0 at ff, 3.225 to 2.835 GHz), most steeply when cold (0.12% a degree near −40 °C at tt, 0.03% near 125 °C), while fine 0 lies only 5.7% above fine 127 at ff's band 88 and 10.1% at tt's band 48. The search also splits that range unevenly. It leaves the fine code between 64 and about one coarse step above it (64 to 86 in this run), so a calibration keeps at most 63 codes for cooling. A tracking mode that steps the band by one when the fine code nears an end, and presets the fine code across the overlap, is later work (DR24). Until it is built, the table is what one calibration holds.
+
+Three figures differ from the bare DCO deck of DR24 (no wires, at 3.125 GHz).
+
+| Corner | Bare deck | This run | Why |
+|---|---|---|---|
+| ff | band 88, fine 73, warming limit about −11 °C | band 88, fine 70, −13.2 °C | The wires slow the ring, so the target falls three codes lower, which is about 1.2 °C less room for warming. The step bias below puts the limit about 0.7 °C early. |
+| ss | band 24, fine 107, cooling limit about 65 °C | band 26, fine 64, −14.3 °C | Bands 24 to 26 all run faster than the target at fine 64, and the search keeps the highest of them. That leaves 63 codes for cooling, where band 24 at fine 107 leaves 20. |
+| tt | band 49, fine 62, about −20 to 119 °C | band 48, fine 82, −10.2 to 125 °C | With the wires band 49 at fine 64 is slower than the target, so the search leaves band 48, as in Results, with 45 codes for cooling and 82 for warming. |
+
+At ss and N = 10 the target lies only 0.06% below band 26 at fine 64 (0.12% at 1 ps steps), well inside the detector's start offset at ss. A real search there may just as well leave band 25, with about 20 codes fewer for cooling, since a coarse step at band 26 spans about 20 fine codes.
+
+The readings carry the transient's step error. Six codes read again with the same deck and schedule at a 1 ps step limit (one run a corner at its own temperature, development runs of the script of commit 19b2e19) came out 0.05 to 0.10% higher at the bands that the crossings use, and 0.21% higher at ss's band 12 at fine 0 (5.4 GHz), which no crossing uses. With a drift of 0.04 to 0.11% a degree at the crossings, a warming limit reads up to about 1.5 °C early and a cooling limit up to about 1.5 °C late. Two readings of one code at close temperatures repeat within about 0.02% (tt band 64 at fine 0 gave 2.49611 GHz at 101.6 °C and 2.49634 GHz at 105 °C), which is about 0.5 °C at that crossing.
