@@ -131,4 +131,4 @@ Three figures differ from the bare DCO deck of DR24 (no wires, at 3.125 GHz).
 
 At ss and N = 10 the target lies only 0.06% below band 26 at fine 64 (0.12% at 1 ps steps), well inside the detector's start offset at ss. A real search there may just as well leave band 25, with about 20 codes fewer for cooling, since a coarse step at band 26 spans about 20 fine codes.
 
-The readings carry the transient's step error. Six codes read again with the same deck and schedule at a 1 ps step limit (one run a corner at its own temperature, development runs of the script of commit 19b2e19) came out 0.05 to 0.10% higher at the bands that the crossings use, and 0.21% higher at ss's band 12 at fine 0 (5.4 GHz), which no crossing uses. With a drift of 0.04 to 0.11% a degree at the crossings, a warming limit reads up to about 1.5 °C early and a cooling limit up to about 1.5 °C late. Two readings of one code at close temperatures repeat within about 0.02% (tt band 64 at fine 0 gave 2.49611 GHz at 101.6 °C and 2.49634 GHz at 105 °C), which is about 0.5 °C at that crossing.
+The readings carry the transient's step error. Nine codes read again with the same deck and schedule at a 1 ps step limit (three codes a corner at its own temperature, development runs of the script of commit 19b2e19, 344 s of CPU for both settings) came out 0.05 to 0.10% higher at bands 26 to 88, and 0.21% higher at ss's band 12 at fine 0 (5.4 GHz), which no crossing uses. With a drift of 0.04 to 0.12% a degree at the crossings, a warming limit reads early and a cooling limit late by about 0.4 to 2.4 °C, most where the drift is slowest (tt at N = 8 near 99 °C). Two readings of one code at close temperatures repeat within about 0.02% (tt band 64 at fine 0 gave 2.49611 GHz at 101.6 °C and 2.49634 GHz at 105 °C), which is about 0.5 °C at that crossing.
