@@ -4,4 +4,4 @@
 
 **Cause.** At one code the ring slows by about 12% from −40 to 125 °C (band 88 at fine 0 at ff, 3.225 to 2.835 GHz), fastest when cold, while fine 0 is only 5.7% above fine 127 at that band. The search keeps the highest band that is fast at fine 64, so it leaves the fine code between 64 and about one coarse step above it, with at most 63 codes for cooling and 64 to about 90 for warming.
 
-**Next step.** No design change was tried. The fix is DR24's tracking mode: when the fine code nears an end for a set time, the logic steps the band by one and presets the fine code across the measured overlap, checked with the model on a temperature ramp. A fine bank wide enough on its own would have to span about 12% below the calibrated code at ff, about four times the 3.2% that band 88 spans from fine 70 down to fine 0.
+**Next step.** No design change was tried. The fix is DR24's tracking mode: when the fine code nears an end for a set time, the logic steps the band by one and presets the fine code across the measured overlap, checked with the model on a temperature ramp. A fine bank wide enough on its own would have to reach about 14% above the calibrated frequency at ff, about four times the 3.2% that band 88 gains from fine 70 to fine 0.
