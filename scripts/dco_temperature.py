@@ -296,7 +296,9 @@ class Sweep:
 
     def corner(self, name):
         corner = Corner(name, "temperature")
-        corner.wscale = 1.0
+        # under signoff's environment Corner gives signoff's own corner, whatever the name
+        if corner.name != name or corner.wscale != 1.0:
+            raise SimulationError(f"asked for {name} at wscale 1, got {corner.name} at wscale {corner.wscale:g}")
         with self.lock:
             self.runners[name] = Runner(corner)
         return corner
