@@ -239,3 +239,20 @@ def test_rows_give_the_range_end_where_the_calibration_holds():
     assert rows[0] == ("ff", 10, 88, 73, -40.0, True, -11.0, False, 29.0)
     assert rows[1] == ("ss", 10, 24, 107, 65.0, False, 125.0, True, 60.0)
     assert rows[2] == ("tt", 10, 49, 62, -20.0, False, 119.0, False, 139.0)
+
+
+def test_signoff_corner_other_than_the_one_asked_for_fails(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* corner\n.temp 125\n")
+    values = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+              "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": 0.665, "SIGNOFF_CSCALE": 1.1, "SIGNOFF_RSCALE": 1.15,
+              "SIGNOFF_CORNER": "ss"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+    runs = sweep.Sweep(tmp_path / "runs")
+    assert runs.corner("ss").vdd == pytest.approx(0.665)
+    with pytest.raises(snipe_bench.SimulationError, match="asked for tt"):
+        runs.corner("tt")
+    monkeypatch.setenv("SIGNOFF_WSCALE", "2")
+    with pytest.raises(snipe_bench.SimulationError, match="wscale 2"):
+        runs.corner("ss")
