@@ -76,15 +76,17 @@ def fit_restart(runner, corner, fit):
     """The whole transistor deck restarted at the fine code nearest the fitted one.
 
     With both gains zero the logic holds the code, so the fb edges after the release give the
-    transistor DCO's period at that code and the restart's own offset at the PFD pins.
+    transistor DCO's period at that code and the restart's own offset at the PFD pins. The
+    period comes from the second fb interval, as in the model restart fit: at ss the ring's
+    period at the code still rises by about 0.04 ps over the first one.
     """
     code = min(max(int(round(fit["code"])), 0), 127)
     result, _ = loop_run(runner, corner, "fit_restart", fit, ZERO_GAINS, cosim.fine_word(code),
-                         2, False, tmax=TRANSISTOR_TMAX, reads="fb")
-    if result["counts"] != [1, 1] or not np.all(np.isfinite(result["errors"])):
+                         3, False, tmax=TRANSISTOR_TMAX, reads="fb")
+    if result["counts"] != [1, 1, 1] or not np.all(np.isfinite(result["errors"])):
         raise SimulationError(f"fit_restart: fb edges {result['counts']} near the compared"
                               " reference edges")
-    period = float((result["fb"][1] - result["fb"][0]) / N)
+    period = float((result["fb"][2] - result["fb"][1]) / N)
     restart = restart_fit(code, period, float(result["errors"][0]), fit["t_fine"])
     if abs(restart["word"] - fit["code"]) > 3:
         raise SimulationError(f"transistor fine word {restart['word']:.2f} is far from the"
