@@ -122,11 +122,41 @@ A third round, after the logic and the model were built, read the logic and its 
      - Severity
      - Fix
      - Test or run
+   * - DR14
+     - The model bench's sinusoidal probe was as large as the error's sigma, which includes the probe's own tracking error, so the sign detector's gain fell and the bench read 10.3 MHz at tt and N = 10. Fixed probes of 0.4 and 0.2 ps give 18.0 to 20.8 MHz, outside the 8 to 12 MHz row, and the pair in lock was chosen with the same measurement.
+     - blocks bandwidth_typical
+     - A fixed probe of at most a quarter of the no-probe sigma, averaged over enough cycles and seeds, sigma printed without the probe, the pair in lock chosen again, and the bandwidth also printed with the DCO's noise power halved and doubled.
+     - Open. The model bench's transfer method is unchanged and the bench is not in the sign-off; its rows stand in signoff/pending.
+   * - DR15
+     - The loop bench and the lock-time model design Kp and Ki at each corner from that corner's own fine and TDC steps, while a chip has one set of register words, so the transistor runs judge a loop that no chip has.
+     - blocks lock_transistors, deterministic_jitter and model_agreement as evidence for the product
+     - One gain plan, the logic's reset GAIN and LOCKGAIN words scaled by 10/N in the logic, used unchanged by every bench at every corner.
+     - Open. The loop bench still designs its gains at its corner and prints them (9/2^6 and 3/2^10 at tt, 15/2^7 and 5/2^11 at ss, 13/2^6 and 9/2^11 at ff in the run of cf2c148).
+   * - DR16
+     - ``agreement_pct`` compares the transistor step run with the Python reference-cycle model, not with the ngspice behavioural loop that gives the lock times.
+     - degrades model_agreement
+     - The same 40 ps step in the ngspice behavioural model with the same fit, gains and start, the Python figure printed beside it.
+     - Open. ``agreement_pct`` is still the Python model's gap.
+   * - DR17
+     - The lock-time runs race with no start offset, while the detector bench measures 6.3 ps at tt and 21.1 ps at ss, and a reload never meets a DCO that has moved since its store.
+     - degrades lock_time_search and lock_time_reload
+     - Race with the start offset that the model bench measures at its corner, and reload into a DCO table moved by 0.3%, which must lock within 1 us.
+     - Open. The lock-time model takes a race offset as an argument (zero by default); the moved-table reload is not built.
+   * - DR18
+     - The noise budget has no source for the sigma-delta's quantization or the limit cycle, takes the ring's device noise from two bias points an edge, leaves out the bank switches and draws the reference's 100 fs white once a cycle.
+     - degrades integrated_jitter
+     - The sigma-delta and the limit cycle in the budget (or the jitter from the model's own noisy run), the ring's noise coefficient shown to converge against 32 and 64 bias points, the bank switches included, the reference stated as a floor or an integrated figure.
+     - Open.
    * - DR19
      - A SET_INDEX write of 8 to 15 kept bits 2:0 and was not refused, so writing 9 and then SET_CODES overwrote set 1. The lock and loss-of-lock counters compared with ``==`` against LOCKCFG, so a lock count lowered below a running one gave lock after 273 updates instead of 42, and ``lol`` could come 16 cycles late. The logic bench tried only four bad writes, reloaded an empty set only at index 0 with set 0 also empty, had no intermittent window misses, checked the integrator but not the proportional path, and closed with an ideal restart where the circuit lands 343 ps late.
      - degrades the register block and loss of lock
      - Refuse out-of-range indices with the status bit, compare counts with ``>=``, and a bench case for each (indices 8 and 15, an empty set at a non-zero index with set 0 full, misses one cycle in three, the proportional term checked every update, the circuit's measured restart offset).
      - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other cases (an empty set at a non-zero index, misses one cycle in three, the proportional term, the measured restart offset) are still open.
+   * - DR20
+     - The race's sign comes from a sense flop that decides 12 to 19 ps after its clock at ss, and the start offset there is -20 ps at N = 15, so a feedback edge 12.4 ps late still reads early and N = 15 slow reads fast.
+     - blocks detector_sign at ss
+     - Decide the race with a symmetric arbiter (the TDC's mutex) and load the reference-side replica as the real release path is loaded, so that the start offset is within 8 ps at ss and ff.
+     - Open. ``detector`` bench at every corner: wrong_signs 1 at ss, start offset 21.1 ps at ss and 13.5 ps at ff (run of cf2c148); both rows stand in signoff/pending.
    * - DR21
      - A clean-clone ``.ci/run`` of commit 085d7fd took 118 minutes of CI's 120 (866.8 CPU-minutes; spec stage 6481 s, faults 454 s), before the model, spacing, power and flow benches and two faults were in, with every bench started at once and 50 processes on 8 cores.
      - puts every CI run at risk
