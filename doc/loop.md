@@ -21,7 +21,7 @@ The code reckoned from edge k is made on the falling reference edge and reaches 
 
 After a restart the divider counts from the second ph0 edge after release, so fb follows the release edge by N·T plus the release delay of freqdet, the ring's first-edge delay, the retime phase (ph5, 5/8 of a period) and the retime delay. The reference edge that it is compared with follows by N·T alone. At tt this leaves fb about 350 ps late, beyond the TDC's range, and a loop restarted this way pulls in over some 20 cycles with the TDC saturated. The offset is a design issue of the restart path, recorded in the failure notes, and it is still in the design.
 
-The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset measured on its own deck by the model restart fit below, so that it starts at the model's 40 ps skew. The sum of the path's delays that the model predicts from the fit missed the settling run's start by 12 to 155 ps across the corners, mostly by the late preset below. The transistor runs take the offset measured on the whole transistor deck by the restart fit below.
+The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset measured on its own deck by the model restart fit below, so that it starts at the model's 40 ps skew (the fit runs with that skew, since at ss the skew alone moved the first error by 57 ps, not 40). The sum of the path's delays that the model predicts from the fit missed the settling run's start by 12 to 155 ps across the corners, mostly by the late preset below. The transistor runs take the offset measured on the whole transistor deck by the restart fit below.
 
 A second effect shows in the restart fit. The preset fine word reaches the DCO through the sigma-delta on clk_sd, and clk_sd stops while the ring is held, so the first ten or so DCO periods after the release still run at the code from before the start (64 after reset). The restart fit and the transistor runs share this, so it is inside the measured offset. It is recorded in the failure notes as an open item of the restart that closes the loop.
 
@@ -30,39 +30,78 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 `benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
-2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero at the integer code nearest the fitted one for two compared cycles, which gives the model oscillator's period at that code (so its word, as in step 3) and the deck's own restart offset. The settling run then moves the reference by that offset, delays the model's first wavefront by 40 ps, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. Its length follows from the model's settling count for that start (next section).
-3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Two compared cycles give the transistor DCO's period at that code (from the fb interval, N periods) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
+2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
+3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 10 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from the first compared cycle on, so the difference of the two runs is the loop's step response over 10 cycles.
 
 The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period), `trtol=0.3` and the KLU solver. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit (failure notes on the ff settling abort and the ff transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the earlier runs under Results were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
 | Figure | Run | Definition |
 |---|---|---|
-| `locked` | settling and transistor | 1 when the settling run has settled (its integrator word moves less than 0.05 LSB over the last 16 compared cycles and each of their errors is within ±10 ps), every compared cycle of the transistor run without step is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
-| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 compared cycles of the run without step, against a straight-line fit |
+| `locked` | settling and transistor | 1 when the settling run has settled (the settled test below), every compared cycle of the transistor run without step is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
+| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 compared cycles of the run without step, against the reference's grid (T_ref/N, mean removed) |
+| `dj_fit_pp_ps` | transistor | the same TIE against a straight line fitted to those edges, which hides a frequency error |
 | `agreement_pct` | transistor and model | largest gap between the measured step response (step run less the run without step, over the 10 compared cycles) and the model's, as a share of 40 ps |
 | `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the run without step |
 | `devices` | transistor | transistors of the flattened transistor deck |
 | `settle_drift_lsb` | settling | integrator word of the last debug frame less that of the frame 16 compared cycles before it, in fine LSB |
+| `settle_trend_ps_per_cycle` | settling | straight-line slope of the PFD errors of those 16 updates |
 | `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
-| `settle_cycles` | settling | compared cycles of the settling run |
-| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling run beside the restart fit and the transistor runs; the CPU time of every run is printed too |
+| `settle_cycles` | settling | compared cycles of the settling run (the longer run when there were two) |
+| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs beside the restart fit and the transistor runs; the CPU time of every run is printed too |
+
+The settled test is one function of the loop model (`settle_window`), used by the model's count and by the bench. Over a window of 16 updates:
+
+| Condition | Bound | Reason |
+|---|---|---|
+| the logic's readings | both signs | the loop is in its limit cycle; inside the first code a reading is ±1, so the word moves by Ki an update at most and its bound alone cannot fail there (DR22) |
+| error trend, straight-line slope | under 0.1 ps a cycle | a walk inside the first code; a limit cycle's trend in the model is 0.08 ps a cycle at most at ss |
+| integrator word's move | under 0.05 LSB | the word the transistor runs would start from |
+| each error | within ±10 ps | the lock window |
+
+In the bench the window is the 16 updates between the last whole debug frame and the one 16 cycles before it, with their pin errors and the transistor pfd_tdc's own readings (taps and sign at the falling reference edge); the errors after the window to the run's end must stay within ±10 ps too.
 
 ## Settling start
 
-After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.35 LSB at tt for 40 ps. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±10 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
+After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.35 LSB at tt for 40 ps. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
 
-The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run below (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop.
+The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run below (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop. The bench takes the first reading from the model restart fit, which reads it on the same deck with the same skew: -33 at ss too, in the runs of 3c0dd05 and d9e413c.
 
-| Corner (fit) | Kp, Ki | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | 0 ps, nominal and worst |
-|---|---|---|---|---|---|
-| tt | 9/2^6, 3/2^10 | 60 | 0.22 LSB | 30, 31 | 26, 24 (excess -0.16) |
-| ss | 15/2^7, 5/2^11 | 29 | 0.06 LSB | 29, 30 | 24, 25 (excess -0.14) |
-| ff | 13/2^6, 9/2^11 | 108 | 0.68 LSB | 34, 49 | 26, 40 (excess -0.02) |
+| Corner (fit) | Kp, Ki | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | settling run | earlier excess under this test, nominal |
+|---|---|---|---|---|---|---|
+| tt | 9/2^6, 3/2^10 | 109 | 0.34 LSB | 40, 44 | 52 cycles | 0.22 LSB: 43 (30 under the earlier test) |
+| ss | 15/2^7, 5/2^11 | 88 | 0.18 LSB | 39, 45 | 56 cycles | 0.06 LSB: 55 (29) |
+| ff | 13/2^6, 9/2^11 | 109 | 0.66 LSB | 40, 44 | 52 cycles | 0.68 LSB: 42 (34) |
 
-Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run; 17 is the fewest the 16-cycle test allows. A start at 0 ps would save 6 to 9 cycles at worst, but it shows no pull-in, so the settling run keeps the 40 ps start of SNIPE architecture (Benches and figures) with the excess. The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count: 4 · ceil(count / 4) + 4 cycles, 36 at tt and ss and 56 at ff. The step response (the transistor step run against the model) is unchanged.
+Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run, first reading -33, over start errors within ±5 ps and excesses within ±0.04 LSB; 17 is the fewest the 16-cycle window allows. The test that needs both signs in the window counts a cycle as settled only once the limit cycle has begun, so it counts 8 to 26 cycles more than the earlier test at the earlier excesses, and picks larger excesses at tt and ss, which bring the count back to 39 or 40 at the nominal start. With the earlier excess, a start at 56.5 ps takes 101 cycles at ss and 106 at tt in the model, and with the new one 45 and 68.
+
+The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count and one frame more: 4 · ceil((count + 4) / 4) + 4 cycles, 52 at tt and ff and 56 at ss, against 36, 36 and 44 before. A run that ends unsettled runs once more, twice as long (104 or 112 cycles). The step response (the transistor step run against the model) is unchanged.
 
 ## Results
+
+### Bench runs of commits 3c0dd05 and d9e413c at ss
+
+The loop bench through `signoff sim` at ss alone, first on commit 3c0dd05 (the settled test of DR22, the model restart fit at the skew, the preset and length from the loop model with the new test, DJ against the reference's grid), then on commit d9e413c (the transistor restart fit over three cycles, the period from the second fb interval), each with the bench's three runs at a time on a machine shared with other benches. They are set against the ss column of the clean-clone CI run of cf2c148, which had the same transistor decks as 3c0dd05; its reference-grid DJ is the one that the clean-clone run of e4aef0a gave when read that way (DR22). Transistors, with the model oscillator and divider in the settling run and its restart fit. tt and ff were not run with this bench; the CI run gives them.
+
+| Figure | ss, cf2c148 | ss, 3c0dd05 | ss, d9e413c |
+|---|---|---|---|
+| model restart fit: word, offset, first reading | 106.697, 222.3 ps, – | 106.683, 239.8 ps (279.8 ps with the skew), -33 | same |
+| settling start: excess, model count, cycles | 0.06 LSB, 30, 36 | 0.18 LSB, 45, 56 | same |
+| settling run: start error, last 16 errors | 56.5 ps (7a63caa), -2.3 to -8.3 ps | 38.9 ps, -0.6 to +1.4 ps | same |
+| settled test over the last window: readings late and early, trend, word | every error on one side, about -0.4 ps a cycle (-2.3 to -8.3 ps), +0.029 LSB | 5 and 11, +0.041 ps a cycle, +0.015 LSB | same |
+| first window that passes, by its last update | – | cycle 40 | same |
+| `settle_mean_ps`, `locked` | -5.45, 1 | +0.22, 1 | same |
+| transistor restart fit: period, word, offset | 320.102 ps, 106.749, 229.4 ps | same | 320.115 ps, 106.717, 229.4 ps |
+| `start_error_ps`, `drift_ps_per_cycle` | -0.32, 0.370 | -0.32, 0.370 | -0.32, 0.280 |
+| transistor run, errors over cycles 1 to 10 | -1.3 to +2.4 ps | same | -1.3 to +1.9 ps |
+| `dj_pp_ps` (reference grid), `dj_fit_pp_ps` | 5.03, 2.41 | 5.03, 2.41 | 3.84, 2.10 |
+| `agreement_pct` | 13.4 | 13.4 | 16.1 |
+| CPU: model restart fit, settling, transistor restart fit, transistor, step | – | 172, 1777, 442, 1416, 1418 s | 158, 2057, 630, 1584, 1569 s |
+| `cpu_chain_s`, `cpu_s` | 1656, 3881 (CI run) | 2156, 5651 | 2457, 6475 |
+
+The settling run now starts at 38.9 ps rather than 56.5 ps, and settles: the new test fails on the windows ending at cycles 20 to 36, where the readings are all late to cycle 26 and the trend is still -0.21 ps a cycle at cycle 36, and passes from the window ending at cycle 40 on, against the model's 39 at the nominal start. Its word at cycle 52, 106.664, is within 0.005 LSB of the 106.669 at which the 100-cycle run of the earlier start settles (DR22), and its mean error over the last 16 cycles is +0.22 ps against -5.45 ps. The two runs of the settling deck gave the same figures to every printed digit.
+
+The transistor runs of 3c0dd05 give the CI run's figures to the printed digit, since they start from the transistor restart fit's word and offset, not from the settling run. Against the reference's grid their DJ is 5.03 ps, over the 5 ps row, where the fitted grid gives 2.41 ps. The restart fit's first interval holds periods of 320.08 ps rising to 320.12 ps, so the word it gives was 0.032 LSB high and the transistor run walked late by 0.37 ps a cycle. With the period from the second interval (d9e413c) the word is 106.717, the drift 0.28 ps a cycle and the reference-grid DJ 3.84 ps, while the gap to the model's step response rose from 13.4 to 16.1%, inside its 20% (failure note on DJ against the reference grid). The same decks took 12 to 16% more CPU in the second run than in the first, so the CPU of the two runs is compared only where a deck changed. The bench is over its budget of 4000 s a corner and 2400 s a chain on the slower machine, about 3100 s and 1850 s here (failure note on the loop bench's CPU, attempt 17).
 
 ### Bench runs of commit 2420355
 
@@ -84,9 +123,9 @@ The loop bench of commit 2420355 (every loop deck with `trtol=0.3` and KLU, 4 ps
 
 The settling runs give the same figures to the printed digits, and the restart fits' words move by the 0.08 and 0.18 LSB that `trtol=0.3` moves them at tt and ss (KLU moves them by less than 0.01 LSB, see the note on the loop bench's CPU). The transistor runs start from those words, so their drift, DJ and step response moved: at ss the drift rose from 0.10 to 0.37 ps a cycle and the gap to the model from 9.7 to 13.4%, and at tt the gap rose from 1.7 to 6.3%, each inside its limit. The step limit's change from 3.2 to 4 ps (see Sign-off run of commit 7a63caa) had moved the drift by 0.08 and 0.09 ps a cycle and the gap by 2.0 and 3.1 points; the ss drift and the tt gap moved by more this time, by 0.28 ps a cycle and 4.6 points. At ff the loop now gives every figure, and locks. The clean-clone `.ci/run` of commit b2b461f, with the same loop bench, printed the same figures at all three corners, at 5491, 4635 and 6650 s of CPU (chains 2418, 1979 and 2956 s). The decks' CPU fell by 14 to 17% with KLU and rose by about as much on the transistor decks with `trtol=0.3`, so the transistor runs take what they took before and the bench is still above the 4500 s a corner of the architecture, Run time, at tt and ff; at ff its chain, 2912 s, is over the 2400 s too.
 
-### Settling runs with the settled test
+### Settling runs with the earlier settled test
 
-Development runs of `scripts/loop.py` with the fits of the same day (`--reuse-fit`; `--only settle` runs the settling run alone), model oscillator and divider with the transistor pfd_tdc, retime and freqdet. The first tt run (commit 1246904) was a whole bench run, with a model that did not yet take the early first reading; the tt and ff settling runs of commit ddd6dfd are the present bench.
+Development runs of `scripts/loop.py` with the fits of the same day (`--reuse-fit`, an option since removed, since it read an earlier run's fit from the run folder; `--only settle` runs the settling run alone), model oscillator and divider with the transistor pfd_tdc, retime and freqdet. The first tt run (commit 1246904) was a whole bench run, with a model that did not yet take the early first reading; the tt and ff settling runs of commit ddd6dfd are the present bench.
 
 | Item | tt, first run (1246904) | tt (ddd6dfd) | ff (ddd6dfd) |
 |---|---|---|---|

@@ -64,3 +64,11 @@ None kept. Trap runs the ff restart fit to its end at `trtol=0.3` and stops at 0
 By the points, the transistor decks' CPU falls by about 1000 s over the three corners (some 17 CPU-minutes); the CPU of the two batches is not compared. Not kept: at tt `dj_pp_ps` fell by 0.51 ps, and at ss the drift by 0.163 ps a cycle, more than `trtol=0.3` had moved them at tt (0.30 ps and 0.077 ps a cycle); every other figure moved by less, and each stays inside its limit.
 
 Fix, open: trap at `trtol=0.3` is the largest of those tried that holds the transistor figures to the moves of attempt 4; 0.4 saves 6 to 10% of the transistor decks' points with larger moves, 0.5 and 1 stop at ff, gear and `xmu` move the word by more than an LSB, and the shorter preamble breaks the ss restart fit. The transistor decks keep trap, `trtol=0.3` and the 0.5 ns preamble.
+
+## Against the budget for the slower machine
+
+The budget is now 4000 s a corner and a 2400 s chain as the slower machine counts them, about 3100 s and 1850 s on a machine like the one of the runs below (SNIPE architecture, Run time). The clean-clone CI run of cf2c148 gave 4644, 3881 and 5764 s at tt, ss and ff, chains 2090, 1656 and 2592 s.
+
+17. The settled test of DR22 (both reading signs, error trend, word, bound) and the model's preset and length chosen with it: 52 cycles at tt and ff and 56 at ss, against 36, 36 and 44 before, and a second run twice as long when the first has not settled. `signoff sim` of commit 3c0dd05 at ss, alone, three runs at a time on a machine shared with other benches: settling run 1777 s (1046 s for 36 cycles in the runs of 2420355), chain 2156 s, now set by the block fits, the model restart fit and the settling run, `cpu_s` 5651 s. The settling run settled in its first run, so no second run was made. At tt and ff the loop model puts the run at 52 cycles; scaled from their 36- and 44-cycle runs that is about 1600 and 1700 s, about 470 and 250 s more. Then the transistor restart fit over three cycles (commit d9e413c, DJ note): 630 s against 442 s, chain 2457 s, `cpu_s` 6475 s, with the same decks taking 12 to 16% more CPU than in the first run. Kept, since a settling run that stops before its limit cycle gives `locked` without the lock, and the restart fit's word set the DJ row at ss.
+
+Fix, open: at ss the bench is about 80 to 110% over its 3100 s and its chain 17 to 33% over 1850 s here. The settling run's length is set by the test; the cheaper levers left are the ones of attempts 9 to 16 on the transistor decks and a settling deck at a coarser step, which moved the word at ff (attempt 7), and the two-run form itself: one transistor run carrying the held lock and the step (DR25).
