@@ -162,3 +162,38 @@ A third round, after the logic and the model were built, read the logic and its 
      - puts every CI run at risk
      - A CPU budget for every bench (the architecture, Run time): today's benches at 60% of their CPU, as many runs at once as there are cores with the longest chains first, one transient serving several figures, code searches from a short table, windows and cycle counts cut where a figure is shown unchanged within its tolerance.
      - Done for the total. Every bench prints ``cpu_s`` and ``cpu_chain_s``, every ngspice run of every bench, the deck benches' included, waits in a machine-wide pool held to the cores with the loop's runs first, the release rows come from the detector's own releases, and ``.ci/run`` prints its own CPU. The clean-clone ``.ci/run`` of commit cf2c148 (README, Run time) took 486 CPU-minutes, against 520 asked for, and 69 minutes (594 and 84 in the run of b2b461f), with every figure of the run of b2b461f but the window's late edge at ff, which moved by one sweep step to the figure of a 1 ps run. Open bench by bench: the loop (4644 and 5764 s at tt and ff, budget 4500; ff chain 2592 s, budget 2400), the detector at ss (1250 s, budget 1200) and the own block benches (1925 to 2119 s a corner, budget 1800; the tdc deck one run of up to 1174 s, chain budget 600).
+
+Fourth review
+-------------
+
+A fourth round, after the room in the sign-off, read the change since commit 085d7fd, the loop bench's settling test and its runs at tt, ss and ff in a clean-clone ``.ci/run`` of commit e4aef0a, eleven logic slips kept outside the project, and a bare DCO deck at each corner's lock codes from -40 to 125 °C. Its findings are DR22 to DR25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR22
+     - Inside the TDC's first code the integrator moves by Ki an update at most (16 · 3/2^10 = 0.047 LSB at tt, 16 · 5/2^11 = 0.039 LSB at ss), so a bound of 0.05 LSB over 16 updates cannot fail there. The ss settling run of e4aef0a passed while its last 16 errors fell from -2.3 to -8.3 ps, all on one side. DJ read on a grid fitted to the run's own edges hides the frequency error that the start leaves: 2.72, 5.03 and 2.04 ps against the reference's grid at tt, ss and ff, where the fitted grid gave 1.86, 2.41 and 0.64 ps.
+     - blocks lock_transistors and deterministic_jitter at ss, degrades model_agreement
+     - A settled test that asks for readings of both signs, an error trend under 0.1 ps a cycle, the word's move under 0.05 LSB and every error within 10 ps over the last 16 updates, used by the model's choice of preset and length and by the bench, whose settling run runs once more and twice as long when it has not settled. ``dj_pp_ps`` is the TIE of ph0 against T_ref/N with its mean removed, the fitted figure printed beside it (``dj_fit_pp_ps``).
+     - pytest ``tests/test_loop_model.py`` (the one-sided walk at the ss fit and gains with the integrator 0.2 LSB off fails, a limit cycle passes, short, NaN, unequal and one-sided inputs fail) and ``tests/test_loop_bench.py`` (the bench's window on two cases of its own, the two DJ grids told apart by a known period error). ``loop`` bench at ss (``signoff sim`` of commit d9e413c, model oscillator and divider in the settling run, transistors in the others): the window ending at cycle 36 fails (trend -0.21 ps a cycle), every window from cycle 40 passes, 56 cycles, mean +0.22 ps, ``locked`` 1, ``dj_pp_ps`` 3.84 (fitted 2.10), ``agreement_pct`` 16.1. tt and ff come from the clean-clone CI run (README, Results).
+   * - DR23
+     - Two slips of the write checks (fewer bits checked than the field holds, and a word of two counts refused only when both are zero) left the logic bench at 0 failures, since it wrote a handful of bad values per register.
+     - degrades the register block
+     - For every checked register, each field's bounds, a value past the field's width whose low bits are legal, and each field out of range alone with the others legal, with every register and set read back after each write.
+     - ``logic`` bench (Icarus, RTL, commit 96f70ea): 977 checks, 0 failed, no miss. pytest ``tests/test_rtl_unit.py`` applies the two slips to a copy from ``tests/cases/logic/`` and expects 96 and 8 failures.
+   * - DR24
+     - The searches run once, at start, and the loop then tracks with the fine bank alone. In a bare DCO deck the ff chip calibrated at -40 °C runs out of fine range near -11 °C, and the ss chip calibrated at 125 °C near 65 °C.
+     - a lane clock drops as the die warms or cools
+     - First, measure and state the swing that one calibration holds; then, once the specification is built, a tracking mode that steps the band by one when the fine code nears an end.
+     - ``make temperature`` (``scripts/dco_temperature.py``, commit 19b2e19, transistors with the dco bench's loads; the DCO page): one calibration holds 25.7, 26.8 and 55.7 °C of warming at ff (N = 8, 10, 15), and from 11.6 °C at ss and -9.1 to 98.6 °C at tt for N = 8. The architecture's budget is missed at every corner; the tracking mode is not built and stays open.
+   * - DR25
+     - A clean-clone ``.ci/run`` of e4aef0a took 88 minutes and 615 CPU-minutes on a slower machine of the same kind, against 69 minutes and 482 CPU-minutes on another, so the whole specification would end near 120 minutes there.
+     - puts CI at risk once the last benches come in
+     - Budget in CPU seconds as the slower machine counts them (the architecture, Run time), with today's benches at about 75% of their CPU there.
+     - Open. The benches are not yet brought to that budget; the loop bench grew with the settling test of DR22 (6475 s at ss on this machine in the run of d9e413c, against a budget of 4000 s on the slower one), as the failure note on the loop bench's CPU records.
