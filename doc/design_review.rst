@@ -186,7 +186,7 @@ A fourth round, after the room in the sign-off, read the change since commit 085
      - Two slips of the write checks (fewer bits checked than the field holds, and a word of two counts refused only when both are zero) left the logic bench at 0 failures, since it wrote a handful of bad values per register.
      - degrades the register block
      - For every checked register, each field's bounds, a value past the field's width whose low bits are legal, and each field out of range alone with the others legal, with every register and set read back after each write.
-     - ``logic`` bench (Icarus, RTL, commit 96f70ea): 977 checks, 0 failed, no miss. pytest ``tests/test_rtl_unit.py`` applies the two slips to a copy from ``tests/cases/logic/`` and expects 96 and 8 failures.
+     - ``logic`` bench (Icarus, RTL, commit 96f70ea): 977 checks, 0 failed, no miss. pytest ``tests/test_rtl_unit.py`` applies each slip to a copy from ``tests/cases/logic/`` and expects the misses of the fields that it touches and the failures that name the words it takes (96 and 8 failed checks in the run of 96f70ea).
    * - DR24
      - The searches run once, at start, and the loop then tracks with the fine bank alone. In a bare DCO deck the ff chip calibrated at -40 °C runs out of fine range near -11 °C, and the ss chip calibrated at 125 °C near 65 °C.
      - a lane clock drops as the die warms or cools

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -81,7 +80,6 @@ def test_build_refuses_bad_settings(tmp_path):
     assert not (tmp_path / "a").exists()
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator not installed")
 def test_build_vectors(tmp_path):
     library = cosim.build_cosim(tmp_path / "run", 12, 40, cosim.fine_word(70.5), 3, 4, 7, 10)
     assert library.is_file()

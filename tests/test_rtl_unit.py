@@ -28,18 +28,15 @@ def run_bench(tmp_path, bench):
     return passed
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_unit_bench(tmp_path):
     # the decode alone makes 68 checks, so fewer means the bench stopped early
     assert run_bench(tmp_path, "snipe_ctrl_tb") >= 90
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_loop_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_loop_tb") == 20
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_logic_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_logic_tb") == 977
 
@@ -53,7 +50,6 @@ DR19_PLANTS = [
 ]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_logic_bench_catches_dr19(tmp_path):
     # deliberate test bug: an index of 8 to 15 kept to bits 2:0, and counts that must wrap
     text = (ROOT / "rtl/snipe_ctrl.sv").read_text()
@@ -104,7 +100,6 @@ DR23_SLIPS = {
 }
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 @pytest.mark.parametrize("patch", sorted(DR23_SLIPS))
 def test_logic_bench_catches_dr23(tmp_path, patch):
     misses_want, lines = DR23_SLIPS[patch]
