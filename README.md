@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit cf2c148, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 431 tests.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 17bb103, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 496 tests.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit cf
 | same three with doubled wire loads | 1.336, 9.99, 3.00 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
 | retime setup, hold margin (ps) | 114.9, 93.2 | 79.5, 125.5 | 137.6, 72.3 | ≥ 30 | `divider` |
-| divider replica error (ps) | 0.35 | 0.54 | 0.52 | ≤ 2 | `divider` |
+| divider replica error (ps) | 0.35 | 0.55 | 0.53 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
@@ -54,18 +54,21 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit cf
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
-| RTL unit, closed-loop and logic bench failures, unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles, last 8 PFD errors (ps) | 36, -0.4 to +0.8 | 36, -8.3 to -5.6 | 44, +0.1 to +1.1 | ±10 | `loop`, model oscillator and divider |
-| settling run: integrator drift over the last 16 cycles (LSB), mean error over them (ps) | -0.029, +1.28 | +0.029, -5.45 | -0.035, +0.98 | < 0.05 | `loop`, model oscillator and divider |
-| transistor run start error (ps), drift (ps a cycle) | -0.23, 0.21 | -0.32, 0.37 | -0.83, 0.21 | ±4, 0.5 | `loop` |
+| RTL unit, closed-loop and logic bench failures (92, 20 and 977 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| settling run: compared cycles, last 16 PFD errors (ps) | 52, -0.2 to +1.3 | 56, -0.6 to +1.4 | 52, -0.1 to +1.7 | ±10 | `loop`, model oscillator and divider |
+| settled test over the last 16 updates: readings late and early, error trend (ps a cycle), integrator move (LSB) | 7 and 9, -0.050, 0.006 | 5 and 11, +0.041, 0.015 | 6 and 10, +0.031, 0.018 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
+| settling run: mean error over the last 16 cycles (ps) | +0.45 | +0.22 | +0.65 | | `loop`, model oscillator and divider |
+| transistor run start error (ps), drift (ps a cycle) | -0.23, 0.26 | -0.32, 0.28 | -0.83, 0.28 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 (ps pp) | 1.86 | 2.41 | 0.64 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 6.3 | 13.4 | 4.3 | ≤ 20 | `loop`, transistors and model |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.97; 1.49 | 3.84; 2.10 | 2.66; 0.76 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step (%) | 6.6 | 16.1 | 5.1 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The loop locks on transistors at tt, ss and ff. The settling run starts from the model deck's own restart fit and runs until its integrator has settled, and the retime's output pair (`snp_div_fbbuf`) drives fb with an edge like the reference's (see the loop page). Every loop deck now takes `trtol=0.3` and the KLU solver: with the default trtol the ff transistor restart fit stopped on a collapsed time step at 10.17 ns in the run of 25344e7, so that run gave no loop figure at ff. The settling figures are unchanged to the printed digits, while the transistor restart word moved by 0.08 LSB at tt and 0.18 LSB at ss, and with it the transistor runs' figures against the run of 25344e7: DJ 1.56 to 1.86 ps at tt and 2.69 to 2.41 ps at ss, the gap to the model 1.7 to 6.3% and 9.7 to 13.4%, the drift 0.29 to 0.21 and 0.10 to 0.37 ps a cycle, each inside its limit (the loop page). The loop, dco, tdc, divider, cosim and detector figures are those of the clean-clone run of b2b461f to the last printed digit. The detector bench now also prints the release rows, from the release in each of its races and from two releases of its own at bands 0 and 127, which ran the same waveforms as the release bench of b2b461f (the frequency detector page). The window deck now runs at a 16 ps step limit with chgtol 1e-17, so that the truncation-error control shortens the steps at the edges: its 33 decisions are those of b2b461f at tt and ss, and the placements moved by up to 0.27 ps. At ff the late edge lies within 0.1 ps of the placement at +38.9 ps, which now reads outside, so the late edge moved by one sweep step, from 39.87 to 37.91 ps; a run at a 1 ps limit reads it outside too (37.79 ps), so the new figure is the more accurate one (the failure note on the window step limit). At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long; none of the three needed it in this run. The transistor runs start from the transistor restart fit's word, whose period now comes from the second fb interval after the release, and the DJ row is the TIE of ph0 against the reference's grid (T_ref/N, mean removed), with the fitted-grid figure beside it (the loop page). Against the clean-clone run of cf2c148 the settling run grew from 36, 36 and 44 cycles to 52, 56 and 52 at tt, ss and ff, and its mean error at ss went from -5.45 to +0.22 ps. The transistor runs' start error is unchanged, and their drift moved from 0.21, 0.37 and 0.21 to 0.26, 0.28 and 0.28 ps a cycle. DJ on the fitted grid moved from 1.86, 2.41 and 0.64 to 1.49, 2.10 and 0.76 ps, and on the reference's grid from 2.72, 5.03 and 2.04 ps (the transistor runs of the clean-clone run of e4aef0a, which had the decks of cf2c148, read that way) to 2.97, 3.84 and 2.66 ps. The gap to the model moved from 6.3, 13.4 and 4.3 to 6.6, 16.1 and 5.1%. Every other figure is that of the run of cf2c148 to the printed digit, but the divider's replica error at ss and ff (0.55 and 0.53 ps, against 0.54 and 0.52). At ss the detector reads fast for N = 15 with the DCO slow.
 
 The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, which waits for the chip's gain plan; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+
+One calibration holds a limited temperature swing, since the loop tracks with the fine bank alone after the searches. `make temperature` runs the DCO with its loads at each corner's lock codes for N = 8, 10 and 15 over -40 to 125 °C (the DCO page, transistors, commit 19b2e19): at ff, calibrated at -40 °C, the fine range stops reaching the target after 25.7, 26.8 and 55.7 °C of warming, and at ss, calibrated at 125 °C, below 11.6 °C at N = 8. A tracking mode that steps the band is later work (DR24).
 
 | Figure (model bench, standalone runs of commits 79d5bec at tt and 240d468 at ss) | tt | ss | Limit | Source |
 |---|---|---|---|---|
@@ -81,26 +84,22 @@ In lock the error's σ is 1.3 ps at tt and 1.9 ps at ss, inside the first tap ed
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget, so that the whole specification ends inside 100 minutes on the CI machine, and asks for today's benches at 60% of the 866.8 CPU-minutes that the sign-off of commit 085d7fd took, 520 CPU-minutes. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit cf2c148, against its budget, and beside it the same bench at tt on commit 085d7fd, run on this machine with every bench started at once (user time of the whole bench).
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 17bb103, against its budget, and beside it the same bench at tt in the clean-clone run of commit e4aef0a on the slower machine (the architecture, Run time), with the ratio of the two.
 
-| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at 085d7fd (s) | Longest chain, tt, ss, ff (s) |
-|---|---|---|---|---|---|---|
-| `loop` | 4644 | 3881 | 5764 | 4500 | 6004 | 2090, 1656, 2592 (budget 2400) |
-| `dco`, both wire settings | 712 + 787 | 720 + 766 | 670 + 789 | 2400 | 4393 | 240, 233, 235 |
-| `detector`, with the release rows | 1028 | 1250 | 1047 | 1200 | 2103, and 829 for the release bench | 340, 547, 327 |
-| `tdc` | 1153 | 1066 | 1174 | | 1757 | one run |
-| `divider` | 686 | 652 | 697 | | 1441 | one run |
-| `window` | 164 | 146 | 202 | | 480 | one run |
-| `cosim` | 47 | 61 | 46 | | 425 | one run |
-| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 2050 | 1925 | 2119 | 1800 | 4103 | 1174 (budget 600) |
-| `logic` (once) | 9 | | | in the 1200 of power, flow and logic | 9 | 9 |
-| sum of the benches (`logic` at tt) | 9230 | 8542 | 10,389 | 9,900 for these benches | | |
+| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at e4aef0a, slower machine (s) | tt ratio | Longest chain, tt, ss, ff (s) |
+|---|---|---|---|---|---|---|---|
+| `loop` | 7173 | 6254 | 8313 | 4000 | 6211 | 1.15 | 3014, 2385, 3602 (budget 2400) |
+| `dco`, both wire settings | 1058 + 1162 | 1103 + 1135 | 1077 + 1111 | 1900 | 972 + 900 | 1.19 | 348, 346, 344 |
+| `detector`, with the release rows | 1399 | 1819 | 1474 | 1200 | 1104 | 1.27 | 480, 817, 473 |
+| `tdc` | 1573 | 1612 | 1689 | | 1422 | 1.11 | one run |
+| `divider` | 827 | 872 | 1011 | | 802 | 1.03 | one run |
+| `window` | 235 | 197 | 248 | | 212 | 1.11 | one run |
+| `cosim` | 56 | 59 | 56 | | 56 | 1.00 | one run |
+| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 2691 | 2739 | 3003 | 1800 | 2492 | 1.08 | 1689 (budget 600) |
+| `logic` (once) | 12 | | | in the 1500 of power, flow and logic | 10 | | 12 |
+| sum of the benches (`logic` at tt) | 13,495 | 13,050 | 14,978 | 12,800 for every bench, the model and spacing benches included | 11,689 | 1.15 | |
 
-The benches took 28,161 s of CPU in all (469 CPU-minutes), and the whole `.ci/run` 486 CPU-minutes of user and system time (`times`; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds), against 594 in the run of b2b461f and the 520 asked for. The run took 69 minutes (4115 s: spec stage 3837 s, faults 143 s). Bench by bench, the loop is still over its budget at tt and ff and over its chain at ff, the detector is over at ss, and the own block benches are over theirs, since the tdc and divider decks are single runs of 650 to 1180 s; the dco bench is inside its budget. The 30-minute aim of CI is missed.
-
-What came down since 085d7fd: the dco sweep places its windows from a short first table and reads 1.1 periods at three levels of four phases (the DCO page); the detector's cases share their free runs in rounds, with shorter free runs, from a short start table, and the detector prints the release rows from the release in each race and from two releases of its own at bands 0 and 127, in place of a release bench with a band search of its own (the frequency detector page); the deck benches take the solver settings of their failure notes (the divider KLU and 200 steps a cycle, cosim abstol 1e-10, the window deck a 16 ps limit with chgtol 1e-17), the kit cells that only load a node or hold a level are their Liberty pin capacitance or a source through 50 Ω (the tdc loads, the tdc enable, the divider's ratio inputs, the window's held controls), the tdc transient ends after its last counted cycle and the window sweep is coarse outside its limits; the loop's decks take KLU, and its runs stop once their figures are read and share harnesses; the deck benches run through the pool, and the logic fault no longer rebuilds the RTL before its rerun, which compiles the patched sources itself. Every figure of these benches is unchanged within the tolerance that its page states, except the loop's transistor figures, which `trtol=0.3` moved in the run of b2b461f, and the window's late edge at ff, which moved by one sweep step to the figure that a 1 ps run gives (Results).
-
-Against the run of b2b461f the loop, dco, tdc and divider ran the same decks, and took 13 to 16%, 1 to 23%, 22 to 26% and 19 to 21% less CPU. In that run the sign-off ran the twelve deck runs itself, outside the pool, at once with the first pooled runs, so the machine ran more ngspice processes than it has cores at the start; here no more than eight ran at once. The machine itself may also have been quieter, and one run does not tell the two apart (the failure note on the sign-off's run time).
+The benches took 41,523 s of CPU in all (692 CPU-minutes), and the whole `.ci/run` 720 CPU-minutes of user and system time (`times`: 714m13 user and 6m12 sys; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds). The run took 104.6 minutes (6274 s: spec stage 5805 s, faults 243 s), so the sign-off alone took 100.8 minutes, over the 100 minutes of the architecture, and CI's 120-minute limit is 15 minutes away. Every bench but `cosim` took more CPU than at e4aef0a on the slower machine. The decks of the dco, detector, tdc, divider and window benches are those of e4aef0a, so their 3 to 27% is this machine against that one. The loop also grew with the settled test of DR22: its settling runs are 52 to 56 cycles long, against 36 to 44, and took 1886, 1880 and 1971 s at tt, ss and ff, and its transistor restart fit runs three cycles, against two (the failure note on the loop bench's CPU, attempt 17). Bench by bench, the loop, the detector and the own block benches are over their budgets, and so is the dco bench, by 15 to 18%; the model, spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
 
 ## Running it
 
