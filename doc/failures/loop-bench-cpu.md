@@ -72,3 +72,5 @@ The budget is now 4000 s a corner and a 2400 s chain as the slower machine count
 17. The settled test of DR22 (both reading signs, error trend, word, bound) and the model's preset and length chosen with it: 52 cycles at tt and ff and 56 at ss, against 36, 36 and 44 before, and a second run twice as long when the first has not settled. `signoff sim` of commit 3c0dd05 at ss, alone, three runs at a time on a machine shared with other benches: settling run 1777 s (1046 s for 36 cycles in the runs of 2420355), chain 2156 s, now set by the block fits, the model restart fit and the settling run, `cpu_s` 5651 s. The settling run settled in its first run, so no second run was made. At tt and ff the loop model puts the run at 52 cycles; scaled from their 36- and 44-cycle runs that is about 1600 and 1700 s, about 470 and 250 s more. Then the transistor restart fit over three cycles (commit d9e413c, DJ note): 630 s against 442 s, chain 2457 s, `cpu_s` 6475 s, with the same decks taking 12 to 16% more CPU than in the first run. Kept, since a settling run that stops before its limit cycle gives `locked` without the lock, and the restart fit's word set the DJ row at ss.
 
 Fix, open: at ss the bench is about 80 to 110% over its 3100 s and its chain 17 to 33% over 1850 s here. The settling run's length is set by the test; the cheaper levers left are the ones of attempts 9 to 16 on the transistor decks and a settling deck at a coarser step, which moved the word at ff (attempt 7), and the two-run form itself: one transistor run carrying the held lock and the step (DR25).
+
+In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, the transistor restart fit over three cycles) the bench took 7173, 6254 and 8313 s at tt, ss and ff, chains 3014, 2385 and 3602 s. The settling runs took 1886, 1880 and 1971 s (52, 56 and 52 cycles; none needed the second, longer run), the transistor restart fits 711 s at tt and 557 s at ss, and the transistor runs 1988 and 1821 s at tt, 1579 and 1551 s at ss, 2333 and 2337 s at ff. The transistor decks are those of cf2c148 but for the restart fit, so most of the rise against that run's 4644, 3881 and 5764 s is the machine: the dco, detector and deck benches, unchanged since e4aef0a, took 3 to 27% more CPU at tt than in the run of e4aef0a on the slower machine (README, Run time). The bench is 79 to 108% over its 4000 s a corner and its chain 0 to 50% over 2400 s.

@@ -15,3 +15,7 @@ The architecture (Run time) asks for today's benches at 60% of the 866.8 CPU-min
 Attempt 2 (clean-clone `.ci/run` of commit b2b461f): the detector and release benches with the shared code search, the tdc, divider and window decks with their load-only kit cells as Liberty pin capacitance or sources through 50 Ω, and the loop's decks with KLU and `trtol=0.3`. The run took 594 CPU-minutes (`times`, user and system) and 84 minutes (spec stage 4650 s, faults 199 s), and the loop gave every figure at ff, where in the run of 25344e7 it stopped in its restart fit and left most of a corner's runs out. The benches' own prints add to 34,206 s: loop 16,776 s over three corners, dco 5101, detector 2408, the own block benches 9910, logic 11 (README, Run time). Two costs of the schedule show in it. The sign-off starts every bench at once and runs the deck benches itself, outside the pool, so the twelve deck runs held the cores for the first minutes and the loop's first fits, written when the spec stage began, waited about 12 minutes for the pool; and the tdc, divider and window decks took 4 to 67% more CPU than in their development runs of commit 2d225f5. Fix, open: 74 CPU-minutes are still to come off, from the loop (KLU's saving is taken back by `trtol=0.3` on the transistor decks, so the transistor runs need a cheaper deck, such as a shorter preamble) and from the own block benches, whose tdc and divider decks are single runs of 1400 to 1600 s and 830 to 880 s.
 
 Attempt 3 (clean-clone `.ci/run` of commit cf2c148): the deck benches run as commands through the pool (`lib/snipe_bench.py deck`, each deck built as the sign-off builds a deck bench's run), the release rows come from the detector bench's races and two end-band releases of its own in place of a release bench, the window deck runs at a 16 ps limit with chgtol 1e-17, and the logic fault no longer rebuilds the RTL. The loop's transistor decks keep `trtol=0.3` (attempts 10 to 16 of the note on the loop bench's CPU moved its figures too far or stopped at ff). The run took 486 CPU-minutes (`times`) and 69 minutes (spec stage 3837 s, faults 143 s), and its benches print 28,161 s in all (README, Run time). No more than eight ngspice runs were on the machine at once, and the loop's first fits started with the spec stage. The same loop, dco, tdc and divider decks as in the run of b2b461f took 13 to 26% less CPU; how much of that is the pool and how much the machine's state, one run does not tell. Met for the total of 520 CPU-minutes. Still open bench by bench: the loop at tt and ff and its ff chain, the detector at ss, and the own block benches (tdc and divider single runs).
+
+## Against 100 minutes on the slower machine
+
+The clean-clone `.ci/run` of commit 17bb103 took 104.6 minutes (6274 s: spec stage 5805 s, faults 243 s) and 720 CPU-minutes, with the settled test of DR22 in the loop bench and before the model, spacing, power and flow benches. The sign-off alone took 100.8 minutes, over the architecture's 100, and the benches 41,523 s of CPU (README, Run time). Every bench whose decks are those of e4aef0a took 3 to 27% more CPU at tt than in that commit's run on the slower machine, so this machine counts more than that one, and the loop grew by its longer settling runs. Over the run's last 20 minutes fewer than eight ngspice runs were under way for most of the time: the loop's transistor runs at ff ended last, and the dco sweep at ss with doubled wires and the detector's last rounds waited behind the loop's runs until they ended. Open: today's benches must come down to about 75% of their CPU on the slower machine (DR25).
