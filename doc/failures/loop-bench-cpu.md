@@ -73,4 +73,4 @@ The budget is now 4000 s a corner and a 2400 s chain as the slower machine count
 
 Fix, open: at ss the bench is about 80 to 110% over its 3100 s and its chain 17 to 33% over 1850 s here. The settling run's length is set by the test; the cheaper levers left are the ones of attempts 9 to 16 on the transistor decks and a settling deck at a coarser step, which moved the word at ff (attempt 7), and the two-run form itself: one transistor run carrying the held lock and the step (DR25).
 
-In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, the transistor restart fit over three cycles) the bench took 7173, 6254 and 8313 s at tt, ss and ff, chains 3014, 2385 and 3602 s. The settling runs took 1886, 1880 and 1971 s (52, 56 and 52 cycles; none needed the second, longer run), the transistor restart fits 711 s at tt and 557 s at ss, and the transistor runs 1988 and 1821 s at tt, 1579 and 1551 s at ss, 2333 and 2337 s at ff. The transistor decks are those of cf2c148 but for the restart fit, so most of the rise against that run's 4644, 3881 and 5764 s is the machine: the dco, detector and deck benches, unchanged since e4aef0a, took 3 to 27% more CPU at tt than in the run of e4aef0a on the slower machine (README, Run time). The bench is 79 to 108% over its 4000 s a corner and its chain 0 to 50% over 2400 s.
+In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, the transistor restart fit over three cycles) the bench took 7173, 6254 and 8313 s at tt, ss and ff, chains 3014, 2385 and 3602 s. The settling runs took 1886, 1880 and 1971 s (52, 56 and 52 cycles; none needed the second, longer run), the transistor restart fits 711 s at tt and 557 s at ss, and the transistor runs 1988 and 1821 s at tt, 1579 and 1551 s at ss, 2333 and 2337 s at ff. The transistor decks are those of cf2c148 but for the restart fit, so most of the rise against that run's 4644, 3881 and 5764 s is the machine: the dco, detector and deck benches, unchanged since e4aef0a, took 3 to 27% more CPU at tt than in the run of e4aef0a on the slower machine (README, Run time). The bench is 56 to 108% over its 4000 s a corner, and its chain is over 2400 s at tt and ff (3014 and 3602 s).

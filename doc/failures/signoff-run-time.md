@@ -18,4 +18,4 @@ Attempt 3 (clean-clone `.ci/run` of commit cf2c148): the deck benches run as com
 
 ## Against 100 minutes on the slower machine
 
-The clean-clone `.ci/run` of commit 17bb103 took 104.6 minutes (6274 s: spec stage 5805 s, faults 243 s) and 720 CPU-minutes, with the settled test of DR22 in the loop bench and before the model, spacing, power and flow benches. The sign-off alone took 100.8 minutes, over the architecture's 100, and the benches 41,523 s of CPU (README, Run time). Every bench whose decks are those of e4aef0a took 3 to 27% more CPU at tt than in that commit's run on the slower machine, so this machine counts more than that one, and the loop grew by its longer settling runs. Over the run's last 20 minutes fewer than eight ngspice runs were under way for most of the time: the loop's transistor runs at ff ended last, and the dco sweep at ss with doubled wires and the detector's last rounds waited behind the loop's runs until they ended. Open: today's benches must come down to about 75% of their CPU on the slower machine (DR25).
+The clean-clone `.ci/run` of commit 17bb103 took 104.6 minutes (6274 s: spec stage 5805 s, faults 243 s) and 720 CPU-minutes, with the settled test of DR22 in the loop bench and before the model, spacing, power and flow benches. The sign-off alone took 100.8 minutes, over the architecture's 100, and the benches 41,523 s of CPU (README, Run time). Every bench whose decks are those of e4aef0a took 3 to 27% more CPU at tt than in that commit's run on the slower machine, so this machine counts more than that one, and the loop grew by its longer settling runs. The dco sweep at ss with doubled wires and the detector's last rounds waited behind the loop's runs and started only as these ended, and in the spec stage's last ten minutes the process table showed three and then one ngspice run under way, the detector's last races. Open: today's benches must come down to about 75% of their CPU on the slower machine (DR25).
