@@ -79,6 +79,28 @@ The integrator is read from the debug frames, which come every four cycles and s
 
 ## Results
 
+### Clean-clone CI run of commit 17bb103
+
+The loop bench of commit d9e413c in the clean-clone `.ci/run` of commit 17bb103, at every corner through `signoff run` (README, Results). Transistors, with the model oscillator and divider in the settling run and its restart fit. The ss figures are those of the `signoff sim` run of d9e413c below to the printed digit.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fit: band, fine code, t_fine, t_tdc; gains | 49, 62.19, 238.3 fs, 5.69 ps; 9/2^6, 3/2^10 | 24, 106.68, 406.4 fs, 7.78 ps; 15/2^7, 5/2^11 | 88, 72.80, 140.6 fs, 4.60 ps; 13/2^6, 9/2^11 |
+| model restart fit: word, offset, first reading | 62.240, 324.8 ps, -33 | 106.683, 239.8 ps, -33 | 72.841, 278.6 ps, -33 |
+| settling start: excess, model count, cycles | 0.34 LSB, 43, 52 | 0.18 LSB, 45, 56 | 0.64 LSB, 43, 52 |
+| settling run: start error, last 16 errors | 41.1 ps, -0.2 to +1.3 ps | 38.9 ps, -0.6 to +1.4 ps | 39.9 ps, -0.1 to +1.7 ps |
+| settled test over cycles 32 to 48 (ss 36 to 52): readings late and early, trend, word move | 7 and 9, -0.050 ps a cycle, +0.006 LSB | 5 and 11, +0.041 ps a cycle, +0.015 LSB | 6 and 10, +0.031 ps a cycle, +0.018 LSB |
+| integrator at the last frame, `settle_mean_ps` | 62.191, +0.45 | 106.664, +0.22 | 72.793, +0.65 |
+| transistor restart fit: period, word, offset | 319.949 ps at 62, 62.216, 347.4 ps | 320.115 ps at 107, 106.717, 229.4 ps | 320.008 ps at 73, 72.942, 297.7 ps |
+| `start_error_ps`, `drift_ps_per_cycle` | -0.23, 0.261 | -0.32, 0.280 | -0.83, 0.284 |
+| `locked` | 1 | 1 | 1 |
+| `dj_pp_ps` (reference grid), `dj_fit_pp_ps` | 2.97, 1.49 | 3.84, 2.10 | 2.66, 0.76 |
+| `agreement_pct` | 6.6 | 16.1 | 5.1 |
+| CPU: settling, transistor, step | 1886, 1988, 1821 s | 1880, 1579, 1551 s | 1971, 2333, 2337 s |
+| `cpu_chain_s`, `cpu_s` | 3014, 7173 | 2385, 6254 | 3602, 8313 |
+
+Every settling run passed the settled test at its first length, and the transistor runs locked at every corner. Against the CI run of cf2c148, the restart fit's period from the second interval lowered the ss drift (0.37 to 0.28 ps a cycle) and raised the tt and ff drift (0.21 to 0.26 and 0.28 ps a cycle), since its word moved by -0.041 LSB at tt and +0.088 LSB at ff (62.257 and 72.854 before). The reference-grid DJ is 2.97 and 2.66 ps at tt and ff, against 2.72 and 2.04 ps for the runs of e4aef0a read that way, and 3.84 ps at ss against 5.03. The drift that is left is still on the late side at every corner (the failure note on DJ against the reference grid).
+
 ### Bench runs of commits 3c0dd05 and d9e413c at ss
 
 The loop bench through `signoff sim` at ss alone, first on commit 3c0dd05 (the settled test of DR22, the model restart fit at the skew, the preset and length from the loop model with the new test, DJ against the reference's grid), then on commit d9e413c (the transistor restart fit over three cycles, the period from the second fb interval), each with the bench's three runs at a time on a machine shared with other benches. They are set against the ss column of the clean-clone CI run of cf2c148, which had the same transistor decks as 3c0dd05; its reference-grid DJ is the one that the clean-clone run of e4aef0a gave when read that way (DR22). Transistors, with the model oscillator and divider in the settling run and its restart fit. tt and ff were not run with this bench; the CI run gives them.
