@@ -99,7 +99,7 @@ The loop bench of commit d9e413c in the clean-clone `.ci/run` of commit 17bb103,
 | CPU: settling, transistor, step | 1886, 1988, 1821 s | 1880, 1579, 1551 s | 1971, 2333, 2337 s |
 | `cpu_chain_s`, `cpu_s` | 3014, 7173 | 2385, 6254 | 3602, 8313 |
 
-Every settling run passed the settled test at its first length, and the transistor runs locked at every corner. Against the CI run of cf2c148, the restart fit's period from the second interval lowered the ss drift (0.37 to 0.28 ps a cycle) and raised the tt and ff drift (0.21 to 0.26 and 0.28 ps a cycle), since its word moved by -0.041 LSB at tt and +0.088 LSB at ff (62.257 and 72.854 before). The reference-grid DJ is 2.97 and 2.66 ps at tt and ff, against 2.72 and 2.04 ps for the runs of e4aef0a read that way, and 3.84 ps at ss against 5.03. The drift that is left is still on the late side at every corner (the failure note on DJ against the reference grid).
+Every settling run passed the settled test at its first length, and the transistor runs locked at every corner. Against the CI run of cf2c148, the restart fit's period from the second interval lowered the ss drift (0.37 to 0.28 ps a cycle) and the tt and ff drift rose (0.21 to 0.26 and 0.28 ps a cycle). The word moved by -0.041 LSB at tt and +0.088 LSB at ff (62.257 and 72.854 before); at tt a lower word alone would lower the drift, so the rise there is not the word's, and its cause was not looked for. The reference-grid DJ is 2.97 and 2.66 ps at tt and ff, against 2.72 and 2.04 ps for the runs of e4aef0a read that way, and 3.84 ps at ss against 5.03. The drift that is left is still on the late side at every corner (the failure note on DJ against the reference grid).
 
 ### Bench runs of commits 3c0dd05 and d9e413c at ss
 
