@@ -181,7 +181,7 @@ A fourth round, after the room in the sign-off, read the change since commit 085
      - Inside the TDC's first code the integrator moves by Ki an update at most (16 · 3/2^10 = 0.047 LSB at tt, 16 · 5/2^11 = 0.039 LSB at ss), so a bound of 0.05 LSB over 16 updates cannot fail there. The ss settling run of e4aef0a passed while its last 16 errors fell from -2.3 to -8.3 ps, all on one side. DJ read on a grid fitted to the run's own edges hides the frequency error that the start leaves: 2.72, 5.03 and 2.04 ps against the reference's grid at tt, ss and ff, where the fitted grid gave 1.86, 2.41 and 0.64 ps.
      - blocks lock_transistors and deterministic_jitter at ss, degrades model_agreement
      - A settled test that asks for readings of both signs, an error trend under 0.1 ps a cycle, the word's move under 0.05 LSB and every error within 10 ps over the last 16 updates, used by the model's choice of preset and length and by the bench, whose settling run runs once more and twice as long when it has not settled. ``dj_pp_ps`` is the TIE of ph0 against T_ref/N with its mean removed, the fitted figure printed beside it (``dj_fit_pp_ps``).
-     - pytest ``tests/test_loop_model.py`` (the one-sided walk at the ss fit and gains with the integrator 0.2 LSB off fails, a limit cycle passes, short, NaN, unequal and one-sided inputs fail) and ``tests/test_loop_bench.py`` (the bench's window on two cases of its own, the two DJ grids told apart by a known period error). ``loop`` bench at ss (``signoff sim`` of commit d9e413c, model oscillator and divider in the settling run, transistors in the others): the window ending at cycle 36 fails (trend -0.21 ps a cycle), every window from cycle 40 passes, 56 cycles, mean +0.22 ps, ``locked`` 1, ``dj_pp_ps`` 3.84 (fitted 2.10), ``agreement_pct`` 16.1. tt and ff come from the clean-clone CI run (README, Results).
+     - pytest ``tests/test_loop_model.py`` (the one-sided walk at the ss fit and gains with the integrator 0.2 LSB off fails, a limit cycle passes, short, NaN, unequal and one-sided inputs fail) and ``tests/test_loop_bench.py`` (the bench's window on two cases of its own, the two DJ grids told apart by a known period error). ``loop`` bench at ss (``signoff sim`` of commit d9e413c, model oscillator and divider in the settling run, transistors in the others): the window ending at cycle 36 fails (trend -0.21 ps a cycle), every window from cycle 40 passes, 56 cycles, mean +0.22 ps, ``locked`` 1, ``dj_pp_ps`` 3.84 (fitted 2.10), ``agreement_pct`` 16.1. In the clean-clone ``.ci/run`` of commit 17bb103 every settling run passed at its first length (52, 56 and 52 cycles at tt, ss and ff), ``locked`` is 1 at every corner, ``dj_pp_ps`` 2.97, 3.84 and 2.66 ps (fitted 1.49, 2.10 and 0.76) and ``agreement_pct`` 6.6, 16.1 and 5.1 (README, Results).
    * - DR23
      - Two slips of the write checks (fewer bits checked than the field holds, and a word of two counts refused only when both are zero) left the logic bench at 0 failures, since it wrote a handful of bad values per register.
      - degrades the register block
