@@ -199,6 +199,22 @@ def lock_fit(fit):
             **{key: fit[key] for key in keys}}
 
 
+def fit_race(runner, corner, bands):
+    """The race's start offset on transistors: one race of the detector bench's rig (dco with its
+    loads, divider, retime and freqdet, released by freqdet's own hold) at the N = 10 band, at the
+    fine code that the band run expects for the target."""
+    band, code = bands["plan"][lock_time.RACE_RATIO]
+    fine = int(min(max(round(code), 0), 127))
+    stop = measure.RIG_FIRST_EDGE + 3 * measure.RIG_PERIOD + 0.6e-9
+    text = measure.rig_deck(band, fine, lock_time.RACE_RATIO, stop, True, corner.vdd, corner.header,
+                            corner.netlist, lock_time.RACE_PROBES)
+    with runner.slot():
+        waves = runner.run_folder("race_offset", text, lock_time.RACE_PROBES, measure.RIG_ERRORS)
+    race = lock_time.race_start_offset(waves, lock_time.RACE_RATIO, corner.vdd)
+    return {"race_offset": race["offset"], "race_band": band, "race_fine": fine,
+            "race_error_pct": (T_REF / lock_time.RACE_RATIO / race["period"] - 1) * 100}
+
+
 # TDC
 
 def staircase_deck(corner, offsets):
@@ -536,8 +552,10 @@ def fits_and_runs(corner, runner, pool, lock_pool):
         return check_fit(fit)
 
     fit = pool.submit(whole_fit)
+    race = pool.submit(lambda: fit_race(runner, corner, bands.result()))
     lock = pool.submit(lambda: lock_time.lock_times(runner, corner, lock_fit(fit.result()),
-                                                     lock_time.NS, lock_pool))
+                                                     race.result()["race_offset"], lock_time.NS,
+                                                     lock_pool) | race.result())
     return fit, budget, lock
 
 
@@ -620,22 +638,20 @@ def bench(args, corner, runner, pool, lock_pool):
 
     done, _ = concurrent.futures.wait([lock], return_when=concurrent.futures.FIRST_EXCEPTION)
     lock_figures = lock.result()
-    for n, run in sorted(lock_figures["runs"].items()):
-        g = run["gains"]
-        print(f"lock N = {n}: table band {run['table_band']:.2f}, GAIN Kp {g['kp_m']}/2^{g['kp_s']},"
-              f" Ki {g['ki_m']}/2^{g['ki_s']} x {loop_model.SCALE[n]}/16, LOCKGAIN at reset; search {run['search']['lock_us']:.3f} us"
-              f" (band {run['search']['band']}, cal_fail {run['search']['cal_fail']}), reload"
-              f" {run['reload']['lock_us']:.3f} us (model)"
-              + "".join(f" [{phase}: {run[phase]['problem']}]" for phase in ("search", "reload")
-                        if "problem" in run[phase]))
+    print(f"race start offset {lock_figures['race_offset'] * 1e12:+.2f} ps, fb side late (transistors,"
+          f" one race at band {lock_figures['race_band']} fine {lock_figures['race_fine']}, N ="
+          f" {lock_time.RACE_RATIO}, raced DCO {lock_figures['race_error_pct']:+.3f}%); the searches"
+          f" at N = {lock_time.RACE_RATIO} race with it, those at other N with both signs of its size")
+    for line in lock_time.run_lines(lock_figures):
+        print(line)
     print(f"lock table residual at its bands {lock_figures['table']['residual_pct']:.4f}%")
 
     for label in sorted(runner.cpu):
         print(f"cpu {label} = {runner.cpu[label]:.0f} s")
     print(f"cpu_total_s = {sum(runner.cpu.values()):.0f}")
     print(f"cpu_chain_s = {chain_cpu(runner.cpu):.0f}")
-    print(f"lock_search_us = {lock_figures['lock_search_us']:.3f} (model, worst at N = {lock_figures['lock_search_us_n']})")
-    print(f"lock_reload_us = {lock_figures['lock_reload_us']:.3f} (model, worst at N = {lock_figures['lock_reload_us_n']})")
+    for line in lock_time.figure_lines(lock_figures):
+        print(line)
     print(f"bw_mhz = {figures_l['bw'] / 1e6:.2f} (model)")
     print(f"bw_max_mhz = {figures_l['bw_max'] / 1e6:.2f} (model, N = {figures_l['n_bw']})")
     print(f"peaking_db = {figures_l['peaking_db']:.2f} (model, N = {figures_l['n_peak']})")

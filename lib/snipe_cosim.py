@@ -27,11 +27,13 @@ OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(6
 # the lock-time harness, with freqdet's sequence and race inside
 LOCK_SOURCES = [ROOT / "rtl/cosim/snipe_lock_cosim.sv"] + SOURCES[1:]
 LOCK_INPUTS = (["clk", "clk_sd", "rst_n"] + [f"tdc{i}" for i in range(15, -1, -1)]
-               + ["sign", "in_window", "fb_div", "ref_race"])
+               + ["sign", "in_window", "fb_div", "ref_race", "ref_race2"])
 LOCK_OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]
                 + [f"n{i}" for i in range(3, -1, -1)]
-                + ["restart", "hold", "mode", "enable", "locked", "lol", "cal_fail"]
-                + [f"state{i}" for i in range(3, -1, -1)])
+                + ["restart", "hold", "table_slow", "table_fast", "mode", "enable", "locked", "lol",
+                   "cal_fail"]
+                + [f"state{i}" for i in range(3, -1, -1)] + [f"phase{i}" for i in range(2, -1, -1)]
+                + ["done"])
 
 
 def fine_word(code):
@@ -60,15 +62,19 @@ def build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True)
     return _vlnggen(out_dir, "snipe_cosim", SOURCES, params)
 
 
-def build_lock_cosim(out_dir, n, kp_m, kp_s, ki_m, ki_s, store_cycle, reload_cycle):
-    """Compile the lock-time harness (search, store, reload) and return the path of its .so."""
+def build_lock_cosim(out_dir, n, hold, watch_search, watch_reload, second=False):
+    """Compile the lock-time harness and return the path of its .so.
+
+    A search, a store, a reload and two reloads into the moved table, and with second one more
+    search; each phase ends hold cycles after `locked` rises, or after its watch. The harness
+    writes no gain, so the logic runs its reset GAIN and LOCKGAIN words.
+    """
     _check("n", n, 8, 15)
-    for name, value in (("kp_m", kp_m), ("kp_s", kp_s), ("ki_m", ki_m), ("ki_s", ki_s)):
-        _check(name, value, 0, 15)
-    _check("store_cycle", store_cycle, 1, 4000)
-    _check("reload_cycle", reload_cycle, store_cycle + 1, 4000)
-    params = {"N": n, "KP_MANT": kp_m, "KP_SHIFT": kp_s, "KI_MANT": ki_m, "KI_SHIFT": ki_s,
-              "STORE_CYCLE": store_cycle, "RELOAD_CYCLE": reload_cycle}
+    _check("hold", hold, 1, 4000)
+    _check("watch_search", watch_search, hold, 4000)
+    _check("watch_reload", watch_reload, hold, 4000)
+    params = {"N": n, "HOLD": hold, "WATCH_SEARCH": watch_search, "WATCH_RELOAD": watch_reload,
+              "SECOND": int(bool(second))}
     return _vlnggen(out_dir, "snipe_lock_cosim", LOCK_SOURCES, params)
 
 

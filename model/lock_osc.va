@@ -4,16 +4,16 @@
 
 module snipe_lock_osc(band0, band1, band2, band3, band4, band5, band6,
                       fine0, fine1, fine2, fine3, fine4, fine5, fine6,
-                      hold, n0, n1, n2, n3, restart,
+                      hold, n0, n1, n2, n3, restart, slow, fast,
                       ph0, fb_div, fb, fbphase, fbperiod, clk_sd, vdd, vss);
     input band0, band1, band2, band3, band4, band5, band6;
     input fine0, fine1, fine2, fine3, fine4, fine5, fine6;
-    input hold, n0, n1, n2, n3, restart;
+    input hold, n0, n1, n2, n3, restart, slow, fast;
     output ph0, fb_div, fb, fbphase, fbperiod, clk_sd;
     inout vdd, vss;
     electrical band0, band1, band2, band3, band4, band5, band6;
     electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6;
-    electrical hold, n0, n1, n2, n3, restart;
+    electrical hold, n0, n1, n2, n3, restart, slow, fast;
     electrical ph0, fb_div, fb, fbphase, fbperiod, clk_sd;
     electrical vdd, vss;
 
@@ -33,6 +33,8 @@ module snipe_lock_osc(band0, band1, band2, band3, band4, band5, band6,
     (*type="instance"*) parameter real tretime = 70e-12 from [0:inf);
     (*type="instance"*) parameter real skew = 0 from [0:inf);
     (*type="instance"*) parameter real park = 0.875 from (0:1);
+    // table moved by this share: slow high multiplies every period by 1 + move, fast by 1 - move
+    (*type="instance"*) parameter real move = 0 from [0:0.1);
     parameter real skip = 1;
     parameter real retime_phase = 0.625;
     parameter real gpark = 100e9 from (0:inf);
@@ -40,7 +42,7 @@ module snipe_lock_osc(band0, band1, band2, band3, band4, band5, band6,
     parameter real vwidth = 0.01 from (0:inf);
     parameter real tstart = 1e-12 from (0:inf);
 
-    real supply, mid, band, fine, ratio, period, freq, h, r;
+    real supply, mid, band, fine, ratio, period, freq, h, r, shift;
     real start, ring_phase, div_phase, fb_phase, ring_park, div_park, ring_rate, div_rate;
 
     analog function real bit;
@@ -73,10 +75,12 @@ module snipe_lock_osc(band0, band1, band2, band3, band4, band5, band6,
         ratio = max(ratio, 1);
         h = bit(V(hold, vss), mid, vwidth);
         r = bit(V(restart, vss), mid, vwidth);
+        shift = move * (bit(V(slow, vss), mid, vwidth) - bit(V(fast, vss), mid, vwidth));
 
         // period table
         period = a0 + band * (a1 + band * (a2 + band * a3))
                + (c0 + band * (c1 + band * (c2 + band * c3))) * fine / 127;
+        period = period * (1 + shift);
         freq = 1 / period;
 
         // hold, skew, restart and the uncounted first edge as in snipe_osc_div

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""SNIPE lock time on the behavioural loop: a cold start with both searches, then a reload."""
+"""SNIPE lock time on the behavioural loop: a cold start with both searches, then reloads of the
+stored set into the DCO table as stored and moved."""
 
 import argparse
 import concurrent.futures
 import contextlib
 import math
+import re
 import sys
 
 import numpy as np
@@ -24,19 +26,29 @@ LIMIT_RELOAD = 1.0e-6
 WINDOW_W = 40e-12
 # fb side of the race late by this; the race balances at zero frequency error
 RACE_OFFSET = 0.0
+# the ratio whose band the model bench races on transistors
+RACE_RATIO = 10
+RACE_PROBES = ["v(ref)", "v(ph0)", "v(xfd.race_ref)", "v(xfd.race_fb)"]
+# the moved reloads: every period of the table times 1 + TABLE_MOVE, then 1 - TABLE_MOVE
+TABLE_MOVE = 0.003
 # clk bridge 1 ps, d_cosim 10 ps, half of the 12 ps dac edge
 OUT_DELAY = 17e-12
 FIRST_EDGE = 0.8e-9
 EDGE = 15e-12
-# cycles after the start: each phase is watched to its limit plus the hold margin
-STORE_CYCLE = int(math.ceil((LIMIT_SEARCH + HOLD_MARGIN) / T_REF))
-RELOAD_CYCLE = STORE_CYCLE + 4
-RELOAD_WATCH = int(math.ceil((LIMIT_RELOAD + HOLD_MARGIN) / T_REF)) + 2
+# Each phase ends this many cycles after `locked` rises (the hold margin and the 64 cycles of the
+# lock count), or once watched to its limit plus the hold margin.
+LOCK_HOLD = int(math.ceil(HOLD_MARGIN / T_REF)) + 64
+WATCH_SEARCH = int(math.ceil((LIMIT_SEARCH + HOLD_MARGIN) / T_REF))
+WATCH_RELOAD = int(math.ceil((LIMIT_RELOAD + HOLD_MARGIN) / T_REF))
+# the store and the reload after it
+STORE_GAP = 4
+PHASES = ("search", "reload", "reload_slow", "reload_fast", "search2")
+SEARCHES = ("search", "search2")
 TMAX = 2.5e-12
 TABLE_BANDS = (0, 64, 127)
-# the ratio at which the GAIN pair is designed
-GAIN_RATIO = 10
 STATE_TRACK = 5
+PHASE_DONE = 7
+RTL = ROOT / "rtl" / "snipe_ctrl.sv"
 
 
 class LockError(ValueError):
@@ -81,15 +93,97 @@ def lock_time(times, errors, start, stop, window=LOCK_WINDOW, margin=HOLD_MARGIN
     return float(entry - start)
 
 
-def worst(per_n):
-    """Largest value over N, with its N; every N must have a finite value."""
-    if not per_n:
+def worst(per_case):
+    """Largest value over the cases, with its case; every case must have a finite value."""
+    if not per_case:
         raise LockError("no figures to pick from")
-    for n, value in per_n.items():
-        if value is None or not math.isfinite(value):
-            raise LockError(f"N = {n} has no figure")
-    n = max(per_n, key=lambda key: per_n[key])
-    return n, per_n[n]
+    for case, value in per_case.items():
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LockError(f"{case} has no figure")
+    case = max(per_case, key=lambda key: per_case[key])
+    return case, per_case[case]
+
+
+# race start offset
+
+def race_start_offset(waves, ratio, vdd):
+    """Start offset of one race of the detector's rig, fb side late positive.
+
+    waves: time and RACE_PROBES of a rig deck armed at edge k, released at k + 2. Each side is
+    taken less its ideal time after the release edge: N steady DCO periods for the feedback,
+    one reference period for the reference.
+    """
+    try:
+        t = np.asarray(waves["time"], dtype=float)
+        columns = {name: np.asarray(waves[name], dtype=float) for name in RACE_PROBES}
+    except KeyError as error:
+        raise LockError(f"race: no {error} in the waves") from None
+    except (TypeError, ValueError) as error:
+        raise LockError(f"race: garbled waves: {error}") from None
+    if t.ndim != 1 or t.size < 2 or any(v.shape != t.shape for v in columns.values()):
+        raise LockError("race: the waves are not series of one length")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise LockError("race: time does not rise")
+    level = vdd / 2
+    ref = measure.crossings(t, columns["v(ref)"], level, "rise")
+    if ref.size < 2:
+        raise LockError("race: fewer than two reference edges")
+    release = ref[np.argmin(abs(ref - (measure.RIG_FIRST_EDGE + 2 * measure.RIG_PERIOD)))]
+    compare = ref[np.argmin(abs(ref - (measure.RIG_FIRST_EDGE + 3 * measure.RIG_PERIOD)))]
+    if (abs(compare - measure.RIG_FIRST_EDGE - 3 * measure.RIG_PERIOD) > 0.2e-9
+            or abs(compare - release - measure.RIG_PERIOD) > 0.2e-9):
+        raise LockError("race: reference edges k + 2 and k + 3 not found")
+
+    ph0 = measure.crossings(t, columns["v(ph0)"], level, "rise")
+    ph0 = ph0[ph0 > release]
+    if ph0.size < ratio + 1:
+        raise LockError(f"race: {ph0.size} ph0 edges after the release, need {ratio + 1}")
+    period = float(np.mean(np.diff(ph0[-(ratio // 2):])))
+
+    sides = {}
+    for side in ("race_ref", "race_fb"):
+        edges = measure.crossings(t, columns[f"v(xfd.{side})"], level, "rise")
+        edges = edges[edges > release + 0.5 * measure.RIG_PERIOD]
+        if edges.size != 1:
+            raise LockError(f"race: {edges.size} rising {side} edges after the release, need 1")
+        sides[side] = float(edges[0])
+    offset = (sides["race_fb"] - release - ratio * period) - (sides["race_ref"] - compare)
+    return {"offset": float(offset), "period": period, "release": float(release), **sides}
+
+
+def race_offsets(offset, n, measured=RACE_RATIO):
+    """Start offsets that the searches at ratio n race with, from the offset measured at the band
+    of ratio measured: that offset there, and both signs of its size at any other ratio, whose
+    band is not raced."""
+    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+        raise LockError(f"race offset {offset!r} is not a number")
+    if n == measured:
+        return (float(offset),)
+    return (abs(float(offset)), -abs(float(offset)))
+
+
+# register words
+
+def reset_words(text=None):
+    """The logic's reset GAIN and LOCKGAIN words, which must equal the loop model's pairs."""
+    text = RTL.read_text() if text is None else text
+    words = {}
+    for name in ("GAIN_RESET", "LOCKGAIN_RESET"):
+        found = re.search(rf"\b{name}\s*=\s*16'h([0-9a-fA-F_]+)\s*;", text)
+        if not found:
+            raise LockError(f"no {name} word in the logic")
+        words[name] = int(found[1].replace("_", ""), 16)
+    for name, pair in (("GAIN_RESET", loop_model.GAIN_RESET),
+                       ("LOCKGAIN_RESET", loop_model.LOCK_GAIN_RESET)):
+        if words[name] != loop_model.register_word(pair):
+            raise LockError(f"{name} is 0x{words[name]:04X} in the logic and"
+                            f" 0x{loop_model.register_word(pair):04X} in the loop model")
+    return {"gain": words["GAIN_RESET"], "lock_gain": words["LOCKGAIN_RESET"]}
+
+
+def word_text(word):
+    return (f"0x{word:04X} (Kp {word >> 12}/2^{(word >> 8) & 15},"
+            f" Ki {(word >> 4) & 15}/2^{word & 15})")
 
 
 # DCO table
@@ -183,43 +277,56 @@ def skew_of(fit):
     return max(fit["t_release"] - OUT_DELAY, 0.0)
 
 
-def lock_deck(corner, library, fit, model, n, tstop, label, offset=RACE_OFFSET):
+def sequence_cycles(second):
+    """Reference cycles from the start request to the end of the longest sequence."""
+    return WATCH_SEARCH + STORE_GAP + 3 * WATCH_RELOAD + (WATCH_SEARCH if second else 0) + 4
+
+
+def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
+    """offsets: the start offset of the first search's race and of the second's (fb late)."""
     vdd = corner.vdd
     code = " ".join(f"band{i}" for i in range(7)) + " " + " ".join(f"fine{i}" for i in range(7))
     taps = " ".join(f"tdc{i}" for i in range(16))
     a, c = model["a"], model["c"]
-    lines = [f"* SNIPE lock-time model, N = {n}, {corner.name}, race offset {offset * 1e12:.0f} ps",
+    race = ", ".join(f"{offset * 1e12:+.2f}" for offset in offsets)
+    lines = [f"* SNIPE lock-time model, N = {n}, {corner.name}, race offsets {race} ps",
              f".param vdd={vdd}",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0",
              pulse("ref", FIRST_EDGE, vdd),
-             pulse("ref_race", FIRST_EDGE + race_delay(fit, n, offset), vdd),
+             pulse("ref_race", FIRST_EDGE + race_delay(fit, n, offsets[0]), vdd),
+             pulse("ref_race2", FIRST_EDGE + race_delay(fit, n, offsets[-1]), vdd),
              f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})",
              ".model lockosc snipe_lock_osc",
              f"Nosc {code}",
-             "+ hold n0 n1 n2 n3 restart ph0 fb_div fb fbphase fbperiod clk_sd vdd vss lockosc",
+             "+ hold n0 n1 n2 n3 restart table_slow table_fast ph0 fb_div fb fbphase fbperiod clk_sd"
+             " vdd vss lockosc",
              "+ " + " ".join(f"a{k}={a[k]:.9e}" for k in range(4)),
              "+ " + " ".join(f"c{k}={c[k]:.9e}" for k in range(4)),
              f"+ tdiv={fit['t_div']:.6e} tretime={fit['t_retime']:.6e} skew={skew_of(fit):.6e}"
-             f" park={1 - fit['start_share']:.4f}",
+             f" park={1 - fit['start_share']:.4f} move={TABLE_MOVE:g}",
              ".model lockpfd snipe_lock_pfd_tdc",
              f"Npfd ref fbphase fbperiod enable {taps} sign in_window perr vdd vss lockpfd",
              f"+ tref={T_REF:.6e} tfirst={FIRST_EDGE:.6e} step={fit['t_tdc']:.6e}"
              f" window={WINDOW_W:.3e}"]
     lines += cosim.instance_lines(library, nodes={"clk": "ref"}, inputs=cosim.LOCK_INPUTS,
                                   outputs=cosim.LOCK_OUTPUTS).splitlines()
-    lines += [f"Cw_{net} {net} vss 1f" for net in ("fb_div", "fb", "clk_sd", "ph0", "ref_race")]
+    lines += [f"Cw_{net} {net} vss 1f"
+              for net in ("fb_div", "fb", "clk_sd", "ph0", "ref_race", "ref_race2")]
 
     saves = ["v(perr)", "v(enable)", "v(locked)", "v(lol)", "v(cal_fail)", "v(mode)"]
     saves += [f"v(state{i})" for i in range(4)] + [f"v(band{i})" for i in range(7)]
-    saves += [f"v(fine{i})" for i in range(7)]
+    saves += [f"v(fine{i})" for i in range(7)] + [f"v(phase{i})" for i in range(3)]
+    saves += ["v(table_slow)", "v(table_fast)"]
     names = [save[2:-1] for save in saves]
     osdi = ROOT / "build" / "osdi"
-    # A linearized grid on the reference's falling edges keeps the file small, and every value
-    # read there is steady: the error is held and the logic's outputs changed 17 ps after a rise.
-    lines += [".options method=trap abstol=1e-10", ".control", "set num_threads=1",
+    # Output on the reference's quarter-period grid keeps the file small, and every value read
+    # there is steady: the error is held and the logic's outputs changed 17 ps after a rise. The
+    # run stops once the harness has ended its sequence.
+    lines += [".options method=trap abstol=1e-10 interp", ".control", "set num_threads=1",
               "set numdgt=10", f"pre_osdi {osdi / 'lock_osc.osdi'}",
-              f"pre_osdi {osdi / 'lock_pfd_tdc.osdi'}", f"save {' '.join(saves)}",
-              f"tran {T_REF / 4:.6e} {tstop:.6e} 0 {TMAX:.3e} uic", "linearize",
+              f"pre_osdi {osdi / 'lock_pfd_tdc.osdi'}", f"save {' '.join(saves)} v(done)",
+              f"stop when v(done) > {vdd / 2:g}",
+              f"tran {T_REF / 4:.6e} {tstop:.6e} 0 {TMAX:.3e} uic",
               "set wr_singlescale", f"wrdata {label}.txt {' '.join(saves)}",
               "quit", ".endc", ".end"]
     return lines, names
@@ -227,49 +334,41 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offset=RACE_OFFSET):
 
 # runs
 
-def gains_for(fit, model, n):
-    """The run's band, and the GAIN pair that the loop bench writes: its linear design at
-    N = 10, written as it is at every N, since snipe_ctrl scales it by 10/N. LOCKGAIN is left
-    at its reset value."""
-    band = band_for(model, 1 / (n * block_fits.F_REF))
-    design = band_for(model, 1 / (GAIN_RATIO * block_fits.F_REF))
-    gains = loop_model.design_gains(float(span_of(model, design) / 127), fit["t_tdc"], GAIN_RATIO)
-    return band, gains
+def table_band(model, n):
+    """The band of the table whose mid-scale period is the target of ratio n."""
+    return band_for(model, 1 / (n * block_fits.F_REF))
 
 
-def run_label(n, offset):
-    return f"lock_n{n}" + (f"_offset{offset * 1e12:+.0f}ps" if offset else "")
+def run_label(n):
+    return f"lock_n{n}"
 
 
-def lock_run(runner, corner, fit, model, n, offset=RACE_OFFSET):
-    band, gains = gains_for(fit, model, n)
-    label = run_label(n, offset)
+def lock_run(runner, corner, fit, model, n, offsets, words):
+    label = run_label(n)
+    second = len(offsets) > 1
     # the harness build takes a core too, where the runner shares its cores
     with getattr(runner, "slot", contextlib.nullcontext)():
-        library = cosim.build_lock_cosim(corner.dir / f"cosim_{label}", n, gains["kp_m"],
-                                         gains["kp_s"], gains["ki_m"], gains["ki_s"],
-                                         STORE_CYCLE, RELOAD_CYCLE)
-    # start at about r6 after reset, then both phases
-    tstop = FIRST_EDGE + (8 + RELOAD_CYCLE + RELOAD_WATCH) * T_REF
-    lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offset)
+        library = cosim.build_lock_cosim(corner.dir / f"cosim_{label}", n, LOCK_HOLD,
+                                         WATCH_SEARCH, WATCH_RELOAD, second)
+    # start at about r5 after reset; the run stops at the end of the sequence
+    tstop = FIRST_EDGE + (8 + sequence_cycles(second)) * T_REF
+    lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offsets)
     waves = runner.run(label, lines, names, f"{label}.txt")
-    result = analyse(waves, corner.vdd, tstop)
-    result |= {"n": n, "table_band": band, "gains": gains, "cpu_s": runner.cpu[label]}
+    result = analyse(waves, corner.vdd, PHASES if second else PHASES[:-1])
+    result |= {"n": n, "table_band": table_band(model, n), "offsets": offsets, "words": words,
+               "cpu_s": runner.cpu[label]}
     return result
 
 
-def word(levels, prefix, width):
-    return sum(levels[f"{prefix}{i}"] << i for i in range(width))
-
-
-def analyse(waves, vdd, tstop):
-    """Per reference edge: PFD error, enable and the logic's outputs, read on the falling edge."""
+def analyse(waves, vdd, phases=PHASES[:-1]):
+    """Per reference edge: PFD error, enable and the logic's outputs, read on the falling edge;
+    each phase of the sequence from its request to the next, as the harness numbers them."""
     time = waves["time"]
-    count = int((tstop - FIRST_EDGE - T_REF / 2) / T_REF)
+    count = int((time[-1] - FIRST_EDGE - T_REF / 2) / T_REF) + 1
+    if count < 2:
+        raise SimulationError(f"lock run stopped at {time[-1]:.4e} s")
     rises = FIRST_EDGE + T_REF * np.arange(count)
     falls = rises + T_REF / 2
-    if time[-1] < falls[-1] - 1e-12:
-        raise SimulationError(f"lock run stopped at {time[-1]:.4e} s")
 
     def at(name):
         return np.interp(falls, time, waves[name])
@@ -279,64 +378,123 @@ def analyse(waves, vdd, tstop):
     state = sum(bits[f"state{i}"] << i for i in range(4))
     band = sum(bits[f"band{i}"] << i for i in range(7))
     fine = sum(bits[f"fine{i}"] << i for i in range(7))
+    phase = sum(bits[f"phase{i}"] << i for i in range(3))
     error = at("perr") * 1e-9
     # an edge is compared when the PFD was enabled before it and still is at its fall
     enabled = bits["enable"].astype(bool)
     compared = np.zeros_like(enabled)
     compared[1:] = enabled[1:] & enabled[:-1]
     error = np.where(compared, error, np.nan)
-    started = np.nonzero(state != 0)[0]
-    if not started.size:
-        raise SimulationError("the logic never left IDLE")
-    start = int(started[0])
-    reload = start + RELOAD_CYCLE
-    if reload + RELOAD_WATCH > count:
-        raise SimulationError("lock run too short for the reload")
-    phases = {"search": (start, reload - 1), "reload": (reload, count - 1)}
-    result = {"rises": rises, "error": error, "start_edge": start, "reload_edge": reload}
-    for phase, (first, last) in phases.items():
-        entry = {"start_us": rises[first] * 1e6,
+
+    starts = []
+    for number, name in enumerate(phases):
+        found = np.nonzero(phase == number)[0]
+        if not found.size:
+            raise SimulationError(f"lock run: the harness never reached its {name} (stopped at"
+                                  f" {time[-1]:.4e} s)")
+        starts.append(int(found[0]))
+    done = np.nonzero(phase == PHASE_DONE)[0]
+    if not done.size or np.any(np.diff(starts) <= 0) or done[0] <= starts[-1]:
+        raise SimulationError(f"lock run stopped at {time[-1]:.4e} s, before its sequence ended")
+    if state[starts[0]] == 0:
+        raise SimulationError("the logic never left IDLE at the search request")
+    ends = [start - 1 for start in starts[1:]] + [int(done[0]) - 1]
+    result = {"rises": rises, "error": error, "edges": dict(zip(phases, starts))}
+    for name, first, last in zip(phases, starts, ends):
+        entry = {"start_us": rises[first] * 1e6, "cycles": last - first + 1,
                  "locked": int(bits["locked"][last]), "cal_fail": int(bits["cal_fail"][last]),
                  "lol": int(bits["lol"][last]), "band": int(band[last]),
-                 "fine_mean": float(np.mean(fine[last - 63:last + 1])),
+                 "fine_mean": float(np.mean(fine[max(last - 63, first):last + 1])),
+                 "table": (int(bits["table_slow"][last]), int(bits["table_fast"][last])),
                  "end_errors_ps": np.round(error[last - 7:last + 1] * 1e12, 2).tolist()}
         try:
             entry["lock_us"] = lock_time(rises, error, rises[first], rises[last]) * 1e6
         except LockError as problem:
             entry["lock_us"] = math.nan
             entry["problem"] = str(problem)
-        result[phase] = entry
+        result[name] = entry
     return result
 
 
-def lock_times(runner, corner, fit, ns=NS, pool=None, offset=RACE_OFFSET):
-    """Lock figures over the ratios: worst of each phase, and each run's own figures.
+def case_name(run, phase):
+    """The case of one phase of a run, as the printed lines name it."""
+    if phase in SEARCHES:
+        offset = run["offsets"][SEARCHES.index(phase)]
+        return f"N = {run['n']}, search, race offset {offset * 1e12:+.2f} ps"
+    table = {"reload": "table as stored", "reload_slow": f"table x{1 + TABLE_MOVE:g}",
+             "reload_fast": f"table x{1 - TABLE_MOVE:g}"}[phase]
+    return f"N = {run['n']}, reload, {table}"
+
+
+def pick(runs):
+    """Worst search and worst reload over every run and case, each with its case's name."""
+    figures = {}
+    for kind, key in (("search", "lock_search_us"), ("reload", "lock_reload_us")):
+        per_case = {}
+        for run in runs.values():
+            for phase in PHASES:
+                if phase in run and phase.startswith(kind):
+                    # a search that failed calibration has no lock time
+                    failed = phase in SEARCHES and run[phase]["cal_fail"]
+                    per_case[case_name(run, phase)] = math.nan if failed else run[phase]["lock_us"]
+        figures[f"{key}_cases"] = per_case
+        try:
+            figures[f"{key}_case"], figures[key] = worst(per_case)
+        except LockError as problem:
+            figures[f"{key}_case"], figures[key] = str(problem), math.nan
+    return figures
+
+
+def lock_times(runner, corner, fit, offset, ns=NS, pool=None, measured=RACE_RATIO):
+    """Lock figures over the ratios and cases: worst of searches and of reloads, and each run's.
 
     fit: block_fits.fit_dco, fit_tdc and fit_release results with this module's fit_table, or the
     model bench's fits in the same form (its lock_fit).
-    offset: the race's start offset, fb side late by this.
+    offset: the race's start offset measured at the band of ratio measured, fb side late by it.
     """
     model = table_model(fit)
+    words = reset_words()
     own = pool is None
     pool = pool or concurrent.futures.ThreadPoolExecutor(max_workers=2)
     try:
-        jobs = {n: pool.submit(lock_run, runner, corner, fit, model, n, offset) for n in ns}
+        jobs = {n: pool.submit(lock_run, runner, corner, fit, model, n,
+                               race_offsets(offset, n, measured), words) for n in ns}
         runs = {n: job.result() for n, job in jobs.items()}
     finally:
         if own:
             pool.shutdown(cancel_futures=True)
-    figures = {"table": model, "runs": runs}
-    for phase, key in (("search", "lock_search_us"), ("reload", "lock_reload_us")):
-        per_n = {n: run[phase]["lock_us"] for n, run in runs.items()}
-        # a search that failed calibration has no lock time
-        for n, run in runs.items():
-            if run["search"]["cal_fail"]:
-                per_n[n] = math.nan
-        try:
-            figures[f"{key}_n"], figures[key] = worst(per_n)
-        except LockError:
-            figures[f"{key}_n"], figures[key] = None, math.nan
-    return figures
+    return {"table": model, "runs": runs, "offset": offset, "measured": measured,
+            "words": words} | pick(runs)
+
+
+def run_lines(figures):
+    """One line a run with its register words, and one a phase."""
+    words = figures["words"]
+    lines = []
+    for n, run in sorted(figures["runs"].items()):
+        lines.append(f"lock N = {n}: table band {run['table_band']:.2f}; RATIO {n}, GAIN"
+                     f" {word_text(words['gain'])} and LOCKGAIN {word_text(words['lock_gain'])},"
+                     f" reset words, x {loop_model.SCALE[n]}/16 in the logic; race offsets"
+                     f" {', '.join(f'{o * 1e12:+.2f}' for o in run['offsets'])} ps;"
+                     f" cpu {run['cpu_s']:.0f} s")
+        for phase in PHASES:
+            if phase not in run:
+                continue
+            entry = run[phase]
+            lines.append(f"  {case_name(run, phase)}: lock {entry['lock_us']:.3f} us (model),"
+                         f" locked {entry['locked']}, cal_fail {entry['cal_fail']}, lol"
+                         f" {entry['lol']}, band {entry['band']}, fine mean"
+                         f" {entry['fine_mean']:.2f}, {entry['cycles']} cycles, last errors"
+                         f" {entry['end_errors_ps']} ps"
+                         + (f" ({entry['problem']})" if "problem" in entry else ""))
+    return lines
+
+
+def figure_lines(figures):
+    return [f"lock_search_us = {figures['lock_search_us']:.3f} (model, worst: "
+            f"{figures['lock_search_us_case']})",
+            f"lock_reload_us = {figures['lock_reload_us']:.3f} (model, worst: "
+            f"{figures['lock_reload_us_case']})"]
 
 
 def report(figures, runner):
@@ -345,16 +503,10 @@ def report(figures, runner):
         terms = " + ".join(f"{value:.4e}·b^{power}" for power, value in enumerate(model[key]))
         print(f"dco table, {label} (s): {terms}")
     print(f"dco table residual at its points: {model['residual_pct']:.4f}%")
-    for n, run in sorted(figures["runs"].items()):
-        gains = run["gains"]
-        print(f"N = {n}: table band {run['table_band']:.2f}, Kp {gains['kp_m']}/2^{gains['kp_s']},"
-              f" Ki {gains['ki_m']}/2^{gains['ki_s']}, cpu {run['cpu_s']:.0f} s")
-        for phase in ("search", "reload"):
-            entry = run[phase]
-            print(f"  {phase}: lock {entry['lock_us']:.3f} us, locked {entry['locked']},"
-                  f" cal_fail {entry['cal_fail']}, lol {entry['lol']}, band {entry['band']},"
-                  f" fine mean {entry['fine_mean']:.2f}, last errors {entry['end_errors_ps']} ps"
-                  + (f" ({entry['problem']})" if "problem" in entry else ""))
+    print(f"race start offset {figures['offset'] * 1e12:+.2f} ps (fb side late), given for the"
+          f" band of N = {figures['measured']}")
+    for line in run_lines(figures):
+        print(line)
     for label in sorted(runner.cpu):
         print(f"cpu {label} = {runner.cpu[label]:.0f} s")
     cpu = runner.cpu
@@ -362,8 +514,8 @@ def report(figures, runner):
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0), cpu.get("fit_table", 0))
     runs = [cpu[label] for label in cpu if label.startswith("lock_n")]
     print(f"cpu_chain_s = {fits + max(runs, default=0):.0f}")
-    print(f"lock_search_us = {figures['lock_search_us']:.3f}")
-    print(f"lock_reload_us = {figures['lock_reload_us']:.3f}")
+    for line in figure_lines(figures):
+        print(line)
 
 
 def plot(path, figures, corner_name):
@@ -372,19 +524,22 @@ def plot(path, figures, corner_name):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for n, run in sorted(figures["runs"].items()):
-        rises, error = run["rises"], run["error"] * 1e12
-        for axis, phase, first, last in ((axes[0], "search", run["start_edge"], run["reload_edge"]),
-                                         (axes[1], "reload", run["reload_edge"], rises.size)):
+    for run in (figures["runs"][n] for n in sorted(figures["runs"])):
+        rises, error, edges = run["rises"], run["error"] * 1e12, run["edges"]
+        phases = [phase for phase in PHASES if phase in edges]
+        bounds = [edges[phase] for phase in phases[1:]] + [rises.size]
+        for phase, last in zip(phases, bounds):
+            first = edges[phase]
+            axis = axes[0] if phase in SEARCHES else axes[1]
             since = (rises[first:last] - rises[first]) * 1e6
             axis.plot(since, error[first:last], lw=0.8,
-                      label=f"N = {n}, lock {run[phase]['lock_us']:.3f} us")
-    for axis, title in zip(axes, ("cold start, band and fine search", "reload of the stored set")):
+                      label=f"{case_name(run, phase)}, {run[phase]['lock_us']:.3f} us")
+    for axis, title in zip(axes, ("cold start, band and fine search", "reloads of the stored set")):
         axis.axhspan(-10, 10, color="0.9")
         axis.set_title(f"{title}, {corner_name} (model)", fontsize=9)
-        axis.set_xlabel("time from the start request (us)")
+        axis.set_xlabel("time from the request (us)")
         axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
+        axis.legend(fontsize=5)
     axes[0].set_ylabel("PFD error fb - ref (ps)")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -405,6 +560,8 @@ def main():
     parser.add_argument("--n", type=int, nargs="+", default=list(NS))
     parser.add_argument("--race-offset-ps", type=float, default=RACE_OFFSET * 1e12,
                         help="start offset of the race, fb side late by this")
+    parser.add_argument("--race-ratio", type=int, default=RACE_RATIO,
+                        help="the ratio at whose band the offset was measured")
     parser.add_argument("--plot")
     args = parser.parse_args()
 
@@ -418,8 +575,8 @@ def main():
               f" {fit['t_retime'] * 1e12:.1f} ps, release {fit['t_release'] * 1e12:.1f} ps,"
               f" first edge {fit['start_share']:.3f} T")
         sys.stdout.flush()
-        figures = lock_times(runner, corner, fit, tuple(args.n), pool,
-                             args.race_offset_ps * 1e-12)
+        figures = lock_times(runner, corner, fit, args.race_offset_ps * 1e-12, tuple(args.n), pool,
+                             args.race_ratio)
         report(figures, runner)
         if args.plot:
             plot(args.plot, figures, corner.name)

@@ -1,4 +1,8 @@
 import math
+import re
+import shutil
+import subprocess
+import types
 from pathlib import Path
 
 import numpy as np
@@ -129,14 +133,200 @@ def test_table_missing_end_fails():
         lock_time.table_model(fit)
 
 
-def test_gain_pair_is_the_n10_design_at_every_ratio():
+def test_table_band_follows_the_ratio():
     model = lock_time.table_model(table_fit())
-    fit = {"t_tdc": 5.56e-12}
-    band8, pair8 = lock_time.gains_for(fit, model, 8)
-    band15, pair15 = lock_time.gains_for(fit, model, 15)
-    _, pair10 = lock_time.gains_for(fit, model, 10)
-    # the bands follow the ratio, the register's pair does not: the logic scales it by 10/N
+    band8, band15 = lock_time.table_band(model, 8), lock_time.table_band(model, 15)
     assert band8 > band15
-    assert pair8 == pair15 == pair10
-    span = lock_time.span_of(model, lock_time.band_for(model, 1 / (10 * lock_time.block_fits.F_REF)))
-    assert pair10 == lock_time.loop_model.design_gains(float(span / 127), 5.56e-12, 10)
+    assert lock_time.period_of(model, band8, 64) == pytest.approx(400e-12, rel=1e-9)
+
+
+# race start offset
+
+RACE_N = 10
+RIG_T = lock_time.measure.RIG_PERIOD
+RIG_FIRST = lock_time.measure.RIG_FIRST_EDGE
+VDD = 0.7
+
+
+def square(t, rises, width):
+    """0 to VDD pulses of this width, with 10 ps ramps centred on each rise and fall."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip((t - rise) / 10e-12 + 0.5, 0, 1)
+                       * np.clip((rise + width - t) / 10e-12 + 0.5, 0, 1))
+    return v * VDD
+
+
+def race_waves(fb_late, ref_late, period=320e-12):
+    """A made-up race: ph0 from the release edge k + 2 on, the fb side N periods plus fb_late
+    after it, the reference side ref_late after edge k + 3."""
+    t = np.arange(0, RIG_FIRST + 3 * RIG_T + 0.6e-9, 1e-12)
+    release, compare = RIG_FIRST + 2 * RIG_T, RIG_FIRST + 3 * RIG_T
+    ph0 = release + 21e-12 + period * np.arange(40)
+    return {"time": t, "v(ref)": square(t, RIG_FIRST + RIG_T * np.arange(4), RIG_T / 2),
+            "v(ph0)": square(t, ph0[ph0 < t[-1] - period], period / 2),
+            "v(xfd.race_ref)": square(t, [compare + ref_late], 1e-9),
+            "v(xfd.race_fb)": square(t, [release + RACE_N * period + fb_late], 1e-9)}
+
+
+def test_race_offset_known_answer():
+    late = lock_time.race_start_offset(race_waves(81e-12, 74e-12), RACE_N, VDD)
+    assert late["offset"] == pytest.approx(7e-12, abs=0.05e-12)
+    early = lock_time.race_start_offset(race_waves(74e-12, 81e-12), RACE_N, VDD)
+    assert early["offset"] == pytest.approx(-7e-12, abs=0.05e-12)
+
+
+def test_race_offset_swapped_edges_flip_the_sign():
+    waves = race_waves(81e-12, 74e-12)
+    waves["v(xfd.race_ref)"], waves["v(xfd.race_fb)"] = waves["v(xfd.race_fb)"], waves["v(xfd.race_ref)"]
+    assert lock_time.race_start_offset(waves, RACE_N, VDD)["offset"] == pytest.approx(-7e-12, abs=0.05e-12)
+
+
+def test_race_offset_counts_the_raced_period():
+    # a DCO 0.6% slow: its N periods are the fb side's ideal time, not one reference period
+    race = lock_time.race_start_offset(race_waves(90e-12, 74e-12, period=322e-12), RACE_N, VDD)
+    assert race["offset"] == pytest.approx(16e-12, abs=0.05e-12)
+    assert race["period"] == pytest.approx(322e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled", "two_fb", "no_ring", "short"])
+def test_race_offset_bad_input_fails(spoil):
+    waves = race_waves(81e-12, 74e-12)
+    if spoil == "missing":
+        del waves["v(xfd.race_fb)"]
+    elif spoil == "garbled":
+        waves["v(ref)"] = ["x"] * waves["time"].size
+    elif spoil == "two_fb":
+        t = waves["time"]
+        waves["v(xfd.race_fb)"] = square(t, [9.0e-9, 10.3e-9], 0.2e-9)
+    elif spoil == "no_ring":
+        waves["v(ph0)"] = np.zeros_like(waves["time"])
+    else:
+        waves = {name: values[:5000] for name, values in waves.items()}
+    with pytest.raises(lock_time.LockError):
+        lock_time.race_start_offset(waves, RACE_N, VDD)
+
+
+def test_race_offsets_rule():
+    assert lock_time.race_offsets(-6.3e-12, 10) == (-6.3e-12,)
+    assert lock_time.race_offsets(-6.3e-12, 8) == (6.3e-12, -6.3e-12)
+    assert lock_time.race_offsets(4.0e-12, 15) == (4.0e-12, -4.0e-12)
+    for bad in (math.nan, None, "5"):
+        with pytest.raises(lock_time.LockError):
+            lock_time.race_offsets(bad, 8)
+
+
+# worst over cases
+
+def fake_run(n, offsets, values):
+    run = {"n": n, "offsets": offsets}
+    for phase, value in zip(lock_time.PHASES, values):
+        run[phase] = {"lock_us": value, "cal_fail": 0}
+    return run
+
+
+def test_pick_names_the_worst_case_both_orders():
+    runs = {8: fake_run(8, (5e-12, -5e-12), [0.61, 0.40, 0.52, 0.45, 0.93]),
+            15: fake_run(15, (5e-12, -5e-12), [0.70, 0.38, 0.41, 0.66, 0.55])}
+    figures = lock_time.pick(runs)
+    assert figures["lock_search_us"] == 0.93
+    assert figures["lock_search_us_case"] == "N = 8, search, race offset -5.00 ps"
+    assert figures["lock_reload_us"] == 0.66
+    assert figures["lock_reload_us_case"] == "N = 15, reload, table x0.997"
+    runs = {8: fake_run(8, (5e-12, -5e-12), [0.93, 0.66, 0.41, 0.38, 0.61]),
+            15: fake_run(15, (5e-12, -5e-12), [0.55, 0.40, 0.70, 0.45, 0.52])}
+    figures = lock_time.pick(runs)
+    assert figures["lock_search_us_case"] == "N = 8, search, race offset +5.00 ps"
+    assert figures["lock_reload_us"] == 0.70
+    assert figures["lock_reload_us_case"] == "N = 15, reload, table x1.003"
+
+
+def test_pick_failed_case_has_no_figure():
+    runs = {10: fake_run(10, (-2e-12,), [0.5, 0.4, math.nan, 0.4])}
+    figures = lock_time.pick(runs)
+    assert figures["lock_search_us"] == 0.5
+    assert math.isnan(figures["lock_reload_us"])
+    assert "table x1.003" in figures["lock_reload_us_case"]
+    runs[10]["search"]["cal_fail"] = 1
+    assert math.isnan(lock_time.pick(runs)["lock_search_us"])
+
+
+def test_worst_of_named_cases_both_orders():
+    assert lock_time.worst({"a": 0.2, "b": 0.7, "c": 0.5}) == ("b", 0.7)
+    assert lock_time.worst({"a": 0.7, "b": 0.2, "c": 0.5}) == ("a", 0.7)
+    with pytest.raises(lock_time.LockError):
+        lock_time.worst({"a": 0.2, "b": "0.9"})
+
+
+# register words
+
+def test_reset_words_are_the_loop_models():
+    words = lock_time.reset_words()
+    assert words["gain"] == lock_time.loop_model.register_word(lock_time.loop_model.GAIN_RESET)
+    assert words["lock_gain"] == lock_time.loop_model.register_word(
+        lock_time.loop_model.LOCK_GAIN_RESET)
+    assert lock_time.word_text(0xB719) == "0xB719 (Kp 11/2^7, Ki 1/2^9)"
+
+
+def test_reset_words_mismatch_or_missing_fails():
+    text = lock_time.RTL.read_text()
+    gain = lock_time.loop_model.register_word(lock_time.loop_model.GAIN_RESET)
+    other = re.sub(r"(\bGAIN_RESET\s*=\s*16')h[0-9a-fA-F_]+", rf"\1h{gain ^ 1:04x}", text, count=1)
+    assert other != text
+    with pytest.raises(lock_time.LockError):
+        lock_time.reset_words(other)
+    with pytest.raises(lock_time.LockError):
+        lock_time.reset_words(text.replace("LOCKGAIN_RESET", "LOCKGAIN_START"))
+
+
+def test_harness_writes_no_gain():
+    text = (ROOT / "rtl" / "cosim" / "snipe_lock_cosim.sv").read_text()
+    writes = re.findall(r"reg_addr\s*=\s*4'd(\d+)", text)
+    assert writes and set(writes) <= {"0", "1"}
+
+
+# deck and moved table
+
+def deck_fit():
+    fit = table_fit() | {"t_tdc": 5.56e-12, "t_div": 78e-12, "t_retime": 74e-12,
+                         "start_share": 0.024, "t_release": 61e-12}
+    return fit, lock_time.table_model(fit)
+
+
+def test_deck_races_each_search_at_its_offset():
+    fit, model = deck_fit()
+    corner = types.SimpleNamespace(name="tt", vdd=0.7)
+    lines, _ = lock_time.lock_deck(corner, "x.so", fit, model, 8, 5e-6, "lock_n8", (5e-12, -5e-12))
+    delays = {line.split()[0]: float(line.split("pulse(")[1].split()[2])
+              for line in lines if line.startswith("vref")}
+    assert delays["vref_race2"] - delays["vref_race"] == pytest.approx(10e-12, abs=1e-15)
+    base = lock_time.FIRST_EDGE + lock_time.race_delay(fit, 8, 0.0) - lock_time.EDGE / 2
+    assert delays["vref_race"] == pytest.approx(base - 5e-12, abs=1e-15)
+    assert any(f"move={lock_time.TABLE_MOVE:g}" in line for line in lines)
+    assert lock_time.TABLE_MOVE == 0.003
+
+
+def test_moved_table_moves_by_the_stated_factor(tmp_path):
+    osdi = ROOT / "build" / "osdi" / "lock_osc.osdi"
+    if not osdi.is_file() or shutil.which("ngspice") is None:
+        pytest.fail("build/osdi/lock_osc.osdi or ngspice missing (make osdi)")
+    deck = (ROOT / "tests" / "cases" / "lock" / "osc_move.sp").read_text().replace(".end\n", "")
+    out = tmp_path / "move.txt"
+    deck += "\n".join([".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
+                       "tran 1p 12n 0 1p", f"wrdata {out} v(ph0_stored) v(ph0_slow) v(ph0_fast)",
+                       ".endc", ".end", ""])
+    (tmp_path / "move.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "move.sp"], capture_output=True, text=True,
+                            cwd=tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    names = ["ph0_stored", "ph0_slow", "ph0_fast"]
+    waves = lock_time.measure.read_wrdata(out, names)
+    periods = {}
+    for name in names:
+        rises = lock_time.measure.crossings(waves["time"], waves[name], 0.35, "rise")
+        rises = rises[rises > 2e-9]
+        assert rises.size > 20
+        periods[name] = (rises[-1] - rises[0]) / (rises.size - 1)
+    assert periods["ph0_stored"] == pytest.approx(300e-12, rel=1e-4)
+    assert periods["ph0_slow"] / periods["ph0_stored"] == pytest.approx(1.003, abs=2e-5)
+    assert periods["ph0_fast"] / periods["ph0_stored"] == pytest.approx(0.997, abs=2e-5)

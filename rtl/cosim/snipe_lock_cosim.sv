@@ -1,24 +1,26 @@
 `timescale 1ns / 1ps
 
 // snipe_ctrl for the lock-time model through d_cosim, with freqdet's restart, park and race as an
-// event model. After reset it writes RATIO and GAIN and starts a search, stores the code set at
-// STORE_CYCLE reference cycles after that start, and starts a reload of it at RELOAD_CYCLE.
+// event model. The harness drives the logic as a user would: it writes RATIO and starts a search,
+// leaving the gains at their reset words, and moves on once `locked` has been high for HOLD
+// cycles, or after WATCH_SEARCH or WATCH_RELOAD cycles without that. After the search it stores the
+// code set and reloads it three times, into the DCO table as stored, moved slow and moved fast;
+// with SECOND it then starts one more search, raced on the second race input.
 module snipe_lock_cosim #(
   parameter int N            = 10,
-  parameter int KP_MANT      = 3,
-  parameter int KP_SHIFT     = 4,
-  parameter int KI_MANT      = 7,
-  parameter int KI_SHIFT     = 10,
-  parameter int STORE_CYCLE  = 700,
-  parameter int RELOAD_CYCLE = 720
+  parameter int HOLD         = 158,
+  parameter int WATCH_SEARCH = 719,
+  parameter int WATCH_RELOAD = 407,
+  parameter int SECOND       = 0
 ) (
-  input  logic [22:0] in,
-  output logic [28:0] out
+  input  logic [23:0] in,
+  output logic [34:0] out
 );
 
-  logic        clk, clk_sd, rst_n, tdc_sign, fd_in_window, fb_div, ref_race;
+  logic        clk, clk_sd, rst_n, tdc_sign, fd_in_window, fb_div, ref_race_first, ref_race_second;
   logic [15:0] tdc;
-  assign {clk, clk_sd, rst_n, tdc, tdc_sign, fd_in_window, fb_div, ref_race} = in;
+  assign {clk, clk_sd, rst_n, tdc, tdc_sign, fd_in_window, fb_div, ref_race_first,
+          ref_race_second} = in;
 
   logic [6:0]  band, fine;
   logic [3:0]  n;
@@ -30,16 +32,56 @@ module snipe_lock_cosim #(
 
   snipe_ctrl u_ctrl (.*);
 
-  // register writes: RATIO, GAIN, search start, then store and reload by cycle count
+  // phases: 0 search, 1 reload, 2 reload moved slow, 3 reload moved fast, 4 second search
+  localparam logic [2:0] IDLE = 3'd6, DONE = 3'd7;
   logic [3:0]  step;
-  logic [11:0] since;
+  logic [2:0]  phase;
+  logic [11:0] since, held;
+  logic        storing, phase_end, active, done;
+  logic [1:0]  store_wait;
+
+  assign active    = phase != IDLE && phase != DONE;
+  assign phase_end = active && !storing
+                     && (held == 12'(HOLD)
+                         || since == 12'(phase == 3'd0 || phase == 3'd4 ? WATCH_SEARCH : WATCH_RELOAD));
+  // the deck stops on done, a few cycles after the last phase
+  assign done      = phase == DONE && since >= 12'd3;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step  <= '0;
-      since <= '0;
+      step       <= '0;
+      phase      <= IDLE;
+      since      <= '0;
+      held       <= '0;
+      storing    <= 1'b0;
+      store_wait <= '0;
     end else begin
       if (step != 4'd15) step <= step + 4'd1;
-      if (step >= 4'd5 && since != 12'hFFF) since <= since + 12'd1;
+      if (step == 4'd4) begin
+        phase <= 3'd0;
+        since <= '0;
+        held  <= '0;
+      end else if (storing) begin
+        // store, then the reload four cycles later
+        store_wait <= store_wait + 2'd1;
+        if (store_wait == 2'd3) begin
+          storing <= 1'b0;
+          phase   <= 3'd1;
+          since   <= '0;
+          held    <= '0;
+        end
+      end else if (phase_end) begin
+        since <= '0;
+        held  <= '0;
+        if (phase == 3'd0) storing <= 1'b1;
+        else if (phase == 3'd3) phase <= SECOND != 0 ? 3'd4 : DONE;
+        else if (phase == 3'd4) phase <= DONE;
+        else phase <= phase + 3'd1;
+      end else if (phase != IDLE) begin
+        if (since != 12'hFFF) since <= since + 12'd1;
+        // locked counts from the second cycle, once the request has cleared it
+        if (active && (held != '0 || (locked && since >= 12'd2))) held <= held + 12'd1;
+      end
     end
 
   always_comb begin
@@ -50,18 +92,25 @@ module snipe_lock_cosim #(
       reg_addr  = 4'd1;
       reg_wdata = 16'(N);
     end else if (step == 4'd4) begin
-      reg_addr  = 4'd2;
-      reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)};
-    end else if (step == 4'd5 && since == 12'd0) begin
       reg_wdata = 16'h0003;
-    end else if (since == 12'(STORE_CYCLE)) begin
+    end else if (storing && store_wait == 2'd0) begin
       reg_wdata = 16'h0081;
-    end else if (since == 12'(RELOAD_CYCLE)) begin
+    end else if (storing && store_wait == 2'd3) begin
       reg_wdata = 16'h0007;
+    end else if (phase_end && (phase == 3'd1 || phase == 3'd2)) begin
+      reg_wdata = 16'h0007;
+    end else if (phase_end && phase == 3'd3 && SECOND != 0) begin
+      reg_wdata = 16'h0003;
     end else begin
       reg_we = 1'b0;
     end
   end
+
+  // the table moves with its reload request
+  logic table_slow, table_fast, second;
+  assign table_slow = phase == 3'd2;
+  assign table_fast = phase == 3'd3;
+  assign second     = phase == 3'd4;
 
   // freqdet: restart at edge k (arm seen), park at k + 1, release at k + 2, race to k + 3
   logic       restart, hold;
@@ -93,7 +142,11 @@ module snipe_lock_cosim #(
       stage    <= 2'd0;
     end
 
-  // The race's reference side is ref delayed by the replica delay, from the deck.
+  // The race's reference side is ref delayed by the replica delay less the start offset, from
+  // the deck; the second search races the second input.
+  logic ref_race;
+  assign ref_race = second ? ref_race_second : ref_race_first;
+
   always_ff @(posedge fb_div or posedge restart)
     if (restart) fb_seen <= 1'b0;
     else         fb_seen <= 1'b1;
@@ -110,8 +163,8 @@ module snipe_lock_cosim #(
   assign fd_fast  = race_fast;
   assign fd_valid = fd_mode || race_valid;
 
-  assign out = {band, fine, n, restart, hold, fd_mode, pfd_enable, locked, lol, cal_fail,
-                u_ctrl.state};
+  assign out = {band, fine, n, restart, hold, table_slow, table_fast, fd_mode, pfd_enable, locked,
+                lol, cal_fail, u_ctrl.state, phase, done};
 
   logic unused;
   assign unused = ^{reg_rdata};
