@@ -32,8 +32,7 @@ LOCK_OUTPUTS = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in ra
                 + [f"n{i}" for i in range(3, -1, -1)]
                 + ["restart", "hold", "table_slow", "table_fast", "mode", "enable", "locked", "lol",
                    "cal_fail"]
-                + [f"state{i}" for i in range(3, -1, -1)] + [f"phase{i}" for i in range(2, -1, -1)]
-                + ["done"])
+                + [f"phase{i}" for i in range(2, -1, -1)] + ["done"])
 
 
 def fine_word(code):

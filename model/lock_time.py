@@ -46,8 +46,9 @@ PHASES = ("search", "reload", "reload_slow", "reload_fast", "search2")
 SEARCHES = ("search", "search2")
 TMAX = 2.5e-12
 TABLE_BANDS = (0, 64, 127)
-STATE_TRACK = 5
 PHASE_DONE = 7
+# the log line of the stop at the end of the sequence
+STOPPED = re.compile(r"condition met: stop\s+when v\(done\)")
 RTL = ROOT / "rtl" / "snipe_ctrl.sv"
 
 
@@ -314,7 +315,7 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
               for net in ("fb_div", "fb", "clk_sd", "ph0", "ref_race", "ref_race2")]
 
     saves = ["v(perr)", "v(enable)", "v(locked)", "v(lol)", "v(cal_fail)", "v(mode)"]
-    saves += [f"v(state{i})" for i in range(4)] + [f"v(band{i})" for i in range(7)]
+    saves += [f"v(band{i})" for i in range(7)]
     saves += [f"v(fine{i})" for i in range(7)] + [f"v(phase{i})" for i in range(3)]
     saves += ["v(table_slow)", "v(table_fast)"]
     names = [save[2:-1] for save in saves]
@@ -353,11 +354,29 @@ def lock_run(runner, corner, fit, model, n, offsets, words):
     # start at about r5 after reset; the run stops at the end of the sequence
     tstop = FIRST_EDGE + (8 + sequence_cycles(second)) * T_REF
     lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offsets)
-    waves = runner.run(label, lines, names, f"{label}.txt")
+    waves = run_deck(runner, corner, label, lines, names)
     result = analyse(waves, corner.vdd, PHASES if second else PHASES[:-1])
     result |= {"n": n, "table_band": table_band(model, n), "offsets": offsets, "words": words,
                "cpu_s": runner.cpu[label]}
     return result
+
+
+def run_deck(runner, corner, label, lines, names):
+    """One lock deck, which must end on the harness's stop and nothing else."""
+    folder = corner.dir
+    deck, log, data = folder / f"{label}.sp", folder / f"{label}.log", folder / f"{label}.txt"
+    data.unlink(missing_ok=True)
+    deck.write_text("\n".join(lines) + "\n")
+    with getattr(runner, "slot", contextlib.nullcontext)():
+        code = runner.launch(label, deck, log)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if re.search(measure.LOG_ERRORS, line, re.I)
+           and "no error" not in line.lower() and "simulation interrupted" not in line]
+    if code != 0 or bad or not STOPPED.search(text) or not data.is_file():
+        raise SimulationError(f"{label}: ngspice failed or did not stop at the end of the sequence"
+                              f" (exit {code}); see {log}: {bad[:3]}")
+    measure.drop_repeated_times(data)
+    return measure.read_wrdata(data, names)
 
 
 def analyse(waves, vdd, phases=PHASES[:-1]):
@@ -375,7 +394,6 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
 
     bits = {name: (at(name) > vdd / 2).astype(int)
             for name in waves if name not in ("time", "perr")}
-    state = sum(bits[f"state{i}"] << i for i in range(4))
     band = sum(bits[f"band{i}"] << i for i in range(7))
     fine = sum(bits[f"fine{i}"] << i for i in range(7))
     phase = sum(bits[f"phase{i}"] << i for i in range(3))
@@ -386,8 +404,9 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
     compared[1:] = enabled[1:] & enabled[:-1]
     error = np.where(compared, error, np.nan)
 
+    # the harness numbers its phases from 1
     starts = []
-    for number, name in enumerate(phases):
+    for number, name in enumerate(phases, 1):
         found = np.nonzero(phase == number)[0]
         if not found.size:
             raise SimulationError(f"lock run: the harness never reached its {name} (stopped at"
@@ -396,8 +415,8 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
     done = np.nonzero(phase == PHASE_DONE)[0]
     if not done.size or np.any(np.diff(starts) <= 0) or done[0] <= starts[-1]:
         raise SimulationError(f"lock run stopped at {time[-1]:.4e} s, before its sequence ended")
-    if state[starts[0]] == 0:
-        raise SimulationError("the logic never left IDLE at the search request")
+    if bits["mode"][starts[0]] or bits["enable"][starts[0]]:
+        raise SimulationError("the logic was not searching at the search request")
     ends = [start - 1 for start in starts[1:]] + [int(done[0]) - 1]
     result = {"rises": rises, "error": error, "edges": dict(zip(phases, starts))}
     for name, first, last in zip(phases, starts, ends):

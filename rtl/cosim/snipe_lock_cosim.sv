@@ -14,7 +14,7 @@ module snipe_lock_cosim #(
   parameter int SECOND       = 0
 ) (
   input  logic [23:0] in,
-  output logic [34:0] out
+  output logic [30:0] out
 );
 
   logic        clk, clk_sd, rst_n, tdc_sign, fd_in_window, fb_div, ref_race_first, ref_race_second;
@@ -32,8 +32,9 @@ module snipe_lock_cosim #(
 
   snipe_ctrl u_ctrl (.*);
 
-  // phases: 0 search, 1 reload, 2 reload moved slow, 3 reload moved fast, 4 second search
-  localparam logic [2:0] IDLE = 3'd6, DONE = 3'd7;
+  // phases: 1 search, 2 reload, 3 reload moved slow, 4 reload moved fast, 5 second search. The
+  // async reset never fires, since rst_n starts low, so idle must be the zero state.
+  localparam logic [2:0] IDLE = 3'd0, DONE = 3'd7;
   logic [3:0]  step;
   logic [2:0]  phase;
   logic [11:0] since, held;
@@ -43,7 +44,7 @@ module snipe_lock_cosim #(
   assign active    = phase != IDLE && phase != DONE;
   assign phase_end = active && !storing
                      && (held == 12'(HOLD)
-                         || since == 12'(phase == 3'd0 || phase == 3'd4 ? WATCH_SEARCH : WATCH_RELOAD));
+                         || since == 12'(phase == 3'd1 || phase == 3'd5 ? WATCH_SEARCH : WATCH_RELOAD));
   // the deck stops on done, a few cycles after the last phase
   assign done      = phase == DONE && since >= 12'd3;
 
@@ -58,7 +59,7 @@ module snipe_lock_cosim #(
     end else begin
       if (step != 4'd15) step <= step + 4'd1;
       if (step == 4'd4) begin
-        phase <= 3'd0;
+        phase <= 3'd1;
         since <= '0;
         held  <= '0;
       end else if (storing) begin
@@ -66,16 +67,16 @@ module snipe_lock_cosim #(
         store_wait <= store_wait + 2'd1;
         if (store_wait == 2'd3) begin
           storing <= 1'b0;
-          phase   <= 3'd1;
+          phase   <= 3'd2;
           since   <= '0;
           held    <= '0;
         end
       end else if (phase_end) begin
         since <= '0;
         held  <= '0;
-        if (phase == 3'd0) storing <= 1'b1;
-        else if (phase == 3'd3) phase <= SECOND != 0 ? 3'd4 : DONE;
-        else if (phase == 3'd4) phase <= DONE;
+        if (phase == 3'd1) storing <= 1'b1;
+        else if (phase == 3'd4) phase <= SECOND != 0 ? 3'd5 : DONE;
+        else if (phase == 3'd5) phase <= DONE;
         else phase <= phase + 3'd1;
       end else if (phase != IDLE) begin
         if (since != 12'hFFF) since <= since + 12'd1;
@@ -97,9 +98,9 @@ module snipe_lock_cosim #(
       reg_wdata = 16'h0081;
     end else if (storing && store_wait == 2'd3) begin
       reg_wdata = 16'h0007;
-    end else if (phase_end && (phase == 3'd1 || phase == 3'd2)) begin
+    end else if (phase_end && (phase == 3'd2 || phase == 3'd3)) begin
       reg_wdata = 16'h0007;
-    end else if (phase_end && phase == 3'd3 && SECOND != 0) begin
+    end else if (phase_end && phase == 3'd4 && SECOND != 0) begin
       reg_wdata = 16'h0003;
     end else begin
       reg_we = 1'b0;
@@ -108,9 +109,9 @@ module snipe_lock_cosim #(
 
   // the table moves with its reload request
   logic table_slow, table_fast, second;
-  assign table_slow = phase == 3'd2;
-  assign table_fast = phase == 3'd3;
-  assign second     = phase == 3'd4;
+  assign table_slow = phase == 3'd3;
+  assign table_fast = phase == 3'd4;
+  assign second     = phase == 3'd5;
 
   // freqdet: restart at edge k (arm seen), park at k + 1, release at k + 2, race to k + 3
   logic       restart, hold;
@@ -164,7 +165,7 @@ module snipe_lock_cosim #(
   assign fd_valid = fd_mode || race_valid;
 
   assign out = {band, fine, n, restart, hold, table_slow, table_fast, fd_mode, pfd_enable, locked,
-                lol, cal_fail, u_ctrl.state, phase, done};
+                lol, cal_fail, phase, done};
 
   logic unused;
   assign unused = ^{reg_rdata};
