@@ -330,3 +330,65 @@ def test_moved_table_moves_by_the_stated_factor(tmp_path):
     assert periods["ph0_stored"] == pytest.approx(300e-12, rel=1e-4)
     assert periods["ph0_slow"] / periods["ph0_stored"] == pytest.approx(1.003, abs=2e-5)
     assert periods["ph0_fast"] / periods["ph0_stored"] == pytest.approx(0.997, abs=2e-5)
+
+
+# phases of a lock run
+
+def lock_waves(starts, entries, count, done=True):
+    """Made-up lock-deck waves on the quarter-period grid: phase k + 1 from edge starts[k], the
+    PFD on from two edges after each request, its error 50 ps until edge entries[k], then 1 ps."""
+    time = lock_time.FIRST_EDGE + lock_time.T_REF / 4 * np.arange(4 * count)
+    edge = ((time - lock_time.FIRST_EDGE) // lock_time.T_REF).astype(int)
+    phase = np.zeros(edge.size, dtype=int)
+    enable = np.zeros(edge.size, dtype=int)
+    error = np.zeros(edge.size)
+    for number, (start, entry) in enumerate(zip(starts, entries), 1):
+        inside = edge >= start
+        phase[inside] = number
+        enable[inside] = edge[inside] >= start + 2
+        error[inside] = np.where(edge[inside] < entry, 50e-12, 1e-12)
+    if done:
+        phase[edge >= count - 5] = lock_time.PHASE_DONE
+    waves = {"time": time, "perr": error * 1e9}
+
+    def high(flags):
+        return np.where(np.broadcast_to(flags, edge.shape), VDD, 0.0)
+
+    waves |= {f"phase{i}": high((phase >> i) & 1) for i in range(3)}
+    waves |= {"enable": high(enable), "locked": high(enable), "lol": high(False),
+              "cal_fail": high(False), "mode": high(False), "table_slow": high(phase == 3),
+              "table_fast": high(phase == 4)}
+    waves |= {f"band{i}": high((49 >> i) & 1) for i in range(7)}
+    waves |= {f"fine{i}": high((67 >> i) & 1) for i in range(7)}
+    return waves
+
+
+def test_analyse_splits_the_phases_known_answer():
+    starts, entries = [5, 300, 600, 900], [120, 360, 700, 950]
+    result = lock_time.analyse(lock_waves(starts, entries, 1200), VDD)
+    assert result["edges"] == dict(zip(lock_time.PHASES[:4], starts))
+    for phase, start, entry in zip(lock_time.PHASES, starts, entries):
+        assert result[phase]["lock_us"] == pytest.approx((entry - start) * T * 1e6, abs=1e-9)
+    assert result["reload_slow"]["table"] == (1, 0)
+    assert result["reload_fast"]["table"] == (0, 1)
+    assert result["reload"]["cycles"] == 300
+
+
+def test_analyse_second_search():
+    starts, entries = [5, 300, 600, 900, 1200], [120, 360, 700, 950, 1330]
+    result = lock_time.analyse(lock_waves(starts, entries, 1600), VDD, lock_time.PHASES)
+    assert result["search2"]["lock_us"] == pytest.approx(130 * T * 1e6, abs=1e-9)
+
+
+def test_analyse_run_that_stopped_early_fails():
+    with pytest.raises(lock_time.SimulationError):
+        lock_time.analyse(lock_waves([5, 300, 600], [120, 360, 700], 900, done=False), VDD)
+    with pytest.raises(lock_time.SimulationError):
+        lock_time.analyse(lock_waves([5, 300, 600, 900], [120, 360, 700, 950], 1200, done=False),
+                          VDD)
+
+
+def test_analyse_phase_that_never_locks_has_no_figure():
+    result = lock_time.analyse(lock_waves([5, 300, 600, 900], [120, 2000, 700, 950], 1200), VDD)
+    assert math.isnan(result["reload"]["lock_us"])
+    assert result["reload_slow"]["lock_us"] == pytest.approx(100 * T * 1e6, abs=1e-9)
