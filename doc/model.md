@@ -61,30 +61,67 @@ The TDC's quantization is counted once. The model's readings d are split by leas
 
 ## Lock time
 
-Lock time is the time from the start request until the PFD error stays within ±10 ps for good. We measure it on a behavioural loop in ngspice, one deck per ratio, with the whole `snipe_ctrl` inside. A cold start runs the band and fine searches, and a reload starts from the code set that the same run stored after its lock.
+Lock time is the time from the start or reload request until the PFD error stays within ±10 ps for good. We measure it on a behavioural loop in ngspice, one deck per ratio, with the whole `snipe_ctrl` inside. A cold start runs the band and fine searches, and the reloads start from the code set that the same run stored after its lock. The harness writes only RATIO and the start, store and reload requests, so the logic runs its reset GAIN and LOCKGAIN words (GAIN until the first lock, LOCKGAIN from it), the same at every corner (DR15). Each run prints the words it ran.
 
 ### Lock-time deck
 
 | Part | Model | Taken from the corner |
 |---|---|---|
-| DCO and divider | Verilog-A `snipe_lock_osc`, a continuous phase model whose period follows a band and fine table, with hold, restart and the uncounted first edge after a release | table below; first-edge, divider and retime delays at the N = 10 band |
+| DCO and divider | Verilog-A `snipe_lock_osc`, a continuous phase model whose period follows a band and fine table, with hold, restart and the uncounted first edge after a release; the harness can move the whole table by ±0.3% | table below; first-edge, divider and retime delays at the N = 10 band |
 | PFD and TDC | Verilog-A `snipe_lock_pfd_tdc`, the error held from each reference edge to the next, read as a 16-tap mid-rise staircase with a sign bit | the staircase's mean step |
-| freqdet | event model in the d_cosim harness: restart at the edge k that sees `fd_arm`, park at k + 1, release at k + 2, race decided after k + 3 | release delay |
+| freqdet | event model in the d_cosim harness: restart at the edge k that sees `fd_arm`, park at k + 1, release at k + 2, race decided after k + 3 | release delay; the race's start offset (`race_offset`) |
 | window pair | the same held error, in window when within ±40 ps | |
 | `clk_sd` | the ring phase divided by 4, so it stops while the ring is held | |
-| `snipe_ctrl` | the RTL through d_cosim (Verilator), started and stored by register writes | |
+| `snipe_ctrl` | the RTL through d_cosim (Verilator), driven by register writes | |
 
 The oscillator's period table comes from the bench's DCO fits: both fine ends at bands 0, 42, 85 and 127 (`dco_bands`) and at the band of the N = 10 target (`dco_fine0`). The period at fine 0 and the fine span are each a cubic in band, fitted by least squares through these five bands, and fine is linear between its ends. The fit is within 0.27% of the five bands' periods at tt and is checked to be monotonic in band and fine over all 128 bands. Between them it is a smooth curve that does not follow the steps of the binary bank, which is enough for the search, since the search needs only the sign of the frequency error and a monotonic code map.
 
 The PFD error is not taken from edge crossings. The oscillator gives its feedback phase (the retimed fb edge comes at each whole cycle of it) and the feedback period, and the PFD model holds (reference phase − feedback phase) × feedback period at each reference edge. The instant of the hold then enters only through the frequency gap, so the error does not depend on where the time steps fall. Over the first 62 compared cycles at N = 10 it agreed with interpolated crossings of the model's fb within 0.6 ps, and within 0.012 ps in 57 of them. The five larger gaps (0.04 to 0.59 ps) came where the error crossed zero and at the last cycle of that check run, and were not traced further.
 
-The race has no time inside the harness. Its reference side is the reference delayed by the model's release, first-edge and divider delays, so `fd_fast` is high exactly when N DCO periods are shorter than one reference period, with a start offset of 0 ps stated. The race is resolved to the order of two bridge events, that is within one 2.5 ps time step.
+The race has no time inside the harness. Its reference side is the reference delayed by the model's release, first-edge and divider delays, less the start offset, so `fd_fast` is high exactly when N DCO periods plus the offset are shorter than one reference period. The race is resolved to the order of two bridge events, that is within one 2.5 ps time step.
+
+### Start offset of the race
+
+The bench measures the start offset on transistors in one race (`race_offset`) of the detector bench's rig: the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, with the ring released by freqdet's own hold. It races at the N = 10 band and the fine code that the band run expects for 3.125 GHz. The offset is measured as the detector bench measures it: the feedback side's race edge after the release less N steady DCO periods, less the reference side's race edge after edge k + 3, so a positive offset means the feedback side is late. It is printed with its sign.
+
+The searches at N = 10 race with the measured offset. The bench races no other band, and the detector bench finds the offset moving with the band by about 11 ps between N = 8 and 15 at tt and at ss (+4.9 to +5.5 ps at N = 8 and −5.8 to −6.3 ps at N = 15 at tt, Frequency detector, Results), so one race at the N = 10 band gives the offset's sign there only. The searches at N = 8 and 15 therefore race twice, with the feedback side late and early by the measured size. The size itself is also not measured at those bands, and where the N = 10 offset is much smaller than the detector bench's at N = 8 and 15 these two cases do not reach the offsets of those bands. Racing the N = 8 and 15 bands as well would take two more races, about 230 s of CPU at tt.
+
+### Moved table
+
+A set is stored on one DCO and may be reloaded after the ring has drifted with temperature or supply. The harness therefore reloads the stored set three times: into the table as stored, with every period times 1.003, and with every period times 0.997. Both directions are run, because a die that has warmed since the store meets a slower ring and one that has cooled a faster one, and the fine code's distance to the end of its range differs between them. At N = 10 at tt, 0.3% is about 4 fine codes. The move is an input of the oscillator model, set by the harness with its reload request, one cycle before the logic restarts the ring. A known-answer run of the model alone (`tests/cases/lock/osc_move.sp`) checks that the period moves by exactly the stated factor.
 
 ### Lock-time sequence and measurement
 
-The harness writes RATIO and GAIN after reset and starts a search (CTRL = 0x0003) on edge s. GAIN is the loop model's design at N = 10 for the table's fine step there and the staircase's mean step (Kp 9/2^6 and Ki 3/2^10 at tt), written as it is at every N; the logic scales it by s(N)/16 and switches to LOCKGAIN, left at reset, at the first lock. At s + 720 it stores the code set into set 0 (CTRL = 0x0081), and at s + 724 it starts a reload of that set (CTRL = 0x0007). The run ends 409 cycles after the reload start. Each phase is watched up to its limit plus 300 ns (2.3 µs for the search and 1.3 µs for the reload), so a lock that comes later than the limit fails with no figure.
+The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 158 reference cycles (505 ns) after `locked` rises, which is the 300 ns hold margin and the 64 cycles of the lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
 
-The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the start edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the run has no lock time. A search that ends with `cal_fail` has no lock time either. The figure of a row is the worst over N = 8, 10 and 15.
+The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the request edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the case has no lock time, and a lock later than the limit has none either. A search that ends with `cal_fail` has no lock time. `lock_search_us` is the worst over N = 8, 10 and 15 and their searches, and `lock_reload_us` the worst over the three reloads at each N, and each is printed with its case.
+
+### Lock-time results at tt
+
+These are model figures from the bench's standalone run at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2` on commit 7caacab, on the bench's own transistor fits at tt. The logic ran its reset words of that commit, GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0xB719 (Kp 11/2^7, Ki 1/2^9) from it, each × s(N)/16. The start offset of the race measured +0.36 ps at band 49, fine 62 (transistors, the raced DCO 0.015% fast of 3.125 GHz), so the searches at N = 8 and 15 raced at +0.36 and −0.36 ps.
+
+| N | Case | Band, fine mean at the end | Lock (µs) |
+|---|---|---|---|
+| 8 | search, race offset +0.36 ps | 64, 78.67 | 0.426 |
+| 8 | search, race offset −0.36 ps | 64, 78.28 | 0.432 |
+| 8 | reload, table as stored | 64, 78.48 | 0.246 |
+| 8 | reload, table × 1.003 | 64, 73.47 | 0.253 |
+| 8 | reload, table × 0.997 | 64, 83.22 | 0.259 |
+| 10 | search, race offset +0.36 ps | 48, 85.73 | 0.416 |
+| 10 | reload, table as stored | 48, 85.77 | 0.240 |
+| 10 | reload, table × 1.003 | 48, 81.73 | 0.230 |
+| 10 | reload, table × 0.997 | 48, 89.77 | 0.250 |
+| 15 | search, race offset +0.36 ps | 27, 67.58 | 0.406 |
+| 15 | search, race offset −0.36 ps | 27, 67.64 | 0.400 |
+| 15 | reload, table as stored | 27, 67.69 | 0.224 |
+| 15 | reload, table × 1.003 | 27, 64.64 | 0.205 |
+| 15 | reload, table × 0.997 | 27, 70.44 | 0.243 |
+
+Every case ended locked, with `cal_fail` and `lol` low. `lock_search_us` is 0.432 µs (N = 8, search at −0.36 ps) against the 2 µs limit, and `lock_reload_us` 0.259 µs (N = 8, reload into the table × 0.997) against 1 µs. The moved table shifts the fine code by 2.8 to 5.0 codes, close to 0.3% of the period over the fine step (5.0, 4.0 and 2.6 codes at N = 8, 10 and 15), and every moved reload locks within 20 ns of the plain one. At tt the offset at the N = 10 band is small, so the two signs at N = 8 and 15 move the search by at most 6 ns. These cases do not cover the offsets that the detector bench measures at the bands of N = 8 and 15 (Start offset of the race).
+
+The lock decks took CUT_CPU, and the race 114 s. Each phase now ends about 505 ns after its lock, so the N = 8 and 15 decks, with five phases each, ran 5.07 and 4.90 µs and the N = 10 deck 3.90 µs, against 3.65 µs for one search and one reload before.
+
+A trial of the same decks (the same fits, offsets and sequence) with the reset words that the gain choice has since made, GAIN 0x963A (Kp 9/2^6, Ki 3/2^10) and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), copied into the logic for that run only and not committed here, gave 0.579 µs for `lock_search_us` (N = 8, search at +0.36 ps) and 0.442 µs for `lock_reload_us` (N = 8, reload into the table × 0.997), with every case locked. Its cases ran 0.518 to 0.579 µs for the searches and 0.186 to 0.442 µs for the reloads, with the reloads into the table × 0.997 the slowest at every N (0.432 to 0.442 µs). The decks took 242, 179 and 237 s of CPU at N = 8, 10 and 15.
 
 ## Results at tt
 
@@ -119,8 +156,8 @@ The fits are those of the run on commit 9152272 to the digits shown; only the ga
 
 | Figure | tt | Limit | Kind |
 |---|---|---|---|
-| `lock_search_us`, worst N | 0.566 (N = 10) | ≤ 2.0 | model |
-| `lock_reload_us`, worst N | 0.397 (N = 8) | ≤ 1.0 | model |
+| `lock_search_us`, worst over N and cases | 0.432 (N = 8, search at −0.36 ps), run of 7caacab | ≤ 2.0 | model |
+| `lock_reload_us`, worst over N and cases | 0.259 (N = 8, reload into the table × 0.997), run of 7caacab | ≤ 1.0 | model |
 | `bw_mhz`, N = 10 | 10.24 | 8 to 12 | model |
 | `bw_max_mhz` | 11.42 (N = 11) | ≤ 31 | model |
 | `peaking_db` | 0.99 (N = 9) | ≤ 2 | model |
@@ -141,13 +178,7 @@ Every row of the model bench is met at tt. The pair in lock brings the N = 10 ba
 
 The model's equivalent step from its readings at N = 15 is 3.14 ps. At N = 15 the loop now runs at 11.3 MHz rather than 31.9 MHz, so it follows less of the DCO's noise and passes less of the TDC's: the DCO's share rises from 0.517 to 0.663 ps and the quantization's falls from 0.503 to 0.306 ps, for 0.733 ps against 0.729 ps before.
 
-| Lock run (model) | Searched band | GAIN, scaled | `cal_fail` | Search lock (µs) | Reload lock (µs) |
-|---|---|---|---|---|---|
-| N = 8 | 64 | 9/2^6, 3/2^10 × 20/16 | 0 | 0.560 | 0.397 |
-| N = 10 | 49 | 9/2^6, 3/2^10 × 16/16 | 0 | 0.566 | 0.384 |
-| N = 15 | 27 | 9/2^6, 3/2^10 × 11/16 | 0 | 0.528 | 0.346 |
-
-Every search and reload ended locked with `cal_fail` low, with LOCKGAIN taking over at each lock. Against the run of commit 9152272, whose harness wrote a pair of its own at each N, the search times moved by at most 16 ns and the reload times by at most 26 ns. In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
+The two lock rows come from the run of commit 7caacab, whose cases are under Lock time (Lock-time results at tt): the logic at its reset words, the race at the start offset measured in the same run, and reloads into the table as stored and moved by ±0.3%. In the run of commit 79d5bec the harness wrote GAIN Kp 9/2^6, Ki 3/2^10, raced at 0 ps and reloaded once, and the rows read 0.566 µs (N = 10) and 0.397 µs (N = 8). In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
 
 The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
 
