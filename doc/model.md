@@ -84,7 +84,7 @@ The race has no time inside the harness. Its reference side is the reference del
 
 The bench measures the start offset on transistors in one race (`race_offset`) of the detector bench's rig: the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, with the ring released by freqdet's own hold. It races at the N = 10 band and the fine code that the band run expects for 3.125 GHz. The offset is measured as the detector bench measures it: the feedback side's race edge after the release less N steady DCO periods, less the reference side's race edge after edge k + 3, so a positive offset means the feedback side is late. It is printed with its sign.
 
-The searches at N = 10 race with the measured offset. The bench races no other band, and the detector bench finds the offset moving with the band by about 11 ps between N = 8 and 15 at tt and at ss (+4.9 to +5.5 ps at N = 8 and −5.8 to −6.3 ps at N = 15 at tt, Frequency detector, Results), so one race at the N = 10 band gives the offset's sign there only. The searches at N = 8 and 15 therefore race twice, with the feedback side late and early by the measured size. The size itself is also not measured at those bands, and where the N = 10 offset is much smaller than the detector bench's at N = 8 and 15 these two cases do not reach the offsets of those bands. Racing the N = 8 and 15 bands as well would take two more races, about 230 s of CPU at tt.
+The searches at N = 10 race with the measured offset. The bench races no other band, and the detector bench finds the offset moving with the band by about 11 ps between N = 8 and 15 at tt and at ss (+4.9 to +5.5 ps at N = 8 and −5.8 to −6.3 ps at N = 15 at tt, Frequency detector, Results), so one race at the N = 10 band gives the offset's sign there only. The searches at N = 8 and 15 therefore race twice, with the feedback side late and early by the measured size. The size itself is also not measured at those bands, and where the N = 10 offset is much smaller than the detector bench's at N = 8 and 15 these two cases do not reach the offsets of those bands. Racing the N = 8 and 15 bands as well would take two more races, about 240 s of CPU at tt.
 
 ### Moved table
 
@@ -119,7 +119,7 @@ These are model figures from the bench's standalone run at tt (0.70 V, 25 °C), 
 
 Every case ended locked, with `cal_fail` and `lol` low. `lock_search_us` is 0.432 µs (N = 8, search at −0.36 ps) against the 2 µs limit, and `lock_reload_us` 0.259 µs (N = 8, reload into the table × 0.997) against 1 µs. The moved table shifts the fine code by 2.8 to 5.0 codes, close to 0.3% of the period over the fine step (5.0, 4.0 and 2.6 codes at N = 8, 10 and 15), and every moved reload locks within 20 ns of the plain one. At tt the offset at the N = 10 band is small, so the two signs at N = 8 and 15 move the search by at most 6 ns. These cases do not cover the offsets that the detector bench measures at the bands of N = 8 and 15 (Start offset of the race).
 
-The lock decks took CUT_CPU, and the race 114 s. Each phase now ends about 505 ns after its lock, so the N = 8 and 15 decks, with five phases each, ran 5.07 and 4.90 µs and the N = 10 deck 3.90 µs, against 3.65 µs for one search and one reload before.
+The lock decks took 215, 164 and 212 s of CPU at N = 8, 10 and 15 and the race 123 s, with the other helpers' runs on the same machine (the bench's `cpu_total_s` 3548 s, `cpu_chain_s` 1341 s). Each phase ends about 505 ns after its lock, so the N = 8 and 15 decks, with five phases each, ran 5.07 and 4.90 µs and the N = 10 deck 3.90 µs, where the run of 79d5bec ran 3.65 µs for one search and one reload at 108 to 112 s a deck. The same five phases watched to their limits would run 8.5 µs.
 
 A trial of the same decks (the same fits, offsets and sequence) with the reset words that the gain choice has since made, GAIN 0x963A (Kp 9/2^6, Ki 3/2^10) and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), copied into the logic for that run only and not committed here, gave 0.579 µs for `lock_search_us` (N = 8, search at +0.36 ps) and 0.442 µs for `lock_reload_us` (N = 8, reload into the table × 0.997), with every case locked. Its cases ran 0.518 to 0.579 µs for the searches and 0.186 to 0.442 µs for the reloads, with the reloads into the table × 0.997 the slowest at every N (0.432 to 0.442 µs). The decks took 242, 179 and 237 s of CPU at N = 8, 10 and 15.
 
