@@ -123,6 +123,18 @@ The lock decks took 215, 164 and 212 s of CPU at N = 8, 10 and 15 and the race 1
 
 A trial of the same decks (the same fits, offsets and sequence) with the reset words that the gain choice has since made, GAIN 0x963A (Kp 9/2^6, Ki 3/2^10) and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), copied into the logic for that run only and not committed here, gave 0.579 µs for `lock_search_us` (N = 8, search at +0.36 ps) and 0.442 µs for `lock_reload_us` (N = 8, reload into the table × 0.997), with every case locked. Its cases ran 0.518 to 0.579 µs for the searches and 0.186 to 0.442 µs for the reloads, with the reloads into the table × 0.997 the slowest at every N (0.432 to 0.442 µs). The decks took 242, 179 and 237 s of CPU at N = 8, 10 and 15.
 
+### Lock-time results at ss (development run)
+
+The model bench was not run at ss. A development run of its lock part at ss (0.665 V, 125 °C) on the code of commit 7caacab took the lock-time tool's own fits (`model/lock_time.py`'s DCO, table, TDC and release runs on transistors at ss: N = 10 at band 24, fine 106.68, TDC step 7.78 ps), raced the bench's `race_offset` deck at band 24, fine 107 and ran the three lock decks as the bench runs them, with the same reset words. The start offset measured −15.25 ps (transistors, the raced DCO 0.074% slow), so N = 10 raced at −15.25 ps and N = 8 and 15 at ±15.25 ps. All figures are model figures.
+
+| N | Searches, race offset +15.25 / −15.25 ps (µs) | Reloads, table as stored / × 1.003 / × 0.997 (µs) | Band |
+|---|---|---|---|
+| 8 | 0.454 / 0.397 | 0.240 / 0.214 / 0.243 | 36 |
+| 10 | − / 0.362 | 0.224 / 0.186 / 0.240 | 26 |
+| 15 | 0.445 / 0.378 | 0.224 / 0.189 / 0.253 | 11 |
+
+Every case ended locked, with `cal_fail` and `lol` low. The worst search is 0.454 µs (N = 8, +15.25 ps) and the worst reload 0.253 µs (N = 15, reload into the table × 0.997). A feedback side late by 15 ps costs the search 40 to 70 ns against the early side. The decks took 227, 152 and 226 s of CPU and the race 98 s.
+
 ## Results at tt
 
 Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run in it; the ff run is under Results at ff.
