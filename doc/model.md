@@ -133,7 +133,7 @@ The model bench was not run at ss. A development run of its lock part at ss (0.6
 | 10 | − / 0.362 | 0.224 / 0.186 / 0.240 | 26 |
 | 15 | 0.445 / 0.378 | 0.224 / 0.189 / 0.253 | 11 |
 
-Every case ended locked, with `cal_fail` and `lol` low. The worst search is 0.454 µs (N = 8, +15.25 ps) and the worst reload 0.253 µs (N = 15, reload into the table × 0.997). A feedback side late by 15 ps costs the search 40 to 70 ns against the early side. The decks took 227, 152 and 226 s of CPU and the race 98 s.
+Every case ended locked, with `cal_fail` and `lol` low. The worst search is 0.454 µs (N = 8, +15.25 ps) and the worst reload 0.253 µs (N = 15, reload into the table × 0.997). A feedback side late by 15 ps costs the search 57 ns at N = 8 and 67 ns at N = 15 against the early side. The decks took 227, 152 and 226 s of CPU and the race 98 s.
 
 ## Results at tt
 
