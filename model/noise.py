@@ -14,7 +14,11 @@ S(t, f) = W(t) + K(t) / f, summed over the ring's M equal nodes and over each no
     L(f) = (2 pi f0)^2 S_x(f) / 2 = f0^2 c / f^2 * (1 + f_c / f),   f_c = B / (2 c)
 
 A white source sampled once a reference cycle with rms sigma has S = 2 sigma^2 T_ref up to half
-the reference rate. In the loop the ring's timing reaches the output through 1 - H and the
+the reference rate. The first-order sigma-delta moves the ring's timing by 4 t_fine e[j] at its
+clk_sd edge j (4 DCO periods apart), with e its residue in LSB, so its timing error is white at
+the clk_sd rate: rms 4 t_fine / sqrt(12), S = 2 sigma^2 T_sd. A reference stated as a phase-noise
+floor L_ref (dBc/Hz at f_ref) has S = 2 L_ref / (2 pi f_ref)^2 up to half the reference rate.
+In the loop the ring's timing and the sigma-delta reach the output through 1 - H and the
 reference and TDC through H, where H is the reference-to-feedback transfer of timing.
 """
 
@@ -24,6 +28,7 @@ import numpy as np
 
 T_REF = 1 / 312.5e6
 BAND = (10e3, 100e6)
+SD_PER_DCO = 4
 
 
 def _positive(name, value):
@@ -95,6 +100,61 @@ def flicker_fm(h, flicker, nodes=8):
     return nodes * float(total)
 
 
+def harmonics(samples, count):
+    """Fourier coefficients h_1 ... h_count of samples even over one cycle (two-sided form)."""
+    samples = _samples("samples", samples)
+    if not 0 < count < samples.size / 2:
+        raise ValueError(f"{count} harmonics need more than {2 * count} samples a cycle")
+    return np.fft.fft(samples)[1:count + 1] / samples.size
+
+
+def shaped_fm(h, densities, nodes=8):
+    """c (s) of stationary sources that are not white at the node, such as the bank switches,
+    which reach it through their capacitors: 2 sum_n |h_n|^2 S_d(n f0) for each device d.
+
+    h is even over one cycle; densities maps a device to its density (A^2/Hz) at f0, 2 f0, ...
+    The DC term is left out, since the density falls to zero there.
+    """
+    if not densities:
+        raise ValueError("no device noise given")
+    total = 0.0
+    for name, density in densities.items():
+        density = np.asarray(density, dtype=float)
+        if density.ndim != 1 or not density.size or not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise ValueError(f"density of {name} must be finite values >= 0 at each harmonic")
+        total += 2 * float(np.sum(np.abs(harmonics(h, density.size)) ** 2 * density))
+    return nodes / 2 * total
+
+
+def converged(estimates, limit):
+    """The fewest bias points whose figures move by at most limit (a share) at twice as many.
+
+    estimates maps a count of points to a dict of figures; returns the count and the largest
+    change from each count to the next. None of them converging fails.
+    """
+    counts = sorted(estimates)
+    if len(counts) < 2:
+        raise ValueError("convergence needs two or more counts")
+    changes = {}
+    for low, high in zip(counts[:-1], counts[1:]):
+        keys = set(estimates[low]) | set(estimates[high])
+        worst = 0.0
+        for key in keys:
+            try:
+                before, after = float(estimates[low][key]), float(estimates[high][key])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"convergence: {key} missing or not a number at {low} or {high}") from None
+            if not (math.isfinite(before) and math.isfinite(after) and before > 0 and after > 0):
+                raise ValueError(f"convergence: {key} must be positive at {low} and {high}")
+            worst = max(worst, abs(after / before - 1))
+        changes[low] = worst
+    for count in counts[:-1]:
+        if changes[count] <= limit:
+            return count, changes
+    raise ValueError(f"not converged: changes {', '.join(f'{c}: {v:.1%}' for c, v in changes.items())}"
+                     f" against {limit:.0%}")
+
+
 def flicker_corner(c, b):
     """Offset frequency where the 1/f^3 and 1/f^2 parts of L(f) are equal."""
     return _nonnegative("B", b) / (2 * _positive("c", c))
@@ -128,12 +188,43 @@ def quantization_rms(step):
     return _positive("step", step) / math.sqrt(12)
 
 
+def sigma_delta_rms(t_fine, per_clock=SD_PER_DCO):
+    """Open-loop timing error of a first-order sigma-delta on the fine code, one LSB of residue
+    spread evenly: per_clock DCO periods a clock, t_fine of period per LSB."""
+    return per_clock * _positive("t_fine", t_fine) / math.sqrt(12)
+
+
+def sigma_delta_source(t_fine, f0, per_clock=SD_PER_DCO):
+    """(rms, clock period) of the sigma-delta's timing error at a ring frequency f0."""
+    return sigma_delta_rms(t_fine, per_clock), per_clock / _positive("f0", f0)
+
+
+def floor_psd(floor_dbc, f_carrier=1 / T_REF):
+    """Timing spectrum (s^2/Hz) of a phase-noise floor in dBc/Hz at f_carrier."""
+    if not (isinstance(floor_dbc, (int, float)) and math.isfinite(floor_dbc) and floor_dbc < 0):
+        raise ValueError(f"a phase-noise floor must be a negative dBc/Hz figure, got {floor_dbc!r}")
+    return 2 * 10 ** (floor_dbc / 10) / (2 * math.pi * _positive("f_carrier", f_carrier)) ** 2
+
+
+def floor_dbc(rms, band=BAND, f_carrier=1 / T_REF):
+    """The floor in dBc/Hz at f_carrier whose timing error over the band has the given rms."""
+    low, high = band
+    psd = _positive("rms", rms) ** 2 / (high - low)
+    return 10 * math.log10(psd * (2 * math.pi * _positive("f_carrier", f_carrier)) ** 2 / 2)
+
+
+def floor_cycle_rms(floor_dbc, t_ref=T_REF):
+    """rms of a white draw once a reference cycle whose spectrum is the floor."""
+    return math.sqrt(floor_psd(floor_dbc, 1 / t_ref) / (2 * _positive("t_ref", t_ref)))
+
+
 # loop
 
 def output_psd(frequency, sources, transfer):
     """Output timing spectrum of each source through the loop.
 
-    sources maps a name to ("ring", (c, f_corner)) or ("ref", rms) for a source at the PFD.
+    sources maps a name to ("ring", (c, f_corner)) or ("sd", (rms, t_clock)) on the ring's side,
+    or to ("ref", rms), ("floor", dBc/Hz at the reference) or ("psd", spectrum of f) at the PFD.
     """
     f = np.asarray(frequency, dtype=float)
     h = np.asarray(transfer(f), dtype=complex)
@@ -143,8 +234,18 @@ def output_psd(frequency, sources, transfer):
     for name, (kind, value) in sources.items():
         if kind == "ring":
             out[name] = ring_timing_psd(f, *value) * np.abs(1 - h) ** 2
+        elif kind == "sd":
+            rms, clock = value
+            out[name] = np.full(f.shape, sampled_psd(rms, clock)) * np.abs(1 - h) ** 2
         elif kind == "ref":
             out[name] = np.full(f.shape, sampled_psd(value)) * np.abs(h) ** 2
+        elif kind == "floor":
+            out[name] = np.full(f.shape, floor_psd(value)) * np.abs(h) ** 2
+        elif kind == "psd":
+            psd = np.asarray(value(f), dtype=float)
+            if psd.shape != f.shape or not np.all(np.isfinite(psd)) or np.any(psd < 0):
+                raise ValueError(f"source {name}: its spectrum is not finite and >= 0")
+            out[name] = psd * np.abs(h) ** 2
         else:
             raise ValueError(f"source {name}: unknown kind {kind!r}")
     return out
@@ -175,19 +276,61 @@ def jitter_rms_s(sources, transfer, band=BAND, points=4000):
 def budget_sources(figures, quantization=None):
     """Sources of the loop from the noise bench's figures.
 
-    quantization: the TDC's input-referred residual (s rms) from a model with the staircase in
-    its loop, in place of the linear budget's t_tdc / sqrt(12). The staircase's gain is then in
-    the model's transfer and only its residual is a source, so the quantization counts once.
+    quantization: the TDC's input-referred residual from a model with the staircase in its loop,
+    as an rms (s, white once a cycle) or as its spectrum (a function of f, s^2/Hz), in place of
+    the linear budget's t_tdc / sqrt(12). The staircase's gain is then in the model's transfer
+    and only its residual is a source, so the quantization counts once. In a bang-bang loop the
+    residual holds the limit cycle as well.
     """
     try:
-        step = (quantization_rms(figures["tdc_step_s"]) if quantization is None
-                else _positive("quantization", quantization))
+        if quantization is None:
+            step = ("ref", quantization_rms(figures["tdc_step_s"]))
+        elif callable(quantization):
+            step = ("psd", quantization)
+        else:
+            step = ("ref", _positive("quantization", quantization))
         return {"dco": ("ring", (figures["dco_c_s"], figures["dco_flicker_corner_hz"])),
-                "tdc quantization": ("ref", step),
+                "sigma-delta": ("sd", sigma_delta_source(figures["t_fine_s"], figures["f0_hz"])),
+                "tdc quantization": step,
                 "tdc device": ("ref", figures["tdc_rms_s"]),
-                "reference": ("ref", figures["ref_rms_s"])}
+                "reference": ("floor", figures["ref_floor_dbc"])}
     except KeyError as error:
         raise ValueError(f"noise figures lack {error}") from None
+
+
+def residual_spectrum(series, t_ref=T_REF, bins=48, band=(1e4, 1 / (2 * T_REF))):
+    """One-sided spectrum (s^2/Hz) of residual series sampled once a reference cycle, averaged
+    over the series (columns) and over log-spaced bins, as a function of frequency.
+
+    Below the lowest bin it holds the lowest bin's level, above the highest the highest's.
+    """
+    try:
+        x = np.asarray(series, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("residual series must be numbers") from None
+    if x.ndim == 1:
+        x = x[:, None]
+    if x.ndim != 2 or x.shape[0] < 256 or not np.all(np.isfinite(x)):
+        raise ValueError("residual series must be finite columns of 256 or more samples")
+    count = x.shape[0]
+    x = x - x.mean(axis=0)
+    spectrum = np.mean(np.abs(np.fft.rfft(x, axis=0)) ** 2, axis=1) * 2 * t_ref / count
+    f = np.fft.rfftfreq(count, t_ref)
+    edges = np.logspace(math.log10(max(band[0], f[1])), math.log10(band[1]), bins + 1)
+    centres, levels = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (f >= low) & (f < high)
+        if np.any(inside):
+            centres.append(math.sqrt(low * high))
+            levels.append(float(np.mean(spectrum[inside])))
+    if len(centres) < 2:
+        raise ValueError("residual series too short for a spectrum")
+    centres, levels = np.log(centres), np.array(levels)
+
+    def psd(frequency):
+        return np.interp(np.log(np.asarray(frequency, dtype=float)), centres, levels)
+
+    return psd
 
 
 def measured_transfer(frequency, h, outside):

@@ -13,7 +13,7 @@ import noise
 import snipe_bench
 from noise_isf import (HOLD_FALL, BudgetError, check_linearity, check_symmetry, dco_deck, h_curve,
                        impulse_sensitivity, linearity, periodic_interp)
-from noise_ring import bias_points, device_noise, run_text
+from noise_ring import BIAS_COUNTS, BIAS_POINTS, HARMONICS, bias_points, device_noise, run_text
 from noise_tdc import TDC_STAGES, parse_tdc_noise, tdc_edge_deck, tdc_noise_deck
 from snipe_bench import Corner, Runner, SimulationError
 
@@ -34,8 +34,14 @@ T64_STEP = 4.22e-12
 PERIOD_SETTLE = 4
 PERIOD_WINDOW = 8
 
-# reference: an input figure, not a measurement
-REF_RMS = 100e-15
+# reference: an input figure, not a measurement. The specification states no reference noise,
+# so the budget's 100 fs over the integration band sets a floor, taken flat to half the
+# reference rate; a wider floor that the PFD's sampling folds in is not counted.
+REF_BAND_RMS = 100e-15
+REF_FLOOR_DBC = noise.floor_dbc(REF_BAND_RMS)
+
+# the ring's noise coefficient must move by less than this at twice the bias points
+CONVERGE_LIMIT = 0.05
 
 # loop gains as the loop bench writes them at tt (the RTL holds one GAIN register for every N)
 KP = (9, 6)
@@ -178,11 +184,14 @@ def measure(corner_name="tt", runner=None, log=print, code=None, fit_step=True):
     check_linearity(pairs)
     symmetry = check_symmetry(complement, phase, h)
 
-    points = bias_points(isf["waves"], corner.vdd / 2, isf["first_kick"], isf["period"])
-    white, flicker, capacitance = device_noise(runner, corner, code, points)
+    points = bias_points(isf["waves"], corner.vdd / 2, isf["first_kick"], isf["period"], BIAS_POINTS)
+    white, flicker, bank, capacitance = device_noise(runner, corner, code, points, f0)
     h_bias = periodic_interp([p["phase"] for p in points], phase, h)
-    c = noise.white_fm(h_bias, white, NODES)
-    b = noise.flicker_fm(h_bias, flicker, NODES)
+    estimates = ring_estimates(h_bias, white, flicker, bank)
+    count, changes = noise.converged({n: {"c": e["c"], "b": e["b"]} for n, e in estimates.items()},
+                                     CONVERGE_LIMIT)
+    chosen = estimates[count]
+    c, b = chosen["c"], chosen["b"]
     q_max = float(np.mean(capacitance)) * corner.vdd
     gamma = noise.gamma(h, f0, q_max)
     gamma_rms, gamma_dc = noise.cycle_stats(phase, gamma)
@@ -190,10 +199,17 @@ def measure(corner_name="tt", runner=None, log=print, code=None, fit_step=True):
     step = block_fits.fit_tdc(runner, corner)["t_tdc"] if fit_step else None
 
     corner_hz = noise.flicker_corner(c, b)
+    l_1mhz = float(10 * np.log10(noise.phase_noise(1e6, f0, c, corner_hz)))
+    power = isf["ring_power_w"]
     return {"f0_hz": f0, "band": code["band"], "fine": code["fine"], "t_fine_s": code["t_fine"],
             "period_s": code["period"],
             "dco_c_s": c, "dco_flicker_b": b, "dco_flicker_corner_hz": corner_hz,
-            "dco_l_1mhz_dbc": float(10 * np.log10(noise.phase_noise(1e6, f0, c, corner_hz))),
+            "dco_bank_c_s": chosen["bank"], "bias_points": count, "bias_estimates": estimates,
+            "bias_changes": changes,
+            "dco_l_1mhz_dbc": l_1mhz, "ring_power_w": power,
+            "ring_fom_dbc": figure_of_merit(l_1mhz, f0, power),
+            "ring_fom_white_dbc": figure_of_merit(
+                float(10 * np.log10(noise.phase_noise(1e6, f0, c, 0.0))), f0, power),
             "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
             "q_max_c": q_max, "node_c_f": float(np.mean(capacitance)),
             "isf_phase": phase.tolist(), "isf_gamma": gamma.tolist(),
@@ -201,8 +217,36 @@ def measure(corner_name="tt", runner=None, log=print, code=None, fit_step=True):
             "symmetry": symmetry,
             "isf_h": h.tolist(),
             "tdc_rms_s": tdc_rms, "tdc_tap_sigma_v": sigma_v, "tdc_slope_v_per_s": rate,
-            "tdc_step_s": step, "ref_rms_s": REF_RMS,
+            "tdc_step_s": step, "ref_floor_dbc": REF_FLOOR_DBC,
+            "ref_rms_s": noise.floor_cycle_rms(REF_FLOOR_DBC),
             "cpu_s": dict(runner.cpu), "singular_steps": dict(runner.warnings)}
+
+
+def ring_estimates(h_bias, white, flicker, bank, counts=BIAS_COUNTS):
+    """c (ring devices and bank switches) and B from every count of bias points.
+
+    The points are even over the cycle, so the run at the most points holds each smaller count
+    as every second or fourth point.
+    """
+    points = len(h_bias)
+    out = {}
+    for count in counts:
+        if points % count:
+            raise ValueError(f"{count} bias points are not a subset of {points}")
+        pick = slice(None, None, points // count)
+        h = np.asarray(h_bias)[pick]
+        ring = noise.white_fm(h, {d: w[pick] for d, w in white.items()}, NODES)
+        shaped = noise.shaped_fm(h, {d: np.mean(s[pick], axis=0) for d, s in bank.items()}, NODES)
+        out[count] = {"c": ring + shaped, "ring": ring, "bank": shaped,
+                      "b": noise.flicker_fm(h, {d: k[pick] for d, k in flicker.items()}, NODES)}
+    return out
+
+
+def figure_of_merit(l_dbc, f0, power, offset=1e6):
+    """Oscillator figure of merit (dBc/Hz) from L at the offset, f0 and the power."""
+    if not (math.isfinite(l_dbc) and power > 0 and f0 > 0):
+        raise ValueError("figure of merit needs a finite L and a positive f0 and power")
+    return l_dbc - 20 * math.log10(f0 / offset) + 10 * math.log10(power / 1e-3)
 
 
 def loop_transfer(figures, kp=KP, ki=KI, n=N_OUT):
@@ -211,7 +255,29 @@ def loop_transfer(figures, kp=KP, ki=KI, n=N_OUT):
                                             kp_value, ki_value)
 
 
-def plot(path, figures, transfer, corner_name):
+def print_ring(figures):
+    """Convergence against the bias points, the bank switches' part and the figure of merit."""
+    estimates, changes = figures["bias_estimates"], figures["bias_changes"]
+    for count in sorted(estimates):
+        row = estimates[count]
+        change = f", change to {2 * count}: {changes[count] * 100:.2f}%" if count in changes else ""
+        print(f"bias points {count}: c {row['c']:.4e} s (ring cells {row['ring']:.4e}, bank"
+              f" switches {row['bank']:.4e}), B {row['b']:.4e}, flicker corner"
+              f" {noise.flicker_corner(row['c'], row['b']) / 1e6:.3f} MHz{change}")
+    print(f"bias points taken: {figures['bias_points']} (fewest within"
+          f" {CONVERGE_LIMIT * 100:.0f}% of twice as many; bank switches at {HARMONICS} harmonics)")
+    print(f"ring power {figures['ring_power_w'] * 1e3:.3f} mW; figure of merit"
+          f" {figures['ring_fom_dbc']:.1f} dBc/Hz from L(1 MHz), {figures['ring_fom_white_dbc']:.1f}"
+          f" dBc/Hz from its white part")
+
+
+def print_reference(figures):
+    print(f"reference: floor {figures['ref_floor_dbc']:.1f} dBc/Hz at 312.5 MHz"
+          f" ({REF_BAND_RMS * 1e15:.0f} fs rms from 10 kHz to 100 MHz, input figure), drawn"
+          f" {figures['ref_rms_s'] * 1e15:.1f} fs rms a cycle in the model")
+
+
+def plot(path, figures, transfer, corner_name, run=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -229,8 +295,8 @@ def plot(path, figures, transfer, corner_name):
     axis.semilogx(f, 10 * np.log10(total * scale), "k", lw=1.5, label="total")
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at 4.6875 GHz (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, {corner_name}, estimate (transistor sensitivities, "
-                   "linear loop)", fontsize=8)
+    axis.set_title(f"Phase noise by source at 4.6875 GHz, {corner_name}, estimate (transistor"
+                   f" sensitivities, linear loop){run}", fontsize=7)
     axis.set_ylim(-180, -50)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
@@ -242,6 +308,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot")
+    parser.add_argument("--run", default="", help="run named in the plot's title")
     args = parser.parse_args()
     corner = Corner(args.corner, "noise")
     runner = Runner(corner)
@@ -259,6 +326,7 @@ def main():
         own = periodic_interp(share + 0.5, np.array(figures["isf_phase"]), np.array(figures["isf_h"]))
         print(f"ph4 kick at phase {share:.3f}: h {h * 1e-3:.4f} ps/fC, ph0 at +0.5 cycle {own * 1e-3:.4f} ps/fC")
     print(f"ph4 against ph0: {figures['symmetry'] * 100:.1f}% of the peak h")
+    print_ring(figures)
     print(f"gamma_rms = {figures['gamma_rms']:.4f}")
     print(f"gamma_dc = {figures['gamma_dc']:.4f}")
     print(f"dco_c_s = {figures['dco_c_s']:.4e}")
@@ -268,7 +336,10 @@ def main():
     print(f"tdc_rms_s = {figures['tdc_rms_s']:.4e} (tap {figures['tdc_tap_sigma_v'] * 1e3:.3f} mV,"
           f" {figures['tdc_slope_v_per_s'] * 1e-12:.4f} V/ps, {TDC_STAGES} stages)")
     print(f"tdc_step_s = {figures['tdc_step_s']:.4e}")
-    print(f"ref_rms_s = {figures['ref_rms_s']:.4e} (input figure, not a measurement)")
+    print_reference(figures)
+    rms, clock = noise.sigma_delta_source(figures["t_fine_s"], figures["f0_hz"])
+    print(f"sigma-delta: {rms * 1e12:.3f} ps rms open loop, white at {1 / clock / 1e9:.3f} GHz"
+          f" (4 t_fine / sqrt(12), first order)")
 
     transfer = loop_transfer(figures)
     print(f"transfer: linear z-domain closed loop of the reference-cycle model at N = {N_OUT},"
@@ -281,14 +352,15 @@ def main():
     jitter, shares = noise.jitter_rms_s(noise.budget_sources(figures), transfer)
     for name, share in shares.items():
         print(f"share {name} = {share * 100:.1f} % ({jitter * math.sqrt(share) * 1e12:.3f} ps)")
-    print(f"jitter_rms_ps = {jitter * 1e12:.3f} (estimate, 10 kHz to 100 MHz)")
+    print(f"jitter_rms_ps = {jitter * 1e12:.3f} (estimate, 10 kHz to 100 MHz, linear loop;"
+          f" row 5 ps, stretch 4 ps)")
     for label, count in figures["singular_steps"].items():
         print(f"{label}: {count} singular-matrix warnings inside gmin stepping, every analysis completed")
     for label, seconds in figures["cpu_s"].items():
         print(f"cpu {label} = {seconds:.0f} s")
     print(f"cpu_total_s = {sum(figures['cpu_s'].values()):.0f}")
     if args.plot:
-        plot(args.plot, figures, transfer, corner.name)
+        plot(args.plot, figures, transfer, corner.name, f", {args.run}" if args.run else "")
     return 0
 
 

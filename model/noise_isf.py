@@ -39,13 +39,17 @@ def code_levels(band, fine, vdd):
 def dco_deck(corner, title, outfile, segments, tstop, kicks=()):
     """DCO, phase buffers, lane loads and clock dummies as in the dco bench.
 
-    segments are (t_start, band, fine); kicks are (node, t_peak, charge).
+    segments are (t_start, band, fine); kicks are (node, t_peak, charge). With kicks the ring
+    has a supply source of its own, the same ramp, whose current gives the ring's power.
     """
     vdd = corner.vdd
     lines = [f"* SNIPE noise budget: {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {snipe_bench.ROOT / 'blocks' / 'dco.sp'}", f".include {snipe_bench.ROOT / 'blocks' / 'phbuf.sp'}"]
+    ring = "vddr" if kicks else "vdd"
     lines += ["* ramped supply and uic, as in the dco bench",
               f"vsupply vdd 0 pwl(0 0 {RAMP:.12g} {{vdd}})"]
+    if kicks:
+        lines.append(f"vring vddr 0 pwl(0 0 {RAMP:.12g} {{vdd}})")
     pins = list(code_levels(0, 0, vdd))
     for pin in pins:
         points = snipe_bench.source_points([(t, band, fine) for t, band, fine in segments],
@@ -56,7 +60,7 @@ def dco_deck(corner, title, outfile, segments, tstop, kicks=()):
     lines += [f"vhold src_hold 0 pwl(0 0 {RAMP:.12g} {{vdd}} {HOLD_FALL:.12g} {{vdd}} "
               f"{HOLD_FALL + EDGE:.12g} 0)",
               "rhold src_hold in_hold {200*rscale}", f"xhold 0 vdd in_hold hold {BUFFER}"]
-    lines += ["xdco " + " ".join(pins), f"+ hold {' '.join(PHASES)} vdd 0 dco"]
+    lines += ["xdco " + " ".join(pins), f"+ hold {' '.join(PHASES)} {ring} 0 dco"]
     lines += [f"xpb{k} ph{k} phase{k} vdd 0 phbuf" for k in range(8)]
     lines += [f"Clane{k} phase{k} 0 {{200f*cscale}}" for k in range(8)]
     lines += [f"xtd{k} ph{k} vdd 0 snp_div_dummy" for k in range(8)]
@@ -67,13 +71,15 @@ def dco_deck(corner, title, outfile, segments, tstop, kicks=()):
         height = 2 * charge / KICK_WIDTH
         lines.append(f"ik{index} 0 {node} pwl(0 0 {peak - KICK_WIDTH / 2:.12g} 0 {peak:.12g} "
                      f"{height:.6g} {peak + KICK_WIDTH / 2:.12g} 0)")
-    saves = PHASES if kicks else ["ph0"]
+    vectors = [f"v({node})" for node in (PHASES if kicks else ["ph0"])]
+    saves = PHASES + ["iring"] if kicks else ["ph0"]
+    if kicks:
+        vectors.append("i(vring)")
     lines += ["* KLU and abstol as in the dco bench",
               ".options method=trap klu trtol=2 abstol=1e-10", ".control", "set num_threads=1",
-              "set numdgt=12", "save " + " ".join(f"v({node})" for node in saves),
+              "set numdgt=12", "save " + " ".join(vectors),
               f"tran {TMAX:.3g} {tstop:.12g} 0 {TMAX:.3g} uic",
-              "set wr_singlescale", f"wrdata {outfile} "
-              + " ".join(f"v({node})" for node in saves), "quit", ".endc", ".end"]
+              "set wr_singlescale", f"wrdata {outfile} " + " ".join(vectors), "quit", ".endc", ".end"]
     return lines, saves
 
 
@@ -150,12 +156,31 @@ def impulse_sensitivity(runner, corner, code):
     edges = edge_types(waves, level)
     period, shifts, residual = kick_shifts(edges, [k[1] for k in kicks], code["period"])
     rises = edges["ph0 rise"]
+    power = ring_power(waves, rises, kicks[0][1], period, corner.vdd)
     phases = np.array([kick_phase(rises, t, period) for _, t, _ in kicks])
     h = shifts / np.array([charge for _, _, charge in kicks])
     nodes = np.array([node for node, _, _ in kicks])
     return {"waves": waves, "period": period, "residual": residual, "phases": phases, "h": h,
             "nodes": nodes, "charges": np.array([charge for _, _, charge in kicks]),
-            "first_kick": kicks[0][1]}
+            "first_kick": kicks[0][1], "ring_power_w": power}
+
+
+def ring_power(waves, rises, t_kick, period, vdd, cycles=4):
+    """The ring's supply power over whole cycles before the first kick, from its own source."""
+    settled = rises[rises < t_kick - period]
+    if settled.size < cycles + 1:
+        raise BudgetError("too few settled cycles before the first kick for the ring's power")
+    start, stop = settled[-cycles - 1], settled[-1]
+    time = np.asarray(waves["time"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * cycles:
+        raise BudgetError("too few samples for the ring's power")
+    # the source's current flows into its plus node, so the supply delivers minus it
+    current = -np.trapezoid(np.asarray(waves["iring"], dtype=float)[inside], time[inside]) / (
+        time[inside][-1] - time[inside][0])
+    if not current > 0:
+        raise BudgetError(f"the ring draws no supply current ({current:.3e} A)")
+    return float(vdd * current)
 
 
 def linearity(result):

@@ -1,5 +1,6 @@
 """Device noise of the DCO ring for the noise budget: the ring's bias points over one cycle,
-.noise of the ring devices' drain current and .ac of the stage node's load at each point."""
+.noise of the ring devices' drain current, the bank switches' at the ring's harmonics, and .ac
+of the stage node's load at each point."""
 
 import contextlib
 import math
@@ -10,13 +11,18 @@ import numpy as np
 import snipe_bench
 from noise_isf import PHASES, BudgetError, code_levels
 
-BIAS_POINTS = 16
+# one run at 64 points holds the runs at 16 and 32 as every fourth and second point
+BIAS_POINTS = 64
+BIAS_COUNTS = (16, 32, 64)
 # noise deck: the density is read as integrals over one band, white and 1/f parts apart
 NOISE_BAND = (1e3, 1e9)
 CAP_FREQUENCY = 1e9
-# cells whose devices share the stage node's drain current; the bank switches reach it only
-# through their capacitors, so their noise rises with frequency and is not white at the node
+# cells whose devices share the stage node's drain current
 RING_CELLS = ("xs", "xh")
+# the bank switches reach the node only through their capacitors, so their noise there rises
+# with frequency; it is read at the ring's harmonics, up to what 16 points a cycle resolve
+BANK_CELLS = {"xc0": "snp_dco_coarse", "xf0": "snp_dco_fine"}
+HARMONICS = 7
 WHITE_PARTS = ("id", "rd", "rs", "rg", "igs", "igd", "igb", "igbs", "igbd", "corl")
 FLICKER_PART = "1overf"
 
@@ -81,28 +87,47 @@ def ring_lines(corner, code, points):
     return lines
 
 
+def bank_devices(netlist_text):
+    """Noise names of the bank switches on ph0, from the cell netlists."""
+    names = []
+    for instance, cell in BANK_CELLS.items():
+        match = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+        if not match:
+            raise BudgetError(f"cell {cell} is not in the netlist")
+        devices = re.findall(r"^(N\w*)\s", match.group(1), re.M)
+        if not devices:
+            raise BudgetError(f"cell {cell} has no switch devices")
+        names += [f"n.xdco.{instance}.{device.lower()}" for device in devices]
+    return names
+
+
 def point_lines(point, index, analysis):
     """One bias point: the ring sources altered, then the analysis between its markers."""
     return ([f"alter v_{node} = {point[node]:.6g}" for node in PHASES]
             + [f"echo BIAS {index} >> @OUT"] + analysis + [f"echo END {index} >> @OUT"])
 
 
-def noise_deck(corner, code, points):
+def noise_deck(corner, code, points, f0, banks):
     """The DCO's devices with every ring node on an ideal source; .noise of the ph0 current.
 
     The ph0 source's current goes to v(iout) through a unit CCVS. KLU is left out, since it
     breaks .noise. The phase buffers are in the capacitance deck only: with the ring nodes on
     sources they set neither the ring devices' bias nor the ph0 current of their noise, and at
-    ff (-40 C) their chains make the operating point fail near a switching point.
+    ff (-40 C) their chains make the operating point fail near a switching point. A second
+    .noise at f0 ... HARMONICS f0 gives the bank switches' densities.
     """
     lines = ["* SNIPE noise budget: drain-current noise at the ring's bias points"]
     lines += ring_lines(corner, code, points)
     lines += ["hsense iout 0 v_ph0 1", "rsense iout 0 1k"]
     lines += [".control", "set num_threads=1", "set numdgt=8"]
     low, high = NOISE_BAND
+    harmonics = [f"noise v(iout) v_ph0 lin {HARMONICS} {f0:.8g} {HARMONICS * f0:.8g} 1",
+                 "setplot previous"]
+    for device in banks:
+        harmonics += [f"echo BANK {device} >> @OUT", f"print onoise_{device} >> @OUT"]
     for index, point in enumerate(points):
         lines += point_lines(point, index, [f"noise v(iout) v_ph0 lin 2 {low:.6g} {high:.6g} 1",
-                                            "print all >> @OUT"])
+                                            "print all >> @OUT"] + harmonics)
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -165,12 +190,34 @@ def parse_noise(text, count, band=NOISE_BAND):
                 raise ValueError(f"noise output: {device} lacks its channel or flicker term")
             white[device] = sum(v for k, v in terms.items() if k != FLICKER_PART) / (high - low)
             flicker[device] = terms[FLICKER_PART] / math.log(high / low)
+        bank = parse_banks(body, index)
         current = re.search(r"^i\(v_ph0\)\s*=\s*(\S+?),\s*(\S+)\s*$", body, re.M)
         if not current:
             raise ValueError(f"noise output: bias point {index} has no ph0 current")
         capacitance = abs(float(current.group(2))) / (2 * math.pi * CAP_FREQUENCY)
-        blocks.append({"white": white, "flicker": flicker, "capacitance": capacitance})
+        blocks.append({"white": white, "flicker": flicker, "capacitance": capacitance,
+                       "bank": bank})
     return blocks
+
+
+def parse_banks(body, index, count=HARMONICS):
+    """Density (A^2/Hz) of each bank switch at the harmonics, from its printed table."""
+    out = {}
+    sections = re.split(r"^BANK\s+(\S+)\s*$", body, flags=re.M)
+    for device, table in zip(sections[1::2], sections[2::2]):
+        rows = re.findall(r"^(\d+)\s+(\S+)\s+(\S+)\s*$", table, re.M)
+        try:
+            values = [float(value) ** 2 for _, _, value in rows]
+            [float(frequency) for _, frequency, _ in rows]
+        except ValueError:
+            raise ValueError(f"noise output: bank {device} at point {index} is not numeric") from None
+        if [int(number) for number, _, _ in rows] != list(range(count)):
+            raise ValueError(f"noise output: bank {device} at point {index} has {len(rows)} of"
+                             f" {count} harmonics")
+        out[device] = np.array(values)
+    if not out:
+        raise ValueError(f"noise output: bias point {index} gives no bank switch densities")
+    return out
 
 
 def join_points(noise_text, cap_text, count):
@@ -187,14 +234,20 @@ def join_points(noise_text, cap_text, count):
     return "\n".join(out) + "\n"
 
 
-def device_noise(runner, corner, code, points):
-    text = join_points(run_text(runner, "noise", noise_deck(corner, code, points)),
+def device_noise(runner, corner, code, points, f0):
+    banks = bank_devices(corner.netlist.read_text())
+    text = join_points(run_text(runner, "noise", noise_deck(corner, code, points, f0, banks)),
                        run_text(runner, "noise_cap", cap_deck(corner, code, points)), len(points))
     blocks = parse_noise(text, len(points))
+    missing = [d for d in banks if any(d not in block["bank"] for block in blocks)]
+    if missing:
+        raise BudgetError(f".noise gives no density for bank switches {missing[:3]}")
     devices = sorted(set().union(*(block["white"] for block in blocks)))
     white = {d: np.array([block["white"].get(d, 0.0) for block in blocks]) for d in devices}
     flicker = {d: np.array([block["flicker"].get(d, 0.0) for block in blocks]) for d in devices}
     if not any(np.any(w > 0) for w in white.values()) or not any(np.any(k > 0) for k in flicker.values()):
         raise BudgetError(".noise gives no device noise at the ring node")
+    # the switches' bias hardly moves over the cycle, so their noise is taken as stationary
+    bank = {d: np.array([block["bank"][d] for block in blocks]) for d in banks}
     capacitance = np.array([block["capacitance"] for block in blocks])
-    return white, flicker, capacitance
+    return white, flicker, bank, capacitance
