@@ -256,8 +256,9 @@ def scaled(gains, n):
 def model_sources(figures):
     """The noise budget's measured sources, as the model injects them.
 
-    The DCO's white FM only: its flicker and the TDC's quantization enter in the jitter's
-    integration, the latter from the model's own staircase.
+    The DCO's white FM, the TDC's device noise and the reference's floor as a white draw a
+    cycle. The DCO's flicker enters in the jitter's integration; the sigma-delta and the TDC's
+    quantization are the model's own.
     """
     try:
         values = {key: figures[key] for key in ("dco_c_s", "tdc_rms_s", "ref_rms_s")}
@@ -271,12 +272,47 @@ def model_sources(figures):
     return {key: float(value) for key, value in values.items()}
 
 
-def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO):
-    """Jitter at N * 312.5 MHz through the model's transfer, with the staircase's residual as
-    the quantization source; and the linear budget's figure for comparison.
+# the model's own runs at the jitter's ratio: no probe, 8 lanes of their own noise
+NOISE_LANES = 8
+NOISE_CYCLES = 2 ** 16
 
-    Outside the measured points the transfer is the linear z-domain loop with the step that
-    the model's readings give (see noise.measured_transfer).
+
+def noise_runs(fit, gains, sources, n=NOISE_RATIO, lanes=NOISE_LANES, cycles=NOISE_CYCLES, seed=7):
+    """The model in lock at ratio n without a probe, with every source and with none.
+
+    Gives the TDC's residual series (readings over their gain, less the input), the output's
+    timing at each fb edge, and the error's rms with no noise, the limit cycle.
+    """
+    dco, units = model_inputs(fit, gains)
+    groups = [s0 for s0 in lock_model.phases(n) for _ in range(lanes)]
+    plan = {"n": [n] * len(groups), "t_fine": [dco[n]["t_fine"]] * len(groups),
+            "code0": [dco[n]["code0"]] * len(groups), "s0": groups,
+            "kp": [units[n][0]] * len(groups), "ki": [units[n][1]] * len(groups),
+            "amp": [0.0] * len(groups), "freq": [1e6] * len(groups)}
+    record = {}
+    errors, outputs, _ = lock_model.simulate(plan, fit["staircase"], sources,
+                                             lock_model.WARMUP + cycles, seed, record)
+    keep = slice(lock_model.WARMUP, None)
+    step, _ = lock_model.quantization(record["input"][keep], record["reading"][keep])
+    residual = record["reading"][keep] * step / 2 - record["input"][keep]
+    quiet = {key: 0.0 for key in sources}
+    single = {key: value[::lanes] for key, value in plan.items()}
+    still, still_out, _ = lock_model.simulate(single, fit["staircase"], quiet,
+                                              lock_model.WARMUP + cycles, seed)
+    return {"residual": residual, "outputs": outputs[keep], "sigma": float(np.sqrt(np.mean(errors[keep] ** 2))),
+            "step": step, "limit_sigma": float(np.sqrt(np.mean(still[keep] ** 2))),
+            "limit_outputs": still_out[keep]}
+
+
+def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO, runs=None):
+    """Jitter at N * 312.5 MHz through the model's transfer, every source with its shape; and the
+    linear budget's figure for comparison.
+
+    The quantization is the staircase's residual: with the model's own runs, its spectrum from
+    them (the limit cycle's tones inside it), else white at the row's rms. Outside the measured
+    points the transfer is the linear z-domain loop with the step that the model's readings give
+    (see noise.measured_transfer). With runs, the model's own output in the band is given beside,
+    with the DCO's flicker, which the model leaves out, added through 1 - H.
     """
     kp, ki = scaled(gains, n)
     t_fine = fit["dco"][n]["t_fine"]
@@ -286,14 +322,28 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO):
 
     grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)
     transfer = noise.measured_transfer(grid, row["h"], outside)
-    sources = noise.budget_sources(noise_figures, quantization=row["quantization"])
+    figures = dict(noise_figures, t_fine_s=t_fine)
+    quantization = row["quantization"] if runs is None else noise.residual_spectrum(runs["residual"])
+    sources = noise.budget_sources(figures, quantization=quantization)
     total, shares = noise.jitter_rms_s(sources, transfer)
-    figures = dict(noise_figures, tdc_step_s=fit["t_tdc"])
     linear_total, linear_shares = noise.jitter_rms_s(
-        noise.budget_sources(figures),
+        noise.budget_sources(dict(figures, tdc_step_s=fit["t_tdc"])),
         lambda f: loop_model.closed_loop(f, t_fine, fit["t_tdc"], n, kp, ki))
-    return {"jitter": total, "shares": shares, "linear": linear_total,
-            "linear_shares": linear_shares, "transfer": transfer}
+    result = {"jitter": total, "shares": shares, "linear": linear_total,
+              "linear_shares": linear_shares, "transfer": transfer, "sources": sources}
+    if runs is not None:
+        f = np.logspace(math.log10(noise.BAND[0]), math.log10(noise.BAND[1]), 4000)
+        c, corner_hz = figures["dco_c_s"], figures["dco_flicker_corner_hz"]
+        flicker = (noise.ring_timing_psd(f, c, corner_hz) - noise.ring_timing_psd(f, c, 0.0)) * np.abs(
+            1 - transfer(f)) ** 2
+        own = noise.band_rms(runs["outputs"])
+        # the model samples the sigma-delta once a reference cycle, which folds its spectrum
+        rms, _ = noise.sigma_delta_source(t_fine, figures["f0_hz"])
+        folded = dict(sources, **{"sigma-delta": ("sd", (rms, noise.T_REF))})
+        result |= {"own": math.sqrt(own ** 2 + noise.integrate(f, flicker)),
+                   "own_white": own, "folded": noise.jitter_rms_s(folded, transfer)[0],
+                   "limit_output": noise.band_rms(runs["limit_outputs"])}
+    return result
 
 
 def chain_cpu(cpu):
@@ -568,10 +618,12 @@ def bench(args, corner, runner, pool, lock_pool):
           f" linearity {max(figures['linearity'], key=lambda pair: abs(pair[3]))[2]:.3f} for 2 at phase"
           f" {max(figures['linearity'], key=lambda pair: abs(pair[3]))[0]:.3f}, ph4 {figures['symmetry'] * 100:.1f}%"
           f" of the peak h (estimate)")
-    print(f"noise sources (estimate, noise budget): DCO c {figures['dco_c_s']:.3e} s, flicker corner"
-          f" {figures['dco_flicker_corner_hz'] / 1e6:.2f} MHz, L(1 MHz) {figures['dco_l_1mhz_dbc']:.1f} dBc/Hz,"
-          f" TDC device {figures['tdc_rms_s'] * 1e15:.0f} fs rms, reference"
-          f" {figures['ref_rms_s'] * 1e15:.0f} fs rms (input figure)")
+    noise_budget.print_ring(figures)
+    noise_budget.print_reference(figures)
+    print(f"noise sources (estimate, noise budget): DCO c {figures['dco_c_s']:.3e} s (bank switches"
+          f" {figures['dco_bank_c_s']:.3e} s), flicker corner {figures['dco_flicker_corner_hz'] / 1e6:.2f} MHz,"
+          f" L(1 MHz) {figures['dco_l_1mhz_dbc']:.1f} dBc/Hz, TDC device {figures['tdc_rms_s'] * 1e15:.0f} fs"
+          f" rms, reference {figures['ref_floor_dbc']:.1f} dBc/Hz (input figure)")
     sources = model_sources(figures)
     acquisition = todays_gains(fit)
     gains = lock_gains()
@@ -592,13 +644,29 @@ def bench(args, corner, runner, pool, lock_pool):
     if figures_l["bw"] is None or figures_l["bw_max"] is None:
         raise ValueError("the closed-loop transfer stays above -3 dB up to 60 MHz")
     top = per_n[NOISE_RATIO]
-    noise_result = jitter(figures, fit, gains, top)
+    with runner.slot():
+        start = time.thread_time()
+        runs = noise_runs(fit, gains, sources)
+        noise_result = jitter(figures, fit, gains, top, runs=runs)
+        runner.cpu["jitter"] = time.thread_time() - start
     print(f"TDC at N = {NOISE_RATIO} in the model: equivalent step {top['step'] * 1e12:.2f} ps,"
           f" residual {top['quantization'] * 1e12:.3f} ps rms (linear budget"
-          f" {noise.quantization_rms(fit['t_tdc']) * 1e12:.3f} ps)")
+          f" {noise.quantization_rms(fit['t_tdc']) * 1e12:.3f} ps); without the probe"
+          f" ({NOISE_LANES} lanes of {NOISE_CYCLES} cycles) step {runs['step'] * 1e12:.2f} ps, residual"
+          f" {np.sqrt(np.mean(runs['residual'] ** 2)) * 1e12:.3f} ps rms, sigma {runs['sigma'] * 1e12:.2f} ps")
+    print(f"limit cycle at N = {NOISE_RATIO}, the model with no noise: error {runs['limit_sigma'] * 1e12:.3f} ps"
+          f" rms, output {noise_result['limit_output'] * 1e12:.3f} ps rms from 10 kHz to 100 MHz (model);"
+          f" in the budget it is inside the TDC residual's spectrum")
+    rms, clock = noise.sigma_delta_source(fit["dco"][NOISE_RATIO]["t_fine"], figures["f0_hz"])
+    print(f"sigma-delta at N = {NOISE_RATIO}: {rms * 1e12:.3f} ps rms open loop, white at"
+          f" {1 / clock / 1e9:.3f} GHz, through 1 - H")
     for name, share in noise_result["shares"].items():
         print(f"jitter share {name}: {share * 100:.1f}% ({noise_result['jitter'] * math.sqrt(share) * 1e12:.3f} ps,"
               f" estimate)")
+    print(f"jitter check, the model's own run with every source (flicker added through 1 - H):"
+          f" {noise_result['own'] * 1e12:.3f} ps ({noise_result['own_white'] * 1e12:.3f} ps without the"
+          f" flicker); the budget with the sigma-delta folded at the reference rate as the model"
+          f" samples it {noise_result['folded'] * 1e12:.3f} ps, as taken {noise_result['jitter'] * 1e12:.3f} ps")
     sys.stdout.flush()
 
     proposal = proposed = None
@@ -640,7 +708,9 @@ def bench(args, corner, runner, pool, lock_pool):
     print(f"bw_max_mhz = {figures_l['bw_max'] / 1e6:.2f} (model, N = {figures_l['n_bw']})")
     print(f"peaking_db = {figures_l['peaking_db']:.2f} (model, N = {figures_l['n_peak']})")
     print(f"jitter_rms_ps = {noise_result['jitter'] * 1e12:.3f} (estimate, 10 kHz to 100 MHz at"
-          f" 4.6875 GHz, model transfer at N = {NOISE_RATIO})")
+          f" 4.6875 GHz, model transfer at N = {NOISE_RATIO}; row 5 ps"
+          f" {'met' if noise_result['jitter'] <= 5e-12 else 'missed'}, stretch 4 ps"
+          f" {'met' if noise_result['jitter'] <= 4e-12 else 'missed'})")
     print(f"bw_linear_mhz = {linears[GAIN_RATIO][0] / 1e6:.2f} (linear model)")
     print(f"peaking_linear_db = {max(value[1] for value in linears.values()):.2f} (linear model)")
     print(f"jitter_linear_ps = {noise_result['linear'] * 1e12:.3f} (estimate, linear loop and t_tdc/sqrt(12))")

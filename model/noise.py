@@ -141,9 +141,11 @@ def converged(estimates, limit):
         worst = 0.0
         for key in keys:
             try:
-                before, after = float(estimates[low][key]), float(estimates[high][key])
-            except (KeyError, TypeError, ValueError):
-                raise ValueError(f"convergence: {key} missing or not a number at {low} or {high}") from None
+                before, after = estimates[low][key], estimates[high][key]
+            except KeyError:
+                raise ValueError(f"convergence: {key} missing at {low} or {high}") from None
+            if not all(isinstance(v, (int, float)) for v in (before, after)):
+                raise ValueError(f"convergence: {key} is not a number at {low} or {high}")
             if not (math.isfinite(before) and math.isfinite(after) and before > 0 and after > 0):
                 raise ValueError(f"convergence: {key} must be positive at {low} and {high}")
             worst = max(worst, abs(after / before - 1))
@@ -331,6 +333,28 @@ def residual_spectrum(series, t_ref=T_REF, bins=48, band=(1e4, 1 / (2 * T_REF)))
         return np.interp(np.log(np.asarray(frequency, dtype=float)), centres, levels)
 
     return psd
+
+
+def band_rms(series, band=BAND, t_ref=T_REF):
+    """rms of series sampled once a reference cycle (columns averaged) within the band, from
+    the periodogram; the band must lie inside what the series resolves."""
+    try:
+        x = np.asarray(series, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("series must be numbers") from None
+    if x.ndim == 1:
+        x = x[:, None]
+    if x.ndim != 2 or x.shape[0] < 256 or not np.all(np.isfinite(x)):
+        raise ValueError("series must be finite columns of 256 or more samples")
+    count = x.shape[0]
+    low, high = band
+    if not (1 / (count * t_ref) < low < high <= 1 / (2 * t_ref)):
+        raise ValueError(f"band {band} is not inside what {count} cycles resolve")
+    x = x - x.mean(axis=0)
+    power = np.mean(np.abs(np.fft.rfft(x, axis=0)) ** 2, axis=1) * 2 / count ** 2
+    f = np.fft.rfftfreq(count, t_ref)
+    inside = (f >= low) & (f <= high)
+    return float(math.sqrt(np.sum(power[inside])))
 
 
 def measured_transfer(frequency, h, outside):

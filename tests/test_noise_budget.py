@@ -166,6 +166,30 @@ def test_parse_noise_case():
          + 8.116089e-12 ** 2) / (high - low), rel=1e-6)
     assert block["flicker"]["n.xdco.xs1.n2"] == pytest.approx(1.845416e-09 ** 2 / math.log(high / low))
     assert block["capacitance"] == pytest.approx(2.82951e-07 / (2 * math.pi * 1e9))
+    # bank switches: density squared at each of the seven harmonics
+    assert set(block["bank"]) == {"n.xdco.xf0.n7", "n.xdco.xc0.n1"}
+    assert block["bank"]["n.xdco.xf0.n7"][0] == pytest.approx(5.45712239e-13 ** 2)
+    assert block["bank"]["n.xdco.xf0.n7"][6] == pytest.approx(2.34e-12 ** 2)
+    assert block["bank"]["n.xdco.xc0.n1"].size == noise_ring.HARMONICS
+
+
+def test_parse_banks_short_garbled_or_missing_fails():
+    text = (CASES / "one_point.txt").read_text()
+    with pytest.raises(ValueError, match="harmonics"):
+        noise_ring.parse_noise(text.replace("6\t3.29000000e+10\t2.34000000e-12", ""), 1)
+    with pytest.raises(ValueError, match="not numeric"):
+        noise_ring.parse_noise(text.replace("1.04517837e-12", "1.045x7e-12"), 1)
+    with pytest.raises(ValueError, match="bank"):
+        noise_ring.parse_noise(text.replace("BANK ", "BNK "), 1)
+
+
+def test_bank_devices_from_the_netlist():
+    text = (".subckt snp_dco_coarse b0 x vdd vss\nC1 x plate0 1f\nN1 plate0 b0 vss vss nmos_rvt\n"
+            "N2 plate1 b1 vss vss nmos_rvt\n.ends\n.subckt snp_dco_fine f0 x vdd vss\n"
+            "N1 plate0 f0 vss vss nmos_rvt\n.ends\n")
+    assert noise_ring.bank_devices(text) == ["n.xdco.xc0.n1", "n.xdco.xc0.n2", "n.xdco.xf0.n1"]
+    with pytest.raises(noise_isf.BudgetError, match="snp_dco_fine"):
+        noise_ring.bank_devices(text.split(".subckt snp_dco_fine")[0])
 
 
 def test_parse_noise_missing_flicker_fails():
@@ -197,7 +221,9 @@ def test_join_points_known_answer():
     noise_text, cap_text = split_case()
     whole = noise_ring.parse_noise((CASES / "one_point.txt").read_text(), 1)[0]
     joined = noise_ring.parse_noise(noise_ring.join_points(noise_text, cap_text, 1), 1)[0]
-    assert joined == whole
+    assert joined["white"] == whole["white"] and joined["flicker"] == whole["flicker"]
+    assert joined["bank"].keys() == whole["bank"].keys()
+    assert all(np.array_equal(joined["bank"][d], whole["bank"][d]) for d in whole["bank"])
     assert joined["capacitance"] == pytest.approx(2.82951e-07 / (2 * math.pi * 1e9))
 
 
@@ -225,7 +251,15 @@ def test_dco_noise_decks_split():
     corner = types.SimpleNamespace(vdd=0.7, header="h.spice", netlist="c.spice")
     code = {"band": 26, "fine": 110}
     points = [{"phase": j / 2, **{f"ph{k}": 0.1 * k + 0.01 * j for k in range(8)}} for j in range(2)]
-    noise_deck = noise_ring.noise_deck(corner, code, points)
+    banks = ["n.xdco.xf0.n7", "n.xdco.xc0.n1"]
+    noise_deck = noise_ring.noise_deck(corner, code, points, 4.7e9, banks)
+    # each point's second .noise is at the harmonics, and prints every bank switch
+    harmonic = f"noise v(iout) v_ph0 lin {noise_ring.HARMONICS} 4.7e+09 {noise_ring.HARMONICS * 4.7e9:.8g} 1"
+    assert noise_deck.count(harmonic) == 2
+    assert noise_deck.count("print onoise_n.xdco.xf0.n7 >> @OUT") == 2
+    start = noise_deck.index(harmonic)
+    assert noise_deck[start + 1] == "setplot previous"
+    noise_deck = [line for line in noise_deck if line != harmonic]
     cap_deck = noise_ring.cap_deck(corner, code, points)
     # the phase buffers only in the capacitance deck, and there only the one on ph0
     assert not any(line.startswith(("xpb", "Clane", "Cw_phase")) for line in noise_deck)
@@ -317,7 +351,8 @@ def test_cycle_stats_uneven_samples():
 
 def test_budget_counts_the_quantization_once():
     figures = {"dco_c_s": 3.61e-17, "dco_flicker_corner_hz": 0.92e6, "tdc_rms_s": 1.84e-13,
-               "ref_rms_s": 1e-13, "tdc_step_s": 5.69e-12}
+               "ref_floor_dbc": -157.1, "tdc_step_s": 5.69e-12, "t_fine_s": 0.245e-12,
+               "f0_hz": 4.6875e9}
     linear = noise.budget_sources(figures)
     assert linear["tdc quantization"] == ("ref", pytest.approx(5.69e-12 / math.sqrt(12)))
     model = noise.budget_sources(figures, quantization=0.9e-12)
@@ -444,3 +479,198 @@ def test_window_periods_both_segments():
     segments = [(0.0, 1, 0, 0.5e-9), (2e-9, 2, 0, 2.5e-9)]
     periods = budget.window_periods(time, wave, 0.35, segments, 4e-9)
     assert periods == pytest.approx([200e-12, 250e-12], abs=0.05e-12)
+
+
+# sources of DR18: sigma-delta, reference floor, bank switches, convergence
+
+def first_order_sigma_delta(words, bits=5):
+    """Fine codes of a first-order sigma-delta with a 5-bit residue, one per clock."""
+    residue, codes = 0, []
+    for word in words:
+        total = residue + (word & ((1 << bits) - 1))
+        codes.append((word >> bits) + (total >> bits))
+        residue = total & ((1 << bits) - 1)
+    return np.array(codes)
+
+
+def test_sigma_delta_known_step_and_rate():
+    # a dithered word, as the loop's word moves by Kp d each cycle
+    rng = np.random.default_rng(3)
+    words = 64 * 32 + rng.integers(0, 32, 2 ** 16)
+    codes = first_order_sigma_delta(words)
+    t_fine, per_clock, f0 = 0.25e-12, 4, 4.6875e9
+    # timing error of the ring: per_clock periods a clock at t_fine per LSB off the word
+    timing = np.cumsum(per_clock * t_fine * (codes - words / 32))
+    rms, clock = noise.sigma_delta_source(t_fine, f0)
+    assert clock == pytest.approx(per_clock / f0)
+    assert rms == pytest.approx(1e-12 / math.sqrt(12))
+    assert np.std(timing) == pytest.approx(rms, rel=0.05)
+    # white at the clock rate: the spectrum at the clock's sampling is 2 rms^2 T_clock
+    spectrum = noise.residual_spectrum(timing, t_ref=clock, band=(1e5, 1 / (2 * clock)))
+    level = np.mean(spectrum(np.logspace(6, 8.5, 20)))
+    assert level == pytest.approx(noise.sampled_psd(rms, clock), rel=0.15)
+
+
+def test_sigma_delta_goes_through_one_minus_h():
+    source = {"sd": ("sd", (0.3e-12, 4 / 4.6875e9))}
+    passed, _ = noise.jitter_rms_s(source, lambda f: np.zeros_like(f, dtype=complex))
+    assert passed == pytest.approx(0.3e-12 * math.sqrt(2 * 4 / 4.6875e9 * (100e6 - 10e3)), rel=0.01)
+    removed, _ = noise.jitter_rms_s(dict(source, tiny=("ref", 1e-18)),
+                                     lambda f: np.ones_like(f, dtype=complex))
+    assert removed < 1e-16
+
+
+def test_floor_integrated_over_a_known_band():
+    # -150 dBc/Hz at 312.5 MHz: S_x = 2e-15 / (2 pi 312.5 MHz)^2 = 5.188e-34 s^2/Hz
+    assert noise.floor_psd(-150.0) == pytest.approx(5.188e-34, rel=1e-3)
+    rms, shares = noise.jitter_rms_s({"reference": ("floor", -150.0)},
+                                     lambda f: np.ones_like(f, dtype=complex))
+    assert rms == pytest.approx(227.8e-15, rel=2e-3)
+    assert noise.floor_dbc(rms) == pytest.approx(-150.0, abs=0.01)
+    # the model's draw once a cycle has the floor's spectrum
+    assert noise.sampled_psd(noise.floor_cycle_rms(-150.0)) == pytest.approx(noise.floor_psd(-150.0))
+    # the budget's stated figure: 100 fs over the band
+    assert budget.REF_FLOOR_DBC == pytest.approx(noise.floor_dbc(100e-15))
+    assert -160 < budget.REF_FLOOR_DBC < -155
+
+
+@pytest.mark.parametrize("value", [3.0, float("nan"), "-150", None])
+def test_floor_garbled_fails(value):
+    with pytest.raises(ValueError):
+        noise.floor_psd(value)
+
+
+def test_shaped_noise_known_answer():
+    phase = np.arange(16) / 16
+    h = 2.0 * np.cos(2 * np.pi * phase)
+    # flat at every harmonic: the white-FM formula
+    flat = noise.shaped_fm(h, {"d": np.full(7, 3e-24)}, nodes=8)
+    assert flat == pytest.approx(noise.white_fm(h, {"d": np.full(16, 3e-24)}, nodes=8), rel=1e-9)
+    assert flat == pytest.approx(8 * 4.0 * 3e-24 / 4, rel=1e-9)
+    # density only at 2 f0 misses an h at f0, and meets one at 2 f0
+    second = np.array([0, 3e-24, 0, 0, 0, 0, 0])
+    assert noise.shaped_fm(h, {"d": second}) == pytest.approx(0.0, abs=1e-40)
+    assert noise.shaped_fm(2.0 * np.cos(4 * np.pi * phase), {"d": second}) == pytest.approx(flat)
+    with pytest.raises(ValueError):
+        noise.harmonics(h, 8)
+    with pytest.raises(ValueError):
+        noise.shaped_fm(h, {"d": np.array([1e-24, -1e-24])})
+    with pytest.raises(ValueError):
+        noise.shaped_fm(h, {})
+
+
+def test_converged_pick_in_both_orders():
+    rows = {16: {"c": 3.0e-17, "b": 1.0e-10}, 32: {"c": 3.3e-17, "b": 1.02e-10},
+            64: {"c": 3.35e-17, "b": 1.03e-10}}
+    for order in (list(rows), list(rows)[::-1]):
+        count, changes = noise.converged({k: rows[k] for k in order}, 0.05)
+        assert count == 32
+        assert changes[16] == pytest.approx(0.1) and changes[32] == pytest.approx(0.05 / 3.3, rel=1e-6)
+    # a figure that moves too much at the last doubling fails
+    with pytest.raises(ValueError, match="not converged"):
+        noise.converged({**rows, 64: {"c": 3.35e-17, "b": 1.3e-10}}, 0.05)
+    # already within the limit at 16 points
+    assert noise.converged({**rows, 16: {"c": 3.25e-17, "b": 1.01e-10}}, 0.05)[0] == 16
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "text", "one"])
+def test_converged_missing_or_garbled_fails(change):
+    rows = {16: {"c": 3.0e-17, "b": 1.0e-10}, 32: {"c": 3.1e-17, "b": 1.0e-10}}
+    if change == "missing":
+        del rows[32]["b"]
+    elif change == "nan":
+        rows[32]["c"] = float("nan")
+    elif change == "text":
+        rows[16]["c"] = "3e-17"
+    else:
+        del rows[32]
+    with pytest.raises(ValueError):
+        noise.converged(rows, 0.05)
+
+
+def test_ring_estimates_subsets():
+    phase = np.arange(64) / 64
+    h = np.sin(2 * np.pi * phase) + 0.3
+    white = {"a": np.full(64, 2e-24)}
+    flicker = {"a": np.full(64, 1e-16)}
+    bank = {"s": np.tile(np.full(7, 1e-24), (64, 1))}
+    rows = budget.ring_estimates(h, white, flicker, bank)
+    assert sorted(rows) == [16, 32, 64]
+    for row in rows.values():
+        assert row["ring"] == pytest.approx(4 * 2e-24 * (0.5 + 0.09), rel=1e-9)
+        assert row["bank"] == pytest.approx(4 * 1e-24 * 0.5, rel=1e-9)
+        assert row["c"] == pytest.approx(row["ring"] + row["bank"])
+        assert row["b"] == pytest.approx(8 * 0.09 * 1e-16, rel=1e-9)
+    # a cycle sampled every 16th point sees a narrow peak that the full run spreads
+    white["a"][1] = 64 * 2e-24
+    rows = budget.ring_estimates(h, white, flicker, bank)
+    assert rows[16]["ring"] < rows[64]["ring"]
+    with pytest.raises(ValueError):
+        budget.ring_estimates(h[:48], white, flicker, bank)
+
+
+def test_figure_of_merit_known_answer():
+    assert budget.figure_of_merit(-90.0, 1e9, 1e-3) == pytest.approx(-150.0)
+    assert budget.figure_of_merit(-90.0, 1e9, 2e-3) == pytest.approx(-150.0 + 10 * math.log10(2))
+    with pytest.raises(ValueError):
+        budget.figure_of_merit(-90.0, 1e9, 0.0)
+
+
+def test_ring_power_known_answer():
+    time = np.arange(0, 3e-9, 1e-12)
+    rises = np.arange(0.1e-9, 3e-9, T)
+    # 1 mA drawn, 0.5 mA more in the first half of each cycle
+    current = -(1e-3 + 0.5e-3 * (((time - rises[0]) / T) % 1 < 0.5))
+    power = noise_isf.ring_power({"time": time, "iring": current}, rises, 2.9e-9, T, 0.7)
+    assert power == pytest.approx(0.7 * 1.25e-3, rel=0.01)
+    with pytest.raises(noise_isf.BudgetError):
+        noise_isf.ring_power({"time": time, "iring": -current}, rises, 2.9e-9, T, 0.7)
+    with pytest.raises(noise_isf.BudgetError):
+        noise_isf.ring_power({"time": time, "iring": current}, rises, 0.5e-9, T, 0.7)
+
+
+def test_kick_deck_has_the_ring_supply():
+    corner = types.SimpleNamespace(vdd=0.7, header="h.spice", netlist="c.spice")
+    lines, saves = noise_isf.dco_deck(corner, "kicks", "isf.txt", [(0.0, 26, 110)], 2e-9,
+                                      [("ph0", 1e-9, 0.5e-15)])
+    assert saves[-1] == "iring" and lines[-4].endswith("i(vring)")
+    assert any(line.startswith("vring vddr 0 pwl(") for line in lines)
+    assert "+ hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr 0 dco" in lines
+    plain, saves = noise_isf.dco_deck(corner, "period", "p.txt", [(0.0, 26, 110)], 2e-9)
+    assert saves == ["ph0"] and not any(line.startswith("vring") for line in plain)
+
+
+def test_residual_spectrum_and_band_rms():
+    rng = np.random.default_rng(5)
+    white = 1e-12 * rng.standard_normal((2 ** 16, 4))
+    spectrum = noise.residual_spectrum(white)
+    assert np.mean(spectrum(np.logspace(5, 8, 10))) == pytest.approx(noise.sampled_psd(1e-12), rel=0.1)
+    assert noise.band_rms(white) == pytest.approx(1e-12 * math.sqrt((100e6 - 10e3) / 156.25e6), rel=0.02)
+    # a tone at 20 MHz of 1 ps amplitude: all in the band, none above it
+    k = np.arange(2 ** 16)
+    tone = 1e-12 * np.sin(2 * np.pi * round(20e6 * 2 ** 16 / 312.5e6) * k / 2 ** 16)
+    assert noise.band_rms(tone) == pytest.approx(1e-12 / math.sqrt(2), rel=0.01)
+    assert noise.band_rms(tone, band=(30e6, 100e6)) < 1e-15
+    shaped = noise.residual_spectrum(tone + 1e-14 * rng.standard_normal(k.size))
+    assert shaped(20e6) > 100 * shaped(5e6)
+    with pytest.raises(ValueError):
+        noise.band_rms(white[:2 ** 14])
+    with pytest.raises(ValueError):
+        noise.residual_spectrum(white[:100])
+    with pytest.raises(ValueError):
+        noise.band_rms(np.full((2 ** 16, 1), float("nan")))
+
+
+def test_budget_sources_hold_every_source():
+    figures = {"dco_c_s": 3.6e-17, "dco_flicker_corner_hz": 0.9e6, "t_fine_s": 0.245e-12,
+               "f0_hz": 4.6875e9, "tdc_step_s": 5.6e-12, "tdc_rms_s": 1.8e-13,
+               "ref_floor_dbc": -157.0}
+    sources = noise.budget_sources(figures)
+    assert sources["sigma-delta"] == ("sd", noise.sigma_delta_source(0.245e-12, 4.6875e9))
+    assert sources["reference"] == ("floor", -157.0)
+    assert sources["tdc quantization"] == ("ref", noise.quantization_rms(5.6e-12))
+    spectrum = noise.residual_spectrum(np.ones((512, 1)) + np.arange(512)[:, None] * 1e-3)
+    assert noise.budget_sources(figures, quantization=spectrum)["tdc quantization"][0] == "psd"
+    for key in ("t_fine_s", "ref_floor_dbc", "f0_hz"):
+        with pytest.raises(ValueError, match=key):
+            noise.budget_sources({k: v for k, v in figures.items() if k != key})
