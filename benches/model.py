@@ -322,7 +322,8 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO, runs=None):
 
     grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)
     transfer = noise.measured_transfer(grid, row["h"], outside)
-    figures = dict(noise_figures, t_fine_s=t_fine)
+    # in lock the ring runs at N f_ref, at the fine step of this bench's fit
+    figures = dict(noise_figures, t_fine_s=t_fine, f0_hz=n / T_REF)
     quantization = row["quantization"] if runs is None else noise.residual_spectrum(runs["residual"])
     sources = noise.budget_sources(figures, quantization=quantization)
     total, shares = noise.jitter_rms_s(sources, transfer)
@@ -338,7 +339,7 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO, runs=None):
             1 - transfer(f)) ** 2
         own = noise.band_rms(runs["outputs"])
         # the model samples the sigma-delta once a reference cycle, which folds its spectrum
-        rms, _ = noise.sigma_delta_source(t_fine, figures["f0_hz"])
+        rms, _ = noise.sigma_delta_source(t_fine, n / T_REF)
         folded = dict(sources, **{"sigma-delta": ("sd", (rms, noise.T_REF))})
         result |= {"own": math.sqrt(own ** 2 + noise.integrate(f, flicker)),
                    "own_white": own, "folded": noise.jitter_rms_s(folded, transfer)[0],
@@ -657,7 +658,7 @@ def bench(args, corner, runner, pool, lock_pool):
     print(f"limit cycle at N = {NOISE_RATIO}, the model with no noise: error {runs['limit_sigma'] * 1e12:.3f} ps"
           f" rms, output {noise_result['limit_output'] * 1e12:.3f} ps rms from 10 kHz to 100 MHz (model);"
           f" in the budget it is inside the TDC residual's spectrum")
-    rms, clock = noise.sigma_delta_source(fit["dco"][NOISE_RATIO]["t_fine"], figures["f0_hz"])
+    rms, clock = noise.sigma_delta_source(fit["dco"][NOISE_RATIO]["t_fine"], NOISE_RATIO / T_REF)
     print(f"sigma-delta at N = {NOISE_RATIO}: {rms * 1e12:.3f} ps rms open loop, white at"
           f" {1 / clock / 1e9:.3f} GHz, through 1 - H")
     for name, share in noise_result["shares"].items():

@@ -102,9 +102,13 @@ def bank_devices(netlist_text):
 
 
 def point_lines(point, index, analysis):
-    """One bias point: the ring sources altered, then the analysis between its markers."""
+    """One bias point: the ring sources altered, then the analysis between its markers.
+
+    Every point's plots are destroyed after it, since ngspice slows with each plot it keeps
+    (64 points took 170 s with them kept, 32 points 40 s against 5 s).
+    """
     return ([f"alter v_{node} = {point[node]:.6g}" for node in PHASES]
-            + [f"echo BIAS {index} >> @OUT"] + analysis + [f"echo END {index} >> @OUT"])
+            + [f"echo BIAS {index} >> @OUT"] + analysis + [f"echo END {index} >> @OUT", "destroy all"])
 
 
 def noise_deck(corner, code, points, f0, banks):

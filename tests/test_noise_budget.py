@@ -276,6 +276,7 @@ def test_dco_noise_decks_split():
         assert "v_band1 band1 0 0.7" in deck and "v_band0 band0 0 0" in deck
         assert "v_fine0 fine0 0 0" in deck and "v_fine6 fine6 0 0.7" in deck
         assert deck.index("echo BIAS 1 >> @OUT") < deck.index("echo END 1 >> @OUT")
+        assert deck.count("destroy all") == 2
 
 
 def test_parse_tdc_noise():
