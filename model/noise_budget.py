@@ -295,8 +295,8 @@ def plot(path, figures, transfer, corner_name, run=""):
     axis.semilogx(f, 10 * np.log10(total * scale), "k", lw=1.5, label="total")
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at 4.6875 GHz (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at 4.6875 GHz, {corner_name}, estimate (transistor"
-                   f" sensitivities, linear loop){run}", fontsize=7)
+    axis.set_title(f"Phase noise by source at 4.6875 GHz, {corner_name}, estimate from transistor"
+                   f" sensitivities\nand device noise, linear loop{run}", fontsize=7)
     axis.set_ylim(-180, -50)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
