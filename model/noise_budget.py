@@ -43,9 +43,10 @@ REF_FLOOR_DBC = noise.floor_dbc(REF_BAND_RMS)
 # the ring's noise coefficient must move by less than this at twice the bias points
 CONVERGE_LIMIT = 0.05
 
-# loop gains as the loop bench writes them at tt (the RTL holds one GAIN register for every N)
-KP = (9, 6)
-KI = (3, 10)
+# the pair in lock, LOCKGAIN at reset, as the logic applies it at N = 15 (10/N in sixteenths)
+LOCK = loop_model.LOCK_GAIN_RESET
+KP = (LOCK["kp_m"], LOCK["kp_s"])
+KI = (LOCK["ki_m"], LOCK["ki_s"])
 
 
 def speed(corner):
@@ -249,8 +250,12 @@ def figure_of_merit(l_dbc, f0, power, offset=1e6):
     return l_dbc - 20 * math.log10(f0 / offset) + 10 * math.log10(power / 1e-3)
 
 
+def loop_gains(kp=KP, ki=KI, n=N_OUT):
+    return loop_model.scaled_gain(*kp, n), loop_model.scaled_gain(*ki, n)
+
+
 def loop_transfer(figures, kp=KP, ki=KI, n=N_OUT):
-    kp_value, ki_value = loop_model.gain(*kp), loop_model.gain(*ki)
+    kp_value, ki_value = loop_gains(kp, ki, n)
     return lambda f: loop_model.closed_loop(f, figures["t_fine_s"], figures["tdc_step_s"], n,
                                             kp_value, ki_value)
 
@@ -343,9 +348,9 @@ def main():
 
     transfer = loop_transfer(figures)
     print(f"transfer: linear z-domain closed loop of the reference-cycle model at N = {N_OUT},"
-          f" Kp {KP[0]}/2^{KP[1]}, Ki {KI[0]}/2^{KI[1]}")
-    bw, peak = loop_model.bandwidth(figures["t_fine_s"], figures["tdc_step_s"], N_OUT,
-                                    loop_model.gain(*KP), loop_model.gain(*KI))
+          f" LOCKGAIN at reset, Kp {KP[0]}/2^{KP[1]}, Ki {KI[0]}/2^{KI[1]}, x {loop_model.SCALE[N_OUT]}/16,"
+          f" with the TDC's mean step")
+    bw, peak = loop_model.bandwidth(figures["t_fine_s"], figures["tdc_step_s"], N_OUT, *loop_gains())
     if bw is None:
         raise BudgetError("the loop is unstable with these gains")
     print(f"loop bandwidth {bw / 1e6:.2f} MHz, peaking {peak:.2f} dB (model)")
