@@ -162,12 +162,9 @@ def measure(corner_name="tt", runner=None, log=print, code=None, fit_step=True):
     runner = runner or Runner(corner)
     runner.warnings = {}
 
-    if code is not None:
-        code = check_code(code)
-        # the kicks are placed by the period of this deck's load, not the other fit's
-        code["period"] = code_period(runner, corner, code)
-    else:
-        code = find_code(runner, corner)
+    # the kicks are placed by the period read at the code on this deck, not by a fit's estimate
+    code = find_code(runner, corner) if code is None else check_code(code)
+    code["period"] = code_period(runner, corner, code)
     log(f"code for {F_TARGET / 1e9:.4f} GHz: band {code['band']}, fine {code['fine']}"
         f" ({code['fine_exact']:.2f}), fine step {code['t_fine'] * 1e15:.1f} fs, period"
         f" {code['period'] * 1e12:.3f} ps")
