@@ -51,13 +51,17 @@ Beside each N's figures the bench prints the linear z-domain figures of the same
 
 ## Noise sources
 
-The model injects the noise budget's measured sources from fixed seeds: the DCO's white FM c (`dco_c_s`), the TDC's device noise at its input (`tdc_rms_s`) and the reference's stated jitter (`ref_rms_s`). The DCO's flicker is left out of the model, whose runs are 110 µs long, and enters in the jitter's integration. The architecture's budget allocations, which stood in for these sources until the noise budget was built, are no longer used.
+The model injects the noise budget's measured sources from fixed seeds: the DCO's white FM c (`dco_c_s`, the ring cells and the bank switches), the TDC's device noise at its input (`tdc_rms_s`) and the reference's floor as a white draw once a cycle (`ref_rms_s`, whose spectrum is the floor up to half the reference rate). The sigma-delta and the TDC's quantization are the model's own, since it runs the RTL's sigma-delta at every clk_sd edge and reads the measured staircase. The DCO's flicker is left out of the model, whose runs are at most 210 µs long, and enters in the jitter's integration.
 
 ## Jitter
 
-The jitter is the noise budget's integration (Noise budget, Loop) with the model's transfer at N = 15 (4.6875 GHz), the pair in lock at s(15) = 11/16, in place of the linear loop. The model measures H at 14 points from 1 to 60 MHz. Between them, |H| in dB and the unwrapped phase of H are each interpolated linearly in log frequency. Below 1 MHz, 1 − H follows the linear z-domain loop's 1 − H, scaled to meet the model at its lowest point; above 60 MHz, H follows the linear loop's H, scaled to meet the model at its highest. The linear loop there has the equivalent step that the model's readings give.
+The jitter is the noise budget's integration (Noise budget, Loop) from 10 kHz to 100 MHz at N = 15 (4.6875 GHz) with the model's transfer, the pair in lock at s(15) = 11/16, in place of the linear loop. Every source goes in with its own shape. The DCO (white and flicker) and the sigma-delta go through |1 − H|², the TDC's device noise, its quantization and the reference through |H|².
 
-The TDC's quantization is counted once. The model's readings d are split by least squares into a part proportional to the detector's input (e + u) and a residual uncorrelated with it. The proportional part is the staircase's gain, which is already in the measured H. The residual, referred to the input, is the quantization source: white, drawn once a reference cycle, through H. It replaces the linear budget's t_tdc/√12, which is not counted. The DCO (white and flicker) goes through |1 − H|², and the TDC's device noise and the reference through |H|², as in the noise budget.
+The model measures H at 14 points from 1 to 60 MHz. Between them, |H| in dB and the unwrapped phase of H are each interpolated linearly in log frequency. Below 1 MHz, 1 − H follows the linear z-domain loop's 1 − H, scaled to meet the model at its lowest point; above 60 MHz, H follows the linear loop's H, scaled to meet the model at its highest. The linear loop there has the equivalent step that the model's readings give.
+
+The TDC's quantization is counted once. A run of the model at N = 15 without the probe (8 lanes of 65536 cycles, every source injected, seed 7) records the detector's input x and its readings d. They are split by least squares into a part proportional to x, the staircase's gain, which is already in the measured H, and a residual uncorrelated with it. The residual, referred to the input, is the quantization source, with its own spectrum from that run, averaged in 48 log-spaced bins. In a loop that acts nearly as a sign detector the residual also holds the limit cycle, so its tones are in that spectrum and the limit cycle is not a source of its own. The same run with no noise gives the limit cycle alone, which the bench prints. The sigma-delta's timing error is white at the clk_sd rate, with 4·t_fine/√12 rms, t_fine at N = 15 from this bench's fit.
+
+We take the budget rather than the model's own output for the figure, for two reasons. The model sees the output only at its fb edges, once a reference cycle, so the sigma-delta's error, white up to half the clk_sd rate (586 MHz), is folded into the band below 156 MHz there. And the model has no flicker. The bench prints the model's own figure beside the budget's, the band's rms of its output at the fb edges with the flicker added through 1 − H, and the budget with the sigma-delta folded as the model sees it, which is the like-for-like figure.
 
 ## Lock time
 
