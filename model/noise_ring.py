@@ -148,7 +148,10 @@ def cap_deck(corner, code, points):
     lines += ring_lines(corner, code, points)
     lines += ["xpb0 ph0 phase0 vdd 0 phbuf", "Clane0 phase0 0 {200f*cscale}",
               "Cw_phase0 phase0 0 {1f*cscale*wscale}"]
-    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    # At ff two of 64 points found no operating point in the buffer's chain. A shunt of 1 GOhm
+    # on every node adds only a real part to the ph0 current, and the capacitance is its
+    # imaginary part (within 1e-5 of the run without it at the other 62 points).
+    lines += [".options rshunt=1e9", ".control", "set num_threads=1", "set numdgt=8"]
     for index, point in enumerate(points):
         lines += point_lines(point, index, [f"ac lin 1 {CAP_FREQUENCY:.6g} {CAP_FREQUENCY:.6g}",
                                             "print i(v_ph0) >> @OUT"])

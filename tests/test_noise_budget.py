@@ -263,6 +263,7 @@ def test_dco_noise_decks_split():
     cap_deck = noise_ring.cap_deck(corner, code, points)
     # the phase buffers only in the capacitance deck, and there only the one on ph0
     assert not any(line.startswith(("xpb", "Clane", "Cw_phase")) for line in noise_deck)
+    assert ".options rshunt=1e9" in cap_deck and not any(".options" in line for line in noise_deck)
     assert [line for line in cap_deck if line.startswith(("xpb", "Clane", "Cw_phase"))] == [
         "xpb0 ph0 phase0 vdd 0 phbuf", "Clane0 phase0 0 {200f*cscale}",
         "Cw_phase0 phase0 0 {1f*cscale*wscale}"]
