@@ -128,22 +128,25 @@ The fits are those of the run on commit 9152272 to the digits shown; only the ga
 | `bw_mhz`, N = 10 | 10.24 | 8 to 12 | model |
 | `bw_max_mhz` | 11.42 (N = 11) | ≤ 31 | model |
 | `peaking_db` | 0.99 (N = 9) | ≤ 2 | model |
-| `jitter_rms_ps` | 0.733 | ≤ 5 (stretch 4) | estimate |
+| `jitter_rms_ps` | 0.748 (run of a3e34ed, below) | ≤ 5 (stretch 4) | estimate |
 | `bw_linear_mhz`, `peaking_linear_db` | 5.67, 1.69 | | linear model |
-| `jitter_linear_ps` | 1.098 | | estimate, linear loop |
+| `jitter_linear_ps` | 1.131 (run of a3e34ed) | | estimate, linear loop |
 | `sigma_ps`, N = 10 | 1.32 | | model |
 
 Every row of the model bench is met at tt. The pair in lock brings the N = 10 bandwidth from 20.02 to 10.24 MHz, and the 10/N scaling holds every ratio within 10.19 to 11.42 MHz, where the single pair of commit 9152272 ran from 15.39 to 31.93 MHz (see the failure note on today's gains). The worst bandwidth keeps 19.6 MHz to the 31 MHz row and the peaking 1.0 dB to the 2 dB row. The locked error's σ is 1.24 to 1.44 ps, under the first tap edges, so the TDC acts nearly as a sign detector: the staircase's equivalent step at σ is 3.1 to 3.6 ps against the mean step of 5.56 ps, and the linear model with the mean step gives about half the model's bandwidth. The staircase's gain at σ in the linear model follows the model within 9%. The residual spread over N (±6%) is that of s(N)/16 against 10/N (−3.7 to +3.1%) and of σ.
 
-| Source at N = 15 (estimate) | Through | ps rms | Share |
-|---|---|---|---|
-| DCO, white FM and flicker | 1 − H | 0.663 | 81.7% |
-| TDC quantization, the model's residual (0.947 ps a reading; linear budget 1.606 ps) | H | 0.306 | 17.4% |
-| TDC device noise | H | 0.059 | 0.7% |
-| reference | H | 0.032 | 0.2% |
-| total, `jitter_rms_ps` | | 0.733 | |
+The jitter rows come from a later standalone run of the bench at tt, on commit a3e34ed, with every source of the noise budget in its own shape (Jitter, above). Its fits, bandwidths and lock times differ from those above by at most 5% (bw_mhz 9.76, bw_max_mhz 10.85, peaking 0.99 dB, lock 0.589 and 0.387 µs).
 
-The model's equivalent step from its readings at N = 15 is 3.14 ps. At N = 15 the loop now runs at 11.3 MHz rather than 31.9 MHz, so it follows less of the DCO's noise and passes less of the TDC's: the DCO's share rises from 0.517 to 0.663 ps and the quantization's falls from 0.503 to 0.306 ps, for 0.733 ps against 0.729 ps before.
+| Source at N = 15 (estimate, a3e34ed) | Through | ps rms | Share |
+|---|---|---|---|
+| DCO, white FM (ring cells and bank switches) and flicker | 1 − H | 0.695 | 86.4% |
+| sigma-delta (0.287 ps open loop) | 1 − H | 0.129 | 3.0% |
+| TDC quantization and limit cycle, the residual's spectrum from the run without the probe (0.628 ps a reading) | H | 0.234 | 9.8% |
+| TDC device noise | H | 0.058 | 0.6% |
+| reference, −157.1 dBc/Hz floor | H | 0.040 | 0.3% |
+| total, `jitter_rms_ps` | | 0.748 | |
+
+The model's own noisy output gives 0.792 ps over the same band with the flicker added, and the budget with the sigma-delta folded as the model samples it 0.778 ps (Noise budget, With the model's transfer). The model with no noise has a limit cycle of 0.389 ps rms error.
 
 | Lock run (model) | Searched band | GAIN, scaled | `cal_fail` | Search lock (µs) | Reload lock (µs) |
 |---|---|---|---|---|---|

@@ -106,7 +106,29 @@ The plot gives L(f) of the output for each source and in total at tt, and the fr
 
 ### With the model's transfer
 
-MODELSECTION
+The model bench's standalone run at tt on commit a3e34ed (`benches/model.py --corner tt --jobs 2`) took band 26 and fine 110 from its own fit, where the ring ran at 4.6951 GHz on this deck. Its noise budget gave the same coefficients as the standalone bench within 1.3%: c = 3.82e-17 s (bank switches 2.50e-18 s), converged at 16 points (0.30% to 32, 0.24% from 32 to 64), a flicker corner of 0.86 MHz, L(1 MHz) = −88.1 dBc/Hz, a ring power of 1.217 mW and a figure of merit of −160.6 dBc/Hz (−163.3 from the white part). The pair in lock at N = 15 runs at 10.8 MHz in the model. All figures are estimates.
+
+| Source at N = 15 (estimate) | Through | ps rms | Share |
+|---|---|---|---|
+| DCO, white FM (ring cells and bank switches) and flicker | 1 − H | 0.695 | 86.4% |
+| sigma-delta, 0.287 ps open loop at 1.172 GHz | 1 − H | 0.129 | 3.0% |
+| TDC quantization and limit cycle, the model's residual with its spectrum (0.628 ps a reading without the probe) | H | 0.234 | 9.8% |
+| TDC device noise, 184 fs | H | 0.058 | 0.6% |
+| reference, −157.1 dBc/Hz | H | 0.040 | 0.3% |
+| total, `jitter_rms_ps` | | 0.748 | |
+
+The model with no noise at all settles into its limit cycle with an error of 0.389 ps rms, and its output moves by 0.349 ps rms between 10 kHz and 100 MHz. With the noise in, that motion is part of the TDC's residual, whose spectrum the budget takes from the model's own run, so it is counted there and not again.
+
+The check against the model's own noisy run (8 lanes of 65,536 cycles without the probe, every source injected, seed 7): its output at the fb edges gives 0.756 ps in the band, and 0.792 ps with the DCO's flicker added through 1 − H. The budget gives 0.778 ps with the sigma-delta folded at the reference rate as the model samples it, 1.8% below the model's own figure, and 0.748 ps with the sigma-delta at its own clock, which is the figure taken.
+
+| Noise deck in the model bench at tt (a3e34ed) | CPU (s) |
+|---|---|
+| `tdc_noise`, `tdc_edge` | 0, 3 |
+| `period` | 65 |
+| `isf` | 523 |
+| `noise`, `noise_cap` (64 points) | 17, 77 |
+| together | 685 |
+| the model's noise runs and the jitter (`jitter`) | 38 |
 
 ## Bench
 
