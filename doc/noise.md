@@ -55,29 +55,29 @@ The model bench gives the figure for the specification's row (Model bench, Jitte
 
 Every figure below is an estimate, with the sensitivities and device noise from the schematic (transistors) and the loop from the reference-cycle model. The standalone figures come from `model/noise_budget.py --corner CORNER`, as `make noise` runs it, at tt on commit c9149ff and at ss and ff on the commits named in the table's head; the loop there is the linear one.
 
-| Figure | tt (c9149ff) | ss (SSCOMMIT) | ff (FFCOMMIT) | Budget or limit |
+| Figure | tt (c9149ff) | ss (6dd5a77) | ff (FFCOMMIT) | Budget or limit |
 |---|---|---|---|---|
-| code for 4.6875 GHz (search run) | band 28, fine 69 (68.62) | SSCODE | FFCODE | |
-| ring frequency in the kick run | 4.6836 GHz | SSF0 | FFF0 | |
-| fine step at that code | 245 fs of period per LSB | SSFINE | FFFINE | |
-| node capacitance, q_max | 56.7 fF, 39.7 fC | SSCAP | FFCAP | |
-| Γ_rms, Γ_dc (even phase grid) | 0.374, 0.0096 | SSGAMMA | FFGAMMA | |
-| linearity pair at the peak, shift ratio for a charge ratio of 2 | 2.040 at phase 0.985 | SSLIN | FFLIN | within 5% |
-| ph4 kicks against ph0 half a cycle on | 0.6% of the peak h | SSSYM | FFSYM | within 5% |
-| white-FM constant c, of which bank switches | 3.87e-17 s, 2.57e-18 s (6.6%) | SSC | FFC | |
-| flicker corner f_c of L(f) | 0.86 MHz | SSFC | FFFC | |
-| free-running L(1 MHz) | -88.0 dBc/Hz | SSL | FFL | |
-| ring power, figure of merit from L(1 MHz), from its white part | 1.218 mW, -160.6, -163.3 dBc/Hz | SSFOM | FFFOM | |
-| TDC step, quantization rms | 5.69 ps, 1.64 ps | SSTDC | FFTDC | |
-| TDC device noise, input-referred | 184 fs (18 stages; 3.26 mV over 75 mV/ps) | SSTDCN | FFTDCN | |
-| sigma-delta, open loop (4·t_fine/√12) | 0.283 ps at 1.171 GHz | SSSD | FFSD | |
+| code for 4.6875 GHz (search run) | band 28, fine 69 (68.62) | band 13, fine 57 (57.10) | FFCODE | |
+| ring frequency in the kick run | 4.6836 GHz | 4.6948 GHz | FFF0 | |
+| fine step at that code | 245 fs of period per LSB | 390 fs | FFFINE | |
+| node capacitance, q_max | 56.7 fF, 39.7 fC | 39.3 fF, 26.1 fC | FFCAP | |
+| Γ_rms, Γ_dc (even phase grid) | 0.374, 0.0096 | 0.425, 0.0203 | FFGAMMA | |
+| linearity pair at the peak, shift ratio for a charge ratio of 2 | 2.040 at phase 0.985 | 2.063 at phase 0.964 | FFLIN | within 5% |
+| ph4 kicks against ph0 half a cycle on | 0.6% of the peak h | 0.7% | FFSYM | within 5% |
+| white-FM constant c, of which bank switches | 3.87e-17 s, 2.57e-18 s (6.6%) | 9.46e-17 s, 7.54e-18 s (8.0%) | FFC | |
+| flicker corner f_c of L(f) | 0.86 MHz | 0.48 MHz | FFFC | |
+| free-running L(1 MHz) | -88.0 dBc/Hz | -85.1 dBc/Hz | FFL | |
+| ring power, figure of merit from L(1 MHz), from its white part | 1.218 mW, -160.6, -163.3 dBc/Hz | 0.772 mW, -159.7, -161.4 dBc/Hz | FFFOM | |
+| TDC step, quantization rms | 5.69 ps, 1.64 ps | 7.78 ps, 2.25 ps | FFTDC | |
+| TDC device noise, input-referred | 184 fs (18 stages; 3.26 mV over 75 mV/ps) | 267 fs (3.56 mV over 56 mV/ps) | FFTDCN | |
+| sigma-delta, open loop (4·t_fine/√12) | 0.283 ps at 1.171 GHz | 0.450 ps at 1.174 GHz | FFSD | |
 | reference floor (input figure) | −157.1 dBc/Hz | −157.1 dBc/Hz | −157.1 dBc/Hz | |
-| linear loop at N = 15, LOCKGAIN × 11/16, mean TDC step | 5.66 MHz, 1.58 dB | SSLOOP | FFLOOP | |
-| DCO through 1 - H | 1.080 ps (87.3%) | SSDCO | FFDCO | 2 ps |
-| sigma-delta through 1 - H | 0.123 ps (1.1%) | SSSDJ | FFSDJ | 1 ps with the others |
-| TDC quantization through H | 0.389 ps (11.3%) | SSQ | FFQ | 1 ps |
-| TDC device noise, reference through H | 0.044 ps (0.1%), 0.030 ps (0.1%) | SSREST | FFREST | 1 ps |
-| `jitter_rms_ps`, 10 kHz to 100 MHz, linear loop | 1.156 | SSJ | FFJ | ≤ 5 (stretch 4) |
+| linear loop at N = 15, LOCKGAIN × 11/16, mean TDC step | 5.66 MHz, 1.58 dB | 6.58 MHz, 1.42 dB | FFLOOP | |
+| DCO through 1 - H | 1.080 ps (87.3%) | 1.498 ps (85.9%) | FFDCO | 2 ps |
+| sigma-delta through 1 - H | 0.123 ps (1.1%) | 0.197 ps (1.5%) | FFSDJ | 1 ps with the others |
+| TDC quantization through H | 0.389 ps (11.3%) | 0.570 ps (12.4%) | FFQ | 1 ps |
+| TDC device noise, reference through H | 0.044 ps (0.1%), 0.030 ps (0.1%) | 0.068 ps (0.2%), 0.032 ps (0.0%) | FFREST | 1 ps |
+| `jitter_rms_ps`, 10 kHz to 100 MHz, linear loop | 1.156 | 1.616 | FFJ | ≤ 5 (stretch 4) |
 
 The sensitivity is largest near the ph0 crossings. A positive charge moves a rising edge of ph0 earlier (h < 0, Γ > 0) and a falling edge later (h > 0, Γ < 0). It changes sign twice a cycle and its mean is small, so the flicker corner of L(f) stays under 1 MHz although the devices' own 1/f corners at the bias points lie near 10 MHz. The second linearity pair at tt sits at phase 0.738, where h is near zero (-18 fs/fC), and reads 1.879 there, about 1 fs off twice its smaller shift.
 
