@@ -1,6 +1,6 @@
 # Noise budget
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The random jitter of SNIPE is therefore an estimate, built from sensitivities and device noise that are simulated on transistors and combined by the noise model (`model/noise.py`). No figure on this page is the jitter of a simulated run, and every figure here is an estimate.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The random jitter of SNIPE is therefore an estimate, built from sensitivities and device noise that are simulated on transistors and combined by the noise model (`model/noise.py`). No figure on this page is the jitter of a noiseless run. The model's own noisy run, which the model bench prints as a check, is a reference-cycle model driven by these same estimated sources, and every figure here is an estimate.
 
 The budget has six sources: the DCO's device noise (ring cells and bank switches), the sigma-delta's quantization of the fine code, the TDC's quantization (with the loop's limit cycle), the TDC's device noise and the reference. The DCO and the sigma-delta are high-passed by the loop and the three others are low-passed. The architecture's budget for random jitter at 4.6875 GHz is 2 ps for the DCO, 1 ps for TDC quantization and 1 ps for the rest.
 
@@ -55,31 +55,33 @@ The model bench gives the figure for the specification's row (Model bench, Jitte
 
 Every figure below is an estimate, with the sensitivities and device noise from the schematic (transistors) and the loop from the reference-cycle model. The standalone figures come from `model/noise_budget.py --corner CORNER`, as `make noise` runs it, at tt on commit c9149ff and at ss and ff on the commits named in the table's head; the loop there is the linear one.
 
-| Figure | tt (c9149ff) | ss (6dd5a77) | ff (FFCOMMIT) | Budget or limit |
+| Figure | tt (c9149ff) | ss (6dd5a77) | ff (068dda4) | Budget or limit |
 |---|---|---|---|---|
-| code for 4.6875 GHz (search run) | band 28, fine 69 (68.62) | band 13, fine 57 (57.10) | FFCODE | |
-| ring frequency in the kick run | 4.6836 GHz | 4.6948 GHz | FFF0 | |
-| fine step at that code | 245 fs of period per LSB | 390 fs | FFFINE | |
-| node capacitance, q_max | 56.7 fF, 39.7 fC | 39.3 fF, 26.1 fC | FFCAP | |
-| Γ_rms, Γ_dc (even phase grid) | 0.374, 0.0096 | 0.425, 0.0203 | FFGAMMA | |
-| linearity pair at the peak, shift ratio for a charge ratio of 2 | 2.040 at phase 0.985 | 2.063 at phase 0.964 | FFLIN | within 5% |
-| ph4 kicks against ph0 half a cycle on | 0.6% of the peak h | 0.7% | FFSYM | within 5% |
-| white-FM constant c, of which bank switches | 3.87e-17 s, 2.57e-18 s (6.6%) | 9.46e-17 s, 7.54e-18 s (8.0%) | FFC | |
-| flicker corner f_c of L(f) | 0.86 MHz | 0.48 MHz | FFFC | |
-| free-running L(1 MHz) | -88.0 dBc/Hz | -85.1 dBc/Hz | FFL | |
-| ring power, figure of merit from L(1 MHz), from its white part | 1.218 mW, -160.6, -163.3 dBc/Hz | 0.772 mW, -159.7, -161.4 dBc/Hz | FFFOM | |
-| TDC step, quantization rms | 5.69 ps, 1.64 ps | 7.78 ps, 2.25 ps | FFTDC | |
-| TDC device noise, input-referred | 184 fs (18 stages; 3.26 mV over 75 mV/ps) | 267 fs (3.56 mV over 56 mV/ps) | FFTDCN | |
-| sigma-delta, open loop (4·t_fine/√12) | 0.283 ps at 1.171 GHz | 0.450 ps at 1.174 GHz | FFSD | |
+| code for 4.6875 GHz (search run) | band 28, fine 69 (68.62) | band 13, fine 57 (57.10) | band 55, fine 44 (43.95) | |
+| ring frequency in the kick run | 4.6836 GHz | 4.6948 GHz | 4.6869 GHz | |
+| fine step at that code | 245 fs of period per LSB | 390 fs | 144 fs | |
+| node capacitance, q_max | 56.7 fF, 39.7 fC | 39.3 fF, 26.1 fC | 82.3 fF, 60.5 fC | |
+| Γ_rms, Γ_dc (even phase grid) | 0.374, 0.0096 | 0.425, 0.0203 | 0.337, 0.0021 | |
+| linearity pair at the peak, shift ratio for a charge ratio of 2 | 2.040 at phase 0.985 | 2.063 at phase 0.964 | 2.032 at phase 0.819 | within 5% |
+| ph4 kicks against ph0 half a cycle on | 0.6% of the peak h | 0.7% | 0.2% | within 5% |
+| white-FM constant c, of which bank switches | 3.87e-17 s, 2.57e-18 s (6.6%) | 9.46e-17 s, 7.54e-18 s (8.0%) | 1.63e-17 s, 8.55e-19 s (5.2%) | |
+| flicker corner f_c of L(f) | 0.86 MHz | 0.48 MHz | 1.37 MHz | |
+| free-running L(1 MHz) | -88.0 dBc/Hz | -85.1 dBc/Hz | -90.7 dBc/Hz | |
+| ring power, figure of merit from L(1 MHz), from its white part | 1.218 mW, -160.6, -163.3 dBc/Hz | 0.772 mW, -159.7, -161.4 dBc/Hz | 1.937 mW, -161.3, -165.0 dBc/Hz | |
+| TDC step, quantization rms | 5.69 ps, 1.64 ps | 7.78 ps, 2.25 ps | 4.60 ps, 1.33 ps | |
+| TDC device noise, input-referred | 184 fs (18 stages; 3.26 mV over 75 mV/ps) | 267 fs (3.56 mV over 56 mV/ps) | 135 fs (2.87 mV over 90 mV/ps) | |
+| sigma-delta, open loop (4·t_fine/√12) | 0.283 ps at 1.171 GHz | 0.450 ps at 1.174 GHz | 0.166 ps at 1.172 GHz | |
 | reference floor (input figure) | −157.1 dBc/Hz | −157.1 dBc/Hz | −157.1 dBc/Hz | |
-| linear loop at N = 15, LOCKGAIN × 11/16, mean TDC step | 5.66 MHz, 1.58 dB | 6.58 MHz, 1.42 dB | FFLOOP | |
-| DCO through 1 - H | 1.080 ps (87.3%) | 1.498 ps (85.9%) | FFDCO | 2 ps |
-| sigma-delta through 1 - H | 0.123 ps (1.1%) | 0.197 ps (1.5%) | FFSDJ | 1 ps with the others |
-| TDC quantization through H | 0.389 ps (11.3%) | 0.570 ps (12.4%) | FFQ | 1 ps |
-| TDC device noise, reference through H | 0.044 ps (0.1%), 0.030 ps (0.1%) | 0.068 ps (0.2%), 0.032 ps (0.0%) | FFREST | 1 ps |
-| `jitter_rms_ps`, 10 kHz to 100 MHz, linear loop | 1.156 | 1.616 | FFJ | ≤ 5 (stretch 4) |
+| linear loop at N = 15, LOCKGAIN × 11/16, mean TDC step | 5.66 MHz, 1.58 dB | 6.58 MHz, 1.42 dB | 4.22 MHz, 1.97 dB | |
+| DCO through 1 - H | 1.080 ps (87.3%) | 1.498 ps (85.9%) | 0.892 ps (90.6%) | 2 ps |
+| sigma-delta through 1 - H | 0.123 ps (1.1%) | 0.197 ps (1.5%) | 0.071 ps (0.6%) | 1 ps with the others |
+| TDC quantization through H | 0.389 ps (11.3%) | 0.570 ps (12.4%) | 0.275 ps (8.6%) | 1 ps |
+| TDC device noise, reference through H | 0.044 ps (0.1%), 0.030 ps (0.1%) | 0.068 ps (0.2%), 0.032 ps (0.0%) | 0.028 ps (0.1%), 0.026 ps (0.1%) | 1 ps |
+| `jitter_rms_ps`, 10 kHz to 100 MHz, linear loop | 1.156 | 1.616 | 0.937 | ≤ 5 (stretch 4) |
 
-The sensitivity is largest near the ph0 crossings. A positive charge moves a rising edge of ph0 earlier (h < 0, Γ > 0) and a falling edge later (h > 0, Γ < 0). It changes sign twice a cycle and its mean is small, so the flicker corner of L(f) stays under 1 MHz although the devices' own 1/f corners at the bias points lie near 10 MHz. The second linearity pair at tt sits at phase 0.738, where h is near zero (-18 fs/fC), and reads 1.879 there, about 1 fs off twice its smaller shift.
+With the linear loop the worst corner is ss, at 1.616 ps, where the ring is noisiest and the fine step largest. The tt run placed its kicks by the search's period estimate, as the bench did before commit 6dd5a77 (failure note on the search's period), and its pairs landed where they were meant to; ss and ff read the period at the code first. The model bench was run at tt alone in this work, so the row's figure with the model's transfer (below) exists at tt only.
+
+The sensitivity is largest near the ph0 crossings. A positive charge moves a rising edge of ph0 earlier (h < 0, Γ > 0) and a falling edge later (h > 0, Γ < 0). It changes sign twice a cycle and its mean is small, so the flicker corner of L(f) stays between 0.5 and 1.4 MHz over the corners although the devices' own 1/f corners at the bias points lie near 10 MHz. The second linearity pair at tt sits at phase 0.738, where h is near zero (-18 fs/fC), and reads 1.879 there, about 1 fs off twice its smaller shift.
 
 The sensitivity of ph0 over the cycle at tt, at every third kick of the even spread (Γ with q_max = 39.7 fC):
 
@@ -98,7 +100,7 @@ The ring's coefficients from one 64-point run at tt (c9149ff), with each smaller
 | 32 | 3.8677e-17 | 2.560e-18 | 6.622e-11 | 0.856 | 0.18% |
 | 64 | 3.8740e-17 | 2.574e-18 | 6.634e-11 | 0.856 | |
 
-The coefficients have converged at 16 points, which the bench takes. The sensitivity is interpolated between 24 kicks, so more bias points sample the devices' noise more finely but not h. The bank switches add 6.6% to c. Their noise at the node is small below a GHz and rises as f² toward the ring's harmonics, where the switches that are on deliver a good part of their channel noise. The ring's figure of merit is −160.6 dBc/Hz from L(1 MHz) and −163.3 dBc/Hz from its white part, which is 3 to 6 dB better than rings usually reach (DR18). Neither the bank switches nor the finer grid moved it by more than 0.3 dB, so the estimate is likely optimistic for a reason not traced here: the kit's noise parameters, the white treatment of the ring cells' gate and series-resistance terms, or noise left out (supply, phase buffers).
+The coefficients have converged at 16 points, which the bench takes. At ss the changes are 0.82% from 16 to 32 points and 0.33% from 32 to 64, at ff 1.11% and 0.08%, so 16 points are taken there too. The sensitivity is interpolated between 24 kicks, so more bias points sample the devices' noise more finely but not h. The bank switches add 6.6% to c. Their noise at the node is small below a GHz and rises as f² toward the ring's harmonics, where the switches that are on deliver a good part of their channel noise. The ring's figure of merit is −160.6 dBc/Hz from L(1 MHz) and −163.3 dBc/Hz from its white part, which is 3 to 6 dB better than rings usually reach (DR18). At ss the two are −159.7 and −161.4 dBc/Hz, at ff −161.3 and −165.0 dBc/Hz (at −40 °C, where kT is 1.1 dB lower than at 25 °C). The bank switches moved it by 0.3 dB and the finer grid by less, so the estimate is likely optimistic for a reason not traced here: the kit's noise parameters, the white treatment of the ring cells' gate and series-resistance terms, or noise left out (supply, phase buffers).
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
@@ -144,6 +146,6 @@ The check against the model's own noisy run (8 lanes of 65,536 cycles without th
 | `fit_tdc` | the loop bench's TDC fit | 151 s |
 | total | | 1020 s |
 
-The 64-point run costs 77 s at tt (`noise` and `noise_cap`), against about 9 s for 16 points, since each point's operating point is solved twice; without destroying each point's plots the noise deck took 170 s (failure note "Noise deck slowed with every bias point it kept"). We keep the 64 points at every corner, so that the convergence is shown at each, for about 70 s more than 16 points. In the model bench the search and the TDC fit are left out.
+The 64-point run costs 77 s at tt (`noise` and `noise_cap`), against about 9 s for 16 points at commit 4412dde, before the second `.noise` at the harmonics; without destroying each point's plots the noise deck took 170 s (failure note "Noise deck slowed with every bias point it kept"). We keep the 64 points at every corner, so that the convergence is shown at each, for about 70 s more than 16 points. In the model bench the search and the TDC fit are left out.
 
 The CPU times are those of each ngspice process, with other runs sharing the machine (a load of about 9 on 8 cores in the run above), so the kick run took 585 s against 438 s in the run of ca9cf74 with the same deck. The search shifts its bands and runs again, at most twice more, when none of its three bands holds the target. The capacitance deck's operating points print singular-matrix warnings inside gmin stepping at some bias points (18 at tt, from the phase buffer's inner nodes), and every analysis then completes. Any error, a stepping that fails through to source stepping's end, a missing result or a vector that is not available fails the bench.
