@@ -51,13 +51,17 @@ Beside each N's figures the bench prints the linear z-domain figures of the same
 
 ## Noise sources
 
-The model injects the noise budget's measured sources from fixed seeds: the DCO's white FM c (`dco_c_s`), the TDC's device noise at its input (`tdc_rms_s`) and the reference's stated jitter (`ref_rms_s`). The DCO's flicker is left out of the model, whose runs are 110 µs long, and enters in the jitter's integration. The architecture's budget allocations, which stood in for these sources until the noise budget was built, are no longer used.
+The model injects the noise budget's measured sources from fixed seeds: the DCO's white FM c (`dco_c_s`, the ring cells and the bank switches), the TDC's device noise at its input (`tdc_rms_s`) and the reference's floor as a white draw once a cycle (`ref_rms_s`, whose spectrum is the floor up to half the reference rate). The sigma-delta and the TDC's quantization are the model's own, since it runs the RTL's sigma-delta at every clk_sd edge and reads the measured staircase. The DCO's flicker is left out of the model, whose runs are at most 210 µs long, and enters in the jitter's integration.
 
 ## Jitter
 
-The jitter is the noise budget's integration (Noise budget, Loop) with the model's transfer at N = 15 (4.6875 GHz), the pair in lock at s(15) = 11/16, in place of the linear loop. The model measures H at 14 points from 1 to 60 MHz. Between them, |H| in dB and the unwrapped phase of H are each interpolated linearly in log frequency. Below 1 MHz, 1 − H follows the linear z-domain loop's 1 − H, scaled to meet the model at its lowest point; above 60 MHz, H follows the linear loop's H, scaled to meet the model at its highest. The linear loop there has the equivalent step that the model's readings give.
+The jitter is the noise budget's integration (Noise budget, Loop) from 10 kHz to 100 MHz at N = 15 (4.6875 GHz) with the model's transfer, the pair in lock at s(15) = 11/16, in place of the linear loop. Every source goes in with its own shape. The DCO (white and flicker) and the sigma-delta go through |1 − H|², the TDC's device noise, its quantization and the reference through |H|².
 
-The TDC's quantization is counted once. The model's readings d are split by least squares into a part proportional to the detector's input (e + u) and a residual uncorrelated with it. The proportional part is the staircase's gain, which is already in the measured H. The residual, referred to the input, is the quantization source: white, drawn once a reference cycle, through H. It replaces the linear budget's t_tdc/√12, which is not counted. The DCO (white and flicker) goes through |1 − H|², and the TDC's device noise and the reference through |H|², as in the noise budget.
+The model measures H at 14 points from 1 to 60 MHz. Between them, |H| in dB and the unwrapped phase of H are each interpolated linearly in log frequency. Below 1 MHz, 1 − H follows the linear z-domain loop's 1 − H, scaled to meet the model at its lowest point; above 60 MHz, H follows the linear loop's H, scaled to meet the model at its highest. The linear loop there has the equivalent step that the model's readings give.
+
+The TDC's quantization is counted once. A run of the model at N = 15 without the probe (8 lanes of 65536 cycles, every source injected, seed 7) records the detector's input x and its readings d. They are split by least squares into a part proportional to x, the staircase's gain, which is already in the measured H, and a residual uncorrelated with it. The residual, referred to the input, is the quantization source, with its own spectrum from that run, averaged in 48 log-spaced bins. In a loop that acts nearly as a sign detector the residual also holds the limit cycle, so its tones are in that spectrum and the limit cycle is not a source of its own. The same run with no noise gives the limit cycle alone, which the bench prints. The sigma-delta's timing error is white at the clk_sd rate, with 4·t_fine/√12 rms, t_fine at N = 15 from this bench's fit.
+
+We take the budget rather than the model's own output for the figure, for two reasons. The model sees the output only at its fb edges, once a reference cycle, so the sigma-delta's error, white up to half the clk_sd rate (586 MHz), is folded into the band below 156 MHz there. And the model has no flicker. The bench prints the model's own figure beside the budget's, the band's rms of its output at the fb edges with the flicker added through 1 − H, and the budget with the sigma-delta folded as the model sees it, which is the like-for-like figure.
 
 ## Lock time
 
@@ -173,22 +177,25 @@ The fits are those of the run on commit 9152272 to the digits shown; only the ga
 | `bw_mhz`, N = 10 | 10.24 | 8 to 12 | model |
 | `bw_max_mhz` | 11.42 (N = 11) | ≤ 31 | model |
 | `peaking_db` | 0.99 (N = 9) | ≤ 2 | model |
-| `jitter_rms_ps` | 0.733 | ≤ 5 (stretch 4) | estimate |
+| `jitter_rms_ps` | 0.748 (run of a3e34ed, below) | ≤ 5 (stretch 4) | estimate |
 | `bw_linear_mhz`, `peaking_linear_db` | 5.67, 1.69 | | linear model |
-| `jitter_linear_ps` | 1.098 | | estimate, linear loop |
+| `jitter_linear_ps` | 1.131 (run of a3e34ed) | | estimate, linear loop |
 | `sigma_ps`, N = 10 | 1.32 | | model |
 
 Every row of the model bench is met at tt. The pair in lock brings the N = 10 bandwidth from 20.02 to 10.24 MHz, and the 10/N scaling holds every ratio within 10.19 to 11.42 MHz, where the single pair of commit 9152272 ran from 15.39 to 31.93 MHz (see the failure note on today's gains). The worst bandwidth keeps 19.6 MHz to the 31 MHz row and the peaking 1.0 dB to the 2 dB row. The locked error's σ is 1.24 to 1.44 ps, under the first tap edges, so the TDC acts nearly as a sign detector: the staircase's equivalent step at σ is 3.1 to 3.6 ps against the mean step of 5.56 ps, and the linear model with the mean step gives about half the model's bandwidth. The staircase's gain at σ in the linear model follows the model within 9%. The residual spread over N (±6%) is that of s(N)/16 against 10/N (−3.7 to +3.1%) and of σ.
 
-| Source at N = 15 (estimate) | Through | ps rms | Share |
-|---|---|---|---|
-| DCO, white FM and flicker | 1 − H | 0.663 | 81.7% |
-| TDC quantization, the model's residual (0.947 ps a reading; linear budget 1.606 ps) | H | 0.306 | 17.4% |
-| TDC device noise | H | 0.059 | 0.7% |
-| reference | H | 0.032 | 0.2% |
-| total, `jitter_rms_ps` | | 0.733 | |
+The jitter rows come from a later standalone run of the bench at tt, on commit a3e34ed, with every source of the noise budget in its own shape (Jitter, above). Its fits, bandwidths and lock times differ from those above by at most 5% (bw_mhz 9.76, bw_max_mhz 10.85, peaking 0.99 dB, lock 0.589 and 0.387 µs).
 
-The model's equivalent step from its readings at N = 15 is 3.14 ps. At N = 15 the loop now runs at 11.3 MHz rather than 31.9 MHz, so it follows less of the DCO's noise and passes less of the TDC's: the DCO's share rises from 0.517 to 0.663 ps and the quantization's falls from 0.503 to 0.306 ps, for 0.733 ps against 0.729 ps before.
+| Source at N = 15 (estimate, a3e34ed) | Through | ps rms | Share |
+|---|---|---|---|
+| DCO, white FM (ring cells and bank switches) and flicker | 1 − H | 0.695 | 86.4% |
+| sigma-delta (0.287 ps open loop) | 1 − H | 0.129 | 3.0% |
+| TDC quantization and limit cycle, the residual's spectrum from the run without the probe (0.628 ps a reading) | H | 0.234 | 9.8% |
+| TDC device noise | H | 0.058 | 0.6% |
+| reference, −157.1 dBc/Hz floor | H | 0.040 | 0.3% |
+| total, `jitter_rms_ps` | | 0.748 | |
+
+The model's own noisy output gives 0.792 ps over the same band with the flicker added, and the budget with the sigma-delta folded as the model samples it 0.778 ps (Noise budget, With the model's transfer). The model with no noise has a limit cycle of 0.389 ps rms error.
 
 The two lock rows come from the run of commit 7caacab, whose cases are under Lock time (Lock-time results at tt): the logic at its reset words, the race at the start offset measured in the same run, and reloads into the table as stored and moved by ±0.3%. In the run of commit 79d5bec the harness wrote GAIN Kp 9/2^6, Ki 3/2^10, raced at 0 ps and reloaded once, and the rows read 0.566 µs (N = 10) and 0.397 µs (N = 8). In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
 
