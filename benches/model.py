@@ -296,31 +296,54 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO):
             "linear_shares": linear_shares, "transfer": transfer}
 
 
-def chain_cpu(cpu):
-    """CPU of the longest chain of runs that wait for each other.
+# each run of the bench: the CPU labels it holds, how they add, and the runs it waits for.
+# A name ending in * holds every label that starts with it: retries one after another (sum),
+# lock runs side by side (max).
+RUN_CHAIN = {
+    "dco_bands": (sum, ()),
+    "dco_n15_*": (sum, ("dco_bands",)),
+    "dco_fine*": (sum, ("dco_bands",)),
+    "tdc_staircase": (sum, ()),
+    "fit_release": (sum, ()),
+    "fit_race": (sum, ("dco_bands",)),
+    "period": (sum, ("dco_n15_*",)),
+    "tdc_noise": (sum, ("period",)),
+    "tdc_edge": (sum, ("tdc_noise",)),
+    "isf": (sum, ("tdc_edge",)),
+    "noise*": (sum, ("isf",)),
+    "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "fit_race")),
+    "model": (sum, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
+    "proposal": (sum, ("model",)),
+}
+# runs that a bench option leaves out
+OPTIONAL_RUNS = {"proposal"}
 
-    band run -> N = 15 fine run -> TDC noise -> period at the code -> kicks -> .noise; the fits
-    -> lock runs side by side; the fits and the noise budget -> model (and proposal).
-    """
-    def one(label):
-        if label not in cpu:
-            raise ValueError(f"cpu: no run {label}")
-        return cpu[label]
 
-    def total(prefix):
-        values = [value for label, value in cpu.items() if label.startswith(prefix)]
-        if not values:
-            raise ValueError(f"cpu: no run {prefix}*")
-        return values
+def chain_cpu(cpu, chain=RUN_CHAIN, optional=OPTIONAL_RUNS):
+    """CPU of the longest chain of runs that wait for each other; a run of the chain that has
+    no CPU figure fails, and so does a CPU figure that no run of the chain holds."""
+    def labels(name):
+        if name.endswith("*"):
+            return [label for label in cpu if label.startswith(name[:-1])]
+        return [name] if name in cpu else []
 
-    bands = one("dco_bands")
-    fine = bands + sum(total("dco_fine"))
-    noise_chain = (bands + sum(total("dco_n15_")) + one("tdc_noise") + one("tdc_edge")
-                   + one("period") + one("isf") + one("noise"))
-    fits = max(fine, one("tdc_staircase"), one("fit_release"))
-    lock_chain = fits + max(total("lock_n"))
-    model_chain = max(noise_chain, fits) + one("model") + cpu.get("proposal", 0.0)
-    return max(noise_chain, lock_chain, model_chain)
+    held = {label for name in chain for label in labels(name)}
+    stray = sorted(set(cpu) - held)
+    if stray:
+        raise ValueError(f"cpu: {', '.join(stray)} in no run of the chain")
+    done = {}
+
+    def finish(name):
+        if name not in done:
+            combine, waits = chain[name]
+            values = [cpu[label] for label in labels(name)]
+            if not values and name not in optional:
+                raise ValueError(f"cpu: no run {name}")
+            own = combine(values) if values else 0.0
+            done[name] = own + max((finish(before) for before in waits), default=0.0)
+        return done[name]
+
+    return max(finish(name) for name in chain)
 
 
 # fit checks

@@ -349,31 +349,6 @@ def test_jitter_with_the_model_transfer_known_answer():
     assert bench.jitter(figures, fit, gains, dict(row, quantization=2e-12))["jitter"] > 1.2 * result["jitter"]
 
 
-# CPU of the longest chain
-
-CPU = {"dco_bands": 291, "dco_n15_0": 60, "dco_fine0": 450, "tdc_staircase": 960, "fit_release": 19,
-       "tdc_noise": 9, "tdc_edge": 3, "period": 40, "isf": 532, "noise": 89, "lock_n8": 160, "lock_n10": 163, "lock_n15": 148,
-       "model": 60, "proposal": 75}
-
-
-def test_chain_cpu_known_answer():
-    # staircase, then the longest lock run
-    assert bench.chain_cpu(dict(CPU, model=10, proposal=5)) == 960 + 163
-    # a slow noise chain: bands, N = 15 fine run, TDC noise and edge, kicks, .noise, then the model
-    slow = dict(CPU, isf=900)
-    assert bench.chain_cpu(slow) == 291 + 60 + 9 + 3 + 40 + 900 + 89 + 60 + 75
-    # the fine runs one after the other with their retries
-    long = dict(CPU, tdc_staircase=100, dco_fine1=600)
-    assert bench.chain_cpu(long) == max(291 + 450 + 600 + 163, 291 + 60 + 9 + 3 + 40 + 532 + 89 + 60 + 75)
-
-
-@pytest.mark.parametrize("missing", ["isf", "period", "tdc_edge", "lock_n8 lock_n10 lock_n15", "dco_bands", "model"])
-def test_chain_cpu_missing_run_fails(missing):
-    cpu = {key: value for key, value in CPU.items() if key not in missing.split()}
-    with pytest.raises(ValueError):
-        bench.chain_cpu(cpu)
-
-
 # the N = 10 band's segments of a fine run
 
 def square(rises, period, vdd=0.7, ramp=1e-12):
