@@ -203,7 +203,9 @@ def lock_fit(fit):
 
 def staircase_deck(corner, offsets):
     """The loop bench's pfd_tdc deck, one fb offset a cycle, on the tdc bench's solver settings."""
-    lines, rises, tstop = block_fits.tdc_deck(corner, offsets)
+    lines, rises, _ = block_fits.tdc_deck(corner, offsets)
+    # the run ends just after the last reading
+    tstop = rises[-2] + TDC_SAMPLE + 0.05e-9
     saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
     lines = measure.control_section(lines, corner, tstop, TDC_TMAX, saves, "tdc_staircase.txt")
     options = [i for i, line in enumerate(lines) if line.startswith(".options")]

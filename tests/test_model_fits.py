@@ -58,3 +58,112 @@ def test_chain_cpu_missing_run_fails(missing):
 def test_chain_cpu_run_outside_the_chain_fails():
     with pytest.raises(ValueError):
         bench.chain_cpu(dict(CPU, race_offset=150))
+
+
+# the DCO fits on a made-up ring
+
+def code_at(lines, prefix, width, times):
+    """The code that the deck's PWL drivers apply at each time, bit flips at mid-edge."""
+    code = np.zeros_like(times, dtype=int)
+    for bit in range(width):
+        line = next(line for line in lines if line.startswith(f"vb_{prefix}{bit} "))
+        values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+        when, level = np.array(values[0::2]), np.array(values[1::2])
+        mids = (when[1::2] + when[2::2]) / 2 if when.size > 1 else np.array([])
+        high = np.full(times.shape, level[0] > 0.35)
+        for mid, after in zip(mids, level[2::2]):
+            high = np.where(times >= mid, after > 0.35, high)
+        code += high.astype(int) << bit
+    return code
+
+
+class Ring:
+    """Runs a fit deck on a ring whose period is 150 ps + 2 ps a band code + 0.25 ps a fine code
+    (or a law given), with ph0 rising every period from 0.35 ns."""
+
+    cpu = {}
+
+    def __init__(self, law=lambda band, fine: 150e-12 + 2e-12 * band + 0.25e-12 * fine):
+        self.law, self.labels = law, []
+
+    def run(self, label, lines, names, outfile):
+        self.labels.append(label)
+        tstop = float(next(line for line in lines if line.startswith("tran")).split()[2])
+        times = np.arange(0, tstop, 0.5e-12)
+        periods = self.law(code_at(lines, "band", 7, times), code_at(lines, "fine", 7, times))
+        phase = np.cumsum(np.where(times > 0.35e-9, 0.5e-12 / periods, 0.0))
+        waves = {"time": times, "ph0": 0.35 - 0.35 * np.cos(2 * np.pi * phase + np.pi / 2)}
+        return waves | {name: np.zeros_like(times) for name in names if name != "ph0"}
+
+
+class Corner07:
+    name, vdd, header, netlist = "tt", 0.7, "header.spice", "cells.spice"
+
+
+def test_dco_periods_of_a_known_ring():
+    segments = [(0, 0), (0, 127), (42, 64), (127, 127)]
+    periods, *_ = bench.dco_periods(Ring(), Corner07, "dco_test", segments)
+    assert periods == pytest.approx([150e-12, 181.75e-12, 250e-12, 435.75e-12], abs=0.01e-12)
+
+
+def test_bands_and_fine_fit_of_a_known_ring():
+    ring = Ring()
+    bands = bench.fit_bands(ring, Corner07)
+    assert bands["bands"][42] == pytest.approx((234e-12, 265.75e-12), abs=0.01e-12)
+    # mid-scale nearest: 320 ps at band 77, 400 ps at band 117, 213.3 ps at band 24
+    assert bands["plan"][10] == (77, pytest.approx(64, abs=0.05))
+    assert bands["plan"][8] == (117, pytest.approx(64, abs=0.05))
+    assert bands["plan"][15] == (24, pytest.approx(61.33, abs=0.05))
+    fit = bench.fit_fine(ring, Corner07, bands, [8, 10, 15], "dco_fine")["dco"]
+    assert [fit[n]["band"] for n in (8, 10, 15)] == [117, 77, 24]
+    assert [fit[n]["code"] for n in (8, 10, 15)] == pytest.approx([64, 64, 61.33], abs=0.05)
+    assert [fit[n]["t_fine"] for n in (8, 10, 15)] == pytest.approx([0.25e-12] * 3, rel=0.002)
+    assert ring.labels == ["dco_bands", "dco_fine0"]
+
+
+def test_fine_fit_steps_the_band_when_the_code_is_outside():
+    # a fine step of 0.05 ps from band 81: 320 ps needs code 160 there, 120 at band 82
+    def law(band, fine):
+        return 150e-12 + 2e-12 * band + np.where(band > 80, 0.05e-12, 0.25e-12) * fine
+
+    ring = Ring(law)
+    fit = bench.fit_fine(ring, Corner07, {"bands": {}, "plan": {10: (81, 64.0)}}, [10], "dco_fine")
+    assert fit["dco"][10]["band"] == 82
+    assert fit["dco"][10]["code"] == pytest.approx(120, abs=0.1)
+    assert ring.labels == ["dco_fine0", "dco_fine1"]
+
+
+def test_fine_fit_with_a_falling_step_fails():
+    ring = Ring(lambda band, fine: 300e-12 - 0.25e-12 * fine + 0 * band)
+    with pytest.raises(bench.SimulationError):
+        bench.fit_fine(ring, Corner07, {"bands": {}, "plan": {10: (49, 64.0)}}, [10], "dco_fine")
+
+
+def test_choose_band_known_answer_and_range():
+    table = {0: (150e-12, 181.75e-12), 127: (404e-12, 435.75e-12)}
+    band, code = bench.choose_band(table, 320e-12)
+    assert band == 77 and code == pytest.approx(64, abs=1e-6)
+    with pytest.raises(bench.SimulationError):
+        bench.choose_band(table, 440e-12)
+    with pytest.raises(bench.SimulationError):
+        bench.choose_band({0: (300e-12, 320e-12), 127: (200e-12, 220e-12)}, 250e-12)
+
+
+# the staircase deck
+
+def test_staircase_offsets_keep_the_lock_region_at_1_ps():
+    ps = np.round(bench.TDC_OFFSETS * 1e12, 3)
+    near = ps[np.abs(ps) < 10]
+    assert list(near) == [x - 9.5 for x in range(20)]
+    assert np.all(np.diff(ps) > 0) and list(ps) == list(-ps[::-1])
+    assert ps[-1] >= 98
+
+
+def test_staircase_deck_ends_after_the_last_reading(monkeypatch):
+    lines, rises, tstop = bench.staircase_deck(Corner07, bench.TDC_OFFSETS)
+    assert rises.size == bench.TDC_OFFSETS.size + 1
+    assert rises[-2] + bench.TDC_SAMPLE < tstop < rises[-2] + 0.8e-9
+    assert sum(line.startswith(".options") for line in lines) == 1
+    assert bench.TDC_OPTIONS in lines
+    tran = next(line for line in lines if line.startswith("tran")).split()
+    assert float(tran[1]) == bench.TDC_TMAX and float(tran[2]) == pytest.approx(tstop)
