@@ -33,12 +33,16 @@ GAIN_RATIO = 10
 # DCO table: bands at both fine ends, then two codes either side of each target
 COARSE_BANDS = [0, 42, 85, 127]
 FINE_SPAN = 16
-DCO_SETTLE, DCO_WINDOW = 2, 3
+# in slow periods: the band switch's tail within 30 fs, three ph0 edges in a window at ss
+DCO_SETTLE, DCO_WINDOW = 1.5, 3
+# 6 ps moves the period by 0.2%
 DCO_TMAX = 4e-12
 
-# TDC staircase: 1 ps near zero for the lock region, 4 ps out to the range
-TDC_OFFSETS = np.concatenate([-np.arange(98, 13, -4), -np.arange(9.5, 0, -1),
-                              np.arange(0.5, 10, 1), np.arange(14, 99, 4)]) * 1e-12
+# TDC staircase: 1 ps near zero for the lock region; beyond it the points that place the next
+# code edges (14, 18 ps) and four out to the tt range for the mean step
+TDC_FAR = np.array([14, 18, 38, 62, 70, 86])
+TDC_OFFSETS = np.concatenate([-TDC_FAR[::-1], -np.arange(9.5, 0, -1),
+                              np.arange(0.5, 10, 1), TDC_FAR]) * 1e-12
 TDC_SAMPLE = 0.7e-9
 # the tdc bench's solver settings, checked there against trap at 1 ps steps
 TDC_TMAX = 20e-12
@@ -55,7 +59,7 @@ def dco_periods(runner, corner, label, segments, extra=()):
     lines, starts, tstop = block_fits.fit_deck(corner, segments, DCO_SETTLE, DCO_WINDOW)
     names = ["ph0", *extra]
     lines = measure.control_section(lines, corner, tstop, DCO_TMAX, [f"v({name})" for name in names],
-                                 f"{label}.txt")
+                                    f"{label}.txt", klu=True)
     waves = runner.run(label, lines, names, f"{label}.txt")
     edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
     periods = []

@@ -156,7 +156,8 @@ def test_staircase_offsets_keep_the_lock_region_at_1_ps():
     near = ps[np.abs(ps) < 10]
     assert list(near) == [x - 9.5 for x in range(20)]
     assert np.all(np.diff(ps) > 0) and list(ps) == list(-ps[::-1])
-    assert ps[-1] >= 98
+    far = ps[ps > 10]
+    assert list(far[:2]) == [14, 18] and far.size >= 6 and far[-1] >= 80
 
 
 def test_staircase_deck_ends_after_the_last_reading(monkeypatch):
