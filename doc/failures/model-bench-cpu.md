@@ -32,8 +32,8 @@ The staircase's offsets were chosen from the 64 readings of 8cb83f6. A reading d
 | 14, 18, 38, 62, 70, 86 (kept) | 32 | −0.35% | 0.90%, 2.19% |
 | 14, 18, 26, 38, 54, 74, 98 | 34 | +0.47% | 0.99%, 2.55% |
 
-**Fix.** The staircase runs 32 offsets, the DCO segments are 4.5 slow periods on KLU, and the staircase run ends 50 ps after its last reading (Model bench, Runs and fits). The figures are in Model bench, Run time.
+**Fix.** The staircase runs 32 offsets, the DCO segments are 4.5 slow periods on KLU, and the staircase run ends 50 ps after its last reading (Model bench, Runs and fits). At tt on commit e995d2c (standalone, `--jobs 2`, load 9 to 10) the fits took 1301 s: `dco_bands` 255, `dco_n15_0` 43, `dco_fine0` 423, `tdc_staircase` 559 and `fit_release` 21 s. Every fit stayed within its resolution (Model bench, Run time). The staircase has 17075 accepted time points against 34789, and the DCO runs 10% fewer. Scaled by time points to the first run's load, the fits come to about 1070 s and the staircase to about 475 s.
 
 ## Open
 
-At tt the staircase stays above 450 s. With the 20 offsets of the lock region and the two that place the second and third edges, it cannot go much below 24 cycles. Six or fewer points beyond them spread the mean step by 1% rms or more over the stretches above. The tdc bench's 50 ps step limit shifted that bench's margins by 0.09 ps for 5 to 6% fewer Newton iterations (failure note on the tdc bench's CPU). It was not tried here.
+The aim of about 1000 s for the fits and 450 s for the staircase is missed at tt. With the 20 offsets of the lock region and the two that place the second and third edges, it cannot go much below 24 cycles. Six or fewer points beyond them spread the mean step by 1% rms or more over the stretches above. The tdc bench's 50 ps step limit shifted that bench's margins by 0.09 ps for 5 to 6% fewer Newton iterations (failure note on the tdc bench's CPU). It was not tried here. Other levers not tried: a shorter settle for the band run alone, whose table needs less precision than the fine runs (about 25 s). Segments sized by the corner's own periods from the band run would also help, by about a quarter of the fine runs at tt.
