@@ -36,4 +36,4 @@ The staircase's offsets were chosen from the 64 readings of 8cb83f6. A reading d
 
 ## Open
 
-The aim of about 1000 s for the fits and 450 s for the staircase is missed at tt. With the 20 offsets of the lock region and the two that place the second and third edges, it cannot go much below 24 cycles. Six or fewer points beyond them spread the mean step by 1% rms or more over the stretches above. The tdc bench's 50 ps step limit shifted that bench's margins by 0.09 ps for 5 to 6% fewer Newton iterations (failure note on the tdc bench's CPU). It was not tried here. Other levers not tried: a shorter settle for the band run alone, whose table needs less precision than the fine runs (about 25 s). Segments sized by the corner's own periods from the band run would also help, by about a quarter of the fine runs at tt.
+The aim of about 1000 s for the fits and 450 s for the staircase is missed at tt. With the 20 offsets of the lock region and the two that place the second and third edges, it cannot go much below 24 cycles. Six or fewer points beyond them spread the mean step by 1% rms or more over the stretches above. The tdc bench's 50 ps step limit shifted that bench's margins by 0.09 ps for 5 to 6% fewer Newton iterations (failure note on the tdc bench's CPU). It was not tried here. Other levers not tried: a shorter settle for the band run alone, whose table needs less precision than the fine runs (about 25 s). Segments sized by the corner's own periods from the band run would also help, by about a quarter of the fine runs at tt and more at ff. There the same commit took 1548 s for the fits, with 657 s in `dco_fine0`, since a slow period at the ff bands holds about 2.7 of the ring's periods.
