@@ -33,12 +33,16 @@ GAIN_RATIO = 10
 # DCO table: bands at both fine ends, then two codes either side of each target
 COARSE_BANDS = [0, 42, 85, 127]
 FINE_SPAN = 16
-DCO_SETTLE, DCO_WINDOW = 2, 3
+# in slow periods: the band switch's tail within 30 fs, three ph0 edges in a window at ss
+DCO_SETTLE, DCO_WINDOW = 1.5, 3
+# 6 ps moves the period by 0.2%
 DCO_TMAX = 4e-12
 
-# TDC staircase: 1 ps near zero for the lock region, 4 ps out to the range
-TDC_OFFSETS = np.concatenate([-np.arange(98, 13, -4), -np.arange(9.5, 0, -1),
-                              np.arange(0.5, 10, 1), np.arange(14, 99, 4)]) * 1e-12
+# TDC staircase: 1 ps near zero for the lock region; beyond it the points that place the next
+# code edges (14, 18 ps) and four out to the tt range for the mean step
+TDC_FAR = np.array([14, 18, 38, 62, 70, 86])
+TDC_OFFSETS = np.concatenate([-TDC_FAR[::-1], -np.arange(9.5, 0, -1),
+                              np.arange(0.5, 10, 1), TDC_FAR]) * 1e-12
 TDC_SAMPLE = 0.7e-9
 # the tdc bench's solver settings, checked there against trap at 1 ps steps
 TDC_TMAX = 20e-12
@@ -55,7 +59,7 @@ def dco_periods(runner, corner, label, segments, extra=()):
     lines, starts, tstop = block_fits.fit_deck(corner, segments, DCO_SETTLE, DCO_WINDOW)
     names = ["ph0", *extra]
     lines = measure.control_section(lines, corner, tstop, DCO_TMAX, [f"v({name})" for name in names],
-                                 f"{label}.txt")
+                                    f"{label}.txt", klu=True)
     waves = runner.run(label, lines, names, f"{label}.txt")
     edges = measure.crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
     periods = []
@@ -219,7 +223,9 @@ def fit_race(runner, corner, bands):
 
 def staircase_deck(corner, offsets):
     """The loop bench's pfd_tdc deck, one fb offset a cycle, on the tdc bench's solver settings."""
-    lines, rises, tstop = block_fits.tdc_deck(corner, offsets)
+    lines, rises, _ = block_fits.tdc_deck(corner, offsets)
+    # the run ends just after the last reading
+    tstop = rises[-2] + TDC_SAMPLE + 0.05e-9
     saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
     lines = measure.control_section(lines, corner, tstop, TDC_TMAX, saves, "tdc_staircase.txt")
     options = [i for i, line in enumerate(lines) if line.startswith(".options")]
@@ -363,31 +369,54 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO, runs=None):
     return result
 
 
-def chain_cpu(cpu):
-    """CPU of the longest chain of runs that wait for each other.
+# each run of the bench: the CPU labels it holds, how they add, and the runs it waits for.
+# A name ending in * holds every label that starts with it: retries one after another (sum),
+# lock runs side by side (max).
+RUN_CHAIN = {
+    "dco_bands": (sum, ()),
+    "dco_n15_*": (sum, ("dco_bands",)),
+    "dco_fine*": (sum, ("dco_bands",)),
+    "tdc_staircase": (sum, ()),
+    "fit_release": (sum, ()),
+    "fit_race": (sum, ("dco_bands",)),
+    "period": (sum, ("dco_n15_*",)),
+    "tdc_noise": (sum, ("period",)),
+    "tdc_edge": (sum, ("tdc_noise",)),
+    "isf": (sum, ("tdc_edge",)),
+    "noise*": (sum, ("isf",)),
+    "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "fit_race")),
+    "model": (sum, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
+    "proposal": (sum, ("model",)),
+}
+# runs that a bench option leaves out
+OPTIONAL_RUNS = {"proposal"}
 
-    band run -> N = 15 fine run -> TDC noise -> period at the code -> kicks -> .noise; the fits
-    -> lock runs side by side; the fits and the noise budget -> model (and proposal).
-    """
-    def one(label):
-        if label not in cpu:
-            raise ValueError(f"cpu: no run {label}")
-        return cpu[label]
 
-    def total(prefix):
-        values = [value for label, value in cpu.items() if label.startswith(prefix)]
-        if not values:
-            raise ValueError(f"cpu: no run {prefix}*")
-        return values
+def chain_cpu(cpu, chain=RUN_CHAIN, optional=OPTIONAL_RUNS):
+    """CPU of the longest chain of runs that wait for each other; a run of the chain that has
+    no CPU figure fails, and so does a CPU figure that no run of the chain holds."""
+    def labels(name):
+        if name.endswith("*"):
+            return [label for label in cpu if label.startswith(name[:-1])]
+        return [name] if name in cpu else []
 
-    bands = one("dco_bands")
-    fine = bands + sum(total("dco_fine"))
-    noise_chain = (bands + sum(total("dco_n15_")) + one("tdc_noise") + one("tdc_edge")
-                   + one("period") + one("isf") + one("noise"))
-    fits = max(fine, one("tdc_staircase"), one("fit_release"))
-    lock_chain = fits + max(total("lock_n"))
-    model_chain = max(noise_chain, fits) + one("model") + cpu.get("proposal", 0.0)
-    return max(noise_chain, lock_chain, model_chain)
+    held = {label for name in chain for label in labels(name)}
+    stray = sorted(set(cpu) - held)
+    if stray:
+        raise ValueError(f"cpu: {', '.join(stray)} in no run of the chain")
+    done = {}
+
+    def finish(name):
+        if name not in done:
+            combine, waits = chain[name]
+            values = [cpu[label] for label in labels(name)]
+            if not values and name not in optional:
+                raise ValueError(f"cpu: no run {name}")
+            own = combine(values) if values else 0.0
+            done[name] = own + max((finish(before) for before in waits), default=0.0)
+        return done[name]
+
+    return max(finish(name) for name in chain)
 
 
 # fit checks

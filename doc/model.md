@@ -19,10 +19,12 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `dco_bands` | the loop bench's fit deck (dco with phbuf chains, lane loads, divider, retime and dummies), bands 0, 42, 85 and 127 at fine 0 and 127 | the DCO table; each N's band, nearest mid-scale, and a first fine code | model, lock runs |
 | `dco_n15_0` | the same deck, N = 15's band at codes 16 below and 16 above its estimate | t_fine and the fine code c0 for 4.6875 GHz | model, noise budget |
 | `dco_fine0` | the same deck, the N = 10 band at fine 0, 64 and 127, then each other N's band at codes 16 either side | t_fine and c0 at N = 8 to 14; the end-to-end step of the gain rule; the table's N = 10 band; the first edge after the release, the divider and retime delays | model, gains, lock runs |
-| `tdc_staircase` | pfd_tdc with kit buffers, 64 fb offsets, 1 ps apart within ±9.5 ps and 4 ps apart out to ±98 ps, on the tdc bench's solver settings | sign threshold and every tap's edge on both sides; the mean step | model, gains, lock runs |
+| `tdc_staircase` | pfd_tdc with kit buffers, 32 fb offsets, 1 ps apart within ±9.5 ps, then ±14, 18, 38, 62, 70 and 86 ps, on the tdc bench's solver settings | sign threshold and every tap's edge on both sides; the mean step | model, gains, lock runs |
 | `fit_release` | the loop bench's freqdet deck | release delay | lock runs |
 | `tdc_noise`, `tdc_edge`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
 | `lock_n8`, `lock_n10`, `lock_n15` | the lock-time deck (below) | lock times | figures |
+
+Each DCO segment lasts 4.5 slow periods, 1.6 × (100 ps + 5 ps × band), which is longer than the ring's period at ss. Its period is read from the ph0 rising edges after 1.5 slow periods of settling, on trap with a 4 ps step limit and KLU. After a switch between two bands the period is still off by about 0.1 ps in the first periods and by 10 to 30 fs after 1.5 slow periods. A window of 3 slow periods holds at least three edges at ss, where a slow period is about 1.1 periods at N = 8's band (DCO, the dco bench's ss codes). The staircase's 20 offsets within ±9.5 ps read the sign threshold and the first code edge on each side to 1 ps at every corner. At 14 and 18 ps the staircase reads the next edges on the 4 ps grid of the earlier 64-offset sweep. The four offsets beyond give the mean step, and the last one lies inside the tt range. Edges beyond 18 ps are read on that coarser grid, which the model's readings in lock (σ about 1.3 ps at tt) do not reach. The run ends 50 ps after its last reading.
 
 A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the logic's two pairs as it runs them (SNIPE registers, Gains), each scaled by s(N)/16, 10/N in sixteenths. Bandwidth, peaking, σ and the jitter take the pair in lock, LOCKGAIN at its reset value (Kp 11/2^7, Ki 1/2^9), which no bench writes. The lock runs take GAIN as the loop bench writes it, its linear design at N = 10 from the fine step and the staircase's mean step, written as it is at every N, and LOCKGAIN at reset; the RTL inside them switches from one to the other at the first lock. The model takes only pairs whose scaled terms are whole integrator units, where the RTL's cut toward zero is exact. The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.
 
@@ -261,3 +263,39 @@ CPU of each ngspice process in the tt run above (commit 79d5bec), with other ben
 | longest chain (`cpu_chain_s`): staircase, then the model | 1019 |
 
 The run took about 30 minutes of wall time on two slots. The run of commit 9152272 took 3174 s of CPU (chain 1259 s) under a heavier load, with 133 s for the development pair. The three parts run alone took about 4000 s of CPU: the joined bench leaves out the noise budget's code search (190 s) and TDC fit (119 s), and the lock runs' DCO fits (273 s), table run (248 s) and TDC fit (153 s), and adds the `period` run and three segments of `dco_fine0`. The harness builds, about 20 s each, are not counted.
+
+### The fits, 8cb83f6 and e995d2c
+
+Two standalone runs at tt, `benches/model.py --corner tt --jobs 2`, on commit 8cb83f6 (64 staircase offsets, DCO segments of 5 slow periods) and on commit e995d2c (32 offsets, 4.5 slow periods on KLU), schematic (transistors). On e995d2c the chain's race fit was left out, since no run `fit_race` exists on that commit. Both ran with other benches on the machine, at a load of about 8 and 9 to 10 on 8 cores. The accepted time points are the firmer measure, since the CPU moves with the load.
+
+| Run at tt | CPU (s), 8cb83f6 | CPU (s), e995d2c | Time points, 8cb83f6 | Time points, e995d2c |
+|---|---|---|---|---|
+| `dco_bands` | 273 | 255 | 6847 | 6179 |
+| `dco_n15_0` | 49 | 43 | 1051 | 959 |
+| `dco_fine0` | 458 | 423 | 11371 | 10256 |
+| `tdc_staircase` | 965 | 559 | 34789 | 17075 |
+| `fit_release` | 20 | 21 | | |
+| the five fits | 1765 | 1301 | | |
+| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 51, 0, 3, 538, 4, 22 | 58, 0, 3, 528, 4, 25 | | |
+| `lock_n8`, `lock_n10`, `lock_n15` | 151, 153, 151 | 140, 153, 145 | | |
+| model, proposal | 140, 1 | 121, 1 | | |
+| total (`cpu_total_s`) | 2980 | 2480 | | |
+| longest chain (`cpu_chain_s`) | 1118 (staircase, then `lock_n10`) | 1038 (band run, N = 15 fine run, noise decks, then the model) | | |
+
+The five fits took 26% less CPU, 1301 s against 1765 s. Per accepted time point the run of e995d2c took 18% more CPU in the staircase (32.7 against 27.7 ms) and 2% more in `dco_fine0`, where KLU alone saved 18% in a check run under equal load (failure note on the fits' CPU). Scaled by time points to the load of 8cb83f6, with KLU's 18%, the fits would take about 1070 s and the staircase about 475 s. Both stay above the aim of about 1000 s and 450 s (see that note). The staircase is no longer in the longest chain. On e995d2c the lock times, bandwidth, peaking, jitter and σ moved by at most 35 ns, 0.11 MHz (bw_max), 0.03 dB, 0.009 ps and 0.01 ps from the run of 8cb83f6. GAIN stayed Kp 9/2^6, Ki 3/2^10.
+
+Every printed fit moved by less than its resolution:
+
+| Fit at tt | 8cb83f6 | e995d2c |
+|---|---|---|
+| c0 at N = 8 ... 15 | 74.40, 59.64, 61.85, 70.25, 74.61, 75.54, 87.01, 110.12 | 74.44, 59.66, 61.86, 70.27, 74.62, 75.54, 87.00, 110.13 |
+| t_fine at N = 8 ... 15 (fs) | 237.9, 239.9, 240.1, 242.0, 243.0, 245.5, 247.8, 248.4 | 238.4, 240.3, 240.2, 242.1, 243.1, 245.6, 248.1, 248.3 |
+| bands at N = 8 ... 15 | 64, 56, 49, 43, 38, 34, 30, 26 | the same |
+| N = 10 band: fine ends, first edge, divider, retime | 305.18 and 335.44 ps, 0.024 T, 77.9 ps, 69.2 ps | 305.18 and 335.45 ps, 0.024 T, 77.8 ps, 69.0 ps |
+| TDC mean step, sign threshold | 5.56 ps (5.564), +0.00 ps | 5.54 ps (5.544), +0.00 ps |
+| first three edges, fb late and fb early | +7.0, +16.0, +16.0 ps; −5.0, −11.8, −16.0 ps | the same |
+| edges measured | 16 late, 16 early | 15 late, 15 early |
+
+The c0 moved by at most 0.04 codes and t_fine by at most 0.21% (N = 8). The mean step moved by −0.35%. Every reading of the 32 offsets is the reading of that offset in the 64-offset run. Beyond the third edge the edges now come from the coarser grid (late +28, +28, +28, +50 ... +83.5 ps, against +24, +28, +36, +40 ... +88 ps).
+
+At ff the same commit e995d2c (standalone, `--jobs 2`) printed every fit and the noise budget's sources, which come from the schematic (transistors). Against the ff fits of commit a3adaf9 (Results at ff, 64 offsets and 5 slow periods), c0 moved by at most 0.07 codes (N = 14, 62.50 to 62.57) and t_fine by at most 0.1 fs. The mean step went from 4.50 to 4.52 ps. The threshold, the first three edges on each side (+5.0, +11.8, +11.8 and −4.0, −9.0, −11.8 ps), the N = 10 band's ends, first edge, divider delay and release, GAIN (Kp 13/2^6, Ki 9/2^11) and the noise sources stayed the same to the digits printed; the retime delay went from 50.2 to 50.3 ps. The fits took 1548 s of CPU: `dco_bands` 258, `dco_n15_0` 62, `dco_fine0` 657, `tdc_staircase` 553 and `fit_release` 18 s. At ff the fine runs' bands are high (88 at N = 10), where a slow period holds about 2.7 of the ring's periods, so the DCO segments there are long. The noise decks took 60, 0, 3, 581, 6 and 11 s and the lock runs 152, 159 and 148 s. The model part then stopped as before (failure note "Model at ff: sigma and the transfer did not settle"), so the run printed no total, chain or figures.
