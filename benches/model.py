@@ -234,11 +234,10 @@ def fit_staircase(runner, corner):
 
 # gains and noise
 
-def todays_gains(fit):
-    """The GAIN pair that the loop bench writes: the linear model at N = 10 with the end-to-end
-    fine step. The RTL runs it until the first lock, scaled by 10/N."""
-    gains = loop_model.design_gains(fit["gain_t_fine"], fit["t_tdc"], GAIN_RATIO)
-    return {key: gains[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}
+def todays_gains():
+    """The pair that the RTL runs from the closing restart until the first lock: GAIN at reset,
+    which no bench writes."""
+    return dict(loop_model.GAIN_RESET)
 
 
 def lock_gains():
@@ -350,6 +349,15 @@ def check_fit(fit):
 
 # the model in lock
 
+# DCO white FM power against the measured one, for the bandwidth's dependence on sigma
+DCO_FACTORS = (0.5, 2.0)
+SENSITIVITY_SEEDS = 4
+# the smaller probe, at N = 10, and the agreement its bandwidth must keep with the first
+SMALL_SHARE = 1 / 8
+SMALL_SEEDS = 16
+AGREEMENT = 0.10
+
+
 def model_inputs(fit, gains):
     """DCO figures and the pair in integrator units at each ratio, scaled as the RTL scales it."""
     dco = {n: {"t_fine": fit["dco"][n]["t_fine"], "code0": fit["dco"][n]["code"]} for n in RATIOS}
@@ -359,11 +367,23 @@ def model_inputs(fit, gains):
     return dco, units
 
 
-def locked(fit, gains, sources):
-    """Bandwidth, peaking and sigma at each ratio (worst over the clk_sd phases), and the runs."""
+def locked(fit, gains, sources, ratios=RATIOS, share=lock_model.PROBE_SHARE,
+           seeds=lock_model.SEEDS, dco_factor=1.0):
+    """Bandwidth, peaking and sigma at each ratio (worst over the clk_sd phases), with a fixed
+    probe of share times the unprobed sigma; the DCO's white FM power times dco_factor."""
     dco, units = model_inputs(fit, gains)
-    result, runs = lock_model.locked_figures(RATIOS, dco, units, fit["staircase"], sources)
-    return lock_model.by_ratio(result), runs
+    noise_sources = dict(sources, dco_c_s=sources["dco_c_s"] * dco_factor)
+    result = lock_model.locked_figures(ratios, dco, units, fit["staircase"], noise_sources,
+                                       share=share, seeds=seeds)
+    return lock_model.by_ratio(result)
+
+
+def agreement(first, second):
+    """Relative gap of two bandwidths, against the smaller; a missing one does not agree."""
+    for value in (first, second):
+        if value is None or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"agreement: bandwidth {value!r} is not a positive number")
+    return abs(first - second) / min(first, second)
 
 
 def linear(fit, gains, n, step=None):
@@ -391,32 +411,12 @@ def meets(figures):
             and figures["peaking_db"] <= 2.0)
 
 
-def propose(fit, sources, sigma, tries=3):
-    """A gain pair for the loop in lock: the linear design at N = 10 with the staircase's equivalent
-    step at the locked sigma, checked in the model over every ratio, re-aimed on the bandwidth."""
-    target, tried = 10e6, []
-    for _ in range(tries):
-        step = detector_step(fit, sources, sigma)
-        design = loop_model.design_gains(fit["dco"][GAIN_RATIO]["t_fine"], step, GAIN_RATIO,
-                                         target=target)
-        gains = {key: design[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}
-        try:
-            per_n, _ = locked(fit, gains, sources)
-        except ValueError as error:
-            # a pair that the RTL's cut makes non-linear, or one that does not settle
-            print(f"development: {gain_text(gains)} not modelled: {error}")
-            break
-        figures = summary(per_n)
-        tried.append((gains, per_n, figures))
-        if meets(figures) and abs(figures["bw"] / 10e6 - 1) < 0.1:
-            break
-        sigma = per_n[GAIN_RATIO]["sigma"]
-        if figures["bw"]:
-            target *= 10e6 / figures["bw"]
-    if not tried:
-        return None
-    passing = [entry for entry in tried if meets(entry[2])]
-    return min(passing or tried, key=lambda entry: abs((entry[2]["bw"] or 1e9) / 10e6 - 1))
+def propose(fit, sources, sigma):
+    """Development line, no model run: the linear design at N = 10 with the staircase's
+    equivalent step at the unprobed sigma in place of the mean step."""
+    step = detector_step(fit, sources, sigma)
+    design = loop_model.design_gains(fit["dco"][GAIN_RATIO]["t_fine"], step, GAIN_RATIO)
+    return {key: design[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}, design, step
 
 
 # output
@@ -430,41 +430,50 @@ def gain_text(gains):
     return f"Kp {gains['kp_m']}/2^{gains['kp_s']}, Ki {gains['ki_m']}/2^{gains['ki_s']}"
 
 
+def word_text(name, gains):
+    return f"{name} 0x{loop_model.register_word(gains):04X} ({gain_text(gains)})"
+
+
 def mhz(value):
     return "above 60 MHz" if value is None else f"{value / 1e6:.2f} MHz"
 
 
-def print_ratios(fit, gains, sources, per_n, title):
+def spread_text(row):
+    """The seeds' spread of a bandwidth (leave-one-out), when every seed's crossing was found."""
+    return "" if row["bw_error"] is None else f" +- {row['bw_error'] / 1e6:.2f}"
+
+
+def print_ratios(fit, gains, sources, per_n, halved, doubled, title):
     print(title)
     for n in RATIOS:
         row = per_n[n]
         bw_lin, peak_lin = linear(fit, gains, n)
         step = detector_step(fit, sources, row["sigma"])
         bw_eq, peak_eq = linear(fit, gains, n, step)
-        print(f"  N {n:2d}: bw {mhz(row['bw'])}, peaking {row['peaking_db']:.2f} dB,"
-              f" sigma_ps {row['sigma'] * 1e12:.2f}; linear {mhz(bw_lin)}, {peak_lin:.2f} dB;"
+        print(f"  N {n:2d}: bw {mhz(row['bw'])}{spread_text(row)}, peaking {row['peaking_db']:.2f} dB,"
+              f" sigma_ps {row['sigma'] * 1e12:.3f} without the probe ({row['sigma_probe'] * 1e12:.3f}"
+              f" with it, probe {row['amp'] * 1e12:.3f} ps); DCO noise halved {mhz(halved[n]['bw'])},"
+              f" doubled {mhz(doubled[n]['bw'])}; linear {mhz(bw_lin)}, {peak_lin:.2f} dB;"
               f" staircase gain at sigma (step {step * 1e12:.2f} ps) {mhz(bw_eq)}, {peak_eq:.2f} dB")
 
 
-def plot(path, corner_name, gains, per_n, proposal):
+def plot(path, corner_name, gains, per_n):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW) / 1e6
-    sets = [(gains, per_n, "pair in lock")] + ([(*proposal, "proposed")] if proposal else [])
-    figure, axes = plt.subplots(1, len(sets), figsize=(4.5 * len(sets), 3.4), sharey=True,
-                                squeeze=False)
-    for axis, (pair, rows, title) in zip(axes[0], sets):
-        for n in RATIOS:
-            axis.semilogx(grid, 20 * np.log10(rows[n]["gain"]), ".-", label=f"N = {n}")
-        axis.axhline(-3, color="0.6", lw=0.8)
-        axis.axhline(2, color="0.6", lw=0.8, ls="--")
-        axis.set_title(f"{title}, {gain_text(pair)} x 10/N, {corner_name} (model)", fontsize=8)
-        axis.set_xlabel("reference modulation (MHz)")
-        axis.grid(True, which="both", alpha=0.3)
-    axes[0][0].set_ylabel("output / reference phase (dB)")
-    axes[0][-1].legend(fontsize=7, ncol=2)
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    for n in RATIOS:
+        axis.semilogx(grid, 20 * np.log10(per_n[n]["gain"]), ".-", label=f"N = {n}")
+    axis.axhline(-3, color="0.6", lw=0.8)
+    axis.axhline(2, color="0.6", lw=0.8, ls="--")
+    axis.set_title(f"{word_text('LOCKGAIN', gains)} x 10/N, probe sigma/4, {corner_name} (model)",
+                   fontsize=8)
+    axis.set_xlabel("reference modulation (MHz)")
+    axis.set_ylabel("output / reference phase (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -573,24 +582,41 @@ def bench(args, corner, runner, pool, lock_pool):
           f" TDC device {figures['tdc_rms_s'] * 1e15:.0f} fs rms, reference"
           f" {figures['ref_rms_s'] * 1e15:.0f} fs rms (input figure)")
     sources = model_sources(figures)
-    acquisition = todays_gains(fit)
+    acquisition = todays_gains()
     gains = lock_gains()
-    print(f"gains until the first lock: GAIN {gain_text(acquisition)} x 10/N (the loop bench's"
-          f" choice at N = 10, fine step {fit['gain_t_fine'] * 1e15:.1f} fs at band {fit['gain_band']})")
-    print(f"gains in lock: LOCKGAIN {gain_text(gains)} x 10/N (reset value); scale at N = 8 ... 15:"
+    start = time.thread_time()
+    design = loop_model.design_gains(fit["gain_t_fine"], fit["t_tdc"], GAIN_RATIO)
+    runner.cpu["proposal"] = time.thread_time() - start
+    print(f"register words run, at reset and the same at every corner: {word_text('GAIN', acquisition)}"
+          f" until the first lock, {word_text('LOCKGAIN', gains)} from it; both x s(N)/16, at N = 8 ... 15:"
           f" {', '.join(f'{loop_model.SCALE[n]}/16' for n in RATIOS)}")
+    print(f"development: GAIN's linear design at N = 10 on this corner's fit (fine step"
+          f" {fit['gain_t_fine'] * 1e15:.1f} fs at band {fit['gain_band']}, TDC mean step"
+          f" {fit['t_tdc'] * 1e12:.2f} ps) would be {gain_text(design)}; not run")
     sys.stdout.flush()
 
     with runner.slot():
         start = time.thread_time()
-        per_n, runs = locked(fit, gains, sources)
+        per_n = locked(fit, gains, sources)
+        halved, doubled = (locked(fit, gains, sources, seeds=SENSITIVITY_SEEDS, dco_factor=factor)
+                           for factor in DCO_FACTORS)
+        small = locked(fit, gains, sources, ratios=[GAIN_RATIO], share=SMALL_SHARE,
+                       seeds=SMALL_SEEDS)[GAIN_RATIO]
         runner.cpu["model"] = time.thread_time() - start
     figures_l = summary(per_n)
-    print_ratios(fit, gains, sources, per_n, f"model in lock, LOCKGAIN {gain_text(gains)} x 10/N"
-                 f" ({runs} runs to settle sigma):")
+    print_ratios(fit, gains, sources, per_n, halved, doubled,
+                 f"model in lock, {word_text('LOCKGAIN', gains)} x s(N)/16, probe"
+                 f" {lock_model.PROBE_SHARE:.3f} of the unprobed sigma, {lock_model.SEEDS} seeds from 1 of"
+                 f" {lock_model.WINDOW} cycles after {lock_model.WARMUP} (DCO noise halved and doubled:"
+                 f" {SENSITIVITY_SEEDS} seeds):")
     linears = {n: linear(fit, gains, n) for n in RATIOS}
     if figures_l["bw"] is None or figures_l["bw_max"] is None:
         raise ValueError("the closed-loop transfer stays above -3 dB up to 60 MHz")
+    gap = agreement(per_n[GAIN_RATIO]["bw"], small["bw"])
+    print(f"probe check at N = 10: bw {mhz(per_n[GAIN_RATIO]['bw'])} with the probe at sigma/4"
+          f" ({per_n[GAIN_RATIO]['amp'] * 1e12:.3f} ps), {mhz(small['bw'])}{spread_text(small)}"
+          f" at sigma/8 ({small['amp'] * 1e12:.3f} ps, {SMALL_SEEDS} seeds), agreement {gap * 100:.1f}%"
+          f" ({'within' if gap <= AGREEMENT else 'outside'} {AGREEMENT * 100:.0f}%)")
     top = per_n[NOISE_RATIO]
     noise_result = jitter(figures, fit, gains, top)
     print(f"TDC at N = {NOISE_RATIO} in the model: equivalent step {top['step'] * 1e12:.2f} ps,"
@@ -601,22 +627,12 @@ def bench(args, corner, runner, pool, lock_pool):
               f" estimate)")
     sys.stdout.flush()
 
-    proposal = proposed = None
     if not args.no_proposal:
-        with runner.slot():
-            start = time.thread_time()
-            proposed = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
-            runner.cpu["proposal"] = time.thread_time() - start
-    if proposed is not None:
-        gains_p, per_p, figures_p = proposed
-        noise_p = jitter(figures, fit, gains_p, per_p[NOISE_RATIO])
-        print_ratios(fit, gains_p, sources, per_p, f"development: gains after lock, {gain_text(gains_p)} x 10/N:")
-        print(f"development: {gain_text(gains_p)}, bw {mhz(figures_p['bw'])} at N = 10, worst"
-              f" {mhz(figures_p['bw_max'])} at N = {figures_p['n_bw']}, peaking"
-              f" {figures_p['peaking_db']:.2f} dB at N = {figures_p['n_peak']}, jitter"
-              f" {noise_p['jitter'] * 1e12:.3f} ps ({'meets' if meets(figures_p) else 'misses'} the"
-              f" bandwidth and peaking rows at this corner, model; not the logic's reset pair)")
-        proposal = (gains_p, per_p)
+        start = time.thread_time()
+        pair, design, step = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
+        runner.cpu["proposal"] += time.thread_time() - start
+        print(f"development: linear design at N = 10 with the staircase's step at the unprobed sigma"
+              f" ({step * 1e12:.2f} ps): {gain_text(pair)}, linear {mhz(design['bw'])}; not run")
 
     done, _ = concurrent.futures.wait([lock], return_when=concurrent.futures.FIRST_EXCEPTION)
     lock_figures = lock.result()
@@ -636,17 +652,24 @@ def bench(args, corner, runner, pool, lock_pool):
     print(f"cpu_chain_s = {chain_cpu(runner.cpu):.0f}")
     print(f"lock_search_us = {lock_figures['lock_search_us']:.3f} (model, worst at N = {lock_figures['lock_search_us_n']})")
     print(f"lock_reload_us = {lock_figures['lock_reload_us']:.3f} (model, worst at N = {lock_figures['lock_reload_us_n']})")
-    print(f"bw_mhz = {figures_l['bw'] / 1e6:.2f} (model)")
+    print(f"bw_mhz = {figures_l['bw'] / 1e6:.2f} (model, probe sigma/4)")
     print(f"bw_max_mhz = {figures_l['bw_max'] / 1e6:.2f} (model, N = {figures_l['n_bw']})")
     print(f"peaking_db = {figures_l['peaking_db']:.2f} (model, N = {figures_l['n_peak']})")
     print(f"jitter_rms_ps = {noise_result['jitter'] * 1e12:.3f} (estimate, 10 kHz to 100 MHz at"
           f" 4.6875 GHz, model transfer at N = {NOISE_RATIO})")
+    for label, rows in (("halved", halved), ("doubled", doubled)):
+        print(f"bw_dco_{label}_mhz = {mhz(rows[GAIN_RATIO]['bw']).removesuffix(' MHz')}"
+              f" (model, N = 10, DCO white FM power {label})")
+    print(f"bw_probe8_mhz = {small['bw'] / 1e6:.2f} (model, N = 10, probe sigma/8)")
+    print(f"probe_agreement_pct = {gap * 100:.1f} (model, N = 10, sigma/4 against sigma/8)")
     print(f"bw_linear_mhz = {linears[GAIN_RATIO][0] / 1e6:.2f} (linear model)")
     print(f"peaking_linear_db = {max(value[1] for value in linears.values()):.2f} (linear model)")
     print(f"jitter_linear_ps = {noise_result['linear'] * 1e12:.3f} (estimate, linear loop and t_tdc/sqrt(12))")
-    print(f"sigma_ps = {per_n[GAIN_RATIO]['sigma'] * 1e12:.2f} (model, N = 10)")
+    print(f"sigma_ps = {per_n[GAIN_RATIO]['sigma'] * 1e12:.3f} (model, N = 10, without the probe)")
     if args.plot:
-        plot(args.plot, corner.name, gains, per_n, proposal)
+        plot(args.plot, corner.name, gains, per_n)
+    if gap > AGREEMENT:
+        raise ValueError(f"the bandwidths at probes of sigma/4 and sigma/8 differ by {gap * 100:.1f}%")
     if not all(math.isfinite(lock_figures[key]) for key in ("lock_search_us", "lock_reload_us")):
         raise ValueError("a lock-time run has no lock time")
     return 0

@@ -132,9 +132,27 @@ def simulate(lanes, stair, sources, cycles, seed, record=None):
     """Errors e[k] and fb deviations t_fb[k] - k T_REF, cycles x lanes, from equilibrium.
 
     lanes holds equal-length arrays: n, t_fine, code0, s0 (clk_sd phase in DCO periods),
-    kp and ki (integrator units), amp and freq of the reference modulation. A dict given as
-    record receives the detector's input e + u ("input") and its readings d ("reading").
+    kp and ki (integrator units), amp and freq of the reference modulation, and optionally
+    stream, the noise draw that a lane takes (lanes of one stream see the same noise). A dict
+    given as record receives the detector's input e + u ("input") and its readings d ("reading").
     """
+    errors, outputs, refs, inputs, readings = [], [], [], [], []
+    for chunk in run(lanes, stair, sources, cycles, seed):
+        errors.append(chunk["error"])
+        outputs.append(chunk["output"])
+        refs.append(chunk["ref"])
+        inputs.append(chunk["input"])
+        readings.append(chunk["reading"])
+    if record is not None:
+        record["input"] = np.concatenate(inputs)
+        record["reading"] = np.concatenate(readings)
+    return np.concatenate(errors), np.concatenate(outputs), np.concatenate(refs)
+
+
+def run(lanes, stair, sources, cycles, seed):
+    """The model CHUNK cycles at a time, from equilibrium: a dict a chunk with its cycles ks and
+    cycles x lanes arrays of errors, outputs (fb deviation), reference offsets, detector inputs
+    and readings. The noise is drawn a chunk at a time, one column a stream."""
     n = np.asarray(lanes["n"], dtype=np.int64)
     count = n.size
     t_fine = np.asarray(lanes["t_fine"], dtype=float)
@@ -142,17 +160,19 @@ def simulate(lanes, stair, sources, cycles, seed, record=None):
     s0 = np.asarray(lanes["s0"], dtype=float)
     kp = np.asarray(lanes["kp"], dtype=np.int64)
     ki = np.asarray(lanes["ki"], dtype=np.int64)
+    amp = np.asarray(lanes["amp"], dtype=float)
+    omega = 2 * np.pi * np.asarray(lanes["freq"], dtype=float) * T_REF
+    stream = np.asarray(lanes.get("stream", np.arange(count)), dtype=np.int64)
+    if stream.shape != (count,) or np.any(stream < 0):
+        raise ValueError("stream must give each lane a noise draw of zero or more")
+    streams = int(stream.max()) + 1 if count else 0
     for key in ("dco_c_s", "tdc_rms_s", "ref_rms_s"):
         value = sources.get(key)
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise ValueError(f"noise source {key} must be a number of zero or more, got {value!r}")
+    scales = np.array([sources["ref_rms_s"], sources["tdc_rms_s"],
+                       math.sqrt(sources["dco_c_s"] * T_REF)])[:, None, None]
     rng = np.random.default_rng(seed)
-    steps = np.arange(cycles)[:, None]
-    ref = (np.asarray(lanes["amp"], dtype=float) * np.sin(
-        2 * np.pi * np.asarray(lanes["freq"], dtype=float) * steps * T_REF)
-        + sources["ref_rms_s"] * rng.standard_normal((cycles, count)))
-    tdc_noise = sources["tdc_rms_s"] * rng.standard_normal((cycles, count))
-    dco_noise = math.sqrt(sources["dco_c_s"] * T_REF) * rng.standard_normal((cycles, count))
 
     integ = np.round(code0 * 2 ** FRAC).astype(np.int64)
     word_reg = integ >> (FRAC - SD_FRAC)
@@ -160,21 +180,20 @@ def simulate(lanes, stair, sources, cycles, seed, record=None):
     residue = np.zeros(count, dtype=np.int64)
     words = np.repeat(word_reg[None, :], 3, axis=0)
     deviation = np.zeros(count)
-    errors = np.empty((cycles, count))
-    outputs = np.empty((cycles, count))
-    if record is not None:
-        record["input"] = np.empty((cycles, count))
-        record["reading"] = np.empty((cycles, count), dtype=np.int64)
     for first in range(0, cycles, CHUNK):
         ks = np.arange(first, min(first + CHUNK, cycles))
+        draws = (scales * rng.standard_normal((3, ks.size, streams)))[:, :, stream]
+        ref = amp * np.sin(omega * ks[:, None]) + draws[0]
+        tdc_noise, dco_noise = draws[1], draws[2]
+        errors = np.empty((ks.size, count))
+        outputs = np.empty((ks.size, count))
+        readings = np.empty((ks.size, count), dtype=np.int64)
         duration, tail, hit, load1, load2 = schedule(n, s0, ks)
         for i, k in enumerate(ks):
-            outputs[k] = deviation
-            errors[k] = deviation - ref[k]
-            d = stair.read(errors[k] + tdc_noise[k])
-            if record is not None:
-                record["input"][k] = errors[k] + tdc_noise[k]
-                record["reading"][k] = d
+            outputs[i] = deviation
+            errors[i] = deviation - ref[i]
+            d = stair.read(errors[i] + tdc_noise[i])
+            readings[i] = d
             integ = np.minimum(np.maximum(integ - ki * d, 0), CODE_MAX)
             code = np.minimum(np.maximum(integ - kp * d, 0), CODE_MAX)
             words[k % 3] = code >> (FRAC - SD_FRAC)
@@ -194,8 +213,9 @@ def simulate(lanes, stair, sources, cycles, seed, record=None):
                     fine = np.where(hit[i, q], step, fine)
                     residue = np.where(hit[i, q], total & 31, residue)
             area += (fine - code0) * tail[i]
-            deviation = deviation + t_fine * area + dco_noise[k]
-    return errors, outputs, ref
+            deviation = deviation + t_fine * area + dco_noise[i]
+        yield {"ks": ks, "error": errors, "output": outputs, "ref": ref,
+               "input": errors + tdc_noise, "reading": readings}
 
 
 def schedule(n, s0, ks):
@@ -348,65 +368,107 @@ def phases(n):
     The phase of the clk_sd edges against fb edge 0 is not modelled, so every distinct one is run.
     """
     return PHASES[:{0: 4, 2: 2}.get(n % 4, 1)]
+
+
 WINDOW = 2 ** 15
-AMP_START = 2e-12
-AMP_SHARE = 1.0
-ITERATIONS = 8
+SEEDS = 4
+PROBE_SHARE = 1 / 4
+
+
+def _lanes(groups, dco, gains, seeds, amps, grid):
+    """One lane a group, seed and probe frequency; the lanes of a group and seed share a stream."""
+    lanes = {key: [] for key in ("n", "t_fine", "code0", "s0", "kp", "ki", "amp", "freq", "stream")}
+    for index, (n, s0) in enumerate(groups):
+        for seed in range(seeds):
+            for frequency in grid:
+                for key, value in (("n", n), ("t_fine", dco[n]["t_fine"]), ("code0", dco[n]["code0"]),
+                                   ("s0", s0), ("kp", gains[n][0]), ("ki", gains[n][1]),
+                                   ("amp", amps[(n, s0)]), ("freq", frequency),
+                                   ("stream", index * seeds + seed)):
+                    lanes[key].append(value)
+    return lanes
 
 
 def locked_figures(ratios, dco, gains, stair, sources, seed=1, window=WINDOW,
-                   frequencies=FREQUENCIES):
-    """Bandwidth, peaking and the error's sigma at each ratio and clk_sd phase.
+                   frequencies=FREQUENCIES, share=PROBE_SHARE, seeds=SEEDS):
+    """Bandwidth, peaking and the error's sigma at each ratio and clk_sd phase, with a fixed probe.
 
     dco maps each ratio to its t_fine and code0; gains maps each ratio to (kp, ki) in integrator
-    units. The modulation's amplitude follows the error's sigma of the run before, and the runs
-    repeat until sigma, bandwidth and peaking stay put.
+    units. A first run without modulation gives sigma at each ratio and phase, over `seeds` noise
+    streams from `seed`. The second run modulates the reference by share * sigma at each probe
+    frequency, with the same streams, and the transfer is the correlation with the modulation of
+    the output less the unprobed run's, which has the same noise and none of the probe's signal.
     """
+    if not 0 < share <= PROBE_SHARE:
+        raise ValueError(f"probe share {share!r} must be above 0 and at most {PROBE_SHARE}")
+    if not (isinstance(seeds, int) and seeds >= 2):
+        raise ValueError("the transfer needs two or more seeds")
     grid = coherent(frequencies, window)
     if np.any(np.diff(grid) <= 0):
         raise ValueError("the frequencies fall on one bin")
     groups = [(n, s0) for n in ratios for s0 in phases(n)]
-    amp = {group: AMP_START for group in groups}
-    previous = None
-    for iteration in range(1, ITERATIONS + 1):
-        lanes = {key: [] for key in ("n", "t_fine", "code0", "s0", "kp", "ki", "amp", "freq")}
-        for n, s0 in groups:
-            for frequency in grid:
-                for key, value in (("n", n), ("t_fine", dco[n]["t_fine"]), ("code0", dco[n]["code0"]),
-                                   ("s0", s0), ("kp", gains[n][0]), ("ki", gains[n][1]),
-                                   ("amp", amp[(n, s0)]), ("freq", frequency)):
-                    lanes[key].append(value)
-        record = {}
-        errors, outputs, _ = simulate(lanes, stair, sources, WARMUP + window, seed, record)
-        k = np.arange(WARMUP, WARMUP + window)[:, None]
-        modulation = np.array(lanes["amp"]) * np.sin(2 * np.pi * np.array(lanes["freq"]) * k * T_REF)
-        result = {}
-        for index, group in enumerate(groups):
-            cols = range(index * grid.size, (index + 1) * grid.size)
-            sigma = float(np.sqrt(np.mean(errors[WARMUP:, list(cols)] ** 2)))
-            h = np.array([transfer(outputs[WARMUP:, c], modulation[:, c], f)
-                          for c, f in zip(cols, grid)])
-            gain = np.abs(h)
-            step, residual = quantization(record["input"][WARMUP:, list(cols)],
-                                          record["reading"][WARMUP:, list(cols)])
-            result[group] = {"sigma": sigma, "bw": bandwidth_3db(grid, gain),
-                             "peaking_db": peaking_db(grid, gain), "gain": gain, "h": h,
-                             "amp": amp[group], "step": step, "quantization": residual}
-            amp[group] = AMP_SHARE * sigma
-        if previous is not None and all(_settled(previous[g], result[g]) for g in groups):
-            return result, iteration
-        previous = result
-    raise ValueError(f"sigma and the transfer did not settle in {ITERATIONS} runs")
+    cycles = WARMUP + window
 
+    # no probe
+    quiet = _lanes(groups, dco, gains, seeds, {group: 0.0 for group in groups}, grid[:1])
+    unprobed = np.empty((window, len(groups) * seeds))
+    sums = np.zeros((4, len(groups) * seeds))
+    for chunk in run(quiet, stair, sources, cycles, seed):
+        keep = chunk["ks"] >= WARMUP
+        e, x, d = chunk["error"][keep], chunk["input"][keep], chunk["reading"][keep]
+        unprobed[chunk["ks"][keep] - WARMUP] = chunk["output"][keep]
+        sums += [np.sum(e * e, 0), np.sum(x * x, 0), np.sum(d * x, 0), np.sum(d * d, 0)]
+    sums = sums.reshape(4, len(groups), seeds).sum(axis=2)
+    sigma = np.sqrt(sums[0] / (window * seeds))
 
-def _settled(before, after):
-    if abs(after["sigma"] / before["sigma"] - 1) > 0.02:
-        return False
-    if abs(after["peaking_db"] - before["peaking_db"]) > 0.1:
-        return False
-    if (before["bw"] is None) != (after["bw"] is None):
-        return False
-    return before["bw"] is None or abs(after["bw"] / before["bw"] - 1) <= 0.02
+    # fixed probe
+    amps = {group: share * float(sigma[index]) for index, group in enumerate(groups)}
+    probed = _lanes(groups, dco, gains, seeds, amps, grid)
+    stream = np.asarray(probed["stream"])
+    amp = np.asarray(probed["amp"])
+    omega = 2 * np.pi * np.asarray(probed["freq"]) * T_REF
+    response = np.zeros(stream.size, dtype=complex)
+    reference = np.zeros(stream.size, dtype=complex)
+    power = np.zeros(stream.size)
+    for chunk in run(probed, stair, sources, cycles, seed):
+        keep = chunk["ks"] >= WARMUP
+        k = chunk["ks"][keep][:, None]
+        phasor = np.exp(-1j * omega * k)
+        difference = chunk["output"][keep] - unprobed[k[:, 0] - WARMUP][:, stream]
+        response += np.sum(difference * phasor, 0)
+        reference += np.sum(amp * np.sin(omega * k) * phasor, 0)
+        power += np.sum(chunk["error"][keep] ** 2, 0)
+    shape = (len(groups), seeds, grid.size)
+    response, reference = response.reshape(shape), reference.reshape(shape)
+    if np.any(np.abs(reference) == 0):
+        raise ValueError("no modulation to correlate with")
+    power = power.reshape(shape)
+
+    result = {}
+    for index, group in enumerate(groups):
+        h = response[index].sum(0) / reference[index].sum(0)
+        gain = np.abs(h)
+        # leave-one-seed-out bandwidths: the spread that the seeds leave
+        bw = bandwidth_3db(grid, gain)
+        spread = []
+        for drop in range(seeds):
+            rest = [j for j in range(seeds) if j != drop]
+            spread.append(bandwidth_3db(grid, np.abs(response[index, rest].sum(0)
+                                                     / reference[index, rest].sum(0))))
+        error = (None if bw is None or None in spread else
+                 float(math.sqrt((seeds - 1) * np.mean((np.array(spread) - np.mean(spread)) ** 2))))
+        g = sums[2, index] / sums[1, index]
+        if not g > 0:
+            raise ValueError(f"N = {group[0]}: the readings do not follow the input's sign")
+        samples = window * seeds
+        residual = math.sqrt(max(sums[3, index] / g ** 2 - 2 * sums[2, index] / g + sums[1, index],
+                                 0.0) / samples)
+        result[group] = {"sigma": float(sigma[index]),
+                         "sigma_probe": float(np.sqrt(power[index].mean() / window)),
+                         "amp": amps[group], "bw": bw, "bw_error": error,
+                         "peaking_db": peaking_db(grid, gain), "gain": gain, "h": h,
+                         "step": 2 / g, "quantization": residual}
+    return result
 
 
 def by_ratio(result):
@@ -417,8 +479,12 @@ def by_ratio(result):
     for n in ratios:
         rows = [value for (m, _), value in result.items() if m == n]
         bws = [row["bw"] for row in rows]
+        errors = [row.get("bw_error") for row in rows]
         peak = max(rows, key=lambda row: row["peaking_db"])
         out[n] = {"bw": None if None in bws else max(bws), "peaking_db": peak["peaking_db"],
-                  "sigma": max(row["sigma"] for row in rows), "gain": peak["gain"],
+                  "sigma": max(row["sigma"] for row in rows),
+                  "sigma_probe": max(row.get("sigma_probe", row["sigma"]) for row in rows),
+                  "amp": min(row.get("amp", 0.0) for row in rows),
+                  "bw_error": None if None in errors else max(errors), "gain": peak["gain"],
                   "h": peak["h"], "step": peak["step"], "quantization": peak["quantization"]}
     return out

@@ -322,6 +322,80 @@ def test_by_ratio_keeps_the_peaking_phase_in_both_orders():
         assert out["h"][0] == 2.0
 
 
+# the transfer with a fixed probe
+
+EVEN_STEP = 0.5e-12
+EVEN = lock_model.Staircase(0.0, EVEN_STEP * np.arange(1, 17), -EVEN_STEP * np.arange(1, 17), {})
+PROBE_GRID = np.array([1, 2, 3, 5, 7, 10, 13, 16, 20, 25, 30, 40]) * 1e6
+# TDC noise keeps the fine staircase's input about two steps wide, so the loop is linear
+LINEAR_NOISE = {"dco_c_s": 0.0, "tdc_rms_s": 1.0e-12, "ref_rms_s": 0.0}
+
+
+def fixed_probe(pair, n=9, stair=EVEN, sources=LINEAR_NOISE, **options):
+    kp = lock_model.gain_units(pair[0], pair[1], loop_model.SCALE[n])
+    ki = lock_model.gain_units(pair[2], pair[3], loop_model.SCALE[n])
+    options = {"window": 4096, "seeds": 2, "frequencies": PROBE_GRID} | options
+    return lock_model.locked_figures([n], {n: {"t_fine": 2.4e-13, "code0": 62.3}}, {n: (kp, ki)},
+                                     stair, sources, **options)[(n, 0.5)]
+
+
+@pytest.mark.parametrize("pair", [(1, 6, 1, 11), (1, 5, 1, 10)])
+def test_fixed_probe_reads_a_linear_loop(pair):
+    row = fixed_probe(pair)
+    kp, ki = (loop_model.scaled_gain(pair[0], pair[1], 9), loop_model.scaled_gain(pair[2], pair[3], 9))
+    expected, _ = loop_model.bandwidth(2.4e-13, EVEN_STEP, 9, kp, ki)
+    # 14.1 and 35.6 MHz: the second pair has twice the gains
+    assert row["bw"] == pytest.approx(expected, rel=0.15)
+    assert row["amp"] == pytest.approx(row["sigma"] / 4, rel=1e-12)
+    assert row["sigma_probe"] > row["sigma"]
+
+
+def test_fixed_probe_of_a_sign_detector_follows_its_gain_at_sigma():
+    sign = lock_model.Staircase(0.0, np.arange(1, 17) * 1e-9, -np.arange(1, 17) * 1e-9, {})
+    sources = {"dco_c_s": 3.6e-17, "tdc_rms_s": 0.0, "ref_rms_s": 0.0}
+    row = fixed_probe((1, 4, 1, 10), n=10, stair=sign, sources=sources, window=8192)
+    # the sign detector's step at the unprobed sigma, sigma sqrt(2 pi)
+    assert row["step"] == pytest.approx(row["sigma"] * math.sqrt(2 * math.pi), rel=0.05)
+    kp, ki = loop_model.gain(1, 4), loop_model.gain(1, 10)
+    expected, _ = loop_model.bandwidth(2.4e-13, row["step"], 10, kp, ki)
+    assert row["bw"] == pytest.approx(expected, rel=0.2)
+
+
+@pytest.mark.parametrize("change", ["share", "seeds", "missing", "source", "bins"])
+def test_fixed_probe_garbled_input_fails(change):
+    options, sources = {}, LINEAR_NOISE
+    if change == "share":
+        options["share"] = 0.3
+    elif change == "seeds":
+        options["seeds"] = 1
+    elif change == "missing":
+        sources = {"dco_c_s": 0.0, "tdc_rms_s": 1e-12}
+    elif change == "source":
+        sources = dict(LINEAR_NOISE, dco_c_s=float("nan"))
+    else:
+        options["frequencies"] = np.array([1.0e6, 1.001e6, 5e6])
+    with pytest.raises(ValueError):
+        fixed_probe((1, 6, 1, 11), sources=sources, window=1024, **options)
+
+
+def test_probe_agreement_in_both_orders():
+    assert bench.agreement(10e6, 10.9e6) == pytest.approx(0.09)
+    assert bench.agreement(10.9e6, 10e6) == pytest.approx(0.09)
+    assert bench.agreement(10e6, 11.1e6) > bench.AGREEMENT
+    assert bench.agreement(11.1e6, 10e6) > bench.AGREEMENT
+    assert bench.agreement(10e6, 10e6) == 0
+    # twice the bandwidth is far outside
+    assert bench.agreement(20e6, 10e6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), -10e6, 0.0, "10e6"])
+def test_probe_agreement_missing_or_garbled_fails(value):
+    with pytest.raises(ValueError):
+        bench.agreement(10e6, value)
+    with pytest.raises(ValueError):
+        bench.agreement(value, 10e6)
+
+
 # jitter through the model's transfer
 
 def todays_linear(f, step=5.56e-12, n=15):
