@@ -45,7 +45,7 @@ def _check(t_fine, t_tdc, n):
 SCALE = {8: 20, 9: 18, 10: 16, 11: 15, 12: 13, 13: 12, 14: 11, 15: 11}
 SCALE_BITS = 4
 GAIN_RESET = {"kp_m": 3, "kp_s": 4, "ki_m": 7, "ki_s": 10}
-LOCK_GAIN_RESET = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+LOCK_GAIN_RESET = {"kp_m": 1, "kp_s": 4, "ki_m": 1, "ki_s": 10}
 
 
 def gain(mantissa, shift):

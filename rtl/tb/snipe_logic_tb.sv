@@ -229,7 +229,9 @@ module snipe_logic_tb;
   always @(posedge lol) miss_at_lol = miss_run;
 
   // PI check: every update against the pair that fd_mode names, scaled by 10/N in sixteenths
-  logic [15:0] gain_word = 16'h347a, lock_word = 16'hb719;
+  // snipe_ctrl's reset words
+  localparam logic [15:0] GAIN_AT_RESET = 16'h347a, LOCKGAIN_AT_RESET = 16'h141a;
+  logic [15:0] gain_word = GAIN_AT_RESET, lock_word = LOCKGAIN_AT_RESET;
   int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0;
 
   function automatic int scale_of(input logic [3:0] ratio);
@@ -618,13 +620,13 @@ module snipe_logic_tb;
     // gains at reset, then a search at every N with no gain written
     case_name = "gains at reset";
     read_reg(GAIN, data);
-    expect_int("GAIN at reset", data, 16'h347a);
+    expect_int("GAIN at reset", data, GAIN_AT_RESET);
     read_reg(LOCKGAIN, data);
-    expect_int("LOCKGAIN at reset", data, 16'hb719);
+    expect_int("LOCKGAIN at reset", data, LOCKGAIN_AT_RESET);
     for (int set = 0; set < 8; set++) begin
       write_reg(SET_INDEX, 16'(set));
       read_reg(SET_LOCKGAIN, data);
-      expect_int($sformatf("SET_LOCKGAIN %0d at reset", set), data, 16'hb719);
+      expect_int($sformatf("SET_LOCKGAIN %0d at reset", set), data, LOCKGAIN_AT_RESET);
     end
     write_reg(SET_INDEX, 16'd0);
     for (int ratio = 8; ratio <= 15; ratio++) begin
@@ -697,8 +699,8 @@ module snipe_logic_tb;
       expect_true("LOCKGAIN in lock", lock_updates >= inlock + 30);
       expect_true("settled error within 10 ps", worst_ps < 10.0);
       expect_int("PI updates off their pair and scale", pi_mismatches, 0);
-      write_reg(LOCKGAIN, 16'hb719);
-      lock_word = 16'hb719;
+      write_reg(LOCKGAIN, LOCKGAIN_AT_RESET);
+      lock_word = LOCKGAIN_AT_RESET;
     end
 
     // DR3: band tops near the target, detector start offsets
@@ -991,8 +993,8 @@ module snipe_logic_tb;
     write_reg(STATUS, 16'h0100);
     // an empty set: the bench rebuilt sets 0 to 7, so reset empties them again
     rst_n = 1'b0;
-    gain_word = 16'h347a;
-    lock_word = 16'hb719;
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
     #(2 * T_REF) rst_n = 1'b1;
     repeat (4) @(posedge clk);
     write_reg(CTRL, 16'h0009);
@@ -1006,9 +1008,9 @@ module snipe_logic_tb;
     read_reg(SET_INDEX, data);
     expect_int("filled after reset", data[15:8], 0);
     read_reg(LOCKGAIN, data);
-    expect_int("LOCKGAIN after reset", data, 16'hb719);
+    expect_int("LOCKGAIN after reset", data, LOCKGAIN_AT_RESET);
     read_reg(SET_LOCKGAIN, data);
-    expect_int("SET_LOCKGAIN after reset", data, 16'hb719);
+    expect_int("SET_LOCKGAIN after reset", data, LOCKGAIN_AT_RESET);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
 
     // DR19: a set index of 8 or 15 is refused, and SET_CODES stays on the set selected before

@@ -33,8 +33,8 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | | 13:7 | fine code of the selected set | 64 |
 | 10 | SET_GAIN | read/write | 15:0 | GAIN of the selected set | 0x347A |
 | 11 | SET_RATIO | read/write | 3:0 | N of the selected set, 8 to 15 (a write outside is refused) | 10 |
-| 12 | LOCKGAIN | read/write | 15:0 | pair in lock, fields as in GAIN | 0xB719 |
-| 13 | SET_LOCKGAIN | read/write | 15:0 | LOCKGAIN of the selected set | 0xB719 |
+| 12 | LOCKGAIN | read/write | 15:0 | pair in lock, fields as in GAIN | 0x141A |
+| 13 | SET_LOCKGAIN | read/write | 15:0 | LOCKGAIN of the selected set | 0x141A |
 
 Addresses 14 and 15 read as zero.
 
@@ -42,7 +42,7 @@ The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that 
 
 ## Gains
 
-The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x347A gives Kp = 3/16 and Ki = 7/1024, and LOCKGAIN = 0xB719 gives Kp = 11/128 and Ki = 1/512.
+The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x347A gives Kp = 3/16 and Ki = 7/1024, and LOCKGAIN = 0x141A gives Kp = 1/16 and Ki = 1/1024.
 
 The loop runs GAIN from the closing restart until the first lock of a start, and LOCKGAIN from that lock until `lol` or a new start, exactly while freqdet is in its window mode (`fd_mode`). The first PI update after the edge that sets `locked` uses LOCKGAIN. When the tap rule clears `locked` the loop keeps LOCKGAIN; after `lol` it runs GAIN again, and the next lock returns it to LOCKGAIN. A write to either register takes effect at the next update.
 
@@ -55,7 +55,9 @@ Both pairs are scaled by s(N)/16 with the ratio in RATIO, so the loop gain, whic
 
 Each gain term is |d| · mantissa · s(N) · 2^-shift / 16, cut toward zero in the integrator's 15 fraction bits and given the sign of d, so both signs of a reading move the code by the same amount. The cut is exact for shifts up to 11; beyond, it drops the low bits of the term. At N = 10 the pairs act as written.
 
-The reset pairs are the product's defaults and give a working loop with no register write. LOCKGAIN = 0xB719 was designed at tt for the loop in lock with the measured noise (see the model bench and its failure note on today's gains); GAIN = 0x347A is the pair from before the pair in lock was added, and the loop bench writes its own design into GAIN (and, through its harness, the same word into LOCKGAIN).
+The reset pairs are the product's defaults and give a working loop with no register write. Every bench runs them unchanged at every corner, since a chip has one set of register values.
+
+LOCKGAIN = 0x141A (Kp 1/16, Ki 1/1024) was chosen once, at tt, with the model bench's loop in lock (SNIPE model bench, Bandwidth and peaking): fixed probe of σ/4, the measured TDC staircase and the noise budget's sources, on the fits of a standalone tt run of the bench on commit 8cb83f6. In lock the TDC is nearly a sign detector, so the bandwidth goes about as Kp² over the DCO's noise, and one step of the Kp mantissa moves it by about 30%. Of the pairs whose scaled terms are whole integrator units at every N, with Ki 1/1024, Kp 7/128 gave 8.1 MHz at N = 10, 15/256 gave 9.2 MHz, 1/16 gave 10.4 to 10.8 MHz (two noise draws) and 9/128 gave 13.2 MHz; the pair before, Kp 11/128 and Ki 1/512, gave 20.5 MHz. With Kp 1/16, Ki 1/1024 gave the lower peaking (1.1 dB worst over N, against 1.3 dB for Ki 3/2048), which leaves margin to the 2 dB row at the corners where σ is larger. GAIN = 0x347A is the pair from before the pair in lock was added.
 
 ## Starts
 
