@@ -45,9 +45,25 @@ u, v and x are the TDC's input noise, the DCO's white FM (variance c·T_ref a cy
 
 ## Bandwidth and peaking
 
-The reference phase is modulated by a sinusoid at 14 frequencies from 1 to 60 MHz, each moved to a whole number of periods in a window of 32768 reference cycles, after 1024 cycles from equilibrium. The transfer from reference phase to output phase (fb edge, which is the DCO's phase) is the correlation of the output with the modulation over the window, divided by the modulation's own. The amplitude follows the locked error: the first run uses 2 ps, and each later one the error's rms σ of the run before, at each N and clk_sd phase. The runs repeat, with the same seeds, until σ moves less than 2%, the bandwidth less than 2% and the peaking less than 0.1 dB. The bandwidth is the first −3 dB crossing of |H|, interpolated in dB over log frequency, and the peaking the largest |H| in dB, refined by a parabola through the largest point and its neighbours. A transfer that stays above −3 dB up to 60 MHz fails the bench.
+In lock the error stays inside the first taps, so the TDC is nearly a sign detector, whose gain √(2/π)/σ follows the error's rms σ. A probe large enough to be seen easily adds its own tracking error to σ and so lowers the gain that it measures (DR14). The transfer is therefore measured with a probe that is small against σ, in two runs of the same noise.
 
-Beside each N's figures the bench prints the linear z-domain figures of the same gains with the TDC's mean step (the loop bench's model), and with the staircase's gain at the locked σ, as development lines. The bench keeps the complex transfer at each point for the jitter.
+The first run has no modulation. Each N and clk_sd phase runs 4 noise streams (seeds drawn from seed 1) for 1024 cycles from equilibrium and then a window of 32768 reference cycles, and σ is the rms of the PFD error over the window and the streams. This σ, without the probe, is the one the bench prints, and the TDC's equivalent step and residual for the jitter come from the same run.
+
+The second run modulates the reference phase by a sinusoid of fixed amplitude A = σ/4 at 14 frequencies from 1 to 60 MHz, each moved to a whole number of periods in the window, with the same streams and seeds. The transfer from reference phase to output phase (fb edge, which is the DCO's phase) is the correlation of the output with the modulation, summed over the streams and divided by the modulation's own. The output of the first run is subtracted before the correlation. It has the same noise and no part of the probe, so its expected correlation is zero, and taking it away removes most of the noise that the correlation would otherwise have to average out. Nothing is iterated, so every N and phase takes exactly two runs.
+
+The bandwidth is the first −3 dB crossing of |H|, interpolated in dB over log frequency, and the peaking the largest |H| in dB, refined by a parabola through the largest point and its neighbours. A transfer that stays above −3 dB up to 60 MHz fails the bench. The worst over the clk_sd phases is taken at each N. The bench prints the bandwidth's spread over the streams as a leave-one-out (jackknife) standard error, beside the figure.
+
+Three more pairs of runs come after the main one:
+
+| Run | Ratios | Probe | Streams | Prints |
+|---|---|---|---|---|
+| DCO white FM power halved | N = 8 to 15 | σ/4 of its own unprobed σ | 4 | `bw_dco_halved_mhz` at N = 10, and beside each N |
+| DCO white FM power doubled | N = 8 to 15 | σ/4 of its own unprobed σ | 4 | `bw_dco_doubled_mhz` at N = 10, and beside each N |
+| smaller probe | N = 10 | σ/8 | 16 | `bw_probe8_mhz` and `probe_agreement_pct`, the gap to the σ/4 figure against the smaller of the two |
+
+A gap above 10% between the σ/4 and σ/8 bandwidths means that the probe still moves the loop, and fails the bench. The runs with the DCO noise halved and doubled show how far the bandwidth follows the noise estimate's own error.
+
+Beside each N's figures the bench prints the linear z-domain figures of the same gains with the TDC's mean step (the loop bench's model), and with the staircase's gain at the unprobed σ, as development lines. The bench keeps the complex transfer at each point for the jitter.
 
 ## Noise sources
 
