@@ -5,10 +5,12 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 | Figure | Made by | Kind |
 |---|---|---|
 | `lock_search_us`, `lock_reload_us` | behavioural loop in ngspice with `snipe_ctrl` through d_cosim, N = 8, 10 and 15, worst N | model |
-| `bw_mhz`, `bw_max_mhz`, `peaking_db` | reference-cycle model with the staircase and the measured noise, sinusoidal reference modulation | model |
+| `bw_mhz`, `bw_max_mhz`, `peaking_db` | reference-cycle model with the staircase and the measured noise, sinusoidal reference modulation of σ/4 | model |
+| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz` | the same at N = 10 with the DCO's white FM power halved and doubled | model |
+| `bw_probe8_mhz`, `probe_agreement_pct` | the same at N = 10 with a probe of σ/8, and its gap to the σ/4 figure (at most 10%, else the bench fails) | model |
 | `jitter_rms_ps` | noise budget's sources through the model's transfer at N = 15, 10 kHz to 100 MHz | estimate |
 | `bw_linear_mhz`, `peaking_linear_db`, `jitter_linear_ps` | linear z-domain loop with the TDC's mean step, printed beside | model, estimate |
-| `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model | model |
+| `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model, without the probe | model |
 
 ## Runs and fits
 
@@ -189,9 +191,14 @@ The bench's run at ff (0.735 V, −40 °C), `benches/model.py --corner ff --jobs
 
 ## Gains in lock
 
-LOCKGAIN's reset pair, Kp 11/2^7 and Ki 1/2^9, is the pair that the bench's development search gave at tt with the measured noise on commit 9152272: the linear z-domain design at N = 10 (`loop_model.design_gains`, 10 MHz and ζ near 1.2) with the staircase's equivalent step at the locked σ in place of the mean step, checked in the model at every N and re-aimed on the bandwidth it gives. Applied then at every N without scaling, it gave 7.45 MHz at N = 8 to 19.40 MHz at N = 15 (10.27 MHz at N = 10, 1.25 dB, 0.679 ps); with the scaling it gives the figures above.
+The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. Both were chosen once, at tt, from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec). The register page gives the reasons (SNIPE registers, Gains).
 
-The bench still runs that search, as development lines, with the logic's scaling. On commit 79d5bec its first design, Kp 11/2^7 and Ki 15/2^13, was not modelled: 15/2^13 at s(9) = 18/16 is not a whole number of integrator units, so the RTL's cut would not be linear in d and the bench refuses it. The search then stops, and the run has no development figures. The pair follows the noise and the staircase, so it is to be checked again at ss and ff.
+| Word | Pair | Chosen by |
+|---|---|---|
+| GAIN 0x963A | Kp 9/2^6, Ki 3/2^10 | `loop_model.design_gains` at N = 10, 10 MHz and ζ 1.2, with the end-to-end fine step (238.2 fs at band 49) and the staircase's mean step (5.56 ps) |
+| LOCKGAIN 0x141A | Kp 1/2^4, Ki 1/2^10 | the fixed-probe model: the N = 10 bandwidth nearest 10 MHz, peaking under 1.5 dB at every N, among pairs whose scaled terms are whole integrator units at every N |
+
+The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear design that the bench prints beside as a development line (the staircase's equivalent step at the unprobed σ in place of the mean step) is not run.
 
 ## Earlier runs
 

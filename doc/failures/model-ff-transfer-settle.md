@@ -5,3 +5,7 @@ With both noise decks running (failure note "DCO noise deck gave nothing at ff")
 ## Open
 
 Not yet investigated: which N and phase groups move between runs, and whether the ff staircase (mean step 4.50 ps, first edges +5.0 and -4.0 ps) with the gains in lock gives a σ that does not settle. No attempt has been made, and no limit or iteration count has been changed.
+
+## Since
+
+The iteration is gone (commit eaf2eec): the transfer now comes from a fixed probe of σ/4 of an unprobed run, two runs a case with nothing to settle (SNIPE model bench, Bandwidth and peaking). The bench has not been run at ff since, so whether its model part now completes there is not known.

@@ -26,3 +26,5 @@ Figures of the fix (model, tt, model bench run on commit 79d5bec, same fits and 
 | LOCKGAIN Kp 11/2^7, Ki 1/2^9 in lock, both pairs × 10/N (commit 79d5bec) | 10.24 MHz | 11.42 MHz (N = 11) | 0.99 dB (N = 9) | 0.733 ps | 0.566, 0.397 µs |
 
 Every model row is met at tt. The pair is set for tt's σ and staircase and is not yet checked at ss and ff, where σ and the tap edges differ.
+
+The figures of the fix above were measured with a probe as large as σ, which lowers the sign detector's gain (DR14). With a fixed probe of σ/4 the same pair, 0xB719, gives 20.5 MHz at N = 10 (model, tt, commit eaf2eec), and LOCKGAIN is now 0x141A (failure note on the DCO noise range, SNIPE registers, Gains).
