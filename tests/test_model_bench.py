@@ -396,6 +396,22 @@ def test_probe_agreement_missing_or_garbled_fails(value):
         bench.agreement(value, 10e6)
 
 
+def test_by_ratio_takes_the_worst_probe_figures_in_both_orders():
+    def row(bw, error, amp, sigma_probe):
+        return {"bw": bw, "bw_error": error, "peaking_db": 1.0, "sigma": 1e-12, "amp": amp,
+                "sigma_probe": sigma_probe, "gain": np.ones(3), "h": np.ones(3, dtype=complex),
+                "step": 2e-12, "quantization": 0.5e-12}
+
+    first, second = row(10e6, 0.2e6, 0.25e-12, 1.02e-12), row(12e6, 0.5e6, 0.2e-12, 1.05e-12)
+    for a, b in ((first, second), (second, first)):
+        out = lock_model.by_ratio({(12, 0.5): a, (12, 1.5): b})[12]
+        assert (out["bw"], out["bw_error"], out["amp"], out["sigma_probe"]) == (
+            12e6, 0.5e6, 0.2e-12, 1.05e-12)
+    # a phase whose seeds did not all cross leaves the spread unknown
+    out = lock_model.by_ratio({(12, 0.5): first, (12, 1.5): dict(second, bw_error=None)})[12]
+    assert out["bw_error"] is None
+
+
 # jitter through the model's transfer
 
 def todays_linear(f, step=5.56e-12, n=15):

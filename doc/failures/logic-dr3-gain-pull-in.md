@@ -1,6 +1,6 @@
 # Logic bench: GAIN 0x963A does not pull in a 32 ps detector offset
 
-With the reset GAIN chosen at tt as the linear design at N = 10 (0x963A, Kp 9/2^6 and Ki 3/2^10) and LOCKGAIN 0x141A, the logic bench (Icarus, `rtl/tb/snipe_logic_tb.sv`, commit of this note) fails 28 of its 977 checks: the 14 DR3 cases with a detector offset of +32 or −32 ps, at all seven band tops, never lock (no lock time, settled error about 70 ps). The ±8 ps cases lock in about 705 ns. With GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) and the same LOCKGAIN every check passes, the ±32 ps cases locking in 1056 to 1078 ns.
+With the reset GAIN chosen at tt as the linear design at N = 10 (0x963A, Kp 9/2^6 and Ki 3/2^10) and LOCKGAIN 0x141A, the logic bench (Icarus, `rtl/tb/snipe_logic_tb.sv`, commit dcd6b35) fails 28 of its 977 checks: the 14 DR3 cases with a detector offset of +32 or −32 ps, at all seven band tops, never lock (no lock time, settled error about 70 ps). The ±8 ps cases lock in about 705 ns. With GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) and the same LOCKGAIN every check passes, the ±32 ps cases locking in 1056 to 1078 ns.
 
 | GAIN | LOCKGAIN | failures of 977 | DR3 ±32 ps at top +0.00% |
 |---|---|---|---|
