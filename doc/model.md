@@ -106,7 +106,7 @@ The error of each compared reference edge is read on the falling edge that follo
 
 ## Results at tt
 
-Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run in it; the ff run is under Results at ff.
+The fits, lock times and jitter in this section come from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic; the loop in lock comes from the run named under its heading. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run in it; the ff run is under Results at ff.
 
 | Fit at tt | Value |
 |---|---|
@@ -122,32 +122,46 @@ Every figure in this section comes from one standalone run of the bench at tt (0
 | GAIN, until the first lock | Kp 9/2^6, Ki 3/2^10 (the loop bench's design), × s(N)/16 |
 | LOCKGAIN, in lock | Kp 11/2^7, Ki 1/2^9 (reset), × s(N)/16 |
 
-The fits are those of the run on commit 9152272 to the digits shown; only the gains changed.
+The fits are those of the run on commit 9152272 to the digits shown; only the gains changed. The figures of the loop in lock (bandwidth, peaking, σ) come from a later run, below, and the lock and jitter rows of this run were made with the pair in lock of then, LOCKGAIN 0xB719.
 
-| N | s(N)/16 | bw (MHz) | peaking (dB) | σ (ps) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
-|---|---|---|---|---|---|---|
-| 8 | 20/16 | 10.24 | 0.97 | 1.44 | 5.76, 1.69 | 3.62, 9.40 |
-| 9 | 18/16 | 10.19 | 0.99 | 1.33 | 5.80, 1.65 | 3.36, 10.33 |
-| 10 | 16/16 | 10.24 | 0.84 | 1.32 | 5.67, 1.65 | 3.33, 10.06 |
-| 11 | 15/16 | 11.42 | 0.81 | 1.27 | 5.84, 1.59 | 3.21, 10.87 |
-| 12 | 13/16 | 10.82 | 0.95 | 1.28 | 5.51, 1.64 | 3.24, 9.91 |
-| 13 | 12/16 | 10.75 | 0.74 | 1.24 | 5.54, 1.62 | 3.13, 10.33 |
-| 14 | 11/16 | 10.30 | 0.92 | 1.31 | 5.49, 1.62 | 3.32, 9.49 |
-| 15 | 11/16 | 11.30 | 0.85 | 1.24 | 5.86, 1.54 | 3.13, 11.02 |
+### Loop in lock at tt
+
+Every figure here comes from the bench's model part on commit 7cf67e1, run on the fits and noise sources that a standalone run of the bench at tt on commit 8cb83f6 printed (its transistor decks are those of 7cf67e1), taken from its printed lines; the bench's own full run at tt on 7cf67e1 did not finish in time. The words are the reset pair, GAIN 0x963A and LOCKGAIN 0x141A, and the bandwidth, peaking and σ take LOCKGAIN (Kp 1/2^4, Ki 1/2^10) scaled by s(N)/16. These are model figures. The probe is σ/4 of each N and phase's own unprobed σ, with 4 noise streams from seed 1; the bandwidth's ± is the streams' leave-one-out standard error.
+
+| N | s(N)/16 | bw (MHz) | peaking (dB) | σ without the probe, with it (ps) | probe (ps) | bw, DCO noise halved, doubled (MHz) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 8 | 20/16 | 11.12 ± 0.26 | 1.03 | 0.905, 0.926 | 0.213 | 20.23, 5.99 | 3.90, 1.55 | 2.31, 10.68 |
+| 9 | 18/16 | 10.36 ± 0.24 | 0.71 | 0.843, 0.862 | 0.211 | 19.66, 5.79 | 3.94, 1.52 | 2.16, 11.71 |
+| 10 | 16/16 | 10.82 ± 0.22 | 0.71 | 0.860, 0.883 | 0.213 | 19.88, 5.57 | 3.87, 1.52 | 2.20, 10.92 |
+| 11 | 15/16 | 10.62 ± 0.26 | 0.79 | 0.842, 0.860 | 0.211 | 20.43, 5.82 | 3.99, 1.47 | 2.16, 11.57 |
+| 12 | 13/16 | 10.33 ± 0.55 | 0.94 | 0.836, 0.854 | 0.199 | 17.46, 5.59 | 3.78, 1.52 | 2.15, 10.68 |
+| 13 | 12/16 | 10.87 ± 0.23 | 0.61 | 0.826, 0.842 | 0.206 | 19.27, 5.85 | 3.81, 1.51 | 2.12, 10.87 |
+| 14 | 11/16 | 8.37 ± 0.32 | 1.00 | 0.874, 0.897 | 0.217 | 13.03, 5.40 | 3.78, 1.51 | 2.24, 9.96 |
+| 15 | 11/16 | 9.99 ± 0.23 | 0.77 | 0.843, 0.863 | 0.211 | 15.01, 5.89 | 4.03, 1.43 | 2.16, 11.32 |
+
+| Figure | tt | Limit | Kind |
+|---|---|---|---|
+| `bw_mhz`, N = 10, probe σ/4 | 10.82 ± 0.22 | 8 to 12 | model |
+| `bw_probe8_mhz`, N = 10, probe σ/8 (16 streams); `probe_agreement_pct` | 10.89; 0.6% | agreement ≤ 10% | model |
+| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz`, N = 10 | 19.88 and 5.57 MHz | | model |
+| `bw_max_mhz` | 11.12 (N = 8) | ≤ 31 | model |
+| `peaking_db` | 1.03 (N = 8) | ≤ 2 | model |
+| `sigma_ps`, N = 10, without the probe | 0.860 ps | | model |
+| `bw_linear_mhz`, `peaking_linear_db` | 3.87, 1.55 | | linear model |
+| model part's CPU (`cpu model`), with the development lines (`cpu proposal`) | 161 s, 3 s | about 250 s | |
+
+The bandwidth at N = 10 is inside 8 to 12 MHz and every ratio runs within 8.37 to 11.12 MHz, with peaking of at most 1.03 dB (N = 8). The σ/4 and σ/8 probes agree within 0.6%, so the probe no longer sets the loop it measures; the probe adds about 2% to σ. Without the probe σ is 0.83 to 0.91 ps, about two thirds of the 1.24 to 1.44 ps that the probe of σ gave on commit 79d5bec, so the sign detector's gain is about half again as high, and the pair before (0xB719) ran at 20.5 MHz. With the DCO's noise halved or doubled the N = 10 bandwidth moves to 19.88 and 5.57 MHz: it follows the noise about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear model with the mean step gives about a third of the model's bandwidth, and the linear model with the staircase's gain at the unprobed σ follows the model within 20% (19% at N = 14).
+
+The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
+
+![model transfer](plots/model_transfer_tt.png)
 
 | Figure | tt | Limit | Kind |
 |---|---|---|---|
 | `lock_search_us`, worst N | 0.566 (N = 10) | ≤ 2.0 | model |
 | `lock_reload_us`, worst N | 0.397 (N = 8) | ≤ 1.0 | model |
-| `bw_mhz`, N = 10 | 10.24 | 8 to 12 | model |
-| `bw_max_mhz` | 11.42 (N = 11) | ≤ 31 | model |
-| `peaking_db` | 0.99 (N = 9) | ≤ 2 | model |
 | `jitter_rms_ps` | 0.733 | ≤ 5 (stretch 4) | estimate |
-| `bw_linear_mhz`, `peaking_linear_db` | 5.67, 1.69 | | linear model |
 | `jitter_linear_ps` | 1.098 | | estimate, linear loop |
-| `sigma_ps`, N = 10 | 1.32 | | model |
-
-Every row of the model bench is met at tt. The pair in lock brings the N = 10 bandwidth from 20.02 to 10.24 MHz, and the 10/N scaling holds every ratio within 10.19 to 11.42 MHz, where the single pair of commit 9152272 ran from 15.39 to 31.93 MHz (see the failure note on today's gains). The worst bandwidth keeps 19.6 MHz to the 31 MHz row and the peaking 1.0 dB to the 2 dB row. The locked error's σ is 1.24 to 1.44 ps, under the first tap edges, so the TDC acts nearly as a sign detector: the staircase's equivalent step at σ is 3.1 to 3.6 ps against the mean step of 5.56 ps, and the linear model with the mean step gives about half the model's bandwidth. The staircase's gain at σ in the linear model follows the model within 9%. The residual spread over N (±6%) is that of s(N)/16 against 10/N (−3.7 to +3.1%) and of σ.
 
 | Source at N = 15 (estimate) | Through | ps rms | Share |
 |---|---|---|---|
@@ -166,10 +180,6 @@ The model's equivalent step from its readings at N = 15 is 3.14 ps. At N = 15 th
 | N = 15 | 27 | 9/2^6, 3/2^10 × 11/16 | 0 | 0.528 | 0.346 |
 
 Every search and reload ended locked with `cal_fail` low, with LOCKGAIN taking over at each lock. Against the run of commit 9152272, whose harness wrote a pair of its own at each N, the search times moved by at most 16 ns and the reload times by at most 26 ns. In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
-
-The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
-
-![model transfer](plots/model_transfer_tt.png)
 
 ## Results at ff
 
