@@ -49,7 +49,7 @@ u, v and x are the TDC's input noise, the DCO's white FM (variance c·T_ref a cy
 
 In lock the error stays inside the first taps, so the TDC is nearly a sign detector, whose gain √(2/π)/σ follows the error's rms σ. A probe large enough to be seen easily adds its own tracking error to σ and so lowers the gain that it measures (DR14). The transfer is therefore measured with a probe that is small against σ, in two runs of the same noise.
 
-The first run has no modulation. Each N and clk_sd phase runs 4 noise streams (seeds drawn from seed 1) for 1024 cycles from equilibrium and then a window of 32768 reference cycles, and σ is the rms of the PFD error over the window and the streams. This σ, without the probe, is the one the bench prints, and the TDC's equivalent step and residual for the jitter come from the same run.
+The first run has no modulation. Each N and clk_sd phase runs 4 noise streams, drawn from one generator seeded with 1, for 1024 cycles from equilibrium and then a window of 32768 reference cycles, and σ is the rms of the PFD error over the window and the streams. This σ, without the probe, is the one the bench prints, and the TDC's equivalent step and residual for the jitter come from the same run.
 
 The second run modulates the reference phase by a sinusoid of fixed amplitude A = σ/4 at 14 frequencies from 1 to 60 MHz, each moved to a whole number of periods in the window, with the same streams and seeds. The transfer from reference phase to output phase (fb edge, which is the DCO's phase) is the correlation of the output with the modulation, summed over the streams and divided by the modulation's own. The output of the first run is subtracted before the correlation. It has the same noise and no part of the probe, so its expected correlation is zero, and taking it away removes most of the noise that the correlation would otherwise have to average out. Nothing is iterated, so every N and phase takes exactly two runs.
 
@@ -126,31 +126,31 @@ The fits are those of the run on commit 9152272 to the digits shown; only the ga
 
 ### Loop in lock at tt
 
-Every figure here comes from the bench's model part on commit 7cf67e1, run on the fits and noise sources that a standalone run of the bench at tt on commit 8cb83f6 printed (its transistor decks are those of 7cf67e1), taken from its printed lines; the bench's own full run at tt on 7cf67e1 did not finish in time. The words are the reset pair, GAIN 0x963A and LOCKGAIN 0x141A, and the bandwidth, peaking and σ take LOCKGAIN (Kp 1/2^4, Ki 1/2^10) scaled by s(N)/16. These are model figures. The probe is σ/4 of each N and phase's own unprobed σ, with 4 noise streams from seed 1; the bandwidth's ± is the streams' leave-one-out standard error.
+Every figure here comes from one standalone run of the bench at tt, `benches/model.py --corner tt --jobs 2 --plot`, on commit 7cf67e1, with fits from transistor runs at tt (the same DCO, TDC and noise fits as above to the digits shown, but the retime delay, 69.2 ps). The words are the reset pair, GAIN 0x963A and LOCKGAIN 0x141A, and the bandwidth, peaking and σ take LOCKGAIN (Kp 1/2^4, Ki 1/2^10) scaled by s(N)/16. These are model figures. The probe is σ/4 of each N and phase's own unprobed σ, with 4 noise streams from seed 1; the bandwidth's ± is the streams' leave-one-out standard error.
 
 | N | s(N)/16 | bw (MHz) | peaking (dB) | σ without the probe, with it (ps) | probe (ps) | bw, DCO noise halved, doubled (MHz) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 8 | 20/16 | 11.12 ± 0.26 | 1.03 | 0.905, 0.926 | 0.213 | 20.23, 5.99 | 3.90, 1.55 | 2.31, 10.68 |
-| 9 | 18/16 | 10.36 ± 0.24 | 0.71 | 0.843, 0.862 | 0.211 | 19.66, 5.79 | 3.94, 1.52 | 2.16, 11.71 |
-| 10 | 16/16 | 10.82 ± 0.22 | 0.71 | 0.860, 0.883 | 0.213 | 19.88, 5.57 | 3.87, 1.52 | 2.20, 10.92 |
-| 11 | 15/16 | 10.62 ± 0.26 | 0.79 | 0.842, 0.860 | 0.211 | 20.43, 5.82 | 3.99, 1.47 | 2.16, 11.57 |
-| 12 | 13/16 | 10.33 ± 0.55 | 0.94 | 0.836, 0.854 | 0.199 | 17.46, 5.59 | 3.78, 1.52 | 2.15, 10.68 |
-| 13 | 12/16 | 10.87 ± 0.23 | 0.61 | 0.826, 0.842 | 0.206 | 19.27, 5.85 | 3.81, 1.51 | 2.12, 10.87 |
-| 14 | 11/16 | 8.37 ± 0.32 | 1.00 | 0.874, 0.897 | 0.217 | 13.03, 5.40 | 3.78, 1.51 | 2.24, 9.96 |
-| 15 | 11/16 | 9.99 ± 0.23 | 0.77 | 0.843, 0.863 | 0.211 | 15.01, 5.89 | 4.03, 1.43 | 2.16, 11.32 |
+| 8 | 20/16 | 11.08 ± 0.26 | 0.92 | 0.904, 0.923 | 0.212 | 19.45, 5.75 | 3.90, 1.55 | 2.31, 10.71 |
+| 9 | 18/16 | 10.78 ± 0.18 | 0.87 | 0.839, 0.861 | 0.210 | 19.08, 5.61 | 3.94, 1.52 | 2.15, 11.79 |
+| 10 | 16/16 | 10.44 ± 0.44 | 0.94 | 0.859, 0.882 | 0.212 | 19.13, 5.60 | 3.87, 1.52 | 2.20, 10.92 |
+| 11 | 15/16 | 11.01 ± 0.16 | 0.77 | 0.841, 0.861 | 0.210 | 20.14, 5.72 | 3.99, 1.47 | 2.16, 11.60 |
+| 12 | 13/16 | 10.32 ± 0.53 | 0.80 | 0.839, 0.855 | 0.200 | 18.75, 5.61 | 3.78, 1.52 | 2.15, 10.66 |
+| 13 | 12/16 | 11.39 ± 0.24 | 0.86 | 0.825, 0.844 | 0.206 | 19.20, 5.94 | 3.80, 1.51 | 2.12, 10.87 |
+| 14 | 11/16 | 8.34 ± 0.16 | 0.81 | 0.889, 0.908 | 0.221 | 12.30, 5.53 | 3.78, 1.51 | 2.28, 9.75 |
+| 15 | 11/16 | 9.99 ± 0.39 | 0.75 | 0.834, 0.855 | 0.208 | 16.86, 5.89 | 4.02, 1.43 | 2.14, 11.46 |
 
 | Figure | tt | Limit | Kind |
 |---|---|---|---|
-| `bw_mhz`, N = 10, probe σ/4 | 10.82 ± 0.22 | 8 to 12 | model |
-| `bw_probe8_mhz`, N = 10, probe σ/8 (16 streams); `probe_agreement_pct` | 10.89; 0.6% | agreement ≤ 10% | model |
-| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz`, N = 10 | 19.88 and 5.57 MHz | | model |
-| `bw_max_mhz` | 11.12 (N = 8) | ≤ 31 | model |
-| `peaking_db` | 1.03 (N = 8) | ≤ 2 | model |
-| `sigma_ps`, N = 10, without the probe | 0.860 ps | | model |
+| `bw_mhz`, N = 10, probe σ/4 | 10.44 ± 0.44 | 8 to 12 | model |
+| `bw_probe8_mhz`, N = 10, probe σ/8 (16 streams); `probe_agreement_pct` | 11.18; 7.1% | agreement ≤ 10% | model |
+| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz`, N = 10 | 19.13 and 5.60 MHz | | model |
+| `bw_max_mhz` | 11.39 (N = 13) | ≤ 31 | model |
+| `peaking_db` | 0.94 (N = 10) | ≤ 2 | model |
+| `sigma_ps`, N = 10, without the probe | 0.859 ps | | model |
 | `bw_linear_mhz`, `peaking_linear_db` | 3.87, 1.55 | | linear model |
-| model part's CPU (`cpu model`), with the development lines (`cpu proposal`) | 161 s, 3 s | about 250 s | |
+| model part's CPU (`cpu model`), with the development lines (`cpu proposal`) | 149 s, 3 s | about 250 s | |
 
-The bandwidth at N = 10 is inside 8 to 12 MHz and every ratio runs within 8.37 to 11.12 MHz, with peaking of at most 1.03 dB (N = 8). The σ/4 and σ/8 probes agree within 0.6%, so the probe no longer sets the loop it measures; the probe adds about 2% to σ. Without the probe σ is 0.83 to 0.91 ps, about two thirds of the 1.24 to 1.44 ps that the probe of σ gave on commit 79d5bec, so the sign detector's gain is about half again as high, and the pair before (0xB719) ran at 20.5 MHz. With the DCO's noise halved or doubled the N = 10 bandwidth moves to 19.88 and 5.57 MHz: it follows the noise about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear model with the mean step gives about a third of the model's bandwidth, and the linear model with the staircase's gain at the unprobed σ follows the model within 20% (19% at N = 14).
+The bandwidth at N = 10 is inside 8 to 12 MHz and every ratio runs within 8.34 to 11.39 MHz, with peaking of at most 0.94 dB (N = 10). The σ/4 and σ/8 probes agree within 7.1%, against the 10% allowed. Part of the gap is the streams' spread (±0.44 MHz at σ/4), and part is the probe itself, which adds about 2% to σ and so takes a few percent off the bandwidth; the margin is small, and more streams at N = 10 would narrow it. Without the probe σ is 0.83 to 0.90 ps, about two thirds of the 1.24 to 1.44 ps that the probe of σ gave on commit 79d5bec, so the sign detector's gain is about half again as high, and the pair before (0xB719) ran at 20.5 MHz. With the DCO's noise halved or doubled the N = 10 bandwidth moves to 19.13 and 5.60 MHz: it follows the noise about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear model with the mean step gives about a third of the model's bandwidth, and the linear model with the staircase's gain at the unprobed σ follows the model within 17% (at N = 14).
 
 The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
 
