@@ -5,10 +5,12 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 | Figure | Made by | Kind |
 |---|---|---|
 | `lock_search_us`, `lock_reload_us` | behavioural loop in ngspice with `snipe_ctrl` through d_cosim, N = 8, 10 and 15, worst N | model |
-| `bw_mhz`, `bw_max_mhz`, `peaking_db` | reference-cycle model with the staircase and the measured noise, sinusoidal reference modulation | model |
+| `bw_mhz`, `bw_max_mhz`, `peaking_db` | reference-cycle model with the staircase and the measured noise, sinusoidal reference modulation of σ/4 | model |
+| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz` | the same at N = 10 with the DCO's white FM power halved and doubled | model |
+| `bw_probe8_mhz`, `probe_agreement_pct` | the same at N = 10 with a probe of σ/8, and its gap to the σ/4 figure (at most 10%, else the bench fails) | model |
 | `jitter_rms_ps` | noise budget's sources through the model's transfer at N = 15, 10 kHz to 100 MHz | estimate |
 | `bw_linear_mhz`, `peaking_linear_db`, `jitter_linear_ps` | linear z-domain loop with the TDC's mean step, printed beside | model, estimate |
-| `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model | model |
+| `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model, without the probe | model |
 
 ## Runs and fits
 
@@ -47,9 +49,25 @@ u, v and x are the TDC's input noise, the DCO's white FM (variance c·T_ref a cy
 
 ## Bandwidth and peaking
 
-The reference phase is modulated by a sinusoid at 14 frequencies from 1 to 60 MHz, each moved to a whole number of periods in a window of 32768 reference cycles, after 1024 cycles from equilibrium. The transfer from reference phase to output phase (fb edge, which is the DCO's phase) is the correlation of the output with the modulation over the window, divided by the modulation's own. The amplitude follows the locked error: the first run uses 2 ps, and each later one the error's rms σ of the run before, at each N and clk_sd phase. The runs repeat, with the same seeds, until σ moves less than 2%, the bandwidth less than 2% and the peaking less than 0.1 dB. The bandwidth is the first −3 dB crossing of |H|, interpolated in dB over log frequency, and the peaking the largest |H| in dB, refined by a parabola through the largest point and its neighbours. A transfer that stays above −3 dB up to 60 MHz fails the bench.
+In lock the error stays inside the first taps, so the TDC is nearly a sign detector, whose gain √(2/π)/σ follows the error's rms σ. A probe large enough to be seen easily adds its own tracking error to σ and so lowers the gain that it measures (DR14). The transfer is therefore measured with a probe that is small against σ, in two runs of the same noise.
 
-Beside each N's figures the bench prints the linear z-domain figures of the same gains with the TDC's mean step (the loop bench's model), and with the staircase's gain at the locked σ, as development lines. The bench keeps the complex transfer at each point for the jitter.
+The first run has no modulation. Each N and clk_sd phase runs 4 noise streams, drawn from one generator seeded with 1, for 1024 cycles from equilibrium and then a window of 32768 reference cycles, and σ is the rms of the PFD error over the window and the streams. This σ, without the probe, is the one the bench prints, and the TDC's equivalent step and residual for the jitter come from the same run.
+
+The second run modulates the reference phase by a sinusoid of fixed amplitude A = σ/4 at 14 frequencies from 1 to 60 MHz, each moved to a whole number of periods in the window, with the same streams and seeds. The transfer from reference phase to output phase (fb edge, which is the DCO's phase) is the correlation of the output with the modulation, summed over the streams and divided by the modulation's own. The output of the first run is subtracted before the correlation. It has the same noise and no part of the probe, so its expected correlation is zero, and taking it away removes most of the noise that the correlation would otherwise have to average out. Nothing is iterated, so every N and phase takes exactly two runs.
+
+The bandwidth is the first −3 dB crossing of |H|, interpolated in dB over log frequency, and the peaking the largest |H| in dB, refined by a parabola through the largest point and its neighbours. A transfer that stays above −3 dB up to 60 MHz fails the bench. The worst over the clk_sd phases is taken at each N. The bench prints the bandwidth's spread over the streams as a leave-one-out (jackknife) standard error, beside the figure.
+
+Three more pairs of runs come after the main one:
+
+| Run | Ratios | Probe | Streams | Prints |
+|---|---|---|---|---|
+| DCO white FM power halved | N = 8 to 15 | σ/4 of its own unprobed σ | 4 | `bw_dco_halved_mhz` at N = 10, and beside each N |
+| DCO white FM power doubled | N = 8 to 15 | σ/4 of its own unprobed σ | 4 | `bw_dco_doubled_mhz` at N = 10, and beside each N |
+| smaller probe | N = 10 | σ/8 | 16 | `bw_probe8_mhz` and `probe_agreement_pct`, the gap to the σ/4 figure against the smaller of the two |
+
+A gap above 10% between the σ/4 and σ/8 bandwidths means that the probe still moves the loop, and fails the bench. The runs with the DCO noise halved and doubled show how far the bandwidth follows the noise estimate's own error.
+
+Beside each N's figures the bench prints the linear z-domain figures of the same gains with the TDC's mean step (the loop bench's model), and with the staircase's gain at the unprobed σ, as development lines. The bench keeps the complex transfer at each point for the jitter.
 
 ## Noise sources
 
@@ -143,7 +161,7 @@ Every case ended locked, with `cal_fail` and `lol` low. The worst search is 0.45
 
 ## Results at tt
 
-Every figure in this section comes from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run in it; the ff run is under Results at ff.
+The fits, lock times and jitter in this section come from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic; the loop in lock comes from the run named under its heading. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run in it; the ff run is under Results at ff.
 
 | Fit at tt | Value |
 |---|---|
@@ -159,32 +177,46 @@ Every figure in this section comes from one standalone run of the bench at tt (0
 | GAIN, until the first lock | Kp 9/2^6, Ki 3/2^10 (the loop bench's design), × s(N)/16 |
 | LOCKGAIN, in lock | Kp 11/2^7, Ki 1/2^9 (reset), × s(N)/16 |
 
-The fits are those of the run on commit 9152272 to the digits shown; only the gains changed.
+The fits are those of the run on commit 9152272 to the digits shown; only the gains changed. The figures of the loop in lock (bandwidth, peaking, σ) come from a later run, below, and the lock and jitter rows of this run were made with the pair in lock of then, LOCKGAIN 0xB719.
 
-| N | s(N)/16 | bw (MHz) | peaking (dB) | σ (ps) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
-|---|---|---|---|---|---|---|
-| 8 | 20/16 | 10.24 | 0.97 | 1.44 | 5.76, 1.69 | 3.62, 9.40 |
-| 9 | 18/16 | 10.19 | 0.99 | 1.33 | 5.80, 1.65 | 3.36, 10.33 |
-| 10 | 16/16 | 10.24 | 0.84 | 1.32 | 5.67, 1.65 | 3.33, 10.06 |
-| 11 | 15/16 | 11.42 | 0.81 | 1.27 | 5.84, 1.59 | 3.21, 10.87 |
-| 12 | 13/16 | 10.82 | 0.95 | 1.28 | 5.51, 1.64 | 3.24, 9.91 |
-| 13 | 12/16 | 10.75 | 0.74 | 1.24 | 5.54, 1.62 | 3.13, 10.33 |
-| 14 | 11/16 | 10.30 | 0.92 | 1.31 | 5.49, 1.62 | 3.32, 9.49 |
-| 15 | 11/16 | 11.30 | 0.85 | 1.24 | 5.86, 1.54 | 3.13, 11.02 |
+### Loop in lock at tt
+
+Every figure here comes from one standalone run of the bench at tt, `benches/model.py --corner tt --jobs 2 --plot`, on commit 7cf67e1, with fits from transistor runs at tt (the same DCO, TDC and noise fits as above to the digits shown, but the retime delay, 69.2 ps). The words are the reset pair, GAIN 0x963A and LOCKGAIN 0x141A, and the bandwidth, peaking and σ take LOCKGAIN (Kp 1/2^4, Ki 1/2^10) scaled by s(N)/16. These are model figures. The probe is σ/4 of each N and phase's own unprobed σ, with 4 noise streams from seed 1; the bandwidth's ± is the streams' leave-one-out standard error.
+
+| N | s(N)/16 | bw (MHz) | peaking (dB) | σ without the probe, with it (ps) | probe (ps) | bw, DCO noise halved, doubled (MHz) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 8 | 20/16 | 11.08 ± 0.26 | 0.92 | 0.904, 0.923 | 0.212 | 19.45, 5.75 | 3.90, 1.55 | 2.31, 10.71 |
+| 9 | 18/16 | 10.78 ± 0.18 | 0.87 | 0.839, 0.861 | 0.210 | 19.08, 5.61 | 3.94, 1.52 | 2.15, 11.79 |
+| 10 | 16/16 | 10.44 ± 0.44 | 0.94 | 0.859, 0.882 | 0.212 | 19.13, 5.60 | 3.87, 1.52 | 2.20, 10.92 |
+| 11 | 15/16 | 11.01 ± 0.16 | 0.77 | 0.841, 0.861 | 0.210 | 20.14, 5.72 | 3.99, 1.47 | 2.16, 11.60 |
+| 12 | 13/16 | 10.32 ± 0.53 | 0.80 | 0.839, 0.855 | 0.200 | 18.75, 5.61 | 3.78, 1.52 | 2.15, 10.66 |
+| 13 | 12/16 | 11.39 ± 0.24 | 0.86 | 0.825, 0.844 | 0.206 | 19.20, 5.94 | 3.80, 1.51 | 2.12, 10.87 |
+| 14 | 11/16 | 8.34 ± 0.16 | 0.81 | 0.889, 0.908 | 0.221 | 12.30, 5.53 | 3.78, 1.51 | 2.28, 9.75 |
+| 15 | 11/16 | 9.99 ± 0.39 | 0.75 | 0.834, 0.855 | 0.208 | 16.86, 5.89 | 4.02, 1.43 | 2.14, 11.46 |
 
 | Figure | tt | Limit | Kind |
 |---|---|---|---|
-| `lock_search_us`, worst over N and cases | 0.432 (N = 8, search at −0.36 ps), run of 7caacab | ≤ 2.0 | model |
-| `lock_reload_us`, worst over N and cases | 0.259 (N = 8, reload into the table × 0.997), run of 7caacab | ≤ 1.0 | model |
-| `bw_mhz`, N = 10 | 10.24 | 8 to 12 | model |
-| `bw_max_mhz` | 11.42 (N = 11) | ≤ 31 | model |
-| `peaking_db` | 0.99 (N = 9) | ≤ 2 | model |
-| `jitter_rms_ps` | 0.748 (run of a3e34ed, below) | ≤ 5 (stretch 4) | estimate |
-| `bw_linear_mhz`, `peaking_linear_db` | 5.67, 1.69 | | linear model |
-| `jitter_linear_ps` | 1.131 (run of a3e34ed) | | estimate, linear loop |
-| `sigma_ps`, N = 10 | 1.32 | | model |
+| `bw_mhz`, N = 10, probe σ/4 | 10.44 ± 0.44 | 8 to 12 | model |
+| `bw_probe8_mhz`, N = 10, probe σ/8 (16 streams); `probe_agreement_pct` | 11.18; 7.1% | agreement ≤ 10% | model |
+| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz`, N = 10 | 19.13 and 5.60 MHz | | model |
+| `bw_max_mhz` | 11.39 (N = 13) | ≤ 31 | model |
+| `peaking_db` | 0.94 (N = 10) | ≤ 2 | model |
+| `sigma_ps`, N = 10, without the probe | 0.859 ps | | model |
+| `bw_linear_mhz`, `peaking_linear_db` | 3.87, 1.55 | | linear model |
+| model part's CPU (`cpu model`), with the development lines (`cpu proposal`) | 149 s, 3 s | about 250 s | |
 
-Every row of the model bench is met at tt. The pair in lock brings the N = 10 bandwidth from 20.02 to 10.24 MHz, and the 10/N scaling holds every ratio within 10.19 to 11.42 MHz, where the single pair of commit 9152272 ran from 15.39 to 31.93 MHz (see the failure note on today's gains). The worst bandwidth keeps 19.6 MHz to the 31 MHz row and the peaking 1.0 dB to the 2 dB row. The locked error's σ is 1.24 to 1.44 ps, under the first tap edges, so the TDC acts nearly as a sign detector: the staircase's equivalent step at σ is 3.1 to 3.6 ps against the mean step of 5.56 ps, and the linear model with the mean step gives about half the model's bandwidth. The staircase's gain at σ in the linear model follows the model within 9%. The residual spread over N (±6%) is that of s(N)/16 against 10/N (−3.7 to +3.1%) and of σ.
+The bandwidth at N = 10 is inside 8 to 12 MHz and every ratio runs within 8.34 to 11.39 MHz, with peaking of at most 0.94 dB (N = 10). The σ/4 and σ/8 probes agree within 7.1%, against the 10% allowed. Part of the gap is the streams' spread (±0.44 MHz at σ/4), and part is the probe itself, which adds about 2% to σ and so takes a few percent off the bandwidth; the margin is small, and more streams at N = 10 would narrow it. Without the probe σ is 0.83 to 0.90 ps, about two thirds of the 1.24 to 1.44 ps that the probe of σ gave on commit 79d5bec, so the sign detector's gain is about half again as high, and the pair before (0xB719) ran at 20.5 MHz. With the DCO's noise halved or doubled the N = 10 bandwidth moves to 19.13 and 5.60 MHz: it follows the noise about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear model with the mean step gives about a third of the model's bandwidth, and the linear model with the staircase's gain at the unprobed σ follows the model within 17% (at N = 14).
+
+The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
+
+![model transfer](plots/model_transfer_tt.png)
+
+| Figure | tt | Limit | Kind |
+|---|---|---|---|
+| `lock_search_us`, worst over N and cases | 0.432 (N = 8, search at −0.36 ps), run of 7caacab, reset words before this choice | ≤ 2.0 | model |
+| `lock_reload_us`, worst over N and cases | 0.259 (N = 8, reload into the table × 0.997), run of 7caacab, reset words before this choice | ≤ 1.0 | model |
+| `jitter_rms_ps` | 0.748 (run of a3e34ed, below) | ≤ 5 (stretch 4) | estimate |
+| `jitter_linear_ps` | 1.131 (run of a3e34ed) | | estimate, linear loop |
 
 The jitter rows come from a later standalone run of the bench at tt, on commit a3e34ed, with every source of the noise budget in its own shape (Jitter, above). Its fits, bandwidths and lock times differ from those above by at most 5% (bw_mhz 9.76, bw_max_mhz 10.85, peaking 0.99 dB, lock 0.589 and 0.387 µs).
 
@@ -200,10 +232,6 @@ The jitter rows come from a later standalone run of the bench at tt, on commit a
 The model's own noisy output gives 0.792 ps over the same band with the flicker added, and the budget with the sigma-delta folded as the model samples it 0.778 ps (Noise budget, With the model's transfer). The model with no noise has a limit cycle of 0.389 ps rms error.
 
 The two lock rows come from the run of commit 7caacab, whose cases are under Lock time (Lock-time results at tt): the logic at its reset words, the race at the start offset measured in the same run, and reloads into the table as stored and moved by ±0.3%. In the run of commit 79d5bec the harness wrote GAIN Kp 9/2^6, Ki 3/2^10, raced at 0 ps and reloaded once, and the rows read 0.566 µs (N = 10) and 0.397 µs (N = 8). In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
-
-The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
-
-![model transfer](plots/model_transfer_tt.png)
 
 ## Results at ff
 
@@ -225,9 +253,14 @@ The bench's run at ff (0.735 V, −40 °C), `benches/model.py --corner ff --jobs
 
 ## Gains in lock
 
-LOCKGAIN's reset pair, Kp 11/2^7 and Ki 1/2^9, is the pair that the bench's development search gave at tt with the measured noise on commit 9152272: the linear z-domain design at N = 10 (`loop_model.design_gains`, 10 MHz and ζ near 1.2) with the staircase's equivalent step at the locked σ in place of the mean step, checked in the model at every N and re-aimed on the bandwidth it gives. Applied then at every N without scaling, it gave 7.45 MHz at N = 8 to 19.40 MHz at N = 15 (10.27 MHz at N = 10, 1.25 dB, 0.679 ps); with the scaling it gives the figures above.
+The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. Both were chosen once, at tt, from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec). The register page gives the reasons (SNIPE registers, Gains).
 
-The bench still runs that search, as development lines, with the logic's scaling. On commit 79d5bec its first design, Kp 11/2^7 and Ki 15/2^13, was not modelled: 15/2^13 at s(9) = 18/16 is not a whole number of integrator units, so the RTL's cut would not be linear in d and the bench refuses it. The search then stops, and the run has no development figures. The pair follows the noise and the staircase, so it is to be checked again at ss and ff.
+| Word | Pair | Chosen by |
+|---|---|---|
+| GAIN 0x963A | Kp 9/2^6, Ki 3/2^10 | `loop_model.design_gains` at N = 10, 10 MHz and ζ 1.2, with the end-to-end fine step (238.2 fs at band 49) and the staircase's mean step (5.56 ps) |
+| LOCKGAIN 0x141A | Kp 1/2^4, Ki 1/2^10 | the fixed-probe model: the N = 10 bandwidth nearest 10 MHz, peaking under 1.5 dB at every N, among pairs whose scaled terms are whole integrator units at every N |
+
+The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear design that the bench prints beside as a development line (the staircase's equivalent step at the unprobed σ in place of the mean step) is not run.
 
 ## Earlier runs
 
