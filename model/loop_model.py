@@ -44,7 +44,7 @@ def _check(t_fine, t_tdc, n):
 # (GAIN) and from it until lol or a new start (LOCKGAIN), at reset
 SCALE = {8: 20, 9: 18, 10: 16, 11: 15, 12: 13, 13: 12, 14: 11, 15: 11}
 SCALE_BITS = 4
-GAIN_RESET = {"kp_m": 9, "kp_s": 6, "ki_m": 3, "ki_s": 10}
+GAIN_RESET = {"kp_m": 3, "kp_s": 4, "ki_m": 7, "ki_s": 10}
 LOCK_GAIN_RESET = {"kp_m": 1, "kp_s": 4, "ki_m": 1, "ki_s": 10}
 
 

@@ -53,8 +53,8 @@ module snipe_ctrl (
   localparam logic [3:0] ADDR_LOCKGAIN  = 4'd12;
   localparam logic [3:0] ADDR_SET_LOCKGAIN = 4'd13;
 
-  // acquisition pair Kp 9/2^6, Ki 3/2^10; pair in lock Kp 1/2^4, Ki 1/2^10; both chosen at tt
-  localparam logic [15:0] GAIN_RESET     = 16'h9_6_3_a;
+  // acquisition pair Kp 3/2^4, Ki 7/2^10; pair in lock Kp 1/2^4, Ki 1/2^10, chosen at tt
+  localparam logic [15:0] GAIN_RESET     = 16'h3_4_7_a;
   localparam logic [15:0] LOCKGAIN_RESET = 16'h1_4_1_a;
 
   localparam logic [1:0] MODE_SEARCH = 2'd0;

@@ -37,16 +37,8 @@ def test_loop_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_loop_tb") == 20
 
 
-# listed misses: with GAIN at its reset value the detector offsets of 32 ps are not pulled in
-DR3_MISSES = [f"DR3 top {top} offset {offset} ps"
-              for top in ("+0.00%", "+0.10%", "-0.10%", "+0.20%", "-0.20%", "+0.25%", "-0.25%")
-              for offset in ("+32", "-32")]
-
-
 def test_logic_bench(tmp_path):
-    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb")
-    assert re.findall(r"^miss: (.*)$", out, re.M) == DR3_MISSES, out
-    assert (passed, failed) == (949, 28), out
+    assert run_bench(tmp_path, "snipe_logic_tb") == 977
 
 
 # the set index and count compares of DR19 as they were before the repair
@@ -69,8 +61,8 @@ def test_logic_bench_catches_dr19(tmp_path):
     rtl = [bad] + [ROOT / "rtl" / name for name in RTL[1:]]
     passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
     misses = re.findall(r"^miss: (.*)$", out, re.M)
-    assert misses == DR3_MISSES + ["DR19 set index 8", "DR19 set index 15", "DR19 lock count lowered",
-                                   "DR19 lol count lowered", "DR23 SET_INDEX"], out
+    assert misses == ["DR19 set index 8", "DR19 set index 15", "DR19 lock count lowered",
+                      "DR19 lol count lowered", "DR23 SET_INDEX"], out
     for line in ("FAIL DR19 set index 8: refused 0, expected 1",
                  "FAIL DR19 set index 15: refused 0, expected 1",
                  "FAIL DR19 set index 15: set 7 codes",
@@ -113,7 +105,7 @@ def test_logic_bench_catches_dr23(tmp_path, patch):
     misses_want, lines = DR23_SLIPS[patch]
     rtl = [patched_ctrl(tmp_path, patch)] + [ROOT / "rtl" / name for name in RTL[1:]]
     passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
-    assert re.findall(r"^miss: (.*)$", out, re.M) == DR3_MISSES + misses_want, out
+    assert re.findall(r"^miss: (.*)$", out, re.M) == misses_want, out
     for line in lines:
         assert line in out, out
     assert passed + failed == 977

@@ -230,7 +230,7 @@ module snipe_logic_tb;
 
   // PI check: every update against the pair that fd_mode names, scaled by 10/N in sixteenths
   // snipe_ctrl's reset words
-  localparam logic [15:0] GAIN_AT_RESET = 16'h963a, LOCKGAIN_AT_RESET = 16'h141a;
+  localparam logic [15:0] GAIN_AT_RESET = 16'h347a, LOCKGAIN_AT_RESET = 16'h141a;
   logic [15:0] gain_word = GAIN_AT_RESET, lock_word = LOCKGAIN_AT_RESET;
   int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0;
 

@@ -10,9 +10,9 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | read/write | 6:4 | set index for store and reload | 0 |
 | | | write 1 | 7 | store (reads 0) | |
 | 1 | RATIO | read/write | 3:0 | N, 8 to 15 (a write outside is refused) | 10 |
-| 2 | GAIN | read/write | 15:12 | Kp mantissa, pair until the first lock | 9 |
-| | | | 11:8 | Kp shift | 6 |
-| | | | 7:4 | Ki mantissa | 3 |
+| 2 | GAIN | read/write | 15:12 | Kp mantissa, pair until the first lock | 3 |
+| | | | 11:8 | Kp shift | 4 |
+| | | | 7:4 | Ki mantissa | 7 |
 | | | | 3:0 | Ki shift | 10 |
 | 3 | STATUS | read | 0 | locked | 0 |
 | | | read, write 1 to clear | 1 | lol (sticky) | 0 |
@@ -31,7 +31,7 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | read | 15:8 | filled flag of each set, bit 8 + i for set i | 0 |
 | 9 | SET_CODES | read/write | 6:0 | band of the selected set | 64 |
 | | | | 13:7 | fine code of the selected set | 64 |
-| 10 | SET_GAIN | read/write | 15:0 | GAIN of the selected set | 0x963A |
+| 10 | SET_GAIN | read/write | 15:0 | GAIN of the selected set | 0x347A |
 | 11 | SET_RATIO | read/write | 3:0 | N of the selected set, 8 to 15 (a write outside is refused) | 10 |
 | 12 | LOCKGAIN | read/write | 15:0 | pair in lock, fields as in GAIN | 0x141A |
 | 13 | SET_LOCKGAIN | read/write | 15:0 | LOCKGAIN of the selected set | 0x141A |
@@ -42,7 +42,7 @@ The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that 
 
 ## Gains
 
-The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x963A gives Kp = 9/64 and Ki = 3/1024, and LOCKGAIN = 0x141A gives Kp = 1/16 and Ki = 1/1024.
+The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x347A gives Kp = 3/16 and Ki = 7/1024, and LOCKGAIN = 0x141A gives Kp = 1/16 and Ki = 1/1024.
 
 The loop runs GAIN from the closing restart until the first lock of a start, and LOCKGAIN from that lock until `lol` or a new start, exactly while freqdet is in its window mode (`fd_mode`). The first PI update after the edge that sets `locked` uses LOCKGAIN. When the tap rule clears `locked` the loop keeps LOCKGAIN; after `lol` it runs GAIN again, and the next lock returns it to LOCKGAIN. A write to either register takes effect at the next update.
 
@@ -57,9 +57,7 @@ Each gain term is |d| · mantissa · s(N) · 2^-shift / 16, cut toward zero in t
 
 The reset pairs are the product's defaults and give a working loop with no register write. Every bench runs them unchanged at every corner, since a chip has one set of register values.
 
-LOCKGAIN = 0x141A (Kp 1/16, Ki 1/1024) was chosen once, at tt, with the model bench's loop in lock (SNIPE model bench, Bandwidth and peaking): fixed probe of σ/4, the measured TDC staircase and the noise budget's sources, on the fits of a standalone tt run of the bench on commit 8cb83f6. In lock the TDC is nearly a sign detector, so the bandwidth goes about as Kp² over the DCO's noise, and one step of the Kp mantissa moves it by about 30%. Of the pairs whose scaled terms are whole integrator units at every N, with Ki 1/1024, Kp 7/128 gave 8.1 MHz at N = 10, 15/256 gave 9.2 MHz, 1/16 gave 10.4 to 10.8 MHz (two noise draws) and 9/128 gave 13.2 MHz; the pair before, Kp 11/128 and Ki 1/512, gave 20.5 MHz. With Kp 1/16, Ki 1/1024 gave the lower peaking (1.1 dB worst over N, against 1.3 dB for Ki 3/2048), which leaves margin to the 2 dB row at the corners where σ is larger.
-
-GAIN = 0x963A (Kp 9/64, Ki 3/1024) is the acquisition loop's linear z-domain design at N = 10 and tt (10 MHz, ζ 1.2, with the end-to-end fine step of 238.2 fs at band 49 and the TDC staircase's mean step of 5.56 ps, from the same run); while the TDC reads more than its first taps it acts as the linear model's TDC. It was the pair that the lock-time runs wrote at tt until then. With it, the logic bench does not pull in the DR3 cases with a 32 ps detector offset (failure note on the logic bench and GAIN 0x963A), which GAIN 0x347A did.
+LOCKGAIN = 0x141A (Kp 1/16, Ki 1/1024) was chosen once, at tt, with the model bench's loop in lock (SNIPE model bench, Bandwidth and peaking): fixed probe of σ/4, the measured TDC staircase and the noise budget's sources, on the fits of a standalone tt run of the bench on commit 8cb83f6. In lock the TDC is nearly a sign detector, so the bandwidth goes about as Kp² over the DCO's noise, and one step of the Kp mantissa moves it by about 30%. Of the pairs whose scaled terms are whole integrator units at every N, with Ki 1/1024, Kp 7/128 gave 8.1 MHz at N = 10, 15/256 gave 9.2 MHz, 1/16 gave 10.4 to 10.8 MHz (two noise draws) and 9/128 gave 13.2 MHz; the pair before, Kp 11/128 and Ki 1/512, gave 20.5 MHz. With Kp 1/16, Ki 1/1024 gave the lower peaking (1.1 dB worst over N, against 1.3 dB for Ki 3/2048), which leaves margin to the 2 dB row at the corners where σ is larger. GAIN = 0x347A (Kp 3/16, Ki 7/1024) was kept as the acquisition pair, chosen at tt for its pull-in: a race offset of 32 ps leaves the fine search about 1% off, and from the closing restart GAIN must pull that in with the TDC saturated. The linear design at N = 10 and tt, 0x963A (Kp 9/64, Ki 3/1024), moves the integrator too slowly for that, and the logic bench's DR3 cases at ±32 ps then never lock (failure note on the DR3 pull-in), while with 0x347A every case of the bench locks. No bench writes either pair: every bench runs these reset words, the same at every corner, but for the loop bench, whose runs start in lock and run LOCKGAIN, written into GAIN as well.
 
 ## Starts
 
