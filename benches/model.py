@@ -377,15 +377,16 @@ RUN_CHAIN = {
     "dco_fine*": (sum, ("dco_bands",)),
     "tdc_staircase": (sum, ()),
     "fit_release": (sum, ()),
-    "fit_race": (sum, ("dco_bands",)),
+    "race_offset": (sum, ("dco_bands",)),
     "period": (sum, ("dco_n15_*",)),
     "tdc_noise": (sum, ("period",)),
     "tdc_edge": (sum, ("tdc_noise",)),
     "isf": (sum, ("tdc_edge",)),
     "noise*": (sum, ("isf",)),
-    "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "fit_race")),
+    "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "race_offset")),
     "model": (sum, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
-    "proposal": (sum, ("model",)),
+    "jitter": (sum, ("model",)),
+    "proposal": (sum, ("jitter",)),
 }
 # runs that a bench option leaves out
 OPTIONAL_RUNS = {"proposal"}

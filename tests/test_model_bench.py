@@ -421,19 +421,20 @@ def todays_linear(f, step=5.56e-12, n=15):
 def test_jitter_with_the_model_transfer_known_answer():
     grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW)
     figures = {"dco_c_s": 3.61e-17, "dco_flicker_corner_hz": 0.92e6, "tdc_rms_s": 1.84e-13,
-               "ref_rms_s": 1e-13}
+               "ref_rms_s": 1e-13, "ref_floor_dbc": -157.1}
     fit = {"dco": {15: {"t_fine": 2.49e-13}}, "t_tdc": 5.56e-12}
     gains = {"kp_m": 9, "kp_s": 6, "ki_m": 3, "ki_s": 10}
     # the model's points and step are those of the linear loop with a 4 ps step
     row = {"h": todays_linear(grid, 4e-12), "step": 4e-12, "quantization": 1e-12}
     result = bench.jitter(figures, fit, gains, row)
-    sources = noise.budget_sources(figures, quantization=1e-12)
+    sd = dict(figures, t_fine_s=2.49e-13, f0_hz=15 * 312.5e6)
+    sources = noise.budget_sources(sd, quantization=1e-12)
     expected, _ = noise.jitter_rms_s(sources, lambda f: todays_linear(f, 4e-12))
     assert result["jitter"] == pytest.approx(expected, rel=0.01)
     # the quantization counts once, as the model's residual
     assert result["shares"]["tdc quantization"] == pytest.approx(
         noise.jitter_rms_s(sources, lambda f: todays_linear(f, 4e-12))[1]["tdc quantization"], rel=0.02)
-    linear, _ = noise.jitter_rms_s(noise.budget_sources(dict(figures, tdc_step_s=5.56e-12)), todays_linear)
+    linear, _ = noise.jitter_rms_s(noise.budget_sources(dict(sd, tdc_step_s=5.56e-12)), todays_linear)
     assert result["linear"] == pytest.approx(linear, rel=1e-9)
     # a residual twice as large gives a larger figure
     assert bench.jitter(figures, fit, gains, dict(row, quantization=2e-12))["jitter"] > 1.2 * result["jitter"]
