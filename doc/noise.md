@@ -47,7 +47,7 @@ The specification states no reference noise, so the reference is an input figure
 
 A white timing error drawn once a reference cycle with rms σ has the spectrum 2σ²·T_ref. The output timing spectrum is the ring's S_x and the sigma-delta through |1 - H|² plus the three PFD-side sources through |H|², where H is the reference-to-feedback transfer of timing. The jitter is the square root of its integral from 10 kHz to 100 MHz, and the output phase noise is L_out(f) = (2π f0)² S_out(f) / 2.
 
-The standalone noise bench takes H as the linear z-domain closed loop of the reference-cycle model (Closed loop, Model) at N = 15, with t_fine from the search run, t_tdc from the TDC fit, and the pair in lock as the logic runs it there, LOCKGAIN at reset (Kp 11/2^7, Ki 1/2^9) scaled by 11/16 (SNIPE registers, Gains). It counts the TDC's quantization as t_tdc/√12. In lock the TDC acts nearly as a sign detector, so the mean step understates the loop's gain: the linear loop here runs at 5.6 MHz, about half of what the model gives, and follows less of the DCO's noise. The DCO's noise above half the reference rate, which the sampled loop folds, is not counted.
+The standalone noise bench takes H as the linear z-domain closed loop of the reference-cycle model (Closed loop, Model) at N = 15, with t_fine from the search run, t_tdc from the TDC fit, and the pair in lock as the logic runs it there, LOCKGAIN at reset scaled by 11/16 (SNIPE registers, Gains); the standalone runs below ran the reset pair of their commits, 0xB719 (Kp 11/2^7, Ki 1/2^9), which 0x141A (Kp 1/2^4, Ki 1/2^10) has since replaced. It counts the TDC's quantization as t_tdc/√12. In lock the TDC acts nearly as a sign detector, so the mean step understates the loop's gain: the linear loop here runs at 5.6 MHz, about half of what the model gives, and follows less of the DCO's noise. The DCO's noise above half the reference rate, which the sampled loop folds, is not counted.
 
 The model bench gives the figure for the specification's row (Model bench, Jitter). It calls `measure()` in `model/noise_budget.py` with its own code for 4.6875 GHz and without the TDC fit, since it measures the TDC's staircase itself. `measure()` then runs the ring at that code once on its own deck and places the kicks by that period. The model injects c, the TDC's device noise and the reference, and the jitter is the budget's integration with the model's transfer at N = 15, the sigma-delta at the bench's fine step, and the TDC's residual from a model run without the probe, with its own spectrum, in place of t_tdc/√12. That residual holds the limit cycle. We take the budget with the sources' shapes, and print the model's own noisy output beside it as a check (Model bench, Jitter).
 

@@ -60,7 +60,7 @@ with clamp to 0 ... 127.0 and K = mantissa·2^-shift·s(N)/16. A late feedback (
 
 The pair is GAIN from the closing restart until the first lock and LOCKGAIN while the window mode is on, that is from the first lock until `lol` or a new start. In lock the error stays within the first taps and the TDC acts nearly as a sign detector, whose gain √(2/π)/σ at a locked error of σ ≈ 1.3 ps is about twice the linear 2/t_tdc, so the pair in lock is lower. The acquisition keeps its own pair for the pull-in after a restart.
 
-s(N) is 10/N in sixteenths (20, 18, 16, 15, 13, 12, 11, 11 at N = 8 to 15), from RATIO, so both pairs give about the same loop gain, and bandwidth, at every ratio. Each term is |d|·mantissa·s(N)·2^-shift/16, cut toward zero in the 15 fraction bits and then given the sign of d, so both signs move the code by the same amount; the cut is exact for shifts up to 11. The reset pairs (GAIN 0x347A, LOCKGAIN 0xB719) give a working loop with no register write.
+s(N) is 10/N in sixteenths (20, 18, 16, 15, 13, 12, 11, 11 at N = 8 to 15), from RATIO, so both pairs give about the same loop gain, and bandwidth, at every ratio. Each term is |d|·mantissa·s(N)·2^-shift/16, cut toward zero in the 15 fraction bits and then given the sign of d, so both signs move the code by the same amount; the cut is exact for shifts up to 11. The reset pairs (GAIN 0x347A, LOCKGAIN 0x141A) give a working loop with no register write (SNIPE registers, Gains, gives the reasons for each).
 
 The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge into one half of a ping-pong buffer, and a toggle names the half just written. The `clk_sd` side synchronises the toggle in two flops and takes the word on the next edge, so each half is held for two reference cycles while it is read. This matters at N = 8, where three `clk_sd` cycles are 1.5 reference cycles. A first-order sigma-delta then adds the carry of its 5-bit accumulator to the integer code, so the mean of `fine` is c to 1/32 LSB. The code that the DCO sees changes 0.5 reference cycle plus two to three `clk_sd` cycles after the edge measured, 4.2 to 5.4 ns at N = 10.
 
@@ -145,7 +145,7 @@ The logic bench closes the loops around event models. The results below are from
 | DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 300 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
 | DR23 write checks: each checked field (CTRL enable, mode and set, RATIO, the two LOCKCFG counts, SET_INDEX, SET_RATIO) at its lowest and highest legal value, the first illegal value on each side, each bit alone and, where the whole word is compared, every higher bit added to the lowest and to the highest legal value, with the other fields at their lowest and then at their highest legal values and the ignored bits set; a refused CTRL word again with start and store | refused flag set exactly for the illegal words; every register and the four words of every set read back, unchanged after a refused write, changed only as written after a taken one | pass, 160 writes |
 | DR23 reload of an empty set: for each set, a reset with every other set written and a full set selected; a reload of the empty set, the same with store and the ignored bits set, a start without enable, then a reload of a full set | both reloads of the empty set refused with every register unchanged, the write without enable taken with no start, the full set's reload taken | pass |
-| reset | no unknown output bit after reset; LOCKGAIN and SET_LOCKGAIN back at 0xB719 after a second reset | 0 unknown bits |
+| reset | no unknown output bit after reset; LOCKGAIN and SET_LOCKGAIN back at 0x141A after a second reset | 0 unknown bits |
 
 Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The others for the gains were s(13) at 16 instead of 12, LOCKGAIN never selected, a reload that leaves LOCKGAIN, and a store that leaves SET_LOCKGAIN (14, 19, 13 and 1 failed checks). The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 235 logic checks (commit 96f70ea). The DR19 faults (an index of 8 to 15 kept to bits 2:0 and counts compared with =), planted in a copy by pytest `tests/test_rtl_unit.py`, fail 69 checks (commit 96f70ea), 17 in the DR19 cases and 52 in the DR23 SET_INDEX case: set 0 and set 7 overwritten, lock after 276 good updates instead of 43, `lol` at the 20th miss instead of the 11th, and every SET_INDEX word above 7 taken.
 
