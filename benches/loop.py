@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """SNIPE closed-loop bench: fit at the corner, settling run on the behavioural oscillator and
-divider, then the whole transistor deck from the settled state with a 40 ps reference step."""
+divider, then the whole transistor deck in lock, held and then stepped 40 ps, in one run."""
 
 import argparse
 import concurrent.futures
@@ -22,7 +22,11 @@ from snipe_bench import (BUFFER, EDGE, PRIORITY_HIGH, Corner, Runner, Simulation
 
 STEP = 40e-12
 LOCK_WINDOW = 10e-12
-TRANSISTOR_CYCLES = 10
+# the transistor run: held cycles, then the 40 ps reference step from the next one on
+HELD_CYCLES = 10
+STEP_CYCLES = 10
+TRANSISTOR_CYCLES = HELD_CYCLES + STEP_CYCLES
+STEP_CYCLE = HELD_CYCLES + 1
 # 80 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 4e-12
 SETTLE_TMAX = 4e-12
@@ -31,7 +35,6 @@ SETTLE_TMAX = 4e-12
 TRTOL = 0.3
 # the sparse solver's figures in about 15% less CPU
 KLU = True
-STEP_CYCLE = 1
 # start errors the settling start covers about the 40 ps: the model follows the settling runs
 # within 4.1 ps, and the PFD's decision point lies within 1.5 ps of zero
 START_SPREAD = 5e-12
@@ -69,7 +72,20 @@ def ref_edges(cycles, step_cycle=None, start=0.0):
     return edges
 
 
+# Both gain words zero hold the fine code, a register write a user can make.
 ZERO_GAINS = {"kp_m": 0, "kp_s": 0, "ki_m": 0, "ki_s": 0}
+
+
+def run_gains():
+    """The pair the loop runs in lock: LOCKGAIN at reset, which the harness writes into GAIN
+    too, so the pair does not change at the lock."""
+    return dict(loop_model.LOCK_GAIN_RESET)
+
+
+def word_text(gains):
+    """A gain word in hex and as Kp and Ki."""
+    return (f"0x{loop_model.register_word(gains):04X} (Kp {gains['kp_m']}/2^{gains['kp_s']},"
+            f" Ki {gains['ki_m']}/2^{gains['ki_s']})")
 
 
 def fit_restart(runner, corner, fit):
@@ -369,15 +385,14 @@ def held(errors, last):
     return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
 
 
-def plot(path, settle, transistor, stepped, corner_name):
+def plot(path, settle, transistor, corner_name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     runs = ((axes[0], settle, "settling run (model oscillator)", "settling"),
-            (axes[1], transistor, "transistor runs", "no step"),
-            (axes[1], stepped, "transistor runs", f"40 ps step at cycle {STEP_CYCLE}"))
+            (axes[1], transistor, "transistor run", f"40 ps step at cycle {STEP_CYCLE}"))
     for axis, result, title, label in runs:
         cycles = np.arange(1, len(result["errors"]) + 1)
         axis.plot(cycles, result["errors"] * 1e12, ".-", label=label)
@@ -450,6 +465,51 @@ def report_settle(runner, fit, start, runs):
     return last["settled"]
 
 
+def held_part(result, held_cycles=HELD_CYCLES):
+    """The transistor run's held cycles, before the step: errors, counts, fb edges and readings
+    of compared cycles 1 to held_cycles, and the ph0 edges up to the last of them."""
+    if len(result["errors"]) <= held_cycles or len(result["readings"]) <= held_cycles:
+        raise SimulationError(f"{len(result['errors'])} compared cycles, expected more than"
+                              f" {held_cycles} held ones")
+    compared = result["compared"][:held_cycles]
+    return {"errors": np.asarray(result["errors"][:held_cycles], dtype=float),
+            "counts": list(result["counts"][:held_cycles]),
+            "fb": np.asarray(result["fb"][:held_cycles]),
+            "compared": compared, "readings": list(result["readings"][:held_cycles]),
+            "ph0": result["ph0"][result["ph0"] <= compared[-1] + T_REF / 2]}
+
+
+def step_figures(errors, readings, t_fine, t_tdc, gains, held_cycles=HELD_CYCLES, step=STEP):
+    """Step response of the one transistor run against the model's from the same state.
+
+    errors are the run's compared cycles, held_cycles of them before the step and the rest
+    after it. The model starts from the last held cycle: its error, the logic's reading there,
+    and the mean code above the settled word that the held cycles' drift shows. The gap is the
+    largest difference over the step cycles, as a share of the step. Beside it, the two-run
+    form's reading: the step cycles less the held cycles' straight line, against the model's
+    step response from rest.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= held_cycles + 1 or len(readings) != errors.size:
+        raise ValueError(f"{errors.size} errors and {len(readings)} readings, expected"
+                         f" more than {held_cycles + 1} of each")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a compared cycle of the transistor run has no fb edge")
+    before, after = errors[:held_cycles], errors[held_cycles:]
+    slope = drift(before)
+    excess = slope / (N * t_fine)
+    first = reading(*readings[held_cycles - 1])
+    model = loop_model.step_from_state(t_fine, t_tdc, N, gains, after.size, step, before[-1],
+                                       excess, first)
+    gap = float(np.max(np.abs(after - model)) / abs(step) * 100)
+    line = np.polyval(np.polyfit(np.arange(held_cycles), before, 1),
+                      np.arange(held_cycles, errors.size))
+    rest = loop_model.step_response(t_fine, t_tdc, N, gains, after.size, step)
+    line_pct = float(np.max(np.abs(after - line - rest)) / abs(step) * 100)
+    return {"measured": after, "model": model, "gap_pct": gap, "excess": excess,
+            "first": first, "line_pct": line_pct}
+
+
 def dj_figures(ph0, compared, period=T_REF / N):
     """Peak-to-peak TIE of the ph0 edges between the first and last compared reference edges,
     against the reference's grid (period, mean removed) and against a grid fitted to them."""
@@ -484,12 +544,12 @@ def bench(args, corner, runner, pool):
     fit = {}
     for job in jobs:
         fit |= job.result()
-    gains = loop_model.design_gains(fit["t_fine"], fit["t_tdc"], N)
+    gains = run_gains()
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
           f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
           f" retime delay {fit['t_retime'] * 1e12:.1f} ps")
-    print(f"gains: Kp {gains['kp_m']}/2^{gains['kp_s']}, Ki {gains['ki_m']}/2^{gains['ki_s']},"
-          f" bandwidth {gains['bw'] / 1e6:.2f} MHz, zeta {gains['zeta']:.2f}")
+    print(f"register words: GAIN {word_text(gains)}, LOCKGAIN {word_text(gains)};"
+          f" restart fits {word_text(ZERO_GAINS)} in both")
     sys.stdout.flush()
 
     # The settling run starts at the model deck's own restart offset plus its skew, from a
@@ -513,16 +573,12 @@ def bench(args, corner, runner, pool):
     if args.only == "fit":
         return 0
 
-    # One run for count, sign, hold and DJ, one with the reference step. They are the same deck
-    # but for the step, so their difference is the step response.
-    # The step run gives only its fb edges, the run without step its TDC readings too.
+    # One run: its held cycles give count, signs, hold and DJ, and the cycles after the step
+    # the step response.
     word = cosim.fine_word(fit["word"])
-    plain_job = pool.submit(loop_run, runner, corner, "transistor", fit, gains, word,
-                            TRANSISTOR_CYCLES, False, tmax=TRANSISTOR_TMAX, start=fit["offset"],
-                            reads="tdc")
-    step_job = pool.submit(loop_run, runner, corner, "transistor_step", fit, gains, word,
-                           TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE, tmax=TRANSISTOR_TMAX,
-                           start=fit["offset"], reads="fb")
+    transistor_job = pool.submit(loop_run, runner, corner, "transistor", fit, gains, word,
+                                 TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE,
+                                 tmax=TRANSISTOR_TMAX, start=fit["offset"], reads="fb")
 
     # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
     # Its ngspice messages stay in its log, since signoff reads this output for errors.
@@ -536,48 +592,50 @@ def bench(args, corner, runner, pool):
         print(f"settling run: no result ({str(error)[:120]})")
     sys.stdout.flush()
 
-    transistor, deck = plain_job.result()
-    stepped, _ = step_job.result()
-    print(f"cpu transistor = {runner.cpu['transistor']:.0f} s, transistor_step ="
-          f" {runner.cpu['transistor_step']:.0f} s")
+    transistor, deck = transistor_job.result()
+    print(f"cpu transistor = {runner.cpu['transistor']:.0f} s")
     top = [line for line in join_continuations("\n".join(deck)) if not line.startswith((" ", "\t"))]
     print(f"devices = {device_count([corner.netlist.read_text(), chr(10).join(deck)], top_level(top))}")
 
     # longest chain: the block fits side by side, then the settling run beside the restart
-    # fit and the two transistor runs
+    # fit and the transistor run
     cpu = runner.cpu
     fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
     chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0) + cpu.get("settle_long", 0),
-                       cpu.get("fit_restart", 0) + max(cpu["transistor"], cpu["transistor_step"]))
+                       cpu.get("fit_restart", 0) + cpu["transistor"])
     print(f"cpu_chain_s = {chain:.0f}")
     # every run, the harness builds and this script
     print(f"cpu_s = {bench_cpu():.0f}")
 
-    errors = transistor["errors"]
-    count_ok = count_right(transistor, TRANSISTOR_CYCLES)
-    wrong = sum(1 for (taps, sign), error in zip(transistor["readings"], errors)
+    held_run = held_part(transistor)
+    errors = held_run["errors"]
+    count_ok = count_right(held_run, HELD_CYCLES)
+    wrong = sum(1 for (taps, sign), error in zip(held_run["readings"], errors)
                 if abs(error) > 3e-12 and sign != (error > 0))
-    dj, dj_fit = dj_figures(transistor["ph0"], transistor["compared"])
-    print(f"transistor run: errors {np.round(errors * 1e12, 1).tolist()} ps, count"
-          f" {'right' if count_ok else 'wrong'}, wrong signs {wrong}")
+    dj, dj_fit = dj_figures(held_run["ph0"], held_run["compared"])
+    print(f"held cycles 1 to {HELD_CYCLES}: errors {np.round(errors * 1e12, 1).tolist()} ps,"
+          f" count {'right' if count_ok else 'wrong'}, wrong signs {wrong}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"drift_ps_per_cycle = {drift(errors) * 1e12:.3f}")
-    print(f"step run: errors {np.round(stepped['errors'] * 1e12, 1).tolist()} ps")
 
-    measured = stepped["errors"][STEP_CYCLE - 1:] - errors[STEP_CYCLE - 1:]
-    response = loop_model.step_response(fit["t_fine"], fit["t_tdc"], N, gains, measured.size, STEP)
-    gap = np.max(np.abs(measured - response)) / STEP * 100
-    print(f"step response, step run less plain run: {np.round(measured * 1e12, 1).tolist()} ps")
-    print(f"step response, model: {np.round(response * 1e12, 1).tolist()} ps")
-    # every compared cycle of the plain run is judged, since it starts in lock
+    step = step_figures(transistor["errors"], transistor["readings"], fit["t_fine"],
+                        fit["t_tdc"], gains)
+    print(f"step cycles {STEP_CYCLE} to {TRANSISTOR_CYCLES}: errors"
+          f" {np.round(step['measured'] * 1e12, 1).tolist()} ps")
+    print(f"step response, model from the state at cycle {HELD_CYCLES} (error"
+          f" {errors[-1] * 1e12:.2f} ps, reading {step['first']}, mean code"
+          f" {step['excess']:+.4f} LSB): {np.round(step['model'] * 1e12, 1).tolist()} ps")
+    print(f"step response less the held cycles' line, against the model from rest:"
+          f" {step['line_pct']:.1f}%")
+    # every held cycle is judged, since the run starts in lock
     locked = int(settle_ok and held(errors, errors.size) and count_ok and wrong == 0)
     print(f"locked = {locked}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
     print(f"dj_fit_pp_ps = {dj_fit * 1e12:.2f}")
-    print(f"agreement_pct = {gap:.1f}")
+    print(f"agreement_pct = {step['gap_pct']:.1f}")
     if args.plot and settle is not None:
-        plot(args.plot, settle, transistor, stepped, corner.name)
+        plot(args.plot, settle, transistor, corner.name)
     return 0
 
 

@@ -148,7 +148,8 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
 
 def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, first=None):
     """PFD errors, integrator words after each update and the logic's readings, from a start
-    error and a preset excess.
+    error and a preset excess. The gains are register fields, scaled by 10/N as the logic
+    scales them.
 
     The excess is the preset's distance above the settled word, in fine LSB; the words are given
     from the settled word too. first, when given, is the first cycle's reading in place of the
@@ -156,8 +157,8 @@ def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, firs
     """
     _check(t_fine, t_tdc, n)
     a = older_share(n)
-    kp = gain(gains["kp_m"], gains["kp_s"])
-    ki = gain(gains["ki_m"], gains["ki_s"])
+    kp = scaled_gain(gains["kp_m"], gains["kp_s"], n)
+    ki = scaled_gain(gains["ki_m"], gains["ki_s"], n)
     offsets = np.asarray(ref_offsets, dtype=float)
     integ = excess
     codes = [excess, excess]
@@ -274,3 +275,19 @@ def step_response(t_fine, t_tdc, n, gains, cycles, step):
         raise ValueError("cycles must be at least 1")
     offsets = np.concatenate([[0.0], np.full(cycles, -step)])
     return simulate(t_fine, t_tdc, n, gains, offsets)[1:]
+
+
+def step_from_state(t_fine, t_tdc, n, gains, cycles, step, error0, excess, first):
+    """PFD errors after a reference phase step, from a loop that is not at rest.
+
+    The state is that of the last cycle before the step: its error, its reading and the mean
+    code above the settled word (excess, fine LSB), which sets the error's drift. The step's
+    first edge is the first value returned.
+    """
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    for name, value in (("error0", error0), ("excess", excess)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value!r}")
+    offsets = np.concatenate([[0.0], np.full(cycles, -step)])
+    return transient(t_fine, t_tdc, n, gains, offsets, error0, excess, first)[0][1:]

@@ -540,3 +540,108 @@ def test_dj_fitted_grid_still_sees_a_kick():
 def test_dj_needs_edges():
     with pytest.raises(ValueError):
         loop.dj_figures(np.array([5e-9]), np.array([0.0, 10 * block_fits.T_REF]))
+
+
+# one transistor run: held cycles, then the step
+
+LOCKGAIN_B719 = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+TT_FINE, TT_TDC = 238.3e-15, 5.69e-12
+
+
+def test_step_one_run_known_answer():
+    result, cycles = read_case("step_one_run")
+    assert cycles == loop.TRANSISTOR_CYCLES
+    figures = loop.step_figures(result["errors"], result["readings"], TT_FINE, TT_TDC,
+                                LOCKGAIN_B719)
+    assert figures["gap_pct"] < 0.01
+    assert figures["excess"] == pytest.approx(0.1049, abs=1e-4)
+    assert figures["first"] == 1
+    assert figures["measured"].size == loop.STEP_CYCLES
+    assert figures["measured"][0] == pytest.approx(42.1e-12, abs=1e-18)
+
+
+def test_step_one_run_catches_an_off_by_one_cycle():
+    result, _ = read_case("step_one_run")
+    for held_cycles in (loop.HELD_CYCLES - 1, loop.HELD_CYCLES + 1):
+        figures = loop.step_figures(result["errors"], result["readings"], TT_FINE, TT_TDC,
+                                    LOCKGAIN_B719, held_cycles=held_cycles)
+        assert figures["gap_pct"] > 50
+
+
+def test_step_one_run_catches_a_swapped_sign():
+    result, _ = read_case("step_one_run")
+    figures = loop.step_figures(result["errors"], result["readings"], TT_FINE, TT_TDC,
+                                LOCKGAIN_B719, step=-loop.STEP)
+    assert figures["gap_pct"] > 150
+    # the logic's reading at the last held cycle taken with its sign bit flipped
+    readings = list(result["readings"])
+    readings[loop.HELD_CYCLES - 1] = (0, 0)
+    flipped = loop.step_figures(result["errors"], readings, TT_FINE, TT_TDC, LOCKGAIN_B719)
+    assert flipped["first"] == -1 and flipped["gap_pct"] > 0.5
+
+
+def test_step_one_run_gap_is_the_worst_cycle_in_either_order():
+    result, _ = read_case("step_one_run")
+    first, last = loop.HELD_CYCLES, loop.TRANSISTOR_CYCLES - 1
+    for early, late in ((2e-12, 3e-12), (3e-12, 2e-12)):
+        errors = result["errors"].copy()
+        errors[first] += early
+        errors[last] -= late
+        figures = loop.step_figures(errors, result["readings"], TT_FINE, TT_TDC, LOCKGAIN_B719)
+        assert figures["gap_pct"] == pytest.approx(7.5, abs=0.01)
+
+
+def test_step_one_run_fails_a_garbled_run():
+    result, _ = read_case("step_one_run")
+    errors, readings = result["errors"], result["readings"]
+    for bad in (errors[:loop.HELD_CYCLES + 1], errors.reshape(2, -1)):
+        with pytest.raises(ValueError):
+            loop.step_figures(bad, readings, TT_FINE, TT_TDC, LOCKGAIN_B719)
+    with pytest.raises(ValueError):
+        loop.step_figures(errors, readings[:-1], TT_FINE, TT_TDC, LOCKGAIN_B719)
+    missing = errors.copy()
+    missing[loop.HELD_CYCLES + 3] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_figures(missing, readings, TT_FINE, TT_TDC, LOCKGAIN_B719)
+    garbled = list(readings)
+    garbled[loop.HELD_CYCLES - 1] = (0, 2)
+    with pytest.raises(ValueError):
+        loop.step_figures(errors, garbled, TT_FINE, TT_TDC, LOCKGAIN_B719)
+
+
+def test_step_one_run_missing_case_fails():
+    with pytest.raises(FileNotFoundError):
+        read_case("step_one_run_missing")
+
+
+def test_one_run_steps_after_the_held_cycles():
+    assert loop.STEP_CYCLE == loop.HELD_CYCLES + 1
+    plain = loop.ref_edges(loop.TRANSISTOR_CYCLES)
+    stepped = loop.ref_edges(loop.TRANSISTOR_CYCLES, step_cycle=loop.STEP_CYCLE)
+    held = loop.RELEASE_EDGE + loop.HELD_CYCLES
+    assert np.array_equal(stepped[:held], plain[:held])
+    assert np.allclose(plain[held:] - stepped[held:], loop.STEP, rtol=0, atol=1e-18)
+
+
+def test_held_part_keeps_the_cycles_before_the_step():
+    cycles = loop.TRANSISTOR_CYCLES
+    compared = 10e-9 + loop.T_REF * np.arange(cycles)
+    result = {"errors": np.arange(cycles) * 1e-12, "counts": [1] * cycles,
+              "fb": compared + 1e-12, "compared": compared,
+              "readings": [(k % 3, k % 2) for k in range(cycles)],
+              "ph0": np.arange(9e-9, compared[-1], loop.T_REF / 10)}
+    held = loop.held_part(result)
+    assert held["errors"].tolist() == (np.arange(loop.HELD_CYCLES) * 1e-12).tolist()
+    assert held["readings"] == result["readings"][:loop.HELD_CYCLES]
+    assert held["compared"][-1] == compared[loop.HELD_CYCLES - 1]
+    assert held["ph0"].max() <= compared[loop.HELD_CYCLES - 1] + loop.T_REF / 2
+    short = {key: value[:loop.HELD_CYCLES] for key, value in result.items() if key != "ph0"}
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.held_part(short | {"ph0": result["ph0"]})
+
+
+def test_bench_runs_the_reset_pair_in_lock():
+    assert loop.run_gains() == loop_model.LOCK_GAIN_RESET
+    assert loop.word_text(LOCKGAIN_B719) == "0xB719 (Kp 11/2^7, Ki 1/2^9)"
+    assert loop.word_text(loop.ZERO_GAINS) == "0x0000 (Kp 0/2^0, Ki 0/2^0)"
+    assert "design_gains" not in (ROOT / "benches" / "loop.py").read_text()

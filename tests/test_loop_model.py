@@ -252,3 +252,31 @@ def test_first_reading_replaces_the_first_cycle_only():
     assert readings[0] == -33
     # saturated early in place of one half-step late: the word rises by 34 Ki
     assert kicked[0] - plain[0] == pytest.approx(34 * 3 / 2 ** 10)
+
+
+def test_transient_scales_the_gains_by_ten_over_n():
+    gains = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+    # one late reading of one half-step: the integrator falls by Ki * s(N) / 16
+    for n, scale in ((10, 16), (8, 20), (15, 11)):
+        _, words, readings = model.transient(T_FINE, T_TDC, n, gains, np.zeros(1), 0.4 * T_TDC)
+        assert readings[0] == 1
+        assert words[0] == pytest.approx(-(1 / 512) * scale / 16, rel=1e-12)
+
+
+def test_step_from_state_at_rest_is_the_step_response():
+    gains = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+    rest = model.step_response(T_FINE, T_TDC, 10, gains, 12, 40e-12)
+    # at error 0 the mid-rise TDC reads early
+    state = model.step_from_state(T_FINE, T_TDC, 10, gains, 12, 40e-12, 0.0, 0.0, -1)
+    assert np.allclose(state, rest, rtol=0, atol=1e-18)
+    assert state[0] == pytest.approx(40e-12, abs=1e-18)
+    late = model.step_from_state(T_FINE, T_TDC, 10, gains, 12, 40e-12, 0.0, 0.1, -1)
+    # a code 0.1 LSB high moves the next edge later by N * t_fine * 0.1
+    assert late[0] - state[0] == pytest.approx(10 * T_FINE * 0.1, rel=1e-9)
+
+
+def test_step_from_state_refuses_a_garbled_state():
+    gains = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
+    for error0, excess, cycles in ((float("nan"), 0.0, 5), (0.0, float("inf"), 5), (0.0, 0.0, 0)):
+        with pytest.raises(ValueError):
+            model.step_from_state(T_FINE, T_TDC, 10, gains, cycles, 40e-12, error0, excess, 1)
