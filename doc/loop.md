@@ -1,12 +1,12 @@
 # Closed loop
 
-The loop locks the eighth DCO phase edge after the divider's count to the reference at the PFD. The TDC reads the phase error once per reference cycle, `snipe_ctrl` filters it with a PI filter on the fine code, and a first-order sigma-delta on clk_sd dithers the fine LSB. This page gives the loop's design at N = 10 (3.125 GHz), the model that the gains come from, and the closed-loop results on transistors.
+The loop locks the eighth DCO phase edge after the divider's count to the reference at the PFD. The TDC reads the phase error once per reference cycle, `snipe_ctrl` filters it with a PI filter on the fine code, and a first-order sigma-delta on clk_sd dithers the fine LSB. This page gives the loop's design at N = 10 (3.125 GHz), the model that the transistors are compared with, and the closed-loop results on transistors.
 
 ## Model
 
 Two models are used. `snipe_osc_div` (Verilog-A) is the oscillator and divider of the settling run: a phase state integrates the frequency of a period table T = t0 + tband·band + tfine·fine fitted at the corner, and the eight phases, fb_div and clk_sd are smooth squares of that phase. Hold parks the phase just before the rising edge of ph0, by the ring's first-edge delay from the fit, and restart parks the divider's phase, so a release from freqdet starts both as the ring does. As in the transistor divider, the first ph0 edge after release goes uncounted, and fb_div rises tdiv after the next N-th.
 
-The reference-cycle model (`model/loop_model.py`) gives the gains, the bandwidth and the step response that the transistors are compared with. With e[k] the PFD error (fb later than ref is positive):
+The reference-cycle model (`model/loop_model.py`) gives the settling run's start and length and the step response that the transistors are compared with. With e[k] the PFD error (fb later than ref is positive):
 
 | Quantity | Equation |
 |---|---|
@@ -15,40 +15,42 @@ The reference-cycle model (`model/loop_model.py`) gives the gains, the bandwidth
 | fine code | c[k] = I[k] - Kp · d[k] |
 | phase | e[k+1] = e[k] + N · t_fine · (a · c[k-2] + (1 - a) · c[k-1]) - (r[k+1] - r[k]) |
 
-The code reckoned from edge k is made on the falling reference edge and reaches the DCO 2.5 clk_sd cycles later through the sigma-delta's toggle synchroniser, 4.8 ns after the edge at N = 10. It therefore holds for the second half of the cycle after next, which is the share a = 0.5. Kp and Ki are a 4-bit mantissa and a shift, searched for the -3 dB bandwidth nearest 10 MHz with the continuous-equivalent damping near 1.2.
+The code reckoned from edge k is made on the falling reference edge and reaches the DCO 2.5 clk_sd cycles later through the sigma-delta's toggle synchroniser, 4.8 ns after the edge at N = 10. It therefore holds for the second half of the cycle after next, which is the share a = 0.5. Kp and Ki are the register fields (a 4-bit mantissa and a shift, [registers](registers.md)) scaled by s(N)/16 as the logic scales them, 16/16 at N = 10.
 
 ## Restart offset
 
 After a restart the divider counts from the second ph0 edge after release, so fb follows the release edge by N·T plus the release delay of freqdet, the ring's first-edge delay, the retime phase (ph5, 5/8 of a period) and the retime delay. The reference edge that it is compared with follows by N·T alone. At tt this leaves fb about 350 ps late, beyond the TDC's range, and a loop restarted this way pulls in over some 20 cycles with the TDC saturated. The offset is a design issue of the restart path, recorded in the failure notes, and it is still in the design.
 
-The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset measured on its own deck by the model restart fit below, so that it starts at the model's 40 ps skew (the fit runs with that skew, since at ss the skew alone moved the first error by 57 ps, not 40). The sum of the path's delays that the model predicts from the fit missed the settling run's start by 12 to 155 ps across the corners, mostly by the late preset below. The transistor runs take the offset measured on the whole transistor deck by the restart fit below.
+The bench therefore starts its runs in lock by moving the reference edges after the release by the offset. The settling run takes the offset measured on its own deck by the model restart fit below, so that it starts at the model's 40 ps skew (the fit runs with that skew, since at ss the skew alone moved the first error by 57 ps, not 40). The sum of the path's delays that the model predicts from the fit missed the settling run's start by 12 to 155 ps across the corners, mostly by the late preset below. The transistor run takes the offset measured on the whole transistor deck by the restart fit below.
 
-A second effect shows in the restart fit. The preset fine word reaches the DCO through the sigma-delta on clk_sd, and clk_sd stops while the ring is held, so the first ten or so DCO periods after the release still run at the code from before the start (64 after reset). The restart fit and the transistor runs share this, so it is inside the measured offset. It is recorded in the failure notes as an open item of the restart that closes the loop.
+A second effect shows in the restart fit. The preset fine word reaches the DCO through the sigma-delta on clk_sd, and clk_sd stops while the ring is held, so the first ten or so DCO periods after the release still run at the code from before the start (64 after reset). The restart fit and the transistor run share this, so it is inside the measured offset. It is recorded in the failure notes as an open item of the restart that closes the loop.
 
 ## Bench
 
 `benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
-1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay. The loop gains come from the loop model with these figures.
-2. Settling run, beside steps 3 and 4: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
-3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gains set to zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
-4. Transistor runs, side by side: the same deck with the loop's gains, the integrator preset to the transistor word and the reference after the release moved by the measured offset. One run has 10 compared cycles and no step. The other is the same but for a 40 ps forward step of the reference phase (its edges come earlier) from the first compared cycle on, so the difference of the two runs is the loop's step response over 10 cycles.
+The runs start in lock, so they run the pair in lock: LOCKGAIN at its reset value, which the harness also writes into GAIN, so the pair does not change when `locked` sets. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
+
+1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
+2. Settling run, beside steps 3 and 4, with the pair in lock: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
+3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
+4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
 
 The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period), `trtol=0.3` and the KLU solver. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit (failure notes on the ff settling abort and the ff transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the earlier runs under Results were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
 | Figure | Run | Definition |
 |---|---|---|
-| `locked` | settling and transistor | 1 when the settling run has settled (the settled test below), every compared cycle of the transistor run without step is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
-| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 compared cycles of the run without step, against the reference's grid (T_ref/N, mean removed) |
+| `locked` | settling and transistor | 1 when the settling run has settled (the settled test below), every held cycle of the transistor run is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
+| `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 held cycles, against the reference's grid (T_ref/N, mean removed) |
 | `dj_fit_pp_ps` | transistor | the same TIE against a straight line fitted to those edges, which hides a frequency error |
-| `agreement_pct` | transistor and model | largest gap between the measured step response (step run less the run without step, over the 10 compared cycles) and the model's, as a share of 40 ps |
-| `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the run without step |
+| `agreement_pct` | transistor and model | largest gap between the errors of the 10 step cycles and the model's from the state of the last held cycle, as a share of 40 ps; the bench prints beside it the step cycles less the held cycles' straight line against the model from rest |
+| `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the held cycles |
 | `devices` | transistor | transistors of the flattened transistor deck |
 | `settle_drift_lsb` | settling | integrator word of the last debug frame less that of the frame 16 compared cycles before it, in fine LSB |
 | `settle_trend_ps_per_cycle` | settling | straight-line slope of the PFD errors of those 16 updates |
 | `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
 | `settle_cycles` | settling | compared cycles of the settling run (the longer run when there were two) |
-| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs beside the restart fit and the transistor runs; the CPU time of every run is printed too |
+| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs beside the restart fit and the transistor run; the CPU time of every run is printed too |
 
 The settled test is one function of the loop model (`settle_window`), used by the model's count and by the bench. Over a window of 16 updates:
 
@@ -56,26 +58,26 @@ The settled test is one function of the loop model (`settle_window`), used by th
 |---|---|---|
 | the logic's readings | both signs | the loop is in its limit cycle; inside the first code a reading is ±1, so the word moves by Ki an update at most and its bound alone cannot fail there (DR22) |
 | error trend, straight-line slope | under 0.1 ps a cycle | a walk inside the first code; a limit cycle's trend in the model is 0.08 ps a cycle at most at ss |
-| integrator word's move | under 0.05 LSB | the word the transistor runs would start from |
+| integrator word's move | under 0.05 LSB | the word a transistor run would start from |
 | each error | within ±10 ps | the lock window |
 
 In the bench the window is the 16 updates between the last whole debug frame and the one 16 cycles before it, with their pin errors and the transistor pfd_tdc's own readings (taps and sign at the falling reference edge); the errors after the window to the run's end must stay within ±10 ps too.
 
 ## Settling start
 
-After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.35 LSB at tt for 40 ps. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
+After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.38 LSB at tt for 40 ps with the pair in lock. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
 
 The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run below (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop. The bench takes the first reading from the model restart fit, which reads it on the same deck with the same skew: -33 at ss too, in the runs of 3c0dd05 and d9e413c.
 
-| Corner (fit) | Kp, Ki | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | settling run | earlier excess under this test, nominal |
-|---|---|---|---|---|---|---|
-| tt | 9/2^6, 3/2^10 | 109 | 0.34 LSB | 40, 44 | 52 cycles | 0.22 LSB: 43 (30 under the earlier test) |
-| ss | 15/2^7, 5/2^11 | 88 | 0.18 LSB | 39, 45 | 56 cycles | 0.06 LSB: 55 (29) |
-| ff | 13/2^6, 9/2^11 | 109 | 0.66 LSB | 40, 44 | 52 cycles | 0.68 LSB: 42 (34) |
+| Corner (fit) | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | settling run |
+|---|---|---|---|---|
+| tt | 145 | 0.46 LSB | 62, 69 | 80 cycles |
+| ss | 113 | 0.24 LSB | 49, 57 | 68 cycles |
+| ff | 154 | 0.98 LSB | 98, 120 | 128 cycles |
 
-Counts are compared cycles from the loop model with the tt and ff fits of the runs below and the ss fit of the sign-off run, first reading -33, over start errors within ±5 ps and excesses within ±0.04 LSB; 17 is the fewest the 16-cycle window allows. The test that needs both signs in the window counts a cycle as settled only once the limit cycle has begun, so it counts 8 to 26 cycles more than the earlier test at the earlier excesses, and picks larger excesses at tt and ss, which bring the count back to 39 or 40 at the nominal start. With the earlier excess, a start at 56.5 ps takes 101 cycles at ss and 106 at tt in the model, and with the new one 45 and 68.
+Counts are compared cycles from the loop model with the pair in lock (LOCKGAIN 0xB719, Kp 11/2^7, Ki 1/2^9) and the fits of the clean-clone run of 17bb103, first reading -33, over start errors within ±5 ps and excesses within ±0.04 LSB; 17 is the fewest the 16-cycle window allows. The pair in lock was chosen for the loop inside its first code, where the TDC acts as a sign detector; from a 40 ps start the TDC reads several taps and the loop runs at its linear bandwidth, about 5.5 MHz at tt and 4.1 MHz at ff, so the settling run is 12 to 76 cycles longer than with the pair fitted at the corner (52, 56 and 52 cycles) (failure note on the loop bench's CPU, attempt 18).
 
-The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count and one frame more: 4 · ceil((count + 4) / 4) + 4 cycles, 52 at tt and ff and 56 at ss, against 36, 36 and 44 before. A run that ends unsettled runs once more, twice as long (104 or 112 cycles). The step response (the transistor step run against the model) is unchanged.
+The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count and one frame more: 4 · ceil((count + 4) / 4) + 4 cycles. A run that ends unsettled runs once more, twice as long.
 
 ## Results
 
