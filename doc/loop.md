@@ -81,6 +81,36 @@ The integrator is read from the debug frames, which come every four cycles and s
 
 ## Results
 
+### Bench run of commit 480b917 at tt
+
+The loop bench of commit 480b917 through `signoff sim signoff/snipe.toml loop --corner tt`, alone on a machine shared with other benches. Transistors (schematic), with the model oscillator and divider in the settling run and its model restart fit. The runs ran LOCKGAIN at its reset value of that commit, 0xB719 (Kp 11/2^7, Ki 1/2^9), written into GAIN as well; both restart fits ran 0x0000 in both words. ss and ff were not run with this bench.
+
+| Figure | tt |
+|---|---|
+| register words run | GAIN and LOCKGAIN 0xB719 (Kp 11/2^7, Ki 1/2^9); restart fits 0x0000 |
+| fit: band, fine code, t_fine, t_tdc | 49, 62.19, 238.3 fs, 5.69 ps |
+| model restart fit: word, offset, first reading | 62.240, 324.8 ps, -33 |
+| settling start: excess, model count (worst), cycles | 0.46 LSB, 69, 80 |
+| settling run (behavioural oscillator and divider): start error, last 16 errors | 41.3 ps, -0.2 to +0.9 ps |
+| settled test over cycles 60 to 76: readings late and early, trend, word move | 4 and 12, -0.010 ps a cycle, +0.016 LSB |
+| first window that passes, by its last update | cycle 72 |
+| `settle_mean_ps` | +0.43 |
+| transistor restart fit: period, word, offset | 319.949 ps at 62, 62.216, 347.4 ps |
+| held cycles 1 to 10: errors, count, wrong signs | -0.7 to +1.1 ps, right, 0 |
+| `start_error_ps`, `drift_ps_per_cycle` | -0.23, 0.167 |
+| `locked` | 1 |
+| `dj_pp_ps` (reference grid), `dj_fit_pp_ps` | 2.29, 1.50 |
+| step cycles 11 to 20, transistors | 41.3, 40.9, 39.6, 36.7, 33.1, 30.2, 27.2, 24.3, 22.4, 19.6 ps |
+| model from the state of cycle 10 (0.74 ps, reading +1, mean code +0.070 LSB) | 40.9, 41.0, 39.5, 36.4, 33.6, 30.8, 28.3, 25.8, 23.6, 21.5 ps |
+| `agreement_pct`; step cycles less the held line against the model from rest | 4.6; 6.0 |
+| CPU: block fits (bands, fine, tdc, release) | 175, 109, 144, 21 s |
+| CPU: model restart fit, settling, transistor restart fit, transistor | 150, 2843, 673, 3360 s |
+| `cpu_chain_s`, `cpu_s` | 4316, 7544 |
+
+The settling run settles at its first length: the windows ending at cycles 20 to 68 fail (every reading late to cycle 59, the trend still -0.12 ps a cycle at cycle 68), and the windows ending at cycles 72 and 76 pass, against the model's worst count of 69 and nominal 62. The transistor run holds lock over its ten held cycles and follows the model's response from the state of cycle 10 within 1.9 ps (4.6% of the step). Read as the two-run form read it, the step cycles less the held cycles' straight line against the model's response from rest, the gap is 6.0%; the straight line carries the held drift of 0.17 ps a cycle ten cycles on, while the loop corrects it, which is why the model from the state is the figure. The clean-clone CI run of 17bb103, with the pair fitted at the corner (9/2^6, 3/2^10) and two transistor runs, gave 6.6% at tt, so the figure moved by -2.0 points with both the words and the form changed; the two changes were not run apart.
+
+Against that CI run at tt, the one transistor run took 3360 s against 1988 + 1821 s for the two runs (33,511 time points against 37,294 in the two runs of b2b461f, 8.5% of them before the release), and the settling run 2843 s against 1886 s, for 80 cycles against 52 with the pair in lock. The bench took 7544 s against 7173 s, and its chain, now the block fits, the transistor restart fit and the transistor run, 4316 s against 3014 s, over the 4000 s and 2400 s of the budget (failure note on the loop bench's CPU, attempts 18 and 19).
+
 ### Clean-clone CI run of commit 17bb103
 
 The loop bench of commit d9e413c in the clean-clone `.ci/run` of commit 17bb103, at every corner through `signoff run` (README, Results). Transistors, with the model oscillator and divider in the settling run and its restart fit. The ss figures are those of the `signoff sim` run of d9e413c below to the printed digit.

@@ -74,3 +74,12 @@ The budget is now 4000 s a corner and a 2400 s chain as the slower machine count
 Fix, open: at ss the bench is about 80 to 110% over its 3100 s and its chain 17 to 33% over 1850 s here. The settling run's length is set by the test; the cheaper levers left are the ones of attempts 9 to 16 on the transistor decks and a settling deck at a coarser step, which moved the word at ff (attempt 7), and the two-run form itself: one transistor run carrying the held lock and the step (DR25).
 
 In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, the transistor restart fit over three cycles) the bench took 7173, 6254 and 8313 s at tt, ss and ff, chains 3014, 2385 and 3602 s. The settling runs took 1886, 1880 and 1971 s (52, 56 and 52 cycles; none needed the second, longer run), the transistor restart fits 711 s at tt and 557 s at ss, and the transistor runs 1988 and 1821 s at tt, 1579 and 1551 s at ss, 2333 and 2337 s at ff. The transistor decks are those of cf2c148 but for the restart fit, so most of the rise against that run's 4644, 3881 and 5764 s is the machine: the dco, detector and deck benches, unchanged since e4aef0a, took 3 to 27% more CPU at tt than in the run of e4aef0a on the slower machine (README, Run time). The bench is 56 to 108% over its 4000 s a corner, and its chain is over 2400 s at tt and ff (3014 and 3602 s).
+
+## The chip's words and one transistor run
+
+18. The runs run the pair in lock (DR15): LOCKGAIN at its reset value, written into GAIN as well, in place of the pair that the loop model fitted at each corner. With 0xB719 (Kp 11/2^7, Ki 1/2^9) the loop from the settling run's 40 ps start runs at its linear bandwidth, about 5.5 MHz at tt, 6.9 at ss and 4.1 MHz at ff, so the loop model's worst count to the settled test rises from 43, 45 and 43 cycles to 69, 57 and 120, and the settling run from 52, 56 and 52 cycles to 80, 68 and 128. `signoff sim` of commit 480b917 at tt: settling run 2843 s for 80 cycles, against 1886 s for 52 in the clean-clone run of 17bb103. Kept, since a chip has one pair of words at every corner; ss and ff were not run, and at ff the settling run is expected near 4900 s, with its chain near the bench's 115-minute time-out in a crowded sign-off.
+19. One transistor run carrying the held lock and the step (DR25): 10 held cycles, then the 40 ps step from cycle 11 and 10 cycles of response, compared with the loop model from the state of cycle 10. Same run at tt: 3360 s and 33,511 time points, against 1988 + 1821 s (37,294 points in the two runs of b2b461f), so the start paid once saves about 12% of the transistor decks. The run is the two runs end to end, so it lengthens the chain: 4316 s against 3014 s, set by the block fits, the transistor restart fit (673 s) and this run. `locked` 1, DJ 2.29 ps on the reference grid (1.50 fitted), drift 0.167 ps a cycle, `agreement_pct` 4.6 (6.0 read the two-run way, with the held cycles' straight line as the baseline), all inside their limits. `cpu_s` 7544 s against 7173 s: the settling run's 957 s more (attempt 18) outweigh the 449 s saved.
+20. The preamble and park before the release were not shortened in this round. In the run of attempt 19 they hold 2833 of the transistor run's 33,511 time points (8.5%) and 2833 of the restart fit's 7725 (37%), so removing 2 ns of the 6.8 ns would save about 3% of the transistor run and 12% of the restart fit, about 200 s at tt. Attempt 15's cause still stands: a shorter preamble reaches the park with clk_sd in another phase, the preset reaches the DCO later, and at ss the restart fit's second interval still holds periods at code 64. A shorter start needs the preset on the DCO before the ring is held, which is a change of the logic's restart, not of the bench.
+21. The restart fit keeps three compared cycles, the fewest that give the period from the second fb interval. The settling run keeps its margin of one debug frame: in the run of attempt 18 the settled test fails on every window up to the one ending at cycle 68 and passes from the one ending at cycle 72, against the model's worst count of 69, so a run without the margin (76 cycles) would have passed by one window, saving about 140 s, while a miss costs a second run twice as long.
+
+Fix, open: at tt the bench is 89% over its 4000 s and its chain 80% over 2400 s. With the pair in lock the settling run is the largest share, and its length follows the pair's linear bandwidth from the 40 ps start. The levers left are a settled test whose window ends at the run's last update (the word's move taken from the readings, which the logic integrates exactly for shifts up to 11, with the debug frames as a check), about 8 cycles of the settling run, and in the logic, the acquisition pair GAIN until the first lock, as the chip runs it, which the harness does not yet write apart from LOCKGAIN.
