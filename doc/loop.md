@@ -111,6 +111,27 @@ The settling run settles at its first length: the windows ending at cycles 20 to
 
 Against that CI run at tt, the one transistor run took 3360 s against 1988 + 1821 s for the two runs (33,511 time points against 37,294 in the two runs of b2b461f, 8.5% of them before the release), and the settling run 2843 s against 1886 s, for 80 cycles against 52 with the pair in lock. The bench took 7544 s against 7173 s, and its chain, now the block fits, the transistor restart fit and the transistor run, 4316 s against 3014 s, over the 4000 s and 2400 s of the budget (failure note on the loop bench's CPU, attempts 18 and 19).
 
+### Development run at tt with the words 0x963A and 0x141A
+
+The same bench (commit 480b917) with the reset words chosen later, GAIN 0x963A (Kp 9/2^6, Ki 3/2^10) and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), copied into `loop_model` for this run only. It is a development run: the block fits, the model restart fit and the transistor restart fit, whose decks write zero gains or none, were read from the waveforms of the bench run above, and only the settling run and the transistor run were run anew. Transistors (schematic), with the model oscillator and divider in the settling run. The runs ran 0x141A in both words.
+
+| Figure | tt |
+|---|---|
+| settling start: excess, model count (worst), cycles | 0.30 LSB, 95, 104 |
+| settling run (behavioural oscillator and divider): start error, last 16 errors | 41.1 ps, -0.2 to +1.1 ps |
+| settled test over cycles 84 to 100: readings late and early, trend, word move | 6 and 10, +0.015 ps a cycle, +0.004 LSB |
+| `settle_mean_ps` | +0.50 |
+| held cycles 1 to 10: errors, count, wrong signs | -0.7 to +1.1 ps, right, 0 |
+| `start_error_ps`, `drift_ps_per_cycle` | -0.23, 0.159 |
+| `locked` | 1 |
+| `dj_pp_ps` (reference grid), `dj_fit_pp_ps` | 2.14, 1.39 |
+| step cycles 11 to 20, transistors | 41.2, 40.9, 40.4, 37.6, 35.9, 33.7, 31.3, 29.3, 27.4, 25.6 ps |
+| model from the state of cycle 10 (0.71 ps, reading +1, mean code +0.067 LSB) | 40.9, 41.0, 39.9, 37.8, 35.6, 33.6, 31.6, 29.8, 28.1, 26.4 ps |
+| `agreement_pct`; step cycles less the held line against the model from rest | 2.2; 3.8 |
+| CPU: settling, transistor | 3557, 3276 s |
+
+With the fits' and restart fits' CPU of the bench run above (1272 s, chain 284 s), the bench would take about 8100 s at tt and its chain about 4230 s, now set by the transistor restart fit and run (673 + 3276 s) and close to the settling chain (150 + 3557 s).
+
 ### Clean-clone CI run of commit 17bb103
 
 The loop bench of commit d9e413c in the clean-clone `.ci/run` of commit 17bb103, at every corner through `signoff run` (README, Results). Transistors, with the model oscillator and divider in the settling run and its restart fit. The ss figures are those of the `signoff sim` run of d9e413c below to the printed digit.

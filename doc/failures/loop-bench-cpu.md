@@ -82,4 +82,6 @@ In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, 
 20. The preamble and park before the release were not shortened in this round. In the run of attempt 19 they hold 2833 of the transistor run's 33,511 time points (8.5%) and 2833 of the restart fit's 7725 (37%), so removing 2 ns of the 6.8 ns would save about 3% of the transistor run and 12% of the restart fit, about 200 s at tt. Attempt 15's cause still stands: a shorter preamble reaches the park with clk_sd in another phase, the preset reaches the DCO later, and at ss the restart fit's second interval still holds periods at code 64. A shorter start needs the preset on the DCO before the ring is held, which is a change of the logic's restart, not of the bench.
 21. The restart fit keeps three compared cycles, the fewest that give the period from the second fb interval. The settling run keeps its margin of one debug frame: in the run of attempt 18 the settled test fails on every window up to the one ending at cycle 68 and passes from the one ending at cycle 72, against the model's worst count of 69, so a run without the margin (76 cycles) would have passed by one window, saving about 140 s, while a miss costs a second run twice as long.
 
+22. The reset words chosen later, GAIN 0x963A and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), in a development run at tt of commit 480b917 with the fits and restart fits of attempt 18's run read back (loop page, Results): the loop model's worst count rises to 95 cycles and the settling run to 104, 3557 s; the transistor run took 3276 s. `locked` 1, DJ 2.14 ps, drift 0.159 ps a cycle, `agreement_pct` 2.2, settled mean +0.50 ps. With the fits' CPU of attempt 18 the bench would take about 8100 s and its chain about 4230 s at tt. The counts at ss and ff from the loop model with the fits of 17bb103 are 76 and 138 (84 and 148 cycles).
+
 Fix, open: at tt the bench is 89% over its 4000 s and its chain 80% over 2400 s. With the pair in lock the settling run is the largest share, and its length follows the pair's linear bandwidth from the 40 ps start. The lever left in the bench is a settled test whose window ends at the run's last update (the word's move taken from the readings, which the logic integrates exactly for shifts up to 11, with the debug frames as a check), about 8 cycles of the settling run; it was not tried.
