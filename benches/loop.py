@@ -82,6 +82,12 @@ def run_gains():
     return dict(loop_model.LOCK_GAIN_RESET)
 
 
+def settle_gains():
+    """The pair of the settling run, which starts 40 ps off, outside lock: GAIN at reset, the
+    pair the logic runs from a closing restart, written into LOCKGAIN too."""
+    return dict(loop_model.GAIN_RESET)
+
+
 def word_text(gains):
     """A gain word in hex and as Kp and Ki."""
     return (f"0x{loop_model.register_word(gains):04X} (Kp {gains['kp_m']}/2^{gains['kp_s']},"
@@ -548,15 +554,17 @@ def bench(args, corner, runner, pool):
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
           f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
           f" retime delay {fit['t_retime'] * 1e12:.1f} ps")
-    print(f"register words: GAIN {word_text(gains)}, LOCKGAIN {word_text(gains)};"
-          f" restart fits {word_text(ZERO_GAINS)} in both")
+    acquisition = settle_gains()
+    print(f"register words: settling run {word_text(acquisition)} in GAIN and LOCKGAIN (GAIN at"
+          f" reset), transistor run {word_text(gains)} in both (LOCKGAIN at reset), restart fits"
+          f" {word_text(ZERO_GAINS)} in both")
     sys.stdout.flush()
 
     # The settling run starts at the model deck's own restart offset plus its skew, from a
     # preset above the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
     if args.only != "fit":
-        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains)
+        settle_job = pool.submit(settle_job_run, runner, corner, fit, acquisition)
 
     if args.only == "settle":
         report_settle(runner, *settle_job.result())

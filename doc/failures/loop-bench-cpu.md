@@ -84,4 +84,6 @@ In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, 
 
 22. The reset words chosen later, GAIN 0x963A and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), in a development run at tt of commit 480b917 with the fits and restart fits of attempt 18's run read back (loop page, Results): the loop model's worst count rises to 95 cycles and the settling run to 104, 3557 s; the transistor run took 3276 s. `locked` 1, DJ 2.14 ps, drift 0.159 ps a cycle, `agreement_pct` 2.2, settled mean +0.50 ps. With the fits' CPU of attempt 18 the bench would take about 8100 s and its chain about 4230 s at tt. The counts at ss and ff from the loop model with the fits of 17bb103 are 76 and 138 (84 and 148 cycles).
 
+23. The settling run with GAIN's reset word (0x347A, Kp 3/2^4, Ki 7/2^10) in both registers, in place of LOCKGAIN's 0x141A. The run starts 40 ps off, outside lock, where the TDC reads several taps and the loop runs near its linear bandwidth, so the pair in lock is the slow one there. Loop model (`settling_start`, N = 10, 40 ps, start errors within ±10 ps), worst count to the settled test: 111 cycles at tt (t_fine 238.3 fs, TDC step 5.69 ps), 148 with an ff-like fit (141 fs, 4.5 ps) and 104 with a slow fit (300 fs, 7.2 ps) for 0x141A; 48, 83 and 47 for 0x347A; 80, 116 and 73 for 0xB719. At about 35 s a cycle on this machine the ff settling run with 0x141A would take about 5200 s alone, beyond the loop's whole budget. The bench now takes GAIN's reset word for the settling run and LOCKGAIN's for the transistor run, which starts in lock; the figures are those of the CI run that follows it (loop page).
+
 Fix, open: at tt the bench is 89% over its 4000 s and its chain 80% over 2400 s. With the pair in lock the settling run is the largest share, and its length follows the pair's linear bandwidth from the 40 ps start. The lever left in the bench is a settled test whose window ends at the run's last update (the word's move taken from the readings, which the logic integrates exactly for shifts up to 11, with the debug frames as a check), about 8 cycles of the settling run; it was not tried.
