@@ -66,21 +66,22 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 17
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long; none of the three needed it in this run. The transistor runs start from the transistor restart fit's word, whose period now comes from the second fb interval after the release, and the DJ row is the TIE of ph0 against the reference's grid (T_ref/N, mean removed), with the fitted-grid figure beside it (the loop page). Against the clean-clone run of cf2c148 the settling run grew from 36, 36 and 44 cycles to 52, 56 and 52 at tt, ss and ff, and its mean error at ss went from -5.45 to +0.22 ps. The transistor runs' start error is unchanged, and their drift moved from 0.21, 0.37 and 0.21 to 0.26, 0.28 and 0.28 ps a cycle. DJ on the fitted grid moved from 1.86, 2.41 and 0.64 to 1.49, 2.10 and 0.76 ps, and on the reference's grid from 2.72, 5.03 and 2.04 ps (the transistor runs of the clean-clone run of e4aef0a, which had the decks of cf2c148, read that way) to 2.97, 3.84 and 2.66 ps. The gap to the model moved from 6.3, 13.4 and 4.3 to 6.6, 16.1 and 5.1%. Every other figure is that of the run of cf2c148 to the printed digit, but the divider's replica error at ss and ff (0.55 and 0.53 ps, against 0.54 and 0.52). At ss the detector reads fast for N = 15 with the DCO slow.
 
-The loop bench's gains come from the loop model fitted at each corner: Kp 9/2^6 and Ki 3/2^10 at tt for 9.3 MHz and ζ 1.19 (linear model), written into both of the logic's gain pairs. The logic runs a second pair, LOCKGAIN (Kp 11/2^7, Ki 1/2^9 at reset), from the first lock until `lol` or a new start, and scales both pairs by 10/N ([doc/registers.md](doc/registers.md)). The model bench (`make model`, [doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)), runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the logic's pairs, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is run standalone and is not yet in the sign-off, which waits for the chip's gain plan; at ff it passes its noise decks and stops where the loop in lock's sigma and transfer do not settle in 8 runs. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a closing restart to the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock, and GAIN's word into both for its settling run, which starts 40 ps off; until the run of 17bb103 it ran a pair designed at each corner (9/2^6 and 3/2^10 at tt). LOOPMOVE The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is in the sign-off at tt, ss and ff. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 One calibration holds a limited temperature swing, since the loop tracks with the fine bank alone after the searches. `make temperature` runs the DCO with its loads at each corner's lock codes for N = 8, 10 and 15 over -40 to 125 °C (the DCO page, transistors, commit 19b2e19): at ff, calibrated at -40 °C, the fine range stops reaching the target after 25.7, 26.8 and 55.7 °C of warming, and at ss, calibrated at 125 °C, below 11.6 °C at N = 8. A tracking mode that steps the band is later work (DR24).
 
-| Figure (model bench, standalone runs of commits 79d5bec at tt and 240d468 at ss) | tt | ss | Limit | Source |
-|---|---|---|---|---|
-| lock time with both searches, worst of N = 8, 10, 15 (µs) | 0.566 | 0.592 | ≤ 2.0 | model |
-| lock time from a stored set, worst of N = 8, 10, 15 (µs) | 0.397 | 0.394 | ≤ 1.0 | model |
-| bandwidth at N = 10 (MHz) | 10.24 (linear model 5.67) | (11.88, row at tt only) | 8 to 12 | model |
-| bandwidth, worst over N = 8 to 15 (MHz) | 11.42 | 13.38 | ≤ 31 | model |
-| peaking, worst over N (dB) | 0.99 | 0.94 | ≤ 2 | model |
-| random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.733 | 1.101 | ≤ 5 | estimate |
-| model bench CPU, in all and longest chain (s) | 2674, 1019 | 1904, 747 | | |
+| Figure (`model` bench) | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.435 | 0.458 | 0.518 | ≤ 2.0 | model |
+| lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.253 | 0.250 | 0.362 | ≤ 1.0 | model |
+| bandwidth at N = 10, probe σ/4 (MHz); with σ/8 | 10.32; 10.16 | (11.95, row at tt only) | (7.57, row at tt only) | 8 to 12 | model |
+| bandwidth at N = 10 with the DCO's noise halved, doubled (MHz) | 18.78, 5.42 | 17.89, 6.72 | 13.56, 4.35 | | model |
+| bandwidth, worst over N = 8 to 15 (MHz) | 10.40 | 13.09 | 7.91 | ≤ 31 | model |
+| peaking, worst over N (dB) | 1.12 | 1.11 | 1.06 | ≤ 2 | model |
+| random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.884 | 1.349 | 0.627 | ≤ 5 (stretch 4) | estimate |
+| race start offset at the N = 10 band, fb side late (ps) | +0.36 | −16.82 | +9.25 | | transistors |
 
-In lock the error's σ is 1.3 ps at tt and 1.9 ps at ss, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about twice its linear design (the second design review, DR11); the pair in lock brings the bandwidth back to 10 MHz.
+In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about 2.5 times its linear design (DR11, DR14). The DCO gives 84 to 87% of the jitter's power at every corner.
 
 ### Run time
 

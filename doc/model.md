@@ -120,144 +120,91 @@ The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It the
 
 The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the request edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the case has no lock time, and a lock later than the limit has none either. A search that ends with `cal_fail` has no lock time. `lock_search_us` is the worst over N = 8, 10 and 15 and their searches, and `lock_reload_us` the worst over the three reloads at each N, and each is printed with its case.
 
-### Lock-time results at tt
+## Results
 
-These are model figures from the bench's standalone run at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2` on commit 7caacab, on the bench's own transistor fits at tt. The logic ran its reset words of that commit, GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0xB719 (Kp 11/2^7, Ki 1/2^9) from it, each × s(N)/16. The start offset of the race measured +0.36 ps at band 49, fine 62 (transistors, the raced DCO 0.015% fast of 3.125 GHz), so the searches at N = 8 and 15 raced at +0.36 and −0.36 ps.
+Every figure in this section comes from the bench in the clean-clone `.ci/run` of commit fca3ffa, through `signoff run`, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
 
-| N | Case | Band, fine mean at the end | Lock (µs) |
+| Figure | tt | ss | ff | Limit | Kind |
+|---|---|---|---|---|---|
+| `lock_search_us`, worst over N = 8, 10, 15 and the race's signs | 0.435 (N = 10, +0.36 ps) | 0.458 (N = 15, +16.82 ps) | 0.518 (N = 8, −9.25 ps) | ≤ 2.0 | model |
+| `lock_reload_us`, worst over N and the three tables | 0.253 (N = 8, × 1.003) | 0.250 (N = 10, × 0.997) | 0.362 (N = 8, × 1.003) | ≤ 1.0 | model |
+| `bw_mhz`, N = 10, probe σ/4 | 10.32 | 11.95 | 7.57 | 8 to 12, at tt | model |
+| `bw_max_mhz` | 10.40 (N = 8) | 13.09 (N = 12) | 7.91 (N = 8) | ≤ 31 | model |
+| `peaking_db` | 1.12 (N = 15) | 1.11 (N = 14) | 1.06 (N = 8) | ≤ 2 | model |
+| `jitter_rms_ps`, 4.6875 GHz, 10 kHz to 100 MHz | 0.884 | 1.349 | 0.627 | ≤ 5 (stretch 4) | estimate |
+| `bw_probe8_mhz`, N = 10, probe σ/8; `probe_agreement_pct` | 10.16; 1.6 | 12.30; 2.9 | 8.03; 6.1 | agreement ≤ 10% | model |
+| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz`, N = 10 | 18.78, 5.42 | 17.89, 6.72 | 13.56, 4.35 | | model |
+| `sigma_ps`, N = 10, without the probe | 0.906 | 1.363 | 0.641 | | model |
+| `bw_linear_mhz`, `peaking_linear_db` | 3.88, 1.54 | 4.94, 1.33 | 2.91, 1.94 | | linear model |
+| `jitter_linear_ps` | 1.306 | 1.776 | 1.112 | | estimate, linear loop |
+| race start offset at the N = 10 band, fb side late | +0.36 ps | −16.82 ps | +9.25 ps | | transistors |
+
+Every row of the model bench is met at every corner. The N = 10 bandwidth is 10.32 MHz at tt, inside 8 to 12 MHz; it is 11.95 MHz at ss and 7.57 MHz at ff, where the row does not apply, since the DCO's and the TDC's gains move with the corner and one pair of words runs at all three. The σ/4 and σ/8 probes agree within 1.6 to 6.1%. With the DCO's white FM power halved or doubled the N = 10 bandwidth at tt moves to 18.78 and 5.42 MHz, so the bandwidth follows the noise estimate about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). Every search and reload of the nine lock decks ended locked, with `cal_fail` and `lol` low.
+
+| Fit | tt | ss | ff |
 |---|---|---|---|
-| 8 | search, race offset +0.36 ps | 64, 78.67 | 0.426 |
-| 8 | search, race offset −0.36 ps | 64, 78.28 | 0.432 |
-| 8 | reload, table as stored | 64, 78.48 | 0.246 |
-| 8 | reload, table × 1.003 | 64, 73.47 | 0.253 |
-| 8 | reload, table × 0.997 | 64, 83.22 | 0.259 |
-| 10 | search, race offset +0.36 ps | 48, 85.73 | 0.416 |
-| 10 | reload, table as stored | 48, 85.77 | 0.240 |
-| 10 | reload, table × 1.003 | 48, 81.73 | 0.230 |
-| 10 | reload, table × 0.997 | 48, 89.77 | 0.250 |
-| 15 | search, race offset +0.36 ps | 27, 67.58 | 0.406 |
-| 15 | search, race offset −0.36 ps | 27, 67.64 | 0.400 |
-| 15 | reload, table as stored | 27, 67.69 | 0.224 |
-| 15 | reload, table × 1.003 | 27, 64.64 | 0.205 |
-| 15 | reload, table × 0.997 | 27, 70.44 | 0.243 |
+| band, fine code c0 at N = 8, 10, 15 | 64, 74.44; 49, 61.86; 26, 110.13 | 35, 73.82; 24, 105.05; 10, 113.96 | 114, 66.25; 88, 72.97; 54, 63.49 |
+| t_fine at N = 8, 10, 15 (fs) | 238.4, 240.2, 248.3 | 402.7, 411.7, 378.9 | 139.9, 141.6, 144.1 |
+| TDC mean step, sign threshold | 5.54 ps, 0.00 ps | 7.42 ps, 0.00 ps | 4.52 ps, 0.00 ps |
+| first tap edges, fb late; fb early (ps) | +7.0, +16.0, +16.0; −5.0, −11.8, −16.0 | +11.8, +28.0, +28.0; −6.0, −11.8, −28.0 | +5.0, +11.8, +11.8; −4.0, −9.0, −11.8 |
+| N = 10 band: fine ends (ps), first edge, divider, retime, release (ps) | 305.18 and 335.45, 0.024 T, 77.8, 69.0, 61.0 | 276.64 and 328.25, 0.019 T, 110.2, 96.3, 91.0 | 309.76 and 327.62, 0.029 T, 55.8, 50.3, 42.0 |
+| DCO c (bank switches), flicker corner, L(1 MHz) | 3.819e-17 s (2.50e-18), 0.86 MHz, −88.1 dBc/Hz | 9.049e-17 s (6.87e-18), 0.48 MHz, −85.2 dBc/Hz | 1.632e-17 s (0.85e-18), 1.37 MHz, −90.7 dBc/Hz |
+| ring power, figure of merit from L(1 MHz) | 1.217 mW, −160.6 dBc/Hz | 0.767 mW, −159.9 dBc/Hz | 1.937 mW, −161.3 dBc/Hz |
+| TDC device noise, reference floor | 184 fs, −157.1 dBc/Hz | 267 fs, −157.1 dBc/Hz | 135 fs, −157.1 dBc/Hz |
 
-Every case ended locked, with `cal_fail` and `lol` low. `lock_search_us` is 0.432 µs (N = 8, search at −0.36 ps) against the 2 µs limit, and `lock_reload_us` 0.259 µs (N = 8, reload into the table × 0.997) against 1 µs. The moved table shifts the fine code by 2.8 to 5.0 codes, close to 0.3% of the period over the fine step (5.0, 4.0 and 2.6 codes at N = 8, 10 and 15), and every moved reload locks within 20 ns of the plain one. At tt the offset at the N = 10 band is small, so the two signs at N = 8 and 15 move the search by at most 6 ns. These cases do not cover the offsets that the detector bench measures at the bands of N = 8 and 15 (Start offset of the race).
-
-The lock decks took 215, 164 and 212 s of CPU at N = 8, 10 and 15 and the race 123 s, with the other helpers' runs on the same machine (the bench's `cpu_total_s` 3548 s, `cpu_chain_s` 1341 s). Each phase ends about 505 ns after its lock, so the N = 8 and 15 decks, with five phases each, ran 5.07 and 4.90 µs and the N = 10 deck 3.90 µs, where the run of 79d5bec ran 3.65 µs for one search and one reload at 108 to 112 s a deck. The same five phases watched to their limits would run 8.5 µs.
-
-A trial of the same decks (the same fits, offsets and sequence) with the reset words that the gain choice has since made, GAIN 0x963A (Kp 9/2^6, Ki 3/2^10) and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10), copied into the logic for that run only and not committed here, gave 0.579 µs for `lock_search_us` (N = 8, search at +0.36 ps) and 0.442 µs for `lock_reload_us` (N = 8, reload into the table × 0.997), with every case locked. Its cases ran 0.518 to 0.579 µs for the searches and 0.186 to 0.442 µs for the reloads, with the reloads into the table × 0.997 the slowest at every N (0.432 to 0.442 µs). The decks took 242, 179 and 237 s of CPU at N = 8, 10 and 15.
-
-### Lock-time results at ss (development run)
-
-The model bench was not run at ss. A development run of its lock part at ss (0.665 V, 125 °C) on the code of commit 7caacab took the lock-time tool's own fits (`model/lock_time.py`'s DCO, table, TDC and release runs on transistors at ss: N = 10 at band 24, fine 106.68, TDC step 7.78 ps), raced the bench's `race_offset` deck at band 24, fine 107 and ran the three lock decks as the bench runs them, with the same reset words. The start offset measured −15.25 ps (transistors, the raced DCO 0.074% slow), so N = 10 raced at −15.25 ps and N = 8 and 15 at ±15.25 ps. All figures are model figures.
-
-| N | Searches, race offset +15.25 / −15.25 ps (µs) | Reloads, table as stored / × 1.003 / × 0.997 (µs) | Band |
-|---|---|---|---|
-| 8 | 0.454 / 0.397 | 0.240 / 0.214 / 0.243 | 36 |
-| 10 | − / 0.362 | 0.224 / 0.186 / 0.240 | 26 |
-| 15 | 0.445 / 0.378 | 0.224 / 0.189 / 0.253 | 11 |
-
-Every case ended locked, with `cal_fail` and `lol` low. The worst search is 0.454 µs (N = 8, +15.25 ps) and the worst reload 0.253 µs (N = 15, reload into the table × 0.997). A feedback side late by 15 ps costs the search 57 ns at N = 8 and 67 ns at N = 15 against the early side. The decks took 227, 152 and 226 s of CPU and the race 98 s.
-
-## Results at tt
-
-The fits, lock times and jitter in this section come from one standalone run of the bench at tt (0.70 V, 25 °C), `benches/model.py --corner tt --jobs 2 --plot doc/plots/model_transfer_tt.png` (the `make model` target), on commit 79d5bec, the first with the pair in lock and the 10/N scaling in the logic; the loop in lock comes from the run named under its heading. Bandwidth, peaking, σ and lock times are model figures, on block fits from transistor runs at tt; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). ss and ff were not run in it; the ff run is under Results at ff.
-
-| Fit at tt | Value |
-|---|---|
-| band, fine code c0 at N = 8 ... 15 | 64, 74.40; 56, 59.64; 49, 61.85; 43, 70.25; 38, 74.61; 34, 75.54; 30, 87.01; 26, 110.12 |
-| t_fine near the target | 237.9 fs at N = 8 rising to 248.4 fs at N = 15 (240.1 fs at N = 10) |
-| end-to-end fine step at band 49 (gain rule) | 238.2 fs |
-| TDC mean step, sign threshold | 5.56 ps, 0.00 ps (no wrong sign) |
-| first tap edges, fb late and fb early | +7.0, +16.0, +16.0 ps; −5.0, −11.8, −16.0 ps |
-| N = 10 band: fine ends, first edge, divider, retime, release | 305.18 and 335.44 ps, 0.024 T, 77.9 ps, 74.2 ps, 61.0 ps |
-| noise budget at band 26, fine 110: period on its deck, f0 in the kick run | 212.986 ps, 4.6951 GHz |
-| DCO c, flicker corner, L(1 MHz) (estimate) | 3.57e-17 s, 0.92 MHz, −88.2 dBc/Hz |
-| TDC device noise, reference (estimate, input figure) | 184 fs, 100 fs rms |
-| GAIN, until the first lock | Kp 9/2^6, Ki 3/2^10 (the loop bench's design), × s(N)/16 |
-| LOCKGAIN, in lock | Kp 11/2^7, Ki 1/2^9 (reset), × s(N)/16 |
-
-The fits are those of the run on commit 9152272 to the digits shown; only the gains changed. The figures of the loop in lock (bandwidth, peaking, σ) come from a later run, below, and the lock and jitter rows of this run were made with the pair in lock of then, LOCKGAIN 0xB719.
+The bias points of the ring's `.noise` converge at 16 a cycle at every corner (the coefficient moves 0.30% to 32 and 0.24% to 64 at tt), and the bench takes 16.
 
 ### Loop in lock at tt
 
-Every figure here comes from one standalone run of the bench at tt, `benches/model.py --corner tt --jobs 2 --plot`, on commit 7cf67e1, with fits from transistor runs at tt (the same DCO, TDC and noise fits as above to the digits shown, but the retime delay, 69.2 ps). The words are the reset pair, GAIN 0x963A and LOCKGAIN 0x141A, and the bandwidth, peaking and σ take LOCKGAIN (Kp 1/2^4, Ki 1/2^10) scaled by s(N)/16. These are model figures. The probe is σ/4 of each N and phase's own unprobed σ, with 4 noise streams from seed 1; the bandwidth's ± is the streams' leave-one-out standard error.
+| N | s(N)/16 | bw (MHz) | peaking (dB) | σ without the probe (ps) | bw, DCO noise halved, doubled (MHz) | linear bw (MHz), peaking (dB) |
+|---|---|---|---|---|---|---|
+| 8 | 20/16 | 10.40 ± 0.52 | 1.00 | 0.937 | 19.37, 5.50 | 3.92, 1.54 |
+| 9 | 18/16 | 9.92 ± 0.48 | 0.89 | 0.883 | 18.52, 5.51 | 3.96, 1.51 |
+| 10 | 16/16 | 10.32 ± 0.32 | 0.79 | 0.906 | 18.78, 5.42 | 3.88, 1.52 |
+| 11 | 15/16 | 10.00 ± 0.26 | 0.87 | 0.887 | 16.17, 5.67 | 4.01, 1.47 |
+| 12 | 13/16 | 10.01 ± 0.51 | 1.03 | 0.874 | 18.76, 5.41 | 3.80, 1.52 |
+| 13 | 12/16 | 10.30 ± 0.29 | 0.56 | 0.862 | 17.64, 5.58 | 3.82, 1.50 |
+| 14 | 11/16 | 7.92 ± 0.14 | 1.08 | 0.928 | 10.83, 5.21 | 3.79, 1.50 |
+| 15 | 11/16 | 9.23 ± 0.31 | 1.12 | 0.884 | 14.44, 5.66 | 4.04, 1.42 |
 
-| N | s(N)/16 | bw (MHz) | peaking (dB) | σ without the probe, with it (ps) | probe (ps) | bw, DCO noise halved, doubled (MHz) | linear bw (MHz), peaking (dB) | staircase gain at σ: step (ps), bw (MHz) |
-|---|---|---|---|---|---|---|---|---|
-| 8 | 20/16 | 11.08 ± 0.26 | 0.92 | 0.904, 0.923 | 0.212 | 19.45, 5.75 | 3.90, 1.55 | 2.31, 10.71 |
-| 9 | 18/16 | 10.78 ± 0.18 | 0.87 | 0.839, 0.861 | 0.210 | 19.08, 5.61 | 3.94, 1.52 | 2.15, 11.79 |
-| 10 | 16/16 | 10.44 ± 0.44 | 0.94 | 0.859, 0.882 | 0.212 | 19.13, 5.60 | 3.87, 1.52 | 2.20, 10.92 |
-| 11 | 15/16 | 11.01 ± 0.16 | 0.77 | 0.841, 0.861 | 0.210 | 20.14, 5.72 | 3.99, 1.47 | 2.16, 11.60 |
-| 12 | 13/16 | 10.32 ± 0.53 | 0.80 | 0.839, 0.855 | 0.200 | 18.75, 5.61 | 3.78, 1.52 | 2.15, 10.66 |
-| 13 | 12/16 | 11.39 ± 0.24 | 0.86 | 0.825, 0.844 | 0.206 | 19.20, 5.94 | 3.80, 1.51 | 2.12, 10.87 |
-| 14 | 11/16 | 8.34 ± 0.16 | 0.81 | 0.889, 0.908 | 0.221 | 12.30, 5.53 | 3.78, 1.51 | 2.28, 9.75 |
-| 15 | 11/16 | 9.99 ± 0.39 | 0.75 | 0.834, 0.855 | 0.208 | 16.86, 5.89 | 4.02, 1.43 | 2.14, 11.46 |
-
-| Figure | tt | Limit | Kind |
-|---|---|---|---|
-| `bw_mhz`, N = 10, probe σ/4 | 10.44 ± 0.44 | 8 to 12 | model |
-| `bw_probe8_mhz`, N = 10, probe σ/8 (16 streams); `probe_agreement_pct` | 11.18; 7.1% | agreement ≤ 10% | model |
-| `bw_dco_halved_mhz`, `bw_dco_doubled_mhz`, N = 10 | 19.13 and 5.60 MHz | | model |
-| `bw_max_mhz` | 11.39 (N = 13) | ≤ 31 | model |
-| `peaking_db` | 0.94 (N = 10) | ≤ 2 | model |
-| `sigma_ps`, N = 10, without the probe | 0.859 ps | | model |
-| `bw_linear_mhz`, `peaking_linear_db` | 3.87, 1.55 | | linear model |
-| model part's CPU (`cpu model`), with the development lines (`cpu proposal`) | 149 s, 3 s | about 250 s | |
-
-The bandwidth at N = 10 is inside 8 to 12 MHz and every ratio runs within 8.34 to 11.39 MHz, with peaking of at most 0.94 dB (N = 10). The σ/4 and σ/8 probes agree within 7.1%, against the 10% allowed. Part of the gap is the streams' spread (±0.44 MHz at σ/4), and part is the probe itself, which adds about 2% to σ and so takes a few percent off the bandwidth; the margin is small, and more streams at N = 10 would narrow it. Without the probe σ is 0.83 to 0.90 ps, about two thirds of the 1.24 to 1.44 ps that the probe of σ gave on commit 79d5bec, so the sign detector's gain is about half again as high, and the pair before (0xB719) ran at 20.5 MHz. With the DCO's noise halved or doubled the N = 10 bandwidth moves to 19.13 and 5.60 MHz: it follows the noise about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear model with the mean step gives about a third of the model's bandwidth, and the linear model with the staircase's gain at the unprobed σ follows the model within 17% (at N = 14).
-
-The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock, from the same run.
+The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock from the standalone run of commit 7cf67e1, with the same pair in lock.
 
 ![model transfer](plots/model_transfer_tt.png)
 
-| Figure | tt | Limit | Kind |
+### Jitter by source
+
+| Source at N = 15 (estimate) | Through | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|---|
+| DCO, white FM (ring cells and bank switches) and flicker | 1 − H | 0.817 | 1.239 | 0.586 |
+| sigma-delta (open loop 0.287, 0.438, 0.166 ps) | 1 − H | 0.130 | 0.198 | 0.074 |
+| TDC quantization and limit cycle, the residual of the run without the probe | H | 0.303 | 0.488 | 0.205 |
+| TDC device noise | H | 0.058 | 0.083 | 0.038 |
+| reference, −157.1 dBc/Hz floor | H | 0.039 | 0.039 | 0.035 |
+| total, `jitter_rms_ps` | | 0.884 | 1.349 | 0.627 |
+| the model's own noisy run, flicker added (check) | | 0.903 | 1.384 | 0.643 |
+
+The DCO gives 84 to 87% of the power at every corner. The model's own run agrees with the budget within 2.6%, the gap being mostly the sigma-delta, which the model sees folded at its fb edges (Jitter).
+
+### Lock cases at tt
+
+| N | Case | Band, fine mean at the end | Lock (µs) |
 |---|---|---|---|
-| `lock_search_us`, worst over N and cases | 0.432 (N = 8, search at −0.36 ps), run of 7caacab, reset words before this choice | ≤ 2.0 | model |
-| `lock_reload_us`, worst over N and cases | 0.259 (N = 8, reload into the table × 0.997), run of 7caacab, reset words before this choice | ≤ 1.0 | model |
-| `jitter_rms_ps` | 0.748 (run of a3e34ed, below) | ≤ 5 (stretch 4) | estimate |
-| `jitter_linear_ps` | 1.131 (run of a3e34ed) | | estimate, linear loop |
+| 8 | search, race offset +0.36 ps; −0.36 ps | 64, 78.72; 64, 78.33 | 0.429; 0.432 |
+| 8 | reload: as stored; × 1.003; × 0.997 | 64, 78.72; 73.48; 83.20 | 0.246; 0.253; 0.253 |
+| 10 | search, race offset +0.36 ps | 48, 85.77 | 0.435 |
+| 10 | reload: as stored; × 1.003; × 0.997 | 48, 85.78; 81.77; 89.69 | 0.234; 0.230; 0.250 |
+| 15 | search, race offset +0.36 ps; −0.36 ps | 27, 67.61; 27, 67.61 | 0.400; 0.400 |
+| 15 | reload: as stored; × 1.003; × 0.997 | 27, 67.62; 64.86; 70.47 | 0.221; 0.202; 0.243 |
 
-The jitter rows come from a later standalone run of the bench at tt, on commit a3e34ed, with every source of the noise budget in its own shape (Jitter, above). Its fits, bandwidths and lock times differ from those above by at most 5% (bw_mhz 9.76, bw_max_mhz 10.85, peaking 0.99 dB, lock 0.589 and 0.387 µs).
-
-| Source at N = 15 (estimate, a3e34ed) | Through | ps rms | Share |
-|---|---|---|---|
-| DCO, white FM (ring cells and bank switches) and flicker | 1 − H | 0.695 | 86.4% |
-| sigma-delta (0.287 ps open loop) | 1 − H | 0.129 | 3.0% |
-| TDC quantization and limit cycle, the residual's spectrum from the run without the probe (0.628 ps a reading) | H | 0.234 | 9.8% |
-| TDC device noise | H | 0.058 | 0.6% |
-| reference, −157.1 dBc/Hz floor | H | 0.040 | 0.3% |
-| total, `jitter_rms_ps` | | 0.748 | |
-
-The model's own noisy output gives 0.792 ps over the same band with the flicker added, and the budget with the sigma-delta folded as the model samples it 0.778 ps (Noise budget, With the model's transfer). The model with no noise has a limit cycle of 0.389 ps rms error.
-
-The two lock rows come from the run of commit 7caacab, whose cases are under Lock time (Lock-time results at tt): the logic at its reset words, the race at the start offset measured in the same run, and reloads into the table as stored and moved by ±0.3%. In the run of commit 79d5bec the harness wrote GAIN Kp 9/2^6, Ki 3/2^10, raced at 0 ps and reloaded once, and the rows read 0.566 µs (N = 10) and 0.397 µs (N = 8). In the lock-time deck's earlier standalone runs both figures were set by the closing restart rather than by the searches, which took 0.2 µs: the first compared fb edge came 270 to 400 ps late (release, first edge, retime phase and delay), the loop pulled it in with the TDC saturated, and the integral path brought the error into ±10 ps.
-
-## Results at ff
-
-The bench's run at ff (0.735 V, −40 °C), `benches/model.py --corner ff --jobs 3 --niceness 0` on commit a3adaf9, completed every transistor run and printed the fits below, which come from the schematic (transistors). Its model part then stopped (failure note "Model at ff: sigma and the transfer did not settle"). So there is no ff figure for `lock_search_us`, `lock_reload_us`, `bw_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps`, the linear figures, `sigma_ps`, `cpu_total_s` or `cpu_chain_s`.
-
-| Fit at ff | Value |
-|---|---|
-| band, fine code c0 at N = 8 ... 15 | 114, 66.24; 100, 58.96; 88, 72.96; 79, 64.53; 71, 68.84; 65, 56.76; 59, 62.50; 54, 63.48 |
-| t_fine near the target | 139.8 fs at N = 8 rising to 144.1 fs at N = 15 (141.5 fs at N = 10) |
-| TDC mean step, sign threshold | 4.50 ps, 0.00 ps (no wrong sign) |
-| first tap edges, fb late and fb early | +5.0, +11.8, +11.8 ps; −4.0, −9.0, −11.8 ps |
-| N = 10 band 88: fine ends, first edge, divider, retime, release | 309.76 and 327.62 ps, 0.029 T, 55.8 ps, 50.2 ps, 42.0 ps |
-| noise budget at band 54, fine 63: period on its deck, f0 in the kick run | 212.976 ps, 4.6954 GHz |
-| Γ_rms, linearity pair, ph4 against ph0 (estimate) | 0.3375, 1.962 for 2 at phase 0.069, 0.2% of the peak h |
-| DCO c, flicker corner, L(1 MHz) (estimate) | 1.547e-17 s, 1.44 MHz, −90.8 dBc/Hz |
-| TDC device noise, reference (estimate, input figure) | 135 fs, 100 fs rms |
-| GAIN, until the first lock | Kp 13/2^6, Ki 9/2^11 (the loop bench's choice at N = 10, fine step 140.6 fs at band 88), × s(N)/16 |
-| LOCKGAIN, in lock | Kp 11/2^7, Ki 1/2^9 (reset), × s(N)/16 |
+At ss the race offset of −16.82 ps makes the searches with the feedback side late the slow ones (0.448 and 0.458 µs at N = 8 and 15, against 0.403 and 0.374 µs early). At ff the moved table × 1.003 is the slowest reload at every N (0.269 to 0.362 µs), as the fine step there is the smallest and the move is the most codes. Every reload into a moved table locks within 0.08 µs of the one into the table as stored.
 
 ## Gains in lock
 
-The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. Both were chosen once, at tt, from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec). The register page gives the reasons (SNIPE registers, Gains).
+The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. Both were chosen once, at tt: LOCKGAIN from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec), and GAIN with the logic bench. The register page gives the reasons (SNIPE registers, Gains).
 
 | Word | Pair | Chosen by |
 |---|---|---|
-| GAIN 0x963A | Kp 9/2^6, Ki 3/2^10 | `loop_model.design_gains` at N = 10, 10 MHz and ζ 1.2, with the end-to-end fine step (238.2 fs at band 49) and the staircase's mean step (5.56 ps) |
+| GAIN 0x347A | Kp 3/2^4, Ki 7/2^10 | the acquisition pair from the closing restart to the first lock, kept for its pull-in: the linear design at N = 10 and tt (`loop_model.design_gains`, 10 MHz and ζ 1.2), 0x963A, does not pull in the 1% residual that a 32 ps race offset leaves (failure note on the DR3 pull-in) |
 | LOCKGAIN 0x141A | Kp 1/2^4, Ki 1/2^10 | the fixed-probe model: the N = 10 bandwidth nearest 10 MHz, peaking under 1.5 dB at every N, among pairs whose scaled terms are whole integrator units at every N |
 
 The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear design that the bench prints beside as a development line (the staircase's equivalent step at the unprobed σ in place of the mean step) is not run.
@@ -279,56 +226,8 @@ The PFD model's held error agreed with interpolated crossings of the model's fb 
 
 ## Run time
 
-CPU of each ngspice process in the tt run above (commit 79d5bec), with other benches running on the same machine.
+CPU of each run at each corner in the clean-clone `.ci/run` of commit fca3ffa, with every other bench of the sign-off on the same machine.
 
-| Run at tt | CPU (s) |
-|---|---|
-| `dco_bands` | 265 |
-| `dco_n15_0` | 45 |
-| `dco_fine0` | 449 |
-| `tdc_staircase` | 907 |
-| `fit_release` | 19 |
-| `tdc_noise`, `period`, `isf`, `noise` | 8, 47, 453, 90 |
-| `lock_n8`, `lock_n10`, `lock_n15` | 108, 112, 108 |
-| model, pair in lock (seven runs of 33792 cycles over 16 N and phase pairs and 14 frequencies) | 63 |
-| model, development search (stopped at its first pair) | 1 |
-| total (`cpu_total_s`) | 2674 |
-| longest chain (`cpu_chain_s`): staircase, then the model | 1019 |
+CPU_TABLE
 
-The run took about 30 minutes of wall time on two slots. The run of commit 9152272 took 3174 s of CPU (chain 1259 s) under a heavier load, with 133 s for the development pair. The three parts run alone took about 4000 s of CPU: the joined bench leaves out the noise budget's code search (190 s) and TDC fit (119 s), and the lock runs' DCO fits (273 s), table run (248 s) and TDC fit (153 s), and adds the `period` run and three segments of `dco_fine0`. The harness builds, about 20 s each, are not counted.
-
-### The fits, 8cb83f6 and e995d2c
-
-Two standalone runs at tt, `benches/model.py --corner tt --jobs 2`, on commit 8cb83f6 (64 staircase offsets, DCO segments of 5 slow periods) and on commit e995d2c (32 offsets, 4.5 slow periods on KLU), schematic (transistors). On e995d2c the chain's race fit was left out, since no run `fit_race` exists on that commit. Both ran with other benches on the machine, at a load of about 8 and 9 to 10 on 8 cores. The accepted time points are the firmer measure, since the CPU moves with the load.
-
-| Run at tt | CPU (s), 8cb83f6 | CPU (s), e995d2c | Time points, 8cb83f6 | Time points, e995d2c |
-|---|---|---|---|---|
-| `dco_bands` | 273 | 255 | 6847 | 6179 |
-| `dco_n15_0` | 49 | 43 | 1051 | 959 |
-| `dco_fine0` | 458 | 423 | 11371 | 10256 |
-| `tdc_staircase` | 965 | 559 | 34789 | 17075 |
-| `fit_release` | 20 | 21 | | |
-| the five fits | 1765 | 1301 | | |
-| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 51, 0, 3, 538, 4, 22 | 58, 0, 3, 528, 4, 25 | | |
-| `lock_n8`, `lock_n10`, `lock_n15` | 151, 153, 151 | 140, 153, 145 | | |
-| model, proposal | 140, 1 | 121, 1 | | |
-| total (`cpu_total_s`) | 2980 | 2480 | | |
-| longest chain (`cpu_chain_s`) | 1118 (staircase, then `lock_n10`) | 1038 (band run, N = 15 fine run, noise decks, then the model) | | |
-
-The five fits took 26% less CPU, 1301 s against 1765 s. Per accepted time point the run of e995d2c took 18% more CPU in the staircase (32.7 against 27.7 ms) and 2% more in `dco_fine0`, where KLU alone saved 18% in a check run under equal load (failure note on the fits' CPU). Scaled by time points to the load of 8cb83f6, with KLU's 18%, the fits would take about 1070 s and the staircase about 475 s. Both stay above the aim of about 1000 s and 450 s (see that note). The staircase is no longer in the longest chain. On e995d2c the lock times, bandwidth, peaking, jitter and σ moved by at most 35 ns, 0.11 MHz (bw_max), 0.03 dB, 0.009 ps and 0.01 ps from the run of 8cb83f6. GAIN stayed Kp 9/2^6, Ki 3/2^10.
-
-Every printed fit moved by less than its resolution:
-
-| Fit at tt | 8cb83f6 | e995d2c |
-|---|---|---|
-| c0 at N = 8 ... 15 | 74.40, 59.64, 61.85, 70.25, 74.61, 75.54, 87.01, 110.12 | 74.44, 59.66, 61.86, 70.27, 74.62, 75.54, 87.00, 110.13 |
-| t_fine at N = 8 ... 15 (fs) | 237.9, 239.9, 240.1, 242.0, 243.0, 245.5, 247.8, 248.4 | 238.4, 240.3, 240.2, 242.1, 243.1, 245.6, 248.1, 248.3 |
-| bands at N = 8 ... 15 | 64, 56, 49, 43, 38, 34, 30, 26 | the same |
-| N = 10 band: fine ends, first edge, divider, retime | 305.18 and 335.44 ps, 0.024 T, 77.9 ps, 69.2 ps | 305.18 and 335.45 ps, 0.024 T, 77.8 ps, 69.0 ps |
-| TDC mean step, sign threshold | 5.56 ps (5.564), +0.00 ps | 5.54 ps (5.544), +0.00 ps |
-| first three edges, fb late and fb early | +7.0, +16.0, +16.0 ps; −5.0, −11.8, −16.0 ps | the same |
-| edges measured | 16 late, 16 early | 15 late, 15 early |
-
-The c0 moved by at most 0.04 codes and t_fine by at most 0.21% (N = 8). The mean step moved by −0.35%. Every reading of the 32 offsets is the reading of that offset in the 64-offset run. Beyond the third edge the edges now come from the coarser grid (late +28, +28, +28, +50 ... +83.5 ps, against +24, +28, +36, +40 ... +88 ps).
-
-At ff the same commit e995d2c (standalone, `--jobs 2`) printed every fit and the noise budget's sources, which come from the schematic (transistors). Against the ff fits of commit a3adaf9 (Results at ff, 64 offsets and 5 slow periods), c0 moved by at most 0.07 codes (N = 14, 62.50 to 62.57) and t_fine by at most 0.1 fs. The mean step went from 4.50 to 4.52 ps. The threshold, the first three edges on each side (+5.0, +11.8, +11.8 and −4.0, −9.0, −11.8 ps), the N = 10 band's ends, first edge, divider delay and release, GAIN (Kp 13/2^6, Ki 9/2^11) and the noise sources stayed the same to the digits printed; the retime delay went from 50.2 to 50.3 ps. The fits took 1548 s of CPU: `dco_bands` 258, `dco_n15_0` 62, `dco_fine0` 657, `tdc_staircase` 553 and `fit_release` 18 s. At ff the fine runs' bands are high (88 at N = 10), where a slow period holds about 2.7 of the ring's periods, so the DCO segments there are long. The noise decks took 60, 0, 3, 581, 6 and 11 s and the lock runs 152, 159 and 148 s. The model part then stopped as before (failure note "Model at ff: sigma and the transfer did not settle"), so the run printed no total, chain or figures.
+The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest), then the model, its jitter runs and the development lines. The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.

@@ -32,8 +32,44 @@ The staircase's offsets were chosen from the 64 readings of 8cb83f6. A reading d
 | 14, 18, 38, 62, 70, 86 (kept) | 32 | −0.35% | 0.90%, 2.19% |
 | 14, 18, 26, 38, 54, 74, 98 | 34 | +0.47% | 0.99%, 2.55% |
 
-**Fix.** The staircase runs 32 offsets, the DCO segments are 4.5 slow periods on KLU, and the staircase run ends 50 ps after its last reading (Model bench, Runs and fits). At tt on commit e995d2c (standalone, `--jobs 2`, load 9 to 10) the fits took 1301 s: `dco_bands` 255, `dco_n15_0` 43, `dco_fine0` 423, `tdc_staircase` 559 and `fit_release` 21 s. Every fit stayed within its resolution (Model bench, Run time). The staircase has 17075 accepted time points against 34789, and the DCO runs 10% fewer. Scaled by time points to the first run's load, the fits come to about 1070 s and the staircase to about 475 s.
+**Fix.** The staircase runs 32 offsets, the DCO segments are 4.5 slow periods on KLU, and the staircase run ends 50 ps after its last reading (Model bench, Runs and fits). At tt on commit e995d2c (standalone, `--jobs 2`, load 9 to 10) the fits took 1301 s: `dco_bands` 255, `dco_n15_0` 43, `dco_fine0` 423, `tdc_staircase` 559 and `fit_release` 21 s. Every fit stayed within its resolution (below). The staircase has 17075 accepted time points against 34789, and the DCO runs 10% fewer. Scaled by time points to the first run's load, the fits come to about 1070 s and the staircase to about 475 s.
 
 ## Open
 
 The aim of about 1000 s for the fits and 450 s for the staircase is missed at tt. With the 20 offsets of the lock region and the two that place the second and third edges, it cannot go much below 24 cycles. Six or fewer points beyond them spread the mean step by 1% rms or more over the stretches above. The tdc bench's 50 ps step limit shifted that bench's margins by 0.09 ps for 5 to 6% fewer Newton iterations (failure note on the tdc bench's CPU). It was not tried here. Other levers not tried: a shorter settle for the band run alone, whose table needs less precision than the fine runs (about 25 s). Segments sized by the corner's own periods from the band run would also help, by about a quarter of the fine runs at tt and more at ff. There the same commit took 1548 s for the fits, with 657 s in `dco_fine0`, since a slow period at the ff bands holds about 2.7 of the ring's periods.
+
+## The fits, 8cb83f6 and e995d2c
+
+Two standalone runs at tt, `benches/model.py --corner tt --jobs 2`, on commit 8cb83f6 (64 staircase offsets, DCO segments of 5 slow periods) and on commit e995d2c (32 offsets, 4.5 slow periods on KLU), schematic (transistors). On e995d2c the chain's race fit was left out, since no run `fit_race` exists on that commit. Both ran with other benches on the machine, at a load of about 8 and 9 to 10 on 8 cores. The accepted time points are the firmer measure, since the CPU moves with the load.
+
+| Run at tt | CPU (s), 8cb83f6 | CPU (s), e995d2c | Time points, 8cb83f6 | Time points, e995d2c |
+|---|---|---|---|---|
+| `dco_bands` | 273 | 255 | 6847 | 6179 |
+| `dco_n15_0` | 49 | 43 | 1051 | 959 |
+| `dco_fine0` | 458 | 423 | 11371 | 10256 |
+| `tdc_staircase` | 965 | 559 | 34789 | 17075 |
+| `fit_release` | 20 | 21 | | |
+| the five fits | 1765 | 1301 | | |
+| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 51, 0, 3, 538, 4, 22 | 58, 0, 3, 528, 4, 25 | | |
+| `lock_n8`, `lock_n10`, `lock_n15` | 151, 153, 151 | 140, 153, 145 | | |
+| model, proposal | 140, 1 | 121, 1 | | |
+| total (`cpu_total_s`) | 2980 | 2480 | | |
+| longest chain (`cpu_chain_s`) | 1118 (staircase, then `lock_n10`) | 1038 (band run, N = 15 fine run, noise decks, then the model) | | |
+
+The five fits took 26% less CPU, 1301 s against 1765 s. Per accepted time point the run of e995d2c took 18% more CPU in the staircase (32.7 against 27.7 ms) and 2% more in `dco_fine0`, where KLU alone saved 18% in a check run under equal load (failure note on the fits' CPU). Scaled by time points to the load of 8cb83f6, with KLU's 18%, the fits would take about 1070 s and the staircase about 475 s. Both stay above the aim of about 1000 s and 450 s (see that note). The staircase is no longer in the longest chain. On e995d2c the lock times, bandwidth, peaking, jitter and σ moved by at most 35 ns, 0.11 MHz (bw_max), 0.03 dB, 0.009 ps and 0.01 ps from the run of 8cb83f6. GAIN stayed Kp 9/2^6, Ki 3/2^10.
+
+Every printed fit moved by less than its resolution:
+
+| Fit at tt | 8cb83f6 | e995d2c |
+|---|---|---|
+| c0 at N = 8 ... 15 | 74.40, 59.64, 61.85, 70.25, 74.61, 75.54, 87.01, 110.12 | 74.44, 59.66, 61.86, 70.27, 74.62, 75.54, 87.00, 110.13 |
+| t_fine at N = 8 ... 15 (fs) | 237.9, 239.9, 240.1, 242.0, 243.0, 245.5, 247.8, 248.4 | 238.4, 240.3, 240.2, 242.1, 243.1, 245.6, 248.1, 248.3 |
+| bands at N = 8 ... 15 | 64, 56, 49, 43, 38, 34, 30, 26 | the same |
+| N = 10 band: fine ends, first edge, divider, retime | 305.18 and 335.44 ps, 0.024 T, 77.9 ps, 69.2 ps | 305.18 and 335.45 ps, 0.024 T, 77.8 ps, 69.0 ps |
+| TDC mean step, sign threshold | 5.56 ps (5.564), +0.00 ps | 5.54 ps (5.544), +0.00 ps |
+| first three edges, fb late and fb early | +7.0, +16.0, +16.0 ps; −5.0, −11.8, −16.0 ps | the same |
+| edges measured | 16 late, 16 early | 15 late, 15 early |
+
+The c0 moved by at most 0.04 codes and t_fine by at most 0.21% (N = 8). The mean step moved by −0.35%. Every reading of the 32 offsets is the reading of that offset in the 64-offset run. Beyond the third edge the edges now come from the coarser grid (late +28, +28, +28, +50 ... +83.5 ps, against +24, +28, +36, +40 ... +88 ps).
+
+At ff the same commit e995d2c (standalone, `--jobs 2`) printed every fit and the noise budget's sources, which come from the schematic (transistors). Against the ff fits of commit a3adaf9 (Results at ff, 64 offsets and 5 slow periods), c0 moved by at most 0.07 codes (N = 14, 62.50 to 62.57) and t_fine by at most 0.1 fs. The mean step went from 4.50 to 4.52 ps. The threshold, the first three edges on each side (+5.0, +11.8, +11.8 and −4.0, −9.0, −11.8 ps), the N = 10 band's ends, first edge, divider delay and release, GAIN (Kp 13/2^6, Ki 9/2^11) and the noise sources stayed the same to the digits printed; the retime delay went from 50.2 to 50.3 ps. The fits took 1548 s of CPU: `dco_bands` 258, `dco_n15_0` 62, `dco_fine0` 657, `tdc_staircase` 553 and `fit_release` 18 s. At ff the fine runs' bands are high (88 at N = 10), where a slow period holds about 2.7 of the ring's periods, so the DCO segments there are long. The noise decks took 60, 0, 3, 581, 6 and 11 s and the lock runs 152, 159 and 148 s. The model part then stopped as before (failure note "Model at ff: sigma and the transfer did not settle"), so the run printed no total, chain or figures.
