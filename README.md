@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 17bb103, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 496 tests.
+Every figure in the first table and under Run time comes from one run of `.ci/run` on a clean clone of commit 17bb103, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 496 tests. The model bench's table comes from its `signoff sim` runs on commit c703bd0 at tt, ss and ff, and the paragraph on the gain words from the clean-clone `.ci/run` of commit fca3ffa, the first with the model bench in the sign-off and the reset words in every bench. That run ended SIGNOFF FAIL: the loop's ff settling run stopped on a collapsed time step, and the model bench at every corner and the detector at ss did not finish within the sign-off's 115-minute time-out. It took 121.9 minutes (7316 s) and 812 CPU-minutes (801m28 user, 10m52 sys), so it also missed CI's 120-minute limit.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -66,11 +66,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 17
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long; none of the three needed it in this run. The transistor runs start from the transistor restart fit's word, whose period now comes from the second fb interval after the release, and the DJ row is the TIE of ph0 against the reference's grid (T_ref/N, mean removed), with the fitted-grid figure beside it (the loop page). Against the clean-clone run of cf2c148 the settling run grew from 36, 36 and 44 cycles to 52, 56 and 52 at tt, ss and ff, and its mean error at ss went from -5.45 to +0.22 ps. The transistor runs' start error is unchanged, and their drift moved from 0.21, 0.37 and 0.21 to 0.26, 0.28 and 0.28 ps a cycle. DJ on the fitted grid moved from 1.86, 2.41 and 0.64 to 1.49, 2.10 and 0.76 ps, and on the reference's grid from 2.72, 5.03 and 2.04 ps (the transistor runs of the clean-clone run of e4aef0a, which had the decks of cf2c148, read that way) to 2.97, 3.84 and 2.66 ps. The gap to the model moved from 6.3, 13.4 and 4.3 to 6.6, 16.1 and 5.1%. Every other figure is that of the run of cf2c148 to the printed digit, but the divider's replica error at ss and ff (0.55 and 0.53 ps, against 0.54 and 0.52). At ss the detector reads fast for N = 15 with the DCO slow.
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a closing restart to the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock, and GAIN's word into both for its settling run, which starts 40 ps off; until the run of 17bb103 it ran a pair designed at each corner (9/2^6 and 3/2^10 at tt). LOOPMOVE The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is in the sign-off at tt, ss and ff. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a closing restart to the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock, and GAIN's word into both for its settling run, which starts 40 ps off; until the run of 17bb103 it ran a pair designed at each corner (9/2^6 and 3/2^10 at tt). In the clean-clone `.ci/run` of commit fca3ffa, the first with these words, the loop bench's transistor run held lock at tt, ss and ff with DJ of 2.14, 3.20 and 1.65 ps on the reference's grid (2.97, 3.84 and 2.66 ps at 17bb103) and a gap to the model of 2.2, 11.8 and 1.8% (6.6, 16.1 and 5.1%); its settling run settled at tt in 52 cycles and at ss in 200, and stopped on a collapsed time step at ff, so `locked` was 0 there and that run ended SIGNOFF FAIL (failure notes on the ff settling abort and on the loop bench's CPU, attempt 24). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is in the sign-off at tt, ss and ff. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 One calibration holds a limited temperature swing, since the loop tracks with the fine bank alone after the searches. `make temperature` runs the DCO with its loads at each corner's lock codes for N = 8, 10 and 15 over -40 to 125 °C (the DCO page, transistors, commit 19b2e19): at ff, calibrated at -40 °C, the fine range stops reaching the target after 25.7, 26.8 and 55.7 °C of warming, and at ss, calibrated at 125 °C, below 11.6 °C at N = 8. A tracking mode that steps the band is later work (DR24).
 
-| Figure (`model` bench) | tt | ss | ff | Limit | Source |
+| Figure (`model` bench, `signoff sim` runs of commit c703bd0) | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.435 | 0.458 | 0.518 | ≤ 2.0 | model |
 | lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.253 | 0.250 | 0.362 | ≤ 1.0 | model |

@@ -29,7 +29,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 
 `benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
-The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value, which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, outside lock, as a closing restart can land, so it runs the pair that the logic runs from a closing restart: GAIN at its reset value, which the harness also writes into LOCKGAIN. From a 40 ps start the TDC reads several taps and the loop runs near its linear bandwidth, where the pair in lock, chosen for the sign-detector loop inside the first code, is about half as fast as GAIN: the loop model gives 111 cycles at tt and 148 at ff to the settled test with LOCKGAIN, and 48 and 83 with GAIN (failure note on the loop bench's CPU, attempt 23). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
+The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value, which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, outside lock, as a closing restart can land, so it runs the pair that the logic runs from a closing restart: GAIN at its reset value, which the harness also writes into LOCKGAIN. From a 40 ps start the TDC reads several taps and the loop runs near its linear bandwidth, where the pair in lock, chosen for the sign-detector loop inside the first code, is about half as fast as GAIN: the loop model gives 111 cycles at tt and 148 on an ff-like fit to the settled test with LOCKGAIN, and 48 and 83 with GAIN (failure note on the loop bench's CPU, attempt 23). At ss, on the fit of the CI run of fca3ffa, it is the other way: 88 cycles with LOCKGAIN and 183 with GAIN, so that run's ss settling run was 187 cycles long (attempt 24). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
 2. Settling run, beside steps 3 and 4, with GAIN's reset word in both registers: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.

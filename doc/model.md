@@ -122,7 +122,7 @@ The error of each compared reference edge is read on the falling edge that follo
 
 ## Results
 
-Every figure in this section comes from the bench in the clean-clone `.ci/run` of commit fca3ffa, through `signoff run`, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
+Every figure in this section comes from three runs of the bench through `signoff sim signoff/snipe.toml model --corner C` on commit c703bd0, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C), run side by side with no other bench at first. The bench's code, and all that it calls, is that of commit fca3ffa. In the clean-clone `.ci/run` of fca3ffa the bench did not finish within the sign-off's 115-minute time-out at any corner (Run time). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
@@ -226,8 +226,18 @@ The PFD model's held error agreed with interpolated crossings of the model's fb 
 
 ## Run time
 
-CPU of each run at each corner in the clean-clone `.ci/run` of commit fca3ffa, with every other bench of the sign-off on the same machine.
+CPU of each run at each corner in the three `signoff sim` runs of commit c703bd0 (Results), which ran side by side.
 
-CPU_TABLE
+| Run | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| `dco_bands`, `dco_n15_0`, `dco_fine0` | 191, 35, 301 | 183, 22, 227 | 213, 55, 508 |
+| `tdc_staircase`, `fit_release`, `race_offset` | 440, 19, 98 | 414, 23, 104 | 466, 17, 109 |
+| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 39, 0, 2, 450, 11, 47 | 42, 0, 2, 451, 12, 41 | 44, 0, 2, 458, 28, 38 |
+| `lock_n8`, `lock_n10`, `lock_n15` | 194, 145, 186 | 165, 121, 156 | 230, 172, 212 |
+| `model`, `jitter`, `proposal` | 167, 35, 3 | 164, 38, 3 | 156, 35, 4 |
+| total (`cpu_total_s`) | 2363 | 2170 | 2745 |
+| longest chain (`cpu_chain_s`) | 980 | 959 | 1032 |
+
+At ff the bench is 14% over its 2400 s and its chain 3% over 1000 s, the fine runs (`dco_fine0`, 508 s) being longest at ff's high bands (failure note on the model bench's CPU). In the clean-clone `.ci/run` of commit fca3ffa the bench ran at its lowered priority behind the loop's runs, and none of its three corners finished within the sign-off's 115 minutes. Its ngspice runs waited in the run pool behind the other benches', so its `isf` decks started only about 110 minutes into the sign-off; at the time-out ss had printed its fits and noise sources and was in its model part, and tt and ff had printed nothing.
 
 The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest), then the model, its jitter runs and the development lines. The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.

@@ -86,4 +86,6 @@ In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, 
 
 23. The settling run with GAIN's reset word (0x347A, Kp 3/2^4, Ki 7/2^10) in both registers, in place of LOCKGAIN's 0x141A. The run starts 40 ps off, outside lock, where the TDC reads several taps and the loop runs near its linear bandwidth, so the pair in lock is the slow one there. Loop model (`settling_start`, N = 10, 40 ps, start errors within ±10 ps), worst count to the settled test: 111 cycles at tt (t_fine 238.3 fs, TDC step 5.69 ps), 148 with an ff-like fit (141 fs, 4.5 ps) and 104 with a slow fit (300 fs, 7.2 ps) for 0x141A; 48, 83 and 47 for 0x347A; 80, 116 and 73 for 0xB719. At about 35 s a cycle on this machine the ff settling run with 0x141A would take about 5200 s alone, beyond the loop's whole budget. The bench now takes GAIN's reset word for the settling run and LOCKGAIN's for the transistor run, which starts in lock; the figures are those of the CI run that follows it (loop page).
 
-Fix, open: at tt the bench is 89% over its 4000 s and its chain 80% over 2400 s. With the pair in lock the settling run is the largest share, and its length follows the pair's linear bandwidth from the 40 ps start. The lever left in the bench is a settled test whose window ends at the run's last update (the word's move taken from the readings, which the logic integrates exactly for shifts up to 11, with the debug frames as a check), about 8 cycles of the settling run; it was not tried.
+24. Attempt 23 in the clean-clone `.ci/run` of commit fca3ffa (transistors, the settling run on the model oscillator). At tt the settling run with 0x347A settled at its first length, 52 cycles, and the bench took 6095 s with a chain of 4015 s (`locked` 1, DJ 2.14 ps, agreement 2.2%). At ss the loop model found no excess that settles within its horizon with 0x347A on the ss fit (t_fine 406.4 fs, TDC step 7.78 ps, first reading −33): its best worst count is 183 cycles at the bottom of its excess grid, so the settling run was 187 cycles (649 ns) and ran about 100 minutes of CPU alone. With 0x141A the same model gives 88 cycles at ss. At ff the settling run stopped on a collapsed time step at 227.9 ns (failure note on the ff settling abort), so `locked` was 0 there, though the transistor run held lock (DJ 1.65 ps, agreement 1.8%, 7587 s, chain 4930 s). So neither reset word is short at every corner from a 40 ps start: LOCKGAIN is slow at ff (148 cycles in the model) and GAIN does not settle in the model at ss within 200 cycles; the cause in the model was not traced.
+
+Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s before attempt 23, and is 52% and 67% over in the run of attempt 24. With the pair in lock the settling run is the largest share, and its length follows the pair's linear bandwidth from the 40 ps start. The lever left in the bench is a settled test whose window ends at the run's last update (the word's move taken from the readings, which the logic integrates exactly for shifts up to 11, with the debug frames as a check), about 8 cycles of the settling run; it was not tried.

@@ -22,3 +22,15 @@ Cause: the reported step, 5e-24 s, is an eighth of ngspice's minimum step (1e-11
 Fix: the decks with the model oscillator (the settling run and its restart fit) set `trtol=0.3`, so that the step shrinks across the taps' edges and nowhere else. The circuit is unchanged.
 
 Result: the ff settling run of the present bench (56 compared cycles, 188 ns, development run of commit ddd6dfd) ran to its end in 1590 s of CPU and settled, its integrator still over its last 16 cycles and its errors within -1.1 to -2.2 ps (Closed loop, Results).
+
+## Again at 227.9 ns, with GAIN's word in the settling run
+
+In the clean-clone `.ci/run` of commit fca3ffa the ff settling run (GAIN's reset word 0x347A in both registers, 40 ps start, 329 ns planned, `trtol=0.3`, 4 ps steps) stopped with "Timestep too small; time = 2.27871e-07, timestep = 5e-24: cause unrecorded". The bench caught it, printed no settling figures and reported `locked` 0, although its transistor run held lock. The change of gains moved the run's trajectory, and another pair of fast edges met in one step, as in the cause above.
+
+Attempts, each the same deck from that CI run, run outside the bench with one change:
+1. `trtol=0.2`: ran to its end at 329 ns (89,855 output points) and passed the bench's settled test over its last 16 updates (readings 8 late and 8 early, trend 0.03 ps a cycle, integrator move 0, worst error 1.5 ps).
+2. a 3.5 ps step limit with `trtol=0.3`: ran to its end (98,764 output points) and settled (readings 7 late and 9 early, move 0.014 LSB, worst error 0.96 ps).
+
+Each took about 50 minutes of CPU beside the CI run; the CI run's deck had 60,679 points when it stopped at 227.9 ns. The settled test was applied to each run's whole stretch of compared edges, read from its waveforms outside the bench.
+
+Fix: open. `trtol=0.2` on the settling decks is the candidate, the cheaper of the two, to be shown at tt and ss in the next sign-off run; it is not in the tree.
