@@ -19,3 +19,7 @@ Attempt 3 (clean-clone `.ci/run` of commit cf2c148): the deck benches run as com
 ## Against 100 minutes on the slower machine
 
 The clean-clone `.ci/run` of commit 17bb103 took 104.6 minutes (6274 s: spec stage 5805 s, faults 243 s) and 720 CPU-minutes, with the settled test of DR22 in the loop bench and before the model, spacing, power and flow benches. The sign-off alone took 100.8 minutes, over the architecture's 100, and the benches 41,523 s of CPU (README, Run time). Every bench whose decks are those of e4aef0a took 3 to 27% more CPU at tt than in that commit's run on the slower machine, so this machine counts more than that one, and the loop grew by its longer settling runs. The dco sweep at ss with doubled wires and the detector's last rounds waited behind the loop's runs and started only as these ended, and in the spec stage's last ten minutes the process table showed three and then one ngspice run under way, the detector's last races. Open: today's benches must come down to about 75% of their CPU on the slower machine (DR25).
+
+## With the model bench in
+
+The clean-clone `.ci/run` of commit fca3ffa, the first with the model bench at tt, ss and ff, took 121.9 minutes (7316 s: spec stage 6901 s, faults 186 s) and 812 CPU-minutes (801m28 user, 10m52 sys), past CI's 120 minutes. The spec stage ended on the sign-off's 115-minute time-out of the model bench at every corner and of the detector at ss, whose runs waited in the run pool behind the loop's. The loop bench took 6095, 9592 and 7587 s at tt, ss and ff (chains 4015, 6291 and 4930 s): its ss settling run was 200 cycles long (failure note on the loop bench's CPU, attempt 24). The other benches took less CPU than in the run of 17bb103 (dco 850 + 884, 747 + 922 and 712 + 650 s; tdc 1534, 1465 and 1634 s; divider 828, 859 and 874 s), on the same decks. The model bench alone took 2363, 2170 and 2745 s in its `signoff sim` runs of commit c703bd0. Fix: open; the room is the run-time issue's, and the loop's settling run is its largest share.
