@@ -386,10 +386,9 @@ RUN_CHAIN = {
     "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "race_offset")),
     "model": (sum, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
     "jitter": (sum, ("model",)),
-    "proposal": (sum, ("jitter",)),
 }
-# runs that a bench option leaves out
-OPTIONAL_RUNS = {"proposal"}
+# runs that a bench option leaves out: none today
+OPTIONAL_RUNS = frozenset()
 
 
 def chain_cpu(cpu, chain=RUN_CHAIN, optional=OPTIONAL_RUNS):
@@ -508,14 +507,6 @@ def meets(figures):
             and figures["peaking_db"] <= 2.0)
 
 
-def propose(fit, sources, sigma):
-    """Development line, no model run: the linear design at N = 10 with the staircase's
-    equivalent step at the unprobed sigma in place of the mean step."""
-    step = detector_step(fit, sources, sigma)
-    design = loop_model.design_gains(fit["dco"][GAIN_RATIO]["t_fine"], step, GAIN_RATIO)
-    return {key: design[key] for key in ("kp_m", "kp_s", "ki_m", "ki_s")}, design, step
-
-
 # output
 
 def latencies(n):
@@ -606,7 +597,6 @@ def main():
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side")
     parser.add_argument("--niceness", type=int, default=10,
                         help="priority of the bench and its runs, as nice takes it")
-    parser.add_argument("--no-proposal", action="store_true")
     parser.add_argument("--plot", help="PNG of the closed-loop transfer at every N")
     args = parser.parse_args()
 
@@ -685,15 +675,9 @@ def bench(args, corner, runner, pool, lock_pool):
     sources = model_sources(figures)
     acquisition = todays_gains()
     gains = lock_gains()
-    start = time.thread_time()
-    design = loop_model.design_gains(fit["gain_t_fine"], fit["t_tdc"], GAIN_RATIO)
-    runner.cpu["proposal"] = time.thread_time() - start
     print(f"register words run, at reset and the same at every corner: {word_text('GAIN', acquisition)}"
           f" until the first lock, {word_text('LOCKGAIN', gains)} from it; both x s(N)/16, at N = 8 ... 15:"
           f" {', '.join(f'{loop_model.SCALE[n]}/16' for n in RATIOS)}")
-    print(f"development: GAIN's linear design at N = 10 on this corner's fit (fine step"
-          f" {fit['gain_t_fine'] * 1e15:.1f} fs at band {fit['gain_band']}, TDC mean step"
-          f" {fit['t_tdc'] * 1e12:.2f} ps) would be {gain_text(design)}; not run")
     sys.stdout.flush()
 
     with runner.slot():
@@ -743,13 +727,6 @@ def bench(args, corner, runner, pool, lock_pool):
           f" flicker); the budget with the sigma-delta folded at the reference rate as the model"
           f" samples it {noise_result['folded'] * 1e12:.3f} ps, as taken {noise_result['jitter'] * 1e12:.3f} ps")
     sys.stdout.flush()
-
-    if not args.no_proposal:
-        start = time.thread_time()
-        pair, design, step = propose(fit, sources, per_n[GAIN_RATIO]["sigma"])
-        runner.cpu["proposal"] += time.thread_time() - start
-        print(f"development: linear design at N = 10 with the staircase's step at the unprobed sigma"
-              f" ({step * 1e12:.2f} ps): {gain_text(pair)}, linear {mhz(design['bw'])}; not run")
 
     done, _ = concurrent.futures.wait([lock], return_when=concurrent.futures.FIRST_EXCEPTION)
     lock_figures = lock.result()

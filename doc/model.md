@@ -207,7 +207,7 @@ The chip has one pair of words at every corner, the logic's reset GAIN and LOCKG
 | GAIN 0x347A | Kp 3/2^4, Ki 7/2^10 | the acquisition pair from the closing restart to the first lock, kept for its pull-in: the linear design at N = 10 and tt (`loop_model.design_gains`, 10 MHz and ζ 1.2), 0x963A, does not pull in the 1% residual that a 32 ps race offset leaves (failure note on the DR3 pull-in) |
 | LOCKGAIN 0x141A | Kp 1/2^4, Ki 1/2^10 | the fixed-probe model: the N = 10 bandwidth nearest 10 MHz, peaking under 1.5 dB at every N, among pairs whose scaled terms are whole integrator units at every N |
 
-The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The linear design that the bench prints beside as a development line (the staircase's equivalent step at the unprobed σ in place of the mean step) is not run.
+The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The bench designs no gain at its corner: the run of c703bd0 still printed two linear designs on its own fit as development lines (`proposal`, 3 to 4 s), which no run used, and they have since been taken out.
 
 ## Earlier runs
 
@@ -240,4 +240,4 @@ CPU of each run at each corner in the three `signoff sim` runs of commit c703bd0
 
 At ff the bench is 14% over its 2400 s and its chain 3% over 1000 s, the fine runs (`dco_fine0`, 508 s) being longest at ff's high bands (failure note on the model bench's CPU). In the clean-clone `.ci/run` of commit fca3ffa the bench ran at its lowered priority behind the loop's runs, and none of its three corners finished within the sign-off's 115 minutes. Its ngspice runs waited in the run pool behind the other benches', so its `isf` decks started only about 110 minutes into the sign-off; at the time-out ss had printed its fits and noise sources and was in its model part, and tt and ff had printed nothing.
 
-The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest), then the model, its jitter runs and the development lines. The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.
+The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest), then the model and its jitter runs. The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.
