@@ -300,20 +300,26 @@ def budget_sources(figures, quantization=None):
         raise ValueError(f"noise figures lack {error}") from None
 
 
+def sample_columns(series, what):
+    """Series sampled once a reference cycle, as finite columns of 256 or more samples."""
+    try:
+        x = np.asarray(series, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} must be numbers") from None
+    if x.ndim == 1:
+        x = x[:, None]
+    if x.ndim != 2 or x.shape[0] < 256 or not np.all(np.isfinite(x)):
+        raise ValueError(f"{what} must be finite columns of 256 or more samples")
+    return x
+
+
 def residual_spectrum(series, t_ref=T_REF, bins=48, band=(1e4, 1 / (2 * T_REF))):
     """One-sided spectrum (s^2/Hz) of residual series sampled once a reference cycle, averaged
     over the series (columns) and over log-spaced bins, as a function of frequency.
 
     Below the lowest bin it holds the lowest bin's level, above the highest the highest's.
     """
-    try:
-        x = np.asarray(series, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("residual series must be numbers") from None
-    if x.ndim == 1:
-        x = x[:, None]
-    if x.ndim != 2 or x.shape[0] < 256 or not np.all(np.isfinite(x)):
-        raise ValueError("residual series must be finite columns of 256 or more samples")
+    x = sample_columns(series, "residual series")
     count = x.shape[0]
     x = x - x.mean(axis=0)
     spectrum = np.mean(np.abs(np.fft.rfft(x, axis=0)) ** 2, axis=1) * 2 * t_ref / count
@@ -338,14 +344,7 @@ def residual_spectrum(series, t_ref=T_REF, bins=48, band=(1e4, 1 / (2 * T_REF)))
 def band_rms(series, band=BAND, t_ref=T_REF):
     """rms of series sampled once a reference cycle (columns averaged) within the band, from
     the periodogram; the band must lie inside what the series resolves."""
-    try:
-        x = np.asarray(series, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("series must be numbers") from None
-    if x.ndim == 1:
-        x = x[:, None]
-    if x.ndim != 2 or x.shape[0] < 256 or not np.all(np.isfinite(x)):
-        raise ValueError("series must be finite columns of 256 or more samples")
+    x = sample_columns(series, "series")
     count = x.shape[0]
     low, high = band
     if not (1 / (count * t_ref) < low < high <= 1 / (2 * t_ref)):
