@@ -12,7 +12,7 @@ import numpy as np
 import snipe_bench
 from snipe_bench import (PHASES, RELEASE_PROBES, RIG_ERRORS, RIG_FIRST_EDGE, RIG_PERIOD, RIG_START_BANDS,
                          RIG_START_PERIODS, Corner, SimulationError, crossings, expected_band, expected_ratio,
-                         release_check, release_line, release_window, rig_deck, worst_ps)
+                         race_timing, release_check, release_line, release_window, rig_deck, worst_ps)
 
 REFERENCE = 312.5e6
 RATIOS = (8, 15)
@@ -257,45 +257,14 @@ def span_period(t, v, level, settle, label):
     return float((edges[-1] - edges[0]) / steps.size), (None if steps.size < 2 else (steps[-1] / steps[0] - 1) * 100)
 
 
-def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
-    """Feedback side less reference side, each less its ideal time after the release edge."""
-    if period <= 0 or compare_edge <= release_edge:
-        raise ValueError(f"period {period} or edges {release_edge}, {compare_edge} do not fit a race")
-    return float((race_fb - release_edge - ratio * period) - (race_ref - compare_edge))
-
-
 def race_figures(waves, ratio, vdd, label):
     """fast, valid, start offset, steady DCO period, and feedback less reference edge at the flop."""
+    timing = race_timing(waves, ratio, vdd, label)
     t = waves["time"]
-    race_edge = RIG_FIRST_EDGE + 3 * RIG_PERIOD
-    ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
-    if ref.size == 0:
-        raise SimulationError(f"{label}: no reference edge")
-    release_edge = ref[np.argmin(abs(ref - (RIG_FIRST_EDGE + 2 * RIG_PERIOD)))]
-    compare_edge = ref[np.argmin(abs(ref - race_edge))]
-    if abs(compare_edge - race_edge) > 0.2e-9 or abs(release_edge - compare_edge + RIG_PERIOD) > 0.2e-9:
-        raise SimulationError(f"{label}: reference edges k+2 and k+3 not found")
-
-    ph0 = crossings(t, waves["v(ph0)"], vdd / 2, "rise")
-    ph0 = ph0[ph0 > release_edge]
-    if ph0.size < ratio + 1:
-        raise SimulationError(f"{label}: {ph0.size} ph0 edges after release, need {ratio + 1}")
-    period = float(np.mean(np.diff(ph0[-(ratio // 2):])))
-
-    race_ref = crossings(t, waves["v(xfd.race_ref)"], vdd / 2, "rise")
-    race_fb = crossings(t, waves["v(xfd.race_fb)"], vdd / 2, "rise")
-    race_ref = race_ref[race_ref > release_edge + 0.5 * RIG_PERIOD]
-    race_fb = race_fb[race_fb > release_edge + 0.5 * RIG_PERIOD]
-    if race_ref.size != 1 or race_fb.size != 1:
-        raise SimulationError(f"{label}: {race_ref.size} reference and {race_fb.size} feedback race edges")
-
-    # each side less its ideal time: one reference period, and N DCO periods, after edge k+2
-    offset = race_offset(release_edge, compare_edge, race_ref[0], race_fb[0], period, ratio)
-
     end = t[-1]
     fast = float(np.interp(end, t, waves["v(fast)"])) > vdd / 2
     valid = float(np.interp(end, t, waves["v(valid)"])) > vdd / 2
-    return fast, valid, offset, period, float(race_fb[0] - race_ref[0])
+    return fast, valid, timing["offset"], timing["period"], timing["race_fb"] - timing["race_ref"]
 
 
 def race(runner, band, fine, ratio, label):

@@ -28,7 +28,7 @@ WINDOW_W = 40e-12
 RACE_OFFSET = 0.0
 # the ratio whose band the model bench races on transistors
 RACE_RATIO = 10
-RACE_PROBES = ["v(ref)", "v(ph0)", "v(xfd.race_ref)", "v(xfd.race_fb)"]
+RACE_PROBES = measure.RACE_PROBES
 # the moved reloads: every period of the table times 1 + TABLE_MOVE, then 1 - TABLE_MOVE
 TABLE_MOVE = 0.003
 # clk bridge 1 ps, d_cosim 10 ps, half of the 12 ps dac edge
@@ -108,48 +108,13 @@ def worst(per_case):
 # race start offset
 
 def race_start_offset(waves, ratio, vdd):
-    """Start offset of one race of the detector's rig, fb side late positive.
-
-    waves: time and RACE_PROBES of a rig deck armed at edge k, released at k + 2. Each side is
-    taken less its ideal time after the release edge: N steady DCO periods for the feedback,
-    one reference period for the reference.
-    """
+    """Start offset of one race of the detector's rig, fb side late positive, with the steady
+    DCO period, the release edge and the two race flops' edges."""
     try:
-        t = np.asarray(waves["time"], dtype=float)
-        columns = {name: np.asarray(waves[name], dtype=float) for name in RACE_PROBES}
-    except KeyError as error:
-        raise LockError(f"race: no {error} in the waves") from None
-    except (TypeError, ValueError) as error:
-        raise LockError(f"race: garbled waves: {error}") from None
-    if t.ndim != 1 or t.size < 2 or any(v.shape != t.shape for v in columns.values()):
-        raise LockError("race: the waves are not series of one length")
-    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise LockError("race: time does not rise")
-    level = vdd / 2
-    ref = measure.crossings(t, columns["v(ref)"], level, "rise")
-    if ref.size < 2:
-        raise LockError("race: fewer than two reference edges")
-    release = ref[np.argmin(abs(ref - (measure.RIG_FIRST_EDGE + 2 * measure.RIG_PERIOD)))]
-    compare = ref[np.argmin(abs(ref - (measure.RIG_FIRST_EDGE + 3 * measure.RIG_PERIOD)))]
-    if (abs(compare - measure.RIG_FIRST_EDGE - 3 * measure.RIG_PERIOD) > 0.2e-9
-            or abs(compare - release - measure.RIG_PERIOD) > 0.2e-9):
-        raise LockError("race: reference edges k + 2 and k + 3 not found")
-
-    ph0 = measure.crossings(t, columns["v(ph0)"], level, "rise")
-    ph0 = ph0[ph0 > release]
-    if ph0.size < ratio + 1:
-        raise LockError(f"race: {ph0.size} ph0 edges after the release, need {ratio + 1}")
-    period = float(np.mean(np.diff(ph0[-(ratio // 2):])))
-
-    sides = {}
-    for side in ("race_ref", "race_fb"):
-        edges = measure.crossings(t, columns[f"v(xfd.{side})"], level, "rise")
-        edges = edges[edges > release + 0.5 * measure.RIG_PERIOD]
-        if edges.size != 1:
-            raise LockError(f"race: {edges.size} rising {side} edges after the release, need 1")
-        sides[side] = float(edges[0])
-    offset = (sides["race_fb"] - release - ratio * period) - (sides["race_ref"] - compare)
-    return {"offset": float(offset), "period": period, "release": float(release), **sides}
+        timing = measure.race_timing(waves, ratio, vdd)
+    except SimulationError as error:
+        raise LockError(str(error)) from None
+    return {name: timing[name] for name in ("offset", "period", "release", "race_ref", "race_fb")}
 
 
 def race_offsets(offset, n, measured=RACE_RATIO):

@@ -4,9 +4,9 @@
 import numpy as np
 import pytest
 
-from detector import END_BOUND, END_RELEASES, drive, end_releases, period_bound, race_offset
+from detector import END_BOUND, END_RELEASES, drive, end_releases, period_bound
 from snipe_bench import (RIG_FIRST_EDGE, RIG_PERIOD, RIG_START_BANDS, RIG_START_PERIODS, SimulationError,
-                         expected_band, release_check, release_time, release_window, start_check, worst_ps)
+                         expected_band, race_offset, release_check, release_time, release_window, start_check, worst_ps)
 
 VDD = 0.7
 PERIOD = 320e-12
