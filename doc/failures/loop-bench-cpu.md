@@ -89,3 +89,5 @@ In the clean-clone `.ci/run` of commit 17bb103 (the settled test of attempt 17, 
 24. Attempt 23 in the clean-clone `.ci/run` of commit fca3ffa (transistors, the settling run on the model oscillator). At tt the settling run with 0x347A settled at its first length, 52 cycles, and the bench took 6095 s with a chain of 4015 s (`locked` 1, DJ 2.14 ps, agreement 2.2%). At ss the loop model found no excess that settles within its horizon with 0x347A on the ss fit (t_fine 406.4 fs, TDC step 7.78 ps, first reading −33): its best worst count is 183 cycles at the bottom of its excess grid, so the settling run was 187 cycles (649 ns) and ran about 100 minutes of CPU alone. With 0x141A the same model gives 88 cycles at ss. At ff the settling run stopped on a collapsed time step at 227.9 ns (failure note on the ff settling abort), so `locked` was 0 there, though the transistor run held lock (DJ 1.65 ps, agreement 1.8%, 7587 s, chain 4930 s). So neither reset word is short at every corner from a 40 ps start: LOCKGAIN is slow at ff (148 cycles in the model) and GAIN does not settle in the model at ss within 200 cycles; the cause in the model was not traced.
 
 Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s before attempt 23, and is 52% and 67% over in the run of attempt 24. With the pair in lock the settling run is the largest share, and its length follows the pair's linear bandwidth from the 40 ps start. The lever left in the bench is a settled test whose window ends at the run's last update (the word's move taken from the readings, which the logic integrates exactly for shifts up to 11, with the debug frames as a check), about 8 cycles of the settling run; it was not tried.
+
+25. A coarser step on the settling decks, which hold only the TDC, retime and freqdet on transistors: in the settling run at tt of fca3ffa 45,745 points over 175 ns, 3.8 ps apart on average, so the 4 ps limit sets nearly every step. The model restart fit of that run's deck, run alone with one change: an 8 ps limit with an 8 ps first step stopped on a collapsed step at 1.40 ns at tt (singular matrix at the reference driver's kit buffer), and a 12 ps limit at 2.10 ns; an 8 ps limit with a 4 ps first step ran to its end at tt with 2650 points against 4633, but stopped at 1.08 ns at ff (singular matrix in the freqdet), as did 6 and 7 ps there (1.36 and 1.96 ns); 5 ps ran on at ff. Not kept: the step that a coarser limit saves is lost where the reset and the first edges meet, at ff first, and 5 ps would save at most a fifth of the settling run's points.
