@@ -93,3 +93,5 @@ Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s
 25. A coarser step on the settling decks, which hold only the TDC, retime and freqdet on transistors: in the settling run at tt of fca3ffa 45,745 points over 175 ns, 3.8 ps apart on average, so the 4 ps limit sets nearly every step. The model restart fit of that run's deck, run alone with one change: an 8 ps limit with an 8 ps first step stopped on a collapsed step at 1.40 ns at tt (singular matrix at the reference driver's kit buffer), and a 12 ps limit at 2.10 ns; an 8 ps limit with a 4 ps first step ran to its end at tt with 2650 points against 4633, but stopped at 1.08 ns at ff (singular matrix in the freqdet), as did 6 and 7 ps there (1.36 and 1.96 ns); 5 ps ran on at ff. The whole settling run at tt with the 8 ps limit from a 4 ps first step then stopped on a singular matrix inside the pfd_tdc. Not kept: the step that a coarser limit saves is lost where the reset and the first edges meet, at ff first, and 5 ps would save at most a fifth of the settling run's points.
 
 26. Both runs on the pair in lock, LOCKGAIN's reset word 0x141A written into both registers for the settling run too, with `trtol=0.2` on the settling decks. Loop model with the fits of fca3ffa, worst count 95, 76 and 138 cycles at tt, ss and ff, so runs of 104, 84 and 148 cycles (342, 278 and 480 ns). Development runs of the settling run alone (`benches/loop.py --only settle`, commit 'Loop settling decks: trtol 0.2 and the pair in lock', three corners side by side with other benches), stopped part way once their rate was known: 81 ns in 14 minutes at tt, 115 ns in 19 at ss and 67 ns in 13 at ff, so about 3550, 2750 and 5600 s for the whole runs. Not kept: at ff the settling run alone would take about 93 minutes of CPU, and its chain with the block fits and the model restart fit about 105, near the bench's 115-minute time-out and beyond the 100 minutes of the whole sign-off.
+
+27. The settling run on the logic's reset words as they are: the harness writes no gain, so the logic runs GAIN (0x347A) from the 40 ps start until its lock rule holds (at most two taps for 64 updates in a row, LOCKCFG's reset) and LOCKGAIN (0x141A) from the next update, as after a closing restart. The loop model switches at the same rule (`transient` with `lock_gains`). With the fits of fca3ffa its worst count is 41, 78 and 90 cycles at tt, ss and ff (the rule holds at cycles 75, 71 and 77 at the nominal start), so runs of 52, 88 and 100 cycles, against 104, 84 and 148 with LOCKGAIN alone (attempt 26) and 52, 196 and 96 with GAIN alone (attempt 24).
