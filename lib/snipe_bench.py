@@ -486,7 +486,7 @@ def dco_speed(cscale, wscale):
 
 
 def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trtol=None,
-                    klu=False):
+                    klu=False, tstep=None):
     # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
     options = ".options method=trap abstol=1e-10"
     if trtol is not None:
@@ -499,7 +499,8 @@ def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trto
     # only the written vectors are kept, so that runs side by side stay small in memory
     control.append(f"save {' '.join(saves)}")
     # uic: the operating point of the whole ring and its dynamic flops does not converge
-    control += [f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
+    # the first step is taken from tstep, so a step limit above it does not start coarse
+    control += [f"tran {tmax if tstep is None else tstep:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
                 "set wr_singlescale",
                 f"wrdata {outfile} {' '.join(saves)}",
                 "quit", ".endc", ".end"]
