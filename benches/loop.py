@@ -29,13 +29,12 @@ TRANSISTOR_CYCLES = HELD_CYCLES + STEP_CYCLES
 STEP_CYCLE = HELD_CYCLES + 1
 # 80 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 4e-12
-# the settling decks' transistors are the TDC, retime and freqdet, whose edges set the step;
-# 12 ps, or 8 ps from an 8 ps first step, stops on a collapsed step near 2 ns
-SETTLE_TMAX = 8e-12
-START_STEP = 4e-12
+SETTLE_TMAX = 4e-12
 # at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then fails at
-# every smaller one (see the failure notes on the ff aborts); every loop deck takes it
+# every smaller one (see the failure notes on the ff aborts); the settling decks, whose model
+# phases switch beside the taps, stopped at ff at 0.3 too
 TRTOL = 0.3
+SETTLE_TRTOL = 0.2
 # the sparse solver's figures in about 15% less CPU
 KLU = True
 # start errors the settling start covers about the 40 ps: the model follows the settling runs
@@ -86,8 +85,8 @@ def run_gains():
 
 
 def settle_gains():
-    """The pair of the settling run, which starts in lock 40 ps off, as after a 40 ps step:
-    the same pair in lock as the transistor run."""
+    """The pair of the settling run: it starts in lock 40 ps off, as after a 40 ps step, so it
+    runs the transistor run's pair in lock."""
     return run_gains()
 
 
@@ -290,7 +289,7 @@ def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
     tstop = run_stop(edges, cycles, reads)
     lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
     lines = control_section(lines, corner, tstop, tmax, saves, f"{label}.txt", osdi=behavioural,
-                            trtol=TRTOL, klu=KLU, tstep=START_STEP)
+                            trtol=SETTLE_TRTOL if behavioural else TRTOL, klu=KLU)
     waves = runner.run(label, lines, names, f"{label}.txt")
     if waves["time"][-1] < tstop * 0.999:
         raise SimulationError(f"{label}: stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s")

@@ -486,7 +486,7 @@ def dco_speed(cscale, wscale):
 
 
 def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trtol=None,
-                    klu=False, tstep=None):
+                    klu=False):
     # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.
     options = ".options method=trap abstol=1e-10"
     if trtol is not None:
@@ -499,8 +499,7 @@ def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trto
     # only the written vectors are kept, so that runs side by side stay small in memory
     control.append(f"save {' '.join(saves)}")
     # uic: the operating point of the whole ring and its dynamic flops does not converge
-    # the first step is taken from tstep, so a step limit above it does not start coarse
-    control += [f"tran {tmax if tstep is None else tstep:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
+    control += [f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
                 "set wr_singlescale",
                 f"wrdata {outfile} {' '.join(saves)}",
                 "quit", ".endc", ".end"]
@@ -962,6 +961,62 @@ def release_window(waves, ratio, vdd, label):
                               "after edge k+2")
     keep = t <= stop
     return {name: values[keep] for name, values in waves.items()}
+
+
+RACE_PROBES = ["v(ref)", "v(ph0)", "v(xfd.race_ref)", "v(xfd.race_fb)"]
+
+
+def race_offset(release_edge, compare_edge, race_ref, race_fb, period, ratio):
+    """Feedback side less reference side, each less its ideal time after the release edge."""
+    if period <= 0 or compare_edge <= release_edge:
+        raise ValueError(f"period {period} or edges {release_edge}, {compare_edge} do not fit a race")
+    return float((race_fb - release_edge - ratio * period) - (race_ref - compare_edge))
+
+
+def race_timing(waves, ratio, vdd, label="race"):
+    """One race of the rig, armed at edge k and released at k + 2: the release and compare
+    edges, the steady DCO period, the race flops' edges and the start offset, fb side late
+    positive. Each side is taken less its ideal time after the release edge: N steady DCO
+    periods for the feedback, one reference period for the reference."""
+    try:
+        t = np.asarray(waves["time"], dtype=float)
+        columns = {name: np.asarray(waves[name], dtype=float) for name in RACE_PROBES}
+    except KeyError as error:
+        raise SimulationError(f"{label}: no {error} in the waves") from None
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"{label}: garbled waves: {error}") from None
+    if t.ndim != 1 or t.size < 2 or any(v.shape != t.shape for v in columns.values()):
+        raise SimulationError(f"{label}: the waves are not series of one length")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise SimulationError(f"{label}: time does not rise")
+    level = vdd / 2
+    ref = crossings(t, columns["v(ref)"], level, "rise")
+    if ref.size < 2:
+        raise SimulationError(f"{label}: fewer than two reference edges")
+    release = ref[np.argmin(abs(ref - (RIG_FIRST_EDGE + 2 * RIG_PERIOD)))]
+    compare = ref[np.argmin(abs(ref - (RIG_FIRST_EDGE + 3 * RIG_PERIOD)))]
+    if (abs(compare - RIG_FIRST_EDGE - 3 * RIG_PERIOD) > 0.2e-9
+            or abs(compare - release - RIG_PERIOD) > 0.2e-9):
+        raise SimulationError(f"{label}: reference edges k+2 and k+3 not found")
+
+    ph0 = crossings(t, columns["v(ph0)"], level, "rise")
+    ph0 = ph0[ph0 > release]
+    if ph0.size < ratio + 1:
+        raise SimulationError(f"{label}: {ph0.size} ph0 edges after the release, need {ratio + 1}")
+    period = float(np.mean(np.diff(ph0[-(ratio // 2):])))
+
+    sides = {}
+    for side in ("race_ref", "race_fb"):
+        edges = crossings(t, columns[f"v(xfd.{side})"], level, "rise")
+        sides[side] = edges[edges > release + 0.5 * RIG_PERIOD]
+    if sides["race_ref"].size != 1 or sides["race_fb"].size != 1:
+        raise SimulationError(f"{label}: {sides['race_ref'].size} reference and"
+                              f" {sides['race_fb'].size} feedback race edges after the release,"
+                              " need one each")
+    race_ref, race_fb = float(sides["race_ref"][0]), float(sides["race_fb"][0])
+    return {"offset": race_offset(float(release), float(compare), race_ref, race_fb, period, ratio),
+            "period": period, "release": float(release), "compare": float(compare),
+            "race_ref": race_ref, "race_fb": race_fb}
 
 
 # start table: free-running period at fine 64 by band (detector bench at tt, 085d7fd)
