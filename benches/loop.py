@@ -80,14 +80,9 @@ ZERO_GAINS = {"kp_m": 0, "kp_s": 0, "ki_m": 0, "ki_s": 0}
 
 def run_gains():
     """The pair the loop runs in lock: LOCKGAIN at reset, which the harness writes into GAIN
-    too, so the pair does not change at the lock."""
+    too, so the pair does not change at the lock. Both runs start in lock, the settling run
+    40 ps off as after a 40 ps step."""
     return dict(loop_model.LOCK_GAIN_RESET)
-
-
-def settle_gains():
-    """The pair of the settling run: it starts in lock 40 ps off, as after a 40 ps step, so it
-    runs the transistor run's pair in lock."""
-    return run_gains()
 
 
 def word_text(gains):
@@ -556,17 +551,15 @@ def bench(args, corner, runner, pool):
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
           f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
           f" retime delay {fit['t_retime'] * 1e12:.1f} ps")
-    acquisition = settle_gains()
-    print(f"register words: settling run {word_text(acquisition)} in GAIN and LOCKGAIN (GAIN at"
-          f" reset), transistor run {word_text(gains)} in both (LOCKGAIN at reset), restart fits"
-          f" {word_text(ZERO_GAINS)} in both")
+    print(f"register words: settling and transistor runs {word_text(gains)} in GAIN and LOCKGAIN"
+          f" (LOCKGAIN at reset), restart fits {word_text(ZERO_GAINS)} in both")
     sys.stdout.flush()
 
     # The settling run starts at the model deck's own restart offset plus its skew, from a
     # preset above the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
     if args.only != "fit":
-        settle_job = pool.submit(settle_job_run, runner, corner, fit, acquisition)
+        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains)
 
     if args.only == "settle":
         report_settle(runner, *settle_job.result())
