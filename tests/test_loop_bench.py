@@ -375,7 +375,8 @@ def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
         loop.loop_run(Runner(), SimpleNamespace(), "run", fit, loop.ZERO_GAINS, 0, 2,
                       behavioural, tmax=loop.TRANSISTOR_TMAX)
     line = [line for line in decks[0] if line.startswith(".options")]
-    expected = f".options method=trap abstol=1e-10 trtol={loop.TRTOL:g}" + (" klu" if loop.KLU else "")
+    trtol = loop.SETTLE_TRTOL if behavioural else loop.TRTOL
+    expected = f".options method=trap abstol=1e-10 trtol={trtol:g}" + (" klu" if loop.KLU else "")
     assert line == [expected]
     assert any(line.startswith(f"tran {loop.TRANSISTOR_TMAX:.3e}") for line in decks[0])
 
