@@ -79,9 +79,8 @@ ZERO_GAINS = {"kp_m": 0, "kp_s": 0, "ki_m": 0, "ki_s": 0}
 
 
 def run_gains():
-    """The pair the loop runs in lock: LOCKGAIN at reset, which the harness writes into GAIN
-    too, so the pair does not change at the lock. Both runs start in lock, the settling run
-    40 ps off as after a 40 ps step."""
+    """The pair of the transistor run, which starts in lock: LOCKGAIN at reset, which the
+    harness writes into GAIN too, so the pair does not change at the lock."""
     return dict(loop_model.LOCK_GAIN_RESET)
 
 
@@ -148,19 +147,26 @@ def fit_model_restart(runner, corner, fit):
             "model_period": period, "model_first": reading(*result["readings"][0])}
 
 
-def settle_job_run(runner, corner, fit, gains):
+def settle_job_run(runner, corner, fit):
     """Model restart fit, the settling start from the loop model, then the settling run from
-    its word and offset; once more and longer when it has not settled."""
+    its word and offset; once more and longer when it has not settled. The settling run writes
+    no gain: the logic runs GAIN from the 40 ps start and LOCKGAIN from its lock, and the loop
+    model switches as it does."""
     fit = fit | fit_model_restart(runner, corner, fit)
-    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N, gains, STEP,
+    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N,
+                                                   loop_model.GAIN_RESET, STEP,
                                                    error_spread=START_SPREAD,
-                                                   first=fit["model_first"])
+                                                   first=fit["model_first"],
+                                                   lock_gains=loop_model.LOCK_GAIN_RESET)
     word = cosim.fine_word(fit["model_word"] + SD_HALF + excess)
-    start = {"excess": excess, "model_cycles": model_cycles}
+    nominal = loop_model.transient(fit["t_fine"], fit["t_tdc"], N, loop_model.GAIN_RESET,
+                                   np.zeros(model_cycles + SETTLE_MARGIN), STEP, excess,
+                                   fit["model_first"], lock_gains=loop_model.LOCK_GAIN_RESET)
+    start = {"excess": excess, "model_cycles": model_cycles, "model_lock": nominal[3]}
     runs = []
     cycles = settle_length(model_cycles + SETTLE_MARGIN)
     for label in ("settle", "settle_long"):
-        result, _ = loop_run(runner, corner, label, fit, gains, word, cycles, True, skew=STEP,
+        result, _ = loop_run(runner, corner, label, fit, None, word, cycles, True, skew=STEP,
                              tmax=SETTLE_TMAX, start=fit["model_offset"])
         try:
             verdict = settle_test(result, cycles)
@@ -278,8 +284,8 @@ def run_stop(edges, cycles, reads):
 
 def loop_run(runner, corner, label, fit, gains, fine_word, cycles, behavioural,
              step_cycle=None, skew=0.0, tmax=5e-12, start=0.0, reads="frames"):
-    library = harness(corner, n=N, band=fit["band"], fine_word=fine_word, kp_m=gains["kp_m"],
-                      kp_s=gains["kp_s"], ki_m=gains["ki_m"], ki_s=gains["ki_s"])
+    """One closed-loop run; gains None writes no gain, so the logic runs its reset words."""
+    library = harness(corner, n=N, band=fit["band"], fine_word=fine_word, **(gains or {}))
     edges = ref_edges(cycles, step_cycle, start)
     tstop = run_stop(edges, cycles, reads)
     lines, saves, names = loop_deck(corner, library, edges, tstop, behavioural, fit, skew)
@@ -323,9 +329,10 @@ def analyse(waves, corner, edges, cycles):
         taps = sum(int(np.interp(when, time, waves[f"tdc{i}"]) > half) for i in range(16))
         sign = int(np.interp(when, time, waves["sign"]) > half)
         readings.append((taps, sign))
+    locked = [int(np.interp(edge + T_REF / 2, time, waves["locked"]) > half) for edge in compared]
     return {"errors": np.array(errors), "counts": counts, "fb": np.array(fb_used),
             "compared": compared, "ph0": ph0, "samples": samples, "readings": readings,
-            "time": time}
+            "locked": locked, "time": time}
 
 
 # figures
@@ -441,8 +448,9 @@ def report_settle(runner, fit, start, runs):
     print(f"model restart at fine {round(fit['code'])}: period {fit['model_period'] * 1e12:.3f} ps,"
           f" word {fit['model_word']:.4f}, offset {fit['model_offset'] * 1e12:.1f} ps,"
           f" first reading {fit['model_first']}")
+    model_lock = "none" if start["model_lock"] is None else f"cycle {start['model_lock'] + 1}"
     print(f"settling start: preset excess {start['excess']:.2f} LSB, model count"
-          f" {start['model_cycles']} cycles")
+          f" {start['model_cycles']} cycles, model lock at {model_lock}")
     for run in runs:
         errors, figures = run["result"]["errors"], run["figures"]
         print(f"{run['label']}: {run['cycles']} cycles, start error {errors[0] * 1e12:.1f} ps,"
@@ -450,6 +458,8 @@ def report_settle(runner, fit, start, runs):
         if "error" in figures:
             print(f"{run['label']}: no settled test ({figures['error']})")
             continue
+        lock = run["result"]["locked"]
+        print(f"{run['label']}: locked from cycle {lock.index(1) + 1 if 1 in lock else 'none'}")
         word = settled_word(run["result"])["integ"]
         print(f"{run['label']}: integrator {word:.4f} at cycle {figures['last']}, over cycles"
               f" {figures['first']} to {figures['last']}: readings {figures['late']} late and"
@@ -551,15 +561,18 @@ def bench(args, corner, runner, pool):
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
           f" TDC step {fit['t_tdc'] * 1e12:.2f} ps, divider delay {fit['t_div'] * 1e12:.1f} ps,"
           f" retime delay {fit['t_retime'] * 1e12:.1f} ps")
-    print(f"register words: settling and transistor runs {word_text(gains)} in GAIN and LOCKGAIN"
-          f" (LOCKGAIN at reset), restart fits {word_text(ZERO_GAINS)} in both")
+    print(f"register words: settling run none written, so GAIN"
+          f" {word_text(loop_model.GAIN_RESET)} to the lock and LOCKGAIN"
+          f" {word_text(loop_model.LOCK_GAIN_RESET)} from it (reset values); transistor run"
+          f" {word_text(gains)} in both (LOCKGAIN at reset); restart fits {word_text(ZERO_GAINS)}"
+          f" in both")
     sys.stdout.flush()
 
     # The settling run starts at the model deck's own restart offset plus its skew, from a
     # preset above the settled word by what the pull-in takes off (see the loop page).
     predicted = restart_offset(fit)
     if args.only != "fit":
-        settle_job = pool.submit(settle_job_run, runner, corner, fit, gains)
+        settle_job = pool.submit(settle_job_run, runner, corner, fit)
 
     if args.only == "settle":
         report_settle(runner, *settle_job.result())

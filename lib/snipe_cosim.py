@@ -47,17 +47,27 @@ def _check(name, value, low, high):
         raise ValueError(f"{name} = {value!r} outside {low}..{high}")
 
 
-def build_cosim(out_dir, n, band, fine_word, kp_m, kp_s, ki_m, ki_s, start=True):
-    """Compile the harness with these settings into out_dir and return the path of its .so."""
+def build_cosim(out_dir, n, band, fine_word, kp_m=None, kp_s=None, ki_m=None, ki_s=None,
+                start=True):
+    """Compile the harness with these settings into out_dir and return the path of its .so.
+
+    With a gain pair, the harness writes it into GAIN and LOCKGAIN; with none, it writes no gain
+    and the logic runs its reset words.
+    """
     _check("n", n, 8, 15)
     _check("band", band, 0, 127)
     _check("fine_word", fine_word, 0, CODE_MAX << FRAC)
-    for name, value in (("kp_m", kp_m), ("kp_s", kp_s), ("ki_m", ki_m), ("ki_s", ki_s)):
-        _check(name, value, 0, 15)
-
-    params = {"N": n, "BAND": band, "FINE_WORD": fine_word, "KP_MANT": kp_m, "KP_SHIFT": kp_s,
-              "KI_MANT": ki_m, "KI_SHIFT": ki_s}
-    params = {key: int(value) for key, value in params.items()} | {"START": int(bool(start))}
+    gains = {"kp_m": kp_m, "kp_s": kp_s, "ki_m": ki_m, "ki_s": ki_s}
+    given = [value is not None for value in gains.values()]
+    if any(given) and not all(given):
+        raise ValueError(f"a gain pair needs all four fields, got {gains}")
+    params = {"N": n, "BAND": band, "FINE_WORD": fine_word}
+    if all(given):
+        for name, value in gains.items():
+            _check(name, value, 0, 15)
+        params |= {"KP_MANT": kp_m, "KP_SHIFT": kp_s, "KI_MANT": ki_m, "KI_SHIFT": ki_s}
+    params = ({key: int(value) for key, value in params.items()}
+              | {"START": int(bool(start)), "GAINS": int(all(given))})
     return _vlnggen(out_dir, "snipe_cosim", SOURCES, params)
 
 

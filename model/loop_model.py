@@ -146,34 +146,52 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
     return transient(t_fine, t_tdc, n, gains, ref_offsets, error0)[0]
 
 
-def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, first=None):
+# the logic's lock rule at reset: LOCKCFG's count of updates in a row with at most this many taps
+LOCK_COUNT_RESET = 64
+LOCK_TAPS = 2
+
+
+def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, first=None,
+              lock_gains=None, lock_count=LOCK_COUNT_RESET):
     """PFD errors, integrator words after each update and the logic's readings, from a start
     error and a preset excess. The gains are register fields, scaled by 10/N as the logic
     scales them.
 
     The excess is the preset's distance above the settled word, in fine LSB; the words are given
     from the settled word too. first, when given, is the first cycle's reading in place of the
-    one its error would give.
+    one its error would give. With lock_gains, the loop runs gains until the lock rule holds
+    (lock_count updates in a row reading at most LOCK_TAPS taps) and lock_gains from the next
+    update on, as the logic switches from GAIN to LOCKGAIN; the fourth value returned is the
+    index of the update at which the rule held, or None.
     """
     _check(t_fine, t_tdc, n)
+    if lock_count < 1:
+        raise ValueError(f"lock_count must be at least 1, got {lock_count!r}")
     a = older_share(n)
-    kp = scaled_gain(gains["kp_m"], gains["kp_s"], n)
-    ki = scaled_gain(gains["ki_m"], gains["ki_s"], n)
+    pairs = [(scaled_gain(g["kp_m"], g["kp_s"], n), scaled_gain(g["ki_m"], g["ki_s"], n))
+             for g in (gains, gains if lock_gains is None else lock_gains)]
     offsets = np.asarray(ref_offsets, dtype=float)
     integ = excess
     codes = [excess, excess]
     fb = error0 + offsets[0]
     errors, words, readings = [], [], []
+    good, lock_at = 0, None
     for k in range(offsets.size):
         error = fb - offsets[k]
         errors.append(error)
         d = tdc_reading(error, t_tdc) if first is None or k else first
         readings.append(d)
+        kp, ki = pairs[lock_at is not None]
         integ -= ki * d
         words.append(integ)
         codes.append(integ - kp * d)
         fb += n * t_fine * (a * codes[-3] + (1 - a) * codes[-2])
-    return np.array(errors), np.array(words), np.array(readings)
+        good = good + 1 if (abs(d) - 1) // 2 <= LOCK_TAPS else 0
+        if lock_at is None and good >= lock_count:
+            lock_at = k
+    if lock_gains is None:
+        return np.array(errors), np.array(words), np.array(readings)
+    return np.array(errors), np.array(words), np.array(readings), lock_at
 
 
 # settled test of the settling run: over the last SETTLE_WINDOW updates
@@ -244,13 +262,14 @@ def settling_cycles(errors, words, readings):
 
 
 def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_spread=0.04,
-                   horizon=200, first=None):
+                   horizon=200, first=None, lock_gains=None):
     """Preset excess for a start error, and the cycles the model needs with it at worst.
 
     A start error pulls the integrator off by about error0 / (Kp/Ki * N * t_fine) on its way in,
     and inside one TDC tap it walks back by only Ki a cycle, so the preset sits above the settled
     word by about that much. The excess is the one whose worst count is fewest, over start errors
-    within error_spread and excesses within excess_spread of the nominal ones.
+    within error_spread and excesses within excess_spread of the nominal ones. With lock_gains
+    the loop switches to them at the lock rule (see transient).
     """
     best = None
     offsets = np.zeros(horizon)
@@ -258,8 +277,9 @@ def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_
         worst = 0
         for de in (-error_spread, 0.0, error_spread):
             for dl in (-excess_spread, 0.0, excess_spread):
-                count = settling_cycles(*transient(t_fine, t_tdc, n, gains, offsets,
-                                                   error0 + de, excess + dl, first))
+                run = transient(t_fine, t_tdc, n, gains, offsets, error0 + de, excess + dl, first,
+                                lock_gains=lock_gains)
+                count = settling_cycles(*run[:3])
                 worst = horizon if count is None else max(worst, count)
         if best is None or worst < best[1]:
             best = (float(round(excess, 2)), worst)

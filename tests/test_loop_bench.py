@@ -14,7 +14,8 @@ import snipe_bench
 ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 0.7
-DIGITAL = ["slot1", "slot0"] + [f"dbg{i}" for i in range(8)] + [f"tdc{i}" for i in range(16)] + ["sign"]
+DIGITAL = (["slot1", "slot0"] + [f"dbg{i}" for i in range(8)] + [f"tdc{i}" for i in range(16)]
+           + ["sign", "locked"])
 
 
 def square(time, rises, width):
@@ -480,22 +481,31 @@ def test_settling_run_goes_on_until_settled(monkeypatch):
     runs = []
 
     def fake_run(runner, corner, label, fit, gains, word, cycles, behavioural, **options):
-        runs.append((label, cycles))
+        runs.append((label, cycles, gains))
         return {"label": label}, []
 
+    def fake_start(t_fine, t_tdc, n, gains, error0, **options):
+        starts.append((gains, options["lock_gains"]))
+        return 0.18, 45
+
+    starts = []
     verdicts = iter([(False, {"late": 0}), (True, {"late": 8})])
     monkeypatch.setattr(loop, "fit_model_restart",
                         lambda runner, corner, fit: {"model_word": 106.7, "model_offset": 220e-12,
                                                      "model_period": 320e-12, "model_first": -33})
-    monkeypatch.setattr(loop.loop_model, "settling_start", lambda *args, **options: (0.18, 45))
+    monkeypatch.setattr(loop.loop_model, "settling_start", fake_start)
     monkeypatch.setattr(loop, "loop_run", fake_run)
     monkeypatch.setattr(loop, "settle_test", lambda result, cycles: next(verdicts))
     fit = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
-    _, start, done = loop.settle_job_run(None, None, fit, {})
+    _, start, done = loop.settle_job_run(None, None, fit)
     first = loop.settle_length(45 + loop.SETTLE_MARGIN)
-    assert runs == [("settle", first), ("settle_long", loop.settle_length(loop.SETTLE_LONGER * first))]
+    # no gain written: the logic runs GAIN to its lock and LOCKGAIN from it, as the model does
+    assert runs == [("settle", first, None),
+                    ("settle_long", loop.settle_length(loop.SETTLE_LONGER * first), None)]
+    assert starts == [(loop.loop_model.GAIN_RESET, loop.loop_model.LOCK_GAIN_RESET)]
     assert [run["settled"] for run in done] == [False, True]
-    assert start == {"excess": 0.18, "model_cycles": 45}
+    assert start["excess"] == 0.18 and start["model_cycles"] == 45
+    assert start["model_lock"] is None or 0 <= start["model_lock"] < 45 + loop.SETTLE_MARGIN
 
 
 def test_settling_run_stops_once_settled(monkeypatch):
@@ -507,7 +517,7 @@ def test_settling_run_stops_once_settled(monkeypatch):
     monkeypatch.setattr(loop, "loop_run", lambda *args, **options: (runs.append(args[2]) or {}, []))
     monkeypatch.setattr(loop, "settle_test", lambda result, cycles: (True, {}))
     fit = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
-    _, _, done = loop.settle_job_run(None, None, fit, {})
+    _, _, done = loop.settle_job_run(None, None, fit)
     assert runs == ["settle"] and done[0]["settled"]
 
 

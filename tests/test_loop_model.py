@@ -280,3 +280,46 @@ def test_step_from_state_refuses_a_garbled_state():
     for error0, excess, cycles in ((float("nan"), 0.0, 5), (0.0, float("inf"), 5), (0.0, 0.0, 0)):
         with pytest.raises(ValueError):
             model.step_from_state(T_FINE, T_TDC, 10, gains, cycles, 40e-12, error0, excess, 1)
+
+
+# gain switch at the lock rule
+
+PAIR = {"kp_m": 3, "kp_s": 4, "ki_m": 7, "ki_s": 10}
+HOLD = {"kp_m": 0, "kp_s": 0, "ki_m": 0, "ki_s": 0}
+
+
+def test_lock_switch_takes_the_next_update():
+    # inside the first tap from the start, so the rule holds at the third update
+    errors, words, readings, lock_at = model.transient(240e-15, 5.7e-12, 10, PAIR, np.zeros(8), 2e-12,
+                                                       0.1, lock_gains=HOLD, lock_count=3)
+    assert lock_at == 2
+    assert words[2] != words[1]
+    assert np.all(words[3:] == words[2])
+
+
+def test_lock_switch_waits_for_the_count_in_a_row():
+    errors, words, readings, lock_at = model.transient(240e-15, 5.7e-12, 10, PAIR, np.zeros(200),
+                                                       40e-12, 0.9, lock_gains=HOLD, lock_count=10)
+    inside = [k for k, d in enumerate(readings) if (abs(d) - 1) // 2 <= model.LOCK_TAPS]
+    assert abs(readings[0]) > 2 * model.LOCK_TAPS + 1 and lock_at is not None
+    assert all(k in inside for k in range(lock_at - 9, lock_at + 1))
+    assert lock_at - 9 > 0 and lock_at - 10 not in inside
+
+
+def test_lock_switch_to_the_same_pair_changes_nothing():
+    plain = model.transient(240e-15, 5.7e-12, 10, PAIR, np.zeros(80), 40e-12, 0.9)
+    switched = model.transient(240e-15, 5.7e-12, 10, PAIR, np.zeros(80), 40e-12, 0.9, lock_gains=PAIR)
+    for a, b in zip(plain, switched[:3]):
+        assert np.array_equal(a, b)
+
+
+def test_lock_switch_refuses_a_zero_count():
+    with pytest.raises(ValueError):
+        model.transient(240e-15, 5.7e-12, 10, PAIR, np.zeros(8), 0.0, 0.0, lock_gains=HOLD,
+                        lock_count=0)
+
+
+def test_lock_rule_is_the_logic_reset_rule():
+    text = (ROOT / "rtl" / "snipe_ctrl.sv").read_text()
+    assert f"lock_count  <= 8'd{model.LOCK_COUNT_RESET};" in text
+    assert f"if (taps <= 5'd{model.LOCK_TAPS}) begin" in text

@@ -80,6 +80,18 @@ def test_build_refuses_bad_settings(tmp_path):
     assert not (tmp_path / "a").exists()
 
 
+def test_build_writes_a_gain_pair_or_none(tmp_path, monkeypatch):
+    builds = []
+    monkeypatch.setattr(cosim, "_vlnggen", lambda out, top, sources, params: builds.append(params))
+    cosim.build_cosim(tmp_path / "reset", 10, 64, 0)
+    cosim.build_cosim(tmp_path / "pair", 10, 64, 0, 1, 4, 1, 10)
+    assert builds[0]["GAINS"] == 0 and "KP_MANT" not in builds[0]
+    assert builds[1]["GAINS"] == 1 and (builds[1]["KP_MANT"], builds[1]["KI_SHIFT"]) == (1, 10)
+    with pytest.raises(ValueError):
+        cosim.build_cosim(tmp_path / "half", 10, 64, 0, kp_m=1, kp_s=4)
+    assert len(builds) == 2
+
+
 def test_build_vectors(tmp_path):
     library = cosim.build_cosim(tmp_path / "run", 12, 40, cosim.fine_word(70.5), 3, 4, 7, 10)
     assert library.is_file()

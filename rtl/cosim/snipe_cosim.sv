@@ -1,9 +1,11 @@
 `timescale 1ns / 1ps
 
 // snipe_ctrl for d_cosim: one input and one output vector, with the register writes of one run
-// made after reset from the parameters. It runs one gain pair: the word written into GAIN also
-// goes into LOCKGAIN, right after the start, so the pair does not change at lock. The debug field carries a snapshot of the integrator, the
-// last d and the sequencer state, one byte per reference cycle over four cycles.
+// made after reset from the parameters. With GAINS = 1 it runs one gain pair: the word written
+// into GAIN also goes into LOCKGAIN, right after the start, so the pair does not change at lock.
+// With GAINS = 0 it writes neither, and the logic runs its reset words. The debug field carries
+// a snapshot of the integrator, the last d and the sequencer state, one byte per reference cycle
+// over four cycles.
 module snipe_cosim #(
   parameter int N         = 10,
   parameter int BAND      = 64,
@@ -12,7 +14,8 @@ module snipe_cosim #(
   parameter int KP_SHIFT  = 4,
   parameter int KI_MANT   = 7,
   parameter int KI_SHIFT  = 10,
-  parameter int START     = 1
+  parameter int START     = 1,
+  parameter int GAINS     = 1
 ) (
   input  logic [22:0] in,
   output logic [31:0] out
@@ -45,11 +48,13 @@ module snipe_cosim #(
     reg_wdata = '0;
     case (step)
       4'd3: begin reg_addr = 4'd1; reg_wdata = 16'(N); end
-      4'd4: begin reg_addr = 4'd2; reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)}; end
+      4'd4: begin reg_addr = 4'd2; reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)};
+                  reg_we = GAINS != 0; end
       4'd5: begin reg_addr = 4'd5; reg_wdata = {2'b0, WORD[21:15], 7'(BAND)}; end
       4'd6: begin reg_addr = 4'd7; reg_wdata = {1'b0, WORD[14:0]}; end
       4'd7: begin reg_addr = 4'd0; reg_wdata = {12'b0, 2'd2, START != 0, 1'b1}; end
-      4'd8: begin reg_addr = 4'd12; reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)}; end
+      4'd8: begin reg_addr = 4'd12; reg_wdata = {4'(KP_MANT), 4'(KP_SHIFT), 4'(KI_MANT), 4'(KI_SHIFT)};
+                  reg_we = GAINS != 0; end
       default: reg_we = 1'b0;
     endcase
   end
