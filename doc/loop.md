@@ -29,10 +29,10 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 
 `benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
 
-The bench runs the logic's reset words and no other gains. Both runs start in lock, the transistor run at the settled word and the settling run 40 ps off, as after a 40 ps step of the reference in lock, so both run the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. From the 40 ps start the TDC reads several taps and the loop runs near its linear bandwidth, where the pair in lock is slower than GAIN at tt and ff: the loop model's worst count to the settled test is 95, 76 and 138 cycles at tt, ss and ff with LOCKGAIN, against 41, 190 and 89 with GAIN (failure note on the loop bench's CPU, attempts 23, 24 and 26). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
+The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, three taps and more outside the logic's lock rule (at most two taps for 64 updates in a row), so it writes no gain and the logic runs as it does after a closing restart: GAIN at its reset value 0x347A (Kp 3/2^4, Ki 7/2^10) until `locked` sets, and LOCKGAIN from then on. The loop model that sets the run's preset and length switches at the same rule. Neither word alone is short at every corner from the 40 ps start: the loop model's worst count to the settled test is 95, 76 and 138 cycles at tt, ss and ff with LOCKGAIN alone and 41, 190 and 89 with GAIN alone, against 41, 78 and 90 with the switch (failure note on the loop bench's CPU, attempts 23 to 27). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
-2. Settling run, beside steps 3 and 4, with LOCKGAIN's reset word in both registers: `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
+2. Settling run, beside steps 3 and 4, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
 
@@ -65,17 +65,17 @@ In the bench the window is the 16 updates between the last whole debug frame and
 
 ## Settling start
 
-After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.38 LSB at tt for 40 ps with the pair in lock. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
+After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.38 LSB at tt for 40 ps with the pair in lock of 17bb103. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
 
 The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run below (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop. The bench takes the first reading from the model restart fit, which reads it on the same deck with the same skew: -33 at ss too, in the runs of 3c0dd05 and d9e413c.
 
-| Corner (fit) | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | settling run |
-|---|---|---|---|---|
-| tt | 145 | 0.46 LSB | 62, 69 | 80 cycles |
-| ss | 113 | 0.24 LSB | 49, 57 | 68 cycles |
-| ff | 154 | 0.98 LSB | 98, 120 | 128 cycles |
+| Corner (fit) | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | lock rule holds, nominal | settling run |
+|---|---|---|---|---|---|
+| tt | 76 | 0.88 LSB | 38, 41 | cycle 75 | 52 cycles |
+| ss | 64 | 0.02 LSB | 72, 78 | cycle 71 | 88 cycles |
+| ff | 99 | 0.74 LSB | 86, 90 | cycle 77 | 100 cycles |
 
-Counts are compared cycles from the loop model with the pair in lock (LOCKGAIN 0xB719, Kp 11/2^7, Ki 1/2^9) and the fits of the clean-clone run of 17bb103, first reading -33, over start errors within ±5 ps and excesses within ±0.04 LSB; 17 is the fewest the 16-cycle window allows. The pair in lock was chosen for the loop inside its first code, where the TDC acts as a sign detector; from a 40 ps start the TDC reads several taps and the loop runs at its linear bandwidth, about 5.5 MHz at tt and 4.1 MHz at ff, so the settling run is 12 to 76 cycles longer than with the pair fitted at the corner (52, 56 and 52 cycles) (failure note on the loop bench's CPU, attempt 18).
+Counts are compared cycles from the loop model with GAIN's reset word to the lock rule and LOCKGAIN's from the next update, and the fits of the clean-clone run of fca3ffa, first reading -33, over start errors within ±5 ps and excesses within ±0.04 LSB; 17 is the fewest the 16-cycle window allows. At tt the loop settles on GAIN before the rule holds, and the run ends before the switch; the model's count covers every length from it to 200 cycles, across the switch. At ss and ff the settled test passes only on LOCKGAIN.
 
 The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count and one frame more: 4 · ceil((count + 4) / 4) + 4 cycles. A run that ends unsettled runs once more, twice as long.
 
