@@ -19,8 +19,8 @@ vddr vddr 0 pwl(0 0 100p {vdd})
 vss vss 0 0
 
 * DCO stand-in: ph0 and the retime phase, parked by run (low) or park (high) as the ring is by hold
-vck ck_pwl 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0
-vck_rt ck_rt_pwl 0 pwl(0 0 {period/2-15p} 0 {period/2} {vdd} {period-15p} {vdd} {period} 0) r=0 td={rtshift*period}
+vck ck_pwl 0 pulse(0 {vdd} {period/2-15p} 15p 15p {period/2-15p} {period})
+vck_rt ck_rt_pwl 0 pulse(0 {vdd} {period/2-15p+rtshift*period} 15p 15p {period/2-15p} {period})
 * clock source impedance
 rck ck_pwl ck_src {50*rscale}
 rck_rt ck_rt_pwl ck_rt_src {50*rscale}
@@ -41,63 +41,59 @@ rpark_rt park_rt_src park_rt {50*rscale}
 * segment:   0    1    2    3    4    5    6    7
 * N:         10   8    15   9    14   11   13   12
 * park:      low  high low  high low  high low  high
-* periods:   3    3    15   3    3    15   3    3
-vrestart restart_src 0 pwl(0 0 {1.25*period} 0 {1.25*period+15p} {vdd}
-+ {8*period} {vdd} {8*period+15p} 0 {29.25*period} 0 {29.25*period+15p} {vdd}
-+ {36.5*period} {vdd} {36.5*period+15p} 0 {54.25*period} 0 {54.25*period+15p} {vdd}
-+ {73*period} {vdd} {73*period+15p} 0 {104.25*period} 0 {104.25*period+15p} {vdd}
-+ {111.5*period} {vdd} {111.5*period+15p} 0 {131.25*period} 0 {131.25*period+15p} {vdd}
-+ {138*period} {vdd} {138*period+15p} 0 {167.25*period} 0 {167.25*period+15p} {vdd}
-+ {186.5*period} {vdd} {186.5*period+15p} 0 {210.25*period} 0 {210.25*period+15p} {vdd}
-+ {217*period} {vdd} {217*period+15p} 0 {244.25*period} 0 {244.25*period+15p} {vdd}
-+ {251.5*period} {vdd} {251.5*period+15p} 0)
-vrun run_src 0 pwl(0 {vdd} {5.25*period} {vdd} {5.25*period+15p} 0
-+ {8.1*period} 0 {8.1*period+15p} {vdd} {33.75*period} {vdd} {33.75*period+15p} 0
-+ {36.5*period} 0 {36.5*period+15p} {vdd} {58.25*period} {vdd} {58.25*period+15p} 0
-+ {73.1*period} 0 {73.1*period+15p} {vdd} {108.75*period} {vdd} {108.75*period+15p} 0
-+ {111.5*period} 0 {111.5*period+15p} {vdd} {135.25*period} {vdd} {135.25*period+15p} 0
-+ {138.1*period} 0 {138.1*period+15p} {vdd} {171.75*period} {vdd} {171.75*period+15p} 0
-+ {186.5*period} 0 {186.5*period+15p} {vdd} {214.25*period} {vdd} {214.25*period+15p} 0
-+ {217.1*period} 0 {217.1*period+15p} {vdd} {248.75*period} {vdd} {248.75*period+15p} 0
-+ {251.5*period} 0 {251.5*period+15p} {vdd})
-vpark park_src 0 pwl(0 0 {33.75*period} 0 {33.75*period+15p} {vdd}
-+ {36.8*period} {vdd} {36.8*period+15p} 0 {108.75*period} 0 {108.75*period+15p} {vdd}
-+ {111.8*period} {vdd} {111.8*period+15p} 0 {171.75*period} 0 {171.75*period+15p} {vdd}
-+ {186.8*period} {vdd} {186.8*period+15p} 0 {248.75*period} 0 {248.75*period+15p} {vdd}
-+ {251.8*period} {vdd} {251.8*period+15p} 0)
-vrun_rt run_rt_src 0 pwl(0 {vdd} {(5.25+rtshift)*period} {vdd} {(5.25+rtshift)*period+15p} 0
-+ {(8.1+rtshift)*period} 0 {(8.1+rtshift)*period+15p} {vdd}
-+ {(33.75+rtshift)*period} {vdd} {(33.75+rtshift)*period+15p} 0
-+ {(36.5+rtshift)*period} 0 {(36.5+rtshift)*period+15p} {vdd}
-+ {(58.25+rtshift)*period} {vdd} {(58.25+rtshift)*period+15p} 0
-+ {(73.1+rtshift)*period} 0 {(73.1+rtshift)*period+15p} {vdd}
-+ {(108.75+rtshift)*period} {vdd} {(108.75+rtshift)*period+15p} 0
-+ {(111.5+rtshift)*period} 0 {(111.5+rtshift)*period+15p} {vdd}
-+ {(135.25+rtshift)*period} {vdd} {(135.25+rtshift)*period+15p} 0
-+ {(138.1+rtshift)*period} 0 {(138.1+rtshift)*period+15p} {vdd}
-+ {(171.75+rtshift)*period} {vdd} {(171.75+rtshift)*period+15p} 0
-+ {(186.5+rtshift)*period} 0 {(186.5+rtshift)*period+15p} {vdd}
-+ {(214.25+rtshift)*period} {vdd} {(214.25+rtshift)*period+15p} 0
-+ {(217.1+rtshift)*period} 0 {(217.1+rtshift)*period+15p} {vdd}
-+ {(248.75+rtshift)*period} {vdd} {(248.75+rtshift)*period+15p} 0
-+ {(251.5+rtshift)*period} 0 {(251.5+rtshift)*period+15p} {vdd})
-vpark_rt park_rt_src 0 pwl(0 0 {(33.75+rtshift)*period} 0 {(33.75+rtshift)*period+15p} {vdd}
-+ {(36.8+rtshift)*period} {vdd} {(36.8+rtshift)*period+15p} 0
-+ {(108.75+rtshift)*period} 0 {(108.75+rtshift)*period+15p} {vdd}
-+ {(111.8+rtshift)*period} {vdd} {(111.8+rtshift)*period+15p} 0
-+ {(171.75+rtshift)*period} 0 {(171.75+rtshift)*period+15p} {vdd}
-+ {(186.8+rtshift)*period} {vdd} {(186.8+rtshift)*period+15p} 0
-+ {(248.75+rtshift)*period} 0 {(248.75+rtshift)*period+15p} {vdd}
-+ {(251.8+rtshift)*period} {vdd} {(251.8+rtshift)*period+15p} 0)
-vn0 n0_src 0 pwl(0 0 {55.25*period} 0 {55.25*period+15p} {vdd}
-+ {132.25*period} {vdd} {132.25*period+15p} 0 {168.25*period} 0 {168.25*period+15p} {vdd}
-+ {245.25*period} {vdd} {245.25*period+15p} 0)
-vn1 n1_src 0 pwl(0 {vdd} {30.25*period} {vdd} {30.25*period+15p} 0
-+ {55.25*period} 0 {55.25*period+15p} {vdd} {105.25*period} {vdd} {105.25*period+15p} 0
-+ {132.25*period} 0 {132.25*period+15p} {vdd} {211.25*period} {vdd} {211.25*period+15p} 0)
-vn2 n2_src 0 pwl(0 0 {55.25*period} 0 {55.25*period+15p} {vdd}
-+ {105.25*period} {vdd} {105.25*period+15p} 0 {132.25*period} 0 {132.25*period+15p} {vdd}
-+ {168.25*period} {vdd} {168.25*period+15p} 0 {211.25*period} 0 {211.25*period+15p} {vdd})
+* periods:   2    2    15   2    2    15   2    2
+vrestart restart_src 0 pwl(0 0 {1.25*period} 0 {1.25*period+15p} {vdd} {5*period} {vdd} {5*period+15p} 0
++ {26.25*period} 0 {26.25*period+15p} {vdd} {30.5*period} {vdd} {30.5*period+15p} 0
++ {48.25*period} 0 {48.25*period+15p} {vdd} {65*period} {vdd} {65*period+15p} 0
++ {96.25*period} 0 {96.25*period+15p} {vdd} {100.5*period} {vdd} {100.5*period+15p} 0
++ {120.25*period} 0 {120.25*period+15p} {vdd} {124*period} {vdd} {124*period+15p} 0
++ {153.25*period} 0 {153.25*period+15p} {vdd} {170.5*period} {vdd} {170.5*period+15p} 0
++ {194.25*period} 0 {194.25*period+15p} {vdd} {198*period} {vdd} {198*period+15p} 0
++ {225.25*period} 0 {225.25*period+15p} {vdd} {229.5*period} {vdd} {229.5*period+15p} 0)
+vrun run_src 0 pwl(0 {vdd} {3.25*period} {vdd} {3.25*period+15p} 0 {5.1*period} 0 {5.1*period+15p} {vdd}
++ {28.75*period} {vdd} {28.75*period+15p} 0 {30.5*period} 0 {30.5*period+15p} {vdd}
++ {50.25*period} {vdd} {50.25*period+15p} 0 {65.1*period} 0 {65.1*period+15p} {vdd}
++ {98.75*period} {vdd} {98.75*period+15p} 0 {100.5*period} 0 {100.5*period+15p} {vdd}
++ {122.25*period} {vdd} {122.25*period+15p} 0 {124.1*period} 0 {124.1*period+15p} {vdd}
++ {155.75*period} {vdd} {155.75*period+15p} 0 {170.5*period} 0 {170.5*period+15p} {vdd}
++ {196.25*period} {vdd} {196.25*period+15p} 0 {198.1*period} 0 {198.1*period+15p} {vdd}
++ {227.75*period} {vdd} {227.75*period+15p} 0 {229.5*period} 0 {229.5*period+15p} {vdd})
+vpark park_src 0 pwl(0 0 {28.75*period} 0 {28.75*period+15p} {vdd} {30.8*period} {vdd} {30.8*period+15p} 0
++ {98.75*period} 0 {98.75*period+15p} {vdd} {100.8*period} {vdd} {100.8*period+15p} 0
++ {155.75*period} 0 {155.75*period+15p} {vdd} {170.8*period} {vdd} {170.8*period+15p} 0
++ {227.75*period} 0 {227.75*period+15p} {vdd} {229.8*period} {vdd} {229.8*period+15p} 0)
+vrun_rt run_rt_src 0 pwl(0 {vdd} {(3.25+rtshift)*period} {vdd} {(3.25+rtshift)*period+15p} 0
++ {(5.1+rtshift)*period} 0 {(5.1+rtshift)*period+15p} {vdd}
++ {(28.75+rtshift)*period} {vdd} {(28.75+rtshift)*period+15p} 0
++ {(30.5+rtshift)*period} 0 {(30.5+rtshift)*period+15p} {vdd}
++ {(50.25+rtshift)*period} {vdd} {(50.25+rtshift)*period+15p} 0
++ {(65.1+rtshift)*period} 0 {(65.1+rtshift)*period+15p} {vdd}
++ {(98.75+rtshift)*period} {vdd} {(98.75+rtshift)*period+15p} 0
++ {(100.5+rtshift)*period} 0 {(100.5+rtshift)*period+15p} {vdd}
++ {(122.25+rtshift)*period} {vdd} {(122.25+rtshift)*period+15p} 0
++ {(124.1+rtshift)*period} 0 {(124.1+rtshift)*period+15p} {vdd}
++ {(155.75+rtshift)*period} {vdd} {(155.75+rtshift)*period+15p} 0
++ {(170.5+rtshift)*period} 0 {(170.5+rtshift)*period+15p} {vdd}
++ {(196.25+rtshift)*period} {vdd} {(196.25+rtshift)*period+15p} 0
++ {(198.1+rtshift)*period} 0 {(198.1+rtshift)*period+15p} {vdd}
++ {(227.75+rtshift)*period} {vdd} {(227.75+rtshift)*period+15p} 0
++ {(229.5+rtshift)*period} 0 {(229.5+rtshift)*period+15p} {vdd})
+vpark_rt park_rt_src 0 pwl(0 0 {(28.75+rtshift)*period} 0 {(28.75+rtshift)*period+15p} {vdd}
++ {(30.8+rtshift)*period} {vdd} {(30.8+rtshift)*period+15p} 0
++ {(98.75+rtshift)*period} 0 {(98.75+rtshift)*period+15p} {vdd}
++ {(100.8+rtshift)*period} {vdd} {(100.8+rtshift)*period+15p} 0
++ {(155.75+rtshift)*period} 0 {(155.75+rtshift)*period+15p} {vdd}
++ {(170.8+rtshift)*period} {vdd} {(170.8+rtshift)*period+15p} 0
++ {(227.75+rtshift)*period} 0 {(227.75+rtshift)*period+15p} {vdd}
++ {(229.8+rtshift)*period} {vdd} {(229.8+rtshift)*period+15p} 0)
+vn0 n0_src 0 pwl(0 0 {49.25*period} 0 {49.25*period+15p} {vdd} {121.25*period} {vdd} {121.25*period+15p} 0
++ {154.25*period} 0 {154.25*period+15p} {vdd} {226.25*period} {vdd} {226.25*period+15p} 0)
+vn1 n1_src 0 pwl(0 {vdd} {27.25*period} {vdd} {27.25*period+15p} 0 {49.25*period} 0 {49.25*period+15p} {vdd}
++ {97.25*period} {vdd} {97.25*period+15p} 0 {121.25*period} 0 {121.25*period+15p} {vdd}
++ {195.25*period} {vdd} {195.25*period+15p} 0)
+vn2 n2_src 0 pwl(0 0 {49.25*period} 0 {49.25*period+15p} {vdd} {97.25*period} {vdd} {97.25*period+15p} 0
++ {121.25*period} 0 {121.25*period+15p} {vdd} {154.25*period} {vdd} {154.25*period+15p} 0
++ {195.25*period} 0 {195.25*period+15p} {vdd})
 vn3 n3_src 0 pwl(0 {vdd})
 xbuf_restart vss vdd restart_src restart BUFx4_ASAP7_75t_R
 * the ratio switches only while restart is high, so it comes from its sources direct
@@ -133,16 +129,17 @@ cw_clkrep clkrep vss {1f*cscale*wscale}
 cw_rep rep vss {1f*cscale*wscale}
 
 
-* 200 steps a clock cycle
-.tran 1p {280*period} 0 {period/200} uic
+* 120 steps a clock cycle; at 100 the run stopped on a 3e-24 s step at the first retime
+* edge after a low park (tt)
+.tran 1p {258*period} 0 {period/120} uic
 .control
 run
 let half = vsup/2
 let t = tper
 compose ratio values 10 8 15 9 14 11 13 12
-compose release values 8 36.5 73 111.5 138 186.5 217 251.5
-compose first values 8.5 37.5 73.5 112.5 138.5 187.5 217.5 252.5
-compose start values 1 29 54 104 131 167 210 244 277
+compose release values 5 30.5 65 100.5 124 170.5 198 229.5
+compose first values 5.5 31.5 65.5 101.5 124.5 171.5 198.5 230.5
+compose start values 1 26 48 96 120 153 194 225 255
 
 * rising edges of fb_div and fb, for counts in windows
 let points = length(time)
