@@ -2,19 +2,20 @@
 .include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 .include blocks/pfd_tdc.sp
 
-.param period=1.6n step=3p first=-126p cycles=85
+.param period=3.2n step=3p first=-126p cycles=85
 .param ref_rise=0.5n fb_rise={ref_rise+period+first-step}
 
 * supplies
 vdd vdd 0 pwl(0 0 200p {vdd})
 vss vss 0 0
 
-* ref at 625 MHz, since the PFD has reset and the line flushed within 0.8 ns of the later
-* edge at every corner; fb period longer by one step, so the offset ramps by one step a cycle
-vref_src ref_src 0 pulse(0 {vdd} {ref_rise} 15p 15p {period/2-15p} {period})
-vfb_src fb_src 0 pulse(0 {vdd} {fb_rise-period} 15p 15p {period/2-15p} {period+step})
+* ref at 312.5 MHz; fb period longer by one step, so the offset ramps by one step a cycle
+vref_src ref_src 0 pwl(0 0 {ref_rise} 0 {ref_rise+15p} {vdd} {ref_rise+period/2} {vdd}
++ {ref_rise+period/2+15p} 0 {period} 0) r=0
+vfb_src fb_src 0 pwl(0 0 {fb_rise-period} 0 {fb_rise-period+15p} {vdd} {fb_rise-period/2} {vdd}
++ {fb_rise-period/2+15p} 0 {period+step} 0) r=0
 ven_src enable_src 0 pwl(0 0 {ref_rise+1n} 0 {ref_rise+1n+15p} {vdd})
-* enable rises once, 0.6 ns before the first counted edge, so it comes from its source direct
+* enable rises once, 2 ns before the first counted edge, so it comes from its source direct
 ren enable_src enable {50*rscale}
 xbuf_ref vss vdd ref_src ref BUFx4_ASAP7_75t_R
 xbuf_fb vss vdd fb_src fb BUFx4_ASAP7_75t_R
@@ -60,7 +61,7 @@ cw_tdc14 tdc14 vss {1f*cscale*wscale}
 cw_tdc15 tdc15 vss {1f*cscale*wscale}
 cw_sign sign vss {1f*cscale*wscale}
 
-.options method=gear trtol=0.3 reltol=1e-4 abstol=1e-10 klu
+.options method=gear trtol=0.6 reltol=1e-4 abstol=1e-10 klu
 * ends just after the last counted cycle's falling ref edge
 .tran 20p {ref_rise+(cycles+0.5)*period+100p} uic
 
