@@ -61,7 +61,7 @@ cw_tdc14 tdc14 vss {1f*cscale*wscale}
 cw_tdc15 tdc15 vss {1f*cscale*wscale}
 cw_sign sign vss {1f*cscale*wscale}
 
-.options method=gear trtol=0.6 reltol=1e-4 abstol=1e-10 klu
+.options method=gear trtol=0.3 reltol=1e-4 abstol=1e-10 klu
 * ends just after the last counted cycle's falling ref edge
 .tran 20p {ref_rise+(cycles+0.5)*period+100p} uic
 
