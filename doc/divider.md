@@ -144,21 +144,21 @@ machine shared by other runs, twice the rows above; the cause is not traced.
 ### Run time
 
 The bench prints its CPU time as `cpu_s` (and `cpu_chain_s`, the same for one run). It runs
-with KLU and a step limit of 200 steps a clock cycle, and the DCO stand-in's run and park
-controls come from their sources through 50 Ω, since they switch only while the clock rests
-at its parked level and never reach a block pin. The ratio inputs n0 to n3 come from their
-sources through 50 Ω as well, since they switch only while restart holds the divider. The
-runs below are through `signoff sim` at tt (schematic, transistors), with the machine shared
-by other runs.
+with KLU and a step limit of 120 steps a clock cycle, and the two clocks are pulse sources.
+The DCO stand-in's run and park controls come from their sources through 50 Ω, since they
+switch only while the clock rests at its parked level and never reach a block pin. The ratio
+inputs n0 to n3 come from their sources through 50 Ω as well, since they switch only while
+restart holds the divider. After each restart the clock runs two periods (low park) or two
+and a half (high park) before it is parked, the short parks last 1.75 periods and the two long
+ones 14.75, so the run is 258 clock periods. The runs below are of commit ead6b49 through
+`signoff sim` (schematic, transistors), with the machine shared by other runs.
 
-| Run at tt | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | CPU (s) |
+| Corner | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| commit 085d7fd | 0 / 0 / 0 | 67.898 (67.59, 68.08) | 114.91 / 93.18 | 56.64 | 0.35 | 38.105 / 4.547 | 1441 |
-| commit 33b3b91 | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 923 |
-| commit 2d225f5 | 0 / 0 / 0 | 67.903 (67.60, 68.09) | 114.91 / 93.188 | 56.64 | 0.35 | 38.105 / 4.547 | 721 |
+| tt | 0 / 0 / 0 | 67.974 (67.67, 68.16) | 114.83 / 93.23 | 56.75 | 0.35 | 38.107 / 4.549 | 580 |
+| ss | 0 / 0 / 0 | 101.66 (101.28, 101.89) | 79.45 / 125.55 | 83.88 | 0.54 | 35.518 / 4.188 | 506 |
+| ff | 0 / 0 / 0 | 46.428 (46.18, 46.58) | 137.54 / 72.34 | 39.19 | 0.53 | 41.811 / 5.059 | 555 |
 
-Every figure holds within 0.01 ps; at 2d225f5 every figure is the one of 33b3b91 to the
-printed digit. At ss and ff the bench of 2d225f5 took 712 and 817 s, against 925 and 964 s in
-the clean-clone run of commit 25344e7, with every figure of that run to the printed digit.
-The run is still one chain, of 710 to 820 s against the architecture's 600 s (see the
-failure notes).
+Every delay and margin is within 0.15 ps of the 200-steps deck of the clean-clone run of
+commit fca3ffa. The run is still one chain of 510 to 580 s, over the 450 s aimed at for the
+divider within the own block benches' share (see the failure notes).
