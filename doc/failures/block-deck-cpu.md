@@ -53,4 +53,4 @@ Below 120 steps a cycle the step limit saves little: the 8 breakpoints of the tw
 
 The count, clk_sd and retime error counts stay 0 at every corner. The tolerance held is 0.15 ps on the delays and margins, under a tenth of the smallest margin to a limit (the 2 ps replica row). Not met: 506 to 580 s a corner against the 450 s aim. The divider power at ss is 0.5% higher, and no row reads it.
 
-4. The tdc deck at the default `reltol=1e-3` in place of 1e-4, the rest as in 847c6f4, `signoff sim` at tt (schematic): the transient stopped with "Timestep too small" early in the sweep, so the looser tolerance gives no run to compare. Not kept.
+4. The tdc deck at the default `reltol=1e-3` in place of 1e-4, the rest as in 847c6f4, `signoff sim` at tt (schematic): the transient stopped at 0.079 ns, before the first reference edge, with "Timestep too small" at node enable, so the looser tolerance gives no run to compare. Not kept.
