@@ -48,7 +48,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Every bench starts at once; the run pool of lib/snipe_bench.py holds their ngspice runs to the
-# machine's cores, and the loop's runs, the longest chain, take a free core first.
+# machine's cores; the loop's runs, the longest chains, take a free core first, then the model's.
 SIGNOFF_JOBS := 32
 
 check: test

@@ -571,7 +571,7 @@ class Runner(measure.Runner):
     model run holds one, so the bench never takes more cores than it is given."""
 
     def __init__(self, corner, jobs):
-        super().__init__(corner)
+        super().__init__(corner, measure.PRIORITY_AHEAD)
         self.slots = threading.BoundedSemaphore(max(jobs, 1))
         self.stopped = False
 

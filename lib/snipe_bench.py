@@ -525,8 +525,10 @@ def drop_repeated_times(path):
 
 # machine-wide run pool
 
-# waiters go by priority, lower first, then by arrival
+# waiters go by priority, lower first, then by arrival: the loop's long chains, then the model
+# bench's many short runs in a chain, then the rest
 PRIORITY_HIGH = 0
+PRIORITY_AHEAD = 5
 PRIORITY_NORMAL = 10
 POLL_S = 0.5
 

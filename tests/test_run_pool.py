@@ -51,7 +51,8 @@ def test_priority_before_arrival(tmp_path):
     waiter(pool, "late_high", snipe_bench.PRIORITY_HIGH, 200.0, os.getpid())
     waiter(pool, "early_normal", snipe_bench.PRIORITY_NORMAL, 100.0, os.getpid())
     waiter(pool, "earliest_normal", snipe_bench.PRIORITY_NORMAL, 50.0, os.getpid())
-    assert order(pool) == ["late_high", "earliest_normal", "early_normal"]
+    waiter(pool, "later_ahead", snipe_bench.PRIORITY_AHEAD, 300.0, os.getpid())
+    assert order(pool) == ["late_high", "later_ahead", "earliest_normal", "early_normal"]
 
 
 def test_dead_waiter_removed(tmp_path):
