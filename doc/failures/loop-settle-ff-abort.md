@@ -33,4 +33,4 @@ Attempts, each the same deck from that CI run, run outside the bench with one ch
 
 Each took about 50 minutes of CPU beside the CI run; the CI run's deck had 60,679 points when it stopped at 227.9 ns. The settled test was applied to each run's whole stretch of compared edges, read from its waveforms outside the bench.
 
-Fix: open. `trtol=0.2` on the settling decks is the candidate, the cheaper of the two, to be shown at tt and ss in the next sign-off run; it is not in the tree.
+Fix: `trtol=0.2` on the settling decks (the settling run and its model restart fit), the cheaper of the two; the transistor decks keep 0.3. With it, and the settling run on the logic's reset words (failure note on the loop bench's CPU, attempt 27), development runs of the settling run alone at tt, ss and ff ran to their ends and settled at their first lengths (52, 88 and 100 cycles). At tt the model restart fit's word moved from 62.2398 to 62.1831 against `trtol=0.3` in the run of fca3ffa, and its period from 319.943 to 319.956 ps.
