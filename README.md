@@ -31,12 +31,12 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 | `pfd_tdc` | flip-flop PFD with a delayed reset, 16-tap inverter-line TDC with a sign arbiter | [doc/pfd_tdc.md](doc/pfd_tdc.md) |
 | `freqdet` | release sequencer and hold driver, one-cycle race with replicas of the release path and the divider output, sense-flop window pair | [doc/freqdet.md](doc/freqdet.md) |
 | `snipe_ctrl` | TDC decode, PI filter, sigma-delta on `clk_sd`, start sequencer, band and fine searches, eight code sets, lock and loss of lock, calibration failure, registers | [doc/snipe_ctrl.md](doc/snipe_ctrl.md), [doc/registers.md](doc/registers.md) |
-| loop | reference-cycle model, Verilog-A oscillator and divider, two-run loop bench | [doc/loop.md](doc/loop.md), [doc/bringup.md](doc/bringup.md) |
+| loop | reference-cycle model, Verilog-A oscillator and divider, loop bench with a settling run and one transistor run | [doc/loop.md](doc/loop.md), [doc/bringup.md](doc/bringup.md) |
 | model | block fits, loop in lock with the TDC staircase and injected noise, lock time through d_cosim, noise budget | [doc/model.md](doc/model.md), [doc/noise.md](doc/noise.md) |
 
 ## Results
 
-Every figure in the first table and under Run time comes from one run of `.ci/run` on a clean clone of commit 17bb103, through `signoff run`, and from the schematic (transistors) unless it says model. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 28 of 52 items passed, faults 2 of 2 caught, and pytest passed 496 tests. The model bench's table comes from its `signoff sim` runs on commit c703bd0 at tt, ss and ff, and the paragraph on the gain words from the clean-clone `.ci/run` of commit fca3ffa, the first with the model bench in the sign-off and the reset words in every bench. That run ended SIGNOFF FAIL: the loop's ff settling run stopped on a collapsed time step, and the model bench at every corner and the detector at ss did not finish within the sign-off's 115-minute time-out. It took 121.9 minutes (7316 s) and 812 CPU-minutes (801m28 user, 10m52 sys), so it also missed CI's 120-minute limit.
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit 544e465, with an empty HOME, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 34 of 52 items passed, faults 2 of 2 caught, and pytest passed 589 tests. It took 105.5 minutes (6329 s: spec stage 5895 s, faults 201 s) and 754 CPU-minutes (745m01 user, 8m32 sys). It is the first run with the model bench in the sign-off at tt, ss and ff that finished: every model row is met at every corner.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -45,8 +45,8 @@ Every figure in the first table and under Run time comes from one run of `.ci/ru
 | least adjacent-band overlap (%) | 3.38 | 3.44 | 3.32 | ≥ 1 | `dco` |
 | same three with doubled wire loads | 1.336, 9.99, 3.00 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
-| retime setup, hold margin (ps) | 114.9, 93.2 | 79.5, 125.5 | 137.6, 72.3 | ≥ 30 | `divider` |
-| divider replica error (ps) | 0.35 | 0.55 | 0.53 | ≤ 2 | `divider` |
+| retime setup, hold margin (ps) | 114.8, 93.2 | 79.4, 125.5 | 137.5, 72.3 | ≥ 30 | `divider` |
+| divider replica error (ps) | 0.35 | 0.54 | 0.53 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
@@ -55,22 +55,23 @@ Every figure in the first table and under Run time comes from one run of `.ci/ru
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures (92, 20 and 977 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles, last 16 PFD errors (ps) | 52, -0.2 to +1.3 | 56, -0.6 to +1.4 | 52, -0.1 to +1.7 | ±10 | `loop`, model oscillator and divider |
-| settled test over the last 16 updates: readings late and early, error trend (ps a cycle), integrator move (LSB) | 7 and 9, -0.050, 0.006 | 5 and 11, +0.041, 0.015 | 6 and 10, +0.031, 0.018 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
-| settling run: mean error over the last 16 cycles (ps) | +0.45 | +0.22 | +0.65 | | `loop`, model oscillator and divider |
-| transistor run start error (ps), drift (ps a cycle) | -0.23, 0.26 | -0.32, 0.28 | -0.83, 0.28 | ±4, 0.5 | `loop` |
+| settling run: compared cycles, last 16 PFD errors (ps) | 52, -0.7 to +2.0 | 88, -0.7 to +1.1 | 100, +0.4 to +1.2 | ±10 | `loop`, model oscillator and divider |
+| settling run: `locked` from cycle (loop model's nominal) | none in 52 (75) | 72 (71) | 79 (78) | | `loop`, model oscillator and divider |
+| settled test over the last 16 updates: readings late and early, error trend (ps a cycle), integrator move (LSB) | 6 and 10, -0.015, 0.027 | 4 and 12, -0.005, 0.014 | 5 and 11, -0.005, 0.006 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
+| settling run: mean error over the last 16 cycles (ps) | +0.77 | +0.21 | +0.73 | | `loop`, model oscillator and divider |
+| transistor run start error (ps), drift (ps a cycle) | -0.23, 0.16 | -0.32, 0.24 | -0.83, 0.17 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.97; 1.49 | 3.84; 2.10 | 2.66; 0.76 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step (%) | 6.6 | 16.1 | 5.1 | ≤ 20 | `loop`, transistors and model |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.14; 1.39 | 3.20; 2.10 | 1.65; 0.10 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step, against the loop model from the state of cycle 10 (%) | 2.2 | 11.8 | 1.8 | ≤ 20 | `loop`, transistors and model |
 | transistor deck | 1603 devices | | | | `loop` |
 
-The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long; none of the three needed it in this run. The transistor runs start from the transistor restart fit's word, whose period now comes from the second fb interval after the release, and the DJ row is the TIE of ph0 against the reference's grid (T_ref/N, mean removed), with the fitted-grid figure beside it (the loop page). Against the clean-clone run of cf2c148 the settling run grew from 36, 36 and 44 cycles to 52, 56 and 52 at tt, ss and ff, and its mean error at ss went from -5.45 to +0.22 ps. The transistor runs' start error is unchanged, and their drift moved from 0.21, 0.37 and 0.21 to 0.26, 0.28 and 0.28 ps a cycle. DJ on the fitted grid moved from 1.86, 2.41 and 0.64 to 1.49, 2.10 and 0.76 ps, and on the reference's grid from 2.72, 5.03 and 2.04 ps (the transistor runs of the clean-clone run of e4aef0a, which had the decks of cf2c148, read that way) to 2.97, 3.84 and 2.66 ps. The gap to the model moved from 6.3, 13.4 and 4.3 to 6.6, 16.1 and 5.1%. Every other figure is that of the run of cf2c148 to the printed digit, but the divider's replica error at ss and ff (0.55 and 0.53 ps, against 0.54 and 0.52). At ss the detector reads fast for N = 15 with the DCO slow.
+The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long; none of the three needed it. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more, compared with the loop model from the state of its tenth cycle (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a closing restart to the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock, and GAIN's word into both for its settling run, which starts 40 ps off; until the run of 17bb103 it ran a pair designed at each corner (9/2^6 and 3/2^10 at tt). In the clean-clone `.ci/run` of commit fca3ffa, the first with these words, the loop bench's transistor run held lock at tt, ss and ff with DJ of 2.14, 3.20 and 1.65 ps on the reference's grid (2.97, 3.84 and 2.66 ps at 17bb103) and a gap to the model of 2.2, 11.8 and 1.8% (6.6, 16.1 and 5.1%); its settling run settled at tt in 52 cycles and at ss in 200, and stopped on a collapsed time step at ff, so `locked` was 0 there and that run ended SIGNOFF FAIL (failure notes on the ff settling abort and on the loop bench's CPU, attempt 24). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. It is in the sign-off at tt, ss and ff. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 72 and 79 at ss and ff; at tt the run settles on GAIN within its 52 cycles) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against that run, the first with the reset words, the transistor figures are unchanged to the printed digit (the transistor run is the same), and the settling run moved from 52, 200 and a stopped run to 52, 88 and 100 cycles, with mean errors of +0.77, +0.21 and +0.73 ps against +0.47 and +0.85 ps at tt and ss; its decks now take `trtol=0.2`, which ran the ff deck through (failure note on the ff settling abort). Against the clean-clone run of 17bb103, which ran a pair designed at each corner (9/2^6 and 3/2^10 at tt) and two transistor runs, DJ on the reference's grid moved from 2.97, 3.84 and 2.66 ps to 2.14, 3.20 and 1.65 ps, and the gap to the model from 6.6, 16.1 and 5.1% to 2.2, 11.8 and 1.8%. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 One calibration holds a limited temperature swing, since the loop tracks with the fine bank alone after the searches. `make temperature` runs the DCO with its loads at each corner's lock codes for N = 8, 10 and 15 over -40 to 125 °C (the DCO page, transistors, commit 19b2e19): at ff, calibrated at -40 °C, the fine range stops reaching the target after 25.7, 26.8 and 55.7 °C of warming, and at ss, calibrated at 125 °C, below 11.6 °C at N = 8. A tracking mode that steps the band is later work (DR24).
 
-| Figure (`model` bench, `signoff sim` runs of commit c703bd0) | tt | ss | ff | Limit | Source |
+| Figure (`model` bench, same run) | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.435 | 0.458 | 0.518 | ≤ 2.0 | model |
 | lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.253 | 0.250 | 0.362 | ≤ 1.0 | model |
@@ -85,22 +86,23 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 17bb103, against its budget, and beside it the same bench at tt in the clean-clone run of commit e4aef0a on the slower machine (the architecture, Run time), with the ratio of the two.
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 544e465, against its budget, and beside it the same bench at tt in the clean-clone run of commit e4aef0a on the slower machine (the architecture, Run time), with the ratio of the two. The two runs were not made on one machine, so the ratio mixes the change of the benches with the change of the machine.
 
 | Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at e4aef0a, slower machine (s) | tt ratio | Longest chain, tt, ss, ff (s) |
 |---|---|---|---|---|---|---|---|
-| `loop` | 7173 | 6254 | 8313 | 4000 | 6211 | 1.15 | 3014, 2385, 3602 (budget 2400) |
-| `dco`, both wire settings | 1058 + 1162 | 1103 + 1135 | 1077 + 1111 | 1900 | 972 + 900 | 1.19 | 348, 346, 344 |
-| `detector`, with the release rows | 1399 | 1819 | 1474 | 1200 | 1104 | 1.27 | 480, 817, 473 |
-| `tdc` | 1573 | 1612 | 1689 | | 1422 | 1.11 | one run |
-| `divider` | 827 | 872 | 1011 | | 802 | 1.03 | one run |
-| `window` | 235 | 197 | 248 | | 212 | 1.11 | one run |
-| `cosim` | 56 | 59 | 56 | | 56 | 1.00 | one run |
-| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 2691 | 2739 | 3003 | 1800 | 2492 | 1.08 | 1689 (budget 600) |
+| `loop` | 6263 | 6590 | 8358 | 4000 | 6211 | 1.01 | 4037, 3349, 4610 (budget 2400) |
+| `model` | 2597 | 2372 | 2981 | 2400 | not in that run | | 974, 900, 1067 (budget 1000) |
+| `dco`, both wire settings | 694 + 774 | 798 + 829 | 782 + 789 | 1900 | 972 + 900 | 0.78 | 263, 251, 240 |
+| `detector`, with the release rows | 1158 | 1366 | 1146 | 1200 | 1104 | 1.05 | 393, 618, 372 |
+| `tdc` | 1175 | 1113 | 1644 | | 1422 | 0.83 | one run |
+| `divider` | 406 | 397 | 419 | | 802 | 0.51 | one run |
+| `window` | 167 | 147 | 256 | | 212 | 0.79 | one run |
+| `cosim` | 53 | 53 | 55 | | 56 | 0.95 | one run |
+| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 1801 | 1710 | 2374 | 1800 | 2492 | 0.72 | 1644 (budget 600) |
 | `logic` (once) | 12 | | | in the 1500 of power, flow and logic | 10 | | 12 |
-| sum of the benches (`logic` at tt) | 13,495 | 13,050 | 14,978 | 12,800 for every bench, the model and spacing benches included | 11,689 | 1.15 | |
+| sum of the benches (`logic` at tt) | 13,299 | 13,665 | 16,430 | 12,800 for every bench, the spacing bench included | 11,689 | 0.92 without the model | |
 
-The benches took 41,523 s of CPU in all (692 CPU-minutes), and the whole `.ci/run` 720 CPU-minutes of user and system time (`times`: 714m13 user and 6m12 sys; the rest is the fault stage, with `window` at every corner and `logic` again, pytest and the builds). The run took 104.6 minutes (6274 s: spec stage 5805 s, faults 243 s), so the sign-off alone took 100.8 minutes, over the 100 minutes of the architecture, and CI's 120-minute limit is 15 minutes away. Every bench but `cosim` took more CPU than at e4aef0a on the slower machine. The decks of the dco, detector, tdc, divider and window benches are those of e4aef0a, so their 3 to 27% is this machine against that one. The loop also grew with the settled test of DR22: its settling runs are 52 to 56 cycles long, against 36 to 44, and took 1886, 1880 and 1971 s at tt, ss and ff, and its transistor restart fit runs three cycles, against two (the failure note on the loop bench's CPU, attempt 17). Bench by bench, the loop, the detector and the own block benches are over their budgets, and so is the dco bench, by 15 to 18%; the model, spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+The benches took 43,394 s of CPU in all (723 CPU-minutes), and the whole `.ci/run` 754 CPU-minutes of user and system time; the rest is the fault stage, pytest and the builds. The run took 105.5 minutes (spec stage 5895 s, faults 201 s), so the sign-off alone took 101.6 minutes, over the 100 minutes of the architecture, and CI's 120-minute limit is 14.5 minutes away. The loop is 57 to 109% over its budget and its chain 40 to 92% over, set at ff by the settling run of 100 cycles (3295 s) and at tt by the transistor restart fit and transistor run (742 + 3002 s). The model bench is within its budget at tt and ss and 24% over at ff, and its chain 7% over there. The divider deck now takes about half its CPU of e4aef0a (120 steps a clock cycle, shorter restarts and parks; failure note on the block decks' CPU), while the tdc deck, the longest of the own block benches, is unchanged: its CPU is in the Newton iterations of its edges, and neither a shorter period, a looser step control nor a looser tolerance kept its readings (the same note). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
 
 ## Running it
 
