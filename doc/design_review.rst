@@ -126,12 +126,12 @@ A third round, after the logic and the model were built, read the logic and its 
      - The model bench's sinusoidal probe was as large as the error's sigma, which includes the probe's own tracking error, so the sign detector's gain fell and the bench read 10.3 MHz at tt and N = 10. Fixed probes of 0.4 and 0.2 ps give 18.0 to 20.8 MHz, outside the 8 to 12 MHz row, and the pair in lock was chosen with the same measurement.
      - blocks bandwidth_typical
      - A fixed probe of at most a quarter of the no-probe sigma, averaged over enough cycles and seeds, sigma printed without the probe, the pair in lock chosen again, and the bandwidth also printed with the DCO's noise power halved and doubled.
-     - Done in the bench; not yet in a finished sign-off run. ``model`` bench through ``signoff sim`` on commit c703bd0 at tt, ss and ff (model; in the clean-clone ``.ci/run`` of fca3ffa it did not finish within the 115-minute time-out): the probe is σ/4 of each N and phase's unprobed σ over 4 noise streams, and σ/8 at N = 10 over 16 streams agrees within 1.6, 2.9 and 6.1% at tt, ss and ff. LOCKGAIN 0x141A, chosen at tt with this transfer, gives 10.32 MHz at N = 10 and tt, a worst bandwidth of 13.09 MHz (ss, N = 12) and a worst peaking of 1.12 dB; σ without the probe is 0.906 ps at tt. With the DCO's noise halved and doubled the tt bandwidth is 18.78 and 5.42 MHz, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range).
+     - Done. ``model`` bench in the clean-clone ``.ci/run`` of commit 544e465 at tt, ss and ff (model), with the figures of its ``signoff sim`` runs on commit c703bd0 to the printed digit: the probe is σ/4 of each N and phase's unprobed σ over 4 noise streams, and σ/8 at N = 10 over 16 streams agrees within 1.6, 2.9 and 6.1% at tt, ss and ff. LOCKGAIN 0x141A, chosen at tt with this transfer, gives 10.32 MHz at N = 10 and tt, a worst bandwidth of 13.09 MHz (ss, N = 12) and a worst peaking of 1.12 dB; σ without the probe is 0.906 ps at tt. With the DCO's noise halved and doubled the tt bandwidth is 18.78 and 5.42 MHz, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range).
    * - DR15
      - The loop bench and the lock-time model design Kp and Ki at each corner from that corner's own fine and TDC steps, while a chip has one set of register words, so the transistor runs judge a loop that no chip has.
      - blocks lock_transistors, deterministic_jitter and model_agreement as evidence for the product
      - One gain plan, the logic's reset GAIN and LOCKGAIN words scaled by 10/N in the logic, used unchanged by every bench at every corner.
-     - Built; the clean-clone ``.ci/run`` of commit fca3ffa did not end green. The reset words are GAIN 0x347A and LOCKGAIN 0x141A, the same at every corner in every bench, and every bench prints them. The model bench and its lock runs write no gain, and the logic bench runs the reset words (977 checks, 0 failed). The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock, and GAIN's word into both for its settling run, which starts 40 ps off (failure note on the loop bench's CPU, attempt 23).  In that run the loop bench's transistor run held lock at tt, ss and ff (DJ 2.14, 3.20 and 1.65 ps, agreement 2.2, 11.8 and 1.8%), its settling run settled at tt (52 cycles) and ss (200 cycles), and stopped on a collapsed time step at ff, so ``locked`` was 0 at ff and ``lock_transistors`` failed there; the run ended SIGNOFF FAIL, with the model bench at every corner and the detector at ss also past the sign-off's 115-minute time-out (failure notes on the ff settling abort and on the loop bench's CPU, attempt 24).
+     - Done. The reset words are GAIN 0x347A and LOCKGAIN 0x141A, the same at every corner in every bench, and every bench prints the words it ran. The model bench and its lock runs write no gain, and the logic bench runs the reset words (977 checks, 0 failed). The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock; its settling run starts 40 ps off, outside the logic's lock rule, writes no gain and runs GAIN to the logic's lock and LOCKGAIN from it, with the loop model switching at the same rule (failure note on the loop bench's CPU, attempts 23 to 27: each word alone left one corner's settling run near 150 to 200 cycles). ``loop`` bench in the clean-clone ``.ci/run`` of commit 544e465 (transistors, the settling run on the model oscillator): every settling run settled at its first length (52, 88 and 100 cycles at tt, ss and ff; ``locked`` set at cycles 72 and 79 at ss and ff against the model's 71 and 78), ``locked`` is 1 at every corner, ``dj_pp_ps`` 2.14, 3.20 and 1.65 ps and ``agreement_pct`` 2.2, 11.8 and 1.8.
    * - DR16
      - ``agreement_pct`` compares the transistor step run with the Python reference-cycle model, not with the ngspice behavioural loop that gives the lock times.
      - degrades model_agreement
@@ -141,12 +141,12 @@ A third round, after the logic and the model were built, read the logic and its 
      - The lock-time runs race with no start offset, while the detector bench measures 6.3 ps at tt and 21.1 ps at ss, and a reload never meets a DCO that has moved since its store.
      - degrades lock_time_search and lock_time_reload
      - Race with the start offset that the model bench measures at its corner, and reload into a DCO table moved by 0.3%, which must lock within 1 us.
-     - Done in the bench; not yet in a finished sign-off run. ``model`` bench through ``signoff sim`` on commit c703bd0 at tt, ss and ff (model on transistor fits): the start offset measured in one transistor race at the N = 10 band is +0.36, −16.82 and +9.25 ps at tt, ss and ff; N = 10 races with it and N = 8 and 15 with both signs of its size; every set is reloaded into the table as stored and moved by × 1.003 and × 0.997. ``lock_search_us`` is 0.435, 0.458 and 0.518 µs and ``lock_reload_us`` 0.253, 0.250 and 0.362 µs. Open: the offset's size is not measured at the bands of N = 8 and 15, where the detector bench finds it 5 to 6 ps at tt.
+     - Done. ``model`` bench in the clean-clone ``.ci/run`` of commit 544e465 at tt, ss and ff (model on transistor fits), as in its ``signoff sim`` runs on commit c703bd0: the start offset measured in one transistor race at the N = 10 band is +0.36, −16.82 and +9.25 ps at tt, ss and ff; N = 10 races with it and N = 8 and 15 with both signs of its size; every set is reloaded into the table as stored and moved by × 1.003 and × 0.997. ``lock_search_us`` is 0.435, 0.458 and 0.518 µs and ``lock_reload_us`` 0.253, 0.250 and 0.362 µs. Open: the offset's size is not measured at the bands of N = 8 and 15, where the detector bench finds it 5 to 6 ps at tt.
    * - DR18
      - The noise budget has no source for the sigma-delta's quantization or the limit cycle, takes the ring's device noise from two bias points an edge, leaves out the bank switches and draws the reference's 100 fs white once a cycle.
      - degrades integrated_jitter
      - The sigma-delta and the limit cycle in the budget (or the jitter from the model's own noisy run), the ring's noise coefficient shown to converge against 32 and 64 bias points, the bank switches included, the reference stated as a floor or an integrated figure.
-     - Done in the bench; not yet in a finished sign-off run. ``model`` bench through ``signoff sim`` on commit c703bd0 at tt, ss and ff (estimate from transistor runs): the sigma-delta is a source of its own (0.287 ps open loop at tt, through 1 − H), the limit cycle is inside the TDC residual's spectrum from the model's run without the probe, the bank switches are in the ring's ``.noise`` (2.5e-18 of 3.8e-17 s at tt), the reference is a −157.1 dBc/Hz floor, and the ring's coefficient moves 0.30% from 16 to 32 bias points and 0.24% from 32 to 64 at tt. ``jitter_rms_ps`` is 0.884, 1.349 and 0.627 ps at tt, ss and ff, and the model's own noisy run gives 0.903, 1.384 and 0.643 ps. The ring's figure of merit, −160.6 dBc/Hz at tt, stays better than rings usually reach; its cause is not traced (Noise budget).
+     - Done. ``model`` bench in the clean-clone ``.ci/run`` of commit 544e465 at tt, ss and ff (estimate from transistor runs), as in its ``signoff sim`` runs on commit c703bd0: the sigma-delta is a source of its own (0.287 ps open loop at tt, through 1 − H), the limit cycle is inside the TDC residual's spectrum from the model's run without the probe, the bank switches are in the ring's ``.noise`` (2.5e-18 of 3.8e-17 s at tt), the reference is a −157.1 dBc/Hz floor, and the ring's coefficient moves 0.30% from 16 to 32 bias points and 0.24% from 32 to 64 at tt. ``jitter_rms_ps`` is 0.884, 1.349 and 0.627 ps at tt, ss and ff, and the model's own noisy run gives 0.903, 1.384 and 0.643 ps. The ring's figure of merit, −160.6 dBc/Hz at tt, stays better than rings usually reach; its cause is not traced (Noise budget).
    * - DR19
      - A SET_INDEX write of 8 to 15 kept bits 2:0 and was not refused, so writing 9 and then SET_CODES overwrote set 1. The lock and loss-of-lock counters compared with ``==`` against LOCKCFG, so a lock count lowered below a running one gave lock after 273 updates instead of 42, and ``lol`` could come 16 cycles late. The logic bench tried only four bad writes, reloaded an empty set only at index 0 with set 0 also empty, had no intermittent window misses, checked the integrator but not the proportional path, and closed with an ideal restart where the circuit lands 343 ps late.
      - degrades the register block and loss of lock
@@ -196,4 +196,4 @@ A fourth round, after the room in the sign-off, read the change since commit 085
      - A clean-clone ``.ci/run`` of e4aef0a took 88 minutes and 615 CPU-minutes on a slower machine of the same kind, against 69 minutes and 482 CPU-minutes on another, so the whole specification would end near 120 minutes there.
      - puts CI at risk once the last benches come in
      - Budget in CPU seconds as the slower machine counts them (the architecture, Run time), with today's benches at about 75% of their CPU there.
-     - Open. The benches are not yet brought to that budget; the loop bench grew with the settling test of DR22 (6475 s at ss on this machine in the run of d9e413c, against a budget of 4000 s on the slower one), as the failure note on the loop bench's CPU records.
+     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU).
