@@ -81,6 +81,23 @@ The integrator is read from the debug frames, which come every four cycles and s
 
 ## Results
 
+### Clean-clone run of commit 544e465
+
+The loop bench in the clean-clone `.ci/run` of commit 544e465 at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run 0x141A in both words, the restart fits 0x0000.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling run: cycles; `locked` from cycle (model's nominal) | 52; none (75) | 88; 72 (71) | 100; 79 (78) |
+| settling run: last 16 errors (ps), mean (ps) | -0.7 to +2.0, +0.77 | -0.7 to +1.1, +0.21 | +0.4 to +1.2, +0.73 |
+| settled test: readings late and early, trend (ps a cycle), move (LSB) | 6 and 10, -0.015, 0.027 | 4 and 12, -0.005, 0.014 | 5 and 11, -0.005, 0.006 |
+| transistor run: start error (ps), drift (ps a cycle) | -0.23, 0.159 | -0.32, 0.240 | -0.83, 0.169 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 2.14 (1.39) | 1, 3.20 (2.10) | 1, 1.65 (0.10) |
+| `agreement_pct`; step cycles less the held line against the model from rest | 2.2; 3.8 | 11.8; 15.1 | 1.8; 2.4 |
+| CPU: settling run, restart fit, transistor run (s) | 1816, 742, 3002 | 2819, 574, 2529 | 3295, 910, 3341 |
+| `cpu_s`, `cpu_chain_s` | 6263, 4037 | 6590, 3349 | 8358, 4610 |
+
+The transistor runs are those of the clean-clone run of fca3ffa, and gave its figures to the printed digit. The settling runs now take `trtol=0.2` and the logic's own switch of words, and all three settled at their first length; at ff the run of fca3ffa had stopped on a collapsed step (failure notes on the ff settling abort and on the loop bench's CPU, attempt 27).
+
 ### Bench run of commit 480b917 at tt
 
 The loop bench of commit 480b917 through `signoff sim signoff/snipe.toml loop --corner tt`, alone on a machine shared with other benches. Transistors (schematic), with the model oscillator and divider in the settling run and its model restart fit. The runs ran LOCKGAIN at its reset value of that commit, 0xB719 (Kp 11/2^7, Ki 1/2^9), written into GAIN as well; both restart fits ran 0x0000 in both words. ss and ff were not run with this bench.

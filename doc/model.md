@@ -122,7 +122,7 @@ The error of each compared reference edge is read on the falling edge that follo
 
 ## Results
 
-Every figure in this section comes from three runs of the bench through `signoff sim signoff/snipe.toml model --corner C` on commit c703bd0, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C), run side by side with no other bench at first. The bench's code, and all that it calls, is that of commit fca3ffa. In the clean-clone `.ci/run` of fca3ffa the bench did not finish within the sign-off's 115-minute time-out at any corner (Run time). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
+In the clean-clone `.ci/run` of commit 544e465, its first finished sign-off run, the bench gave every figure of the table below to the printed digit at tt, ss and ff, in 2597, 2372 and 2981 s of CPU (chains 974, 900 and 1067 s), beside the other benches. Every figure in this section comes from three runs of the bench through `signoff sim signoff/snipe.toml model --corner C` on commit c703bd0, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C), run side by side with no other bench at first. The bench's code, and all that it calls, is that of commit fca3ffa. In the clean-clone `.ci/run` of fca3ffa the bench did not finish within the sign-off's 115-minute time-out at any corner (Run time). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
