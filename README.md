@@ -102,7 +102,7 @@ The architecture (Run time) gives every bench a CPU budget in CPU seconds a corn
 | `logic` (once) | 12 | | | in the 1500 of power, flow and logic | 10 | | 12 |
 | sum of the benches (`logic` at tt) | 13,299 | 13,665 | 16,430 | 12,800 for every bench, the spacing bench included | 11,689 | 0.92 without the model | |
 
-The benches took 43,394 s of CPU in all (723 CPU-minutes), and the whole `.ci/run` 754 CPU-minutes of user and system time; the rest is the fault stage, pytest and the builds. The run took 105.5 minutes (spec stage 5895 s, faults 201 s), so the sign-off alone took 101.6 minutes, over the 100 minutes of the architecture, and CI's 120-minute limit is 14.5 minutes away. The loop is 57 to 109% over its budget and its chain 40 to 92% over, set at ff by the settling run of 100 cycles (3295 s) and at tt by the transistor restart fit and transistor run (742 + 3002 s). The model bench is within its budget at tt and ss and 24% over at ff, and its chain 7% over there. The divider deck now takes about half its CPU of e4aef0a (120 steps a clock cycle, shorter restarts and parks; failure note on the block decks' CPU), while the tdc deck, the longest of the own block benches, is unchanged: its CPU is in the Newton iterations of its edges, and neither a shorter period, a looser step control nor a looser tolerance kept its readings (the same note). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+The benches took 43,394 s of CPU in all (723 CPU-minutes), and the whole `.ci/run` 754 CPU-minutes of user and system time; the rest is the fault stage, pytest and the builds. The run took 105.5 minutes (spec stage 5895 s, faults 201 s), so the sign-off alone took 101.6 minutes, over the 100 minutes of the architecture, and CI's 120-minute limit is 14.5 minutes away. The loop is 57 to 109% over its budget and its chain 40 to 92% over, set at ff by the settling run of 100 cycles (3295 s) and at tt by the transistor restart fit and transistor run (742 + 3002 s). The model bench is within its budget at ss and 8% and 24% over at tt and ff, and its chain 7% over at ff; the detector is 14% over at ss, and the own block benches 32% over at ff. The divider deck now takes about half its CPU of e4aef0a (120 steps a clock cycle, shorter restarts and parks; failure note on the block decks' CPU), while the tdc deck, the longest of the own block benches, is unchanged: its CPU is in the Newton iterations of its edges, and neither a shorter period, a looser step control nor a looser tolerance kept its readings (the same note). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
 
 ## Running it
 
