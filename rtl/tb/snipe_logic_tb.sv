@@ -17,6 +17,9 @@ module snipe_logic_tb;
   localparam real WINDOW     = 0.040;
   localparam real TDC_DELAY  = 0.3;
   localparam int  FRAC       = 15;
+  // first compared fb edge after a restart, with the DCO on target: 347.4 ps late at tt and
+  // N = 10 (SNIPE closed loop, transistor restart fit of the clean-clone run of commit 544e465)
+  localparam real RESTART_OFFSET = 0.3474;
 
   logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
   logic [15:0] tdc = '0;
@@ -48,6 +51,8 @@ module snipe_logic_tb;
   real tdc_step    = 0.0058;
   real jitter      = 0.0;    // peak reference jitter at the PFD
   real slip        = 0.0;    // one-off phase step of the ring
+  real restart_late = 0.0;   // ring's start after FIRST, matched on the race's reference side
+  bit  force_miss   = 1'b0;  // window read as a miss
 
   function automatic real table_period(input real band_code, input real fine_code);
     real t;
@@ -86,7 +91,7 @@ module snipe_logic_tb;
     disable ring;
     dco = 1'b0;
     @(start_ring);
-    #(FIRST);
+    #(FIRST + restart_late);
     dco = 1'b1;
   end
 
@@ -120,8 +125,8 @@ module snipe_logic_tb;
 
   task automatic race;
     real reference_side;
-    reference_side = t_release + T_REF + FIRST;
-    #(T_REF + FIRST + (race_offset < 0 ? -race_offset : race_offset) + RESOLVE);
+    reference_side = t_release + T_REF + FIRST + restart_late;
+    #(T_REF + FIRST + restart_late + (race_offset < 0 ? -race_offset : race_offset) + RESOLVE);
     race_fast  = fb_first >= 0 && fb_first + race_offset < reference_side;
     race_valid = 1'b1;
     racing     = 1'b0;
@@ -162,12 +167,14 @@ module snipe_logic_tb;
   bit window_read = 1'b0;
   always @(posedge clk) begin
     #(WINDOW);
-    in_window = fd_mode && t_fb >= $realtime - 2 * WINDOW;
+    in_window = fd_mode && !force_miss && t_fb >= $realtime - 2 * WINDOW;
     window_read = fd_mode;
   end
 
   // PFD and TDC
-  real  t_ref, error_ns;
+  real  t_ref, error_ns, first_error_ns = 0.0;
+  bit   first_compare = 1'b0;
+  always @(posedge pfd_enable) first_compare = 1'b1;
   logic have_ref = 1'b0, have_fb = 1'b0;
   int   taps, seed = 1;
 
@@ -176,6 +183,10 @@ module snipe_logic_tb;
     seed = (seed * 1103515245 + 12345) & 32'h7fff_ffff;
     noise = jitter * (2.0 * ((seed >> 12) % 1000) / 999.0 - 1.0);
     error_ns = t_fb - t_ref + noise;
+    if (first_compare) begin
+      first_error_ns = error_ns;
+      first_compare = 1'b0;
+    end
     taps = int'($floor((error_ns < 0 ? -error_ns : error_ns) / tdc_step));
     if (taps > 16) taps = 16;
     tdc      <= #(TDC_DELAY) 16'((32'h1 << taps) - 1);
@@ -213,12 +224,15 @@ module snipe_logic_tb;
 
   // runs that the lock rules must count, from the model's own readings
   int good_run = 0, miss_run = 0, good_at_lock = -1, miss_at_lol = -1, ones;
+  int window_misses = 0, longest_miss_run = 0;
   always @(negedge clk) begin
     #0.05;
     ones = 0;
     foreach (tdc[i]) ones += tdc[i];
     good_run = !dut.run ? 0 : ones <= 2 ? good_run + 1 : 0;
     miss_run = window_read && !in_window ? miss_run + 1 : 0;
+    if (miss_run > 0) window_misses++;
+    if (miss_run > longest_miss_run) longest_miss_run = miss_run;
   end
   always @(posedge locked) good_at_lock = good_run;
 
@@ -228,11 +242,12 @@ module snipe_logic_tb;
   always @(posedge fb) fb_count = pfd_enable ? fb_count + 1 : 0;
   always @(posedge lol) miss_at_lol = miss_run;
 
-  // PI check: every update against the pair that fd_mode names, scaled by 10/N in sixteenths
+  // PI check: every update, integrator and code, against the pair that fd_mode names, scaled by
+  // 10/N in sixteenths
   // snipe_ctrl's reset words
   localparam logic [15:0] GAIN_AT_RESET = 16'h347a, LOCKGAIN_AT_RESET = 16'h141a;
   logic [15:0] gain_word = GAIN_AT_RESET, lock_word = LOCKGAIN_AT_RESET;
-  int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0;
+  int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0, code_mismatches = 0;
 
   function automatic int scale_of(input logic [3:0] ratio);
     case (ratio)
@@ -252,9 +267,15 @@ module snipe_logic_tb;
     return ((longint'(magnitude) * mantissa * scale) << (FRAC - shift)) >>> 4;
   endfunction
 
+  function automatic longint clamp_code(input longint word);
+    if (word < 0) return 0;
+    if (word > (127 << FRAC)) return 127 << FRAC;
+    return word;
+  endfunction
+
   always @(negedge clk)
     if (rst_n === 1'b1 && dut.run) begin : pi_check
-      longint      integ_old, integ_want, ki_term;
+      longint      integ_old, integ_want, code_want, ki_term, kp_term;
       int          magnitude;
       logic [15:0] pair;
       bit          late;
@@ -264,9 +285,9 @@ module snipe_logic_tb;
       late = tdc_sign;
       pair = fd_mode ? lock_word : gain_word;
       ki_term = term_of(magnitude, pair[7:4], pair[3:0], scale_of(n));
-      integ_want = late ? integ_old - ki_term : integ_old + ki_term;
-      if (integ_want < 0) integ_want = 0;
-      if (integ_want > (127 << FRAC)) integ_want = 127 << FRAC;
+      kp_term = term_of(magnitude, pair[15:12], pair[11:8], scale_of(n));
+      integ_want = clamp_code(late ? integ_old - ki_term : integ_old + ki_term);
+      code_want = clamp_code(late ? integ_want - kp_term : integ_want + kp_term);
       #0.01;
       if (fd_mode) lock_updates++;
       else         acq_updates++;
@@ -275,6 +296,12 @@ module snipe_logic_tb;
         if (pi_mismatches <= 5)
           $display("PI update at %.1f ns: integrator %0d, expected %0d (N %0d, pair %h, d %s%0d)",
                    $realtime, dut.integ, integ_want, n, pair, late ? "+" : "-", magnitude);
+      end
+      if (dut.code != code_want) begin
+        code_mismatches++;
+        if (code_mismatches <= 5)
+          $display("PI update at %.1f ns: code %0d, expected %0d (N %0d, pair %h, d %s%0d)",
+                   $realtime, dut.code, code_want, n, pair, late ? "+" : "-", magnitude);
       end
     end
 
@@ -565,6 +592,8 @@ module snipe_logic_tb;
     race_offset = 0.0;
     jitter = 0.0;
     slip = 0.0;
+    restart_late = 0.0;
+    force_miss = 1'b0;
     tdc_step = 0.0058;
   endtask
 
@@ -600,8 +629,9 @@ module snipe_logic_tb;
   int          bad_indices[2] = '{8, 15};
   int          index_bands[2] = '{77, 25};
   int          index_fines[2] = '{33, 90};
-  int          run_at_write, edges;
-  bit          early_lol, window_kept;
+  int          run_at_write, edges, lol_edge;
+  bit          early_lol, window_kept, lol_seen, lock_lost, window_lost;
+  real         late_ps;
 
   initial begin
     // reset
@@ -640,6 +670,7 @@ module snipe_logic_tb;
       expect_true("updates with GAIN before lock", acq_updates > acq);
       expect_true("updates with LOCKGAIN in lock", lock_updates > inlock);
       expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      expect_int("PI codes off their pair and scale", code_mismatches, 0);
     end
 
     // the pair in lock: from the first lock, back to GAIN at lol and at a new start
@@ -682,6 +713,7 @@ module snipe_logic_tb;
       expect_true("relocks after a new start", locked);
       expect_true("GAIN from the new start", acq_updates > acq);
       expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      expect_int("PI codes off their pair and scale", code_mismatches, 0);
       write_reg(STATUS, 16'h0002);
       // a manual start: GAIN until its first lock, then LOCKGAIN
       reset_model();
@@ -699,6 +731,7 @@ module snipe_logic_tb;
       expect_true("LOCKGAIN in lock", lock_updates >= inlock + 30);
       expect_true("settled error within 10 ps", worst_ps < 10.0);
       expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      expect_int("PI codes off their pair and scale", code_mismatches, 0);
       write_reg(LOCKGAIN, LOCKGAIN_AT_RESET);
       lock_word = LOCKGAIN_AT_RESET;
     end
@@ -865,6 +898,7 @@ module snipe_logic_tb;
       read_reg(LOCKGAIN, data);
       expect_int("lock gain", data, lock_gains[set]);
       expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      expect_int("PI codes off their pair and scale", code_mismatches, 0);
       expect_int("arms (no search)", arms, 1);
       expect_int("races", races, 0);
       expect_true("settled error within 10 ps", worst_ps < 10.0);
@@ -1012,6 +1046,7 @@ module snipe_logic_tb;
     read_reg(SET_LOCKGAIN, data);
     expect_int("SET_LOCKGAIN after reset", data, LOCKGAIN_AT_RESET);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    expect_int("PI codes off their pair and scale", code_mismatches, 0);
 
     // DR19: a set index of 8 or 15 is refused, and SET_CODES stays on the set selected before
     foreach (bad_indices[b]) begin
@@ -1090,6 +1125,151 @@ module snipe_logic_tb;
     write_reg(STATUS, 16'h0002);
     write_reg(LOCKCFG, 16'h0440);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    expect_int("PI codes off their pair and scale", code_mismatches, 0);
+
+    // DR19: window misses one cycle in three, then three in a row, never set lol; four in a row
+    // (the loss-of-lock count of LOCKCFG at its reset value) set it at the edge after the fourth
+    reset_model();
+    case_name = "DR19 window misses";
+    t_top = top_for(10, 45, 70.4);
+    search_locks(10, 2000.0);
+    read_reg(LOCKCFG, data);
+    expect_int("LOCKCFG at its reset value", data, 16'h0440);
+    settled_error(16, worst_ps);
+    for (int pattern = 0; pattern < 2; pattern++) begin
+      string what;
+      int    period_cycles, repeats;
+      what = pattern == 0 ? "one in three" : "three in four";
+      period_cycles = pattern == 0 ? 3 : 4;
+      repeats = pattern == 0 ? 40 : 10;
+      window_misses = 0;
+      longest_miss_run = 0;
+      lol_seen = 1'b0;
+      lock_lost = 1'b0;
+      window_lost = 1'b0;
+      for (int cycle = 0; cycle < period_cycles * repeats + 2; cycle++) begin
+        @(posedge clk) #0.01;
+        if (lol) lol_seen = 1'b1;
+        if (!locked) lock_lost = 1'b1;
+        if (!fd_mode) window_lost = 1'b1;
+        if (cycle < period_cycles * repeats)
+          force_miss = pattern == 0 ? cycle % 3 == 2 : cycle % 4 != 3;
+        else
+          force_miss = 1'b0;
+      end
+      $display("%s: misses %s, %0d misses, longest run %0d, lol %0d", case_name, what,
+               window_misses, longest_miss_run, lol_seen);
+      expect_int({"misses ", what}, window_misses, pattern == 0 ? repeats : 3 * repeats);
+      expect_int({"longest run of misses ", what}, longest_miss_run, pattern == 0 ? 1 : 3);
+      expect_int({"lol with misses ", what}, lol_seen, 0);
+      expect_int({"locked lost with misses ", what}, lock_lost, 0);
+      expect_int({"window mode lost with misses ", what}, window_lost, 0);
+    end
+    miss_at_lol = -1;
+    lol_edge = -1;
+    for (int cycle = 0; cycle < 8; cycle++) begin
+      @(posedge clk) #0.01;
+      if (lol && lol_edge < 0) lol_edge = cycle;
+      force_miss = cycle < 4;
+    end
+    force_miss = 1'b0;
+    $display("%s: four in a row, lol at edge %0d after the first, at %0d misses", case_name,
+             lol_edge, miss_at_lol);
+    expect_int("edge of lol after the first of four misses", lol_edge, 4);
+    expect_int("misses at lol", miss_at_lol, 4);
+    expect_int("locked after four misses", locked, 0);
+    expect_int("fd_mode after four misses", fd_mode, 0);
+    watch(2000.0);
+    expect_true("relocks", locked);
+    expect_int("lol stays set", lol, 1);
+    write_reg(STATUS, 16'h0002);
+    expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    expect_int("PI codes off their pair and scale", code_mismatches, 0);
+
+    // DR19: the closing restart lands as late as on transistors, for a search and a reload
+    reset_model();
+    case_name = "DR19 restart offset, search";
+    restart_late = RESTART_OFFSET - FIRST;
+    t_top = top_for(10, 45, 70.4);
+    search_locks(10, 2000.0);
+    $display("%s: first compared error %.1f ps", case_name, first_error_ns * 1000);
+    expect_true("first compared error beyond the TDC", first_error_ns > 16 * tdc_step);
+
+    reset_model();
+    case_name = "DR19 restart offset, reload";
+    restart_late = RESTART_OFFSET - FIRST;
+    t_top = top_for(10, 40, 70.5);
+    write_reg(SET_INDEX, 16'd1);
+    write_reg(SET_CODES, {2'b0, 7'd70, 7'd40});
+    write_reg(SET_GAIN, GAIN_AT_RESET);
+    write_reg(SET_RATIO, 16'd10);
+    write_reg(SET_LOCKGAIN, LOCKGAIN_AT_RESET);
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
+    start_and_watch(go_reload(1), 1000.0);
+    settled_error(30, worst_ps);
+    late_ps = first_error_ns * 1000;
+    $display("%s: first compared error %.1f ps, lock %.0f ns, settled error %.1f ps", case_name,
+             late_ps, lock_ns, worst_ps);
+    expect_true("first compared error within 2 ps of the offset",
+                late_ps > RESTART_OFFSET * 1000 - 2.0 && late_ps < RESTART_OFFSET * 1000 + 2.0);
+    expect_true("locks within 1 us", lock_ns > 0 && lock_ns <= 1000.0);
+    expect_true("cal_fail low", !cal_fail);
+    expect_true("lol low", !lol);
+    expect_true("settled error within 10 ps", worst_ps < 10.0);
+    expect_int("good updates at lock", good_at_lock, 64);
+    expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    expect_int("PI codes off their pair and scale", code_mismatches, 0);
+
+    // DR4 with the restart offset
+    reset_model();
+    case_name = "DR4 slipping start at N = 15, restart offset";
+    restart_late = RESTART_OFFSET - FIRST;
+    t_top = top_for(15, 50, 85.0);
+    write_reg(SET_INDEX, 16'd4);
+    write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
+    write_reg(SET_GAIN, gains[4]);
+    write_reg(SET_RATIO, 16'd15);
+    write_reg(SET_LOCKGAIN, lock_gains[4]);
+    gain_word = gains[4];
+    lock_word = lock_gains[4];
+    start_and_watch(go_reload(4), 4000.0);
+    $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
+    expect_true("slips", fb_count - ref_count >= 1);
+    expect_true("locks with cal_fail low", lock_ns > 0 && !cal_fail);
+    settled_error(100, worst_ps);
+    expect_int("lol", lol, 0);
+    expect_int("fd_mode", fd_mode, 1);
+    expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    expect_int("PI codes off their pair and scale", code_mismatches, 0);
+
+    // DR4's margin to the time-out: the same reload from stored fine codes 10 to 52, with the
+    // restart offset
+    begin
+      real slowest_ns, fastest_ns;
+      int  slowest_code;
+      slowest_ns = 0.0;
+      fastest_ns = 1.0e9;
+      slowest_code = -1;
+      for (int code = 10; code <= 52; code++) begin
+        reset_model();
+        case_name = $sformatf("DR4 margin, fine %0d", code);
+        restart_late = RESTART_OFFSET - FIRST;
+        write_reg(SET_CODES, {2'b0, 7'(code), 7'd50});
+        start_and_watch(go_reload(4), 4000.0);
+        $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
+        expect_true("locks with cal_fail and lol low", lock_ns > 0 && !cal_fail && !lol);
+        if (lock_ns > slowest_ns) begin
+          slowest_ns = lock_ns;
+          slowest_code = code;
+        end
+        if (lock_ns > 0 && lock_ns < fastest_ns) fastest_ns = lock_ns;
+      end
+      $display("DR4 margin: lock %.0f to %.0f ns, slowest from fine %0d, %.0f%% of the time-out",
+               fastest_ns, slowest_ns, slowest_code, slowest_ns / 40.0);
+      expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+      expect_int("PI codes off their pair and scale", code_mismatches, 0);
+    end
 
     // DR23: every checked field at its bounds, past its width and out of range alone, with the
     // other fields at their lowest and at their highest legal values. The loop stays stopped,
@@ -1146,6 +1326,72 @@ module snipe_logic_tb;
       write_reg(CTRL, 16'h0008);
     end
     home_index = 5;
+
+    // DR19: a reload of an empty set at a non-zero index, with set 0 full and named both by
+    // SET_INDEX and by CTRL's set field, first with the loop stopped and then in lock
+    reset_model();
+    rst_n = 1'b0;
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
+    #(2 * T_REF) rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    write_reg(SET_INDEX, 16'd0);
+    write_reg(SET_CODES, {2'b0, 7'd20, 7'd90});
+    write_reg(SET_GAIN, 16'h246a);
+    write_reg(SET_RATIO, 16'd12);
+    write_reg(SET_LOCKGAIN, 16'h9719);
+    write_reg(CTRL, 16'h0009);
+    for (int set = 1; set < 8; set++) begin
+      case_name = $sformatf("DR19 reload of empty set %0d, set 0 full", set);
+      write_reg(STATUS, 16'h0100);
+      foreach (snapshot[addr]) read_reg(4'(addr), snapshot[addr]);
+      arms = 0;
+      watching = 1'b1;
+      write_reg(CTRL, go_reload(set));
+      repeat (8) @(posedge clk);
+      #0.2 watching = 1'b0;
+      read_reg(STATUS, data);
+      expect_int("refused", data[8], 1);
+      expect_int("rest of STATUS", data & 16'hfeff, snapshot[STATUS] & 16'hfeff);
+      foreach (snapshot[addr])
+        if (addr != STATUS) begin
+          read_reg(4'(addr), data);
+          expect_int($sformatf("register %0d", addr), data, snapshot[addr]);
+        end
+      expect_int("arms", arms, 0);
+      expect_int("band, not set 0's", band, 64);
+      expect_int("n, not set 0's", n, 10);
+    end
+
+    case_name = "DR19 reload of an empty set in lock, set 0 full";
+    t_top = top_for(10, 45, 70.4);
+    search_locks(10, 2000.0);
+    write_reg(STATUS, 16'h0100);
+    foreach (snapshot[addr]) read_reg(4'(addr), snapshot[addr]);
+    arms = 0;
+    lock_lost = 1'b0;
+    watching = 1'b1;
+    write_reg(CTRL, go_reload(5));
+    repeat (100) begin
+      @(posedge clk) #0.2;
+      if (!locked || !fd_mode || !pfd_enable || band != 45) lock_lost = 1'b1;
+    end
+    watching = 1'b0;
+    read_reg(STATUS, data);
+    expect_int("refused", data[8], 1);
+    expect_int("rest of STATUS", data & 16'hfeff, snapshot[STATUS] & 16'hfeff);
+    foreach (snapshot[addr])
+      if (addr != STATUS && addr != CODES) begin
+        read_reg(4'(addr), data);
+        expect_int($sformatf("register %0d", addr), data, snapshot[addr]);
+      end
+    read_reg(CODES, data);
+    expect_int("band in CODES", data[6:0], 45);
+    expect_int("arms", arms, 0);
+    expect_int("lock, window, PFD or band lost", lock_lost, 0);
+    expect_int("n", n, 10);
+    expect_int("PI updates off their pair and scale", pi_mismatches, 0);
+    expect_int("PI codes off their pair and scale", code_mismatches, 0);
 
     expect_int("unknowns", unknowns, 0);
     foreach (misses[i]) $display("miss: %s", misses[i]);
