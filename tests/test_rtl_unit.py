@@ -9,11 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["snipe_ctrl.sv", "snipe_pi.sv", "snipe_sd.sv"]
 
 
-def bench_output(tmp_path, bench, rtl=None):
+def bench_output(tmp_path, bench, rtl=None, root=ROOT):
     """Passed and failed checks and output of one bench, on rtl (default: the sources in rtl/)."""
     rtl = rtl or [ROOT / "rtl" / name for name in RTL]
     image = tmp_path / f"{bench}.vvp"
-    sources = [str(ROOT / f"rtl/tb/{bench}.sv")] + [str(source) for source in rtl]
+    sources = [str(root / f"rtl/tb/{bench}.sv")] + [str(source) for source in rtl]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, *sources], check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True,
                             timeout=300)
@@ -38,7 +38,11 @@ def test_loop_bench(tmp_path):
 
 
 def test_logic_bench(tmp_path):
-    assert run_bench(tmp_path, "snipe_logic_tb") == 977
+    assert run_bench(tmp_path, "snipe_logic_tb") == LOGIC_CHECKS
+
+
+# checks of the logic bench, so that a bench that stops early fails
+LOGIC_CHECKS = 1213
 
 
 # the set index and count compares of DR19 as they were before the repair
@@ -70,7 +74,7 @@ def test_logic_bench_catches_dr19(tmp_path):
                  "FAIL DR19 lol count lowered: lol at the edge after the write",
                  "FAIL DR23 SET_INDEX: word 0008 refused 0, expected 1"):
         assert line in out, out
-    assert passed + failed == 977
+    assert passed + failed == LOGIC_CHECKS
 
 
 def patched_ctrl(tmp_path, patch):
@@ -108,12 +112,76 @@ def test_logic_bench_catches_dr23(tmp_path, patch):
     assert re.findall(r"^miss: (.*)$", out, re.M) == misses_want, out
     for line in lines:
         assert line in out, out
-    assert passed + failed == 977
+    assert passed + failed == LOGIC_CHECKS
 
 
 def test_patched_ctrl_needs_its_patch(tmp_path):
     with pytest.raises(subprocess.CalledProcessError):
         patched_ctrl(tmp_path, "tests/cases/logic/absent.patch")
+
+
+def patched_copy(tmp_path, patch):
+    """A copy of rtl/ and its benches with patch applied; the copy's root."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / patch)], cwd=copy,
+                   check=True, capture_output=True)
+    return copy
+
+
+# the slips that DR19's cases must catch: misses and failures that must be among the bench's
+DR19_SLIPS = {
+    "tests/cases/logic/reload_fill_selected.patch": (
+        ["DR19 reload of empty set 1, set 0 full", "DR19 reload of empty set 7, set 0 full",
+         "DR19 reload of an empty set in lock, set 0 full"],
+        ["FAIL DR19 reload of empty set 1, set 0 full: refused 0, expected 1",
+         "FAIL DR19 reload of empty set 1, set 0 full: arms 1, expected 0",
+         "FAIL DR19 reload of an empty set in lock, set 0 full: refused 0, expected 1",
+         "FAIL DR19 reload of an empty set in lock, set 0 full: arms 1, expected 0"]),
+    "tests/cases/logic/window_miss_kept.patch": (
+        ["DR19 window misses"],
+        ["FAIL DR19 window misses: lol with misses one in three 1, expected 0",
+         "FAIL DR19 window misses: lol with misses three in four 1, expected 0"]),
+    "tests/cases/logic/window_miss_late.patch": (
+        ["DR19 window misses"],
+        ["FAIL DR19 window misses: edge of lol after the first of four misses -1, expected 4"]),
+    "tests/cases/logic/kp_shift_one.patch": (
+        ["reset gains, scaled at N = 8"],
+        ["FAIL reset gains, scaled at N = 8: PI codes off their pair and scale"]),
+    "tests/cases/logic/kp_sign.patch": (
+        ["reset gains, scaled at N = 8"],
+        ["FAIL reset gains, scaled at N = 8: PI codes off their pair and scale"]),
+    "tests/cases/logic/kp_unscaled.patch": (
+        ["reset gains, scaled at N = 8"],
+        ["FAIL reset gains, scaled at N = 8: PI codes off their pair and scale",
+         "FAIL reset gains, scaled at N = 15: PI codes off their pair and scale"]),
+    "tests/cases/logic/ideal_restart.patch": (
+        ["DR19 restart offset, search", "DR19 restart offset, reload"],
+        ["FAIL DR19 restart offset, search: first compared error beyond the TDC",
+         "FAIL DR19 restart offset, reload: first compared error beyond the TDC"]),
+}
+
+
+@pytest.mark.parametrize("patch", sorted(DR19_SLIPS))
+def test_logic_bench_catches_dr19_slips(tmp_path, patch):
+    misses_want, lines = DR19_SLIPS[patch]
+    copy = patched_copy(tmp_path, patch)
+    rtl = [copy / "rtl" / name for name in RTL]
+    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl, root=copy)
+    misses = re.findall(r"^miss: (.*)$", out, re.M)
+    for miss in misses_want:
+        assert miss in misses, out
+    for line in lines:
+        assert line in out, out
+    # the integrator alone passes a slip of the proportional path
+    if "kp_" in patch:
+        assert "PI updates off their pair and scale" not in out, out
+    assert passed + failed == LOGIC_CHECKS
+
+
+def test_patched_copy_needs_its_patch(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        patched_copy(tmp_path, "tests/cases/logic/absent.patch")
 
 
 import logic
@@ -144,3 +212,4 @@ def test_merge():
     found = logic.merge({}, {"reset_unknowns": 1, "unit_failures": 0})
     found = logic.merge(found, {"reset_unknowns": 2, "failures": 3})
     assert found == {"reset_unknowns": 3, "unit_failures": 0, "failures": 3}
+

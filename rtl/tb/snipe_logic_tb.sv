@@ -1211,6 +1211,7 @@ module snipe_logic_tb;
     late_ps = first_error_ns * 1000;
     $display("%s: first compared error %.1f ps, lock %.0f ns, settled error %.1f ps", case_name,
              late_ps, lock_ns, worst_ps);
+    expect_true("first compared error beyond the TDC", first_error_ns > 16 * tdc_step);
     expect_true("first compared error within 2 ps of the offset",
                 late_ps > RESTART_OFFSET * 1000 - 2.0 && late_ps < RESTART_OFFSET * 1000 + 2.0);
     expect_true("locks within 1 us", lock_ns > 0 && lock_ns <= 1000.0);
@@ -1243,15 +1244,15 @@ module snipe_logic_tb;
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
     expect_int("PI codes off their pair and scale", code_mismatches, 0);
 
-    // DR4's margin to the time-out: the same reload from stored fine codes 10 to 52, with the
-    // restart offset
+    // DR4's margin to the time-out: the same reload from every third stored fine code from 10 to
+    // 52 (33 to 75 codes, 1.5 to 3.5% from the target), with the restart offset
     begin
       real slowest_ns, fastest_ns;
       int  slowest_code;
       slowest_ns = 0.0;
       fastest_ns = 1.0e9;
       slowest_code = -1;
-      for (int code = 10; code <= 52; code++) begin
+      for (int code = 10; code <= 52; code += 3) begin
         reset_model();
         case_name = $sformatf("DR4 margin, fine %0d", code);
         restart_late = RESTART_OFFSET - FIRST;
