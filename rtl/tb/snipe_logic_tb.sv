@@ -1394,6 +1394,7 @@ module snipe_logic_tb;
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
     expect_int("PI codes off their pair and scale", code_mismatches, 0);
 
+    $display("PI updates checked: %0d with GAIN, %0d with LOCKGAIN", acq_updates, lock_updates);
     expect_int("unknowns", unknowns, 0);
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("reset_unknowns = %0d", unknowns);
