@@ -2,11 +2,13 @@
 
 // Self-checking bench of snipe_ctrl closed around event models of the DCO, divider, freqdet and
 // TDC. It covers the searches and end codes, code sets, lock and loss of lock (also with LOCKCFG
-// lowered during a count), calibration failure, the write checks (every checked field at its
-// bounds, past its width and out of range alone, with every register read back), and the gain
-// pairs: GAIN until the first lock, LOCKGAIN from it until lol or a new start, each scaled by
-// 10/N, checked update by update. The DCO period grows by a fixed ratio per band and per
-// fine LSB, in the shape of the dco bench's table, and its clk_sd stops while the ring is held.
+// lowered during a count and with window misses that do not come in a row), calibration failure,
+// the write checks (every checked field at its bounds, past its width and out of range alone,
+// with every register read back), and the gain pairs: GAIN until the first lock, LOCKGAIN from it
+// until lol or a new start, each scaled by 10/N, integrator and code checked update by update.
+// The DCO period grows by a fixed ratio per band and per fine LSB, in the shape of the dco bench's
+// table, and its clk_sd stops while the ring is held. Some cases start the ring as late after a
+// release as the transistor loop does.
 module snipe_logic_tb;
 
   localparam real T_REF      = 3.2;
