@@ -119,11 +119,11 @@ Edges are counted from the rising edge s that takes the start write.
 | Bench | Run | What is checked | Result |
 |---|---|---|---|
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
-| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 36d992b) |
-| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N) | 1213 checks, 0 failed (commit 36d992b) |
+| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 3ca073f) |
+| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N) | 1213 checks, 0 failed (commit 3ca073f) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
-The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 36d992b, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.6 s of CPU for the three benches). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
+The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 3ca073f, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.1 s of CPU for the three benches). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
 | Case | Checked | Result |
 |---|---|---|
@@ -153,11 +153,11 @@ The logic bench closes the loops around event models. The results below are from
 | DR19 reload of an empty set: after a reset, set 0 written (band 90, fine 20, GAIN 0x246A, N = 12, LOCKGAIN 0x9719) and named by SET_INDEX and by CTRL's set field; a reload of each of sets 1 to 7 with the loop stopped, then a reload of set 5 in lock after a search | refused set, every register unchanged, no arm, band and N not set 0's; in lock, `locked`, the window, the PFD and the band kept over 100 cycles | pass |
 | reset | no unknown output bit after reset; LOCKGAIN and SET_LOCKGAIN back at 0x141A after a second reset | 0 unknown bits |
 
-Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The others for the gains were s(13) at 16 instead of 12, LOCKGAIN never selected, a reload that leaves LOCKGAIN, and a store that leaves SET_LOCKGAIN (14, 19, 13 and 1 failed checks). The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 307 logic checks (commit 36d992b). The DR19 faults (an index of 8 to 15 kept to bits 2:0 and counts compared with =), planted in a copy by pytest `tests/test_rtl_unit.py`, fail 69 checks (commit 36d992b), 17 in the DR19 cases and 52 in the DR23 SET_INDEX case: set 0 and set 7 overwritten, lock after 276 good updates instead of 43, `lol` at the 20th miss instead of the 11th, and every SET_INDEX word above 7 taken.
+Slips planted in a copy of the controller were each caught by the logic bench. With the fine trials sent through the sigma-delta, which is the failing case of DR10, the search for a target at fine 85.3 ended at 96 at N = 8 and 10, and trials moved inside their races at every N. The others were `fd_mode` following `locked` (DR12 drift), no end-code failure (both DR7 failing tables), no band step (DR10 at 42.4), loss of lock one miss early (both DR12 cases), lock one update late, the set's gain not reloaded, a 3.2 µs time-out, and refused writes not flagged. The others for the gains were s(13) at 16 instead of 12, LOCKGAIN never selected, a reload that leaves LOCKGAIN, and a store that leaves SET_LOCKGAIN (14, 19, 13 and 1 failed checks). The swapped PI sign in `rtl/faults/loop_sign.patch` fails 42 unit checks, 16 loop checks and 307 logic checks (commit 3ca073f). The DR19 faults (an index of 8 to 15 kept to bits 2:0 and counts compared with =), planted in a copy by pytest `tests/test_rtl_unit.py`, fail 69 checks (commit 3ca073f), 17 in the DR19 cases and 52 in the DR23 SET_INDEX case: set 0 and set 7 overwritten, lock after 276 good updates instead of 43, `lol` at the 20th miss instead of the 11th, and every SET_INDEX word above 7 taken.
 
-The two write-check slips of DR23 are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/`. Each passes the bench without the DR23 cases (615 checks, 0 failed) and fails it with them (commit 96f70ea, and the same counts at commit 36d992b). RATIO and SET_RATIO checked on bits 3:0 alone take each of the 48 words past the field's width (96 failed checks), and LOCKCFG refused only when both counts are zero takes the four words with one count zero (8 failed checks).
+The two write-check slips of DR23 are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/`. Each passes the bench without the DR23 cases (615 checks, 0 failed) and fails it with them (commit 96f70ea, and the same counts at commit 3ca073f). RATIO and SET_RATIO checked on bits 3:0 alone take each of the 48 words past the field's width (96 failed checks), and LOCKCFG refused only when both counts are zero takes the four words with one count zero (8 failed checks).
 
-The slips that the DR19 cases must catch are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/` (commit 36d992b, 1213 checks each):
+The slips that the DR19 cases must catch are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/` (commit 3ca073f, 1213 checks each):
 
 | Slip | Failed checks | Caught by |
 |---|---|---|
@@ -173,7 +173,7 @@ In none of the three Kp slips does the integrator check fail. The bench before t
 
 ### Margin of the DR4 case
 
-The DR4 reload locks in 3008 ns, 992 ns (310 reference cycles) before the 4 µs time-out, so it uses 75% of it. With the restart offset the same start takes 3152 ns (79%). This margin belongs to one start code, not to the logic. The lock time of a reload this far off is a sawtooth in the start code, where each tooth slips one more cycle than the last, the time falls by 200 to 500 ns a code within a tooth, and the first code of each tooth is the slowest. Fine 40 is the first code of the two-slip tooth. In the run of commit b023ab2, whose DR4 margin case took every code from 10 to 52 with the restart offset, fine 39, one code further off, slipped three cycles and locked in 1686 ns, and the teeth peaked at 2896 ns (one slip, fine 48) rising to 3709 ns (six slips, fine 18, 93% of the time-out). The case of commit 36d992b takes every third code of that range and finds 3690 ns at worst.
+The DR4 reload locks in 3008 ns, 992 ns (310 reference cycles) before the 4 µs time-out, so it uses 75% of it. With the restart offset the same start takes 3152 ns (79%). This margin belongs to one start code, not to the logic. The lock time of a reload this far off is a sawtooth in the start code, where each tooth slips one more cycle than the last, the time falls by 200 to 500 ns a code within a tooth, and the first code of each tooth is the slowest. Fine 40 is the first code of the two-slip tooth. In the run of commit b023ab2, whose DR4 margin case took every code from 10 to 52 with the restart offset, fine 39, one code further off, slipped three cycles and locked in 1686 ns, and the teeth peaked at 2896 ns (one slip, fine 48) rising to 3709 ns (six slips, fine 18, 93% of the time-out). The case of commit 3ca073f takes every third code of that range and finds 3690 ns at worst.
 
 The margin is enough for what the case tests. Every start from 1.5 to 3.5% off slips, then locks with `cal_fail` and `lol` low and keeps the window, also with the offset that the circuit gives its restart. It is not a margin for anything more. The peaks climb with the offset, and a slower pull-in moves them past the time-out: with the Kp shift slip, 8 of the 15 starts do not lock before it. A reload this far off is also not a case of the specification, whose reload row is 1 µs from stored codes. The reload of DR17 meets a DCO moved by 0.3% and locks in 0.25 to 0.36 µs in the model bench (design review, DR17). The bench's DCO step, 0.047% a code, is near ff's 0.046% and below tt's 0.075%, so at tt the same 2% is fewer codes and pulls in sooner. A reload several percent off that runs out of time ends at `cal_fail`, and a new search then recovers it, which is what the time-out is for.
 
