@@ -1,3 +1,5 @@
+import concurrent.futures
+import os
 import re
 import shutil
 import subprocess
@@ -37,8 +39,10 @@ def test_loop_bench(tmp_path):
     assert run_bench(tmp_path, "snipe_loop_tb") == 20
 
 
-def test_logic_bench(tmp_path):
-    assert run_bench(tmp_path, "snipe_logic_tb") == LOGIC_CHECKS
+def test_logic_bench(logic_runs):
+    passed, failed, out = logic_runs["plain"].result()
+    assert failed == 0, out
+    assert passed == LOGIC_CHECKS
 
 
 # checks of the logic bench, so that a bench that stops early fails
@@ -54,16 +58,19 @@ DR19_PLANTS = [
 ]
 
 
-def test_logic_bench_catches_dr19(tmp_path):
+def dr19_planted(folder):
     # deliberate test bug: an index of 8 to 15 kept to bits 2:0, and counts that must wrap
     text = (ROOT / "rtl/snipe_ctrl.sv").read_text()
     for old, new in DR19_PLANTS:
         assert text.count(old) == 1, old
         text = text.replace(old, new)
-    bad = tmp_path / "snipe_ctrl.sv"
+    bad = folder / "snipe_ctrl.sv"
     bad.write_text(text)
-    rtl = [bad] + [ROOT / "rtl" / name for name in RTL[1:]]
-    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
+    return [bad] + [ROOT / "rtl" / name for name in RTL[1:]], ROOT
+
+
+def test_logic_bench_catches_dr19(logic_runs):
+    passed, failed, out = logic_runs["dr19_plants"].result()
     misses = re.findall(r"^miss: (.*)$", out, re.M)
     assert misses == ["DR19 set index 8", "DR19 set index 15", "DR19 lock count lowered",
                       "DR19 lol count lowered", "DR23 SET_INDEX"], out
@@ -105,10 +112,9 @@ DR23_SLIPS = {
 
 
 @pytest.mark.parametrize("patch", sorted(DR23_SLIPS))
-def test_logic_bench_catches_dr23(tmp_path, patch):
+def test_logic_bench_catches_dr23(logic_runs, patch):
     misses_want, lines = DR23_SLIPS[patch]
-    rtl = [patched_ctrl(tmp_path, patch)] + [ROOT / "rtl" / name for name in RTL[1:]]
-    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl)
+    passed, failed, out = logic_runs[("dr23", patch)].result()
     assert re.findall(r"^miss: (.*)$", out, re.M) == misses_want, out
     for line in lines:
         assert line in out, out
@@ -163,11 +169,9 @@ DR19_SLIPS = {
 
 
 @pytest.mark.parametrize("patch", sorted(DR19_SLIPS))
-def test_logic_bench_catches_dr19_slips(tmp_path, patch):
+def test_logic_bench_catches_dr19_slips(logic_runs, patch):
     misses_want, lines = DR19_SLIPS[patch]
-    copy = patched_copy(tmp_path, patch)
-    rtl = [copy / "rtl" / name for name in RTL]
-    passed, failed, out = bench_output(tmp_path, "snipe_logic_tb", rtl, root=copy)
+    passed, failed, out = logic_runs[("dr19", patch)].result()
     misses = re.findall(r"^miss: (.*)$", out, re.M)
     for miss in misses_want:
         assert miss in misses, out
@@ -177,6 +181,34 @@ def test_logic_bench_catches_dr19_slips(tmp_path, patch):
     if "kp_" in patch:
         assert "PI updates off their pair and scale" not in out, out
     assert passed + failed == LOGIC_CHECKS
+
+
+def dr23_slipped(folder, patch):
+    return [patched_ctrl(folder, patch)] + [ROOT / "rtl" / name for name in RTL[1:]], ROOT
+
+
+def dr19_slipped(folder, patch):
+    copy = patched_copy(folder, patch)
+    return [copy / "rtl" / name for name in RTL], copy
+
+
+def logic_job(folder, sources):
+    rtl, root = sources(folder)
+    return bench_output(folder, "snipe_logic_tb", rtl, root=root)
+
+
+@pytest.fixture(scope="module")
+def logic_runs(tmp_path_factory):
+    """Every run of the logic bench in this file, on its own RTL, started side by side since
+    each takes some 25 s; a test takes its run's passed, failed and output."""
+    jobs = {"plain": lambda folder: (None, ROOT), "dr19_plants": dr19_planted}
+    jobs |= {("dr23", patch): (lambda folder, patch=patch: dr23_slipped(folder, patch))
+             for patch in DR23_SLIPS}
+    jobs |= {("dr19", patch): (lambda folder, patch=patch: dr19_slipped(folder, patch))
+             for patch in DR19_SLIPS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        yield {key: pool.submit(logic_job, tmp_path_factory.mktemp("logic"), sources)
+               for key, sources in jobs.items()}
 
 
 def test_patched_copy_needs_its_patch(tmp_path):
