@@ -151,7 +151,7 @@ A third round, after the logic and the model were built, read the logic and its 
      - A SET_INDEX write of 8 to 15 kept bits 2:0 and was not refused, so writing 9 and then SET_CODES overwrote set 1. The lock and loss-of-lock counters compared with ``==`` against LOCKCFG, so a lock count lowered below a running one gave lock after 273 updates instead of 42, and ``lol`` could come 16 cycles late. The logic bench tried only four bad writes, reloaded an empty set only at index 0 with set 0 also empty, had no intermittent window misses, checked the integrator but not the proportional path, and closed with an ideal restart where the circuit lands 343 ps late.
      - degrades the register block and loss of lock
      - Refuse out-of-range indices with the status bit, compare counts with ``>=``, and a bench case for each (indices 8 and 15, an empty set at a non-zero index with set 0 full, misses one cycle in three, the proportional term checked every update, the circuit's measured restart offset).
-     - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other cases (an empty set at a non-zero index, misses one cycle in three, the proportional term, the measured restart offset) are still open.
+     - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other four cases are in too (``logic`` bench, Icarus, RTL, commit 3ca073f, 1213 checks, 0 failed, no miss): reloads of empty sets 1 to 7 with set 0 full are refused with every register kept, also in lock; with LOCKCFG at reset (loss-of-lock count 4) one miss in three and three in four leave ``lol`` low and four in a row set it at the edge after the fourth; every PI update (23,897 on GAIN, 5,350 on LOCKGAIN) is checked against the integrator and the proportional term from the register words and s(N); and the closing case restarts 347.4 ps late, the restart offset of the loop bench at tt in the clean-clone run of 544e465, and locks in 662 ns (search) and 477 ns (reload) at N = 10, against 410 and 227 ns with the ideal restart. pytest ``tests/test_rtl_unit.py`` applies seven slips to copies (empty check on the wrong set, in-window cycle that keeps the miss count, ``lol`` one miss late, Kp shifted, Kp's sign, Kp unscaled, the ideal restart); each fails the new cases, and none of the Kp slips fails the integrator check alone.
    * - DR20
      - The race's sign comes from a sense flop that decides 12 to 19 ps after its clock at ss, and the start offset there is -20 ps at N = 15, so a feedback edge 12.4 ps late still reads early and N = 15 slow reads fast.
      - blocks detector_sign at ss
