@@ -10,12 +10,16 @@ xhd1 q2 hold_b vdd vss snp_inv2
 xhd2 hold_b hold vdd vss snp_inv8
 
 * race, reference side: replicas of the release flop, hold driver,
-* hold device and ring start, divider output flop and feedback toggle
+* hold device and ring node, divider input and output stages and feedback
+* toggle, each loaded as its original
 xrf ref q2 f vdd vss snp_fd_dff
+xrfn vss f f_nor vdd vss snp_fd_nor2
+xrfd vdd f f_dq vdd vss snp_fd_dff
 xrh1 f f_b vdd vss snp_inv2
 xrh2 f_b f_hold vdd vss snp_inv8
 xrst f_hold f_tap vdd vss snp_fd_start
 xrdv f_tap f_div vdd vss snp_div_outrep
+xrdl f_div f_div_rt vdd vss snp_inv1
 xrtg f_div vdd restart f_half vdd vss snp_fd_dffr
 xrb1 f_half f_half_b vdd vss snp_inv2
 xrb2 f_half_b race_ref vdd vss snp_inv2
@@ -25,11 +29,15 @@ xbtg fb_div vdd restart b_half vdd vss snp_fd_dffr
 xbb1 b_half b_half_b vdd vss snp_inv2
 xbb2 b_half_b race_fb vdd vss snp_inv2
 
-* sign: feedback edge before the reference edge is fast
-xsign race_ref race_fb fast sign_b sign_done vdd vss snp_fd_saff
+* sign: the arbiter passes the first rising input; each output is held
+* in a flop until restart, as the arbiter lets go when an input falls
+xarb race_ref race_fb ref_won fb_won vdd vss snp_tdc_mutex
+xwf fb_won vdd restart fast vdd vss snp_fd_dffr
+xwr ref_won vdd restart ref_first vdd vss snp_fd_dffr
 
-* valid after the sign flop resolves, always in window mode
-xdone sign_done vdd restart done vdd vss snp_fd_dffr
+* valid once either flop is set, always in window mode
+xdn1 ref_first fast done_b vdd vss snp_fd_nor2
+xdn2 done_b done vdd vss snp_inv2
 xvl1 mode done valid_b vdd vss snp_fd_nor2
 xvl2 valid_b valid vdd vss snp_inv2
 
@@ -66,15 +74,22 @@ cw_hold_b hold_b vss {0.3f*cscale*wscale}
 cw_f f vss {0.3f*cscale*wscale}
 cw_f_b f_b vss {0.3f*cscale*wscale}
 cw_f_hold f_hold vss {0.3f*cscale*wscale}
+* the hold route's wires: the rig's 1 fF to the dco and the dco's own 0.3 fF
+cw_f_hold_route f_hold vss {1.3f*cscale*wscale}
 cw_f_tap f_tap vss {0.3f*cscale*wscale}
 cw_f_div f_div vss {0.3f*cscale*wscale}
+* the fb_div route's wire to the retime flop and freqdet, 1 fF as in the rig
+cw_f_div_route f_div vss {1f*cscale*wscale}
 cw_f_half f_half vss {0.3f*cscale*wscale}
 cw_f_half_b f_half_b vss {0.3f*cscale*wscale}
 cw_race_ref race_ref vss {0.3f*cscale*wscale}
 cw_b_half b_half vss {0.3f*cscale*wscale}
 cw_b_half_b b_half_b vss {0.3f*cscale*wscale}
 cw_race_fb race_fb vss {0.3f*cscale*wscale}
-cw_sign_done sign_done vss {0.3f*cscale*wscale}
+cw_fb_won fb_won vss {0.3f*cscale*wscale}
+cw_ref_won ref_won vss {0.3f*cscale*wscale}
+cw_ref_first ref_first vss {0.3f*cscale*wscale}
+cw_done_b done_b vss {0.3f*cscale*wscale}
 cw_done done vss {0.3f*cscale*wscale}
 cw_valid_b valid_b vss {0.3f*cscale*wscale}
 cw_window_ck_b window_ck_b vss {0.3f*cscale*wscale}

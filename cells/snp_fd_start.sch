@@ -4,12 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {snp_fd_start: replica of the ring's hold device and start at one eighth size; h carries the gate load of the dco's hold pin} -300 -260 0 0 0.4 0.4 {}
+T {snp_fd_start: replica of the ring's hold device and start; h carries the gate load of the dco's hold pin, y ramps as the released ring node into the divider's clock input} -300 -260 0 0 0.4 0.4 {}
 T {hb = not h} -20 -110 0 0 0.25 0.25 {}
 T {gate load} 360 -110 0 0 0.25 0.25 {}
-T {hold nmos, stage pull-up} 740 -110 0 0 0.25 0.25 {}
-T {sense} 1120 -110 0 0 0.25 0.25 {}
-T {restore} 1500 -110 0 0 0.25 0.25 {}
+T {hold nmos, ring node pull-up} 740 -110 0 0 0.25 0.25 {}
+T {ring node gate load} 1120 -110 0 0 0.25 0.25 {}
 C {ipin.sym} -300 90 0 0 {name=p1 lab=h}
 C {opin.sym} 1820 90 0 0 {name=p2 lab=y}
 C {iopin.sym} -300 -160 0 0 {name=p3 lab=vdd}
@@ -40,50 +39,33 @@ C {lab_pin.sym} 400 210 2 0 {name=l15 lab=vss}
 C {lab_pin.sym} 400 180 2 0 {name=l16 lab=vss}
 C {asap7_nfet.sym} 760 180 0 0 {name=N5 model=nmos_rvt nfin=7}
 T {hold nmos, one eighth} 740 242 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 150 2 0 {name=l17 lab=x}
+C {lab_pin.sym} 780 150 2 0 {name=l17 lab=y}
 C {lab_pin.sym} 740 180 0 0 {name=l18 lab=h}
 C {lab_pin.sym} 780 210 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 780 180 2 0 {name=l20 lab=vss}
-C {asap7_pfet.sym} 760 0 0 0 {name=N6 model=pmos_rvt nfin=5}
-T {stage pull-up, one eighth} 740 62 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 -30 2 0 {name=l21 lab=x}
-C {lab_pin.sym} 740 0 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 780 30 2 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 780 0 2 0 {name=l24 lab=vdd}
-C {asap7_pfet.sym} 1140 0 0 0 {name=N7p model=pmos_rvt nfin=2}
-T {unit} 1120 62 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1160 -30 2 0 {name=l25 lab=xb}
-C {lab_pin.sym} 1120 0 0 0 {name=l26 lab=x}
+C {res.sym} 760 0 0 0 {name=R1 value="\{7k*rscale\}" m=1}
+T {pull-up: the tuned ring's ramp follows its period, not device speed; with N5 the node lets go early in the hold edge, as the ring does} 740 62 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 -30 2 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 760 30 2 0 {name=l22 lab=y}
+C {asap7_pfet.sym} 1140 0 0 0 {name=N7p model=pmos_rvt nfin=14}
+T {gate load} 1120 62 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 -30 2 0 {name=l25 lab=yd}
+C {lab_pin.sym} 1120 0 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 1160 30 2 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1160 0 2 0 {name=l28 lab=vdd}
-C {asap7_nfet.sym} 1140 180 0 0 {name=N7n model=nmos_rvt nfin=2}
-T {sense, unit} 1120 242 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1160 150 2 0 {name=l29 lab=xb}
-C {lab_pin.sym} 1120 180 0 0 {name=l30 lab=x}
+C {asap7_nfet.sym} 1140 180 0 0 {name=N7n model=nmos_rvt nfin=14}
+T {gate load, with R1 the ramp: start and slope of N = 8 and 15 at mid, flat over the corners} 1120 242 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 150 2 0 {name=l29 lab=yd}
+C {lab_pin.sym} 1120 180 0 0 {name=l30 lab=y}
 C {lab_pin.sym} 1160 210 2 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1160 180 2 0 {name=l32 lab=vss}
-C {asap7_pfet.sym} 1520 0 0 0 {name=N9p model=pmos_rvt nfin=2}
-T {unit} 1500 62 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1540 -30 2 0 {name=l33 lab=y}
-C {lab_pin.sym} 1500 0 0 0 {name=l34 lab=xb}
-C {lab_pin.sym} 1540 30 2 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1540 0 2 0 {name=l36 lab=vdd}
-C {asap7_nfet.sym} 1520 180 0 0 {name=N9n model=nmos_rvt nfin=2}
-T {restore edge, unit} 1500 242 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1540 150 2 0 {name=l37 lab=y}
-C {lab_pin.sym} 1500 180 0 0 {name=l38 lab=xb}
-C {lab_pin.sym} 1540 210 2 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1540 180 2 0 {name=l40 lab=vss}
 C {code_shown.sym} -300 440 0 0 {name=loads only_toplevel=false value="* wire and diffusion loads
 Cw_h h vss \{0.15f*cscale*wscale\}
 Cw_y y vss \{0.15f*cscale*wscale\}
 Cw_hb hb vss \{0.15f*cscale*wscale\}
 Cw_hd hd vss \{0.15f*cscale*wscale\}
-Cw_x x vss \{0.15f*cscale*wscale\}
-Cw_xb xb vss \{0.15f*cscale*wscale\}
-Cd_y y vss \{0.08f*cscale\}
+Cw_yd yd vss \{0.15f*cscale*wscale\}
+Cd_y y vss \{0.28f*cscale\}
 Cd_hb hb vss \{0.32f*cscale\}
 Cd_hd hd vss \{0.96f*cscale\}
-Cd_x x vss \{0.24f*cscale\}
-Cd_xb xb vss \{0.08f*cscale\}
-Cx x vss \{10f*cscale\}"}
+Cd_yd yd vss \{0.56f*cscale\}"}
