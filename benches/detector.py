@@ -315,7 +315,7 @@ def case(table, ratio, sign, races):
 
     Free runs are yielded as lists of ("free", band, fine) and a race as [("race", band, fine,
     N, attempt)], which is answered with fast, valid, start offset, the raced DCO period and
-    the feedback edge less the reference edge at the sign flop.
+    the feedback edge less the reference edge at the arbiter.
     The first race is at the code nearest by the free runs. The raced DCO runs slower or
     faster than its free run, so when it left the window the search is redone with that
     shift and the new code raced; the last race must lie in the window.
@@ -443,7 +443,7 @@ def main():
             print(f"{head}: band {one['band']}, fine {one['fine']}, free run {one['free']:+.3f}%, "
                   f"raced at {one['raced']:+.3f}%: fast {int(one['fast'])}, valid {int(one['valid'])}, "
                   f"{'right' if one['right'] else 'WRONG'}, start offset {one['offset'] * 1e12:+.2f} ps, "
-                  f"fb after ref at the sign flop {one['gap'] * 1e12:+.2f} ps")
+                  f"fb after ref at the arbiter {one['gap'] * 1e12:+.2f} ps")
             offsets.append(one["offset"])
             label = label_of(name, ("race", one["band"], one["fine"], ratio, attempt))
             starts.append(releases[label])

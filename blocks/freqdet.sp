@@ -14,7 +14,6 @@ xhd2 hold_b hold vdd vss snp_inv8
 * toggle, each loaded as its original
 xrf ref q2 f vdd vss snp_fd_dff
 xrfn vss f f_nor vdd vss snp_fd_nor2
-xrfd vdd f f_dq vdd vss snp_fd_dff
 xrh1 f f_b vdd vss snp_inv2
 xrh2 f_b f_hold vdd vss snp_inv8
 xrst f_hold f_tap vdd vss snp_fd_start
@@ -72,6 +71,8 @@ cw_q2 q2 vss {0.3f*cscale*wscale}
 cw_restart_b restart_b vss {0.3f*cscale*wscale}
 cw_hold_b hold_b vss {0.3f*cscale*wscale}
 cw_f f vss {0.3f*cscale*wscale}
+* q2's load by the replica flop's data pin: its wire, diffusion and off transmission gate
+cw_f_dpin f vss {0.3f*cscale*wscale}
 cw_f_b f_b vss {0.3f*cscale*wscale}
 cw_f_hold f_hold vss {0.3f*cscale*wscale}
 * the hold route's wires: the rig's 1 fF to the dco and the dco's own 0.3 fF
