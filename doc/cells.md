@@ -39,13 +39,13 @@ A device added or moved to another net changes these lines as well.
 | snp_fd_nor2 | NOR | 4 up, 2 down | freqdet |
 | snp_fd_dff | static flop, rising edge | 1 and 2 | freqdet |
 | snp_fd_dffr | static flop with asynchronous reset | 1 to 4 | freqdet |
-| snp_fd_saff | sense-amplifier flop | 1 to 4 | freqdet |
-| snp_fd_start | replica of the hold device and ring start, one eighth | 2 to 24, 10 fF | freqdet |
+| snp_fd_saff | sense-amplifier flop | 1 to 4 | freqdet window pair |
+| snp_fd_start | replica of the hold device and ring node: hold pin load, one-eighth hold nmos, ring node as R into gate load | 7 to 24, 7 kΩ | freqdet |
 | snp_fd_wdelay | window delay, R into gate load | 2 and 4, 46.4 kΩ | freqdet |
 | snp_fd_wmatch | window delay without the RC | 2 | freqdet |
 | snp_tdc_ckbuf | sample clock buffer | 32 | pfd_tdc |
 | snp_tdc_dff | static flop, rising edge | 1 to 6 | pfd_tdc |
-| snp_tdc_mutex | sign arbiter | 1 and 2 | pfd_tdc |
+| snp_tdc_mutex | sign arbiter | 1 and 2 | pfd_tdc, freqdet race |
 | snp_tdc_nand2 | NAND | 4 up, 8 down | pfd_tdc |
 | snp_tdc_nor2 | NOR | 4 up, 8 down | pfd_tdc |
 | snp_tdc_pfd | PFD flop | 1 to 4 | pfd_tdc |
