@@ -13,11 +13,13 @@ xhd2 hold_b hold vdd vss snp_inv8
 * hold device and ring node, divider input and output stages and feedback
 * toggle, each loaded as its original
 xrf ref q2 f vdd vss snp_fd_dff
+* q2's restart NOR input
 xrfn vss f f_nor vdd vss snp_fd_nor2
 xrh1 f f_b vdd vss snp_inv2
 xrh2 f_b f_hold vdd vss snp_inv8
 xrst f_hold f_tap vdd vss snp_fd_start
 xrdv f_tap f_div vdd vss snp_div_outrep
+* the retime flop's 1-fin input inverter on fb_div
 xrdl f_div f_div_rt vdd vss snp_inv1
 xrtg f_div vdd restart f_half vdd vss snp_fd_dffr
 xrb1 f_half f_half_b vdd vss snp_inv2
@@ -32,6 +34,7 @@ xbb2 b_half_b race_fb vdd vss snp_inv2
 * in a flop until restart, as the arbiter lets go when an input falls
 xarb race_ref race_fb ref_won fb_won vdd vss snp_tdc_mutex
 xwf fb_won vdd restart fast vdd vss snp_fd_dffr
+* the same flop on ref_won, so both outputs carry one load
 xwr ref_won vdd restart ref_first vdd vss snp_fd_dffr
 
 * valid once either flop is set, always in window mode
