@@ -156,7 +156,7 @@ A third round, after the logic and the model were built, read the logic and its 
      - The race's sign comes from a sense flop that decides 12 to 19 ps after its clock at ss, and the start offset there is -20 ps at N = 15, so a feedback edge 12.4 ps late still reads early and N = 15 slow reads fast.
      - blocks detector_sign at ss
      - Decide the race with a symmetric arbiter (the TDC's mutex) and load the reference-side replica as the real release path is loaded, so that the start offset is within 8 ps at ss and ff.
-     - Open. ``detector`` bench at every corner: wrong_signs 1 at ss, start offset 21.1 ps at ss and 13.5 ps at ff (run of cf2c148); both rows stand in signoff/pending.
+     - Done. The race goes to the TDC's mutex through equal inverter pairs, each output into a reset flop, and every stage of the reference-side replica drives a copy of its original's load, with the replica ring node now a resistor into gate load so that it spreads as the ring's start does (commit 0b1ae7c). ``detector`` bench (schematic, ``signoff sim`` at each corner, commit 0b1ae7c): wrong_signs 0 at tt, ss and ff; start offset 6.01, 6.49 and 6.74 ps at worst (+5.2 to +6.7 ps at N = 8, -4.1 to -6.5 ps at N = 15), against 6.25, 21.05 and 13.46 ps before; the feedback edge 24 to 38 ps from the reference edge at the arbiter in every race. ``detector_sign`` and ``detector_offset`` left signoff/pending.
    * - DR21
      - A clean-clone ``.ci/run`` of commit 085d7fd took 118 minutes of CI's 120 (866.8 CPU-minutes; spec stage 6481 s, faults 454 s), before the model, spacing, power and flow benches and two faults were in, with every bench started at once and 50 processes on 8 cores.
      - puts every CI run at risk
