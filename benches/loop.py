@@ -11,6 +11,7 @@ import threading
 
 import numpy as np
 
+import lock_time
 import loop_model
 import snipe_bench as measure
 import snipe_cosim as cosim
@@ -335,6 +336,54 @@ def analyse(waves, corner, edges, cycles):
             "locked": locked, "time": time}
 
 
+# behavioural step
+
+def behavioural_run(runner, corner, fit, gains, fine_word):
+    """The transistor run's 40 ps step on the lock-time models (lock_osc, lock_pfd_tdc) with the
+    same harness build, the bench's fit and the transistor run's reference edges: errors of the
+    compared cycles and the model PFD's readings."""
+    library = harness(corner, n=N, band=fit["band"], fine_word=fine_word, **gains)
+    edges = ref_edges(TRANSISTOR_CYCLES, STEP_CYCLE, fit["offset"])
+    compared = edges[RELEASE_EDGE:RELEASE_EDGE + TRANSISTOR_CYCLES]
+    # the PFD's reference runs from the first compared edge; the step falls in the high phase
+    # of the last held cycle, after its error is held
+    tstep = compared[STEP_CYCLE - 2] + T_REF / 3
+    tstop = compared[-1] + T_REF / 2
+    lines, names = lock_time.step_deck(corner, library, fit, clock_points(edges, corner.vdd),
+                                       compared[0], tstop, STEP, tstep, "behavioural_step")
+    waves = runner.run("behavioural_step", lines, names, "behavioural_step.txt")
+    return lock_time.step_errors(waves, compared, corner.vdd)
+
+
+def held_line(errors, held_cycles=HELD_CYCLES):
+    """The held cycles' straight line, over every cycle of the run."""
+    return np.polyval(np.polyfit(np.arange(held_cycles), errors[:held_cycles], 1),
+                      np.arange(errors.size))
+
+
+def agreement(measured, model, held_cycles=HELD_CYCLES, step=STEP):
+    """Largest gap over the step cycles between the transistor run's errors and the behavioural
+    run's, as a share of the step: raw, and with each run's held-cycle line taken off its own
+    errors. Both runs must give every compared cycle."""
+    series = []
+    for name, errors in (("transistor", measured), ("behavioural", model)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or errors.size != held_cycles + STEP_CYCLES:
+            raise ValueError(f"{name} run: {errors.size} compared cycles, expected"
+                             f" {held_cycles + STEP_CYCLES}")
+        if not np.all(np.isfinite(errors)):
+            raise ValueError(f"{name} run: a compared cycle has no error")
+        series.append(errors)
+    measured, model = series
+    raw = (measured - model)[held_cycles:]
+    line = (measured - held_line(measured, held_cycles) - model
+            + held_line(model, held_cycles))[held_cycles:]
+    return {"raw_pct": float(np.max(np.abs(raw)) / abs(step) * 100),
+            "raw_cycle": int(np.argmax(np.abs(raw))) + held_cycles + 1,
+            "line_pct": float(np.max(np.abs(line)) / abs(step) * 100),
+            "line_cycle": int(np.argmax(np.abs(line))) + held_cycles + 1}
+
+
 # figures
 
 def settled_word(result):
@@ -395,18 +444,23 @@ def held(errors, last):
     return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
 
 
-def plot(path, settle, transistor, corner_name):
+def plot(path, settle, transistor, corner_name, behavioural=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     runs = ((axes[0], settle, "settling run (model oscillator)", "settling"),
-            (axes[1], transistor, "transistor run", f"40 ps step at cycle {STEP_CYCLE}"))
+            (axes[1], transistor, "transistor run" if behavioural is None
+             else "transistor run and behavioural model", f"40 ps step at cycle {STEP_CYCLE}"))
     for axis, result, title, label in runs:
         cycles = np.arange(1, len(result["errors"]) + 1)
         axis.plot(cycles, result["errors"] * 1e12, ".-", label=label)
         axis.set_title(f"{title}, {corner_name}", fontsize=9)
+    if behavioural is not None:
+        cycles = np.arange(1, len(behavioural["errors"]) + 1)
+        axes[1].plot(cycles, behavioural["errors"] * 1e12, "x--", color="0.4",
+                     label="same step, behavioural model")
     for axis in axes:
         axis.axhspan(-10, 10, color="0.9")
         axis.set_xlabel("reference cycle after release")
@@ -595,6 +649,8 @@ def bench(args, corner, runner, pool):
     transistor_job = pool.submit(loop_run, runner, corner, "transistor", fit, gains, word,
                                  TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE,
                                  tmax=TRANSISTOR_TMAX, start=fit["offset"], reads="fb")
+    # the same step on the lock-time models, beside it
+    behavioural_job = pool.submit(behavioural_run, runner, corner, fit, gains, word)
 
     # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
     # Its ngspice messages stay in its log, since signoff reads this output for errors.
@@ -610,16 +666,24 @@ def bench(args, corner, runner, pool):
 
     transistor, deck = transistor_job.result()
     print(f"cpu transistor = {runner.cpu['transistor']:.0f} s")
+    # a failed behavioural run fails the bench once the other figures are out
+    try:
+        behavioural, behavioural_error = behavioural_job.result(), None
+        print(f"cpu behavioural_step = {runner.cpu['behavioural_step']:.0f} s")
+    except (SimulationError, ValueError, RuntimeError) as error:
+        behavioural, behavioural_error = None, error
+        print(f"behavioural step run: no result ({str(error)[:120]})")
     top = [line for line in join_continuations("\n".join(deck)) if not line.startswith((" ", "\t"))]
     print(f"devices = {device_count([corner.netlist.read_text(), chr(10).join(deck)], top_level(top))}")
 
     # longest chain: the block fits side by side, then the settling run beside the restart
-    # fit and the transistor run
+    # fit and the transistor run, with the behavioural step run beside the transistor run
     cpu = runner.cpu
     fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
     chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0) + cpu.get("settle_long", 0),
-                       cpu.get("fit_restart", 0) + cpu["transistor"])
+                       cpu.get("fit_restart", 0) + max(cpu["transistor"],
+                                                       cpu.get("behavioural_step", 0)))
     print(f"cpu_chain_s = {chain:.0f}")
     # every run, the harness builds and this script
     print(f"cpu_s = {bench_cpu():.0f}")
@@ -649,9 +713,22 @@ def bench(args, corner, runner, pool):
     print(f"locked = {locked}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
     print(f"dj_fit_pp_ps = {dj_fit * 1e12:.2f}")
-    print(f"agreement_pct = {step['gap_pct']:.1f}")
-    if args.plot and settle is not None:
-        plot(args.plot, settle, transistor, corner.name)
+    print(f"agreement_python_pct = {step['gap_pct']:.1f}")
+    if settle is not None:
+        plot(corner.dir / "lock_transient.png", settle, transistor, corner.name, behavioural)
+        if args.plot:
+            plot(args.plot, settle, transistor, corner.name, behavioural)
+    if behavioural_error is not None:
+        raise SimulationError(f"behavioural step run: {behavioural_error}")
+    gap = agreement(transistor["errors"], behavioural["errors"])
+    print(f"behavioural step run, cycles 1 to {TRANSISTOR_CYCLES}: errors"
+          f" {np.round(behavioural['errors'] * 1e12, 1).tolist()} ps, readings"
+          f" {[reading(*pair) for pair in behavioural['readings']]}")
+    print(f"step response against the behavioural run: raw errors {gap['raw_pct']:.1f}% (worst"
+          f" at cycle {gap['raw_cycle']}), each less its held cycles' line {gap['line_pct']:.1f}%"
+          f" (worst at cycle {gap['line_cycle']})")
+    print(f"agreement_raw_pct = {gap['raw_pct']:.1f}")
+    print(f"agreement_pct = {gap['line_pct']:.1f}")
     return 0
 
 

@@ -23,10 +23,14 @@ module snipe_lock_pfd_tdc(ref, fbphase, fbperiod, enable,
     (*type="instance"*) parameter real tfirst = 1e-9;
     (*type="instance"*) parameter real step = 5.8e-12 from (0:inf);
     (*type="instance"*) parameter real window = 40e-12 from (0:inf);
+    // reference phase step: its edges come rstep earlier from tstep on, over tramp
+    (*type="instance"*) parameter real rstep = 0;
+    (*type="instance"*) parameter real tstep = 0;
+    parameter real tramp = 5e-12 from (0:inf);
     parameter real vwidth = 0.01 from (0:inf);
     parameter real tau = 1e-12 from (0:inf);
 
-    real supply, mid, en, low, cycles, lag, error, held, width, step_ns;
+    real supply, mid, en, low, cycles, lag, error, held, width, step_ns, stepped;
 
     analog function real bit;
         input v, mid, width;
@@ -43,7 +47,9 @@ module snipe_lock_pfd_tdc(ref, fbphase, fbperiod, enable,
         // The error comes from the reference and feedback phases, not from edge crossings, so
         // the sampling instant only enters through the frequency gap (under 0.1 ps at 1%).
         // The feedback period (in ns) turns the phase lag into time.
-        cycles = ($abstime - tfirst) / tref;
+        // The reference step enters the phase here, since the ref pin only times the samples.
+        stepped = rstep * 0.5 * (1 + tanh(($abstime - tstep) / tramp));
+        cycles = ($abstime - tfirst + stepped) / tref;
         lag = cycles - V(fbphase, vss);
         error = (lag - floor(lag + 0.5)) * V(fbperiod, vss);
 

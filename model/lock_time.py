@@ -298,6 +298,92 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
     return lines, names
 
 
+
+# step deck: the loop bench's 40 ps step on the lock-time models
+
+def step_table(fit):
+    """A DCO table exact at the fit band: the fine-0 period and the fine step there, the same
+    at every band, for a run that stays in that band."""
+    return {"a": [fit["t_fine0"], 0.0, 0.0, 0.0], "c": [127 * fit["t_fine"], 0.0, 0.0, 0.0]}
+
+
+def step_deck(corner, library, fit, ref_points, tfirst, tstop, rstep, tstep, label, tmax=TMAX):
+    """lock_osc and lock_pfd_tdc with the loop bench's harness (snipe_cosim) and freqdet's
+    release as an event model, as in the lock harness: restart at the edge that sees arm, hold
+    at the next, both fall at the one after.
+
+    ref_points: the ref pin's PWL points (it clocks the logic and times the PFD's samples);
+    tfirst: a compared reference edge, from which the PFD's reference phase runs at T_REF;
+    rstep, tstep: the reference phase step (edges rstep earlier from tstep on).
+    """
+    vdd = corner.vdd
+    code = " ".join(f"band{i}" for i in range(7)) + " " + " ".join(f"fine{i}" for i in range(7))
+    taps = " ".join(f"tdc{i}" for i in range(16))
+    model = step_table(fit)
+    a, c = model["a"], model["c"]
+    lines = [f"* SNIPE loop step on the lock-time model, N = {block_fits.N}, {corner.name}",
+             f".param vdd={vdd}",
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    lines += measure.pwl_lines("vref", "ref", ref_points)
+    lines += [f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})",
+              ".model lockosc snipe_lock_osc",
+              f"Nosc {code}",
+              "+ hold n0 n1 n2 n3 restart vss vss ph0 fb_div fb fbphase fbperiod clk_sd"
+              " vdd vss lockosc",
+              "+ " + " ".join(f"a{k}={a[k]:.9e}" for k in range(4)),
+              "+ " + " ".join(f"c{k}={c[k]:.9e}" for k in range(4)),
+              f"+ tdiv={fit['t_div']:.6e} tretime={fit['t_retime']:.6e} skew={skew_of(fit):.6e}"
+              f" park={1 - fit['start_share']:.4f}",
+              ".model lockpfd snipe_lock_pfd_tdc",
+              f"Npfd ref fbphase fbperiod enable {taps} sign in_window perr vdd vss lockpfd",
+              f"+ tref={T_REF:.6e} tfirst={tfirst:.6e} step={fit['t_tdc']:.6e}"
+              f" window={WINDOW_W:.3e} rstep={rstep:.6e} tstep={tstep:.6e}"]
+    # no race in a manual start: fast low, valid with the window mode
+    lines += cosim.instance_lines(library, nodes={"clk": "ref", "fast": "vss",
+                                                  "valid": "mode"}).splitlines()
+    # freqdet's release on the harness's own digital clk and arm, out 17 ps after the edge
+    lines += ["afd_q1 ctrl_q_arm ctrl_d_clk null null fd_q1 null fd_flop",
+              "afd_q2 fd_q1 ctrl_d_clk null null fd_q2 null fd_flop",
+              "afd_or [fd_q1 fd_q2] fd_restart fd_or",
+              "afd_out [fd_restart fd_q2] [restart hold] fd_dac",
+              ".model fd_flop d_dff(clk_delay=9p set_delay=9p reset_delay=9p rise_delay=1p fall_delay=1p)",
+              ".model fd_or d_or(rise_delay=1p fall_delay=1p)",
+              ".model fd_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=12p"
+              " t_fall=12p"]
+    lines += [f"Cw_{net} {net} vss 1f" for net in ("fb_div", "fb", "clk_sd", "ph0")]
+
+    saves = ["v(ref)", "v(perr)", "v(enable)", "v(sign)", "v(hold)"]
+    saves += [f"v(tdc{i})" for i in range(16)]
+    names = [save[2:-1] for save in saves]
+    osdi = ROOT / "build" / "osdi"
+    lines += [".options method=trap abstol=1e-10", ".control", "set num_threads=1",
+              "set numdgt=10", f"pre_osdi {osdi / 'lock_osc.osdi'}",
+              f"pre_osdi {osdi / 'lock_pfd_tdc.osdi'}", f"save {' '.join(saves)}",
+              f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
+              "set wr_singlescale", f"wrdata {label}.txt {' '.join(saves)}",
+              "quit", ".endc", ".end"]
+    return lines, names
+
+
+def step_errors(waves, compared, vdd):
+    """The model PFD's error held at each compared reference edge, read before the next fall
+    (fb late positive), with its TDC reading; a cycle with the PFD off fails."""
+    time = waves["time"]
+    compared = np.asarray(compared, dtype=float)
+    if time[-1] < compared[-1] + T_REF / 4:
+        raise SimulationError(f"step run stopped at {time[-1]:.4e} s, before its last compared"
+                              " edge")
+    when = compared + T_REF / 4
+    enabled = np.interp(when, time, waves["enable"]) > vdd / 2
+    if not np.all(enabled):
+        raise SimulationError(f"step run: PFD off at compared cycles"
+                              f" {(np.nonzero(~enabled)[0] + 1).tolist()}")
+    errors = np.interp(when, time, waves["perr"]) * 1e-9
+    taps = sum((np.interp(when, time, waves[f"tdc{i}"]) > vdd / 2).astype(int) for i in range(16))
+    sign = (np.interp(when, time, waves["sign"]) > vdd / 2).astype(int)
+    return {"errors": errors, "readings": list(zip(taps.tolist(), sign.tolist()))}
+
+
 # runs
 
 def table_band(model, n):

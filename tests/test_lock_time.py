@@ -392,3 +392,108 @@ def test_analyse_phase_that_never_locks_has_no_figure():
     result = lock_time.analyse(lock_waves([5, 300, 600, 900], [120, 2000, 700, 950], 1200), VDD)
     assert math.isnan(result["reload"]["lock_us"])
     assert result["reload_slow"]["lock_us"] == pytest.approx(100 * T * 1e6, abs=1e-9)
+
+
+# reference phase step of the loop bench's behavioural run
+
+def run_pfd_step(tmp_path):
+    osdi = ROOT / "build" / "osdi" / "lock_pfd_tdc.osdi"
+    if not osdi.is_file() or shutil.which("ngspice") is None:
+        pytest.fail("build/osdi/lock_pfd_tdc.osdi or ngspice missing (make osdi)")
+    deck = (ROOT / "tests" / "cases" / "lock" / "pfd_step.sp").read_text().replace(".end\n", "")
+    out = tmp_path / "step.txt"
+    deck += "\n".join([".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
+                       "tran 5p 20n 0 5p", f"wrdata {out} v(perr_plain) v(perr_step)",
+                       ".endc", ".end", ""])
+    (tmp_path / "step.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "step.sp"], capture_output=True, text=True,
+                            cwd=tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    waves = lock_time.measure.read_wrdata(out, ["perr_plain", "perr_step"])
+    # held errors a quarter period after each rise, cycles 1 to 5 (rises 1 to 13.8 ns)
+    when = 1e-9 + T * np.arange(1, 5) + T / 4
+    return {name: np.interp(when, waves["time"], waves[name]) * 1e-9
+            for name in ("perr_plain", "perr_step")}
+
+
+def test_pfd_reference_step_known_answer(tmp_path):
+    errors = run_pfd_step(tmp_path)
+    # as deployed: fb 0.1 cycle late at every edge
+    assert errors["perr_plain"] == pytest.approx([320e-12] * 4, abs=0.05e-12)
+    # stepped at 9 ns: the edges at 4.2 and 7.4 ns as before, from 10.6 ns on 40 ps more late
+    assert errors["perr_step"] == pytest.approx([320e-12, 320e-12, 360e-12, 360e-12],
+                                                abs=0.05e-12)
+
+
+def test_lock_deck_leaves_the_reference_step_at_its_default():
+    fit, model = deck_fit()
+    corner = types.SimpleNamespace(name="tt", vdd=0.7)
+    lines, _ = lock_time.lock_deck(corner, "x.so", fit, model, 10, 5e-6, "lock_n10", (0.0,))
+    text = "\n".join(lines)
+    assert "rstep" not in text and "tstep" not in text
+    source = (ROOT / "model" / "lock_pfd_tdc.va").read_text()
+    assert re.search(r"parameter real rstep = 0;", source)
+
+
+def step_fit():
+    return {"band": 49, "t_fine0": 305.18e-12, "t_fine": 238.3e-15, "t_div": 77.8e-12,
+            "t_retime": 69.0e-12, "t_release": 61.0e-12, "start_share": 0.0244,
+            "t_tdc": 5.69e-12}
+
+
+def test_step_table_is_exact_at_the_fit_band():
+    fit = step_fit()
+    model = lock_time.step_table(fit)
+    for band in (0, fit["band"], 127):
+        assert lock_time.period_of(model, band, 0) == pytest.approx(fit["t_fine0"], rel=1e-12)
+        assert lock_time.period_of(model, band, 62.19) == pytest.approx(
+            fit["t_fine0"] + 62.19 * fit["t_fine"], rel=1e-12)
+
+
+def test_step_deck_takes_the_fit_and_the_step():
+    fit = step_fit()
+    corner = types.SimpleNamespace(name="tt", vdd=0.7)
+    lines, names = lock_time.step_deck(corner, "x.so", fit, [(0, 0), (1e-9, 0.7)], 10.3e-9,
+                                       80e-9, 40e-12, 42e-9, "behavioural_step")
+    text = "\n".join(lines)
+    assert "rstep=4.000000e-11 tstep=4.200000e-08" in text
+    assert "tfirst=1.030000e-08" in text
+    assert f"skew={fit['t_release'] - lock_time.OUT_DELAY:.6e}" in text
+    assert "a0=3.051800000e-10 a1=0.000000000e+00" in text
+    assert f"c0={127 * fit['t_fine']:.9e}" in text
+    # the release from the harness's arm: restart on the edge that sees it, hold on the next
+    assert "afd_out [fd_restart fd_q2] [restart hold] fd_dac" in text
+    assert "perr" in names and "enable" in names
+
+
+def step_waves(errors, compared, off=None, stop=None):
+    time = np.arange(0, compared[-1] + T, 10e-12)
+    perr = np.zeros_like(time)
+    for edge, error in zip(compared, errors):
+        perr[time >= edge] = error * 1e9
+    enable = np.where(time > compared[0] - T / 2, 0.7, 0.0)
+    if off is not None:
+        enable[(time > compared[off] - T / 2) & (time < compared[off] + T / 2)] = 0.0
+    waves = {"time": time, "perr": perr, "enable": enable, "sign": np.where(perr > 0, 0.7, 0.0)}
+    waves |= {f"tdc{i}": np.where(np.abs(perr) * 1e-9 >= (i + 1) * 5e-12, 0.7, 0.0)
+              for i in range(16)}
+    if stop is not None:
+        waves = {name: wave[time < stop] for name, wave in waves.items()}
+    return waves
+
+
+def test_step_errors_known_answer():
+    compared = 10e-9 + T * np.arange(4)
+    errors = np.array([-1.5e-12, 0.5e-12, 41e-12, -12e-12])
+    result = lock_time.step_errors(step_waves(errors, compared), compared, 0.7)
+    assert result["errors"] == pytest.approx(errors, abs=1e-16)
+    assert result["readings"] == [(0, 0), (0, 1), (8, 1), (2, 0)]
+
+
+def test_step_errors_pfd_off_or_short_run_fails():
+    compared = 10e-9 + T * np.arange(4)
+    errors = np.array([-1.5e-12, 0.5e-12, 41e-12, -12e-12])
+    with pytest.raises(lock_time.SimulationError):
+        lock_time.step_errors(step_waves(errors, compared, off=2), compared, 0.7)
+    with pytest.raises(lock_time.SimulationError):
+        lock_time.step_errors(step_waves(errors, compared, stop=compared[-1]), compared, 0.7)

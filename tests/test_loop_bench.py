@@ -656,3 +656,101 @@ def test_bench_runs_the_reset_pair_in_lock():
     assert loop.word_text(LOCKGAIN_B719) == "0xB719 (Kp 11/2^7, Ki 1/2^9)"
     assert loop.word_text(loop.ZERO_GAINS) == "0x0000 (Kp 0/2^0, Ki 0/2^0)"
     assert "design_gains" not in (ROOT / "benches" / "loop.py").read_text()
+
+
+# the step against the behavioural run
+
+def read_pair(name):
+    """Transistor and behavioural errors a compared cycle (ps in the file)."""
+    cycles, measured, model = [], [], []
+    for line in (CASES / f"{name}.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        cycle, transistor, behavioural = line.split()
+        cycles.append(int(cycle))
+        measured.append(float(transistor) * 1e-12)
+        model.append(float(behavioural) * 1e-12)
+    assert cycles == list(range(1, len(cycles) + 1))
+    return np.array(measured), np.array(model)
+
+
+def test_agreement_known_answer():
+    measured, model = read_pair("behavioural_step")
+    gap = loop.agreement(measured, model)
+    assert gap["raw_pct"] == pytest.approx(11.25, abs=1e-6)
+    assert gap["raw_cycle"] == 18
+    assert gap["line_pct"] == pytest.approx(2.5, abs=1e-6)
+    assert gap["line_cycle"] == 15
+
+
+def test_agreement_line_takes_off_each_runs_own_drift():
+    measured, _ = read_pair("behavioural_step")
+    cycles = np.arange(measured.size)
+    # a model drifting 0.5 ps a cycle more: the raw gap grows to 9.5 ps, the line form sees none
+    gap = loop.agreement(measured, measured + 0.5e-12 * cycles)
+    assert gap["raw_pct"] == pytest.approx(23.75, abs=1e-6)
+    assert gap["raw_cycle"] == loop.TRANSISTOR_CYCLES
+    assert gap["line_pct"] == pytest.approx(0.0, abs=1e-6)
+    # the same drift in the transistor run alone, the other way round
+    gap = loop.agreement(measured + 0.5e-12 * cycles, measured)
+    assert gap["raw_pct"] == pytest.approx(23.75, abs=1e-6)
+    assert gap["line_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_agreement_is_the_worst_cycle_in_either_order():
+    measured, _ = read_pair("behavioural_step")
+    first, last = loop.HELD_CYCLES, loop.TRANSISTOR_CYCLES - 1
+    for early, late, worst in ((2e-12, 3e-12, last + 1), (3e-12, 2e-12, first + 1)):
+        model = measured.copy()
+        model[first] += early
+        model[last] -= late
+        gap = loop.agreement(measured, model)
+        assert gap["raw_pct"] == pytest.approx(7.5, abs=1e-6)
+        assert gap["line_pct"] == pytest.approx(7.5, abs=1e-6)
+        assert gap["raw_cycle"] == worst and gap["line_cycle"] == worst
+
+
+def test_agreement_missing_or_short_run_fails():
+    measured, model = read_pair("behavioural_step")
+    bad = [model[:-1], model[:loop.HELD_CYCLES], np.array([]), model.reshape(2, -1)]
+    missing = model.copy()
+    missing[loop.STEP_CYCLE + 2] = np.nan
+    for series in bad + [missing, None]:
+        with pytest.raises((ValueError, TypeError)):
+            loop.agreement(measured, series)
+        with pytest.raises((ValueError, TypeError)):
+            loop.agreement(series, measured)
+
+
+def test_agreement_missing_case_fails():
+    with pytest.raises(FileNotFoundError):
+        read_pair("behavioural_step_missing")
+
+
+def test_behavioural_run_takes_the_transistor_runs_start(monkeypatch, tmp_path):
+    fit = {"band": 49, "t_fine0": 305.18e-12, "t_fine": 238.3e-15, "t_div": 77.8e-12,
+           "t_retime": 69.0e-12, "t_release": 61.0e-12, "start_share": 0.0244,
+           "t_tdc": 5.69e-12, "offset": 347.4e-12}
+    built, decks = [], {}
+    monkeypatch.setattr(loop, "harness", lambda corner, **registers: built.append(registers)
+                        or "x.so")
+
+    def step_deck(corner, library, fit, points, tfirst, tstop, rstep, tstep, label):
+        decks.update(points=points, tfirst=tfirst, tstop=tstop, rstep=rstep, tstep=tstep)
+        return [], []
+
+    monkeypatch.setattr(loop.lock_time, "step_deck", step_deck)
+    monkeypatch.setattr(loop.lock_time, "step_errors",
+                        lambda waves, compared, vdd: {"compared": compared})
+    runner = SimpleNamespace(run=lambda *args: {})
+    corner = SimpleNamespace(vdd=VDD)
+    gains = loop.run_gains()
+    result = loop.behavioural_run(runner, corner, fit, gains, 2038727)
+    assert built == [{"n": loop.N, "band": 49, "fine_word": 2038727} | gains]
+    edges = loop.ref_edges(loop.TRANSISTOR_CYCLES, loop.STEP_CYCLE, fit["offset"])
+    compared = edges[loop.RELEASE_EDGE:loop.RELEASE_EDGE + loop.TRANSISTOR_CYCLES]
+    assert np.array_equal(result["compared"], compared)
+    assert decks["tfirst"] == compared[0] and decks["rstep"] == loop.STEP
+    # the step lands between the last held edge and the first stepped one
+    assert compared[loop.STEP_CYCLE - 2] < decks["tstep"] < compared[loop.STEP_CYCLE - 1]
+    assert decks["points"] == block_fits.clock_points(edges, VDD)
