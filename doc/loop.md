@@ -4,9 +4,11 @@ The loop locks the eighth DCO phase edge after the divider's count to the refere
 
 ## Model
 
-Two models are used. `snipe_osc_div` (Verilog-A) is the oscillator and divider of the settling run: a phase state integrates the frequency of a period table T = t0 + tband·band + tfine·fine fitted at the corner, and the eight phases, fb_div and clk_sd are smooth squares of that phase. Hold parks the phase just before the rising edge of ph0, by the ring's first-edge delay from the fit, and restart parks the divider's phase, so a release from freqdet starts both as the ring does. As in the transistor divider, the first ph0 edge after release goes uncounted, and fb_div rises tdiv after the next N-th.
+Three models are used. `snipe_osc_div` (Verilog-A) is the oscillator and divider of the settling run: a phase state integrates the frequency of a period table T = t0 + tband·band + tfine·fine fitted at the corner, and the eight phases, fb_div and clk_sd are smooth squares of that phase. Hold parks the phase just before the rising edge of ph0, by the ring's first-edge delay from the fit, and restart parks the divider's phase, so a release from freqdet starts both as the ring does. As in the transistor divider, the first ph0 edge after release goes uncounted, and fb_div rises tdiv after the next N-th.
 
-The reference-cycle model (`model/loop_model.py`) gives the settling run's start and length and the step response that the transistors are compared with. With e[k] the PFD error (fb later than ref is positive):
+The behavioural step run takes the lock-time deck's models (Lock time on the behavioural loop): `snipe_lock_osc` as oscillator and divider, `snipe_lock_pfd_tdc` as event PFD, TDC staircase and window pair, and `snipe_ctrl` through d_cosim in the loop bench's own harness build. Its DCO table is exact at the fit band, where the loop stays: the fine-0 period and t_fine there, with no band terms. The divider and retime delays, the start share and the release delay (as a skew of the ring's park, less the 17 ps of the harness's output) come from the bench's block fits, as in the lock-time decks. freqdet's release is an event model on the harness's digital clock and arm, as in the lock harness: restart on the edge that sees arm, hold on the next, both fall on the one after, 17 ps after each edge. In a manual start there is no race, so fast is low and valid follows the window mode. The PFD model takes its reference phase from the compared grid (`tfirst`, `tref`), and the ref pin only times its samples, so the step enters as a reference phase step: `rstep` earlier from `tstep` on, over a 5 ps ramp. Its default of zero leaves every lock-time deck as it was.
+
+The reference-cycle model (`model/loop_model.py`) gives the settling run's start and length and the step response printed beside the behavioural one (`agreement_python_pct`). With e[k] the PFD error (fb later than ref is positive):
 
 | Quantity | Equation |
 |---|---|
@@ -27,7 +29,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 
 ## Bench
 
-`benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time.
+`benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time. Whenever the settling run has a result, the bench writes its lock transient plot into its run folder (`lock_transient.png`), with the behavioural step run beside the transistor run; `--plot` writes the same plot to a path of its own.
 
 The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, three taps and more outside the logic's lock rule (at most two taps for 64 updates in a row), so it writes no gain and the logic runs as it does after a closing restart: GAIN at its reset value 0x347A (Kp 3/2^4, Ki 7/2^10) until `locked` sets, and LOCKGAIN from then on. The loop model that sets the run's preset and length switches at the same rule. Neither word alone is short at every corner from the 40 ps start: the loop model's worst count to the settled test is 95, 76 and 138 cycles at tt, ss and ff with LOCKGAIN alone and 41, 190 and 89 with GAIN alone, against 41, 78 and 90 with the switch (failure note on the loop bench's CPU, attempts 23 to 27). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
 
@@ -35,6 +37,9 @@ The bench runs the logic's reset words and no other gains. The transistor run st
 2. Settling run, beside steps 3 and 4, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
+5. Behavioural step run, beside step 4: the 40 ps step of step 4 on the behavioural step model above, with the transistor run's harness build (band, fine word, the pair in lock), its reference edges (the restart offset of step 3 and the step from cycle 11 on, applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held) and the bench's block fits, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. It takes about 4 s of CPU, so it does not lengthen the longest chain. A failed or short run fails the bench.
+
+`agreement_pct` compares the step cycles of the two runs with each run's held cycles' straight line taken off its own errors. The two runs share the registers and the reference, but not the restart path: the transistor run's offset comes from the whole transistor deck, and the behavioural run starts from it with the block fits' delays, so it starts some ps off (4.3 ps early at tt, 27.4 ps late at ss in the scratch runs below). The row is the gap between phase-step responses, the change that the step makes, and the held cycles' line is each run's own course without it. The raw gap (`agreement_raw_pct`) is printed beside it and shows the start gap. Where a run does not hold lock over its held cycles, its pull-in is no straight line and stays in the figure, as at ss below.
 
 The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period) and the KLU solver; the transistor decks take `trtol=0.3` and the settling decks (the settling run and its model restart fit) `trtol=0.2`. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit, and at 0.3 the ff settling run stopped again at 227.9 ns with GAIN's word (failure notes on the ff settling abort and the ff transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the earlier runs under Results were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
@@ -43,14 +48,16 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `locked` | settling and transistor | 1 when the settling run has settled (the settled test below), every held cycle of the transistor run is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
 | `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 held cycles, against the reference's grid (T_ref/N, mean removed) |
 | `dj_fit_pp_ps` | transistor | the same TIE against a straight line fitted to those edges, which hides a frequency error |
-| `agreement_pct` | transistor and model | largest gap between the errors of the 10 step cycles and the model's from the state of the last held cycle, as a share of 40 ps; the bench prints beside it the step cycles less the held cycles' straight line against the model from rest |
+| `agreement_pct` | transistor and behavioural step | largest gap over the 10 step cycles between the transistor run's errors and the behavioural run's, each less its own held cycles' straight line, as a share of 40 ps |
+| `agreement_raw_pct` | transistor and behavioural step | the same gap between the raw errors |
+| `agreement_python_pct` | transistor and reference-cycle model | largest gap between the errors of the 10 step cycles and the reference-cycle model's from the state of the last held cycle, as a share of 40 ps; the bench prints beside it the step cycles less the held cycles' straight line against that model from rest |
 | `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the held cycles |
 | `devices` | transistor | transistors of the flattened transistor deck |
 | `settle_drift_lsb` | settling | integrator word of the last debug frame less that of the frame 16 compared cycles before it, in fine LSB |
 | `settle_trend_ps_per_cycle` | settling | straight-line slope of the PFD errors of those 16 updates |
 | `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
 | `settle_cycles` | settling | compared cycles of the settling run (the longer run when there were two) |
-| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs beside the restart fit and the transistor run; the CPU time of every run is printed too |
+| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs beside the restart fit and the longer of the transistor run and the behavioural step run; the CPU time of every run is printed too (`cpu behavioural_step`) |
 
 The settled test is one function of the loop model (`settle_window`), used by the model's count and by the bench. Over a window of 16 updates:
 
@@ -80,6 +87,23 @@ Counts are compared cycles from the loop model with GAIN's reset word to the loc
 The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count and one frame more: 4 · ceil((count + 4) / 4) + 4 cycles. A run that ends unsettled runs once more, twice as long.
 
 ## Results
+
+### Scratch runs of the behavioural step at tt, ss and ff
+
+Development runs of the behavioural step deck of commit 90b07c8 with the fits, restart fits and transistor runs of the clean-clone run of commit 544e465, read from its waveforms (the same fits and words as that run, so no fit was run again). The behavioural step run is the lock-time models; the transistor errors and `agreement_python_pct` are that run's, on transistors (schematic). Errors in ps, fb late positive.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| transistor run: first error, held cycles 1 to 10 | -0.23; -0.7 to +1.1 | -0.32; -1.3 to +1.2 | -0.83; -0.8 to +0.8 |
+| behavioural run: first error, held cycles 1 to 10 | -4.53; -5.0 to -2.9 | +27.03; +27.5 falling to +15.0 | +0.21; +0.2 to +1.6 |
+| transistor run, step cycles 11 to 20 | 41.2 to 25.6 | 40.9 to 19.4 | 40.9 to 30.2 |
+| behavioural run, step cycles 11 to 20 | 36.7 to 23.3 | 53.9 to 27.3 | 41.3 to 30.9 |
+| `agreement_pct` (each less its held line), worst cycle | 3.5, 19 | 28.7, 20 | 2.2, 13 |
+| `agreement_raw_pct`, worst cycle | 11.2, 11 | 32.6, 11 | 2.0, 18 |
+| `agreement_python_pct` | 2.2 | 11.8 | 1.8 |
+| CPU, behavioural step run | 3.4 s | 3.9 s | 3.8 s |
+
+At tt and ff the behavioural run follows the transistors' step response within 1.4 and 0.9 ps once each run's held line is off. At ss it starts 27.4 ps late, because the preset fine code reaches the model DCO about 1.5 DCO periods sooner than it reaches the transistor DCO, and pulls in over the held cycles, so `agreement_pct` is over the model_agreement limit there (failure note on the behavioural step run). At tt the held cycles of the two runs have the same shape, 4.3 ps apart, and the raw gap is that start gap.
 
 ### Clean-clone run of commit 544e465
 
