@@ -6,7 +6,7 @@ The loop locks the eighth DCO phase edge after the divider's count to the refere
 
 Three models are used. `snipe_osc_div` (Verilog-A) is the oscillator and divider of the settling run: a phase state integrates the frequency of a period table T = t0 + tband·band + tfine·fine fitted at the corner, and the eight phases, fb_div and clk_sd are smooth squares of that phase. Hold parks the phase just before the rising edge of ph0, by the ring's first-edge delay from the fit, and restart parks the divider's phase, so a release from freqdet starts both as the ring does. As in the transistor divider, the first ph0 edge after release goes uncounted, and fb_div rises tdiv after the next N-th.
 
-The behavioural step run takes the lock-time deck's models (Lock time on the behavioural loop): `snipe_lock_osc` as oscillator and divider, `snipe_lock_pfd_tdc` as event PFD, TDC staircase and window pair, and `snipe_ctrl` through d_cosim in the loop bench's own harness build. Its DCO table is exact at the fit band, where the loop stays: the fine-0 period and t_fine there, with no band terms. The divider and retime delays, the start share and the release delay (as a skew of the ring's park, less the 17 ps of the harness's output) come from the bench's block fits, as in the lock-time decks. freqdet's release is an event model on the harness's digital clock and arm, as in the lock harness: restart on the edge that sees arm, hold on the next, both fall on the one after, 17 ps after each edge. In a manual start there is no race, so fast is low and valid follows the window mode. The PFD model takes its reference phase from the compared grid (`tfirst`, `tref`), and the ref pin only times its samples, so the step enters as a reference phase step: `rstep` earlier from `tstep` on, over a 5 ps ramp. Its default of zero leaves every lock-time deck as it was.
+The behavioural step run takes the lock-time deck's models (Model bench, Lock-time deck): `snipe_lock_osc` as oscillator and divider, `snipe_lock_pfd_tdc` as event PFD, TDC staircase and window pair, and `snipe_ctrl` through d_cosim in the loop bench's own harness build. Its DCO table is exact at the fit band, where the loop stays: the fine-0 period and t_fine there, with no band terms. The divider and retime delays, the start share and the release delay (as a skew of the ring's park, less the 17 ps of the harness's output) come from the bench's block fits, as in the lock-time decks. freqdet's release is an event model on the harness's digital clock and arm, as in the lock harness: restart on the edge that sees arm, hold on the next, both fall on the one after, 17 ps after each edge. In a manual start there is no race, so fast is low and valid follows the window mode. The PFD model takes its reference phase from the compared grid (`tfirst`, `tref`), and the ref pin only times its samples, so the step enters as a reference phase step: `rstep` earlier from `tstep` on, over a 5 ps ramp. Its default of zero leaves every lock-time deck as it was.
 
 The reference-cycle model (`model/loop_model.py`) gives the settling run's start and length and the step response printed beside the behavioural one (`agreement_python_pct`). With e[k] the PFD error (fb later than ref is positive):
 
@@ -37,7 +37,7 @@ The bench runs the logic's reset words and no other gains. The transistor run st
 2. Settling run, beside steps 3 and 4, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
 3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
-5. Behavioural step run, beside step 4: the 40 ps step of step 4 on the behavioural step model above, with the transistor run's harness build (band, fine word, the pair in lock), its reference edges (the restart offset of step 3 and the step from cycle 11 on, applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held) and the bench's block fits, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. It takes about 4 s of CPU, so it does not lengthen the longest chain. A failed or short run fails the bench.
+5. Behavioural step run (DR16), beside step 4: the 40 ps step of step 4 on the behavioural step model above, with the transistor run's harness build (band, fine word, the pair in lock), its reference edges (the restart offset of step 3 and the step from cycle 11 on, applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held) and the bench's block fits, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. It takes about 4 s of CPU, so it does not lengthen the longest chain. A failed or short run fails the bench.
 
 `agreement_pct` compares the step cycles of the two runs with each run's held cycles' straight line taken off its own errors. The two runs share the registers and the reference, but not the restart path: the transistor run's offset comes from the whole transistor deck, and the behavioural run starts from it with the block fits' delays, so it starts some ps off (4.3 ps early at tt, 27.4 ps late at ss in the scratch runs below). The row is the gap between phase-step responses, the change that the step makes, and the held cycles' line is each run's own course without it. The raw gap (`agreement_raw_pct`) is printed beside it and shows the start gap. Where a run does not hold lock over its held cycles, its pull-in is no straight line and stays in the figure, as at ss below.
 
