@@ -338,21 +338,48 @@ def analyse(waves, corner, edges, cycles):
 
 # behavioural step
 
-def behavioural_run(runner, corner, fit, gains, fine_word):
-    """The transistor run's 40 ps step on the lock-time models (lock_osc, lock_pfd_tdc) with the
-    same harness build, the bench's fit and the transistor run's reference edges: errors of the
-    compared cycles and the model PFD's readings."""
+def behavioural_deck(runner, corner, fit, gains, fine_word, cycles, start, label, step_cycle=None):
+    """A run of the lock-time models (lock_osc, lock_pfd_tdc) with the loop bench's harness
+    build, the bench's fit and reference edges moved by start: errors of the compared cycles
+    and the model PFD's readings."""
     library = harness(corner, n=N, band=fit["band"], fine_word=fine_word, **gains)
-    edges = ref_edges(TRANSISTOR_CYCLES, STEP_CYCLE, fit["offset"])
-    compared = edges[RELEASE_EDGE:RELEASE_EDGE + TRANSISTOR_CYCLES]
-    # the PFD's reference runs from the first compared edge; the step falls in the high phase
+    edges = ref_edges(cycles, step_cycle, start)
+    compared = edges[RELEASE_EDGE:RELEASE_EDGE + cycles]
+    # the PFD's reference runs from the first compared edge; a step falls in the high phase
     # of the last held cycle, after its error is held
-    tstep = compared[STEP_CYCLE - 2] + T_REF / 3
+    rstep, tstep = (STEP, compared[step_cycle - 2] + T_REF / 3) if step_cycle else (0.0, 0.0)
     tstop = compared[-1] + T_REF / 2
     lines, names = lock_time.step_deck(corner, library, fit, clock_points(edges, corner.vdd),
-                                       compared[0], tstop, STEP, tstep, "behavioural_step")
-    waves = runner.run("behavioural_step", lines, names, "behavioural_step.txt")
+                                       compared[0], tstop, rstep, tstep, label)
+    waves = runner.run(label, lines, names, f"{label}.txt")
     return lock_time.step_errors(waves, compared, corner.vdd)
+
+
+def behavioural_restart(runner, corner, fit):
+    """The lock-time models restarted at the fine code nearest the fitted one, both gains zero,
+    as in the transistor restart fit: their own word and restart offset.
+
+    The model's first-edge and preset timing differ from the whole transistor deck's, so the
+    step run starts from its own offset, not the transistor run's.
+    """
+    code = min(max(int(round(fit["code"])), 0), 127)
+    result = behavioural_deck(runner, corner, fit, ZERO_GAINS, cosim.fine_word(code), 3, 0.0,
+                              "behavioural_restart")
+    errors = np.asarray(result["errors"], dtype=float)
+    # fb later each cycle by N periods less T_REF; the second interval, as in the restart fit
+    period = float((T_REF + errors[2] - errors[1]) / N)
+    restart = restart_fit(code, period, float(errors[0]), fit["t_fine"])
+    return {"behavioural_word": restart["word"], "behavioural_offset": restart["offset"]}
+
+
+def behavioural_run(runner, corner, fit, gains):
+    """The transistor run's 40 ps step on the lock-time models with the same gains, each model
+    started in lock from its own restart fit, as the transistor run is from its own."""
+    fit = fit | behavioural_restart(runner, corner, fit)
+    result = behavioural_deck(runner, corner, fit, gains,
+                              cosim.fine_word(fit["behavioural_word"]), TRANSISTOR_CYCLES,
+                              fit["behavioural_offset"], "behavioural_step", STEP_CYCLE)
+    return result | {"word": fit["behavioural_word"], "offset": fit["behavioural_offset"]}
 
 
 def held_line(errors, held_cycles=HELD_CYCLES):
@@ -650,7 +677,7 @@ def bench(args, corner, runner, pool):
                                  TRANSISTOR_CYCLES, False, step_cycle=STEP_CYCLE,
                                  tmax=TRANSISTOR_TMAX, start=fit["offset"], reads="fb")
     # the same step on the lock-time models, beside it
-    behavioural_job = pool.submit(behavioural_run, runner, corner, fit, gains, word)
+    behavioural_job = pool.submit(behavioural_run, runner, corner, fit, gains)
 
     # A failed settling run leaves locked at 0, but the transistor runs do not depend on it.
     # Its ngspice messages stay in its log, since signoff reads this output for errors.
@@ -669,7 +696,8 @@ def bench(args, corner, runner, pool):
     # a failed behavioural run fails the bench once the other figures are out
     try:
         behavioural, behavioural_error = behavioural_job.result(), None
-        print(f"cpu behavioural_step = {runner.cpu['behavioural_step']:.0f} s")
+        print(f"cpu behavioural_step = {runner.cpu['behavioural_restart']:.0f}"
+              f" + {runner.cpu['behavioural_step']:.0f} s (restart fit and step run)")
     except (SimulationError, ValueError, RuntimeError) as error:
         behavioural, behavioural_error = None, error
         print(f"behavioural step run: no result ({str(error)[:120]})")
@@ -683,7 +711,8 @@ def bench(args, corner, runner, pool):
                cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
     chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0) + cpu.get("settle_long", 0),
                        cpu.get("fit_restart", 0) + max(cpu["transistor"],
-                                                       cpu.get("behavioural_step", 0)))
+                                                       cpu.get("behavioural_restart", 0)
+                                                       + cpu.get("behavioural_step", 0)))
     print(f"cpu_chain_s = {chain:.0f}")
     # every run, the harness builds and this script
     print(f"cpu_s = {bench_cpu():.0f}")
@@ -721,6 +750,8 @@ def bench(args, corner, runner, pool):
     if behavioural_error is not None:
         raise SimulationError(f"behavioural step run: {behavioural_error}")
     gap = agreement(transistor["errors"], behavioural["errors"])
+    print(f"behavioural restart: word {behavioural['word']:.3f}, restart offset"
+          f" {behavioural['offset'] * 1e12:.1f} ps")
     print(f"behavioural step run, cycles 1 to {TRANSISTOR_CYCLES}: errors"
           f" {np.round(behavioural['errors'] * 1e12, 1).tolist()} ps, readings"
           f" {[reading(*pair) for pair in behavioural['readings']]}")

@@ -727,30 +727,61 @@ def test_agreement_missing_case_fails():
         read_pair("behavioural_step_missing")
 
 
-def test_behavioural_run_takes_the_transistor_runs_start(monkeypatch, tmp_path):
-    fit = {"band": 49, "t_fine0": 305.18e-12, "t_fine": 238.3e-15, "t_div": 77.8e-12,
-           "t_retime": 69.0e-12, "t_release": 61.0e-12, "start_share": 0.0244,
-           "t_tdc": 5.69e-12, "offset": 347.4e-12}
+def fake_behavioural(monkeypatch, drift):
+    """The lock-time decks replaced: the restart gives -12 ps, then drift a cycle."""
     built, decks = [], {}
     monkeypatch.setattr(loop, "harness", lambda corner, **registers: built.append(registers)
                         or "x.so")
 
     def step_deck(corner, library, fit, points, tfirst, tstop, rstep, tstep, label):
-        decks.update(points=points, tfirst=tfirst, tstop=tstop, rstep=rstep, tstep=tstep)
-        return [], []
+        decks[label] = {"points": points, "tfirst": tfirst, "rstep": rstep, "tstep": tstep}
+        return [label], []
+
+    def step_errors(waves, compared, vdd):
+        if waves["label"] == "behavioural_restart":
+            return {"errors": -12e-12 + drift * np.arange(3), "compared": compared}
+        return {"errors": np.zeros(compared.size), "compared": compared}
 
     monkeypatch.setattr(loop.lock_time, "step_deck", step_deck)
-    monkeypatch.setattr(loop.lock_time, "step_errors",
-                        lambda waves, compared, vdd: {"compared": compared})
-    runner = SimpleNamespace(run=lambda *args: {})
+    monkeypatch.setattr(loop.lock_time, "step_errors", step_errors)
+    runner = SimpleNamespace(run=lambda label, lines, names, out: {"label": lines[0]})
+    return built, decks, runner
+
+
+STEP_FIT = {"band": 49, "code": 61.4, "t_fine0": 305.18e-12, "t_fine": 238.3e-15,
+            "t_div": 77.8e-12, "t_retime": 69.0e-12, "t_release": 61.0e-12,
+            "start_share": 0.0244, "t_tdc": 5.69e-12, "offset": 347.4e-12}
+
+
+@pytest.mark.parametrize("drift, word", [(10 * 238.3e-15, 60.0), (-10 * 238.3e-15, 62.0)])
+def test_behavioural_run_starts_from_its_own_restart(monkeypatch, drift, word):
+    # fb one fine step a period late each cycle: the word is one code below the restart's
+    built, decks, runner = fake_behavioural(monkeypatch, drift)
     corner = SimpleNamespace(vdd=VDD)
     gains = loop.run_gains()
-    result = loop.behavioural_run(runner, corner, fit, gains, 2038727)
-    assert built == [{"n": loop.N, "band": 49, "fine_word": 2038727} | gains]
-    edges = loop.ref_edges(loop.TRANSISTOR_CYCLES, loop.STEP_CYCLE, fit["offset"])
+    result = loop.behavioural_run(runner, corner, STEP_FIT, gains)
+    assert result["word"] == pytest.approx(word, abs=1e-6)
+    assert result["offset"] == pytest.approx(-12e-12)
+    # the restart holds code 61 with both gains zero and no step
+    assert built[0] == {"n": loop.N, "band": 49, "fine_word": loop.cosim.fine_word(61)} \
+        | loop.ZERO_GAINS
+    assert decks["behavioural_restart"]["rstep"] == 0.0
+    restart_edges = loop.ref_edges(3)
+    assert decks["behavioural_restart"]["tfirst"] == restart_edges[loop.RELEASE_EDGE]
+    # the step run: its own word and offset, not the transistor run's
+    assert built[1] == {"n": loop.N, "band": 49, "fine_word": loop.cosim.fine_word(word)} \
+        | gains
+    edges = loop.ref_edges(loop.TRANSISTOR_CYCLES, loop.STEP_CYCLE, -12e-12)
     compared = edges[loop.RELEASE_EDGE:loop.RELEASE_EDGE + loop.TRANSISTOR_CYCLES]
     assert np.array_equal(result["compared"], compared)
-    assert decks["tfirst"] == compared[0] and decks["rstep"] == loop.STEP
+    step = decks["behavioural_step"]
+    assert step["tfirst"] == compared[0] and step["rstep"] == loop.STEP
     # the step lands between the last held edge and the first stepped one
-    assert compared[loop.STEP_CYCLE - 2] < decks["tstep"] < compared[loop.STEP_CYCLE - 1]
-    assert decks["points"] == block_fits.clock_points(edges, VDD)
+    assert compared[loop.STEP_CYCLE - 2] < step["tstep"] < compared[loop.STEP_CYCLE - 1]
+    assert step["points"] == block_fits.clock_points(edges, VDD)
+
+
+def test_behavioural_restart_without_an_error_fails(monkeypatch):
+    built, decks, runner = fake_behavioural(monkeypatch, float("nan"))
+    with pytest.raises(ValueError):
+        loop.behavioural_run(runner, SimpleNamespace(vdd=VDD), STEP_FIT, loop.run_gains())
