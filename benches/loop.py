@@ -33,8 +33,9 @@ TRANSISTOR_TMAX = 4e-12
 SETTLE_TMAX = 4e-12
 # at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then fails at
 # every smaller one (see the failure notes on the ff aborts); the settling decks, whose model
-# phases switch beside the taps, stopped at ff at 0.3 too
-TRTOL = 0.3
+# phases switch beside the taps, stopped at ff at 0.3 too, and the transistor run at tt with
+# the freqdet arbiter
+TRTOL = 0.2
 SETTLE_TRTOL = 0.2
 # the sparse solver's figures in about 15% less CPU
 KLU = True

@@ -23,4 +23,6 @@ Taken apart at the DCO's ph0 edges after the release (behavioural less transisto
 
 The first edge and the rest to fb nearly cancel. At ss the gap comes from the preset's arrival. The preset fine code reaches the model DCO after 8 periods at the reset code 64, and the transistor DCO after about 9.5 (a partial period of 304.8 ps, then 319.3 ps), at 17.5 ps a period between code 64 and 107 at ss. At tt the model switches after 5 periods and the transistors after 10, but the two codes are 2 LSB apart there, so the gap is small.
 
-Cause, open: the preset reaches the model DCO 1 to 5 DCO periods sooner than it reaches the transistor DCO. The model's clk_sd is ph0 divided by four from the parked ring phase, while the transistor's comes from the divider. The first-edge delay (release delay and start share from the freqdet and DCO fits) is 24 to 42 ps shorter than in the whole deck. The restart fit and the transistor run carry both effects inside their measured offset. The behavioural run starts at the transistor run's offset, so its start moves by the gap. The lock-time runs race from the same restart path (lock harness, lock_osc), so the gap bears on them too. Fix not tried: a parameter in lock_osc for the clk_sd phase after the release, fitted on the restart fit, or the first-edge delay taken from the whole deck.
+Cause: the preset reaches the model DCO 1 to 5 DCO periods sooner than it reaches the transistor DCO. The model's clk_sd is ph0 divided by four from the parked ring phase, while the transistor's comes from the divider. The first-edge delay (release delay and start share from the freqdet and DCO fits) is 24 to 42 ps shorter than in the whole deck. The restart fit and the transistor run carry both effects inside their measured offset, and the behavioural run, started at the transistor run's offset, moved by the gap.
+
+Fix: the behavioural step run starts from a restart fit of its own, as the transistor run does: the behavioural model with both gains zero at the integer code nearest the fitted one for three compared cycles, whose first error is its restart offset and whose second interval gives its word. Development runs of commit RUNCOMMIT (loop bench, tt and ss) then held -1.9 to +0.6 ps at ss and -0.9 to +0.3 ps at tt over cycles 1 to 10 of the behavioural run. The lock-time runs race from the same model restart path, so the start gap bears on them too; they are not changed here.
