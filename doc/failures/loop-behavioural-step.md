@@ -25,4 +25,4 @@ The first edge and the rest to fb nearly cancel. At ss the gap comes from the pr
 
 Cause: the preset reaches the model DCO 1 to 5 DCO periods sooner than it reaches the transistor DCO. The model's clk_sd is ph0 divided by four from the parked ring phase, while the transistor's comes from the divider. The first-edge delay (release delay and start share from the freqdet and DCO fits) is 24 to 42 ps shorter than in the whole deck. The restart fit and the transistor run carry both effects inside their measured offset, and the behavioural run, started at the transistor run's offset, moved by the gap.
 
-Fix: the behavioural step run starts from a restart fit of its own, as the transistor run does: the behavioural model with both gains zero at the integer code nearest the fitted one for three compared cycles, whose first error is its restart offset and whose second interval gives its word. Development runs of commit RUNCOMMIT (loop bench, tt and ss) then held -1.9 to +0.6 ps at ss and -0.9 to +0.3 ps at tt over cycles 1 to 10 of the behavioural run. The lock-time runs race from the same model restart path, so the start gap bears on them too; they are not changed here.
+Fix: the behavioural step run starts from a restart fit of its own, as the transistor run does: the behavioural model with both gains zero at the integer code nearest the fitted one for three compared cycles, whose first error is its restart offset and whose second interval gives its word. Development runs of the loop bench (`signoff sim`) then held -1.9 to +0.6 ps at ss (commit 3021693) and -0.9 to +0.3 ps at tt (commit b004d54) over cycles 1 to 10 of the behavioural run, with restart offsets of 257.5 ps at ss and 342.8 ps at tt against 229.4 and 347.1 ps on transistors. `agreement_pct` came to 3.8% at ss (raw 4.3%, the Python figure 10.2%) and 2.6% at tt (raw 5.5%, Python 3.2%). The lock-time runs race from the same model restart path, so the start gap bears on them too; they are not changed here.

@@ -4,4 +4,6 @@ In a development run of the loop bench at tt (commit 3021693, `signoff sim` of t
 
 Cause: as in the notes on the ff aborts (settling run and transistor run), trap at a loose `trtol` lets a whole fast edge into one step, after which no smaller step converges. The arbiter moved the deck's trajectory, and the step cycles put the fb edge among the TDC's first taps, where flop 3 samples it.
 
-Attempt 1: `trtol=0.2` on the transistor decks too, as on the settling decks since the abort of fca3ffa, the restart fit included so that its word and offset match the run. Development runs of the bench at tt and ff (commit RUNCOMMIT): RESULT.
+Attempt 1: `trtol=0.2` on the transistor decks too, as on the settling decks since the abort of fca3ffa, the restart fit included so that its word and offset match the run. Development runs of the bench at tt and ff (`signoff sim`, the code of commit b004d54): at tt every run ran to its end, the transistor run in 1585 s of CPU, with `locked` 1, `dj_pp_ps` 2.27, `agreement_pct` 2.6 and a restart-fit word of 62.272 against 62.242 at `trtol=0.3` (offset 347.1 ps against 347.3 ps). At ff every run ran to its end too, the transistor run in 1872 s, with `locked` 1, `dj_pp_ps` 0.59 and `agreement_pct` 1.4. ss was not run again at 0.2 before the sign-off run.
+
+Fix: `trtol=0.2` on every loop deck (commit b004d54).
