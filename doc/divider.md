@@ -52,7 +52,7 @@ inputs must change only while `restart` is high.
 then six), clocked through the same inverter pair as the divider. The output pair is twice
 the divider's, so that `fb` reaches the PFD with an edge close to that of ref from the kit
 clock buffer: the loop rests where the PFD's decision flips, and that point follows the
-difference of the two edges (Closed loop, section PFD input edges). It is tapped on ph7,
+difference of the two edges (Loop bench: earlier runs, PFD input edges). It is tapped on ph7,
 seven eighths of a period after ph0.
 `fb_div` is valid from t_co to t_co + T after a ph0 edge, with t_co from 46 ps (ff) to
 102 ps (ss), so the sampling edge must sit late enough for ss at the top frequency and

@@ -26,7 +26,7 @@ Attempts 4 to 8 are development runs of one restart fit each with the block fits
 7. Step limit 5 and 6 ps on the settling decks (model restart fit, KLU): at tt 125 s and 100 s against 124 s at 4 ps (not all in one batch), word -0.014 and +0.001 LSB, offset +2.7 and +1.1 ps; at ff the 6 ps model restart fit stopped at 1.97 ns on a collapsed time step with a singular matrix at a node of freqdet's divider flop. Not kept; the settling run at 6 ps was not run.
 8. The settling run's length was not changed: it follows the loop model's worst count for its start (30 cycles at tt, so 36 compared cycles), and a start with a lower worst count was not tried.
 
-Whole bench with attempts 4 and 5 (commit 2420355, `signoff sim` at each corner, the three corners side by side on a machine shared with other benches): `cpu_s` 5365 s at tt (5849 s in the run of 25344e7), 4631 s at ss (4999 s) and 6631 s at ff (no figure before); `cpu_chain_s` 2316, 1933 and 2912 s (transistor runs 2015 and 1942 s at ff). Settling run 1123 s at tt (1418 s), transistor runs 1551 and 1603 s (1656 and 1590 s): KLU's saving goes to the settling decks and the fits, and on the transistor decks `trtol=0.3` takes it back. The figures are in Closed loop, Results.
+Whole bench with attempts 4 and 5 (commit 2420355, `signoff sim` at each corner, the three corners side by side on a machine shared with other benches): `cpu_s` 5365 s at tt (5849 s in the run of 25344e7), 4631 s at ss (4999 s) and 6631 s at ff (no figure before); `cpu_chain_s` 2316, 1933 and 2912 s (transistor runs 2015 and 1942 s at ff). Settling run 1123 s at tt (1418 s), transistor runs 1551 and 1603 s (1656 and 1590 s): KLU's saving goes to the settling decks and the fits, and on the transistor decks `trtol=0.3` takes it back. The figures are in Loop bench: earlier runs, Bench runs of commit 2420355.
 
 Fix, open: the bench is still 19% over its 4500 s at tt and 47% over at ff, where its chain is over 2400 s as well. The transistor runs and their restart fit at 4 ps with `trtol=0.3` are two thirds of it, and neither the solver nor the step limit brings them down without moving the word; a cheaper transistor deck, such as a shorter preamble before the release, is the lever left, and it was not tried.
 

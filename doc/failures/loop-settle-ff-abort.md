@@ -21,7 +21,7 @@ Cause: the reported step, 5e-24 s, is an eighth of ngspice's minimum step (1e-11
 
 Fix: the decks with the model oscillator (the settling run and its restart fit) set `trtol=0.3`, so that the step shrinks across the taps' edges and nowhere else. The circuit is unchanged.
 
-Result: the ff settling run of the present bench (56 compared cycles, 188 ns, development run of commit ddd6dfd) ran to its end in 1590 s of CPU and settled, its integrator still over its last 16 cycles and its errors within -1.1 to -2.2 ps (Closed loop, Results).
+Result: the ff settling run of the present bench (56 compared cycles, 188 ns, development run of commit ddd6dfd) ran to its end in 1590 s of CPU and settled, its integrator still over its last 16 cycles and its errors within -1.1 to -2.2 ps (Loop bench: earlier runs, Settling runs with the earlier settled test).
 
 ## Again at 227.9 ns, with GAIN's word in the settling run
 

@@ -10,4 +10,4 @@ A second cause showed in the model restart fit at tt: the first fb interval afte
 
 Fix: the settling run is preset from the model deck's own measure (a restart fit of the settling deck with both gains zero, three compared cycles, period from the second fb interval), starts at that deck's measured restart offset plus the 40 ps skew, and sits above the settled word by what the pull-in from 40 ps takes off the integrator (0.22 LSB at tt, 0.66 LSB at ff, from the loop model). The first run with this start at tt (34 cycles, development run of commit 1246904) still failed the settled test, with the integrator moving -0.070 LSB over cycles 12 to 28: the first TDC reading after the release comes saturated early (-33 half-steps) with the pin error 36 ps late, which made the pull-in 8 ps larger than the model expected. The loop model now takes that first reading in, and the run lasts until its last whole debug frame, which lags the run's end by four to seven cycles, reaches the model's worst count: 36 cycles at tt, 56 at ff. `locked` needs the settled test on the run itself.
 
-Result (development runs of commit ddd6dfd): the ff run settled (integrator still over cycles 36 to 52, errors -1.1 to -2.2 ps, 1590 s of CPU); the tt run is in Closed loop, Results.
+Result (development runs of commit ddd6dfd): the ff run settled (integrator still over cycles 36 to 52, errors -1.1 to -2.2 ps, 1590 s of CPU); the tt run is in Loop bench: earlier runs, Settling runs with the earlier settled test.

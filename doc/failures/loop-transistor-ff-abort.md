@@ -12,4 +12,4 @@ Attempt 2 (development run of the ff restart fit alone, the block fits of that r
 
 Fix: every loop deck takes `trtol=0.3`, the transistor decks included, at every corner (commit 2420355).
 
-Result (the bench of 2420355 through `signoff sim` at each corner, see Closed loop, Results): at ff the restart fit, the settling run and both transistor runs ran to their ends, and the bench gave every figure: `locked` 1, `dj_pp_ps` 0.64, `agreement_pct` 4.3, start error -0.83 ps, drift 0.205 ps a cycle, settling drift -0.035 LSB and mean +0.98 ps (transistor runs 2015 and 1942 s of CPU). At tt and ss the settling runs give the same figures as before, but the transistor decks move by more than the settling runs' 0.013 ps: at a fixed code the restart fit's DCO period moved by -0.018 ps at tt and -0.073 ps at ss, so its word rose by 0.08 and 0.18 LSB. With those words the drift of the transistor run went from 0.288 to 0.211 ps a cycle at tt and from 0.095 to 0.370 ps a cycle at ss, the step response's gap to the model from 1.7 to 6.3% (tt) and 9.7 to 13.4% (ss), and `dj_pp_ps` from 1.56 to 1.86 ps (tt) and 2.69 to 2.41 ps (ss), each inside its limit. The transistor decks now take 31% more time points at tt.
+Result (the bench of 2420355 through `signoff sim` at each corner, see Loop bench: earlier runs, Bench runs of commit 2420355): at ff the restart fit, the settling run and both transistor runs ran to their ends, and the bench gave every figure: `locked` 1, `dj_pp_ps` 0.64, `agreement_pct` 4.3, start error -0.83 ps, drift 0.205 ps a cycle, settling drift -0.035 LSB and mean +0.98 ps (transistor runs 2015 and 1942 s of CPU). At tt and ss the settling runs give the same figures as before, but the transistor decks move by more than the settling runs' 0.013 ps: at a fixed code the restart fit's DCO period moved by -0.018 ps at tt and -0.073 ps at ss, so its word rose by 0.08 and 0.18 LSB. With those words the drift of the transistor run went from 0.288 to 0.211 ps a cycle at tt and from 0.095 to 0.370 ps a cycle at ss, the step response's gap to the model from 1.7 to 6.3% (tt) and 9.7 to 13.4% (ss), and `dj_pp_ps` from 1.56 to 1.86 ps (tt) and 2.69 to 2.41 ps (ss), each inside its limit. The transistor decks now take 31% more time points at tt.
