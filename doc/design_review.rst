@@ -131,12 +131,12 @@ A third round, after the logic and the model were built, read the logic and its 
      - The loop bench and the lock-time model design Kp and Ki at each corner from that corner's own fine and TDC steps, while a chip has one set of register words, so the transistor runs judge a loop that no chip has.
      - blocks lock_transistors, deterministic_jitter and model_agreement as evidence for the product
      - One gain plan, the logic's reset GAIN and LOCKGAIN words scaled by 10/N in the logic, used unchanged by every bench at every corner.
-     - Done. The reset words are GAIN 0x347A and LOCKGAIN 0x141A, the same at every corner in every bench, and every bench prints the words it ran. The model bench and its lock runs write no gain, and the logic bench runs the reset words (977 checks, 0 failed). The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock; its settling run starts 40 ps off, outside the logic's lock rule, writes no gain and runs GAIN to the logic's lock and LOCKGAIN from it, with the loop model switching at the same rule (failure note on the loop bench's CPU, attempts 23 to 27: each word alone left one corner's settling run near 150 to 200 cycles). ``loop`` bench in the clean-clone ``.ci/run`` of commit 544e465 (transistors, the settling run on the model oscillator): every settling run settled at its first length (52, 88 and 100 cycles at tt, ss and ff; ``locked`` set at cycles 72 and 79 at ss and ff against the model's 71 and 78), ``locked`` is 1 at every corner, ``dj_pp_ps`` 2.14, 3.20 and 1.65 ps and ``agreement_pct`` 2.2, 11.8 and 1.8.
+     - Done. The reset words are GAIN 0x347A and LOCKGAIN 0x141A, the same at every corner in every bench, and every bench prints the words it ran. The model bench and its lock runs write no gain, and the logic bench runs the reset words (977 checks, 0 failed, in the run of 544e465). The loop bench writes LOCKGAIN's word into both registers for its transistor run, which starts in lock; its settling run starts 40 ps off, outside the logic's lock rule, writes no gain and runs GAIN to the logic's lock and LOCKGAIN from it, with the loop model switching at the same rule (failure note on the loop bench's CPU, attempts 23 to 27: each word alone left one corner's settling run near 150 to 200 cycles). ``loop`` bench in the clean-clone ``.ci/run`` of commit 544e465 (transistors, the settling run on the model oscillator): every settling run settled at its first length (52, 88 and 100 cycles at tt, ss and ff; ``locked`` set at cycles 72 and 79 at ss and ff against the model's 71 and 78), ``locked`` is 1 at every corner, ``dj_pp_ps`` 2.14, 3.20 and 1.65 ps and ``agreement_pct`` 2.2, 11.8 and 1.8.
    * - DR16
      - ``agreement_pct`` compares the transistor step run with the Python reference-cycle model, not with the ngspice behavioural loop that gives the lock times.
      - degrades model_agreement
      - The same 40 ps step in the ngspice behavioural model with the same fit, gains and start, the Python figure printed beside it.
-     - Open. ``agreement_pct`` is still the Python model's gap.
+     - Done. The loop bench runs the transistor run's 40 ps step on the lock-time models (``snipe_lock_osc``, ``snipe_lock_pfd_tdc``, ``snipe_ctrl`` through d_cosim) with the bench's block fits and the same register words, started in lock from a restart fit of its own, as the transistor run is from its own (commits 90b07c8 and 3021693; failure note on the behavioural step run). ``agreement_pct`` takes each run's held cycles' line off its own errors, and the Python figure is printed beside it as ``agreement_python_pct``. ``loop`` bench in the clean-clone ``.ci/run`` of commit 8a4eb11 (transistors against the behavioural model): ``agreement_pct`` 2.6, 4.1 and 1.4% at tt, ss and ff (raw 5.5, 4.3 and 4.5%), ``agreement_python_pct`` 3.2, 5.1 and 1.4%. Started from the transistor run's offset instead, the behavioural run began 27.4 ps late at ss and gave 28.7% there.
    * - DR17
      - The lock-time runs race with no start offset, while the detector bench measures 6.3 ps at tt and 21.1 ps at ss, and a reload never meets a DCO that has moved since its store.
      - degrades lock_time_search and lock_time_reload
@@ -151,12 +151,12 @@ A third round, after the logic and the model were built, read the logic and its 
      - A SET_INDEX write of 8 to 15 kept bits 2:0 and was not refused, so writing 9 and then SET_CODES overwrote set 1. The lock and loss-of-lock counters compared with ``==`` against LOCKCFG, so a lock count lowered below a running one gave lock after 273 updates instead of 42, and ``lol`` could come 16 cycles late. The logic bench tried only four bad writes, reloaded an empty set only at index 0 with set 0 also empty, had no intermittent window misses, checked the integrator but not the proportional path, and closed with an ideal restart where the circuit lands 343 ps late.
      - degrades the register block and loss of lock
      - Refuse out-of-range indices with the status bit, compare counts with ``>=``, and a bench case for each (indices 8 and 15, an empty set at a non-zero index with set 0 full, misses one cycle in three, the proportional term checked every update, the circuit's measured restart offset).
-     - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other four cases are in too (``logic`` bench, Icarus, RTL, commit 3ca073f, 1213 checks, 0 failed, no miss): reloads of empty sets 1 to 7 with set 0 full are refused with every register kept, also in lock; with LOCKCFG at reset (loss-of-lock count 4) one miss in three and three in four leave ``lol`` low and four in a row set it at the edge after the fourth; every PI update (23,897 on GAIN, 5,350 on LOCKGAIN) is checked against the integrator and the proportional term from the register words and s(N); and the closing case restarts 347.4 ps late, the restart offset of the loop bench at tt in the clean-clone run of 544e465, and locks in 662 ns (search) and 477 ns (reload) at N = 10, against 410 and 227 ns with the ideal restart. pytest ``tests/test_rtl_unit.py`` applies seven slips to copies (empty check on the wrong set, in-window cycle that keeps the miss count, ``lol`` one miss late, Kp shifted, Kp's sign, Kp unscaled, the ideal restart); each fails the new cases, and none of the Kp slips fails the integrator check alone.
+     - The two repairs are in (commit 417b608). ``logic`` bench (Icarus, RTL, commit 417b608): cases DR19 set index 8 and 15 are refused with the status bit, leave every other register and the index unchanged, and the following SET_CODES write lands in the selected set only; cases DR19 lock count lowered and DR19 lol count lowered give ``locked`` and ``lol`` at the edge after the LOCKCFG write (43 good updates, 11 misses). Against the logic of commit 085d7fd the same cases fail 17 checks (lock after 276 good updates, ``lol`` at the 20th miss), and pytest ``tests/test_rtl_unit.py`` plants those faults in a copy. The other four cases are in too (``logic`` bench, Icarus, RTL, commit 3ca073f, 1213 checks, 0 failed, no miss): reloads of empty sets 1 to 7 with set 0 full are refused with every register kept, also in lock; with LOCKCFG at reset (loss-of-lock count 4) one miss in three and three in four leave ``lol`` low and four in a row set it at the edge after the fourth; every PI update (23,897 on GAIN, 5,350 on LOCKGAIN) is checked against the integrator and the proportional term from the register words and s(N); and the closing case restarts 347.4 ps late, the restart offset of the loop bench at tt in the clean-clone run of 544e465, and locks in 662 ns (search) and 477 ns (reload) at N = 10, against 410 and 227 ns with the ideal restart. pytest ``tests/test_rtl_unit.py`` applies seven slips to copies (empty check on the wrong set, in-window cycle that keeps the miss count, ``lol`` one miss late, Kp shifted, Kp's sign, Kp unscaled, the ideal restart); each fails the new cases, and none of the Kp slips fails the integrator check alone. The clean-clone ``.ci/run`` of commit 8a4eb11 ran the same bench: 1213 checks, 0 failed.
    * - DR20
      - The race's sign comes from a sense flop that decides 12 to 19 ps after its clock at ss, and the start offset there is -20 ps at N = 15, so a feedback edge 12.4 ps late still reads early and N = 15 slow reads fast.
      - blocks detector_sign at ss
      - Decide the race with a symmetric arbiter (the TDC's mutex) and load the reference-side replica as the real release path is loaded, so that the start offset is within 8 ps at ss and ff.
-     - Done. The race goes to the TDC's mutex through equal inverter pairs, each output into a reset flop, and every stage of the reference-side replica drives a copy of its original's load, with the replica ring node now a resistor into gate load so that it spreads as the ring's start does (commit 0b1ae7c). ``detector`` bench (schematic, ``signoff sim`` at each corner, commit 0b1ae7c): wrong_signs 0 at tt, ss and ff; start offset 6.01, 6.49 and 6.74 ps at worst (+5.2 to +6.7 ps at N = 8, -4.1 to -6.5 ps at N = 15), against 6.25, 21.05 and 13.46 ps before; the feedback edge 24 to 38 ps from the reference edge at the arbiter in every race. ``detector_sign`` and ``detector_offset`` left signoff/pending.
+     - Done. The race goes to the TDC's mutex through equal inverter pairs, each output into a reset flop, and every stage of the reference-side replica drives a copy of its original's load, with the replica ring node now a resistor into gate load so that it spreads as the ring's start does (commit 0b1ae7c). ``detector`` bench (schematic, ``signoff sim`` at each corner, commit 0b1ae7c): wrong_signs 0 at tt, ss and ff; start offset 6.01, 6.49 and 6.74 ps at worst (+5.2 to +6.7 ps at N = 8, -4.1 to -6.5 ps at N = 15), against 6.25, 21.05 and 13.46 ps before; the feedback edge 24 to 38 ps from the reference edge at the arbiter in every race. ``detector_sign`` and ``detector_offset`` left signoff/pending. The clean-clone ``.ci/run`` of commit 8a4eb11 printed the same detector figures at every corner, and ran the window, release and loop benches on the changed freqdet: window_errors 0 at every corner, the release rows as before (start_errors 0, 0 and 1, tap error 22.8, 33.8 and 14.0 ps), and the loop locked on transistors at tt, ss and ff.
    * - DR21
      - A clean-clone ``.ci/run`` of commit 085d7fd took 118 minutes of CI's 120 (866.8 CPU-minutes; spec stage 6481 s, faults 454 s), before the model, spacing, power and flow benches and two faults were in, with every bench started at once and 50 processes on 8 cores.
      - puts every CI run at risk
@@ -196,4 +196,4 @@ A fourth round, after the room in the sign-off, read the change since commit 085
      - A clean-clone ``.ci/run`` of e4aef0a took 88 minutes and 615 CPU-minutes on a slower machine of the same kind, against 69 minutes and 482 CPU-minutes on another, so the whole specification would end near 120 minutes there.
      - puts CI at risk once the last benches come in
      - Budget in CPU seconds as the slower machine counts them (the architecture, Run time), with today's benches at about 75% of their CPU there.
-     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU).
+     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU). The clean-clone run of 8a4eb11 took 66.6 minutes and 383 CPU-minutes on a faster machine, where the decks that did not change took 0.42 of their CPU in the run of 544e465; the loop took 3161, 5341 and 4217 s there.

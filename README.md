@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit 544e465, with an empty HOME, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 34 of 52 items passed, faults 2 of 2 caught, and pytest passed 589 tests. It took 105.5 minutes (6329 s: spec stage 5895 s, faults 201 s) and 754 CPU-minutes (745m01 user, 8m32 sys). It is the first run with the model bench in the sign-off at tt, ss and ff that finished: every model row is met at every corner.
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit 8a4eb11, with an empty HOME, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 36 of 52 items passed, faults 2 of 2 caught, and pytest passed 611 tests. It took 66.6 minutes (3997 s: spec stage 3802 s, faults 95 s) and 383 CPU-minutes (378m59 user, 4m05 sys), on a machine that ran the benches whose decks did not change in about 0.42 of their CPU in the run of 544e465 (Run time below).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -52,57 +52,58 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
 | window errors; early, late window edge (ps) | 0; 38.8, 41.4 | 0; 43.5, 42.7 | 0; 36.3, 37.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
-| detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.3 | 1; 21.1 | 0; 13.5 | 0; ≤ 8 | `detector` |
+| detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.0 | 0; 6.5 | 0; 6.7 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
-| RTL unit, closed-loop and logic bench failures (92, 20 and 977 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles, last 16 PFD errors (ps) | 52, -0.7 to +2.0 | 88, -0.7 to +1.1 | 100, +0.4 to +1.2 | ±10 | `loop`, model oscillator and divider |
-| settling run: `locked` from cycle (loop model's nominal) | none in 52 (75) | 72 (71) | 79 (78) | | `loop`, model oscillator and divider |
-| settled test over the last 16 updates: readings late and early, error trend (ps a cycle), integrator move (LSB) | 6 and 10, -0.015, 0.027 | 4 and 12, -0.005, 0.014 | 5 and 11, -0.005, 0.006 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
-| settling run: mean error over the last 16 cycles (ps) | +0.77 | +0.21 | +0.73 | | `loop`, model oscillator and divider |
-| transistor run start error (ps), drift (ps a cycle) | -0.23, 0.16 | -0.32, 0.24 | -0.83, 0.17 | ±4, 0.5 | `loop` |
+| RTL unit, closed-loop and logic bench failures (92, 20 and 1213 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| settling run: compared cycles, last 16 PFD errors (ps) | 52, -0.7 to +2.1 | 180 (88 not settled), -0.5 to +1.3 | 100, -0.0 to +1.1 | ±10 | `loop`, model oscillator and divider |
+| settling run: `locked` from cycle (loop model's nominal) | none in 52 (none) | 72 (71) | 79 (78) | | `loop`, model oscillator and divider |
+| settled test over the last 16 updates: readings late and early, error trend (ps a cycle), integrator move (LSB) | 9 and 7, 0.048, -0.014 | 6 and 10, 0.041, 0.004 | 1 and 15, 0.041, 0.014 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
+| settling run: mean error over the last 16 cycles (ps) | +0.55 | +0.52 | +0.50 | | `loop`, model oscillator and divider |
+| transistor run start error (ps), drift (ps a cycle) | -0.03, 0.19 | -0.27, 0.15 | -0.81, -0.03 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.14; 1.39 | 3.20; 2.10 | 1.65; 0.10 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step, against the loop model from the state of cycle 10 (%) | 2.2 | 11.8 | 1.8 | ≤ 20 | `loop`, transistors and model |
-| transistor deck | 1603 devices | | | | `loop` |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.27; 1.44 | 3.08; 1.94 | 0.59; 0.59 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step, against the same step on the lock-time models, each less its held cycles' line (%); raw | 2.6; 5.5 | 4.1; 4.3 | 1.4; 4.5 | ≤ 20 | `loop`, transistors and behavioural model |
+| the same against the Python reference-cycle model from the state of cycle 10 (%) | 3.2 | 5.1 | 1.4 | | `loop`, transistors and loop model |
+| transistor deck | 1620 devices | | | | `loop` |
 
-The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long; none of the three needed it. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more, compared with the loop model from the state of its tenth cycle (the loop page).
+The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long: at ss the first run of 88 cycles ended with its error's trend at 0.197 ps a cycle, and the run of 180 cycles settled. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 72 and 79 at ss and ff; at tt the run settles on GAIN within its 52 cycles) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against that run, the first with the reset words, the transistor figures are unchanged to the printed digit (the transistor run is the same), and the settling run moved from 52, 200 and a stopped run to 52, 88 and 100 cycles, with mean errors of +0.77, +0.21 and +0.73 ps against +0.47 and +0.85 ps at tt and ss; its decks now take `trtol=0.2`, which ran the ff deck through (failure note on the ff settling abort). Against the clean-clone run of 17bb103, which ran a pair designed at each corner (9/2^6 and 3/2^10 at tt) and two transistor runs, DJ on the reference's grid moved from 2.97, 3.84 and 2.66 ps to 2.14, 3.20 and 1.65 ps, and the gap to the model from 6.6, 16.1 and 5.1% to 2.2, 11.8 and 1.8%. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 72 and 79 at ss and ff; at tt the run settles on GAIN within its 52 cycles) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against the clean-clone run of 544e465, freqdet's arbiter and loaded replica (DR20) and `trtol=0.2` on the transistor decks (failure note on the tt transistor abort) moved DJ on the reference's grid from 2.14, 3.20 and 1.65 ps to 2.27, 3.08 and 0.59 ps, and the detector's worst start offset from 6.3, 21.1 and 13.5 ps to 6.0, 6.5 and 6.7 ps. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 One calibration holds a limited temperature swing, since the loop tracks with the fine bank alone after the searches. `make temperature` runs the DCO with its loads at each corner's lock codes for N = 8, 10 and 15 over -40 to 125 °C (the DCO page, transistors, commit 19b2e19): at ff, calibrated at -40 °C, the fine range stops reaching the target after 25.7, 26.8 and 55.7 °C of warming, and at ss, calibrated at 125 °C, below 11.6 °C at N = 8. A tracking mode that steps the band is later work (DR24).
 
 | Figure (`model` bench, same run) | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.435 | 0.458 | 0.518 | ≤ 2.0 | model |
-| lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.253 | 0.250 | 0.362 | ≤ 1.0 | model |
+| lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.432 | 0.426 | 0.477 | ≤ 2.0 | model |
+| lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.253 | 0.256 | 0.362 | ≤ 1.0 | model |
 | bandwidth at N = 10, probe σ/4 (MHz); with σ/8 | 10.32; 10.16 | (11.95, row at tt only) | (7.57, row at tt only) | 8 to 12 | model |
 | bandwidth at N = 10 with the DCO's noise halved, doubled (MHz) | 18.78, 5.42 | 17.89, 6.72 | 13.56, 4.35 | | model |
 | bandwidth, worst over N = 8 to 15 (MHz) | 10.40 | 13.09 | 7.91 | ≤ 31 | model |
 | peaking, worst over N (dB) | 1.12 | 1.11 | 1.06 | ≤ 2 | model |
 | random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.884 | 1.349 | 0.627 | ≤ 5 (stretch 4) | estimate |
-| race start offset at the N = 10 band, fb side late (ps) | +0.36 | −16.82 | +9.25 | | transistors |
+| race start offset at the N = 10 band, fb side late (ps) | +0.59 | −2.29 | +2.29 | | transistors |
 
 In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about 2.5 times its linear design (DR11, DR14). The DCO gives 84 to 87% of the jitter's power at every corner.
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 544e465, against its budget, and beside it the same bench at tt in the clean-clone run of commit e4aef0a on the slower machine (the architecture, Run time), with the ratio of the two. The two runs were not made on one machine, so the ratio mixes the change of the benches with the change of the machine.
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 8a4eb11, against its budget, and beside it the same bench in the clean-clone run of commit 544e465 at tt, ss and ff, with the ratio at tt. The two runs were not made on one machine.
 
-| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | tt at e4aef0a, slower machine (s) | tt ratio | Longest chain, tt, ss, ff (s) |
+| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | 544e465, tt, ss, ff (s) | tt ratio | Longest chain, tt, ss, ff (s) |
 |---|---|---|---|---|---|---|---|
-| `loop` | 6263 | 6590 | 8358 | 4000 | 6211 | 1.01 | 4037, 3349, 4610 (budget 2400) |
-| `model` | 2597 | 2372 | 2981 | 2400 | not in that run | | 974, 900, 1067 (budget 1000) |
-| `dco`, both wire settings | 694 + 774 | 798 + 829 | 782 + 789 | 1900 | 972 + 900 | 0.78 | 263, 251, 240 |
-| `detector`, with the release rows | 1158 | 1366 | 1146 | 1200 | 1104 | 1.05 | 393, 618, 372 |
-| `tdc` | 1175 | 1113 | 1644 | | 1422 | 0.83 | one run |
-| `divider` | 406 | 397 | 419 | | 802 | 0.51 | one run |
-| `window` | 167 | 147 | 256 | | 212 | 0.79 | one run |
-| `cosim` | 53 | 53 | 55 | | 56 | 0.95 | one run |
-| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 1801 | 1710 | 2374 | 1800 | 2492 | 0.72 | 1644 (budget 600) |
-| `logic` (once) | 12 | | | in the 1500 of power, flow and logic | 10 | | 12 |
-| sum of the benches (`logic` at tt) | 13,299 | 13,665 | 16,430 | 12,800 for every bench, the spacing bench included | 11,689 | 0.92 without the model | |
+| `loop` | 3161 | 5341 | 4217 | 4000 | 6263, 6590, 8358 | 0.50 | 2174, 3629, 2563 (budget 2400) |
+| `model` | 1111 | 1017 | 1285 | 2400 | 2597, 2372, 2981 | 0.43 | 414, 409, 484 (budget 1000) |
+| `dco`, both wire settings | 330 + 346 | 323 + 317 | 300 + 314 | 1900 | 1468, 1627, 1571 | 0.46 | 108, 100, 100 (the longer wire setting) |
+| `detector`, with the release rows | 494 | 611 | 501 | 1200 | 1158, 1366, 1146 | 0.43 | 167, 290, 160 |
+| `tdc` | 567 | 478 | 563 | | 1175, 1113, 1644 | 0.48 | one run |
+| `divider` | 180 | 175 | 192 | | 406, 397, 419 | 0.44 | one run |
+| `window` | 76 | 75 | 91 | | 167, 147, 256 | 0.46 | one run |
+| `cosim` | 21 | 21 | 22 | | 53, 53, 55 | 0.39 | one run |
+| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 844 | 749 | 868 | 1800 | 1801, 1710, 2374 | 0.47 | 567 (budget 600) |
+| `logic` (once) | 8 | | | in the 1500 of power, flow and logic | 12 | 0.67 | 8 |
+| sum of the benches (`logic` at tt) | 6294 | 8358 | 7485 | 12,800 for every bench, the spacing bench included | 13,299, 13,665, 16,430 | 0.47 | |
 
-The benches took 43,394 s of CPU in all (723 CPU-minutes), and the whole `.ci/run` 754 CPU-minutes of user and system time; the rest is the fault stage, pytest and the builds. The run took 105.5 minutes (spec stage 5895 s, faults 201 s), so the sign-off alone took 101.6 minutes, over the 100 minutes of the architecture, and CI's 120-minute limit is 14.5 minutes away. The loop is 57 to 109% over its budget and its chain 40 to 92% over, set at ff by the settling run of 100 cycles (3295 s) and at tt by the transistor restart fit and transistor run (742 + 3002 s). The model bench is within its budget at ss and 8% and 24% over at tt and ff, and its chain 7% over at ff; the detector is 14% over at ss, and the own block benches 32% over at ff. The divider deck now takes about half its CPU of e4aef0a (120 steps a clock cycle, shorter restarts and parks; failure note on the block decks' CPU), while the tdc deck, the longest of the own block benches, is unchanged: its CPU is in the Newton iterations of its edges, and neither a shorter period, a looser step control nor a looser tolerance kept its readings (the same note). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+The benches took 22,137 s of CPU in all (369 CPU-minutes), and the whole `.ci/run` 383 CPU-minutes of user and system time; the rest is the fault stage, pytest and the builds. The run took 66.6 minutes (spec stage 3802 s, faults 95 s). The machine was faster than that of 544e465: the benches whose decks did not change between the two runs (`dco`, `tdc`, `divider`, `cosim`) took 0.34 to 0.48 of their CPU there, 0.42 of it together. The budgets are in CPU seconds of the slower machine, so these figures do not show them met: at about 0.42 of the CPU of 544e465's machine, the loop's 3161 to 5341 s stand for some 7,500 to 12,700 s there, and the benches' 22,137 s for about 52,700 s, against the 43,394 s of the run of 544e465, which took 105.5 minutes (an estimate by that one factor, not a run). The loop at ss took 0.81 of its CPU in 544e465, against about 0.5 at tt and ff, because its settling run needed the longer run (1254 + 2202 s). The run-time budgets stay open. The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
 
 ## Running it
 
@@ -111,7 +112,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
     make loop
     make check
 
-`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is from development runs at tt before the retime's new output pair went in (settling run of commit ddd6dfd, transistor runs of commit 1246904), with both runs settled:
+`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit 8a4eb11: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
 
 ![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
 

@@ -74,7 +74,7 @@ All figures are from schematic (transistor) runs through signoff at the corner n
 | detector | start_errors (row `release_start`) | 0 | 0 | 1 |
 | detector | tap_error_ps (row `release_tap`) | 22.8 | 33.8 | 14.0 |
 
-The detector figures are from the detector bench of commit 0b1ae7c (`signoff sim` at each corner: ss alone, then tt and ff side by side, the machine shared with other runs). Its release lines are those of the clean-clone sign-off run of 544e465 at every corner, to 0.01 ps, with the same codes raced. The window figures at tt are from the window bench of commit 0b1ae7c (`signoff sim` at tt), and at ss and ff from commit 414a7d2; at tt every placement at the pins moved by at most 0.06 ps against the clean-clone run of 544e465, window_errors is 0 in both, and the edges moved from 38.77 and 41.445 ps to 38.74 and 41.435 ps. The window pair and its cells are unchanged; the race's new cells share its `ref` and supplies.
+The detector figures are from the detector bench of commit 0b1ae7c (`signoff sim` at each corner: ss alone, then tt and ff side by side, the machine shared with other runs); the clean-clone sign-off run of 8a4eb11 printed the same `wrong_signs`, `start_offset_ps`, `start_errors` and `tap_error_ps` at every corner, and its window bench window_errors 0 with the same edges at tt, ss and ff (38.74 and 41.435 ps, 43.51 and 42.715 ps, 36.25 and 37.93 ps). Its release lines are those of the clean-clone sign-off run of 544e465 at every corner, to 0.01 ps, with the same codes raced. The window figures at tt are from the window bench of commit 0b1ae7c (`signoff sim` at tt), and at ss and ff from commit 414a7d2; at tt every placement at the pins moved by at most 0.06 ps against the clean-clone run of 544e465, window_errors is 0 in both, and the edges moved from 38.77 and 41.445 ps to 38.74 and 41.435 ps. The window pair and its cells are unchanged; the race's new cells share its `ref` and supplies.
 
 The window bench drives `ref` and `fb` through kit buffers. Its `fb` buffer stands in for the retime flop's output. `mode`, `arm` and `fb_div` hold one level for the whole run and come from their sources through 50 Ω. The feedback edge is placed at 0, +30, −30, +50 and −50 ps from the reference edge, as measured at the freqdet pins, and then swept across both window edges, in 2 ps steps from 32 to 48 ps (the limits of both edges) and 4 ps steps out to 24 and 60 ps, so an edge inside the limits is found to 2 ps and one outside them fails. The outputs are loaded with the Liberty D-pin capacitance of the logic's input flops, and `restart` and `hold` with the gate loads of the divider and dco inputs. The bench runs damped trap (`xmu=0.45`), without which the ff run stopped on a too-small time step in the reference buffer, at a 16 ps step limit (200 steps a cycle) with `chgtol=1e-17`. The default chgtol is far above the cells' node charges, so without it the step control never shortens the step at an edge; with it the edges take steps of 1 to 3 ps and the quiet parts of each cycle the limit. The window figures are from `signoff sim` of commit 414a7d2 at each corner (schematic). Against the 4 ps bench of the clean-clone run of b2b461f, every judgement at tt and ss is the same, the placements at the pins move by at most 0.20 ps and the edges by 0.04 to 0.175 ps. At ff the placement at +38.9 ps now reads outside, so the late edge moves from 39.87 to 37.91 ps: the late edge lies within about 0.1 ps of that placement, and the same deck at a 1 ps limit also reads it outside (late edge 37.79 ps, the other 32 judgements the same), so the 4 ps figure was the step's (see the failure note on the window step limit).
 
@@ -180,4 +180,4 @@ The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, wit
 
 The release checks cost the detector bench its two end-band releases, which start when the first round has ended and run beside the rounds, so the chain is the longer of the rounds and the first round followed by the longer release. In the run of commit c3ebdf5 (`signoff sim`, the three corners side by side beside other benches' runs) the bench printed `cpu_s` 1160, 1374 and 1196 s and `cpu_chain_s` 392, 618 and 374 s at tt, ss and ff. In the clean-clone sign-off run of b2b461f the detector and release benches took 743 + 618, 905 + 620 and 760 + 589 s (chains 299, 498 and 284 s, and 204, 244 and 218 s). The free runs and races are those of that run with the same time points, and together they took 21 to 30% more CPU here on the busier machine (single runs 0.8 to 1.8 times as much, the races 93 to 105 s against 67 to 80 s at tt). The chain of the rounds is that of the sign-off run, 299, 498 and 284 s there, and the first round with the band 127 release is shorter (under 200 s at ss there). The bench ran 26, 25 and 30% fewer time points than the two benches together (35,796 against 48,664 at tt), and its end releases, run to their bounds, 1 to 8% more than the release bench's. At the CPU of each run in the sign-off run of b2b461f, with the end releases scaled by their time points, it takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the two benches. The release bench's band search and its two releases near the rates, which are gone, took 432, 422 and 446 s there.
 
-With the arbiter and the loaded replica (commit 0b1ae7c, `signoff sim`: ss alone, then tt and ff side by side, the machine shared with other runs) the bench printed `cpu_s` 1578, 1853 and 1576 s and `cpu_chain_s` 499, 831 and 470 s at tt, ss and ff, against 1158, 1366 and 1146 s (chains 393, 618 and 372 s) in the clean-clone sign-off run of 544e465. It ran the same runs at the same codes. Its free runs, which hold no freqdet, took 1.37 to 1.44 times their CPU in that run, and its races and end releases 1.32 to 1.35 times, so the rise is the machine's load. The race and release decks carry 17 more devices (952 against 935, 44 more circuit equations) with the same time points and Newton iterations (8945 in the band 0 release at ss); those two band 0 decks run side by side took 117.9 and 95.1 s, then 125.9 and 116.5 s. At the CPU of each run in the clean-clone run, the added devices cost under 2% of the races and releases, about 15 s a corner, and at ss the bench stays over its 1200 s budget as before.
+In the clean-clone sign-off run of 8a4eb11, on a faster machine, the bench took 494, 611 and 501 s (chains 167, 290 and 160 s) at tt, ss and ff. With the arbiter and the loaded replica (commit 0b1ae7c, `signoff sim`: ss alone, then tt and ff side by side, the machine shared with other runs) the bench printed `cpu_s` 1578, 1853 and 1576 s and `cpu_chain_s` 499, 831 and 470 s at tt, ss and ff, against 1158, 1366 and 1146 s (chains 393, 618 and 372 s) in the clean-clone sign-off run of 544e465. It ran the same runs at the same codes. Its free runs, which hold no freqdet, took 1.37 to 1.44 times their CPU in that run, and its races and end releases 1.32 to 1.35 times, so the rise is the machine's load. The race and release decks carry 17 more devices (952 against 935, 44 more circuit equations) with the same time points and Newton iterations (8945 in the band 0 release at ss); those two band 0 decks run side by side took 117.9 and 95.1 s, then 125.9 and 116.5 s. At the CPU of each run in the clean-clone run, the added devices cost under 2% of the races and releases, about 15 s a corner, and at ss the bench stays over its 1200 s budget as before.

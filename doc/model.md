@@ -108,7 +108,7 @@ The race has no time inside the harness. Its reference side is the reference del
 
 The bench measures the start offset on transistors in one race (`race_offset`) of the detector bench's rig: the dco with its phase buffers and lane loads, the divider, the retime flop, the tap dummies and freqdet, with the ring released by freqdet's own hold. It races at the N = 10 band and the fine code that the band run expects for 3.125 GHz. The offset is measured as the detector bench measures it: the feedback side's race edge after the release less N steady DCO periods, less the reference side's race edge after edge k + 3, so a positive offset means the feedback side is late. It is printed with its sign.
 
-The searches at N = 10 race with the measured offset. The bench races no other band, and the detector bench finds the offset moving with the band by about 11 ps between N = 8 and 15 at tt and at ss (+4.9 to +5.5 ps at N = 8 and −5.8 to −6.3 ps at N = 15 at tt, Frequency detector, Results), so one race at the N = 10 band gives the offset's sign there only. The searches at N = 8 and 15 therefore race twice, with the feedback side late and early by the measured size. The size itself is also not measured at those bands, and where the N = 10 offset is much smaller than the detector bench's at N = 8 and 15 these two cases do not reach the offsets of those bands. Racing the N = 8 and 15 bands as well would take two more races, about 240 s of CPU at tt.
+The searches at N = 10 race with the measured offset. The bench races no other band, and the detector bench finds the offset moving with the band by about 10 to 12 ps between N = 8 and 15 at every corner (+5.2 to +5.5 ps at N = 8 and −5.7 to −6.0 ps at N = 15 at tt in the clean-clone run of 8a4eb11, Frequency detector, Results), so one race at the N = 10 band gives the offset's sign there only. The searches at N = 8 and 15 therefore race twice, with the feedback side late and early by the measured size. The size itself is also not measured at those bands, and where the N = 10 offset is much smaller than the detector bench's at N = 8 and 15 these two cases do not reach the offsets of those bands. Racing the N = 8 and 15 bands as well would take two more races, about 240 s of CPU at tt.
 
 ### Moved table
 
@@ -122,12 +122,12 @@ The error of each compared reference edge is read on the falling edge that follo
 
 ## Results
 
-In the clean-clone `.ci/run` of commit 544e465, its first finished sign-off run, the bench gave every figure of the table below to the printed digit at tt, ss and ff, in 2597, 2372 and 2981 s of CPU (chains 974, 900 and 1067 s), beside the other benches. Every figure in this section comes from three runs of the bench through `signoff sim signoff/snipe.toml model --corner C` on commit c703bd0, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C), run side by side with no other bench at first. The bench's code, and all that it calls, is that of commit fca3ffa. In the clean-clone `.ci/run` of fca3ffa the bench did not finish within the sign-off's 115-minute time-out at any corner (Run time). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
+In the clean-clone `.ci/run` of commit 8a4eb11 the bench gave every figure of the table below at tt, ss and ff, in 1111, 1017 and 1285 s of CPU (chains 414, 409 and 484 s) beside the other benches, on a faster machine than that of 544e465, where it took 2597, 2372 and 2981 s. freqdet's arbiter and loaded replica (DR20) moved the race's start offset and with it the search times; those three rows are that run's. Every other figure in this section is the same in that run and comes from three runs of the bench through `signoff sim signoff/snipe.toml model --corner C` on commit c703bd0, at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C), run side by side with no other bench at first. The bench's code, and all that it calls, is that of commit fca3ffa. In the clean-clone `.ci/run` of fca3ffa the bench did not finish within the sign-off's 115-minute time-out at any corner (Run time). The fits come from transistor runs (schematic); lock times, bandwidth, peaking and σ are model figures on those fits; the jitter is an estimate, with the noise budget's sources, which are estimates themselves (Noise budget). Every run ran the reset words GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from it, each × s(N)/16, the same at every corner.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| `lock_search_us`, worst over N = 8, 10, 15 and the race's signs | 0.435 (N = 10, +0.36 ps) | 0.458 (N = 15, +16.82 ps) | 0.518 (N = 8, −9.25 ps) | ≤ 2.0 | model |
-| `lock_reload_us`, worst over N and the three tables | 0.253 (N = 8, × 1.003) | 0.250 (N = 10, × 0.997) | 0.362 (N = 8, × 1.003) | ≤ 1.0 | model |
+| `lock_search_us`, worst over N = 8, 10, 15 and the race's signs | 0.432 (N = 8, −0.59 ps) | 0.426 (N = 8, +2.29 ps) | 0.477 (N = 8, −2.29 ps) | ≤ 2.0 | model |
+| `lock_reload_us`, worst over N and the three tables | 0.253 (N = 8, × 1.003) | 0.256 (N = 15, × 0.997) | 0.362 (N = 8, × 1.003) | ≤ 1.0 | model |
 | `bw_mhz`, N = 10, probe σ/4 | 10.32 | 11.95 | 7.57 | 8 to 12, at tt | model |
 | `bw_max_mhz` | 10.40 (N = 8) | 13.09 (N = 12) | 7.91 (N = 8) | ≤ 31 | model |
 | `peaking_db` | 1.12 (N = 15) | 1.11 (N = 14) | 1.06 (N = 8) | ≤ 2 | model |
@@ -137,7 +137,7 @@ In the clean-clone `.ci/run` of commit 544e465, its first finished sign-off run,
 | `sigma_ps`, N = 10, without the probe | 0.906 | 1.363 | 0.641 | | model |
 | `bw_linear_mhz`, `peaking_linear_db` | 3.88, 1.54 | 4.94, 1.33 | 2.91, 1.94 | | linear model |
 | `jitter_linear_ps` | 1.306 | 1.776 | 1.112 | | estimate, linear loop |
-| race start offset at the N = 10 band, fb side late | +0.36 ps | −16.82 ps | +9.25 ps | | transistors |
+| race start offset at the N = 10 band, fb side late | +0.59 ps | −2.29 ps | +2.29 ps | | transistors |
 
 Every row of the model bench is met at every corner. The N = 10 bandwidth is 10.32 MHz at tt, inside 8 to 12 MHz; it is 11.95 MHz at ss and 7.57 MHz at ff, where the row does not apply, since the DCO's and the TDC's gains move with the corner and one pair of words runs at all three. The σ/4 and σ/8 probes agree within 1.6 to 6.1%. With the DCO's white FM power halved or doubled the N = 10 bandwidth at tt moves to 18.78 and 5.42 MHz, so the bandwidth follows the noise estimate about as 1/c, and no gain word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). Every search and reload of the nine lock decks ended locked, with `cal_fail` and `lol` low.
 
@@ -187,16 +187,18 @@ The DCO gives 84 to 87% of the power at every corner. The model's own run agrees
 
 ### Lock cases at tt
 
+From the clean-clone `.ci/run` of commit 8a4eb11 (model).
+
 | N | Case | Band, fine mean at the end | Lock (µs) |
 |---|---|---|---|
-| 8 | search, race offset +0.36 ps; −0.36 ps | 64, 78.72; 64, 78.33 | 0.429; 0.432 |
+| 8 | search, race offset +0.59 ps; −0.59 ps | 64, 78.69; 64, 78.28 | 0.429; 0.432 |
 | 8 | reload: as stored; × 1.003; × 0.997 | 64, 78.72; 73.48; 83.20 | 0.246; 0.253; 0.253 |
-| 10 | search, race offset +0.36 ps | 48, 85.77 | 0.435 |
-| 10 | reload: as stored; × 1.003; × 0.997 | 48, 85.78; 81.77; 89.69 | 0.234; 0.230; 0.250 |
-| 15 | search, race offset +0.36 ps; −0.36 ps | 27, 67.61; 27, 67.61 | 0.400; 0.400 |
-| 15 | reload: as stored; × 1.003; × 0.997 | 27, 67.62; 64.86; 70.47 | 0.221; 0.202; 0.243 |
+| 10 | search, race offset +0.59 ps | 48, 85.73 | 0.416 |
+| 10 | reload: as stored; × 1.003; × 0.997 | 48, 85.83; 81.80; 89.91 | 0.234; 0.230; 0.250 |
+| 15 | search, race offset +0.59 ps; −0.59 ps | 27, 67.58; 27, 67.53 | 0.403; 0.410 |
+| 15 | reload: as stored; × 1.003; × 0.997 | 27, 67.61; 64.84; 70.48 | 0.221; 0.205; 0.243 |
 
-At ss the race offset of −16.82 ps makes the searches with the feedback side late the slow ones (0.448 and 0.458 µs at N = 8 and 15, against 0.403 and 0.374 µs early). At ff the moved table × 1.003 is the slowest reload at every N (0.269 to 0.362 µs), as the fine step there is the smallest and the move is the most codes. Every reload into a moved table locks within 0.08 µs of the one into the table as stored.
+At ss the race offset is −2.29 ps, and the searches at N = 8 and 15 take 0.426 and 0.416 µs with the feedback side late, against 0.426 and 0.403 µs early; in the run of 544e465, before freqdet's arbiter, the offset there was −16.82 ps and the late searches took 0.448 and 0.458 µs. At ff the moved table × 1.003 is the slowest reload at every N (0.262 to 0.362 µs), as the fine step there is the smallest and the move is the most codes. Every reload into a moved table locks within 0.08 µs of the one into the table as stored.
 
 ## Gains in lock
 
