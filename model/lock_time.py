@@ -248,12 +248,31 @@ def sequence_cycles(second):
     return WATCH_SEARCH + STORE_GAP + 3 * WATCH_RELOAD + (WATCH_SEARCH if second else 0) + 4
 
 
-def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
-    """offsets: the start offset of the first search's race and of the second's (fb late)."""
-    vdd = corner.vdd
+def model_lines(fit, model, tables, tfirst, osc_extra="", pfd_extra=""):
+    """lock_osc with its table and delays, and lock_pfd_tdc with its reference grid from tfirst.
+
+    tables: the oscillator's table_slow and table_fast nodes.
+    """
     code = " ".join(f"band{i}" for i in range(7)) + " " + " ".join(f"fine{i}" for i in range(7))
     taps = " ".join(f"tdc{i}" for i in range(16))
     a, c = model["a"], model["c"]
+    return [".model lockosc snipe_lock_osc",
+            f"Nosc {code}",
+            f"+ hold n0 n1 n2 n3 restart {tables} ph0 fb_div fb fbphase fbperiod clk_sd"
+            " vdd vss lockosc",
+            "+ " + " ".join(f"a{k}={a[k]:.9e}" for k in range(4)),
+            "+ " + " ".join(f"c{k}={c[k]:.9e}" for k in range(4)),
+            f"+ tdiv={fit['t_div']:.6e} tretime={fit['t_retime']:.6e} skew={skew_of(fit):.6e}"
+            f" park={1 - fit['start_share']:.4f}{osc_extra}",
+            ".model lockpfd snipe_lock_pfd_tdc",
+            f"Npfd ref fbphase fbperiod enable {taps} sign in_window perr vdd vss lockpfd",
+            f"+ tref={T_REF:.6e} tfirst={tfirst:.6e} step={fit['t_tdc']:.6e}"
+            f" window={WINDOW_W:.3e}{pfd_extra}"]
+
+
+def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
+    """offsets: the start offset of the first search's race and of the second's (fb late)."""
+    vdd = corner.vdd
     race = ", ".join(f"{offset * 1e12:+.2f}" for offset in offsets)
     lines = [f"* SNIPE lock-time model, N = {n}, {corner.name}, race offsets {race} ps",
              f".param vdd={vdd}",
@@ -261,19 +280,9 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
              pulse("ref", FIRST_EDGE, vdd),
              pulse("ref_race", FIRST_EDGE + race_delay(fit, n, offsets[0]), vdd),
              pulse("ref_race2", FIRST_EDGE + race_delay(fit, n, offsets[-1]), vdd),
-             f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})",
-             ".model lockosc snipe_lock_osc",
-             f"Nosc {code}",
-             "+ hold n0 n1 n2 n3 restart table_slow table_fast ph0 fb_div fb fbphase fbperiod clk_sd"
-             " vdd vss lockosc",
-             "+ " + " ".join(f"a{k}={a[k]:.9e}" for k in range(4)),
-             "+ " + " ".join(f"c{k}={c[k]:.9e}" for k in range(4)),
-             f"+ tdiv={fit['t_div']:.6e} tretime={fit['t_retime']:.6e} skew={skew_of(fit):.6e}"
-             f" park={1 - fit['start_share']:.4f} move={TABLE_MOVE:g}",
-             ".model lockpfd snipe_lock_pfd_tdc",
-             f"Npfd ref fbphase fbperiod enable {taps} sign in_window perr vdd vss lockpfd",
-             f"+ tref={T_REF:.6e} tfirst={FIRST_EDGE:.6e} step={fit['t_tdc']:.6e}"
-             f" window={WINDOW_W:.3e}"]
+             f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})"]
+    lines += model_lines(fit, model, "table_slow table_fast", FIRST_EDGE,
+                         osc_extra=f" move={TABLE_MOVE:g}")
     lines += cosim.instance_lines(library, nodes={"clk": "ref"}, inputs=cosim.LOCK_INPUTS,
                                   outputs=cosim.LOCK_OUTPUTS).splitlines()
     lines += [f"Cw_{net} {net} vss 1f"
@@ -317,27 +326,13 @@ def step_deck(corner, library, fit, ref_points, tfirst, tstop, rstep, tstep, lab
     rstep, tstep: the reference phase step (edges rstep earlier from tstep on).
     """
     vdd = corner.vdd
-    code = " ".join(f"band{i}" for i in range(7)) + " " + " ".join(f"fine{i}" for i in range(7))
-    taps = " ".join(f"tdc{i}" for i in range(16))
-    model = step_table(fit)
-    a, c = model["a"], model["c"]
     lines = [f"* SNIPE loop step on the lock-time model, N = {block_fits.N}, {corner.name}",
              f".param vdd={vdd}",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0"]
     lines += measure.pwl_lines("vref", "ref", ref_points)
-    lines += [f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})",
-              ".model lockosc snipe_lock_osc",
-              f"Nosc {code}",
-              "+ hold n0 n1 n2 n3 restart vss vss ph0 fb_div fb fbphase fbperiod clk_sd"
-              " vdd vss lockosc",
-              "+ " + " ".join(f"a{k}={a[k]:.9e}" for k in range(4)),
-              "+ " + " ".join(f"c{k}={c[k]:.9e}" for k in range(4)),
-              f"+ tdiv={fit['t_div']:.6e} tretime={fit['t_retime']:.6e} skew={skew_of(fit):.6e}"
-              f" park={1 - fit['start_share']:.4f}",
-              ".model lockpfd snipe_lock_pfd_tdc",
-              f"Npfd ref fbphase fbperiod enable {taps} sign in_window perr vdd vss lockpfd",
-              f"+ tref={T_REF:.6e} tfirst={tfirst:.6e} step={fit['t_tdc']:.6e}"
-              f" window={WINDOW_W:.3e} rstep={rstep:.6e} tstep={tstep:.6e}"]
+    lines += [f"vrst rst_n 0 pwl(0 0 0.3n 0 {0.3e-9 + EDGE:.3e} {vdd})"]
+    lines += model_lines(fit, step_table(fit), "vss vss", tfirst,
+                         pfd_extra=f" rstep={rstep:.6e} tstep={tstep:.6e}")
     # no race in a manual start: fast low, valid with the window mode
     lines += cosim.instance_lines(library, nodes={"clk": "ref", "fast": "vss",
                                                   "valid": "mode"}).splitlines()
