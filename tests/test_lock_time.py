@@ -306,21 +306,26 @@ def test_deck_races_each_search_at_its_offset():
     assert lock_time.TABLE_MOVE == 0.003
 
 
-def test_moved_table_moves_by_the_stated_factor(tmp_path):
-    osdi = ROOT / "build" / "osdi" / "lock_osc.osdi"
+def run_case(tmp_path, model, case, tran, names):
+    """One deck of tests/cases/lock on one compiled model, its named nodes read back."""
+    osdi = ROOT / "build" / "osdi" / f"{model}.osdi"
     if not osdi.is_file() or shutil.which("ngspice") is None:
-        pytest.fail("build/osdi/lock_osc.osdi or ngspice missing (make osdi)")
-    deck = (ROOT / "tests" / "cases" / "lock" / "osc_move.sp").read_text().replace(".end\n", "")
-    out = tmp_path / "move.txt"
+        pytest.fail(f"build/osdi/{model}.osdi or ngspice missing (make osdi)")
+    deck = (ROOT / "tests" / "cases" / "lock" / f"{case}.sp").read_text().replace(".end\n", "")
+    out = tmp_path / f"{case}.txt"
     deck += "\n".join([".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
-                       "tran 1p 12n 0 1p", f"wrdata {out} v(ph0_stored) v(ph0_slow) v(ph0_fast)",
+                       tran, f"wrdata {out} " + " ".join(f"v({name})" for name in names),
                        ".endc", ".end", ""])
-    (tmp_path / "move.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "move.sp"], capture_output=True, text=True,
+    (tmp_path / f"{case}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{case}.sp"], capture_output=True, text=True,
                             cwd=tmp_path)
     assert result.returncode == 0, result.stdout[-2000:]
+    return lock_time.measure.read_wrdata(out, names)
+
+
+def test_moved_table_moves_by_the_stated_factor(tmp_path):
     names = ["ph0_stored", "ph0_slow", "ph0_fast"]
-    waves = lock_time.measure.read_wrdata(out, names)
+    waves = run_case(tmp_path, "lock_osc", "osc_move", "tran 1p 12n 0 1p", names)
     periods = {}
     for name in names:
         rises = lock_time.measure.crossings(waves["time"], waves[name], 0.35, "rise")
@@ -397,19 +402,8 @@ def test_analyse_phase_that_never_locks_has_no_figure():
 # reference phase step of the loop bench's behavioural run
 
 def run_pfd_step(tmp_path):
-    osdi = ROOT / "build" / "osdi" / "lock_pfd_tdc.osdi"
-    if not osdi.is_file() or shutil.which("ngspice") is None:
-        pytest.fail("build/osdi/lock_pfd_tdc.osdi or ngspice missing (make osdi)")
-    deck = (ROOT / "tests" / "cases" / "lock" / "pfd_step.sp").read_text().replace(".end\n", "")
-    out = tmp_path / "step.txt"
-    deck += "\n".join([".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
-                       "tran 5p 20n 0 5p", f"wrdata {out} v(perr_plain) v(perr_step)",
-                       ".endc", ".end", ""])
-    (tmp_path / "step.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "step.sp"], capture_output=True, text=True,
-                            cwd=tmp_path)
-    assert result.returncode == 0, result.stdout[-2000:]
-    waves = lock_time.measure.read_wrdata(out, ["perr_plain", "perr_step"])
+    waves = run_case(tmp_path, "lock_pfd_tdc", "pfd_step", "tran 5p 20n 0 5p",
+                     ["perr_plain", "perr_step"])
     # held errors a quarter period after each rise, cycles 1 to 5 (rises 1 to 13.8 ns)
     when = 1e-9 + T * np.arange(1, 5) + T / 4
     return {name: np.interp(when, waves["time"], waves[name]) * 1e-9
