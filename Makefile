@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test check loop noise lock model temperature clean
+.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature clean
 
 all: venv cells osdi rtl
 
@@ -51,7 +51,16 @@ test: all
 # machine's cores; the loop's runs, the longest chains, take a free core first, then the model's.
 SIGNOFF_JOBS := 32
 
-check: test
+# The fixed yardstick deck measures the machine, so that CPU figures of runs on different
+# machines compare (SNIPE architecture, Run time); check runs it first, alone on the machine.
+YARDSTICK := $(BUILD)/yardstick
+
+yardstick: venv
+	$(PYTHON) scripts/yardstick.py --out $(YARDSTICK)
+
+check: all
+	@$(MAKE) --no-print-directory yardstick
+	@$(MAKE) --no-print-directory test
 	@for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 loop: all

@@ -132,8 +132,7 @@ def main():
     print(f"fine mean error {error:+.4f} LSB", file=sys.stderr)
     print(f"errors = {len(failures)}")
     cpu = snipe_bench.post_cpu_s(folder)
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_chain_s = {cpu:.1f}")
+    snipe_bench.print_cpu(cpu, cpu)
 
 
 if __name__ == "__main__":

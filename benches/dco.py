@@ -410,8 +410,7 @@ def main():
     for run, folder in enumerate(folders):
         last = FIRST_BANDS[run + 1] - 1 if run + 1 < RUNS else BANDS - 1
         print(f"{folder.name}, bands {FIRST_BANDS[run]} to {last}: {runner.cpu[folder.name]:.0f} s CPU")
-    print(f"cpu_s = {runner.total():.0f}")
-    print(f"cpu_chain_s = {runner.chain([['table'], [folder.name for folder in folders]]):.0f}")
+    measure.print_cpu(runner.total(), runner.chain([['table'], [folder.name for folder in folders]]))
     top, bottom = merge(folders, corner.vdd)
     write_csv(corner.dir / "dco_bands.csv", top, bottom)
     for name, value in figures(top, bottom).items():

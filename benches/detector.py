@@ -470,10 +470,10 @@ def main():
         print(f"beside rounds 2 on: {', '.join(end_labels)}; "
               f"longest {max(runner.cpu[label] for label in end_labels):.0f} s CPU")
 
-    print(f"cpu_s = {runner.total():.0f}")
     # each round starts when its last run ended; the end releases when the first round ended
     stages = [[label for label in labels if label in runner.cpu] for labels in rounds]
-    print(f"cpu_chain_s = {max(runner.chain(stages), runner.chain(stages[:1] + [end_labels])):.0f}")
+    snipe_bench.print_cpu(runner.total(),
+                          max(runner.chain(stages), runner.chain(stages[:1] + [end_labels])))
     if failures:
         raise SimulationError("; ".join(failures))
     print(f"wrong_signs = {wrong}")

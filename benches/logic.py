@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import snipe_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
 BENCHES = {
@@ -64,8 +66,7 @@ def main():
         print(f"{name} = {value}")
     # compile and run, one after another
     cpu = children_cpu()
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_chain_s = {cpu:.1f}")
+    snipe_bench.print_cpu(cpu, cpu)
 
 
 if __name__ == "__main__":

@@ -714,9 +714,8 @@ def bench(args, corner, runner, pool):
                        cpu.get("fit_restart", 0) + max(cpu["transistor"],
                                                        cpu.get("behavioural_restart", 0)
                                                        + cpu.get("behavioural_step", 0)))
-    print(f"cpu_chain_s = {chain:.0f}")
     # every run, the harness builds and this script
-    print(f"cpu_s = {bench_cpu():.0f}")
+    measure.print_cpu(bench_cpu(), chain)
 
     held_run = held_part(transistor)
     errors = held_run["errors"]

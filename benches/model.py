@@ -740,8 +740,7 @@ def bench(args, corner, runner, pool, lock_pool):
 
     for label in sorted(runner.cpu):
         print(f"cpu {label} = {runner.cpu[label]:.0f} s")
-    print(f"cpu_total_s = {sum(runner.cpu.values()):.0f}")
-    print(f"cpu_chain_s = {chain_cpu(runner.cpu):.0f}")
+    measure.print_cpu(sum(runner.cpu.values()), chain_cpu(runner.cpu))
     for line in lock_time.figure_lines(lock_figures):
         print(line)
     print(f"bw_mhz = {figures_l['bw'] / 1e6:.2f} (model, probe sigma/4)")

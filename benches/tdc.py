@@ -174,8 +174,7 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--plot":
         plot(records, sys.argv[2], f"pfd_tdc transfer, {os.environ.get('SIGNOFF_CORNER', '')} (schematic)")
     cpu = snipe_bench.post_cpu_s(folder)
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_chain_s = {cpu:.1f}")
+    snipe_bench.print_cpu(cpu, cpu)
 
 
 if __name__ == "__main__":

@@ -802,8 +802,24 @@ def run_deck(deck, post=None):
     found = RIG_ERRORS.search(text)
     if code != 0 or found:
         raise SimulationError(f"{deck}: ngspice failed ({found.group(0) if found else f'exit {code}'}); see {log}")
+    # the deck's own CPU lines go out through print_cpu, with the yardstick units
+    cpu = {}
     for line in deck_figures(text):
-        print(line)
+        name, value = (part.strip() for part in line.split("=", 1))
+        if name not in ("cpu_s", "cpu_chain_s"):
+            print(line)
+        elif name in cpu:
+            raise SimulationError(f"{deck}: {name} printed twice; see {log}")
+        else:
+            cpu[name] = float(value)
+    if cpu or not post:
+        if set(cpu) != {"cpu_s", "cpu_chain_s"}:
+            raise SimulationError(f"{deck}: the deck printed {', '.join(cpu) or 'no CPU'}, "
+                                  f"not cpu_s and cpu_chain_s; see {log}")
+        try:
+            print_cpu(cpu["cpu_s"], cpu["cpu_chain_s"])
+        except ValueError as error:
+            raise SimulationError(f"{deck}: {error}") from None
     sys.stdout.flush()
     if post and subprocess.run(post, cwd=ROOT).returncode != 0:
         raise SimulationError(f"{deck}: {' '.join(post)} failed")
@@ -1098,6 +1114,50 @@ def deck_cpu(argv, pid=None, proc="/proc", ticks=None):
         print(f"cpu_s = {cpu:.1f}")
         print(f"cpu_chain_s = {cpu:.1f}")
     return cpu
+
+
+# CPU in yardstick units: the bench's CPU over the CPU of the fixed yardstick deck (make
+# yardstick) on the same machine, so that runs on machines of different speed compare
+# (SNIPE architecture, Run time)
+
+YARDSTICK_FILE = Path("build") / "yardstick" / "cpu_s"
+
+
+def yardstick_cpu_s(root=ROOT):
+    """The yardstick's CPU on this machine in s, or None when no yardstick was run."""
+    path = Path(root) / YARDSTICK_FILE
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path}: not a CPU time: {text.strip()[:40]!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{path}: not a CPU time: {text.strip()[:40]!r}")
+    return value
+
+
+def cpu_lines(cpu_s, chain_s, root=ROOT):
+    """A bench's CPU and longest chain in s and, if a yardstick was run, in yardstick units."""
+    cpu_s, chain_s = _scalar(cpu_s, "cpu_s"), _scalar(chain_s, "cpu_chain_s")
+    if cpu_s < 0 or chain_s < 0:
+        raise ValueError(f"cpu_s {cpu_s}, cpu_chain_s {chain_s}: a CPU time is negative")
+    lines = [f"cpu_s = {cpu_s:.1f}", f"cpu_chain_s = {chain_s:.1f}"]
+    yardstick = yardstick_cpu_s(root)
+    if yardstick is None:
+        lines.append(f"no yardstick run ({YARDSTICK_FILE} missing): no CPU in yardstick units")
+    else:
+        lines += [f"cpu_yu = {cpu_s / yardstick:.2f}", f"cpu_chain_yu = {chain_s / yardstick:.2f}"]
+    return lines
+
+
+def print_cpu(cpu_s, chain_s, root=ROOT):
+    """Prints cpu_s, cpu_chain_s, cpu_yu and cpu_chain_yu (yardstick units)."""
+    for line in cpu_lines(cpu_s, chain_s, root):
+        print(line)
+    sys.stdout.flush()
 
 
 def post_cpu_s(folder):

@@ -67,13 +67,41 @@ def run_command(tmp_path, deck_text, *post):
                           cwd=ROOT, env=env, capture_output=True, text=True)
 
 
+CPU_LINES = "echo \"cpu_s = 12.5\"\necho \"cpu_chain_s = 12.5\"\n"
+
+
 def test_deck_command_prints_its_figures(tmp_path):
     result = run_command(tmp_path, "divider\nV1 a 0 {vdd}\nR1 a b 1k\nR2 b 0 3k\n.control\nop\n"
-                                   "let half = v(b)\nprint half\n.endc\n.end\n")
+                                   "let half = v(b)\nprint half\n" + CPU_LINES + ".endc\n.end\n")
     assert result.returncode == 0, result.stderr
     figures = [line for line in result.stdout.splitlines() if line.startswith("half")]
     assert figures == ["half = 5.250000e-01"]
     assert (tmp_path / "run" / "run.sp").read_text().startswith("* divider\n.include ")
+
+
+def test_deck_cpu_goes_out_with_yardstick_units(tmp_path):
+    result = run_command(tmp_path, "cpu\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + CPU_LINES +
+                         ".endc\n.end\n")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    # once each, as print_cpu gives them, whether or not this tree's yardstick was run
+    assert [line for line in lines if line.startswith("cpu_")][:2] == ["cpu_s = 12.5", "cpu_chain_s = 12.5"]
+    assert lines.count("cpu_s = 12.5") == 1
+    assert ("cpu_yu" in result.stdout) != ("no yardstick" in result.stdout)
+
+
+def test_deck_without_its_cpu_fails(tmp_path):
+    result = run_command(tmp_path, "nocpu\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+                                   "echo \"cpu_s = 3.0\"\n.endc\n.end\n")
+    assert result.returncode != 0
+    assert "cpu_chain_s" in result.stderr
+
+
+def test_deck_with_a_post_leaves_the_cpu_to_it(tmp_path):
+    result = run_command(tmp_path, "post\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n",
+                         sys.executable, "-c", "print('cpu_s = 4.0')")
+    assert result.returncode == 0, result.stderr
+    assert [line for line in result.stdout.splitlines() if line.startswith("cpu_")] == ["cpu_s = 4.0"]
 
 
 def test_deck_command_fails_on_an_ngspice_error(tmp_path):
