@@ -114,9 +114,9 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 `make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit 8a4eb11: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
 
-![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the yardstick (`make yardstick`, Run time above) alone on the machine, then the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check` and prints `signoff/pending`.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check`, prints `signoff/pending` and then the run-time table of `scripts/run_time.py`: each bench's CPU and longest chain at each corner in seconds, in yardstick units and in the slowest machine's seconds, their sum, the yardstick's CPU and the spec and fault stages' wall times.
 
 The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the model bench's, then the others in order of arrival.
 
@@ -130,7 +130,7 @@ The benches import the shared module `lib/snipe_bench.py` and the model's code u
 | `model/` | Verilog-A oscillator and divider, reference-cycle loop model, block fits, lock-time model, noise budget |
 | `benches/` | the benches, one file each as named in `signoff/snipe.toml`, and the model bench |
 | `lib/` | what the benches share (`snipe_bench.py`: corner, runner and run pool, measurements) and the d_cosim harness builder (`snipe_cosim.py`) |
-| `scripts/` | the window deck's generator |
+| `scripts/` | the window deck's generator, the yardstick deck and its runner, CI's run-time table |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
 | `tests/` | tests of our own measurement code, the window deck generator and logic; `cases/` and `faults/` |
 | `doc/` | datasheet pages, the design review table, failure notes |
