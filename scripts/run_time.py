@@ -18,13 +18,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The yardstick's CPU on the slowest machine seen, in s: 1422 s (that machine's tdc bench at tt,
+# The yardstick's CPU on the slowest machine seen, in s: that machine's tdc bench at tt (1422 s,
 # the deck unchanged from e4aef0a to 6d0f16f) times the yardstick over the tdc bench on one
-# machine. Measured on 2026-12-22 on the 8-core Xeon at 2.00 GHz of the fifth review, in a crowd
-# of about eight ngspice runs of other benches: the tdc bench of 6d0f16f at tt 1615.2 s
-# (`signoff sim`), the yardstick 57.7, 42.0 and 38.8 s beside it and 48.8, 50.8 and 52.5 s after
-# it; the median of the six, 48.8 s, gives 1422 * 48.8 / 1615.2 = 43.0 s.
-SLOWEST_YARDSTICK_S = 43.0
+# machine. Measured on 2026-12-22 on an 8-core Xeon at 2.00 GHz shared with about eight ngspice
+# runs of other benches: the tdc bench of commit 6d0f16f at tt took 1615.2 s
+# (`signoff sim`, deck 1607.0 s), and the yardstick beside it 57.68, 42.04 and 38.77 s, mean
+# 46.16 s, so 1422 * 46.16 / 1615.2 = 40.6 s. After the tdc run, in the same crowd, the
+# yardstick took 48.84, 50.76, 52.50, 39.67, 41.83 and 40.80 s: the machine's speed drifts by
+# about a fifth within the hour, and so does this constant.
+SLOWEST_YARDSTICK_S = 40.6
 
 NAMES = ("cpu_s", "cpu_chain_s", "cpu_yu", "cpu_chain_yu")
 FIGURE = re.compile(r"^\s*(cpu_s|cpu_chain_s|cpu_yu|cpu_chain_yu)\s*=(.*)$", re.M)

@@ -87,7 +87,7 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 8a4eb11, against its budget, and beside it the same bench in the clean-clone run of commit 544e465 at tt, ss and ff, with the ratio at tt. The two runs were not made on one machine.
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 8a4eb11, against its budget, and beside it the same bench in the clean-clone run of commit 544e465 at tt, ss and ff, with the ratio at tt. The two runs were not made on one machine.
 
 | Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | 544e465, tt, ss, ff (s) | tt ratio | Longest chain, tt, ss, ff (s) |
 |---|---|---|---|---|---|---|---|
