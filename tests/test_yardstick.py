@@ -120,3 +120,10 @@ def test_short_run_or_crash_fails_and_leaves_no_cpu(tmp_path, ngspice):
     assert result.returncode != 0
     assert not (out / "cpu_s").exists()
     assert "yardstick cpu_s" not in result.stdout
+
+
+def test_every_bench_prints_its_cpu_through_print_cpu():
+    for path in sorted((sb.ROOT / "benches").glob("*.py")):
+        text = path.read_text()
+        assert "print_cpu(" in text, path.name
+        assert 'print(f"cpu_s' not in text and 'print(f"cpu_chain_s' not in text, path.name
