@@ -1,10 +1,11 @@
 """What the SNIPE benches share: the corner from signoff's environment or made standalone, kit
 netlist helpers, PWL drivers, the ngspice runner with its machine-wide run pool, and waveform
 measurements (ngspice wrdata files, threshold crossings, rise times, frequency, time-interval
-error, band overlap, phase spacing, the detector's start offset), and the CPU time of a deck
-that signoff runs itself. Times are in seconds, frequencies in hertz and voltages in volts.
-Every measurement raises ValueError on an input it cannot measure, so a bench never prints a
-figure from a missing, garbled or too-short waveform.
+error, band overlap, phase spacing, the detector's start offset), the CPU time of a deck
+that signoff runs itself, and each bench's CPU lines in s and in yardstick units. Times are in
+seconds, frequencies in hertz and voltages in volts. Every measurement raises ValueError on an
+input it cannot measure, so a bench never prints a figure from a missing, garbled or too-short
+waveform.
 """
 
 import contextlib
