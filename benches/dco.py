@@ -147,8 +147,8 @@ def write_csv(path, top, bottom):
             out.writerow([band, f"{top[band] / 1e9:.5f}", f"{bottom[band] / 1e9:.5f}", f"{lsb:.4f}"])
 
 
-def plot(csv_path, png_path, title):
-    """Tuning curves from a band table, for the datasheet."""
+def plot(csv_path, png_path, run):
+    """Tuning curves from a band table, for the datasheet; run names the run in the title."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -172,7 +172,7 @@ def plot(csv_path, png_path, title):
     axis.set_xlim(0, BANDS - 1)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper right")
-    axis.set_title(title, fontsize=9)
+    axis.set_title(f"DCO tuning, fine 0 to {FINE_TOP} at every band\n{run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path)
 
@@ -414,17 +414,16 @@ def main():
     print(f"cpu_chain_s = {runner.chain([['table'], [folder.name for folder in folders]]):.0f}")
     top, bottom = merge(folders, corner.vdd)
     write_csv(corner.dir / "dco_bands.csv", top, bottom)
+    plot(corner.dir / "dco_bands.csv", corner.dir / "dco_tuning.png",
+         measure.run_name(f"{corner.name}, wscale {corner.wscale:g}", "transistors"))
     for name, value in figures(top, bottom).items():
         print(f"{name} = {value:.5g}")
 
 
 def post(argv):
-    """--plot CSV PNG TITLE, or the run folders of one bench run (figures again from its files)."""
-    if len(argv) == 4 and argv[0] == "--plot":
-        plot(argv[1], argv[2], argv[3])
-        return
+    """The run folders of one bench run: figures again from its files."""
     if not argv:
-        raise ValueError("usage: dco.py --post RUN_FOLDER... (with SIGNOFF_DIR and SIGNOFF_VDD), or --plot CSV PNG TITLE")
+        raise ValueError("usage: dco.py --post RUN_FOLDER... (with SIGNOFF_DIR and SIGNOFF_VDD)")
     folder = os.environ["SIGNOFF_DIR"]
     top, bottom = merge([os.path.join(folder, run) for run in argv], float(os.environ["SIGNOFF_VDD"]))
     write_csv(os.path.join(folder, "dco_bands.csv"), top, bottom)
@@ -434,8 +433,8 @@ def post(argv):
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:2] in (["--post"], ["--plot"]):
-            post(sys.argv[2:] if sys.argv[1] == "--post" else sys.argv[1:])
+        if sys.argv[1:2] == ["--post"]:
+            post(sys.argv[2:])
         else:
             main()
     except (SimulationError, OSError, ValueError, KeyError) as error:

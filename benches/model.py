@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import contextlib
 import math
+import multiprocessing
 import os
 import sys
 import threading
@@ -370,7 +371,7 @@ def jitter(noise_figures, fit, gains, row, n=NOISE_RATIO, runs=None):
 
 # each run of the bench: the CPU labels it holds, how they add, and the runs it waits for.
 # A name ending in * holds every label that starts with it: retries one after another (sum),
-# lock runs side by side (max).
+# runs side by side (max).
 RUN_CHAIN = {
     "dco_bands": (sum, ()),
     "dco_n15_*": (sum, ("dco_bands",)),
@@ -382,10 +383,10 @@ RUN_CHAIN = {
     "tdc_noise": (sum, ("period",)),
     "tdc_edge": (sum, ("tdc_noise",)),
     "isf": (sum, ("tdc_edge",)),
-    "noise*": (sum, ("isf",)),
+    "noise*": (max, ("isf",)),
     "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "race_offset")),
-    "model": (sum, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
-    "jitter": (sum, ("model",)),
+    "model_*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
+    "jitter": (sum, ("model_*",)),
 }
 # runs that a bench option leaves out: none today
 OPTIONAL_RUNS = frozenset()
@@ -474,6 +475,45 @@ def locked(fit, gains, sources, ratios=RATIOS, share=lock_model.PROBE_SHARE,
     return lock_model.by_ratio(result)
 
 
+# the model's runs in lock, each in a process of its own: the unprobed noise runs at N = 15
+# for the jitter, and the probed runs at every N, with the DCO's noise halved and doubled, and
+# at N = 10 with the smaller probe
+MODEL_PARTS = ("model_lock", "model_halved", "model_doubled", "model_probe8", "model_noise")
+
+
+def model_part(label, fit, gains, sources):
+    """One of MODEL_PARTS, with the CPU of its process, which runs this part alone."""
+    if label == "model_lock":
+        result = locked(fit, gains, sources)
+    elif label in ("model_halved", "model_doubled"):
+        factor = DCO_FACTORS[label == "model_doubled"]
+        result = locked(fit, gains, sources, seeds=SENSITIVITY_SEEDS, dco_factor=factor)
+    elif label == "model_probe8":
+        result = locked(fit, gains, sources, ratios=[GAIN_RATIO], share=SMALL_SHARE, seeds=SMALL_SEEDS)
+    elif label == "model_noise":
+        result = noise_runs(fit, gains, sources)
+    else:
+        raise ValueError(f"no model run {label!r}")
+    return result, time.process_time()
+
+
+def model_parts(runner, fit, gains, sources, labels=MODEL_PARTS):
+    """The model's runs side by side, each in a fresh process that holds one of the runner's
+    slots; each one's CPU goes into runner.cpu under its label."""
+    context = multiprocessing.get_context("spawn")
+    with (concurrent.futures.ProcessPoolExecutor(len(labels), mp_context=context,
+                                                 max_tasks_per_child=1) as processes,
+          concurrent.futures.ThreadPoolExecutor(len(labels)) as threads):
+        def one(label):
+            with runner.slot():
+                result, cpu = processes.submit(model_part, label, fit, gains, sources).result()
+            runner.cpu[label] = cpu
+            return result
+
+        jobs = {label: threads.submit(one, label) for label in labels}
+        return {label: job.result() for label, job in jobs.items()}
+
+
 def agreement(first, second):
     """Relative gap of two bandwidths, against the smaller; a missing one does not agree."""
     for value in (first, second):
@@ -545,13 +585,14 @@ def print_ratios(fit, gains, sources, per_n, halved, doubled, title):
               f" staircase gain at sigma (step {step * 1e12:.2f} ps) {mhz(bw_eq)}, {peak_eq:.2f} dB")
 
 
-def plot(path, corner_name, gains, per_n):
+def plot(path, corner_name, gains, per_n, run):
+    """|H| at every N; run names the run in a footer line."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     grid = lock_model.coherent(lock_model.FREQUENCIES, lock_model.WINDOW) / 1e6
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
     for n in RATIOS:
         axis.semilogx(grid, 20 * np.log10(per_n[n]["gain"]), ".-", label=f"N = {n}")
     axis.axhline(-3, color="0.6", lw=0.8)
@@ -562,7 +603,8 @@ def plot(path, corner_name, gains, per_n):
     axis.set_ylabel("output / reference phase (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"run: {run}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=90)
 
 
@@ -591,10 +633,19 @@ class Runner(measure.Runner):
         super().stop()
 
 
+def default_jobs(environ=os.environ):
+    """Runs side by side: 4, or SNIPE_MODEL_JOBS for a bench run by the sign-off on a shared
+    machine."""
+    text = environ.get("SNIPE_MODEL_JOBS", "4")
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"SNIPE_MODEL_JOBS {text!r} is not a count of runs")
+    return int(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs side by side")
     parser.add_argument("--niceness", type=int, default=10,
                         help="priority of the bench and its runs, as nice takes it")
     parser.add_argument("--plot", help="PNG of the closed-loop transfer at every N")
@@ -680,14 +731,9 @@ def bench(args, corner, runner, pool, lock_pool):
           f" {', '.join(f'{loop_model.SCALE[n]}/16' for n in RATIOS)}")
     sys.stdout.flush()
 
-    with runner.slot():
-        start = time.thread_time()
-        per_n = locked(fit, gains, sources)
-        halved, doubled = (locked(fit, gains, sources, seeds=SENSITIVITY_SEEDS, dco_factor=factor)
-                           for factor in DCO_FACTORS)
-        small = locked(fit, gains, sources, ratios=[GAIN_RATIO], share=SMALL_SHARE,
-                       seeds=SMALL_SEEDS)[GAIN_RATIO]
-        runner.cpu["model"] = time.thread_time() - start
+    parts = model_parts(runner, fit, gains, sources)
+    per_n, halved, doubled = parts["model_lock"], parts["model_halved"], parts["model_doubled"]
+    small = parts["model_probe8"][GAIN_RATIO]
     figures_l = summary(per_n)
     print_ratios(fit, gains, sources, per_n, halved, doubled,
                  f"model in lock, {word_text('LOCKGAIN', gains)} x s(N)/16, probe"
@@ -695,6 +741,8 @@ def bench(args, corner, runner, pool, lock_pool):
                  f" {lock_model.WINDOW} cycles after {lock_model.WARMUP} (DCO noise halved and doubled:"
                  f" {SENSITIVITY_SEEDS} seeds):")
     linears = {n: linear(fit, gains, n) for n in RATIOS}
+    for path in [corner.dir / f"model_transfer_{corner.name}.png"] + ([args.plot] if args.plot else []):
+        plot(path, corner.name, gains, per_n, measure.run_name(corner.name, "model on transistor fits"))
     if figures_l["bw"] is None or figures_l["bw_max"] is None:
         raise ValueError("the closed-loop transfer stays above -3 dB up to 60 MHz")
     gap = agreement(per_n[GAIN_RATIO]["bw"], small["bw"])
@@ -703,9 +751,9 @@ def bench(args, corner, runner, pool, lock_pool):
           f" at sigma/8 ({small['amp'] * 1e12:.3f} ps, {SMALL_SEEDS} seeds), agreement {gap * 100:.1f}%"
           f" ({'within' if gap <= AGREEMENT else 'outside'} {AGREEMENT * 100:.0f}%)")
     top = per_n[NOISE_RATIO]
+    runs = parts["model_noise"]
     with runner.slot():
         start = time.thread_time()
-        runs = noise_runs(fit, gains, sources)
         noise_result = jitter(figures, fit, gains, top, runs=runs)
         runner.cpu["jitter"] = time.thread_time() - start
     print(f"TDC at N = {NOISE_RATIO} in the model: equivalent step {top['step'] * 1e12:.2f} ps,"
@@ -726,10 +774,18 @@ def bench(args, corner, runner, pool, lock_pool):
           f" {noise_result['own'] * 1e12:.3f} ps ({noise_result['own_white'] * 1e12:.3f} ps without the"
           f" flicker); the budget with the sigma-delta folded at the reference rate as the model"
           f" samples it {noise_result['folded'] * 1e12:.3f} ps, as taken {noise_result['jitter'] * 1e12:.3f} ps")
+    noise_budget.plot(corner.dir / f"phase_noise_{corner.name}.png",
+                      dict(figures, t_fine_s=fit["dco"][NOISE_RATIO]["t_fine"], f0_hz=NOISE_RATIO / T_REF),
+                      noise_result["transfer"], corner.name,
+                      measure.run_name(corner.name, "noise sources from transistors, model transfer"),
+                      sources=noise_result["sources"],
+                      loop=f"the model's transfer at N = {NOISE_RATIO}, TDC residual from its runs")
     sys.stdout.flush()
 
     done, _ = concurrent.futures.wait([lock], return_when=concurrent.futures.FIRST_EXCEPTION)
     lock_figures = lock.result()
+    lock_time.plot(corner.dir / f"lock_time_{corner.name}.png", lock_figures, corner.name,
+                   measure.run_name(corner.name, "model, race offset from transistors"))
     print(f"race start offset {lock_figures['race_offset'] * 1e12:+.2f} ps, fb side late (transistors,"
           f" one race at band {lock_figures['race_band']} fine {lock_figures['race_fine']}, N ="
           f" {lock_time.RACE_RATIO}, raced DCO {lock_figures['race_error_pct']:+.3f}%); the searches"
@@ -760,8 +816,6 @@ def bench(args, corner, runner, pool, lock_pool):
     print(f"peaking_linear_db = {max(value[1] for value in linears.values()):.2f} (linear model)")
     print(f"jitter_linear_ps = {noise_result['linear'] * 1e12:.3f} (estimate, linear loop and t_tdc/sqrt(12))")
     print(f"sigma_ps = {per_n[GAIN_RATIO]['sigma'] * 1e12:.3f} (model, N = 10, without the probe)")
-    if args.plot:
-        plot(args.plot, corner.name, gains, per_n)
     if gap > AGREEMENT:
         raise ValueError(f"the bandwidths at probes of sigma/4 and sigma/8 differ by {gap * 100:.1f}%")
     if not all(math.isfinite(lock_figures[key]) for key in ("lock_search_us", "lock_reload_us")):

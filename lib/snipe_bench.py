@@ -485,6 +485,35 @@ def dco_speed(cscale, wscale):
     return process * (1 + 0.2 * (wscale - 1))
 
 
+# which run made a plot
+
+COMMIT = re.compile(r"[0-9a-f]{4,40}")
+
+
+def commit_name(root=ROOT, run=subprocess.run):
+    """The tree's commit: "commit abc1234", "uncommitted (on abc1234)" with tracked files
+    changed, or "no git" where git or the repository is missing; a garbled answer fails."""
+    def git(*args):
+        return run(["git", "-C", str(root), *args], capture_output=True, text=True, check=True).stdout
+
+    try:
+        head = git("rev-parse", "--short", "HEAD").strip()
+        changed = git("status", "--porcelain", "--untracked-files=no").strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git"
+    if not COMMIT.fullmatch(head):
+        raise ValueError(f"git gave {head!r} for the commit")
+    return f"uncommitted (on {head})" if changed else f"commit {head}"
+
+
+def run_name(corner, source, root=ROOT, run=subprocess.run):
+    """The line that names a plot's run: commit, corner and source (model or transistors)."""
+    for label, value in (("corner", corner), ("source", source)):
+        if not isinstance(value, str) or not value.strip():
+            raise ValueError(f"run name: no {label}")
+    return f"{commit_name(root, run)}, {corner}, {source}"
+
+
 def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trtol=None,
                     klu=False):
     # At 1 pA ngspice cuts the step to 1e-17 s once bridges and kit buffers share a deck at tt.

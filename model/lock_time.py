@@ -583,14 +583,15 @@ def report(figures, runner):
         print(line)
 
 
-def plot(path, figures, corner_name):
+def plot(path, figures, corner_name, run):
+    """Error from each request, searches left and reloads right; run names the run in a footer."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for run in (figures["runs"][n] for n in sorted(figures["runs"])):
-        rises, error, edges = run["rises"], run["error"] * 1e12, run["edges"]
+    for deck in (figures["runs"][n] for n in sorted(figures["runs"])):
+        rises, error, edges = deck["rises"], deck["error"] * 1e12, deck["edges"]
         phases = [phase for phase in PHASES if phase in edges]
         bounds = [edges[phase] for phase in phases[1:]] + [rises.size]
         for phase, last in zip(phases, bounds):
@@ -598,7 +599,7 @@ def plot(path, figures, corner_name):
             axis = axes[0] if phase in SEARCHES else axes[1]
             since = (rises[first:last] - rises[first]) * 1e6
             axis.plot(since, error[first:last], lw=0.8,
-                      label=f"{case_name(run, phase)}, {run[phase]['lock_us']:.3f} us")
+                      label=f"{case_name(deck, phase)}, {deck[phase]['lock_us']:.3f} us")
     for axis, title in zip(axes, ("cold start, band and fine search", "reloads of the stored set")):
         axis.axhspan(-10, 10, color="0.9")
         axis.set_title(f"{title}, {corner_name} (model)", fontsize=9)
@@ -606,7 +607,8 @@ def plot(path, figures, corner_name):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=5)
     axes[0].set_ylabel("PFD error fb - ref (ps)")
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"run: {run}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=100)
 
 
@@ -644,7 +646,8 @@ def main():
                              args.race_ratio)
         report(figures, runner)
         if args.plot:
-            plot(args.plot, figures, corner.name)
+            plot(args.plot, figures, corner.name, measure.run_name(
+                corner.name, f"model, race offset {args.race_offset_ps:+.2f} ps (input)"))
     finally:
         runner.stop()
         pool.shutdown(cancel_futures=True)

@@ -279,7 +279,9 @@ def print_reference(figures):
           f" {figures['ref_rms_s'] * 1e15:.1f} fs rms a cycle in the model")
 
 
-def plot(path, figures, transfer, corner_name, run=""):
+def plot(path, figures, transfer, corner_name, run, sources=None, loop="linear loop"):
+    """L(f) of each source through the transfer, the total and the free-running DCO; sources
+    default to the linear budget's; run names the run in a footer line."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -287,22 +289,24 @@ def plot(path, figures, transfer, corner_name, run=""):
     f = np.logspace(4, 8, 400)
     f0 = figures["f0_hz"]
     scale = (2 * np.pi * f0) ** 2 / 2
-    figure, axis = plt.subplots(figsize=(6, 3.6))
+    figure, axis = plt.subplots(figsize=(6, 3.8))
     free = noise.phase_noise(f, f0, figures["dco_c_s"], figures["dco_flicker_corner_hz"])
     axis.semilogx(f, 10 * np.log10(free), "k:", label="DCO free-running")
     total = np.zeros_like(f)
-    for name, psd in noise.output_psd(f, noise.budget_sources(figures), transfer).items():
+    sources = noise.budget_sources(figures) if sources is None else sources
+    for name, psd in noise.output_psd(f, sources, transfer).items():
         total += psd
         axis.semilogx(f, 10 * np.log10(psd * scale), label=name)
     axis.semilogx(f, 10 * np.log10(total * scale), "k", lw=1.5, label="total")
     axis.set_xlabel("offset frequency (Hz)")
-    axis.set_ylabel("L(f) at 4.6875 GHz (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at 4.6875 GHz, {corner_name}, estimate from transistor"
-                   f" sensitivities\nand device noise, linear loop{run}", fontsize=7)
+    axis.set_ylabel(f"L(f) at {f0 / 1e9:.4f} GHz (dBc/Hz)")
+    axis.set_title(f"Phase noise by source at {f0 / 1e9:.4f} GHz, {corner_name}, estimate from transistor"
+                   f" sensitivities\nand device noise, {loop}", fontsize=7)
     axis.set_ylim(-180, -50)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"run: {run}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=90)
 
 
@@ -310,7 +314,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot")
-    parser.add_argument("--run", default="", help="run named in the plot's title")
     args = parser.parse_args()
     corner = Corner(args.corner, "noise")
     runner = Runner(corner)
@@ -362,7 +365,8 @@ def main():
         print(f"cpu {label} = {seconds:.0f} s")
     print(f"cpu_total_s = {sum(figures['cpu_s'].values()):.0f}")
     if args.plot:
-        plot(args.plot, figures, transfer, corner.name, f", {args.run}" if args.run else "")
+        plot(args.plot, figures, transfer, corner.name,
+             snipe_bench.run_name(corner.name, "noise sources from transistors, linear loop"))
     return 0
 
 

@@ -2,6 +2,7 @@
 .noise of the ring devices' drain current, the bank switches' at the ring's harmonics, and .ac
 of the stage node's load at each point."""
 
+import concurrent.futures
 import contextlib
 import math
 import re
@@ -243,8 +244,11 @@ def join_points(noise_text, cap_text, count):
 
 def device_noise(runner, corner, code, points, f0):
     banks = bank_devices(corner.netlist.read_text())
-    text = join_points(run_text(runner, "noise", noise_deck(corner, code, points, f0, banks)),
-                       run_text(runner, "noise_cap", cap_deck(corner, code, points)), len(points))
+    # the two decks side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        noise_job = pool.submit(run_text, runner, "noise", noise_deck(corner, code, points, f0, banks))
+        cap_job = pool.submit(run_text, runner, "noise_cap", cap_deck(corner, code, points))
+        text = join_points(noise_job.result(), cap_job.result(), len(points))
     blocks = parse_noise(text, len(points))
     missing = [d for d in banks if any(d not in block["bank"] for block in blocks)]
     if missing:

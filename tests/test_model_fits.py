@@ -1,5 +1,7 @@
 """The model bench's fits and its CPU chain."""
 
+import contextlib
+
 import numpy as np
 import pytest
 
@@ -10,15 +12,17 @@ import model as bench
 
 CPU = {"dco_bands": 291, "dco_n15_0": 60, "dco_fine0": 450, "tdc_staircase": 960, "fit_release": 19,
        "race_offset": 150, "tdc_noise": 9, "tdc_edge": 3, "period": 40, "isf": 532, "noise": 89,
-       "noise_cap": 20, "lock_n8": 160, "lock_n10": 163, "lock_n15": 148, "model": 60,
-       "jitter": 3}
-NOISE = 291 + 60 + 40 + 9 + 3 + 532 + 89 + 20
+       "noise_cap": 20, "lock_n8": 160, "lock_n10": 163, "lock_n15": 148, "model_lock": 60,
+       "model_halved": 50, "model_doubled": 50, "model_probe8": 30, "model_noise": 20, "jitter": 3}
+# noise and noise_cap side by side
+NOISE = 291 + 60 + 40 + 9 + 3 + 532 + 89
+MODEL = ("model_lock", "model_halved", "model_doubled", "model_probe8", "model_noise")
 
 
 def test_chain_cpu_known_answer():
     # staircase, then the longest lock run
-    assert bench.chain_cpu(dict(CPU, model=10)) == 960 + 163
-    # a slow noise chain, then the model and its jitter runs
+    assert bench.chain_cpu(dict(CPU, model_lock=10)) == 960 + 163
+    # a slow noise chain, then the longest model run and the jitter
     assert bench.chain_cpu(dict(CPU, isf=900)) == NOISE + 368 + 60 + 3
     # the fine runs one after the other with their retries
     assert bench.chain_cpu(dict(CPU, tdc_staircase=100, dco_fine1=600)) == 291 + 450 + 600 + 163
@@ -36,9 +40,20 @@ def test_chain_cpu_branches_in_both_orders():
     assert bench.chain_cpu(dict(CPU, lock_n8=300, isf=100)) == 960 + 300
     assert bench.chain_cpu(dict(CPU, lock_n15=300, isf=100)) == 960 + 300
     # the noise chain against the lock chain
-    short = dict(CPU, model=10, jitter=3)
-    assert bench.chain_cpu(dict(short, isf=590)) == 960 + 163
-    assert bench.chain_cpu(dict(short, isf=600)) == NOISE + 68 + 10 + 3
+    short = dict(CPU, jitter=3, **{label: 10 for label in MODEL})
+    assert bench.chain_cpu(dict(short, isf=610)) == 960 + 163
+    assert bench.chain_cpu(dict(short, isf=630)) == NOISE + 98 + 10 + 3
+
+
+@pytest.mark.parametrize("label", MODEL)
+def test_chain_cpu_model_runs_side_by_side(label):
+    # the longest model run counts, whichever it is
+    assert bench.chain_cpu(dict(CPU, isf=900, **{label: 200})) == NOISE + 368 + 200 + 3
+
+
+def test_chain_cpu_noise_decks_side_by_side():
+    assert bench.chain_cpu(dict(CPU, isf=900, noise=20, noise_cap=89)) == NOISE + 368 + 60 + 3
+    assert bench.chain_cpu(dict(CPU, isf=900, noise_cap=150)) == NOISE - 89 + 150 + 368 + 60 + 3
 
 
 def test_chain_cpu_optional_run_left_out():
@@ -50,11 +65,32 @@ def test_chain_cpu_optional_run_left_out():
 
 @pytest.mark.parametrize("missing", ["isf", "period", "tdc_edge", "tdc_noise", "noise noise_cap",
                                      "lock_n8 lock_n10 lock_n15", "dco_bands", "dco_n15_0",
-                                     "dco_fine0", "tdc_staircase", "fit_release", "race_offset", "model", "jitter"])
+                                     "dco_fine0", "tdc_staircase", "fit_release", "race_offset",
+                                     " ".join(MODEL), "jitter"])
 def test_chain_cpu_missing_run_fails(missing):
     cpu = {key: value for key, value in CPU.items() if key not in missing.split()}
     with pytest.raises(ValueError):
         bench.chain_cpu(cpu)
+
+
+def test_model_part_unknown_fails():
+    with pytest.raises(ValueError):
+        bench.model_part("model", {}, {}, {})
+
+
+class Slots:
+    def __init__(self):
+        self.cpu = {}
+
+    def slot(self):
+        return contextlib.nullcontext()
+
+
+def test_model_parts_failure_in_a_process_fails():
+    runner = Slots()
+    with pytest.raises(ValueError):
+        bench.model_parts(runner, {}, {}, {}, labels=("model_lock_x",))
+    assert runner.cpu == {}
 
 
 def test_chain_cpu_run_outside_the_chain_fails():
@@ -170,3 +206,16 @@ def test_staircase_deck_ends_after_the_last_reading(monkeypatch):
     assert bench.TDC_OPTIONS in lines
     tran = next(line for line in lines if line.startswith("tran")).split()
     assert float(tran[1]) == bench.TDC_TMAX and float(tran[2]) == pytest.approx(tstop)
+
+
+# runs side by side
+
+def test_default_jobs_from_the_environment():
+    assert bench.default_jobs({}) == 4
+    assert bench.default_jobs({"SNIPE_MODEL_JOBS": "2"}) == 2
+
+
+@pytest.mark.parametrize("text", ["", "two", "0", "-1", "2.5"])
+def test_default_jobs_garbled_fails(text):
+    with pytest.raises(ValueError):
+        bench.default_jobs({"SNIPE_MODEL_JOBS": text})

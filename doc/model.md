@@ -14,7 +14,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 
 ## Runs and fits
 
-Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (or, run alone with `--corner`, the loop bench's own header and netlist of the corner, written under `build/`), except the lock runs, which run the behavioural models. The bench writes no cache and takes no result from another bench. Its runs go side by side up to `--jobs` at once (4 by default, 2 in `make model`); each ngspice run, each harness build and each model run holds one slot. The bench and every run it starts are at a lowered priority (`--niceness`, 10 by default), which the runs take from the bench; the run pool holds its ngspice runs to the machine's cores with the other benches' runs.
+Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (or, run alone with `--corner`, the loop bench's own header and netlist of the corner, written under `build/`), except the lock runs, which run the behavioural models. The bench writes no cache and takes no result from another bench. Its runs go side by side up to `--jobs` at once (4 by default, or `SNIPE_MODEL_JOBS` in the environment, 2 in `make model`); each ngspice run, each harness build and each model run holds one slot. The model's five runs in lock (below) each run in a process of their own, side by side, and each prints its CPU. The bench and every run it starts are at a lowered priority (`--niceness`, 10 by default), which the runs take from the bench; the run pool holds its ngspice runs to the machine's cores with the other benches' runs.
 
 | Run | Deck | Gives | Used by |
 |---|---|---|---|
@@ -25,6 +25,22 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `fit_release` | the loop bench's freqdet deck | release delay | lock runs |
 | `tdc_noise`, `tdc_edge`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
 | `lock_n8`, `lock_n10`, `lock_n15` | the lock-time deck (below) | lock times | figures |
+| `model_lock`, `model_halved`, `model_doubled`, `model_probe8` | the reference-cycle model in lock at every N with the probe of σ/4, the same with the DCO's white FM halved and doubled, and at N = 10 with the probe of σ/8 | bandwidth, peaking, σ | figures |
+| `model_noise` | the same model at N = 15 without a probe, with every source and with none | the TDC residual's spectrum, the model's own jitter, the limit cycle | jitter |
+
+The noise budget's `noise` and `noise_cap` decks run side by side.
+
+### Plots
+
+The bench writes three plots into its run folder at its corner, each with a footer line that names its run: the commit (`uncommitted` with changed files, `no git` without a repository), the corner and the source.
+
+| File | Shows | Source |
+|---|---|---|
+| `model_transfer_C.png` | \|H\| at every N, LOCKGAIN in lock, probe σ/4 | model on transistor fits |
+| `phase_noise_C.png` | L(f) of each noise source at 4.6875 GHz through the model's transfer at N = 15, the TDC residual from `model_noise`, and the free-running DCO | noise sources from transistors, model transfer |
+| `lock_time_C.png` | the PFD error from each request of the three lock runs, at the race offset measured on transistors | model |
+
+`make model` also writes the transfer plot to `doc/plots/model_transfer_tt.png`, and `make lock` and `make noise` write theirs (the lock-time model alone at a race offset of 0 ps, and the noise budget with the linear loop), each naming its run the same way.
 
 Each DCO segment lasts 4.5 slow periods, 1.6 × (100 ps + 5 ps × band), which is longer than the ring's period at ss. Its period is read from the ph0 rising edges after 1.5 slow periods of settling, on trap with a 4 ps step limit and KLU. After a switch between two bands the period is still off by about 0.1 ps in the first periods and by 10 to 30 fs after 1.5 slow periods. A window of 3 slow periods holds at least three edges at ss, where a slow period is about 1.1 periods at N = 8's band (DCO, the dco bench's ss codes). The staircase's 20 offsets within ±9.5 ps read the sign threshold and the first code edge on each side to 1 ps at every corner. At 14 and 18 ps the staircase reads the next edges on the 4 ps grid of the earlier 64-offset sweep. The four offsets beyond give the mean step, and the last one lies inside the tt range. Edges beyond 18 ps are read on that coarser grid, which the model's readings in lock (σ about 1.3 ps at tt) do not reach. The run ends 50 ps after its last reading.
 
