@@ -48,7 +48,7 @@ The bench runs in two stages, each run a plain ngspice deck with one thread in i
 
 Each run holds its first code from time 0, parks the ring with hold, releases it at 400 ps and then steps through its bands. After a code edge a window opens once the switches have settled. Where a switch opens, this takes 0.6 periods of band 0 at fine 0 (the code buffer's delay, which follows the corner as that period does) and 0.5 periods of the code, since an open plate floats until its node has pushed it below vss. Where switches only close, it takes 1.2 and 0.15 periods. A window lasts 1.1 periods. A run's first window opens no earlier than 1.5 periods after the release, which leaves out the ring's first period (5% off at band 0 and 0.4% at band 127), and lasts 3 periods, since at band 0 the period still moves by 0.1% from one to the next in the first periods after the release. The split points give each run an equal share of the sweep's CPU at tt.
 
-A window's frequency comes from every full period in it of ph0 to ph3, at 30, 50 and 70% of vdd, rising and falling. These are 24 crossings a period, no two more than 0.07 periods apart, so a window of 1.1 periods holds at least one full period while the table's period is up to 2.8% short. The bench merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands), the CPU time of each run, `cpu_s` (all five) and `cpu_chain_s` (the table, then the longest sweep run). It writes the band table `dco_bands.csv` into the bench folder. A failed run, an ngspice error or abort in a log, a missing or garbled file, a window without a full period, a table whose periods do not rise with the band, or a code missing from the runs or in two of them fails the bench. `benches/dco.py --post` gives the figures again from a bench run's folders.
+A window's frequency comes from every full period in it of ph0 to ph3, at 30, 50 and 70% of vdd, rising and falling. These are 24 crossings a period, no two more than 0.07 periods apart, so a window of 1.1 periods holds at least one full period while the table's period is up to 2.8% short. The bench merges the runs and prints `fmin_ghz` (band 127 at fine 127), `fmax_ghz` (band 0 at fine 0) and `overlap_pct` (least overlap of adjacent bands), the CPU time of each run, `cpu_s` (all five) and `cpu_chain_s` (the table, then the longest sweep run). It writes the band table `dco_bands.csv` and its tuning plot `dco_tuning.png` into the bench folder; the plot's title names its run (commit, corner and wire setting, transistors). A failed run, an ngspice error or abort in a log, a missing or garbled file, a window without a full period, a table whose periods do not rise with the band, or a code missing from the runs or in two of them fails the bench. `benches/dco.py --post` gives the figures again from a bench run's folders.
 
 | Run | Bands | CPU, tt, wscale 1, 085d7fd | CPU, tt, wscale 1, 1bec6b9 | CPU, tt, wscale 2, 085d7fd | CPU, tt, wscale 2, 1bec6b9 |
 |---|---|---|---|---|---|

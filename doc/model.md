@@ -183,7 +183,7 @@ The bias points of the ring's `.noise` converge at 16 a cycle at every corner (t
 | 14 | 11/16 | 7.92 ± 0.14 | 1.08 | 0.928 | 10.83, 5.21 | 3.79, 1.50 |
 | 15 | 11/16 | 9.23 ± 0.31 | 1.12 | 0.884 | 14.44, 5.66 | 4.04, 1.42 |
 
-The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock from the standalone run of commit 7cf67e1, with the same pair in lock.
+The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock from the standalone run of commit 7cf67e1, with the same pair in lock; the bench now writes this plot into its run folder at each run (Plots).
 
 ![model transfer](plots/model_transfer_tt.png)
 
@@ -258,4 +258,16 @@ CPU of each run at each corner in the three `signoff sim` runs of commit c703bd0
 
 At ff the bench is 14% over its 2400 s and its chain 3% over 1000 s, the fine runs (`dco_fine0`, 508 s) being longest at ff's high bands (failure note on the model bench's CPU). In the clean-clone `.ci/run` of commit fca3ffa the bench ran at its lowered priority behind the loop's runs, and none of its three corners finished within the sign-off's 115 minutes. Its ngspice runs waited in the run pool behind the other benches', so its `isf` decks started only about 110 minutes into the sign-off; at the time-out ss had printed its fits and noise sources and was in its model part, and tt and ff had printed nothing.
 
-The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest), then the model and its jitter runs. The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.
+CPU of each run in the `signoff sim` run of commit 3b7026d at tt (`SNIPE_MODEL_JOBS=2`), with four other workers' benches on the machine at a load of 8 to 9 on 8 cores. Every figure and fit that it printed is the same as in the clean-clone run of 8a4eb11 (Results). The machine counted 2.5 times the CPU of that run's, so the seconds compare only within the run: with the model's runs in lock one after the other, as before, and the two noise decks in series, the same runs give a chain of 1127 s.
+
+| Run | tt (s) |
+|---|---|
+| `dco_bands`, `dco_n15_0`, `dco_fine0` | 215, 43, 391 |
+| `tdc_staircase`, `fit_release`, `race_offset` | 501, 24, 129 |
+| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 63, 0, 3, 523, 14, 64 |
+| `lock_n8`, `lock_n10`, `lock_n15` | 214, 173, 223 |
+| `model_lock`, `model_halved`, `model_doubled`, `model_probe8`, `model_noise`, `jitter` | 42, 43, 44, 33, 40, 0 |
+| total (`cpu_total_s`) | 2782 |
+| longest chain (`cpu_chain_s`) | 955, against 1127 in series |
+
+The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest, then `noise_cap` beside `noise`), then the longest of the model's runs in lock (failure note on the model bench's CPU). The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.

@@ -134,7 +134,7 @@ The check against the model's own noisy run (8 lanes of 65,536 cycles without th
 
 ## Bench
 
-`model/noise_budget.py` runs at one corner, from signoff's environment or standalone (`make noise` runs tt and writes the plot). Its runs go one after the other, one ngspice thread each, and it prints the CPU time of each run.
+`model/noise_budget.py` runs at one corner, from signoff's environment or standalone (`make noise` runs tt and writes the plot, whose footer line names its run: commit, corner and source). Its runs go one after the other, one ngspice thread each, except `noise` and `noise_cap`, which run side by side, and it prints the CPU time of each run. The model bench writes its own phase-noise plot into its run folder, with the model's transfer at N = 15 in place of the linear loop (Model bench, Plots).
 
 | Run | Deck | CPU at tt (c9149ff) |
 |---|---|---|

@@ -73,3 +73,31 @@ Every printed fit moved by less than its resolution:
 The c0 moved by at most 0.04 codes and t_fine by at most 0.21% (N = 8). The mean step moved by −0.35%. Every reading of the 32 offsets is the reading of that offset in the 64-offset run. Beyond the third edge the edges now come from the coarser grid (late +28, +28, +28, +50 ... +83.5 ps, against +24, +28, +36, +40 ... +88 ps).
 
 At ff the same commit e995d2c (standalone, `--jobs 2`) printed every fit and the noise budget's sources, which come from the schematic (transistors). Against the ff fits of commit a3adaf9 (Results at ff, 64 offsets and 5 slow periods), c0 moved by at most 0.07 codes (N = 14, 62.50 to 62.57) and t_fine by at most 0.1 fs. The mean step went from 4.50 to 4.52 ps. The threshold, the first three edges on each side (+5.0, +11.8, +11.8 and −4.0, −9.0, −11.8 ps), the N = 10 band's ends, first edge, divider delay and release, GAIN (Kp 13/2^6, Ki 9/2^11) and the noise sources stayed the same to the digits printed; the retime delay went from 50.2 to 50.3 ps. The fits took 1548 s of CPU: `dco_bands` 258, `dco_n15_0` 62, `dco_fine0` 657, `tdc_staircase` 553 and `fit_release` 18 s. At ff the fine runs' bands are high (88 at N = 10), where a slow period holds about 2.7 of the ring's periods, so the DCO segments there are long. The noise decks took 60, 0, 3, 581, 6 and 11 s and the lock runs 152, 159 and 148 s. The model part then stopped as before (failure note "Model at ff: sigma and the transfer did not settle"), so the run printed no total, chain or figures.
+
+## The chain, 3b7026d
+
+**What happened.** In the clean-clone run of 8a4eb11 the bench took 1111, 1017 and 1285 s at tt, ss and ff (chains 414, 409 and 484 s) on a machine that counts about 0.42 of the slowest machine's seconds, so it sits at or a little over its 2400 s and its 1000 s chain (the architecture, Run time). The chain was the band run, the N = 15 fine run, the noise decks and then the model's four runs in lock and its noise runs, all in one thread one after the other.
+
+**Attempts.** At tt, `signoff sim signoff/snipe.toml model --corner tt` with `SNIPE_MODEL_JOBS=2`, load 8 to 9 on 8 cores from four other workers. The machine counted 2.5 times the CPU of the run of 8a4eb11, so each change is judged by the same run's per-run CPU.
+
+| Change | Run CPU (s) | Chain (s) | Figures | Kept |
+|---|---|---|---|---|
+| none (the runs of 3b7026d added up as the chain of 8a4eb11 had them) | 2782 | 1127 | | |
+| the five model runs in lock (`model_lock`, `model_halved`, `model_doubled`, `model_probe8`, `model_noise`) each in a process of its own, side by side | 42, 43, 44, 33, 40 | 969 | the same | yes |
+| and `noise` beside `noise_cap` | 14, 64 | 955 | the same | yes |
+| the clk_sd schedule of the model once a ratio and phase, not once a lane (offline, 896 lanes, 3072 cycles) | 2.8 against 2.9 | | bit for bit the same | no: 3 to 4% of one model run |
+
+The run of 3b7026d printed every figure, fit, noise source and lock case of the tt column of the run of 8a4eb11 (Model bench, Results) to its last digit. Its total is 2782 s and its chain 955 s; the chain is 34% of the total, against 37% in the run of 8a4eb11, which at that run's machine would be about 380 s of its 1111 s (an estimate by the ratio, not a run). The model processes' CPU includes their start, about 1 s each.
+
+Levers looked at and not tried, with the reason:
+
+| Lever | CPU it would take off | Why not |
+|---|---|---|
+| the DCO noise halved and doubled at N = 10 only, the figure's ratio | about a quarter of the model runs' CPU | the per-N sensitivity in Model bench, Loop in lock at tt, goes |
+| lock decks at a longer step limit than 2.5 ps | a part of the 610 s of lock runs | the race is resolved to one time step, so the searches move |
+| a phase ending nearer 300 ns after the lock | about a fifth of the lock runs | the set is stored at another cycle, so the reloads move |
+| the kick run split over two decks side by side | about 250 s of the chain | the kicks' one least-squares fit changes, and c with it |
+| 32 bias points in place of 64 | about 40 s | the convergence from 32 to 64 points is no longer shown |
+| one harness build for every N | about 40 s, not in `cpu_total_s` | the ratio is a build parameter of the harness |
+
+**Still open.** The chain is 15% shorter; the total is not lower, and at about 0.42 of the slowest machine's seconds it stays at or a little over 2400 s at ff. No run that the figures need was found that could be cut without moving a figure.
