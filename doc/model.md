@@ -14,7 +14,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 
 ## Runs and fits
 
-Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (or, run alone with `--corner`, the loop bench's own header and netlist of the corner, written under `build/`), except the lock runs, which run the behavioural models. The bench writes no cache and takes no result from another bench. Its runs go side by side up to `--jobs` at once (4 by default, 2 in `make model`); each ngspice run, each harness build and each model run holds one slot. The bench and every run it starts are at a lowered priority (`--niceness`, 10 by default), which the runs take from the bench; the run pool holds its ngspice runs to the machine's cores with the other benches' runs.
+Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (or, run alone with `--corner`, the loop bench's own header and netlist of the corner, written under `build/`), except the lock runs, which run the behavioural models. The bench writes no cache and takes no result from another bench. Its runs go side by side up to `--jobs` at once (4 by default, or `SNIPE_MODEL_JOBS` in the environment, 2 in `make model`); each ngspice run, each harness build and each model run holds one slot. The model's five runs in lock (below) each run in a process of their own, side by side, and each prints its CPU. The bench and every run it starts are at a lowered priority (`--niceness`, 10 by default), which the runs take from the bench; the run pool holds its ngspice runs to the machine's cores with the other benches' runs.
 
 | Run | Deck | Gives | Used by |
 |---|---|---|---|
@@ -25,6 +25,22 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `fit_release` | the loop bench's freqdet deck | release delay | lock runs |
 | `tdc_noise`, `tdc_edge`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
 | `lock_n8`, `lock_n10`, `lock_n15` | the lock-time deck (below) | lock times | figures |
+| `model_lock`, `model_halved`, `model_doubled`, `model_probe8` | the reference-cycle model in lock at every N with the probe of σ/4, the same with the DCO's white FM halved and doubled, and at N = 10 with the probe of σ/8 | bandwidth, peaking, σ | figures |
+| `model_noise` | the same model at N = 15 without a probe, with every source and with none | the TDC residual's spectrum, the model's own jitter, the limit cycle | jitter |
+
+The noise budget's `noise` and `noise_cap` decks run side by side.
+
+### Plots
+
+The bench writes three plots into its run folder at its corner, each with a footer line that names its run: the commit (`uncommitted` with changed files, `no git` without a repository), the corner and the source.
+
+| File | Shows | Source |
+|---|---|---|
+| `model_transfer_C.png` | \|H\| at every N, LOCKGAIN in lock, probe σ/4 | model on transistor fits |
+| `phase_noise_C.png` | L(f) of each noise source at 4.6875 GHz through the model's transfer at N = 15, the TDC residual from `model_noise`, and the free-running DCO | noise sources from transistors, model transfer |
+| `lock_time_C.png` | the PFD error from each request of the three lock runs, at the race offset measured on transistors | model |
+
+`make model` also writes the transfer plot to `doc/plots/model_transfer_tt.png`, and `make lock` and `make noise` write theirs (the lock-time model alone at a race offset of 0 ps, and the noise budget with the linear loop), each naming its run the same way.
 
 Each DCO segment lasts 4.5 slow periods, 1.6 × (100 ps + 5 ps × band), which is longer than the ring's period at ss. Its period is read from the ph0 rising edges after 1.5 slow periods of settling, on trap with a 4 ps step limit and KLU. After a switch between two bands the period is still off by about 0.1 ps in the first periods and by 10 to 30 fs after 1.5 slow periods. A window of 3 slow periods holds at least three edges at ss, where a slow period is about 1.1 periods at N = 8's band (DCO, the dco bench's ss codes). The staircase's 20 offsets within ±9.5 ps read the sign threshold and the first code edge on each side to 1 ps at every corner. At 14 and 18 ps the staircase reads the next edges on the 4 ps grid of the earlier 64-offset sweep. The four offsets beyond give the mean step, and the last one lies inside the tt range. Edges beyond 18 ps are read on that coarser grid, which the model's readings in lock (σ about 1.3 ps at tt) do not reach. The run ends 50 ps after its last reading.
 
@@ -167,7 +183,7 @@ The bias points of the ring's `.noise` converge at 16 a cycle at every corner (t
 | 14 | 11/16 | 7.92 ± 0.14 | 1.08 | 0.928 | 10.83, 5.21 | 3.79, 1.50 |
 | 15 | 11/16 | 9.23 ± 0.31 | 1.12 | 0.884 | 14.44, 5.66 | 4.04, 1.42 |
 
-The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock from the standalone run of commit 7cf67e1, with the same pair in lock.
+The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock from the standalone run of commit 7cf67e1, with the same pair in lock; the bench now writes this plot into its run folder at each run (Plots).
 
 ![model transfer](plots/model_transfer_tt.png)
 
@@ -242,4 +258,16 @@ CPU of each run at each corner in the three `signoff sim` runs of commit c703bd0
 
 At ff the bench is 14% over its 2400 s and its chain 3% over 1000 s, the fine runs (`dco_fine0`, 508 s) being longest at ff's high bands (failure note on the model bench's CPU). In the clean-clone `.ci/run` of commit fca3ffa the bench ran at its lowered priority behind the loop's runs, and none of its three corners finished within the sign-off's 115 minutes. Its ngspice runs waited in the run pool behind the other benches', so its `isf` decks started only about 110 minutes into the sign-off; at the time-out ss had printed its fits and noise sources and was in its model part, and tt and ff had printed nothing.
 
-The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest), then the model and its jitter runs. The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.
+CPU of each run in the `signoff sim` run of commit 3b7026d at tt (`SNIPE_MODEL_JOBS=2`), with four other workers' benches on the machine at a load of 8 to 9 on 8 cores. Every figure and fit that it printed is the same as in the clean-clone run of 8a4eb11 (Results). The machine counted 2.5 times the CPU of that run's, so the seconds compare only within the run: with the model's runs in lock one after the other, as before, and the two noise decks in series, the same runs give a chain of 1127 s.
+
+| Run | tt (s) |
+|---|---|
+| `dco_bands`, `dco_n15_0`, `dco_fine0` | 215, 43, 391 |
+| `tdc_staircase`, `fit_release`, `race_offset` | 501, 24, 129 |
+| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 63, 0, 3, 523, 14, 64 |
+| `lock_n8`, `lock_n10`, `lock_n15` | 214, 173, 223 |
+| `model_lock`, `model_halved`, `model_doubled`, `model_probe8`, `model_noise`, `jitter` | 42, 43, 44, 33, 40, 0 |
+| total (`cpu_total_s`) | 2782 |
+| longest chain (`cpu_chain_s`) | 955, against 1127 in series |
+
+The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest, then `noise_cap` beside `noise`), then the longest of the model's runs in lock (failure note on the model bench's CPU). The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.
