@@ -42,10 +42,9 @@ KLU = True
 # start errors the settling start covers about the 40 ps: the model follows the settling runs
 # within 4.1 ps, and the PFD's decision point lies within 1.5 ps of zero
 START_SPREAD = 5e-12
-# cycles the settling run goes on past the model's worst count, one debug frame
+# settled window's start past the switch to LOCKGAIN beyond the code's latency, one debug
+# frame: the ff run's lock came a cycle after the model's nominal one (clean-clone run of 8a4eb11)
 SETTLE_MARGIN = 4
-# a settling run that has not settled runs once more, this many times as long
-SETTLE_LONGER = 2
 RESET_RISE = 0.3e-9
 RELEASE_EDGE = 11
 
@@ -151,8 +150,9 @@ def fit_model_restart(runner, corner, fit):
 
 def settle_job_run(runner, corner, fit):
     """Model restart fit, the settling start from the loop model, then the settling run from
-    its word and offset; once more and longer when it has not settled. The settling run writes
-    no gain: the logic runs GAIN from the 40 ps start and LOCKGAIN from its lock, and the loop
+    its word and offset, for as long as puts its settled window after the switch to LOCKGAIN;
+    once more, longer by what it lacks, when it has not settled. The settling run writes no
+    gain: the logic runs GAIN from the 40 ps start and LOCKGAIN from its lock, and the loop
     model switches as it does."""
     fit = fit | fit_model_restart(runner, corner, fit)
     excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N,
@@ -160,13 +160,15 @@ def settle_job_run(runner, corner, fit):
                                                    error_spread=START_SPREAD,
                                                    first=fit["model_first"],
                                                    lock_gains=loop_model.LOCK_GAIN_RESET)
+    lock, after = loop_model.lock_settling(fit["t_fine"], fit["t_tdc"], N, loop_model.GAIN_RESET,
+                                           loop_model.LOCK_GAIN_RESET, STEP, excess,
+                                           switch_delay(), error_spread=START_SPREAD,
+                                           first=fit["model_first"])
     word = cosim.fine_word(fit["model_word"] + SD_HALF + excess)
-    nominal = loop_model.transient(fit["t_fine"], fit["t_tdc"], N, loop_model.GAIN_RESET,
-                                   np.zeros(model_cycles + SETTLE_MARGIN), STEP, excess,
-                                   fit["model_first"], lock_gains=loop_model.LOCK_GAIN_RESET)
-    start = {"excess": excess, "model_cycles": model_cycles, "model_lock": nominal[3]}
+    start = {"excess": excess, "model_cycles": model_cycles, "model_lock": lock,
+             "model_after": after}
     runs = []
-    cycles = settle_length(model_cycles + SETTLE_MARGIN)
+    cycles = first_length(lock, after)
     for label in ("settle", "settle_long"):
         result, _ = loop_run(runner, corner, label, fit, None, word, cycles, True, skew=STEP,
                              tmax=SETTLE_TMAX, start=fit["model_offset"])
@@ -174,12 +176,64 @@ def settle_job_run(runner, corner, fit):
             verdict = settle_test(result, cycles)
         except (SimulationError, ValueError) as error:
             verdict = (False, {"error": str(error)})
-        runs.append({"label": label, "cycles": cycles, "result": result, "settled": verdict[0],
-                     "figures": verdict[1]})
-        if verdict[0]:
+        run = {"label": label, "cycles": cycles, "result": result, "settled": verdict[0],
+               "figures": verdict[1], "lock": run_lock(result)}
+        runs.append(run)
+        if verdict[0] or label == "settle_long":
             break
-        cycles = settle_length(SETTLE_LONGER * cycles)
+        cycles = continued_length(run, after)
+        if cycles is None:
+            break
     return fit, start, runs
+
+
+def switch_delay(n=N):
+    """Updates from the switch to LOCKGAIN to the settled window's first: the code's latency to
+    the DCO in whole cycles, and the margin."""
+    return math.ceil(loop_model.latency(n) / T_REF) + SETTLE_MARGIN
+
+
+def first_length(lock_cycle, after=0, n=N):
+    """Compared cycles of a settling run whose lock rule holds at lock_cycle (1 = first compared
+    cycle), so that LOCKGAIN runs from the next update and the settled window, 16 updates that
+    start switch_delay() updates after the switch and end at the last whole debug frame, lies
+    wholly after it and at least `after` cycles past the switch (the model's settled count)."""
+    for name, value in (("lock cycle", lock_cycle), ("count after the lock", after)):
+        if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or value < 0:
+            raise ValueError(f"{name} must be a whole number of cycles, got {value!r}")
+    if lock_cycle < 1:
+        raise ValueError(f"lock cycle must be 1 or later, got {lock_cycle!r}")
+    switch = int(lock_cycle) + 1
+    return settle_length(switch + max(int(after),
+                                      switch_delay(n) + loop_model.SETTLE_WINDOW - 1))
+
+
+def run_lock(result):
+    """The cycle at which the logic's lock rule held in a settling run (1 = first compared
+    cycle): the one before `locked` first reads high, since LOCKGAIN runs from the update of
+    that cycle; None when it never does."""
+    locked = list(result.get("locked", []))
+    return locked.index(1) if 1 in locked else None
+
+
+def continued_length(run, after, n=N):
+    """Length of the second settling run after one that has not settled, from what the first
+    one lacks: a window that held the switch moves past the switch the run showed, and a run
+    that never locked takes the lock at the earliest the rule allows after its last reading of
+    more than two taps, both with the model's count after the switch. None when the run shows
+    nothing missing that more cycles give (its window lay after the switch, or no window)."""
+    figures = run["figures"]
+    if "error" in figures:
+        return None
+    lock = run["lock"]
+    if lock is None:
+        bad = [k + 1 for k, (taps, _) in enumerate(run["result"]["readings"])
+               if taps > loop_model.LOCK_TAPS]
+        lock = (bad[-1] if bad else 0) + loop_model.LOCK_COUNT_RESET
+    elif figures["first"] + 1 >= lock + 1 + switch_delay(n):
+        return None
+    cycles = first_length(lock, after, n)
+    return cycles if cycles > run["cycles"] else None
 
 
 # closed-loop decks
@@ -530,24 +584,31 @@ def report_settle(runner, fit, start, runs):
     print(f"model restart at fine {round(fit['code'])}: period {fit['model_period'] * 1e12:.3f} ps,"
           f" word {fit['model_word']:.4f}, offset {fit['model_offset'] * 1e12:.1f} ps,"
           f" first reading {fit['model_first']}")
-    model_lock = "none" if start["model_lock"] is None else f"cycle {start['model_lock'] + 1}"
     print(f"settling start: preset excess {start['excess']:.2f} LSB, model count"
-          f" {start['model_cycles']} cycles, model lock at {model_lock}")
+          f" {start['model_cycles']} cycles, model lock at cycle {start['model_lock']} at latest"
+          f" (LOCKGAIN from cycle {start['model_lock'] + 1}), settled {start['model_after']}"
+          f" cycles after the switch")
     for run in runs:
         errors, figures = run["result"]["errors"], run["figures"]
-        print(f"{run['label']}: {run['cycles']} cycles, start error {errors[0] * 1e12:.1f} ps,"
+        lock = run["lock"]
+        print(f"{run['label']}: {run['cycles']} cycles, lock at cycle"
+              f" {'none' if lock is None else lock} (model {start['model_lock']}), start error"
+              f" {errors[0] * 1e12:.1f} ps,"
               f" last 16 errors {np.round(errors[-loop_model.SETTLE_WINDOW:] * 1e12, 1).tolist()} ps")
         if "error" in figures:
             print(f"{run['label']}: no settled test ({figures['error']})")
             continue
-        lock = run["result"]["locked"]
-        print(f"{run['label']}: locked from cycle {lock.index(1) + 1 if 1 in lock else 'none'}")
+        print(f"{run['label']}: locked from cycle {'none' if lock is None else lock + 1}")
         word = settled_word(run["result"])["integ"]
-        print(f"{run['label']}: integrator {word:.4f} at cycle {figures['last']}, over cycles"
-              f" {figures['first']} to {figures['last']}: readings {figures['late']} late and"
+        print(f"{run['label']}: integrator {word:.4f} at cycle {figures['last']}, window cycles"
+              f" {figures['first'] + 1} to {figures['last']} (word from cycle {figures['first']}):"
+              f" readings {figures['late']} late and"
               f" {figures['early']} early, trend {figures['trend'] * 1e12:.3f} ps a cycle, word"
               f" moved {figures['move']:.4f} LSB, worst error {figures['worst'] * 1e12:.2f} ps,"
               f" {'settled' if run['settled'] else 'not settled'}")
+    if not runs[-1]["settled"] and len(runs) == 1:
+        print(f"{runs[0]['label']}: no second run, since the run shows nothing that more cycles"
+              " give")
     last = runs[-1]
     errors, figures = last["result"]["errors"], last["figures"]
     print(f"settle_cycles = {last['cycles']}")

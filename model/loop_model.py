@@ -286,6 +286,59 @@ def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_
     return best
 
 
+def settled_after_switch(errors, words, readings, switch, delay):
+    """Fewest cycles after the switch (first update on the lock pair, 1 = first cycle) at which
+    a window ends settled, counting only windows whose first update comes delay updates or more
+    after the switch, and every later window of the run settled too; None when the run's last
+    window is not."""
+    if not len(errors) == len(words) == len(readings):
+        raise ValueError(f"errors, words and readings differ in length: {len(errors)},"
+                         f" {len(words)}, {len(readings)}")
+    found = None
+    # window ending at cycle last: updates last - 15 to last
+    for last in range(len(errors), switch + delay + SETTLE_WINDOW - 2, -1):
+        move = words[last - 1] - words[last - SETTLE_WINDOW - 1]
+        if not settle_window(errors[last - SETTLE_WINDOW:last], move,
+                             readings[last - SETTLE_WINDOW:last])[0]:
+            break
+        found = last
+    return None if found is None else found - switch
+
+
+def lock_settling(t_fine, t_tdc, n, gains, lock_gains, error0, excess, delay,
+                  error_spread=10e-12, excess_spread=0.04, horizon=200, first=None):
+    """The lock cycle and the settled count after the switch to lock_gains, at worst over start
+    errors within error_spread and excesses within excess_spread of the given ones.
+
+    Returns the latest cycle at which the lock rule holds (1 = first compared cycle; the lock
+    pair runs from the next update on) and the most cycles after that switch to the end of the
+    first window that lies delay updates or more past it and from which every window is
+    settled. A start that does not lock, or does not settle after its lock, within the horizon
+    raises ValueError.
+    """
+    if not isinstance(delay, int) or isinstance(delay, bool) or delay < 0:
+        raise ValueError(f"delay must be a whole number of updates, got {delay!r}")
+    for name, value in (("error0", error0), ("excess", excess), ("error_spread", error_spread),
+                        ("excess_spread", excess_spread)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
+    latest, most = 0, 0
+    offsets = np.zeros(horizon)
+    for de in (-error_spread, 0.0, error_spread):
+        for dl in (-excess_spread, 0.0, excess_spread):
+            *run, lock_at = transient(t_fine, t_tdc, n, gains, offsets, error0 + de, excess + dl,
+                                      first, lock_gains=lock_gains)
+            if lock_at is None:
+                raise ValueError(f"no lock within {horizon} cycles from a start error"
+                                 f" {(error0 + de) * 1e12:.1f} ps, excess {excess + dl:.2f} LSB")
+            after = settled_after_switch(*run, lock_at + 2, delay)
+            if after is None:
+                raise ValueError(f"not settled within {horizon} cycles after the lock at cycle"
+                                 f" {lock_at + 1}")
+            latest, most = max(latest, lock_at + 1), max(most, after)
+    return latest, most
+
+
 def step_response(t_fine, t_tdc, n, gains, cycles, step):
     """PFD errors after a reference phase step, starting at the step's first edge.
 

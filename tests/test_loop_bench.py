@@ -477,48 +477,122 @@ def test_missing_case_fails():
         read_case("settle_missing")
 
 
-def test_settling_run_goes_on_until_settled(monkeypatch):
+MODEL_RESTART = {"model_word": 106.7, "model_offset": 220e-12, "model_period": 320e-12,
+                 "model_first": -33}
+SS_FIT = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
+
+
+def locked_from(cycle, cycles):
+    """The logic's locked pin per compared cycle, high from cycle on (1 = first)."""
+    return [int(k + 1 >= cycle) for k in range(cycles)]
+
+
+def test_first_length_puts_the_window_after_the_switch():
+    # lock rule at 71: LOCKGAIN from 72, window from 72 + 2 latency + 4 margin = 78 to 93 at
+    # least; the last whole frame falls on a multiple of four, four cycles before the end
+    assert loop.switch_delay() == 6
+    assert loop.first_length(71) == 100
+    assert loop.first_length(75) == 104
+    # a model count after the switch longer than the window moves the end out
+    assert loop.first_length(71, 40) == 116
+    assert loop.first_length(71, 21) == loop.first_length(71)
+    for lock in (71, 75):
+        cycles = loop.first_length(lock)
+        _, first, last = loop.settle_drift(frame_samples([62.0] * 6, cycles), cycles)
+        assert first + 1 >= lock + 1 + loop.switch_delay()
+        assert last - first == 16 and last <= cycles - 4
+
+
+@pytest.mark.parametrize("garbled", [None, 0, -3, 71.5, "71", True])
+def test_first_length_refuses_a_garbled_lock(garbled):
+    with pytest.raises(ValueError):
+        loop.first_length(garbled)
+    with pytest.raises(ValueError):
+        loop.first_length(71, garbled if garbled not in (0,) else -1)
+
+
+def test_run_lock_is_the_cycle_before_locked():
+    assert loop.run_lock({"locked": locked_from(72, 88)}) == 71
+    assert loop.run_lock({"locked": [0] * 52}) is None
+
+
+def test_continued_length_moves_the_window_past_the_run_switch():
+    # ss in the run of 8a4eb11: 88 cycles, window 69 to 84, locked from 72
+    run = {"cycles": 88, "lock": 71, "figures": {"first": 68}, "result": {}}
+    assert loop.continued_length(run, 21) == 100
+    # the same miss with the lock at 75 lacks four more cycles
+    assert loop.continued_length(run | {"lock": 75}, 21) == 104
+    # a window wholly after the switch shows nothing that more cycles give
+    assert loop.continued_length({"cycles": 100, "lock": 71, "figures": {"first": 80},
+                                  "result": {}}, 21) is None
+    assert loop.continued_length({"cycles": 100, "lock": 71, "figures": {"error": "frames"},
+                                  "result": {}}, 21) is None
+
+
+def test_continued_length_without_a_lock_waits_for_the_rule():
+    # last reading of three taps at cycle 30: the rule holds 64 updates later, at cycle 94
+    readings = [(16, 0)] + [(0, 1)] * 28 + [(3, 1)] + [(1, 0)] * 74
+    run = {"cycles": 104, "lock": None, "figures": {"first": 84},
+           "result": {"readings": readings}}
+    assert loop.continued_length(run, 21) == loop.first_length(94, 21) == 120
+    # a bad reading eleven cycles later asks for eleven more, to the next whole frame
+    late = readings[:40] + [(4, 0)] + readings[41:]
+    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 132
+
+
+def settle_job(monkeypatch, verdicts, locks, lock_settling=lambda *args, **options: (71, 21)):
     runs = []
 
     def fake_run(runner, corner, label, fit, gains, word, cycles, behavioural, **options):
         runs.append((label, cycles, gains))
-        return {"label": label}, []
+        return {"label": label, "locked": locked_from(next(locks), cycles)}, []
 
-    def fake_start(t_fine, t_tdc, n, gains, error0, **options):
-        starts.append((gains, options["lock_gains"]))
-        return 0.18, 45
-
-    starts = []
-    verdicts = iter([(False, {"late": 0}), (True, {"late": 8})])
-    monkeypatch.setattr(loop, "fit_model_restart",
-                        lambda runner, corner, fit: {"model_word": 106.7, "model_offset": 220e-12,
-                                                     "model_period": 320e-12, "model_first": -33})
-    monkeypatch.setattr(loop.loop_model, "settling_start", fake_start)
+    monkeypatch.setattr(loop, "fit_model_restart", lambda runner, corner, fit: MODEL_RESTART)
+    monkeypatch.setattr(loop.loop_model, "settling_start", lambda *args, **options: (0.02, 78))
+    monkeypatch.setattr(loop.loop_model, "lock_settling", lock_settling)
     monkeypatch.setattr(loop, "loop_run", fake_run)
+    verdicts = iter(verdicts)
     monkeypatch.setattr(loop, "settle_test", lambda result, cycles: next(verdicts))
-    fit = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
-    _, start, done = loop.settle_job_run(None, None, fit)
-    first = loop.settle_length(45 + loop.SETTLE_MARGIN)
+    return runs, loop.settle_job_run(None, None, SS_FIT)
+
+
+def test_settling_run_goes_on_by_what_it_lacks(monkeypatch):
+    starts = []
+
+    def lock_settling(t_fine, t_tdc, n, gains, lock_gains, error0, excess, delay, **options):
+        starts.append((gains, lock_gains, excess, delay, options["error_spread"]))
+        return 71, 21
+
+    # the run locks four cycles after the model's latest, so its window (81 to 96) holds the
+    # switch's latency and margin: run again with the window moved past the run's switch
+    runs, (_, start, done) = settle_job(monkeypatch, [(False, {"first": 80}), (False, {"first": 84})],
+                                        iter([76, 76]), lock_settling)
     # no gain written: the logic runs GAIN to its lock and LOCKGAIN from it, as the model does
-    assert runs == [("settle", first, None),
-                    ("settle_long", loop.settle_length(loop.SETTLE_LONGER * first), None)]
-    assert starts == [(loop.loop_model.GAIN_RESET, loop.loop_model.LOCK_GAIN_RESET)]
-    assert [run["settled"] for run in done] == [False, True]
-    assert start["excess"] == 0.18 and start["model_cycles"] == 45
-    assert start["model_lock"] is None or 0 <= start["model_lock"] < 45 + loop.SETTLE_MARGIN
+    assert runs == [("settle", 100, None), ("settle_long", 104, None)]
+    assert starts == [(loop.loop_model.GAIN_RESET, loop.loop_model.LOCK_GAIN_RESET, 0.02, 6,
+                       loop.START_SPREAD)]
+    assert [run["lock"] for run in done] == [75, 75]
+    # a failed second run fails plainly, with no third
+    assert [run["settled"] for run in done] == [False, False]
+    assert start == {"excess": 0.02, "model_cycles": 78, "model_lock": 71, "model_after": 21}
 
 
 def test_settling_run_stops_once_settled(monkeypatch):
-    runs = []
-    monkeypatch.setattr(loop, "fit_model_restart",
-                        lambda runner, corner, fit: {"model_word": 106.7, "model_offset": 220e-12,
-                                                     "model_period": 320e-12, "model_first": -33})
-    monkeypatch.setattr(loop.loop_model, "settling_start", lambda *args, **options: (0.18, 45))
-    monkeypatch.setattr(loop, "loop_run", lambda *args, **options: (runs.append(args[2]) or {}, []))
-    monkeypatch.setattr(loop, "settle_test", lambda result, cycles: (True, {}))
-    fit = {"t_fine": 406e-15, "t_tdc": 7.78e-12, "band": 24}
-    _, _, done = loop.settle_job_run(None, None, fit)
-    assert runs == ["settle"] and done[0]["settled"]
+    runs, (_, _, done) = settle_job(monkeypatch, [(True, {"first": 80})], iter([72]))
+    assert runs == [("settle", 100, None)] and done[0]["settled"]
+
+
+def test_settling_run_after_the_switch_is_not_run_again(monkeypatch):
+    runs, (_, _, done) = settle_job(monkeypatch, [(False, {"first": 80})], iter([72]))
+    assert runs == [("settle", 100, None)] and not done[0]["settled"]
+
+
+def test_settling_run_without_a_model_lock_fails(monkeypatch):
+    def no_lock(*args, **options):
+        raise ValueError("no lock within 200 cycles")
+
+    with pytest.raises(ValueError):
+        settle_job(monkeypatch, [], iter([]), no_lock)
 
 
 def test_dj_on_the_reference_grid_shows_a_period_error():

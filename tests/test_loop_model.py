@@ -323,3 +323,47 @@ def test_lock_rule_is_the_logic_reset_rule():
     text = (ROOT / "rtl" / "snipe_ctrl.sv").read_text()
     assert f"lock_count  <= 8'd{model.LOCK_COUNT_RESET};" in text
     assert f"if (taps <= 5'd{model.LOCK_TAPS}) begin" in text
+
+
+# lock cycle and settled count after the switch
+
+TT_FIT = (238.3e-15, 5.69e-12, 10)
+
+
+def test_settled_after_switch_counts_windows_past_the_delay():
+    errors, words, readings = limit_cycle(60)
+    errors[:30] = 30e-12
+    # settled from the window of cycles 31 to 46; with the switch at 35 and a delay of 4 the first
+    # window counted ends at 54
+    assert model.settled_after_switch(errors, words, readings, 20, 4) == 46 - 20
+    assert model.settled_after_switch(errors, words, readings, 35, 4) == 54 - 35
+    errors[-1] = 30e-12
+    assert model.settled_after_switch(errors, words, readings, 20, 4) is None
+
+
+def test_lock_settling_at_the_tt_fit():
+    excess, _ = model.settling_start(*TT_FIT, PAIR, 40e-12, error_spread=5e-12, first=-33,
+                                     lock_gains=model.LOCK_GAIN_RESET)
+    lock, after = model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, excess, 6,
+                                      error_spread=5e-12, first=-33)
+    # GAIN settles by cycle 41 at tt, but the rule holds only at 75: the window comes after it
+    assert lock == 75
+    assert after == 6 + 15
+    nominal = model.transient(*TT_FIT, PAIR, np.zeros(200), 40e-12, excess, -33,
+                              lock_gains=model.LOCK_GAIN_RESET)
+    assert nominal[3] + 1 <= lock
+
+
+def test_lock_settling_without_a_lock_in_the_horizon_fails():
+    # 60 cycles cannot hold 64 updates in a row
+    with pytest.raises(ValueError):
+        model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, 0.88, 6, horizon=60,
+                            first=-33)
+
+
+@pytest.mark.parametrize("garbled", [{"delay": -1}, {"delay": 2.5}, {"excess": float("nan")},
+                                     {"error0": None}])
+def test_lock_settling_refuses_garbled_input(garbled):
+    options = {"error0": 40e-12, "excess": 0.88, "delay": 6} | garbled
+    with pytest.raises(ValueError):
+        model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, **options)
