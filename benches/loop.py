@@ -673,6 +673,19 @@ def dj_figures(ph0, compared, period=T_REF / N):
     return measure.tie_pp(edges, period), measure.tie_pp(edges)
 
 
+def chain_cpu(cpu):
+    """CPU of the longest chain: the block fits side by side, then the settling runs beside the
+    longer of the transistor run and the behavioural step run. The transistor run waits for the
+    block fits and for the restart fit, which follows the DCO fit alone."""
+    if "transistor" not in cpu:
+        raise SimulationError("no CPU time of the transistor run")
+    dco = sum(cpu[label] for label in cpu if label.startswith(("fit_bands", "fit_fine")))
+    fits = max(dco, cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
+    settle = fits + cpu.get("fit_model", 0) + cpu.get("settle", 0) + cpu.get("settle_long", 0)
+    step = cpu.get("behavioural_restart", 0) + cpu.get("behavioural_step", 0)
+    return max(settle, max(fits, dco + cpu.get("fit_restart", 0)) + max(cpu["transistor"], step))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -695,10 +708,13 @@ def main():
 
 def bench(args, corner, runner, pool):
 
-    # block fits side by side
+    # block fits side by side; the transistor restart fit reads only the DCO fit's band, fine
+    # code and t_fine, so it starts once that is done
     jobs = [pool.submit(job, runner, corner) for job in (fit_dco, fit_tdc, fit_release)]
-    fit = {}
-    for job in jobs:
+    fit = jobs[0].result()
+    if args.only != "settle":
+        restart_job = pool.submit(fit_restart, runner, corner, dict(fit))
+    for job in jobs[1:]:
         fit |= job.result()
     gains = run_gains()
     print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, fine step {fit['t_fine'] * 1e15:.1f} fs,"
@@ -722,7 +738,7 @@ def bench(args, corner, runner, pool):
         return 0
 
     # The transistor runs take their word and their reference shift from the restart fit.
-    fit |= fit_restart(runner, corner, fit)
+    fit |= restart_job.result()
     print(f"restart at fine {fit['restart_code']}: DCO period {fit['restart_period'] * 1e12:.3f} ps")
     print(f"transistor word {fit['word']:.3f} (model table {fit['code']:.3f}), restart offset"
           f" {fit['offset'] * 1e12:.1f} ps (model {predicted * 1e12:.1f} ps)")
@@ -766,15 +782,7 @@ def bench(args, corner, runner, pool):
     top = [line for line in join_continuations("\n".join(deck)) if not line.startswith((" ", "\t"))]
     print(f"devices = {device_count([corner.netlist.read_text(), chr(10).join(deck)], top_level(top))}")
 
-    # longest chain: the block fits side by side, then the settling run beside the restart
-    # fit and the transistor run, with the behavioural step run beside the transistor run
-    cpu = runner.cpu
-    fits = max(sum(cpu.get(label, 0) for label in cpu if label.startswith(("fit_bands", "fit_fine"))),
-               cpu.get("fit_tdc", 0), cpu.get("fit_release", 0))
-    chain = fits + max(cpu.get("fit_model", 0) + cpu.get("settle", 0) + cpu.get("settle_long", 0),
-                       cpu.get("fit_restart", 0) + max(cpu["transistor"],
-                                                       cpu.get("behavioural_restart", 0)
-                                                       + cpu.get("behavioural_step", 0)))
+    chain = chain_cpu(runner.cpu)
     print(f"cpu_chain_s = {chain:.0f}")
     # every run, the harness builds and this script
     print(f"cpu_s = {bench_cpu():.0f}")

@@ -859,3 +859,17 @@ def test_behavioural_restart_without_an_error_fails(monkeypatch):
     built, decks, runner = fake_behavioural(monkeypatch, float("nan"))
     with pytest.raises(ValueError):
         loop.behavioural_run(runner, SimpleNamespace(vdd=VDD), STEP_FIT, loop.run_gains())
+
+
+def test_chain_starts_the_restart_fit_after_the_dco_fit():
+    cpu = {"fit_bands": 100, "fit_fine0": 150, "fit_tdc": 400, "fit_release": 50,
+           "fit_restart": 300, "transistor": 1600, "behavioural_restart": 1,
+           "behavioural_step": 2, "fit_model": 200, "settle": 1400}
+    # the restart fit follows the DCO fit (250 s), so the transistor run starts at 550 s
+    assert loop.chain_cpu(cpu) == 250 + 300 + 1600
+    # a restart fit shorter than the other fits waits for them
+    assert loop.chain_cpu(cpu | {"fit_restart": 100}) == 400 + 1600
+    # the settling branch, with a second run, when it is the longer
+    assert loop.chain_cpu(cpu | {"settle_long": 1000}) == 400 + 200 + 1400 + 1000
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.chain_cpu({key: value for key, value in cpu.items() if key != "transistor"})
