@@ -34,8 +34,8 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, three taps and more outside the logic's lock rule (at most two taps for 64 updates in a row), so it writes no gain and the logic runs as it does after a closing restart: GAIN at its reset value 0x347A (Kp 3/2^4, Ki 7/2^10) until `locked` sets, and LOCKGAIN from then on. The loop model that sets the run's preset and length switches at the same rule. Neither word alone is short at every corner from the 40 ps start: the loop model's worst count to the settled test is 95, 76 and 138 cycles at tt, ss and ff with LOCKGAIN alone and 41, 190 and 89 with GAIN alone, against 41, 78 and 90 with the switch (failure note on the loop bench's CPU, attempts 23 to 27). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
-2. Settling run, beside steps 3 and 4, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, twice as long, and the bench reports the longer run.
-3. Restart fit: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
+2. Settling run, beside steps 3 to 5, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, longer by what it lacks (next section), and the bench reports the second run.
+3. Restart fit, as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits: the whole transistor deck (`pll_core` with every block on transistors, codes and controls through kit buffers) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
 5. Behavioural step run (DR16), beside step 4: a behavioural restart fit first runs the behavioural step model above with both gains zero at the integer code nearest the fitted one, for three compared cycles, as step 3 does on transistors. Its first error is the model's own restart offset, and the second interval (N periods less T_ref, from the errors) gives its word. The step run then takes the transistor run's pair in lock and the same 40 ps step from cycle 11 on (applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held), from its own word and with the reference after the release moved by its own offset, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. The two runs take a few seconds of CPU, so they do not lengthen the longest chain. A failed or short run fails the bench.
 
@@ -56,8 +56,8 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `settle_drift_lsb` | settling | integrator word of the last debug frame less that of the frame 16 compared cycles before it, in fine LSB |
 | `settle_trend_ps_per_cycle` | settling | straight-line slope of the PFD errors of those 16 updates |
 | `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
-| `settle_cycles` | settling | compared cycles of the settling run (the longer run when there were two) |
-| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs beside the restart fit and the longer of the transistor run and the behavioural step run; the CPU time of every run is printed too (`cpu behavioural_step`) |
+| `settle_cycles` | settling | compared cycles of the settling run (the second run when there were two); the bench prints beside it the lock cycle of the run and of the model, and beside the settled test's figures the compared cycles of its window |
+| `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs, beside the longer of the transistor run and the behavioural step run, which start after the block fits and after the restart fit, itself started after the DCO fit; the CPU time of every run is printed too (`cpu behavioural_step`) |
 
 The settled test is one function of the loop model (`settle_window`), used by the model's count and by the bench. Over a window of 16 updates:
 
@@ -76,15 +76,28 @@ After a start error, the integrator ends the pull-in off its settled word by abo
 
 The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run of Loop bench: earlier runs (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop. The bench takes the first reading from the model restart fit, which reads it on the same deck with the same skew: -33 at ss too, in the runs of 3c0dd05 and d9e413c.
 
-| Corner (fit) | 40 ps, no excess | excess | 40 ps with excess, nominal and worst | lock rule holds, nominal | settling run |
-|---|---|---|---|---|---|
-| tt | 76 | 0.88 LSB | 38, 41 | cycle 75 | 52 cycles |
-| ss | 64 | 0.02 LSB | 72, 78 | cycle 71 | 88 cycles |
-| ff | 99 | 0.74 LSB | 86, 90 | cycle 77 | 100 cycles |
+The settled window must lie wholly after the logic's switch from GAIN to LOCKGAIN. In the clean-clone run of 6d0f16f the ss run of 88 cycles failed its settled test only because its window (cycles 69 to 84) held the switch at cycle 72, with a trend of 0.197 ps a cycle, while its own last 16 errors, all after the switch, had 0.027. At tt the loop settles on GAIN by cycle 41 in the model, but the lock rule holds only at cycle 75, so a run that ends earlier never sets `locked`. The run's length is therefore set from the lock cycle that the loop model gives (`lock_settling`, which switches words at the logic's rule):
 
-Counts are compared cycles from the loop model with GAIN's reset word to the lock rule and LOCKGAIN's from the next update, and the fits of the clean-clone run of fca3ffa, first reading -33, over start errors within ±5 ps and excesses within ±0.04 LSB; 17 is the fewest the 16-cycle window allows. At tt the loop settles on GAIN before the rule holds, and the run ends before the switch; the model's count covers every length from it to 200 cycles, across the switch. At ss and ff the settled test passes only on LOCKGAIN.
+| Term | Cycles | Reason |
+|---|---|---|
+| lock cycle L | latest over the start spread | the cycle at which the rule holds in the model, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, as for the excess |
+| switch | L + 1 | LOCKGAIN runs from the next update, as in the logic |
+| code latency | 2 | an update's code reaches the DCO 1.5 cycles later (4.8 ns at N = 10), so the next two errors still carry GAIN's codes |
+| margin | 4 | one debug frame: in the run of 8a4eb11 the ff run's lock came a cycle after the model's nominal one |
+| window | 16 | the settled test's updates, from the switch plus 6 on; where the model's count of cycles from the switch to the first settled window (every later one settled too) is longer, that count |
+| frame lag | 4 to 7 | the window ends at the last whole debug frame, on a multiple of four, four to seven cycles before the run's end |
 
-The integrator is read from the debug frames, which come every four cycles and show a word four to seven cycles after its update, so the run lasts until its last whole frame reaches the model's worst count and one frame more: 4 · ceil((count + 4) / 4) + 4 cycles. A run that ends unsettled runs once more, twice as long.
+The run lasts 4 · ceil((L + 1 + max(21, A)) / 4) + 4 cycles, with A the model's count after the switch: a lock at cycle 71 gives 100 cycles, one at 75 gives 104. A start that does not lock, or does not settle after its lock, within the model's 200 cycles fails the bench; it never gives a short run.
+
+| Corner | excess | count to the settled test, worst | lock rule holds, latest | count after the switch | settling run | run: `locked` from cycle |
+|---|---|---|---|---|---|---|
+| tt | 0.88 LSB | 41 | cycle 75 | 21 | 104 cycles (52 before) | 75 |
+| ss | 0.02 LSB | 78 | cycle 72 | 21 | 100 cycles (88 before) | 72 |
+| ff | 0.96 LSB | 89 | cycle 78 | 21 | 104 cycles (100 before) | 79 |
+
+Counts are compared cycles from the loop model with GAIN's reset word to the lock rule and LOCKGAIN's from the next update, with the block fits and first reading (-33) of the development runs of the settling run alone at commit 6b5044a (fits equal to those of the clean-clone run of 8a4eb11), as the bench printed them. The count to the settled test covers every window, across the switch too; 17 is the fewest the 16-cycle window allows. After the switch the model settles at once, at 21 cycles, the window's first that the latency and margin allow, so the lock cycle sets the length at every corner. In those runs each corner settled at its first length, with `locked` set by the logic at the latest switch of the model at ff and a cycle before it at tt and ss, and the window wholly after it (failure note on the settling run's length).
+
+A run that ends unsettled goes on only by what it lacks. If its window started before the run's own switch plus 6 (`locked` reads high from the switch's cycle), the run is made again with the length that the same rule gives from the run's own lock cycle; if the run never locked, from the earliest lock its readings allow, 64 updates after its last reading of more than two taps. A run whose window lay wholly after the switch, or that gave no settled test, shows nothing that more cycles give: it is not run again, and the settled test fails. A second run that has not settled fails it too. The second run starts again from the 40 ps start, since the deck keeps no state to go on from.
 
 ## Results
 

@@ -97,3 +97,5 @@ Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s
 27. The settling run on the logic's reset words as they are: the harness writes no gain, so the logic runs GAIN (0x347A) from the 40 ps start until its lock rule holds (at most two taps for 64 updates in a row, LOCKCFG's reset) and LOCKGAIN (0x141A) from the next update, as after a closing restart. The loop model switches at the same rule (`transient` with `lock_gains`). With the fits of fca3ffa its worst count is 41, 78 and 90 cycles at tt, ss and ff (the rule holds at cycles 75, 71 and 77 at the nominal start), so runs of 52, 88 and 100 cycles, against 104, 84 and 148 with LOCKGAIN alone (attempt 26) and 52, 196 and 96 with GAIN alone (attempt 24). Development runs of the settling run alone (`benches/loop.py --only settle`, commit 'Loop settling run on the reset words', `trtol=0.2`, the three corners side by side with other benches) settled at their first lengths: 52 cycles at tt, before the lock rule held (last 16 errors −0.7 to +2.0 ps, mean +0.77 ps, word moved 0.027 LSB); 88 at ss, `locked` from cycle 72 against the model's 71 (mean +0.21 ps, move 0.014 LSB); 100 at ff, `locked` from cycle 79 against 78 (mean +0.73 ps, move 0.006 LSB). The ff settling run took about 66 minutes beside the others, against about 93 estimated for LOCKGAIN alone. Kept: the chip's own reset words, no gain written, and the shortest worst run of the three choices. Its chain at ff is still near 4600 s with the block fits and the model restart fit, against the 2400 s of the budget.
 
 In the clean-clone `.ci/run` of commit 544e465, with attempt 27 in the tree, the bench took 6263, 6590 and 8358 s at tt, ss and ff, chains 4037, 3349 and 4610 s; the settling runs took 1816, 2819 and 3295 s for 52, 88 and 100 cycles and settled at their first length. The bench is 57 to 109% over its 4000 s a corner, and its chain 40 to 92% over 2400 s.
+
+28. The transistor restart fit starts as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits, and `cpu_chain_s` counts the transistor run from the later of the block fits and the DCO fit plus the restart fit (commit 6ae5340). The transistor branch of the chain shortens by the shorter of the restart fit (410, 322 and 506 s at tt, ss and ff in the clean-clone run of 8a4eb11) and the lead of the longest block fit over the DCO fit, so by nothing where the DCO fit is the longest; the settling branch, now the first length from the lock cycle (failure note on the settling run's length), is unchanged by it. The whole bench was not run with it, so its figures wait for the next CI run.
