@@ -526,7 +526,7 @@ def held(errors, last):
     return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail) <= LOCK_WINDOW))
 
 
-def plot(path, settle, transistor, corner_name, behavioural=None):
+def plot(path, settle, transistor, corner_name, behavioural=None, run=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -549,7 +549,10 @@ def plot(path, settle, transistor, corner_name, behavioural=None):
         axis.grid(True, alpha=0.3)
     axes[1].legend(fontsize=8)
     axes[0].set_ylabel("PFD error fb - ref (ps)")
-    figure.tight_layout()
+    if run is None:
+        run = measure.run_name(corner_name, "transistors, model oscillator in the settling run")
+    figure.text(0.01, 0.01, f"run: {run}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=110)
 
 

@@ -139,3 +139,13 @@ def test_dco_plot_names_its_run(tmp_path, saved):
     dco.plot(table, tmp_path / "tuning.png", RUN)
     assert (tmp_path / "tuning.png").stat().st_size > 0
     assert RUN in texts(saved[-1])
+
+
+def test_lock_transient_plot_names_its_run(tmp_path, saved):
+    import loop as bench
+
+    settle = {"errors": np.linspace(40e-12, 0, 30)}
+    transistor = {"errors": np.concatenate([np.zeros(10), np.linspace(40e-12, 25e-12, 10)])}
+    bench.plot(tmp_path / "lock.png", settle, transistor, "tt", run=RUN)
+    assert (tmp_path / "lock.png").stat().st_size > 0
+    assert RUN in texts(saved[-1])
