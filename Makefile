@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test check loop noise lock model temperature clean
+.PHONY: all venv cells osdi rtl test check loop noise lock model temperature detector-ratios clean
 
 all: venv cells osdi rtl
 
@@ -69,6 +69,17 @@ model: all
 # DCO at each corner's lock codes over -40 to 125 C, not a sign-off bench
 temperature: all
 	$(PYTHON) scripts/dco_temperature.py
+
+# detector at every divide ratio at one corner, not a sign-off bench; every case runs past a
+# failing one, and the table of cases ends the log
+CORNER ?= ss
+RATIOS ?= 8,9,10,11,12,13,14,15
+RATIOS_LOG := $(BUILD)/work/detector-ratios/$(CORNER).log
+detector-ratios: all
+	@mkdir -p $(dir $(RATIOS_LOG))
+	@$(PYTHON) benches/detector.py --corner $(CORNER) --folder detector-ratios --ratios $(RATIOS) \
+	  > $(RATIOS_LOG) 2>&1; status=$$?; \
+	  sed -n '/^cases, last race each:/,$$p' $(RATIOS_LOG); echo "log: $(RATIOS_LOG)"; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Detector bench: the race on transistors with the DCO 0.90 to 1.00% fast and slow of N = 8 and 15,
-and the release checks over every race and the end bands."""
+or of the ratios given by --ratios, and the release checks over every race and the end bands."""
 
+import argparse
 import concurrent.futures
 import os
 import sys
@@ -15,10 +16,15 @@ from snipe_bench import (PHASES, RELEASE_PROBES, RIG_ERRORS, RIG_FIRST_EDGE, RIG
                          race_timing, release_check, release_line, release_window, rig_deck, worst_ps)
 
 REFERENCE = 312.5e6
-RATIOS = (8, 15)
 SIGNS = (+1, -1)
 # raced error, in magnitude on the asked side; less than 1% is the harder case
 WINDOW_PCT = (0.90, 1.00)
+# where no code of the bands searched lies in that window, its inner edge moves in to the outer
+# edge less the fine step at the target, by at most this
+WIDEST_PCT = 0.50
+# a search that knows the raced DCO's shift from its free run keeps this inside both edges, as
+# the shift repeats to 0.002% from code to code
+MARGIN_PCT = 0.01
 FINE_MID = 64
 CODES = 128
 # a halving at least every fourth step closes 128 codes within 28 runs
@@ -29,9 +35,31 @@ END_RELEASES = ((0, 15), (127, 8))
 # nearest band run (band 0 runs 9.5% slower than that at ff, band 127 within 1%), and are read up
 # to N + 3.5 of their own
 END_BOUND = {0: 1.2, 127: 1.1}
-# runs asked for at once, the most a round holds (two codes for each case) and the end releases;
-# DETECTOR_JOBS lowers it
-JOBS = int(os.environ.get("DETECTOR_JOBS", 2 * len(RATIOS) * len(SIGNS) + len(END_RELEASES)))
+
+
+def ratios_of(text):
+    """Divide ratios of --ratios, such as "8,15": distinct integers from 8 to 15."""
+    words = [word.strip() for word in text.split(",")]
+    try:
+        ratios = tuple(int(word) for word in words)
+    except ValueError:
+        raise ValueError(f"ratios {text!r} are not a list such as 8,15") from None
+    if not ratios or any(not 8 <= ratio <= 15 for ratio in ratios) or len(set(ratios)) < len(ratios):
+        raise ValueError(f"ratios {text!r}: distinct ratios from 8 to 15")
+    return ratios
+
+
+def jobs_of(environ, ratios):
+    """Runs asked for at once: the most a round holds (two codes for each case) and the end
+    releases, or DETECTOR_JOBS."""
+    text = environ.get("DETECTOR_JOBS", str(2 * len(ratios) * len(SIGNS) + len(END_RELEASES)))
+    try:
+        jobs = int(text)
+    except ValueError:
+        jobs = 0
+    if jobs < 1:
+        raise ValueError(f"DETECTOR_JOBS {text!r} is not a count of runs")
+    return jobs
 
 # period step of one fine code near fine 64 (detector bench at tt, 085d7fd)
 FINE_STEP = 0.24e-12
@@ -48,27 +76,37 @@ def error_pct(period, ratio):
     return (1.0 / (period * REFERENCE * ratio) - 1.0) * 100.0
 
 
-def in_window(error, sign):
-    return WINDOW_PCT[0] <= sign * error <= WINDOW_PCT[1]
+def in_window(error, sign, inner=WINDOW_PCT[0], outer=WINDOW_PCT[1]):
+    return inner <= sign * error <= outer
 
 
-def target_period(ratio, sign, shift=0.0):
-    """Free-running period whose error plus shift is the window's outer edge."""
+def target_period(ratio, sign, shift=0.0, margin=0.0):
+    """Free-running period whose error plus shift is the window's outer edge less margin."""
     if not 8 <= ratio <= 15 or sign not in SIGNS:
         raise ValueError(f"no case for N {ratio}, sign {sign}")
-    return 1.0 / (REFERENCE * ratio * (1 + (sign * WINDOW_PCT[1] - shift) / 100))
+    return 1.0 / (REFERENCE * ratio * (1 + (sign * (WINDOW_PCT[1] - margin) - shift) / 100))
 
 
-def nearest(points, ratio, sign, shift=0.0):
-    """Code of {code: period} inside the window nearest to the asked error, or None.
+def nearest(points, ratio, sign, shift=0.0, inner=WINDOW_PCT[0], outer=WINDOW_PCT[1]):
+    """Code of {code: period} inside inner to outer nearest to the asked error, or None.
 
     shift is added to each free-running error: the raced DCO's error less the free run's.
     """
     raced = {code: error_pct(points[code], ratio) + shift for code in sorted(points)}
-    inside = [code for code in raced if in_window(raced[code], sign)]
+    inside = [code for code in raced if in_window(raced[code], sign, inner, outer)]
     if not inside:
         return None
     return max(inside, key=lambda code: sign * raced[code])
+
+
+def target_step(points, ratio, target):
+    """Error step in percent between the adjacent codes of {code: period} on either side of
+    target, 0 for a code at target, or None when no such pair was run."""
+    below = [code for code in points if points[code] <= target]
+    above = [code for code in points if points[code] >= target]
+    if not below or not above or min(above) - max(below) > 1:
+        return None
+    return abs(error_pct(points[max(below)], ratio) - error_pct(points[min(above)], ratio))
 
 
 def rising(points, what):
@@ -155,14 +193,18 @@ def fine_step(table, bands):
     return lambda band: FINE_STEP * expected_ratio(bands, band) * share
 
 
-def search(table, ratio, sign, shift=0.0):
-    """Band and fine of the code nearest to the asked error inside the window, as a generator of runs.
+def search(table, ratio, sign, shift=0.0, margin=0.0):
+    """Band, fine, period and the window's inner edge of the code nearest to the asked error
+    inside the window, as a generator of runs.
 
     table holds {(band, fine): free-running period} of every code run, by every case; the
     codes to run next are yielded as a list of ("free", band, fine). The band nearest the
-    target at fine 64 is searched first, then its neighbours.
+    target at fine 64 is searched first, then its neighbours, for a code within 0.90 to 1.00%,
+    each edge margin inside. When none holds one, the window's inner edge moves in to the outer
+    edge less the finest step of the three at the target and twice the margin, and the code
+    nearest to the asked error within it is taken; a step wider than WIDEST_PCT fails.
     """
-    target = target_period(ratio, sign, shift)
+    target = target_period(ratio, sign, shift, margin)
 
     def bands():
         return {band: period for (band, fine), period in table.items() if fine == FINE_MID}
@@ -181,7 +223,8 @@ def search(table, ratio, sign, shift=0.0):
         raise SimulationError(f"N {ratio}: {target * 1e12:.2f} ps outside the bands at fine {FINE_MID}")
     known = bands()
     first = min(known, key=lambda band: (abs(known[band] - target), band))
-    tried = {}
+    inner, outer = WINDOW_PCT[0] + margin, WINDOW_PCT[1] - margin
+    tried, steps = {}, {}
     for band in (first, first + 1, first - 1):
         if not 0 <= band < CODES:
             continue
@@ -196,14 +239,28 @@ def search(table, ratio, sign, shift=0.0):
         tried[band] = fines(band)()
         if not found:
             continue
-        fine = nearest(tried[band], ratio, sign, shift)
+        steps[band] = target_step(tried[band], ratio, target)
+        fine = nearest(tried[band], ratio, sign, shift, inner, outer)
         if fine is not None:
-            return band, fine, tried[band][fine]
+            return band, fine, tried[band][fine], WINDOW_PCT[0]
+    # no code in the window: it reaches in by the finest step at the target, so that the code
+    # next to the target on the inner side of that band lies in it
+    step = min((steps[band] for band in steps if steps[band] is not None), default=None)
+    if step is not None and step + 2 * margin <= WIDEST_PCT:
+        edge = WINDOW_PCT[1] - max(WINDOW_PCT[1] - WINDOW_PCT[0], step + 2 * margin)
+        picks = [(band, fine) for band in steps
+                 for fine in [nearest(tried[band], ratio, sign, shift, edge + margin, outer)] if fine is not None]
+        if picks:
+            band, fine = max(picks, key=lambda code: sign * error_pct(tried[code[0]][code[1]], ratio))
+            return band, fine, tried[band][fine], edge
     near = sorted(((band, fine, error_pct(period, ratio) + shift) for band, points in tried.items()
                    for fine, period in points.items()), key=lambda code: abs(code[2] - sign * WINDOW_PCT[1]))
     shown = ", ".join(f"band {band} fine {fine} {error:+.3f}%" for band, fine, error in near[:3])
+    wide = ("no adjacent codes on either side of it" if step is None
+            else f"fine step there {step:.3f}%, wider than the {WIDEST_PCT:.2f}% a window may reach in")
     raise SimulationError(f"N {ratio}: no code within {sign * WINDOW_PCT[0]:+.2f} to "
-                          f"{sign * WINDOW_PCT[1]:+.2f}% (free run {shift:+.3f}% off the race); nearest {shown}")
+                          f"{sign * WINDOW_PCT[1]:+.2f}% (free run {shift:+.3f}% off the race); {wide}; "
+                          f"nearest {shown}")
 
 
 class Runner(snipe_bench.Runner):
@@ -302,11 +359,11 @@ def end_release(runner, band, ratio, bound, label):
     return release_check(release_window(waves, ratio, vdd, label), ratio, vdd, label)
 
 
-def judge(ratio, sign, fast, valid, steady_pct):
-    """Right sign, or a failure when the raced DCO left the window."""
-    if not in_window(steady_pct, sign):
+def judge(ratio, sign, fast, valid, steady_pct, inner=WINDOW_PCT[0]):
+    """Right sign, or a failure when the raced DCO left the window from inner to 1.00%."""
+    if not in_window(steady_pct, sign, inner):
         raise SimulationError(f"N {ratio}: the raced DCO ran at {steady_pct:+.3f}%, outside "
-                              f"{sign * WINDOW_PCT[0]:+.2f} to {sign * WINDOW_PCT[1]:+.2f}%")
+                              f"{sign * inner:+.2f} to {sign * WINDOW_PCT[1]:+.2f}%")
     return valid and fast == (sign > 0)
 
 
@@ -318,19 +375,20 @@ def case(table, ratio, sign, races):
     the feedback edge less the reference edge at the arbiter.
     The first race is at the code nearest by the free runs. The raced DCO runs slower or
     faster than its free run, so when it left the window the search is redone with that
-    shift and the new code raced; the last race must lie in the window.
+    shift, MARGIN_PCT inside the window's edges, and the new code raced; the last race must
+    lie in its window.
     """
-    shift = 0.0
+    shift, margin = 0.0, 0.0
     for attempt in (1, 2):
-        band, fine, period = yield from search(table, ratio, sign, shift)
+        band, fine, period, inner = yield from search(table, ratio, sign, shift, margin)
         fast, valid, offset, steady, gap = yield [("race", band, fine, ratio, attempt)]
         free, raced = error_pct(period, ratio), error_pct(steady, ratio)
-        races.append({"band": band, "fine": fine, "free": free, "raced": raced, "fast": fast,
+        races.append({"band": band, "fine": fine, "free": free, "raced": raced, "inner": inner, "fast": fast,
                       "valid": valid, "offset": offset, "gap": gap, "right": valid and fast == (sign > 0)})
-        if in_window(raced, sign):
+        if in_window(raced, sign, inner):
             break
-        shift = raced - free
-    judge(ratio, sign, races[-1]["fast"], races[-1]["valid"], races[-1]["raced"])
+        shift, margin = raced - free, MARGIN_PCT
+    judge(ratio, sign, races[-1]["fast"], races[-1]["valid"], races[-1]["raced"], inner)
 
 
 def label_of(name, request):
@@ -399,11 +457,48 @@ def drive(cases, table, run_all, beside=None):
     return asked, failures, rounds
 
 
-def main():
-    runner = Runner(Corner())
-    if JOBS < 1:
-        raise ValueError(f"DETECTOR_JOBS {JOBS} is not a count of runs")
-    ratio_of = {f"n{ratio}_{'fast' if sign > 0 else 'slow'}": (ratio, sign) for ratio in RATIOS for sign in SIGNS}
+def result_of(races, failure):
+    """pass, or fail with the reason, of one case from its races and its failure (None)."""
+    if failure is not None:
+        return f"fail: {failure}"
+    if not races:
+        return "fail: no race"
+    wrong = [str(k) for k, one in enumerate(races, 1) if not one["right"]]
+    return f"fail: wrong sign in race {', '.join(wrong)}" if wrong else "pass"
+
+
+def ratio_table(ratio_of, races, failed, releases):
+    """Lines of the table of every case: its last race, or its failure."""
+    lines = ["| N | DCO | races | band, fine | window | free run | raced | fast | sign | start offset (ps) "
+             "| release | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, (ratio, sign) in ratio_of.items():
+        head = f"| {ratio} | {'fast' if sign > 0 else 'slow'} | {len(races[name])} "
+        if races[name]:
+            one = races[name][-1]
+            start = releases.get(label_of(name, ("race", one["band"], one["fine"], ratio, len(races[name]))))
+            start = ("" if not isinstance(start, dict) else
+                     f"{'ok' if start['good'] else 'start error'}, tap {start['tap'] * 1e12:+.2f} ps")
+            head += (f"| {one['band']}, {one['fine']} | {sign * one['inner']:+.2f} to {sign * WINDOW_PCT[1]:+.2f}% "
+                     f"| {one['free']:+.3f}% | {one['raced']:+.3f}% | {int(one['fast'])} "
+                     f"| {'right' if one['right'] else 'WRONG'} | {one['offset'] * 1e12:+.2f} | {start} ")
+        else:
+            head += "| | | | | | | | "
+        lines.append(head + f"| {result_of(races[name], failed.get(name))} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="standalone at this corner; signoff's environment without it")
+    parser.add_argument("--folder", default="detector", help="standalone run folder under build/work")
+    # an argument, not the environment, so that signoff always runs the sign-off's ratios
+    parser.add_argument("--ratios", default="8,15", help="divide ratios, such as 8,9,10")
+    args = parser.parse_args(argv)
+    ratios = ratios_of(args.ratios)
+    jobs = jobs_of(os.environ, ratios)
+    runner = Runner(Corner(args.corner, bench=args.folder) if args.corner else Corner())
+    ratio_of = {f"n{ratio}_{'fast' if sign > 0 else 'slow'}": (ratio, sign) for ratio in ratios for sign in SIGNS}
+    print(f"ratios {', '.join(map(str, ratios))}; {jobs} runs at once", flush=True)
 
     # release figures by label: every race's and the end releases'
     releases = {}
@@ -426,7 +521,7 @@ def main():
     table, races = {}, {name: [] for name in ratio_of}
     cases = {name: case(table, ratio, sign, races[name]) for name, (ratio, sign) in ratio_of.items()}
     ends, started = [], []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         def beside(table):
             # longest first, ahead of the next round's runs
             ends.extend(end_releases(table))
@@ -470,6 +565,9 @@ def main():
         print(f"beside rounds 2 on: {', '.join(end_labels)}; "
               f"longest {max(runner.cpu[label] for label in end_labels):.0f} s CPU")
 
+    print("cases, last race each:")
+    for line in ratio_table(ratio_of, races, failed, releases):
+        print(line)
     print(f"cpu_s = {runner.total():.0f}")
     # each round starts when its last run ended; the end releases when the first round ended
     stages = [[label for label in labels if label in runner.cpu] for labels in rounds]
