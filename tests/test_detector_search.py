@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from detector import (CODES, FINE_MID, FINE_STEP, FREE_SETTLE, FREE_SPAN, REFERENCE, SEARCH_RUNS, Runner,
-                      bracket, case, drive, error_pct, expected_fine, judge, nearest, race_figures, search,
-                      span_period, target_period)
+from detector import (CODES, FINE_MID, FINE_STEP, FREE_SETTLE, FREE_SPAN, MARGIN_PCT, REFERENCE, SEARCH_RUNS,
+                      WIDEST_PCT, Runner, bracket, case, drive, error_pct, expected_fine, jobs_of, judge, nearest,
+                      race_figures, ratio_table, ratios_of, result_of, search, span_period, target_period,
+                      target_step)
 from snipe_bench import RIG_START_BANDS, RIG_START_PERIODS, SimulationError, expected_band, expected_ratio
 
 VDD = 0.7
@@ -62,19 +63,29 @@ class Corner(Grid):
         return self.scale * (1 + self.tilt * band / (CODES - 1)) * base + self.step * (fine - FINE_MID)
 
 
-def reference(grid, ratio, sign):
+def reference(grid, ratio, sign, margin=0.0, window=False):
     """Code of the search's rule from every code: the in-window code nearest to the asked error in
     the band nearest the target at fine 64, else in the next band up, else down, of those whose
-    fine codes reach the target."""
-    target = target_period(ratio, sign)
+    fine codes reach the target; when none, the nearest within the window reached in by the
+    finest step at the target of those bands. window: with the window's inner edge."""
+    target = target_period(ratio, sign, 0.0, margin)
     first = min(range(CODES), key=lambda band: (abs(grid.period(band, FINE_MID) - target), band))
+    lines = {}
     for band in (first, first + 1, first - 1):
         line = {fine: grid.period(band, fine) for fine in range(CODES)} if 0 <= band < CODES else {}
         if line and line[0] <= target <= line[CODES - 1]:
-            fine = nearest(line, ratio, sign)
+            lines[band] = line
+            fine = nearest(line, ratio, sign, 0.0, 0.90 + margin, 1.00 - margin)
             if fine is not None:
-                return band, fine, line[fine]
-    return None
+                return (band, fine, line[fine]) + ((0.90,) if window else ())
+    steps = [target_step(line, ratio, target) for line in lines.values()]
+    if not steps or min(steps) + 2 * margin > WIDEST_PCT:
+        return None
+    edge = 1.00 - max(0.10, min(steps) + 2 * margin)
+    picks = [(band, fine) for band, line in lines.items()
+             for fine in [nearest(line, ratio, sign, 0.0, edge + margin, 1.00 - margin)] if fine is not None]
+    band, fine = max(picks, key=lambda code: sign * error_pct(lines[code[0]][code[1]], ratio))
+    return (band, fine, lines[band][fine]) + ((edge,) if window else ())
 
 
 def fine_grid():
@@ -89,10 +100,16 @@ def coarse_grid(ratio, inner_pct, outer_pct, sign):
     return Grid(min(inner, outer) - 300 * step, step)
 
 
-def run_search(grid, ratio, sign, shift=0.0, table=None):
+def run_search(grid, ratio, sign, shift=0.0, table=None, margin=0.0):
     """search driven to its end on a made-up table; returns its code and the table of codes run."""
+    found, table = run_window_search(grid, ratio, sign, shift, table, margin)
+    return found[:3], table
+
+
+def run_window_search(grid, ratio, sign, shift=0.0, table=None, margin=0.0):
+    """search driven to its end; returns band, fine, period and the window's inner edge, and the table."""
     table = {} if table is None else table
-    steps = search(table, ratio, sign, shift)
+    steps = search(table, ratio, sign, shift, margin)
     try:
         requests = next(steps)
         while True:
@@ -175,9 +192,10 @@ def test_search_does_not_depend_on_the_codes_already_run(ratio, sign):
 
 @pytest.mark.parametrize("ratio", [8, 11, 15])
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_search_fails_when_no_code_is_in_the_window(ratio, sign):
-    grid = coarse_grid(ratio, 0.85, 1.05, sign)
-    with pytest.raises(SimulationError, match="no code within"):
+def test_search_fails_when_no_code_is_near_the_target(ratio, sign):
+    # codes 0.65% apart, wider than a window may reach in
+    grid = coarse_grid(ratio, 0.40, 1.05, sign)
+    with pytest.raises(SimulationError, match=r"no code within .*fine step there 0\.650%, wider than"):
         run_search(grid, ratio, sign)
 
 
@@ -185,8 +203,64 @@ def test_search_fails_when_no_code_is_in_the_window(ratio, sign):
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_search_skips_a_nearer_code_outside_the_window(ratio, sign):
     grid = coarse_grid(ratio, 0.92, 1.02, sign)
-    (_, _, period), _ = run_search(grid, ratio, sign)
+    (_, _, period, inner), _ = run_window_search(grid, ratio, sign)
     assert sign * error_pct(period, ratio) == pytest.approx(0.92, abs=1e-6)
+    assert inner == 0.90
+
+
+@pytest.mark.parametrize("ratio", [8, 11, 15])
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("inner_pct, outer_pct, edge", [
+    # a step as wide as the window, and wider, either side of it
+    (0.905, 1.005, 0.90), (0.898, 1.002, 0.896), (0.85, 1.05, 0.80), (0.81, 1.01, 0.80), (0.52, 1.01, 0.51)])
+def test_search_reaches_in_by_the_fine_step_and_never_past_one_percent(ratio, sign, inner_pct, outer_pct, edge):
+    grid = coarse_grid(ratio, inner_pct, outer_pct, sign)
+    (band, fine, period, inner), _ = run_window_search(grid, ratio, sign)
+    assert sign * error_pct(period, ratio) == pytest.approx(inner_pct, abs=1e-6)
+    assert inner == pytest.approx(edge, abs=1e-6)
+    assert (band, fine, period, inner) == pytest.approx(reference(grid, ratio, sign, window=True))
+
+
+@pytest.mark.parametrize("ratio", [8, 15])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_second_search_keeps_its_margin_inside_both_edges(ratio, sign):
+    # the code at 0.995% is within the margin of 1.00%, so the next one in, at 0.895%, is taken
+    # in a window reached in by the step and both margins
+    grid = coarse_grid(ratio, 0.895, 0.995, sign)
+    (_, _, period, inner), _ = run_window_search(grid, ratio, sign, margin=MARGIN_PCT)
+    assert sign * error_pct(period, ratio) == pytest.approx(0.895, abs=1e-6)
+    assert inner == pytest.approx(1.00 - (0.10 + 2 * MARGIN_PCT), abs=1e-6)
+    # without the margin the code at 0.995% is taken in the window as it is
+    (_, _, period, inner), _ = run_window_search(coarse_grid(ratio, 0.895, 0.995, sign), ratio, sign)
+    assert sign * error_pct(period, ratio) == pytest.approx(0.995, abs=1e-6) and inner == 0.90
+
+
+class Uneven(Corner):
+    """Start-table shape whose fine step at even bands differs from the odd bands'."""
+
+    def __init__(self, scale, even, odd):
+        super().__init__(scale, even)
+        self.odd = odd
+
+    def period(self, band, fine):
+        step = self.step if band % 2 == 0 else self.odd
+        return self.scale * float(np.interp(band, RIG_START_BANDS, RIG_START_PERIODS)) + step * (fine - FINE_MID)
+
+
+@pytest.mark.parametrize("ratio", [8, 9, 11, 13, 15])
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("even, odd", [(0.6e-12, 1.6e-12), (1.6e-12, 0.6e-12)])
+def test_search_on_uneven_steps_takes_the_finest_bands_window(ratio, sign, even, odd):
+    grid = Uneven(1.6, even, odd)
+    found, table = run_window_search(grid, ratio, sign)
+    assert found == reference(grid, ratio, sign, window=True)
+    band, fine, period, inner = found
+    assert inner <= sign * error_pct(period, ratio) <= 1.00
+    # the window reaches in no further than the finest step at the target of the bands searched
+    target = target_period(ratio, sign)
+    steps = [target_step({f: grid.period(b, f) for f in range(CODES)}, ratio, target)
+             for b in {b for b, _ in table}]
+    assert 1.00 - inner <= max(0.10, min(step for step in steps if step is not None)) + 1e-9
 
 
 @pytest.mark.parametrize("first", [500e-12, 20e-12])
@@ -348,6 +422,29 @@ def test_error_known_answer_and_sign():
         target_period(16, +1)
 
 
+def test_target_step_known_answers():
+    line = {10: period_at(8, 1.05), 11: period_at(8, 0.85), 12: period_at(8, 0.70)}
+    assert target_step(line, 8, period_at(8, 1.0)) == pytest.approx(0.20, abs=1e-9)
+    assert target_step(line, 8, period_at(8, 0.85)) == 0
+    # no pair on either side, or codes not adjacent
+    assert target_step(line, 8, period_at(8, 1.2)) is None
+    assert target_step({10: line[10], 12: line[12]}, 8, period_at(8, 1.0)) is None
+
+
+def test_ratios_and_jobs_known_answers_and_refusals():
+    assert ratios_of("8,15") == (8, 15)
+    assert ratios_of("8, 9,10,11,12,13,14,15") == tuple(range(8, 16))
+    for text in ("", "8,,15", "7,8", "8,16", "8,8", "eight", "8;15"):
+        with pytest.raises(ValueError):
+            ratios_of(text)
+    assert jobs_of({}, (8, 15)) == 10
+    assert jobs_of({}, tuple(range(8, 16))) == 34
+    assert jobs_of({"DETECTOR_JOBS": "2"}, (8, 15)) == 2
+    for text in ("0", "-1", "two", ""):
+        with pytest.raises(ValueError, match="DETECTOR_JOBS"):
+            jobs_of({"DETECTOR_JOBS": text}, (8, 15))
+
+
 def test_judge_refuses_a_raced_dco_outside_the_window():
     assert judge(8, +1, True, True, 0.95)
     assert not judge(8, -1, True, True, -0.95)
@@ -355,6 +452,11 @@ def test_judge_refuses_a_raced_dco_outside_the_window():
     for steady, sign in ((0.89, +1), (1.01, +1), (0.95, -1), (-1.01, -1)):
         with pytest.raises(SimulationError, match="raced DCO ran at"):
             judge(15, sign, True, True, steady)
+    # a window reached in: its inner edge, never past 1.00%
+    assert judge(15, -1, False, True, -0.85, 0.80)
+    for steady, sign in ((0.79, +1), (1.001, +1), (-0.79, -1), (-1.001, -1)):
+        with pytest.raises(SimulationError, match="outside"):
+            judge(15, sign, sign > 0, True, steady, 0.80)
 
 
 def race_waves(ratio, period, fb_first):
