@@ -570,3 +570,24 @@ def test_a_failed_run_fails_only_the_cases_that_asked_for_it():
     races, _, failures, _, _ = run_cases(grid, race_at, {"n8_fast": (8, +1), "n15_fast": (15, +1)})
     assert failures == {"n8_fast": "ngspice failed"}
     assert not races["n8_fast"] and len(races["n15_fast"]) == 1
+
+
+def test_results_and_table_of_cases():
+    right = {"band": 35, "fine": 65, "free": 0.964, "raced": 0.914, "inner": 0.90, "fast": True, "valid": True,
+             "offset": 3.21e-12, "gap": -25.8e-12, "right": True}
+    wrong = dict(right, fast=False, right=False)
+    assert result_of([right], None) == "pass"
+    assert result_of([wrong, right], None) == "fail: wrong sign in race 1"
+    assert result_of([right, wrong], None) == "fail: wrong sign in race 2"
+    assert result_of([right], "N 9: no code within") == "fail: N 9: no code within"
+    assert result_of([], None) == "fail: no race"
+    slow = dict(right, free=-0.85, raced=-0.87, inner=0.80, fast=False)
+    cases = {"n9_fast": (9, +1), "n9_slow": (9, -1), "n10_fast": (10, +1)}
+    releases = {"race_n9_fast": {"good": True, "tap": 8.1e-12}, "race_n9_slow_2": {"good": False, "tap": 9.0e-12}}
+    lines = ratio_table(cases, {"n9_fast": [right], "n9_slow": [slow, slow], "n10_fast": []},
+                        {"n10_fast": "N 10: no code within"}, releases)
+    assert len(lines) == 5
+    assert lines[2] == ("| 9 | fast | 1 | 35, 65 | +0.90 to +1.00% | +0.964% | +0.914% | 1 | right | +3.21 "
+                        "| ok, tap +8.10 ps | pass |")
+    assert "-0.80 to -1.00%" in lines[3] and "start error, tap +9.00 ps" in lines[3] and lines[3].endswith("| pass |")
+    assert lines[4].startswith("| 10 | fast | 0 |") and lines[4].endswith("| fail: N 10: no code within |")
