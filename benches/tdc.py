@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""pfd_tdc linearity figures from the tdc bench's wrdata file."""
+"""pfd_tdc linearity: the sweep of benches/tdc.sp run in parts side by side, and its figures."""
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -9,7 +10,14 @@ import snipe_bench
 
 TAPS = 16
 SETTLE = 300e-12
-SWEEP_CYCLES = 85  # offsets in benches/tdc.sp; fewer means the transient stopped early
+DECK = snipe_bench.ROOT / "benches" / "tdc.sp"
+FIRST_PS = -126
+STEP_PS = 3
+SWEEP_CYCLES = 85  # offsets -126 to +126 ps
+# counted offsets of each part (first index, count); the cycles of a part follow one another as
+# in the whole sweep, and the sample flops' first clocks move their margins for two cycles
+PARTS = ((0, 29), (29, 28), (57, 28))
+WARM_UP = 2
 BITS = [f"v(tdc{i})" for i in range(TAPS)]
 NAMES = ["v(ref)", "v(fb)"] + BITS + ["v(sign)"]
 
@@ -145,6 +153,57 @@ def figures(records, window=0.5e-12):
     }
 
 
+def warm_up(start):
+    """Cycles run before a part's first counted offset, at the offsets before it; none for the
+    first part, which starts as the whole sweep does."""
+    return min(WARM_UP, start)
+
+
+def part_params(start, count):
+    """The deck's .param values for a part."""
+    warm = warm_up(start)
+    return {"first": f"{FIRST_PS + (start - warm) * STEP_PS}p", "cycles": str(count + warm)}
+
+
+def read_part(folder, start, vdd):
+    """Records of a part's counted cycles, its warm-up cycles left out."""
+    t, wave = read_table(os.path.join(folder, "tdc.txt"), NAMES)
+    return cycles(t, wave, vdd, skip=1 + warm_up(start))
+
+
+def join(parts, plan=PARTS):
+    """The parts' records as one sweep, each part at its planned offsets in order."""
+    starts = [start for start, _ in plan]
+    ends = [start + count for start, count in plan]
+    if starts[0] != 0 or starts[1:] != ends[:-1] or ends[-1] != SWEEP_CYCLES:
+        raise ValueError(f"the parts {plan} do not cover the {SWEEP_CYCLES} offsets once in order")
+    if len(parts) != len(plan):
+        raise ValueError(f"{len(parts)} parts read, the sweep has {len(plan)}")
+    records = []
+    for number, ((start, count), part) in enumerate(zip(plan, parts)):
+        if len(part) != count:
+            raise ValueError(f"part {number}: {len(part)} cycles read, the part has {count}")
+        for index, record in enumerate(part):
+            planned = (FIRST_PS + (start + index) * STEP_PS) * 1e-12
+            if abs(record["offset"] - planned) > STEP_PS * 1e-12 / 3:
+                raise ValueError(f"part {number}: cycle {index} at {record['offset'] * 1e12:.2f} ps, "
+                                 f"planned at {planned * 1e12:.0f} ps")
+        records += part
+    return records
+
+
+def revision():
+    """Short commit of the tree, 'uncommitted' when it differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=snipe_bench.ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=snipe_bench.ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    return "uncommitted" if status else head
+
+
 def plot(records, path, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -163,24 +222,28 @@ def plot(records, path, title):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, wave = read_table(os.path.join(folder, "tdc.txt"), NAMES)
-    records = cycles(t, wave, vdd)
-    if len(records) != SWEEP_CYCLES:
-        raise ValueError(f"{len(records)} cycles read, the sweep has {SWEEP_CYCLES}")
+    corner = snipe_bench.Corner()
+    labels = [f"part{number}" for number in range(len(PARTS))]
+    runner = snipe_bench.run_deck_parts(
+        DECK, {label: part_params(*part) for label, part in zip(labels, PARTS)}, corner)
+    records = join([read_part(corner.dir / label, start, corner.vdd)
+                    for label, (start, _) in zip(labels, PARTS)])
     for name, value in figures(records).items():
         print(f"{name} = {value:.4g}")
-    if len(sys.argv) == 3 and sys.argv[1] == "--plot":
-        plot(records, sys.argv[2], f"pfd_tdc transfer, {os.environ.get('SIGNOFF_CORNER', '')} (schematic)")
-    cpu = snipe_bench.post_cpu_s(folder)
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_chain_s = {cpu:.1f}")
+    name = corner.name or "corner"
+    plot(records, corner.dir / f"tdc_transfer_{name}.png",
+         f"pfd_tdc transfer, {name} (schematic), {revision()}")
+    for label in labels:
+        print(f"{label}: {runner.cpu[label]:.1f} s CPU")
+    own = os.times()
+    post = own.user + own.system
+    print(f"cpu_s = {runner.total() + post:.1f}")
+    print(f"cpu_chain_s = {max(runner.cpu.values()) + post:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, snipe_bench.SimulationError) as error:
         print(f"tdc_linearity: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,8 @@
 .include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 .include blocks/pfd_tdc.sp
 
+* first: offset of the first enabled cycle; cycles: enabled cycles. The whole sweep is
+* -126 to +126 ps; the tdc bench runs it in parts side by side, each with its own two values
 .param period=3.2n step=3p first=-126p cycles=85
 .param ref_rise=0.5n fb_rise={ref_rise+period+first-step}
 
@@ -71,6 +73,5 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata tdc.txt v(ref) v(fb) v(tdc0) v(tdc1) v(tdc2) v(tdc3) v(tdc4) v(tdc5) v(tdc6) v(tdc7) v(tdc8) v(tdc9) v(tdc10) v(tdc11) v(tdc12) v(tdc13) v(tdc14) v(tdc15) v(sign)
-shell python3 $ROOT/lib/snipe_bench.py cpu cpu.txt
 .endc
 .end

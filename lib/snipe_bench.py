@@ -7,6 +7,7 @@ Every measurement raises ValueError on an input it cannot measure, so a bench ne
 figure from a missing, garbled or too-short waveform.
 """
 
+import concurrent.futures
 import contextlib
 import fcntl
 import math
@@ -807,6 +808,63 @@ def run_deck(deck, post=None):
     sys.stdout.flush()
     if post and subprocess.run(post, cwd=ROOT).returncode != 0:
         raise SimulationError(f"{deck}: {' '.join(post)} failed")
+
+
+PARAM = re.compile(r"^\s*\.param\s", re.I)
+
+
+def set_params(lines, values):
+    """Deck lines with the named .param values replaced; each name must stand once on a .param line."""
+    out, found = [], dict.fromkeys(values, 0)
+    for line in lines:
+        if PARAM.match(line):
+            for name, value in values.items():
+                line, count = re.subn(rf"(?<=\s){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|\S+)",
+                                      lambda _: f"{name}={value}", line, flags=re.I)
+                found[name] += count
+        out.append(line)
+    bad = [name for name, count in found.items() if count != 1]
+    if bad:
+        raise SimulationError(f"the deck sets {', '.join(bad)} not once on a .param line")
+    return out
+
+
+def run_deck_parts(deck, parts, corner=None, runner=None):
+    """A deck bench as runs side by side through the pool: parts maps a label to that run's .param
+    values, and each runs as run.sp in its own folder LABEL under the corner's folder. The first
+    failed run ends the others. Returns the runner; its cpu holds each run's CPU by label."""
+    corner = corner or Corner()
+    runner = runner or Runner(corner)
+    text = Path(deck).read_text()
+    init = corner.init_dir
+    folders = {}
+    for label, values in parts.items():
+        folder = corner.dir / label
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text("\n".join(set_params(deck_lines(text, corner), values)) + "\n")
+        (folder / ".spiceinit").write_text((Path(init) / ".spiceinit").read_text()
+                                           if init else "set num_threads=1\n")
+        folders[label] = folder
+
+    def one(label):
+        folder = folders[label]
+        code = runner.launch(label, "run.sp", folder / "run.log", cwd=folder)
+        if runner.stopped:
+            return
+        found = RIG_ERRORS.search((folder / "run.log").read_text(errors="replace"))
+        if code != 0 or found:
+            raise SimulationError(f"{deck}, {label}: ngspice failed "
+                                  f"({found.group(0) if found else f'exit {code}'}); see {folder / 'run.log'}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(folders), 1)) as pool:
+        jobs = [pool.submit(one, label) for label in folders]
+        try:
+            for job in concurrent.futures.as_completed(jobs):
+                job.result()
+        except BaseException:
+            runner.stop()
+            raise
+    return runner
 
 
 # release rig: the ring, its loads, divider, retime and freqdet (release and detector benches)

@@ -94,3 +94,46 @@ def test_deck_command_without_a_deck_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "lib" / "snipe_bench.py"), "deck",
                              str(tmp_path / "missing.sp")], cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_set_params_replaces_named_values():
+    lines = ["title", ".param period=3.2n first=-126p cycles=85", ".param fb={period+first}",
+             ".tran 20p {cycles*period}"]
+    out = sb.set_params(lines, {"first": "-45p", "cycles": "30"})
+    assert out == ["title", ".param period=3.2n first=-45p cycles=30", ".param fb={period+first}",
+                   ".tran 20p {cycles*period}"]
+
+
+def test_set_params_fails_on_a_missing_or_doubled_name():
+    with pytest.raises(sb.SimulationError, match="stop"):
+        sb.set_params(["title", ".param first=-126p"], {"stop": "1n"})
+    with pytest.raises(sb.SimulationError, match="first"):
+        sb.set_params(["title", ".param first=-126p", ".param first=0 x={first}"], {"first": "1p"})
+
+
+DIVIDER = ("divider\n.param top=1k\nV1 a 0 {vdd}\nR1 a b {top}\nR2 b 0 3k\n.control\nop\n"
+           "let half = v(b)\necho \"half = $&half\"\n.endc\n.end\n")
+
+
+def parts_corner(tmp_path):
+    corner = sb.Corner(environ=signoff_env(tmp_path))
+    return corner, sb.Runner(corner, pool=sb.Pool(tmp_path / "pool", slots=64))
+
+
+def test_deck_parts_run_side_by_side_each_with_its_values(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DIVIDER)
+    corner, runner = parts_corner(tmp_path)
+    sb.run_deck_parts(deck, {"part0": {"top": "1k"}, "part1": {"top": "3k"}}, corner, runner)
+    logs = {label: (corner.dir / label / "run.log").read_text() for label in ("part0", "part1")}
+    assert sb.deck_figures(logs["part0"]) == ["half = 0.525"]
+    assert sb.deck_figures(logs["part1"]) == ["half = 0.35"]
+    assert set(runner.cpu) == {"part0", "part1"}
+
+
+def test_deck_parts_fail_on_an_ngspice_error(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DIVIDER.replace("R2 b 0 3k", "Xbad b 0 nosubckt"))
+    corner, runner = parts_corner(tmp_path)
+    with pytest.raises(sb.SimulationError, match="part1: ngspice failed"):
+        sb.run_deck_parts(deck, {"part1": {"top": "1k"}}, corner, runner)

@@ -1,4 +1,6 @@
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -115,3 +117,79 @@ def test_flat_waveforms_fail():
     wave = {name: np.zeros_like(t) for name in tdc.NAMES}
     with pytest.raises(ValueError):
         tdc.cycles(t, wave, VDD)
+
+
+# the sweep in parts
+
+CASES = Path(__file__).parent / "cases" / "tdc"
+LINE = {"steps": (6e-12, 7e-12), "firsts": (6e-12, 8e-12)}
+
+
+def planned(start, count):
+    return [(tdc.FIRST_PS + (start + k) * tdc.STEP_PS) * 1e-12 + 0.3e-12 for k in range(count)]
+
+
+def part(start, count, extra=0, shift=0):
+    """One part's records as the bench reads them: its warm-up cycles first, then its own."""
+    warm = tdc.warm_up(start)
+    t, wave = synthetic(offsets=planned(start - warm + shift, count + warm + extra), **LINE)
+    return tdc.cycles(t, wave, VDD, skip=1 + warm)
+
+
+def test_plan_covers_the_sweep():
+    assert [tdc.part_params(*p) for p in tdc.PARTS] == [
+        {"first": "-126p", "cycles": "29"}, {"first": "-45p", "cycles": "30"}, {"first": "39p", "cycles": "30"}]
+
+
+def test_parts_join_as_the_whole_sweep():
+    joined = tdc.join([part(*p) for p in tdc.PARTS])
+    t, wave = synthetic(offsets=planned(0, tdc.SWEEP_CYCLES), **LINE)
+    whole = tdc.cycles(t, wave, VDD)
+    assert [r["offset"] for r in joined] == pytest.approx([r["offset"] for r in whole], abs=1e-15)
+    assert [r["bits"] for r in joined] == [r["bits"] for r in whole]
+    assert tdc.figures(joined) == pytest.approx(tdc.figures(whole), abs=1e-9)
+    assert tdc.figures(joined)["step_ps"] == pytest.approx(7.0, abs=0.4)
+
+
+def test_parts_out_of_order_fail():
+    parts = [part(*p) for p in tdc.PARTS]
+    with pytest.raises(ValueError, match="planned"):
+        tdc.join([parts[0], parts[2], parts[1]])
+
+
+def test_missing_part_fails():
+    parts = [part(*p) for p in tdc.PARTS]
+    with pytest.raises(ValueError, match="parts read"):
+        tdc.join(parts[:2])
+    with pytest.raises(ValueError, match="parts read"):
+        tdc.join(parts + [parts[-1]])
+
+
+@pytest.mark.parametrize("extra", [1, -1])
+def test_part_with_the_wrong_cycle_count_fails(extra):
+    parts = [part(*p) for p in tdc.PARTS]
+    parts[1] = part(*tdc.PARTS[1], extra=extra)
+    with pytest.raises(ValueError, match="part 1: "):
+        tdc.join(parts)
+
+
+def test_part_at_the_wrong_offsets_fails():
+    parts = [part(*p) for p in tdc.PARTS]
+    parts[2] = part(*tdc.PARTS[2], shift=1)
+    with pytest.raises(ValueError, match="part 2: cycle 0"):
+        tdc.join(parts)
+
+
+def test_plan_with_a_gap_or_overlap_fails():
+    parts = [part(*p) for p in tdc.PARTS]
+    for plan in (((0, 29), (30, 27), (57, 28)), ((0, 29), (28, 29), (57, 28)), ((0, 29), (29, 28), (57, 27))):
+        with pytest.raises(ValueError, match="cover"):
+            tdc.join(parts, plan)
+
+
+def test_garbled_or_missing_part_fails(tmp_path):
+    (tmp_path / "tdc.txt").write_text((CASES / "part_cut.txt").read_text())
+    with pytest.raises(ValueError):
+        tdc.read_part(tmp_path, 29, VDD)
+    with pytest.raises(OSError):
+        tdc.read_part(tmp_path / "part9", 29, VDD)
