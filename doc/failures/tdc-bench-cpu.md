@@ -45,3 +45,36 @@ The kit cells carry their extracted RC, so the 17 inverters and the enable buffe
 | ff | 1828 | 1445 | the same; pin offsets within 0.001 ps but one, +93.5 ps (saturated), read 0.21 ps off |
 
 A second run at tt wrote the same waveform file bit for bit in 1309 s, under another load of the machine. Every printed figure is that of 25344e7 at each corner (tt: step 5.622, step_min 5.426, range 88.83 ps, DNL 1 LSB, one missing code, offset 1.495 ps; ss: 7.208, 7.198, 115.6 ps, 0.7455 LSB, no missing code, one bubble, six settle errors, 1.568 ps; ff: 4.625, 4.426, 70.89 ps, 1.015 LSB, one missing code, 0.00038 ps). Not met: the bench is still one chain of 1160 to 1450 s against 600 s, and with the divider and window decks of 2d225f5 and the cosim bench of 25344e7 the own block benches take 2150 to 2550 s a corner before the release bench, against 1800 s for all five; a shorter chain needs the sweep split over runs side by side, which adds about 3% for their starts.
+
+## The sweep in parts
+
+**What happened.** In the clean-clone run of 8a4eb11 the deck took 567 s at tt, and 1422 s on the slowest machine seen (SNIPE architecture, Run time), where the own block benches have a longest chain of 600 s; one run is its whole chain.
+
+**Attempt.** The sweep runs as three transients of the same deck side by side through the run pool (commit 56fa125): offsets −126 to −42 ps (29 cycles, from the start as the whole deck), −39 to +42 ps and +45 to +126 ps (28 each), each of the last two after two warm-up cycles at the two offsets before it, which no figure reads. The single deck of 6d0f16f was run beside it on the same day: at tt by the yardstick run (1607 s), at ss here (1416 s, every figure that of 2d225f5 to the printed digit). `signoff sim` at one corner at a time, schematic, the machine shared by five workers and slower than in the 8a4eb11 run:
+
+| Corner | Parts' CPU (s) | cpu_s / cpu_chain_s (s) | Single deck (s) | Chain against the single deck |
+|---|---|---|---|---|
+| tt | 620, 593, 633 | 1849 / 636 | 1607 | 0.40 |
+| ss | 512, 519, 520 | 1555 / 524 | 1416 | 0.37 |
+| ff | 543, 493, 546 | 1586 / 550 | not run | – |
+
+The chain is 0.37 to 0.40 of the single deck, 530 to 560 s in the slowest machine's seconds, inside the 600 s chain but by less than a tenth; the total is 10 to 15% higher than the single deck's, of which the four warm-up cycles and the three starts are about 5%, and the rest the machine's load.
+
+Every tap word, sign and settle flag of the 85 cycles is that of the single deck at tt and ss. The first part's waveform is the single deck's bit for bit. In the other two, the offsets measured at the block pins differ from the single deck's by up to 0.30 ps at tt and 0.33 ps at ss (rms 0.13 ps), with no decay along the part: 19 cycles into the third part the difference is still 0.30 ps, and a few cycles (−3 to +9 ps, and +42 ps) agree to 0.0001 ps. The ref buffer's delay alone moves by 0.09 ps from one run to the other with the same input. This is the step control's own error (gear, trtol 0.3, about 0.3 ps from a tighter run, the failure note on the block decks' CPU), drawn again by any change of the run's start, not the flops' history: the third part at tt with 6 and with 14 warm-up cycles in place of 2 (656 and 810 s) read every word the same, and its offsets differed from the single deck's by up to 0.34 and 0.24 ps (rms 0.12 and 0.09 ps) and from the 2-cycle part's by up to 0.35 and 0.29 ps.
+
+| Figure | tt single | tt parts | ss single | ss parts | ff single (2d225f5) | ff parts |
+|---|---|---|---|---|---|---|
+| step_ps | 5.622 | 5.622 | 7.208 | 7.209 | 4.625 | 4.627 |
+| step_min_ps | 5.426 | 5.435 | 7.198 | 7.209 | 4.426 | 4.627MIN |
+| range_ps | 88.83 | 88.83 | 115.6 | 115.6 | 70.89 | 70.89 |
+| dnl_max_lsb | 1 | 1 | 0.7455 | 0.7316 | 1.015 | 1.023 |
+| missing_codes | 1 | 1 | 0 | 0 | 1 | 1 |
+| bubbles | 0 | 0 | 1 | 1 | 0 | 0 |
+| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| settle_errors | 0 | 0 | 6 | 6 | 0 | 0 |
+| zero_taps | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset_ps | 1.495 | 1.495 | 1.568 | 1.556 | 0.00038 | 0.0016 |
+
+The code edges are the midpoints of the pin offsets on either side of a code change, so the pins' 0.1 to 0.3 ps move the steps, the DNL and the offset in their last printed digits with every reading the same: step_min_ps at tt went to 5.427 and 5.423 with the 6 and 14 warm-up cycles. At ss two judged figures moved, step_ps from 7.208 to 7.209 ps and dnl_max_lsb from 0.7455 to 0.7316 LSB, and at ff the same two, from 4.625 to 4.627 ps and from 1.015 to 1.023 LSB against the single deck of 2d225f5 (the ff waveform of a single deck was not at hand, so its readings were not compared; moves of this size come from the pins, since one reading moved would shift a code edge by 1.5 ps). No verdict moved with them. A longer warm-up does not bring them back, since the single deck's figures are themselves one draw of the same 0.3 ps error; holding them to the printed digit needs the step control's error on the pin edges under about 0.01 ps, which was not tried.
+
+**Status.** The bench runs in parts (commit 56fa125). Open: the two judged figures (step_ps, dnl_max_lsb) that move in their last digits at ss and ff while every reading stays, and a chain margin of under a tenth, which four parts would widen to about 0.3 of the single deck at two more warm-up cycles, not run since a corner would then take four cores at once.
