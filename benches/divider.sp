@@ -4,6 +4,14 @@
 .include blocks/retime.sp
 
 .param fclk=4.6875g period={1/fclk} rtphase=7 rtshift={rtphase/8}
+* segments run: segment0 and how many; from and stop in clock periods, the schedule's time at
+* this run's start (a period or more before the first segment's start) and this run's length.
+* The whole schedule is the default; the divider bench runs it in parts side by side
+.param segment0=0 segments=8 from=0 stop=258
+.csparam segment0={segment0}
+.csparam segments={segments}
+.csparam from={from}
+.csparam stop={stop}
 .csparam tper={period}
 .csparam vsup={vdd}
 
@@ -49,7 +57,7 @@ vrestart restart_src 0 pwl(0 0 {1.25*period} 0 {1.25*period+15p} {vdd} {5*period
 + {120.25*period} 0 {120.25*period+15p} {vdd} {124*period} {vdd} {124*period+15p} 0
 + {153.25*period} 0 {153.25*period+15p} {vdd} {170.5*period} {vdd} {170.5*period+15p} 0
 + {194.25*period} 0 {194.25*period+15p} {vdd} {198*period} {vdd} {198*period+15p} 0
-+ {225.25*period} 0 {225.25*period+15p} {vdd} {229.5*period} {vdd} {229.5*period+15p} 0)
++ {225.25*period} 0 {225.25*period+15p} {vdd} {229.5*period} {vdd} {229.5*period+15p} 0) td={-from*period}
 vrun run_src 0 pwl(0 {vdd} {3.25*period} {vdd} {3.25*period+15p} 0 {5.1*period} 0 {5.1*period+15p} {vdd}
 + {28.75*period} {vdd} {28.75*period+15p} 0 {30.5*period} 0 {30.5*period+15p} {vdd}
 + {50.25*period} {vdd} {50.25*period+15p} 0 {65.1*period} 0 {65.1*period+15p} {vdd}
@@ -57,11 +65,11 @@ vrun run_src 0 pwl(0 {vdd} {3.25*period} {vdd} {3.25*period+15p} 0 {5.1*period} 
 + {122.25*period} {vdd} {122.25*period+15p} 0 {124.1*period} 0 {124.1*period+15p} {vdd}
 + {155.75*period} {vdd} {155.75*period+15p} 0 {170.5*period} 0 {170.5*period+15p} {vdd}
 + {196.25*period} {vdd} {196.25*period+15p} 0 {198.1*period} 0 {198.1*period+15p} {vdd}
-+ {227.75*period} {vdd} {227.75*period+15p} 0 {229.5*period} 0 {229.5*period+15p} {vdd})
++ {227.75*period} {vdd} {227.75*period+15p} 0 {229.5*period} 0 {229.5*period+15p} {vdd}) td={-from*period}
 vpark park_src 0 pwl(0 0 {28.75*period} 0 {28.75*period+15p} {vdd} {30.8*period} {vdd} {30.8*period+15p} 0
 + {98.75*period} 0 {98.75*period+15p} {vdd} {100.8*period} {vdd} {100.8*period+15p} 0
 + {155.75*period} 0 {155.75*period+15p} {vdd} {170.8*period} {vdd} {170.8*period+15p} 0
-+ {227.75*period} 0 {227.75*period+15p} {vdd} {229.8*period} {vdd} {229.8*period+15p} 0)
++ {227.75*period} 0 {227.75*period+15p} {vdd} {229.8*period} {vdd} {229.8*period+15p} 0) td={-from*period}
 vrun_rt run_rt_src 0 pwl(0 {vdd} {(3.25+rtshift)*period} {vdd} {(3.25+rtshift)*period+15p} 0
 + {(5.1+rtshift)*period} 0 {(5.1+rtshift)*period+15p} {vdd}
 + {(28.75+rtshift)*period} {vdd} {(28.75+rtshift)*period+15p} 0
@@ -77,7 +85,7 @@ vrun_rt run_rt_src 0 pwl(0 {vdd} {(3.25+rtshift)*period} {vdd} {(3.25+rtshift)*p
 + {(196.25+rtshift)*period} {vdd} {(196.25+rtshift)*period+15p} 0
 + {(198.1+rtshift)*period} 0 {(198.1+rtshift)*period+15p} {vdd}
 + {(227.75+rtshift)*period} {vdd} {(227.75+rtshift)*period+15p} 0
-+ {(229.5+rtshift)*period} 0 {(229.5+rtshift)*period+15p} {vdd})
++ {(229.5+rtshift)*period} 0 {(229.5+rtshift)*period+15p} {vdd}) td={-from*period}
 vpark_rt park_rt_src 0 pwl(0 0 {(28.75+rtshift)*period} 0 {(28.75+rtshift)*period+15p} {vdd}
 + {(30.8+rtshift)*period} {vdd} {(30.8+rtshift)*period+15p} 0
 + {(98.75+rtshift)*period} 0 {(98.75+rtshift)*period+15p} {vdd}
@@ -85,15 +93,15 @@ vpark_rt park_rt_src 0 pwl(0 0 {(28.75+rtshift)*period} 0 {(28.75+rtshift)*perio
 + {(155.75+rtshift)*period} 0 {(155.75+rtshift)*period+15p} {vdd}
 + {(170.8+rtshift)*period} {vdd} {(170.8+rtshift)*period+15p} 0
 + {(227.75+rtshift)*period} 0 {(227.75+rtshift)*period+15p} {vdd}
-+ {(229.8+rtshift)*period} {vdd} {(229.8+rtshift)*period+15p} 0)
++ {(229.8+rtshift)*period} {vdd} {(229.8+rtshift)*period+15p} 0) td={-from*period}
 vn0 n0_src 0 pwl(0 0 {49.25*period} 0 {49.25*period+15p} {vdd} {121.25*period} {vdd} {121.25*period+15p} 0
-+ {154.25*period} 0 {154.25*period+15p} {vdd} {226.25*period} {vdd} {226.25*period+15p} 0)
++ {154.25*period} 0 {154.25*period+15p} {vdd} {226.25*period} {vdd} {226.25*period+15p} 0) td={-from*period}
 vn1 n1_src 0 pwl(0 {vdd} {27.25*period} {vdd} {27.25*period+15p} 0 {49.25*period} 0 {49.25*period+15p} {vdd}
 + {97.25*period} {vdd} {97.25*period+15p} 0 {121.25*period} 0 {121.25*period+15p} {vdd}
-+ {195.25*period} {vdd} {195.25*period+15p} 0)
++ {195.25*period} {vdd} {195.25*period+15p} 0) td={-from*period}
 vn2 n2_src 0 pwl(0 0 {49.25*period} 0 {49.25*period+15p} {vdd} {97.25*period} {vdd} {97.25*period+15p} 0
 + {121.25*period} 0 {121.25*period+15p} {vdd} {154.25*period} {vdd} {154.25*period+15p} 0
-+ {195.25*period} 0 {195.25*period+15p} {vdd})
++ {195.25*period} 0 {195.25*period+15p} {vdd}) td={-from*period}
 vn3 n3_src 0 pwl(0 {vdd})
 xbuf_restart vss vdd restart_src restart BUFx4_ASAP7_75t_R
 * the ratio switches only while restart is high, so it comes from its sources direct
@@ -131,7 +139,7 @@ cw_rep rep vss {1f*cscale*wscale}
 
 * 120 steps a clock cycle; at 100 the run stopped on a 3e-24 s step at the first retime
 * edge after a low park (tt)
-.tran 1p {258*period} 0 {period/120} uic
+.tran 1p {stop*period} 0 {period/120} uic
 .control
 run
 let half = vsup/2
@@ -163,13 +171,21 @@ let delay_min = 1
 let retime_max = 0
 let setup_min = 1
 let hold_min = 1
-let j = 0
-while j < 8
+* a run starts a period or more before its first segment and ends three after the next one's start
+let j = segment0
+let j_end = segment0 + segments
+* .csparam gives 193 as 193 + 3e-14
+if (from > start[j] - 0.99) or (abs(stop - start[j_end] - 3 + from) > 0.01)
+  echo "divider: from $&from or stop $&stop do not fit segments $&segment0 to $&j_end"
+  let j = j_end
+  let count_errors = -1
+end
+while j < j_end
   let n = ratio[j]
   let twice = 2*n
-  let t_release = release[j]*t
-  let t_start = start[j]*t
-  let t_end = start[j+1]*t + 3*t
+  let t_release = (release[j] - from)*t
+  let t_start = (start[j] - from)*t
+  let t_end = (start[j+1] - from)*t + 3*t
 
   * no fb_div edge while restart is high, exactly two after release; the window runs into
   * the next restart, so that fb's late edge at ph7 is inside it
@@ -200,6 +216,8 @@ while j < 8
     end
     meas tran out when v(fb_div)=$&half rise=$&k td=$&t_release
     let delay = out - edge
+    let delay_ps = delay*1e12
+    echo "segment $&j edge $&k: clk to fb_div $&delay_ps ps"
     if (edge < 0) or (out < 0) or (delay < 0) or (delay > 0.75*t)
       let count_errors = count_errors + 1
     else
@@ -253,7 +271,7 @@ while j < 8
   end
 
   * clk_sd: two periods of 4 clk each, a few periods after release
-  let t_settled = first[j]*t + 4*t
+  let t_settled = (first[j] - from)*t + 4*t
   let sd_a = -1
   let sd_b = -1
   meas tran sd_a when v(clk_sd)=$&half rise=1 td=$&t_settled
@@ -264,19 +282,25 @@ while j < 8
   let j = j + 1
 end
 
-* power over the first ratio's run after release
-let t_from = first[0]*t
-let t_to = t_from + 20*t
-let i_div = 0
-let i_rt = 0
-meas tran i_div avg i(vddd) from=$&t_from to=$&t_to
-meas tran i_rt avg i(vddr) from=$&t_from to=$&t_to
-let divider_power_uw = -i_div*vsup*1e6
-let retime_power_uw = -i_rt*vsup*1e6
+* power over the first ratio's run after release, in the run that holds it
+if segment0 = 0
+  let t_from = first[0]*t
+  let t_to = t_from + 20*t
+  let i_div = 0
+  let i_rt = 0
+  meas tran i_div avg i(vddd) from=$&t_from to=$&t_to
+  meas tran i_rt avg i(vddr) from=$&t_from to=$&t_to
+  let divider_power_uw = -i_div*vsup*1e6
+  let retime_power_uw = -i_rt*vsup*1e6
+end
 
 echo "count_errors = $&count_errors"
 echo "clk_sd_errors = $&clk_sd_errors"
 echo "retime_errors = $&retime_errors"
+echo "replica_errors = $&replica_errors"
+* the sum at ten digits, for the mean over runs
+let delay_sum_ps = delay_sum*1e12
+print delay_count delay_sum_ps
 if delay_count > 0
   let clk_to_out_ps = delay_sum/delay_count*1e12
   let clk_to_out_max_ps = delay_max*1e12
@@ -297,7 +321,8 @@ if replica_errors = 0
   let replica_error_ps = replica_max*1e12
   echo "replica_error_ps = $&replica_error_ps"
 end
-echo "divider_power_uw = $&divider_power_uw"
-echo "retime_power_uw = $&retime_power_uw"
-shell python3 $ROOT/lib/snipe_bench.py cpu
+if segment0 = 0
+  echo "divider_power_uw = $&divider_power_uw"
+  echo "retime_power_uw = $&retime_power_uw"
+end
 .endc
