@@ -143,7 +143,15 @@ machine shared by other runs, twice the rows above; the cause is not traced.
 
 ### Run time
 
-The bench prints its CPU time as `cpu_s` (and `cpu_chain_s`, the same for one run). It runs
+The bench (benches/divider.py) runs the deck's eight segments as three transients side by
+side through the run pool: N = 10, 8, 15 from the start; 9, 14, 11 from clock period 95; and
+13, 12 from period 190, each with its sources shifted by `td`, its own restart, and the deck's
+windows. A run starts where the whole schedule has passed a multiple of four clk edges, since
+restart does not clear the clk_sd flops and the clk edge delay follows their phase (67.67 or
+68.16 ps at tt). The bench joins the runs' figures (error counts summed, the mean delay over
+all timed edges, the worst margin of any run, the power from the first run) and prints
+`cpu_s` (every run and the join) and `cpu_chain_s` (the longest run and the join). Alone the deck
+runs the whole schedule. It runs
 with KLU and a step limit of 120 steps a clock cycle, and the two clocks are pulse sources.
 The DCO stand-in's run and park controls come from their sources through 50 Ω, since they
 switch only while the clock rests at its parked level and never reach a block pin. The ratio

@@ -54,3 +54,23 @@ Below 120 steps a cycle the step limit saves little: the 8 breakpoints of the tw
 The count, clk_sd and retime error counts stay 0 at every corner. The tolerance held is 0.15 ps on the delays and margins, under a tenth of the smallest margin to a limit (the 2 ps replica row). Not met: 506 to 580 s a corner against the 450 s aim. The divider power at ss is 0.5% higher, and no row reads it.
 
 4. The tdc deck at the default `reltol=1e-3` in place of 1e-4, the rest as in 847c6f4, `signoff sim` at tt (schematic): the transient stopped at 0.079 ns, before the first reference edge, with "Timestep too small" at node enable, so the looser tolerance gives no run to compare. Not kept.
+
+## divider deck in parts
+
+**What happened.** The divider deck is one run of 258 clock periods, 506 to 580 s a corner here at ead6b49, and its chain is the whole run.
+
+**Attempt.** The schedule's eight segments run as three transients of the same deck side by side through the run pool: segments 0 to 2 (N = 10, 8, 15), 3 to 5 (9, 14, 11) and 6 to 7 (13, 12), each with the sources shifted to its start (`td` of the PWL sources; the clocks move by whole periods), its own restart, and its windows and the power read as in the whole deck. The whole deck was run beside it at tt (552 s, every figure that of the page's ead6b49 run). `signoff sim` at tt, schematic, the machine shared:
+
+| Run | Start of the second and third runs (clock periods) | Runs' CPU (s) | cpu_s / cpu_chain_s (s) | clk_to_out_ps (min) | Other figures against the whole deck |
+|---|---|---|---|---|---|
+| whole deck | – | 552 | 552 / 552 | 67.9742 (67.67) | – |
+| 1 | 95, 193, a period before each run's first segment | 225, 226, 153 | 603 / 226 | 68.034 (67.668) | every one to the printed digit |
+| 2 (as commit 82f0c7f) | 95, 190 | 220, 225, 156 | 601 / 225 | 67.9732 (67.66) | every one to the printed digit |
+
+The clk edge delay takes one of two values, 67.67 and 68.16 ps at tt, by the phase of the clk_sd flops, which restart does not clear, so a run must start where the whole schedule has passed a multiple of four clk edges. Before period 95 it has passed 76, before period 193 155, so the third run of the first attempt saw the other phase at all four of its edges and moved the mean by 0.06 ps. From period 190 (152 edges) every edge is in the whole deck's phase, and the delays of the second and third runs differ from the whole deck's by up to 0.01 ps (68.156 against 68.16 ps), the step grid's share at the edges, which the whole deck shows too from one segment to the next. That moves clk_to_out_ps from 67.9742 to 67.9732 ps and clk_to_out_min_ps from 67.67 to 67.66 ps, neither judged; count, clk_sd and retime errors (0), retime setup and hold (114.829 and 93.23 ps), retime_delay_ps (56.75), replica_error_ps (0.35) and the power (38.107 and 4.5485 µW) are the whole deck's to the printed digit.
+
+The chain is 0.41 of the whole deck; with the whole deck at 802 to 1064 s on the slowest machine (the deck of e4aef0a, SNIPE design review DR25) that is 330 to 440 s, inside the 600 s chain. The total is 9% higher: the runs hold 269 clock periods against 258, and the rest is the machine's load.
+
+At ss (commit 82f0c7f, the whole deck beside it, 514 s) the runs took 210, 213 and 147 s (cpu_s 570, cpu_chain_s 213, 0.41 of the whole deck), every edge was in the whole deck's clk_sd phase, and the error counts (0), retime setup and hold (79.448 and 125.549 ps), replica_error_ps (0.54) and the power (35.5176 and 4.18761 µW) were the whole deck's to the printed digit. Three figures that no row judges moved by the step grid's share: clk_to_out_ps from 101.66 to 101.658 ps, clk_to_out_min_ps from 101.28 to 101.27 ps and retime_delay_ps from 83.88 to 83.89 ps.
+
+**Status.** The divider bench runs in three parts (commit 82f0c7f). Every judged figure holds at tt and ss; the mean and least clk edge delay and the retime delay move by up to 0.01 ps, so the lever misses "every figure to its printed digit" by that much. Not run: ff.
