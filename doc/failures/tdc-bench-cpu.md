@@ -58,14 +58,14 @@ A second run at tt wrote the same waveform file bit for bit in 1309 s, under ano
 | ss | 512, 519, 520 | 1555 / 524 | 1416 | 0.37 |
 | ff | 543, 493, 546 | 1586 / 550 | not run | – |
 
-The chain is 0.37 to 0.40 of the single deck, 530 to 560 s in the slowest machine's seconds, inside the 600 s chain but by less than a tenth; the total is 10 to 15% higher than the single deck's, of which the four warm-up cycles and the three starts are about 5%, and the rest the machine's load.
+The chain is 0.37 to 0.40 of the single deck, 510 to 560 s in the slowest machine's seconds (its single deck took 1422 s at tt and 1374 s at ss), inside the 600 s chain but by less than a tenth; the total is 10 to 15% higher than the single deck's, of which the four warm-up cycles and the three starts are about 5%, and the rest the machine's load.
 
-Every tap word, sign and settle flag of the 85 cycles is that of the single deck at tt and ss. The first part's waveform is the single deck's bit for bit. In the other two, the offsets measured at the block pins differ from the single deck's by up to 0.30 ps at tt and 0.33 ps at ss (rms 0.13 ps), with no decay along the part: 19 cycles into the third part the difference is still 0.30 ps, and a few cycles (−3 to +9 ps, and +42 ps) agree to 0.0001 ps. The ref buffer's delay alone moves by 0.09 ps from one run to the other with the same input. This is the step control's own error (gear, trtol 0.3, about 0.3 ps from a tighter run, the failure note on the block decks' CPU), drawn again by any change of the run's start, not the flops' history: the third part at tt with 6 and with 14 warm-up cycles in place of 2 (656 and 810 s) read every word the same, and its offsets differed from the single deck's by up to 0.34 and 0.24 ps (rms 0.12 and 0.09 ps) and from the 2-cycle part's by up to 0.35 and 0.29 ps.
+Every tap word, sign and settle flag of the 85 cycles is that of the single deck at tt and ss. The first part's waveform is the single deck's bit for bit. In the other two, the offsets measured at the block pins differ from the single deck's by up to 0.30 ps at tt and 0.33 ps at ss (rms 0.11 and 0.14 ps), with no decay along the part: 19 cycles into the third part the difference is still 0.30 ps, and a few cycles (−3 to +9 ps, and +42 ps) agree to 0.0001 ps. The ref buffer's delay alone moves by 0.09 ps from one run to the other with the same input. This is the step control's own error (gear, trtol 0.3, about 0.3 ps from a tighter run, the failure note on the block decks' CPU), drawn again by any change of the run's start, not the flops' history: the third part at tt with 6 and with 14 warm-up cycles in place of 2 (656 and 810 s) read every word the same, and its offsets differed from the single deck's by up to 0.34 and 0.24 ps (rms 0.12 and 0.09 ps) and from the 2-cycle part's by up to 0.35 and 0.29 ps.
 
 | Figure | tt single | tt parts | ss single | ss parts | ff single (2d225f5) | ff parts |
 |---|---|---|---|---|---|---|
 | step_ps | 5.622 | 5.622 | 7.208 | 7.209 | 4.625 | 4.627 |
-| step_min_ps | 5.426 | 5.435 | 7.198 | 7.209 | 4.426 | 4.627MIN |
+| step_min_ps | 5.426 | 5.435 | 7.198 | 7.209 | 4.426 | 4.426 |
 | range_ps | 88.83 | 88.83 | 115.6 | 115.6 | 70.89 | 70.89 |
 | dnl_max_lsb | 1 | 1 | 0.7455 | 0.7316 | 1.015 | 1.023 |
 | missing_codes | 1 | 1 | 0 | 0 | 1 | 1 |
