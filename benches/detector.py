@@ -23,7 +23,7 @@ WINDOW_PCT = (0.90, 1.00)
 # edge less the fine step at the target, by at most this
 WIDEST_PCT = 0.50
 # a search that knows the raced DCO's shift from its free run keeps this inside both edges, as
-# the shift repeats to 0.002% from code to code
+# the shift repeats to 0.001 to 0.009% from code to code (detector bench at ss, every N)
 MARGIN_PCT = 0.01
 FINE_MID = 64
 CODES = 128

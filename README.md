@@ -114,7 +114,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 `make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit 8a4eb11: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
 
-![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make detector-ratios` runs the detector bench at every divide ratio from 8 to 15 at one corner (`CORNER=ss` by default) and ends with a table of its cases (the frequency detector page, Every divide ratio). `make check` is the test command: it runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check` and prints `signoff/pending`.
 

@@ -96,7 +96,7 @@ At ss the races give +8.10 to +9.76 ps and band 127 +33.77 ps. At ff they give +
 
 Up to commit 1cfaa65 a release bench of its own made these checks at bands 0 and 127 and at the bands at fine 64 nearest 2.5 and 4.6875 GHz (64 and 28 at tt, 35 and 13 at ss, 114 and 54 at ff), after a band search of its own free runs, with the stop of each release from a free run of its band. The races now take the place of the two bands near the rates: they release the ring at codes within 1% of N = 8 and 15, in those bands or the bands next to them (113, 115, 53 and 55 at ff). In the clean-clone sign-off run of b2b461f those two releases gave tap errors of +6.50 to +12.56 ps and spacing errors of 0.22 to 1.41 ps, the races here +6.51 to +12.72 ps and 0.20 to 1.48 ps.
 
-The detector bench races each case at a code whose error is 0.90 to 1.00% on the asked side, since a smaller error is the harder case. The search brackets the period of the 1.00% error to two adjacent bands at fine 64, then to two adjacent fine codes in the nearest band, and takes the code inside the window nearest to 1.00%. When that band has no code in the window, its two neighbours are searched. Each step runs the code expected at the target. At fine 64 this comes from a short table of tt periods (bands 0, 24, 28, 61, 64 and 127) scaled by the bands already run, and the two bands next to it are run together once it lies within three bands of one run. In a band, one fine code is run at a time, interpolated between the codes run on either side of the target, or on from the nearest code by a fine step of 0.24 ps scaled as the band's period and by the steps measured so far. A bracket that keeps more than half its width three steps in a row is halved, and a search that still finds every code on one side after three steps reaches twice as far at each further step. Since the period rises with band and fine code, which the bench checks on the codes run, the search picks the code that a search over every code would pick, whatever the path. The raced DCO runs slower than its free run, so when its own frequency in the race falls outside the window, the search is done again with that shift added to every free-running error and the new code is raced. The last race must lie in the window, and a case with no code in it fails with the nearest codes found. The four cases share their free runs: the bench runs in rounds the codes that the cases ask for next, each code once, and a case ready to race waits one round while another still searches, so that the races run together. The search and checks take any N from 8 to 15, and the bench runs N = 8 and 15.
+The detector bench races each case at a code whose error is 0.90 to 1.00% on the asked side, since a smaller error is the harder case. The search brackets the period of the 1.00% error to two adjacent bands at fine 64, then to two adjacent fine codes in the nearest band, and takes the code inside the window nearest to 1.00%. When that band has no code in the window, its two neighbours are searched. Each step runs the code expected at the target. At fine 64 this comes from a short table of tt periods (bands 0, 24, 28, 61, 64 and 127) scaled by the bands already run, and the two bands next to it are run together once it lies within three bands of one run. In a band, one fine code is run at a time, interpolated between the codes run on either side of the target, or on from the nearest code by a fine step of 0.24 ps scaled as the band's period and by the steps measured so far. A bracket that keeps more than half its width three steps in a row is halved, and a search that still finds every code on one side after three steps reaches twice as far at each further step. Since the period rises with band and fine code, which the bench checks on the codes run, the search picks the code that a search over every code would pick, whatever the path. The raced DCO runs slower than its free run, so when its own frequency in the race falls outside the window, the search is done again with that shift added to every free-running error and the new code is raced. The last race must lie in its window. That second search keeps its codes 0.01% inside both edges, since the shift repeats from code to code to 0.001 to 0.009% (Every divide ratio). Where the three bands hold no code in the window, as at ss, where the fine step near the targets is about 0.1% at N = 8 and 0.2% at N = 15, the window's inner edge moves in to 1.00% less the finest step at the 1.00% point of the three bands (and twice the margin on a second search), by 0.50% at most, and the code nearest to 1.00% within it is taken; the code next to the 1.00% point on the inner side of that band then lies in it. This is no easier than 1%: the outer edge stays at 1.00% on the asked side, so every raced DCO is at most 1% off, and a smaller error gives the arbiter a smaller gap to resolve. Where the window holds a code, as at N = 8 and 15 at every corner in the runs below, the rule picks the code it picked before: run at ss, and at tt and ff every second race recorded below lies more than 0.01% inside both edges. A step wider than 0.50% fails the case with the nearest codes found. The cases share their free runs: the bench runs in rounds the codes that the cases ask for next, each code once, and a case ready to race waits one round while another still searches, so that the races run together. The search and checks take any N from 8 to 15. The sign-off runs N = 8 and 15; `--ratios` runs others (Every divide ratio).
 
 The bench reads `fast` and `valid` after each race, and a case with any wrong race counts as one wrong sign. The start offset is the feedback side's delay after the release less the reference side's, each less its ideal time (N·T and one reference period). The bench also prints the feedback edge less the reference edge at the arbiter's inputs, the margin that the arbiter resolves.
 
@@ -119,7 +119,7 @@ The bench reads `fast` and `valid` after each race, and a case with any wrong ra
 | ff | 15 | slow | 55, 57 | −0.992% | −1.001% | 0 | −4.89 | +27.40 |
 | ff | 15 | slow | 55, 56 | −0.925% | −0.932% | 0 | −4.12 | +25.95 |
 
-These are from the detector bench of commit 0b1ae7c (schematic, `signoff sim` at each corner). Every case raced the codes of the clean-clone run of 544e465, so the free runs, the raced errors and the second races are the same. The fine step is about 0.1% of the period at N = 8 and 0.2% at N = 15 at ss, so the window often holds no code of the nearest band, and the N = 15 slow case at ss took its code from the next band. The offsets lie within +3.2 to +6.7 ps at N = 8 and −4.1 to −6.5 ps at N = 15, and the arbiter resolves edges 24 ps or more apart. With the sense flop and the 10 fF replica of commit a637a35 the same codes gave −10.2 and −20.3 ps at ss and +13.5 ps at ff, and N = 15 slow read fast at ss (the failure note on the wrong sign at ss).
+These are from the detector bench of commit 0b1ae7c (schematic, `signoff sim` at each corner). Every case raced the codes of the clean-clone run of 544e465, so the free runs, the raced errors and the second races are the same. At ss the bench of commit 12d02ff, with the window that reaches in and the second search's margin (below), raced the same codes with the same figures through `signoff sim`: every line of the ss rows above, `wrong_signs` 0, `start_offset_ps` 6.489, `start_errors` 0 and `tap_error_ps` 33.766, those of the clean-clone run of 8a4eb11. The fine step is about 0.1% of the period at N = 8 and 0.2% at N = 15 at ss, so the window often holds no code of the nearest band, and the N = 15 slow case at ss took its code from the next band. The offsets lie within +3.2 to +6.7 ps at N = 8 and −4.1 to −6.5 ps at N = 15, and the arbiter resolves edges 24 ps or more apart. With the sense flop and the 10 fF replica of commit a637a35 the same codes gave −10.2 and −20.3 ps at ss and +13.5 ps at ff, and N = 15 slow read fast at ss (the failure note on the wrong sign at ss).
 
 At tt with the freqdet of that time, the sense flop and the 10 fF replica (schematic, `signoff sim` at tt, run of commit 01f8c6d: this bench before it moved onto the shared module `lib/snipe_bench.py`, with the same search, free runs and decks):
 
@@ -134,6 +134,33 @@ At tt with the freqdet of that time, the sense flop and the 10 fF replica (schem
 The N = 15 fast case raced twice: at band 28 its raced DCO came out 0.006% short of the window, and with that shift bands 28 and 29 hold no code inside it, so the second race is in band 27. The bench of commit 085d7fd raced the same codes with the same race figures; its longer free runs put the free-run column up to 0.011% away from these.
 
 The 11 ps spread between N = 8 and 15 comes from the ring's start delay and the divider's input slope, both of which follow the band; the replica sits at their mean at every corner (Reference replica).
+
+## Every divide ratio
+
+`make detector-ratios` runs the detector bench at N = 8 to 15 at one corner (`CORNER=ss` by default), standalone into `build/work/detector-ratios/CORNER` with its log beside it, and prints the table of cases at the end; a failing case does not stop the others, and the target fails when one does. `RATIOS` runs fewer. The bench takes the ratios as an argument (`--ratios 8,9,10`), not from the environment, so the sign-off always runs N = 8 and 15.
+
+At ss (schematic, transistors), commit 12d02ff (whose bench is that of 312be89): N = 9 to 14 from `make detector-ratios RATIOS=9,10,11,12,13,14`, and N = 8 and 15 from `signoff sim` of the detector at ss, each run with `DETECTOR_JOBS=1` so that the two held two cores. Each row is the case's last race; the window is that of its search.
+
+| N | DCO | races | band, fine | window | free run | raced | fast | sign | start offset (ps) | release | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | fast | 1 | 35, 65 | +0.90 to +1.00% | +0.964% | +0.914% | 1 | right | +3.21 | ok, tap +9.56 ps | pass |
+| 8 | slow | 2 | 36, 61 | −0.90 to −1.00% | −0.869% | −0.916% | 0 | right | +3.96 | ok, tap +9.76 ps | pass |
+| 9 | fast | 1 | 30, 60 | +0.90 to +1.00% | +0.955% | +0.906% | 1 | right | +0.90 | ok, tap +8.74 ps | pass |
+| 9 | slow | 1 | 31, 56 | −0.90 to −1.00% | −0.904% | −0.953% | 0 | right | +1.58 | ok, tap +8.86 ps | pass |
+| 10 | fast | 1 | 26, 58 | +0.90 to +1.00% | +0.954% | +0.904% | 1 | right | −0.92 | ok, tap +8.24 ps | pass |
+| 10 | slow | 1 | 26, 72 | −0.90 to −1.00% | −0.901% | −0.951% | 0 | right | −0.31 | ok, tap +8.35 ps | pass |
+| 11 | fast | 2 | 21, 86 | +0.90 to +1.00% | +1.011% | +0.956% | 1 | right | −2.87 | ok, tap +8.11 ps | pass |
+| 11 | slow | 1 | 23, 59 | −0.90 to −1.00% | −0.937% | −0.997% | 0 | right | −1.79 | ok, tap +8.11 ps | pass |
+| 12 | fast | 1 | 20, 46 | +0.90 to +1.00% | +0.964% | +0.902% | 1 | right | −4.05 | ok, tap +7.90 ps | pass |
+| 12 | slow | 1 | 21, 39 | −0.90 to −1.00% | −0.923% | −0.981% | 0 | right | −3.54 | ok, tap +7.93 ps | pass |
+| 13 | fast | 1 | 17, 60 | +0.83 to +1.00% | +0.896% | +0.835% | 1 | right | −4.93 | ok, tap +8.00 ps | pass |
+| 13 | slow | 1 | 17, 70 | −0.90 to −1.00% | −0.912% | −0.975% | 0 | right | −4.44 | ok, tap +7.98 ps | pass |
+| 14 | fast | 1 | 14, 69 | +0.90 to +1.00% | +0.971% | +0.905% | 1 | right | −5.90 | ok, tap +7.93 ps | pass |
+| 14 | slow | 2 | 16, 45 | −0.90 to −1.00% | −0.870% | −0.935% | 0 | right | −5.19 | ok, tap +8.09 ps | pass |
+| 15 | fast | 1 | 12, 69 | +0.90 to +1.00% | +0.995% | +0.933% | 1 | right | −6.49 | ok, tap +8.10 ps | pass |
+| 15 | slow | 2 | 14, 41 | −0.90 to −1.00% | −0.870% | −0.928% | 0 | right | −5.91 | ok, tap +8.15 ps | pass |
+
+Every case reads the right sign, and the search settled on a code at every N. Only N = 13 fast took the window that reaches in: bands 16, 17 and 18 hold no code within +0.90 to +1.00% (band 17 steps from +1.064% at fine 59 to +0.896% at fine 60, 0.169%, the finest of the three), so the window was +0.831 to +1.00% and its race came out at +0.835%. Three cases raced twice: N = 11 fast (band 22, fine 65, free run +0.955%, raced +0.891%, start offset −2.96 ps), N = 14 slow (band 15, fine 62, −0.955% and −1.018%, −5.27 ps) and, in the sign-off run, N = 8 and 15 slow as in the table above. The raced DCO's shift from its free run repeated to 0.002% between the two races of N = 8, 14 and 15 slow, but to 0.009% at N = 11 fast, whose second race moved from band 22 to band 21 (−0.064% and −0.055%), close to the second search's 0.01% margin. The start offset runs from +3.96 ps at N = 8 through +0.90 to +1.58 ps at N = 9 to −6.49 ps at N = 15, the spread of the ring's start and the divider's input slope with the band (Reference replica), inside 8 ps at every N. The release of every race is in order within the spacing tolerance, and the tap edge of the last race of each case is +7.90 to +9.76 ps late, over the 8 ps of the `release_tap` row in 11 of the 16 cases (the row's figure at ss is band 127's +33.77 ps, and it is missed there already). The ratios run took `cpu_s` 3947 and `cpu_chain_s` 927 s for 12 cases (70 free runs, 14 races and both end releases, which it runs as the sign-off does); the sign-off run of N = 8 and 15, 1758 and 820 s. Not run: tt and ff.
 
 The free runs settle 2 ns and measure the next 1.2 ns at every band, three periods at N = 8. A run's period comes from one period at least, and a run whose span shows fewer than two rising edges, a slow band far from the targets at a slow corner, is run again with a 2.4 ns span. Up to commit 085d7fd they measured 2 ns (bands up to 64), or settled 3.5 ns and measured 3 ns above. ngspice gives the same waveform up to the earlier stop, so the tt runs of 085d7fd show that the shorter runs read −0.0018 to −0.0073% off the longer ones at bands up to 64 and −0.009 to −0.013% at bands 65 and 66, below each run's own drift from its first to its last period (+0.002 to +0.043% at the bands raced). The race measures its period about 3 ns after the release, and the raced DCO runs 0.013 to 0.025% slower than its free run at tt.
 
@@ -180,4 +207,4 @@ The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, wit
 
 The release checks cost the detector bench its two end-band releases, which start when the first round has ended and run beside the rounds, so the chain is the longer of the rounds and the first round followed by the longer release. In the run of commit c3ebdf5 (`signoff sim`, the three corners side by side beside other benches' runs) the bench printed `cpu_s` 1160, 1374 and 1196 s and `cpu_chain_s` 392, 618 and 374 s at tt, ss and ff. In the clean-clone sign-off run of b2b461f the detector and release benches took 743 + 618, 905 + 620 and 760 + 589 s (chains 299, 498 and 284 s, and 204, 244 and 218 s). The free runs and races are those of that run with the same time points, and together they took 21 to 30% more CPU here on the busier machine (single runs 0.8 to 1.8 times as much, the races 93 to 105 s against 67 to 80 s at tt). The chain of the rounds is that of the sign-off run, 299, 498 and 284 s there, and the first round with the band 127 release is shorter (under 200 s at ss there). The bench ran 26, 25 and 30% fewer time points than the two benches together (35,796 against 48,664 at tt), and its end releases, run to their bounds, 1 to 8% more than the release bench's. At the CPU of each run in the sign-off run of b2b461f, with the end releases scaled by their time points, it takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the two benches. The release bench's band search and its two releases near the rates, which are gone, took 432, 422 and 446 s there.
 
-In the clean-clone sign-off run of 8a4eb11, on a faster machine, the bench took 494, 611 and 501 s (chains 167, 290 and 160 s) at tt, ss and ff. With the arbiter and the loaded replica (commit 0b1ae7c, `signoff sim`: ss alone, then tt and ff side by side, the machine shared with other runs) the bench printed `cpu_s` 1578, 1853 and 1576 s and `cpu_chain_s` 499, 831 and 470 s at tt, ss and ff, against 1158, 1366 and 1146 s (chains 393, 618 and 372 s) in the clean-clone sign-off run of 544e465. It ran the same runs at the same codes. Its free runs, which hold no freqdet, took 1.37 to 1.44 times their CPU in that run, and its races and end releases 1.32 to 1.35 times, so the rise is the machine's load. The race and release decks carry 17 more devices (952 against 935, 44 more circuit equations) with the same time points and Newton iterations (8945 in the band 0 release at ss); those two band 0 decks run side by side took 117.9 and 95.1 s, then 125.9 and 116.5 s. At the CPU of each run in the clean-clone run, the added devices cost under 2% of the races and releases, about 15 s a corner, and at ss the bench stays over its 1200 s budget as before.
+In the clean-clone sign-off run of 8a4eb11, on a faster machine, the bench took 494, 611 and 501 s (chains 167, 290 and 160 s) at tt, ss and ff. With the arbiter and the loaded replica (commit 0b1ae7c, `signoff sim`: ss alone, then tt and ff side by side, the machine shared with other runs) the bench printed `cpu_s` 1578, 1853 and 1576 s and `cpu_chain_s` 499, 831 and 470 s at tt, ss and ff, against 1158, 1366 and 1146 s (chains 393, 618 and 372 s) in the clean-clone sign-off run of 544e465. It ran the same runs at the same codes. Its free runs, which hold no freqdet, took 1.37 to 1.44 times their CPU in that run, and its races and end releases 1.32 to 1.35 times, so the rise is the machine's load. The race and release decks carry 17 more devices (952 against 935, 44 more circuit equations) with the same time points and Newton iterations (8945 in the band 0 release at ss); those two band 0 decks run side by side took 117.9 and 95.1 s, then 125.9 and 116.5 s. At the CPU of each run in the clean-clone run, the added devices cost under 2% of the races and releases, about 15 s a corner, and at ss the bench stays over its 1200 s budget as before. At commit 12d02ff (`signoff sim` at ss, `DETECTOR_JOBS=1`, beside other benches' runs in the pool) it printed `cpu_s` 1758 and `cpu_chain_s` 820 s with the same 19 free runs, 6 races and 2 end releases as 0b1ae7c, against 1853 and 831 s there and 611 and 290 s in the clean-clone run of 8a4eb11 on a faster machine. Its chain is the sum of eleven rounds, five of them holding a race (106 to 132 s each), since a case ready to race waits one round at most and the four first races fell in four rounds.
