@@ -160,7 +160,7 @@ At ss (schematic, transistors), commit 12d02ff (whose bench is that of 312be89):
 | 15 | fast | 1 | 12, 69 | +0.90 to +1.00% | +0.995% | +0.933% | 1 | right | −6.49 | ok, tap +8.10 ps | pass |
 | 15 | slow | 2 | 14, 41 | −0.90 to −1.00% | −0.870% | −0.928% | 0 | right | −5.91 | ok, tap +8.15 ps | pass |
 
-Every case reads the right sign, and the search settled on a code at every N. Only N = 13 fast took the window that reaches in: bands 16, 17 and 18 hold no code within +0.90 to +1.00% (band 17 steps from +1.064% at fine 59 to +0.896% at fine 60, 0.169%, the finest of the three), so the window was +0.831 to +1.00% and its race came out at +0.835%. Three cases raced twice: N = 11 fast (band 22, fine 65, free run +0.955%, raced +0.891%, start offset −2.96 ps), N = 14 slow (band 15, fine 62, −0.955% and −1.018%, −5.27 ps) and, in the sign-off run, N = 8 and 15 slow as in the table above. The raced DCO's shift from its free run repeated to 0.002% between the two races of N = 8, 14 and 15 slow, but to 0.009% at N = 11 fast, whose second race moved from band 22 to band 21 (−0.064% and −0.055%), close to the second search's 0.01% margin. The start offset runs from +3.96 ps at N = 8 through +0.90 to +1.58 ps at N = 9 to −6.49 ps at N = 15, the spread of the ring's start and the divider's input slope with the band (Reference replica), inside 8 ps at every N. The release of every race is in order within the spacing tolerance, and the tap edge of the last race of each case is +7.90 to +9.76 ps late, over the 8 ps of the `release_tap` row in 11 of the 16 cases (the row's figure at ss is band 127's +33.77 ps, and it is missed there already). The ratios run took `cpu_s` 3947 and `cpu_chain_s` 927 s for 12 cases (70 free runs, 14 races and both end releases, which it runs as the sign-off does); the sign-off run of N = 8 and 15, 1758 and 820 s. Not run: tt and ff.
+Every case reads the right sign, and the search settled on a code at every N. Only N = 13 fast took the window that reaches in: bands 16, 17 and 18 hold no code within +0.90 to +1.00% (band 17 steps from +1.064% at fine 59 to +0.896% at fine 60, 0.169%, the finest of the three), so the window was +0.831 to +1.00% and its race came out at +0.835%. Four cases raced twice: N = 11 fast (band 22, fine 65, free run +0.955%, raced +0.891%, start offset −2.96 ps), N = 14 slow (band 15, fine 62, −0.955% and −1.018%, −5.27 ps) and, in the sign-off run, N = 8 and 15 slow as in the table above. The raced DCO's shift from its free run repeated to 0.002% between the two races of N = 8, 14 and 15 slow, but to 0.009% at N = 11 fast, whose second race moved from band 22 to band 21 (−0.064% and −0.055%), close to the second search's 0.01% margin. The start offset runs from +3.96 ps at N = 8 through +0.90 to +1.58 ps at N = 9 to −6.49 ps at N = 15, the spread of the ring's start and the divider's input slope with the band (Reference replica), inside 8 ps at every N. The release of every race is in order within the spacing tolerance, and the tap edge of the last race of each case is +7.90 to +9.76 ps late, over the 8 ps of the `release_tap` row in 11 of the 16 cases (the row's figure at ss is band 127's +33.77 ps, and it is missed there already). The ratios run took `cpu_s` 3947 and `cpu_chain_s` 927 s for 12 cases (70 free runs, 14 races and both end releases, which it runs as the sign-off does); the sign-off run of N = 8 and 15, 1758 and 820 s. Not run: tt and ff.
 
 The free runs settle 2 ns and measure the next 1.2 ns at every band, three periods at N = 8. A run's period comes from one period at least, and a run whose span shows fewer than two rising edges, a slow band far from the targets at a slow corner, is run again with a 2.4 ns span. Up to commit 085d7fd they measured 2 ns (bands up to 64), or settled 3.5 ns and measured 3 ns above. ngspice gives the same waveform up to the earlier stop, so the tt runs of 085d7fd show that the shorter runs read −0.0018 to −0.0073% off the longer ones at bands up to 64 and −0.009 to −0.013% at bands 65 and 66, below each run's own drift from its first to its last period (+0.002 to +0.043% at the bands raced). The race measures its period about 3 ns after the release, and the raced DCO runs 0.013 to 0.025% slower than its free run at tt.
 
