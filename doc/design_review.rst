@@ -196,4 +196,64 @@ A fourth round, after the room in the sign-off, read the change since commit 085
      - A clean-clone ``.ci/run`` of e4aef0a took 88 minutes and 615 CPU-minutes on a slower machine of the same kind, against 69 minutes and 482 CPU-minutes on another, so the whole specification would end near 120 minutes there.
      - puts CI at risk once the last benches come in
      - Budget in CPU seconds as the slower machine counts them (the architecture, Run time), with today's benches at about 75% of their CPU there.
-     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU). The clean-clone run of 8a4eb11 took 66.6 minutes and 383 CPU-minutes on a faster machine, where the decks that did not change took 0.42 of their CPU in the run of 544e465; the loop took 3161, 5341 and 4217 s there.
+     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU). The clean-clone run of 8a4eb11 took 66.6 minutes and 383 CPU-minutes on a faster machine, where the decks that did not change took 0.42 of their CPU in the run of 544e465; the loop took 3161, 5341 and 4217 s there. In the clean-clone ``.ci/run`` of commit cdb994f, on the slowest machine of this kind seen yet (yardstick 50.4 s against 40.6 s on the slower machine), the benches took 38,302 s in the slower machine's seconds (943 yardstick units), and at tt the benches of e4aef0a took 0.92 of their CPU there, against the 0.75 asked, and the loop 1.05, against 0.65, since its settling run now runs on past the lock (DR26); ``make check`` took 115.8 minutes there (README, Run time). Still open.
+
+Fifth review
+------------
+
+A fifth round, after the settled test, the gain plan and lock on transistors at every corner, read the change since commit e4aef0a against a clean-clone ``.ci/run`` of commit 6d0f16f (78 min 58 s, 437 CPU-minutes, SIGNOFF OPEN), eleven logic slips kept outside the project, the detector bench at two ratios between 8 and 15 at ss and ff, and short sensitivity runs and a synthesis of the parts still to be built. Its findings are DR26 to DR34; DR30 to DR34 concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR26
+     - The ss settling run of 88 cycles failed its settled test only because the window (cycles 68 to 84) held the logic's switch from GAIN to LOCKGAIN at cycle 72 (trend 0.197 ps a cycle), and the bench then ran a second run of 180 cycles from the start, 2698 s of CPU. That chain set CI's wall time: for the last 25 minutes one core ran.
+     - puts every landing at risk on a slower machine
+     - The first length comes from the loop model's lock cycle, the window and the update latency with a margin, so that the window lies after the switch; a run that has not settled goes on only by what it lacks; the window's cycles are printed with its figures.
+     - ``loop`` bench in the clean-clone ``.ci/run`` of commit cdb994f (transistors, the settling run on the model oscillator): every settling run settled at its first length, 104, 100 and 104 cycles at tt, ss and ff, with ``locked`` from cycles 75, 72 and 79 and the window on compared cycles 85 to 100, 81 to 96 and 85 to 100, wholly after the switch; no second run. The ss loop chain took 3416 s there (2752 s in the slower machine's seconds). pytest ``tests/test_loop_bench.py`` and ``tests/test_loop_model.py``: a lock at cycle 71 gives 100 cycles and one at 75 gives 104, a lock that never comes and garbled inputs fail, and both kinds of second run get their lengths. Still open: the loop's chain at ff, 4273 s in the slower machine's seconds, is 7% over its 4000 s (README, Run time).
+   * - DR27
+     - The tdc deck, unchanged from e4aef0a to 6d0f16f, took 1422, 1175, 567 and 657 s at tt on four machines of this kind, so a CPU budget in seconds cannot be judged from one run.
+     - CPU budgets in seconds mislead
+     - A fixed yardstick deck runs first and prints its CPU; every bench prints its CPU and chain in yardstick units as well, and the budget is kept in the slowest machine's seconds.
+     - ``make yardstick`` (a fixed ring of 15 kit inverters) runs first in ``make check``. Its CPU on the slower machine, 40.6 s, comes from its ratio to the tdc bench of 6d0f16f at tt on one machine (46.2 s against 1615 s, with that machine's speed drifting by about a fifth). Every bench prints ``cpu_yu`` and ``cpu_chain_yu``, and CI prints the table of ``scripts/run_time.py`` (pytest ``tests/test_yardstick.py``, ``tests/test_run_time.py``). In the clean-clone ``.ci/run`` of commit cdb994f the yardstick took 50.4 s and the benches 943 yardstick units, 38,302 s in the slower machine's seconds; the budgets of the loop and of the own block benches at ff are still missed (README, Run time).
+   * - DR28
+     - In lock the TDC acts as a sign detector whose gain is √(2/π)/σ, so the bandwidth follows the DCO's noise estimate: 10.32 MHz at tt, 18.78 MHz with that noise halved and 5.42 MHz with it doubled, outside 8 to 12 MHz both ways.
+     - degrades bandwidth_typical
+     - After the specification is built, a bandwidth-holding mode in the logic; until then the datasheet states the bandwidth's dependence on the noise.
+     - Open. The model bench prints the bandwidth with the noise halved and doubled at every corner (README, Results); the holding mode is not built.
+   * - DR29
+     - At ratios between 8 and 15 at ss the detector's code search for a DCO 0.90 to 1.00% off ended 0.002% outside that window or found no code, and the bench failed; the fine step there is about as wide as the window.
+     - degrades detector_sign as evidence for the ratios between the ends
+     - The search settles on a code at every N from 8 to 15 at every corner, and a make target runs the detector at every N at one corner, its result recorded.
+     - ``make detector-ratios`` at ss (schematic, commit 12d02ff): all 16 cases at N = 8 to 15 read the right sign, with start offsets of +3.96 to −6.49 ps, and the window reached in only at N = 13 fast (0.83 to 1.00%). In the clean-clone ``.ci/run`` of commit cdb994f the sign-off's N = 8 and 15 raced the same codes with the same figures at every corner. pytest ``tests/test_detector_search.py``. tt and ff were not run at every N (the frequency detector page, Every divide ratio).
+   * - DR30
+     - Each phbuf chain's 3-fin input stage (15.6 mV at σ = 27 mV/√nfin) sees a ring edge of about 20 mV/ps, so the chain's delay σ is 1.25 to 1.84 ps and the median worst spacing error over ten seeds 4.6 to 6.7 ps against 3 and 5 ps.
+     - blocks spacing_high and spacing_low, both wire settings
+     - Size the chain for mismatch, first stage first, to a σ near 0.55 ps; rerun range, overlap and power with the larger load; the spacing bench judges rising edges from about 2.5 ns after the release.
+     - Open: the phase buffers are not resized and the spacing bench is not built (signoff/pending).
+   * - DR31
+     - ``snipe_pi`` computes from the TDC inputs and the gain registers into falling-edge flops in half a reference cycle; before placement at the SS Liberty the path arrives at 3357 ps against 1556 ps (slack −1801 ps).
+     - blocks slack_setup_slow
+     - Close the update at the slow corner with the least added latency, and put the latency into the model, the lock-time model and the logic bench; the flow reads the RTL through slang.
+     - Open: the PI and the flow are not built (signoff/pending).
+   * - DR32
+     - The model bench fits the fine step over the 32 codes around the lock code, so a tenfold capacitor in fine bits 0 to 4 leaves every model row unchanged, and in bit 5 it can stop the bench at ss.
+     - blocks the circuit fault that moves a model row
+     - The model takes the loop's gain from the local fine steps that the sigma-delta dithers over at the lock code, and the fault aims at bandwidth_typical at tt.
+     - Open: not built (signoff/pending, fault-circuit-model).
+   * - DR33
+     - A fault reruns its row's bench after the spec stage; the model bench's chain and the flow's come to 16 to 19 minutes of fault stage on the slower machine, against 600 s in the plan.
+     - puts CI at risk
+     - Each fault aims at a row judged at one corner, and the plan budgets the fault stage at its real chain (1100 s).
+     - Open for the new faults, which are not built. CI prints the fault stage's wall time: 152 s in the clean-clone ``.ci/run`` of commit cdb994f, about 120 s in the slower machine's seconds, against 1100 s.
+   * - DR34
+     - With CORNERS = slow fast the flow reports power only at 0.63 and 0.77 V, 22% low or 39% high against typical.
+     - degrades the power row
+     - The power bench reads the routed logic at the TT Liberty with the clocks and activity of lock, and says which.
+     - Open: the flow and the power bench are not built (signoff/pending).

@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit 8a4eb11, with an empty HOME, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 36 of 52 items passed, faults 2 of 2 caught, and pytest passed 611 tests. It took 66.6 minutes (3997 s: spec stage 3802 s, faults 95 s) and 383 CPU-minutes (378m59 user, 4m05 sys), on a machine that ran the benches whose decks did not change in about 0.42 of their CPU in the run of 544e465 (Run time below).
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit cdb994f, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The commits after cdb994f change documents, the plots taken from that run, one code comment in the detector bench and the detector's place in the run pool (Run time). The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 36 of 52 items passed, faults 2 of 2 caught, and pytest passed 785 tests. `make check` took 115.8 minutes (6946 s: spec stage 6458 s, faults 152 s) and 830 CPU-minutes (818m35 user, 11m39 sys), on the slowest machine of this kind seen yet: the yardstick took 50.4 s there against 40.6 s on the slower machine of the architecture's Run time table (Run time below).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -48,17 +48,17 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | retime setup, hold margin (ps) | 114.8, 93.2 | 79.4, 125.5 | 137.5, 72.3 | ≥ 30 | `divider` |
 | divider replica error (ps) | 0.35 | 0.54 | 0.53 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
-| TDC DNL (LSB), missing codes | 1.00, 1 | 0.75, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
+| TDC DNL (LSB), missing codes | 1.00, 1 | 0.73, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
 | window errors; early, late window edge (ps) | 0; 38.8, 41.4 | 0; 43.5, 42.7 | 0; 36.3, 37.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.0 | 0; 6.5 | 0; 6.7 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures (92, 20 and 1213 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles, last 16 PFD errors (ps) | 52, -0.7 to +2.1 | 180 (88 not settled), -0.5 to +1.3 | 100, -0.0 to +1.1 | ±10 | `loop`, model oscillator and divider |
-| settling run: `locked` from cycle (loop model's nominal) | none in 52 (none) | 72 (71) | 79 (78) | | `loop`, model oscillator and divider |
-| settled test over the last 16 updates: readings late and early, error trend (ps a cycle), integrator move (LSB) | 9 and 7, 0.048, -0.014 | 6 and 10, 0.041, 0.004 | 1 and 15, 0.041, 0.014 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
-| settling run: mean error over the last 16 cycles (ps) | +0.55 | +0.52 | +0.50 | | `loop`, model oscillator and divider |
+| settling run: compared cycles (all settled at the first length), last 16 PFD errors (ps) | 104, +0.3 to +1.1 | 100, -0.4 to +1.0 | 104, +0.1 to +1.1 | ±10 | `loop`, model oscillator and divider |
+| settling run: `locked` from cycle (lock rule held at, run and loop model's latest) | 75 (74, 75) | 72 (71, 72) | 79 (78, 78) | | `loop`, model oscillator and divider |
+| settled test over 16 updates after the switch to LOCKGAIN: compared cycles, readings late and early, error trend (ps a cycle), integrator move (LSB) | 85 to 100, 10 and 6, 0.028, -0.004 | 81 to 96, 5 and 11, -0.041, 0.006 | 85 to 100, 3 and 13, 0.053, 0.010 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
+| settling run: mean error over the last 16 cycles (ps) | +0.72 | +0.32 | +0.57 | | `loop`, model oscillator and divider |
 | transistor run start error (ps), drift (ps a cycle) | -0.03, 0.19 | -0.27, 0.15 | -0.81, -0.03 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
 | deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.27; 1.44 | 3.08; 1.94 | 0.59; 0.59 | ≤ 5 | `loop` |
@@ -66,9 +66,9 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | the same against the Python reference-cycle model from the state of cycle 10 (%) | 3.2 | 5.1 | 1.4 | | `loop`, transistors and loop model |
 | transistor deck | 1620 devices | | | | `loop` |
 
-The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). A run that has not settled runs once more, twice as long: at ss the first run of 88 cycles ended with its error's trend at 0.197 ps a cycle, and the run of 180 cycles settled. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
+The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). Its length comes from the loop model's lock cycle, the window, the code latency and a margin of one debug frame, so that the window lies wholly after the logic's switch from GAIN to LOCKGAIN at its lock (DR26, the loop page's Settling start); a run that has not settled runs again only by the cycles that it lacks. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 72 and 79 at ss and ff; at tt the run settles on GAIN within its 52 cycles) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against the clean-clone run of 544e465, freqdet's arbiter and loaded replica (DR20) and `trtol=0.2` on the transistor decks (failure note on the tt transistor abort) moved DJ on the reference's grid from 2.14, 3.20 and 1.65 ps to 2.27, 3.08 and 0.59 ps, and the detector's worst start offset from 6.3, 21.1 and 13.5 ps to 6.0, 6.5 and 6.7 ps. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against the clean-clone run of 544e465, freqdet's arbiter and loaded replica (DR20) and `trtol=0.2` on the transistor decks (failure note on the tt transistor abort) moved DJ on the reference's grid from 2.14, 3.20 and 1.65 ps to 2.27, 3.08 and 0.59 ps, and the detector's worst start offset from 6.3, 21.1 and 13.5 ps to 6.0, 6.5 and 6.7 ps. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. Phase spacing, power and the logic's flow are not built yet and stand in `signoff/pending`.
 
 One calibration holds a limited temperature swing, since the loop tracks with the fine bank alone after the searches. `make temperature` runs the DCO with its loads at each corner's lock codes for N = 8, 10 and 15 over -40 to 125 °C (the DCO page, transistors, commit 19b2e19): at ff, calibrated at -40 °C, the fine range stops reaching the target after 25.7, 26.8 and 55.7 °C of warming, and at ss, calibrated at 125 °C, below 11.6 °C at N = 8. A tracking mode that steps the band is later work (DR24).
 
@@ -87,23 +87,23 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The table gives each bench's CPU at each corner from the clean-clone `.ci/run` of commit 8a4eb11, against its budget, and beside it the same bench in the clean-clone run of commit 544e465 at tt, ss and ff, with the ratio at tt. The two runs were not made on one machine.
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
 
-| Bench | tt (s) | ss (s) | ff (s) | Budget a corner (s) | 544e465, tt, ss, ff (s) | tt ratio | Longest chain, tt, ss, ff (s) |
-|---|---|---|---|---|---|---|---|
-| `loop` | 3161 | 5341 | 4217 | 4000 | 6263, 6590, 8358 | 0.50 | 2174, 3629, 2563 (budget 2400) |
-| `model` | 1111 | 1017 | 1285 | 2400 | 2597, 2372, 2981 | 0.43 | 414, 409, 484 (budget 1000) |
-| `dco`, both wire settings | 330 + 346 | 323 + 317 | 300 + 314 | 1900 | 1468, 1627, 1571 | 0.46 | 108, 100, 100 (the longer wire setting) |
-| `detector`, with the release rows | 494 | 611 | 501 | 1200 | 1158, 1366, 1146 | 0.43 | 167, 290, 160 |
-| `tdc` | 567 | 478 | 563 | | 1175, 1113, 1644 | 0.48 | one run |
-| `divider` | 180 | 175 | 192 | | 406, 397, 419 | 0.44 | one run |
-| `window` | 76 | 75 | 91 | | 167, 147, 256 | 0.46 | one run |
-| `cosim` | 21 | 21 | 22 | | 53, 53, 55 | 0.39 | one run |
-| own block benches together (`tdc`, `divider`, `window`, `cosim`) | 844 | 749 | 868 | 1800 | 1801, 1710, 2374 | 0.47 | 567 (budget 600) |
-| `logic` (once) | 8 | | | in the 1500 of power, flow and logic | 12 | 0.67 | 8 |
-| sum of the benches (`logic` at tt) | 6294 | 8358 | 7485 | 12,800 for every bench, the spacing bench included | 13,299, 13,665, 16,430 | 0.47 | |
+| Bench | tt, ss, ff (s, slower machine) | Budget a corner (s) | e4aef0a there, tt, ss, ff (s) | tt against e4aef0a | Longest chain, tt, ss, ff (s) | Chain budget (s) |
+|---|---|---|---|---|---|---|
+| `loop` | 6503, 5507, 7257 | 4000 | 6211, 5273, 7643 | 1.05 | 3605, 2752, 4273 | 4000 |
+| `model` | 1891, 1886, 2271 | 2400 | about 3400 (standalone) | | 703, 681, 810 | 1000 |
+| `dco`, both wire settings | 1446, 1538, 1401 | 1900 | 1872, 1670, 1628 | 0.77 | 229, 251, 212 (the longer setting) | 600 |
+| `detector`, with the release rows | 960, 1092, 966 | 1200 | 1104, 1332, 1160 | 0.87 | 304, 492, 299 | 600 |
+| `tdc`, three parts | 1133, 1114, 1287 | | 1422, 1374, 1523 | 0.80 | 422, 411, 502 (longest part) | |
+| `divider`, three runs | 464, 389, 549 | | 802, 904, 1064 | 0.58 | 224, 185, 241 | |
+| `window` | 159, 159, 164 | | 212, 185, 255 | 0.75 | one run | |
+| `cosim` | 50, 49, 49 | | 56, 58, 59 | 0.89 | one run | |
+| own block benches together | 1806, 1711, 2049 | 1800 | 2492, 2521, 2901 | 0.72 | 502 at worst (tdc at ff) | 600 |
+| `logic` (once) | 18 | in the 1500 of power, flow and logic | 10 | | 18 | |
+| sum of the benches | 38,302 (943 yardstick units) | 12,800 a corner with the spacing bench | 35,827 without the model bench | 0.92 without the model bench | 4273 (loop at ff) | |
 
-The benches took 22,137 s of CPU in all (369 CPU-minutes), and the whole `.ci/run` 383 CPU-minutes of user and system time; the rest is the fault stage, pytest and the builds. The run took 66.6 minutes (spec stage 3802 s, faults 95 s). The machine was faster than that of 544e465: the benches whose decks did not change between the two runs (`dco`, `tdc`, `divider`, `cosim`) took 0.34 to 0.48 of their CPU there, 0.42 of it together. The budgets are in CPU seconds of the slower machine, so these figures do not show them met: at about 0.42 of the CPU of 544e465's machine, the loop's 3161 to 5341 s stand for some 7,500 to 12,700 s there, and the benches' 22,137 s for about 52,700 s, against the 43,394 s of the run of 544e465, which took 105.5 minutes (an estimate by that one factor, not a run). The loop at ss took 0.81 of its CPU in 544e465, against about 0.5 at tt and ff, because its settling run needed the longer run (1254 + 2202 s). The run-time budgets stay open. The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+On this machine the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it; its runs now wait ahead of the single decks, as the model's do (commit c7bdc22, not run through a whole sign-off). The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
 
 ## Running it
 
@@ -112,7 +112,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
     make loop
     make check
 
-`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit 8a4eb11: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
+`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit cdb994f: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
 
 ![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make detector-ratios` runs the detector bench at every divide ratio from 8 to 15 at one corner (`CORNER=ss` by default) and ends with a table of its cases (the frequency detector page, Every divide ratio). `make check` is the test command: it runs the yardstick (`make yardstick`, Run time above) alone on the machine, then the project's own tests and then `signoff run` on every configuration in `signoff/`.
 

@@ -101,16 +101,16 @@ A run that ends unsettled goes on only by what it lacks. If its window started b
 
 ## Results
 
-### Clean-clone run of commit 8a4eb11
+### Clean-clone run of commit cdb994f
 
-The loop bench in the clean-clone `.ci/run` of commit 8a4eb11 at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit, and the lock-time models in the behavioural restart fit and step run. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run and the behavioural step run 0x141A in both words, the restart fits 0x0000.
+The loop bench in the clean-clone `.ci/run` of commit cdb994f at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit, and the lock-time models in the behavioural restart fit and step run. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run and the behavioural step run 0x141A in both words, the restart fits 0x0000.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | fit: band, fine code, t_fine, t_tdc | 49, 62.19, 238.3 fs, 5.69 ps | 24, 106.68, 406.4 fs, 7.78 ps | 88, 72.80, 140.6 fs, 4.60 ps |
-| settling run: cycles; `locked` from cycle (model's nominal) | 52; none (none) | 88 not settled, then 180; 72 (71) | 100; 79 (78) |
-| settling run: last 16 errors (ps), mean (ps) | -0.7 to +2.1, +0.55 | -0.5 to +1.3, +0.52 | -0.0 to +1.1, +0.50 |
-| settled test: readings late and early, trend (ps a cycle), move (LSB) | 9 and 7, 0.048, -0.014 | 6 and 10, 0.041, 0.004 | 1 and 15, 0.041, 0.014 |
+| settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 104; 75 (74, 75) | 100; 72 (71, 72) | 104; 79 (78, 78) |
+| settling run: last 16 errors (ps), mean (ps) | +0.3 to +1.1, +0.72 | -0.4 to +1.0, +0.32 | +0.1 to +1.1, +0.57 |
+| settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 85 to 100; 10 and 6, 0.028, -0.0039 | 81 to 96; 5 and 11, -0.041, 0.0059 | 85 to 100; 3 and 13, 0.053, 0.0098 |
 | transistor restart fit: word, offset | 62.272, 347.1 ps | 106.735, 229.2 ps | 72.925, 297.4 ps |
 | behavioural restart fit: word, offset | 62.187, 342.8 ps | 106.683, 257.5 ps | 72.803, 298.5 ps |
 | transistor run: start error (ps), drift (ps a cycle) | -0.03, 0.194 | -0.27, 0.148 | -0.81, -0.030 |
@@ -119,10 +119,10 @@ The loop bench in the clean-clone `.ci/run` of commit 8a4eb11 at tt, ss and ff, 
 | `locked`, `dj_pp_ps` (fitted grid) | 1, 2.27 (1.44) | 1, 3.08 (1.94) | 1, 0.59 (0.59) |
 | `agreement_pct`; raw; `agreement_python_pct` | 2.6; 5.5; 3.2 | 4.1; 4.3; 5.1 | 1.4; 4.5; 1.4 |
 | devices, transistor deck | 1620 | 1620 | 1620 |
-| CPU: restart fit, settling run, transistor run, behavioural runs (s) | 410, 804, 1653, 2 | 322, 1254 + 2202, 1277, 2 | 506, 1464, 1909, 1 |
-| `cpu_s`, `cpu_chain_s` | 3161, 2174 | 5341, 3629 | 4217, 2563 |
+| CPU: restart fit, settling run, transistor run, behavioural runs (s) | 790, 3127, 3379, 4 | 650, 2947, 2511, 4 | 1011, 3238, 3908, 5 |
+| `cpu_s`, `cpu_chain_s` (s); in yardstick units | 8073, 4476; 160.2, 88.8 | 6836, 3416; 135.6, 67.8 | 9008, 5304; 178.7, 105.3 |
 
-The loop locks on transistors at every corner, and every loop row is met: DJ within 0.59 to 3.08 ps against 5 ps, and the transistors' step response within 1.4 to 4.1% of the behavioural model's against 20%. At ss the first settling run ended with its error's trend at 0.197 ps a cycle over its last 16 updates (cycles 68 to 84, limit 0.1), across the logic's switch to LOCKGAIN at its lock in cycle 72, and the run of 180 cycles settled; that longer run sets the ss chain. The lock transient plot is that of the tt run:
+The loop locks on transistors at every corner, and every loop row is met: DJ within 0.59 to 3.08 ps against 5 ps, and the transistors' step response within 1.4 to 4.1% of the behavioural model's against 20%. Every settling run settled at its first length, with its window wholly after the logic's switch to LOCKGAIN. The CPU figures are those of the slowest machine of this kind seen yet (yardstick 50.4 s, README, Run time); the transistor figures equal those of the clean-clone run of 8a4eb11 to the printed digit. The lock transient plot is that of the tt run:
 
 ![Lock transient at tt](plots/lock_transient.png)
 

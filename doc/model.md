@@ -183,7 +183,7 @@ The bias points of the ring's `.noise` converge at 16 a cycle at every corner (t
 | 14 | 11/16 | 7.92 ± 0.14 | 1.08 | 0.928 | 10.83, 5.21 | 3.79, 1.50 |
 | 15 | 11/16 | 9.23 ± 0.31 | 1.12 | 0.884 | 14.44, 5.66 | 4.04, 1.42 |
 
-The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock from the standalone run of commit 7cf67e1, with the same pair in lock; the bench now writes this plot into its run folder at each run (Plots).
+The bandwidth's ± is the four noise streams' leave-one-out standard error. Every ratio runs within 7.92 to 10.40 MHz at tt. The TDC acts nearly as a sign detector (σ 0.86 to 0.94 ps, under the first tap edges), and the linear model with the mean step gives about two fifths of the model's bandwidth. The plot `doc/plots/model_transfer_tt.png` shows |H| at every N for the pair in lock; it is the one that the model bench wrote at tt in the clean-clone `.ci/run` of commit cdb994f, as are the lock-time and phase-noise plots in `doc/plots/` (Plots).
 
 ![model transfer](plots/model_transfer_tt.png)
 

@@ -104,7 +104,7 @@ The coefficients have converged at 16 points, which the bench takes. At ss the c
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-The plot gives L(f) of the output for each source and in total at tt, and the free-running DCO for reference, with the standalone bench's linear loop (standalone run of commit c9149ff). The DCO dominates above about 0.6 MHz, the TDC's quantization below it, and the sigma-delta sits near −131 dBc/Hz above the loop's bandwidth.
+The plot gives L(f) of the output for each source and in total at tt, and the free-running DCO for reference, through the model's transfer at N = 15, as the model bench wrote it at tt in the clean-clone `.ci/run` of commit cdb994f (its footer names the run). The DCO dominates above about 0.6 MHz, the TDC's quantization below it, and the sigma-delta sits near −131 dBc/Hz above the loop's bandwidth.
 
 ### With the model's transfer
 

@@ -56,5 +56,7 @@ Figures come from the tdc bench at each corner (schematic, transistors, wscale 1
 
 The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share. It now prints its CPU time (`cpu_s`). Through `signoff sim` at tt it took 1757 s at commit 085d7fd and 1510 s at commit 33b3b91, with the same deck and every figure the same (step 5.622 ps, range 88.83 ps, DNL 1 LSB, one missing code); the difference is the load of the shared machine. At commit 2d225f5, with the logic's inputs as their Liberty pin capacitance, enable from its source and the transient ending after the last counted cycle, it took 1183 s at tt, 1162 s at ss and 1445 s at ff (`signoff sim` at one corner each), against 1674, 1565 and 1828 s in the clean-clone run of commit 25344e7; every tap word, sign and settle flag of the 85 cycles and every figure in the table are the same at each corner. The failure note on the bench's CPU records the settings tried against it.
 
+The plot is the one that the tdc bench wrote at tt in the clean-clone `.ci/run` of commit cdb994f (its title names the run).
+
 ![transfer at tt](plots/tdc_transfer_tt.png)
 

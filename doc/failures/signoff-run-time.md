@@ -23,3 +23,19 @@ The clean-clone `.ci/run` of commit 17bb103 took 104.6 minutes (6274 s: spec sta
 ## With the model bench in
 
 The clean-clone `.ci/run` of commit fca3ffa, the first with the model bench at tt, ss and ff, took 121.9 minutes (7316 s: spec stage 6901 s, faults 186 s) and 812 CPU-minutes (801m28 user, 10m52 sys), past CI's 120 minutes. The spec stage ended on the sign-off's 115-minute time-out of the model bench at every corner and of the detector at ss, whose runs waited in the run pool behind the loop's. The loop bench took 6095, 9592 and 7587 s at tt, ss and ff (chains 4015, 6291 and 4930 s): its ss settling run was 200 cycles long (failure note on the loop bench's CPU, attempt 24). The other benches took less CPU than in the run of 17bb103 (dco 850 + 884, 747 + 922 and 712 + 650 s; tdc 1534, 1465 and 1634 s; divider 828, 859 and 874 s), on the same decks. The model bench alone took 2363, 2170 and 2745 s in its `signoff sim` runs of commit c703bd0. Fix: open; the room is the run-time issue's, and the loop's settling run is its largest share.
+
+## With the yardstick, on the slowest machine seen
+
+The clean-clone `.ci/run` of commit cdb994f ran on a machine whose yardstick took 50.4 s, against 40.6 s on the slower machine of the architecture's Run time table, so 1.24 times slower still; the tdc bench of 6d0f16f had taken 1615 s at tt there, against 1422 s. `make check` took 115.8 minutes (spec stage 6458 s, faults 152 s), within CI's 120 by 4 minutes. Levers in that run, each with its figures on its page:
+
+| Lever | Effect in the run of cdb994f (slower machine's seconds) |
+|---|---|
+| settling run at its first length (DR26) | no second run at ss (the ss loop chain 2752 s); the tt run 104 cycles in place of 52, so the tt loop takes 1.05 of its CPU at e4aef0a |
+| tdc sweep in three parts side by side | chain 422 to 502 s against 1133 to 1287 s of CPU; the parts take 10 to 15% more CPU than the single deck |
+| divider schedule in three runs | chain 185 to 241 s; 9% more CPU |
+| the model's runs in lock side by side | model chain 681 to 810 s |
+| transistor restart fit after the DCO fit alone | the loop's transistor branch no longer waits for the TDC and release fits |
+
+In the last ten minutes of the spec stage only the detector's rounds ran, on three to eight cores: each round's runs queued in the pool behind every run asked for before them, so its chain of rounds started late and ran last. Its runs now wait ahead of the single decks, as the model's do (commit c7bdc22, not run through a whole sign-off).
+
+The loop cannot reach 4000 s a corner with the present decks: in the slower machine's seconds its transistor run took 2020 to 3150 s, the restart fit before it 520 to 810 s, the settling run 2370 to 2610 s and the block fits about 400 s, 6503, 5507 and 7257 s in all at tt, ss and ff. Not tried yet, in order of their saving: the transistor run as two runs side by side (the held cycles, and the step from cycle 2 with the held run as its baseline), which shortens the chain to about 0.6 of the transistor branch for about 18% more of its CPU; the band and ratio pins (11 of the deck's 21 kit buffers, 110 of its 1620 devices, with their extracted RC) driven from the logic's bridges through a resistor, since they do not change after the register writes; and a coarser step on the settling decks after the release, where the 4 ps limit sets nearly every step (attempt 25 of the loop bench's CPU note stopped at the start at ff).
