@@ -87,7 +87,7 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first and the model's next. The deck benches (`tdc`, `divider`, `window`, `cosim`) are plain decks that `lib/snipe_bench.py deck` builds as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and runs through the pool. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's and the detector's next. The deck benches are plain decks built as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and run through the pool: `window` and `cosim` by `lib/snipe_bench.py deck`, and `tdc` and `divider` by their own commands, which run the deck in three parts side by side and join their figures (the pfd_tdc and divider pages). Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
 
 | Bench | tt, ss, ff (s, slower machine) | Budget a corner (s) | e4aef0a there, tt, ss, ff (s) | tt against e4aef0a | Longest chain, tt, ss, ff (s) | Chain budget (s) |
 |---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check`, prints `signoff/pending` and then the run-time table of `scripts/run_time.py`: each bench's CPU and longest chain at each corner in seconds, in yardstick units and in the slowest machine's seconds, their sum, the yardstick's CPU and the spec and fault stages' wall times.
 
-The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the model bench's, then the others in order of arrival.
+The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the model and detector benches', then the others in order of arrival.
 
 ## Tree
 
