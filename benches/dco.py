@@ -3,7 +3,6 @@
 first table that places their windows; its figures from the phase waveforms and code schedules
 of the runs."""
 
-import concurrent.futures
 import csv
 import os
 import re
@@ -385,14 +384,7 @@ def run_all(folders, runner):
         except ValueError as error:
             raise BenchError(str(error)) from None
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(folders), 1)) as pool:
-        jobs = [pool.submit(one, folder) for folder in folders]
-        try:
-            for job in concurrent.futures.as_completed(jobs):
-                job.result()
-        except BaseException:
-            runner.stop()
-            raise
+    measure.side_by_side(runner, folders, one)
     return [runner.cpu[folder.name] for folder in folders]
 
 

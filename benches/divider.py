@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Divider and retime at speed: the ratio schedule of benches/divider.sp run in parts side by
 side, and the figures of the parts joined."""
-import os
 import sys
 
 import snipe_bench
@@ -108,11 +107,7 @@ def main():
     # six digits, as ngspice's echo prints a figure
     for name, value in join(parts).items():
         print(f"{name} = {value:.6g}")
-    for label in labels:
-        print(f"{label}: {runner.cpu[label]:.1f} s CPU")
-    own = os.times()
-    post = own.user + own.system
-    snipe_bench.print_cpu(runner.total() + post, max(runner.cpu.values()) + post)
+    snipe_bench.print_parts_cpu(runner, labels)
 
 
 if __name__ == "__main__":

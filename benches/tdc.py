@@ -220,11 +220,7 @@ def main():
     name = corner.name or "corner"
     plot(records, corner.dir / f"tdc_transfer_{name}.png",
          f"pfd_tdc transfer, {snipe_bench.run_name(name, 'schematic')}")
-    for label in labels:
-        print(f"{label}: {runner.cpu[label]:.1f} s CPU")
-    own = os.times()
-    post = own.user + own.system
-    snipe_bench.print_cpu(runner.total() + post, max(runner.cpu.values()) + post)
+    snipe_bench.print_parts_cpu(runner, labels)
 
 
 if __name__ == "__main__":

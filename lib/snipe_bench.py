@@ -902,15 +902,31 @@ def run_deck_parts(deck, parts, corner=None, runner=None):
             raise SimulationError(f"{deck}, {label}: ngspice failed "
                                   f"({found.group(0) if found else f'exit {code}'}); see {folder / 'run.log'}")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(folders), 1)) as pool:
-        jobs = [pool.submit(one, label) for label in folders]
+    side_by_side(runner, list(folders), one)
+    return runner
+
+
+def side_by_side(runner, items, one):
+    """one(item) for every item, each on its own thread; the first failure stops the runner's
+    other runs and is raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(items), 1)) as pool:
+        jobs = [pool.submit(one, item) for item in items]
         try:
             for job in concurrent.futures.as_completed(jobs):
                 job.result()
         except BaseException:
             runner.stop()
             raise
-    return runner
+
+
+def print_parts_cpu(runner, labels):
+    """Each part's CPU, then the bench's: every part and this process, and as its chain the
+    longest part and this process, which reads the parts after it."""
+    for label in labels:
+        print(f"{label}: {runner.cpu[label]:.1f} s CPU")
+    own = os.times()
+    post = own.user + own.system
+    print_cpu(runner.total() + post, max(runner.cpu[label] for label in labels) + post)
 
 
 # release rig: the ring, its loads, divider, retime and freqdet (release and detector benches)

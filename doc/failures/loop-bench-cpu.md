@@ -98,4 +98,4 @@ Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s
 
 In the clean-clone `.ci/run` of commit 544e465, with attempt 27 in the tree, the bench took 6263, 6590 and 8358 s at tt, ss and ff, chains 4037, 3349 and 4610 s; the settling runs took 1816, 2819 and 3295 s for 52, 88 and 100 cycles and settled at their first length. The bench is 57 to 109% over its 4000 s a corner, and its chain 40 to 92% over 2400 s.
 
-28. The transistor restart fit starts as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits, and `cpu_chain_s` counts the transistor run from the later of the block fits and the DCO fit plus the restart fit (commit 6ae5340). The transistor branch of the chain shortens by the shorter of the restart fit (410, 322 and 506 s at tt, ss and ff in the clean-clone run of 8a4eb11) and the lead of the longest block fit over the DCO fit, so by nothing where the DCO fit is the longest; the settling branch, now the first length from the lock cycle (failure note on the settling run's length), is unchanged by it. The whole bench was not run with it, so its figures wait for the next CI run.
+28. The transistor restart fit starts as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits, and `cpu_chain_s` counts the transistor run from the later of the block fits and the DCO fit plus the restart fit (commit 6ae5340). The transistor branch of the chain shortens by the shorter of the restart fit (410, 322 and 506 s at tt, ss and ff in the clean-clone run of 8a4eb11) and the lead of the longest block fit over the DCO fit, so by nothing where the DCO fit is the longest; the settling branch, now the first length from the lock cycle (failure note on the settling run's length), is unchanged by it. In the clean-clone `.ci/run` of commit cdb994f the DCO fit was the longest block fit at every corner (306, 255 and 385 s against the TDC fit's 153, 159 and 150 s at tt, ss and ff), so it saved nothing there; the loop's chains were 4476, 3416 and 5304 s on that machine (README, Run time).
