@@ -125,5 +125,32 @@ def test_short_run_or_crash_fails_and_leaves_no_cpu(tmp_path, ngspice):
 def test_every_bench_prints_its_cpu_through_print_cpu():
     for path in sorted((sb.ROOT / "benches").glob("*.py")):
         text = path.read_text()
-        assert "print_cpu(" in text, path.name
+        # print_parts_cpu prints through print_cpu
+        assert "print_cpu(" in text or "print_parts_cpu(" in text, path.name
         assert 'print(f"cpu_s' not in text and 'print(f"cpu_chain_s' not in text, path.name
+
+
+class PartsRunner:
+    def __init__(self, cpu):
+        self.cpu = cpu
+
+    def total(self):
+        return sum(self.cpu.values())
+
+
+def test_parts_cpu_is_every_part_and_the_longest_for_the_chain(capsys):
+    # unequal parts in both orders: the chain is the longest part, wherever it stands
+    for cpu in ({"part0": 100.0, "part1": 300.0, "part2": 50.0},
+                {"part0": 300.0, "part1": 100.0, "part2": 50.0}):
+        sb.print_parts_cpu(PartsRunner(cpu), list(cpu))
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                     if " = " in line)
+        # both add this process's own CPU, once
+        total, chain = float(lines["cpu_s"]), float(lines["cpu_chain_s"])
+        assert total >= 450.0 and chain >= 300.0
+        assert abs((total - chain) - 150.0) < 0.2
+
+
+def test_parts_cpu_of_a_missing_part_fails():
+    with pytest.raises(KeyError):
+        sb.print_parts_cpu(PartsRunner({"part0": 1.0}), ["part0", "part1"])
