@@ -99,3 +99,36 @@ Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s
 In the clean-clone `.ci/run` of commit 544e465, with attempt 27 in the tree, the bench took 6263, 6590 and 8358 s at tt, ss and ff, chains 4037, 3349 and 4610 s; the settling runs took 1816, 2819 and 3295 s for 52, 88 and 100 cycles and settled at their first length. The bench is 57 to 109% over its 4000 s a corner, and its chain 40 to 92% over 2400 s.
 
 28. The transistor restart fit starts as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits, and `cpu_chain_s` counts the transistor run from the later of the block fits and the DCO fit plus the restart fit (commit 6ae5340). The transistor branch of the chain shortens by the shorter of the restart fit (410, 322 and 506 s at tt, ss and ff in the clean-clone run of 8a4eb11) and the lead of the longest block fit over the DCO fit, so by nothing where the DCO fit is the longest; the settling branch, now the first length from the lock cycle (failure note on the settling run's length), is unchanged by it. In the clean-clone `.ci/run` of commit cdb994f the DCO fit was the longest block fit at every corner (306, 255 and 385 s against the TDC fit's 153, 159 and 150 s at tt, ss and ff), so it saved nothing there; the loop's chains were 4476, 3416 and 5304 s on that machine (README, Run time).
+
+## Against the floor of the present decks
+
+Attempts 29 and 30 are development runs of the decks of the clean-clone `.ci/run` of commit cdb994f, with that run's words, offsets and cells, each changed only in its `.options` line or its `tran` line, run by hand on a machine holding three to eight other ngspice runs. Each run's `rusage` gave its points, iterations and CPU.
+
+29. The settling decks at an 8 ps step limit, first step 4 ps, in place of 4 ps. At tt (trap, `trtol=0.2`) the settling run stopped at 74.4 ns of its 341.8 ns on a collapsed step, cause unrecorded: 12,110 points, with 2668 more rejected (18%), in 571 s, 47 ms a point against 34 ms at 4 ps, so about what the 4 ps deck takes for the same span once the crowd is counted. At ff it stopped in the preamble at 4.11 ns, after six singular-matrix warnings on an inner node of the retime clock buffer. The ff variants:
+
+| Variant at 8 ps, ff | Result |
+|---|---|
+| `rshunt=1e10` | stopped at 4.60 ns, singular matrix in the reference driver's kit buffer |
+| `gmin=1e-10` | stopped at 4.11 ns |
+| default abstol | stopped at 4.60 ns |
+| first step 1 ps | stopped at 4.11 ns |
+| 6 ps limit | stopped at 7.21 ns, singular matrix in freqdet's replica of the divider output stage |
+| gear, `trtol=0.2` | ran past the preamble; stopped by hand after 3099 s of CPU, unfinished |
+| trap, `trtol=0.1` | ran past the preamble; stopped by hand after 3102 s of CPU, unfinished |
+
+The same gear and `trtol=0.1` decks at tt were stopped by hand after 2660 s, unfinished. In the CI run the whole 4 ps settling run took 3238 s at ff and 3127 s at tt, so neither saves CPU. Not kept: a coarser limit costs as much in rejected points and Newton iterations as it saves in steps.
+
+30. Newton tolerances, on the model restart fit deck at tt (the settling deck, 17.2 ns), four runs side by side:
+
+| Setting | CPU (s) | Points | Iterations | Rejected points |
+|---|---|---|---|---|
+| as in the bench | 151 | 4711 | 16,388 | 158 |
+| `vntol=1e-4` | 145 | 4707 | 15,765 | 140 |
+| `vntol=1e-5` | 153 | 4711 | 16,186 | 158 |
+| `reltol=2e-3` | 143 | 4579 | 15,352 | 49 |
+
+Not kept: 4 to 6% at most, and each loosens every figure of the deck.
+
+31. Not run: the kit buffers on the pins that do not change after the register writes (`rst_n`, band and ratio) are 12 of the transistor deck's 23 BUFx4, 120 of its 1620 devices (7.4%), and one of the settling deck's five (10 of its 913 devices). Driving them from the bridges would save at most 7% of the transistor run and its restart fit, about 300 s a corner on the machine of cdb994f and 2% of the sign-off, and it moves every transistor figure by the solver's own noise (attempt 16). It was not made.
+
+The floor, from the run of cdb994f at tt. Device evaluation is about 90% of every run's CPU (in the run of attempt 29, 514 s of 571 s loading the matrix), at about 10 µs a device and Newton iteration on that machine and 3.4 iterations a point. The transistor deck holds 1620 devices and takes 88 ms a point; its run of 20 cycles has 38,183 points, 1.9 ps apart on average, set by the truncation error at `trtol=0.2` (4 ps is the limit). The settling deck holds 913 devices and takes 34 ms a point; its run of 104 cycles has 90,803 points, set by the 4 ps limit. The transistor branch alone (DCO fit 306 s, restart fit 790 s, transistor run 3379 s) took 4475 s, 3605 s in the slower machine's seconds, and the settling branch 3309 s (model restart fit 182 s, settling run 3127 s). Neither run can shorten without leaving a figure out: the transistor run's 10 held cycles give the count, the signs and DJ and its 10 cycles after the step the agreement row; the settling run's length is the lock rule's 64 updates after the pull-in from the 40 ps start, the switch, the code latency, the window of 16 updates and one debug frame. So at tt the loop takes at least about 7000 s on that machine, about 5650 s in the slower machine's seconds, against its 4000 s a corner and the 0.65 of 6211 s (4037 s) that the run-time issue asks for. That target is out of reach with the present decks; a loop of 5650 s would leave 3110 s at tt for the dco, detector and own block benches together to reach 0.75 for the benches of e4aef0a, against 4212 s in that run.
