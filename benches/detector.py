@@ -267,8 +267,7 @@ class Runner(snipe_bench.Runner):
     """Runs in their own folders under the corner's, each printing its CPU time."""
 
     def __init__(self, corner):
-        # its rounds follow one another, so each waits in the pool ahead of the single decks
-        super().__init__(corner, snipe_bench.PRIORITY_AHEAD)
+        super().__init__(corner)
         self.env = (corner.header, corner.netlist, corner.dir, corner.vdd)
         self.print_lock = threading.Lock()
 
