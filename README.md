@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit cdb994f, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The commits after cdb994f change documents, the plots taken from that run, one code comment in the detector bench and the detector's place in the run pool (Run time). The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 36 of 52 items passed, faults 2 of 2 caught, and pytest passed 785 tests. `make check` took 115.8 minutes (6946 s: spec stage 6458 s, faults 152 s) and 830 CPU-minutes (818m35 user, 11m39 sys), on the slowest machine of this kind seen yet: the yardstick took 50.4 s there against 40.6 s on the slower machine of the architecture's Run time table (Run time below).
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit cdb994f, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The commits after cdb994f change documents and the plots taken from that run; the detector's runs were put ahead of the single decks in the run pool and then taken back (Run time). A later clean-clone run of commit 7dbe534, on a machine slower under load, ended SIGNOFF FAIL on a time-out of the dco bench at tt and gave every other figure of the tables within one unit of the last printed digit (Run time). The run ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 36 of 52 items passed, faults 2 of 2 caught, and pytest passed 785 tests. `make check` took 115.8 minutes (6946 s: spec stage 6458 s, faults 152 s) and 830 CPU-minutes (818m35 user, 11m39 sys), on the slowest machine of this kind seen yet: the yardstick took 50.4 s there against 40.6 s on the slower machine of the architecture's Run time table (Run time below).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's and the detector's next. The deck benches are plain decks built as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and run through the pool: `window` and `cosim` by `lib/snipe_bench.py deck`, and `tdc` and `divider` by their own commands, which run the deck in three parts side by side and join their figures (the pfd_tdc and divider pages). Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. The deck benches are plain decks built as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and run through the pool: `window` and `cosim` by `lib/snipe_bench.py deck`, and `tdc` and `divider` by their own commands, which run the deck in three parts side by side and join their figures (the pfd_tdc and divider pages). Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
 
 | Bench | tt, ss, ff (s, slower machine) | Budget a corner (s) | e4aef0a there, tt, ss, ff (s) | tt against e4aef0a | Longest chain, tt, ss, ff (s) | Chain budget (s) |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,23 @@ The architecture (Run time) gives every bench a CPU budget in CPU seconds a corn
 | `logic` (once) | 18 | in the 1500 of power, flow and logic | 10 | | 18 | |
 | sum of the benches | 38,302 (943 yardstick units) | 12,800 a corner with the spacing bench | 35,827 without the model bench | 0.92 without the model bench | 4273 (loop at ff) | |
 
-On this machine the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it; its runs now wait ahead of the single decks, as the model's do (commit c7bdc22, not run through a whole sign-off). The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+On this machine the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+
+The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit c49d5c0), the order of the run of cdb994f; that order has not been run whole on this machine (failure note on the sign-off's run time). At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order.
+
+The benches of e4aef0a ran at tt on that same machine, through `signoff sim` in development runs side by side, with at most eight ngspice runs on the machine as in CI, some of them other development runs, in the hour before the CI run; beside them, the CI run's benches at tt:
+
+| Bench at tt, one machine | e4aef0a, development runs (s) | 7dbe534, clean-clone CI (s) | Ratio |
+|---|---|---|---|
+| `loop` | 5460 | 8676 | 1.59 |
+| `dco`, wscale 1 and 2 | 899, 892 | no figure (time-out), 978 | 1.10 (wscale 2) |
+| `detector` | 1272 | 1393 | 1.10 |
+| `tdc` (one deck; three parts) | 1319 | 1740 | 1.32 |
+| `divider` (one deck; three runs) | 729 | 650 | 0.89 |
+| `window` | 145 | 223 | 1.54 |
+| `cosim` | 39 | 62 | 1.59 |
+
+The machine did not count alike for the two sets: the window and cosim decks, nearly unchanged since e4aef0a, took 1.54 and 1.59 times as much CPU in the CI run as in the development runs, so the ratios hold that difference and are not the benches' own. Divided by that factor, the loop at tt is near 1.0 of its CPU at e4aef0a, against the 0.65 asked, and the benches of e4aef0a together are over the 0.75 asked. The loop cannot reach either with its present decks (failure note on the loop bench's CPU, the floor).
 
 ## Running it
 
@@ -118,7 +134,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check`, prints `signoff/pending` and then the run-time table of `scripts/run_time.py`: each bench's CPU and longest chain at each corner in seconds, in yardstick units and in the slowest machine's seconds, their sum, the yardstick's CPU and the spec and fault stages' wall times.
 
-The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the model and detector benches', then the others in order of arrival.
+The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the model bench's, then the others in order of arrival.
 
 ## Tree
 

@@ -36,6 +36,14 @@ The clean-clone `.ci/run` of commit cdb994f ran on a machine whose yardstick too
 | the model's runs in lock side by side | model chain 681 to 810 s |
 | transistor restart fit after the DCO fit alone | the loop's transistor branch no longer waits for the TDC and release fits |
 
-In the last ten minutes of the spec stage only the detector's rounds ran, on three to eight cores: each round's runs queued in the pool behind every run asked for before them, so its chain of rounds started late and ran last. Its runs now wait ahead of the single decks, as the model's do (commit c7bdc22, not run through a whole sign-off).
+In the last ten minutes of the spec stage only the detector's rounds ran, on three to eight cores: each round's runs queued in the pool behind every run asked for before them, so its chain of rounds started late and ran last. Its runs were then put ahead of the single decks, as the model's are (commit c7bdc22); that order failed in the next whole run (below) and was taken back.
 
 The loop cannot reach 4000 s a corner with the present decks: in the slower machine's seconds its transistor run took 2020 to 3150 s, the restart fit before it 520 to 810 s, the settling run 2370 to 2610 s and the block fits about 400 s, 6503, 5507 and 7257 s in all at tt, ss and ff. Not tried yet, in order of their saving: the transistor run as two runs side by side (the held cycles, and the step from cycle 2 with the held run as its baseline), which shortens the chain to about 0.6 of the transistor branch for about 18% more of its CPU; the band and ratio pins (11 of the deck's 21 kit buffers, 110 of its 1620 devices, with their extracted RC) driven from the logic's bridges through a resistor, since they do not change after the register writes; and a coarser step on the settling decks after the release, where the 4 ps limit sets nearly every step (attempt 25 of the loop bench's CPU note stopped at the start at ff).
+
+## Detector ahead of the single decks, on a machine slower under load
+
+The clean-clone `.ci/run` of commit 7dbe534 (the tree of cdb994f with the detector's runs ahead of the single decks, c7bdc22, and documents) ran on a machine whose yardstick, run alone first, took 34.7 s, against 40.6 s on the slower machine of the architecture's table and 50.4 s in the run of cdb994f. Under the sign-off's load it was slower than either: the benches took about 52,300 s of CPU (51,426 s printed, and the dco sweep at tt, which printed nothing, about 900 s), against 47,547 s in the run of cdb994f, and the loop 8676, 7369 and 9849 s at tt, ss and ff. So the yardstick, run alone, does not tell a machine's speed under a full pool on every machine of this kind.
+
+The spec stage ended after 6900 s with SIGNOFF FAIL: the dco bench at tt (wscale 1) had not finished after its 115-minute time-out. Its first table run, asked for at 12:50, ended at 14:26: the loop's runs (priority 0) and the model's and the detector's (priority 5) kept the eight slots until then, and the dco, tdc, divider, window and cosim runs that had not started in the first minute waited behind them. Its four sweep runs then ran from 14:26 to 14:45, past the time-out. Every other run gave its figures: the model, loop, detector and deck benches at every corner and the other five dco runs, and spec 33 of 52 items passed.
+
+Cause: with the detector ahead, the loop, model and detector benches (about 38,800 s of CPU) filled every slot for the first 80 minutes, and a bench of the lowest priority that starts with the sign-off can wait past its time-out. Fix: the detector's runs wait with the single decks again (commit c49d5c0), the order of the run of cdb994f, in which every bench gave its figures. Not run through a whole sign-off: a clean-clone run takes about two hours on this machine, more than was left of the working session. Open: a wait bounded by age, so that no run of the lowest priority waits past a set time, and the CPU itself, about 109 minutes over eight cores on this machine before any packing loss, so that CI's 120 minutes cannot hold here whatever the order.
