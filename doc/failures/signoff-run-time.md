@@ -46,4 +46,4 @@ The clean-clone `.ci/run` of commit 7dbe534 (the tree of cdb994f with the detect
 
 The spec stage ended after 6900 s with SIGNOFF FAIL: the dco bench at tt (wscale 1) had not finished after its 115-minute time-out. Its first table run, asked for at 12:50, ended at 14:26: the loop's runs (priority 0) and the model's and the detector's (priority 5) kept the eight slots until then, and the dco, tdc, divider, window and cosim runs that had not started in the first minute waited behind them. Its four sweep runs then ran from 14:26 to 14:45, past the time-out. Every other run gave its figures: the model, loop, detector and deck benches at every corner and the other five dco runs, and spec 33 of 52 items passed.
 
-Cause: with the detector ahead, the loop, model and detector benches (about 38,800 s of CPU) filled every slot for the first 80 minutes, and a bench of the lowest priority that starts with the sign-off can wait past its time-out. Fix: the detector's runs wait with the single decks again (commit c49d5c0), the order of the run of cdb994f, in which every bench gave its figures. Not run through a whole sign-off: a clean-clone run takes about two hours on this machine, more than was left of the working session. Open: a wait bounded by age, so that no run of the lowest priority waits past a set time, and the CPU itself, about 109 minutes over eight cores on this machine before any packing loss, so that CI's 120 minutes cannot hold here whatever the order.
+Cause: with the detector ahead, the loop, model and detector benches (about 38,800 s of CPU) filled every slot for the first 80 minutes, and a bench of the lowest priority that starts with the sign-off can wait past its time-out. Fix: the detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f, in which every bench gave its figures. Not run through a whole sign-off: a clean-clone run takes about two hours on this machine, more than was left of the working session. Open: a wait bounded by age, so that no run of the lowest priority waits past a set time, and the CPU itself, about 109 minutes over eight cores on this machine before any packing loss, so that CI's 120 minutes cannot hold here whatever the order.
