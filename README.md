@@ -103,9 +103,9 @@ The architecture (Run time) gives every bench a CPU budget in CPU seconds a corn
 | `logic` (once) | 18 | in the 1500 of power, flow and logic | 10 | | 18 | |
 | sum of the benches | 38,302 (943 yardstick units) | 12,800 a corner with the spacing bench | 35,827 without the model bench | 0.92 without the model bench | 4273 (loop at ff) | |
 
-On this machine the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
+On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing, power and flow benches are not built into the sign-off yet. The 30-minute aim of CI is missed.
 
-The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run had not ended when the working session did, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
+The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run was stopped before its end, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
 
 The benches of e4aef0a ran at tt on that same machine, through `signoff sim` in development runs side by side, with at most eight ngspice runs on the machine as in CI, some of them other development runs, in the hour before the CI run; beside them, the CI run's benches at tt:
 

@@ -98,11 +98,11 @@ Fix, open: at tt the bench was 89% over its 4000 s and its chain 80% over 2400 s
 
 In the clean-clone `.ci/run` of commit 544e465, with attempt 27 in the tree, the bench took 6263, 6590 and 8358 s at tt, ss and ff, chains 4037, 3349 and 4610 s; the settling runs took 1816, 2819 and 3295 s for 52, 88 and 100 cycles and settled at their first length. The bench is 57 to 109% over its 4000 s a corner, and its chain 40 to 92% over 2400 s.
 
-28. The transistor restart fit starts as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits, and `cpu_chain_s` counts the transistor run from the later of the block fits and the DCO fit plus the restart fit (commit 6ae5340). The transistor branch of the chain shortens by the shorter of the restart fit (410, 322 and 506 s at tt, ss and ff in the clean-clone run of 8a4eb11) and the lead of the longest block fit over the DCO fit, so by nothing where the DCO fit is the longest; the settling branch, now the first length from the lock cycle (failure note on the settling run's length), is unchanged by it. In the clean-clone `.ci/run` of commit cdb994f the DCO fit was the longest block fit at every corner (306, 255 and 385 s against the TDC fit's 153, 159 and 150 s at tt, ss and ff), so it saved nothing there; the loop's chains were 4476, 3416 and 5304 s on that machine (README, Run time).
+28. The transistor restart fit starts as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits, and `cpu_chain_s` counts the transistor run from the later of the block fits and the DCO fit plus the restart fit (commit 6ae5340). The transistor branch of the chain shortens by the shorter of the restart fit (410, 322 and 506 s at tt, ss and ff in the clean-clone run of 8a4eb11) and the time by which the longest block fit outlasts the DCO fit, so by nothing where the DCO fit is the longest; the settling branch, now the first length from the lock cycle (failure note on the settling run's length), is unchanged by it. In the clean-clone `.ci/run` of commit cdb994f the DCO fit was the longest block fit at every corner (306, 255 and 385 s against the TDC fit's 153, 159 and 150 s at tt, ss and ff), so it saved nothing there; the loop's chains were 4476, 3416 and 5304 s on that machine (README, Run time).
 
 ## Against the floor of the present decks
 
-Attempts 29 and 30 are development runs of the decks of the clean-clone `.ci/run` of commit cdb994f, with that run's words, offsets and cells, each changed only in its `.options` line or its `tran` line, run by hand on a machine holding three to eight other ngspice runs. Each run's `rusage` gave its points, iterations and CPU.
+Attempts 29 and 30 are development runs of the decks of the clean-clone `.ci/run` of commit cdb994f, with that run's words, offsets and cells, each changed only in its `.options` line or its `tran` line, run outside the sign-off on a machine holding three to eight other ngspice runs. Each run's `rusage` gave its points, iterations and CPU.
 
 29. The settling decks at an 8 ps step limit, first step 4 ps, in place of 4 ps. At tt (trap, `trtol=0.2`) the settling run stopped at 74.4 ns of its 341.8 ns on a collapsed step, cause unrecorded: 12,110 points, with 2668 more rejected (18%), in 571 s, 47 ms a point against 34 ms at 4 ps, so about what the 4 ps deck takes for the same span once the crowd is counted. At ff it stopped in the preamble at 4.11 ns, after six singular-matrix warnings on an inner node of the retime clock buffer. The ff variants:
 
@@ -113,10 +113,10 @@ Attempts 29 and 30 are development runs of the decks of the clean-clone `.ci/run
 | default abstol | stopped at 4.60 ns |
 | first step 1 ps | stopped at 4.11 ns |
 | 6 ps limit | stopped at 7.21 ns, singular matrix in freqdet's replica of the divider output stage |
-| gear, `trtol=0.2` | ran past the preamble; stopped by hand after 3099 s of CPU, unfinished |
-| trap, `trtol=0.1` | ran past the preamble; stopped by hand after 3102 s of CPU, unfinished |
+| gear, `trtol=0.2` | ran past the preamble; stopped after 3099 s of CPU, before its end |
+| trap, `trtol=0.1` | ran past the preamble; stopped after 3102 s of CPU, before its end |
 
-The same gear and `trtol=0.1` decks at tt were stopped by hand after 2660 s, unfinished. In the CI run the whole 4 ps settling run took 3238 s at ff and 3127 s at tt, so neither saves CPU. Not kept: a coarser limit costs as much in rejected points and Newton iterations as it saves in steps.
+The same gear and `trtol=0.1` decks at tt were stopped after 2660 s, before their end. In the CI run the whole 4 ps settling run took 3238 s at ff and 3127 s at tt, so neither saves CPU. Not kept: a coarser limit costs as much in rejected points and Newton iterations as it saves in steps.
 
 30. Newton tolerances, on the model restart fit deck at tt (the settling deck, 17.2 ns), four runs side by side:
 
