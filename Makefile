@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios clean
+.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios spacing clean
 
 all: venv cells osdi rtl
 
@@ -89,6 +89,17 @@ detector-ratios: all
 	@$(PYTHON) benches/detector.py --corner $(CORNER) --folder detector-ratios --ratios $(RATIOS) \
 	  > $(RATIOS_LOG) 2>&1; status=$$?; \
 	  sed -n '/^cases, last race each:/,$$p' $(RATIOS_LOG); echo "log: $(RATIOS_LOG)"; exit $$status
+
+# phase spacing at every corner and both wire settings, not a sign-off bench yet (README, Run
+# time); each run's log ends with its figures
+SPACING_LOGS := $(BUILD)/work/spacing-logs
+spacing: all
+	@mkdir -p $(SPACING_LOGS)
+	@pids=(); for corner in tt ss ff; do for wscale in 1 2; do \
+	  $(PYTHON) benches/spacing.py --corner $$corner --wscale $$wscale \
+	    > $(SPACING_LOGS)/$$corner-w$$wscale.log 2>&1 & pids+=($$!); done; done; \
+	  status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	  grep -H "_ps = \|_pct = \|failed" $(SPACING_LOGS)/*.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

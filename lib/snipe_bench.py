@@ -285,14 +285,15 @@ SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VD
 class Corner:
     """Header, cell netlist and run folder, from signoff's environment or made here.
 
-    name None: signoff's environment only. Standalone, the folder is work/BENCH/NAME under build.
+    name None: signoff's environment only. Standalone, the folder is work/BENCH/NAME under build,
+    with the wire setting wscale.
     """
 
-    def __init__(self, name=None, bench="loop", environ=os.environ):
+    def __init__(self, name=None, bench="loop", environ=os.environ, wscale=1.0):
         if environ.get("SIGNOFF_HEADER") or name is None:
             self._signoff(environ)
         else:
-            self._standalone(name, bench)
+            self._standalone(name, bench, wscale)
 
     def _signoff(self, environ):
         missing = [name for name in SIGNOFF_NAMES if not environ.get(name)]
@@ -313,13 +314,15 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
         self.init_dir = environ.get("SPICE_USERINIT_DIR")
 
-    def _standalone(self, name, bench):
+    def _standalone(self, name, bench, wscale):
         if name not in CORNERS:
             raise SimulationError(f"unknown corner {name!r}")
+        if wscale not in (1.0, 2.0):
+            raise SimulationError(f"wire setting {wscale!r} is neither 1 nor 2")
         corner = CORNERS[name]
         self.name = name
         self.vdd, self.cscale, self.rscale, self.wscale = (
-            corner["vdd"], corner["cscale"], corner["rscale"], 1.0)
+            corner["vdd"], corner["cscale"], corner["rscale"], float(wscale))
         self.dir = ROOT / "build" / "work" / bench / name
         self.dir.mkdir(parents=True, exist_ok=True)
         if not os.environ.get("PDK_ROOT"):
