@@ -46,7 +46,8 @@ FIRST_SETTLE = 4.0
 SEG_SETTLE = 2.0
 SEG_WINDOW = 3.5
 
-OPTIONS = ".options method=trap klu trtol=2 abstol=1e-10 rshunt=1e10"
+# the sparse solver: KLU stopped the ff table 74 ps into the supply ramp, on a dummy's internal node
+OPTIONS = ".options method=trap trtol=2 abstol=1e-10 rshunt=1e10"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|undefined parameter|cannot open|syntax error|"
                     r"singular matrix", re.I | re.M)
@@ -163,8 +164,8 @@ def deck(title, corner, devices, segments, stop, tmax, saves):
     lines += ["* codes through the source resistance; hold through a kit buffer"]
     for bit in range(7):
         for pin, field in ((f"band{bit}", 1), (f"fine{bit}", 2)):
-            points = source_points(segments, lambda seg, b=bit, f=field: vdd * ((seg[f] >> b) & 1),
-                                   stop + 1e-9)
+            points = ramped(source_points(segments, lambda seg, b=bit, f=field:
+                                          vdd * ((seg[f] >> b) & 1), stop + 1e-9))
             lines += pwl_lines(f"v{pin}", f"src_{pin}", points)
             lines.append(f"R{pin} src_{pin} {pin} {{200*rscale}}")
     lines += [f"vhold src_hold 0 pwl(0 0 {RAMP:.12g} {{vdd}} {HOLD_FALL:.12g} {{vdd}} "
@@ -175,11 +176,20 @@ def deck(title, corner, devices, segments, stop, tmax, saves):
     wires = PHASES + LANES + [f"band{k}" for k in range(7)] + [f"fine{k}" for k in range(7)]
     lines += [f"Cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in wires + ["hold"]]
     saved = " ".join(f"v({name})" for name in saves)
-    lines += ["", "* KLU, abstol and rshunt as in the dco bench", OPTIONS, ".control",
+    lines += ["", "* abstol and rshunt as in the dco bench", OPTIONS, ".control",
               "set num_threads=1", "set numdgt=12", f"save {saved}",
               f"tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e} uic", "set wr_singlescale",
               f"wrdata waves.txt {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ramped(points):
+    """A code source's points with its first level ramped in with the supply, as a code from a
+    buffer on the same supply would be."""
+    (t0, level), rest = points[0], points[1:]
+    if t0 != 0.0 or not rest or rest[0][0] <= RAMP:
+        raise ValueError("a code source must start at time 0 and hold past the supply ramp")
+    return [(0.0, 0.0), (RAMP, level)] + rest if level else points
 
 
 def expected_period(band, fine, scale):
