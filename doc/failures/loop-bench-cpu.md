@@ -132,3 +132,20 @@ Not kept: 4 to 6% at most, and each loosens every figure of the deck.
 31. Not run: the kit buffers on the pins that do not change after the register writes (`rst_n`, band and ratio) are 12 of the transistor deck's 23 BUFx4, 120 of its 1620 devices (7.4%), and one of the settling deck's five (10 of its 913 devices). Driving them from the bridges would save at most 7% of the transistor run and its restart fit, about 300 s a corner on the machine of cdb994f and 2% of the sign-off, and it moves every transistor figure by the solver's own noise (attempt 16). It was not made.
 
 The floor, from the run of cdb994f at tt. Device evaluation is about 90% of every run's CPU (in the run of attempt 29, 514 s of 571 s loading the matrix), at about 10 µs a device and Newton iteration on that machine and 3.4 iterations a point. The transistor deck holds 1620 devices and takes 88 ms a point; its run of 20 cycles has 38,183 points, 1.9 ps apart on average, set by the truncation error at `trtol=0.2` (4 ps is the limit). The settling deck holds 913 devices and takes 34 ms a point; its run of 104 cycles has 90,803 points, set by the 4 ps limit. The transistor branch alone (DCO fit 306 s, restart fit 790 s, transistor run 3379 s) took 4475 s, 3605 s in the slower machine's seconds, and the settling branch 3309 s (model restart fit 182 s, settling run 3127 s). Neither run can shorten without leaving a figure out: the transistor run's 10 held cycles give the count, the signs and DJ and its 10 cycles after the step the agreement row; the settling run's length is the lock rule's 64 updates after the pull-in from the 40 ps start, the switch, the code latency, the window of 16 updates and one debug frame. So at tt the loop takes at least about 7000 s on that machine, about 5650 s in the slower machine's seconds, against its 4000 s a corner and the 0.65 of 6211 s (4037 s) that the run-time issue asks for. That target is out of reach with the present decks; a loop of 5650 s would leave 3110 s at tt for the dco, detector and own block benches together to reach 0.75 for the benches of e4aef0a, against 4212 s in that run.
+
+## The settling run's lock count and start, and the transistor run in two parts
+
+Attempts 32 and 33 are the loop model's own runs (`loop_model.settling_start` and `lock_settling`, with the bench's start spread of 5 ps and excess spread of 0.04 LSB), on the block fits of the clean-clone `.ci/run` of commit 7dbe534 (tt 238.3 fs and 5.69 ps, ss 406.4 fs and 7.78 ps, ff 140.6 fs and 4.60 ps a fine LSB and TDC step), with no ngspice run. They ask how long the settling run would be with a lock count that a user writes into LOCKCFG, the same at every corner, and with a smaller start error.
+
+32. The lock count, at the 40 ps start and the first reading of -33 that the model restart fits gave. The planned length (cycles) at each corner:
+
+| Lock count | tt | ss | ff |
+|---|---|---|---|
+| 64 (reset) | 104 | 100 | 104 |
+| 32 | 72 | 68 | not settled within 200 |
+| 16 | 56 | 52 | not settled within 200 |
+| 8 | 100 | 72 | not settled within 200 |
+
+At ff the loop's gain is the lowest (the smallest fine step), and an early switch to LOCKGAIN leaves the integrator off by most of the preset's excess, which LOCKGAIN's Ki then walks back at 1/1024 LSB an update (DR22). With a 25 ps start and a count of 32 the plan is 64 to 68 cycles at tt and ss, but 72 to 108 at ff over its first reading and a fine step 5% either side of the fit, and a count of 28 gives 88 to 128 there. A count the same at every corner therefore saves little at ff, the corner whose settling run is the longest, and risks a second run there. Not made.
+
+33. The transistor run as two runs side by side from the same restart fit: the 10 held cycles alone, and a run that steps the reference after one held cycle and answers over 10, with its held line taken from the first run, whose cycles it repeats up to the step. The longer of the two is 11 compared cycles against 20, so the transistor branch's chain would fall to about 0.6 of today's, but the two runs together simulate 82 ns against 71 ns, 15% more CPU. On the machine of the run of 7dbe534 the spec stage was bound by the CPU over the cores (52,300 s, 6540 s over eight cores) and not by the longest chain (ff, 5628 s), so the split would lengthen the stage. Not made.
