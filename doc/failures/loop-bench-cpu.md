@@ -144,8 +144,8 @@ Attempts 32 and 33 are the loop model's own runs (`loop_model.settling_start` an
 | 64 (reset) | 104 | 100 | 104 |
 | 32 | 72 | 68 | not settled within 200 |
 | 16 | 56 | 52 | not settled within 200 |
-| 8 | 100 | 72 | not settled within 200 |
+| 8 | 100 | 72 | not run (12 and 16 do not settle) |
 
-At ff the loop's gain is the lowest (the smallest fine step), and an early switch to LOCKGAIN leaves the integrator off by most of the preset's excess, which LOCKGAIN's Ki then walks back at 1/1024 LSB an update (DR22). With a 25 ps start and a count of 32 the plan is 64 to 68 cycles at tt and ss, but 72 to 108 at ff over its first reading and a fine step 5% either side of the fit, and a count of 28 gives 88 to 128 there. A count the same at every corner therefore saves little at ff, the corner whose settling run is the longest, and risks a second run there. Not made.
+At ff the loop's gain is the lowest (the smallest fine step), and an early switch to LOCKGAIN leaves the integrator off by most of the preset's excess, which LOCKGAIN's Ki then walks back at 1/1024 LSB an update (DR22). With a 25 ps start and a count of 32 the plan is 64 to 68 cycles at tt and ss, but 68 to 108 at ff over its first reading (the error's own or -33) and a fine step 5% either side of the fit, and a count of 28 gives 64 to 128 there. A count the same at every corner therefore saves little at ff, the corner whose settling run is the longest, and risks a second run there. Not made.
 
 33. The transistor run as two runs side by side from the same restart fit: the 10 held cycles alone, and a run that steps the reference after one held cycle and answers over 10, with its held line taken from the first run, whose cycles it repeats up to the step. The longer of the two is 11 compared cycles against 20, so the transistor branch's chain would fall to about 0.6 of today's, but the two runs together simulate 82 ns against 71 ns, 15% more CPU. On the machine of the run of 7dbe534 the spec stage was bound by the CPU over the cores (52,300 s, 6540 s over eight cores) and not by the longest chain (ff, 5628 s), so the split would lengthen the stage. Not made.
