@@ -23,7 +23,7 @@ FINE_TOP = 127
 PHASES = [f"ph{k}" for k in range(8)]
 LANES = [f"phase{k}" for k in range(8)]
 
-# park: supply ramp, hold high until its fall, as in the dco bench
+# park: hold rises with the first 100 ps and is high until its fall, as in the dco bench
 RAMP = 100e-12
 HOLD_FALL = 400e-12
 EDGE = 15e-12
@@ -159,13 +159,14 @@ def deck(title, corner, devices, segments, stop, tmax, saves):
     vdd = corner.vdd
     lines = [f"SNIPE spacing bench {title}", f".include {corner.header}",
              f".include {corner.netlist}", "",
-             "* ramped supply and uic, as in the dco bench",
-             f"vsupply vdd 0 pwl(0 0 {RAMP:.12g} {{vdd}})", ""]
+             "* supply and codes at their values from time 0, with uic: with the dco bench's",
+             "* 100 ps ramp the table stopped at ff on the dummies' inner nodes",
+             "vsupply vdd 0 {vdd}", ""]
     lines += ["* codes through the source resistance; hold through a kit buffer"]
     for bit in range(7):
         for pin, field in ((f"band{bit}", 1), (f"fine{bit}", 2)):
-            points = ramped(source_points(segments, lambda seg, b=bit, f=field:
-                                          vdd * ((seg[f] >> b) & 1), stop + 1e-9))
+            points = source_points(segments, lambda seg, b=bit, f=field: vdd * ((seg[f] >> b) & 1),
+                                   stop + 1e-9)
             lines += pwl_lines(f"v{pin}", f"src_{pin}", points)
             lines.append(f"R{pin} src_{pin} {pin} {{200*rscale}}")
     lines += [f"vhold src_hold 0 pwl(0 0 {RAMP:.12g} {{vdd}} {HOLD_FALL:.12g} {{vdd}} "
@@ -181,15 +182,6 @@ def deck(title, corner, devices, segments, stop, tmax, saves):
               f"tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e} uic", "set wr_singlescale",
               f"wrdata waves.txt {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def ramped(points):
-    """A code source's points with its first level ramped in with the supply, as a code from a
-    buffer on the same supply would be."""
-    (t0, level), rest = points[0], points[1:]
-    if t0 != 0.0 or not rest or rest[0][0] <= RAMP:
-        raise ValueError("a code source must start at time 0 and hold past the supply ramp")
-    return [(0.0, 0.0), (RAMP, level)] + rest if level else points
 
 
 def expected_period(band, fine, scale):
