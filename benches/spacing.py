@@ -37,7 +37,8 @@ CLOSE = 0.002
 
 # code table: both fine ends at these bands, one transient
 TABLE_BANDS = (0, 8, 16, 24, 32, 48, 64, 96, 127)
-TABLE_TMAX = 20e-12
+# at 20 ps a code edge in one step stopped the table on a dummy's inner node
+TABLE_TMAX = 5e-12
 # expected period (tt fit, shorter at fine 0), which only places the table's windows
 PERIOD0 = 104e-12
 PERIOD_STEP = 5.1e-12
