@@ -99,6 +99,40 @@ All figures are from the schematic (transistors). The sweep figures come from th
 
 The coarse steps are least regular in the top 32 bands, where the steps at multiples of 8 are smaller than their neighbours (1.46% at band 7 to 8). The switch resistance of the larger bits takes a bigger share of the top band's short edges, so those bits add less than their design value. The fine range at the top band (23%) covers this many times over. Of the other sweeps, tt with wscale 2 and ss with wscale 1 were run with this bench (see Bench).
 
+## Phase spacing
+
+The spacing bench (`benches/spacing.py`, `make spacing`) holds the DCO with its eight phase buffers into the 200 fF lane loads, the divider and retime clock dummies on every phase, and 1 fF wires, as the dco bench does. The codes come from DC sources through 200 Ω, and hold through 200 Ω and a kit buffer; the supply and the codes are at their values from time 0 (failure note on the spacing bench's stops). The bench finds its own codes at its corner and wire setting: one run (`table`) reads both fine ends of bands 0, 8, 16, 24, 32, 48, 64, 96 and 127, and for each target the band whose fine range holds the target nearest its middle is taken, with the fine code interpolated in period. A seed-free run at that code that lands more than 0.2% off the target runs once more one step of the table's local fine gain closer.
+
+Mismatch is a threshold draw on every transistor of the DCO, the phase buffers and the dummies: `delvtrand` = σ/√nfin times a standard normal draw, σ = 27 mV, from NumPy's generator seeded with the seed, in the order of the flattened netlist. The seeds are 1 to 10. The kit buffer on hold takes no draw. Each run releases the ring at 400 ps and reads the rising edges of the eight lane loads at vdd/2 over three whole cycles from 2.5 ns after the release, with a step limit of a period over 200. The spacing error of a run is the largest gap of any adjacent interval (phase k to k+1, phase 7 to the next phase 0) from T/8 over those cycles, T the cycles' mean period. The bench prints `error_4g6875_ps` and `error_2g5_ps`, the worst over the ten seeds with no trim, beside them `systematic_4g6875_ps` and `systematic_2g5_ps` from the seed-free run, each seed's gap, and the duty cycle at every lane load in the seed-free run. A failed run, an ngspice error in a log, a table whose periods do not rise with band and fine, a target that no band reaches, too few cycles in the window or phases out of order fails the bench.
+
+The bench is not in the sign-off yet: with 720 to 900 s of CPU a corner and wire setting (4920 s in all, longest chain 290 s) it does not fit beside the present benches in CI's 120 minutes (README, Run time). So the four spacing rows stay open in `signoff/pending`.
+
+| Corner | wscale | 4.6875 GHz: code, f (GHz) | worst over seeds (ps) | seed-free (ps) | 2.5 GHz: code, f (GHz) | worst over seeds (ps) | seed-free (ps) | duty at the lane load, 4.6875 and 2.5 GHz (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 28/69, 4.6835 | 3.35 | 0.003 | 64/74, 2.5007 | 5.09 | 0.004 | 47.8, 48.7 | 826 |
+| tt | 2 | 25/64, 4.6941 | 3.38 | 0.003 | 61/81, 2.5005 | 5.07 | 0.002 | 47.7, 48.7 | 719 |
+| ss | 1 | 13/58, 4.6848 | 4.50 | 0.008 | 36/53, 2.4974 | 5.96 | 0.007 | 42.0, 47.2 | 795 |
+| ss | 2 | 8/74, 4.6881 | 4.51 | 0.009 | 32/68, 2.4985 | 5.99 | 0.007 | 41.8, 47.2 | 901 |
+| ff | 1 | 54/66, 4.6855 | 2.75 | 0.002 | 114/65, 2.5019 | 4.47 | 0.024 | 49.3, 49.6 | 817 |
+| ff | 2 | 51/69, 4.6899 | 2.79 | 0.002 | 112/52, 2.4995 | 4.53 | 0.023 | 49.3, 49.6 | 863 |
+
+All figures are from the schematic (transistors), from one run of `make spacing` on commit 1b83baa (the six corner and wire settings side by side, each run through the project's run pool), with the limits 3 ps at 4.6875 GHz and 5 ps at 2.5 GHz. The duty cycle is the same at every lane load in a seed-free run, and the seed-free error under 0.03 ps, so the error is the mismatch's. The misses at tt and ss come from the phase buffer's 3-fin input stage (failure note on the phase spacing over mismatch), which the next sizing of the chain answers.
+
+## Margins
+
+Each figure against its limit, at every corner and both wire settings. The range and overlap come from the dco bench in the clean-clone CI run of cdb994f (README, Results), the spacing from the run of `make spacing` above. A negative margin is a miss.
+
+| Corner | wscale | Lowest frequency (GHz), margin to 2.5 | Highest (GHz), margin to 4.6875 | Least overlap (%), margin to 1 | Spacing at 4.6875 GHz (ps), margin to 3 | Spacing at 2.5 GHz (ps), margin to 5 |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1.355 (+45.8%) | 11.89 (+153.7%) | 3.38 (+2.38) | 3.35 (-0.35) | 5.09 (-0.09) |
+| tt | 2 | 1.336 (+46.6%) | 9.99 (+113.1%) | 3.00 (+2.00) | 3.38 (-0.38) | 5.07 (-0.07) |
+| ss | 1 | 0.835 (+66.6%) | 7.92 (+69.0%) | 3.44 (+2.44) | 4.50 (-1.50) | 5.96 (-0.96) |
+| ss | 2 | 0.823 (+67.1%) | 6.57 (+40.2%) | 3.05 (+2.05) | 4.51 (-1.51) | 5.99 (-0.99) |
+| ff | 1 | 2.226 (+11.0%) | 17.40 (+271.2%) | 3.32 (+2.32) | 2.75 (+0.25) | 4.47 (+0.53) |
+| ff | 2 | 2.194 (+12.2%) | 14.91 (+218.1%) | 2.99 (+1.99) | 2.79 (+0.21) | 4.53 (+0.47) |
+
+The frequency margins are shares of the limit. The least overlap and the lowest frequency at ff are the tightest range figures; the spacing is the design's open item.
+
 ## Temperature swing of one calibration
 
 The band and fine searches run once, at start, and the loop then tracks with the fine bank alone. One calibration therefore keeps its clock only while the band's fine range still reaches the target, and a die that warms or cools after the search can run the fine code into an end (DR24). `make temperature` (`scripts/dco_temperature.py`, not a sign-off bench) measures how far the temperature may move.
