@@ -12,4 +12,6 @@ Trials of the chain, development runs of the same bench with only `snp_buf_chain
 | 12, 24, 48, 90 | 1.91 / 2.74 | 2.55 / 3.23 | 27/71 / 12/59 |
 | 24, 40, 70, 120 | 1.58 / 2.54 | 1.86 / 2.60 | 26/67 / 10/75 |
 
+With doubled wires the 12, 24, 48 and 90 chain gave 1.88 / 2.78 ps at tt and 2.44 / 3.19 ps at ss, and at ff 1.43 / 2.72 ps (wscale 1) and 1.44 / 2.71 ps (wscale 2). These trials ran in a copy of the tree with the bench of 1b83baa, beside the run of `make spacing`.
+
 Fix, not yet made: a chain sized for mismatch, first stage first, with the dco bench's range and overlap rows run again at both wire settings with the larger load on each ring node, and the phase buffers' power noted. The 12-fin input meets both limits at tt and ss with 0.45 and 1.77 ps of margin at ss; the larger chain buys more margin for a ring 2 to 3 bands slower at 4.6875 GHz. The sizing changes every block figure that the ring's load reaches, so it lands with a run of the whole sign-off.
