@@ -236,7 +236,7 @@ A fifth round, after the settled test, the gain plan and lock on transistors at 
      - Each phbuf chain's 3-fin input stage (15.6 mV at σ = 27 mV/√nfin) sees a ring edge of about 20 mV/ps, so the chain's delay σ is 1.25 to 1.84 ps and the median worst spacing error over ten seeds 4.6 to 6.7 ps against 3 and 5 ps.
      - blocks spacing_high and spacing_low, both wire settings
      - Size the chain for mismatch, first stage first, to a σ near 0.55 ps; rerun range, overlap and power with the larger load; the spacing bench judges rising edges from about 2.5 ns after the release.
-     - Open: the phase buffers are not resized and the spacing bench is not built (signoff/pending).
+     - Open. The spacing bench is built (``benches/spacing.py``, ``make spacing``), outside the sign-off for its CPU: in its run of commit 1b83baa (schematic, seeds 1 to 10, rising edges from 2.5 ns after the release) the worst error over seeds is 3.35, 4.50 and 2.75 ps at tt, ss and ff at 4.6875 GHz and 5.09, 5.96 and 4.47 ps at 2.5 GHz, with doubled wires within 0.07 ps of these, and the seed-free runs within 0.03 ps of T/8 (the DCO page, Phase spacing). pytest ``tests/test_spacing.py``. The phase buffers are not resized; in trial runs a chain of 12, 24, 48 and 90 fins gave 2.55 and 3.23 ps at ss (failure note on the phase spacing over mismatch). The rows stay in signoff/pending.
    * - DR31
      - ``snipe_pi`` computes from the TDC inputs and the gain registers into falling-edge flops in half a reference cycle; before placement at the SS Liberty the path arrives at 3357 ps against 1556 ps (slack −1801 ps).
      - blocks slack_setup_slow
