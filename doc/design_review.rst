@@ -196,7 +196,7 @@ A fourth round, after the room in the sign-off, read the change since commit 085
      - A clean-clone ``.ci/run`` of e4aef0a took 88 minutes and 615 CPU-minutes on a slower machine of the same kind, against 69 minutes and 482 CPU-minutes on another, so the whole specification would end near 120 minutes there.
      - puts CI at risk once the last benches come in
      - Budget in CPU seconds as the slower machine counts them (the architecture, Run time), with today's benches at about 75% of their CPU there.
-     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU). The clean-clone run of 8a4eb11 took 66.6 minutes and 383 CPU-minutes on a faster machine, where the decks that did not change took 0.42 of their CPU in the run of 544e465; the loop took 3161, 5341 and 4217 s there. In the clean-clone ``.ci/run`` of commit cdb994f, on the slowest machine of this kind seen yet (yardstick 50.4 s against 40.6 s on the slower machine), the benches took 38,302 s in the slower machine's seconds (943 yardstick units), and at tt the benches of e4aef0a took 0.92 of their CPU there, against the 0.75 asked, and the loop 1.05, against 0.65, since its settling run now runs on past the lock (DR26); ``make check`` took 115.8 minutes there (README, Run time). The clean-clone ``.ci/run`` of commit 7dbe534, on a machine whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load, took 124.3 minutes and ended SIGNOFF FAIL on a pool time-out of the dco bench at tt, the order of commit c7bdc22, since taken back; there the benches of e4aef0a, run at tt on the same machine as development runs, gave the loop 1.59 times its CPU of e4aef0a, and the window and cosim decks, nearly unchanged, 1.54 and 1.59 (README, Run time). The loop cannot reach 0.65 with its present decks (failure note on the loop bench's CPU, the floor). Still open.
+     - Open. The benches are not yet brought to that budget. In the clean-clone ``.ci/run`` of commit 544e465, with the model bench in, the whole run took 105.5 minutes and 754 CPU-minutes; the loop took 6263, 6590 and 8358 s at tt, ss and ff against 4000 s, the tdc deck up to 1644 s in one run, and the divider deck about half its CPU of e4aef0a (README, Run time; failure notes on the loop bench's CPU and on the block decks' CPU). The clean-clone run of 8a4eb11 took 66.6 minutes and 383 CPU-minutes on a faster machine, where the decks that did not change took 0.42 of their CPU in the run of 544e465; the loop took 3161, 5341 and 4217 s there. In the clean-clone ``.ci/run`` of commit cdb994f, on the slowest machine of this kind seen yet (yardstick 50.4 s against 40.6 s on the slower machine), the benches took 38,302 s in the slower machine's seconds (943 yardstick units), and at tt the benches of e4aef0a took 0.92 of their CPU there, against the 0.75 asked, and the loop 1.05, against 0.65, since its settling run now runs on past the lock (DR26); ``make check`` took 115.8 minutes there (README, Run time). The clean-clone ``.ci/run`` of commit 7dbe534, on a machine whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load, took 124.3 minutes and ended SIGNOFF FAIL on a pool time-out of the dco bench at tt, the order of commit c7bdc22, since taken back; there the benches of e4aef0a, run at tt on the same machine as development runs, gave the loop 1.59 times its CPU of e4aef0a, and the window and cosim decks, nearly unchanged, 1.54 and 1.59 (README, Run time). The clean-clone ``.ci/run`` of commit 84dd071 (the same benches) took 123.5 minutes and 878 CPU-minutes and ended SIGNOFF OPEN, with the benches at 49,850 s of CPU (1360 yardstick units, yardstick 36.6 s) and the loop at 8644, 7203 and 9534 s (README, Run time). The loop cannot reach 0.65 with its present decks (failure note on the loop bench's CPU, the floor and attempts 32 and 33). Still open.
 
 Fifth review
 ------------

@@ -47,3 +47,7 @@ The clean-clone `.ci/run` of commit 7dbe534 (the tree of cdb994f with the detect
 The spec stage ended after 6900 s with SIGNOFF FAIL: the dco bench at tt (wscale 1) had not finished after its 115-minute time-out. Its first table run, asked for at 12:50, ended at 14:26: the loop's runs (priority 0) and the model's and the detector's (priority 5) kept the eight slots until then, and the dco, tdc, divider, window and cosim runs that had not started in the first minute waited behind them. Its four sweep runs then ran from 14:26 to 14:45, past the time-out. Every other run gave its figures: the model, loop, detector and deck benches at every corner and the other five dco runs, and spec 33 of 52 items passed.
 
 Cause: with the detector ahead, the loop, model and detector benches (about 38,800 s of CPU) filled every slot for the first 80 minutes, and a bench of the lowest priority that starts with the sign-off can wait past its time-out. Fix: the detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f, in which every bench gave its figures. That order is not enough on this machine. A clean-clone run of commit 3f32b08 (this order) started at 14:55. At 15:44, 44 minutes into its spec stage, the loop's six long runs and the model's runs had held all eight slots since about 15:03. No dco, tdc, divider, window or detector run had started since then. It was stopped before its end, and no result is claimed for it. On such a machine the loop's settling and transistor runs, six at a time for about 80 minutes, leave two slots for about 26,500 s of other work. So whatever the order, some bench's last run ends near or past the sign-off's 115-minute time-out, and CI's 120 minutes cannot hold: about 109 minutes of CPU over eight cores before any packing loss. Open: the CPU itself. A wait bounded by age alone would only move the time-out from one bench to another.
+
+## The same order again, with the spacing bench outside
+
+The clean-clone `.ci/run` of commit 84dd071 (the benches of cdb994f, the detector's runs with the single decks, and the spacing bench outside the sign-off as `make spacing`) took 7411 s, 123.5 minutes, and 878 CPU-minutes, and ended SIGNOFF OPEN with every figure of the run of cdb994f to the printed digit but one (README, Results). Its yardstick took 36.6 s alone. The benches took 49,850 s of CPU, the spec stage 6830 s and the fault stage 281 s; the loop's chain at ff was 5518 s. At the 53rd minute of the spec stage the loop's six settling and transistor runs and two of the model's runs held the eight slots, and no dco, tdc, divider or detector run had started; the last of them, the detector's rounds, ended the stage. The sign-off itself passed, but the run took 3.5 minutes more than CI's limit on this machine. Open, as above: the CPU. The spacing bench (about 4900 s) and the power and flow benches wait for that room.
