@@ -116,7 +116,7 @@ On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458
 
 The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run was stopped before its end, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
 
-The clean-clone `.ci/run` of commit 84dd071 took 123.5 minutes (7411 s: spec stage 6830 s, faults 281 s) and 878 CPU-minutes (864m11 user, 13m24 sys), again past CI's 120, and ended SIGNOFF OPEN. Its yardstick took 36.6 s; its benches took 49,850 s of CPU (1360 yardstick units), the loop 8644, 7203 and 9534 s at tt, ss and ff, the model 2624, 2391 and 2976 s, and the loop's chain at ff 5518 s. At the 53rd minute of the spec stage the loop's six long runs and two of the model's held all eight slots, and the dco, tdc, divider and detector runs had not started; they ran in the stage's last hour. So on a machine of this speed the present benches alone pass CI's limit, whatever their order, and nothing more can join the sign-off until its CPU comes down (failure note on the sign-off's run time).
+The clean-clone `.ci/run` of commit 84dd071 took 123.5 minutes (7411 s: spec stage 6830 s, faults 281 s) and 878 CPU-minutes (864m11 user, 13m24 sys), again past CI's 120, and ended SIGNOFF OPEN. Its yardstick took 36.6 s; its benches took 49,850 s of CPU (1360 yardstick units), the loop 8644, 7203 and 9534 s at tt, ss and ff, the model 2624, 2391 and 2976 s, and the loop's chain at ff 5518 s. At the 53rd minute of the spec stage the loop's six long runs and two of the model's held all eight slots; the dco, tdc, divider and detector runs not started in the first minute waited behind them and ran in the stage's last hour. So on a machine of this speed the present benches alone pass CI's limit, whatever their order, and nothing more can join the sign-off until its CPU comes down (failure note on the sign-off's run time).
 
 The benches of e4aef0a ran at tt on that same machine, through `signoff sim` in development runs side by side, with at most eight ngspice runs on the machine as in CI, some of them other development runs, in the hour before the CI run; beside them, the CI run's benches at tt:
 

@@ -50,4 +50,4 @@ Cause: with the detector ahead, the loop, model and detector benches (about 38,8
 
 ## The same order again, with the spacing bench outside
 
-The clean-clone `.ci/run` of commit 84dd071 (the benches of cdb994f, the detector's runs with the single decks, and the spacing bench outside the sign-off as `make spacing`) took 7411 s, 123.5 minutes, and 878 CPU-minutes, and ended SIGNOFF OPEN with every figure of the run of cdb994f to the printed digit but one (README, Results). Its yardstick took 36.6 s alone. The benches took 49,850 s of CPU, the spec stage 6830 s and the fault stage 281 s; the loop's chain at ff was 5518 s. At the 53rd minute of the spec stage the loop's six settling and transistor runs and two of the model's runs held the eight slots, and no dco, tdc, divider or detector run had started; the last of them, the detector's rounds, ended the stage. The sign-off itself passed, but the run took 3.5 minutes more than CI's limit on this machine. Open, as above: the CPU. The spacing bench (about 4900 s) and the power and flow benches wait for that room.
+The clean-clone `.ci/run` of commit 84dd071 (the benches of cdb994f, the detector's runs with the single decks, and the spacing bench outside the sign-off as `make spacing`) took 7411 s, 123.5 minutes, and 878 CPU-minutes, and ended SIGNOFF OPEN with every figure of the run of cdb994f to the printed digit but one (README, Results). Its yardstick took 36.6 s alone. The benches took 49,850 s of CPU, the spec stage 6830 s and the fault stage 281 s; the loop's chain at ff was 5518 s. At the 53rd minute of the spec stage the loop's six settling and transistor runs and two of the model's runs held the eight slots; the dco, tdc, divider and detector runs not started in the first minute (the dco tables were) waited behind them, and the detector's last rounds ended the stage. The sign-off itself passed, but the run took 3.5 minutes more than CI's limit on this machine. Open, as above: the CPU. The spacing bench (about 4900 s) and the power and flow benches wait for that room.
