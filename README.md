@@ -155,7 +155,7 @@ The benches import the shared module `lib/snipe_bench.py` and the model's code u
 | `blocks/` | SPICE subcircuits of the blocks and of `pll_core` |
 | `rtl/` | `snipe_ctrl`, its Icarus benches and its d_cosim harnesses (`rtl/cosim/`) |
 | `model/` | Verilog-A oscillator and divider, reference-cycle loop model, block fits, lock-time model, noise budget |
-| `benches/` | the benches, one file each as named in `signoff/snipe.toml`, and the model bench |
+| `benches/` | the benches, one file each as named in `signoff/snipe.toml`, the model bench, and the spacing bench (`make spacing`, outside the sign-off for now) |
 | `lib/` | what the benches share (`snipe_bench.py`: corner, runner and run pool, measurements) and the d_cosim harness builder (`snipe_cosim.py`) |
 | `scripts/` | the window deck's generator, the yardstick deck and its runner, CI's run-time table |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
