@@ -180,11 +180,6 @@ def plot(csv_path, png_path, run):
 FIRST_BANDS = (0, 40, 74, 104)
 RUNS = len(FIRST_BANDS)
 
-# expected period at fine 127 (tt fit), shorter at fine 0; it places the table's windows only
-PERIOD0 = 104e-12
-PERIOD_STEP = 5.1e-12
-FINE0_SHORTER = 0.12
-
 # first table: both fine ends at a few bands, in expected periods; its windows hold a full
 # period even for a ring 1.3 times slower than expected. Below band 24 the band's period
 # bends most.
@@ -220,13 +215,6 @@ PHASES = [f"ph{k}" for k in range(8)]
 def code_at(segment):
     """Band and fine code of a segment of the full sweep, in snake order."""
     return segment // 2, FINE_TOP * (((segment + 1) // 2) % 2)
-
-
-def expected_period(band, fine, scale):
-    period = (PERIOD0 + PERIOD_STEP * band) * scale
-    if fine == 0:
-        period *= 1 - FINE0_SHORTER * (1 - band / (BANDS - 1))
-    return period
 
 
 def opens(before, after):
@@ -268,7 +256,7 @@ def table_codes():
 
 
 def table_schedule(scale):
-    return segments_of(table_codes(), lambda band, fine: expected_period(band, fine, scale),
+    return segments_of(table_codes(), lambda band, fine: measure.dco_expected_period(band, fine, scale),
                        lambda before, after, period: TABLE_SETTLE * period, TABLE_WINDOW)
 
 

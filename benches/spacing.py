@@ -39,10 +39,6 @@ CLOSE = 0.002
 TABLE_BANDS = (0, 8, 16, 24, 32, 48, 64, 96, 127)
 # at 20 ps a code edge in one step stopped the table on a dummy's inner node
 TABLE_TMAX = 5e-12
-# expected period (tt fit, shorter at fine 0), which only places the table's windows
-PERIOD0 = 104e-12
-PERIOD_STEP = 5.1e-12
-FINE0_SHORTER = 0.12
 FIRST_SETTLE = 4.0
 SEG_SETTLE = 2.0
 SEG_WINDOW = 3.5
@@ -185,13 +181,6 @@ def deck(title, corner, devices, segments, stop, tmax, saves):
     return "\n".join(lines) + "\n"
 
 
-def expected_period(band, fine, scale):
-    period = (PERIOD0 + PERIOD_STEP * band) * scale
-    if fine == 0:
-        period *= 1 - FINE0_SHORTER * (1 - band / (BANDS - 1))
-    return period
-
-
 def table_segments(scale):
     """(t_start, t_from, t_to, band, fine) of the table, both fine ends at each band in snake
     order; the first window waits for the ring's first periods after the release."""
@@ -200,7 +189,7 @@ def table_segments(scale):
         codes += [(band, fine) for fine in ((0, FINE_TOP) if k % 2 == 0 else (FINE_TOP, 0))]
     segments, t = [], 0.0
     for k, (band, fine) in enumerate(codes):
-        period = expected_period(band, fine, scale)
+        period = measure.dco_expected_period(band, fine, scale)
         t_from = HOLD_FALL + FIRST_SETTLE * period if k == 0 else t + SEG_SETTLE * period
         t_to = t_from + SEG_WINDOW * period
         segments.append((t, t_from, t_to, band, fine))

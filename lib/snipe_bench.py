@@ -490,6 +490,19 @@ def dco_speed(cscale, wscale):
     return process * (1 + 0.2 * (wscale - 1))
 
 
+# fit of the dco bench's tt sweep: period at fine 127, shorter at fine 0, linear in fine between
+DCO_PERIOD0 = 104e-12
+DCO_PERIOD_STEP = 5.1e-12
+DCO_FINE0_SHORTER = 0.12
+
+
+def dco_expected_period(band, fine, scale):
+    """Expected DCO period of a code, the tt fit times scale (dco_speed); places windows only."""
+    top = (DCO_PERIOD0 + DCO_PERIOD_STEP * band) * scale
+    bottom = top * (1 - DCO_FINE0_SHORTER * (1 - band / 127))
+    return top if fine == 127 else bottom + (top - bottom) * fine / 127
+
+
 # which run made a plot
 
 COMMIT = re.compile(r"[0-9a-f]{4,40}")

@@ -46,11 +46,6 @@ MIN_PERIODS = 2
 # period against temperature, for the windows only (hot is slow)
 PERIOD_TEMPCO = 0.001
 
-# expected period at fine 127 (tt fit of the dco bench), shorter at fine 0; the table's windows only
-PERIOD0 = 104e-12
-PERIOD_STEP = 5.1e-12
-FINE0_SHORTER = 0.12
-
 RAMP = 100e-12
 HOLD_FALL = 400e-12
 FIRST_START = 600e-12
@@ -188,13 +183,6 @@ def header_at(corner, temp, path):
         raise SimulationError(f"{corner.header}: {len(found)} .temp lines, expected 1")
     Path(path).write_text(TEMP_LINE.sub(f".temp {temp:g}", text))
     return path
-
-
-def expected_period(band, fine, scale):
-    """Fit of the dco bench's tt sweep, scaled for the corner; places the table's windows only."""
-    top = (PERIOD0 + PERIOD_STEP * band) * scale
-    bottom = top * (1 - FINE0_SHORTER * (1 - band / (BANDS - 1)))
-    return bottom + (top - bottom) * fine / FINE_TOP
 
 
 def schedule(codes, periods, settle, window):
@@ -341,7 +329,7 @@ def calibrate(sweep, corner, temp):
     """Band and fine of each ratio at the corner's own temperature, with both fine ends of its band."""
     scale = measure.dco_speed(corner.cscale, corner.wscale)
     codes = [(band, FINE_MID) for band in TABLE_BANDS]
-    periods = [expected_period(band, FINE_MID, scale) for band, _ in codes]
+    periods = [measure.dco_expected_period(band, FINE_MID, scale) for band, _ in codes]
     table = sweep.run(corner, "table", "table", temp, codes, periods, TABLE_SETTLE, TABLE_WINDOW, TABLE_TMAX, 1)
     table = {band: f for (band, _), f in table.items()}
 

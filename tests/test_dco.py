@@ -168,15 +168,15 @@ def test_window_frequency_short_or_empty_window_fails(window):
 
 
 def table_found(scale=1.0):
-    return {(band, fine): 1 / dco.expected_period(band, fine, scale) for band, fine in dco.table_codes()}
+    return {(band, fine): 1 / snipe_bench.dco_expected_period(band, fine, scale) for band, fine in dco.table_codes()}
 
 
 def test_table_periods_interpolate_between_table_bands():
     period_of = dco.table_periods(table_found(0.8))
     for band in dco.TABLE_BANDS:
-        assert period_of(band, 0) == pytest.approx(dco.expected_period(band, 0, 0.8), rel=1e-9)
+        assert period_of(band, 0) == pytest.approx(snipe_bench.dco_expected_period(band, 0, 0.8), rel=1e-9)
     # fine 127 is linear in band, so the interpolation is exact there too
-    assert period_of(45, dco.FINE_TOP) == pytest.approx(dco.expected_period(45, dco.FINE_TOP, 0.8), rel=1e-9)
+    assert period_of(45, dco.FINE_TOP) == pytest.approx(snipe_bench.dco_expected_period(45, dco.FINE_TOP, 0.8), rel=1e-9)
     assert period_of(45, 0) < period_of(45, dco.FINE_TOP)
 
 
