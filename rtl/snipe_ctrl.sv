@@ -33,6 +33,7 @@ module snipe_ctrl (
 
   localparam int FRAC = 15;
   localparam int W = 7 + FRAC;
+  localparam int U = 9 + FRAC;
 
   // 4 us at 312.5 MHz
   localparam int TIMEOUT = 1250;
@@ -146,9 +147,6 @@ module snipe_ctrl (
       ctrl_enable <= 1'b0;
       ctrl_mode   <= MODE_MANUAL;
       ctrl_set    <= '0;
-      ratio       <= 4'd10;
-      gain        <= GAIN_RESET;
-      lock_gain   <= LOCKGAIN_RESET;
       manual_band <= 7'd64;
       manual_fine <= 7'd64;
       manual_frac <= '0;
@@ -172,8 +170,6 @@ module snipe_ctrl (
             ctrl_mode   <= reg_wdata[3:2];
             ctrl_set    <= write_set;
           end
-          ADDR_RATIO:   ratio <= reg_wdata[3:0];
-          ADDR_GAIN:    gain <= reg_wdata;
           ADDR_STATUS:  if (reg_wdata[8]) refused <= 1'b0;
           ADDR_MANUAL: begin
             manual_band <= reg_wdata[6:0];
@@ -192,7 +188,6 @@ module snipe_ctrl (
           end
           ADDR_SET_GAIN:  set_gain[set_index] <= reg_wdata;
           ADDR_SET_RATIO: set_ratio[set_index] <= reg_wdata[3:0];
-          ADDR_LOCKGAIN:  lock_gain <= reg_wdata;
           ADDR_SET_LOCKGAIN: set_lock_gain[set_index] <= reg_wdata;
           default: ;
         endcase
@@ -206,12 +201,86 @@ module snipe_ctrl (
         set_ratio[write_set]  <= ratio;
         set_filled[write_set] <= 1'b1;
       end
+    end
 
-      if (reload) begin
-        gain      <= set_gain[write_set];
-        lock_gain <= set_lock_gain[write_set];
-        ratio     <= set_ratio[write_set];
-      end
+  // 10/N in sixteenths
+  function automatic logic [4:0] scale_of(input logic [3:0] r);
+    case (r)
+      4'd8:    return 5'd20;
+      4'd9:    return 5'd18;
+      4'd11:   return 5'd15;
+      4'd12:   return 5'd13;
+      4'd13:   return 5'd12;
+      4'd14:   return 5'd11;
+      4'd15:   return 5'd11;
+      default: return 5'd16;
+    endcase
+  endfunction
+
+  // gain unit, mantissa * scale << (FRAC - shift)
+  function automatic logic [U-1:0] unit_of(input logic [3:0] mant, input logic [3:0] shift,
+                                           input logic [4:0] scale);
+    return (U'(mant) * U'(scale)) << (FRAC - int'(shift));
+  endfunction
+
+  // a gain word as the PI takes it: low four bits and high part of each unit, three times each
+  // high part, the sum of the high parts and three times it
+  typedef struct packed {
+    logic [3:0]   kp_low, ki_low;
+    logic [U-5:0] kp_high, ki_high;
+    logic [U-3:0] kp_triple, ki_triple;
+    logic [U-4:0] pair_high;
+    logic [U-2:0] pair_triple;
+  } pi_gain_t;
+
+  function automatic pi_gain_t pi_gain_of(input logic [15:0] word, input logic [3:0] r);
+    logic [U-1:0] kp, ki;
+    kp = unit_of(word[15:12], word[11:8], scale_of(r));
+    ki = unit_of(word[7:4], word[3:0], scale_of(r));
+    pi_gain_of.kp_low      = kp[3:0];
+    pi_gain_of.ki_low      = ki[3:0];
+    pi_gain_of.kp_high     = kp[U-1:4];
+    pi_gain_of.ki_high     = ki[U-1:4];
+    pi_gain_of.kp_triple   = (U - 2)'(kp[U-1:4]) * (U - 2)'(3);
+    pi_gain_of.ki_triple   = (U - 2)'(ki[U-1:4]) * (U - 2)'(3);
+    pi_gain_of.pair_high   = (U - 3)'(kp[U-1:4]) + (U - 3)'(ki[U-1:4]);
+    pi_gain_of.pair_triple = (U - 1)'(pi_gain_of.pair_high) * (U - 1)'(3);
+  endfunction
+
+  // Gain words and their units, next state. The units of the pair in use (GAIN until the first
+  // lock, LOCKGAIN while the window is on) are registered beside the words, so that a unit
+  // changes at the same edge as its word or the window.
+  logic [3:0]       ratio_next;
+  logic [15:0]      gain_next, lock_gain_next;
+  pi_gain_t         pi_gain;
+  logic             window_next;
+
+  always_comb begin
+    ratio_next     = ratio;
+    gain_next      = gain;
+    lock_gain_next = lock_gain;
+    if (write && reg_addr == ADDR_RATIO)    ratio_next     = reg_wdata[3:0];
+    if (write && reg_addr == ADDR_GAIN)     gain_next      = reg_wdata;
+    if (write && reg_addr == ADDR_LOCKGAIN) lock_gain_next = reg_wdata;
+    if (reload) begin
+      gain_next      = set_gain[write_set];
+      lock_gain_next = set_lock_gain[write_set];
+      ratio_next     = set_ratio[write_set];
+    end
+  end
+
+  always_ff @(posedge clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      ratio      <= 4'd10;
+      gain       <= GAIN_RESET;
+      lock_gain  <= LOCKGAIN_RESET;
+      pi_gain    <= pi_gain_of(GAIN_RESET, 4'd10);
+    end else begin
+      ratio      <= ratio_next;
+      gain       <= gain_next;
+      lock_gain  <= lock_gain_next;
+      pi_gain    <= window_next ? pi_gain_of(lock_gain_next, ratio_next)
+                                : pi_gain_of(gain_next, ratio_next);
     end
 
   // race result and window sample, on the falling edge
@@ -481,44 +550,30 @@ module snipe_ctrl (
   logic              toggle;
   logic [6:0]        fine_sd;
 
-  // gain pair in use: GAIN until the first lock, LOCKGAIN while the window is on
-  logic        window, window_armed;
-  logic [15:0] gain_run;
-  assign gain_run = window ? lock_gain : gain;
-
-  // 10/N in sixteenths
-  logic [4:0] scale;
-  always_comb
-    case (ratio)
-      4'd8:    scale = 5'd20;
-      4'd9:    scale = 5'd18;
-      4'd11:   scale = 5'd15;
-      4'd12:   scale = 5'd13;
-      4'd13:   scale = 5'd12;
-      4'd14:   scale = 5'd11;
-      4'd15:   scale = 5'd11;
-      default: scale = 5'd16;
-    endcase
+  logic window, window_armed;
 
   snipe_pi #(.FRAC(FRAC)) u_pi (
-    .clk       (clk),
-    .rst_n     (ref_rst_n),
-    .tdc       (tdc),
-    .tdc_sign  (tdc_sign),
-    .run       (run),
-    .preset    (preset),
-    .kp_mant   (gain_run[15:12]),
-    .kp_shift  (gain_run[11:8]),
-    .ki_mant   (gain_run[7:4]),
-    .ki_shift  (gain_run[3:0]),
-    .scale     (scale),
-    .integ     (integ),
-    .code      (code),
-    .d         (d),
-    .taps      (taps),
-    .word_even (word_even),
-    .word_odd  (word_odd),
-    .toggle    (toggle)
+    .clk         (clk),
+    .rst_n       (ref_rst_n),
+    .tdc         (tdc),
+    .tdc_sign    (tdc_sign),
+    .run         (run),
+    .preset      (preset),
+    .kp_low      (pi_gain.kp_low),
+    .kp_high     (pi_gain.kp_high),
+    .kp_triple   (pi_gain.kp_triple),
+    .ki_low      (pi_gain.ki_low),
+    .ki_high     (pi_gain.ki_high),
+    .ki_triple   (pi_gain.ki_triple),
+    .pair_high   (pi_gain.pair_high),
+    .pair_triple (pi_gain.pair_triple),
+    .integ       (integ),
+    .code        (code),
+    .d           (d),
+    .taps        (taps),
+    .word_even   (word_even),
+    .word_odd    (word_odd),
+    .toggle      (toggle)
   );
 
   snipe_sd u_sd (
@@ -537,6 +592,17 @@ module snipe_ctrl (
   logic [7:0] good_count;
   logic [3:0] bad_count, miss_count;
 
+  // window mode: on at the first lock, off at lol or with the loop stopped
+  always_comb begin
+    window_next = window;
+    if (!run) window_next = 1'b0;
+    else begin
+      if (taps <= 5'd2 && !locked && good_count >= lock_count - 8'd1) window_next = 1'b1;
+      if (window && window_armed && window_miss && miss_count >= lol_count - 4'd1)
+        window_next = 1'b0;
+    end
+  end
+
   always_ff @(posedge clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       locked       <= 1'b0;
@@ -549,9 +615,10 @@ module snipe_ctrl (
     end else begin
       if (write && reg_addr == ADDR_STATUS && reg_wdata[1]) lol <= 1'b0;
 
+      window <= window_next;
+
       if (!run) begin
         locked       <= 1'b0;
-        window       <= 1'b0;
         window_armed <= 1'b0;
         good_count   <= '0;
         bad_count    <= '0;
@@ -564,10 +631,7 @@ module snipe_ctrl (
           bad_count <= '0;
           if (!locked) begin
             // >=, so that a count lowered below a running one ends it at once
-            if (good_count >= lock_count - 8'd1) begin
-              locked <= 1'b1;
-              window <= 1'b1;
-            end
+            if (good_count >= lock_count - 8'd1) locked <= 1'b1;
             good_count <= good_count + 8'd1;
           end
         end else begin
@@ -584,7 +648,6 @@ module snipe_ctrl (
           else if (miss_count >= lol_count - 4'd1) begin
             lol          <= 1'b1;
             locked       <= 1'b0;
-            window       <= 1'b0;
             window_armed <= 1'b0;
             good_count   <= '0;
             bad_count    <= '0;

@@ -5,8 +5,12 @@
 // integrator and the code word are kept with FRAC fraction bits (5 that go on, the rest guard).
 // A late feedback (d > 0) lowers the code, so the DCO speeds up. Every falling edge hands the
 // 12-bit fine word (7 integer, 5 fraction) to the sigma-delta through a ping-pong buffer and a toggle.
-// Both gains are scaled by scale/16 (10/N from the controller); the scaled terms are exact for
-// shifts up to 11 and cut toward zero beyond, so the two signs stay symmetric.
+// The controller registers each gain on the rising edge beside its word, as the high part and the
+// low four bits of its unit, mantissa * scale << (FRAC - shift), with three times the high part
+// and the sum of both high parts. A term is |d| * unit / 16 cut toward zero, that is
+// |d| * high + (|d| * low) >> 4, given the sign of d, so the two signs stay symmetric; the cut is
+// exact for shifts up to 11. The half cycle holds the group counts of the thermometer, the
+// multiples of the high parts, three carry-save sums and the clamps.
 module snipe_pi #(
   parameter int FRAC = 15
 ) (
@@ -16,11 +20,14 @@ module snipe_pi #(
   input  logic                tdc_sign,
   input  logic                run,
   input  logic [6+FRAC:0]     preset,
-  input  logic [3:0]          kp_mant,
-  input  logic [3:0]          kp_shift,
-  input  logic [3:0]          ki_mant,
-  input  logic [3:0]          ki_shift,
-  input  logic [4:0]          scale,
+  input  logic [3:0]          kp_low,
+  input  logic [4+FRAC:0]     kp_high,
+  input  logic [6+FRAC:0]     kp_triple,
+  input  logic [3:0]          ki_low,
+  input  logic [4+FRAC:0]     ki_high,
+  input  logic [6+FRAC:0]     ki_triple,
+  input  logic [5+FRAC:0]     pair_high,
+  input  logic [7+FRAC:0]     pair_triple,
   output logic [6+FRAC:0]     integ,
   output logic [6+FRAC:0]     code,
   output logic signed [6:0]   d,
@@ -34,26 +41,79 @@ module snipe_pi #(
   localparam int S = W + 6;
   localparam logic signed [S-1:0] CODE_MAX = S'(127) <<< FRAC;
 
-  // thermometer decode
-  logic [4:0] ones;
-  always_comb begin
-    ones = '0;
-    for (int i = 0; i < 16; i++) ones = ones + 5'(tdc[i]);
-  end
+  // 3:2 carry-save adder
+  function automatic logic [1:0][S-1:0] csa(input logic [S-1:0] x, input logic [S-1:0] y,
+                                            input logic [S-1:0] z);
+    return {((x & y) | (x & z) | (y & z)) << 1, x ^ y ^ z};
+  endfunction
+
+  // seven operands to two in four levels; the last, the latest, joins at the fourth
+  function automatic logic [1:0][S-1:0] reduce7(input logic [6:0][S-1:0] o);
+    logic [1:0][S-1:0] a, b, c, e;
+    a = csa(o[0], o[1], o[2]);
+    b = csa(o[3], o[4], o[5]);
+    c = csa(a[0], a[1], b[0]);
+    e = csa(c[0], c[1], b[1]);
+    return csa(e[0], e[1], o[6]);
+  endfunction
+
+  // eight operands to two in four levels; the last two join at the second
+  function automatic logic [1:0][S-1:0] reduce8(input logic [7:0][S-1:0] o);
+    logic [1:0][S-1:0] a, b, c, e, f;
+    a = csa(o[0], o[1], o[2]);
+    b = csa(o[3], o[4], o[5]);
+    c = csa(a[0], a[1], b[0]);
+    e = csa(b[1], o[6], o[7]);
+    f = csa(c[0], c[1], e[0]);
+    return csa(f[0], f[1], e[1]);
+  endfunction
+
+  // thermometer decode, in groups of four
+  function automatic logic [2:0] count4(input logic [3:0] b);
+    return 3'(b[0]) + 3'(b[1]) + 3'(b[2]) + 3'(b[3]);
+  endfunction
+
+  logic [3:0][2:0] groups;
+  logic [4:0]      ones;
+  always_comb
+    for (int j = 0; j < 4; j++) groups[j] = count4(tdc[4*j +: 4]);
+  assign ones = 5'(groups[0]) + 5'(groups[1]) + 5'(groups[2]) + 5'(groups[3]);
 
   logic [5:0]        magnitude;
   logic signed [6:0] d_now;
   assign magnitude = {ones, 1'b1};
   assign d_now     = tdc_sign ? $signed({1'b0, magnitude}) : -$signed({1'b0, magnitude});
 
-  // gain terms in word units, magnitude first, then the sign of d
-  localparam int P = S + 5;
-  logic [S-1:0]        kp_mag, ki_mag;
-  logic signed [S-1:0] kp_term, ki_term;
-  assign kp_mag  = S'(((P'(magnitude) * P'(kp_mant) * P'(scale)) << (FRAC - int'(kp_shift))) >> 4);
-  assign ki_mag  = S'(((P'(magnitude) * P'(ki_mant) * P'(scale)) << (FRAC - int'(ki_shift))) >> 4);
-  assign kp_term = tdc_sign ? $signed(kp_mag) : -$signed(kp_mag);
-  assign ki_term = tdc_sign ? $signed(ki_mag) : -$signed(ki_mag);
+  // terms subtracted for d > 0: complements and ones (-x = ~x + 1)
+  logic one;
+  assign one = tdc_sign;
+
+  // magnitude * high as high + 2 * high * group counts: multiples 0, 2, 4, 6, 8
+  function automatic logic [4:0][S-1:0] multiples(input logic [3:0][2:0] counts,
+                                                  input logic [S-1:0] high,
+                                                  input logic [S-1:0] triple, input logic flip);
+    multiples[0] = high ^ {S{flip}};
+    for (int j = 0; j < 4; j++)
+      case (counts[j])
+        3'd1:    multiples[j + 1] = (high << 1) ^ {S{flip}};
+        3'd2:    multiples[j + 1] = (high << 2) ^ {S{flip}};
+        3'd3:    multiples[j + 1] = (triple << 1) ^ {S{flip}};
+        3'd4:    multiples[j + 1] = (high << 3) ^ {S{flip}};
+        default: multiples[j + 1] = {S{flip}};
+      endcase
+  endfunction
+
+  // cut low parts, (magnitude * low) >> 4
+  logic [S-1:0] kp_cut, ki_cut;
+  assign kp_cut = S'((10'(magnitude) * 10'(kp_low)) >> 4) ^ {S{one}};
+  assign ki_cut = S'((10'(magnitude) * 10'(ki_low)) >> 4) ^ {S{one}};
+
+  // ones of the complemented operands, on the earliest operand
+  logic [S-1:0] integ_ki, integ_both, low_base, high_base;
+  assign integ_ki   = S'(integ) + (one ? S'(6) : '0);
+  assign integ_both = S'(integ) + (one ? S'(7) : '0);
+  assign low_base   = one ? S'(6) : '0;
+  assign high_base  = one ? CODE_MAX + S'(6) : CODE_MAX;
 
   function automatic logic [W-1:0] clamp(input logic signed [S-1:0] x);
     if (x < 0) return '0;
@@ -61,8 +121,40 @@ module snipe_pi #(
     return W'(x);
   endfunction
 
-  logic [W-1:0] integ_next;
-  assign integ_next = clamp($signed({6'b0, integ}) - ki_term);
+  // code = clamp(clamp(integ - ki) - kp): four sums side by side, select on the first;
+  // the code's sum takes both terms from the summed high parts
+  logic [6:0][S-1:0] ops_integ, ops_low, ops_high;
+  logic [7:0][S-1:0] ops_code;
+  always_comb begin
+    ops_integ[4:0] = multiples(groups, S'(ki_high), S'(ki_triple), one);
+    ops_integ[5]   = integ_ki;
+    ops_integ[6]   = ki_cut;
+    ops_code[4:0]  = multiples(groups, S'(pair_high), S'(pair_triple), one);
+    ops_code[5]    = integ_both;
+    ops_code[6]    = ki_cut;
+    ops_code[7]    = kp_cut;
+    ops_low[4:0]   = multiples(groups, S'(kp_high), S'(kp_triple), one);
+    ops_low[5]     = low_base;
+    ops_low[6]     = kp_cut;
+    ops_high       = ops_low;
+    ops_high[5]    = high_base;
+  end
+
+  logic [1:0][S-1:0]   cs_integ, cs_code, cs_low, cs_high;
+  logic signed [S-1:0] sum_integ, sum_code, sum_low, sum_high;
+  assign cs_integ  = reduce7(ops_integ);
+  assign cs_code   = reduce8(ops_code);
+  assign cs_low    = reduce7(ops_low);
+  assign cs_high   = reduce7(ops_high);
+  assign sum_integ = $signed(cs_integ[0] + cs_integ[1]);
+  assign sum_code  = $signed(cs_code[0] + cs_code[1]);
+  assign sum_low   = $signed(cs_low[0] + cs_low[1]);
+  assign sum_high  = $signed(cs_high[0] + cs_high[1]);
+
+  logic [W-1:0] integ_next, code_run;
+  assign integ_next = clamp(sum_integ);
+  assign code_run   = sum_integ < 0 ? clamp(sum_low)
+                    : sum_integ > CODE_MAX ? clamp(sum_high) : clamp(sum_code);
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -77,7 +169,7 @@ module snipe_pi #(
       taps  <= '0;
     end else begin
       integ <= integ_next;
-      code  <= clamp($signed({6'b0, integ_next}) - kp_term);
+      code  <= code_run;
       d     <= d_now;
       taps  <= ones;
     end
@@ -86,7 +178,7 @@ module snipe_pi #(
   /* verilator lint_off UNUSEDSIGNAL */
   logic [W-1:0] code_next;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign code_next = run ? clamp($signed({6'b0, integ_next}) - kp_term) : preset;
+  assign code_next = run ? code_run : preset;
 
   // The clk_sd side takes up to three of its cycles (1.5 reference cycles at N = 8) to see the
   // toggle, so each word is held for two reference cycles in its own half of the buffer.

@@ -74,10 +74,46 @@ def test_small_integral_gain(tmp_path):
 def test_truncated_integral_is_caught(tmp_path):
     # deliberate test bug: the integral product cut to the 5 fraction bits that the sigma-delta keeps
     text = (ROOT / "rtl/snipe_pi.sv").read_text()
-    old = ("  assign ki_mag  = S'(((P'(magnitude) * P'(ki_mant) * P'(scale))"
-           " << (FRAC - int'(ki_shift))) >> 4);\n")
+    old = "    ops_integ[4:0] = multiples(groups, S'(ki_high), S'(ki_triple), one);\n"
     assert old in text
     bad = tmp_path / "snipe_pi.sv"
-    bad.write_text(text.replace(old, old.replace(";\n", " & ~S'((1 << (FRAC - 5)) - 1);\n")))
+    # the integrator's multiples cut below 2^(FRAC - 5); with no taps the term is the high part
+    cut = " & ~S'((1 << (FRAC - 5)) - 1)"
+    bad.write_text(text.replace(old, old.replace("S'(ki_high), S'(ki_triple)",
+                                                 f"S'(ki_high){cut}, S'(ki_triple){cut}")))
     passed, failed, out = run_frac(tmp_path, bad)
     assert "FAIL integral step pass 0" in out and "FAIL integral step pass 1" in out
+
+
+def run_gain(tmp_path, ctrl_source):
+    image = tmp_path / "gain.vvp"
+    sources = [ctrl_source, ROOT / "rtl/snipe_pi.sv", ROOT / "rtl/snipe_sd.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "snipe_gain_tb",
+                    str(ROOT / "rtl/tb/snipe_gain_tb.sv"), *[str(source) for source in sources]],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True,
+                         timeout=60).stdout
+    counts = re.search(r"^(\d+) passed, (\d+) failed$", out, re.M)
+    assert counts, out
+    return int(counts[1]), int(counts[2]), out
+
+
+def test_gain_write_applies_at_next_update(tmp_path):
+    passed, failed, out = run_gain(tmp_path, ROOT / "rtl/snipe_ctrl.sv")
+    assert (passed, failed) == (15, 0), out
+
+
+def test_late_gain_units_are_caught(tmp_path):
+    # deliberate test bug: the units registered from the words in place of their next state
+    text = (ROOT / "rtl/snipe_ctrl.sv").read_text()
+    old = ("      gain_units <= units_of(gain_next, ratio_next);\n"
+           "      lock_units <= units_of(lock_gain_next, ratio_next);\n")
+    assert old in text
+    bad = tmp_path / "snipe_ctrl.sv"
+    bad.write_text(text.replace(old, "      gain_units <= units_of(gain, ratio);\n"
+                                     "      lock_units <= units_of(lock_gain, ratio);\n"))
+    passed, failed, out = run_gain(tmp_path, bad)
+    for line in ("FAIL GAIN 0x3d7e, integrator step", "FAIL RATIO 13, integrator step",
+                 "FAIL GAIN 0x347a at N = 13, integrator step"):
+        assert line in out, out
+    assert "FAIL LOCKGAIN" not in out, out

@@ -27,7 +27,8 @@ module snipe_cross_tb;
 
   snipe_pi #(.FRAC(FRAC)) u_pi (
     .clk, .rst_n, .tdc(16'h0), .tdc_sign(1'b0), .run(1'b0), .preset,
-    .kp_mant(4'd0), .kp_shift(4'd0), .ki_mant(4'd0), .ki_shift(4'd0), .scale(5'd16),
+    .kp_low('0), .kp_high('0), .kp_triple('0), .ki_low('0), .ki_high('0), .ki_triple('0),
+    .pair_high('0), .pair_triple('0),
     .integ, .code, .d, .taps, .word_even, .word_odd, .toggle
   );
 

@@ -7,6 +7,7 @@ module snipe_frac_tb;
 
   localparam int FRAC = 15;
   localparam int W = 7 + FRAC;
+  localparam int H = 5 + FRAC;
   localparam int CYCLES = 200;
 
   logic clk = 1'b0, rst_n = 1'b0, run = 1'b0, sign;
@@ -20,7 +21,10 @@ module snipe_frac_tb;
 
   snipe_pi #(.FRAC(FRAC)) u_pi (
     .clk, .rst_n, .tdc(16'h0), .tdc_sign(sign), .run, .preset(W'(64) << FRAC),
-    .kp_mant(4'd0), .kp_shift(4'd0), .ki_mant(4'd3), .ki_shift(4'd10), .scale(5'd16),
+    // Ki unit 3 * 16 << (FRAC - 10): high part 3 << (FRAC - 10), low bits 0
+    .kp_low('0), .kp_high('0), .kp_triple('0), .ki_low('0), .ki_high(H'(3) << (FRAC - 10)),
+    .ki_triple((H + 2)'(9) << (FRAC - 10)), .pair_high((H + 1)'(3) << (FRAC - 10)),
+    .pair_triple((H + 3)'(9) << (FRAC - 10)),
     .integ, .code, .d, .taps, .word_even, .word_odd, .toggle
   );
 
