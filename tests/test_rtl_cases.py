@@ -104,14 +104,14 @@ def test_gain_write_applies_at_next_update(tmp_path):
 
 
 def test_late_gain_units_are_caught(tmp_path):
-    # deliberate test bug: the units registered from the words in place of their next state
+    # deliberate test bug: the PI's gains registered from the words in place of their next state
     text = (ROOT / "rtl/snipe_ctrl.sv").read_text()
-    old = ("      gain_units <= units_of(gain_next, ratio_next);\n"
-           "      lock_units <= units_of(lock_gain_next, ratio_next);\n")
+    old = ("      pi_gain    <= window_next ? pi_gain_of(lock_gain_next, ratio_next)\n"
+           "                                : pi_gain_of(gain_next, ratio_next);\n")
     assert old in text
     bad = tmp_path / "snipe_ctrl.sv"
-    bad.write_text(text.replace(old, "      gain_units <= units_of(gain, ratio);\n"
-                                     "      lock_units <= units_of(lock_gain, ratio);\n"))
+    bad.write_text(text.replace(old, "      pi_gain    <= window_next ? pi_gain_of(lock_gain, ratio)\n"
+                                     "                                : pi_gain_of(gain, ratio);\n"))
     passed, failed, out = run_gain(tmp_path, bad)
     for line in ("FAIL GAIN 0x3d7e, integrator step", "FAIL RATIO 13, integrator step",
                  "FAIL GAIN 0x347a at N = 13, integrator step"):
