@@ -64,6 +64,31 @@ s(N) is 10/N in sixteenths (20, 18, 16, 15, 13, 12, 11, 11 at N = 8 to 15), from
 
 The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge into one half of a ping-pong buffer, and a toggle names the half just written. The `clk_sd` side synchronises the toggle in two flops and takes the word on the next edge, so each half is held for two reference cycles while it is read. This matters at N = 8, where three `clk_sd` cycles are 1.5 reference cycles. A first-order sigma-delta then adds the carry of its 5-bit accumulator to the integer code, so the mean of `fine` is c to 1/32 LSB. The code that the DCO sees changes 0.5 reference cycle plus two to three `clk_sd` cycles after the edge measured, 4.2 to 5.4 ns at N = 10.
 
+## PI timing and latency
+
+The TDC is valid at the rising edge that it measures and the update is taken on the falling edge, so an update has half a reference cycle, 1.6 ns, for its arithmetic. Everything that does not depend on the reading is therefore prepared on the rising edge:
+
+| When | What |
+|---|---|
+| rising edge, beside GAIN, LOCKGAIN and RATIO | for the pair in use, from the next state of the three words and of the window mode: each gain's unit u = mantissa·s(N)·2^(15−shift) as its high part u >> 4 and its low four bits, three times each high part, the sum of the two high parts and three times that sum (136 flops) |
+| half cycle, from `tdc` | the count of each group of four taps and, for each group, a multiple 0, 2, 4, 6 or 8 of a high part; (2·taps + 1)·(u mod 16) >> 4 from the popcount |
+| half cycle | four carry-save sums side by side, seven or eight operands in four levels each: I − Ki·d, I − Ki·d − Kp·d (both terms from the summed high parts), −Kp·d and 127 − Kp·d; each operand complemented when d > 0, with its ones added to the operand known first; four carry-propagate adders, the clamps, and a select on I − Ki·d |
+
+Since |d|·u/16 cut toward zero is |d|·(u >> 4) + (|d|·(u mod 16)) >> 4, each term is the one of the equations above, and the code is clamp(clamp(I − Ki·d) − Kp·d) taken from the three code sums by the range of I − Ki·d, with no clamp in series. A register write takes effect at the next update and the pair switches at the update after the edge that sets or clears the window mode, both as before. The controllers of commits a7fdc3a and 12f9134, side by side in Icarus for 200,000 reference cycles (seed 31, random writes of GAIN, LOCKGAIN, RATIO, LOCKCFG, MANUAL and the code sets, starts in all three modes, thermometers with bubbles, 8221 window switches, every mantissa and shift of both gains), agreed in every output, integrator, code, word and toggle at all 918,651 compared edges of `clk` and `clk_sd`.
+
+The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model.
+
+Pre-placement timing of commit 12f9134 against a7fdc3a: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the TDC and the register bus valid at its rising edge, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
+
+| Synthesis | Path | SS, a7fdc3a | SS, 12f9134 | FF, a7fdc3a | FF, 12f9134 |
+|---|---|---|---|---|---|
+| adders mapped to full-adder cells, as the stock flow does | from `tdc` | −2803 ps (101 cells) | −1411 ps (80 cells) | −534 ps | +153 ps |
+| | from rising-edge flops | −2481 ps | −742 ps | −375 ps | +481 ps |
+| adders left to ABC | from `tdc` | −1193 ps (56 cells) | −292 ps (40 cells) | +267 ps | +696 ps |
+| | from rising-edge flops | −1089 ps | −183 ps | +321 ps | +753 ps |
+
+The aim of +150 ps at SS before placement is missed by 0.44 ns with the adders left to ABC and by 1.56 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through (failure note on the PI's half-cycle timing). The logic grows from 733 to 1170 µm² of cells (stock mapping).
+
 ## Lock and loss of lock
 
 `locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared. Each count is compared with ≥, so a LOCKCFG write that lowers a count below a running one sets `locked`, clears it or sets `lol` at the next update.
@@ -121,6 +146,7 @@ Edges are counted from the rising edge s that takes the start write.
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 3ca073f) |
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N) | 1213 checks, 0 failed (commit 3ca073f) |
+| gain writes (Icarus) | pytest `tests/test_rtl_cases.py`, `rtl/tb/snipe_gain_tb.sv` | in a running loop, GAIN (shifts 13 and 15), RATIO 13 and LOCKGAIN written: the old pair's terms at the update before the edge that takes the write, the new one's at the update after | 15 checks, 0 failed (commit 4a2816d) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
 The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 3ca073f, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.1 s of CPU for the three benches). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
