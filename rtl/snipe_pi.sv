@@ -103,27 +103,28 @@ module snipe_pi #(
       endcase
   endfunction
 
-  // cut low parts, (magnitude * low) >> 4
-  logic [S-1:0] kp_cut, ki_cut;
-  assign kp_cut = S'((10'(magnitude) * 10'(kp_low)) >> 4) ^ {S{one}};
-  assign ki_cut = S'((10'(magnitude) * 10'(ki_low)) >> 4) ^ {S{one}};
-
-  // ones of the complemented operands, on the earliest operand
-  logic [S-1:0] integ_ki, integ_both, low_base, high_base;
-  assign integ_ki   = S'(integ) + (one ? S'(6) : '0);
-  assign integ_both = S'(integ) + (one ? S'(7) : '0);
-  assign low_base   = one ? S'(6) : '0;
-  assign high_base  = one ? CODE_MAX + S'(6) : CODE_MAX;
-
-  function automatic logic [W-1:0] clamp(input logic signed [S-1:0] x);
-    if (x < 0) return '0;
-    if (x > CODE_MAX) return W'(CODE_MAX);
-    return W'(x);
+  // cut low parts, (magnitude * low) >> 4, from a table by the count of ones
+  function automatic logic [4:0] cut_of(input logic [3:0] low, input logic [4:0] count);
+    logic [16:0][4:0] table_of;
+    for (int j = 0; j <= 16; j++) table_of[j] = 5'((10'(2 * j + 1) * 10'(low)) >> 4);
+    return table_of[count];
   endfunction
 
-  // code = clamp(clamp(integ - ki) - kp): four sums side by side, select on the first;
-  // the code's sum takes both terms from the summed high parts
-  logic [6:0][S-1:0] ops_integ, ops_low, ops_high;
+  logic [S-1:0] kp_cut, ki_cut;
+  assign kp_cut = S'(cut_of(kp_low, ones)) ^ {S{one}};
+  assign ki_cut = S'(cut_of(ki_low, ones)) ^ {S{one}};
+
+  // ones of the complemented operands, on the earliest operand
+  logic [S-1:0] integ_ki, integ_both, high_base;
+  assign integ_ki   = S'(integ) + (one ? S'(6) : '0);
+  assign integ_both = S'(integ) + (one ? S'(7) : '0);
+  assign high_base  = one ? CODE_MAX + S'(6) : CODE_MAX;
+
+  // code = clamp(clamp(integ - ki) - kp). Both terms take the sign of d, so where a lowering
+  // update leaves the range below, or a raising one above, the code's sum clamps to the same code.
+  // A lowering update stays above the range only from a preset above it; the code is then
+  // clamp(CODE_MAX - kp). No clamp waits for another sum.
+  logic [6:0][S-1:0] ops_integ, ops_high;
   logic [7:0][S-1:0] ops_code;
   always_comb begin
     ops_integ[4:0] = multiples(groups, S'(ki_high), S'(ki_triple), one);
@@ -133,28 +134,43 @@ module snipe_pi #(
     ops_code[5]    = integ_both;
     ops_code[6]    = ki_cut;
     ops_code[7]    = kp_cut;
-    ops_low[4:0]   = multiples(groups, S'(kp_high), S'(kp_triple), one);
-    ops_low[5]     = low_base;
-    ops_low[6]     = kp_cut;
-    ops_high       = ops_low;
+    ops_high[4:0]  = multiples(groups, S'(kp_high), S'(kp_triple), one);
     ops_high[5]    = high_base;
+    ops_high[6]    = kp_cut;
   end
 
-  logic [1:0][S-1:0]   cs_integ, cs_code, cs_low, cs_high;
-  logic signed [S-1:0] sum_integ, sum_code, sum_low, sum_high;
+  logic [1:0][S-1:0]   cs_integ, cs_code, cs_high;
+  logic signed [S-1:0] sum_integ, sum_code, sum_high;
   assign cs_integ  = reduce7(ops_integ);
   assign cs_code   = reduce8(ops_code);
-  assign cs_low    = reduce7(ops_low);
   assign cs_high   = reduce7(ops_high);
   assign sum_integ = $signed(cs_integ[0] + cs_integ[1]);
   assign sum_code  = $signed(cs_code[0] + cs_code[1]);
-  assign sum_low   = $signed(cs_low[0] + cs_low[1]);
   assign sum_high  = $signed(cs_high[0] + cs_high[1]);
 
+  // sum > CODE_MAX from the carry-save pair, as the sign of CODE_MAX - sum
+  function automatic logic exceeds(input logic [1:0][S-1:0] cs);
+    logic [1:0][S-1:0] m;
+    logic [S-1:0]      t;
+    m = csa(~cs[0], ~cs[1], CODE_MAX + S'(2));
+    t = m[0] + m[1];
+    return t[S-1];
+  endfunction
+
+  logic integ_over, code_over;
+  assign integ_over = exceeds(cs_integ);
+  assign code_over  = exceeds(cs_code);
+
   logic [W-1:0] integ_next, code_run;
-  assign integ_next = clamp(sum_integ);
-  assign code_run   = sum_integ < 0 ? clamp(sum_low)
-                    : sum_integ > CODE_MAX ? clamp(sum_high) : clamp(sum_code);
+  always_comb
+    if (one) begin
+      integ_next = integ_over ? W'(CODE_MAX) : sum_integ < 0 ? '0 : W'(sum_integ);
+      code_run   = integ_over ? (sum_high < 0 ? '0 : W'(sum_high))
+                 : sum_code < 0 ? '0 : W'(sum_code);
+    end else begin
+      integ_next = integ_over ? W'(CODE_MAX) : W'(sum_integ);
+      code_run   = code_over ? W'(CODE_MAX) : W'(sum_code);
+    end
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
