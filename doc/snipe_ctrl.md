@@ -71,23 +71,27 @@ The TDC is valid at the rising edge that it measures and the update is taken on 
 | When | What |
 |---|---|
 | rising edge, beside GAIN, LOCKGAIN and RATIO | for the pair in use, from the next state of the three words and of the window mode: each gain's unit u = mantissa·s(N)·2^(15−shift) as its high part u >> 4 and its low four bits, three times each high part, the sum of the two high parts and three times that sum (136 flops) |
-| half cycle, from `tdc` | the count of each group of four taps and, for each group, a multiple 0, 2, 4, 6 or 8 of a high part; (2·taps + 1)·(u mod 16) >> 4 from the popcount |
-| half cycle | four carry-save sums side by side, seven or eight operands in four levels each: I − Ki·d, I − Ki·d − Kp·d (both terms from the summed high parts), −Kp·d and 127 − Kp·d; each operand complemented when d > 0, with its ones added to the operand known first; four carry-propagate adders, the clamps, and a select on I − Ki·d |
+| half cycle, from `tdc` | the count of each group of four taps and, for each group, a multiple 0, 2, 4, 6 or 8 of a high part; (2·taps + 1)·(u mod 16) >> 4 from a table of the 17 popcounts |
+| half cycle | three carry-save sums side by side, seven or eight operands in four levels each: I − Ki·d, I − Ki·d − Kp·d (both terms from the summed high parts) and 127 − Kp·d; each operand complemented when d > 0, with its ones added to the operand known first and the cut low parts joining last; three carry-propagate adders, beside them the sign of 127 − sum from the carry-save pairs of the first two, and the clamps |
 
-Since |d|·u/16 cut toward zero is |d|·(u >> 4) + (|d|·(u mod 16)) >> 4, each term is the one of the equations above, and the code is clamp(clamp(I − Ki·d) − Kp·d) taken from the three code sums by the range of I − Ki·d, with no clamp in series. A register write takes effect at the next update and the pair switches at the update after the edge that sets or clears the window mode, both as before. The controllers of commits a7fdc3a and 12f9134, side by side in Icarus for 200,000 reference cycles (seed 31, random writes of GAIN, LOCKGAIN, RATIO, LOCKCFG, MANUAL and the code sets, starts in all three modes, thermometers with bubbles, 8221 window switches, every mantissa and shift of both gains), agreed in every output, integrator, code, word and toggle at all 918,651 compared edges of `clk` and `clk_sd`.
+Since |d|·u/16 cut toward zero is |d|·(u >> 4) + (|d|·(u mod 16)) >> 4, each term is the one of the equations above. Both terms take the sign of d, so where a lowering update (d > 0) leaves the range below, or a raising one above, clamp(clamp(I − Ki·d) − Kp·d) is the clamp of I − Ki·d − Kp·d. A lowering update stays above the range only from a preset above code 127, and its code is then clamp(127 − Kp·d). The code is therefore one sum's clamp, picked by the sign of d and by whether I − Ki·d is above 127, and no clamp waits for another sum. A register write takes effect at the next update and the pair switches at the update after the edge that sets or clears the window mode, both as before. The controllers of commits a7fdc3a and 75b3ede, side by side in Icarus for 200,000 reference cycles (seed 31, random writes of GAIN, LOCKGAIN, RATIO, LOCKCFG, MANUAL and the code sets, starts in all three modes, thermometers with bubbles, 8221 window switches, every mantissa and shift of both gains), agreed in every output, integrator, code, word and toggle at all 918,651 compared edges of `clk` and `clk_sd`. The PI filters of commits ad1a07a and 75b3ede, side by side for 300,000 cycles (seed 7, random units, presets and thermometers), agreed at every falling edge, among them 1422 lowering updates that stayed above the range.
 
 The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model.
 
-Pre-placement timing of commit 12f9134 against a7fdc3a: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the TDC and the register bus valid at its rising edge, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
+Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the register bus valid at its rising edge, the TDC valid at the rising edge and, as in the flow's constraints, 300 ps after it, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
 
-| Synthesis | Path | SS, a7fdc3a | SS, 12f9134 | FF, a7fdc3a | FF, 12f9134 |
-|---|---|---|---|---|---|
-| adders mapped to full-adder cells, as the stock flow does | from `tdc` | −2803 ps (101 cells) | −1411 ps (80 cells) | −534 ps | +153 ps |
-| | from rising-edge flops | −2481 ps | −742 ps | −375 ps | +481 ps |
-| adders left to ABC | from `tdc` | −1193 ps (56 cells) | −292 ps (40 cells) | +267 ps | +696 ps |
-| | from rising-edge flops | −1089 ps | −183 ps | +321 ps | +753 ps |
+| Synthesis | Path | SS, a7fdc3a | SS, ad1a07a | SS, 75b3ede | FF, ad1a07a | FF, 75b3ede |
+|---|---|---|---|---|---|---|
+| adders mapped to full-adder cells, as the stock flow does | from `tdc`, valid at the edge | −2803 ps | −1411 ps | −990 ps | +153 ps | +361 ps |
+| | from `tdc`, 300 ps after it | −3103 ps | −1711 ps | −1290 ps | −147 ps | +61 ps |
+| | from rising-edge flops | −2481 ps | −742 ps | −530 ps | +481 ps | +581 ps |
+| | cells, area | 5362, 733 µm² | 9330, 1167 µm² | 9389, 1183 µm² | | |
+| adders left to ABC | from `tdc`, valid at the edge | −1193 ps | −292 ps | +4 ps | +696 ps | +833 ps |
+| | from `tdc`, 300 ps after it | −1493 ps | −592 ps | −296 ps (31 cells) | +396 ps | +533 ps |
+| | from rising-edge flops | −1089 ps | −183 ps | +82 ps | +753 ps | +878 ps |
+| | cells, area | 6197, 835 µm² | 11679, 1461 µm² | 11757, 1472 µm² | | |
 
-The aim of +150 ps at SS before placement is missed by 0.44 ns with the adders left to ABC and by 1.56 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through (failure note on the PI's half-cycle timing). The logic grows from 733 to 1170 µm² of cells (stock mapping).
+The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, is missed by 0.45 ns from `tdc` with the adders left to ABC and by 1.44 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through; from the rising-edge flops it is missed by 68 ps (failure note on the PI's half-cycle timing).
 
 ## Lock and loss of lock
 

@@ -19,6 +19,21 @@ Each attempt, worst slack at SS into the PI's flops (from `tdc`, from rising-edg
 | ones of the complements on the integrator's operand | −1476, −849 ps | −131, −40 ps |
 | the same with explicit carry-save trees (committed; Icarus twice as fast) | −1411, −742 ps | −292, −183 ps |
 
-The last two are the same logic, so ABC's result moves by about 0.15 ns with the form of the netlist. At FF the committed logic meets by +153 and +481 ps (stock mapping) and +696 and +753 ps.
+The last two are the same logic, so ABC's result moves by about 0.15 ns with the form of the netlist.
 
-Open: the +150 ps aim at SS is missed. With the adders left to ABC the path from `tdc` is 40 cells and 1855 ps, 46 ps a cell: the group counts, the multiple select and its fan-out, four carry-save levels, a 28-bit carry-propagate adder, the range select and the word's hand-off, which ABC merges so that no boundary between them can be read off the netlist. The stock flow's adder mapping adds 1.1 ns, since its full- and half-adder cells cut every sum into pieces that ABC maps alone, and the carry-propagate adders come out as chains of half adders; leaving the adders to ABC for this design is a flow setting. Further steps that keep the latency are the range checks from a carry tree without the full sums and narrower sums. A full extra cycle, the last resort, was not taken.
+The flow's constraints hold the TDC valid 300 ps after the rising edge, so from `tdc` the half cycle is 1.3 ns less setup; the aim is +150 ps at SS before placement with that input delay. Commit ad1a07a misses by 592 ps from `tdc` there. The second round, each attempt with the adders left to ABC (same tools and settings), slack from `tdc` with the TDC at the rising edge and 300 ps after it, from the rising-edge flops, and the controller's cells:
+
+| Attempt | From `tdc`, 0 / 300 ps | From flops | Cells, µm² |
+|---|---|---|---|
+| ad1a07a | −292 / −592 ps | −183 ps | 11679, 1461 |
+| range of I − Ki·d for each count of ones 0 to 16 from the integrator and the units (17 compares), picked by the count; the low-side sum dropped, since a lowering update below the range and a raising one above give the clamp of the code's sum | −123 / −423 ps | −94 ps | 16868, 2014 |
+| the same with the comparisons with the top code from each sum's carry-save pair | −136 / −436 ps | +28 ps | 16529, 1987 |
+| the same with the cut low parts from a table by the count of ones | −117 / −417 ps | −42 ps | 17561, 2104 |
+| the same with the 17 compares in 21 bits, since the range is only left above from a high part below 2^15 | −2 / −302 ps | +1 ps | 16335, 1988 |
+| the 17 compares replaced by the carry-save comparison of I − Ki·d with the top code, beside the adders | −45 / −345 ps | +14 ps | 11748, 1476 |
+| the same with the cut low parts from the multiplier | −141 / −441 ps | −59 ps | 11713, 1466 |
+| the fifth in its committed text (75b3ede) | +4 / −296 ps | +82 ps | 11757, 1472 |
+
+With the stock adder mapping the committed logic misses by 1290 ps from `tdc` (300 ps) and by 530 ps from the flops; at FF, with the adders left to ABC, it meets by +533 ps from `tdc` and +878 ps from the flops. Commit 75b3ede gives the same codes as a7fdc3a at all 918,651 compared edges of the controllers' 200,000-cycle comparison, and as ad1a07a in a 300,000-cycle comparison of the PI filters alone with presets above the range (1422 lowering updates that stay above it); its logic bench passes the same 1213 checks, its logs equal to those of 12f9134, the cosim known answer has no errors at tt, ss and ff, and the planted slips are caught, the proportional sign slip rewritten for the dropped low-side sum. The 17 compares gained 43 ps for 512 µm², a third of the controller's area, so they were not kept; the select that they took off the path now waits only for a carry tree of the same depth as the adders. Narrower sums were not tried: the terms reach 33 · (2^20 − 1) with the largest gain, and the code needs every bit of its 28-bit sum.
+
+Open: the aim is missed by 446 ps from `tdc` and by 68 ps from the rising-edge flops. The path from `tdc` is 31 cells and 1558 ps: the group counts and their fan-out to the multiples, the popcount and the cut table (the cuts join the carry-save trees last), four carry-save levels, a 28-bit carry-propagate adder, the clamp and the word's hand-off. The rest of the gap needs fewer carry-save levels or a shorter carry chain: for example the constant high part of each term added to the integrator on the rising edge, and the low parts carried in four more fraction bits so that no cut table waits for the popcount. A full extra cycle, the last resort, was not taken.
