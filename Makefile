@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios spacing clean
+.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios spacing flow clean
 
 all: venv cells osdi rtl
 
@@ -100,6 +100,16 @@ spacing: all
 	    > $(SPACING_LOGS)/$$corner-w$$wscale.log 2>&1 & pids+=($$!); done; done; \
 	  status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	  grep -H "_ps = \|_pct = \|failed" $(SPACING_LOGS)/*.log; exit $$status
+
+# snipe_ctrl through the stock ORFS asap7 flow (flow/config.mk); everything it writes goes under
+# FLOW_WORK. The sign-off runs it through benches/flow.py on one core.
+FLOW_WORK ?= $(BUILD)/flow
+NUM_CORES ?= 1
+FLOW_TARGET ?=
+flow:
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	  WORK_HOME=$(abspath $(FLOW_WORK)) FLOW_VARIANT=base NUM_CORES=$(NUM_CORES) $(FLOW_TARGET)
 
 clean:
 	rm -rf $(BUILD)

@@ -147,6 +147,11 @@ module snipe_loop_tb;
     end
   endtask
 
+  // +vcd=FILE: the last 100 cycles of the case marked for dump, for the flow's power at tt
+  string vcd_file;
+  bit    dump_case = 1'b0;
+  int    dump_locked = 0;
+
   // one closing from a preset fine code with an extra start phase, in ns
   task automatic run_case(input int ratio, input real preset, input real offset_ns);
     longint word;
@@ -165,7 +170,12 @@ module snipe_loop_tb;
     code_sum = 0.0;
     error_peak = 0.0;
     for (int cycle = 0; cycle < CYCLES; cycle++) begin
+      if (dump_case && cycle == CYCLES - 100 && $value$plusargs("vcd=%s", vcd_file)) begin
+        $dumpfile(vcd_file);
+        $dumpvars(0, dut);
+      end
       @(negedge clk) #0.1;
+      if (dump_case && cycle >= CYCLES - 100 && locked) dump_locked++;
       if (locked && lock_cycle < 0) lock_cycle = cycle;
       if (lock_cycle >= 0 && !locked) slips++;
       if (cycle >= CYCLES - 100) begin
@@ -176,6 +186,12 @@ module snipe_loop_tb;
     end
     $display("N %0d preset %.3f offset %.0f ps: locked %0d cycles after release, mean code %.4f, peak error %.1f ps",
              ratio, preset, offset_ns * 1000, lock_cycle, code_sum / 100, error_peak * 1000);
+    if (dump_case && vcd_file != "") begin
+      $dumpoff;
+      $dumpflush;
+      $display("vcd: N %0d preset %.3f, reference cycles %0d to %0d after release, %0d of 100 locked",
+               ratio, preset, CYCLES - 100, CYCLES, dump_locked);
+    end
     expect_true($sformatf("N %0d preset %.3f locks within 200 cycles", ratio, preset),
                 lock_cycle >= 0 && lock_cycle < 200);
     expect_true($sformatf("N %0d preset %.3f stays locked", ratio, preset), slips == 0);
@@ -194,6 +210,7 @@ module snipe_loop_tb;
     run_case(10, 60.0, 0.040);
     run_case(10, 67.0, -0.040);
     run_case(8, 63.0, 0.020);
+    dump_case = 1'b1;
     run_case(15, 64.5, -0.020);
 
     $display("loop_failures = %0d", failures);

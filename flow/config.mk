@@ -1,0 +1,33 @@
+# snipe_ctrl on the stock ORFS asap7 platform (SNIPE architecture, Logic)
+export PLATFORM     = asap7
+export DESIGN_NAME  = snipe_ctrl
+export DESIGN_NICKNAME = snipe_ctrl
+
+SNIPE_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+export VERILOG_FILES = $(SNIPE_ROOT)/rtl/snipe_ctrl.sv $(SNIPE_ROOT)/rtl/snipe_pi.sv \
+                       $(SNIPE_ROOT)/rtl/snipe_sd.sv
+# the stock Yosys frontend rejects snipe_pi.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE     = $(SNIPE_ROOT)/flow/constraint.sdc
+# SDC_FILE is unset by the time POST_CTS_TCL runs
+export SNIPE_SDC    = $(SNIPE_ROOT)/flow/constraint.sdc
+
+# synthesis at the slow Liberty, repair at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 20
+
+# port budgets follow the tree: SDC read again once it is built
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SNIPE_ROOT)/flow/post_cts.tcl
+
+# die
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# worst slack at each corner, after the flow's final report
+export POST_FINAL_REPORT_TCL = $(SNIPE_ROOT)/flow/final_corners.tcl
