@@ -23,11 +23,16 @@ export HOLD_SLACK_MARGIN = 20
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SNIPE_ROOT)/flow/post_cts.tcl
 
-# die
-export CORE_UTILIZATION = 45
+# Repair effort: the flow's own run-time setting (worst 5% of the violating endpoints, no last
+# gasp), since each repair of today's PI path, 3 ns short at the slow corner, took up to 845 s
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+
+# die; the detailed route's own CPU follows the violations it repairs
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 
 # worst slack at each corner, after the flow's final report
 export POST_FINAL_REPORT_TCL = $(SNIPE_ROOT)/flow/final_corners.tcl
