@@ -20,8 +20,9 @@ RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
 LOCK_BENCH = "snipe_loop_tb"
 VCD_SCOPE = "snipe_loop_tb/dut"
 CORNERS = ("slow", "fast")
-# the whole flow at one core took about 300 s here; a slow machine takes 2.5 times that
-FLOW_TIMEOUT_S = 2400
+# the flow at four cores took 1329 s of wall time here (3813 s of CPU, 2840 of it the detailed
+# route); the slowest machine takes 2.2 times as long, inside the sign-off's 115 minutes
+FLOW_TIMEOUT_S = 6600
 
 
 class ReportError(ValueError):

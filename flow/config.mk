@@ -23,12 +23,10 @@ export HOLD_SLACK_MARGIN = 20
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SNIPE_ROOT)/flow/post_cts.tcl
 
-# Repair effort: the flow's own run-time setting (worst 5% of the violating endpoints, no last
-# gasp), since each repair of today's PI path, 3 ns short at the slow corner, took up to 845 s
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1
+# repair: the stock effort, every violating endpoint; the worst 5% alone left a clk_sd path
+# short (snipe_ctrl datasheet, Flow)
 
-# die; the detailed route's own CPU follows the violations it repairs
+# die: 35% utilisation, which the router closes
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

@@ -97,6 +97,53 @@ Edges are counted from the rising edge s that takes the start write.
 | reload | `locked` at the earliest | s + 71 (227 ns) |
 | manual | arm, release, first compared edge | s, s + 3, s + 4 |
 
+## Flow
+
+The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by one short script: `make flow` runs the stock Makefile on `flow/config.mk` with `flow/constraint.sdc`, and writes everything under `build/flow` (`FLOW_WORK`). The flow bench (`benches/flow.py`) runs it into its own folder from nothing, reads the flow's reports of the routed design and prints the figures below, then times the routed design again at the TT Liberty for power.
+
+| Setting | Value |
+|---|---|
+| RTL | `snipe_ctrl.sv`, `snipe_pi.sv`, `snipe_sd.sv`, read through slang (`SYNTH_HDL_FRONTEND = slang`; the stock Yosys frontend rejects `snipe_pi.sv`) |
+| synthesis | `CORNER = WC` (slow Liberty, 0.63 V, 100 °C), RVT cells |
+| repair and reports | `CORNERS = slow fast`, the platform's WC and BC NLDM lists, `HOLD_SLACK_MARGIN = 20` ps |
+| after the tree | `SKIP_CTS_REPAIR_TIMING = 1`; `POST_CTS_TCL` reads the SDC again with the tree built (port budgets at the mean clock arrival), then repairs and legalises |
+| die | `CORE_UTILIZATION = 35`, `PLACE_DENSITY = 0.50`, square, 2 µm margin |
+| per-corner slack | `POST_FINAL_REPORT_TCL` writes the worst setup and hold slack at each corner (`6_corners.rpt`); the flow's own report gives only the worst over both |
+
+Constraints, in ps and fF as the platform has them:
+
+| Item | Constraint |
+|---|---|
+| `clk` | 3200 ps (312.5 MHz) |
+| `clk_sd` | 853 ps, f_dco/4 at 4.6875 GHz, its fastest |
+| derate | 5%, early and late, cells and nets, at both corners |
+| `tdc`, `tdc_sign`, `fd_*` | from the reference rising edge, 0 to 300 ps (the TDC settles within 300 ps of the later edge); sampled on the falling edge |
+| register bus, `rst_n` | synchronous to `clk`, 0 to 640 ps |
+| outputs | 640 ps of `clk`; `fine` also 170 ps of `clk_sd` |
+| `clk` to `clk_sd` | at most 853 ps, clock latency ignored, no hold check |
+| `clk_sd` to `clk` | false path (only the `fine` output mux, timed against `clk_sd`) |
+
+The hand-off is constrained as a bound, not as related clocks. Each word is written on the falling reference edge into its own half of the ping-pong buffer and held there for two reference cycles, and the `clk_sd` side takes it at least two `clk_sd` edges after it has caught the toggle in its synchroniser. Word and toggle therefore need only arrive within one `clk_sd` period. Timed as related clocks, the falling `clk` edge and the next `clk_sd` edge leave 107 ps, which no path of the crossing needs.
+
+Results of the flow bench at commit ab680ae (`--cores 4`, `TNS_END_PERCENT = 5` and `SKIP_LAST_GASP = 1` in that commit), from the routed layout of the stock flow, on today's RTL:
+
+| Figure | Value | Specification |
+|---|---|---|
+| `route_violations` | 0 (detailed route: 1966, 414, 375, 17, 0) | 0 |
+| `setup_slack_slow_ps` | -3001.3 | ≥ 0, missed |
+| `hold_slack_slow_ps` | 45.8 | ≥ 0 |
+| `setup_slack_fast_ps` | -698.7 | ≥ 0, missed |
+| `hold_slack_fast_ps` | 20.0 | ≥ 0 |
+| die, core | 2517.5 µm², 2116.7 µm² (about 50 µm square) | |
+| cells | 7104 (fill excluded): 678 registers, 3679 gates, 651 inverters, 844 repair buffers, 146 clock buffers and inverters, 680 ties, 426 taps; 39.9% utilisation | |
+| `logic_power_tt_mw` | 0.819 (registers 0.250, gates 0.260, clock tree 0.309) | in the 32 mW of the power row |
+
+Every failing setup endpoint at both corners is the PI update on the falling edge (from `tdc[*]` to the code, integrator and buffer words; SNIPE design review, DR31), about 4.7 ns long at the slow Liberty against 1.7 ns; the RTL is being restructured for it (failure note on the PI setup miss). Behind it, the `clk_sd` path from the toggle synchroniser to `fine[5]` misses by 7.6 ps at the slow Liberty (853 ps), since that run repaired only the worst 5% of the violating endpoints. The committed configuration has the stock repair of every endpoint again, and has not been run in full: its run at 45% utilisation (`TNS_END_PERCENT = 100`) was stopped in the detailed route for time.
+
+Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`; the 286 registers that keep their RTL name and 64 named nets take their toggle rate and duty from it by name; the other 392 registers (the code-set store, which Yosys leaves unnamed) and the remaining nets get the activity that OpenSTA propagates. Holding those 392 registers still, as they are in lock, gives 0.813 mW, so their share of the figure is under 1%. With the flow's own default activity (0.1 at the inputs) the figure would be far higher and say nothing of lock.
+
+Run time of that run: 3813 s of CPU and 1329 s of wall time at four cores, of which the detailed route took 2840 s and 764 s, the global route with its repair 313 s, the tree with its repair 152 s and the floorplan's repair 138 s. That is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU).
+
 ## Sequencer states
 
 | State | Value | Meaning |

@@ -1,0 +1,17 @@
+# Flow bench: the stock flow takes six times its CPU share
+
+**What happened.** The power, flow and logic benches share 1500 s of CPU on the slowest machine, about 675 s here, with a longest chain of 900 s (SNIPE architecture, Run time). The flow bench of ab680ae at four cores took 3813 s of CPU and 1329 s of wall time here; the logic bench takes 18 s.
+
+**Cause.** Two parts. The detailed route of the 7104 cells takes 2840 s of CPU at four threads (764 s of wall time) whatever the repair does: its first pass alone took 867 s of CPU at 35% utilisation and 936 s at 45%. And every timing repair works at the PI path, about 3 ns short at the slow Liberty (failure note on the PI setup miss), which it cannot close, so its effort is only CPU.
+
+**Attempts.** All on the RTL of 510f4b0, here, with four to eight other runs on the machine.
+
+| Run | Utilisation, density | Repair | Floorplan, tree, global route CPU (s) | Detailed route CPU (s) | Whole flow CPU, wall (s) |
+|---|---|---|---|---|---|
+| 4 cores | 45%, 0.60 | stock, every endpoint | 219, 471, 844 | over 1049 when stopped after two passes | over 2900, stopped at 25 min |
+| 4 cores (ab680ae) | 35%, 0.50 | worst 5%, no last gasp | 138, 152, 313 | 2840 | 3813, 1329 |
+| 1 core (ab680ae) | 35%, 0.50 | worst 5%, no last gasp | ONECORE | | |
+
+The repair's share drops from 1534 s to 603 s with the flow's own run-time setting, but that setting left a `clk_sd` path 7.6 ps short, so the committed configuration repairs every endpoint again.
+
+**Still open.** Once the PI update closes, the repair has only a few endpoints to work on, and the detailed route remains at about 2800 s here, four times the share. The levers left are the route's own (fewer threads, whose CPU at one core is not yet measured in full, and its end iteration), a smaller block (the 392 registers of the code-set store are over half of the registers), or a larger share in the Run time budget.
