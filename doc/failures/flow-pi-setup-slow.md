@@ -10,7 +10,7 @@
 |---|---|---|---|
 | floorplan, 45% utilisation | sizing, swaps, unbuffering, all 700 violating endpoints | −3214.7 | 219 |
 | after the tree | every endpoint (53), last gasp | −3055.2 | 471 |
-| after the global route | every endpoint | −3247.8 | 844 |
+| after the global route | every endpoint | −3247.2 | 844 |
 | the same at 35% (ab680ae) | worst 5% of the endpoints, no last gasp | −3074.0 after the tree, −3001.3 routed | 138, 152, 313 |
 
 The repair cannot win back a path that is three times too long, and its effort is only CPU.
