@@ -110,3 +110,12 @@ def test_power_report():
 def test_power_report_fails(name):
     with pytest.raises(flow.ReportError):
         flow.power_report(CASES / name)
+
+
+def test_bench_prints_no_figure_without_reports(tmp_path, monkeypatch, capsys):
+    # a flow that wrote nothing: the bench stops at the first report, before any figure
+    monkeypatch.setattr(flow, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr("sys.argv", ["flow.py", str(tmp_path)])
+    with pytest.raises(flow.ReportError):
+        flow.main()
+    assert " = " not in capsys.readouterr().out
