@@ -102,9 +102,10 @@ spacing: all
 	  grep -H "_ps = \|_pct = \|failed" $(SPACING_LOGS)/*.log; exit $$status
 
 # snipe_ctrl through the stock ORFS asap7 flow (flow/config.mk); everything it writes goes under
-# FLOW_WORK. The sign-off runs it through benches/flow.py on one core.
+# FLOW_WORK. The sign-off runs it through benches/flow.py at four cores, which take no more
+# CPU than one (snipe_ctrl datasheet, Flow).
 FLOW_WORK ?= $(BUILD)/flow
-NUM_CORES ?= 1
+NUM_CORES ?= 4
 FLOW_TARGET ?=
 flow:
 	@mkdir -p $(FLOW_WORK)

@@ -319,7 +319,8 @@ def lock_vcd(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="work folder (default $SIGNOFF_DIR or build/flow)")
-    parser.add_argument("--cores", type=int, default=1, help="the flow's NUM_CORES")
+    parser.add_argument("--cores", type=int, default=4,
+                        help="the flow's NUM_CORES; one takes no less CPU and three times the wall time")
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     work = folder / "orfs"

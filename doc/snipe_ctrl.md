@@ -142,7 +142,7 @@ Every failing setup endpoint at both corners is the PI update on the falling edg
 
 Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`; the 286 registers that keep their RTL name and 64 named nets take their toggle rate and duty from it by name; the other 392 registers (the code-set store, which Yosys leaves unnamed) and the remaining nets get the activity that OpenSTA propagates. Holding those 392 registers still, as they are in lock, gives 0.813 mW, so their share of the figure is under 1%. With the flow's own default activity (0.1 at the inputs) the figure would be far higher and say nothing of lock.
 
-Run time of that run: 3813 s of CPU and 1329 s of wall time at four cores, of which the detailed route took 2840 s and 764 s, the global route with its repair 313 s, the tree with its repair 152 s and the floorplan's repair 138 s. That is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU).
+Run time of that run: 3813 s of CPU and 1329 s of wall time at four cores, of which the detailed route took 2840 s and 764 s, the global route with its repair 313 s, the tree with its repair 152 s and the floorplan's repair 138 s. At one core the same configuration took 999 s of CPU through the global route (848 s at four) and 798 s in the route's first pass (867 s at four), at three to four times the wall time; that run was stopped in the route for time. Both are far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU).
 
 ## Sequencer states
 

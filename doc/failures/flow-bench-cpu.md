@@ -10,8 +10,8 @@
 |---|---|---|---|---|---|
 | 4 cores | 45%, 0.60 | stock, every endpoint | 219, 471, 844 | over 1049 when stopped after two passes | over 2900, stopped at 25 min |
 | 4 cores (ab680ae) | 35%, 0.50 | worst 5%, no last gasp | 138, 152, 313 | 2840 | 3813, 1329 |
-| 1 core (ab680ae) | 35%, 0.50 | worst 5%, no last gasp | ONECORE | | |
+| 1 core (ab680ae) | 35%, 0.50 | worst 5%, no last gasp | 78, 256, 442 | first pass 798 (4 cores: 867), stopped for time in the second | 999 and 1005 through the global route (4 cores: 848 and 453) |
 
 The repair's share drops from 1534 s to 603 s with the flow's own run-time setting, but that setting left a `clk_sd` path 7.6 ps short, so the committed configuration repairs every endpoint again.
 
-**Still open.** Once the PI update closes, the repair has only a few endpoints to work on, and the detailed route remains at about 2800 s here, four times the share. The levers left are the route's own (fewer threads, whose CPU at one core is not yet measured in full, and its end iteration), a smaller block (the 392 registers of the code-set store are over half of the registers), or a larger share in the Run time budget.
+**Still open.** Once the PI update closes, the repair has only a few endpoints to work on, and the detailed route remains at about 2800 s here, four times the share. One core saves no CPU: 999 s against 848 s through the global route, and 798 s against 867 s in the route's first pass, at three to four times the wall time, so the flow runs at four cores (3813 s of CPU against an estimated 3700 at one core, and 1329 s of wall time against about 3700). The levers left are the route's own (its end iteration), a smaller block (the 392 registers of the code-set store are over half of the registers), or a larger share in the Run time budget.
