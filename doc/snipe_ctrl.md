@@ -99,7 +99,7 @@ Edges are counted from the rising edge s that takes the start write.
 
 ## Flow
 
-The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by one short script: `make flow` runs the stock Makefile on `flow/config.mk` with `flow/constraint.sdc`, and writes everything under `build/flow` (`FLOW_WORK`). The flow bench (`benches/flow.py`) runs it into its own folder from nothing, reads the flow's reports of the routed design and prints the figures below, then times the routed design again at the TT Liberty for power.
+The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by one short script: `make flow` runs the stock Makefile on `flow/config.mk` with `flow/constraint.sdc`, and writes everything under `build/flow` (`FLOW_WORK`). The flow bench (`benches/flow.py`) runs it into its own folder from nothing, reads the flow's reports of the routed design and prints the figures below, then times the routed design again at the TT Liberty for power. It runs the flow at four cores (`--cores`), since one core took no less CPU (below).
 
 | Setting | Value |
 |---|---|
