@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios spacing flow clean
+.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios spacing flow flow-bench clean
 
 all: venv cells osdi rtl
 
@@ -102,8 +102,8 @@ spacing: all
 	  grep -H "_ps = \|_pct = \|failed" $(SPACING_LOGS)/*.log; exit $$status
 
 # snipe_ctrl through the stock ORFS asap7 flow (flow/config.mk); everything it writes goes under
-# FLOW_WORK. The sign-off runs it through benches/flow.py at four cores, which take no more
-# CPU than one (snipe_ctrl datasheet, Flow).
+# FLOW_WORK. The flow bench runs it at four cores, which take no more CPU than one
+# (snipe_ctrl datasheet, Flow).
 FLOW_WORK ?= $(BUILD)/flow
 NUM_CORES ?= 4
 FLOW_TARGET ?=
@@ -111,6 +111,14 @@ flow:
 	@mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
 	  WORK_HOME=$(abspath $(FLOW_WORK)) FLOW_VARIANT=base NUM_CORES=$(NUM_CORES) $(FLOW_TARGET)
+
+# the flow bench, not a sign-off bench yet (README, Run time): the flow from nothing, its
+# figures and the routed power at TT
+FLOW_BENCH_LOG := $(BUILD)/work/flow-bench.log
+flow-bench: venv
+	@mkdir -p $(BUILD)/work
+	$(PYTHON) benches/flow.py $(BUILD)/work/flow-bench --cores $(NUM_CORES) > $(FLOW_BENCH_LOG) 2>&1; \
+	  status=$$?; tail -n 20 $(FLOW_BENCH_LOG); echo "log: $(FLOW_BENCH_LOG)"; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,11 @@ export SDC_FILE     = $(SNIPE_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs
 export SNIPE_SDC    = $(SNIPE_ROOT)/flow/constraint.sdc
 
+# LVT cells and the adders left to ABC: the PI update's half cycle closes at the slow Liberty
+# with neither RVT nor the platform's full-adder map (snipe_ctrl datasheet, Flow)
+export ASAP7_USE_VT   = LVT
+export ADDER_MAP_FILE =
+
 # synthesis at the slow Liberty, repair at both
 export CORNER         = WC
 export CORNERS        = slow fast

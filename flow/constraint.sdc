@@ -13,7 +13,9 @@ set_timing_derate -late 1.05
 
 set inputs [lsearch -inline -all -not -exact [all_inputs] [get_ports clk]]
 set inputs [lsearch -inline -all -not -exact $inputs [get_ports clk_sd]]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
+# the platform's BUFx2 in its primary threshold
+set driver [get_name [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0]]
+set_driving_cell -lib_cell $driver -pin Y $inputs
 set_load 2 [all_outputs]
 
 set ref [at_mean_arrival clk]
