@@ -201,7 +201,7 @@ A fourth round, after the room in the sign-off, read the change since commit 085
 Fifth review
 ------------
 
-A fifth round, after the settled test, the gain plan and lock on transistors at every corner, read the change since commit e4aef0a against a clean-clone ``.ci/run`` of commit 6d0f16f (78 min 58 s, 437 CPU-minutes, SIGNOFF OPEN), eleven logic slips kept outside the project, the detector bench at two ratios between 8 and 15 at ss and ff, and short sensitivity runs and a synthesis of the parts still to be built. Its findings are DR26 to DR34; DR30 to DR34 concern parts that are not built yet.
+A fifth round, after the settled test, the gain plan and lock on transistors at every corner, read the change since commit e4aef0a against a clean-clone ``.ci/run`` of commit 6d0f16f (78 min 58 s, 437 CPU-minutes, SIGNOFF OPEN), eleven logic slips kept outside the project, the detector bench at two ratios between 8 and 15 at ss and ff, and short sensitivity runs and a synthesis of the parts still to be built. Its findings are DR26 to DR34; DR30 to DR34 concerned parts that were not built then.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ A fifth round, after the settled test, the gain plan and lock on transistors at 
      - ``snipe_pi`` computes from the TDC inputs and the gain registers into falling-edge flops in half a reference cycle; before placement at the SS Liberty the path arrives at 3357 ps against 1556 ps (slack −1801 ps).
      - blocks slack_setup_slow
      - Close the update at the slow corner with the least added latency, and put the latency into the model, the lock-time model and the logic bench; the flow reads the RTL through slang.
-     - Open: the PI and the flow are not built (signoff/pending).
+     - The PI registers its gain units beside their words from their next state and sums side by side (commit 75b3ede): the same codes, integrator, words and toggle at every compared edge as commit a7fdc3a over 200,000 random reference cycles in Icarus, the same logic, unit and cosim figures, no added latency (the snipe_ctrl datasheet, PI timing and latency). The flow (``make flow-bench``, outside the sign-off for its 7008 s of CPU) on the tree of e79bb7f with LVT cells and the adders left to ABC (the settings of b0d4211) routes with 0 violations and a worst setup slack of 29.6 ps at the slow and 112.5 ps at the fast Liberty, hold 42.5 and 19.2 ps; with RVT cells it stood at −366 ps after the global route. pytest ``tests/test_flow.py``, ``tests/test_rtl_cases.py``. The five rows stay in signoff/pending while the bench is outside the sign-off.
    * - DR32
      - The model bench fits the fine step over the 32 codes around the lock code, so a tenfold capacitor in fine bits 0 to 4 leaves every model row unchanged, and in bit 5 it can stop the bench at ss.
      - blocks the circuit fault that moves a model row
@@ -256,4 +256,4 @@ A fifth round, after the settled test, the gain plan and lock on transistors at 
      - With CORNERS = slow fast the flow reports power only at 0.63 and 0.77 V, 22% low or 39% high against typical.
      - degrades the power row
      - The power bench reads the routed logic at the TT Liberty with the clocks and activity of lock, and says which.
-     - Open: the flow and the power bench are not built (signoff/pending).
+     - The flow bench reads the routed logic at the TT Liberty (LVT, 0.70 V, 25 °C) with its parasitics, ``clk`` at 3200 ps and ``clk_sd`` at 853 ps, and the activity of the last 100 locked cycles of the RTL loop bench's N = 15 case, every register annotated by name: 4.080 mW on the tree of e79bb7f with the settings of b0d4211, the arithmetic's nets at OpenSTA's propagated activity (the snipe_ctrl datasheet, Flow). The power bench is not built (signoff/pending).

@@ -68,7 +68,7 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). Its length comes from the loop model's lock cycle, the window, the code latency and a margin of one debug frame, so that the window lies wholly after the logic's switch from GAIN to LOCKGAIN at its lock (DR26, the loop page's Settling start); a run that has not settled runs again only by the cycles that it lacks. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against the clean-clone run of 544e465, freqdet's arbiter and loaded replica (DR20) and `trtol=0.2` on the transistor decks (failure note on the tt transistor abort) moved DJ on the reference's grid from 2.14, 3.20 and 1.65 ps to 2.27, 3.08 and 0.59 ps, and the detector's worst start offset from 6.3, 21.1 and 13.5 ps to 6.0, 6.5 and 6.7 ps. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet, the logic's flow bench is built but not yet in the sign-off ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow), and the phase spacing is not in the sign-off yet (below); all stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against the clean-clone run of 544e465, freqdet's arbiter and loaded replica (DR20) and `trtol=0.2` on the transistor decks (failure note on the tt transistor abort) moved DJ on the reference's grid from 2.14, 3.20 and 1.65 ps to 2.27, 3.08 and 0.59 ps, and the detector's worst start offset from 6.3, 21.1 and 13.5 ps to 6.0, 6.5 and 6.7 ps. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run on the tree of e79bb7f with the flow settings of b0d4211 (LVT cells, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (29.6 and 42.5 ps slow, 112.5 and 19.2 ps fast), and the routed logic takes 4.080 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
 
 The phase spacing runs as `make spacing` (`benches/spacing.py`, the DCO page, Phase spacing), outside the sign-off, since its 4920 s of CPU do not fit beside the present benches in CI's 120 minutes (Run time). Its run of commit 1b83baa (schematic, ten threshold-mismatch seeds at σ = 27 mV/√nfin, seeds 1 to 10, no trim, worst gap of adjacent phases from T/8 at the lane loads) misses at tt and ss and meets at ff, so its four rows stay in `signoff/pending`:
 
@@ -112,7 +112,7 @@ The architecture (Run time) gives every bench a CPU budget in CPU seconds a corn
 | `logic` (once) | 18 | in the 1500 of power, flow and logic | 10 | | 18 | |
 | sum of the benches | 38,302 (943 yardstick units) | 12,800 a corner with the spacing bench | 35,827 without the model bench | 0.92 without the model bench | 4273 (loop at ff) | |
 
-On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing bench runs outside the sign-off (`make spacing`: 720 to 900 s of CPU a corner and wire setting, 4920 s in all, longest chain 290 s, in its run of 1b83baa, with up to eight ngspice runs on the machine), the power bench is not built yet, and the flow bench, not yet in the sign-off, took 3813 s of CPU at four cores in its run of ab680ae. The 30-minute aim of CI is missed.
+On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing bench runs outside the sign-off (`make spacing`: 720 to 900 s of CPU a corner and wire setting, 4920 s in all, longest chain 290 s, in its run of 1b83baa, with up to eight ngspice runs on the machine), the power bench is not built yet, and the flow bench, outside the sign-off (`make flow-bench`), took 7008 s of CPU at four cores in its run on the tree of e79bb7f. The 30-minute aim of CI is missed.
 
 The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run was stopped before its end, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
 
@@ -141,7 +141,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 `make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit cdb994f: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
 
-![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make spacing` runs the spacing bench at every corner and both wire settings, outside the sign-off, and prints each run's figures (logs in `build/work/spacing-logs`). `make detector-ratios` runs the detector bench at every divide ratio from 8 to 15 at one corner (`CORNER=ss` by default) and ends with a table of its cases (the frequency detector page, Every divide ratio). `make check` is the test command: it runs the yardstick (`make yardstick`, Run time above) alone on the machine, then the project's own tests and then `signoff run` on every configuration in `signoff/`.
+![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make spacing` runs the spacing bench at every corner and both wire settings, outside the sign-off, and prints each run's figures (logs in `build/work/spacing-logs`). `make flow-bench` runs the flow bench, outside the sign-off: the stock OpenROAD flow on `snipe_ctrl` from nothing (`make flow`, four cores by default, `NUM_CORES`), its routing and slack figures and the routed logic's power at TT (log in `build/work/flow-bench.log`). `make detector-ratios` runs the detector bench at every divide ratio from 8 to 15 at one corner (`CORNER=ss` by default) and ends with a table of its cases (the frequency detector page, Every divide ratio). `make check` is the test command: it runs the yardstick (`make yardstick`, Run time above) alone on the machine, then the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check`, prints `signoff/pending` and then the run-time table of `scripts/run_time.py`: each bench's CPU and longest chain at each corner in seconds, in yardstick units and in the slowest machine's seconds, their sum, the yardstick's CPU and the spec and fault stages' wall times.
 
@@ -155,9 +155,10 @@ The benches import the shared module `lib/snipe_bench.py` and the model's code u
 | `blocks/` | SPICE subcircuits of the blocks and of `pll_core` |
 | `rtl/` | `snipe_ctrl`, its Icarus benches and its d_cosim harnesses (`rtl/cosim/`) |
 | `model/` | Verilog-A oscillator and divider, reference-cycle loop model, block fits, lock-time model, noise budget |
-| `benches/` | the benches, one file each as named in `signoff/snipe.toml`, the model bench, and the spacing bench (`make spacing`, outside the sign-off for now) |
+| `benches/` | the benches, one file each as named in `signoff/snipe.toml`, the model bench, and the spacing and flow benches (`make spacing`, `make flow-bench`, outside the sign-off for now) |
 | `lib/` | what the benches share (`snipe_bench.py`: corner, runner and run pool, measurements) and the d_cosim harness builder (`snipe_cosim.py`) |
 | `scripts/` | the window deck's generator, the yardstick deck and its runner, CI's run-time table |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `snipe_ctrl`, its hooks, the power script and the layout plot's generator |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
 | `tests/` | tests of our own measurement code, the window deck generator and logic; `cases/` and `faults/` |
 | `doc/` | datasheet pages, the design review table, failure notes |

@@ -91,7 +91,7 @@ Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_s
 | | from rising-edge flops | −1089 ps | −183 ps | +82 ps | +753 ps | +878 ps |
 | | cells, area | 6197, 835 µm² | 11679, 1461 µm² | 11757, 1472 µm² | | |
 
-The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, is missed by 0.45 ns from `tdc` with the adders left to ABC and by 1.44 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through; from the rising-edge flops it is missed by 68 ps (failure note on the PI's half-cycle timing).
+The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, is missed by 0.45 ns from `tdc` with the adders left to ABC and by 1.44 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through; from the rising-edge flops it is missed by 68 ps (failure note on the PI's half-cycle timing). These RVT figures are for the synthesised netlist only. Routed by the stock flow with LVT cells and the adders left to ABC, the update meets at both corners, with 29.6 ps at the slow Liberty (Flow, below).
 
 ## Lock and loss of lock
 
@@ -133,7 +133,7 @@ The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by o
 | Setting | Value |
 |---|---|
 | RTL | `snipe_ctrl.sv`, `snipe_pi.sv`, `snipe_sd.sv`, read through slang (`SYNTH_HDL_FRONTEND = slang`; the stock Yosys frontend rejects `snipe_pi.sv`) |
-| synthesis | `CORNER = WC` (slow Liberty, 0.63 V, 100 °C), RVT cells |
+| synthesis | `CORNER = WC` (slow Liberty, 0.63 V, 100 °C), LVT cells (`ASAP7_USE_VT = LVT`), the adders left to ABC (`ADDER_MAP_FILE` empty) |
 | repair and reports | `CORNERS = slow fast`, the platform's WC and BC NLDM lists, `HOLD_SLACK_MARGIN = 20` ps |
 | after the tree | `SKIP_CTS_REPAIR_TIMING = 1`; `POST_CTS_TCL` reads the SDC again with the tree built (port budgets at the mean clock arrival), then repairs and legalises |
 | die | `CORE_UTILIZATION = 35`, `PLACE_DENSITY = 0.50`, square, 2 µm margin |
@@ -154,24 +154,26 @@ Constraints, in ps and fF as the platform has them:
 
 The hand-off is constrained as a bound, not as related clocks. Each word is written on the falling reference edge into its own half of the ping-pong buffer and held there for two reference cycles, and the `clk_sd` side takes it at least two `clk_sd` edges after it has caught the toggle in its synchroniser. Word and toggle therefore need only arrive within one `clk_sd` period. Timed as related clocks, the falling `clk` edge and the next `clk_sd` edge leave 107 ps, which no path of the crossing needs.
 
-Results of the flow bench at commit ab680ae (`--cores 4`, `TNS_END_PERCENT = 5` and `SKIP_LAST_GASP = 1` in that commit), from the routed layout of the stock flow, on today's RTL:
+Results of the flow bench on the tree of commit e79bb7f with `ASAP7_USE_VT = LVT` and `ADDER_MAP_FILE` empty given from the environment, which is what commit b0d4211 then set in `flow/config.mk` (`--cores 4`, stock repair of every endpoint), from the routed layout of the stock flow:
 
 | Figure | Value | Specification |
 |---|---|---|
-| `route_violations` | 0 (detailed route: 1966, 414, 375, 17, 0) | 0 |
-| `setup_slack_slow_ps` | -3001.3 | ≥ 0, missed |
-| `hold_slack_slow_ps` | 45.8 | ≥ 0 |
-| `setup_slack_fast_ps` | -698.7 | ≥ 0, missed |
-| `hold_slack_fast_ps` | 20.0 | ≥ 0 |
-| die, core | 2517.5 µm², 2116.7 µm² (about 50 µm square) | |
-| cells | 7104 (fill excluded): 678 registers, 3679 gates, 651 inverters, 844 repair buffers, 146 clock buffers and inverters, 680 ties, 426 taps; 39.9% utilisation | |
-| `logic_power_tt_mw` | 0.819 (registers 0.250, gates 0.260, clock tree 0.309) | in the 32 mW of the power row |
+| `route_violations` | 0 (detailed route: 4819, 951, 800, 21, 1, 1, 0) | 0 |
+| `setup_slack_slow_ps` | 29.6 | ≥ 0 |
+| `hold_slack_slow_ps` | 42.5 | ≥ 0 |
+| `setup_slack_fast_ps` | 112.5 | ≥ 0 |
+| `hold_slack_fast_ps` | 19.2 | ≥ 0 |
+| die, core | 4773.6 µm², 4213.0 µm² (about 69 µm square) | |
+| cells | 13,155 (fill excluded): 808 registers, 8982 gates, 961 inverters, 710 repair buffers, 162 clock buffers and inverters, 810 ties, 722 taps; 1544.8 µm² of cells, 36.7% utilisation | |
+| `logic_power_tt_mw` | 4.080 (registers 0.257, gates 3.425, clock tree 0.398; leakage 0.013) | in the 32 mW of the power row |
 
-Every failing setup endpoint at both corners is the PI update on the falling edge (from `tdc[*]` to the code, integrator and buffer words; SNIPE design review, DR31), about 4.7 ns long at the slow Liberty against 1.7 ns; the RTL is being restructured for it (failure note on the PI setup miss). Behind it, the `clk_sd` path from the toggle synchroniser to `fine[5]` misses by 7.6 ps at the slow Liberty (853 ps), since that run repaired only the worst 5% of the violating endpoints. The committed configuration has the stock repair of every endpoint again, and has not been run in full: its run at 45% utilisation (`TNS_END_PERCENT = 100`) was stopped in the detailed route for time.
+![Routed snipe_ctrl](plots/snipe_ctrl_layout.png) The routed block of that run, M2 to M7 (`flow/plot_layout.py` from its `6_final.gds`, with `$PYTHON_EXE`).
 
-Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`; the 286 registers that keep their RTL name and 64 named nets take their toggle rate and duty from it by name; the other 392 registers (the code-set store, which Yosys leaves unnamed) and the remaining nets get the activity that OpenSTA propagates. Holding those 392 registers still, as they are in lock, gives 0.813 mW, so their share of the figure is under 1%. With the flow's own default activity (0.1 at the inputs) the figure would be far higher and say nothing of lock.
+The flow bench is not in the sign-off, since its CPU does not fit there (below), so the five rows stand in `signoff/pending` with these figures. The update of the PI filter closes in the half cycle only with LVT cells and the adders left to ABC. On the same RTL with RVT cells and the adders left to ABC, the run stood at −366 ps after the global route's repair and was stopped, and with the platform's full-adder map the pre-placement figure is −1290 ps (PI timing and latency, above). The RTL of commit 510f4b0, before the PI was rebuilt, routed at −3001.3 ps at the slow Liberty and −698.7 ps at the fast one (failure note on the PI setup miss).
 
-Run time of that run: 3813 s of CPU and 1329 s of wall time at four cores, of which the detailed route took 2840 s and 764 s, the global route with its repair 313 s, the tree with its repair 152 s and the floorplan's repair 138 s. At one core the same configuration took 999 s of CPU through the global route (848 s at four) and 798 s in the route's first pass (867 s at four), at three to four times the wall time; that run was stopped in the route for time. Both are far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU).
+Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list in the primary threshold, LVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 808 registers and 59 named nets take their toggle rate and duty from it by name; the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 3.43 mW is therefore an estimate of the arithmetic's activity, not a count of its toggles in lock. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
+
+Run time of that run: 7008 s of CPU at four cores, with a second flow run on the machine, of which the detailed route took 5586 s (25 minutes of wall time), the global route with its repair 683 s, the tree with its repair 156 s and placement with its repairs 286 s. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 7008 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
 
 ## Sequencer states
 

@@ -14,4 +14,6 @@
 
 The repair's share drops from 1534 s to 603 s with the flow's own run-time setting, but that setting left a `clk_sd` path 7.6 ps short, so the committed configuration repairs every endpoint again.
 
-**Still open.** Once the PI update closes, the repair has only a few endpoints to work on, and the detailed route remains at about 2800 s here, four times the share. One core saves no CPU: 999 s against 848 s through the global route, and 798 s against 867 s in the route's first pass, at three to four times the wall time, so the flow runs at four cores (3813 s of CPU against an estimated 3700 at one core, and 1329 s of wall time against about 3700). The levers left are the route's own (its end iteration), a smaller block (the 392 registers of the code-set store are over half of the registers), or a larger share in the Run time budget.
+**With the PI closed.** On the rebuilt PI (tree of e79bb7f, LVT cells, the adders left to ABC, stock repair of every endpoint, four cores, with a second flow run on the machine) the flow took 7008 s of CPU: detailed route 5586 s (4819 violations after its first pass, against 1966 with the RVT cells of ab680ae), global route with repair 683 s, tree 156 s, placement 286 s. The block has 13,155 cells against 7104. The repair no longer works at a hopeless path, but the detailed route grew with the cell count and the LVT cells' pin access.
+
+**Still open.** The detailed route is now about 5600 s here, eight times the share, and the bench runs as `make flow-bench`, outside the sign-off. One core saves no CPU: 999 s against 848 s through the global route, and 798 s against 867 s in the route's first pass, at three to four times the wall time, so the flow runs at four cores (3813 s of CPU against an estimated 3700 at one core, and 1329 s of wall time against about 3700). The levers left are the route's own (its end iteration), a smaller block (the 392 registers of the code-set store are over half of the registers), or a larger share in the Run time budget.

@@ -15,4 +15,12 @@
 
 The repair cannot win back a path that is three times too long, and its effort is only CPU.
 
-**Fix.** Not in the flow: the PI update is being restructured in the RTL so that the gain products are computed ahead when a gain word or N changes (SNIPE architecture, Logic). The flow is to be run again on that RTL. Until then the four slack rows stay pending with this figure.
+**Fix.** In the RTL and the flow. The PI update was rebuilt with the gain units registered beside their words and the sums side by side, with no added latency (commit 75b3ede; failure note on the PI's half-cycle timing). The flow was then run again on it:
+
+| Run | Cells, adders | Worst setup slack (ps) |
+|---|---|---|
+| tree of e79bb7f, `ADDER_MAP_FILE` empty | RVT, ABC | −229.2 after the tree, −366.0 after the global route; stopped there |
+| tree of e79bb7f, `ADDER_MAP_FILE` empty, `ASAP7_USE_VT = LVT` | LVT, ABC | +127.0 after the tree, +0.5 after the global route, routed +29.6 at the slow and +112.5 at the fast Liberty, hold +42.5 and +19.2, 0 violations |
+| the same with `SETUP_SLACK_MARGIN = 50` | LVT, ABC | +29.7 after the global route; stopped in the detailed route for time |
+
+Commit b0d4211 sets LVT cells and the adders left to ABC in `flow/config.mk`, the second run's settings. The flow bench is outside the sign-off for its CPU (failure note on the flow's CPU), so the rows stay pending with these figures.

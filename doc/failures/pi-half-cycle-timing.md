@@ -37,3 +37,5 @@ The flow's constraints hold the TDC valid 300 ps after the rising edge, so from 
 With the stock adder mapping the committed logic misses by 1290 ps from `tdc` (300 ps) and by 530 ps from the flops; at FF, with the adders left to ABC, it meets by +533 ps from `tdc` and +878 ps from the flops. Commit 75b3ede gives the same codes as a7fdc3a at all 918,651 compared edges of the controllers' 200,000-cycle comparison, and as ad1a07a in a 300,000-cycle comparison of the PI filters alone with presets above the range (1422 lowering updates that stay above it); its logic bench passes the same 1213 checks, its logs equal to those of 12f9134, the cosim known answer has no errors at tt, ss and ff, and the planted slips are caught, the proportional sign slip rewritten for the dropped low-side sum. The 17 compares gained 43 ps for 512 µm², a third of the controller's area, so they were not kept; the select that they took off the path now waits only for a carry tree of the same depth as the adders. Narrower sums were not tried: the terms reach 33 · (2^20 − 1) with the largest gain, and the code needs every bit of its 28-bit sum.
 
 Open: the aim is missed by 446 ps from `tdc` and by 68 ps from the rising-edge flops. The path from `tdc` is 31 cells and 1558 ps: the group counts and their fan-out to the multiples, the popcount and the cut table (the cuts join the carry-save trees last), four carry-save levels, a 28-bit carry-propagate adder, the clamp and the word's hand-off. The rest of the gap needs fewer carry-save levels or a shorter carry chain: for example the constant high part of each term added to the integrator on the rising edge, and the low parts carried in four more fraction bits so that no cut table waits for the popcount. A full extra cycle, the last resort, was not taken.
+
+Routed: on commit 75b3ede's RTL the stock flow closes the update only with LVT cells and the adders left to ABC (tree of e79bb7f, settings of b0d4211): +29.6 ps at the slow and +112.5 ps at the fast Liberty after the detailed route, against −366 ps after the global route with RVT cells (the snipe_ctrl datasheet, Flow; failure note on the PI setup miss).
