@@ -571,8 +571,9 @@ def test_bench_pair_in_lock_is_the_rtl_reset():
     assert int(reset, 16) == loop_model.register_word(bench.lock_gains()) == 0x141A
     acquisition = re.search(r" GAIN_RESET\s+= 16'h([0-9a-f_]+);", text)[1].replace("_", "")
     assert int(acquisition, 16) == loop_model.register_word(loop_model.GAIN_RESET) == 0x347A
-    table = dict((int(n), int(v)) for n, v in re.findall(r"4'd(\d+):\s+scale = 5'd(\d+);", text))
-    table.setdefault(10, int(re.search(r"default: scale = 5'd(\d+);", text)[1]))
+    scale_of = re.search(r"function automatic logic \[4:0\] scale_of.*?endfunction", text, re.S)[0]
+    table = dict((int(n), int(v)) for n, v in re.findall(r"4'd(\d+):\s+return 5'd(\d+);", scale_of))
+    table.setdefault(10, int(re.search(r"default:\s+return 5'd(\d+);", scale_of)[1]))
     assert table == loop_model.SCALE
     with pytest.raises(ValueError):
         loop_model.register_word({"kp_m": 16, "kp_s": 0, "ki_m": 0, "ki_s": 0})
