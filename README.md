@@ -114,6 +114,8 @@ The architecture (Run time) gives every bench a CPU budget in CPU seconds a corn
 
 On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing bench runs outside the sign-off (`make spacing`: 720 to 900 s of CPU a corner and wire setting, 4920 s in all, longest chain 290 s, in its run of 1b83baa, with up to eight ngspice runs on the machine), the power bench is not built yet, and the flow bench, outside the sign-off (`make flow-bench`), took 7008 s of CPU at four cores in its run on the tree of e79bb7f. The 30-minute aim of CI is missed.
 
+The clean-clone `.ci/run` of commit 486ea71 (the rebuilt PI update, with the same codes at every cycle, and the flow bench outside the sign-off) took 6257 s, 104.3 minutes (spec stage 5768 s, faults 211 s, 740 CPU-minutes, yardstick 45.9 s), and ended SIGNOFF OPEN with spec 36 of 52 items, faults 2 of 2 and pytest 829 passed; every worst figure of its report equals the run of 84dd071 to the printed digit, and its benches took 42,245 s of CPU, the loop 7246, 6253 and 8151 s at tt, ss and ff.
+
 The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run was stopped before its end, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
 
 The clean-clone `.ci/run` of commit 84dd071 took 123.5 minutes (7411 s: spec stage 6830 s, faults 281 s) and 878 CPU-minutes (864m11 user, 13m24 sys), again past CI's 120, and ended SIGNOFF OPEN. Its yardstick took 36.6 s; its benches took 49,850 s of CPU (1360 yardstick units), the loop 8644, 7203 and 9534 s at tt, ss and ff, the model 2624, 2391 and 2976 s, and the loop's chain at ff 5518 s. At the 53rd minute of the spec stage the loop's six long runs and two of the model's held all eight slots; the dco, tdc, divider and detector runs not started in the first minute waited behind them and ran in the stage's last hour. So on a machine of this speed the present benches alone pass CI's limit, whatever their order, and nothing more can join the sign-off until its CPU comes down (failure note on the sign-off's run time).
