@@ -6,6 +6,58 @@ import flow
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
+LOCK_VCD = """$date today $end
+$version Icarus Verilog $end
+$timescale
+	1ps
+$end
+$scope module tb $end
+$var reg 1 ! clk $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 3 " word [2:0] $end
+$var parameter 4 # ADDR $end
+$var wire 1 $ slow $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#1000
+$dumpvars
+0!
+b001 "
+b0101 #
+x$
+$end
+#1500
+1!
+1$
+#2000
+0!
+b100 "
+#2500
+1!
+0$
+#3000
+0!
+b101 "
+#5000
+$dumpoff
+x!
+bx "
+x$
+$end
+#9000
+1!
+"""
+
+
+@pytest.fixture
+def lock_vcd(tmp_path):
+    """A known dump, typed here and written for each test: no waveform is committed."""
+    path = tmp_path / "lock.vcd"
+    path.write_text(LOCK_VCD)
+    return path
+
 
 def test_corner_slacks_both_signs_both_corners():
     slacks = flow.corner_slacks(CASES / "corners.rpt")
@@ -69,10 +121,10 @@ def test_finish_metrics_fail(name):
         flow.finish_metrics(CASES / name)
 
 
-def test_vcd_activity_known():
-    activity, span = flow.vcd_activity(CASES / "lock.vcd", "tb.dut")
+def test_vcd_activity_known(lock_vcd):
+    activity, span = flow.vcd_activity(lock_vcd, "tb.dut")
     assert span == 4000
-    assert flow.timescale_s(CASES / "lock.vcd") == 1e-12
+    assert flow.timescale_s(lock_vcd) == 1e-12
     assert activity["clk"] == (4, 0.25)
     assert activity["word[0]"] == (2, 0.75)
     assert activity["word[1]"] == (0, 0.0)
@@ -83,10 +135,10 @@ def test_vcd_activity_known():
     assert set(activity) == {"clk", "word[0]", "word[1]", "word[2]", "slow"}
 
 
-def test_vcd_activity_fails(tmp_path):
+def test_vcd_activity_fails(tmp_path, lock_vcd):
     with pytest.raises(flow.ReportError):
-        flow.vcd_activity(CASES / "lock.vcd", "tb.other")
-    text = (CASES / "lock.vcd").read_text().replace("b100 \"", "q100 \"")
+        flow.vcd_activity(lock_vcd, "tb.other")
+    text = (lock_vcd).read_text().replace("b100 \"", "q100 \"")
     (tmp_path / "bad.vcd").write_text(text)
     with pytest.raises(flow.ReportError, match="unreadable"):
         flow.vcd_activity(tmp_path / "bad.vcd", "tb.dut")
