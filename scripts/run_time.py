@@ -1,11 +1,14 @@
 """Run time of a sign-off run, as CI prints it after `make check` (SNIPE architecture, Run time).
 
-One table: each bench at each corner (and each `at` setting that the sign-off ran), its CPU and
-longest chain in s, in yardstick units, and in the slowest machine's s (yardstick units times the
-yardstick's CPU there, SLOWEST_YARDSTICK_S), their sum, the yardstick's CPU here, and the spec and
-fault stages' wall times. The stage times come from the sign-off's report.json, the figures from
-each bench run's command.log beside it, the benches from the configuration. A missing report,
-stage, bench run or figure, or a figure that is not a number, fails the script.
+Two tables. The first: each bench at each corner (and each `at` setting that the sign-off ran)
+and each fault's run, its CPU and longest chain in s, in yardstick units, and in the slowest
+machine's s (yardstick units times the yardstick's CPU there, SLOWEST_YARDSTICK_S), their sum, the
+yardstick's CPU here, and the spec and fault stages' wall times. The second: each budget line of
+the architecture's Run time table, its units over every corner and its longest chain against its
+budget, and the whole sign-off against TOTAL_BUDGET_YU. The stage times come from the sign-off's
+report.json, the figures from each run's command.log beside it, the benches and faults from the
+configuration. A missing report, stage, bench or fault run or figure, a figure that is not a
+number, or a bench with no budget line fails the script.
 """
 
 import argparse
@@ -27,6 +30,21 @@ ROOT = Path(__file__).resolve().parents[1]
 # yardstick took 48.84, 50.76, 52.50, 39.67, 41.83 and 40.80 s: the machine's speed drifts by
 # about a fifth within the hour, and so does this constant.
 SLOWEST_YARDSTICK_S = 40.6
+
+# SNIPE architecture, Run time: budget lines in yardstick units over the three corners, and the
+# longest chain of each; the fault stage's line holds every fault's runs
+BUDGETS = (
+    ("loop", ("loop",), 360, 100),
+    ("model", ("model",), 120, 30),
+    ("dco", ("dco",), 95, 10),
+    ("spacing", ("spacing",), 65, 15),
+    ("detector", ("detector",), 65, 20),
+    ("own block benches", ("divider", "tdc", "window", "cosim"), 85, 15),
+    ("flow, power, logic", ("flow", "power", "logic"), 110, 60),
+    ("faults", (), 50, 30),
+)
+FAULTS_LINE = "faults"
+TOTAL_BUDGET_YU = 950
 
 NAMES = ("cpu_s", "cpu_chain_s", "cpu_yu", "cpu_chain_yu")
 FIGURE = re.compile(r"^\s*(cpu_s|cpu_chain_s|cpu_yu|cpu_chain_yu)\s*=(.*)$", re.M)
@@ -101,6 +119,33 @@ def log_figures(path):
     return found
 
 
+def fault_names(config):
+    """Names of a configuration's faults: its name, or its patch file's stem."""
+    data = tomllib.loads(Path(config).read_text())
+    names = []
+    for fault in data.get("fault", []):
+        name = fault.get("name") or Path(fault.get("patch") or fault.get("command", "")).stem
+        if not name:
+            raise RunTimeError(f"{config}: a fault with no name or patch")
+        names.append(name)
+    return names
+
+
+def fault_runs(faults_folder, names):
+    """[(label, run, figures)] of the fault stage: every bench run under each fault's folder
+    (FAULT/run/spec/BENCH/RUN/command.log), each named fault with one at least, and the clean
+    copy's runs where it ran any."""
+    folder = Path(faults_folder)
+    out = []
+    for name in list(names) + ["clean-spec"]:
+        logs = sorted((folder / name / "run" / "spec").glob("*/*/command.log"))
+        if not logs and name != "clean-spec":
+            raise RunTimeError(f"{folder / name}: no bench run of the fault")
+        for log in logs:
+            out.append((f"fault {name}: {log.parent.parent.name}", log.parent.name, log_figures(log)))
+    return out
+
+
 def runs(spec_folder, bench, corners):
     """[(run, figures)] of one bench: a folder per corner and `at` setting, named as signoff names
     them (the corner first); every corner of the configuration must be there."""
@@ -153,6 +198,36 @@ def table(rows, yardstick, seconds, slowest=SLOWEST_YARDSTICK_S):
     return lines
 
 
+def verdict(units, budget):
+    return "within" if units <= budget else f"over by {units - budget:.0f}"
+
+
+def budget_table(rows, faults, yardstick):
+    """Lines of the budget table. rows: the spec stage's [(bench, run, figures)]; faults: the
+    fault stage's, all on the faults line."""
+    line_of = {bench: label for label, names, _, _ in BUDGETS for bench in names}
+    unknown = sorted({bench for bench, _, _ in rows if bench not in line_of})
+    if unknown:
+        raise RunTimeError(f"no Run time budget for {', '.join(unknown)}")
+    lines = ["| Budget line | yu | budget yu | longest chain yu | chain budget yu | verdict |",
+             "|---|---|---|---|---|---|"]
+    spent = {"spec": 0.0, "faults": 0.0}
+    for label, _, budget, chain_budget in BUDGETS:
+        found = faults if label == FAULTS_LINE else [row for row in rows if line_of[row[0]] == label]
+        if not found:
+            lines.append(f"| {label} | | {budget} | | {chain_budget} | not in this sign-off run |")
+            continue
+        units = sum(figures["cpu_s"] for _, _, figures in found) / yardstick
+        chain = max(figures["cpu_chain_s"] for _, _, figures in found) / yardstick
+        spent["faults" if label == FAULTS_LINE else "spec"] += units
+        lines.append(f"| {label} | {units:.0f} | {budget} | {chain:.1f} | {chain_budget} | "
+                     f"{verdict(units, budget)}, chain {verdict(chain, chain_budget)} |")
+    total = spent["spec"] + spent["faults"]
+    lines.append(f"total = {total:.0f} yardstick units against {TOTAL_BUDGET_YU} (spec {spent['spec']:.0f},"
+                 f" faults {spent['faults']:.0f}): {verdict(total, TOTAL_BUDGET_YU)}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "snipe.toml")
@@ -164,7 +239,9 @@ def main(argv=None):
         spec_folder = args.report.parent / "spec"
         rows = [(bench, run, figures) for bench, corners in benches(args.config)
                 for run, figures in runs(spec_folder, bench, corners)]
-        lines = table(rows, yardstick_s(args.yardstick), seconds)
+        faults = fault_runs(args.report.parent / "faults", fault_names(args.config))
+        yardstick = yardstick_s(args.yardstick)
+        lines = table(rows + faults, yardstick, seconds) + [""] + budget_table(rows, faults, yardstick)
     except (OSError, RunTimeError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"run_time: {error}", file=sys.stderr)
         return 1

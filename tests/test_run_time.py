@@ -103,3 +103,63 @@ def test_project_config_lists_every_bench_and_corner():
     assert found["logic"] is None
     assert found["tdc"] == ["tt", "ss", "ff"]
     assert {"loop", "model", "dco", "detector", "divider", "tdc", "window", "cosim"} <= set(found)
+
+
+def budget_case():
+    faults = run_time.fault_runs(CASES / "known" / "faults", run_time.fault_names(CONFIG))
+    return rows("known"), faults
+
+
+def test_fault_runs_of_the_known_report():
+    _, faults = budget_case()
+    assert faults == [("fault dco_slip: dco", "tt", {"cpu_s": 100.0, "cpu_chain_s": 50.0,
+                                                    "cpu_yu": 2.0, "cpu_chain_yu": 1.0})]
+
+
+def test_known_budget_table():
+    found, faults = budget_case()
+    lines = run_time.budget_table(found, faults, 50.0)
+    assert "| dco | 45 | 95 | 2.2 | 10 | within, chain within |" in lines
+    assert "| flow, power, logic | 0 | 110 | 0.2 | 60 | within, chain within |" in lines
+    assert "| faults | 2 | 50 | 1.0 | 30 | within, chain within |" in lines
+    assert "| loop | | 360 | | 100 | not in this sign-off run |" in lines
+    assert lines[-1] == "total = 47 yardstick units against 950 (spec 45, faults 2): within"
+
+
+def test_budget_over_in_either_order():
+    found, faults = budget_case()
+    big = {"cpu_s": 6000.0, "cpu_chain_s": 900.0, "cpu_yu": 120.0, "cpu_chain_yu": 18.0}
+    small = {"cpu_s": 50.0, "cpu_chain_s": 20.0, "cpu_yu": 1.0, "cpu_chain_yu": 0.4}
+    for pair in ([("dco", "ss", big), ("dco", "tt", small)], [("dco", "tt", small), ("dco", "ss", big)]):
+        lines = run_time.budget_table(pair, [], 50.0)
+        assert "| dco | 121 | 95 | 18.0 | 10 | over by 26, chain over by 8 |" in lines
+    over = [("loop", "tt", {"cpu_s": 50000.0, "cpu_chain_s": 4000.0, "cpu_yu": 1000.0, "cpu_chain_yu": 80.0})]
+    assert run_time.budget_table(over, faults, 50.0)[-1] == \
+        "total = 1002 yardstick units against 950 (spec 1000, faults 2): over by 52"
+
+
+def test_bench_without_budget_line_fails():
+    with pytest.raises(run_time.RunTimeError, match="no Run time budget for sweep"):
+        run_time.budget_table([("sweep", "tt", {"cpu_s": 1.0, "cpu_chain_s": 1.0})], [], 50.0)
+
+
+def test_fault_without_run_fails(tmp_path):
+    with pytest.raises(run_time.RunTimeError, match="no bench run of the fault"):
+        run_time.fault_runs(tmp_path, ["dco_slip"])
+    log = tmp_path / "dco_slip" / "run" / "spec" / "dco" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cpu_s = 10\ncpu_chain_s = ten\ncpu_yu = 0.2\ncpu_chain_yu = 0.2\n")
+    with pytest.raises(run_time.RunTimeError, match="not a number"):
+        run_time.fault_runs(tmp_path, ["dco_slip"])
+
+
+def test_command_prints_the_budget_table():
+    result = command("known")
+    assert result.returncode == 0, result.stderr
+    out = result.stdout.splitlines()
+    assert "| fault dco_slip: dco | tt | 100 | 50 | 2.00 | 1.00 |" in " ".join(out)
+    assert out[-1] == "total = 47 yardstick units against 950 (spec 45, faults 2): within"
+
+
+def test_project_faults_are_named():
+    assert run_time.fault_names(ROOT / "signoff" / "snipe.toml") == ["loop_sign", "window_taps_swapped"]

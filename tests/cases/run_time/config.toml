@@ -16,3 +16,8 @@ command = "python3 benches/dco.py"
 name = "logic"
 command = "python3 benches/logic.py"
 no_corners = "RTL only"
+
+# a planted bug whose row's bench reruns in the fault stage
+[[fault]]
+patch = "tests/faults/dco_slip.patch"
+fails = "spec:range_low"
