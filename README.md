@@ -145,7 +145,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
 
 ![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make spacing` runs the spacing bench at every corner and both wire settings, outside the sign-off, and prints each run's figures (logs in `build/work/spacing-logs`). `make flow-bench` runs the flow bench, outside the sign-off: the stock OpenROAD flow on `snipe_ctrl` from nothing (`make flow`, four cores by default, `NUM_CORES`), its routing and slack figures and the routed logic's power at TT (log in `build/work/flow-bench.log`). `make detector-ratios` runs the detector bench at every divide ratio from 8 to 15 at one corner (`CORNER=ss` by default) and ends with a table of its cases (the frequency detector page, Every divide ratio). `make check` is the test command: it runs the yardstick (`make yardstick`, Run time above) alone on the machine, then the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check`, prints `signoff/pending` and then the run-time table of `scripts/run_time.py`: each bench's CPU and longest chain at each corner in seconds, in yardstick units and in the slowest machine's seconds, their sum, the yardstick's CPU and the spec and fault stages' wall times.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR means that something failed that is not listed there. `.ci/run` checks that the tools are there, runs `make check`, prints `signoff/pending` and then the run-time table of `scripts/run_time.py`: each bench's CPU and longest chain at each corner, and each fault's runs, in seconds, in yardstick units and in the slowest machine's seconds, their sum, the yardstick's CPU and the spec and fault stages' wall times; then each budget line of the architecture's Run time (loop, model, dco, spacing, detector, the own block benches, flow with power and logic, faults) in yardstick units over the three corners with its longest chain, each against its budget, and the whole sign-off against 950 units.
 
 The benches import the shared module `lib/snipe_bench.py` and the model's code under `model/`, so the Makefile exports `PYTHONPATH=lib:model`; a bench run by hand (`signoff sim signoff/snipe.toml BENCH --corner tt --out build/sim/BENCH`) needs the same in its environment. Every ngspice run of a command bench waits in a machine-wide pool until fewer ngspice processes run than there are cores (`SNIPE_SLOTS` sets another count); the loop bench's runs go first, then the model bench's, then the others in order of arrival.
 
