@@ -78,3 +78,36 @@ Every tap word, sign and settle flag of the 85 cycles is that of the single deck
 The code edges are the midpoints of the pin offsets on either side of a code change, so the pins' 0.1 to 0.3 ps move the steps, the DNL and the offset in their last printed digits with every reading the same: step_min_ps at tt went to 5.427 and 5.423 with the 6 and 14 warm-up cycles. At ss two judged figures moved, step_ps from 7.208 to 7.209 ps and dnl_max_lsb from 0.7455 to 0.7316 LSB, and at ff the same two, from 4.625 to 4.627 ps and from 1.015 to 1.023 LSB against the single deck of 2d225f5 (the ff waveform of a single deck was not at hand, so its readings were not compared; moves of this size come from the pins, since one reading moved would shift a code edge by 1.5 ps). No verdict moved with them. A longer warm-up does not bring them back, since the single deck's figures are themselves one draw of the same 0.3 ps error; holding them to the printed digit needs the step control's error on the pin edges under about 0.01 ps, which was not tried.
 
 **Status.** The bench runs in parts (commit 56fa125). Open: the two judged figures (step_ps, dnl_max_lsb) that move in their last digits at ss and ff while every reading stays, and a chain margin of under a tenth, which four parts would widen to about 0.3 of the single deck at two more warm-up cycles, not run since a corner would then take four cores at once.
+
+## A looser reltol
+
+**What happened.** In CI's run-time table of the run of 17d1675 (three corners) the own block benches took 149 yardstick units against the 85 of the architecture (Run time), and the tdc bench is the largest of them. It runs at `method=gear trtol=0.3 reltol=1e-4`, ten times tighter than ngspice's default reltol.
+
+**Attempts.** The deck of 17d1675 with only the reltol changed, `signoff sim` at tt (schematic), the three parts run one after another on one core, on a machine shared with other runs, whose yardstick took 35.1 s alone. The deck as it is was run the same way beside the attempts. Points are the accepted time points of the three parts.
+
+| Setting | Result | cpu_s (cpu_yu) | cpu_chain_s (cpu_chain_yu) | Points |
+|---|---|---|---|---|
+| reltol 1e-4, the deck as it is | every figure that of the bench's tt run in parts (commit 56fa125) | 1396 (39.7) | 501 (14.3) | 58,177 |
+| reltol 1e-3 | stopped at 79 ps, in the supply ramp, on a 2.5e-23 s step at node enable | – | – | – |
+| reltol 3e-4 | stopped at 78 ps, the same | – | – | – |
+| reltol 1e-4 to 0.3 or 0.4 ns, then 1e-3 (a copy of the first part, 1.5 cycles) | stopped at 4.01 ns, 0.31 ns after the second ref edge while the line flushes, on a 2.5e-23 s step at node enable; in the 60 ps before, enable_b, held low, moved by up to −49 mV | – | – | – |
+| reltol 1e-4 to 0.3 ns, then 3e-4 (`stop`, `option`, `resume`) | ran; six readings moved | 1135 (32.3) | 422 (12.0) | 43,039 |
+
+The switch at 0.3 ns comes after the supply ramp and before any part's first input edge. With the same reltol before and after it, a stop and resume gave the uninterrupted run's waveform within one time point (1613 points against 1612 in the copy).
+
+At 3e-4 after the start, six of the 85 readings went down by one tap, each at a code edge: −84.36, −66.47 and −51.25 ps (15 to 14, 12 to 11 and 9 to 8 taps) and +72.35, +84.30 and +90.60 ps (13 to 12, 15 to 14 and 16 to 15). Every sign and settle flag stayed. The pin offsets moved by up to 0.34 ps (rms 0.14 ps). This is the shift that trtol 0.6 gave (the failure note on the tdc and divider decks' share of the run time, attempt 2), since the truncation test scales with reltol as with trtol.
+
+| Figure | reltol 1e-4 | 1e-4, then 3e-4 |
+|---|---|---|
+| step_ps | 5.622 | 5.628 |
+| step_min_ps | 5.435 | 5.627 |
+| range_ps | 88.83 | 88.88 |
+| dnl_max_lsb | 1 | 1 |
+| missing_codes | 1 | 1 |
+| bubbles | 0 | 0 |
+| sign_errors | 0 | 0 |
+| settle_errors | 0 | 0 |
+| zero_taps | 0 | 0 |
+| offset_ps | 1.495 | 1.522 |
+
+**Status.** Not kept. reltol 1e-3 gives no run on this deck, and 3e-4 after the start saves 19% of the CPU (26% of the points) but moves step_min_ps by 0.19 ps, range_ps by 0.05 ps and offset_ps by 0.03 ps with six readings, so it fails "every figure within its printed tolerance" at tt. The ss and ff corners, where the settle and bubble counts are the sensitive figures, were not run. The deck stays at reltol 1e-4.
