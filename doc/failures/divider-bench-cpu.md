@@ -22,3 +22,25 @@
 No run rejected a step, and trtol 1 took the same steps as the default: the sources' breakpoints and the step limit set every step, so the truncation-error control does no work here and a looser limit moves the margins by 0.1 to 1 ps. The ratio inputs switch only while restart holds the divider, so their buffers (four kit cells with their extracted RC, 540 of the 2482 circuit equations) shape no edge that a figure reads; the output loads do, and stay kit buffers.
 
 The ratio inputs now come from their sources through 50 Ω (commit 2d225f5). Through `signoff sim` at one corner each (schematic, the machine shared) the bench took 721 s at tt, 712 s at ss and 817 s at ff, against 923, 925 and 964 s in the clean-clone CI run of commit 25344e7, and printed every figure of that run to its last digit at each corner; a second run at tt took 699 s with the same figures. Not met: the run is still one chain of 710 to 820 s against 600 s; the 200-steps-a-cycle limit, the eight ratios with their restarts and parks, and the kit buffers that shape the edges the figures read stay.
+
+## A charge floor and a coarser step limit
+
+**What happened.** In CI's run-time table of the run of 17d1675 the own block benches took 149 yardstick units over three corners against 85 (the architecture, Run time). The divider deck sits at its limit of 120 steps a clock cycle, and the truncation test does no work at the default chgtol of 1e-14 C. With chgtol 1e-17 the window deck's truncation test cuts the step on its edges and lets the quiet parts run at a larger limit (the failure note on the window step limits), so the same was tried here, where the parks and the cycles between counted edges move only the clock sources.
+
+**Attempt.** The deck of 17d1675 with `chgtol=1e-17` and a limit of 60 steps a clock cycle (period/60), against the deck as it is, each through `signoff sim` at tt (schematic), its three runs one after another on one core, on a machine shared with other runs (yardstick 35.1 s alone). Points are the accepted time points of the three runs.
+
+| Figure | 120 steps a cycle (the deck as it is) | chgtol 1e-17, 60 steps a cycle |
+|---|---|---|
+| count, clk_sd and retime errors | 0, 0, 0 | 0, 0, 0 |
+| clk_to_out_ps (max, min) | 67.9732 (68.16, 67.66) | 68.0846 (68.271, 67.77) |
+| retime_delay_ps | 56.75 | 56.88 |
+| retime_setup_ps, retime_hold_ps | 114.829, 93.23 | 114.661, 93.29 |
+| replica_error_ps | 0.35 | 0.34 |
+| divider_power_uw, retime_power_uw | 38.107, 4.5485 | 38.1137, 4.55101 |
+| cpu_s (cpu_yu) | 496 (14.1) | 585 (16.7) |
+| cpu_chain_s (cpu_chain_yu) | 181 (5.2) | 227 (6.5) |
+| points | 39,118 | 32,447 |
+
+The deck as it is gave every figure of the divider's run in three parts (commit 82f0c7f) to the printed digit. With the charge floor the run no longer stops at the first retime edge after a low park, as trap at 100 steps a cycle did, but the edges it cuts take more Newton iterations than the steps it saves: 17% fewer points for 18% more CPU. The delays and margins moved by 0.06 to 0.17 ps, past their printed digits.
+
+**Status.** Not kept; the deck stays at 120 steps a cycle with the default chgtol. Not run: ss and ff.
