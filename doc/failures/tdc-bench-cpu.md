@@ -90,7 +90,7 @@ The code edges are the midpoints of the pin offsets on either side of a code cha
 | reltol 1e-4, the deck as it is | every figure that of the bench's tt run in parts (commit 56fa125) | 1396 (39.7) | 501 (14.3) | 58,177 |
 | reltol 1e-3 | stopped at 79 ps, in the supply ramp, on a 2.5e-23 s step at node enable | – | – | – |
 | reltol 3e-4 | stopped at 78 ps, the same | – | – | – |
-| reltol 1e-4 to 0.3 or 0.4 ns, then 1e-3 (a copy of the first part, 1.5 cycles) | stopped at 4.01 ns, 0.31 ns after the second ref edge while the line flushes, on a 2.5e-23 s step at node enable; in the 60 ps before, enable_b, held low, moved by up to −49 mV | – | – | – |
+| reltol 1e-4 to 0.3 or 0.4 ns, then 1e-3 (a copy of the first part, 1.5 cycles) | stopped at 4.01 ns, 0.31 ns after the second ref edge, on a 2.5e-23 s step at node enable; in the 60 ps before, enable_b, held low, moved by up to −49 mV | – | – | – |
 | reltol 1e-4 to 0.3 ns, then 3e-4 (`stop`, `option`, `resume`) | ran; six readings moved | 1135 (32.3) | 422 (12.0) | 43,039 |
 
 The switch at 0.3 ns comes after the supply ramp and before any part's first input edge. With the same reltol before and after it, a stop and resume gave the uninterrupted run's waveform within one time point (1613 points against 1612 in the copy).
