@@ -92,6 +92,7 @@ The code edges are the midpoints of the pin offsets on either side of a code cha
 | reltol 3e-4 | stopped at 78 ps, the same | – | – | – |
 | reltol 1e-4 to 0.3 or 0.4 ns, then 1e-3 (a copy of the first part, 1.5 cycles) | stopped at 4.01 ns, 0.31 ns after the second ref edge, on a 2.5e-23 s step at node enable; in the 60 ps before, enable_b, held low, moved by up to −49 mV | – | – | – |
 | reltol 1e-4 to 0.3 ns, then 3e-4 (`stop`, `option`, `resume`) | ran; six readings moved | 1135 (32.3) | 422 (12.0) | 43,039 |
+| reltol 1e-4 to 0.3 ns, then 3e-4 with trtol 0.1, the same truncation test as the deck's | ran; every reading and figure held | 1429 (40.7) | 521 (14.8) | 58,227 |
 
 The switch at 0.3 ns comes after the supply ramp and before any part's first input edge. With the same reltol before and after it, a stop and resume gave the uninterrupted run's waveform within one time point (1613 points against 1612 in the copy).
 
@@ -110,4 +111,6 @@ At 3e-4 after the start, six of the 85 readings went down by one tap, each at a 
 | zero_taps | 0 | 0 |
 | offset_ps | 1.495 | 1.522 |
 
-**Status.** Not kept. reltol 1e-3 gives no run on this deck, and 3e-4 after the start saves 19% of the CPU (26% of the points) but moves step_min_ps by 0.19 ps, range_ps by 0.05 ps and offset_ps by 0.03 ps with six readings, so it fails "every figure within its printed tolerance" at tt. The ss and ff corners, where the settle and bubble counts are the sensitive figures, were not run. The deck stays at reltol 1e-4.
+With trtol 0.1 beside reltol 3e-4 only the Newton test is looser: every reading of the 85 cycles and every figure stayed (range_ps 88.8313 against 88.8312 ps, offset_ps 1.49487 against 1.49489 ps unrounded), the pin offsets moved by up to 0.21 ps (rms 0.023 ps), and the run took as many points and no less CPU.
+
+**Status.** Not kept. reltol 1e-3 gives no run on this deck, and 3e-4 after the start saves 19% of the CPU (26% of the points) but moves step_min_ps by 0.19 ps, range_ps by 0.05 ps and offset_ps by 0.03 ps with six readings, so it fails "every figure within its printed tolerance" at tt. Held at the deck's truncation test, the looser Newton test keeps every figure and saves nothing. The ss and ff corners, where the settle and bubble counts are the sensitive figures, were not run. The deck stays at reltol 1e-4.
