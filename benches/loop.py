@@ -52,6 +52,12 @@ BLOCKS_SETTLE = ["pfd_tdc", "retime", "freqdet"]
 BLOCKS_CORE = ["dco", "phbuf", "divider", "retime", "pfd_tdc", "freqdet", "pll_core"]
 CONTROL_PINS = ([f"band{i}" for i in range(7)] + [f"fine{i}" for i in range(7)]
                 + [f"n{i}" for i in range(4)] + ["arm", "mode", "enable"])
+# band and ratio hold their register values from the writes on, so a resistor from the bridge
+# drives them in place of a kit buffer
+STATIC_PINS = [f"band{i}" for i in range(7)] + [f"n{i}" for i in range(4)]
+# into band6's 30 fF of switch gates and wires: 34 ps rise and 21 ps fall at tt (kit buffer 66
+# and 40 ps), n0 10 ps, the bridge's own 12 ps edge
+STATIC_R = 500
 LOGIC_INPUTS = [f"tdc{i}" for i in range(16)] + ["sign", "fast", "in_window", "valid", "clk_sd"]
 
 
@@ -249,14 +255,20 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
     lines += driver("b_rst", "rst_n", [(0, 0), (RESET_RISE, 0), (RESET_RISE + EDGE, vdd)])
     lines += ["Cw_rst rst_n vss {1f*cscale*wscale}"]
 
-    # The behavioural oscillator reads its codes from the bridges; transistor inputs get kit buffers.
-    buffered = [pin for pin in CONTROL_PINS if not behavioural or pin in ("arm", "mode", "enable")]
-    nodes = {pin: f"ctl_{pin}" for pin in buffered}
+    # The behavioural oscillator reads its codes from the bridges; transistor inputs get kit
+    # buffers, but for the static band and ratio pins.
+    static = [] if behavioural else STATIC_PINS
+    buffered = [pin for pin in CONTROL_PINS if pin not in static
+                and (not behavioural or pin in ("arm", "mode", "enable"))]
+    nodes = {pin: f"ctl_{pin}" for pin in buffered + static}
     nodes["clk"] = "ref"
     lines += cosim.instance_lines(library, nodes=nodes).splitlines()
     for pin in buffered:
         lines += [f"x{pin}_buf vss vdd ctl_{pin} {pin} {BUFFER}",
                   f"Cw_ctl_{pin} ctl_{pin} vss {{1f*cscale*wscale}}"]
+    for pin in static:
+        lines += [f"R{pin}_drv ctl_{pin} {pin} {{{STATIC_R}*rscale}}",
+                  f"Cw_ctl_{pin} {pin} vss {{1f*cscale*wscale}}"]
     # the logic's input pins
     lines += [f"Cg_{pin} {pin} vss {{0.6f*cscale}}" for pin in LOGIC_INPUTS]
     lines += ["Cg_ref ref vss {0.6f*cscale}", "Cg_rst rst_n vss {0.6f*cscale}"]

@@ -382,6 +382,47 @@ def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
     assert any(line.startswith(f"tran {loop.TRANSISTOR_TMAX:.3e}") for line in decks[0])
 
 
+def deck_drivers(behavioural):
+    """What drives each control pin of a loop deck: the bridge output the pin's line starts
+    from, with "buffer" or "resistor", or "bridge" for a pin on the bridge itself."""
+    corner = SimpleNamespace(vdd=VDD, header="header.spice", netlist="cells.spice")
+    fit = {"t_fine0": 200e-12, "band": 49, "t_band": 1e-12, "t_fine": 50e-15, "t_div": 60e-12}
+    lines, _, _ = loop.loop_deck(corner, "harness.so", loop.ref_edges(3), 1e-8, behavioural, fit)
+    dac = next(line for line in lines if line.startswith("actrl_out"))
+    outputs = dac.split("[")[2].split("]")[0].split()
+    drivers = {}
+    for pin in loop.CONTROL_PINS:
+        for line in lines:
+            words = line.split() or [""]
+            if words[0].startswith("x") and words[-1] == snipe_bench.BUFFER and words[4] == pin:
+                drivers.setdefault(pin, []).append(("buffer", words[3]))
+            elif words[0].startswith("R") and words[2] == pin:
+                drivers.setdefault(pin, []).append(("resistor", words[1]))
+        if pin in outputs:
+            drivers.setdefault(pin, []).append(("bridge", pin))
+    for pin, found in drivers.items():
+        assert len(found) == 1, f"{pin} has {found}"
+        assert found[0][1] in outputs, f"{pin} is not driven from the bridge"
+    return {pin: found[0][0] for pin, found in drivers.items()}
+
+
+def test_transistor_deck_drives_static_pins_through_resistors():
+    drivers = deck_drivers(False)
+    assert set(drivers) == set(loop.CONTROL_PINS)
+    for pin in [f"band{i}" for i in range(7)] + [f"n{i}" for i in range(4)]:
+        assert drivers[pin] == "resistor", pin
+    for pin in [f"fine{i}" for i in range(7)] + ["arm", "mode", "enable"]:
+        assert drivers[pin] == "buffer", pin
+
+
+def test_settling_deck_keeps_its_drivers():
+    drivers = deck_drivers(True)
+    assert set(drivers) == set(loop.CONTROL_PINS)
+    for pin in loop.CONTROL_PINS:
+        assert drivers[pin] == ("buffer" if pin in ("arm", "mode", "enable") else "bridge"), pin
+
+
+
 CASES = ROOT / "tests" / "cases" / "loop"
 
 
