@@ -51,3 +51,7 @@ Cause: with the detector ahead, the loop, model and detector benches (about 38,8
 ## The same order again, with the spacing bench outside
 
 The clean-clone `.ci/run` of commit 84dd071 (the benches of cdb994f, the detector's runs with the single decks, and the spacing bench outside the sign-off as `make spacing`) took 7411 s, 123.5 minutes, and 878 CPU-minutes, and ended SIGNOFF OPEN with every figure of the run of cdb994f to the printed digit but one (README, Results). Its yardstick took 36.6 s alone. The benches took 49,850 s of CPU, the spec stage 6830 s and the fault stage 281 s; the loop's chain at ff was 5518 s. At the 53rd minute of the spec stage the loop's six settling and transistor runs and two of the model's runs held the eight slots; the dco, tdc, divider and detector runs not started in the first minute (the dco tables were) waited behind them, and the detector's last rounds ended the stage. The sign-off itself passed, but the run took 3.5 minutes more than CI's limit on this machine. Open, as above: the CPU. The spacing bench (about 4900 s) and the power and flow benches wait for that room.
+
+## Band and ratio pins without kit buffers
+
+Lever, commit 2561545: the loop's transistor decks (restart fit and transistor run) drive the band and ratio pins, which hold their register values from the writes on, from the logic's bridge through 500 Ω in place of 11 kit buffers; the fine pins, `arm`, `mode` and `enable` keep theirs. The deck holds 1510 devices against 1620, and 5261 circuit equations against 6746 with the buffers' extracted nets. The restart fit at tt, run alone from the block fits of the bench's `--only fit` run of 17d1675 on the same shared machine (yardstick 35.1 s), took 750 s of CPU (21.4 units) and 39,648 Newton iterations at 8677 accepted points, against 794 s (22.6 units) in that run and 39,652 iterations at 8686 points (SNIPE design review, DR39), so 5.5% less CPU at the same iterations. Its offset is 347.161 against 347.108 ps and its word 62.2438 against 62.2719: the three fb edges move by −0.003 to +0.068 ps, the step control's scatter at trtol 0.2, and the word reads the second fb interval alone (6.7 fs a DCO period), while the mean period over both intervals moves by 0.75 fs (0.003 LSB). The transistor run from that word, in the same deck (3035 s, 179,720 iterations at 38,162 points, no run of the old deck beside it), gave start error −0.09 ps, drift 0.117 ps a cycle, DJ 2.15 ps (1.39 fitted), `agreement_pct` 4.1 (raw 5.6) and `agreement_python_pct` 2.3, against −0.03, 0.194, 2.27 (1.44), 2.6 (5.5) and 3.2 in the clean-clone run of cdb994f (README): the lower word takes 0.07 ps a cycle off the drift, as 0.028 LSB does, and every row stays met. Over three corners that is about 17 of the transistor decks' 315 units. Left as they are, since their benches judge sub-picosecond figures that only reruns at three corners would show unmoved: the block fits' DCO deck (n always and band in the fine run static, 110 of its 746 devices on buffers) and the detector's rig, whose codes ride on two shared buffers (20 of 952 devices) and whose free runs hold `hold`, `restart`, `mode` and `arm` on buffers too (70 of 620).
