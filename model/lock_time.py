@@ -35,9 +35,13 @@ TABLE_MOVE = 0.003
 OUT_DELAY = 17e-12
 FIRST_EDGE = 0.8e-9
 EDGE = 15e-12
-# Each phase ends this many cycles after `locked` rises (the hold margin and the 64 cycles of the
-# lock count), or once watched to its limit plus the hold margin.
-LOCK_HOLD = int(math.ceil(HOLD_MARGIN / T_REF)) + 64
+# the logic's lock rule at reset (LOCKCFG): this many updates in a row with at most LOCK_TAPS taps
+LOCK_COUNT = loop_model.LOCK_COUNT_RESET
+LOCK_TAPS = loop_model.LOCK_TAPS
+TAPS = loop_model.TAPS
+# Each phase ends this many cycles after `locked` rises (the hold margin and the lock count), or
+# once watched to its limit plus the hold margin.
+LOCK_HOLD = int(math.ceil(HOLD_MARGIN / T_REF)) + LOCK_COUNT
 WATCH_SEARCH = int(math.ceil((LIMIT_SEARCH + HOLD_MARGIN) / T_REF))
 WATCH_RELOAD = int(math.ceil((LIMIT_RELOAD + HOLD_MARGIN) / T_REF))
 # the store and the reload after it
@@ -103,6 +107,57 @@ def worst(per_case):
             raise LockError(f"{case} has no figure")
     case = max(per_case, key=lambda key: per_case[key])
     return case, per_case[case]
+
+
+# false locks
+
+def lock_entry(errors, window=LOCK_WINDOW):
+    """Index of the edge from which the error stays within window to the last edge (the lock
+    time's edge); the length of errors when the last edge is outside. NaN counts as outside."""
+    errors = np.asarray(errors, dtype=float)
+    bad = np.nonzero(~(np.isfinite(errors) & (np.abs(errors) <= window)))[0]
+    return int(bad[-1] + 1) if bad.size else 0
+
+
+def pre_lock(errors, locked, step, entry, taps=LOCK_TAPS):
+    """`locked` rises before the lock time, and the longest run of updates with at most taps
+    taps before it, in one phase.
+
+    errors: PFD error at each compared edge (NaN where the PFD was off, which ends a run);
+    locked: the flag read at each edge's fall; step: the TDC step, whose staircase
+    floor(|error| / step) is what the logic reads; entry: index of the lock time's edge, or None
+    for a phase with no lock time, where every edge counts.
+    A lock count C sets `locked` at the edge after the C-th update of such a run, which comes
+    before the lock time when a run before it reaches C: that count gives a false lock.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+        locked = np.asarray(locked)
+        step = float(step)
+    except (TypeError, ValueError) as error:
+        raise LockError(f"garbled input: {error}") from None
+    if errors.ndim != 1 or locked.shape != errors.shape or errors.size == 0:
+        raise LockError("errors and locked must be equal, non-empty series")
+    if locked.dtype.kind not in "iub" or not np.all((locked == 0) | (locked == 1)):
+        raise LockError("locked must be logic levels 0 and 1")
+    if not (math.isfinite(step) and step > 0):
+        raise LockError(f"TDC step {step!r} is not a positive time")
+    if entry is None:
+        entry = errors.size
+    if isinstance(entry, bool) or not isinstance(entry, (int, np.integer)) \
+            or not 0 <= entry <= errors.size:
+        raise LockError(f"lock edge {entry!r} is not an edge of the phase")
+    with np.errstate(invalid="ignore"):
+        good = np.isfinite(errors) & (np.minimum(np.floor(np.abs(errors) / step), TAPS) <= taps)
+    # the request clears `locked` from the phase before within its first edges
+    rises = np.nonzero((locked[1:] == 1) & (locked[:-1] == 0))[0] + 1
+    run, longest, end = 0, 0, None
+    for index in range(int(entry)):
+        run = run + 1 if good[index] else 0
+        if run > longest:
+            longest, end = run, index
+    return {"false_locks": int(np.sum(rises < entry)), "good_run": longest, "good_run_end": end,
+            "rises": rises.tolist()}
 
 
 # race start offset
@@ -401,7 +456,7 @@ def lock_run(runner, corner, fit, model, n, offsets, words):
     tstop = FIRST_EDGE + (8 + sequence_cycles(second)) * T_REF
     lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offsets)
     waves = run_deck(runner, corner, label, lines, names)
-    result = analyse(waves, corner.vdd, PHASES if second else PHASES[:-1])
+    result = analyse(waves, corner.vdd, PHASES if second else PHASES[:-1], fit["t_tdc"])
     result |= {"n": n, "table_band": table_band(model, n), "offsets": offsets, "words": words,
                "cpu_s": runner.cpu[label]}
     return result
@@ -425,9 +480,11 @@ def run_deck(runner, corner, label, lines, names):
     return measure.read_wrdata(data, names)
 
 
-def analyse(waves, vdd, phases=PHASES[:-1]):
+def analyse(waves, vdd, phases=PHASES[:-1], step=None):
     """Per reference edge: PFD error, enable and the logic's outputs, read on the falling edge;
-    each phase of the sequence from its request to the next, as the harness numbers them."""
+    each phase of the sequence from its request to the next, as the harness numbers them. With
+    the TDC step, each phase's false locks and longest run of good updates before its lock time
+    (pre_lock)."""
     time = waves["time"]
     count = int((time[-1] - FIRST_EDGE - T_REF / 2) / T_REF) + 1
     if count < 2:
@@ -477,6 +534,10 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
         except LockError as problem:
             entry["lock_us"] = math.nan
             entry["problem"] = str(problem)
+        if step is not None:
+            errors = error[first:last + 1]
+            lock_edge = lock_entry(errors) if math.isfinite(entry["lock_us"]) else None
+            entry |= pre_lock(errors, bits["locked"][first:last + 1], step, lock_edge)
         result[name] = entry
     return result
 
@@ -507,6 +568,14 @@ def pick(runs):
             figures[f"{key}_case"], figures[key] = worst(per_case)
         except LockError as problem:
             figures[f"{key}_case"], figures[key] = str(problem), math.nan
+    # false locks over every phase, and the longest good run before a lock time
+    phases = {case_name(run, phase): run[phase] for run in runs.values() for phase in PHASES
+              if phase in run and "good_run" in run[phase]}
+    if phases:
+        figures["false_locks"] = sum(entry["false_locks"] for entry in phases.values())
+        figures["false_lock_phases"] = len(phases)
+        figures["pre_lock_run_case"], figures["pre_lock_run"] = worst(
+            {case: entry["good_run"] for case, entry in phases.items()})
     return figures
 
 
@@ -551,15 +620,28 @@ def run_lines(figures):
                          f" {entry['lol']}, band {entry['band']}, fine mean"
                          f" {entry['fine_mean']:.2f}, {entry['cycles']} cycles, last errors"
                          f" {entry['end_errors_ps']} ps"
+                         + (f", longest good run before the lock time {entry['good_run']},"
+                            f" false locks {entry['false_locks']}" if "good_run" in entry else "")
                          + (f" ({entry['problem']})" if "problem" in entry else ""))
     return lines
 
 
-def figure_lines(figures):
-    return [f"lock_search_us = {figures['lock_search_us']:.3f} (model, worst: "
-            f"{figures['lock_search_us_case']})",
-            f"lock_reload_us = {figures['lock_reload_us']:.3f} (model, worst: "
-            f"{figures['lock_reload_us_case']})"]
+def figure_lines(figures, count=LOCK_COUNT):
+    lines = [f"lock_search_us = {figures['lock_search_us']:.3f} (model, worst: "
+             f"{figures['lock_search_us_case']})",
+             f"lock_reload_us = {figures['lock_reload_us']:.3f} (model, worst: "
+             f"{figures['lock_reload_us_case']})"]
+    if "false_locks" in figures:
+        longest = figures["pre_lock_run"]
+        margin = f", {count / longest:.2f} times it" if longest else ""
+        lines += [f"false_locks = {figures['false_locks']} (model, `locked` rises before the lock"
+                  f" time in {figures['false_lock_phases']} phases of the lock runs, lock count"
+                  f" {count} at reset)",
+                  f"pre_lock_run = {longest} (model, longest run of updates with taps <="
+                  f" {LOCK_TAPS} before a lock time, worst: {figures['pre_lock_run_case']}; a lock"
+                  f" count above it gives no false lock, the reset count {count} is"
+                  f" {count - longest} above it{margin})"]
+    return lines
 
 
 def report(figures, runner):

@@ -399,6 +399,126 @@ def test_analyse_phase_that_never_locks_has_no_figure():
     assert result["reload_slow"]["lock_us"] == pytest.approx(100 * T * 1e6, abs=1e-9)
 
 
+# false locks
+
+STEP = 5.8e-12
+
+
+def pre_lock_case():
+    """Pull-in at a 5.8 ps step: out, 7 updates at 0 taps, out, 12 at 2 taps (15 ps, outside
+    the 10 ps window), one at 3 taps, then 1 ps from edge 33 on; `locked` rises at edges 5 and
+    63."""
+    errors = np.concatenate([np.full(10, 50e-12), np.full(7, 5e-12), np.full(3, 50e-12),
+                             np.full(12, 15e-12), [20e-12], np.full(40, 1e-12)])
+    locked = np.zeros(errors.size, dtype=int)
+    locked[5:8] = 1
+    locked[63:] = 1
+    return errors, locked
+
+
+def test_lock_entry_known_answer():
+    errors, _ = pre_lock_case()
+    assert lock_time.lock_entry(errors) == 33
+    assert lock_time.lock_entry(np.full(5, 1e-12)) == 0
+    assert lock_time.lock_entry([1e-12, 20e-12]) == 2
+    assert lock_time.lock_entry([1e-12, math.nan, 1e-12]) == 2
+
+
+def test_pre_lock_known_answer():
+    errors, locked = pre_lock_case()
+    found = lock_time.pre_lock(errors, locked, STEP, lock_time.lock_entry(errors))
+    assert found["false_locks"] == 1
+    assert found["good_run"] == 12 and found["good_run_end"] == 31
+    assert found["rises"] == [5, 63]
+    # the tap rule reads |error|: the other sign gives the same
+    assert lock_time.pre_lock(-errors, locked, STEP, 33) == found
+
+
+def test_pre_lock_follows_the_step():
+    errors, locked = pre_lock_case()
+    # half the step: 15 ps reads 5 taps, and the longest run is the 7 at 5 ps
+    assert lock_time.pre_lock(errors, locked, STEP / 2, 33)["good_run"] == 7
+    # twice the step: 20 ps reads one tap, and 12 + 1 run on into the lock
+    assert lock_time.pre_lock(errors, locked, 2 * STEP, 33)["good_run"] == 13
+
+
+def test_pre_lock_rise_at_the_lock_edge_is_no_false_lock():
+    errors, locked = pre_lock_case()
+    locked = np.zeros_like(locked)
+    locked[33:] = 1
+    assert lock_time.pre_lock(errors, locked, STEP, 33)["false_locks"] == 0
+    locked[32:] = 1
+    assert lock_time.pre_lock(errors, locked, STEP, 33)["false_locks"] == 1
+
+
+def test_pre_lock_pfd_off_ends_a_run_and_no_lock_counts_all():
+    errors, locked = pre_lock_case()
+    errors[25] = math.nan
+    assert lock_time.pre_lock(errors, locked, STEP, 33)["good_run"] == 7
+    found = lock_time.pre_lock(errors, locked, STEP, None)
+    assert found["false_locks"] == 2 and found["good_run"] == 40
+
+
+@pytest.mark.parametrize("errors, locked, step, entry", [
+    ([1e-12, 2e-12], [0, 1, 1], STEP, 0),
+    ([], [], STEP, 0),
+    ([1e-12, 2e-12], [0, 2], STEP, 0),
+    ([1e-12, 2e-12], [0.0, 0.5], STEP, 0),
+    ([1e-12, 2e-12], [0, 1], 0.0, 0),
+    ([1e-12, 2e-12], [0, 1], math.nan, 0),
+    ([1e-12, 2e-12], [0, 1], "x", 0),
+    (["a", "b"], [0, 1], STEP, 0),
+    ([1e-12, 2e-12], [0, 1], STEP, 3),
+    ([1e-12, 2e-12], [0, 1], STEP, -1),
+    ([1e-12, 2e-12], [0, 1], STEP, 1.0),
+])
+def test_pre_lock_garbled_input_fails(errors, locked, step, entry):
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(errors, locked, step, entry)
+
+
+def test_pick_counts_false_locks_and_the_longest_run_both_orders():
+    for order in ((4, 30), (30, 4)):
+        runs = {n: fake_run(n, (5e-12, -5e-12), [0.5, 0.4, 0.4, 0.4, 0.5]) for n in (8, 15)}
+        for run, longest in zip(runs.values(), order):
+            for phase in lock_time.PHASES:
+                run[phase] |= {"good_run": 2, "false_locks": 0}
+            run["reload_slow"] |= {"good_run": longest, "false_locks": 1 if longest == 30 else 0}
+        figures = lock_time.pick(runs)
+        assert figures["false_locks"] == 1 and figures["false_lock_phases"] == 10
+        assert figures["pre_lock_run"] == 30
+        n = 8 if order[0] == 30 else 15
+        assert figures["pre_lock_run_case"] == f"N = {n}, reload, table x1.003"
+        lines = lock_time.figure_lines(figures, 64)
+        assert "false_locks = 1 " in lines[2] and "pre_lock_run = 30 " in lines[3]
+        assert "64 is 34 above it, 2.13 times it" in lines[3]
+
+
+def test_pick_without_runs_of_updates_prints_no_false_locks():
+    runs = {10: fake_run(10, (-2e-12,), [0.5, 0.4, 0.4, 0.4])}
+    figures = lock_time.pick(runs)
+    assert "false_locks" not in figures and len(lock_time.figure_lines(figures)) == 2
+
+
+def test_analyse_counts_false_locks_with_the_step():
+    starts, entries = [5, 300, 600, 900], [120, 360, 700, 950]
+    waves = lock_waves(starts, entries, 1200)
+    time = waves["time"]
+    edge = ((time - lock_time.FIRST_EDGE) // lock_time.T_REF).astype(int)
+    # 12 ps (2 taps) for 20 edges before the reload's lock; `locked` 10 edges after each lock
+    # but in the reload, where it rises 5 edges before
+    waves["perr"] = np.where((edge >= 340) & (edge < 360), 12e-3, waves["perr"])
+    lock_at = np.zeros(edge.size, dtype=bool)
+    for start, entry, stop in zip(starts, entries, starts[1:] + [1200]):
+        rise = entry - 5 if start == 300 else entry + 10
+        lock_at |= (edge >= rise) & (edge < stop)
+    waves["locked"] = np.where(lock_at, VDD, 0.0)
+    result = lock_time.analyse(waves, VDD, step=STEP)
+    assert [result[phase]["false_locks"] for phase in lock_time.PHASES[:4]] == [0, 1, 0, 0]
+    assert [result[phase]["good_run"] for phase in lock_time.PHASES[:4]] == [0, 20, 0, 0]
+    assert "good_run" not in lock_time.analyse(waves, VDD)["reload"]
+
+
 # reference phase step of the loop bench's behavioural run
 
 def run_pfd_step(tmp_path):
