@@ -279,6 +279,13 @@ def test_reset_words_mismatch_or_missing_fails():
         lock_time.reset_words(text.replace("LOCKGAIN_RESET", "LOCKGAIN_START"))
 
 
+def test_lock_hold_follows_the_lock_count():
+    assert lock_time.LOCK_COUNT == lock_time.loop_model.LOCK_COUNT_RESET
+    assert lock_time.LOCK_HOLD == math.ceil(lock_time.HOLD_MARGIN / T) + lock_time.LOCK_COUNT
+    text = (ROOT / "rtl" / "cosim" / "snipe_lock_cosim.sv").read_text()
+    assert re.search(rf"parameter int HOLD\s*=\s*{lock_time.LOCK_HOLD},", text)
+
+
 def test_harness_writes_no_gain():
     text = (ROOT / "rtl" / "cosim" / "snipe_lock_cosim.sv").read_text()
     writes = re.findall(r"reg_addr\s*=\s*4'd(\d+)", text)

@@ -1,6 +1,7 @@
 """Known answers of the reference-cycle loop model (model/loop_model.py)."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -323,6 +324,10 @@ def test_lock_rule_is_the_logic_reset_rule():
     text = (ROOT / "rtl" / "snipe_ctrl.sv").read_text()
     assert f"lock_count  <= 8'd{model.LOCK_COUNT_RESET};" in text
     assert f"if (taps <= 5'd{model.LOCK_TAPS}) begin" in text
+    # the Icarus benches expect the same count
+    for bench in ("snipe_logic_tb.sv", "snipe_ctrl_tb.sv"):
+        tb = (ROOT / "rtl" / "tb" / bench).read_text()
+        assert re.search(rf"localparam int\s+LOCK_COUNT\s*=\s*{model.LOCK_COUNT_RESET};", tb), bench
 
 
 # lock cycle and settled count after the switch

@@ -6,6 +6,8 @@ module snipe_ctrl_tb;
   localparam real T_REF = 3.2;
   localparam real T_SD  = 1.23;
   localparam int  FRAC  = 15;
+  // lock count of LOCKCFG at reset
+  localparam int  LOCK_COUNT = 64;
 
   logic        clk = 1'b0, clk_sd = 1'b0, rst_n = 1'bx;
   logic [15:0] tdc = '0;
@@ -180,15 +182,15 @@ module snipe_ctrl_tb;
     expect_int("enable three edges after arm", edge_enable - edge_arm, 3);
     expect_int("band from MANUAL", band, 37);
 
-    // lock: 64 good updates set it, three bad ones keep it, the fourth clears it
+    // lock: LOCK_COUNT good updates set it, three bad ones keep it, the fourth clears it
     start_loop(64, word(64.0), 0, 0, 0, 0);
     wait_running;
     samples = 0;
-    while (!locked && samples < 80) begin
+    while (!locked && samples < LOCK_COUNT + 16) begin
       @(posedge clk) #0.1;
       samples++;
     end
-    expect_int("updates to lock", samples, 64);
+    expect_int("updates to lock", samples, LOCK_COUNT);
     expect_int("mode in lock", fd_mode, 1);
     set_tdc(3, 1'b1);
     repeat (3) @(posedge clk);

@@ -22,6 +22,9 @@ module snipe_logic_tb;
   // first compared fb edge after a restart, with the DCO on target: 347.4 ps late at tt and
   // N = 10 (SNIPE closed loop, transistor restart fit of the clean-clone run of commit 544e465)
   localparam real RESTART_OFFSET = 0.3474;
+  // LOCKCFG at reset: loss-of-lock count 4, lock count LOCK_COUNT
+  localparam int          LOCK_COUNT    = 64;
+  localparam logic [15:0] LOCKCFG_RESET = 16'h0400 | 16'(LOCK_COUNT);
 
   logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
   logic [15:0] tdc = '0;
@@ -484,7 +487,7 @@ module snipe_logic_tb;
   task automatic write_home;
     write_reg(CTRL, 16'h0008);
     write_reg(RATIO, 16'd10);
-    write_reg(LOCKCFG, 16'h0440);
+    write_reg(LOCKCFG, LOCKCFG_RESET);
     write_reg(SET_INDEX, 16'(home_index));
     write_reg(SET_RATIO, 16'd12);
     write_reg(STATUS, 16'h0100);
@@ -612,7 +615,7 @@ module snipe_logic_tb;
     expect_true("lol low", !lol);
     expect_true("settled error within 10 ps", worst_ps < 10.0);
     expect_int("trials moved inside a race", unsettled, 0);
-    expect_int("good updates at lock", good_at_lock, 64);
+    expect_int("good updates at lock", good_at_lock, LOCK_COUNT);
   endtask
 
   logic [15:0] data;
@@ -856,7 +859,7 @@ module snipe_logic_tb;
     expect_int("lol stays set", lol, 1);
     write_reg(STATUS, 16'h0002);
     expect_int("lol cleared", lol, 0);
-    write_reg(LOCKCFG, 16'h0440);
+    write_reg(LOCKCFG, LOCKCFG_RESET);
 
     // DR13: every set written and read back, then reloaded against its own table
     case_name = "DR13 sets";
@@ -1021,7 +1024,7 @@ module snipe_logic_tb;
     expect_int("set ratio after 0", data, 10);
     write_reg(LOCKCFG, 16'h0000);
     read_reg(LOCKCFG, data);
-    expect_int("lockcfg after 0", data, 16'h0440);
+    expect_int("lockcfg after 0", data, LOCKCFG_RESET);
     write_reg(CTRL, 16'h0009);
     write_reg(CTRL, 16'h000d);
     read_reg(CTRL, data);
@@ -1125,7 +1128,7 @@ module snipe_logic_tb;
     expect_int("good updates at relock", good_at_lock, 20);
     expect_int("lol stays set", lol, 1);
     write_reg(STATUS, 16'h0002);
-    write_reg(LOCKCFG, 16'h0440);
+    write_reg(LOCKCFG, LOCKCFG_RESET);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
     expect_int("PI codes off their pair and scale", code_mismatches, 0);
 
@@ -1136,7 +1139,7 @@ module snipe_logic_tb;
     t_top = top_for(10, 45, 70.4);
     search_locks(10, 2000.0);
     read_reg(LOCKCFG, data);
-    expect_int("LOCKCFG at its reset value", data, 16'h0440);
+    expect_int("LOCKCFG at its reset value", data, LOCKCFG_RESET);
     settled_error(16, worst_ps);
     for (int pattern = 0; pattern < 2; pattern++) begin
       string what;
@@ -1220,7 +1223,7 @@ module snipe_logic_tb;
     expect_true("cal_fail low", !cal_fail);
     expect_true("lol low", !lol);
     expect_true("settled error within 10 ps", worst_ps < 10.0);
-    expect_int("good updates at lock", good_at_lock, 64);
+    expect_int("good updates at lock", good_at_lock, LOCK_COUNT);
     expect_int("PI updates off their pair and scale", pi_mismatches, 0);
     expect_int("PI codes off their pair and scale", code_mismatches, 0);
 
