@@ -119,7 +119,7 @@ def lock_entry(errors, window=LOCK_WINDOW):
     return int(bad[-1] + 1) if bad.size else 0
 
 
-def pre_lock(errors, locked, step, entry, taps=LOCK_TAPS):
+def pre_lock(errors, locked, step, entry, taps=LOCK_TAPS, count=None):
     """`locked` rises before the lock time, and the longest run of updates with at most taps
     taps before it, in one phase.
 
@@ -128,7 +128,11 @@ def pre_lock(errors, locked, step, entry, taps=LOCK_TAPS):
     floor(|error| / step) is what the logic reads; entry: index of the lock time's edge, or None
     for a phase with no lock time, where every edge counts.
     A lock count C sets `locked` at the edge after the C-th update of such a run, which comes
-    before the lock time when a run before it reaches C: that count gives a false lock.
+    before the lock time when a run that ends before the lock time's last edge outside the window
+    reaches C: that count gives a false lock. A run that ends on that edge sets `locked` at the
+    lock time, so only the runs before it count.
+    With count, the phase's first rise must come where the tap rule at that count sets it, which
+    checks the staircase against the logic's own reading.
     """
     try:
         errors = np.asarray(errors, dtype=float)
@@ -152,10 +156,21 @@ def pre_lock(errors, locked, step, entry, taps=LOCK_TAPS):
     # the request clears `locked` from the phase before within its first edges
     rises = np.nonzero((locked[1:] == 1) & (locked[:-1] == 0))[0] + 1
     run, longest, end = 0, 0, None
-    for index in range(int(entry)):
+    for index in range(errors.size if entry == errors.size else max(int(entry) - 1, 0)):
         run = run + 1 if good[index] else 0
         if run > longest:
             longest, end = run, index
+    if count is not None:
+        run, expected = 0, None
+        for index in range(errors.size - 1):
+            run = run + 1 if good[index] else 0
+            if run >= count:
+                expected = index + 1
+                break
+        first = int(rises[0]) if rises.size else None
+        if first != expected:
+            raise LockError(f"`locked` first rises at edge {first}, the tap rule at a count of"
+                            f" {count} at edge {expected}")
     return {"false_locks": int(np.sum(rises < entry)), "good_run": longest, "good_run_end": end,
             "rises": rises.tolist()}
 
@@ -537,7 +552,8 @@ def analyse(waves, vdd, phases=PHASES[:-1], step=None):
         if step is not None:
             errors = error[first:last + 1]
             lock_edge = lock_entry(errors) if math.isfinite(entry["lock_us"]) else None
-            entry |= pre_lock(errors, bits["locked"][first:last + 1], step, lock_edge)
+            entry |= pre_lock(errors, bits["locked"][first:last + 1], step, lock_edge,
+                              count=LOCK_COUNT)
         result[name] = entry
     return result
 

@@ -412,10 +412,10 @@ STEP = 5.8e-12
 
 
 def pre_lock_case():
-    """Pull-in at a 5.8 ps step: out, 7 updates at 0 taps, out, 12 at 2 taps (15 ps, outside
-    the 10 ps window), one at 3 taps, then 1 ps from edge 33 on; `locked` rises at edges 5 and
-    63."""
-    errors = np.concatenate([np.full(10, 50e-12), np.full(7, 5e-12), np.full(3, 50e-12),
+    """Pull-in at a 5.8 ps step: out, 7 updates at 0 taps, 3 at 4 taps (25 ps), 12 at 2 taps
+    (15 ps, outside the 10 ps window), one at 3 taps, then 1 ps from edge 33 on; `locked` rises
+    at edges 5 and 63."""
+    errors = np.concatenate([np.full(10, 50e-12), np.full(7, 5e-12), np.full(3, 25e-12),
                              np.full(12, 15e-12), [20e-12], np.full(40, 1e-12)])
     locked = np.zeros(errors.size, dtype=int)
     locked[5:8] = 1
@@ -445,8 +445,33 @@ def test_pre_lock_follows_the_step():
     errors, locked = pre_lock_case()
     # half the step: 15 ps reads 5 taps, and the longest run is the 7 at 5 ps
     assert lock_time.pre_lock(errors, locked, STEP / 2, 33)["good_run"] == 7
-    # twice the step: 20 ps reads one tap, and 12 + 1 run on into the lock
-    assert lock_time.pre_lock(errors, locked, 2 * STEP, 33)["good_run"] == 13
+    # twice the step: 25 ps reads 2 taps, and 7 + 3 + 12 run on to the last edge outside
+    assert lock_time.pre_lock(errors, locked, 2 * STEP, 33)["good_run"] == 22
+
+
+def test_pre_lock_checks_the_first_rise_against_the_tap_rule():
+    errors, locked = pre_lock_case()
+    # a count of 3 is first reached on edge 12, so `locked` must first rise at 13
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(errors, locked, STEP, 33, count=3)
+    locked = np.zeros_like(locked)
+    locked[13:] = 1
+    assert lock_time.pre_lock(errors, locked, STEP, 33, count=3)["false_locks"] == 1
+    locked[13] = 0
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(errors, locked, STEP, 33, count=3)
+    # a count never reached, and no rise
+    assert lock_time.pre_lock(errors, np.zeros_like(locked), STEP, 33, count=50)["rises"] == []
+
+
+def test_pre_lock_run_on_the_last_edge_outside_sets_locked_at_the_lock_time():
+    # 6 good updates on edges 5 to 10, the last at 12 ps: a count of 6 sets `locked` at edge 11,
+    # the lock time's, and a count of 5 at edge 10, before it
+    errors = np.concatenate([np.full(5, 50e-12), np.full(6, 12e-12), np.full(20, 1e-12)])
+    locked = np.zeros(errors.size, dtype=int)
+    assert lock_time.lock_entry(errors) == 11
+    found = lock_time.pre_lock(errors, locked, STEP, 11)
+    assert found["good_run"] == 5 and found["good_run_end"] == 9
 
 
 def test_pre_lock_rise_at_the_lock_edge_is_no_false_lock():
@@ -508,23 +533,28 @@ def test_pick_without_runs_of_updates_prints_no_false_locks():
 
 
 def test_analyse_counts_false_locks_with_the_step():
-    starts, entries = [5, 300, 600, 900], [120, 360, 700, 950]
+    count = lock_time.LOCK_COUNT
+    starts, entries = [5, 300, 600, 900], [120, 500, 700, 950]
     waves = lock_waves(starts, entries, 1200)
     time = waves["time"]
     edge = ((time - lock_time.FIRST_EDGE) // lock_time.T_REF).astype(int)
-    # 12 ps (2 taps) for 20 edges before the reload's lock; `locked` 10 edges after each lock
-    # but in the reload, where it rises 5 edges before
-    waves["perr"] = np.where((edge >= 340) & (edge < 360), 12e-3, waves["perr"])
+    # in the reload 12 ps (2 taps) for count + 10 edges before its lock, of which the last,
+    # outside the window, does not count: `locked` rises 10 edges before the lock, elsewhere
+    # count edges after it, as the tap rule sets it
+    waves["perr"] = np.where((edge >= 490 - count) & (edge < 500), 12e-3, waves["perr"])
     lock_at = np.zeros(edge.size, dtype=bool)
     for start, entry, stop in zip(starts, entries, starts[1:] + [1200]):
-        rise = entry - 5 if start == 300 else entry + 10
+        rise = 490 if start == 300 else entry + count
         lock_at |= (edge >= rise) & (edge < stop)
     waves["locked"] = np.where(lock_at, VDD, 0.0)
     result = lock_time.analyse(waves, VDD, step=STEP)
     assert [result[phase]["false_locks"] for phase in lock_time.PHASES[:4]] == [0, 1, 0, 0]
-    assert [result[phase]["good_run"] for phase in lock_time.PHASES[:4]] == [0, 20, 0, 0]
+    assert [result[phase]["good_run"] for phase in lock_time.PHASES[:4]] == [0, count + 9, 0, 0]
     assert "good_run" not in lock_time.analyse(waves, VDD)["reload"]
-
+    # `locked` a cycle off the tap rule fails
+    waves["locked"] = np.where(lock_at | (edge == 489), VDD, 0.0)
+    with pytest.raises(lock_time.LockError):
+        lock_time.analyse(waves, VDD, step=STEP)
 
 # reference phase step of the loop bench's behavioural run
 
