@@ -38,7 +38,8 @@ EDGE = 15e-12
 # the logic's lock rule at reset (LOCKCFG): this many updates in a row with at most LOCK_TAPS taps
 LOCK_COUNT = loop_model.LOCK_COUNT_RESET
 LOCK_TAPS = loop_model.LOCK_TAPS
-TAPS = loop_model.TAPS
+# the thermometer's tap that is high from LOCK_TAPS + 1 taps on
+TAP_PIN = f"tdc{LOCK_TAPS}"
 # Each phase ends this many cycles after `locked` rises (the hold margin and the lock count), or
 # once watched to its limit plus the hold margin.
 LOCK_HOLD = int(math.ceil(HOLD_MARGIN / T_REF)) + LOCK_COUNT
@@ -119,50 +120,41 @@ def lock_entry(errors, window=LOCK_WINDOW):
     return int(bad[-1] + 1) if bad.size else 0
 
 
-def pre_lock(errors, locked, step, entry, taps=LOCK_TAPS, count=None):
-    """`locked` rises before the lock time, and the longest run of updates with at most taps
-    taps before it, in one phase.
+def pre_lock(good, locked, entry, count=None):
+    """`locked` rises before the lock time, and the longest run of good updates before it, in
+    one phase.
 
-    errors: PFD error at each compared edge (NaN where the PFD was off, which ends a run);
-    locked: the flag read at each edge's fall; step: the TDC step, whose staircase
-    floor(|error| / step) is what the logic reads; entry: index of the lock time's edge, or None
-    for a phase with no lock time, where every edge counts.
+    good: whether each edge's update read at most LOCK_TAPS taps (False where the PFD was off,
+    which ends a run); locked: the flag read at each edge's fall; entry: index of the lock time's
+    edge, or None for a phase with no lock time, where every edge counts.
     A lock count C sets `locked` at the edge after the C-th update of such a run, which comes
     before the lock time when a run that ends before the lock time's last edge outside the window
     reaches C: that count gives a false lock. A run that ends on that edge sets `locked` at the
     lock time, so only the runs before it count.
-    With count, the phase's first rise must come where the tap rule at that count sets it, which
-    checks the staircase against the logic's own reading.
+    With count, the phase's first rise must come where the tap rule at that count sets it.
     """
-    try:
-        errors = np.asarray(errors, dtype=float)
-        locked = np.asarray(locked)
-        step = float(step)
-    except (TypeError, ValueError) as error:
-        raise LockError(f"garbled input: {error}") from None
-    if errors.ndim != 1 or locked.shape != errors.shape or errors.size == 0:
-        raise LockError("errors and locked must be equal, non-empty series")
-    if locked.dtype.kind not in "iub" or not np.all((locked == 0) | (locked == 1)):
-        raise LockError("locked must be logic levels 0 and 1")
-    if not (math.isfinite(step) and step > 0):
-        raise LockError(f"TDC step {step!r} is not a positive time")
+    good = np.asarray(good)
+    locked = np.asarray(locked)
+    if good.ndim != 1 or locked.shape != good.shape or good.size == 0:
+        raise LockError("good and locked must be equal, non-empty series")
+    for name, series in (("good", good), ("locked", locked)):
+        if series.dtype.kind not in "iub" or not np.all((series == 0) | (series == 1)):
+            raise LockError(f"{name} must be logic levels 0 and 1")
     if entry is None:
-        entry = errors.size
+        entry = good.size
     if isinstance(entry, bool) or not isinstance(entry, (int, np.integer)) \
-            or not 0 <= entry <= errors.size:
+            or not 0 <= entry <= good.size:
         raise LockError(f"lock edge {entry!r} is not an edge of the phase")
-    with np.errstate(invalid="ignore"):
-        good = np.isfinite(errors) & (np.minimum(np.floor(np.abs(errors) / step), TAPS) <= taps)
     # the request clears `locked` from the phase before within its first edges
     rises = np.nonzero((locked[1:] == 1) & (locked[:-1] == 0))[0] + 1
     run, longest, end = 0, 0, None
-    for index in range(errors.size if entry == errors.size else max(int(entry) - 1, 0)):
+    for index in range(good.size if entry == good.size else max(int(entry) - 1, 0)):
         run = run + 1 if good[index] else 0
         if run > longest:
             longest, end = run, index
     if count is not None:
         run, expected = 0, None
-        for index in range(errors.size - 1):
+        for index in range(good.size - 1):
             run = run + 1 if good[index] else 0
             if run >= count:
                 expected = index + 1
@@ -358,7 +350,8 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
     lines += [f"Cw_{net} {net} vss 1f"
               for net in ("fb_div", "fb", "clk_sd", "ph0", "ref_race", "ref_race2")]
 
-    saves = ["v(perr)", "v(enable)", "v(locked)", "v(lol)", "v(cal_fail)", "v(mode)"]
+    saves = ["v(perr)", "v(enable)", "v(locked)", "v(lol)", "v(cal_fail)", "v(mode)",
+             f"v({TAP_PIN})"]
     saves += [f"v(band{i})" for i in range(7)]
     saves += [f"v(fine{i})" for i in range(7)] + [f"v(phase{i})" for i in range(3)]
     saves += ["v(table_slow)", "v(table_fast)"]
@@ -471,7 +464,7 @@ def lock_run(runner, corner, fit, model, n, offsets, words):
     tstop = FIRST_EDGE + (8 + sequence_cycles(second)) * T_REF
     lines, names = lock_deck(corner, library, fit, model, n, tstop, label, offsets)
     waves = run_deck(runner, corner, label, lines, names)
-    result = analyse(waves, corner.vdd, PHASES if second else PHASES[:-1], fit["t_tdc"])
+    result = analyse(waves, corner.vdd, PHASES if second else PHASES[:-1])
     result |= {"n": n, "table_band": table_band(model, n), "offsets": offsets, "words": words,
                "cpu_s": runner.cpu[label]}
     return result
@@ -495,11 +488,11 @@ def run_deck(runner, corner, label, lines, names):
     return measure.read_wrdata(data, names)
 
 
-def analyse(waves, vdd, phases=PHASES[:-1], step=None):
+def analyse(waves, vdd, phases=PHASES[:-1]):
     """Per reference edge: PFD error, enable and the logic's outputs, read on the falling edge;
     each phase of the sequence from its request to the next, as the harness numbers them. With
-    the TDC step, each phase's false locks and longest run of good updates before its lock time
-    (pre_lock)."""
+    the TDC's tap LOCK_TAPS in the waves, each phase's false locks and longest run of good
+    updates before its lock time (pre_lock)."""
     time = waves["time"]
     count = int((time[-1] - FIRST_EDGE - T_REF / 2) / T_REF) + 1
     if count < 2:
@@ -549,11 +542,11 @@ def analyse(waves, vdd, phases=PHASES[:-1], step=None):
         except LockError as problem:
             entry["lock_us"] = math.nan
             entry["problem"] = str(problem)
-        if step is not None:
-            errors = error[first:last + 1]
-            lock_edge = lock_entry(errors) if math.isfinite(entry["lock_us"]) else None
-            entry |= pre_lock(errors, bits["locked"][first:last + 1], step, lock_edge,
-                              count=LOCK_COUNT)
+        if TAP_PIN in bits:
+            # the logic reads each edge's taps at its fall, as here
+            good = compared[first:last + 1] & (bits[TAP_PIN][first:last + 1] == 0)
+            lock_edge = lock_entry(error[first:last + 1]) if math.isfinite(entry["lock_us"]) else None
+            entry |= pre_lock(good, bits["locked"][first:last + 1], lock_edge, LOCK_COUNT)
         result[name] = entry
     return result
 
@@ -727,12 +720,13 @@ def main():
                         help="start offset of the race, fb side late by this")
     parser.add_argument("--race-ratio", type=int, default=RACE_RATIO,
                         help="the ratio at whose band the offset was measured")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--plot")
     args = parser.parse_args()
 
     corner = Corner(args.corner, "model_lock")
     runner = Runner(corner)
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(args.jobs, 1))
     try:
         fit = corner_fits(runner, corner, pool)
         print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, TDC step"

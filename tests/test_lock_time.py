@@ -411,6 +411,13 @@ def test_analyse_phase_that_never_locks_has_no_figure():
 STEP = 5.8e-12
 
 
+def staircase_good(errors):
+    """Updates of at most two taps on a 5.8 ps staircase, none where the PFD was off."""
+    errors = np.asarray(errors, dtype=float)
+    with np.errstate(invalid="ignore"):
+        return np.isfinite(errors) & (np.floor(np.abs(errors) / STEP) <= 2)
+
+
 def pre_lock_case():
     """Pull-in at a 5.8 ps step: out, 7 updates at 0 taps, 3 at 4 taps (25 ps), 12 at 2 taps
     (15 ps, outside the 10 ps window), one at 3 taps, then 1 ps from edge 33 on; `locked` rises
@@ -420,11 +427,11 @@ def pre_lock_case():
     locked = np.zeros(errors.size, dtype=int)
     locked[5:8] = 1
     locked[63:] = 1
-    return errors, locked
+    return errors, staircase_good(errors), locked
 
 
 def test_lock_entry_known_answer():
-    errors, _ = pre_lock_case()
+    errors, _, _ = pre_lock_case()
     assert lock_time.lock_entry(errors) == 33
     assert lock_time.lock_entry(np.full(5, 1e-12)) == 0
     assert lock_time.lock_entry([1e-12, 20e-12]) == 2
@@ -432,36 +439,14 @@ def test_lock_entry_known_answer():
 
 
 def test_pre_lock_known_answer():
-    errors, locked = pre_lock_case()
-    found = lock_time.pre_lock(errors, locked, STEP, lock_time.lock_entry(errors))
+    errors, good, locked = pre_lock_case()
+    found = lock_time.pre_lock(good, locked, lock_time.lock_entry(errors))
     assert found["false_locks"] == 1
     assert found["good_run"] == 12 and found["good_run_end"] == 31
     assert found["rises"] == [5, 63]
-    # the tap rule reads |error|: the other sign gives the same
-    assert lock_time.pre_lock(-errors, locked, STEP, 33) == found
-
-
-def test_pre_lock_follows_the_step():
-    errors, locked = pre_lock_case()
-    # half the step: 15 ps reads 5 taps, and the longest run is the 7 at 5 ps
-    assert lock_time.pre_lock(errors, locked, STEP / 2, 33)["good_run"] == 7
-    # twice the step: 25 ps reads 2 taps, and 7 + 3 + 12 run on to the last edge outside
-    assert lock_time.pre_lock(errors, locked, 2 * STEP, 33)["good_run"] == 22
-
-
-def test_pre_lock_checks_the_first_rise_against_the_tap_rule():
-    errors, locked = pre_lock_case()
-    # a count of 3 is first reached on edge 12, so `locked` must first rise at 13
-    with pytest.raises(lock_time.LockError):
-        lock_time.pre_lock(errors, locked, STEP, 33, count=3)
-    locked = np.zeros_like(locked)
-    locked[13:] = 1
-    assert lock_time.pre_lock(errors, locked, STEP, 33, count=3)["false_locks"] == 1
-    locked[13] = 0
-    with pytest.raises(lock_time.LockError):
-        lock_time.pre_lock(errors, locked, STEP, 33, count=3)
-    # a count never reached, and no rise
-    assert lock_time.pre_lock(errors, np.zeros_like(locked), STEP, 33, count=50)["rises"] == []
+    # the 25 ps updates read as good join the runs either side
+    good[17:20] = True
+    assert lock_time.pre_lock(good, locked, 33)["good_run"] == 22
 
 
 def test_pre_lock_run_on_the_last_edge_outside_sets_locked_at_the_lock_time():
@@ -470,43 +455,58 @@ def test_pre_lock_run_on_the_last_edge_outside_sets_locked_at_the_lock_time():
     errors = np.concatenate([np.full(5, 50e-12), np.full(6, 12e-12), np.full(20, 1e-12)])
     locked = np.zeros(errors.size, dtype=int)
     assert lock_time.lock_entry(errors) == 11
-    found = lock_time.pre_lock(errors, locked, STEP, 11)
+    found = lock_time.pre_lock(staircase_good(errors), locked, 11)
     assert found["good_run"] == 5 and found["good_run_end"] == 9
 
 
+def test_pre_lock_checks_the_first_rise_against_the_tap_rule():
+    _, good, locked = pre_lock_case()
+    # a count of 3 is first reached on edge 12, so `locked` must first rise at 13
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(good, locked, 33, count=3)
+    locked = np.zeros_like(locked)
+    locked[13:] = 1
+    assert lock_time.pre_lock(good, locked, 33, count=3)["false_locks"] == 1
+    locked[13] = 0
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(good, locked, 33, count=3)
+    # a count never reached, and no rise
+    assert lock_time.pre_lock(good, np.zeros_like(locked), 33, count=50)["rises"] == []
+
+
 def test_pre_lock_rise_at_the_lock_edge_is_no_false_lock():
-    errors, locked = pre_lock_case()
+    _, good, locked = pre_lock_case()
     locked = np.zeros_like(locked)
     locked[33:] = 1
-    assert lock_time.pre_lock(errors, locked, STEP, 33)["false_locks"] == 0
+    assert lock_time.pre_lock(good, locked, 33)["false_locks"] == 0
     locked[32:] = 1
-    assert lock_time.pre_lock(errors, locked, STEP, 33)["false_locks"] == 1
+    assert lock_time.pre_lock(good, locked, 33)["false_locks"] == 1
 
 
 def test_pre_lock_pfd_off_ends_a_run_and_no_lock_counts_all():
-    errors, locked = pre_lock_case()
+    errors, _, locked = pre_lock_case()
     errors[25] = math.nan
-    assert lock_time.pre_lock(errors, locked, STEP, 33)["good_run"] == 7
-    found = lock_time.pre_lock(errors, locked, STEP, None)
+    good = staircase_good(errors)
+    assert lock_time.pre_lock(good, locked, 33)["good_run"] == 7
+    found = lock_time.pre_lock(good, locked, None)
     assert found["false_locks"] == 2 and found["good_run"] == 40
 
 
-@pytest.mark.parametrize("errors, locked, step, entry", [
-    ([1e-12, 2e-12], [0, 1, 1], STEP, 0),
-    ([], [], STEP, 0),
-    ([1e-12, 2e-12], [0, 2], STEP, 0),
-    ([1e-12, 2e-12], [0.0, 0.5], STEP, 0),
-    ([1e-12, 2e-12], [0, 1], 0.0, 0),
-    ([1e-12, 2e-12], [0, 1], math.nan, 0),
-    ([1e-12, 2e-12], [0, 1], "x", 0),
-    (["a", "b"], [0, 1], STEP, 0),
-    ([1e-12, 2e-12], [0, 1], STEP, 3),
-    ([1e-12, 2e-12], [0, 1], STEP, -1),
-    ([1e-12, 2e-12], [0, 1], STEP, 1.0),
+@pytest.mark.parametrize("good, locked, entry", [
+    ([1, 1], [0, 1, 1], 0),
+    ([], [], 0),
+    ([1, 1], [0, 2], 0),
+    ([1, 2], [0, 1], 0),
+    ([1, 1], [0.0, 0.5], 0),
+    ([0.5, 1], [0, 1], 0),
+    (["a", "b"], [0, 1], 0),
+    ([1, 1], [0, 1], 3),
+    ([1, 1], [0, 1], -1),
+    ([1, 1], [0, 1], 1.0),
 ])
-def test_pre_lock_garbled_input_fails(errors, locked, step, entry):
+def test_pre_lock_garbled_input_fails(good, locked, entry):
     with pytest.raises(lock_time.LockError):
-        lock_time.pre_lock(errors, locked, step, entry)
+        lock_time.pre_lock(good, locked, entry)
 
 
 def test_pick_counts_false_locks_and_the_longest_run_both_orders():
@@ -532,7 +532,7 @@ def test_pick_without_runs_of_updates_prints_no_false_locks():
     assert "false_locks" not in figures and len(lock_time.figure_lines(figures)) == 2
 
 
-def test_analyse_counts_false_locks_with_the_step():
+def test_analyse_counts_false_locks_from_the_tap_pin():
     count = lock_time.LOCK_COUNT
     starts, entries = [5, 300, 600, 900], [120, 500, 700, 950]
     waves = lock_waves(starts, entries, 1200)
@@ -547,14 +547,21 @@ def test_analyse_counts_false_locks_with_the_step():
         rise = 490 if start == 300 else entry + count
         lock_at |= (edge >= rise) & (edge < stop)
     waves["locked"] = np.where(lock_at, VDD, 0.0)
-    result = lock_time.analyse(waves, VDD, step=STEP)
+    assert "good_run" not in lock_time.analyse(waves, VDD)["reload"]
+    # the thermometer's third tap, high from 3 taps (17.4 ps) on
+    waves[lock_time.TAP_PIN] = np.where(np.abs(waves["perr"]) > 3 * STEP * 1e9, VDD, 0.0)
+    result = lock_time.analyse(waves, VDD)
     assert [result[phase]["false_locks"] for phase in lock_time.PHASES[:4]] == [0, 1, 0, 0]
     assert [result[phase]["good_run"] for phase in lock_time.PHASES[:4]] == [0, count + 9, 0, 0]
-    assert "good_run" not in lock_time.analyse(waves, VDD)["reload"]
+    # the pin, not the error, sets the reading: one tap high in the reload's run splits it
+    split = waves[lock_time.TAP_PIN].copy()
+    split[edge == 490 - count + 4] = VDD
+    with pytest.raises(lock_time.LockError):
+        lock_time.analyse(waves | {lock_time.TAP_PIN: split}, VDD)
     # `locked` a cycle off the tap rule fails
     waves["locked"] = np.where(lock_at | (edge == 489), VDD, 0.0)
     with pytest.raises(lock_time.LockError):
-        lock_time.analyse(waves, VDD, step=STEP)
+        lock_time.analyse(waves, VDD)
 
 # reference phase step of the loop bench's behavioural run
 
