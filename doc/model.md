@@ -5,6 +5,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 | Figure | Made by | Kind |
 |---|---|---|
 | `lock_search_us`, `lock_reload_us` | behavioural loop in ngspice with `snipe_ctrl` through d_cosim, N = 8, 10 and 15, worst N | model |
+| `false_locks`, `pre_lock_run` | the same runs: `locked` rises before the lock time over every phase, and the longest run of updates with taps ≤ 2 that ends before a lock time, with its case | model |
 | `bw_mhz`, `bw_max_mhz`, `peaking_db` | reference-cycle model with the staircase and the measured noise, sinusoidal reference modulation of σ/4 | model |
 | `bw_dco_halved_mhz`, `bw_dco_doubled_mhz` | the same at N = 10 with the DCO's white FM power halved and doubled | model |
 | `bw_probe8_mhz`, `probe_agreement_pct` | the same at N = 10 with a probe of σ/8, and its gap to the σ/4 figure (at most 10%, else the bench fails) | model |
@@ -132,9 +133,11 @@ A set is stored on one DCO and may be reloaded after the ring has drifted with t
 
 ### Lock-time sequence and measurement
 
-The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 158 reference cycles (505 ns) after `locked` rises, which is the 300 ns hold margin and the 64 cycles of the lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
+The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 155 reference cycles (496 ns) after `locked` rises, which is the 300 ns hold margin and the 61 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
 
 The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the request edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the case has no lock time, and a lock later than the limit has none either. A search that ends with `cal_fail` has no lock time. `lock_search_us` is the worst over N = 8, 10 and 15 and their searches, and `lock_reload_us` the worst over the three reloads at each N, and each is printed with its case.
+
+A false lock is a rise of `locked` before the lock time, while the PFD error will still leave ±10 ps. Each phase counts them, and the longest run of consecutive updates that read at most two taps among the edges before its last edge outside the window (`pre_lock`). The reading is the TDC model's third tap, saved at each fall as the logic reads it, and an edge that is not compared ends a run. A lock count C sets `locked` at the edge after the C-th update of a run, so a count above the longest such run gives no false lock; a run that ends on the last edge outside the window sets `locked` at the lock time itself, and does not count. The phase's first rise must come where the tap rule at LOCKCFG's reset count puts it, or the run fails. `false_locks` is the sum over every phase of the three runs (N = 8, 10 and 15, both race signs, the table as stored and moved), and `pre_lock_run` the longest run, printed with its case and with the reset count's margin over it.
 
 ## Results
 

@@ -149,3 +149,5 @@ Attempts 32 and 33 are the loop model's own runs (`loop_model.settling_start` an
 At ff the loop's gain is the lowest (the smallest fine step), and an early switch to LOCKGAIN leaves the integrator off by most of the preset's excess, which LOCKGAIN's Ki then walks back at 1/1024 LSB an update (DR22). With a 25 ps start and a count of 32 the plan is 64 to 68 cycles at tt and ss, but 68 to 108 at ff over its first reading (the error's own or -33) and a fine step 5% either side of the fit, and a count of 28 gives 64 to 128 there. A count the same at every corner therefore saves little at ff, the corner whose settling run is the longest, and risks a second run there. Not made.
 
 33. The transistor run as two runs side by side from the same restart fit: the 10 held cycles alone, and a run that steps the reference after one held cycle and answers over 10, with its held line taken from the first run, whose cycles it repeats up to the step. The longer of the two is 11 compared cycles against 20, so the transistor branch's chain would fall to about 0.6 of today's, but the two runs together simulate 82 ns against 71 ns, 15% more CPU. On the machine of the run of 7dbe534 the spec stage was bound by the CPU over the cores (52,300 s, 6540 s over eight cores) and not by the longest chain (ff, 5628 s), so the split would lengthen the stage. Not made.
+
+34. The lock count chosen against the false-lock case of the model bench's lock runs (SNIPE model bench, Lock time), and its effect on the settling run, from the loop model alone on the fits of attempt 32 with the first reading of -33 and the bench's start spread. In the lock runs every run of at most two taps that ends before a lock time is the approach just before it (the error between the ±10 ps window and three taps), at most 15 updates at tt and 22 or more at ss (below), so a count above that gives no false lock. The settling run does not follow the count down. Planned lengths (cycles) at tt, ss and ff: 104, 100, 104 at 64; 100, 100, 104 at 62; 100, 96, 104 at 61; 100, 96, 100 at 60, but 108 at ff with the fine step 5% below the fit; 96, 92, 120 at 56; 88, 84, 188 at 48; 80, 76, 204 at 40; 72, 68 and no settled window within 200 cycles at ff at 32. At ff GAIN's pull-in leaves the error inside the first tap (about -4.5 ps against a 4.6 ps step) with the integrator some 0.3 LSB off until about cycle 74, and a switch to LOCKGAIN before that walks it back at 1/1024 LSB an update (attempt 32, DR22). Kept: 61, the lowest count with no false lock at twice the longest run before a lock time at every corner and whose switch at ff still comes after GAIN's pull-in, settled at the first window that the latency allows, with the fine step 5% either side of the fit. It saves 8 of the 308 planned settling cycles over the three corners and 3 of each lock-run phase's 155 cycles of hold; the lever that DR39 counted on is not in the count.
