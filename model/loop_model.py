@@ -147,7 +147,7 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
 
 
 # the logic's lock rule at reset: LOCKCFG's count of updates in a row with at most this many taps
-LOCK_COUNT_RESET = 61
+LOCK_COUNT_RESET = 64
 LOCK_TAPS = 2
 
 

@@ -150,7 +150,7 @@ module snipe_ctrl (
       manual_band <= 7'd64;
       manual_fine <= 7'd64;
       manual_frac <= '0;
-      lock_count  <= 8'd61;
+      lock_count  <= 8'd64;
       lol_count   <= 4'd4;
       set_index   <= '0;
       set_band    <= {8{7'd64}};

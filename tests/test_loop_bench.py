@@ -530,14 +530,14 @@ def test_continued_length_moves_the_window_past_the_run_switch():
 
 
 def test_continued_length_without_a_lock_waits_for_the_rule():
-    # last reading of three taps at cycle 30: the rule holds 61 updates later, at cycle 91
+    # last reading of three taps at cycle 30: the rule holds 64 updates later, at cycle 94
     readings = [(16, 0)] + [(0, 1)] * 28 + [(3, 1)] + [(1, 0)] * 74
     run = {"cycles": 104, "lock": None, "figures": {"first": 84},
            "result": {"readings": readings}}
-    assert loop.continued_length(run, 21) == loop.first_length(91, 21) == 120
+    assert loop.continued_length(run, 21) == loop.first_length(94, 21) == 120
     # a bad reading eleven cycles later asks for eleven more, to the next whole frame
     late = readings[:40] + [(4, 0)] + readings[41:]
-    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 128
+    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 132
 
 
 def settle_job(monkeypatch, verdicts, locks, lock_settling=lambda *args, **options: (71, 21)):

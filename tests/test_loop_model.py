@@ -351,8 +351,8 @@ def test_lock_settling_at_the_tt_fit():
                                      lock_gains=model.LOCK_GAIN_RESET)
     lock, after = model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, excess, 6,
                                       error_spread=5e-12, first=-33)
-    # GAIN settles by cycle 41 at tt, but the rule holds only at 72: the window comes after it
-    assert lock == 72
+    # GAIN settles by cycle 41 at tt, but the rule holds only at 75: the window comes after it
+    assert lock == 75
     assert after == 6 + 15
     nominal = model.transient(*TT_FIT, PAIR, np.zeros(200), 40e-12, excess, -33,
                               lock_gains=model.LOCK_GAIN_RESET)
@@ -360,7 +360,7 @@ def test_lock_settling_at_the_tt_fit():
 
 
 def test_lock_settling_without_a_lock_in_the_horizon_fails():
-    # 60 cycles cannot hold 61 updates in a row
+    # 60 cycles cannot hold 64 updates in a row
     with pytest.raises(ValueError):
         model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, 0.88, 6, horizon=60,
                             first=-33)

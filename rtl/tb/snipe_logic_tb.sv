@@ -23,7 +23,7 @@ module snipe_logic_tb;
   // N = 10 (SNIPE closed loop, transistor restart fit of the clean-clone run of commit 544e465)
   localparam real RESTART_OFFSET = 0.3474;
   // LOCKCFG at reset: loss-of-lock count 4, lock count LOCK_COUNT
-  localparam int          LOCK_COUNT    = 61;
+  localparam int          LOCK_COUNT    = 64;
   localparam logic [15:0] LOCKCFG_RESET = 16'h0400 | 16'(LOCK_COUNT);
 
   logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;

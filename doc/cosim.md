@@ -70,7 +70,7 @@ Edges are counted as rising reference edges after `rst_n` rises, r1 being the fi
 | r12 | first compared reference edge (k + 3) |
 | falling edge after r12 | first TDC sample and PI update |
 
-Each PI update is made on a falling reference edge and reaches `fine` two to three `clk_sd` cycles later, through the toggle synchroniser (4.2 to 5.4 ns after the measured edge at N = 10). The preset reaches `fine` in the same way, shortly after r8. `locked` rises at the 61st consecutive update with taps ≤ 2 (LOCKCFG's reset count), and `mode` rises with it and stays high until loss of lock or a new start, even when `locked` falls again.
+Each PI update is made on a falling reference edge and reaches `fine` two to three `clk_sd` cycles later, through the toggle synchroniser (4.2 to 5.4 ns after the measured edge at N = 10). The preset reaches `fine` in the same way, shortly after r8. `locked` rises at the 64th consecutive update with taps ≤ 2, and `mode` rises with it and stays high until loss of lock or a new start, even when `locked` falls again.
 
 A run always goes through this sequence, so the loop closes after a restart of the ring and divider on r11. A deck that resumes from a settled state without a restart can leave freqdet's `arm` input low: the logic then still raises `enable` after r11 and runs the PI from the preset, while the ring keeps its initial state.
 

@@ -133,7 +133,7 @@ A set is stored on one DCO and may be reloaded after the ring has drifted with t
 
 ### Lock-time sequence and measurement
 
-The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 155 reference cycles (496 ns) after `locked` rises, which is the 300 ns hold margin and the 61 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
+The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 158 reference cycles (505 ns) after `locked` rises, which is the 300 ns hold margin and the 64 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
 
 The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the request edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the case has no lock time, and a lock later than the limit has none either. A search that ends with `cal_fail` has no lock time. `lock_search_us` is the worst over N = 8, 10 and 15 and their searches, and `lock_reload_us` the worst over the three reloads at each N, and each is printed with its case.
 
@@ -172,6 +172,10 @@ Every row of the model bench is met at every corner. The N = 10 bandwidth is 10.
 | TDC device noise, reference floor | 184 fs, −157.1 dBc/Hz | 267 fs, −157.1 dBc/Hz | 135 fs, −157.1 dBc/Hz |
 
 The bias points of the ring's `.noise` converge at 16 a cycle at every corner (the coefficient moves 0.30% to 32 and 0.24% to 64 at tt), and the bench takes 16.
+
+### False locks
+
+No lock run at any corner set `locked` before its lock time (`false_locks` 0). The longest run of updates with taps ≤ 2 before a lock time is always the approach just before it, the error between the ±10 ps window and three taps: 15 at tt (N = 15, reload into the table ×1.003), 32 at ss and 7 at ff (both N = 15, ×1.003), so LOCKCFG's reset count of 64 is twice the longest (SNIPE registers, LOCKCFG). The tt figure comes from the bench at commit 17d1675 (lock times 0.432 and 0.253 µs, `cpu_s` 2618, 74.5 yardstick units, chain 911 s), its lock decks read again with the TDC staircase on the held error; the ss and ff figures from the lock runs alone (`model/lock_time.py` at commit 33e9036, the lock count at 61, the race offsets of the bench's runs), whose first rise the tap rule placed where the logic did in every phase (failure note on the loop bench's CPU, attempt 34). All are model figures.
 
 ### Loop in lock at tt
 

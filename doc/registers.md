@@ -24,7 +24,7 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | | 13:7 | fine code in use: the search register during a search, else the integer part of the PI code | 64 |
 | 5 | MANUAL | read/write | 6:0 | band for manual mode | 64 |
 | | | | 13:7 | fine code for manual mode, integer part | 64 |
-| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is chosen against a false lock and for the switch to LOCKGAIN (below) | 61 |
+| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is the lowest with margin against a false lock (below) | 64 |
 | | | | 11:8 | loss-of-lock count, 1 to 15 updates with taps > 2 (clears `locked`) or cycles outside the window (sets `lol`) | 4 |
 | 7 | MANFRAC | read/write | 14:0 | fine code fraction for manual mode (bits 14:10 reach the sigma-delta, 9:0 are guard bits) | 0 |
 | 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN, 0 to 7 (a write outside is refused) | 0 |
@@ -40,7 +40,7 @@ Addresses 14 and 15 read as zero.
 
 The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that lowers a count below a running one ends that count at the next update.
 
-The lock count's reset value, 61, is the lowest that meets two rules at tt, ss and ff. A count has margin against a false lock (`locked` set while the PFD error will still leave ±10 ps) when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in any lock run of the model bench; those runs are the approach just before each lock time, at most 15 updates at tt, SS_M at ss and FF_M at ff (SNIPE model bench, Lock time), so 2 · SS_M suffices. The first lock also switches the loop to LOCKGAIN, and at ff GAIN's pull-in leaves the error parked inside the first TDC tap with the integrator off until about 74 cycles after the closing restart; a lower count switches before that, and LOCKGAIN's Ki then walks the integrator back for a hundred cycles or more. 61 is the lowest count whose switch comes after that pull-in at every corner in the loop model, with the fine step 5% either side of the fit (SNIPE closed loop, Settling start; failure note on the loop bench's CPU, attempt 34). The lock time does not depend on the count.
+The lock count's reset value, 64, is the lowest with margin against a false lock, a rise of `locked` while the PFD error will still leave ±10 ps: a count has margin when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in any lock run of the model bench at tt, ss and ff. Those runs are the approach just before each lock time, between the ±10 ps window and three taps, and the longest is 32 updates at ss (N = 15, reload into the table moved ×1.003), against 15 at tt and 7 at ff, so in those runs any count above 32 gives none (SNIPE model bench, False locks; model). The lock time does not depend on the count. The first lock also switches the loop to LOCKGAIN, and a count below 61 switches at ff before GAIN's pull-in has ended, which lengthens the loop bench's settling run there (failure note on the loop bench's CPU, attempt 34).
 
 ## Gains
 

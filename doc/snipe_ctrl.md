@@ -95,7 +95,7 @@ The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, i
 
 ## Lock and loss of lock
 
-`locked` is set at the 61st consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared. Each count is compared with ≥, so a LOCKCFG write that lowers a count below a running one sets `locked`, clears it or sets `lol` at the next update.
+`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared. Each count is compared with ≥, so a LOCKCFG write that lowers a count below a running one sets `locked`, clears it or sets `lol` at the next update.
 
 ## Calibration failure
 
@@ -118,12 +118,12 @@ Edges are counted from the rising edge s that takes the start write.
 | search | closing arm | s + 60 |
 | search | release, `pfd_enable` rises | s + 63 |
 | search | first compared edge | s + 64 |
-| search | `locked` at the earliest | s + 125 (400 ns), the first compared edge plus the lock count |
+| search | `locked` at the earliest | s + 128 (410 ns) |
 | search | end-code race, or fine 0 race | adds 4 |
 | search | band step | adds 28 (32 with a fine 0 race) |
 | search | `cal_fail` from the end-code race | s + 33 (106 ns) |
 | reload | closing arm, release, first compared edge | s + 3, s + 6, s + 7 |
-| reload | `locked` at the earliest | s + 68 (218 ns) |
+| reload | `locked` at the earliest | s + 71 (227 ns) |
 | manual | arm, release, first compared edge | s, s + 3, s + 4 |
 
 ## Flow
@@ -196,27 +196,27 @@ Run time of that run: 7008 s of CPU at four cores, with a second flow run on the
 
 | Bench | Run | What is checked | Result |
 |---|---|---|---|
-| unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 61 (LOCKCFG's reset count) and cleared after 4 with the window kept | 92 checks, 0 failed |
-| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 64 to 101 cycles after release (commit 33e9036) |
+| unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
+| closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 3ca073f) |
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N) | 1213 checks, 0 failed (commit 3ca073f) |
 | gain writes (Icarus) | pytest `tests/test_rtl_cases.py`, `rtl/tb/snipe_gain_tb.sv` | in a running loop, GAIN (shifts 13 and 15), RATIO 13 and LOCKGAIN written: the old pair's terms at the update before the edge that takes the write, the new one's at the update after | 15 checks, 0 failed (commit 4a2816d) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
-The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 33e9036, with LOCKCFG's reset lock count at 61, the RTL in Icarus 13.0 (28.8 s of CPU for the three benches); at commit 3ca073f, with the count at 64, every case passed as well, each lock about three reference cycles later. The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
+The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 3ca073f, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.1 s of CPU for the three benches). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
 | Case | Checked | Result |
 |---|---|---|
-| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 400 ns, settled error 0.3 to 1.0 ps |
+| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 410 ns, settled error 0.3 to 1.0 ps |
 | pair in lock: LOCKGAIN written to 0x6729 at N = 13, a search, a 300 ps slip, a relock, a new search in lock, then a manual start at N = 9 | read-back; GAIN until the first lock, LOCKGAIN from the update after it, GAIN after `lol` and from a new start, LOCKGAIN after the relock; manual start the same | pass |
-| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 61 good updates at lock, every trial settled | all pass, lock 550 to 566 ns at ±8 ps and 1034 to 1075 ns at ±32 ps |
-| DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 413 ns, cal_fail 106 ns |
-| DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 400 and 490 ns |
+| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock, every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1043 to 1085 ns at ±32 ps |
+| DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 422 ns, cal_fail 106 ns |
+| DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 410 and 499 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
 | DR12 slip: 300 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
-| DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 2998 ns |
-| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 3136 ns |
-| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 1 to 8 cycles slipped, lock 1574 to 3683 ns (92% of the time-out, from fine 10) |
-| DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 218 ns |
+| DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 3008 ns |
+| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 3152 ns |
+| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 1 to 8 cycles slipped, lock 1578 to 3690 ns (92% of the time-out, from fine 10) |
+| DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 227 ns |
 | store after a search, then a reload of that set | stored band, fine, ratio, GAIN and LOCKGAIN (written just before the store), lock within 1 µs at the stored N | pass |
 | target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |
 | reload 7 LSB short of the target at the fine end | cal_fail after 64 saturated updates, before the time-out | pass, 246 ns |
@@ -226,7 +226,7 @@ The logic bench closes the loops around event models. The results below are from
 | DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 300 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
 | DR19 window misses: a search at N = 10 with LOCKCFG at its reset value (loss-of-lock count 4); in lock, the window read as a miss one cycle in three for 120 cycles, three cycles in four for 40, then four cycles in a row | through the first two patterns (40 and 30 misses, longest runs 1 and 3) lol low and `locked` and the window kept; `lol` at the edge after the fourth miss in a row, with `locked` and `fd_mode` cleared; relock with `lol` kept | pass, `lol` at the fourth edge after the first of the four misses |
 | DR19 proportional term: every PI update of every case | the code word against clamp(I − Kp·d) from the register words and s(N), beside the integrator | pass, 23897 updates on GAIN and 5350 on LOCKGAIN |
-| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 61 good updates at lock | pass, first compared error 347.6 and 347.5 ps; search lock 653 ns (400 ns with a 10 ps landing), reload lock 470 ns (218 ns) |
+| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 662 ns (410 ns with a 10 ps landing), reload lock 477 ns (227 ns) |
 | DR23 write checks: each checked field (CTRL enable, mode and set, RATIO, the two LOCKCFG counts, SET_INDEX, SET_RATIO) at its lowest and highest legal value, the first illegal value on each side, each bit alone and, where the whole word is compared, every higher bit added to the lowest and to the highest legal value, with the other fields at their lowest and then at their highest legal values and the ignored bits set; a refused CTRL word again with start and store | refused flag set exactly for the illegal words; every register and the four words of every set read back, unchanged after a refused write, changed only as written after a taken one | pass, 160 writes |
 | DR23 reload of an empty set: for each set, a reset with every other set written and a full set selected; a reload of the empty set, the same with store and the ignored bits set, a start without enable, then a reload of a full set | both reloads of the empty set refused with every register unchanged, the write without enable taken with no start, the full set's reload taken | pass |
 | DR19 reload of an empty set: after a reset, set 0 written (band 90, fine 20, GAIN 0x246A, N = 12, LOCKGAIN 0x9719) and named by SET_INDEX and by CTRL's set field; a reload of each of sets 1 to 7 with the loop stopped, then a reload of set 5 in lock after a search | refused set, every register unchanged, no arm, band and N not set 0's; in lock, `locked`, the window, the PFD and the band kept over 100 cycles | pass |
@@ -252,7 +252,7 @@ In none of the three Kp slips does the integrator check fail. The bench before t
 
 ### Margin of the DR4 case
 
-The DR4 reload locks in 2998 ns, 1002 ns (313 reference cycles) before the 4 µs time-out, so it uses 75% of it. With the restart offset the same start takes 3136 ns (78%). This margin belongs to one start code, not to the logic. The lock time of a reload this far off is a sawtooth in the start code, where each tooth slips one more cycle than the last, the time falls by 200 to 500 ns a code within a tooth, and the first code of each tooth is the slowest. Fine 40 is the first code of the two-slip tooth. In the run of commit b023ab2, whose DR4 margin case took every code from 10 to 52 with the restart offset, fine 39, one code further off, slipped three cycles and locked in 1686 ns, and the teeth peaked at 2896 ns (one slip, fine 48) rising to 3709 ns (six slips, fine 18, 93% of the time-out). The case takes every third code of that range and finds 3683 ns at worst (3690 ns at commit 3ca073f, with the count at 64).
+The DR4 reload locks in 3008 ns, 992 ns (310 reference cycles) before the 4 µs time-out, so it uses 75% of it. With the restart offset the same start takes 3152 ns (79%). This margin belongs to one start code, not to the logic. The lock time of a reload this far off is a sawtooth in the start code, where each tooth slips one more cycle than the last, the time falls by 200 to 500 ns a code within a tooth, and the first code of each tooth is the slowest. Fine 40 is the first code of the two-slip tooth. In the run of commit b023ab2, whose DR4 margin case took every code from 10 to 52 with the restart offset, fine 39, one code further off, slipped three cycles and locked in 1686 ns, and the teeth peaked at 2896 ns (one slip, fine 48) rising to 3709 ns (six slips, fine 18, 93% of the time-out). The case of commit 3ca073f takes every third code of that range and finds 3690 ns at worst.
 
 The margin is enough for what the case tests. Every start from 1.5 to 3.5% off slips, then locks with `cal_fail` and `lol` low and keeps the window, also with the offset that the circuit gives its restart. It is not a margin for anything more. The peaks climb with the offset, and a slower pull-in moves them past the time-out: with the Kp shift slip, 8 of the 15 starts do not lock before it. A reload this far off is also not a case of the specification, whose reload row is 1 µs from stored codes. The reload of DR17 meets a DCO moved by 0.3% and locks in 0.25 to 0.36 µs in the model bench (design review, DR17). The bench's DCO step, 0.047% a code, is near ff's 0.046% and below tt's 0.075%, so at tt the same 2% is fewer codes and pulls in sooner. A reload several percent off that runs out of time ends at `cal_fail`, and a new search then recovers it, which is what the time-out is for.
 
