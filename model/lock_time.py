@@ -545,7 +545,8 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
         if TAP_PIN in bits:
             # the logic reads each edge's taps at its fall, as here
             good = compared[first:last + 1] & (bits[TAP_PIN][first:last + 1] == 0)
-            lock_edge = lock_entry(error[first:last + 1]) if math.isfinite(entry["lock_us"]) else None
+            lock_edge = (lock_entry(error[first:last + 1]) if math.isfinite(entry["lock_us"])
+                         else None)
             entry |= pre_lock(good, bits["locked"][first:last + 1], lock_edge, LOCK_COUNT)
         result[name] = entry
     return result

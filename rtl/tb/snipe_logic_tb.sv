@@ -22,9 +22,6 @@ module snipe_logic_tb;
   // first compared fb edge after a restart, with the DCO on target: 347.4 ps late at tt and
   // N = 10 (SNIPE closed loop, transistor restart fit of the clean-clone run of commit 544e465)
   localparam real RESTART_OFFSET = 0.3474;
-  // LOCKCFG at reset: loss-of-lock count 4, lock count LOCK_COUNT
-  localparam int          LOCK_COUNT    = 64;
-  localparam logic [15:0] LOCKCFG_RESET = 16'h0400 | 16'(LOCK_COUNT);
 
   logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
   logic [15:0] tdc = '0;
@@ -36,6 +33,10 @@ module snipe_logic_tb;
   logic [3:0]  n;
   logic        fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail;
   logic [15:0] reg_rdata;
+
+  // LOCKCFG at reset: loss-of-lock count 4, lock count LOCK_COUNT
+  localparam int          LOCK_COUNT    = 64;
+  localparam logic [15:0] LOCKCFG_RESET = 16'h0400 | 16'(LOCK_COUNT);
 
   snipe_ctrl dut (
     .clk (clk), .clk_sd (clk_sd), .rst_n (rst_n), .tdc (tdc), .tdc_sign (tdc_sign),
