@@ -35,9 +35,14 @@ TABLE_MOVE = 0.003
 OUT_DELAY = 17e-12
 FIRST_EDGE = 0.8e-9
 EDGE = 15e-12
-# Each phase ends this many cycles after `locked` rises (the hold margin and the 64 cycles of the
-# lock count), or once watched to its limit plus the hold margin.
-LOCK_HOLD = int(math.ceil(HOLD_MARGIN / T_REF)) + 64
+# the logic's lock rule at reset (LOCKCFG): this many updates in a row with at most LOCK_TAPS taps
+LOCK_COUNT = loop_model.LOCK_COUNT_RESET
+LOCK_TAPS = loop_model.LOCK_TAPS
+# the thermometer's tap that is high from LOCK_TAPS + 1 taps on
+TAP_PIN = f"tdc{LOCK_TAPS}"
+# Each phase ends this many cycles after `locked` rises (the hold margin and the lock count), or
+# once watched to its limit plus the hold margin.
+LOCK_HOLD = int(math.ceil(HOLD_MARGIN / T_REF)) + LOCK_COUNT
 WATCH_SEARCH = int(math.ceil((LIMIT_SEARCH + HOLD_MARGIN) / T_REF))
 WATCH_RELOAD = int(math.ceil((LIMIT_RELOAD + HOLD_MARGIN) / T_REF))
 # the store and the reload after it
@@ -103,6 +108,63 @@ def worst(per_case):
             raise LockError(f"{case} has no figure")
     case = max(per_case, key=lambda key: per_case[key])
     return case, per_case[case]
+
+
+# false locks
+
+def lock_entry(errors, window=LOCK_WINDOW):
+    """Index of the edge from which the error stays within window to the last edge (the lock
+    time's edge); the length of errors when the last edge is outside. NaN counts as outside."""
+    errors = np.asarray(errors, dtype=float)
+    bad = np.nonzero(~(np.isfinite(errors) & (np.abs(errors) <= window)))[0]
+    return int(bad[-1] + 1) if bad.size else 0
+
+
+def pre_lock(good, locked, entry, count=None):
+    """`locked` rises before the lock time, and the longest run of good updates before it, in
+    one phase.
+
+    good: whether each edge's update read at most LOCK_TAPS taps (False where the PFD was off,
+    which ends a run); locked: the flag read at each edge's fall; entry: index of the lock time's
+    edge, or None for a phase with no lock time, where every edge counts.
+    A lock count C sets `locked` at the edge after the C-th update of such a run, which comes
+    before the lock time when a run that ends before the lock time's last edge outside the window
+    reaches C: that count gives a false lock. A run that ends on that edge sets `locked` at the
+    lock time, so only the runs before it count.
+    With count, the phase's first rise must come where the tap rule at that count sets it.
+    """
+    good = np.asarray(good)
+    locked = np.asarray(locked)
+    if good.ndim != 1 or locked.shape != good.shape or good.size == 0:
+        raise LockError("good and locked must be equal, non-empty series")
+    for name, series in (("good", good), ("locked", locked)):
+        if series.dtype.kind not in "iub" or not np.all((series == 0) | (series == 1)):
+            raise LockError(f"{name} must be logic levels 0 and 1")
+    if entry is None:
+        entry = good.size
+    if isinstance(entry, bool) or not isinstance(entry, (int, np.integer)) \
+            or not 0 <= entry <= good.size:
+        raise LockError(f"lock edge {entry!r} is not an edge of the phase")
+    # the request clears `locked` from the phase before within its first edges
+    rises = np.nonzero((locked[1:] == 1) & (locked[:-1] == 0))[0] + 1
+    run, longest, end = 0, 0, None
+    for index in range(good.size if entry == good.size else max(int(entry) - 1, 0)):
+        run = run + 1 if good[index] else 0
+        if run > longest:
+            longest, end = run, index
+    if count is not None:
+        run, expected = 0, None
+        for index in range(good.size - 1):
+            run = run + 1 if good[index] else 0
+            if run >= count:
+                expected = index + 1
+                break
+        first = int(rises[0]) if rises.size else None
+        if first != expected:
+            raise LockError(f"`locked` first rises at edge {first}, the tap rule at a count of"
+                            f" {count} at edge {expected}")
+    return {"false_locks": int(np.sum(rises < entry)), "good_run": longest, "good_run_end": end,
+            "rises": rises.tolist()}
 
 
 # race start offset
@@ -288,7 +350,8 @@ def lock_deck(corner, library, fit, model, n, tstop, label, offsets):
     lines += [f"Cw_{net} {net} vss 1f"
               for net in ("fb_div", "fb", "clk_sd", "ph0", "ref_race", "ref_race2")]
 
-    saves = ["v(perr)", "v(enable)", "v(locked)", "v(lol)", "v(cal_fail)", "v(mode)"]
+    saves = ["v(perr)", "v(enable)", "v(locked)", "v(lol)", "v(cal_fail)", "v(mode)",
+             f"v({TAP_PIN})"]
     saves += [f"v(band{i})" for i in range(7)]
     saves += [f"v(fine{i})" for i in range(7)] + [f"v(phase{i})" for i in range(3)]
     saves += ["v(table_slow)", "v(table_fast)"]
@@ -427,7 +490,9 @@ def run_deck(runner, corner, label, lines, names):
 
 def analyse(waves, vdd, phases=PHASES[:-1]):
     """Per reference edge: PFD error, enable and the logic's outputs, read on the falling edge;
-    each phase of the sequence from its request to the next, as the harness numbers them."""
+    each phase of the sequence from its request to the next, as the harness numbers them. With
+    the TDC's tap LOCK_TAPS in the waves, each phase's false locks and longest run of good
+    updates before its lock time (pre_lock)."""
     time = waves["time"]
     count = int((time[-1] - FIRST_EDGE - T_REF / 2) / T_REF) + 1
     if count < 2:
@@ -477,6 +542,12 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
         except LockError as problem:
             entry["lock_us"] = math.nan
             entry["problem"] = str(problem)
+        if TAP_PIN in bits:
+            # the logic reads each edge's taps at its fall, as here
+            good = compared[first:last + 1] & (bits[TAP_PIN][first:last + 1] == 0)
+            lock_edge = (lock_entry(error[first:last + 1]) if math.isfinite(entry["lock_us"])
+                         else None)
+            entry |= pre_lock(good, bits["locked"][first:last + 1], lock_edge, LOCK_COUNT)
         result[name] = entry
     return result
 
@@ -507,6 +578,14 @@ def pick(runs):
             figures[f"{key}_case"], figures[key] = worst(per_case)
         except LockError as problem:
             figures[f"{key}_case"], figures[key] = str(problem), math.nan
+    # false locks over every phase, and the longest good run before a lock time
+    phases = {case_name(run, phase): run[phase] for run in runs.values() for phase in PHASES
+              if phase in run and "good_run" in run[phase]}
+    if phases:
+        figures["false_locks"] = sum(entry["false_locks"] for entry in phases.values())
+        figures["false_lock_phases"] = len(phases)
+        figures["pre_lock_run_case"], figures["pre_lock_run"] = worst(
+            {case: entry["good_run"] for case, entry in phases.items()})
     return figures
 
 
@@ -551,15 +630,28 @@ def run_lines(figures):
                          f" {entry['lol']}, band {entry['band']}, fine mean"
                          f" {entry['fine_mean']:.2f}, {entry['cycles']} cycles, last errors"
                          f" {entry['end_errors_ps']} ps"
+                         + (f", longest good run before the lock time {entry['good_run']},"
+                            f" false locks {entry['false_locks']}" if "good_run" in entry else "")
                          + (f" ({entry['problem']})" if "problem" in entry else ""))
     return lines
 
 
-def figure_lines(figures):
-    return [f"lock_search_us = {figures['lock_search_us']:.3f} (model, worst: "
-            f"{figures['lock_search_us_case']})",
-            f"lock_reload_us = {figures['lock_reload_us']:.3f} (model, worst: "
-            f"{figures['lock_reload_us_case']})"]
+def figure_lines(figures, count=LOCK_COUNT):
+    lines = [f"lock_search_us = {figures['lock_search_us']:.3f} (model, worst: "
+             f"{figures['lock_search_us_case']})",
+             f"lock_reload_us = {figures['lock_reload_us']:.3f} (model, worst: "
+             f"{figures['lock_reload_us_case']})"]
+    if "false_locks" in figures:
+        longest = figures["pre_lock_run"]
+        margin = f", {count / longest:.2f} times it" if longest else ""
+        lines += [f"false_locks = {figures['false_locks']} (model, `locked` rises before the lock"
+                  f" time in {figures['false_lock_phases']} phases of the lock runs, lock count"
+                  f" {count} at reset)",
+                  f"pre_lock_run = {longest} (model, longest run of updates with taps <="
+                  f" {LOCK_TAPS} before a lock time, worst: {figures['pre_lock_run_case']}; a lock"
+                  f" count above it gives no false lock, the reset count {count} is"
+                  f" {count - longest} above it{margin})"]
+    return lines
 
 
 def report(figures, runner):
@@ -629,12 +721,13 @@ def main():
                         help="start offset of the race, fb side late by this")
     parser.add_argument("--race-ratio", type=int, default=RACE_RATIO,
                         help="the ratio at whose band the offset was measured")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--plot")
     args = parser.parse_args()
 
     corner = Corner(args.corner, "model_lock")
     runner = Runner(corner)
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(args.jobs, 1))
     try:
         fit = corner_fits(runner, corner, pool)
         print(f"fit: band {fit['band']}, fine {fit['code']:.2f}, TDC step"

@@ -279,6 +279,13 @@ def test_reset_words_mismatch_or_missing_fails():
         lock_time.reset_words(text.replace("LOCKGAIN_RESET", "LOCKGAIN_START"))
 
 
+def test_lock_hold_follows_the_lock_count():
+    assert lock_time.LOCK_COUNT == lock_time.loop_model.LOCK_COUNT_RESET
+    assert lock_time.LOCK_HOLD == math.ceil(lock_time.HOLD_MARGIN / T) + lock_time.LOCK_COUNT
+    text = (ROOT / "rtl" / "cosim" / "snipe_lock_cosim.sv").read_text()
+    assert re.search(rf"parameter int HOLD\s*=\s*{lock_time.LOCK_HOLD},", text)
+
+
 def test_harness_writes_no_gain():
     text = (ROOT / "rtl" / "cosim" / "snipe_lock_cosim.sv").read_text()
     writes = re.findall(r"reg_addr\s*=\s*4'd(\d+)", text)
@@ -398,6 +405,163 @@ def test_analyse_phase_that_never_locks_has_no_figure():
     assert math.isnan(result["reload"]["lock_us"])
     assert result["reload_slow"]["lock_us"] == pytest.approx(100 * T * 1e6, abs=1e-9)
 
+
+# false locks
+
+STEP = 5.8e-12
+
+
+def staircase_good(errors):
+    """Updates of at most two taps on a 5.8 ps staircase, none where the PFD was off."""
+    errors = np.asarray(errors, dtype=float)
+    with np.errstate(invalid="ignore"):
+        return np.isfinite(errors) & (np.floor(np.abs(errors) / STEP) <= 2)
+
+
+def pre_lock_case():
+    """Pull-in at a 5.8 ps step: out, 7 updates at 0 taps, 3 at 4 taps (25 ps), 12 at 2 taps
+    (15 ps, outside the 10 ps window), one at 3 taps, then 1 ps from edge 33 on; `locked` rises
+    at edges 5 and 63."""
+    errors = np.concatenate([np.full(10, 50e-12), np.full(7, 5e-12), np.full(3, 25e-12),
+                             np.full(12, 15e-12), [20e-12], np.full(40, 1e-12)])
+    locked = np.zeros(errors.size, dtype=int)
+    locked[5:8] = 1
+    locked[63:] = 1
+    return errors, staircase_good(errors), locked
+
+
+def test_lock_entry_known_answer():
+    errors, _, _ = pre_lock_case()
+    assert lock_time.lock_entry(errors) == 33
+    assert lock_time.lock_entry(np.full(5, 1e-12)) == 0
+    assert lock_time.lock_entry([1e-12, 20e-12]) == 2
+    assert lock_time.lock_entry([1e-12, math.nan, 1e-12]) == 2
+
+
+def test_pre_lock_known_answer():
+    errors, good, locked = pre_lock_case()
+    found = lock_time.pre_lock(good, locked, lock_time.lock_entry(errors))
+    assert found["false_locks"] == 1
+    assert found["good_run"] == 12 and found["good_run_end"] == 31
+    assert found["rises"] == [5, 63]
+    # the 25 ps updates read as good join the runs either side
+    good[17:20] = True
+    assert lock_time.pre_lock(good, locked, 33)["good_run"] == 22
+
+
+def test_pre_lock_run_on_the_last_edge_outside_sets_locked_at_the_lock_time():
+    # 6 good updates on edges 5 to 10, the last at 12 ps: a count of 6 sets `locked` at edge 11,
+    # the lock time's, and a count of 5 at edge 10, before it
+    errors = np.concatenate([np.full(5, 50e-12), np.full(6, 12e-12), np.full(20, 1e-12)])
+    locked = np.zeros(errors.size, dtype=int)
+    assert lock_time.lock_entry(errors) == 11
+    found = lock_time.pre_lock(staircase_good(errors), locked, 11)
+    assert found["good_run"] == 5 and found["good_run_end"] == 9
+
+
+def test_pre_lock_checks_the_first_rise_against_the_tap_rule():
+    _, good, locked = pre_lock_case()
+    # a count of 3 is first reached on edge 12, so `locked` must first rise at 13
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(good, locked, 33, count=3)
+    locked = np.zeros_like(locked)
+    locked[13:] = 1
+    assert lock_time.pre_lock(good, locked, 33, count=3)["false_locks"] == 1
+    locked[13] = 0
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(good, locked, 33, count=3)
+    # a count never reached, and no rise
+    assert lock_time.pre_lock(good, np.zeros_like(locked), 33, count=50)["rises"] == []
+
+
+def test_pre_lock_rise_at_the_lock_edge_is_no_false_lock():
+    _, good, locked = pre_lock_case()
+    locked = np.zeros_like(locked)
+    locked[33:] = 1
+    assert lock_time.pre_lock(good, locked, 33)["false_locks"] == 0
+    locked[32:] = 1
+    assert lock_time.pre_lock(good, locked, 33)["false_locks"] == 1
+
+
+def test_pre_lock_pfd_off_ends_a_run_and_no_lock_counts_all():
+    errors, _, locked = pre_lock_case()
+    errors[25] = math.nan
+    good = staircase_good(errors)
+    assert lock_time.pre_lock(good, locked, 33)["good_run"] == 7
+    found = lock_time.pre_lock(good, locked, None)
+    assert found["false_locks"] == 2 and found["good_run"] == 40
+
+
+@pytest.mark.parametrize("good, locked, entry", [
+    ([1, 1], [0, 1, 1], 0),
+    ([], [], 0),
+    ([1, 1], [0, 2], 0),
+    ([1, 2], [0, 1], 0),
+    ([1, 1], [0.0, 0.5], 0),
+    ([0.5, 1], [0, 1], 0),
+    (["a", "b"], [0, 1], 0),
+    ([1, 1], [0, 1], 3),
+    ([1, 1], [0, 1], -1),
+    ([1, 1], [0, 1], 1.0),
+])
+def test_pre_lock_garbled_input_fails(good, locked, entry):
+    with pytest.raises(lock_time.LockError):
+        lock_time.pre_lock(good, locked, entry)
+
+
+def test_pick_counts_false_locks_and_the_longest_run_both_orders():
+    for order in ((4, 30), (30, 4)):
+        runs = {n: fake_run(n, (5e-12, -5e-12), [0.5, 0.4, 0.4, 0.4, 0.5]) for n in (8, 15)}
+        for run, longest in zip(runs.values(), order):
+            for phase in lock_time.PHASES:
+                run[phase] |= {"good_run": 2, "false_locks": 0}
+            run["reload_slow"] |= {"good_run": longest, "false_locks": 1 if longest == 30 else 0}
+        figures = lock_time.pick(runs)
+        assert figures["false_locks"] == 1 and figures["false_lock_phases"] == 10
+        assert figures["pre_lock_run"] == 30
+        n = 8 if order[0] == 30 else 15
+        assert figures["pre_lock_run_case"] == f"N = {n}, reload, table x1.003"
+        lines = lock_time.figure_lines(figures, 64)
+        assert "false_locks = 1 " in lines[2] and "pre_lock_run = 30 " in lines[3]
+        assert "64 is 34 above it, 2.13 times it" in lines[3]
+
+
+def test_pick_without_runs_of_updates_prints_no_false_locks():
+    runs = {10: fake_run(10, (-2e-12,), [0.5, 0.4, 0.4, 0.4])}
+    figures = lock_time.pick(runs)
+    assert "false_locks" not in figures and len(lock_time.figure_lines(figures)) == 2
+
+
+def test_analyse_counts_false_locks_from_the_tap_pin():
+    count = lock_time.LOCK_COUNT
+    starts, entries = [5, 300, 600, 900], [120, 500, 700, 950]
+    waves = lock_waves(starts, entries, 1200)
+    time = waves["time"]
+    edge = ((time - lock_time.FIRST_EDGE) // lock_time.T_REF).astype(int)
+    # in the reload 12 ps (2 taps) for count + 10 edges before its lock, of which the last,
+    # outside the window, does not count: `locked` rises 10 edges before the lock, elsewhere
+    # count edges after it, as the tap rule sets it
+    waves["perr"] = np.where((edge >= 490 - count) & (edge < 500), 12e-3, waves["perr"])
+    lock_at = np.zeros(edge.size, dtype=bool)
+    for start, entry, stop in zip(starts, entries, starts[1:] + [1200]):
+        rise = 490 if start == 300 else entry + count
+        lock_at |= (edge >= rise) & (edge < stop)
+    waves["locked"] = np.where(lock_at, VDD, 0.0)
+    assert "good_run" not in lock_time.analyse(waves, VDD)["reload"]
+    # the thermometer's third tap, high from 3 taps (17.4 ps) on
+    waves[lock_time.TAP_PIN] = np.where(np.abs(waves["perr"]) > 3 * STEP * 1e9, VDD, 0.0)
+    result = lock_time.analyse(waves, VDD)
+    assert [result[phase]["false_locks"] for phase in lock_time.PHASES[:4]] == [0, 1, 0, 0]
+    assert [result[phase]["good_run"] for phase in lock_time.PHASES[:4]] == [0, count + 9, 0, 0]
+    # the pin, not the error, sets the reading: one tap high in the reload's run splits it
+    split = waves[lock_time.TAP_PIN].copy()
+    split[edge == 490 - count + 4] = VDD
+    with pytest.raises(lock_time.LockError):
+        lock_time.analyse(waves | {lock_time.TAP_PIN: split}, VDD)
+    # `locked` a cycle off the tap rule fails
+    waves["locked"] = np.where(lock_at | (edge == 489), VDD, 0.0)
+    with pytest.raises(lock_time.LockError):
+        lock_time.analyse(waves, VDD)
 
 # reference phase step of the loop bench's behavioural run
 

@@ -24,7 +24,7 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | | 13:7 | fine code in use: the search register during a search, else the integer part of the PI code | 64 |
 | 5 | MANUAL | read/write | 6:0 | band for manual mode | 64 |
 | | | | 13:7 | fine code for manual mode, integer part | 64 |
-| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2 | 64 |
+| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is the lowest with margin against a false lock (below) | 64 |
 | | | | 11:8 | loss-of-lock count, 1 to 15 updates with taps > 2 (clears `locked`) or cycles outside the window (sets `lol`) | 4 |
 | 7 | MANFRAC | read/write | 14:0 | fine code fraction for manual mode (bits 14:10 reach the sigma-delta, 9:0 are guard bits) | 0 |
 | 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN, 0 to 7 (a write outside is refused) | 0 |
@@ -39,6 +39,8 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 Addresses 14 and 15 read as zero.
 
 The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that lowers a count below a running one ends that count at the next update.
+
+The lock count's reset value, 64, is the lowest with margin against a false lock, a rise of `locked` while the PFD error will still leave ±10 ps: a count has margin when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in any lock run of the model bench at tt, ss and ff. Those runs are the approach just before each lock time, between the ±10 ps window and three taps, and the longest is 32 updates at ss (N = 15, reload into the table moved ×1.003), against 15 to 17 at tt and 7 at ff, so in those runs any count above 32 gives none (SNIPE model bench, False locks; model). The lock time does not depend on the count. The first lock also switches the loop to LOCKGAIN, and a count below 61 switches at ff before GAIN's pull-in has ended, which lengthens the loop bench's settling run there (failure note on the loop bench's CPU, attempt 34).
 
 ## Gains
 
