@@ -547,6 +547,8 @@ def control_section(lines, corner, tstop, tmax, saves, outfile, osdi=False, trto
     control.append(f"save {' '.join(saves)}")
     # uic: the operating point of the whole ring and its dynamic flops does not converge
     control += [f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic",
+                # iterations, accepted and rejected points in the log, also after an abort
+                "rusage all",
                 "set wr_singlescale",
                 f"wrdata {outfile} {' '.join(saves)}",
                 "quit", ".endc", ".end"]

@@ -357,6 +357,13 @@ def test_control_section_options():
     assert options(trtol=0.3) == [".options method=trap abstol=1e-10 trtol=0.3"]
 
 
+def test_control_section_prints_iterations():
+    lines = snipe_bench.control_section([], SimpleNamespace(), 1e-9, 4e-12, ["v(a)"], "a.txt")
+    tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    # right after the one tran, so an aborted run prints its count too
+    assert len(tran) == 1 and lines[tran[0] + 1] == "rusage all"
+
+
 @pytest.mark.parametrize("behavioural", [True, False])
 def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
     decks = []
