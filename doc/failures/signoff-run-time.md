@@ -51,3 +51,7 @@ Cause: with the detector ahead, the loop, model and detector benches (about 38,8
 ## The same order again, with the spacing bench outside
 
 The clean-clone `.ci/run` of commit 84dd071 (the benches of cdb994f, the detector's runs with the single decks, and the spacing bench outside the sign-off as `make spacing`) took 7411 s, 123.5 minutes, and 878 CPU-minutes, and ended SIGNOFF OPEN with every figure of the run of cdb994f to the printed digit but one (README, Results). Its yardstick took 36.6 s alone. The benches took 49,850 s of CPU, the spec stage 6830 s and the fault stage 281 s; the loop's chain at ff was 5518 s. At the 53rd minute of the spec stage the loop's six settling and transistor runs and two of the model's runs held the eight slots; the dco, tdc, divider and detector runs not started in the first minute (the dco tables were) waited behind them, and the detector's last rounds ended the stage. The sign-off itself passed, but the run took 3.5 minutes more than CI's limit on this machine. Open, as above: the CPU. The spacing bench (about 4900 s) and the power and flow benches wait for that room.
+
+## Step control on the transistor decks
+
+Levers on the loop's transistor decks tried against DR39 (failure note on the ff restart fit at trtol 1), development runs of the tree of commit ada22c9. `trtol=1` takes 65% of the iterations of 0.2 on the tt restart fit, but the ff restart fit stops at 13.36 ns, also with `rshunt=1e10` and with a dummy load on the TDC's last tap (10.61 ns); not kept. `itl4=30` leaves every point of the tt restart fit as it was, so no rejected point is a Newton limit; not kept. A looser `trtol` up to each TDC event and a tighter one around it cannot be had, since ngspice 45 keeps the step control of the `tran` through `stop` and `resume`. The ring's period still moves by 0.05 ps a halving of `trtol` at 0.05, so a setting that converges it to 0.01 ps costs over 1.5 times the iterations of 0.2; not taken. Kept: `trtol=0.5` on the restart fit and the transistor run, which ran to their ends at tt, ss and ff with every figure inside its limit, at 73%, 83% and 73% of the restart fit's iterations of 0.2 and 72% of the tt transistor run's. The settling decks keep 0.2: 0.3 stopped at ff (failure note on the ff settling-run abort), and no mend of the ff stop that would let them go looser was found, so no settling run was made at a looser setting.
