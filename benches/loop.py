@@ -31,11 +31,12 @@ STEP_CYCLE = HELD_CYCLES + 1
 # 80 steps a DCO period; the restart fit takes the same, so the word and offset match the runs
 TRANSISTOR_TMAX = 4e-12
 SETTLE_TMAX = 4e-12
-# at the default trtol a whole TDC tap edge passes in one step, and at ff Newton then fails at
-# every smaller one (see the failure notes on the ff aborts); the settling decks, whose model
-# phases switch beside the taps, stopped at ff at 0.3 too, and the transistor run at tt with
-# the freqdet arbiter
-TRTOL = 0.2
+# At trtol 1 the end of the TDC line and the divider's count edge pass in one step at ff, and
+# Newton then fails at every smaller one; 0.5 runs at every corner. The ring's period is not
+# converged at any trtol tried (0.05 ps a halving below 0.2), so the restart fit and the
+# transistor run share this one setting (failure note on the ff restart fit at trtol 1).
+TRTOL = 0.5
+# the settling decks, whose model phases switch beside the taps, stopped at ff at 0.3
 SETTLE_TRTOL = 0.2
 # the sparse solver's figures in about 15% less CPU
 KLU = True
