@@ -6,7 +6,7 @@ The transistor decks (restart fit and transistor run) ran trap at `trtol=0.2` (S
 
 Development run of the ff restart fit of the tree of commit ada22c9 (block fits of that tree, KLU, 4 ps limit, `trtol=1`, every node saved from 13.0 ns): six "singular matrix: check node n.xcore.xrt.xob.n3#t" warnings (an internal node of the retime's output buffer), then the stop at 13.3600 ns. The compared reference edge is at 13.221 ns and fb comes some 300 ps later (the restart offset), so the TDC line runs to its end: `up` rises at 13.275 ns, the line starts at 13.281 ns, and taps 10, 13, 15, 16 and 17 cross half supply at 13.331, 13.344, 13.353, 13.358 and 13.359 ns. The divider's `clk_sd` falls at 13.353 ns and its count flop `xdiv.xc2` switches at 13.358 ns. The last accepted step is a whole 4 ps one: in it tap 17 falls by 0.45 V, the inner node of its tap inverter by 0.52 V and that of `xc2` by 0.40 V, tap 16 rises by 0.29 V, and sample flops 13 and 15 switch. From there Newton fails at every step down to the minimum.
 
-The taps are 16-fin SLVT inverters with 800 ohm outputs, the stiffest nodes of the deck; at ff (-40 C) their edges take about a picosecond, and the last tap drives only its wire. The truncation-error bound of a charge is the larger of its own charge and ngspice's floor (`chgtol`, 1e-14 C) times `reltol` and `trtol`, and the floor is 10 to 30 times the charge of these nodes, so their edges pass inside one step once `trtol` is loose. The stop comes where the end of the line meets the divider's count edge in the same step; at tt and ss they lie apart. It is not one node: a dummy load on the last tap (attempt 3) moved the stop to another cycle and another flop, and the earlier stops at 0.5 and with `xmu` (failure note on the loop bench's CPU, attempts 11 and 14) were at the divider's dummy load and the PFD's sign flop.
+The taps are 16-fin SLVT inverters with 800 ohm outputs, the stiffest nodes of the deck; at ff (-40 C) their edges take a few picoseconds (taps 16 and 17 cross half supply 1.1 ps apart), and the last tap drives only its wire. The truncation-error bound of a charge is the larger of its own charge and ngspice's floor (`chgtol`, 1e-14 C) times `reltol` and `trtol`, and the floor is 10 to 30 times the charge of these nodes, so their edges pass inside one step once `trtol` is loose. The stop comes where the end of the line meets the divider's count edge in the same step; at tt and ss they lie apart. It is not one node: a dummy load on the last tap (attempt 3) moved the stop to another cycle and another flop, and the earlier stops at 0.5 and with `xmu` (failure note on the loop bench's CPU, attempts 11 and 14) were at the divider's dummy load and the PFD's sign flop.
 
 Attempts at ff, each the restart-fit deck with one change:
 
