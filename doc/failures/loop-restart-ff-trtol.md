@@ -59,3 +59,5 @@ Fix: the transistor decks take `trtol=0.5`, the restart fit and the transistor r
 | CPU: transistor run (s), four runs side by side | 2430 | | 2253 | | 2965 | |
 
 Every restart fit and transistor run ran to its end at every corner, with no "singular matrix" warning, and each figure stays inside its limit (DJ 5 ps, agreement 20%). The restart fits take 73%, 83% and 73% of the iterations of 0.2 at tt, ss and ff, and the tt transistor run 72% of the one of DR39, so the aim of two thirds is missed by 5 to 16 points, and the aim of a converged period is missed at every setting tried, 0.2 included. The drift stays within 0.27 ps a cycle, since the word comes from the same step control. The figures move by as much as at `trtol=0.4` before (failure note on the loop bench's CPU, attempt 16); with the period moving 0.05 ps a halving of `trtol`, a move of that size is the step control's, at 0.2 as at 0.5. At 0.3 the tt transistor run of commit 3021693 stopped (failure note on the tt transistor run), so 0.5 holds on these decks' trajectories and not by a margin: a change of the transistor decks is run at every corner before it lands.
+
+The tt transistor run at `trtol=0.1` (same form, from the 0.1 restart fit above) took 229,067 iterations (127% of DR39's at 0.2; 48,253 accepted, 23,178 rejected) and 4236 s of CPU, and gave start error -0.10 ps, drift 0.153 ps a cycle, step cycles 41.2 to 25.5 ps, `dj_pp_ps` 1.93 (1.35 fitted), `agreement_pct` 1.8 (raw 4.4, Python 2.8). Against it, 0.2 moves DJ by +0.34 ps and agreement by +0.8 points, 0.5 by +0.18 ps and +1.6 points: the transistor figures are not converged at 0.2 either.
