@@ -55,3 +55,7 @@ The clean-clone `.ci/run` of commit 84dd071 (the benches of cdb994f, the detecto
 ## Band and ratio pins without kit buffers
 
 Lever, commit 2561545: the loop's transistor decks (restart fit and transistor run) drive the band and ratio pins, which hold their register values from the writes on, from the logic's bridge through 500 Ω in place of 11 kit buffers; the fine pins, `arm`, `mode` and `enable` keep theirs. The deck holds 1510 devices against 1620, and 5261 circuit equations against 6746 with the buffers' extracted nets. The restart fit at tt, run alone from the block fits of the bench's `--only fit` run of 17d1675 on the same shared machine (yardstick 35.1 s), took 750 s of CPU (21.4 units) and 39,648 Newton iterations at 8677 accepted points, against 794 s (22.6 units) in that run and 39,652 iterations at 8686 points (SNIPE design review, DR39), so 5.5% less CPU at the same iterations. Its offset is 347.161 against 347.108 ps and its word 62.2438 against 62.2719: the three fb edges move by −0.003 to +0.068 ps, the step control's scatter at trtol 0.2, and the word reads the second fb interval alone (6.7 fs a DCO period), while the mean period over both intervals moves by 0.75 fs (0.003 LSB). The transistor run from that word, in the same deck (3035 s, 179,720 iterations at 38,162 points, no run of the old deck beside it), gave start error −0.09 ps, drift 0.117 ps a cycle, DJ 2.15 ps (1.39 fitted), `agreement_pct` 4.1 (raw 5.6) and `agreement_python_pct` 2.3, against −0.03, 0.194, 2.27 (1.44), 2.6 (5.5) and 3.2 in the clean-clone run of cdb994f (README): the lower word takes 0.07 ps a cycle off the drift, as 0.028 LSB does, and every row stays met. Over three corners that is about 17 of the transistor decks' 315 units. Left as they are, since their benches judge sub-picosecond figures that only reruns at three corners would show unmoved: the block fits' DCO deck (n always and band in the fine run static, 110 of its 746 devices on buffers) and the detector's rig, whose codes ride on two shared buffers (20 of 952 devices) and whose free runs hold `hold`, `restart`, `mode` and `arm` on buffers too (70 of 620).
+
+## Step control on the transistor decks
+
+Levers on the loop's transistor decks tried against DR39 (failure note on the ff restart fit at trtol 1), development runs of the tree of commit ada22c9. `trtol=1` takes 65% of the iterations of 0.2 on the tt restart fit, but the ff restart fit stops at 13.36 ns, also with `rshunt=1e10` and with a dummy load on the TDC's last tap (10.61 ns); not kept. `itl4=30` leaves every point of the tt restart fit as it was, so no rejected point is a Newton limit; not kept. A looser `trtol` up to each TDC event and a tighter one around it cannot be had, since ngspice 45 keeps the step control of the `tran` through `stop` and `resume`. The ring's period still moves by 0.05 ps a halving of `trtol` at 0.05, so a setting that converges it to 0.01 ps costs over 1.5 times the iterations of 0.2; not taken. Kept: `trtol=0.5` on the restart fit and the transistor run, which ran to their ends at tt, ss and ff with every figure inside its limit, at 73%, 83% and 73% of the restart fit's iterations of 0.2 and 72% of the tt transistor run's. The settling decks keep 0.2: 0.3 stopped at ff (failure note on the ff settling-run abort), and no mend of the ff stop that would let them go looser was found, so no settling run was made at a looser setting.
