@@ -45,7 +45,7 @@ The restart fit at the other corners (same form):
 
 ## Result
 
-Fix: the transistor decks take `trtol=0.5`, the restart fit and the transistor run alike; the settling decks keep 0.2. Development runs of the tree of commit ada22c9 with `trtol=0.5` on the transistor decks (block fits of that tree, the restart fits above, then the transistor run and the behavioural step run; no settling run, whose decks are unchanged), with the clean-clone run of cdb994f beside them (README, Results):
+Candidate, measured and not yet kept: `trtol=0.5` on the transistor decks, the restart fit and the transistor run alike, with the settling decks at 0.2. Development runs of the tree of commit ada22c9 with `trtol=0.5` on the transistor decks (block fits of that tree, the restart fits above, then the transistor run and the behavioural step run; no settling run, whose decks are unchanged), with the clean-clone run of cdb994f beside them (README, Results):
 
 | Figure | tt, `trtol=0.5` | tt, cdb994f | ss, `trtol=0.5` | ss, cdb994f | ff, `trtol=0.5` | ff, cdb994f |
 |---|---|---|---|---|---|---|
@@ -61,3 +61,5 @@ Fix: the transistor decks take `trtol=0.5`, the restart fit and the transistor r
 Every restart fit and transistor run ran to its end at every corner, with no "singular matrix" warning, and each figure stays inside its limit (DJ 5 ps, agreement 20%). The restart fits take 73%, 83% and 73% of the iterations of 0.2 at tt, ss and ff, and the tt transistor run 72% of the one of DR39, so the aim of two thirds is missed by 5 to 16 points, and the aim of a converged period is missed at every setting tried, 0.2 included. The drift stays within 0.27 ps a cycle, since the word comes from the same step control. The figures move by as much as at `trtol=0.4` before (failure note on the loop bench's CPU, attempt 16); with the period moving 0.05 ps a halving of `trtol`, a move of that size is the step control's, at 0.2 as at 0.5. At 0.3 the tt transistor run of commit 3021693 stopped (failure note on the tt transistor run), so 0.5 holds on these decks' trajectories and not by a margin: a change of the transistor decks is run at every corner before it lands.
 
 The tt transistor run at `trtol=0.1` (same form, from the 0.1 restart fit above) took 229,067 iterations (127% of DR39's at 0.2; 48,253 accepted, 23,178 rejected) and 4236 s of CPU, and gave start error -0.10 ps, drift 0.153 ps a cycle, step cycles 41.2 to 25.5 ps, `dj_pp_ps` 1.93 (1.35 fitted), `agreement_pct` 1.8 (raw 4.4, Python 2.8). Against it, 0.2 moves DJ by +0.34 ps and agreement by +0.8 points, 0.5 by +0.18 ps and +1.6 points: the transistor figures are not converged at 0.2 either.
+
+Not kept yet: the runs above are of the deck with a kit buffer on every control pin. The deck now drives its band and ratio pins through 500 Ω (failure note on the sign-off's run time, Band and ratio pins without kit buffers), which moves every step of the trajectory, and `trtol=0.3` had run at tt on one deck and stopped on the next (failure note on the tt transistor run). So 0.5 is kept only after the restart fit and the transistor run at tt, ss and ff have run to their ends on the present deck; until then every loop deck keeps `trtol=0.2`, which has run at every corner in every sign-off run since it was set.
