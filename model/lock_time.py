@@ -131,7 +131,10 @@ def pre_lock(good, locked, entry, count=None):
     before the lock time when a run that ends before the lock time's last edge outside the window
     reaches C: that count gives a false lock. A run that ends on that edge sets `locked` at the
     lock time, so only the runs before it count.
-    With count, the phase's first rise must come where the tap rule at that count sets it.
+    With count, rise_gap is the edges from where the tap rule at that count, on this reading,
+    sets the first rise to where the logic set it (0 where they agree, None where either has
+    none): the model's tap pin is read at the fall, and an error on a tap's edge can read one
+    side there and the other in the logic.
     """
     good = np.asarray(good)
     locked = np.asarray(locked)
@@ -160,11 +163,10 @@ def pre_lock(good, locked, entry, count=None):
                 expected = index + 1
                 break
         first = int(rises[0]) if rises.size else None
-        if first != expected:
-            raise LockError(f"`locked` first rises at edge {first}, the tap rule at a count of"
-                            f" {count} at edge {expected}")
+        gap = (first - expected if first is not None and expected is not None
+               else 0 if first == expected else None)
     return {"false_locks": int(np.sum(rises < entry)), "good_run": longest, "good_run_end": end,
-            "rises": rises.tolist()}
+            "rises": rises.tolist()} | ({"rise_gap": gap} if count is not None else {})
 
 
 # race start offset
@@ -586,6 +588,9 @@ def pick(runs):
         figures["false_lock_phases"] = len(phases)
         figures["pre_lock_run_case"], figures["pre_lock_run"] = worst(
             {case: entry["good_run"] for case, entry in phases.items()})
+        # phases whose reading puts the first rise elsewhere than the logic did
+        figures["rise_off"] = sorted(case for case, entry in phases.items()
+                                     if entry.get("rise_gap", 0) != 0)
     return figures
 
 
@@ -650,7 +655,10 @@ def figure_lines(figures, count=LOCK_COUNT):
                   f"pre_lock_run = {longest} (model, longest run of updates with taps <="
                   f" {LOCK_TAPS} before a lock time, worst: {figures['pre_lock_run_case']}; a lock"
                   f" count above it gives no false lock, the reset count {count} is"
-                  f" {count - longest} above it{margin})"]
+                  f" {count - longest} above it{margin})",
+                  f"pre_lock_reading_off = {len(figures['rise_off'])} (model, phases whose tap"
+                  f" reading sets the first rise at another edge than the logic"
+                  f"{': ' + ', '.join(figures['rise_off']) if figures['rise_off'] else ''})"]
     return lines
 
 

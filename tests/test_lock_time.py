@@ -461,17 +461,19 @@ def test_pre_lock_run_on_the_last_edge_outside_sets_locked_at_the_lock_time():
 
 def test_pre_lock_checks_the_first_rise_against_the_tap_rule():
     _, good, locked = pre_lock_case()
-    # a count of 3 is first reached on edge 12, so `locked` must first rise at 13
-    with pytest.raises(lock_time.LockError):
-        lock_time.pre_lock(good, locked, 33, count=3)
+    # a count of 3 is first reached on edge 12, so the tap rule sets the first rise at 13
+    first = lock_time.pre_lock(good, locked, 33, count=3)
+    assert first["rise_gap"] == first["rises"][0] - 13 != 0
     locked = np.zeros_like(locked)
     locked[13:] = 1
-    assert lock_time.pre_lock(good, locked, 33, count=3)["false_locks"] == 1
+    found = lock_time.pre_lock(good, locked, 33, count=3)
+    assert found["false_locks"] == 1 and found["rise_gap"] == 0
     locked[13] = 0
-    with pytest.raises(lock_time.LockError):
-        lock_time.pre_lock(good, locked, 33, count=3)
+    assert lock_time.pre_lock(good, locked, 33, count=3)["rise_gap"] == 1
     # a count never reached, and no rise
-    assert lock_time.pre_lock(good, np.zeros_like(locked), 33, count=50)["rises"] == []
+    never = lock_time.pre_lock(good, np.zeros_like(locked), 33, count=50)
+    assert never["rises"] == [] and never["rise_gap"] is None
+    assert "rise_gap" not in lock_time.pre_lock(good, locked, 33)
 
 
 def test_pre_lock_rise_at_the_lock_edge_is_no_false_lock():
@@ -556,12 +558,13 @@ def test_analyse_counts_false_locks_from_the_tap_pin():
     # the pin, not the error, sets the reading: one tap high in the reload's run splits it
     split = waves[lock_time.TAP_PIN].copy()
     split[edge == 490 - count + 4] = VDD
-    with pytest.raises(lock_time.LockError):
-        lock_time.analyse(waves | {lock_time.TAP_PIN: split}, VDD)
-    # `locked` a cycle off the tap rule fails
+    assert lock_time.analyse(waves | {lock_time.TAP_PIN: split}, VDD)["reload"]["rise_gap"] != 0
+    assert [result[phase]["rise_gap"] for phase in lock_time.PHASES[:4]] == [0, 0, 0, 0]
+    # `locked` a cycle before the tap rule: the gap counts edges, with its sign
     waves["locked"] = np.where(lock_at | (edge == 489), VDD, 0.0)
-    with pytest.raises(lock_time.LockError):
-        lock_time.analyse(waves, VDD)
+    assert lock_time.analyse(waves, VDD)["reload"]["rise_gap"] == -1
+    waves["locked"] = np.where(lock_at & (edge != 490), VDD, 0.0)
+    assert lock_time.analyse(waves, VDD)["reload"]["rise_gap"] == 1
 
 # reference phase step of the loop bench's behavioural run
 
