@@ -472,7 +472,10 @@ def test_pre_lock_checks_the_first_rise_against_the_tap_rule():
     assert lock_time.pre_lock(good, locked, 33, count=3)["rise_gap"] == 1
     # a count never reached, and no rise
     never = lock_time.pre_lock(good, np.zeros_like(locked), 33, count=50)
-    assert never["rises"] == [] and never["rise_gap"] is None
+    assert never["rises"] == [] and never["rise_gap"] == 0
+    risen = np.zeros_like(locked)
+    risen[20:] = 1
+    assert lock_time.pre_lock(good, risen, 33, count=50)["rise_gap"] is None
     assert "rise_gap" not in lock_time.pre_lock(good, locked, 33)
 
 

@@ -59,12 +59,12 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | settling run: `locked` from cycle (lock rule held at, run and loop model's latest) | 75 (74, 75) | 72 (71, 72) | 79 (78, 78) | | `loop`, model oscillator and divider |
 | settled test over 16 updates after the switch to LOCKGAIN: compared cycles, readings late and early, error trend (ps a cycle), integrator move (LSB) | 85 to 100, 10 and 6, 0.028, -0.004 | 81 to 96, 5 and 11, -0.041, 0.006 | 85 to 100, 3 and 13, 0.053, 0.010 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
 | settling run: mean error over the last 16 cycles (ps) | +0.72 | +0.32 | +0.57 | | `loop`, model oscillator and divider |
-| transistor run start error (ps), drift (ps a cycle) | -0.03, 0.19 | -0.27, 0.15 | -0.81, -0.03 | ±4, 0.5 | `loop` |
+| transistor run start error (ps), drift (ps a cycle) | -0.09, 0.12 | -0.26, 0.16 | -0.26, 0.06 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.27; 1.44 | 3.08; 1.94 | 0.59; 0.59 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step, against the same step on the lock-time models, each less its held cycles' line (%); raw | 2.6; 5.5 | 4.1; 4.3 | 1.4; 4.5 | ≤ 20 | `loop`, transistors and behavioural model |
-| the same against the Python reference-cycle model from the state of cycle 10 (%) | 3.2 | 5.1 | 1.4 | | `loop`, transistors and loop model |
-| transistor deck | 1620 devices | | | | `loop` |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.15; 1.39 | 3.18; 1.88 | 0.75; 0.75 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step, against the same step on the lock-time models, each less its held cycles' line (%); raw | 4.1; 5.6 | 4.0; 4.7 | 1.7; 1.2 | ≤ 20 | `loop`, transistors and behavioural model |
+| the same against the Python reference-cycle model from the state of cycle 10 (%) | 2.3 | 8.0 | 3.0 | | `loop`, transistors and loop model |
+| transistor deck | 1510 devices | | | | `loop` |
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). Its length comes from the loop model's lock cycle, the window, the code latency and a margin of one debug frame, so that the window lies wholly after the logic's switch from GAIN to LOCKGAIN at its lock (DR26, the loop page's Settling start); a run that has not settled runs again only by the cycles that it lacks. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
@@ -141,7 +141,7 @@ The machine needs ngspice 45 with OSDI and d_cosim, xschem, OpenVAF, Verilator, 
     make loop
     make check
 
-`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit cdb994f: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
+`make loop` builds everything and runs the closed loop at the typical corner, printing the lock and jitter figures and writing `doc/plots/lock_transient.png`. The plot in the tree is the one that the loop bench wrote at tt in the clean-clone run of commit b8bed6b: the settling run (model oscillator and divider around the transistor pfd_tdc, retime and freqdet) on the left, and on the right the transistor run with the same 40 ps step on the lock-time models beside it:
 
 ![Lock transient at tt](doc/plots/lock_transient.png) `make model` runs the model bench at the typical corner (lock times, bandwidth, peaking and the jitter estimate), and `make noise` and `make lock` run its noise budget and lock-time model alone. `make spacing` runs the spacing bench at every corner and both wire settings, outside the sign-off, and prints each run's figures (logs in `build/work/spacing-logs`). `make flow-bench` runs the flow bench, outside the sign-off: the stock OpenROAD flow on `snipe_ctrl` from nothing (`make flow`, four cores by default, `NUM_CORES`), its routing and slack figures and the routed logic's power at TT (log in `build/work/flow-bench.log`). `make detector-ratios` runs the detector bench at every divide ratio from 8 to 15 at one corner (`CORNER=ss` by default) and ends with a table of its cases (the frequency detector page, Every divide ratio). `make check` is the test command: it runs the yardstick (`make yardstick`, Run time above) alone on the machine, then the project's own tests and then `signoff run` on every configuration in `signoff/`.
 

@@ -101,9 +101,9 @@ A run that ends unsettled goes on only by what it lacks. If its window started b
 
 ## Results
 
-### Clean-clone run of commit cdb994f
+### Clean-clone run of commit b8bed6b
 
-The loop bench in the clean-clone `.ci/run` of commit cdb994f at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit, and the lock-time models in the behavioural restart fit and step run. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run and the behavioural step run 0x141A in both words, the restart fits 0x0000.
+The loop bench in the clean-clone `.ci/run` of commit b8bed6b at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit, and the lock-time models in the behavioural restart fit and step run. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run and the behavioural step run 0x141A in both words, the restart fits 0x0000.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -111,18 +111,18 @@ The loop bench in the clean-clone `.ci/run` of commit cdb994f at tt, ss and ff, 
 | settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 104; 75 (74, 75) | 100; 72 (71, 72) | 104; 79 (78, 78) |
 | settling run: last 16 errors (ps), mean (ps) | +0.3 to +1.1, +0.72 | -0.4 to +1.0, +0.32 | +0.1 to +1.1, +0.57 |
 | settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 85 to 100; 10 and 6, 0.028, -0.0039 | 81 to 96; 5 and 11, -0.041, 0.0059 | 85 to 100; 3 and 13, 0.053, 0.0098 |
-| transistor restart fit: word, offset | 62.272, 347.1 ps | 106.735, 229.2 ps | 72.925, 297.4 ps |
+| transistor restart fit: word, offset | 62.244, 347.2 ps | 106.722, 229.3 ps | 72.971, 292.1 ps |
 | behavioural restart fit: word, offset | 62.187, 342.8 ps | 106.683, 257.5 ps | 72.803, 298.5 ps |
-| transistor run: start error (ps), drift (ps a cycle) | -0.03, 0.194 | -0.27, 0.148 | -0.81, -0.030 |
-| transistor run: step cycles 11 to 20 (ps) | 41.3 to 25.6 | 41.3 to 21.0 | 38.6 to 27.1 |
+| transistor run: start error (ps), drift (ps a cycle) | -0.09, 0.117 | -0.26, 0.164 | -0.26, 0.062 |
+| transistor run: step cycles 11 to 20 (ps) | 40.3 to 25.3 | 41.4 to 19.5 | 40.0 to 28.3 |
 | behavioural step run: held cycles; step cycles (ps) | -0.9 to +0.3; 40.3 to 24.0 | -1.9 to +0.6; 39.9 to 20.6 | -0.6 to -0.0; 40.0 to 28.4 |
-| `locked`, `dj_pp_ps` (fitted grid) | 1, 2.27 (1.44) | 1, 3.08 (1.94) | 1, 0.59 (0.59) |
-| `agreement_pct`; raw; `agreement_python_pct` | 2.6; 5.5; 3.2 | 4.1; 4.3; 5.1 | 1.4; 4.5; 1.4 |
-| devices, transistor deck | 1620 | 1620 | 1620 |
-| CPU: restart fit, settling run, transistor run, behavioural runs (s) | 790, 3127, 3379, 4 | 650, 2947, 2511, 4 | 1011, 3238, 3908, 5 |
-| `cpu_s`, `cpu_chain_s` (s); in yardstick units | 8073, 4476; 160.2, 88.8 | 6836, 3416; 135.6, 67.8 | 9008, 5304; 178.7, 105.3 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 2.15 (1.39) | 1, 3.18 (1.88) | 1, 0.75 (0.75) |
+| `agreement_pct`; raw; `agreement_python_pct` | 4.1; 5.6; 2.3 | 4.0; 4.7; 8.0 | 1.7; 1.2; 3.0 |
+| devices, transistor deck | 1510 | 1510 | 1510 |
+| CPU: restart fit, settling run, transistor run, behavioural runs (s) | 635, 3286, 3074, 3 | 483, 2987, 2407, 4 | 776, 3420, 3616, 4 |
+| `cpu_s`, `cpu_chain_s` (s); in yardstick units | 7664, 3964; 177.7, 91.9 | 6497, 3352; 150.6, 77.7 | 8533, 4728; 197.9, 109.6 |
 
-The loop locks on transistors at every corner, and every loop row is met: DJ within 0.59 to 3.08 ps against 5 ps, and the transistors' step response within 1.4 to 4.1% of the behavioural model's against 20%. Every settling run settled at its first length, with its window wholly after the logic's switch to LOCKGAIN. The CPU figures are those of the slowest machine of this kind seen yet (yardstick 50.4 s, README, Run time); the transistor figures equal those of the clean-clone run of 8a4eb11 to the printed digit. The lock transient plot is that of the tt run:
+The loop locks on transistors at every corner, and every loop row is met: DJ within 0.75 to 3.18 ps against 5 ps, and the transistors' step response within 1.7 to 4.1% of the behavioural model's against 20%. Every settling run settled at its first length, with its window wholly after the logic's switch to LOCKGAIN. The deck drives its band and ratio pins through 500 Ω from the logic's bridge (110 devices fewer than with kit buffers), which moves the transistor figures within their limits; the settling runs, whose deck is unchanged, give the figures of the earlier runs to the printed digit. The run's yardstick took 43.1 s (README, Run time). The lock transient plot is that of the tt run:
 
 ![Lock transient at tt](plots/lock_transient.png)
 
