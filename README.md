@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit cdb994f, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. The commits after cdb994f change documents and the plots taken from that run; the detector's runs were put ahead of the single decks in the run pool and then taken back (Run time). A later clean-clone run of commit 7dbe534, on a machine slower under load, ended SIGNOFF FAIL on a time-out of the dco bench at tt and gave every other figure of the tables within one unit of the last printed digit (Run time). The clean-clone run of commit 84dd071, the same design with the spacing bench outside the sign-off, ended SIGNOFF OPEN with the same 36 of 52 items, faults 2 of 2 caught and pytest 800 passed, and gave every figure of the tables equal to the printed digit but for the divider replica error at ff (0.54 against 0.53 ps); it took 123.5 minutes (Run time). The run of cdb994f ended SIGNOFF OPEN (every failed item is on the pending list): lock PASS, spec 36 of 52 items passed, faults 2 of 2 caught, and pytest passed 785 tests. `make check` took 115.8 minutes (6946 s: spec stage 6458 s, faults 152 s) and 830 CPU-minutes (818m35 user, 11m39 sys), on the slowest machine of this kind seen yet: the yardstick took 50.4 s there against 40.6 s on the slower machine of the architecture's Run time table (Run time below).
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit b8bed6b, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate, except the model bench at ss, which stopped in that run on its lock runs' tap reading (failure note on the model bench at ss and the lock runs' tap reading): its rows keep the figures of the clean-clone run of cdb994f, the same decks. That run ended SIGNOFF FAIL for that stop alone: lock PASS, spec 31 of 52 items passed (the five model rows at ss gave no value, every other failed item is on the pending list), faults 2 of 2 caught, and pytest passed 859 tests; `.ci/run` took 6708 s (spec stage 6204 s, faults 192 s) and 796 CPU-minutes, with a yardstick of 43.1 s. The transistor deck drives its band and ratio pins through 500 Ω (the loop page), so the transistor-run figures are new; every other figure equals that of the run of cdb994f to the printed digit but the divider replica error at ff (0.54 against 0.53 ps) and the window's early edge at tt (38.7 against 38.8 ps). The commits after b8bed6b change the lock runs' reading (404b9f7, c125bd3) and documents.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | same three with doubled wire loads | 1.336, 9.99, 3.00 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
 | retime setup, hold margin (ps) | 114.8, 93.2 | 79.4, 125.5 | 137.5, 72.3 | ≥ 30 | `divider` |
-| divider replica error (ps) | 0.35 | 0.54 | 0.53 | ≤ 2 | `divider` |
+| divider replica error (ps) | 0.35 | 0.54 | 0.54 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.73, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
-| window errors; early, late window edge (ps) | 0; 38.8, 41.4 | 0; 43.5, 42.7 | 0; 36.3, 37.9 | 0; 32 to 48 | `window` |
+| window errors; early, late window edge (ps) | 0; 38.7, 41.4 | 0; 43.5, 42.7 | 0; 36.3, 37.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.0 | 0; 6.5 | 0; 6.7 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
@@ -68,7 +68,7 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). Its length comes from the loop model's lock cycle, the window, the code latency and a margin of one debug frame, so that the window lies wholly after the logic's switch from GAIN to LOCKGAIN at its lock (DR26, the loop page's Settling start); a run that has not settled runs again only by the cycles that it lacks. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). Against the clean-clone run of 544e465, freqdet's arbiter and loaded replica (DR20) and `trtol=0.2` on the transistor decks (failure note on the tt transistor abort) moved DJ on the reference's grid from 2.14, 3.20 and 1.65 ps to 2.27, 3.08 and 0.59 ps, and the detector's worst start offset from 6.3, 21.1 and 13.5 ps to 6.0, 6.5 and 6.7 ps. The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run on the tree of e79bb7f with the flow settings of b0d4211 (LVT cells, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (29.6 and 42.5 ps slow, 112.5 and 19.2 ps fast), and the routed logic takes 4.080 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run on the tree of e79bb7f with the flow settings of b0d4211 (LVT cells, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (29.6 and 42.5 ps slow, 112.5 and 19.2 ps fast), and the routed logic takes 4.080 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
 
 The phase spacing runs as `make spacing` (`benches/spacing.py`, the DCO page, Phase spacing), outside the sign-off, since its 4920 s of CPU do not fit beside the present benches in CI's 120 minutes (Run time). Its run of commit 1b83baa (schematic, ten threshold-mismatch seeds at σ = 27 mV/√nfin, seeds 1 to 10, no trim, worst gap of adjacent phases from T/8 at the lane loads) misses at tt and ss and meets at ff, so its four rows stay in `signoff/pending`:
 
@@ -91,48 +91,29 @@ One calibration holds a limited temperature swing, since the loop tracks with th
 | peaking, worst over N (dB) | 1.12 | 1.11 | 1.06 | ≤ 2 | model |
 | random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.884 | 1.349 | 0.627 | ≤ 5 (stretch 4) | estimate |
 | race start offset at the N = 10 band, fb side late (ps) | +0.59 | −2.29 | +2.29 | | transistors |
+| false locks over the lock runs' 14 phases; longest run of updates with taps ≤ 2 before a lock time | 0; 15 | 0; 22 (lock decks read again, below) | 0; 7 | 0 | model |
 
 In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about 2.5 times its linear design (DR11, DR14). The DCO gives 84 to 87% of the jitter's power at every corner.
 
 ### Run time
 
-The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. The deck benches are plain decks built as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and run through the pool: `window` and `cosim` by `lib/snipe_bench.py deck`, and `tdc` and `divider` by their own commands, which run the deck in three parts side by side and join their figures (the pfd_tdc and divider pages). Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
+Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`), and, in units of the yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first, alone), `cpu_yu` and `cpu_chain_yu`. The architecture (Run time) budgets each bench in yardstick units over the three corners, the whole sign-off, spec and faults, at 950 units. `.ci/run` ends with `scripts/run_time.py`: each bench and fault run in s and units, then each budget line against its budget.
 
-| Bench | tt, ss, ff (s, slower machine) | Budget a corner (s) | e4aef0a there, tt, ss, ff (s) | tt against e4aef0a | Longest chain, tt, ss, ff (s) | Chain budget (s) |
-|---|---|---|---|---|---|---|
-| `loop` | 6503, 5507, 7257 | 4000 | 6211, 5273, 7643 | 1.05 | 3605, 2752, 4273 | 4000 |
-| `model` | 1891, 1886, 2271 | 2400 | about 3400 (standalone) | | 703, 681, 810 | 1000 |
-| `dco`, both wire settings | 1446, 1538, 1401 | 1900 | 1872, 1670, 1628 | 0.77 | 229, 251, 212 (the longer setting) | 600 |
-| `detector`, with the release rows | 960, 1092, 966 | 1200 | 1104, 1332, 1160 | 0.87 | 304, 492, 299 | 600 |
-| `tdc`, three parts | 1133, 1114, 1287 | | 1422, 1374, 1523 | 0.80 | 422, 411, 502 (longest part) | |
-| `divider`, three runs | 464, 389, 549 | | 802, 904, 1064 | 0.58 | 224, 185, 241 | |
-| `window` | 159, 159, 164 | | 212, 185, 255 | 0.75 | one run | |
-| `cosim` | 50, 49, 49 | | 56, 58, 59 | 0.89 | one run | |
-| own block benches together | 1806, 1711, 2049 | 1800 | 2492, 2521, 2901 | 0.72 | 502 at worst (tdc at ff) | 600 |
-| `logic` (once) | 18 | in the 1500 of power, flow and logic | 10 | | 18 | |
-| sum of the benches | 38,302 (943 yardstick units) | 12,800 a corner with the spacing bench | 35,827 without the model bench | 0.92 without the model bench | 4273 (loop at ff) | |
+The clean-clone run of b8bed6b (yardstick 43.1 s; the same yardstick took 35.1 s alone on the same machine four hours earlier) in units; the model at ss printed no CPU, since it stopped (Results), so the model line holds tt and ff only:
 
-On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing bench runs outside the sign-off (`make spacing`: 720 to 900 s of CPU a corner and wire setting, 4920 s in all, longest chain 290 s, in its run of 1b83baa, with up to eight ngspice runs on the machine), the power bench is not built yet, and the flow bench, outside the sign-off (`make flow-bench`), took 7008 s of CPU at four cores in its run on the tree of e79bb7f. The 30-minute aim of CI is missed.
+| Budget line | Units, three corners | Budget | Longest chain | Chain budget | Verdict |
+|---|---|---|---|---|---|
+| `loop` | 526 (tt 178, ss 151, ff 198) | 360 | 109.6 (ff) | 100 | over by 166, chain over by 10 |
+| `model` | 120 (tt 55, ff 64; ss no figure) | 120 | 23.3 | 30 | about 180 with ss, over |
+| `dco`, both wire settings | 120 | 95 | 6.5 | 10 | over by 25 |
+| `spacing` | not in the sign-off | 65 | | 15 | |
+| `detector` | 87 | 65 | 14.7 | 20 | over by 22 |
+| own block benches (`divider`, `tdc`, `window`, `cosim`) | 152 | 85 | 13.0 | 15 | over by 67 |
+| `flow` with `power` and `logic` | 1 (logic alone) | 110 | 0.6 | 60 | flow and power not in |
+| faults | 12 | 50 | 4.4 | 30 | within |
+| total | 1017 (about 1077 with the model at ss) | 950 | | | over |
 
-The clean-clone `.ci/run` of commit 486ea71 (the rebuilt PI update, with the same codes at every cycle, and the flow bench outside the sign-off) took 6257 s, 104.3 minutes (spec stage 5768 s, faults 211 s, 740 CPU-minutes, yardstick 45.9 s), and ended SIGNOFF OPEN with spec 36 of 52 items, faults 2 of 2 and pytest 829 passed; every worst figure of its report equals the run of 84dd071 to the printed digit, and its benches took 42,245 s of CPU, the loop 7246, 6253 and 8151 s at tt, ss and ff.
-
-The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run was stopped before its end, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
-
-The clean-clone `.ci/run` of commit 84dd071 took 123.5 minutes (7411 s: spec stage 6830 s, faults 281 s) and 878 CPU-minutes (864m11 user, 13m24 sys), again past CI's 120, and ended SIGNOFF OPEN. Its yardstick took 36.6 s; its benches took 49,850 s of CPU (1360 yardstick units), the loop 8644, 7203 and 9534 s at tt, ss and ff, the model 2624, 2391 and 2976 s, and the loop's chain at ff 5518 s. At the 53rd minute of the spec stage the loop's six long runs and two of the model's held all eight slots; the dco, tdc, divider and detector runs not started in the first minute waited behind them and ran in the stage's last hour. So on a machine of this speed the present benches alone pass CI's limit, whatever their order, and nothing more can join the sign-off until its CPU comes down (failure note on the sign-off's run time).
-
-The benches of e4aef0a ran at tt on that same machine, through `signoff sim` in development runs side by side, with at most eight ngspice runs on the machine as in CI, some of them other development runs, in the hour before the CI run; beside them, the CI run's benches at tt:
-
-| Bench at tt, one machine | e4aef0a, development runs (s) | 7dbe534, clean-clone CI (s) | Ratio |
-|---|---|---|---|
-| `loop` | 5460 | 8676 | 1.59 |
-| `dco`, wscale 1 and 2 | 899, 892 | no figure (time-out), 978 | 1.10 (wscale 2) |
-| `detector` | 1272 | 1393 | 1.10 |
-| `tdc` (one deck; three parts) | 1319 | 1740 | 1.32 |
-| `divider` (one deck; three runs) | 729 | 650 | 0.89 |
-| `window` | 145 | 223 | 1.54 |
-| `cosim` | 39 | 62 | 1.59 |
-
-The machine did not count alike for the two sets: the window and cosim decks, nearly unchanged since e4aef0a, took 1.54 and 1.59 times as much CPU in the CI run as in the development runs, so the ratios hold that difference and are not the benches' own. Divided by that factor, the loop at tt is near 1.0 of its CPU at e4aef0a, against the 0.65 asked, and the benches of e4aef0a together are over the 0.75 asked. The loop cannot reach either with its present decks (failure note on the loop bench's CPU, the floor).
+The benches took 43,883 s of CPU there, the spec stage 6204 s and the fault stage 192 s, and `.ci/run` 6708 s, 112 minutes of CI's 120, against 100 in the architecture. A yardstick unit is good to about a fifth between runs: by the yardstick of the same machine alone the run would count about 23% more units. The loop's transistor decks hold 1510 devices against 1620, from the static band and ratio pins; the settling runs, 42% of the loop, are unchanged. The loop at tt was not run beside the loop of 17d1675 on one machine, so the ratio that the run-time plan asks for is not measured. Not kept yet: `trtol=0.5` on the transistor decks (73 to 83% of the iterations of 0.2 on the deck with kit buffers on every pin), a lower lock count (the count stays at 64, since it sets the switch to LOCKGAIN as well), and the tdc deck's looser tolerances, which stop or move figures (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU, on the tdc bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
 
 ## Running it
 

@@ -59,3 +59,45 @@ Lever, commit 2561545: the loop's transistor decks (restart fit and transistor r
 ## Step control on the transistor decks
 
 Levers on the loop's transistor decks tried against DR39 (failure note on the ff restart fit at trtol 1), development runs of the tree of commit ada22c9. `trtol=1` takes 65% of the iterations of 0.2 on the tt restart fit, but the ff restart fit stops at 13.36 ns, also with `rshunt=1e10` and with a dummy load on the TDC's last tap (10.61 ns); not kept. `itl4=30` leaves every point of the tt restart fit as it was, so no rejected point is a Newton limit; not kept. A looser `trtol` up to each TDC event and a tighter one around it cannot be had, since ngspice 45 keeps the step control of the `tran` through `stop` and `resume`. The ring's period still moves by 0.05 ps a halving of `trtol` at 0.05, so a setting that converges it to 0.01 ps costs over 1.5 times the iterations of 0.2; not taken. Kept: `trtol=0.5` on the restart fit and the transistor run, which ran to their ends at tt, ss and ff with every figure inside its limit, at 73%, 83% and 73% of the restart fit's iterations of 0.2 and 72% of the tt transistor run's. The settling decks keep 0.2: 0.3 stopped at ff (failure note on the ff settling-run abort), and no mend of the ff stop that would let them go looser was found, so no settling run was made at a looser setting.
+
+## Run-time tables of earlier runs
+
+The README's Run time section as it stood before the clean-clone run of b8bed6b, kept here for its runs of cdb994f, e4aef0a, 7dbe534, 84dd071 and 486ea71.
+
+The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. The deck benches are plain decks built as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and run through the pool: `window` and `cosim` by `lib/snipe_bench.py deck`, and `tdc` and `divider` by their own commands, which run the deck in three parts side by side and join their figures (the pfd_tdc and divider pages). Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
+
+| Bench | tt, ss, ff (s, slower machine) | Budget a corner (s) | e4aef0a there, tt, ss, ff (s) | tt against e4aef0a | Longest chain, tt, ss, ff (s) | Chain budget (s) |
+|---|---|---|---|---|---|---|
+| `loop` | 6503, 5507, 7257 | 4000 | 6211, 5273, 7643 | 1.05 | 3605, 2752, 4273 | 4000 |
+| `model` | 1891, 1886, 2271 | 2400 | about 3400 (standalone) | | 703, 681, 810 | 1000 |
+| `dco`, both wire settings | 1446, 1538, 1401 | 1900 | 1872, 1670, 1628 | 0.77 | 229, 251, 212 (the longer setting) | 600 |
+| `detector`, with the release rows | 960, 1092, 966 | 1200 | 1104, 1332, 1160 | 0.87 | 304, 492, 299 | 600 |
+| `tdc`, three parts | 1133, 1114, 1287 | | 1422, 1374, 1523 | 0.80 | 422, 411, 502 (longest part) | |
+| `divider`, three runs | 464, 389, 549 | | 802, 904, 1064 | 0.58 | 224, 185, 241 | |
+| `window` | 159, 159, 164 | | 212, 185, 255 | 0.75 | one run | |
+| `cosim` | 50, 49, 49 | | 56, 58, 59 | 0.89 | one run | |
+| own block benches together | 1806, 1711, 2049 | 1800 | 2492, 2521, 2901 | 0.72 | 502 at worst (tdc at ff) | 600 |
+| `logic` (once) | 18 | in the 1500 of power, flow and logic | 10 | | 18 | |
+| sum of the benches | 38,302 (943 yardstick units) | 12,800 a corner with the spacing bench | 35,827 without the model bench | 0.92 without the model bench | 4273 (loop at ff) | |
+
+On the machine of that run the benches took 47,547 s of CPU, the spec stage 6458 s and the fault stage 152 s of wall time; in the slower machine's seconds that is 38,302 s of CPU and about 5200 s and 120 s. Met: the model, dco and detector benches at every corner, the own block benches at tt and ss (ff 14% over), every chain but the loop's at ff (4273 s, 7% over). Not met: the loop, 38 to 81% over its 4000 s a corner, which at tt takes more CPU than at e4aef0a because its settling run now runs on past the logic's lock (104 cycles against 52, DR26), and the benches of e4aef0a, which take 0.92 of their CPU at tt there against the 0.75 asked, the loop 1.05 against 0.65. On the slower machine the whole sign-off, spec and faults, would take about 89 minutes by the yardstick (an estimate, not a run); on this machine, 1.24 times slower by the yardstick, it took 110 minutes, over the 100 of the architecture, and `make check` 115.8 minutes of CI's 120. In the spec stage's last ten minutes only the detector's last rounds ran, on three to eight cores, since each of its rounds waited in the pool behind every run asked for before it. The loop's transistor run alone takes 2020 to 3150 s there, and with its restart fit 2550 to 3970 s, so the loop cannot reach 4000 s a corner with the present deck (failure note on the sign-off's run time). The spacing bench runs outside the sign-off (`make spacing`: 720 to 900 s of CPU a corner and wire setting, 4920 s in all, longest chain 290 s, in its run of 1b83baa, with up to eight ngspice runs on the machine), the power bench is not built yet, and the flow bench, outside the sign-off (`make flow-bench`), took 7008 s of CPU at four cores in its run on the tree of e79bb7f. The 30-minute aim of CI is missed.
+
+The clean-clone `.ci/run` of commit 486ea71 (the rebuilt PI update, with the same codes at every cycle, and the flow bench outside the sign-off) took 6257 s, 104.3 minutes (spec stage 5768 s, faults 211 s, 740 CPU-minutes, yardstick 45.9 s), and ended SIGNOFF OPEN with spec 36 of 52 items, faults 2 of 2 and pytest 829 passed; every worst figure of its report equals the run of 84dd071 to the printed digit, and its benches took 42,245 s of CPU, the loop 7246, 6253 and 8151 s at tt, ss and ff.
+
+The clean-clone `.ci/run` of commit 7dbe534 ran on another machine of this kind, whose yardstick took 34.7 s alone but whose benches took about 52,300 s of CPU under the sign-off's load (913 CPU-minutes, `times`), more than in the run of cdb994f. It took 124.3 minutes, past CI's 120, and ended SIGNOFF FAIL: with the detector's runs ahead of the single decks (commit c7bdc22), the loop, model and detector benches held every slot for the first 80 minutes, and the dco bench at tt (wscale 1) waited in the pool past its 115-minute time-out. Every other bench gave its figures, faults 2 of 2 were caught, and pytest passed 787 tests. The detector's runs wait with the single decks again (commit 2ddc8eb), the order of the run of cdb994f. That is not enough there: in a clean-clone run of commit 3f32b08 on the same machine, the loop's six long runs and the model's runs held all eight slots from the third to at least the 44th minute of the spec stage. That run was stopped before its end, and no result is claimed for it. At that CPU, CI's 120 minutes cannot hold on such a machine whatever the order (failure note on the sign-off's run time).
+
+The clean-clone `.ci/run` of commit 84dd071 took 123.5 minutes (7411 s: spec stage 6830 s, faults 281 s) and 878 CPU-minutes (864m11 user, 13m24 sys), again past CI's 120, and ended SIGNOFF OPEN. Its yardstick took 36.6 s; its benches took 49,850 s of CPU (1360 yardstick units), the loop 8644, 7203 and 9534 s at tt, ss and ff, the model 2624, 2391 and 2976 s, and the loop's chain at ff 5518 s. At the 53rd minute of the spec stage the loop's six long runs and two of the model's held all eight slots; the dco, tdc, divider and detector runs not started in the first minute waited behind them and ran in the stage's last hour. So on a machine of this speed the present benches alone pass CI's limit, whatever their order, and nothing more can join the sign-off until its CPU comes down (failure note on the sign-off's run time).
+
+The benches of e4aef0a ran at tt on that same machine, through `signoff sim` in development runs side by side, with at most eight ngspice runs on the machine as in CI, some of them other development runs, in the hour before the CI run; beside them, the CI run's benches at tt:
+
+| Bench at tt, one machine | e4aef0a, development runs (s) | 7dbe534, clean-clone CI (s) | Ratio |
+|---|---|---|---|
+| `loop` | 5460 | 8676 | 1.59 |
+| `dco`, wscale 1 and 2 | 899, 892 | no figure (time-out), 978 | 1.10 (wscale 2) |
+| `detector` | 1272 | 1393 | 1.10 |
+| `tdc` (one deck; three parts) | 1319 | 1740 | 1.32 |
+| `divider` (one deck; three runs) | 729 | 650 | 0.89 |
+| `window` | 145 | 223 | 1.54 |
+| `cosim` | 39 | 62 | 1.59 |
+
+The machine did not count alike for the two sets: the window and cosim decks, nearly unchanged since e4aef0a, took 1.54 and 1.59 times as much CPU in the CI run as in the development runs, so the ratios hold that difference and are not the benches' own. Divided by that factor, the loop at tt is near 1.0 of its CPU at e4aef0a, against the 0.65 asked, and the benches of e4aef0a together are over the 0.75 asked. The loop cannot reach either with its present decks (failure note on the loop bench's CPU, the floor).
