@@ -40,7 +40,7 @@ Addresses 14 and 15 read as zero.
 
 The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that lowers a count below a running one ends that count at the next update.
 
-The lock count's reset value, 64, is the lowest with margin against a false lock, a rise of `locked` while the PFD error will still leave ±10 ps: a count has margin when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in any lock run of the model bench at tt, ss and ff. Those runs are the approach just before each lock time, between the ±10 ps window and three taps, and the longest is 32 updates at ss (N = 15, reload into the table moved ×1.003), against 15 to 17 at tt and 7 at ff, so in those runs any count above 32 gives none (SNIPE model bench, False locks; model). The lock time does not depend on the count. The first lock also switches the loop to LOCKGAIN, and a count below 61 switches at ff before GAIN's pull-in has ended, which lengthens the loop bench's settling run there (failure note on the loop bench's CPU, attempt 34).
+The lock count's reset value, 64, is the lowest with margin against a false lock, a rise of `locked` while the PFD error will still leave ±10 ps: a count has margin when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in any lock run of the model bench at tt, ss and ff. Those runs are the approach just before each lock time, between the ±10 ps window and three taps, and the longest seen is 32 updates at ss (N = 15, reload into the table moved ×1.003, a development run of the lock runs alone), against 22 at ss, 15 at tt and 7 at ff in the clean-clone run of b8bed6b, so in those runs any count above 32 gives none (SNIPE model bench, False locks; model). The lock time does not depend on the count. The first lock also switches the loop to LOCKGAIN, and a count below 61 switches at ff before GAIN's pull-in has ended, which lengthens the loop bench's settling run there (failure note on the loop bench's CPU, attempt 34).
 
 ## Gains
 
