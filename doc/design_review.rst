@@ -257,3 +257,23 @@ A fifth round, after the settled test, the gain plan and lock on transistors at 
      - degrades the power row
      - The power bench reads the routed logic at the TT Liberty with the clocks and activity of lock, and says which.
      - The flow bench reads the routed logic at the TT Liberty (LVT, 0.70 V, 25 °C) with its parasitics, ``clk`` at 3200 ps and ``clk_sd`` at 853 ps, and the activity of the last 100 locked cycles of the RTL loop bench's N = 15 case, every register annotated by name: 4.080 mW on the tree of e79bb7f with the settings of b0d4211, the arithmetic's nets at OpenSTA's propagated activity (the snipe_ctrl datasheet, Flow). The power bench is not built (signoff/pending).
+
+Sixth review
+------------
+
+A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow bench beside it. Its findings are DR35 to DR39; DR35 to DR38 are open and not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR39
+     - The whole specification needs about 1450 yardstick units against CI's 950: the loop bench is 52% of the sign-off's CPU, its transistor decks at ``trtol=0.2`` and its settling runs set by the lock rule's 64 updates.
+     - blocks the spacing, power and flow benches and the last faults in the sign-off
+     - Every bench within its budget in yardstick units, the whole sign-off within 950 in CI's own table; step control without the ff abort, the lock count from a false-lock case, the static pins without kit buffers.
+     - Open. ``scripts/run_time.py`` prints every budget line and the total against 950 (pytest ``tests/test_run_time.py``). In the clean-clone ``.ci/run`` of commit b8bed6b (README, Run time) the sign-off counted 1017 units without the model at ss, which stopped on its false-lock reading (failure note on the model bench at ss and the lock runs' tap reading); the loop 526 against 360. The static band and ratio pins take the transistor deck from 1620 to 1510 devices; the ff stop at ``trtol=1`` is an event where the TDC line's end meets the divider's count edge, the ring's period converges at no ``trtol`` tried, and ``trtol=0.5`` (73 to 83% of the iterations) ran at every corner on the deck before the pins change and is not yet kept (failure note on the ff restart fit at trtol 1); the lock count stays at 64, twice the longest run of good updates before a lock time (32 at ss), since a lower one moves the switch to LOCKGAIN ahead of GAIN's pull-in at ff (registers page; failure note on the loop bench's CPU, attempt 34).
