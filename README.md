@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit b8bed6b, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate, except the model bench at ss, which stopped in that run on its lock runs' tap reading (failure note on the model bench at ss and the lock runs' tap reading): its rows keep the figures of the clean-clone run of cdb994f, the same decks. That run ended SIGNOFF FAIL for that stop alone: lock PASS, spec 31 of 52 items passed (the five model rows at ss gave no value, every other failed item is on the pending list), faults 2 of 2 caught, and pytest passed 859 tests; `.ci/run` took 6708 s (spec stage 6204 s, faults 192 s) and 796 CPU-minutes, with a yardstick of 43.1 s. The transistor deck drives its band and ratio pins through 500 Ω (the loop page), so the transistor-run figures are new; every other figure equals that of the run of cdb994f to the printed digit but the divider replica error at ff (0.54 against 0.53 ps) and the window's early edge at tt (38.7 against 38.8 ps). The commits after b8bed6b change the lock runs' reading (404b9f7, c125bd3) and documents.
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit b8bed6b, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate, except the model bench at ss, which stopped in that run on its lock runs' tap reading (failure note on the model bench at ss and the lock runs' tap reading): its rows come from `signoff sim` of the model bench at ss on commit c125bd3 after that run, with the lock runs' reading mended, which gave the figures of the clean-clone run of cdb994f to the printed digit. That run ended SIGNOFF FAIL for that stop alone: lock PASS, spec 31 of 52 items passed (the five model rows at ss gave no value, every other failed item is on the pending list), faults 2 of 2 caught, and pytest passed 859 tests; `.ci/run` took 6708 s (spec stage 6204 s, faults 192 s) and 796 CPU-minutes, with a yardstick of 43.1 s. The transistor deck drives its band and ratio pins through 500 Ω (the loop page), so the transistor-run figures are new; every other figure equals that of the run of cdb994f to the printed digit but the divider replica error at ff (0.54 against 0.53 ps) and the window's early edge at tt (38.7 against 38.8 ps). The commits after b8bed6b change the lock runs' reading (404b9f7, c125bd3) and documents.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ One calibration holds a limited temperature swing, since the loop tracks with th
 | peaking, worst over N (dB) | 1.12 | 1.11 | 1.06 | ≤ 2 | model |
 | random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.884 | 1.349 | 0.627 | ≤ 5 (stretch 4) | estimate |
 | race start offset at the N = 10 band, fb side late (ps) | +0.59 | −2.29 | +2.29 | | transistors |
-| false locks over the lock runs' 14 phases; longest run of updates with taps ≤ 2 before a lock time | 0; 15 | 0; 22 (lock decks read again, below) | 0; 7 | 0 | model |
+| false locks over the lock runs' 14 phases; longest run of updates with taps ≤ 2 before a lock time | 0; 15 | 0; 22 | 0; 7 | 0 | model |
 
 In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about 2.5 times its linear design (DR11, DR14). The DCO gives 84 to 87% of the jitter's power at every corner.
 

@@ -175,7 +175,7 @@ The bias points of the ring's `.noise` converge at 16 a cycle at every corner (t
 
 ### False locks
 
-In the clean-clone run of commit b8bed6b no lock run at any corner set `locked` before its lock time (`false_locks` 0 over the 14 phases at each corner). The longest run of updates with taps ≤ 2 before a lock time is always the approach just before it, the error between the ±10 ps window and three taps: 15 at tt (N = 15, reload into the table ×1.003), 22 at ss (N = 8, reload into the table as stored) and 7 at ff (N = 15, ×1.003); a development run of the lock runs alone at commit 33e9036, with its own fits and the count at 61, gave 32 at ss (N = 15, ×1.003). In that CI run the bench at ss stopped on a check of this figure's own reading, which put the first rise one edge after the logic's in two phases; the ss figures above are that run's lock decks read again with the code of commit 404b9f7, which prints such phases as `pre_lock_reading_off` in place of stopping (failure note on the model bench at ss and the lock runs' tap reading). All are model figures.
+In the clean-clone run of commit b8bed6b no lock run at any corner set `locked` before its lock time (`false_locks` 0 over the 14 phases at each corner). The longest run of updates with taps ≤ 2 before a lock time is always the approach just before it, the error between the ±10 ps window and three taps: 15 at tt (N = 15, reload into the table ×1.003), 22 at ss (N = 8, reload into the table as stored) and 7 at ff (N = 15, ×1.003); a development run of the lock runs alone at commit 33e9036, with its own fits and the count at 61, gave 32 at ss (N = 15, ×1.003). In that CI run the bench at ss stopped on a check of this figure's own reading, which put the first rise one edge after the logic's in two phases; the ss figures above come from `signoff sim` of the bench at ss on commit c125bd3, whose code prints such phases as `pre_lock_reading_off` (2 at ss) in place of stopping, and whose lock times and rows at ss equal the README's (failure note on the model bench at ss and the lock runs' tap reading). All are model figures.
 
 ### Loop in lock at tt
 
