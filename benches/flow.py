@@ -263,6 +263,10 @@ def power_report(path):
     notes = [match for match in notes if match]
     if len(notes) != 1:
         raise ReportError(f"{path}: no annotation count")
+    # a register left out falls back to OpenSTA's propagated default
+    by_name, registers = int(notes[0][1]), int(notes[0][2])
+    if registers == 0 or by_name != registers:
+        raise ReportError(f"{path}: {by_name} of {registers} registers annotated")
     return total_w * 1e3, notes[0]
 
 

@@ -155,10 +155,14 @@ def test_activity_tcl(tmp_path):
 def test_power_report():
     power_mw, note = flow.power_report(CASES / "power.log")
     assert power_mw == pytest.approx(0.450)
-    assert note[1] == "286" and note[2] == "678"
+    assert note[1] == "678" and note[2] == "678"
 
 
-@pytest.mark.parametrize("name", ["power_garbled.log", "power_unfinished.log", "absent.log"])
+# a partial annotation (the flow's own partial log: 286 of 678), more annotated than there are,
+# and none at all
+@pytest.mark.parametrize("name", ["power_garbled.log", "power_unfinished.log", "absent.log",
+                                  "power_partial.log", "power_over.log",
+                                  "power_no_registers.log"])
 def test_power_report_fails(name):
     with pytest.raises(flow.ReportError):
         flow.power_report(CASES / name)

@@ -165,13 +165,13 @@ Results of the flow bench on the tree of commit e79bb7f with `ASAP7_USE_VT = LVT
 | `hold_slack_fast_ps` | 19.2 | ≥ 0 |
 | die, core | 4773.6 µm², 4213.0 µm² (about 69 µm square) | |
 | cells | 13,155 (fill excluded): 808 registers, 8982 gates, 961 inverters, 710 repair buffers, 162 clock buffers and inverters, 810 ties, 722 taps; 1544.8 µm² of cells, 36.7% utilisation | |
-| `logic_power_tt_mw` | 4.080 (registers 0.257, gates 3.425, clock tree 0.398; leakage 0.013) | in the 32 mW of the power row |
+| `logic_power_tt_mw` | 4.080 (registers 0.257, gates 3.425 as a propagated estimate, clock tree 0.398; leakage 0.013) | in the 32 mW of the power row |
 
 ![Routed snipe_ctrl](plots/snipe_ctrl_layout.png) The routed block of that run, M2 to M7 (`flow/plot_layout.py` from its `6_final.gds`, with `$PYTHON_EXE`).
 
 The flow bench is not in the sign-off, since its CPU does not fit there (below), so the five rows stand in `signoff/pending` with these figures. The update of the PI filter closes in the half cycle only with LVT cells and the adders left to ABC. On the same RTL with RVT cells and the adders left to ABC, the run stood at −366 ps after the global route's repair and was stopped, and with the platform's full-adder map the pre-placement figure is −1290 ps (PI timing and latency, above). The RTL of commit 510f4b0, before the PI was rebuilt, routed at −3001.3 ps at the slow Liberty and −698.7 ps at the fast one (failure note on the PI setup miss).
 
-Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list in the primary threshold, LVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 808 registers and 59 named nets take their toggle rate and duty from it by name; the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 3.43 mW is therefore an estimate of the arithmetic's activity, not a count of its toggles in lock. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
+Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list in the primary threshold, LVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 808 registers and 59 named nets take their toggle rate and duty from it by name; the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 3.43 mW is therefore a propagated estimate of the arithmetic's activity, not a count of its toggles in lock. The bench fails unless the power script annotates every register by name, since a register it cannot match would fall back to OpenSTA's propagated default. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
 
 Run time of that run: 7008 s of CPU at four cores, with a second flow run on the machine, of which the detailed route took 5586 s (25 minutes of wall time), the global route with its repair 683 s, the tree with its repair 156 s and placement with its repairs 286 s. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 7008 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
 
