@@ -261,7 +261,7 @@ A fifth round, after the settled test, the gain plan and lock on transistors at 
 Sixth review
 ------------
 
-A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow bench beside it. Its findings are DR35 to DR39; DR35 to DR38 are open and not built.
+A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow bench beside it. Its findings are DR35 to DR39; DR35, DR36 and DR38 are open and not built.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,11 @@ A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow benc
      - Severity
      - Fix
      - Test or run
+   * - DR37
+     - The flow bench reads the power script's "annotated X of Y registers" line without comparing X with Y, so its own partial test log (286 of 678) gives a figure.
+     - degrades the power row
+     - The bench fails unless every register is annotated; the partial log becomes a failing case; the datasheet calls the gates' share a propagated estimate.
+     - Built: the power report's parser raises unless X equals Y and Y is not zero; the partial log (286 of 678), one with more annotated than there are and one with none are failing cases of ``tests/test_flow.py``, and a whole annotation (678 of 678) is its known answer. The snipe_ctrl datasheet (Flow) calls the gates' 3.43 mW a propagated estimate. The flow bench itself was not rerun after the change; it runs outside the sign-off (``make flow-bench``).
    * - DR39
      - The whole specification needs about 1450 yardstick units against CI's 950: the loop bench is 52% of the sign-off's CPU, its transistor decks at ``trtol=0.2`` and its settling runs set by the lock rule's 64 updates.
      - blocks the spacing, power and flow benches and the last faults in the sign-off
