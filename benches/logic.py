@@ -1,4 +1,5 @@
-"""logic bench: the snipe_ctrl unit, closed-loop and logic benches in Icarus, their figures and CPU."""
+"""logic bench: the snipe_ctrl unit, closed-loop and logic benches and the PI case in Icarus, their
+figures and CPU."""
 
 import os
 import re
@@ -15,6 +16,7 @@ BENCHES = {
     "snipe_ctrl_tb": ("reset_unknowns", "unit_failures"),
     "snipe_loop_tb": ("loop_failures",),
     "snipe_logic_tb": ("reset_unknowns", "failures"),
+    "snipe_pi_tb": ("pi_mismatches", "pi_uncovered"),
 }
 # figures that more than one bench prints, added up
 SUMMED = {"reset_unknowns"}
