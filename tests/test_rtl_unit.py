@@ -245,3 +245,53 @@ def test_merge():
     found = logic.merge(found, {"reset_unknowns": 2, "failures": 3})
     assert found == {"reset_unknowns": 3, "unit_failures": 0, "failures": 3}
 
+
+
+def test_pi_figures():
+    names = logic.BENCHES["snipe_pi_tb"]
+    text = "pi_mismatches = 7\npi_uncovered = 0\n1 passed, 1 failed\n"
+    assert logic.figures(text, names) == {"pi_mismatches": 7, "pi_uncovered": 0}
+    # a case that stops before its coverage count fails
+    with pytest.raises(ValueError):
+        logic.figures("pi_mismatches = 0\n1 passed, 0 failed\n", names)
+    with pytest.raises(ValueError):
+        logic.figures("pi_mismatches = -1\npi_uncovered = 0\n1 passed, 1 failed\n", names)
+
+
+# PI updates of the PI case, so that a case that stops early fails
+PI_UPDATES = 23069
+
+# slips of the PI that its case must catch
+PI_SLIPS = ["tests/cases/logic/pi_above_top_kp_low.patch", "tests/cases/logic/pi_cut_even.patch"]
+
+
+def pi_job(folder, patch):
+    if patch is None:
+        return bench_output(folder, "snipe_pi_tb")
+    copy = patched_copy(folder, patch)
+    return bench_output(folder, "snipe_pi_tb", [copy / "rtl" / name for name in RTL], root=copy)
+
+
+@pytest.fixture(scope="module")
+def pi_runs(tmp_path_factory):
+    """The PI case on the RTL and on each slip, side by side (some 25 s each)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        yield {patch: pool.submit(pi_job, tmp_path_factory.mktemp("pi"), patch)
+               for patch in [None] + PI_SLIPS}
+
+
+def test_pi_case(pi_runs):
+    passed, failed, out = pi_runs[None].result()
+    assert (passed, failed) == (2, 0), out
+    assert logic.figures(out, logic.BENCHES["snipe_pi_tb"]) == {"pi_mismatches": 0,
+                                                                "pi_uncovered": 0}
+    assert f"PI updates {PI_UPDATES}," in out, out
+
+
+@pytest.mark.parametrize("patch", PI_SLIPS)
+def test_pi_case_catches_slips(pi_runs, patch):
+    passed, failed, out = pi_runs[patch].result()
+    found = logic.figures(out, logic.BENCHES["snipe_pi_tb"])
+    assert found["pi_mismatches"] > 0 and found["pi_uncovered"] == 0, out
+    assert (passed, failed) == (1, 1), out
+    assert "FAIL PI update at" in out, out
