@@ -199,10 +199,11 @@ Run time of that run: 7008 s of CPU at four cores, with a second flow run on the
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 3ca073f) |
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N) | 1213 checks, 0 failed (commit 3ca073f) |
+| PI case (Icarus) | the same, `rtl/tb/snipe_pi_tb.sv` | every falling edge against the equations of the PI filter and sigma-delta (below, PI case) | 0 mismatches at 31,300 edges, 0 bins missed (commit 04d60e4) |
 | gain writes (Icarus) | pytest `tests/test_rtl_cases.py`, `rtl/tb/snipe_gain_tb.sv` | in a running loop, GAIN (shifts 13 and 15), RATIO 13 and LOCKGAIN written: the old pair's terms at the update before the edge that takes the write, the new one's at the update after | 15 checks, 0 failed (commit 4a2816d) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
-The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 3ca073f, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.1 s of CPU for the three benches). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
+The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 3ca073f, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.1 s of CPU for the three benches; the PI case, below, adds about 24 s). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
 | Case | Checked | Result |
 |---|---|---|
@@ -249,6 +250,38 @@ The slips that the DR19 cases must catch are planted in a copy by pytest `tests/
 | the bench's restart offset left at the 10 ps landing | 2 | the first compared error of both DR19 restart offset cases |
 
 In none of the three Kp slips does the integrator check fail. The bench before the code check (commit a637a35) passes Kp not scaled by s(N) with 0 failed of 977 and Kp shifted by one with a single failure (a DR3 settled error).
+
+### PI case
+
+The PI case drives `snipe_ctrl` through its registers and TDC inputs and compares every falling edge with a plain model of the equations above (PI filter and sigma-delta), written in the testbench as their arithmetic: integrator, code, d, taps, the word in the half just written, the other half kept and the toggle, and the preset while the loop is stopped. The pair is the one that `fd_mode` names, s(N) the one of RATIO. From seed 38, at each N from 8 to 15, it makes 256 manual starts, one for each GAIN word, whose Kp field takes every mantissa and shift and whose Ki field takes them all in another order, with four updates after each. The preset is above code 127 in half of the starts (the first update lowering in three of four), within one LSB of code 0 in a quarter and anywhere in range otherwise. Then a lock on small readings turns on the window mode, and 256 LOCKGAIN words are written in the running loop in the same way, three updates each. Every reading is random: 0 to 16 taps, clean or with bubbles, either sign. A preset below code 0 cannot be written (MANUAL and MANFRAC are unsigned), so the low side is covered by updates that leave the range below.
+
+The case prints two figures, both held at 0 in the sign-off: `pi_mismatches`, the edges where anything differs from the model, and `pi_uncovered`, the bins not reached (each pair, term, N, mantissa and shift, 8192 bins; each pair, sign, tap count and clean or bubbled reading, 128 bins; and one bin for the paths below). The run of commit 04d60e4 (`benches/logic.py`, Icarus 13.0, the RTL against the case's model):
+
+| Figure | Value |
+|---|---|
+| falling edges compared, mismatches | 31,300, 0 |
+| updates: on GAIN, on LOCKGAIN | 16,888, 6181 |
+| lowering updates from above the top code, of them staying above | 751, 390 |
+| raising updates from above the top code | 262 |
+| updates that leave the range below, lowering and raising from within one update of code 0 | 3027, 2739 |
+| updates clamped: integrator at 0 and 127, code at 0 and 127 | 1941, 3576, 3032, 4066 |
+| bins missed | 0 |
+| CPU, case alone; logic bench with it | 23.8 s; 48.5 s, and 53.2 s in `signoff sim signoff/snipe.toml logic --corner tt` (commit 8ce3caa, the same RTL and benches) |
+
+Slips planted in copies of the PI and its gain units, the first two by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/` (commit 04d60e4):
+
+| Slip | Mismatched edges |
+|---|---|
+| the code from above the top code without Kp's cut low part | 48 |
+| the table of cut low parts at 2·taps for 2·taps + 1 | 1038 |
+| seven for six ones of the complemented operands on the sum from the top code | 377 |
+| three times the summed high parts one short where Ki's high part is odd | 676 |
+| s(14) at 12 for 11 | 2249 |
+| bit 20 of three times Ki's high part dropped | 11 |
+| three taps in the top group taken as two | 2154 |
+| the word from the update while the loop is stopped, in place of the preset | 3861 |
+
+The first two pass every other bench of the logic (unit, closed-loop and logic benches, gain, cross and fractional testbenches: 92, 20, 1213, 15, 12 and 4 checks, 0 failed, commit 04d60e4), as DR38 of the SNIPE design review found for its slips. The compare with the top code moved by one (a sum of exactly 127 taken as above) gives the same codes, since either side then gives 127 − Kp·d for a lowering update and 127 for a raising one, and the case passes it.
 
 ### Margin of the DR4 case
 
