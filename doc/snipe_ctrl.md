@@ -281,7 +281,7 @@ Slips planted in copies of the PI and its gain units, the first two by pytest `t
 | three taps in the top group taken as two | 2154 |
 | the word from the update while the loop is stopped, in place of the preset | 3861 |
 
-The first two pass every other bench of the logic (unit, closed-loop and logic benches, gain, cross and fractional testbenches: 92, 20, 1213, 15, 12 and 4 checks, 0 failed, commit 04d60e4), as DR38 of the SNIPE design review found for its slips. The compare with the top code moved by one (a sum of exactly 127 taken as above) gives the same codes, since either side then gives 127 − Kp·d for a lowering update and 127 for a raising one, and the case passes it.
+The first two pass every other bench of the logic (unit, closed-loop and logic benches, gain, cross and fractional testbenches: 92, 20, 1213, 15, 12 and 4 checks, 0 failed, commit 04d60e4), as the slips of the SNIPE design review, DR38, did. The compare with the top code moved by one (a sum of exactly 127 taken as above) gives the same codes, since either side then gives 127 − Kp·d for a lowering update and 127 for a raising one, and the case passes it.
 
 ### Margin of the DR4 case
 
