@@ -281,7 +281,7 @@ A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow benc
      - Two of five slips of the rebuilt PI pass every logic testbench; no bench starts above the top code with a lowering update, and the one closed-loop case with low bits in its gain units runs in lock.
      - degrades the logic bench
      - A self-checking PI case in the logic bench against a plain model of the update's equations, over every mantissa and shift of both words, every ratio, every thermometer count with and without bubbles, presets above and below the range and both signs of d, from a fixed seed.
-     - Built: ``rtl/tb/snipe_pi_tb.sv`` in the logic bench, rows ``logic_pi`` (mismatches, 0) and ``logic_pi_coverage`` (bins missed, 0). ``signoff sim`` of the logic bench at commit 8ce3caa: 0 mismatches at 31,300 edges (23,069 updates), 0 of 8,321 bins missed, 53 s of CPU for the whole bench. The two slips that passed the other testbenches are planted cases of ``tests/test_rtl_unit.py`` and fail it (48 and 1,038 edges); six more slips tried by hand fail it too (the snipe_ctrl datasheet, PI case). A preset below code 0 cannot be written, so the low side is covered by updates that leave the range below.
+     - Built: ``rtl/tb/snipe_pi_tb.sv`` in the logic bench, rows ``logic_pi`` (mismatches, 0) and ``logic_pi_coverage`` (bins missed, 0). ``signoff sim`` of the logic bench at commit 8ce3caa: 0 mismatches at 31,300 edges (23,069 updates), 0 of 8,321 bins missed, 53 s of CPU for the whole bench. Two slips written here that pass every other logic testbench (a code from above the top code without Kp's cut low part, and the cut table at 2·taps) are planted cases of ``tests/test_rtl_unit.py`` and fail the PI case (48 and 1,038 edges); six more slips tried by hand fail it too (the snipe_ctrl datasheet, PI case). A preset below code 0 cannot be written, so the low side is covered by updates that leave the range below.
    * - DR39
      - The whole specification needs about 1450 yardstick units against CI's 950: the loop bench is 52% of the sign-off's CPU, its transistor decks at ``trtol=0.2`` and its settling runs set by the lock rule's 64 updates.
      - blocks the spacing, power and flow benches and the last faults in the sign-off
