@@ -67,6 +67,8 @@ FINE_STEP = 0.24e-12
 # three periods at N = 8; the same at every band, as bands 64 and 65 run at nearly one period
 FREE_SETTLE = 2.0e-9
 FREE_SPAN = 1.2e-9
+# every rig deck on KLU: the time points and iterations of Sparse 1.3, less CPU
+KLU = True
 
 
 def error_pct(period, ratio):
@@ -288,7 +290,8 @@ class Runner(snipe_bench.Runner):
         header, netlist, _, vdd = self.env
         probes = ["v(ph0)"]
         for span, name in ((FREE_SPAN, label), (2 * FREE_SPAN, f"{label}_long")):
-            text = rig_deck(band, fine, 8, FREE_SETTLE + span, False, vdd, header, netlist, probes, freqdet=False)
+            text = rig_deck(band, fine, 8, FREE_SETTLE + span, False, vdd, header, netlist, probes, freqdet=False,
+                            klu=KLU)
             waves = self.run(name, text, probes)
             edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
             if np.count_nonzero(edges >= FREE_SETTLE) >= 2:
@@ -329,7 +332,7 @@ def race(runner, band, fine, ratio, label):
     header, netlist, _, vdd = runner.env
     probes = [f"v({p})" for p in PHASES + ["hold", "ref", "fast", "valid", "xfd.race_ref", "xfd.race_fb"]]
     stop = RIG_FIRST_EDGE + 3 * RIG_PERIOD + 0.6e-9
-    waves = runner.run(label, rig_deck(band, fine, ratio, stop, True, vdd, header, netlist, probes), probes)
+    waves = runner.run(label, rig_deck(band, fine, ratio, stop, True, vdd, header, netlist, probes, klu=KLU), probes)
     return race_figures(waves, ratio, vdd, label), release_check(waves, ratio, vdd, label)
 
 
@@ -354,8 +357,8 @@ def end_release(runner, band, ratio, bound, label):
     """One restart at fine 64, run N + 3.5 bound periods after edge k+2 and read up to N + 3.5 of its own."""
     header, netlist, _, vdd = runner.env
     stop = RIG_FIRST_EDGE + 2 * RIG_PERIOD + (ratio + 3.5) * bound
-    waves = runner.run(label, rig_deck(band, FINE_MID, ratio, stop, True, vdd, header, netlist, RELEASE_PROBES),
-                       RELEASE_PROBES)
+    waves = runner.run(label, rig_deck(band, FINE_MID, ratio, stop, True, vdd, header, netlist, RELEASE_PROBES,
+                                       klu=KLU), RELEASE_PROBES)
     return release_check(release_window(waves, ratio, vdd, label), ratio, vdd, label)
 
 

@@ -966,8 +966,9 @@ def pwl_ps(points):
     return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
 
 
-def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet=True):
-    """The ring, its loads, divider, retime and (optionally) freqdet, with codes on kit buffers."""
+def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet=True, klu=False):
+    """The ring, its loads, divider, retime and (optionally) freqdet, with codes on kit buffers;
+    klu solves it with KLU in place of Sparse 1.3."""
     if not (0 <= band < 128 and 0 <= fine < 128 and 8 <= ratio <= 15):
         raise ValueError(f"codes out of range: band {band}, fine {fine}, N {ratio}")
     lines = [f"* release rig: band {band} fine {fine} N {ratio}",
@@ -1026,7 +1027,9 @@ def rig_deck(band, fine, ratio, stop, arm, vdd, header, netlist, probes, freqdet
         state.update({"xfd.q1": 0, "xfd.q2": 0, "xfd.xq1.s": vdd, "xfd.xq2.s": vdd})
     lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in state.items())]
 
-    lines += [".options method=trap abstol=1e-10", ".control",
+    lines += [".options method=trap abstol=1e-10" + (" klu" if klu else ""), ".control",
+              # only the written vectors are kept
+              "save " + " ".join(probes),
               f"tran 1p {stop * 1e9:.4f}n 0 {RIG_TMAX} uic",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt " + " ".join(probes), ".endc", ".end"]
