@@ -6,7 +6,8 @@ import pytest
 
 from detector import END_BOUND, END_RELEASES, drive, end_releases, period_bound
 from snipe_bench import (RIG_FIRST_EDGE, RIG_PERIOD, RIG_START_BANDS, RIG_START_PERIODS, SimulationError,
-                         expected_band, race_offset, release_check, release_time, release_window, start_check, worst_ps)
+                         expected_band, race_offset, release_check, release_time, release_window, rig_deck,
+                         start_check, worst_ps)
 
 VDD = 0.7
 PERIOD = 320e-12
@@ -197,3 +198,14 @@ def test_beside_starts_once_after_the_first_round():
     drive({"a": one_case()}, {}, run_all, lambda table: calls.append((len(seen), sorted(table))))
     assert len(seen) == 2
     assert calls == [(1, [(28, 64)])]
+
+
+@pytest.mark.parametrize("klu", [False, True])
+def test_rig_deck_keeps_its_probes_on_the_asked_solver(klu):
+    lines = rig_deck(64, 58, 8, 10.7e-9, True, VDD, "header.spice", "cells.spice", ["v(ph0)", "v(fast)"],
+                     klu=klu).splitlines()
+    saves = [line for line in lines if line.startswith("save ")]
+    assert saves == ["save v(ph0) v(fast)"]
+    assert lines.index(saves[0]) < next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    options = [line for line in lines if line.startswith(".options")]
+    assert options == [".options method=trap abstol=1e-10" + (" klu" if klu else "")]
