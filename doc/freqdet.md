@@ -208,3 +208,5 @@ The window bench prints its CPU time (`cpu_s`). Through `signoff sim` at tt, wit
 The release checks cost the detector bench its two end-band releases, which start when the first round has ended and run beside the rounds, so the chain is the longer of the rounds and the first round followed by the longer release. In the run of commit c3ebdf5 (`signoff sim`, the three corners side by side beside other benches' runs) the bench printed `cpu_s` 1160, 1374 and 1196 s and `cpu_chain_s` 392, 618 and 374 s at tt, ss and ff. In the clean-clone sign-off run of b2b461f the detector and release benches took 743 + 618, 905 + 620 and 760 + 589 s (chains 299, 498 and 284 s, and 204, 244 and 218 s). The free runs and races are those of that run with the same time points, and together they took 21 to 30% more CPU here on the busier machine (single runs 0.8 to 1.8 times as much, the races 93 to 105 s against 67 to 80 s at tt). The chain of the rounds is that of the sign-off run, 299, 498 and 284 s there, and the first round with the band 127 release is shorter (under 200 s at ss there). The bench ran 26, 25 and 30% fewer time points than the two benches together (35,796 against 48,664 at tt), and its end releases, run to their bounds, 1 to 8% more than the release bench's. At the CPU of each run in the sign-off run of b2b461f, with the end releases scaled by their time points, it takes about 940, 1120 and 910 s a corner, against 1361, 1525 and 1349 s for the two benches. The release bench's band search and its two releases near the rates, which are gone, took 432, 422 and 446 s there.
 
 In the clean-clone sign-off run of 8a4eb11, on a faster machine, the bench took 494, 611 and 501 s (chains 167, 290 and 160 s) at tt, ss and ff. With the arbiter and the loaded replica (commit 0b1ae7c, `signoff sim`: ss alone, then tt and ff side by side, the machine shared with other runs) the bench printed `cpu_s` 1578, 1853 and 1576 s and `cpu_chain_s` 499, 831 and 470 s at tt, ss and ff, against 1158, 1366 and 1146 s (chains 393, 618 and 372 s) in the clean-clone sign-off run of 544e465. It ran the same runs at the same codes. Its free runs, which hold no freqdet, took 1.37 to 1.44 times their CPU in that run, and its races and end releases 1.32 to 1.35 times, so the rise is the machine's load. The race and release decks carry 17 more devices (952 against 935, 44 more circuit equations) with the same time points and Newton iterations (8945 in the band 0 release at ss); those two band 0 decks run side by side took 117.9 and 95.1 s, then 125.9 and 116.5 s. At the CPU of each run in the clean-clone run, the added devices cost under 2% of the races and releases, about 15 s a corner, and at ss the bench stays over its 1200 s budget as before. At commit 12d02ff (`signoff sim` at ss, `DETECTOR_JOBS=1`, beside other benches' runs in the pool) it printed `cpu_s` 1758 and `cpu_chain_s` 820 s with the same 19 free runs, 6 races and 2 end releases as 0b1ae7c, against 1853 and 831 s there and 611 and 290 s in the clean-clone run of 8a4eb11 on a faster machine. Its chain is the sum of eleven rounds, five of them holding a race (106 to 132 s each), since a case ready to race waits one round at most and the four first races fell in four rounds.
+
+Since commit d59ee43 every rig deck keeps only the vectors it writes and solves on KLU in place of Sparse 1.3, with the same time points and Newton iterations. Run with the header, cells netlist and ngspice setup of the clean-clone sign-off run of b8bed6b (schematic, commit d329ed3), every line that the bench printed at tt, ss and ff was that run's but the CPU lines and the runs at once (one here), and beside the bench of 34276b7 at tt it took 1170 s against 1287 s of CPU (failure note on the detector and release benches' CPU, Step limit and solver).

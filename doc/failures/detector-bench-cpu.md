@@ -26,3 +26,36 @@ The bench printed `cpu_s` 1160, 1374 and 1196 s at tt, ss and ff on a busier mac
 
 A first form ran the end releases first in the round of the first races, with the same figures. At ss that round holds a single race, so the chain grew by the band 127 release less that race: `cpu_chain_s` 646 s at ss (working tree before c3ebdf5, the three corners side by side) against the 600 s of the architecture. Beside the rounds, the releases leave the chain to the rounds, 498 s at ss in the sign-off run of b2b461f; on this busier machine the bench printed 570 and 618 s at ss in two runs of the same bench (the second that of c3ebdf5).
 
+
+## Step limit and solver
+
+In the clean-clone sign-off run of b8bed6b the bench took 1145, 1396 and 1211 s of CPU at tt, ss and ff, 87 yardstick units over the three corners against the architecture's 65. Every step of its decks sits at the 4 ps limit: a 3.2 ns free run has 828 time points with one rejected, a 10.7 ns race 2739, at 3.3 to 3.7 Newton iterations a point, and the device load is 85% of the CPU.
+
+Attempts on the decks of that run (schematic, tt), each run alone under ngspice with one setting changed, two at a time. The iterations and time points are the firm measure; CPU moves with the machine's load.
+
+| Free run at band 64, fine 58 | Time points (rejected) | Iterations | Period (ps) | Free-running error at N = 8 |
+|---|---|---|---|---|
+| 2 ps limit | 1626 (1) | 5247 | 395.954 | +1.022% |
+| 3 ps | 1094 (1) | 3894 | 396.013 | +1.007% |
+| 4 ps, the bench | 828 (1) | 3074 | 396.098 | +0.985% |
+| 5 ps | 669 (2) | 2608 | 396.203 | +0.958% |
+| 8 ps | stopped at 1.76 ns on a 1e-23 s step at `xbone.n_m0_g` | | | |
+| 8 ps, `xmu=0.45` | 435 (4) | 1953 | 394.910 | +1.289% |
+| 8 ps, `xmu=0.45 chgtol=1e-17` | 2075 (844) | 9036 | 395.515 | +1.134% |
+| 8 ps, `trtol=1` | 836 (343) | 4394 | 396.501 | +0.882% |
+
+- Step limit: the period grows with the square of the limit, 0.012 ps per ps² at this band, so a 4.5 ps limit already moves the free-running error by its 0.013% tolerance, and the race figures, which have none, move with it. At 8 ps the code-bit buffer's extracted nodes stop undamped trap, as they stop the window bench (the race of N = 8 fast stopped at 7.007 ns on the same node), and damping or a charge floor moves the period by 0.15 to 0.30%, more than the raced codes' distance from their window edges.
+- trtol: with the default chgtol the truncation test never cuts a step at 4 ps, so a looser trtol changes nothing, and a tighter one only adds rejected steps.
+- Print step: the 1 ps print step sets only the first step; `wrdata` writes the computed points.
+- Race stop: `valid` rises at up to 10.63 ns at ss, so the 10.7 ns stop cannot come in.
+- Free-run settle: read to an earlier stop, the free runs of that run move by up to 0.015% with a 1.8 ns settle and 0.028% with 1.6 ns (ss). With the 1.8 ns settle, the bench's own search driven on those periods takes band 12, fine 69 of N = 15 fast at ss from +0.995% to +1.003%, out of its window, so that case would race another code. It would have saved 6% of the free runs.
+
+Fix (commit d59ee43): each rig deck keeps only the vectors it writes (`save`) and solves on KLU in place of Sparse 1.3. Both keep the time points and Newton iterations. In the race of N = 8 fast, `save` takes the deck from 93 to 33 MB and KLU its factor and solve time from 11.5 to 5.0 s. The detector bench, run one run at a time with the header, cells netlist and ngspice setup of the clean-clone run of b8bed6b, on a run pool of its own since the machine's pool held it behind the loop's runs:
+
+| Detector bench (schematic) | tt, 34276b7 | tt, d329ed3 | ss, d329ed3 | ff, d329ed3 |
+|---|---|---|---|---|
+| `cpu_s` (s) | 1287 | 1170 | 1479 | 1192 |
+| `cpu_chain_s` (s) | 452 | 409 | 682 | 374 |
+| free runs, races, end releases (s) | 473, 568, 247 | 437, 513, 221 | 574, 597, 305 | 473, 512, 209 |
+
+The two tt runs ran side by side, and the ss and ff runs side by side after them, with no bench of 34276b7 beside them, so their CPU is not a comparison; at ss two free runs were run again with the longer span, as in the clean-clone run. Every printed line but the CPU lines and the runs at once (one here, `DETECTOR_JOBS=1`) is that of the clean-clone run at each corner: the same runs and rounds, periods, raced codes and errors, start offsets, arbiter margins and release lines, so `wrong_signs` 0, 0 and 0, `start_offset_ps` 6.011, 6.489 and 6.743, `start_errors` 0, 0 and 1 and `tap_error_ps` 22.802, 33.766 and 14.014 at tt, ss and ff. The bench of d329ed3 took 9% less CPU at tt (8% in the free runs, 10% in the races and end releases), about 79 units over the three corners at the CPU of the clean-clone run, still over the 65. Not fixed: the 4 ps limit holds the decks' time points, and no setting of the step tried keeps the figures.
