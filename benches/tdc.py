@@ -14,9 +14,10 @@ FIRST_PS = -126
 STEP_PS = 3
 SWEEP_CYCLES = 85  # offsets -126 to +126 ps
 # counted offsets of each part (first index, count); the cycles of a part follow one another as
-# in the whole sweep, and the sample flops' first clocks move their margins for two cycles
+# in the whole sweep. The sample flops' first clock from their start-up state moves the margins
+# by about 0.14 ps and the second by about 0.013 ps, so one cycle runs before a part's own
 PARTS = ((0, 29), (29, 28), (57, 28))
-WARM_UP = 2
+WARM_UP = 1
 BITS = [f"v(tdc{i})" for i in range(TAPS)]
 NAMES = ["v(ref)", "v(fb)"] + BITS + ["v(sign)"]
 

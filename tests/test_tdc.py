@@ -138,7 +138,7 @@ def part(start, count, extra=0, shift=0):
 
 def test_plan_covers_the_sweep():
     assert [tdc.part_params(*p) for p in tdc.PARTS] == [
-        {"first": "-126p", "cycles": "29"}, {"first": "-45p", "cycles": "30"}, {"first": "39p", "cycles": "30"}]
+        {"first": "-126p", "cycles": "29"}, {"first": "-42p", "cycles": "29"}, {"first": "42p", "cycles": "29"}]
 
 
 def test_parts_join_as_the_whole_sweep():
