@@ -21,7 +21,7 @@ The outputs settle within 300 ps of the later edge and hold until the next later
 
 ## Bench
 
-The tdc bench (benches/tdc.sp) drives ref and fb through kit buffers from PWL sources with 15 ps edges, and enable, which rises once 2 ns before the first counted edge, from its source through 50 Ω. Every output carries 1 fF of wire and the logic's input as a kit inverter's Liberty A-pin capacitance (0.62 fF, INVBUF RVT at TT), both scaled with cscale. The Liberty's pin capacitance moves the other way over process (0.579 fF in the SS and 0.684 fF in the FF library, both at 25 °C), so at ss the deck's 0.68 fF is about 0.10 fF high and at ff its 0.56 fF about 0.13 fF low, beside the 1 fF of wire; between the kit inverters and these capacitors no tap word, sign or settle flag of the 85 cycles moved at any corner. The transient ends just after the falling ref edge of the last counted cycle. The fb period is 3 ps longer than the reference period, so a transient steps the offset by 3 ps a reference cycle; the deck's `first` and `cycles` set its first offset and its length, and alone it sweeps −126 ps to +126 ps. The bench (benches/tdc.py) runs the sweep as three transients side by side through the run pool, of 29, 28 and 28 counted offsets; each but the first begins with two cycles at the two offsets before its own, which no figure reads, since the sample flops' first clocks from their start-up state move the margins there. It joins the parts in order after checking each part's cycle count and that every cycle lies within 1 ps of its planned offset, prints `cpu_s` (every part and the measurement) and `cpu_chain_s` (the longest part and the measurement), and writes the transfer plot into the run folder at every corner, titled with its corner, the schematic and the commit. The measurement reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
+The tdc bench (benches/tdc.sp) drives ref and fb through kit buffers from PWL sources with 15 ps edges, and enable, which rises once 2 ns before the first counted edge, from its source through 50 Ω. Every output carries 1 fF of wire and the logic's input as a kit inverter's Liberty A-pin capacitance (0.62 fF, INVBUF RVT at TT), both scaled with cscale. The Liberty's pin capacitance moves the other way over process (0.579 fF in the SS and 0.684 fF in the FF library, both at 25 °C), so at ss the deck's 0.68 fF is about 0.10 fF high and at ff its 0.56 fF about 0.13 fF low, beside the 1 fF of wire; between the kit inverters and these capacitors no tap word, sign or settle flag of the 85 cycles moved at any corner. The transient ends just after the falling ref edge of the last counted cycle. The fb period is 3 ps longer than the reference period, so a transient steps the offset by 3 ps a reference cycle; the deck's `first` and `cycles` set its first offset and its length, and alone it sweeps −126 ps to +126 ps. The bench (benches/tdc.py) runs the sweep as three transients side by side through the run pool, of 29, 28 and 28 counted offsets; each but the first begins with one cycle at the offset before its own, which no figure reads, since the sample flops' first clock from their start-up state moves the margins by about 0.14 ps (the second by about 0.013 ps). It joins the parts in order after checking each part's cycle count and that every cycle lies within 1 ps of its planned offset, prints `cpu_s` (every part and the measurement) and `cpu_chain_s` (the longest part and the measurement), and writes the transfer plot into the run folder at every corner, titled with its corner, the schematic and the commit. The measurement reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
 
 | Figure | Meaning |
 |---|---|
@@ -38,23 +38,23 @@ The tdc bench (benches/tdc.sp) drives ref and fb through kit buffers from PWL so
 
 ## Results
 
-Figures come from the tdc bench at each corner (schematic, transistors, wscale 1). The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff).
+Figures come from the tdc bench of commit 64d2df5 through `signoff sim` at each corner (schematic, transistors, wscale 1), on a machine shared with other runs. The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff). A figure is held to the scatter that the step control leaves on the offsets measured at the block pins, up to 0.33 ps from one run's start to another's with every tap word, sign and settle flag the same: 0.05 ps on the steps, 0.33 ps on the range and the offset, and 0.15 LSB on the DNL; the counts may not move.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | step_ps | 5.62 | 7.21 | 4.63 |
-| step_min_ps | 5.43 | 7.20 | 4.43 |
+| step_min_ps | 5.42 | 7.21 | 4.43 |
 | range_ps | 88.8 | 115.6 | 70.9 |
-| dnl_max_lsb | 1.00 | 0.75 | 1.02 |
+| dnl_max_lsb | 1.00 | 0.72 | 1.03 |
 | missing_codes | 1 | 0 | 1 |
 | bubbles | 0 | 1 | 0 |
 | sign_errors | 0 | 0 | 0 |
 | settle_errors | 0 | 6 | 0 |
 | zero_taps | 0 | 0 | 0 |
-| offset_ps | 1.50 | 1.57 | 0.00 |
-| CPU time (min) | 13.8 | 11.4 | 12.0 |
+| offset_ps | 1.51 | 1.54 | 0.00 |
+| CPU (yardstick units) | 28.3 | 26.3 | 28.8 |
 
-The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss the boundary flop is still resolving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes 11 to 14 CPU minutes a corner, over its 10 minute share. It now prints its CPU time (`cpu_s`). Through `signoff sim` at tt it took 1757 s at commit 085d7fd and 1510 s at commit 33b3b91, with the same deck and every figure the same (step 5.622 ps, range 88.83 ps, DNL 1 LSB, one missing code); the difference is the load of the shared machine. At commit 2d225f5, with the logic's inputs as their Liberty pin capacitance, enable from its source and the transient ending after the last counted cycle, it took 1183 s at tt, 1162 s at ss and 1445 s at ff (`signoff sim` at one corner each), against 1674, 1565 and 1828 s in the clean-clone run of commit 25344e7; every tap word, sign and settle flag of the 85 cycles and every figure in the table are the same at each corner. The failure note on the bench's CPU records the settings tried against it.
+The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss an output is still moving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right: in four it is the boundary tap's flop (80 to 90% of the swing), and in two the sign output, which at ss changes about 0.3 ns after the later edge, at 0 ps and at −126 ps, where the first counted cycle takes the sign flop from its start-up state. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes about 28 yardstick units a corner (table), its longest part about 10, against the own block benches' share (the architecture, Run time); the CPU follows the block's devices at the deck's step control, and the failure note on the bench's CPU records the settings tried against it.
 
 The plot is the one that the tdc bench wrote at tt in the clean-clone `.ci/run` of commit cdb994f (its title names the run).
 

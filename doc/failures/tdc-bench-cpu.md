@@ -114,3 +114,38 @@ At 3e-4 after the start, six of the 85 readings went down by one tap, each at a 
 With trtol 0.1 beside reltol 3e-4 only the Newton test is looser: every reading of the 85 cycles and every figure stayed (range_ps 88.8313 against 88.8312 ps, offset_ps 1.49487 against 1.49489 ps unrounded), the pin offsets moved by up to 0.21 ps (rms 0.023 ps), and the run took as many points and no less CPU.
 
 **Status.** Not kept. reltol 1e-3 gives no run on this deck, and 3e-4 after the start saves 19% of the CPU (26% of the points) but moves step_min_ps by 0.19 ps, range_ps by 0.05 ps and offset_ps by 0.03 ps with six readings, so it fails "every figure within its printed tolerance" at tt. Held at the deck's truncation test, the looser Newton test keeps every figure and saves nothing. The ss and ff corners, where the settle and bubble counts are the sensitive figures, were not run. The deck stays at reltol 1e-4.
+
+## Where the steps go, and one warm-up cycle
+
+**What happened.** In the clean-clone CI run of b8bed6b the tdc bench took 1398, 1281 and 1525 s at tt, ss and ff (yardstick 43.1 s), the largest share of the own block benches' 152 yardstick units over three corners against 85 (the architecture, Run time).
+
+**Where the CPU goes.** A copy of the first part with three counted cycles at −9 to −3 ps (tt, schematic, `rusage all`) took 2249 accepted and 763 rejected points and 9834 Newton iterations in 49.0 s, of which 43.2 s load the matrix (the devices), 2.1 s factor it and 0.6 s solve it. The deck writes every accepted point, and in the CI run at tt a counted cycle takes 644 of them:
+
+| Part of the cycle (from the ref edge) | Points | What moves |
+|---|---|---|
+| −0.2 to +0.3 ns | 251 | input buffers, PFD, start edge down the line, sample clock, sign |
+| +0.3 to +0.5 ns | 170 | reset: the line flushes while the 16 sample flops' masters are open, and each master follows its tap there and back |
+| falling ref and fb edges | 91 | input buffers and the PFD flops' clocks |
+| the rest, at the 20 ps limit | 132 | nothing |
+
+Every node that moves in the first three rows is the block's or the input buffers'. With enable from an ideal source in place of 50 Ω the copy took the same 2249 accepted points (760 rejected, 9828 iterations), so no bench node sets the steps, and the CPU follows the block's 492 devices at the deck's step control, which moves readings when it is loosened (the sections above). What is left to the bench are the cycles that no figure reads: each part's start (the supply ramp and one disabled cycle, about 0.85 of a cycle in points) and the warm-up cycles, 6.6 of the 91.6 cycles run.
+
+**Attempt.** One warm-up cycle before the second and third parts in place of two (commit 64d2df5), against the CI run of b8bed6b: `signoff sim` at each corner (schematic), on a machine shared with other runs (yardstick 51.3 s alone); the bench as it is ran beside it at tt (1461 s, every waveform bit for bit that of the CI run). The first part is the same deck and gave the same waveform at every corner. Points are the accepted points of the three parts.
+
+| Figure | tt, b8bed6b | tt, 64d2df5 | ss, b8bed6b | ss, 64d2df5 | ff, b8bed6b | ff, 64d2df5 |
+|---|---|---|---|---|---|---|
+| step_ps | 5.622 | 5.624 | 7.209 | 7.209 | 4.627 | 4.625 |
+| step_min_ps | 5.435 | 5.423 | 7.209 | 7.207 | 4.426 | 4.426 |
+| range_ps | 88.83 | 88.83 | 115.6 | 115.6 | 70.89 | 70.89 |
+| dnl_max_lsb | 1 | 1 | 0.7316 | 0.7201 | 1.023 | 1.027 |
+| missing_codes, bubbles, sign, settle, zero_taps | 1, 0, 0, 0, 0 | 1, 0, 0, 0, 0 | 0, 1, 0, 6, 0 | 0, 1, 0, 6, 0 | 1, 0, 0, 0, 0 | 1, 0, 0, 0, 0 |
+| offset_ps | 1.495 | 1.508 | 1.556 | 1.537 | 0.0016 | −2.8e-7 |
+| readings moved of 85 | – | 0 | – | 0 | – | 0 |
+| pin offsets, largest move (rms) | – | 0.29 (0.08) ps | – | 0.33 (0.10) ps | – | 0.17 (0.06) ps |
+| points | 57,677 | 56,418 | 53,301 | 52,107 | 63,059 | 61,729 |
+| cpu_s (cpu_yu) | 1398 (32.4) in CI, 1461 (28.5) here | 1451 (28.3) | 1281 (29.7) | 1347 (26.3) | 1525 (35.4) | 1479 (28.8) |
+| cpu_chain_s | 529 in CI, 515 here | 517 | 443 | 459 | 559 | 526 |
+
+Every tap word, sign and settle flag of the 85 cycles is the CI run's at every corner. The figures move only with the offsets measured at the block pins, by the scatter that any change of a part's start draws (0.1 to 0.3 ps, the section on the sweep in parts), and no verdict moves. The parts hold 2.2% fewer points; the CPU times, on a machine under other load, do not resolve that.
+
+**Status.** Kept (commit 64d2df5): two of 91.6 cycles, about 2% of the bench. Not met: the bench is still about 30 yardstick units a corner, and with its steps set by the block itself the remaining levers are the step control, which moves readings, and fewer offsets, which changes verdicts (the sections above).
