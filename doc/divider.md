@@ -143,11 +143,12 @@ machine shared by other runs, twice the rows above; the cause is not traced.
 
 ### Run time
 
-The bench (benches/divider.py) runs the deck's eight segments as three transients side by
-side through the run pool: N = 10, 8, 15 from the start; 9, 14, 11 from clock period 95; and
-13, 12 from period 190, each with its sources shifted by `td`, its own restart, and the deck's
-windows. A run starts where the whole schedule has passed a multiple of four clk edges, since
-restart does not clear the clk_sd flops and the clk edge delay follows their phase (67.67 or
+The bench (benches/divider.py) runs the deck's eight segments as two transients side by
+side through the run pool: N = 10, 8, 15 from the start, and 9, 14, 11, 13, 12 from clock
+period 95, each with its sources shifted by `td`, its own restart, and the deck's windows;
+the second run, 163 clock periods, is still a shorter chain than the tdc bench's parts. A run
+starts where the whole schedule has passed a multiple of four clk edges, since restart does
+not clear the clk_sd flops and the clk edge delay follows their phase (67.67 or
 68.16 ps at tt). The bench joins the runs' figures (error counts summed, the mean delay over
 all timed edges, the worst margin of any run, the power from the first run) and prints
 `cpu_s` (every run and the join) and `cpu_chain_s` (the longest run and the join). Alone the deck
@@ -158,15 +159,15 @@ switch only while the clock rests at its parked level and never reach a block pi
 inputs n0 to n3 come from their sources through 50 Ω as well, since they switch only while
 restart holds the divider. After each restart the clock runs two periods (low park) or two
 and a half (high park) before it is parked, the short parks last 1.75 periods and the two long
-ones 14.75, so the run is 258 clock periods. The runs below are of commit ead6b49 through
-`signoff sim` (schematic, transistors), with the machine shared by other runs.
+ones 14.75, so the schedule is 258 clock periods and the two runs 262. The runs below are of
+commit COMMIT through `signoff sim` (schematic, transistors), with the machine shared by other
+runs (yardstick 51.3 s alone).
 
-| Corner | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | CPU (s) |
+| Corner | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | cpu_s / cpu_chain_s (yardstick units) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 / 0 / 0 | 67.974 (67.67, 68.16) | 114.83 / 93.23 | 56.75 | 0.35 | 38.107 / 4.549 | 580 |
-| ss | 0 / 0 / 0 | 101.66 (101.28, 101.89) | 79.45 / 125.55 | 83.88 | 0.54 | 35.518 / 4.188 | 506 |
-| ff | 0 / 0 / 0 | 46.428 (46.18, 46.58) | 137.54 / 72.34 | 39.19 | 0.53 | 41.811 / 5.059 | 555 |
+| tt | 0 / 0 / 0 | 67.9749 (67.668, 68.16) | 114.829 / 93.23 | 56.746 | 0.35 | 38.107 / 4.5485 | 9.5 / 5.9 |
+| ss | 0 / 0 / 0 | 101.657 (101.27, 101.89) | 79.448 / 125.549 | 83.89 | 0.54 | 35.5176 / 4.18761 | 8.5 / 5.5 |
+| ff | 0 / 0 / 0 | 46.4248 (46.17, 46.58) | 137.547 / 72.337 | 39.19 | 0.54 | 41.8111 / 5.05928 | 9.9 / 6.4 |
 
-Every delay and margin is within 0.15 ps of the 200-steps deck of the clean-clone run of
-commit fca3ffa. The run is still one chain of 510 to 580 s, over the 450 s aimed at for the
-divider within the own block benches' share (see the failure notes).
+Every delay and margin is held to 0.15 ps, under a tenth of the smallest margin to a limit
+(the 2 ps replica row); from three runs to two they moved by 0.01 ps at most.

@@ -44,3 +44,32 @@ The ratio inputs now come from their sources through 50 Ω (commit 2d225f5). Thr
 The deck as it is gave every figure of the divider's run in three parts (commit 82f0c7f) to the printed digit. With the charge floor the run no longer stops at the first retime edge after a low park, as trap at 100 steps a cycle did, but the edges it cuts take more Newton iterations than the steps it saves: 17% fewer points for 18% more CPU. The delays and margins moved by 0.06 to 0.17 ps, past their printed digits.
 
 **Status.** Not kept; the deck stays at 120 steps a cycle with the default chgtol. Not run: ss and ff.
+
+## restart from its source
+
+**What happened.** In the clean-clone CI run of b8bed6b the divider bench took 525, 518 and 540 s at tt, ss and ff (yardstick 43.1 s), and the own block benches 152 yardstick units over the three corners against 85 (the architecture, Run time). Of the deck's kit cells only the restart buffer holds a level for most of the run.
+
+**Attempt.** `restart` from its source through 50 Ω in place of its kit buffer, the rest as in b8bed6b; restart switches a quarter period into a segment, with fb_div low, and falls while the clock is parked. Both decks through `signoff sim` at tt (schematic) on the same machine at the same time, shared with other runs (yardstick 51.3 s alone):
+
+| Run | Runs' CPU (s) | cpu_s (cpu_yu) | cpu_chain_s | Figures |
+|---|---|---|---|---|
+| the deck as it is | 189, 186, 137 | 512 (10.0) | 190 | every figure of the CI run of b8bed6b |
+| restart through 50 Ω | 176, 206, 133 | 516 (10.1) | 207 | every timed edge of every segment the same to the printed 0.01 ps; divider_power_uw 38.107 to 38.0749 µW |
+
+**Status.** Not kept: no CPU saved, since the steps are set by the step limit and the sources' breakpoints and the buffer's devices and RC are a small share of the load, and the divider power moved by 0.08%, which no row reads.
+
+## Two runs
+
+**What happened.** The same CI run: the divider ran as three transients (82f0c7f), with a chain of 5.6 yardstick units against the tdc bench's 12 to 13, and the three runs held 269 clock periods for the schedule's 258.
+
+**Attempt.** Segments 3 to 7 as one run from period 95, where the second run already started, in place of two runs from 95 and 190: 262 periods. `signoff sim` at each corner (schematic), machine and yardstick as in the section above; the three-run bench ran beside it at tt.
+
+| Corner | Runs' CPU (s) | cpu_s, three runs (CI at ss and ff) | cpu_s / cpu_chain_s, two runs (yardstick units) | Figures against three runs |
+|---|---|---|---|---|
+| tt | 187, 300 | 512 | 487 / 300 (9.5 / 5.9) | segments 0 to 5 the same; segments 6 and 7 up to 0.010 ps (clk_to_out_ps 67.9732 to 67.9749, min 67.66 to 67.668, retime_delay_ps 56.75 to 56.746); the rest to the printed digit |
+| ss | 155, 279 | 518 | 435 / 280 (8.5 / 5.5) | clk_to_out_ps 101.658 to 101.657; the rest to the printed digit |
+| ff | 179, 327 | 540 | 506 / 327 (9.9 / 6.4) | clk_to_out_ps 46.4245 to 46.4248; the rest to the printed digit |
+
+Every edge of the second run is in the whole schedule's clk_sd phase. The moves are the step grid's share at the edges, as from one run to three (the failure note on the block decks' CPU), inside the 0.15 ps held on the delays and margins, and no verdict moves.
+
+**Status.** Kept (commit COMMIT): 2.6% fewer clock periods; the chain rises to about 6 units, below the tdc bench's.
