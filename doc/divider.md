@@ -160,7 +160,7 @@ inputs n0 to n3 come from their sources through 50 Ω as well, since they switch
 restart holds the divider. After each restart the clock runs two periods (low park) or two
 and a half (high park) before it is parked, the short parks last 1.75 periods and the two long
 ones 14.75, so the schedule is 258 clock periods and the two runs 262. The runs below are of
-commit COMMIT through `signoff sim` (schematic, transistors), with the machine shared by other
+commit 5053050 through `signoff sim` (schematic, transistors), with the machine shared by other
 runs (yardstick 51.3 s alone).
 
 | Corner | count / clk_sd / retime errors | clk_to_out_ps (min, max) | retime setup / hold (ps) | retime_delay_ps | replica_error_ps | divider / retime power (µW) | cpu_s / cpu_chain_s (yardstick units) |

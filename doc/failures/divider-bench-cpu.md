@@ -72,4 +72,4 @@ The deck as it is gave every figure of the divider's run in three parts (commit 
 
 Every edge of the second run is in the whole schedule's clk_sd phase. The moves are the step grid's share at the edges, as from one run to three (the failure note on the block decks' CPU), inside the 0.15 ps held on the delays and margins, and no verdict moves.
 
-**Status.** Kept (commit COMMIT): 2.6% fewer clock periods; the chain rises to about 6 units, below the tdc bench's.
+**Status.** Kept (commit 5053050): 2.6% fewer clock periods; the chain rises to about 6 units, below the tdc bench's.
