@@ -60,6 +60,20 @@ Lever, commit 2561545: the loop's transistor decks (restart fit and transistor r
 
 Levers on the loop's transistor decks tried against DR39 (failure note on the ff restart fit at trtol 1), development runs of the tree of commit ada22c9. `trtol=1` takes 65% of the iterations of 0.2 on the tt restart fit, but the ff restart fit stops at 13.36 ns, also with `rshunt=1e10` and with a dummy load on the TDC's last tap (10.61 ns); not kept. `itl4=30` leaves every point of the tt restart fit as it was, so no rejected point is a Newton limit; not kept. A looser `trtol` up to each TDC event and a tighter one around it cannot be had, since ngspice 45 keeps the step control of the `tran` through `stop` and `resume`. The ring's period still moves by 0.05 ps a halving of `trtol` at 0.05, so a setting that converges it to 0.01 ps costs over 1.5 times the iterations of 0.2; not taken. Kept: `trtol=0.5` on the restart fit and the transistor run, which ran to their ends at tt, ss and ff with every figure inside its limit, at 73%, 83% and 73% of the restart fit's iterations of 0.2 and 72% of the tt transistor run's. The settling decks keep 0.2: 0.3 stopped at ff (failure note on the ff settling-run abort), and no mend of the ff stop that would let them go looser was found, so no settling run was made at a looser setting.
 
+## Levers of the round after the run of b8bed6b
+
+Each bench was run through `signoff sim` (or, for the detector, its own command with the environment that `signoff sim` sets up) beside the same bench as it was, on one shared machine, schematic:
+
+| Lever | Bench | CPU, as it was and with the lever | Figures | Kept |
+|---|---|---|---|---|
+| rig decks keep only their written vectors and solve on KLU | `detector` | 1287 and 1170 s at tt (9% less); 1479 s at ss and 1192 s at ff, no run beside them | every printed figure equal at tt, ss and ff | yes (failure note on the detector bench's CPU) |
+| one warm-up cycle before the tdc's second and third parts, where there were two | `tdc` | 1461 and 1451 s at tt; 57,677 and 56,418 accepted points (2% fewer) | every tap word, sign and settle flag equal; step, DNL and offset move by the pin offsets' own scatter | yes (failure note on the tdc bench's CPU) |
+| divider segments 3 to 7 in one run, two runs where there were three | `divider` | 512 and 487 s at tt (2.6% less) | delays move by 0.01 ps at most | yes (failure note on the divider bench's CPU) |
+| `trtol=0.5` on the loop's transistor decks | `loop` | the ff restart fit stopped at 13.36 ns | | no (failure note on the ff restart fit at trtol 1) |
+| 6, 8 and 16 ps step limits, `minbreak`, gear on the settling deck | `loop` | ff stopped at 1.37 to 40.7 ns | | no (failure note on the loop bench's CPU, attempt 29) |
+
+The loop bench of the present tree at tt beside the loop bench of commit 17d1675 at tt (`signoff sim`, both started together on the same machine with the other benches above): 7405 s of CPU (chain 3821 s; settling run 3162 s, transistor run 2867 s, restart fit 684 s) against 7642 s (chain 4137 s; 3089, 3131 and 743 s), a ratio of 0.97 against the 0.65 that DR39 asks for. The static pins are the only change between the two loop benches' decks; the step control and the lock count, which DR39 named as the two levers, stay as they were, for the reasons in the notes above.
+
 ## Run-time tables of earlier runs
 
 The README's Run time section as it stood before the clean-clone run of b8bed6b, kept here for its runs of cdb994f, e4aef0a, 7dbe534, 84dd071 and 486ea71.
