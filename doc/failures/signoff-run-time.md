@@ -72,7 +72,7 @@ Each bench was run through `signoff sim` (or, for the detector, its own command 
 | `trtol=0.5` on the loop's transistor decks | `loop` | the ff restart fit stopped at 13.36 ns | | no (failure note on the ff restart fit at trtol 1) |
 | 6, 8 and 16 ps step limits, `minbreak`, gear on the settling deck | `loop` | ff stopped at 1.37 to 40.7 ns | | no (failure note on the loop bench's CPU, attempt 29) |
 
-The loop bench of the present tree at tt beside the loop bench of commit 17d1675 at tt (`signoff sim`, both started together on the same machine with the other benches above): 7405 s of CPU (chain 3821 s; settling run 3162 s, transistor run 2867 s, restart fit 684 s) against 7642 s (chain 4137 s; 3089, 3131 and 743 s), a ratio of 0.97 against the 0.65 that DR39 asks for. The static pins are the only change between the two loop benches' decks; the step control and the lock count, which DR39 named as the two levers, stay as they were, for the reasons in the notes above.
+The loop bench of commit 34276b7 (its decks as in the present tree) at tt beside the loop bench of commit 17d1675 at tt (`signoff sim`, both started together on the same machine with the other benches above): 7405 s of CPU (chain 3821 s; settling run 3162 s, transistor run 2867 s, restart fit 684 s) against 7642 s (chain 4137 s; 3089, 3131 and 743 s), a ratio of 0.97 against the 0.65 that DR39 asks for. The static pins are the only change between the two loop benches' decks; the step control and the lock count, which DR39 named as the two levers, stay as they were, for the reasons in the notes above.
 
 ## Run-time tables of earlier runs
 
