@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit b8bed6b, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate, except the model bench at ss, which stopped in that run on its lock runs' tap reading (failure note on the model bench at ss and the lock runs' tap reading): its rows come from `signoff sim` of the model bench at ss on commit c125bd3 after that run, with the lock runs' reading mended, which gave the figures of the clean-clone run of cdb994f to the printed digit. That run ended SIGNOFF FAIL for that stop alone: lock PASS, spec 31 of 52 items passed (the five model rows at ss gave no value, every other failed item is on the pending list), faults 2 of 2 caught, and pytest passed 859 tests; `.ci/run` took 6708 s (spec stage 6204 s, faults 192 s) and 796 CPU-minutes, with a yardstick of 43.1 s. The transistor deck drives its band and ratio pins through 500 Ω (the loop page), so the transistor-run figures are new; every other figure equals that of the run of cdb994f to the printed digit but the divider replica error at ff (0.54 against 0.53 ps) and the window's early edge at tt (38.7 against 38.8 ps). The commits after b8bed6b change the lock runs' reading (404b9f7, c125bd3) and documents.
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit b2e5d47, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. That run ended SIGNOFF OPEN: lock PASS, spec 38 of 54 items passed (every failed item is on the pending list), faults 2 of 2 caught, and pytest passed 868 tests; `.ci/run` took 6626 s (spec stage 6055 s, faults 223 s) and 782 CPU-minutes, with a yardstick of 37.5 s. Every figure equals that of the clean-clone run of b8bed6b to the printed digit, and the model bench at ss, which stopped in that run, gives the figures of `signoff sim` on commit c125bd3, but for the TDC and divider decks, which lost a warm-up cycle and a run (the tdc and divider pages): the TDC's ff step (4.625 against 4.627 ps) and its DNL at ss and ff (0.720 and 1.027 against 0.732 and 1.023 LSB). The logic bench gains the PI case against the update's equations (DR38; the snipe_ctrl datasheet, PI case).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -47,14 +47,15 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
 | retime setup, hold margin (ps) | 114.8, 93.2 | 79.4, 125.5 | 137.5, 72.3 | ≥ 30 | `divider` |
 | divider replica error (ps) | 0.35 | 0.54 | 0.54 | ≤ 2 | `divider` |
-| TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.63, 70.9 | ≤ 8, ≥ 64 | `tdc` |
-| TDC DNL (LSB), missing codes | 1.00, 1 | 0.73, 0 | 1.02, 1 | ≤ 0.5, 0 | `tdc` |
+| TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.62, 70.9 | ≤ 8, ≥ 64 | `tdc` |
+| TDC DNL (LSB), missing codes | 1.00, 1 | 0.72, 0 | 1.03, 1 | ≤ 0.5, 0 | `tdc` |
 | TDC bubbles, outputs still moving after 300 ps | 0, 0 | 1, 6 | 0, 0 | 0, 0 | `tdc` |
 | window errors; early, late window edge (ps) | 0; 38.7, 41.4 | 0; 43.5, 42.7 | 0; 36.3, 37.9 | 0; 32 to 48 | `window` |
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.0 | 0; 6.5 | 0; 6.7 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
 | RTL unit, closed-loop and logic bench failures (92, 20 and 1213 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| PI case: edges that differ from the update's equations (31,300 edges, 23,069 updates), bins not reached (of 8,321) | 0, 0 | | | 0 | `logic` (Icarus) |
 | settling run: compared cycles (all settled at the first length), last 16 PFD errors (ps) | 104, +0.3 to +1.1 | 100, -0.4 to +1.0 | 104, +0.1 to +1.1 | ±10 | `loop`, model oscillator and divider |
 | settling run: `locked` from cycle (lock rule held at, run and loop model's latest) | 75 (74, 75) | 72 (71, 72) | 79 (78, 78) | | `loop`, model oscillator and divider |
 | settled test over 16 updates after the switch to LOCKGAIN: compared cycles, readings late and early, error trend (ps a cycle), integrator move (LSB) | 85 to 100, 10 and 6, 0.028, -0.004 | 81 to 96, 5 and 11, -0.041, 0.006 | 85 to 100, 3 and 13, 0.053, 0.010 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
@@ -99,21 +100,21 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`), and, in units of the yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first, alone), `cpu_yu` and `cpu_chain_yu`. The architecture (Run time) budgets each bench in yardstick units over the three corners, the whole sign-off, spec and faults, at 950 units. `.ci/run` ends with `scripts/run_time.py`: each bench and fault run in s and units, then each budget line against its budget.
 
-The clean-clone run of b8bed6b (yardstick 43.1 s; the same yardstick took 35.1 s alone on the same machine four hours earlier) in units; the model at ss printed no CPU, since it stopped (Results), so the model line holds tt and ff only:
+The clean-clone run of b2e5d47 (yardstick 37.5 s alone, before the benches) in units:
 
 | Budget line | Units, three corners | Budget | Longest chain | Chain budget | Verdict |
 |---|---|---|---|---|---|
-| `loop` | 526 (tt 178, ss 151, ff 198) | 360 | 109.6 (ff) | 100 | over by 166, chain over by 10 |
-| `model` | 120 (tt 55, ff 64; ss no figure) | 120 | 23.3 | 30 | about 180 with ss, over |
-| `dco`, both wire settings | 120 | 95 | 6.5 | 10 | over by 25 |
+| `loop` | 583 (tt 199, ss 165, ff 219) | 360 | 120.9 (ff) | 100 | over by 223, chain over by 21 |
+| `model` | 197 (tt 66, ss 60, ff 71) | 120 | 24.9 | 30 | over by 77 |
+| `dco`, both wire settings | 133 | 95 | 7.4 | 10 | over by 38 |
 | `spacing` | not in the sign-off | 65 | | 15 | |
-| `detector` | 87 | 65 | 14.7 | 20 | over by 22 |
-| own block benches (`divider`, `tdc`, `window`, `cosim`) | 152 | 85 | 13.0 | 15 | over by 67 |
-| `flow` with `power` and `logic` | 1 (logic alone) | 110 | 0.6 | 60 | flow and power not in |
-| faults | 12 | 50 | 4.4 | 30 | within |
-| total | 1017 (about 1077 with the model at ss) | 950 | | | over |
+| `detector` | 99 | 65 | 16.4 | 20 | over by 34 |
+| own block benches (`divider`, `tdc`, `window`, `cosim`) | 175 | 85 | 15.5 | 15 | over by 90, chain over by 1 |
+| `flow` with `power` and `logic` | 1 (logic alone) | 110 | 1.2 | 60 | flow and power not in |
+| faults | 17 | 50 | 5.8 | 30 | within |
+| total | 1205 (spec 1189, faults 17) | 950 | | | over by 255 |
 
-The benches took 43,883 s of CPU there, the spec stage 6204 s and the fault stage 192 s, and `.ci/run` 6708 s, 112 minutes of CI's 120, against 100 in the architecture. A yardstick unit is good to about a fifth between runs: by the yardstick of the same machine alone the run would count about 23% more units. The loop's transistor decks hold 1510 devices against 1620, from the static band and ratio pins; the settling runs, 42% of the loop, are unchanged. The loop at tt was not run beside the loop of 17d1675 on one machine, so the ratio that the run-time plan asks for is not measured. Not kept yet: `trtol=0.5` on the transistor decks (73 to 83% of the iterations of 0.2 on the deck with kit buffers on every pin), a lower lock count (the count stays at 64, since it sets the switch to LOCKGAIN as well), and the tdc deck's looser tolerances, which stop or move figures (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU, on the tdc bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
+The benches took 45,134 s of CPU there, the spec stage 6055 s and the fault stage 223 s, and `.ci/run` 6626 s, 110 minutes of CI's 120, against 100 in the architecture. By the yardstick of the run of b8bed6b (43.1 s) the same CPU counts 1047 units; the units of two runs differ by their yardsticks more than by their benches. The detector's rig decks now solve on KLU and keep only their written vectors (9% less at tt beside the old bench), the tdc runs one warm-up cycle where it ran two (2% fewer points) and the divider two runs where it ran three (2.6% less at tt); in this run those benches took 3710, 4297 and 1549 s against 3753, 4203 and 1583 s in the run of b8bed6b, inside the scatter between runs. The loop bench at tt, run through `signoff sim` beside the loop bench of 17d1675 on one machine, took 7405 s against 7642 s, 0.97 of it against the 0.65 that the run-time plan asks for: its decks differ only by the static band and ratio pins. Not kept: `trtol=0.5` on the transistor decks, which stops the ff restart fit on the present deck as `trtol=1` did, a coarser step limit on the settling deck, which stops at ff at 6, 8 and 16 ps, and a lower lock count (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
 
 ## Running it
 

@@ -78,6 +78,24 @@ The loop bench of commit 34276b7 (its decks as in the present tree) at tt beside
 
 The README's Run time section as it stood before the clean-clone run of b8bed6b, kept here for its runs of cdb994f, e4aef0a, 7dbe534, 84dd071 and 486ea71.
 
+The README's Run time table of the clean-clone run of b8bed6b:
+
+The clean-clone run of b8bed6b (yardstick 43.1 s; the same yardstick took 35.1 s alone on the same machine four hours earlier) in units; the model at ss printed no CPU, since it stopped (Results), so the model line holds tt and ff only:
+
+| Budget line | Units, three corners | Budget | Longest chain | Chain budget | Verdict |
+|---|---|---|---|---|---|
+| `loop` | 526 (tt 178, ss 151, ff 198) | 360 | 109.6 (ff) | 100 | over by 166, chain over by 10 |
+| `model` | 120 (tt 55, ff 64; ss no figure) | 120 | 23.3 | 30 | about 180 with ss, over |
+| `dco`, both wire settings | 120 | 95 | 6.5 | 10 | over by 25 |
+| `spacing` | not in the sign-off | 65 | | 15 | |
+| `detector` | 87 | 65 | 14.7 | 20 | over by 22 |
+| own block benches (`divider`, `tdc`, `window`, `cosim`) | 152 | 85 | 13.0 | 15 | over by 67 |
+| `flow` with `power` and `logic` | 1 (logic alone) | 110 | 0.6 | 60 | flow and power not in |
+| faults | 12 | 50 | 4.4 | 30 | within |
+| total | 1017 (about 1077 with the model at ss) | 950 | | | over |
+
+The benches took 43,883 s of CPU there, the spec stage 6204 s and the fault stage 192 s, and `.ci/run` 6708 s, 112 minutes of CI's 120, against 100 in the architecture. A yardstick unit is good to about a fifth between runs: by the yardstick of the same machine alone the run would count about 23% more units. The loop's transistor decks hold 1510 devices against 1620, from the static band and ratio pins; the settling runs, 42% of the loop, are unchanged. The loop at tt was not run beside the loop of 17d1675 on one machine, so the ratio that the run-time plan asks for is not measured. Not kept yet: `trtol=0.5` on the transistor decks (73 to 83% of the iterations of 0.2 on the deck with kit buffers on every pin), a lower lock count (the count stays at 64, since it sets the switch to LOCKGAIN as well), and the tdc deck's looser tolerances, which stop or move figures (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU, on the tdc bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
+
 The architecture (Run time) gives every bench a CPU budget in CPU seconds a corner as the slower machine of this kind counts them, so that the whole specification, every row and fault, ends inside 100 minutes there. Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. The deck benches are plain decks built as the sign-off builds a deck bench's run (the corner's header and cells, the blocks copied in) and run through the pool: `window` and `cosim` by `lib/snipe_bench.py deck`, and `tdc` and `divider` by their own commands, which run the deck in three parts side by side and join their figures (the pfd_tdc and divider pages). Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`). The yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first) takes 40.6 s of CPU on the slowest machine seen, from the ratio of its CPU to the tdc bench's at tt on one machine (a mean of 46.2 s in three runs beside the tdc bench of commit 6d0f16f, which took 1615 s there against 1422 s on the slowest machine seen, with the measuring machine's speed drifting by about a fifth within the hour), so a bench's yardstick units (`cpu_yu`, `cpu_chain_yu`) times 40.6 s give its CPU there. The yardstick ran first in the run of cdb994f, while the last development runs of the detector bench still held two cores, so its 50.4 s may read a little high. The table gives each bench's CPU and longest chain at each corner from that run, in the slower machine's seconds (yardstick units, printed by each bench as `cpu_yu` and `cpu_chain_yu`, times 40.6 s), against the Run time budget, and beside it the same bench in the run of e4aef0a on the slower machine itself (design review DR25). CI prints the same table in seconds of the machine it runs on, in yardstick units and in the slower machine's seconds (`scripts/run_time.py`).
 
 | Bench | tt, ss, ff (s, slower machine) | Budget a corner (s) | e4aef0a there, tt, ss, ff (s) | tt against e4aef0a | Longest chain, tt, ss, ff (s) | Chain budget (s) |
