@@ -118,6 +118,8 @@ Attempts 29 and 30 are development runs of the decks of the clean-clone `.ci/run
 
 The same gear and `trtol=0.1` decks at tt were stopped after 2660 s, before their end. In the CI run the whole 4 ps settling run took 3238 s at ff and 3127 s at tt, so neither saves CPU. Not kept: a coarser limit costs as much in rejected points and Newton iterations as it saves in steps.
 
+Attempt 29 again on the settling deck with the static pins (the deck of the clean-clone run of b8bed6b, cut to its first 64 ns, one change each, several runs side by side): at tt an 8 ps limit ran the 64 ns in 498 s, and a 16 ps limit stopped at 3.66 ns; at ff 8 ps stopped at 4.11 ns again, 6 and 16 ps at 1.37 ns (singular matrix at an inner node of the mode pin's kit buffer), `minbreak` 1e-14 and 1e-13 s stopped at the same instants, a 1 ps first step at 4.11 ns, and gear at 8 ps at 40.7 ns. Not kept, for the same reason.
+
 30. Newton tolerances, on the model restart fit deck at tt (the settling deck, 17.2 ns), four runs side by side:
 
 | Setting | CPU (s) | Points | Iterations | Rejected points |
