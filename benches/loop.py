@@ -34,8 +34,9 @@ SETTLE_TMAX = 4e-12
 # At trtol 1 the end of the TDC line and the divider's count edge pass in one step at ff, and
 # Newton then fails at every smaller one. The ring's period is not converged at any trtol tried
 # (0.05 ps a halving below 0.2), so the restart fit and the transistor run share this one
-# setting: 73 to 83% of the iterations of 0.2 (failure note on the ff restart fit at trtol 1).
-TRTOL = 0.5
+# setting. 0.5 ran at every corner on the deck with kit buffers on every pin, but not yet on this
+# one (failure note on the ff restart fit at trtol 1).
+TRTOL = 0.2
 # the settling decks, whose model phases switch beside the taps, stopped at ff at 0.3
 SETTLE_TRTOL = 0.2
 # the sparse solver's figures in about 15% less CPU
