@@ -63,3 +63,9 @@ Every restart fit and transistor run ran to its end at every corner, with no "si
 The tt transistor run at `trtol=0.1` (same form, from the 0.1 restart fit above) took 229,067 iterations (127% of DR39's at 0.2; 48,253 accepted, 23,178 rejected) and 4236 s of CPU, and gave start error -0.10 ps, drift 0.153 ps a cycle, step cycles 41.2 to 25.5 ps, `dj_pp_ps` 1.93 (1.35 fitted), `agreement_pct` 1.8 (raw 4.4, Python 2.8). Against it, 0.2 moves DJ by +0.34 ps and agreement by +0.8 points, 0.5 by +0.18 ps and +1.6 points: the transistor figures are not converged at 0.2 either.
 
 Not kept yet: the runs above are of the deck with a kit buffer on every control pin. The deck now drives its band and ratio pins through 500 Ω (failure note on the sign-off's run time, Band and ratio pins without kit buffers), which moves every step of the trajectory, and `trtol=0.3` had run at tt on one deck and stopped on the next (failure note on the tt transistor run). So 0.5 is kept only after the restart fit and the transistor run at tt, ss and ff have run to their ends on the present deck; until then every loop deck keeps `trtol=0.2`, which has run at every corner in every sign-off run since it was set.
+
+## `trtol=0.5` on the deck with the static pins
+
+`signoff sim` of the loop bench at tt, ss and ff side by side (the tree of commit 34276b7 with `TRTOL = 0.5`, every other setting as in the bench, two other benches on the machine). The ff restart fit stopped again: "Timestep too small; time = 1.336e-08, timestep = 5e-24: cause unrecorded", after 6034 accepted and 1867 rejected points and 56,886 iterations, at the instant of attempt 1, where the end of the TDC line and the divider's count edge share a step. The tt and ss restart fits ran to their ends (29,072 and 25,124 iterations; words 62.168 and 106.653, offsets 347.5 and 229.8 ps), and their runs were stopped there.
+
+Result: not kept. The transistor decks keep `trtol=0.2` at every corner. Of the settings tried on these decks only 0.2 and 0.3 (and 0.4 on an older deck) run the ff restart fit to its end; 0.3 stopped on the tt transistor run of another deck, and 0.4 saved 6 to 10% of the points (failure note on the loop bench's CPU, attempt 16).
