@@ -246,7 +246,6 @@ def test_merge():
     assert found == {"reset_unknowns": 3, "unit_failures": 0, "failures": 3}
 
 
-
 def test_pi_figures():
     names = logic.BENCHES["snipe_pi_tb"]
     text = "pi_mismatches = 7\npi_uncovered = 0\n1 passed, 1 failed\n"

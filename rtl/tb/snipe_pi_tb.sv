@@ -2,8 +2,9 @@
 
 // PI case of the logic bench: snipe_ctrl driven through its registers and TDC inputs, and every
 // falling edge compared with a plain model of the update's equations (snipe_ctrl datasheet,
-// PI filter and sigma-delta): integrator, code, d, taps, the word just written and the toggle. Manual starts over every ratio and every GAIN word's mantissa and shift, with
-// presets above the top code, at the bottom and in range; then, per ratio, a lock and every
+// PI filter and sigma-delta): integrator, code, d, taps, the word just written and the toggle.
+// Manual starts over every ratio and every GAIN word's mantissa and shift, with presets above
+// the top code, at the bottom and in range; then, per ratio, a lock and every
 // LOCKGAIN mantissa and shift written while the loop runs. Thermometers of every count, clean and
 // with bubbles, both signs of d. Fixed seed.
 module snipe_pi_tb;
