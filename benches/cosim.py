@@ -19,7 +19,8 @@ KP = 1 / 8 * SCALE
 KI = 1 / 128 * SCALE
 D = 7
 START_EDGE = 8
-FIRST_UPDATE_EDGE = START_EDGE + 4
+# TRACK from START_EDGE + 4; the update of that edge is held, as after every restart
+FIRST_UPDATE_EDGE = START_EDGE + 5
 TOLERANCE_LSB = 0.03
 
 BAND_PINS = [f"band{i}" for i in range(6, -1, -1)]

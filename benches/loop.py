@@ -140,7 +140,8 @@ def fit_model_restart(runner, corner, fit):
 
     It gives the model oscillator's period at that code, from the second fb interval, the
     deck's first compared error with the skew at the PFD pins, with the preset arriving late as
-    in the transistor deck, and the first reading. The settling run moves its reference by that
+    in the transistor deck, and the first reading, which the logic does not take (its first
+    update after a restart is held). The settling run moves its reference by that
     error less the skew, so that it starts at the skew and from its settled word.
     """
     code = min(max(int(round(fit["code"])), 0), 127)
@@ -224,6 +225,14 @@ def run_lock(result):
     return locked.index(1) if 1 in locked else None
 
 
+def earliest_lock(readings):
+    """The earliest cycle (1 = first compared) at which the lock rule can hold, from the TDC's
+    readings: the reset count of updates after the last one of more than two taps. The first
+    compared cycle after the restart takes no update, so the count starts after it."""
+    bad = [1] + [k + 1 for k, (taps, _) in enumerate(readings) if taps > loop_model.LOCK_TAPS]
+    return bad[-1] + loop_model.LOCK_COUNT_RESET
+
+
 def continued_length(run, after, n=N):
     """Length of the second settling run after one that has not settled, from what the first
     one lacks: a window that held the switch moves past the switch the run showed, and a run
@@ -235,9 +244,7 @@ def continued_length(run, after, n=N):
         return None
     lock = run["lock"]
     if lock is None:
-        bad = [k + 1 for k, (taps, _) in enumerate(run["result"]["readings"])
-               if taps > loop_model.LOCK_TAPS]
-        lock = (bad[-1] if bad else 0) + loop_model.LOCK_COUNT_RESET
+        lock = earliest_lock(run["result"]["readings"])
     elif figures["first"] + 1 >= lock + 1 + switch_delay(n):
         return None
     cycles = first_length(lock, after, n)

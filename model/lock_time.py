@@ -516,6 +516,10 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
     compared = np.zeros_like(enabled)
     compared[1:] = enabled[1:] & enabled[:-1]
     error = np.where(compared, error, np.nan)
+    # the logic takes no update at the first compared edge after a restart (SNIPE design
+    # review, DR36)
+    updated = np.zeros_like(compared)
+    updated[1:] = compared[1:] & compared[:-1]
 
     # the harness numbers its phases from 1
     starts = []
@@ -546,7 +550,7 @@ def analyse(waves, vdd, phases=PHASES[:-1]):
             entry["problem"] = str(problem)
         if TAP_PIN in bits:
             # the logic reads each edge's taps at its fall, as here
-            good = compared[first:last + 1] & (bits[TAP_PIN][first:last + 1] == 0)
+            good = updated[first:last + 1] & (bits[TAP_PIN][first:last + 1] == 0)
             lock_edge = (lock_entry(error[first:last + 1]) if math.isfinite(entry["lock_us"])
                          else None)
             entry |= pre_lock(good, bits["locked"][first:last + 1], lock_edge, LOCK_COUNT)

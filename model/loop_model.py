@@ -10,6 +10,9 @@ Times are in seconds and codes in fine LSB. With e[k] = t_fb[k] - t_ref[k] the l
 where t_fine is the DCO period step per fine LSB, r the reference edge offset, and a the share
 of a reference cycle for which the older code still holds. The code of edge k is reckoned on the
 falling edge and reaches the DCO through the sigma-delta's synchroniser LATENCY after edge k.
+After a restart the logic takes no update at the first compared edge (d[0] = 0, and the lock
+rule does not count it), since that reading comes with fb beyond the TDC's range and settles
+after the update's capture (SNIPE design review, DR36).
 """
 
 import math
@@ -152,7 +155,7 @@ LOCK_TAPS = 2
 
 
 def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, first=None,
-              lock_gains=None, lock_count=LOCK_COUNT_RESET):
+              lock_gains=None, lock_count=LOCK_COUNT_RESET, restart=False):
     """PFD errors, integrator words after each update and the logic's readings, from a start
     error and a preset excess. The gains are register fields, scaled by 10/N as the logic
     scales them.
@@ -162,7 +165,9 @@ def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, firs
     one its error would give. With lock_gains, the loop runs gains until the lock rule holds
     (lock_count updates in a row reading at most LOCK_TAPS taps) and lock_gains from the next
     update on, as the logic switches from GAIN to LOCKGAIN; the fourth value returned is the
-    index of the update at which the rule held, or None.
+    index of the update at which the rule held, or None. With restart, the run starts at a
+    restart: the first cycle's update holds the preset (d = 0) and the lock rule does not count
+    it, though its reading is still returned.
     """
     _check(t_fine, t_tdc, n)
     if lock_count < 1:
@@ -181,12 +186,14 @@ def transient(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0, excess=0.0, firs
         errors.append(error)
         d = tdc_reading(error, t_tdc) if first is None or k else first
         readings.append(d)
+        held = restart and k == 0
+        taken = 0 if held else d
         kp, ki = pairs[lock_at is not None]
-        integ -= ki * d
+        integ -= ki * taken
         words.append(integ)
-        codes.append(integ - kp * d)
+        codes.append(integ - kp * taken)
         fb += n * t_fine * (a * codes[-3] + (1 - a) * codes[-2])
-        good = good + 1 if (abs(d) - 1) // 2 <= LOCK_TAPS else 0
+        good = 0 if held else good + 1 if (abs(d) - 1) // 2 <= LOCK_TAPS else 0
         if lock_at is None and good >= lock_count:
             lock_at = k
     if lock_gains is None:
@@ -269,7 +276,8 @@ def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_
     and inside one TDC tap it walks back by only Ki a cycle, so the preset sits above the settled
     word by about that much. The excess is the one whose worst count is fewest, over start errors
     within error_spread and excesses within excess_spread of the nominal ones. With lock_gains
-    the loop switches to them at the lock rule (see transient).
+    the loop switches to them at the lock rule (see transient). The run starts at a restart, so
+    its first update is held.
     """
     best = None
     offsets = np.zeros(horizon)
@@ -278,7 +286,7 @@ def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_
         for de in (-error_spread, 0.0, error_spread):
             for dl in (-excess_spread, 0.0, excess_spread):
                 run = transient(t_fine, t_tdc, n, gains, offsets, error0 + de, excess + dl, first,
-                                lock_gains=lock_gains)
+                                lock_gains=lock_gains, restart=True)
                 count = settling_cycles(*run[:3])
                 worst = horizon if count is None else max(worst, count)
         if best is None or worst < best[1]:
@@ -313,7 +321,8 @@ def lock_settling(t_fine, t_tdc, n, gains, lock_gains, error0, excess, delay,
     Returns the latest cycle at which the lock rule holds (1 = first compared cycle; the lock
     pair runs from the next update on) and the most cycles after that switch to the end of the
     first window that lies delay updates or more past it and from which every window is
-    settled. A start that does not lock, or does not settle after its lock, within the horizon
+    settled. The run starts at a restart, whose first update is held (see transient). A start
+    that does not lock, or does not settle after its lock, within the horizon
     raises ValueError.
     """
     if not isinstance(delay, int) or isinstance(delay, bool) or delay < 0:
@@ -327,7 +336,7 @@ def lock_settling(t_fine, t_tdc, n, gains, lock_gains, error0, excess, delay,
     for de in (-error_spread, 0.0, error_spread):
         for dl in (-excess_spread, 0.0, excess_spread):
             *run, lock_at = transient(t_fine, t_tdc, n, gains, offsets, error0 + de, excess + dl,
-                                      first, lock_gains=lock_gains)
+                                      first, lock_gains=lock_gains, restart=True)
             if lock_at is None:
                 raise ValueError(f"no lock within {horizon} cycles from a start error"
                                  f" {(error0 + de) * 1e12:.1f} ps, excess {excess + dl:.2f} LSB")

@@ -539,7 +539,14 @@ module snipe_ctrl (
       end
     end
 
-  assign run = state == TRACK;
+  // The first compared reading after a restart comes with fb beyond the TDC's range and settles
+  // after the update's capture (SNIPE design review, DR36), so the loop runs from the next edge.
+  logic tracking;
+  always_ff @(posedge clk or negedge ref_rst_n)
+    if (!ref_rst_n) tracking <= 1'b0;
+    else            tracking <= state == TRACK;
+
+  assign run = state == TRACK && tracking;
 
   // PI filter
   // d is observed by the cosim harness only

@@ -569,6 +569,26 @@ def test_analyse_counts_false_locks_from_the_tap_pin():
     waves["locked"] = np.where(lock_at & (edge != 490), VDD, 0.0)
     assert lock_time.analyse(waves, VDD)["reload"]["rise_gap"] == 1
 
+
+def test_analyse_does_not_count_the_first_compared_edge_after_a_restart():
+    count = lock_time.LOCK_COUNT
+    starts, entries = [5, 300, 600, 900], [120, 300, 700, 950]
+    waves = lock_waves(starts, entries, 1200)
+    edge = ((waves["time"] - lock_time.FIRST_EDGE) // lock_time.T_REF).astype(int)
+    # the reload reads 1 ps from its first compared edge, 303, whose update the logic holds, so
+    # its rule counts from 304
+    lock_at = np.zeros(edge.size, dtype=bool)
+    for start, entry, stop in zip(starts, entries, starts[1:] + [1200]):
+        lock_at |= (edge >= (304 if start == 300 else entry) + count) & (edge < stop)
+    waves["locked"] = np.where(lock_at, VDD, 0.0)
+    waves[lock_time.TAP_PIN] = np.where(np.abs(waves["perr"]) > 3 * STEP * 1e9, VDD, 0.0)
+    result = lock_time.analyse(waves, VDD)
+    assert [result[phase]["rise_gap"] for phase in lock_time.PHASES[:4]] == [0, 0, 0, 0]
+    # a rise count edges after the first compared edge is one edge early
+    waves["locked"] = np.where(lock_at | (edge == 303 + count), VDD, 0.0)
+    assert lock_time.analyse(waves, VDD)["reload"]["rise_gap"] == -1
+
+
 # reference phase step of the loop bench's behavioural run
 
 def run_pfd_step(tmp_path):

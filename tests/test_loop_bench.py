@@ -577,6 +577,13 @@ def test_continued_length_moves_the_window_past_the_run_switch():
                                   "result": {}}, 21) is None
 
 
+def test_earliest_lock_counts_from_the_second_compared_cycle():
+    # the first compared cycle's update is held, so 64 good updates end at cycle 65
+    assert loop.earliest_lock([(0, 1)] * 80) == 65
+    assert loop.earliest_lock([(16, 0)] + [(0, 1)] * 80) == 65
+    assert loop.earliest_lock([(0, 1)] * 5 + [(3, 0)] + [(2, 1)] * 80) == 70
+
+
 def test_continued_length_without_a_lock_waits_for_the_rule():
     # last reading of three taps at cycle 30: the rule holds 64 updates later, at cycle 94
     readings = [(16, 0)] + [(0, 1)] * 28 + [(3, 1)] + [(1, 0)] * 74

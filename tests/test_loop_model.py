@@ -255,6 +255,29 @@ def test_first_reading_replaces_the_first_cycle_only():
     assert kicked[0] - plain[0] == pytest.approx(34 * 3 / 2 ** 10)
 
 
+def test_first_update_after_a_restart_is_held():
+    offsets = np.zeros(3)
+    _, plain, _ = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12, 0.25, first=-33)
+    errors, words, readings = model.transient(238e-15, 5.69e-12, 10, TT_GAINS, offsets, 1e-12, 0.25,
+                                              first=-33, restart=True)
+    # the preset holds at the first edge, and the second edge takes its own reading
+    assert words[0] == 0.25 and readings[0] == -33
+    assert readings[1] == 1 and words[1] == pytest.approx(0.25 - 3 / 2 ** 10)
+    assert plain[0] == pytest.approx(0.25 + 33 * 3 / 2 ** 10)
+    # the code at the DCO is the preset's for one more cycle, so the second edge comes as late
+    # as the first would have with no update
+    assert errors[1] == pytest.approx(1e-12 + 10 * 238e-15 * 0.25)
+
+
+def test_lock_rule_does_not_count_the_held_update():
+    errors, words, readings, lock_at = model.transient(240e-15, 5.7e-12, 10, PAIR, np.zeros(8),
+                                                       2e-12, 0.0, lock_gains=HOLD, lock_count=3,
+                                                       restart=True)
+    # inside the first tap from the start; updates 2 to 4 are the three in a row
+    assert lock_at == 3
+    assert words[0] == 0.0 and words[3] != words[2] and np.all(words[4:] == words[3])
+
+
 def test_transient_scales_the_gains_by_ten_over_n():
     gains = {"kp_m": 11, "kp_s": 7, "ki_m": 1, "ki_s": 9}
     # one late reading of one half-step: the integrator falls by Ki * s(N) / 16
@@ -351,11 +374,12 @@ def test_lock_settling_at_the_tt_fit():
                                      lock_gains=model.LOCK_GAIN_RESET)
     lock, after = model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, excess, 6,
                                       error_spread=5e-12, first=-33)
-    # GAIN settles by cycle 41 at tt, but the rule holds only at 75: the window comes after it
-    assert lock == 75
+    # GAIN settles by cycle 41 at tt, but the rule holds only at 73: the window comes after it.
+    # With the first update taken (the saturated early reading) the rule held at 75.
+    assert lock == 73
     assert after == 6 + 15
     nominal = model.transient(*TT_FIT, PAIR, np.zeros(200), 40e-12, excess, -33,
-                              lock_gains=model.LOCK_GAIN_RESET)
+                              lock_gains=model.LOCK_GAIN_RESET, restart=True)
     assert nominal[3] + 1 <= lock
 
 
