@@ -46,7 +46,7 @@ def test_logic_bench(logic_runs):
 
 
 # checks of the logic bench, so that a bench that stops early fails
-LOGIC_CHECKS = 1213
+LOGIC_CHECKS = 1218
 
 
 # the set index and count compares of DR19 as they were before the repair
@@ -161,10 +161,18 @@ DR19_SLIPS = {
         ["reset gains, scaled at N = 8"],
         ["FAIL reset gains, scaled at N = 8: PI codes off their pair and scale",
          "FAIL reset gains, scaled at N = 15: PI codes off their pair and scale"]),
+    "tests/cases/logic/restart_first_reading.patch": (
+        ["DR19 restart offset, search", "DR19 restart offset, reload"],
+        ["FAIL DR19 restart offset, search: updates that took an unsettled TDC reading 1,"
+         " expected 0",
+         "FAIL DR19 restart offset, reload: updates that took an unsettled TDC reading 1,"
+         " expected 0"]),
     "tests/cases/logic/ideal_restart.patch": (
         ["DR19 restart offset, search", "DR19 restart offset, reload"],
         ["FAIL DR19 restart offset, search: first compared error beyond the TDC",
-         "FAIL DR19 restart offset, reload: first compared error beyond the TDC"]),
+         "FAIL DR19 restart offset, reload: first compared error beyond the TDC",
+         "FAIL DR19 restart offset, search: first compared reading unsettled at its update's"
+         " edge"]),
 }
 
 
@@ -233,8 +241,13 @@ def test_figures():
 
 def test_logic_figures():
     names = logic.BENCHES["snipe_logic_tb"]
-    text = "miss: DR7 band 0\nreset_unknowns = 2\nfailures = 5\n396 passed, 5 failed\n"
-    assert logic.figures(text, names) == {"reset_unknowns": 2, "failures": 5}
+    text = ("miss: DR7 band 0\nreset_unknowns = 2\ntdc_settle_failures = 1\nfailures = 5\n"
+            "396 passed, 5 failed\n")
+    assert logic.figures(text, names) == {"reset_unknowns": 2, "failures": 5,
+                                          "tdc_settle_failures": 1}
+    # a bench that prints no count of unsettled readings taken fails
+    with pytest.raises(ValueError):
+        logic.figures("reset_unknowns = 0\nfailures = 0\n1 passed, 0 failed\n", names)
     # unit_failures must not stand in for failures
     with pytest.raises(ValueError):
         logic.figures("reset_unknowns = 0\nunit_failures = 0\n1 passed, 0 failed\n", names)

@@ -8,7 +8,10 @@
 // until lol or a new start, each scaled by 10/N, integrator and code checked update by update.
 // The DCO period grows by a fixed ratio per band and per fine LSB, in the shape of the dco bench's
 // table, and its clk_sd stops while the ring is held. Some cases start the ring as late after a
-// release as the transistor loop does.
+// release as the transistor loop does. The TDC's bits that change at a reading are unknown from
+// the later edge until the reading settles, and the bus reaches the controller as late as the
+// flow's constraint allows, so an update that takes a reading settled later than the input
+// delay after the rising edge takes unknown bits.
 module snipe_logic_tb;
 
   localparam real T_REF      = 3.2;
@@ -17,15 +20,23 @@ module snipe_logic_tb;
   localparam real FIRST      = 0.010;   // ring's first edge after release
   localparam real RESOLVE    = 0.020;   // race flop resolution
   localparam real WINDOW     = 0.040;
-  localparam real TDC_DELAY  = 0.3;
+  // TDC outputs settled 300 ps after the later of the ref and fb edges (SNIPE pfd_tdc page)
+  localparam real TDC_SETTLE = 0.3;
+  // the flow's input delay of tdc and tdc_sign: the TDC's range at ss, 115.6 ps, and its
+  // settling, with margin
+  localparam real TDC_VALID  = 0.45;
+  // Forced slip in lock: fb late by this at the next edge, so that the reading that changes
+  // still settles inside the input delay. A 300 ps slip gives an update an unsettled reading
+  // (failure note on the first reading after a restart).
+  localparam real SLIP       = TDC_VALID - TDC_SETTLE - 0.02;
   localparam int  FRAC       = 15;
   // first compared fb edge after a restart, with the DCO on target: 347.4 ps late at tt and
   // N = 10 (SNIPE closed loop, transistor restart fit of the clean-clone run of commit 544e465)
   localparam real RESTART_OFFSET = 0.3474;
 
   logic        clk = 1'b0, rst_n = 1'bx, dco = 1'b0, fb = 1'b0, clk_sd = 1'b0;
-  logic [15:0] tdc = '0;
-  logic        tdc_sign = 1'b0, race_fast = 1'b0, race_valid = 1'b0, in_window = 1'b0;
+  logic [15:0] tdc = '0, tdc_pins = '0;
+  logic        tdc_sign = 1'b0, sign_pin = 1'b0, race_fast = 1'b0, race_valid = 1'b0, in_window = 1'b0;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
@@ -185,18 +196,26 @@ module snipe_logic_tb;
   int   taps, seed = 1;
 
   task automatic measure;
-    real noise;
+    real         noise;
+    logic [15:0] reading;
+    logic        late;
     seed = (seed * 1103515245 + 12345) & 32'h7fff_ffff;
     noise = jitter * (2.0 * ((seed >> 12) % 1000) / 999.0 - 1.0);
     error_ns = t_fb - t_ref + noise;
     if (first_compare) begin
       first_error_ns = error_ns;
       first_compare = 1'b0;
+      fork first_capture(); join_none
     end
     taps = int'($floor((error_ns < 0 ? -error_ns : error_ns) / tdc_step));
     if (taps > 16) taps = 16;
-    tdc      <= #(TDC_DELAY) 16'((32'h1 << taps) - 1);
-    tdc_sign <= #(TDC_DELAY) error_ns > 0;
+    reading = 16'((32'h1 << taps) - 1);
+    late = error_ns > 0;
+    // from the later edge, which is now
+    foreach (reading[i]) if (tdc_pins[i] !== reading[i]) tdc_pins[i] = 1'bx;
+    if (sign_pin !== late) sign_pin = 1'bx;
+    tdc_pins <= #(TDC_SETTLE) reading;
+    sign_pin <= #(TDC_SETTLE) late;
     have_ref = 1'b0;
     have_fb  = 1'b0;
   endtask
@@ -216,6 +235,18 @@ module snipe_logic_tb;
       have_fb = 1'b1;
       if (have_ref) measure();
     end
+
+  // TDC to controller: input delay TDC_VALID after the rising edge, update at the falling one
+  always @(tdc_pins) tdc <= #(T_REF / 2 - TDC_VALID) tdc_pins;
+  always @(sign_pin) tdc_sign <= #(T_REF / 2 - TDC_VALID) sign_pin;
+
+  // the first compared reading after a restart at its update's edge, and unknown readings taken
+  bit first_unsettled = 1'b0;
+  int tdc_settle_failures = 0;
+  task automatic first_capture;
+    @(negedge clk);
+    first_unsettled = (^{tdc, tdc_sign}) === 1'bx;
+  endtask
 
   // unknown output bits at each rising edge once reset is asserted, worst kept
   int          unknowns = 0, unknown_bits;
@@ -285,6 +316,11 @@ module snipe_logic_tb;
       int          magnitude;
       logic [15:0] pair;
       bit          late;
+      if ((^{tdc, tdc_sign}) === 1'bx) begin
+        tdc_settle_failures++;
+        if (tdc_settle_failures <= 5)
+          $display("PI update at %.1f ns takes an unsettled TDC reading", $realtime);
+      end
       integ_old = dut.integ;
       magnitude = 1;
       foreach (tdc[i]) magnitude += 2 * tdc[i];
@@ -303,7 +339,7 @@ module snipe_logic_tb;
           $display("PI update at %.1f ns: integrator %0d, expected %0d (N %0d, pair %h, d %s%0d)",
                    $realtime, dut.integ, integ_want, n, pair, late ? "+" : "-", magnitude);
       end
-      if (dut.code != code_want) begin
+      if (dut.code !== code_want) begin
         code_mismatches++;
         if (code_mismatches <= 5)
           $display("PI update at %.1f ns: code %0d, expected %0d (N %0d, pair %h, d %s%0d)",
@@ -700,7 +736,7 @@ module snipe_logic_tb;
       acq = acq_updates;
       settled_error(64, worst_ps);
       expect_true("LOCKGAIN in lock", lock_updates >= inlock + 64 && acq_updates == acq);
-      slip = 0.3;
+      slip = SLIP;
       repeat (12) @(posedge clk);
       #0.2 expect_int("lol after a slip", lol, 1);
       expect_int("fd_mode after lol", fd_mode, 0);
@@ -850,7 +886,7 @@ module snipe_logic_tb;
     write_reg(LOCKCFG, 16'h0620);
     settled_error(64, worst_ps);
     expect_int("fd_mode in lock", fd_mode, 1);
-    slip = 0.3;
+    slip = SLIP;
     repeat (40) @(posedge clk);
     #0.2 expect_int("lol after the slip", lol, 1);
     expect_int("misses at lol", miss_at_lol, 6);
@@ -1108,7 +1144,7 @@ module snipe_logic_tb;
     settled_error(30, worst_ps);
     expect_int("fd_mode in lock", fd_mode, 1);
     miss_at_lol = -1;
-    slip = 0.3;
+    slip = SLIP;
     for (int cycle = 0; cycle < 100 && miss_run < 8 && !lol; cycle++) @(posedge clk);
     expect_true("8 misses before lol", miss_run >= 8 && !lol);
     write_reg(LOCKCFG, 16'h0414);
@@ -1200,6 +1236,9 @@ module snipe_logic_tb;
     search_locks(10, 2000.0);
     $display("%s: first compared error %.1f ps", case_name, first_error_ns * 1000);
     expect_true("first compared error beyond the TDC", first_error_ns > 16 * tdc_step);
+    // DR36: that reading settles after the update's edge, which must not take it
+    expect_true("first compared reading unsettled at its update's edge", first_unsettled);
+    expect_int("updates that took an unsettled TDC reading", tdc_settle_failures, 0);
 
     reset_model();
     case_name = "DR19 restart offset, reload";
@@ -1220,6 +1259,8 @@ module snipe_logic_tb;
     expect_true("first compared error beyond the TDC", first_error_ns > 16 * tdc_step);
     expect_true("first compared error within 2 ps of the offset",
                 late_ps > RESTART_OFFSET * 1000 - 2.0 && late_ps < RESTART_OFFSET * 1000 + 2.0);
+    expect_true("first compared reading unsettled at its update's edge", first_unsettled);
+    expect_int("updates that took an unsettled TDC reading", tdc_settle_failures, 0);
     expect_true("locks within 1 us", lock_ns > 0 && lock_ns <= 1000.0);
     expect_true("cal_fail low", !cal_fail);
     expect_true("lol low", !lol);
@@ -1402,8 +1443,10 @@ module snipe_logic_tb;
 
     $display("PI updates checked: %0d with GAIN, %0d with LOCKGAIN", acq_updates, lock_updates);
     expect_int("unknowns", unknowns, 0);
+    expect_int("updates that took an unsettled TDC reading", tdc_settle_failures, 0);
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("reset_unknowns = %0d", unknowns);
+    $display("tdc_settle_failures = %0d", tdc_settle_failures);
     $display("failures = %0d", failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
