@@ -67,8 +67,8 @@ Edges are counted as rising reference edges after `rst_n` rises, r1 being the fi
 | r9 | write of LOCKGAIN with the GAIN word, so the harness runs one pair before and after lock |
 | r9 | freqdet sees `arm` (its edge k), `arm` falls |
 | r11 | release (k + 2), `enable` rises |
-| r12 | first compared reference edge (k + 3) |
-| falling edge after r12 | first TDC sample and PI update |
+| r12 | first compared reference edge (k + 3), whose reading the logic does not take (SNIPE design review, DR36) |
+| falling edge after r13 | first TDC sample and PI update |
 
 Each PI update is made on a falling reference edge and reaches `fine` two to three `clk_sd` cycles later, through the toggle synchroniser (4.2 to 5.4 ns after the measured edge at N = 10). The preset reaches `fine` in the same way, shortly after r8. `locked` rises at the 64th consecutive update with taps ≤ 2, and `mode` rises with it and stays high until loss of lock or a new start, even when `locked` falls again.
 

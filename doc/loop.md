@@ -34,7 +34,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, three taps and more outside the logic's lock rule (at most two taps for 64 updates in a row), so it writes no gain and the logic runs as it does after a closing restart: GAIN at its reset value 0x347A (Kp 3/2^4, Ki 7/2^10) until `locked` sets, and LOCKGAIN from then on. The loop model that sets the run's preset and length switches at the same rule. Neither word alone is short at every corner from the 40 ps start: the loop model's worst count to the settled test is 95, 76 and 138 cycles at tt, ss and ff with LOCKGAIN alone and 41, 190 and 89 with GAIN alone, against 41, 78 and 90 with the switch (failure note on the loop bench's CPU, attempts 23 to 27). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
-2. Settling run, beside steps 3 to 5, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length with the measured first reading (next section). A run that ends unsettled runs once more from the same start, longer by what it lacks (next section), and the bench reports the second run.
+2. Settling run, beside steps 3 to 5, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length, with the first update after the restart held as the logic holds it (next section). A run that ends unsettled runs once more from the same start, longer by what it lacks (next section), and the bench reports the second run.
 3. Restart fit, as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits: the whole transistor deck (`pll_core` with every block on transistors, the fine code and the controls through kit buffers, and the band and ratio pins, which hold their register values from the writes on, from the logic's bridge through 500 Ω) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
 5. Behavioural step run (DR16), beside step 4: a behavioural restart fit first runs the behavioural step model above with both gains zero at the integer code nearest the fitted one, for three compared cycles, as step 3 does on transistors. Its first error is the model's own restart offset, and the second interval (N periods less T_ref, from the errors) gives its word. The step run then takes the transistor run's pair in lock and the same 40 ps step from cycle 11 on (applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held), from its own word and with the reference after the release moved by its own offset, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. The two runs take a few seconds of CPU, so they do not lengthen the longest chain. A failed or short run fails the bench.
@@ -74,9 +74,9 @@ In the bench the window is the 16 updates between the last whole debug frame and
 
 After a start error, the integrator ends the pull-in off its settled word by about e0 / (Kp/Ki · N · t_fine), 0.38 LSB at tt for 40 ps with the pair in lock of 17bb103. Once the error sits inside one TDC tap every reading is a single half-step, and the integrator walks back by only Ki a cycle, which is the slow tail that the first settling runs showed (failure note on the settling run's length). The preset therefore sits above the settled word by what the pull-in takes off. The loop model (`settling_start`) picks this excess as the one whose count of cycles to the settled test is fewest at worst, over start errors within ±5 ps and excesses within ±0.04 LSB of the nominal ones, since the PFD's own offset at the pins and the sigma-delta move both by about that much.
 
-The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff, so the first update raises the code by Kp · 33 for one cycle and the integrator by Ki · 33. The error then rises by some 8 ps over cycles 2 to 4 before it falls. The model takes that first reading in, and with it follows the first tt settling run of Loop bench: earlier runs (34 cycles) within 4.1 ps in the error and 0.02 LSB in the integrator word. The cause of the early first reading (the PFD's first comparison after its enable) is an open item of the restart that closes the loop. The bench takes the first reading from the model restart fit, which reads it on the same deck with the same skew: -33 at ss too, in the runs of 3c0dd05 and d9e413c.
+The first TDC reading after the release comes saturated early (-33 half-steps) while the pin error is 36 ps late at tt and 18 ps late at ff. Up to commit b17863d the first update took it, raising the code by Kp · 33 for one cycle and the integrator by Ki · 33, so the error rose by some 8 ps over cycles 2 to 4 before it fell, and the model took that reading in (with it the model followed the first tt settling run of Loop bench: earlier runs, 34 cycles, within 4.1 ps in the error and 0.02 LSB in the integrator word). From commit 89c1fc9 the logic takes no reading at the first compared edge after a restart, since after the closing restart that reading settles after the update (SNIPE design review, DR36; the snipe_ctrl datasheet, Closing the loop). The loop model holds that update too (d = 0, not counted by the lock rule), so the first reading no longer moves the loop; the bench still reads it from the model restart fit and prints it.
 
-The settled window must lie wholly after the logic's switch from GAIN to LOCKGAIN. In the clean-clone run of 6d0f16f the ss run of 88 cycles failed its settled test only because its window (cycles 69 to 84) held the switch at cycle 72, with a trend of 0.197 ps a cycle, while its own last 16 errors, all after the switch, had 0.027. At tt the loop settles on GAIN by cycle 41 in the model, but the lock rule holds only at cycle 75, so a run that ends earlier never sets `locked`. The run's length is therefore set from the lock cycle that the loop model gives (`lock_settling`, which switches words at the logic's rule):
+The settled window must lie wholly after the logic's switch from GAIN to LOCKGAIN. In the clean-clone run of 6d0f16f the ss run of 88 cycles failed its settled test only because its window (cycles 69 to 84) held the switch at cycle 72, with a trend of 0.197 ps a cycle, while its own last 16 errors, all after the switch, had 0.027. At tt the loop settles on GAIN by cycle 41 in the model, but the lock rule holds only at cycle 75 (73 with the first update held), so a run that ends earlier never sets `locked`. The run's length is therefore set from the lock cycle that the loop model gives (`lock_settling`, which switches words at the logic's rule):
 
 | Term | Cycles | Reason |
 |---|---|---|
@@ -96,6 +96,16 @@ The run lasts 4 · ceil((L + 1 + max(21, A)) / 4) + 4 cycles, with A the model's
 | ff | 0.96 LSB | 89 | cycle 78 | 21 | 104 cycles (100 before) | 79 |
 
 Counts are compared cycles from the loop model with GAIN's reset word to the lock rule and LOCKGAIN's from the next update, with the block fits and first reading (-33) of the development runs of the settling run alone at commit 6b5044a (fits equal to those of the clean-clone run of 8a4eb11), as the bench printed them. The count to the settled test covers every window, across the switch too; 17 is the fewest the 16-cycle window allows. After the switch the model settles at once, at 21 cycles, the window's first that the latency and margin allow, so the lock cycle sets the length at every corner. In those runs each corner settled at its first length, with `locked` set by the logic at the latest switch of the model at ff and a cycle before it at tt and ss, and the window wholly after it (failure note on the settling run's length).
+
+The table is from before the first update after a restart was held. With it held (commit 89c1fc9), the loop model at the fits that the clean-clone run of b8bed6b printed (Results, below) gives, at tt, ss and ff:
+
+| Corner | excess | count to the settled test, worst | lock rule holds, latest | count after the switch | settling run |
+|---|---|---|---|---|---|
+| tt | 0.78 LSB (0.88 before) | 38 (41) | cycle 73 (75) | 21 | 100 cycles (104) |
+| ss | 0.76 LSB (0.02) | 74 (78) | cycle 71 (72) | 21 | 100 cycles (100) |
+| ff | 0.94 LSB (0.74) | 82 (90) | cycle 76 (78) | 21 | 104 cycles (104) |
+
+These are model figures (`loop_model.settling_start` and `lock_settling` with the bench's spread, N = 10); the figures in brackets are the same model before the change at the same fits, which give the tt and ss rows of the table above.
 
 A run that ends unsettled goes on only by what it lacks. If its window started before the run's own switch plus 6 (`locked` reads high from the switch's cycle), the run is made again with the length that the same rule gives from the run's own lock cycle; if the run never locked, from the earliest lock its readings allow, 64 updates after its last reading of more than two taps. A run whose window lay wholly after the switch, or that gave no settled test, shows nothing that more cycles give: it is not run again, and the settled test fails. A second run that has not settled fails it too. The second run starts again from the 40 ps start, since the deck keeps no state to go on from.
 

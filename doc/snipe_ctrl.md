@@ -9,7 +9,7 @@
 | `clk` | in | 1 | | reference clock, 312.5 MHz |
 | `clk_sd` | in | 1 | | divider output, f_dco/4, stops while the ring is held |
 | `rst_n` | in | 1 | async | reset, active low, synchronised into each domain on release |
-| `tdc` | in | 16 | clk fall | thermometer of the TDC |
+| `tdc` | in | 16 | clk fall | thermometer of the TDC, valid 450 ps after the rising edge at worst (PI timing and latency) |
 | `tdc_sign` | in | 1 | clk fall | 1 when the feedback was late |
 | `fd_fast` | in | 1 | clk fall | race result, 1 when the feedback won (DCO fast) |
 | `fd_in_window` | in | 1 | clk fall | window mode, 1 when fb rose within ±W of the reference |
@@ -45,7 +45,7 @@ The arm that leaves before the last result is known is only sent when a further 
 
 ## Closing the loop
 
-A search ends at band b and fine f with the target between f and f + 1, so the integrator is preset to f + 0.5 (127.0 at the top). The preset is handed to the sigma-delta while the ring still runs, and three edges later `fd_arm` leaves for the closing restart. At that restart's edge k the fine output switches from the search register to the sigma-delta. `pfd_enable` rises right after edge k + 2, so edge k + 3 is the first that the TDC compares, exactly as in a manual start.
+A search ends at band b and fine f with the target between f and f + 1, so the integrator is preset to f + 0.5 (127.0 at the top). The preset is handed to the sigma-delta while the ring still runs, and three edges later `fd_arm` leaves for the closing restart. At that restart's edge k the fine output switches from the search register to the sigma-delta. `pfd_enable` rises right after edge k + 2, so edge k + 3 is the first that the TDC compares, exactly as in a manual start. The loop takes no reading at that edge. After every closing restart fb reaches it 347, 229 and 297 ps late at tt, ss and ff (the loop page's restart fit), beyond the TDC's range, so the reading changes from the one held before the start to saturated and settles too late for the update (SNIPE design review, DR36). The loop therefore runs from one edge after the TRACK state is entered: at the fall after edge k + 3 the integrator and code hold the preset (d = 0), and the first update, the lock rule, the window and the saturation watch start at edge k + 4. The loop stops with the state, as before.
 
 A reload loads band, fine, both gain pairs and ratio from a code set, presets the integrator to the stored fine code plus 0.5 and runs the same closing sequence, with no race. A manual start loads band and the preset with its fraction from MANUAL and MANFRAC and raises `fd_arm` at once, as in the first loop. There the preset still reaches the sigma-delta after the release (see the failure note on the late preset), and this is kept because the loop bench is signed off on that start.
 
@@ -56,7 +56,7 @@ The TDC is read on each falling edge of `clk`, 1.6 ns after the rising edge that
     I[m] = clamp(I[m-1] - Ki·d[m])
     c[m] = clamp(I[m] - Kp·d[m])
 
-with clamp to 0 ... 127.0 and K = mantissa·2^-shift·s(N)/16. A late feedback (d > 0) therefore lowers the code and speeds up the DCO. The first update is made on the falling edge after the first compared edge.
+with clamp to 0 ... 127.0 and K = mantissa·2^-shift·s(N)/16. A late feedback (d > 0) therefore lowers the code and speeds up the DCO. After a restart the first update is made on the falling edge after the second compared edge; at the first the integrator and code hold the preset (Closing the loop).
 
 The pair is GAIN from the closing restart until the first lock and LOCKGAIN while the window mode is on, that is from the first lock until `lol` or a new start. In lock the error stays within the first taps and the TDC acts nearly as a sign detector, whose gain √(2/π)/σ at a locked error of σ ≈ 1.3 ps is about twice the linear 2/t_tdc, so the pair in lock is lower. The acquisition keeps its own pair for the pull-in after a restart.
 
@@ -66,7 +66,7 @@ The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge i
 
 ## PI timing and latency
 
-The TDC is valid at the rising edge that it measures and the update is taken on the falling edge, so an update has half a reference cycle, 1.6 ns, for its arithmetic. Everything that does not depend on the reading is therefore prepared on the rising edge:
+The TDC's outputs settle within 300 ps of the later of the ref and fb edges (SNIPE pfd_tdc page). In a pull-in the readings change every cycle with fb up to the TDC's range late (115.6 ps at ss), so they are valid 450 ps after the rising edge at worst, with margin, and that is the input delay of `tdc`, `tdc_sign` and the detector outputs in the flow's constraint. The first compared reading after a restart comes later still (fb 229 to 347 ps late, outputs settled up to about 500 ps after the edge) and is not used (Closing the loop). The update is taken on the falling edge, so it has half a reference cycle, 1.6 ns, from the rising-edge flops and 1.15 ns from `tdc`. Everything that does not depend on the reading is therefore prepared on the rising edge:
 
 | When | What |
 |---|---|
@@ -76,7 +76,7 @@ The TDC is valid at the rising edge that it measures and the update is taken on 
 
 Since |d|·u/16 cut toward zero is |d|·(u >> 4) + (|d|·(u mod 16)) >> 4, each term is the one of the equations above. Both terms take the sign of d, so where a lowering update (d > 0) leaves the range below, or a raising one above, clamp(clamp(I − Ki·d) − Kp·d) is the clamp of I − Ki·d − Kp·d. A lowering update stays above the range only from a preset above code 127, and its code is then clamp(127 − Kp·d). The code is therefore one sum's clamp, picked by the sign of d and by whether I − Ki·d is above 127, and no clamp waits for another sum. A register write takes effect at the next update and the pair switches at the update after the edge that sets or clears the window mode, both as before. The controllers of commits a7fdc3a and 75b3ede, side by side in Icarus for 200,000 reference cycles (seed 31, random writes of GAIN, LOCKGAIN, RATIO, LOCKCFG, MANUAL and the code sets, starts in all three modes, thermometers with bubbles, 8221 window switches, every mantissa and shift of both gains), agreed in every output, integrator, code, word and toggle at all 918,651 compared edges of `clk` and `clk_sd`. The PI filters of commits ad1a07a and 75b3ede, side by side for 300,000 cycles (seed 7, random units, presets and thermometers), agreed at every falling edge, among them 1422 lowering updates that stayed above the range.
 
-The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model.
+The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model. After a restart the code first moves one reference cycle later than before DR36, since the first compared edge is not read; the loop model and the lock-time models hold that update too.
 
 Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the register bus valid at its rising edge, the TDC valid at the rising edge and, as in the flow's constraints, 300 ps after it, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
 
@@ -117,14 +117,15 @@ Edges are counted from the rising edge s that takes the start write.
 | search | fine arms | s + 28 ... s + 52 |
 | search | closing arm | s + 60 |
 | search | release, `pfd_enable` rises | s + 63 |
-| search | first compared edge | s + 64 |
-| search | `locked` at the earliest | s + 128 (410 ns) |
+| search | first compared edge, its update held | s + 64 |
+| search | first update | fall after s + 65 |
+| search | `locked` at the earliest | s + 129 (413 ns) |
 | search | end-code race, or fine 0 race | adds 4 |
 | search | band step | adds 28 (32 with a fine 0 race) |
 | search | `cal_fail` from the end-code race | s + 33 (106 ns) |
-| reload | closing arm, release, first compared edge | s + 3, s + 6, s + 7 |
-| reload | `locked` at the earliest | s + 71 (227 ns) |
-| manual | arm, release, first compared edge | s, s + 3, s + 4 |
+| reload | closing arm, release, first compared edge, first update | s + 3, s + 6, s + 7, fall after s + 8 |
+| reload | `locked` at the earliest | s + 72 (230 ns) |
+| manual | arm, release, first compared edge, first update | s, s + 3, s + 4, fall after s + 5 |
 
 ## Flow
 
@@ -184,7 +185,7 @@ Run time of that run: 7008 s of CPU at four cores, with a second flow run on the
 | RESTART | 2 | divider held in restart |
 | PARK | 3 | ring parked, released after the next edge |
 | ENABLE | 4 | PFD enabled, first compared edge next |
-| TRACK | 5 | PI loop running |
+| TRACK | 5 | PI loop running, from the second compared edge (the first holds the preset) |
 | BAND | 6 | band search |
 | BAND_END | 7 | race at the end code |
 | FINE | 8 | fine search |
@@ -198,36 +199,36 @@ Run time of that run: 7008 s of CPU at four cores, with a second flow run on the
 |---|---|---|---|
 | unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 3ca073f) |
-| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N) | 1213 checks, 0 failed (commit 3ca073f) |
+| logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N); no update takes a TDC reading that has not settled | 1218 checks, 0 failed; 0 unsettled readings taken (commit 43e4e0a) |
 | PI case (Icarus) | the same, `rtl/tb/snipe_pi_tb.sv` | every falling edge against the equations of the PI filter and sigma-delta (below, PI case) | 0 mismatches at 31,300 edges, 0 bins missed (commit 04d60e4) |
 | gain writes (Icarus) | pytest `tests/test_rtl_cases.py`, `rtl/tb/snipe_gain_tb.sv` | in a running loop, GAIN (shifts 13 and 15), RATIO 13 and LOCKGAIN written: the old pair's terms at the update before the edge that takes the write, the new one's at the update after | 15 checks, 0 failed (commit 4a2816d) |
 | cosim known answer (d_cosim, Verilator) | `cosim` bench, `benches/cosim.sp` | ratio, band and bit order of every output, arm and enable timing, integrator word at each frame (Ki 1/2^7 scaled by 12/16 at N = 13), d, fine mean over 30 cycles within 0.03 LSB | 0 errors (`signoff sim signoff/snipe.toml cosim --corner tt`, commit c24a70d) |
 
-The logic bench closes the loops around event models. The results below are from `benches/logic.py` at commit 3ca073f, the RTL in Icarus 13.0 (`signoff sim signoff/snipe.toml logic`, 26.1 s of CPU for the three benches; the PI case, below, adds about 24 s). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
+The logic bench closes the loops around event models. The results below are from the logic bench at commit 43e4e0a, the RTL in Icarus 13.0 (`benches/logic.py`, 49.7 s of CPU for the four benches with the PI case). The DCO period grows by 2.5% a band and by 6% from fine 0 to 127 (3.4% band overlap, the fine range 2.4 coarse steps), and its frequency is set for each case. Its clk_sd stops while the ring is held. freqdet restarts and parks the ring as above, races the N-th counted fb edge (the first edge after a release is not counted) against one reference period with a settable start offset, and in window mode reads fb within 40 ps, or reads a miss where a case forces one. The ring starts 10 ps after a release, so the closing restart of most cases lands fb 10 ps after the first compared edge. In the cases marked restart offset it starts later, by the offset that the transistor restart fit measures at tt and N = 10 (347.4 ps, SNIPE closed loop, clean-clone run of commit 544e465), and the race's reference side moves with it, so the races are those of the other cases. The TDC has 5.8 ps taps. Its bits and sign that change at a reading are unknown from the later of the ref and fb edges until the reading settles 300 ps after it (SNIPE pfd_tdc page), and the bus reaches the controller through a transport delay of half a cycle less the flow's 450 ps input delay, 1.15 ns, so an update that takes a reading settled more than 450 ps after the rising edge takes unknown bits, which the bench counts (`tdc_settle_failures`) and which reach the code. Every race is watched, and a band or fine change between the hold and the race's end counts as a trial not settled.
 
 | Case | Checked | Result |
 |---|---|---|
-| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 410 ns, settled error 0.3 to 1.0 ps |
-| pair in lock: LOCKGAIN written to 0x6729 at N = 13, a search, a 300 ps slip, a relock, a new search in lock, then a manual start at N = 9 | read-back; GAIN until the first lock, LOCKGAIN from the update after it, GAIN after `lol` and from a new start, LOCKGAIN after the relock; manual start the same | pass |
-| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock, every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1043 to 1085 ns at ±32 ps |
-| DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 422 ns, cal_fail 106 ns |
-| DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 410 and 499 ns |
+| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 413 ns, settled error 0.4 to 0.8 ps |
+| pair in lock: LOCKGAIN written to 0x6729 at N = 13, a search, a 130 ps slip, a relock, a new search in lock, then a manual start at N = 9 | read-back; GAIN until the first lock, LOCKGAIN from the update after it, GAIN after `lol` and from a new start, LOCKGAIN after the relock; manual start the same | pass |
+| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock, every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1046 to 1088 ns at ±32 ps |
+| DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 426 ns, cal_fail 106 ns |
+| DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 413 and 502 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
-| DR12 slip: 300 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
-| DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 3008 ns |
-| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 3152 ns |
-| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 1 to 8 cycles slipped, lock 1578 to 3690 ns (92% of the time-out, from fine 10) |
-| DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 227 ns |
+| DR12 slip: 130 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
+| DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 3011 ns |
+| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 3104 ns |
+| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 1 to 8 cycles slipped, lock 1574 to 3664 ns (92% of the time-out, from fine 10) |
+| DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 230 ns |
 | store after a search, then a reload of that set | stored band, fine, ratio, GAIN and LOCKGAIN (written just before the store), lock within 1 µs at the stored N | pass |
 | target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |
-| reload 7 LSB short of the target at the fine end | cal_fail after 64 saturated updates, before the time-out | pass, 246 ns |
+| reload 7 LSB short of the target at the fine end | cal_fail after 64 saturated updates, before the time-out | pass, 243 ns |
 | 30 ps peak reference jitter | cal_fail at the 4 µs time-out | pass, 4000 ns |
 | refused writes: RATIO 7 and 16, SET_RATIO 0, LOCKCFG 0, CTRL mode 3, a reload of an empty set | register unchanged, STATUS refused set and cleared by a write, no start | pass |
 | DR19 set index: SET_INDEX 8 and then 15 written with set 2 selected, then SET_CODES | refused set, every other register unchanged, index still 2, the SET_CODES write in set 2 only (sets 0 and 7 unchanged and empty) | pass |
-| DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 300 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
+| DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 130 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
 | DR19 window misses: a search at N = 10 with LOCKCFG at its reset value (loss-of-lock count 4); in lock, the window read as a miss one cycle in three for 120 cycles, three cycles in four for 40, then four cycles in a row | through the first two patterns (40 and 30 misses, longest runs 1 and 3) lol low and `locked` and the window kept; `lol` at the edge after the fourth miss in a row, with `locked` and `fd_mode` cleared; relock with `lol` kept | pass, `lol` at the fourth edge after the first of the four misses |
-| DR19 proportional term: every PI update of every case | the code word against clamp(I − Kp·d) from the register words and s(N), beside the integrator | pass, 23897 updates on GAIN and 5350 on LOCKGAIN |
-| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 662 ns (410 ns with a 10 ps landing), reload lock 477 ns (227 ns) |
+| DR19 proportional term: every PI update of every case | the code word against clamp(I − Kp·d) from the register words and s(N), beside the integrator | pass, 23559 updates on GAIN and 5351 on LOCKGAIN |
+| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), that reading still unknown at its update's edge and not taken (DR36), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 669 ns (413 ns with a 10 ps landing), reload lock 483 ns (230 ns) |
 | DR23 write checks: each checked field (CTRL enable, mode and set, RATIO, the two LOCKCFG counts, SET_INDEX, SET_RATIO) at its lowest and highest legal value, the first illegal value on each side, each bit alone and, where the whole word is compared, every higher bit added to the lowest and to the highest legal value, with the other fields at their lowest and then at their highest legal values and the ignored bits set; a refused CTRL word again with start and store | refused flag set exactly for the illegal words; every register and the four words of every set read back, unchanged after a refused write, changed only as written after a taken one | pass, 160 writes |
 | DR23 reload of an empty set: for each set, a reset with every other set written and a full set selected; a reload of the empty set, the same with store and the ignored bits set, a start without enable, then a reload of a full set | both reloads of the empty set refused with every register unchanged, the write without enable taken with no start, the full set's reload taken | pass |
 | DR19 reload of an empty set: after a reset, set 0 written (band 90, fine 20, GAIN 0x246A, N = 12, LOCKGAIN 0x9719) and named by SET_INDEX and by CTRL's set field; a reload of each of sets 1 to 7 with the loop stopped, then a reload of set 5 in lock after a search | refused set, every register unchanged, no arm, band and N not set 0's; in lock, `locked`, the window, the PFD and the band kept over 100 cycles | pass |
@@ -237,7 +238,7 @@ Slips planted in a copy of the controller were each caught by the logic bench. W
 
 The two write-check slips of DR23 are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/`. Each passes the bench without the DR23 cases (615 checks, 0 failed) and fails it with them (commit 96f70ea, and the same counts at commit 3ca073f). RATIO and SET_RATIO checked on bits 3:0 alone take each of the 48 words past the field's width (96 failed checks), and LOCKCFG refused only when both counts are zero takes the four words with one count zero (8 failed checks).
 
-The slips that the DR19 cases must catch are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/` (commit 3ca073f, 1213 checks each):
+The slips that the DR19 cases must catch are planted in a copy by pytest `tests/test_rtl_unit.py` from `tests/cases/logic/` (commit 3ca073f, 1213 checks each; the last two rows commit 43e4e0a, 1218 checks):
 
 | Slip | Failed checks | Caught by |
 |---|---|---|
@@ -247,7 +248,8 @@ The slips that the DR19 cases must catch are planted in a copy by pytest `tests/
 | Kp shift one more than the field | 34 | the code check from the first case on (25), 8 DR4 margin starts that do not lock before the time-out, one DR3 settled error |
 | Kp with the sign of d swapped | 270 | the code check from the first case on, and most cases' lock |
 | Kp not scaled by s(N) | 25 | the code check alone (25) |
-| the bench's restart offset left at the 10 ps landing | 2 | the first compared error of both DR19 restart offset cases |
+| the bench's restart offset left at the 10 ps landing | 4 | both DR19 restart offset cases: the first compared error, and that reading already settled at its update's edge |
+| the loop run from the first compared edge after a restart, as before DR36 | 34 | the DR19 restart offset search, whose first update takes the unsettled reading (`tdc_settle_failures` 1); the unknown stays in the sigma-delta's accumulator, so the reload after it, the DR4 cases with the restart offset and the reload of an empty set in lock fail too |
 
 In none of the three Kp slips does the integrator check fail. The bench before the code check (commit a637a35) passes Kp not scaled by s(N) with 0 failed of 977 and Kp shifted by one with a single failure (a DR3 settled error).
 
