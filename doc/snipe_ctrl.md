@@ -66,7 +66,7 @@ The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge i
 
 ## PI timing and latency
 
-The TDC's outputs settle within 300 ps of the later of the ref and fb edges (SNIPE pfd_tdc page). In a pull-in the readings change every cycle with fb up to the TDC's range late (115.6 ps at ss), so they are valid 450 ps after the rising edge at worst, with margin, and that is the input delay of `tdc`, `tdc_sign` and the detector outputs in the flow's constraint. The first compared reading after a restart comes later still (fb 229 to 347 ps late, outputs settled up to about 500 ps after the edge) and is not used (Closing the loop). The update is taken on the falling edge, so it has half a reference cycle, 1.6 ns, from the rising-edge flops and 1.15 ns from `tdc`. Everything that does not depend on the reading is therefore prepared on the rising edge:
+The TDC's outputs settle within 300 ps of the later of the ref and fb edges (SNIPE pfd_tdc page). In a pull-in the readings change every cycle with fb up to the TDC's range late (115.6 ps at ss), so they are valid 450 ps after the rising edge at worst, with margin, and that is the input delay of `tdc`, `tdc_sign` and the detector outputs in the flow's constraint (SNIPE design review, DR35). The first compared reading after a restart comes later still (fb 229 to 347 ps late, outputs settled up to about 500 ps after the edge) and is not used (Closing the loop). The update is taken on the falling edge, so it has half a reference cycle, 1.6 ns, from the rising-edge flops and 1.15 ns from `tdc`. Everything that does not depend on the reading is therefore prepared on the rising edge:
 
 | When | What |
 |---|---|
@@ -76,7 +76,7 @@ The TDC's outputs settle within 300 ps of the later of the ref and fb edges (SNI
 
 Since |d|·u/16 cut toward zero is |d|·(u >> 4) + (|d|·(u mod 16)) >> 4, each term is the one of the equations above. Both terms take the sign of d, so where a lowering update (d > 0) leaves the range below, or a raising one above, clamp(clamp(I − Ki·d) − Kp·d) is the clamp of I − Ki·d − Kp·d. A lowering update stays above the range only from a preset above code 127, and its code is then clamp(127 − Kp·d). The code is therefore one sum's clamp, picked by the sign of d and by whether I − Ki·d is above 127, and no clamp waits for another sum. A register write takes effect at the next update and the pair switches at the update after the edge that sets or clears the window mode, both as before. The controllers of commits a7fdc3a and 75b3ede, side by side in Icarus for 200,000 reference cycles (seed 31, random writes of GAIN, LOCKGAIN, RATIO, LOCKCFG, MANUAL and the code sets, starts in all three modes, thermometers with bubbles, 8221 window switches, every mantissa and shift of both gains), agreed in every output, integrator, code, word and toggle at all 918,651 compared edges of `clk` and `clk_sd`. The PI filters of commits ad1a07a and 75b3ede, side by side for 300,000 cycles (seed 7, random units, presets and thermometers), agreed at every falling edge, among them 1422 lowering updates that stayed above the range.
 
-The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model. After a restart the code first moves one reference cycle later than before DR36, since the first compared edge is not read; the loop model and the lock-time models hold that update too.
+The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model. After a restart the code first moves one reference cycle later than before the repair of DR36, since the first compared edge is not read; the loop model and the lock-time models hold that update too.
 
 Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the register bus valid at its rising edge, the TDC valid at the rising edge and, as in the flow's constraints, 300 ps after it, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
 
