@@ -136,4 +136,22 @@ The loop locks on transistors at every corner, and every loop row is met: DJ wit
 
 ![Lock transient at tt](plots/lock_transient.png)
 
+### Commit 89c1fc9 at tt
+
+The loop bench of commit 89c1fc9, where the logic takes no reading at the first compared edge after a restart (SNIPE design review, DR36), through `signoff sim` at tt on a shared machine with no yardstick run, beside the tt figures of the clean-clone run of b8bed6b (equal to those of b2e5d47). The fits and both restart fits give the same figures, since their gains are zero.
+
+| Figure, tt | b8bed6b | 89c1fc9 |
+|---|---|---|
+| settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 104; 75 (74, 75) | 100; 74 (73, 73) |
+| settling run: last 16 errors (ps), mean (ps) | +0.3 to +1.1, +0.72 | +0.4 to +1.2, +0.79 |
+| settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 85 to 100; 10 and 6, 0.028, -0.0039 | 81 to 96; 8 and 8, 0.022, 0.0000 |
+| transistor run: start error (ps), drift (ps a cycle) | -0.09, 0.117 | -0.09, 0.098 |
+| transistor run: step cycles 11 to 20 (ps) | 40.3 to 25.3 | 40.4 to 25.7 |
+| behavioural step run: held cycles; step cycles (ps) | -0.9 to +0.3; 40.3 to 24.0 | -0.5 to +0.3; 39.7 to 24.0 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 2.15 (1.39) | 1, 1.53 (1.44) |
+| `agreement_pct`; raw; `agreement_python_pct` | 4.1; 5.6; 2.3 | 3.7; 5.2; 1.4 |
+| CPU: restart fit, settling run, transistor run (s); `cpu_s`, `cpu_chain_s` | 635, 3286, 3074; 7664, 3964 | 576, 2420, 2289; 5794, 3057 |
+
+The model's lock cycle falls from 75 to 73 with the saturated early first reading no longer taken, so the settling run is four cycles shorter. The CPU figures are of different machines and are not compared. ss and ff have not been run on 89c1fc9.
+
 Earlier runs of the bench, and the runs behind its failure notes, are in Loop bench: earlier runs.
