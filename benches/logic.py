@@ -15,7 +15,8 @@ RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
 BENCHES = {
     "snipe_ctrl_tb": ("reset_unknowns", "unit_failures"),
     "snipe_loop_tb": ("loop_failures",),
-    "snipe_logic_tb": ("reset_unknowns", "failures", "tdc_settle_failures"),
+    "snipe_logic_tb": ("reset_unknowns", "failures", "tdc_settle_failures",
+                       "slip_settle_failures"),
     "snipe_pi_tb": ("pi_mismatches", "pi_uncovered"),
 }
 # figures that more than one bench prints, added up

@@ -242,14 +242,14 @@ module snipe_logic_tb;
 
   // the first compared reading after a restart at its update's edge, and unknown readings taken
   bit first_unsettled = 1'b0;
-  int tdc_settle_failures = 0;
+  int tdc_settle_failures = 0, settle_kept = 0, slip_settle_failures = 0;
   task automatic first_capture;
     @(negedge clk);
     first_unsettled = (^{tdc, tdc_sign}) === 1'bx;
   endtask
 
   // unknown output bits at each rising edge once reset is asserted, worst kept
-  int          unknowns = 0, unknown_bits;
+  int          unknowns = 0, unknowns_kept = 0, unknown_bits;
   logic [39:0] outputs;
   assign outputs = {band, fine, n, fd_arm, fd_mode, pfd_enable, locked, lol, cal_fail, reg_rdata};
   always @(posedge clk)
@@ -1444,9 +1444,28 @@ module snipe_logic_tb;
     $display("PI updates checked: %0d with GAIN, %0d with LOCKGAIN", acq_updates, lock_updates);
     expect_int("unknowns", unknowns, 0);
     expect_int("updates that took an unsettled TDC reading", tdc_settle_failures, 0);
+    unknowns_kept = unknowns;
+    settle_kept   = tdc_settle_failures;
+
+    // Known miss, last since its unknown code stays in the sigma-delta: a 300 ps slip in lock
+    // puts fb beyond the TDC's range, and the reading that changes settles after the input
+    // delay (failure note on the first reading after a restart). Its own figure and row.
+    reset_model();
+    case_name = "slip beyond the TDC's range in lock";
+    t_top = top_for(10, 45, 70.4);
+    search_locks(10, 2000.0);
+    settled_error(64, worst_ps);
+    slip = 0.3;
+    repeat (12) @(posedge clk);
+    slip_settle_failures = tdc_settle_failures - settle_kept;
+    if (slip_settle_failures != 0)
+      $display("known miss: %s, %0d updates took an unsettled reading", case_name,
+               slip_settle_failures);
+
     foreach (misses[i]) $display("miss: %s", misses[i]);
-    $display("reset_unknowns = %0d", unknowns);
-    $display("tdc_settle_failures = %0d", tdc_settle_failures);
+    $display("reset_unknowns = %0d", unknowns_kept);
+    $display("tdc_settle_failures = %0d", settle_kept);
+    $display("slip_settle_failures = %0d", slip_settle_failures);
     $display("failures = %0d", failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
