@@ -46,7 +46,7 @@ def test_logic_bench(logic_runs):
 
 
 # checks of the logic bench, so that a bench that stops early fails
-LOGIC_CHECKS = 1218
+LOGIC_CHECKS = 1224
 
 
 # the set index and count compares of DR19 as they were before the repair
@@ -241,13 +241,17 @@ def test_figures():
 
 def test_logic_figures():
     names = logic.BENCHES["snipe_logic_tb"]
-    text = ("miss: DR7 band 0\nreset_unknowns = 2\ntdc_settle_failures = 1\nfailures = 5\n"
-            "396 passed, 5 failed\n")
+    text = ("miss: DR7 band 0\nreset_unknowns = 2\ntdc_settle_failures = 1\n"
+            "slip_settle_failures = 3\nfailures = 5\n396 passed, 5 failed\n")
     assert logic.figures(text, names) == {"reset_unknowns": 2, "failures": 5,
-                                          "tdc_settle_failures": 1}
+                                          "tdc_settle_failures": 1, "slip_settle_failures": 3}
     # a bench that prints no count of unsettled readings taken fails
     with pytest.raises(ValueError):
-        logic.figures("reset_unknowns = 0\nfailures = 0\n1 passed, 0 failed\n", names)
+        logic.figures("reset_unknowns = 0\nfailures = 0\nslip_settle_failures = 0\n"
+                      "1 passed, 0 failed\n", names)
+    with pytest.raises(ValueError):
+        logic.figures("reset_unknowns = 0\nfailures = 0\ntdc_settle_failures = 0\n"
+                      "1 passed, 0 failed\n", names)
     # unit_failures must not stand in for failures
     with pytest.raises(ValueError):
         logic.figures("reset_unknowns = 0\nunit_failures = 0\n1 passed, 0 failed\n", names)

@@ -229,7 +229,7 @@ The logic bench closes the loops around event models. The results below are from
 | DR19 window misses: a search at N = 10 with LOCKCFG at its reset value (loss-of-lock count 4); in lock, the window read as a miss one cycle in three for 120 cycles, three cycles in four for 40, then four cycles in a row | through the first two patterns (40 and 30 misses, longest runs 1 and 3) lol low and `locked` and the window kept; `lol` at the edge after the fourth miss in a row, with `locked` and `fd_mode` cleared; relock with `lol` kept | pass, `lol` at the fourth edge after the first of the four misses |
 | DR19 proportional term: every PI update of every case | the code word against clamp(I − Kp·d) from the register words and s(N), beside the integrator | pass, 23559 updates on GAIN and 5351 on LOCKGAIN |
 | DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), that reading still unknown at its update's edge and not taken (DR36), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 669 ns (413 ns with a 10 ps landing), reload lock 483 ns (230 ns) |
-| slip beyond the TDC's range in lock: a search at N = 10, then a 300 ps phase step (run last) | no update takes a TDC reading not settled within the 450 ps input delay (`slip_settle_failures`) | known miss: 1 update takes the unsettled reading, since the reading that changes with fb beyond the range settles after the input delay (failure note on the first reading after a restart; row `logic_slip_settle` open) |
+| slip beyond the TDC's range in lock: a search at N = 10, then a 300 ps phase step (run last) | no update takes a TDC reading not settled within the 450 ps input delay (`slip_settle_failures`) | known miss (commit 5d6110d, 1224 checks): 1 update takes the unsettled reading, since the reading that changes with fb beyond the range settles after the input delay (failure note on the first reading after a restart; row `logic_slip_settle` open) |
 | DR23 write checks: each checked field (CTRL enable, mode and set, RATIO, the two LOCKCFG counts, SET_INDEX, SET_RATIO) at its lowest and highest legal value, the first illegal value on each side, each bit alone and, where the whole word is compared, every higher bit added to the lowest and to the highest legal value, with the other fields at their lowest and then at their highest legal values and the ignored bits set; a refused CTRL word again with start and store | refused flag set exactly for the illegal words; every register and the four words of every set read back, unchanged after a refused write, changed only as written after a taken one | pass, 160 writes |
 | DR23 reload of an empty set: for each set, a reset with every other set written and a full set selected; a reload of the empty set, the same with store and the ignored bits set, a start without enable, then a reload of a full set | both reloads of the empty set refused with every register unchanged, the write without enable taken with no start, the full set's reload taken | pass |
 | DR19 reload of an empty set: after a reset, set 0 written (band 90, fine 20, GAIN 0x246A, N = 12, LOCKGAIN 0x9719) and named by SET_INDEX and by CTRL's set field; a reload of each of sets 1 to 7 with the loop stopped, then a reload of set 5 in lock after a search | refused set, every register unchanged, no arm, band and N not set 0's; in lock, `locked`, the window, the PFD and the band kept over 100 cycles | pass |
