@@ -16,6 +16,8 @@ export SNIPE_SDC    = $(SNIPE_ROOT)/flow/constraint.sdc
 # with neither RVT nor the platform's full-adder map (snipe_ctrl datasheet, Flow)
 export ASAP7_USE_VT   = LVT
 export ADDER_MAP_FILE =
+# ABC maps for the update's half cycle less the TDC's input delay, 1600 - 450 ps
+export ABC_CLOCK_PERIOD_IN_PS = 1150
 
 # synthesis at the slow Liberty, repair at both
 export CORNER         = WC
@@ -36,6 +38,12 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
+
+# route: layer adjustment 0.5 and cell padding, for fewer detailed-route violations
+# (SNIPE design review, DR39)
+export FASTROUTE_TCL = $(SNIPE_ROOT)/flow/fastroute.tcl
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # worst slack at each corner, after the flow's final report
 export POST_FINAL_REPORT_TCL = $(SNIPE_ROOT)/flow/final_corners.tcl

@@ -21,9 +21,10 @@ set_load 2 [all_outputs]
 set ref [at_mean_arrival clk]
 set sd [at_mean_arrival clk_sd]
 
-# TDC and detector: launched by the reference rising edge, settled 300 ps after it
+# TDC and detector: settled 300 ps after the later edge; fb up to the TDC's range (115.6 ps at ss)
+# late in a pull-in, so 450 ps after the rising edge with margin
 set measured [get_ports {tdc[*] tdc_sign fd_fast fd_in_window fd_valid}]
-set_input_delay {*}$ref -max 300 $measured
+set_input_delay {*}$ref -max 450 $measured
 set_input_delay {*}$ref -min 0 $measured
 
 # register bus and reset, synchronous to clk
