@@ -12,12 +12,12 @@ export SDC_FILE     = $(SNIPE_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs
 export SNIPE_SDC    = $(SNIPE_ROOT)/flow/constraint.sdc
 
-# LVT cells and the adders left to ABC: the PI update's half cycle closes at the slow Liberty
-# with neither RVT nor the platform's full-adder map (snipe_ctrl datasheet, Flow)
-export ASAP7_USE_VT   = LVT
+# LVT cells with SLVT beside them and the adders left to ABC: the PI update's half cycle less
+# the TDC's 450 ps closes at the slow Liberty with none of RVT, LVT alone or the platform's
+# full-adder map (snipe_ctrl datasheet, Flow). No ABC_CLOCK_PERIOD_IN_PS: the stock speed
+# script has no delay target, so the netlist is the same at any period.
+export ASAP7_USE_VT   = LVT SLVT
 export ADDER_MAP_FILE =
-# ABC maps for the update's half cycle less the TDC's input delay, 1600 - 450 ps
-export ABC_CLOCK_PERIOD_IN_PS = 1150
 
 # synthesis at the slow Liberty, repair at both
 export CORNER         = WC
