@@ -66,7 +66,7 @@ The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge i
 
 ## PI timing and latency
 
-The TDC is valid at the rising edge that it measures and the update is taken on the falling edge, so an update has half a reference cycle, 1.6 ns, for its arithmetic. Everything that does not depend on the reading is therefore prepared on the rising edge:
+The TDC's outputs settle 300 ps after the later of its two edges (the pfd_tdc page). In a pull-in fb is up to the TDC's range late, 115.6 ps at ss, so a reading is valid at worst about 416 ps after the rising reference edge, and the flow takes it as valid 450 ps after that edge. The update is taken on the falling edge, 1.6 ns after the rising one, so its arithmetic has about 1.15 ns. Everything that does not depend on the reading is therefore prepared on the rising edge:
 
 | When | What |
 |---|---|
@@ -78,7 +78,7 @@ Since |d|·u/16 cut toward zero is |d|·(u >> 4) + (|d|·(u mod 16)) >> 4, each 
 
 The latency is unchanged: the update is made on the falling edge half a reference cycle after the edge measured, its word goes to the sigma-delta on that edge, and the DCO sees it two to three `clk_sd` cycles later, 0.5 reference cycle plus 2.5 `clk_sd` cycles in the loop model.
 
-Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the register bus valid at its rising edge, the TDC valid at the rising edge and, as in the flow's constraints, 300 ps after it, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
+Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_slang) and ABC with the stock flow's speed script on the asap7 RVT SS NLDM Liberty, OpenSTA with a 3200 ps reference clock, the register bus valid at its rising edge, the TDC valid at the rising edge and 300 ps after it, a 5% derate, no wires and ideal clocks, the SS netlist timed at SS and at FF. The figure is the worst setup slack into the PI's falling-edge flops; the recovery of the reset synchroniser's single unbuffered net is left out. These are development figures from the synthesised netlist, not the flow's routed slack.
 
 | Synthesis | Path | SS, a7fdc3a | SS, ad1a07a | SS, 75b3ede | FF, ad1a07a | FF, 75b3ede |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Pre-placement timing of commits a7fdc3a, ad1a07a and 75b3ede: Yosys 0.69 (read_s
 | | from rising-edge flops | −1089 ps | −183 ps | +82 ps | +753 ps | +878 ps |
 | | cells, area | 6197, 835 µm² | 11679, 1461 µm² | 11757, 1472 µm² | | |
 
-The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, is missed by 0.45 ns from `tdc` with the adders left to ABC and by 1.44 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through; from the rising-edge flops it is missed by 68 ps (failure note on the PI's half-cycle timing). These RVT figures are for the synthesised netlist only. Routed by the stock flow with LVT cells and the adders left to ABC, the update meets at both corners, with 29.6 ps at the slow Liberty (Flow, below).
+The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, is missed by 0.45 ns from `tdc` with the adders left to ABC and by 1.44 ns with the stock flow's adder mapping, which cuts the sums into full- and half-adder cells that ABC cannot see through; from the rising-edge flops it is missed by 68 ps (failure note on the PI's half-cycle timing). These RVT figures are for the synthesised netlist only. Routed by the stock flow with LVT and SLVT cells and the adders left to ABC, with the TDC valid 450 ps after the edge, the update meets at both corners, with 24.8 ps at the slow Liberty (Flow, below).
 
 ## Lock and loss of lock
 
@@ -133,10 +133,11 @@ The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by o
 | Setting | Value |
 |---|---|
 | RTL | `snipe_ctrl.sv`, `snipe_pi.sv`, `snipe_sd.sv`, read through slang (`SYNTH_HDL_FRONTEND = slang`; the stock Yosys frontend rejects `snipe_pi.sv`) |
-| synthesis | `CORNER = WC` (slow Liberty, 0.63 V, 100 °C), LVT cells (`ASAP7_USE_VT = LVT`), the adders left to ABC (`ADDER_MAP_FILE` empty) |
+| synthesis | `CORNER = WC` (slow Liberty, 0.63 V, 100 °C), LVT cells with SLVT beside them (`ASAP7_USE_VT = LVT SLVT`, LVT the primary threshold), the adders left to ABC (`ADDER_MAP_FILE` empty) |
 | repair and reports | `CORNERS = slow fast`, the platform's WC and BC NLDM lists, `HOLD_SLACK_MARGIN = 20` ps |
 | after the tree | `SKIP_CTS_REPAIR_TIMING = 1`; `POST_CTS_TCL` reads the SDC again with the tree built (port budgets at the mean clock arrival), then repairs and legalises |
 | die | `CORE_UTILIZATION = 35`, `PLACE_DENSITY = 0.50`, square, 2 µm margin |
+| route | `FASTROUTE_TCL = flow/fastroute.tcl`, the platform's with the layer adjustment at 0.5 (platform 0.25); `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1` (SNIPE design review, DR39) |
 | per-corner slack | `POST_FINAL_REPORT_TCL` writes the worst setup and hold slack at each corner (`6_corners.rpt`); the flow's own report gives only the worst over both |
 
 Constraints, in ps and fF as the platform has them:
@@ -146,7 +147,7 @@ Constraints, in ps and fF as the platform has them:
 | `clk` | 3200 ps (312.5 MHz) |
 | `clk_sd` | 853 ps, f_dco/4 at 4.6875 GHz, its fastest |
 | derate | 5%, early and late, cells and nets, at both corners |
-| `tdc`, `tdc_sign`, `fd_*` | from the reference rising edge, 0 to 300 ps (the TDC settles within 300 ps of the later edge); sampled on the falling edge |
+| `tdc`, `tdc_sign`, `fd_*` | from the reference rising edge, 0 to 450 ps: settled 300 ps after the later edge, with fb up to the TDC's range (115.6 ps at ss) late in a pull-in, and margin; sampled on the falling edge |
 | register bus, `rst_n` | synchronous to `clk`, 0 to 640 ps |
 | outputs | 640 ps of `clk`; `fine` also 170 ps of `clk_sd` |
 | `clk` to `clk_sd` | at most 853 ps, clock latency ignored, no hold check |
@@ -154,26 +155,26 @@ Constraints, in ps and fF as the platform has them:
 
 The hand-off is constrained as a bound, not as related clocks. Each word is written on the falling reference edge into its own half of the ping-pong buffer and held there for two reference cycles, and the `clk_sd` side takes it at least two `clk_sd` edges after it has caught the toggle in its synchroniser. Word and toggle therefore need only arrive within one `clk_sd` period. Timed as related clocks, the falling `clk` edge and the next `clk_sd` edge leave 107 ps, which no path of the crossing needs.
 
-Results of the flow bench on the tree of commit e79bb7f with `ASAP7_USE_VT = LVT` and `ADDER_MAP_FILE` empty given from the environment, which is what commit b0d4211 then set in `flow/config.mk` (`--cores 4`, stock repair of every endpoint), from the routed layout of the stock flow:
+Results of the flow bench on commit c419681 (`--cores 4`, the settings above, stock repair of every endpoint), from the routed layout of the stock flow:
 
 | Figure | Value | Specification |
 |---|---|---|
-| `route_violations` | 0 (detailed route: 4819, 951, 800, 21, 1, 1, 0) | 0 |
-| `setup_slack_slow_ps` | 29.6 | ≥ 0 |
-| `hold_slack_slow_ps` | 42.5 | ≥ 0 |
-| `setup_slack_fast_ps` | 112.5 | ≥ 0 |
-| `hold_slack_fast_ps` | 19.2 | ≥ 0 |
-| die, core | 4773.6 µm², 4213.0 µm² (about 69 µm square) | |
-| cells | 13,155 (fill excluded): 808 registers, 8982 gates, 961 inverters, 710 repair buffers, 162 clock buffers and inverters, 810 ties, 722 taps; 1544.8 µm² of cells, 36.7% utilisation | |
-| `logic_power_tt_mw` | 4.080 (registers 0.257, gates 3.425 as a propagated estimate, clock tree 0.398; leakage 0.013) | in the 32 mW of the power row |
+| `route_violations` | 0 (detailed route: 3634, 593, 421, 26, 4, 1, 1, 0) | 0 |
+| `setup_slack_slow_ps` | 24.8 | ≥ 0 |
+| `hold_slack_slow_ps` | 41.7 | ≥ 0 |
+| `setup_slack_fast_ps` | 112.2 | ≥ 0 |
+| `hold_slack_fast_ps` | 21.4 | ≥ 0 |
+| die, core | 4645.0 µm², 4101.6 µm² (about 68 µm square) | |
+| cells | 13,206 (fill excluded): 808 registers, 8678 gates, 598 inverters, 1435 repair buffers, 164 clock buffers and inverters, 810 ties, 713 taps; 1948 of the cells SLVT; 1561.9 µm² of cells, 38.1% utilisation | |
+| `logic_power_tt_mw` | 4.730 (registers 0.252, gates 4.05 as a propagated estimate, clock tree 0.419; leakage 0.038) | in the 32 mW of the power row |
 
 ![Routed snipe_ctrl](plots/snipe_ctrl_layout.png) The routed block of that run, M2 to M7 (`flow/plot_layout.py` from its `6_final.gds`, with `$PYTHON_EXE`).
 
-The flow bench is not in the sign-off, since its CPU does not fit there (below), so the five rows stand in `signoff/pending` with these figures. The update of the PI filter closes in the half cycle only with LVT cells and the adders left to ABC. On the same RTL with RVT cells and the adders left to ABC, the run stood at −366 ps after the global route's repair and was stopped, and with the platform's full-adder map the pre-placement figure is −1290 ps (PI timing and latency, above). The RTL of commit 510f4b0, before the PI was rebuilt, routed at −3001.3 ps at the slow Liberty and −698.7 ps at the fast one (failure note on the PI setup miss).
+The flow bench is not in the sign-off, since its CPU does not fit there (below), so the five rows stand in `signoff/pending` with these figures. With the TDC valid 450 ps after the edge the update of the PI filter closes in the half cycle only with SLVT cells beside the LVT ones and the adders left to ABC: with LVT cells alone the same flow routed at −82.4 ps at the slow Liberty on commit 7ff6d23, and ABC's clock period does not reach the stock speed script (failure note on the TDC's valid time). With the TDC 300 ps after the edge, RVT cells and the adders left to ABC, the run of e79bb7f stood at −366 ps after the global route's repair and was stopped, and with the platform's full-adder map the pre-placement figure is −1290 ps (PI timing and latency, above). The RTL of commit 510f4b0, before the PI was rebuilt, routed at −3001.3 ps at the slow Liberty and −698.7 ps at the fast one (failure note on the PI setup miss).
 
-Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM list in the primary threshold, LVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 808 registers and 59 named nets take their toggle rate and duty from it by name; the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 3.43 mW is therefore a propagated estimate of the arithmetic's activity, not a count of its toggles in lock. The bench fails unless the power script annotates every register by name, since a register it cannot match would fall back to OpenSTA's propagated default. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
+Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM lists of both thresholds, LVT and SLVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 808 registers and 57 named nets take their toggle rate and duty from it by name; the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 4.05 mW is therefore a propagated estimate of the arithmetic's activity, not a count of its toggles in lock. The bench fails unless the power script annotates every register by name, since a register it cannot match would fall back to OpenSTA's propagated default. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
 
-Run time of that run: 7008 s of CPU at four cores, with a second flow run on the machine, of which the detailed route took 5586 s (25 minutes of wall time), the global route with its repair 683 s, the tree with its repair 156 s and placement with its repairs 286 s. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 7008 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
+Run time of that run: 6385 s of CPU and 37 minutes of wall time at four cores, with other runs on the machine, of which the detailed route took 4891 s (22 minutes of wall time), the global route with its repair 540 s, the tree with its repair 266 s and placement with its repairs 305 s. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 6385 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
 
 ## Sequencer states
 

@@ -38,4 +38,4 @@ With the stock adder mapping the committed logic misses by 1290 ps from `tdc` (3
 
 Open: the aim is missed by 446 ps from `tdc` and by 68 ps from the rising-edge flops. The path from `tdc` is 31 cells and 1558 ps: the group counts and their fan-out to the multiples, the popcount and the cut table (the cuts join the carry-save trees last), four carry-save levels, a 28-bit carry-propagate adder, the clamp and the word's hand-off. The rest of the gap needs fewer carry-save levels or a shorter carry chain: for example the constant high part of each term added to the integrator on the rising edge, and the low parts carried in four more fraction bits so that no cut table waits for the popcount. A full extra cycle, the last resort, was not taken.
 
-Routed: on commit 75b3ede's RTL the stock flow closes the update only with LVT cells and the adders left to ABC (tree of e79bb7f, settings of b0d4211): +29.6 ps at the slow and +112.5 ps at the fast Liberty after the detailed route, against −366 ps after the global route with RVT cells (the snipe_ctrl datasheet, Flow; failure note on the PI setup miss).
+Routed: on commit 75b3ede's RTL the stock flow closes the update only with LVT cells and the adders left to ABC (tree of e79bb7f, settings of b0d4211): +29.6 ps at the slow and +112.5 ps at the fast Liberty after the detailed route, against −366 ps after the global route with RVT cells (the snipe_ctrl datasheet, Flow; failure note on the PI setup miss). With the TDC valid 450 ps after the edge, as the pfd_tdc page's settling and range give, LVT cells alone route at −82.4 ps and LVT with SLVT at +24.8 ps (failure note on the TDC's valid time).
