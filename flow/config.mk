@@ -12,9 +12,11 @@ export SDC_FILE     = $(SNIPE_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs
 export SNIPE_SDC    = $(SNIPE_ROOT)/flow/constraint.sdc
 
-# LVT cells and the adders left to ABC: the PI update's half cycle closes at the slow Liberty
-# with neither RVT nor the platform's full-adder map (snipe_ctrl datasheet, Flow)
-export ASAP7_USE_VT   = LVT
+# LVT cells with SLVT beside them and the adders left to ABC: the PI update's half cycle less
+# the TDC's 450 ps closes at the slow Liberty with none of RVT, LVT alone or the platform's
+# full-adder map (snipe_ctrl datasheet, Flow). No ABC_CLOCK_PERIOD_IN_PS: the stock speed
+# script has no delay target, so the netlist is the same at any period.
+export ASAP7_USE_VT   = LVT SLVT
 export ADDER_MAP_FILE =
 
 # synthesis at the slow Liberty, repair at both
@@ -36,6 +38,12 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
+
+# route: layer adjustment 0.5 and cell padding, for fewer detailed-route violations
+# (SNIPE design review, DR39)
+export FASTROUTE_TCL = $(SNIPE_ROOT)/flow/fastroute.tcl
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # worst slack at each corner, after the flow's final report
 export POST_FINAL_REPORT_TCL = $(SNIPE_ROOT)/flow/final_corners.tcl
