@@ -20,8 +20,8 @@ RTL = ["rtl/snipe_ctrl.sv", "rtl/snipe_pi.sv", "rtl/snipe_sd.sv"]
 LOCK_BENCH = "snipe_loop_tb"
 VCD_SCOPE = "snipe_loop_tb/dut"
 CORNERS = ("slow", "fast")
-# the flow at four cores took about 2300 s of wall time here (7008 s of CPU, 5586 of it the
-# detailed route, tree of e79bb7f with LVT cells); the slowest machine takes 2.2 times as long
+# the flow at four cores took 37.1 minutes of wall time here (6385 s of CPU, 4891 of it the
+# detailed route, commit c419681); the slowest machine takes 2.2 times as long
 FLOW_TIMEOUT_S = 6600
 
 
