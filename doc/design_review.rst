@@ -276,7 +276,7 @@ A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow benc
      - The flow takes the TDC as valid 300 ps after the reference edge, but its outputs settle 300 ps after the later edge, so in a pull-in with fb up to the TDC's range late (115.6 ps at ss) they arrive about 416 ps after it, and the routed setup slack of 29.6 ps at the slow Liberty becomes negative.
      - blocks ``slack_setup_slow``
      - The input delay is the TDC's range at ss plus its settling, with margin, and the update closes again at the slow Liberty with as little added latency as it can.
-     - Built: ``flow/constraint.sdc`` gives ``tdc``, ``tdc_sign`` and the detector outputs 450 ps. The flow bench of commit 7ff6d23 (LVT cells, the route settings of DR39) routed with 0 violations but missed setup at slow by 82.4 ps; ABC's clock period does not act in the stock speed script (identical netlists at 800, 1150 and 3200 ps). With SLVT cells beside LVT (commit c419681) the flow bench routed with 0 violations, setup +24.8 ps at slow and +112.2 ps at fast, hold +41.7 and +21.4 ps, 13,206 cells, 4.730 mW at TT, 6385 s of CPU at four cores (routed layout, stock flow; the snipe_ctrl datasheet, Flow). No latency was added. The run is on the RTL before DR36's one flop, and the flow bench is outside the sign-off (``make flow-bench``), so the five rows stay open (failure note on the TDC's valid time in the flow).
+     - Built: ``flow/constraint.sdc`` gives ``tdc``, ``tdc_sign`` and the detector outputs 450 ps. The flow bench of commit 7ff6d23 (LVT cells, the route settings of DR39) routed with 0 violations but missed setup at slow by 82.4 ps; ABC's clock period does not act in the stock speed script (identical netlists at 800, 1150 and 3200 ps). With SLVT cells beside LVT (commit c419681) the flow bench routed with 0 violations, setup +24.8 ps at slow and +112.2 ps at fast, hold +41.7 and +21.4 ps, 13,206 cells, 4.730 mW at TT, 6385 s of CPU at four cores (routed layout, stock flow; the snipe_ctrl datasheet, Flow). No latency was added. On commit 2850127, with DR36's flop, the flow bench routed with 0 violations, setup +34.3 and +112.8 ps, hold +29.4 and +14.1 ps at slow and fast, 13,810 cells, 5.090 mW, 6106 s of CPU. The flow bench is outside the sign-off (``make flow-bench``), so the five rows stay open (failure note on the TDC's valid time in the flow).
    * - DR36
      - After every closing restart fb is 347, 229 and 297 ps late at tt, ss and ff at the first compared edge, beyond the TDC's range, so that reading settles about 500 ps after the reference edge and the first update after a search or a reload can take any code.
      - degrades every lock

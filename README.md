@@ -69,7 +69,7 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). Its length comes from the loop model's lock cycle, the window, the code latency and a margin of one debug frame, so that the window lies wholly after the logic's switch from GAIN to LOCKGAIN at its lock (DR26, the loop page's Settling start); a run that has not settled runs again only by the cycles that it lacks. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run of c419681 (LVT and SLVT cells, the TDC valid 450 ps after the reference edge, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (24.8 and 41.7 ps slow, 112.2 and 21.4 ps fast), and the routed logic takes 4.730 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run of 2850127 (LVT and SLVT cells, the TDC valid 450 ps after the reference edge, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (34.3 and 29.4 ps slow, 112.8 and 14.1 ps fast), and the routed logic takes 5.090 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
 
 The phase spacing runs as `make spacing` (`benches/spacing.py`, the DCO page, Phase spacing), outside the sign-off, since its 4920 s of CPU do not fit beside the present benches in CI's 120 minutes (Run time). Its run of commit 1b83baa (schematic, ten threshold-mismatch seeds at σ = 27 mV/√nfin, seeds 1 to 10, no trim, worst gap of adjacent phases from T/8 at the lane loads) misses at tt and ss and meets at ff, so its four rows stay in `signoff/pending`:
 

@@ -156,26 +156,28 @@ Constraints, in ps and fF as the platform has them:
 
 The hand-off is constrained as a bound, not as related clocks. Each word is written on the falling reference edge into its own half of the ping-pong buffer and held there for two reference cycles, and the `clk_sd` side takes it at least two `clk_sd` edges after it has caught the toggle in its synchroniser. Word and toggle therefore need only arrive within one `clk_sd` period. Timed as related clocks, the falling `clk` edge and the next `clk_sd` edge leave 107 ps, which no path of the crossing needs.
 
-Results of the flow bench on commit c419681 (`--cores 4`, the settings above, stock repair of every endpoint), from the routed layout of the stock flow:
+Results of the flow bench on commit 2850127 (the RTL with the held first update after a restart, `--cores 4`, the settings above, stock repair of every endpoint, alone on the machine), from the routed layout of the stock flow:
 
 | Figure | Value | Specification |
 |---|---|---|
-| `route_violations` | 0 (detailed route: 3634, 593, 421, 26, 4, 1, 1, 0) | 0 |
-| `setup_slack_slow_ps` | 24.8 | ≥ 0 |
-| `hold_slack_slow_ps` | 41.7 | ≥ 0 |
-| `setup_slack_fast_ps` | 112.2 | ≥ 0 |
-| `hold_slack_fast_ps` | 21.4 | ≥ 0 |
-| die, core | 4645.0 µm², 4101.6 µm² (about 68 µm square) | |
-| cells | 13,206 (fill excluded): 808 registers, 8678 gates, 598 inverters, 1435 repair buffers, 164 clock buffers and inverters, 810 ties, 713 taps; 1948 of the cells SLVT; 1561.9 µm² of cells, 38.1% utilisation | |
-| `logic_power_tt_mw` | 4.730 (registers 0.252, gates 4.05 as a propagated estimate, clock tree 0.419; leakage 0.038) | in the 32 mW of the power row |
+| `route_violations` | 0 (detailed route: 3785, 560, 465, 10, 0) | 0 |
+| `setup_slack_slow_ps` | 34.3 | ≥ 0 |
+| `hold_slack_slow_ps` | 29.4 | ≥ 0 |
+| `setup_slack_fast_ps` | 112.8 | ≥ 0 |
+| `hold_slack_fast_ps` | 14.1 | ≥ 0 |
+| die, core | 4801.0 µm², 4244.6 µm² | |
+| cells | 13,810 (fill excluded), 809 registers, 1812 of the cells SLVT; 38.2% utilisation | |
+| `logic_power_tt_mw` | 5.090 (registers 0.263, gates 4.40 as a propagated estimate, clock tree 0.424; leakage 0.036) | in the 32 mW of the power row |
 
-![Routed snipe_ctrl](plots/snipe_ctrl_layout.png) The routed block of that run, M2 to M7 (`flow/plot_layout.py` from its `6_final.gds`, with `$PYTHON_EXE`).
+The run of commit c419681, the same settings on the RTL before the held first update, gave 0 violations, 24.8 and 41.7 ps at slow, 112.2 and 21.4 ps at fast, 13,206 cells (1948 SLVT) and 4.730 mW; the two differ by the one flop and by the placement that follows from it.
+
+![Routed snipe_ctrl](plots/snipe_ctrl_layout.png) The routed block of the run of c419681, M2 to M7 (`flow/plot_layout.py` from its `6_final.gds`, with `$PYTHON_EXE`).
 
 The flow bench is not in the sign-off, since its CPU does not fit there (below), so the five rows stand in `signoff/pending` with these figures. With the TDC valid 450 ps after the edge the update of the PI filter closes in the half cycle only with SLVT cells beside the LVT ones and the adders left to ABC: with LVT cells alone the same flow routed at −82.4 ps at the slow Liberty on commit 7ff6d23, and ABC's clock period does not reach the stock speed script (failure note on the TDC's valid time). With the TDC 300 ps after the edge, RVT cells and the adders left to ABC, the run of e79bb7f stood at −366 ps after the global route's repair and was stopped, and with the platform's full-adder map the pre-placement figure is −1290 ps (PI timing and latency, above). The RTL of commit 510f4b0, before the PI was rebuilt, routed at −3001.3 ps at the slow Liberty and −698.7 ps at the fast one (failure note on the PI setup miss).
 
-Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM lists of both thresholds, LVT and SLVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 808 registers and 57 named nets take their toggle rate and duty from it by name; the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 4.05 mW is therefore a propagated estimate of the arithmetic's activity, not a count of its toggles in lock. The bench fails unless the power script annotates every register by name, since a register it cannot match would fall back to OpenSTA's propagated default. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
+Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM lists of both thresholds, LVT and SLVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 809 registers and 61 named nets take their toggle rate and duty from it by name (run of 2850127); the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 4.40 mW is therefore a propagated estimate of the arithmetic's activity, not a count of its toggles in lock. The bench fails unless the power script annotates every register by name, since a register it cannot match would fall back to OpenSTA's propagated default. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
 
-Run time of that run: 6385 s of CPU and 37 minutes of wall time at four cores, with other runs on the machine, of which the detailed route took 4891 s (22 minutes of wall time), the global route with its repair 540 s, the tree with its repair 266 s and placement with its repairs 305 s. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 6385 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
+Run time of the run of 2850127: 6106 s of CPU and about 36 minutes of wall time at four cores, alone on the machine, of which the detailed route took 4675 s (21 minutes of wall time) and the global route with its repair 444 s; the run of c419681 took 6385 s with other runs on the machine. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 6106 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
 
 ## Sequencer states
 
