@@ -296,4 +296,4 @@ A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow benc
      - The whole specification needs about 1450 yardstick units against CI's 950: the loop bench is 52% of the sign-off's CPU, its transistor decks at ``trtol=0.2`` and its settling runs set by the lock rule's 64 updates.
      - blocks the spacing, power and flow benches and the last faults in the sign-off
      - Every bench within its budget in yardstick units, the whole sign-off within 950 in CI's own table; step control without the ff abort, the lock count from a false-lock case, the static pins without kit buffers.
-     - Open. ``scripts/run_time.py`` prints every budget line and the total against 950 (pytest ``tests/test_run_time.py``). In the clean-clone ``.ci/run`` of commit b2e5d47 (README, Run time; yardstick 37.5 s) the sign-off counted 1205 units, spec 1189 and faults 17, the loop 583 against 360 with a chain of 120.9 against 100, and ``.ci/run`` took 6626 s; the same CPU counts 1047 units by the yardstick of the run of b8bed6b. The loop bench at tt took 0.97 of the CPU of the loop bench of 17d1675 beside it (``signoff sim``, 7405 against 7642 s). The static band and ratio pins take the transistor deck from 1620 to 1510 devices; the detector's rig decks on KLU with only their written vectors, the tdc's single warm-up cycle and the divider's two runs save 2 to 9% each. The ff stop at ``trtol=1`` is an event where the TDC line's end meets the divider's count edge, and ``trtol=0.5`` stops there too on the present deck, so the transistor decks keep 0.2 (failure note on the ff restart fit at trtol 1); the settling deck stops at ff at every step limit above 4 ps tried (failure note on the loop bench's CPU, attempt 29); the lock count stays at 64, twice the longest run of good updates before a lock time seen (32 at ss in a development run, 22 in that run), since a lower one moves the switch to LOCKGAIN ahead of GAIN's pull-in at ff (registers page; attempt 34).
+     - Open. ``scripts/run_time.py`` prints every budget line and the total against 950 (pytest ``tests/test_run_time.py``). In the clean-clone ``.ci/run`` of commit b2e5d47 (README, Run time; yardstick 37.5 s) the sign-off counted 1205 units, spec 1189 and faults 17, the loop 583 against 360 with a chain of 120.9 against 100, and ``.ci/run`` took 6626 s; the same CPU counts 1047 units by the yardstick of the run of b8bed6b. In the clean-clone run of commit 76b0554 (yardstick 26.9 s) the benches took 40,699 s of CPU, 10% less, but counted 1512 units, the loop 735 with a chain of 161.2, and ``.ci/run`` took 5764 s. The loop bench at tt took 0.97 of the CPU of the loop bench of 17d1675 beside it (``signoff sim``, 7405 against 7642 s). The static band and ratio pins take the transistor deck from 1620 to 1510 devices; the detector's rig decks on KLU with only their written vectors, the tdc's single warm-up cycle and the divider's two runs save 2 to 9% each. The ff stop at ``trtol=1`` is an event where the TDC line's end meets the divider's count edge, and ``trtol=0.5`` stops there too on the present deck, so the transistor decks keep 0.2 (failure note on the ff restart fit at trtol 1); the settling deck stops at ff at every step limit above 4 ps tried (failure note on the loop bench's CPU, attempt 29); the lock count stays at 64, twice the longest run of good updates before a lock time seen (32 at ss in a development run, 22 in that run), since a lower one moves the switch to LOCKGAIN ahead of GAIN's pull-in at ff (registers page; attempt 34).

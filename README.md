@@ -36,7 +36,7 @@ The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are x
 
 ## Results
 
-Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit b2e5d47, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. That run ended SIGNOFF OPEN: lock PASS, spec 38 of 54 items passed (every failed item is on the pending list), faults 2 of 2 caught, and pytest passed 868 tests; `.ci/run` took 6626 s (spec stage 6055 s, faults 223 s) and 782 CPU-minutes, with a yardstick of 37.5 s. Every figure equals that of the clean-clone run of b8bed6b to the printed digit, and the model bench at ss, which stopped in that run, gives the figures of `signoff sim` on commit c125bd3, but for the TDC and divider decks, which lost a warm-up cycle and a run (the tdc and divider pages): the TDC's ff step (4.625 against 4.627 ps) and its DNL at ss and ff (0.720 and 1.027 against 0.732 and 1.023 LSB). The logic bench gains the PI case against the update's equations (DR38; the snipe_ctrl datasheet, PI case).
+Every figure in the tables below and under Run time comes from one run of `.ci/run` on a clean clone of commit 76b0554, with an empty HOME and CI=true, through `signoff run`, and from the schematic (transistors) unless it says model or estimate. That run ended SIGNOFF OPEN: lock PASS, spec 39 of 56 items passed (every failed item is on the pending list), faults 2 of 2 caught, and pytest passed 873 tests; `.ci/run` took 5764 s (spec stage 5386 s, faults 133 s) and 705 CPU-minutes, with a yardstick of 26.9 s. The block benches (dco, divider, tdc, window, detector, cosim) give every figure of the clean-clone run of b2e5d47 to the printed digit. The loop and model figures moved, since the logic now takes no update at the first compared edge after a restart (DR36; the snipe_ctrl datasheet, PI timing and latency): the settling runs are 100, 100 and 104 cycles with `locked` one to two cycles earlier, the transistor runs' DJ and agreement moved within their limits, and the worst lock times are 0.432, 0.435 and 0.480 µs with both searches and 0.259, 0.253 and 0.368 µs from a stored set. The logic bench gains the TDC's settling window, with two new rows (DR36; the snipe_ctrl datasheet, Verification).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -54,22 +54,23 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | release start errors; tap error (ps), every race and bands 0 and 127 | 0; 22.8 | 0; 33.8 | 1; 14.0 | 0; ≤ 8 | `detector` |
 | detector cases with a wrong sign, of 4; worst start offset (ps) | 0; 6.0 | 0; 6.5 | 0; 6.7 | 0; ≤ 8 | `detector` |
 | snipe_ctrl through d_cosim, known-answer errors | 0 | 0 | 0 | 0 | `cosim` |
-| RTL unit, closed-loop and logic bench failures (92, 20 and 1213 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| RTL unit, closed-loop and logic bench failures (92, 20 and 1224 checks), unknown outputs after reset | 0, 0, 0, 0 | | | 0 | `logic` (Icarus) |
+| PI updates that take a TDC reading not settled within the flow's 450 ps input delay; the same after a 300 ps slip in lock | 0; 1 | | | 0; 0 | `logic` (Icarus) |
 | PI case: edges that differ from the update's equations (31,300 edges, 23,069 updates), bins not reached (of 8,321) | 0, 0 | | | 0 | `logic` (Icarus) |
-| settling run: compared cycles (all settled at the first length), last 16 PFD errors (ps) | 104, +0.3 to +1.1 | 100, -0.4 to +1.0 | 104, +0.1 to +1.1 | ±10 | `loop`, model oscillator and divider |
-| settling run: `locked` from cycle (lock rule held at, run and loop model's latest) | 75 (74, 75) | 72 (71, 72) | 79 (78, 78) | | `loop`, model oscillator and divider |
-| settled test over 16 updates after the switch to LOCKGAIN: compared cycles, readings late and early, error trend (ps a cycle), integrator move (LSB) | 85 to 100, 10 and 6, 0.028, -0.004 | 81 to 96, 5 and 11, -0.041, 0.006 | 85 to 100, 3 and 13, 0.053, 0.010 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
-| settling run: mean error over the last 16 cycles (ps) | +0.72 | +0.32 | +0.57 | | `loop`, model oscillator and divider |
-| transistor run start error (ps), drift (ps a cycle) | -0.09, 0.12 | -0.26, 0.16 | -0.26, 0.06 | ±4, 0.5 | `loop` |
+| settling run: compared cycles (all settled at the first length), last 16 PFD errors (ps) | 100, +0.4 to +1.2 | 100, -0.1 to +1.2 | 104, +0.3 to +1.1 | ±10 | `loop`, model oscillator and divider |
+| settling run: `locked` from cycle (lock rule held at, run and loop model's latest) | 74 (73, 73) | 72 (71, 71) | 77 (76, 76) | | `loop`, model oscillator and divider |
+| settled test over 16 updates after the switch to LOCKGAIN: compared cycles, readings late and early, error trend (ps a cycle), integrator move (LSB) | 81 to 96, 8 and 8, 0.022, 0.000 | 81 to 96, 9 and 7, -0.031, -0.002 | 85 to 100, 5 and 11, 0.022, 0.006 | both signs, < 0.1, < 0.05 | `loop`, model oscillator and divider |
+| settling run: mean error over the last 16 cycles (ps) | +0.79 | +0.63 | +0.66 | | `loop`, model oscillator and divider |
+| transistor run start error (ps), drift (ps a cycle) | -0.09, 0.10 | -0.26, 0.15 | -0.26, 0.08 | ±4, 0.5 | `loop` |
 | loop locked on transistors | 1 | 1 | 1 | 1 | `loop` |
-| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 2.15; 1.39 | 3.18; 1.88 | 0.75; 0.75 | ≤ 5 | `loop` |
-| model agreement on a 40 ps reference step, against the same step on the lock-time models, each less its held cycles' line (%); raw | 4.1; 5.6 | 4.0; 4.7 | 1.7; 1.2 | ≤ 20 | `loop`, transistors and behavioural model |
-| the same against the Python reference-cycle model from the state of cycle 10 (%) | 2.3 | 8.0 | 3.0 | | `loop`, transistors and loop model |
+| deterministic jitter, TIE of ph0 over cycles 1 to 10 against T_ref/N (ps pp); against a fitted grid | 1.53; 1.44 | 2.65; 2.02 | 0.75; 0.96 | ≤ 5 | `loop` |
+| model agreement on a 40 ps reference step, against the same step on the lock-time models, each less its held cycles' line (%); raw | 3.7; 5.2 | 3.9; 3.0 | 1.9; 1.2 | ≤ 20 | `loop`, transistors and behavioural model |
+| the same against the Python reference-cycle model from the state of cycle 10 (%) | 1.4 | 5.7 | 3.0 | | `loop`, transistors and loop model |
 | transistor deck | 1510 devices | | | | `loop` |
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, and counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22). Its length comes from the loop model's lock cycle, the window, the code latency and a margin of one debug frame, so that the window lies wholly after the logic's switch from GAIN to LOCKGAIN at its lock (DR26, the loop page's Settling start); a run that has not settled runs again only by the cycles that it lacks. The transistor run starts from the transistor restart fit's word in lock, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop of the lock-time rows, `snipe_ctrl` through d_cosim), started in lock from their own restart fit, and `agreement_pct` is the largest gap between the two responses (DR16); the Python reference-cycle model's gap is printed beside it (the loop page).
 
-Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 75, 72 and 79 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run of 2850127 (LVT and SLVT cells, the TDC valid 450 ps after the reference edge, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (34.3 and 29.4 ps slow, 112.8 and 14.1 ps fast), and the routed logic takes 5.090 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
+Every bench runs the logic's reset gain words, the same at every corner ([doc/registers.md](doc/registers.md), Gains): GAIN 0x347A (Kp 3/2^4, Ki 7/2^10) from a start until the first lock, and LOCKGAIN 0x141A (Kp 1/2^4, Ki 1/2^10) from that lock until `lol` or a new start, both scaled by 10/N in sixteenths. LOCKGAIN was chosen once at tt with the model bench's fixed-probe transfer (DR14), and GAIN kept for its pull-in of a 1% residual. The model bench and its lock runs write no gain. The loop bench's transistor run starts in lock, so the harness writes LOCKGAIN's word into both registers there. Its settling run starts 40 ps off, outside the logic's lock rule, so it writes no gain and runs as the chip does: GAIN until `locked` sets (cycles 74, 72 and 77 at tt, ss and ff) and LOCKGAIN from then on, with the loop model switching at the same rule. With either word alone one corner's settling run was far longer (GAIN: 196 cycles at ss; LOCKGAIN: 148 at ff), which put the run of fca3ffa past CI's limit (failure note on the loop bench's CPU, attempts 23 to 27). The model bench ([doc/model.md](doc/model.md)) fits the blocks on transistors at its corner, measures the noise budget's sources ([doc/noise.md](doc/noise.md)) and the race's start offset, runs the behavioural loop with `snipe_ctrl` through d_cosim for the lock times, and runs the loop in lock with the measured TDC staircase, the reset words, the latency at each N and the measured noise for bandwidth, peaking and jitter. The power bench is not built yet. The logic's flow bench runs as `make flow-bench`, outside the sign-off for its CPU: in its run of 2850127 (LVT and SLVT cells, the TDC valid 450 ps after the reference edge, routed layout of the stock flow) the block routes with 0 violations and meets setup and hold at both Liberty corners (34.3 and 29.4 ps slow, 112.8 and 14.1 ps fast), and the routed logic takes 5.090 mW at TT with a lock run's activity ([doc/snipe_ctrl.md](doc/snipe_ctrl.md), Flow). The PI update keeps its latency and its codes at every cycle (the same page, PI timing and latency). The phase spacing is not in the sign-off yet either (below); these rows stand in `signoff/pending`.
 
 The phase spacing runs as `make spacing` (`benches/spacing.py`, the DCO page, Phase spacing), outside the sign-off, since its 4920 s of CPU do not fit beside the present benches in CI's 120 minutes (Run time). Its run of commit 1b83baa (schematic, ten threshold-mismatch seeds at σ = 27 mV/√nfin, seeds 1 to 10, no trim, worst gap of adjacent phases from T/8 at the lane loads) misses at tt and ss and meets at ff, so its four rows stay in `signoff/pending`:
 
@@ -84,15 +85,15 @@ One calibration holds a limited temperature swing, since the loop tracks with th
 
 | Figure (`model` bench, same run) | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.432 | 0.426 | 0.477 | ≤ 2.0 | model |
-| lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.253 | 0.256 | 0.362 | ≤ 1.0 | model |
+| lock time with both searches, worst of N = 8, 10, 15 and both signs of the measured race offset (µs) | 0.432 | 0.435 | 0.480 | ≤ 2.0 | model |
+| lock time from a stored set, worst of N = 8, 10, 15 and the table as stored and moved by ±0.3% (µs) | 0.259 | 0.253 | 0.368 | ≤ 1.0 | model |
 | bandwidth at N = 10, probe σ/4 (MHz); with σ/8 | 10.32; 10.16 | (11.95, row at tt only) | (7.57, row at tt only) | 8 to 12 | model |
 | bandwidth at N = 10 with the DCO's noise halved, doubled (MHz) | 18.78, 5.42 | 17.89, 6.72 | 13.56, 4.35 | | model |
 | bandwidth, worst over N = 8 to 15 (MHz) | 10.40 | 13.09 | 7.91 | ≤ 31 | model |
 | peaking, worst over N (dB) | 1.12 | 1.11 | 1.06 | ≤ 2 | model |
 | random jitter, 10 kHz to 100 MHz at 4.6875 GHz (ps rms) | 0.884 | 1.349 | 0.627 | ≤ 5 (stretch 4) | estimate |
 | race start offset at the N = 10 band, fb side late (ps) | +0.59 | −2.29 | +2.29 | | transistors |
-| false locks over the lock runs' 14 phases; longest run of updates with taps ≤ 2 before a lock time | 0; 15 | 0; 22 | 0; 7 | 0 | model |
+| false locks over the lock runs' 14 phases; longest run of updates with taps ≤ 2 before a lock time | 0; 15 | 0; 20 | 0; 6 | 0 | model |
 
 In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside the first tap edges, so the TDC acts nearly as a sign detector and the loop runs at about 2.5 times its linear design (DR11, DR14). The DCO gives 84 to 87% of the jitter's power at every corner.
 
@@ -100,21 +101,21 @@ In lock the error's σ is 0.91 ps at tt, 1.36 ps at ss and 0.64 ps at ff, inside
 
 Every bench is a command whose ngspice runs wait in a machine-wide pool (`lib/snipe_bench.py`) until fewer ngspice processes run than there are cores, the loop's runs first, the model's next. Every bench prints its CPU (`cpu_s`) and its longest chain of runs in sequence (`cpu_chain_s`), and, in units of the yardstick (`make yardstick`, a fixed ring of kit inverters that `make check` runs first, alone), `cpu_yu` and `cpu_chain_yu`. The architecture (Run time) budgets each bench in yardstick units over the three corners, the whole sign-off, spec and faults, at 950 units. `.ci/run` ends with `scripts/run_time.py`: each bench and fault run in s and units, then each budget line against its budget.
 
-The clean-clone run of b2e5d47 (yardstick 37.5 s alone, before the benches) in units:
+The clean-clone run of 76b0554 (yardstick 26.9 s alone, before the benches) in units:
 
 | Budget line | Units, three corners | Budget | Longest chain | Chain budget | Verdict |
 |---|---|---|---|---|---|
-| `loop` | 583 (tt 199, ss 165, ff 219) | 360 | 120.9 (ff) | 100 | over by 223, chain over by 21 |
-| `model` | 197 (tt 66, ss 60, ff 71) | 120 | 24.9 | 30 | over by 77 |
-| `dco`, both wire settings | 133 | 95 | 7.4 | 10 | over by 38 |
+| `loop` | 735 (tt 242, ss 208, ff 285) | 360 | 161.2 (ff) | 100 | over by 375, chain over by 61 |
+| `model` | 235 (tt 78, ss 70, ff 88) | 120 | 31.6 | 30 | over by 115, chain over by 2 |
+| `dco`, both wire settings | 166 | 95 | 9.9 | 10 | over by 71 |
 | `spacing` | not in the sign-off | 65 | | 15 | |
-| `detector` | 99 | 65 | 16.4 | 20 | over by 34 |
-| own block benches (`divider`, `tdc`, `window`, `cosim`) | 175 | 85 | 15.5 | 15 | over by 90, chain over by 1 |
-| `flow` with `power` and `logic` | 1 (logic alone) | 110 | 1.2 | 60 | flow and power not in |
-| faults | 17 | 50 | 5.8 | 30 | within |
-| total | 1205 (spec 1189, faults 17) | 950 | | | over by 255 |
+| `detector` | 115 | 65 | 18.0 | 20 | over by 50 |
+| own block benches (`divider`, `tdc`, `window`, `cosim`) | 244 | 85 | 21.1 | 15 | over by 159, chain over by 6 |
+| `flow` with `power` and `logic` | 2 (logic alone) | 110 | 2.3 | 60 | flow and power not in |
+| faults | 14 | 50 | 4.8 | 30 | within |
+| total | 1512 (spec 1498, faults 14) | 950 | | | over by 562 |
 
-The benches took 45,134 s of CPU there, the spec stage 6055 s and the fault stage 223 s, and `.ci/run` 6626 s, 110 minutes of CI's 120, against 100 in the architecture. By the yardstick of the run of b8bed6b (43.1 s) the same CPU counts 1047 units; the units of two runs differ by their yardsticks more than by their benches. The detector's rig decks now solve on KLU and keep only their written vectors (9% less at tt beside the old bench), the tdc runs one warm-up cycle where it ran two (2% fewer points) and the divider two runs where it ran three (2.6% less at tt); in this run those benches took 3710, 4297 and 1549 s against 3753, 4203 and 1583 s in the run of b8bed6b, inside the scatter between runs. The loop bench at tt, run through `signoff sim` beside the loop bench of 17d1675 on one machine, took 7405 s against 7642 s, 0.97 of it against the 0.65 that the run-time plan asks for: its decks differ only by the static band and ratio pins. Not kept: `trtol=0.5` on the transistor decks, which stops the ff restart fit on the present deck as `trtol=1` did, a coarser step limit on the settling deck, which stops at ff at 6, 8 and 16 ps, and a lower lock count (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
+The benches took 40,699 s of CPU there, against 45,134 s in the clean-clone run of b2e5d47 (1205 units by its yardstick of 37.5 s), the spec stage 5386 s and the fault stage 133 s, and `.ci/run` 5764 s, 96 minutes of CI's 120, against 100 in the architecture. The yardstick ran 28% faster alone than in that run while the benches took 10% less CPU, so the units rose by a quarter: the units of two runs differ by their yardsticks more than by their benches (the architecture, Run time, puts a unit at about a fifth between machines). The loop took 19,777 s (6505, 5612 and 7660 s at tt, ss and ff) against 21,860 s. The flow bench, outside the sign-off, took 6106 s of CPU at four cores on commit 2850127 (174 units by the yardstick of that build), against its budget of 110 with power and logic (the snipe_ctrl datasheet, Flow). The loop bench at tt, run through `signoff sim` beside the loop bench of 17d1675 on one machine (commit 34276b7), took 7405 s against 7642 s, 0.97 of it against the 0.65 that the run-time plan asks for: its decks differ only by the static band and ratio pins. Not kept: `trtol=0.5` on the transistor decks, which stops the ff restart fit on the present deck as `trtol=1` did, a coarser step limit on the settling deck, which stops at ff at 6, 8 and 16 ps, and a lower lock count (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
 
 ## Running it
 

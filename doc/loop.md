@@ -111,6 +111,21 @@ A run that ends unsettled goes on only by what it lacks. If its window started b
 
 ## Results
 
+### Clean-clone run of commit 76b0554
+
+The loop bench in the clean-clone `.ci/run` of commit 76b0554 (the first update after a restart held, DR36) at tt, ss and ff, beside every other bench; transistors, as below. Its fits equal those of the run of b8bed6b.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 100; 74 (73, 73) | 100; 72 (71, 71) | 104; 77 (76, 76) |
+| settling run: last 16 errors (ps), mean (ps) | +0.4 to +1.2, +0.79 | -0.1 to +1.2, +0.63 | +0.3 to +1.1, +0.66 |
+| settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 81 to 96; 8 and 8, 0.022, 0.0000 | 81 to 96; 9 and 7, -0.031, -0.0020 | 85 to 100; 5 and 11, 0.022, 0.0059 |
+| transistor run: start error (ps), drift (ps a cycle) | -0.09, 0.098 | -0.26, 0.154 | -0.26, 0.075 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 1.53 (1.44) | 1, 2.65 (2.02) | 1, 0.75 (0.96) |
+| `agreement_pct`; raw; `agreement_python_pct` | 3.7; 5.2; 1.4 | 3.9; 3.0; 5.7 | 1.9; 1.2; 3.0 |
+| CPU: restart fit, settling run, transistor run (s) | 533, 2641, 2716 | 413, 2572, 2042 | 684, 2955, 3361 |
+| `cpu_s`, `cpu_chain_s` (s); in yardstick units (26.9 s) | 6505, 3501; 241.6, 130.1 | 5612, 2917; 208.5, 108.4 | 7660, 4338; 284.6, 161.2 |
+
 ### Clean-clone run of commit b8bed6b
 
 The loop bench in the clean-clone `.ci/run` of commit b8bed6b at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit, and the lock-time models in the behavioural restart fit and step run. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run and the behavioural step run 0x141A in both words, the restart fits 0x0000.

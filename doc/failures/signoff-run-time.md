@@ -78,6 +78,22 @@ The loop bench of commit 34276b7 (its decks as in the present tree) at tt beside
 
 The README's Run time section as it stood before the clean-clone run of b8bed6b, kept here for its runs of cdb994f, e4aef0a, 7dbe534, 84dd071 and 486ea71.
 
+The README's Run time table of the clean-clone run of b2e5d47:
+
+| Budget line | Units, three corners | Budget | Longest chain | Chain budget | Verdict |
+|---|---|---|---|---|---|
+| `loop` | 583 (tt 199, ss 165, ff 219) | 360 | 120.9 (ff) | 100 | over by 223, chain over by 21 |
+| `model` | 197 (tt 66, ss 60, ff 71) | 120 | 24.9 | 30 | over by 77 |
+| `dco`, both wire settings | 133 | 95 | 7.4 | 10 | over by 38 |
+| `spacing` | not in the sign-off | 65 | | 15 | |
+| `detector` | 99 | 65 | 16.4 | 20 | over by 34 |
+| own block benches (`divider`, `tdc`, `window`, `cosim`) | 175 | 85 | 15.5 | 15 | over by 90, chain over by 1 |
+| `flow` with `power` and `logic` | 1 (logic alone) | 110 | 1.2 | 60 | flow and power not in |
+| faults | 17 | 50 | 5.8 | 30 | within |
+| total | 1205 (spec 1189, faults 17) | 950 | | | over by 255 |
+
+The benches took 45,134 s of CPU there, the spec stage 6055 s and the fault stage 223 s, and `.ci/run` 6626 s, 110 minutes of CI's 120, against 100 in the architecture. By the yardstick of the run of b8bed6b (43.1 s) the same CPU counts 1047 units; the units of two runs differ by their yardsticks more than by their benches. The detector's rig decks now solve on KLU and keep only their written vectors (9% less at tt beside the old bench), the tdc runs one warm-up cycle where it ran two (2% fewer points) and the divider two runs where it ran three (2.6% less at tt); in this run those benches took 3710, 4297 and 1549 s against 3753, 4203 and 1583 s in the run of b8bed6b, inside the scatter between runs. The loop bench at tt, run through `signoff sim` beside the loop bench of 17d1675 on one machine, took 7405 s against 7642 s, 0.97 of it against the 0.65 that the run-time plan asks for: its decks differ only by the static band and ratio pins. Not kept: `trtol=0.5` on the transistor decks, which stops the ff restart fit on the present deck as `trtol=1` did, a coarser step limit on the settling deck, which stops at ff at 6, 8 and 16 ps, and a lower lock count (failure notes on the ff restart fit at trtol 1, on the loop bench's CPU and on the sign-off's run time, where the run-time tables of earlier runs are kept).
+
 The README's Run time table of the clean-clone run of b8bed6b:
 
 The clean-clone run of b8bed6b (yardstick 43.1 s; the same yardstick took 35.1 s alone on the same machine four hours earlier) in units; the model at ss printed no CPU, since it stopped (Results), so the model line holds tt and ff only:
