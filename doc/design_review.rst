@@ -281,7 +281,7 @@ A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow benc
      - After every closing restart fb is 347, 229 and 297 ps late at tt, ss and ff at the first compared edge, beyond the TDC's range, so that reading settles about 500 ps after the reference edge and the first update after a search or a reload can take any code.
      - degrades every lock
      - The update holds at the first compared edge after a restart; the logic bench's TDC drives unknown bits from the later edge until the reading settles, with a case after a search and after a reload.
-     - Built: ``run`` rises one reference edge after the TRACK state (commit 89c1fc9), so the PI holds its preset and the lock rule, window and saturation watch start at the second compared edge; the loop model and the lock-time model hold the first update too. The logic bench's TDC (commit 43e4e0a) drives the changing bits unknown from the later edge for 300 ps, and its bus reaches the controller half a cycle less the flow's 450 ps input delay later; the restart cases after a search and a reload check that the first reading is unknown at its update's edge and not taken (row ``logic_tdc_settle``, 0 updates in ``signoff sim`` of 5d6110d). The same bench on the RTL before the change fails 34 checks, as does the planted case ``tests/cases/logic/restart_first_reading.patch``. ``signoff sim`` at tt of 89c1fc9: the loop bench locks on transistors (settling run 100 cycles, DJ 1.53 ps, agreement 3.7%), and the model bench gives the figures of the run of b2e5d47 but the reload lock time, 0.259 against 0.253 µs. A 300 ps slip in lock gives an update an unsettled reading too; it is a case of its own (row ``logic_slip_settle``, 1 update, open), since its fix is on the TDC side (failure note on the first reading after a restart).
+     - Built: ``run`` rises one reference edge after the TRACK state (commit 89c1fc9), so the PI holds its preset and the lock rule, window and saturation watch start at the second compared edge; the loop model and the lock-time model hold the first update too. The logic bench's TDC (commit 43e4e0a) drives the changing bits unknown from the later edge for 300 ps, and its bus reaches the controller half a cycle less the flow's 450 ps input delay later; the restart cases after a search and a reload check that the first reading is unknown at its update's edge and not taken (row ``logic_tdc_settle``, 0 updates in ``signoff sim`` of 5d6110d). The same bench on the RTL before the change fails 34 checks, as does the planted case ``tests/cases/logic/restart_first_reading.patch``. ``signoff sim`` at tt of 89c1fc9: the loop bench locks on transistors (settling run 100 cycles, DJ 1.53 ps, agreement 3.7%), and the model bench gives the figures of the run of b2e5d47 but the reload lock time, 0.259 against 0.253 µs. In the clean-clone ``.ci/run`` of 76b0554 the loop locks on transistors at tt, ss and ff (settling runs 100, 100 and 104 cycles, DJ 1.53, 2.65 and 0.75 ps, agreement 3.7, 3.9 and 1.9%), the worst lock times are 0.480 µs with both searches and 0.368 µs from a stored set (ff), and every loop, model and logic row but ``logic_slip_settle`` is met. A 300 ps slip in lock gives an update an unsettled reading too; it is a case of its own (row ``logic_slip_settle``, 1 update, open), since its fix is on the TDC side (failure note on the first reading after a restart).
    * - DR37
      - The flow bench reads the power script's "annotated X of Y registers" line without comparing X with Y, so its own partial test log (286 of 678) gives a figure.
      - degrades the power row

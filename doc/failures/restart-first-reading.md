@@ -11,3 +11,5 @@ Test (commit 43e4e0a): in the logic bench the TDC's bits and sign that change at
 Open: a phase step of more than about 150 ps in lock gives the next update a reading that changes with fb beyond the range, so it settles after 450 ps too. The 300 ps slips of three lock cases (the pair in lock, DR12 slip and DR19 lowered counts) did that with the new TDC model (first unknown update at 5676.8 ns, in the pair-in-lock case). The logic cannot tell such a reading from a settled one. Those cases, which judge the loss-of-lock counts, now slip by 130 ps (the input delay less the settling, less 20 ps), which sets `lol` at the same misses as before. The 300 ps slip stays in the bench as a case of its own, run last since its unknown code stays in the sigma-delta: its update takes the unsettled reading (1 update, `slip_settle_failures`), and its row `logic_slip_settle` stands unmet in the sign-off's open items. A fix needs the TDC side, for example a valid flag or the sample flops clocked at the end of the line when fb comes later, and is not built.
 
 Runs at tt of commit 89c1fc9 (`signoff sim`, shared machine): the loop bench's settling run needs 100 cycles where it needed 104, `locked` from cycle 74 (73 in the model) where it was 75, DJ 1.53 ps (2.15), agreement 3.7% (4.1), and the loop locks on transistors (the loop page, Results). The model bench gives the same figures as the clean-clone run of b2e5d47 but the reload lock time, 0.259 µs against 0.253 (worst: N = 8, table moved by +0.3%), with 0 false locks, 15 updates in the longest good run before a lock time and no phase whose tap reading puts `locked` at another edge than the logic.
+
+Clean-clone `.ci/run` of 76b0554: the loop locks on transistors at tt, ss and ff with every loop row met (settling runs 100, 100 and 104 cycles; DJ 1.53, 2.65 and 0.75 ps), the model's worst lock times are 0.432, 0.435 and 0.480 µs with both searches and 0.259, 0.253 and 0.368 µs from a stored set, `logic_tdc_settle` reads 0 and `logic_slip_settle` 1 (README, Results).
