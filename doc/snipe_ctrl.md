@@ -156,7 +156,7 @@ Constraints, in ps and fF as the platform has them:
 
 The hand-off is constrained as a bound, not as related clocks. Each word is written on the falling reference edge into its own half of the ping-pong buffer and held there for two reference cycles, and the `clk_sd` side takes it at least two `clk_sd` edges after it has caught the toggle in its synchroniser. Word and toggle therefore need only arrive within one `clk_sd` period. Timed as related clocks, the falling `clk` edge and the next `clk_sd` edge leave 107 ps, which no path of the crossing needs.
 
-Results of the flow bench on commit 2850127 (the RTL with the held first update after a restart, `--cores 4`, the settings above, stock repair of every endpoint, alone on the machine), from the routed layout of the stock flow:
+Results of the flow bench on commit 2850127 (the RTL with the held first update after a restart, `--cores 4`, the settings above, stock repair of every endpoint, with no other bench on the machine but a four-minute pytest run), from the routed layout of the stock flow:
 
 | Figure | Value | Specification |
 |---|---|---|
@@ -177,7 +177,7 @@ The flow bench is not in the sign-off, since its CPU does not fit there (below),
 
 Power is at the TT Liberty (0.70 V, 25 °C, the platform's TT NLDM lists of both thresholds, LVT and SLVT) on the routed netlist with its extracted parasitics (`6_final.spef`), with `clk` at 3200 ps and `clk_sd` at 853 ps. The activity is that of a lock run: the last 100 reference cycles (cycles 300 to 400 after release, all locked) of the N = 15 case of the RTL loop bench (`rtl/tb/snipe_loop_tb.sv` with `+vcd=FILE`), read into OpenSTA. The ports take the VCD through `read_vcd`, and all 809 registers and 61 named nets take their toggle rate and duty from it by name (run of 2850127); the other nets, the whole of the update's arithmetic among them, get the activity that OpenSTA propagates from those, which takes each gate's inputs as independent. The gates' 4.40 mW is therefore a propagated estimate of the arithmetic's activity, not a count of its toggles in lock. The bench fails unless the power script annotates every register by name, since a register it cannot match would fall back to OpenSTA's propagated default. In the run of ab680ae (RVT, the PI of 510f4b0) the same method gave 0.819 mW.
 
-Run time of the run of 2850127: 6106 s of CPU and about 36 minutes of wall time at four cores, alone on the machine, of which the detailed route took 4675 s (21 minutes of wall time) and the global route with its repair 444 s; the run of c419681 took 6385 s with other runs on the machine. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 6106 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
+Run time of the run of 2850127: 6106 s of CPU and about 36 minutes of wall time at four cores, with no other bench on the machine but a four-minute pytest run, of which the detailed route took 4675 s (21 minutes of wall time) and the global route with its repair 444 s; the run of c419681 took 6385 s with other runs on the machine. In the run of ab680ae (RVT, the PI of 510f4b0) one core took no less CPU than four: 999 s against 848 s through the global route and 798 s against 867 s in the route's first pass, at three to four times the wall time. The flow's 6106 s is far over the 1500 s of CPU that the power, flow and logic benches share on the slowest machine (about 675 s here) and the chain of 900 s (failure note on the flow's CPU), so the bench runs as `make flow-bench`, outside the sign-off.
 
 ## Sequencer states
 

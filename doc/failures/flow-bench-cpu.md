@@ -24,6 +24,6 @@ The repair's share drops from 1534 s to 603 s with the flow's own run-time setti
 |---|---|---|---|---|---|
 | 7ff6d23, LVT | 14,395, 4773.6 µm² | −82.4, +40.9, +108.3, +20.5; 0 (4079 after the first pass) | 4.740 mW | 61, 136, 272, 1328, 1375, 3931, 143 | 7292 s, 43.6 min |
 | c419681, LVT and SLVT | 13,206, 4645.0 µm² | +24.8, +41.7, +112.2, +21.4; 0 (3634 after the first pass) | 4.730 mW | 76, 74, 305, 266, 540, 4891, 168 | 6385 s, 37.1 min |
-| 2850127, LVT and SLVT, the held first update | 13,810, 4801.0 µm² | +34.3, +29.4, +112.8, +14.1; 0 (3785 after the first pass) | 5.090 mW | detailed route 4675, global route 444 | 6106 s, about 36 min, alone on the machine |
+| 2850127, LVT and SLVT, the held first update | 13,810, 4801.0 µm² | +34.3, +29.4, +112.8, +14.1; 0 (3785 after the first pass) | 5.090 mW | detailed route 4675, global route 444 | 6106 s, about 36 min, with only a four-minute pytest run beside it |
 
 On 7ff6d23 the repair after the tree and after the global route works at the PI's 53 failing endpoints, which it cannot close: the two steps take 2703 s, and the block ends with 1940 repair buffers against 710 in the run of e79bb7f. On c419681, with the update closed, the two steps take 806 s, but the detailed route took 4891 s against 3931 s, eight passes against five (3634, 593, 421, 26, 4, 1, 1, 0), so the flow stays about nine times its share.
