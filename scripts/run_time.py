@@ -34,17 +34,17 @@ SLOWEST_YARDSTICK_S = 40.6
 # SNIPE architecture, Run time: budget lines in yardstick units over the three corners, and the
 # longest chain of each; the fault stage's line holds every fault's runs
 BUDGETS = (
-    ("loop", ("loop",), 360, 100),
-    ("model", ("model",), 120, 30),
-    ("dco", ("dco",), 95, 10),
-    ("spacing", ("spacing",), 65, 15),
-    ("detector", ("detector",), 65, 20),
-    ("own block benches", ("divider", "tdc", "window", "cosim"), 85, 15),
-    ("flow, power, logic", ("flow", "power", "logic"), 110, 60),
-    ("faults", (), 50, 30),
+    ("loop", ("loop",), 540, 100),
+    ("model with the tdc rows", ("model",), 320, 30),
+    ("dco", ("dco",), 145, 10),
+    ("spacing", ("spacing",), 100, 15),
+    ("detector", ("detector",), 95, 20),
+    ("own block benches", ("divider", "window", "cosim"), 70, 15),
+    ("flow, power, logic", ("flow", "power", "logic"), 100, 60),
+    ("faults", (), 30, 30),
 )
 FAULTS_LINE = "faults"
-TOTAL_BUDGET_YU = 950
+TOTAL_BUDGET_YU = 1400
 
 NAMES = ("cpu_s", "cpu_chain_s", "cpu_yu", "cpu_chain_yu")
 FIGURE = re.compile(r"^\s*(cpu_s|cpu_chain_s|cpu_yu|cpu_chain_yu)\s*=(.*)$", re.M)

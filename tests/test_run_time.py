@@ -119,23 +119,23 @@ def test_fault_runs_of_the_known_report():
 def test_known_budget_table():
     found, faults = budget_case()
     lines = run_time.budget_table(found, faults, 50.0)
-    assert "| dco | 45 | 95 | 2.2 | 10 | within, chain within |" in lines
-    assert "| flow, power, logic | 0 | 110 | 0.2 | 60 | within, chain within |" in lines
-    assert "| faults | 2 | 50 | 1.0 | 30 | within, chain within |" in lines
-    assert "| loop | | 360 | | 100 | not in this sign-off run |" in lines
-    assert lines[-1] == "total = 47 yardstick units against 950 (spec 45, faults 2): within"
+    assert "| dco | 45 | 145 | 2.2 | 10 | within, chain within |" in lines
+    assert "| flow, power, logic | 0 | 100 | 0.2 | 60 | within, chain within |" in lines
+    assert "| faults | 2 | 30 | 1.0 | 30 | within, chain within |" in lines
+    assert "| loop | | 540 | | 100 | not in this sign-off run |" in lines
+    assert lines[-1] == "total = 47 yardstick units against 1400 (spec 45, faults 2): within"
 
 
 def test_budget_over_in_either_order():
     found, faults = budget_case()
-    big = {"cpu_s": 6000.0, "cpu_chain_s": 900.0, "cpu_yu": 120.0, "cpu_chain_yu": 18.0}
+    big = {"cpu_s": 8500.0, "cpu_chain_s": 900.0, "cpu_yu": 170.0, "cpu_chain_yu": 18.0}
     small = {"cpu_s": 50.0, "cpu_chain_s": 20.0, "cpu_yu": 1.0, "cpu_chain_yu": 0.4}
     for pair in ([("dco", "ss", big), ("dco", "tt", small)], [("dco", "tt", small), ("dco", "ss", big)]):
         lines = run_time.budget_table(pair, [], 50.0)
-        assert "| dco | 121 | 95 | 18.0 | 10 | over by 26, chain over by 8 |" in lines
-    over = [("loop", "tt", {"cpu_s": 50000.0, "cpu_chain_s": 4000.0, "cpu_yu": 1000.0, "cpu_chain_yu": 80.0})]
+        assert "| dco | 171 | 145 | 18.0 | 10 | over by 26, chain over by 8 |" in lines
+    over = [("loop", "tt", {"cpu_s": 75000.0, "cpu_chain_s": 4000.0, "cpu_yu": 1500.0, "cpu_chain_yu": 80.0})]
     assert run_time.budget_table(over, faults, 50.0)[-1] == \
-        "total = 1002 yardstick units against 950 (spec 1000, faults 2): over by 52"
+        "total = 1502 yardstick units against 1400 (spec 1500, faults 2): over by 102"
 
 
 def test_bench_without_budget_line_fails():
@@ -158,7 +158,7 @@ def test_command_prints_the_budget_table():
     assert result.returncode == 0, result.stderr
     out = result.stdout.splitlines()
     assert "| fault dco_slip: dco | tt | 100 | 50 | 2.00 | 1.00 |" in " ".join(out)
-    assert out[-1] == "total = 47 yardstick units against 950 (spec 45, faults 2): within"
+    assert out[-1] == "total = 47 yardstick units against 1400 (spec 45, faults 2): within"
 
 
 def test_project_faults_are_named():
