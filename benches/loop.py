@@ -11,6 +11,7 @@ import threading
 
 import numpy as np
 
+import limit_cycle
 import lock_time
 import loop_model
 import snipe_bench as measure
@@ -487,6 +488,53 @@ def agreement(measured, model, held_cycles=HELD_CYCLES, step=STEP):
             "line_cycle": int(np.argmax(np.abs(line))) + held_cycles + 1}
 
 
+def step_series(name, errors, readings, held_cycles=HELD_CYCLES):
+    """A run's compared errors and the logic's readings, checked: every cycle of the held and
+    step cycles, each with an error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size != held_cycles + STEP_CYCLES:
+        raise ValueError(f"{name} run: {errors.size} compared cycles, expected"
+                         f" {held_cycles + STEP_CYCLES}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError(f"{name} run: a compared cycle has no error")
+    if len(readings) != errors.size:
+        raise ValueError(f"{name} run: {len(readings)} readings for {errors.size} cycles")
+    return errors, list(readings)
+
+
+def gain_agreement(measured, model, t_fine, t_tdc, gains, held_cycles=HELD_CYCLES, step=STEP):
+    """The judged agreement of two step runs, each given as its errors and readings: the larger
+    of two shares, so that a 20% error in the model's loop gain shows (DR44).
+
+    gain: the reference-cycle model's Kp scale that fits each run's step cycles from its own
+    held state (loop_model.step_gain), the larger scale over the smaller, less one.
+    change: the largest gap over the step cycles between the runs, each less its own held
+    cycles' line, against what the step changes in the window, the step less the last error
+    less its line, of the run that changes less.
+    """
+    series = [step_series(name, *run, held_cycles)
+              for name, run in (("transistor", measured), ("behavioural", model))]
+    fits, changes = [], []
+    for errors, readings in series:
+        error0, excess, first = held_state(errors, readings, t_fine, held_cycles)
+        fits.append(loop_model.step_gain(errors[held_cycles:], t_fine, t_tdc, N, gains, step,
+                                         error0, excess, first))
+        changes.append(step - (errors[-1] - held_line(errors, held_cycles)[-1]))
+    if min(changes) <= 0:
+        raise ValueError(f"a run does not follow the step: changes {changes[0] * 1e12:.2f} and"
+                         f" {changes[1] * 1e12:.2f} ps over the window")
+    (measured, _), (model, _) = series
+    line = (measured - held_line(measured, held_cycles) - model
+            + held_line(model, held_cycles))[held_cycles:]
+    scales = [scale for scale, _ in fits]
+    gain_pct = (max(scales) / min(scales) - 1) * 100
+    change_pct = float(np.max(np.abs(line)) / min(changes) * 100)
+    return {"pct": max(gain_pct, change_pct), "gain_pct": gain_pct, "change_pct": change_pct,
+            "scales": scales, "residuals": [residual for _, residual in fits],
+            "changes": changes, "gap": float(np.max(np.abs(line))),
+            "gap_cycle": int(np.argmax(np.abs(line))) + held_cycles + 1}
+
+
 # figures
 
 def settled_word(result):
@@ -659,15 +707,22 @@ def held_part(result, held_cycles=HELD_CYCLES):
             "ph0": result["ph0"][result["ph0"] <= compared[-1] + T_REF / 2]}
 
 
+def held_state(errors, readings, t_fine, held_cycles=HELD_CYCLES):
+    """A run's state at its last held cycle, from which the model's step response starts: the
+    error there, the logic's reading there and the mean code above the settled word that the
+    held cycles' drift shows (drift / (N t_fine))."""
+    before = np.asarray(errors, dtype=float)[:held_cycles]
+    return before[-1], drift(before) / (N * t_fine), reading(*readings[held_cycles - 1])
+
+
 def step_figures(errors, readings, t_fine, t_tdc, gains, held_cycles=HELD_CYCLES, step=STEP):
     """Step response of the one transistor run against the model's from the same state.
 
     errors are the run's compared cycles, held_cycles of them before the step and the rest
-    after it. The model starts from the last held cycle: its error, the logic's reading there,
-    and the mean code above the settled word that the held cycles' drift shows. The gap is the
-    largest difference over the step cycles, as a share of the step. Beside it, the two-run
-    form's reading: the step cycles less the held cycles' straight line, against the model's
-    step response from rest.
+    after it. The model starts from the last held cycle (held_state). The gap is the largest
+    difference over the step cycles, as a share of the step. Beside it, the two-run form's
+    reading: the step cycles less the held cycles' straight line, against the model's step
+    response from rest.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size <= held_cycles + 1 or len(readings) != errors.size:
@@ -676,10 +731,8 @@ def step_figures(errors, readings, t_fine, t_tdc, gains, held_cycles=HELD_CYCLES
     if not np.all(np.isfinite(errors)):
         raise ValueError("a compared cycle of the transistor run has no fb edge")
     before, after = errors[:held_cycles], errors[held_cycles:]
-    slope = drift(before)
-    excess = slope / (N * t_fine)
-    first = reading(*readings[held_cycles - 1])
-    model = loop_model.step_from_state(t_fine, t_tdc, N, gains, after.size, step, before[-1],
+    error0, excess, first = held_state(errors, readings, t_fine, held_cycles)
+    model = loop_model.step_from_state(t_fine, t_tdc, N, gains, after.size, step, error0,
                                        excess, first)
     gap = float(np.max(np.abs(after - model)) / abs(step) * 100)
     line = np.polyval(np.polyfit(np.arange(held_cycles), before, 1),
@@ -695,6 +748,24 @@ def dj_figures(ph0, compared, period=T_REF / N):
     against the reference's grid (period, mean removed) and against a grid fitted to them."""
     edges = ph0[(ph0 > compared[0]) & (ph0 < compared[-1])]
     return measure.tie_pp(edges, period), measure.tie_pp(edges)
+
+
+# a settled limit cycle above this is a design fault whatever the held window shows (DR45)
+DJ_SETTLED_FAULT = 5e-12
+
+
+def dj_settled(t_fine, t_tdc, gains, word, held_cycles=HELD_CYCLES, n=N):
+    """The DCO-edge model's settled limit cycle at the corner's fit beside DJ: its peak-to-peak
+    TIE at the fraction of the run's settled word, the least share of it that a window of the
+    held length shows (the TIE spans held_cycles - 1 reference periods), and the largest settled
+    figure over the model's sweep of fractions; each at worst over the clk_sd phases."""
+    if not (isinstance(word, (int, float)) and math.isfinite(word) and 0 <= word <= 127):
+        raise ValueError(f"settled word {word!r} is not a fine code")
+    fraction = word - math.floor(word)
+    pp, share = limit_cycle.settled(t_fine, t_tdc, n, gains, fraction, held_cycles - 1)
+    worst, least = limit_cycle.settled_sweep(t_fine, t_tdc, n, gains, held_cycles - 1)
+    return {"fraction": fraction, "pp": pp, "share": share, "worst": worst, "least": least,
+            "fault": max(pp, worst) > DJ_SETTLED_FAULT}
 
 
 def chain_cpu(cpu):
@@ -835,6 +906,22 @@ def bench(args, corner, runner, pool):
     print(f"locked = {locked}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
     print(f"dj_fit_pp_ps = {dj_fit * 1e12:.2f}")
+    settled_dj = dj_settled(fit["t_fine"], fit["t_tdc"], gains, fit["word"])
+    print(f"DJ beside the model's settled limit cycle (DCO-edge model, noiseless, N = {N}, the"
+          f" transistor run's pair, fit of this run): at the fraction {settled_dj['fraction']:.4f}"
+          f" of the transistor word {fit['word']:.4f}, settled"
+          f" {settled_dj['pp'] * 1e12:.2f} ps, of which a window of {HELD_CYCLES} held cycles"
+          f" shows {settled_dj['share'] * 100:.0f}% at worst; over"
+          f" {len(limit_cycle.FRACTIONS)} fractions, settled {settled_dj['worst'] * 1e12:.2f} ps"
+          f" at most and a window's share {settled_dj['least'] * 100:.0f}% at least")
+    print(f"dj_settled_fraction = {settled_dj['fraction']:.4f}")
+    print(f"dj_settled_model_pp_ps = {settled_dj['pp'] * 1e12:.2f}")
+    print(f"dj_settled_model_worst_pp_ps = {settled_dj['worst'] * 1e12:.2f}")
+    print(f"dj_window_share_min = {settled_dj['share']:.2f}")
+    if settled_dj["fault"]:
+        print(f"DESIGN FAULT: the model's settled limit cycle exceeds"
+              f" {DJ_SETTLED_FAULT * 1e12:.0f} ps peak-to-peak TIE (DR45), whatever dj_pp_ps"
+              f" shows")
     print(f"agreement_python_pct = {step['gap_pct']:.1f}")
     if settle is not None:
         plot(corner.dir / "lock_transient.png", settle, transistor, corner.name, behavioural)
@@ -843,16 +930,30 @@ def bench(args, corner, runner, pool):
     if behavioural_error is not None:
         raise SimulationError(f"behavioural step run: {behavioural_error}")
     gap = agreement(transistor["errors"], behavioural["errors"])
+    judged = gain_agreement((transistor["errors"], transistor["readings"]),
+                            (behavioural["errors"], behavioural["readings"]), fit["t_fine"],
+                            fit["t_tdc"], gains)
     print(f"behavioural restart: word {behavioural['word']:.3f}, restart offset"
           f" {behavioural['offset'] * 1e12:.1f} ps")
     print(f"behavioural step run, cycles 1 to {TRANSISTOR_CYCLES}: errors"
           f" {np.round(behavioural['errors'] * 1e12, 1).tolist()} ps, readings"
           f" {[reading(*pair) for pair in behavioural['readings']]}")
-    print(f"step response against the behavioural run: raw errors {gap['raw_pct']:.1f}% (worst"
-          f" at cycle {gap['raw_cycle']}), each less its held cycles' line {gap['line_pct']:.1f}%"
-          f" (worst at cycle {gap['line_cycle']})")
+    print(f"step response against the behavioural run, as a share of the step: raw errors"
+          f" {gap['raw_pct']:.1f}% (worst at cycle {gap['raw_cycle']}), each less its held"
+          f" cycles' line {gap['line_pct']:.1f}% (worst at cycle {gap['line_cycle']})")
+    print(f"step response against the behavioural run, judged: Kp scale of the reference-cycle"
+          f" model fitted from each run's state, transistors {judged['scales'][0]:.3f} (rms"
+          f" residual {judged['residuals'][0] * 1e12:.2f} ps), behavioural"
+          f" {judged['scales'][1]:.3f} ({judged['residuals'][1] * 1e12:.2f} ps), gain gap"
+          f" {judged['gain_pct']:.1f}%; the step changes each less its held line by"
+          f" {judged['changes'][0] * 1e12:.2f} and {judged['changes'][1] * 1e12:.2f} ps by cycle"
+          f" {TRANSISTOR_CYCLES}, gap {judged['gap'] * 1e12:.2f} ps at cycle"
+          f" {judged['gap_cycle']}, {judged['change_pct']:.1f}% of the smaller change")
     print(f"agreement_raw_pct = {gap['raw_pct']:.1f}")
-    print(f"agreement_pct = {gap['line_pct']:.1f}")
+    print(f"agreement_step_pct = {gap['line_pct']:.1f}")
+    print(f"agreement_gain_pct = {judged['gain_pct']:.1f}")
+    print(f"agreement_change_pct = {judged['change_pct']:.1f}")
+    print(f"agreement_pct = {judged['pct']:.1f}")
     return 0
 
 
