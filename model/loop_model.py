@@ -375,16 +375,18 @@ def step_from_state(t_fine, t_tdc, n, gains, cycles, step, error0, excess, first
     return transient(t_fine, t_tdc, n, gains, offsets, error0, excess, first)[0][1:]
 
 
-# proportional gain of a step response: scales of Kp from 1/16 to 16, 2.9% apart, then refined
-FIT_LOW, FIT_HIGH, FIT_POINTS = 1 / 16, 16.0, 193
+# proportional gain of a step response: scales of Kp from 1/4 to 4, 0.25% apart, then refined.
+# The staircase makes the fit's cost jump where a reading changes, so the grid is fine: a
+# coarser one (2.9%) settled on the wrong side of such a jump at the ss fit.
+FIT_LOW, FIT_HIGH, FIT_STEP = 0.25, 4.0, 1.0025
 
 
 def step_gain(errors, t_fine, t_tdc, n, gains, step, error0, excess, first):
     """Scale of Kp whose response from the state (step_from_state) fits the errors of a step's
     cycles best, by least squares, and the fit's rms residual.
 
-    The scale is taken on a log grid and refined by golden section between the best point's
-    neighbours; a best scale at the grid's end raises ValueError, as do errors that are missing.
+    The scale is the best of a log grid, refined by golden section between its neighbours; a
+    best scale at the grid's end raises ValueError, as do errors that are missing.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
@@ -397,20 +399,21 @@ def step_gain(errors, t_fine, t_tdc, n, gains, step, error0, excess, first):
         model = step_from_state(t_fine, t_tdc, n, scaled, errors.size, step, error0, excess, first)
         return float(np.sum((model - errors) ** 2))
 
-    grid = np.geomspace(FIT_LOW, FIT_HIGH, FIT_POINTS)
+    count = round(math.log(FIT_HIGH / FIT_LOW) / math.log(FIT_STEP)) + 1
+    grid = np.geomspace(FIT_LOW, FIT_HIGH, count)
     costs = [cost(scale) for scale in grid]
     best = int(np.argmin(costs))
     if best in (0, grid.size - 1):
         raise ValueError(f"the step's gain is outside {FIT_LOW:g} to {FIT_HIGH:g} times the model's")
     low, high = grid[best - 1], grid[best + 1]
     ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
+    for _ in range(30):
         a, b = high - ratio * (high - low), low + ratio * (high - low)
         if cost(a) <= cost(b):
             high = b
         else:
             low = a
-    scale = (low + high) / 2
+    scale = float((low + high) / 2)
     if cost(scale) > costs[best]:
         scale = float(grid[best])
-    return float(scale), math.sqrt(cost(scale) / errors.size)
+    return scale, math.sqrt(cost(scale) / errors.size)

@@ -928,3 +928,167 @@ def test_chain_starts_the_restart_fit_after_the_dco_fit():
     assert loop.chain_cpu(cpu | {"settle_long": 1000}) == 400 + 200 + 1400 + 1000
     with pytest.raises(snipe_bench.SimulationError):
         loop.chain_cpu({key: value for key, value in cpu.items() if key != "transistor"})
+
+
+# the judged agreement: loop gain fitted from each run's own state (DR44)
+
+def read_fits():
+    """t_fine and t_tdc of the tt, ss and ff fits (s)."""
+    fits = {}
+    for line in (CASES / "fits.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        corner, t_fine, t_tdc = line.split()
+        fits[corner] = (float(t_fine) * 1e-15, float(t_tdc) * 1e-12)
+    assert sorted(fits) == ["ff", "ss", "tt"]
+    return fits
+
+
+FITS = read_fits()
+PAIR = loop_model.LOCK_GAIN_RESET
+
+
+def model_run(t_fine, t_tdc, gains=PAIR, start=-0.4e-12, slope=0.1e-12):
+    """A run of the reference-cycle model: held cycles on a straight line, then its step
+    response from the state of the last one; the errors and the (taps, sign) readings."""
+    held = start + slope * np.arange(loop.HELD_CYCLES)
+    first = 1 if held[-1] > 0 else -1
+    step = loop_model.step_from_state(t_fine, t_tdc, loop.N, gains, loop.STEP_CYCLES, loop.STEP,
+                                      held[-1], slope / (loop.N * t_fine), first)
+    errors = np.concatenate([held, step])
+    readings = [(min(int(abs(error) // t_tdc), 16), int(error > 0)) for error in errors]
+    return errors, readings
+
+
+def behavioural_model(corner, kp=1.0, fine=1.0):
+    """The model with its Kp or its fine step scaled, from another held state."""
+    t_fine, t_tdc = FITS[corner]
+    return model_run(t_fine * fine, t_tdc, dict(PAIR, kp_m=PAIR["kp_m"] * kp), -1.5e-12,
+                     -0.05e-12)
+
+
+def test_fit_cases_are_the_printed_fits():
+    assert FITS["tt"] == pytest.approx((TT_FINE, TT_TDC))
+    assert FITS["ss"] == pytest.approx((406.4e-15, 7.78e-12))
+
+
+def test_gain_agreement_known_answer():
+    t_fine, t_tdc = FITS["tt"]
+    gap = loop.gain_agreement(model_run(t_fine, t_tdc), behavioural_model("tt", kp=1.5), t_fine,
+                              t_tdc, PAIR)
+    assert gap["scales"] == pytest.approx([1.0, 1.5], abs=1e-6)
+    assert gap["pct"] == pytest.approx(50.0, abs=1e-3)
+    assert max(gap["residuals"]) < 1e-15
+
+
+def test_gain_agreement_change_known_answer():
+    # behavioural_step: 4.0 ps early throughout, 1.0 ps more at cycle 15; by cycle 20 each run
+    # less its line has moved 40 - (22.067554 - 4.35) ps
+    measured, model = read_pair("behavioural_step")
+    result, _ = read_case("step_one_run")
+    gap = loop.gain_agreement((measured, result["readings"]), (model, result["readings"]),
+                              TT_FINE, TT_TDC, LOCKGAIN_B719)
+    assert gap["changes"] == pytest.approx([22.282446e-12] * 2, abs=1e-18)
+    assert gap["gap"] == pytest.approx(1.0e-12, abs=1e-18) and gap["gap_cycle"] == 15
+    assert gap["change_pct"] == pytest.approx(100 / 22.282446, abs=1e-4)
+    # the transistor series is the model's from its state
+    assert gap["scales"][0] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("scaled", [{"kp": 0.8}, {"fine": 0.8}, {"fine": 1.2}, {"kp": 1.21},
+                                    {"kp": 0.5}])
+def test_gain_agreement_fails_a_gain_error(corner, scaled):
+    t_fine, t_tdc = FITS[corner]
+    measured, model = model_run(t_fine, t_tdc), behavioural_model(corner, **scaled)
+    # the old figure, a share of the step, passes every error of a fifth
+    if scaled != {"kp": 0.5}:
+        assert loop.agreement(measured[0], model[0])["line_pct"] < 15
+    for first, second in ((measured, model), (model, measured)):
+        assert loop.gain_agreement(first, second, t_fine, t_tdc, PAIR)["pct"] > 20.5
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_gain_agreement_kp_a_fifth_high_sits_on_the_limit(corner):
+    # The figure reads the gain error itself, so Kp 1.2 times too high gives exactly 20%, which
+    # the row's inclusive limit passes (failure note on the loop agreement figure).
+    t_fine, t_tdc = FITS[corner]
+    gap = loop.gain_agreement(model_run(t_fine, t_tdc), behavioural_model(corner, kp=1.2),
+                              t_fine, t_tdc, PAIR)
+    assert gap["pct"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_gain_agreement_unscaled_model_from_another_state(corner):
+    t_fine, t_tdc = FITS[corner]
+    measured, model = model_run(t_fine, t_tdc), behavioural_model(corner)
+    for first, second in ((measured, model), (model, measured)):
+        gap = loop.gain_agreement(first, second, t_fine, t_tdc, PAIR)
+        assert gap["pct"] < 0.1
+    # each less its held line, the two states alone read 8 to 14% of what the step changes
+    assert 5 < gap["change_pct"] < 15
+
+
+def test_gain_agreement_is_the_same_in_either_order():
+    t_fine, t_tdc = FITS["ss"]
+    measured, model = model_run(t_fine, t_tdc), behavioural_model("ss", kp=0.7)
+    forward = loop.gain_agreement(measured, model, t_fine, t_tdc, PAIR)
+    backward = loop.gain_agreement(model, measured, t_fine, t_tdc, PAIR)
+    assert forward["pct"] == pytest.approx(backward["pct"], abs=1e-9)
+    assert forward["scales"] == backward["scales"][::-1]
+    assert forward["pct"] == pytest.approx((1 / 0.7 - 1) * 100, abs=1e-3)
+
+
+def test_gain_agreement_missing_or_short_run_fails():
+    t_fine, t_tdc = FITS["tt"]
+    errors, readings = model_run(t_fine, t_tdc)
+    good = (errors, readings)
+    missing = errors.copy()
+    missing[loop.STEP_CYCLE + 2] = np.nan
+    garbled = list(readings)
+    garbled[loop.HELD_CYCLES - 1] = (0, 2)
+    bad = [(errors[:-1], readings[:-1]), (errors[:loop.HELD_CYCLES], readings[:loop.HELD_CYCLES]),
+           (errors, readings[:-1]), (missing, readings), (errors, garbled),
+           (np.array([]), []), (errors.reshape(2, -1), readings)]
+    for series in bad:
+        with pytest.raises(ValueError):
+            loop.gain_agreement(good, series, t_fine, t_tdc, PAIR)
+        with pytest.raises(ValueError):
+            loop.gain_agreement(series, good, t_fine, t_tdc, PAIR)
+    with pytest.raises((ValueError, TypeError)):
+        loop.gain_agreement(good, None, t_fine, t_tdc, PAIR)
+
+
+def test_gain_agreement_a_run_that_does_not_follow_fails():
+    t_fine, t_tdc = FITS["tt"]
+    errors, readings = model_run(t_fine, t_tdc)
+    still = errors.copy()
+    still[loop.HELD_CYCLES:] = errors[loop.HELD_CYCLES - 1] + loop.STEP
+    with pytest.raises(ValueError):
+        loop.gain_agreement((errors, readings), (still, readings), t_fine, t_tdc, PAIR)
+
+
+# DJ beside the model's settled limit cycle (DR45)
+
+def test_dj_settled_takes_the_fraction_of_the_run_word():
+    t_fine, t_tdc = FITS["tt"]
+    figures = loop.dj_settled(t_fine, t_tdc, PAIR, 62.244)
+    assert figures["fraction"] == pytest.approx(0.244, abs=1e-12)
+    pp, share = loop.limit_cycle.settled(t_fine, t_tdc, loop.N, PAIR, 0.244,
+                                         loop.HELD_CYCLES - 1)
+    assert figures["pp"] == pp and figures["share"] == share
+    assert figures["pp"] <= figures["worst"] and 0 < figures["least"] < 1
+    assert 0 < figures["share"] < 1 and not figures["fault"]
+
+
+def test_dj_settled_flags_a_limit_cycle_over_five_ps():
+    # the ss limit cycle with a fine step three times as large
+    figures = loop.dj_settled(3 * 406.4e-15, 7.78e-12, PAIR, 106.72)
+    assert figures["worst"] > loop.DJ_SETTLED_FAULT and figures["fault"]
+
+
+@pytest.mark.parametrize("word", [float("nan"), -0.5, 128.0, None])
+def test_dj_settled_refuses_a_garbled_word(word):
+    t_fine, t_tdc = FITS["tt"]
+    with pytest.raises(ValueError):
+        loop.dj_settled(t_fine, t_tdc, PAIR, word)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import limit_cycle as edge_model
 import loop_model as model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -396,3 +397,101 @@ def test_lock_settling_refuses_garbled_input(garbled):
     options = {"error0": 40e-12, "excess": 0.88, "delay": 6} | garbled
     with pytest.raises(ValueError):
         model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, **options)
+
+
+# proportional gain of a step response
+
+def test_step_gain_recovers_a_scaled_kp_in_both_directions():
+    for scale in (0.8, 1.3):
+        pair = dict(model.LOCK_GAIN_RESET)
+        errors = model.step_from_state(*SS[:2], 10, dict(pair, kp_m=pair["kp_m"] * scale), 10,
+                                       40e-12, 0.6e-12, 0.02, 1)
+        fitted, residual = model.step_gain(errors, *SS[:2], 10, pair, 40e-12, 0.6e-12, 0.02, 1)
+        assert fitted == pytest.approx(scale, abs=1e-6) and residual < 1e-15
+
+
+def test_step_gain_takes_the_state_it_is_given():
+    pair = dict(model.LOCK_GAIN_RESET)
+    errors = model.step_from_state(*SS[:2], 10, pair, 10, 40e-12, 0.6e-12, 0.02, 1)
+    # from a state a fine LSB off, the fit is no longer exact
+    fitted, residual = model.step_gain(errors, *SS[:2], 10, pair, 40e-12, 0.6e-12, 1.02, 1)
+    assert abs(fitted - 1) > 0.05 and residual > 0.1e-12
+
+
+def test_step_gain_fails_a_response_beyond_its_range():
+    pair = dict(model.LOCK_GAIN_RESET)
+    still = np.full(10, 40.6e-12)
+    with pytest.raises(ValueError):
+        model.step_gain(still, *SS[:2], 10, pair, 40e-12, 0.6e-12, 0.0, 1)
+
+
+@pytest.mark.parametrize("errors", [np.array([]), np.array([40e-12, np.nan, 38e-12]),
+                                    np.zeros((2, 5))])
+def test_step_gain_refuses_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        model.step_gain(errors, *SS[:2], 10, model.LOCK_GAIN_RESET, 40e-12, 0.0, 0.0, 1)
+
+
+# DCO-edge model of the settled limit cycle
+
+ZERO = {"kp_m": 0, "kp_s": 0, "ki_m": 0, "ki_s": 0}
+# a power of two, so that every TIE below is exact
+FINE = 2.0 ** -42
+
+
+@pytest.mark.parametrize("fraction, pp", [(0.0, 0.0), (0.5, 1.5), (0.25, 2.75)])
+def test_limit_cycle_sigma_delta_known_answer(fraction, pp):
+    # Gains zero hold the word at the lock code; the first-order sigma-delta gives fine + 1 for
+    # one clk_sd cycle of 1/fraction, 4 DCO periods each. At fraction 1/2 the code is 1/2 LSB
+    # off for 4 periods each way, a swing of 2 t_fine, less a half period at each turn (the
+    # clk_sd edge falls mid-period), 1.5 t_fine at the edges; at 1/4, 3 - 2 * 0.125.
+    tie, errors, readings = edge_model.edges(FINE, 5e-12, 10, ZERO, fraction, 0.5, 40)
+    assert np.ptp(tie[40:]) == pytest.approx(pp * FINE, abs=1e-27)
+
+
+def test_limit_cycle_bang_bang_known_answer():
+    # Kp one LSB a half-step, no Ki, fraction 0, every reading one half-step: the code is the
+    # lock code + 1 or - 1, loaded on the third clk_sd edge after the falling reference edge
+    # (m = 16.5 for cycle 0 at s0 = 0.5). The loop then runs a triangle 8 reference cycles long
+    # with its turns at m = 36.5 and 76.5, +-20 t_fine, so +-19.5 t_fine at the edges.
+    pair = {"kp_m": 1, "kp_s": 0, "ki_m": 0, "ki_s": 0}
+    tie, errors, readings = edge_model.edges(FINE, 100e-12, 10, pair, 0.0, 0.5, 40)
+    assert np.all(tie[:17] == 0) and tie[17] == 0.5 * FINE
+    assert tie[36] == tie[37] == 19.5 * FINE and tie[76] == tie[77] == -19.5 * FINE
+    assert readings[:2].tolist() == [-1, -1]
+    assert readings[2:].tolist() == [1, 1, 1, 1, -1, -1, -1, -1] * 4 + [1, 1, 1, 1, -1, -1]
+    assert np.ptp(tie[100:]) == 39 * FINE
+    # windows of one reference period: the slope's 9 t_fine, 6 across a turn
+    windows = edge_model.window_pp(tie[100:], 10, 1)
+    assert windows.max() == 9 * FINE and windows.min() == 6 * FINE
+
+
+def test_limit_cycle_late_fb_lowers_the_code():
+    # a swapped sign would run away instead of holding the triangle
+    pair = {"kp_m": 1, "kp_s": 0, "ki_m": 0, "ki_s": 0}
+    tie, _, _ = edge_model.edges(FINE, 100e-12, 10, pair, 0.0, 0.5, 400)
+    assert np.max(np.abs(tie)) == 20 * FINE - 0.5 * FINE
+
+
+def test_limit_cycle_settled_figure_is_settled_and_cheap():
+    import time
+
+    t_fine, t_tdc = SS[:2]
+    start = time.process_time()
+    pp, share = edge_model.settled(t_fine, t_tdc, 10, model.LOCK_GAIN_RESET, 0.9375, 9)
+    assert time.process_time() - start < 0.5
+    # twice as long a settled span, from twice as long a warm-up, reads the same
+    longer = edge_model.settled(t_fine, t_tdc, 10, model.LOCK_GAIN_RESET, 0.9375, 9,
+                                 warmup=2 * edge_model.WARMUP, cycles=2 * edge_model.SETTLED)
+    assert longer[0] == pytest.approx(pp, rel=1e-9)
+    assert 0 < share < 1 and 1e-12 < pp < 5e-12
+
+
+@pytest.mark.parametrize("garbled", [{"fraction": 1.0}, {"fraction": -0.1}, {"s0": 1.0},
+                                     {"s0": 4.5}, {"cycles": 0}, {"t_fine": float("nan")},
+                                     {"n": 7}])
+def test_limit_cycle_refuses_garbled_input(garbled):
+    options = {"t_fine": FINE, "t_tdc": 5e-12, "n": 10, "gains": model.LOCK_GAIN_RESET,
+               "fraction": 0.5, "s0": 0.5, "cycles": 10} | garbled
+    with pytest.raises(ValueError):
+        edge_model.edges(**options)
