@@ -8,7 +8,7 @@ Three models are used. `snipe_osc_div` (Verilog-A) is the oscillator and divider
 
 The behavioural step run takes the lock-time deck's models (Model bench, Lock-time deck): `snipe_lock_osc` as oscillator and divider, `snipe_lock_pfd_tdc` as event PFD, TDC staircase and window pair, and `snipe_ctrl` through d_cosim in the loop bench's own harness build. Its DCO table is exact at the fit band, where the loop stays: the fine-0 period and t_fine there, with no band terms. The divider and retime delays, the start share and the release delay (as a skew of the ring's park, less the 17 ps of the harness's output) come from the bench's block fits, as in the lock-time decks. freqdet's release is an event model on the harness's digital clock and arm, as in the lock harness: restart on the edge that sees arm, hold on the next, both fall on the one after, 17 ps after each edge. In a manual start there is no race, so fast is low and valid follows the window mode. The PFD model takes its reference phase from the compared grid (`tfirst`, `tref`), and the ref pin only times its samples, so the step enters as a reference phase step: `rstep` earlier from `tstep` on, over a 5 ps ramp. Its default of zero leaves every lock-time deck as it was.
 
-The reference-cycle model (`model/loop_model.py`) gives the settling run's start and length and the step response printed beside the behavioural one (`agreement_python_pct`). With e[k] the PFD error (fb later than ref is positive):
+The reference-cycle model (`model/loop_model.py`) gives the settling run's start and length the step response printed beside the behavioural one (`agreement_python_pct`), and the fits of both step runs that `agreement_pct` compares. With e[k] the PFD error (fb later than ref is positive):
 
 | Quantity | Equation |
 |---|---|
@@ -39,7 +39,7 @@ The bench runs the logic's reset words and no other gains. The transistor run st
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
 5. Behavioural step run (DR16), beside step 4: a behavioural restart fit first runs the behavioural step model above with both gains zero at the integer code nearest the fitted one, for three compared cycles, as step 3 does on transistors. Its first error is the model's own restart offset, and the second interval (N periods less T_ref, from the errors) gives its word. The step run then takes the transistor run's pair in lock and the same 40 ps step from cycle 11 on (applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held), from its own word and with the reference after the release moved by its own offset, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. The two runs take a few seconds of CPU, so they do not lengthen the longest chain. A failed or short run fails the bench.
 
-`agreement_pct` compares the step cycles of the two runs with each run's held cycles' straight line taken off its own errors. Each run starts in lock from its own restart fit, since the restart path differs: the behavioural model's first edge after the release and the arrival of the preset code come from the block fits, not from the whole deck, and from the transistor run's offset it started 4.3 ps early at tt and 27.4 ps late at ss (failure note on the behavioural step run). The row is the gap between phase-step responses, the change that the step makes, and the held cycles' line is each run's own course without it. The raw gap (`agreement_raw_pct`) is printed beside it.
+Each step run starts in lock from its own restart fit, since the restart path differs: the behavioural model's first edge after the release and the arrival of the preset code come from the block fits, not from the whole deck, and from the transistor run's offset it started 4.3 ps early at tt and 27.4 ps late at ss (failure note on the behavioural step run). How the two step responses are compared, and how DJ is read against the settled limit cycle, is the next section.
 
 The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period) and the KLU solver; every loop deck takes `trtol=0.2`. At `trtol=1` the ff restart fit stops where the end of the TDC line meets the divider's count edge in one step, and the ring's period is not converged at any `trtol` tried (failure note on the ff restart fit at trtol 1), so the restart fit and the transistor run share one setting; `trtol=0.5` ran at every corner on the deck with kit buffers on every pin, and waits for a run at every corner on the present deck. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit; at 0.3 the ff settling run stopped again at 227.9 ns with GAIN's word, and the tt transistor run at 67.9 ns once freqdet took its arbiter (failure notes on the ff settling abort, the ff transistor run and the tt transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the runs before it (Loop bench: earlier runs) were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
@@ -48,8 +48,14 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `locked` | settling and transistor | 1 when the settling run has settled (the settled test below), every held cycle of the transistor run is within ±10 ps, every compared reference edge has one fb edge, each fb interval holds N ph0 edges, and the TDC sign agrees with the measured error wherever that exceeds 3 ps |
 | `dj_pp_ps` | transistor | peak-to-peak TIE of ph0 over the 10 held cycles, against the reference's grid (T_ref/N, mean removed) |
 | `dj_fit_pp_ps` | transistor | the same TIE against a straight line fitted to those edges, which hides a frequency error |
-| `agreement_pct` | transistor and behavioural step | largest gap over the 10 step cycles between the transistor run's errors and the behavioural run's, each less its own held cycles' straight line, as a share of 40 ps |
-| `agreement_raw_pct` | transistor and behavioural step | the same gap between the raw errors |
+| `dj_settled_model_pp_ps` | DCO-edge model | peak-to-peak TIE of ph0 over the model's settled limit cycle at the corner's fit and the fraction below, at worst over the clk_sd phases |
+| `dj_settled_fraction` | transistor restart fit | fraction of the transistor word, the fine code whose period is T_ref/N, which sets the sigma-delta's pattern in lock |
+| `dj_window_share_min` | DCO-edge model | least share of the settled figure that a window of the 10 held cycles shows, over every start in the limit cycle |
+| `dj_settled_model_worst_pp_ps` | DCO-edge model | the settled figure at worst over 40 fractions (0.0125 to 0.9875) |
+| `agreement_pct` | transistor and behavioural step | the two runs' loop gains: the Kp scale of the reference-cycle model that fits each run's 10 step cycles from its own held state, the larger over the smaller, less one |
+| `agreement_step_pct` | transistor and behavioural step | largest gap over the 10 step cycles between the two runs, each less its own held cycles' straight line, as a share of 40 ps (`agreement_pct` before DR44) |
+| `agreement_change_pct` | transistor and behavioural step | the same gap against what the step changes in the window (40 ps less the last error less its line) of the run that changes less |
+| `agreement_raw_pct` | transistor and behavioural step | the gap between the raw errors, as a share of 40 ps |
 | `agreement_python_pct` | transistor and reference-cycle model | largest gap between the errors of the 10 step cycles and the reference-cycle model's from the state of the last held cycle, as a share of 40 ps; the bench prints beside it the step cycles less the held cycles' straight line against that model from rest |
 | `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the held cycles |
 | `devices` | transistor | transistors of the flattened transistor deck |
@@ -58,6 +64,14 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
 | `settle_cycles` | settling | compared cycles of the settling run (the second run when there were two); the bench prints beside it the lock cycle of the run and of the model, and beside the settled test's figures the compared cycles of its window |
 | `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs, beside the longer of the transistor run and the behavioural step run, which start after the block fits and after the restart fit, itself started after the DCO fit; the CPU time of every run is printed too (`cpu behavioural_step`) |
+
+## Agreement and DJ
+
+`agreement_pct` judges the loop gain of the model against that of the transistors (DR44). With LOCKGAIN the error falls only from 40 ps to 20 to 28 ps over the 10 step cycles, and the first two cycles read 40 ps in any model, so a gap taken as a share of the step (`agreement_step_pct`) stays under 20% for a model with half the loop's gain. The bench therefore fits each run's step cycles with the reference-cycle model from that run's state at its last held cycle (its error, the logic's reading and the mean code that the held drift shows), with Kp scaled on a log grid 0.25% apart from 1/4 to 4 and refined by golden section (`loop_model.step_gain`). The scale stands for the whole loop gain, since the model has the fit's TDC step and fine step, and the figure is the larger scale over the smaller, less one, whichever run is which. The model's staircase makes the fit's cost jump where a reading changes, hence the fine grid. A fit at the end of the grid, a run that does not follow the step, a missing cycle or a garbled reading fails the bench. The bench prints each fit's rms residual beside it, and the gap against what the step changes (`agreement_change_pct`), which is not judged: from held states 0.15 ps a cycle apart, two runs of one model read 8 to 14% on it, since a held line is not the loop's course.
+
+In the loop bench's tests at commit f1bc8fb (model figures: the reference-cycle model as both runs at the tt, ss and ff fits of the clean-clone run of b8bed6b, LOCKGAIN, held states 0.15 ps a cycle apart), the figure reads 0.0% for the same model, 25.0% with the model's Kp at 0.8, 26.7 to 26.8% with its fine step at 0.8, 21.1% with its fine step at 1.2 and 20.0% with its Kp at 1.2, at every corner; `agreement_step_pct` reads 1.8 to 12.9% over the same cases. A Kp 1.2 times too high sits on the inclusive limit, because the figure reads the gain error itself (failure note on the loop agreement figure).
+
+DJ is the TIE of the 10 held cycles, and a window that short can see half of the settled limit cycle's peak-to-peak TIE (DR45). The bench prints beside it the DCO-edge model's settled figure (`model/limit_cycle.py`): the loop in lock edge by edge, noiseless, with the PI update on the falling reference edge, the word loaded on the third clk_sd edge after it, the first-order sigma-delta on clk_sd (f_dco/4) with five fraction bits, the TDC staircase of the fit's step and the ring's period T_ref/N + t_fine·(f − c0). It runs the transistor run's pair at N = 10 from the lock code c0, the transistor word, for 2048 reference cycles and then 1024 more, over which the peak-to-peak TIE is the settled figure, at both clk_sd phases that give distinct runs at N = 10. The share is the smallest ratio of a held window's TIE to that figure over every start. A settled figure over 5 ps, at the run's fraction or over the 40 fractions, prints as a design fault whatever DJ shows; it is not a row. The model's known answers are in its tests: with both gains zero, fractions 0, 1/4 and 1/2 give 0, 2.75 and 1.5 t_fine; with Kp one LSB a half-step and no Ki at fraction 0, a triangle of 8 reference cycles and 39 t_fine. Over the 40 fractions at the same fits, with LOCKGAIN, the settled figure is 1.06 to 1.89 ps at tt, 1.80 to 3.22 ps at ss and 0.62 to 1.11 ps at ff, and a held window shows 46% of it at worst (model figures, commit f1bc8fb); the model's limit cycles are 32 to 512 reference cycles long.
 
 The settled test is one function of the loop model (`settle_window`), used by the model's count and by the bench. Over a window of 16 updates:
 
@@ -110,6 +124,8 @@ These are model figures (`loop_model.settling_start` and `lock_settling` with th
 A run that ends unsettled goes on only by what it lacks. If its window started before the run's own switch plus 6 (`locked` reads high from the switch's cycle), the run is made again with the length that the same rule gives from the run's own lock cycle; if the run never locked, from the earliest lock its readings allow, 64 updates after its last reading of more than two taps. A run whose window lay wholly after the switch, or that gave no settled test, shows nothing that more cycles give: it is not run again, and the settled test fails. A second run that has not settled fails it too. The second run starts again from the 40 ps start, since the deck keeps no state to go on from.
 
 ## Results
+
+The runs below were made before DR44 and DR45: their `agreement_pct` is the gap as a share of the step, which the bench now prints as `agreement_step_pct`, and they printed no settled DJ figure.
 
 ### Clean-clone run of commit 76b0554
 
