@@ -15,7 +15,7 @@ k reference cycles. With c0 the fine code whose period is T_REF / N (fraction ph
     f      = floor(w) + carry(residue + frac(w))    at each clk_sd edge, residue kept mod 1
 
 A clk_sd edge inside a DCO period splits it between the two codes. s0 is the phase of clk_sd
-against fb edge 0, which the design does not fix, so every phase that gives a distinct run is
+against fb edge 0, which this model does not take from a deck, so every phase that gives a distinct run is
 run (SNIPE model bench, Model).
 """
 
@@ -34,7 +34,7 @@ BASE = 64
 # 32 to 512 reference cycles.
 WARMUP = 2048
 SETTLED = 1024
-# DR45's sweep of settled fractions
+# 40 settled fractions, as in DR45
 FRACTIONS = (np.arange(40) + 0.5) / 40
 
 
@@ -91,7 +91,7 @@ def edges(t_fine, t_tdc, n, gains, fraction, s0, cycles):
 
 def window_pp(tie, n, window):
     """Peak-to-peak TIE of every window of `window` reference periods (window * N edges from a
-    fb edge), mean removed, one a start cycle."""
+    fb edge), one a start cycle; the mean that the bench removes does not change it."""
     width = window * n
     starts = range(0, tie.size - width + 1, n)
     return np.array([np.ptp(tie[start:start + width]) for start in starts])

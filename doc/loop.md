@@ -65,14 +65,6 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `settle_cycles` | settling | compared cycles of the settling run (the second run when there were two); the bench prints beside it the lock cycle of the run and of the model, and beside the settled test's figures the compared cycles of its window |
 | `cpu_chain_s` | each | CPU time of the longest chain of runs: the block fits, then the model restart fit and the settling runs, beside the longer of the transistor run and the behavioural step run, which start after the block fits and after the restart fit, itself started after the DCO fit; the CPU time of every run is printed too (`cpu behavioural_step`) |
 
-## Agreement and DJ
-
-`agreement_pct` judges the loop gain of the model against that of the transistors (DR44). With LOCKGAIN the error falls only from 40 ps to 20 to 28 ps over the 10 step cycles, and the first two cycles read 40 ps in any model, so a gap taken as a share of the step (`agreement_step_pct`) stays under 20% for a model with half the loop's gain. The bench therefore fits each run's step cycles with the reference-cycle model from that run's state at its last held cycle (its error, the logic's reading and the mean code that the held drift shows), with Kp scaled on a log grid 0.25% apart from 1/4 to 4 and refined by golden section (`loop_model.step_gain`). The scale stands for the whole loop gain, since the model has the fit's TDC step and fine step, and the figure is the larger scale over the smaller, less one, whichever run is which. The model's staircase makes the fit's cost jump where a reading changes, hence the fine grid. A fit at the end of the grid, a run that does not follow the step, a missing cycle or a garbled reading fails the bench. The bench prints each fit's rms residual beside it, and the gap against what the step changes (`agreement_change_pct`), which is not judged: from held states 0.15 ps a cycle apart, two runs of one model read 8 to 14% on it, since a held line is not the loop's course.
-
-In the loop bench's tests at commit f1bc8fb (model figures: the reference-cycle model as both runs at the tt, ss and ff fits of the clean-clone run of b8bed6b, LOCKGAIN, held states 0.15 ps a cycle apart), the figure reads 0.0% for the same model, 25.0% with the model's Kp at 0.8, 26.7 to 26.8% with its fine step at 0.8, 21.1% with its fine step at 1.2 and 20.0% with its Kp at 1.2, at every corner; `agreement_step_pct` reads 1.8 to 12.9% over the same cases. A Kp 1.2 times too high sits on the inclusive limit, because the figure reads the gain error itself (failure note on the loop agreement figure).
-
-DJ is the TIE of the 10 held cycles, and a window that short can see half of the settled limit cycle's peak-to-peak TIE (DR45). The bench prints beside it the DCO-edge model's settled figure (`model/limit_cycle.py`): the loop in lock edge by edge, noiseless, with the PI update on the falling reference edge, the word loaded on the third clk_sd edge after it, the first-order sigma-delta on clk_sd (f_dco/4) with five fraction bits, the TDC staircase of the fit's step and the ring's period T_ref/N + t_fine·(f − c0). It runs the transistor run's pair at N = 10 from the lock code c0, the transistor word, for 2048 reference cycles and then 1024 more, over which the peak-to-peak TIE is the settled figure, at both clk_sd phases that give distinct runs at N = 10. The share is the smallest ratio of a held window's TIE to that figure over every start. A settled figure over 5 ps, at the run's fraction or over the 40 fractions, prints as a design fault whatever DJ shows; it is not a row. The model's known answers are in its tests: with both gains zero, fractions 0, 1/4 and 1/2 give 0, 2.75 and 1.5 t_fine; with Kp one LSB a half-step and no Ki at fraction 0, a triangle of 8 reference cycles and 39 t_fine. Over the 40 fractions at the same fits, with LOCKGAIN, the settled figure is 1.06 to 1.89 ps at tt, 1.80 to 3.22 ps at ss and 0.62 to 1.11 ps at ff, and a held window shows 46% of it at worst (model figures, commit f1bc8fb); the model's limit cycles are 32 to 512 reference cycles long.
-
 The settled test is one function of the loop model (`settle_window`), used by the model's count and by the bench. Over a window of 16 updates:
 
 | Condition | Bound | Reason |
@@ -83,6 +75,14 @@ The settled test is one function of the loop model (`settle_window`), used by th
 | each error | within ±10 ps | the lock window |
 
 In the bench the window is the 16 updates between the last whole debug frame and the one 16 cycles before it, with their pin errors and the transistor pfd_tdc's own readings (taps and sign at the falling reference edge); the errors after the window to the run's end must stay within ±10 ps too.
+
+## Agreement and DJ
+
+`agreement_pct` judges the loop gain of the model against that of the transistors (DR44). With LOCKGAIN the error falls only from 40 ps to 20 to 28 ps over the 10 step cycles, and the first two cycles read 40 ps in any model, so a gap taken as a share of the step (`agreement_step_pct`) stays under 20% for a model with half the loop's gain. The bench therefore fits each run's step cycles with the reference-cycle model from that run's state at its last held cycle (its error, the logic's reading and the mean code that the held drift shows), with Kp scaled on a log grid 0.25% apart from 1/4 to 4 and refined by golden section (`loop_model.step_gain`). The scale stands for the loop gain as the step sees it, and the figure is the larger scale over the smaller, less one, whichever run is which. A fine step off in a run moves the scale by as much; a TDC step off moves it less evenly, since over the window the staircase reads 5 to 8 taps and its gain there is not 2/t_tdc. The model's staircase makes the fit's cost jump where a reading changes, hence the fine grid. A fit at the end of the grid, a run that does not follow the step, a missing cycle or a garbled reading fails the bench. The bench prints each fit's rms residual beside it, and the gap against what the step changes (`agreement_change_pct`), which is not judged: from held states 0.15 ps a cycle apart, two runs of one model read 8 to 14% on it, since a held line is not the loop's course.
+
+In the loop bench's tests at commit f1bc8fb (model figures: the reference-cycle model as both runs at the tt, ss and ff fits of the clean-clone run of b8bed6b, LOCKGAIN, held states 0.15 ps a cycle apart), the figure reads 0.0% for the same model, 25.0% with the model's Kp at 0.8, 26.7 to 26.8% with its fine step at 0.8, 21.1% with its fine step at 1.2 and 20.0% with its Kp at 1.2, at every corner; `agreement_step_pct` reads 1.8 to 12.9% over the same cases. With the model's TDC step at 1.2 the figure reads 20.9, 13.2 and 27.2% at tt, ss and ff. A Kp 1.2 times too high sits on the inclusive limit, because the figure reads the gain error itself (failure note on the loop agreement figure).
+
+DJ is the TIE of the 10 held cycles, and a window that short can see half of the settled limit cycle's peak-to-peak TIE (DR45). The bench prints beside it the DCO-edge model's settled figure (`model/limit_cycle.py`): the loop in lock edge by edge, noiseless, with the PI update on the falling reference edge, the word loaded on the third clk_sd edge after it, the first-order sigma-delta on clk_sd (f_dco/4) with five fraction bits, the TDC staircase of the fit's step and the ring's period T_ref/N + t_fine·(f − c0). It runs the transistor run's pair at N = 10 from the lock code c0, the transistor word, for 2048 reference cycles and then 1024 more, over which the peak-to-peak TIE is the settled figure, at both clk_sd phases that give distinct runs at N = 10. The share is the smallest ratio of a held window's TIE to that figure over every start. A settled figure over 5 ps, at the run's fraction or over the 40 fractions, prints as a design fault whatever DJ shows; it is not a row. The model's known answers are in its tests: with both gains zero, fractions 0, 1/4 and 1/2 give 0, 2.75 and 1.5 t_fine; with Kp one LSB a half-step and no Ki at fraction 0, a triangle of 8 reference cycles and 39 t_fine. Over the 40 fractions at the same fits, with LOCKGAIN, the settled figure is 1.06 to 1.89 ps at tt, 1.80 to 3.22 ps at ss and 0.62 to 1.11 ps at ff, and a held window shows 46% of it at worst (model figures, commit f1bc8fb); the model's limit cycles are 32 to 512 reference cycles long.
 
 ## Settling start
 
