@@ -15,8 +15,8 @@ k reference cycles. With c0 the fine code whose period is T_REF / N (fraction ph
     f      = floor(w) + carry(residue + frac(w))    at each clk_sd edge, residue kept mod 1
 
 A clk_sd edge inside a DCO period splits it between the two codes. s0 is the phase of clk_sd
-against fb edge 0, which this model does not take from a deck, so every phase that gives a distinct run is
-run (SNIPE model bench, Model).
+against fb edge 0, which this model does not take from a deck, so every phase that gives a
+distinct run is run (SNIPE model bench, Model).
 """
 
 import math
