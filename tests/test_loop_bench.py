@@ -1092,3 +1092,9 @@ def test_dj_settled_refuses_a_garbled_word(word):
     t_fine, t_tdc = FITS["tt"]
     with pytest.raises(ValueError):
         loop.dj_settled(t_fine, t_tdc, PAIR, word)
+
+
+def test_transistor_run_keeps_ten_held_and_ten_step_cycles():
+    # DR44 and DR45: neither figure is read from a shorter window
+    assert loop.HELD_CYCLES >= 10 and loop.STEP_CYCLES >= 10
+    assert loop.TRANSISTOR_CYCLES == loop.HELD_CYCLES + loop.STEP_CYCLES
