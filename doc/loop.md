@@ -127,6 +127,21 @@ A run that ends unsettled goes on only by what it lacks. If its window started b
 
 The runs below were made before DR44 and DR45: their `agreement_pct` is the gap as a share of the step, which the bench now prints as `agreement_step_pct`, and they printed no settled DJ figure.
 
+### Commit f1bc8fb at tt
+
+The loop bench of commit f1bc8fb (the judged agreement of DR44 and the settled DJ figure of DR45) through `signoff sim` at tt on a shared machine, with no yardstick run; transistors, with the model oscillator in the settling run and the lock-time models in the behavioural runs, and the DCO-edge model for the settled figures. Its fits, settling run, transistor run and behavioural run give the tt figures of the clean-clone run of 76b0554 below to the printed digit.
+
+| Figure, tt | Value |
+|---|---|
+| `agreement_pct`: Kp scale fitted to the transistor and behavioural step cycles (rms residual) | 5.9: 1.012 (0.28 ps) and 1.072 (0.21 ps) |
+| `agreement_step_pct`; `agreement_change_pct` (change of each less its line); `agreement_raw_pct`; `agreement_python_pct` | 3.7; 9.6 (15.43 and 16.33 ps); 5.2; 1.4 |
+| `dj_pp_ps` (fitted grid) | 1.53 (1.44) |
+| `dj_settled_fraction`, `dj_settled_model_pp_ps`, `dj_window_share_min` | 0.2438, 1.63 ps, 0.47 |
+| `dj_settled_model_worst_pp_ps` over 40 fractions | 1.89 ps |
+| `cpu_s`, `cpu_chain_s` | 4278, 2310 |
+
+DJ over the 10 held cycles is 94% of the model's settled figure at the run's fraction, and a held window could show as little as 47% of it. ss and ff have not been run with these figures.
+
 ### Clean-clone run of commit 76b0554
 
 The loop bench in the clean-clone `.ci/run` of commit 76b0554 (the first update after a restart held, DR36) at tt, ss and ff, beside every other bench; transistors, as below. Its fits equal those of the run of b8bed6b.

@@ -12,6 +12,6 @@ DR44 asks that a model with its Kp or its fine step 1.2 or 0.8 times the loop's 
 
 Cause: over the window, Kp 1.2 moves the correction that the step has made by at most 19.7% at any cycle (the integral path holds the rest), and the loop takes some of that back, since a faster loop reads smaller errors; a figure that reads how far the two responses differ cannot then exceed 20%. The fitted Kp scale reads the gain error itself, so a Kp of exactly 1.2 gives 20.0%, on the row's inclusive limit, while 1.21 gives 21.0% and the three other cases fail. The gap against what the step changes also reads 8 to 14% for two runs of one model from held states 0.15 ps a cycle apart, because the held line is not the loop's own course, so it is printed and not judged.
 
-On printed transistor runs against the reference-cycle model from the same state at tt (the development run of 480b917 with LOCKGAIN 0x141A, and the bench run with 0xB719 before it, Loop bench: earlier runs), the fitted Kp scale of the transistors is 1.067 and 1.081 (rms residual 0.30 and 0.31 ps), against 1.002 and 0.999 for the printed model lists, so the judged form would read 6.5 and 8.2%. The clean-clone run of 76b0554 printed no error a cycle of its step runs in the documents, so its figure under the new form is not known until the bench runs.
+On printed transistor runs against the reference-cycle model from the same state at tt (the development run of 480b917 with LOCKGAIN 0x141A, and the bench run with 0xB719 before it, Loop bench: earlier runs), the fitted Kp scale of the transistors is 1.067 and 1.081 (rms residual 0.30 and 0.31 ps), against 1.002 and 0.999 for the printed model lists, so the judged form would read 6.5 and 8.2%. The clean-clone run of 76b0554 printed no error a cycle of its step runs in the documents. The loop bench of commit f1bc8fb at tt (`signoff sim`, the same step cycles as that run to the printed digit) fitted 1.012 to the transistors and 1.072 to the behavioural run, so `agreement_pct` reads 5.9% against 3.7% in the old form (loop page, Results).
 
 Open: whether a gain error of exactly a fifth must fail is a question for the row's definition, not a figure this form can change without reading more than the gain error.
