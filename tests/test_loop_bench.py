@@ -1008,14 +1008,17 @@ def test_gain_agreement_fails_a_gain_error(corner, scaled):
         assert loop.gain_agreement(first, second, t_fine, t_tdc, PAIR)["pct"] > 20.5
 
 
+# listed miss: DR44 asks that Kp 1.2 times too high fail the 20% row, but the fitted scale reads
+# the gain error itself, 20.0%, which the row's inclusive limit passes (failure note on the loop
+# agreement figure)
+@pytest.mark.xfail(strict=True, reason="Kp a fifth high reads 20.0%, on the inclusive limit")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_gain_agreement_kp_a_fifth_high_sits_on_the_limit(corner):
-    # The figure reads the gain error itself, so Kp 1.2 times too high gives exactly 20%, which
-    # the row's inclusive limit passes (failure note on the loop agreement figure).
+def test_gain_agreement_fails_kp_a_fifth_high(corner):
     t_fine, t_tdc = FITS[corner]
     gap = loop.gain_agreement(model_run(t_fine, t_tdc), behavioural_model(corner, kp=1.2),
                               t_fine, t_tdc, PAIR)
     assert gap["pct"] == pytest.approx(20.0, abs=1e-3)
+    assert gap["pct"] > 20.5
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

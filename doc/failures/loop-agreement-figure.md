@@ -14,4 +14,4 @@ Cause: over the window, Kp 1.2 moves the correction that the step has made by at
 
 On printed transistor runs against the reference-cycle model from the same state at tt (the development run of 480b917 with LOCKGAIN 0x141A, and the bench run with 0xB719 before it, Loop bench: earlier runs), the fitted Kp scale of the transistors is 1.067 and 1.081 (rms residual 0.30 and 0.31 ps), against 1.002 and 0.999 for the printed model lists, so the judged form would read 6.5 and 8.2%. The clean-clone run of 76b0554 printed no error a cycle of its step runs in the documents. The loop bench of commit f1bc8fb at tt (`signoff sim`, the same step cycles as that run to the printed digit) fitted 1.012 to the transistors and 1.072 to the behavioural run, so `agreement_pct` reads 5.9% against 3.7% in the old form (loop page, Results).
 
-Open: whether a gain error of exactly a fifth must fail is a question for the row's definition, not a figure this form can change without reading more than the gain error.
+Open: whether a gain error of exactly a fifth must fail is a question for the row's definition, not a figure this form can change without reading more than the gain error. The Kp 1.2 case stays in the loop bench tests as a listed miss (an expected failure at each corner), and DR44 stays open on it.
