@@ -813,6 +813,11 @@ def bench(args, corner, runner, pool, lock_pool):
     print(f"probe_agreement_pct = {gap * 100:.1f} (model, N = 10, sigma/4 against sigma/8)")
     print(f"bw_linear_mhz = {linears[GAIN_RATIO][0] / 1e6:.2f} (linear model)")
     print(f"peaking_linear_db = {max(value[1] for value in linears.values()):.2f} (linear model)")
+    margin, n_margin = loop_model.gain_phase_margin({n: fit["dco"][n]["t_fine"] for n in RATIOS},
+                                                    fit["t_tdc"], acquisition)
+    print(f"gain_phase_margin_deg = {margin:.1f} (linear model, {word_text('GAIN', acquisition)},"
+          f" worst at N = {n_margin})")
+    print(f"gain_phase_margin_floor_deg = {loop_model.GAIN_MARGIN_FLOOR:.0f}")
     print(f"jitter_linear_ps = {noise_result['linear'] * 1e12:.3f} (estimate, linear loop and t_tdc/sqrt(12))")
     print(f"sigma_ps = {per_n[GAIN_RATIO]['sigma'] * 1e12:.3f} (model, N = 10, without the probe)")
     if gap > AGREEMENT:

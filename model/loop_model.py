@@ -47,7 +47,7 @@ def _check(t_fine, t_tdc, n):
 # (GAIN) and from it until lol or a new start (LOCKGAIN), at reset
 SCALE = {8: 20, 9: 18, 10: 16, 11: 15, 12: 13, 13: 12, 14: 11, 15: 11}
 SCALE_BITS = 4
-GAIN_RESET = {"kp_m": 3, "kp_s": 4, "ki_m": 7, "ki_s": 10}
+GAIN_RESET = {"kp_m": 1, "kp_s": 2, "ki_m": 1, "ki_s": 6}
 LOCK_GAIN_RESET = {"kp_m": 1, "kp_s": 4, "ki_m": 1, "ki_s": 10}
 
 
@@ -94,6 +94,47 @@ def bandwidth(t_fine, t_tdc, n, kp, ki):
     if not below.size:
         return None, None
     return float(frequency[below[0]]), float(20 * np.log10(magnitude.max()))
+
+
+def phase_margin(t_fine, t_tdc, n, kp, ki):
+    """Linear phase margin (degrees) at the open loop's unity-gain crossing, with the TDC's mean
+    gain 2/t_tdc and the latency at n; None when the loop is unstable or never crosses."""
+    _check(t_fine, t_tdc, n)
+    if not stable(t_fine, t_tdc, n, kp, ki):
+        return None
+    omega = 2 * np.pi * np.logspace(4, math.log10(0.5 / T_REF), 2000)
+    above = np.abs(open_loop(omega, t_fine, t_tdc, n, kp, ki)) >= 1
+    cross = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not above[0] or not cross.size:
+        return None
+    low, high = omega[cross[0]], omega[cross[0] + 1]
+    for _ in range(60):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(open_loop(mid, t_fine, t_tdc, n, kp, ki)) >= 1 else (low, mid)
+    angle = math.degrees(np.angle(open_loop(low, t_fine, t_tdc, n, kp, ki)))
+    return 180 + angle
+
+
+# floor on GAIN's linear phase margin at every N and corner: after lol the loop runs GAIN near
+# lock (SNIPE design review, DR42)
+GAIN_MARGIN_FLOOR = 40.0
+
+
+def gain_phase_margin(t_fines, t_tdc, gains):
+    """Worst linear phase margin of a register pair as the logic scales it, over the ratios of
+    t_fines ({N: t_fine}), and the N where it falls. An unstable ratio raises ValueError."""
+    if not t_fines:
+        raise ValueError("no ratio to take the phase margin at")
+    worst = None
+    for n in sorted(t_fines):
+        kp = scaled_gain(gains["kp_m"], gains["kp_s"], n)
+        ki = scaled_gain(gains["ki_m"], gains["ki_s"], n)
+        margin = phase_margin(t_fines[n], t_tdc, n, kp, ki)
+        if margin is None:
+            raise ValueError(f"the loop at N = {n} is unstable or has no unity-gain crossing")
+        if worst is None or margin < worst[0]:
+            worst = (margin, n)
+    return worst
 
 
 def stable(t_fine, t_tdc, n, kp, ki):
@@ -150,7 +191,7 @@ def simulate(t_fine, t_tdc, n, gains, ref_offsets, error0=0.0):
 
 
 # the logic's lock rule at reset: LOCKCFG's count of updates in a row with at most this many taps
-LOCK_COUNT_RESET = 64
+LOCK_COUNT_RESET = 40
 LOCK_TAPS = 2
 
 
@@ -269,16 +310,17 @@ def settling_cycles(errors, words, readings):
 
 
 def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_spread=0.04,
-                   horizon=200, first=None, lock_gains=None):
+                   horizon=200, first=None, lock_gains=None, lock_count=None):
     """Preset excess for a start error, and the cycles the model needs with it at worst.
 
     A start error pulls the integrator off by about error0 / (Kp/Ki * N * t_fine) on its way in,
     and inside one TDC tap it walks back by only Ki a cycle, so the preset sits above the settled
     word by about that much. The excess is the one whose worst count is fewest, over start errors
     within error_spread and excesses within excess_spread of the nominal ones. With lock_gains
-    the loop switches to them at the lock rule (see transient). The run starts at a restart, so
-    its first update is held.
+    the loop switches to them at the lock rule (see transient), after lock_count updates
+    (LOCK_COUNT_RESET when None). The run starts at a restart, so its first update is held.
     """
+    lock_count = LOCK_COUNT_RESET if lock_count is None else lock_count
     best = None
     offsets = np.zeros(horizon)
     for excess in np.arange(-0.2, 1.0, 0.02):
@@ -286,7 +328,7 @@ def settling_start(t_fine, t_tdc, n, gains, error0, error_spread=10e-12, excess_
         for de in (-error_spread, 0.0, error_spread):
             for dl in (-excess_spread, 0.0, excess_spread):
                 run = transient(t_fine, t_tdc, n, gains, offsets, error0 + de, excess + dl, first,
-                                lock_gains=lock_gains, restart=True)
+                                lock_gains=lock_gains, lock_count=lock_count, restart=True)
                 count = settling_cycles(*run[:3])
                 worst = horizon if count is None else max(worst, count)
         if best is None or worst < best[1]:
@@ -314,17 +356,19 @@ def settled_after_switch(errors, words, readings, switch, delay):
 
 
 def lock_settling(t_fine, t_tdc, n, gains, lock_gains, error0, excess, delay,
-                  error_spread=10e-12, excess_spread=0.04, horizon=200, first=None):
+                  error_spread=10e-12, excess_spread=0.04, horizon=200, first=None,
+                  lock_count=None):
     """The lock cycle and the settled count after the switch to lock_gains, at worst over start
     errors within error_spread and excesses within excess_spread of the given ones.
 
     Returns the latest cycle at which the lock rule holds (1 = first compared cycle; the lock
     pair runs from the next update on) and the most cycles after that switch to the end of the
     first window that lies delay updates or more past it and from which every window is
-    settled. The run starts at a restart, whose first update is held (see transient). A start
-    that does not lock, or does not settle after its lock, within the horizon
-    raises ValueError.
+    settled. The lock rule takes lock_count updates (LOCK_COUNT_RESET when None). The run
+    starts at a restart, whose first update is held (see transient). A start that does not lock,
+    or does not settle after its lock, within the horizon raises ValueError.
     """
+    lock_count = LOCK_COUNT_RESET if lock_count is None else lock_count
     if not isinstance(delay, int) or isinstance(delay, bool) or delay < 0:
         raise ValueError(f"delay must be a whole number of updates, got {delay!r}")
     for name, value in (("error0", error0), ("excess", excess), ("error_spread", error_spread),
@@ -336,7 +380,8 @@ def lock_settling(t_fine, t_tdc, n, gains, lock_gains, error0, excess, delay,
     for de in (-error_spread, 0.0, error_spread):
         for dl in (-excess_spread, 0.0, excess_spread):
             *run, lock_at = transient(t_fine, t_tdc, n, gains, offsets, error0 + de, excess + dl,
-                                      first, lock_gains=lock_gains, restart=True)
+                                      first, lock_gains=lock_gains, lock_count=lock_count,
+                                      restart=True)
             if lock_at is None:
                 raise ValueError(f"no lock within {horizon} cycles from a start error"
                                  f" {(error0 + de) * 1e12:.1f} ps, excess {excess + dl:.2f} LSB")

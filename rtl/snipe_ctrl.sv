@@ -54,8 +54,8 @@ module snipe_ctrl (
   localparam logic [3:0] ADDR_LOCKGAIN  = 4'd12;
   localparam logic [3:0] ADDR_SET_LOCKGAIN = 4'd13;
 
-  // acquisition pair Kp 3/2^4, Ki 7/2^10; pair in lock Kp 1/2^4, Ki 1/2^10, chosen at tt
-  localparam logic [15:0] GAIN_RESET     = 16'h3_4_7_a;
+  // acquisition pair Kp 1/2^2, Ki 1/2^6, with the lock count (DR42); in lock Kp 1/2^4, Ki 1/2^10
+  localparam logic [15:0] GAIN_RESET     = 16'h1_2_1_6;
   localparam logic [15:0] LOCKGAIN_RESET = 16'h1_4_1_a;
 
   localparam logic [1:0] MODE_SEARCH = 2'd0;
@@ -150,7 +150,7 @@ module snipe_ctrl (
       manual_band <= 7'd64;
       manual_fine <= 7'd64;
       manual_frac <= '0;
-      lock_count  <= 8'd64;
+      lock_count  <= 8'd40;
       lol_count   <= 4'd4;
       set_index   <= '0;
       set_band    <= {8{7'd64}};

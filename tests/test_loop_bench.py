@@ -578,21 +578,23 @@ def test_continued_length_moves_the_window_past_the_run_switch():
 
 
 def test_earliest_lock_counts_from_the_second_compared_cycle():
-    # the first compared cycle's update is held, so 64 good updates end at cycle 65
-    assert loop.earliest_lock([(0, 1)] * 80) == 65
-    assert loop.earliest_lock([(16, 0)] + [(0, 1)] * 80) == 65
-    assert loop.earliest_lock([(0, 1)] * 5 + [(3, 0)] + [(2, 1)] * 80) == 70
+    # the first compared cycle's update is held, so the reset count of 40 good updates ends at
+    # cycle 41
+    assert loop.loop_model.LOCK_COUNT_RESET == 40
+    assert loop.earliest_lock([(0, 1)] * 80) == 41
+    assert loop.earliest_lock([(16, 0)] + [(0, 1)] * 80) == 41
+    assert loop.earliest_lock([(0, 1)] * 5 + [(3, 0)] + [(2, 1)] * 80) == 46
 
 
 def test_continued_length_without_a_lock_waits_for_the_rule():
-    # last reading of three taps at cycle 30: the rule holds 64 updates later, at cycle 94
-    readings = [(16, 0)] + [(0, 1)] * 28 + [(3, 1)] + [(1, 0)] * 74
-    run = {"cycles": 104, "lock": None, "figures": {"first": 84},
+    # last reading of three taps at cycle 30: the rule holds 40 updates later, at cycle 70
+    readings = [(16, 0)] + [(0, 1)] * 28 + [(3, 1)] + [(1, 0)] * 50
+    run = {"cycles": 80, "lock": None, "figures": {"first": 60},
            "result": {"readings": readings}}
-    assert loop.continued_length(run, 21) == loop.first_length(94, 21) == 120
+    assert loop.continued_length(run, 21) == loop.first_length(70, 21) == 96
     # a bad reading eleven cycles later asks for eleven more, to the next whole frame
     late = readings[:40] + [(4, 0)] + readings[41:]
-    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 132
+    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 108
 
 
 def settle_job(monkeypatch, verdicts, locks, lock_settling=lambda *args, **options: (71, 21)):

@@ -370,24 +370,39 @@ def test_settled_after_switch_counts_windows_past_the_delay():
 
 
 def test_lock_settling_at_the_tt_fit():
+    # the earlier acquisition word at a count of 64
     excess, _ = model.settling_start(*TT_FIT, PAIR, 40e-12, error_spread=5e-12, first=-33,
-                                     lock_gains=model.LOCK_GAIN_RESET)
+                                     lock_gains=model.LOCK_GAIN_RESET, lock_count=64)
     lock, after = model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, excess, 6,
-                                      error_spread=5e-12, first=-33)
+                                      error_spread=5e-12, first=-33, lock_count=64)
     # GAIN settles by cycle 41 at tt, but the rule holds only at 73: the window comes after it.
     # With the first update taken (the saturated early reading) the rule held at 75.
     assert lock == 73
     assert after == 6 + 15
     nominal = model.transient(*TT_FIT, PAIR, np.zeros(200), 40e-12, excess, -33,
-                              lock_gains=model.LOCK_GAIN_RESET, restart=True)
+                              lock_gains=model.LOCK_GAIN_RESET, lock_count=64, restart=True)
     assert nominal[3] + 1 <= lock
+
+
+def test_lock_settling_at_the_reset_words():
+    # GAIN 0x1216 with the count of 40: the rule holds at 47, 26 cycles before the word above
+    assert model.LOCK_COUNT_RESET == 40
+    excess, _ = model.settling_start(*TT_FIT, model.GAIN_RESET, 40e-12, error_spread=5e-12,
+                                     first=-33, lock_gains=model.LOCK_GAIN_RESET)
+    lock, after = model.lock_settling(*TT_FIT, model.GAIN_RESET, model.LOCK_GAIN_RESET, 40e-12,
+                                      excess, 6, error_spread=5e-12, first=-33)
+    assert (excess, lock, after) == (0.84, 47, 6 + 15)
+    # the count reaches the rule: 24 more updates hold it 24 cycles later
+    later = model.lock_settling(*TT_FIT, model.GAIN_RESET, model.LOCK_GAIN_RESET, 40e-12,
+                                excess, 6, error_spread=5e-12, first=-33, lock_count=64)
+    assert later[0] == lock + 24
 
 
 def test_lock_settling_without_a_lock_in_the_horizon_fails():
     # 60 cycles cannot hold 64 updates in a row
     with pytest.raises(ValueError):
         model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, 40e-12, 0.88, 6, horizon=60,
-                            first=-33)
+                            first=-33, lock_count=64)
 
 
 @pytest.mark.parametrize("garbled", [{"delay": -1}, {"delay": 2.5}, {"excess": float("nan")},
@@ -396,3 +411,54 @@ def test_lock_settling_refuses_garbled_input(garbled):
     options = {"error0": 40e-12, "excess": 0.88, "delay": 6} | garbled
     with pytest.raises(ValueError):
         model.lock_settling(*TT_FIT, PAIR, model.LOCK_GAIN_RESET, **options)
+
+
+# linear phase margin
+
+def test_phase_margin_of_a_proportional_loop_at_n10():
+    # Ki -> 0 and a = 1/2: L = k Kp e^{-j(2 theta + 90 deg)} / (2 tan(theta / 2)), so a loop gain
+    # k Kp = 2 tan(15 deg) crosses at theta = 30 deg (f_ref / 12) with 90 - 2 * 30 = 30 deg. Ki is
+    # kept at 1e-4 of Kp (under 0.01 deg), since Ki = 0 leaves a pole on the unit circle.
+    kp, ki, t_tdc = 1 / 16, 1 / 16e4, 5e-12
+    t_fine = 2 * math.tan(math.radians(15)) * t_tdc / (2 * 10 * kp)
+    assert model.phase_margin(t_fine, t_tdc, 10, kp, ki) == pytest.approx(30.0, abs=0.05)
+    # half the gain crosses earlier, with more margin: 2 tan(theta / 2) = tan(15 deg), 59.5 deg;
+    # twice the gain is unstable
+    theta = 2 * math.degrees(math.atan(math.tan(math.radians(15)) / 2))
+    assert model.phase_margin(t_fine / 2, t_tdc, 10, kp, ki) == pytest.approx(90 - 2 * theta,
+                                                                              abs=0.05)
+    assert 59 < 90 - 2 * theta < 60
+    assert model.phase_margin(2 * t_fine, t_tdc, 10, kp, ki) is None
+    # the integral path only takes margin away
+    assert model.phase_margin(t_fine, t_tdc, 10, kp, kp / 8) < 30.0
+
+
+def test_phase_margin_of_an_unstable_loop_is_none():
+    assert model.phase_margin(240e-15, 5.7e-12, 10, 8.0, 1.0) is None
+
+
+def test_gain_phase_margin_of_the_review_words():
+    # worst over N = 8 to 15 and the loop bench's tt, ss and ff fits (SNIPE design review, DR42)
+    fits = [(238.3e-15, 5.69e-12), (406.4e-15, 7.78e-12), (140.6e-15, 4.60e-12)]
+    for gains, want in ((PAIR, 53.9), (model.GAIN_RESET, 42.2),
+                        ({"kp_m": 5, "kp_s": 4, "ki_m": 3, "ki_s": 7}, 33.9)):
+        worst = min(model.gain_phase_margin({n: t_fine for n in range(8, 16)}, t_tdc, gains)[0]
+                    for t_fine, t_tdc in fits)
+        assert worst == pytest.approx(want, abs=0.05)
+    assert model.gain_phase_margin({n: 406.4e-15 for n in range(8, 16)}, 7.78e-12,
+                                   model.GAIN_RESET)[0] >= model.GAIN_MARGIN_FLOOR
+
+
+def test_gain_phase_margin_takes_the_worst_ratio_in_either_order():
+    t_fines = {8: 240e-15, 15: 480e-15}
+    low = model.gain_phase_margin({15: 480e-15}, 5.7e-12, model.GAIN_RESET)
+    assert low[1] == 15
+    assert model.gain_phase_margin(t_fines, 5.7e-12, model.GAIN_RESET) == low
+    assert model.gain_phase_margin(dict(reversed(t_fines.items())), 5.7e-12, model.GAIN_RESET) == low
+    assert low[0] < model.gain_phase_margin({8: 240e-15}, 5.7e-12, model.GAIN_RESET)[0]
+
+
+@pytest.mark.parametrize("t_fines", [{}, {10: float("nan")}, {7: 240e-15}, {10: 2.4e-9}])
+def test_gain_phase_margin_refuses_missing_or_unstable_input(t_fines):
+    with pytest.raises(ValueError):
+        model.gain_phase_margin(t_fines, 5.7e-12, model.GAIN_RESET)

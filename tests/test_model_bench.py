@@ -570,7 +570,7 @@ def test_bench_pair_in_lock_is_the_rtl_reset():
     reset = re.search(r"LOCKGAIN_RESET = 16'h([0-9a-f_]+);", text)[1].replace("_", "")
     assert int(reset, 16) == loop_model.register_word(bench.lock_gains()) == 0x141A
     acquisition = re.search(r" GAIN_RESET\s+= 16'h([0-9a-f_]+);", text)[1].replace("_", "")
-    assert int(acquisition, 16) == loop_model.register_word(loop_model.GAIN_RESET) == 0x347A
+    assert int(acquisition, 16) == loop_model.register_word(loop_model.GAIN_RESET) == 0x1216
     scale_of = re.search(r"function automatic logic \[4:0\] scale_of.*?endfunction", text, re.S)[0]
     table = dict((int(n), int(v)) for n, v in re.findall(r"4'd(\d+):\s+return 5'd(\d+);", scale_of))
     table.setdefault(10, int(re.search(r"default:\s+return 5'd(\d+);", scale_of)[1]))

@@ -8,7 +8,7 @@
 // with SECOND it then starts one more search, raced on the second race input.
 module snipe_lock_cosim #(
   parameter int N            = 10,
-  parameter int HOLD         = 158,
+  parameter int HOLD         = 134,
   parameter int WATCH_SEARCH = 719,
   parameter int WATCH_RELOAD = 407,
   parameter int SECOND       = 0

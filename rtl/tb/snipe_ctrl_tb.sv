@@ -7,7 +7,7 @@ module snipe_ctrl_tb;
   localparam real T_SD  = 1.23;
   localparam int  FRAC  = 15;
   // lock count of LOCKCFG at reset
-  localparam int  LOCK_COUNT = 64;
+  localparam int  LOCK_COUNT = 40;
 
   logic        clk = 1'b0, clk_sd = 1'b0, rst_n = 1'bx;
   logic [15:0] tdc = '0;

@@ -89,8 +89,8 @@ module snipe_gain_tb;
     wait (dut.run);
     repeat (3) @(negedge clk);
 
-    // reset GAIN at N = 10 (Kp 3/2^4, Ki 7/2^10), then words with shifts of 13 and 15
-    step_after("GAIN 0x3d7e", 4'd2, 16'h3d7e, 16'h347a, 16, 16'h3d7e, 16);
+    // reset GAIN at N = 10 (Kp 1/2^2, Ki 1/2^6), then words with shifts of 13 and 15
+    step_after("GAIN 0x3d7e", 4'd2, 16'h3d7e, 16'h1216, 16, 16'h3d7e, 16);
     step_after("GAIN 0xbf9d", 4'd2, 16'hbf9d, 16'h3d7e, 16, 16'hbf9d, 16);
     // N = 13: the scale of the same word changes at the same edge
     step_after("RATIO 13", 4'd1, 16'd13, 16'hbf9d, 16, 16'hbf9d, 12);

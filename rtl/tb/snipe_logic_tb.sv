@@ -46,7 +46,7 @@ module snipe_logic_tb;
   logic [15:0] reg_rdata;
 
   // LOCKCFG at reset: loss-of-lock count 4, lock count LOCK_COUNT
-  localparam int          LOCK_COUNT    = 64;
+  localparam int          LOCK_COUNT    = 40;
   localparam logic [15:0] LOCKCFG_RESET = 16'h0400 | 16'(LOCK_COUNT);
 
   snipe_ctrl dut (
@@ -282,7 +282,7 @@ module snipe_logic_tb;
   // PI check: every update, integrator and code, against the pair that fd_mode names, scaled by
   // 10/N in sixteenths
   // snipe_ctrl's reset words
-  localparam logic [15:0] GAIN_AT_RESET = 16'h347a, LOCKGAIN_AT_RESET = 16'h141a;
+  localparam logic [15:0] GAIN_AT_RESET = 16'h1216, LOCKGAIN_AT_RESET = 16'h141a;
   logic [15:0] gain_word = GAIN_AT_RESET, lock_word = LOCKGAIN_AT_RESET;
   int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0, code_mismatches = 0;
 

@@ -52,7 +52,7 @@ module snipe_pi_tb;
   endfunction
 
   // registers as written, taken at the rising edge that sees the write
-  logic [15:0] gain_word = 16'h347a, lock_word = 16'h141a, manual_word = 16'h2040;
+  logic [15:0] gain_word = 16'h1216, lock_word = 16'h141a, manual_word = 16'h2040;
   logic [15:0] manfrac_word = '0;
   logic [3:0]  ratio_word = 4'd10;
   longint      preset_word = longint'(64) << FRAC;
