@@ -946,15 +946,18 @@ module snipe_logic_tb;
       expect_true("settled error within 10 ps", worst_ps < 10.0);
     end
 
-    // DR4: a reload 2% off the target at N = 15 slips cycles before it locks
+    // DR4: a reload 3% off the target at N = 15 with the reset words slips cycles before it
+    // locks (none from 42 codes off or fewer with the restart offset)
     reset_model();
     case_name = "DR4 slipping start at N = 15";
     t_top = top_for(15, 50, 85.0);
     write_reg(SET_INDEX, 16'd4);
-    write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
+    write_reg(SET_CODES, {2'b0, 7'd20, 7'd50});
+    write_reg(SET_GAIN, GAIN_AT_RESET);
     write_reg(SET_RATIO, 16'd15);
-    gain_word = gains[4];
-    lock_word = lock_gains[4];
+    write_reg(SET_LOCKGAIN, LOCKGAIN_AT_RESET);
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
     start_and_watch(go_reload(4), 4000.0);
     $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
     expect_true("slips", fb_count - ref_count >= 1);
@@ -1275,12 +1278,12 @@ module snipe_logic_tb;
     restart_late = RESTART_OFFSET - FIRST;
     t_top = top_for(15, 50, 85.0);
     write_reg(SET_INDEX, 16'd4);
-    write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
-    write_reg(SET_GAIN, gains[4]);
+    write_reg(SET_CODES, {2'b0, 7'd20, 7'd50});
+    write_reg(SET_GAIN, GAIN_AT_RESET);
     write_reg(SET_RATIO, 16'd15);
-    write_reg(SET_LOCKGAIN, lock_gains[4]);
-    gain_word = gains[4];
-    lock_word = lock_gains[4];
+    write_reg(SET_LOCKGAIN, LOCKGAIN_AT_RESET);
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
     start_and_watch(go_reload(4), 4000.0);
     $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
     expect_true("slips", fb_count - ref_count >= 1);
