@@ -274,8 +274,9 @@ def test_pi_figures():
         logic.figures("pi_mismatches = -1\npi_uncovered = 0\n1 passed, 1 failed\n", names)
 
 
-# PI updates of the PI case, so that a case that stops early fails
-PI_UPDATES = 23069
+# PI updates of the PI case, so that a case that stops early fails; each of the eight locks on
+# small readings takes the reset lock count of 40 updates
+PI_UPDATES = 22877
 
 # slips of the PI that its case must catch
 PI_SLIPS = ["tests/cases/logic/pi_above_top_kp_low.patch", "tests/cases/logic/pi_cut_even.patch"]

@@ -12,6 +12,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 | `jitter_rms_ps` | noise budget's sources through the model's transfer at N = 15, 10 kHz to 100 MHz | estimate |
 | `bw_linear_mhz`, `peaking_linear_db`, `jitter_linear_ps` | linear z-domain loop with the TDC's mean step, printed beside | model, estimate |
 | `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model, without the probe | model |
+| `gain_phase_margin_deg`, `gain_phase_margin_floor_deg` | linear z-domain loop of GAIN's reset word (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 on the bench's fits, and its floor of 40°, which after `lol` holds near lock (SNIPE design review, DR42); printed, in no row | model |
 
 ## Runs and fits
 
@@ -133,7 +134,7 @@ A set is stored on one DCO and may be reloaded after the ring has drifted with t
 
 ### Lock-time sequence and measurement
 
-The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 158 reference cycles (505 ns) after `locked` rises, which is the 300 ns hold margin and the 64 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
+The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 134 reference cycles (429 ns) after `locked` rises, which is the 300 ns hold margin and the 40 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
 
 The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the request edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the case has no lock time, and a lock later than the limit has none either. A search that ends with `cal_fail` has no lock time. `lock_search_us` is the worst over N = 8, 10 and 15 and their searches, and `lock_reload_us` the worst over the three reloads at each N, and each is printed with its case.
 
@@ -225,11 +226,11 @@ At ss the race offset is −2.29 ps, and the searches at N = 8 and 15 take 0.426
 
 ## Gains in lock
 
-The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. Both were chosen once, at tt: LOCKGAIN from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec), and GAIN with the logic bench. The register page gives the reasons (SNIPE registers, Gains).
+The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. LOCKGAIN was chosen once, at tt, from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec), and GAIN with the lock count from the loop model at tt, ss and ff, confirmed with the lock-time model at the three corners. The register page gives the reasons (SNIPE registers, Gains).
 
 | Word | Pair | Chosen by |
 |---|---|---|
-| GAIN 0x347A | Kp 3/2^4, Ki 7/2^10 | the acquisition pair from the closing restart to the first lock, kept for its pull-in: the linear design at N = 10 and tt (`loop_model.design_gains`, 10 MHz and ζ 1.2), 0x963A, does not pull in the 1% residual that a 32 ps race offset leaves (failure note on the DR3 pull-in) |
+| GAIN 0x1216 | Kp 1/2^2, Ki 1/2^6 | the acquisition pair from the closing restart to the first lock, chosen with the lock count of 40 for the lock times, false locks, the loop bench's settling run and a 40° floor on its linear phase margin (`gain_phase_margin_deg`) |
 | LOCKGAIN 0x141A | Kp 1/2^4, Ki 1/2^10 | the fixed-probe model: the N = 10 bandwidth nearest 10 MHz, peaking under 1.5 dB at every N, among pairs whose scaled terms are whole integrator units at every N |
 
 The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The bench designs no gain at its corner: the run of c703bd0 still printed two linear designs on its own fit as development lines (`proposal`, 3 to 4 s), which no run used, and they have since been taken out.

@@ -10,10 +10,10 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | read/write | 6:4 | set index for store and reload | 0 |
 | | | write 1 | 7 | store (reads 0) | |
 | 1 | RATIO | read/write | 3:0 | N, 8 to 15 (a write outside is refused) | 10 |
-| 2 | GAIN | read/write | 15:12 | Kp mantissa, pair until the first lock | 3 |
-| | | | 11:8 | Kp shift | 4 |
-| | | | 7:4 | Ki mantissa | 7 |
-| | | | 3:0 | Ki shift | 10 |
+| 2 | GAIN | read/write | 15:12 | Kp mantissa, pair until the first lock | 1 |
+| | | | 11:8 | Kp shift | 2 |
+| | | | 7:4 | Ki mantissa | 1 |
+| | | | 3:0 | Ki shift | 6 |
 | 3 | STATUS | read | 0 | locked | 0 |
 | | | read, write 1 to clear | 1 | lol (sticky) | 0 |
 | | | read | 2 | cal_fail, cleared by the next start | 0 |
@@ -24,14 +24,14 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | | 13:7 | fine code in use: the search register during a search, else the integer part of the PI code | 64 |
 | 5 | MANUAL | read/write | 6:0 | band for manual mode | 64 |
 | | | | 13:7 | fine code for manual mode, integer part | 64 |
-| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is the lowest with margin against a false lock (below) | 64 |
+| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is chosen with GAIN's (Gains, Acquisition gear) | 40 |
 | | | | 11:8 | loss-of-lock count, 1 to 15 updates with taps > 2 (clears `locked`) or cycles outside the window (sets `lol`) | 4 |
 | 7 | MANFRAC | read/write | 14:0 | fine code fraction for manual mode (bits 14:10 reach the sigma-delta, 9:0 are guard bits) | 0 |
 | 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN, 0 to 7 (a write outside is refused) | 0 |
 | | | read | 15:8 | filled flag of each set, bit 8 + i for set i | 0 |
 | 9 | SET_CODES | read/write | 6:0 | band of the selected set | 64 |
 | | | | 13:7 | fine code of the selected set | 64 |
-| 10 | SET_GAIN | read/write | 15:0 | GAIN of the selected set | 0x347A |
+| 10 | SET_GAIN | read/write | 15:0 | GAIN of the selected set | 0x1216 |
 | 11 | SET_RATIO | read/write | 3:0 | N of the selected set, 8 to 15 (a write outside is refused) | 10 |
 | 12 | LOCKGAIN | read/write | 15:0 | pair in lock, fields as in GAIN | 0x141A |
 | 13 | SET_LOCKGAIN | read/write | 15:0 | LOCKGAIN of the selected set | 0x141A |
@@ -40,11 +40,11 @@ Addresses 14 and 15 read as zero.
 
 The lock and loss-of-lock counts are compared with ≥, so a LOCKCFG write that lowers a count below a running one ends that count at the next update.
 
-The lock count's reset value, 64, is the lowest with margin against a false lock, a rise of `locked` while the PFD error will still leave ±10 ps: a count has margin when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in any lock run of the model bench at tt, ss and ff. Those runs are the approach just before each lock time, between the ±10 ps window and three taps, and the longest seen is 32 updates at ss (N = 15, reload into the table moved ×1.003, a development run of the lock runs alone), against 22 at ss, 15 at tt and 7 at ff in the clean-clone run of b8bed6b, so in those runs any count above 32 gives none (SNIPE model bench, False locks; model). The lock time does not depend on the count. The first lock also switches the loop to LOCKGAIN, and a count below 61 switches at ff before GAIN's pull-in has ended, which lengthens the loop bench's settling run there (failure note on the loop bench's CPU, attempt 34).
+The lock count's reset value, 40, has margin against a false lock, a rise of `locked` while the PFD error will still leave ±10 ps: a count has margin when it is at least twice the longest run of updates with taps ≤ 2 that ends before a lock time in the lock runs of the lock-time model at tt, ss and ff and in the loop model's pull-ins (Acquisition gear, below). The lock time does not depend on the count, but the first lock switches the loop from GAIN to LOCKGAIN, so the count sets most of the loop bench's settling run, and it is chosen with GAIN.
 
 ## Gains
 
-The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x347A gives Kp = 3/16 and Ki = 7/1024, and LOCKGAIN = 0x141A gives Kp = 1/16 and Ki = 1/1024.
+The register gains are K = mantissa · 2^-shift, in fine LSB per half-step of the TDC reading d. For example GAIN = 0x1216 gives Kp = 1/4 and Ki = 1/64, and LOCKGAIN = 0x141A gives Kp = 1/16 and Ki = 1/1024.
 
 The loop runs GAIN from the closing restart until the first lock of a start, and LOCKGAIN from that lock until `lol` or a new start, exactly while freqdet is in its window mode (`fd_mode`). The first PI update after the edge that sets `locked` uses LOCKGAIN. When the tap rule clears `locked` the loop keeps LOCKGAIN; after `lol` it runs GAIN again, and the next lock returns it to LOCKGAIN. A write to either register takes effect at the next update.
 
@@ -59,7 +59,9 @@ Each gain term is |d| · mantissa · s(N) · 2^-shift / 16, cut toward zero in t
 
 The reset pairs are the product's defaults and give a working loop with no register write. Every bench runs them unchanged at every corner, since a chip has one set of register values.
 
-LOCKGAIN = 0x141A (Kp 1/16, Ki 1/1024) was chosen once, at tt, with the model bench's loop in lock (SNIPE model bench, Bandwidth and peaking): fixed probe of σ/4, the measured TDC staircase and the noise budget's sources, on the fits of a standalone tt run of the bench on commit 8cb83f6. In lock the TDC is nearly a sign detector, so the bandwidth goes about as Kp² over the DCO's noise, and one step of the Kp mantissa moves it by about 30%. Of the pairs whose scaled terms are whole integrator units at every N, with Ki 1/1024, Kp 7/128 gave 8.1 MHz at N = 10, 15/256 gave 9.2 MHz, 1/16 gave 10.4 to 10.8 MHz (two noise draws) and 9/128 gave 13.2 MHz; the pair before, Kp 11/128 and Ki 1/512, gave 20.5 MHz. With Kp 1/16, Ki 1/1024 gave the lower peaking (1.1 dB worst over N, against 1.3 dB for Ki 3/2048), which leaves margin to the 2 dB row at the corners where σ is larger. GAIN = 0x347A (Kp 3/16, Ki 7/1024) was kept as the acquisition pair, chosen at tt for its pull-in: a race offset of 32 ps leaves the fine search about 1% off, and from the closing restart GAIN must pull that in with the TDC saturated. The linear design at N = 10 and tt, 0x963A (Kp 9/64, Ki 3/1024), moves the integrator too slowly for that, and the logic bench's DR3 cases at ±32 ps then never lock (failure note on the DR3 pull-in), while with 0x347A every case of the bench locks. No bench writes either pair: every bench runs these reset words, the same at every corner, but for the loop bench, whose runs start in lock and run LOCKGAIN, written into GAIN as well.
+LOCKGAIN = 0x141A (Kp 1/16, Ki 1/1024) was chosen once, at tt, with the model bench's loop in lock (SNIPE model bench, Bandwidth and peaking): fixed probe of σ/4, the measured TDC staircase and the noise budget's sources, on the fits of a standalone tt run of the bench on commit 8cb83f6. In lock the TDC is nearly a sign detector, so the bandwidth goes about as Kp² over the DCO's noise, and one step of the Kp mantissa moves it by about 30%. Of the pairs whose scaled terms are whole integrator units at every N, with Ki 1/1024, Kp 7/128 gave 8.1 MHz at N = 10, 15/256 gave 9.2 MHz, 1/16 gave 10.4 to 10.8 MHz (two noise draws) and 9/128 gave 13.2 MHz; the pair before, Kp 11/128 and Ki 1/512, gave 20.5 MHz. With Kp 1/16, Ki 1/1024 gave the lower peaking (1.1 dB worst over N, against 1.3 dB for Ki 3/2048), which leaves margin to the 2 dB row at the corners where σ is larger. No bench writes either pair: every bench runs these reset words, the same at every corner, but for the loop bench, whose runs start in lock and run LOCKGAIN, written into GAIN as well.
+
+@@GEAR@@
 
 ## Starts
 

@@ -60,7 +60,7 @@ with clamp to 0 ... 127.0 and K = mantissa·2^-shift·s(N)/16. A late feedback (
 
 The pair is GAIN from the closing restart until the first lock and LOCKGAIN while the window mode is on, that is from the first lock until `lol` or a new start. In lock the error stays within the first taps and the TDC acts nearly as a sign detector, whose gain √(2/π)/σ at a locked error of σ ≈ 1.3 ps is about twice the linear 2/t_tdc, so the pair in lock is lower. The acquisition keeps its own pair for the pull-in after a restart.
 
-s(N) is 10/N in sixteenths (20, 18, 16, 15, 13, 12, 11, 11 at N = 8 to 15), from RATIO, so both pairs give about the same loop gain, and bandwidth, at every ratio. Each term is |d|·mantissa·s(N)·2^-shift/16, cut toward zero in the 15 fraction bits and then given the sign of d, so both signs move the code by the same amount; the cut is exact for shifts up to 11. The reset pairs (GAIN 0x347A, LOCKGAIN 0x141A) give a working loop with no register write (SNIPE registers, Gains, gives the reasons for each).
+s(N) is 10/N in sixteenths (20, 18, 16, 15, 13, 12, 11, 11 at N = 8 to 15), from RATIO, so both pairs give about the same loop gain, and bandwidth, at every ratio. Each term is |d|·mantissa·s(N)·2^-shift/16, cut toward zero in the 15 fraction bits and then given the sign of d, so both signs move the code by the same amount; the cut is exact for shifts up to 11. The reset pairs (GAIN 0x1216, LOCKGAIN 0x141A) give a working loop with no register write (SNIPE registers, Gains, gives the reasons for each).
 
 The top 12 bits of c (7 integer, 5 fraction) are written on every falling edge into one half of a ping-pong buffer, and a toggle names the half just written. The `clk_sd` side synchronises the toggle in two flops and takes the word on the next edge, so each half is held for two reference cycles while it is read. This matters at N = 8, where three `clk_sd` cycles are 1.5 reference cycles. A first-order sigma-delta then adds the carry of its 5-bit accumulator to the integer code, so the mean of `fine` is c to 1/32 LSB. The code that the DCO sees changes 0.5 reference cycle plus two to three `clk_sd` cycles after the edge measured, 4.2 to 5.4 ns at N = 10.
 
@@ -95,7 +95,7 @@ The aim of +150 ps at SS before placement, with the TDC 300 ps after the edge, i
 
 ## Lock and loss of lock
 
-`locked` is set at the 64th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared. Each count is compared with ≥, so a LOCKCFG write that lowers a count below a running one sets `locked`, clears it or sets `lol` at the next update.
+`locked` is set at the 40th consecutive update with taps ≤ 2 and cleared at the fourth consecutive update with taps > 2 (both counts can be changed in LOCKCFG). The first lock of a start also turns on the window mode (`fd_mode` = 1) and the pair in lock, which both stay on when the tap rule clears `locked`. From the second reference edge in window mode, the logic counts consecutive cycles with `fd_in_window` low. The fourth sets the sticky `lol`, clears `locked`, returns freqdet to race mode and the loop to GAIN. A slow drift is caught this way, because the tap rule clears `locked` at about 17 ps while the window still watches up to 40 ps. The loop keeps tracking after `lol`, so a later lock sets `locked` and the window again while `lol` stays set until it is cleared. Each count is compared with ≥, so a LOCKCFG write that lowers a count below a running one sets `locked`, clears it or sets `lol` at the next update.
 
 ## Calibration failure
 
@@ -200,7 +200,7 @@ Run time of the run of 2850127: 6106 s of CPU and about 36 minutes of wall time 
 
 | Bench | Run | What is checked | Result |
 |---|---|---|---|
-| unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 64 and cleared after 4 with the window kept | 92 checks, 0 failed |
+| unit bench (Icarus) | `make -C rtl unit`, and pytest `tests/test_rtl_unit.py` | outputs known from reset, decode of taps 0 to 16 both signs, PI values after 10 + 10 updates, clamps at 0 and 127, sigma-delta mean for fractions 1, 16 and 27 of 32, sequence timing, lock set after 40 (the reset count) and cleared after 4 with the window kept | 92 checks, 0 failed |
 | closed loop (Icarus) | the same | event models of DCO (0.08% of f per LSB), divider, freqdet with its window pair and TDC (5.8 ps taps, 0.3 ns delay); N = 10, 8 and 15, manual presets 3.4 LSB below to 3.6 LSB above the lock code, start offsets ±20 and ±40 ps; lock within 200 cycles and held, window mode, mean code within 0.15 LSB, settled error within two taps | 20 checks, 0 failed; lock 67 to 104 cycles after release (commit 3ca073f) |
 | logic bench (Icarus) | the same, `rtl/tb/snipe_logic_tb.sv` | the cases below, and every PI update of every case, integrator and code, against the pair that `fd_mode` names and s(N); no update takes a TDC reading that has not settled | 1218 checks, 0 failed; 0 unsettled readings taken (commit 43e4e0a) |
 | PI case (Icarus) | the same, `rtl/tb/snipe_pi_tb.sv` | every falling edge against the equations of the PI filter and sigma-delta (below, PI case) | 0 mismatches at 31,300 edges, 0 bins missed (commit 04d60e4) |
@@ -213,14 +213,14 @@ The logic bench closes the loops around event models. The results below are from
 |---|---|---|
 | reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 413 ns, settled error 0.4 to 0.8 ps |
 | pair in lock: LOCKGAIN written to 0x6729 at N = 13, a search, a 130 ps slip, a relock, a new search in lock, then a manual start at N = 9 | read-back; GAIN until the first lock, LOCKGAIN from the update after it, GAIN after `lol` and from a new start, LOCKGAIN after the relock; manual start the same | pass |
-| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock, every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1046 to 1088 ns at ±32 ps |
+| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 40 good updates at lock (the reset count), every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1046 to 1088 ns at ±32 ps |
 | DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 426 ns, cal_fail 106 ns |
 | DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 413 and 502 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
 | DR12 slip: 130 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
-| DR4: a reload 45 fine LSB (about 2%) off the N = 15 target | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 3011 ns |
-| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 3104 ns |
-| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 1 to 8 cycles slipped, lock 1574 to 3664 ns (92% of the time-out, from fine 10) |
+| DR4: a reload 65 fine LSB (about 3%) off the N = 15 target, the set holding the reset pairs | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 1312 ns (commit @@C@@) |
+| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 1315 ns (commit @@C@@) |
+| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 0 to 3 cycles slipped (none from fine 43 on), lock 768 to 2237 ns (56% of the time-out, from fine 13; commit @@C@@) |
 | DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 230 ns |
 | store after a search, then a reload of that set | stored band, fine, ratio, GAIN and LOCKGAIN (written just before the store), lock within 1 µs at the stored N | pass |
 | target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |
@@ -231,7 +231,7 @@ The logic bench closes the loops around event models. The results below are from
 | DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 130 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
 | DR19 window misses: a search at N = 10 with LOCKCFG at its reset value (loss-of-lock count 4); in lock, the window read as a miss one cycle in three for 120 cycles, three cycles in four for 40, then four cycles in a row | through the first two patterns (40 and 30 misses, longest runs 1 and 3) lol low and `locked` and the window kept; `lol` at the edge after the fourth miss in a row, with `locked` and `fd_mode` cleared; relock with `lol` kept | pass, `lol` at the fourth edge after the first of the four misses |
 | DR19 proportional term: every PI update of every case | the code word against clamp(I − Kp·d) from the register words and s(N), beside the integrator | pass, 23559 updates on GAIN and 5351 on LOCKGAIN |
-| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), that reading still unknown at its update's edge and not taken (DR36), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 64 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 669 ns (413 ns with a 10 ps landing), reload lock 483 ns (230 ns) |
+| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), that reading still unknown at its update's edge and not taken (DR36), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 40 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 669 ns (413 ns with a 10 ps landing), reload lock 483 ns (230 ns) |
 | slip beyond the TDC's range in lock: a search at N = 10, then a 300 ps phase step (run last) | no update takes a TDC reading not settled within the 450 ps input delay (`slip_settle_failures`) | known miss (commit 5d6110d, 1224 checks): 1 update takes the unsettled reading, since the reading that changes with fb beyond the range settles after the input delay (failure note on the first reading after a restart; row `logic_slip_settle` open) |
 | DR23 write checks: each checked field (CTRL enable, mode and set, RATIO, the two LOCKCFG counts, SET_INDEX, SET_RATIO) at its lowest and highest legal value, the first illegal value on each side, each bit alone and, where the whole word is compared, every higher bit added to the lowest and to the highest legal value, with the other fields at their lowest and then at their highest legal values and the ignored bits set; a refused CTRL word again with start and store | refused flag set exactly for the illegal words; every register and the four words of every set read back, unchanged after a refused write, changed only as written after a taken one | pass, 160 writes |
 | DR23 reload of an empty set: for each set, a reset with every other set written and a full set selected; a reload of the empty set, the same with store and the ignored bits set, a start without enable, then a reload of a full set | both reloads of the empty set refused with every register unchanged, the write without enable taken with no start, the full set's reload taken | pass |
