@@ -590,3 +590,15 @@ def test_staircase_gain_of_a_sign_detector_and_a_fine_staircase():
     step = 0.5e-12
     even = lock_model.Staircase(0.0, step * np.arange(1, 17), -step * np.arange(1, 17), {})
     assert lock_model.equivalent_step(even, 2e-12) == pytest.approx(step, rel=0.02)
+
+
+def test_bench_prints_gain_phase_margin_with_its_floor():
+    # the bench's call on a fit of its own shape: every N at one fine step, the TDC's mean step
+    fit = {"dco": {n: {"t_fine": 240e-15} for n in bench.RATIOS}, "t_tdc": 5.56e-12}
+    margin, n = loop_model.gain_phase_margin({k: fit["dco"][k]["t_fine"] for k in bench.RATIOS},
+                                             fit["t_tdc"], bench.todays_gains())
+    assert loop_model.GAIN_MARGIN_FLOOR == 40.0
+    assert 40.0 <= margin < 50.0 and n == 8
+    text = (ROOT / "benches" / "model.py").read_text()
+    assert 'print(f"gain_phase_margin_deg = {margin:.1f}' in text
+    assert 'print(f"gain_phase_margin_floor_deg = {loop_model.GAIN_MARGIN_FLOOR:.0f}")' in text

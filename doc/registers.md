@@ -24,7 +24,7 @@ The register block of `snipe_ctrl` is a 16-bit synchronous bus in the reference 
 | | | | 13:7 | fine code in use: the search register during a search, else the integer part of the PI code | 64 |
 | 5 | MANUAL | read/write | 6:0 | band for manual mode | 64 |
 | | | | 13:7 | fine code for manual mode, integer part | 64 |
-| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is chosen with GAIN's (Gains, Acquisition gear) | 40 |
+| 6 | LOCKCFG | read/write | 7:0 | lock count, 1 to 255 updates with taps ≤ 2; the reset value is chosen with GAIN's reset word (Gains, Acquisition gear) | 40 |
 | | | | 11:8 | loss-of-lock count, 1 to 15 updates with taps > 2 (clears `locked`) or cycles outside the window (sets `lol`) | 4 |
 | 7 | MANFRAC | read/write | 14:0 | fine code fraction for manual mode (bits 14:10 reach the sigma-delta, 9:0 are guard bits) | 0 |
 | 8 | SET_INDEX | read/write | 2:0 | code set shown by SET_CODES, SET_GAIN, SET_RATIO and SET_LOCKGAIN, 0 to 7 (a write outside is refused) | 0 |
@@ -61,7 +61,39 @@ The reset pairs are the product's defaults and give a working loop with no regis
 
 LOCKGAIN = 0x141A (Kp 1/16, Ki 1/1024) was chosen once, at tt, with the model bench's loop in lock (SNIPE model bench, Bandwidth and peaking): fixed probe of σ/4, the measured TDC staircase and the noise budget's sources, on the fits of a standalone tt run of the bench on commit 8cb83f6. In lock the TDC is nearly a sign detector, so the bandwidth goes about as Kp² over the DCO's noise, and one step of the Kp mantissa moves it by about 30%. Of the pairs whose scaled terms are whole integrator units at every N, with Ki 1/1024, Kp 7/128 gave 8.1 MHz at N = 10, 15/256 gave 9.2 MHz, 1/16 gave 10.4 to 10.8 MHz (two noise draws) and 9/128 gave 13.2 MHz; the pair before, Kp 11/128 and Ki 1/512, gave 20.5 MHz. With Kp 1/16, Ki 1/1024 gave the lower peaking (1.1 dB worst over N, against 1.3 dB for Ki 3/2048), which leaves margin to the 2 dB row at the corners where σ is larger. No bench writes either pair: every bench runs these reset words, the same at every corner, but for the loop bench, whose runs start in lock and run LOCKGAIN, written into GAIN as well.
 
-@@GEAR@@
+### Acquisition gear
+
+GAIN = 0x1216 (Kp 1/4, Ki 1/64) and the lock count of 40 are chosen together (SNIPE design review, DR42). GAIN pulls the loop in from the restart offset, at first with the TDC saturated, and it must leave the integrator settled, in its limit cycle, by the time the lock rule switches the loop to LOCKGAIN, since inside the first tap LOCKGAIN moves the integrator by Ki an update only. After `lol` the loop runs GAIN near lock, so GAIN keeps a floor on its linear phase margin. The pair meets every rule of the choice:
+
+| Rule | Bound | GAIN 0x1216, count 40 | Source |
+|---|---|---|---|
+| worst lock time with both searches, tt, ss, ff | ≤ 0.40 µs | 0.355, 0.352, 0.378 µs | lock-time model |
+| worst lock time from a stored set, tt, ss, ff | ≤ 0.25 µs | 0.182, 0.163, 0.234 µs | lock-time model |
+| false locks; longest run of updates with taps ≤ 2 before a lock time, tt, ss, ff | 0; at most half the count | 0; 5, 12, 3 | lock-time model |
+| false locks; longest such run in the loop model's pull-ins | 0; at most half the count | 0; 12 | loop model (grid) |
+| GAIN's linear phase margin, worst over N = 8 to 15 and the three fits | about 40° | 42.2° | loop model (grid) |
+| the loop bench's settling run as the bench plans it, tt, ss, ff | about 70 cycles | 76, 72, 76 | loop model (grid) |
+
+The grid below is the output of `scripts/gain_grid.py`, which generates it (352 s of CPU), over twelve GAIN words and four counts, with LOCKGAIN at 0x141A. It runs the reference-cycle loop model (SNIPE closed loop, Model) on the loop bench's block fits of the clean-clone run of b8bed6b, equal to those of the run of 76b0554: t_fine 238.3, 406.4 and 140.6 fs and t_tdc 5.69, 7.78 and 4.60 ps at tt, ss and ff. Each cell gives the loop bench's first settling run at tt/ss/ff as the bench plans it (its own functions: `settling_start`, `lock_settling` and `first_length`, N = 10, the 40 ps start with its ±5 ps spread; a dash where the model does not settle within 200 cycles), then the worst pull-in (cycles until the error stays within ±10 ps, over N = 8, 10 and 15, the three fits, starts of ±300 ps and presets −0.5, 0 and +0.5 LSB from the settled word, the first update held), then the longest run of updates with taps ≤ 2 before that, and the false locks among those 54 pull-ins. The phase margin is that of the linear z-domain loop (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 and the three fits. A cell marked (met) has a margin of at least 40°, no false lock, a count at least twice its longest run and every settling run within 80 cycles; of those the chosen one, in bold, has the shortest pull-in. All are model figures.
+
+| GAIN | Kp, Ki | PM worst (°) | count 32 | count 40 | count 48 | count 64 |
+|---|---|---|---|---|---|---|
+| 0x347A | 3/16, 7/1024 | 53.9 | 68/68/-; 101; 65, 8 false | 76/72/196; 80; 22 | 84/80/144; 80; 22 | 100/100/104; 80; 22 |
+| 0x3438 | 3/16, 3/256 | 46.9 | 72/68/160; 61; 10 | 76/72/76; 61; 10 (met) | 84/80/108; 61; 10 | 100/100/100; 61; 10 |
+| 0x3416 | 3/16, 1/64 | 41.9 | 68/64/156; 73; 22 | 76/76/-; 73; 22 | 80/80/84; 73; 22 | 100/96/100; 73; 22 |
+| 0x3437 | 3/16, 3/128 | 32.8 | 68/64/188; 83; 17 | 76/72/-; 83; 17 | 84/80/100; 83; 17 | 100/96/120; 83; 17 |
+| 0x127A | 1/4, 7/1024 | 50.0 | 68/64/68; 158; 118, 38 false | 76/72/76; 158; 126, 36 false | 84/80/84; 154; 124, 36 false | 100/96/100; 80; 34 |
+| 0x1238 | 1/4, 3/256 | 45.6 | 68/64/204; 104; 77, 4 false | 76/72/128; 61; 18 | 84/80/84; 61; 18 | 100/96/100; 61; 18 |
+| 0x1216 | 1/4, 1/64 | 42.2 | 64/64/180; 52; 12 | **76/72/76; 52; 12** | 80/80/84; 52; 12 | 96/96/100; 52; 12 |
+| 0x1237 | 1/4, 3/128 | 35.9 | 64/64/136; 52; 11 | 72/72/84; 52; 11 | 80/80/96; 52; 11 | 96/96/100; 52; 11 |
+| 0x547A | 5/16, 7/1024 | 43.8 | 64/64/72; 190; 113, 54 false | 72/72/80; 187; 126, 54 false | 80/84/84; 189; 135, 54 false | 96/96/100; 173; 147, 32 false |
+| 0x5438 | 5/16, 3/256 | 40.8 | 64/64/160; 146; 119, 36 false | 72/72/104; 139; 120, 28 false | 80/80/92; 132; 115, 10 false | 96/96/100; 61; 27 |
+| 0x5416 | 5/16, 1/64 | 38.5 | 64/64/196; 123; 105, 18 false | 72/72/80; 52; 24 | 80/80/84; 52; 24 | 96/96/100; 52; 24 |
+| 0x5437 | 5/16, 3/128 | 33.9 | 64/64/68; 42; 15 | 72/72/76; 42; 15 | 80/80/84; 42; 15 | 96/96/100; 42; 15 |
+
+The landscape is irregular at ff, the corner with the smallest fine step: there a switch to LOCKGAIN before GAIN has settled the integrator leaves it walking back at 1/1024 LSB an update, so a count of 32 plans 180 cycles with 0x1216 and 0x347A plans 196 at a count of 40. Words with Ki 7/1024 and a Kp of 1/4 or more lock falsely at the lower counts: their proportional path holds the error in the first taps while the integrator is still short of the frequency, and the error leaves them again. The word before, 0x347A at a count of 64, is the grid's first line: a margin of 53.9°, a pull-in of 80 cycles and settling runs of 100 to 104.
+
+The lock times come from the lock-time model alone, `model/lock_time.py --corner C --race-offset-ps X` with `--jobs 3` at tt and ss and `--jobs 2` at ff, one corner after another, on the tree of commit ce7d51c (the words and counts as above), with its own block fits at the corner and the race offsets of the model bench (+0.59, −2.29 and +2.29 ps; SNIPE model bench, Lock time): at N = 8, 10 and 15 a search, the reload of the stored set into the table as stored and moved ×1.003 and ×0.997, and at N = 8 and 15 a second search with the other sign of the offset. All 14 phases at each corner locked with `cal_fail` and `lol` low. These are model figures on transistor fits; the runs took 546, 523 and 657 s of CPU at tt, ss and ff. In the logic bench with these words every search at reset and every DR3 case locks (336 ns at every N, 413 to 634 ns for DR3), and the DR4 reloads, 65 codes off, still slip two cycles (SNIPE snipe_ctrl datasheet, Verification). The linear design at N = 10 and tt, 0x963A (Kp 9/64, Ki 3/1024), pulls in too slowly for the DR3 cases at ±32 ps (failure note on the DR3 pull-in).
 
 ## Starts
 

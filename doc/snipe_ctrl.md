@@ -218,9 +218,9 @@ The logic bench closes the loops around event models. The results below are from
 | DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 413 and 502 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
 | DR12 slip: 130 ps phase step in lock, LOCKCFG at 6 misses and 32 updates | lol at the sixth miss, relock after 32 good updates, lol cleared by a write | pass |
-| DR4: a reload 65 fine LSB (about 3%) off the N = 15 target, the set holding the reset pairs | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 1312 ns (commit @@C@@) |
-| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 1315 ns (commit @@C@@) |
-| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 0 to 3 cycles slipped (none from fine 43 on), lock 768 to 2237 ns (56% of the time-out, from fine 13; commit @@C@@) |
+| DR4: a reload 65 fine LSB (about 3%) off the N = 15 target, the set holding the reset pairs | at least one cycle slipped in the pull-in, lock with cal_fail low, then lol low and the window on | pass, two cycles slipped, lock 1312 ns (commit 9f1b0fe) |
+| DR4, restart offset: the same reload | the same | pass, two cycles slipped, lock 1315 ns (commit 9f1b0fe) |
+| DR4 margin, restart offset: the same reload from every third fine code from 10 to 52 (33 to 75 LSB, 1.5 to 3.5% off) | lock with cal_fail and lol low | pass, 0 to 3 cycles slipped (none from fine 43 on), lock 768 to 2237 ns (56% of the time-out, from fine 13; commit 9f1b0fe) |
 | DR13: all eight sets written through SET_INDEX and the data registers (eight different GAIN and LOCKGAIN words), read back in reverse order, and reloaded against their own tables (N = 8 to 15) | read-back, lock within 1 µs, band, N, GAIN and LOCKGAIN from the set, every update at the set's pairs and s(N), one arm and no race | pass, lock 230 ns |
 | store after a search, then a reload of that set | stored band, fine, ratio, GAIN and LOCKGAIN (written just before the store), lock within 1 µs at the stored N | pass |
 | target 10% above band 0 at N = 15, then a search in range | cal_fail within 1 µs, locked, lol, busy and the PFD low, every register but CTRL, STATUS and CODES unchanged; the next search locks | pass, cal_fail 106 ns |

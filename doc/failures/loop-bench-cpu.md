@@ -153,3 +153,7 @@ At ff the loop's gain is the lowest (the smallest fine step), and an early switc
 33. The transistor run as two runs side by side from the same restart fit: the 10 held cycles alone, and a run that steps the reference after one held cycle and answers over 10, with its held line taken from the first run, whose cycles it repeats up to the step. The longer of the two is 11 compared cycles against 20, so the transistor branch's chain would fall to about 0.6 of today's, but the two runs together simulate 82 ns against 71 ns, 15% more CPU. On the machine of the run of 7dbe534 the spec stage was bound by the CPU over the cores (52,300 s, 6540 s over eight cores) and not by the longest chain (ff, 5628 s), so the split would lengthen the stage. Not made.
 
 34. A lower lock count, chosen against the false-lock case of the model bench's lock runs (SNIPE model bench, Lock time). The longest run of updates with taps ≤ 2 that ends before a lock time was 15 at tt (the model bench at commit 17d1675, count 64, its lock decks read again with the TDC staircase on the held error, whose tap rule set `locked` where the logic did in all 14 phases; 17 in the lock runs alone at commit 806da0f, count 64), 32 at ss and 7 at ff (the lock runs alone, `model/lock_time.py --jobs 1` at commit 33e9036 with the count at 61 and the race offsets of the model bench, −2.29 and +2.29 ps: no false lock, lock times 0.422 and 0.253 µs at ss, 0.474 and 0.358 µs at ff, 1119 and 1299 s of CPU, 31.9 and 37.0 yardstick units). With twice that run as the margin the lowest count is 64 at ss. The settling run does not follow the count down either (loop model alone, fits of attempt 32, first reading −33, the bench's start spread; planned cycles at tt, ss and ff): 104, 100, 104 at 64; 100, 96, 104 at 61; 100, 96, 100 at 60, but 108 at ff with the fine step 5% below the fit; 96, 92, 120 at 56; 88, 84, 188 at 48; 80, 76, 204 at 40; 72, 68 and no settled window within 200 cycles at ff at 32. At ff GAIN's pull-in leaves the error inside the first tap (about −4.5 ps against a 4.6 ps step) with the integrator some 0.3 LSB off until about cycle 74, and a switch to LOCKGAIN before that walks it back at 1/1024 LSB an update (attempt 32, DR22), so 61 is the lowest count that keeps the ff run at its length. Not made: the count stays at 64, and the 60% of each settling run that DR39 puts on the count is not to be had from it.
+
+## The acquisition gear
+
+35. GAIN's reset word and the lock count designed together (SNIPE design review, DR42), in place of a count alone (attempt 34): the loop model over twelve GAIN words and four counts (`scripts/gain_grid.py`, 352 s of CPU, on the same fits as attempts 32 and 33, no ngspice run; SNIPE registers, Acquisition gear) gave GAIN 0x1216 (Kp 1/2^2, Ki 1/2^6) at a count of 40, with planned settling runs of 76, 72 and 76 cycles at tt, ss and ff against 100, 100 and 104 for 0x347A at 64, a worst pull-in of 52 cycles against 80 and a linear phase margin of 42.2° against 53.9° (model). The lock-time model alone on commit ce7d51c (`model/lock_time.py`, the model bench's race offsets) gave worst search locks of 0.355, 0.352 and 0.378 µs, worst reloads of 0.182, 0.163 and 0.234 µs, no false lock and longest pre-lock runs of 5, 12 and 3 updates, in 546, 523 and 657 s of CPU. Made: the RTL, the loop and lock-time models and the benches run these reset words. The loop bench did not run on it here, so its settling runs, `locked` cycles and CPU on these words are still to be measured.
