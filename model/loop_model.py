@@ -110,7 +110,8 @@ def phase_margin(t_fine, t_tdc, n, kp, ki):
     low, high = omega[cross[0]], omega[cross[0] + 1]
     for _ in range(60):
         mid = math.sqrt(low * high)
-        low, high = (mid, high) if abs(open_loop(mid, t_fine, t_tdc, n, kp, ki)) >= 1 else (low, mid)
+        over = abs(open_loop(mid, t_fine, t_tdc, n, kp, ki)) >= 1
+        low, high = (mid, high) if over else (low, mid)
     angle = math.degrees(np.angle(open_loop(low, t_fine, t_tdc, n, kp, ki)))
     return 180 + angle
 

@@ -454,7 +454,8 @@ def test_gain_phase_margin_takes_the_worst_ratio_in_either_order():
     low = model.gain_phase_margin({15: 480e-15}, 5.7e-12, model.GAIN_RESET)
     assert low[1] == 15
     assert model.gain_phase_margin(t_fines, 5.7e-12, model.GAIN_RESET) == low
-    assert model.gain_phase_margin(dict(reversed(t_fines.items())), 5.7e-12, model.GAIN_RESET) == low
+    backwards = dict(reversed(t_fines.items()))
+    assert model.gain_phase_margin(backwards, 5.7e-12, model.GAIN_RESET) == low
     assert low[0] < model.gain_phase_margin({8: 240e-15}, 5.7e-12, model.GAIN_RESET)[0]
 
 
