@@ -211,9 +211,9 @@ The logic bench closes the loops around event models. The results below are from
 
 | Case | Checked | Result |
 |---|---|---|
-| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 413 ns, settled error 0.4 to 0.8 ps |
+| reset gains at N = 8 to 15: GAIN and LOCKGAIN at reset, every SET_LOCKGAIN at reset, a search at each N with no gain written | lock within 2 µs, settled error within 10 ps, updates with GAIN before lock and LOCKGAIN after, every update at its pair and s(N) | pass, lock 336 ns at every N, settled error 0.3 to 1.4 ps (commit 9f1b0fe) |
 | pair in lock: LOCKGAIN written to 0x6729 at N = 13, a search, a 130 ps slip, a relock, a new search in lock, then a manual start at N = 9 | read-back; GAIN until the first lock, LOCKGAIN from the update after it, GAIN after `lol` and from a new start, LOCKGAIN after the relock; manual start the same | pass |
-| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 40 good updates at lock (the reset count), every trial settled | all pass, lock 560 to 576 ns at ±8 ps and 1046 to 1088 ns at ±32 ps |
+| DR3: band 40's top at 0, ±0.1, ±0.2, ±0.25% from the N = 10 target, detector offsets ±8 and ±32 ps (28 cases) | lock within 2 µs, cal_fail and lol low, settled error within 10 ps, 40 good updates at lock (the reset count), every trial settled | all pass, lock 413 to 426 ns at ±8 ps and 618 to 634 ns at ±32 ps, settled error 0.4 to 2.0 ps (commit 9f1b0fe) |
 | DR7: band 0's top 1% above and below the N = 15 target, band 127's bottom 1% below and above the N = 8 target | the two reachable ones lock at band 0 and 127 after 15 races, the others set cal_fail within 110 ns with the PFD off | pass, lock 426 ns, cal_fail 106 ns |
 | DR10: targets at fine 85.3 and (after a band step over a 4.25% coarse step) 42.4, N = 8, 10 and 15 | searched band and fine exact, 14 and 21 races, every trial settled | pass, lock 413 and 502 ns |
 | DR12 drift: table ramped so that the code pins at 127 and the phase drifts 1 ps a cycle | lol low until the code pins, the window kept after the tap rule clears locked, lol set at the fourth miss, relock with lol kept until written 1 | pass |
@@ -231,7 +231,7 @@ The logic bench closes the loops around event models. The results below are from
 | DR19 lowered counts: a reload at N = 10 with LOCKCFG 0x0F40, lowered to 0x0F14 at 42 good updates; then a 130 ps slip, LOCKCFG lowered to 0x0414 at 10 misses | lock at the edge after the write (43 good updates), `lol` at the edge after the write (11 misses), relock after 20 good updates | pass |
 | DR19 window misses: a search at N = 10 with LOCKCFG at its reset value (loss-of-lock count 4); in lock, the window read as a miss one cycle in three for 120 cycles, three cycles in four for 40, then four cycles in a row | through the first two patterns (40 and 30 misses, longest runs 1 and 3) lol low and `locked` and the window kept; `lol` at the edge after the fourth miss in a row, with `locked` and `fd_mode` cleared; relock with `lol` kept | pass, `lol` at the fourth edge after the first of the four misses |
 | DR19 proportional term: every PI update of every case | the code word against clamp(I − Kp·d) from the register words and s(N), beside the integrator | pass, 23559 updates on GAIN and 5351 on LOCKGAIN |
-| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), that reading still unknown at its update's edge and not taken (DR36), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 40 good updates at lock | pass, first compared error 347.4 and 347.3 ps; search lock 669 ns (413 ns with a 10 ps landing), reload lock 483 ns (230 ns) |
+| DR19 restart offset: a search at N = 10 (target at band 45, fine 70.4), and a reload at N = 10 of band 40 and fine 70 with the reset pairs and the target at fine 70.5 | first compared error beyond the TDC's 16 taps (within 2 ps of the offset for the reload), that reading still unknown at its update's edge and not taken (DR36), lock within 2 µs and 1 µs, cal_fail and lol low, settled error within 10 ps, 40 good updates at lock | pass, first compared error 347.4 and 347.5 ps; search lock 502 ns (336 ns with a 10 ps landing), reload lock 320 ns (commit 9f1b0fe) |
 | slip beyond the TDC's range in lock: a search at N = 10, then a 300 ps phase step (run last) | no update takes a TDC reading not settled within the 450 ps input delay (`slip_settle_failures`) | known miss (commit 5d6110d, 1224 checks): 1 update takes the unsettled reading, since the reading that changes with fb beyond the range settles after the input delay (failure note on the first reading after a restart; row `logic_slip_settle` open) |
 | DR23 write checks: each checked field (CTRL enable, mode and set, RATIO, the two LOCKCFG counts, SET_INDEX, SET_RATIO) at its lowest and highest legal value, the first illegal value on each side, each bit alone and, where the whole word is compared, every higher bit added to the lowest and to the highest legal value, with the other fields at their lowest and then at their highest legal values and the ignored bits set; a refused CTRL word again with start and store | refused flag set exactly for the illegal words; every register and the four words of every set read back, unchanged after a refused write, changed only as written after a taken one | pass, 160 writes |
 | DR23 reload of an empty set: for each set, a reset with every other set written and a full set selected; a reload of the empty set, the same with store and the ignored bits set, a start without enable, then a reload of a full set | both reloads of the empty set refused with every register unchanged, the write without enable taken with no start, the full set's reload taken | pass |
