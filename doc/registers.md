@@ -93,7 +93,16 @@ The grid below is the output of `scripts/gain_grid.py`, which generates it (352 
 
 The landscape is irregular at ff, the corner with the smallest fine step: there a switch to LOCKGAIN before GAIN has settled the integrator leaves it walking back at 1/1024 LSB an update, so a count of 32 plans 180 cycles with 0x1216 and 0x347A plans 196 at a count of 40. Words with Ki 7/1024 and a Kp of 1/4 or more lock falsely at the lower counts: their proportional path holds the error in the first taps while the integrator is still short of the frequency, and the error leaves them again. The word before, 0x347A at a count of 64, is the grid's first line: a margin of 53.9°, a pull-in of 80 cycles and settling runs of 100 to 104.
 
-The lock times come from the lock-time model alone, `model/lock_time.py --corner C --race-offset-ps X` with `--jobs 3` at tt and ss and `--jobs 2` at ff, one corner after another, on the tree of commit ce7d51c (the words and counts as above), with its own block fits at the corner and the race offsets of the model bench (+0.59, −2.29 and +2.29 ps; SNIPE model bench, Lock time): at N = 8, 10 and 15 a search, the reload of the stored set into the table as stored and moved ×1.003 and ×0.997, and at N = 8 and 15 a second search with the other sign of the offset. All 14 phases at each corner locked with `cal_fail` and `lol` low. These are model figures on transistor fits; the runs took 546, 523 and 657 s of CPU at tt, ss and ff. The model bench at tt (`signoff sim signoff/snipe.toml model --corner tt` on commit b6b22a6, 1201 s of CPU) gave with its own fits worst lock times of 0.352 and 0.182 µs, no false lock, a longest pre-lock run of 6 updates and `gain_phase_margin_deg` 45.7 (N = 8), and met every row; ss and ff have not run it. In the logic bench with these words every search at reset and every DR3 case locks (336 ns at every N, 413 to 634 ns for DR3), and the DR4 reloads, 65 codes off, still slip two cycles (SNIPE snipe_ctrl datasheet, Verification). The linear design at N = 10 and tt, 0x963A (Kp 9/64, Ki 3/1024), pulls in too slowly for the DR3 cases at ±32 ps (failure note on the DR3 pull-in).
+The lock times come from the lock-time model alone, `model/lock_time.py --corner C --race-offset-ps X` with `--jobs 3` at tt and ss and `--jobs 2` at ff, one corner after another, on the tree of commit ce7d51c (the words and counts as above), with its own block fits at the corner and the race offsets of the model bench (+0.59, −2.29 and +2.29 ps; SNIPE model bench, Lock time): at N = 8, 10 and 15 a search, the reload of the stored set into the table as stored and moved ×1.003 and ×0.997, and at N = 8 and 15 a second search with the other sign of the offset. All 14 phases at each corner locked with `cal_fail` and `lol` low. These are model figures on transistor fits; the runs took 546, 523 and 657 s of CPU at tt, ss and ff. The model bench (`signoff sim signoff/snipe.toml model --corner C`, tt on commit b6b22a6, ss and ff on f760150, one corner after another) gave with its own fits:
+
+| Model bench | tt | ss | ff |
+|---|---|---|---|
+| `lock_search_us`, `lock_reload_us` | 0.352, 0.182 | 0.346, 0.163 | 0.384, 0.230 |
+| `false_locks`, `pre_lock_run` | 0, 6 | 0, 11 | 0, 3 |
+| `gain_phase_margin_deg` (worst N), floor 40 | 45.7 (8) | 41.3 (8) | 48.5 (8) |
+| `cpu_s` | 1201 | 1141 | 1260 |
+
+Every row of the bench was met at its corner but `bandwidth_typical` at ff (7.57 MHz), a row of tt alone, which LOCKGAIN sets and these words do not change. In the logic bench with these words every search at reset and every DR3 case locks (336 ns at every N, 413 to 634 ns for DR3), and the DR4 reloads, 65 codes off, still slip two cycles (SNIPE snipe_ctrl datasheet, Verification). The linear design at N = 10 and tt, 0x963A (Kp 9/64, Ki 3/1024), pulls in too slowly for the DR3 cases at ±32 ps (failure note on the DR3 pull-in).
 
 ## Starts
 
