@@ -570,7 +570,7 @@ def test_bench_pair_in_lock_is_the_rtl_reset():
     reset = re.search(r"LOCKGAIN_RESET = 16'h([0-9a-f_]+);", text)[1].replace("_", "")
     assert int(reset, 16) == loop_model.register_word(bench.lock_gains()) == 0x141A
     acquisition = re.search(r" GAIN_RESET\s+= 16'h([0-9a-f_]+);", text)[1].replace("_", "")
-    assert int(acquisition, 16) == loop_model.register_word(loop_model.GAIN_RESET) == 0x347A
+    assert int(acquisition, 16) == loop_model.register_word(loop_model.GAIN_RESET) == 0x1216
     scale_of = re.search(r"function automatic logic \[4:0\] scale_of.*?endfunction", text, re.S)[0]
     table = dict((int(n), int(v)) for n, v in re.findall(r"4'd(\d+):\s+return 5'd(\d+);", scale_of))
     table.setdefault(10, int(re.search(r"default:\s+return 5'd(\d+);", scale_of)[1]))
@@ -590,3 +590,15 @@ def test_staircase_gain_of_a_sign_detector_and_a_fine_staircase():
     step = 0.5e-12
     even = lock_model.Staircase(0.0, step * np.arange(1, 17), -step * np.arange(1, 17), {})
     assert lock_model.equivalent_step(even, 2e-12) == pytest.approx(step, rel=0.02)
+
+
+def test_bench_prints_gain_phase_margin_with_its_floor():
+    # the bench's call on a fit of its own shape: every N at one fine step, the TDC's mean step
+    fit = {"dco": {n: {"t_fine": 240e-15} for n in bench.RATIOS}, "t_tdc": 5.56e-12}
+    margin, n = loop_model.gain_phase_margin({k: fit["dco"][k]["t_fine"] for k in bench.RATIOS},
+                                             fit["t_tdc"], bench.todays_gains())
+    assert loop_model.GAIN_MARGIN_FLOOR == 40.0
+    assert 40.0 <= margin < 50.0 and n == 8
+    text = (ROOT / "benches" / "model.py").read_text()
+    assert 'print(f"gain_phase_margin_deg = {margin:.1f}' in text
+    assert 'print(f"gain_phase_margin_floor_deg = {loop_model.GAIN_MARGIN_FLOOR:.0f}")' in text

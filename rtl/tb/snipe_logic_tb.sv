@@ -46,7 +46,7 @@ module snipe_logic_tb;
   logic [15:0] reg_rdata;
 
   // LOCKCFG at reset: loss-of-lock count 4, lock count LOCK_COUNT
-  localparam int          LOCK_COUNT    = 64;
+  localparam int          LOCK_COUNT    = 40;
   localparam logic [15:0] LOCKCFG_RESET = 16'h0400 | 16'(LOCK_COUNT);
 
   snipe_ctrl dut (
@@ -282,7 +282,7 @@ module snipe_logic_tb;
   // PI check: every update, integrator and code, against the pair that fd_mode names, scaled by
   // 10/N in sixteenths
   // snipe_ctrl's reset words
-  localparam logic [15:0] GAIN_AT_RESET = 16'h347a, LOCKGAIN_AT_RESET = 16'h141a;
+  localparam logic [15:0] GAIN_AT_RESET = 16'h1216, LOCKGAIN_AT_RESET = 16'h141a;
   logic [15:0] gain_word = GAIN_AT_RESET, lock_word = LOCKGAIN_AT_RESET;
   int          acq_updates = 0, lock_updates = 0, pi_mismatches = 0, code_mismatches = 0;
 
@@ -946,15 +946,18 @@ module snipe_logic_tb;
       expect_true("settled error within 10 ps", worst_ps < 10.0);
     end
 
-    // DR4: a reload 2% off the target at N = 15 slips cycles before it locks
+    // DR4: a reload 3% off the target at N = 15 with the reset words slips cycles before it
+    // locks (none from 42 codes off or fewer with the restart offset)
     reset_model();
     case_name = "DR4 slipping start at N = 15";
     t_top = top_for(15, 50, 85.0);
     write_reg(SET_INDEX, 16'd4);
-    write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
+    write_reg(SET_CODES, {2'b0, 7'd20, 7'd50});
+    write_reg(SET_GAIN, GAIN_AT_RESET);
     write_reg(SET_RATIO, 16'd15);
-    gain_word = gains[4];
-    lock_word = lock_gains[4];
+    write_reg(SET_LOCKGAIN, LOCKGAIN_AT_RESET);
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
     start_and_watch(go_reload(4), 4000.0);
     $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
     expect_true("slips", fb_count - ref_count >= 1);
@@ -1275,12 +1278,12 @@ module snipe_logic_tb;
     restart_late = RESTART_OFFSET - FIRST;
     t_top = top_for(15, 50, 85.0);
     write_reg(SET_INDEX, 16'd4);
-    write_reg(SET_CODES, {2'b0, 7'd40, 7'd50});
-    write_reg(SET_GAIN, gains[4]);
+    write_reg(SET_CODES, {2'b0, 7'd20, 7'd50});
+    write_reg(SET_GAIN, GAIN_AT_RESET);
     write_reg(SET_RATIO, 16'd15);
-    write_reg(SET_LOCKGAIN, lock_gains[4]);
-    gain_word = gains[4];
-    lock_word = lock_gains[4];
+    write_reg(SET_LOCKGAIN, LOCKGAIN_AT_RESET);
+    gain_word = GAIN_AT_RESET;
+    lock_word = LOCKGAIN_AT_RESET;
     start_and_watch(go_reload(4), 4000.0);
     $display("%s: %0d cycles slipped, lock %.0f ns", case_name, fb_count - ref_count, lock_ns);
     expect_true("slips", fb_count - ref_count >= 1);

@@ -12,6 +12,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 | `jitter_rms_ps` | noise budget's sources through the model's transfer at N = 15, 10 kHz to 100 MHz | estimate |
 | `bw_linear_mhz`, `peaking_linear_db`, `jitter_linear_ps` | linear z-domain loop with the TDC's mean step, printed beside | model, estimate |
 | `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model, without the probe | model |
+| `gain_phase_margin_deg`, `gain_phase_margin_floor_deg` | linear z-domain loop of GAIN's reset word (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 on the bench's fits, and its floor of 40°, which after `lol` holds near lock (SNIPE design review, DR42); printed, in no row | model |
 
 ## Runs and fits
 
@@ -45,7 +46,7 @@ The bench writes three plots into its run folder at its corner, each with a foot
 
 Each DCO segment lasts 4.5 slow periods, 1.6 × (100 ps + 5 ps × band), which is longer than the ring's period at ss. Its period is read from the ph0 rising edges after 1.5 slow periods of settling, on trap with a 4 ps step limit and KLU. After a switch between two bands the period is still off by about 0.1 ps in the first periods and by 10 to 30 fs after 1.5 slow periods. A window of 3 slow periods holds at least three edges at ss, where a slow period is about 1.1 periods at N = 8's band (DCO, the dco bench's ss codes). The staircase's 20 offsets within ±9.5 ps read the sign threshold and the first code edge on each side to 1 ps at every corner. At 14 and 18 ps the staircase reads the next edges on the 4 ps grid of the earlier 64-offset sweep. The four offsets beyond give the mean step, and the last one lies inside the tt range. Edges beyond 18 ps are read on that coarser grid, which the model's readings in lock (σ about 1.3 ps at tt) do not reach. The run ends 50 ps after its last reading.
 
-A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the logic's two pairs as it runs them (SNIPE registers, Gains), each scaled by s(N)/16, 10/N in sixteenths. Bandwidth, peaking, σ and the jitter take the pair in lock, LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which no bench writes. The lock runs write no gain: they run GAIN at its reset value 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN from it, as the RTL inside them switches. The words are the same at every corner, and the bench prints them. The model takes only pairs whose scaled terms are whole integrator units, where the RTL's cut toward zero is exact. The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.
+A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the logic's two pairs as it runs them (SNIPE registers, Gains), each scaled by s(N)/16, 10/N in sixteenths. Bandwidth, peaking, σ and the jitter take the pair in lock, LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which no bench writes. The lock runs write no gain: they run GAIN at its reset value 0x1216 (Kp 1/2^2, Ki 1/2^6) until the first lock and LOCKGAIN from it, as the RTL inside them switches. The words are the same at every corner, and the bench prints them. The model takes only pairs whose scaled terms are whole integrator units, where the RTL's cut toward zero is exact. The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.
 
 ## Model
 
@@ -133,7 +134,7 @@ A set is stored on one DCO and may be reloaded after the ring has drifted with t
 
 ### Lock-time sequence and measurement
 
-The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 158 reference cycles (505 ns) after `locked` rises, which is the 300 ns hold margin and the 64 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
+The harness writes RATIO after reset and starts a search (CTRL = 0x0003). It then acts as a user who polls `locked`: a phase ends 134 reference cycles (429 ns) after `locked` rises, which is the 300 ns hold margin and the 40 cycles of LOCKCFG's reset lock count, or at its limit plus 300 ns without a lock (719 cycles for a search, 407 for a reload). After the search it stores the code set into set 0 (CTRL = 0x0081) and starts a reload of that set four cycles later (CTRL = 0x0007). The two reloads into the moved table follow, and at N = 8 and 15 a second search, raced with the other sign, on the table as stored. The deck stops a few cycles after the sequence has ended (ngspice's `stop when` on the harness's `done` output). A run that stops anywhere else, or one whose sequence did not end, fails.
 
 The error of each compared reference edge is read on the falling edge that follows it. Edges before the PFD is enabled count as outside the window. The lock time is the time from the request edge to the first edge of the last stretch within ±10 ps. That stretch must reach the last edge of its phase and last at least 300 ns, otherwise the case has no lock time, and a lock later than the limit has none either. A search that ends with `cal_fail` has no lock time. `lock_search_us` is the worst over N = 8, 10 and 15 and their searches, and `lock_reload_us` the worst over the three reloads at each N, and each is printed with its case.
 
@@ -225,11 +226,11 @@ At ss the race offset is −2.29 ps, and the searches at N = 8 and 15 take 0.426
 
 ## Gains in lock
 
-The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. Both were chosen once, at tt: LOCKGAIN from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec), and GAIN with the logic bench. The register page gives the reasons (SNIPE registers, Gains).
+The chip has one pair of words at every corner, the logic's reset GAIN and LOCKGAIN, and the bench runs them as they are and prints them; no bench writes a gain. LOCKGAIN was chosen once, at tt, from the fits of a standalone run of the bench on commit 8cb83f6, with the model above (commit eaf2eec), and GAIN with the lock count from the loop model at tt, ss and ff, confirmed with the lock-time model at the three corners. The register page gives the reasons (SNIPE registers, Gains).
 
 | Word | Pair | Chosen by |
 |---|---|---|
-| GAIN 0x347A | Kp 3/2^4, Ki 7/2^10 | the acquisition pair from the closing restart to the first lock, kept for its pull-in: the linear design at N = 10 and tt (`loop_model.design_gains`, 10 MHz and ζ 1.2), 0x963A, does not pull in the 1% residual that a 32 ps race offset leaves (failure note on the DR3 pull-in) |
+| GAIN 0x1216 | Kp 1/2^2, Ki 1/2^6 | the acquisition pair from the closing restart to the first lock, chosen with the lock count of 40 for the lock times, false locks, the loop bench's settling run and a 40° floor on its linear phase margin (`gain_phase_margin_deg`) |
 | LOCKGAIN 0x141A | Kp 1/2^4, Ki 1/2^10 | the fixed-probe model: the N = 10 bandwidth nearest 10 MHz, peaking under 1.5 dB at every N, among pairs whose scaled terms are whole integrator units at every N |
 
 The bandwidth of the loop in lock goes about as Kp² over the DCO's noise, since the TDC's gain follows σ and σ follows the noise that the loop leaves. One step of the Kp mantissa near 1/16 moves it by about 30%, and halving or doubling the DCO's noise by about a factor of two, so no word keeps 8 to 12 MHz over that range (failure note on the DCO noise range). The bench designs no gain at its corner: the run of c703bd0 still printed two linear designs on its own fit as development lines (`proposal`, 3 to 4 s), which no run used, and they have since been taken out.
