@@ -12,6 +12,7 @@ import os
 import sys
 import threading
 import time
+from pathlib import Path
 
 # one core a run: numpy's own threads would take more
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -38,16 +39,6 @@ FINE_SPAN = 16
 DCO_SETTLE, DCO_WINDOW = 1.5, 3
 # 6 ps moves the period by 0.2%
 DCO_TMAX = 4e-12
-
-# TDC staircase: 1 ps near zero for the lock region; beyond it the points that place the next
-# code edges (14, 18 ps) and four out to the tt range for the mean step
-TDC_FAR = np.array([14, 18, 38, 62, 70, 86])
-TDC_OFFSETS = np.concatenate([-TDC_FAR[::-1], -np.arange(9.5, 0, -1),
-                              np.arange(0.5, 10, 1), TDC_FAR]) * 1e-12
-TDC_SAMPLE = 0.7e-9
-# the tdc bench's solver settings, checked there against trap at 1 ps steps
-TDC_TMAX = 20e-12
-TDC_OPTIONS = ".options method=gear trtol=0.3 reltol=1e-4 abstol=1e-10 klu"
 
 # the noise budget's ratio, 4.6875 GHz
 NOISE_RATIO = 15
@@ -222,37 +213,71 @@ def fit_race(runner, corner, bands):
 
 # TDC
 
-def staircase_deck(corner, offsets):
-    """The loop bench's pfd_tdc deck, one fb offset a cycle, on the tdc bench's solver settings."""
-    lines, rises, _ = block_fits.tdc_deck(corner, offsets)
-    # the run ends just after the last reading
-    tstop = rises[-2] + TDC_SAMPLE + 0.05e-9
-    saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
-    lines = measure.control_section(lines, corner, tstop, TDC_TMAX, saves, "tdc_staircase.txt")
-    options = [i for i, line in enumerate(lines) if line.startswith(".options")]
-    if len(options) != 1:
-        raise SimulationError("staircase deck: no single .options line to set")
-    lines[options[0]] = TDC_OPTIONS
-    return lines, rises, tstop
+def run_sweep(runner, corner):
+    """The TDC sweep's runs side by side (block_fits, TDC sweep), each as run.sp in its own
+    folder under the corner's and holding one of the runner's slots."""
+    text = block_fits.SWEEP_DECK.read_text()
+    init = corner.init_dir
+    folders = {}
+    for label, values in block_fits.sweep_parts().items():
+        folder = corner.dir / label
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "tdc.txt").unlink(missing_ok=True)
+        (folder / "run.sp").write_text(
+            "\n".join(measure.set_params(measure.deck_lines(text, corner), values)) + "\n")
+        (folder / ".spiceinit").write_text((Path(init) / ".spiceinit").read_text()
+                                           if init else "set num_threads=1\n")
+        folders[label] = folder
+
+    def one(label):
+        folder = folders[label]
+        with runner.slot():
+            code = runner.launch(label, "run.sp", folder / "run.log", cwd=folder)
+        found = measure.RIG_ERRORS.search((folder / "run.log").read_text(errors="replace"))
+        if code != 0 or found:
+            raise SimulationError(f"{label}: ngspice failed ({found.group(0) if found else f'exit {code}'});"
+                                  f" see {folder / 'run.log'}")
+
+    measure.side_by_side(runner, list(folders), one)
 
 
-def fit_staircase(runner, corner):
-    """Taps and sign at each fb offset, both signs, read as the logic reads them."""
-    lines, rises, tstop = staircase_deck(corner, TDC_OFFSETS)
-    names = ["ref"] + [f"tdc{i}" for i in range(16)] + ["sign"]
-    waves = runner.run("tdc_staircase", lines, names, "tdc_staircase.txt")
-    if waves["time"][-1] < tstop * 0.999:
-        raise SimulationError("tdc_staircase: the transient stopped early")
-    half = corner.vdd / 2
-    taps, signs = [], []
-    for rise in rises[:-1]:
-        when = rise + TDC_SAMPLE
-        taps.append(sum(int(np.interp(when, waves["time"], waves[f"tdc{i}"]) > half)
-                        for i in range(16)))
-        signs.append(int(np.interp(when, waves["time"], waves["sign"]) > half))
-    stair = lock_model.Staircase.from_readings(TDC_OFFSETS, taps, signs)
-    return {"staircase": stair, "t_tdc": lock_model.mean_step(TDC_OFFSETS, taps, signs),
-            "tdc_taps": taps, "tdc_signs": signs}
+def sweep_fit(sweep, zero):
+    """The TDC rows from the 3 ps sweep, and the staircase and its mean step from every reading."""
+    offsets, taps, signs = block_fits.readings(sweep + zero)
+    return {"staircase": lock_model.Staircase.from_readings(offsets, taps, signs),
+            "t_tdc": lock_model.mean_step(offsets, taps, signs),
+            "tdc": block_fits.figures(sweep), "tdc_zero": zero_counts(zero),
+            "tdc_records": sorted(sweep + zero, key=lambda record: record["offset"])}
+
+
+def zero_counts(zero):
+    """Bubbles, wrong signs and unsettled outputs in the 1 ps part, beside the rows' 3 ps sweep."""
+    return {"cycles": len(zero),
+            "bubbles": sum(not block_fits.thermometer(record["bits"])[1] for record in zero),
+            "sign_errors": sum(record["sign"] != (record["offset"] > 0) for record in zero
+                               if abs(record["offset"]) >= 0.5e-12),
+            "settle_errors": sum(not record["settled"] for record in zero)}
+
+
+def fit_sweep(runner, corner):
+    """Taps and sign at each fb offset of the sweep, read at the falling ref edge as the logic
+    reads them."""
+    run_sweep(runner, corner)
+    return sweep_fit(*block_fits.read_sweep(corner.dir, corner.vdd))
+
+
+def print_sweep(fit, corner):
+    """The TDC rows' figures, the 1 ps part's counts and the transfer plot."""
+    for name, value in fit["tdc"].items():
+        print(f"{'sweep_cycles' if name == 'cycles' else name} = {value:.4g}")
+    zero = fit["tdc_zero"]
+    print(f"TDC sweep near zero ({zero['cycles']} cycles, 1 ps apart, not in the rows):"
+          f" {zero['bubbles']} bubbles, {zero['sign_errors']} wrong signs, {zero['settle_errors']}"
+          f" outputs not settled")
+    name = corner.name or "corner"
+    block_fits.plot_sweep(fit["tdc_records"], corner.dir / f"tdc_transfer_{name}.png",
+                          f"pfd_tdc transfer, {measure.run_name(name, 'schematic')}")
+    sys.stdout.flush()
 
 
 # gains and noise
@@ -376,7 +401,7 @@ RUN_CHAIN = {
     "dco_bands": (sum, ()),
     "dco_n15_*": (sum, ("dco_bands",)),
     "dco_fine*": (sum, ("dco_bands",)),
-    "tdc_staircase": (sum, ()),
+    "sweep*": (max, ()),
     "fit_release": (sum, ()),
     "race_offset": (sum, ("dco_bands",)),
     "period": (sum, ("dco_n15_*",)),
@@ -384,8 +409,8 @@ RUN_CHAIN = {
     "tdc_edge": (sum, ("tdc_noise",)),
     "isf": (sum, ("tdc_edge",)),
     "noise*": (max, ("isf",)),
-    "lock_n*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "race_offset")),
-    "model_*": (max, ("dco_n15_*", "dco_fine*", "tdc_staircase", "fit_release", "noise*")),
+    "lock_n*": (max, ("dco_n15_*", "dco_fine*", "sweep*", "fit_release", "race_offset")),
+    "model_*": (max, ("dco_n15_*", "dco_fine*", "sweep*", "fit_release", "noise*")),
     "jitter": (sum, ("model_*",)),
 }
 # runs that a bench option leaves out: none today
@@ -649,6 +674,8 @@ def main():
     parser.add_argument("--niceness", type=int, default=10,
                         help="priority of the bench and its runs, as nice takes it")
     parser.add_argument("--plot", help="PNG of the closed-loop transfer at every N")
+    parser.add_argument("--tdc-only", action="store_true",
+                        help="the TDC sweep alone: its staircase, the TDC rows and its CPU")
     args = parser.parse_args()
 
     # the bench and its runs at a lowered priority
@@ -658,6 +685,8 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     lock_pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(lock_time.NS))
     try:
+        if args.tdc_only:
+            return sweep_only(corner, runner)
         return bench(args, corner, runner, pool, lock_pool)
     finally:
         runner.stop()
@@ -665,10 +694,25 @@ def main():
         pool.shutdown(cancel_futures=True)
 
 
+def sweep_only(corner, runner):
+    """The TDC sweep alone, with its CPU: every part, and as the chain the longest part."""
+    fit = fit_sweep(runner, corner)
+    stair = fit["staircase"]
+    print(f"fit TDC: mean step {fit['t_tdc'] * 1e12:.3f} ps, sign threshold"
+          f" {stair.threshold * 1e12:+.2f} ps ({stair.measured['wrong_signs']} wrong signs)")
+    print("fit TDC late edges (ps): " + " ".join(f"{x * 1e12:.1f}" for x in stair.late))
+    print("fit TDC early edges (ps): " + " ".join(f"{x * 1e12:.1f}" for x in stair.early))
+    print_sweep(fit, corner)
+    for label in sorted(runner.cpu):
+        print(f"cpu {label} = {runner.cpu[label]:.0f} s")
+    measure.print_cpu(sum(runner.cpu.values()), max(runner.cpu.values()))
+    return 0
+
+
 def fits_and_runs(corner, runner, pool, lock_pool):
     """Every transistor run, each fit made once and passed to the parts that use it."""
     bands = pool.submit(fit_bands, runner, corner)
-    stair = pool.submit(fit_staircase, runner, corner)
+    stair = pool.submit(fit_sweep, runner, corner)
     release = pool.submit(block_fits.fit_release, runner, corner)
     top = pool.submit(lambda: fit_fine(runner, corner, bands.result(), [NOISE_RATIO], "dco_n15_"))
     rest = pool.submit(lambda: fit_fine(runner, corner, bands.result(),
@@ -703,11 +747,12 @@ def bench(args, corner, runner, pool, lock_pool):
               f" {row['t_fine'] * 1e15:.1f} fs, fine LSB a reference cycle {n * row['t_fine'] * 1e15:.0f} fs,"
               f" latency {latencies(n)} (linear model {loop_model.latency(n) * 1e9:.2f} ns)")
     stair = fit["staircase"]
-    print(f"fit TDC: mean step {fit['t_tdc'] * 1e12:.2f} ps, sign threshold"
+    print(f"fit TDC: mean step {fit['t_tdc'] * 1e12:.3f} ps, sign threshold"
           f" {stair.threshold * 1e12:+.2f} ps ({stair.measured['wrong_signs']} wrong signs),"
           f" edges measured {stair.measured['late']} late and {stair.measured['early']} early")
     print("fit TDC late edges (ps): " + " ".join(f"{x * 1e12:.1f}" for x in stair.late))
     print("fit TDC early edges (ps): " + " ".join(f"{x * 1e12:.1f}" for x in stair.early))
+    print_sweep(fit, corner)
     print(f"fit N = 10 band {fit['gain_band']}: fine ends {fit['t_fine0'] * 1e12:.2f} and"
           f" {fit['t_fine127'] * 1e12:.2f} ps, first edge {fit['start_share']:.3f} T, divider"
           f" {fit['t_div'] * 1e12:.1f} ps, retime {fit['t_retime'] * 1e12:.1f} ps,"

@@ -1,13 +1,15 @@
 """Block fits on transistors at the corner, shared by the loop bench, the model bench and the
 lock-time model: DCO band and fine gain with the divider and retime delays, the TDC step and
-the release delay; the restart offset they predict, and a restart run's word and offset."""
+the release delay; the restart offset they predict, and a restart run's word and offset. The
+model bench's TDC sweep: its parts, their readings and the TDC rows' figures."""
 
 import math
+import os
 
 import numpy as np
 
-from snipe_bench import (EDGE, SimulationError, block_text, code_bits, control_section, crossings,
-                         driver)
+from snipe_bench import (EDGE, ROOT, SimulationError, block_text, code_bits, control_section,
+                         crossings, driver)
 
 F_REF = 312.5e6
 T_REF = 1 / F_REF
@@ -264,3 +266,250 @@ def restart_fit(code, period, error, t_fine, target=1 / F_TARGET):
     if t_fine <= 0 or period <= 0:
         raise ValueError("fine step and period must be positive")
     return {"word": code + (target - period) / t_fine, "offset": error}
+
+
+# TDC sweep: one sweep of benches/model_tdc.sp gives the TDC rows and the model's staircase.
+# That deck, not tdc_deck, since the rows need its kit-buffered inputs, the logic's loads, the
+# full reference period for the settle check and the reading at the falling ref edge, which is
+# where the logic reads; the staircase reads the same cycles at the same instant.
+
+TAPS = 16
+SETTLE = 300e-12
+SWEEP_DECK = ROOT / "benches" / "model_tdc.sp"
+FIRST_PS = -126
+STEP_PS = 3
+SWEEP_CYCLES = 85  # offsets -126 to +126 ps
+# counted offsets of each 3 ps part (first index, count); the cycles of a part follow one another
+# as in the whole sweep. The sample flops' first clock from their start-up state moves the
+# margins by about 0.14 ps and the second by about 0.013 ps, so one cycle runs before a part's own
+PARTS = ((0, 29), (29, 28), (57, 28))
+WARM_UP = 1
+# near zero for the staircase: 1 ps from -8 to +8 ps, so that with the 3 ps offsets at +-9 ps
+# every whole-ps offset within +-9 ps is read (sign threshold and first edges at every corner)
+ZERO_FIRST_PS = -8
+ZERO_STEP_PS = 1
+ZERO_CYCLES = 17
+ZERO_LABEL = "sweep_zero"
+# a counted cycle's pin offset against its plan: the pins sit up to about 0.5 ps off the sources
+PLACE_PS = {STEP_PS: 1.0, ZERO_STEP_PS: 0.7}
+BITS = [f"v(tdc{i})" for i in range(TAPS)]
+NAMES = ["v(ref)", "v(fb)"] + BITS + ["v(sign)"]
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or not rows:
+        raise ValueError(f"{path}: no data")
+    if any(len(row) != len(header) for row in rows):
+        raise ValueError(f"{path}: ragged rows")
+    data = np.array(rows, dtype=float)
+    index = {name.lower(): k for k, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in index]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return data[:, 0], {name: data[:, index[name.lower()]] for name in names}
+
+
+def rising(t, v, level):
+    """Interpolated times where v crosses level going up."""
+    below = v[:-1] < level
+    above = v[1:] >= level
+    k = np.nonzero(below & above)[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def falling(t, v, level):
+    return rising(t, -v, -level)
+
+
+def cycles(t, wave, vdd, skip=1):
+    """One record per ref edge: offset (fb minus ref), sign and taps at the logic's sample time."""
+    half = vdd / 2
+    ref_up = rising(t, wave["v(ref)"], half)
+    fb_up = rising(t, wave["v(fb)"], half)
+    ref_down = falling(t, wave["v(ref)"], half)
+    if len(ref_up) < skip + 2 or len(fb_up) < 2:
+        raise ValueError("too few edges")
+    period = np.median(np.diff(ref_up))
+    records = []
+    for edge in ref_up[skip:]:
+        nearest = fb_up[np.argmin(abs(fb_up - edge))]
+        if abs(nearest - edge) > period / 4:
+            raise ValueError(f"no fb edge near the ref edge at {edge:.4e} s")
+        later = max(edge, nearest)
+        after = ref_down[ref_down > later]
+        if not len(after) or after[0] - later > period / 2 + SETTLE:
+            continue
+        logic = after[0]
+        if logic < later + SETTLE:
+            raise ValueError("ref falls before the outputs must settle")
+        settled = [np.interp(later + SETTLE, t, wave[name]) for name in BITS + ["v(sign)"]]
+        taken = [np.interp(logic, t, wave[name]) for name in BITS + ["v(sign)"]]
+        clean = all(min(value, vdd - value) < 0.1 * vdd for value in settled)
+        settled_bits = [value > half for value in settled]
+        taken_bits = [value > half for value in taken]
+        records.append({
+            "offset": nearest - edge,
+            "bits": taken_bits[:TAPS],
+            "sign": taken_bits[TAPS],
+            "settled": clean and settled_bits == taken_bits,
+        })
+    if not records:
+        raise ValueError("no complete cycle")
+    return records
+
+
+def thermometer(bits):
+    """Tap count, and whether the word is a clean thermometer."""
+    taps = sum(bits)
+    return taps, list(bits) == [True] * taps + [False] * (len(bits) - taps)
+
+
+def transitions(points):
+    """Offsets (magnitude) where the tap count first reaches 1..16, from (magnitude, taps) pairs."""
+    points = sorted(points)
+    edges = []
+    for code in range(1, TAPS + 1):
+        low = [m for m, taps in points if taps < code]
+        high = [m for m, taps in points if taps >= code]
+        if not low or not high or max(low) > min(high):
+            edges.append(None)
+        else:
+            edges.append((max(low) + min(high)) / 2)
+    return edges
+
+
+def figures(records, window=0.5e-12):
+    """The TDC rows' figures from the 3 ps sweep's records."""
+    sides = {True: [], False: []}
+    bubbles = sign_errors = settle_errors = 0
+    zero = min(records, key=lambda record: abs(record["offset"]))
+    for record in records:
+        taps, clean = thermometer(record["bits"])
+        bubbles += not clean
+        settle_errors += not record["settled"]
+        expected = record["offset"] > 0
+        if abs(record["offset"]) >= window and record["sign"] != expected:
+            sign_errors += 1
+        if abs(record["offset"]) >= window:
+            sides[expected].append((abs(record["offset"]), taps))
+    steps, ranges, dnl, missing, firsts = [], [], [], 0, []
+    for points in sides.values():
+        seen = {taps for _, taps in points}
+        missing += sum(code not in seen for code in range(TAPS + 1))
+        edges = transitions(points)
+        if edges[0] is None or edges[-1] is None:
+            raise ValueError("the sweep does not reach both ends of the line")
+        step = (edges[-1] - edges[0]) / (TAPS - 1)
+        widths = [b - a for a, b in zip(edges, edges[1:]) if a is not None and b is not None]
+        steps.append(step)
+        ranges.append(edges[-1])
+        firsts.append(edges[0])
+        dnl += [abs(width / step - 1) for width in widths]
+    return {
+        "step_ps": max(steps) * 1e12,
+        "step_min_ps": min(steps) * 1e12,
+        "range_ps": min(ranges) * 1e12,
+        "dnl_max_lsb": max(dnl),
+        "missing_codes": missing,
+        "bubbles": bubbles,
+        "sign_errors": sign_errors,
+        "settle_errors": settle_errors,
+        "zero_taps": thermometer(zero["bits"])[0],
+        "offset_ps": (firsts[0] - firsts[1]) / 2 * 1e12,
+        "cycles": len(records),
+    }
+
+
+def warm_up(start):
+    """Cycles run before a part's first counted offset, at the offsets before it; none for the
+    first part, which starts as the whole sweep does."""
+    return min(WARM_UP, start)
+
+
+def part_params(start, count):
+    """The deck's .param values for a 3 ps part."""
+    warm = warm_up(start)
+    return {"first": f"{FIRST_PS + (start - warm) * STEP_PS}p", "cycles": str(count + warm)}
+
+
+def zero_params():
+    """The deck's .param values for the 1 ps part, its warm-up cycle first."""
+    return {"step": f"{ZERO_STEP_PS}p", "first": f"{ZERO_FIRST_PS - WARM_UP * ZERO_STEP_PS}p",
+            "cycles": str(ZERO_CYCLES + WARM_UP)}
+
+
+def sweep_parts():
+    """Label and .param values of every run of the sweep: the 3 ps parts, then the 1 ps part."""
+    parts = {f"sweep{number}": part_params(*part) for number, part in enumerate(PARTS)}
+    parts[ZERO_LABEL] = zero_params()
+    return parts
+
+
+def read_part(folder, skip_cycles, vdd):
+    """Records of a part's counted cycles, its warm-up cycles left out."""
+    t, wave = read_table(os.path.join(folder, "tdc.txt"), NAMES)
+    return cycles(t, wave, vdd, skip=1 + skip_cycles)
+
+
+def check_part(part, number, first_ps, step_ps, count):
+    """A part's records against its plan: the count, and each cycle at its planned offset."""
+    if len(part) != count:
+        raise ValueError(f"part {number}: {len(part)} cycles read, the part has {count}")
+    for index, record in enumerate(part):
+        planned = (first_ps + index * step_ps) * 1e-12
+        if abs(record["offset"] - planned) > PLACE_PS[step_ps] * 1e-12:
+            raise ValueError(f"part {number}: cycle {index} at {record['offset'] * 1e12:.2f} ps, "
+                             f"planned at {planned * 1e12:.0f} ps")
+
+
+def join(parts, plan=PARTS):
+    """The 3 ps parts' records as one sweep, each part at its planned offsets in order."""
+    starts = [start for start, _ in plan]
+    ends = [start + count for start, count in plan]
+    if starts[0] != 0 or starts[1:] != ends[:-1] or ends[-1] != SWEEP_CYCLES:
+        raise ValueError(f"the parts {plan} do not cover the {SWEEP_CYCLES} offsets once in order")
+    if len(parts) != len(plan):
+        raise ValueError(f"{len(parts)} parts read, the sweep has {len(plan)}")
+    records = []
+    for number, ((start, count), part) in enumerate(zip(plan, parts)):
+        check_part(part, number, FIRST_PS + start * STEP_PS, STEP_PS, count)
+        records += part
+    return records
+
+
+def read_sweep(folder, vdd):
+    """The 3 ps sweep's records and the 1 ps part's, from the runs of sweep_parts under folder."""
+    sweep = join([read_part(os.path.join(folder, f"sweep{number}"), warm_up(start), vdd)
+                  for number, (start, _) in enumerate(PARTS)])
+    zero = read_part(os.path.join(folder, ZERO_LABEL), WARM_UP, vdd)
+    check_part(zero, len(PARTS), ZERO_FIRST_PS, ZERO_STEP_PS, ZERO_CYCLES)
+    return sweep, zero
+
+
+def readings(records):
+    """Pin offsets, tap counts and signs of records, in offset order, as the staircase takes them."""
+    ordered = sorted(records, key=lambda record: record["offset"])
+    return (np.array([record["offset"] for record in ordered]),
+            np.array([sum(record["bits"]) for record in ordered], dtype=int),
+            np.array([int(record["sign"]) for record in ordered], dtype=int))
+
+
+def plot_sweep(records, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = [record["offset"] * 1e12 for record in records]
+    reading = [thermometer(record["bits"])[0] * (1 if record["sign"] else -1) for record in records]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.step(offsets, reading, where="mid")
+    axes.set_xlabel("fb - ref at the block pins (ps)")
+    axes.set_ylabel("taps, signed by sign")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import tdc
+import block_fits as tdc
 
 VDD = 0.7
 PERIOD = 3.2e-9

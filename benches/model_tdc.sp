@@ -1,9 +1,10 @@
-* pfd_tdc linearity: fb swept across ref, one offset per reference cycle
+* pfd_tdc sweep of the model bench: fb swept across ref, one offset per reference cycle
 .include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 .include blocks/pfd_tdc.sp
 
-* first: offset of the first enabled cycle; cycles: enabled cycles. The whole sweep is
-* -126 to +126 ps; the tdc bench runs it in parts side by side, each with its own two values
+* first: offset of the first enabled cycle; cycles: enabled cycles; step: offset change a cycle.
+* Alone it sweeps -126 to +126 ps; the model bench runs it in parts side by side, each with its
+* own values (block_fits, TDC sweep)
 .param period=3.2n step=3p first=-126p cycles=85
 .param ref_rise=0.5n fb_rise={ref_rise+period+first-step}
 
