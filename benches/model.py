@@ -242,8 +242,9 @@ def run_sweep(runner, corner):
 
 
 def sweep_fit(sweep, zero):
-    """The TDC rows from the 3 ps sweep, and the staircase and its mean step from every reading."""
-    offsets, taps, signs = block_fits.readings(sweep + zero)
+    """The TDC rows from the 3 ps sweep; the staircase and its mean step from the 1 ps part and
+    the 3 ps sweep beyond it."""
+    offsets, taps, signs = block_fits.readings(block_fits.staircase_records(sweep, zero))
     return {"staircase": lock_model.Staircase.from_readings(offsets, taps, signs),
             "t_tdc": lock_model.mean_step(offsets, taps, signs),
             "tdc": block_fits.figures(sweep), "tdc_zero": zero_counts(zero),

@@ -284,13 +284,17 @@ SWEEP_CYCLES = 85  # offsets -126 to +126 ps
 # margins by about 0.14 ps and the second by about 0.013 ps, so one cycle runs before a part's own
 PARTS = ((0, 29), (29, 28), (57, 28))
 WARM_UP = 1
-# near zero for the staircase: 1 ps from -8 to +8 ps, so that with the 3 ps offsets at +-9 ps
-# every whole-ps offset within +-9 ps is read (sign threshold and first edges at every corner)
-ZERO_FIRST_PS = -8
+# near zero for the staircase: 1 ps from -9.5 to +9.5 ps (sign threshold and first edges at
+# every corner). Inside +-9.5 ps the staircase takes this part alone: on a grid through zero the
+# threshold reads half a step off (-0.50 ps at tt, against 0.00 on this one), and the model's
+# sigma, which counts the error's mean, moved by 14% with it
+ZERO_FIRST_PS = -9.5
 ZERO_STEP_PS = 1
-ZERO_CYCLES = 17
+ZERO_CYCLES = 20
+ZERO_SPAN_PS = 9.5
 ZERO_LABEL = "sweep_zero"
-# a counted cycle's pin offset against its plan: the pins sit up to about 0.5 ps off the sources
+# a counted cycle's pin offset against its plan: up to 0.71 ps off at 15 to 40 ps, within
+# 0.1 ps inside +-9.5 ps (tt), so a cycle out of place by one step still fails
 PLACE_PS = {STEP_PS: 1.0, ZERO_STEP_PS: 0.7}
 BITS = [f"v(tdc{i})" for i in range(TAPS)]
 NAMES = ["v(ref)", "v(fb)"] + BITS + ["v(sign)"]
@@ -463,7 +467,7 @@ def check_part(part, number, first_ps, step_ps, count):
         planned = (first_ps + index * step_ps) * 1e-12
         if abs(record["offset"] - planned) > PLACE_PS[step_ps] * 1e-12:
             raise ValueError(f"part {number}: cycle {index} at {record['offset'] * 1e12:.2f} ps, "
-                             f"planned at {planned * 1e12:.0f} ps")
+                             f"planned at {planned * 1e12:.1f} ps")
 
 
 def join(parts, plan=PARTS):
@@ -488,6 +492,11 @@ def read_sweep(folder, vdd):
     zero = read_part(os.path.join(folder, ZERO_LABEL), WARM_UP, vdd)
     check_part(zero, len(PARTS), ZERO_FIRST_PS, ZERO_STEP_PS, ZERO_CYCLES)
     return sweep, zero
+
+
+def staircase_records(sweep, zero):
+    """The staircase's records: the 1 ps part, and the 3 ps sweep beyond it."""
+    return zero + [record for record in sweep if abs(record["offset"]) > ZERO_SPAN_PS * 1e-12]
 
 
 def readings(records):

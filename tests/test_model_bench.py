@@ -160,6 +160,51 @@ def test_garbled_staircase_fails(change):
         lock_model.Staircase.from_readings(offsets, taps, signs)
 
 
+def records(step=5.7e-12, threshold=-0.4e-12, swap=False):
+    """The sweep's records of an ideal TDC: the 3 ps sweep and the 1 ps part near zero."""
+    def one(offset):
+        taps = int(min(np.floor(abs(offset - threshold) / step), 16))
+        late = (offset > threshold) != swap
+        return {"offset": offset, "bits": [True] * taps + [False] * (16 - taps), "sign": late,
+                "settled": True}
+
+    sweep = [one((-126 + 3 * k) * 1e-12 + 0.2e-12) for k in range(85)]
+    zero = [one((-9.5 + k) * 1e-12 + 0.2e-12) for k in range(20)]
+    return sweep, zero
+
+
+def test_sweep_fit_known_answer():
+    fit = bench.sweep_fit(*records())
+    stair = fit["staircase"]
+    assert stair.threshold == pytest.approx(-0.3e-12, abs=0.6e-12)
+    assert stair.late[0] == pytest.approx(-0.4e-12 + 5.7e-12, abs=0.6e-12)
+    assert stair.early[0] == pytest.approx(-0.4e-12 - 5.7e-12, abs=0.6e-12)
+    assert stair.measured["wrong_signs"] == 0 and stair.measured["late"] == 16
+    assert fit["t_tdc"] == pytest.approx(5.7e-12, rel=0.03)
+    # the rows come from the 3 ps sweep alone
+    assert fit["tdc"]["cycles"] == 85 and fit["tdc"]["sign_errors"] == 0
+    assert fit["tdc"]["step_ps"] == pytest.approx(5.7, abs=0.3)
+    assert fit["tdc_zero"] == {"cycles": 20, "bubbles": 0, "sign_errors": 0, "settle_errors": 0}
+    assert len(fit["tdc_records"]) == 105
+
+
+@pytest.mark.parametrize("step", [4e-12, 7e-12])
+def test_sweep_fit_follows_the_step(step):
+    assert bench.sweep_fit(*records(step=step))["t_tdc"] == pytest.approx(step, rel=0.03)
+
+
+def test_zero_part_counts_swapped_signs_and_bubbles():
+    _, zero = records(swap=True)
+    zero[3] = dict(zero[3], bits=[True, False, True] + [False] * 13, settled=False)
+    assert bench.zero_counts(zero) == {"cycles": 20, "bubbles": 1, "sign_errors": 19, "settle_errors": 1}
+
+
+def test_sweep_fit_without_readings_fails():
+    sweep, zero = records()
+    with pytest.raises(ValueError):
+        bench.sweep_fit(sweep[:3], zero[:3])
+
+
 def good_fit():
     return {"dco": {n: {"band": 50, "code": 60.0, "t_fine": 2.4e-13} for n in bench.RATIOS},
             "staircase": lock_model.Staircase.from_readings(*readings()),

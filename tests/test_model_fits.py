@@ -10,7 +10,8 @@ import model as bench
 
 # CPU of the longest chain
 
-CPU = {"dco_bands": 291, "dco_n15_0": 60, "dco_fine0": 450, "tdc_staircase": 960, "fit_release": 19,
+CPU = {"dco_bands": 291, "dco_n15_0": 60, "dco_fine0": 450, "sweep0": 500, "sweep1": 960, "sweep2": 480,
+       "sweep_zero": 310, "fit_release": 19,
        "race_offset": 150, "tdc_noise": 9, "tdc_edge": 3, "period": 40, "isf": 532, "noise": 89,
        "noise_cap": 20, "lock_n8": 160, "lock_n10": 163, "lock_n15": 148, "model_lock": 60,
        "model_halved": 50, "model_doubled": 50, "model_probe8": 30, "model_noise": 20, "jitter": 3}
@@ -20,20 +21,28 @@ MODEL = ("model_lock", "model_halved", "model_doubled", "model_probe8", "model_n
 
 
 def test_chain_cpu_known_answer():
-    # staircase, then the longest lock run
+    # the longest TDC sweep part, then the longest lock run
     assert bench.chain_cpu(dict(CPU, model_lock=10)) == 960 + 163
     # a slow noise chain, then the longest model run and the jitter
     assert bench.chain_cpu(dict(CPU, isf=900)) == NOISE + 368 + 60 + 3
     # the fine runs one after the other with their retries
-    assert bench.chain_cpu(dict(CPU, tdc_staircase=100, dco_fine1=600)) == 291 + 450 + 600 + 163
+    assert bench.chain_cpu(dict(CPU, sweep1=100, dco_fine1=600)) == 291 + 450 + 600 + 163
+    # the sweep's parts side by side: the longest counts, in either order
+    assert bench.chain_cpu(dict(CPU, sweep1=480, sweep2=960, model_lock=10)) == 960 + 163
+
+
+def test_chain_without_a_sweep_part_fails():
+    cpu = {label: value for label, value in CPU.items() if not label.startswith("sweep")}
+    with pytest.raises(ValueError, match="sweep"):
+        bench.chain_cpu(cpu)
 
 
 def test_chain_cpu_branches_in_both_orders():
-    # staircase against the band and fine runs
-    assert bench.chain_cpu(dict(CPU, tdc_staircase=700, dco_fine0=300)) == NOISE + 60 + 3
-    assert bench.chain_cpu(dict(CPU, tdc_staircase=700, dco_fine0=500, isf=100)) == 291 + 500 + 163
-    assert bench.chain_cpu(dict(CPU, tdc_staircase=500, dco_fine0=700, isf=100)) == 291 + 700 + 163
-    # the race fit after the band run and ahead of the lock runs, in both orders with the staircase
+    # the sweep against the band and fine runs
+    assert bench.chain_cpu(dict(CPU, sweep1=700, dco_fine0=300)) == NOISE + 60 + 3
+    assert bench.chain_cpu(dict(CPU, sweep1=700, dco_fine0=500, isf=100)) == 291 + 500 + 163
+    assert bench.chain_cpu(dict(CPU, sweep1=500, dco_fine0=700, isf=100)) == 291 + 700 + 163
+    # the race fit after the band run and ahead of the lock runs, in both orders with the sweep
     assert bench.chain_cpu(dict(CPU, race_offset=660, isf=100)) == 960 + 163
     assert bench.chain_cpu(dict(CPU, race_offset=680, isf=100)) == 291 + 680 + 163
     # the lock runs side by side: the longest counts, whichever it is
@@ -65,7 +74,7 @@ def test_chain_cpu_optional_run_left_out():
 
 @pytest.mark.parametrize("missing", ["isf", "period", "tdc_edge", "tdc_noise", "noise noise_cap",
                                      "lock_n8 lock_n10 lock_n15", "dco_bands", "dco_n15_0",
-                                     "dco_fine0", "tdc_staircase", "fit_release", "race_offset",
+                                     "dco_fine0", "sweep0 sweep1 sweep2 sweep_zero", "fit_release", "race_offset",
                                      " ".join(MODEL), "jitter"])
 def test_chain_cpu_missing_run_fails(missing):
     cpu = {key: value for key, value in CPU.items() if key not in missing.split()}
@@ -187,25 +196,16 @@ def test_choose_band_known_answer_and_range():
         bench.choose_band({0: (300e-12, 320e-12), 127: (200e-12, 220e-12)}, 250e-12)
 
 
-# the staircase deck
+# the TDC sweep
 
-def test_staircase_offsets_keep_the_lock_region_at_1_ps():
-    ps = np.round(bench.TDC_OFFSETS * 1e12, 3)
-    near = ps[np.abs(ps) < 10]
-    assert list(near) == [x - 9.5 for x in range(20)]
-    assert np.all(np.diff(ps) > 0) and list(ps) == list(-ps[::-1])
-    far = ps[ps > 10]
-    assert list(far[:2]) == [14, 18] and far.size >= 6 and far[-1] >= 80
+def test_sweep_keeps_the_lock_region_at_1_ps():
+    import block_fits
 
-
-def test_staircase_deck_ends_after_the_last_reading(monkeypatch):
-    lines, rises, tstop = bench.staircase_deck(Corner07, bench.TDC_OFFSETS)
-    assert rises.size == bench.TDC_OFFSETS.size + 1
-    assert rises[-2] + bench.TDC_SAMPLE < tstop < rises[-2] + 0.8e-9
-    assert sum(line.startswith(".options") for line in lines) == 1
-    assert bench.TDC_OPTIONS in lines
-    tran = next(line for line in lines if line.startswith("tran")).split()
-    assert float(tran[1]) == bench.TDC_TMAX and float(tran[2]) == pytest.approx(tstop)
+    coarse = [block_fits.FIRST_PS + k * block_fits.STEP_PS for k in range(block_fits.SWEEP_CYCLES)]
+    fine = [block_fits.ZERO_FIRST_PS + k * block_fits.ZERO_STEP_PS for k in range(block_fits.ZERO_CYCLES)]
+    # the staircase's grid: 1 ps at the half picosecond within 9.5 ps, the 3 ps sweep beyond
+    assert fine == [x - 9.5 for x in range(20)] and block_fits.ZERO_SPAN_PS == 9.5
+    assert coarse[0] == -126 and coarse[-1] == 126 and [x for x in coarse if 9.5 < x < 16] == [12, 15]
 
 
 # runs side by side

@@ -1,3 +1,4 @@
+"""The model bench's TDC sweep (model/block_fits.py, TDC sweep): the TDC rows' figures and the parts."""
 
 from pathlib import Path
 
@@ -139,6 +140,55 @@ def part(start, count, extra=0, shift=0):
 def test_plan_covers_the_sweep():
     assert [tdc.part_params(*p) for p in tdc.PARTS] == [
         {"first": "-126p", "cycles": "29"}, {"first": "-42p", "cycles": "29"}, {"first": "42p", "cycles": "29"}]
+    parts = tdc.sweep_parts()
+    assert list(parts) == ["sweep0", "sweep1", "sweep2", "sweep_zero"]
+    # 1 ps from -9.5 to +9.5 ps after one warm-up cycle at -10.5 ps
+    assert parts["sweep_zero"] == {"step": "1p", "first": "-10.5p", "cycles": "21"}
+
+
+def test_every_deck_sets_its_own_values(tmp_path):
+    import snipe_bench
+
+    class Corner:
+        header, netlist = tmp_path / "h.spice", tmp_path / "c.spice"
+
+    lines = snipe_bench.deck_lines(tdc.SWEEP_DECK.read_text(), Corner)
+    for values in tdc.sweep_parts().values():
+        params = " ".join(line for line in snipe_bench.set_params(lines, values) if line.startswith(".param"))
+        assert all(f"{name}={value}" in params for name, value in values.items())
+    assert not any("tdc" in line and ".include" in line for line in lines if "pfd_tdc" not in line)
+
+
+def zero_part(extra=0, shift=0):
+    """The 1 ps part's records, its warm-up cycle first."""
+    offsets = [(tdc.ZERO_FIRST_PS + (k - tdc.WARM_UP + shift) * tdc.ZERO_STEP_PS) * 1e-12 + 0.3e-12
+               for k in range(tdc.ZERO_CYCLES + tdc.WARM_UP + extra)]
+    t, wave = synthetic(offsets=offsets, **LINE)
+    return tdc.cycles(t, wave, VDD, skip=1 + tdc.WARM_UP)
+
+
+def test_zero_part_known_answer():
+    part = zero_part()
+    tdc.check_part(part, 3, tdc.ZERO_FIRST_PS, tdc.ZERO_STEP_PS, tdc.ZERO_CYCLES)
+    assert [r["offset"] * 1e12 for r in part] == pytest.approx([x + 0.3 for x in np.arange(-9.5, 10)], abs=1e-3)
+    offsets, taps, signs = tdc.readings(part[::-1])
+    assert list(offsets) == sorted(offsets)
+    # fb late from +0.5 ps on; first code edge at 6 ps late and 8 ps early
+    assert list(signs) == [0] * 10 + [1] * 10
+    assert list(taps) == [1, 1] + [0] * 14 + [1] * 4
+
+
+def test_staircase_takes_the_1_ps_part_near_zero():
+    sweep = [{"offset": x * 1e-12} for x in (-12.0, -9.0, 0.0, 9.0, 9.6, 12.0)]
+    zero = [{"offset": x * 1e-12} for x in (-0.5, 0.5)]
+    picked = tdc.staircase_records(sweep, zero)
+    assert [round(r["offset"] * 1e12, 1) for r in picked] == [-0.5, 0.5, -12.0, 9.6, 12.0]
+
+
+@pytest.mark.parametrize("extra, shift", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+def test_zero_part_off_its_plan_fails(extra, shift):
+    with pytest.raises(ValueError, match="part 3: "):
+        tdc.check_part(zero_part(extra, shift), 3, tdc.ZERO_FIRST_PS, tdc.ZERO_STEP_PS, tdc.ZERO_CYCLES)
 
 
 def test_parts_join_as_the_whole_sweep():
@@ -190,6 +240,11 @@ def test_plan_with_a_gap_or_overlap_fails():
 def test_garbled_or_missing_part_fails(tmp_path):
     (tmp_path / "tdc.txt").write_text((CASES / "part_cut.txt").read_text())
     with pytest.raises(ValueError):
-        tdc.read_part(tmp_path, 29, VDD)
+        tdc.read_part(tmp_path, 1, VDD)
     with pytest.raises(OSError):
-        tdc.read_part(tmp_path / "part9", 29, VDD)
+        tdc.read_part(tmp_path / "part9", 1, VDD)
+
+
+def test_sweep_without_its_zero_part_fails(tmp_path):
+    with pytest.raises(OSError):
+        tdc.read_sweep(tmp_path, VDD)

@@ -22,7 +22,7 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `dco_bands` | the loop bench's fit deck (dco with phbuf chains, lane loads, divider, retime and dummies), bands 0, 42, 85 and 127 at fine 0 and 127 | the DCO table; each N's band, nearest mid-scale, and a first fine code | model, lock runs |
 | `dco_n15_0` | the same deck, N = 15's band at codes 16 below and 16 above its estimate | t_fine and the fine code c0 for 4.6875 GHz | model, noise budget |
 | `dco_fine0` | the same deck, the N = 10 band at fine 0, 64 and 127, then each other N's band at codes 16 either side | t_fine and c0 at N = 8 to 14; the end-to-end step of the gain rule; the table's N = 10 band; the first edge after the release, the divider and retime delays | model, gains, lock runs |
-| `tdc_staircase` | pfd_tdc with kit buffers, 32 fb offsets, 1 ps apart within ±9.5 ps, then ±14, 18, 38, 62, 70 and 86 ps, on the tdc bench's solver settings | sign threshold and every tap's edge on both sides; the mean step | model, gains, lock runs |
+| `sweep0`, `sweep1`, `sweep2`, `sweep_zero` | the TDC sweep (pfd_tdc, TDC rows): fb from −126 to +126 ps in 3 ps steps in three parts, and from −8 to +8 ps in 1 ps steps, side by side | the TDC rows; from every reading, the sign threshold, every tap's edge on both sides and the mean step | TDC rows, model, gains, lock runs |
 | `fit_release` | the loop bench's freqdet deck | release delay | lock runs |
 | `tdc_noise`, `tdc_edge`, `period`, `isf`, `noise` | the noise budget's decks (Noise budget, DCO and TDC) at the N = 15 code | DCO white FM c and flicker corner, TDC device noise | model, jitter |
 | `lock_n8`, `lock_n10`, `lock_n15` | the lock-time deck (below) | lock times | figures |
@@ -43,7 +43,7 @@ The bench writes three plots into its run folder at its corner, each with a foot
 
 `make model` also writes the transfer plot to `doc/plots/model_transfer_tt.png`, and `make lock` and `make noise` write theirs (the lock-time model alone at a race offset of 0 ps, and the noise budget with the linear loop), each naming its run the same way.
 
-Each DCO segment lasts 4.5 slow periods, 1.6 × (100 ps + 5 ps × band), which is longer than the ring's period at ss. Its period is read from the ph0 rising edges after 1.5 slow periods of settling, on trap with a 4 ps step limit and KLU. After a switch between two bands the period is still off by about 0.1 ps in the first periods and by 10 to 30 fs after 1.5 slow periods. A window of 3 slow periods holds at least three edges at ss, where a slow period is about 1.1 periods at N = 8's band (DCO, the dco bench's ss codes). The staircase's 20 offsets within ±9.5 ps read the sign threshold and the first code edge on each side to 1 ps at every corner. At 14 and 18 ps the staircase reads the next edges on the 4 ps grid of the earlier 64-offset sweep. The four offsets beyond give the mean step, and the last one lies inside the tt range. Edges beyond 18 ps are read on that coarser grid, which the model's readings in lock (σ about 1.3 ps at tt) do not reach. The run ends 50 ps after its last reading.
+Each DCO segment lasts 4.5 slow periods, 1.6 × (100 ps + 5 ps × band), which is longer than the ring's period at ss. Its period is read from the ph0 rising edges after 1.5 slow periods of settling, on trap with a 4 ps step limit and KLU. After a switch between two bands the period is still off by about 0.1 ps in the first periods and by 10 to 30 fs after 1.5 slow periods. A window of 3 slow periods holds at least three edges at ss, where a slow period is about 1.1 periods at N = 8's band (DCO, the dco bench's ss codes). The staircase takes every reading of the TDC sweep, 102 offsets measured at the block pins and read at the falling ref edge as the logic reads them: every whole picosecond within ±9 ps, where the 1 ps part and the 3 ps sweep meet, reads the sign threshold and the first code edge on each side to 1 ps at every corner, and the 3 ps sweep beyond it the other edges, out to saturation. The mean step is the least-squares fit of every reading below saturation. One sweep serves the TDC rows and the staircase since the rows need that deck's kit-buffered inputs, logic loads, full reference period and reading instant (pfd_tdc, Bench); it replaced the model bench's own 32-offset staircase on the loop bench's TDC deck (failure note on the model bench's CPU, One TDC sweep).
 
 A band whose fine code falls outside 0 to 127 is stepped once and its fine run repeated (`dco_fine1`, `dco_n15_1`). The noise budget's deck has the dco bench's load rather than the fit deck's, so it runs its ring at the shared code once (`period`) and places its charge kicks by that period (see the failure note on the kick period). The gains are the logic's two pairs as it runs them (SNIPE registers, Gains), each scaled by s(N)/16, 10/N in sixteenths. Bandwidth, peaking, σ and the jitter take the pair in lock, LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which no bench writes. The lock runs write no gain: they run GAIN at its reset value 0x347A (Kp 3/2^4, Ki 7/2^10) until the first lock and LOCKGAIN from it, as the RTL inside them switches. The words are the same at every corner, and the bench prints them. The model takes only pairs whose scaled terms are whole integrator units, where the RTL's cut toward zero is exact. The latency is the RTL's: the word leaves on the falling reference edge and loads on the third clk_sd edge after it.
 

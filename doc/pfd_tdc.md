@@ -21,7 +21,9 @@ The outputs settle within 300 ps of the later edge and hold until the next later
 
 ## Bench
 
-The tdc bench (benches/tdc.sp) drives ref and fb through kit buffers from PWL sources with 15 ps edges, and enable, which rises once 2 ns before the first counted edge, from its source through 50 Ω. Every output carries 1 fF of wire and the logic's input as a kit inverter's Liberty A-pin capacitance (0.62 fF, INVBUF RVT at TT), both scaled with cscale. The Liberty's pin capacitance moves the other way over process (0.579 fF in the SS and 0.684 fF in the FF library, both at 25 °C), so at ss the deck's 0.68 fF is about 0.10 fF high and at ff its 0.56 fF about 0.13 fF low, beside the 1 fF of wire; between the kit inverters and these capacitors no tap word, sign or settle flag of the 85 cycles moved at any corner. The transient ends just after the falling ref edge of the last counted cycle. The fb period is 3 ps longer than the reference period, so a transient steps the offset by 3 ps a reference cycle; the deck's `first` and `cycles` set its first offset and its length, and alone it sweeps −126 ps to +126 ps. The bench (benches/tdc.py) runs the sweep as three transients side by side through the run pool, of 29, 28 and 28 counted offsets; each but the first begins with one cycle at the offset before its own, which no figure reads, since the sample flops' first clock from their start-up state moves the margins by about 0.14 ps (the second by about 0.013 ps). It joins the parts in order after checking each part's cycle count and that every cycle lies within 1 ps of its planned offset, prints `cpu_s` (every part and the measurement) and `cpu_chain_s` (the longest part and the measurement), and writes the transfer plot into the run folder at every corner, titled with its corner, the schematic and the commit. The measurement reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins.
+The TDC rows come from the model bench's TDC sweep (`benches/model.py`, deck `benches/model_tdc.sp`, measurement in `model/block_fits.py`), the same sweep that gives the model its staircase (Model bench, Runs and fits). The deck drives ref and fb through kit buffers from PWL sources with 15 ps edges, and enable, which rises once 2 ns before the first counted edge, from its source through 50 Ω. Every output carries 1 fF of wire and the logic's input as a kit inverter's Liberty A-pin capacitance (0.62 fF, INVBUF RVT at TT), both scaled with cscale. The Liberty's pin capacitance moves the other way over process (0.579 fF in the SS and 0.684 fF in the FF library, both at 25 °C), so at ss the deck's 0.68 fF is about 0.10 fF high and at ff its 0.56 fF about 0.13 fF low, beside the 1 fF of wire; between the kit inverters and these capacitors no tap word, sign or settle flag of the 85 cycles moved at any corner. The transient ends just after the falling ref edge of the last counted cycle. The fb period is one step longer than the reference period, so a transient steps the offset by that step a reference cycle; the deck's `step`, `first` and `cycles` set the step, the first offset and the length.
+
+The sweep runs as four transients side by side, each holding one of the model bench's slots: the rows' sweep of −126 ps to +126 ps in 3 ps steps as three parts of 29, 28 and 28 counted offsets, and a part of 17 offsets 1 ps apart from −8 to +8 ps for the staircase, which with the 3 ps offsets at ±9 ps reads every whole picosecond within ±9 ps. Each part but the first begins with one cycle at the offset before its own, which no figure reads, since the sample flops' first clock from their start-up state moves the margins by about 0.14 ps (the second by about 0.013 ps). The bench checks each part's cycle count and that every cycle lies within 1 ps (0.7 ps in the 1 ps part) of its planned offset, and joins the 3 ps parts in order. The rows' figures come from those 85 offsets alone, as before; the 1 ps part's bubbles, wrong signs and unsettled outputs are printed beside them, and every reading of the four parts goes into the staircase. The measurement reads every output at the falling ref edge, checks that it had settled 300 ps after the later edge, and finds the code edges on each side from the offsets measured at the block pins. The bench writes the transfer plot (every reading of the four parts) into its run folder at every corner, titled with its corner, the schematic and the commit, and counts the four parts' CPU in its own `cpu_s`, the longest of them in its chain. `benches/model.py --tdc-only --corner C` runs the sweep alone.
 
 | Figure | Meaning |
 |---|---|
