@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""SNIPE model bench: block fits on transistors at the corner, each made once; the noise budget's
-measurement; lock times on the behavioural loop; the reference-cycle model of the loop in lock
+"""SNIPE model bench: block fits on transistors at the corner, each made once, with the TDC sweep
+that gives the TDC rows and the staircase; the noise budget's measurement; lock times on the behavioural loop; the reference-cycle model of the loop in lock
 over N = 8..15 with the measured noise, for bandwidth, peaking and the jitter estimate."""
 
 import argparse

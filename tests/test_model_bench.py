@@ -199,6 +199,21 @@ def test_zero_part_counts_swapped_signs_and_bubbles():
     assert bench.zero_counts(zero) == {"cycles": 20, "bubbles": 1, "sign_errors": 19, "settle_errors": 1}
 
 
+def test_sweep_alone_prints_the_rows_and_its_cpu(monkeypatch, tmp_path, capsys):
+    class Corner:
+        name, dir = "tt", tmp_path
+
+    class Runner:
+        cpu = {"sweep0": 30.0, "sweep1": 40.0, "sweep2": 20.0, "sweep_zero": 10.0}
+
+    monkeypatch.setattr(bench, "fit_sweep", lambda runner, corner: bench.sweep_fit(*records()))
+    assert bench.sweep_only(Corner, Runner) == 0
+    out = capsys.readouterr().out
+    assert "step_ps = " in out and "sweep_cycles = 85" in out and "sign_errors = 0" in out
+    assert "cpu_s = 100.0" in out and "cpu_chain_s = 40.0" in out
+    assert (tmp_path / "tdc_transfer_tt.png").is_file()
+
+
 def test_sweep_fit_without_readings_fails():
     sweep, zero = records()
     with pytest.raises(ValueError):

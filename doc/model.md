@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench (`benches/model.py`, bench `model`, `make model`) measures every block at its corner on transistors, runs the noise budget's measurements, the lock-time runs of the behavioural loop and the reference-cycle model of the loop in lock over N = 8 to 15, and prints the six figures of the architecture's `model` row. Each fit that two parts need is made once and passed to both.
+The model bench (`benches/model.py`, bench `model`, `make model`) measures every block at its corner on transistors, runs the noise budget's measurements, the lock-time runs of the behavioural loop and the reference-cycle model of the loop in lock over N = 8 to 15, and prints the six figures of the architecture's `model` row and the TDC rows (pfd_tdc, Results). Each fit that two parts need is made once and passed to both.
 
 | Figure | Made by | Kind |
 |---|---|---|
@@ -12,6 +12,7 @@ The model bench (`benches/model.py`, bench `model`, `make model`) measures every
 | `jitter_rms_ps` | noise budget's sources through the model's transfer at N = 15, 10 kHz to 100 MHz | estimate |
 | `bw_linear_mhz`, `peaking_linear_db`, `jitter_linear_ps` | linear z-domain loop with the TDC's mean step, printed beside | model, estimate |
 | `sigma_ps` | locked error's rms at N = 10 in the reference-cycle model, without the probe | model |
+| `step_ps`, `step_min_ps`, `range_ps`, `dnl_max_lsb`, `missing_codes`, `bubbles`, `sign_errors`, `settle_errors`, `zero_taps`, `offset_ps` | the TDC sweep's 85 offsets 3 ps apart (pfd_tdc, Bench) | schematic |
 
 ## Runs and fits
 
@@ -171,6 +172,10 @@ Every row of the model bench is met at every corner. The N = 10 bandwidth is 10.
 | ring power, figure of merit from L(1 MHz) | 1.217 mW, −160.6 dBc/Hz | 0.767 mW, −159.9 dBc/Hz | 1.937 mW, −161.3 dBc/Hz |
 | TDC device noise, reference floor | 184 fs, −157.1 dBc/Hz | 267 fs, −157.1 dBc/Hz | 135 fs, −157.1 dBc/Hz |
 
+The TDC rows and the staircase now come from one TDC sweep (Runs and fits; pfd_tdc, Bench). Through `signoff sim signoff/snipe.toml model --corner tt` on commit acbfe9d (schematic, `SNIPE_MODEL_JOBS=3`, a machine shared with three other workers) the bench printed every figure of the tt column above to its last digit, except those that take the mean step, which the sweep reads from 60 readings below saturation in place of 26: 5.601 ps against 5.544 (+1.0%, inside the 2.19% worst spread of the 32-offset subsets, failure note on the model bench's CPU). With it `lock_search_us` went from 0.432 to 0.435 µs (the N = 8 search with the race offset at −0.59 ps, one reference cycle), `bw_dco_doubled_mhz` from 5.42 to 5.43, `bw_linear_mhz` and `peaking_linear_db` from 3.88 and 1.54 to 3.85 and 1.56, and `jitter_linear_ps` from 1.306 to 1.313 ps. The threshold (0.00 ps) and the first edges (+7.0 and −5.0 ps) are those above; the second and third edges come from the 3 ps grid (+17.1, +17.1; −10.9, −17.0 ps). σ, `bw_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps`, the probe check, `lock_reload_us` (0.259 µs), `false_locks` (0) and `pre_lock_run` (15) are the same, as are every DCO fit, delay and noise source.
+
+At ss the same commit's run gave the TDC rows of 64d2df5, and the staircase moved where the two decks differ: the rows' deck reads the first early code edge between −6.5 and −7.5 ps, where the loop bench's deck read it between −5.5 and −6.5 ps (both decks read at 1 ps there), and the sweep's 3 ps points place the first late edge at +10.8 ps between readings at +9.4 and +12.2 ps, where the former points at +9.5 and +14 ps gave +11.8. The mean step is 7.346 ps against 7.42 (−1.0%). With them `peaking_db` went from 1.11 to 1.15 dB (N = 15), `lock_search_us` from 0.435 to 0.426 µs, `jitter_rms_ps` from 1.349 to 1.355 ps, σ from 1.363 to 1.367 ps, `bw_dco_halved_mhz` and `bw_dco_doubled_mhz` from 17.89 and 6.72 to 17.83 and 6.62, `bw_probe8_mhz` from 12.30 to 12.26 (agreement 2.5%), `pre_lock_run` from 20 to 22 (N = 8, reload into the table as stored), and one phase prints `pre_lock_reading_off` (N = 8, search, race offset −2.29 ps); `bw_mhz` (11.95), `bw_max_mhz` (13.09, now at N = 9), `lock_reload_us` (0.253 µs), `false_locks` (0) and every DCO fit and noise source stayed. At ff the TDC rows are those of 64d2df5, and the staircase keeps the threshold (0.00 ps) and the first edges (+5.0 and −4.0 ps); its second early edge is −11.0 ps against −9.0 (the rows' deck reads one tap at −9.7 ps, the loop bench's deck read two at −9.5 ps) and its mean step 4.545 ps against 4.52 (+0.6%). Every printed figure stayed but `lock_search_us`, 0.483 against 0.480 µs, and the linear lines (`bw_linear_mhz` 2.90 against 2.91, `peaking_linear_db` 1.95 against 1.94, `jitter_linear_ps` 1.115 against 1.112 ps).
+
 The bias points of the ring's `.noise` converge at 16 a cycle at every corner (the coefficient moves 0.30% to 32 and 0.24% to 64 at tt), and the bench takes 16.
 
 ### False locks
@@ -276,5 +281,20 @@ CPU of each run in the `signoff sim` run of commit 3b7026d at tt (`SNIPE_MODEL_J
 | `model_lock`, `model_halved`, `model_doubled`, `model_probe8`, `model_noise`, `jitter` | 42, 43, 44, 33, 40, 0 |
 | total (`cpu_total_s`) | 2782 |
 | longest chain (`cpu_chain_s`) | 955, against 1127 in series |
+
+CPU of each run in the `signoff sim` runs of commit acbfe9d (Results, The TDC sweep), one corner at a time with `SNIPE_MODEL_JOBS=3`, beside three other workers' runs (load 6 to 9 on 8 cores); `make yardstick` in the same hour took 20.9 s, which gives the units.
+
+| Run | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| `dco_bands`, `dco_n15_0`, `dco_fine0` | 111, 18, 180 | 137, 18, 140 | 116, 22, 257 |
+| `sweep0`, `sweep1`, `sweep2`, `sweep_zero` | 249, 216, 237, 148 | 253, 254, 238, 169 | 235, 208, 206, 133 |
+| `fit_release`, `race_offset` | 14, 56 | 10, 66 | 7, 47 |
+| `period`, `tdc_noise`, `tdc_edge`, `isf`, `noise`, `noise_cap` | 29, 0, 1, 207, 6, 26 | 22, 0, 3, 207, 8, 27 | 22, 0, 2, 237, 19, 26 |
+| `lock_n8`, `lock_n10`, `lock_n15` | 108, 90, 107 | 105, 81, 104 | 125, 99, 125 |
+| `model_lock`, `model_halved`, `model_doubled`, `model_probe8`, `model_noise`, `jitter` | 17, 16, 15, 11, 13, 0 | 19, 18, 18, 11, 13, 0 | 15, 15, 15, 11, 15, 0 |
+| total (`cpu_s`, `cpu_yu`) | 1875, 89.8 | 1919, 91.9 | 1957, 93.7 |
+| longest chain (`cpu_chain_s`, `cpu_chain_yu`) | 409, 19.6 | 431, 20.6 | 498, 23.9 |
+
+The TDC sweep takes 40 to 48% of the bench's CPU (850, 914 and 782 s) and runs outside its longest chain, which is still the band run, the N = 15 fine run, the noise decks and the longest model run; its longest part (235 to 254 s) is well under that chain. Over the three corners the bench with the TDC rows takes 275.3 (89.8, 91.9 and 93.7) units and a chain of at most 23.9 units (ff), against 320 and 30 (the architecture, Run time), on this machine; units move by about a fifth between machines, so CI's table is the judge.
 
 The budget of the architecture (Run time) is 2400 s a corner and a longest chain of 1000 s, in CPU seconds as the slower machine counts them. The longest chain is the band run, the N = 15 fine run, the noise decks (`isf` the largest, then `noise_cap` beside `noise`), then the longest of the model's runs in lock (failure note on the model bench's CPU). The staircase's 32 offsets and the DCO segments of 4.5 slow periods on KLU took the fits from 1765 s to 1301 s at tt with every printed fit within its resolution, and the noise deck's `destroy all` after each bias point took its 64 points from 170 s to 11 s (failure notes on the model bench's CPU and on the noise deck). The harness builds, about 20 s each, are not counted.

@@ -40,23 +40,24 @@ The sweep runs as four transients side by side, each holding one of the model be
 
 ## Results
 
-Figures come from the tdc bench of commit 64d2df5 through `signoff sim` at each corner (schematic, transistors, wscale 1), on a machine shared with other runs. The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff). A figure is held to the scatter that the step control leaves on the offsets measured at the block pins, up to 0.33 ps from one run's start to another's with every tap word, sign and settle flag the same: 0.05 ps on the steps, 0.33 ps on the range and the offset, and 0.15 LSB on the DNL; the counts may not move.
+Figures come from the model bench's TDC sweep on commit acbfe9d through `signoff sim signoff/snipe.toml model --corner C` at each corner, one corner at a time (schematic, transistors, wscale 1), on a machine shared with other runs. The three 3 ps parts are the runs of the former tdc bench, and every figure is that of its runs on commit 64d2df5 to the printed digit (in brackets where the former table rounded otherwise). The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff). A figure is held to the scatter that the step control leaves on the offsets measured at the block pins, up to 0.33 ps from one run's start to another's with every tap word, sign and settle flag the same: 0.05 ps on the steps, 0.33 ps on the range and the offset, and 0.15 LSB on the DNL; the counts may not move.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| step_ps | 5.62 | 7.21 | 4.63 |
-| step_min_ps | 5.42 | 7.21 | 4.43 |
-| range_ps | 88.8 | 115.6 | 70.9 |
-| dnl_max_lsb | 1.00 | 0.72 | 1.03 |
-| missing_codes | 1 | 0 | 1 |
-| bubbles | 0 | 1 | 0 |
-| sign_errors | 0 | 0 | 0 |
-| settle_errors | 0 | 6 | 0 |
-| zero_taps | 0 | 0 | 0 |
-| offset_ps | 1.51 | 1.54 | 0.00 |
-| CPU (yardstick units) | 28.3 | 26.3 | 28.8 |
+| Figure | tt | ss | ff | 64d2df5, tt; ss; ff |
+|---|---|---|---|---|
+| step_ps | 5.624 | 7.209 | 4.625 | 5.624; 7.209; 4.625 |
+| step_min_ps | 5.423 | 7.207 | 4.426 | 5.423; 7.207; 4.426 |
+| range_ps | 88.83 | 115.6 | 70.89 | 88.83; 115.6; 70.89 |
+| dnl_max_lsb | 1 | 0.7201 | 1.027 | 1; 0.7201; 1.027 |
+| missing_codes | 1 | 0 | 1 | 1; 0; 1 |
+| bubbles | 0 | 1 | 0 | 0; 1; 0 |
+| sign_errors | 0 | 0 | 0 | 0; 0; 0 |
+| settle_errors | 0 | 6 | 0 | 0; 6; 0 |
+| zero_taps | 0 | 0 | 0 | 0; 0; 0 |
+| offset_ps | 1.508 | 1.537 | −2.8e-7 | 1.508; 1.537; −2.8e-7 |
+| the 1 ps part (−9.5 to +9.5 ps): bubbles, wrong signs, outputs not settled | 0, 0, 0 | 0, 0, 1 | 0, 0, 0 | |
+| CPU of the four parts (s) | 249, 216, 237, 148 | 253, 254, 238, 169 | 235, 208, 206, 133 | |
 
-The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss an output is still moving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right: in four it is the boundary tap's flop (80 to 90% of the swing), and in two the sign output, which at ss changes about 0.3 ns after the later edge, at 0 ps and at −126 ps, where the first counted cycle takes the sign flop from its start-up state. The sign was right at every offset of 3 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the sweep's 3 ps spacing does not resolve it. The bench takes about 28 yardstick units a corner (table), its longest part about 10, against the own block benches' share (the architecture, Run time); the CPU follows the block's devices at the deck's step control, and the failure note on the bench's CPU records the settings tried against it.
+The step meets its budget at ss and the range at ff. Two faults stay open. At tt code 2 is never read with fb late (code 1 spans 9.0 to 15.6 ps), which gives the DNL of 1 LSB, and ff also misses one code. At ff the 3 ps sweep spacing is two thirds of a step, so a code narrower than 3 ps can be skipped by the sweep alone. At ss an output is still moving 300 ps after the later edge in 6 of 85 cycles, although every code read at the falling ref edge is right: in four it is the boundary tap's flop (80 to 90% of the swing), and in two the sign output, which at ss changes about 0.3 ns after the later edge, at 0 ps and at −126 ps, where the first counted cycle takes the sign flop from its start-up state. The 1 ps part shows the same at +0.5 ps at ss, where the sign output is still moving 300 ps after the later edge; at −0.5 ps and from ±1.5 ps out it had settled. The sign was right at every offset of 0.5 ps or more, and at exactly zero it read 1 with taps 0. The metastability window of the arbiter has not been measured yet, and the 1 ps part does not resolve it. The sweep takes 780 to 910 s of CPU a corner in these runs, 40 to 48% of the model bench's (SNIPE model bench, Run time), and its longest part 235 to 254 s, outside the bench's longest chain; the CPU follows the block's devices at the deck's step control, and the failure note on the tdc bench's CPU records the settings tried against it.
 
 The plot is the one that the tdc bench wrote at tt in the clean-clone `.ci/run` of commit cdb994f (its title names the run).
 

@@ -101,3 +101,29 @@ Levers looked at and not tried, with the reason:
 | one harness build for every N | about 40 s, not in `cpu_total_s` | the ratio is a build parameter of the harness |
 
 **Still open.** The chain is 15% shorter; the total is not lower, and at about 0.42 of the slowest machine's seconds it stays at or a little over 2400 s at ff. No run that the figures need was found that could be cut without moving a figure.
+
+## One TDC sweep (DR42)
+
+**What happened.** In the clean-clone CI run of 76b0554 the model bench took 235 yardstick units over three corners (78, 70 and 88) and the tdc bench 156, against 320 units for the model bench with the TDC rows and a chain of 30 units (the architecture, Run time). The TDC was swept twice a corner outside the loop: the tdc bench's 85 offsets on its own deck and the model bench's 32-offset staircase on the loop bench's TDC deck.
+
+**Attempts.** `signoff sim signoff/snipe.toml model --corner tt` with `SNIPE_MODEL_JOBS=3`, schematic, on a machine shared with three other workers (yardstick 20.9 s, `make yardstick` in the same hour, load about 6.5).
+
+| Change | Run CPU (s) | cpu_s, cpu_chain_s (s) | Figures | Kept |
+|---|---|---|---|---|
+| the staircase from the tdc bench's deck: its 85 offsets in three parts and a part of 17 offsets 1 ps apart from −8 to +8 ps, every reading of the four parts in the staircase (commit ba6e309) | `sweep0` 216, `sweep1` 198, `sweep2` 229, `sweep_zero` 126 | 1759, 408 | every TDC row that of the tdc bench of 64d2df5 to the digit; threshold −0.50 ps against 0.00, mean step 5.601 ps against 5.544; σ at N = 10 1.037 ps against 0.906, `bw_mhz` 9.82 against 10.32, `jitter_rms_ps` 0.917 against 0.884 | no |
+| the 1 ps part at the half picosecond, −9.5 to +9.5 ps (20 offsets), and inside ±9.5 ps the staircase from it alone (commit acbfe9d) | `sweep0` 249, `sweep1` 216, `sweep2` 237, `sweep_zero` 148 | 1875, 409 (89.8 and 19.6 units) | every TDC row the same; threshold 0.00 ps and first edges +7.0 and −5.0 ps as before, mean step 5.601 ps; σ, `bw_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps` and the probe check as before to the digit, `lock_search_us` 0.435 against 0.432 µs (Model bench, Results) | yes |
+
+On a grid through zero the threshold falls between the readings at −1 and 0 ps, half a step from the one on the half picosecond; both are within the grid's resolution of the threshold, which lies between −0.5 and 0 ps (the reading at 0 ps is fb late). The model's σ is the rms of the PFD error about zero, so it counts the error's mean, which sits at the threshold: √(0.906² + 0.5²) = 1.035 ps. The probe is σ/4, and a larger probe lowers the gain that it measures (DR14), so the bandwidth moved by 5% with no change in the circuit. The staircase therefore keeps its grid within ±9.5 ps.
+
+Levers looked at and not tried, with the reason:
+
+| Lever | CPU it would take off | Why not |
+|---|---|---|
+| reltol 3e-4 after the start in the sweep's deck, as the staircase had it at 1e-4 | about 19% of the sweep | six of the 85 readings and step_min_ps moved (failure note on the tdc bench's CPU, A looser reltol) |
+| the N = 15 code's period read again on the kick deck (`period`) | 24 s at tt | not a repeat: the kick deck has the dco bench's load, not the fit deck's, so its period is not the fit's (Model bench, Runs and fits) |
+| the N = 10 band's fine 0, 64 and 127 in place of N = 10's own two codes in `dco_fine0` | 2 of 17 segments, about 20 s | the end-to-end step is not the local one, so c0 and t_fine at N = 10 move and the bandwidth with them |
+| no warm-up cycle before the 1 ps part | one of 21 cycles | the first counted cycle, at −9.5 ps, would take the sample flops' first clock from their start-up state, which moves the margins by about 0.14 ps, 0.5 ps from an early code edge at ff (−9.0 ps) |
+
+At ss and ff the same commit's runs (one corner at a time, the same machine) took `sweep0` to `sweep_zero` 253, 254, 238 and 169 s and 235, 208, 206 and 133 s, `cpu_s` 1919 and 1957 s (91.9 and 93.7 units) and chains of 431 and 498 s (20.6 and 23.9 units), with every TDC row that of 64d2df5; the staircase's changes there and the figures that moved with them are in Model bench, Results.
+
+**Status.** Kept (commit acbfe9d). On this machine the bench with the TDC rows takes 275.3 units over the three corners and a chain of at most 23.9 units (ff), against 320 and 30; the tdc bench's 156 units and the staircase's run are gone, and the 1 ps part adds about 150 s a corner. CI's table has not run it. Units move by about a fifth between machines, and this machine counts fewer: the bench's runs other than the sweep take 49 units at tt here, where the CI run of 76b0554 counted the bench with its 32-offset staircase at 78. No other lever inside the bench that keeps its figures was found (table above).

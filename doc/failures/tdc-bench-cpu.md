@@ -149,3 +149,11 @@ Every node that moves in the first three rows is the block's or the input buffer
 Every tap word, sign and settle flag of the 85 cycles is the CI run's at every corner. The figures move only with the offsets measured at the block pins, by the scatter that any change of a part's start draws (0.1 to 0.3 ps, the section on the sweep in parts), and no verdict moves. The parts hold 2.2% fewer points; the CPU times, on a machine under other load, do not resolve that.
 
 **Status.** Kept (commit 64d2df5): two of 91.6 cycles, about 2% of the bench. Not met: the bench is still about 30 yardstick units a corner, and with its steps set by the block itself the remaining levers are the step control, which moves readings, and fewer offsets, which changes verdicts (the sections above).
+
+## The sweep in the model bench
+
+**What happened.** The TDC was swept three times a corner (DR42): here, in the model bench's 32-offset staircase on the loop bench's TDC deck, and in the loop bench's 10-offset fit. In the clean-clone CI run of 76b0554 this bench took 156 yardstick units over three corners.
+
+**Fix.** The bench, its [[bench]] entry and its script are gone. Its deck is the model bench's TDC sweep (`benches/model_tdc.sp`, with a `step` parameter), its measurement is in `model/block_fits.py` with its tests, and the TDC rows take the model bench's figures (pfd_tdc, Bench). The three 3 ps parts are the same runs of the same deck, so every row stays: through `signoff sim` of the model bench on commit acbfe9d at tt the rows' figures are those of the bench of 64d2df5 to the printed digit (step 5.624, step_min 5.423, range 88.83 ps, DNL 1 LSB, one missing code, offset 1.508 ps; ss: 7.209, 7.207, 115.6 ps, 0.7201 LSB, no missing code, one bubble, six settle errors, 1.537 ps; ff: 4.625, 4.426, 70.89 ps, 1.027 LSB, one missing code, −2.8e-7 ps). The model bench's 1 ps part near zero (20 offsets) replaces its 32-offset staircase. The loop bench's 10-offset fit stays there.
+
+**Status.** Done (commit acbfe9d). The sweep's four parts took 850, 914 and 782 s of CPU at tt, ss and ff in the model bench (SNIPE model bench, Run time), its longest part 235 to 254 s, outside that bench's chain. The 3 ps parts are this bench's runs at their former cost, which the block's devices at the deck's step control set, as the sections above found.
