@@ -101,8 +101,10 @@ def test_report_that_is_not_json_fails(tmp_path):
 def test_project_config_lists_every_bench_and_corner():
     found = dict(run_time.benches(ROOT / "signoff" / "snipe.toml"))
     assert found["logic"] is None
-    assert found["tdc"] == ["tt", "ss", "ff"]
-    assert {"loop", "model", "dco", "detector", "divider", "tdc", "window", "cosim"} <= set(found)
+    assert found["model"] == ["tt", "ss", "ff"]
+    assert {"loop", "model", "dco", "detector", "divider", "window", "cosim"} <= set(found)
+    # the TDC rows come from the model bench's sweep
+    assert "tdc" not in found
 
 
 def budget_case():
