@@ -30,7 +30,7 @@ Every run is a transistor run at the corner, through `$SIGNOFF_HEADER` and `$SIG
 | `model_lock`, `model_halved`, `model_doubled`, `model_probe8` | the reference-cycle model in lock at every N with the probe of σ/4, the same with the DCO's white FM halved and doubled, and at N = 10 with the probe of σ/8 | bandwidth, peaking, σ | figures |
 | `model_noise` | the same model at N = 15 without a probe, with every source and with none | the TDC residual's spectrum, the model's own jitter, the limit cycle | jitter |
 
-The noise budget's `noise` and `noise_cap` decks run side by side.
+The noise budget's `noise` and `noise_cap` decks run side by side. `--tdc-only` runs the TDC sweep alone and prints its staircase, the TDC rows and its CPU (every part, and as the chain the longest).
 
 ### Plots
 
