@@ -204,17 +204,16 @@ def switch_delay(n=N):
 
 def first_length(lock_cycle, after=0, n=N):
     """Compared cycles of a settling run whose lock rule holds at lock_cycle (1 = first compared
-    cycle), so that LOCKGAIN runs from the next update and the settled window, 16 updates that
-    start switch_delay() updates after the switch and end at the last whole debug frame, lies
-    wholly after it and at least `after` cycles past the switch (the model's settled count)."""
+    cycle), so that LOCKGAIN runs from the next update and the settled window, the run's last 16
+    updates, starts switch_delay() updates after the switch or later and ends at least `after`
+    cycles past it (the model's settled count). The run ends at the window's last update."""
     for name, value in (("lock cycle", lock_cycle), ("count after the lock", after)):
         if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or value < 0:
             raise ValueError(f"{name} must be a whole number of cycles, got {value!r}")
     if lock_cycle < 1:
         raise ValueError(f"lock cycle must be 1 or later, got {lock_cycle!r}")
     switch = int(lock_cycle) + 1
-    return settle_length(switch + max(int(after),
-                                      switch_delay(n) + loop_model.SETTLE_WINDOW - 1))
+    return switch + max(int(after), switch_delay(n) + loop_model.SETTLE_WINDOW - 1)
 
 
 def run_lock(result):
@@ -502,41 +501,65 @@ def frame_cycle(frame):
     return frame["cycle"] + 2 - RELEASE_EDGE
 
 
-def settle_drift(samples, cycles, window=loop_model.SETTLE_WINDOW):
-    """Integrator move over the last `window` compared cycles, in fine LSB (later less earlier).
-
-    The debug frames come every four cycles, so the move is read between the last whole frame
-    and the one `window` cycles before it. Every frame in between must be whole and running,
-    and the last one within two frames of the run's end.
-    """
-    frames = cosim.decode_frames(samples)
-    last = frames[-1]
-    if frame_cycle(last) < cycles - 8:
-        raise SimulationError(f"last debug frame at cycle {frame_cycle(last)} of {cycles}")
-    span = [frame for frame in frames if frame["cycle"] >= last["cycle"] - window]
-    if (len(span) != window // 4 + 1 or span[0]["cycle"] != last["cycle"] - window
-            or any(frame["state"] != 5 for frame in span)):
-        raise SimulationError(f"debug frames over the last {window} cycles are not whole"
-                              " or not running")
-    return span[-1]["integ"] - span[0]["integ"], frame_cycle(span[0]), frame_cycle(last)
+def integ_step(gains, d, n=N):
+    """The integrator's move for one update (words of FRAC fraction bits): Ki's unit,
+    mantissa * scale << (FRAC - shift), times |d| over 16, cut toward zero, against the sign of
+    d, as snipe_pi takes it (exact for shifts up to 11)."""
+    if not isinstance(d, (int, np.integer)) or d % 2 == 0 or abs(d) > 2 * loop_model.TAPS + 1:
+        raise ValueError(f"reading {d!r} is not an odd half-step count")
+    unit = gains["ki_m"] * loop_model.SCALE[n] << (cosim.FRAC - gains["ki_s"])
+    term = abs(int(d)) * unit >> loop_model.SCALE_BITS
+    return -term if d > 0 else term
 
 
-def settle_length(model_cycles):
-    """Compared cycles of the settling run, so that its last whole debug frame, which lags the
-    run's end by four to seven cycles and falls on a multiple of four, is at the model's count."""
-    return 4 * math.ceil(model_cycles / 4) + 4
+def window_move(samples, readings, lock, cycles, gains=None, lock_gains=None, n=N,
+                window=loop_model.SETTLE_WINDOW):
+    """Integrator move over the run's last `window` updates, in fine LSB (later less earlier),
+    from the logic's readings: each update moves the word by Ki times d, on GAIN up to the lock
+    cycle and on LOCKGAIN after it. The debug frames inside the window, every four cycles, are
+    the check: each must be whole and running, and the word must move between them by exactly
+    what the readings give, and stay off its clamps."""
+    gains = loop_model.GAIN_RESET if gains is None else gains
+    lock_gains = loop_model.LOCK_GAIN_RESET if lock_gains is None else lock_gains
+    if len(readings) != cycles or cycles < window + 1:
+        raise SimulationError(f"{len(readings)} readings in a run of {cycles} cycles")
+    first = cycles - window
+    steps = [integ_step(lock_gains if lock is not None and cycle > lock else gains,
+                        readings[cycle - 1], n) for cycle in range(first + 1, cycles + 1)]
+    frames = [frame for frame in cosim.decode_frames(samples)
+              if first <= frame_cycle(frame) <= cycles]
+    seen = [frame_cycle(frame) for frame in frames]
+    # a window holds three or four whole frames; the next one is read after the run's end
+    if len(frames) < window // 4 - 1 or seen != list(range(seen[0], seen[0] + 4 * len(seen), 4)):
+        raise SimulationError(f"debug frames at cycles {seen} in the window {first + 1} to"
+                              f" {cycles}: not every one is whole")
+    if any(frame["state"] != 5 for frame in frames):
+        raise SimulationError("debug frames in the window are not running")
+    for earlier, later in zip(frames, frames[1:]):
+        given = sum(steps[frame_cycle(earlier) - first:frame_cycle(later) - first])
+        if later["integ_word"] - earlier["integ_word"] != given:
+            raise SimulationError(f"integrator moves {later['integ_word'] - earlier['integ_word']}"
+                                  f" words from cycle {frame_cycle(earlier)} to"
+                                  f" {frame_cycle(later)}, the readings give {given}")
+    # the word through the window from the first frame, which a clamp would stop
+    word = frames[0]["integ_word"] - sum(steps[:frame_cycle(frames[0]) - first])
+    path = word + np.cumsum([0] + steps)
+    if path.min() < 0 or path.max() > cosim.CODE_MAX << cosim.FRAC:
+        raise SimulationError("the integrator reaches its clamp in the window")
+    return sum(steps) / (1 << cosim.FRAC)
 
 
-def settle_test(result, cycles):
-    """The loop model's settled test on a settling run: the window is the 16 updates between the
-    last whole debug frame and the one before it by 16 cycles, with their pin errors and the
-    transistor pfd_tdc's readings; the errors after it to the run's end stay within the bound."""
-    move, first, last = settle_drift(result["samples"], cycles)
+def settle_test(result, cycles, gains=None, lock_gains=None):
+    """The loop model's settled test on a settling run: the window is the run's last 16
+    updates, with their pin errors, the transistor pfd_tdc's readings and the word's move that
+    those readings give, checked against the debug frames (window_move)."""
     errors = np.asarray(result["errors"], dtype=float)
     if len(errors) != cycles or len(result["readings"]) != cycles:
         raise SimulationError(f"{len(errors)} errors and {len(result['readings'])} readings in a"
                               f" run of {cycles} cycles")
     readings = [reading(taps, sign) for taps, sign in result["readings"]]
+    first, last = cycles - loop_model.SETTLE_WINDOW, cycles
+    move = window_move(result["samples"], readings, run_lock(result), cycles, gains, lock_gains)
     ok, figures = loop_model.settle_window(errors[first:last], move, readings[first:last])
     figures |= {"first": first, "last": last}
     return bool(ok and held(errors[first:], len(errors) - first)), figures
@@ -623,8 +646,9 @@ def report_settle(runner, fit, start, runs):
             print(f"{run['label']}: no settled test ({figures['error']})")
             continue
         print(f"{run['label']}: locked from cycle {'none' if lock is None else lock + 1}")
-        word = settled_word(run["result"])["integ"]
-        print(f"{run['label']}: integrator {word:.4f} at cycle {figures['last']}, window cycles"
+        frame = settled_word(run["result"])
+        print(f"{run['label']}: integrator {frame['integ']:.4f} at cycle {frame_cycle(frame)},"
+              f" window cycles"
               f" {figures['first'] + 1} to {figures['last']} (word from cycle {figures['first']}):"
               f" readings {figures['late']} late and"
               f" {figures['early']} early, trend {figures['trend'] * 1e12:.3f} ps a cycle, word"

@@ -188,19 +188,30 @@ def test_count_right_needs_n_periods_per_fb_interval():
     assert not loop.count_right(result | {"counts": [1, 2, 1, 1]}, 4)
 
 
-def frame_samples(words, cycles, state=5):
-    """Debug pins sampled once a cycle, from r3 on: a frame every four cycles whose integrator is
-    words[j] (fine LSB) at frame j, the last frame as late as the run allows. Slot 0 falls on
-    r4, r8 and so on, as in the harness after reset."""
+# the settling cases' pair (the loop model at the ss fit), and a pair in lock
+CASE_GAINS = {"kp_m": 15, "kp_s": 7, "ki_m": 5, "ki_s": 11}
+LOCK_PAIR = {"kp_m": 1, "kp_s": 4, "ki_m": 1, "ki_s": 10}
+
+
+def frames_of(readings, lock, gains=CASE_GAINS, lock_gains=LOCK_PAIR, start=62.0):
+    """Debug pins of a run whose integrator follows the readings from start, as in the logic."""
+    word, words = round(start * 2 ** 15), []
+    for cycle, d in enumerate(readings, 1):
+        word += loop.integ_step(lock_gains if lock is not None and cycle > lock else gains, d)
+        words.append(word / 2 ** 15)
+    # a frame at compared cycle f holds the word after that cycle's update
+    return frame_samples_at([words[f - 1] for f in range(4, len(readings) + 1, 4)], len(readings))
+
+
+def frame_samples_at(words, cycles, first_cycle=4):
+    """frame_samples with frame j at compared cycle first_cycle + 4 j, to the run's end."""
     count = loop.RELEASE_EDGE + cycles - 2
-    first = count - 4 - 4 * (len(words) - 1)
-    first -= (first - 1) % 4
     samples = []
     for index in range(count):
-        j = (index - first) // 4
+        j = (index - (first_cycle + loop.RELEASE_EDGE - 2)) // 4
         word = 0
-        if 0 <= j < len(words):
-            word = (round(words[j] * 2 ** 15) << 10) | (1 << 3) | state
+        if 0 <= j < len(words) and first_cycle + 4 * j + 4 <= cycles:
+            word = (round(words[j] * 2 ** 15) << 10) | (1 << 3) | 5
         slot = (index - 1) % 4
         byte = (word >> (8 * (3 - slot))) & 0xFF
         levels = {"slot1": slot >> 1, "slot0": slot & 1}
@@ -209,55 +220,87 @@ def frame_samples(words, cycles, state=5):
     return samples
 
 
-def test_settle_drift_known_answer_and_sign():
-    cycles = 40
-    rising = [62.0, 62.01, 62.02, 62.03, 62.04, 62.05, 62.06]
-    move, first, last = loop.settle_drift(frame_samples(rising, cycles), cycles)
-    # the last five frames span 16 cycles: 62.06 less 62.02
-    assert move == pytest.approx(0.04, abs=1e-4)
-    assert last - first == 16
-    assert cycles - 8 <= last <= cycles
-    move, _, _ = loop.settle_drift(frame_samples(rising[::-1], cycles), cycles)
-    assert move == pytest.approx(-0.04, abs=1e-4)
+def test_integ_step_known_answer_and_sign():
+    # LOCKGAIN at reset, N = 10: Ki 1/1024 of a fine LSB a half-step, 32 words
+    assert loop.integ_step(LOCK_PAIR, 1) == -32
+    assert loop.integ_step(LOCK_PAIR, -3) == 96
+    # Ki 5/2^11 at N = 8 (scale 20/16): 5 * 20 << 4, over 16, times 33
+    assert loop.integ_step(CASE_GAINS, 33, 8) == -(33 * 5 * 20 * 16 >> 4)
+    # a shift of 15 at N = 13 (scale 12/16) cuts toward zero on both signs
+    tiny = {"kp_m": 0, "kp_s": 0, "ki_m": 1, "ki_s": 15}
+    assert loop.integ_step(tiny, 1, 13) == 0 and loop.integ_step(tiny, -1, 13) == 0
+    assert loop.integ_step(tiny, 17, 13) == -12 and loop.integ_step(tiny, -17, 13) == 12
+    for bad in (0, 2, 35, 1.0):
+        with pytest.raises(ValueError):
+            loop.integ_step(LOCK_PAIR, bad)
 
 
-def test_settle_drift_frame_cycle_matches_update():
-    # the frame that begins at sample i holds the update of compared cycle i + 2 - RELEASE_EDGE
-    assert loop.frame_cycle({"cycle": loop.RELEASE_EDGE - 1}) == 1
+def test_window_move_known_answer_and_sign():
+    # locked at 20: LOCKGAIN from the update of cycle 21; the window is cycles 25 to 40
+    readings = [5, -3] * 10 + [1, 1, -1] * 6 + [1, 1]
+    samples = frames_of(readings, 20)
+    move = loop.window_move(samples, readings, 20, 40, CASE_GAINS, LOCK_PAIR)
+    # 16 updates on LOCKGAIN: d sums to 6, so the word falls by 6/1024
+    assert sum(readings[24:]) == 6
+    assert move == pytest.approx(-6 / 1024, abs=1e-9)
+    mirrored = [-d for d in readings]
+    assert (loop.window_move(frames_of(mirrored, 20), mirrored, 20, 40, CASE_GAINS, LOCK_PAIR)
+            == pytest.approx(6 / 1024))
 
 
-def test_settle_drift_too_few_frames_fails():
-    cycles = 40
+def test_window_move_takes_the_pair_of_each_update():
+    # lock at 30: cycles 25 to 30 on GAIN, 31 to 40 on LOCKGAIN
+    readings = [3] * 40
+    move = loop.window_move(frames_of(readings, 30), readings, 30, 40, CASE_GAINS, LOCK_PAIR)
+    gain = 6 * 3 * 5 * 16 * 16 // 16 + 10 * 3 * 32
+    assert move == pytest.approx(-gain / 2 ** 15)
+    # the frames catch a pair read a cycle late (or no lock at all)
     with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_drift(frame_samples([62.0, 62.01, 62.02, 62.03], cycles), cycles)
-    # frames that end well before the run's end
+        loop.window_move(frames_of(readings, 30), readings, 31, 40, CASE_GAINS, LOCK_PAIR)
     with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_drift(frame_samples([62.0] * 6, cycles), cycles + 12)
+        loop.window_move(frames_of(readings, 30), readings, None, 40, CASE_GAINS, LOCK_PAIR)
 
 
-def test_settle_drift_garbled_frames_fail():
-    cycles = 40
-    samples = frame_samples([62.0] * 7, cycles)
+def test_window_move_catches_readings_that_disagree_with_the_frames():
+    readings = [1, -1, -1, 1, 3, -1] * 6 + [1, -1, 1, -1]
+    samples = frames_of(readings, 10)
+    # a reading a cycle early, a swapped sign, a gain twice as large
+    for other in (readings[1:] + [1], [-d for d in readings]):
+        with pytest.raises(snipe_bench.SimulationError):
+            loop.window_move(samples, other, 10, 40, CASE_GAINS, LOCK_PAIR)
+    double = dict(LOCK_PAIR, ki_m=2)
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.window_move(samples, readings, 10, 40, CASE_GAINS, double)
+
+
+def test_window_move_garbled_frames_fail():
+    readings = [1, -1] * 20
+    samples = frames_of(readings, 10)
+    assert loop.window_move(samples, readings, 10, 40, CASE_GAINS, LOCK_PAIR) == 0
     broken = [dict(sample) for sample in samples]
-    broken[-8]["slot0"] ^= 1
+    broken[-10]["slot1"] ^= 1
     with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_drift(broken, cycles)
+        loop.window_move(broken, readings, 10, 40)
     unknown = [dict(sample) for sample in samples]
     unknown[-3]["dbg4"] = None
     with pytest.raises(ValueError):
-        loop.settle_drift(unknown, cycles)
-    with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_drift(frame_samples([62.0] * 7, cycles, state=4), cycles)
+        loop.window_move(unknown, readings, 10, 40)
     with pytest.raises(ValueError):
-        loop.settle_drift([], cycles)
+        loop.window_move([], readings, 10, 40)
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.window_move(samples, readings[:-1], 10, 40)
+    # a run too short for a window, and frames that stop before the window
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.window_move(samples[:16], readings[:16], 10, 16)
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.window_move(samples, readings + readings[:12], 10, 52)
 
 
-@pytest.mark.parametrize("model_cycles", [17, 28, 31, 32, 43])
-def test_settle_length_puts_the_last_frame_at_the_model_count(model_cycles):
-    cycles = loop.settle_length(model_cycles)
-    samples = frame_samples([62.0] * 6, cycles)
-    _, _, last = loop.settle_drift(samples, cycles)
-    assert model_cycles <= last <= model_cycles + 3
+def test_window_move_refuses_a_clamped_integrator():
+    # every frame under the top code, but the last four updates raise the word past 127
+    readings = [-33] * 40
+    with pytest.raises(snipe_bench.SimulationError):
+        loop.window_move(frames_of(readings, None, start=123.94), readings, None, 40, CASE_GAINS)
 
 
 def test_run_stop_follows_what_the_run_reads():
@@ -457,57 +500,58 @@ def read_case(name):
 
 def test_settle_test_passes_the_limit_cycle_case():
     result, cycles = read_case("settle_limit_cycle")
-    ok, figures = loop.settle_test(result, cycles)
+    ok, figures = loop.settle_test(result, cycles, CASE_GAINS)
     assert ok
-    assert (figures["first"], figures["last"]) == (8, 24)
+    # the window is the run's last 16 updates
+    assert (figures["first"], figures["last"]) == (12, 28)
     assert (figures["late"], figures["early"]) == (6, 10)
     assert figures["move"] == pytest.approx(0.0098, abs=1e-4)
-    assert abs(figures["trend"]) < 0.02e-12
+    assert figures["trend"] == pytest.approx(0.033e-12, abs=0.002e-12)
 
 
 def test_settle_test_fails_the_walk_case():
     result, cycles = read_case("settle_walk")
-    ok, figures = loop.settle_test(result, cycles)
+    ok, figures = loop.settle_test(result, cycles, CASE_GAINS)
     assert not ok
     assert (figures["late"], figures["early"]) == (0, 16)
     # the word's move and the bound alone would pass it
     assert abs(figures["move"]) < loop_model.SETTLE_DRIFT and figures["worst"] < 10e-12
-    assert figures["trend"] == pytest.approx(-0.193e-12, abs=0.002e-12)
+    assert figures["trend"] == pytest.approx(-0.153e-12, abs=0.002e-12)
 
 
 def test_settle_test_reads_the_sign_bit_the_right_way():
-    # the limit cycle with every sign bit flipped: the readings no longer follow the errors'
-    # sides, but both signs remain; with every bit late the test fails
+    # the limit cycle with every sign bit flipped, or every bit late: the word's move that the
+    # readings give no longer matches the logic's debug frames
     result, cycles = read_case("settle_limit_cycle")
     flipped = result | {"readings": [(taps, 1 - sign) for taps, sign in result["readings"]]}
-    _, figures = loop.settle_test(flipped, cycles)
-    assert (figures["late"], figures["early"]) == (10, 6)
     late = result | {"readings": [(taps, 1) for taps, _ in result["readings"]]}
-    assert not loop.settle_test(late, cycles)[0]
+    for wrong in (flipped, late):
+        with pytest.raises(snipe_bench.SimulationError):
+            loop.settle_test(wrong, cycles, CASE_GAINS)
 
 
 def test_settle_test_judges_the_errors_after_the_window():
     result, cycles = read_case("settle_limit_cycle")
     errors = result["errors"].copy()
     errors[-1] = 11e-12
-    assert not loop.settle_test(result | {"errors": errors}, cycles)[0]
+    assert not loop.settle_test(result | {"errors": errors}, cycles, CASE_GAINS)[0]
 
 
 def test_settle_test_fails_a_garbled_run():
     result, cycles = read_case("settle_limit_cycle")
     with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_test(result | {"readings": result["readings"][:-1]}, cycles)
+        loop.settle_test(result | {"readings": result["readings"][:-1]}, cycles, CASE_GAINS)
     with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_test(result | {"errors": result["errors"][1:]}, cycles)
+        loop.settle_test(result | {"errors": result["errors"][1:]}, cycles, CASE_GAINS)
     with pytest.raises(ValueError):
-        loop.settle_test(result | {"readings": [(0, 2)] * cycles}, cycles)
+        loop.settle_test(result | {"readings": [(0, 2)] * cycles}, cycles, CASE_GAINS)
     broken = [dict(sample) for sample in result["samples"]]
     broken[-10]["slot1"] ^= 1
     with pytest.raises(snipe_bench.SimulationError):
-        loop.settle_test(result | {"samples": broken}, cycles)
+        loop.settle_test(result | {"samples": broken}, cycles, CASE_GAINS)
     errors = result["errors"].copy()
     errors[15] = np.nan
-    assert not loop.settle_test(result | {"errors": errors}, cycles)[0]
+    assert not loop.settle_test(result | {"errors": errors}, cycles, CASE_GAINS)[0]
 
 
 def test_reading_from_taps_and_sign():
@@ -536,19 +580,27 @@ def locked_from(cycle, cycles):
 
 
 def test_first_length_puts_the_window_after_the_switch():
-    # lock rule at 71: LOCKGAIN from 72, window from 72 + 2 latency + 4 margin = 78 to 93 at
-    # least; the last whole frame falls on a multiple of four, four cycles before the end
+    # lock rule at 71: LOCKGAIN from 72, window from 72 + 2 latency + 4 margin = 78 to 93, the
+    # run's last update
     assert loop.switch_delay() == 6
-    assert loop.first_length(71) == 100
-    assert loop.first_length(75) == 104
-    # a model count after the switch longer than the window moves the end out
-    assert loop.first_length(71, 40) == 116
-    assert loop.first_length(71, 21) == loop.first_length(71)
-    for lock in (71, 75):
-        cycles = loop.first_length(lock)
-        _, first, last = loop.settle_drift(frame_samples([62.0] * 6, cycles), cycles)
-        assert first + 1 >= lock + 1 + loop.switch_delay()
-        assert last - first == 16 and last <= cycles - 4
+    assert loop.first_length(71) == 93
+    assert loop.first_length(75) == 97
+    # a model count after the switch longer than the window moves the end out, cycle by cycle
+    assert loop.first_length(71, 21) == loop.first_length(71, 20) == loop.first_length(71)
+    assert loop.first_length(71, 22) == 94
+    assert loop.first_length(71, 40) == 112
+    # the earliest lock; the latency is two whole cycles at N = 8 and 15 too (1.75 and 1.17)
+    assert loop.first_length(1) == 23
+    assert loop.switch_delay(8) == loop.switch_delay(15) == 6
+    for lock, after in ((71, 0), (75, 21), (71, 40)):
+        cycles = loop.first_length(lock, after)
+        readings = [1, -1] * (cycles // 2 + 1)
+        readings = readings[:cycles]
+        samples = frames_of(readings, lock)
+        # the window's frames are whole and every update of the window is on LOCKGAIN
+        loop.window_move(samples, readings, lock, cycles, CASE_GAINS, LOCK_PAIR)
+        assert cycles - loop_model.SETTLE_WINDOW + 1 >= lock + 1 + loop.switch_delay()
+        assert cycles - (lock + 1) >= after
 
 
 @pytest.mark.parametrize("garbled", [None, 0, -3, 71.5, "71", True])
@@ -567,9 +619,9 @@ def test_run_lock_is_the_cycle_before_locked():
 def test_continued_length_moves_the_window_past_the_run_switch():
     # ss in the run of 8a4eb11: 88 cycles, window 69 to 84, locked from 72
     run = {"cycles": 88, "lock": 71, "figures": {"first": 68}, "result": {}}
-    assert loop.continued_length(run, 21) == 100
+    assert loop.continued_length(run, 21) == 93
     # the same miss with the lock at 75 lacks four more cycles
-    assert loop.continued_length(run | {"lock": 75}, 21) == 104
+    assert loop.continued_length(run | {"lock": 75}, 21) == 97
     # a window wholly after the switch shows nothing that more cycles give
     assert loop.continued_length({"cycles": 100, "lock": 71, "figures": {"first": 80},
                                   "result": {}}, 21) is None
@@ -589,10 +641,10 @@ def test_continued_length_without_a_lock_waits_for_the_rule():
     readings = [(16, 0)] + [(0, 1)] * 28 + [(3, 1)] + [(1, 0)] * 74
     run = {"cycles": 104, "lock": None, "figures": {"first": 84},
            "result": {"readings": readings}}
-    assert loop.continued_length(run, 21) == loop.first_length(94, 21) == 120
-    # a bad reading eleven cycles later asks for eleven more, to the next whole frame
+    assert loop.continued_length(run, 21) == loop.first_length(94, 21) == 116
+    # a bad reading eleven cycles later asks for eleven more
     late = readings[:40] + [(4, 0)] + readings[41:]
-    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 132
+    assert loop.continued_length(run | {"result": {"readings": late}}, 21) == 127
 
 
 def settle_job(monkeypatch, verdicts, locks, lock_settling=lambda *args, **options: (71, 21)):
@@ -618,12 +670,12 @@ def test_settling_run_goes_on_by_what_it_lacks(monkeypatch):
         starts.append((gains, lock_gains, excess, delay, options["error_spread"]))
         return 71, 21
 
-    # the run locks four cycles after the model's latest, so its window (81 to 96) holds the
+    # the run locks four cycles after the model's latest, so its window (78 to 93) holds the
     # switch's latency and margin: run again with the window moved past the run's switch
-    runs, (_, start, done) = settle_job(monkeypatch, [(False, {"first": 80}), (False, {"first": 84})],
+    runs, (_, start, done) = settle_job(monkeypatch, [(False, {"first": 77}), (False, {"first": 81})],
                                         iter([76, 76]), lock_settling)
     # no gain written: the logic runs GAIN to its lock and LOCKGAIN from it, as the model does
-    assert runs == [("settle", 100, None), ("settle_long", 104, None)]
+    assert runs == [("settle", 93, None), ("settle_long", 97, None)]
     assert starts == [(loop.loop_model.GAIN_RESET, loop.loop_model.LOCK_GAIN_RESET, 0.02, 6,
                        loop.START_SPREAD)]
     assert [run["lock"] for run in done] == [75, 75]
@@ -633,13 +685,13 @@ def test_settling_run_goes_on_by_what_it_lacks(monkeypatch):
 
 
 def test_settling_run_stops_once_settled(monkeypatch):
-    runs, (_, _, done) = settle_job(monkeypatch, [(True, {"first": 80})], iter([72]))
-    assert runs == [("settle", 100, None)] and done[0]["settled"]
+    runs, (_, _, done) = settle_job(monkeypatch, [(True, {"first": 77})], iter([72]))
+    assert runs == [("settle", 93, None)] and done[0]["settled"]
 
 
 def test_settling_run_after_the_switch_is_not_run_again(monkeypatch):
-    runs, (_, _, done) = settle_job(monkeypatch, [(False, {"first": 80})], iter([72]))
-    assert runs == [("settle", 100, None)] and not done[0]["settled"]
+    runs, (_, _, done) = settle_job(monkeypatch, [(False, {"first": 77})], iter([72]))
+    assert runs == [("settle", 93, None)] and not done[0]["settled"]
 
 
 def test_settling_run_without_a_model_lock_fails(monkeypatch):
