@@ -53,7 +53,7 @@ The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register
 | `agreement_python_pct` | transistor and reference-cycle model | largest gap between the errors of the 10 step cycles and the reference-cycle model's from the state of the last held cycle, as a share of 40 ps; the bench prints beside it the step cycles less the held cycles' straight line against that model from rest |
 | `start_error_ps`, `drift_ps_per_cycle` | transistor | first compared error, and the straight-line slope of the errors of the held cycles |
 | `devices` | transistor | transistors of the flattened transistor deck |
-| `settle_drift_lsb` | settling | integrator word of the last debug frame less that of the frame 16 compared cycles before it, in fine LSB |
+| `settle_drift_lsb` | settling | the integrator word's move over the run's last 16 updates, in fine LSB: Ki times each reading, as the logic integrates it, checked against the debug frames inside the window |
 | `settle_trend_ps_per_cycle` | settling | straight-line slope of the PFD errors of those 16 updates |
 | `settle_mean_ps` | settling | mean PFD error at the pins over the last 16 compared cycles |
 | `settle_cycles` | settling | compared cycles of the settling run (the second run when there were two); the bench prints beside it the lock cycle of the run and of the model, and beside the settled test's figures the compared cycles of its window |
@@ -68,7 +68,7 @@ The settled test is one function of the loop model (`settle_window`), used by th
 | integrator word's move | under 0.05 LSB | the word a transistor run would start from |
 | each error | within ±10 ps | the lock window |
 
-In the bench the window is the 16 updates between the last whole debug frame and the one 16 cycles before it, with their pin errors and the transistor pfd_tdc's own readings (taps and sign at the falling reference edge); the errors after the window to the run's end must stay within ±10 ps too.
+In the bench the window is the run's last 16 updates, with their pin errors and the transistor pfd_tdc's own readings (taps and sign at the falling reference edge), so the run ends at the window's last update. The word's move across the window is Ki times each reading, on GAIN up to the run's lock cycle and on LOCKGAIN after it, cut as snipe_pi cuts each term (exact for shifts up to 11). A debug frame takes four cycles to read out, so the frame of the window's last update would come four cycles after it; the three or four whole frames inside the window are the check instead: the word must move between them by exactly what the readings give, in the word's own LSB, and stay off its clamps, or the run gives no settled test.
 
 ## Settling start
 
@@ -85,9 +85,8 @@ The settled window must lie wholly after the logic's switch from GAIN to LOCKGAI
 | code latency | 2 | an update's code reaches the DCO 1.5 cycles later (4.8 ns at N = 10), so the next two errors still carry GAIN's codes |
 | margin | 4 | one debug frame: in the run of 8a4eb11 the ff run's lock came a cycle after the model's nominal one |
 | window | 16 | the settled test's updates, from the switch plus 6 on; where the model's count of cycles from the switch to the first settled window (every later one settled too) is longer, that count |
-| frame lag | 4 to 7 | the window ends at the last whole debug frame, on a multiple of four, four to seven cycles before the run's end |
 
-The run lasts 4 · ceil((L + 1 + max(21, A)) / 4) + 4 cycles, with A the model's count after the switch: a lock at cycle 71 gives 100 cycles, one at 75 gives 104. A start that does not lock, or does not settle after its lock, within the model's 200 cycles fails the bench; it never gives a short run.
+The run lasts L + 1 + max(21, A) cycles, with A the model's count after the switch, and ends at the window's last update: a lock at cycle 71 gives 93 cycles, one at 75 gives 97. A start that does not lock, or does not settle after its lock, within the model's 200 cycles fails the bench; it never gives a short run.
 
 | Corner | excess | count to the settled test, worst | lock rule holds, latest | count after the switch | settling run | run: `locked` from cycle |
 |---|---|---|---|---|---|---|
