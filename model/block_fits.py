@@ -20,6 +20,8 @@ PREAMBLE_EDGES = 9
 PREAMBLE_START = 0.8e-9
 PREAMBLE_PERIOD = 0.5e-9
 PARK_PERIOD = 1.0e-9
+# the sparse solver on the loop's fit decks, as on the model bench's
+KLU = True
 
 
 def clock_points(edges, vdd):
@@ -91,7 +93,7 @@ def fit_dco(runner, corner):
         lines, starts, tstop = fit_deck(corner, segments, settle, window)
         lines = control_section(lines, corner, tstop, 4e-12,
                                 ["v(ph0)", f"v(ph{RETIME_PHASE})", "v(fb_div)", "v(fb)", "v(hold)"],
-                                f"{label}.txt")
+                                f"{label}.txt", klu=KLU)
         waves = runner.run(label, lines, ["ph0", "phr", "fb_div", "fb", "hold"], f"{label}.txt")
         edges = crossings(waves["time"], waves["ph0"], corner.vdd / 2, "rise")
         result = []
@@ -190,7 +192,7 @@ def fit_tdc(runner, corner):
     tstop = rises[-2] + TDC_READ + 0.05e-9
     saves = ["v(ref)"] + [f"v(tdc{i})" for i in range(16)] + ["v(sign)"]
     names = ["ref"] + [f"tdc{i}" for i in range(16)] + ["sign"]
-    lines = control_section(lines, corner, tstop, 2e-12, saves, "fit_tdc.txt")
+    lines = control_section(lines, corner, tstop, 2e-12, saves, "fit_tdc.txt", klu=KLU)
     waves = runner.run("fit_tdc", lines, names, "fit_tdc.txt")
     taps, signs = [], []
     for rise in rises[:-1]:
@@ -230,7 +232,8 @@ def fit_release(runner, corner):
                           "in_window", "valid")]
     lines += [f"Cg_{net} {net} vss {{0.6f*cscale}}" for net in ("fast", "in_window", "valid")]
     tstop = edges[-1] + 0.5e-9
-    lines = control_section(lines, corner, tstop, 4e-12, ["v(ref)", "v(hold)"], "fit_release.txt")
+    lines = control_section(lines, corner, tstop, 4e-12, ["v(ref)", "v(hold)"], "fit_release.txt",
+                            klu=KLU)
     waves = runner.run("fit_release", lines, ["ref", "hold"], "fit_release.txt")
     rises = crossings(waves["time"], waves["ref"], vdd / 2, "rise")
     falls = crossings(waves["time"], waves["hold"], vdd / 2, "fall")
