@@ -432,6 +432,26 @@ def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
     assert any(line.startswith(f"tran {loop.TRANSISTOR_TMAX:.3e}") for line in decks[0])
 
 
+@pytest.mark.parametrize("fit", ["fit_dco", "fit_tdc", "fit_release"])
+def test_block_fit_decks_take_the_sparse_solver(fit):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    class Runner:
+        def run(self, label, lines, names, outfile):
+            decks.append(lines)
+            raise Stop
+
+    corner = SimpleNamespace(vdd=VDD, header="header.spice", netlist="cells.spice")
+    with pytest.raises(Stop):
+        getattr(block_fits, fit)(Runner(), corner)
+    options = [line.split() for line in decks[0] if line.startswith(".options")]
+    assert len(options) == 1 and "method=trap" in options[0]
+    assert ("klu" in options[0]) == block_fits.KLU and block_fits.KLU
+
+
 def deck_drivers(behavioural):
     """What drives each control pin of a loop deck: the bridge output the pin's line starts
     from, with "buffer" or "resistor", or "bridge" for a pin on the bridge itself."""
