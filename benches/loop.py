@@ -57,8 +57,12 @@ CONTROL_PINS = ([f"band{i}" for i in range(7)] + [f"fine{i}" for i in range(7)]
 # band and ratio hold their register values from the writes on, so a resistor from the bridge
 # drives them in place of a kit buffer
 STATIC_PINS = [f"band{i}" for i in range(7)] + [f"n{i}" for i in range(4)]
+# so do the toggling pins on the transistor decks, since no bench judges their edges: the fine
+# code's steps reach the ring at any phase of it through the sigma-delta, and arm, mode and
+# enable change once a restart, before the compared cycles
+TOGGLING_PINS = [f"fine{i}" for i in range(7)] + ["arm", "mode", "enable"]
 # into band6's 30 fF of switch gates and wires: 34 ps rise and 21 ps fall at tt (kit buffer 66
-# and 40 ps), n0 10 ps, the bridge's own 12 ps edge
+# and 40 ps), n0 10 ps; into fine6's 32 fins and wires, about 5 fF, the bridge's own 12 ps edge
 STATIC_R = 500
 LOGIC_INPUTS = [f"tdc{i}" for i in range(16)] + ["sign", "fast", "in_window", "valid", "clk_sd"]
 
@@ -263,11 +267,11 @@ def loop_deck(corner, library, edges, tstop, behavioural, fit, skew=0.0):
     lines += driver("b_rst", "rst_n", [(0, 0), (RESET_RISE, 0), (RESET_RISE + EDGE, vdd)])
     lines += ["Cw_rst rst_n vss {1f*cscale*wscale}"]
 
-    # The behavioural oscillator reads its codes from the bridges; transistor inputs get kit
-    # buffers, but for the static band and ratio pins.
-    static = [] if behavioural else STATIC_PINS
-    buffered = [pin for pin in CONTROL_PINS if pin not in static
-                and (not behavioural or pin in ("arm", "mode", "enable"))]
+    # The behavioural oscillator reads its codes from the bridges, and its transistor freqdet
+    # and pfd_tdc take arm, mode and enable through kit buffers; the transistor decks take every
+    # control pin from the bridge through a resistor.
+    static = [] if behavioural else TOGGLING_PINS + STATIC_PINS
+    buffered = ["arm", "mode", "enable"] if behavioural else []
     nodes = {pin: f"ctl_{pin}" for pin in buffered + static}
     nodes["clk"] = "ref"
     lines += cosim.instance_lines(library, nodes=nodes).splitlines()

@@ -479,10 +479,8 @@ def deck_drivers(behavioural):
 def test_transistor_deck_drives_static_pins_through_resistors():
     drivers = deck_drivers(False)
     assert set(drivers) == set(loop.CONTROL_PINS)
-    for pin in [f"band{i}" for i in range(7)] + [f"n{i}" for i in range(4)]:
+    for pin in loop.CONTROL_PINS:
         assert drivers[pin] == "resistor", pin
-    for pin in [f"fine{i}" for i in range(7)] + ["arm", "mode", "enable"]:
-        assert drivers[pin] == "buffer", pin
 
 
 def test_settling_deck_keeps_its_drivers():
