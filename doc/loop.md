@@ -35,13 +35,13 @@ The bench runs the logic's reset words and no other gains. The transistor run st
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
 2. Settling run, beside steps 3 to 5, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length, with the first update after the restart held as the logic holds it (next section). A run that ends unsettled runs once more from the same start, longer by what it lacks (next section), and the bench reports the second run.
-3. Restart fit, as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits: the whole transistor deck (`pll_core` with every block on transistors, the fine code and the controls through kit buffers, and the band and ratio pins, which hold their register values from the writes on, from the logic's bridge through 500 Ω) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
+3. Restart fit, as soon as the DCO fit is done, since it reads only the band, the fine code and t_fine, beside the TDC and release fits: the whole transistor deck (`pll_core` with every block on transistors, and every control pin from the logic's bridge through 500 Ω: the band and ratio pins hold their register values from the writes on, the fine code's steps reach the ring at any phase of it through the sigma-delta, and `arm`, `mode` and `enable` change once a restart, before the compared cycles, so no bench judges their edges) with both gain words zero, so the logic holds the integer fine code nearest the fitted one. Three compared cycles give the transistor DCO's period at that code (from the second fb interval, N periods, since at ss the period at the code still rises by about 0.04 ps over the first) and the restart offset (the first compared PFD error). The transistor word is the code plus the period gap over t_fine.
 4. Transistor run: the same deck with the pair in lock, the integrator preset to the transistor word and the reference after the release moved by the measured offset, for 20 compared cycles. Cycles 1 to 10 are held in lock and give the count, the signs, the hold and DJ. From cycle 11 on the reference phase steps 40 ps forward (its edges come earlier), and cycles 11 to 20 give the step response. The model's response is taken from the state of cycle 10: its error, the logic's reading there, and the mean code above the settled word that the drift of cycles 1 to 10 shows (drift / (N · t_fine)). The start of the deck is paid once, where the two-run form ran a second deck for the response.
 5. Behavioural step run (DR16), beside step 4: a behavioural restart fit first runs the behavioural step model above with both gains zero at the integer code nearest the fitted one, for three compared cycles, as step 3 does on transistors. Its first error is the model's own restart offset, and the second interval (N periods less T_ref, from the errors) gives its word. The step run then takes the transistor run's pair in lock and the same 40 ps step from cycle 11 on (applied at the PFD model T_ref/3 after the edge of cycle 10, once that cycle's error is held), from its own word and with the reference after the release moved by its own offset, for the same 20 compared cycles. Its error at each compared edge is the PFD model's held error, read T_ref/4 after the edge. The two runs take a few seconds of CPU, so they do not lengthen the longest chain. A failed or short run fails the bench.
 
 `agreement_pct` compares the step cycles of the two runs with each run's held cycles' straight line taken off its own errors. Each run starts in lock from its own restart fit, since the restart path differs: the behavioural model's first edge after the release and the arrival of the preset code come from the block fits, not from the whole deck, and from the transistor run's offset it started 4.3 ps early at tt and 27.4 ps late at ss (failure note on the behavioural step run). The row is the gap between phase-step responses, the change that the step makes, and the held cycles' line is each run's own course without it. The raw gap (`agreement_raw_pct`) is printed beside it.
 
-The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period) and the KLU solver; every loop deck takes `trtol=0.2`. At `trtol=1` the ff restart fit stops where the end of the TDC line meets the divider's count edge in one step, and the ring's period is not converged at any `trtol` tried (failure note on the ff restart fit at trtol 1), so the restart fit and the transistor run share one setting; `trtol=0.5` ran at every corner on the deck with kit buffers on every pin, and waits for a run at every corner on the present deck. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit; at 0.3 the ff settling run stopped again at 227.9 ns with GAIN's word, and the tt transistor run at 67.9 ns once freqdet took its arbiter (failure notes on the ff settling abort, the ff transistor run and the tt transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the runs before it (Loop bench: earlier runs) were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
+The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period) and the KLU solver, as do the block fits (at 4 ps, 2 ps on the TDC fit, and the default trtol); every loop deck takes `trtol=0.2`. At `trtol=1` the ff restart fit stops where the end of the TDC line meets the divider's count edge in one step, and the ring's period is not converged at any `trtol` tried (failure note on the ff restart fit at trtol 1), so the restart fit and the transistor run share one setting; `trtol=0.5` ran at every corner on the deck with kit buffers on every pin, and waits for a run at every corner on the present deck. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit; at 0.3 the ff settling run stopped again at 227.9 ns with GAIN's word, and the tt transistor run at 67.9 ns once freqdet took its arbiter (failure notes on the ff settling abort, the ff transistor run and the tt transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the runs before it (Loop bench: earlier runs) were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
 | Figure | Run | Definition |
 |---|---|---|
