@@ -149,3 +149,14 @@ The benches of e4aef0a ran at tt on that same machine, through `signoff sim` in 
 | `cosim` | 39 | 62 | 1.59 |
 
 The machine did not count alike for the two sets: the window and cosim decks, nearly unchanged since e4aef0a, took 1.54 and 1.59 times as much CPU in the CI run as in the development runs, so the ratios hold that difference and are not the benches' own. Divided by that factor, the loop at tt is near 1.0 of its CPU at e4aef0a, against the 0.65 asked, and the benches of e4aef0a together are over the 0.75 asked. The loop cannot reach either with its present decks (failure note on the loop bench's CPU, the floor).
+
+## Levers of DR42 on the loop's decks
+
+Development runs of the tree of commit 4fec337 with each lever, on one machine shared with other benches, no yardstick run (failure note on the loop bench's CPU, attempts 35 to 38):
+
+| Lever | Deck, corners | CPU, as it was and with the lever | Figures | Kept |
+|---|---|---|---|---|
+| settled window ending at the run's last update, its word move from the readings with the debug frames as the check | settling run, every corner | 95, 93 and 98 cycles planned against 100, 100 and 104 at the fits of b8bed6b, about 560 s over three corners there (estimate from the plan) | frames and readings agree to the word's LSB on a 40-cycle run at tt | yes |
+| block fits on KLU | DCO, TDC and release fits, tt, ss, ff | the same points and iterations; solver time about 16 s less a corner, within the load's scatter in total | equal to eight digits | yes |
+| fine, `arm`, `mode` and `enable` through 500 Ω in place of kit buffers | restart fit and transistor run, tt and ff | 1410 devices against 1510 at the same iterations; restart fit 326 and 347 s at tt | every loop row within its limit at tt and ff; ff DJ 1.31 ps against 0.75 | yes |
+| first edge at 0.5 ns, park edges 0.7 ns apart | restart fit, ss and ff | 3 to 4% fewer points | ss restart offset 15.5 ps earlier | no |
