@@ -41,7 +41,7 @@ The bench runs the logic's reset words and no other gains. The transistor run st
 
 `agreement_pct` compares the step cycles of the two runs with each run's held cycles' straight line taken off its own errors. Each run starts in lock from its own restart fit, since the restart path differs: the behavioural model's first edge after the release and the arrival of the preset code come from the block fits, not from the whole deck, and from the transistor run's offset it started 4.3 ps early at tt and 27.4 ps late at ss (failure note on the behavioural step run). The row is the gap between phase-step responses, the change that the step makes, and the held cycles' line is each run's own course without it. The raw gap (`agreement_raw_pct`) is printed beside it.
 
-The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period) and the KLU solver, as do the block fits (at 4 ps, 2 ps on the TDC fit, and the default trtol); every loop deck takes `trtol=0.2`. At `trtol=1` the ff restart fit stops where the end of the TDC line meets the divider's count edge in one step, and the ring's period is not converged at any `trtol` tried (failure note on the ff restart fit at trtol 1), so the restart fit and the transistor run share one setting; `trtol=0.5` ran at every corner on the deck with kit buffers on every pin, and waits for a run at every corner on the present deck. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit; at 0.3 the ff settling run stopped again at 227.9 ns with GAIN's word, and the tt transistor run at 67.9 ns once freqdet took its arbiter (failure notes on the ff settling abort, the ff transistor run and the tt transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the runs before it (Loop bench: earlier runs) were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
+The reference runs at 0.5 ns and 1 ns periods up to the release (reset, register writes, restart and park need no more; with the first edge at 0.5 ns and the park at 0.7 ns the ss restart offset moves by 15.5 ps, failure note on the loop bench's CPU, attempt 38), so every run spends its time in the loop. Every deck starts with `uic` and sets `abstol=1e-10` (see the failure notes on the operating point and on the time step). Every loop deck, the transistor decks and the settling decks alike, takes at most 4 ps a step (80 steps a DCO period) and the KLU solver, as do the block fits (at 4 ps, 2 ps on the TDC fit, and the default trtol); every loop deck takes `trtol=0.2`. At `trtol=1` the ff restart fit stops where the end of the TDC line meets the divider's count edge in one step, and the ring's period is not converged at any `trtol` tried (failure note on the ff restart fit at trtol 1), so the restart fit and the transistor run share one setting; `trtol=0.5` ran at every corner on the deck with kit buffers on every pin, and waits for a run at every corner on the present deck. Without `trtol=0.3` the settling run stopped at ff and then the transistor restart fit; at 0.3 the ff settling run stopped again at 227.9 ns with GAIN's word, and the tt transistor run at 67.9 ns once freqdet took its arbiter (failure notes on the ff settling abort, the ff transistor run and the tt transistor run); KLU gives the same figures as the sparse solver in about 15% less CPU, and a larger step limit moves the transistor word or stops at ff (failure note on the loop bench's CPU). The sign-off run of 7a63caa and the runs before it (Loop bench: earlier runs) were made with 2.5 or 3.2 ps steps on the transistor decks and the default trtol there, and the development run at tt with a 160 ns settling run and 11 compared cycles with the step from cycle 2 on.
 
 | Figure | Run | Definition |
 |---|---|---|
