@@ -158,7 +158,7 @@ At ff the loop's gain is the lowest (the smallest fine step), and an early switc
 
 Attempts 35 to 38 are the levers of a reading of every deck (SNIPE design review, DR42), tried in this order as development runs of the tree of commit 4fec337 with each lever added, on one machine shared with other benches (up to eight ngspice runs at once, no yardstick run), so CPU seconds are compared only within a pair and points and Newton iterations are the firmer measure. The block fits, the model restart fit and the restart fits were taken from `benches/loop.py --only fit` at tt and ff of that tree; a deck changed by a lever was run alone through the run pool, and the transistor runs and the settling run through the bench's own functions with those fits.
 
-35. The settled window ending at the run's last update. Up to now the window was the 16 updates between the last whole debug frame and the one 16 cycles before it, so the run was planned to 4 · ceil(m / 4) + 4 cycles for a window ending at cycle m: up to three cycles to reach a multiple of four, where the harness's frames fall, and four more to read the last frame out, since a frame takes four cycles. The debug frames alone forced those cycles. Now the window is the run's last 16 updates and the run ends at m: the word's move over it is Ki times each reading, on GAIN up to the run's lock cycle and on LOCKGAIN after it, cut as snipe_pi cuts each term, and the three or four whole frames inside the window must move by exactly what the readings give, or the run gives no settled test. A development run of 40 cycles at tt (fits of 4fec337) checked that reading against the eight frames from cycle 8 to 36, through the pull-in on GAIN (readings 15 down to ±1): every frame's word matched to the word's LSB, and the d of every frame from cycle 4 on matched the bench's reading (667 s). The plan at the fits of the clean-clone run of b8bed6b (locks at 73, 71 and 76) falls from 100, 100 and 104 cycles to 95, 93 and 98 at tt, ss and ff, 5 to 7% of each settling run; at about 30 s a settling cycle in the run of b8bed6b that is some 560 s over the three corners there (an estimate from the plan, not a run of all three). The tt settling run so planned (fits of the fit run of 4fec337, model lock at cycle 73, 95 cycles against 100) settled at its first length in 1563 s: `locked` from cycle 74, window cycles 80 to 95, readings 8 late and 8 early, trend 0.034 ps a cycle, word moved 0.0000 LSB (the frames inside the window agreeing), worst error 1.05 ps, mean of the last 16 errors +0.64 ps, against 100 cycles, window 81 to 96, 8 and 8, 0.022 ps a cycle, 0.000 LSB and +0.79 ps at tt in the clean-clone run of 76b0554. ss and ff were not run. Kept.
+35. The settled window ending at the run's last update. Up to now the window was the 16 updates between the last whole debug frame and the one 16 cycles before it, so the run was planned to 4 · ceil(m / 4) + 4 cycles for a window ending at cycle m: up to three cycles to reach a multiple of four, where the harness's frames fall, and four more to read the last frame out, since a frame takes four cycles. The debug frames alone forced those cycles. Now the window is the run's last 16 updates and the run ends at m: the word's move over it is Ki times each reading, on GAIN up to the run's lock cycle and on LOCKGAIN after it, cut as snipe_pi cuts each term, and the three or four whole frames inside the window must move by exactly what the readings give, or the run gives no settled test. A development run of 40 cycles at tt (fits of 4fec337) checked that reading against the eight frames from cycle 8 to 36, through the pull-in on GAIN (readings 15 down to ±1): every frame's word matched to the word's LSB, and the d of every frame from cycle 4 on matched the bench's reading (667 s). The plan at the fits of the clean-clone run of b8bed6b (locks at 73, 71 and 76) falls from 100, 100 and 104 cycles to 95, 93 and 98 at tt, ss and ff, 5 to 7% of each settling run; at about 30 s a settling cycle in the run of b8bed6b that is some 560 s over the three corners there (an estimate from the plan). The tt settling run so planned (fits of the fit run of 4fec337, model lock at cycle 73, 95 cycles against 100) settled at its first length in 1563 s: `locked` from cycle 74, window cycles 80 to 95, readings 8 late and 8 early, trend 0.034 ps a cycle, word moved 0.0000 LSB (the frames inside the window agreeing), worst error 1.05 ps, mean of the last 16 errors +0.64 ps, against 100 cycles, window 81 to 96, 8 and 8, 0.022 ps a cycle, 0.000 LSB and +0.79 ps at tt in the clean-clone run of 76b0554. At ss (fits of the sparse-solver fit pair, attempt 36) the run of 93 cycles against 100 settled at its first length in 1291 s: lock at cycle 71 (model 71), window 78 to 93, readings 9 late and 7 early, trend −0.007 ps a cycle, word moved −0.0020 LSB, worst error 1.91 ps, mean +0.72 ps (76b0554: 81 to 96, 9 and 7, −0.031, −0.002, +0.63 ps). At ff the run of 98 cycles against 104 settled at its first length in 1491 s: lock at cycle 76 (model 76), window 83 to 98, readings 5 late and 11 early, trend 0.022 ps a cycle, word moved 0.0059 LSB, worst error 1.09 ps, mean +0.63 ps (76b0554: 104 cycles, window 85 to 100, 5 and 11, 0.022 ps a cycle, +0.66 ps). Kept.
 36. The block fits (DCO, TDC and release decks) on KLU, as the model bench's decks and the loop's other decks are. Each corner's three fits ran with the sparse solver and with KLU one after the other in one slot: the same accepted points and Newton iterations at every corner (for example 4176 and 16,398 on the ff band sweep, 8038 and 20,770 to 22,075 on the TDC fits), and every fitted figure equal to eight digits or better (the fine code 62.18662054 against 62.18662068 at tt, 72.80349525 against 72.80349523 at ff; TDC taps equal). The fits took 202.0 and 178.6 s at tt, 239.4 and 181.2 s at ss and 238.0 and 219.5 s at ff, but most of that gap is the machine's load, since the device load time moved either way between the pair; the matrix factor and solve time, which the solver sets, fell from 12.2 to 5.5 s on the ff band sweep and from 5.0 to 3.2 s on the TDC fit, about 16 s a corner, under 10% of the DCO fit and 3% of the TDC fit. Kept: the figures are unchanged and the DCO fit is on the bench's chain. The model bench takes the same release fit, so its release deck runs on KLU too.
 37. The toggling pins of the transistor decks (the seven fine pins, `arm`, `mode` and `enable`) from the bridge through 500 Ω, as the band and ratio pins are, in place of ten kit buffers: 1410 devices against 1510. No bench judges those edges: the fine code's steps reach the ring at any phase of it through the sigma-delta, and the other three change once a restart, before the compared cycles. Into fine6's 32 fins and wires, about 5 fF, the edge is the bridge's own 12 ps. The restart fit, the bench's deck with only those lines changed: at tt, the two decks run side by side, 346 s against 393 s (12% less), 8674 against 8677 accepted points and 39,607 against 39,648 iterations, word 62.2251 against 62.2437 and offset 346.76 against 347.16 ps; at ff 413 s against 420 s, 10,486 against 10,491 points and 48,348 against 48,321 iterations, word 73.1014 against 72.9709 and offset 292.21 against 292.14 ps. It ran to its end at ff. The ff pair was not run side by side. The saving is more than the 6.6% of the devices, since the buffers' extracted nets go too. The transistor run from each new word and offset, with the block fits of the fit run and no settling run, ran to its end at both corners: at tt 1651 s, 38,135 points, 179,492 iterations, start error −0.03 ps, drift 0.117 ps a cycle, DJ 1.57 ps (1.38 on a fitted grid), `agreement_pct` 3.0 (raw 3.5), `agreement_python_pct` 4.6; at ff 1858 s, 44,451 points, 208,741 iterations, start error −0.14 ps, drift 0.163 ps a cycle, DJ 1.31 ps (0.60), `agreement_pct` 2.8 (raw 4.5), `agreement_python_pct` 2.8. The clean-clone run of 76b0554 gave −0.09 and −0.26 ps, 0.10 and 0.08 ps a cycle, DJ 1.53 and 0.75 ps (1.44 and 0.96), agreement 3.7 and 1.9% (raw 5.2 and 1.2) at tt and ff. Every held cycle stayed within ±1 ps with the count right and no wrong sign, and every figure is inside its limit (start ±4 ps, drift 0.5 ps a cycle, DJ 5 ps, agreement 20%). At ff the drift doubles and DJ on the reference's grid rises by 0.56 ps: the new word sits 0.116 LSB from the run's mean code, against about 0.06 before, the restart fit's scatter in the word at ff's small fine step (0.13 LSB is 0.018 ps of period), while DJ on a fitted grid falls. At ss (restart fit 269 s, word 106.7231, offset 231.43 ps; no run of the old deck beside it) the transistor run took 1093 s and gave start error −0.34 ps, drift 0.153 ps a cycle, DJ 2.61 ps (1.98), `agreement_pct` 3.8 (raw 3.1) and `agreement_python_pct` 5.8, against −0.26, 0.15, 2.65 (2.02), 3.9 (3.0) and 5.7 in the run of 76b0554. Kept: every row holds at every corner.
 38. The preamble and park that the restart fit and the transistor run both pay: the first reference edge at 0.5 ns in place of 0.8 ns, and the two restart and park edges 0.7 ns apart in place of 1 ns, 0.9 ns less before the release (of 6.8 ns). The nine preamble edges stay, since the harness writes one register an edge from the fourth edge after reset, and attempts 9 and 15 showed that faster preamble edges move the preset's arrival at ss. Restart fits alone on the deck of attempt 37, with the block fits of the fit runs: at ff 10,169 points against 10,486 (−3.0%) and 47,079 iterations against 48,348, 351 s against 413 s (not side by side), word 72.9625 against 73.1014 and offset 291.80 against 292.21 ps; at ss 6816 points against 7089 (−3.9%), 211 s against 269 s, word 106.7343 against 106.7231, but offset 215.98 against 231.43 ps. So at ss the first fb edge after the release comes 15.5 ps earlier, where the chip's own restart, whose park lasts a reference period, is the one to represent; which of the two changes moves it (a park too short for the slow ring to settle is the likely one) was not run apart. Not kept; the saving would have been about 3% of the restart fit and about 1% of the transistor run. The transistor runs were not made with it.
