@@ -156,7 +156,7 @@ Development runs of the tree of commit 4fec337 with each lever, on one machine s
 
 | Lever | Deck, corners | CPU, as it was and with the lever | Figures | Kept |
 |---|---|---|---|---|
-| settled window ending at the run's last update, its word move from the readings with the debug frames as the check | settling run, every corner | 95, 93 and 98 cycles planned against 100, 100 and 104 at the fits of b8bed6b, about 560 s over three corners there (estimate from the plan) | frames and readings agree to the word's LSB on a 40-cycle run at tt; the runs of 95, 93 and 98 cycles settled at their first length at tt, ss and ff (1563, 1291 and 1491 s), with the settled figures of the run of 76b0554 within 0.1 ps | yes |
+| settled window ending at the run's last update, its word move from the readings with the debug frames as the check | settling run, every corner | 95, 93 and 98 cycles planned against 100, 100 and 104 at the fits of b8bed6b, about 560 s over three corners there (estimate from the plan) | frames and readings agree to the word's LSB on a 40-cycle run at tt; the runs of 95, 93 and 98 cycles settled at their first length at tt, ss and ff (1563, 1291 and 1491 s), with the last 16 errors' means within 0.15 ps of the run of 76b0554 | yes |
 | block fits on KLU | DCO, TDC and release fits, tt, ss, ff | the same points and iterations; solver time about 16 s less a corner, within the load's scatter in total | equal to eight digits | yes |
 | fine, `arm`, `mode` and `enable` through 500 Ω in place of kit buffers | restart fit and transistor run, tt, ss and ff | 1410 devices against 1510 at the same iterations; restart fit 393 and 346 s at tt side by side (12% less) | every loop row within its limit at every corner; ff DJ 1.31 ps against 0.75, ss figures within 0.1 ps and 0.1% of the run of 76b0554 | yes |
 | first edge at 0.5 ns, park edges 0.7 ns apart | restart fit, ss and ff | 3 to 4% fewer points | ss restart offset 15.5 ps earlier | no |
