@@ -31,7 +31,7 @@ A second effect shows in the restart fit. The preset fine word reaches the DCO t
 
 `benches/loop.py` runs at one corner, from signoff's environment or standalone (`make loop` at tt). Runs that do not depend on each other go side by side, at most three at a time. Whenever the settling run has a result, the bench writes its lock transient plot into its run folder (`lock_transient.png`), with the behavioural step run beside the transistor run; `--plot` writes the same plot to a path of its own.
 
-The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, three taps and more outside the logic's lock rule (at most two taps for 40 updates in a row, LOCKCFG's reset count), so it writes no gain and the logic runs as it does after a closing restart: GAIN at its reset value 0x1216 (Kp 1/2^2, Ki 1/2^6) until `locked` sets, and LOCKGAIN from then on. The loop model that sets the run's preset and length switches at the same rule. GAIN and the lock count are chosen together, the length of this run among the reasons: with the fits of the run of b8bed6b the loop model plans it at 76, 72 and 76 cycles at tt, ss and ff (model; SNIPE registers, Acquisition gear). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
+The bench runs the logic's reset words and no other gains. The transistor run starts in lock, so it runs the pair in lock: LOCKGAIN at its reset value 0x141A (Kp 1/2^4, Ki 1/2^10), which the harness also writes into GAIN, so the pair does not change when `locked` sets. The settling run starts 40 ps off, three taps and more outside the logic's lock rule (at most two taps for 40 updates in a row, LOCKCFG's reset count), so it writes no gain and the logic runs as it does after a closing restart: GAIN at its reset value 0x1216 (Kp 1/2^2, Ki 1/2^6) until `locked` sets, and LOCKGAIN from then on. The loop model that sets the run's preset and length switches at the same rule. GAIN and the lock count are chosen together, the length of this run among the reasons: with the fits of the run of b8bed6b the loop model plans it at 69, 67 and 69 cycles at tt, ss and ff with the window ending at the run's last update (model; SNIPE registers, Acquisition gear). The settling run finds the settled state; the transistor run judges the loop in lock. The words are the same at every corner, and the bench prints them in hex and as Kp and Ki. The restart fits write zero into both words, which holds the fine code; that is a register write a user can make.
 
 1. Block fits on transistors, side by side. One transient steps the dco (with its phbuf chains, lane loads, divider, retime and dummies) through bands 0, 43, 85 and 127 at fine 64, and a second one the chosen band at fine 0, 64 and 127. They give the band, the fine code and t_fine for 3.125 GHz in the model's table, the divider and retime delays and the ring's first-edge delay after hold. A pfd_tdc run with ten fb offsets from -70 to +75 ps gives t_tdc and checks the sign bit, and a freqdet run gives the release delay.
 2. Settling run, beside steps 3 to 5, on the logic's reset words (no gain written): `snipe_osc_div` with the fitted table, the transistor pfd_tdc, retime and freqdet, and `snipe_ctrl` through d_cosim, started in manual mode. A model restart fit first runs this deck with both gains zero and the model's first wavefront delayed by 40 ps, at the integer code nearest the fitted one, for three compared cycles. It gives the model oscillator's period at that code from the second fb interval (so its word, as in step 3), the first compared error with the skew and the first TDC reading. The settling run then delays the first wavefront by the same 40 ps, moves the reference by that first error less 40 ps, so that it starts 40 ps late, and presets the integrator to the model word plus 1/64 LSB (the sigma-delta takes the top five fraction bits, so the mean code is half of that LSB below the word) plus the excess of the next section. The loop model picks the excess and the run's length, with the first update after the restart held as the logic holds it (next section). A run that ends unsettled runs once more from the same start, longer by what it lacks (next section), and the bench reports the second run.

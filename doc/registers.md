@@ -72,26 +72,26 @@ GAIN = 0x1216 (Kp 1/4, Ki 1/64) and the lock count of 40 are chosen together (SN
 | false locks; longest run of updates with taps ≤ 2 before a lock time, tt, ss, ff | 0; at most half the count | 0; 5, 12, 3 | lock-time model |
 | false locks; longest such run in the loop model's pull-ins | 0; at most half the count | 0; 12 | loop model (grid) |
 | GAIN's linear phase margin, worst over N = 8 to 15 and the three fits | about 40° | 42.2° | loop model (grid) |
-| the loop bench's settling run as the bench plans it, tt, ss, ff | about 70 cycles | 76, 72, 76 | loop model (grid) |
+| the loop bench's settling run as the bench plans it, tt, ss, ff | about 70 cycles | 69, 67, 69 | loop model (grid) |
 
-The grid below is the output of `scripts/gain_grid.py`, which generates it (352 s of CPU), over twelve GAIN words and four counts, with LOCKGAIN at 0x141A. It runs the reference-cycle loop model (SNIPE closed loop, Model) on the loop bench's block fits of the clean-clone run of b8bed6b, equal to those of the run of 76b0554: t_fine 238.3, 406.4 and 140.6 fs and t_tdc 5.69, 7.78 and 4.60 ps at tt, ss and ff. Each cell gives the loop bench's first settling run at tt/ss/ff as the bench plans it (its own functions: `settling_start`, `lock_settling` and `first_length`, N = 10, the 40 ps start with its ±5 ps spread; a dash where the model does not settle within 200 cycles), then the worst pull-in (cycles until the error stays within ±10 ps, over N = 8, 10 and 15, the three fits, starts of ±300 ps and presets −0.5, 0 and +0.5 LSB from the settled word, the first update held), then the longest run of updates with taps ≤ 2 before that, and the false locks among those 54 pull-ins. The phase margin is that of the linear z-domain loop (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 and the three fits. A cell marked (met) has a margin of at least 40°, no false lock, a count at least twice its longest run and every settling run within 80 cycles; of those the chosen one, in bold, has the shortest pull-in. All are model figures.
+The grid below is the output of `scripts/gain_grid.py`, which generates it (366 s of CPU on the tree that ends the window at the run's last update), over twelve GAIN words and four counts, with LOCKGAIN at 0x141A. It runs the reference-cycle loop model (SNIPE closed loop, Model) on the loop bench's block fits of the clean-clone run of b8bed6b, equal to those of the run of 76b0554: t_fine 238.3, 406.4 and 140.6 fs and t_tdc 5.69, 7.78 and 4.60 ps at tt, ss and ff. Each cell gives the loop bench's first settling run at tt/ss/ff as the bench plans it (its own functions: `settling_start`, `lock_settling` and `first_length`, N = 10, the 40 ps start with its ±5 ps spread; a dash where the model does not settle within 200 cycles), then the worst pull-in (cycles until the error stays within ±10 ps, over N = 8, 10 and 15, the three fits, starts of ±300 ps and presets −0.5, 0 and +0.5 LSB from the settled word, the first update held), then the longest run of updates with taps ≤ 2 before that, and the false locks among those 54 pull-ins. The phase margin is that of the linear z-domain loop (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 and the three fits. A cell marked (met) has a margin of at least 40°, no false lock, a count at least twice its longest run and every settling run within 80 cycles; of those the chosen one, in bold, has the shortest pull-in. All are model figures.
 
 | GAIN | Kp, Ki | PM worst (°) | count 32 | count 40 | count 48 | count 64 |
 |---|---|---|---|---|---|---|
-| 0x347A | 3/16, 7/1024 | 53.9 | 68/68/-; 101; 65, 8 false | 76/72/196; 80; 22 | 84/80/144; 80; 22 | 100/100/104; 80; 22 |
-| 0x3438 | 3/16, 3/256 | 46.9 | 72/68/160; 61; 10 | 76/72/76; 61; 10 (met) | 84/80/108; 61; 10 | 100/100/100; 61; 10 |
-| 0x3416 | 3/16, 1/64 | 41.9 | 68/64/156; 73; 22 | 76/76/-; 73; 22 | 80/80/84; 73; 22 | 100/96/100; 73; 22 |
-| 0x3437 | 3/16, 3/128 | 32.8 | 68/64/188; 83; 17 | 76/72/-; 83; 17 | 84/80/100; 83; 17 | 100/96/120; 83; 17 |
-| 0x127A | 1/4, 7/1024 | 50.0 | 68/64/68; 158; 118, 38 false | 76/72/76; 158; 126, 36 false | 84/80/84; 154; 124, 36 false | 100/96/100; 80; 34 |
-| 0x1238 | 1/4, 3/256 | 45.6 | 68/64/204; 104; 77, 4 false | 76/72/128; 61; 18 | 84/80/84; 61; 18 | 100/96/100; 61; 18 |
-| 0x1216 | 1/4, 1/64 | 42.2 | 64/64/180; 52; 12 | **76/72/76; 52; 12** | 80/80/84; 52; 12 | 96/96/100; 52; 12 |
-| 0x1237 | 1/4, 3/128 | 35.9 | 64/64/136; 52; 11 | 72/72/84; 52; 11 | 80/80/96; 52; 11 | 96/96/100; 52; 11 |
-| 0x547A | 5/16, 7/1024 | 43.8 | 64/64/72; 190; 113, 54 false | 72/72/80; 187; 126, 54 false | 80/84/84; 189; 135, 54 false | 96/96/100; 173; 147, 32 false |
-| 0x5438 | 5/16, 3/256 | 40.8 | 64/64/160; 146; 119, 36 false | 72/72/104; 139; 120, 28 false | 80/80/92; 132; 115, 10 false | 96/96/100; 61; 27 |
-| 0x5416 | 5/16, 1/64 | 38.5 | 64/64/196; 123; 105, 18 false | 72/72/80; 52; 24 | 80/80/84; 52; 24 | 96/96/100; 52; 24 |
-| 0x5437 | 5/16, 3/128 | 33.9 | 64/64/68; 42; 15 | 72/72/76; 42; 15 | 80/80/84; 42; 15 | 96/96/100; 42; 15 |
+| 0x347A | 3/16, 7/1024 | 53.9 | 63/61/-; 101; 65, 8 false | 71/68/192; 80; 22 | 79/76/140; 80; 22 | 95/93/98; 80; 22 |
+| 0x3438 | 3/16, 3/256 | 46.9 | 65/61/156; 61; 10 | 69/68/71; 61; 10 (met) | 79/76/102; 61; 10 | 93/93/95; 61; 10 |
+| 0x3416 | 3/16, 1/64 | 41.9 | 62/60/149; 73; 22 | 69/69/-; 73; 22 | 76/75/80; 73; 22 (met) | 94/91/96; 73; 22 |
+| 0x3437 | 3/16, 3/128 | 32.8 | 62/59/181; 83; 17 | 69/68/-; 83; 17 | 78/76/96; 83; 17 | 93/92/113; 83; 17 |
+| 0x127A | 1/4, 7/1024 | 50.0 | 61/59/64; 158; 118, 38 false | 69/67/72; 158; 126, 36 false | 77/75/80; 154; 124, 36 false | 93/91/96; 80; 34 |
+| 0x1238 | 1/4, 3/256 | 45.6 | 61/59/199; 104; 77, 4 false | 69/67/124; 61; 18 | 77/75/78; 61; 18 (met) | 93/91/95; 61; 18 |
+| 0x1216 | 1/4, 1/64 | 42.2 | 60/59/175; 52; 12 | **69/67/69; 52; 12** | 76/75/78; 52; 12 (met) | 92/91/93; 52; 12 |
+| 0x1237 | 1/4, 3/128 | 35.9 | 60/59/130; 52; 11 | 68/67/79; 52; 11 | 76/75/90; 52; 11 | 92/91/94; 52; 11 |
+| 0x547A | 5/16, 7/1024 | 43.8 | 60/59/65; 190; 113, 54 false | 68/67/75; 187; 126, 54 false | 76/77/78; 189; 135, 54 false | 92/91/94; 173; 147, 32 false |
+| 0x5438 | 5/16, 3/256 | 40.8 | 60/59/155; 146; 119, 36 false | 68/67/99; 139; 120, 28 false | 76/75/85; 132; 115, 10 false | 91/91/93; 61; 27 |
+| 0x5416 | 5/16, 1/64 | 38.5 | 60/59/190; 123; 105, 18 false | 68/67/73; 52; 24 | 76/75/77; 52; 24 | 91/91/93; 52; 24 |
+| 0x5437 | 5/16, 3/128 | 33.9 | 59/59/61; 42; 15 | 68/66/69; 42; 15 | 75/74/77; 42; 15 | 91/90/93; 42; 15 |
 
-The landscape is irregular at ff, the corner with the smallest fine step: there a switch to LOCKGAIN before GAIN has settled the integrator leaves it walking back at 1/1024 LSB an update, so a count of 32 plans 180 cycles with 0x1216 and 0x347A plans 196 at a count of 40. Words with Ki 7/1024 and a Kp of 1/4 or more lock falsely at the lower counts: their proportional path holds the error in the first taps while the integrator is still short of the frequency, and the error leaves them again. The word before, 0x347A at a count of 64, is the grid's first line: a margin of 53.9°, a pull-in of 80 cycles and settling runs of 100 to 104.
+The landscape is irregular at ff, the corner with the smallest fine step: there a switch to LOCKGAIN before GAIN has settled the integrator leaves it walking back at 1/1024 LSB an update, so a count of 32 plans 175 cycles with 0x1216 and 0x347A plans 192 at a count of 40. Words with Ki 7/1024 and a Kp of 1/4 or more lock falsely at the lower counts: their proportional path holds the error in the first taps while the integrator is still short of the frequency, and the error leaves them again. The word before, 0x347A at a count of 64, is the grid's first line: a margin of 53.9°, a pull-in of 80 cycles and settling runs of 95, 93 and 98 cycles as the bench now plans them.
 
 The lock times come from the lock-time model alone, `model/lock_time.py --corner C --race-offset-ps X` with `--jobs 3` at tt and ss and `--jobs 2` at ff, one corner after another, on the tree of commit ce7d51c (the words and counts as above), with its own block fits at the corner and the race offsets of the model bench (+0.59, −2.29 and +2.29 ps; SNIPE model bench, Lock time): at N = 8, 10 and 15 a search, the reload of the stored set into the table as stored and moved ×1.003 and ×0.997, and at N = 8 and 15 a second search with the other sign of the offset. All 14 phases at each corner locked with `cal_fail` and `lol` low. These are model figures on transistor fits; the runs took 546, 523 and 657 s of CPU at tt, ss and ff. The model bench (`signoff sim signoff/snipe.toml model --corner C`, tt on commit b6b22a6, ss and ff on f760150, one corner after another) gave with its own fits:
 

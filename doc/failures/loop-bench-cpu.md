@@ -156,7 +156,7 @@ At ff the loop's gain is the lowest (the smallest fine step), and an early switc
 
 ## The acquisition gear
 
-35. GAIN's reset word and the lock count designed together (SNIPE design review, DR42), in place of a count alone (attempt 34): the loop model over twelve GAIN words and four counts (`scripts/gain_grid.py`, 352 s of CPU, on the same fits as attempts 32 and 33, no ngspice run; SNIPE registers, Acquisition gear) gave GAIN 0x1216 (Kp 1/2^2, Ki 1/2^6) at a count of 40, with planned settling runs of 76, 72 and 76 cycles at tt, ss and ff against 100, 100 and 104 for 0x347A at 64, a worst pull-in of 52 cycles against 80 and a linear phase margin of 42.2° against 53.9° (model). The lock-time model alone on commit ce7d51c (`model/lock_time.py`, the model bench's race offsets) gave worst search locks of 0.355, 0.352 and 0.378 µs, worst reloads of 0.182, 0.163 and 0.234 µs, no false lock and longest pre-lock runs of 5, 12 and 3 updates, in 546, 523 and 657 s of CPU; the model bench at tt, ss and ff (commits b6b22a6 and f760150) gave 0.352, 0.346 and 0.384 µs and 0.182, 0.163 and 0.230 µs, no false lock and GAIN's phase margin 45.7°, 41.3° and 48.5° (1201, 1141 and 1260 s of CPU). Made: the RTL, the loop and lock-time models and the benches run these reset words. The loop bench did not run on it here, so its settling runs, `locked` cycles and CPU on these words are still to be measured.
+35. GAIN's reset word and the lock count designed together (SNIPE design review, DR42), in place of a count alone (attempt 34): the loop model over twelve GAIN words and four counts (`scripts/gain_grid.py`, 352 s of CPU, on the same fits as attempts 32 and 33, no ngspice run; SNIPE registers, Acquisition gear) gave GAIN 0x1216 (Kp 1/2^2, Ki 1/2^6) at a count of 40, with planned settling runs of 76, 72 and 76 cycles at tt, ss and ff against 100, 100 and 104 for 0x347A at 64 (69, 67 and 69 against 95, 93 and 98 once the window ends at the run's last update, attempt 36), a worst pull-in of 52 cycles against 80 and a linear phase margin of 42.2° against 53.9° (model). The lock-time model alone on commit ce7d51c (`model/lock_time.py`, the model bench's race offsets) gave worst search locks of 0.355, 0.352 and 0.378 µs, worst reloads of 0.182, 0.163 and 0.234 µs, no false lock and longest pre-lock runs of 5, 12 and 3 updates, in 546, 523 and 657 s of CPU; the model bench at tt, ss and ff (commits b6b22a6 and f760150) gave 0.352, 0.346 and 0.384 µs and 0.182, 0.163 and 0.230 µs, no false lock and GAIN's phase margin 45.7°, 41.3° and 48.5° (1201, 1141 and 1260 s of CPU). Made: the RTL, the loop and lock-time models and the benches run these reset words. The loop bench did not run on it here, so its settling runs, `locked` cycles and CPU on these words are still to be measured.
 
 ## The levers of DR42 on the loop's decks
 
