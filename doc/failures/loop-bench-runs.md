@@ -2,6 +2,77 @@
 
 The loop bench's runs before the sign-off run that the loop page (Closed loop, Results) reports, newest first, with the settings of each. The failure notes on the loop bench cite them. Figures are transistors unless a run says that the model oscillator and divider stand in.
 
+## Commit f1bc8fb at tt
+
+The loop bench of commit f1bc8fb (the judged agreement of DR44 and the settled DJ figure of DR45) through `signoff sim` at tt on a shared machine, with no yardstick run; transistors, with the model oscillator in the settling run and the lock-time models in the behavioural runs, and the DCO-edge model for the settled figures. Its fits, settling run, transistor run and behavioural run give the tt figures of the clean-clone run of 76b0554 below to the printed digit.
+
+| Figure, tt | Value |
+|---|---|
+| `agreement_pct`: Kp scale fitted to the transistor and behavioural step cycles (rms residual) | 5.9: 1.012 (0.28 ps) and 1.072 (0.21 ps) |
+| `agreement_step_pct`; `agreement_change_pct` (change of each less its line); `agreement_raw_pct`; `agreement_python_pct` | 3.7; 9.6 (15.43 and 16.33 ps); 5.2; 1.4 |
+| `dj_pp_ps` (fitted grid) | 1.53 (1.44) |
+| `dj_settled_fraction`, `dj_settled_model_pp_ps`, `dj_window_share_min` | 0.2438, 1.63 ps, 0.47 |
+| `dj_settled_model_worst_pp_ps` over 40 fractions | 1.89 ps |
+| `cpu_s`, `cpu_chain_s` | 4278, 2310 |
+
+DJ over the 10 held cycles is 94% of the model's settled figure at the run's fraction, and a held window could show as little as 47% of it. ss and ff have not been run with these figures.
+
+## Clean-clone run of commit 76b0554
+
+The loop bench in the clean-clone `.ci/run` of commit 76b0554 (the first update after a restart held, DR36) at tt, ss and ff, beside every other bench; transistors, as below. Its fits equal those of the run of b8bed6b.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 100; 74 (73, 73) | 100; 72 (71, 71) | 104; 77 (76, 76) |
+| settling run: last 16 errors (ps), mean (ps) | +0.4 to +1.2, +0.79 | -0.1 to +1.2, +0.63 | +0.3 to +1.1, +0.66 |
+| settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 81 to 96; 8 and 8, 0.022, 0.0000 | 81 to 96; 9 and 7, -0.031, -0.0020 | 85 to 100; 5 and 11, 0.022, 0.0059 |
+| transistor run: start error (ps), drift (ps a cycle) | -0.09, 0.098 | -0.26, 0.154 | -0.26, 0.075 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 1.53 (1.44) | 1, 2.65 (2.02) | 1, 0.75 (0.96) |
+| `agreement_pct`; raw; `agreement_python_pct` | 3.7; 5.2; 1.4 | 3.9; 3.0; 5.7 | 1.9; 1.2; 3.0 |
+| CPU: restart fit, settling run, transistor run (s) | 533, 2641, 2716 | 413, 2572, 2042 | 684, 2955, 3361 |
+| `cpu_s`, `cpu_chain_s` (s); in yardstick units (26.9 s) | 6505, 3501; 241.6, 130.1 | 5612, 2917; 208.5, 108.4 | 7660, 4338; 284.6, 161.2 |
+
+## Clean-clone run of commit b8bed6b
+
+The loop bench in the clean-clone `.ci/run` of commit b8bed6b at tt, ss and ff, beside every other bench. Transistors, with the model oscillator and divider in the settling run and its model restart fit, and the lock-time models in the behavioural restart fit and step run. The settling run wrote no gain (GAIN 0x347A to the logic's lock, LOCKGAIN 0x141A from it), the transistor run and the behavioural step run 0x141A in both words, the restart fits 0x0000.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fit: band, fine code, t_fine, t_tdc | 49, 62.19, 238.3 fs, 5.69 ps | 24, 106.68, 406.4 fs, 7.78 ps | 88, 72.80, 140.6 fs, 4.60 ps |
+| settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 104; 75 (74, 75) | 100; 72 (71, 72) | 104; 79 (78, 78) |
+| settling run: last 16 errors (ps), mean (ps) | +0.3 to +1.1, +0.72 | -0.4 to +1.0, +0.32 | +0.1 to +1.1, +0.57 |
+| settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 85 to 100; 10 and 6, 0.028, -0.0039 | 81 to 96; 5 and 11, -0.041, 0.0059 | 85 to 100; 3 and 13, 0.053, 0.0098 |
+| transistor restart fit: word, offset | 62.244, 347.2 ps | 106.722, 229.3 ps | 72.971, 292.1 ps |
+| behavioural restart fit: word, offset | 62.187, 342.8 ps | 106.683, 257.5 ps | 72.803, 298.5 ps |
+| transistor run: start error (ps), drift (ps a cycle) | -0.09, 0.117 | -0.26, 0.164 | -0.26, 0.062 |
+| transistor run: step cycles 11 to 20 (ps) | 40.3 to 25.3 | 41.4 to 19.5 | 40.0 to 28.3 |
+| behavioural step run: held cycles; step cycles (ps) | -0.9 to +0.3; 40.3 to 24.0 | -1.9 to +0.6; 39.9 to 20.6 | -0.6 to -0.0; 40.0 to 28.4 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 2.15 (1.39) | 1, 3.18 (1.88) | 1, 0.75 (0.75) |
+| `agreement_pct`; raw; `agreement_python_pct` | 4.1; 5.6; 2.3 | 4.0; 4.7; 8.0 | 1.7; 1.2; 3.0 |
+| devices, transistor deck | 1510 | 1510 | 1510 |
+| CPU: restart fit, settling run, transistor run, behavioural runs (s) | 635, 3286, 3074, 3 | 483, 2987, 2407, 4 | 776, 3420, 3616, 4 |
+| `cpu_s`, `cpu_chain_s` (s); in yardstick units | 7664, 3964; 177.7, 91.9 | 6497, 3352; 150.6, 77.7 | 8533, 4728; 197.9, 109.6 |
+
+The loop locks on transistors at every corner, and every loop row is met: DJ within 0.75 to 3.18 ps against 5 ps, and the transistors' step response within 1.7 to 4.1% of the behavioural model's against 20%. Every settling run settled at its first length, with its window wholly after the logic's switch to LOCKGAIN. The deck drives its band and ratio pins through 500 Ω from the logic's bridge (110 devices fewer than with kit buffers), which moves the transistor figures within their limits; the settling runs, whose deck is unchanged, give the figures of the earlier runs to the printed digit. The run's yardstick took 43.1 s (README, Run time). The lock transient plot is that of the tt run:
+
+## Commit 89c1fc9 at tt
+
+The loop bench of commit 89c1fc9, where the logic takes no reading at the first compared edge after a restart (SNIPE design review, DR36), through `signoff sim` at tt on a shared machine with no yardstick run, beside the tt figures of the clean-clone run of b8bed6b (equal to those of b2e5d47). The fits and both restart fits give the same figures, since their gains are zero.
+
+| Figure, tt | b8bed6b | 89c1fc9 |
+|---|---|---|
+| settling run: cycles, all at the first length; `locked` from cycle (rule held at, run and model's latest) | 104; 75 (74, 75) | 100; 74 (73, 73) |
+| settling run: last 16 errors (ps), mean (ps) | +0.3 to +1.1, +0.72 | +0.4 to +1.2, +0.79 |
+| settled test: window's compared cycles; readings late and early, trend (ps a cycle), move (LSB) | 85 to 100; 10 and 6, 0.028, -0.0039 | 81 to 96; 8 and 8, 0.022, 0.0000 |
+| transistor run: start error (ps), drift (ps a cycle) | -0.09, 0.117 | -0.09, 0.098 |
+| transistor run: step cycles 11 to 20 (ps) | 40.3 to 25.3 | 40.4 to 25.7 |
+| behavioural step run: held cycles; step cycles (ps) | -0.9 to +0.3; 40.3 to 24.0 | -0.5 to +0.3; 39.7 to 24.0 |
+| `locked`, `dj_pp_ps` (fitted grid) | 1, 2.15 (1.39) | 1, 1.53 (1.44) |
+| `agreement_pct`; raw; `agreement_python_pct` | 4.1; 5.6; 2.3 | 3.7; 5.2; 1.4 |
+| CPU: restart fit, settling run, transistor run (s); `cpu_s`, `cpu_chain_s` | 635, 3286, 3074; 7664, 3964 | 576, 2420, 2289; 5794, 3057 |
+
+The model's lock cycle falls from 75 to 73 with the saturated early first reading no longer taken, so the settling run is four cycles shorter. The CPU figures are of different machines and are not compared. ss and ff have not been run on 89c1fc9.
+
 ## Development runs of commits 3021693 and b004d54
 
 The loop bench through `signoff sim` at one corner each, with freqdet's arbiter and loaded replica, and the behavioural step run from its own restart fit. ss ran on 3021693 (`trtol=0.3` on the transistor decks), tt and ff on b004d54 (`trtol=0.2`); the tt run of 3021693 stopped in its transistor run at 67.9 ns (failure note on the tt transistor abort).
