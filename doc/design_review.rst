@@ -297,3 +297,48 @@ A sixth round read a clean-clone ``.ci/run`` of commit 17d1675 and the flow benc
      - blocks the spacing, power and flow benches and the last faults in the sign-off
      - Every bench within its budget in yardstick units, the whole sign-off within 950 in CI's own table; step control without the ff abort, the lock count from a false-lock case, the static pins without kit buffers.
      - Open. ``scripts/run_time.py`` prints every budget line and the total against 950 (pytest ``tests/test_run_time.py``). In the clean-clone ``.ci/run`` of commit b2e5d47 (README, Run time; yardstick 37.5 s) the sign-off counted 1205 units, spec 1189 and faults 17, the loop 583 against 360 with a chain of 120.9 against 100, and ``.ci/run`` took 6626 s; the same CPU counts 1047 units by the yardstick of the run of b8bed6b. In the clean-clone run of commit 76b0554 (yardstick 26.9 s) the benches took 40,699 s of CPU, 10% less, but counted 1512 units, the loop 735 with a chain of 161.2, and ``.ci/run`` took 5764 s. The loop bench at tt took 0.97 of the CPU of the loop bench of 17d1675 beside it (``signoff sim``, 7405 against 7642 s). The static band and ratio pins take the transistor deck from 1620 to 1510 devices; the detector's rig decks on KLU with only their written vectors, the tdc's single warm-up cycle and the divider's two runs save 2 to 9% each. The ff stop at ``trtol=1`` is an event where the TDC line's end meets the divider's count edge, and ``trtol=0.5`` stops there too on the present deck, so the transistor decks keep 0.2 (failure note on the ff restart fit at trtol 1); the settling deck stops at ff at every step limit above 4 ps tried (failure note on the loop bench's CPU, attempt 29); the lock count stays at 64, twice the longest run of good updates before a lock time seen (32 at ss in a development run, 22 in that run), since a lower one moves the switch to LOCKGAIN ahead of GAIN's pull-in at ff (registers page; attempt 34).
+
+Seventh review
+--------------
+
+A seventh round read the logic, its constraints and the flow since commit 17d1675, worked cases through copies of the logic bench, read every sign-off deck for where its CPU goes, synthesised the controller, and ran the loop model over acquisition gains and lock rules. Its findings are DR40 to DR45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR40
+     - The TDC's conversion time is unbounded: a pull-in from a slow start or a missed divider count in lock puts fb beyond the range, and the update takes a reading still moving after the flow's 450 ps input delay.
+     - blocks ``logic_slip_settle``
+     - The later edge samples the line's end when it comes after the range, one sampling edge a conversion, so that a conversion is complete at a fixed time after its first edge.
+     - Open: not built. ``logic_slip_settle`` reads 1 update in the clean-clone ``.ci/run`` of commit ea43293 and stays in ``signoff/pending``.
+   * - DR41
+     - The update's timing after a restart is checked only against the controller's own run signal; one of four slips of the held first update passes every bench.
+     - degrades the logic bench
+     - A check of the update's timing of its own.
+     - Open: not built.
+   * - DR42
+     - The settling run is set by the acquisition gear, and the plan's 950 units are out of reach of step control and tolerances; the TDC is swept three times a corner.
+     - blocks spacing, power, flow and the last faults in CI
+     - GAIN's reset word and the lock count chosen together from the loop and lock-time models; one TDC sweep a corner in the model bench; the other levers of the deck reading; the budget at 1400 units.
+     - Built. GAIN's reset word is 0x1216 (Kp 1/2^2, Ki 1/2^6) and LOCKCFG's reset count 40, chosen by ``scripts/gain_grid.py`` over twelve words and four counts (the registers page, Acquisition gear). The model bench's TDC sweep gives the tdc rows and the staircase, and the tdc bench is gone. The settled window ends at the run's last update, the fine, arm, mode and enable pins of the transistor decks come from the bridge through 500 Ω (1410 devices), and the loop's block fits run on KLU; a shorter preamble and park is not kept (failure note on the loop bench's CPU, attempts 35 to 39). In the clean-clone ``.ci/run`` of commit ea43293 (yardstick 19.4 s): settling runs of 69, 67 and 69 cycles with ``locked`` from cycles 47, 46 and 48, all at their first length; worst lock times 0.352, 0.346 and 0.381 µs with search and 0.179, 0.170 and 0.230 µs from a stored set (model); no false lock, longest pre-lock runs 6, 12 and 3 against the count of 40; GAIN's linear phase margin 45.9, 41.1 and 48.5° against a floor of 40° (model); the loop 448 units against 540 (chain 106.5 against 100), the model with the tdc rows 255 against 320, the whole sign-off 963 units against 1400, and ``.ci/run`` 2737 s. Every TDC figure equals the tdc bench's of the run of 76b0554.
+   * - DR43
+     - The controller is 11,456 cells after synthesis, and the route's CPU follows.
+     - degrades the flow's room
+     - Exact changes that keep every code and the latency: the store as a register file, the sign applied once to the sum, a manual preset clamped at load.
+     - Open: not built; the flow bench stays outside the sign-off.
+   * - DR44
+     - The agreement row cannot fail for a model with half the loop's gain.
+     - degrades ``model_agreement``
+     - Judge the two step responses so that a 20% error in the model's loop gain fails at every corner, with a test of the model scaled by 1.2 and 0.8.
+     - Built, with one case open. ``agreement_pct`` is the Kp scale that the reference-cycle model fits to each run's step cycles from its own held state, larger over smaller less one; the gap as a share of the step is printed as ``agreement_step_pct``. In the loop bench's tests at the tt, ss and ff fits, Kp scaled by 0.8 reads 25.0%, the fine step scaled by 1.2 and 0.8 reads 21.1 and 26.7 to 26.8%, and Kp by 1.21 reads 21.0%; Kp by 1.2 reads 20.0%, on the inclusive limit, and stays a listed miss (failure note on the loop agreement figure). In the clean-clone ``.ci/run`` of commit ea43293 the figure reads 5.0, 4.8 and 5.2% at tt, ss and ff.
+   * - DR45
+     - Ten held cycles can read well under the settled deterministic jitter.
+     - degrades ``deterministic_jitter``
+     - The transistor run keeps its 10 held cycles, and the bench prints beside DJ the model's settled peak-to-peak TIE at the corner's fit and the run's fraction, with the share a window of the held length shows at worst.
+     - Built: ``model/limit_cycle.py``, a DCO-edge model of the locked loop, with known-answer tests. In the clean-clone ``.ci/run`` of commit ea43293, DJ over the held cycles 1.57, 2.61 and 1.31 ps beside settled figures of 1.83, 2.85 and 1.06 ps at the runs' fractions (1.89, 3.22 and 1.11 ps at worst over 40 fractions), of which a 10-cycle window shows 45, 52 and 47% at worst.
