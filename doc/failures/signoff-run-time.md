@@ -160,3 +160,20 @@ Development runs of the tree of commit 4fec337 with each lever, on one machine s
 | block fits on KLU | DCO, TDC and release fits, tt, ss, ff | the same points and iterations; solver time about 16 s less a corner, within the load's scatter in total | equal to eight digits | yes |
 | fine, `arm`, `mode` and `enable` through 500 Ω in place of kit buffers | restart fit and transistor run, tt, ss and ff | 1410 devices against 1510 at the same iterations; restart fit 393 and 346 s at tt side by side (12% less) | every loop row within its limit at every corner; ff DJ 1.31 ps against 0.75, ss figures within 0.1 ps and 0.1% of the run of 76b0554 | yes |
 | first edge at 0.5 ns, park edges 0.7 ns apart | restart fit, ss and ff | 3 to 4% fewer points | ss restart offset 15.5 ps earlier | no |
+
+## The acquisition gear, one TDC sweep and the levers together
+
+The clean-clone `.ci/run` of commit ea43293 (GAIN 0x1216 and a lock count of 40, the tdc rows in the model bench's TDC sweep, the levers above but the preamble), alone on the machine, yardstick 19.4 s: SIGNOFF OPEN, 2737 s of wall time, the spec stage 2480 s.
+
+| Budget line | CPU (s) | Units | Budget | Chain (units) | Chain budget |
+|---|---|---|---|---|---|
+| loop | 8670 (2953, 2427, 3290) | 448 | 540 | 106.5 (ff) | 100 |
+| model with the tdc rows | 4926 (1640, 1474, 1812) | 255 | 320 | 22.8 | 30 |
+| dco | 2116 | 109 | 145 | 6.5 | 10 |
+| detector | 1619 | 84 | 95 | 14.1 | 20 |
+| divider, window, cosim | 1008 | 52 | 70 | 7.8 | 15 |
+| logic | 19 | 1 | 100 with flow and power | 1.0 | 60 |
+| faults | 279 | 14 | 30 | 4.8 | 30 |
+| total | 18,637 | 963 | 1400 | | |
+
+The loop's chain at ff (2061 s: block fits, the model restart fit and the settling run of 1051 s, beside the restart fit and transistor run of 371 and 1558 s) is over its 100 units by 7; the whole is within. The tdc bench, 156 units in the run of 76b0554, is gone, and the model bench with the sweep took 255 units where it took 235 without it there, by yardsticks 28% apart.
