@@ -12,7 +12,7 @@ STARTS = (1, 26, 48, 96, 120, 153, 194, 225, 255)
 # segments of each run (first, count) and its start in the schedule's clock periods, a period or
 # more before its first segment. clk_sd's flops are not cleared by restart and the clk edge
 # delay follows their phase (67.67 or 68.16 ps at tt), so a run starts where the whole schedule
-# has passed a multiple of four clk edges: 76 before period 95. Two runs, since the tdc bench's
+# has passed a multiple of four clk edges: 76 before period 95. Two runs, since the model bench's
 # runs are the longer chain
 PARTS = ((0, 3, 0), (3, 5, 95))
 COUNTS = ("count_errors", "clk_sd_errors", "retime_errors", "replica_errors")

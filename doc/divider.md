@@ -146,7 +146,7 @@ machine shared by other runs, twice the rows above; the cause is not traced.
 The bench (benches/divider.py) runs the deck's eight segments as two transients side by
 side through the run pool: N = 10, 8, 15 from the start, and 9, 14, 11, 13, 12 from clock
 period 95, each with its sources shifted by `td`, its own restart, and the deck's windows;
-the second run, 163 clock periods, is still a shorter chain than the tdc bench's parts. A run
+the second run, 163 clock periods, is still a shorter chain than the model bench's longest. A run
 starts where the whole schedule has passed a multiple of four clk edges, since restart does
 not clear the clk_sd flops and the clk edge delay follows their phase (67.67 or
 68.16 ps at tt). The bench joins the runs' figures (error counts summed, the mean delay over

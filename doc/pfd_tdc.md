@@ -40,7 +40,7 @@ The sweep runs as four transients side by side, each holding one of the model be
 
 ## Results
 
-Figures come from the model bench's TDC sweep on commit acbfe9d through `signoff sim signoff/snipe.toml model --corner C` at each corner, one corner at a time (schematic, transistors, wscale 1), on a machine shared with other runs. The three 3 ps parts are the runs of the former tdc bench, and every figure is that of its runs on commit 64d2df5 (failure note on the tdc bench's CPU, one warm-up cycle) to the printed digit, in the last column. The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff). A figure is held to the scatter that the step control leaves on the offsets measured at the block pins, up to 0.33 ps from one run's start to another's with every tap word, sign and settle flag the same: 0.05 ps on the steps, 0.33 ps on the range and the offset, and 0.15 LSB on the DNL; the counts may not move.
+Figures come from the model bench's TDC sweep on commit acbfe9d through `signoff sim signoff/snipe.toml model --corner C` at each corner, one corner at a time (schematic, transistors, wscale 1), on a machine shared with other runs, and the clean-clone `.ci/run` of commit ea43293 gave the same figures at every corner. The three 3 ps parts are the runs of the former tdc bench, and every figure is that of its runs on commit 64d2df5 (failure note on the tdc bench's CPU, one warm-up cycle) to the printed digit, in the last column. The limits are the architecture's budgets (step ≤ 8 ps at ss, range ≥ 64 ps at ff). A figure is held to the scatter that the step control leaves on the offsets measured at the block pins, up to 0.33 ps from one run's start to another's with every tap word, sign and settle flag the same: 0.05 ps on the steps, 0.33 ps on the range and the offset, and 0.15 LSB on the DNL; the counts may not move.
 
 | Figure | tt | ss | ff | 64d2df5, tt; ss; ff |
 |---|---|---|---|---|
