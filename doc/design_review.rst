@@ -326,7 +326,7 @@ A seventh round read the logic, its constraints and the flow since commit 17d167
      - The settling run is set by the acquisition gear, and the plan's 950 units are out of reach of step control and tolerances; the TDC is swept three times a corner.
      - blocks spacing, power, flow and the last faults in CI
      - GAIN's reset word and the lock count chosen together from the loop and lock-time models; one TDC sweep a corner in the model bench; the other levers of the deck reading; the budget at 1400 units.
-     - Built. GAIN's reset word is 0x1216 (Kp 1/2^2, Ki 1/2^6) and LOCKCFG's reset count 40, chosen by ``scripts/gain_grid.py`` over twelve words and four counts (the registers page, Acquisition gear). The model bench's TDC sweep gives the tdc rows and the staircase, and the tdc bench is gone. The settled window ends at the run's last update, the fine, arm, mode and enable pins of the transistor decks come from the bridge through 500 Ω (1410 devices), and the loop's block fits run on KLU; a shorter preamble and park is not kept (failure note on the loop bench's CPU, attempts 35 to 39). In the clean-clone ``.ci/run`` of commit ea43293 (yardstick 19.4 s): settling runs of 69, 67 and 69 cycles with ``locked`` from cycles 47, 46 and 48, all at their first length; worst lock times 0.352, 0.346 and 0.381 µs with search and 0.179, 0.170 and 0.230 µs from a stored set (model); no false lock, longest pre-lock runs 6, 12 and 3 against the count of 40; GAIN's linear phase margin 45.9, 41.1 and 48.5° against a floor of 40° (model); the loop 448 units against 540 (chain 106.5 against 100), the model with the tdc rows 255 against 320, the whole sign-off 963 units against 1400, and ``.ci/run`` 2737 s. Every TDC figure equals the tdc bench's of the run of 76b0554.
+     - Built. GAIN's reset word is 0x1216 (Kp 1/2^2, Ki 1/2^6) and LOCKCFG's reset count 40, chosen by ``scripts/gain_grid.py`` over twelve words and four counts (the registers page, Acquisition gear). The model bench's TDC sweep gives the tdc rows and the staircase, and the tdc bench is gone. The settled window ends at the run's last update, the fine, arm, mode and enable pins of the transistor decks come from the bridge through 500 Ω (1410 devices), and the loop's block fits run on KLU; a shorter preamble and park is not kept (failure note on the loop bench's CPU, attempts 35 to 39). In the clean-clone ``.ci/run`` of commit ea43293 (yardstick 19.4 s): settling runs of 69, 67 and 69 cycles with ``locked`` from cycles 47, 46 and 48, all at their first length; worst lock times 0.352, 0.346 and 0.381 µs with search and 0.179, 0.170 and 0.230 µs from a stored set (model); no false lock, longest pre-lock runs 6, 12 and 3 against the count of 40; GAIN's linear phase margin 45.9, 41.1 and 48.5° against a floor of 40° (model); the loop 448 units against 540 (chain 106.5 against 100), the model with the tdc rows 255 against 320, the whole sign-off 963 units against 1400, and ``.ci/run`` 2737 s. The loop bench of ea43293 at tt took 0.82 of the CPU of the loop bench of 4fec337 beside it (``signoff sim``, 2659 against 3254 s) against the 0.80 asked (failure note on the loop bench's CPU, attempt 40). Every TDC figure equals the tdc bench's of the run of 76b0554.
    * - DR43
      - The controller is 11,456 cells after synthesis, and the route's CPU follows.
      - degrades the flow's room

@@ -123,7 +123,7 @@ The clean-clone run of ea43293 (yardstick 19.4 s alone, before the benches) in u
 | faults | 14 | 30 | 4.8 | 30 | within |
 | total | 963 (spec 949, faults 14) | 1400 | | | within |
 
-The benches took 18,637 s of CPU there, the loop 8670 s (2953, 2427 and 3290 s at tt, ss and ff) and the model with the TDC sweep 4926 s; the spec stage took 2480 s and `.ci/run` 2737 s, 46 minutes of CI's 120. The machine ran the yardstick in 28% less time than that of the run of 76b0554 (26.9 s), whose benches, the tdc bench among them, counted 1512 units, so units of the two runs compare only to about a fifth (the architecture, Run time). SIDE_BY_SIDE The room comes from the acquisition gear, which ends the settling runs at 67 to 69 cycles against 100 to 104 (DR42), the settled window ending at the run's last update, the toggling control pins driven through a resistor (1410 devices against 1510), the loop's block fits on KLU, and one TDC sweep a corner in the model bench in place of the tdc bench; a shorter preamble and park moved the ss restart offset by 15.5 ps and is not kept (failure notes on the loop bench's CPU, attempts 35 to 39, and on the sign-off's run time, where the tables of earlier runs are kept). The flow bench, outside the sign-off, took 6106 s of CPU at four cores on commit 2850127 (174 units by the yardstick of that build), against its budget of 100 with power and logic. The 30-minute aim of CI is missed.
+The benches took 18,637 s of CPU there, the loop 8670 s (2953, 2427 and 3290 s at tt, ss and ff) and the model with the TDC sweep 4926 s; the spec stage took 2480 s and `.ci/run` 2737 s, 46 minutes of CI's 120. The machine ran the yardstick in 28% less time than that of the run of 76b0554 (26.9 s), whose benches, the tdc bench among them, counted 1512 units, so units of the two runs compare only to about a fifth (the architecture, Run time). The loop bench at tt, run through `signoff sim` beside the loop bench of 4fec337 on one machine with nothing else running (commit ea43293), took 2659 s against 3254 s, 0.82 of it against the 0.80 that the run-time plan asks for: the settling run 902 s against 1284 s (69 cycles against 100), the transistor run 1162 s against 1338 s, the restart fit 299 s against 331 s. The room comes from the acquisition gear, which ends the settling runs at 67 to 69 cycles against 100 to 104 (DR42), the settled window ending at the run's last update, the toggling control pins driven through a resistor (1410 devices against 1510), the loop's block fits on KLU, and one TDC sweep a corner in the model bench in place of the tdc bench; a shorter preamble and park moved the ss restart offset by 15.5 ps and is not kept (failure notes on the loop bench's CPU, attempts 35 to 39, and on the sign-off's run time, where the tables of earlier runs are kept). The flow bench, outside the sign-off, took 6106 s of CPU at four cores on commit 2850127 (174 units by the yardstick of that build), against its budget of 100 with power and logic. The 30-minute aim of CI is missed.
 
 ## Running it
 

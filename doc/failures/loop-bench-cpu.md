@@ -166,3 +166,7 @@ Attempts 36 to 39 are the levers of a reading of every deck (SNIPE design review
 37. The block fits (DCO, TDC and release decks) on KLU, as the model bench's decks and the loop's other decks are. Each corner's three fits ran with the sparse solver and with KLU one after the other in one slot: the same accepted points and Newton iterations at every corner (for example 4176 and 16,398 on the ff band sweep, 8038 and 20,770 to 22,075 on the TDC fits), and every fitted figure equal to eight digits or better (the fine code 62.18662054 against 62.18662068 at tt, 72.80349525 against 72.80349523 at ff; TDC taps equal). The fits took 202.0 and 178.6 s at tt, 239.4 and 181.2 s at ss and 238.0 and 219.5 s at ff, but most of that gap is the machine's load, since the device load time moved either way between the pair; the matrix factor and solve time, which the solver sets, fell from 12.2 to 5.5 s on the ff band sweep and from 5.0 to 3.2 s on the TDC fit, about 16 s a corner, under 10% of the DCO fit and 3% of the TDC fit. Kept: the figures are unchanged and the DCO fit is on the bench's chain. The model bench takes the same release fit, so its release deck runs on KLU too.
 38. The toggling pins of the transistor decks (the seven fine pins, `arm`, `mode` and `enable`) from the bridge through 500 Ω, as the band and ratio pins are, in place of ten kit buffers: 1410 devices against 1510. No bench judges those edges: the fine code's steps reach the ring at any phase of it through the sigma-delta, and the other three change once a restart, before the compared cycles. Into fine6's 32 fins and wires, about 5 fF, the edge is the bridge's own 12 ps. The restart fit, the bench's deck with only those lines changed: at tt, the two decks run side by side, 346 s against 393 s (12% less), 8674 against 8677 accepted points and 39,607 against 39,648 iterations, word 62.2251 against 62.2437 and offset 346.76 against 347.16 ps; at ff 413 s against 420 s, 10,486 against 10,491 points and 48,348 against 48,321 iterations, word 73.1014 against 72.9709 and offset 292.21 against 292.14 ps. It ran to its end at ff. The ff pair was not run side by side. The saving is more than the 6.6% of the devices, since the buffers' extracted nets go too. The transistor run from each new word and offset, with the block fits of the fit run and no settling run, ran to its end at both corners: at tt 1651 s, 38,135 points, 179,492 iterations, start error −0.03 ps, drift 0.117 ps a cycle, DJ 1.57 ps (1.38 on a fitted grid), `agreement_pct` 3.0 (raw 3.5), `agreement_python_pct` 4.6; at ff 1858 s, 44,451 points, 208,741 iterations, start error −0.14 ps, drift 0.163 ps a cycle, DJ 1.31 ps (0.60), `agreement_pct` 2.8 (raw 4.5), `agreement_python_pct` 2.8. The clean-clone run of 76b0554 gave −0.09 and −0.26 ps, 0.10 and 0.08 ps a cycle, DJ 1.53 and 0.75 ps (1.44 and 0.96), agreement 3.7 and 1.9% (raw 5.2 and 1.2) at tt and ff. Every held cycle stayed within ±1 ps with the count right and no wrong sign, and every figure is inside its limit (start ±4 ps, drift 0.5 ps a cycle, DJ 5 ps, agreement 20%). At ff the drift doubles and DJ on the reference's grid rises by 0.56 ps: the new word sits 0.116 LSB from the run's mean code, against about 0.06 before, the restart fit's scatter in the word at ff's small fine step (0.13 LSB is 0.018 ps of period), while DJ on a fitted grid falls. At ss (restart fit 269 s, word 106.7231, offset 231.43 ps; no run of the old deck beside it) the transistor run took 1093 s and gave start error −0.34 ps, drift 0.153 ps a cycle, DJ 2.61 ps (1.98), `agreement_pct` 3.8 (raw 3.1) and `agreement_python_pct` 5.8, against −0.26, 0.15, 2.65 (2.02), 3.9 (3.0) and 5.7 in the run of 76b0554. Kept: every row holds at every corner.
 39. The preamble and park that the restart fit and the transistor run both pay: the first reference edge at 0.5 ns in place of 0.8 ns, and the two restart and park edges 0.7 ns apart in place of 1 ns, 0.9 ns less before the release (of 6.8 ns). The nine preamble edges stay, since the harness writes one register an edge from the fourth edge after reset, and attempts 9 and 15 showed that faster preamble edges move the preset's arrival at ss. Restart fits alone on the deck of attempt 38, with the block fits of the fit runs: at ff 10,169 points against 10,486 (−3.0%) and 47,079 iterations against 48,348, 351 s against 413 s (not side by side), word 72.9625 against 73.1014 and offset 291.80 against 292.21 ps; at ss 6816 points against 7089 (−3.9%), 211 s against 269 s, word 106.7343 against 106.7231, but offset 215.98 against 231.43 ps. So at ss the first fb edge after the release comes 15.5 ps earlier, where the chip's own restart, whose park lasts a reference period, is the one to represent; which of the two changes moves it (a park too short for the slow ring to settle is the likely one) was not run apart. Not kept; the saving would have been about 3% of the restart fit and about 1% of the transistor run. The transistor runs were not made with it.
+
+## The gear and the levers together
+
+40. Attempts 35 to 38 together, with the model bench's TDC sweep in place of the tdc bench, in the clean-clone `.ci/run` of commit ea43293 (yardstick 19.4 s): the loop took 2953, 2427 and 3290 s at tt, ss and ff (448 units against 540), settling runs of 69, 67 and 69 cycles all at their first length, chains 1758, 1314 and 2061 s, the ff chain 106.5 units against 100. Then the loop bench of ea43293 at tt through `signoff sim` beside the loop bench of 4fec337 on one machine with nothing else running: 2659 s against 3254 s, 0.82 of it against the 0.80 that the run-time plan asks for (restart fit 299 against 331 s, settling run 902 against 1284 s, transistor run 1162 against 1338 s, the other fits and the script about 297 against 301 s). The settling run costs about 13 s a cycle at tt in both. What is left there: the settled window's margin of one debug frame (SETTLE_MARGIN, 4 cycles, about 39 s at tt at 1 cycle; the runs of ea43293 locked at or before the model's latest cycle at every corner), and a preamble and park that keeps the ss restart (attempt 39). Neither is tried yet.
