@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := lib:model
 
-.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature detector-ratios spacing flow flow-bench clean
+.PHONY: all venv cells osdi rtl test yardstick check loop noise lock model temperature gain-grid detector-ratios spacing flow flow-bench clean
 
 all: venv cells osdi rtl
 
@@ -78,6 +78,11 @@ model: all
 # DCO at each corner's lock codes over -40 to 125 C, not a sign-off bench
 temperature: all
 	$(PYTHON) scripts/dco_temperature.py
+
+# GAIN's reset word and the lock count over the loop model's grid, with the loop bench's own
+# settling plan; prints the registers page's table (SNIPE registers, Acquisition gear)
+gain-grid: venv
+	PYTHONPATH=lib:model:benches $(PYTHON) scripts/gain_grid.py
 
 # detector at every divide ratio at one corner, not a sign-off bench; every case runs past a
 # failing one, and the table of cases ends the log

@@ -169,20 +169,11 @@ def settle_job_run(runner, corner, fit):
     gain: the logic runs GAIN from the 40 ps start and LOCKGAIN from its lock, and the loop
     model switches as it does."""
     fit = fit | fit_model_restart(runner, corner, fit)
-    excess, model_cycles = loop_model.settling_start(fit["t_fine"], fit["t_tdc"], N,
-                                                   loop_model.GAIN_RESET, STEP,
-                                                   error_spread=START_SPREAD,
-                                                   first=fit["model_first"],
-                                                   lock_gains=loop_model.LOCK_GAIN_RESET)
-    lock, after = loop_model.lock_settling(fit["t_fine"], fit["t_tdc"], N, loop_model.GAIN_RESET,
-                                           loop_model.LOCK_GAIN_RESET, STEP, excess,
-                                           switch_delay(), error_spread=START_SPREAD,
-                                           first=fit["model_first"])
+    start = settling_plan(fit["t_fine"], fit["t_tdc"], fit["model_first"])
+    excess, after = start["excess"], start["model_after"]
     word = cosim.fine_word(fit["model_word"] + SD_HALF + excess)
-    start = {"excess": excess, "model_cycles": model_cycles, "model_lock": lock,
-             "model_after": after}
     runs = []
-    cycles = first_length(lock, after)
+    cycles = start["cycles"]
     for label in ("settle", "settle_long"):
         result, _ = loop_run(runner, corner, label, fit, None, word, cycles, True, skew=STEP,
                              tmax=SETTLE_TMAX, start=fit["model_offset"])
@@ -199,6 +190,24 @@ def settle_job_run(runner, corner, fit):
         if cycles is None:
             break
     return fit, start, runs
+
+
+def settling_plan(t_fine, t_tdc, first, gains=None, lock_count=None):
+    """The settling run's start and first length from the loop model at N: the preset excess
+    that settles the 40 ps start within its spread soonest, the model's count to settled, its
+    latest lock cycle and settled count after the switch, and the run's compared cycles. GAIN
+    and the lock count are the logic's reset values unless given; LOCKGAIN is always its reset
+    value. The loop model raises ValueError for a start that does not lock or settle."""
+    gains = loop_model.GAIN_RESET if gains is None else gains
+    lock_gains = loop_model.LOCK_GAIN_RESET
+    excess, model_cycles = loop_model.settling_start(t_fine, t_tdc, N, gains, STEP,
+                                                   error_spread=START_SPREAD, first=first,
+                                                   lock_gains=lock_gains, lock_count=lock_count)
+    lock, after = loop_model.lock_settling(t_fine, t_tdc, N, gains, lock_gains, STEP, excess,
+                                           switch_delay(), error_spread=START_SPREAD,
+                                           first=first, lock_count=lock_count)
+    return {"excess": excess, "model_cycles": model_cycles, "model_lock": lock,
+            "model_after": after, "cycles": first_length(lock, after)}
 
 
 def switch_delay(n=N):
@@ -468,20 +477,24 @@ def held_line(errors, held_cycles=HELD_CYCLES):
                       np.arange(errors.size))
 
 
+def step_errors(name, errors, held_cycles=HELD_CYCLES):
+    """A run's compared errors, checked: every cycle of the held and step cycles, each with an
+    error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size != held_cycles + STEP_CYCLES:
+        raise ValueError(f"{name} run: {errors.size} compared cycles, expected"
+                         f" {held_cycles + STEP_CYCLES}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError(f"{name} run: a compared cycle has no error")
+    return errors
+
+
 def agreement(measured, model, held_cycles=HELD_CYCLES, step=STEP):
     """Largest gap over the step cycles between the transistor run's errors and the behavioural
     run's, as a share of the step: raw, and with each run's held-cycle line taken off its own
     errors. Both runs must give every compared cycle."""
-    series = []
-    for name, errors in (("transistor", measured), ("behavioural", model)):
-        errors = np.asarray(errors, dtype=float)
-        if errors.ndim != 1 or errors.size != held_cycles + STEP_CYCLES:
-            raise ValueError(f"{name} run: {errors.size} compared cycles, expected"
-                             f" {held_cycles + STEP_CYCLES}")
-        if not np.all(np.isfinite(errors)):
-            raise ValueError(f"{name} run: a compared cycle has no error")
-        series.append(errors)
-    measured, model = series
+    measured, model = (step_errors(name, errors, held_cycles)
+                       for name, errors in (("transistor", measured), ("behavioural", model)))
     raw = (measured - model)[held_cycles:]
     line = (measured - held_line(measured, held_cycles) - model
             + held_line(model, held_cycles))[held_cycles:]
@@ -493,13 +506,8 @@ def agreement(measured, model, held_cycles=HELD_CYCLES, step=STEP):
 
 def step_series(name, errors, readings, held_cycles=HELD_CYCLES):
     """A run's compared errors and the logic's readings, checked: every cycle of the held and
-    step cycles, each with an error."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size != held_cycles + STEP_CYCLES:
-        raise ValueError(f"{name} run: {errors.size} compared cycles, expected"
-                         f" {held_cycles + STEP_CYCLES}")
-    if not np.all(np.isfinite(errors)):
-        raise ValueError(f"{name} run: a compared cycle has no error")
+    step cycles, each with an error and a reading."""
+    errors = step_errors(name, errors, held_cycles)
     if len(readings) != errors.size:
         raise ValueError(f"{name} run: {len(readings)} readings for {errors.size} cycles")
     return errors, list(readings)

@@ -14,11 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "lib"), str(ROOT / "model"), str(ROOT / "benches")]
-
-import loop  # noqa: E402
-import loop_model  # noqa: E402
+import loop
+import loop_model
 
 # The loop bench's block fits (t_fine at the N = 10 band, TDC step) and first reading of the
 # clean-clone run of b8bed6b (loop page, Results), equal to those of the run of 76b0554.
@@ -49,18 +46,11 @@ def settling_plan(gains, count, t_fine, t_tdc):
     """Compared cycles of the loop bench's first settling run and the model's lock cycle, as the
     bench plans them at N = 10 from the 40 ps start; (None, None) when the model does not lock
     or settle within its horizon."""
-    lock_gains = loop_model.LOCK_GAIN_RESET
-    excess, _ = loop_model.settling_start(t_fine, t_tdc, loop.N, gains, loop.STEP,
-                                          error_spread=loop.START_SPREAD, first=FIRST,
-                                          lock_gains=lock_gains, lock_count=count)
     try:
-        lock, after = loop_model.lock_settling(t_fine, t_tdc, loop.N, gains, lock_gains, loop.STEP,
-                                               excess, loop.switch_delay(),
-                                               error_spread=loop.START_SPREAD, first=FIRST,
-                                               lock_count=count)
+        plan = loop.settling_plan(t_fine, t_tdc, FIRST, gains, count)
     except ValueError:
         return None, None
-    return loop.first_length(lock, after), lock
+    return plan["cycles"], plan["model_lock"]
 
 
 def pull_in(errors, readings, window=loop.LOCK_WINDOW):

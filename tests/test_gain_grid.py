@@ -1,15 +1,16 @@
 """Known answers of the acquisition gear grid (scripts/gain_grid.py)."""
 
-import sys
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import gain_grid as grid  # noqa: E402
+spec = importlib.util.spec_from_file_location("gain_grid", ROOT / "scripts" / "gain_grid.py")
+grid = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(grid)
 
 PS = 1e-12
 

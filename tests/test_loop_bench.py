@@ -407,17 +407,23 @@ def test_control_section_prints_iterations():
     assert len(tran) == 1 and lines[tran[0] + 1] == "rusage all"
 
 
-@pytest.mark.parametrize("behavioural", [True, False])
-def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
-    decks = []
+class Stop(Exception):
+    pass
 
-    class Stop(Exception):
-        pass
 
+def deck_catcher(decks):
+    """A runner class that keeps the first deck it is given and stops the bench there."""
     class Runner:
         def run(self, label, lines, names, outfile):
             decks.append(lines)
             raise Stop
+    return Runner
+
+
+@pytest.mark.parametrize("behavioural", [True, False])
+def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
+    decks = []
+    Runner = deck_catcher(decks)
 
     monkeypatch.setattr(loop, "harness", lambda corner, **registers: "harness.so")
     monkeypatch.setattr(loop, "loop_deck", lambda *args: (["* deck"], ["v(ref)"], ["ref"]))
@@ -435,14 +441,7 @@ def test_every_loop_deck_takes_the_loop_options(monkeypatch, behavioural):
 @pytest.mark.parametrize("fit", ["fit_dco", "fit_tdc", "fit_release"])
 def test_block_fit_decks_take_the_sparse_solver(fit):
     decks = []
-
-    class Stop(Exception):
-        pass
-
-    class Runner:
-        def run(self, label, lines, names, outfile):
-            decks.append(lines)
-            raise Stop
+    Runner = deck_catcher(decks)
 
     corner = SimpleNamespace(vdd=VDD, header="header.spice", netlist="cells.spice")
     with pytest.raises(Stop):
@@ -701,7 +700,8 @@ def test_settling_run_goes_on_by_what_it_lacks(monkeypatch):
     assert [run["lock"] for run in done] == [75, 75]
     # a failed second run fails plainly, with no third
     assert [run["settled"] for run in done] == [False, False]
-    assert start == {"excess": 0.02, "model_cycles": 78, "model_lock": 71, "model_after": 21}
+    assert start == {"excess": 0.02, "model_cycles": 78, "model_lock": 71, "model_after": 21,
+                     "cycles": 93}
 
 
 def test_settling_run_stops_once_settled(monkeypatch):

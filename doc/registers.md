@@ -74,7 +74,7 @@ GAIN = 0x1216 (Kp 1/4, Ki 1/64) and the lock count of 40 are chosen together (SN
 | GAIN's linear phase margin, worst over N = 8 to 15 and the three fits | about 40° | 42.2° | loop model (grid) |
 | the loop bench's settling run as the bench plans it, tt, ss, ff | about 70 cycles | 69, 67, 69 | loop model (grid) |
 
-The grid below is the output of `scripts/gain_grid.py`, which generates it (366 s of CPU on the tree that ends the window at the run's last update), over twelve GAIN words and four counts, with LOCKGAIN at 0x141A. It runs the reference-cycle loop model (SNIPE closed loop, Model) on the loop bench's block fits of the clean-clone run of b8bed6b, equal to those of the run of 76b0554: t_fine 238.3, 406.4 and 140.6 fs and t_tdc 5.69, 7.78 and 4.60 ps at tt, ss and ff. Each cell gives the loop bench's first settling run at tt/ss/ff as the bench plans it (its own functions: `settling_start`, `lock_settling` and `first_length`, N = 10, the 40 ps start with its ±5 ps spread; a dash where the model does not settle within 200 cycles), then the worst pull-in (cycles until the error stays within ±10 ps, over N = 8, 10 and 15, the three fits, starts of ±300 ps and presets −0.5, 0 and +0.5 LSB from the settled word, the first update held), then the longest run of updates with taps ≤ 2 before that, and the false locks among those 54 pull-ins. The phase margin is that of the linear z-domain loop (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 and the three fits. A cell marked (met) has a margin of at least 40°, no false lock, a count at least twice its longest run and every settling run within 80 cycles; of those the chosen one, in bold, has the shortest pull-in. All are model figures.
+The grid below is the output of `scripts/gain_grid.py` (`make gain-grid`), which generates it (366 s of CPU on the tree that ends the window at the run's last update), over twelve GAIN words and four counts, with LOCKGAIN at 0x141A. It runs the reference-cycle loop model (SNIPE closed loop, Model) on the loop bench's block fits of the clean-clone run of b8bed6b, equal to those of the run of 76b0554: t_fine 238.3, 406.4 and 140.6 fs and t_tdc 5.69, 7.78 and 4.60 ps at tt, ss and ff. Each cell gives the loop bench's first settling run at tt/ss/ff as the bench plans it (its own functions: `settling_start`, `lock_settling` and `first_length`, N = 10, the 40 ps start with its ±5 ps spread; a dash where the model does not settle within 200 cycles), then the worst pull-in (cycles until the error stays within ±10 ps, over N = 8, 10 and 15, the three fits, starts of ±300 ps and presets −0.5, 0 and +0.5 LSB from the settled word, the first update held), then the longest run of updates with taps ≤ 2 before that, and the false locks among those 54 pull-ins. The phase margin is that of the linear z-domain loop (TDC gain 2/t_tdc, the latency at each N), worst over N = 8 to 15 and the three fits. A cell marked (met) has a margin of at least 40°, no false lock, a count at least twice its longest run and every settling run within 80 cycles; of those the chosen one, in bold, has the shortest pull-in. All are model figures.
 
 | GAIN | Kp, Ki | PM worst (°) | count 32 | count 40 | count 48 | count 64 |
 |---|---|---|---|---|---|---|
