@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """SNIPE model bench: block fits on transistors at the corner, each made once, with the TDC sweep
-that gives the TDC rows and the staircase; the noise budget's measurement; lock times on the behavioural loop; the reference-cycle model of the loop in lock
-over N = 8..15 with the measured noise, for bandwidth, peaking and the jitter estimate."""
+that gives the TDC rows and the staircase; the noise budget's measurement; lock times on the
+behavioural loop; the reference-cycle model of the loop in lock over N = 8..15 with the measured
+noise, for bandwidth, peaking and the jitter estimate."""
 
 import argparse
 import concurrent.futures
@@ -12,7 +13,6 @@ import os
 import sys
 import threading
 import time
-from pathlib import Path
 
 # one core a run: numpy's own threads would take more
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -216,29 +216,10 @@ def fit_race(runner, corner, bands):
 def run_sweep(runner, corner):
     """The TDC sweep's runs side by side (block_fits, TDC sweep), each as run.sp in its own
     folder under the corner's and holding one of the runner's slots."""
-    text = block_fits.SWEEP_DECK.read_text()
-    init = corner.init_dir
-    folders = {}
-    for label, values in block_fits.sweep_parts().items():
-        folder = corner.dir / label
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "tdc.txt").unlink(missing_ok=True)
-        (folder / "run.sp").write_text(
-            "\n".join(measure.set_params(measure.deck_lines(text, corner), values)) + "\n")
-        (folder / ".spiceinit").write_text((Path(init) / ".spiceinit").read_text()
-                                           if init else "set num_threads=1\n")
-        folders[label] = folder
-
-    def one(label):
-        folder = folders[label]
-        with runner.slot():
-            code = runner.launch(label, "run.sp", folder / "run.log", cwd=folder)
-        found = measure.RIG_ERRORS.search((folder / "run.log").read_text(errors="replace"))
-        if code != 0 or found:
-            raise SimulationError(f"{label}: ngspice failed ({found.group(0) if found else f'exit {code}'});"
-                                  f" see {folder / 'run.log'}")
-
-    measure.side_by_side(runner, list(folders), one)
+    parts = block_fits.sweep_parts()
+    for label in parts:
+        (corner.dir / label / "tdc.txt").unlink(missing_ok=True)
+    measure.run_deck_parts(block_fits.SWEEP_DECK, parts, corner, runner, slot=runner.slot)
 
 
 def sweep_fit(sweep, zero):

@@ -893,10 +893,11 @@ def set_params(lines, values):
     return out
 
 
-def run_deck_parts(deck, parts, corner=None, runner=None):
+def run_deck_parts(deck, parts, corner=None, runner=None, slot=None):
     """A deck bench as runs side by side through the pool: parts maps a label to that run's .param
-    values, and each runs as run.sp in its own folder LABEL under the corner's folder. The first
-    failed run ends the others. Returns the runner; its cpu holds each run's CPU by label."""
+    values, and each runs as run.sp in its own folder LABEL under the corner's folder, inside
+    slot() when a bench holds its runs to slots of its own. The first failed run ends the others.
+    Returns the runner; its cpu holds each run's CPU by label."""
     corner = corner or Corner()
     runner = runner or Runner(corner)
     text = Path(deck).read_text()
@@ -912,7 +913,8 @@ def run_deck_parts(deck, parts, corner=None, runner=None):
 
     def one(label):
         folder = folders[label]
-        code = runner.launch(label, "run.sp", folder / "run.log", cwd=folder)
+        with slot() if slot else contextlib.nullcontext():
+            code = runner.launch(label, "run.sp", folder / "run.log", cwd=folder)
         if runner.stopped:
             return
         found = RIG_ERRORS.search((folder / "run.log").read_text(errors="replace"))
