@@ -21,7 +21,7 @@ SNIPE is an integer-N all-digital PLL that makes the eight-phase receive clock s
               └───────────┘
 ```
 
-The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are xschem schematics in `cells/`, and the blocks above them are SPICE subcircuits in `blocks/`. The loop logic is synthesisable SystemVerilog in `rtl/`, joined to ngspice through d_cosim. Capacitors and resistors are ideal elements that follow the corner's `cscale` and `rscale`, and every net carries its stated wire load and every drain and source its diffusion load. Nothing is drawn yet on this kit, so doubled wire loads (`wscale = 2`) stand in for layout.
+The analog blocks are transistors on the kit's BSIM-CMG models: leaf cells are xschem schematics in `cells/`, and the blocks above them are SPICE subcircuits in `blocks/`. The loop logic is synthesisable SystemVerilog in `rtl/`, joined to ngspice through d_cosim. Capacitors and resistors are ideal elements that follow the corner's `cscale` and `rscale`, and every net carries its stated wire load and every drain and source its diffusion load. Nothing is drawn yet on this kit, so doubled wire loads (`wscale = 2`) stand in for layout in the DCO's range, overlap and spacing rows. The other blocks run at the stated wire loads, and with somewhat heavier wire loads than those the core's ph5 retime gives no `fb` at ss near 4.6875 GHz.
 
 | Block | Contents | Page |
 |---|---|---|
@@ -45,7 +45,7 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | least adjacent-band overlap (%) | 3.38 | 3.44 | 3.32 | ≥ 1 | `dco` |
 | same three with doubled wire loads | 1.336, 9.99, 3.00 | 0.823, 6.57, 3.05 | 2.194, 14.91, 2.99 | as above | `dco`, wscale 2 |
 | divider count, clk_sd and retime errors, N = 8 to 15 at 4.6875 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | `divider` |
-| retime setup, hold margin (ps) | 114.8, 93.2 | 79.4, 125.5 | 137.5, 72.3 | ≥ 30 | `divider` |
+| retime setup, hold margin on ph7, the divider bench's tap (ps) | 114.8, 93.2 | 79.4, 125.5 | 137.5, 72.3 | ≥ 30 | `divider` |
 | divider replica error (ps) | 0.35 | 0.54 | 0.54 | ≤ 2 | `divider` |
 | TDC step, range (ps) | 5.62, 88.8 | 7.21, 115.6 | 4.62, 70.9 | ≤ 8, ≥ 64 | `model` (TDC sweep) |
 | TDC DNL (LSB), missing codes | 1.00, 1 | 0.72, 0 | 1.03, 1 | ≤ 0.5, 0 | `model` (TDC sweep) |
@@ -65,6 +65,8 @@ Every figure in the tables below and under Run time comes from one run of `.ci/r
 | the model's settled TIE at the run's fraction (ps pp); the least share a 10-cycle window shows | 1.83; 45% | 2.85; 52% | 1.06; 47% | (5 ps a design fault) | `loop`, DCO-edge model |
 | model agreement: the fitted loop gains of the transistor and behavioural 40 ps step responses, larger over smaller less one (%) | 5.0 | 4.8 | 5.2 | ≤ 20 | `loop`, transistors and behavioural model |
 | transistor deck | 1410 devices | | | | `loop` |
+
+The core clocks the retime on ph5, which leaves 26 ps of setup at ss and 4.6875 GHz (the divider page, Retime), under the row's 30 ps.
 
 The loop locks on transistors at tt, ss and ff. The settling run (the model oscillator and divider around the transistor pfd_tdc, retime and freqdet) starts 40 ps late from a preset that the loop model picks, writes no gain, and runs as the chip does: GAIN until `locked` sets and LOCKGAIN from then on. It counts as settled only when, over its last 16 updates, the logic's readings take both signs, the error's trend is under 0.1 ps a cycle, the integrator moves less than 0.05 LSB and every error is within ±10 ps (DR22); the window ends at the run's last update, and the run is planned from the loop model so that the window lies wholly after the switch to LOCKGAIN. The transistor run starts from the transistor restart fit's word in lock with LOCKGAIN in both words, holds 10 cycles (count, signs, DJ against the reference's grid) and then answers a 40 ps reference step over 10 more. The same step runs on the lock-time models (the ngspice behavioural loop, `snipe_ctrl` through d_cosim), and `agreement_pct` compares the loop gain that the reference-cycle model fits to each response from its own state (DR44; the loop page, Agreement and DJ). Beside DJ the bench prints the settled limit cycle's peak-to-peak TIE from a DCO-edge model of the locked loop at the run's fit and fraction (DR45).
 

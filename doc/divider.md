@@ -72,6 +72,9 @@ on the hold side at ff, where the flop needs almost none, and about 70 ps of set
 
 The core (`pll_core`) and the loop bench still tap the retime on ph5, which this table shows
 short of setup at ss; moving the core to ph7 shifts the loop's restart offset and is open.
+With somewhat heavier wire loads than the stated ones it gives no `fb` at ss near 4.6875 GHz,
+since `fb_div` then rises inside the flop's setup time and its one-period pulse ends before
+the next ph5 edge.
 
 ## Cells for other blocks
 
