@@ -177,3 +177,20 @@ The clean-clone `.ci/run` of commit ea43293 (GAIN 0x1216 and a lock count of 40,
 | total | 18,637 | 963 | 1400 | | |
 
 The loop's chain at ff (2061 s: block fits, the model restart fit and the settling run of 1051 s, beside the restart fit and transistor run of 371 and 1558 s) is over its 100 units by 7; the whole is within. The tdc bench, 156 units in the run of 76b0554, is gone, and the model bench with the sweep took 255 units where it took 235 without it there, by yardsticks 28% apart.
+
+## The same benches again
+
+The clean-clone `.ci/run` of commit 6ff4f3b, whose benches are those of ea43293 but for the two refactors of cfaae0f and 13b1be6, alone in its container, yardstick 20.1 s: SIGNOFF OPEN, spec 39 of 56 items passed, faults 2 of 2 caught, 3731 s of wall time, the spec stage 3429 s. Every figure read (the retime margins, the agreement) equals that of ea43293; the CPU does not.
+
+| Budget line | CPU (s) | Units | Budget | Chain (units) | Chain budget |
+|---|---|---|---|---|---|
+| loop | 11,835 (3925, 3388, 4522) | 588 | 540 | 139.2 (ff) | 100 |
+| model with the tdc rows | 6586 (2168, 1983, 2435) | 327 | 320 | 30.3 | 30 |
+| dco | 3077 | 153 | 145 | 9.3 | 10 |
+| detector | 2356 | 117 | 95 | 20.6 | 20 |
+| divider, window, cosim | 1308 | 65 | 70 | 10.1 | 15 |
+| logic | 23 | 1 | 100 with flow and power | 1.1 | 60 |
+| faults | 338 | 17 | 30 | 5.5 | 30 |
+| total | 25,523 | 1269 | 1400 | | |
+
+Every bench took 25 to 40% more CPU than in the run of ea43293 at a yardstick 4% slower, so the yardstick did not follow this machine's load. The whole is within the 1300 units asked, by 31; the loop, model, dco and detector lines are over their budgets.
