@@ -193,4 +193,4 @@ The clean-clone `.ci/run` of commit 6ff4f3b, whose benches are those of ea43293 
 | faults | 338 | 17 | 30 | 5.5 | 30 |
 | total | 25,523 | 1269 | 1400 | | |
 
-Every bench took 25 to 40% more CPU than in the run of ea43293 at a yardstick 4% slower, so the yardstick did not follow this machine's load. The whole is within the 1300 units asked, by 31; the loop, model, dco and detector lines are over their budgets.
+Each budget line took 21 to 46% more CPU than in the run of ea43293 at a yardstick 4% slower, so the yardstick did not follow this machine's load. The whole is within the 1300 units asked, by 31; the loop, model, dco and detector lines are over their budgets.
