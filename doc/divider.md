@@ -97,8 +97,8 @@ The replica's rising edge matches the divider's clock-to-output within 1 ps at e
 | `fb_div` | out | rises once every N clk periods, high for one period |
 | `clk_sd` | out | clk/4, free running, 50% duty |
 | `d` (retime) | in | `fb_div` |
-| `clk` (retime) | in | DCO ph7 |
-| `fb` (retime) | out | `fb_div` resampled on ph7 |
+| `clk` (retime) | in | DCO ph5 in `pll_core`, ph7 in the divider bench |
+| `fb` (retime) | out | `fb_div` resampled on the `clk` phase |
 
 ## Results
 All figures come from the divider bench on the schematic netlists (transistors), one run
